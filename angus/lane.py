@@ -93,7 +93,7 @@ def spiceinit(folder):
         return
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\n"
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
         f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
 
 

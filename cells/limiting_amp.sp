@@ -1,0 +1,40 @@
+* limiting amplifier
+
+.subckt limiting_amp in_p in_n out_p out_n vdd vss
+
+* bias reference
+* A resistor reference keeps I x R, and so every common mode, steady over the
+* resistor corner.
+Rref vdd bias {3.6k*res_scale} $ 123 uA at tt
+Nref bias bias vss vss nmos_slvt l=20n nfin=32 asej=2.9376e-14 adej=2.9376e-14 psej=2.176e-06 pdej=2.176e-06 $ 3.8 uA/fin, Vgs 0.26 V, mirror error 6.5 % sigma
+
+* stage 1
+R1p vdd x_p {600*res_scale} $ A1 2.2, CM 0.48 V at tt keeps both pairs saturated
+R1n vdd x_n {600*res_scale}
+N1p x_n in_p t1 vss nmos_slvt l=20n nfin=64 asej=5.8752e-14 adej=5.8752e-14 psej=4.352e-06 pdej=4.352e-06 $ gm/ID 16 at 3.7 uA/fin, tables/tt, gm 3.9 mS, 2.5 fF gate
+N1n x_p in_n t1 vss nmos_slvt l=20n nfin=64 asej=5.8752e-14 adej=5.8752e-14 psej=4.352e-06 pdej=4.352e-06
+Nt1 t1 bias vss vss nmos_slvt l=20n nfin=128 asej=1.17504e-13 adej=1.17504e-13 psej=8.704e-06 pdej=8.704e-06 $ 0.48 mA, 4 x Nref
+
+* stage 2
+R2p vdd out_p {340*res_scale} $ A2 3.4, output CM 0.47 V at tt for the slicer pair
+R2n vdd out_n {340*res_scale}
+N2p out_n x_p t2 vss nmos_slvt l=20n nfin=200 asej=1.836e-13 adej=1.836e-13 psej=1.36e-05 pdej=1.36e-05 $ gm/ID 17 at 3.3 uA/fin, tables/tt, gm 11 mS into 20 fF of slicers
+N2n out_p x_n t2 vss nmos_slvt l=20n nfin=200 asej=1.836e-13 adej=1.836e-13 psej=1.36e-05 pdej=1.36e-05
+Nt2 t2 bias vss vss nmos_slvt l=20n nfin=352 asej=3.23136e-13 adej=3.23136e-13 psej=2.3936e-05 pdej=2.3936e-05 $ 1.33 mA, 11 x Nref
+
+* active feedback from the output into stage 1
+* The pair runs at gm/ID 7 so that it stays linear over the output swing. A
+* feedback pair that compresses before the gain pairs makes the gain expand.
+Nfp x_p out_p t3 vss nmos_slvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07 $ gm/ID 7 at 14 uA/fin, tables/tt, gmf 0.89 mS, loop gain 1.8
+Nfn x_n out_n t3 vss nmos_slvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nt3 t3 bias vss vss nmos_slvt l=20n nfin=80 asej=7.344e-14 adej=7.344e-14 psej=5.44e-06 pdej=5.44e-06 $ 0.25 mA, 2.5 x Nref
+
+* wire loads
+Cw_bias bias vss {0.15f*wire_scale}
+Cw_x_p x_p vss {0.15f*wire_scale}
+Cw_x_n x_n vss {0.15f*wire_scale}
+Cw_t1 t1 vss {0.15f*wire_scale}
+Cw_t2 t2 vss {0.15f*wire_scale}
+Cw_t3 t3 vss {0.15f*wire_scale}
+
+.ends limiting_amp

@@ -1,0 +1,74 @@
+Limiting amplifier
+==================
+
+Failures met while sizing ``cells/limiting_amp.sp`` and building its
+testbench. The runs were ngspice decks with the cell's sizes as parameters,
+and then the ``limiting_amp`` testbench at the four corners.
+
+Gain grew with amplitude
+------------------------
+
+Symptom: in the first cut at tt the small-signal gain was 2.17, but 100 mV in
+gave 263 mV out, 21 % above the linear value.
+
+Cause: the feedback pair ran at gm/ID 14 (16 fins, 76 uA each). It sees the
+full output swing and compressed before the gain pairs did, so the loop gain
+fell as the signal grew and the closed-loop gain rose.
+
+Fix: the feedback pair runs at gm/ID 7 (9 fins, 14 uA per fin), so it stays
+linear over the output swing. The output at 60 mV in is now 0.96 to 0.97 of
+the linear value at every corner, a mild compression.
+
+Gain fell 2 dB at ss_hot
+------------------------
+
+Symptom: with a resistor into an ``nmos_lvt`` diode as the bias, the gain
+was 8.8 dB at tt and 6.7 dB at ss_hot. A constant-gm bias (K = 4) in its
+place still gave 9.3 dB and 7.3 dB.
+
+Cause: at ss_hot the supply is 5 % lower and the resistors 15 % higher, so
+each load drops more at the same current. The stage 1 output fell to 0.37 to
+0.39 V, which left the stage 2 tail 0.10 V of drain voltage and cut its
+current by 23 %. The same low node left the input pair at 0.1 V of drain voltage for an
+input common mode of 0.52 V, where the gain fell a further 1.9 dB.
+
+Fix: stage 1 has less drop (600 ohm, 0.48 mA, and a feedback tail of
+0.25 mA). Its output now sits at 0.46 V at ss_hot, and the gain moves by
+0.25 dB or less for an input common mode from 0.42 to 0.52 V. The gain at
+ss_hot is still 1.5 dB below tt, because gm/ID falls at 100 C (see below).
+
+Constant-gm bias moved with mismatch
+------------------------------------
+
+Symptom: with a delvtrand of 30 mV over the root of the fin count on the four
+bias devices only, 24 seeds at tt spread the supply current by 22 % sigma
+(0.46 of 2.11 mA). Through a 0.21 V load drop that is about 45 mV sigma of
+output common mode.
+
+Cause: the loop sets its current from a gate-voltage difference of about
+90 mV across Rs. A few mV of mismatch between the two NMOS devices, or in the
+PMOS mirror, moves that current by tens of percent. K = 16 with larger
+devices still left 16 %.
+
+Fix: the tails are mirrored from a resistor reference (3.6 kohm into a 32-fin
+diode). The same 24 seeds on every device now spread the current by 6.5 %
+sigma. The resistor reference does not track gm/ID over temperature, so the
+gain at ss_hot is 7.3 dB against 8.8 dB at tt. That is below the 8 dB aim at
+ss_hot and is left as it is, because a common mode that wanders by 45 mV per
+die would reach the slicer pair.
+
+Pulse cursors could not be read
+-------------------------------
+
+Symptom: the first testbench run failed at the measure that looked for the
+time of the pulse maximum. It found no crossing, so every cursor after it was
+void.
+
+Cause: with about 30 GHz of bandwidth the 62.5 ps pulse has a flat top with a small
+overshoot, so its maximum is touched at one sample and never crossed.
+
+Fix: the pulse centre is taken halfway between the output's two
+half-amplitude crossings, and the main cursor and the cursors one UI either
+side are read there. The delay is taken against the centre of the input
+pulse, found the same way, because the 2 ps edges move the input centre 1 ps
+from the nominal value first used.
