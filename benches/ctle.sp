@@ -1,0 +1,174 @@
+Angus CTLE, AC and step response at every code
+.include blocks/ctle.sp
+
+.param code_bit0=0 code_bit1=0 code_bit2=0 code_bit3=0 mute_level=0
+.param tx_ac=1 probe_mid=0 probe_out=0
+
+* supplies, the CTLE on its own rail
+Vctle vdd_ctle 0 {vdd}
+Vrest vdd 0 {vdd}
+
+* code and mute levels
+Vcode0 code0 0 {code_bit0*vdd}
+Vcode1 code1 0 {code_bit1*vdd}
+Vcode2 code2 0 {code_bit2*vdd}
+Vcode3 code3 0 {code_bit3*vdd}
+Vmute mute 0 {mute_level*vdd}
+
+* transmitter, 20 mV differential step at the pads
+Vtx_p tx_p 0 dc 0 ac {0.5*tx_ac} pwl(0 0 50p 0 65p 20m)
+Vtx_n tx_n 0 dc 0 ac {-0.5*tx_ac} pwl(0 0 50p 0 65p -20m)
+Rtx_p tx_p block_p 50
+Rtx_n tx_n block_n 50
+Cblock_p block_p pad_p 100n
+Cblock_n block_n pad_n 100n
+Cpad_p pad_p 0 150f
+Cpad_n pad_n 0 150f
+
+* input, equaliser and its load
+Xterm pad_p pad_n vdd 0 termination
+Xctle pad_p pad_n eq_p eq_n code0 code1 code2 code3 mute vdd_ctle 0 ctle
+Xla eq_p eq_n la_p la_n vdd 0 limiting_amp
+
+* current probes for the net output capacitance of each stage
+Iprobe_mid xctle.mid_n xctle.mid_p dc 0 ac {probe_mid}
+Iprobe_out eq_n eq_p dc 0 ac {probe_out}
+
+* stage 1 alone into stage 2, for the DC transfer
+Vlin_cm lin_cm 0 {0.6786*vdd}
+Vlin_diff lin_diff 0 0
+Elin_p lin_p lin_cm lin_diff 0 0.5
+Elin_n lin_n lin_cm lin_diff 0 -0.5
+Xlin1 lin_p lin_n lin_mid_p lin_mid_n 0 0 0 0 0 vdd 0 ctle_stage
+Xlin2 lin_mid_p lin_mid_n lin_out_p lin_out_n 0 0 0 0 0 vdd 0 ctle_stage
+
+* wire loads
+Cw_pad_p pad_p 0 {0.15f*wire_scale}
+Cw_pad_n pad_n 0 {0.15f*wire_scale}
+Cw_eq_p eq_p 0 {0.15f*wire_scale}
+Cw_eq_n eq_n 0 {0.15f*wire_scale}
+Cw_la_p la_p 0 {0.15f*wire_scale}
+Cw_la_n la_n 0 {0.15f*wire_scale}
+Cw_lin_mid_p lin_mid_p 0 {0.15f*wire_scale}
+Cw_lin_mid_n lin_mid_n 0 {0.15f*wire_scale}
+
+.control
+set noaskquit
+
+* bias point, current of both stages
+op
+let supply_ma = -i(vctle)*1000
+let in_cm_v = (v(pad_p) + v(pad_n))/2
+let mid_cm_v = (v(xctle.mid_p) + v(xctle.mid_n))/2
+let out_cm_v = (v(eq_p) + v(eq_n))/2
+echo "supply_ma = $&supply_ma"
+echo "in_cm_v = $&in_cm_v"
+echo "mid_cm_v = $&mid_cm_v"
+echo "out_cm_v = $&out_cm_v"
+
+* stage 1 transfer against its small-signal line
+dc vlin_diff -0.25 0.25 0.005
+let vout = v(lin_mid_p, lin_mid_n)
+let slope = (vout[51] - vout[49])/0.01
+let linearity_error_pct = 100*vecmax(abs(vout - slope*v(lin_diff)))/abs(slope*0.25)
+echo "linearity_error_pct = $&linearity_error_pct"
+
+* A code counts as settled when, after a 20 mV step at the pads, the output
+* stays within 2 % of its step from 750 ps after the edge to the end at 1.5 ns,
+* and the step gain is within 1 dB of the AC gain at 1 MHz. A latched or
+* ringing NC pair fails one or the other.
+set best_peaking = -1000
+set unstable = 0
+set least_net_cap = 1000
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit0 = $code % 2
+  let bit1 = floor($code/2) % 2
+  let bit2 = floor($code/4) % 2
+  let bit3 = floor($code/8) % 2
+  alterparam code_bit0 = $&bit0
+  alterparam code_bit1 = $&bit1
+  alterparam code_bit2 = $&bit2
+  alterparam code_bit3 = $&bit3
+  alterparam tx_ac = 1
+  alterparam probe_mid = 0
+  alterparam probe_out = 0
+  reset
+
+  * gain from the pads, 1 MHz and 8 GHz
+  ac lin 3 1e6 8e9
+  let gain = v(eq_p, eq_n)/v(pad_p, pad_n)
+  let dc_db = db(gain[0])
+  let peak_db = db(gain[2]) - dc_db
+  echo "dc_gain_db_code$code = $&dc_db"
+  echo "peak_db_code$code = $&peak_db"
+  set dc_gain = "$&dc_db"
+  set peak = "$&peak_db"
+
+  * net output capacitance per side at 1 GHz, stage 1 then stage 2
+  alterparam tx_ac = 0
+  alterparam probe_mid = 1
+  reset
+  ac lin 1 1e9 1e9
+  let cap_mid = 2*imag(1/v(xctle.mid_p, xctle.mid_n))/(2*pi*1e9)*1e15
+  set net_mid = "$&cap_mid"
+  alterparam probe_mid = 0
+  alterparam probe_out = 1
+  reset
+  ac lin 1 1e9 1e9
+  let cap_out = 2*imag(1/v(eq_p, eq_n))/(2*pi*1e9)*1e15
+  let net_cap = $net_mid
+  if cap_out lt net_cap
+    let net_cap = cap_out
+  end
+  echo "net_cap_ff_code$code = $&net_cap"
+  let least = $least_net_cap
+  if net_cap lt least
+    let least = net_cap
+  end
+  set least_net_cap = "$&least"
+
+  * step response
+  tran 1p 1.5n
+  let vout = v(eq_p, eq_n)
+  let vpad = v(pad_p, pad_n)
+  let before = time le 45e-12
+  let tail = time ge 1.4e-9
+  let out_start = mean(vout*before)/mean(before)
+  let out_end = mean(vout*tail)/mean(tail)
+  let pad_start = mean(vpad*before)/mean(before)
+  let pad_end = mean(vpad*tail)/mean(tail)
+  let swing = abs(out_end - out_start)
+  let outside = abs(vout - out_end) gt 0.02*swing
+  let settle_ps = (vecmax(time*outside) - 50e-12)*1e12
+  let step_gain_db = db((out_end - out_start)/(pad_end - pad_start))
+  let gain_error_db = abs(step_gain_db - $dc_gain)
+  echo "settle_ps_code$code = $&settle_ps"
+  echo "step_gain_db_code$code = $&step_gain_db"
+
+  * tally
+  let best = $best_peaking
+  let count = $unstable
+  if settle_ps le 750 and gain_error_db le 1
+    if $peak gt best
+      let best = $peak
+    end
+  else
+    let count = count + 1
+  end
+  set best_peaking = "$&best"
+  set unstable = "$&count"
+end
+echo "peaking_db = $best_peaking"
+echo "unstable_codes = $unstable"
+echo "net_cap_ff_min = $least_net_cap"
+
+* muted at the top code, largest gain up to 8 GHz
+alterparam tx_ac = 1
+alterparam probe_out = 0
+alterparam mute_level = 1
+reset
+ac dec 20 1e6 8e9
+let mute_gain_db = vecmax(db(v(eq_p, eq_n)/v(pad_p, pad_n)))
+echo "mute_gain_db = $&mute_gain_db"
+.endc
+.end

@@ -1,0 +1,119 @@
+* CTLE stage
+.subckt ctle_stage in_p in_n out_p out_n code0 code1 code2 code3 mute vdd vss
+
+* loads, 0.66 mA per side for an output common mode near 0.46 V
+Rload_p vdd out_p {360*res_scale}
+Rload_n vdd out_n {360*res_scale}
+
+* input pair, gm/ID 10 at 8.3 uA per fin (tables/tt), source near 0.16 V
+Nin_p out_n in_p source_p vss nmos_slvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06
+Nin_n out_p in_n source_n vss nmos_slvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06
+
+* degeneration, gm*Rs/2 = 1.9 sets the DC gain and the ceiling of the boost
+Rdegen source_p source_n {700*res_scale}
+
+* Cs array, 16 fF differential per LSB, switch on-resistance times C near 6 ps
+Cdegen0_p source_p degen0_p {32f*cap_scale}
+Cdegen0_n source_n degen0_n {32f*cap_scale}
+Ndegen0_p degen0_p code0 vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.632e-06 pdej=1.632e-06
+Ndegen0_n degen0_n code0 vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.632e-06 pdej=1.632e-06
+Cdegen1_p source_p degen1_p {64f*cap_scale}
+Cdegen1_n source_n degen1_n {64f*cap_scale}
+Ndegen1_p degen1_p code1 vss vss nmos_lvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=3.264e-06 pdej=3.264e-06
+Ndegen1_n degen1_n code1 vss vss nmos_lvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=3.264e-06 pdej=3.264e-06
+Cdegen2_p source_p degen2_p {128f*cap_scale}
+Cdegen2_n source_n degen2_n {128f*cap_scale}
+Ndegen2_p degen2_p code2 vss vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06
+Ndegen2_n degen2_n code2 vss vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06
+Cdegen3_p source_p degen3_p {256f*cap_scale}
+Cdegen3_n source_n degen3_n {256f*cap_scale}
+Ndegen3_p degen3_p code3 vss vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.306e-05 pdej=1.306e-05
+Ndegen3_n degen3_n code3 vss vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.306e-05 pdej=1.306e-05
+
+* split tails, 12 times the reference, 0.53 mA each at 0.16 V drain
+Ntail_p source_p bias_main vss vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06
+Ntail_n source_n bias_main vss vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06
+
+* negative capacitance pair, gm*RL = 0.63 < 2 keeps the NC pole in the left half plane for any C_NC
+Nneg_p out_p out_n neg_p vss nmos_slvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.632e-06 pdej=1.632e-06
+Nneg_n out_n out_p neg_n vss nmos_slvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.632e-06 pdej=1.632e-06
+
+* negative capacitance tails, 3 times the reference, 0.135 mA each
+Nnegtail_p neg_p bias vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.632e-06 pdej=1.632e-06
+Nnegtail_n neg_n bias vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.632e-06 pdej=1.632e-06
+
+* C_NC array, 0.3 fF differential per LSB
+* Code 15 gives 4.5 fF and leaves at least 5 fF of net output capacitance per side.
+Cneg0_p neg_p neg0_p {0.6f*cap_scale}
+Cneg0_n neg_n neg0_n {0.6f*cap_scale}
+Nneg0_p neg0_p code0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
+Nneg0_n neg0_n code0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
+Cneg1_p neg_p neg1_p {1.2f*cap_scale}
+Cneg1_n neg_n neg1_n {1.2f*cap_scale}
+Nneg1_p neg1_p code1 vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
+Nneg1_n neg1_n code1 vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
+Cneg2_p neg_p neg2_p {2.4f*cap_scale}
+Cneg2_n neg_n neg2_n {2.4f*cap_scale}
+Nneg2_p neg2_p code2 vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07
+Nneg2_n neg2_n code2 vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07
+Cneg3_p neg_p neg3_p {4.8f*cap_scale}
+Cneg3_n neg_n neg3_n {4.8f*cap_scale}
+Nneg3_p neg3_p code3 vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06
+Nneg3_n neg3_n code3 vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06
+
+* bias reference, 50 uA into an 8-fin diode at 0.35 V
+* The load drop is then a resistor ratio, so the output common mode holds over corners.
+Rbias vdd bias {7k*res_scale}
+Nbias bias bias vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07
+
+* mirror gate hold, 50 fF against kickback from the tail drains
+Cbias bias vss {50f*cap_scale}
+
+* mute inverter, 2 fins, drives only the pass gate and the short
+Nmute_n mute_b mute vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
+Nmute_p mute_b mute vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
+
+* pass gate to the main tails, 4 fins against about 9 fF of tail gates
+Npass_n bias mute_b bias_main vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
+Npass_p bias mute bias_main vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
+
+* tail gate pull-down when muted, 2 fins
+Ntail_off bias_main mute vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
+
+* dummy pair, one tail current per side at 0.5 V gate drive
+Ndummy_p out_p mute dummy vss nmos_slvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.632e-06 pdej=1.632e-06
+Ndummy_n out_n mute dummy vss nmos_slvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.632e-06 pdej=1.632e-06
+
+* dummy tail, 24 times the reference
+Ndummy_tail dummy bias vss vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.306e-05 pdej=1.306e-05
+
+* output short when muted, 64 fins for about 150 ohm
+* It takes the Cgd feedthrough of the idle input pair down by 12 dB.
+Nshort out_p mute_b out_n vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06
+
+* wire loads
+Cw_source_p source_p vss {0.15f*wire_scale}
+Cw_source_n source_n vss {0.15f*wire_scale}
+Cw_neg_p neg_p vss {0.15f*wire_scale}
+Cw_neg_n neg_n vss {0.15f*wire_scale}
+Cw_bias bias vss {0.15f*wire_scale}
+Cw_bias_main bias_main vss {0.15f*wire_scale}
+Cw_mute_b mute_b vss {0.15f*wire_scale}
+Cw_dummy dummy vss {0.15f*wire_scale}
+Cw_degen0_p degen0_p vss {0.15f*wire_scale}
+Cw_degen0_n degen0_n vss {0.15f*wire_scale}
+Cw_degen1_p degen1_p vss {0.15f*wire_scale}
+Cw_degen1_n degen1_n vss {0.15f*wire_scale}
+Cw_degen2_p degen2_p vss {0.15f*wire_scale}
+Cw_degen2_n degen2_n vss {0.15f*wire_scale}
+Cw_degen3_p degen3_p vss {0.15f*wire_scale}
+Cw_degen3_n degen3_n vss {0.15f*wire_scale}
+Cw_neg0_p neg0_p vss {0.15f*wire_scale}
+Cw_neg0_n neg0_n vss {0.15f*wire_scale}
+Cw_neg1_p neg1_p vss {0.15f*wire_scale}
+Cw_neg1_n neg1_n vss {0.15f*wire_scale}
+Cw_neg2_p neg2_p vss {0.15f*wire_scale}
+Cw_neg2_n neg2_n vss {0.15f*wire_scale}
+Cw_neg3_p neg3_p vss {0.15f*wire_scale}
+Cw_neg3_n neg3_n vss {0.15f*wire_scale}
+.ends ctle_stage

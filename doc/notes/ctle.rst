@@ -1,0 +1,96 @@
+CTLE
+====
+
+Failures met while sizing ``cells/ctle_stage.sp`` and building the ``ctle``,
+``return_loss`` and ``termination_startup`` testbenches. The sizing runs were
+ngspice decks with the stage's sizes as parameters, followed by the ``ctle``
+testbench at the four corners.
+
+Stage 1 was 6 % off linear
+--------------------------
+
+Symptom: the first cut (96-fin ``nmos_slvt`` pair at gm/ID 12, Rs of 520 ohm,
+C_NC up to 15 fF) was 6.2 % below its small-signal line at 250 mV of
+differential input at tt.
+
+Cause: two parts. The input pair ran close to weak inversion, so its gm fell
+fast on the side that lost current. The cross-coupled NC pair also dropped
+into triode on the low side of a large swing, because its drain fell while its
+source followed its rising gate. With the NC pair shrunk to one fin the error
+was 4.3 %.
+
+Fix: the pair went to 64 fins (gm/ID 10) and Rs to 700 ohm, with 360 ohm
+loads to hold the gain. The error is now 3.5 % at tt and 5.1 % at ss_hot.
+
+Net output capacitance went negative
+------------------------------------
+
+Symptom: with C_NC at 1 fF differential per LSB (15 fF at code 15) the top
+code gave 7.8 dB per stage and settled at every corner, but the measured
+output capacitance per side at 1 GHz was -10 fF at stage 2 and -11 fF at
+stage 1 at ff_cold.
+
+Cause: the load that the NC pair can cancel is only about 7 fF per side (the
+next stage's gates, the drains and the wire). The stage still settled because
+gm_NC x RL is 0.63, so the denominator of eq. 3.9 stays positive for any C_NC,
+but a negative net capacitance breaks the rule that each code keeps the net
+load capacitance positive.
+
+Fix: C_NC is 0.3 fF differential per LSB (4.5 fF at code 15). The net
+capacitance is now at least 5.4 fF per side (ss_cold). The NC pair then adds
+about 1.2 dB to the two stages at the top code at tt, where the larger array
+added 4.4 dB, so the boost had to come from the Cs array (next note).
+
+Peaking fell to 10.4 dB at ff_cold
+----------------------------------
+
+Symptom: after the C_NC cut, the two stages peaked 10.4 dB at ff_cold, against
+the specification's 12 dB.
+
+Cause: the Cs array (8 fF differential per LSB) put the top-code zero near
+2.2 GHz, and at ff_cold every capacitor is 15 % smaller, so the boost at
+8 GHz was well short of its 1 + gm Rs / 2 ceiling.
+
+Fix: the Cs LSB went to 16 fF differential (240 fF at code 15, zero near
+0.95 GHz), with Rs at 700 ohm to raise the ceiling. The lowest peaking over
+the corners is now 13.1 dB (ss_hot).
+
+Data leaked through the muted stage
+-----------------------------------
+
+Symptom: with stage 1 muted and 400 mVppd of 1 GHz square wave at the pads,
+its output showed spikes of +-4.7 mV at every edge.
+
+Cause: the idle input pair still couples its gates to the outputs through
+its gate-drain capacitance.
+
+Fix: a ``pmos_lvt`` shorts the stage outputs while ``mute`` is high. With 32
+fins the spikes fell to +-1.9 mV, and with 64 fins (about 150 ohm) to
++-1.2 mV, 0.3 % of the input. The off switch adds about 2 fF per side in
+data mode, which also raises the net output capacitance.
+
+Settling limit too close to the slowest code
+--------------------------------------------
+
+Symptom: with a 500 ps settling limit, code 15 at ss_cold came in at 455 ps.
+
+Cause: the Cs zero near 1 GHz and its pole leave a slow doublet tail, which is
+normal for the top code and not a sign of instability.
+
+Fix: the step is watched to 1.5 ns and a code counts as settled when it stays
+within 2 % of its step from 750 ps after the edge. The limit still catches a
+latched NC pair through the step-gain check.
+
+Testbench traps in ngspice
+--------------------------
+
+Symptom: the first ``ctle`` runs printed empty figures for every code.
+
+Cause: ``ac lin 2 f1 f2`` returns a single point; a vector made with ``let``
+belongs to its plot and is gone once the next analysis runs; ``sum`` is not
+an ngspice function; and ``print v(a) -i(b)`` is read as a difference, which
+once looked like a 2.7 mV output offset.
+
+Fix: ``ac lin 3`` gives 1 MHz, 4 GHz and 8 GHz; values carried across
+analyses go through ``set`` variables; masked averages use ``mean``; and each
+printed quantity is its own vector.
