@@ -128,6 +128,8 @@ def clock_sources(corner, first_edge):
 
 def deck_text(corner, header, netlist, sources, first_edge, stop, outputs, saves):
     """The whole lane with bench transmitter, DC blocks, channel and pads."""
+    # release reset on a falling edge of ck_q_p, away from the edges that clock the dividers
+    release = first_edge + 1.5 * UI + CLOCK_PERIOD * round((RESET_RELEASE - first_edge - 1.5 * UI) / CLOCK_PERIOD)
     lane_ports = ("pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n rst_n code0 code1 code2 code3 mute "
                   "te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 trim_range "
                   "dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 clk_2g vdd 0")
@@ -152,7 +154,7 @@ def deck_text(corner, header, netlist, sources, first_edge, stop, outputs, saves
         "",
         "* supply, reset and controls",
         f"Vdd vdd 0 {corner.vdd}",
-        f"Vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {corner.vdd})",
+        f"Vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {corner.vdd})",
         *control_sources(corner),
         "",
         "* clocks",
