@@ -47,14 +47,20 @@ def legs(bits, start, ui=UI, amplitude=LEG_AMPLITUDE, edge_20_80=EDGE_20_80):
     return time, p, -p
 
 
-def pwl_inline(time, values, per_line=4):
-    """Return an inline PWL(...) with continuation lines for a source card."""
+def _points(time, values):
+    """Corner points as float arrays, checked for shape and rising time."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.shape != values.shape or time.ndim != 1 or time.size == 0:
         raise ValueError("tx: time and values must be equal, non-empty 1-D sequences")
     if np.any(np.diff(time) <= 0):
         raise ValueError("tx: PWL times must increase")
+    return time, values
+
+
+def pwl_inline(time, values, per_line=4):
+    """Return an inline PWL(...) with continuation lines for a source card."""
+    time, values = _points(time, values)
     pairs = [f"{t:.9e} {v:.6e}" for t, v in zip(time, values)]
     lines = [" ".join(pairs[index:index + per_line]) for index in range(0, len(pairs), per_line)]
     return "PWL(" + "\n+ ".join(lines) + ")"
@@ -62,12 +68,7 @@ def pwl_inline(time, values, per_line=4):
 
 def write_pwl(path, time, values):
     """Write two columns (time, value), as the XSPICE filesource reads them."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.shape != values.shape or time.ndim != 1 or time.size == 0:
-        raise ValueError("tx: time and values must be equal, non-empty 1-D sequences")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("tx: PWL times must increase")
+    time, values = _points(time, values)
     Path(path).write_text("".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(time, values)))
     return Path(path)
 

@@ -1,0 +1,60 @@
+Lane bench design notes
+=======================
+
+Deck run from the wrong folder
+------------------------------
+
+Symptom: the first behavioural lane run stopped at once with ngspice unable to
+open ``pulse.sp``.
+
+Cause: the bench started ngspice in the run folder but passed the deck's path
+relative to the project root.
+
+Fix: the run folder is made absolute before any deck is written, and ngspice
+gets the absolute path of its deck.
+
+Sampling instant off the eye centre
+-----------------------------------
+
+Symptom: on the behavioural lane the sampling instant sat 22 ps after the left
+crossing of the eye and 40 ps before the right one, about 9 ps early.
+
+Cause: the phase comes from the slicer-input pulse response, which passes
+through the limiting amplifier. A lone pulse is clipped differently from the
+long runs of the pattern, so the peak-distortion optimum of the pulse is not
+the centre of the real eye.
+
+Fix: none yet. The phase is taken as the middle of the span within 10 % of
+the best peak-distortion opening, which is less sensitive to the clipping than
+the peak itself, and the eye width printed by the bench shows the margin on
+each side. The peak-distortion model will take its pulses at the limiting
+amplifier's input, where the path is linear, and will set the phase.
+
+Long transistor runs
+--------------------
+
+Symptom: the first whole transistor lane at typical took 17 minutes of wall
+time for 249 bits, about 4 CPU seconds per bit, against the plan's estimate of
+one.
+
+Cause: the four clock phases, the two slicers and the 37 demux latches switch
+every 31 ps, so ngspice holds its step near 0.8 ps throughout, and each step
+evaluates about 700 BSIM-CMG devices.
+
+Fix: none needed for the typical corner. The bench's time-out in
+``signoff/angus.toml`` is 90 minutes, and the CI time of each run is recorded
+in the README.
+
+Stall at ss_hot
+---------------
+
+Symptom: the lane at ss_hot made no progress past 166 ps of its transient,
+while the same deck with doubled wire loads finished in 22 minutes.
+
+Cause: the operating point at ss_hot converged only by source stepping, and
+the trapezoidal rule then cut its step again and again at the first clock
+edges. The circuit itself was unchanged.
+
+Fix: every lane deck, pulse runs included, integrates with Gear's method
+(``.option method=gear``). The same ss_hot deck then reached 5.2 ns in four
+minutes.
