@@ -30,13 +30,13 @@ the design reviews; the others are the specification's.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane | 0 | 0 | SS_HOT_ERRORS | 0 | 0 | lane |
-| Bits compared | ≥ 127 | 136 | SS_HOT_BITS | 136 | 136 | lane |
-| Eye height at the slicer input (mVppd) | ≥ 60 | 473.5 | SS_HOT_HEIGHT | 456.1 | 512.7 | lane |
-| Eye width at the slicer input (UI) | ≥ 0.40 | 0.716 | SS_HOT_WIDTH | 0.648 | 0.789 | lane |
-| Energy per bit, clock buffers included (pJ) | ≤ 1.0 at tt | 0.242 | SS_HOT_ENERGY | 0.177 | 0.325 | lane |
-| Mean differential level at the pads (mV) | ±20, project | 2.9 | SS_HOT_PAD | 3.2 | 2.6 | lane |
-| Eye height with wire loads doubled (mVppd) | ≥ 50, stretch | | 320.4 | 457.2 | | lane |
+| PRBS7 bit errors, transistor lane | 0 | 0 | 0 | 0 | 0 | lane |
+| Bits compared | ≥ 127 | 136 | 136 | 136 | 136 | lane |
+| Eye height at the slicer input (mVppd) | ≥ 60 | 473.0 | 319.5 | 455.6 | 512.4 | lane |
+| Eye width at the slicer input (UI) | ≥ 0.40 | 0.716 | 0.701 | 0.648 | 0.789 | lane |
+| Energy per bit, clock buffers included (pJ) | ≤ 1.0 at tt | 0.2415 | 0.184 | 0.177 | 0.325 | lane |
+| Mean differential level at the pads (mV) | ±20, project | 2.9 | 3.2 | 3.2 | 2.6 | lane |
+| Eye height with wire loads doubled (mVppd) | ≥ 50, stretch | | 320.2 | 456.7 | | lane |
 | CTLE peaking at 8 GHz over DC, best code (dB) | ≥ 12 | 14.47 | 13.11 | 15.02 | 14.52 | ctle |
 | CTLE codes whose step does not settle | 0 | 0 | 0 | 0 | 0 | ctle |
 | Least net CTLE output capacitance (fF) | > 0, project | 8.34 | 6.85 | 5.42 | 8.86 | ctle |
@@ -54,7 +54,9 @@ block benches `limiting_amp` and `slicer` carry no row; their figures are in
 `doc/limiting_amp.rst` and `doc/slicer.rst`, made with `signoff sim
 signoff/angus.toml BENCH --corner CORNER`. A fuller table of every row at every
 corner is `doc/datasheet_figures.rst`, generated from the same run by
-`python3 -m angus.datasheet`.
+`python3 -m angus.datasheet`. The slicer-input eyes of that run at tt and
+ss_hot are `doc/eye_tt.png` and `doc/eye_ss_hot.png`, written by the lane bench
+in its run folder and copied.
 
 Every figure above comes from the schematic (transistors with ideal resistors
 and capacitors, junction areas and estimated wire loads), not from an extracted
@@ -85,6 +87,10 @@ figure with its row. Only a last line of `SIGNOFF PASS` means that the lane is
 signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`, the list of rows not yet met and parts not yet built, each
 with its reason. CI prints that list after every run.
+
+One fault is planted by the sign-off: `tests/faults/termination_leg.patch`
+makes each termination leg 100 Ω, the differential value, and the
+`return_loss` row must then fail.
 
 ## Lane bench
 
@@ -125,7 +131,9 @@ alignment fails the bench. It prints:
 The lane was first closed on behavioural twins of every leaf cell
 (`behavioural/`), then each cell was swapped for its transistor schematic one
 at a time, at typical, with `make swaps`. `doc/lane_swaps.rst` holds the
-figures of each step. What moved:
+figures of each step. That study ran before the lane bench moved to Gear's
+method, so its last row differs from the sign-off run in the fourth digit.
+What moved:
 
 - The termination changed nothing, because its twin is the same resistors.
 - The transistor CTLE moved the best sampling delay 21 ps later, raised the
@@ -170,7 +178,22 @@ found by reading the plan are recorded here for them:
 
 ## CI time
 
-CI_TIME_TEXT
+The whole run of `signoff run signoff/angus.toml` took 1358 s (22.6 minutes)
+on an 8-core machine, with every bench and corner running side by side, and
+ended `SIGNOFF OPEN`. The wall time of each run within it:
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | Doubled wire, ss_hot / ss_cold |
+|---|---|---|---|---|---|
+| lane (s) | 1135 | 1236 | 1174 | 1147 | 1203 / 1088 |
+| ctle (s) | 164 | 137 | 174 | 178 | |
+| demux (s) | 289 | 271 | 166 | 161 | |
+| return_loss (s) | 3 | 1 | 2 | 4 | |
+| termination_startup (s) | 4 | 3 | 3 | 4 | |
+
+The six lane runs hold about 120 of the run's CPU minutes, so a 2-core
+machine needs about an hour for the sign-off. The tests take under a minute.
+Every lane run integrates with Gear's method, because the trapezoidal rule
+stalled at ss_hot (`doc/notes/lane.rst`).
 
 ## Documents
 
