@@ -3,7 +3,6 @@
 import argparse
 import os
 import subprocess
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -255,6 +254,18 @@ def clock_delay(time, source, buffered, vdd):
     return float(np.median(delays))
 
 
+def mean_level(time, volts, start):
+    """Time average of a waveform from start to its end."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    span = time >= start
+    if time.shape != volts.shape or np.count_nonzero(span) < 2:
+        raise SystemExit("lane: no waveform to average after the settle time")
+    if not np.all(np.isfinite(volts[span])):
+        raise SystemExit("lane: the waveform to average holds a NaN")
+    return float(np.trapezoid(volts[span], time[span]) / (time[span][-1] - time[span][0]))
+
+
 def lane_saves():
     return ["v(pad_p)", "v(pad_n)", "v(xlane.sl_p)", "v(xlane.sl_n)", "v(ck_i_p)", "v(xlane.ck_even)",
             "v(clk_2g)", *[f"v(dout{index})" for index in range(8)], "i(vdd)"]
@@ -384,9 +395,7 @@ def main():
         energy_pj = None
     else:
         energy_pj = energy.energy_per_bit_pj(time, data["i(vdd)"], corner.vdd, settle, window_bits)
-    span = time >= settle
-    pads = differential(data, "v(pad_p)", "v(pad_n)")
-    pad_mean = np.trapezoid(pads[span], time[span]) / (time[span][-1] - time[span][0])
+    pad_mean = mean_level(time, differential(data, "v(pad_p)", "v(pad_n)"), settle)
     source = "behavioural blocks" if behavioural else "schematic"
     plot_eye(folder / "eye.png", time, slicer_input, sample_time, settle,
              f"Slicer-input eye, {source}, {corner.name}, {result.bits} bits")
