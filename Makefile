@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 setup: build/.setup
 build/.setup: requirements.txt
 	mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	touch $@
 
 # tests, then the whole sign-off, then the open items
@@ -29,9 +29,8 @@ signoff: setup
 
 # the transistor lane at typical, with its eye plot
 lane: setup
-	$(SIGNOFF) sim $(CONFIG) lane --corner tt
-	mkdir -p build/lane
-	cp build/signoff/angus.sim.lane/spec/lane/tt/eye.png build/lane/eye_tt.png
+	$(PYTHON) -m angus.lane --folder build/lane/tt
+	cp build/lane/tt/eye.png build/lane/eye_tt.png
 	@echo "eye plot: build/lane/eye_tt.png"
 
 # one bench at one corner: make bench BENCH=ctle CORNER=tt

@@ -77,15 +77,17 @@ First review
      - The first rank is a flip-flop at the middle of the SR window (ck_q_n
        for even, ck_q_p for odd), the streams are retimed on ck_q_n, and the
        shared dividers run from ck_q_n.
-     - The demux bench's setup and hold margins at every rank, and the PRBS
-       rows of the lane bench.
+     - The demux bench's setup and hold margins at every rank (project rows
+       ``demux_setup`` and ``demux_hold``), and the PRBS rows of the lane
+       bench.
    * - R7
      - At ff_cold with passives at 0.85 an NC array larger than the load puts
        a pole in the right half plane, while AC still shows a finite peak.
      - major
      - Every code must be stable at every corner with net load capacitance
        positive, and the ctle bench adds a step transient per code.
-     - The ctle bench's ``unstable_codes`` figure and the ``ctle_stable`` row.
+     - The ctle bench's ``unstable_codes`` figure and the ``ctle_stable`` row,
+       and its ``net_cap_ff_min`` figure with the project row ``ctle_net_cap``.
    * - R8
      - With 10 µs DC blocks and an 11.9 ns run, a PWL that starts on a one
        puts every one on the threshold.
@@ -93,7 +95,7 @@ First review
      - The source holds zero differential through the operating point and
        starts its pattern after it, in the lane and pulse runs alike.
      - The lane bench, which prints the mean differential level at the pads
-       (``lane.pad_mean_mv``).
+       (``lane.pad_mean_mv``, project row ``pad_mean``).
    * - R9
      - The stretch row, the model fault and repeated block benches add to
        about 195 CPU minutes, close to the CI limit on two cores.
@@ -124,7 +126,8 @@ Second reading
        README states with the settling time that the start-up bench measures.
        SETTLE's count alone cannot cover milliseconds at 1 GHz without a wide
        counter.
-     - The termination start-up bench (``termination_startup.settle_us``).
+     - The termination start-up bench (``termination_startup.settle_us``,
+       project row ``startup_settle``).
        The sequencer's hold rule belongs to the logic, not built yet.
    * - S2
      - The offset row judges the fine-range SAR code, while the lane runs on
@@ -142,7 +145,8 @@ Second reading
      - The even stream is retimed on ck_q_n too, and the lane bench rebuilds
        one serial stream in the stated order with one common latency.
      - The demux bench's order check (``demux.order_errors``) and the lane
-       bench's comparison, which aligns the whole serial stream at once.
+       bench's comparison, which aligns the whole serial stream at once
+       (project row ``demux_order``).
    * - S4
      - The timing of dout against clk_2g is undefined, so the logic can sample
        dout while it changes and the flow still reports positive slack.
@@ -150,5 +154,6 @@ Second reading
      - dout changes on the falling edge of clk_2g. The demux bench measures
        the minimum and maximum delay at every corner.
      - The demux bench (``demux.dout_delay_min_ps``,
-       ``demux.dout_delay_max_ps``). Their use as the flow's input delays
+       ``demux.dout_delay_max_ps``, project rows ``dout_delay_min`` and
+       ``dout_delay_max``). Their use as the flow's input delays
        belongs to the flow, not built yet.

@@ -76,7 +76,10 @@ make test    # runs the tests, then signoff run signoff/angus.toml, then prints 
 ```
 
 Both install the pinned Python packages of `requirements.txt` first. `make
-bench BENCH=ctle CORNER=ss_hot` runs one bench at one corner.
+lane` runs the lane bench by hand at typical, with the same corner header that
+`signoff` writes, and takes about 17 minutes on one core for the lane and two
+for its pulse runs. `make bench BENCH=ctle CORNER=ss_hot` runs one bench at one
+corner through `signoff sim`.
 
 ## Sign-off
 
