@@ -58,3 +58,17 @@ edges. The circuit itself was unchanged.
 Fix: every lane deck, pulse runs included, integrates with Gear's method
 (``.option method=gear``). The same ss_hot deck then reached 5.2 ns in four
 minutes.
+
+make lane stopped before the eye plot
+-------------------------------------
+
+Symptom: on a fresh clone ``make lane`` compared 136 bits with no error, wrote
+the eye plot in its run folder, and then stopped with an error before copying
+the plot.
+
+Cause: it ran the lane through ``signoff sim``, which also runs the stretch
+row's doubled-wire case and exits 1 while a row that the lane feeds (the
+model's agreement) has no value yet.
+
+Fix: ``make lane`` runs the lane bench directly at typical with the same corner
+header, and ``make bench BENCH=lane`` remains for the signoff view.
