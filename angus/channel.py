@@ -1,12 +1,13 @@
 """Board channel model"""
 
 import math
-import subprocess
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, least_squares, nnls
+
+from angus import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 LIGHT_SPEED = 299792458.0
@@ -537,32 +538,9 @@ TRAN_STEP = 0.5e-12
 UI = 62.5e-12
 
 
-def spiceinit(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
-
-
 def run_ngspice(deck_text, folder, name):
     """Run one deck in batch mode in folder and return its log."""
-    spiceinit(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    check_log(log, result.returncode, name)
-    return log
-
-
-def check_log(log, returncode, name):
-    if returncode != 0:
-        raise ChannelError(f"{name}: ngspice exited with code {returncode}")
-    for line in log.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "aborted" in lowered or "simulation interrupted" in lowered:
-            raise ChannelError(f"{name}: ngspice reported: {line.strip()}")
-    if f"{name} finished" not in log:
-        raise ChannelError(f"{name}: ngspice log ends before the analysis finished")
+    return ngspice.run_text(deck_text, folder, name, marker=f"{name} finished").log
 
 
 def read_table(path, columns):

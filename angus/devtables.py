@@ -3,16 +3,15 @@
 import csv
 import math
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from angus import ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
-MODEL_DIR = Path("/opt/pdk/asap7/models")
-OSDI_LIBRARY = MODEL_DIR / "osdi" / "bsimcmg.osdi"
 RUN_DIR = ROOT / "build" / "devtables"
 TABLE_DIR = ROOT / "tables"
 
@@ -85,7 +84,7 @@ def sweep_points(vdd):
 def header(title, corner):
     return "\n".join([
         title,
-        f".include {MODEL_DIR / 'ngspice' / corner.model}",
+        f".include {ngspice.pdk_root() / 'asap7' / 'models' / 'ngspice' / corner.model}",
         f".param vdd={corner.vdd} res_scale=1 cap_scale=1 wire_scale=1",
         f".temp {corner.temperature}",
         "",
@@ -176,38 +175,8 @@ def fo4_deck(corner, flavour):
 
 # Running ngspice
 
-FAILURE_PATTERN = re.compile(
-    r"^\s*(error|fatal)\b|aborted|timestep too small|singular matrix|no convergence|measure.*failed",
-    re.IGNORECASE | re.MULTILINE,
-)
-
-
-def check_log(log, returncode):
-    if returncode != 0:
-        raise TableError(f"ngspice exited with code {returncode}")
-    match = FAILURE_PATTERN.search(log)
-    if match:
-        line = log[log.rfind("\n", 0, match.start()) + 1:log.find("\n", match.end())]
-        raise TableError(f"ngspice reported a failure: {line.strip()}")
-    if END_MARKER not in log:
-        raise TableError("ngspice log ends before the last analysis")
-
-
 def run_ngspice(deck_text, folder, name):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI_LIBRARY}\n")
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    try:
-        check_log(log, result.returncode)
-    except TableError as error:
-        raise TableError(f"{folder / name}.sp: {error}") from None
-    return log
+    return ngspice.run_text(deck_text, folder, name, marker=END_MARKER).log
 
 
 # Parsing
@@ -427,7 +396,7 @@ def main():
                 })
                 print(f"  {corner.name} fo4 {flavour}: rise {rise * 1e12:.2f} ps, "
                       f"fall {fall * 1e12:.2f} ps", flush=True)
-    except TableError as error:
+    except (TableError, ngspice.NgspiceError) as error:
         print(f"devtables failed: {error}", file=sys.stderr)
         return 1
 

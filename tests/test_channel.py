@@ -7,7 +7,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from angus import channel
+from angus import channel, ngspice
 
 CHANNEL = channel.ROOT / "bench" / "channel.sp"
 RUNS = channel.ROOT / "build" / "test_channel"
@@ -176,14 +176,7 @@ def test_garbled_output_raises(tmp_path):
         channel.read_table(path, 8)
 
 
-def test_log_without_end_of_analysis_raises():
-    with pytest.raises(channel.ChannelError):
-        channel.check_log("Doing analysis at TEMP = 27\n", 0, "ac")
-    with pytest.raises(channel.ChannelError):
-        channel.check_log("ac simulation(s) aborted\nac finished\n", 0, "ac")
-
-
 def test_broken_deck_raises():
     deck = "broken channel deck\nV1 a 0 dc 1\nR1 a 0 {missing}\n.control\nop\necho \"op finished\"\n.endc\n.end\n"
-    with pytest.raises(channel.ChannelError):
+    with pytest.raises(ngspice.NgspiceError):
         channel.run_ngspice(deck, RUNS / "broken", "op")

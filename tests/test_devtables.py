@@ -138,25 +138,6 @@ def test_printed_values_parse_and_missing_raise():
         devtables.parse_prints("fo4_fall = failed\n", ["fo4_fall"])
 
 
-@pytest.mark.parametrize("log, returncode", [
-    (f"No. of Data Rows : 71\n{devtables.END_MARKER}\n", 1),
-    ("No. of Data Rows : 71\n", 0),
-    (f"doAnalyses: TRAN:  Timestep too small\nsimulation(s) aborted\n{devtables.END_MARKER}\n", 0),
-    (f"Error: measure  fo4_fall  :  failed!\n{devtables.END_MARKER}\n", 0),
-], ids=["exit code", "no end marker", "aborted", "measure failed"])
-def test_failed_runs_raise(log, returncode):
-    print("a failed or aborted ngspice log must raise")
-    with pytest.raises(TableError):
-        devtables.check_log(log, returncode)
-
-
-def test_clean_log_passes():
-    print("a clean log with model warnings passes")
-    log = ("Warning: Model issue on line 35 :\nunrecognized parameter (version) - ignored\n"
-           f"No. of Data Rows : 71\n{devtables.END_MARKER}\n")
-    devtables.check_log(log, 0)
-
-
 def test_missing_sweep_file_raises(tmp_path, monkeypatch):
     print("ngspice log without sweep files must raise")
     monkeypatch.setattr(devtables, "RUN_DIR", tmp_path)
