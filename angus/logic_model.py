@@ -1,0 +1,269 @@
+"""Slicer decisions for the logic bench"""
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from angus.prbs import PERIOD, prbs7
+
+CODES = 16
+TRIM_MIN = -32
+TRIM_MAX = 31
+TRIM_COUNT = TRIM_MAX - TRIM_MIN + 1
+SLICERS = ("even", "odd")
+RANGES = ("fine", "coarse")
+TOP_KEYS = ("generator", "source", "corner", "temp", "codes", "trim_v", "noise_v_rms",
+            "offset_v", "stage1_offset_v", "mute_leak")
+NOISE_BLOCK = 8192
+
+
+class CaseError(ValueError):
+    """A case file that is missing, unreadable or inconsistent."""
+
+
+@dataclass(frozen=True)
+class Edges:
+    """Error-free trim interval of one slicer at one CTLE code, in codes of one range."""
+
+    lower: int
+    upper: int
+    lower_clipped: bool
+    upper_clipped: bool
+
+    @property
+    def opening(self):
+        return self.upper - self.lower
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CaseError(f"{where}: expected a number, got {value!r}")
+    if not math.isfinite(value):
+        raise CaseError(f"{where}: not finite ({value!r})")
+    return float(value)
+
+
+def _numbers(values, length, where):
+    if not isinstance(values, list):
+        raise CaseError(f"{where}: expected a list of {length} numbers, got {type(values).__name__}")
+    if len(values) != length:
+        raise CaseError(f"{where}: expected {length} numbers, got {len(values)}")
+    return np.array([_number(value, f"{where}[{index}]") for index, value in enumerate(values)])
+
+
+def _keys(mapping, keys, where):
+    if not isinstance(mapping, dict):
+        raise CaseError(f"{where}: expected an object, got {type(mapping).__name__}")
+    missing = [key for key in keys if key not in mapping]
+    if missing:
+        raise CaseError(f"{where}: missing key(s) {', '.join(missing)}")
+
+
+def validate_case(data):
+    """Check a parsed case file and return it with its tables as numpy arrays."""
+    _keys(data, TOP_KEYS, "case")
+
+    # codes in order, each with a full period of levels
+    codes = data["codes"]
+    if not isinstance(codes, list) or len(codes) != CODES:
+        count = len(codes) if isinstance(codes, list) else type(codes).__name__
+        raise CaseError(f"case.codes: expected {CODES} entries, got {count}")
+    levels = np.zeros((CODES, PERIOD))
+    phases = np.zeros(CODES)
+    for index, entry in enumerate(codes):
+        where = f"case.codes[{index}]"
+        _keys(entry, ("code", "phase_s", "levels_v"), where)
+        if isinstance(entry["code"], bool) or entry["code"] != index:
+            raise CaseError(f"{where}: code {entry['code']!r} out of order, expected {index}")
+        phases[index] = _number(entry["phase_s"], f"{where}.phase_s")
+        levels[index] = _numbers(entry["levels_v"], PERIOD, f"{where}.levels_v")
+
+    # trim tables, strictly rising with the code
+    _keys(data["trim_v"], RANGES, "case.trim_v")
+    trims = {}
+    for name in RANGES:
+        table = _numbers(data["trim_v"][name], TRIM_COUNT, f"case.trim_v.{name}")
+        steps = np.diff(table)
+        if np.any(steps <= 0):
+            code = int(np.argmin(steps)) + TRIM_MIN
+            raise CaseError(f"case.trim_v.{name}: not monotonic between codes {code} and {code + 1}")
+        trims[name] = table
+
+    # scalars
+    noise = _number(data["noise_v_rms"], "case.noise_v_rms")
+    if noise < 0:
+        raise CaseError(f"case.noise_v_rms: negative ({noise})")
+    _keys(data["offset_v"], SLICERS, "case.offset_v")
+    offsets = {name: _number(data["offset_v"][name], f"case.offset_v.{name}") for name in SLICERS}
+    leak = _number(data["mute_leak"], "case.mute_leak")
+    if not 0 <= leak <= 1:
+        raise CaseError(f"case.mute_leak: outside 0..1 ({leak})")
+
+    checked = dict(data)
+    checked.update(levels=levels, phases=phases, trims=trims, noise=noise, offsets=offsets,
+                   stage1=_number(data["stage1_offset_v"], "case.stage1_offset_v"), leak=leak,
+                   temp=_number(data["temp"], "case.temp"))
+    return checked
+
+
+def load_case(path):
+    """Read and check a case file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CaseError(f"{path}: cannot read ({error})") from error
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise CaseError(f"{path}: not JSON ({error})") from error
+    return validate_case(data)
+
+
+def to_json(case):
+    """Return a checked case as plain JSON data, for a derived case file."""
+    data = {key: case[key] for key in TOP_KEYS if key not in ("codes", "trim_v")}
+    data["codes"] = [{"code": code, "phase_s": float(case["phases"][code]),
+                      "levels_v": [float(value) for value in case["levels"][code]]}
+                     for code in range(CODES)]
+    data["trim_v"] = {name: [float(value) for value in case["trims"][name]] for name in RANGES}
+    data["noise_v_rms"] = float(case["noise"])
+    data["offset_v"] = {name: float(case["offsets"][name]) for name in SLICERS}
+    data["stage1_offset_v"] = float(case["stage1"])
+    data["mute_leak"] = float(case["leak"])
+    return data
+
+
+class LogicModel:
+    """Slicer decisions of the periodic PRBS7 stream under the logic's controls."""
+
+    def __init__(self, case, seed):
+        if not isinstance(case, dict) or "levels" not in case:
+            case = validate_case(case)
+        self.case = case
+        self.bits = prbs7(PERIOD).astype(bool)
+        self.levels = case["levels"]
+        self.trims = case["trims"]
+        self.offsets = np.array([case["offsets"][name] for name in SLICERS])
+        self.stage1 = case["stage1"]
+        self.leak = case["leak"]
+        self.noise = case["noise"]
+        self.rng = np.random.default_rng(seed)
+        self._draws = np.zeros(0)
+        self._used = 0
+
+    @classmethod
+    def from_file(cls, path, seed):
+        return cls(load_case(path), seed)
+
+    def _noise(self, count):
+        if self._used + count > len(self._draws):
+            self._draws = self.rng.normal(0.0, 1.0, max(NOISE_BLOCK, count))
+            self._used = 0
+        draw = self._draws[self._used:self._used + count]
+        self._used += count
+        return self.noise * draw
+
+    def volts(self, first, count, ctle_code, trim_even, trim_odd, trim_range, mute):
+        """Noiseless slicer-input voltage of bits first .. first + count - 1."""
+        if not 0 <= ctle_code < CODES:
+            raise ValueError(f"ctle_code {ctle_code} outside 0..{CODES - 1}")
+        for trim in (trim_even, trim_odd):
+            if not TRIM_MIN <= trim <= TRIM_MAX:
+                raise ValueError(f"trim {trim} outside {TRIM_MIN}..{TRIM_MAX}")
+        index = np.arange(first, first + count)
+        slicer = index % 2
+        table = self.trims["coarse" if trim_range else "fine"]
+        trim_v = np.where(slicer == 0, table[trim_even - TRIM_MIN], table[trim_odd - TRIM_MIN])
+        gain = self.leak if mute else 1.0
+        stage1 = 0.0 if mute else self.stage1
+        return gain * self.levels[ctle_code][index % PERIOD] + self.offsets[slicer] + stage1 + trim_v
+
+    def decide(self, first, count, ctle_code, trim_even, trim_odd, trim_range, mute):
+        """Decisions (True for one) of bits first .. first + count - 1, with noise."""
+        volts = self.volts(first, count, ctle_code, trim_even, trim_odd, trim_range, mute)
+        return volts + self._noise(count) > 0
+
+    def sent(self, first, count):
+        """Transmitted bits first .. first + count - 1."""
+        return self.bits[np.arange(first, first + count) % PERIOD]
+
+    # ratings from the case data, without noise unless a margin stands for it
+
+    def _extremes(self, code, slicer):
+        offset = self.offsets[SLICERS.index(slicer)] + self.stage1
+        levels = self.levels[code] + offset
+        return levels[self.bits].min(), levels[~self.bits].max()
+
+    def edges(self, code, slicer, margin_v=0.0, trim_range="coarse"):
+        """Error-free trims of one slicer at one code with mute low, or None.
+
+        A trim counts as error-free when every one lands above margin_v and every zero below
+        -margin_v. A negative margin gives the widest interval that noise could still let pass.
+        """
+        lowest_one, highest_zero = self._extremes(code, slicer)
+        table = self.trims[trim_range]
+        good = (lowest_one + table > margin_v) & (highest_zero + table < -margin_v)
+        if not good.any():
+            return None
+        codes = np.flatnonzero(good) + TRIM_MIN
+        return Edges(int(codes[0]), int(codes[-1]), bool(codes[0] == TRIM_MIN), bool(codes[-1] == TRIM_MAX))
+
+    def opening(self, code, margin_v=0.0, start=None):
+        """Opening of a code in coarse codes, the smaller of the two slicers'.
+
+        start maps each slicer to the trims from which the checker may lock. With it, a code
+        whose interval holds none of them scores zero, as a code that never locks.
+        """
+        widths = []
+        for slicer in SLICERS:
+            found = self.edges(code, slicer, margin_v)
+            if found is None:
+                return 0
+            if start is not None and not any(found.lower <= trim <= found.upper for trim in start[slicer]):
+                return 0
+            widths.append(found.opening)
+        return min(widths)
+
+    def eye_centre_trim_v(self, code, slicer):
+        """Trim voltage that centres the eye of one slicer at one code, mute low."""
+        lowest_one, highest_zero = self._extremes(code, slicer)
+        return -(lowest_one + highest_zero) / 2
+
+    def calibration_trim(self, slicer):
+        """Fine trim code that cancels the offset seen while muted."""
+        table = self.trims["fine"]
+        offset = self.offsets[SLICERS.index(slicer)]
+        return int(np.argmin(np.abs(table + offset))) + TRIM_MIN
+
+
+def apply_trim(edges):
+    """Fine trim that APPLY derives from coarse edges, saturated to the range."""
+    return int(min(TRIM_MAX, max(TRIM_MIN, 2 * (edges.upper + edges.lower))))
+
+
+def tie_choices(openings):
+    """Codes that the tie rule may choose: the middle of each longest run of equal best codes.
+
+    A run of even length has two middle codes, and either is accepted.
+    """
+    best = max(openings)
+    if best <= 0:
+        return set()
+    runs = []
+    start = None
+    for code, value in enumerate(list(openings) + [None]):
+        if value == best and start is None:
+            start = code
+        elif value != best and start is not None:
+            runs.append((start, code - 1))
+            start = None
+    longest = max(last - first for first, last in runs)
+    choices = set()
+    for first, last in runs:
+        if last - first == longest:
+            choices.update({(first + last) // 2, (first + last + 1) // 2})
+    return choices

@@ -1,0 +1,327 @@
+"""Logic bench: the lane logic in Icarus against the slicer model"""
+
+import argparse
+import copy
+import json
+import os
+import resource
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from angus.logic_model import (CODES, SLICERS, CaseError, LogicModel, load_case, to_json)
+from angus.prbs import PERIOD, prbs7
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+TESTS = ROOT / "tests" / "logic"
+TOP = "lane_logic"
+TEST_MODULE = "lane_cases"
+DEFAULT_CASE = ROOT / "tests" / "cases" / "logic_tt.json"
+NOISE_Q = 4.5
+CLOSING_Q = 8.0
+STAGE1_OFFSET_V = 0.040
+ODD_OFFSET_V = 0.150
+TIE_RUN = list(range(6, 11))
+TIE_OTHERS_SCALE = 0.7
+CLIP_EXCESS = 1.15
+
+
+class LogicBenchError(RuntimeError):
+    """A build or a simulation that did not run to its end."""
+
+
+# derived case data
+
+def closed_levels(levels):
+    """Levels with a heavily closed eye at the code's own amplitude."""
+    amplitude = float(np.max(np.abs(levels))) or 0.2
+    symbols = np.where(prbs7(PERIOD).astype(bool), 1.0, -1.0)
+    return amplitude * (0.3 * symbols + 0.5 * np.roll(symbols, 1) + 0.2 * np.roll(symbols, 2))
+
+
+def _close(case, codes):
+    model = LogicModel(case, 0)
+    margin = CLOSING_Q * case["noise"]
+    for code in codes:
+        if any(model.edges(code, slicer, -margin) is not None for slicer in SLICERS):
+            case["levels"][code] = closed_levels(case["levels"][code])
+    model = LogicModel(case, 0)
+    still = [code for code in codes if any(model.edges(code, slicer, -margin) for slicer in SLICERS)]
+    if still:
+        raise CaseError(f"codes {still} could not be closed")
+    return case
+
+
+def best_code(case):
+    model = LogicModel(case, 0)
+    openings = [model.opening(code) for code in range(CODES)]
+    if max(openings) <= 0:
+        raise CaseError("the loaded case has no open code")
+    return int(np.argmax(openings)), openings
+
+
+def derive_normal(case):
+    return case
+
+
+def derive_cal_fail(case):
+    reach = float(np.max(np.abs(case["trims"]["fine"])))
+    case["offsets"]["odd"] = max(ODD_OFFSET_V, 1.5 * reach)
+    return case
+
+
+def derive_closed_low(case):
+    return _close(case, range(0, 6))
+
+
+def derive_clipped(case):
+    # scale every code so that the best code's eye overreaches both coarse rails
+    code, _ = best_code(case)
+    model = LogicModel(case, 0)
+    margin = NOISE_Q * case["noise"]
+    coarse = case["trims"]["coarse"]
+    scale = 1.0
+    for slicer in SLICERS:
+        offset = case["offsets"][slicer] + case["stage1"]
+        levels = case["levels"][code]
+        lowest_one = levels[model.bits].min()
+        highest_zero = levels[~model.bits].max()
+        scale = max(scale, (margin - offset - coarse[0]) / lowest_one, (-margin - offset - coarse[-1]) / highest_zero)
+    case["levels"] = case["levels"] * scale * CLIP_EXCESS
+    model = LogicModel(case, 0)
+    for slicer in SLICERS:
+        edges = model.edges(code, slicer, margin)
+        if edges is None or not (edges.lower_clipped and edges.upper_clipped):
+            raise CaseError(f"scaling by {scale:.2f} did not clip both edges of {slicer}")
+    return case
+
+
+def derive_ties(case):
+    # five equal best codes, every other code narrower, and no noise so that they measure alike
+    code, _ = best_code(case)
+    best = case["levels"][code].copy()
+    case["levels"] = case["levels"] * TIE_OTHERS_SCALE
+    for tied in TIE_RUN:
+        case["levels"][tied] = best
+    case["noise"] = 0.0
+    _, openings = best_code(case)
+    others = [openings[other] for other in range(CODES) if other not in TIE_RUN]
+    if max(others) >= openings[TIE_RUN[0]]:
+        raise CaseError(f"codes outside {TIE_RUN} reach the tied opening: {openings}")
+    return case
+
+
+def derive_all_closed(case):
+    return _close(case, range(CODES))
+
+
+def derive_stage1(case):
+    case["stage1"] = STAGE1_OFFSET_V
+    return case
+
+
+@dataclass(frozen=True)
+class Case:
+    letter: str
+    name: str
+    title: str
+    seed: int
+    derive: object
+    expect: dict = field(default_factory=dict)
+
+
+CASES = (
+    Case("a", "normal", "normal bring-up", 1, derive_normal,
+         {"scenario": "bring_up", "end": "READY"}),
+    Case("b", "odd_offset", "odd slicer offset beyond the fine range", 2, derive_cal_fail,
+         {"scenario": "bring_up", "end": "FAIL", "cause": 2, "odd_cal": -32}),
+    Case("c", "closed_low", "closed codes 0 to 5", 3, derive_closed_low,
+         {"scenario": "bring_up", "end": "READY", "closed": list(range(0, 6))}),
+    Case("d", "clipped", "eye taller than the coarse range", 4, derive_clipped,
+         {"scenario": "bring_up", "end": "READY", "clipped": True}),
+    Case("e", "ties", "equal openings on codes 6 to 10", 5, derive_ties,
+         {"scenario": "bring_up", "end": "READY", "code": 8, "equal": TIE_RUN}),
+    Case("f", "all_closed", "every code closed", 6, derive_all_closed,
+         {"scenario": "bring_up", "end": "FAIL", "cause": 7, "all_closed": True}),
+    Case("g", "stage1", "40 mV stage-1 offset", 7, derive_stage1,
+         {"scenario": "bring_up", "end": "READY", "centre": 2}),
+    Case("h", "reset_search", "reset during SEARCH", 8, derive_normal,
+         {"scenario": "reset_search", "end": "READY", "reset_at_code": 6, "reset_periods": 8}),
+    Case("i", "cal_timeout", "CAL time-out", 9, derive_normal,
+         {"scenario": "cal_timeout", "end": "FAIL", "cause": 4, "timeout_cal": 48}),
+)
+
+
+def write_case(base, case, path, source):
+    derived = case.derive(copy.deepcopy(base))
+    data = to_json(derived)
+    data["generator"] = f"python3 -m angus.logicbench (case {case.letter}, {case.title}) from {source}"
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return path
+
+
+# build and run
+
+def _paths():
+    for entry in (str(TESTS), str(ROOT)):
+        if entry not in sys.path:
+            sys.path.insert(0, entry)
+
+
+def sources():
+    files = sorted(RTL.glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name))
+    if not (RTL / f"{TOP}.sv").exists():
+        raise LogicBenchError(f"{RTL / (TOP + '.sv')} is missing")
+    return files
+
+
+def build(folder):
+    """Compile the RTL for Icarus in folder/sim_build and return the runner."""
+    from cocotb_tools.runner import get_runner
+
+    _paths()
+    runner = get_runner("icarus")
+    log = Path(folder) / "build.log"
+    try:
+        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=Path(folder) / "sim_build",
+                     timescale=("1ps", "1ps"), always=True, log_file=log)
+    except (SystemExit, OSError, ValueError, RuntimeError, subprocess.CalledProcessError) as error:
+        text = log.read_text()[-2000:] if log.exists() else ""
+        raise LogicBenchError(f"Icarus build failed ({error}): {text}") from error
+    return runner
+
+
+def run_case(runner, case_file, folder, name, seed, expect):
+    """Run one case in its own folder and return its result dict."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    result_path = folder / "result.json"
+    if result_path.exists():
+        result_path.unlink()
+    environment = {"LOGIC_CASE": name, "LOGIC_CASE_FILE": str(Path(case_file).resolve()),
+                   "LOGIC_SEED": str(seed), "LOGIC_EXPECT": json.dumps(expect),
+                   "LOGIC_RESULT": str(result_path.resolve()), "COCOTB_ANSI_OUTPUT": "0"}
+    _paths()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, test_dir=folder, extra_env=environment,
+                    results_xml=str((folder / "results.xml").resolve()), log_file=folder / "sim.log")
+    except SystemExit as error:
+        raise LogicBenchError(f"case {name}: simulator exited with {error.code}, see {folder / 'sim.log'}") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if not result_path.exists():
+        raise LogicBenchError(f"case {name}: the simulation wrote no result, see {folder / 'sim.log'}")
+    result = json.loads(result_path.read_text())
+
+    # a test that cocotb failed, or a scenario cut short, is a failed check
+    from cocotb_tools.check_results import get_results
+    tests, failed = get_results(folder / "results.xml")
+    if tests != 1 or failed:
+        result["checks"].append({"name": "cocotb test passed", "ok": False,
+                                 "detail": f"{failed} of {tests} failed, see {folder / 'sim.log'}"})
+    if not result.get("completed"):
+        result["checks"].append({"name": "scenario ran to its end", "ok": False,
+                                 "detail": f"stopped at {result.get('sim_time_s', 0) * 1e9:.1f} ns"})
+    result["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    result["failures"] = sum(not item["ok"] for item in result["checks"])
+    return result
+
+
+def bring_up(case_path, folder, seed=1):
+    """Normal bring-up on a case file; returns codes, openings, training time and trace."""
+    case_path = Path(case_path)
+    load_case(case_path)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runner = build(folder)
+    result = run_case(runner, case_path, folder / "bring_up", "bring_up", seed, CASES[0].expect)
+    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["cpu_s"] = (ended.ru_utime - started.ru_utime) + (ended.ru_stime - started.ru_stime)
+    if "train_cycles" not in result:
+        result["train_cycles"] = result.get("bench_train_cycles")
+    return result
+
+
+def summary(result):
+    if result.get("state") == "READY":
+        return (f"READY on code {result['ctle_code']}, trims {result['trim_even']}/{result['trim_odd']}, "
+                f"{result.get('bench_train_cycles', '?')} cycles")
+    if result.get("state") == "FAIL":
+        return f"FAIL cause {result['cause']}"
+    return f"ended in {result.get('state')}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="lane logic bench with the slicer model in the loop")
+    parser.add_argument("--case", default=str(DEFAULT_CASE), help="case file written by the model bench")
+    parser.add_argument("--only", default="", help="letters of the cases to run, for example 'ae'")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic"))
+    arguments = parser.parse_args(argv)
+    started = time.time()
+
+    folder = Path(arguments.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"logic bench: case file {arguments.case}, folder {folder}", flush=True)
+    try:
+        base = load_case(arguments.case)
+    except CaseError as error:
+        print(f"logic bench: cannot read the case file: {error}", flush=True)
+        return 2
+
+    print("building lane_logic for Icarus", flush=True)
+    try:
+        runner = build(folder)
+    except LogicBenchError as error:
+        print(f"logic bench: {error}", flush=True)
+        return 2
+
+    cases = [case for case in CASES if not arguments.only or case.letter in arguments.only]
+    failures = 0
+    crashed = False
+    cpu = 0.0
+    table = []
+    for case in cases:
+        case_folder = folder / f"{case.letter}_{case.name}"
+        case_folder.mkdir(parents=True, exist_ok=True)
+        print(f"case {case.letter} ({case.title}): running", flush=True)
+        begun = time.time()
+        try:
+            case_file = write_case(base, case, case_folder / "case.json", arguments.case)
+            result = run_case(runner, case_file, case_folder, case.name, case.seed, case.expect)
+        except (CaseError, LogicBenchError) as error:
+            crashed = crashed or isinstance(error, LogicBenchError)
+            failures += 1
+            print(f"case {case.letter} ({case.title}): MISS, did not run: {error}", flush=True)
+            table.append({"case": case.letter, "title": case.title, "result": "did not run", "checks": 0,
+                          "failed": 1})
+            continue
+        cpu += result["cpu_s"]
+        failed = [item for item in result["checks"] if not item["ok"]]
+        failures += len(failed)
+        seconds = time.time() - begun
+        if failed:
+            reasons = "; ".join(f"{item['name']} ({item['detail']})" for item in failed)
+            print(f"case {case.letter} ({case.title}): MISS, {len(failed)} of {len(result['checks'])} checks "
+                  f"failed, {summary(result)}: {reasons}", flush=True)
+        else:
+            print(f"case {case.letter} ({case.title}): pass, {len(result['checks'])} checks, {summary(result)}, "
+                  f"{seconds:.1f} s", flush=True)
+        table.append({"case": case.letter, "title": case.title, "result": summary(result),
+                      "checks": len(result["checks"]), "failed": len(failed)})
+
+    (folder / "summary.json").write_text(json.dumps({"case_file": str(arguments.case), "cases": table,
+                                                     "failures": failures, "cpu_s": cpu}, indent=1) + "\n")
+    print(f"logic bench took {time.time() - started:.0f} s, {cpu:.0f} CPU s in the simulations", flush=True)
+    print(f"cases = {len(cases)}")
+    print(f"failures = {failures}")
+    return 1 if crashed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,274 @@
+Lane logic
+==========
+
+The lane logic trains the analog lane and then watches it. It takes the
+demux's eight bits at 2 GHz, builds a 16-bit word on a 1 GHz clock, checks
+the word against PRBS7, and drives the CTLE code, the two slicer trims, the
+trim range and the stage-1 mute as static levels. A small register port gives
+you the state, the trained codes and every figure that training measured.
+The top is ``rtl/lane_logic.sv`` (module ``lane_logic``), and each block is
+one module in its own file under ``rtl/``:
+
+===============  ===================================================================
+Module           Function
+===============  ===================================================================
+rx_deser         Captures dout on clk_2g, divides clk_2g by two into clk_1g, and
+                 builds the word. It also releases the reset of every later flop.
+prbs7_gen        Free-running PRBS7 word for a loopback transmitter.
+prbs7_check      Self-seeding PRBS7 checker with an error count for each slicer.
+offset_cal       SAR calibration of both trims with stage 1 muted.
+ctle_search      Scores every CTLE code by the error-free trim range of each slicer.
+sequencer        States, time-outs, fail causes, the APPLY step and the analog controls.
+regs             Register port.
+===============  ===================================================================
+
+``rtl/lane_pkg.sv`` holds the widths, state and cause codes, register
+addresses and reset values that the modules share. Every counter that a
+register sets is as wide as the register (16 bits).
+
+Ports
+-----
+
+===========  =========  =====  =============================================================
+Port         Direction  Width  Description
+===========  =========  =====  =============================================================
+clk_2g       input      1      2 GHz clock from the demux. dout changes on its falling edge.
+rst_n        input      1      Asynchronous reset, active low.
+dout         input      8      dout[3:0] even bits, dout[7:4] odd bits, oldest first.
+clk_1g       output     1      Word clock, clk_2g divided by two.
+word         output     16     Received word, bit 0 oldest. Even bits are 0, 2, ... 14.
+prbs_word    output     16     PRBS7 for a loopback transmitter, bit 0 first.
+ctle_code    output     4      CTLE code.
+trim_even    output     6      Even slicer trim, two's complement.
+trim_odd     output     6      Odd slicer trim, two's complement.
+trim_range   output     1      High selects the coarse trim range.
+mute         output     1      High mutes CTLE stage 1.
+ready        output     1      The sequencer is in READY.
+fail         output     1      The sequencer is in FAIL.
+psel         input      1      Register port select.
+penable      input      1      Register port access phase.
+pwrite       input      1      High for a write.
+paddr        input      8      Register address.
+pwdata       input      16     Write data.
+prdata       output     16     Read data.
+pready       output     1      Always high.
+===========  =========  =====  =============================================================
+
+Clocks and reset
+----------------
+
+rx_deser samples dout on the rising edge of clk_2g, half a period after the
+demux changes it. The serial order of one byte is e0 o0 e1 o1 e2 o2 e3 o3,
+and two bytes make a word, the older in word[7:0] and the newer in
+word[15:8]. The byte pair closes as clk_1g falls and is retimed into the
+clk_1g domain as it rises, so the pair is steady for half a word before it is
+sampled. Everything apart from the capture and the divider runs on the rising
+edge of clk_1g.
+
+Every flip-flop resets asynchronously. rst_n clears a two-stage synchroniser
+on clk_2g at once, and its output clears all the other flip-flops at once as
+well, so every output is known as soon as rst_n is low. Release is taken up on
+the second rising edge of clk_2g, and clk_1g rises one clk_2g period later.
+In the lane, clk_2g stops while rst_n is low, because rst_n also resets the
+demux dividers.
+
+All controls leave the logic as levels. The codes are multiplexed from
+registers, so they change just after a clk_1g edge and hold until the next
+change.
+
+Register port
+-------------
+
+The port follows the APB protocol without wait states. Drive psel with paddr,
+pwrite and pwdata for one cycle, then raise penable for one more. A write
+takes effect on the rising edge of clk_1g that ends the access phase. prdata
+follows paddr at all times (it does not wait for psel), so you can sample it
+anywhere in the access phase. Unused addresses read zero.
+
+=======  ===============  ======  ===========================================================  =========
+Address  Name             Access  Fields                                                       Reset
+=======  ===============  ======  ===========================================================  =========
+0x00     CONTROL          rw      [0] restart, reads 0; [1] hold: stay in RESET while set;      0
+                                  [2] override: drive the OVERRIDE codes
+0x01     STATUS           ro      [2:0] state; [6:4] cause; [8] checker locked; [9] best        0
+                                  code has a clipped edge
+0x02     CODES            ro      [3:0] ctle_code; [9:4] trim_even; [15:10] trim_odd, as        0
+                                  driven on the ports
+0x03     CAL_RESULT       ro      [5:0] even fine SAR code; [11:6] odd fine SAR code            0
+0x04     OVERRIDE         rw      [3:0] ctle_code; [9:4] trim_even; [15:10] trim_odd            0
+0x05     OVERRIDE_MODE    rw      [0] trim_range; [1] mute                                      0
+0x06     SETTLE           rw      Settle count in clk_1g cycles                                 256
+0x07     TIMEOUT_CAL      rw      Longest CAL, in cycles                                        2048
+0x08     TIMEOUT_SEARCH   rw      Longest SEARCH, in cycles                                     16384
+0x09     TIMEOUT_APPLY    rw      Longest APPLY, in cycles                                      1024
+0x0A     ERRORS_EVEN      ro      Even-bit errors since the checker locked, saturating.         0
+                                  A write to 0x0A or 0x0B clears both counts.
+0x0B     ERRORS_ODD       ro      Odd-bit errors, as ERRORS_EVEN                                0
+0x0C     TRAIN_CYCLES     ro      clk_1g cycles from reset release or restart to READY or       0
+                                  FAIL, saturating
+0x10+c   OPENING[c]       ro      Code c = 0 to 15: [6:0] opening in coarse codes, the          0
+                                  smaller of the two slicers and 0 if the code did not lock;
+                                  [7] an edge clipped; [8] locked
+0x20     EDGES_EVEN       ro      At the chosen code: [5:0] lower edge; [11:6] upper edge;      0
+                                  [12] lower clipped; [13] upper clipped
+0x21     EDGES_ODD        ro      As EDGES_EVEN, for the odd slicer                             0
+=======  ===============  ======  ===========================================================  =========
+
+Writing 1 to CONTROL[0] restarts training from RESET on the same edge, and
+the other CONTROL bits take the written values at the same time. Hold only
+keeps the sequencer from leaving RESET, so to park it you write restart and
+hold together. Override replaces the five driven controls with OVERRIDE and
+OVERRIDE_MODE but leaves the sequencer running, so set hold as well if the
+sequencer must stay idle. CODES always shows what the ports drive.
+
+States and fail causes
+----------------------
+
+=====  ======  ===========================================================================
+Value  State   Controls driven
+=====  ======  ===========================================================================
+0      RESET   Code 0, trims 0, fine range, muted
+1      SETTLE  As RESET, for SETTLE cycles
+2      CAL     Code 0, fine range, muted, trims from the SAR
+3      SEARCH  Each code in turn, coarse range, unmuted, trims from the search
+4      APPLY   Chosen code, fine range, unmuted, trims at the centre of the measured edges
+5      READY   As APPLY
+6      FAIL    As RESET
+=====  ======  ===========================================================================
+
+=====  ==============================================================
+Cause  Meaning
+=====  ==============================================================
+0      None
+1      Calibration of the even slicer failed
+2      Calibration of the odd slicer failed
+3      Calibration of both slicers failed
+4      CAL time-out
+5      SEARCH time-out
+6      APPLY time-out
+7      Every code scored zero
+=====  ==============================================================
+
+READY and FAIL have no time-out, and only a restart or a reset leaves them.
+The cause is cleared in RESET.
+
+Bring-up
+--------
+
+Hold rst_n low for 5 ms after power-up whenever the link has discharged
+100 nF DC blocks. The pad common mode charges through the termination's vcm
+divider and settles in 3.5 ms at tt and 4.0 ms at ss (termination start-up
+bench), and training that starts before then finds the input pair off and
+ends in FAIL on a good link. The logic itself cannot wait that long, because
+the registers are reset with the rest and the SETTLE count reaches at most
+65,535 cycles (65.5 µs). SETTLE covers the settling of the analog blocks
+after reset is released, 256 cycles by default. If your board has larger
+blocks, lengthen the reset hold in proportion.
+
+After release the sequencer leaves RESET on the first clk_1g edge, waits
+SETTLE cycles, and trains without further help. Poll STATUS, or watch ready
+and fail.
+
+Training
+--------
+
+CAL mutes CTLE stage 1, selects the fine range and code 0, and runs a 6-step
+SAR on both trims in parallel. Each step sets its trial code, waits 8 cycles,
+and counts the ones among 64 decisions of each slicer (8 words of 8 bits).
+More than 32 ones means that the trim is too high, so the trial bit is
+cleared. A result at the top rail (+31) fails, because the majority there is
+still zero. A result at the bottom rail (−32) is measured once more, and fails
+if the majority there is still one. Calibration takes 99 cycles, or 16 more
+when a slicer ends at −32.
+
+SEARCH unmutes stage 1, selects the coarse range and visits codes 0 to 15. At
+each code both trims start at the calibrated centre, the fine code divided by
+4 and rounded half up. After 32 cycles the checker is given at most 64 words
+to lock, and a code that does not lock scores zero. Otherwise the upper and
+the lower error-free trim of each slicer are bisected with 6 probes each,
+both slicers probing at once. A probe waits 4 cycles and counts 16 words,
+and it is error-free only if no bit of its own slicer is wrong. An edge found
+at a rail (+31 or −32) is marked clipped. The opening of a slicer is its
+upper edge less its lower edge in coarse codes, and the opening of a code is
+the smaller of the two. Of equal best openings, the middle code of the
+longest run of consecutive codes at that opening wins. For a run of even
+length the lower middle code is taken, and of two runs of equal length the
+first. If every code scores zero, FAIL is entered with cause 7.
+
+APPLY drives the chosen code in the fine range and sets each trim to
+2 × (upper + lower) of that slicer's edges, the midpoint in fine codes,
+saturated at the rails. This centres the slicer in the eye and so cancels
+every offset of the path, stage 1 included. After 32 cycles the checker
+relocks, and 64 error-free words in a row enter READY.
+
+The checker seeds its seven-bit history from a received word and compares
+the next words with the prediction. A mismatch reseeds it, and 16 clean words
+in a row after the seed lock it. A zero history never counts as clean, because
+an all-zero stream also obeys the recurrence. Once locked it runs on its own
+prediction, so each wrong bit is counted once, against the slicer that
+decided it. ERRORS_EVEN and ERRORS_ODD restart from zero at each lock and go
+on counting in READY.
+
+========================  ====================================
+Step                      clk_1g cycles
+========================  ====================================
+RESET                     1
+SETTLE                    SETTLE (256)
+CAL                       99
+SEARCH, code that locks   291, on a clean input
+SEARCH, closed code       97
+SEARCH, entry and exit    3
+APPLY                     114, on a clean input
+========================  ====================================
+
+With every code locking on a clean input, TRAIN_CYCLES reads 5,129 (5.1 µs),
+and each closed code takes 194 cycles off that.
+
+Synthesis
+---------
+
+``make synth`` reads ``rtl/`` with read_slang, runs ``synth -top
+lane_logic``, maps the flip-flops and the logic to the ASAP7 RVT standard
+cells at TT (Liberty of the flow platform under
+``$FLOW_HOME/platforms/asap7/lib/NLDM``) and writes
+``build/synth/lane_logic.v`` and ``build/synth/stat.txt``. It fails if a latch
+is inferred, if the design has a combinational loop (the form that an
+incomplete ``always_comb`` takes in read_slang), or if a latch cell reaches
+the netlist. ``make lint`` runs ``verilator --lint-only -Wall`` on the top and
+fails on any warning.
+
+=====================================  ==============
+Figure (``make synth``)                Value
+=====================================  ==============
+Cells                                  4,426
+Area                                   735.97 µm²
+Flip-flops (DFFASRHQNx1)               931
+Flip-flop area                         352.92 µm²
+Latches                                0
+=====================================  ==============
+
+More than half of the flip-flops hold the search results: 16 openings and
+the four edges of each code, which APPLY and the EDGES registers need. No
+timing figure comes from this step, which is the place and route flow's job.
+
+Tests
+-----
+
+=======================================  ======================================================
+Command                                  What it checks
+=======================================  ======================================================
+``python3 -m angus.resettest``           Every output bit of lane_logic (70 bits, prdata at
+                                         all 256 addresses) for x or z at 13 points after reset
+                                         is asserted and released; prints ``unknown_outputs``
+``pytest tests/test_resettest.py``       That the reset test counts unknown bits of a stand-in
+                                         with known faults, and fails on a missing iverilog,
+                                         a failed compile or simulation, or a garbled report
+``pytest tests/test_rtl.py``             prbs7_gen against ``angus.prbs.prbs7``, lock after
+                                         16 clean words, one count per flipped bit on its own
+                                         slicer, no lock on constant streams, and
+                                         ``make synth`` and ``make lint`` with their failures
+=======================================  ======================================================
+
+The reset test works in ``$SIGNOFF_DIR`` when it is set, and in
+``build/reset`` otherwise. On the present RTL it reports
+``unknown_outputs = 0``.

@@ -1,0 +1,86 @@
+Lane logic
+==========
+
+Failures met while building ``rtl/``, its reset test and its synthesis.
+
+An all-zero stream would have locked the checker
+------------------------------------------------
+
+Symptom: while the checker's unit test was written, a stream of zeros was
+worked through by hand, and it passed every comparison.
+
+Cause: the zero history predicts zeros under b[k] = b[k-6] xor b[k-7], so a
+slicer stuck low (a muted or dead input) would have locked the checker and
+scored a closed code as error-free.
+
+Fix: a word only counts as clean when the history is not zero. Once locked,
+the checker runs on its own prediction, which never reaches zero. The unit
+test feeds 60 words of zeros and 60 of ones and asserts that neither locks.
+
+The checker instance could not be named checker
+------------------------------------------------
+
+Symptom: Verilator stopped with a syntax error at the checker's instance in
+the top.
+
+Cause: ``checker`` is a SystemVerilog keyword.
+
+Fix: the instance is named ``check``.
+
+Icarus refused a bit of a variably indexed packed array
+-------------------------------------------------------
+
+Symptom: ``iverilog -g2012`` stopped with "Array index expressions must be
+constant here" at ``openings[best_code][OPENING_WIDTH]``, and printed
+"constant selects in always_* processes are not fully supported" for the
+OPENING page decode in the read multiplexer.
+
+Cause: Icarus cannot take a constant bit select after a variable index in a
+continuous assignment, and handles constant part selects of paddr inside
+``always_comb`` only partly.
+
+Fix: the entry is first assigned to a signal of its own, and the page and
+index of paddr are continuous assignments outside the ``always_comb``.
+
+An incomplete always_comb gave a loop, not a latch
+--------------------------------------------------
+
+Symptom: a test module with ``if (enable) q = d;`` inside ``always_comb``
+synthesised without any latch cell, and only a "found logic loop" warning
+appeared in the log.
+
+Cause: read_slang builds such a block as a multiplexer that feeds its own
+output back, where ``always @*`` gives a ``$dlatch``.
+
+Fix: ``make synth`` runs ``check -assert`` after ``synth``, which fails on the
+loop, as well as selecting for latch cells before mapping and looking for
+latch cells in the mapped statistics. Both forms are tests.
+
+The check after mapping saw every cell output as undriven
+---------------------------------------------------------
+
+Symptom: ``check -assert`` after ``abc`` reported 69 problems, all "used but
+has no driver" on wires driven by ASAP7 cells.
+
+Cause: the Liberty cells are not loaded as modules, so the check does not know
+their output pins.
+
+Fix: the check runs once, before mapping. After mapping, the statistics are
+searched for latch cells.
+
+A delayed PRBS passes the checker (left as it is)
+-------------------------------------------------
+
+Observation: with a synthetic case file whose first post-cursor at code 0
+was larger than its main cursor, the slicers returned the previous bit at
+every decision. The checker locked on that stream and the search scored the
+code with an opening of one coarse code, where the slicer model, which
+compares each decision with its own transmitted bit, expected zero.
+
+Cause: a one-bit delay of PRBS7 is PRBS7 at another phase, and a
+self-seeding checker has no word alignment to tell them apart.
+
+Not changed: the search works as specified. A real code would need a first
+post-cursor larger than the main cursor plus every other cursor, and the
+model's best phase, which maximises the inner eye, would then sample that
+cursor as the main one.

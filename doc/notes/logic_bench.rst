@@ -1,0 +1,53 @@
+Logic bench
+===========
+
+Failures met while building the logic bench (``angus/logicbench.py``,
+``angus/logic_model.py`` and ``tests/logic``) against the lane logic.
+
+A case with no checks printed pass
+----------------------------------
+
+Symptom: the first run of case a printed ``pass, 0 checks``.
+
+Cause: cocotb 2 returns a ``Logic`` object, not a ``LogicArray``, for a
+one-bit port, so ``to_unsigned()`` raised in the dout driver. An exception in a
+background task ends the cocotb test, and the result file was still written,
+with an empty list of checks.
+
+Fix: every port is read with ``int()`` after ``is_resolvable``. The bench now
+adds a failed check when cocotb reports the test as failed and when the
+scenario did not reach its end, so a case cut short is a miss.
+
+CONTROL.hold did not hold
+-------------------------
+
+Symptom: in case i, STATUS read SETTLE after the bench had set CONTROL.hold.
+
+Cause: hold keeps the sequencer in RESET only while it is there. The bench set
+it a few cycles after reset release, when the sequencer had already entered
+SETTLE.
+
+Fix: the bench writes restart and hold together, which returns the sequencer
+to RESET and keeps it there while TIMEOUT_CAL is written.
+
+TRAIN_CYCLES looked stale after a reset
+---------------------------------------
+
+Symptom: in case h, TRAIN_CYCLES read 65 just after the reset in SEARCH,
+against a limit of 64.
+
+Cause: the bench read it last of 21 registers, about 65 cycles after release.
+
+Fix: the bench reads TRAIN_CYCLES first and compares it with the cycles since
+release, within 4.
+
+A late STATUS read undid READY in the trace
+-------------------------------------------
+
+Symptom: the training trace ended in APPLY, after its READY entry.
+
+Cause: the STATUS poller had a read in flight when ready rose, and that read
+returned the state from before the edge.
+
+Fix: a read that completes after polling has stopped is dropped, and the end
+state is recorded at the edge of ready or fail.

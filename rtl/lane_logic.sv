@@ -1,0 +1,231 @@
+// Lane logic top
+module lane_logic
+  import lane_pkg::*;
+(
+  input  logic        clk_2g,
+  input  logic        rst_n,
+  input  logic [7:0]  dout,
+  output logic        clk_1g,
+  output logic [15:0] word,
+  output logic [15:0] prbs_word,
+  output logic [3:0]  ctle_code,
+  output logic [5:0]  trim_even,
+  output logic [5:0]  trim_odd,
+  output logic        trim_range,
+  output logic        mute,
+  output logic        ready,
+  output logic        fail,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [15:0] pwdata,
+  output logic [15:0] prdata,
+  output logic        pready
+);
+
+  logic                                           rst_sync_n;
+
+  logic                                           restart;
+  logic                                           hold;
+  logic                                           override;
+  logic [REG_WIDTH-1:0]                           override_codes;
+  logic [1:0]                                     override_mode;
+  logic [REG_WIDTH-1:0]                           settle;
+  logic [REG_WIDTH-1:0]                           timeout_cal;
+  logic [REG_WIDTH-1:0]                           timeout_search;
+  logic [REG_WIDTH-1:0]                           timeout_apply;
+  logic                                           clear_errors;
+
+  logic                                           checker_restart;
+  logic                                           locked;
+  logic                                           checked;
+  logic [3:0]                                     word_errors_even;
+  logic [3:0]                                     word_errors_odd;
+  logic [REG_WIDTH-1:0]                           errors_even;
+  logic [REG_WIDTH-1:0]                           errors_odd;
+
+  logic                                           cal_run;
+  logic                                           cal_done;
+  logic                                           cal_fail_even;
+  logic                                           cal_fail_odd;
+  logic [TRIM_WIDTH-1:0]                          cal_trim_even;
+  logic [TRIM_WIDTH-1:0]                          cal_trim_odd;
+  logic [TRIM_WIDTH-1:0]                          cal_result_even;
+  logic [TRIM_WIDTH-1:0]                          cal_result_odd;
+
+  logic                                           search_run;
+  logic                                           search_done;
+  logic                                           search_all_closed;
+  logic [CODE_WIDTH-1:0]                          search_code;
+  logic [TRIM_WIDTH-1:0]                          search_trim_even;
+  logic [TRIM_WIDTH-1:0]                          search_trim_odd;
+  logic                                           search_checker_restart;
+  logic [CODE_WIDTH-1:0]                          best_code;
+  logic                                           best_clipped;
+  logic [EDGES_WIDTH-1:0]                         best_edges_even;
+  logic [EDGES_WIDTH-1:0]                         best_edges_odd;
+  logic [CODE_COUNT-1:0][OPENING_ENTRY_WIDTH-1:0] openings;
+
+  logic [2:0]                                     state;
+  logic [2:0]                                     cause;
+  logic [REG_WIDTH-1:0]                           train_cycles;
+  logic [CODE_WIDTH-1:0]                          trained_code;
+  logic [TRIM_WIDTH-1:0]                          trained_trim_even;
+  logic [TRIM_WIDTH-1:0]                          trained_trim_odd;
+  logic                                           trained_range;
+  logic                                           trained_mute;
+
+  rx_deser deser (
+    .clk_2g     (clk_2g),
+    .rst_n      (rst_n),
+    .dout       (dout),
+    .clk_1g     (clk_1g),
+    .rst_sync_n (rst_sync_n),
+    .word       (word)
+  );
+
+  prbs7_gen generator (
+    .clk       (clk_1g),
+    .rst_n     (rst_sync_n),
+    .prbs_word (prbs_word)
+  );
+
+  prbs7_check check (
+    .clk              (clk_1g),
+    .rst_n            (rst_sync_n),
+    .word             (word),
+    .restart          (checker_restart),
+    .clear_counts     (clear_errors),
+    .locked           (locked),
+    .checked          (checked),
+    .word_errors_even (word_errors_even),
+    .word_errors_odd  (word_errors_odd),
+    .errors_even      (errors_even),
+    .errors_odd       (errors_odd)
+  );
+
+  offset_cal calibration (
+    .clk         (clk_1g),
+    .rst_n       (rst_sync_n),
+    .run         (cal_run),
+    .word        (word),
+    .trim_even   (cal_trim_even),
+    .trim_odd    (cal_trim_odd),
+    .done        (cal_done),
+    .fail_even   (cal_fail_even),
+    .fail_odd    (cal_fail_odd),
+    .result_even (cal_result_even),
+    .result_odd  (cal_result_odd)
+  );
+
+  ctle_search search (
+    .clk              (clk_1g),
+    .rst_n            (rst_sync_n),
+    .run              (search_run),
+    .cal_even         (cal_result_even),
+    .cal_odd          (cal_result_odd),
+    .locked           (locked),
+    .checked          (checked),
+    .word_errors_even (word_errors_even),
+    .word_errors_odd  (word_errors_odd),
+    .ctle_code        (search_code),
+    .trim_even        (search_trim_even),
+    .trim_odd         (search_trim_odd),
+    .checker_restart  (search_checker_restart),
+    .done             (search_done),
+    .all_closed       (search_all_closed),
+    .best_code        (best_code),
+    .best_clipped     (best_clipped),
+    .best_edges_even  (best_edges_even),
+    .best_edges_odd   (best_edges_odd),
+    .openings         (openings)
+  );
+
+  sequencer control (
+    .clk                    (clk_1g),
+    .rst_n                  (rst_sync_n),
+    .restart                (restart),
+    .hold                   (hold),
+    .settle                 (settle),
+    .timeout_cal            (timeout_cal),
+    .timeout_search         (timeout_search),
+    .timeout_apply          (timeout_apply),
+    .cal_run                (cal_run),
+    .cal_done               (cal_done),
+    .cal_fail_even          (cal_fail_even),
+    .cal_fail_odd           (cal_fail_odd),
+    .cal_trim_even          (cal_trim_even),
+    .cal_trim_odd           (cal_trim_odd),
+    .search_run             (search_run),
+    .search_done            (search_done),
+    .search_all_closed      (search_all_closed),
+    .search_code            (search_code),
+    .search_trim_even       (search_trim_even),
+    .search_trim_odd        (search_trim_odd),
+    .search_checker_restart (search_checker_restart),
+    .best_code              (best_code),
+    .best_edges_even        (best_edges_even[2*TRIM_WIDTH-1:0]),
+    .best_edges_odd         (best_edges_odd[2*TRIM_WIDTH-1:0]),
+    .checker_restart        (checker_restart),
+    .locked                 (locked),
+    .checked                (checked),
+    .word_errors_even       (word_errors_even),
+    .word_errors_odd        (word_errors_odd),
+    .state                  (state),
+    .cause                  (cause),
+    .train_cycles           (train_cycles),
+    .ctle_code              (trained_code),
+    .trim_even              (trained_trim_even),
+    .trim_odd               (trained_trim_odd),
+    .trim_range             (trained_range),
+    .mute                   (trained_mute)
+  );
+
+  regs registers (
+    .clk            (clk_1g),
+    .rst_n          (rst_sync_n),
+    .psel           (psel),
+    .penable        (penable),
+    .pwrite         (pwrite),
+    .paddr          (paddr),
+    .pwdata         (pwdata),
+    .prdata         (prdata),
+    .pready         (pready),
+    .restart        (restart),
+    .hold           (hold),
+    .override       (override),
+    .override_codes (override_codes),
+    .override_mode  (override_mode),
+    .settle         (settle),
+    .timeout_cal    (timeout_cal),
+    .timeout_search (timeout_search),
+    .timeout_apply  (timeout_apply),
+    .clear_errors   (clear_errors),
+    .state          (state),
+    .cause          (cause),
+    .locked         (locked),
+    .best_clipped   (best_clipped),
+    .ctle_code      (ctle_code),
+    .trim_even      (trim_even),
+    .trim_odd       (trim_odd),
+    .cal_even       (cal_result_even),
+    .cal_odd        (cal_result_odd),
+    .errors_even    (errors_even),
+    .errors_odd     (errors_odd),
+    .train_cycles   (train_cycles),
+    .openings       (openings),
+    .edges_even     (best_edges_even),
+    .edges_odd      (best_edges_odd)
+  );
+
+  // drive the override codes in place of the trained ones
+  assign ctle_code = override ? override_codes[3:0] : trained_code;
+  assign trim_even = override ? override_codes[9:4] : trained_trim_even;
+  assign trim_odd = override ? override_codes[15:10] : trained_trim_odd;
+  assign trim_range = override ? override_mode[0] : trained_range;
+  assign mute = override ? override_mode[1] : trained_mute;
+  assign ready = state == STATE_READY;
+  assign fail = state == STATE_FAIL;
+
+endmodule

@@ -1,0 +1,109 @@
+// Register block
+module regs
+  import lane_pkg::*;
+(
+  input  logic                                           clk,
+  input  logic                                           rst_n,
+  input  logic                                           psel,
+  input  logic                                           penable,
+  input  logic                                           pwrite,
+  input  logic [7:0]                                     paddr,
+  input  logic [REG_WIDTH-1:0]                           pwdata,
+  output logic [REG_WIDTH-1:0]                           prdata,
+  output logic                                           pready,
+
+  output logic                                           restart,
+  output logic                                           hold,
+  output logic                                           override,
+  output logic [REG_WIDTH-1:0]                           override_codes,
+  output logic [1:0]                                     override_mode,
+  output logic [REG_WIDTH-1:0]                           settle,
+  output logic [REG_WIDTH-1:0]                           timeout_cal,
+  output logic [REG_WIDTH-1:0]                           timeout_search,
+  output logic [REG_WIDTH-1:0]                           timeout_apply,
+  output logic                                           clear_errors,
+
+  input  logic [2:0]                                     state,
+  input  logic [2:0]                                     cause,
+  input  logic                                           locked,
+  input  logic                                           best_clipped,
+  input  logic [CODE_WIDTH-1:0]                          ctle_code,
+  input  logic [TRIM_WIDTH-1:0]                          trim_even,
+  input  logic [TRIM_WIDTH-1:0]                          trim_odd,
+  input  logic [TRIM_WIDTH-1:0]                          cal_even,
+  input  logic [TRIM_WIDTH-1:0]                          cal_odd,
+  input  logic [REG_WIDTH-1:0]                           errors_even,
+  input  logic [REG_WIDTH-1:0]                           errors_odd,
+  input  logic [REG_WIDTH-1:0]                           train_cycles,
+  input  logic [CODE_COUNT-1:0][OPENING_ENTRY_WIDTH-1:0] openings,
+  input  logic [EDGES_WIDTH-1:0]                         edges_even,
+  input  logic [EDGES_WIDTH-1:0]                         edges_odd
+);
+
+  logic                           write;
+  logic                           opening_page;
+  logic [OPENING_ENTRY_WIDTH-1:0] opening_entry;
+
+  // Write in the access phase. The port never waits.
+  assign write = psel && penable && pwrite;
+  assign pready = 1'b1;
+  assign restart = write && paddr == ADDR_CONTROL && pwdata[0];
+  assign clear_errors = write && (paddr == ADDR_ERRORS_EVEN || paddr == ADDR_ERRORS_ODD);
+
+  // write the control registers
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      hold <= 1'b0;
+      override <= 1'b0;
+      override_codes <= '0;
+      override_mode <= '0;
+      settle <= SETTLE_DEFAULT;
+      timeout_cal <= TIMEOUT_CAL_DEFAULT;
+      timeout_search <= TIMEOUT_SEARCH_DEFAULT;
+      timeout_apply <= TIMEOUT_APPLY_DEFAULT;
+    end else if (write) begin
+      case (paddr)
+        ADDR_CONTROL: begin
+          hold <= pwdata[1];
+          override <= pwdata[2];
+        end
+        ADDR_OVERRIDE: override_codes <= pwdata;
+        ADDR_OVERRIDE_MODE: override_mode <= pwdata[1:0];
+        ADDR_SETTLE: settle <= pwdata;
+        ADDR_TIMEOUT_CAL: timeout_cal <= pwdata;
+        ADDR_TIMEOUT_SEARCH: timeout_search <= pwdata;
+        ADDR_TIMEOUT_APPLY: timeout_apply <= pwdata;
+        default: ;
+      endcase
+    end
+  end
+
+  // select the read data
+  assign opening_page = paddr[7:CODE_WIDTH] == ADDR_OPENING[7:CODE_WIDTH];
+  assign opening_entry = openings[paddr[CODE_WIDTH-1:0]];
+
+  always_comb begin
+    prdata = '0;
+    case (paddr)
+      ADDR_CONTROL: prdata = {13'd0, override, hold, 1'b0};
+      ADDR_STATUS: prdata = {6'd0, best_clipped, locked, 1'b0, cause, 1'b0, state};
+      ADDR_CODES: prdata = {trim_odd, trim_even, ctle_code};
+      ADDR_CAL_RESULT: prdata = {4'd0, cal_odd, cal_even};
+      ADDR_OVERRIDE: prdata = override_codes;
+      ADDR_OVERRIDE_MODE: prdata = {14'd0, override_mode};
+      ADDR_SETTLE: prdata = settle;
+      ADDR_TIMEOUT_CAL: prdata = timeout_cal;
+      ADDR_TIMEOUT_SEARCH: prdata = timeout_search;
+      ADDR_TIMEOUT_APPLY: prdata = timeout_apply;
+      ADDR_ERRORS_EVEN: prdata = errors_even;
+      ADDR_ERRORS_ODD: prdata = errors_odd;
+      ADDR_TRAIN_CYCLES: prdata = train_cycles;
+      ADDR_EDGES_EVEN: prdata = {2'd0, edges_even};
+      ADDR_EDGES_ODD: prdata = {2'd0, edges_odd};
+      default: begin
+        if (opening_page) prdata = {{(REG_WIDTH - OPENING_ENTRY_WIDTH){1'b0}}, opening_entry};
+      end
+    endcase
+  end
+
+endmodule

@@ -1,0 +1,405 @@
+"""Lane logic cases against the slicer model"""
+
+import json
+import math
+import os
+import traceback
+
+import cocotb
+from cocotb.triggers import Timer
+
+from angus.logic_model import SLICERS, TRIM_MAX, TRIM_MIN, LogicModel, apply_trim, tie_choices
+from lane_bench import (CAL_RESULT, CODES, CONTROL, EDGES_EVEN, EDGES_ODD, ERRORS_EVEN, ERRORS_ODD, FAIL,
+                        OPENING, READY, STATUS, TIMEOUT_CAL, TRAIN_CYCLES, BenchError, LaneBench,
+                        decode_codes, decode_edges, decode_opening, decode_status, signed, state_name)
+
+# limits in clk_1g cycles
+END_LIMIT = 256 + 2048 + 16384 + 1024 + 2000
+HOLD_CYCLES = 2500
+TRAIN_TOLERANCE = 4
+CLOSED_DWELL = 32 + 64 + 8
+START_CYCLES = 16
+CYCLE_S = 1e-9
+
+# tolerances in trim codes, and the noise margin in sigma
+CAL_TOLERANCE = 2
+NOISE_Q = 4.5
+CONTROL_KEYS = ("ctle_code", "trim_even", "trim_odd", "trim_range", "mute")
+
+
+class Checks:
+    def __init__(self):
+        self.items = []
+
+    def check(self, name, ok, detail=""):
+        self.items.append({"name": name, "ok": bool(ok), "detail": detail})
+        return bool(ok)
+
+
+def start_candidates(cal_code):
+    # SEARCH starts each slicer at its fine code / 4, rounded
+    return sorted({math.floor(cal_code / 4), math.ceil(cal_code / 4)})
+
+
+def opening_band(model, code, starts, margin_v):
+    """Least and greatest opening that noise lets the search measure at one code."""
+    low = min(model.opening(code, margin_v, {"even": [even], "odd": [odd]})
+              for even in starts["even"] for odd in starts["odd"])
+    high = model.opening(code, -margin_v, starts)
+    return low, high
+
+
+async def read_all(bench):
+    """Read every register that the checks need."""
+    values = {"status": decode_status(await bench.read(STATUS)),
+              "codes": decode_codes(await bench.read(CODES))}
+    cal = await bench.read(CAL_RESULT)
+    values["cal"] = {"even": signed(cal, 6), "odd": signed(cal >> 6, 6)}
+    values["openings"] = [decode_opening(await bench.read(OPENING + code)) for code in range(16)]
+    values["edges"] = {"even": decode_edges(await bench.read(EDGES_EVEN)),
+                       "odd": decode_edges(await bench.read(EDGES_ODD))}
+    values["train_cycles"] = await bench.read(TRAIN_CYCLES)
+    return values
+
+
+async def train(bench, checks, result, release_s):
+    """Poll STATUS until ready or fail rises, and record the end at that edge."""
+    poller = bench.start_polling()
+    end = await bench.wait_end(END_LIMIT)
+    end_s = bench.now_s()
+    bench.polling = False
+    if end is not None:
+        bench.state = READY if end == "ready" else FAIL
+        bench.record()
+    await poller
+    result["bench_train_cycles"] = round((end_s - release_s) / CYCLE_S)
+    checks.check("training ends in READY or FAIL", end is not None,
+                 f"neither ready nor fail rose within {END_LIMIT} cycles" if end is None else end)
+    return end
+
+
+def check_common(bench, checks, values, result):
+    result["train_cycles"] = values["train_cycles"]
+    checks.check("controls never unknown after reset", bench.unknown_controls == 0,
+                 f"{bench.unknown_controls} clk_2g periods, first {bench.unknown_note}")
+    if "bench_train_cycles" in result:
+        measured = result["bench_train_cycles"]
+        checks.check("TRAIN_CYCLES matches the time to READY or FAIL",
+                     abs(values["train_cycles"] - measured) <= TRAIN_TOLERANCE,
+                     f"register {values['train_cycles']}, bench {measured} cycles")
+
+
+async def check_hold(bench, checks, state):
+    """READY or FAIL must stay, with steady controls, for HOLD_CYCLES."""
+    await bench.write(ERRORS_EVEN, 0)
+    changes = await bench.hold(HOLD_CYCLES)
+    status = decode_status(await bench.read(STATUS))
+    checks.check(f"{state_name(state)} holds for {HOLD_CYCLES} cycles",
+                 not changes and status["state"] == state,
+                 f"changes {changes[:3]}, state then {state_name(status['state'])}")
+    return status
+
+
+async def check_ready(bench, model, checks, values, result, expect):
+    status = values["status"]
+    codes = values["codes"]
+    checks.check("state READY, cause 0", status["state"] == READY and status["cause"] == 0,
+                 f"state {state_name(status['state'])}, cause {status['cause']}")
+    checks.check("ready high, fail low", bench.port("ready") == 1 and bench.port("fail") == 0,
+                 f"ready {bench.port('ready')}, fail {bench.port('fail')}")
+    checks.check("checker locked in READY", status["locked"], f"STATUS {status}")
+
+    # driven codes against the register
+    controls = bench.read_controls()
+    checks.check("CODES matches the driven ports",
+                 controls is not None and controls[:3] == (codes["ctle_code"], codes["trim_even"], codes["trim_odd"]),
+                 f"CODES {codes}, ports {controls}")
+    checks.check("fine range and mute low in READY", controls is not None and controls[3:] == (0, 0),
+                 f"trim_range, mute = {controls[3:] if controls else None}")
+
+    # calibration against the offsets seen while muted
+    for slicer in SLICERS:
+        wanted = model.calibration_trim(slicer)
+        checks.check(f"calibration of {slicer} within {CAL_TOLERANCE} codes",
+                     abs(values["cal"][slicer] - wanted) <= CAL_TOLERANCE,
+                     f"CAL_RESULT {values['cal'][slicer]}, model {wanted}")
+
+    # openings of every code within the noise band of the model
+    margin = NOISE_Q * model.noise
+    starts = {slicer: start_candidates(values["cal"][slicer]) for slicer in SLICERS}
+    bands = [opening_band(model, code, starts, margin) for code in range(16)]
+    measured = [entry["opening"] if entry["locked"] else 0 for entry in values["openings"]]
+    outside = [f"code {code}: {measured[code]} not in {bands[code]}" for code in range(16)
+               if not bands[code][0] <= measured[code] <= bands[code][1]]
+    checks.check("OPENING of every code within the model's noise band", not outside, "; ".join(outside[:4]))
+    result["model_bands"] = bands
+
+    # each code of the search starts from the calibrated centre
+    late = search_starts(bench.trace[bench.release_index:], starts)
+    checks.check("SEARCH holds each code at the calibrated centre before probing", not late,
+                 f"codes and trims {late[:4]}, centre candidates {starts}")
+
+    # the chosen code
+    chosen = codes["ctle_code"]
+    choices = tie_choices(measured)
+    checks.check("chosen code follows the tie rule on the measured openings", chosen in choices,
+                 f"chose {chosen}, rule gives {sorted(choices)} from {measured}")
+    best_low = max(low for low, _ in bands)
+    checks.check("model rates the chosen code best within noise", bands[chosen][1] >= best_low,
+                 f"code {chosen} band {bands[chosen]}, best least {best_low}")
+
+    # edges at the chosen code, and APPLY's trims from them
+    edges = values["edges"]
+    widths = []
+    for slicer in SLICERS:
+        found = edges[slicer]
+        inner = model.edges(chosen, slicer, margin)
+        outer = model.edges(chosen, slicer, -margin)
+        ok = (inner is not None and outer is not None and outer.lower <= found["lower"] <= inner.lower
+              and inner.upper <= found["upper"] <= outer.upper)
+        checks.check(f"EDGES_{slicer.upper()} within the model's noise band", ok,
+                     f"edges {found['lower']}..{found['upper']}, model inner {inner}, outer {outer}")
+        checks.check(f"EDGES_{slicer.upper()} clipped flags mark the rails",
+                     found["lower_clipped"] == (found["lower"] == TRIM_MIN)
+                     and found["upper_clipped"] == (found["upper"] == TRIM_MAX), f"{found}")
+        wanted = min(TRIM_MAX, max(TRIM_MIN, 2 * (found["upper"] + found["lower"])))
+        checks.check(f"trim_{slicer} is APPLY's midpoint of its edges", codes[f"trim_{slicer}"] == wanted,
+                     f"trim {codes[f'trim_{slicer}']}, midpoint {wanted}")
+        widths.append(found["upper"] - found["lower"])
+    checks.check("OPENING of the chosen code matches its edges", measured[chosen] == min(widths),
+                 f"OPENING {measured[chosen]}, edges give {min(widths)}")
+    clipped = any(edges[slicer][flag] for slicer in SLICERS for flag in ("lower_clipped", "upper_clipped"))
+    checks.check("STATUS and OPENING clipped flags agree with EDGES",
+                 status["clipped"] == clipped and values["openings"][chosen]["clipped"] == clipped,
+                 f"STATUS {status['clipped']}, OPENING {values['openings'][chosen]['clipped']}, EDGES {clipped}")
+
+    check_common(bench, checks, values, result)
+
+    # READY stays, error-free
+    await check_hold(bench, checks, READY)
+    errors = (await bench.read(ERRORS_EVEN), await bench.read(ERRORS_ODD))
+    checks.check("no checker errors while READY holds", errors == (0, 0), f"even, odd = {errors}")
+
+    result.update(state=state_name(status["state"]), cause=status["cause"], ctle_code=chosen,
+                  trim_even=codes["trim_even"], trim_odd=codes["trim_odd"],
+                  trim_range=controls[3] if controls else None, openings=measured)
+
+
+async def check_fail(bench, checks, values, result, cause):
+    status = values["status"]
+    checks.check(f"state FAIL, cause {cause}", status["state"] == FAIL and status["cause"] == cause,
+                 f"state {state_name(status['state'])}, cause {status['cause']}")
+    checks.check("fail high, ready low", bench.port("fail") == 1 and bench.port("ready") == 0,
+                 f"ready {bench.port('ready')}, fail {bench.port('fail')}")
+    check_common(bench, checks, values, result)
+    after = await check_hold(bench, checks, FAIL)
+    checks.check("cause unchanged after the hold", after["cause"] == cause, f"cause {after['cause']}")
+    controls = bench.controls or (None,) * 5
+    result.update(state=state_name(status["state"]), cause=status["cause"], ctle_code=controls[0],
+                  trim_even=controls[1], trim_odd=controls[2], trim_range=controls[3],
+                  openings=[entry["opening"] if entry["locked"] else 0 for entry in values["openings"]])
+
+
+def steady_entries(trace):
+    """Trace entries with the cycles until the controls next change."""
+    entries = []
+    for index, entry in enumerate(trace):
+        later = [other for other in trace[index + 1:] if any(other[key] != entry[key] for key in CONTROL_KEYS)]
+        if later:
+            entries.append((entry, (later[0]["time_s"] - entry["time_s"]) / CYCLE_S))
+    return entries
+
+
+def search_starts(trace, starts):
+    """Codes of the search whose first steady trims are not the calibrated centre."""
+    wrong = []
+    seen = set()
+    for entry, cycles in steady_entries(trace):
+        code = entry["ctle_code"]
+        if entry["trim_range"] != 1 or entry["mute"] != 0 or code in seen or cycles < START_CYCLES:
+            continue
+        seen.add(code)
+        if entry["trim_even"] not in starts["even"] or entry["trim_odd"] not in starts["odd"]:
+            wrong.append((code, entry["trim_even"], entry["trim_odd"]))
+    missing = [code for code in range(16) if code not in seen]
+    if missing:
+        wrong.append(("never held", missing))
+    return wrong
+
+
+def closed_dwells(trace, codes):
+    """Cycles that SEARCH spent on each of codes, from the trace."""
+    dwell = {}
+    search = [entry for entry in trace if entry["trim_range"] == 1 and entry["mute"] == 0]
+    for index, entry in enumerate(trace):
+        if entry not in search or entry["ctle_code"] not in codes:
+            continue
+        later = [other for other in trace[index + 1:] if other["ctle_code"] != entry["ctle_code"]]
+        if later:
+            spent = (later[0]["time_s"] - entry["time_s"]) / CYCLE_S
+            dwell[entry["ctle_code"]] = max(dwell.get(entry["ctle_code"], 0), spent)
+    return dwell
+
+
+# scenarios
+
+async def scenario_bring_up(bench, model, checks, result, expect):
+    await bench.reset()
+    end = await train(bench, checks, result, bench.now_s())
+    values = await read_all(bench)
+    await finish(bench, model, checks, values, result, expect, end)
+
+
+async def finish(bench, model, checks, values, result, expect, end):
+    if expect["end"] == "READY":
+        await check_ready(bench, model, checks, values, result, expect)
+    else:
+        await check_fail(bench, checks, values, result, expect["cause"])
+    openings = values["openings"]
+    status = values["status"]
+
+    if "odd_cal" in expect:
+        checks.check(f"odd calibration ends at the rail {expect['odd_cal']}",
+                     values["cal"]["odd"] == expect["odd_cal"], f"CAL_RESULT odd {values['cal']['odd']}")
+        wanted = model.calibration_trim("even")
+        checks.check(f"even calibration within {CAL_TOLERANCE} codes",
+                     abs(values["cal"]["even"] - wanted) <= CAL_TOLERANCE,
+                     f"CAL_RESULT even {values['cal']['even']}, model {wanted}")
+    if "closed" in expect:
+        shut = [code for code in expect["closed"] if openings[code]["locked"] or openings[code]["opening"]]
+        checks.check(f"codes {expect['closed'][0]} to {expect['closed'][-1]} unlocked with opening 0",
+                     not shut, f"open or locked: {shut}")
+        dwell = closed_dwells(bench.trace[bench.release_index:], expect["closed"])
+        slow = {code: round(spent) for code, spent in dwell.items() if spent > CLOSED_DWELL}
+        checks.check(f"each closed code left within {CLOSED_DWELL} cycles",
+                     len(dwell) == len(expect["closed"]) and not slow,
+                     f"dwell {({code: round(spent) for code, spent in dwell.items()})}")
+    if "code" in expect:
+        checks.check(f"ends on code {expect['code']}", values["codes"]["ctle_code"] == expect["code"],
+                     f"code {values['codes']['ctle_code']}")
+        run = expect["equal"]
+        values_run = [openings[code]["opening"] for code in run]
+        checks.check(f"OPENING equal over codes {run[0]} to {run[-1]}", len(set(values_run)) == 1,
+                     f"{values_run}")
+    if expect.get("clipped"):
+        edges = values["edges"]
+        railed = all(edges[slicer]["lower"] == TRIM_MIN and edges[slicer]["upper"] == TRIM_MAX
+                     and edges[slicer]["lower_clipped"] and edges[slicer]["upper_clipped"] for slicer in SLICERS)
+        checks.check("both edges of both slicers clipped at the rails", railed, f"{edges}")
+        chosen = values["codes"]["ctle_code"]
+        checks.check("STATUS and OPENING mark the chosen code clipped",
+                     status["clipped"] and openings[chosen]["clipped"],
+                     f"STATUS {status['clipped']}, OPENING {openings[chosen]}")
+    if expect.get("centre"):
+        chosen = values["codes"]["ctle_code"]
+        for slicer in SLICERS:
+            found = model.edges(chosen, slicer)
+            wanted = apply_trim(found) if found else None
+            trim = values["codes"][f"trim_{slicer}"]
+            residual = model.trims["fine"][trim - TRIM_MIN] - model.eye_centre_trim_v(chosen, slicer)
+            checks.check(f"trim_{slicer} within {expect['centre']} fine codes of the centring trim",
+                         wanted is not None and abs(trim - wanted) <= expect["centre"],
+                         f"trim {trim}, from the model's edges {wanted}, residual {residual * 1e3:.1f} mV")
+    if "all_closed" in expect:
+        shut = [code for code in range(16) if openings[code]["locked"] or openings[code]["opening"]]
+        checks.check("every code unlocked with opening 0", not shut, f"open or locked: {shut}")
+
+
+async def scenario_reset_search(bench, model, checks, result, expect):
+    await bench.reset()
+    poller = bench.start_polling()
+    reached = None
+    while reached is None and bench.now_s() < END_LIMIT * CYCLE_S:
+        await Timer(20, unit="ns")
+        controls = bench.controls
+        if bench.state == 3 and controls and controls[0] >= expect["reset_at_code"]:
+            reached = controls[0]
+    bench.polling = False
+    await poller
+    checks.check(f"SEARCH reaches code {expect['reset_at_code']}", reached is not None, f"state {bench.state}")
+    if reached is None:
+        return
+
+    # reset mid-search, then read everything before SETTLE ends
+    await bench.reset(periods=expect["reset_periods"])
+    release_s = bench.now_s()
+    result["reset_at_code"] = reached
+    train_cycles = await bench.read(TRAIN_CYCLES)
+    elapsed = round((bench.now_s() - release_s) / CYCLE_S)
+    values = await read_all(bench)
+    stale = [code for code in range(16) if values["openings"][code]["opening"] or values["openings"][code]["locked"]]
+    clean = (values["status"]["state"] in (0, 1) and values["status"]["cause"] == 0 and not stale
+             and values["codes"] == {"ctle_code": 0, "trim_even": 0, "trim_odd": 0}
+             and values["cal"] == {"even": 0, "odd": 0}
+             and all(word == 0 for word in (await bench.read(EDGES_EVEN), await bench.read(EDGES_ODD))))
+    checks.check("no stale state after the reset", clean,
+                 f"STATUS {values['status']}, CODES {values['codes']}, CAL {values['cal']}, stale openings {stale}")
+    checks.check("TRAIN_CYCLES restarts from zero", abs(train_cycles - elapsed) <= TRAIN_TOLERANCE,
+                 f"TRAIN_CYCLES {train_cycles}, {elapsed} cycles after release")
+    checks.check("ready and fail low after the reset", bench.port("ready") == 0 and bench.port("fail") == 0,
+                 f"ready {bench.port('ready')}, fail {bench.port('fail')}")
+
+    # the next bring-up from this release
+    end = await train(bench, checks, result, release_s)
+    values = await read_all(bench)
+    await finish(bench, model, checks, values, result, expect, end)
+
+
+async def scenario_cal_timeout(bench, model, checks, result, expect):
+    await bench.reset()
+
+    # restart into RESET and hold there while the time-out is shortened
+    await bench.write(CONTROL, 0b11)
+    await bench.write(TIMEOUT_CAL, expect["timeout_cal"])
+    written = await bench.read(TIMEOUT_CAL)
+    checks.check("TIMEOUT_CAL reads back", written == expect["timeout_cal"], f"read {written}")
+    held = await bench.status()
+    checks.check("hold keeps the sequencer in RESET", held["state"] == 0, f"state {state_name(held['state'])}")
+    await bench.write(CONTROL, 0)
+    end = await train(bench, checks, result, bench.now_s())
+    del result["bench_train_cycles"]
+    values = await read_all(bench)
+
+    # CAL must end at its time-out, not at the SAR's end
+    trace = bench.trace[bench.release_index:]
+    entered = [entry["time_s"] for entry in trace if entry["state"] == "CAL"]
+    left = [entry["time_s"] for entry in trace if entry["state"] == "FAIL"]
+    if entered and left:
+        spent = (left[0] - entered[0]) / CYCLE_S
+        checks.check(f"CAL ends near its time-out of {expect['timeout_cal']} cycles",
+                     spent <= expect["timeout_cal"] + 8, f"CAL lasted about {spent:.0f} cycles")
+    else:
+        checks.check(f"CAL ends near its time-out of {expect['timeout_cal']} cycles", False,
+                     "CAL or FAIL never seen in STATUS")
+    await finish(bench, model, checks, values, result, expect, end)
+
+
+SCENARIOS = {"bring_up": scenario_bring_up, "reset_search": scenario_reset_search,
+             "cal_timeout": scenario_cal_timeout}
+
+
+@cocotb.test()
+async def lane_case(dut):
+    """Run the case named by the environment and write its checks."""
+    result_path = os.environ["LOGIC_RESULT"]
+    expect = json.loads(os.environ["LOGIC_EXPECT"])
+    model = LogicModel.from_file(os.environ["LOGIC_CASE_FILE"], int(os.environ["LOGIC_SEED"]))
+    bench = LaneBench(dut, model)
+    checks = Checks()
+    result = {"case": os.environ["LOGIC_CASE"], "state": None, "cause": None}
+    bench.start()
+    try:
+        await Timer(1, unit="ns")
+        await SCENARIOS[expect["scenario"]](bench, model, checks, result, expect)
+        result["completed"] = True
+    except (BenchError, AssertionError, ValueError, KeyError, TypeError, IndexError) as error:
+        checks.check("bench ran to its end", False, f"{type(error).__name__}: {error}")
+        result["traceback"] = traceback.format_exc()
+    finally:
+        bench.stop()
+        result["checks"] = checks.items
+        result["trace"] = bench.trace
+        result["sim_time_s"] = bench.now_s()
+        result["clk_2g_periods"] = bench.periods
+        with open(result_path, "w") as handle:
+            json.dump(result, handle, indent=1)
