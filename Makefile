@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/angus.toml
 export TMPDIR ?= /tmp
 
-.PHONY: setup test pytest signoff lane lane-behavioural swaps tables channel bench synth lint logic reset clean
+.PHONY: setup test pytest signoff lane model case tables channel bench synth lint logic reset clean
 
 # install the pinned Python packages
 setup: build/.setup
@@ -27,21 +27,23 @@ pytest: setup
 signoff: setup
 	$(SIGNOFF) run $(CONFIG)
 
-# the transistor lane at typical, with its eye plot
+# the model bench and the transistor lane at typical, with its eye plot
 lane: setup
-	$(PYTHON) -m angus.lane --folder build/lane/tt
-	cp build/lane/tt/eye.png build/lane/eye_tt.png
-	@echo "eye plot: build/lane/eye_tt.png"
+	$(PYTHON) -m angus.lane lane --folder build/lane/tt
+	@echo "eye plot: build/lane/tt/eye.png"
+
+model: setup
+	$(PYTHON) -m angus.lane model --folder build/model/tt
+
+# the logic bench's case file, written by the model bench at typical
+case: setup
+	$(PYTHON) -m angus.lane model --folder build/model/case --case-file tests/cases/logic_tt.json
 
 # one bench at one corner: make bench BENCH=ctle CORNER=tt
 BENCH ?= ctle
 CORNER ?= tt
 bench: setup
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
-
-# the lane on behavioural blocks, then with each block swapped for transistors
-swaps: setup
-	$(PYTHON) -m angus.swaps
 
 tables: setup
 	$(PYTHON) -m angus.devtables

@@ -63,4 +63,9 @@ Cw_slave_kp slave_kp vss {0.15f*wire_scale}
 Cw_slave_kn slave_kn vss {0.15f*wire_scale}
 Cw_slave slave vss {0.15f*wire_scale}
 Cw_slave_s slave_s vss {0.15f*wire_scale}
+
+* starting state, as held by rst_n low with ck low
+.nodeset v(master)={vdd} v(slave)={vdd} v(feedback)=0 v(q)={vdd} v(qb)=0
+.nodeset v(master_p)={vdd} v(master_x)={vdd} v(master_n)={vdd-0.03} v(master_kp)={vdd} v(master_kn)=0 v(master_s)={vdd-0.03}
+.nodeset v(slave_p)={vdd-0.03} v(slave_x)=0 v(slave_n)=0 v(slave_kp)=0.03 v(slave_kn)=0 v(slave_s)=0.03
 .ends divider

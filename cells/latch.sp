@@ -23,4 +23,9 @@ Cw_pin pin vss {0.15f*wire_scale}
 Cw_nin nin vss {0.15f*wire_scale}
 Cw_pkeep pkeep vss {0.15f*wire_scale}
 Cw_nkeep nkeep vss {0.15f*wire_scale}
+
+* starting state, q low
+* The stack nodes are guessed low. A guess of vdd/2 or vdd for them fell back to gmin
+* stepping in the lane at ss_hot.
+.nodeset v(q)=0 v(x)={vdd} v(pin)={vdd} v(pkeep)={vdd} v(nin)=0 v(nkeep)=0
 .ends latch

@@ -37,4 +37,7 @@ Cw_t1 t1 vss {0.15f*wire_scale}
 Cw_t2 t2 vss {0.15f*wire_scale}
 Cw_t3 t3 vss {0.15f*wire_scale}
 
+* operating point guesses at the bias
+.nodeset v(bias)=0.26 v(x_p)=0.48 v(x_n)=0.48 v(out_p)=0.47 v(out_n)=0.47 v(t1)=0.2 v(t2)=0.22 v(t3)=0.1
+
 .ends limiting_amp

@@ -32,4 +32,7 @@ Cw_reset_mid reset_mid vss {0.15f*wire_scale}
 Cw_set_b set_b vss {0.15f*wire_scale}
 Cw_reset_b reset_b vss {0.15f*wire_scale}
 
+* starting state, q low while both inputs are high
+.nodeset v(q)=0 v(qb)={vdd} v(set_b)=0 v(reset_b)=0 v(set_mid)=0 v(reset_mid)=0
+
 .ends sr_latch

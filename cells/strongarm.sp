@@ -39,4 +39,7 @@ Cw_tail tail vss {0.15f*wire_scale}
 Cw_x_p x_p vss {0.15f*wire_scale}
 Cw_x_n x_n vss {0.15f*wire_scale}
 
+* operating point guesses, in reset with clk low
+.nodeset v(out_p)={vdd} v(out_n)={vdd} v(x_p)={vdd} v(x_n)={vdd} v(tail)=0.55
+
 .ends strongarm

@@ -63,7 +63,7 @@ def test_only_transistors_resistors_capacitors(path):
     allowed = {"n", "r", "c", "x"}
     for line in cards(path):
         if line.startswith("."):
-            assert line.lower().split()[0] in {".subckt", ".ends", ".param"}, f"{path.name}: {line}"
+            assert line.lower().split()[0] in {".subckt", ".ends", ".param", ".nodeset"}, f"{path.name}: {line}"
             continue
         assert line[0].lower() in allowed, f"{path.name}: element not allowed in the IP: {line}"
 
@@ -131,3 +131,22 @@ def test_every_inner_net_has_one_wire_load(path):
                 loaded[net] = loaded.get(net, 0) + 1
             inner.update(node.lower() for node in nodes_of(words))
     assert ports is None, f"{path.name}: .subckt with no .ends"
+
+
+@pytest.mark.parametrize("path", files("cells", LEAVES) + files("blocks", PARENTS), ids=lambda path: path.name)
+def test_nodesets_name_nets_of_their_cell(path):
+    print(f"operating point guesses of {path.name}")
+    nets, guesses = set(), []
+    for line in cards(path):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            nets.update(word.lower() for word in words[2:] if "=" not in word)
+        elif head == ".nodeset":
+            guesses += words[1:]
+        elif not head.startswith("."):
+            nets.update(node.lower() for node in nodes_of(words))
+    for guess in guesses:
+        match = re.fullmatch(r"v\((\w+)\)=(\{[^}]+\}|[-+]?[\d.]+(?:e[-+]?\d+)?)", guess.lower())
+        assert match, f"{path.name}: malformed nodeset {guess}"
+        assert match[1] in nets, f"{path.name}: nodeset on {match[1]}, which is no net of the cell"

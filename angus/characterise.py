@@ -1,0 +1,1116 @@
+"""Block characterisation"""
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+import time as clock
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from angus import ngspice, sampling, tx
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "angus.limits.toml"
+
+UI = tx.UI
+CLOCK_PERIOD = 2 * UI
+STEP = 0.25e-12
+RAMP = tx.EDGE_20_80 / 0.6
+PULSE_AMPLITUDE = 0.8
+PAD_CAP = 150e-15
+DC_BLOCK = 100e-9
+WIRE = "{0.15f*wire_scale}"
+
+# AC grid and pulse window
+# A 16 ns period holds the channel's 1.9 ns and the tails, and above 50 GHz the
+# response times the transmitter spectrum is under 4e-6 of its DC value. The DC
+# limit comes from the lowest and highest code, which must agree because the
+# codes switch only capacitors.
+AC_STEP = 62.5e6
+AC_TOP = 64e9
+DC_POINT = 1e6
+DC_PHASE_LIMIT = 0.05
+DC_CODES = (0, 15)
+DC_AGREEMENT = 1e-3
+BEFORE_MAIN = 8 * UI
+AFTER_MAIN = 64 * UI
+
+# transient pulse
+PULSE_START = 0.2e-9
+PULSE_STOP = 5.0e-9
+
+# limiting amplifier sweep
+LA_SWEEP = 0.4
+LA_SWEEP_STEP = 5e-3
+
+# bench clock, a CMOS square wave behind 50 ohm with 15 ps edges as in the lane
+CLOCK_EDGE = 15e-12
+CLOCK_DELAY = 200e-12
+PHASE_DELAYS = {"even": CLOCK_DELAY, "odd": CLOCK_DELAY + UI}
+LEAD_PERIODS = 1
+READ_AFTER = 2e-12
+
+# trim staircases
+# Each staircase spans 0.85 to 1.2 times the flip point that the DAC's own DC
+# output predicts, widened by 2 mV, because the common-mode gap between the
+# trim pair and the input pair scales the step by 0.9 to 1.17.
+TRIM_CODES = (-32, -1, 0, 31)
+TRIM_RANGES = ("fine", "coarse")
+TRIM_SPREAD = (0.85, 1.2)
+TRIM_MARGIN = 2e-3
+TRIM_STEPS = 10
+
+# step scans for the sampling instant and aperture
+STEP_AMPLITUDE = 20e-3
+APERTURE_SHARE = 0.8
+STEP_EDGE = 1e-12
+SCAN_SHARES = {"early": -APERTURE_SHARE, "mid": 0.0, "late": APERTURE_SHARE}
+COARSE_OFFSETS = np.arange(0.0, 32.6e-12, 2.5e-12)
+FINE_SCANS = {"early": (5e-12, 0.5e-12), "mid": (2.4e-12, 0.3e-12), "late": (5e-12, 0.5e-12)}
+
+# history staircases for sensitivity and offset
+# A decision counts when q is right 40 ps after the slicer's clock edge, the
+# opening of the SR latch's valid window.
+VALID_FROM = 40e-12
+LARGE_INPUT = 0.2
+HISTORY_STEPS = 10
+HISTORY_SPAN = (-1e-3, 2.6e-3)
+
+
+class CharacterisationError(RuntimeError):
+    """A characterisation run that failed or whose output cannot be used."""
+
+
+# Transmitter pulse and inverse FFT
+
+def pulse_spectrum(frequency, amplitude=PULSE_AMPLITUDE, ui=UI, ramp=RAMP):
+    """Spectrum of the one-UI trapezoid that angus.tx sends, with t = 0 at the start of its rising ramp.
+
+    The trapezoid is a one-UI rectangle convolved with a unit-area ramp of the
+    given length, so its transform is a product of two sinc terms, delayed to
+    the middle of the pulse.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    return amplitude * ui * np.sinc(frequency * ui) * np.sinc(frequency * ramp) \
+        * np.exp(-1j * math.pi * frequency * (ui + ramp))
+
+
+def transmitter_pulse(time, amplitude=PULSE_AMPLITUDE, ui=UI, ramp=RAMP):
+    """The same trapezoid in time: ramps of the given length starting at 0 and at one UI."""
+    time = np.asarray(time, dtype=float)
+    return amplitude * (np.clip(time / ramp, 0, 1) - np.clip((time - ui) / ramp, 0, 1))
+
+
+def dc_limit(low_point, frequency=DC_POINT):
+    """Real DC value of a response from one AC point far below every pole but above the DC blocks' corner.
+
+    The DC blocks' zero is left out on purpose, because the PRBS is balanced
+    and their 10 us time constant is far longer than any run.
+    """
+    low_point = complex(low_point)
+    phase = math.atan2(low_point.imag, low_point.real)
+    tilt = min(abs(phase), math.pi - abs(phase))
+    if not math.isfinite(abs(low_point)) or tilt > DC_PHASE_LIMIT:
+        raise CharacterisationError(f"characterise: the {frequency:g} Hz point {low_point:.4g} is not near DC "
+                                    f"(phase {phase:.3f} rad)")
+    return math.copysign(abs(low_point), low_point.real)
+
+
+def pulse_from_response(frequency, response, dc, amplitude=PULSE_AMPLITUDE, step=STEP):
+    """One-UI pulse through a response on the uniform grid df, 2 df, ... with dc at 0 Hz.
+
+    Returns the time from the start of the bit at the source and the volts over
+    one period 1/df, at the given step.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 16:
+        raise CharacterisationError("characterise: the response must be a 1-D grid of at least 16 points")
+    spacing = frequency[0]
+    if spacing <= 0 or np.max(np.abs(np.diff(frequency) - spacing)) > 1e-6 * spacing:
+        raise CharacterisationError("characterise: the AC grid must run df, 2 df, 3 df ... with no gap")
+    if not np.all(np.isfinite(response)) or not math.isfinite(dc):
+        raise CharacterisationError("characterise: the response holds a NaN")
+    count = int(round(1 / (spacing * step)))
+    if count // 2 < frequency.size:
+        raise CharacterisationError("characterise: the time step is too coarse for the AC grid")
+
+    # add the DC value, shape by the transmitter pulse and transform back
+    grid = np.concatenate([[0.0], frequency])
+    spectrum = pulse_spectrum(grid, amplitude) * np.concatenate([[dc], response])
+    volts = np.fft.irfft(spectrum, n=count) * count * spacing
+    return np.arange(count) * step, volts
+
+
+def output_window(peaks, step=STEP, before=BEFORE_MAIN, after=AFTER_MAIN):
+    """First and last sample indices that hold every code's main cursor with its margins."""
+    first = int(math.floor((min(peaks) - before) / step))
+    last = int(math.ceil((max(peaks) + after) / step))
+    if first < 0:
+        raise CharacterisationError("characterise: a main cursor comes too early for the pre-cursor window")
+    return first, last
+
+
+# Reading ngspice output
+
+def read_table(path, names, min_rows=2):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, whose header must be names."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"characterise: {path} does not exist")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise CharacterisationError(f"characterise: {path} is empty")
+    header = [field.lower() for field in lines[0]]
+    if header != [name.lower() for name in names]:
+        raise CharacterisationError(f"characterise: {path} has columns {lines[0]}, expected {list(names)}")
+    rows = lines[1:]
+    for number, fields in enumerate(rows, start=2):
+        if len(fields) != len(names):
+            raise CharacterisationError(f"characterise: {path} line {number} has {len(fields)} fields, "
+                                        f"not {len(names)}")
+    try:
+        table = np.array(rows, dtype=float).reshape(len(rows), len(names))
+    except ValueError as error:
+        raise CharacterisationError(f"characterise: {path} holds a non-numeric field ({error})") from None
+    if len(rows) < min_rows:
+        raise CharacterisationError(f"characterise: {path} has {len(rows)} rows, fewer than {min_rows}")
+    if not np.all(np.isfinite(table)):
+        raise CharacterisationError(f"characterise: {path} holds a NaN or infinite value")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise CharacterisationError(f"characterise: {path} has a scale that does not rise")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def echoed(log, name):
+    """A value that a deck echoed as 'name = value'."""
+    match = re.search(rf"^{re.escape(name)} = (\S+)\s*$", log, re.MULTILINE)
+    if not match:
+        raise CharacterisationError(f"characterise: the log holds no value for {name}")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise CharacterisationError(f"characterise: {name} = {match.group(1)} is not a number") from None
+
+
+def header_temperature(header):
+    """Temperature that a corner header sets."""
+    match = re.search(r"^\s*\.temp\s+(\S+)", Path(header).read_text(), re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise CharacterisationError(f"characterise: {header} sets no temperature")
+    return float(match.group(1))
+
+
+# Decks
+
+def bits_of(code, width):
+    """Two's complement bits of a code, least significant first."""
+    return [(code >> index) & 1 for index in range(width)]
+
+
+# A direct Newton start seldom converges on these decks and can meet a singular
+# matrix, which fails the run, so the operating point goes straight to gmin
+# stepping. A 1e12 ohm shunt on every node keeps that first step non-singular
+# too (the StrongARM's equaliser at ff_cold), and draws under 1 pA.
+OPERATING_POINT = ["", "* start the operating point with gmin stepping", ".option noopiter rshunt=1e12"]
+
+
+def includes(header, netlist, channel=False):
+    lines = [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
+             f".include {ROOT / 'blocks' / 'ctle.sp'}", f".include {ROOT / 'blocks' / 'slicer.sp'}"]
+    if channel:
+        lines.append(f".include {ROOT / 'bench' / 'channel.sp'}")
+    return lines
+
+
+def wire_loads(nets):
+    return [f"Cw_{net} {net} 0 {WIRE}" for net in nets]
+
+
+def front_end(code_lines):
+    """Transmitter behind 2 x 50 ohm, DC blocks, pads, channel and the lane's front end with quiet clocks.
+
+    The demux is left out, because it loads only the SR latch outputs. Both
+    slicer clocks stay low (reset), so the slicers load the limiting amplifier
+    as they do between decisions.
+    """
+    return [
+        "* transmitter, DC blocks, pads and channel",
+        "Rtx_p tx_p txo_p 50",
+        "Rtx_n tx_n txo_n 50",
+        f"Cblock_p txo_p ch_p {DC_BLOCK:g}",
+        f"Cblock_n txo_n ch_n {DC_BLOCK:g}",
+        f"Cpad_tx_p ch_p 0 {PAD_CAP:g}",
+        f"Cpad_tx_n ch_n 0 {PAD_CAP:g}",
+        "Xchannel ch_p ch_n pad_p pad_n channel",
+        f"Cpad_rx_p pad_p 0 {PAD_CAP:g}",
+        f"Cpad_rx_n pad_n 0 {PAD_CAP:g}",
+        "",
+        "* supply, codes and quiet clocks behind 50 ohm",
+        "Vdd vdd 0 {vdd}",
+        *code_lines,
+        "Vmute mute 0 0",
+        "Vsrc_ck_i_p src_ck_i_p 0 0",
+        "Rsrc_ck_i_p src_ck_i_p ck_i_p 50",
+        "Vsrc_ck_i_n src_ck_i_n 0 0",
+        "Rsrc_ck_i_n src_ck_i_n ck_i_n 50",
+        "",
+        "* front end of the lane, trims at fine code 0",
+        "Xterm pad_p pad_n vdd 0 termination",
+        "Xctle pad_p pad_n eq_p eq_n code0 code1 code2 code3 mute vdd 0 ctle",
+        "Xla eq_p eq_n sl_p sl_n vdd 0 limiting_amp",
+        "Xbuf_i_p ck_i_p ck_even vdd 0 clock_buffer",
+        "Xbuf_i_n ck_i_n ck_odd vdd 0 clock_buffer",
+        "Xeven sl_p sl_n ck_even 0 0 0 0 0 0 0 d_even db_even vdd 0 slicer",
+        "Xodd sl_p sl_n ck_odd 0 0 0 0 0 0 0 d_odd db_odd vdd 0 slicer",
+        "",
+        "* wire loads of the lane's own nets",
+        *wire_loads(["pad_p", "pad_n", "eq_p", "eq_n", "sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_even",
+                     "ck_odd", "d_even", "db_even", "d_odd", "db_odd"]),
+    ]
+
+
+def ac_deck(header, netlist, codes=range(16)):
+    """One deck that steps the CTLE code and writes the pad, CTLE and slicer-input responses.
+
+    Each code's AC analysis needs its own operating point, so the deck is
+    meant to be seeded with seeded_deck before it runs.
+    """
+    points = int(round(AC_TOP / AC_STEP))
+    lines = [
+        "* Angus characterisation, AC pulses",
+        *includes(header, netlist, channel=True),
+        "",
+        "* differential 1 V source, open circuit",
+        "Vtx_p tx_p 0 dc 0 ac 0.5",
+        "Vtx_n tx_n 0 dc 0 ac -0.5",
+        *front_end([f"Vcode{bit} code{bit} 0 0" for bit in range(4)]),
+        *OPERATING_POINT,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(pad_p) v(pad_n) v(eq_p) v(eq_n) v(sl_p) v(sl_n) v(vdd)",
+        "op",
+        "let vdd_v = v(vdd)",
+        "let ctle_cm_v = (v(eq_p) + v(eq_n)) / 2",
+        "let slicer_cm_v = (v(sl_p) + v(sl_n)) / 2",
+        'echo "vdd_v = $&vdd_v"',
+        'echo "ctle_cm_v = $&ctle_cm_v"',
+        'echo "slicer_cm_v = $&slicer_cm_v"',
+        'set high = "$&vdd_v"',
+    ]
+    names = "real(pad) imag(pad) real(ctle) imag(ctle) real(slicer) imag(slicer)"
+    for code in codes:
+        lines.append(f"* code {code}")
+        for bit, value in enumerate(bits_of(code, 4)):
+            lines.append(f"alter vcode{bit} dc = {'$high' if value else '0'}")
+        analyses = [(f"ac lin {points} {AC_STEP:g} {points * AC_STEP:g}", "ac")]
+        if code in DC_CODES:
+            analyses.insert(0, (f"ac lin 1 {DC_POINT:g} {DC_POINT:g}", "low"))
+        for analysis, name in analyses:
+            lines += [
+                analysis,
+                "let pad = v(pad_p) - v(pad_n)",
+                "let ctle = v(eq_p) - v(eq_n)",
+                "let slicer = v(sl_p) - v(sl_n)",
+                f"wrdata {name}_{code:02d}.txt {names}",
+            ]
+    lines += ["echo ac_complete", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def operating_point_deck(text, name):
+    """The same circuit with a control block that finds its operating point and prints every node."""
+    circuit = text.split("\n.control\n")[0]
+    return f"{circuit}\n.control\nop\nprint all\necho {name}_complete\n.endc\n.end\n"
+
+
+def seeded_deck(text, log):
+    """The deck with a .nodeset at every node of an operating point printed in log.
+
+    From that guess a direct Newton start converges in a few iterations at
+    every code, where gmin stepping took up to 2 CPU s an analysis at ff_cold.
+    Device-internal nodes (named with #) are left out.
+    """
+    values = re.findall(r"^([A-Za-z_][\w.]*) = (\S+)$", log, re.MULTILINE)
+    if len(values) < 50:
+        raise CharacterisationError("characterise: the operating-point log lists too few nodes")
+    lines = [f".nodeset v({node})={float(volts):.6g}" for node, volts in values]
+    circuit, control = text.split("\n.control\n")
+    gmin = "\n".join(OPERATING_POINT[1:])
+    if gmin not in circuit:
+        raise CharacterisationError("characterise: the deck does not start its operating point as expected")
+    circuit = circuit.replace(gmin, "* start the operating point from the first code's\n.option rshunt=1e12")
+    return "\n".join([circuit, *lines, ".control", control])
+
+
+def transient_deck(header, netlist, code, amplitude_v, start=PULSE_START, stop=PULSE_STOP):
+    """A lone one-UI pulse after a quiet operating point, through the same path as the AC deck."""
+    leg = amplitude_v / 2
+    corners = [0.0, start, start + RAMP, start + UI, start + UI + RAMP]
+    levels = [0.0, 0.0, leg, leg, 0.0]
+    lines = [
+        "* Angus characterisation, transient pulse",
+        *includes(header, netlist, channel=True),
+        "",
+        f"* one-UI pulse of {amplitude_v:g} V differential, open circuit, at {start:g} s",
+        f"Vtx_p tx_p 0 {tx.pwl_inline(corners, levels)}",
+        f"Vtx_n tx_n 0 {tx.pwl_inline(corners, [-level for level in levels])}",
+        *front_end([f"Vcode{bit} code{bit} 0 {'{vdd}' if value else 0}"
+                    for bit, value in enumerate(bits_of(code, 4))]),
+        *OPERATING_POINT,
+        ".option method=gear",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(eq_p) v(eq_n) v(sl_p) v(sl_n)",
+        f"tran 0.25p {start + stop:.6e} 0 1p",
+        "wrdata pulse.txt v(eq_p) v(eq_n) v(sl_p) v(sl_n)",
+        "echo pulse_complete",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def trim_cases():
+    """(range, code) of every trim case, fine range first."""
+    return [(trim_range, code) for trim_range in TRIM_RANGES for code in TRIM_CODES]
+
+
+def trim_name(trim_range, code):
+    return f"{trim_range}_{'m' if code < 0 else 'p'}{abs(code)}"
+
+
+def trim_pins(trim_range, code):
+    """Code pins t0..t5 and range as node names, tied to the rails."""
+    pins = ["vdd" if value else "0" for value in bits_of(code, 6)]
+    return " ".join(pins + ["vdd" if trim_range == "coarse" else "0"])
+
+
+def la_deck(header, netlist):
+    """DC transfer of the limiting amplifier loaded by both slicers.
+
+    The drive sits at the output common mode of an idle termination and CTLE,
+    as the amplifier's input does in the lane.
+    """
+    lines = [
+        "* Angus characterisation, limiting amplifier",
+        *includes(header, netlist),
+        "",
+        "Vdd vdd 0 {vdd}",
+        "",
+        "* common mode of an idle CTLE, code 0",
+        "Xref_term ref_pad_p ref_pad_n vdd 0 termination",
+        "Xref_ctle ref_pad_p ref_pad_n ref_p ref_n 0 0 0 0 0 vdd 0 ctle",
+        "Bcm cm 0 V = 0.5 * (v(ref_p) + v(ref_n))",
+        *wire_loads(["ref_pad_p", "ref_pad_n", "ref_p", "ref_n"]),
+        "",
+        "* differential drive about the common mode",
+        "Vdiff diff 0 0",
+        "Bin_p in_p 0 V = v(cm) + 0.5 * v(diff)",
+        "Bin_n in_n 0 V = v(cm) - 0.5 * v(diff)",
+        "",
+        "* amplifier and both slicers, clocks low",
+        "Xla in_p in_n sl_p sl_n vdd 0 limiting_amp",
+        "Rsrc_ck_i_p 0 ck_i_p 50",
+        "Rsrc_ck_i_n 0 ck_i_n 50",
+        "Xbuf_i_p ck_i_p ck_even vdd 0 clock_buffer",
+        "Xbuf_i_n ck_i_n ck_odd vdd 0 clock_buffer",
+        "Xeven sl_p sl_n ck_even 0 0 0 0 0 0 0 d_even db_even vdd 0 slicer",
+        "Xodd sl_p sl_n ck_odd 0 0 0 0 0 0 0 d_odd db_odd vdd 0 slicer",
+        *wire_loads(["sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_even", "ck_odd", "d_even", "db_even",
+                     "d_odd", "db_odd"]),
+        *OPERATING_POINT,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc Vdiff {-LA_SWEEP:g} {LA_SWEEP:g} {LA_SWEEP_STEP:g}",
+        "let la_in = v(in_p) - v(in_n)",
+        "let la_out = v(sl_p) - v(sl_n)",
+        "wrdata la_dc.txt la_in la_out",
+        "echo la_complete",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def dac_deck(header, netlist):
+    """DC output of the trim DAC at every trim case."""
+    lines = ["* Angus characterisation, trim DAC levels", *includes(header, netlist), "", "Vdd vdd 0 {vdd}"]
+    for case in trim_cases():
+        name = trim_name(*case)
+        lines.append(f"Xdac_{name} {trim_pins(*case)} dac_p_{name} dac_n_{name} vdd 0 trim_dac")
+    lines += [*OPERATING_POINT, ".control", "op"]
+    for case in trim_cases():
+        name = trim_name(*case)
+        lines += [f"let dac_{name} = v(dac_p_{name}) - v(dac_n_{name})", f'echo "dac_{name} = $&dac_{name}"']
+    lines += ["echo dac_complete", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_crossing(delay, period_index):
+    """Upward vdd/2 crossing of the bench clock source in a given period."""
+    return delay + CLOCK_EDGE / 2 + period_index * CLOCK_PERIOD
+
+
+def clock_source(name, delay):
+    high = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    return f"V{name} {name} 0 pulse(0 {{vdd}} {delay:.6e} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6e} {CLOCK_PERIOD:.6e})"
+
+
+def chain(name, source, case, time, volts, demux=False):
+    """Limiting amplifier at rest, a series differential source, then one slicer clocked as in the lane.
+
+    The ideal sources in series add volts to the amplifier's own output, so the
+    slicer sees the amplifier's output impedance and common mode, and its
+    kickback lands on them as it does in the lane. The demux latch on q is
+    placed only where q's timing is read.
+    """
+    half = np.asarray(volts) / 2
+    lines = [
+        f"* {name}: trim {case[0]} {case[1]}",
+        f"Xla_{name} cm cm la_p_{name} la_n_{name} vdd 0 limiting_amp",
+        f"Vin_p_{name} sl_p_{name} la_p_{name} {tx.pwl_inline(time, half)}",
+        f"Vin_n_{name} la_n_{name} sl_n_{name} {tx.pwl_inline(time, half)}",
+        f"Rck_{name} {source} ck_{name} 50",
+        f"Xbuf_{name} ck_{name} clk_{name} vdd 0 clock_buffer",
+        f"Xsl_{name} sl_p_{name} sl_n_{name} clk_{name} {trim_pins(*case)} q_{name} qb_{name} vdd 0 slicer",
+        *wire_loads([f"sl_p_{name}", f"sl_n_{name}", f"ck_{name}", f"clk_{name}", f"q_{name}", f"qb_{name}"]),
+    ]
+    if demux:
+        lines.append(f"Xdemux_{name} q_{name} 0 vdd dq_{name} vdd 0 latch")
+    return lines
+
+
+def staircase(levels, delay):
+    """PWL corners that hold levels[k] through period k's decision and move halfway through each reset."""
+    time, volts = [0.0], [levels[0]]
+    for index in range(1, len(levels)):
+        middle = clock_crossing(delay, index) - UI / 2
+        time += [middle - 10e-12, middle + 10e-12]
+        volts += [levels[index - 1], levels[index]]
+    return time, volts
+
+
+def trim_window(predicted):
+    """Staircase span about a flip point predicted from the DAC's DC output."""
+    ends = sorted(share * predicted for share in TRIM_SPREAD)
+    return ends[0] - TRIM_MARGIN, ends[1] + TRIM_MARGIN
+
+
+def trim_levels(window):
+    """Lead-in below the window, then TRIM_STEPS equal steps up through it."""
+    low, high = window
+    steps = np.linspace(low, high, TRIM_STEPS)
+    return np.concatenate([np.full(LEAD_PERIODS, low - (high - low)), steps]), steps
+
+
+def deck_end(name, saves, stop, max_step):
+    """Gear integration, the saved vectors and the end marker."""
+    return [
+        *OPERATING_POINT,
+        ".option method=gear",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save v(vdd) {' '.join(saves)}",
+        f"tran 0.25p {stop:.6e} 0 {max_step:g}",
+        f"wrdata {name}.txt v(vdd) {' '.join(saves)}",
+        f"echo {name}_complete",
+        ".endc",
+        ".end",
+    ]
+
+
+def trim_deck(header, netlist, common_mode, windows):
+    """One slicer per trim case, each behind its own resting limiting amplifier, on a staircase input."""
+    lines = [
+        "* Angus characterisation, trim",
+        *includes(header, netlist),
+        "",
+        "Vdd vdd 0 {vdd}",
+        f"Vcm cm 0 {common_mode:.6f}",
+        clock_source("src_ck", CLOCK_DELAY),
+        "",
+    ]
+    saves = []
+    for case in trim_cases():
+        name = trim_name(*case)
+        levels, _ = trim_levels(windows[case])
+        lines += chain(name, "src_ck", case, *staircase(levels, CLOCK_DELAY))
+        saves.append(f"v(q_{name})")
+    stop = clock_crossing(CLOCK_DELAY, LEAD_PERIODS + TRIM_STEPS) + READ_AFTER + 1e-12
+    lines += deck_end("trim", saves, stop, 1e-12)
+    return "\n".join(lines) + "\n"
+
+
+def step_input(offsets, delay, base, amplitude=STEP_AMPLITUDE):
+    """A step from base - amplitude to base + amplitude at each period's clock crossing plus its offset.
+
+    The input falls back 100 ps after each crossing, while the slicer is in
+    reset, ready for the next period. The lead-in periods hold the low level.
+    """
+    time, volts = [0.0], [base - amplitude]
+    for index, offset in enumerate(offsets):
+        crossing = clock_crossing(delay, LEAD_PERIODS + index)
+        time += [crossing + offset - STEP_EDGE / 2, crossing + offset + STEP_EDGE / 2,
+                 crossing + 90e-12, crossing + 110e-12]
+        volts += [base - amplitude, base + amplitude, base + amplitude, base - amplitude]
+    return time, volts
+
+
+def history_levels(centre):
+    """Lead-in, then pairs of a large prior and a test level: (+L, after-high level, -L, after-low level).
+
+    Returns every period's level and the two rising staircases: after a high
+    decision the flip moves by the slicer's memory one way, after a low one
+    the other way, so their spans are mirrored about the centre.
+    """
+    low, high = HISTORY_SPAN
+    after_high = centre + np.linspace(low, high, HISTORY_STEPS)
+    after_low = centre + np.linspace(-high, -low, HISTORY_STEPS)
+    levels = [-LARGE_INPUT + centre]
+    for level_high, level_low in zip(after_high, after_low):
+        levels += [centre + LARGE_INPUT, level_high, centre - LARGE_INPUT, level_low]
+    return np.array(levels), after_high, after_low
+
+
+def timing_deck(name, header, netlist, common_mode, scans):
+    """Step scans on the even clock, each named with (offsets, base), its step times and input."""
+    lines = [
+        "* Angus characterisation, slicer sampling instant",
+        *includes(header, netlist),
+        "",
+        "Vdd vdd 0 {vdd}",
+        f"Vcm cm 0 {common_mode:.6f}",
+        clock_source("src_even", PHASE_DELAYS["even"]),
+        "",
+    ]
+    periods = 0
+    saves = []
+    for scan, (offsets, base) in scans.items():
+        lines += chain(scan, "src_even", ("fine", 0), *step_input(offsets, PHASE_DELAYS["even"], base))
+        periods = max(periods, LEAD_PERIODS + len(offsets))
+        saves += [f"v(q_{scan})", f"v(clk_{scan})"]
+    stop = clock_crossing(PHASE_DELAYS["even"], periods) + READ_AFTER + 1e-12
+    lines += deck_end(name, saves, stop, 1e-12)
+    return "\n".join(lines) + "\n"
+
+
+def history_deck(header, netlist, common_mode, centre):
+    """The history staircases on the odd clock (ck_i_n), with the demux latch on q as in the lane."""
+    levels, _, _ = history_levels(centre)
+    lines = [
+        "* Angus characterisation, slicer sensitivity",
+        *includes(header, netlist),
+        "",
+        "Vdd vdd 0 {vdd}",
+        f"Vcm cm 0 {common_mode:.6f}",
+        clock_source("src_odd", PHASE_DELAYS["odd"]),
+        "",
+        *chain("sense", "src_odd", ("fine", 0), *staircase(levels, PHASE_DELAYS["odd"]), demux=True),
+    ]
+    stop = clock_crossing(PHASE_DELAYS["odd"], len(levels)) + READ_AFTER + 1e-12
+    lines += deck_end("sense", ["v(q_sense)", "v(clk_sense)"], stop, 1e-12)
+    return "\n".join(lines) + "\n"
+
+
+# Decisions and their figures
+
+def decisions(time, q, vdd, delay, periods, first=LEAD_PERIODS):
+    """q after each decision, read just after the next clock crossing, before the next decision reaches it."""
+    reads = np.array([clock_crossing(delay, index + 1) + READ_AFTER for index in range(first, first + periods)])
+    if reads[-1] > time[-1]:
+        raise CharacterisationError("characterise: the run ends before the last decision")
+    return np.interp(reads, time, q) > vdd / 2
+
+
+def flip_level(levels, highs):
+    """Input at which q starts to go high, on a rising staircase: half a step below the first high.
+
+    The count of low decisions sets the point, so a stray decision near the
+    flip moves it by one step at most. A staircase whose first decision is
+    high or whose last is low holds no flip.
+    """
+    levels = np.asarray(levels, dtype=float)
+    highs = np.asarray(highs, dtype=bool)
+    if levels.size < 2 or levels.shape != highs.shape or np.any(np.diff(levels) <= 0):
+        raise CharacterisationError("characterise: a staircase must rise and match its decisions")
+    if highs[0] or not highs[-1]:
+        raise CharacterisationError("characterise: the flip lies outside the staircase")
+    lows = int(np.count_nonzero(~highs))
+    step = (levels[-1] - levels[0]) / (levels.size - 1)
+    return float(levels[0] + (lows - 0.5) * step)
+
+
+def flip_offset(offsets, highs):
+    """Step time after the clock crossing at which the decision turns from high to low.
+
+    An early step is seen whole and gives high, a late one is missed and gives
+    low. The count of high decisions sets the point, as in flip_level.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    highs = np.asarray(highs, dtype=bool)
+    if offsets.size < 2 or offsets.shape != highs.shape or np.any(np.diff(offsets) <= 0):
+        raise CharacterisationError("characterise: a scan must rise and match its decisions")
+    if not highs[0] or highs[-1]:
+        raise CharacterisationError("characterise: the sampling instant lies outside the scan")
+    step = (offsets[-1] - offsets[0]) / (offsets.size - 1)
+    return float(offsets[0] + (int(np.count_nonzero(highs)) - 0.5) * step)
+
+
+def aperture(early, late):
+    """Width of the sampling window from the step times at which 90 % and 10 % of the weight follow.
+
+    With the base at -0.8 of the step, the decision flips where 90 % of the
+    slicer's weight lies after the step (early). With the base at +0.8, it
+    flips where 10 % does (late).
+    """
+    if late < early:
+        raise CharacterisationError(f"characterise: the 10 % point ({late * 1e12:.2f} ps) comes before "
+                                    f"the 90 % point ({early * 1e12:.2f} ps)")
+    return late - early
+
+
+def windowed(time, q, clk, vdd, delay, periods, first=LEAD_PERIODS, window=VALID_FROM):
+    """q at the opening of its valid window, window after the slicer clock pin's rising vdd/2 crossing.
+
+    A decision that reaches q later than that reads as q's earlier level.
+    """
+    time = np.asarray(time, dtype=float)
+    pins = sampling.crossings(time, clk, vdd / 2, edge="rising")
+    reads = []
+    for index in range(first, first + periods):
+        source = clock_crossing(delay, index)
+        found = pins[(pins > source) & (pins < source + UI)]
+        if found.size == 0:
+            raise CharacterisationError(f"characterise: no clock edge reached the slicer in period {index}")
+        reads.append(found[0] + window)
+    if reads[-1] > time[-1]:
+        raise CharacterisationError("characterise: the run ends before the last decision's window")
+    return np.interp(reads, time, q) > vdd / 2
+
+
+def history_flips(highs, centre):
+    """Flip points after a high and after a low decision, from the windowed decisions of every period."""
+    levels, after_high, after_low = history_levels(centre)
+    tests = np.asarray(highs, dtype=bool)
+    if tests.size != len(levels) - LEAD_PERIODS:
+        raise CharacterisationError("characterise: the history staircase has the wrong number of decisions")
+    priors = tests.reshape(HISTORY_STEPS, 4)
+    if not (priors[:, 0].all() and not priors[:, 2].any()):
+        raise CharacterisationError("characterise: a large prior input was decided wrongly")
+    return flip_level(after_high, priors[:, 1]), flip_level(after_low, priors[:, 3])
+
+
+def sensitivity_and_offset(flip_after_high, flip_after_low):
+    """Sensitivity and offset from the two flip points.
+
+    A right decision in every history needs the input beyond both flip
+    points, so the offset is their midpoint and the sensitivity half their
+    distance, whichever way the memory acts.
+    """
+    centre = (flip_after_high + flip_after_low) / 2
+    return abs(flip_after_high - flip_after_low) / 2, -centre
+
+
+def la_figures(frequency, ratio, dc_in, dc_out):
+    """Small-signal gain from the DC slope at zero, 3-dB bandwidth of the in-circuit output over input."""
+    dc_in = np.asarray(dc_in, dtype=float)
+    dc_out = np.asarray(dc_out, dtype=float)
+    if dc_in.size < 5 or dc_in.min() >= 0 or dc_in.max() <= 0:
+        raise CharacterisationError("characterise: the amplifier sweep must straddle zero")
+    centre = int(np.argmin(np.abs(dc_in)))
+    gain = float((dc_out[centre + 1] - dc_out[centre - 1]) / (dc_in[centre + 1] - dc_in[centre - 1]))
+    magnitude = np.abs(np.asarray(ratio))
+    level = magnitude[0] / math.sqrt(2)
+    below = np.nonzero(magnitude < level)[0]
+    if below.size == 0 or below[0] == 0:
+        raise CharacterisationError("characterise: the amplifier's 3-dB point lies outside the AC grid")
+    index = below[0]
+    f0, f1 = frequency[index - 1], frequency[index]
+    m0, m1 = 20 * np.log10(magnitude[index - 1]), 20 * np.log10(magnitude[index])
+    target = 20 * np.log10(level)
+    return gain, float(f0 + (target - m0) / (m1 - m0) * (f1 - f0))
+
+
+# Runs
+
+def run_decks(folder, decks):
+    """Run decks two at a time, each in its own folder, and return {name: Result}.
+
+    Every deck runs to its end before a failure is raised, so that none is
+    left running.
+    """
+    def run(name, text):
+        place = Path(folder) / name
+        place.mkdir(parents=True, exist_ok=True)
+        ngspice.spiceinit(place)
+        deck = place / f"{name}.sp"
+        deck.write_text(text)
+        return ngspice.run(deck, place / f"{name}.log", f"{name}_complete")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(run, name, text) for name, text in decks}
+    results, failures = {}, []
+    for name, future in futures.items():
+        try:
+            results[name] = future.result()
+        except ngspice.NgspiceError as error:
+            failures.append(str(error))
+    if failures:
+        raise CharacterisationError("; ".join(failures))
+    return results
+
+
+AC_NAMES = ["frequency", "real(pad)", "imag(pad)", "real(ctle)", "imag(ctle)", "real(slicer)", "imag(slicer)"]
+SIGNALS = ("pad", "ctle", "slicer")
+
+
+def dc_values(folder, codes=DC_CODES):
+    """DC limit of each signal, from the 1 MHz point of the lowest and highest code, which must agree."""
+    values = {signal: [] for signal in SIGNALS}
+    for code in codes:
+        low = read_table(Path(folder) / f"low_{code:02d}.txt", AC_NAMES, min_rows=1)
+        if abs(low["frequency"][0] - DC_POINT) > 1e-6 * DC_POINT:
+            raise CharacterisationError(f"characterise: low_{code:02d}.txt is not at {DC_POINT:g} Hz")
+        for signal in SIGNALS:
+            values[signal].append(dc_limit(low[f"real({signal})"][0] + 1j * low[f"imag({signal})"][0]))
+    for signal, found in values.items():
+        if max(found) - min(found) > DC_AGREEMENT * max(abs(value) for value in found):
+            raise CharacterisationError(f"characterise: the {signal} DC limit moves with the code ({found})")
+    return {signal: float(np.mean(found)) for signal, found in values.items()}
+
+
+def pulses(folder, codes=range(16)):
+    """Pad, CTLE and slicer pulses of every code from the AC deck's files, on the common window."""
+    expected = np.arange(1, int(round(AC_TOP / AC_STEP)) + 1) * AC_STEP
+    dc = dc_values(folder)
+    full = {signal: [] for signal in SIGNALS}
+    responses = {}
+    for code in codes:
+        table = read_table(Path(folder) / f"ac_{code:02d}.txt", AC_NAMES)
+        frequency = table["frequency"]
+        if frequency.size != expected.size or np.max(np.abs(frequency - expected)) > 1e-6 * AC_STEP:
+            raise CharacterisationError(f"characterise: ac_{code:02d}.txt is not on the {AC_STEP:g} Hz grid "
+                                        f"to {AC_TOP:g} Hz")
+        responses[code] = {}
+        for signal in SIGNALS:
+            response = table[f"real({signal})"] + 1j * table[f"imag({signal})"]
+            time, volts = pulse_from_response(frequency, response, dc[signal])
+            full[signal].append(volts)
+            responses[code][signal] = response
+
+    # cut every pulse to one window around the main cursors
+    peaks = [time[np.argmax(volts)] for signal in full.values() for volts in signal]
+    first, last = output_window(peaks)
+    window = slice(first, last + 1)
+    result = {"time": time[window]}
+    for signal, volts in full.items():
+        result[signal] = [pulse[window] for pulse in volts]
+    return result, frequency, responses
+
+
+def trim_windows(log):
+    """Staircase span of every trim case from the DAC levels that the DAC deck echoed.
+
+    The trim pair balances the input pair where the input is minus the DAC's
+    differential output.
+    """
+    return {case: trim_window(-echoed(log, f"dac_{trim_name(*case)}")) for case in trim_cases()}
+
+
+def trim_figures(folder, windows):
+    """Trim volts at each code of both ranges, the LSBs, and the flip point at fine code 0."""
+    names = ["time", "v(vdd)"] + [f"v(q_{trim_name(*case)})" for case in trim_cases()]
+    table = read_table(Path(folder) / "trim.txt", names, min_rows=100)
+    vdd = float(np.median(table["v(vdd)"]))
+    flips = {}
+    for case in trim_cases():
+        _, steps = trim_levels(windows[case])
+        highs = decisions(table["time"], table[f"v(q_{trim_name(*case)})"], vdd, CLOCK_DELAY, TRIM_STEPS)
+        flips[case] = flip_level(steps, highs)
+    trim = {}
+    for trim_range in TRIM_RANGES:
+        volts = [flips[(trim_range, 0)] - flips[(trim_range, code)] for code in TRIM_CODES]
+        trim[trim_range] = {"codes": list(TRIM_CODES), "volts": volts}
+        trim[f"{trim_range}_lsb_v"] = (volts[-1] - volts[0]) / (TRIM_CODES[-1] - TRIM_CODES[0])
+    return trim, flips[("fine", 0)]
+
+
+def pin_delay(time, clk, vdd, delay):
+    """Median delay from the bench clock source's upward vdd/2 crossing to the slicer clock pin's."""
+    pins = sampling.crossings(time, clk, vdd / 2, edge="rising")
+    delays = []
+    for index in range(int((time[-1] - delay) / CLOCK_PERIOD)):
+        source = clock_crossing(delay, index)
+        found = pins[(pins > source) & (pins < source + UI)]
+        if found.size:
+            delays.append(found[0] - source)
+    if len(delays) < 3:
+        raise CharacterisationError("characterise: too few clock edges reached the slicer")
+    return float(np.median(delays))
+
+
+def timing_table(folder, scans):
+    """The q and clock-pin columns of a timing run."""
+    names = ["time", "v(vdd)"]
+    for scan in scans:
+        names += [f"v(q_{scan})", f"v(clk_{scan})"]
+    table = read_table(Path(folder) / f"{Path(folder).name}.txt", names, min_rows=100)
+    return table, float(np.median(table["v(vdd)"]))
+
+
+def scan_flips(table, vdd, scans):
+    """Flip offset of every step scan in a timing run."""
+    flips = {}
+    for scan, (offsets, _) in scans.items():
+        highs = decisions(table["time"], table[f"v(q_{scan})"], vdd, PHASE_DELAYS["even"], len(offsets))
+        flips[scan] = flip_offset(offsets, highs)
+    return flips
+
+
+def coarse_scans(centre):
+    """Step scans over the whole span of likely sampling instants, one for each share of the step."""
+    return {name: (COARSE_OFFSETS, centre + share * STEP_AMPLITUDE) for name, share in SCAN_SHARES.items()}
+
+
+def fine_scans(instants, centre):
+    """Step scans about each coarse flip offset, about the slicer's own flip point.
+
+    The early and late scans are wider, because near the 90 % and 10 % points
+    the slicer's memory of its last decision makes the decisions alternate
+    over a few picoseconds (ss_hot), and the count of highs finds the middle
+    of that band only when the scan holds all of it.
+    """
+    scans = {}
+    for name, share in SCAN_SHARES.items():
+        span, step = FINE_SCANS[name]
+        offsets = instants[name] + np.arange(-span, span + step / 2, step)
+        scans[name] = (offsets, centre + share * STEP_AMPLITUDE)
+    return scans
+
+
+def characterise(corner, header, netlist, folder):
+    """Characterise the lane's blocks at the corner and temperature that the header sets.
+
+    Time zero of every pulse is the start of the bit at the transmitter source,
+    the start of its rising ramp, as angus.tx and the lane bench define it.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    temp = header_temperature(header)
+    started = clock.time()
+    cpu = {}
+
+    # run the AC pulses, the amplifier's DC sweep and the trim DAC levels
+    print(f"characterise: {corner.name} at {temp:g} C in {folder}", flush=True)
+    print("characterise: AC pulses of 16 codes, amplifier sweep and trim DAC levels", flush=True)
+    ac = ac_deck(header, netlist)
+    runs = run_decks(folder, [("ac_op", operating_point_deck(ac, "ac_op")), ("la", la_deck(header, netlist)),
+                              ("dac", dac_deck(header, netlist))])
+    runs.update(run_decks(folder, [("ac", seeded_deck(ac, runs["ac_op"].log))]))
+    cpu.update({name: run.cpu_s for name, run in runs.items()})
+    vdd = echoed(runs["ac"].log, "vdd_v")
+    common_mode = echoed(runs["ac"].log, "ctle_cm_v")
+    pulse, frequency, responses = pulses(folder / "ac")
+    sweep = read_table(folder / "la" / "la_dc.txt", ["v-sweep", "la_in", "la_out"], min_rows=50)
+    gain, bandwidth = la_figures(frequency, responses[0]["slicer"] / responses[0]["ctle"], sweep["la_in"],
+                                 sweep["la_out"])
+    windows = trim_windows(runs["dac"].log)
+    predicted = -echoed(runs["dac"].log, "dac_fine_p0")
+
+    # run the trim staircases, the coarse step scan and the history staircases
+    print(f"characterise: {sum(cpu.values()):.1f} CPU s so far; trim, coarse step scan and history", flush=True)
+    coarse = coarse_scans(predicted)
+    runs = run_decks(folder, [("trim", trim_deck(header, netlist, common_mode, windows)),
+                              ("coarse", timing_deck("coarse", header, netlist, common_mode, coarse)),
+                              ("sense", history_deck(header, netlist, common_mode, predicted))])
+    cpu.update({name: run.cpu_s for name, run in runs.items()})
+    trim, _ = trim_figures(folder / "trim", windows)
+    table, _ = timing_table(folder / "coarse", coarse)
+    instants = scan_flips(table, vdd, coarse)
+    even_pin = pin_delay(table["time"], table["v(clk_mid)"], vdd, PHASE_DELAYS["even"])
+    history = read_table(folder / "sense" / "sense.txt", ["time", "v(vdd)", "v(q_sense)", "v(clk_sense)"],
+                         min_rows=100)
+    levels, _, _ = history_levels(predicted)
+    highs = windowed(history["time"], history["v(q_sense)"], history["v(clk_sense)"], vdd, PHASE_DELAYS["odd"],
+                     len(levels) - LEAD_PERIODS)
+    flip_high, flip_low = history_flips(highs, predicted)
+    sensitivity, offset = sensitivity_and_offset(flip_high, flip_low)
+    odd_pin = pin_delay(history["time"], history["v(clk_sense)"], vdd, PHASE_DELAYS["odd"])
+
+    # run the fine step scans about the slicer's own flip point
+    print(f"characterise: {sum(cpu.values()):.1f} CPU s so far; fine step scans", flush=True)
+    fine = fine_scans(instants, -offset)
+    runs = run_decks(folder, [("fine", timing_deck("fine", header, netlist, common_mode, fine))])
+    cpu.update({name: run.cpu_s for name, run in runs.items()})
+    table, _ = timing_table(folder / "fine", fine)
+    flips = scan_flips(table, vdd, fine)
+    print("characterise: CPU s " + ", ".join(f"{name} {value:.1f}" for name, value in cpu.items())
+          + f"; {sum(cpu.values()):.1f} in all, {clock.time() - started:.0f} s wall", flush=True)
+
+    return {
+        "corner": corner.name,
+        "temp": temp,
+        "vdd": vdd,
+        "ui": UI,
+        "pulse": {
+            "time": np.round(pulse["time"], 16).tolist(),
+            "amplitude_v": PULSE_AMPLITUDE,
+            **{signal: [np.round(volts, 9).tolist() for volts in pulse[signal]] for signal in SIGNALS},
+        },
+        "la": {
+            "dc_in_v": sweep["la_in"].tolist(),
+            "dc_out_v": sweep["la_out"].tolist(),
+            "gain": gain,
+            "bandwidth_hz": bandwidth,
+        },
+        "trim": trim,
+        "slicer": {
+            "sensitivity_v": sensitivity,
+            "aperture_s": aperture(flips["early"], flips["late"]),
+            "offset_v": offset,
+        },
+        "clock": {
+            "sample_delay_s": flips["mid"],
+            "skew_s": abs(odd_pin - even_pin),
+        },
+        "cpu_s": sum(cpu.values()),
+    }
+
+
+def transient_pulse(corner, header, netlist, folder, code, amplitude_v, stop=PULSE_STOP, report=None):
+    """A lone one-UI pulse at one code through the AC deck's path, in a transient.
+
+    The source holds zero differential through the operating point and sends
+    the pulse at PULSE_START. Returns time from the start of the bit at the
+    source, on a 0.25 ps grid, with the CTLE-output and slicer-input
+    differential volts less their operating-point values. When report is a
+    dict, the run's CPU seconds go into report["cpu_s"]. The deck runs in
+    folder/pulse, so give runs that overlap in time folders of their own.
+    """
+    folder = Path(folder).resolve()
+    name = f"pulse_{corner.name}_code{code:02d}_{amplitude_v * 1e3:.0f}mv"
+    runs = run_decks(folder, [("pulse", transient_deck(header, netlist, code, amplitude_v, stop=stop))])
+    if report is not None:
+        report["cpu_s"] = runs["pulse"].cpu_s
+    table = read_table(folder / "pulse" / "pulse.txt", ["time", "v(eq_p)", "v(eq_n)", "v(sl_p)", "v(sl_n)"],
+                       min_rows=100)
+    if table["time"][-1] < PULSE_START + stop - 1e-12:
+        raise CharacterisationError(f"characterise: {name} ends at {table['time'][-1]:g} s")
+    time = np.arange(int(round(stop / STEP)) + 1) * STEP
+    ctle = table["v(eq_p)"] - table["v(eq_n)"]
+    slicer = table["v(sl_p)"] - table["v(sl_n)"]
+    ctle = np.interp(time + PULSE_START, table["time"], ctle) - ctle[0]
+    slicer = np.interp(time + PULSE_START, table["time"], slicer) - slicer[0]
+    return time, ctle, slicer
+
+
+# Summary and command line
+
+def eye_at_best_phase(time, volts, ui=UI, pre=3, post=40):
+    """Main cursor and peak-distortion inner eye at the phase that opens the eye most.
+
+    A symbol of the pattern is half the full-swing pulse, so the eye peak to
+    peak is the pulse's main cursor less the sum of every other cursor's
+    magnitude.
+    """
+    time = np.asarray(time)
+    volts = np.asarray(volts)
+    per_ui = int(round(ui / (time[1] - time[0])))
+    best = (-math.inf, 0.0, 0.0)
+    for start in range(pre * per_ui, len(time) - post * per_ui):
+        cursors = volts[start - pre * per_ui:start + post * per_ui + 1:per_ui]
+        main = cursors[pre]
+        opening = main - (np.abs(cursors).sum() - abs(main))
+        if opening > best[0]:
+            best = (opening, main, time[start])
+    return {"inner_eye_v": best[0], "main_v": best[1], "phase_s": best[2]}
+
+
+def summary(result):
+    """Lines of the main figures."""
+    lines = [f"corner {result['corner']} at {result['temp']:g} C, vdd {result['vdd']:.3f} V"]
+    eyes = [eye_at_best_phase(result["pulse"]["time"], volts) for volts in result["pulse"]["ctle"]]
+    order = sorted(range(len(eyes)), key=lambda code: eyes[code]["inner_eye_v"], reverse=True)
+    for code in order[:3]:
+        eye = eyes[code]
+        lines.append(f"code {code:2d}: CTLE main cursor {eye['main_v'] * 1e3:.1f} mV of the 0.8 V pulse, "
+                     f"inner eye {eye['inner_eye_v'] * 1e3:.1f} mVppd at {eye['phase_s'] * 1e12:.2f} ps")
+    la, trim, slicer, timing = result["la"], result["trim"], result["slicer"], result["clock"]
+    lines += [
+        f"la gain {la['gain']:.3f}, bandwidth {la['bandwidth_hz'] / 1e9:.2f} GHz",
+        f"trim fine LSB {trim['fine_lsb_v'] * 1e3:.3f} mV, coarse LSB {trim['coarse_lsb_v'] * 1e3:.3f} mV",
+        f"slicer sensitivity {slicer['sensitivity_v'] * 1e3:.4f} mV, aperture {slicer['aperture_s'] * 1e12:.2f} ps, "
+        f"offset {slicer['offset_v'] * 1e3:.2f} mV",
+        f"sample delay {timing['sample_delay_s'] * 1e12:.2f} ps, skew {timing['skew_s'] * 1e12:.3f} ps",
+        f"cpu {result['cpu_s']:.1f} s",
+    ]
+    return lines
+
+
+def named_corner(name):
+    """A corner of the locked limits file."""
+    limits = tomllib.loads(LIMITS.read_text())
+    for entry in limits.get("corner", []):
+        if entry["name"] == name:
+            params = entry.get("params", {})
+            return ngspice.Corner(name=name, process=entry["process"], vdd=float(entry["vdd"]),
+                                  temp=float(entry["temp"]), res_scale=float(params["res_scale"]),
+                                  cap_scale=float(params["cap_scale"]), wire_scale=float(params["wire_scale"]))
+    raise SystemExit(f"characterise: no corner {name} in {LIMITS}")
+
+
+def own_netlist(folder):
+    """The leaf cells of cells/, concatenated, for runs by hand."""
+    cells = sorted((ROOT / "cells").glob("*.sp"))
+    if not cells:
+        raise SystemExit("characterise: cells/ holds no cell")
+    path = Path(folder) / "cells.spice"
+    path.write_text("\n".join(cell.read_text() for cell in cells))
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Characterise the Angus lane's blocks at one corner")
+    parser.add_argument("--corner", default=None, help="corner of the limits file when run by hand (tt)")
+    parser.add_argument("--folder", help="run folder")
+    parser.add_argument("--json", help="write the characterisation here")
+    options = parser.parse_args()
+
+    # find the corner, header and cells
+    if "SIGNOFF_NETLIST" in os.environ and options.corner is None:
+        corner = ngspice.corner_from_environment()
+        folder = Path(options.folder or Path(os.environ["SIGNOFF_DIR"]) / "characterise")
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        corner = named_corner(options.corner or "tt")
+        folder = Path(options.folder or ROOT / "build" / "characterise" / corner.name)
+        folder.mkdir(parents=True, exist_ok=True)
+        header = ngspice.corner_header(corner, folder)
+        netlist = own_netlist(folder)
+
+    try:
+        result = characterise(corner, header, netlist, folder)
+    except (CharacterisationError, ngspice.NgspiceError) as error:
+        raise SystemExit(str(error)) from None
+    for line in summary(result):
+        print(line, flush=True)
+    if options.json:
+        generator = " ".join(["python3 -m angus.characterise", *sys.argv[1:]])
+        Path(options.json).write_text(json.dumps({"generator": generator, **result}))
+        print(f"characterise: wrote {options.json}", flush=True)
+
+
+if __name__ == "__main__":
+    main()

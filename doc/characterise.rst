@@ -1,0 +1,326 @@
+Block characterisation
+======================
+
+The peak-distortion model does not simulate the lane. It works on figures that
+``angus.characterise`` takes from short ngspice benches of the lane's own
+blocks, on transistors, at the corner and temperature of the header it is
+given. Every bench is written by the module, run through ``angus.ngspice`` and
+read back in Python, and the results come back as one dictionary: the pulse
+responses of every CTLE code, the limiting amplifier's transfer curve, the
+trim DAC's steps, the slicer's sensitivity, offset and aperture, and the clock
+delay to the slicer's sampling instant. A corner costs 70 to 85 CPU seconds.
+
+Running it
+----------
+
+From Python, pass a corner, a corner header, the leaf-cell netlist and a run
+folder::
+
+    from angus import characterise, ngspice
+    result = characterise.characterise(corner, header, netlist, folder)
+
+Under ``signoff`` the header and netlist are ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``. The benches include ``blocks/ctle.sp``,
+``blocks/slicer.sp`` and ``bench/channel.sp`` themselves. Every figure is taken
+at the temperature that the header sets, so to characterise a corner's process
+and supply at 25 C you pass a header moved there with ``ngspice.retemper``.
+
+By hand, the command line builds the header with ``ngspice.corner_header``
+from the corners of ``signoff/angus.limits.toml`` and concatenates
+``cells/*.sp``::
+
+    python3 -m angus.characterise --corner ss_hot --folder build/characterise/ss_hot --json ss_hot.json
+
+It prints its progress, the CPU seconds of each bench and the main figures,
+and writes the dictionary as JSON when you give ``--json``. A bench that fails,
+an output file that is missing, garbled or short, or a flip point that falls
+outside its staircase or scan stops the run with an error. Nothing is
+replaced by a default.
+
+Benches
+-------
+
+Each bench runs in its own subfolder of the run folder, two at a time.
+
+===========  ==========================================================================
+Bench        Circuit and analysis
+===========  ==========================================================================
+``ac_op``    The ``ac`` circuit's operating point, printed node by node
+``ac``       Transmitter to slicers, AC of every code, seeded with ``ac_op``'s nodes
+``la``       Limiting amplifier with both slicers, DC sweep of its input
+``dac``      Trim DAC at the eight trim cases, operating point
+``trim``     Eight slicer chains on rising staircases
+``coarse``   Three slicer chains on steps scanned in 2.5 ps steps
+``sense``    One slicer chain on the history staircases, on the odd clock
+``fine``     Three slicer chains on steps scanned about the coarse results
+===========  ==========================================================================
+
+A slicer chain is a limiting amplifier at rest (both inputs at the CTLE's
+output common mode), two ideal sources in series with its outputs that add
+the test input, then one ``slicer`` from ``blocks/slicer.sp`` clocked through
+its own ``clock_buffer`` from the bench clock behind 50 ohm, with the lane's
+wire loads. The slicer therefore sees the amplifier's real output impedance and
+common mode, and its kickback lands on them as it does in the lane. The bench
+clock is a CMOS square wave at 8 GHz with 15 ps edges, as the lane drives
+``ck_i_p``, and ``ck_i_n`` is the same wave one UI later.
+
+Every deck starts its operating point with gmin stepping and a 1e12 ohm shunt
+on every node, because a direct Newton start met singular matrices at some
+corners, which the runner counts as failures. The ``ac`` deck instead starts
+from a ``.nodeset`` at every node of ``ac_op``'s operating point, which saves
+up to 2 CPU seconds at each of its 18 operating points. Transients use Gear's
+method with a 1 ps maximum step. A 0.5 ps step gave the same trim decisions at
+tt, and a 2 ps step moved one of them.
+
+Pulses
+------
+
+The ``ac`` bench holds the lane's whole front end: an AC source of 1 V
+differential (open circuit) behind 2 x 50 ohm, the 100 nF DC blocks, 150 fF on
+each pad at both ends, the channel, the termination, the two CTLE stages, the
+limiting amplifier and both slicers with their clocks held low, with every
+wire load of ``blocks/lane.sp``. The demux is left out, because it loads only
+the SR latch outputs. One ``.control`` loop alters the four code sources and
+runs an AC analysis from 62.5 MHz to 64 GHz in 62.5 MHz steps for each code,
+writing the differential response at the pads, at the CTLE output and at the
+slicer input.
+
+Each pulse is the inverse FFT of the transmitter pulse's spectrum times the
+response. The transmitter pulse is exactly what ``angus.tx`` sends for a lone
+one: a one-UI trapezoid of 0.8 V differential (open circuit) whose linear
+ramps last 33.3 ps (20 ps from 20 to 80 %). Its spectrum is
+
+.. math::
+
+   X(f) = A\,T\,\mathrm{sinc}(fT)\,\mathrm{sinc}(f\tau)\,e^{-j\pi f (T + \tau)}
+
+with A = 0.8 V, T = 62.5 ps and tau = 33.3 ps. The spectrum is zero-padded to a
+0.25 ps time step. The grid gives a 16 ns period, which holds the channel's
+1.9 ns delay and the tails, and above 50 GHz the response times the source
+spectrum is below 4e-6 of its DC value.
+
+Time zero is the start of the bit at the transmitter source, the start of its
+rising ramp, as in ``angus.tx`` and the lane bench. A transmitted bit k
+starts at ``start + k * UI`` there, so a sampling instant found on these pulses
+carries over to the lane unchanged.
+
+The DC value is not the DC blocks' zero. The PRBS is balanced and the blocks'
+10 us time constant is far longer than any run, so the DC point is the
+signed magnitude of the response at 1 MHz, where the blocks are transparent.
+It is taken at codes 0 and 15 and must agree within 0.1 %, because the codes
+switch only capacitors. The magnitude at the lowest grid point would not do,
+because the channel's skin effect already lowers it by 1.4 % at 62.5 MHz.
+
+The dictionary keeps a window from 8 UI before the earliest main cursor to
+64 UI after the latest, on one time axis for every code and signal:
+
+==============  ====================================================================
+Key             Contents
+==============  ====================================================================
+``time``        seconds from the start of the bit at the source, 0.25 ps steps
+``amplitude_v`` 0.8, the open-circuit differential height of the source pulse
+``pad``         16 lists (code 0 to 15), differential volts at the pads
+``ctle``        16 lists, differential volts at the CTLE output
+``slicer``      16 lists, small-signal differential volts at the slicer input
+==============  ====================================================================
+
+The slicer pulses are linear. The limiting amplifier clips a full-swing pulse,
+so use its DC transfer curve to map levels at the slicer input. The tail is
+long. At tt and code 15 the CTLE-output cursors from 41 to 64 UI after the
+main one sum to 5.5 mV in magnitude, and those from 65 to 200 UI to 1.1 mV,
+both for the 0.8 V pulse.
+
+Transient pulse
+---------------
+
+``transient_pulse(corner, header, netlist, folder, code, amplitude_v)`` runs the
+same circuit in a transient. The source holds zero differential through the
+operating point, then sends one one-UI pulse of ``amplitude_v`` (open-circuit
+differential, 0.8 for full swing) at 0.2 ns with the transmitter's edges. The
+run uses Gear's method and a 1 ps maximum step, and costs about 15 CPU
+seconds. It returns the time from the start of the bit at the source on a
+0.25 ps grid, and the CTLE-output and slicer-input differential volts less
+their operating-point values. Give ``report={}`` to receive its CPU seconds.
+The deck runs in ``folder/pulse``, so give runs that overlap in time folders
+of their own.
+
+Compare its CTLE output at full and half swing with the AC pulse to check
+linearity. At code 0 the three agree, but at the best codes the CTLE
+compresses a full-swing lone pulse:
+
+================  ======  =========================  ================  ============
+Corner and code   AC      Transient, 2 x half swing  Transient, full   Full / 2 half
+================  ======  =========================  ================  ============
+tt, code 0        101.1   100.7                      98.7              0.981
+tt, code 15       311.3   297.3                      252.3             0.848
+ss_hot, code 11   245.8   235.3                      204.5             0.869
+================  ======  =========================  ================  ============
+
+The table gives the CTLE output in mV at the AC pulse's peak. The first
+post-cursor moves with the compression too, from -19.1 mV (AC) to -1.1 mV (full
+swing) at tt and code 15.
+
+Limiting amplifier
+------------------
+
+The ``la`` bench drives the amplifier from ideal sources about the output
+common mode of an idle termination and CTLE (code 0), and loads it with both
+slicers of ``blocks/slicer.sp``, clocks low, and the lane's wire loads. It
+sweeps the differential input from -0.4 to 0.4 V in 5 mV steps.
+
+===================  =======================================================================
+Key                  Definition
+===================  =======================================================================
+``dc_in_v``          differential input of the sweep
+``dc_out_v``         differential output at each input
+``gain``             slope of the sweep at zero input (central difference over 10 mV)
+``bandwidth_hz``     3-dB frequency of slicer input over CTLE output in the ``ac`` bench,
+                     code 0, which is the amplifier's own voltage gain with its real load
+===================  =======================================================================
+
+The bandwidth is higher than in the ``limiting_amp`` testbench, which includes
+the pole of its 330 ohm sources with the amplifier's input capacitance.
+
+Trim
+----
+
+The ``dac`` bench finds the DAC's own differential output at codes -32, -1, 0
+and 31 of both ranges. The trim pair balances the input pair where the input
+is minus that output, so each case's staircase spans 0.85 to 1.2 times the
+predicted flip point, widened by 2 mV. The common-mode gap between the two
+pairs scales the step by 0.89 to 1.17 over the corners.
+
+The ``trim`` bench gives each case its own chain. The staircase holds one
+level through each decision and moves halfway through each reset, one lead-in
+period below the span and then 10 equal steps up through it. The flip point is
+half a step below the first high decision, taken from the count of low
+decisions, as the ``slicer`` testbench takes it from its ramp.
+
+================  ===================================================================
+Key               Definition
+================  ===================================================================
+``codes``         -32, -1, 0 and 31
+``volts``         flip point at code 0 less the flip point at each code, in the same
+                  range, so a positive code raises the input that the slicer sees
+``fine_lsb_v``    (volts at 31 - volts at -32) / 63, fine range
+``coarse_lsb_v``  the same in the coarse range
+================  ===================================================================
+
+A step is 3.8 to 4.1 mV at fine code -32 and 14 to 16 mV at coarse code -32,
+so each LSB is known to about 2 %.
+
+Slicer sensitivity and offset
+-----------------------------
+
+The slicer remembers its last decision. After a large high decision it needs
+0.4 to 0.6 mV more input to decide high again, and after a large low decision
+0.4 to 0.6 mV less. The ``sense`` bench measures both flip points. Every test
+level follows a large input (+-200 mV), alternately high and low, and the two
+resulting staircases rise through 10 steps each, mirrored about the flip point
+that the DAC predicts. A decision counts only when ``q`` is at the right level
+40 ps after the slicer's clock pin crosses vdd/2, the opening of the SR
+latch's valid window, so a right decision that comes late counts as wrong.
+
+==================  =================================================================
+Key                 Definition
+==================  =================================================================
+``sensitivity_v``   half the distance between the flip points after a high and after a
+                    low decision, the least input beyond the offset that resolves right
+                    within the window whatever the last decision was
+``offset_v``        minus the midpoint of the two flip points, at fine code 0, added to
+                    the input in the same sense as the trim
+==================  =================================================================
+
+A staircase step is 0.4 mV, so each flip point is known to 0.2 mV. The
+``trim`` staircases decide after low decisions, so their flip points carry
+the memory too, but it cancels in every trim voltage.
+
+Sampling instant and aperture
+-----------------------------
+
+A step from b - 20 mV to b + 20 mV (1 ps edge) arrives at the slicer input at
+some time after the clock source's upward vdd/2 crossing in each period, and
+falls back during the reset. A step that arrives early is seen whole and gives
+high, one that arrives late is missed and gives low. If the slicer weighs its
+input with a window w(t), the decision turns where the share W of w after the
+step equals (20 mV - b) / 40 mV. Three scans about the slicer's own flip point
+use b = -16 mV (W = 0.9), b = 0 (W = 0.5) and b = +16 mV (W = 0.1). The
+``coarse`` bench scans 0 to 32.5 ps in 2.5 ps steps, and the ``fine`` bench
+scans about each coarse result, 0.3 ps steps for W = 0.5 and 0.5 ps steps over
+a wider span for the other two.
+
+Near the 90 % and 10 % points the decisions alternate over a few picoseconds
+at the slow corners, because of the slicer's memory. The flip offset is taken
+from the count of high decisions, which finds the middle of that band.
+
+=======================  =================================================================
+Key                      Definition
+=======================  =================================================================
+``sample_delay_s``       from the bench clock source (ck_i_p) crossing vdd/2 upward to the
+                         step time at which the decision turns for W = 0.5, the effective
+                         sampling instant
+``aperture_s``           step time at W = 0.1 less the step time at W = 0.9, the span over
+                         which the decision's dependence on the step goes from 90 % to 10 %
+``skew_s``               difference between the delays from ck_i_n's source (``sense``)
+                         and from ck_i_p's (``coarse``) to their slicer clock pins
+=======================  =================================================================
+
+The even and odd paths are the same cells with the same loads, so the skew is
+zero to the solver's resolution. To sample the lane at an instant t after the
+start of a bit at the transmitter, place the clock source's upward crossing
+at t - ``sample_delay_s``.
+
+Results
+-------
+
+The figures below come from ``characterise.characterise`` at each corner of the
+limits file, on the header that ``ngspice.corner_header`` writes and on
+``cells/*.sp``, which is what ``python3 -m angus.characterise --corner CORNER``
+runs. A second run at tt through the command line gave the same figures. The
+eye is the peak-distortion inner eye of the CTLE-output pulse at its best
+phase, with symbols of +-400 mV, 3 pre-cursors and 40 post-cursors.
+
+=============================================  ==============  ==============  ==============  ==============
+Figure                                         tt              ss_hot          ss_cold         ff_cold
+=============================================  ==============  ==============  ==============  ==============
+Temperature (C), vdd (V)                       25, 0.700       100, 0.665      0, 0.665        0, 0.735
+Best CTLE code                                 15              10              11              15
+Main cursor at the CTLE output (mV)            307.1           235.5           308.3           264.6
+Inner eye at the CTLE output (mVppd)           182.3           145.0           183.5           181.2
+Best phase after the bit's start (ps)          2056.25         2067.25         2059.25         2048.00
+Codes with an open inner eye                   2 to 15         1 to 15         1 to 15         2 to 15
+Limiting amplifier gain (V/V)                  2.767           2.329           2.710           2.970
+Limiting amplifier bandwidth (GHz)             46.5            35.1            41.1            58.3
+Fine LSB (mV)                                  2.894           2.702           2.412           3.198
+Fine trim at -32 and 31 (mV)                   -92.6, +89.8    -86.0, +84.2    -77.1, +74.9    -100.4, +101.0
+Coarse LSB (mV)                                12.05           10.97           10.54           13.15
+Coarse trim at -32 and 31 (mV)                 -385.3, +373.6  -349.1, +341.9  -336.8, +327.4  -421.3, +407.2
+Sensitivity (mV)                               0.4             0.6             0.4             0.4
+Offset at fine code 0 (mV)                     -0.04           -0.29           -0.14           +0.13
+Aperture (ps)                                  5.0             10.0            8.0             3.5
+Sample delay (ps)                              14.5            17.3            16.7            12.3
+Skew (ps)                                      0.000           0.000           0.000           0.000
+=============================================  ==============  ==============  ==============  ==============
+
+The main cursor is that of the 0.8 V pulse at the best phase of the best code.
+The aperture is known to about 0.4 ps and the sample delay to 0.15 ps. At
+ss_hot and ss_cold the aperture is wider than the 5 ps that the timing budget
+of *Angus receive lane architecture* (Budgets) allows.
+
+CPU time
+--------
+
+The CPU seconds are the sum over the benches that ngspice reports. They rise
+by up to 30 % when other simulations share the machine, and the second run at
+tt took 84.0.
+
+========  ======  ====  ====  ====  =====  ======  =====  =====  =====
+Corner    ac_op   la    dac   ac    trim   coarse  sense  fine   Total
+========  ======  ====  ====  ====  =====  ======  =====  =====  =====
+tt        0.4     1.4   0.5   6.1   25.9   9.1     9.8    17.3   70.5
+ss_hot    0.2     0.8   0.2   7.2   26.5   13.3    13.9   12.5   74.5
+ss_cold   0.7     1.4   0.1   5.6   25.7   11.7    11.5   15.0   71.8
+ff_cold   2.8     1.0   0.4   5.4   27.6   10.9    12.4   17.3   77.8
+========  ======  ====  ====  ====  =====  ======  =====  =====  =====
+
+A transient pulse costs 15 to 20 CPU seconds more.

@@ -1,0 +1,214 @@
+Peak-distortion model
+=====================
+
+The model rates every CTLE code of the lane from pulse responses that the
+block benches take on transistors at the same corner. It works at the
+limiting amplifier's input, where the path is still linear, and finds the
+best sampling phase, the worst-case eye and the eye on the 1e-12 contour
+there. It then carries the levels of a PRBS7 sequence through the limiting
+amplifier to the slicer input, for the agreement with the transistor lane and
+for the logic bench's case file. The code is ``angus/model.py`` and its tests
+are ``tests/test_model.py``.
+
+Pulses and symbols
+------------------
+
+The characterisation holds, for each of the 16 codes, the response to a
+one-UI pulse of height ``amplitude_v`` at the pads, at the CTLE output and
+(small-signal) at the slicer input, all on one uniform time axis that starts
+at the beginning of the bit at the transmitter source. A transmitted symbol
+is half the source swing of 800 mVppd, +400 mV for a one and -400 mV for a
+zero, so the model scales every pulse by 0.8 V / (2 ``amplitude_v``) and
+works on these symbol responses. A full-swing pulse of 0.8 V is therefore
+halved. Every eye below is peak to peak.
+
+Note that the functions that take ``time`` and ``pulse`` expect a symbol
+response. If you pass a characterisation pulse of 0.8 V directly, every level
+and eye comes out twice too large. ``characterisation(char).pulses`` holds the
+scaled responses.
+
+Cursors and the inner eye
+-------------------------
+
+The cursors at phase t are the symbol response h sampled at t + k UI, with
+k = 0 the main cursor. The worst-case (peak-distortion) inner eye is
+
+.. math::
+
+   E(t) = 2 \left( h_0(t) - \sum_{k \ne 0} |h_k(t)| \right)
+
+A negative main cursor gives a negative eye, which means no eye. Every phase
+of one pulse uses the same cursors, up to 3 before the main one and 40 after
+it. The phases swept lie within 1.5 UI of the pulse's peak, and where the
+record does not reach that far at one end, every phase uses one or two
+cursors fewer at that end. The record must reach at least 3 UI before the
+peak and 40 UI after it.
+
+The best phase is the phase of the largest E(t) on a 0.25 ps grid within half
+a UI of the pulse's largest magnitude. When several grid points share the
+largest value within 1 nV, as a flat top does, the middle of that run is
+taken. The model does not take the middle of a span within some tolerance of
+the best, because the pulses are linear here and the height rows and the
+agreement are judged at one phase, where the largest eye is the right choice.
+A pulse whose walls close at different rates has its best phase off the
+middle of its open span (the known-cursor test shows 2 ps).
+
+The model finds two best phases for each code. The contour is taken at the
+best phase of the CTLE-output pulse. The slicer samples at the best phase of
+the small-signal slicer-input pulse, which is later by the amplifier's delay.
+Because the amplifier's DC transfer is monotonic, the best phase of its
+small-signal pulse also gives the largest worst-case eye at the slicer input.
+
+The 1e-12 contour
+-----------------
+
+At each phase the eye height on the contour is
+
+.. math::
+
+   H(t) = E(t) - 2 Q \sigma_v - 2 \frac{V_{os} + V_{sens}}{G}
+
+with the terms below. The eye width on the contour is the phase span around
+the best phase over which H(t) stays positive, less 2 Q sigma_j, the clock
+skew and the slicer aperture, in UI. The span's ends are interpolated between
+grid points, and a width below zero is reported as zero.
+
+=======================  ========================================================  ==========
+Term                     Value                                                     Where
+=======================  ========================================================  ==========
+Q                        7.03, for a bit error ratio of 1e-12                      assumed
+sigma_v                  2 mV rms at the pads times the main-cursor gain           assumed
+Main-cursor gain         CTLE-output over pad symbol response, both at the best    pulses
+                         CTLE phase
+V_os                     12 mV residual offset at the slicer input                 specification
+V_sens                   slicer sensitivity                                        ``slicer.sensitivity_v``
+G                        limiting amplifier's small-signal DC gain                 ``la.gain``
+sigma_j                  0.5 ps rms random jitter                                  assumed
+Skew                     ``clock.skew_s``                                          clock bench
+Aperture                 ``slicer.aperture_s``                                     slicer bench
+=======================  ========================================================  ==========
+
+Both main cursors are sampled at the same instant. The CTLE's peaking moves
+its pulse's peak ahead of the pad pulse's at the high codes, so the pad sample
+lies on its rising edge and the gain, and so the noise, comes out larger than
+a ratio of the two peaks.
+
+Bathtub
+-------
+
+``bathtub(contour)`` returns the estimated bit error ratio against phase. The
+voltage margin is
+
+.. math::
+
+   Q(t) = \frac{E(t)/2 - (V_{os} + V_{sens})/G}{\sigma_v}
+
+The timing terms are folded in by moving the walls. The wall before the best
+phase moves later, and the wall after it earlier, each by
+Q sigma_j + (skew + aperture) / 2 with Q = 7.03, and at each phase the lower
+of the two margins is kept. The ratio is the Gaussian tail of that margin,
+capped at 0.5. The bathtub crosses 1e-12 exactly at the contour width. It is
+the error ratio of the worst-case bit pattern, which bounds that of every
+other pattern. Because the jitter shift is taken at 1e-12, the curve is
+pessimistic above that level and optimistic below it.
+
+Levels at the slicer input
+--------------------------
+
+``levels`` gives the noiseless level of every bit of a periodic sequence at a
+phase, by circular superposition of the cursors over the period (bit n is
+sampled at phase + n UI). The slicer-input levels use the small-signal
+slicer pulse and then the amplifier's DC transfer f as a Wiener model,
+
+.. math::
+
+   y = f(s / G)
+
+where s is the small-signal level and G the small-signal gain. A level whose
+s / G lies beyond the measured DC curve raises an error, because f is not
+known there. ``noiseless_eye_at_slicer`` is the lowest one less the highest
+zero, the same measure as the transistor lane's eye at one phase.
+
+Figures of a code
+-----------------
+
+``evaluate(char, code)`` returns a dictionary, and ``rate_codes(char)`` one
+for each code in order.
+
+====================  ====  ==================================================================
+Key                   Unit  Meaning
+====================  ====  ==================================================================
+``code``                    CTLE code
+``phase_s``           s     slicer sampling phase from the bit's start at the transmitter
+``ctle_phase_s``      s     best phase of the CTLE-output pulse, where the contour is taken
+``inner_eye_v``       V     E at ``ctle_phase_s``, CTLE output
+``main_cursor_gain``        CTLE-output main cursor over pad main cursor
+``noise_v_rms``       V     sigma_v at the limiting amplifier's input
+``contour_height_v``  V     H at ``ctle_phase_s``
+``contour_width_ui``  UI    eye width on the 1e-12 contour
+``clear_span_s``      s     span where H stays positive, before the timing terms
+``slicer_eye_v``      V     noiseless PRBS7 eye at the slicer input at ``phase_s``
+====================  ====  ==================================================================
+
+Logic bench case file
+---------------------
+
+``case_file(char, path, generator)`` writes the case file that the logic
+bench reads, with every code's 127 PRBS7 levels at its slicer phase through
+the Wiener map. Each trim table holds the 64 codes -32 to 31, interpolated
+between the measured codes and extended beyond them by the range's LSB, and
+it must rise with the code. The noise at the slicer input is 2 mV times the
+largest main-cursor gain of the 16 codes times G. The offsets, the stage-1
+offset and the mute leak are zero, and a bench case that needs them sets them
+itself.
+
+Functions
+---------
+
+==========================================================  ===================================================
+Function                                                    Returns
+==========================================================  ===================================================
+``characterisation(char)``                                  checked characterisation with symbol responses
+``cursors(time, pulse, phase, ui, pre, post)``              ``Cursors`` (values, main, others)
+``inner_eye(cursors)``                                      E, peak to peak
+``inner_eyes(time, pulse, ui)``                             the phase window and E at each of its phases
+``best_phase(time, pulse, ui)``                             best phase, s
+``main_cursor_gain(time, pad, ctle, phase)``                CTLE-output over pad main cursor
+``contour(time, ctle, pad, la_gain, sensitivity_v, ...)``   ``Contour`` (height, width, span, terms, H(t))
+``bathtub(contour)``                                        phases and estimated bit error ratio
+``levels(time, pulse, bits, phase, ui)``                    level of each bit of a periodic sequence
+``wiener(small_signal, dc_in, dc_out, gain)``               f(s / G)
+``slicer_levels(char, code, bits, phase)``                  slicer-input levels through the Wiener map
+``noiseless_eye_at_slicer(char, code, bits, phase)``        lowest one less highest zero, V
+``evaluate(char, code)``, ``rate_codes(char)``              figures of one code, of all 16
+``trim_table(codes, volts, lsb)``                           64 trim volts for codes -32 to 31
+``case_file(char, path, generator)``                        the case file's contents, also written to path
+``plot_bathtub(char, code, path)``                          PNG of one code's bathtub
+``plot_openings(char, path)``                               PNG of the openings against code
+==========================================================  ===================================================
+
+Running the model
+-----------------
+
+On a characterisation saved as JSON::
+
+   python3 -m angus.model tt.json --case-file case.json --plots build/model
+
+This prints one line per code and the widest code's width and height on the
+contour, writes the case file and two small PNGs, the bathtub of the widest
+code and the vertical openings against code. ``plot_bathtub(char, code,
+path)`` and ``plot_openings(char, path)`` draw them from Python. Run the tests
+with ``python3 -m pytest -v tests/test_model.py``. They use synthetic pulses
+with known cursors and need no simulator.
+
+Inputs that fail
+----------------
+
+Every function raises ``ModelError`` instead of returning a figure from an
+input it cannot use: a missing key, a NaN or a non-numeric value, a pulse
+whose length differs from the time axis, a non-uniform or falling time axis,
+a count of pulses other than 16, a record too short around the peak, a zero
+amplitude, a DC curve that falls or whose slope at zero differs from
+``la.gain`` by more than 25 %, a trim table that does not rise, a CTLE or pad
+main cursor that is not positive at the best phase, and a sequence that is not
+binary or holds only one value.

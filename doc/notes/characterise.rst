@@ -1,0 +1,108 @@
+Block characterisation notes
+============================
+
+Baseline under every AC pulse
+-----------------------------
+
+Symptom: with the DC value of each response taken as the magnitude at the
+lowest grid point (62.5 MHz), every pulse sat on a baseline of -20 uV at the
+pads at tt, before its main cursor and in its tail.
+
+Cause: the channel's skin effect already lowers the response by 1.4 % at
+62.5 MHz, so the pulse's area was short and the inverse FFT spread the
+shortfall over the whole 16 ns period.
+
+Fix: the DC value is the signed magnitude at 1 MHz, where the DC blocks are
+transparent and the channel is at its DC resistance. The baseline fell to
+0.8 uV, the tail beyond 16 ns. The AC pulse at code 0 now agrees with a
+half-swing transient pulse to 0.55 mV in 101 mV.
+
+Sensitivity from resolve times
+------------------------------
+
+Symptom: the first sensitivity, the input whose decision reaches q 40 ps after
+the clock, came out as 1e-12 V at tt.
+
+Cause: 0.1 to 3 mV inputs after a large input of the other sign resolved in
+28.7 to 24.5 ps, far inside the window, and the log-law extrapolation to 40 ps
+has no physical meaning. The same runs also showed that a decision depends on
+the one before it.
+
+Fix: sensitivity is taken from the slicer's memory instead, as half the
+distance between its flip points after a large high and after a large low
+decision, with a decision counted only when q is right at 40 ps.
+
+Alternating decisions in the step scans
+---------------------------------------
+
+Symptom: near the 90 % point of the sampling window the decisions of a scan
+alternated high and low over 5 ps at tt and more at ss_hot, and one fine scan
+ended inside that band, which stopped the run.
+
+Cause: after a high decision the slicer needs 0.4 to 0.6 mV more input to
+decide high again, and after a low one as much less. Where the step's
+effect changes slowly with its timing, that memory spans picoseconds.
+
+Fix: the step grew from 5 to 20 mV, which narrows the band by four, each of
+the three scans gets its own coarse pass, and the early and late fine scans
+span 10 ps. The flip offset is taken from the count of high decisions, which
+finds the middle of the band. The memory itself was not traced to a device.
+
+Singular matrix at the first Newton step
+----------------------------------------
+
+Symptom: after the cells gained their operating-point nodesets, the trim deck
+at ss_cold and the amplifier deck at ff_cold stopped on "singular matrix" from
+the runner, although ngspice recovered by gmin stepping.
+
+Cause: not traced beyond the nodes that ngspice names, the trim node and
+tail of a StrongARM at ss_cold and its output equaliser at ff_cold. Both
+appeared only after the nodesets came in. The runner fails any log with that
+line, as it should.
+
+Fix: every deck goes straight to gmin stepping (``.option noopiter``) with a
+1e12 ohm shunt on every node.
+
+Cost of the AC deck's operating points
+--------------------------------------
+
+Symptom: the AC deck cost 38 CPU s at ff_cold, against 10 at tt.
+
+Cause: each of its 18 analyses needs an operating point, and at ff_cold the
+first one took 1415 iterations of gmin stepping. The direct Newton start fails even on the
+channel, termination and clock buffers alone, because the clock buffers have
+no nodesets.
+
+Fix: a short deck finds the operating point once and prints every node, and
+the AC deck starts from a nodeset at each of them. The AC deck then costs 5 to
+7 CPU s at every corner and gives the same pulses to 1 nV.
+
+Cost of the trim staircases
+---------------------------
+
+Symptom: the first trim deck, 8 chains on the slicer testbench's windows with
+24 steps each, cost 70 CPU s at tt.
+
+Cause: every step of every chain is a full slicer decision, and device
+evaluation took over 90 % of the time.
+
+Fix: the windows come from the trim DAC's own DC output (0.85 to 1.2 times its
+prediction, plus 2 mV), so 10 steps give the same resolution, and the demux
+latch is left off the trim chains. The deck costs 26 to 33 CPU s. A 2 ps
+maximum step would save 40 % more, but it moved one coarse flip by a step,
+and 5 ps stopped with "timestep too small" in the SR latch. A 0.5 ps step gave
+the same decisions as 1 ps.
+
+CTLE compression of a full-swing pulse
+--------------------------------------
+
+Symptom: at tt and code 15 the full-swing transient pulse has a main cursor of
+252 mV at the CTLE output, against 311 mV from AC and 297 mV from twice a
+half-swing pulse. At ss_hot and code 11 the figures are 204.5, 245.8 and
+235.3 mV.
+
+Cause: not traced. The CTLE is within 2 % of linear at code 0, so the
+compression comes with the peaking codes.
+
+Fix: none here. The AC pulses are the small-signal limit, and the lane bench
+prints the half-swing linearity of each corner.

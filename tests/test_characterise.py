@@ -1,0 +1,434 @@
+"""Block characterisation tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from angus import characterise, ngspice, tx
+
+UI = characterise.UI
+STEP = characterise.STEP
+GRID = np.arange(1, int(round(characterise.AC_TOP / characterise.AC_STEP)) + 1) * characterise.AC_STEP
+
+
+def flat_pulse(response=1.0, dc=1.0, amplitude=0.8):
+    return characterise.pulse_from_response(GRID, np.full(GRID.shape, response, complex), dc, amplitude)
+
+
+# Transmitter pulse through a response
+
+def test_flat_response_returns_the_transmitter_pulse():
+    print("a flat response must give back the transmitter's own one-UI pulse, edge at time zero")
+    time, volts = flat_pulse()
+
+    # build the same pulse from angus.tx: one bit high among zeros, less the all-zero pattern
+    start = 1e-9
+    bits = np.zeros(8, dtype=int)
+    bits[2] = 1
+    sample = start + 2 * UI + time[:1200]
+    one_time, one_p, one_n = tx.legs(bits, start)
+    zero_time, zero_p, zero_n = tx.legs(np.zeros(8, dtype=int), start)
+    expected = np.interp(sample, one_time, one_p - one_n) - np.interp(sample, zero_time, zero_p - zero_n)
+
+    # compare away from the corners, where a band-limited pulse rounds off
+    assert np.max(np.abs(volts[:1200] - expected)) < 0.03
+    assert volts[int(round(0.6 * UI / STEP))] == pytest.approx(0.8, abs=0.01)
+    assert volts[int(round(characterise.RAMP / 2 / STEP))] == pytest.approx(0.4, abs=0.01)
+    assert volts[int(round((UI + characterise.RAMP / 2) / STEP))] == pytest.approx(0.4, abs=0.01)
+    assert abs(volts[int(round(-2 * UI / STEP))]) < 0.01
+    assert abs(volts[int(round(3 * UI / STEP))]) < 0.01
+    print(f"plateau {volts[int(round(0.6 * UI / STEP))]:.4f} V, half level at "
+          f"{characterise.RAMP / 2 * 1e12:.2f} ps")
+
+
+def test_pulse_spectrum_matches_the_trapezoid():
+    print("the closed-form spectrum must be the transform of the trapezoid, sign and delay included")
+    time = np.arange(0, 400e-12, 0.01e-12)
+    wave = characterise.transmitter_pulse(time)
+    for frequency in (0.0, 3e9, 8e9, 21e9):
+        numeric = np.trapezoid(wave * np.exp(-2j * math.pi * frequency * time), time)
+        closed = characterise.pulse_spectrum(frequency)
+        assert abs(closed - numeric) < 1e-4 * 0.8 * UI
+    assert characterise.pulse_spectrum(0.0) == pytest.approx(0.8 * UI)
+
+
+def test_pulse_scales_with_response_and_amplitude():
+    print("a factor of 2, a sign and a delay in the response must show in the pulse")
+    _, base = flat_pulse()
+    _, half = flat_pulse(amplitude=0.4)
+    _, inverted = flat_pulse(response=-0.5, dc=-0.5)
+    assert np.allclose(half, base / 2, atol=1e-9)
+    assert np.allclose(inverted, -base / 2, atol=1e-9)
+
+    delay = 1.9e-9
+    time, delayed = characterise.pulse_from_response(GRID, np.exp(-2j * math.pi * GRID * delay), 1.0)
+    shift = int(round(delay / STEP))
+    assert np.allclose(delayed[shift:shift + 1000], base[:1000], atol=1e-6)
+    assert time[int(np.argmax(delayed))] == pytest.approx(delay + 0.5 * (UI + characterise.RAMP), abs=20e-12)
+
+
+def test_pulse_refuses_a_bad_grid():
+    print("a grid that does not start at df or has a gap must fail")
+    response = np.ones(GRID.shape, complex)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.pulse_from_response(GRID + 1e6, response, 1.0)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.pulse_from_response(np.delete(GRID, 10), np.delete(response, 10), 1.0)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.pulse_from_response(GRID, np.where(GRID > 1e10, np.nan, response), 1.0)
+
+
+# DC handling
+
+def test_dc_limit_takes_the_low_point_not_the_block():
+    print("the DC value is the signed magnitude of the 1 MHz point")
+    assert characterise.dc_limit(0.48 * np.exp(-0.03j)) == pytest.approx(0.48)
+    assert characterise.dc_limit(-0.3 * np.exp(0.02j)) == pytest.approx(-0.3)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.dc_limit(0.48 * np.exp(-0.4j))
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.dc_limit(complex(np.nan, 0))
+
+
+def test_dc_value_sets_the_area():
+    print("the pulse's area must be the DC value times the source pulse's area")
+    for dc in (0.5, 0.25):
+        _, volts = flat_pulse(response=dc, dc=dc)
+        assert volts.sum() * STEP == pytest.approx(dc * 0.8 * UI, rel=1e-9)
+
+
+def write_low(folder, code, pad, ctle=0.3, slicer=0.8, frequency=characterise.DC_POINT):
+    (folder / f"low_{code:02d}.txt").write_text(
+        " ".join(f"{name:>14}" for name in characterise.AC_NAMES) + "\n"
+        + f" {frequency:.8e} {pad:.8e} 0 {ctle:.8e} 0 {slicer:.8e} 0\n")
+
+
+def test_dc_values_must_agree_over_the_codes(tmp_path):
+    print("the DC limit of the lowest and highest codes must agree")
+    write_low(tmp_path, 0, 0.482)
+    write_low(tmp_path, 15, 0.4821)
+    assert characterise.dc_values(tmp_path)["pad"] == pytest.approx(0.48205)
+    write_low(tmp_path, 15, 0.47)
+    with pytest.raises(characterise.CharacterisationError, match="moves with the code"):
+        characterise.dc_values(tmp_path)
+    write_low(tmp_path, 15, 0.482, frequency=62.5e6)
+    with pytest.raises(characterise.CharacterisationError, match="not at"):
+        characterise.dc_values(tmp_path)
+
+
+# Reading files
+
+def test_missing_or_garbled_table_fails(tmp_path):
+    print("a missing, garbled, short or mislabelled wrdata file must fail")
+    names = ["time", "v(vdd)", "v(q_mid)"]
+    good = "time v(vdd) v(q_mid)\n" + "".join(f"{index}e-12 0.7 0.1\n" for index in range(5))
+    cases = {
+        "missing": None,
+        "empty": "",
+        "header": good.replace("v(q_mid)", "v(q_other)"),
+        "text": good.replace("0.1\n", "zz\n", 1),
+        "short row": good + "5e-12 0.7\n",
+        "nan": good.replace("0.1\n", "nan\n", 1),
+        "backwards": good + "1e-12 0.7 0.1\n",
+    }
+    for label, text in cases.items():
+        path = tmp_path / f"{label}.txt"
+        if text is not None:
+            path.write_text(text)
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.read_table(path, names)
+    path = tmp_path / "good.txt"
+    path.write_text(good)
+    assert characterise.read_table(path, names)["v(q_mid)"].tolist() == [0.1] * 5
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.read_table(path, names, min_rows=10)
+
+
+def test_echoed_value_must_be_present(tmp_path):
+    print("a value missing from the log must fail")
+    log = "ctle_cm_v = 4.641634e-01\ndac_fine_p0 = -4.09797E-05\n"
+    assert characterise.echoed(log, "ctle_cm_v") == pytest.approx(0.4641634)
+    assert characterise.echoed(log, "dac_fine_p0") == pytest.approx(-4.09797e-5)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.echoed(log, "vdd_v")
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.echoed("vdd_v = abc\n", "vdd_v")
+
+
+# Decisions
+
+def test_flip_level_counts_the_lows():
+    print("flip point of a rising staircase: half a step below the first high")
+    levels = np.linspace(-3e-3, 3e-3, 13)
+    highs = levels > 0.7e-3
+    assert characterise.flip_level(levels, highs) == pytest.approx(0.75e-3)
+    highs = levels > -1.9e-3
+    assert characterise.flip_level(levels, highs) == pytest.approx(-1.75e-3)
+
+    # a stray high before the flip moves it by one step at most
+    stray = levels > 0.7e-3
+    stray[6] = True
+    assert characterise.flip_level(levels, stray) == pytest.approx(0.25e-3)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.flip_level(levels, levels > -5e-3)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.flip_level(levels, levels > 5e-3)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.flip_level(levels[::-1], highs[::-1])
+
+
+def test_flip_offset_finds_the_sampling_instant():
+    print("a step before the sampling instant is seen (high), after it is missed (low)")
+    offsets = np.arange(0, 48.1e-12, 2.5e-12)
+    for instant in (13.3e-12, 31.0e-12):
+        highs = offsets < instant
+        found = characterise.flip_offset(offsets, highs)
+        assert abs(found - instant) <= 1.25e-12
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.flip_offset(offsets, offsets < 60e-12)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.flip_offset(offsets, offsets > 10e-12)
+
+
+def test_aperture_from_the_two_flips():
+    print("aperture is the late (10 %) point less the early (90 %) point, never negative")
+    assert characterise.aperture(10e-12, 16.5e-12) == pytest.approx(6.5e-12)
+    assert characterise.aperture(12e-12, 14e-12) == pytest.approx(2e-12)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.aperture(16.5e-12, 10e-12)
+
+
+def test_decisions_read_after_the_next_clock():
+    print("each decision is read just after the next clock crossing")
+    time = np.arange(0, 1.2e-9, 0.5e-12)
+    q = np.zeros_like(time)
+    values = [0, 1, 1, 0, 1]
+    for index, value in enumerate(values):
+        begin = characterise.clock_crossing(200e-12, index) + 25e-12
+        q[time >= begin] = 0.7 * value
+    highs = characterise.decisions(time, q, 0.7, 200e-12, 4, first=0)
+    assert highs.tolist() == [False, True, True, False]
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.decisions(time, q, 0.7, 200e-12, 12, first=0)
+
+
+def test_windowed_decision_must_be_right_in_time():
+    print("a decision that reaches q after the window's opening reads as q's earlier level")
+    step = 0.25e-12
+    time = np.arange(0, 800e-12, step)
+    delay = 200e-12
+    clk = np.zeros_like(time)
+    q = np.zeros_like(time)
+    arrivals = [30e-12, 45e-12, 20e-12]
+    for index, arrival in enumerate(arrivals):
+        pin = characterise.clock_crossing(delay, index) + 10e-12
+        clk[(time >= pin) & (time < pin + UI)] = 0.7
+        q[time >= pin + arrival] = 0.7 * ((index + 1) % 2)
+    highs = characterise.windowed(time, q, clk, 0.7, delay, 3, first=0)
+    assert highs.tolist() == [True, True, True]
+    wider = characterise.windowed(time, q, clk, 0.7, delay, 3, first=0, window=50e-12)
+    assert wider.tolist() == [True, False, True]
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.windowed(time, q, clk, 0.7, delay, 6, first=0)
+
+
+def history_decisions(centre, flip_high, flip_low):
+    levels, after_high, after_low = characterise.history_levels(centre)
+    decisions = []
+    for high_level, low_level in zip(after_high, after_low):
+        decisions += [True, high_level > flip_high, False, low_level > flip_low]
+    return np.array(decisions)
+
+
+def test_history_flips_and_sensitivity_in_both_orders():
+    print("the flips after high and after low decisions give offset and sensitivity, whichever is higher")
+    centre = 0.2e-3
+    step = (characterise.HISTORY_SPAN[1] - characterise.HISTORY_SPAN[0]) / (characterise.HISTORY_STEPS - 1)
+    for flip_high, flip_low in ((0.9e-3, -0.4e-3), (-0.5e-3, 0.6e-3)):
+        found_high, found_low = characterise.history_flips(history_decisions(centre, flip_high, flip_low), centre)
+        assert abs(found_high - flip_high) <= step / 2
+        assert abs(found_low - flip_low) <= step / 2
+    assert characterise.sensitivity_and_offset(0.9e-3, -0.4e-3) == pytest.approx((0.65e-3, -0.25e-3))
+    assert characterise.sensitivity_and_offset(-0.4e-3, 0.9e-3) == pytest.approx((0.65e-3, -0.25e-3))
+    assert characterise.sensitivity_and_offset(2e-3, 1e-3) == pytest.approx((0.5e-3, -1.5e-3))
+
+    # a large prior decided wrongly, or a flip outside a staircase, must fail
+    bad = history_decisions(centre, 0.9e-3, -0.4e-3)
+    bad[4] = False
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.history_flips(bad, centre)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.history_flips(history_decisions(centre, 9e-3, -0.4e-3), centre)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.history_flips(bad[:-4], centre)
+
+
+def test_trim_window_covers_both_signs():
+    print("a trim staircase spans 0.85 to 1.2 of its predicted flip, widened by 2 mV, either sign")
+    assert characterise.trim_window(0.09) == pytest.approx((0.0765 - 0.002, 0.108 + 0.002))
+    assert characterise.trim_window(-0.09) == pytest.approx((-0.108 - 0.002, -0.0765 + 0.002))
+    assert characterise.trim_window(0.0) == pytest.approx((-0.002, 0.002))
+
+
+def test_la_figures_on_a_known_amplifier():
+    print("gain is the DC slope at zero, bandwidth the 3-dB point of the in-circuit ratio")
+    sweep = np.arange(-0.4, 0.4001, 0.005)
+    out = 0.35 * np.tanh(2.8 * sweep / 0.35)
+    frequency = GRID
+    for gain, pole in ((2.8, 30e9), (2.0, 12e9)):
+        ratio = gain / (1 + 1j * frequency / pole)
+        found_gain, bandwidth = characterise.la_figures(frequency, ratio, sweep, 0.35 * np.tanh(gain * sweep / 0.35))
+        assert found_gain == pytest.approx(gain, rel=2e-3)
+        assert bandwidth == pytest.approx(pole, rel=2e-3)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.la_figures(frequency, 2.8 / (1 + 1j * frequency / 200e9), sweep, out)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.la_figures(frequency, 2.8 / (1 + 1j * frequency / 30e9), sweep[sweep > 0], out[sweep > 0])
+
+
+def test_pin_delay_from_the_source_crossing():
+    print("clock pin delay is measured from the source's own vdd/2 crossing")
+    time = np.arange(0, 1.5e-9, 0.25e-12)
+    delay = 200e-12
+    for lag in (9.5e-12, 12.25e-12):
+        clk = np.where(((time - delay - characterise.CLOCK_EDGE / 2 - lag) % (2 * UI)) < UI, 0.7, 0.0)
+        clk[time < delay] = 0.0
+        assert characterise.pin_delay(time, clk, 0.7, delay) == pytest.approx(lag, abs=0.3e-12)
+
+
+# Reading paths with their time zero
+
+def write_ac(folder, code, response):
+    lines = [" ".join(characterise.AC_NAMES)]
+    for frequency, value in zip(GRID, response):
+        lines.append(f"{frequency:.8e} {value.real:.9e} {value.imag:.9e} {value.real / 2:.9e} "
+                     f"{value.imag / 2:.9e} {value.real * 2:.9e} {value.imag * 2:.9e}")
+    (folder / f"ac_{code:02d}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_pulses_from_files_keep_time_zero(tmp_path):
+    print("a pure 2 ns delay must put the pulse's middle at 2 ns plus half the pulse, in every signal")
+    delay = 2e-9
+    response = np.exp(-2j * math.pi * GRID * delay)
+    for code in range(3):
+        write_ac(tmp_path, code, response * (1 + code / 10))
+    write_low(tmp_path, 0, 1.0, 0.5, 2.0)
+    write_low(tmp_path, 15, 1.0, 0.5, 2.0)
+    pulse, _, _ = characterise.pulses(tmp_path, codes=range(3))
+    time = pulse["time"]
+    assert np.allclose(np.diff(time), STEP)
+    middle = delay + (UI + characterise.RAMP) / 2
+    assert time[0] <= middle - 7 * UI and time[-1] >= middle + 63 * UI
+    for signal, scale in (("pad", 1.0), ("ctle", 0.5), ("slicer", 2.0)):
+        volts = pulse[signal][0]
+        assert np.interp(middle, time, volts) == pytest.approx(0.8 * scale, rel=0.01)
+        assert np.interp(delay + characterise.RAMP / 2, time, volts) == pytest.approx(0.4 * scale, rel=0.02)
+    assert np.interp(middle, time, pulse["pad"][2]) == pytest.approx(0.96, rel=0.01)
+
+    # a missing or short file fails
+    (tmp_path / "ac_01.txt").write_text((tmp_path / "ac_01.txt").read_text().split("\n", 400)[0])
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.pulses(tmp_path, codes=range(3))
+    (tmp_path / "ac_01.txt").unlink()
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.pulses(tmp_path, codes=range(3))
+
+
+def test_transient_pulse_time_zero(tmp_path, monkeypatch):
+    print("the transient pulse is returned from the start of the bit at the source, less its operating point")
+    start = characterise.PULSE_START
+    edge = 2.1e-9
+
+    def fake_run(folder, decks):
+        name, text = decks[0]
+        assert f"{start:.9e}" in text
+        place = tmp_path / name
+        place.mkdir(exist_ok=True)
+        time = np.arange(0, start + characterise.PULSE_STOP + 1e-12, 0.5e-12)
+        ctle = 0.01 + 0.2 * (time > start + edge)
+        rows = "".join(f"{t:.9e} {0.47 + c / 2:.9e} {0.47 - c / 2:.9e} {0.47 + c:.9e} {0.47 - c:.9e}\n"
+                       for t, c in zip(time, ctle))
+        (place / "pulse.txt").write_text("time v(eq_p) v(eq_n) v(sl_p) v(sl_n)\n" + rows)
+        return {"pulse": ngspice.Result("", 1.5)}
+
+    monkeypatch.setattr(characterise, "run_decks", fake_run)
+    report = {}
+    corner = ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
+    time, ctle, slicer = characterise.transient_pulse(corner, "header", "netlist", tmp_path, 15, 0.8,
+                                                      report=report)
+    assert time[0] == 0.0 and np.allclose(np.diff(time), STEP)
+    rise = time[np.argmax(ctle > 0.1)]
+    assert rise == pytest.approx(edge, abs=1e-12)
+    assert ctle[0] == pytest.approx(0.0) and ctle[-1] == pytest.approx(0.2)
+    assert slicer[-1] == pytest.approx(0.4)
+    assert report["cpu_s"] == 1.5
+
+
+def test_deck_codes_and_pulse_source():
+    print("the AC deck sets each code's bits, and the transient source is the transmitter's pulse")
+    text = characterise.ac_deck("header.sp", "cells.sp")
+    block = text.split("* code 5\n")[1].split("* code 6\n")[0]
+    assert [line for line in block.splitlines() if line.startswith("alter")] == [
+        "alter vcode0 dc = $high", "alter vcode1 dc = 0", "alter vcode2 dc = $high", "alter vcode3 dc = 0"]
+    assert text.count("ac lin 1 1e+06 1e+06") == len(characterise.DC_CODES)
+    assert "Vtx_p tx_p 0 dc 0 ac 0.5" in text and "Vtx_n tx_n 0 dc 0 ac -0.5" in text
+
+    text = characterise.transient_deck("header.sp", "cells.sp", 6, 0.4)
+    start, ramp = characterise.PULSE_START, characterise.RAMP
+    expected = tx.pwl_inline([0.0, start, start + ramp, start + UI, start + UI + ramp], [0, 0, 0.2, 0.2, 0])
+    assert f"Vtx_p tx_p 0 {expected}" in text
+    assert "Vcode1 code1 0 {vdd}" in text and "Vcode0 code0 0 0" in text
+
+
+# One short real run
+
+def test_trim_dac_levels_from_ngspice(tmp_path):
+    print("running the trim DAC deck at tt: levels must fall as the code rises, coarse about 4 x fine")
+    corner = characterise.named_corner("tt")
+    header = ngspice.corner_header(corner, tmp_path)
+    netlist = characterise.own_netlist(tmp_path)
+    runs = characterise.run_decks(tmp_path, [("dac", characterise.dac_deck(header, netlist))])
+    levels = {case: characterise.echoed(runs["dac"].log, f"dac_{characterise.trim_name(*case)}")
+              for case in characterise.trim_cases()}
+    for trim_range in characterise.TRIM_RANGES:
+        row = [levels[(trim_range, code)] for code in characterise.TRIM_CODES]
+        assert row == sorted(row) and row[0] < -0.05 and abs(row[2]) < 1e-3
+    ratio = levels[("coarse", -32)] / levels[("fine", -32)]
+    print(f"fine -32: {levels[('fine', -32)] * 1e3:.2f} mV, coarse/fine {ratio:.2f}, "
+          f"{runs['dac'].cpu_s:.2f} CPU s")
+    assert 3.5 < ratio < 4.8
+    windows = characterise.trim_windows(runs["dac"].log)
+    assert windows[("fine", -32)][0] > 0 > windows[("fine", 31)][1]
+
+
+def test_seeded_deck_sets_every_printed_node():
+    print("the seeded deck carries a nodeset for every node of the printed operating point, none internal")
+    text = characterise.ac_deck("header.sp", "cells.sp", codes=[0])
+    op = characterise.operating_point_deck(text, "ac_op")
+    assert op.count("\nop\n") == 1 and "print all" in op and "ac lin" not in op and "echo ac_op_complete" in op
+    log = "".join(f"node{index} = {index / 100:.6e}\n" for index in range(60))
+    log += "xctle.mid_p = 4.6e-01\nl.xchannel.l1#branch = 1e-12\nn.xeven.xhold.nreset_up#t = 0.1\n"
+    seeded = characterise.seeded_deck(text, log)
+    assert ".nodeset v(xctle.mid_p)=0.46" in seeded and ".nodeset v(node59)=0.59" in seeded
+    assert "#" not in "".join(line for line in seeded.splitlines() if line.startswith(".nodeset"))
+    assert "noopiter" not in seeded and "rshunt=1e12" in seeded
+    assert seeded.split(".control\n")[1] == text.split(".control\n")[1]
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.seeded_deck(text, "pad_p = 0.47\n")
+
+
+def test_eye_at_best_phase_of_known_cursors():
+    print("the printed inner eye is the main cursor less every other cursor's magnitude, at the best phase")
+    time = np.arange(0, 6e-9, STEP)
+    per_ui = int(round(UI / STEP))
+    for post, pre in ((-0.05, 0.02), (0.02, -0.05)):
+        volts = np.zeros_like(time)
+        centre = int(round(2e-9 / STEP))
+        for offset, value in ((-1, pre), (0, 0.3), (1, post)):
+            index = centre + offset * per_ui
+            volts += value * np.clip(1 - np.abs(np.arange(time.size) - index) / (per_ui / 4), 0, None)
+        eye = characterise.eye_at_best_phase(time, volts)
+        assert eye["inner_eye_v"] == pytest.approx(0.3 - 0.07, abs=1e-6)
+        assert eye["main_v"] == pytest.approx(0.3, abs=1e-6)
+        assert eye["phase_s"] == pytest.approx(2e-9, abs=STEP / 2)

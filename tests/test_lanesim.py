@@ -1,0 +1,279 @@
+"""Transistor lane run: operating point, clock placement and measurements"""
+
+import re
+
+import numpy as np
+import pytest
+
+from angus import lanesim
+
+UI = lanesim.UI
+PERIOD = lanesim.CLOCK_PERIOD
+STEP = 0.25e-12
+
+# log excerpts, verbatim from lane runs at tt
+HEAD = """
+Note: No compatibility mode selected!
+
+
+Circuit: * angus transistor lane
+
+Warning: Model issue on line 419 :
+  .model pmos_slvt bsimcmg_va type=-1 version=107 bulkmod=1 igcmod=1 igbmo ...
+unrecognized parameter (version) - ignored
+unrecognized parameter (nseg) - ignored
+
+"""
+OP_TABLE = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+tx_p                                         0
+ch_p                                     0.475
+"""
+GMIN = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+SOURCE = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+          "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+          "Note: Starting source stepping\nNote: Source stepping completed\n")
+RUSAGE = """Total elapsed time (seconds) = 190.796 
+Total iterations = 42700
+Transient iterations = 42684
+Circuit Equations = 2688
+Transient timepoints = 14023
+Accepted timepoints = 14023
+Rejected timepoints = 0
+Total analysis time (seconds) = 190.681
+Matrix load time = 166.199
+Matrix synchronize time = 0
+Matrix reorder time = 0.0151701
+Matrix factor time = 11.7115
+Matrix solve time = 4.09685
+Transient analysis time = 190.413
+Transient load time = 166
+"""
+
+
+@pytest.mark.parametrize("log, method", [
+    (HEAD + OP_TABLE, "direct"),
+    (HEAD + GMIN + OP_TABLE, "gmin stepping"),
+    (HEAD + SOURCE + OP_TABLE, "source stepping"),
+], ids=["direct", "gmin", "source"])
+def test_op_method_of_real_logs(log, method):
+    print(f"operating point found by {method}")
+    assert lanesim.op_method(log) == method
+
+
+@pytest.mark.parametrize("log", [
+    HEAD,
+    "",
+    HEAD + "Initial Transient Solutoin\n",
+    HEAD + "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+    "Note: Starting source stepping\n" + OP_TABLE,
+], ids=["no operating point", "empty", "garbled table", "stepping never completed"])
+def test_op_method_fails_without_a_method(log):
+    print("a log that names no method must raise")
+    with pytest.raises(lanesim.LaneError):
+        lanesim.op_method(log)
+
+
+def test_rusage_split():
+    print("operating point time is the analysis time less the transient")
+    usage = lanesim.read_rusage(HEAD + OP_TABLE + RUSAGE)
+    assert usage["analysis_s"] == pytest.approx(190.681)
+    assert usage["transient_s"] == pytest.approx(190.413)
+    assert usage["op_s"] == pytest.approx(0.268)
+    assert usage["load_s"] == pytest.approx(166.199)
+    assert usage["accepted"] == 14023
+    with pytest.raises(lanesim.LaneError):
+        lanesim.read_rusage(HEAD + OP_TABLE + RUSAGE.replace("Transient analysis time", "Transient time"))
+
+
+def source_crossings(line, vdd, stop=3e-9):
+    """Upward vdd/2 crossings of a pulse source card, from its own parameters."""
+    words = re.search(r"pulse\(([^)]*)\)", line)[1].split()
+    first, second, delay, rise, fall, width, period = (float(word) for word in words)
+    assert first == 0 and second == vdd, "only an upward pulse starts with a rising edge"
+    return delay + rise / 2 + period * np.arange(0, int(stop / period))
+
+
+@pytest.mark.parametrize("sample, clock_delay", [(2362.75e-12, 11.62e-12), (2300.0e-12, 30.0e-12),
+                                                 (2255.5e-12, 4.0e-12)])
+def test_clock_source_crosses_clock_delay_before_each_sample(sample, clock_delay):
+    print(f"sample {sample * 1e12:.2f} ps, clock delay {clock_delay * 1e12:.2f} ps")
+    delay = lanesim.clock_source_delay(sample, clock_delay)
+    assert 0 <= delay < PERIOD
+    lines, levels = lanesim.clock_sources(0.7, delay, 0.0)
+    crossings = source_crossings(lines[0], 0.7)
+    offset = (sample - crossings) / PERIOD
+    assert np.allclose(offset - np.round(offset), clock_delay / PERIOD, atol=1e-9)
+
+
+def test_clock_source_delay_known_value_and_sign():
+    print("the first lane bench's tt placement: 93.63 ps, and a swapped sign misses it")
+    delay = lanesim.clock_source_delay(2362.75e-12, 11.62e-12)
+    assert delay == pytest.approx(93.63e-12, abs=1e-15)
+    swapped = (2362.75e-12 + 11.62e-12 - lanesim.CLOCK_EDGE / 2) % PERIOD
+    assert abs(swapped - delay) > 20e-12
+    with pytest.raises(lanesim.LaneError):
+        lanesim.clock_source_delay(2362.75e-12, -11.62e-12)
+
+
+def test_clock_phases_and_reset_levels():
+    print("quadrature phases in order, in-phase clocks low and ck_q_n high until the start")
+    start = 1.0e-9
+    lines, levels = lanesim.clock_sources(0.7, 93.63e-12, start)
+    cards = {line.split()[0][5:]: line for line in lines if line.startswith("Vsrc_")}
+    assert levels == {"ck_i_p": False, "ck_i_n": False, "ck_q_p": False, "ck_q_n": True}
+    first = {net: source_crossings(cards[net], 0.7)[0] for net in ("ck_i_p", "ck_q_p", "ck_i_n")}
+    assert all(value >= start for value in first.values())
+    assert all(value < start + PERIOD + lanesim.CLOCK_EDGE / 2 for value in first.values())
+    assert (first["ck_q_p"] - first["ck_i_p"]) % PERIOD == pytest.approx(UI / 2, abs=1e-15)
+    assert (first["ck_i_n"] - first["ck_i_p"]) % PERIOD == pytest.approx(UI, abs=1e-15)
+
+    # ck_q_n falls as ck_q_p rises, then runs as its complement
+    words = re.search(r"pulse\(([^)]*)\)", cards["ck_q_n"])[1].split()
+    assert float(words[0]) == 0.7 and float(words[1]) == 0
+    assert float(words[2]) == pytest.approx(first["ck_q_p"] - lanesim.CLOCK_EDGE / 2, abs=1e-15)
+
+
+def test_main_cursor_delay():
+    print("a pulse delay is kept, a bare phase moves past the bulk delay")
+    bulk = 1.90439e-9
+    assert lanesim.main_cursor_delay(2062.75e-12, bulk) == pytest.approx(2062.75e-12)
+    moved = lanesim.main_cursor_delay(62.75e-12, bulk)
+    assert moved >= bulk + UI
+    assert moved < bulk + UI + PERIOD
+    assert ((moved - 62.75e-12) / PERIOD) == pytest.approx(round((moved - 62.75e-12) / PERIOD))
+
+
+def test_plan_places_lead_in_release_and_stop():
+    print("first counted bit after the lead-in, reset release just before it, stop after the last word")
+    plan = lanesim.plan_run(2062.75e-12, 11.62e-12, 1.90439e-9, lead_in_bits=16, counted_words=16)
+    assert plan.first_counted == pytest.approx(lanesim.PATTERN_START + 2062.75e-12 + 16 * UI)
+    assert 0 < plan.first_counted - plan.release <= PERIOD
+    release_phase = (plan.release - plan.even_source_delay) % PERIOD
+    assert release_phase == pytest.approx(1.5 * UI, abs=1e-15)
+    last_read = plan.first_counted + 15 * lanesim.WORD_PERIOD + lanesim.READ_LATENCY
+    assert last_read < plan.stop < last_read + 2 * UI
+    assert plan.bits_sent * UI + lanesim.PATTERN_START > plan.stop
+    late = lanesim.plan_run(2062.75e-12, 100e-12, 1.90439e-9)
+    assert late.first_counted - 100e-12 - late.release == pytest.approx(UI / 2 + lanesim.CLOCK_EDGE / 2)
+    assert (late.release - late.even_source_delay) % PERIOD == pytest.approx(1.5 * UI, abs=1e-15)
+    odd = lanesim.plan_run(2062.75e-12, 11.62e-12, 1.90439e-9, lead_in_bits=15)
+    assert odd.lead_in_bits == 16
+    with pytest.raises(lanesim.LaneError):
+        lanesim.plan_run(2062.75e-12, 11.62e-12, 1.90439e-9, counted_words=15)
+
+
+@pytest.mark.parametrize("shift, expected", [(16, 16), (20, 20), (16 + 127, 16)])
+def test_opening_bit(shift, expected):
+    print(f"shift {shift} opens the counted stream with bit {expected}")
+    assert lanesim.opening_bit(shift, 16, 190) == expected
+
+
+@pytest.mark.parametrize("shift", [14, 0, 30, 100])
+def test_opening_bit_outside_the_plan_fails(shift):
+    print(f"shift {shift} is inside the lead-in or past the first word")
+    with pytest.raises(lanesim.LaneError):
+        lanesim.opening_bit(shift, 16, 190)
+
+
+def test_start_nodesets_follow_codes_and_clocks():
+    print("trim DAC inverters follow the code bits, clock buffers follow the clock levels")
+    levels = {"ck_i_p": False, "ck_i_n": False, "ck_q_p": False, "ck_q_n": True}
+    codes = {"ctle_code": 15, "trim_even": -1, "trim_odd": 5, "trim_range": 1}
+    lines = lanesim.start_nodesets(0.7, codes, levels)
+    guesses = {re.search(r"v\((.+)\)", line)[1]: float(line.split("=")[1]) for line in lines}
+    even, odd = "xlane.xeven.xtrim", "xlane.xodd.xtrim"
+    assert [guesses[f"{even}.tb{index}"] for index in range(6)] == [0.0] * 6
+    assert [guesses[f"{even}.drive_p{index}"] for index in range(6)] == [0.7] * 5 + [0.0]
+    assert [guesses[f"{even}.drive_n{index}"] for index in range(6)] == [0.0] * 5 + [0.7]
+    assert [guesses[f"{odd}.tb{index}"] for index in range(6)] == [0.0, 0.7, 0.0, 0.7, 0.7, 0.7]
+    assert guesses[f"{odd}.fine"] == 0.0
+    assert guesses[f"{odd}.top_p"] == pytest.approx(lanesim.TRIM_CENTRE * 0.7)
+    assert guesses["xlane.ckq_n"] == 0.7 and guesses["xlane.xbuf_q_n.mid"] == 0.0
+    assert guesses["xlane.ck_even"] == 0.0 and guesses["xlane.xbuf_i_p.mid"] == 0.7
+
+
+def test_control_sources_and_code_range():
+    print("two's complement trims on DC sources, codes out of range refused")
+    lines = lanesim.control_sources(0.7, {"ctle_code": 6, "trim_even": -2, "trim_odd": 3, "trim_range": 0})
+    levels = {line.split()[1]: float(line.split()[3]) for line in lines}
+    assert [levels[f"code{index}"] for index in range(4)] == [0, 0.7, 0.7, 0]
+    assert [levels[f"te{index}"] for index in range(6)] == [0] + [0.7] * 5
+    assert [levels[f"to{index}"] for index in range(6)] == [0.7, 0.7, 0, 0, 0, 0]
+    assert levels["mute"] == 0
+    for bad in ({"ctle_code": 16}, {"trim_even": 32}, {"trim_odd": -33}, {"trim_range": 2}):
+        codes = {"ctle_code": 15, "trim_even": 0, "trim_odd": 0, "trim_range": 0, **bad}
+        with pytest.raises(lanesim.LaneError):
+            lanesim.control_sources(0.7, codes)
+    with pytest.raises(lanesim.LaneError):
+        lanesim.control_sources(0.7, {"ctle_code": 15, "trim_even": 0, "trim_odd": 0})
+
+
+def square(time, delay, vdd=0.7, period=2 * UI):
+    return np.where(((time - delay) % period) < period / 2, vdd, 0.0)
+
+
+def test_clock_delay_of_a_buffer():
+    print("buffer delay, non-inverting and inverting")
+    time = np.arange(0, 2e-9, STEP)
+    source = square(time, 10e-12)
+    assert lanesim.clock_delay(time, source, square(time, 22e-12), 0.7) == pytest.approx(12e-12, abs=0.5e-12)
+    assert lanesim.clock_delay(time, source, square(time, 15e-12), 0.7) == pytest.approx(5e-12, abs=0.5e-12)
+
+    # an inverting buffer makes the next rising edge half a period later
+    inverted = 0.7 - square(time, 22e-12)
+    assert lanesim.clock_delay(time, source, inverted, 0.7) == pytest.approx(12e-12 + UI, abs=0.5e-12)
+
+
+def test_clock_delay_fails_without_edges():
+    print("a buffer output that never rises")
+    time = np.arange(0, 2e-9, STEP)
+    with pytest.raises(lanesim.LaneError):
+        lanesim.clock_delay(time, square(time, 10e-12), np.zeros_like(time), 0.7)
+
+
+def test_mean_level():
+    print("mean level of a known waveform, to its end and over a window")
+    time = np.arange(0, 1e-9, STEP)
+    level = np.where(time < 0.5e-9, -0.2, 0.003)
+    assert lanesim.mean_level(time, level, 0.5e-9) == pytest.approx(0.003, rel=1e-3)
+    assert lanesim.mean_level(time, -level, 0.5e-9) == pytest.approx(-0.003, rel=1e-3)
+    assert lanesim.mean_level(time, level, 0.25e-9, 0.75e-9) == pytest.approx((-0.2 + 0.003) / 2, rel=1e-3)
+    with pytest.raises(lanesim.LaneError):
+        lanesim.mean_level(time, level, 2e-9)
+    with pytest.raises(lanesim.LaneError):
+        lanesim.mean_level(time, level, 0.5e-9, 0.4e-9)
+    with pytest.raises(lanesim.LaneError):
+        lanesim.mean_level(time, np.full_like(time, np.nan), 0.5e-9)
+
+
+def test_measure_fails_on_a_short_or_garbled_run(tmp_path):
+    print("a waveform file that is missing a column, ends early or never switches must raise")
+    corner = lanesim.ngspice.Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 1.0)
+    plan = lanesim.plan_run(2062.75e-12, 11.62e-12, 1.90439e-9)
+    log = lanesim.ngspice.Result(HEAD + OP_TABLE + RUSAGE, 190.8)
+    lane = lanesim.LaneJob(None, plan, corner, tmp_path, "lane")
+    def write(names, moments):
+        rows = [" ".join([f"{moment:.6e}"] + ["0.35"] * len(names)) for moment in moments]
+        (tmp_path / "lane.txt").write_text(" ".join(["time", *names]) + "\n" + "\n".join(rows) + "\n")
+
+    time = np.arange(0, plan.stop + 10e-12, 1e-12)
+    write(lanesim.SAVES[:-1], time)
+    with pytest.raises(lanesim.LaneError, match="no column 'i\\(vdd\\)'"):
+        lanesim.measure(lane, log)
+    write(lanesim.SAVES, time[time < plan.stop / 2])
+    with pytest.raises(lanesim.LaneError, match="end"):
+        lanesim.measure(lane, log)
+
+    # a whole run whose clock and outputs never switch
+    write(lanesim.SAVES, time)
+    with pytest.raises(lanesim.LaneError):
+        lanesim.measure(lane, log)
