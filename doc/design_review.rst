@@ -30,8 +30,11 @@ First review
        checked against a half-swing pulse, and maps levels through the
        amplifier's measured DC curve. The amplifier has 8 dB of gain and the
        CTLE stays within 5 % of linear for ±250 mV.
-     - The model bench's linearity figure and the ``model_agreement`` row.
-       Both belong to the model, which is not built yet.
+     - The model bench's ``pulse_error_pct`` and ``linearity_pct`` figures
+       (a transient pulse at the trained code against the AC pulse, and
+       against twice a half-swing pulse) and the ``model_agreement`` row of
+       the lane bench, at every corner. The figures show that the CTLE is not
+       linear at full swing (finding L6 below).
    * - R2
      - A short across the amplifier inputs lets the data leak into the
        calibration majority, and the CTLE pairs' offset (37 mV σ at the
@@ -41,8 +44,8 @@ First review
        pair. APPLY centres each slicer between its error-free edges, which
        also cancels stage 1.
      - The mute is built into ``ctle_stage`` and exercised by the ctle bench.
-       The offset bench and the logic bench case with a stage-1 offset belong
-       to the offset bench and the logic, which are not built yet.
+       Logic bench case g (a 40 mV stage-1 offset that calibration cannot
+       see, centred by APPLY). The offset bench is not built yet.
    * - R3
      - One ±93 mV trim range both cancels offset and probes the eye, so every
        eye above 126 mVppd reads the same edge and the least-equalised code
@@ -51,7 +54,9 @@ First review
      - The trim DAC has a coarse range (12 mV LSB) for the search, edges at a
        rail are marked clipped, and ties go to the middle of the run.
      - Both ranges are built into ``trim_dac`` and measured by the slicer
-       bench. The search cases belong to the logic bench, not built yet.
+       bench. Logic bench cases d (an eye taller than the coarse range, edges
+       marked clipped) and e (equal openings on codes 6 to 10 end on code 8),
+       and the planted fault ``logic_tie_first``.
    * - R4
      - Code 0 never locks the checker, so SEARCH waits for its time-out and
        FAIL is entered while codes 8 to 15 are open. READY's time-out would
@@ -60,15 +65,17 @@ First review
      - Each code's lock is bounded at 64 words and a closed code scores zero.
        FAIL comes only from a calibration failure, a time-out or an all-zero
        search. READY and FAIL have no time-out.
-     - The logic bench cases with closed low codes and with every code
-       closed. They belong to the logic, not built yet.
+     - Logic bench cases c (codes 0 to 5 closed, each left after 97 cycles)
+       and f (every code closed ends in FAIL with cause 7), and the
+       ``logic_failures`` row.
    * - R5
      - A 150 mVppd inner eye that spends 100 mV on noise, offset and
        sensitivity leaves only 0.04 to 0.17 UI at 1e-12.
      - serious
      - The timing budget is taken on the 1e-12 contour, with a zero-crossing
        width of at least 41 ps and a 120 mVppd inner eye at the CTLE output.
-     - The ``model_eye_width`` row, which belongs to the model, not built yet.
+     - The ``model_eye_width`` row, taken on the 1e-12 contour at every
+       corner by the model bench.
    * - R6
      - Fast decisions reach the SR output at 140 to 152 ps, so a latch as the
        first demux rank holds the next bit, and a divider on ck_i_n leaves the
@@ -128,7 +135,8 @@ Second reading
        counter.
      - The termination start-up bench (``termination_startup.settle_us``,
        project row ``startup_settle``).
-       The sequencer's hold rule belongs to the logic, not built yet.
+       The logic keeps the documented hold of rst_n, and its SETTLE count
+       is a register (``doc/logic.rst``).
    * - S2
      - The offset row judges the fine-range SAR code, while the lane runs on
        APPLY's midpoint of coarse edges, which can leave 12.5 mV before any
@@ -157,3 +165,95 @@ Second reading
        ``demux.dout_delay_max_ps``, project rows ``dout_delay_min`` and
        ``dout_delay_max``). Their use as the flow's input delays
        belongs to the flow, not built yet.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as netlists, benches and eyes after it
+landed. L1 and L3 are repaired with the offset bench and the wire-load study.
+L6 to L8 were found while the model and lane benches were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The trim DAC centres at a fixed 0.677 vdd while the limiting
+       amplifier's output common mode moves, so the fine range is about
+       ±77 mV at ss_cold against ±96 mV planned.
+     - major
+     - Not repaired yet. The trim pair's common mode is to follow the
+       amplifier's, with a project row that holds the fine range to 3.5 σ of
+       the offsets that calibration sees.
+     - The offset bench, not built yet (``signoff/pending``).
+   * - L2
+     - A lane run cost about 4 CPU s a bit, so the planned model and lane
+       benches would take CI past 120 minutes on two cores.
+     - serious
+     - Pulses come from AC analyses checked by one transient at the trained
+       code. The lane simulates 187.5 bits to count 128 (16-bit lead-in, the
+       shortest tail), holds its clocks in reset while the data crosses the
+       channel, and limits its step to 2 ps. A lane run now takes 114 to
+       156 CPU s against 435 CPU s (``doc/lane_profile.rst``).
+     - The CPU time of every bench, recorded in the README.
+   * - L3
+     - The NC array adds about 1.2 dB of the peaking, and no figure shows
+       what it adds.
+     - minor
+     - Not repaired yet. The ctle bench is to print peaking and bandwidth
+       with the array off.
+     - The wire-load study, not built yet.
+   * - L4
+     - Three ngspice runners with different failure patterns, and a fixed
+       kit path used when PDK_ROOT is unset.
+     - minor
+     - One runner (``angus/ngspice.py``) with one error class and the union
+       of the failure patterns. A missing PDK_ROOT stops the run.
+     - ``tests/test_ngspice.py``, which every script's runs go through.
+   * - L5
+     - The lane's operating point converged only by source stepping after
+       both gmin methods failed, at every corner, and a lane run stopped
+       with 'timestep too small' as its first data arrived.
+     - serious
+     - Every transistor node of the regenerative and biased cells carries a
+       ``.nodeset`` guess (StrongARM in reset, SR latch and latch with q low,
+       dividers as held by rst_n, CTLE stage and NC pair, limiting
+       amplifier), the lane deck guesses the clock buffers and DAC inverters,
+       and the clocks start in their reset phase. The operating point now
+       converges directly at every corner (``doc/notes/lanesim.rst``).
+     - The lane bench's ``op_steps`` figure (0 for a direct operating point)
+       and the project row ``lane_op_direct``, at every corner.
+   * - L6
+     - A lone full-swing pulse at the trained code comes out of the CTLE
+       14 to 17 % below the AC pulse, and twice a half-swing pulse differs
+       from it by 11 to 13 %, at every corner. The CTLE compresses its
+       largest excursions, which a linear peak-distortion model does not
+       see.
+     - major
+     - Stated, not repaired in the circuit. The model's eye height at the
+       slicer input still agrees with the transistor lane within 5 % at
+       every corner, because a PRBS7 excursion at the CTLE output stays well
+       below a lone full-swing pulse on a quiet line.
+     - The model bench's ``pulse_error_pct`` and ``linearity_pct`` at every
+       corner, and the ``model_agreement`` row.
+   * - L7
+     - The slicer's aperture, read as the 10 to 90 % span of a 20 mV input
+       step's effect on the decision, is 8 to 10 ps at the slow corners
+       against 5 ps in the timing budget.
+     - minor
+     - The model takes the measured aperture of each corner in its timing
+       budget, so the model eye width carries it.
+     - The ``model_eye_width`` row at every corner.
+   * - L8
+     - The first lane bench wrote its clock delays to five digits, which put
+       one clock's rising edge 3 fs after another's falling edge, so ngspice
+       took femtosecond steps four times a period.
+     - minor
+     - The clock sources are written from one period and four exact phase
+       offsets (``angus.lanesim.clock_sources``).
+     - ``tests/test_lanesim.py`` and the lane's CPU time.
