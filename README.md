@@ -5,10 +5,13 @@ board trace or short cable, on the predictive ASAP7 FinFET models at 0.7 V. It
 takes the pad signal through a 100 Ω termination, a two-stage CTLE with
 capacitive degeneration and a switched negative-capacitance array, a limiting
 amplifier, and two StrongARM slicers with trim DACs, and delivers eight bits
-every 500 ps on a 2 GHz clock from two 1:4 latch demuxes. It runs at half
-rate: the UI is 62.5 ps and the slicers are clocked by 8 GHz quadrature clocks
-from the bench. The data path is hand-written SPICE, sized from device tables
-that the project derives from the kit's models.
+every 500 ps on a 2 GHz clock from two 1:4 latch demuxes. SystemVerilog logic
+on a 1 GHz word clock builds the 16-bit word, calibrates the slicers and
+searches the CTLE code. It runs at half rate: the UI is 62.5 ps and the
+slicers are clocked by 8 GHz quadrature clocks from the bench. The data path
+is hand-written SPICE, sized from device tables that the project derives from
+the kit's models, and a peak-distortion model in Python, built on pulse
+responses of the transistor blocks, trains the logic.
 
 ```
  bench TX ─ DC block ─ channel (RLGC, 14 dB @ 8 GHz, 150 fF pads) ─┐
@@ -18,52 +21,60 @@ that the project derives from the kit's models.
  │  (100 Ω, vcm)   (Cs array + NC array, ctle_code)             └─ slicer odd ──┤  │
  │ ck_i_p/n ─ clock_buffer ─ slicers      ck_q_p/n ─ clock_buffer ─ demux (1:4) ─┴──┼─ dout[7:0], clk_2g
  └──────────────────────────────────────────────────────────────────────────────────┘
+ ┌──────────────────────────── logic (SystemVerilog, clk_1g) ──────────────────────┐
+ │ deserialiser 1:2 (clk_2g) ─ PRBS7 checker ─ offset_cal ─ ctle_search ─ sequencer │
+ │ register block; drives ctle_code[3:0], trim_even, trim_odd, trim_range, mute     │
+ └──────────────────────────────────────────────────────────────────────────────────┘
 ```
 
 ## Results
 
-The figures below come from the whole sign-off run `signoff run
-signoff/angus.toml` (benches `lane`, `ctle`, `return_loss`,
-`termination_startup` and `demux`) on the committed cells. Every one is from
-the schematic. Limits marked "project" are this project's own rows, kept from
-the design reviews; the others are the specification's.
+The figures of the lane, model, logic and reset benches below come from
+`signoff sim signoff/angus.toml BENCH --corner CORNER` runs of the committed
+design, one per bench and corner. The CTLE, return-loss, start-up and demux
+figures come from the whole sign-off run of the first lane; the cells have
+changed since then only by their operating-point nodesets. The source column
+says where each figure comes from: the schematic (transistors with ideal
+resistors and capacitors, junction areas and estimated wire loads), the
+peak-distortion model on schematic block characterisation, or Icarus. Nothing
+in the lane has been drawn, so no figure comes from an extracted layout.
+Limits marked "project" are this project's own rows, kept from the design
+reviews; the others are the specification's.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane | 0 | 0 | 0 | 0 | 0 | lane |
-| Bits compared | ≥ 127 | 136 | 136 | 136 | 136 | lane |
-| Eye height at the slicer input (mVppd) | ≥ 60 | 473.0 | 319.5 | 455.6 | 512.4 | lane |
-| Eye width at the slicer input (UI) | ≥ 0.40 | 0.716 | 0.701 | 0.648 | 0.789 | lane |
-| Energy per bit, clock buffers included (pJ) | ≤ 1.0 at tt | 0.2415 | 0.184 | 0.177 | 0.325 | lane |
-| Mean differential level at the pads (mV) | ±20, project | 2.9 | 3.2 | 3.2 | 2.6 | lane |
-| Eye height with wire loads doubled (mVppd) | ≥ 50, stretch | | 320.2 | 456.7 | | lane |
-| CTLE peaking at 8 GHz over DC, best code (dB) | ≥ 12 | 14.47 | 13.11 | 15.02 | 14.52 | ctle |
-| CTLE codes whose step does not settle | 0 | 0 | 0 | 0 | 0 | ctle |
-| Least net CTLE output capacitance (fF) | > 0, project | 8.34 | 6.85 | 5.42 | 8.86 | ctle |
-| CTLE supply current, both stages (mA) | | 2.74 | 2.13 | 2.06 | 3.58 | ctle |
-| Worst Sdd11 to 8 GHz over every code (dB) | ≤ −10 | −14.42 | −13.41 | −13.40 | −14.30 | return_loss |
-| Pad common mode (V) | 0.45 to 0.50, project | 0.475 | 0.451 | 0.451 | 0.499 | termination_startup |
-| Pad common mode settled after power-up (µs) | ≤ 5000, project | 3514 | 3996 | 3994 | 3020 | termination_startup |
-| Least demux setup margin (ps) | > 0, project | 47.9 | 45.2 | 46.2 | 49.3 | demux |
-| Least demux hold margin (ps) | > 0, project | 8.0 | 10.9 | 10.4 | 6.2 | demux |
-| dout bits out of order | 0, project | 0 | 0 | 0 | 0 | demux |
-| clk_2g falling to dout, min / max (ps) | ≥ 0 / ≤ 200, project | 22.9 / 29.9 | 31.4 / 40.0 | 29.2 / 37.3 | 17.6 / 23.5 | demux |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors, on the codes the logic found on the model | 0 | 0 | 0 | 0 | 0 | schematic | lane |
+| Bits compared | ≥ 127 | 128 | 128 | 128 | 128 | schematic | lane |
+| Eye height at the slicer input (mVppd) | ≥ 60 | 458.9 | 327.7 | 448.9 | 491.8 | schematic | lane |
+| Eye width at the slicer input (UI) | ≥ 0.40 | 0.750 | 0.788 | 0.744 | 0.804 | schematic | lane |
+| Energy per bit, clock buffers included (pJ) | ≤ 1.0 at tt | 0.2416 | 0.1855 | 0.1779 | 0.3277 | schematic | lane |
+| Eye height, model against lane (%) | ≤ 20 | 4.53 | 2.23 | 4.28 | 5.22 | model and schematic | lane |
+| Mean differential level at the pads (mV) | ±20, project | 1.48 | 1.59 | 1.59 | 1.36 | schematic | lane |
+| Operating-point stepping methods needed | 0, project | 0 | 0 | 0 | 0 | schematic | lane |
+| Eye height with wire loads doubled (mVppd) | ≥ 50, stretch | | 326.7 | 446.0 | | schematic | lane |
+| Model eye width at an estimated 1e-12 (UI) | ≥ 0.25 | 0.345 | 0.288 | 0.298 | 0.411 | model | model |
+| Model eye height at an estimated 1e-12, amplifier input (mVppd) | | 119.2 | 96.5 | 124.1 | 113.3 | model | model |
+| Training time from reset release (µs) | < 20, stretch | 4.935 | 4.935 | 4.935 | 4.935 | model and Icarus | model |
+| Logic bench failed checks / cases | 0 / ≥ 4 | 0 / 9 | | | | Icarus and model | logic |
+| Output bits unknown after reset | 0 | 0 | | | | Icarus | reset |
+| CTLE peaking at 8 GHz over DC, best code (dB) | ≥ 12 | 14.47 | 13.11 | 15.02 | 14.52 | schematic | ctle |
+| CTLE codes whose step does not settle | 0 | 0 | 0 | 0 | 0 | schematic | ctle |
+| Least net CTLE output capacitance (fF) | > 0, project | 8.34 | 6.85 | 5.42 | 8.86 | schematic | ctle |
+| Worst Sdd11 to 8 GHz over every code (dB) | ≤ −10 | −14.42 | −13.41 | −13.40 | −14.30 | schematic | return_loss |
+| Pad common mode (V) | 0.45 to 0.50, project | 0.475 | 0.451 | 0.451 | 0.499 | schematic | termination_startup |
+| Pad common mode settled after power-up (µs) | ≤ 5000, project | 3514 | 3996 | 3994 | 3020 | schematic | termination_startup |
+| Least demux setup / hold margin (ps) | > 0, project | 47.9 / 8.0 | 45.2 / 10.9 | 46.2 / 10.4 | 49.3 / 6.2 | schematic | demux |
+| dout bits out of order | 0, project | 0 | 0 | 0 | 0 | schematic | demux |
+| clk_2g falling to dout, min / max (ps) | ≥ 0 / ≤ 200, project | 22.9 / 29.9 | 31.4 / 40.0 | 29.2 / 37.3 | 17.6 / 23.5 | schematic | demux |
+| Slicer residual offset after trim (mV) | ≤ 12 | | | | | not built | offset |
 
 The stretch row at doubled wire loads runs at the two slow corners only. The
-block benches `limiting_amp` and `slicer` carry no row; their figures are in
-`doc/limiting_amp.rst` and `doc/slicer.rst`, made with `signoff sim
-signoff/angus.toml BENCH --corner CORNER`. A fuller table of every row at every
-corner is `doc/datasheet_figures.rst`, generated from the same run by
-`python3 -m angus.datasheet`. The slicer-input eyes of that run at tt and
-ss_hot are `doc/eye_tt.png` and `doc/eye_ss_hot.png`, written by the lane bench
-in its run folder and copied.
-
-Every figure above comes from the schematic (transistors with ideal resistors
-and capacitors, junction areas and estimated wire loads), not from an extracted
-layout, and nothing in the lane has been drawn. The peak-distortion model, the
-logic and the offset bench are not built yet, so no figure here comes from a
-model. A short transient run proves no low error rate: the lane figure is a
-count of bits compared, and ngspice's devices are silent in transient.
+model figures are estimates: the model assumes 0.5 ps rms random jitter and
+2 mV rms noise referred to the pads, and a transient run of 128 bits proves no
+low error rate, because ngspice's devices are silent in transient. The lane
+figure is a count of bits compared. The block benches `limiting_amp` and
+`slicer` carry no row; their figures are in `doc/limiting_amp.rst` and
+`doc/slicer.rst`.
 
 ## Quick start
 
@@ -71,15 +82,17 @@ On a fresh machine with the tools listed below, two commands set everything up
 and run:
 
 ```
-make lane    # runs the transistor lane at typical and writes build/lane/eye_tt.png
+make lane    # trains on the model and runs the transistor lane at typical; eye plot in build/lane/tt/eye.png
 make test    # runs the tests, then signoff run signoff/angus.toml, then prints signoff/pending
 ```
 
 Both install the pinned Python packages of `requirements.txt` first. `make
-lane` runs the lane bench by hand at typical, with the same corner header that
-`signoff` writes, and takes about 17 minutes on one core for the lane and two
-for its pulse runs. `make bench BENCH=ctle CORNER=ss_hot` runs one bench at one
-corner through `signoff sim`.
+lane` runs the lane bench by hand at typical, with a corner header like the
+one that `signoff` writes, in about five minutes on one core. `make bench
+BENCH=ctle CORNER=ss_hot` runs one bench at one corner through `signoff sim`,
+`make model` runs the model bench alone, and `make logic`, `make reset`,
+`make synth` and `make lint` run the logic's bench, reset test, synthesis and
+lint.
 
 ## Sign-off
 
@@ -91,112 +104,126 @@ signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`, the list of rows not yet met and parts not yet built, each
 with its reason. CI prints that list after every run.
 
-One fault is planted by the sign-off: `tests/faults/termination_leg.patch`
-makes each termination leg 100 Ω, the differential value, and the
-`return_loss` row must then fail.
+The sign-off plants these faults, each a patch applied to a copy:
 
-## Lane bench
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| `tests/faults/termination_leg.patch` | each termination leg 100 Ω, the differential value | `return_loss` |
+| `tests/faults/logic_tie_first.patch` | a tie between equal openings goes to the first code of the run | `logic_failures` |
 
-The lane bench (`python3 -m angus.lane`, bench `lane`) builds the corner's whole
-transistor deck from the header and cell netlist that `signoff` supplies. The
-bench transmitter drives 800 mVppd open circuit behind 2 × 50 Ω with 20 ps
-(20 to 80 %) edges and a PRBS7 pattern, through 100 nF DC blocks, the channel
-and 150 fF per pad. The source holds zero differential through the operating
-point and starts its pattern after it. The four 8 GHz clock phases are CMOS
-square waves behind 50 Ω with 15 ps edges.
+## Training
 
-The sampling phase comes from the lane's own slicer-input pulse response,
-simulated at the start of the same bench at the same corner: a lone one-UI pulse
-and a quiet run, both with the clocks running, are subtracted, and the clock is
-placed at the middle of the phase span whose peak-distortion opening is within
-10 % of the best. The peak-distortion model will set this phase once it exists.
+After rst_n is released the sequencer waits SETTLE cycles, calibrates both
+slicers with CTLE stage 1 muted (CAL), scores every CTLE code by the
+error-free trim range of each slicer in the coarse range (SEARCH), and sets
+the best code with each trim at the middle of its slicer's eye (APPLY). It
+then stays in READY, or in FAIL with a cause. `doc/logic.rst` gives the
+ports, registers, states and fail causes.
 
-Until the logic exists, the codes of the lane are fixed values in
-`angus/lane.py`: CTLE code 15, whose 14.5 dB of peaking at 8 GHz in the ctle bench at tt
-best matches the channel's 14.4 dB of loss with the pads, and both trims at zero in the fine range.
+The model bench trains the logic in Icarus on the model characterised at
+25 C at the corner's process and supply, and holds those codes at the
+corner's temperature. The lane bench runs the transistor lane on the same
+codes, with the sampling instant at the model's best phase at the corner.
 
-The bench compares the serial stream rebuilt from dout (even bits on
-dout[3:0], odd bits on dout[7:4], oldest first, serial order e0 o0 e1 o1) with
-the PRBS7 sent, over every cyclic shift. A comparison that finds no convincing
-alignment fails the bench. It prints:
+| Corner | CTLE code | Fine trims, even / odd | Sampling instant after the bit leaves the transmitter (ps) | Training (µs) |
+|---|---|---|---|---|
+| tt | 13 | 0 / 0 | 2060.5 | 4.935 |
+| ss_hot | 10 | −2 / 2 | 2073.8 | 4.935 |
+| ss_cold | 10 | −2 / 2 | 2064.8 | 4.935 |
+| ff_cold | 14 | 2 / 2 | 2052.0 | 4.935 |
 
-| Figure | Meaning |
-|---|---|
-| `lane.errors` | bit errors in the compared stream |
-| `lane.bits` | bits compared (136, after a 40-bit lead-in) |
-| `lane.eye_height_mv` | inner eye height at the slicer input at the sampling phase, differential |
-| `lane.eye_width_ui` | phase span around the sampling phase over which the inner eye stays open |
-| `lane.energy_pj` | supply energy per bit over the counted span, clock buffers included |
-| `lane.pad_mean_mv` | mean differential level at the pads over the counted span |
-
-## From behavioural blocks to transistors
-
-The lane was first closed on behavioural twins of every leaf cell
-(`behavioural/`), then each cell was swapped for its transistor schematic one
-at a time, at typical, with `make swaps`. `doc/lane_swaps.rst` holds the
-figures of each step. That study ran before the lane bench moved to Gear's
-method, so its last row differs from the sign-off run in the fourth digit.
-What moved:
-
-- The termination changed nothing, because its twin is the same resistors.
-- The transistor CTLE moved the best sampling delay 21 ps later, raised the
-  slicer-input eye from 441 to 476 mV, and narrowed it from 0.89 to 0.72 UI.
-  Its peaking and group delay differ from the twin's single zero.
-- The transistor limiting amplifier left the eye where it was. With the
-  slicers still behavioural, that step's operating point needed gmin stepping,
-  and the pads drifted by 26 mV of common mode and 25 mV of differential in the
-  first 0.3 ns (`lane.pad_mean_mv` of 28.3). The drift was gone at the next
-  step and in every later run. It was not traced further.
-- The clock buffers added 4 ps of clock delay (6.98 to 10.92 ps), and the
-  StrongARM's clock pin 0.6 ps more. The bench moves its clock with them.
-- The trim DAC at code zero, the SR latch, the latch and the divider moved
-  no analog figure, and every step compared 136 bits with no error. The
-  energy, 0.2415 pJ per bit, is known only once every cell is on transistors.
+Every code locks the checker at every corner on the model, so training takes
+the same 4,935 clk_1g cycles everywhere. The model has no mismatch, so the
+trims are the noise of the search's coarse edges; the offset bench, not built
+yet, will give the trims that mismatch needs.
 
 ## Bring-up rule
 
 The termination's vcm divider charges both DC blocks in common mode through a
 few kilohms, a time constant near a millisecond with 100 nF blocks. rst_n must
-be held low until the pad common mode has settled. The termination start-up bench measures 3.5 ms at tt and 4.0 ms at
-the slow corners from discharged 100 nF blocks, so hold rst_n low for at least
-5 ms after power-up with such blocks. A lab with other blocks scales the time
-with their capacitance.
+be held low until the pad common mode has settled. The termination start-up
+bench measures 3.5 ms at tt and 4.0 ms at the slow corners from discharged
+100 nF blocks, so hold rst_n low for at least 5 ms after power-up with such
+blocks. A lab with other blocks scales the time with their capacitance. The
+logic relies on this hold rather than on a counter of its own, because its
+SETTLE register reaches only 65.5 µs.
+
+## Model and lane benches
+
+The model and lane benches are one script, `python3 -m angus.lane model` and
+`python3 -m angus.lane lane`. At each corner the script:
+
+1. characterises the blocks on transistors from the header and cells that
+   `signoff` supplies (`doc/characterise.rst`): the one-UI pulse at the pads,
+   the CTLE output and the slicer input for every code, from AC analyses of
+   the channel, pads, termination, CTLE and limiting amplifier into both
+   slicers, shaped by the transmitter's pulse; the amplifier's DC transfer
+   curve and gain; both trim ranges; the slicer's sensitivity, aperture and
+   sampling instant behind its clock buffer. It does this at the corner and,
+   unless the corner is at 25 C, again at 25 C;
+2. writes the logic bench's case file from the 25 C characterisation and
+   brings the logic up on it in Icarus, the model serving every slicer
+   decision (`doc/logic_bench.rst`);
+3. evaluates the trained code at the corner's temperature with the
+   peak-distortion model (`doc/model.rst`) and checks the AC pulse against a
+   transient full-swing pulse at that code, with a half-swing pulse for
+   linearity;
+4. for the lane bench only, runs the corner's whole transistor deck on the
+   trained codes (`angus/lanesim.py`): the bench transmitter drives
+   800 mVppd open circuit behind 2 × 50 Ω with 20 ps edges and PRBS7 through
+   100 nF blocks, the channel and 150 fF per pad, and the four 8 GHz clocks
+   are CMOS square waves behind 50 Ω with 15 ps edges. The serial stream
+   rebuilt from dout is compared with the PRBS7 sent over every cyclic shift.
+
+The two benches share no results and write no cache. The lane bench prints the
+model's figures with a `model_` prefix beside its own.
+
+| Figure | Bench | Meaning |
+|---|---|---|
+| `eye_width_ui` | model | eye width on the 1e-12 contour at the amplifier input, less random jitter, skew and aperture |
+| `eye_height_mv` | model | eye height on the 1e-12 contour at the best phase, amplifier input |
+| `slicer_eye_mv` | model | noiseless PRBS7 eye at the slicer input at the sampling phase |
+| `training_us` | model | TRAIN_CYCLES at 1 GHz, reset release to READY |
+| `pulse_error_pct` | both | largest cursor difference of the transient full-swing pulse from the AC pulse, in % of the main cursor |
+| `linearity_pct` | both | largest cursor difference of twice the half-swing pulse from the full-swing pulse, in % of the main cursor |
+| `errors`, `bits` | lane | bit errors and bits compared (128, after a 16-bit lead-in) |
+| `eye_height_mv`, `eye_width_ui` | lane | inner eye at the slicer input at the sampling phase |
+| `height_error_pct` | lane | lane eye height against the model's noiseless slicer-input eye for the same sequence and phase |
+| `energy_pj` | lane | supply energy per counted bit, clock buffers included |
+| `pad_mean_mv` | lane | mean differential level at the pads over one pattern period |
+| `op_steps` | lane | 0 when the operating point converged directly, 1 after gmin stepping, 2 after source stepping |
+
+The CTLE compresses a lone full-swing pulse: the transient main cursor is 14
+to 17 % below the AC pulse at the trained code, and twice the half-swing
+pulse differs from the full one by 11 to 13 % (finding L6 of
+`doc/design_review.rst`). The model's slicer-input eye still agrees with the
+transistor lane within 5.3 % at every corner.
+
+## CPU time
+
+A lane run simulates 187.5 bits to count 128 and takes 114 to 156 CPU s
+(`doc/lane_profile.rst`); the first lane bench took 435 CPU s. One
+characterisation takes 70 to 80 CPU s and one bring-up in Icarus about 10 s.
+In the `signoff sim` runs of this design on an 8-core machine shared with
+other simulations, a lane bench run took 264 s at tt and 313 to 431 s at the
+other corners, and a model bench run 91 s at tt and about 160 s elsewhere.
+CI prints the run time of every run folder of the sign-off and the CPU time
+of the whole script (`python3 -m angus.runtimes` and the shell's `times`).
 
 ## Not built yet
 
-The peak-distortion model, the SystemVerilog logic with its bench and reset
-test, the offset bench and the logic's OpenROAD flow are not built yet, and
-stand in `signoff/pending` with every row that waits for them. Three rules
-found by reading the plan are recorded here for them:
+The offset bench and the logic's OpenROAD flow are not built yet, and stand
+in `signoff/pending` with the rows that wait for them. Two rules found by
+reading the plan are recorded here for them:
 
-- The sequencer must hold training until the pad common mode has settled
-  (the bring-up rule above).
 - The offset bench must derive the final trim as APPLY does (edges found in
   the coarse range, their midpoint, then the fine code), with the mismatch
   between the ranges of the trim DAC included, and hold that residual to the
   specification's 12 mV. A fine-range SAR code alone can leave more.
-- dout changes on the falling edge of clk_2g, so rx_deser captures on its
-  rising edge. The flow's input delays for dout must be the demux bench's
-  `dout_delay_min_ps` and `dout_delay_max_ps` at every corner.
-
-## CI time
-
-The whole run of `signoff run signoff/angus.toml` took 1358 s (22.6 minutes)
-on an 8-core machine, with every bench and corner running side by side, and
-ended `SIGNOFF OPEN`. The wall time of each run within it:
-
-| Bench | tt | ss_hot | ss_cold | ff_cold | Doubled wire, ss_hot / ss_cold |
-|---|---|---|---|---|---|
-| lane (s) | 1135 | 1236 | 1174 | 1147 | 1203 / 1088 |
-| ctle (s) | 164 | 137 | 174 | 178 | |
-| demux (s) | 289 | 271 | 166 | 161 | |
-| return_loss (s) | 3 | 1 | 2 | 4 | |
-| termination_startup (s) | 4 | 3 | 3 | 4 | |
-
-The six lane runs hold about 120 of the run's CPU minutes, so a 2-core
-machine needs about an hour for the sign-off. The tests take under a minute.
-Every lane run integrates with Gear's method, because the trapezoidal rule
-stalled at ss_hot (`doc/notes/lane.rst`).
+- The flow's input delays for dout must be the demux bench's
+  `dout_delay_min_ps` and `dout_delay_max_ps` over every corner, because dout
+  changes on the falling edge of clk_2g and rx_deser captures it on the
+  rising edge.
 
 ## Documents
 
@@ -208,14 +235,20 @@ stalled at ss_hot (`doc/notes/lane.rst`).
 | `doc/limiting_amp.rst` | limiting amplifier |
 | `doc/slicer.rst` | StrongARM, SR latch and trim DAC |
 | `doc/demux.rst` | latches, dividers, clock buffers and demux |
+| `doc/characterise.rst` | block characterisation for the model |
+| `doc/model.rst` | the peak-distortion model |
+| `doc/logic.rst` | the lane logic: ports, registers, training, synthesis |
+| `doc/logic_bench.rst` | the logic bench and its cases |
 | `doc/measurement.rst` | bit comparison, eye, energy and sampling |
+| `doc/lane_profile.rst` | where a lane run spends its time, and the cuts |
 | `doc/lane_swaps.rst` | what moved as each behavioural block was swapped for transistors |
-| `doc/design_review.rst` | faults found in the plan, their fixes and the runs that cover them |
+| `doc/design_review.rst` | faults found in the plan and the first lane, their fixes and the runs that cover them |
 | `doc/notes/` | design failures met so far, each with its cause and fix |
 | `tables/README.rst` | device tables (gm/ID, current density, fT, intrinsic gain, FO4) |
 
 ## Tools
 
 The project uses ngspice 45 with the kit's OSDI BSIM-CMG model, the ASAP7 kit
-under `$PDK_ROOT`, Python 3 with the packages pinned in `requirements.txt`,
-GNU Make and `signoff`.
+under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys, Python 3 with the
+packages pinned in `requirements.txt` (cocotb among them), GNU Make and
+`signoff`.
