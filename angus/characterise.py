@@ -43,6 +43,7 @@ AFTER_MAIN = 64 * UI
 
 # transient pulse
 PULSE_START = 0.2e-9
+PULSE_SETTLE = 3.0e-9
 PULSE_STOP = 5.0e-9
 
 # limiting amplifier sweep
@@ -350,16 +351,32 @@ def seeded_deck(text, log):
     return "\n".join([circuit, *lines, ".control", control])
 
 
-def transient_deck(header, netlist, code, amplitude_v, start=PULSE_START, stop=PULSE_STOP):
-    """A lone one-UI pulse after a quiet operating point, through the same path as the AC deck."""
-    leg = amplitude_v / 2
-    corners = [0.0, start, start + RAMP, start + UI, start + UI + RAMP]
-    levels = [0.0, 0.0, leg, leg, 0.0]
+def background_deck(header, netlist, code, background_v, peak_v=None, start=PULSE_START,
+                    settle=PULSE_SETTLE, stop=PULSE_STOP, name="pulse"):
+    """The zero level from start, then optionally a one-UI pulse to peak_v after settle.
+
+    Levels are open-circuit differential volts. The DC blocks charge to the
+    quiet level at the operating point, so the background step decays only
+    with their 10 us time constant and the line sits at the zero level when
+    the pulse comes, as it does in a balanced pattern.
+    """
+    pulse_at = start + settle
+    corners = [0.0, start, start + RAMP]
+    levels = [0.0, 0.0, background_v / 2]
+    if peak_v is not None:
+        corners += [pulse_at, pulse_at + RAMP, pulse_at + UI, pulse_at + UI + RAMP]
+        levels += [background_v / 2, peak_v / 2, peak_v / 2, background_v / 2]
+    title = f"zero level {background_v:g} V" + (f", one-UI pulse to {peak_v:g} V at {pulse_at:g} s"
+                                                  if peak_v is not None else "")
+    return transient_text(header, netlist, code, corners, levels, pulse_at + stop, title, name)
+
+
+def transient_text(header, netlist, code, corners, levels, end, title, name="pulse"):
     lines = [
         "* Angus characterisation, transient pulse",
         *includes(header, netlist, channel=True),
         "",
-        f"* one-UI pulse of {amplitude_v:g} V differential, open circuit, at {start:g} s",
+        f"* {title}",
         f"Vtx_p tx_p 0 {tx.pwl_inline(corners, levels)}",
         f"Vtx_n tx_n 0 {tx.pwl_inline(corners, [-level for level in levels])}",
         *front_end([f"Vcode{bit} code{bit} 0 {'{vdd}' if value else 0}"
@@ -370,9 +387,9 @@ def transient_deck(header, netlist, code, amplitude_v, start=PULSE_START, stop=P
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(eq_p) v(eq_n) v(sl_p) v(sl_n)",
-        f"tran 0.25p {start + stop:.6e} 0 1p",
+        f"tran 0.25p {end:.6e} 0 1p",
         "wrdata pulse.txt v(eq_p) v(eq_n) v(sl_p) v(sl_n)",
-        "echo pulse_complete",
+        f"echo {name}_complete",
         ".endc",
         ".end",
     ]
@@ -988,31 +1005,34 @@ def characterise(corner, header, netlist, folder):
     }
 
 
-def transient_pulse(corner, header, netlist, folder, code, amplitude_v, stop=PULSE_STOP, report=None):
-    """A lone one-UI pulse at one code through the AC deck's path, in a transient.
+def zero_level_pulses(corner, header, netlist, folder, code, amplitude_v, stop=PULSE_STOP):
+    """Full- and half-swing one-UI pulses from the zero level, at one code, in transients.
 
-    The source holds zero differential through the operating point and sends
-    the pulse at PULSE_START. Returns time from the start of the bit at the
-    source, on a 0.25 ps grid, with the CTLE-output and slicer-input
-    differential volts less their operating-point values. When report is a
-    dict, the run's CPU seconds go into report["cpu_s"]. The deck runs in
-    folder/pulse, so give runs that overlap in time folders of their own.
+    Three runs share one time base: the zero level alone (-amplitude_v / 2),
+    a pulse from it to +amplitude_v / 2 (full swing), and a pulse from it to
+    0 (half swing). Each pulse is its run less the zero-level run, so the
+    slow tail of the step to the zero level cancels. Returns time from the
+    start of the pulse's bit at the source, on a 0.25 ps grid, the full- and
+    half-swing CTLE-output pulses, and the CPU seconds of the three runs.
     """
     folder = Path(folder).resolve()
-    name = f"pulse_{corner.name}_code{code:02d}_{amplitude_v * 1e3:.0f}mv"
-    runs = run_decks(folder, [("pulse", transient_deck(header, netlist, code, amplitude_v, stop=stop))])
-    if report is not None:
-        report["cpu_s"] = runs["pulse"].cpu_s
-    table = read_table(folder / "pulse" / "pulse.txt", ["time", "v(eq_p)", "v(eq_n)", "v(sl_p)", "v(sl_n)"],
-                       min_rows=100)
-    if table["time"][-1] < PULSE_START + stop - 1e-12:
-        raise CharacterisationError(f"characterise: {name} ends at {table['time'][-1]:g} s")
+    zero = -amplitude_v / 2
+    decks = [("zero", background_deck(header, netlist, code, zero, stop=stop, name="zero")),
+             ("full", background_deck(header, netlist, code, zero, amplitude_v / 2, stop=stop, name="full")),
+             ("half", background_deck(header, netlist, code, zero, 0.0, stop=stop, name="half"))]
+    runs = run_decks(folder, decks)
+    pulse_at = PULSE_START + PULSE_SETTLE
     time = np.arange(int(round(stop / STEP)) + 1) * STEP
-    ctle = table["v(eq_p)"] - table["v(eq_n)"]
-    slicer = table["v(sl_p)"] - table["v(sl_n)"]
-    ctle = np.interp(time + PULSE_START, table["time"], ctle) - ctle[0]
-    slicer = np.interp(time + PULSE_START, table["time"], slicer) - slicer[0]
-    return time, ctle, slicer
+    ctle = {}
+    for name, _ in decks:
+        table = read_table(folder / name / "pulse.txt", ["time", "v(eq_p)", "v(eq_n)", "v(sl_p)", "v(sl_n)"],
+                           min_rows=100)
+        if table["time"][-1] < pulse_at + stop - 1e-12:
+            raise CharacterisationError(f"characterise: the {name} run at code {code} ends at "
+                                        f"{table['time'][-1]:g} s")
+        ctle[name] = np.interp(time + pulse_at, table["time"], table["v(eq_p)"] - table["v(eq_n)"])
+    cpu = sum(result.cpu_s for result in runs.values())
+    return time, ctle["full"] - ctle["zero"], ctle["half"] - ctle["zero"], cpu
 
 
 # Summary and command line

@@ -75,18 +75,18 @@ def train(char, folder, case_copy=None):
 
 
 def pulse_check(corner, header, netlist, folder, char, code):
-    """Transient full- and half-swing pulses at the trained code against the AC pulse."""
+    """Transient full- and half-swing pulses at the trained code, against the AC pulse.
+
+    Returns the check figures, the contour of the full-swing transient pulse,
+    and the CPU seconds of the runs.
+    """
     amplitude = char["pulse"]["amplitude_v"]
-    report = {}
-    full_time, full_ctle, _ = characterise.transient_pulse(corner, header, netlist, folder / "pulse_full",
-                                                           code, amplitude, report=report)
-    cpu = report["cpu_s"]
-    half_time, half_ctle, _ = characterise.transient_pulse(corner, header, netlist, folder / "pulse_half",
-                                                           code, HALF_SWING * amplitude, report=report)
-    cpu += report["cpu_s"]
+    time, full, half, cpu = characterise.zero_level_pulses(corner, header, netlist, folder / "pulses", code,
+                                                            amplitude)
     ac_time = np.asarray(char["pulse"]["time"])
     ac_ctle = np.asarray(char["pulse"]["ctle"][code])
-    return pulse_errors(ac_time, ac_ctle, full_time, full_ctle, half_time, half_ctle), cpu
+    check = pulse_errors(ac_time, ac_ctle, time, full, time, half)
+    return check, model.transient_contour(char, code, time, full, amplitude), cpu
 
 
 def pulse_errors(ac_time, ac_pulse, full_time, full_pulse, half_time, half_pulse, ui=lanesim.UI):
@@ -154,9 +154,10 @@ def main(argv=None):
         code = int(trained["ctle_code"])
         figures = model.evaluate(char_corner, code)
 
-        # check the AC pulses at the trained code
+        # Take the contour of the trained code from its transient full-swing pulse. The CTLE
+        # compresses that pulse by up to 17 % against the AC pulses, which train the logic.
         print(f"transient pulses at code {code}, full and half swing", flush=True)
-        check, pulse_cpu = pulse_check(corner, header, netlist, folder, char_corner, code)
+        check, transient, pulse_cpu = pulse_check(corner, header, netlist, folder, char_corner, code)
         cpu += pulse_cpu
 
         # model figures
@@ -167,9 +168,11 @@ def main(argv=None):
         report(f"{prefix}trim_even", int(trained["trim_even"]))
         report(f"{prefix}trim_odd", int(trained["trim_odd"]))
         report(f"{prefix}phase_ps", figures["phase_s"] * 1e12, 2)
-        report(f"{prefix}eye_width_ui", figures["contour_width_ui"], 4)
-        report(f"{prefix}eye_height_mv", figures["contour_height_v"] * 1e3, 2)
-        report(f"{prefix}inner_eye_mv", figures["inner_eye_v"] * 1e3, 2)
+        report(f"{prefix}eye_width_ui", transient.width_ui, 4)
+        report(f"{prefix}eye_height_mv", transient.height_v * 1e3, 2)
+        report(f"{prefix}inner_eye_mv", transient.inner_eye_v * 1e3, 2)
+        report(f"{prefix}ac_eye_width_ui", figures["contour_width_ui"], 4)
+        report(f"{prefix}ac_eye_height_mv", figures["contour_height_v"] * 1e3, 2)
         report(f"{prefix}slicer_eye_mv", figures["slicer_eye_v"] * 1e3, 2)
         report(f"{prefix}training_us", trained["train_cycles"] / WORD_CLOCK_HZ * 1e6, 3)
         report("pulse_error_pct", check["error_pct"], 2)

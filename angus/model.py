@@ -478,6 +478,26 @@ def code_contour(char, code):
                    model.sensitivity_v, model.skew_s, model.aperture_s, model.ui)
 
 
+def transient_contour(char, code, time, ctle, amplitude_v):
+    """Contour of one code from a transient CTLE-output pulse of a given source swing.
+
+    The pulse is scaled to a symbol response as the AC pulses are. The pad
+    pulse that sets the noise gain is the AC one, taken on the transient's
+    time axis, because the pads and termination are linear.
+    """
+    model = characterisation(char)
+    code = _code(code)
+    time, ctle = _waveform(time, ctle, "transient CTLE pulse")
+    amplitude_v = _positive(amplitude_v, "transient pulse swing")
+    inside = (time >= model.time[0]) & (time <= model.time[-1])
+    if np.count_nonzero(inside) < 2:
+        raise ModelError("model: the transient pulse and the AC pulses share no time")
+    pad = np.interp(time[inside], model.time, model.pulses["pad"][code])
+    symbol = ctle[inside] * SOURCE_SWING_V / (2 * amplitude_v)
+    return contour(time[inside], symbol, pad, model.la_gain, model.sensitivity_v, model.skew_s,
+                   model.aperture_s, model.ui)
+
+
 def evaluate(char, code):
     """Model figures of one CTLE code at its best phase.
 

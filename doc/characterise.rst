@@ -130,35 +130,29 @@ long. At tt and code 15 the CTLE-output cursors from 41 to 64 UI after the
 main one sum to 5.5 mV in magnitude, and those from 65 to 200 UI to 1.1 mV,
 both for the 0.8 V pulse.
 
-Transient pulse
----------------
+Transient pulses
+----------------
 
-``transient_pulse(corner, header, netlist, folder, code, amplitude_v)`` runs the
-same circuit in a transient. The source holds zero differential through the
-operating point, then sends one one-UI pulse of ``amplitude_v`` (open-circuit
-differential, 0.8 for full swing) at 0.2 ns with the transmitter's edges. The
-run uses Gear's method and a 1 ps maximum step, and costs about 15 CPU
-seconds. It returns the time from the start of the bit at the source on a
-0.25 ps grid, and the CTLE-output and slicer-input differential volts less
-their operating-point values. Give ``report={}`` to receive its CPU seconds.
-The deck runs in ``folder/pulse``, so give runs that overlap in time folders
-of their own.
+``zero_level_pulses(corner, header, netlist, folder, code, amplitude_v)``
+runs the same circuit in three transients that share one time base. The
+source holds zero differential through the operating point, steps to the zero
+level (``-amplitude_v / 2``, open circuit) at 0.2 ns, and after 3 ns of
+settling either stays there, sends a one-UI pulse to ``+amplitude_v / 2``
+(full swing), or sends one to 0 (half swing), with the transmitter's edges.
+Each pulse is its run less the zero-level run, so the step's slow tail
+cancels. The DC blocks charge to the quiet level at the operating point, so
+the line sits at the zero level when the pulse comes, as it does in a
+balanced pattern. The runs use Gear's method and a 1 ps maximum step and cost
+about 60 CPU seconds together. The function returns the time from the start of
+the pulse's bit at the source on a 0.25 ps grid, the full- and half-swing
+CTLE-output pulses, and the CPU seconds.
 
-Compare its CTLE output at full and half swing with the AC pulse to check
-linearity. At code 0 the three agree, but at the best codes the CTLE
-compresses a full-swing lone pulse:
-
-================  ======  =========================  ================  ============
-Corner and code   AC      Transient, 2 x half swing  Transient, full   Full / 2 half
-================  ======  =========================  ================  ============
-tt, code 0        101.1   100.7                      98.7              0.981
-tt, code 15       311.3   297.3                      252.3             0.848
-ss_hot, code 11   245.8   235.3                      204.5             0.869
-================  ======  =========================  ================  ============
-
-The table gives the CTLE output in mV at the AC pulse's peak. The first
-post-cursor moves with the compression too, from -19.1 mV (AC) to -1.1 mV (full
-swing) at tt and code 15.
+The model and lane benches compare these pulses with the AC pulse at the
+trained code (``pulse_error_pct``, and ``linearity_pct`` for twice the
+half-swing pulse against the full one), and take the model's eye on the
+1e-12 contour from the full-swing transient pulse. A lone pulse from a quiet
+line instead drives the CTLE to twice the data level and reads 15 to 17 %
+below the AC pulse at the best codes, which no pattern does.
 
 Limiting amplifier
 ------------------

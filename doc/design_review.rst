@@ -31,10 +31,10 @@ First review
        amplifier's measured DC curve. The amplifier has 8 dB of gain and the
        CTLE stays within 5 % of linear for ±250 mV.
      - The model bench's ``pulse_error_pct`` and ``linearity_pct`` figures
-       (a transient pulse at the trained code against the AC pulse, and
-       against twice a half-swing pulse) and the ``model_agreement`` row of
-       the lane bench, at every corner. The figures show that the CTLE is not
-       linear at full swing (finding L6 below).
+       (a transient full-swing pulse from the zero level at the trained code
+       against the AC pulse, and against twice a half-swing pulse) and the
+       ``model_agreement`` row of the lane bench, at every corner (finding L6
+       below).
    * - R2
      - A short across the amplifier inputs lets the data leak into the
        calibration majority, and the CTLE pairs' offset (37 mV σ at the
@@ -229,18 +229,21 @@ L6 to L8 were found while the model and lane benches were built.
      - The lane bench's ``op_steps`` figure (0 for a direct operating point)
        and the project row ``lane_op_direct``, at every corner.
    * - L6
-     - A lone full-swing pulse at the trained code comes out of the CTLE
-       14 to 17 % below the AC pulse, and twice a half-swing pulse differs
-       from it by 11 to 13 %, at every corner. The CTLE compresses its
-       largest excursions, which a linear peak-distortion model does not
-       see.
+     - The transient check of the AC pulses sent a lone pulse from a quiet
+       line, which drives the CTLE to twice the data level. At the trained
+       code it came out 14 to 17 % below the AC pulse, twice a half-swing
+       pulse differed from it by 11 to 13 %, and the check could not confirm
+       the pulses the model rests on.
      - major
-     - Stated, not repaired in the circuit. The model's eye height at the
-       slicer input still agrees with the transistor lane within 5 % at
-       every corner, because a PRBS7 excursion at the CTLE output stays well
-       below a lone full-swing pulse on a quiet line.
+     - The check sends the full-swing pulse from the zero level, where the
+       line sits during data (three transients, each pulse less the
+       zero-level run). It then agrees with the AC pulse within about 6 %,
+       and the model's eye on the 1e-12 contour for the trained code is
+       taken from that transient pulse, so the CTLE's compression of its
+       largest excursions is in the binding figure. The AC pulses serve the
+       code search.
      - The model bench's ``pulse_error_pct`` and ``linearity_pct`` at every
-       corner, and the ``model_agreement`` row.
+       corner, the ``model_eye_width`` row, and the ``model_agreement`` row.
    * - L7
      - The slicer's aperture, read as the 10 to 90 % span of a 20 mV input
        step's effect on the decision, is 8 to 10 ps at the slow corners

@@ -162,6 +162,19 @@ largest main-cursor gain of the 16 codes times G. The offsets, the stage-1
 offset and the mute leak are zero, and a bench case that needs them sets them
 itself.
 
+Trained code at the corner
+--------------------------
+
+The AC pulses rate all 16 codes for training. For the trained code, the
+model and lane benches also simulate a full-swing one-UI pulse from the zero
+level in a transient (``doc/characterise.rst``), and the model bench's
+``eye_width_ui`` and ``eye_height_mv`` are the contour of that pulse, taken by
+``transient_contour`` with the AC pad pulse setting the noise gain. The
+figures of the AC pulse at the same code are printed beside them as
+``ac_eye_width_ui`` and ``ac_eye_height_mv``. The transient pulse includes
+the CTLE's compression of its largest excursions, which the AC pulse cannot
+show.
+
 Functions
 ---------
 
@@ -181,6 +194,7 @@ Function                                                    Returns
 ``slicer_levels(char, code, bits, phase)``                  slicer-input levels through the Wiener map
 ``noiseless_eye_at_slicer(char, code, bits, phase)``        lowest one less highest zero, V
 ``evaluate(char, code)``, ``rate_codes(char)``              figures of one code, of all 16
+``transient_contour(char, code, time, ctle, amplitude_v)``  ``Contour`` of a transient CTLE pulse of that swing
 ``trim_table(codes, volts, lsb)``                           64 trim volts for codes -32 to 31
 ``case_file(char, path, generator)``                        the case file's contents, also written to path
 ``plot_bathtub(char, code, path)``                          PNG of one code's bathtub

@@ -335,34 +335,36 @@ def test_pulses_from_files_keep_time_zero(tmp_path):
         characterise.pulses(tmp_path, codes=range(3))
 
 
-def test_transient_pulse_time_zero(tmp_path, monkeypatch):
-    print("the transient pulse is returned from the start of the bit at the source, less its operating point")
-    start = characterise.PULSE_START
+def test_zero_level_pulses_time_zero_and_background(tmp_path, monkeypatch):
+    print("each pulse is its run less the zero-level run, from the start of the pulse's bit at the source")
+    pulse_at = characterise.PULSE_START + characterise.PULSE_SETTLE
     edge = 2.1e-9
+    heights = {"zero": 0.0, "full": 0.2, "half": 0.08}
 
     def fake_run(folder, decks):
-        name, text = decks[0]
-        assert f"{start:.9e}" in text
-        place = tmp_path / name
-        place.mkdir(exist_ok=True)
-        time = np.arange(0, start + characterise.PULSE_STOP + 1e-12, 0.5e-12)
-        ctle = 0.01 + 0.2 * (time > start + edge)
-        rows = "".join(f"{t:.9e} {0.47 + c / 2:.9e} {0.47 - c / 2:.9e} {0.47 + c:.9e} {0.47 - c:.9e}\n"
-                       for t, c in zip(time, ctle))
-        (place / "pulse.txt").write_text("time v(eq_p) v(eq_n) v(sl_p) v(sl_n)\n" + rows)
-        return {"pulse": ngspice.Result("", 1.5)}
+        assert [name for name, _ in decks] == ["zero", "full", "half"]
+        results = {}
+        for name, text in decks:
+            assert f"echo {name}_complete" in text
+            place = tmp_path / name
+            place.mkdir(exist_ok=True)
+            time = np.arange(0, pulse_at + characterise.PULSE_STOP + 1e-12, 0.5e-12)
+            tail = -0.1 * np.exp(-time / 2e-9)
+            ctle = tail + heights[name] * (time > pulse_at + edge)
+            rows = "".join(f"{t:.9e} {0.47 + c / 2:.9e} {0.47 - c / 2:.9e} {0.47:.9e} {0.47:.9e}\n"
+                           for t, c in zip(time, ctle))
+            (place / "pulse.txt").write_text("time v(eq_p) v(eq_n) v(sl_p) v(sl_n)\n" + rows)
+            results[name] = ngspice.Result("", 1.5)
+        return results
 
     monkeypatch.setattr(characterise, "run_decks", fake_run)
-    report = {}
     corner = ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
-    time, ctle, slicer = characterise.transient_pulse(corner, "header", "netlist", tmp_path, 15, 0.8,
-                                                      report=report)
+    time, full, half, cpu = characterise.zero_level_pulses(corner, "header", "netlist", tmp_path, 15, 0.8)
     assert time[0] == 0.0 and np.allclose(np.diff(time), STEP)
-    rise = time[np.argmax(ctle > 0.1)]
-    assert rise == pytest.approx(edge, abs=1e-12)
-    assert ctle[0] == pytest.approx(0.0) and ctle[-1] == pytest.approx(0.2)
-    assert slicer[-1] == pytest.approx(0.4)
-    assert report["cpu_s"] == 1.5
+    assert time[np.argmax(full > 0.1)] == pytest.approx(edge, abs=1e-12)
+    assert full[0] == pytest.approx(0.0, abs=1e-9) and full[-1] == pytest.approx(0.2, abs=1e-9)
+    assert half[-1] == pytest.approx(0.08, abs=1e-9)
+    assert cpu == pytest.approx(4.5)
 
 
 def test_deck_codes_and_pulse_source():
@@ -374,9 +376,11 @@ def test_deck_codes_and_pulse_source():
     assert text.count("ac lin 1 1e+06 1e+06") == len(characterise.DC_CODES)
     assert "Vtx_p tx_p 0 dc 0 ac 0.5" in text and "Vtx_n tx_n 0 dc 0 ac -0.5" in text
 
-    text = characterise.transient_deck("header.sp", "cells.sp", 6, 0.4)
+    text = characterise.background_deck("header.sp", "cells.sp", 6, -0.4, 0.4)
     start, ramp = characterise.PULSE_START, characterise.RAMP
-    expected = tx.pwl_inline([0.0, start, start + ramp, start + UI, start + UI + ramp], [0, 0, 0.2, 0.2, 0])
+    pulse_at = start + characterise.PULSE_SETTLE
+    expected = tx.pwl_inline([0.0, start, start + ramp, pulse_at, pulse_at + ramp, pulse_at + UI,
+                              pulse_at + UI + ramp], [0, 0, -0.2, -0.2, 0.2, 0.2, -0.2])
     assert f"Vtx_p tx_p 0 {expected}" in text
     assert "Vcode1 code1 0 {vdd}" in text and "Vcode0 code0 0 0" in text
 

@@ -433,3 +433,39 @@ def test_plots_and_command(tmp_path, char, capsys):
         print("command printed the widest code, wrote the case file and two PNGs of "
               f"{(tmp_path / 'bathtub_tt.png').stat().st_size // 1000} and "
               f"{(tmp_path / 'openings_tt.png').stat().st_size // 1000} kB")
+
+
+def test_transient_contour_matches_the_ac_pulse(char):
+    print("a transient pulse equal to the AC pulse gives the AC contour; half swing read as half gives it too")
+    rating = model.evaluate(char, 15)
+    time = np.asarray(char["pulse"]["time"])
+    full = np.asarray(char["pulse"]["ctle"][15])
+    same = model.transient_contour(char, 15, time, full, 0.8)
+    assert same.inner_eye_v == pytest.approx(rating["inner_eye_v"], abs=1e-12)
+    assert same.width_ui == pytest.approx(rating["contour_width_ui"], abs=1e-9)
+    half = model.transient_contour(char, 15, time, full / 2, 0.4)
+    assert half.height_v == pytest.approx(rating["contour_height_v"], abs=1e-12)
+
+
+def test_compressed_transient_pulse_shrinks_the_eye(char):
+    print("a transient pulse at half the AC pulse halves the inner eye and keeps the noise gain of the pads")
+    rating = model.evaluate(char, 15)
+    time = np.asarray(char["pulse"]["time"])
+    full = np.asarray(char["pulse"]["ctle"][15])
+    halved = model.transient_contour(char, 15, time, full / 2, 0.8)
+    assert halved.inner_eye_v == pytest.approx(rating["inner_eye_v"] / 2, abs=1e-12)
+    assert halved.gain == pytest.approx(PAD_GAIN / 2)
+    assert halved.width_ui < rating["contour_width_ui"]
+
+
+def test_transient_contour_needs_a_clean_pulse(char):
+    print("a NaN, a swing of zero or a pulse outside the AC window must fail")
+    time = np.asarray(char["pulse"]["time"])
+    full = np.asarray(char["pulse"]["ctle"][15]).copy()
+    with pytest.raises(model.ModelError):
+        model.transient_contour(char, 15, time, full, 0.0)
+    with pytest.raises(model.ModelError):
+        model.transient_contour(char, 15, time + 1.0, full, 0.8)
+    full[10] = np.nan
+    with pytest.raises(model.ModelError):
+        model.transient_contour(char, 15, time, full, 0.8)

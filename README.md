@@ -110,6 +110,7 @@ The sign-off plants these faults, each a patch applied to a copy:
 |---|---|---|
 | `tests/faults/termination_leg.patch` | each termination leg 100 Ω, the differential value | `return_loss` |
 | `tests/faults/logic_tie_first.patch` | a tie between equal openings goes to the first code of the run | `logic_failures` |
+| `tests/faults/ctle_degeneration.patch` | the CTLE's degeneration resistor 1.4 kΩ, twice its value | `model_eye_width` |
 
 ## Training
 
@@ -180,12 +181,12 @@ model's figures with a `model_` prefix beside its own.
 
 | Figure | Bench | Meaning |
 |---|---|---|
-| `eye_width_ui` | model | eye width on the 1e-12 contour at the amplifier input, less random jitter, skew and aperture |
-| `eye_height_mv` | model | eye height on the 1e-12 contour at the best phase, amplifier input |
+| `eye_width_ui` | model | eye width on the 1e-12 contour at the amplifier input, less random jitter, skew and aperture, from the transient pulse |
+| `eye_height_mv` | model | eye height on the 1e-12 contour at the best phase, amplifier input, from the transient pulse |
 | `slicer_eye_mv` | model | noiseless PRBS7 eye at the slicer input at the sampling phase |
 | `training_us` | model | TRAIN_CYCLES at 1 GHz, reset release to READY |
-| `pulse_error_pct` | both | largest cursor difference of the transient full-swing pulse from the AC pulse, in % of the main cursor |
-| `linearity_pct` | both | largest cursor difference of twice the half-swing pulse from the full-swing pulse, in % of the main cursor |
+| `pulse_error_pct` | both | largest cursor difference of the transient full-swing pulse from the zero level against the AC pulse, in % of the main cursor |
+| `linearity_pct` | both | largest cursor difference of twice the half-swing pulse against the full-swing pulse, in % of the main cursor |
 | `errors`, `bits` | lane | bit errors and bits compared (128, after a 16-bit lead-in) |
 | `eye_height_mv`, `eye_width_ui` | lane | inner eye at the slicer input at the sampling phase |
 | `height_error_pct` | lane | lane eye height against the model's noiseless slicer-input eye for the same sequence and phase |
@@ -193,11 +194,12 @@ model's figures with a `model_` prefix beside its own.
 | `pad_mean_mv` | lane | mean differential level at the pads over one pattern period |
 | `op_steps` | lane | 0 when the operating point converged directly, 1 after gmin stepping, 2 after source stepping |
 
-The CTLE compresses a lone full-swing pulse: the transient main cursor is 14
-to 17 % below the AC pulse at the trained code, and twice the half-swing
-pulse differs from the full one by 11 to 13 % (finding L6 of
-`doc/design_review.rst`). The model's slicer-input eye still agrees with the
-transistor lane within 5.3 % at every corner.
+The model's eye on the 1e-12 contour for the trained code comes from a
+transient full-swing pulse from the zero level at that code, which includes
+the CTLE's compression of its largest excursions; the AC pulses serve the
+code search (finding L6 of `doc/design_review.rst`). The figures of the AC
+pulse at the trained code are printed beside it as `ac_eye_width_ui` and
+`ac_eye_height_mv`.
 
 ## CPU time
 
