@@ -34,18 +34,24 @@ def run_seconds(folder):
 
 
 def runs(out):
-    """{(bench, place): seconds} of every run folder under out."""
+    """{(bench, place): seconds} of every run folder under out.
+
+    A run folder that holds other run folders (a planted fault's copy of the
+    sign-off) is left out, because its span is the sum of theirs.
+    """
     out = Path(out)
     spec = out / "spec"
     if not spec.is_dir():
         raise RunTimeError(f"{spec} does not exist; run the sign-off first")
+    folders = sorted({command.parent for name in LOGS for command in out.rglob(f"{name}.cmd")})
+
+    # skip a fault's own run, which holds the runs that it made
+    leaves = [folder for folder in folders
+              if not any(other != folder and folder in other.parents for other in folders)]
     found = {}
-    for name in LOGS:
-        for command in sorted(out.rglob(f"{name}.cmd")):
-            folder = command.parent
-            relative = folder.relative_to(out)
-            key = (str(relative.parent), relative.name)
-            found[key] = run_seconds(folder)
+    for folder in leaves:
+        relative = folder.relative_to(out)
+        found[(str(relative.parent), relative.name)] = run_seconds(folder)
     if not found:
         raise RunTimeError(f"{out} holds no run")
     return found

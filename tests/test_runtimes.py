@@ -30,6 +30,21 @@ def test_known_spans_add_up(tmp_path):
     assert "| all runs | 3 | 500 (8.3 minutes) |" in text
 
 
+def test_fault_run_is_not_counted_twice(tmp_path):
+    print("a fault's own run, which holds the model runs that it made, is left out of the sum")
+    make_run(tmp_path / "spec" / "model" / "tt", 100.0)
+    make_run(tmp_path / "faults" / "ctle" / "run" / "spec" / "model" / "tt", 90.0, start=3_000_000.0)
+    make_run(tmp_path / "faults" / "ctle" / "run" / "spec" / "model" / "ss_hot", 80.0, start=3_000_100.0)
+    command = tmp_path / "faults" / "ctle" / "command.log.cmd"
+    command.write_text("signoff fault\n")
+    (tmp_path / "faults" / "ctle" / "command.log").write_text("caught\n")
+    os.utime(command, (2_999_990.0, 2_999_990.0))
+    os.utime(tmp_path / "faults" / "ctle" / "command.log", (3_000_200.0, 3_000_200.0))
+    found = runtimes.runs(tmp_path)
+    assert ("faults", "ctle") not in found
+    assert sum(found.values()) == pytest.approx(270.0)
+
+
 def test_log_older_than_its_command_fails(tmp_path):
     print("a log written before its command file is garbled, not a zero")
     make_run(tmp_path / "spec" / "ctle" / "tt", -5.0)

@@ -72,3 +72,32 @@ model's agreement) has no value yet.
 
 Fix: ``make lane`` runs the lane bench directly at typical with the same corner
 header, and ``make bench BENCH=lane`` remains for the signoff view.
+
+The transient pulse check failed on a lone pulse from a quiet line
+------------------------------------------------------------------
+
+Symptom: with the model and lane benches on the trained codes, the transient
+full-swing pulse at the trained code read 14 to 17 % below the AC pulse at
+every corner, and twice the half-swing pulse differed from it by 11 to 13 %.
+With the model's eye taken from that pulse, the eye width fell to 0.22 UI at
+ss_hot and 0.23 UI at ss_cold.
+
+Cause: the pulse started from zero differential, so a 0.8 V pulse drove the
+CTLE to twice the positive data level. At the peaking codes the Cs array
+shorts the degeneration at 8 GHz, the input pair of each stage is nearly
+undegenerated, and it compresses such an excursion. A study on copies of the
+cells found that meeting 5 % on that pulse costs about 10 dB of CTLE gain.
+During data the line sits at one of the two data levels, never at twice one.
+
+Fix: the check sends the full-swing pulse from the zero level, as a one sits
+in a pattern of zeros, and subtracts a run that only holds the zero level.
+The pulse then agrees with the AC pulse within about 6 %, and the model's eye
+of the trained code is taken from it (finding L6 of the design review).
+
+Two sign-off simulations shared one folder
+------------------------------------------
+
+Symptom: a second ``signoff sim`` of the lane bench at another corner stopped
+at once because another run was using its folder.
+
+Fix: each concurrent ``signoff sim`` gets its own ``--out`` folder.

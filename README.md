@@ -29,13 +29,11 @@ responses of the transistor blocks, trains the logic.
 
 ## Results
 
-The figures of the lane, model, logic and reset benches below come from
-`signoff sim signoff/angus.toml BENCH --corner CORNER` runs of the committed
-design, one per bench and corner. The CTLE, return-loss, start-up and demux
-figures come from the whole sign-off run of the first lane; the cells have
-changed since then only by their operating-point nodesets. The source column
-says where each figure comes from: the schematic (transistors with ideal
-resistors and capacitors, junction areas and estimated wire loads), the
+The figures below come from one whole sign-off, `bash .ci/run` on a fresh
+clone of commit 7047f2c (`signoff run signoff/angus.toml`, ended `SIGNOFF
+OPEN` with only the offset bench and the flow open, faults 3 of 3). The source
+column says where each figure comes from: the schematic (transistors with
+ideal resistors and capacitors, junction areas and estimated wire loads), the
 peak-distortion model on schematic block characterisation, or Icarus. Nothing
 in the lane has been drawn, so no figure comes from an extracted layout.
 Limits marked "project" are this project's own rows, kept from the design
@@ -52,22 +50,28 @@ reviews; the others are the specification's.
 | Mean differential level at the pads (mV) | ±20, project | 1.48 | 1.59 | 1.59 | 1.36 | schematic | lane |
 | Operating-point stepping methods needed | 0, project | 0 | 0 | 0 | 0 | schematic | lane |
 | Eye height with wire loads doubled (mVppd) | ≥ 50, stretch | | 326.7 | 446.0 | | schematic | lane |
-| Model eye width at an estimated 1e-12 (UI) | ≥ 0.25 | 0.345 | 0.288 | 0.298 | 0.411 | model | model |
-| Model eye height at an estimated 1e-12, amplifier input (mVppd) | | 119.2 | 96.5 | 124.1 | 113.3 | model | model |
+| Model eye width at an estimated 1e-12 (UI) | ≥ 0.25 | 0.390 | 0.333 | 0.345 | 0.445 | model | model |
+| Model eye height at an estimated 1e-12, amplifier input (mVppd) | | 121.4 | 101.1 | 128.1 | 112.4 | model | model |
+| Same, from the AC pulse of the trained code: width (UI) / height (mVppd) | | 0.345 / 119.2 | 0.288 / 96.5 | 0.298 / 124.1 | 0.411 / 113.3 | model | model |
+| Transient full-swing pulse against the AC pulse (% of main cursor) | | 5.08 | 6.28 | 5.14 | 3.81 | schematic | model |
+| Twice the half-swing pulse against the full-swing pulse (%) | | 2.79 | 4.63 | 2.33 | 3.12 | schematic | model |
 | Training time from reset release (µs) | < 20, stretch | 4.935 | 4.935 | 4.935 | 4.935 | model and Icarus | model |
 | Logic bench failed checks / cases | 0 / ≥ 4 | 0 / 9 | | | | Icarus and model | logic |
 | Output bits unknown after reset | 0 | 0 | | | | Icarus | reset |
 | CTLE peaking at 8 GHz over DC, best code (dB) | ≥ 12 | 14.47 | 13.11 | 15.02 | 14.52 | schematic | ctle |
 | CTLE codes whose step does not settle | 0 | 0 | 0 | 0 | 0 | schematic | ctle |
-| Least net CTLE output capacitance (fF) | > 0, project | 8.34 | 6.85 | 5.42 | 8.86 | schematic | ctle |
+| Least net CTLE output capacitance (fF) | > 0, project | 8.34 | 6.85 | 5.43 | 8.86 | schematic | ctle |
 | Worst Sdd11 to 8 GHz over every code (dB) | ≤ −10 | −14.42 | −13.41 | −13.40 | −14.30 | schematic | return_loss |
 | Pad common mode (V) | 0.45 to 0.50, project | 0.475 | 0.451 | 0.451 | 0.499 | schematic | termination_startup |
-| Pad common mode settled after power-up (µs) | ≤ 5000, project | 3514 | 3996 | 3994 | 3020 | schematic | termination_startup |
+| Pad common mode settled after power-up (µs) | ≤ 5000, project | 3517 | 3997 | 3994 | 3024 | schematic | termination_startup |
 | Least demux setup / hold margin (ps) | > 0, project | 47.9 / 8.0 | 45.2 / 10.9 | 46.2 / 10.4 | 49.3 / 6.2 | schematic | demux |
 | dout bits out of order | 0, project | 0 | 0 | 0 | 0 | schematic | demux |
 | clk_2g falling to dout, min / max (ps) | ≥ 0 / ≤ 200, project | 22.9 / 29.9 | 31.4 / 40.0 | 29.2 / 37.3 | 17.6 / 23.5 | schematic | demux |
 | Slicer residual offset after trim (mV) | ≤ 12 | | | | | not built | offset |
 
+The slicer-input eyes of that run at tt and ss_hot are `doc/eye_tt.png` and
+`doc/eye_ss_hot.png`, and `doc/datasheet_figures.rst`, generated from the
+same run by `python3 -m angus.datasheet`, lists every row at every corner.
 The stretch row at doubled wire loads runs at the two slow corners only. The
 model figures are estimates: the model assumes 0.5 ps rms random jitter and
 2 mV rms noise referred to the pads, and a transient run of 128 bits proves no
@@ -205,12 +209,30 @@ pulse at the trained code are printed beside it as `ac_eye_width_ui` and
 
 A lane run simulates 187.5 bits to count 128 and takes 114 to 156 CPU s
 (`doc/lane_profile.rst`); the first lane bench took 435 CPU s. One
-characterisation takes 70 to 80 CPU s and one bring-up in Icarus about 10 s.
-In the `signoff sim` runs of this design on an 8-core machine shared with
-other simulations, a lane bench run took 264 s at tt and 313 to 431 s at the
-other corners, and a model bench run 91 s at tt and about 160 s elsewhere.
-CI prints the run time of every run folder of the sign-off and the CPU time
-of the whole script (`python3 -m angus.runtimes` and the shell's `times`).
+characterisation takes 70 to 80 CPU s, the three transient pulses about 60 s
+and one bring-up in Icarus about 10 s. The whole `bash .ci/run` of the results
+above took 626 s on an 8-core machine, and its processes used 51.1 CPU
+minutes (user) and 0.3 (system), tests and package checks included. Each run
+of the sign-off is one single-threaded process, and the time of each run
+folder, from `python3 -m angus.runtimes`, is:
+
+| Runs | Seconds at each place | Sum (s) |
+|---|---|---|
+| lane | tt 221, ss_hot 255, ss_cold 266, ff_cold 266, ss_hot wire ×2 204, ss_cold wire ×2 201 | 1414 |
+| model | tt 109, ss_hot 150, ss_cold 151, ff_cold 157 | 566 |
+| ctle | tt 42, ss_hot 40, ss_cold 46, ff_cold 44 | 171 |
+| demux | tt 61, ss_hot 59, ss_cold 60, ff_cold 57 | 238 |
+| logic | 32 | 32 |
+| reset, return_loss, termination_startup | 1 to 3 in all | 5 |
+| fault `ctle_degeneration` (model at four corners) | tt 75, ss_hot 105, ss_cold 107, ff_cold 106 | 393 |
+| fault `logic_tie_first` (logic) | 25 | 25 |
+| fault `termination_leg` (return_loss at four corners) | under 1 | 1 |
+| all 37 runs | | 2845 (47.4 minutes) |
+
+The sum stays well inside the 200 CPU-minute budget, so a 2-core machine
+should finish CI in about half an hour; that figure is an estimate from the
+CPU time, not a measured run. CI prints this table and the shell's CPU times
+after every run.
 
 ## Not built yet
 
