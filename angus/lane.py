@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from angus import characterise, lanesim, logicbench, model, ngspice, prbs
+from angus import characterise, lanesim, logicbench, model, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 TRAINING_TEMP = 25.0
