@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from angus import ngspice, sampling, tx
+from angus import ngspice, sampling, tx, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "angus.limits.toml"
@@ -162,31 +162,15 @@ def output_window(peaks, step=STEP, before=BEFORE_MAIN, after=AFTER_MAIN):
 
 def read_table(path, names, min_rows=2):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, whose header must be names."""
-    path = Path(path)
-    if not path.is_file():
-        raise CharacterisationError(f"characterise: {path} does not exist")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise CharacterisationError(f"characterise: {path} is empty")
-    header = [field.lower() for field in lines[0]]
-    if header != [name.lower() for name in names]:
-        raise CharacterisationError(f"characterise: {path} has columns {lines[0]}, expected {list(names)}")
-    rows = lines[1:]
-    for number, fields in enumerate(rows, start=2):
-        if len(fields) != len(names):
-            raise CharacterisationError(f"characterise: {path} line {number} has {len(fields)} fields, "
-                                        f"not {len(names)}")
     try:
-        table = np.array(rows, dtype=float).reshape(len(rows), len(names))
-    except ValueError as error:
-        raise CharacterisationError(f"characterise: {path} holds a non-numeric field ({error})") from None
-    if len(rows) < min_rows:
-        raise CharacterisationError(f"characterise: {path} has {len(rows)} rows, fewer than {min_rows}")
-    if not np.all(np.isfinite(table)):
-        raise CharacterisationError(f"characterise: {path} holds a NaN or infinite value")
-    if np.any(np.diff(table[:, 0]) <= 0):
+        columns = waves.read_wrdata(path, min_rows=min_rows, scale=names[0])
+    except waves.WaveformError as error:
+        raise CharacterisationError(f"characterise: {error}") from None
+    if list(columns) != [name.lower() for name in names]:
+        raise CharacterisationError(f"characterise: {path} has columns {list(columns)}, expected {list(names)}")
+    if np.any(np.diff(columns[names[0].lower()]) <= 0):
         raise CharacterisationError(f"characterise: {path} has a scale that does not rise")
-    return {name: table[:, index] for index, name in enumerate(names)}
+    return {name: columns[name.lower()] for name in names}
 
 
 def echoed(log, name):

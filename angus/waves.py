@@ -27,10 +27,11 @@ def _aliases(name):
     return names
 
 
-def read_wrdata(path, names=None, min_rows=10):
+def read_wrdata(path, names=None, min_rows=10, scale="time"):
     """Return {name: array} from a file written with wr_singlescale and wr_vecnames.
 
-    The first column is time. With names given, only time and those vectors
+    The first column is the scale (time, or frequency or a sweep for other
+    analyses). With names given, only time and those vectors
     are returned, each under the name asked for, and v(x) finds x and i(x) finds
     x#branch (and the other way round).
     """
@@ -44,8 +45,8 @@ def read_wrdata(path, names=None, min_rows=10):
 
     # check the header
     header = [field.lower() for field in lines[0]]
-    if header[0] != "time":
-        raise WaveformError(f"waves: {path} does not begin with a time column (header {lines[0][:3]})")
+    if header[0] != scale.lower():
+        raise WaveformError(f"waves: {path} does not begin with a {scale} column (header {lines[0][:3]})")
     if len(set(header)) != len(header):
         raise WaveformError(f"waves: {path} repeats a column name")
 
@@ -63,14 +64,14 @@ def read_wrdata(path, names=None, min_rows=10):
     if len(rows) < min_rows:
         raise WaveformError(f"waves: {path} has {len(rows)} rows, fewer than {min_rows}")
     if np.any(np.diff(table[:, 0]) < 0):
-        raise WaveformError(f"waves: {path} has time going backwards")
+        raise WaveformError(f"waves: {path} has its {scale} going backwards")
 
     columns = {name: table[:, index] for index, name in enumerate(header)}
     if names is None:
         return columns
 
     # look up the vectors asked for
-    found = {"time": columns["time"]}
+    found = {scale: columns[scale.lower()]}
     for name in names:
         match = next((alias for alias in _aliases(name) if alias in columns), None)
         if match is None:
