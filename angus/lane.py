@@ -154,8 +154,8 @@ def main(argv=None):
         code = int(trained["ctle_code"])
         figures = model.evaluate(char_corner, code)
 
-        # Take the contour of the trained code from its transient full-swing pulse. The CTLE
-        # compresses that pulse by up to 17 % against the AC pulses, which train the logic.
+        # Take the contour of the trained code from its transient full-swing pulse, which
+        # carries the CTLE's compression; the AC pulses, which train the logic, cannot.
         print(f"transient pulses at code {code}, full and half swing", flush=True)
         check, transient, pulse_cpu = pulse_check(corner, header, netlist, folder, char_corner, code)
         cpu += pulse_cpu
@@ -197,7 +197,7 @@ def main(argv=None):
             report("height_error_pct", height_error_pct(lane["eye_height_v"], figures["slicer_eye_v"]), 2)
             print(f"operating point found by {lane['op_method']}", flush=True)
             report("op_steps", OP_STEPS[lane["op_method"]])
-            report("simulated_bits", int(lane["simulated_bits"]))
+            report("simulated_bits", float(lane["simulated_bits"]), 1)
     except (BenchError, characterise.CharacterisationError, model.ModelError, ngspice.NgspiceError,
             lanesim.LaneError, logicbench.LogicBenchError) as error:
         print(f"{options.bench} bench failed: {error}", flush=True)
