@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from angus import ngspice, sampling, tx, waves
+from angus.lanesim import bits_of
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "angus.limits.toml"
@@ -193,11 +194,6 @@ def header_temperature(header):
 
 
 # Decks
-
-def bits_of(code, width):
-    """Two's complement bits of a code, least significant first."""
-    return [(code >> index) & 1 for index in range(width)]
-
 
 # A direct Newton start seldom converges on these decks and can meet a singular
 # matrix, which fails the run, so the operating point goes straight to gmin
