@@ -78,6 +78,7 @@ echo "linearity_error_pct = $&linearity_error_pct"
 * and the step gain is within 1 dB of the AC gain at 1 MHz. A latched or
 * ringing NC pair fails one or the other.
 set best_peaking = -1000
+set best_peaking_off = -1000
 set unstable = 0
 set least_net_cap = 1000
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -103,6 +104,49 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "peak_db_code$code = $&peak_db"
   set dc_gain = "$&dc_db"
   set peak = "$&peak_db"
+
+  * 3-dB bandwidth, where the gain falls 3 dB under its peak
+  ac dec 20 1e6 300e9
+  let gain_db = db(v(eq_p, eq_n)/v(pad_p, pad_n))
+  let floor_db = vecmax(gain_db) - 3
+  meas ac bw_hz when gain_db = floor_db fall=1
+  let bw_ghz = bw_hz/1e9
+  echo "bw_ghz_code$code = $&bw_ghz"
+
+  * NC array off, the same runs
+  * The bench opens every NC switch by removing its capacitor, because the code bits also
+  * drive the degeneration array. The switches' own off capacitance is left out.
+  alter @c.xctle.xstage1.cneg0_p[capacitance] = 1e-18
+  alter @c.xctle.xstage1.cneg0_n[capacitance] = 1e-18
+  alter @c.xctle.xstage1.cneg1_p[capacitance] = 1e-18
+  alter @c.xctle.xstage1.cneg1_n[capacitance] = 1e-18
+  alter @c.xctle.xstage1.cneg2_p[capacitance] = 1e-18
+  alter @c.xctle.xstage1.cneg2_n[capacitance] = 1e-18
+  alter @c.xctle.xstage1.cneg3_p[capacitance] = 1e-18
+  alter @c.xctle.xstage1.cneg3_n[capacitance] = 1e-18
+  alter @c.xctle.xstage2.cneg0_p[capacitance] = 1e-18
+  alter @c.xctle.xstage2.cneg0_n[capacitance] = 1e-18
+  alter @c.xctle.xstage2.cneg1_p[capacitance] = 1e-18
+  alter @c.xctle.xstage2.cneg1_n[capacitance] = 1e-18
+  alter @c.xctle.xstage2.cneg2_p[capacitance] = 1e-18
+  alter @c.xctle.xstage2.cneg2_n[capacitance] = 1e-18
+  alter @c.xctle.xstage2.cneg3_p[capacitance] = 1e-18
+  alter @c.xctle.xstage2.cneg3_n[capacitance] = 1e-18
+  ac lin 3 1e6 8e9
+  let gain = v(eq_p, eq_n)/v(pad_p, pad_n)
+  let peak_off_db = db(gain[2]) - db(gain[0])
+  echo "peak_nc_off_db_code$code = $&peak_off_db"
+  let best_off = $best_peaking_off
+  if peak_off_db gt best_off
+    let best_off = peak_off_db
+  end
+  set best_peaking_off = "$&best_off"
+  ac dec 20 1e6 300e9
+  let gain_db = db(v(eq_p, eq_n)/v(pad_p, pad_n))
+  let floor_db = vecmax(gain_db) - 3
+  meas ac bw_off_hz when gain_db = floor_db fall=1
+  let bw_off_ghz = bw_off_hz/1e9
+  echo "bw_nc_off_ghz_code$code = $&bw_off_ghz"
 
   * net output capacitance per side at 1 GHz, stage 1 then stage 2
   alterparam tx_ac = 0
@@ -159,6 +203,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set unstable = "$&count"
 end
 echo "peaking_db = $best_peaking"
+echo "peaking_nc_off_db = $best_peaking_off"
+let nc_share = $best_peaking - $best_peaking_off
+echo "nc_peaking_db = $&nc_share"
 echo "unstable_codes = $unstable"
 echo "net_cap_ff_min = $least_net_cap"
 

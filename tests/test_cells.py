@@ -150,3 +150,80 @@ def test_nodesets_name_nets_of_their_cell(path):
         match = re.fullmatch(r"v\((\w+)\)=(\{[^}]+\}|[-+]?[\d.]+(?:e[-+]?\d+)?)", guess.lower())
         assert match, f"{path.name}: malformed nodeset {guess}"
         assert match[1] in nets, f"{path.name}: nodeset on {match[1]}, which is no net of the cell"
+
+
+def subcircuits():
+    """Every .subckt of the cells and parents, as its ports and element lines."""
+    found = {}
+    for path in files("cells", LEAVES) + files("blocks", PARENTS):
+        name = None
+        for line in cards(path):
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                name = words[1].lower()
+                found[name] = ([word.lower() for word in words[2:] if "=" not in word], [])
+            elif head == ".ends":
+                name = None
+            elif name is not None and not head.startswith("."):
+                found[name][1].append(words)
+    return found
+
+
+def flat_wire_loads(top, definitions):
+    """Wire loads on every net of a flattened hierarchy, with every net that an element touches."""
+    loads, nets = {}, set()
+
+    def walk(name, binding, prefix):
+        ports, elements = definitions[name]
+        for words in elements:
+            head = words[0].lower()
+            touched = nodes_of(words)
+            local = [binding.get(node.lower(), f"{prefix}{node.lower()}") for node in touched]
+            nets.update(local)
+            if head.startswith("cw_"):
+                loads[local[0]] = loads.get(local[0], 0) + 1
+            if head.startswith("x"):
+                child = [word for word in words[1:] if "=" not in word][-1].lower()
+                assert child in definitions, f"{name}: {words[0]} instantiates unknown {child}"
+                child_ports = definitions[child][0]
+                assert len(child_ports) == len(local), f"{name}: {words[0]} has {len(local)} nets for {child}"
+                walk(child, dict(zip(child_ports, local)), f"{prefix}{head}.")
+
+    ports = definitions[top][0]
+    walk(top, {port: port for port in ports}, "")
+    return loads, nets - set(ports) - {"vdd", "vss", "0"}
+
+
+def test_no_cell_loads_its_own_ports():
+    print("wire loads on ports, every cell and parent below the lane")
+    for name, (ports, elements) in subcircuits().items():
+        # The lane is the top of the IP and loads its own pins, because its benches are outside it.
+        if name == "lane":
+            continue
+        on_ports = sorted(words[1].lower() for words in elements
+                          if words[0].lower().startswith("cw_") and words[1].lower() in ports)
+        assert not on_ports, f"{name}: ports carry a wire load inside the cell, so the parent's doubles it: {on_ports}"
+
+
+def test_every_lane_net_has_one_wire_load_across_the_hierarchy():
+    definitions = subcircuits()
+    loads, nets = flat_wire_loads("lane", definitions)
+    print(f"lane flattened: {len(nets)} inner nets, {sum(loads.values())} wire loads")
+    missing = sorted(nets - set(loads))
+    doubled = sorted(net for net, count in loads.items() if count != 1)
+    assert not missing, f"nets of the flattened lane with no wire load: {missing[:20]}"
+    assert not doubled, f"nets of the flattened lane loaded more than once: {doubled[:20]}"
+
+
+def test_flattening_counts_a_doubled_port_load():
+    definitions = {
+        "child": (["a", "vss"], [["Cw_a", "a", "vss", "{0.15f*wire_scale}"], ["Rx", "a", "b", "1k"],
+                                 ["Cw_b", "b", "vss", "{0.15f*wire_scale}"]]),
+        "top": (["pin", "vss"], [["X1", "inner", "vss", "child"], ["Cw_inner", "inner", "vss", "{0.15f*wire_scale}"],
+                                 ["Rin", "pin", "inner", "1k"]]),
+    }
+    loads, nets = flat_wire_loads("top", definitions)
+    assert loads["inner"] == 2, "a port loaded inside the child and in the parent must count twice"
+    assert loads["x1.b"] == 1
+    assert nets == {"inner", "x1.b"}
