@@ -52,6 +52,10 @@ Cw_la_n la_n 0 {0.15f*wire_scale}
 Cw_lin_mid_p lin_mid_p 0 {0.15f*wire_scale}
 Cw_lin_mid_n lin_mid_n 0 {0.15f*wire_scale}
 
+* Gear integration: with the trapezoidal rule the step of code 4 stopped on 'timestep too
+* small' at the mute source with doubled wire loads.
+.option method=gear
+
 .control
 set noaskquit
 

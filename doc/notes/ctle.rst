@@ -94,3 +94,19 @@ once looked like a 2.7 mV output offset.
 Fix: ``ac lin 3`` gives 1 MHz, 4 GHz and 8 GHz; values carried across
 analyses go through ``set`` variables; masked averages use ``mean``; and each
 printed quantity is its own vector.
+
+Step of code 4 stopped with doubled wire loads
+----------------------------------------------
+
+Symptom: the ctle bench at tt with wire_scale = 2 stopped in the step
+transient of code 4 with 'timestep too small' on the mute source, 50 ps
+before the step, so the run gave no figure and code 4 counted as unstable.
+
+Cause: the trapezoidal rule rang on a stiff node of the muted path at that
+load. A copy of the deck with codes 3 to 5 failed the same way with a
+0.5 ps step limit, and settled code 4 in 111.5 ps with Gear's method.
+
+Fix: the bench integrates with Gear's method, as the lane deck does. At tt
+with 1x wire load every figure is unchanged (peaking 14.47 dB, no unstable
+code), and at 2x every code settles (``signoff sim signoff/angus.toml ctle
+--corner tt --at wire_scale=2``, 2026-12-20).
