@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/angus.toml
 export TMPDIR ?= /tmp
 
-.PHONY: setup test pytest signoff lane model case tables channel bench synth lint logic reset clean
+.PHONY: setup test pytest signoff lane model case tables channel bench synth lint logic reset clean wire_loads
 
 # install the pinned Python packages
 setup: build/.setup
@@ -93,6 +93,11 @@ reset: setup
 
 lint:
 	verilator --lint-only -Wall $(RTL_FILES) --top-module $(RTL_TOP)
+
+# every bench with a row at 1x and 2x wire load, into doc/wire_loads.rst (about two CPU hours)
+JOBS ?= 1
+wire_loads: setup
+	$(PYTHON) -m angus.wireloads --jobs $(JOBS)
 
 clean:
 	rm -rf build

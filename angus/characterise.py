@@ -60,13 +60,15 @@ READ_AFTER = 2e-12
 
 # trim staircases
 # Each staircase spans 0.85 to 1.2 times the flip point that the DAC's own DC
-# output predicts, widened by 2 mV, because the common-mode gap between the
-# trim pair and the input pair scales the step by 0.9 to 1.17.
+# output predicts, widened by 2 mV. The DAC follows the amplifier's common mode,
+# but the StrongARM's trim pair still comes out 4 to 11 % stronger than its input
+# pair over the corners.
 TRIM_CODES = (-32, -1, 0, 31)
 TRIM_RANGES = ("fine", "coarse")
 TRIM_SPREAD = (0.85, 1.2)
 TRIM_MARGIN = 2e-3
 TRIM_STEPS = 10
+LA_REST = 0.47
 
 # step scans for the sampling instant and aperture
 STEP_AMPLITUDE = 20e-3
@@ -440,15 +442,32 @@ def la_deck(header, netlist):
 
 
 def dac_deck(header, netlist):
-    """DC output of the trim DAC at every trim case."""
-    lines = ["* Angus characterisation, trim DAC levels", *includes(header, netlist), "", "Vdd vdd 0 {vdd}"]
+    """DC output of the trim DAC at every trim case, and its common-mode gap to the amplifier it follows.
+
+    Every DAC senses a limiting amplifier at rest, as it senses the slicer's
+    inputs in the lane, so its servo settles at the amplifier's common mode.
+    """
+    lines = [
+        "* Angus characterisation, trim DAC levels",
+        *includes(header, netlist),
+        "",
+        "Vdd vdd 0 {vdd}",
+        "",
+        "* limiting amplifier at rest",
+        f"Vla_in la_in 0 {LA_REST:g}",
+        "Xla la_in la_in la_p la_n vdd 0 limiting_amp",
+        *wire_loads(["la_in", "la_p", "la_n"]),
+        "",
+    ]
     for case in trim_cases():
         name = trim_name(*case)
-        lines.append(f"Xdac_{name} {trim_pins(*case)} dac_p_{name} dac_n_{name} vdd 0 trim_dac")
+        lines.append(f"Xdac_{name} {trim_pins(*case)} la_p la_n dac_p_{name} dac_n_{name} vdd 0 trim_dac")
     lines += [*OPERATING_POINT, ".control", "op"]
     for case in trim_cases():
         name = trim_name(*case)
-        lines += [f"let dac_{name} = v(dac_p_{name}) - v(dac_n_{name})", f'echo "dac_{name} = $&dac_{name}"']
+        lines += [f"let dac_{name} = v(dac_p_{name}) - v(dac_n_{name})", f'echo "dac_{name} = $&dac_{name}"',
+                  f"let dac_gap_{name} = (v(dac_p_{name}) + v(dac_n_{name}) - v(la_p) - v(la_n)) / 2",
+                  f'echo "dac_gap_{name} = $&dac_gap_{name}"']
     lines += ["echo dac_complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -49,10 +49,10 @@ Cw_qb qb vss {0.15f*wire_scale}
 
 * trim slicers
 * Each slicer holds one code and sees an input that ramps through its expected
-* flip point over 24 clock periods. The window runs from 0.75 to 1.3 times the
-* ideal flip point, plus a few mV, because the trim step referred to the input
-* moves with the common-mode gap between the input and the DAC (0.81 of the ideal
-* at ss_cold, 1.12 at ff_cold).
+* flip point over 24 clock periods. At codes -32 and 31 the window runs from 0.85
+* to 1.15 times the flip point at tt, widened by 2 mV (fine) or 6 mV (coarse),
+* because the trim step follows the supply and moves by up to 8 % over the
+* corners. The windows of codes -1 and 0 are set by the offset instead.
 Vramp ramp 0 pwl(0 0 395p 0 3395p 1)
 
 * clock of the trim slicers, behind 50 ohm with no buffer
@@ -61,8 +61,8 @@ Rclk_trim clk_trim_src clk_trim_sense 50
 Vclk_sense clk_trim_sense clk_trim 0
 
 * fine range, one slicer for each code
-Bp_fine_m32 drive_p_fine_m32 vss V = v(cm) + 0.5 * (0.06900 + 0.05880 * v(ramp))
-Bn_fine_m32 drive_n_fine_m32 vss V = v(cm) - 0.5 * (0.06900 + 0.05880 * v(ramp))
+Bp_fine_m32 drive_p_fine_m32 vss V = v(cm) + 0.5 * (0.07960 + 0.03280 * v(ramp))
+Bn_fine_m32 drive_n_fine_m32 vss V = v(cm) - 0.5 * (0.07960 + 0.03280 * v(ramp))
 Rp_fine_m32 drive_p_fine_m32 p_fine_m32 {340*res_scale}
 Rn_fine_m32 drive_n_fine_m32 n_fine_m32 {340*res_scale}
 Xfine_m32 p_fine_m32 n_fine_m32 clk_trim vss vss vss vss vss vdd vss q_fine_m32 qb_fine_m32 vdd vss slicer
@@ -79,16 +79,16 @@ Rp_fine_p0 drive_p_fine_p0 p_fine_p0 {340*res_scale}
 Rn_fine_p0 drive_n_fine_p0 n_fine_p0 {340*res_scale}
 Xfine_p0 p_fine_p0 n_fine_p0 clk_trim vss vss vss vss vss vss vss q_fine_p0 qb_fine_p0 vdd vss slicer
 Cload_fine_p0 q_fine_p0 vss 0.5f
-Bp_fine_p31 drive_p_fine_p31 vss V = v(cm) + 0.5 * (-0.12390 + 0.05715 * v(ramp))
-Bn_fine_p31 drive_n_fine_p31 vss V = v(cm) - 0.5 * (-0.12390 + 0.05715 * v(ramp))
+Bp_fine_p31 drive_p_fine_p31 vss V = v(cm) + 0.5 * (-0.11160 + 0.03260 * v(ramp))
+Bn_fine_p31 drive_n_fine_p31 vss V = v(cm) - 0.5 * (-0.11160 + 0.03260 * v(ramp))
 Rp_fine_p31 drive_p_fine_p31 p_fine_p31 {340*res_scale}
 Rn_fine_p31 drive_n_fine_p31 n_fine_p31 {340*res_scale}
 Xfine_p31 p_fine_p31 n_fine_p31 clk_trim vdd vdd vdd vdd vdd vss vss q_fine_p31 qb_fine_p31 vdd vss slicer
 Cload_fine_p31 q_fine_p31 vss 0.5f
 
 * coarse range, one slicer for each code
-Bp_coarse_m32 drive_p_coarse_m32 vss V = v(cm) + 0.5 * (0.28200 + 0.22320 * v(ramp))
-Bn_coarse_m32 drive_n_coarse_m32 vss V = v(cm) - 0.5 * (0.28200 + 0.22320 * v(ramp))
+Bp_coarse_m32 drive_p_coarse_m32 vss V = v(cm) + 0.5 * (0.32860 + 0.13000 * v(ramp))
+Bn_coarse_m32 drive_n_coarse_m32 vss V = v(cm) - 0.5 * (0.32860 + 0.13000 * v(ramp))
 Rp_coarse_m32 drive_p_coarse_m32 p_coarse_m32 {340*res_scale}
 Rn_coarse_m32 drive_n_coarse_m32 n_coarse_m32 {340*res_scale}
 Xcoarse_m32 p_coarse_m32 n_coarse_m32 clk_trim vss vss vss vss vss vdd vdd q_coarse_m32 qb_coarse_m32 vdd vss slicer
@@ -105,8 +105,8 @@ Rp_coarse_p0 drive_p_coarse_p0 p_coarse_p0 {340*res_scale}
 Rn_coarse_p0 drive_n_coarse_p0 n_coarse_p0 {340*res_scale}
 Xcoarse_p0 p_coarse_p0 n_coarse_p0 clk_trim vss vss vss vss vss vss vdd q_coarse_p0 qb_coarse_p0 vdd vss slicer
 Cload_coarse_p0 q_coarse_p0 vss 0.5f
-Bp_coarse_p31 drive_p_coarse_p31 vss V = v(cm) + 0.5 * (-0.48960 + 0.21660 * v(ramp))
-Bn_coarse_p31 drive_n_coarse_p31 vss V = v(cm) - 0.5 * (-0.48960 + 0.21660 * v(ramp))
+Bp_coarse_p31 drive_p_coarse_p31 vss V = v(cm) + 0.5 * (-0.45480 + 0.12900 * v(ramp))
+Bn_coarse_p31 drive_n_coarse_p31 vss V = v(cm) - 0.5 * (-0.45480 + 0.12900 * v(ramp))
 Rp_coarse_p31 drive_p_coarse_p31 p_coarse_p31 {340*res_scale}
 Rn_coarse_p31 drive_n_coarse_p31 n_coarse_p31 {340*res_scale}
 Xcoarse_p31 p_coarse_p31 n_coarse_p31 clk_trim vdd vdd vdd vdd vdd vss vdd q_coarse_p31 qb_coarse_p31 vdd vss slicer
@@ -228,7 +228,7 @@ echo "clock_pin_ff = $&clock_pin_ff"
 * flip points, fine range
 meas tran tq_fine_m32 when v(q_fine_m32) = $&half rise=1 td=395p
 let edge_fine_m32 = 207.5e-12 + 125e-12 * floor((tq_fine_m32 - 217.5e-12) / 125e-12)
-let flip_fine_m32 = 0.06900 + 0.05880 * ((edge_fine_m32 - 395e-12) / 3e-09 - 0.02083)
+let flip_fine_m32 = 0.07960 + 0.03280 * ((edge_fine_m32 - 395e-12) / 3e-09 - 0.02083)
 meas tran tq_fine_m1 when v(q_fine_m1) = $&half rise=1 td=395p
 let edge_fine_m1 = 207.5e-12 + 125e-12 * floor((tq_fine_m1 - 217.5e-12) / 125e-12)
 let flip_fine_m1 = -0.00075 + 0.00765 * ((edge_fine_m1 - 395e-12) / 3e-09 - 0.02083)
@@ -237,12 +237,12 @@ let edge_fine_p0 = 207.5e-12 + 125e-12 * floor((tq_fine_p0 - 217.5e-12) / 125e-1
 let flip_fine_p0 = -0.00300 + 0.00600 * ((edge_fine_p0 - 395e-12) / 3e-09 - 0.02083)
 meas tran tq_fine_p31 when v(q_fine_p31) = $&half rise=1 td=395p
 let edge_fine_p31 = 207.5e-12 + 125e-12 * floor((tq_fine_p31 - 217.5e-12) / 125e-12)
-let flip_fine_p31 = -0.12390 + 0.05715 * ((edge_fine_p31 - 395e-12) / 3e-09 - 0.02083)
+let flip_fine_p31 = -0.11160 + 0.03260 * ((edge_fine_p31 - 395e-12) / 3e-09 - 0.02083)
 
 * flip points, coarse range
 meas tran tq_coarse_m32 when v(q_coarse_m32) = $&half rise=1 td=395p
 let edge_coarse_m32 = 207.5e-12 + 125e-12 * floor((tq_coarse_m32 - 217.5e-12) / 125e-12)
-let flip_coarse_m32 = 0.28200 + 0.22320 * ((edge_coarse_m32 - 395e-12) / 3e-09 - 0.02083)
+let flip_coarse_m32 = 0.32860 + 0.13000 * ((edge_coarse_m32 - 395e-12) / 3e-09 - 0.02083)
 meas tran tq_coarse_m1 when v(q_coarse_m1) = $&half rise=1 td=395p
 let edge_coarse_m1 = 207.5e-12 + 125e-12 * floor((tq_coarse_m1 - 217.5e-12) / 125e-12)
 let flip_coarse_m1 = 0.00300 + 0.01860 * ((edge_coarse_m1 - 395e-12) / 3e-09 - 0.02083)
@@ -251,7 +251,7 @@ let edge_coarse_p0 = 207.5e-12 + 125e-12 * floor((tq_coarse_p0 - 217.5e-12) / 12
 let flip_coarse_p0 = -0.00600 + 0.01200 * ((edge_coarse_p0 - 395e-12) / 3e-09 - 0.02083)
 meas tran tq_coarse_p31 when v(q_coarse_p31) = $&half rise=1 td=395p
 let edge_coarse_p31 = 207.5e-12 + 125e-12 * floor((tq_coarse_p31 - 217.5e-12) / 125e-12)
-let flip_coarse_p31 = -0.48960 + 0.21660 * ((edge_coarse_p31 - 395e-12) / 3e-09 - 0.02083)
+let flip_coarse_p31 = -0.45480 + 0.12900 * ((edge_coarse_p31 - 395e-12) / 3e-09 - 0.02083)
 * every flip must fall after the first edge of its ramp, or it lies below the window
 let windows_ok = (edge_fine_m32 gt 600e-12) * (edge_fine_m1 gt 600e-12) * (edge_fine_p0 gt 600e-12) * (edge_fine_p31 gt 600e-12) * (edge_coarse_m32 gt 600e-12) * (edge_coarse_m1 gt 600e-12) * (edge_coarse_p0 gt 600e-12) * (edge_coarse_p31 gt 600e-12)
 echo "trim_windows_ok = $&windows_ok"
@@ -271,6 +271,36 @@ echo "trim_lsb_coarse_mv = $&trim_lsb_coarse_mv"
 echo "trim_min_coarse_mv = $&trim_min_coarse_mv"
 echo "trim_max_coarse_mv = $&trim_max_coarse_mv"
 echo "offset_mv = $&offset_mv"
+
+* common-mode gap between each trim pair and its input pair over the ramps
+let cm_gap_fine_m32 = (v(xfine_m32.trim_p) + v(xfine_m32.trim_n) - v(p_fine_m32) - v(n_fine_m32)) / 2
+meas tran gap_fine_m32 avg cm_gap_fine_m32 from=395p to=3395p
+let size_fine_m32 = abs(gap_fine_m32)
+let cm_gap_fine_m1 = (v(xfine_m1.trim_p) + v(xfine_m1.trim_n) - v(p_fine_m1) - v(n_fine_m1)) / 2
+meas tran gap_fine_m1 avg cm_gap_fine_m1 from=395p to=3395p
+let size_fine_m1 = abs(gap_fine_m1)
+let cm_gap_fine_p0 = (v(xfine_p0.trim_p) + v(xfine_p0.trim_n) - v(p_fine_p0) - v(n_fine_p0)) / 2
+meas tran gap_fine_p0 avg cm_gap_fine_p0 from=395p to=3395p
+let size_fine_p0 = abs(gap_fine_p0)
+let cm_gap_fine_p31 = (v(xfine_p31.trim_p) + v(xfine_p31.trim_n) - v(p_fine_p31) - v(n_fine_p31)) / 2
+meas tran gap_fine_p31 avg cm_gap_fine_p31 from=395p to=3395p
+let size_fine_p31 = abs(gap_fine_p31)
+let cm_gap_coarse_m32 = (v(xcoarse_m32.trim_p) + v(xcoarse_m32.trim_n) - v(p_coarse_m32) - v(n_coarse_m32)) / 2
+meas tran gap_coarse_m32 avg cm_gap_coarse_m32 from=395p to=3395p
+let size_coarse_m32 = abs(gap_coarse_m32)
+let cm_gap_coarse_m1 = (v(xcoarse_m1.trim_p) + v(xcoarse_m1.trim_n) - v(p_coarse_m1) - v(n_coarse_m1)) / 2
+meas tran gap_coarse_m1 avg cm_gap_coarse_m1 from=395p to=3395p
+let size_coarse_m1 = abs(gap_coarse_m1)
+let cm_gap_coarse_p0 = (v(xcoarse_p0.trim_p) + v(xcoarse_p0.trim_n) - v(p_coarse_p0) - v(n_coarse_p0)) / 2
+meas tran gap_coarse_p0 avg cm_gap_coarse_p0 from=395p to=3395p
+let size_coarse_p0 = abs(gap_coarse_p0)
+let cm_gap_coarse_p31 = (v(xcoarse_p31.trim_p) + v(xcoarse_p31.trim_n) - v(p_coarse_p31) - v(n_coarse_p31)) / 2
+meas tran gap_coarse_p31 avg cm_gap_coarse_p31 from=395p to=3395p
+let size_coarse_p31 = abs(gap_coarse_p31)
+* compose reads a leading minus as a subtraction, so it takes magnitudes only
+compose gaps values $&size_fine_m32 $&size_fine_m1 $&size_fine_p0 $&size_fine_p31 $&size_coarse_m32 $&size_coarse_m1 $&size_coarse_p0 $&size_coarse_p31
+let trim_cm_gap_mv = vecmax(gaps) * 1e3
+echo "trim_cm_gap_mv = $&trim_cm_gap_mv"
 
 * monotonic when the flip points fall as the code rises, across the sign carry too
 let fine_order = (flip_fine_m32 gt flip_fine_m1) * (flip_fine_m1 gt flip_fine_p0) * (flip_fine_p0 gt flip_fine_p31)

@@ -1,6 +1,6 @@
 * Trim DAC
 
-.subckt trim_dac t0 t1 t2 t3 t4 t5 range trim_p trim_n vdd vss
+.subckt trim_dac t0 t1 t2 t3 t4 t5 range sense_p sense_n trim_p trim_n vdd vss
 
 * Complement the code
 Nbar0_n tb0 t0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ drives two 2-fin gates
@@ -75,26 +75,60 @@ Rser_n4 ladder_n4 ladder_n5 {20k*res_scale}
 Nend_n end_n vss vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.04e-07 pdej=2.04e-07
 Rend_n end_n ladder_n0 {37.5k*res_scale}
 
-* Scale and centre each ladder on the slicer input common mode
-* Ra against the rail resistors passes 0.128 of the ladder swing in the fine range and
-* 0.537 in the coarse range, centred at 0.677 vdd, the input common mode at tt.
+* Scale each ladder and follow the amplifier's common mode
+* The ladders' own common mode is vdd/2 and carries 0.54 of the output in the
+* coarse range, so no resistor mix can follow the limiting amplifier's common
+* mode. A servo moves the lift node until the DAC's common mode equals the
+* amplifier's. A DAC loaded by a replica of the amplifier's output stage was not
+* used, because its step would follow vdd - Vgs, which moves from -12 % to +8 %
+* over the corners. The resistors alone set the scale, 0.128 of the ladder swing
+* in the fine range and 0.537 in the coarse range. Both lift resistors meet at
+* one node, so the lift device carries common-mode current only and its output
+* resistance stays out of the scale.
 Rscale_p ladder_p5 trim_p {30k*res_scale} $ 50k with the ladder's own 20k
-Rtop_p vdd trim_p {65.8k*res_scale}
-Rbottom_p trim_p vss {495k*res_scale}
-Nfine_top_p top_p range vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07 $ 1.8 kohm on, taken out of Rfine_top
-Rfine_top_p top_p trim_p {10.7k*res_scale}
+Rtop_p vdd trim_p {100k*res_scale} $ keeps the lift 70 mV below vdd in the coarse range at ss_cold
+Rlift_p lift trim_p {191.6k*res_scale} $ lift near 0.52 V in both ranges at tt
+Rsense_p trim_p dac_cm {500k*res_scale} $ 2 % of the coarse load, pole with the OTA gate above 200 MHz
+Nfine_top_p top_p range lift vdd pmos_slvt l=20n nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=1.088e-06 pdej=1.088e-06 $ estimated 0.6 kohm at 0.55 V, taken out of Rfine_top
+Rfine_top_p top_p trim_p {8.6k*res_scale}
 Nfine_bottom_p bottom_p fine vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07 $ 2.7 kohm on, taken out of Rfine_bottom
-Rfine_bottom_p trim_p bottom_p {23.4k*res_scale}
-Chold_p trim_p vss {50f*cap_scale} $ absorbs the trim pair's kickback
+Rfine_bottom_p trim_p bottom_p {97.1k*res_scale}
+Chold_p trim_p vss {30f*cap_scale} $ absorbs the trim pair's kickback, small enough that a full coarse step settles to 1.4 mV in 8 ns at ss
 
 Rscale_n ladder_n5 trim_n {30k*res_scale} $ 50k with the ladder's own 20k
-Rtop_n vdd trim_n {65.8k*res_scale}
-Rbottom_n trim_n vss {495k*res_scale}
-Nfine_top_n top_n range vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
-Rfine_top_n top_n trim_n {10.7k*res_scale}
+Rtop_n vdd trim_n {100k*res_scale}
+Rlift_n lift trim_n {191.6k*res_scale}
+Rsense_n trim_n dac_cm {500k*res_scale}
+Nfine_top_n top_n range lift vdd pmos_slvt l=20n nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=1.088e-06 pdej=1.088e-06
+Rfine_top_n top_n trim_n {8.6k*res_scale}
 Nfine_bottom_n bottom_n fine vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
-Rfine_bottom_n trim_n bottom_n {23.4k*res_scale}
-Chold_n trim_n vss {50f*cap_scale} $ absorbs the trim pair's kickback
+Rfine_bottom_n trim_n bottom_n {97.1k*res_scale}
+Chold_n trim_n vss {30f*cap_scale} $ absorbs the trim pair's kickback
+
+* Sense the amplifier's common mode
+Rla_p sense_p la_cm {500k*res_scale} $ 0.1 % of the amplifier's 340 ohm load
+Rla_n sense_n la_cm {500k*res_scale}
+
+* Bias the servo
+Rbias vdd bias {430k*res_scale} $ 1 uA at tt
+Nbias bias bias vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
+Ntail tail bias vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07 $ 2 uA
+
+* Servo amplifier
+* The mirror side takes the DAC's common mode, so the gate falls and the lift
+* rises when the DAC sits below the amplifier. The amplifier's offset becomes a
+* common-mode gap, about 6 mV sigma, which scales the trim step by about 2 %.
+Nota_dac mirror dac_cm tail vss nmos_rvt l=20n nfin=64 asej=5.8752e-14 adej=5.8752e-14 psej=4.352e-06 pdej=4.352e-06 $ 5.3 mV sigma for the pair, rvt keeps 0.1 V across it at 0.47 V in
+Nota_la gate la_cm tail vss nmos_rvt l=20n nfin=64 asej=5.8752e-14 adej=5.8752e-14 psej=4.352e-06 pdej=4.352e-06
+Rdeg_mirror vdd deg_mirror {100k*res_scale} $ cuts the loads' share of the offset by about 4
+Rdeg_gate vdd deg_gate {100k*res_scale}
+Nload_mirror mirror mirror deg_mirror vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07 $ slvt leaves the gate near the lift device's own Vgs
+Nload_gate gate mirror deg_gate vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07
+
+* Lift
+Nlift lift gate vdd vdd pmos_lvt l=20n nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=1.088e-06 pdej=1.088e-06 $ 6 to 16 uA, conducts with 70 mV across it at ss_cold coarse
+Rbleed lift vss {100k*res_scale} $ keeps the lift device conducting at ff_cold
+Cmiller gate lift {50f*cap_scale} $ common-mode step settles within 1 mV in 4 to 7 ns in the fine range, overshoot under 20 %
 
 * Wire loads
 Cw_tb0 tb0 vss {0.15f*wire_scale}
@@ -134,5 +168,18 @@ Cw_ladder_n5 ladder_n5 vss {0.15f*wire_scale}
 Cw_end_n end_n vss {0.15f*wire_scale}
 Cw_top_n top_n vss {0.15f*wire_scale}
 Cw_bottom_n bottom_n vss {0.15f*wire_scale}
+Cw_lift lift vss {0.15f*wire_scale}
+Cw_dac_cm dac_cm vss {0.15f*wire_scale}
+Cw_la_cm la_cm vss {0.15f*wire_scale}
+Cw_bias bias vss {0.15f*wire_scale}
+Cw_tail tail vss {0.15f*wire_scale}
+Cw_mirror mirror vss {0.15f*wire_scale}
+Cw_gate gate vss {0.15f*wire_scale}
+Cw_deg_mirror deg_mirror vss {0.15f*wire_scale}
+Cw_deg_gate deg_gate vss {0.15f*wire_scale}
+
+* operating point guesses for the servo at tt
+.nodeset v(lift)=0.52 v(gate)=0.45 v(mirror)=0.45 v(deg_mirror)=0.59 v(deg_gate)=0.59 v(tail)=0.27
+.nodeset v(dac_cm)=0.47 v(la_cm)=0.47 v(bias)=0.24
 
 .ends trim_dac

@@ -121,3 +121,80 @@ Fix: the windows now run from 0.75 to 1.3 times the ideal flip point, plus
 3 mV (fine) or 6 mV (coarse). The upper end covers ff_cold, where a window that
 ended at 1.1 missed a flip at 1.12. The lower trim step at ss_cold is reported
 as it is.
+
+Trim step followed the common-mode gap, not the supply
+------------------------------------------------------
+
+Symptom: with the DAC centred at a fixed 0.677 vdd, the fine range at ss_cold
+was -76.6 to +76.0 mV and the fine LSB moved from -19 % to +14 % of its tt
+value over the corners (``signoff sim signoff/angus.toml slicer --corner C``
+on the earlier cell, ``/work/runs/trim_dac/before_slicer_C``).
+
+Cause: the limiting amplifier's output common mode is 0.474, 0.453, 0.466 and
+0.490 V at tt, ss_hot, ss_cold and ff_cold, while a fixed share of vdd gives
+0.474, 0.450, 0.450 and 0.498 V. The ladders' own common mode is vdd/2 and
+carries 0.54 of the output in the coarse range, so no resistor mix can follow
+the amplifier.
+
+Fix: a servo senses both common modes through 500 kohm pairs and drives a lift
+node that reaches both outputs through equal resistors. The gap in the slicer
+testbench is 1.9 mV or less at every corner, and the fine LSB moves by -7.2 %
+to +7.2 % (``/work/runs/trim_dac/slicer_C``).
+
+Servo input pair without headroom
+---------------------------------
+
+Symptom: the first servo left the DAC 57 mV above the amplifier at tt in the
+fine range and 24 mV in the coarse range, with the lift at 0.59 and 0.68 V
+(development run ``/work/runs/trim_dac/dev/op1``).
+
+Cause: with an slvt input pair at 0.47 V and a degenerated lvt mirror, the
+mirror node sat at 0.385 V and the pair's tail at 0.38 V, so both input
+devices had 3 to 20 mV across them and the amplifier had no gain.
+
+Fix: an rvt input pair, whose larger Vgs lowers the tail to 0.27 V, and slvt
+loads, which raise the mirror node to 0.45 V. The gap then fell to 0.6 mV at tt
+and 1.7 mV or less at the other corners (``/work/runs/trim_dac/dev/op2``).
+
+Coarse step too slow with 50 fF hold capacitors
+-----------------------------------------------
+
+Symptom: a full coarse step (code -32 to 31) took 8.6 ns at tt to come within
+1.4 mV of its final value, half a fine LSB, against the 8 ns that the logic
+waits. With 40 fF it took 9.1 ns at ss_cold (development runs
+``/work/runs/trim_dac/dev/step1`` and ``step2``).
+
+Cause: the coarse output resistance is 27 kohm, and at ss both it and the
+capacitor are 15 % larger.
+
+Fix: 30 fF hold capacitors, which settle the step in 5.2 ns at tt and 6.9 ns at
+ss_cold (``/work/runs/trim_dac/dev/step3``). The trim pair then gains about
+1.5 % on the input pair at tt (flip point 1.08 times the DAC output, against
+1.07 before).
+
+Common-mode gap figure read a subtraction
+-----------------------------------------
+
+Symptom: the first run of the testbench with ``trim_cm_gap_mv`` printed 5.3 mV
+at tt and 12.1 mV at ss_cold, while no single gap exceeded 1.9 mV
+(``/work/runs/trim_dac/try1_slicer_tt`` and ``try1_slicer_ss_cold``).
+
+Cause: ``compose`` reads a list of values that start with a minus sign as one
+expression, so the eight negative gaps were summed.
+
+Fix: the testbench composes the magnitudes of the gaps.
+
+Trim step still moves more than the supply
+------------------------------------------
+
+Symptom: with the servo, the trim referred to the input moves by -7.2 %
+(ss_hot), -6.5 % (ss_cold) and +7.2 % (ff_cold) from tt, while the supply moves
+by 5 %.
+
+Cause: the DAC output itself moves with the supply (-4.1, -4.9 and +4.6 % at
+code -32 of the fine range). The rest comes from the StrongARM, whose flip
+point lies 1.04 to 1.11 times the DAC output over the corners, against 1.08 at
+tt, with both pairs at the same common mode.
+
+Fix: none yet. The ratio grows as the hold capacitors shrink, so the trim
+pair's kickback is the first suspect.
