@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/angus.toml
 export TMPDIR ?= /tmp
 
-.PHONY: setup test pytest signoff lane model case tables channel bench synth lint logic reset clean wire_loads
+.PHONY: setup test pytest signoff lane model case tables channel bench synth lint logic reset clean wire-loads long-lane code-scan long-runs-doc crossed
 
 # install the pinned Python packages
 setup: build/.setup
@@ -96,8 +96,24 @@ lint:
 
 # every bench with a row at 1x and 2x wire load, into doc/wire_loads.rst (about two CPU hours)
 JOBS ?= 1
-wire_loads: setup
+wire-loads: setup
 	$(PYTHON) -m angus.wireloads --jobs $(JOBS)
+
+# long runs outside CI, each writing its result or its failure under build/long_runs
+long-lane: setup
+	$(PYTHON) -m angus.longruns lane --corner tt; tt=$$?; \
+	$(PYTHON) -m angus.longruns lane --corner ss_hot; ss_hot=$$?; \
+	test $$tt -eq 0 && test $$ss_hot -eq 0
+
+code-scan: setup
+	$(PYTHON) -m angus.longruns scan
+
+long-runs-doc: setup
+	$(PYTHON) -m angus.longruns doc
+
+# the block benches at crossed corners, outside CI, into doc/crossed_corners.rst
+crossed: setup
+	$(PYTHON) -m angus.crossed run --jobs 2; status=$$?; $(PYTHON) -m angus.crossed doc && exit $$status
 
 clean:
 	rm -rf build

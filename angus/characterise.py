@@ -17,6 +17,7 @@ from angus import ngspice, sampling, tx, waves
 from angus.lanesim import bits_of
 
 ROOT = Path(__file__).resolve().parents[1]
+WORKERS = 2
 LIMITS = ROOT / "signoff" / "angus.limits.toml"
 
 UI = tx.UI
@@ -761,7 +762,7 @@ def la_figures(frequency, ratio, dc_in, dc_out):
 # Runs
 
 def run_decks(folder, decks):
-    """Run decks two at a time, each in its own folder, and return {name: Result}.
+    """Run decks WORKERS at a time, each in its own folder, and return {name: Result}.
 
     Every deck runs to its end before a failure is raised, so that none is
     left running.
@@ -774,7 +775,7 @@ def run_decks(folder, decks):
         deck.write_text(text)
         return ngspice.run(deck, place / f"{name}.log", f"{name}_complete")
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(run, name, text) for name, text in decks}
     results, failures = {}, []
     for name, future in futures.items():

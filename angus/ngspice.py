@@ -107,12 +107,13 @@ def retemper(header, folder, temp):
 
 def check_log(text, returncode, marker, name):
     """Raise NgspiceError for a non-zero exit, a failure line or a missing end marker."""
-    if returncode != 0:
-        raise NgspiceError(f"{name}: ngspice exited with code {returncode}")
     match = FAILURE.search(text)
     if match:
         line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
-        raise NgspiceError(f"{name}: ngspice reported: {line.strip()}")
+        code = f" (exit code {returncode})" if returncode != 0 else ""
+        raise NgspiceError(f"{name}: ngspice reported: {line.strip()}{code}")
+    if returncode != 0:
+        raise NgspiceError(f"{name}: ngspice exited with code {returncode}")
     if marker and marker not in text:
         raise NgspiceError(f"{name}: the log ends before '{marker}'")
 
