@@ -51,6 +51,8 @@ Cw_la_p la_p 0 {0.15f*wire_scale}
 Cw_la_n la_n 0 {0.15f*wire_scale}
 Cw_lin_mid_p lin_mid_p 0 {0.15f*wire_scale}
 Cw_lin_mid_n lin_mid_n 0 {0.15f*wire_scale}
+Cw_lin_out_p lin_out_p 0 {0.15f*wire_scale}
+Cw_lin_out_n lin_out_n 0 {0.15f*wire_scale}
 
 * Gear integration: with the trapezoidal rule the step of code 4 stopped on 'timestep too
 * small' at the mute source with doubled wire loads.

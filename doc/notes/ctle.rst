@@ -110,3 +110,18 @@ Fix: the bench integrates with Gear's method, as the lane deck does. At tt
 with 1x wire load every figure is unchanged (peaking 14.47 dB, no unstable
 code), and at 2x every code settles (``signoff sim signoff/angus.toml ctle
 --corner tt --at wire_scale=2``, 2026-12-20).
+
+Linearity sub-bench stalled at a crossed corner
+-----------------------------------------------
+
+Symptom: at ss, 0.665 V, 0 C with passives at 0.85 (a crossed corner run
+outside CI by ``python3 -m angus.crossed run``), the step transients of eight
+codes stopped with 'timestep too small' at their first time point, on the
+branches of the linearity sub-bench's sources and the mute source.
+
+Cause: the outputs of the sub-bench's second stage (``lin_out_p``,
+``lin_out_n``) carried no capacitance at all. Removing the sub-bench, or
+loading those two nets, let every code settle with the same settle times
+and step gains.
+
+Fix: both nets carry the bench's wire load, as every other bench net does.
