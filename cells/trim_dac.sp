@@ -3,7 +3,7 @@
 .subckt trim_dac t0 t1 t2 t3 t4 t5 range sense_p sense_n trim_p trim_n vdd vss
 
 * Complement the code
-Nbar0_n tb0 t0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ drives two 2-fin gates
+Nbar0_n tb0 t0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ drives a 6-fin and a 9-fin gate, static
 Nbar0_p tb0 t0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nbar1_n tb1 t1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nbar1_p tb1 t1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
@@ -22,58 +22,58 @@ Nrange_bar_p fine range vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-1
 * The p ladder carries the offset-binary code and ends in a 2R leg to vss. The n
 * ladder carries its complement and ends in a 2R leg to vdd, which takes out the
 * half step that a complemented code would leave at code 0.
-Nlegp0_n drive_p0 tb0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07 $ 2.7 kohm on, 7 % of a leg, taken out of the leg resistor
-Nlegp0_p drive_p0 tb0 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.04e-07 pdej=2.04e-07 $ 2.4 kohm on, matches the NMOS
-Nlegp1_n drive_p1 tb1 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
-Nlegp1_p drive_p1 tb1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.04e-07 pdej=2.04e-07
-Nlegp2_n drive_p2 tb2 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
-Nlegp2_p drive_p2 tb2 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.04e-07 pdej=2.04e-07
-Nlegp3_n drive_p3 tb3 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
-Nlegp3_p drive_p3 tb3 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.04e-07 pdej=2.04e-07
-Nlegp4_n drive_p4 tb4 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
-Nlegp4_p drive_p4 tb4 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.04e-07 pdej=2.04e-07
-Nlegp5_n drive_p5 t5 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
-Nlegp5_p drive_p5 t5 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.04e-07 pdej=2.04e-07
-Rleg_p0 drive_p0 ladder_p0 {37.5k*res_scale} $ 40k leg less the driver
-Rleg_p1 drive_p1 ladder_p1 {37.5k*res_scale}
-Rleg_p2 drive_p2 ladder_p2 {37.5k*res_scale}
-Rleg_p3 drive_p3 ladder_p3 {37.5k*res_scale}
-Rleg_p4 drive_p4 ladder_p4 {37.5k*res_scale}
-Rleg_p5 drive_p5 ladder_p5 {37.5k*res_scale}
+Nlegp0_n drive_p0 tb0 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07 $ 0.9 kohm on, taken out of the leg resistor, 2 fins left 1.3 mV at code 0 at ss 100 C with low passives
+Nlegp0_p drive_p0 tb0 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07 $ 0.8 kohm on, matches the NMOS
+Nlegp1_n drive_p1 tb1 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegp1_p drive_p1 tb1 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegp2_n drive_p2 tb2 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegp2_p drive_p2 tb2 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegp3_n drive_p3 tb3 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegp3_p drive_p3 tb3 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegp4_n drive_p4 tb4 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegp4_p drive_p4 tb4 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegp5_n drive_p5 t5 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegp5_p drive_p5 t5 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Rleg_p0 drive_p0 ladder_p0 {39.1k*res_scale} $ 40k leg less the driver
+Rleg_p1 drive_p1 ladder_p1 {39.1k*res_scale}
+Rleg_p2 drive_p2 ladder_p2 {39.1k*res_scale}
+Rleg_p3 drive_p3 ladder_p3 {39.1k*res_scale}
+Rleg_p4 drive_p4 ladder_p4 {39.1k*res_scale}
+Rleg_p5 drive_p5 ladder_p5 {39.1k*res_scale}
 Rser_p0 ladder_p0 ladder_p1 {20k*res_scale}
 Rser_p1 ladder_p1 ladder_p2 {20k*res_scale}
 Rser_p2 ladder_p2 ladder_p3 {20k*res_scale}
 Rser_p3 ladder_p3 ladder_p4 {20k*res_scale}
 Rser_p4 ladder_p4 ladder_p5 {20k*res_scale}
-Nend_p end_p vdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07 $ same on-resistance as a leg driver
-Rend_p end_p ladder_p0 {37.5k*res_scale}
+Nend_p end_p vdd vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07 $ same on-resistance as a leg driver
+Rend_p end_p ladder_p0 {39.1k*res_scale}
 
 * N ladder, R-2R from the drivers
-Nlegn0_n drive_n0 t0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07 $ 2.7 kohm on, 7 % of a leg, taken out of the leg resistor
-Nlegn0_p drive_n0 t0 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.04e-07 pdej=2.04e-07 $ 2.4 kohm on, matches the NMOS
-Nlegn1_n drive_n1 t1 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
-Nlegn1_p drive_n1 t1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.04e-07 pdej=2.04e-07
-Nlegn2_n drive_n2 t2 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
-Nlegn2_p drive_n2 t2 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.04e-07 pdej=2.04e-07
-Nlegn3_n drive_n3 t3 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
-Nlegn3_p drive_n3 t3 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.04e-07 pdej=2.04e-07
-Nlegn4_n drive_n4 t4 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
-Nlegn4_p drive_n4 t4 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.04e-07 pdej=2.04e-07
-Nlegn5_n drive_n5 tb5 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
-Nlegn5_p drive_n5 tb5 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.04e-07 pdej=2.04e-07
-Rleg_n0 drive_n0 ladder_n0 {37.5k*res_scale}
-Rleg_n1 drive_n1 ladder_n1 {37.5k*res_scale}
-Rleg_n2 drive_n2 ladder_n2 {37.5k*res_scale}
-Rleg_n3 drive_n3 ladder_n3 {37.5k*res_scale}
-Rleg_n4 drive_n4 ladder_n4 {37.5k*res_scale}
-Rleg_n5 drive_n5 ladder_n5 {37.5k*res_scale}
+Nlegn0_n drive_n0 t0 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07 $ 2.7 kohm on, 7 % of a leg, taken out of the leg resistor
+Nlegn0_p drive_n0 t0 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07 $ 2.4 kohm on, matches the NMOS
+Nlegn1_n drive_n1 t1 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegn1_p drive_n1 t1 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegn2_n drive_n2 t2 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegn2_p drive_n2 t2 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegn3_n drive_n3 t3 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegn3_p drive_n3 t3 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegn4_n drive_n4 t4 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegn4_p drive_n4 t4 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegn5_n drive_n5 tb5 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegn5_p drive_n5 tb5 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Rleg_n0 drive_n0 ladder_n0 {39.1k*res_scale}
+Rleg_n1 drive_n1 ladder_n1 {39.1k*res_scale}
+Rleg_n2 drive_n2 ladder_n2 {39.1k*res_scale}
+Rleg_n3 drive_n3 ladder_n3 {39.1k*res_scale}
+Rleg_n4 drive_n4 ladder_n4 {39.1k*res_scale}
+Rleg_n5 drive_n5 ladder_n5 {39.1k*res_scale}
 Rser_n0 ladder_n0 ladder_n1 {20k*res_scale}
 Rser_n1 ladder_n1 ladder_n2 {20k*res_scale}
 Rser_n2 ladder_n2 ladder_n3 {20k*res_scale}
 Rser_n3 ladder_n3 ladder_n4 {20k*res_scale}
 Rser_n4 ladder_n4 ladder_n5 {20k*res_scale}
-Nend_n end_n vss vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.04e-07 pdej=2.04e-07
-Rend_n end_n ladder_n0 {37.5k*res_scale}
+Nend_n end_n vss vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Rend_n end_n ladder_n0 {39.1k*res_scale}
 
 * Scale each ladder and follow the amplifier's common mode
 * The ladders' own common mode is vdd/2 and carries 0.54 of the output in the
@@ -93,7 +93,7 @@ Nfine_top_p top_p range lift vdd pmos_slvt l=20n nfin=16 asej=1.4688e-14 adej=1.
 Rfine_top_p top_p trim_p {8.6k*res_scale}
 Nfine_bottom_p bottom_p fine vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07 $ 2.7 kohm on, taken out of Rfine_bottom
 Rfine_bottom_p trim_p bottom_p {97.1k*res_scale}
-Chold_p trim_p vss {30f*cap_scale} $ absorbs the trim pair's kickback, small enough that a full coarse step settles to 1.4 mV in 8 ns at ss
+Chold_p trim_p vss {16f*cap_scale} $ absorbs the trim pair's kickback, small enough that a full coarse step settles to 1.4 mV in 3.8 ns at ss_cold
 
 Rscale_n ladder_n5 trim_n {30k*res_scale} $ 50k with the ladder's own 20k
 Rtop_n vdd trim_n {100k*res_scale}
@@ -103,7 +103,7 @@ Nfine_top_n top_n range lift vdd pmos_slvt l=20n nfin=16 asej=1.4688e-14 adej=1.
 Rfine_top_n top_n trim_n {8.6k*res_scale}
 Nfine_bottom_n bottom_n fine vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
 Rfine_bottom_n trim_n bottom_n {97.1k*res_scale}
-Chold_n trim_n vss {30f*cap_scale} $ absorbs the trim pair's kickback
+Chold_n trim_n vss {16f*cap_scale} $ absorbs the trim pair's kickback
 
 * Sense the amplifier's common mode
 Rla_p sense_p la_cm {500k*res_scale} $ 0.1 % of the amplifier's 340 ohm load
@@ -118,17 +118,26 @@ Ntail tail bias vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej
 * The mirror side takes the DAC's common mode, so the gate falls and the lift
 * rises when the DAC sits below the amplifier. The amplifier's offset becomes a
 * common-mode gap, about 6 mV sigma, which scales the trim step by about 2 %.
-Nota_dac mirror dac_cm tail vss nmos_rvt l=20n nfin=64 asej=5.8752e-14 adej=5.8752e-14 psej=4.352e-06 pdej=4.352e-06 $ 5.3 mV sigma for the pair, rvt keeps 0.1 V across it at 0.47 V in
-Nota_la gate la_cm tail vss nmos_rvt l=20n nfin=64 asej=5.8752e-14 adej=5.8752e-14 psej=4.352e-06 pdej=4.352e-06
-Rdeg_mirror vdd deg_mirror {100k*res_scale} $ cuts the loads' share of the offset by about 4
-Rdeg_gate vdd deg_gate {100k*res_scale}
+* Each input device is a stack of two, because one 20 nm device gave the loop
+* too little gain to reach the gate voltage that the coarse range needs at ff
+* and 100 C.
+Nota_dac mirror dac_cm stack_mirror vss nmos_slvt l=20n nfin=64 asej=5.8752e-14 adej=5.8752e-14 psej=4.352e-06 pdej=4.352e-06 $ stacked on the rvt device for gain
+Nota_dac_lower stack_mirror dac_cm tail vss nmos_rvt l=20n nfin=64 asej=5.8752e-14 adej=5.8752e-14 psej=4.352e-06 pdej=4.352e-06 $ 5.3 mV sigma for the pair, rvt keeps 0.1 V across it at 0.47 V in
+Nota_la gate la_cm stack_gate vss nmos_slvt l=20n nfin=64 asej=5.8752e-14 adej=5.8752e-14 psej=4.352e-06 pdej=4.352e-06
+Nota_la_lower stack_gate la_cm tail vss nmos_rvt l=20n nfin=64 asej=5.8752e-14 adej=5.8752e-14 psej=4.352e-06 pdej=4.352e-06
+Rdeg_mirror vdd deg_mirror {80k*res_scale} $ cuts the loads' share of the offset by about 3, leaves the gate room to reach 0.58 V at ff 100 C
+Rdeg_gate vdd deg_gate {80k*res_scale}
 Nload_mirror mirror mirror deg_mirror vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07 $ slvt leaves the gate near the lift device's own Vgs
 Nload_gate gate mirror deg_gate vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07
 
 * Lift
-Nlift lift gate vdd vdd pmos_lvt l=20n nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=1.088e-06 pdej=1.088e-06 $ 6 to 16 uA, conducts with 70 mV across it at ss_cold coarse
-Rbleed lift vss {100k*res_scale} $ keeps the lift device conducting at ff_cold
-Cmiller gate lift {50f*cap_scale} $ common-mode step settles within 1 mV in 4 to 7 ns in the fine range, overshoot under 20 %
+* A current sink, not a resistor, draws from the lift node. With a resistor the
+* lift device had to deliver only about 1.5 uA at the low lift of the coarse range
+* at ff and 100 C, near cut-off and beyond the amplifier's reach, and about 9.5 uA
+* at the high lift of ss and 0 C, where it has the least headroom.
+Nlift lift gate vdd vdd pmos_lvt l=20n nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=1.088e-06 pdej=1.088e-06 $ conducts with 70 mV across it at ss_cold coarse
+Nsink lift bias vss vss nmos_lvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.8e-07 pdej=6.8e-07 $ about 5 uA from the 1 uA bias
+Cmiller gate lift {50f*cap_scale} $ common-mode step settles within 1 mV in 5.7 to 8.4 ns in the fine range, overshoot under 25 %
 
 * Wire loads
 Cw_tb0 tb0 vss {0.15f*wire_scale}
@@ -173,6 +182,8 @@ Cw_dac_cm dac_cm vss {0.15f*wire_scale}
 Cw_la_cm la_cm vss {0.15f*wire_scale}
 Cw_bias bias vss {0.15f*wire_scale}
 Cw_tail tail vss {0.15f*wire_scale}
+Cw_stack_mirror stack_mirror vss {0.15f*wire_scale}
+Cw_stack_gate stack_gate vss {0.15f*wire_scale}
 Cw_mirror mirror vss {0.15f*wire_scale}
 Cw_gate gate vss {0.15f*wire_scale}
 Cw_deg_mirror deg_mirror vss {0.15f*wire_scale}

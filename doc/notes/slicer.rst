@@ -198,3 +198,73 @@ tt, with both pairs at the same common mode.
 
 Fix: none yet. The ratio grows as the hold capacitors shrink, so the trim
 pair's kickback is the first suspect.
+
+Wrong repeated 2 mV decision at ss, 100 C, low passives
+-------------------------------------------------------
+
+Symptom: at the crossing of ss, 0.665 V, 100 C and passives at 0.85 the
+testbench gave ``decision_errors = 1`` and ``resolve_2mv_ps = 270.1``. The
+second of two +2 mV decisions came out low, so the -2 mV decision after it
+never moved ``q`` (``signoff sim build/crossed/crossed.toml slicer --corner
+ss_hot_low_passives``, run of 2026-12-20 in ``build/crossed/slicer``).
+
+Cause: probes of the slicer under timing test (``/work/runs/trim_dac2/dev/base``)
+showed ``trim_p - trim_n`` at -1.25 to -1.34 mV at code 0, against -0.45 mV at
+ss_hot and 0.0 mV at tt. A DC run of the DAC alone gave -1.29 mV in the fine
+range and -5.30 mV in the coarse range at code 0. The ladders carry a
+common-mode current, because their own common mode is vdd/2 and the servo holds
+the outputs near 0.47 V. At code 0 the MSB leg of one ladder is driven by a
+PMOS and that of the other by an NMOS, so the two ladders' output resistances
+differ by a share of the drivers' on-resistance difference, and the current
+turns that into a differential offset. Low resistors raise both the current and
+the drivers' share. With the flip point moved to +1.3 mV, the StrongARM's reset
+residue (``x_p - x_n`` of -0.9 mV after a high decision) was enough to turn
+the repeated +2 mV decision. The trim nodes themselves remembered the last
+decision by only 0.08 mV, so kickback memory on the trim nodes was not the
+cause.
+
+Fix: the ladder drivers grew from 2 and 3 fins to 6 and 9 fins, and the leg
+resistors from 37.5 kohm to 39.1 kohm. The code-0 output at this crossing fell
+to -0.37 mV (fine) and -1.50 mV (coarse), every decision is correct and the
+2 mV decision resolves in 33.2 ps (``/work/runs/trim_dac2/slicer_ss_hot_low_passives``).
+The reset residue of the StrongARM is unchanged.
+
+Servo out of range at ff, 100 C, high passives
+----------------------------------------------
+
+Symptom: at the crossing of ff, 0.735 V, 100 C and passives at 1.15 the
+testbench gave ``trim_cm_gap_mv = 9.82`` (``build/crossed/slicer``). A DC run
+of the DAC alone put the coarse range 11.5 mV above the amplifier's common mode
+with the lift at 0.40 V and the servo output (``gate``) at 0.60 V.
+
+Cause: by the resistor network, the coarse range needs the lift near 0.32 V
+there, where the 100 kohm bleeder draws only about 1.5 uA, so the lift device had to sit near cut-off.
+The amplifier output cannot rise that far, because the gate-side load was in
+triode 14 mV below its degeneration node, which sat 0.12 V under vdd
+(``/work/runs/trim_dac2/dev/dcop/base2``). A single 20 nm input device also
+gave the loop little gain, so even the other corners carried a gap of 1 to
+2 mV. Passive changes alone cannot widen the
+range, because the coarse range at ss, 0 C and low passives already needs the
+lift within 20 to 30 mV of vdd.
+
+Fix: a 10-fin current sink (about 5 uA) replaced the bleeder, each servo input
+device became a stack of an slvt device on an rvt one, and the degeneration
+resistors fell from 100 kohm to 80 kohm. The DC gap at this crossing fell to
+1.9 mV (``/work/runs/trim_dac2/dev/dcop/final``) and the testbench gap to
+0.47 mV (``/work/runs/trim_dac2/slicer_ff_hot_high_passives``). A 10 mV common-mode
+step in the fine range now settles in 5.7 to 8.4 ns, against 4 to 7 ns
+before, with up to 2.3 mV of overshoot at ff_cold.
+
+Coarse step slower than the edge search waits
+---------------------------------------------
+
+Symptom: a full coarse step settled within half a fine LSB in 5.2 to 6.9 ns
+with 30 fF hold capacitors, while the edge search counts words 4 ns after each
+probe.
+
+Cause: the coarse output resistance of about 27 kohm with the hold capacitor.
+
+Fix: 16 fF hold capacitors. The step settles in 2.1 to 3.8 ns at the four
+corners (``/work/runs/trim_dac2/dev/step/final``). With the smaller capacitor
+the trim pair gains a little more on the input pair, and the fine LSB at tt
+rose from 3.01 to 3.08 mV.
