@@ -14,6 +14,13 @@ FAILURE = re.compile(
     r"|measure.*failed|simulation interrupted",
     re.IGNORECASE | re.MULTILINE,
 )
+STEPPING = re.compile(
+    r"^\s*Note: Starting (dynamic gmin|true gmin|spice3 gmin|source) stepping.*?$"
+    r"(.*?)"
+    r"^\s*Note: (Dynamic gmin|True gmin|spice3 gmin|Source) stepping completed",
+    re.IGNORECASE | re.MULTILINE | re.DOTALL,
+)
+STEP_WARNING = re.compile(r"^\s*Warning: singular matrix:.*$", re.IGNORECASE | re.MULTILINE)
 
 
 class NgspiceError(RuntimeError):
@@ -105,9 +112,22 @@ def retemper(header, folder, temp):
     return path
 
 
+def recovered(text):
+    """The log with the singular-matrix warnings of every stepping method that completed blanked out.
+
+    Gmin and source stepping meet singular matrices at some of their
+    intermediate points and step back from them. A stepping that completes
+    has solved the operating point, so only a warning outside one counts.
+    """
+    def blank(match):
+        return STEP_WARNING.sub(lambda line: " " * len(line.group(0)), match.group(0))
+
+    return STEPPING.sub(blank, text)
+
+
 def check_log(text, returncode, marker, name):
     """Raise NgspiceError for a non-zero exit, a failure line or a missing end marker."""
-    match = FAILURE.search(text)
+    match = FAILURE.search(recovered(text))
     if match:
         line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
         code = f" (exit code {returncode})" if returncode != 0 else ""

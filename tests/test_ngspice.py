@@ -73,3 +73,29 @@ def test_retemper_replaces_the_temperature(tmp_path):
     header.write_text(".param vdd=0.665\n")
     with pytest.raises(ngspice.NgspiceError):
         ngspice.retemper(header, tmp_path, 25)
+
+
+def test_singular_matrix_inside_a_completed_stepping_passes():
+    print("a singular matrix met and left by a completed gmin stepping is no failure")
+    log = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x.n\n"
+           "Note: Dynamic gmin stepping completed\ndeck_complete\n")
+    ngspice.check_log(log, 0, "deck_complete", "deck.sp")
+
+
+def test_singular_matrix_outside_a_stepping_fails():
+    print("a singular matrix before, after or without a completed stepping fails")
+    for log in ("Warning: singular matrix:  check node x.n\ndeck_complete\n",
+                "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+                "Warning: singular matrix:  check node x.n\ndeck_complete\n",
+                "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x.n\n"
+                "Note: Starting source stepping\ndeck_complete\n"):
+        with pytest.raises(ngspice.NgspiceError, match="singular matrix"):
+            ngspice.check_log(log, 0, "deck_complete", "deck.sp")
+
+
+def test_other_failures_inside_a_stepping_still_fail():
+    print("an error line inside a completed stepping still fails")
+    log = ("Note: Starting dynamic gmin stepping\nError: no such vector\n"
+           "Note: Dynamic gmin stepping completed\ndeck_complete\n")
+    with pytest.raises(ngspice.NgspiceError, match="no such vector"):
+        ngspice.check_log(log, 0, "deck_complete", "deck.sp")

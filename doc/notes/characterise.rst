@@ -106,3 +106,22 @@ compression comes with the peaking codes.
 
 Fix: none here. The AC pulses are the small-signal limit, and the lane bench
 prints the half-swing linearity of each corner.
+
+Singular matrix inside a completed gmin stepping
+------------------------------------------------
+
+Symptom: with the trim DAC's common-mode servo in place, the model and lane
+benches at ss_hot and ss_cold stopped in the trim deck of the 25 C
+characterisation with ``ngspice reported: Warning: singular matrix: check
+node xla_coarse_p31.x_n`` (``python3 -m angus.wireloads`` and
+``python3 -m angus.longruns scan``, 2026-12-20).
+
+Cause: the deck starts its operating point by dynamic gmin stepping. One of
+the stepping's intermediate points met a singular matrix, stepped back and
+went on, and the stepping completed. The runner failed every log that
+mentions a singular matrix, wherever it stands.
+
+Fix: the runner blanks singular-matrix warnings that lie inside a gmin or
+source stepping that completes (``angus.ngspice.recovered``), and still fails
+one outside such a stepping, and every other failure line inside it
+(``tests/test_ngspice.py``).
