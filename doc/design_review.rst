@@ -170,8 +170,7 @@ Review of the first lane
 ------------------------
 
 The first transistor lane was read as netlists, benches and eyes after it
-landed. L1 and L3 are repaired with the offset bench and the wire-load study.
-L6 to L8 were found while the model and lane benches were built.
+landed. L6 to L8 were found while the model and lane benches were built.
 
 .. list-table::
    :header-rows: 1
@@ -187,10 +186,14 @@ L6 to L8 were found while the model and lane benches were built.
        amplifier's output common mode moves, so the fine range is about
        ±77 mV at ss_cold against ±96 mV planned.
      - major
-     - Not repaired yet. The trim pair's common mode is to follow the
-       amplifier's, with a project row that holds the fine range to 3.5 σ of
-       the offsets that calibration sees.
-     - The offset bench, not built yet (``signoff/pending``).
+     - A servo in the trim DAC senses the amplifier's output common mode on
+       the slicer's own inputs and lifts the DAC's output network until its
+       common mode matches, so the gap is within 1.9 mV at every corner and
+       the fine range at ss_cold is ±88 mV (``doc/slicer.rst``). The fine
+       range still covers too few σ of the offsets that calibration sees
+       (finding O1 below).
+     - The project rows ``trim_cm_gap`` (slicer bench) and
+       ``offset_range_cover`` (offset bench), at every corner.
    * - L2
      - A lane run cost about 4 CPU s a bit, so the planned model and lane
        benches would take CI past 120 minutes on two cores.
@@ -205,9 +208,14 @@ L6 to L8 were found while the model and lane benches were built.
      - The NC array adds about 1.2 dB of the peaking, and no figure shows
        what it adds.
      - minor
-     - Not repaired yet. The ctle bench is to print peaking and bandwidth
-       with the array off.
-     - The wire-load study, not built yet.
+     - The ctle bench prints, for every code, the peaking at 8 GHz and the
+       3-dB bandwidth with the array as coded and with it off
+       (``peak_nc_off_db_codeN``, ``bw_nc_off_ghz_codeN``), and the share
+       of the best peaking that the array adds (``nc_peaking_db``: 1.18 dB
+       at tt, 1.78 at ss_hot, 1.84 at ss_cold, 0.71 at ff_cold). Without the
+       array the best peaking at ss_hot is 11.33 dB, under the 12 dB row.
+     - The ctle bench at every corner, and the NC table of
+       ``doc/wire_loads.rst`` at 1x and 2x wire load.
    * - L4
      - Three ngspice runners with different failure patterns, and a fixed
        kit path used when PDK_ROOT is unset.

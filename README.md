@@ -234,6 +234,19 @@ should finish CI in about half an hour; that figure is an estimate from the
 CPU time, not a measured run. CI prints this table and the shell's CPU times
 after every run.
 
+## Long runs and studies
+
+These runs take longer than CI's aim and are make targets. Each writes its
+results, failures included, under `build/` and a generated page under `doc/`.
+
+| Target | Runs | Page |
+|---|---|---|
+| `make wire-loads JOBS=4` | every bench with a row, at every corner, with wire loads as estimated and doubled (about three CPU hours) | `doc/wire_loads.rst` |
+| `make long-lane` | the transistor lane over eight PRBS7 periods (1016 bits counted) at tt and ss_hot, on the logic's codes (about 20 and 30 CPU minutes) | `doc/long_runs.rst` |
+| `make code-scan` | the model's eye width at 1e-12 for every CTLE code at every corner, the logic's choice marked (about 18 CPU minutes) | `doc/long_runs.rst`, `doc/code_scan.png` |
+| `make long-runs-doc` | the page and plot of the two runs above, from their results | |
+| `make crossed` | every block bench at six crossings of supply, temperature, process and passives that the locked corners leave out (about 25 CPU minutes) | `doc/crossed_corners.rst` |
+
 ## Not built yet
 
 The offset bench and the logic's OpenROAD flow are not built yet, and stand
