@@ -1,0 +1,436 @@
+"""Offset bench procedures and figures"""
+
+import math
+
+import numpy as np
+import pytest
+
+from angus import characterise, offset
+from angus.logic_model import Edges
+
+FINE_LSB = 3e-3
+COARSE_LSB = 12e-3
+CODES = np.arange(-32, 32)
+
+
+def dac_table(lsb, bow=0.0):
+    """Trim volts by code, rising, with an optional bow so that steps are unequal."""
+    return lsb * CODES + bow * lsb * (CODES / 32.0) ** 2
+
+
+class FakeSlicers:
+    """Two slicers that decide sign(level + offset + trim), counting every call."""
+
+    def __init__(self, offsets, table):
+        self.offsets = offsets
+        self.table = table
+        self.calls = []
+
+    def volts(self, slicer, trim, level=0.0):
+        return level + self.offsets[slicer] + self.table[trim + 32]
+
+    def decide(self, trims):
+        self.calls.append(dict(trims))
+        return {name: self.volts(name, trims[name]) > 0 for name in offset.SLICERS}
+
+
+def expected_code(slicers, name):
+    """Highest code that still decides low, or the bottom code when none does."""
+    low = [code for code in CODES if slicers.volts(name, int(code)) <= 0]
+    return int(max(low)) if low else -32
+
+
+# Majority
+
+def test_majority_needs_more_than_half():
+    print("two of three high is high, one of two is a tie and reads low, none is an error")
+    assert offset.majority([True, True, False])
+    assert not offset.majority([True, False])
+    assert offset.majority([True, True])
+    assert not offset.majority([False, False, True])
+    with pytest.raises(offset.OffsetError):
+        offset.majority([])
+
+
+# SAR
+
+@pytest.mark.parametrize("offsets", [{"even": 40e-3, "odd": -25e-3}, {"even": -25e-3, "odd": 40e-3},
+                                     {"even": 1.4e-3, "odd": -1.6e-3}])
+def test_sar_cancels_known_offsets_of_either_sign(offsets):
+    print(f"offsets {offsets}: each slicer ends on the highest code that still decides low")
+    slicers = FakeSlicers(offsets, dac_table(FINE_LSB, bow=0.3))
+    result = offset.calibrate(slicers.decide)
+    for name in offset.SLICERS:
+        assert result.code[name] == expected_code(slicers, name)
+        assert not result.fail[name]
+    assert len(slicers.calls) == 6
+    assert slicers.calls[0] == {"even": 0, "odd": 0}
+
+
+def test_sar_probes_bits_from_the_top():
+    print("an offset of -40 mV: codes 0, 16, 8, 12, 14, 13 in that order")
+    slicers = FakeSlicers({"even": -40e-3, "odd": -40e-3}, dac_table(FINE_LSB))
+    offset.calibrate(slicers.decide)
+    assert [call["even"] for call in slicers.calls] == [0, 16, 8, 12, 14, 13]
+
+
+def test_sar_top_rail_fails():
+    print("an offset beyond the top of the range ends on code 31 and fails that slicer only")
+    slicers = FakeSlicers({"even": -200e-3, "odd": 10e-3}, dac_table(FINE_LSB))
+    result = offset.calibrate(slicers.decide)
+    assert result.code == {"even": 31, "odd": expected_code(slicers, "odd")}
+    assert result.fail == {"even": True, "odd": False}
+    assert len(slicers.calls) == 6
+
+
+def test_sar_bottom_rail_is_verified():
+    print("at the bottom code the SAR decides once more: high there fails, low there passes")
+    slicers = FakeSlicers({"even": 200e-3, "odd": 95e-3}, dac_table(FINE_LSB))
+    assert slicers.volts("odd", -32) < 0 < slicers.volts("odd", -31)
+    result = offset.calibrate(slicers.decide)
+    assert result.code == {"even": -32, "odd": -32}
+    assert result.fail == {"even": True, "odd": False}
+    assert len(slicers.calls) == 7
+    assert slicers.calls[-1] == {"even": -32, "odd": -32}
+
+    # the same with the slicers swapped
+    slicers = FakeSlicers({"even": 95e-3, "odd": 200e-3}, dac_table(FINE_LSB))
+    result = offset.calibrate(slicers.decide)
+    assert result.fail == {"even": False, "odd": True}
+
+
+# Edge search and APPLY
+
+def eye_probe(slicers, half_height, log=None):
+    """The logic's rule: open when the top level decides one and the bottom level zero."""
+    def probe(trims, going_down):
+        if log is not None:
+            log.append((dict(trims), going_down))
+        return {name: slicers.volts(name, trims[name], half_height) > 0
+                and slicers.volts(name, trims[name], -half_height) < 0 for name in offset.SLICERS}
+    return probe
+
+
+def true_edges(slicers, name, half_height):
+    good = [int(code) for code in CODES if slicers.volts(name, int(code), half_height) > 0
+            and slicers.volts(name, int(code), -half_height) < 0]
+    return min(good), max(good)
+
+
+def test_coarse_rounding_and_bracket_middle():
+    print("fine to coarse rounds half up; the middle floors and holds a closed bracket's good end")
+    assert [offset.to_coarse(code) for code in (-32, -3, -2, -1, 0, 1, 2, 5, 6, 31)] == \
+        [-8, -1, 0, 0, 0, 0, 1, 1, 2, 8]
+    assert offset.middle(0, 32) == 16
+    assert offset.middle(0, -33) == -17
+    assert offset.middle(5, 6) == 5
+    assert offset.middle(5, 4) == 5
+    assert offset.middle(5, 5) == 5
+
+
+@pytest.mark.parametrize("offsets", [{"even": 17e-3, "odd": -30e-3}, {"even": -30e-3, "odd": 17e-3}])
+def test_edges_of_a_known_eye(offsets):
+    print(f"offsets {offsets}, eye +-150 mV: the bisection finds the true error-free edges")
+    slicers = FakeSlicers(offsets, dac_table(COARSE_LSB, bow=0.2))
+    log = []
+    centres = {name: offset.to_coarse(expected_code(FakeSlicers(offsets, dac_table(FINE_LSB)), name))
+               for name in offset.SLICERS}
+    edges = offset.search_edges(centres, eye_probe(slicers, 0.15, log))
+    for name in offset.SLICERS:
+        lower, upper = true_edges(slicers, name, 0.15)
+        assert (edges[name].lower, edges[name].upper) == (lower, upper)
+        assert not edges[name].lower_clipped and not edges[name].upper_clipped
+
+    # six probes up from the centre, then six down
+    assert [going_down for _, going_down in log] == [False] * 6 + [True] * 6
+    assert log[0][0] == {name: offset.middle(centres[name], 32) for name in offset.SLICERS}
+    assert log[6][0] == {name: offset.middle(centres[name], -33) for name in offset.SLICERS}
+
+
+def test_edges_of_a_wide_eye_clip():
+    print("an eye wider than the coarse range clips both edges at the rails")
+    slicers = FakeSlicers({"even": 5e-3, "odd": -5e-3}, dac_table(COARSE_LSB))
+    edges = offset.search_edges({"even": 0, "odd": 0}, eye_probe(slicers, 0.6))
+    for name in offset.SLICERS:
+        assert edges[name] == Edges(-32, 31, True, True)
+
+
+def test_apply_centres_the_eye_and_saturates():
+    print("APPLY: 2 * (upper + lower) in fine codes, saturated at the rails")
+    assert offset.apply_trim(Edges(-19, 20, False, False)) == 2
+    assert offset.apply_trim(Edges(-15, 24, False, False)) == 18
+    assert offset.apply_trim(Edges(-3, 20, False, False)) == 31
+    assert offset.apply_trim(Edges(-20, 3, False, False)) == -32
+
+
+def test_whole_procedure_leaves_a_known_residual():
+    print("calibration on the muted offset, edges on the whole one, APPLY, then the residual")
+    muted = {"even": 20e-3, "odd": -35e-3}
+    whole = {"even": 26e-3, "odd": -41e-3}
+    fine = dac_table(FINE_LSB)
+    coarse = dac_table(COARSE_LSB)
+    calibration = offset.calibrate(FakeSlicers(muted, fine).decide)
+    centres = {name: offset.to_coarse(calibration.code[name]) for name in offset.SLICERS}
+    edges = offset.search_edges(centres, eye_probe(FakeSlicers(whole, coarse), 0.2))
+    applied = {name: offset.apply_trim(edges[name]) for name in offset.SLICERS}
+
+    # the residual is the whole offset plus the applied fine trim
+    for name in offset.SLICERS:
+        residual = whole[name] + fine[applied[name] + 32]
+        expected = (edges[name].lower + edges[name].upper) * 2
+        assert applied[name] == expected
+        assert abs(residual) < COARSE_LSB
+    assert applied == {"even": -8, "odd": 14}
+
+
+# Bisection of the flip point
+
+def test_bisection_finds_a_known_flip():
+    print("a flip at +3.3 mV is found within a quarter of a millivolt, a flip at -7.1 mV too")
+    for flip in (3.3e-3, -7.1e-3):
+        level, inside = offset.bisect(lambda value: value > flip, -16e-3, 16e-3, 6)
+        assert inside
+        assert abs(level - flip) <= 0.25e-3 + 1e-12
+
+
+def test_bisection_reports_a_flip_beyond_the_bracket():
+    print("a flip beyond the bracket is reported as outside, at the near end")
+    level, inside = offset.bisect(lambda value: value > 30e-3, -16e-3, 16e-3, 6)
+    assert not inside and level > 15e-3
+    level, inside = offset.bisect(lambda value: value > -30e-3, -16e-3, 16e-3, 6)
+    assert not inside and level < -15e-3
+    with pytest.raises(offset.OffsetError):
+        offset.bisect(lambda value: True, 1.0, 1.0, 6)
+
+
+# Figures
+
+def rows_of(residuals, seen, fails=(), zero=None):
+    rows = []
+    zero = residuals if zero is None else zero
+    for index, (residual, cal, crossing) in enumerate(zip(residuals, seen, zero)):
+        seed = index // 2 + 1
+        rows.append({"seed": seed, "slicer": offset.SLICERS[index % 2], "residual_v": residual,
+                     "zero_crossing_v": crossing, "cal_offset_v": cal, "cal_fail": seed in fails})
+    return rows
+
+
+def test_worst_residual_in_both_orders():
+    print("the worst residual is the largest magnitude whichever its sign and place")
+    seen = [0.01, -0.01, 0.02, -0.02]
+    for residuals in ([0.005, -0.009, 0.001, 0.002], [-0.009, 0.005, 0.002, 0.001]):
+        figures = offset.summarise(rows_of(residuals, seen), (-0.09, 0.088))
+        assert figures["residual_mv"] == pytest.approx(9.0)
+    figures = offset.summarise(rows_of([0.012, -0.004, 0.0, 0.0], seen), (-0.09, 0.088))
+    assert figures["residual_mv"] == pytest.approx(12.0)
+    assert figures["residual_mean_mv"] == pytest.approx(2.0)
+
+
+def test_figures_of_known_rows():
+    print("sigmas, the fine range from the nearer end, its ratio and the failed seeds")
+    residuals = [0.002, -0.002, 0.004, -0.004]
+    seen = [0.01, -0.01, 0.02, -0.02]
+    figures = offset.summarise(rows_of(residuals, seen, fails={2}), (-0.09, 0.080))
+    assert figures["residual_sigma_mv"] == pytest.approx(np.std(np.array(residuals) * 1e3, ddof=1))
+    assert figures["cal_sigma_mv"] == pytest.approx(np.std(np.array(seen) * 1e3, ddof=1))
+    assert figures["fine_range_mv"] == pytest.approx(80.0)
+    assert figures["fine_range_sigmas"] == pytest.approx(80.0 / figures["cal_sigma_mv"])
+    assert figures["cal_failures"] == 1
+    assert figures["seeds"] == 2
+    figures = offset.summarise(rows_of(residuals, seen), (-0.070, 0.080))
+    assert figures["fine_range_mv"] == pytest.approx(70.0)
+
+
+def test_garbled_or_missing_rows_fail():
+    print("no rows, a NaN residual or a range that does not straddle zero is an error")
+    seen = [0.01, -0.01]
+    with pytest.raises(offset.OffsetError):
+        offset.summarise([], (-0.09, 0.09))
+    with pytest.raises(offset.OffsetError):
+        offset.summarise(rows_of([0.001, math.nan], seen), (-0.09, 0.09))
+    with pytest.raises(offset.OffsetError):
+        offset.summarise(rows_of([0.001, 0.002], seen), (0.01, 0.09))
+    with pytest.raises(offset.OffsetError):
+        offset.summarise([{"seed": 1, "slicer": "even"}, {"seed": 1, "slicer": "odd"}], (-0.09, 0.09))
+    with pytest.raises(offset.OffsetError):
+        offset.summarise(rows_of([0.001, 0.002], seen, zero=[0.001, math.nan]), (-0.09, 0.09))
+
+
+def test_zero_crossing_is_its_own_figure():
+    print("the zero-crossing offset is reported apart from the residual in the eye")
+    seen = [0.01, -0.01, 0.02, -0.02]
+    figures = offset.summarise(rows_of([0.002, -0.003, 0.001, 0.0], seen, zero=[0.004, -0.025, 0.001, 0.0]),
+                               (-0.09, 0.088))
+    assert figures["residual_mv"] == pytest.approx(3.0)
+    assert figures["zero_crossing_mv"] == pytest.approx(25.0)
+
+
+def test_eye_centre_of_two_levels():
+    print("the eye's centre is the middle of the two slicer-input levels")
+    top = {"sl_p": 0.60, "sl_n": 0.36}
+    bottom = {"sl_p": 0.37, "sl_n": 0.58}
+    assert offset.eye_centre(top, bottom) == pytest.approx(0.015)
+    assert offset.eye_centre(bottom, top) == pytest.approx(0.015)
+    with pytest.raises(offset.OffsetError):
+        offset.eye_centre({"sl_p": 0.6}, bottom)
+
+
+def test_eye_residual_of_a_known_flip():
+    print("the slicer input at the flip, less the centre, on a compressed transfer")
+    gain = 1.6
+    samples = {level: 0.3 * math.tanh(gain * level / 0.3) for level in (-0.02, -0.01, 0.0, 0.005, 0.0075, 0.01)}
+    flip = 0.00625
+    expected = np.interp(flip, sorted(samples), [samples[level] for level in sorted(samples)]) - 0.004
+    assert offset.eye_residual(flip, samples, 0.004) == pytest.approx(expected)
+    assert offset.eye_residual(flip, samples, 0.004) == pytest.approx(gain * flip - 0.004, abs=2e-4)
+    assert offset.eye_residual(-flip, samples, -0.004) == pytest.approx(-gain * flip + 0.004, abs=2e-4)
+    assert offset.eye_residual(flip, samples, 0.004) != pytest.approx(2 * gain * flip - 0.004, abs=2e-3)
+    with pytest.raises(offset.OffsetError):
+        offset.eye_residual(0.05, samples, 0.0)
+    with pytest.raises(offset.OffsetError):
+        offset.eye_residual(0.0, {0.0: 0.0}, 0.0)
+    with pytest.raises(offset.OffsetError):
+        offset.eye_residual(0.0, {-0.01: 0.01, 0.01: -0.01}, 0.0)
+
+
+# Reading runs
+
+def decision_log(values, vdd=0.7, slicer_in=0.012):
+    lines = [f"vdd = {vdd}", f"slicer_in = {slicer_in}"]
+    for slicer in offset.SLICERS:
+        for period in range(offset.DECISIONS):
+            lines.append(f"q_{slicer}_{period} = {values[slicer][period]}")
+    return "\n".join(lines) + "\n"
+
+
+def test_decisions_read_from_a_log():
+    print("q above half the supply is one; the first decision is not counted")
+    log = decision_log({"even": [0.7, 0.0], "odd": [0.0, 0.69]})
+    decision = offset.read_decision(log)
+    assert decision.highs == {"even": [True, False], "odd": [False, True]}
+    assert not decision.high("even") and decision.high("odd")
+    assert decision.all_right("even", False) and decision.all_right("odd", True)
+    assert not decision.all_right("odd", False)
+    assert decision.slicer_in == pytest.approx(0.012)
+
+
+def test_garbled_decision_logs_fail():
+    print("a missing, unreadable, infinite or out-of-range q is an error")
+    good = decision_log({"even": [0.7, 0.0], "odd": [0.0, 0.7]})
+    for broken in (good.replace("q_odd_1 = 0.7\n", ""), good.replace("q_even_1 = 0.0", "q_even_1 = oops"),
+                   good.replace("q_even_1 = 0.0", "q_even_1 = nan"), good.replace("q_even_1 = 0.0", "q_even_1 = 3.0"),
+                   good.replace("vdd = 0.7", "vdd = 0")):
+        with pytest.raises(offset.OffsetError):
+            offset.read_decision(broken)
+
+
+def test_sweep_table_is_checked(tmp_path):
+    print("the transfer table needs three columns, a rising level and no NaN")
+    path = tmp_path / "sweep.txt"
+    level = np.linspace(-0.1, 0.1, 21)
+    rows = "\n".join(f"{value / 100} {value} {2 * value}" for value in level)
+    path.write_text("i-sweep level slicer_in\n" + rows + "\n")
+    read_level, read_slicer = offset.read_sweep(path)
+    assert read_slicer == pytest.approx(2 * read_level)
+    path.write_text("i-sweep level slicer_in\n" + rows.replace(f"{2 * level[5]}", "nan") + "\n")
+    with pytest.raises(offset.OffsetError):
+        offset.read_sweep(path)
+    path.write_text("level slicer_in\n" + "\n".join(f"{value} {value}" for value in level) + "\n")
+    with pytest.raises(offset.OffsetError):
+        offset.read_sweep(path)
+    with pytest.raises(offset.OffsetError):
+        offset.read_sweep(tmp_path / "missing.txt")
+
+
+def test_gain_and_eye_levels_of_a_known_transfer():
+    print("a tanh transfer of small-signal gain 1.6: its slope at zero and the level of a target")
+    level = np.linspace(-0.3, 0.3, 601)
+    slicer_in = 0.35 * np.tanh(1.6 * level / 0.35)
+    assert offset.small_signal_gain(level, slicer_in) == pytest.approx(1.6, rel=1e-3)
+    target = 0.2294
+    expected = 0.35 / 1.6 * math.atanh(target / 0.35)
+    assert offset.level_for(target, level, slicer_in) == pytest.approx(expected, rel=1e-3)
+    assert offset.level_for(-target, level, slicer_in) == pytest.approx(-expected, rel=1e-3)
+    with pytest.raises(offset.OffsetError):
+        offset.level_for(0.4, level, slicer_in)
+    with pytest.raises(offset.OffsetError):
+        offset.small_signal_gain(level, -slicer_in)
+
+
+# Mismatch
+
+LIBRARY_TEXT = """
+.subckt pair a b vdd vss
+Nleft a a vss vss nmos_slvt l=20n nfin=4 asej=1 adej=1 psej=1 pdej=1 $ comment
+Nright b a vss vss nmos_slvt l=20n
++ nfin=8 nf=2 asej=1 adej=1 psej=1 pdej=1
+.ends pair
+.subckt outer x y vdd vss
+Xinner x y vdd vss pair
+Ntop x y vdd vdd pmos_lvt l=20n nfin=1 asej=1 adej=1 psej=1 pdej=1
+.ends outer
+"""
+
+
+def test_device_names_follow_the_hierarchy():
+    print("hierarchical names as ngspice writes them, with nfin times nf")
+    library = offset.subcircuits([LIBRARY_TEXT])
+    found = offset.devices(["Xone p q vdd 0 outer", "Xtwo p q vdd 0 pair"], library)
+    assert found == {"n.xone.xinner.nleft": 4, "n.xone.xinner.nright": 16, "n.xone.ntop": 1,
+                     "n.xtwo.nleft": 4, "n.xtwo.nright": 16}
+    with pytest.raises(offset.OffsetError):
+        offset.devices(["Xthree p q vdd 0 nokit_cell"], library)
+    with pytest.raises(offset.OffsetError):
+        offset.devices(["Nbare a b c d nmos_lvt l=20n"], library)
+
+
+def test_the_bench_path_has_every_cell():
+    print("the bench's own instances expand over the project's cells and parents")
+    texts = [path.read_text() for path in sorted((offset.ROOT / "cells").glob("*.sp"))]
+    texts += [(offset.ROOT / "blocks" / f"{name}.sp").read_text() for name in offset.PARENTS]
+    found = offset.devices(offset.top_instances(), offset.subcircuits(texts))
+    assert "n.xeven.xsample.nin_p" in found and "n.xodd.xsample.nin_n" in found
+    assert any(name.startswith("n.xctle.xstage1.") for name in found)
+    assert any(name.startswith("n.xdemux_odd.") for name in found)
+    assert len(found) > 200
+
+
+def test_draw_is_reproducible_and_ordered_by_name():
+    print("a seed gives the same draw whatever the order of the names, another seed another draw")
+    names = {f"n.x{index}.nin": 4 for index in range(50)}
+    reverse = dict(reversed(list(names.items())))
+    assert offset.draw(names, 7) == offset.draw(reverse, 7)
+    assert offset.draw(names, 7) != offset.draw(names, 8)
+    with pytest.raises(offset.OffsetError):
+        offset.draw({}, 1)
+
+
+@pytest.mark.parametrize("nfin", [1, 4, 12])
+def test_draw_has_the_stated_sigma(nfin):
+    print(f"nfin {nfin}: 4000 draws have a sigma of 30 mV / sqrt(nfin) within 5 %")
+    names = {f"n.x{index:04d}.nin": nfin for index in range(4000)}
+    values = np.array(list(offset.draw(names, 3).values()))
+    expected = 30e-3 / math.sqrt(nfin)
+    assert np.std(values) == pytest.approx(expected, rel=0.05)
+    assert abs(np.mean(values)) < 4 * expected / math.sqrt(4000)
+
+
+# Decks
+
+def test_decision_deck_alters_every_device_and_ends_with_its_marker(tmp_path):
+    print("the deck sets delvtrand on each drawn device and reads q after both clocks")
+    corner = characterise.named_corner("tt")
+    mismatch = {"n.xeven.xsample.nin_p": 0.012, "n.xodd.xsample.nin_n": -0.004}
+    setting = offset.Setting(True, False, (-32, 31), 0.0)
+    text = offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp", setting, mismatch,
+                                {"sl_p": 0.47}, "cal_1")
+    assert "alter @n.xeven.xsample.nin_p[delvtrand]=1.200000e-02" in text
+    assert "alter @n.xodd.xsample.nin_n[delvtrand]=-4.000000e-03" in text
+    assert text.rstrip().endswith("echo cal_1_complete\n.endc\n.end")
+    assert ".nodeset v(sl_p)=0.47" in text
+    assert "Vmute mute 0 0.7" in text and "Vrange trim_range 0 0" in text
+    assert "Vte5 te5 0 0.7" in text and "Vte0 te0 0 0" in text
+    assert "Vto5 to5 0 0" in text and "Vto0 to0 0 0.7" in text
+    times = offset.read_times()
+    assert times["odd"][0] - times["even"][0] == pytest.approx(offset.UI)
+    assert times["even"][1] - times["even"][0] == pytest.approx(offset.CLOCK_PERIOD)
