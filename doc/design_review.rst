@@ -268,3 +268,103 @@ landed. L6 to L8 were found while the model and lane benches were built.
      - The clock sources are written from one period and four exact phase
        offsets (``angus.lanesim.clock_sources``).
      - ``tests/test_lanesim.py`` and the lane's CPU time.
+
+Offsets, crossed corners and doubled wire loads
+-----------------------------------------------
+
+The offset bench, the crossed-corner runs and the wire-load runs found the
+cases below. O1 and O2 come from the offset bench on 32 mismatch seeds a
+corner (``python3 -m angus.offset`` under ``signoff sim``, run by
+``python3 -m angus.wireloads``, 2026-12-20), X1 to X3 from
+``python3 -m angus.crossed run`` (``doc/crossed_corners.rst``), and W1 and C1
+from the wire-load runs (``doc/wire_loads.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - The offsets that calibration sees have a σ of OFFSET_SIGMA, against
+       25 mV in the budget, so the fine range covers only OFFSET_COVER σ and
+       OFFSET_FAILS. The DC part alone (CTLE stage 2 and the limiting
+       amplifier, muted path) is 24 mV σ at ss_hot, 18 mV of it from stage 2,
+       whose split tails turn their current mismatch into an offset through
+       the degeneration resistor. The rest is the StrongARM and its trim
+       pair.
+     - serious
+     - Not repaired. Either the offset-critical devices grow (CTLE stage-2
+       tails and pair, amplifier input pair, StrongARM input and trim
+       pairs, about three times the fins for 25 mV), or the fine range
+       doubles with a fine-to-coarse ratio of 2, which makes APPLY's
+       conversion exact (``upper + lower``) and needs the same change in
+       ``sequencer.sv`` and the logic's model.
+     - The project rows ``offset_range_cover`` and
+       ``offset_cal_failures``, in ``signoff/pending``.
+   * - O2
+     - APPLY leaves RESIDUAL_FIGURES between the slicer's threshold and the
+       centre of the eye it centred on, against the specification's 12 mV.
+       Three parts were read from the per-seed tables: the residual falls
+       by 1.9 mV (tt) and 1.2 mV (ss_hot) for each coarse code of the edges'
+       midpoint, because four fine steps are not one coarse step at the
+       slicer input (the bench's fine LSB is 2.87 mV at tt, against a coarse
+       LSB of 12.7 mV in the slicer bench); two seeds a corner saturate the
+       fine range (O1); and 6 to 11 mV σ remain, from the coarse edges'
+       quantisation and from a threshold that does not follow the trim in a
+       straight line under mismatch at the large trims of the eye's edges.
+     - serious
+     - Not repaired. Trim the DAC's two ranges to an exact ratio at the
+       slicer input, repair O1, and measure again; a threshold that bends
+       with the trim needs a search on fine edges nearer the centre.
+     - The row ``offset_residual``, in ``signoff/pending`` with its best
+       figure.
+   * - X1
+     - With slow transistors and passives at 0.85 the CTLE's best peaking is
+       9.54 dB at 0.665 V and 100 C and 10.99 dB at 0 C, against 12 dB. The
+       resistors carry most of it (10.22 dB with resistors alone at 0.85,
+       12.32 dB with capacitors alone): the tails' current follows
+       1/R from the resistor-referenced bias, but gm does not, so gm·Rs and
+       the peaking ceiling fall.
+     - serious
+     - Not repaired. A constant-gm bias for the CTLE tails would hold gm·Rs
+       over the resistor spread. The locked corners pair slow transistors
+       with passives at 1.15 only.
+     - ``make crossed`` (``doc/crossed_corners.rst``), listed in
+       ``signoff/pending`` as ``crossed_ctle_peaking``.
+   * - X2
+     - The trim DAC's servo ran out of range at ff, 0.735 V, 100 C with
+       passives at 1.15 (gap 9.8 mV), and at ss, 100 C with passives at 0.85
+       the slicer missed a 2 mV decision, because the DAC's output at code 0
+       sat 1.3 mV off zero.
+     - major
+     - Stronger ladder drivers, a current sink under the lift node and a
+       cascoded servo pair (``doc/notes/slicer.rst``). The gap is within
+       2.5 mV and every 2 mV decision is right at every corner and crossing.
+     - The project row ``trim_cm_gap`` at every corner, and ``make
+       crossed``.
+   * - X3
+     - The ctle bench's linearity sub-bench left two nets without any
+       capacitance, and eight codes' steps stopped at their first time point
+       at ss, 0 C with passives at 0.85.
+     - minor
+     - Those nets carry the bench's wire load (``doc/notes/ctle.rst``).
+     - ``make crossed``.
+   * - W1
+     - At tt with wire loads doubled, the step of CTLE code 4 stopped on
+       'timestep too small' under the trapezoidal rule.
+     - minor
+     - The ctle bench integrates with Gear's method, as the lane does.
+     - The ctle bench in ``make wire-loads``.
+   * - C1
+     - The 25 C characterisation at ss met a singular matrix inside a gmin
+       stepping that then completed, and the runner failed the model and
+       lane benches on it.
+     - minor
+     - The runner ignores singular-matrix warnings inside a stepping that
+       completes, and still fails every other case
+       (``doc/notes/characterise.rst``).
+     - ``tests/test_ngspice.py``.
