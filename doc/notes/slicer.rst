@@ -268,3 +268,19 @@ Fix: 16 fF hold capacitors. The step settles in 2.1 to 3.8 ns at the four
 corners (``/work/runs/trim_dac2/dev/step/final``). With the smaller capacitor
 the trim pair gains a little more on the input pair, and the fine LSB at tt
 rose from 3.01 to 3.08 mV.
+
+Lane operating point fell back to gmin stepping at ss_cold
+----------------------------------------------------------
+
+Symptom: with the cascoded servo pair, the lane at ss_cold (1x and 2x wire
+load, ``python3 -m angus.wireloads``, 2026-12-20) found its operating point
+only by gmin stepping, so ``op_steps`` was 1 against the project row's 0.
+
+Cause: the servo's nodesets were fixed values taken at tt, and its two stack
+nodes had none. At ss_cold the gate node settles 53 mV and the tail 32 mV
+below the tt values, and direct Newton did not converge from there.
+
+Fix: the guesses follow vdd as the solved points do (for example gate at
+vdd - 0.28 V, stack nodes at vdd - 0.31 V), and the stack nodes have their
+own. An operating point of the lane deck alone then converged directly at all
+four corners, at 1x and 2x wire load.
