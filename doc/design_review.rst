@@ -289,9 +289,11 @@ from the wire-load runs (``doc/wire_loads.rst``).
      - Fix
      - Covered by
    * - O1
-     - The offsets that calibration sees have a σ of OFFSET_SIGMA, against
-       25 mV in the budget, so the fine range covers only OFFSET_COVER σ and
-       OFFSET_FAILS. The DC part alone (CTLE stage 2 and the limiting
+     - The offsets that calibration sees have a σ of 42.6, 38.3, 41.8 and
+       46.6 mV at tt, ss_hot, ss_cold and ff_cold, against 25 mV in the
+       budget, so the fine range (82 to 94 mV at its nearer end) covers only
+       2.0 to 2.1 σ, and 1, 0, 1 and 2 slicers of 64 fail calibration. The DC
+       part alone (CTLE stage 2 and the limiting
        amplifier, muted path) is 24 mV σ at ss_hot, 18 mV of it from stage 2,
        whose split tails turn their current mismatch into an offset through
        the degeneration resistor. The rest is the StrongARM and its trim
@@ -306,20 +308,26 @@ from the wire-load runs (``doc/wire_loads.rst``).
      - The project rows ``offset_range_cover`` and
        ``offset_cal_failures``, in ``signoff/pending``.
    * - O2
-     - APPLY leaves RESIDUAL_FIGURES between the slicer's threshold and the
-       centre of the eye it centred on, against the specification's 12 mV.
-       Three parts were read from the per-seed tables: the residual falls
-       by 1.9 mV (tt) and 1.2 mV (ss_hot) for each coarse code of the edges'
-       midpoint, because four fine steps are not one coarse step at the
+     - APPLY leaves up to 35.0, 22.7, 48.4 and 45.1 mV at tt, ss_hot,
+       ss_cold and ff_cold between the slicer's threshold and the centre of
+       the eye it centred on, against the specification's 12 mV. Three parts
+       were read from the per-seed tables: the residual falls by 1.6 to
+       2.7 mV for each coarse code of the edges' midpoint, because four fine steps are not one coarse step at the
        slicer input (the bench's fine LSB is 2.87 mV at tt, against a coarse
-       LSB of 12.7 mV in the slicer bench); two seeds a corner saturate the
-       fine range (O1); and 6 to 11 mV σ remain, from the coarse edges'
-       quantisation and from a threshold that does not follow the trim in a
-       straight line under mismatch at the large trims of the eye's edges.
+       LSB of 12.7 mV in the slicer bench); two to five slicers of 64 a corner
+       saturate the fine range (O1); and 6 to 12 mV σ remain. Runs with
+       mismatch on the StrongARMs alone left up to 22.7 mV on seeds 1 to 6
+       at tt, and with mismatch on the CTLE and amplifier alone at most
+       3.1 mV: at the eye levels the input pair and the trim pair are both
+       nearly switched, so the coarse edges follow the threshold mismatch of
+       the two conducting devices rather than the offset at zero input
+       (``doc/notes/offset.rst``).
      - serious
      - Not repaired. Trim the DAC's two ranges to an exact ratio at the
-       slicer input, repair O1, and measure again; a threshold that bends
-       with the trim needs a search on fine edges nearer the centre.
+       slicer input and repair O1, then either keep the StrongARM's pairs
+       out of full switching at the eye levels (a trim injected as a current
+       at the inner nodes, or edges searched on a smaller eye) or let APPLY
+       keep the calibration code and add only the stage-1 share.
      - The row ``offset_residual``, in ``signoff/pending`` with its best
        figure.
    * - X1

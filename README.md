@@ -249,18 +249,11 @@ results, failures included, under `build/` and a generated page under `doc/`.
 
 ## Not built yet
 
-The offset bench and the logic's OpenROAD flow are not built yet, and stand
-in `signoff/pending` with the rows that wait for them. Two rules found by
-reading the plan are recorded here for them:
-
-- The offset bench must derive the final trim as APPLY does (edges found in
-  the coarse range, their midpoint, then the fine code), with the mismatch
-  between the ranges of the trim DAC included, and hold that residual to the
-  specification's 12 mV. A fine-range SAR code alone can leave more.
-- The flow's input delays for dout must be the demux bench's
-  `dout_delay_min_ps` and `dout_delay_max_ps` over every corner, because dout
-  changes on the falling edge of clk_2g and rx_deser captures it on the
-  rising edge.
+The logic's OpenROAD flow is not built yet, and stands in `signoff/pending`
+with the rows that wait for it. Its input delays for dout must be the demux
+bench's `dout_delay_min_ps` and `dout_delay_max_ps` over every corner, because
+dout changes on the falling edge of clk_2g and rx_deser captures it on the
+rising edge.
 
 ## Documents
 
@@ -279,6 +272,11 @@ reading the plan are recorded here for them:
 | `doc/measurement.rst` | bit comparison, eye, energy and sampling |
 | `doc/lane_profile.rst` | where a lane run spends its time, and the cuts |
 | `doc/lane_swaps.rst` | what moved as each behavioural block was swapped for transistors |
+| `doc/datasheet.rst` | the NC array's share of the peaking, and how every margin moves with doubled wire loads |
+| `doc/offset.rst` | the offset bench: mismatch, calibration, edges, APPLY and the residual |
+| `doc/wire_loads.rst` | every margin at every corner at 1x and 2x wire load (generated) |
+| `doc/long_runs.rst` | the long transistor lanes and the model's code scan (generated) |
+| `doc/crossed_corners.rst` | the block benches at crossed corners (generated) |
 | `doc/design_review.rst` | faults found in the plan and the first lane, their fixes and the runs that cover them |
 | `doc/notes/` | design failures met so far, each with its cause and fix |
 | `tables/README.rst` | device tables (gm/ID, current density, fT, intrinsic gain, FO4) |
