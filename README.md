@@ -30,55 +30,69 @@ responses of the transistor blocks, trains the logic.
 ## Results
 
 The figures below come from one whole sign-off, `bash .ci/run` on a fresh
-clone of commit 7047f2c (`signoff run signoff/angus.toml`, ended `SIGNOFF
-OPEN` with only the offset bench and the flow open, faults 3 of 3). The source
-column says where each figure comes from: the schematic (transistors with
-ideal resistors and capacitors, junction areas and estimated wire loads), the
-peak-distortion model on schematic block characterisation, or Icarus. Nothing
-in the lane has been drawn, so no figure comes from an extracted layout.
-Limits marked "project" are this project's own rows, kept from the design
-reviews; the others are the specification's.
+clone of commit 2071792 with an empty HOME (`signoff run signoff/angus.toml`,
+ended `SIGNOFF OPEN`, faults 3 of 3). The source column says where each figure
+comes from: the schematic (transistors with ideal resistors and capacitors,
+junction areas and estimated wire loads), the peak-distortion model on
+schematic block characterisation, or Icarus. Nothing in the lane has been
+drawn, so no figure comes from an extracted layout. Limits marked "project"
+are this project's own rows, kept from the design reviews; the others are the
+specification's. Rows marked unmet stand in `signoff/pending` with their
+reasons.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bit errors, on the codes the logic found on the model | 0 | 0 | 0 | 0 | 0 | schematic | lane |
 | Bits compared | ≥ 127 | 128 | 128 | 128 | 128 | schematic | lane |
-| Eye height at the slicer input (mVppd) | ≥ 60 | 458.9 | 327.7 | 448.9 | 491.8 | schematic | lane |
-| Eye width at the slicer input (UI) | ≥ 0.40 | 0.750 | 0.788 | 0.744 | 0.804 | schematic | lane |
-| Energy per bit, clock buffers included (pJ) | ≤ 1.0 at tt | 0.2416 | 0.1855 | 0.1779 | 0.3277 | schematic | lane |
-| Eye height, model against lane (%) | ≤ 20 | 4.53 | 2.23 | 4.28 | 5.22 | model and schematic | lane |
+| Eye height at the slicer input (mVppd) | ≥ 60 | 458.6 | 326.7 | 447.0 | 491.5 | schematic | lane |
+| Eye width at the slicer input (UI) | ≥ 0.40 | 0.750 | 0.768 | 0.721 | 0.804 | schematic | lane |
+| Energy per bit, clock buffers included (pJ) | ≤ 1.0 at tt | 0.2399 | 0.1836 | 0.1759 | 0.3255 | schematic | lane |
+| Eye height, model against lane (%) | ≤ 20 | 4.52 | 2.25 | 4.63 | 5.24 | model and schematic | lane |
 | Mean differential level at the pads (mV) | ±20, project | 1.48 | 1.59 | 1.59 | 1.36 | schematic | lane |
 | Operating-point stepping methods needed | 0, project | 0 | 0 | 0 | 0 | schematic | lane |
-| Eye height with wire loads doubled (mVppd) | ≥ 50, stretch | | 326.7 | 446.0 | | schematic | lane |
-| Model eye width at an estimated 1e-12 (UI) | ≥ 0.25 | 0.390 | 0.333 | 0.345 | 0.445 | model | model |
-| Model eye height at an estimated 1e-12, amplifier input (mVppd) | | 121.4 | 101.1 | 128.1 | 112.4 | model | model |
-| Same, from the AC pulse of the trained code: width (UI) / height (mVppd) | | 0.345 / 119.2 | 0.288 / 96.5 | 0.298 / 124.1 | 0.411 / 113.3 | model | model |
-| Transient full-swing pulse against the AC pulse (% of main cursor) | | 5.08 | 6.28 | 5.14 | 3.81 | schematic | model |
-| Twice the half-swing pulse against the full-swing pulse (%) | | 2.79 | 4.63 | 2.33 | 3.12 | schematic | model |
+| Eye height with wire loads doubled (mVppd) | ≥ 50, stretch | | 322.5 | 443.8 | | schematic | lane |
+| Model eye width at an estimated 1e-12 (UI) | ≥ 0.25 | 0.381 | 0.316 | 0.326 | 0.445 | model | model |
+| Model eye height at an estimated 1e-12, amplifier input (mVppd) | | 121.2 | 100.3 | 126.7 | 112.4 | model | model |
+| Same, from the AC pulse of the trained code: width (UI) / height (mVppd) | | 0.336 / 119.1 | 0.269 / 94.4 | 0.276 / 122.8 | 0.411 / 113.3 | model | model |
+| Transient full-swing pulse against the AC pulse (% of main cursor) | | 5.08 | 6.50 | 5.55 | 3.81 | schematic | model |
+| Twice the half-swing pulse against the full-swing pulse (%) | | 2.79 | 4.44 | 1.99 | 3.12 | schematic | model |
 | Training time from reset release (µs) | < 20, stretch | 4.935 | 4.935 | 4.935 | 4.935 | model and Icarus | model |
 | Logic bench failed checks / cases | 0 / ≥ 4 | 0 / 9 | | | | Icarus and model | logic |
 | Output bits unknown after reset | 0 | 0 | | | | Icarus | reset |
 | CTLE peaking at 8 GHz over DC, best code (dB) | ≥ 12 | 14.47 | 13.11 | 15.02 | 14.52 | schematic | ctle |
+| Same with the NC array off (dB) | | 13.28 | 11.33 | 13.18 | 13.81 | schematic | ctle |
 | CTLE codes whose step does not settle | 0 | 0 | 0 | 0 | 0 | schematic | ctle |
 | Least net CTLE output capacitance (fF) | > 0, project | 8.34 | 6.85 | 5.43 | 8.86 | schematic | ctle |
 | Worst Sdd11 to 8 GHz over every code (dB) | ≤ −10 | −14.42 | −13.41 | −13.40 | −14.30 | schematic | return_loss |
+| Slicer residual offset after trim, worst of 32 seeds × 2 slicers (mV) | ≤ 12, unmet | 34.97 | 22.74 | 48.42 | 45.15 | schematic | offset |
+| Fine trim range over the σ of the offsets that calibration sees | ≥ 3.5, project, unmet | 2.09 | 2.14 | 2.00 | 2.01 | schematic | offset |
+| Slicers whose calibration fails, of 64 | 0, project, unmet | 1 | 0 | 1 | 2 | schematic | offset |
+| Fine trim range at the slicer, bench without mismatch (mV) | | −98.1 / +95.9 | −91.8 / +88.6 | −92.7 / +89.1 | −105.0 / +101.3 | schematic | slicer |
+| Trim common mode against the amplifier's (mV) | ≤ 3, project | 1.25 | 1.85 | 1.69 | 0.76 | schematic | slicer |
 | Pad common mode (V) | 0.45 to 0.50, project | 0.475 | 0.451 | 0.451 | 0.499 | schematic | termination_startup |
 | Pad common mode settled after power-up (µs) | ≤ 5000, project | 3517 | 3997 | 3994 | 3024 | schematic | termination_startup |
 | Least demux setup / hold margin (ps) | > 0, project | 47.9 / 8.0 | 45.2 / 10.9 | 46.2 / 10.4 | 49.3 / 6.2 | schematic | demux |
 | dout bits out of order | 0, project | 0 | 0 | 0 | 0 | schematic | demux |
 | clk_2g falling to dout, min / max (ps) | ≥ 0 / ≤ 200, project | 22.9 / 29.9 | 31.4 / 40.0 | 29.2 / 37.3 | 17.6 / 23.5 | schematic | demux |
-| Slicer residual offset after trim (mV) | ≤ 12 | | | | | not built | offset |
 
-The slicer-input eyes of that run at tt and ss_hot are `doc/eye_tt.png` and
-`doc/eye_ss_hot.png`, and `doc/datasheet_figures.rst`, generated from the
-same run by `python3 -m angus.datasheet`, lists every row at every corner.
-The stretch row at doubled wire loads runs at the two slow corners only. The
-model figures are estimates: the model assumes 0.5 ps rms random jitter and
-2 mV rms noise referred to the pads, and a transient run of 128 bits proves no
-low error rate, because ngspice's devices are silent in transient. The lane
-figure is a count of bits compared. The block benches `limiting_amp` and
-`slicer` carry no row; their figures are in `doc/limiting_amp.rst` and
-`doc/slicer.rst`.
+The slicer residual offset misses the specification's 12 mV at every corner,
+and the offsets that calibration sees (38 to 47 mV σ) are too large for the
+fine trim range. `doc/offset.rst` describes the bench and
+`doc/design_review.rst` (findings O1 and O2) the causes that its runs showed.
+At a crossed corner outside the locked ones (slow transistors with passives
+at 0.85) the CTLE's peaking falls to 9.54 dB (`doc/crossed_corners.rst`). The
+transistor lane ran 1016 bits without error at tt and ss_hot in the long runs
+(`doc/long_runs.rst`), and `doc/datasheet.rst` shows how every margin moves
+with doubled wire loads.
+
+The slicer-input eyes of an earlier run at tt and ss_hot are
+`doc/eye_tt.png` and `doc/eye_ss_hot.png`. The stretch row at doubled wire
+loads runs at the two slow corners only. The model figures are estimates: the
+model assumes 0.5 ps rms random jitter and 2 mV rms noise referred to the
+pads, and a transient run of 128 bits proves no low error rate, because
+ngspice's devices are silent in transient. The lane figure is a count of bits
+compared. The limiting amplifier bench carries no row; its figures are in
+`doc/limiting_amp.rst`.
 
 ## Quick start
 
@@ -133,14 +147,15 @@ codes, with the sampling instant at the model's best phase at the corner.
 | Corner | CTLE code | Fine trims, even / odd | Sampling instant after the bit leaves the transmitter (ps) | Training (µs) |
 |---|---|---|---|---|
 | tt | 13 | 0 / 0 | 2060.5 | 4.935 |
-| ss_hot | 10 | −2 / 2 | 2073.8 | 4.935 |
-| ss_cold | 10 | −2 / 2 | 2064.8 | 4.935 |
+| ss_hot | 11 | 0 / 2 | 2074.0 | 4.935 |
+| ss_cold | 11 | 0 / 2 | 2065.25 | 4.935 |
 | ff_cold | 14 | 2 / 2 | 2052.0 | 4.935 |
 
 Every code locks the checker at every corner on the model, so training takes
 the same 4,935 clk_1g cycles everywhere. The model has no mismatch, so the
-trims are the noise of the search's coarse edges; the offset bench, not built
-yet, will give the trims that mismatch needs.
+trims are the noise of the search's coarse edges. The offset bench runs the
+same calibration, search and APPLY on transistors with mismatch
+(`doc/offset.rst`).
 
 ## Bring-up rule
 
@@ -207,32 +222,42 @@ pulse at the trained code are printed beside it as `ac_eye_width_ui` and
 
 ## CPU time
 
-A lane run simulates 187.5 bits to count 128 and takes 114 to 156 CPU s
-(`doc/lane_profile.rst`); the first lane bench took 435 CPU s. One
-characterisation takes 70 to 80 CPU s, the three transient pulses about 60 s
-and one bring-up in Icarus about 10 s. The whole `bash .ci/run` of the results
-above took 626 s on an 8-core machine, and its processes used 51.1 CPU
-minutes (user) and 0.3 (system), tests and package checks included. Each run
-of the sign-off is one single-threaded process, and the time of each run
-folder, from `python3 -m angus.runtimes`, is:
+A lane run simulates 187.5 bits to count 128 and takes 114 to 156 CPU s on an
+idle machine (`doc/lane_profile.rst`). One characterisation takes 70 to 80
+CPU s, the three transient pulses about 60 s and one bring-up in Icarus about
+10 s. The offset bench makes about 30 decision runs for each of its 32 seeds,
+about 1,150 to 1,280 CPU s a corner, and is now the largest part of the
+sign-off.
+
+The whole `bash .ci/run` of the results above took 2758 s on an 8-core
+machine that was running the wire-load study and other long runs at the same
+time (load 10 to 20), and its processes used 178.8 CPU minutes (user) and 2.5
+(system). That is within the 200 CPU-minute budget, but near it, and the
+figure is inflated by the shared machine: the same lane runs took 388 to
+493 CPU s against 221 to 266 CPU s on the previous, unshared run. A 2-core
+machine should finish CI in about 70 to 100 minutes, an estimate from these
+times, not a measured run. Each run of the sign-off is one single-threaded
+process, and the wall time of each run folder, from
+`python3 -m angus.runtimes`, was:
 
 | Runs | Seconds at each place | Sum (s) |
 |---|---|---|
-| lane | tt 221, ss_hot 255, ss_cold 266, ff_cold 266, ss_hot wire ×2 204, ss_cold wire ×2 201 | 1414 |
-| model | tt 109, ss_hot 150, ss_cold 151, ff_cold 157 | 566 |
-| ctle | tt 42, ss_hot 40, ss_cold 46, ff_cold 44 | 171 |
-| demux | tt 61, ss_hot 59, ss_cold 60, ff_cold 57 | 238 |
-| logic | 32 | 32 |
-| reset, return_loss, termination_startup | 1 to 3 in all | 5 |
-| fault `ctle_degeneration` (model at four corners) | tt 75, ss_hot 105, ss_cold 107, ff_cold 106 | 393 |
-| fault `logic_tie_first` (logic) | 25 | 25 |
-| fault `termination_leg` (return_loss at four corners) | under 1 | 1 |
-| all 37 runs | | 2845 (47.4 minutes) |
+| offset | tt 2119, ss_hot 2088, ss_cold 2124, ff_cold 2159 | 8490 |
+| lane | tt 864, ss_hot 1004, ss_cold 1028, ff_cold 1069, ss_hot wire ×2 567, ss_cold wire ×2 452 | 4985 |
+| model | tt 333, ss_hot 451, ss_cold 467, ff_cold 462 | 1713 |
+| ctle | tt 179, ss_hot 193, ss_cold 191, ff_cold 182 | 745 |
+| slicer | tt 168, ss_hot 141, ss_cold 118, ff_cold 127 | 554 |
+| demux | tt 80, ss_hot 78, ss_cold 75, ff_cold 75 | 307 |
+| logic | 92 | 92 |
+| reset, return_loss, termination_startup | 1 to 3 in all | 16 |
+| fault `ctle_degeneration` (model at four corners) | tt 122, ss_hot 175, ss_cold 173, ff_cold 178 | 647 |
+| fault `logic_tie_first` (logic) | 41 | 41 |
+| fault `termination_leg` (return_loss at four corners) | under 1 | 2 |
+| all 45 runs | | 17592 (293.2 minutes) |
 
-The sum stays well inside the 200 CPU-minute budget, so a 2-core machine
-should finish CI in about half an hour; that figure is an estimate from the
-CPU time, not a measured run. CI prints this table and the shell's CPU times
-after every run.
+These are wall seconds of runs that shared the machine with up to twenty
+other processes, so their sum is larger than the CPU time above. CI prints
+this table and the shell's CPU times after every run.
 
 ## Long runs and studies
 
