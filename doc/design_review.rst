@@ -312,9 +312,11 @@ from the wire-load runs (``doc/wire_loads.rst``).
        ss_cold and ff_cold between the slicer's threshold and the centre of
        the eye it centred on, against the specification's 12 mV. Three parts
        were read from the per-seed tables: the residual falls by 1.6 to
-       2.7 mV for each coarse code of the edges' midpoint, because four fine steps are not one coarse step at the
-       slicer input (the bench's fine LSB is 2.87 mV at tt, against a coarse
-       LSB of 12.7 mV in the slicer bench); two to five slicers of 64 a corner
+       2.7 mV for each coarse code of the edges' midpoint, because at the
+       eye levels the edges move one coarse code for about 9 mV of offset at
+       tt, against 12.7 mV a code at small signal, so APPLY's four fine steps
+       a code overshoot (a larger fine step made the slope steeper); two to
+       five slicers of 64 a corner
        saturate the fine range (O1); and 6 to 12 mV σ remain. Runs with
        mismatch on the StrongARMs alone left up to 22.7 mV on seeds 1 to 6
        at tt, and with mismatch on the CTLE and amplifier alone at most
@@ -323,8 +325,10 @@ from the wire-load runs (``doc/wire_loads.rst``).
        the two conducting devices rather than the offset at zero input
        (``doc/notes/offset.rst``).
      - serious
-     - Not repaired. Trim the DAC's two ranges to an exact ratio at the
-       slicer input and repair O1, then either keep the StrongARM's pairs
+     - Not repaired. Two more attempts at tt are recorded in
+       ``doc/notes/offset.rst``: a fine step 1.2 times larger (residual up
+       to 47.1 mV) and StrongARM pairs of 24 fins (62.7 mV). The next step is
+       to repair O1 and either keep the StrongARM's pairs
        out of full switching at the eye levels (a trim injected as a current
        at the inner nodes, or edges searched on a smaller eye) or let APPLY
        keep the calibration code and add only the stage-1 share.

@@ -93,3 +93,39 @@ Cause: not isolated. The runs show only that a decision near the threshold
 depends on the step limit above 2 ps.
 
 Fix: the decision runs use a 2 ps step limit, as the lane does.
+
+Attempts on the residual and the range
+--------------------------------------
+
+The committed design is the first recorded attempt: the trim DAC follows the
+limiting amplifier's common mode, and the offset bench leaves up to 35.0,
+22.7, 48.4 and 45.1 mV at tt, ss_hot, ss_cold and ff_cold, with the fine range
+covering 2.00 to 2.14 σ of the offsets that calibration sees. Two more were
+run at tt on copies of the cells, with ``python3 -m angus.offset --corner tt
+--jobs 2`` and 32 seeds (schematic, 2026-12-20). Neither is in the cells.
+
+==========================================  ===========  ========  =========  ==============  ============
+Attempt at tt                               Fine LSB     Worst     Residual   Fine range / σ  Calibration
+                                            (mV)         residual  σ (mV)                     failures
+                                                         (mV)
+==========================================  ===========  ========  =========  ==============  ============
+1, committed cells                          2.873        34.97     13.35      2.09            1
+2, fine step 1.2 times larger               3.444        47.13     20.29      2.49            0
+   (Rfine_top 8.6 to 11.5 kohm)
+3, StrongARM input and trim pairs           2.968        62.72     27.77      2.20            0
+   12 to 24 fins
+==========================================  ===========  ========  =========  ==============  ============
+
+Attempt 2 widened the range as planned and removed the calibration failure,
+but the residual grew. Its slope against the edges' midpoint went from -2.26
+to -4.49 mV per coarse code, so four fine steps already stand for more than
+the coarse edges move at the eye levels. Nulling the slope needs a fine LSB
+near 2.3 mV, which shrinks the range to about ±71 mV, so the ratio cannot
+repair both rows. Attempt 3 made the residual worse although the pairs'
+mismatch halved, which points at the pairs' large-signal behaviour at the eye
+levels rather than at their mismatch alone. Both changes together left up to
+71 mV on the first six seeds, and seed 3's odd slicer flipped beyond the
+bench's ±64 mV window, which stops the bench.
+
+The runs took 25 to 35 CPU s a seed on an idle machine, about 15 CPU minutes
+a corner, against 35 to 40 s on the shared machine of the CI run.
