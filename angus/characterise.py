@@ -1090,6 +1090,24 @@ def named_corner(name):
     raise SystemExit(f"characterise: no corner {name} in {LIMITS}")
 
 
+def bench_setting(bench, corner_name=None, folder=None):
+    """Corner, run folder, header and cells: from signoff's environment, or by hand at a named corner."""
+    if "SIGNOFF_NETLIST" in os.environ and corner_name is None:
+        corner = ngspice.corner_from_environment()
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        corner = named_corner(corner_name or "tt")
+        folder = Path(folder or ROOT / "build" / bench / corner.name).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        header = ngspice.corner_header(corner, folder)
+        netlist = own_netlist(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ngspice.spiceinit(folder)
+    return corner, folder, header, netlist
+
+
 def own_netlist(folder):
     """The leaf cells of cells/, concatenated, for runs by hand."""
     cells = sorted((ROOT / "cells").glob("*.sp"))

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import os
 import shutil
 import sys
 import time
@@ -26,20 +25,7 @@ class BenchError(RuntimeError):
 
 def setting(options):
     """Corner, run folder, header and cells, from signoff or by hand."""
-    if "SIGNOFF_NETLIST" in os.environ and options.corner is None:
-        corner = ngspice.corner_from_environment()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        corner = characterise.named_corner(options.corner or "tt")
-        folder = Path(options.folder or ROOT / "build" / options.bench / corner.name).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = ngspice.corner_header(corner, folder)
-        netlist = characterise.own_netlist(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    ngspice.spiceinit(folder)
-    return corner, folder, header, netlist
+    return characterise.bench_setting(options.bench, options.corner, options.folder)
 
 
 def characterise_both(corner, header, netlist, folder):

@@ -85,14 +85,6 @@ def write_result(path, record):
     print(f"longruns: wrote {path}", flush=True)
 
 
-def bench_setting(corner_name, folder):
-    corner = characterise.named_corner(corner_name)
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    ngspice.spiceinit(folder)
-    return corner, folder, ngspice.corner_header(corner, folder), characterise.own_netlist(folder)
-
-
 def trained_codes(corner, header, netlist, folder):
     """Characterise at the corner and at 25 C, and train the logic at 25 C as the lane bench does."""
     char_training, char_corner = lane.characterise_both(corner, header, netlist, folder)
@@ -129,7 +121,7 @@ def run_recorded(kind, corner_name, command, path, work):
 def long_lane(corner_name, periods, folder):
     """The transistor lane on the codes trained at 25 C, counting a number of PRBS7 periods."""
     words = counted_words(periods)
-    corner, folder, header, netlist = bench_setting(corner_name, folder)
+    corner, folder, header, netlist = characterise.bench_setting("long_runs", corner_name, folder)
     _, char_corner, codes, cpu = trained_codes(corner, header, netlist, folder)
     figures = model.evaluate(char_corner, codes["ctle_code"])
 
@@ -185,7 +177,7 @@ def choice_loss_ui(widths, chosen):
 
 def code_scan(corner_name, folder):
     """Model eye of every CTLE code at a corner, and the code that the logic chose at 25 C."""
-    corner, folder, header, netlist = bench_setting(corner_name, folder)
+    corner, folder, header, netlist = characterise.bench_setting("long_runs", corner_name, folder)
     char_training, char_corner, codes, cpu = trained_codes(corner, header, netlist, folder)
     ratings = model.rate_codes(char_corner)
     at_training = model.rate_codes(char_training)

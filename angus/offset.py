@@ -861,22 +861,9 @@ def write_table(path, rows):
 
 def setting(options):
     """Corner, run folder, header and cells, from signoff or by hand."""
-    if "SIGNOFF_NETLIST" in os.environ and options.corner is None:
-        corner = ngspice.corner_from_environment()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        if options.seeds != SEEDS or options.jobs != 1:
-            raise SystemExit("offset: under signoff the bench runs all 32 seeds one after another")
-    else:
-        corner = characterise.named_corner(options.corner or "tt")
-        folder = Path(options.folder or ROOT / "build" / "offset" / corner.name).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = ngspice.corner_header(corner, folder)
-        netlist = characterise.own_netlist(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    ngspice.spiceinit(folder)
-    return corner, folder, header, netlist
+    if "SIGNOFF_NETLIST" in os.environ and options.corner is None and (options.seeds != SEEDS or options.jobs != 1):
+        raise SystemExit("offset: under signoff the bench runs all 32 seeds one after another")
+    return characterise.bench_setting("offset", options.corner, options.folder)
 
 
 def report(name, value, digits=3):
