@@ -229,35 +229,32 @@ CPU s, the three transient pulses about 60 s and one bring-up in Icarus about
 about 1,150 to 1,280 CPU s a corner, and is now the largest part of the
 sign-off.
 
-The whole `bash .ci/run` of the results above took 2758 s on an 8-core
-machine that was running the wire-load study and other long runs at the same
-time (load 10 to 20), and its processes used 178.8 CPU minutes (user) and 2.5
-(system). That is within the 200 CPU-minute budget, but near it, and the
-figure is inflated by the shared machine: the same lane runs took 388 to
-493 CPU s against 221 to 266 CPU s on the previous, unshared run. A 2-core
-machine should finish CI in about 70 to 100 minutes, an estimate from these
-times, not a measured run. Each run of the sign-off is one single-threaded
-process, and the wall time of each run folder, from
-`python3 -m angus.runtimes`, was:
+The whole `bash .ci/run` on a fresh clone of commit d9bd289 (the results
+above, 2071792, plus a refactor and comments that change no figure; the same
+verdict and row figures) took 1980 s on an 8-core machine that ran nothing
+else, and its processes used 183.7 CPU minutes (user) and 2.5 (system). That
+is within the 200 CPU-minute budget but near it. A 2-core machine should
+finish CI in about 95 to 110 minutes, an estimate from these times, not a
+measured run, and the offset bench is the first place to cut. Each run of
+the sign-off is one single-threaded process, and the wall time of each run
+folder, from `python3 -m angus.runtimes`, was:
 
 | Runs | Seconds at each place | Sum (s) |
 |---|---|---|
-| offset | tt 2119, ss_hot 2088, ss_cold 2124, ff_cold 2159 | 8490 |
-| lane | tt 864, ss_hot 1004, ss_cold 1028, ff_cold 1069, ss_hot wire ×2 567, ss_cold wire ×2 452 | 4985 |
-| model | tt 333, ss_hot 451, ss_cold 467, ff_cold 462 | 1713 |
-| ctle | tt 179, ss_hot 193, ss_cold 191, ff_cold 182 | 745 |
-| slicer | tt 168, ss_hot 141, ss_cold 118, ff_cold 127 | 554 |
-| demux | tt 80, ss_hot 78, ss_cold 75, ff_cold 75 | 307 |
-| logic | 92 | 92 |
-| reset, return_loss, termination_startup | 1 to 3 in all | 16 |
-| fault `ctle_degeneration` (model at four corners) | tt 122, ss_hot 175, ss_cold 173, ff_cold 178 | 647 |
-| fault `logic_tie_first` (logic) | 41 | 41 |
+| offset | tt 1409, ss_hot 1367, ss_cold 1448, ff_cold 1471 | 5694 |
+| lane | tt 367, ss_hot 447, ss_cold 430, ff_cold 463, ss_hot wire ×2 389, ss_cold wire ×2 411 | 2507 |
+| model | tt 150, ss_hot 181, ss_cold 190, ff_cold 196 | 717 |
+| ctle | tt 71, ss_hot 72, ss_cold 74, ff_cold 71 | 289 |
+| slicer | tt 105, ss_hot 108, ss_cold 121, ff_cold 114 | 447 |
+| demux | tt 116, ss_hot 106, ss_cold 109, ff_cold 102 | 432 |
+| logic | 39 | 39 |
+| reset, return_loss, termination_startup | 0 to 1 in all | 7 |
+| fault `ctle_degeneration` (model at four corners) | tt 125, ss_hot 194, ss_cold 221, ff_cold 208 | 749 |
+| fault `logic_tie_first` (logic) | 39 | 39 |
 | fault `termination_leg` (return_loss at four corners) | under 1 | 2 |
-| all 45 runs | | 17592 (293.2 minutes) |
+| all 45 runs | | 10924 (182.1 minutes) |
 
-These are wall seconds of runs that shared the machine with up to twenty
-other processes, so their sum is larger than the CPU time above. CI prints
-this table and the shell's CPU times after every run.
+CI prints this table and the shell's CPU times after every run.
 
 ## Long runs and studies
 
