@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from angus import ngspice, sampling, tx, waves
-from angus.lanesim import bits_of
+from angus.lanesim import TRIM_WIDTH, bits_of
 
 ROOT = Path(__file__).resolve().parents[1]
 WORKERS = 2
@@ -64,7 +64,7 @@ READ_AFTER = 2e-12
 # output predicts, widened by 2 mV. The DAC follows the amplifier's common mode,
 # but the StrongARM's trim pair still comes out 4 to 11 % stronger than its input
 # pair over the corners.
-TRIM_CODES = (-32, -1, 0, 31)
+TRIM_CODES = (-64, -1, 0, 63)
 TRIM_RANGES = ("fine", "coarse")
 TRIM_SPREAD = (0.85, 1.2)
 TRIM_MARGIN = 2e-3
@@ -248,11 +248,11 @@ def front_end(code_lines):
         "* front end of the lane, trims at fine code 0",
         "Xterm pad_p pad_n vdd 0 termination",
         "Xctle pad_p pad_n eq_p eq_n code0 code1 code2 code3 mute vdd 0 ctle",
-        "Xla eq_p eq_n sl_p sl_n vdd 0 limiting_amp",
+        "Xla eq_p eq_n 0 sl_p sl_n vdd 0 limiting_amp",
         "Xbuf_i_p ck_i_p ck_even vdd 0 clock_buffer",
         "Xbuf_i_n ck_i_n ck_odd vdd 0 clock_buffer",
-        "Xeven sl_p sl_n ck_even 0 0 0 0 0 0 0 d_even db_even vdd 0 slicer",
-        "Xodd sl_p sl_n ck_odd 0 0 0 0 0 0 0 d_odd db_odd vdd 0 slicer",
+        "Xeven sl_p sl_n ck_even 0 0 0 0 0 0 0 0 d_even db_even vdd 0 slicer",
+        "Xodd sl_p sl_n ck_odd 0 0 0 0 0 0 0 0 d_odd db_odd vdd 0 slicer",
         "",
         "* wire loads of the lane's own nets",
         *wire_loads(["pad_p", "pad_n", "eq_p", "eq_n", "sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_even",
@@ -389,8 +389,8 @@ def trim_name(trim_range, code):
 
 
 def trim_pins(trim_range, code):
-    """Code pins t0..t5 and range as node names, tied to the rails."""
-    pins = ["vdd" if value else "0" for value in bits_of(code, 6)]
+    """Code pins t0..t6 and range as node names, tied to the rails."""
+    pins = ["vdd" if value else "0" for value in bits_of(code, TRIM_WIDTH)]
     return " ".join(pins + ["vdd" if trim_range == "coarse" else "0"])
 
 
@@ -418,13 +418,13 @@ def la_deck(header, netlist):
         "Bin_n in_n 0 V = v(cm) - 0.5 * v(diff)",
         "",
         "* amplifier and both slicers, clocks low",
-        "Xla in_p in_n sl_p sl_n vdd 0 limiting_amp",
+        "Xla in_p in_n 0 sl_p sl_n vdd 0 limiting_amp",
         "Rsrc_ck_i_p 0 ck_i_p 50",
         "Rsrc_ck_i_n 0 ck_i_n 50",
         "Xbuf_i_p ck_i_p ck_even vdd 0 clock_buffer",
         "Xbuf_i_n ck_i_n ck_odd vdd 0 clock_buffer",
-        "Xeven sl_p sl_n ck_even 0 0 0 0 0 0 0 d_even db_even vdd 0 slicer",
-        "Xodd sl_p sl_n ck_odd 0 0 0 0 0 0 0 d_odd db_odd vdd 0 slicer",
+        "Xeven sl_p sl_n ck_even 0 0 0 0 0 0 0 0 d_even db_even vdd 0 slicer",
+        "Xodd sl_p sl_n ck_odd 0 0 0 0 0 0 0 0 d_odd db_odd vdd 0 slicer",
         *wire_loads(["sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_even", "ck_odd", "d_even", "db_even",
                      "d_odd", "db_odd"]),
         *OPERATING_POINT,
@@ -456,7 +456,7 @@ def dac_deck(header, netlist):
         "",
         "* limiting amplifier at rest",
         f"Vla_in la_in 0 {LA_REST:g}",
-        "Xla la_in la_in la_p la_n vdd 0 limiting_amp",
+        "Xla la_in la_in 0 la_p la_n vdd 0 limiting_amp",
         *wire_loads(["la_in", "la_p", "la_n"]),
         "",
     ]
@@ -494,7 +494,7 @@ def chain(name, source, case, time, volts, demux=False):
     half = np.asarray(volts) / 2
     lines = [
         f"* {name}: trim {case[0]} {case[1]}",
-        f"Xla_{name} cm cm la_p_{name} la_n_{name} vdd 0 limiting_amp",
+        f"Xla_{name} cm cm 0 la_p_{name} la_n_{name} vdd 0 limiting_amp",
         f"Vin_p_{name} sl_p_{name} la_p_{name} {tx.pwl_inline(time, half)}",
         f"Vin_n_{name} la_n_{name} sl_n_{name} {tx.pwl_inline(time, half)}",
         f"Rck_{name} {source} ck_{name} 50",

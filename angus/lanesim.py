@@ -36,14 +36,19 @@ READ_MARGIN = UI
 # trim DAC output at code 0, as a share of vdd
 TRIM_CENTRE = 0.677
 
+# trim code, two's complement on t0..t6
+TRIM_WIDTH = 7
+TRIM_LOW = -(1 << (TRIM_WIDTH - 1))
+TRIM_HIGH = (1 << (TRIM_WIDTH - 1)) - 1
+
 # integration
 # A 2 ps step limit moved the tt eye by 0.5 % in height against 1 ps; 4 ps moved it by 1.8 %.
 # The print step sets only the first step, because ngspice writes every accepted point.
 MAX_STEP = 2e-12
 PRINT_STEP = 2e-12
 
-LANE_PORTS = ("pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n rst_n code0 code1 code2 code3 mute "
-              "te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 trim_range "
+LANE_PORTS = ("pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n rst_n code0 code1 code2 code3 mute zero "
+              "te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 trim_range "
               "dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 clk_2g vdd 0")
 SAVES = ["v(pad_p)", "v(pad_n)", "v(xlane.sl_p)", "v(xlane.sl_n)", "v(ck_i_p)", "v(xlane.ck_even)",
          "v(clk_2g)", *[f"v(dout{index})" for index in range(8)], "i(vdd)"]
@@ -171,14 +176,14 @@ def control_sources(vdd, codes):
     if not 0 <= codes["ctle_code"] <= 15:
         raise LaneError(f"lanesim: CTLE code {codes['ctle_code']} is outside 0..15")
     for name in ("trim_even", "trim_odd"):
-        if not -32 <= codes[name] <= 31:
-            raise LaneError(f"lanesim: {name} {codes[name]} is outside -32..31")
+        if not TRIM_LOW <= codes[name] <= TRIM_HIGH:
+            raise LaneError(f"lanesim: {name} {codes[name]} is outside {TRIM_LOW}..{TRIM_HIGH}")
     if codes["trim_range"] not in (0, 1):
         raise LaneError(f"lanesim: trim_range must be 0 or 1, got {codes['trim_range']}")
     levels = {f"code{index}": bit for index, bit in enumerate(bits_of(codes["ctle_code"], 4))}
-    levels.update({f"te{index}": bit for index, bit in enumerate(bits_of(codes["trim_even"], 6))})
-    levels.update({f"to{index}": bit for index, bit in enumerate(bits_of(codes["trim_odd"], 6))})
-    levels.update(trim_range=codes["trim_range"], mute=0)
+    levels.update({f"te{index}": bit for index, bit in enumerate(bits_of(codes["trim_even"], TRIM_WIDTH))})
+    levels.update({f"to{index}": bit for index, bit in enumerate(bits_of(codes["trim_odd"], TRIM_WIDTH))})
+    levels.update(trim_range=codes["trim_range"], mute=0, zero=0)
     return [f"V{net} {net} 0 {vdd if bit else 0}" for net, bit in levels.items()]
 
 
@@ -204,10 +209,10 @@ def start_nodesets(vdd, codes, clock_levels):
         prefix = f"xlane.{slicer}.xtrim"
         centre = TRIM_CENTRE * vdd
         volts[f"{prefix}.fine"] = vdd if fine else 0.0
-        for index, bit in enumerate(bits_of(trim, 6)):
+        for index, bit in enumerate(bits_of(trim, TRIM_WIDTH)):
             volts[f"{prefix}.tb{index}"] = 0.0 if bit else vdd
-            volts[f"{prefix}.drive_p{index}"] = vdd if bit == (index < 5) else 0.0
-            volts[f"{prefix}.drive_n{index}"] = vdd if bit != (index < 5) else 0.0
+            volts[f"{prefix}.drive_p{index}"] = vdd if bit == (index < TRIM_WIDTH - 1) else 0.0
+            volts[f"{prefix}.drive_n{index}"] = vdd if bit != (index < TRIM_WIDTH - 1) else 0.0
         for side in ("p", "n"):
             volts[f"xlane.{slicer}.trim_{side}"] = centre
             volts[f"{prefix}.top_{side}"] = vdd if fine else centre

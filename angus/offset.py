@@ -292,11 +292,11 @@ def top_instances():
     return [
         "Xterm pad_p pad_n vdd 0 termination",
         "Xctle pad_p pad_n eq_p eq_n code0 code1 code2 code3 mute vdd 0 ctle",
-        "Xla eq_p eq_n sl_p sl_n vdd 0 limiting_amp",
+        "Xla eq_p eq_n zero sl_p sl_n vdd 0 limiting_amp",
         "Xbuf_i_p ck_i_p ck_even vdd 0 clock_buffer",
         "Xbuf_i_n ck_i_n ck_odd vdd 0 clock_buffer",
-        "Xeven sl_p sl_n ck_even te0 te1 te2 te3 te4 te5 trim_range d_even db_even vdd 0 slicer",
-        "Xodd sl_p sl_n ck_odd to0 to1 to2 to3 to4 to5 trim_range d_odd db_odd vdd 0 slicer",
+        "Xeven sl_p sl_n ck_even te0 te1 te2 te3 te4 te5 te6 trim_range d_even db_even vdd 0 slicer",
+        "Xodd sl_p sl_n ck_odd to0 to1 to2 to3 to4 to5 to6 trim_range d_odd db_odd vdd 0 slicer",
         "Xdemux_even d_even 0 vdd dq_even vdd 0 latch",
         "Xdemux_odd d_odd 0 vdd dq_odd vdd 0 latch",
     ]

@@ -1,13 +1,13 @@
 * Angus receive lane
 .subckt lane pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n rst_n
-+ code0 code1 code2 code3 mute
-+ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 trim_range
++ code0 code1 code2 code3 mute zero
++ te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 trim_range
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 clk_2g vdd vss
 
 * input and equaliser
 Xterm pad_p pad_n vdd vss termination
 Xctle pad_p pad_n eq_p eq_n code0 code1 code2 code3 mute vdd vss ctle
-Xla eq_p eq_n sl_p sl_n vdd vss limiting_amp
+Xla eq_p eq_n zero sl_p sl_n vdd vss limiting_amp
 
 * clock buffers
 Xbuf_i_p ck_i_p ck_even vdd vss clock_buffer
@@ -16,8 +16,8 @@ Xbuf_q_p ck_q_p ckq_p vdd vss clock_buffer
 Xbuf_q_n ck_q_n ckq_n vdd vss clock_buffer
 
 * slicers
-Xeven sl_p sl_n ck_even te0 te1 te2 te3 te4 te5 trim_range d_even db_even vdd vss slicer
-Xodd sl_p sl_n ck_odd to0 to1 to2 to3 to4 to5 trim_range d_odd db_odd vdd vss slicer
+Xeven sl_p sl_n ck_even te0 te1 te2 te3 te4 te5 te6 trim_range d_even db_even vdd vss slicer
+Xodd sl_p sl_n ck_odd to0 to1 to2 to3 to4 to5 to6 trim_range d_odd db_odd vdd vss slicer
 
 * demux
 Xdemux d_even d_odd ckq_p ckq_n rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 clk_2g vdd vss demux

@@ -1,9 +1,9 @@
 * Slicer with offset trim
 
-.subckt slicer in_p in_n clk t0 t1 t2 t3 t4 t5 range q qb vdd vss
+.subckt slicer in_p in_n clk t0 t1 t2 t3 t4 t5 t6 range q qb vdd vss
 
 * Trim DAC
-Xtrim t0 t1 t2 t3 t4 t5 range in_p in_n trim_p trim_n vdd vss trim_dac
+Xtrim t0 t1 t2 t3 t4 t5 t6 range in_p in_n trim_p trim_n vdd vss trim_dac
 
 * StrongARM, outputs precharged high
 Xsample in_p in_n trim_p trim_n clk decide_p decide_n vdd vss strongarm

@@ -1,6 +1,6 @@
 * Trim DAC
 
-.subckt trim_dac t0 t1 t2 t3 t4 t5 range sense_p sense_n trim_p trim_n vdd vss
+.subckt trim_dac t0 t1 t2 t3 t4 t5 t6 range sense_p sense_n trim_p trim_n vdd vss
 
 * Complement the code
 Nbar0_n tb0 t0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ drives a 6-fin and a 9-fin gate, static
@@ -15,6 +15,8 @@ Nbar4_n tb4 t4 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.
 Nbar4_p tb4 t4 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nbar5_n tb5 t5 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nbar5_p tb5 t5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar6_n tb6 t6 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar6_p tb6 t6 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nrange_bar_n fine range vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nrange_bar_p fine range vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 
@@ -32,19 +34,23 @@ Nlegp3_n drive_p3 tb3 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-1
 Nlegp3_p drive_p3 tb3 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
 Nlegp4_n drive_p4 tb4 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
 Nlegp4_p drive_p4 tb4 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
-Nlegp5_n drive_p5 t5 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
-Nlegp5_p drive_p5 t5 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegp5_n drive_p5 tb5 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegp5_p drive_p5 tb5 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegp6_n drive_p6 t6 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegp6_p drive_p6 t6 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
 Rleg_p0 drive_p0 ladder_p0 {39.1k*res_scale} $ 40k leg less the driver
 Rleg_p1 drive_p1 ladder_p1 {39.1k*res_scale}
 Rleg_p2 drive_p2 ladder_p2 {39.1k*res_scale}
 Rleg_p3 drive_p3 ladder_p3 {39.1k*res_scale}
 Rleg_p4 drive_p4 ladder_p4 {39.1k*res_scale}
 Rleg_p5 drive_p5 ladder_p5 {39.1k*res_scale}
+Rleg_p6 drive_p6 ladder_p6 {39.1k*res_scale}
 Rser_p0 ladder_p0 ladder_p1 {20k*res_scale}
 Rser_p1 ladder_p1 ladder_p2 {20k*res_scale}
 Rser_p2 ladder_p2 ladder_p3 {20k*res_scale}
 Rser_p3 ladder_p3 ladder_p4 {20k*res_scale}
 Rser_p4 ladder_p4 ladder_p5 {20k*res_scale}
+Rser_p5 ladder_p5 ladder_p6 {20k*res_scale}
 Nend_p end_p vdd vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07 $ same on-resistance as a leg driver
 Rend_p end_p ladder_p0 {39.1k*res_scale}
 
@@ -59,19 +65,23 @@ Nlegn3_n drive_n3 t3 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15
 Nlegn3_p drive_n3 t3 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
 Nlegn4_n drive_n4 t4 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
 Nlegn4_p drive_n4 t4 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
-Nlegn5_n drive_n5 tb5 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
-Nlegn5_p drive_n5 tb5 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegn5_n drive_n5 t5 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegn5_p drive_n5 t5 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegn6_n drive_n6 tb6 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegn6_p drive_n6 tb6 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
 Rleg_n0 drive_n0 ladder_n0 {39.1k*res_scale}
 Rleg_n1 drive_n1 ladder_n1 {39.1k*res_scale}
 Rleg_n2 drive_n2 ladder_n2 {39.1k*res_scale}
 Rleg_n3 drive_n3 ladder_n3 {39.1k*res_scale}
 Rleg_n4 drive_n4 ladder_n4 {39.1k*res_scale}
 Rleg_n5 drive_n5 ladder_n5 {39.1k*res_scale}
+Rleg_n6 drive_n6 ladder_n6 {39.1k*res_scale}
 Rser_n0 ladder_n0 ladder_n1 {20k*res_scale}
 Rser_n1 ladder_n1 ladder_n2 {20k*res_scale}
 Rser_n2 ladder_n2 ladder_n3 {20k*res_scale}
 Rser_n3 ladder_n3 ladder_n4 {20k*res_scale}
 Rser_n4 ladder_n4 ladder_n5 {20k*res_scale}
+Rser_n5 ladder_n5 ladder_n6 {20k*res_scale}
 Nend_n end_n vss vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
 Rend_n end_n ladder_n0 {39.1k*res_scale}
 
@@ -85,7 +95,7 @@ Rend_n end_n ladder_n0 {39.1k*res_scale}
 * in the fine range and 0.537 in the coarse range. Both lift resistors meet at
 * one node, so the lift device carries common-mode current only and its output
 * resistance stays out of the scale.
-Rscale_p ladder_p5 trim_p {30k*res_scale} $ 50k with the ladder's own 20k
+Rscale_p ladder_p6 trim_p {30k*res_scale} $ 50k with the ladder's own 20k
 Rtop_p vdd trim_p {100k*res_scale} $ keeps the lift 70 mV below vdd in the coarse range at ss_cold
 Rlift_p lift trim_p {191.6k*res_scale} $ lift near 0.52 V in both ranges at tt
 Rsense_p trim_p dac_cm {500k*res_scale} $ 2 % of the coarse load, pole with the OTA gate above 200 MHz
@@ -95,7 +105,7 @@ Nfine_bottom_p bottom_p fine vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1
 Rfine_bottom_p trim_p bottom_p {97.1k*res_scale}
 Chold_p trim_p vss {16f*cap_scale} $ absorbs the trim pair's kickback, small enough that a full coarse step settles to 1.4 mV in 3.8 ns at ss_cold
 
-Rscale_n ladder_n5 trim_n {30k*res_scale} $ 50k with the ladder's own 20k
+Rscale_n ladder_n6 trim_n {30k*res_scale} $ 50k with the ladder's own 20k
 Rtop_n vdd trim_n {100k*res_scale}
 Rlift_n lift trim_n {191.6k*res_scale}
 Rsense_n trim_n dac_cm {500k*res_scale}
@@ -146,6 +156,7 @@ Cw_tb2 tb2 vss {0.15f*wire_scale}
 Cw_tb3 tb3 vss {0.15f*wire_scale}
 Cw_tb4 tb4 vss {0.15f*wire_scale}
 Cw_tb5 tb5 vss {0.15f*wire_scale}
+Cw_tb6 tb6 vss {0.15f*wire_scale}
 Cw_fine fine vss {0.15f*wire_scale}
 Cw_drive_p0 drive_p0 vss {0.15f*wire_scale}
 Cw_drive_p1 drive_p1 vss {0.15f*wire_scale}
@@ -153,12 +164,14 @@ Cw_drive_p2 drive_p2 vss {0.15f*wire_scale}
 Cw_drive_p3 drive_p3 vss {0.15f*wire_scale}
 Cw_drive_p4 drive_p4 vss {0.15f*wire_scale}
 Cw_drive_p5 drive_p5 vss {0.15f*wire_scale}
+Cw_drive_p6 drive_p6 vss {0.15f*wire_scale}
 Cw_ladder_p0 ladder_p0 vss {0.15f*wire_scale}
 Cw_ladder_p1 ladder_p1 vss {0.15f*wire_scale}
 Cw_ladder_p2 ladder_p2 vss {0.15f*wire_scale}
 Cw_ladder_p3 ladder_p3 vss {0.15f*wire_scale}
 Cw_ladder_p4 ladder_p4 vss {0.15f*wire_scale}
 Cw_ladder_p5 ladder_p5 vss {0.15f*wire_scale}
+Cw_ladder_p6 ladder_p6 vss {0.15f*wire_scale}
 Cw_end_p end_p vss {0.15f*wire_scale}
 Cw_top_p top_p vss {0.15f*wire_scale}
 Cw_bottom_p bottom_p vss {0.15f*wire_scale}
@@ -168,12 +181,14 @@ Cw_drive_n2 drive_n2 vss {0.15f*wire_scale}
 Cw_drive_n3 drive_n3 vss {0.15f*wire_scale}
 Cw_drive_n4 drive_n4 vss {0.15f*wire_scale}
 Cw_drive_n5 drive_n5 vss {0.15f*wire_scale}
+Cw_drive_n6 drive_n6 vss {0.15f*wire_scale}
 Cw_ladder_n0 ladder_n0 vss {0.15f*wire_scale}
 Cw_ladder_n1 ladder_n1 vss {0.15f*wire_scale}
 Cw_ladder_n2 ladder_n2 vss {0.15f*wire_scale}
 Cw_ladder_n3 ladder_n3 vss {0.15f*wire_scale}
 Cw_ladder_n4 ladder_n4 vss {0.15f*wire_scale}
 Cw_ladder_n5 ladder_n5 vss {0.15f*wire_scale}
+Cw_ladder_n6 ladder_n6 vss {0.15f*wire_scale}
 Cw_end_n end_n vss {0.15f*wire_scale}
 Cw_top_n top_n vss {0.15f*wire_scale}
 Cw_bottom_n bottom_n vss {0.15f*wire_scale}
