@@ -90,6 +90,46 @@ def test_half_rate_pair_picks_worst_in_either_order(order):
           f"odd {by_phase[1].height_mv:.1f} mV {by_phase[1].width_ui:.3f} UI, worst taken")
 
 
+def uneven_bits(long_ui=1.2, edge_ui=0.2, even_cursor=0.2):
+    """Even bits long_ui and odd bits 2 - long_ui wide, linear edges centred on the boundaries, and a
+    post-cursor on the even bits only."""
+    bits = prbs7(254)
+    symbols = 2.0 * bits - 1
+    even = np.arange(bits.size) % 2 == 0
+    levels = AMPLITUDE * (symbols + even_cursor * even * np.concatenate(([-1.0], symbols[:-1])))
+    centres = FIRST_CENTRE + np.arange(bits.size) * UI
+    boundaries = centres[:-1] + np.where(even[:-1], long_ui / 2, 1 - long_ui / 2) * UI
+    half_edge = edge_ui * UI / 2
+    time = np.concatenate(([0.0], np.column_stack([boundaries - half_edge, boundaries + half_edge]).ravel(),
+                           [centres[-1] + UI]))
+    volts = np.concatenate(([levels[0]], np.column_stack([levels[:-1], levels[1:]]).ravel(), [levels[-1]]))
+    return time, volts
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_narrowest_phase_is_not_the_lowest(order):
+    # Worked from the linear edges: the even eye is 160 mV tall and 1 + 0.2 * 16 / 18 UI wide, and
+    # the odd eye 200 mV tall and 0.6 + 0.2 * (1 / 1.8 + 1 / 2.2) UI wide, so the worst height
+    # comes from the even phase and the worst width from the odd one.
+    time, volts = uneven_bits()
+    phases = [FIRST_CENTRE, FIRST_CENTRE + UI]
+    phases = [phases[index] for index in order]
+    even_width = 1 + 0.2 * 16 / 18
+    odd_width = 0.6 + 0.2 * (1 / 1.8 + 1 / 2.2)
+
+    result = eye(time, volts, UI, phases, SETTLE, reference=prbs7(127), interval=2 * UI, min_bits=32)
+    by_phase = {round((item.phase - FIRST_CENTRE) / UI): item for item in result.phases}
+    assert by_phase[0].height_mv == pytest.approx(160, abs=0.5)
+    assert by_phase[0].width_ui == pytest.approx(even_width, abs=0.005)
+    assert by_phase[1].height_mv == pytest.approx(200, abs=0.5)
+    assert by_phase[1].width_ui == pytest.approx(odd_width, abs=0.005)
+    assert result.height_mv == pytest.approx(160, abs=0.5)
+    assert result.width_ui == pytest.approx(odd_width, abs=0.005)
+    print(f"order {order}: even {by_phase[0].height_mv:.1f} mV {by_phase[0].width_ui:.3f} UI, "
+          f"odd {by_phase[1].height_mv:.1f} mV {by_phase[1].width_ui:.3f} UI, "
+          f"worst {result.height_mv:.1f} mV and {result.width_ui:.3f} UI")
+
+
 def test_phase_on_the_crossing_fails():
     time, volts = nrz_with_isi(0.2, 1.0)
     for phases in ([FIRST_CENTRE, FIRST_CENTRE + 0.55 * UI], [FIRST_CENTRE + 0.55 * UI, FIRST_CENTRE]):
