@@ -43,6 +43,39 @@ def test_pulse_train(start):
     print(f"pulse train from {start * 1e12:.1f} ps: {result:.5f} pJ/bit")
 
 
+def single_pulses(start, peaks):
+    """1 mA, plus one 10 ps triangle in each UI from start whose peak is given, so no two UIs draw alike."""
+    corners = [0.0]
+    for index, peak in enumerate(peaks):
+        middle = start + (index + 0.5) * UI
+        corners += [middle - 5e-12, middle, middle + 5e-12]
+    time = np.array(corners + [200 * UI])
+    current = np.full(time.shape, 1e-3)
+    current[2:-1:3] += peaks
+    return time, current
+
+
+@pytest.mark.parametrize("offset_ui", [-1, 0, 1])
+def test_window_of_a_current_that_does_not_repeat(offset_ui):
+    # 1 mA, plus 20 mA triangles in the UI before the window and 10 mA in its first UI, each 10 ps
+    # wide: over 100 bits that is 62.5 fC per bit plus 50 fC once, so 0.04410 pJ per bit
+    start = 40 * UI
+    time, current = single_pulses(start - UI, [20e-3, 10e-3])
+    expected = {-1: VDD * (62.5e-15 + 1.5e-15), 0: VDD * (62.5e-15 + 0.5e-15), 1: VDD * 62.5e-15}
+    result = energy_per_bit_pj(time, -current, VDD, start + offset_ui * UI, 100)
+    assert result == pytest.approx(expected[offset_ui] * 1e12, rel=1e-9)
+    print(f"window from {40 + offset_ui} UI: {result:.5f} pJ/bit (expect {expected[offset_ui] * 1e12:.5f})")
+
+
+def test_rising_current():
+    # 1 mA rising by 1 mA per 100 UI from time zero, over 100 bits from 10 UI: 1.6 mA on average
+    time = np.linspace(0, 200 * UI, 401)
+    current = 1e-3 * (1 + time / (100 * UI))
+    result = energy_per_bit_pj(time, current, VDD, 10 * UI, 100, convention="load")
+    assert result == pytest.approx(VDD * 1.6e-3 * UI * 1e12, rel=1e-9)
+    print(f"rising current: {result:.5f} pJ/bit (expect {VDD * 1.6e-3 * UI * 1e12:.5f})")
+
+
 def test_bad_window_raises():
     time = np.linspace(0, 100 * UI, 101)
     current = np.full_like(time, -1e-3)
