@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from angus import lanesim
+from angus import lanesim, prbs
 
 UI = lanesim.UI
 PERIOD = lanesim.CLOCK_PERIOD
@@ -277,3 +277,115 @@ def test_measure_fails_on_a_short_or_garbled_run(tmp_path):
     write(lanesim.SAVES, time)
     with pytest.raises(lanesim.LaneError):
         lanesim.measure(lane, log)
+
+
+# A synthetic lane run with known figures
+
+KNOWN = {"amplitude": 0.1, "post_cursor": 0.25, "edge_ui": 0.5, "pad_offset": 3e-3, "pad_drift": 10e-3,
+         "pad_swing": 0.2, "load": 2e-3, "load_rise": 1e-3, "errors": (5, 40, 77)}
+
+
+def ramp_steps(times, levels, edge):
+    """Corners of a waveform that holds levels[k] and moves linearly, over edge, at times[k] to levels[k + 1]."""
+    corners = np.column_stack([np.asarray(times) - edge / 2, np.asarray(times) + edge / 2]).ravel()
+    values = np.column_stack([levels[:-1], levels[1:]]).ravel()
+    return corners, values
+
+
+def write_known_run(folder, plan, vdd=0.7, name="lane"):
+    """A wrdata file of a whole lane run whose figures are known, and those figures.
+
+    Bit n of the pattern is centred at the slicer input at PATTERN_START + sample_time + n UI.
+    The slicer input is NRZ with a post-cursor and linear edges centred on the bit boundaries,
+    so its eye is 2 A (1 - c) tall and 1 - c e / 2 UI wide. The demux words carry the pattern
+    from the planned first counted bit, with a few bits flipped. The supply current rises
+    linearly, so that no two UIs draw the same charge, and the pad level drifts for the same
+    reason.
+    """
+    bits = prbs.prbs7(plan.bits_sent + 8)
+    symbols = 2.0 * bits - 1
+    centres = lanesim.PATTERN_START + plan.sample_time + np.arange(bits.size) * UI
+    first = plan.first_counted
+    start = first - UI / 2
+    end = plan.stop
+
+    # slicer input and pads
+    previous = np.concatenate(([-1.0], symbols[:-1]))
+    slicer = KNOWN["amplitude"] * (symbols + KNOWN["post_cursor"] * previous)
+    slicer_time, slicer_volts = ramp_steps(centres[:-1] + UI / 2, slicer, KNOWN["edge_ui"] * UI)
+    pad_time, pad_volts = ramp_steps(centres[:-1] + UI / 2, KNOWN["pad_swing"] * symbols, KNOWN["edge_ui"] * UI)
+
+    # clk_2g rises at each word's read instant and dout changes on its falling edges
+    reads = first + lanesim.READ_LATENCY + np.arange(-4, plan.counted_words + 1) * lanesim.WORD_PERIOD
+    edge = 15e-12
+    clock_time = np.sort(np.concatenate([reads - edge / 2, reads + edge / 2,
+                                         reads + lanesim.WORD_PERIOD / 2 - edge / 2,
+                                         reads + lanesim.WORD_PERIOD / 2 + edge / 2]))
+    clock_volts = np.tile([0.0, vdd, vdd, 0.0], reads.size)
+    received = bits[plan.lead_in_bits + np.arange(-4 * 8, plan.counted_words * 8)].copy()
+    for position in KNOWN["errors"]:
+        received[4 * 8 + position] ^= 1
+    words = received.reshape(-1, 8)
+    order = [0, 2, 4, 6, 1, 3, 5, 7]
+    changes = reads - lanesim.WORD_PERIOD / 2
+
+    # one time base that holds every corner
+    grid = np.arange(0.0, end, 1e-12)
+    time = np.unique(np.round(np.concatenate([grid, [end], slicer_time, pad_time, clock_time,
+                                              changes - 5e-12, changes + 5e-12]), 18))
+    time = time[(time >= 0) & (time <= end)]
+    columns = {}
+    differential = np.interp(time, slicer_time, slicer_volts)
+    columns["v(xlane.sl_p)"] = 0.45 + differential / 2
+    columns["v(xlane.sl_n)"] = 0.45 - differential / 2
+    pad = (KNOWN["pad_offset"] + KNOWN["pad_drift"] * (time - start) / (prbs.PERIOD * UI)
+           + np.interp(time, pad_time, pad_volts))
+    columns["v(pad_p)"] = 0.475 + pad / 2
+    columns["v(pad_n)"] = 0.475 - pad / 2
+    columns["v(clk_2g)"] = np.interp(time, clock_time, clock_volts)
+    for pin in range(8):
+        levels = vdd * words[:, order[pin]]
+        corners, values = ramp_steps(changes[1:len(levels)], levels, 10e-12)
+        columns[f"v(dout{pin})"] = np.interp(time, corners, values)
+    window = plan.counted_words * lanesim.WORD_BITS * UI
+    columns["i(vdd)"] = -(KNOWN["load"] + KNOWN["load_rise"] * (time - start) / window)
+    table = np.column_stack([time] + [columns.get(save, np.zeros_like(time)) for save in lanesim.SAVES])
+    header = " ".join(["time", *lanesim.SAVES])
+    np.savetxt(folder / f"{name}.txt", table, fmt="%.12e", header=header, comments="")
+
+    # figures worked by hand
+    height = 2 * KNOWN["amplitude"] * (1 - KNOWN["post_cursor"])
+    return {
+        "errors": len(KNOWN["errors"]),
+        "bits": plan.counted_words * lanesim.WORD_BITS,
+        "eye_height_v": height,
+        "eye_width_ui": 1 - KNOWN["post_cursor"] * KNOWN["edge_ui"] / 2,
+        "energy_pj": vdd * (KNOWN["load"] + KNOWN["load_rise"] / 2) * UI * 1e12,
+        "pad_mean_v": KNOWN["pad_offset"] + KNOWN["pad_drift"] / 2 + KNOWN["pad_swing"] / prbs.PERIOD,
+        "lead_in_bits": plan.lead_in_bits,
+    }
+
+
+def known_lane(folder):
+    corner = lanesim.ngspice.Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 1.0)
+    plan = lanesim.plan_run(2062.75e-12, 11.62e-12, 1.90439e-9)
+    job = lanesim.ngspice.Job(None, None, folder / "lane.sp", folder / "lane.log", "lane_complete")
+    return lanesim.LaneJob(job, plan, corner, folder, "lane")
+
+
+def test_measure_a_run_with_known_figures(tmp_path):
+    print("a synthetic run: 3 planted errors, a 150 mV by 0.9375 UI eye, a rising supply current, a drifting pad")
+    lane = known_lane(tmp_path)
+    expected = write_known_run(tmp_path, lane.plan)
+    log = lanesim.ngspice.Result(HEAD + OP_TABLE + RUSAGE, 190.8)
+    found = lanesim.measure(lane, log)
+    print("   ".join(f"{key} {found[key]:.6g} (expect {value:.6g})" for key, value in expected.items()))
+    assert found["errors"] == expected["errors"]
+    assert found["bits"] == expected["bits"]
+    assert found["lead_in_bits"] == expected["lead_in_bits"]
+    assert found["eye_height_v"] == pytest.approx(expected["eye_height_v"], abs=0.5e-3)
+    assert found["eye_width_ui"] == pytest.approx(expected["eye_width_ui"], abs=0.005)
+    assert found["energy_pj"] == pytest.approx(expected["energy_pj"], rel=1e-6)
+    assert found["pad_mean_v"] == pytest.approx(expected["pad_mean_v"], abs=1e-6)
+    assert found["op_method"] == "direct"
+    assert found["deck"] == str(tmp_path / "lane.sp")
