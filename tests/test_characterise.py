@@ -264,6 +264,100 @@ def test_history_flips_and_sensitivity_in_both_orders():
         characterise.history_flips(bad[:-4], centre)
 
 
+def write_decisions(path, columns, delay, periods, vdd=0.7, pin_delay=10e-12):
+    """A wrdata file of q columns, each set 40 ps after its period's clock crossing to the decision given.
+
+    columns maps a q column to its decisions from the first period after the lead-in, or a clock
+    column to None. A clock column rises pin_delay after every source crossing.
+    """
+    stop = characterise.clock_crossing(delay, characterise.LEAD_PERIODS + periods) + 20e-12
+    time = np.arange(0, stop, 0.5e-12)
+    table = {"time": time, "v(vdd)": np.full_like(time, vdd)}
+    for name, highs in columns.items():
+        if highs is None:
+            since = (time - delay - characterise.CLOCK_EDGE / 2 - pin_delay) % characterise.CLOCK_PERIOD
+            table[name] = np.where((time > delay) & (since < UI), vdd, 0.0)
+            continue
+        q = np.zeros_like(time)
+        for index, high in enumerate(highs):
+            begin = characterise.clock_crossing(delay, characterise.LEAD_PERIODS + index) + 40e-12
+            q = np.where(time >= begin, vdd * high, q)
+        table[name] = q
+    rows = np.column_stack(list(table.values()))
+    np.savetxt(path, rows, fmt="%.9e", header=" ".join(table), comments="")
+
+
+def test_trim_figures_of_known_flips(tmp_path):
+    print("trim volts are the code-0 flip less each code's flip, in both ranges, and the LSB their slope")
+    lsb = {"fine": 1.2e-3, "coarse": 4.8e-3}
+    centre = {"fine": 1.5e-3, "coarse": -2.0e-3}
+    step = 0.5e-3
+    half = characterise.TRIM_STEPS // 2
+    windows, columns = {}, {}
+    for case in characterise.trim_cases():
+        trim_range, code = case
+        flip = centre[trim_range] - lsb[trim_range] * code
+
+        # the flip falls halfway between two steps, where the count of lows puts it exactly
+        low = flip - (half - 0.5) * step
+        windows[case] = (low, low + (characterise.TRIM_STEPS - 1) * step)
+        _, steps = characterise.trim_levels(windows[case])
+        columns[f"v(q_{characterise.trim_name(*case)})"] = steps > flip
+    write_decisions(tmp_path / "trim.txt", columns, characterise.CLOCK_DELAY, characterise.TRIM_STEPS)
+
+    trim, fine_zero = characterise.trim_figures(tmp_path, windows)
+    assert fine_zero == pytest.approx(1.5e-3, abs=1e-12)
+    for trim_range in characterise.TRIM_RANGES:
+        assert trim[trim_range]["codes"] == list(characterise.TRIM_CODES)
+        assert trim[trim_range]["volts"] == pytest.approx([lsb[trim_range] * code for code in characterise.TRIM_CODES],
+                                                          abs=1e-12)
+        assert trim[f"{trim_range}_lsb_v"] == pytest.approx(lsb[trim_range], rel=1e-9)
+    print(f"fine LSB {trim['fine_lsb_v'] * 1e3:.3f} mV, coarse LSB {trim['coarse_lsb_v'] * 1e3:.3f} mV")
+
+    # a missing case or a missing file fails
+    rows = (tmp_path / "trim.txt").read_text().splitlines()
+    (tmp_path / "trim.txt").write_text("\n".join(" ".join(row.split()[:-1]) for row in rows) + "\n")
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.trim_figures(tmp_path, windows)
+    (tmp_path / "trim.txt").unlink()
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.trim_figures(tmp_path, windows)
+
+
+def test_flip_scans_give_sample_delay_and_aperture(tmp_path):
+    print("coarse then fine step scans: the flips at 90 %, 50 % and 10 % give the sample delay and aperture")
+    delay = characterise.PHASE_DELAYS["even"]
+    coarse_instants = {"early": 8.75e-12, "mid": 11.25e-12, "late": 16.25e-12}
+    fine_instants = {"early": 9.0e-12, "mid": 11.4e-12, "late": 16.0e-12}
+    for name, scans_of, instants in (("coarse", characterise.coarse_scans, coarse_instants),
+                                     ("fine", lambda centre: characterise.fine_scans(coarse_instants, centre),
+                                      fine_instants)):
+        scans = scans_of(1e-3)
+        folder = tmp_path / name
+        folder.mkdir()
+        columns = {}
+        for scan, (offsets, _) in scans.items():
+            columns[f"v(q_{scan})"] = offsets < instants[scan]
+            columns[f"v(clk_{scan})"] = None
+        periods = max(len(offsets) for offsets, _ in scans.values())
+        write_decisions(folder / f"{name}.txt", columns, delay, periods)
+        table, vdd = characterise.timing_table(folder, scans)
+        assert vdd == pytest.approx(0.7)
+        flips = characterise.scan_flips(table, vdd, scans)
+        assert flips == pytest.approx(instants, abs=1e-15)
+        assert characterise.pin_delay(table["time"], table["v(clk_mid)"], vdd, delay) == pytest.approx(10e-12,
+                                                                                                      abs=0.3e-12)
+        print(f"{name}: sample delay {flips['mid'] * 1e12:.2f} ps, "
+              f"aperture {characterise.aperture(flips['early'], flips['late']) * 1e12:.2f} ps")
+    assert characterise.aperture(flips["early"], flips["late"]) == pytest.approx(7.0e-12, abs=1e-15)
+
+    # a scan whose q column is missing fails
+    (tmp_path / "fine" / "fine.txt").write_text((tmp_path / "fine" / "fine.txt").read_text()
+                                                .replace("v(q_late)", "v(q_later)", 1))
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.timing_table(tmp_path / "fine", scans)
+
+
 def test_trim_window_covers_both_signs():
     print("a trim staircase spans 0.85 to 1.2 of its predicted flip, widened by 2 mV, either sign")
     assert characterise.trim_window(0.09) == pytest.approx((0.0765 - 0.002, 0.108 + 0.002))
