@@ -118,20 +118,28 @@ def test_make_synth_passes_and_reports(tmp_path):
     print(f"{cells.group(1)} cells, {flops} flip-flops, {float(area.group(1)):.1f} um^2")
 
 
+# Yosys stops on a latch in one of two places: read_slang turns an incomplete always_comb into a
+# combinational loop, which check -assert refuses, and an incomplete always @* into a latch cell,
+# which the select after it refuses.
 LATCHES = {
-    "always_comb": "always_comb begin\n    if (enable) q = d;\n  end",
-    "always": "always @* begin\n    if (enable) q = d;\n  end",
+    "always_comb": ("always_comb begin\n    if (enable) q = d;\n  end",
+                    r"found logic loop in module latch_fixture.*ERROR: Found \d+ problems in 'check -assert'"),
+    "always": ("always @* begin\n    if (enable) q = d;\n  end",
+               r"ERROR: Assertion failed: selection is not empty: t:\$dlatch"),
 }
 
 
 @pytest.mark.parametrize("style", sorted(LATCHES))
 def test_make_synth_fails_on_a_latch(tmp_path, style):
+    body, message = LATCHES[style]
     source = tmp_path / "latch_fixture.sv"
     source.write_text("module latch_fixture (input logic enable, input logic [1:0] d, output logic [1:0] q);\n"
-                      f"  {LATCHES[style]}\nendmodule\n")
+                      f"  {body}\nendmodule\n")
     done = make("synth", f"RTL_FILES={source}", "RTL_TOP=latch_fixture", f"SYNTH_DIR={tmp_path / 'synth'}")
+    output = done.stdout + done.stderr
     assert done.returncode != 0
-    print(f"a latch written with {style} fails make synth")
+    assert re.search(message, output, re.DOTALL), f"make synth failed without the latch message:\n{output[-2000:]}"
+    print(f"a latch written with {style} fails make synth with Yosys's own message")
 
 
 def test_make_lint_passes():
