@@ -10,7 +10,6 @@ import pytest
 from angus import channel, ngspice
 
 CHANNEL = channel.ROOT / "bench" / "channel.sp"
-RUNS = channel.ROOT / "build" / "test_channel"
 
 # tolerances
 SDD21_DB = 0.1          # ladder against equations, DC to 16 GHz
@@ -28,15 +27,15 @@ def trace():
 
 
 @pytest.fixture(scope="module")
-def ac():
+def ac(tmp_path_factory):
     print("\nrunning ngspice AC on bench/channel.sp", flush=True)
-    return channel.simulate_ac(CHANNEL, RUNS / "ac")
+    return channel.simulate_ac(CHANNEL, tmp_path_factory.mktemp("ac"))
 
 
 @pytest.fixture(scope="module")
-def pulse():
+def pulse(tmp_path_factory):
     print("\nrunning ngspice transient of a one-UI pulse", flush=True)
-    return channel.simulate_pulse(CHANNEL, RUNS / "pulse")
+    return channel.simulate_pulse(CHANNEL, tmp_path_factory.mktemp("pulse"))
 
 
 def header_number(label):
@@ -176,7 +175,7 @@ def test_garbled_output_raises(tmp_path):
         channel.read_table(path, 8)
 
 
-def test_broken_deck_raises():
+def test_broken_deck_raises(tmp_path):
     deck = "broken channel deck\nV1 a 0 dc 1\nR1 a 0 {missing}\n.control\nop\necho \"op finished\"\n.endc\n.end\n"
     with pytest.raises(ngspice.NgspiceError):
-        channel.run_ngspice(deck, RUNS / "broken", "op")
+        channel.run_ngspice(deck, tmp_path, "op")
