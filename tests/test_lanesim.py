@@ -281,7 +281,7 @@ def test_measure_fails_on_a_short_or_garbled_run(tmp_path):
 
 # A synthetic lane run with known figures
 
-KNOWN = {"amplitude": 0.1, "post_cursor": 0.25, "edge_ui": 0.5, "pad_offset": 3e-3, "pad_drift": 10e-3,
+KNOWN = {"amplitude": 0.1, "post_cursor": 0.25, "edge_ui": 1.0, "pad_offset": 3e-3, "pad_drift": 10e-3,
          "pad_swing": 0.2, "load": 2e-3, "load_rise": 1e-3, "errors": (5, 40, 77)}
 
 
@@ -374,7 +374,7 @@ def known_lane(folder):
 
 
 def test_measure_a_run_with_known_figures(tmp_path):
-    print("a synthetic run: 3 planted errors, a 150 mV by 0.9375 UI eye, a rising supply current, a drifting pad")
+    print("a synthetic run: 3 planted errors, a 150 mV by 0.875 UI eye, a rising supply current, a drifting pad")
     lane = known_lane(tmp_path)
     expected = write_known_run(tmp_path, lane.plan)
     log = lanesim.ngspice.Result(HEAD + OP_TABLE + RUSAGE, 190.8)
