@@ -10,6 +10,7 @@ import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
+from xml.etree import ElementTree
 
 import numpy as np
 
@@ -214,13 +215,9 @@ def run_case(runner, case_file, folder, name, seed, expect):
     except SystemExit as error:
         raise LogicBenchError(f"case {name}: simulator exited with {error.code}, see {folder / 'sim.log'}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if not result_path.exists():
-        raise LogicBenchError(f"case {name}: the simulation wrote no result, see {folder / 'sim.log'}")
-    result = json.loads(result_path.read_text())
+    result, tests, failed = read_result(folder, name)
 
     # a test that cocotb failed, or a scenario cut short, is a failed check
-    from cocotb_tools.check_results import get_results
-    tests, failed = get_results(folder / "results.xml")
     if tests != 1 or failed:
         result["checks"].append({"name": "cocotb test passed", "ok": False,
                                  "detail": f"{failed} of {tests} failed, see {folder / 'sim.log'}"})
@@ -232,10 +229,45 @@ def run_case(runner, case_file, folder, name, seed, expect):
     return result
 
 
+def read_result(folder, name):
+    """A case's result.json, and the count of tests and of failures in cocotb's results.xml."""
+    from cocotb_tools.check_results import get_results
+
+    folder = Path(folder)
+    result_path = folder / "result.json"
+    if not result_path.exists():
+        raise LogicBenchError(f"case {name}: the simulation wrote no result, see {folder / 'sim.log'}")
+    try:
+        result = json.loads(result_path.read_text())
+    except (OSError, ValueError) as error:
+        raise LogicBenchError(f"case {name}: {result_path} cannot be read: {error}") from None
+    checks = result.get("checks") if isinstance(result, dict) else None
+    if not isinstance(checks, list) or not all(
+            isinstance(item, dict) and isinstance(item.get("name"), str) and isinstance(item.get("ok"), bool)
+            and isinstance(item.get("detail"), str) for item in checks):
+        raise LogicBenchError(f"case {name}: {result_path} holds no list of checks with name, ok and detail")
+    if result.get("state") == "READY":
+        lacking = [key for key in ("ctle_code", "trim_even", "trim_odd")
+                   if not isinstance(result.get(key), int) or isinstance(result.get(key), bool)]
+        if lacking:
+            raise LogicBenchError(f"case {name}: {result_path} ends in READY without {', '.join(lacking)}")
+
+    # cocotb raises RuntimeError on a missing file and ParseError on a garbled one
+    xml = folder / "results.xml"
+    try:
+        tests, failed = get_results(xml)
+    except (RuntimeError, ElementTree.ParseError, ValueError, OSError) as error:
+        raise LogicBenchError(f"case {name}: {xml} cannot be read: {error}") from None
+    return result, tests, failed
+
+
 def bring_up(case_path, folder, seed=1):
     """Normal bring-up on a case file; returns codes, openings, training time and trace."""
     case_path = Path(case_path)
-    load_case(case_path)
+    try:
+        load_case(case_path)
+    except CaseError as error:
+        raise LogicBenchError(f"bring-up: {error}") from None
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)

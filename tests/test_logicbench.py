@@ -1,0 +1,107 @@
+"""Logic bench: reading a case's result"""
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from angus import lane, logicbench, model, ngspice
+from angus.logicbench import LogicBenchError
+
+READY = {"case": "bring_up", "state": "READY", "cause": 0, "ctle_code": 9, "trim_even": -3, "trim_odd": 2,
+         "completed": True, "sim_time_s": 4.2e-6, "bench_train_cycles": 3100,
+         "checks": [{"name": "state READY, cause 0", "ok": True, "detail": "state READY, cause 0"},
+                    {"name": "checker locked in READY", "ok": True, "detail": ""}]}
+PASSED = ('<testsuites><testsuite name="lane_cases" tests="1" failures="0" errors="0">'
+          '<testcase name="lane_case"/></testsuite></testsuites>\n')
+FAILED = PASSED.replace('failures="0"', 'failures="1"')
+
+
+class FakeRunner:
+    """Stands in for cocotb's Icarus runner and writes the given result.json and results.xml."""
+
+    def __init__(self, result, xml):
+        self.result = result
+        self.xml = xml
+
+    def test(self, test_module, hdl_toplevel, test_dir, extra_env, results_xml, log_file):
+        Path(log_file).write_text("fake simulation\n")
+        if self.result is not None:
+            text = self.result if isinstance(self.result, str) else json.dumps(self.result)
+            Path(extra_env["LOGIC_RESULT"]).write_text(text)
+        if self.xml is not None:
+            Path(results_xml).write_text(self.xml)
+
+
+def run(folder, result=READY, xml=PASSED):
+    return logicbench.run_case(FakeRunner(result, xml), logicbench.DEFAULT_CASE, folder, "bring_up", 1,
+                               logicbench.CASES[0].expect)
+
+
+def test_result_is_read_with_cocotb_verdict(tmp_path):
+    print("a READY result with a passing cocotb test has no failure; a failed cocotb test adds one")
+    result = run(tmp_path / "passed")
+    assert result["ctle_code"] == 9 and result["trim_even"] == -3
+    assert result["failures"] == 0 and len(result["checks"]) == 2
+    result = run(tmp_path / "failed", xml=FAILED)
+    assert result["failures"] == 1
+    assert result["checks"][-1]["name"] == "cocotb test passed"
+    cut = dict(READY, completed=False)
+    assert run(tmp_path / "cut", result=cut)["failures"] == 1
+
+
+@pytest.mark.parametrize("result, xml, words", [
+    (None, PASSED, "wrote no result"),
+    ('{"case": "bring_up", "checks": [', PASSED, "result.json cannot be read"),
+    ("", PASSED, "result.json cannot be read"),
+    ('["READY"]', PASSED, "no list of checks"),
+    (dict(READY, checks=[{"name": "state READY"}]), PASSED, "no list of checks"),
+    ({key: value for key, value in READY.items() if key != "checks"}, PASSED, "no list of checks"),
+    ({key: value for key, value in READY.items() if key != "ctle_code"}, PASSED, "READY without ctle_code"),
+    (READY, None, "results.xml cannot be read"),
+    (READY, "<testsuites><testsuite tests=", "results.xml cannot be read"),
+    (READY, PASSED.replace('tests="1"', 'tests="one"'), "results.xml cannot be read"),
+], ids=["no result", "cut json", "empty json", "json list", "check without ok", "no checks", "ready without code",
+        "no xml", "garbled xml", "word in xml"])
+def test_missing_or_garbled_result_fails(tmp_path, result, xml, words):
+    print(f"a case whose output is garbled raises the bench's own error: {words}")
+    with pytest.raises(LogicBenchError, match=words) as caught:
+        run(tmp_path, result, xml)
+    assert str(tmp_path) in str(caught.value)
+
+
+def test_garbled_result_fails_the_logic_bench(tmp_path, monkeypatch, capsys):
+    print("python3 -m angus.logicbench reports a garbled result.json as a case that did not run, and exits 1")
+    monkeypatch.setattr(logicbench, "build", lambda folder: FakeRunner('{"checks": ', PASSED))
+    assert logicbench.main(["--only", "a", "--folder", str(tmp_path)]) == 1
+    output = capsys.readouterr().out
+    assert "case a (normal bring-up): MISS, did not run" in output
+    assert "result.json cannot be read" in output
+    assert json.loads((tmp_path / "summary.json").read_text())["failures"] == 1
+
+
+@pytest.mark.parametrize("result, xml", [('{"checks": ', PASSED), (READY, "<testsuites>")],
+                         ids=["garbled json", "garbled xml"])
+def test_garbled_result_fails_the_model_bench(tmp_path, monkeypatch, capsys, result, xml):
+    print("the model bench reports a garbled bring-up result as its failure and exits 1")
+    corner = ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
+    char = {"corner": "tt", "temp": 25.0, "cpu_s": 1.0}
+    monkeypatch.setattr(lane, "setting", lambda options: (corner, tmp_path, tmp_path / "h.sp", tmp_path / "c.sp"))
+    monkeypatch.setattr(lane, "characterise_both", lambda *arguments: (char, char))
+    monkeypatch.setattr(model, "case_file", lambda char, path, generator: shutil.copyfile(logicbench.DEFAULT_CASE,
+                                                                                         path))
+    monkeypatch.setattr(logicbench, "build", lambda folder: FakeRunner(result, xml))
+    assert lane.main(["model"]) == 1
+    output = capsys.readouterr().out
+    assert "model bench failed: case bring_up: " in output and "cannot be read" in output
+
+
+def test_garbled_case_file_fails_bring_up(tmp_path):
+    print("a bring-up on a case file that is not JSON raises the bench's own error")
+    case = tmp_path / "case.json"
+    case.write_text('{"codes": [')
+    with pytest.raises(LogicBenchError, match="not JSON"):
+        logicbench.bring_up(case, tmp_path / "logic")
+    with pytest.raises(LogicBenchError, match="cannot read"):
+        logicbench.bring_up(tmp_path / "missing.json", tmp_path / "logic")
