@@ -106,11 +106,17 @@ def load_config(path, root=ROOT):
         path = root / path
     if not path.is_file():
         raise CrossedError(f"{path} is missing")
-    with open(path, "rb") as handle:
-        entries = tomllib.load(handle)
+    try:
+        with open(path, "rb") as handle:
+            entries = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as reason:
+        raise CrossedError(f"{path} cannot be read: {reason}") from None
     merged = {}
     included = entries.pop("include", [])
-    for name in [included] if isinstance(included, str) else included:
+    names = [included] if isinstance(included, str) else included
+    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+        raise CrossedError(f"{path}: include must name a file or a list of files, not {included!r}")
+    for name in names:
         for key, value in load_config(name, root).items():
             merged[key] = merged.get(key, []) + value if isinstance(value, list) else value
     for key, value in entries.items():
@@ -118,25 +124,33 @@ def load_config(path, root=ROOT):
     return merged
 
 
-def corners_of(config):
+def corners_of(config, source=CONFIG):
     found = {}
     for corner in config.get("corner", []):
-        params = corner.get("params", {})
-        found[corner["name"]] = {
-            "process": corner["process"], "vdd": float(corner["vdd"]), "temp": float(corner["temp"]),
-            "res_scale": float(params.get("res_scale", 1.0)), "cap_scale": float(params.get("cap_scale", 1.0)),
-            "wire_scale": float(params.get("wire_scale", 1.0)),
-        }
+        try:
+            params = corner.get("params", {})
+            found[corner["name"]] = {
+                "process": corner["process"], "vdd": float(corner["vdd"]), "temp": float(corner["temp"]),
+                "res_scale": float(params.get("res_scale", 1.0)), "cap_scale": float(params.get("cap_scale", 1.0)),
+                "wire_scale": float(params.get("wire_scale", 1.0)),
+            }
+        except KeyError as reason:
+            raise CrossedError(f"{source}: a [[corner]] lacks {reason}: {corner}") from None
+        except (AttributeError, TypeError, ValueError) as reason:
+            raise CrossedError(f"{source}: a [[corner]] cannot be read ({reason}): {corner}") from None
     if not found:
-        raise CrossedError("the configuration has no [[corner]]")
+        raise CrossedError(f"{source} has no [[corner]]")
     return found
 
 
-def rows_of(config):
+def rows_of(config, source=CONFIG):
     rows = []
     for entry in config.get("spec", []):
         if "name" not in entry or "figure" not in entry:
-            raise CrossedError(f"a [[spec]] row lacks its name or figure: {entry}")
+            raise CrossedError(f"{source}: a [[spec]] row lacks its name or figure: {entry}")
+        limits = [entry[key] for key in ("min", "max") if key in entry]
+        if any(isinstance(limit, bool) or not isinstance(limit, (int, float)) for limit in limits):
+            raise CrossedError(f"{source}: row {entry['name']} has a limit that is not a number: {limits}")
         rows.append(Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"),
                         entry.get("unit", ""), tuple(entry.get("corners", ())), bool(entry.get("stretch", False))))
     return rows
@@ -375,6 +389,9 @@ def read_records(folder):
             record = json.loads(path.read_text())
         except ValueError as reason:
             raise CrossedError(f"{path} cannot be read: {reason}") from None
+        if not isinstance(record, dict) or not isinstance(record.get("rows"), list) \
+                or not all(isinstance(entry, dict) for entry in record["rows"]):
+            raise CrossedError(f"{path} cannot be read: it holds no object with a list of rows")
         lacking = {"bench", "crossing", "command", "date", "commit", "changed", "exit", "cpu_s", "rows"} - set(record)
         lacking |= {key for entry in record.get("rows", []) for key in ENTRY_KEYS - set(entry)}
         if lacking or not record["rows"]:

@@ -231,5 +231,83 @@ def test_garbled_record_fails(tmp_path):
     (place / crossed.RECORD).write_text('{"bench": "ctle", ')
     with pytest.raises(CrossedError, match="cannot be read"):
         crossed.read_records(tmp_path)
+    for text in ('["bench", "crossing"]\n', '{"bench": "ctle", "rows": ["met"]}\n'):
+        (place / crossed.RECORD).write_text(text)
+        with pytest.raises(CrossedError, match="cannot be read"):
+            crossed.read_records(tmp_path)
     with pytest.raises(CrossedError, match="holds no result"):
         crossed.read_records(tmp_path / "empty")
+
+
+# reading the configuration
+
+CONFIG = """include = "limits.toml"
+
+[[spec]]
+name = "ctle_peaking"
+figure = "ctle.peaking_db"
+min = 12
+unit = "dB"
+"""
+LIMITS = """[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 0.665
+temp = 0
+params = {res_scale = 1.15, cap_scale = 1.15, wire_scale = 1.0}
+
+[[spec]]
+name = "vcm_range"
+figure = "termination_startup.final_vcm_v"
+min = 0.45
+max = 0.50
+unit = "V"
+"""
+
+
+def write_config(folder, config=CONFIG, limits=LIMITS):
+    (folder / "crossed.toml").write_text(config)
+    (folder / "limits.toml").write_text(limits)
+    return crossed.load_config("crossed.toml", root=folder)
+
+
+def test_configuration_is_read_with_its_include(tmp_path):
+    print("a configuration and its include give the corners and both files' rows")
+    config = write_config(tmp_path)
+    assert crossed.corners_of(config) == {"ss_cold": {"process": "ss", "vdd": 0.665, "temp": 0.0, "res_scale": 1.15,
+                                                      "cap_scale": 1.15, "wire_scale": 1.0}}
+    assert [(row.name, row.minimum, row.maximum) for row in crossed.rows_of(config)] == [
+        ("vcm_range", 0.45, 0.50), ("ctle_peaking", 12, None)]
+    config = crossed.load_config(crossed.CONFIG)
+    assert {"tt", "ss_hot", "ss_cold", "ff_cold"} <= set(crossed.corners_of(config))
+    assert "energy" in {row.name for row in crossed.rows_of(config)}
+
+
+@pytest.mark.parametrize("config, limits, words", [
+    (CONFIG.replace('min = 12', 'min = 12 12'), LIMITS, "crossed.toml cannot be read"),
+    (CONFIG, LIMITS.replace("[[corner]]", "[[corner]"), "limits.toml cannot be read"),
+    (CONFIG.replace('"limits.toml"', '"missing.toml"'), LIMITS, "missing.toml is missing"),
+    (CONFIG.replace('include = "limits.toml"', "include = 3"), LIMITS, "include must name"),
+    (CONFIG, LIMITS.replace("vdd = 0.665\n", ""), "lacks 'vdd'"),
+    (CONFIG, LIMITS.replace("vdd = 0.665", 'vdd = "low"'), "cannot be read"),
+    (CONFIG, LIMITS.replace("params = {", "params = 3\nextra = {"), "cannot be read"),
+    (CONFIG, LIMITS.replace("[[corner]]", "[[cornr]]"), "has no"),
+    (CONFIG.replace("min = 12", 'min = "12 dB"'), LIMITS, "not a number"),
+    (CONFIG.replace('name = "ctle_peaking"\n', ""), LIMITS, "lacks its name"),
+], ids=["garbled config", "garbled include", "missing include", "include number", "corner without vdd",
+        "word for vdd", "params number", "no corner", "word for a limit", "row without name"])
+def test_garbled_configuration_fails(tmp_path, config, limits, words):
+    print(f"a garbled configuration raises CrossedError: {words}")
+    with pytest.raises(CrossedError, match=words):
+        loaded = write_config(tmp_path, config, limits)
+        crossed.corners_of(loaded)
+        crossed.rows_of(loaded)
+
+
+def test_garbled_configuration_fails_the_command(tmp_path, monkeypatch, capsys):
+    print("python3 -m angus.crossed reports a garbled configuration and exits 2")
+    (tmp_path / "crossed.toml").write_text("include = [\n")
+    monkeypatch.setattr(crossed, "CONFIG", str(tmp_path / "crossed.toml"))
+    assert crossed.main(["doc", "--folder", str(tmp_path / "runs"), "--output", str(tmp_path / "doc.rst")]) == 2
+    assert "crossed.toml cannot be read" in capsys.readouterr().err
+    assert not (tmp_path / "doc.rst").exists()
