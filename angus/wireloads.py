@@ -24,6 +24,8 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 SCALES = (1, 2)
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 LOGS = ("run.log", "command.log")
+RECORD_KEYS = {"command": list, "date": str, "commit": str, "changed": int, "cpu_s": (int, float),
+               "returncode": int}
 TAIL_LINES = 6
 TAIL_WIDTH = 240
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -114,14 +116,20 @@ def row_of(spec):
     if at or isinstance(wire_scale, list):
         raise WireLoadError(f"row {name} is set at {spec['at']}, which this run cannot place")
     corners = spec.get("corners")
+    try:
+        minimum = float(spec["min"]) if "min" in spec else None
+        maximum = float(spec["max"]) if "max" in spec else None
+        wire_scale = float(wire_scale) if wire_scale is not None else None
+    except (TypeError, ValueError):
+        raise WireLoadError(f"row {name} has a limit or wire scale that is not a number") from None
     return Row(
         name=name,
         figure=spec["figure"],
-        minimum=float(spec["min"]) if "min" in spec else None,
-        maximum=float(spec["max"]) if "max" in spec else None,
+        minimum=minimum,
+        maximum=maximum,
         unit=spec.get("unit", ""),
         corners=tuple(corners) if corners is not None else None,
-        wire_scale=float(wire_scale) if wire_scale is not None else None,
+        wire_scale=wire_scale,
         stretch=bool(spec.get("stretch", False)),
         source=source_of(spec.get("about")),
     )
@@ -134,8 +142,11 @@ def read_rows(paths):
         path = Path(path)
         if not path.is_file():
             raise WireLoadError(f"{path} is missing")
-        with open(path, "rb") as handle:
-            rows += [row_of(spec) for spec in tomllib.load(handle).get("spec", [])]
+        try:
+            with open(path, "rb") as handle:
+                rows += [row_of(spec) for spec in tomllib.load(handle).get("spec", [])]
+        except (OSError, tomllib.TOMLDecodeError, WireLoadError) as error:
+            raise WireLoadError(f"{path}: {error}") from None
     if not rows:
         raise WireLoadError("the configuration holds no row")
     return rows
@@ -181,7 +192,7 @@ def read_values(path):
     path = Path(path)
     if not path.is_file():
         raise WireLoadError(f"{path} is missing")
-    lines = path.read_text().splitlines()
+    lines = path.read_text(errors="replace").splitlines()
     records = list(csv.reader(lines))
     if not records or records[0] != VALUES_HEADER:
         raise WireLoadError(f"{path} does not start with the header {','.join(VALUES_HEADER)}")
@@ -357,12 +368,32 @@ def run_all(jobs, out, cores):
                                       "returncode": process.returncode}, indent=1) + "\n")
 
 
+def read_record(path):
+    """The record that run_all wrote for one run, read strictly."""
+    try:
+        saved = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise WireLoadError(f"{path} cannot be read: {error}") from None
+    if not isinstance(saved, dict):
+        raise WireLoadError(f"{path} holds no record")
+    for key, kind in RECORD_KEYS.items():
+        if key not in saved:
+            raise WireLoadError(f"{path} lacks {key}")
+        if not isinstance(saved[key], kind) or isinstance(saved[key], bool):
+            raise WireLoadError(f"{path} gives {key} as {saved[key]!r}")
+    return saved
+
+
 def load_run(out, bench, corner, scale, rows):
     folder, log, record = paths_of(out, bench, corner, scale)
     run = Run(bench, corner, scale, command_of(bench, corner, scale, folder))
     if record.is_file():
-        saved = json.loads(record.read_text())
-        for key in ("command", "date", "commit", "changed", "cpu_s", "returncode"):
+        try:
+            saved = read_record(record)
+        except WireLoadError as error:
+            run.failure = str(error)
+            return run
+        for key in RECORD_KEYS:
             setattr(run, key, saved[key])
     return judge_run(run, folder, log, rows)
 

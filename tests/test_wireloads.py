@@ -1,5 +1,7 @@
 """Wire-load run"""
 
+import json
+
 import pytest
 
 from angus import wireloads
@@ -287,3 +289,81 @@ def test_a_failed_command_bench_gives_its_own_last_words(tmp_path):
     run = judged_run(folder, "model", "ss_hot", 2, rows, returncode=1)
     assert run.failure.startswith("values.csv holds no row model_eye_width at ss_hot, 2x")
     assert run.failure.endswith("model bench failed: training ended in FAIL")
+
+
+# reading the run records
+
+RECORD = {"bench": "return_loss", "corner": "tt", "scale": 1, "command": ["signoff", "sim"],
+          "date": "2026-12-20T10:00:00", "commit": "abc1234", "changed": 0, "cpu_s": 41.5, "returncode": 0}
+
+
+def make_place(out, scale, record):
+    """One return_loss run at tt as run_all leaves it: signoff's out folder, its log and its record."""
+    folder, log, path = wireloads.paths_of(out, "return_loss", "tt", scale)
+    place = "tt" if scale == 1 else f"tt_wire_scale_{scale:.1f}"
+    where = "tt" if scale == 1 else f"tt wire_scale={scale:.1f}"
+    make_out(folder, "return_loss", place, f"return_loss,{where},-14.4,dB,schematic\n", "sdd11_db = -14.4\n")
+    log.write_text("return_loss tt: sdd11_db=-14.4\n")
+    if record is not None:
+        path.write_text(record if isinstance(record, str) else json.dumps(dict(RECORD, scale=scale, **record)))
+    return path
+
+
+def test_a_run_is_loaded_from_its_record(tmp_path):
+    print("a run's record gives its command, date, commit and CPU time, and its folder gives the row")
+    rows = [make_row("return_loss", "return_loss.sdd11_db", maximum=-10, unit="dB")]
+    make_place(tmp_path, 1, {})
+    run = wireloads.load_run(tmp_path, "return_loss", "tt", 1, rows)
+    assert run.failure is None
+    assert (run.date, run.commit, run.cpu_s, run.returncode) == ("2026-12-20T10:00:00", "abc1234", 41.5, 0)
+    assert run.values == {"return_loss": (-14.4, "dB")}
+
+
+@pytest.mark.parametrize("record, words", [
+    ('{"bench": "return_loss", "returncode": ', "cannot be read"),
+    ("", "cannot be read"),
+    ('["return_loss", 0]', "holds no record"),
+    ({"returncode": None, "cpu_s": None}, "gives"),
+    ({"cpu_s": "41.5"}, "gives cpu_s as '41.5'"),
+    ({"changed": True}, "gives changed"),
+], ids=["cut", "empty", "list", "null exit", "text cpu", "bool changed"])
+def test_a_garbled_record_fails_the_run(tmp_path, record, words):
+    print(f"a garbled run record fails its run, naming the file: {words}")
+    rows = [make_row("return_loss", "return_loss.sdd11_db", maximum=-10, unit="dB")]
+    path = make_place(tmp_path, 1, record)
+    run = wireloads.load_run(tmp_path, "return_loss", "tt", 1, rows)
+    assert run.failure.startswith(str(path)) and words in run.failure
+    assert run.values == {} and run.figures == {}
+
+
+def test_a_record_without_a_key_fails_the_run(tmp_path):
+    print("a record that lacks its exit status fails its run")
+    path = make_place(tmp_path, 1, None)
+    path.write_text(json.dumps({key: value for key, value in RECORD.items() if key != "returncode"}))
+    run = wireloads.load_run(tmp_path, "return_loss", "tt", 1, [])
+    assert run.failure == f"{path} lacks returncode"
+
+
+def test_a_garbled_record_fails_the_command(tmp_path, capsys):
+    print("python3 -m angus.wireloads --render lists a garbled record as a failed run and exits 1")
+    make_place(tmp_path / "out", 1, {})
+    make_place(tmp_path / "out", 2, '{"returncode": 0, ')
+    doc = tmp_path / "wire_loads.rst"
+    status = wireloads.main(["--render", "--benches", "return_loss", "--corners", "tt",
+                             "--out", str(tmp_path / "out"), "--doc", str(doc)])
+    output = capsys.readouterr().out
+    assert status == 1
+    assert "wireloads: return_loss at tt, 1x figures read" in output
+    assert "wireloads: return_loss at tt, 2x failed: " in output and "wire2.json cannot be read" in output
+    assert "wire2.json cannot be read" in doc.read_text()
+
+
+def test_a_garbled_limit_fails_the_reading(tmp_path):
+    print("a row whose limit is a word fails the reading, naming the file")
+    path = tmp_path / "rows.toml"
+    path.write_text('[[spec]]\nname = "r"\nfigure = "a.b"\nmax = "one"\nabout = "schematic: x"\n')
+    with pytest.raises(WireLoadError, match="rows.toml: row r has a limit"):
+        wireloads.read_rows([path])
+    path.write_text('[[spec]\nname = "r"\n')
+    with pytest.raises(WireLoadError, match="rows.toml"):
+        wireloads.read_rows([path])
