@@ -190,10 +190,21 @@ def echoed(log, name):
 
 def header_temperature(header):
     """Temperature that a corner header sets."""
-    match = re.search(r"^\s*\.temp\s+(\S+)", Path(header).read_text(), re.IGNORECASE | re.MULTILINE)
+    try:
+        text = Path(header).read_text()
+    except (OSError, ValueError) as error:
+        raise CharacterisationError(f"characterise: {header} cannot be read: {error}") from None
+    match = re.search(r"^\s*\.temp\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)
     if not match:
         raise CharacterisationError(f"characterise: {header} sets no temperature")
-    return float(match.group(1))
+    try:
+        temp = float(match.group(1))
+    except ValueError:
+        raise CharacterisationError(f"characterise: {header} sets the temperature {match.group(1)!r}, "
+                                    "which is not a number") from None
+    if not math.isfinite(temp):
+        raise CharacterisationError(f"characterise: {header} sets the temperature {match.group(1)!r}")
+    return temp
 
 
 # Decks

@@ -279,7 +279,19 @@ def deck_text(corner, header, netlist, sources, codes, clocks, release, stop, ou
 
 def bulk_delay(channel):
     """The longest lossless delay line of a channel netlist."""
-    delays = [float(match) for match in re.findall(r"\btd\s*=\s*([-+0-9.eE]+)", Path(channel).read_text())]
+    try:
+        text = Path(channel).read_text()
+    except (OSError, ValueError) as error:
+        raise LaneError(f"lanesim: {channel} cannot be read: {error}") from None
+    delays = []
+    for value in re.findall(r"\btd\s*=\s*(\S+)", text, re.IGNORECASE):
+        try:
+            delay = float(value)
+        except ValueError:
+            raise LaneError(f"lanesim: {channel} gives a delay of {value!r}, which is not a plain number") from None
+        if not 0 < delay < 1e-6:
+            raise LaneError(f"lanesim: {channel} gives a delay of {value} s")
+        delays.append(delay)
     if not delays:
         raise LaneError(f"lanesim: {channel} has no delay line")
     return max(delays)

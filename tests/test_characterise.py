@@ -156,6 +156,30 @@ def test_echoed_value_must_be_present(tmp_path):
         characterise.echoed("vdd_v = abc\n", "vdd_v")
 
 
+def test_header_temperature(tmp_path):
+    print("the temperature of a corner header, and a header that is missing or garbled fails")
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_hot at 100 C\n.include models.pm\n.temp 100\n.param vdd=0.665\n")
+    assert characterise.header_temperature(header) == 100.0
+    header.write_text("* ff_cold\n.TEMP -40\n")
+    assert characterise.header_temperature(header) == -40.0
+    for text, words in ((".temp hot\n", "not a number"), (".temp nan\n", "temperature 'nan'"),
+                        (".param vdd=0.7\n", "sets no temperature")):
+        header.write_text(text)
+        with pytest.raises(characterise.CharacterisationError, match=words) as caught:
+            characterise.header_temperature(header)
+        assert str(header) in str(caught.value)
+    with pytest.raises(characterise.CharacterisationError, match="cannot be read"):
+        characterise.header_temperature(tmp_path / "missing.spice")
+
+    # the characterisation stops on it before it runs anything
+    header.write_text(".temp 25C\n")
+    corner = ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
+    with pytest.raises(characterise.CharacterisationError, match="not a number"):
+        characterise.characterise(corner, header, tmp_path / "cells.spice", tmp_path / "run")
+    assert not list((tmp_path / "run").iterdir())
+
+
 # Decisions
 
 def test_flip_level_counts_the_lows():

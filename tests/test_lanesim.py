@@ -389,3 +389,21 @@ def test_measure_a_run_with_known_figures(tmp_path):
     assert found["pad_mean_v"] == pytest.approx(expected["pad_mean_v"], abs=1e-6)
     assert found["op_method"] == "direct"
     assert found["deck"] == str(tmp_path / "lane.sp")
+
+
+def test_bulk_delay_of_a_channel(tmp_path):
+    print("the bulk delay is the longest delay line of the channel netlist; a garbled one fails")
+    assert lanesim.bulk_delay(lanesim.ROOT / "bench" / "channel.sp") == pytest.approx(1.90439e-9, rel=1e-12)
+    path = tmp_path / "channel.sp"
+    path.write_text("T1 a 0 b 0 z0=50 td=1.2e-10\nT2 c 0 d 0 z0=50 TD = 9.5e-10\nT3 e 0 f 0 z0=50 td=3e-11\n")
+    assert lanesim.bulk_delay(path) == pytest.approx(9.5e-10, rel=1e-12)
+    for text, words in (("T1 a 0 b 0 z0=50 td=1.9n\n", "not a plain number"),
+                        ("T1 a 0 b 0 z0=50 td=1.9.4e-9\n", "not a plain number"),
+                        ("T1 a 0 b 0 z0=50 td=-1.9e-9\n", "delay of -1.9e-9 s"),
+                        ("R1 a b 50\n", "no delay line")):
+        path.write_text(text)
+        with pytest.raises(lanesim.LaneError, match=words) as caught:
+            lanesim.bulk_delay(path)
+        assert str(path) in str(caught.value)
+    with pytest.raises(lanesim.LaneError, match="cannot be read"):
+        lanesim.bulk_delay(tmp_path / "missing.sp")
