@@ -330,7 +330,7 @@ def write_known_run(folder, plan, vdd=0.7, name="lane"):
     changes = reads - lanesim.WORD_PERIOD / 2
 
     # one time base that holds every corner
-    grid = np.arange(0.0, end, 1e-12)
+    grid = np.arange(0.0, end, 5e-12)
     time = np.unique(np.round(np.concatenate([grid, [end], slicer_time, pad_time, clock_time,
                                               changes - 5e-12, changes + 5e-12]), 18))
     time = time[(time >= 0) & (time <= end)]
