@@ -108,9 +108,12 @@ def read_rusage(log):
     """ngspice's rusage figures from a log, as floats."""
     figures = {}
     for key, label in RUSAGE.items():
-        match = re.search(rf"^{re.escape(label)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+        match = re.search(rf"^{re.escape(label)}\s*=\s*(\S+)", log, re.MULTILINE)
         if match:
-            figures[key] = float(match[1])
+            try:
+                figures[key] = float(match[1])
+            except ValueError:
+                raise LaneError(f"lanesim: the log gives {label} = {match[1]!r}, which is not a number") from None
     if "analysis_s" not in figures or "transient_s" not in figures:
         raise LaneError("lanesim: the log holds no rusage figures")
     figures["op_s"] = figures["analysis_s"] - figures["transient_s"]

@@ -92,6 +92,8 @@ def test_rusage_split():
     assert usage["accepted"] == 14023
     with pytest.raises(lanesim.LaneError):
         lanesim.read_rusage(HEAD + OP_TABLE + RUSAGE.replace("Transient analysis time", "Transient time"))
+    with pytest.raises(lanesim.LaneError, match="Matrix load time = '166.1.99'"):
+        lanesim.read_rusage(HEAD + OP_TABLE + RUSAGE.replace("= 166.199", "= 166.1.99"))
 
 
 def source_crossings(line, vdd, stop=3e-9):
