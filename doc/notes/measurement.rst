@@ -41,3 +41,35 @@ every time point of a few picoseconds as equal to the 25 ps pulse peak, so
 the test itself added the pulse at every point.
 
 Fix: the test compares times with an absolute tolerance of 1e-16 s.
+
+A late energy window passed the tests
+-------------------------------------
+
+Symptom: the lane's energy window moved one UI later, and every test still
+passed.
+
+Cause: every supply current in the tests repeated each UI, so any window of
+whole UIs gave the same energy per bit.
+
+Fix: the energy tests add single current pulses in the UI before the window
+and in its first UI, and a current that rises over the window. The lane's
+measurement is tested on a synthetic run whose supply current rises and whose
+pad level drifts, so a window one UI off misses its known energy by 0.3 % and
+its pad mean by 79 uV.
+
+Garbled bench files stopped the benches with a traceback
+--------------------------------------------------------
+
+Symptom: a ``result.json`` cut short stopped the model and lane benches with a
+``json.JSONDecodeError`` traceback in place of their failure line. A garbled
+``results.xml``, crossed-corner configuration, wire-load run record, corner
+header temperature or channel delay did the same with its own parser error.
+
+Cause: the readers passed the parser's error on, and the benches catch only
+their own error types.
+
+Fix: each reader checks its file and raises its module's own error
+(``LogicBenchError``, ``CrossedError``, ``WireLoadError``,
+``CharacterisationError``, ``LaneError``) with the file and the fault in the
+message, so the bench prints it and exits non-zero. A wire-load run whose
+record cannot be read is listed as a failed run.
