@@ -63,10 +63,12 @@ Garbled bench files stopped the benches with a traceback
 Symptom: a ``result.json`` cut short stopped the model and lane benches with a
 ``json.JSONDecodeError`` traceback in place of their failure line. A garbled
 ``results.xml``, crossed-corner configuration, wire-load run record, corner
-header temperature or channel delay did the same with its own parser error.
+header temperature or channel delay did the same with its own parser error. A
+channel delay written with a unit suffix (``td=1.9n``) was read as 1.9 s, and
+one written as ``TD`` was not read at all.
 
 Cause: the readers passed the parser's error on, and the benches catch only
-their own error types.
+their own error types. The channel reader took the leading digits of the value.
 
 Fix: each reader checks its file and raises its module's own error
 (``LogicBenchError``, ``CrossedError``, ``WireLoadError``,
