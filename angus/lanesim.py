@@ -287,7 +287,8 @@ def bulk_delay(channel):
     except (OSError, ValueError) as error:
         raise LaneError(f"lanesim: {channel} cannot be read: {error}") from None
     delays = []
-    for value in re.findall(r"\btd\s*=\s*(\S+)", text, re.IGNORECASE):
+    cards = "\n".join(line.split("$")[0] for line in text.splitlines() if not line.lstrip().startswith("*"))
+    for value in re.findall(r"\btd\s*=\s*(\S+)", cards, re.IGNORECASE):
         try:
             delay = float(value)
         except ValueError:

@@ -397,7 +397,8 @@ def test_bulk_delay_of_a_channel(tmp_path):
     print("the bulk delay is the longest delay line of the channel netlist; a garbled one fails")
     assert lanesim.bulk_delay(lanesim.ROOT / "bench" / "channel.sp") == pytest.approx(1.90439e-9, rel=1e-12)
     path = tmp_path / "channel.sp"
-    path.write_text("T1 a 0 b 0 z0=50 td=1.2e-10\nT2 c 0 d 0 z0=50 TD = 9.5e-10\nT3 e 0 f 0 z0=50 td=3e-11\n")
+    path.write_text("* bulk delay td=2 ns\nT1 a 0 b 0 z0=50 td=1.2e-10\nT2 c 0 d 0 z0=50 TD = 9.5e-10\n"
+                    "T3 e 0 f 0 z0=50 td=3e-11 $ td=1e-9 before the trim\n")
     assert lanesim.bulk_delay(path) == pytest.approx(9.5e-10, rel=1e-12)
     for text, words in (("T1 a 0 b 0 z0=50 td=1.9n\n", "not a plain number"),
                         ("T1 a 0 b 0 z0=50 td=1.9.4e-9\n", "not a plain number"),
