@@ -1,6 +1,7 @@
 """Block characterisation tests"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -380,6 +381,135 @@ def test_flip_scans_give_sample_delay_and_aperture(tmp_path):
                                                 .replace("v(q_late)", "v(q_later)", 1))
     with pytest.raises(characterise.CharacterisationError):
         characterise.timing_table(tmp_path / "fine", scans)
+
+
+class FakeBlocks:
+    """Stands in for run_decks and writes, for each deck, the files and log of blocks with known figures.
+
+    The DAC's output is dac_v_per_code times the code, so every flip is predicted at minus that. The
+    slicer flips at the middle of each trim staircase, 1.025 times the predicted point, where the
+    count of lows finds it exactly. The amplifier has a gain of 2.8 and a pole at 30 GHz.
+    """
+
+    def __init__(self, folder, dac_v_per_code=1.5e-3, instants=None, history=(0.8e-3, -0.4e-3),
+                 pins=(10e-12, 12.5e-12)):
+        self.folder = folder
+        self.dac = {case: dac_v_per_code * case[1] * (4 if case[0] == "coarse" else 1)
+                    for case in characterise.trim_cases()}
+        self.fine = instants or {"early": 9.0e-12, "mid": 11.4e-12, "late": 16.0e-12}
+
+        # the coarse scan finds each instant halfway between its 2.5 ps steps
+        self.coarse = {scan: 1.25e-12 + 2.5e-12 * round((instant - 1.25e-12) / 2.5e-12)
+                       for scan, instant in self.fine.items()}
+        self.history = history
+        self.pins = pins
+        self.names = []
+
+    def __call__(self, folder, decks):
+        results = {}
+        for name, deck in decks:
+            self.names.append(name)
+            place = Path(folder) / name
+            place.mkdir(parents=True, exist_ok=True)
+            results[name] = ngspice.Result(getattr(self, f"write_{name}")(place, deck), 2.0)
+        return results
+
+    def write_ac_op(self, place, deck):
+        return "".join(f"node{index} = {0.3 + index / 1000:.6e}\n" for index in range(60))
+
+    def write_ac(self, place, deck):
+        delay = np.exp(-2j * math.pi * GRID * 2e-9)
+        ctle = 0.3 * delay
+        slicer = ctle * 2.8 / (1 + 1j * GRID / 30e9)
+        for code in characterise.DC_CODES:
+            write_low(place, code, 0.48, 0.3, 0.84)
+        for code in range(16):
+            rows = [" ".join(characterise.AC_NAMES)]
+            rows += [f"{f:.8e} {0.48 * d.real:.9e} {0.48 * d.imag:.9e} {c.real:.9e} {c.imag:.9e} "
+                     f"{s.real:.9e} {s.imag:.9e}" for f, d, c, s in zip(GRID, delay, ctle, slicer)]
+            (place / f"ac_{code:02d}.txt").write_text("\n".join(rows) + "\n")
+        return "vdd_v = 7.000000e-01\nctle_cm_v = 4.600000e-01\nslicer_cm_v = 4.700000e-01\n"
+
+    def write_la(self, place, deck):
+        sweep = np.arange(-characterise.LA_SWEEP, characterise.LA_SWEEP + 1e-9, characterise.LA_SWEEP_STEP)
+        rows = np.column_stack([sweep, sweep, 0.35 * np.tanh(2.8 * sweep / 0.35)])
+        np.savetxt(place / "la_dc.txt", rows, fmt="%.9e", header="v-sweep la_in la_out", comments="")
+        return ""
+
+    def write_dac(self, place, deck):
+        return "".join(f"dac_{characterise.trim_name(*case)} = {value:.9e}\n" for case, value in self.dac.items())
+
+    def write_trim(self, place, deck):
+        columns = {}
+        for case, value in self.dac.items():
+            _, steps = characterise.trim_levels(characterise.trim_window(-value))
+            columns[f"v(q_{characterise.trim_name(*case)})"] = steps > 1.025 * -value
+        write_decisions(place / "trim.txt", columns, characterise.CLOCK_DELAY, characterise.TRIM_STEPS)
+        return ""
+
+    def write_scans(self, place, scans, instants):
+        columns = {}
+        for scan, offsets in scans.items():
+            columns[f"v(q_{scan})"] = offsets < instants[scan]
+            columns[f"v(clk_{scan})"] = None
+        periods = max(len(offsets) for offsets in scans.values())
+        write_decisions(place / f"{place.name}.txt", columns, characterise.PHASE_DELAYS["even"], periods,
+                        pin_delay=self.pins[0])
+        return ""
+
+    def write_coarse(self, place, deck):
+        return self.write_scans(place, {scan: characterise.COARSE_OFFSETS for scan in characterise.SCAN_SHARES},
+                                self.coarse)
+
+    def write_fine(self, place, deck):
+        scans = {scan: offsets for scan, (offsets, _) in characterise.fine_scans(self.coarse, 0.0).items()}
+        return self.write_scans(place, scans, self.fine)
+
+    def write_sense(self, place, deck):
+        centre = -self.dac[("fine", 0)]
+        flip_high, flip_low = (centre + value for value in self.history)
+        columns = {"v(q_sense)": history_decisions(centre, flip_high, flip_low), "v(clk_sense)": None}
+        periods = len(columns["v(q_sense)"])
+        write_decisions(place / "sense.txt", columns, characterise.PHASE_DELAYS["odd"], periods,
+                        pin_delay=self.pins[1])
+        return ""
+
+
+@pytest.mark.parametrize("fine, history", [
+    ({"early": 9.0e-12, "mid": 11.4e-12, "late": 16.0e-12}, (0.8e-3, -0.4e-3)),
+    ({"early": 7.0e-12, "mid": 13.6e-12, "late": 15.5e-12}, (-0.4e-3, 0.8e-3)),
+], ids=["wide", "narrow"])
+def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, history):
+    print("the whole characterisation on files of blocks with known figures")
+    blocks = FakeBlocks(tmp_path, instants=fine, history=history)
+    monkeypatch.setattr(characterise, "run_decks", blocks)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt at 25 C\n.temp 25\n")
+    corner = ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
+    result = characterise.characterise(corner, header, tmp_path / "cells.spice", tmp_path / "run")
+    assert blocks.names == ["ac_op", "la", "dac", "ac", "trim", "coarse", "sense", "fine"]
+    assert (result["temp"], result["vdd"]) == (25.0, 0.7)
+
+    # amplifier and trims
+    assert result["la"]["gain"] == pytest.approx(2.8, rel=2e-3)
+    assert result["la"]["bandwidth_hz"] == pytest.approx(30e9, rel=2e-3)
+    trim = result["trim"]
+    for trim_range, scale in (("fine", 1), ("coarse", 4)):
+        lsb = 1.025 * 1.5e-3 * scale
+        assert trim[trim_range]["volts"] == pytest.approx([lsb * code for code in characterise.TRIM_CODES],
+                                                          abs=1e-9)
+        assert trim[f"{trim_range}_lsb_v"] == pytest.approx(lsb, rel=1e-6)
+
+    # slicer and clock, from flips that fall halfway between the steps
+    slicer, clock = result["slicer"], result["clock"]
+    assert slicer["sensitivity_v"] == pytest.approx(0.6e-3, abs=1e-9)
+    assert slicer["offset_v"] == pytest.approx(-0.2e-3, abs=1e-9)
+    assert slicer["aperture_s"] == pytest.approx(fine["late"] - fine["early"], abs=1e-15)
+    assert clock["sample_delay_s"] == pytest.approx(fine["mid"], abs=1e-15)
+    assert clock["skew_s"] == pytest.approx(2.5e-12, abs=0.3e-12)
+    print(f"fine LSB {trim['fine_lsb_v'] * 1e3:.4f} mV, sensitivity {slicer['sensitivity_v'] * 1e3:.2f} mV, "
+          f"offset {slicer['offset_v'] * 1e3:.2f} mV, aperture {slicer['aperture_s'] * 1e12:.2f} ps, "
+          f"sample delay {clock['sample_delay_s'] * 1e12:.2f} ps, skew {clock['skew_s'] * 1e12:.2f} ps")
 
 
 def test_trim_window_covers_both_signs():
