@@ -386,14 +386,13 @@ def test_flip_scans_give_sample_delay_and_aperture(tmp_path):
 class FakeBlocks:
     """Stands in for run_decks and writes, for each deck, the files and log of blocks with known figures.
 
-    The DAC's output is dac_v_per_code times the code, so every flip is predicted at minus that. The
+    The DAC's output is dac_v_per_code times the code, four times that in the coarse range, so every
+    flip is predicted at minus that. The
     slicer flips at the middle of each trim staircase, 1.025 times the predicted point, where the
     count of lows finds it exactly. The amplifier has a gain of 2.8 and a pole at 30 GHz.
     """
 
-    def __init__(self, folder, dac_v_per_code=1.5e-3, instants=None, history=(0.8e-3, -0.4e-3),
-                 pins=(10e-12, 12.5e-12)):
-        self.folder = folder
+    def __init__(self, dac_v_per_code=1.5e-3, instants=None, history=(0.8e-3, -0.4e-3), pins=(10e-12, 12.5e-12)):
         self.dac = {case: dac_v_per_code * case[1] * (4 if case[0] == "coarse" else 1)
                     for case in characterise.trim_cases()}
         self.fine = instants or {"early": 9.0e-12, "mid": 11.4e-12, "late": 16.0e-12}
@@ -481,7 +480,7 @@ class FakeBlocks:
 ], ids=["wide", "narrow"])
 def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, history):
     print("the whole characterisation on files of blocks with known figures")
-    blocks = FakeBlocks(tmp_path, instants=fine, history=history)
+    blocks = FakeBlocks(instants=fine, history=history)
     monkeypatch.setattr(characterise, "run_decks", blocks)
     header = tmp_path / "header.spice"
     header.write_text("* tt at 25 C\n.temp 25\n")
