@@ -387,9 +387,9 @@ class FakeBlocks:
     """Stands in for run_decks and writes, for each deck, the files and log of blocks with known figures.
 
     The DAC's output is dac_v_per_code times the code, four times that in the coarse range, so every
-    flip is predicted at minus that. The
-    slicer flips at the middle of each trim staircase, 1.025 times the predicted point, where the
-    count of lows finds it exactly. The amplifier has a gain of 2.8 and a pole at 30 GHz.
+    flip is predicted at minus that. The slicer flips at the middle of each trim staircase, 1.025
+    times the predicted point, where the count of lows finds it exactly. The amplifier has a gain of
+    2.8 and a pole at 30 GHz.
     """
 
     def __init__(self, dac_v_per_code=1.5e-3, instants=None, history=(0.8e-3, -0.4e-3), pins=(10e-12, 12.5e-12)):
