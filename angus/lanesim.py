@@ -113,9 +113,12 @@ def read_rusage(log):
     """ngspice's rusage figures from a log, as floats."""
     figures = {}
     for key, label in RUSAGE.items():
-        match = re.search(rf"^{re.escape(label)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+        match = re.search(rf"^{re.escape(label)}\s*=\s*(\S+)", log, re.MULTILINE)
         if match:
-            figures[key] = float(match[1])
+            try:
+                figures[key] = float(match[1])
+            except ValueError:
+                raise LaneError(f"lanesim: the log gives {label} = {match[1]!r}, which is not a number") from None
     if "analysis_s" not in figures or "transient_s" not in figures:
         raise LaneError("lanesim: the log holds no rusage figures")
     figures["op_s"] = figures["analysis_s"] - figures["transient_s"]
@@ -284,7 +287,20 @@ def deck_text(corner, header, netlist, sources, codes, clocks, release, stop, ou
 
 def bulk_delay(channel):
     """The longest lossless delay line of a channel netlist."""
-    delays = [float(match) for match in re.findall(r"\btd\s*=\s*([-+0-9.eE]+)", Path(channel).read_text())]
+    try:
+        text = Path(channel).read_text()
+    except (OSError, ValueError) as error:
+        raise LaneError(f"lanesim: {channel} cannot be read: {error}") from None
+    delays = []
+    cards = "\n".join(line.split("$")[0] for line in text.splitlines() if not line.lstrip().startswith("*"))
+    for value in re.findall(r"\btd\s*=\s*(\S+)", cards, re.IGNORECASE):
+        try:
+            delay = float(value)
+        except ValueError:
+            raise LaneError(f"lanesim: {channel} gives a delay of {value!r}, which is not a plain number") from None
+        if not 0 < delay < 1e-6:
+            raise LaneError(f"lanesim: {channel} gives a delay of {value} s")
+        delays.append(delay)
     if not delays:
         raise LaneError(f"lanesim: {channel} has no delay line")
     return max(delays)

@@ -1,6 +1,7 @@
 """Block characterisation tests"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -156,6 +157,30 @@ def test_echoed_value_must_be_present(tmp_path):
         characterise.echoed("vdd_v = abc\n", "vdd_v")
 
 
+def test_header_temperature(tmp_path):
+    print("the temperature of a corner header, and a header that is missing or garbled fails")
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_hot at 100 C\n.include models.pm\n.temp 100\n.param vdd=0.665\n")
+    assert characterise.header_temperature(header) == 100.0
+    header.write_text("* ff_cold\n.TEMP -40\n")
+    assert characterise.header_temperature(header) == -40.0
+    for text, words in ((".temp hot\n", "not a number"), (".temp nan\n", "temperature 'nan'"),
+                        (".param vdd=0.7\n", "sets no temperature")):
+        header.write_text(text)
+        with pytest.raises(characterise.CharacterisationError, match=words) as caught:
+            characterise.header_temperature(header)
+        assert str(header) in str(caught.value)
+    with pytest.raises(characterise.CharacterisationError, match="cannot be read"):
+        characterise.header_temperature(tmp_path / "missing.spice")
+
+    # the characterisation stops on it before it runs anything
+    header.write_text(".temp 25C\n")
+    corner = ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
+    with pytest.raises(characterise.CharacterisationError, match="not a number"):
+        characterise.characterise(corner, header, tmp_path / "cells.spice", tmp_path / "run")
+    assert not list((tmp_path / "run").iterdir())
+
+
 # Decisions
 
 def test_flip_level_counts_the_lows():
@@ -262,6 +287,228 @@ def test_history_flips_and_sensitivity_in_both_orders():
         characterise.history_flips(history_decisions(centre, 9e-3, -0.4e-3), centre)
     with pytest.raises(characterise.CharacterisationError):
         characterise.history_flips(bad[:-4], centre)
+
+
+def write_decisions(path, columns, delay, periods, vdd=0.7, pin_delay=10e-12):
+    """A wrdata file of q columns, each set 40 ps after its period's clock crossing to the decision given.
+
+    columns maps a q column to its decisions from the first period after the lead-in, or a clock
+    column to None. A clock column rises pin_delay after every source crossing.
+    """
+    stop = characterise.clock_crossing(delay, characterise.LEAD_PERIODS + periods) + 20e-12
+    time = np.arange(0, stop, 0.5e-12)
+    table = {"time": time, "v(vdd)": np.full_like(time, vdd)}
+    for name, highs in columns.items():
+        if highs is None:
+            since = (time - delay - characterise.CLOCK_EDGE / 2 - pin_delay) % characterise.CLOCK_PERIOD
+            table[name] = np.where((time > delay) & (since < UI), vdd, 0.0)
+            continue
+        q = np.zeros_like(time)
+        for index, high in enumerate(highs):
+            begin = characterise.clock_crossing(delay, characterise.LEAD_PERIODS + index) + 40e-12
+            q = np.where(time >= begin, vdd * high, q)
+        table[name] = q
+    rows = np.column_stack(list(table.values()))
+    np.savetxt(path, rows, fmt="%.9e", header=" ".join(table), comments="")
+
+
+def test_trim_figures_of_known_flips(tmp_path):
+    print("trim volts are the code-0 flip less each code's flip, in both ranges, and the LSB their slope")
+    lsb = {"fine": 1.2e-3, "coarse": 4.8e-3}
+    centre = {"fine": 1.5e-3, "coarse": -2.0e-3}
+    step = 0.5e-3
+    half = characterise.TRIM_STEPS // 2
+    windows, columns = {}, {}
+    for case in characterise.trim_cases():
+        trim_range, code = case
+        flip = centre[trim_range] - lsb[trim_range] * code
+
+        # the flip falls halfway between two steps, where the count of lows puts it exactly
+        low = flip - (half - 0.5) * step
+        windows[case] = (low, low + (characterise.TRIM_STEPS - 1) * step)
+        _, steps = characterise.trim_levels(windows[case])
+        columns[f"v(q_{characterise.trim_name(*case)})"] = steps > flip
+    write_decisions(tmp_path / "trim.txt", columns, characterise.CLOCK_DELAY, characterise.TRIM_STEPS)
+
+    trim, fine_zero = characterise.trim_figures(tmp_path, windows)
+    assert fine_zero == pytest.approx(1.5e-3, abs=1e-12)
+    for trim_range in characterise.TRIM_RANGES:
+        assert trim[trim_range]["codes"] == list(characterise.TRIM_CODES)
+        assert trim[trim_range]["volts"] == pytest.approx([lsb[trim_range] * code for code in characterise.TRIM_CODES],
+                                                          abs=1e-12)
+        assert trim[f"{trim_range}_lsb_v"] == pytest.approx(lsb[trim_range], rel=1e-9)
+    print(f"fine LSB {trim['fine_lsb_v'] * 1e3:.3f} mV, coarse LSB {trim['coarse_lsb_v'] * 1e3:.3f} mV")
+
+    # a missing case or a missing file fails
+    rows = (tmp_path / "trim.txt").read_text().splitlines()
+    (tmp_path / "trim.txt").write_text("\n".join(" ".join(row.split()[:-1]) for row in rows) + "\n")
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.trim_figures(tmp_path, windows)
+    (tmp_path / "trim.txt").unlink()
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.trim_figures(tmp_path, windows)
+
+
+def test_flip_scans_give_sample_delay_and_aperture(tmp_path):
+    print("coarse then fine step scans: the flips at 90 %, 50 % and 10 % give the sample delay and aperture")
+    delay = characterise.PHASE_DELAYS["even"]
+    coarse_instants = {"early": 8.75e-12, "mid": 11.25e-12, "late": 16.25e-12}
+    fine_instants = {"early": 9.0e-12, "mid": 11.4e-12, "late": 16.0e-12}
+    for name, scans_of, instants in (("coarse", characterise.coarse_scans, coarse_instants),
+                                     ("fine", lambda centre: characterise.fine_scans(coarse_instants, centre),
+                                      fine_instants)):
+        scans = scans_of(1e-3)
+        folder = tmp_path / name
+        folder.mkdir()
+        columns = {}
+        for scan, (offsets, _) in scans.items():
+            columns[f"v(q_{scan})"] = offsets < instants[scan]
+            columns[f"v(clk_{scan})"] = None
+        periods = max(len(offsets) for offsets, _ in scans.values())
+        write_decisions(folder / f"{name}.txt", columns, delay, periods)
+        table, vdd = characterise.timing_table(folder, scans)
+        assert vdd == pytest.approx(0.7)
+        flips = characterise.scan_flips(table, vdd, scans)
+        assert flips == pytest.approx(instants, abs=1e-15)
+        assert characterise.pin_delay(table["time"], table["v(clk_mid)"], vdd, delay) == pytest.approx(10e-12,
+                                                                                                      abs=0.3e-12)
+        print(f"{name}: sample delay {flips['mid'] * 1e12:.2f} ps, "
+              f"aperture {characterise.aperture(flips['early'], flips['late']) * 1e12:.2f} ps")
+    assert characterise.aperture(flips["early"], flips["late"]) == pytest.approx(7.0e-12, abs=1e-15)
+
+    # a scan whose q column is missing fails
+    (tmp_path / "fine" / "fine.txt").write_text((tmp_path / "fine" / "fine.txt").read_text()
+                                                .replace("v(q_late)", "v(q_later)", 1))
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.timing_table(tmp_path / "fine", scans)
+
+
+class FakeBlocks:
+    """Stands in for run_decks and writes, for each deck, the files and log of blocks with known figures.
+
+    The DAC's output is dac_v_per_code times the code, four times that in the coarse range, so every
+    flip is predicted at minus that. The slicer flips at the middle of each trim staircase, 1.025
+    times the predicted point, where the count of lows finds it exactly. The amplifier has a gain of
+    2.8 and a pole at 30 GHz.
+    """
+
+    def __init__(self, dac_v_per_code=1.5e-3, instants=None, history=(0.8e-3, -0.4e-3), pins=(10e-12, 12.5e-12)):
+        self.dac = {case: dac_v_per_code * case[1] * (4 if case[0] == "coarse" else 1)
+                    for case in characterise.trim_cases()}
+        self.fine = instants or {"early": 9.0e-12, "mid": 11.4e-12, "late": 16.0e-12}
+
+        # the coarse scan finds each instant halfway between its 2.5 ps steps
+        self.coarse = {scan: 1.25e-12 + 2.5e-12 * round((instant - 1.25e-12) / 2.5e-12)
+                       for scan, instant in self.fine.items()}
+        self.history = history
+        self.pins = pins
+        self.names = []
+
+    def __call__(self, folder, decks):
+        results = {}
+        for name, deck in decks:
+            self.names.append(name)
+            place = Path(folder) / name
+            place.mkdir(parents=True, exist_ok=True)
+            results[name] = ngspice.Result(getattr(self, f"write_{name}")(place, deck), 2.0)
+        return results
+
+    def write_ac_op(self, place, deck):
+        return "".join(f"node{index} = {0.3 + index / 1000:.6e}\n" for index in range(60))
+
+    def write_ac(self, place, deck):
+        delay = np.exp(-2j * math.pi * GRID * 2e-9)
+        ctle = 0.3 * delay
+        slicer = ctle * 2.8 / (1 + 1j * GRID / 30e9)
+        for code in characterise.DC_CODES:
+            write_low(place, code, 0.48, 0.3, 0.84)
+        for code in range(16):
+            rows = [" ".join(characterise.AC_NAMES)]
+            rows += [f"{f:.8e} {0.48 * d.real:.9e} {0.48 * d.imag:.9e} {c.real:.9e} {c.imag:.9e} "
+                     f"{s.real:.9e} {s.imag:.9e}" for f, d, c, s in zip(GRID, delay, ctle, slicer)]
+            (place / f"ac_{code:02d}.txt").write_text("\n".join(rows) + "\n")
+        return "vdd_v = 7.000000e-01\nctle_cm_v = 4.600000e-01\nslicer_cm_v = 4.700000e-01\n"
+
+    def write_la(self, place, deck):
+        sweep = np.arange(-characterise.LA_SWEEP, characterise.LA_SWEEP + 1e-9, characterise.LA_SWEEP_STEP)
+        rows = np.column_stack([sweep, sweep, 0.35 * np.tanh(2.8 * sweep / 0.35)])
+        np.savetxt(place / "la_dc.txt", rows, fmt="%.9e", header="v-sweep la_in la_out", comments="")
+        return ""
+
+    def write_dac(self, place, deck):
+        return "".join(f"dac_{characterise.trim_name(*case)} = {value:.9e}\n" for case, value in self.dac.items())
+
+    def write_trim(self, place, deck):
+        columns = {}
+        for case, value in self.dac.items():
+            _, steps = characterise.trim_levels(characterise.trim_window(-value))
+            columns[f"v(q_{characterise.trim_name(*case)})"] = steps > 1.025 * -value
+        write_decisions(place / "trim.txt", columns, characterise.CLOCK_DELAY, characterise.TRIM_STEPS)
+        return ""
+
+    def write_scans(self, place, scans, instants):
+        columns = {}
+        for scan, offsets in scans.items():
+            columns[f"v(q_{scan})"] = offsets < instants[scan]
+            columns[f"v(clk_{scan})"] = None
+        periods = max(len(offsets) for offsets in scans.values())
+        write_decisions(place / f"{place.name}.txt", columns, characterise.PHASE_DELAYS["even"], periods,
+                        pin_delay=self.pins[0])
+        return ""
+
+    def write_coarse(self, place, deck):
+        return self.write_scans(place, {scan: characterise.COARSE_OFFSETS for scan in characterise.SCAN_SHARES},
+                                self.coarse)
+
+    def write_fine(self, place, deck):
+        scans = {scan: offsets for scan, (offsets, _) in characterise.fine_scans(self.coarse, 0.0).items()}
+        return self.write_scans(place, scans, self.fine)
+
+    def write_sense(self, place, deck):
+        centre = -self.dac[("fine", 0)]
+        flip_high, flip_low = (centre + value for value in self.history)
+        columns = {"v(q_sense)": history_decisions(centre, flip_high, flip_low), "v(clk_sense)": None}
+        periods = len(columns["v(q_sense)"])
+        write_decisions(place / "sense.txt", columns, characterise.PHASE_DELAYS["odd"], periods,
+                        pin_delay=self.pins[1])
+        return ""
+
+
+@pytest.mark.parametrize("fine, history", [
+    ({"early": 9.0e-12, "mid": 11.4e-12, "late": 16.0e-12}, (0.8e-3, -0.4e-3)),
+    ({"early": 7.0e-12, "mid": 13.6e-12, "late": 15.5e-12}, (-0.4e-3, 0.8e-3)),
+], ids=["wide", "narrow"])
+def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, history):
+    print("the whole characterisation on files of blocks with known figures")
+    blocks = FakeBlocks(instants=fine, history=history)
+    monkeypatch.setattr(characterise, "run_decks", blocks)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt at 25 C\n.temp 25\n")
+    corner = ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
+    result = characterise.characterise(corner, header, tmp_path / "cells.spice", tmp_path / "run")
+    assert blocks.names == ["ac_op", "la", "dac", "ac", "trim", "coarse", "sense", "fine"]
+    assert (result["temp"], result["vdd"]) == (25.0, 0.7)
+
+    # amplifier and trims
+    assert result["la"]["gain"] == pytest.approx(2.8, rel=2e-3)
+    assert result["la"]["bandwidth_hz"] == pytest.approx(30e9, rel=2e-3)
+    trim = result["trim"]
+    for trim_range, scale in (("fine", 1), ("coarse", 4)):
+        lsb = 1.025 * 1.5e-3 * scale
+        assert trim[trim_range]["volts"] == pytest.approx([lsb * code for code in characterise.TRIM_CODES],
+                                                          abs=1e-9)
+        assert trim[f"{trim_range}_lsb_v"] == pytest.approx(lsb, rel=1e-6)
+
+    # slicer and clock, from flips that fall halfway between the steps
+    slicer, clock = result["slicer"], result["clock"]
+    assert slicer["sensitivity_v"] == pytest.approx(0.6e-3, abs=1e-9)
+    assert slicer["offset_v"] == pytest.approx(-0.2e-3, abs=1e-9)
+    assert slicer["aperture_s"] == pytest.approx(fine["late"] - fine["early"], abs=1e-15)
+    assert clock["sample_delay_s"] == pytest.approx(fine["mid"], abs=1e-15)
+    assert clock["skew_s"] == pytest.approx(2.5e-12, abs=0.3e-12)
+    print(f"fine LSB {trim['fine_lsb_v'] * 1e3:.4f} mV, sensitivity {slicer['sensitivity_v'] * 1e3:.2f} mV, "
+          f"offset {slicer['offset_v'] * 1e3:.2f} mV, aperture {slicer['aperture_s'] * 1e12:.2f} ps, "
+          f"sample delay {clock['sample_delay_s'] * 1e12:.2f} ps, skew {clock['skew_s'] * 1e12:.2f} ps")
 
 
 def test_trim_window_covers_both_signs():
