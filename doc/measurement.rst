@@ -172,8 +172,10 @@ Tests
 Run the tests from the project root::
 
     python3 -m pytest -v tests/test_prbs.py tests/test_tx.py tests/test_waves.py \
-        tests/test_sampling.py tests/test_compare.py tests/test_eye.py tests/test_energy.py
+        tests/test_sampling.py tests/test_compare.py tests/test_eye.py tests/test_energy.py \
+        tests/test_lanesim.py
 
 They use signals with known answers (a hand-worked PRBS7 start, NRZ eyes with a
-known post-cursor, constant and pulsed supply currents) and small waveform
-files in ``tests/cases/waves/``, and they run in about a second.
+known post-cursor, constant, pulsed and rising supply currents, and a synthetic
+lane run with known errors, eye, energy and pad mean) and small waveform files
+in ``tests/cases/waves/``, and they run in a few seconds.
