@@ -9,6 +9,7 @@ Vss vss 0 0
 * at tt, so the input pair sees its working bias.
 Vicm icm 0 0.47
 Vdiff diff 0 dc 0 ac 1 pulse(0 20m 100p 2p 2p 60.5p 2n)
+Vzero zero 0 dc 0 pwl(0 0 700p 0 710p {vdd} 1.7n {vdd} 1.71n 0)
 Bsource_p drive_p 0 V = V(icm) + 0.5 * V(diff)
 Bsource_n drive_n 0 V = V(icm) - 0.5 * V(diff)
 Rsource_p drive_p sense_p {330*res_scale}
@@ -17,7 +18,7 @@ Vsense_p sense_p in_p 0
 Vsense_n sense_n in_n 0
 
 * place the amplifier
-Xamp in_p in_n vss out_p out_n vdd vss limiting_amp
+Xamp in_p in_n zero out_p out_n vdd vss limiting_amp
 
 * load each output with two slicers
 * A slicer input pair of 12 fins has under 1 fF of gate. The 10 fF per slicer also
@@ -32,6 +33,7 @@ Cw_in_p in_p 0 {0.15f*wire_scale}
 Cw_in_n in_n 0 {0.15f*wire_scale}
 Cw_out_p out_p 0 {0.15f*wire_scale}
 Cw_out_n out_n 0 {0.15f*wire_scale}
+Cw_zero zero 0 {0.15f*wire_scale}
 
 .option klu
 .control
@@ -118,5 +120,124 @@ echo "pulse_width_ps = $&pulse_width_ps"
 echo "pulse_post1 = $&pulse_post1"
 echo "pulse_pre1 = $&pulse_pre1"
 wrdata limiting_amp_pulse.txt pulse_in pulse
+
+* hold the input offset with zero low, then high
+* The leak is the differential left at the output with zero high, over the
+* differential with zero low, for a +-50 mV input offset and for a 10 mV
+* delvtrand on one stage 2 device, which the stage 1 short does not remove.
+* Values pass between analyses as strings, because each op starts a new plot.
+let level = v(vdd)[0]
+set vdd_level = "$&level"
+alter @vdiff[pulse] = [ 0 0 100p 2p 2p 60.5p 2n ]
+alter vdiff dc = 0.05
+op
+let level = v(out_p)
+set low_p_out_p = "$&level"
+let level = v(out_n)
+set low_p_out_n = "$&level"
+alter vdiff dc = -0.05
+op
+let level = v(out_p)
+set low_m_out_p = "$&level"
+let level = v(out_n)
+set low_m_out_n = "$&level"
+alter vdiff dc = 0
+op
+let level = v(out_p)
+set low_out_p = "$&level"
+let level = v(out_n)
+set low_out_n = "$&level"
+alter @n.xamp.n2p[delvtrand] = 0.01
+op
+let level = v(out_p) - v(out_n)
+set low_stage2_diff = "$&level"
+alter @n.xamp.n2p[delvtrand] = 0
+
+* the same with zero high
+alter vzero dc = $vdd_level
+alter vdiff dc = 0.05
+op
+let level = v(out_p)
+set high_p_out_p = "$&level"
+let level = v(out_n)
+set high_p_out_n = "$&level"
+alter vdiff dc = -0.05
+op
+let level = v(out_p)
+set high_m_out_p = "$&level"
+let level = v(out_n)
+set high_m_out_n = "$&level"
+alter vdiff dc = 0
+op
+let level = v(out_p)
+set high_out_p = "$&level"
+let level = v(out_n)
+set high_out_n = "$&level"
+alter @n.xamp.n2p[delvtrand] = 0.01
+op
+let level = v(out_p) - v(out_n)
+set high_stage2_diff = "$&level"
+alter @n.xamp.n2p[delvtrand] = 0
+alter vzero dc = 0
+
+* report leak and common-mode shift
+let low_p_diff = $low_p_out_p - $low_p_out_n
+let high_p_diff = $high_p_out_p - $high_p_out_n
+let low_m_diff = $low_m_out_p - $low_m_out_n
+let high_m_diff = $high_m_out_p - $high_m_out_n
+let zero_off_50mv_mv = (low_p_diff - low_m_diff) / 2 * 1e3
+let zero_leak_50mv_mv = (high_p_diff - high_m_diff) / 2 * 1e3
+let zero_leak = zero_leak_50mv_mv / zero_off_50mv_mv
+let low_stage2 = $low_stage2_diff - ($low_out_p - $low_out_n)
+let high_stage2 = $high_stage2_diff - ($high_out_p - $high_out_n)
+let zero_stage2_off_mv = low_stage2 * 1e3
+let zero_stage2_leak_mv = high_stage2 * 1e3
+let zero_stage2_leak = high_stage2 / low_stage2
+let zero_cm_v = ($high_out_p + $high_out_n) / 2
+let zero_cm_shift_mv = (zero_cm_v - ($low_out_p + $low_out_n) / 2) * 1e3
+let shift_p = abs($high_p_out_p + $high_p_out_n - $low_p_out_p - $low_p_out_n) / 2
+let shift_m = abs($high_m_out_p + $high_m_out_n - $low_m_out_p - $low_m_out_n) / 2
+let zero_cm_shift_50mv_mv = 1e3 * ((shift_p gt shift_m) * shift_p + (shift_p le shift_m) * shift_m)
+echo "zero_off_50mv_mv = $&zero_off_50mv_mv"
+echo "zero_leak_50mv_mv = $&zero_leak_50mv_mv"
+echo "zero_leak = $&zero_leak"
+echo "zero_stage2_off_mv = $&zero_stage2_off_mv"
+echo "zero_stage2_leak_mv = $&zero_stage2_leak_mv"
+echo "zero_stage2_leak = $&zero_stage2_leak"
+echo "zero_cm_v = $&zero_cm_v"
+echo "zero_cm_shift_mv = $&zero_cm_shift_mv"
+echo "zero_cm_shift_50mv_mv = $&zero_cm_shift_50mv_mv"
+
+* raise zero at 700 ps and drop it at 1.7 ns, +50 mV in
+* Each output counts as settled from the last time it is more than 0.5 mV
+* from its operating point with zero at the same level. The differential
+* is timed the same way.
+alter @vdiff[pulse] = [ 50m 50m 100p 2p 2p 60.5p 2n ]
+tran 0.5p 2.7n
+let on_window = (time ge 705p) and (time lt 1.7n)
+let off_window = time ge 1.705n
+let on_out_p = abs(v(out_p) - $high_p_out_p) gt 0.5m
+let on_out_n = abs(v(out_n) - $high_p_out_n) gt 0.5m
+let on_diff = abs(v(out_p) - v(out_n) - ($high_p_out_p - $high_p_out_n)) gt 0.5m
+let off_out_p = abs(v(out_p) - $low_p_out_p) gt 0.5m
+let off_out_n = abs(v(out_n) - $low_p_out_n) gt 0.5m
+let off_diff = abs(v(out_p) - v(out_n) - ($low_p_out_p - $low_p_out_n)) gt 0.5m
+let zero_on_settle_ps = (vecmax(time * on_window * on_diff) - 705p) * 1e12
+let zero_off_settle_ps = (vecmax(time * off_window * off_diff) - 1.705n) * 1e12
+let on_p_ps = (vecmax(time * on_window * on_out_p) - 705p) * 1e12
+let on_n_ps = (vecmax(time * on_window * on_out_n) - 705p) * 1e12
+let off_p_ps = (vecmax(time * off_window * off_out_p) - 1.705n) * 1e12
+let off_n_ps = (vecmax(time * off_window * off_out_n) - 1.705n) * 1e12
+let zero_on_settle_out_ps = (on_p_ps gt on_n_ps) * on_p_ps + (on_p_ps le on_n_ps) * on_n_ps
+let zero_off_settle_out_ps = (off_p_ps gt off_n_ps) * off_p_ps + (off_p_ps le off_n_ps) * off_n_ps
+echo "zero_on_settle_ps = $&zero_on_settle_ps"
+echo "zero_on_settle_out_ps = $&zero_on_settle_out_ps"
+echo "zero_off_settle_ps = $&zero_off_settle_ps"
+echo "zero_off_settle_out_ps = $&zero_off_settle_out_ps"
+let zero = v(zero)
+let zero_diff = v(out_p) - v(out_n)
+let zero_out_p = v(out_p)
+let zero_out_n = v(out_n)
+wrdata limiting_amp_zero.txt zero zero_diff zero_out_p zero_out_n
 .endc
 .end

@@ -29,6 +29,17 @@ Nfp x_p out_p t3 vss nmos_slvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6
 Nfn x_n out_n t3 vss nmos_slvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
 Nt3 t3 bias vss vss nmos_slvt l=20n nfin=80 asej=7.344e-14 adej=7.344e-14 psej=5.44e-06 pdej=5.44e-06 $ 0.25 mA, 2.5 x Nref
 
+* zero-input shorts
+* zero high shorts the stage 1 outputs as well as the outputs. The stage 1 short
+* leaves about 1/20 of the offset ahead of stage 2 and opens the feedback loop,
+* so the output short only has to hold the rest and stage 2's own offset.
+Nzero_inv_p zero_b zero vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07 $ 288 fins of PMOS gate settle well inside one 1 ns cycle
+Nzero_inv_n zero_b zero vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
+Nshort_x_p x_p zero_b x_n vdd pmos_slvt l=20n nfin=96 asej=8.8128e-14 adej=8.8128e-14 psej=6.528e-06 pdej=6.528e-06 $ PMOS carries the short at a 0.48 V common mode, where the NMOS has 0.2 V of gate drive
+Nshort_x_n x_p zero x_n vss nmos_slvt l=20n nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=8.16e-07 pdej=8.16e-07
+Nshort_out_p out_p zero_b out_n vdd pmos_slvt l=20n nfin=192 asej=1.76256e-13 adej=1.76256e-13 psej=1.3056e-05 pdej=1.3056e-05 $ stage 2 offset leak 19 %, bandwidth 24.1 to 18.6 GHz at ss_hot
+Nshort_out_n out_p zero out_n vss nmos_slvt l=20n nfin=24 asej=2.2032e-14 adej=2.2032e-14 psej=1.632e-06 pdej=1.632e-06
+
 * wire loads
 Cw_bias bias vss {0.15f*wire_scale}
 Cw_x_p x_p vss {0.15f*wire_scale}
@@ -36,6 +47,7 @@ Cw_x_n x_n vss {0.15f*wire_scale}
 Cw_t1 t1 vss {0.15f*wire_scale}
 Cw_t2 t2 vss {0.15f*wire_scale}
 Cw_t3 t3 vss {0.15f*wire_scale}
+Cw_zero_b zero_b vss {0.15f*wire_scale}
 
 * operating point guesses at the bias
 .nodeset v(bias)=0.26 v(x_p)=0.48 v(x_n)=0.48 v(out_p)=0.47 v(out_n)=0.47 v(t1)=0.2 v(t2)=0.22 v(t3)=0.1
