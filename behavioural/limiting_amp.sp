@@ -18,8 +18,8 @@ Blimit vss limit I = 1m * 2.767 * V(pole1, vss) / pow(1 + pow(abs(2.767 * V(pole
 Rlimit limit vss 1k
 Climit limit vss 3.1f
 
-* zero input, 1.4 % of the differential left as at tt
-Bzero pass vss V = V(zero, vss) > 0.5 * V(vdd, vss) ? 0.0144 : 1
+* zero input, 1.3 % of the differential left as at tt
+Bzero pass vss V = V(zero, vss) > 0.5 * V(vdd, vss) ? 0.0126 : 1
 Rzero pass vss 1k
 
 * resistive-load common mode, 0.23 V below vdd

@@ -30,15 +30,15 @@ Nfn x_n out_n t3 vss nmos_slvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6
 Nt3 t3 bias vss vss nmos_slvt l=20n nfin=80 asej=7.344e-14 adej=7.344e-14 psej=5.44e-06 pdej=5.44e-06 $ 0.25 mA, 2.5 x Nref
 
 * zero-input shorts
-* zero high shorts the stage 1 outputs as well as the outputs. The stage 1 short
-* leaves about 1/20 of the offset ahead of stage 2 and opens the feedback loop,
-* so the output short only has to hold the rest and stage 2's own offset.
-Nzero_inv_p zero_b zero vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07 $ 288 fins of PMOS gate settle well inside one 1 ns cycle
+* zero high also shorts the stage 1 outputs. That short leaves about 1/20 of
+* the offset ahead of stage 2 and opens the feedback loop, so the output short
+* only has to hold the rest and stage 2's own offset.
+* The shorts are PMOS alone. At the 0.45 to 0.49 V common mode an NMOS fin
+* passes 0.17 to 0.38 of a PMOS fin's current for the same load.
+Nzero_inv_p zero_b zero vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07 $ 324 fins of gate, outputs settle in 0.2 ns
 Nzero_inv_n zero_b zero vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
-Nshort_x_p x_p zero_b x_n vdd pmos_slvt l=20n nfin=96 asej=8.8128e-14 adej=8.8128e-14 psej=6.528e-06 pdej=6.528e-06 $ PMOS carries the short at a 0.48 V common mode, where the NMOS has 0.2 V of gate drive
-Nshort_x_n x_p zero x_n vss nmos_slvt l=20n nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=8.16e-07 pdej=8.16e-07
-Nshort_out_p out_p zero_b out_n vdd pmos_slvt l=20n nfin=192 asej=1.76256e-13 adej=1.76256e-13 psej=1.3056e-05 pdej=1.3056e-05 $ stage 2 offset leak 19 %, bandwidth 24.1 to 18.6 GHz at ss_hot
-Nshort_out_n out_p zero out_n vss nmos_slvt l=20n nfin=24 asej=2.2032e-14 adej=2.2032e-14 psej=1.632e-06 pdej=1.632e-06
+Nshort_x x_p zero_b x_n vdd pmos_slvt l=20n nfin=108 asej=9.9144e-14 adej=9.9144e-14 psej=7.344e-06 pdej=7.344e-06 $ 86 ohm at tt, together with the output short leaves 1.3 % of an input offset
+Nshort_out out_p zero_b out_n vdd pmos_slvt l=20n nfin=216 asej=1.98288e-13 adej=1.98288e-13 psej=1.4688e-05 pdej=1.4688e-05 $ 43 ohm at tt, stage 2 offset leak 18 %, 3-dB bandwidth 24.1 to 18.6 GHz at ss_hot
 
 * wire loads
 Cw_bias bias vss {0.15f*wire_scale}
