@@ -131,22 +131,22 @@ set vdd_level = "$&level"
 alter @vdiff[pulse] = [ 0 0 100p 2p 2p 60.5p 2n ]
 alter vdiff dc = 0.05
 op
-let level = v(out_p)
-set low_p_out_p = "$&level"
-let level = v(out_n)
-set low_p_out_n = "$&level"
+let level = v(out_p) - v(out_n)
+set low_p_diff = "$&level"
+let level = (v(out_p) + v(out_n)) / 2
+set low_p_cm = "$&level"
 alter vdiff dc = -0.05
 op
-let level = v(out_p)
-set low_m_out_p = "$&level"
-let level = v(out_n)
-set low_m_out_n = "$&level"
+let level = v(out_p) - v(out_n)
+set low_m_diff = "$&level"
+let level = (v(out_p) + v(out_n)) / 2
+set low_m_cm = "$&level"
 alter vdiff dc = 0
 op
-let level = v(out_p)
-set low_out_p = "$&level"
-let level = v(out_n)
-set low_out_n = "$&level"
+let level = v(out_p) - v(out_n)
+set low_0_diff = "$&level"
+let level = (v(out_p) + v(out_n)) / 2
+set low_0_cm = "$&level"
 alter @n.xamp.n2p[delvtrand] = 0.01
 op
 let level = v(out_p) - v(out_n)
@@ -157,22 +157,22 @@ alter @n.xamp.n2p[delvtrand] = 0
 alter vzero dc = $vdd_level
 alter vdiff dc = 0.05
 op
-let level = v(out_p)
-set high_p_out_p = "$&level"
-let level = v(out_n)
-set high_p_out_n = "$&level"
+let level = v(out_p) - v(out_n)
+set high_p_diff = "$&level"
+let level = (v(out_p) + v(out_n)) / 2
+set high_p_cm = "$&level"
 alter vdiff dc = -0.05
 op
-let level = v(out_p)
-set high_m_out_p = "$&level"
-let level = v(out_n)
-set high_m_out_n = "$&level"
+let level = v(out_p) - v(out_n)
+set high_m_diff = "$&level"
+let level = (v(out_p) + v(out_n)) / 2
+set high_m_cm = "$&level"
 alter vdiff dc = 0
 op
-let level = v(out_p)
-set high_out_p = "$&level"
-let level = v(out_n)
-set high_out_n = "$&level"
+let level = v(out_p) - v(out_n)
+set high_0_diff = "$&level"
+let level = (v(out_p) + v(out_n)) / 2
+set high_0_cm = "$&level"
 alter @n.xamp.n2p[delvtrand] = 0.01
 op
 let level = v(out_p) - v(out_n)
@@ -181,22 +181,16 @@ alter @n.xamp.n2p[delvtrand] = 0
 alter vzero dc = 0
 
 * report leak and common-mode shift
-let low_p_diff = $low_p_out_p - $low_p_out_n
-let high_p_diff = $high_p_out_p - $high_p_out_n
-let low_m_diff = $low_m_out_p - $low_m_out_n
-let high_m_diff = $high_m_out_p - $high_m_out_n
-let zero_off_50mv_mv = (low_p_diff - low_m_diff) / 2 * 1e3
-let zero_leak_50mv_mv = (high_p_diff - high_m_diff) / 2 * 1e3
+let zero_off_50mv_mv = ($low_p_diff - $low_m_diff) / 2 * 1e3
+let zero_leak_50mv_mv = ($high_p_diff - $high_m_diff) / 2 * 1e3
 let zero_leak = zero_leak_50mv_mv / zero_off_50mv_mv
-let low_stage2 = $low_stage2_diff - ($low_out_p - $low_out_n)
-let high_stage2 = $high_stage2_diff - ($high_out_p - $high_out_n)
-let zero_stage2_off_mv = low_stage2 * 1e3
-let zero_stage2_leak_mv = high_stage2 * 1e3
-let zero_stage2_leak = high_stage2 / low_stage2
-let zero_cm_v = ($high_out_p + $high_out_n) / 2
-let zero_cm_shift_mv = (zero_cm_v - ($low_out_p + $low_out_n) / 2) * 1e3
-let shift_p = abs($high_p_out_p + $high_p_out_n - $low_p_out_p - $low_p_out_n) / 2
-let shift_m = abs($high_m_out_p + $high_m_out_n - $low_m_out_p - $low_m_out_n) / 2
+let zero_stage2_off_mv = ($low_stage2_diff - $low_0_diff) * 1e3
+let zero_stage2_leak_mv = ($high_stage2_diff - $high_0_diff) * 1e3
+let zero_stage2_leak = zero_stage2_leak_mv / zero_stage2_off_mv
+let zero_cm_v = $high_0_cm
+let zero_cm_shift_mv = ($high_0_cm - $low_0_cm) * 1e3
+let shift_p = abs($high_p_cm - $low_p_cm)
+let shift_m = abs($high_m_cm - $low_m_cm)
 let zero_cm_shift_50mv_mv = 1e3 * ((shift_p gt shift_m) * shift_p + (shift_p le shift_m) * shift_m)
 echo "zero_off_50mv_mv = $&zero_off_50mv_mv"
 echo "zero_leak_50mv_mv = $&zero_leak_50mv_mv"
@@ -216,12 +210,12 @@ alter @vdiff[pulse] = [ 50m 50m 100p 2p 2p 60.5p 2n ]
 tran 0.5p 2.7n
 let on_window = (time ge 705p) and (time lt 1.7n)
 let off_window = time ge 1.705n
-let on_out_p = abs(v(out_p) - $high_p_out_p) gt 0.5m
-let on_out_n = abs(v(out_n) - $high_p_out_n) gt 0.5m
-let on_diff = abs(v(out_p) - v(out_n) - ($high_p_out_p - $high_p_out_n)) gt 0.5m
-let off_out_p = abs(v(out_p) - $low_p_out_p) gt 0.5m
-let off_out_n = abs(v(out_n) - $low_p_out_n) gt 0.5m
-let off_diff = abs(v(out_p) - v(out_n) - ($low_p_out_p - $low_p_out_n)) gt 0.5m
+let on_out_p = abs(v(out_p) - $high_p_cm - $high_p_diff / 2) gt 0.5m
+let on_out_n = abs(v(out_n) - $high_p_cm + $high_p_diff / 2) gt 0.5m
+let on_diff = abs(v(out_p) - v(out_n) - $high_p_diff) gt 0.5m
+let off_out_p = abs(v(out_p) - $low_p_cm - $low_p_diff / 2) gt 0.5m
+let off_out_n = abs(v(out_n) - $low_p_cm + $low_p_diff / 2) gt 0.5m
+let off_diff = abs(v(out_p) - v(out_n) - $low_p_diff) gt 0.5m
 let zero_on_settle_ps = (vecmax(time * on_window * on_diff) - 705p) * 1e12
 let zero_off_settle_ps = (vecmax(time * off_window * off_diff) - 1.705n) * 1e12
 let on_p_ps = (vecmax(time * on_window * on_out_p) - 705p) * 1e12

@@ -43,13 +43,14 @@ def simulate(corner):
         sys.exit(f"signoff sim failed at {corner}:\n{result.stdout}\n{result.stderr}")
     kept = KEEP / corner
     kept.mkdir(parents=True, exist_ok=True)
-    for name in ("ac", "dc", "pulse"):
+    for name in ("ac", "dc", "pulse", "zero"):
         shutil.copy(RUNS / corner / f"limiting_amp_{name}.txt", kept)
     return kept
 
 
 def main():
-    figure, (gain_axis, transfer_axis, pulse_axis) = plt.subplots(1, 3, figsize=(13, 4))
+    figure, axes = plt.subplots(2, 2, figsize=(11, 8))
+    (gain_axis, transfer_axis), (pulse_axis, zero_axis) = axes
     for corner in CORNERS:
         folder = simulate(corner)
 
@@ -64,13 +65,19 @@ def main():
         # draw the small-signal pulse
         time, pulse_in, pulse = read_table(folder / "limiting_amp_pulse.txt", ["time", "pulse_in", "pulse"])
         pulse_axis.plot(time * 1e12, pulse * 1e3, label=corner)
+
+        # draw the output through a zero pulse, offset at the input
+        zero_time, zero_diff = read_table(folder / "limiting_amp_zero.txt", ["time", "zero_diff"])
+        zero_axis.plot(zero_time * 1e12, zero_diff * 1e3, label=corner)
     pulse_axis.plot(time * 1e12, pulse_in * 1e3, "k--", label="input, tt")
 
     gain_axis.set(xlabel="frequency (GHz)", ylabel="out / in (dB)", title="AC gain", ylim=(-6, 12))
     transfer_axis.set(xlabel="differential input (mV)", ylabel="differential output (mV)", title="DC transfer")
     pulse_axis.set(xlabel="time (ps)", ylabel="differential output (mV)", title="20 mV pulse, 62.5 ps",
                    xlim=(50, 350))
-    for axis in (gain_axis, transfer_axis, pulse_axis):
+    zero_axis.set(xlabel="time (ps)", ylabel="differential output (mV)",
+                  title="zero high from 705 to 1705 ps, +50 mV in", xlim=(600, 2000))
+    for axis in (gain_axis, transfer_axis, pulse_axis, zero_axis):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
     figure.suptitle("limiting_amp, schematic, 2 x 330 ohm source, 2 x 10 fF slicer load per output")
