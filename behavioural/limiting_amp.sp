@@ -6,17 +6,17 @@
 Cin_p in_p vss 3.2f
 Cin_n in_n vss 3.2f
 
-* first pole, 51 GHz
+* first pole, 40 GHz
 Bpole1 vss pole1 I = V(in_p, in_n) * 1m
 Rpole1 pole1 vss 1k
-Cpole1 pole1 vss 3.1f
+Cpole1 pole1 vss 4.0f
 
 * limit to 356 mV with a small-signal gain of 2.77 (8.8 dB)
 * This knee fits the transistor DC curve at tt within 4 mV from 0 to 400 mV
 * in. A tanh of the same gain and limit misses it by 18 mV.
 Blimit vss limit I = 1m * 2.767 * V(pole1, vss) / pow(1 + pow(abs(2.767 * V(pole1, vss) / 0.356), 3.49), 1 / 3.49)
 Rlimit limit vss 1k
-Climit limit vss 3.1f
+Climit limit vss 4.0f
 
 * zero input, 1.3 % of the differential left as at tt
 Bzero pass vss V = V(zero, vss) > 0.5 * V(vdd, vss) ? 0.0126 : 1

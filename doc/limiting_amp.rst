@@ -18,6 +18,8 @@ Receivers*, section 3-2-3 (eq. 3.13) and section 5-3-2. The cell is
                                                    tail Nt3 0.25 mA
 
    bias: Rref (3.6 kohm) into the diode Nref (32 fins), mirrored into Nt1, Nt2, Nt3
+   zero: Nshort_x (108 fins) across x_p/x_n and Nshort_out (216 fins) across out_p/out_n,
+         PMOS, gates on zero_b from the inverter Nzero_inv_p/Nzero_inv_n (4 fins each)
 
 The feedback pair takes the output and pulls current from the stage 1
 output of the same sign, so the transfer function is
@@ -46,6 +48,7 @@ Port       Direction  Description
 =========  =========  =============================================================
 in_p       input      Positive input, from the CTLE stage 2 output (0.47 V common mode)
 in_n       input      Negative input
+zero       input      High (vdd) shorts the outputs for the slicers' own offset trim, low for normal operation
 out_p      output     Positive output to both slicers, high when in_p is above in_n
 out_n      output     Negative output
 vdd        supply     0.70 V at tt
@@ -63,22 +66,24 @@ wire load. Run it with::
    signoff sim signoff/angus.toml limiting_amp --corner tt
 
 and with ``--corner ss_hot``, ``ss_cold`` and ``ff_cold``. Every figure below is
-from the schematic.
+from the schematic, with zero low, in the runs of commit 7dd5b87 on
+2026-12-21 (run folders ``/work/runs/zero/final_CORNER``, made with
+``--out``).
 
 ========================================  =======  =======  =======  =======
 Figure                                    tt       ss_hot   ss_cold  ff_cold
 ========================================  =======  =======  =======  =======
 Gain at 100 MHz (dB)                      8.84     7.32     8.67     9.45
-3-dB bandwidth (GHz)                      33.1     24.1     28.5     42.5
-Peaking (dB)                              0        0        0        0
+3-dB bandwidth (GHz)                      25.7     18.6     22.0     33.1
+Peaking (dB)                              0        0        0        0.01
 Output at +50 mV in (mV)                  135      113      132      146
-Output at +100 mV in (mV)                 248      207      240      269
-Output at +200 mV in (mV)                 338      295      318      366
+Output at +100 mV in (mV)                 248      206      240      269
+Output at +200 mV in (mV)                 338      294      318      366
 Output at +400 mV in (mV)                 354      316      330      383
 Output at 60 mV over linear gain          0.965    0.961    0.961    0.971
-Pulse main cursor, 20 mV in (mV)          55.2     46.5     54.2     59.1
-Pulse delay (ps)                          7.3      9.3      8.4      6.0
-First post-cursor over main cursor        -0.001   -0.004   -0.004   0.001
+Pulse main cursor, 20 mV in (mV)          55.8     47.0     55.1     59.2
+Pulse delay (ps)                          9.6      12.3     11.1     7.8
+First post-cursor over main cursor        -0.012   -0.015   -0.020   0.000
 Output common mode (V)                    0.474    0.453    0.466    0.490
 Input capacitance per side at 1 GHz (fF)  3.2      2.9      2.9      3.6
 Supply current (mA)                       2.18     1.77     1.68     2.79
@@ -89,22 +94,135 @@ The transfer curve is odd to within the solver's tolerance, so the outputs at
 those above. The pulse is 20 mV for 62.5 ps with 2 ps edges, and its cursors
 are read at the centre of the output pulse and one UI either side.
 
+The two zero-input shorts load the stage 1 outputs and the outputs even when
+they are off. Without them (commit f220bd0, run folders
+``/work/runs/zero/base_CORNER``) the 3-dB bandwidth was 33.1, 24.1, 28.5 and
+42.5 GHz, the pulse delay 7.3, 9.3, 8.4 and 6.0 ps, and the first post-cursor
+within 0.005 of zero. The gain, the DC curve, the common mode, the input
+capacitance and the current are the same with and without them.
+
 .. image:: limiting_amp.png
 
 The figure was made with ``python3 doc/limiting_amp_figures.py``, which runs
-the testbench at each corner and plots its AC, DC and pulse data.
+the testbench at each corner and plots its AC, DC, pulse and zero-mode data.
+
+Zero input
+----------
+
+With zero high the outputs sit at zero differential at their normal common
+mode, so that each slicer's own offset can be trimmed at small signal. Two
+PMOS switches do this. ``Nshort_out`` (216 fins) shorts out_p to out_n, and
+``Nshort_x`` (108 fins) shorts the stage 1 outputs x_p and x_n. Their gates
+are driven from zero_b, which a 4-fin inverter makes from zero. A switch
+across a differential pair carries only differential current, so neither
+moves the common mode.
+
+The short has a finite resistance, so a fraction of any offset ahead of it
+is left between the outputs (the leak). The offset of CTLE stage 2, of the
+amplifier's input pair and of the feedback pair reaches x_p and x_n, where the
+first short leaves about 1/20 of it. That short also opens the feedback loop,
+which raises stage 2's gain by about 2.8, so the output short must take both
+that rest and stage 2's own offset. With only the output short, 256 fins
+still left 12 % of an input offset. With only the stage 1 short, the offset
+of stage 2 came out at 2.3 times its value with zero low.
+
+The switches are PMOS alone because the common mode of both nodes is 0.45 to
+0.49 V. There an ``nmos_slvt`` fin with its gate at vdd passes 0.17 to 0.38
+of the current of a ``pmos_slvt`` fin with its gate at 0 V, so for the same
+off-state load a transmission gate leaves about 15 % more leak. The sizes
+trade the leak against the off-state load. At ss_hot the pairs
+(output / stage 1 fins, transmission gates with one NMOS fin per eight PMOS
+fins) gave:
+
+===============  =========  ===========  ================  ============
+Fins             Bandwidth  Input leak   Stage 2 leak      Leak σ (mV)
+===============  =========  ===========  ================  ============
+96 / 48          21.0 GHz   6.1 %        34 %              2.7
+128 / 64         20.1 GHz   3.8 %        27 %              1.8
+192 / 96         18.6 GHz   1.9 %        19 %              1.0
+256 / 128        17.3 GHz   1.1 %        15 %              0.7
+===============  =========  ===========  ================  ============
+
+The leak σ in this table takes a path offset of 39 mV σ at the slicer input
+and a stage 2 pair offset of 3.9 mV σ at the output. The third row, made PMOS
+alone with the same load (216 / 108 fins), was chosen. It holds the leak
+under 1 mV σ and keeps the bandwidth at least 4.5 GHz above the 14 GHz
+budget at every corner.
+
+The testbench holds the input at +50 and -50 mV and reads the output with
+zero low and high. It also sets a delvtrand of 10 mV on one stage 2 device
+(``N2p``) at zero input, an offset that the stage 1 short does not remove.
+Settling is timed on a transient at +50 mV in, with zero rising at 700 ps and
+falling at 1.7 ns over 10 ps, from the middle of each edge to the last time
+the output is more than 0.5 mV from its operating point at the new level.
+The figures below come from the same runs as the table above.
+
+==============================================  =======  =======  =======  =======
+Figure                                          tt       ss_hot   ss_cold  ff_cold
+==============================================  =======  =======  =======  =======
+Output at +50 mV in, zero low (mV)              135.0    113.1    132.0    145.4
+Same, zero high (mV)                            1.71     1.85     1.75     1.64
+Input leak, zero high over low                  0.0126   0.0164   0.0133   0.0112
+Output for 10 mV delvtrand on N2p, low (mV)     12.89    13.20    13.02    12.48
+Same, zero high (mV)                            2.28     2.38     2.31     2.23
+Stage 2 leak, zero high over low                0.177    0.180    0.178    0.179
+Output common mode, zero high (V)               0.474    0.453    0.466    0.490
+Common-mode shift, zero input (mV)              < 0.001  < 0.001  < 0.001  < 0.001
+Common-mode shift at +-50 mV in (mV)            0.009    0.012    0.050    0.001
+Differential settling, zero rising (ps)         73       89       80       64
+Each output settling, zero rising (ps)          163      181      171      154
+Differential settling, zero falling (ps)        99       89       109      85
+Each output settling, zero falling (ps)         141      169      154      123
+==============================================  =======  =======  =======  =======
+
+The bench prints these as ``zero_off_50mv_mv``, ``zero_leak_50mv_mv``,
+``zero_leak``, ``zero_stage2_off_mv``, ``zero_stage2_leak_mv``,
+``zero_stage2_leak``, ``zero_cm_v``, ``zero_cm_shift_mv``,
+``zero_cm_shift_50mv_mv``, ``zero_on_settle_ps``, ``zero_on_settle_out_ps``,
+``zero_off_settle_ps`` and ``zero_off_settle_out_ps``. Its levels pass between
+analyses as six-digit strings, so the common-mode shift at zero input reads 0
+below 1 µV. Each output dips by about 10 mV as zero rises, which is the
+switches' gate charge on the common mode, and it is the slower of the two
+figures. Every figure is at least 40 times shorter than the 8 cycles of 1 ns
+that the logic waits after each change of zero.
+
+An offset of CTLE stage 2 reaches the amplifier as an input offset behind the
+stage's 330 ohm loads, which the bench's sources stand for. A short deck of
+termination, CTLE at code 8 and amplifier, not part of the testbench, checked
+this at every corner (``/work/runs/zero/path_leak/run_CORNER.sp``): a 10 mV
+delvtrand on one input device of CTLE stage 2 gave 21.5, 16.8, 20.4 and
+24.0 mV at the slicer input with zero low and 0.27 mV at every corner with
+zero high, a leak of 0.011 to 0.016, as the bench's input leak. For a path
+offset of 24 to 39 mV σ at the slicer input, the leak is 0.3 to 0.6 mV σ.
+With a delvtrand of 30 mV over the root of the fin count, the stage 2 pair
+adds about 0.7 mV σ and the feedback pair about 0.1 mV σ (10 mV on ``Nfp``
+moves the output 6.3 mV with zero low and 0.09 mV with zero high). Both
+slicers see the same leak.
+
+The off-state shorts leave the CTLE testbench, which loads the CTLE with this
+amplifier, as it was. At tt, ss_hot, ss_cold and ff_cold its best peaking is
+14.47, 13.11, 15.02 and 14.52 dB, every code settles, and the least net
+capacitance is 8.34, 6.85, 5.43 and 8.86 fF, within 0.003 dB and 0.01 fF of
+commit f220bd0 (``signoff sim signoff/angus.toml ctle --corner CORNER --out
+/work/runs/zero/ctle_CORNER``, and ``base_ctle_CORNER`` for f220bd0). The
+return-loss testbench gives -14.42, -13.41, -13.40 and -14.30 dB, the same as
+before (``/work/runs/zero/rl_CORNER``).
 
 Operating range
 ---------------
 
 These runs are not part of the testbench. The first two used its deck with one
 value changed, and the others used short decks of their own with the same
-source resistance and load.
+source resistance and load. Apart from the doubled wire loads, they were made
+on the cell before the zero-input shorts were added. The shorts do not move
+the operating point, so the DC figures hold, while the delays are now 2 to
+3 ps longer (see the pulse delay above).
 
 * Input common mode from 0.42 to 0.52 V moves the gain by 0.25 dB or less and
   the output common mode by 2 mV or less at every corner.
 * Doubled wire loads at ss_hot leave the gain unchanged and the bandwidth at
-  23.9 GHz.
+  18.5 GHz (``signoff sim signoff/angus.toml limiting_amp --corner ss_hot --at
+  wire_scale=2``, ``/work/runs/zero/final_wire2_ss_hot``).
 * A PRBS-like input of +/-200 mV with 15 ps edges and runs of one to five bits
   crosses zero at the output 6.7 to 9.7 ps after the input, and the delay
   varies by less than 0.02 ps between bits. The supply ramped from 0 V in
@@ -123,6 +241,9 @@ Behavioural twin
 ----------------
 
 ``behavioural/limiting_amp.sp`` has the same ports. It has 3.2 fF on each
-input, two poles at 51 GHz, a gain of 2.77 with a knee that limits at 356 mV,
-and an output common mode 0.226 V below vdd. It follows the tt DC curve within
-4 mV and the tt bandwidth within 1 GHz, and it does not change over corners.
+input, two poles at 40 GHz, a gain of 2.77 with a knee that limits at 356 mV,
+and an output common mode 0.226 V below vdd. With zero above vdd/2 it keeps
+1.26 % of the differential, the tt input leak, at the same common mode. It
+follows the tt DC curve within 4 mV and the tt bandwidth within 0.2 GHz
+(25.6 GHz, checked with a short AC deck in ``/work/runs/zero/twin``), and it
+does not change over corners.
