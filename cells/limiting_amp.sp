@@ -30,7 +30,7 @@ Nfn x_n out_n t3 vss nmos_slvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6
 Nt3 t3 bias vss vss nmos_slvt l=20n nfin=80 asej=7.344e-14 adej=7.344e-14 psej=5.44e-06 pdej=5.44e-06 $ 0.25 mA, 2.5 x Nref
 
 * zero-input shorts
-* zero high also shorts the stage 1 outputs. That short leaves about 1/20 of
+* zero high also shorts the stage 1 outputs. That short leaves about 1/14 of
 * the offset ahead of stage 2 and opens the feedback loop, so the output short
 * only has to hold the rest and stage 2's own offset.
 * The shorts are PMOS alone. At the 0.45 to 0.49 V common mode an NMOS fin

@@ -120,7 +120,8 @@ moves the common mode.
 The short has a finite resistance, so a fraction of any offset ahead of it
 is left between the outputs (the leak). The offset of CTLE stage 2, of the
 amplifier's input pair and of the feedback pair reaches x_p and x_n, where the
-first short leaves about 1/20 of it. That short also opens the feedback loop,
+first short leaves about 1/14 of the differential that they carry with zero
+low. That short also opens the feedback loop,
 which raises stage 2's gain by about 2.8, so the output short must take both
 that rest and stage 2's own offset. With only the output short, 256 fins
 still left 12 % of an input offset. With only the stage 1 short, the offset
@@ -129,7 +130,7 @@ of stage 2 came out at 2.3 times its value with zero low.
 The switches are PMOS alone because the common mode of both nodes is 0.45 to
 0.49 V. There an ``nmos_slvt`` fin with its gate at vdd passes 0.17 to 0.38
 of the current of a ``pmos_slvt`` fin with its gate at 0 V, so for the same
-off-state load a transmission gate leaves about 15 % more leak. The sizes
+off-state load a transmission gate leaves 12 to 20 % more input leak. The sizes
 trade the leak against the off-state load. At ss_hot the pairs
 (output / stage 1 fins, transmission gates with one NMOS fin per eight PMOS
 fins) gave:

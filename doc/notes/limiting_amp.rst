@@ -72,3 +72,73 @@ half-amplitude crossings, and the main cursor and the cursors one UI either
 side are read there. The delay is taken against the centre of the input
 pulse, found the same way, because the 2 ps edges move the input centre 1 ps
 from the nominal value first used.
+
+Output short alone left a large leak
+------------------------------------
+
+Symptom: the first zero-input short was a transmission gate across the
+outputs only. At tt, 32 PMOS fins left 52 % of a +50 mV input offset between
+the outputs, and 256 fins still left 12 % while the 3-dB bandwidth fell from
+33.1 to 27.3 GHz.
+
+Cause: the short lowers the output resistance of stage 2, which also lowers
+the loop gain of the active feedback. The closed-loop gain then falls far
+less than the load, by about the factor 1 + 1.8 that the loop had taken off.
+
+Fix: a second short across the stage 1 outputs. It leaves about 1/14 of the
+offset ahead of stage 2, so the two shorts multiply. With 216 and 108 fins
+the leak is 1.1 to 1.6 % at the four corners.
+
+Stage 1 short alone raised stage 2's offset
+-------------------------------------------
+
+Symptom: with the stage 1 short alone (64 fins), a 10 mV delvtrand on one
+stage 2 device gave 29.2 mV between the outputs with zero high against
+12.9 mV with zero low.
+
+Cause: the stage 1 short takes the feedback pair's current into the short,
+so the loop opens and stage 2's own offset sees its open-loop gain.
+
+Fix: the output short stays. Both together leave 18 % of stage 2's offset,
+which is about 0.7 mV σ at the slicer input.
+
+NMOS half of the transmission gate carried little
+-------------------------------------------------
+
+Symptom: replacing the NMOS fins of both transmission gates by as many PMOS
+fins (216 and 108 PMOS fins against 192 + 24 and 96 + 12) cut the input leak
+by 12 to 20 % at the same bandwidth at every corner.
+
+Cause: the outputs and the stage 1 outputs sit at 0.45 to 0.49 V, so an NMOS
+switch with its gate at vdd has only 0.18 to 0.25 V of gate drive. One
+``nmos_slvt`` fin passes 0.17 (ss_cold) to 0.38 (tt) of the current of one
+``pmos_slvt`` fin with its gate at 0 V.
+
+Fix: both shorts are PMOS alone, gated from zero_b.
+
+Pulse cursors read with zero rising
+-----------------------------------
+
+Symptom: after the zero source was added to the testbench, the pulse main
+cursor at tt read 32 mV against 55 mV before.
+
+Cause: zero rose at 100 ps, inside the 600 ps pulse transient, so the pulse
+was shorted.
+
+Fix: zero rises at 700 ps and falls at 1.7 ns, after the pulse transient
+ends, and the zero-mode transient runs to 2.7 ns.
+
+Zero-mode figures void or at the window's end
+---------------------------------------------
+
+Symptom: the first zero-mode figures failed with 'vector not available', and
+then the settling times read 999.75 ps, the whole window.
+
+Cause: each ``op`` opens a new plot, so vectors made after one analysis were
+gone in the next. The transient also took the input from the source's pulse
+function, which read 0 V, instead of its DC value of +50 mV, and the window
+for zero high ran 5 ps into the falling edge.
+
+Fix: levels pass between analyses as ``set`` strings, the pulse levels are
+altered to 50 mV for the transient, and the zero-high window ends where the
+falling edge starts.
