@@ -82,8 +82,9 @@ the outputs, and 256 fins still left 12 % while the 3-dB bandwidth fell from
 33.1 to 27.3 GHz.
 
 Cause: the short lowers the output resistance of stage 2, which also lowers
-the loop gain of the active feedback. The closed-loop gain then falls far
-less than the load, by about the factor 1 + 1.8 that the loop had taken off.
+the loop gain of the active feedback. The closed-loop gain therefore falls
+about 2.8 times less than the output resistance, the factor 1 + 1.8 that the
+loop had taken off.
 
 Fix: a second short across the stage 1 outputs. It leaves about 1/14 of the
 offset ahead of stage 2, so the two shorts multiply. With 216 and 108 fins
@@ -96,8 +97,8 @@ Symptom: with the stage 1 short alone (64 fins), a 10 mV delvtrand on one
 stage 2 device gave 29.2 mV between the outputs with zero high against
 12.9 mV with zero low.
 
-Cause: the stage 1 short takes the feedback pair's current into the short,
-so the loop opens and stage 2's own offset sees its open-loop gain.
+Cause: the feedback pair's differential current flows through the stage 1
+short, so the loop opens and stage 2's own offset sees its open-loop gain.
 
 Fix: the output short stays. Both together leave 18 % of stage 2's offset,
 which is about 0.7 mV σ at the slicer input.
