@@ -121,9 +121,9 @@ The short has a finite resistance, so a fraction of any offset ahead of it
 is left between the outputs (the leak). The offset of CTLE stage 2, of the
 amplifier's input pair and of the feedback pair reaches x_p and x_n, where the
 first short leaves about 1/14 of the differential that they carry with zero
-low. That short also opens the feedback loop,
-which raises stage 2's gain by about 2.8, so the output short must take both
-that rest and stage 2's own offset. With only the output short, 256 fins
+low. That short also opens the feedback loop, which raises stage 2's gain by
+about 2.8, so the output short must take both that rest and stage 2's own
+offset. With only the output short, 256 fins
 still left 12 % of an input offset. With only the stage 1 short, the offset
 of stage 2 came out at 2.3 times its value with zero low.
 
@@ -131,9 +131,10 @@ The switches are PMOS alone because the common mode of both nodes is 0.45 to
 0.49 V. There an ``nmos_slvt`` fin with its gate at vdd passes 0.17 to 0.38
 of the current of a ``pmos_slvt`` fin with its gate at 0 V, so for the same
 off-state load a transmission gate leaves 12 to 20 % more input leak. The sizes
-trade the leak against the off-state load. At ss_hot the pairs
-(output / stage 1 fins, transmission gates with one NMOS fin per eight PMOS
-fins) gave:
+trade the leak against the off-state load. Short decks with the sizes as
+parameters, not part of the testbench (``/work/runs/zero/explore``), gave at
+ss_hot for transmission gates of the PMOS fins below (output / stage 1) with
+one NMOS fin for every eight:
 
 ===============  =========  ===========  ================  ============
 Fins             Bandwidth  Input leak   Stage 2 leak      Leak σ (mV)
@@ -182,9 +183,9 @@ The bench prints these as ``zero_off_50mv_mv``, ``zero_leak_50mv_mv``,
 ``zero_cm_shift_50mv_mv``, ``zero_on_settle_ps``, ``zero_on_settle_out_ps``,
 ``zero_off_settle_ps`` and ``zero_off_settle_out_ps``. Its levels pass between
 analyses as six-digit strings, so the common-mode shift at zero input reads 0
-below 1 µV. Each output dips by about 10 mV as zero rises, which is the
-switches' gate charge on the common mode, and it is the slower of the two
-figures. Every figure is at least 40 times shorter than the 8 cycles of 1 ns
+below 1 µV. The common mode of the outputs moves by 10 to 12 mV as zero
+rises and by 10 to 15 mV the other way as it falls, which is the switches'
+gate charge, so each output settles later than the differential. Every figure is at least 40 times shorter than the 8 cycles of 1 ns
 that the logic waits after each change of zero.
 
 An offset of CTLE stage 2 reaches the amplifier as an input offset behind the
@@ -197,7 +198,8 @@ zero high, a leak of 0.011 to 0.016, as the bench's input leak. For a path
 offset of 24 to 39 mV σ at the slicer input, the leak is 0.3 to 0.6 mV σ.
 With a delvtrand of 30 mV over the root of the fin count, the stage 2 pair
 adds about 0.7 mV σ and the feedback pair about 0.1 mV σ (10 mV on ``Nfp``
-moves the output 6.3 mV with zero low and 0.09 mV with zero high). Both
+moves the output 5.3 to 6.8 mV with zero low and 0.08 to 0.09 mV with zero
+high, in the short decks above). Both
 slicers see the same leak.
 
 The off-state shorts leave the CTLE testbench, which loads the CTLE with this
@@ -208,6 +210,30 @@ commit f220bd0 (``signoff sim signoff/angus.toml ctle --corner CORNER --out
 /work/runs/zero/ctle_CORNER``, and ``base_ctle_CORNER`` for f220bd0). The
 return-loss testbench gives -14.42, -13.41, -13.40 and -14.30 dB, the same as
 before (``/work/runs/zero/rl_CORNER``).
+
+The lane sees the slower outputs through the model's characterisation.
+``python3 -m angus.characterise --corner CORNER`` was run on this cell and on
+that of commit f220bd0 (``/work/runs/zero/char_new_CORNER`` and
+``char_base_CORNER``), and the model's ``evaluate`` was applied to both at
+the trained codes 13, 11, 11 and 14, with the trim tables left out because
+the eye does not use them (``/work/runs/zero/eye_compare.py``):
+
+=========================================  =======  =======  =======  =======
+Figure, f220bd0 / with the shorts          tt       ss_hot   ss_cold  ff_cold
+=========================================  =======  =======  =======  =======
+Noiseless slicer-input eye (mV)            480.3    334.2    468.7    518.6
+                                           479.9    330.8    467.9    518.5
+Slicer aperture, through this cell (ps)    5.5      10.0     8.0      3.5
+                                           5.5      10.0     8.5      3.5
+Model eye width at 1e-12 (UI)              0.3363   0.2688   0.2764   0.4110
+                                           0.3363   0.2687   0.2683   0.4111
+=========================================  =======  =======  =======  =======
+
+The characterisation measures the aperture with a step through the
+amplifier in 0.5 ps steps, so the slower outputs add one step at ss_cold and
+take 0.008 UI off the model's eye width there. The sampling phase moves 1.5
+to 3 ps later. The model and lane testbenches themselves were not run,
+because the model does not yet take the 7-bit trim code.
 
 Operating range
 ---------------
