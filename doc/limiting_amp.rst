@@ -219,14 +219,14 @@ the trained codes 13, 11, 11 and 14, with the trim tables left out because
 the eye does not use them (``/work/runs/zero/eye_compare.py``):
 
 =========================================  =======  =======  =======  =======
-Figure, f220bd0 / with the shorts          tt       ss_hot   ss_cold  ff_cold
+Figure                                     tt       ss_hot   ss_cold  ff_cold
 =========================================  =======  =======  =======  =======
-Noiseless slicer-input eye (mV)            480.3    334.2    468.7    518.6
-                                           479.9    330.8    467.9    518.5
-Slicer aperture, through this cell (ps)    5.5      10.0     8.0      3.5
-                                           5.5      10.0     8.5      3.5
-Model eye width at 1e-12 (UI)              0.3363   0.2688   0.2764   0.4110
-                                           0.3363   0.2687   0.2683   0.4111
+Noiseless slicer-input eye, f220bd0 (mV)   480.3    334.2    468.7    518.6
+Same, with the shorts (mV)                 479.9    330.8    467.9    518.5
+Slicer aperture, f220bd0 (ps)              5.5      10.0     8.0      3.5
+Same, with the shorts (ps)                 5.5      10.0     8.5      3.5
+Model eye width at 1e-12, f220bd0 (UI)     0.3363   0.2688   0.2764   0.4110
+Same, with the shorts (UI)                 0.3363   0.2687   0.2683   0.4111
 =========================================  =======  =======  =======  =======
 
 The characterisation measures the aperture with a step through the
