@@ -202,6 +202,22 @@ moves the output 5.3 to 6.8 mV with zero low and 0.08 to 0.09 mV with zero
 high, in the short decks above). Both
 slicers see the same leak.
 
+The same deck with a delvtrand drawn from a Gaussian of 30 mV over the root
+of the fin count on every device of both CTLE stages and of the amplifier,
+stage 1 running and 32 fixed seeds (0 to 31) a corner, checks these
+estimates (``python3 /work/runs/zero/mc/mc.py CORNER``, results in
+``/work/runs/zero/mc/CORNER.txt``):
+
+=============================================  =======  =======  =======  =======
+Figure, 32 seeds                               tt       ss_hot   ss_cold  ff_cold
+=============================================  =======  =======  =======  =======
+Offset at the slicer input, zero low, σ (mV)   37.6     24.3     34.3     47.5
+Largest of the 32, zero low (mV)               79.9     50.3     71.7     101.8
+Leak at the slicer input, zero high, σ (mV)    0.79     0.77     0.79     0.81
+Largest of the 32, zero high (mV)              2.07     1.92     2.06     2.15
+Largest common-mode shift (mV)                 0.025    0.020    0.028    0.035
+=============================================  =======  =======  =======  =======
+
 The off-state shorts leave the CTLE testbench, which loads the CTLE with this
 amplifier, as it was. At tt, ss_hot, ss_cold and ff_cold its best peaking is
 14.47, 13.11, 15.02 and 14.52 dB, every code settles, and the least net
