@@ -222,8 +222,7 @@ The shorts also quieten the outputs. The differential output noise from 0.1
 to 100 GHz, with the bench's 330 ohm sources and 20 fF loads, is 0.28, 0.36,
 0.29 and 0.24 mV rms with zero high at tt, ss_hot, ss_cold and ff_cold,
 against 2.26, 2.13, 2.11 and 2.35 mV rms with zero low (short decks in
-``/work/runs/zero/noise``, not part of the testbench). With zero high the
-slicers' own noise sets the spread of their decisions.
+``/work/runs/zero/noise``, not part of the testbench).
 
 The off-state shorts leave the CTLE testbench, which loads the CTLE with this
 amplifier, as it was. At tt, ss_hot, ss_cold and ff_cold its best peaking is
