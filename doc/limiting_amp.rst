@@ -31,8 +31,8 @@ output of the same sign, so the transfer function is
 with A1 = gm1 R1 of about 2.2, A2 = gm2 R2 of about 3.4 and a loop gain
 A2 gmf R1 of about 1.8 at tt. The loop trades DC gain for bandwidth without a
 resistor across the load, and it suppresses the compression of stage 2. Every
-device is ``nmos_slvt``, so that both pairs keep enough drain voltage with a
-0.7 V supply and a 0.47 V input common mode.
+device in the signal path is ``nmos_slvt``, so that both pairs keep enough
+drain voltage with a 0.7 V supply and a 0.47 V input common mode.
 
 The tails are mirrored from a resistor reference. Because the load and the
 reference resistors move together over the corners, I x R and so both the
@@ -48,7 +48,7 @@ Port       Direction  Description
 =========  =========  =============================================================
 in_p       input      Positive input, from the CTLE stage 2 output (0.47 V common mode)
 in_n       input      Negative input
-zero       input      High (vdd) shorts the outputs for the slicers' own offset trim, low for normal operation
+zero       input      High (vdd) shorts the outputs for the slicers' offset trim
 out_p      output     Positive output to both slicers, high when in_p is above in_n
 out_n      output     Negative output
 vdd        supply     0.70 V at tt
