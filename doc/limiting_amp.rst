@@ -151,6 +151,9 @@ alone with the same load (216 / 108 fins), was chosen. It holds the leak
 under 1 mV σ and keeps the bandwidth at least 4.5 GHz above the 14 GHz
 budget at every corner.
 
+Every run in this section used the netlist of the cell at commit 5d0cb9a,
+which later commits change only in comments, and was made on 2026-12-21.
+
 The testbench holds the input at +50 and -50 mV and reads the output with
 zero low and high. It also sets a delvtrand of 10 mV on one stage 2 device
 (``N2p``) at zero input, an offset that the stage 1 short does not remove.
@@ -199,8 +202,7 @@ offset of 24 to 39 mV σ at the slicer input, the leak is 0.3 to 0.6 mV σ.
 With a delvtrand of 30 mV over the root of the fin count, the stage 2 pair
 adds about 0.7 mV σ and the feedback pair about 0.1 mV σ (10 mV on ``Nfp``
 moves the output 5.3 to 6.8 mV with zero low and 0.08 to 0.09 mV with zero
-high, in the short decks above). Both
-slicers see the same leak.
+high, in the short decks above). Both slicers see the same leak.
 
 The same deck with a delvtrand drawn from a Gaussian of 30 mV over the root
 of the fin count on every device of both CTLE stages and of the amplifier,
