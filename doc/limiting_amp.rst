@@ -151,7 +151,7 @@ alone with the same load (216 / 108 fins), was chosen. It holds the leak
 under 1 mV σ and keeps the bandwidth at least 4.5 GHz above the 14 GHz
 budget at every corner.
 
-Every run in this section used the netlist of the cell at commit 5d0cb9a,
+Every run below used the netlist of the cell at commit 5d0cb9a,
 which later commits change only in comments, and was made on 2026-12-21.
 
 The testbench holds the input at +50 and -50 mV and reads the output with
