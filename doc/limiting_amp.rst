@@ -130,7 +130,7 @@ of stage 2 came out at 2.3 times its value with zero low.
 The switches are PMOS alone because the common mode of both nodes is 0.45 to
 0.49 V. There an ``nmos_slvt`` fin with its gate at vdd passes 0.17 to 0.38
 of the current of a ``pmos_slvt`` fin with its gate at 0 V, so for the same
-off-state load a transmission gate leaves 12 to 20 % more input leak. The sizes
+off-state load a transmission gate leaves 13 to 20 % more input leak. The sizes
 trade the leak against the off-state load. Short decks with the sizes as
 parameters, not part of the testbench (``/work/runs/zero/explore``), gave at
 ss_hot for transmission gates of the PMOS fins below (output / stage 1) with

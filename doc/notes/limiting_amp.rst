@@ -108,10 +108,10 @@ NMOS half of the transmission gate carried little
 
 Symptom: replacing the NMOS fins of both transmission gates by as many PMOS
 fins (216 and 108 PMOS fins against 192 + 24 and 96 + 12) cut the input leak
-by 12 to 20 % at the same bandwidth at every corner.
+by 11 to 16 % at the same bandwidth at every corner.
 
 Cause: the outputs and the stage 1 outputs sit at 0.45 to 0.49 V, so an NMOS
-switch with its gate at vdd has only 0.18 to 0.25 V of gate drive. One
+switch with its gate at vdd has only 0.20 to 0.25 V of gate drive. One
 ``nmos_slvt`` fin passes 0.17 (ss_cold) to 0.38 (tt) of the current of one
 ``pmos_slvt`` fin with its gate at 0 V.
 
