@@ -34,7 +34,7 @@ Nt3 t3 bias vss vss nmos_slvt l=20n nfin=80 asej=7.344e-14 adej=7.344e-14 psej=5
 * the offset ahead of stage 2 and opens the feedback loop, so the output short
 * only has to hold the rest and stage 2's own offset.
 * The shorts are PMOS alone. At the 0.45 to 0.49 V common mode an NMOS fin
-* passes 0.17 to 0.38 of a PMOS fin's current for the same load.
+* passes 0.17 to 0.38 of a PMOS fin's current and loads the node as much.
 Nzero_inv_p zero_b zero vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07 $ 324 fins of gate, outputs settle in 0.2 ns
 Nzero_inv_n zero_b zero vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
 Nshort_x x_p zero_b x_n vdd pmos_slvt l=20n nfin=108 asej=9.9144e-14 adej=9.9144e-14 psej=7.344e-06 pdej=7.344e-06 $ 86 ohm at tt, together with the output short leaves 1.3 % of an input offset
