@@ -235,6 +235,12 @@ commit f220bd0 (``signoff sim signoff/angus.toml ctle --corner CORNER --out
 return-loss testbench gives -14.42, -13.41, -13.40 and -14.30 dB, the same as
 before (``/work/runs/zero/rl_CORNER``).
 
+At the six crossed corners of ``python3 -m angus.crossed`` (run one by one
+with the configuration that it generates, in ``/work/runs/zero/crossed``),
+the 3-dB bandwidth is 20.1 GHz or more (ss_hot_low_passives), the input leak
+0.009 to 0.021, the stage 2 leak 0.17 to 0.19 and each output settles within
+187 ps of either edge.
+
 The lane sees the slower outputs through the model's characterisation.
 ``python3 -m angus.characterise --corner CORNER`` was run on this cell and on
 that of commit f220bd0 (``/work/runs/zero/char_new_CORNER`` and
