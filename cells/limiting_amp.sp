@@ -29,6 +29,17 @@ Nfp x_p out_p t3 vss nmos_slvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6
 Nfn x_n out_n t3 vss nmos_slvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
 Nt3 t3 bias vss vss nmos_slvt l=20n nfin=80 asej=7.344e-14 adej=7.344e-14 psej=5.44e-06 pdej=5.44e-06 $ 0.25 mA, 2.5 x Nref
 
+* zero-input shorts
+* zero high also shorts the stage 1 outputs. That short leaves about 1/14 of
+* the offset ahead of stage 2 and opens the feedback loop, so the output short
+* only has to hold the rest and stage 2's own offset.
+* The shorts are PMOS alone. At the 0.45 to 0.49 V common mode an NMOS fin
+* passes 0.17 to 0.38 of a PMOS fin's current and loads the node as much.
+Nzero_inv_p zero_b zero vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07 $ 324 fins of gate, outputs settle in 0.2 ns
+Nzero_inv_n zero_b zero vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
+Nshort_x x_p zero_b x_n vdd pmos_slvt l=20n nfin=108 asej=9.9144e-14 adej=9.9144e-14 psej=7.344e-06 pdej=7.344e-06 $ 86 ohm at tt, together with the output short leaves 1.3 % of an input offset
+Nshort_out out_p zero_b out_n vdd pmos_slvt l=20n nfin=216 asej=1.98288e-13 adej=1.98288e-13 psej=1.4688e-05 pdej=1.4688e-05 $ 43 ohm at tt, stage 2 offset leak 18 %, 3-dB bandwidth 24.1 to 18.6 GHz at ss_hot
+
 * wire loads
 Cw_bias bias vss {0.15f*wire_scale}
 Cw_x_p x_p vss {0.15f*wire_scale}
@@ -36,6 +47,7 @@ Cw_x_n x_n vss {0.15f*wire_scale}
 Cw_t1 t1 vss {0.15f*wire_scale}
 Cw_t2 t2 vss {0.15f*wire_scale}
 Cw_t3 t3 vss {0.15f*wire_scale}
+Cw_zero_b zero_b vss {0.15f*wire_scale}
 
 * operating point guesses at the bias
 .nodeset v(bias)=0.26 v(x_p)=0.48 v(x_n)=0.48 v(out_p)=0.47 v(out_n)=0.47 v(t1)=0.2 v(t2)=0.22 v(t3)=0.1
