@@ -74,21 +74,22 @@ Cell              Ports, in order
 ================  ==================================================================
 termination       pad_p pad_n vdd vss
 ctle_stage        in_p in_n out_p out_n code0 code1 code2 code3 mute vdd vss
-limiting_amp      in_p in_n out_p out_n vdd vss
-trim_dac          t0 t1 t2 t3 t4 t5 range trim_p trim_n vdd vss
+limiting_amp      in_p in_n zero out_p out_n vdd vss
+trim_dac          t0 t1 t2 t3 t4 t5 t6 range sense_p sense_n trim_p trim_n vdd vss
 strongarm         in_p in_n trim_p trim_n clk out_p out_n vdd vss
 sr_latch          s r q qb vdd vss
 latch             d ck ckb q vdd vss
 divider           ck ckb rst_n q qb vdd vss
 clock_buffer      in out vdd vss
 ctle              in_p in_n out_p out_n code0 code1 code2 code3 mute vdd vss
-slicer            in_p in_n clk t0 t1 t2 t3 t4 t5 range q qb vdd vss
+slicer            in_p in_n clk t0 t1 t2 t3 t4 t5 t6 range q qb vdd vss
 demux             d_even d_odd ck_q_p ck_q_n rst_n dout0 .. dout7 clk_2g vdd vss
 ================  ==================================================================
 
-Digital controls (``code0`` to ``code3``, ``mute``, ``t0`` to ``t5``,
-``range``, ``rst_n``) are CMOS levels. ``code3`` and ``t5`` are the most
-significant bits. ``range`` high selects the coarse trim range. The slicer's
+Digital controls (``code0`` to ``code3``, ``mute``, ``zero``, ``t0`` to
+``t6``, ``range``, ``rst_n``) are CMOS levels. ``code3`` and ``t6`` are the most
+significant bits. ``range`` high selects the coarse trim range, and ``zero``
+high shorts the limiting amplifier's outputs for the slicers' own calibration. The slicer's
 ``q`` is high when ``in_p`` is above ``in_n`` at the clock's rising edge.
 
 Simulation
