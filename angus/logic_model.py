@@ -1,7 +1,9 @@
 """Slicer decisions for the logic bench"""
 
+import argparse
 import json
 import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,13 +12,13 @@ import numpy as np
 from angus.prbs import PERIOD, prbs7
 
 CODES = 16
-TRIM_MIN = -32
-TRIM_MAX = 31
+TRIM_MIN = -64
+TRIM_MAX = 63
 TRIM_COUNT = TRIM_MAX - TRIM_MIN + 1
 SLICERS = ("even", "odd")
 RANGES = ("fine", "coarse")
 TOP_KEYS = ("generator", "source", "corner", "temp", "codes", "trim_v", "noise_v_rms",
-            "offset_v", "stage1_offset_v", "mute_leak")
+            "slicer_noise_v_rms", "offset_v", "slicer_offset_v", "stage1_offset_v", "mute_leak")
 NOISE_BLOCK = 8192
 
 
@@ -92,19 +94,24 @@ def validate_case(data):
             raise CaseError(f"case.trim_v.{name}: not monotonic between codes {code} and {code + 1}")
         trims[name] = table
 
-    # scalars
-    noise = _number(data["noise_v_rms"], "case.noise_v_rms")
-    if noise < 0:
-        raise CaseError(f"case.noise_v_rms: negative ({noise})")
-    _keys(data["offset_v"], SLICERS, "case.offset_v")
-    offsets = {name: _number(data["offset_v"][name], f"case.offset_v.{name}") for name in SLICERS}
+    # noise and offsets
+    noise = {}
+    for key in ("noise_v_rms", "slicer_noise_v_rms"):
+        noise[key] = _number(data[key], f"case.{key}")
+        if noise[key] < 0:
+            raise CaseError(f"case.{key}: negative ({noise[key]})")
+    offsets = {}
+    for key in ("offset_v", "slicer_offset_v"):
+        _keys(data[key], SLICERS, f"case.{key}")
+        offsets[key] = {name: _number(data[key][name], f"case.{key}.{name}") for name in SLICERS}
     leak = _number(data["mute_leak"], "case.mute_leak")
     if not 0 <= leak <= 1:
         raise CaseError(f"case.mute_leak: outside 0..1 ({leak})")
 
     checked = dict(data)
-    checked.update(levels=levels, phases=phases, trims=trims, noise=noise, offsets=offsets,
-                   stage1=_number(data["stage1_offset_v"], "case.stage1_offset_v"), leak=leak,
+    checked.update(levels=levels, phases=phases, trims=trims, noise=noise["noise_v_rms"],
+                   slicer_noise=noise["slicer_noise_v_rms"], offsets=offsets["offset_v"],
+                   slicer_offsets=offsets["slicer_offset_v"], stage1=_number(data["stage1_offset_v"], "case.stage1_offset_v"), leak=leak,
                    temp=_number(data["temp"], "case.temp"))
     return checked
 
@@ -125,13 +132,15 @@ def load_case(path):
 
 def to_json(case):
     """Return a checked case as plain JSON data, for a derived case file."""
-    data = {key: case[key] for key in TOP_KEYS if key not in ("codes", "trim_v")}
+    data = {key: case[key] for key in ("generator", "source", "corner", "temp")}
     data["codes"] = [{"code": code, "phase_s": float(case["phases"][code]),
                       "levels_v": [float(value) for value in case["levels"][code]]}
                      for code in range(CODES)]
     data["trim_v"] = {name: [float(value) for value in case["trims"][name]] for name in RANGES}
     data["noise_v_rms"] = float(case["noise"])
+    data["slicer_noise_v_rms"] = float(case["slicer_noise"])
     data["offset_v"] = {name: float(case["offsets"][name]) for name in SLICERS}
+    data["slicer_offset_v"] = {name: float(case["slicer_offsets"][name]) for name in SLICERS}
     data["stage1_offset_v"] = float(case["stage1"])
     data["mute_leak"] = float(case["leak"])
     return data
@@ -147,10 +156,13 @@ class LogicModel:
         self.bits = prbs7(PERIOD).astype(bool)
         self.levels = case["levels"]
         self.trims = case["trims"]
-        self.offsets = np.array([case["offsets"][name] for name in SLICERS])
+        self.path_offsets = np.array([case["offsets"][name] for name in SLICERS])
+        self.own_offsets = np.array([case["slicer_offsets"][name] for name in SLICERS])
+        self.offsets = self.path_offsets + self.own_offsets
         self.stage1 = case["stage1"]
         self.leak = case["leak"]
         self.noise = case["noise"]
+        self.slicer_noise = case["slicer_noise"]
         self.rng = np.random.default_rng(seed)
         self._draws = np.zeros(0)
         self._used = 0
@@ -165,10 +177,14 @@ class LogicModel:
             self._used = 0
         draw = self._draws[self._used:self._used + count]
         self._used += count
-        return self.noise * draw
+        return draw
 
-    def volts(self, first, count, ctle_code, trim_even, trim_odd, trim_range, mute):
-        """Noiseless slicer-input voltage of bits first .. first + count - 1."""
+    def volts(self, first, count, ctle_code, trim_even, trim_odd, trim_range, mute, zero=0):
+        """Noiseless slicer-input voltage of bits first .. first + count - 1.
+
+        With zero high the amplifier's outputs are shorted, so each slicer sees only its own
+        offset and its trim, whatever the code, mute or path offset.
+        """
         if not 0 <= ctle_code < CODES:
             raise ValueError(f"ctle_code {ctle_code} outside 0..{CODES - 1}")
         for trim in (trim_even, trim_odd):
@@ -178,14 +194,20 @@ class LogicModel:
         slicer = index % 2
         table = self.trims["coarse" if trim_range else "fine"]
         trim_v = np.where(slicer == 0, table[trim_even - TRIM_MIN], table[trim_odd - TRIM_MIN])
+        if zero:
+            return self.own_offsets[slicer] + trim_v
         gain = self.leak if mute else 1.0
         stage1 = 0.0 if mute else self.stage1
         return gain * self.levels[ctle_code][index % PERIOD] + self.offsets[slicer] + stage1 + trim_v
 
-    def decide(self, first, count, ctle_code, trim_even, trim_odd, trim_range, mute):
-        """Decisions (True for one) of bits first .. first + count - 1, with noise."""
-        volts = self.volts(first, count, ctle_code, trim_even, trim_odd, trim_range, mute)
-        return volts + self._noise(count) > 0
+    def decide(self, first, count, ctle_code, trim_even, trim_odd, trim_range, mute, zero=0):
+        """Decisions (True for one) of bits first .. first + count - 1, with noise.
+
+        The noise is the slicer's own while zero is high, and the path's otherwise.
+        """
+        volts = self.volts(first, count, ctle_code, trim_even, trim_odd, trim_range, mute, zero)
+        sigma = self.slicer_noise if zero else self.noise
+        return volts + sigma * self._noise(count) > 0
 
     def sent(self, first, count):
         """Transmitted bits first .. first + count - 1."""
@@ -234,10 +256,20 @@ class LogicModel:
         return -(lowest_one + highest_zero) / 2
 
     def calibration_trim(self, slicer):
-        """Fine trim code that cancels the offset seen while muted."""
+        """Fine trim code that cancels the slicer's own offset, seen with zero high."""
         table = self.trims["fine"]
-        offset = self.offsets[SLICERS.index(slicer)]
+        offset = self.own_offsets[SLICERS.index(slicer)]
         return int(np.argmin(np.abs(table + offset))) + TRIM_MIN
+
+    def own_residual_v(self, slicer, trim):
+        """Slicer input with zero high and a fine trim, noiseless: the offset left by that trim."""
+        return float(self.own_offsets[SLICERS.index(slicer)] + self.trims["fine"][trim - TRIM_MIN])
+
+    def within_fine_range(self, slicer):
+        """Whether some fine trim flips the slicer with zero high, so that CAL can pass."""
+        table = self.trims["fine"]
+        offset = self.own_offsets[SLICERS.index(slicer)]
+        return bool(offset + table[0] < 0 < offset + table[-1])
 
 
 def apply_trim(edges):
@@ -267,3 +299,62 @@ def tie_choices(openings):
         if last - first == longest:
             choices.update({(first + last) // 2, (first + last + 1) // 2})
     return choices
+
+
+# case files of 6-bit trims
+
+WIDEN_NOTE = ("; trim tables widened from codes -32..31 to -64..63 and the slicer's own offset and noise "
+              "added by python3 -m angus.logic_model widen")
+
+
+def widen(data):
+    """Return a case file of 6-bit trims (64 codes) with 7-bit tables and the slicer keys.
+
+    Each table is extended as angus.model.trim_table extends a characterisation: one LSB a
+    code beyond the measured codes, the LSB being the table's mean step. The slicer's own
+    offsets are zero and its noise is the model's own figure.
+    """
+    from angus import model
+
+    if not isinstance(data, dict) or not isinstance(data.get("trim_v"), dict):
+        raise CaseError("widen: not a case file with trim tables")
+    widened = dict(data)
+    widened["trim_v"] = {}
+    old_codes = np.arange(-32, 32)
+    for name in RANGES:
+        table = _numbers(data["trim_v"].get(name), len(old_codes), f"case.trim_v.{name}")
+        lsb = (table[-1] - table[0]) / (old_codes[-1] - old_codes[0])
+        try:
+            wide = model.trim_table(old_codes, table, lsb, name)
+        except model.ModelError as error:
+            raise CaseError(f"widen: {error}") from error
+        widened["trim_v"][name] = [float(value) for value in wide]
+    widened.setdefault("slicer_offset_v", {name: 0.0 for name in SLICERS})
+    widened.setdefault("slicer_noise_v_rms", model.SLICER_NOISE_V_RMS)
+    widened["generator"] = str(data.get("generator", "")) + WIDEN_NOTE
+    validate_case(widened)
+    return widened
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="case files of the logic bench")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("widen", help="rewrite a case file of 6-bit trims for 7-bit trims")
+    command.add_argument("path")
+    options = parser.parse_args(argv)
+
+    path = Path(options.path)
+    try:
+        data = json.loads(path.read_text())
+        widened = widen(data)
+    except (OSError, json.JSONDecodeError, CaseError) as error:
+        print(f"logic_model: {path}: {error}", file=sys.stderr)
+        return 1
+    path.write_text(json.dumps(widened, indent=1) + "\n")
+    fine = widened["trim_v"]["fine"]
+    print(f"logic_model: widened {path} to {len(fine)} codes, fine {fine[0] * 1e3:.1f} to {fine[-1] * 1e3:.1f} mV")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

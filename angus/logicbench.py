@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from angus.logic_model import (CODES, SLICERS, CaseError, LogicModel, load_case, to_json)
+from angus.logic_model import (CODES, SLICERS, TRIM_MAX, TRIM_MIN, CaseError, LogicModel, load_case, to_json)
 from angus.prbs import PERIOD, prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,7 +25,12 @@ DEFAULT_CASE = ROOT / "tests" / "cases" / "logic_tt.json"
 NOISE_Q = 4.5
 CLOSING_Q = 8.0
 STAGE1_OFFSET_V = 0.040
-ODD_OFFSET_V = 0.150
+OWN_OFFSET_V = 0.150
+OWN_SHARES = {"even": 0.4, "odd": -0.6}
+PATH_OFFSETS_V = {"even": -0.012, "odd": 0.009}
+CHECK_DISTANCE = 8
+LOUD_SCALE = 5.0
+LOUD_LEAST = 3.0
 TIE_RUN = list(range(6, 11))
 TIE_OTHERS_SCALE = 0.7
 CLIP_EXCESS = 1.15
@@ -69,9 +74,40 @@ def derive_normal(case):
     return case
 
 
-def derive_cal_fail(case):
-    reach = float(np.max(np.abs(case["trims"]["fine"])))
-    case["offsets"]["odd"] = max(ODD_OFFSET_V, 1.5 * reach)
+def fine_reach(case):
+    """Largest offset that the fine range cancels on both sides."""
+    table = case["trims"]["fine"]
+    return float(min(-table[0], table[-1]))
+
+
+def fine_lsb(case):
+    table = case["trims"]["fine"]
+    return float((table[-1] - table[0]) / (len(table) - 1))
+
+
+def derive_odd_beyond(case):
+    # The SAR ends at the bottom rail and the verify step finds the majority still high.
+    case["slicer_offsets"]["odd"] = max(OWN_OFFSET_V, 1.5 * float(np.max(np.abs(case["trims"]["fine"]))))
+    return case
+
+
+def derive_even_beyond(case):
+    # The SAR ends at the top rail, where the majority never changed sign.
+    case["slicer_offsets"]["even"] = -max(OWN_OFFSET_V, 1.5 * float(np.max(np.abs(case["trims"]["fine"]))))
+    return case
+
+
+def derive_own_inside(case):
+    # own offsets well inside the fine range, with path offsets of other sizes and signs
+    reach = fine_reach(case)
+    for slicer in SLICERS:
+        case["slicer_offsets"][slicer] = OWN_SHARES[slicer] * reach
+        case["offsets"][slicer] = PATH_OFFSETS_V[slicer]
+    return case
+
+
+def derive_loud(case):
+    case["slicer_noise"] = LOUD_SCALE * CHECK_DISTANCE * fine_lsb(case)
     return case
 
 
@@ -87,7 +123,7 @@ def derive_clipped(case):
     coarse = case["trims"]["coarse"]
     scale = 1.0
     for slicer in SLICERS:
-        offset = case["offsets"][slicer] + case["stage1"]
+        offset = case["offsets"][slicer] + case["slicer_offsets"][slicer] + case["stage1"]
         levels = case["levels"][code]
         lowest_one = levels[model.bits].min()
         highest_zero = levels[~model.bits].max()
@@ -138,8 +174,8 @@ class Case:
 CASES = (
     Case("a", "normal", "normal bring-up", 1, derive_normal,
          {"scenario": "bring_up", "end": "READY"}),
-    Case("b", "odd_offset", "odd slicer offset beyond the fine range", 2, derive_cal_fail,
-         {"scenario": "bring_up", "end": "FAIL", "cause": 2, "odd_cal": -32}),
+    Case("b", "odd_beyond", "odd slicer's own offset beyond the fine range", 2, derive_odd_beyond,
+         {"scenario": "bring_up", "end": "FAIL", "cause": 2, "rail": ["odd", TRIM_MIN]}),
     Case("c", "closed_low", "closed codes 0 to 5", 3, derive_closed_low,
          {"scenario": "bring_up", "end": "READY", "closed": list(range(0, 6))}),
     Case("d", "clipped", "eye taller than the coarse range", 4, derive_clipped,
@@ -154,6 +190,12 @@ CASES = (
          {"scenario": "reset_search", "end": "READY", "reset_at_code": 6, "reset_periods": 8}),
     Case("i", "cal_timeout", "CAL time-out", 9, derive_normal,
          {"scenario": "cal_timeout", "end": "FAIL", "cause": 4, "timeout_cal": 48}),
+    Case("j", "even_beyond", "even slicer's own offset below the fine range", 10, derive_even_beyond,
+         {"scenario": "bring_up", "end": "FAIL", "cause": 1, "rail": ["even", TRIM_MAX]}),
+    Case("k", "own_inside", "own offsets inside the fine range, path offsets apart", 11, derive_own_inside,
+         {"scenario": "bring_up", "end": "READY"}),
+    Case("l", "not_quiet", "zero-mode noise far above the check distance", 12, derive_loud,
+         {"scenario": "bring_up", "end": "FAIL", "cause": 8, "quiet": LOUD_LEAST}),
 )
 
 

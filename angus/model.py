@@ -14,7 +14,7 @@ from angus.prbs import PERIOD, prbs7
 UI = 62.5e-12
 CODES = 16
 NODES = ("pad", "ctle", "slicer")
-TRIM_CODES = np.arange(-32, 32)
+TRIM_CODES = np.arange(-64, 64)
 
 # Every transmitted symbol is half the source swing, +0.4 V open circuit for a
 # one and -0.4 V for a zero, so that the eye is twice the symbol's margin.
@@ -31,6 +31,10 @@ Q_1E12 = 7.03
 NOISE_V_RMS = 2e-3
 JITTER_S_RMS = 0.5e-12
 RESIDUAL_OFFSET_V = 12e-3
+
+# The slicer's own input-referred noise, which alone reaches it while the amplifier's outputs
+# are shorted. No bench measures it, because ngspice's transient devices are noiseless.
+SLICER_NOISE_V_RMS = 1e-3
 
 # The DC curve's slope at zero must agree with the stated small-signal gain,
 # which catches a gain given in dB or a curve from another bench.
@@ -386,14 +390,14 @@ def _trim_range(record, name):
     if codes.shape != volts.shape:
         raise ModelError(f"model: trim.{name} has {codes.size} codes and {volts.size} volts")
     if np.any(codes != np.round(codes)) or codes.min() < TRIM_CODES[0] or codes.max() > TRIM_CODES[-1]:
-        raise ModelError(f"model: trim.{name} codes must be integers from -32 to 31")
+        raise ModelError(f"model: trim.{name} codes must be integers from {TRIM_CODES[0]} to {TRIM_CODES[-1]}")
     if np.any(np.diff(codes) <= 0):
         raise ModelError(f"model: trim.{name} codes must rise")
     return trim_table(codes.astype(int), volts, lsb, name)
 
 
 def trim_table(codes, volts, lsb, name="trim"):
-    """Trim voltage of every code -32..31, referred to the slicer input.
+    """Trim voltage of every code -64..63, referred to the slicer input.
 
     Codes between measured ones are interpolated, and codes beyond them are
     extended by the LSB. The table must rise with the code.
@@ -537,7 +541,9 @@ def case_file(char, path, generator, ratings=None):
 
     Levels are taken at each code's slicer phase through the Wiener map. The
     noise at the slicer input is the pad noise times the largest main-cursor
-    gain of the 16 codes times the amplifier's gain.
+    gain of the 16 codes times the amplifier's gain. The slicer's own noise, which alone
+    reaches it in the zero-input mode, is SLICER_NOISE_V_RMS, and the slicers' own offsets
+    and the path's offsets are zero.
     """
     model = characterisation(char)
     ratings = rate_codes(model) if ratings is None else ratings
@@ -554,7 +560,9 @@ def case_file(char, path, generator, ratings=None):
                   for rating in ratings],
         "trim_v": {name: table.tolist() for name, table in model.trim.items()},
         "noise_v_rms": NOISE_V_RMS * max(rating["main_cursor_gain"] for rating in ratings) * model.la_gain,
+        "slicer_noise_v_rms": SLICER_NOISE_V_RMS,
         "offset_v": {"even": 0.0, "odd": 0.0},
+        "slicer_offset_v": {"even": 0.0, "odd": 0.0},
         "stage1_offset_v": 0.0,
         "mute_leak": 0.0,
     }

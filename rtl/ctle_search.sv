@@ -26,7 +26,7 @@ module ctle_search
 
   localparam int CODE_WAIT = 32;
   localparam int LOCK_WORDS = 64;
-  localparam int PROBES = 6;
+  localparam int PROBES = 7;
   localparam int PROBE_WAIT = 4;
   localparam int PROBE_WORDS = 16;
   localparam int CYCLE_WIDTH = $clog2(LOCK_WORDS);

@@ -9,10 +9,11 @@ module lane_logic
   output logic [15:0] word,
   output logic [15:0] prbs_word,
   output logic [3:0]  ctle_code,
-  output logic [5:0]  trim_even,
-  output logic [5:0]  trim_odd,
+  output logic [6:0]  trim_even,
+  output logic [6:0]  trim_odd,
   output logic        trim_range,
   output logic        mute,
+  output logic        zero,
   output logic        ready,
   output logic        fail,
   input  logic        psel,
@@ -29,12 +30,14 @@ module lane_logic
   logic                                           restart;
   logic                                           hold;
   logic                                           override;
-  logic [REG_WIDTH-1:0]                           override_codes;
-  logic [1:0]                                     override_mode;
+  logic [CODE_WIDTH-1:0]                          override_code;
+  logic [2*TRIM_WIDTH-1:0]                        override_trims;
+  logic [MODE_WIDTH-1:0]                          override_mode;
   logic [REG_WIDTH-1:0]                           settle;
   logic [REG_WIDTH-1:0]                           timeout_cal;
   logic [REG_WIDTH-1:0]                           timeout_search;
   logic [REG_WIDTH-1:0]                           timeout_apply;
+  logic [REG_WIDTH-1:0]                           check_distance;
   logic                                           clear_errors;
 
   logic                                           checker_restart;
@@ -49,6 +52,8 @@ module lane_logic
   logic                                           cal_done;
   logic                                           cal_fail_even;
   logic                                           cal_fail_odd;
+  logic                                           cal_fail_quiet;
+  logic                                           cal_zero;
   logic [TRIM_WIDTH-1:0]                          cal_trim_even;
   logic [TRIM_WIDTH-1:0]                          cal_trim_odd;
   logic [TRIM_WIDTH-1:0]                          cal_result_even;
@@ -68,13 +73,14 @@ module lane_logic
   logic [CODE_COUNT-1:0][OPENING_ENTRY_WIDTH-1:0] openings;
 
   logic [2:0]                                     state;
-  logic [2:0]                                     cause;
+  logic [CAUSE_WIDTH-1:0]                         cause;
   logic [REG_WIDTH-1:0]                           train_cycles;
   logic [CODE_WIDTH-1:0]                          trained_code;
   logic [TRIM_WIDTH-1:0]                          trained_trim_even;
   logic [TRIM_WIDTH-1:0]                          trained_trim_odd;
   logic                                           trained_range;
   logic                                           trained_mute;
+  logic                                           trained_zero;
 
   rx_deser deser (
     .clk_2g     (clk_2g),
@@ -108,15 +114,18 @@ module lane_logic
   offset_cal calibration (
     .clk         (clk_1g),
     .rst_n       (rst_sync_n),
-    .run         (cal_run),
-    .word        (word),
-    .trim_even   (cal_trim_even),
-    .trim_odd    (cal_trim_odd),
-    .done        (cal_done),
-    .fail_even   (cal_fail_even),
-    .fail_odd    (cal_fail_odd),
-    .result_even (cal_result_even),
-    .result_odd  (cal_result_odd)
+    .run            (cal_run),
+    .check_distance (check_distance),
+    .word           (word),
+    .trim_even      (cal_trim_even),
+    .trim_odd       (cal_trim_odd),
+    .zero           (cal_zero),
+    .done           (cal_done),
+    .fail_even      (cal_fail_even),
+    .fail_odd       (cal_fail_odd),
+    .fail_quiet     (cal_fail_quiet),
+    .result_even    (cal_result_even),
+    .result_odd     (cal_result_odd)
   );
 
   ctle_search search (
@@ -155,6 +164,8 @@ module lane_logic
     .cal_done               (cal_done),
     .cal_fail_even          (cal_fail_even),
     .cal_fail_odd           (cal_fail_odd),
+    .cal_fail_quiet         (cal_fail_quiet),
+    .cal_zero               (cal_zero),
     .cal_trim_even          (cal_trim_even),
     .cal_trim_odd           (cal_trim_odd),
     .search_run             (search_run),
@@ -179,7 +190,8 @@ module lane_logic
     .trim_even              (trained_trim_even),
     .trim_odd               (trained_trim_odd),
     .trim_range             (trained_range),
-    .mute                   (trained_mute)
+    .mute                   (trained_mute),
+    .zero                   (trained_zero)
   );
 
   regs registers (
@@ -195,12 +207,14 @@ module lane_logic
     .restart        (restart),
     .hold           (hold),
     .override       (override),
-    .override_codes (override_codes),
+    .override_code  (override_code),
+    .override_trims (override_trims),
     .override_mode  (override_mode),
     .settle         (settle),
     .timeout_cal    (timeout_cal),
     .timeout_search (timeout_search),
     .timeout_apply  (timeout_apply),
+    .check_distance (check_distance),
     .clear_errors   (clear_errors),
     .state          (state),
     .cause          (cause),
@@ -209,6 +223,9 @@ module lane_logic
     .ctle_code      (ctle_code),
     .trim_even      (trim_even),
     .trim_odd       (trim_odd),
+    .trim_range     (trim_range),
+    .mute           (mute),
+    .zero           (zero),
     .cal_even       (cal_result_even),
     .cal_odd        (cal_result_odd),
     .errors_even    (errors_even),
@@ -220,7 +237,8 @@ module lane_logic
   );
 
   // Register the analog controls, so that they reach the blocks as clean levels a cycle after
-  // the sequencer or the override sets them; reset leaves the amplifier muted.
+  // the sequencer or the override sets them; reset leaves stage 1 muted and the slicer
+  // inputs live.
   always_ff @(posedge clk_1g or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       ctle_code <= '0;
@@ -228,12 +246,14 @@ module lane_logic
       trim_odd <= '0;
       trim_range <= 1'b0;
       mute <= 1'b1;
+      zero <= 1'b0;
     end else begin
-      ctle_code <= override ? override_codes[3:0] : trained_code;
-      trim_even <= override ? override_codes[9:4] : trained_trim_even;
-      trim_odd <= override ? override_codes[15:10] : trained_trim_odd;
+      ctle_code <= override ? override_code : trained_code;
+      trim_even <= override ? override_trims[TRIM_WIDTH-1:0] : trained_trim_even;
+      trim_odd <= override ? override_trims[2*TRIM_WIDTH-1:TRIM_WIDTH] : trained_trim_odd;
       trim_range <= override ? override_mode[0] : trained_range;
       mute <= override ? override_mode[1] : trained_mute;
+      zero <= override ? override_mode[2] : trained_zero;
     end
   end
   assign ready = state == STATE_READY;

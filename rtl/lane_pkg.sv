@@ -6,10 +6,12 @@ package lane_pkg;
   localparam int WORD_WIDTH = 16;
   localparam int CODE_WIDTH = 4;
   localparam int CODE_COUNT = 1 << CODE_WIDTH;
-  localparam int TRIM_WIDTH = 6;
+  localparam int TRIM_WIDTH = 7;
   localparam int OPENING_WIDTH = 7;
   localparam int EDGES_WIDTH = 2 * TRIM_WIDTH + 2;
   localparam int OPENING_ENTRY_WIDTH = OPENING_WIDTH + 2;
+  localparam int CAUSE_WIDTH = 4;
+  localparam int MODE_WIDTH = 3;
 
   // sequencer states
   localparam logic [2:0] STATE_RESET = 3'd0;
@@ -21,14 +23,15 @@ package lane_pkg;
   localparam logic [2:0] STATE_FAIL = 3'd6;
 
   // fail causes
-  localparam logic [2:0] CAUSE_NONE = 3'd0;
-  localparam logic [2:0] CAUSE_CAL_EVEN = 3'd1;
-  localparam logic [2:0] CAUSE_CAL_ODD = 3'd2;
-  localparam logic [2:0] CAUSE_CAL_BOTH = 3'd3;
-  localparam logic [2:0] CAUSE_CAL_TIMEOUT = 3'd4;
-  localparam logic [2:0] CAUSE_SEARCH_TIMEOUT = 3'd5;
-  localparam logic [2:0] CAUSE_APPLY_TIMEOUT = 3'd6;
-  localparam logic [2:0] CAUSE_ALL_CLOSED = 3'd7;
+  localparam logic [CAUSE_WIDTH-1:0] CAUSE_NONE = 4'd0;
+  localparam logic [CAUSE_WIDTH-1:0] CAUSE_CAL_EVEN = 4'd1;
+  localparam logic [CAUSE_WIDTH-1:0] CAUSE_CAL_ODD = 4'd2;
+  localparam logic [CAUSE_WIDTH-1:0] CAUSE_CAL_BOTH = 4'd3;
+  localparam logic [CAUSE_WIDTH-1:0] CAUSE_CAL_TIMEOUT = 4'd4;
+  localparam logic [CAUSE_WIDTH-1:0] CAUSE_SEARCH_TIMEOUT = 4'd5;
+  localparam logic [CAUSE_WIDTH-1:0] CAUSE_APPLY_TIMEOUT = 4'd6;
+  localparam logic [CAUSE_WIDTH-1:0] CAUSE_ALL_CLOSED = 4'd7;
+  localparam logic [CAUSE_WIDTH-1:0] CAUSE_NOT_QUIET = 4'd8;
 
   // register addresses
   localparam logic [7:0] ADDR_CONTROL = 8'h00;
@@ -44,6 +47,9 @@ package lane_pkg;
   localparam logic [7:0] ADDR_ERRORS_EVEN = 8'h0A;
   localparam logic [7:0] ADDR_ERRORS_ODD = 8'h0B;
   localparam logic [7:0] ADDR_TRAIN_CYCLES = 8'h0C;
+  localparam logic [7:0] ADDR_CHECK_DISTANCE = 8'h0D;
+  localparam logic [7:0] ADDR_TRIMS = 8'h0E;
+  localparam logic [7:0] ADDR_OVERRIDE_TRIMS = 8'h0F;
   localparam logic [7:0] ADDR_OPENING = 8'h10;
   localparam logic [7:0] ADDR_EDGES_EVEN = 8'h20;
   localparam logic [7:0] ADDR_EDGES_ODD = 8'h21;
@@ -53,6 +59,7 @@ package lane_pkg;
   localparam logic [REG_WIDTH-1:0] TIMEOUT_CAL_DEFAULT = 16'd2048;
   localparam logic [REG_WIDTH-1:0] TIMEOUT_SEARCH_DEFAULT = 16'd16384;
   localparam logic [REG_WIDTH-1:0] TIMEOUT_APPLY_DEFAULT = 16'd1024;
+  localparam logic [REG_WIDTH-1:0] CHECK_DISTANCE_DEFAULT = 16'd8;
 
   // trim code rails
   localparam int TRIM_LOW = -(1 << (TRIM_WIDTH - 1));

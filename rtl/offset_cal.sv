@@ -5,21 +5,29 @@ module offset_cal
   input  logic                  clk,
   input  logic                  rst_n,
   input  logic                  run,
+  input  logic [REG_WIDTH-1:0]  check_distance,
   input  logic [WORD_WIDTH-1:0] word,
   output logic [TRIM_WIDTH-1:0] trim_even,
   output logic [TRIM_WIDTH-1:0] trim_odd,
+  output logic                  zero,
   output logic                  done,
   output logic                  fail_even,
   output logic                  fail_odd,
+  output logic                  fail_quiet,
   output logic [TRIM_WIDTH-1:0] result_even,
   output logic [TRIM_WIDTH-1:0] result_odd
 );
 
   localparam int WAIT_CYCLES = 8;
   localparam int COUNT_WORDS = 8;
+  localparam int DECISIONS = COUNT_WORDS * WORD_WIDTH / 2;
+  localparam int QUIET_DECISIONS = 56;
   localparam int CYCLE_WIDTH = $clog2(WAIT_CYCLES > COUNT_WORDS ? WAIT_CYCLES : COUNT_WORDS);
-  localparam int ONES_WIDTH = $clog2(COUNT_WORDS * WORD_WIDTH / 2 + 1);
-  localparam logic [ONES_WIDTH-1:0] MAJORITY = ONES_WIDTH'(COUNT_WORDS * WORD_WIDTH / 4);
+  localparam int ONES_WIDTH = $clog2(DECISIONS + 1);
+  localparam int SUM_WIDTH = REG_WIDTH + 2;
+  localparam logic [ONES_WIDTH-1:0] MAJORITY = ONES_WIDTH'(DECISIONS / 2);
+  localparam logic [ONES_WIDTH-1:0] QUIET_HIGH = ONES_WIDTH'(QUIET_DECISIONS);
+  localparam logic [ONES_WIDTH-1:0] QUIET_LOW = ONES_WIDTH'(DECISIONS - QUIET_DECISIONS);
   localparam logic [CYCLE_WIDTH-1:0] WAIT_LAST = CYCLE_WIDTH'(WAIT_CYCLES - 1);
   localparam logic [CYCLE_WIDTH-1:0] COUNT_LAST = CYCLE_WIDTH'(COUNT_WORDS - 1);
   localparam logic [TRIM_WIDTH-1:0] SIGN = TRIM_WIDTH'(1 << (TRIM_WIDTH - 1));
@@ -30,10 +38,16 @@ module offset_cal
   localparam logic [1:0] PHASE_COUNT = 2'd2;
   localparam logic [1:0] PHASE_DONE = 2'd3;
 
+  localparam logic [2:0] STEP_SAR = 3'd0;
+  localparam logic [2:0] STEP_VERIFY = 3'd1;
+  localparam logic [2:0] STEP_ABOVE = 3'd2;
+  localparam logic [2:0] STEP_BELOW = 3'd3;
+  localparam logic [2:0] STEP_RELEASE = 3'd4;
+
   logic [1:0]             phase;
+  logic [2:0]             step;
   logic [CYCLE_WIDTH-1:0] cycle;
   logic [TRIM_WIDTH-1:0]  probe_bit;
-  logic                   verify;
   logic [TRIM_WIDTH-1:0]  trial_even;
   logic [TRIM_WIDTH-1:0]  trial_odd;
   logic [ONES_WIDTH-1:0]  ones_even;
@@ -45,12 +59,53 @@ module offset_cal
   logic [TRIM_WIDTH-1:0]  kept_even;
   logic [TRIM_WIDTH-1:0]  kept_odd;
   logic [TRIM_WIDTH-1:0]  next_bit;
+  logic                   rail_even;
+  logic                   rail_odd;
+  logic                   quiet_above;
+  logic                   quiet_below;
 
-  // Work in offset binary (code + 32), so that the SAR runs on an unsigned value.
-  assign trim_even = trial_even ^ SIGN;
-  assign trim_odd = trial_odd ^ SIGN;
+  // Move a code by the check distance, saturated at the rails.
+  function automatic logic [TRIM_WIDTH-1:0] shifted(input logic [TRIM_WIDTH-1:0] code,
+                                                    input logic [REG_WIDTH-1:0] distance,
+                                                    input logic up);
+    logic signed [SUM_WIDTH-1:0] sum;
+    logic signed [SUM_WIDTH-1:0] step_size;
+    step_size = signed'({2'b00, distance});
+    sum = SUM_WIDTH'(signed'(code));
+    sum = up ? sum + step_size : sum - step_size;
+    if (sum > SUM_WIDTH'(TRIM_HIGH)) return TRIM_MAX;
+    if (sum < SUM_WIDTH'(TRIM_LOW)) return TRIM_MIN;
+    return sum[TRIM_WIDTH-1:0];
+  endfunction
 
-  // judge the majority of this step's decisions
+  // Drive the SAR's trial in offset binary (code + 64), so that the SAR runs on an unsigned
+  // value, and the results themselves during the check and the release.
+  always_comb begin
+    case (step)
+      STEP_ABOVE: begin
+        trim_even = shifted(result_even, check_distance, 1'b1);
+        trim_odd = shifted(result_odd, check_distance, 1'b1);
+      end
+      STEP_BELOW: begin
+        trim_even = shifted(result_even, check_distance, 1'b0);
+        trim_odd = shifted(result_odd, check_distance, 1'b0);
+      end
+      STEP_RELEASE: begin
+        trim_even = result_even;
+        trim_odd = result_odd;
+      end
+      default: begin
+        trim_even = trial_even ^ SIGN;
+        trim_odd = trial_odd ^ SIGN;
+      end
+    endcase
+  end
+
+  // Hold the slicer inputs at zero while the slicers are trimmed and checked, and release
+  // them for the last wait, so that the path has settled when CAL ends.
+  assign zero = (phase == PHASE_WAIT || phase == PHASE_COUNT) && step != STEP_RELEASE;
+
+  // judge this step's decisions
   assign total_even = ones_even + ONES_WIDTH'(count_slicer(word, 1'b0));
   assign total_odd = ones_odd + ONES_WIDTH'(count_slicer(word, 1'b1));
   assign high_even = total_even > MAJORITY;
@@ -58,15 +113,19 @@ module offset_cal
   assign kept_even = high_even ? trial_even & ~probe_bit : trial_even;
   assign kept_odd = high_odd ? trial_odd & ~probe_bit : trial_odd;
   assign next_bit = probe_bit >> 1;
+  assign rail_even = trial_even == TOP || (trial_even == '0 && high_even);
+  assign rail_odd = trial_odd == TOP || (trial_odd == '0 && high_odd);
+  assign quiet_above = total_even >= QUIET_HIGH && total_odd >= QUIET_HIGH;
+  assign quiet_below = total_even <= QUIET_LOW && total_odd <= QUIET_LOW;
 
-  // Step the SAR. A result at the bottom rail is measured once more, because the SAR never
-  // tried the bottom code itself.
+  // Step the SAR, the check at both sides of its results and the release. A result at the
+  // bottom rail is measured once more, because the SAR never tried the bottom code itself.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase <= PHASE_IDLE;
+      step <= STEP_SAR;
       cycle <= '0;
       probe_bit <= '0;
-      verify <= 1'b0;
       trial_even <= SIGN;
       trial_odd <= SIGN;
       ones_even <= '0;
@@ -74,6 +133,7 @@ module offset_cal
       done <= 1'b0;
       fail_even <= 1'b0;
       fail_odd <= 1'b0;
+      fail_quiet <= 1'b0;
       result_even <= '0;
       result_odd <= '0;
     end else if (!run) begin
@@ -83,54 +143,74 @@ module offset_cal
       case (phase)
         PHASE_IDLE: begin
           phase <= PHASE_WAIT;
+          step <= STEP_SAR;
           cycle <= '0;
           probe_bit <= SIGN;
-          verify <= 1'b0;
           trial_even <= SIGN;
           trial_odd <= SIGN;
           fail_even <= 1'b0;
           fail_odd <= 1'b0;
+          fail_quiet <= 1'b0;
         end
+
         PHASE_WAIT: begin
           cycle <= cycle + 1'b1;
           if (cycle == WAIT_LAST) begin
-            phase <= PHASE_COUNT;
+            phase <= step == STEP_RELEASE ? PHASE_DONE : PHASE_COUNT;
             cycle <= '0;
             ones_even <= '0;
             ones_odd <= '0;
           end
         end
+
         PHASE_COUNT: begin
           cycle <= cycle + 1'b1;
           ones_even <= total_even;
           ones_odd <= total_odd;
           if (cycle == COUNT_LAST) begin
             cycle <= '0;
-            if (verify) begin
-              phase <= PHASE_DONE;
-              fail_even <= trial_even == TOP || (trial_even == '0 && high_even);
-              fail_odd <= trial_odd == TOP || (trial_odd == '0 && high_odd);
-            end else if (next_bit != '0) begin
-              phase <= PHASE_WAIT;
-              probe_bit <= next_bit;
-              trial_even <= kept_even | next_bit;
-              trial_odd <= kept_odd | next_bit;
-            end else begin
-              trial_even <= kept_even;
-              trial_odd <= kept_odd;
-              result_even <= kept_even ^ SIGN;
-              result_odd <= kept_odd ^ SIGN;
-              if (kept_even == '0 || kept_odd == '0) begin
-                phase <= PHASE_WAIT;
-                verify <= 1'b1;
-              end else begin
-                phase <= PHASE_DONE;
-                fail_even <= kept_even == TOP;
-                fail_odd <= kept_odd == TOP;
+            phase <= PHASE_WAIT;
+            case (step)
+              STEP_SAR: begin
+                if (next_bit != '0) begin
+                  probe_bit <= next_bit;
+                  trial_even <= kept_even | next_bit;
+                  trial_odd <= kept_odd | next_bit;
+                end else begin
+                  trial_even <= kept_even;
+                  trial_odd <= kept_odd;
+                  result_even <= kept_even ^ SIGN;
+                  result_odd <= kept_odd ^ SIGN;
+                  if (kept_even == '0 || kept_odd == '0) begin
+                    step <= STEP_VERIFY;
+                  end else if (kept_even == TOP || kept_odd == TOP) begin
+                    phase <= PHASE_DONE;
+                    fail_even <= kept_even == TOP;
+                    fail_odd <= kept_odd == TOP;
+                  end else begin
+                    step <= STEP_ABOVE;
+                  end
+                end
               end
-            end
+              STEP_VERIFY: begin
+                fail_even <= rail_even;
+                fail_odd <= rail_odd;
+                if (rail_even || rail_odd) phase <= PHASE_DONE;
+                else step <= STEP_ABOVE;
+              end
+              STEP_ABOVE: begin
+                fail_quiet <= !quiet_above;
+                step <= STEP_BELOW;
+              end
+              default: begin
+                fail_quiet <= fail_quiet || !quiet_below;
+                if (fail_quiet || !quiet_below) phase <= PHASE_DONE;
+                else step <= STEP_RELEASE;
+              end
+            endcase
           end
         end
+
         default: done <= 1'b1;
       endcase
     end

@@ -15,21 +15,26 @@ module regs
   output logic                                           restart,
   output logic                                           hold,
   output logic                                           override,
-  output logic [REG_WIDTH-1:0]                           override_codes,
-  output logic [1:0]                                     override_mode,
+  output logic [CODE_WIDTH-1:0]                          override_code,
+  output logic [2*TRIM_WIDTH-1:0]                        override_trims,
+  output logic [MODE_WIDTH-1:0]                          override_mode,
   output logic [REG_WIDTH-1:0]                           settle,
   output logic [REG_WIDTH-1:0]                           timeout_cal,
   output logic [REG_WIDTH-1:0]                           timeout_search,
   output logic [REG_WIDTH-1:0]                           timeout_apply,
+  output logic [REG_WIDTH-1:0]                           check_distance,
   output logic                                           clear_errors,
 
   input  logic [2:0]                                     state,
-  input  logic [2:0]                                     cause,
+  input  logic [CAUSE_WIDTH-1:0]                         cause,
   input  logic                                           locked,
   input  logic                                           best_clipped,
   input  logic [CODE_WIDTH-1:0]                          ctle_code,
   input  logic [TRIM_WIDTH-1:0]                          trim_even,
   input  logic [TRIM_WIDTH-1:0]                          trim_odd,
+  input  logic                                           trim_range,
+  input  logic                                           mute,
+  input  logic                                           zero,
   input  logic [TRIM_WIDTH-1:0]                          cal_even,
   input  logic [TRIM_WIDTH-1:0]                          cal_odd,
   input  logic [REG_WIDTH-1:0]                           errors_even,
@@ -56,24 +61,28 @@ module regs
     if (!rst_n) begin
       hold <= 1'b0;
       override <= 1'b0;
-      override_codes <= '0;
+      override_code <= '0;
+      override_trims <= '0;
       override_mode <= '0;
       settle <= SETTLE_DEFAULT;
       timeout_cal <= TIMEOUT_CAL_DEFAULT;
       timeout_search <= TIMEOUT_SEARCH_DEFAULT;
       timeout_apply <= TIMEOUT_APPLY_DEFAULT;
+      check_distance <= CHECK_DISTANCE_DEFAULT;
     end else if (write) begin
       case (paddr)
         ADDR_CONTROL: begin
           hold <= pwdata[1];
           override <= pwdata[2];
         end
-        ADDR_OVERRIDE: override_codes <= pwdata;
-        ADDR_OVERRIDE_MODE: override_mode <= pwdata[1:0];
+        ADDR_OVERRIDE: override_code <= pwdata[CODE_WIDTH-1:0];
+        ADDR_OVERRIDE_TRIMS: override_trims <= pwdata[2*TRIM_WIDTH-1:0];
+        ADDR_OVERRIDE_MODE: override_mode <= pwdata[MODE_WIDTH-1:0];
         ADDR_SETTLE: settle <= pwdata;
         ADDR_TIMEOUT_CAL: timeout_cal <= pwdata;
         ADDR_TIMEOUT_SEARCH: timeout_search <= pwdata;
         ADDR_TIMEOUT_APPLY: timeout_apply <= pwdata;
+        ADDR_CHECK_DISTANCE: check_distance <= pwdata;
         default: ;
       endcase
     end
@@ -87,11 +96,13 @@ module regs
     read_data = '0;
     case (paddr)
       ADDR_CONTROL: read_data = {13'd0, override, hold, 1'b0};
-      ADDR_STATUS: read_data = {6'd0, best_clipped, locked, 1'b0, cause, 1'b0, state};
-      ADDR_CODES: read_data = {trim_odd, trim_even, ctle_code};
-      ADDR_CAL_RESULT: read_data = {4'd0, cal_odd, cal_even};
-      ADDR_OVERRIDE: read_data = override_codes;
-      ADDR_OVERRIDE_MODE: read_data = {14'd0, override_mode};
+      ADDR_STATUS: read_data = {6'd0, best_clipped, locked, cause, 1'b0, state};
+      ADDR_CODES: read_data = {9'd0, zero, mute, trim_range, ctle_code};
+      ADDR_TRIMS: read_data = {2'd0, trim_odd, trim_even};
+      ADDR_CAL_RESULT: read_data = {2'd0, cal_odd, cal_even};
+      ADDR_OVERRIDE: read_data = {12'd0, override_code};
+      ADDR_OVERRIDE_TRIMS: read_data = {2'd0, override_trims};
+      ADDR_OVERRIDE_MODE: read_data = {13'd0, override_mode};
       ADDR_SETTLE: read_data = settle;
       ADDR_TIMEOUT_CAL: read_data = timeout_cal;
       ADDR_TIMEOUT_SEARCH: read_data = timeout_search;
@@ -99,8 +110,9 @@ module regs
       ADDR_ERRORS_EVEN: read_data = errors_even;
       ADDR_ERRORS_ODD: read_data = errors_odd;
       ADDR_TRAIN_CYCLES: read_data = train_cycles;
-      ADDR_EDGES_EVEN: read_data = {2'd0, edges_even};
-      ADDR_EDGES_ODD: read_data = {2'd0, edges_odd};
+      ADDR_CHECK_DISTANCE: read_data = check_distance;
+      ADDR_EDGES_EVEN: read_data = edges_even;
+      ADDR_EDGES_ODD: read_data = edges_odd;
       default: begin
         if (opening_page) read_data = {{(REG_WIDTH - OPENING_ENTRY_WIDTH){1'b0}}, opening_entry};
       end

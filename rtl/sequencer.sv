@@ -15,6 +15,8 @@ module sequencer
   input  logic                   cal_done,
   input  logic                   cal_fail_even,
   input  logic                   cal_fail_odd,
+  input  logic                   cal_fail_quiet,
+  input  logic                   cal_zero,
   input  logic [TRIM_WIDTH-1:0]  cal_trim_even,
   input  logic [TRIM_WIDTH-1:0]  cal_trim_odd,
 
@@ -36,13 +38,14 @@ module sequencer
   input  logic [3:0]             word_errors_odd,
 
   output logic [2:0]             state,
-  output logic [2:0]             cause,
+  output logic [CAUSE_WIDTH-1:0] cause,
   output logic [REG_WIDTH-1:0]   train_cycles,
   output logic [CODE_WIDTH-1:0]  ctle_code,
   output logic [TRIM_WIDTH-1:0]  trim_even,
   output logic [TRIM_WIDTH-1:0]  trim_odd,
   output logic                   trim_range,
-  output logic                   mute
+  output logic                   mute,
+  output logic                   zero
 );
 
   localparam int APPLY_WAIT = 32;
@@ -56,7 +59,7 @@ module sequencer
   localparam logic [1:0] APPLY_CHECK = 2'd2;
 
   logic [2:0]             next_state;
-  logic [2:0]             next_cause;
+  logic [CAUSE_WIDTH-1:0] next_cause;
   logic [REG_WIDTH-1:0]   state_cycles;
   logic [REG_WIDTH:0]     elapsed;
   logic [1:0]             apply_phase;
@@ -100,6 +103,9 @@ module sequencer
           if (cal_fail_even || cal_fail_odd) begin
             next_state = STATE_FAIL;
             next_cause = !cal_fail_odd ? CAUSE_CAL_EVEN : !cal_fail_even ? CAUSE_CAL_ODD : CAUSE_CAL_BOTH;
+          end else if (cal_fail_quiet) begin
+            next_state = STATE_FAIL;
+            next_cause = CAUSE_NOT_QUIET;
           end else begin
             next_state = STATE_SEARCH;
           end
@@ -195,8 +201,10 @@ module sequencer
     trim_odd = '0;
     trim_range = 1'b0;
     mute = 1'b1;
+    zero = 1'b0;
     case (state)
       STATE_CAL: begin
+        zero = cal_zero;
         trim_even = cal_trim_even;
         trim_odd = cal_trim_odd;
       end

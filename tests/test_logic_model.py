@@ -7,23 +7,25 @@ import numpy as np
 import pytest
 
 from angus import logicbench
+from angus import logic_model
 from angus.logic_model import (CaseError, Edges, LogicModel, apply_trim, load_case, tie_choices, to_json,
-                               validate_case)
+                               validate_case, widen)
 from angus.prbs import PERIOD, prbs7
 
 BITS = prbs7(PERIOD).astype(bool)
 
 
-def plain_case(even=0.010, odd=0.005, noise=0.0, leak=0.0, stage1=0.0, level=0.1):
+def plain_case(even=0.010, odd=0.005, noise=0.0, leak=0.0, stage1=0.0, level=0.1, own_even=0.0, own_odd=0.0,
+               own_noise=0.0):
     """Levels of exactly +-level, linear trim tables of 3 mV and 12 mV."""
     levels = [float(value) for value in np.where(BITS, level, -level)]
     return {
         "generator": "tests/test_logic_model.py", "source": "hand-made", "corner": "tt", "temp": 25.0,
         "codes": [{"code": code, "phase_s": 1e-9, "levels_v": list(levels)} for code in range(16)],
-        "trim_v": {"fine": [3e-3 * code for code in range(-32, 32)],
-                   "coarse": [12e-3 * code for code in range(-32, 32)]},
-        "noise_v_rms": noise, "offset_v": {"even": even, "odd": odd},
-        "stage1_offset_v": stage1, "mute_leak": leak,
+        "trim_v": {"fine": [3e-3 * code for code in range(-64, 64)],
+                   "coarse": [12e-3 * code for code in range(-64, 64)]},
+        "noise_v_rms": noise, "slicer_noise_v_rms": own_noise, "offset_v": {"even": even, "odd": odd},
+        "slicer_offset_v": {"even": own_even, "odd": own_odd}, "stage1_offset_v": stage1, "mute_leak": leak,
     }
 
 
@@ -107,8 +109,11 @@ def test_control_range_checked():
     with pytest.raises(ValueError):
         model.volts(0, 1, 16, 0, 0, 0, 0)
     with pytest.raises(ValueError):
-        model.volts(0, 1, 0, 32, 0, 0, 0)
-    print("codes outside the registers' range are refused")
+        model.volts(0, 1, 0, 64, 0, 0, 0)
+    with pytest.raises(ValueError):
+        model.volts(0, 1, 0, 0, -65, 0, 0)
+    assert model.volts(0, 1, 0, 63, -64, 0, 0)[0] == pytest.approx(0.1 + 0.010 + 0.189)
+    print("codes outside -64..63 are refused, the rails are taken")
 
 
 # ratings
@@ -135,7 +140,7 @@ def test_margin_narrows_and_start_gates():
 
 def test_clipped_and_closed():
     wide = model_of(plain_case(level=1.0))
-    assert wide.edges(0, "even") == Edges(-32, 31, True, True)
+    assert wide.edges(0, "even") == Edges(-64, 63, True, True)
     closed = validate_case(plain_case())
     closed["levels"][0] = logicbench.closed_levels(closed["levels"][0])
     assert LogicModel(closed, 1).edges(0, "even") is None
@@ -144,19 +149,62 @@ def test_clipped_and_closed():
 
 
 def test_centre_and_calibration():
-    model = model_of(plain_case(even=0.010, odd=-0.020, stage1=0.004))
-    assert model.eye_centre_trim_v(0, "even") == pytest.approx(-0.014)
-    assert model.eye_centre_trim_v(0, "odd") == pytest.approx(0.016)
-    assert model.calibration_trim("even") == -3
-    assert model.calibration_trim("odd") == 7
-    print("eye centre and calibration trims from the offsets")
+    model = model_of(plain_case(even=0.010, odd=-0.020, stage1=0.004, own_even=0.030, own_odd=-0.006))
+    assert model.eye_centre_trim_v(0, "even") == pytest.approx(-0.044)
+    assert model.eye_centre_trim_v(0, "odd") == pytest.approx(0.022)
+    assert model.calibration_trim("even") == -10
+    assert model.calibration_trim("odd") == 2
+    assert model.own_residual_v("even", -9) == pytest.approx(0.003)
+    print("eye centre from the path and own offsets, calibration from the own offset alone")
+
+
+def test_fine_range_reach():
+    inside = model_of(plain_case(own_even=0.150, own_odd=-0.150))
+    assert inside.within_fine_range("even") and inside.within_fine_range("odd")
+    outside = model_of(plain_case(own_even=0.195, own_odd=-0.190))
+    assert not outside.within_fine_range("even") and not outside.within_fine_range("odd")
+    print("own offsets of +-150 mV lie inside +-189 mV of fine range, 190 and 195 mV outside")
+
+
+# zero-input mode
+
+def test_zero_mode_sees_only_the_own_offset():
+    model = model_of(plain_case(even=0.010, odd=-0.020, stage1=0.04, leak=0.1, own_even=0.007, own_odd=-0.004))
+    for mute in (0, 1):
+        for code in (0, 9):
+            zeroed = model.volts(0, 4, code, 2, -3, 0, mute, zero=1)
+            assert zeroed == pytest.approx([0.007 + 0.006, -0.004 - 0.009] * 2)
+    coarse = model.volts(0, 2, 0, 2, -3, 1, 1, zero=1)
+    assert coarse == pytest.approx([0.007 + 0.024, -0.004 - 0.036])
+
+    # zero low brings the data, the path offset and the stage-1 offset back
+    live = model.volts(0, 1, 0, 0, 0, 0, 0, zero=0)[0]
+    assert live == pytest.approx(0.1 + 0.010 + 0.007 + 0.04)
+    assert model.volts(0, 1, 0, 0, 0, 0, 0)[0] == live
+    print("zero high: own offset and trim only, whatever the code and mute; zero low: the path is back")
+
+
+def test_zero_mode_noise_is_the_slicers_own():
+    # 5 mV from the trip point: a one 84 % of the time with 5 mV of own noise, never with 0.5 mV
+    loud = model_of(plain_case(noise=0.0005, own_noise=0.005, even=0.0, odd=0.0, own_even=0.005, own_odd=0.005,
+                               level=0.0), seed=6)
+    ones = np.concatenate([loud.decide(k * 8, 8, 0, 0, 0, 0, 1, zero=1) for k in range(2000)]).mean()
+    assert 0.82 < ones < 0.86
+    quiet = model_of(plain_case(noise=0.005, own_noise=0.0005, even=0.0, odd=0.0, own_even=0.005, own_odd=0.005,
+                                level=0.0), seed=6)
+    ones_quiet = np.concatenate([quiet.decide(k * 8, 8, 0, 0, 0, 0, 1, zero=1) for k in range(2000)]).mean()
+    assert ones_quiet == 1.0
+    live = np.concatenate([quiet.decide(k * 8, 8, 0, 0, 0, 0, 1, zero=0) for k in range(2000)]).mean()
+    assert 0.82 < live < 0.86
+    print(f"own noise in zero mode ({ones:.3f} ones at one sigma), the path's noise with zero low")
 
 
 def test_apply_trim():
     assert apply_trim(Edges(-9, 7, False, False)) == -4
-    assert apply_trim(Edges(-32, 31, True, True)) == -2
-    assert apply_trim(Edges(20, 31, False, True)) == 31
-    assert apply_trim(Edges(-31, -20, False, False)) == -32
+    assert apply_trim(Edges(-64, 63, True, True)) == -2
+    assert apply_trim(Edges(20, 31, False, True)) == 63
+    assert apply_trim(Edges(10, 5, False, False)) == 30
+    assert apply_trim(Edges(-31, -20, False, False)) == -64
     print("APPLY takes 2 * (upper + lower), saturated")
 
 
@@ -182,18 +230,21 @@ def write(tmp_path, data, text=None):
 
 
 def test_round_trip(tmp_path):
-    data = plain_case(noise=0.002, leak=0.01, stage1=0.003)
+    data = plain_case(noise=0.002, leak=0.01, stage1=0.003, own_even=0.02, own_odd=-0.01, own_noise=0.001)
     case = load_case(write(tmp_path, data))
     again = load_case(write(tmp_path, to_json(case)))
     assert np.array_equal(case["levels"], again["levels"])
     assert again["noise"] == 0.002 and again["leak"] == 0.01 and again["stage1"] == 0.003
+    assert again["slicer_noise"] == 0.001 and again["slicer_offsets"] == {"even": 0.02, "odd": -0.01}
+    assert again["offsets"] == {"even": 0.010, "odd": 0.005}
     print("a checked case writes back unchanged")
 
 
 @pytest.mark.parametrize("damage", [
     "no_noise", "no_trim", "no_offset_odd", "no_levels", "short_levels", "fifteen_codes", "short_fine",
     "nan_level", "nan_noise", "falling_coarse", "flat_fine", "code_order", "negative_noise", "leak_over_one",
-    "text_level", "bool_code",
+    "text_level", "bool_code", "no_own_offset", "no_own_noise", "negative_own_noise", "text_own_offset",
+    "six_bit_trims",
 ])
 def test_damaged_case_refused(tmp_path, damage):
     data = plain_case()
@@ -210,14 +261,14 @@ def test_damaged_case_refused(tmp_path, damage):
     elif damage == "fifteen_codes":
         data["codes"] = data["codes"][:15]
     elif damage == "short_fine":
-        data["trim_v"]["fine"] = data["trim_v"]["fine"][:63]
+        data["trim_v"]["fine"] = data["trim_v"]["fine"][:127]
     elif damage == "nan_level":
         data["codes"][9]["levels_v"][17] = float("nan")
     elif damage == "nan_noise":
         data["noise_v_rms"] = float("nan")
     elif damage == "falling_coarse":
-        data["trim_v"]["coarse"][40], data["trim_v"]["coarse"][41] = \
-            data["trim_v"]["coarse"][41], data["trim_v"]["coarse"][40]
+        data["trim_v"]["coarse"][100], data["trim_v"]["coarse"][101] = \
+            data["trim_v"]["coarse"][101], data["trim_v"]["coarse"][100]
     elif damage == "flat_fine":
         data["trim_v"]["fine"][10] = data["trim_v"]["fine"][11]
     elif damage == "code_order":
@@ -230,6 +281,16 @@ def test_damaged_case_refused(tmp_path, damage):
         data["codes"][0]["levels_v"][0] = "0.1"
     elif damage == "bool_code":
         data["codes"][0]["code"] = False
+    elif damage == "no_own_offset":
+        del data["slicer_offset_v"]["even"]
+    elif damage == "no_own_noise":
+        del data["slicer_noise_v_rms"]
+    elif damage == "negative_own_noise":
+        data["slicer_noise_v_rms"] = -1e-3
+    elif damage == "text_own_offset":
+        data["slicer_offset_v"]["odd"] = "5 mV"
+    elif damage == "six_bit_trims":
+        data["trim_v"] = {name: table[32:96] for name, table in data["trim_v"].items()}
     with pytest.raises(CaseError):
         load_case(write(tmp_path, data))
     print(f"{damage}: refused")
@@ -275,8 +336,21 @@ def test_derived_cases_have_their_property():
     tied = [model.opening(code) for code in range(16)]
     assert ties["noise"] == 0 and tie_choices(tied) == {8}
 
-    failing = logicbench.derive_cal_fail(copy.deepcopy(base))
-    assert failing["offsets"]["odd"] >= 0.150 and failing["offsets"]["even"] == base["offsets"]["even"]
+    failing = logicbench.derive_odd_beyond(copy.deepcopy(base))
+    assert failing["slicer_offsets"]["odd"] >= 0.150 and failing["slicer_offsets"]["even"] == 0.0
+    assert failing["offsets"] == base["offsets"]
+    model = LogicModel(failing, 1)
+    assert not model.within_fine_range("odd") and model.within_fine_range("even")
+    below = LogicModel(logicbench.derive_even_beyond(copy.deepcopy(base)), 1)
+    assert below.own_offsets[0] <= -0.150 and not below.within_fine_range("even")
+    assert below.within_fine_range("odd")
+
+    inside = LogicModel(logicbench.derive_own_inside(copy.deepcopy(base)), 1)
+    assert inside.own_offsets == pytest.approx([0.4 * 0.189, -0.6 * 0.189])
+    assert inside.path_offsets == pytest.approx([-0.012, 0.009])
+    assert inside.within_fine_range("even") and inside.within_fine_range("odd")
+    loud = logicbench.derive_loud(copy.deepcopy(base))
+    assert loud["slicer_noise"] == pytest.approx(5 * 8 * 3e-3) and loud["noise"] == base["noise"]
 
     assert logicbench.derive_stage1(copy.deepcopy(base))["stage1"] == pytest.approx(0.040)
     shut = LogicModel(logicbench.derive_all_closed(copy.deepcopy(base)), 1)
@@ -286,6 +360,50 @@ def test_derived_cases_have_their_property():
 
 def test_case_list():
     letters = [case.letter for case in logicbench.CASES]
-    assert letters == list("abcdefghi")
+    assert letters == list("abcdefghijkl")
     assert len({case.seed for case in logicbench.CASES}) == len(letters)
-    print("nine cases, each with its own seed")
+    causes = {case.letter: case.expect.get("cause") for case in logicbench.CASES}
+    assert (causes["b"], causes["j"], causes["l"]) == (2, 1, 8)
+    print("twelve cases, each with its own seed")
+
+
+# widening a case file of 6-bit trims
+
+def test_widen_extends_by_the_lsb():
+    data = plain_case()
+    data["trim_v"] = {"fine": [3e-3 * code + (0.5e-3 if code > 0 else 0.0) for code in range(-32, 32)],
+                      "coarse": [12e-3 * code for code in range(-32, 32)]}
+    del data["slicer_offset_v"], data["slicer_noise_v_rms"]
+    wide = widen(data)
+    fine = np.array(wide["trim_v"]["fine"])
+    lsb = (fine[95] - fine[32]) / 63
+    assert fine.size == 128 and lsb == pytest.approx((31 * 3e-3 + 0.5e-3 + 32 * 3e-3) / 63)
+    assert fine[32:96] == pytest.approx(data["trim_v"]["fine"])
+    assert fine[0] == pytest.approx(-0.096 - 32 * lsb) and fine[127] == pytest.approx(0.0935 + 32 * lsb)
+    assert wide["trim_v"]["coarse"][0] == pytest.approx(-0.768)
+    assert wide["slicer_offset_v"] == {"even": 0.0, "odd": 0.0}
+    assert wide["slicer_noise_v_rms"] == 1e-3
+    assert wide["generator"].endswith(logic_model.WIDEN_NOTE)
+    validate_case(wide)
+    print(f"64 codes widened to 128 by a {lsb * 1e3:.3f} mV LSB, the measured codes kept")
+
+
+def test_widen_refuses_a_wrong_file(tmp_path):
+    data = plain_case()
+    with pytest.raises(CaseError):
+        widen(data)
+    data["trim_v"] = {"fine": [3e-3 * code for code in range(-32, 32)], "coarse": [0.0] * 64}
+    with pytest.raises(CaseError):
+        widen(data)
+    path = write(tmp_path, None, text='{"trim_v": ')
+    assert logic_model.main(["widen", str(path)]) == 1
+    assert path.read_text() == '{"trim_v": '
+    print("a 7-bit file, a flat table and broken JSON are refused and left as they were")
+
+
+def test_committed_case_file_has_seven_bit_trims():
+    case = load_case(logicbench.DEFAULT_CASE)
+    assert case["trims"]["fine"].size == 128 and case["trims"]["fine"][64] == pytest.approx(0.0, abs=1e-4)
+    lsb = (case["trims"]["fine"][-1] - case["trims"]["fine"][0]) / 127
+    assert 3 * case["slicer_noise"] + lsb <= 8 * lsb
+    print(f"committed case file: 128 codes, fine LSB {lsb * 1e3:.2f} mV, own noise {case['slicer_noise'] * 1e3} mV")

@@ -62,8 +62,8 @@ def synthetic_char(amplitude=0.8, pad_gains=None):
         },
         "la": {"dc_in_v": dc_in.tolist(), "dc_out_v": dc_out.tolist(), "gain": LA_GAIN, "bandwidth_hz": 3e10},
         "trim": {
-            "fine": {"codes": [-32, -1, 0, 31], "volts": [-0.096, -0.003, 0.0, 0.093]}, "fine_lsb_v": 3e-3,
-            "coarse": {"codes": [-32, -1, 0, 31], "volts": [-0.384, -0.012, 0.0, 0.372]}, "coarse_lsb_v": 12e-3,
+            "fine": {"codes": [-64, -1, 0, 63], "volts": [-0.192, -0.003, 0.0, 0.189]}, "fine_lsb_v": 3e-3,
+            "coarse": {"codes": [-64, -1, 0, 63], "volts": [-0.768, -0.012, 0.0, 0.756]}, "coarse_lsb_v": 12e-3,
         },
         "slicer": {"sensitivity_v": 2e-3, "aperture_s": 4e-12, "offset_v": -0.5e-3},
         "clock": {"sample_delay_s": 30e-12, "skew_s": 0.5e-12},
@@ -326,6 +326,8 @@ def test_case_file_round_trip(tmp_path, loud_code):
     assert [entry["code"] for entry in read["codes"]] == list(range(16))
     assert read["noise_v_rms"] == pytest.approx(2e-3 * 1.5 * LA_GAIN)
     assert read["offset_v"] == {"even": 0.0, "odd": 0.0}
+    assert read["slicer_offset_v"] == {"even": 0.0, "odd": 0.0}
+    assert read["slicer_noise_v_rms"] == model.SLICER_NOISE_V_RMS == 1e-3
     assert read["stage1_offset_v"] == 0.0 and read["mute_leak"] == 0.0
 
     # levels are the Wiener-mapped slicer levels at each code's phase
@@ -338,13 +340,13 @@ def test_case_file_round_trip(tmp_path, loud_code):
     # trims reach every code and rise
     for name, lsb in (("fine", 3e-3), ("coarse", 12e-3)):
         table = np.array(read["trim_v"][name])
-        assert table.size == 64 and np.all(np.diff(table) > 0)
-        assert table[0] == pytest.approx(-32 * lsb) and table[32] == 0.0
-        assert table[32 - 16] == pytest.approx(-16 * lsb) and table[63] == pytest.approx(31 * lsb)
+        assert table.size == 128 and np.all(np.diff(table) > 0)
+        assert table[0] == pytest.approx(-64 * lsb) and table[64] == 0.0
+        assert table[64 - 16] == pytest.approx(-16 * lsb) and table[127] == pytest.approx(63 * lsb)
 
     # decide as the logic bench does, trims at zero and no noise
     for code, should_pass in ((15, True), (0, False)):
-        decisions = (np.array(read["codes"][code]["levels_v"]) + read["trim_v"]["fine"][32] > 0).astype(int)
+        decisions = (np.array(read["codes"][code]["levels_v"]) + read["trim_v"]["fine"][64] > 0).astype(int)
         assert (np.count_nonzero(decisions != bits) == 0) == should_pass
     print(f"case file read back: 16 codes, noise {read['noise_v_rms'] * 1e3:.2f} mV from code {loud_code}, "
           f"code 15 error-free, code 0 in error")
@@ -352,10 +354,12 @@ def test_case_file_round_trip(tmp_path, loud_code):
 
 def test_trim_tables():
     table = model.trim_table(np.array([-1, 0]), np.array([-0.0031, 0.0]), 3e-3)
-    assert table[0] == pytest.approx(-0.0031 - 31 * 3e-3) and table[63] == pytest.approx(31 * 3e-3)
+    assert table.size == 128
+    assert table[0] == pytest.approx(-0.0031 - 63 * 3e-3) and table[127] == pytest.approx(63 * 3e-3)
+    assert table[63] == pytest.approx(-0.0031) and table[64] == 0.0
     with pytest.raises(ModelError, match="does not rise"):
         model.trim_table(np.array([-32, -1, 0, 31]), np.array([-0.096, 0.003, 0.0, 0.093]), 3e-3)
-    print(f"two measured codes extend by the LSB to {table[0] * 1e3:.1f} and {table[63] * 1e3:.1f} mV; "
+    print(f"two measured codes extend by the LSB to {table[0] * 1e3:.1f} and {table[127] * 1e3:.1f} mV; "
           f"a falling table fails")
 
 
@@ -393,8 +397,9 @@ GARBLED = {
     "gain in dB": lambda char: char["la"].update(gain=7.96),
     "zero amplitude": lambda char: char["pulse"].update(amplitude_v=0.0),
     "ragged DC curve": lambda char: char["la"]["dc_out_v"].pop(),
-    "falling trim": lambda char: char["trim"]["fine"].update(volts=[0.093, 0.0, -0.003, -0.096]),
-    "trim code off range": lambda char: char["trim"]["coarse"].update(codes=[-33, -1, 0, 31]),
+    "falling trim": lambda char: char["trim"]["fine"].update(volts=[0.189, 0.0, -0.003, -0.192]),
+    "trim code off range": lambda char: char["trim"]["coarse"].update(codes=[-65, -1, 0, 63]),
+    "trim code over the top": lambda char: char["trim"]["fine"].update(codes=[-64, -1, 0, 64]),
     "record too short": _short_record,
 }
 

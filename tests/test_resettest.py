@@ -22,10 +22,11 @@ module lane_logic (
   output logic [15:0] word,
   output logic [15:0] prbs_word,
   output logic [3:0]  ctle_code,
-  output logic [5:0]  trim_even,
-  output logic [5:0]  trim_odd,
+  output logic [6:0]  trim_even,
+  output logic [6:0]  trim_odd,
   output logic        trim_range,
   output logic        mute,
+  output logic        zero,
   output logic        ready,
   output logic        fail,
   input  logic        psel,
@@ -52,10 +53,11 @@ module lane_logic (
 
   assign prbs_word = 16'h207F;
   assign ctle_code = CTLE_CODE;
-  assign trim_even = 6'd0;
-  assign trim_odd = 6'd0;
+  assign trim_even = 7'd0;
+  assign trim_odd = TRIM_ODD;
   assign trim_range = 1'b0;
   MUTE
+  ZERO
   assign ready = 1'b0;
   assign fail = 1'b0;
   assign prdata = PRDATA;
@@ -66,6 +68,8 @@ endmodule
 FAULTS = {
     "none": ({}, 0, []),
     "undriven mute": ({"MUTE": ""}, 1, ["mute"]),
+    "undriven zero": ({"ZERO": ""}, 1, ["zero"]),
+    "top trim bit unknown": ({"TRIM_ODD": "{1'bx, 6'd0}"}, 1, ["trim_odd[6]"]),
     "ctle_code from a register without reset": ({"CTLE_CODE": "held"}, 4,
                                                 [f"ctle_code[{bit}]" for bit in range(4)]),
     "prdata[3] unknown at one address": ({"PRDATA": "paddr == 8'h42 ? 16'h0008 & 16'hxxxx : 16'h0000"},
@@ -75,7 +79,8 @@ FAULTS = {
 
 def stand_in(folder, replacements):
     text = STAND_IN
-    defaults = {"MUTE": "assign mute = 1'b1;", "CTLE_CODE": "4'd0", "PRDATA": "16'h0000"}
+    defaults = {"MUTE": "assign mute = 1'b1;", "ZERO": "assign zero = 1'b0;", "CTLE_CODE": "4'd0",
+                "TRIM_ODD": "7'd0", "PRDATA": "16'h0000"}
     for key, value in {**defaults, **replacements}.items():
         text = text.replace(key, value)
     path = Path(folder) / "stand_in.sv"
@@ -90,7 +95,7 @@ def test_counts_unknown_bits_of_a_stand_in(tmp_path, fault):
     print(f"{fault}: unknown_outputs = {result.unknown_outputs} ({', '.join(result.unknown_bits) or 'none'})")
     assert result.unknown_outputs == count
     assert result.unknown_bits == names
-    assert result.output_bits == 70
+    assert result.output_bits == 73
 
 
 def test_lane_logic_has_no_unknown_output(tmp_path):

@@ -10,7 +10,8 @@ DOUT_DELAY_PS = 30
 STATES = ("RESET", "SETTLE", "CAL", "SEARCH", "APPLY", "READY", "FAIL")
 READY = 5
 FAIL = 6
-CONTROLS = ("ctle_code", "trim_even", "trim_odd", "trim_range", "mute")
+TRIM_WIDTH = 7
+CONTROLS = ("ctle_code", "trim_even", "trim_odd", "trim_range", "mute", "zero")
 
 # register addresses
 CONTROL = 0x00
@@ -26,6 +27,9 @@ TIMEOUT_APPLY = 0x09
 ERRORS_EVEN = 0x0A
 ERRORS_ODD = 0x0B
 TRAIN_CYCLES = 0x0C
+CHECK_DISTANCE = 0x0D
+TRIMS = 0x0E
+OVERRIDE_TRIMS = 0x0F
 OPENING = 0x10
 EDGES_EVEN = 0x20
 EDGES_ODD = 0x21
@@ -45,12 +49,17 @@ def state_name(state):
 
 
 def decode_status(word):
-    return {"state": word & 7, "cause": (word >> 4) & 7, "locked": bool(word >> 8 & 1),
+    return {"state": word & 7, "cause": (word >> 4) & 0xF, "locked": bool(word >> 8 & 1),
             "clipped": bool(word >> 9 & 1)}
 
 
 def decode_codes(word):
-    return {"ctle_code": word & 0xF, "trim_even": signed(word >> 4, 6), "trim_odd": signed(word >> 10, 6)}
+    return {"ctle_code": word & 0xF, "trim_range": word >> 4 & 1, "mute": word >> 5 & 1, "zero": word >> 6 & 1}
+
+
+def decode_trims(word):
+    """A pair of trims as CAL_RESULT, TRIMS and OVERRIDE_TRIMS hold them: even in [6:0], odd in [13:7]."""
+    return {"even": signed(word, TRIM_WIDTH), "odd": signed(word >> TRIM_WIDTH, TRIM_WIDTH)}
 
 
 def decode_opening(word):
@@ -58,8 +67,8 @@ def decode_opening(word):
 
 
 def decode_edges(word):
-    return {"lower": signed(word, 6), "upper": signed(word >> 6, 6),
-            "lower_clipped": bool(word >> 12 & 1), "upper_clipped": bool(word >> 13 & 1)}
+    return {"lower": signed(word, TRIM_WIDTH), "upper": signed(word >> TRIM_WIDTH, TRIM_WIDTH),
+            "lower_clipped": bool(word >> 14 & 1), "upper_clipped": bool(word >> 15 & 1)}
 
 
 class LaneBench:
@@ -92,8 +101,8 @@ class LaneBench:
             if not value.is_resolvable:
                 return None
             values.append(int(value))
-        ctle_code, trim_even, trim_odd, trim_range, mute = values
-        return ctle_code, signed(trim_even, 6), signed(trim_odd, 6), trim_range, mute
+        ctle_code, trim_even, trim_odd, trim_range, mute, zero = values
+        return ctle_code, signed(trim_even, TRIM_WIDTH), signed(trim_odd, TRIM_WIDTH), trim_range, mute, zero
 
     def record(self):
         controls = self.controls or (None,) * len(CONTROLS)

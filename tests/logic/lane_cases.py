@@ -9,22 +9,25 @@ import cocotb
 from cocotb.triggers import Timer
 
 from angus.logic_model import SLICERS, TRIM_MAX, TRIM_MIN, LogicModel, apply_trim, tie_choices
-from lane_bench import (CAL_RESULT, CODES, CONTROL, EDGES_EVEN, EDGES_ODD, ERRORS_EVEN, ERRORS_ODD, FAIL,
-                        OPENING, READY, STATUS, TIMEOUT_CAL, TRAIN_CYCLES, BenchError, LaneBench,
-                        decode_codes, decode_edges, decode_opening, decode_status, signed, state_name)
+from lane_bench import (CAL_RESULT, CHECK_DISTANCE, CODES, CONTROL, EDGES_EVEN, EDGES_ODD, ERRORS_EVEN,
+                        ERRORS_ODD, FAIL, OPENING, READY, STATUS, TIMEOUT_CAL, TRAIN_CYCLES, TRIMS, BenchError,
+                        LaneBench, decode_codes, decode_edges, decode_opening, decode_status, decode_trims,
+                        state_name)
 
 # limits in clk_1g cycles
 END_LIMIT = 256 + 2048 + 16384 + 1024 + 2000
 HOLD_CYCLES = 2500
 TRAIN_TOLERANCE = 4
 CLOSED_DWELL = 32 + 64 + 8
+RELEASE_CYCLES = 8
+CHECK_DISTANCE_DEFAULT = 8
 START_CYCLES = 16
 CYCLE_S = 1e-9
 
 # tolerances in trim codes, and the noise margin in sigma
 CAL_TOLERANCE = 2
 NOISE_Q = 4.5
-CONTROL_KEYS = ("ctle_code", "trim_even", "trim_odd", "trim_range", "mute")
+CONTROL_KEYS = ("ctle_code", "trim_even", "trim_odd", "trim_range", "mute", "zero")
 
 
 class Checks:
@@ -53,8 +56,10 @@ async def read_all(bench):
     """Read every register that the checks need."""
     values = {"status": decode_status(await bench.read(STATUS)),
               "codes": decode_codes(await bench.read(CODES))}
-    cal = await bench.read(CAL_RESULT)
-    values["cal"] = {"even": signed(cal, 6), "odd": signed(cal >> 6, 6)}
+    trims = decode_trims(await bench.read(TRIMS))
+    values["codes"].update(trim_even=trims["even"], trim_odd=trims["odd"])
+    values["cal"] = decode_trims(await bench.read(CAL_RESULT))
+    values["check_distance"] = await bench.read(CHECK_DISTANCE)
     values["openings"] = [decode_opening(await bench.read(OPENING + code)) for code in range(16)]
     values["edges"] = {"even": decode_edges(await bench.read(EDGES_EVEN)),
                        "odd": decode_edges(await bench.read(EDGES_ODD))}
@@ -78,8 +83,61 @@ async def train(bench, checks, result, release_s):
     return end
 
 
+def check_calibration(model, checks, values, slicer):
+    """CAL_RESULT near the trim that cancels the slicer's own offset, and within one LSB of it."""
+    found = values["cal"][slicer]
+    wanted = model.calibration_trim(slicer)
+    checks.check(f"calibration of {slicer} within {CAL_TOLERANCE} codes",
+                 abs(found - wanted) <= CAL_TOLERANCE, f"CAL_RESULT {found}, model {wanted}")
+    table = model.trims["fine"]
+    index = min(max(found - TRIM_MIN, 0), len(table) - 2)
+    lsb = table[index + 1] - table[index]
+    residual = model.own_residual_v(slicer, found)
+    checks.check(f"calibration of {slicer} leaves at most one LSB of its own offset",
+                 abs(residual) <= lsb * (1 + 1e-9),
+                 f"CAL_RESULT {found} leaves {residual * 1e3:.2f} mV, LSB {lsb * 1e3:.2f} mV")
+
+
+def zero_findings(trace):
+    """Breaches of the zero-input rules in a trace from a reset release.
+
+    zero may be high only with mute high, the fine range and code 0, it must rise in every
+    CAL that runs the SAR, and it must fall RELEASE_CYCLES before SEARCH drives the coarse range.
+    """
+    findings = []
+    for entry in trace:
+        if entry["zero"] == 1 and (entry["mute"], entry["trim_range"], entry["ctle_code"]) != (1, 0, 0):
+            findings.append(f"zero high with mute {entry['mute']}, range {entry['trim_range']}, "
+                            f"code {entry['ctle_code']} at {entry['time_s'] * 1e9:.1f} ns")
+    highs = [index for index, entry in enumerate(trace) if entry["zero"] == 1]
+    searching = [index for index, entry in enumerate(trace) if entry["trim_range"] == 1]
+    if searching:
+        before = [index for index in highs if index < searching[0]]
+        if not before:
+            findings.append("SEARCH began without zero high in CAL")
+        else:
+            fall = trace[before[-1] + 1]
+            gap = (trace[searching[0]]["time_s"] - fall["time_s"]) / CYCLE_S
+            if fall["zero"] != 0 or gap < RELEASE_CYCLES:
+                findings.append(f"zero fell {gap:.0f} cycles before SEARCH")
+    if trace and trace[-1]["zero"] != 0:
+        findings.append("zero still high at the end")
+    return findings
+
+
 def check_common(bench, checks, values, result):
     result["train_cycles"] = values["train_cycles"]
+    codes = values["codes"]
+    controls = bench.read_controls()
+    checks.check("CODES and TRIMS match the driven ports",
+                 controls is not None and controls == tuple(codes[key] for key in CONTROL_KEYS),
+                 f"CODES and TRIMS {codes}, ports {controls}")
+    checks.check(f"CHECK_DISTANCE reads its default {CHECK_DISTANCE_DEFAULT}",
+                 values["check_distance"] == CHECK_DISTANCE_DEFAULT, f"read {values['check_distance']}")
+    findings = zero_findings(bench.trace[bench.release_index:])
+    checks.check("zero high only in CAL's trim and check, and low before SEARCH", not findings,
+                 "; ".join(findings[:3]))
+    result["zero_findings"] = findings
     checks.check("controls never unknown after reset", bench.unknown_controls == 0,
                  f"{bench.unknown_controls} clk_2g periods, first {bench.unknown_note}")
     if "bench_train_cycles" in result:
@@ -111,18 +169,18 @@ async def check_ready(bench, model, checks, values, result, expect):
 
     # driven codes against the register
     controls = bench.read_controls()
-    checks.check("CODES matches the driven ports",
-                 controls is not None and controls[:3] == (codes["ctle_code"], codes["trim_even"], codes["trim_odd"]),
-                 f"CODES {codes}, ports {controls}")
-    checks.check("fine range and mute low in READY", controls is not None and controls[3:] == (0, 0),
-                 f"trim_range, mute = {controls[3:] if controls else None}")
+    checks.check("fine range, mute and zero low in READY", controls is not None and controls[3:] == (0, 0, 0),
+                 f"trim_range, mute, zero = {controls[3:] if controls else None}")
 
-    # calibration against the offsets seen while muted
+    # calibration against each slicer's own offset, seen with zero high, and a check distance
+    # that quiet slicers pass
     for slicer in SLICERS:
-        wanted = model.calibration_trim(slicer)
-        checks.check(f"calibration of {slicer} within {CAL_TOLERANCE} codes",
-                     abs(values["cal"][slicer] - wanted) <= CAL_TOLERANCE,
-                     f"CAL_RESULT {values['cal'][slicer]}, model {wanted}")
+        check_calibration(model, checks, values, slicer)
+    table = model.trims["fine"]
+    lsb = (table[-1] - table[0]) / (len(table) - 1)
+    checks.check("check distance at least 3 sigma of the zero-mode noise plus one LSB",
+                 values["check_distance"] * lsb >= 3 * model.slicer_noise + lsb,
+                 f"{values['check_distance']} x {lsb * 1e3:.2f} mV against sigma {model.slicer_noise * 1e3:.2f} mV")
 
     # openings of every code within the noise band of the model
     margin = NOISE_Q * model.noise
@@ -194,7 +252,7 @@ async def check_fail(bench, checks, values, result, cause):
     check_common(bench, checks, values, result)
     after = await check_hold(bench, checks, FAIL)
     checks.check("cause unchanged after the hold", after["cause"] == cause, f"cause {after['cause']}")
-    controls = bench.controls or (None,) * 5
+    controls = bench.controls or (None,) * len(CONTROL_KEYS)
     result.update(state=state_name(status["state"]), cause=status["cause"], ctle_code=controls[0],
                   trim_even=controls[1], trim_odd=controls[2], trim_range=controls[3],
                   openings=[entry["opening"] if entry["locked"] else 0 for entry in values["openings"]])
@@ -258,13 +316,24 @@ async def finish(bench, model, checks, values, result, expect, end):
     openings = values["openings"]
     status = values["status"]
 
-    if "odd_cal" in expect:
-        checks.check(f"odd calibration ends at the rail {expect['odd_cal']}",
-                     values["cal"]["odd"] == expect["odd_cal"], f"CAL_RESULT odd {values['cal']['odd']}")
-        wanted = model.calibration_trim("even")
-        checks.check(f"even calibration within {CAL_TOLERANCE} codes",
-                     abs(values["cal"]["even"] - wanted) <= CAL_TOLERANCE,
-                     f"CAL_RESULT even {values['cal']['even']}, model {wanted}")
+    if "rail" in expect:
+        railed, rail = expect["rail"]
+        other = "even" if railed == "odd" else "odd"
+        checks.check(f"{railed} calibration ends at the rail {rail}",
+                     values["cal"][railed] == rail, f"CAL_RESULT {railed} {values['cal'][railed]}")
+        checks.check(f"the model finds the {railed} offset beyond the fine range",
+                     not model.within_fine_range(railed) and model.within_fine_range(other),
+                     f"own offsets {model.own_offsets * 1e3} mV")
+        if rail == TRIM_MIN:
+            check_calibration(model, checks, values, other)
+    if "quiet" in expect:
+        # the check fails on the model's noise, not on an offset that CAL could not reach
+        reach = all(model.within_fine_range(slicer) for slicer in SLICERS)
+        table = model.trims["fine"]
+        distance = CHECK_DISTANCE_DEFAULT * (table[-1] - table[0]) / (len(table) - 1)
+        checks.check("the zero-mode noise is far above the check distance and both offsets are in range",
+                     reach and model.slicer_noise >= expect["quiet"] * distance,
+                     f"noise {model.slicer_noise * 1e3:.1f} mV, distance {distance * 1e3:.1f} mV")
     if "closed" in expect:
         shut = [code for code in expect["closed"] if openings[code]["locked"] or openings[code]["opening"]]
         checks.check(f"codes {expect['closed'][0]} to {expect['closed'][-1]} unlocked with opening 0",
@@ -329,8 +398,9 @@ async def scenario_reset_search(bench, model, checks, result, expect):
     values = await read_all(bench)
     stale = [code for code in range(16) if values["openings"][code]["opening"] or values["openings"][code]["locked"]]
     clean = (values["status"]["state"] in (0, 1) and values["status"]["cause"] == 0 and not stale
-             and values["codes"] == {"ctle_code": 0, "trim_even": 0, "trim_odd": 0}
-             and values["cal"] == {"even": 0, "odd": 0}
+             and values["codes"] == {"ctle_code": 0, "trim_range": 0, "mute": 1, "zero": 0, "trim_even": 0,
+                                     "trim_odd": 0}
+             and values["cal"] == {"even": 0, "odd": 0} and values["check_distance"] == CHECK_DISTANCE_DEFAULT
              and all(word == 0 for word in (await bench.read(EDGES_EVEN), await bench.read(EDGES_ODD))))
     checks.check("no stale state after the reset", clean,
                  f"STATUS {values['status']}, CODES {values['codes']}, CAL {values['cal']}, stale openings {stale}")

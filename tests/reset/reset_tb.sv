@@ -4,7 +4,7 @@
 module reset_tb;
 
   localparam int HALF_PERIOD_PS = 250;
-  localparam int OUTPUT_BITS = 70;
+  localparam int OUTPUT_BITS = 73;
   localparam int ADDRESSES = 256;
 
   logic        clk_2g = 1'b0;
@@ -20,16 +20,17 @@ module reset_tb;
   wire  [15:0] word;
   wire  [15:0] prbs_word;
   wire  [3:0]  ctle_code;
-  wire  [5:0]  trim_even;
-  wire  [5:0]  trim_odd;
+  wire  [6:0]  trim_even;
+  wire  [6:0]  trim_odd;
   wire         trim_range;
   wire         mute;
+  wire         zero;
   wire         ready;
   wire         fail;
   wire  [15:0] prdata;
   wire         pready;
 
-  wire  [OUTPUT_BITS-1:0] outputs = {pready, prdata, fail, ready, mute, trim_range, trim_odd,
+  wire  [OUTPUT_BITS-1:0] outputs = {pready, prdata, fail, ready, zero, mute, trim_range, trim_odd,
                                      trim_even, ctle_code, prbs_word, word, clk_1g};
   logic [OUTPUT_BITS-1:0] unknown_seen = '0;
   int                     checks = 0;
@@ -46,6 +47,7 @@ module reset_tb;
     .trim_odd   (trim_odd),
     .trim_range (trim_range),
     .mute       (mute),
+    .zero       (zero),
     .ready      (ready),
     .fail       (fail),
     .psel       (psel),
@@ -69,13 +71,14 @@ module reset_tb;
     if (index < 17) return $sformatf("word[%0d]", index - 1);
     if (index < 33) return $sformatf("prbs_word[%0d]", index - 17);
     if (index < 37) return $sformatf("ctle_code[%0d]", index - 33);
-    if (index < 43) return $sformatf("trim_even[%0d]", index - 37);
-    if (index < 49) return $sformatf("trim_odd[%0d]", index - 43);
-    if (index < 50) return "trim_range";
-    if (index < 51) return "mute";
-    if (index < 52) return "ready";
-    if (index < 53) return "fail";
-    if (index < 69) return $sformatf("prdata[%0d]", index - 53);
+    if (index < 44) return $sformatf("trim_even[%0d]", index - 37);
+    if (index < 51) return $sformatf("trim_odd[%0d]", index - 44);
+    if (index < 52) return "trim_range";
+    if (index < 53) return "mute";
+    if (index < 54) return "zero";
+    if (index < 55) return "ready";
+    if (index < 56) return "fail";
+    if (index < 72) return $sformatf("prdata[%0d]", index - 56);
     return "pready";
   endfunction
 
