@@ -4,7 +4,8 @@ Lane logic
 The lane logic trains the analog lane and then watches it. It takes the
 demux's eight bits at 2 GHz, builds a 16-bit word on a 1 GHz clock, checks
 the word against PRBS7, and drives the CTLE code, the two slicer trims, the
-trim range and the stage-1 mute as static levels. A small register port gives
+trim range, the stage-1 mute and the limiting amplifier's zero-input mode as
+static levels. A small register port gives
 you the state, the trained codes and every figure that training measured.
 The top is ``rtl/lane_logic.sv`` (module ``lane_logic``), and each block is
 one module in its own file under ``rtl/``:
@@ -16,7 +17,8 @@ rx_deser         Captures dout on clk_2g, divides clk_2g by two into clk_1g, and
                  builds the word. It also releases the reset of every later flop.
 prbs7_gen        Free-running PRBS7 word for a loopback transmitter.
 prbs7_check      Self-seeding PRBS7 checker with an error count for each slicer.
-offset_cal       SAR calibration of both trims with stage 1 muted.
+offset_cal       SAR calibration of both fine trims with the slicer inputs at zero,
+                 and the check of both results.
 ctle_search      Scores every CTLE code by the error-free trim range of each slicer.
 sequencer        States, time-outs, fail causes, the APPLY step and the analog controls.
 regs             Register port.
@@ -39,10 +41,12 @@ clk_1g       output     1      Word clock, clk_2g divided by two.
 word         output     16     Received word, bit 0 oldest. Even bits are 0, 2, ... 14.
 prbs_word    output     16     PRBS7 for a loopback transmitter, bit 0 first.
 ctle_code    output     4      CTLE code.
-trim_even    output     6      Even slicer trim, two's complement.
-trim_odd     output     6      Odd slicer trim, two's complement.
+trim_even    output     7      Even slicer trim, two's complement (-64 to 63).
+trim_odd     output     7      Odd slicer trim, two's complement (-64 to 63).
 trim_range   output     1      High selects the coarse trim range.
 mute         output     1      High mutes CTLE stage 1.
+zero         output     1      High holds the limiting amplifier's outputs at zero
+                               differential (zero-input mode).
 ready        output     1      The sequencer is in READY.
 fail         output     1      The sequencer is in FAIL.
 psel         input      1      Register port select.
@@ -74,8 +78,8 @@ demux dividers.
 
 All controls leave the logic as levels from their own registers, so they
 change just after the clk_1g edge that follows the sequencer's or the
-override's change and hold until the next one. Reset mutes stage 1 and
-clears the codes and trims.
+override's change and hold until the next one. Reset mutes stage 1, clears
+the codes and trims and leaves zero low.
 
 Register port
 -------------
@@ -92,13 +96,13 @@ Address  Name             Access  Fields                                        
 =======  ===============  ======  ===========================================================  =========
 0x00     CONTROL          rw      [0] restart, reads 0; [1] hold: stay in RESET while set;      0
                                   [2] override: drive the OVERRIDE codes
-0x01     STATUS           ro      [2:0] state; [6:4] cause; [8] checker locked; [9] best        0
+0x01     STATUS           ro      [2:0] state; [7:4] cause; [8] checker locked; [9] best        0
                                   code has a clipped edge
-0x02     CODES            ro      [3:0] ctle_code; [9:4] trim_even; [15:10] trim_odd, as        0
+0x02     CODES            ro      [3:0] ctle_code; [4] trim_range; [5] mute; [6] zero, as      0x20
                                   driven on the ports
-0x03     CAL_RESULT       ro      [5:0] even fine SAR code; [11:6] odd fine SAR code            0
-0x04     OVERRIDE         rw      [3:0] ctle_code; [9:4] trim_even; [15:10] trim_odd            0
-0x05     OVERRIDE_MODE    rw      [0] trim_range; [1] mute                                      0
+0x03     CAL_RESULT       ro      [6:0] even fine SAR code; [13:7] odd fine SAR code            0
+0x04     OVERRIDE         rw      [3:0] ctle_code                                               0
+0x05     OVERRIDE_MODE    rw      [0] trim_range; [1] mute; [2] zero                            0
 0x06     SETTLE           rw      Settle count in clk_1g cycles                                 256
 0x07     TIMEOUT_CAL      rw      Longest CAL, in cycles                                        2048
 0x08     TIMEOUT_SEARCH   rw      Longest SEARCH, in cycles                                     16384
@@ -108,20 +112,25 @@ Address  Name             Access  Fields                                        
 0x0B     ERRORS_ODD       ro      Odd-bit errors, as ERRORS_EVEN                                0
 0x0C     TRAIN_CYCLES     ro      clk_1g cycles from reset release or restart to READY or       0
                                   FAIL, saturating
+0x0D     CHECK_DISTANCE   rw      k, the distance of CAL's check from each result, in fine      8
+                                  codes
+0x0E     TRIMS            ro      [6:0] trim_even; [13:7] trim_odd, as driven on the ports      0
+0x0F     OVERRIDE_TRIMS   rw      [6:0] trim_even; [13:7] trim_odd                              0
 0x10+c   OPENING[c]       ro      Code c = 0 to 15: [6:0] opening in coarse codes, the          0
                                   smaller of the two slicers and 0 if the code did not lock;
                                   [7] an edge clipped; [8] locked
-0x20     EDGES_EVEN       ro      At the chosen code: [5:0] lower edge; [11:6] upper edge;      0
-                                  [12] lower clipped; [13] upper clipped
+0x20     EDGES_EVEN       ro      At the chosen code: [6:0] lower edge; [13:7] upper edge;      0
+                                  [14] lower clipped; [15] upper clipped
 0x21     EDGES_ODD        ro      As EDGES_EVEN, for the odd slicer                             0
 =======  ===============  ======  ===========================================================  =========
 
 Writing 1 to CONTROL[0] restarts training from RESET on the same edge, and
 the other CONTROL bits take the written values at the same time. Hold only
 keeps the sequencer from leaving RESET, so to park it you write restart and
-hold together. Override replaces the five driven controls with OVERRIDE and
+hold together. Override replaces the six driven controls with OVERRIDE, OVERRIDE_TRIMS and
 OVERRIDE_MODE but leaves the sequencer running, so set hold as well if the
-sequencer must stay idle. CODES always shows what the ports drive.
+sequencer must stay idle. CODES and TRIMS always show what the ports drive.
+Trims and edges are 7-bit two's complement fields.
 
 States and fail causes
 ----------------------
@@ -129,11 +138,13 @@ States and fail causes
 =====  ======  ===========================================================================
 Value  State   Controls driven
 =====  ======  ===========================================================================
-0      RESET   Code 0, trims 0, fine range, muted
+0      RESET   Code 0, trims 0, fine range, muted, zero low
 1      SETTLE  As RESET, for SETTLE cycles
-2      CAL     Code 0, fine range, muted, trims from the SAR
-3      SEARCH  Each code in turn, coarse range, unmuted, trims from the search
-4      APPLY   Chosen code, fine range, unmuted, trims at the centre of the measured edges
+2      CAL     Code 0, fine range, muted, zero high, trims from the SAR and the check;
+               zero low for the last 8 cycles
+3      SEARCH  Each code in turn, coarse range, unmuted, zero low, trims from the search
+4      APPLY   Chosen code, fine range, unmuted, zero low, trims at the centre of the
+               measured edges
 5      READY   As APPLY
 6      FAIL    As RESET
 =====  ======  ===========================================================================
@@ -149,7 +160,10 @@ Cause  Meaning
 5      SEARCH time-out
 6      APPLY time-out
 7      Every code scored zero
+8      Input not quiet: CAL's check at ±k codes failed
 =====  ==============================================================
+
+The cause is four bits wide (STATUS[7:4]).
 
 READY and FAIL have no time-out, and only a restart or a reset leaves them.
 The cause is cleared in RESET.
@@ -174,23 +188,36 @@ and fail.
 Training
 --------
 
-CAL mutes CTLE stage 1, selects the fine range and code 0, and runs a 6-step
-SAR on both trims in parallel. Each step sets its trial code, waits 8 cycles,
-and counts the ones among 64 decisions of each slicer (8 words of 8 bits).
-More than 32 ones means that the trim is too high, so the trial bit is
-cleared. A result at the top rail (+31) fails, because the majority there is
-still zero. A result at the bottom rail (−32) is measured once more, and fails
-if the majority there is still one. Calibration takes 99 cycles, or 16 more
-when a slicer ends at −32.
+CAL mutes CTLE stage 1, selects the fine range and code 0, and raises zero,
+so that each slicer sees only its own offset and its trim. It then runs a
+7-step SAR on both fine trims in parallel. Each step sets its trial code,
+waits 8 cycles, and counts the ones among 64 decisions of each slicer (8 words
+of 8 bits). More than 32 ones means that the trim is too high, so the trial
+bit is cleared. A result at the top rail (+63) fails, because the majority
+there is still zero. A result at the bottom rail (−64) is measured once more,
+and fails if the majority there is still one. Either failure ends CAL at once
+with cause 1, 2 or 3.
+
+The check follows with zero still high. Both trims are set to their result
+plus k (CHECK_DISTANCE, saturated at +63), and then to their result less k
+(saturated at −64), each for 8 cycles of wait and 64 counted decisions. At +k
+each slicer must give at least 56 ones, and at −k at most 8. Otherwise CAL
+ends in FAIL with cause 8, because an input that is not quiet (a leaking
+zero-input switch, or noise at the slicer near k codes) splits the decisions
+there. The default k of 8 codes must stay at least three times the noise
+sigma at the slicer plus one LSB. Finally zero falls, and CAL holds the
+results for 8 cycles, so that the amplifier's outputs have settled before
+SEARCH starts. CAL keeps stage 1 muted throughout. Calibration takes 155
+cycles, or 16 more when a slicer ends at −64.
 
 SEARCH unmutes stage 1, selects the coarse range and visits codes 0 to 15. At
 each code both trims start at the calibrated centre, the fine code divided by
 4 and rounded half up. After 32 cycles the checker is given at most 64 words
 to lock, and a code that does not lock scores zero. Otherwise the upper and
-the lower error-free trim of each slicer are bisected with 6 probes each,
+the lower error-free trim of each slicer are bisected with 7 probes each,
 both slicers probing at once. A probe waits 4 cycles and counts 16 words,
 and it is error-free only if no bit of its own slicer is wrong. An edge found
-at a rail (+31 or −32) is marked clipped. The opening of a slicer is its
+at a rail (+63 or −64) is marked clipped. The opening of a slicer is its
 upper edge less its lower edge in coarse codes, and the opening of a code is
 the smaller of the two. Of equal best openings, the middle code of the
 longest run of consecutive codes at that opening wins. For a run of even
@@ -200,8 +227,10 @@ first. If every code scores zero, FAIL is entered with cause 7.
 APPLY drives the chosen code in the fine range and sets each trim to
 2 × (upper + lower) of that slicer's edges, the midpoint in fine codes,
 saturated at the rails. This centres the slicer in the eye and so cancels
-every offset of the path, stage 1 included. After 32 cycles the checker
-relocks, and 64 error-free words in a row enter READY.
+the slicer's own offset and every offset of the path, stage 1 included. The
+CAL results therefore serve only as SEARCH's starting trims and in
+CAL_RESULT. After 32 cycles the checker relocks, and 64 error-free words in a
+row enter READY.
 
 The checker seeds its seven-bit history from a received word and compares
 the next words with the prediction. A mismatch reseeds it, and 16 clean words
@@ -216,15 +245,15 @@ Step                      clk_1g cycles
 ========================  ====================================
 RESET                     1
 SETTLE                    SETTLE (256)
-CAL                       99
-SEARCH, code that locks   291, on a clean input
+CAL                       155
+SEARCH, code that locks   331, on a clean input
 SEARCH, closed code       97
 SEARCH, entry and exit    3
 APPLY                     114, on a clean input
 ========================  ====================================
 
-With every code locking on a clean input, TRAIN_CYCLES reads 5,129 (5.1 µs),
-and each closed code takes 194 cycles off that.
+With every code locking on a clean input, TRAIN_CYCLES reads 5,825 (5.8 µs),
+and each closed code takes 234 cycles off that.
 
 Synthesis
 ---------
@@ -242,10 +271,10 @@ fails on any warning.
 =====================================  ==============
 Figure (``make synth``)                Value
 =====================================  ==============
-Cells                                  4,474
-Area                                   741.82 µm²
-Flip-flops (DFFASRHQNx1)               950
-Flip-flop area                         360.13 µm²
+Cells                                  5,358
+Area                                   872.16 µm²
+Flip-flops (DFFASRHQNx1)               1,071
+Flip-flop area                         406.00 µm²
 Latches                                0
 =====================================  ==============
 
@@ -259,7 +288,7 @@ Tests
 =======================================  ======================================================
 Command                                  What it checks
 =======================================  ======================================================
-``python3 -m angus.resettest``           Every output bit of lane_logic (70 bits) for x or z
+``python3 -m angus.resettest``           Every output bit of lane_logic (73 bits) for x or z
                                          at 13 points after reset is asserted and released,
                                          with paddr stepped over all 256 addresses; prints
                                          ``unknown_outputs``

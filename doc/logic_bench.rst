@@ -6,20 +6,31 @@ cocotb, with the peak-distortion model in the place of the analog lane. The
 testbench drives clk_2g at 2 GHz and, 30 ps after each falling edge, puts the
 next eight transmitted bits of the periodic PRBS7 on dout. Each bit is the
 slicer decision that ``angus.logic_model`` gives under the controls that the
-logic drives at that moment (ctle_code, trim_even, trim_odd, trim_range and
-mute), so the real calibration, code search and centring close their loops
-around the model. The testbench reaches the registers through the APB port on
+logic drives at that moment (ctle_code, trim_even, trim_odd, trim_range, mute
+and zero), so the real calibration, its check, the code search and the
+centring close their loops around the model. The testbench reaches the registers through the APB port on
 clk_1g, and it reads STATUS continuously while the lane trains.
 
 The model decides bit n on the even slicer for even n and on the odd slicer
 for odd n::
 
-    v = (mute ? mute_leak : 1) * levels_v[ctle_code][n mod 127] + offset_v[slicer]
-        + (mute ? 0 : stage1_offset_v) + trim_v[range][trim + 32] + noise
+    zero low:  v = (mute ? mute_leak : 1) * levels_v[ctle_code][n mod 127]
+                   + offset_v[slicer] + slicer_offset_v[slicer]
+                   + (mute ? 0 : stage1_offset_v) + trim_v[range][trim + 64]
+                   + noise_v_rms * g
+    zero high: v = slicer_offset_v[slicer] + trim_v[range][trim + 64]
+                   + slicer_noise_v_rms * g
     decision = v > 0
 
-The noise is Gaussian with the case file's ``noise_v_rms``, drawn from a numpy
-Generator with the seed of the case, so every run of a case repeats exactly.
+g is a unit Gaussian drawn from a numpy Generator with the seed of the case,
+so every run of a case repeats exactly. With zero high the amplifier's outputs
+are shorted, so the data, the path's offset (``offset_v``), the stage-1
+offset and the path's noise are all gone, and only the slicer's own offset
+and its own noise remain. The model bench writes ``slicer_noise_v_rms`` as
+1 mV rms, an assumed figure for the StrongARM's own input-referred noise,
+because ngspice's transient devices are noiseless and no bench measures it.
+It is not the pad's 2 mV carried through the path's gain (``noise_v_rms``,
+11.1 mV at tt), because the short removes that path.
 
 Running the bench
 -----------------
@@ -62,38 +73,56 @@ The case file is written at typical, 25 C, by the model bench::
     python3 -m angus.lane model --case-file tests/cases/logic_tt.json
 
 ``angus.logic_model.load_case`` refuses a file with a missing key, a list of
-the wrong length, a value that is not a finite number, codes out of order, a
-trim table that does not rise strictly with its code, a negative noise or a
-mute leak outside 0 to 1. The bench then stops with exit code 2.
+the wrong length (a trim table holds the 128 codes −64 to 63), a value that is
+not a finite number, codes out of order, a trim table that does not rise
+strictly with its code, a negative noise or a mute leak outside 0 to 1. The
+bench then stops with exit code 2.
+
+The committed ``tests/cases/logic_tt.json`` was written by the model bench
+for 6-bit trims and then widened by ``python3 -m angus.logic_model widen
+tests/cases/logic_tt.json``, as its ``generator`` field says. The widening
+extends each table from codes −32 to 31 to codes −64 to 63 by one mean LSB a
+code, the rule by which ``angus.model.trim_table`` extends a characterisation
+beyond its measured codes, and adds zero own offsets and the 1 mV own noise.
+Its fine range is therefore −185 to 182 mV in 2.9 mV steps, twice the span of the
+7-bit trim DAC cell, whose extra leg halves the step. The file is regenerated
+by ``make case`` once the slicer and trim DAC cells settle.
 
 Cases
 -----
 
 Each case has its own fixed seed and changes only the case data or register
-settings, never the RTL. Cases b to i derive their data from whatever case
+settings, never the RTL. Cases b to l derive their data from whatever case
 file is loaded.
 
-====  =================================  ==========================================  ===========================
-Case  Condition                          Data or register change                     Expected end
-====  =================================  ==========================================  ===========================
-a     Normal bring-up                    none                                        READY on a best code
-b     Odd offset beyond the fine range   odd offset 150 mV, or 1.5 times the fine    FAIL, cause 2, odd
-                                         range if that is more                       calibration at -32
-c     Closed low codes                   codes 0 to 5 closed, unless already closed  READY, codes 0 to 5 left
-                                         by 8 sigma                                  within 104 cycles each
-d     Eye taller than the coarse range   every level scaled until the best code      READY, both edges of both
-                                         clears both coarse rails by 4.5 sigma,      slicers clipped
-                                         then by 15 % more
-e     Equal openings                     codes 6 to 10 take the best code's levels,  READY on code 8
-                                         the others 0.7 of theirs, noise off
-f     Every code closed                  every code closed                           FAIL, cause 7
-g     Stage-1 offset                     40 mV at the slicer input, mute low only    READY, trims within 2 fine
-                                                                                     codes of the centring trim
-h     Reset during SEARCH                rst_n low for 8 clk_2g periods once         no stale register, then
-                                         SEARCH reaches code 6                       READY
-i     CAL time-out                       CONTROL restart and hold, TIMEOUT_CAL 48,   FAIL, cause 4
-                                         hold released
-====  =================================  ==========================================  ===========================
+====  ==================================  ==========================================  ===========================
+Case  Condition                           Data or register change                     Expected end
+====  ==================================  ==========================================  ===========================
+a     Normal bring-up                     none                                        READY on a best code
+b     Odd own offset beyond the fine      odd slicer's own offset 150 mV, or 1.5      FAIL, cause 2, odd
+      range                               times the fine range if that is more        calibration at −64
+c     Closed low codes                    codes 0 to 5 closed, unless already closed  READY, codes 0 to 5 left
+                                          by 8 sigma                                  within 104 cycles each
+d     Eye taller than the coarse range    every level scaled until the best code      READY, both edges of both
+                                          clears both coarse rails by 4.5 sigma,      slicers clipped
+                                          then by 15 % more
+e     Equal openings                      codes 6 to 10 take the best code's levels,  READY on code 8
+                                          the others 0.7 of theirs, noise off
+f     Every code closed                   every code closed                           FAIL, cause 7
+g     Stage-1 offset                      40 mV at the slicer input, mute low only    READY, trims within 2 fine
+                                                                                      codes of the centring trim
+h     Reset during SEARCH                 rst_n low for 8 clk_2g periods once         no stale register, then
+                                          SEARCH reaches code 6                       READY
+i     CAL time-out                        CONTROL restart and hold, TIMEOUT_CAL 48,   FAIL, cause 4
+                                          hold released
+j     Even own offset below the fine      even slicer's own offset as case b's,       FAIL, cause 1, even
+      range                               negative                                    calibration at +63
+k     Own offsets inside the fine range   own offsets 0.4 (even) and −0.6 (odd) of    READY, each CAL_RESULT
+                                          the fine range, path offsets −12 mV         within one LSB of its own
+                                          (even) and 9 mV (odd)                       offset
+l     Input not quiet                     own noise 5 × k × LSB (116 mV rms at        FAIL, cause 8
+                                          k = 8)
+====  ==================================  ==========================================  ===========================
 
 A closed code has levels with a heavy post-cursor at its own amplitude (0.3 of
 main cursor against 0.5 and 0.2 of the two bits before), so that no trim is
@@ -115,9 +144,15 @@ the calibrated centre (CAL_RESULT / 4, rounded either way).
 Check                                       Rule
 ==========================================  ========================================================
 State                                       STATUS state and cause, ready and fail ports
-Codes                                       CODES equals the driven ports, fine range, mute low
+Codes                                       CODES and TRIMS equal the driven ports, fine range,
+                                            mute and zero low
 Calibration                                 each CAL_RESULT within 2 codes of the code that cancels
-                                            the slicer's offset
+                                            the slicer's own offset, and leaving at most one LSB of
+                                            it with zero high
+Check distance                              CHECK_DISTANCE reads 8, and 8 LSB is at least 3 sigma of
+                                            the own noise plus one LSB
+Zero input                                  zero high only with mute high, fine range and code 0, and
+                                            low at least 8 cycles before SEARCH's first code
 Openings                                    OPENING[c] of every code within the model's noise band
 Search start                                each code is first held at the calibrated centre for at
                                             least 16 cycles
@@ -132,15 +167,19 @@ Hold                                        READY or FAIL, with every control, s
 Errors                                      ERRORS_EVEN and ERRORS_ODD zero over that hold in READY
 ==========================================  ========================================================
 
-A FAIL case checks the state, the cause, the ports, the training time and the
-hold. The controls must never be unknown after reset.
+A FAIL case checks the state, the cause, the ports, CODES and TRIMS, the zero
+rules, the training time and the hold. Cases b and j also check the rail of the
+failing slicer and that the model puts its offset beyond the fine range, case
+b the other slicer's calibration, and case l that the own noise is at least
+3 × k × LSB while both own offsets lie inside the fine range. The controls must
+never be unknown after reset.
 
 Bring-up for the model bench
 ----------------------------
 
 The model bench calls ``angus.logicbench.bring_up(case_path, folder,
 seed=1)`` at every corner. It compiles the RTL in ``folder`` and runs case a
-on the given file, which takes about 5 s. It raises
+on the given file, which takes about 12 s. It raises
 ``logic_model.CaseError`` for a bad case file and ``LogicBenchError`` for a
 build or a simulation that did not run, and otherwise returns a dict.
 
@@ -155,7 +194,8 @@ train_cycles      TRAIN_CYCLES, clk_1g cycles from reset release to READY or FAI
 openings          OPENING[c] of the 16 codes, 0 for a code that did not lock
 checks, failures  Every check of case a, and the number that failed
 trace             ``time_s``, ``state``, ``ctle_code``, ``trim_even``, ``trim_odd``,
-                  ``trim_range`` and ``mute`` at every change, for a training plot
+                  ``trim_range``, ``mute`` and ``zero`` at every change, for a
+                  training plot
 cpu_s             CPU seconds of the build and the simulation
 ================  ==================================================================
 
@@ -165,49 +205,58 @@ three clk_1g cycles late, while the controls are seen within one clk_2g period.
 Results
 -------
 
-The results below come from ``python3 -m angus.logicbench --case
-logic_tt_provisional.json`` on the RTL of this revision. The real case file
-has not been written yet, so that run used a provisional typical file: an
-equation model of the 14 dB channel, two ideal zero-pole CTLE stages whose zero
-sweeps from 18 to 1.4 GHz over the codes, a limiting amplifier of gain 2.5 with
-a 14 GHz pole and a soft rail at 0.45 V, fine and coarse LSBs of 3.0 and 12.3 mV,
-5 mV rms of noise, and offsets of 11 mV (even), -17 mV (odd) and 4 mV
-(stage 1). Codes 0 to 6 are closed in it and the best inner eye is 382 mVppd
-at code 11. The whole bench took 34 s (40 CPU s).
+The results below come from ``python3 -m angus.logicbench --folder
+/work/runs/logic/bench_all`` on 2026-12-21, on the RTL and the widened case
+file of this revision. In the case file code 0 is closed, the best code is 13,
+the offsets are zero and the noise at the slicer is 11.1 mV rms. The whole
+bench took 118 s (124 CPU s in the simulations).
 
 ====  ======  ======  =========================================  ==========
 Case  Checks  Failed  End                                        Train
                                                                  cycles
 ====  ======  ======  =========================================  ==========
-a     24      0       READY, code 11, trims -6 and 2             3771
-b     9       0       FAIL, cause 2                              372
-c     26      0       READY, code 11, trims -2 and 4             3807
-d     26      0       READY, code 11, trims -2 and -2, clipped   3771
-e     26      0       READY, code 8, trims -4 and 4              3965
-f     8       0       FAIL, cause 7                              1911
-g     26      0       READY, code 11, trims -16 and -6           3577
-h     28      0       READY, code 11, trims -4 and 6             3771
-i     9       0       FAIL, cause 4                              305
+a     29      0       READY, code 13, trims 2 and −2             5591
+b     14      0       FAIL, cause 2                              388
+c     31      0       READY, code 14, trims 0 and 0              4421
+d     31      0       READY, code 10, trims −2 and −2, clipped   5839
+e     31      0       READY, code 8, trims −2 and −2             5825
+f     11      0       FAIL, cause 7                              1967
+g     31      0       READY, code 12, trims −16 and −12          5357
+h     33      0       READY, code 13, trims 0 and 0              5826
+i     12      0       FAIL, cause 4                              305
+j     12      0       FAIL, cause 1                              372
+k     29      0       READY, code 13, trims −18 and 32           5591
+l     11      0       FAIL, cause 8                              404
 ====  ======  ======  =========================================  ==========
 
-``cases = 9`` and ``failures = 0``. The training cycles are TRAIN_CYCLES;
-in case i they count from the restart that set the hold. In case g the trims of -16 and -6 lie 0
-and 2 fine codes from the trims that the model's noiseless edges give, and
-leave 5.6 and 6.6 mV of residual offset. Cases a, c, g and h were also run with
-ten other seeds each and passed every check.
+``cases = 12`` and ``failures = 0``. The training cycles are TRAIN_CYCLES;
+in case i they count from the restart that set the hold. In case a CAL
+returns −1 and 0, within one LSB of the zero own offsets, and in case k it
+returns −26 and 37 for own offsets of 73 and −109 mV, leaving −2.3 mV on each
+slicer. In case g the trims of −16 and −12 lie 2 fine codes from the trim that
+the model's noiseless edges give (−14), and leave −4.9 and 6.7 mV of residual
+offset. In case l the checks at ±8 codes find the decisions split, as a
+leaking zero-input switch or a noisy slicer would, and CAL ends after 147
+cycles.
 
 Planted fault
 -------------
 
 ``tests/faults/logic_tie_first.patch`` resolves a tie between equal best
-openings to the first code of the run. Applied to a copy of the repository,
-the bench reports ``failures = 3``: case d trains on code 10 of the clipped
-run 10 to 12, and case e on code 6 of the run 6 to 10.
+openings to the first code of the run. Applied to a copy of the repository
+(``/work/runs/logic/faultcopy``, bench folder ``/work/runs/logic/fault_bench``,
+2026-12-21), the bench reports ``failures = 7``: case d trains on code 6 of
+the clipped run 6 to 15, case e on code 6 of the run 6 to 10, case g on code
+10 of the run 10 to 15, so that its trims also leave the centring band, and
+case k on code 12 of the run 12 to 15.
 
 What the bench does not cover
 -----------------------------
 
-The OVERRIDE and OVERRIDE_MODE registers, the SETTLE register, the SEARCH and
-APPLY time-outs and the saturation of the error counts are not exercised. A
-swap of the lower and upper clipped flags would pass, because case d clips
-both edges and no case clips one alone.
+The OVERRIDE, OVERRIDE_TRIMS and OVERRIDE_MODE registers, the SETTLE and
+CHECK_DISTANCE writes, the SEARCH and APPLY time-outs and the saturation of
+the error counts are not exercised. A swap of the lower and upper clipped
+flags would pass, because case d clips both edges and no case clips one
+alone. The check is failed only by noise in case l. No case leaks data
+through the zero-input mode, because the model's short is perfect, and no
+case fails the check on one side only.

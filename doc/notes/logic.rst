@@ -84,3 +84,27 @@ Not changed: the search works as specified. A real code would need a first
 post-cursor larger than the main cursor plus every other cursor, and the
 model's best phase, which maximises the inner eye, would then sample that
 cursor as the main one.
+
+The eight fail causes filled the cause field
+--------------------------------------------
+
+Symptom: the new cause for an input that is not quiet had no code, because
+causes 0 to 7 already used every value of the 3-bit field.
+
+Cause: the field was sized for the causes of the first design.
+
+Fix: the cause is 4 bits wide (CAUSE_WIDTH in ``lane_pkg``), and the new cause
+is 8. STATUS[7] was spare, so the cause takes STATUS[7:4] and the locked and
+clipped flags keep their bits. The sequencer, the register block, the bench's
+STATUS decoder and the documents read the wider field.
+
+The 7-bit trims no longer fit the CODES and OVERRIDE registers
+--------------------------------------------------------------
+
+Symptom: the CTLE code and two 7-bit trims take 18 bits, and a register holds
+16.
+
+Fix: CODES and OVERRIDE keep the CTLE code, and the trims move to TRIMS (0x0E)
+and OVERRIDE_TRIMS (0x0F), packed as CAL_RESULT and the EDGES registers pack
+them (even in [6:0], odd in [13:7]). CODES also shows trim_range, mute and zero
+as driven, so that one read gives every level of the analog controls.

@@ -51,3 +51,21 @@ returned the state from before the edge.
 
 Fix: a read that completes after polling has stopped is dropped, and the end
 state is recorded at the edge of ready or fail.
+
+The committed case file still held 6-bit trims
+----------------------------------------------
+
+Symptom: with the 7-bit model, ``load_case`` refused
+``tests/cases/logic_tt.json`` with "missing key(s) slicer_noise_v_rms,
+slicer_offset_v", and its trim tables held 64 codes against the 128 needed.
+
+Cause: the file was written by the model bench before the trim DAC gained
+its seventh bit, and it cannot be rewritten from the transistors while the
+slicer and trim DAC cells are being redesigned.
+
+Fix: ``python3 -m angus.logic_model widen`` extends each table to codes −64
+to 63 by the rule of ``angus.model.trim_table`` (one mean LSB a code beyond the
+measured codes), adds zero own offsets and the model's 1 mV own noise, and
+says so in the file's ``generator`` field. ``make case`` replaces the file
+once the cells settle. The widened fine range (−185 to 182 mV in 2.9 mV
+steps) is twice the span of the present 7-bit cell.
