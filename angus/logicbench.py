@@ -196,6 +196,8 @@ CASES = (
          {"scenario": "bring_up", "end": "READY"}),
     Case("l", "not_quiet", "zero-mode noise far above the check distance", 12, derive_loud,
          {"scenario": "bring_up", "end": "FAIL", "cause": 8, "quiet": LOUD_LEAST}),
+    Case("m", "check_at_result", "CAL's check at 0 codes from each result", 13, derive_normal,
+         {"scenario": "check_distance", "end": "FAIL", "cause": 8, "check_distance": 0}),
 )
 
 

@@ -63,6 +63,10 @@ module offset_cal
   logic                   rail_odd;
   logic                   quiet_above;
   logic                   quiet_below;
+  logic [TRIM_WIDTH-1:0]  above_even;
+  logic [TRIM_WIDTH-1:0]  above_odd;
+  logic [TRIM_WIDTH-1:0]  below_even;
+  logic [TRIM_WIDTH-1:0]  below_odd;
 
   // Move a code by the check distance, saturated at the rails.
   function automatic logic [TRIM_WIDTH-1:0] shifted(input logic [TRIM_WIDTH-1:0] code,
@@ -78,17 +82,24 @@ module offset_cal
     return sum[TRIM_WIDTH-1:0];
   endfunction
 
+  // Icarus takes a function's part select inside always_comb only partly, so the check's
+  // trims are continuous assignments.
+  assign above_even = shifted(result_even, check_distance, 1'b1);
+  assign above_odd = shifted(result_odd, check_distance, 1'b1);
+  assign below_even = shifted(result_even, check_distance, 1'b0);
+  assign below_odd = shifted(result_odd, check_distance, 1'b0);
+
   // Drive the SAR's trial in offset binary (code + 64), so that the SAR runs on an unsigned
   // value, and the results themselves during the check and the release.
   always_comb begin
     case (step)
       STEP_ABOVE: begin
-        trim_even = shifted(result_even, check_distance, 1'b1);
-        trim_odd = shifted(result_odd, check_distance, 1'b1);
+        trim_even = above_even;
+        trim_odd = above_odd;
       end
       STEP_BELOW: begin
-        trim_even = shifted(result_even, check_distance, 1'b0);
-        trim_odd = shifted(result_odd, check_distance, 1'b0);
+        trim_even = below_even;
+        trim_odd = below_odd;
       end
       STEP_RELEASE: begin
         trim_even = result_even;

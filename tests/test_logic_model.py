@@ -360,11 +360,11 @@ def test_derived_cases_have_their_property():
 
 def test_case_list():
     letters = [case.letter for case in logicbench.CASES]
-    assert letters == list("abcdefghijkl")
+    assert letters == list("abcdefghijklm")
     assert len({case.seed for case in logicbench.CASES}) == len(letters)
     causes = {case.letter: case.expect.get("cause") for case in logicbench.CASES}
-    assert (causes["b"], causes["j"], causes["l"]) == (2, 1, 8)
-    print("twelve cases, each with its own seed")
+    assert (causes["b"], causes["j"], causes["l"], causes["m"]) == (2, 1, 8, 8)
+    print("thirteen cases, each with its own seed")
 
 
 # widening a case file of 6-bit trims

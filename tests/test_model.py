@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from angus import model
+from angus import logic_model, model
 from angus.model import ModelError
 from angus.prbs import prbs7
 
@@ -328,6 +328,7 @@ def test_case_file_round_trip(tmp_path, loud_code):
     assert read["offset_v"] == {"even": 0.0, "odd": 0.0}
     assert read["slicer_offset_v"] == {"even": 0.0, "odd": 0.0}
     assert read["slicer_noise_v_rms"] == model.SLICER_NOISE_V_RMS == 1e-3
+    assert logic_model.load_case(path)["trims"]["fine"].size == 128
     assert read["stage1_offset_v"] == 0.0 and read["mute_leak"] == 0.0
 
     # levels are the Wiener-mapped slicer levels at each code's phase

@@ -132,8 +132,9 @@ def check_common(bench, checks, values, result):
     checks.check("CODES and TRIMS match the driven ports",
                  controls is not None and controls == tuple(codes[key] for key in CONTROL_KEYS),
                  f"CODES and TRIMS {codes}, ports {controls}")
-    checks.check(f"CHECK_DISTANCE reads its default {CHECK_DISTANCE_DEFAULT}",
-                 values["check_distance"] == CHECK_DISTANCE_DEFAULT, f"read {values['check_distance']}")
+    distance = result.get("check_distance_written", CHECK_DISTANCE_DEFAULT)
+    checks.check(f"CHECK_DISTANCE reads {distance}", values["check_distance"] == distance,
+                 f"read {values['check_distance']}")
     findings = zero_findings(bench.trace[bench.release_index:])
     checks.check("zero high only in CAL's trim and check, and low before SEARCH", not findings,
                  "; ".join(findings[:3]))
@@ -444,8 +445,32 @@ async def scenario_cal_timeout(bench, model, checks, result, expect):
     await finish(bench, model, checks, values, result, expect, end)
 
 
+async def scenario_check_distance(bench, model, checks, result, expect):
+    await bench.reset()
+
+    # restart into RESET and hold there while the check distance is written
+    await bench.write(CONTROL, 0b11)
+    await bench.write(CHECK_DISTANCE, expect["check_distance"])
+    written = await bench.read(CHECK_DISTANCE)
+    checks.check("CHECK_DISTANCE reads back", written == expect["check_distance"], f"read {written}")
+    result["check_distance_written"] = expect["check_distance"]
+    await bench.write(CONTROL, 0)
+    end = await train(bench, checks, result, bench.now_s())
+    del result["bench_train_cycles"]
+    values = await read_all(bench)
+
+    # with k = 0 both sides of the check sit on the results, so the side above fails
+    trace = bench.trace[bench.release_index:]
+    zeroed = [entry for entry in trace if entry["zero"] == 1]
+    last = zeroed[-1] if zeroed else None
+    checks.check("the check holds each trim at its own result",
+                 last is not None and (last["trim_even"], last["trim_odd"]) == (values["cal"]["even"], values["cal"]["odd"]),
+                 f"last trims with zero high {last and (last['trim_even'], last['trim_odd'])}, CAL_RESULT {values['cal']}")
+    await finish(bench, model, checks, values, result, expect, end)
+
+
 SCENARIOS = {"bring_up": scenario_bring_up, "reset_search": scenario_reset_search,
-             "cal_timeout": scenario_cal_timeout}
+             "cal_timeout": scenario_cal_timeout, "check_distance": scenario_check_distance}
 
 
 @cocotb.test()
