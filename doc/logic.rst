@@ -271,16 +271,18 @@ fails on any warning.
 =====================================  ==============
 Figure (``make synth``)                Value
 =====================================  ==============
-Cells                                  5,358
-Area                                   872.16 µm²
+Cells                                  5,314
+Area                                   869.81 µm²
 Flip-flops (DFFASRHQNx1)               1,071
 Flip-flop area                         406.00 µm²
 Latches                                0
 =====================================  ==============
 
-More than half of the flip-flops hold the search results: 16 openings and
-the four edges of each code, which APPLY and the EDGES registers need. No
-timing figure comes from this step, which is the place and route flow's job.
+The figures come from ``make synth`` (run folder ``build/synth``) on the RTL
+of this revision, on 2026-12-21. More than half of the flip-flops hold the
+search results: 16 openings and the four edges of each code, which APPLY and
+the EDGES registers need. No timing figure comes from this step, which is the
+place and route flow's job.
 
 Tests
 -----

@@ -92,7 +92,7 @@ Cases
 -----
 
 Each case has its own fixed seed and changes only the case data or register
-settings, never the RTL. Cases b to l derive their data from whatever case
+settings, never the RTL. Cases b to m derive their data from whatever case
 file is loaded.
 
 ====  ==================================  ==========================================  ===========================
@@ -122,6 +122,8 @@ k     Own offsets inside the fine range   own offsets 0.4 (even) and −0.6 (odd
                                           (even) and 9 mV (odd)                       offset
 l     Input not quiet                     own noise 5 × k × LSB (116 mV rms at        FAIL, cause 8
                                           k = 8)
+m     Check at the results                CONTROL restart and hold, CHECK_DISTANCE    FAIL, cause 8, each trim
+                                          0, hold released                            held at its result
 ====  ==================================  ==========================================  ===========================
 
 A closed code has levels with a heavy post-cursor at its own amplitude (0.3 of
@@ -170,8 +172,10 @@ Errors                                      ERRORS_EVEN and ERRORS_ODD zero over
 A FAIL case checks the state, the cause, the ports, CODES and TRIMS, the zero
 rules, the training time and the hold. Cases b and j also check the rail of the
 failing slicer and that the model puts its offset beyond the fine range, case
-b the other slicer's calibration, and case l that the own noise is at least
-3 × k × LSB while both own offsets lie inside the fine range. The controls must
+b the other slicer's calibration, case l that the own noise is at least
+3 × k × LSB while both own offsets lie inside the fine range, and case m that
+CHECK_DISTANCE reads back 0 and that the check holds each trim at its own
+result. The controls must
 never be unknown after reset.
 
 Bring-up for the model bench
@@ -205,11 +209,11 @@ three clk_1g cycles late, while the controls are seen within one clk_2g period.
 Results
 -------
 
-The results below come from ``python3 -m angus.logicbench --folder
-/work/runs/logic/bench_all`` on 2026-12-21, on the RTL and the widened case
-file of this revision. In the case file code 0 is closed, the best code is 13,
-the offsets are zero and the noise at the slicer is 11.1 mV rms. The whole
-bench took 118 s (124 CPU s in the simulations).
+The results below come from ``signoff sim signoff/angus.toml logic --corner
+tt --out /work/runs/logic/signoff_logic`` on 2026-12-21, on the RTL of commit
+51d09af and the widened case file. In the case file code 0 is closed, the best
+code is 13, the offsets are zero and the noise at the slicer is 11.1 mV rms.
+The whole bench took 120 s (119 CPU s in the simulations).
 
 ====  ======  ======  =========================================  ==========
 Case  Checks  Failed  End                                        Train
@@ -227,17 +231,19 @@ i     12      0       FAIL, cause 4                              305
 j     12      0       FAIL, cause 1                              372
 k     29      0       READY, code 13, trims −18 and 32           5591
 l     11      0       FAIL, cause 8                              404
+m     11      0       FAIL, cause 8                              404
 ====  ======  ======  =========================================  ==========
 
-``cases = 12`` and ``failures = 0``. The training cycles are TRAIN_CYCLES;
-in case i they count from the restart that set the hold. In case a CAL
+``cases = 13`` and ``failures = 0``. The training cycles are TRAIN_CYCLES;
+in cases i and m they count from the release of the hold. In case a CAL
 returns −1 and 0, within one LSB of the zero own offsets, and in case k it
 returns −26 and 37 for own offsets of 73 and −109 mV, leaving −2.3 mV on each
 slicer. In case g the trims of −16 and −12 lie 2 fine codes from the trim that
 the model's noiseless edges give (−14), and leave −4.9 and 6.7 mV of residual
 offset. In case l the checks at ±8 codes find the decisions split, as a
 leaking zero-input switch or a noisy slicer would, and CAL ends after 147
-cycles.
+cycles. In case m the side above fails, because each result lies within one
+LSB below its trip point, where fewer than 56 of 64 decisions are ones.
 
 Planted fault
 -------------
@@ -253,10 +259,9 @@ case k on code 12 of the run 12 to 15.
 What the bench does not cover
 -----------------------------
 
-The OVERRIDE, OVERRIDE_TRIMS and OVERRIDE_MODE registers, the SETTLE and
-CHECK_DISTANCE writes, the SEARCH and APPLY time-outs and the saturation of
-the error counts are not exercised. A swap of the lower and upper clipped
-flags would pass, because case d clips both edges and no case clips one
-alone. The check is failed only by noise in case l. No case leaks data
+The OVERRIDE, OVERRIDE_TRIMS and OVERRIDE_MODE registers, the SETTLE write,
+the SEARCH and APPLY time-outs and the saturation of the error counts are not
+exercised. A swap of the lower and upper clipped flags would pass, because
+case d clips both edges and no case clips one alone. No case leaks data
 through the zero-input mode, because the model's short is perfect, and no
-case fails the check on one side only.
+case saturates the check at a rail.
