@@ -250,8 +250,9 @@ Planted fault
 
 ``tests/faults/logic_tie_first.patch`` resolves a tie between equal best
 openings to the first code of the run. Applied to a copy of the repository
-(``/work/runs/logic/faultcopy``, bench folder ``/work/runs/logic/fault_bench``,
-2026-12-21), the bench reports ``failures = 7``: case d trains on code 6 of
+(``/work/runs/logic/faultcopy2``, an archive of commit 54a23e3, bench folder
+``/work/runs/logic/fault_bench2``, 2026-12-21), the bench reports
+``failures = 7``: case d trains on code 6 of
 the clipped run 6 to 15, case e on code 6 of the run 6 to 10, case g on code
 10 of the run 10 to 15, so that its trims also leave the centring band, and
 case k on code 12 of the run 12 to 15.
