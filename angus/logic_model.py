@@ -111,7 +111,8 @@ def validate_case(data):
     checked = dict(data)
     checked.update(levels=levels, phases=phases, trims=trims, noise=noise["noise_v_rms"],
                    slicer_noise=noise["slicer_noise_v_rms"], offsets=offsets["offset_v"],
-                   slicer_offsets=offsets["slicer_offset_v"], stage1=_number(data["stage1_offset_v"], "case.stage1_offset_v"), leak=leak,
+                   slicer_offsets=offsets["slicer_offset_v"],
+                   stage1=_number(data["stage1_offset_v"], "case.stage1_offset_v"), leak=leak,
                    temp=_number(data["temp"], "case.temp"))
     return checked
 

@@ -2,6 +2,8 @@
 
 import copy
 import json
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -407,3 +409,34 @@ def test_committed_case_file_has_seven_bit_trims():
     lsb = (case["trims"]["fine"][-1] - case["trims"]["fine"][0]) / 127
     assert 3 * case["slicer_noise"] + lsb <= 8 * lsb
     print(f"committed case file: 128 codes, fine LSB {lsb * 1e3:.2f} mV, own noise {case['slicer_noise'] * 1e3} mV")
+
+
+# the logic bench's zero-input rule
+
+def zero_trace(fall_ns=400, search_ns=410, zero_mute=1, zero_code=0):
+    """Controls of a bring-up: CAL with zero high from 270 ns, zero falling, then SEARCH."""
+    def entry(time_ns, code, trim, trim_range, mute, zero):
+        return {"time_s": time_ns * 1e-9, "state": None, "ctle_code": code, "trim_even": trim, "trim_odd": trim,
+                "trim_range": trim_range, "mute": mute, "zero": zero}
+    return [entry(0, 0, 0, 0, 1, 0), entry(270, zero_code, 0, 0, zero_mute, 1),
+            entry(290, zero_code, -32, 0, zero_mute, 1), entry(fall_ns, 0, -1, 0, 1, 0),
+            entry(search_ns, 0, 0, 1, 0, 0)]
+
+
+def lane_cases():
+    sys.path.insert(0, str(Path(logicbench.TESTS)))
+    import lane_cases as module
+    return module
+
+
+def test_zero_rule_on_known_traces():
+    findings = lane_cases().zero_findings
+    assert findings(zero_trace()) == []
+    assert findings(zero_trace(fall_ns=400, search_ns=405)) == ["zero fell 5 cycles before SEARCH"]
+    assert len(findings(zero_trace(zero_mute=0))) == 2
+    assert len(findings(zero_trace(zero_code=3))) == 2
+    never = [entry for entry in zero_trace() if entry["zero"] == 0]
+    assert findings(never) == ["SEARCH began without zero high in CAL"]
+    stuck = zero_trace()[:3]
+    assert findings(stuck) == ["zero still high at the end"]
+    print("zero rule: a clean trace passes; a late fall, zero with mute low or a code, no zero and a stuck zero fail")

@@ -461,11 +461,10 @@ async def scenario_check_distance(bench, model, checks, result, expect):
 
     # with k = 0 both sides of the check sit on the results, so the side above fails
     trace = bench.trace[bench.release_index:]
-    zeroed = [entry for entry in trace if entry["zero"] == 1]
-    last = zeroed[-1] if zeroed else None
-    checks.check("the check holds each trim at its own result",
-                 last is not None and (last["trim_even"], last["trim_odd"]) == (values["cal"]["even"], values["cal"]["odd"]),
-                 f"last trims with zero high {last and (last['trim_even'], last['trim_odd'])}, CAL_RESULT {values['cal']}")
+    zeroed = [(entry["trim_even"], entry["trim_odd"]) for entry in trace if entry["zero"] == 1]
+    results = (values["cal"]["even"], values["cal"]["odd"])
+    checks.check("the check holds each trim at its own result", zeroed and zeroed[-1] == results,
+                 f"last trims with zero high {zeroed[-1] if zeroed else None}, CAL_RESULT {results}")
     await finish(bench, model, checks, values, result, expect, end)
 
 
