@@ -5,8 +5,8 @@ The lane logic trains the analog lane and then watches it. It takes the
 demux's eight bits at 2 GHz, builds a 16-bit word on a 1 GHz clock, checks
 the word against PRBS7, and drives the CTLE code, the two slicer trims, the
 trim range, the stage-1 mute and the limiting amplifier's zero-input mode as
-static levels. A small register port gives
-you the state, the trained codes and every figure that training measured.
+static levels. A small register port gives you the state, the trained codes
+and every figure that training measured.
 The top is ``rtl/lane_logic.sv`` (module ``lane_logic``), and each block is
 one module in its own file under ``rtl/``:
 
