@@ -279,7 +279,7 @@ Latches                                0
 =====================================  ==============
 
 The figures come from ``make synth`` (run folder ``build/synth``) on the RTL
-of this revision, on 2026-12-21. More than half of the flip-flops hold the
+of commit 51d09af, which d9ef85a keeps, on 2026-12-21. More than half of the flip-flops hold the
 search results: 16 openings and the four edges of each code, which APPLY and
 the EDGES registers need. No timing figure comes from this step, which is the
 place and route flow's job.

@@ -210,10 +210,10 @@ Results
 -------
 
 The results below come from ``signoff sim signoff/angus.toml logic --corner
-tt --out /work/runs/logic/signoff_logic`` on 2026-12-21, on the RTL of commit
-51d09af and the widened case file. In the case file code 0 is closed, the best
-code is 13, the offsets are zero and the noise at the slicer is 11.1 mV rms.
-The whole bench took 120 s (119 CPU s in the simulations).
+tt --out /work/runs/logic/signoff_logic_final`` on 2026-12-21, on commit
+d9ef85a with the widened case file. In the case file code 0 is closed, the
+best code is 13, the offsets are zero and the noise at the slicer is 11.1 mV
+rms. The whole bench took 127 s (125 CPU s in the simulations).
 
 ====  ======  ======  =========================================  ==========
 Case  Checks  Failed  End                                        Train
