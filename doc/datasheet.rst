@@ -100,10 +100,11 @@ Logic port       Direction  Width  Function
 ``word``         output     16     Received word, bit 0 oldest.
 ``prbs_word``    output     16     PRBS7 for a loopback transmitter, bit 0 first.
 ``ctle_code``    output     4      To ``code0`` to ``code3``.
-``trim_even``    output     6      To ``te0`` to ``te5``.
-``trim_odd``     output     6      To ``to0`` to ``to5``.
+``trim_even``    output     7      To ``te0`` to ``te6``.
+``trim_odd``     output     7      To ``to0`` to ``to6``.
 ``trim_range``   output     1      To ``trim_range``.
 ``mute``         output     1      To ``mute``.
+``zero``         output     1      To ``zero``.
 ``ready``        output     1      Training ended in READY.
 ``fail``         output     1      Training ended in FAIL.
 ``psel``         input      1      Register port select (APB, no wait states).
@@ -135,7 +136,8 @@ Bring the lane up in this order:
    because its SETTLE register reaches only 65.5 µs.
 3. Have the far end send PRBS7 (x^7 + x^6 + 1), and release rst_n. The
    sequencer then runs by itself. It waits SETTLE cycles (256 by default),
-   calibrates both slicers with CTLE stage 1 muted (CAL), scores every CTLE
+   trims each slicer's own offset with the limiting amplifier's outputs
+   shorted by its zero input and checks the result at ±k codes (CAL), scores every CTLE
    code by the error-free trim range of each slicer in the coarse range
    (SEARCH), and drives the best code with each trim at the centre of its
    slicer's eye (APPLY).
@@ -191,17 +193,19 @@ Access the registers over the APB port on clk_1g. A write takes effect on
 the rising edge of clk_1g that ends its access phase, and unused addresses
 read zero.
 
+
 =======  ===============  ======  ===========================================================  =========
 Address  Name             Access  Fields                                                       Reset
 =======  ===============  ======  ===========================================================  =========
-0x00     CONTROL          rw      [0] restart, reads 0; [1] hold in RESET; [2] drive the        0
-                                  OVERRIDE codes
-0x01     STATUS           ro      [2:0] state; [6:4] cause; [8] checker locked; [9] best        0
+0x00     CONTROL          rw      [0] restart, reads 0; [1] hold: stay in RESET while set;      0
+                                  [2] override: drive the OVERRIDE codes
+0x01     STATUS           ro      [2:0] state; [7:4] cause; [8] checker locked; [9] best        0
                                   code has a clipped edge
-0x02     CODES            ro      [3:0] ctle_code; [9:4] trim_even; [15:10] trim_odd            0
-0x03     CAL_RESULT       ro      [5:0] even fine SAR code; [11:6] odd fine SAR code            0
-0x04     OVERRIDE         rw      [3:0] ctle_code; [9:4] trim_even; [15:10] trim_odd            0
-0x05     OVERRIDE_MODE    rw      [0] trim_range; [1] mute                                      0
+0x02     CODES            ro      [3:0] ctle_code; [4] trim_range; [5] mute; [6] zero, as      0x20
+                                  driven on the ports
+0x03     CAL_RESULT       ro      [6:0] even fine SAR code; [13:7] odd fine SAR code            0
+0x04     OVERRIDE         rw      [3:0] ctle_code                                               0
+0x05     OVERRIDE_MODE    rw      [0] trim_range; [1] mute; [2] zero                            0
 0x06     SETTLE           rw      Settle count in clk_1g cycles                                 256
 0x07     TIMEOUT_CAL      rw      Longest CAL, in cycles                                        2048
 0x08     TIMEOUT_SEARCH   rw      Longest SEARCH, in cycles                                     16384
@@ -211,16 +215,21 @@ Address  Name             Access  Fields                                        
 0x0B     ERRORS_ODD       ro      Odd-bit errors, as ERRORS_EVEN                                0
 0x0C     TRAIN_CYCLES     ro      clk_1g cycles from reset release or restart to READY or       0
                                   FAIL, saturating
-0x10+c   OPENING[c]       ro      Code c = 0 to 15: [6:0] opening in coarse codes, 0 if the     0
-                                  code did not lock; [7] an edge clipped; [8] locked
-0x20     EDGES_EVEN       ro      At the chosen code: [5:0] lower edge; [11:6] upper edge;      0
-                                  [12] lower clipped; [13] upper clipped
+0x0D     CHECK_DISTANCE   rw      k, the distance of CAL's check from each result, in fine      8
+                                  codes
+0x0E     TRIMS            ro      [6:0] trim_even; [13:7] trim_odd, as driven on the ports      0
+0x0F     OVERRIDE_TRIMS   rw      [6:0] trim_even; [13:7] trim_odd                              0
+0x10+c   OPENING[c]       ro      Code c = 0 to 15: [6:0] opening in coarse codes, the          0
+                                  smaller of the two slicers and 0 if the code did not lock;
+                                  [7] an edge clipped; [8] locked
+0x20     EDGES_EVEN       ro      At the chosen code: [6:0] lower edge; [13:7] upper edge;      0
+                                  [14] lower clipped; [15] upper clipped
 0x21     EDGES_ODD        ro      As EDGES_EVEN, for the odd slicer                             0
 =======  ===============  ======  ===========================================================  =========
 
-=====  =========================  =====================================
-Value  State (STATUS[2:0])        Cause of FAIL (STATUS[6:4])
-=====  =========================  =====================================
+=====  =========================  ==================================================
+Value  State (STATUS[2:0])        Cause of FAIL (STATUS[7:4])
+=====  =========================  ==================================================
 0      RESET                      None
 1      SETTLE                     Calibration of the even slicer failed
 2      CAL                        Calibration of the odd slicer failed
@@ -229,12 +238,13 @@ Value  State (STATUS[2:0])        Cause of FAIL (STATUS[6:4])
 5      READY                      SEARCH time-out
 6      FAIL                       APPLY time-out
 7                                 Every code scored zero
-=====  =========================  =====================================
+8                                 Input not quiet: CAL's check at ±k codes failed
+=====  =========================  ==================================================
 
 To restart training, write 1 to CONTROL[0]. To park the lane on codes of
-your own, write OVERRIDE and OVERRIDE_MODE, then write restart, hold and
-override together. The ports then drive your codes and the sequencer stays
-in RESET. CODES always shows what the ports drive.
+your own, write OVERRIDE, OVERRIDE_TRIMS and OVERRIDE_MODE, then write
+restart, hold and override together. The ports then drive your codes and the
+sequencer stays in RESET. CODES and TRIMS always show what the ports drive.
 
 Performance
 -----------

@@ -155,12 +155,14 @@ Logic bench case file
 
 ``case_file(char, path, generator)`` writes the case file that the logic
 bench reads, with every code's 127 PRBS7 levels at its slicer phase through
-the Wiener map. Each trim table holds the 64 codes -32 to 31, interpolated
+the Wiener map. Each trim table holds the 128 codes -64 to 63, interpolated
 between the measured codes and extended beyond them by the range's LSB, and
 it must rise with the code. The noise at the slicer input is 2 mV times the
 largest main-cursor gain of the 16 codes times G. The offsets, the stage-1
 offset and the mute leak are zero, and a bench case that needs them sets them
-itself.
+itself. The slicer's own noise (``slicer_noise_v_rms``), which alone reaches it
+in the zero-input mode, is an assumed 1 mV rms (``SLICER_NOISE_V_RMS``), and the
+slicers' own offsets (``slicer_offset_v``) are zero.
 
 Trained code at the corner
 --------------------------
@@ -195,7 +197,7 @@ Function                                                    Returns
 ``noiseless_eye_at_slicer(char, code, bits, phase)``        lowest one less highest zero, V
 ``evaluate(char, code)``, ``rate_codes(char)``              figures of one code, of all 16
 ``transient_contour(char, code, time, ctle, amplitude_v)``  ``Contour`` of a transient CTLE pulse of that swing
-``trim_table(codes, volts, lsb)``                           64 trim volts for codes -32 to 31
+``trim_table(codes, volts, lsb)``                           128 trim volts for codes -64 to 63
 ``case_file(char, path, generator)``                        the case file's contents, also written to path
 ``plot_bathtub(char, code, path)``                          PNG of one code's bathtub
 ``plot_openings(char, path)``                               PNG of the openings against code
