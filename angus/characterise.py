@@ -60,13 +60,16 @@ LEAD_PERIODS = 1
 READ_AFTER = 2e-12
 
 # trim staircases
-# Each staircase spans 0.85 to 1.2 times the flip point that the DAC's own DC
-# output predicts, widened by 2 mV. The DAC follows the amplifier's common mode,
-# but the StrongARM's trim pair still comes out 4 to 11 % stronger than its input
-# pair over the corners.
-TRIM_CODES = (-64, -1, 0, 63)
+# The trim pair is smaller than the input pair, so a flip lies at the DAC's DC
+# output scaled by the pairs' strength ratio, TRIM_RATIO. Each staircase spans
+# TRIM_SPREAD of that prediction, widened by 2 mV, which covers the ratio's move
+# over the corners and the trim pair's compression at the ends of the coarse
+# range. Coarse codes beyond -32 and 31 hold the DAC at its ends, so the coarse
+# staircases stop there.
+TRIM_CODES = {"fine": (-64, -1, 0, 63), "coarse": (-32, -1, 0, 31)}
 TRIM_RANGES = ("fine", "coarse")
-TRIM_SPREAD = (0.85, 1.2)
+TRIM_RATIO = 0.72
+TRIM_SPREAD = (0.8, 1.2)
 TRIM_MARGIN = 2e-3
 TRIM_STEPS = 10
 LA_REST = 0.47
@@ -381,7 +384,7 @@ def transient_text(header, netlist, code, corners, levels, end, title, name="pul
 
 def trim_cases():
     """(range, code) of every trim case, fine range first."""
-    return [(trim_range, code) for trim_range in TRIM_RANGES for code in TRIM_CODES]
+    return [(trim_range, code) for trim_range in TRIM_RANGES for code in TRIM_CODES[trim_range]]
 
 
 def trim_name(trim_range, code):
@@ -840,9 +843,9 @@ def trim_windows(log):
     """Staircase span of every trim case from the DAC levels that the DAC deck echoed.
 
     The trim pair balances the input pair where the input is minus the DAC's
-    differential output.
+    differential output times the pairs' strength ratio.
     """
-    return {case: trim_window(-echoed(log, f"dac_{trim_name(*case)}")) for case in trim_cases()}
+    return {case: trim_window(-TRIM_RATIO * echoed(log, f"dac_{trim_name(*case)}")) for case in trim_cases()}
 
 
 def trim_figures(folder, windows):
@@ -857,9 +860,10 @@ def trim_figures(folder, windows):
         flips[case] = flip_level(steps, highs)
     trim = {}
     for trim_range in TRIM_RANGES:
-        volts = [flips[(trim_range, 0)] - flips[(trim_range, code)] for code in TRIM_CODES]
-        trim[trim_range] = {"codes": list(TRIM_CODES), "volts": volts}
-        trim[f"{trim_range}_lsb_v"] = (volts[-1] - volts[0]) / (TRIM_CODES[-1] - TRIM_CODES[0])
+        codes = TRIM_CODES[trim_range]
+        volts = [flips[(trim_range, 0)] - flips[(trim_range, code)] for code in codes]
+        trim[trim_range] = {"codes": list(codes), "volts": volts}
+        trim[f"{trim_range}_lsb_v"] = (volts[-1] - volts[0]) / (codes[-1] - codes[0])
     return trim, flips[("fine", 0)]
 
 
@@ -943,7 +947,7 @@ def characterise(corner, header, netlist, folder):
     gain, bandwidth = la_figures(frequency, responses[0]["slicer"] / responses[0]["ctle"], sweep["la_in"],
                                  sweep["la_out"])
     windows = trim_windows(runs["dac"].log)
-    predicted = -echoed(runs["dac"].log, "dac_fine_p0")
+    predicted = -TRIM_RATIO * echoed(runs["dac"].log, "dac_fine_p0")
 
     # run the trim staircases, the coarse step scan and the history staircases
     print(f"characterise: {sum(cpu.values()):.1f} CPU s so far; trim, coarse step scan and history", flush=True)

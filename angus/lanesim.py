@@ -203,20 +203,33 @@ def start_nodesets(vdd, codes, clock_levels):
         volts[net] = volts[f"src_{net}"] = volts[f"xlane.{output}"] = vdd if high else 0.0
         volts[f"xlane.{instance}.mid"] = 0.0 if high else vdd
 
-    # trim DAC inverters follow the code bits, and its output sits near the slicer input common mode
+    # trim DAC logic follows the code bits, and its output sits near the slicer input common mode
     fine = not codes["trim_range"]
     for slicer, trim in (("xeven", codes["trim_even"]), ("xodd", codes["trim_odd"])):
         prefix = f"xlane.{slicer}.xtrim"
         centre = TRIM_CENTRE * vdd
+        bits = bits_of(trim, TRIM_WIDTH)
+        clip = bits[5] != bits[6]
+        twice = [bits[5] and not bits[6]] + [bits[5] if clip else bits[index - 1] for index in range(1, 6)]
+        legs = bits[:6] if fine else twice
         volts[f"{prefix}.fine"] = vdd if fine else 0.0
-        for index, bit in enumerate(bits_of(trim, TRIM_WIDTH)):
-            volts[f"{prefix}.tb{index}"] = 0.0 if bit else vdd
-            volts[f"{prefix}.drive_p{index}"] = vdd if bit == (index < TRIM_WIDTH - 1) else 0.0
-            volts[f"{prefix}.drive_n{index}"] = vdd if bit != (index < TRIM_WIDTH - 1) else 0.0
+        volts[f"{prefix}.tb5"] = 0.0 if bits[5] else vdd
+        volts[f"{prefix}.tb6"] = 0.0 if bits[6] else vdd
+        volts[f"{prefix}.clip"] = vdd if clip else 0.0
+        volts[f"{prefix}.clipb"] = 0.0 if clip else vdd
+        volts[f"{prefix}.twice0_mid"] = vdd if bits[5] else 0.0
+        for index, bit in enumerate(legs):
+            volts[f"{prefix}.twice{index}"] = vdd if twice[index] else 0.0
+            volts[f"{prefix}.bit{index}"] = vdd if bit else 0.0
+            volts[f"{prefix}.bitb{index}"] = 0.0 if bit else vdd
+            volts[f"{prefix}.drive_p{index}"] = vdd if bit else 0.0
+            volts[f"{prefix}.drive_n{index}"] = 0.0 if bit else vdd
+        volts[f"{prefix}.drive_p6"] = 0.0 if bits[6] else vdd
+        volts[f"{prefix}.drive_n6"] = vdd if bits[6] else 0.0
+        volts[f"{prefix}.lift"] = centre - 0.02 if fine else centre - 0.13
         for side in ("p", "n"):
             volts[f"xlane.{slicer}.trim_{side}"] = centre
-            volts[f"{prefix}.top_{side}"] = vdd if fine else centre
-            volts[f"{prefix}.bottom_{side}"] = 0.0 if fine else centre
+            volts[f"{prefix}.top_{side}"] = centre
         volts[f"{prefix}.end_p"] = 0.0
         volts[f"{prefix}.end_n"] = vdd
     return [f".nodeset v({node})={value:.4g}" for node, value in volts.items()]

@@ -10,8 +10,8 @@ Cck ckd vss 1f
 Cw_ckd ckd vss 0.15f
 
 * Track while reset, hold while evaluating
-* The trim pair sees the same gain as the main pair, so the code adds to the input.
-Bsample held vss I=-1e-3*(v(in_p,in_n)+v(trim_p,trim_n)-v(held,vss))/(1+exp((v(ckd,vss)-0.5)/0.02))
+* The trim pair has 0.7 of the input pair's gain.
+Bsample held vss I=-1e-3*(v(in_p,in_n)+0.7*v(trim_p,trim_n)-v(held,vss))/(1+exp((v(ckd,vss)-0.5)/0.02))
 Csample held vss 0.5f
 Rsample held vss 1g
 

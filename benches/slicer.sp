@@ -34,7 +34,7 @@ Csource_n in_n vss 10f
 Vsense_in in_p in_p_pin 0
 
 * slicer under timing test, fine trim code 0
-Xdut in_p_pin in_n clk vss vss vss vss vss vss vss q qb vdd_dut vss slicer
+Xdut in_p_pin in_n clk vss vss vss vss vss vss vss vss q qb vdd_dut vss slicer
 
 * master latch of the first demux rank on q, open while ck_q_p is high
 Vck_q ck_q 0 pulse(0 {vdd} 231.25p 15p 15p 47.5p 125p)
@@ -55,73 +55,78 @@ Cw_qb qb vss {0.15f*wire_scale}
 * corners. The windows of codes -1 and 0 are set by the offset instead.
 Vramp ramp 0 pwl(0 0 395p 0 3395p 1)
 
+* Fine code 0 sees a ramp up and back down, 12 periods each way. Every decision
+* before its rising flip is low and every one before its falling flip is high,
+* so the two flips are the thresholds after a low and after a high decision.
+Vtriangle triangle 0 pwl(0 0 395p 0 1895p 1 3395p 0)
+
 * clock of the trim slicers, behind 50 ohm with no buffer
 Vclk_trim clk_trim_src 0 pulse(0 {vdd} 200p 15p 15p 47.5p 125p)
 Rclk_trim clk_trim_src clk_trim_sense 50
 Vclk_sense clk_trim_sense clk_trim 0
 
 * fine range, one slicer for each code
-Bp_fine_m32 drive_p_fine_m32 vss V = v(cm) + 0.5 * (0.07960 + 0.03280 * v(ramp))
-Bn_fine_m32 drive_n_fine_m32 vss V = v(cm) - 0.5 * (0.07960 + 0.03280 * v(ramp))
-Rp_fine_m32 drive_p_fine_m32 p_fine_m32 {340*res_scale}
-Rn_fine_m32 drive_n_fine_m32 n_fine_m32 {340*res_scale}
-Xfine_m32 p_fine_m32 n_fine_m32 clk_trim vss vss vss vss vss vdd vss q_fine_m32 qb_fine_m32 vdd vss slicer
-Cload_fine_m32 q_fine_m32 vss 0.5f
-Bp_fine_m1 drive_p_fine_m1 vss V = v(cm) + 0.5 * (-0.00075 + 0.00765 * v(ramp))
-Bn_fine_m1 drive_n_fine_m1 vss V = v(cm) - 0.5 * (-0.00075 + 0.00765 * v(ramp))
+Bp_fine_m64 drive_p_fine_m64 vss V = v(cm) + 0.5 * (0.07500 + 0.07000 * v(ramp))
+Bn_fine_m64 drive_n_fine_m64 vss V = v(cm) - 0.5 * (0.07500 + 0.07000 * v(ramp))
+Rp_fine_m64 drive_p_fine_m64 p_fine_m64 {340*res_scale}
+Rn_fine_m64 drive_n_fine_m64 n_fine_m64 {340*res_scale}
+Xfine_m64 p_fine_m64 n_fine_m64 clk_trim vss vss vss vss vss vss vdd vss q_fine_m64 qb_fine_m64 vdd vss slicer
+Cload_fine_m64 q_fine_m64 vss 0.5f
+Bp_fine_m1 drive_p_fine_m1 vss V = v(cm) + 0.5 * (-0.00100 + 0.00500 * v(ramp))
+Bn_fine_m1 drive_n_fine_m1 vss V = v(cm) - 0.5 * (-0.00100 + 0.00500 * v(ramp))
 Rp_fine_m1 drive_p_fine_m1 p_fine_m1 {340*res_scale}
 Rn_fine_m1 drive_n_fine_m1 n_fine_m1 {340*res_scale}
-Xfine_m1 p_fine_m1 n_fine_m1 clk_trim vdd vdd vdd vdd vdd vdd vss q_fine_m1 qb_fine_m1 vdd vss slicer
+Xfine_m1 p_fine_m1 n_fine_m1 clk_trim vdd vdd vdd vdd vdd vdd vdd vss q_fine_m1 qb_fine_m1 vdd vss slicer
 Cload_fine_m1 q_fine_m1 vss 0.5f
-Bp_fine_p0 drive_p_fine_p0 vss V = v(cm) + 0.5 * (-0.00300 + 0.00600 * v(ramp))
-Bn_fine_p0 drive_n_fine_p0 vss V = v(cm) - 0.5 * (-0.00300 + 0.00600 * v(ramp))
+Bp_fine_p0 drive_p_fine_p0 vss V = v(cm) + 0.5 * (-0.00200 + 0.00400 * v(triangle))
+Bn_fine_p0 drive_n_fine_p0 vss V = v(cm) - 0.5 * (-0.00200 + 0.00400 * v(triangle))
 Rp_fine_p0 drive_p_fine_p0 p_fine_p0 {340*res_scale}
 Rn_fine_p0 drive_n_fine_p0 n_fine_p0 {340*res_scale}
-Xfine_p0 p_fine_p0 n_fine_p0 clk_trim vss vss vss vss vss vss vss q_fine_p0 qb_fine_p0 vdd vss slicer
+Xfine_p0 p_fine_p0 n_fine_p0 clk_trim vss vss vss vss vss vss vss vss q_fine_p0 qb_fine_p0 vdd vss slicer
 Cload_fine_p0 q_fine_p0 vss 0.5f
-Bp_fine_p31 drive_p_fine_p31 vss V = v(cm) + 0.5 * (-0.11160 + 0.03260 * v(ramp))
-Bn_fine_p31 drive_n_fine_p31 vss V = v(cm) - 0.5 * (-0.11160 + 0.03260 * v(ramp))
-Rp_fine_p31 drive_p_fine_p31 p_fine_p31 {340*res_scale}
-Rn_fine_p31 drive_n_fine_p31 n_fine_p31 {340*res_scale}
-Xfine_p31 p_fine_p31 n_fine_p31 clk_trim vdd vdd vdd vdd vdd vss vss q_fine_p31 qb_fine_p31 vdd vss slicer
-Cload_fine_p31 q_fine_p31 vss 0.5f
+Bp_fine_p63 drive_p_fine_p63 vss V = v(cm) + 0.5 * (-0.14500 + 0.07000 * v(ramp))
+Bn_fine_p63 drive_n_fine_p63 vss V = v(cm) - 0.5 * (-0.14500 + 0.07000 * v(ramp))
+Rp_fine_p63 drive_p_fine_p63 p_fine_p63 {340*res_scale}
+Rn_fine_p63 drive_n_fine_p63 n_fine_p63 {340*res_scale}
+Xfine_p63 p_fine_p63 n_fine_p63 clk_trim vdd vdd vdd vdd vdd vdd vss vss q_fine_p63 qb_fine_p63 vdd vss slicer
+Cload_fine_p63 q_fine_p63 vss 0.5f
 
 * coarse range, one slicer for each code
-Bp_coarse_m32 drive_p_coarse_m32 vss V = v(cm) + 0.5 * (0.32860 + 0.13000 * v(ramp))
-Bn_coarse_m32 drive_n_coarse_m32 vss V = v(cm) - 0.5 * (0.32860 + 0.13000 * v(ramp))
-Rp_coarse_m32 drive_p_coarse_m32 p_coarse_m32 {340*res_scale}
-Rn_coarse_m32 drive_n_coarse_m32 n_coarse_m32 {340*res_scale}
-Xcoarse_m32 p_coarse_m32 n_coarse_m32 clk_trim vss vss vss vss vss vdd vdd q_coarse_m32 qb_coarse_m32 vdd vss slicer
-Cload_coarse_m32 q_coarse_m32 vss 0.5f
-Bp_coarse_m1 drive_p_coarse_m1 vss V = v(cm) + 0.5 * (0.00300 + 0.01860 * v(ramp))
-Bn_coarse_m1 drive_n_coarse_m1 vss V = v(cm) - 0.5 * (0.00300 + 0.01860 * v(ramp))
+Bp_coarse_m64 drive_p_coarse_m64 vss V = v(cm) + 0.5 * (0.11000 + 0.16000 * v(ramp))
+Bn_coarse_m64 drive_n_coarse_m64 vss V = v(cm) - 0.5 * (0.11000 + 0.16000 * v(ramp))
+Rp_coarse_m64 drive_p_coarse_m64 p_coarse_m64 {340*res_scale}
+Rn_coarse_m64 drive_n_coarse_m64 n_coarse_m64 {340*res_scale}
+Xcoarse_m64 p_coarse_m64 n_coarse_m64 clk_trim vss vss vss vss vss vss vdd vdd q_coarse_m64 qb_coarse_m64 vdd vss slicer
+Cload_coarse_m64 q_coarse_m64 vss 0.5f
+Bp_coarse_m1 drive_p_coarse_m1 vss V = v(cm) + 0.5 * (0.00150 + 0.01000 * v(ramp))
+Bn_coarse_m1 drive_n_coarse_m1 vss V = v(cm) - 0.5 * (0.00150 + 0.01000 * v(ramp))
 Rp_coarse_m1 drive_p_coarse_m1 p_coarse_m1 {340*res_scale}
 Rn_coarse_m1 drive_n_coarse_m1 n_coarse_m1 {340*res_scale}
-Xcoarse_m1 p_coarse_m1 n_coarse_m1 clk_trim vdd vdd vdd vdd vdd vdd vdd q_coarse_m1 qb_coarse_m1 vdd vss slicer
+Xcoarse_m1 p_coarse_m1 n_coarse_m1 clk_trim vdd vdd vdd vdd vdd vdd vdd vdd q_coarse_m1 qb_coarse_m1 vdd vss slicer
 Cload_coarse_m1 q_coarse_m1 vss 0.5f
-Bp_coarse_p0 drive_p_coarse_p0 vss V = v(cm) + 0.5 * (-0.00600 + 0.01200 * v(ramp))
-Bn_coarse_p0 drive_n_coarse_p0 vss V = v(cm) - 0.5 * (-0.00600 + 0.01200 * v(ramp))
+Bp_coarse_p0 drive_p_coarse_p0 vss V = v(cm) + 0.5 * (-0.00500 + 0.01000 * v(ramp))
+Bn_coarse_p0 drive_n_coarse_p0 vss V = v(cm) - 0.5 * (-0.00500 + 0.01000 * v(ramp))
 Rp_coarse_p0 drive_p_coarse_p0 p_coarse_p0 {340*res_scale}
 Rn_coarse_p0 drive_n_coarse_p0 n_coarse_p0 {340*res_scale}
-Xcoarse_p0 p_coarse_p0 n_coarse_p0 clk_trim vss vss vss vss vss vss vdd q_coarse_p0 qb_coarse_p0 vdd vss slicer
+Xcoarse_p0 p_coarse_p0 n_coarse_p0 clk_trim vss vss vss vss vss vss vss vdd q_coarse_p0 qb_coarse_p0 vdd vss slicer
 Cload_coarse_p0 q_coarse_p0 vss 0.5f
-Bp_coarse_p31 drive_p_coarse_p31 vss V = v(cm) + 0.5 * (-0.45480 + 0.12900 * v(ramp))
-Bn_coarse_p31 drive_n_coarse_p31 vss V = v(cm) - 0.5 * (-0.45480 + 0.12900 * v(ramp))
-Rp_coarse_p31 drive_p_coarse_p31 p_coarse_p31 {340*res_scale}
-Rn_coarse_p31 drive_n_coarse_p31 n_coarse_p31 {340*res_scale}
-Xcoarse_p31 p_coarse_p31 n_coarse_p31 clk_trim vdd vdd vdd vdd vdd vss vdd q_coarse_p31 qb_coarse_p31 vdd vss slicer
-Cload_coarse_p31 q_coarse_p31 vss 0.5f
+Bp_coarse_p63 drive_p_coarse_p63 vss V = v(cm) + 0.5 * (-0.27000 + 0.16000 * v(ramp))
+Bn_coarse_p63 drive_n_coarse_p63 vss V = v(cm) - 0.5 * (-0.27000 + 0.16000 * v(ramp))
+Rp_coarse_p63 drive_p_coarse_p63 p_coarse_p63 {340*res_scale}
+Rn_coarse_p63 drive_n_coarse_p63 n_coarse_p63 {340*res_scale}
+Xcoarse_p63 p_coarse_p63 n_coarse_p63 clk_trim vdd vdd vdd vdd vdd vdd vss vdd q_coarse_p63 qb_coarse_p63 vdd vss slicer
+Cload_coarse_p63 q_coarse_p63 vss 0.5f
 
 * start every SR latch low
 .nodeset v(q)=0 v(qb)={vdd} v(demux_q)=0
-.nodeset v(q_fine_m32)=0 v(qb_fine_m32)={vdd}
+.nodeset v(q_fine_m64)=0 v(qb_fine_m64)={vdd}
 .nodeset v(q_fine_m1)=0 v(qb_fine_m1)={vdd}
 .nodeset v(q_fine_p0)=0 v(qb_fine_p0)={vdd}
-.nodeset v(q_fine_p31)=0 v(qb_fine_p31)={vdd}
-.nodeset v(q_coarse_m32)=0 v(qb_coarse_m32)={vdd}
+.nodeset v(q_fine_p63)=0 v(qb_fine_p63)={vdd}
+.nodeset v(q_coarse_m64)=0 v(qb_coarse_m64)={vdd}
 .nodeset v(q_coarse_m1)=0 v(qb_coarse_m1)={vdd}
 .nodeset v(q_coarse_p0)=0 v(qb_coarse_p0)={vdd}
-.nodeset v(q_coarse_p31)=0 v(qb_coarse_p31)={vdd}
+.nodeset v(q_coarse_p63)=0 v(qb_coarse_p63)={vdd}
 
 .control
 
@@ -226,44 +231,54 @@ let clock_pin_ff = clock_charge / v(vdd)[0] / 8 * 1e15
 echo "clock_pin_ff = $&clock_pin_ff"
 
 * flip points, fine range
-meas tran tq_fine_m32 when v(q_fine_m32) = $&half rise=1 td=395p
-let edge_fine_m32 = 207.5e-12 + 125e-12 * floor((tq_fine_m32 - 217.5e-12) / 125e-12)
-let flip_fine_m32 = 0.07960 + 0.03280 * ((edge_fine_m32 - 395e-12) / 3e-09 - 0.02083)
+meas tran tq_fine_m64 when v(q_fine_m64) = $&half rise=1 td=395p
+let edge_fine_m64 = 207.5e-12 + 125e-12 * floor((tq_fine_m64 - 217.5e-12) / 125e-12)
+let flip_fine_m64 = 0.07500 + 0.07000 * ((edge_fine_m64 - 395e-12) / 3e-09 - 0.02083)
 meas tran tq_fine_m1 when v(q_fine_m1) = $&half rise=1 td=395p
 let edge_fine_m1 = 207.5e-12 + 125e-12 * floor((tq_fine_m1 - 217.5e-12) / 125e-12)
-let flip_fine_m1 = -0.00075 + 0.00765 * ((edge_fine_m1 - 395e-12) / 3e-09 - 0.02083)
+let flip_fine_m1 = -0.00100 + 0.00500 * ((edge_fine_m1 - 395e-12) / 3e-09 - 0.02083)
 meas tran tq_fine_p0 when v(q_fine_p0) = $&half rise=1 td=395p
 let edge_fine_p0 = 207.5e-12 + 125e-12 * floor((tq_fine_p0 - 217.5e-12) / 125e-12)
-let flip_fine_p0 = -0.00300 + 0.00600 * ((edge_fine_p0 - 395e-12) / 3e-09 - 0.02083)
-meas tran tq_fine_p31 when v(q_fine_p31) = $&half rise=1 td=395p
-let edge_fine_p31 = 207.5e-12 + 125e-12 * floor((tq_fine_p31 - 217.5e-12) / 125e-12)
-let flip_fine_p31 = -0.11160 + 0.03260 * ((edge_fine_p31 - 395e-12) / 3e-09 - 0.02083)
+let flip_fine_p0 = -0.00200 + 0.00400 * ((edge_fine_p0 - 395e-12) / 1.5e-09 - 0.04167)
+meas tran tq_fine_p63 when v(q_fine_p63) = $&half rise=1 td=395p
+let edge_fine_p63 = 207.5e-12 + 125e-12 * floor((tq_fine_p63 - 217.5e-12) / 125e-12)
+let flip_fine_p63 = -0.14500 + 0.07000 * ((edge_fine_p63 - 395e-12) / 3e-09 - 0.02083)
 
 * flip points, coarse range
-meas tran tq_coarse_m32 when v(q_coarse_m32) = $&half rise=1 td=395p
-let edge_coarse_m32 = 207.5e-12 + 125e-12 * floor((tq_coarse_m32 - 217.5e-12) / 125e-12)
-let flip_coarse_m32 = 0.32860 + 0.13000 * ((edge_coarse_m32 - 395e-12) / 3e-09 - 0.02083)
+meas tran tq_coarse_m64 when v(q_coarse_m64) = $&half rise=1 td=395p
+let edge_coarse_m64 = 207.5e-12 + 125e-12 * floor((tq_coarse_m64 - 217.5e-12) / 125e-12)
+let flip_coarse_m64 = 0.11000 + 0.16000 * ((edge_coarse_m64 - 395e-12) / 3e-09 - 0.02083)
 meas tran tq_coarse_m1 when v(q_coarse_m1) = $&half rise=1 td=395p
 let edge_coarse_m1 = 207.5e-12 + 125e-12 * floor((tq_coarse_m1 - 217.5e-12) / 125e-12)
-let flip_coarse_m1 = 0.00300 + 0.01860 * ((edge_coarse_m1 - 395e-12) / 3e-09 - 0.02083)
+let flip_coarse_m1 = 0.00150 + 0.01000 * ((edge_coarse_m1 - 395e-12) / 3e-09 - 0.02083)
 meas tran tq_coarse_p0 when v(q_coarse_p0) = $&half rise=1 td=395p
 let edge_coarse_p0 = 207.5e-12 + 125e-12 * floor((tq_coarse_p0 - 217.5e-12) / 125e-12)
-let flip_coarse_p0 = -0.00600 + 0.01200 * ((edge_coarse_p0 - 395e-12) / 3e-09 - 0.02083)
-meas tran tq_coarse_p31 when v(q_coarse_p31) = $&half rise=1 td=395p
-let edge_coarse_p31 = 207.5e-12 + 125e-12 * floor((tq_coarse_p31 - 217.5e-12) / 125e-12)
-let flip_coarse_p31 = -0.45480 + 0.12900 * ((edge_coarse_p31 - 395e-12) / 3e-09 - 0.02083)
-* every flip must fall after the first edge of its ramp, or it lies below the window
-let windows_ok = (edge_fine_m32 gt 600e-12) * (edge_fine_m1 gt 600e-12) * (edge_fine_p0 gt 600e-12) * (edge_fine_p31 gt 600e-12) * (edge_coarse_m32 gt 600e-12) * (edge_coarse_m1 gt 600e-12) * (edge_coarse_p0 gt 600e-12) * (edge_coarse_p31 gt 600e-12)
+let flip_coarse_p0 = -0.00500 + 0.01000 * ((edge_coarse_p0 - 395e-12) / 3e-09 - 0.02083)
+meas tran tq_coarse_p63 when v(q_coarse_p63) = $&half rise=1 td=395p
+let edge_coarse_p63 = 207.5e-12 + 125e-12 * floor((tq_coarse_p63 - 217.5e-12) / 125e-12)
+let flip_coarse_p63 = -0.27000 + 0.16000 * ((edge_coarse_p63 - 395e-12) / 3e-09 - 0.02083)
+
+* threshold after a high decision less the threshold after a low one, fine code 0
+meas tran tq_fine_p0_down when v(q_fine_p0) = $&half fall=1 td=1895p
+let edge_fine_p0_down = 207.5e-12 + 125e-12 * floor((tq_fine_p0_down - 217.5e-12) / 125e-12)
+let flip_fine_p0_down = -0.00200 + 0.00400 * ((3395e-12 - edge_fine_p0_down) / 1.5e-09 + 0.04167)
+let memory_mv = (flip_fine_p0_down - flip_fine_p0) * 1e3
+
+* every flip must fall after the first edge of its ramp, or it lies outside the window
+let windows_ok = (edge_fine_p0_down gt 2100e-12) * (edge_fine_m64 gt 600e-12) * (edge_fine_m1 gt 600e-12) * (edge_fine_p0 gt 600e-12) * (edge_fine_p63 gt 600e-12) * (edge_coarse_m64 gt 600e-12) * (edge_coarse_m1 gt 600e-12) * (edge_coarse_p0 gt 600e-12) * (edge_coarse_p63 gt 600e-12)
 echo "trim_windows_ok = $&windows_ok"
 
 * trim referred to the input, from code 0 of each range
-let trim_lsb_fine_mv = (flip_fine_m32 - flip_fine_p31) / 63 * 1e3
-let trim_min_fine_mv = (flip_fine_p0 - flip_fine_m32) * 1e3
-let trim_max_fine_mv = (flip_fine_p0 - flip_fine_p31) * 1e3
-let trim_lsb_coarse_mv = (flip_coarse_m32 - flip_coarse_p31) / 63 * 1e3
-let trim_min_coarse_mv = (flip_coarse_p0 - flip_coarse_m32) * 1e3
-let trim_max_coarse_mv = (flip_coarse_p0 - flip_coarse_p31) * 1e3
+let trim_lsb_fine_mv = (flip_fine_m64 - flip_fine_p63) / 127 * 1e3
+let trim_min_fine_mv = (flip_fine_p0 - flip_fine_m64) * 1e3
+let trim_max_fine_mv = (flip_fine_p0 - flip_fine_p63) * 1e3
+* Coarse codes beyond -32 and 31 hold the doubled ladder code at its ends, so codes
+* -64 to 63 span 63.5 coarse steps.
+let trim_lsb_coarse_mv = (flip_coarse_m64 - flip_coarse_p63) / 63.5 * 1e3
+let trim_min_coarse_mv = (flip_coarse_p0 - flip_coarse_m64) * 1e3
+let trim_max_coarse_mv = (flip_coarse_p0 - flip_coarse_p63) * 1e3
 let offset_mv = flip_fine_p0 * 1e3
+
 echo "trim_lsb_fine_mv = $&trim_lsb_fine_mv"
 echo "trim_min_fine_mv = $&trim_min_fine_mv"
 echo "trim_max_fine_mv = $&trim_max_fine_mv"
@@ -271,40 +286,41 @@ echo "trim_lsb_coarse_mv = $&trim_lsb_coarse_mv"
 echo "trim_min_coarse_mv = $&trim_min_coarse_mv"
 echo "trim_max_coarse_mv = $&trim_max_coarse_mv"
 echo "offset_mv = $&offset_mv"
+echo "memory_mv = $&memory_mv"
 
 * common-mode gap between each trim pair and its input pair over the ramps
-let cm_gap_fine_m32 = (v(xfine_m32.trim_p) + v(xfine_m32.trim_n) - v(p_fine_m32) - v(n_fine_m32)) / 2
-meas tran gap_fine_m32 avg cm_gap_fine_m32 from=395p to=3395p
-let size_fine_m32 = abs(gap_fine_m32)
+let cm_gap_fine_m64 = (v(xfine_m64.trim_p) + v(xfine_m64.trim_n) - v(p_fine_m64) - v(n_fine_m64)) / 2
+meas tran gap_fine_m64 avg cm_gap_fine_m64 from=395p to=3395p
+let size_fine_m64 = abs(gap_fine_m64)
 let cm_gap_fine_m1 = (v(xfine_m1.trim_p) + v(xfine_m1.trim_n) - v(p_fine_m1) - v(n_fine_m1)) / 2
 meas tran gap_fine_m1 avg cm_gap_fine_m1 from=395p to=3395p
 let size_fine_m1 = abs(gap_fine_m1)
 let cm_gap_fine_p0 = (v(xfine_p0.trim_p) + v(xfine_p0.trim_n) - v(p_fine_p0) - v(n_fine_p0)) / 2
 meas tran gap_fine_p0 avg cm_gap_fine_p0 from=395p to=3395p
 let size_fine_p0 = abs(gap_fine_p0)
-let cm_gap_fine_p31 = (v(xfine_p31.trim_p) + v(xfine_p31.trim_n) - v(p_fine_p31) - v(n_fine_p31)) / 2
-meas tran gap_fine_p31 avg cm_gap_fine_p31 from=395p to=3395p
-let size_fine_p31 = abs(gap_fine_p31)
-let cm_gap_coarse_m32 = (v(xcoarse_m32.trim_p) + v(xcoarse_m32.trim_n) - v(p_coarse_m32) - v(n_coarse_m32)) / 2
-meas tran gap_coarse_m32 avg cm_gap_coarse_m32 from=395p to=3395p
-let size_coarse_m32 = abs(gap_coarse_m32)
+let cm_gap_fine_p63 = (v(xfine_p63.trim_p) + v(xfine_p63.trim_n) - v(p_fine_p63) - v(n_fine_p63)) / 2
+meas tran gap_fine_p63 avg cm_gap_fine_p63 from=395p to=3395p
+let size_fine_p63 = abs(gap_fine_p63)
+let cm_gap_coarse_m64 = (v(xcoarse_m64.trim_p) + v(xcoarse_m64.trim_n) - v(p_coarse_m64) - v(n_coarse_m64)) / 2
+meas tran gap_coarse_m64 avg cm_gap_coarse_m64 from=395p to=3395p
+let size_coarse_m64 = abs(gap_coarse_m64)
 let cm_gap_coarse_m1 = (v(xcoarse_m1.trim_p) + v(xcoarse_m1.trim_n) - v(p_coarse_m1) - v(n_coarse_m1)) / 2
 meas tran gap_coarse_m1 avg cm_gap_coarse_m1 from=395p to=3395p
 let size_coarse_m1 = abs(gap_coarse_m1)
 let cm_gap_coarse_p0 = (v(xcoarse_p0.trim_p) + v(xcoarse_p0.trim_n) - v(p_coarse_p0) - v(n_coarse_p0)) / 2
 meas tran gap_coarse_p0 avg cm_gap_coarse_p0 from=395p to=3395p
 let size_coarse_p0 = abs(gap_coarse_p0)
-let cm_gap_coarse_p31 = (v(xcoarse_p31.trim_p) + v(xcoarse_p31.trim_n) - v(p_coarse_p31) - v(n_coarse_p31)) / 2
-meas tran gap_coarse_p31 avg cm_gap_coarse_p31 from=395p to=3395p
-let size_coarse_p31 = abs(gap_coarse_p31)
+let cm_gap_coarse_p63 = (v(xcoarse_p63.trim_p) + v(xcoarse_p63.trim_n) - v(p_coarse_p63) - v(n_coarse_p63)) / 2
+meas tran gap_coarse_p63 avg cm_gap_coarse_p63 from=395p to=3395p
+let size_coarse_p63 = abs(gap_coarse_p63)
 * compose reads a leading minus as a subtraction, so it takes magnitudes only
-compose gaps values $&size_fine_m32 $&size_fine_m1 $&size_fine_p0 $&size_fine_p31 $&size_coarse_m32 $&size_coarse_m1 $&size_coarse_p0 $&size_coarse_p31
+compose gaps values $&size_fine_m64 $&size_fine_m1 $&size_fine_p0 $&size_fine_p63 $&size_coarse_m64 $&size_coarse_m1 $&size_coarse_p0 $&size_coarse_p63
 let trim_cm_gap_mv = vecmax(gaps) * 1e3
 echo "trim_cm_gap_mv = $&trim_cm_gap_mv"
 
 * monotonic when the flip points fall as the code rises, across the sign carry too
-let fine_order = (flip_fine_m32 gt flip_fine_m1) * (flip_fine_m1 gt flip_fine_p0) * (flip_fine_p0 gt flip_fine_p31)
-let coarse_order = (flip_coarse_m32 gt flip_coarse_m1) * (flip_coarse_m1 gt flip_coarse_p0) * (flip_coarse_p0 gt flip_coarse_p31)
+let fine_order = (flip_fine_m64 gt flip_fine_m1) * (flip_fine_m1 gt flip_fine_p0) * (flip_fine_p0 gt flip_fine_p63)
+let coarse_order = (flip_coarse_m64 gt flip_coarse_m1) * (flip_coarse_m1 gt flip_coarse_p0) * (flip_coarse_p0 gt flip_coarse_p63)
 let monotonic = fine_order * coarse_order
 echo "monotonic = $&monotonic"
 .endc

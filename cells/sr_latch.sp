@@ -26,6 +26,14 @@ Nreset_inv_n reset_b r vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e
 Nreset_inv_p reset_b r vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
 Nreset_pull q reset_b vss vss nmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
 
+* Even out the input load
+* The pull-up on each input sees its output at vdd when the decision repeats and
+* at vss when it changes, and its gate charge differs by about a third between
+* the two. A PMOS capacitor on the opposite output takes up the difference, which
+* moved the threshold by 1.25 mV with the previous decision at ss_hot.
+Nset_even qb s qb vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ a third of the 4-fin pull-up, 0.25 mV or less left at ss_hot
+Nreset_even q r q vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+
 * Wire loads
 Cw_set_mid set_mid vss {0.15f*wire_scale}
 Cw_reset_mid reset_mid vss {0.15f*wire_scale}

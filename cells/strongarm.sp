@@ -11,12 +11,10 @@ Nin_p x_n in_p tail vss nmos_slvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 ps
 Nin_n x_p in_n tail vss nmos_slvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=8.16e-07 pdej=8.16e-07
 
 * Trim pair
-* A copy of the input pair at the same common mode flips the decision at exactly
-* in_p - in_n = -(trim_p - trim_n), whatever the pair's curvature. A common-mode
-* gap between the two pairs scales the trim step instead, by about 10 % for 29 mV
-* at ss_cold.
-Ntrim_p x_n trim_p tail vss nmos_slvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=8.16e-07 pdej=8.16e-07 $ equal to the input pair
-Ntrim_n x_p trim_n tail vss nmos_slvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=8.16e-07 pdej=8.16e-07
+* Two thirds of the input pair at the same common mode, so it takes 40 % of the
+* tail current and the flip lies at about 0.7 of the DAC's differential output.
+Ntrim_p x_n trim_p tail vss nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07 $ 12 fins added 12 mV sigma and took half the tail current
+Ntrim_n x_p trim_n tail vss nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07
 
 * Cross-coupled latch
 Nlatch_n out_n out_p x_n vss nmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07 $ slvt saves 3 ps over lvt at 2 mV, 4 fins are 2.7 ps slower at ss_cold, sweep
@@ -25,14 +23,16 @@ Nload_n out_n out_p vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15
 Nload_p out_p out_n vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
 
 * Reset
-* x_p and x_n have no switch to vdd. They charge through the latch NMOS to about
-* vdd - Vt, which saved 7 ps at 2 mV at tt. That charge comes late on the side
-* whose output fell, so both pairs of nodes are shorted during reset to keep the
-* last decision from biasing the next.
+* Every node that holds the last decision is pulled to vdd and shorted to its
+* partner while clk is low. With the inner nodes only shorted, the side whose
+* output fell started the next evaluation lower, which moved the threshold by
+* about 1 mV with the previous decision at ss_hot.
 Nreset_n out_n clk vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07 $ outputs back near vdd within the 62.5 ps reset at ss
 Nreset_p out_p clk vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
+Nreset_xn x_n clk vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07 $ 2 fins, inner nodes at vdd within the reset at ss
+Nreset_xp x_p clk vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
 Nequal_out out_p clk out_n vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07 $ removes the 38 mV left between the outputs at ss_hot
-Nequal_x x_p clk x_n vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07 $ slvt conducts at the 0.45 V of the inner nodes
+Nequal_x x_p clk x_n vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
 
 * Wire loads
 Cw_tail tail vss {0.15f*wire_scale}

@@ -2,40 +2,106 @@
 
 .subckt trim_dac t0 t1 t2 t3 t4 t5 t6 range sense_p sense_n trim_p trim_n vdd vss
 
-* Complement the code
-Nbar0_n tb0 t0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ drives a 6-fin and a 9-fin gate, static
-Nbar0_p tb0 t0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbar1_n tb1 t1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbar1_p tb1 t1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbar2_n tb2 t2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbar2_p tb2 t2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbar3_n tb3 t3 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbar3_p tb3 t3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbar4_n tb4 t4 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbar4_p tb4 t4 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbar5_n tb5 t5 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+* Complement the sign bits and the range
+Nbar5_n tb5 t5 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ static, drives gates only
 Nbar5_p tb5 t5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nbar6_n tb6 t6 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nbar6_p tb6 t6 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nrange_bar_n fine range vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nrange_bar_p fine range vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 
+* Detect a coarse code beyond the doubled ladder's reach
+* clip is t6 xor t5, high for codes -64 to -33 and 32 to 63.
+Nclip_keep_n clip tb6 t5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ passes t5 while t6 is low
+Nclip_keep_p clip t6 t5 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nclip_flip_n clip t6 tb5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ passes not t5 while t6 is high
+Nclip_flip_p clip tb6 tb5 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nclip_bar_n clipb clip vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nclip_bar_p clipb clip vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+
+* Double the code in the coarse range
+* Bit i of the coarse ladder code takes t(i-1), or t5 on every leg when the code
+* clips, so codes beyond -32 and 31 hold the ladder at its end. Leg 0 takes
+* t5 and not t6, which is 1 only when the code clips high.
+Ntwice0_up_sign twice0_mid tb5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice0_up_top twice0 t6 twice0_mid vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice0_down_sign twice0 tb5 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice0_down_top twice0 t6 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice1_shift_n twice1 clipb t0 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ transmission gates, static
+Ntwice1_shift_p twice1 clip t0 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice1_clip_n twice1 clip t5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice1_clip_p twice1 clipb t5 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice2_shift_n twice2 clipb t1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice2_shift_p twice2 clip t1 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice2_clip_n twice2 clip t5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice2_clip_p twice2 clipb t5 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice3_shift_n twice3 clipb t2 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice3_shift_p twice3 clip t2 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice3_clip_n twice3 clip t5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice3_clip_p twice3 clipb t5 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice4_shift_n twice4 clipb t3 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice4_shift_p twice4 clip t3 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice4_clip_n twice4 clip t5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice4_clip_p twice4 clipb t5 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice5_shift_n twice5 clipb t4 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice5_shift_p twice5 clip t4 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice5_clip_n twice5 clip t5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Ntwice5_clip_p twice5 clipb t5 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+
+* Select each leg's bit by range, and its complement
+Nbit0_fine_n bit0 fine t0 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit0_fine_p bit0 range t0 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit0_coarse_n bit0 range twice0 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit0_coarse_p bit0 fine twice0 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb0_n bitb0 bit0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ drives a 6-fin and a 9-fin gate, static
+Nbitb0_p bitb0 bit0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit1_fine_n bit1 fine t1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit1_fine_p bit1 range t1 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit1_coarse_n bit1 range twice1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit1_coarse_p bit1 fine twice1 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb1_n bitb1 bit1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb1_p bitb1 bit1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit2_fine_n bit2 fine t2 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit2_fine_p bit2 range t2 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit2_coarse_n bit2 range twice2 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit2_coarse_p bit2 fine twice2 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb2_n bitb2 bit2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb2_p bitb2 bit2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit3_fine_n bit3 fine t3 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit3_fine_p bit3 range t3 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit3_coarse_n bit3 range twice3 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit3_coarse_p bit3 fine twice3 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb3_n bitb3 bit3 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb3_p bitb3 bit3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit4_fine_n bit4 fine t4 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit4_fine_p bit4 range t4 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit4_coarse_n bit4 range twice4 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit4_coarse_p bit4 fine twice4 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb4_n bitb4 bit4 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb4_p bitb4 bit4 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit5_fine_n bit5 fine t5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit5_fine_p bit5 range t5 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit5_coarse_n bit5 range twice5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbit5_coarse_p bit5 fine twice5 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb5_n bitb5 bit5 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb5_p bitb5 bit5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+
 * P ladder, R-2R from the drivers
 * The p ladder carries the offset-binary code and ends in a 2R leg to vss. The n
 * ladder carries its complement and ends in a 2R leg to vdd, which takes out the
 * half step that a complemented code would leave at code 0.
-Nlegp0_n drive_p0 tb0 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07 $ 0.9 kohm on, taken out of the leg resistor, 2 fins left 1.3 mV at code 0 at ss 100 C with low passives
-Nlegp0_p drive_p0 tb0 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07 $ 0.8 kohm on, matches the NMOS
-Nlegp1_n drive_p1 tb1 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
-Nlegp1_p drive_p1 tb1 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
-Nlegp2_n drive_p2 tb2 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
-Nlegp2_p drive_p2 tb2 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
-Nlegp3_n drive_p3 tb3 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
-Nlegp3_p drive_p3 tb3 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
-Nlegp4_n drive_p4 tb4 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
-Nlegp4_p drive_p4 tb4 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
-Nlegp5_n drive_p5 tb5 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
-Nlegp5_p drive_p5 tb5 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegp0_n drive_p0 bitb0 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07 $ 0.9 kohm on, taken out of the leg resistor, 2 fins left 1.3 mV at code 0 at ss 100 C with low passives
+Nlegp0_p drive_p0 bitb0 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07 $ 0.8 kohm on, matches the NMOS
+Nlegp1_n drive_p1 bitb1 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegp1_p drive_p1 bitb1 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegp2_n drive_p2 bitb2 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegp2_p drive_p2 bitb2 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegp3_n drive_p3 bitb3 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegp3_p drive_p3 bitb3 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegp4_n drive_p4 bitb4 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegp4_p drive_p4 bitb4 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegp5_n drive_p5 bitb5 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegp5_p drive_p5 bitb5 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
 Nlegp6_n drive_p6 t6 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
 Nlegp6_p drive_p6 t6 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
 Rleg_p0 drive_p0 ladder_p0 {39.1k*res_scale} $ 40k leg less the driver
@@ -55,18 +121,18 @@ Nend_p end_p vdd vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 pse
 Rend_p end_p ladder_p0 {39.1k*res_scale}
 
 * N ladder, R-2R from the drivers
-Nlegn0_n drive_n0 t0 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07 $ 0.9 kohm on, taken out of the leg resistor, as on the p ladder
-Nlegn0_p drive_n0 t0 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07 $ 0.8 kohm on, matches the NMOS
-Nlegn1_n drive_n1 t1 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
-Nlegn1_p drive_n1 t1 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
-Nlegn2_n drive_n2 t2 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
-Nlegn2_p drive_n2 t2 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
-Nlegn3_n drive_n3 t3 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
-Nlegn3_p drive_n3 t3 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
-Nlegn4_n drive_n4 t4 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
-Nlegn4_p drive_n4 t4 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
-Nlegn5_n drive_n5 t5 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
-Nlegn5_p drive_n5 t5 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegn0_n drive_n0 bit0 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07 $ 0.9 kohm on, taken out of the leg resistor, as on the p ladder
+Nlegn0_p drive_n0 bit0 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07 $ 0.8 kohm on, matches the NMOS
+Nlegn1_n drive_n1 bit1 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegn1_p drive_n1 bit1 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegn2_n drive_n2 bit2 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegn2_p drive_n2 bit2 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegn3_n drive_n3 bit3 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegn3_p drive_n3 bit3 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegn4_n drive_n4 bit4 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegn4_p drive_n4 bit4 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegn5_n drive_n5 bit5 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegn5_p drive_n5 bit5 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
 Nlegn6_n drive_n6 tb6 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
 Nlegn6_p drive_n6 tb6 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
 Rleg_n0 drive_n0 ladder_n0 {39.1k*res_scale}
@@ -86,33 +152,26 @@ Nend_n end_n vss vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 pse
 Rend_n end_n ladder_n0 {39.1k*res_scale}
 
 * Scale each ladder and follow the amplifier's common mode
-* The ladders' own common mode is vdd/2 and carries 0.54 of the output in the
-* coarse range, so no resistor mix can follow the limiting amplifier's common
-* mode. A servo moves the lift node until the DAC's common mode equals the
-* amplifier's. A DAC loaded by a replica of the amplifier's output stage was not
-* used, because its step would follow vdd - Vgs, which moves from -12 % to +8 %
-* over the corners. The resistors alone set the scale, 0.128 of the ladder swing
-* in the fine range and 0.537 in the coarse range. Both lift resistors meet at
-* one node, so the lift device carries common-mode current only and its output
-* resistance stays out of the scale.
+* The ladders' own common mode is vdd/2, so a servo moves the lift node until the
+* DAC's common mode equals the amplifier's. The resistors alone set the scale,
+* 0.433 of the ladder swing in the coarse range and 0.2165 in the fine range, and
+* the coarse range doubles the code, so a coarse step is four fine steps. Both
+* lift resistors meet at one node, so the lift device carries common-mode current
+* only and its output resistance stays out of the scale.
 Rscale_p ladder_p6 trim_p {30k*res_scale} $ 50k with the ladder's own 20k
-Rtop_p vdd trim_p {100k*res_scale} $ keeps the lift 70 mV below vdd in the coarse range at ss_cold
-Rlift_p lift trim_p {191.6k*res_scale} $ lift near 0.52 V in both ranges at tt
-Rsense_p trim_p dac_cm {500k*res_scale} $ 2 % of the coarse load, pole with the OTA gate above 200 MHz
-Nfine_top_p top_p range lift vdd pmos_slvt l=20n nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=1.088e-06 pdej=1.088e-06 $ estimated 0.6 kohm at 0.55 V, taken out of Rfine_top
-Rfine_top_p top_p trim_p {8.6k*res_scale}
-Nfine_bottom_p bottom_p fine vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07 $ 2.7 kohm on, taken out of Rfine_bottom
-Rfine_bottom_p trim_p bottom_p {97.1k*res_scale}
-Chold_p trim_p vss {16f*cap_scale} $ absorbs the trim pair's kickback, small enough that a full coarse step settles to 1.4 mV in 3.8 ns at ss_cold
+Rtop_p vdd trim_p {61.7k*res_scale} $ takes most of the lift, so the lift stays 0.12 V below vdd at ss_cold with 27 mV more common mode
+Rlift_p lift trim_p {125k*res_scale} $ 2.6 mV of lift for each mV of common mode in the coarse range
+Rsense_p trim_p dac_cm {500k*res_scale} $ pole with the OTA gate above 200 MHz
+Nfine_top_p top_p range lift vdd pmos_slvt l=20n nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=1.088e-06 pdej=1.088e-06 $ about 0.9 kohm at 0.45 V, taken out of Rfine_top
+Rfine_top_p top_p trim_p {20.75k*res_scale} $ halves the scale in the fine range, lift near the common mode
+Chold_p trim_p vss {16f*cap_scale} $ absorbs the trim pair's kickback
 
 Rscale_n ladder_n6 trim_n {30k*res_scale} $ 50k with the ladder's own 20k
-Rtop_n vdd trim_n {100k*res_scale}
-Rlift_n lift trim_n {191.6k*res_scale}
+Rtop_n vdd trim_n {61.7k*res_scale}
+Rlift_n lift trim_n {125k*res_scale}
 Rsense_n trim_n dac_cm {500k*res_scale}
 Nfine_top_n top_n range lift vdd pmos_slvt l=20n nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=1.088e-06 pdej=1.088e-06
-Rfine_top_n top_n trim_n {8.6k*res_scale}
-Nfine_bottom_n bottom_n fine vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
-Rfine_bottom_n trim_n bottom_n {97.1k*res_scale}
+Rfine_top_n top_n trim_n {20.75k*res_scale}
 Chold_n trim_n vss {16f*cap_scale} $ absorbs the trim pair's kickback
 
 * Sense the amplifier's common mode
@@ -141,20 +200,34 @@ Nload_mirror mirror mirror deg_mirror vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 
 Nload_gate gate mirror deg_gate vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07
 
 * Lift
-* A current sink, not a resistor, draws from the lift node. With a resistor the
-* lift device had to deliver only about 1.5 uA at the low lift of the coarse range
-* at ff and 100 C, near cut-off and beyond the amplifier's reach, and about 9.5 uA
-* at the high lift of ss and 0 C, where it has the least headroom.
-Nlift lift gate vdd vdd pmos_lvt l=20n nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=1.088e-06 pdej=1.088e-06 $ conducts with 70 mV across it at ss_cold coarse
-Nsink lift bias vss vss nmos_lvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.8e-07 pdej=6.8e-07 $ about 5 uA from the 1 uA bias
-Cmiller gate lift {50f*cap_scale} $ common-mode step settles within 1 mV in 5.7 to 8.4 ns in the fine range, overshoot under 25 %
+* A current sink, not a resistor, draws from the lift node, so the lift device
+* keeps conducting where the lift sits below the common mode (ff, coarse range).
+Nlift lift gate vdd vdd pmos_lvt l=20n nfin=32 asej=2.9376e-14 adej=2.9376e-14 psej=2.176e-06 pdej=2.176e-06 $ 32 fins keep the gate within the OTA's reach at 10 uA, ss_cold
+Nsink lift bias vss vss nmos_lvt l=20n nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=1.088e-06 pdej=1.088e-06 $ about 8 uA from the 1 uA bias, more than the coarse outputs send into the lift at ff
+Cmiller gate lift {50f*cap_scale}
 
 * Wire loads
-Cw_tb0 tb0 vss {0.15f*wire_scale}
-Cw_tb1 tb1 vss {0.15f*wire_scale}
-Cw_tb2 tb2 vss {0.15f*wire_scale}
-Cw_tb3 tb3 vss {0.15f*wire_scale}
-Cw_tb4 tb4 vss {0.15f*wire_scale}
+Cw_clip clip vss {0.15f*wire_scale}
+Cw_clipb clipb vss {0.15f*wire_scale}
+Cw_twice0_mid twice0_mid vss {0.15f*wire_scale}
+Cw_twice0 twice0 vss {0.15f*wire_scale}
+Cw_twice1 twice1 vss {0.15f*wire_scale}
+Cw_twice2 twice2 vss {0.15f*wire_scale}
+Cw_twice3 twice3 vss {0.15f*wire_scale}
+Cw_twice4 twice4 vss {0.15f*wire_scale}
+Cw_twice5 twice5 vss {0.15f*wire_scale}
+Cw_bit0 bit0 vss {0.15f*wire_scale}
+Cw_bit1 bit1 vss {0.15f*wire_scale}
+Cw_bit2 bit2 vss {0.15f*wire_scale}
+Cw_bit3 bit3 vss {0.15f*wire_scale}
+Cw_bit4 bit4 vss {0.15f*wire_scale}
+Cw_bit5 bit5 vss {0.15f*wire_scale}
+Cw_bitb0 bitb0 vss {0.15f*wire_scale}
+Cw_bitb1 bitb1 vss {0.15f*wire_scale}
+Cw_bitb2 bitb2 vss {0.15f*wire_scale}
+Cw_bitb3 bitb3 vss {0.15f*wire_scale}
+Cw_bitb4 bitb4 vss {0.15f*wire_scale}
+Cw_bitb5 bitb5 vss {0.15f*wire_scale}
 Cw_tb5 tb5 vss {0.15f*wire_scale}
 Cw_tb6 tb6 vss {0.15f*wire_scale}
 Cw_fine fine vss {0.15f*wire_scale}
@@ -174,7 +247,6 @@ Cw_ladder_p5 ladder_p5 vss {0.15f*wire_scale}
 Cw_ladder_p6 ladder_p6 vss {0.15f*wire_scale}
 Cw_end_p end_p vss {0.15f*wire_scale}
 Cw_top_p top_p vss {0.15f*wire_scale}
-Cw_bottom_p bottom_p vss {0.15f*wire_scale}
 Cw_drive_n0 drive_n0 vss {0.15f*wire_scale}
 Cw_drive_n1 drive_n1 vss {0.15f*wire_scale}
 Cw_drive_n2 drive_n2 vss {0.15f*wire_scale}
@@ -191,7 +263,6 @@ Cw_ladder_n5 ladder_n5 vss {0.15f*wire_scale}
 Cw_ladder_n6 ladder_n6 vss {0.15f*wire_scale}
 Cw_end_n end_n vss {0.15f*wire_scale}
 Cw_top_n top_n vss {0.15f*wire_scale}
-Cw_bottom_n bottom_n vss {0.15f*wire_scale}
 Cw_lift lift vss {0.15f*wire_scale}
 Cw_dac_cm dac_cm vss {0.15f*wire_scale}
 Cw_la_cm la_cm vss {0.15f*wire_scale}

@@ -265,10 +265,23 @@ def test_history_flips_and_sensitivity_in_both_orders():
 
 
 def test_trim_window_covers_both_signs():
-    print("a trim staircase spans 0.85 to 1.2 of its predicted flip, widened by 2 mV, either sign")
-    assert characterise.trim_window(0.09) == pytest.approx((0.0765 - 0.002, 0.108 + 0.002))
-    assert characterise.trim_window(-0.09) == pytest.approx((-0.108 - 0.002, -0.0765 + 0.002))
+    print("a trim staircase spans 0.8 to 1.2 of its predicted flip, widened by 2 mV, either sign")
+    assert characterise.trim_window(0.09) == pytest.approx((0.072 - 0.002, 0.108 + 0.002))
+    assert characterise.trim_window(-0.09) == pytest.approx((-0.108 - 0.002, -0.072 + 0.002))
     assert characterise.trim_window(0.0) == pytest.approx((-0.002, 0.002))
+
+
+def test_trim_windows_scale_the_dac_output_by_the_pair_ratio():
+    print("a flip is predicted at minus the DAC output times the trim pair's strength ratio")
+    log = "".join(f"dac_{characterise.trim_name(*case)} = {-0.1 if case[1] < 0 else 0.05:.6e}\n"
+                  for case in characterise.trim_cases())
+    windows = characterise.trim_windows(log)
+    ratio = characterise.TRIM_RATIO
+    assert windows[("fine", -64)] == pytest.approx(characterise.trim_window(0.1 * ratio))
+    assert windows[("coarse", 31)] == pytest.approx(characterise.trim_window(-0.05 * ratio))
+    assert 0.5 < ratio < 0.9
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.trim_windows(log.replace("dac_coarse_m1", "dac_coarse_x1"))
 
 
 def test_la_figures_on_a_known_amplifier():
@@ -388,7 +401,7 @@ def test_deck_codes_and_pulse_source():
 # One short real run
 
 def test_trim_dac_levels_from_ngspice(tmp_path):
-    print("running the trim DAC deck at tt: levels must fall as the code rises, coarse about 4 x fine")
+    print("running the trim DAC deck at tt: levels must fall as the code rises, a coarse step about 4 fine ones")
     corner = characterise.named_corner("tt")
     header = ngspice.corner_header(corner, tmp_path)
     netlist = characterise.own_netlist(tmp_path)
@@ -396,14 +409,15 @@ def test_trim_dac_levels_from_ngspice(tmp_path):
     levels = {case: characterise.echoed(runs["dac"].log, f"dac_{characterise.trim_name(*case)}")
               for case in characterise.trim_cases()}
     for trim_range in characterise.TRIM_RANGES:
-        row = [levels[(trim_range, code)] for code in characterise.TRIM_CODES]
-        assert row == sorted(row) and row[0] < -0.05 and abs(row[2]) < 1e-3
-    ratio = levels[("coarse", -32)] / levels[("fine", -32)]
-    print(f"fine -32: {levels[('fine', -32)] * 1e3:.2f} mV, coarse/fine {ratio:.2f}, "
+        row = [levels[(trim_range, code)] for code in characterise.TRIM_CODES[trim_range]]
+        assert row == sorted(row) and row[0] < -0.1 and abs(row[2]) < 1e-3
+    fine = (levels[("fine", 63)] - levels[("fine", -64)]) / 127
+    coarse = (levels[("coarse", 31)] - levels[("coarse", -32)]) / 63
+    print(f"fine -64: {levels[('fine', -64)] * 1e3:.2f} mV, coarse/fine step {coarse / fine:.2f}, "
           f"{runs['dac'].cpu_s:.2f} CPU s")
-    assert 3.5 < ratio < 4.8
+    assert 3.8 < coarse / fine < 4.2
     windows = characterise.trim_windows(runs["dac"].log)
-    assert windows[("fine", -32)][0] > 0 > windows[("fine", 31)][1]
+    assert windows[("fine", -64)][0] > 0 > windows[("fine", 63)][1]
 
 
 def test_seeded_deck_sets_every_printed_node():
