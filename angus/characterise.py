@@ -68,7 +68,7 @@ READ_AFTER = 2e-12
 # staircases stop there.
 TRIM_CODES = {"fine": (-64, -1, 0, 63), "coarse": (-32, -1, 0, 31)}
 TRIM_RANGES = ("fine", "coarse")
-TRIM_RATIO = 0.72
+TRIM_RATIO = 0.71
 TRIM_SPREAD = (0.8, 1.2)
 TRIM_MARGIN = 2e-3
 TRIM_STEPS = 10

@@ -49,16 +49,16 @@ Cw_qb qb vss {0.15f*wire_scale}
 
 * trim slicers
 * Each slicer holds one code and sees an input that ramps through its expected
-* flip point over 24 clock periods. At codes -32 and 31 the window runs from 0.85
-* to 1.15 times the flip point at tt, widened by 2 mV (fine) or 6 mV (coarse),
-* because the trim step follows the supply and moves by up to 8 % over the
-* corners. The windows of codes -1 and 0 are set by the offset instead.
-Vramp ramp 0 pwl(0 0 395p 0 3395p 1)
+* flip point over 18 clock periods. At codes -64 and 63 the window runs about
+* 14 % either side of the flip at tt, because the trim step follows the supply
+* and moves by about 6 % over the corners. The windows of codes -1 and 0 are set
+* by the offset instead.
+Vramp ramp 0 pwl(0 0 395p 0 2645p 1)
 
-* Fine code 0 sees a ramp up and back down, 12 periods each way. Every decision
+* Fine code 0 sees a ramp up and back down, 9 periods each way. Every decision
 * before its rising flip is low and every one before its falling flip is high,
 * so the two flips are the thresholds after a low and after a high decision.
-Vtriangle triangle 0 pwl(0 0 395p 0 1895p 1 3395p 0)
+Vtriangle triangle 0 pwl(0 0 395p 0 1520p 1 2645p 0)
 
 * clock of the trim slicers, behind 50 ohm with no buffer
 Vclk_trim clk_trim_src 0 pulse(0 {vdd} 200p 15p 15p 47.5p 125p)
@@ -66,8 +66,8 @@ Rclk_trim clk_trim_src clk_trim_sense 50
 Vclk_sense clk_trim_sense clk_trim 0
 
 * fine range, one slicer for each code
-Bp_fine_m64 drive_p_fine_m64 vss V = v(cm) + 0.5 * (0.07500 + 0.07000 * v(ramp))
-Bn_fine_m64 drive_n_fine_m64 vss V = v(cm) - 0.5 * (0.07500 + 0.07000 * v(ramp))
+Bp_fine_m64 drive_p_fine_m64 vss V = v(cm) + 0.5 * (0.09200 + 0.03400 * v(ramp))
+Bn_fine_m64 drive_n_fine_m64 vss V = v(cm) - 0.5 * (0.09200 + 0.03400 * v(ramp))
 Rp_fine_m64 drive_p_fine_m64 p_fine_m64 {340*res_scale}
 Rn_fine_m64 drive_n_fine_m64 n_fine_m64 {340*res_scale}
 Xfine_m64 p_fine_m64 n_fine_m64 clk_trim vss vss vss vss vss vss vdd vss q_fine_m64 qb_fine_m64 vdd vss slicer
@@ -78,22 +78,22 @@ Rp_fine_m1 drive_p_fine_m1 p_fine_m1 {340*res_scale}
 Rn_fine_m1 drive_n_fine_m1 n_fine_m1 {340*res_scale}
 Xfine_m1 p_fine_m1 n_fine_m1 clk_trim vdd vdd vdd vdd vdd vdd vdd vss q_fine_m1 qb_fine_m1 vdd vss slicer
 Cload_fine_m1 q_fine_m1 vss 0.5f
-Bp_fine_p0 drive_p_fine_p0 vss V = v(cm) + 0.5 * (-0.00200 + 0.00400 * v(triangle))
-Bn_fine_p0 drive_n_fine_p0 vss V = v(cm) - 0.5 * (-0.00200 + 0.00400 * v(triangle))
+Bp_fine_p0 drive_p_fine_p0 vss V = v(cm) + 0.5 * (-0.00120 + 0.00240 * v(triangle))
+Bn_fine_p0 drive_n_fine_p0 vss V = v(cm) - 0.5 * (-0.00120 + 0.00240 * v(triangle))
 Rp_fine_p0 drive_p_fine_p0 p_fine_p0 {340*res_scale}
 Rn_fine_p0 drive_n_fine_p0 n_fine_p0 {340*res_scale}
 Xfine_p0 p_fine_p0 n_fine_p0 clk_trim vss vss vss vss vss vss vss vss q_fine_p0 qb_fine_p0 vdd vss slicer
 Cload_fine_p0 q_fine_p0 vss 0.5f
-Bp_fine_p63 drive_p_fine_p63 vss V = v(cm) + 0.5 * (-0.14500 + 0.07000 * v(ramp))
-Bn_fine_p63 drive_n_fine_p63 vss V = v(cm) - 0.5 * (-0.14500 + 0.07000 * v(ramp))
+Bp_fine_p63 drive_p_fine_p63 vss V = v(cm) + 0.5 * (-0.12600 + 0.03800 * v(ramp))
+Bn_fine_p63 drive_n_fine_p63 vss V = v(cm) - 0.5 * (-0.12600 + 0.03800 * v(ramp))
 Rp_fine_p63 drive_p_fine_p63 p_fine_p63 {340*res_scale}
 Rn_fine_p63 drive_n_fine_p63 n_fine_p63 {340*res_scale}
 Xfine_p63 p_fine_p63 n_fine_p63 clk_trim vdd vdd vdd vdd vdd vdd vss vss q_fine_p63 qb_fine_p63 vdd vss slicer
 Cload_fine_p63 q_fine_p63 vss 0.5f
 
 * coarse range, one slicer for each code
-Bp_coarse_m64 drive_p_coarse_m64 vss V = v(cm) + 0.5 * (0.11000 + 0.16000 * v(ramp))
-Bn_coarse_m64 drive_n_coarse_m64 vss V = v(cm) - 0.5 * (0.11000 + 0.16000 * v(ramp))
+Bp_coarse_m64 drive_p_coarse_m64 vss V = v(cm) + 0.5 * (0.19000 + 0.06500 * v(ramp))
+Bn_coarse_m64 drive_n_coarse_m64 vss V = v(cm) - 0.5 * (0.19000 + 0.06500 * v(ramp))
 Rp_coarse_m64 drive_p_coarse_m64 p_coarse_m64 {340*res_scale}
 Rn_coarse_m64 drive_n_coarse_m64 n_coarse_m64 {340*res_scale}
 Xcoarse_m64 p_coarse_m64 n_coarse_m64 clk_trim vss vss vss vss vss vss vdd vdd q_coarse_m64 qb_coarse_m64 vdd vss slicer
@@ -110,8 +110,8 @@ Rp_coarse_p0 drive_p_coarse_p0 p_coarse_p0 {340*res_scale}
 Rn_coarse_p0 drive_n_coarse_p0 n_coarse_p0 {340*res_scale}
 Xcoarse_p0 p_coarse_p0 n_coarse_p0 clk_trim vss vss vss vss vss vss vss vdd q_coarse_p0 qb_coarse_p0 vdd vss slicer
 Cload_coarse_p0 q_coarse_p0 vss 0.5f
-Bp_coarse_p63 drive_p_coarse_p63 vss V = v(cm) + 0.5 * (-0.27000 + 0.16000 * v(ramp))
-Bn_coarse_p63 drive_n_coarse_p63 vss V = v(cm) - 0.5 * (-0.27000 + 0.16000 * v(ramp))
+Bp_coarse_p63 drive_p_coarse_p63 vss V = v(cm) + 0.5 * (-0.25000 + 0.06500 * v(ramp))
+Bn_coarse_p63 drive_n_coarse_p63 vss V = v(cm) - 0.5 * (-0.25000 + 0.06500 * v(ramp))
 Rp_coarse_p63 drive_p_coarse_p63 p_coarse_p63 {340*res_scale}
 Rn_coarse_p63 drive_n_coarse_p63 n_coarse_p63 {340*res_scale}
 Xcoarse_p63 p_coarse_p63 n_coarse_p63 clk_trim vdd vdd vdd vdd vdd vdd vss vdd q_coarse_p63 qb_coarse_p63 vdd vss slicer
@@ -136,7 +136,7 @@ let cin_ff = abs(imag(i(Vsense_in) / v(in_p_pin))) / (2 * pi * 1e9) * 1e15
 echo "cin_ff = $&cin_ff"
 
 * transient
-tran 1p 3.6n
+tran 1p 2.7n
 let half = v(vdd)[0] / 2
 
 * delays from the slicer clock pin to q, for each decision that moves q
@@ -233,39 +233,39 @@ echo "clock_pin_ff = $&clock_pin_ff"
 * flip points, fine range
 meas tran tq_fine_m64 when v(q_fine_m64) = $&half rise=1 td=395p
 let edge_fine_m64 = 207.5e-12 + 125e-12 * floor((tq_fine_m64 - 217.5e-12) / 125e-12)
-let flip_fine_m64 = 0.07500 + 0.07000 * ((edge_fine_m64 - 395e-12) / 3e-09 - 0.02083)
+let flip_fine_m64 = 0.09200 + 0.03400 * ((edge_fine_m64 - 395e-12) / 2.25e-09 - 0.02778)
 meas tran tq_fine_m1 when v(q_fine_m1) = $&half rise=1 td=395p
 let edge_fine_m1 = 207.5e-12 + 125e-12 * floor((tq_fine_m1 - 217.5e-12) / 125e-12)
-let flip_fine_m1 = -0.00100 + 0.00500 * ((edge_fine_m1 - 395e-12) / 3e-09 - 0.02083)
+let flip_fine_m1 = -0.00100 + 0.00500 * ((edge_fine_m1 - 395e-12) / 2.25e-09 - 0.02778)
 meas tran tq_fine_p0 when v(q_fine_p0) = $&half rise=1 td=395p
 let edge_fine_p0 = 207.5e-12 + 125e-12 * floor((tq_fine_p0 - 217.5e-12) / 125e-12)
-let flip_fine_p0 = -0.00200 + 0.00400 * ((edge_fine_p0 - 395e-12) / 1.5e-09 - 0.04167)
+let flip_fine_p0 = -0.00120 + 0.00240 * ((edge_fine_p0 - 395e-12) / 1.125e-09 - 0.05556)
 meas tran tq_fine_p63 when v(q_fine_p63) = $&half rise=1 td=395p
 let edge_fine_p63 = 207.5e-12 + 125e-12 * floor((tq_fine_p63 - 217.5e-12) / 125e-12)
-let flip_fine_p63 = -0.14500 + 0.07000 * ((edge_fine_p63 - 395e-12) / 3e-09 - 0.02083)
+let flip_fine_p63 = -0.12600 + 0.03800 * ((edge_fine_p63 - 395e-12) / 2.25e-09 - 0.02778)
 
 * flip points, coarse range
 meas tran tq_coarse_m64 when v(q_coarse_m64) = $&half rise=1 td=395p
 let edge_coarse_m64 = 207.5e-12 + 125e-12 * floor((tq_coarse_m64 - 217.5e-12) / 125e-12)
-let flip_coarse_m64 = 0.11000 + 0.16000 * ((edge_coarse_m64 - 395e-12) / 3e-09 - 0.02083)
+let flip_coarse_m64 = 0.19000 + 0.06500 * ((edge_coarse_m64 - 395e-12) / 2.25e-09 - 0.02778)
 meas tran tq_coarse_m1 when v(q_coarse_m1) = $&half rise=1 td=395p
 let edge_coarse_m1 = 207.5e-12 + 125e-12 * floor((tq_coarse_m1 - 217.5e-12) / 125e-12)
-let flip_coarse_m1 = 0.00150 + 0.01000 * ((edge_coarse_m1 - 395e-12) / 3e-09 - 0.02083)
+let flip_coarse_m1 = 0.00150 + 0.01000 * ((edge_coarse_m1 - 395e-12) / 2.25e-09 - 0.02778)
 meas tran tq_coarse_p0 when v(q_coarse_p0) = $&half rise=1 td=395p
 let edge_coarse_p0 = 207.5e-12 + 125e-12 * floor((tq_coarse_p0 - 217.5e-12) / 125e-12)
-let flip_coarse_p0 = -0.00500 + 0.01000 * ((edge_coarse_p0 - 395e-12) / 3e-09 - 0.02083)
+let flip_coarse_p0 = -0.00500 + 0.01000 * ((edge_coarse_p0 - 395e-12) / 2.25e-09 - 0.02778)
 meas tran tq_coarse_p63 when v(q_coarse_p63) = $&half rise=1 td=395p
 let edge_coarse_p63 = 207.5e-12 + 125e-12 * floor((tq_coarse_p63 - 217.5e-12) / 125e-12)
-let flip_coarse_p63 = -0.27000 + 0.16000 * ((edge_coarse_p63 - 395e-12) / 3e-09 - 0.02083)
+let flip_coarse_p63 = -0.25000 + 0.06500 * ((edge_coarse_p63 - 395e-12) / 2.25e-09 - 0.02778)
 
 * threshold after a high decision less the threshold after a low one, fine code 0
-meas tran tq_fine_p0_down when v(q_fine_p0) = $&half fall=1 td=1895p
+meas tran tq_fine_p0_down when v(q_fine_p0) = $&half fall=1 td=1520p
 let edge_fine_p0_down = 207.5e-12 + 125e-12 * floor((tq_fine_p0_down - 217.5e-12) / 125e-12)
-let flip_fine_p0_down = -0.00200 + 0.00400 * ((3395e-12 - edge_fine_p0_down) / 1.5e-09 + 0.04167)
+let flip_fine_p0_down = -0.00120 + 0.00240 * ((2645e-12 - edge_fine_p0_down) / 1.125e-09 + 0.05556)
 let memory_mv = (flip_fine_p0_down - flip_fine_p0) * 1e3
 
 * every flip must fall after the first edge of its ramp, or it lies outside the window
-let windows_ok = (edge_fine_p0_down gt 2100e-12) * (edge_fine_m64 gt 600e-12) * (edge_fine_m1 gt 600e-12) * (edge_fine_p0 gt 600e-12) * (edge_fine_p63 gt 600e-12) * (edge_coarse_m64 gt 600e-12) * (edge_coarse_m1 gt 600e-12) * (edge_coarse_p0 gt 600e-12) * (edge_coarse_p63 gt 600e-12)
+let windows_ok = (edge_fine_p0_down gt 1700e-12) * (edge_fine_m64 gt 600e-12) * (edge_fine_m1 gt 600e-12) * (edge_fine_p0 gt 600e-12) * (edge_fine_p63 gt 600e-12) * (edge_coarse_m64 gt 600e-12) * (edge_coarse_m1 gt 600e-12) * (edge_coarse_p0 gt 600e-12) * (edge_coarse_p63 gt 600e-12)
 echo "trim_windows_ok = $&windows_ok"
 
 * trim referred to the input, from code 0 of each range
@@ -290,28 +290,28 @@ echo "memory_mv = $&memory_mv"
 
 * common-mode gap between each trim pair and its input pair over the ramps
 let cm_gap_fine_m64 = (v(xfine_m64.trim_p) + v(xfine_m64.trim_n) - v(p_fine_m64) - v(n_fine_m64)) / 2
-meas tran gap_fine_m64 avg cm_gap_fine_m64 from=395p to=3395p
+meas tran gap_fine_m64 avg cm_gap_fine_m64 from=395p to=2645p
 let size_fine_m64 = abs(gap_fine_m64)
 let cm_gap_fine_m1 = (v(xfine_m1.trim_p) + v(xfine_m1.trim_n) - v(p_fine_m1) - v(n_fine_m1)) / 2
-meas tran gap_fine_m1 avg cm_gap_fine_m1 from=395p to=3395p
+meas tran gap_fine_m1 avg cm_gap_fine_m1 from=395p to=2645p
 let size_fine_m1 = abs(gap_fine_m1)
 let cm_gap_fine_p0 = (v(xfine_p0.trim_p) + v(xfine_p0.trim_n) - v(p_fine_p0) - v(n_fine_p0)) / 2
-meas tran gap_fine_p0 avg cm_gap_fine_p0 from=395p to=3395p
+meas tran gap_fine_p0 avg cm_gap_fine_p0 from=395p to=2645p
 let size_fine_p0 = abs(gap_fine_p0)
 let cm_gap_fine_p63 = (v(xfine_p63.trim_p) + v(xfine_p63.trim_n) - v(p_fine_p63) - v(n_fine_p63)) / 2
-meas tran gap_fine_p63 avg cm_gap_fine_p63 from=395p to=3395p
+meas tran gap_fine_p63 avg cm_gap_fine_p63 from=395p to=2645p
 let size_fine_p63 = abs(gap_fine_p63)
 let cm_gap_coarse_m64 = (v(xcoarse_m64.trim_p) + v(xcoarse_m64.trim_n) - v(p_coarse_m64) - v(n_coarse_m64)) / 2
-meas tran gap_coarse_m64 avg cm_gap_coarse_m64 from=395p to=3395p
+meas tran gap_coarse_m64 avg cm_gap_coarse_m64 from=395p to=2645p
 let size_coarse_m64 = abs(gap_coarse_m64)
 let cm_gap_coarse_m1 = (v(xcoarse_m1.trim_p) + v(xcoarse_m1.trim_n) - v(p_coarse_m1) - v(n_coarse_m1)) / 2
-meas tran gap_coarse_m1 avg cm_gap_coarse_m1 from=395p to=3395p
+meas tran gap_coarse_m1 avg cm_gap_coarse_m1 from=395p to=2645p
 let size_coarse_m1 = abs(gap_coarse_m1)
 let cm_gap_coarse_p0 = (v(xcoarse_p0.trim_p) + v(xcoarse_p0.trim_n) - v(p_coarse_p0) - v(n_coarse_p0)) / 2
-meas tran gap_coarse_p0 avg cm_gap_coarse_p0 from=395p to=3395p
+meas tran gap_coarse_p0 avg cm_gap_coarse_p0 from=395p to=2645p
 let size_coarse_p0 = abs(gap_coarse_p0)
 let cm_gap_coarse_p63 = (v(xcoarse_p63.trim_p) + v(xcoarse_p63.trim_n) - v(p_coarse_p63) - v(n_coarse_p63)) / 2
-meas tran gap_coarse_p63 avg cm_gap_coarse_p63 from=395p to=3395p
+meas tran gap_coarse_p63 avg cm_gap_coarse_p63 from=395p to=2645p
 let size_coarse_p63 = abs(gap_coarse_p63)
 * compose reads a leading minus as a subtraction, so it takes magnitudes only
 compose gaps values $&size_fine_m64 $&size_fine_m1 $&size_fine_p0 $&size_fine_p63 $&size_coarse_m64 $&size_coarse_m1 $&size_coarse_p0 $&size_coarse_p63

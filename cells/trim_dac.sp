@@ -179,9 +179,14 @@ Rla_p sense_p la_cm {500k*res_scale} $ 0.1 % of the amplifier's 340 ohm load
 Rla_n sense_n la_cm {500k*res_scale}
 
 * Bias the servo
-Rbias vdd bias {430k*res_scale} $ 1 uA at tt
-Nbias bias bias vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
-Ntail tail bias vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07 $ 2 uA
+* Every mirror device sits on a 0.1 V source resistor. Without it a 21 mV threshold
+* mismatch in weak inversion doubled the OTA's tail current, which left its loads
+* in triode and the lift stuck at vdd on 4 of 32 seeds at ss_cold.
+Rbias vdd bias {330k*res_scale} $ 1 uA at tt
+Nbias bias bias bias_source vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
+Rbias_source bias_source vss {100k*res_scale}
+Ntail tail bias tail_source vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07 $ 2 uA
+Rtail_source tail_source vss {50k*res_scale}
 
 * Servo amplifier
 * The mirror side takes the DAC's common mode, so the gate falls and the lift
@@ -203,7 +208,8 @@ Nload_gate gate mirror deg_gate vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7
 * A current sink, not a resistor, draws from the lift node, so the lift device
 * keeps conducting where the lift sits below the common mode (ff, coarse range).
 Nlift lift gate vdd vdd pmos_lvt l=20n nfin=32 asej=2.9376e-14 adej=2.9376e-14 psej=2.176e-06 pdej=2.176e-06 $ 32 fins keep the gate within the OTA's reach at 10 uA, ss_cold
-Nsink lift bias vss vss nmos_lvt l=20n nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=1.088e-06 pdej=1.088e-06 $ about 8 uA from the 1 uA bias, more than the coarse outputs send into the lift at ff
+Nsink lift bias sink_source vss nmos_lvt l=20n nfin=32 asej=2.9376e-14 adej=2.9376e-14 psej=2.176e-06 pdej=2.176e-06 $ about 8 uA, more than the coarse outputs send into the lift at ff
+Rsink_source sink_source vss {12.5k*res_scale}
 Cmiller gate lift {50f*cap_scale}
 
 * Wire loads
@@ -267,6 +273,9 @@ Cw_lift lift vss {0.15f*wire_scale}
 Cw_dac_cm dac_cm vss {0.15f*wire_scale}
 Cw_la_cm la_cm vss {0.15f*wire_scale}
 Cw_bias bias vss {0.15f*wire_scale}
+Cw_bias_source bias_source vss {0.15f*wire_scale}
+Cw_tail_source tail_source vss {0.15f*wire_scale}
+Cw_sink_source sink_source vss {0.15f*wire_scale}
 Cw_tail tail vss {0.15f*wire_scale}
 Cw_stack_mirror stack_mirror vss {0.15f*wire_scale}
 Cw_stack_gate stack_gate vss {0.15f*wire_scale}
