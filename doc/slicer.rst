@@ -5,7 +5,7 @@ Each slicer samples the limiting amplifier output on the rising edge of its
 buffered 8 GHz clock and holds the decision for one clock period. It contains
 three leaf cells, joined in ``blocks/slicer.sp``:
 
-- ``trim_dac``, a 6-bit two's-complement DAC that sets a differential voltage
+- ``trim_dac``, a 7-bit two's-complement DAC that sets a differential voltage
   on the StrongARM's trim pair;
 - ``strongarm``, a StrongARM latch with a trim pair in parallel with its input
   pair, which evaluates while ``clk`` is high and resets while it is low;
@@ -24,7 +24,7 @@ Port                       Direction  Function
 =========================  =========  ==============================================
 ``in_p``, ``in_n``         input      data from the limiting amplifier, NMOS pair
 ``clk``                    input      buffered 8 GHz CMOS clock, evaluates when high
-``t0`` to ``t5``           input      trim code, two's complement, ``t5`` is the sign
+``t0`` to ``t6``           input      trim code, two's complement, ``t6`` is the sign
 ``range``                  input      high selects the coarse trim range
 ``q``, ``qb``              output     decision, held for one clock period
 ``vdd``, ``vss``           supply
@@ -33,75 +33,118 @@ Port                       Direction  Function
 Design
 ------
 
-The input pair and the trim pair are equal devices on one tail and one pair of
-inner nodes. Two equal pairs at the same common mode balance exactly where
-``in_p - in_n = -(trim_p - trim_n)``, so the trim step referred to the input
-follows the DAC step and not the pair's curvature. This holds only while the
-two common modes agree, so the trim DAC senses the slicer's own inputs and holds
-its output common mode at theirs.
+StrongARM
+~~~~~~~~~
+
+The input pair has 12 fins a side and the trim pair 8, both slvt on one tail
+and one pair of inner nodes. With both pairs at the same common mode the trim
+pair takes 40 % of the tail current, and the decision flips where the input is
+about 0.7 times the trim pair's differential voltage (0.71 at tt). A trim pair
+as large as the input pair took half the tail current and added about 12 mV
+sigma of its own. The smaller pair is driven with a wider swing instead, so the
+DAC's scale is about 1.4 times what an equal pair would need.
+
+Every node that carries the last decision is reset while ``clk`` is low. Both
+outputs and both inner nodes (``x_p``, ``x_n``) have a PMOS to vdd, and each
+pair is also shorted by a PMOS. The inner reset and the smaller trim pair
+together cost 0.6 ps on the 2 mV decision at tt. Without it the inner node on the side whose output fell started the
+next evaluation lower.
+
+The StrongARM's own offset was estimated from 32 fixed seeds, with a delvtrand
+drawn from a Gaussian of 30 mV/sqrt(nfin) on every device of the StrongARM and
+its trim pair. Each seed's StrongARM drove an SR latch, saw its input through
+340 ohm and 10 fF and held its trim gates at the input common mode behind
+30 kohm and 16 fF. Its flip point was found on two staircases, 8.7 mV steps and
+then 1.1 mV steps about the first result (schematic, scratch script
+``/work/runs/slicer/mc/sa_mc.py``, 2026-12-21):
+
+==========================================  ========  ========
+StrongARM own offset, sigma of 32 seeds     tt        ss_cold
+==========================================  ========  ========
+Equal trim pair (12 fins), commit f220bd0   27.9 mV   28.8 mV
+8-fin trim pair and inner reset             22.9 mV   22.7 mV
+==========================================  ========  ========
+
+SR latch
+~~~~~~~~
+
+Each SR input drives the bottom device of its NAND stack, a PMOS pull-up on its
+own output and an inverter that pulls the opposite output low, so that ``q``
+rises and falls in one stage. The pull-up's gate charge depends on the output
+it drives: the output sits at vdd when the decision repeats and at vss when it
+changes. That difference alone moved the threshold by 1.25 mV with the previous
+decision at ss_hot. A 1-fin PMOS capacitor from each input to the opposite
+output takes it up. The move then stays within 0.53 mV at every corner in the
+testbench and within 0.75 mV in the test outside it, whose step is 0.25 mV.
+
+Both StrongARM outputs are precharged high, so the SR latch sees 1 on both
+active-low inputs during reset and holds. ``out_n`` falls when ``in_p`` wins and
+drives the set input.
 
 Trim DAC
 ~~~~~~~~
 
 The DAC is an R-2R ladder on each side, driven by inverters, and a resistive
-network that scales the ladder swing to 0.128 in the fine range and 0.537 in
-the coarse range. ``range`` switches the fine-range legs in. The scale is set
-by resistor ratios alone, so the step follows vdd and nothing else. The DAC
-scale was set so that the LSB referred to the input is 3 mV at tt with the
-limiting amplifier's output resistance (340 ohm) in front of the slicer.
+network that scales the ladder swing to 0.433 in the coarse range and 0.2165 in
+the fine range, which is 2.35 mV a code at the DAC at tt. The coarse range
+also doubles the code before the ladder, so a coarse step is four fine steps
+(9.47 mV at the DAC). The doubled code cannot go beyond the ladder's ends, so
+coarse codes from -64 to -33 hold the ladder at its lower end and codes from 32
+to 63 at its upper end. The coarse range therefore stops at about +-0.3 V at the
+DAC and +-200 to +-235 mV at the slicer input. The scale is set by resistor
+ratios alone, so the step follows vdd and nothing else.
 
-The ladders' own common mode is vdd/2, and in the coarse range the ladders carry
-0.54 of the output, so no passive mix can follow the limiting amplifier's output
-common mode over the corners. A small servo does it instead. Two 500 kohm
-resistors sense the DAC's output common mode and two more sense the slicer
-inputs. A five-transistor amplifier drives a PMOS that sources current into
-the lift node against a 5 uA sink, and the lift node reaches both outputs
-through equal resistors. The lift device therefore carries common-mode current
-only, and neither its output resistance nor its mismatch enters the
-differential scale. In the fine range the fine-range top legs also go to the
-lift node, so the servo has the same reach in both ranges. Each input of the
-amplifier is a 64-fin slvt device stacked on a 64-fin rvt one, and the PMOS
-mirror is degenerated by 80 kohm. The stack gives the loop enough gain, and the
-smaller degeneration enough output swing, to hold the coarse range at ff and
-100 C, where the lift device runs near cut-off.
-A DAC whose loads copy the amplifier's output stage would match the common
-mode by construction, but its step would follow vdd - Vgs, which moves from
--12 % to +8 % of its tt value over the corners. The servo was chosen for that
-reason.
+A passive network cannot give a coarse step of four fine steps with the smaller
+trim pair. The outputs must sit at the amplifier's common mode (0.45 to 0.49 V)
+while the ladders' own common mode is vdd/2, so the other resistors that lift
+them take at least half of the load, and the coarse scale cannot exceed about
+0.45. A fine LSB of 1.5 to 2 mV at the input then needs a fine scale of about
+0.22, half the coarse one, and the factor of two that remains comes from the
+doubled code.
+
+=========  ================  ==================================================
+Range      Code              Bit on ladder leg i (0 to 5)
+=========  ================  ==================================================
+fine       -64 to 63         ``t(i)``
+coarse     -32 to 31         ``t(i-1)``, 0 on leg 0
+coarse     -64 to -33        0 on every leg
+coarse     32 to 63          1 on every leg
+=========  ================  ==================================================
+
+Leg 6 carries the offset-binary sign (not ``t6``) in both ranges. Transmission gates select each leg's bit and
+an inverter gives its complement, so the p ladder carries the offset-binary code
+and the n ladder its complement.
+
+The ladders' own common mode is vdd/2, so a small servo holds the outputs at
+the amplifier's common mode. Two 500 kohm resistors sense the DAC's output common
+mode and two more sense the slicer inputs. A five-transistor amplifier drives a
+PMOS that sources current into the lift node against an 8 uA sink, and the lift
+node reaches both outputs through equal resistors, so the lift device carries
+common-mode current only. A 61.7 kohm resistor from each output to vdd carries
+most of the lift. The lift resistors (125 kohm) then move the common mode by
+1 mV for each 2.6 mV of lift in the coarse range, and the lift sits 0.30 to
+0.40 V in the coarse range and near the common mode in the fine range, far from
+vdd at every corner. In the fine range a 20.75 kohm leg from each output to the
+lift node halves the scale.
+
+Every current mirror of the servo's bias (reference, amplifier tail and lift
+sink) stands on a source resistor that drops about 0.1 V. Without it the
+1 uA reference and its copies varied by a factor of two per sigma of threshold
+mismatch, and on 4 of 32 seeds at ss_cold the amplifier's tail current left its
+loads in triode and drove the lift to vdd.
 
 =========================  =========  ==============================================
 ``trim_dac`` port          Direction  Function
 =========================  =========  ==============================================
-``t0`` to ``t5``           input      trim code, two's complement, ``t5`` is the sign
+``t0`` to ``t6``           input      trim code, two's complement, ``t6`` is the sign
 ``range``                  input      high selects the coarse range
 ``sense_p``, ``sense_n``   input      common mode to follow, the slicer's ``in_p``, ``in_n``
 ``trim_p``, ``trim_n``     output     differential trim voltage to the trim pair
 ``vdd``, ``vss``           supply
 =========================  =========  ==============================================
 
-The servo's input offset becomes a common-mode gap. With 30 mV/sqrt(nfin) per
-device it is about 6 mV sigma, which scales the trim step by about 2 %. The
-servo and its bias draw about 3 uA and the lift sink about 5 uA. The slicer draws
-100.0 uA at tt with its DAC in the fine range.
-
-The ladder drivers have 6 (NMOS) and 9 (PMOS) fins. At code 0 the MSB leg of one
-ladder is driven by a PMOS and that of the other by an NMOS, while both ladders
-carry the common-mode current between vdd/2 and the servo's level. Any
-difference in the drivers' on-resistance then shows up as a differential output.
-With 2- and 3-fin drivers it reached -1.3 mV (fine) and -5.3 mV (coarse) at ss,
-100 C with low passives. The larger drivers keep it within -0.4 to +0.3 mV in
-the fine range and -1.5 to +1.1 mV in the coarse range over the four corners
-and six crossings (DC runs of the DAC alone, ``/work/runs/trim_dac2/dev/dcop/final``).
-
-The StrongARM has no switches from its inner nodes to vdd. They recharge
-through the latch NMOS to about vdd - Vt during reset, which shortens the
-evaluation. Two PMOS switches short the inner nodes to each other and the
-outputs to each other during reset, so that one decision does not bias the
-next. Both outputs are precharged high, so the SR latch sees 1 on both
-active-low inputs during reset and holds. ``out_n`` falls when ``in_p`` wins and
-drives the set input. Each SR input drives the bottom device of its NAND stack,
-so that its load does not depend on the held state, and also pulls the opposite
-output low through an inverter, so that ``q`` rises and falls in one stage.
+The ladder drivers have 6 (NMOS) and 9 (PMOS) fins, so that the drivers'
+on-resistance difference leaves less than 0.4 mV at code 0.
 
 Results
 -------
@@ -109,55 +152,38 @@ Results
 The figures come from the schematic netlists (no extracted parasitics) with
 the testbench ``benches/slicer.sp``::
 
-    signoff sim signoff/angus.toml slicer --corner tt --out /work/runs/trim_dac2/slicer_tt
+    signoff sim signoff/angus.toml slicer --corner tt --out /work/runs/slicer/v4_slicer_tt
 
 and the same command with ``--corner ss_hot``, ``--corner ss_cold`` and
-``--corner ff_cold`` (run folders ``/work/runs/trim_dac2/slicer_CORNER``). The
-clock comes from a CMOS source behind 50 ohm through ``clock_buffer``, the
-input from ideal sources behind 340 ohm and 10 fF, and ``q`` drives the input
-of one demux ``latch`` and 1 fF. Delays are taken from ``clk`` at vdd/2 to
-``q`` at vdd/2.
+``--corner ff_cold`` (run folders ``/work/runs/slicer/v4_slicer_CORNER``,
+2026-12-21). The clock comes from a CMOS source behind 50 ohm through
+``clock_buffer``, the input from ideal sources behind 340 ohm and 10 fF, and
+``q`` drives the input of one demux ``latch`` and 1 fF. Delays are taken from
+``clk`` at vdd/2 to ``q`` at vdd/2.
 
-==============================  ========================  ========  ========  ========  ========
-Figure                          Testbench name            tt        ss_hot    ss_cold   ff_cold
-==============================  ========================  ========  ========  ========  ========
-2 mV resolve time, ps           ``resolve_2mv_ps``        25.6      33.6      30.6      20.8
-Fastest 2 mV decision, ps       ``small_min_ps``          24.0      31.7      28.7      19.4
-Fastest 200 mV decision, ps     ``large_min_ps``          15.5      20.1      18.3      12.6
-Slowest 200 mV decision, ps     ``large_max_ps``          16.7      21.8      19.9      13.6
-q valid from, ps                ``window_start_ps``       25.6      33.6      30.6      20.8
-q valid until, ps               ``window_end_ps``         140.5     145.1     143.3     137.6
-Wrong decisions of 19           ``decision_errors``       0         0         0         0
-Supply current, uA              ``supply_ua``             100.0     88.7      82.9      118.7
-Fine LSB, mV                    ``trim_lsb_fine_mv``      3.08      2.86      2.89      3.27
-Fine trim at code -32, mV       ``trim_min_fine_mv``      -98.1     -91.8     -92.7     -105.0
-Fine trim at code 31, mV        ``trim_max_fine_mv``      +95.9     +88.6     +89.1     +101.3
-Coarse LSB, mV                  ``trim_lsb_coarse_mv``    12.70     11.59     11.76     13.64
-Coarse trim at code -32, mV     ``trim_min_coarse_mv``    -405.4    -367.5    -372.4    -437.9
-Coarse trim at code 31, mV      ``trim_max_coarse_mv``    +394.7    +362.4    +368.3    +421.6
-Offset at code 0, mV            ``offset_mv``             -0.7      -1.2      -0.7      -0.7
-Trim common-mode gap, mV        ``trim_cm_gap_mv``        1.3       1.8       1.7       0.8
-Monotonic                       ``monotonic``             1         1         1         1
-==============================  ========================  ========  ========  ========  ========
-
-The same testbench was also run at the crossings of the specification's ranges
-that the corners leave out. Four come from the generated configuration
-``build/crossed/crossed.toml`` (``signoff sim build/crossed/crossed.toml slicer
---corner CROSSING``), and the two supply crossings from ``--corner ss_cold --at
-vdd=0.735`` and ``--corner ff_cold --at vdd=0.665 --at temp=100`` (run folders
-``/work/runs/trim_dac2/slicer_CROSSING``, schematic):
-
-=====================================  =======  ======  ========  ======  =========  ========
-Crossing                               Resolve  Errors  Fine LSB  Gap     Monotonic  Windows
-                                       ps               mV        mV                 ok
-=====================================  =======  ======  ========  ======  =========  ========
-ss, 100 C, passives 0.85               33.2     0       2.89      2.3     1          1
-ss, 0 C, passives 0.85                 30.3     0       2.91      2.4     1          1
-ff, 0 C, passives 1.15                 20.9     0       3.32      1.6     1          1
-ff, 100 C, passives 1.15               23.5     0       3.25      0.5     1          1
-ss, 0 C, 0.735 V, passives 1.15        27.7     0       3.21      1.5     1          1
-ff, 100 C, 0.665 V, passives 0.85      25.1     0       2.91      1.2     1          1
-=====================================  =======  ======  ========  ======  =========  ========
+================================  ==========================  ========  ========  ========  ========
+Figure                            Testbench name              tt        ss_hot    ss_cold   ff_cold
+================================  ==========================  ========  ========  ========  ========
+2 mV resolve time, ps             ``resolve_2mv_ps``          27.4      36.4      32.5      22.4
+Fastest 2 mV decision, ps         ``small_min_ps``            25.8      34.7      30.7      20.9
+Fastest 200 mV decision, ps       ``large_min_ps``            16.6      21.9      20.0      13.4
+Slowest 200 mV decision, ps       ``large_max_ps``            17.8      23.5      21.5      14.4
+q valid from, ps                  ``window_start_ps``         27.4      36.4      32.5      22.4
+q valid until, ps                 ``window_end_ps``           141.6     146.9     145.0     138.4
+Wrong decisions of 19             ``decision_errors``         0         0         0         0
+Supply current, uA                ``supply_ua``               95.5      86.2      80.3      112.1
+Fine LSB, mV                      ``trim_lsb_fine_mv``        1.669     1.560     1.560     1.764
+Fine trim at code -64, mV         ``trim_min_fine_mv``        -107.0    -99.4     -99.7     -112.6
+Fine trim at code 63, mV          ``trim_max_fine_mv``        +105.0    +98.7     +98.4     +111.4
+Coarse LSB, mV                    ``trim_lsb_coarse_mv``      6.76      6.30      6.30      7.27
+Coarse trim at code -64, mV       ``trim_min_coarse_mv``      -215.3    -200.8    -200.8    -233.3
+Coarse trim at code 63, mV        ``trim_max_coarse_mv``      +213.9    +199.4    +199.4    +228.3
+Offset at code 0, mV              ``offset_mv``               +0.13     +0.13     -0.13     +0.13
+Memory, mV                        ``memory_mv``               -0.27     +0.00     +0.00     -0.53
+Trim common-mode gap, mV          ``trim_cm_gap_mv``          0.37      0.27      0.71      0.35
+Monotonic                         ``monotonic``               1         1         1         1
+Trim windows ok                   ``trim_windows_ok``         1         1         1         1
+================================  ==========================  ========  ========  ========  ========
 
 The resolve time is the slowest of ten 2 mV decisions that move ``q``,
 including 2 mV after 200 mV of the other sign. The valid window of ``q`` opens
@@ -165,54 +191,134 @@ at the resolve time and closes one period after the fastest 200 mV decision.
 The supply current is that of one slicer, DAC in the fine range included, over
 18 periods of the timing pattern.
 
-The trim figures come from eight more slicers, each with a fixed code (-32,
--1, 0 and 31 in each range). Each sees an input that ramps over 24 clock
-periods through its flip point, and the flip point is taken halfway between
-the last low and the first high decision. At codes -32 and 31 the ramp runs
-from 0.85 to 1.15 times the flip point at tt, widened by 2 mV (fine) or 6 mV
-(coarse), so one ramp step is 1.4 mV in the fine range and 5.4 mV in the coarse
-range, and the LSB is known to about 0.02 mV and 0.09 mV.
-``trim_windows_ok`` is 0 when a flip falls at the first edge of its ramp, below
-the window. Trim is referred to code 0 of the same range, and the LSB is the
-span from code -32 to code 31 over 63.
-``monotonic`` is 1 when the flip points fall in order as the code rises across
-both sign carries. ``trim_cm_gap_mv`` is the largest mean gap, over the ramps,
-between the common mode of a trim pair and that of its input pair.
-The earlier DAC was also swept over all 64 codes of both ranges in a separate
-DC run. That sweep has not been repeated for the servo DAC, whose ladders and
-scale are the same resistors as before.
+The trim figures come from eight more slicers, each with a fixed code (-64,
+-1, 0 and 63 in each range). Each sees an input that ramps through its flip
+point, and the flip point is taken halfway between the last low and the first
+high decision. Each ramp runs over 18 clock periods. At codes -64 and 63 it steps by 1.9 mV
+(fine) and 3.6 mV (coarse), so the fine LSB is known to about 0.015 mV. Trim is referred to code 0
+of the same range. The fine LSB is the span from code -64 to code 63 over 127,
+and the coarse LSB the span over 63.5, because codes -64 and 63 give the same
+ladder code as -32 and 31.5. ``monotonic`` is 1 when the flip points fall in
+order as the code rises across both sign carries. ``trim_cm_gap_mv`` is the
+largest mean gap, over the ramps, between the common mode of a trim pair and
+that of its input pair.
 
-With the servo the trim step follows the supply. The DAC's own output at code
--32 of the fine range moves by -3.9 % (ss_hot), -4.8 % (ss_cold) and +4.5 %
-(ff_cold) from tt, and the fine LSB referred to the input by -7.0 %, -6.3 % and
-+6.3 %. The difference comes from the StrongARM, whose flip point lies 1.07
-(ss_hot) to 1.12 (ff_cold) times the DAC output, against 1.10 at tt. A smaller
-hold capacitor raises that ratio, which went from 1.07 at 50 fF to 1.08 at
-30 fF and 1.10 at 16 fF (tt). With the earlier DAC, centred at a fixed
-0.677 vdd, the fine range at ss_cold was -76.6 to +76.0 mV and the fine LSB
-moved from -19 % to +14 % over the corners.
+Fine code 0 sees a ramp that rises over 9 periods and falls over the next 9.
+Every decision before its rising flip is low and every one before its falling
+flip is high, so ``memory_mv`` is the threshold after a high decision less the
+threshold after a low one. Its step is 0.27 mV, so it is known to within one
+step, and ``offset_mv`` is the rising flip.
 
-The DAC alone was also run outside this testbench, from a limiting amplifier
-at rest (development runs in ``/work/runs/trim_dac2/dev/step/final``, schematic):
+Against commit f220bd0 (equal trim pair, inner nodes only shorted, 6-bit
+step), the 2 mV decision is 1.8 to 2.8 ps slower and the valid window of ``q``
+opens 1.6 to 2.8 ps later and closes 0.8 to 1.8 ps later, so it still runs from
+about 22 to 147 ps at every corner. About 1.3 ps comes from the SR latch's even
+load and the rest from the inner reset. The slowest corner, ss_hot, resolves
+2 mV in 36.4 ps against the 40 ps limit.
 
-=============================================  ======  ======  =======  =======
-Figure                                         tt      ss_hot  ss_cold  ff_cold
-=============================================  ======  ======  =======  =======
-Common-mode gap, fine range, mV                -0.5    -1.7    -0.7     -0.3
-Common-mode gap, coarse range, mV              -0.1    -0.5    -0.3     +0.0
-Full coarse step to within 1.4 mV, ns          2.9     3.7     3.8      2.1
-Full fine step to within 1.4 mV, ns            0.5     0.7     0.7      0.4
-=============================================  ======  ======  =======  =======
+The fine range reaches -99.4 to +98.7 mV at ss_hot and -99.7 to +98.4 mV at
+ss_cold, 4.3 times the StrongARM's own offset sigma (22.7 to 22.9 mV), with a
+fine LSB of 1.56 to 1.76 mV. The coarse LSB is 4.04 to 4.12 fine LSBs. The
+coarse range stops at +-200 mV (ss) to +-233 mV (ff_cold), where the doubled
+code meets the ladder's ends. The trim pair itself does not limit it: the
+coarse range at the input is 0.71 times the DAC's output at its ends, the same
+ratio as near code 0. Lane eyes at the slicer input of 459, 449 and 492 mV
+(tt, ss_cold and ff_cold, lane bench of commit 7047f2c) put their edges at
+about +-230, +-225 and +-246 mV, beyond the coarse range, so the code search
+finds those edges clipped. The ss_hot eye (328 mV) fits inside it.
 
-The gap is the same at codes -32, -1, 0 and 31 to 0.5 mV. The full coarse step
-is the slowest move that the edge search makes, and it settles within the 4 ns
-that the search waits after each probe. A 10 mV step of the sensed common mode
-settles to within 1 mV in 5.7 to 8.4 ns in the fine range, with at most 2.3 mV
-of overshoot (ff_cold), and in 11 to 24 ns without overshoot in the coarse
-range. At ss_cold the coarse range follows a 10 mV rise only to within 3.4 mV,
-because the lift is then close to vdd. A change of range disturbs the common
-mode by up to 47 mV (ff_cold, coarse to fine), which settles within 3 mV in 4.5
-to 12 ns.
+The testbench took 190 to 330 s a corner while other runs shared the machine.
+The deck of commit f220bd0, run beside the new one at tt, took 155 s against
+250 s for the new deck with 24-period ramps. The DAC's doubling logic adds
+about 60 transistors to each of the nine DACs, and the ramps were cut from 24 to
+18 periods to recover part of that.
+
+The characterisation (``python3 -m angus.lane model --folder
+/work/runs/slicer/model_tt``, 2026-12-21, schematic) predicts each trim flip
+at 0.71 times the DAC's DC output and found every flip at tt. It measures the
+coarse range at codes -32, -1, 0 and 31, where the doubled code is linear. It
+gave a fine LSB of 1.589 mV (-101.7 mV at -64, +100.1 mV at 63) and a coarse
+LSB of 6.410 mV (-205.2 mV at -32, +198.6 mV at 31) at the slicer input, with
+the slicer behind a limiting amplifier at rest instead of 340 ohm.
+
+Previous decision
+~~~~~~~~~~~~~~~~~
+
+The threshold's move with the previous decision was also measured outside the
+testbench, on a StrongARM and SR latch without mismatch: 33 copies, each with a
+fixed test level from -4 to +4 mV in 0.25 mV steps, took turns of a 200 mV
+prior of either sign and the test level (``/work/runs/slicer/mc/sa_mc.py`` in its
+memory mode, run folders ``/work/runs/slicer/mc/*mem*``, schematic):
+
+===================================================  =======  =======  =======
+Threshold after high less after low, mV              tt       ss_hot   ff_cold
+===================================================  =======  =======  =======
+Commit f220bd0                                       +1.25    +2.50    --
+Inner nodes reset, 8-fin trim pair                   +0.75    +1.25    --
+The same, SR latch replaced by 0.6 fF on each side   --       -0.25    --
+This design (SR latch with even load)                --       -0.25    -0.75
+===================================================  =======  =======  =======
+
+Trim DAC alone
+~~~~~~~~~~~~~~
+
+The DAC alone, sensing a limiting amplifier at rest, gave these DC outputs
+(``/work/runs/slicer/dac/dac_dc.py``, run folders
+``/work/runs/slicer/dac/final_CORNER``, schematic). Code -64 of the coarse range
+is the ladder's lower end, the same as code -32.
+
+===================================  ========  ========  ========  ========
+DAC alone, DC                        tt        ss_hot    ss_cold   ff_cold
+===================================  ========  ========  ========  ========
+Fine output at code -64, mV          -150.5    -143.5    -143.1    -157.8
+Fine output at code 63, mV           +148.2    +141.2    +140.8    +155.4
+Fine output at code 0, mV            +0.07     -0.16     +0.02     +0.17
+Coarse output at code -64, mV        -303.0    -287.0    -287.8    -318.2
+Coarse output at code 63, mV         +298.3    +282.5    +283.3    +313.3
+Coarse output at code 0, mV          +0.15     -0.33     +0.04     +0.34
+Common-mode gap, fine, mV            0.20      0.58      0.02      0.24
+Common-mode gap, coarse, mV          0.25      0.76      0.03      0.30
+Lift, fine, V                        0.453     0.435     0.456     0.463
+Lift, coarse, V                      0.329     0.328     0.396     0.303
+===================================  ========  ========  ========  ========
+
+The gap is the same at codes -64, -1, 0 and 63 to 0.01 mV.
+
+Mismatch
+~~~~~~~~
+
+The servo's own offset becomes a gap between the trim pair's common mode and the
+amplifier's. It was measured on 32 fixed seeds, each with a delvtrand drawn
+from a Gaussian of 30 mV/sqrt(nfin) on every device of a limiting amplifier at
+rest and of the DAC that senses it, at code 0 of both ranges (scratch script
+``/work/runs/slicer/dacmc/dac_mc.py``, run folders
+``/work/runs/slicer/dacmc/CORNER_b2``, schematic):
+
+=============================================  ========  ========  ========
+32 seeds, coarse range (fine within 0.3 mV)    ss_hot    ss_cold   ff_cold
+=============================================  ========  ========  ========
+Common-mode gap, sigma, mV                     5.61      5.74      5.53
+Worst gap, mV                                  +14.8     +14.3     +13.4
+Highest lift, V                                0.467     0.561     0.495
+Lowest lift, V                                 0.206     0.246     0.134
+Amplifier common mode, sigma, mV               9.7       11.6      13.7
+=============================================  ========  ========  ========
+
+The DAC followed the amplifier's own common-mode spread on every seed, and
+at least 104 mV stayed across the lift device (ss_cold). The gap of about
+6 mV sigma scales the trim step by about 2 %. A gap within 3 mV on every one of 32 seeds would
+need about 1.2 mV sigma, about 20 times the fins of today's servo amplifier.
+With four times the fins (256-fin inputs, 32-fin loads) the gap fell to
+2.9 mV sigma, 6.9 mV at worst (``/work/runs/slicer/dacmc/ss_cold_ota256``),
+but a 10 mV common-mode step then took 23 to 31 ns to settle within 1 mV,
+against 6 to 19 ns today (``/work/runs/slicer/ota``), so that change was not
+taken.
+
+The sensed common mode was also moved by +-27 mV in DC runs of the DAC alone,
+about 2 sigma of the servo's offset and of the amplifier's common mode together
+(``/work/runs/slicer/dac/final_CORNER_SHIFT``). The DAC followed within 0.5 mV,
+and within 2 mV at ss_hot with -27 mV. In the coarse range at ss_cold with
++27 mV the lift sat at 0.544 V, 121 mV below vdd.
 
 Input and clock loading
 -----------------------
@@ -220,9 +326,8 @@ Input and clock loading
 ======================================  =========  ==========================
 Quantity                                Value      Source
 ======================================  =========  ==========================
-Input capacitance, reset (``clk`` low)  0.30 fF    testbench, AC at 1 GHz, tt
-Input capacitance, ``clk`` high         0.75 fF    AC at 1 GHz, tt, one slicer
-Clock pin charge over vdd               1.69 fF    testbench, tt
+Input capacitance, reset (``clk`` low)  0.31 fF    testbench, AC at 1 GHz, tt
+Clock pin charge over vdd               1.98 fF    testbench, tt
 ======================================  =========  ==========================
 
 The sense resistors of the trim DAC add about 0.07 fF to the input

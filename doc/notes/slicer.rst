@@ -284,3 +284,122 @@ Fix: the guesses follow vdd as the solved points do (for example gate at
 vdd - 0.28 V, stack nodes at vdd - 0.31 V), and the stack nodes have their
 own. An operating point of the lane deck alone then converged directly at all
 four corners, at 1x and 2x wire load.
+
+Coarse step of four fine steps out of reach of a passive DAC
+------------------------------------------------------------
+
+Symptom: with the trim pair cut to 8 fins against the input pair's 12, the
+flip lies at about 0.7 times the DAC output. A fine LSB near 2 mV at the input
+then needs about 2.8 mV at the DAC, and a coarse step of four fine steps needs
+a coarse scale of about 1.5 times the ladder swing.
+
+Cause: the outputs must sit at the amplifier's common mode while the ladders'
+own common mode is vdd/2. The resistors that lift them to vdd and to the servo's
+lift node take at least half of the load, so no resistor network gives a coarse
+scale above about 0.45 with headroom left for the lift.
+
+Fix: the coarse range doubles the code ahead of the ladder and holds it at the
+ladder's ends beyond -32 and 31, and its resistor scale is twice the fine one.
+A coarse step is then 4.0 fine steps at the DAC (DC runs of the DAC alone,
+``/work/runs/slicer/dac/new_tt``), and the coarse range stops at about
++-0.3 V at the DAC and +-200 to +-235 mV at the input.
+
+Threshold moved with the previous decision, inner nodes
+-------------------------------------------------------
+
+Symptom: a StrongARM and SR latch without mismatch flipped 2.50 mV apart after
+a high and after a low decision at ss_hot (1.25 mV at tt), measured with 33
+copies at fixed levels between 200 mV priors of either sign
+(``/work/runs/slicer/mc/before_mem_ss_hot``).
+
+Cause: the inner nodes were only shorted during reset and recharged through
+the latch NMOS, so the side whose output fell started the next evaluation lower.
+
+Fix: a 2-fin PMOS from each inner node to vdd. With the 8-fin trim pair the
+move fell to 1.25 mV at ss_hot and 0.75 mV at tt
+(``/work/runs/slicer/mc/v1_mem_ss_hot``, ``v1_mem_tt``). A stronger short
+(4 fins) without the pull-ups left 2.0 mV (``v2_mem_ss_hot``).
+
+Threshold moved with the previous decision, SR latch load
+---------------------------------------------------------
+
+Symptom: after the inner reset the move was still 1.25 mV at ss_hot. With the
+SR latch replaced by 0.6 fF on each output it was -0.25 mV, within the 0.25 mV
+step of the test (``/work/runs/slicer/mc/v1_mem_ss_hot_nosr``).
+
+Cause: each SR input drives a PMOS pull-up on its own output. When the decision
+repeats that output is already at vdd and the device's channel covers its
+whole length as the gate falls; when the decision changes the output is at vss
+and the device is saturated. The StrongARM output therefore carried more charge
+for a repeated decision, which made a repeat slower.
+
+Fix: a 1-fin PMOS capacitor from each SR input to the opposite output, which
+holds the opposite charge. The move is -0.25 mV at ss_hot in the same test
+(``/work/runs/slicer/mc/v1_mem_ss_hot_sr1``). In the testbench the move is
+-0.27, 0.00, 0.00 and -0.53 mV at tt, ss_hot, ss_cold and ff_cold, in steps of
+0.27 mV. The 2 mV decision is about 1.3 ps slower at tt. An lvt capacitor in
+place of the slvt one gave +0.25 mV at tt and ff_cold but +0.75 mV at ss_hot
+in the same test (``mem_CORNER_lvt``), against -0.75 mV at ff_cold for slvt, so
+the slvt one was kept.
+
+Servo stuck at vdd on mismatch seeds
+------------------------------------
+
+Symptom: with a delvtrand of 30 mV/sqrt(nfin) on every device of a limiting
+amplifier at rest and of the DAC that senses it, 4 of 32 seeds at ss_cold left
+the DAC 54 to 138 mV above the amplifier with the lift within 11 mV of vdd
+(``/work/runs/slicer/dacmc/ss_cold_p0``).
+
+Cause: the servo's bias mirrors (2-fin reference, 4-fin tail, 16-fin sink) ran
+in weak inversion, where 21 mV of threshold mismatch doubles a copied current.
+On those seeds the amplifier's tail current exceeded what its degenerated loads
+could carry, the loads fell into triode and the amplifier lost its gain.
+
+Fix: each mirror device stands on a source resistor that drops about 0.1 V, and
+the devices grew to 4, 8 and 32 fins. The gap on the same 32 seeds is then
+5.7 mV sigma, 14.3 mV at worst, with at least 104 mV across the lift device in
+the coarse range (``/work/runs/slicer/dacmc/ss_cold_b2``).
+
+Lift headroom at ss_cold
+------------------------
+
+Symptom: the lift PMOS had about 70 mV across it in the coarse range at
+ss_cold, against a saturation voltage near 90 mV, and a +2 sigma offset of the
+amplifier's reference opened a gap of 17.8 mV.
+
+Cause: the lift resistors moved the common mode by only 1 mV for each 7.5 mV
+of lift, so the lift had to sit close to vdd and move far.
+
+Fix: the resistors to vdd fell from 100 kohm to 61.7 kohm and the lift resistors
+from 191.6 kohm to 125 kohm, the sink grew to 8 uA and the lift device to
+32 fins. With the sensed common mode moved by +27 mV the lift sits at 0.544 V
+at ss_cold (121 mV below vdd) and the DAC follows within 0.1 mV. With -27 mV it
+follows within 2 mV at ss_hot (``/work/runs/slicer/dac/final_CORNER_SHIFT``).
+
+Testbench slower with the new DAC logic
+---------------------------------------
+
+Symptom: the testbench with a ninth trim slicer for the memory figure took
+5 min 55 s at tt against 3 min 8 s before (``/work/runs/slicer/v1_slicer_tt``,
+``base_slicer_tt``).
+
+Cause: the doubling logic adds about 60 transistors to each DAC, and the
+testbench holds nine DACs. The machine also carried other runs.
+
+Fix: the memory figure comes from the fine code 0 slicer, whose ramp now rises
+and falls, so the testbench keeps eight trim slicers, and the ramps run over 18
+periods instead of 24. The deck then took 190 to 330 s a corner on the shared
+machine (``/work/runs/slicer/v4_slicer_CORNER``). Run beside the deck of commit
+f220bd0 at tt, the deck with 24-period ramps took 250 s against its 155 s, so
+the testbench is still slower than before under the same load.
+
+Trim window flag printed empty
+------------------------------
+
+Symptom: the first testbench run with the memory figure printed
+``trim_windows_ok =`` with no value, and the log held an invalid expression.
+
+Cause: the flag's product named the memory slicer's edge before it was
+measured.
+
+Fix: the memory measures come before the flag.
