@@ -217,7 +217,7 @@ def start_nodesets(vdd, codes, clock_levels):
         volts[f"{prefix}.tb6"] = 0.0 if bits[6] else vdd
         volts[f"{prefix}.clip"] = vdd if clip else 0.0
         volts[f"{prefix}.clipb"] = 0.0 if clip else vdd
-        volts[f"{prefix}.twice0_mid"] = vdd if bits[5] else 0.0
+        volts[f"{prefix}.twice0_mid"] = vdd if bits[5] or bits[6] else 0.0
         for index, bit in enumerate(legs):
             volts[f"{prefix}.twice{index}"] = vdd if twice[index] else 0.0
             volts[f"{prefix}.bit{index}"] = vdd if bit else 0.0
