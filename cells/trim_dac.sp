@@ -284,9 +284,9 @@ Cw_gate gate vss {0.15f*wire_scale}
 Cw_deg_mirror deg_mirror vss {0.15f*wire_scale}
 Cw_deg_gate deg_gate vss {0.15f*wire_scale}
 
-* operating point guesses for the servo, from the lane at tt and ss_cold
-.nodeset v(lift)=0.515 v(gate)={vdd-0.28} v(mirror)={vdd-0.225} v(deg_mirror)={vdd-0.08} v(deg_gate)={vdd-0.08}
-.nodeset v(tail)={vdd-0.45} v(stack_mirror)={vdd-0.31} v(stack_gate)={vdd-0.313}
-.nodeset v(dac_cm)=0.47 v(la_cm)=0.47 v(bias)=0.24
+* operating point guesses for the servo, from the DAC alone at tt, fine range
+.nodeset v(lift)=0.45 v(gate)={vdd-0.22} v(mirror)={vdd-0.226} v(deg_mirror)={vdd-0.09} v(deg_gate)={vdd-0.09}
+.nodeset v(tail)={vdd-0.435} v(stack_mirror)={vdd-0.307} v(stack_gate)={vdd-0.307}
+.nodeset v(dac_cm)=0.47 v(la_cm)=0.47 v(bias)=0.33 v(bias_source)=0.11 v(tail_source)=0.11 v(sink_source)=0.11
 
 .ends trim_dac
