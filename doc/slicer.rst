@@ -284,6 +284,21 @@ Lift, coarse, V                      0.329     0.328     0.396     0.303
 
 The gap is the same at codes -64, -1, 0 and 63 to 0.01 mV.
 
+The DAC alone was also swept over all 128 codes of both ranges at tt, ss_cold
+and ff_cold, 32 codes a deck with every logic node given its nodeset
+(``/work/runs/slicer/dac/sweep3.sh``, results in
+``/work/runs/slicer/dac/sweep_CORNER.txt``, schematic). The output never falls
+as the code rises in either range:
+
+============================================  ==============  ==============  ==============
+DAC alone, every code                         tt              ss_cold         ff_cold
+============================================  ==============  ==============  ==============
+Fine step, least to largest, mV               2.345-2.493     2.233-2.271     2.450-2.790
+Coarse step from -32 to 31, mV                9.44-9.74       8.99-9.06       9.90-10.57
+Coarse step from 31 to 32, mV                 4.72            4.49            4.94
+Coarse step below -32 and above 32, mV        0               0               0
+============================================  ==============  ==============  ==============
+
 Mismatch
 ~~~~~~~~
 
