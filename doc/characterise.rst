@@ -178,11 +178,12 @@ the pole of its 330 ohm sources with the amplifier's input capacitance.
 Trim
 ----
 
-The ``dac`` bench finds the DAC's own differential output at codes -32, -1, 0
-and 31 of both ranges. The trim pair balances the input pair where the input
-is minus that output, so each case's staircase spans 0.85 to 1.2 times the
-predicted flip point, widened by 2 mV. The common-mode gap between the two
-pairs scales the step by 0.89 to 1.17 over the corners.
+The ``dac`` bench finds the DAC's own differential output at codes -64, -1, 0
+and 63 of the fine range and -32, -1, 0 and 31 of the coarse range, whose DAC
+holds its ladder at the ends beyond those codes. The trim pair is smaller than
+the input pair, so it balances the input pair where the input is about 0.71
+(``TRIM_RATIO``) times minus that output. Each case's staircase spans 0.8 to
+1.2 times that predicted flip point, widened by 2 mV.
 
 The ``trim`` bench gives each case its own chain. The staircase holds one
 level through each decision and moves halfway through each reset, one lead-in
@@ -193,15 +194,16 @@ decisions, as the ``slicer`` testbench takes it from its ramp.
 ================  ===================================================================
 Key               Definition
 ================  ===================================================================
-``codes``         -32, -1, 0 and 31
+``codes``         -64, -1, 0 and 63 (fine), -32, -1, 0 and 31 (coarse)
 ``volts``         flip point at code 0 less the flip point at each code, in the same
                   range, so a positive code raises the input that the slicer sees
-``fine_lsb_v``    (volts at 31 - volts at -32) / 63, fine range
-``coarse_lsb_v``  the same in the coarse range
+``fine_lsb_v``    (volts at 63 - volts at -64) / 127, fine range
+``coarse_lsb_v``  (volts at 31 - volts at -32) / 63, coarse range
 ================  ===================================================================
 
-A step is 3.8 to 4.1 mV at fine code -32 and 14 to 16 mV at coarse code -32,
-so each LSB is known to about 2 %.
+A step is a ninth of the staircase's span. At fine code -64 at tt the DAC
+gives -150.5 mV (a DC sweep of the trim DAC over every code), so the step is
+about 5 mV there and each LSB is known to about 3 %.
 
 Slicer sensitivity and offset
 -----------------------------

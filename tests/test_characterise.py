@@ -333,9 +333,9 @@ def test_trim_figures_of_known_flips(tmp_path):
     trim, fine_zero = characterise.trim_figures(tmp_path, windows)
     assert fine_zero == pytest.approx(1.5e-3, abs=1e-12)
     for trim_range in characterise.TRIM_RANGES:
-        assert trim[trim_range]["codes"] == list(characterise.TRIM_CODES)
-        assert trim[trim_range]["volts"] == pytest.approx([lsb[trim_range] * code for code in characterise.TRIM_CODES],
-                                                          abs=1e-12)
+        codes = characterise.TRIM_CODES[trim_range]
+        assert trim[trim_range]["codes"] == list(codes)
+        assert trim[trim_range]["volts"] == pytest.approx([lsb[trim_range] * code for code in codes], abs=1e-12)
         assert trim[f"{trim_range}_lsb_v"] == pytest.approx(lsb[trim_range], rel=1e-9)
     print(f"fine LSB {trim['fine_lsb_v'] * 1e3:.3f} mV, coarse LSB {trim['coarse_lsb_v'] * 1e3:.3f} mV")
 
@@ -387,8 +387,8 @@ class FakeBlocks:
     """Stands in for run_decks and writes, for each deck, the files and log of blocks with known figures.
 
     The DAC's output is dac_v_per_code times the code, four times that in the coarse range, so every
-    flip is predicted at minus that. The slicer flips at the middle of each trim staircase, 1.025
-    times the predicted point, where the count of lows finds it exactly. The amplifier has a gain of
+    flip is predicted at minus TRIM_RATIO times that. The slicer flips at the middle of each trim
+    staircase, the predicted point, where the count of lows finds it exactly. The amplifier has a gain of
     2.8 and a pole at 30 GHz.
     """
 
@@ -441,8 +441,9 @@ class FakeBlocks:
     def write_trim(self, place, deck):
         columns = {}
         for case, value in self.dac.items():
-            _, steps = characterise.trim_levels(characterise.trim_window(-value))
-            columns[f"v(q_{characterise.trim_name(*case)})"] = steps > 1.025 * -value
+            flip = -characterise.TRIM_RATIO * value
+            _, steps = characterise.trim_levels(characterise.trim_window(flip))
+            columns[f"v(q_{characterise.trim_name(*case)})"] = steps > flip
         write_decisions(place / "trim.txt", columns, characterise.CLOCK_DELAY, characterise.TRIM_STEPS)
         return ""
 
@@ -494,8 +495,8 @@ def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, histo
     assert result["la"]["bandwidth_hz"] == pytest.approx(30e9, rel=2e-3)
     trim = result["trim"]
     for trim_range, scale in (("fine", 1), ("coarse", 4)):
-        lsb = 1.025 * 1.5e-3 * scale
-        assert trim[trim_range]["volts"] == pytest.approx([lsb * code for code in characterise.TRIM_CODES],
+        lsb = characterise.TRIM_RATIO * 1.5e-3 * scale
+        assert trim[trim_range]["volts"] == pytest.approx([lsb * code for code in characterise.TRIM_CODES[trim_range]],
                                                           abs=1e-9)
         assert trim[f"{trim_range}_lsb_v"] == pytest.approx(lsb, rel=1e-6)
 

@@ -193,10 +193,11 @@ def test_start_nodesets_follow_codes_and_clocks():
     lines = lanesim.start_nodesets(0.7, codes, levels)
     guesses = {re.search(r"v\((.+)\)", line)[1]: float(line.split("=")[1]) for line in lines}
     even, odd = "xlane.xeven.xtrim", "xlane.xodd.xtrim"
-    assert [guesses[f"{even}.tb{index}"] for index in range(6)] == [0.0] * 6
-    assert [guesses[f"{even}.drive_p{index}"] for index in range(6)] == [0.7] * 5 + [0.0]
-    assert [guesses[f"{even}.drive_n{index}"] for index in range(6)] == [0.0] * 5 + [0.7]
-    assert [guesses[f"{odd}.tb{index}"] for index in range(6)] == [0.0, 0.7, 0.0, 0.7, 0.7, 0.7]
+    assert [guesses[f"{even}.bit{index}"] for index in range(6)] == [0.0] + [0.7] * 5
+    assert [guesses[f"{even}.drive_p{index}"] for index in range(7)] == [0.0] + [0.7] * 5 + [0.0]
+    assert [guesses[f"{even}.drive_n{index}"] for index in range(7)] == [0.7] + [0.0] * 5 + [0.7]
+    assert [guesses[f"{odd}.bit{index}"] for index in range(6)] == [0.0, 0.7, 0.0, 0.7, 0.0, 0.0]
+    assert guesses[f"{odd}.clip"] == 0.0
     assert guesses[f"{odd}.fine"] == 0.0
     assert guesses[f"{odd}.top_p"] == pytest.approx(lanesim.TRIM_CENTRE * 0.7)
     assert guesses["xlane.ckq_n"] == 0.7 and guesses["xlane.xbuf_q_n.mid"] == 0.0
@@ -208,10 +209,10 @@ def test_control_sources_and_code_range():
     lines = lanesim.control_sources(0.7, {"ctle_code": 6, "trim_even": -2, "trim_odd": 3, "trim_range": 0})
     levels = {line.split()[1]: float(line.split()[3]) for line in lines}
     assert [levels[f"code{index}"] for index in range(4)] == [0, 0.7, 0.7, 0]
-    assert [levels[f"te{index}"] for index in range(6)] == [0] + [0.7] * 5
-    assert [levels[f"to{index}"] for index in range(6)] == [0.7, 0.7, 0, 0, 0, 0]
-    assert levels["mute"] == 0
-    for bad in ({"ctle_code": 16}, {"trim_even": 32}, {"trim_odd": -33}, {"trim_range": 2}):
+    assert [levels[f"te{index}"] for index in range(7)] == [0] + [0.7] * 6
+    assert [levels[f"to{index}"] for index in range(7)] == [0.7, 0.7, 0, 0, 0, 0, 0]
+    assert levels["mute"] == 0 and levels["zero"] == 0
+    for bad in ({"ctle_code": 16}, {"trim_even": 64}, {"trim_odd": -65}, {"trim_range": 2}):
         codes = {"ctle_code": 15, "trim_even": 0, "trim_odd": 0, "trim_range": 0, **bad}
         with pytest.raises(lanesim.LaneError):
             lanesim.control_sources(0.7, codes)

@@ -364,6 +364,18 @@ def test_trim_tables():
           f"a falling table fails")
 
 
+def test_coarse_table_is_held_beyond_its_measured_codes():
+    codes, volts = np.array([-32, -1, 0, 31]), np.array([-0.303, -0.0096, 0.0, 0.2936])
+    table = model.trim_table(codes, volts, 9.4e-3, "coarse", hold=True)
+    assert table[64 - 64] == pytest.approx(-0.303) and table[64 - 33] == pytest.approx(-0.303)
+    assert table[64 - 32] == pytest.approx(-0.303) and table[64 + 31] == pytest.approx(0.2936)
+    assert table[64 + 32] == pytest.approx(0.2936 + 4.7e-3) and table[127] == pytest.approx(0.2936 + 4.7e-3)
+    assert table[64 - 31] - table[64 - 32] == pytest.approx((0.303 - 0.0096) / 31)
+    with pytest.raises(ModelError, match="does not rise"):
+        model.trim_table(codes, np.array([-0.303, 0.0, -0.0096, 0.2936]), 9.4e-3, "coarse", hold=True)
+    print(f"coarse table held at {table[0] * 1e3:.1f} below code -32 and {table[127] * 1e3:.1f} mV above 31")
+
+
 def _garble(char, change):
     broken = copy.deepcopy(char)
     change(broken)
