@@ -440,3 +440,15 @@ def test_zero_rule_on_known_traces():
     stuck = zero_trace()[:3]
     assert findings(stuck) == ["zero still high at the end"]
     print("zero rule: a clean trace passes; a late fall, zero with mute low or a code, no zero and a stuck zero fail")
+
+
+def test_coarse_table_held_at_its_ends_is_read(tmp_path):
+    data = plain_case()
+    data["trim_v"]["coarse"] = [12e-3 * min(max(code, -32), 32) for code in range(-64, 64)]
+    case = load_case(write(tmp_path, data))
+    print("a coarse table held flat past codes -32 and 32 is read")
+    assert case is not None
+    data["trim_v"]["coarse"] = [0.0] * 128
+    with pytest.raises(CaseError):
+        load_case(write(tmp_path, data))
+    print("a coarse table that never rises is refused")
