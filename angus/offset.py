@@ -16,7 +16,7 @@ import numpy as np
 
 from angus import characterise, ngspice
 from angus.lanesim import bits_of
-from angus.logic_model import TRIM_MAX, TRIM_MIN, Edges, apply_trim
+from angus.logic_model import Edges
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ("ctle", "slicer")
@@ -27,11 +27,14 @@ SLICERS = ("even", "odd")
 SEEDS = 32
 SIGMA_ONE_FIN = 30e-3
 
-# logic constants of lane_pkg and offset_cal
-TRIM_WIDTH = 6
+# logic constants of lane_pkg, offset_cal and ctle_search
+TRIM_WIDTH = 7
 SIGN = 1 << (TRIM_WIDTH - 1)
 TOP = (1 << TRIM_WIDTH) - 1
-PROBES = 6
+TRIM_MIN = -SIGN
+TRIM_MAX = SIGN - 1
+PROBES = 7
+CHECK_DISTANCE = 8
 ABOVE_RAIL = TRIM_MAX + 1
 BELOW_RAIL = TRIM_MIN - 1
 
@@ -61,13 +64,27 @@ CTLE_CODE = 0
 PAD_OHMS = 100
 
 # DC transfer and bisections
-# Levels are differential volts at the pads, and the residual span is at the slicer input.
+# Levels are differential volts at the pads, and the residual spans are at the slicer input.
+# The residual search starts on a bracket around the flip that the first step predicts,
+# and falls back to the whole window when the flip lies outside it.
 SWEEP_SPAN = 0.3
 SWEEP_STEP = 1e-3
 RANGE_STEPS = 10
 RESIDUAL_SPAN = 64e-3
 RESIDUAL_STEPS = 8
+GUESS_SPAN = 4e-3
+GUESS_STEPS = 4
 MISMATCH_STEPS = 4
+
+# Ramps of the zero-mode input
+# A current across sl_p and sl_n moves the slicer input around the level that the zero input
+# holds. Each ramp takes a window around the flip that the SAR leaves, between 0 and one fine
+# LSB, in steps of at most RAMP_RESOLUTION at the seed's own transimpedance. A ramp whose
+# flip lies outside is run once more on the window's width beyond the side of the flip.
+RAMP_RESOLUTION = 0.2e-3
+RAMP_MARGIN = 0.3e-3
+RAMP_SPARE = 0.98
+PROBE_CURRENT = 10e-6
 WIRE = "{0.15f*wire_scale}"
 NODE_VALUE = re.compile(r"^([A-Za-z_][\w.]*) = (\S+)$", re.MULTILINE)
 
@@ -94,10 +111,10 @@ class Calibration:
 
 
 def calibrate(decide):
-    """offset_cal's 6-step SAR on both slicers at once.
+    """offset_cal's 7-step SAR on both slicers at once.
 
     decide(trims) takes {slicer: signed fine code} and returns {slicer: high}.
-    The SAR runs on code + 32 and clears a bit that decides high. A result at
+    The SAR runs on code + 64 and clears a bit that decides high. A result at
     offset-binary 0 is decided once more, because the SAR never tried that
     code, and fails if it still decides high. A result at the top code fails.
     """
@@ -124,6 +141,47 @@ def calibrate(decide):
     return Calibration(result, fail, steps)
 
 
+def shifted(code, distance, up):
+    """A code moved by the check distance, saturated at the rails."""
+    moved = code + distance if up else code - distance
+    return min(TRIM_MAX, max(TRIM_MIN, moved))
+
+
+@dataclass
+class FirstStep:
+    code: dict
+    rail: dict
+    check: dict
+
+    def fail(self, slicer):
+        return self.rail[slicer] or self.check[slicer] is False
+
+    def failed(self):
+        return any(self.fail(slicer) for slicer in SLICERS)
+
+
+def first_step(decide, distance=CHECK_DISTANCE):
+    """The SAR, then the check at result + distance and result - distance on both slicers.
+
+    Both check steps run, as in offset_cal, unless a slicer already ended at a
+    rail, where the logic stops before the check. A slicer passes the check
+    when it decides high above its result and low below it. check holds
+    True, False, or None where the check did not run.
+    """
+    calibration = calibrate(decide)
+    if any(calibration.fail.values()):
+        return FirstStep(calibration.code, dict(calibration.fail), {name: None for name in SLICERS})
+    above = decide({name: shifted(calibration.code[name], distance, True) for name in SLICERS})
+    below = decide({name: shifted(calibration.code[name], distance, False) for name in SLICERS})
+    check = {name: bool(above[name]) and not below[name] for name in SLICERS}
+    return FirstStep(calibration.code, dict(calibration.fail), check)
+
+
+def apply_code(edges):
+    """APPLY's fine code, 2 x (upper + lower) of the coarse edges, saturated at the rails."""
+    return int(min(TRIM_MAX, max(TRIM_MIN, 2 * (edges.upper + edges.lower))))
+
+
 def to_coarse(fine):
     """A fine calibration code in coarse codes, rounding half up."""
     return (fine + 2) >> 2
@@ -140,8 +198,8 @@ def search_edges(centres, probe):
     """ctle_search's bisection of each slicer's error-free coarse trims at one CTLE code.
 
     Both brackets start with their good end at the centre, which is never
-    tested, and their failing end just beyond the rail. Six probes move up,
-    then six move down. probe(trims, going_down, needed) takes {slicer:
+    tested, and their failing end just beyond the rail. Seven probes move up,
+    then seven move down. probe(trims, going_down, needed) takes {slicer:
     coarse code} and returns {slicer: open} for the slicers in needed.
 
     The logic probes a closed bracket at its good end, and neither answer
@@ -184,6 +242,99 @@ def bisect(decide, low, high, steps):
         else:
             low, moved_low = level, True
     return (low + high) / 2, moved_low and moved_high
+
+
+# Ramps
+
+def ramp_flip(levels, highs, rising):
+    """Flip of one slicer on a ramp, and where it lies: 'inside', 'below' or 'above' the levels.
+
+    levels are the slicer-input levels of the counted decisions in time
+    order, and highs the decisions. On a rising ramp the flip is the middle
+    of the last low and the first high, so it is the threshold after a low
+    decision. On a falling ramp it is the middle of the last high and the
+    first low, the threshold after a high one. Later decisions, which follow
+    the other way, do not move it. A flip beyond the first level is 'below'
+    or 'above' and has no value.
+    """
+    levels = np.asarray(levels, dtype=float)
+    highs = [bool(value) for value in highs]
+    if levels.ndim != 1 or levels.size < 2 or levels.size != len(highs):
+        raise OffsetError(f"a ramp of {levels.size} levels and {len(highs)} decisions")
+    steps = np.diff(levels)
+    if not np.all(np.isfinite(levels)) or not (np.all(steps > 0) if rising else np.all(steps < 0)):
+        raise OffsetError(f"the levels of a {'rising' if rising else 'falling'} ramp do not "
+                          f"{'rise' if rising else 'fall'}")
+    start = highs[0]
+    if start == rising:
+        return None, "below" if rising else "above"
+    for index in range(1, len(highs)):
+        if highs[index] != start:
+            return float(levels[index - 1] + levels[index]) / 2, "inside"
+    return None, "above" if rising else "below"
+
+
+def transimpedance(low, high):
+    """Volts at the slicer input per ampere across it, from two (current, slicer input) points."""
+    (current_low, volts_low), (current_high, volts_high) = low, high
+    if not current_high > current_low:
+        raise OffsetError(f"two operating points at {current_low:g} and {current_high:g} A give no slope")
+    ohms = (volts_high - volts_low) / (current_high - current_low)
+    if not math.isfinite(ohms) or not ohms > 0:
+        raise OffsetError(f"the slicer input does not rise with the current across it ({ohms:g} ohm)")
+    return ohms
+
+
+@dataclass(frozen=True)
+class Ramp:
+    """A straight current ramp across the slicer input, sampled once a period by each slicer.
+
+    Decision 0 of each slicer lies one step before the window and is not
+    counted. The even slicer's counted decisions span the window, and the
+    odd slicer's lie half a step later.
+    """
+
+    low: float
+    high: float
+    counted: int
+    rising: bool
+    ohms: float
+
+    @property
+    def periods(self):
+        return self.counted + SKIPPED
+
+    def slope(self):
+        """Amperes a second."""
+        step = (self.high - self.low) / (self.counted - 1) / self.ohms
+        return (step if self.rising else -step) / CLOCK_PERIOD
+
+    def current(self, time):
+        first = edge_times(self.periods)["even"][SKIPPED]
+        start = (self.low if self.rising else self.high) / self.ohms
+        return start + self.slope() * (time - first)
+
+    def corners(self, stop):
+        return [(0.0, self.current(0.0)), (stop, self.current(stop))]
+
+
+def plan_ramp(low, high, rising, ohms):
+    """A ramp from low to high volts, or back, in steps of at most RAMP_SPARE x RAMP_RESOLUTION."""
+    if not high > low or not ohms > 0:
+        raise OffsetError(f"no ramp from {low:g} to {high:g} V at {ohms:g} ohm")
+    counted = math.ceil((high - low) / (RAMP_RESOLUTION * RAMP_SPARE)) + 1
+    return Ramp(low, high, counted, rising, ohms)
+
+
+def beyond(ramp, where):
+    """The window of the same width beyond the side of a ramp on which its flip lies, overlapping by two steps."""
+    width = ramp.high - ramp.low
+    overlap = 2 * width / (ramp.counted - 1)
+    if where == "below":
+        return ramp.low - width, ramp.low + overlap
+    if where == "above":
+        return ramp.high - overlap, ramp.high + width
+    raise OffsetError(f"a flip {where} a ramp has no window beyond it")
 
 
 # Mismatch
@@ -270,13 +421,17 @@ def draw(names_fins, seed):
 
 @dataclass(frozen=True)
 class Setting:
-    """Controls of one run: stage 1 muted, coarse range, each slicer's trim, and the pad level."""
+    """Controls of one run: stage 1 muted, coarse range, each slicer's trim, the pad level and zero."""
 
     mute: bool
     coarse: bool
     trims: tuple
     level: float
+    zero: bool = False
 
+
+ZERO_KEY = (True, False, True, 0.0)
+FINE_KEY = (False, False, False, 0.0)
 
 WIRED = ("pad_p", "pad_n", "eq_p", "eq_n", "sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_even", "ck_odd",
          "d_even", "db_even", "d_odd", "db_odd", "dq_even", "dq_odd")
@@ -302,23 +457,25 @@ def top_instances():
     ]
 
 
-def clock_corners(delay, vdd):
+def clock_corners(delay, vdd, periods=DECISIONS):
     """Corners of a clock that is low until delay, as (time, volts), over every decision of a run."""
     high = CLOCK_PERIOD / 2 - CLOCK_EDGE
     corners = [(0.0, 0.0)]
-    for period in range(DECISIONS + 1):
+    for period in range(periods + 1):
         start = delay + period * CLOCK_PERIOD
         corners += [(start, 0.0), (start + CLOCK_EDGE, vdd), (start + CLOCK_EDGE + high, vdd),
                     (start + 2 * CLOCK_EDGE + high, 0.0)]
     return corners
 
 
-def circuit_lines(corner, setting, transient=False):
+def circuit_lines(corner, setting, transient=False, injection=None, periods=DECISIONS):
     """Controls, clocks, the input and the path.
 
     A balanced current source across the pads sets the level. It carries no
     common-mode current, so the pads sit at the common mode that the
-    termination sets, as they do in the lane behind the DC blocks.
+    termination sets, as they do in the lane behind the DC blocks. injection,
+    a current in amperes or a list of (time, amperes) corners, drives a
+    second balanced source across the slicer input.
     """
     vdd = corner.vdd
     current = setting.level / (PAD_OHMS * corner.res_scale)
@@ -328,6 +485,7 @@ def circuit_lines(corner, setting, transient=False):
         *[f"Vcode{bit} code{bit} 0 {vdd if value else 0}" for bit, value in enumerate(bits_of(CTLE_CODE, 4))],
         f"Vmute mute 0 {vdd if setting.mute else 0}",
         f"Vrange trim_range 0 {vdd if setting.coarse else 0}",
+        f"Vzero zero 0 {vdd if setting.zero else 0}",
     ]
     for prefix, trim in zip(("te", "to"), setting.trims):
         lines += [f"V{prefix}{bit} {prefix}{bit} 0 {vdd if value else 0}"
@@ -341,7 +499,7 @@ def circuit_lines(corner, setting, transient=False):
     lines += ["", "* clocks"]
     for net, delay in (("ck_i_p", CLOCK_DELAY), ("ck_i_n", CLOCK_DELAY + UI)):
         if transient:
-            corners = ", ".join(f"{time:.6e}, {volts:g}" for time, volts in clock_corners(delay, vdd))
+            corners = ", ".join(f"{time:.6e}, {volts:g}" for time, volts in clock_corners(delay, vdd, periods))
             lines.append(f"Bsrc_{net} src_{net} 0 v = pwl(time, {corners})")
         else:
             lines.append(f"Vsrc_{net} src_{net} 0 pulse(0 {vdd} {delay:.6e} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
@@ -352,6 +510,7 @@ def circuit_lines(corner, setting, transient=False):
         "",
         "* input level",
         f"Iin pad_n pad_p dc {current:.9e}",
+        *injection_lines(injection),
         "",
         "* path",
         *top_instances(),
@@ -360,6 +519,16 @@ def circuit_lines(corner, setting, transient=False):
         *[f"Cw_{net} {net} 0 {WIRE}" for net in WIRED],
     ]
     return lines
+
+
+def injection_lines(injection):
+    """The bench-only current source across the slicer input, if any."""
+    if injection is None:
+        return []
+    if isinstance(injection, (int, float)):
+        return [f"Iinject sl_n sl_p dc {injection:.9e}"]
+    corners = " ".join(f"{time:.6e} {amperes:.9e}" for time, amperes in injection)
+    return [f"Iinject sl_n sl_p pwl({corners})"]
 
 
 def includes(header, netlist):
@@ -374,7 +543,7 @@ def alter_lines(mismatch):
 # Nets that the bench's sources drive. A nodeset there fights the source, and from a
 # reference at other codes it stopped the direct Newton start (then gmin stepping met a
 # singular matrix at ss corners), so they get none.
-DRIVEN = re.compile(r"(t[eo]\d|code\d|mute|trim_range|vdd|src_.*)")
+DRIVEN = re.compile(r"(t[eo]\d|code\d|mute|zero|trim_range|vdd|src_.*)")
 
 
 def nodeset_lines(volts):
@@ -387,13 +556,18 @@ def latched_low(vdd):
     return {"d_even": 0.0, "db_even": vdd, "d_odd": 0.0, "db_odd": vdd}
 
 
-def read_times():
-    """Instants at which each slicer's q holds each of its decisions."""
+def edge_times(periods=DECISIONS):
+    """Middle of each slicer's clock edges at the clock source, one for each decision."""
     times = {}
     for index, name in enumerate(SLICERS):
         edge = CLOCK_DELAY + index * UI + CLOCK_EDGE / 2
-        times[name] = [edge + period * CLOCK_PERIOD + READ_AFTER for period in range(DECISIONS)]
+        times[name] = [edge + period * CLOCK_PERIOD for period in range(periods)]
     return times
+
+
+def read_times(periods=DECISIONS):
+    """Instants at which each slicer's q holds each of its decisions."""
+    return {name: [time + READ_AFTER for time in times] for name, times in edge_times(periods).items()}
 
 
 def read_slicers(needed):
@@ -403,30 +577,37 @@ def read_slicers(needed):
     return SLICERS[:max(SLICERS.index(name) for name in needed) + 1]
 
 
-def stop_time(slicers):
+def stop_time(slicers, periods=DECISIONS):
     """End of a run that reads the given slicers.
 
     A run that ends within a step or two of a read takes other steps before
     it, so a run that stops before the last slicer's read runs four steps
     past its own, and its decisions match those of a whole run.
     """
-    times = read_times()
+    times = read_times(periods)
     last = max(times[name][-1] for name in read_slicers(slicers))
     if last == times[SLICERS[-1]][-1]:
         return last + 1e-12
     return last + 4 * MAX_STEP
 
 
-def decision_deck(corner, header, netlist, setting, mismatch, nodesets, name, slicers=SLICERS):
-    """An operating point at the setting, then DECISIONS clock periods of the slicers up to the last one read."""
-    times = read_times()
+def decision_deck(corner, header, netlist, setting, mismatch, nodesets, name, slicers=SLICERS, ramp=None):
+    """An operating point at the setting, then clock periods of the slicers up to the last one read.
+
+    A run takes DECISIONS periods, or those of a ramp across the slicer
+    input. The operating point at its start gives the slicer input's
+    differential and common mode and each trim pair's common mode.
+    """
+    periods = DECISIONS if ramp is None else ramp.periods
+    times = read_times(periods)
     slicers = read_slicers(slicers)
-    stop = stop_time(slicers)
+    stop = stop_time(slicers, periods)
+    injection = None if ramp is None else ramp.corners(stop)
     lines = [
         "* Angus offset bench, decision run",
         *includes(header, netlist),
         "",
-        *circuit_lines(corner, setting, transient=True),
+        *circuit_lines(corner, setting, transient=True, injection=injection, periods=periods),
         "",
         "* start from the reference operating point",
         *nodeset_lines(nodesets),
@@ -440,7 +621,14 @@ def decision_deck(corner, header, netlist, setting, mismatch, nodesets, name, sl
         'echo "slicer_in = $&slicer_in_v"',
         "meas tran vdd_v find v(vdd) at=0",
         'echo "vdd = $&vdd_v"',
+        "let slicer_cm = (v(sl_p) + v(sl_n)) / 2",
+        "meas tran slicer_cm_v find slicer_cm at=0",
+        'echo "slicer_cm = $&slicer_cm_v"',
     ]
+    for slicer in SLICERS:
+        lines += [f"let trim_cm_{slicer} = (v(x{slicer}.trim_p) + v(x{slicer}.trim_n)) / 2",
+                  f"meas tran trim_cm_{slicer}_v find trim_cm_{slicer} at=0",
+                  f'echo "trim_cm_{slicer} = $&trim_cm_{slicer}_v"']
     for slicer in slicers:
         for period, at in enumerate(times[slicer]):
             lines += [f"meas tran q_{slicer}_{period}_v find v(d_{slicer}) at={at:.6e}",
@@ -449,7 +637,7 @@ def decision_deck(corner, header, netlist, setting, mismatch, nodesets, name, sl
     return "\n".join(lines) + "\n"
 
 
-def operating_point_deck(corner, header, netlist, setting, nodesets, name, mismatch=None):
+def operating_point_deck(corner, header, netlist, setting, nodesets, name, mismatch=None, injection=None):
     """The operating point at a setting, every node printed."""
     if nodesets:
         start = [*nodeset_lines(nodesets), ".option rshunt=1e12"]
@@ -459,7 +647,7 @@ def operating_point_deck(corner, header, netlist, setting, nodesets, name, misma
         "* Angus offset bench, reference operating point",
         *includes(header, netlist),
         "",
-        *circuit_lines(corner, setting),
+        *circuit_lines(corner, setting, injection=injection),
         "",
         *start,
         ".control",
@@ -519,6 +707,8 @@ def echoed(log, name):
 class Decision:
     highs: dict
     slicer_in: float
+    slicer_cm: float = math.nan
+    trim_cm: dict = field(default_factory=dict)
 
     def counted(self, slicer):
         if slicer not in self.highs:
@@ -533,19 +723,30 @@ class Decision:
         """Every counted decision equal to the expected bit."""
         return all(value == one for value in self.counted(slicer))
 
+    def cm_gap(self, slicer):
+        """The trim pair's common mode less the slicer input's, at the run's operating point."""
+        if slicer not in self.trim_cm:
+            raise OffsetError(f"the run gave no trim common mode of the {slicer} slicer")
+        return self.trim_cm[slicer] - self.slicer_cm
 
-def read_decision(log, slicers=SLICERS):
+
+def read_decision(log, slicers=SLICERS, periods=DECISIONS):
     vdd = echoed(log, "vdd")
     if not vdd > 0:
         raise OffsetError(f"the supply reads {vdd:g} V")
     highs = {}
     for slicer in read_slicers(slicers):
-        values = [echoed(log, f"q_{slicer}_{period}") for period in range(DECISIONS)]
+        values = [echoed(log, f"q_{slicer}_{period}") for period in range(periods)]
         for value in values:
             if not -0.25 * vdd < value < 1.25 * vdd:
                 raise OffsetError(f"q of the {slicer} slicer reads {value:g} V on a {vdd:g} V supply")
         highs[slicer] = [value > vdd / 2 for value in values]
-    return Decision(highs, echoed(log, "slicer_in"))
+    levels = {name: echoed(log, name) for name in ("slicer_cm", *[f"trim_cm_{slicer}" for slicer in SLICERS])}
+    for name, value in levels.items():
+        if not 0 < value < vdd:
+            raise OffsetError(f"{name} reads {value:g} V on a {vdd:g} V supply")
+    return Decision(highs, echoed(log, "slicer_in"), levels["slicer_cm"],
+                    {slicer: levels[f"trim_cm_{slicer}"] for slicer in SLICERS})
 
 
 def node_volts(log):
@@ -595,6 +796,14 @@ def level_for(target, levels, slicer_in):
     return float(np.interp(target, slicer_in, levels))
 
 
+def slicer_volts(volts):
+    """Slicer-input differential of an operating point."""
+    try:
+        return volts["sl_p"] - volts["sl_n"]
+    except KeyError as error:
+        raise OffsetError(f"an operating point lacks {error}") from None
+
+
 def eye_centre(top, bottom):
     """Middle of the slicer-input levels of the eye's top and bottom, from two operating points."""
     try:
@@ -621,35 +830,68 @@ def eye_residual(flip, samples, centre):
     return float(np.interp(flip, levels, values)) - centre
 
 
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = [value for value in values]
+    if not values:
+        raise OffsetError("a worst of no values")
+    return max(values, key=abs)
+
+
 def summarise(rows, fine_ends):
-    """The bench's figures from the per-slicer rows and the fine range ends, in volts."""
+    """The bench's figures from the per-slicer rows and the fine range ends, in volts.
+
+    A slicer whose first step failed may have no own flip (NaN). The other
+    own flips, memories, leaks and gaps must all be finite.
+    """
     if not rows:
         raise OffsetError("no seed was measured")
     try:
         residual = np.array([row["residual_v"] for row in rows], dtype=float)
         zero = np.array([row["zero_crossing_v"] for row in rows], dtype=float)
-        seen = np.array([row["cal_offset_v"] for row in rows], dtype=float)
+        own = np.array([row["own_offset_v"] for row in rows], dtype=float)
+        flips = np.array([row["own_flip_v"] for row in rows], dtype=float)
+        memory = np.array([row["memory_v"] for row in rows], dtype=float)
+        leak = np.array([row["zero_level_v"] for row in rows], dtype=float)
+        gaps = np.array([row["cm_gap_v"] for row in rows], dtype=float)
+        failed = np.array([bool(row["cal_fail"]) for row in rows])
         failures = {row["seed"] for row in rows if row["cal_fail"]}
+        check_failures = {row["seed"] for row in rows if row["check"] == "fail"}
         seeds = {row["seed"] for row in rows}
     except (KeyError, TypeError, ValueError) as error:
         raise OffsetError(f"a per-seed row is incomplete or garbled ({error!r})") from None
-    if residual.size < 2 or not np.all(np.isfinite(residual)) or not np.all(np.isfinite(seen)) \
-            or not np.all(np.isfinite(zero)):
-        raise OffsetError("the residuals or calibration offsets are missing or not finite")
+    if residual.size < 2:
+        raise OffsetError("fewer than two slicers were measured")
+    for name, values in (("residuals", residual), ("zero crossings", zero), ("own offsets", own),
+                         ("zero-mode levels", leak), ("common-mode gaps", gaps)):
+        if not np.all(np.isfinite(values)):
+            raise OffsetError(f"the {name} are missing or not finite")
+    for name, values in (("own flips", flips), ("memories", memory)):
+        if not np.all(np.isfinite(values[~failed])):
+            raise OffsetError(f"the {name} of slicers that passed the first step are missing or not finite")
+    measured = np.isfinite(flips) & np.isfinite(memory)
+    if not measured.any():
+        raise OffsetError("no slicer's own flip was measured")
     low, high = fine_ends
     if not low < 0 < high:
         raise OffsetError(f"the fine range does not straddle zero ({low * 1e3:.1f} to {high * 1e3:.1f} mV)")
-    cal_sigma = float(np.std(seen, ddof=1))
+    own_sigma = float(np.std(own, ddof=1))
     fine_range = min(-low, high)
     return {
+        "own_sigma_mv": own_sigma * 1e3,
+        "fine_range_mv": fine_range * 1e3,
+        "fine_range_sigmas": fine_range / own_sigma if own_sigma > 0 else math.inf,
+        "cal_failures": len(failures),
+        "check_failures": len(check_failures),
+        "trim_cm_gap_mv": float(np.max(np.abs(gaps))) * 1e3,
+        "own_residual_mv": float(np.max(np.abs(flips[measured]))) * 1e3,
+        "own_flips_measured": int(np.count_nonzero(measured)),
+        "zero_leak_mv": float(np.max(np.abs(leak))) * 1e3,
+        "memory_mv": float(np.max(np.abs(memory[measured]))) * 1e3,
         "residual_mv": float(np.max(np.abs(residual))) * 1e3,
         "residual_mean_mv": float(np.mean(residual)) * 1e3,
         "residual_sigma_mv": float(np.std(residual, ddof=1)) * 1e3,
         "zero_crossing_mv": float(np.max(np.abs(zero))) * 1e3,
-        "cal_sigma_mv": cal_sigma * 1e3,
-        "fine_range_mv": fine_range * 1e3,
-        "fine_range_sigmas": fine_range / cal_sigma if cal_sigma > 0 else math.inf,
-        "cal_failures": len(failures),
         "seeds": len(seeds),
     }
 
@@ -670,6 +912,7 @@ class Bench:
         texts = [self.netlist.read_text(), *[(ROOT / "blocks" / f"{name}.sp").read_text() for name in PARENTS]]
         self.devices = devices(top_instances(), subcircuits(texts))
         self.cpu = 0.0
+        self.spent = []
         self.lock = threading.Lock()
         self.bases = {}
         self.deltas = {}
@@ -678,6 +921,7 @@ class Bench:
         result = ngspice.run_text(text, place, name)
         with self.lock:
             self.cpu += result.cpu_s
+            self.spent.append((Path(place).name, name, result.cpu_s))
         if tally is not None:
             tally.append(result.cpu_s)
         return result.log
@@ -690,10 +934,11 @@ class Bench:
         the higher of its gates and does not, so it keeps the reference's level.
         """
         bases = self.bases if bases is None else bases
-        keys = [key for key in bases if key[:2] == (setting.mute, setting.coarse)]
+        keys = [key for key in bases if key[:3] == (setting.mute, setting.coarse, setting.zero)]
         if not keys:
-            raise OffsetError(f"no reference operating point for mute {setting.mute}, coarse {setting.coarse}")
-        volts = dict(bases[min(keys, key=lambda key: abs(key[2] - setting.level))])
+            raise OffsetError(f"no reference operating point for mute {setting.mute}, coarse {setting.coarse}, "
+                              f"zero {setting.zero}")
+        volts = dict(bases[min(keys, key=lambda key: abs(key[3] - setting.level))])
         for slicer, trim in zip(SLICERS, setting.trims):
             dac = re.compile(rf"x{slicer}\.(xtrim\..*|trim_[pn])")
             for bit, value in enumerate(bits_of(trim, TRIM_WIDTH)):
@@ -703,7 +948,7 @@ class Bench:
                             volts[node] += delta
         return volts
 
-    def operating_point(self, setting, name, start=None, mismatch=None, place=None, tally=None):
+    def operating_point(self, setting, name, start=None, mismatch=None, place=None, tally=None, injection=None):
         """An operating point with both SR latches low.
 
         Gmin stepping leaves the latches at their metastable point whatever
@@ -711,38 +956,59 @@ class Bench:
         latches set low.
         """
         place = place or self.folder / "reference"
-        volts = self.solve(setting, name, start, mismatch, place, tally)
+        volts = self.solve(setting, name, start, mismatch, place, tally, injection)
         if not self.latched(volts):
             volts = self.solve(setting, f"{name}_latched", {**volts, **latched_low(self.corner.vdd)}, mismatch,
-                               place, tally)
+                               place, tally, injection)
             if not self.latched(volts):
                 raise OffsetError(f"the operating point {name} leaves an SR latch undecided")
         return volts
 
-    def solve(self, setting, name, start, mismatch, place, tally):
-        text = operating_point_deck(self.corner, self.header, self.netlist, setting, start, name, mismatch)
-        return node_volts(self.run(text, place, name, tally))
+    def solve(self, setting, name, start, mismatch, place, tally, injection=None):
+        """One operating point from the given start.
+
+        From some starts the direct solution met a singular matrix before gmin
+        stepping began, which the runner counts as a failure, so such a point
+        is solved once more by gmin stepping from the latches alone.
+        """
+        text = operating_point_deck(self.corner, self.header, self.netlist, setting, start, name, mismatch, injection)
+        try:
+            return node_volts(self.run(text, place, name, tally))
+        except ngspice.NgspiceError as error:
+            if not start:
+                raise
+            print(f"{name}: {error}; solved again by gmin stepping", flush=True)
+        text = operating_point_deck(self.corner, self.header, self.netlist, setting, None, f"{name}_stepped",
+                                    mismatch, injection)
+        return node_volts(self.run(text, place, f"{name}_stepped", tally))
 
     def latched(self, volts):
         low = all(volts.get(net, math.inf) < 0.1 * self.corner.vdd for net in ("d_even", "d_odd"))
         return low and all(volts.get(net, -math.inf) > 0.9 * self.corner.vdd for net in ("db_even", "db_odd"))
 
-    def decide(self, setting, mismatch, place, name, tally=None, bases=None, slicers=SLICERS):
+    def decide(self, setting, mismatch, place, name, tally=None, bases=None, slicers=SLICERS, ramp=None):
         nodesets = self.nodesets(setting, bases)
-        text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, nodesets, name, slicers)
-        return read_decision(self.run(text, place, name, tally), slicers)
+        text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, nodesets, name, slicers, ramp)
+        periods = DECISIONS if ramp is None else ramp.periods
+        return read_decision(self.run(text, place, name, tally), slicers, periods)
 
     def seed_bases(self, mismatch, place, tally):
         """The reference points of the decision settings under a seed's mismatch.
 
         A seed can move the trim DACs' servos far from their mismatch-free
         state, and a decision run started from that state fell back to gmin
-        stepping. Each point is reached in direct steps of a quarter of the
-        mismatch.
+        stepping. Each point is solved with the whole mismatch from the
+        mismatch-free one, and in steps of a quarter of the mismatch when that
+        fails.
         """
         bases = {}
         for key, name in self.decision_keys():
-            setting = Setting(key[0], key[1], (0, 0), key[2])
+            setting = Setting(key[0], key[1], (0, 0), key[3], key[2])
+            try:
+                bases[key] = self.operating_point(setting, name, self.bases[key], mismatch, place, tally)
+                continue
+            except (OffsetError, ngspice.NgspiceError) as error:
+                print(f"{place.name} {name}: {error}; solved again in quarters of the mismatch", flush=True)
             volts = self.bases[key]
             for step in range(1, MISMATCH_STEPS + 1):
                 share = {device: value * step / MISMATCH_STEPS for device, value in mismatch.items()}
@@ -751,18 +1017,18 @@ class Bench:
         return bases
 
     def decision_keys(self):
-        return (((True, False, 0.0), "op_cal"), ((False, True, self.top), "op_top"),
-                ((False, True, self.bottom), "op_bottom"), ((False, False, 0.0), "op_fine"))
+        return ((ZERO_KEY, "op_zero"), ((False, True, False, self.top), "op_top"),
+                ((False, True, False, self.bottom), "op_bottom"), (FINE_KEY, "op_fine"))
 
     def reference(self):
         """Mismatch-free transfer, eye levels, reference operating points and the fine range ends."""
         print("reference: operating point, stage 1 on, fine range", flush=True)
         plain = Setting(False, False, (0, 0), 0.0)
-        self.bases[(False, False, 0.0)] = self.operating_point(plain, "op_fine")
+        self.bases[FINE_KEY] = self.operating_point(plain, "op_fine")
 
         # DC transfer, gain and eye levels
         print("reference: DC transfer from the pads to the slicer input", flush=True)
-        text = sweep_deck(self.corner, self.header, self.netlist, self.bases[(False, False, 0.0)], "sweep")
+        text = sweep_deck(self.corner, self.header, self.netlist, self.bases[FINE_KEY], "sweep")
         self.run(text, self.folder / "reference", "sweep")
         levels, slicer_in = read_sweep(self.folder / "reference" / "sweep.txt")
         self.levels, self.slicer_in = levels, slicer_in
@@ -774,19 +1040,27 @@ class Bench:
               f"{self.top * 1e3:.2f} mV at the pads for +-{height / 2 * 1e3:.2f} mV", flush=True)
 
         # operating points of the other settings, and each trim bit's move
-        start = self.bases[(False, False, 0.0)]
-        for key, name in (((True, False, 0.0), "op_cal"), ((False, True, 0.0), "op_coarse"),
-                          ((False, True, self.top), "op_top"), ((False, True, self.bottom), "op_bottom")):
+        start = self.bases[FINE_KEY]
+        for key, name in ((ZERO_KEY, "op_zero"), ((False, True, False, 0.0), "op_coarse"),
+                          ((False, True, False, self.top), "op_top"), ((False, True, False, self.bottom), "op_bottom")):
             print(f"reference: operating point {name}", flush=True)
-            self.bases[key] = self.operating_point(Setting(key[0], key[1], (0, 0), key[2]), name, start)
+            self.bases[key] = self.operating_point(Setting(key[0], key[1], (0, 0), key[3], key[2]), name, start)
         for coarse in (False, True):
-            base = self.bases[(False, coarse, 0.0)]
+            base = self.bases[(False, coarse, False, 0.0)]
             for bit in range(TRIM_WIDTH):
                 code = 1 << bit if bit < TRIM_WIDTH - 1 else -SIGN
                 name = f"op_{'coarse' if coarse else 'fine'}_bit{bit}"
                 volts = self.operating_point(Setting(False, coarse, (code, code), 0.0), name, base)
                 self.deltas[(coarse, bit)] = {node: volts[node] - base[node] for node in volts if node in base}
         print("reference: trim bit operating points done", flush=True)
+
+        # zero-mode transimpedance, which plans the ramps
+        zero = self.bases[ZERO_KEY]
+        pushed = self.operating_point(Setting(True, False, (0, 0), 0.0, True), "op_zero_pushed", zero,
+                                      injection=PROBE_CURRENT)
+        self.ohms = transimpedance((0.0, slicer_volts(zero)), (PROBE_CURRENT, slicer_volts(pushed)))
+        print(f"reference: zero mode holds {slicer_volts(zero) * 1e3:.3f} mV at the slicer input, "
+              f"{self.ohms:.1f} ohm across it", flush=True)
 
         # fine range ends
         print(f"reference: fine range ends, {RANGE_STEPS} halvings each", flush=True)
@@ -816,8 +1090,65 @@ class Bench:
               f"LSB {self.fine_lsb * 1e3:.3f} mV", flush=True)
         return ends
 
+    def own_flips(self, step, mismatch, place, tally, bases, runs):
+        """Each slicer's flip and memory at its calibrated code, from one ramp each way in the zero mode.
+
+        Two operating points, with no current and with PROBE_CURRENT across
+        the slicer input, give the transimpedance under the seed's mismatch,
+        which turns each decision's current into its level against the
+        zero-mode level.
+        """
+        setting = Setting(True, False, (step.code["even"], step.code["odd"]), 0.0, True)
+        quiet = bases[ZERO_KEY]
+        pushed = self.operating_point(Setting(True, False, (0, 0), 0.0, True), "op_zero_pushed", quiet, mismatch,
+                                      place, tally, PROBE_CURRENT)
+        ohms = transimpedance((0.0, slicer_volts(quiet)), (PROBE_CURRENT, slicer_volts(pushed)))
+
+        def run(low, high, rising, stem):
+            ramp = plan_ramp(low, high, rising, ohms)
+            runs.append(stem)
+            decision = self.decide(setting, mismatch, place, stem, tally, bases, SLICERS, ramp)
+            found = {}
+            for slicer in SLICERS:
+                levels = [ohms * ramp.current(time) for time in edge_times(ramp.periods)[slicer][SKIPPED:]]
+                found[slicer] = ramp_flip(levels, decision.counted(slicer), rising)
+            return ramp, decision, found
+
+        result = {slicer: {"gaps": []} for slicer in SLICERS}
+        steps = []
+        for rising in (True, False):
+            direction = "up" if rising else "down"
+            ramp, decision, found = run(-RAMP_MARGIN, self.fine_lsb + RAMP_MARGIN, rising, f"ramp_{direction}")
+            steps.append(ohms * abs(ramp.slope()) * CLOCK_PERIOD)
+            for slicer in SLICERS:
+                result[slicer]["gaps"].append(decision.cm_gap(slicer))
+
+            # one more ramp beyond the side of a flip that lies outside, for the slicers that passed
+            outside = {found[slicer][1] for slicer in SLICERS if found[slicer][1] != "inside" and not step.fail(slicer)}
+            for where in sorted(outside):
+                wide, decision, again = run(*beyond(ramp, where), rising, f"ramp_{direction}_{where}")
+                steps.append(ohms * abs(wide.slope()) * CLOCK_PERIOD)
+                for slicer in SLICERS:
+                    if found[slicer][1] == where:
+                        found[slicer] = again[slicer]
+                        result[slicer]["gaps"].append(decision.cm_gap(slicer))
+            for slicer in SLICERS:
+                flip, where = found[slicer]
+                if where != "inside" and not step.fail(slicer):
+                    raise OffsetError(f"{place.name}: the {slicer} slicer's flip lies {where} the ramps "
+                                      f"around {self.fine_lsb / 2 * 1e3:.2f} mV")
+                result[slicer][direction] = math.nan if flip is None else flip
+        if max(steps) > RAMP_RESOLUTION:
+            raise OffsetError(f"{place.name}: a ramp moved {max(steps) * 1e3:.3f} mV a decision at {ohms:.1f} ohm")
+        for slicer in SLICERS:
+            up_flip, down_flip = result[slicer]["up"], result[slicer]["down"]
+            result[slicer].update(flip=(up_flip + down_flip) / 2, memory=(down_flip - up_flip) / 2,
+                                  gap=worst(result[slicer]["gaps"]), step=max(steps), ohms=ohms,
+                                  leak=slicer_volts(quiet))
+        return result
+
     def seed(self, seed):
-        """Calibration, edge search, APPLY and the residual of both slicers under one mismatch draw."""
+        """The first step, the edge search, APPLY and the residual of both slicers under one mismatch draw."""
         mismatch = draw(self.devices, seed)
         place = self.folder / f"seed_{seed:02d}"
         runs, tally, known = [], [], {}
@@ -831,32 +1162,37 @@ class Bench:
                 known[setting] = self.decide(setting, mismatch, place, name, tally, bases, needed)
             return known[setting]
 
-        # calibration, stage 1 muted, fine range, zero input
-        seen = []
-
+        # first step, zero input, stage 1 muted, fine range
         def cal_decide(trims):
-            decision = decide(Setting(True, False, (trims["even"], trims["odd"]), 0.0), "cal")
-            seen.append(decision.slicer_in)
+            decision = decide(Setting(True, False, (trims["even"], trims["odd"]), 0.0, True), "cal")
             return {slicer: decision.high(slicer) for slicer in SLICERS}
 
-        calibration = calibrate(cal_decide)
+        step = first_step(cal_decide)
+        own = self.own_flips(step, mismatch, place, tally, bases, runs)
+        leak = own["even"]["leak"]
 
         # Edge search on the coarse range. A probe above the centre fails first on the bottom
         # level, and one below on the top level, so each probe runs that level only.
+        probe_gaps = {slicer: [] for slicer in SLICERS}
+
         def probe(trims, going_down, needed):
             level = self.top if going_down else self.bottom
             decision = decide(Setting(False, True, (trims["even"], trims["odd"]), level),
                               "down" if going_down else "up", needed)
+            for slicer in SLICERS:
+                probe_gaps[slicer].append(decision.cm_gap(slicer))
             return {slicer: decision.all_right(slicer, going_down) for slicer in needed}
 
-        edges = search_edges({slicer: to_coarse(calibration.code[slicer]) for slicer in SLICERS}, probe)
-        applied = {slicer: apply_trim(edges[slicer]) for slicer in SLICERS}
+        edges = search_edges({slicer: to_coarse(step.code[slicer]) for slicer in SLICERS}, probe)
+        applied = {slicer: apply_code(edges[slicer]) for slicer in SLICERS}
 
-        # residual at the applied fine code, against the centre of the eye that APPLY centred on
+        # Residual at the applied fine code, against the centre of the eye that APPLY centred on.
+        # The search starts around the flip that the own flip and the fine LSB predict.
         trims = (applied["even"], applied["odd"])
-        span = RESIDUAL_SPAN / self.gain
-        centre = eye_centre(bases[(False, True, self.top)], bases[(False, True, self.bottom)])
-        # The odd slicer goes first, so that the even one reuses its runs and stops its own early.
+        centre = eye_centre(bases[(False, True, False, self.top)], bases[(False, True, False, self.bottom)])
+        path = slicer_volts(bases[FINE_KEY])
+        resting = float(np.interp(0.0, self.levels, self.slicer_in))
+        # The odd slicer goes first, so that the even one stops its own runs early.
         rows = []
         for slicer in reversed(SLICERS):
             samples = {}
@@ -866,7 +1202,14 @@ class Bench:
                 samples[level] = decision.slicer_in
                 return decision.high(slicer)
 
-            flip, inside = bisect(flips, -span, span, RESIDUAL_STEPS)
+            known_flip = own[slicer]["flip"] if math.isfinite(own[slicer]["flip"]) else self.fine_lsb / 2
+            target = leak + known_flip - (applied[slicer] - step.code[slicer]) * self.fine_lsb
+            guess = float(np.interp(target - path + resting, self.slicer_in, self.levels))
+            span = GUESS_SPAN / self.gain
+            flip, inside = bisect(flips, guess - span, guess + span, GUESS_STEPS)
+            if not inside:
+                span = RESIDUAL_SPAN / self.gain
+                flip, inside = bisect(flips, -span, span, RESIDUAL_STEPS)
             if not inside:
                 raise OffsetError(f"seed {seed}: the {slicer} slicer's flip lies beyond "
                                   f"{RESIDUAL_SPAN * 1e3:g} mV of small-signal input")
@@ -874,16 +1217,29 @@ class Bench:
             rows.insert(0, {
                 "seed": seed,
                 "slicer": slicer,
-                "cal_code": calibration.code[slicer],
-                "cal_fail": bool(calibration.fail[slicer]),
-                "cal_offset_v": -(calibration.code[slicer] + 0.5) * self.fine_lsb,
-                "path_offset_v": seen[0],
-                "centre": to_coarse(calibration.code[slicer]),
+                "cal_code": step.code[slicer],
+                "rail_fail": bool(step.rail[slicer]),
+                "check": {None: "not run", True: "pass", False: "fail"}[step.check[slicer]],
+                "cal_fail": step.fail(slicer),
+                "own_offset_v": -(step.code[slicer] + 0.5) * self.fine_lsb,
+                "zero_level_v": leak,
+                "path_offset_v": path,
+                "own_flip_v": own[slicer]["flip"],
+                "flip_up_v": own[slicer]["up"],
+                "flip_down_v": own[slicer]["down"],
+                "memory_v": own[slicer]["memory"],
+                "ramp_step_v": own[slicer]["step"],
+                "ohms": own[slicer]["ohms"],
+                "cm_gap_fine_v": own[slicer]["gap"],
+                "cm_gap_coarse_v": worst(probe_gaps[slicer]),
+                "cm_gap_v": worst([own[slicer]["gap"], *probe_gaps[slicer]]),
+                "centre": to_coarse(step.code[slicer]),
                 "lower": edges[slicer].lower,
                 "upper": edges[slicer].upper,
                 "lower_clipped": edges[slicer].lower_clipped,
                 "upper_clipped": edges[slicer].upper_clipped,
                 "apply_code": applied[slicer],
+                "guess_v": target - centre,
                 "residual_v": residual,
                 "zero_crossing_v": -self.gain * flip,
                 "eye_centre_v": centre,
@@ -893,14 +1249,18 @@ class Bench:
             row["cpu_s"] = sum(tally)
         print(f"seed {seed:2d}: " + "; ".join(
             f"{row['slicer']} cal {row['cal_code']:+d}{' FAIL' if row['cal_fail'] else ''}, "
-            f"edges {row['lower']:+d}..{row['upper']:+d}, apply {row['apply_code']:+d}, "
-            f"residual {row['residual_v'] * 1e3:+.2f} mV (zero crossing {row['zero_crossing_v'] * 1e3:+.2f})"
-            for row in rows) + f"; {len(runs)} runs, {sum(tally):.1f} CPU s", flush=True)
+            f"own flip {row['own_flip_v'] * 1e3:+.2f} mV, memory {row['memory_v'] * 1e3:+.2f}, "
+            f"gap {row['cm_gap_v'] * 1e3:+.2f}, edges {row['lower']:+d}..{row['upper']:+d}, "
+            f"apply {row['apply_code']:+d}, residual {row['residual_v'] * 1e3:+.2f} mV"
+            for row in rows) + f"; zero level {leak * 1e3:+.2f} mV; {len(runs)} runs, {sum(tally):.1f} CPU s",
+            flush=True)
         return rows
 
 
-COLUMNS = ("seed", "slicer", "cal_code", "cal_fail", "cal_offset_mv", "path_offset_mv", "centre", "lower", "upper",
-           "lower_clipped", "upper_clipped", "apply_code", "eye_centre_mv", "residual_mv", "zero_crossing_mv", "runs",
+COLUMNS = ("seed", "slicer", "cal_code", "rail_fail", "check", "cal_fail", "own_offset_mv", "zero_level_mv",
+           "path_offset_mv", "own_flip_mv", "flip_up_mv", "flip_down_mv", "memory_mv", "ramp_step_mv", "ohms",
+           "cm_gap_fine_mv", "cm_gap_coarse_mv", "cm_gap_mv", "centre", "lower", "upper", "lower_clipped",
+           "upper_clipped", "apply_code", "eye_centre_mv", "guess_mv", "residual_mv", "zero_crossing_mv", "runs",
            "cpu_s")
 
 
@@ -910,10 +1270,21 @@ def write_table(path, rows):
         writer.writerow(COLUMNS)
         for row in rows:
             values = dict(row)
-            for name in ("cal_offset", "path_offset", "eye_centre", "residual", "zero_crossing"):
-                values[f"{name}_mv"] = f"{row[f'{name}_v'] * 1e3:.3f}"
+            for column in COLUMNS:
+                if column.endswith("_mv"):
+                    values[column] = f"{row[column[:-3] + '_v'] * 1e3:.3f}"
+            values["ohms"] = f"{row['ohms']:.2f}"
             values["cpu_s"] = f"{row['cpu_s']:.2f}"
             writer.writerow([values[column] for column in COLUMNS])
+
+
+def write_runs(path, spent):
+    """Every ngspice run of the bench with its CPU seconds."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("folder", "run", "cpu_s"))
+        for folder, name, cpu in spent:
+            writer.writerow((folder, name, f"{cpu:.3f}"))
 
 
 # Command
@@ -954,6 +1325,7 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
             rows = [row for rows in pool.map(bench.seed, range(1, options.seeds + 1)) for row in rows]
         write_table(folder / "offset_seeds.csv", rows)
+        write_runs(folder / "offset_runs.csv", bench.spent)
         figures = summarise(rows, ends)
     except (OffsetError, ngspice.NgspiceError) as error:
         print(f"offset bench failed: {error}", flush=True)
@@ -961,6 +1333,8 @@ def main(argv=None):
     print(f"per-seed table: {folder / 'offset_seeds.csv'}", flush=True)
     for name, value in figures.items():
         report(name, value, 3)
+    report("fine_lsb_mv", bench.fine_lsb * 1e3, 3)
+    report("ramp_step_mv", max(row["ramp_step_v"] for row in rows) * 1e3, 3)
     report("cpu_s", bench.cpu, 1)
     print(f"offset bench: done in {clock.time() - begun:.0f} s", flush=True)
     return 0

@@ -10,12 +10,12 @@ from angus.logic_model import Edges
 
 FINE_LSB = 3e-3
 COARSE_LSB = 12e-3
-CODES = np.arange(-32, 32)
+CODES = np.arange(-64, 64)
 
 
 def dac_table(lsb, bow=0.0):
     """Trim volts by code, rising, with an optional bow so that steps are unequal."""
-    return lsb * CODES + bow * lsb * (CODES / 32.0) ** 2
+    return lsb * CODES + bow * lsb * (CODES / 64.0) ** 2
 
 
 class FakeSlicers:
@@ -27,7 +27,7 @@ class FakeSlicers:
         self.calls = []
 
     def volts(self, slicer, trim, level=0.0):
-        return level + self.offsets[slicer] + self.table[trim + 32]
+        return level + self.offsets[slicer] + self.table[trim + 64]
 
     def decide(self, trims):
         self.calls.append(dict(trims))
@@ -37,7 +37,7 @@ class FakeSlicers:
 def expected_code(slicers, name):
     """Highest code that still decides low, or the bottom code when none does."""
     low = [code for code in CODES if slicers.volts(name, int(code)) <= 0]
-    return int(max(low)) if low else -32
+    return int(max(low)) if low else -64
 
 
 # Majority
@@ -63,40 +63,115 @@ def test_sar_cancels_known_offsets_of_either_sign(offsets):
     for name in offset.SLICERS:
         assert result.code[name] == expected_code(slicers, name)
         assert not result.fail[name]
-    assert len(slicers.calls) == 6
+    assert len(slicers.calls) == 7
     assert slicers.calls[0] == {"even": 0, "odd": 0}
 
 
 def test_sar_probes_bits_from_the_top():
-    print("an offset of -40 mV: codes 0, 16, 8, 12, 14, 13 in that order")
+    print("an offset of -40 mV: codes 0, 32, 16, 8, 12, 14, 13 in that order")
     slicers = FakeSlicers({"even": -40e-3, "odd": -40e-3}, dac_table(FINE_LSB))
     offset.calibrate(slicers.decide)
-    assert [call["even"] for call in slicers.calls] == [0, 16, 8, 12, 14, 13]
+    assert [call["even"] for call in slicers.calls] == [0, 32, 16, 8, 12, 14, 13]
 
 
 def test_sar_top_rail_fails():
-    print("an offset beyond the top of the range ends on code 31 and fails that slicer only")
-    slicers = FakeSlicers({"even": -200e-3, "odd": 10e-3}, dac_table(FINE_LSB))
+    print("an offset beyond the top of the range ends on code 63 and fails that slicer only")
+    slicers = FakeSlicers({"even": -250e-3, "odd": 10e-3}, dac_table(FINE_LSB))
     result = offset.calibrate(slicers.decide)
-    assert result.code == {"even": 31, "odd": expected_code(slicers, "odd")}
+    assert result.code == {"even": 63, "odd": expected_code(slicers, "odd")}
     assert result.fail == {"even": True, "odd": False}
-    assert len(slicers.calls) == 6
+    assert len(slicers.calls) == 7
 
 
 def test_sar_bottom_rail_is_verified():
     print("at the bottom code the SAR decides once more: high there fails, low there passes")
-    slicers = FakeSlicers({"even": 200e-3, "odd": 95e-3}, dac_table(FINE_LSB))
-    assert slicers.volts("odd", -32) < 0 < slicers.volts("odd", -31)
+    slicers = FakeSlicers({"even": 200e-3, "odd": 190.5e-3}, dac_table(FINE_LSB))
+    assert slicers.volts("odd", -64) < 0 < slicers.volts("odd", -63)
     result = offset.calibrate(slicers.decide)
-    assert result.code == {"even": -32, "odd": -32}
+    assert result.code == {"even": -64, "odd": -64}
     assert result.fail == {"even": True, "odd": False}
-    assert len(slicers.calls) == 7
-    assert slicers.calls[-1] == {"even": -32, "odd": -32}
+    assert len(slicers.calls) == 8
+    assert slicers.calls[-1] == {"even": -64, "odd": -64}
 
     # the same with the slicers swapped
-    slicers = FakeSlicers({"even": 95e-3, "odd": 200e-3}, dac_table(FINE_LSB))
+    slicers = FakeSlicers({"even": 190.5e-3, "odd": 200e-3}, dac_table(FINE_LSB))
     result = offset.calibrate(slicers.decide)
     assert result.fail == {"even": False, "odd": True}
+
+
+# Check at +-k codes
+
+def test_check_distance_saturates_at_the_rails():
+    print("the check codes move by k and stop at -64 and +63")
+    assert offset.shifted(10, 8, True) == 18 and offset.shifted(10, 8, False) == 2
+    assert offset.shifted(60, 8, True) == 63 and offset.shifted(-60, 8, False) == -64
+    assert offset.shifted(-3, 8, True) == 5 and offset.shifted(3, 8, False) == -5
+    assert offset.CHECK_DISTANCE == 8
+
+
+@pytest.mark.parametrize("offsets", [{"even": 40e-3, "odd": -25e-3}, {"even": -25e-3, "odd": 40e-3}])
+def test_first_step_checks_both_sides_after_the_sar(offsets):
+    print(f"offsets {offsets}: the SAR, then result + 8 on both slicers and result - 8, both passing")
+    slicers = FakeSlicers(offsets, dac_table(FINE_LSB, bow=0.3))
+    step = offset.first_step(slicers.decide)
+    codes = {name: expected_code(slicers, name) for name in offset.SLICERS}
+    assert step.code == codes
+    assert len(slicers.calls) == 9
+    assert slicers.calls[7] == {name: codes[name] + 8 for name in offset.SLICERS}
+    assert slicers.calls[8] == {name: codes[name] - 8 for name in offset.SLICERS}
+    assert step.check == {"even": True, "odd": True}
+    assert not step.failed()
+
+
+class Contrary(FakeSlicers):
+    """Slicers whose named one decides the wrong way at the codes given."""
+
+    def __init__(self, offsets, table, wrong, codes):
+        super().__init__(offsets, table)
+        self.wrong = wrong
+        self.codes = codes
+
+    def decide(self, trims):
+        decisions = super().decide(trims)
+        if trims[self.wrong] in self.codes:
+            decisions[self.wrong] = not decisions[self.wrong]
+        return decisions
+
+
+@pytest.mark.parametrize("wrong", ["even", "odd"])
+@pytest.mark.parametrize("side", [8, -8])
+def test_a_wrong_check_decision_fails_that_slicer(wrong, side):
+    print(f"the {wrong} slicer decides the wrong way at result {side:+d}: its first step fails, "
+          "the other's does not, and both check steps still run")
+    offsets = {"even": 12e-3, "odd": -20e-3}
+    table = dac_table(FINE_LSB)
+    code = expected_code(FakeSlicers(offsets, table), wrong)
+    slicers = Contrary(offsets, table, wrong, {code + side})
+    step = offset.first_step(slicers.decide)
+    other = "odd" if wrong == "even" else "even"
+    assert step.check == {wrong: False, other: True}
+    assert step.fail(wrong) and not step.fail(other) and step.failed()
+    assert not any(step.rail.values())
+    assert len(slicers.calls) == 9
+
+
+def test_a_rail_result_skips_the_check():
+    print("a slicer at a rail fails, and the logic stops before the check")
+    slicers = FakeSlicers({"even": -250e-3, "odd": 10e-3}, dac_table(FINE_LSB))
+    step = offset.first_step(slicers.decide)
+    assert step.rail == {"even": True, "odd": False}
+    assert step.check == {"even": None, "odd": None}
+    assert step.fail("even") and not step.fail("odd")
+    assert len(slicers.calls) == 7
+
+
+def test_check_near_a_rail_uses_the_rail():
+    print("a result 3 codes from the top is checked at +63 and result - 8")
+    slicers = FakeSlicers({"even": -181.5e-3, "odd": 0.5e-3}, dac_table(FINE_LSB))
+    step = offset.first_step(slicers.decide)
+    assert step.code["even"] == 60
+    assert slicers.calls[-2]["even"] == 63 and slicers.calls[-1]["even"] == 52
+    assert step.check == {"even": True, "odd": True}
 
 
 # Edge search and APPLY
@@ -112,7 +187,7 @@ def eye_probe(slicers, half_height, log=None):
 
 
 def every_probe(centres, probe):
-    """ctle_search as the logic runs it: all twelve probes on both slicers, closed brackets too."""
+    """ctle_search as the logic runs it: all fourteen probes on both slicers, closed brackets too."""
     good_up, good_down = dict(centres), dict(centres)
     bad_up = {name: offset.ABOVE_RAIL for name in offset.SLICERS}
     bad_down = {name: offset.BELOW_RAIL for name in offset.SLICERS}
@@ -137,10 +212,10 @@ def true_edges(slicers, name, half_height):
 
 def test_coarse_rounding_and_bracket_middle():
     print("fine to coarse rounds half up; the middle floors and holds a closed bracket's good end")
-    assert [offset.to_coarse(code) for code in (-32, -3, -2, -1, 0, 1, 2, 5, 6, 31)] == \
-        [-8, -1, 0, 0, 0, 0, 1, 1, 2, 8]
-    assert offset.middle(0, 32) == 16
-    assert offset.middle(0, -33) == -17
+    assert [offset.to_coarse(code) for code in (-64, -32, -3, -2, -1, 0, 1, 2, 5, 6, 31, 63)] == \
+        [-16, -8, -1, 0, 0, 0, 0, 1, 1, 2, 8, 16]
+    assert offset.middle(0, 64) == 32
+    assert offset.middle(0, -65) == -33
     assert offset.middle(5, 6) == 5
     assert offset.middle(5, 4) == 5
     assert offset.middle(5, 5) == 5
@@ -163,15 +238,15 @@ def test_edges_of_a_known_eye(offsets):
     directions = [going_down for _, going_down, _ in log]
     ups = directions.count(False)
     assert directions == [False] * ups + [True] * (len(log) - ups)
-    assert 5 <= ups <= 6 and 5 <= len(log) - ups <= 6
-    assert log[0][0] == {name: offset.middle(centres[name], 32) for name in offset.SLICERS}
-    assert log[ups][0] == {name: offset.middle(centres[name], -33) for name in offset.SLICERS}
+    assert 6 <= ups <= 7 and 6 <= len(log) - ups <= 7
+    assert log[0][0] == {name: offset.middle(centres[name], 64) for name in offset.SLICERS}
+    assert log[ups][0] == {name: offset.middle(centres[name], -65) for name in offset.SLICERS}
     assert log[0][2] == offset.SLICERS
 
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_skipped_probes_leave_the_edges_of_all_twelve(swap):
-    print("leaving out closed brackets gives the edges of all twelve probes, over 200 random eyes")
+    print("leaving out closed brackets gives the edges of all fourteen probes, over 200 random eyes")
     rng = np.random.default_rng(11)
     skipped = 0
     for _ in range(200):
@@ -179,31 +254,32 @@ def test_skipped_probes_leave_the_edges_of_all_twelve(swap):
         offsets = dict(zip(offset.SLICERS, pair[::-1] if swap else pair))
         slicers = FakeSlicers(offsets, dac_table(COARSE_LSB, bow=rng.uniform(-0.5, 0.5)))
         half_height = rng.uniform(0.1, 0.3)
-        centres = {name: int(rng.integers(-8, 9)) for name in offset.SLICERS}
+        centres = {name: int(rng.integers(-16, 17)) for name in offset.SLICERS}
         log = []
         edges = offset.search_edges(centres, eye_probe(slicers, half_height, log))
         assert {name: (edges[name].lower, edges[name].upper) for name in offset.SLICERS} == \
             every_probe(centres, eye_probe(slicers, half_height))
         for trims, going_down, needed in log:
             assert needed and set(needed) <= set(offset.SLICERS)
-        skipped += 12 - len(log)
+        skipped += 14 - len(log)
     assert skipped > 0
 
 
 def test_edges_of_a_wide_eye_clip():
     print("an eye wider than the coarse range clips both edges at the rails")
     slicers = FakeSlicers({"even": 5e-3, "odd": -5e-3}, dac_table(COARSE_LSB))
-    edges = offset.search_edges({"even": 0, "odd": 0}, eye_probe(slicers, 0.6))
+    edges = offset.search_edges({"even": 0, "odd": 0}, eye_probe(slicers, 0.9))
     for name in offset.SLICERS:
-        assert edges[name] == Edges(-32, 31, True, True)
+        assert edges[name] == Edges(-64, 63, True, True)
 
 
 def test_apply_centres_the_eye_and_saturates():
     print("APPLY: 2 * (upper + lower) in fine codes, saturated at the rails")
-    assert offset.apply_trim(Edges(-19, 20, False, False)) == 2
-    assert offset.apply_trim(Edges(-15, 24, False, False)) == 18
-    assert offset.apply_trim(Edges(-3, 20, False, False)) == 31
-    assert offset.apply_trim(Edges(-20, 3, False, False)) == -32
+    assert offset.apply_code(Edges(-19, 20, False, False)) == 2
+    assert offset.apply_code(Edges(-15, 24, False, False)) == 18
+    assert offset.apply_code(Edges(-15, 40, False, False)) == 50
+    assert offset.apply_code(Edges(-3, 40, False, False)) == 63
+    assert offset.apply_code(Edges(-40, 3, False, False)) == -64
 
 
 def test_whole_procedure_leaves_a_known_residual():
@@ -215,11 +291,11 @@ def test_whole_procedure_leaves_a_known_residual():
     calibration = offset.calibrate(FakeSlicers(muted, fine).decide)
     centres = {name: offset.to_coarse(calibration.code[name]) for name in offset.SLICERS}
     edges = offset.search_edges(centres, eye_probe(FakeSlicers(whole, coarse), 0.2))
-    applied = {name: offset.apply_trim(edges[name]) for name in offset.SLICERS}
+    applied = {name: offset.apply_code(edges[name]) for name in offset.SLICERS}
 
     # the residual is the whole offset plus the applied fine trim
     for name in offset.SLICERS:
-        residual = whole[name] + fine[applied[name] + 32]
+        residual = whole[name] + fine[applied[name] + 64]
         expected = (edges[name].lower + edges[name].upper) * 2
         assert applied[name] == expected
         assert abs(residual) < COARSE_LSB
@@ -248,64 +324,246 @@ def test_bisection_reports_a_flip_beyond_the_bracket():
 
 # Figures
 
-def rows_of(residuals, seen, fails=(), zero=None):
+def rows_of(residuals, own, fails=(), zero=None, flips=None, memory=None, leak=None, gaps=None, checks=None):
     rows = []
+    count = len(residuals)
     zero = residuals if zero is None else zero
-    for index, (residual, cal, crossing) in enumerate(zip(residuals, seen, zero)):
+    flips = [0.5e-3] * count if flips is None else flips
+    memory = [0.1e-3] * count if memory is None else memory
+    leak = [0.0] * count if leak is None else leak
+    gaps = [0.0] * count if gaps is None else gaps
+    checks = ["pass"] * count if checks is None else checks
+    for index in range(count):
         seed = index // 2 + 1
-        rows.append({"seed": seed, "slicer": offset.SLICERS[index % 2], "residual_v": residual,
-                     "zero_crossing_v": crossing, "cal_offset_v": cal, "cal_fail": seed in fails})
+        rows.append({"seed": seed, "slicer": offset.SLICERS[index % 2], "residual_v": residuals[index],
+                     "zero_crossing_v": zero[index], "own_offset_v": own[index], "cal_fail": seed in fails,
+                     "check": checks[index], "own_flip_v": flips[index], "memory_v": memory[index],
+                     "zero_level_v": leak[index], "cm_gap_v": gaps[index]})
     return rows
+
+
+OWN = [0.01, -0.01, 0.02, -0.02]
 
 
 def test_worst_residual_in_both_orders():
     print("the worst residual is the largest magnitude whichever its sign and place")
-    seen = [0.01, -0.01, 0.02, -0.02]
     for residuals in ([0.005, -0.009, 0.001, 0.002], [-0.009, 0.005, 0.002, 0.001]):
-        figures = offset.summarise(rows_of(residuals, seen), (-0.09, 0.088))
+        figures = offset.summarise(rows_of(residuals, OWN), (-0.09, 0.088))
         assert figures["residual_mv"] == pytest.approx(9.0)
-    figures = offset.summarise(rows_of([0.012, -0.004, 0.0, 0.0], seen), (-0.09, 0.088))
+    figures = offset.summarise(rows_of([0.012, -0.004, 0.0, 0.0], OWN), (-0.09, 0.088))
     assert figures["residual_mv"] == pytest.approx(12.0)
     assert figures["residual_mean_mv"] == pytest.approx(2.0)
 
 
 def test_figures_of_known_rows():
-    print("sigmas, the fine range from the nearer end, its ratio and the failed seeds")
+    print("own sigma, the fine range from the nearer end, its ratio and the failed seeds")
     residuals = [0.002, -0.002, 0.004, -0.004]
-    seen = [0.01, -0.01, 0.02, -0.02]
-    figures = offset.summarise(rows_of(residuals, seen, fails={2}), (-0.09, 0.080))
+    figures = offset.summarise(rows_of(residuals, OWN, fails={2}, checks=["pass", "pass", "fail", "pass"]),
+                               (-0.09, 0.080))
     assert figures["residual_sigma_mv"] == pytest.approx(np.std(np.array(residuals) * 1e3, ddof=1))
-    assert figures["cal_sigma_mv"] == pytest.approx(np.std(np.array(seen) * 1e3, ddof=1))
+    assert figures["own_sigma_mv"] == pytest.approx(np.std(np.array(OWN) * 1e3, ddof=1))
+    assert figures["own_sigma_mv"] == pytest.approx(18.257, abs=1e-3)
     assert figures["fine_range_mv"] == pytest.approx(80.0)
-    assert figures["fine_range_sigmas"] == pytest.approx(80.0 / figures["cal_sigma_mv"])
+    assert figures["fine_range_sigmas"] == pytest.approx(80.0 / 18.257, abs=1e-3)
     assert figures["cal_failures"] == 1
+    assert figures["check_failures"] == 1
     assert figures["seeds"] == 2
-    figures = offset.summarise(rows_of(residuals, seen), (-0.070, 0.080))
+    figures = offset.summarise(rows_of(residuals, OWN), (-0.070, 0.080))
     assert figures["fine_range_mv"] == pytest.approx(70.0)
+    assert figures["cal_failures"] == 0
+
+
+@pytest.mark.parametrize("name, key", [("own_residual_mv", "flips"), ("memory_mv", "memory"),
+                                       ("zero_leak_mv", "leak"), ("trim_cm_gap_mv", "gaps")])
+def test_first_step_figures_take_the_worst_in_both_orders(name, key):
+    print(f"{name}: the largest magnitude of the slicers' values, whichever its sign and place")
+    residuals = [0.001, 0.002, 0.003, 0.004]
+    for values in ([0.4e-3, -2.5e-3, 1.0e-3, 0.2e-3], [0.2e-3, 1.0e-3, -2.5e-3, 0.4e-3],
+                   [2.5e-3, 0.2e-3, -1.0e-3, 0.4e-3]):
+        figures = offset.summarise(rows_of(residuals, OWN, **{key: values}), (-0.09, 0.088))
+        assert figures[name] == pytest.approx(2.5)
+
+
+def test_a_failed_slicer_without_a_flip_is_left_out():
+    print("a slicer whose first step failed may have no own flip; one that passed may not")
+    residuals = [0.001, 0.002, 0.003, 0.004]
+    flips = [0.4e-3, math.nan, 1.0e-3, 0.2e-3]
+    memory = [0.1e-3, math.nan, 0.3e-3, -0.2e-3]
+    figures = offset.summarise(rows_of(residuals, OWN, fails={1}, flips=flips, memory=memory), (-0.09, 0.088))
+    assert figures["own_residual_mv"] == pytest.approx(1.0)
+    assert figures["memory_mv"] == pytest.approx(0.3)
+    assert figures["own_flips_measured"] == 3
+    assert figures["cal_failures"] == 1
+    with pytest.raises(offset.OffsetError):
+        offset.summarise(rows_of(residuals, OWN, flips=flips, memory=memory), (-0.09, 0.088))
+    with pytest.raises(offset.OffsetError):
+        offset.summarise(rows_of(residuals[:2], OWN[:2], fails={1}, flips=[math.nan, math.nan],
+                                 memory=[math.nan, math.nan]), (-0.09, 0.088))
 
 
 def test_garbled_or_missing_rows_fail():
-    print("no rows, a NaN residual or a range that does not straddle zero is an error")
-    seen = [0.01, -0.01]
+    print("no rows, a NaN value or a range that does not straddle zero is an error")
+    own = [0.01, -0.01]
     with pytest.raises(offset.OffsetError):
         offset.summarise([], (-0.09, 0.09))
     with pytest.raises(offset.OffsetError):
-        offset.summarise(rows_of([0.001, math.nan], seen), (-0.09, 0.09))
+        offset.summarise(rows_of([0.001, math.nan], own), (-0.09, 0.09))
     with pytest.raises(offset.OffsetError):
-        offset.summarise(rows_of([0.001, 0.002], seen), (0.01, 0.09))
+        offset.summarise(rows_of([0.001, 0.002], own), (0.01, 0.09))
     with pytest.raises(offset.OffsetError):
         offset.summarise([{"seed": 1, "slicer": "even"}, {"seed": 1, "slicer": "odd"}], (-0.09, 0.09))
+    for key in ("zero", "leak", "gaps"):
+        with pytest.raises(offset.OffsetError):
+            offset.summarise(rows_of([0.001, 0.002], own, **{key: [0.001, math.nan]}), (-0.09, 0.09))
     with pytest.raises(offset.OffsetError):
-        offset.summarise(rows_of([0.001, 0.002], seen, zero=[0.001, math.nan]), (-0.09, 0.09))
+        offset.summarise(rows_of([0.001, 0.002], [0.01, math.inf]), (-0.09, 0.09))
+    rows = rows_of([0.001, 0.002], own)
+    rows[1]["check"] = None
+    del rows[1]["memory_v"]
+    with pytest.raises(offset.OffsetError):
+        offset.summarise(rows, (-0.09, 0.09))
 
 
 def test_zero_crossing_is_its_own_figure():
     print("the zero-crossing offset is reported apart from the residual in the eye")
-    seen = [0.01, -0.01, 0.02, -0.02]
-    figures = offset.summarise(rows_of([0.002, -0.003, 0.001, 0.0], seen, zero=[0.004, -0.025, 0.001, 0.0]),
+    figures = offset.summarise(rows_of([0.002, -0.003, 0.001, 0.0], OWN, zero=[0.004, -0.025, 0.001, 0.0]),
                                (-0.09, 0.088))
     assert figures["residual_mv"] == pytest.approx(3.0)
     assert figures["zero_crossing_mv"] == pytest.approx(25.0)
+
+
+def test_worst_keeps_the_sign():
+    print("the worst of a list is the largest magnitude with its sign, in either order")
+    assert offset.worst([0.5, -2.0, 1.0]) == -2.0
+    assert offset.worst([-2.0, 1.0, 0.5]) == -2.0
+    assert offset.worst([1.0, 3.0, -2.0]) == 3.0
+    with pytest.raises(offset.OffsetError):
+        offset.worst([])
+
+
+# Ramps
+
+class Remembering:
+    """A slicer whose threshold moves by +memory after a high decision and by -memory after a low one."""
+
+    def __init__(self, threshold, memory, first=False):
+        self.threshold = threshold
+        self.memory = memory
+        self.last = first
+
+    def decide(self, level):
+        shift = self.memory if self.last else -self.memory
+        self.last = level > self.threshold + shift
+        return self.last
+
+
+def ramp_decisions(slicer, levels):
+    return [slicer.decide(level) for level in levels]
+
+
+@pytest.mark.parametrize("threshold, memory", [(0.73e-3, 0.25e-3), (-0.41e-3, -0.3e-3), (1.9e-3, 0.0)])
+def test_ramps_give_a_known_flip_and_memory(threshold, memory):
+    print(f"a threshold of {threshold * 1e3:+.2f} mV with a memory of {memory * 1e3:+.2f} mV: "
+          "up and down ramps in 0.2 mV steps find both within a step")
+    step = 0.2e-3
+    rising = np.arange(-2.3e-3, 3.1e-3, step)
+    up, where_up = offset.ramp_flip(rising, ramp_decisions(Remembering(threshold, memory), rising), True)
+    falling = rising[::-1]
+    down, where_down = offset.ramp_flip(falling, ramp_decisions(Remembering(threshold, memory, True), falling),
+                                        False)
+    assert where_up == where_down == "inside"
+    assert abs(up - (threshold - memory)) <= step / 2 + 1e-12
+    assert abs(down - (threshold + memory)) <= step / 2 + 1e-12
+    assert (up + down) / 2 == pytest.approx(threshold, abs=step / 2)
+    assert (down - up) / 2 == pytest.approx(memory, abs=step / 2)
+
+
+def test_a_ramp_past_the_flip_toggles_without_moving_it():
+    print("after the first change, decisions that follow the other way do not move the flip")
+    levels = np.arange(0.0, 2.0e-3, 0.2e-3)
+    highs = [False, False, False, True, False, True, False, True, True, True]
+    flip, where = offset.ramp_flip(levels, highs, True)
+    assert where == "inside" and flip == pytest.approx(0.5e-3)
+    flip, where = offset.ramp_flip(levels[::-1], [not value for value in highs], False)
+    assert where == "inside" and flip == pytest.approx(1.3e-3)
+
+
+def test_a_flip_beyond_the_ramp_has_no_value():
+    print("a ramp that starts past the flip, or never reaches it, says on which side it lies")
+    levels = np.arange(0.0, 2.0e-3, 0.2e-3)
+    assert offset.ramp_flip(levels, [True] * 10, True) == (None, "below")
+    assert offset.ramp_flip(levels, [False] * 10, True) == (None, "above")
+    assert offset.ramp_flip(levels[::-1], [False] * 10, False) == (None, "above")
+    assert offset.ramp_flip(levels[::-1], [True] * 10, False) == (None, "below")
+
+
+def test_a_swapped_or_garbled_ramp_fails():
+    print("levels against the ramp's direction, a NaN or unequal lengths are errors")
+    levels = np.arange(0.0, 2.0e-3, 0.2e-3)
+    highs = [False] * 5 + [True] * 5
+    with pytest.raises(offset.OffsetError):
+        offset.ramp_flip(levels[::-1], highs, True)
+    with pytest.raises(offset.OffsetError):
+        offset.ramp_flip(levels, highs, False)
+    with pytest.raises(offset.OffsetError):
+        offset.ramp_flip(np.where(levels > 1e-3, math.nan, levels), highs, True)
+    with pytest.raises(offset.OffsetError):
+        offset.ramp_flip(levels[:-1], highs, True)
+    with pytest.raises(offset.OffsetError):
+        offset.ramp_flip(levels[:1], highs[:1], True)
+
+
+def test_transimpedance_of_two_points():
+    print("225 ohm from two operating points in either order of entry; no slope is an error")
+    assert offset.transimpedance((0.0, -0.0407), (10e-6, -0.03845)) == pytest.approx(225.0)
+    assert offset.transimpedance((-5e-6, 0.001), (5e-6, 0.00325)) == pytest.approx(225.0)
+    with pytest.raises(offset.OffsetError):
+        offset.transimpedance((10e-6, -0.03845), (0.0, -0.0407))
+    with pytest.raises(offset.OffsetError):
+        offset.transimpedance((0.0, 0.001), (0.0, 0.002))
+    with pytest.raises(offset.OffsetError):
+        offset.transimpedance((0.0, 0.002), (10e-6, 0.001))
+    with pytest.raises(offset.OffsetError):
+        offset.transimpedance((0.0, math.nan), (10e-6, 0.001))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_a_planned_ramp_spans_its_window_in_steps(rising):
+    print(f"a {'rising' if rising else 'falling'} ramp over -0.3..+1.74 mV at 225 ohm: the even slicer's "
+          "counted decisions run from end to end, the odd slicer's half a step later")
+    ohms = 225.0
+    ramp = offset.plan_ramp(-0.3e-3, 1.74e-3, rising, ohms)
+    step = (1.74e-3 + 0.3e-3) / (ramp.counted - 1)
+    assert step <= offset.RAMP_RESOLUTION
+    assert step > offset.RAMP_RESOLUTION * offset.RAMP_SPARE * 0.9
+    assert ramp.periods == ramp.counted + offset.SKIPPED
+    times = offset.edge_times(ramp.periods)
+    even = [ohms * ramp.current(time) for time in times["even"][offset.SKIPPED:]]
+    odd = [ohms * ramp.current(time) for time in times["odd"][offset.SKIPPED:]]
+    ends = (-0.3e-3, 1.74e-3) if rising else (1.74e-3, -0.3e-3)
+    assert (even[0], even[-1]) == pytest.approx(ends, abs=1e-9)
+    assert np.diff(even) == pytest.approx([step if rising else -step] * (len(even) - 1))
+    assert np.array(odd) - np.array(even) == pytest.approx([(step if rising else -step) / 2] * len(even))
+    assert ohms * abs(ramp.slope()) * offset.CLOCK_PERIOD == pytest.approx(step)
+
+    # the source's corners carry the same straight line
+    (start, first), (stop, last) = ramp.corners(1e-9)
+    assert start == 0.0 and stop == 1e-9
+    assert first == pytest.approx(ramp.current(0.0)) and last == pytest.approx(ramp.current(1e-9))
+    with pytest.raises(offset.OffsetError):
+        offset.plan_ramp(1e-3, 1e-3, rising, ohms)
+    with pytest.raises(offset.OffsetError):
+        offset.plan_ramp(0.0, 1e-3, rising, -ohms)
+
+
+def test_the_window_beyond_a_ramp():
+    print("a flip below a ramp is sought one width lower, one above it one width higher, two steps overlapping")
+    ramp = offset.plan_ramp(0.0, 2.0e-3, True, 225.0)
+    step = 2.0e-3 / (ramp.counted - 1)
+    assert offset.beyond(ramp, "below") == pytest.approx((-2.0e-3, 2 * step))
+    assert offset.beyond(ramp, "above") == pytest.approx((2.0e-3 - 2 * step, 4.0e-3))
+    with pytest.raises(offset.OffsetError):
+        offset.beyond(ramp, "inside")
 
 
 def test_eye_centre_of_two_levels():
@@ -338,10 +596,11 @@ def test_eye_residual_of_a_known_flip():
 
 # Reading runs
 
-def decision_log(values, vdd=0.7, slicer_in=0.012):
-    lines = [f"vdd = {vdd}", f"slicer_in = {slicer_in}"]
+def decision_log(values, vdd=0.7, slicer_in=0.012, slicer_cm=0.4698, trim_cm=(0.4702, 0.4579)):
+    lines = [f"vdd = {vdd}", f"slicer_in = {slicer_in}", f"slicer_cm = {slicer_cm}",
+             f"trim_cm_even = {trim_cm[0]}", f"trim_cm_odd = {trim_cm[1]}"]
     for slicer in offset.SLICERS:
-        for period in range(offset.DECISIONS):
+        for period in range(len(values[slicer])):
             lines.append(f"q_{slicer}_{period} = {values[slicer][period]}")
     return "\n".join(lines) + "\n"
 
@@ -355,6 +614,34 @@ def test_decisions_read_from_a_log():
     assert decision.all_right("even", False) and decision.all_right("odd", True)
     assert not decision.all_right("odd", False)
     assert decision.slicer_in == pytest.approx(0.012)
+
+
+def test_common_mode_gaps_read_from_a_log():
+    print("each slicer's trim common mode less the slicer input's, with its sign, from the run's start")
+    decision = offset.read_decision(decision_log({"even": [0.7, 0.0], "odd": [0.0, 0.7]}))
+    assert decision.slicer_cm == pytest.approx(0.4698)
+    assert decision.cm_gap("even") == pytest.approx(0.4e-3)
+    assert decision.cm_gap("odd") == pytest.approx(-11.9e-3)
+    swapped = offset.read_decision(decision_log({"even": [0.7, 0.0], "odd": [0.0, 0.7]}, trim_cm=(0.4579, 0.4702)))
+    assert swapped.cm_gap("even") == pytest.approx(-11.9e-3)
+    assert swapped.cm_gap("odd") == pytest.approx(0.4e-3)
+    good = decision_log({"even": [0.7, 0.0], "odd": [0.0, 0.7]})
+    for broken in (good.replace("slicer_cm = 0.4698\n", ""), good.replace("trim_cm_odd = 0.4579", "trim_cm_odd = x"),
+                   good.replace("trim_cm_even = 0.4702", "trim_cm_even = 0.9"),
+                   good.replace("slicer_cm = 0.4698", "slicer_cm = nan")):
+        with pytest.raises(offset.OffsetError):
+            offset.read_decision(broken)
+
+
+def test_a_ramp_log_reads_every_period():
+    print("a ramp of 12 periods gives 12 decisions of each slicer, 11 counted; a short log fails")
+    values = {"even": [0.0] * 6 + [0.7] * 6, "odd": [0.7] + [0.0] * 7 + [0.7] * 4}
+    log = decision_log(values)
+    decision = offset.read_decision(log, offset.SLICERS, 12)
+    assert decision.counted("even") == [False] * 5 + [True] * 6
+    assert decision.counted("odd") == [False] * 7 + [True] * 4
+    with pytest.raises(offset.OffsetError):
+        offset.read_decision(log.replace("q_odd_11 = 0.7\n", ""), offset.SLICERS, 12)
 
 
 def test_a_run_for_the_even_slicer_reads_it_alone():
@@ -511,7 +798,7 @@ def test_decision_deck_alters_every_device_and_ends_with_its_marker(tmp_path):
     print("the deck sets delvtrand on each drawn device and reads q after both clocks")
     corner = characterise.named_corner("tt")
     mismatch = {"n.xeven.xsample.nin_p": 0.012, "n.xodd.xsample.nin_n": -0.004}
-    setting = offset.Setting(True, False, (-32, 31), 0.0)
+    setting = offset.Setting(True, False, (-64, 63), 0.0, True)
     text = offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp", setting, mismatch,
                                 {"sl_p": 0.47}, "cal_1")
     assert "alter @n.xeven.xsample.nin_p[delvtrand]=1.200000e-02" in text
@@ -519,8 +806,11 @@ def test_decision_deck_alters_every_device_and_ends_with_its_marker(tmp_path):
     assert text.rstrip().endswith("echo cal_1_complete\n.endc\n.end")
     assert ".nodeset v(sl_p)=0.47" in text
     assert "Vmute mute 0 0.7" in text and "Vrange trim_range 0 0" in text
-    assert "Vte5 te5 0 0.7" in text and "Vte0 te0 0 0" in text
-    assert "Vto5 to5 0 0" in text and "Vto0 to0 0 0.7" in text
+    assert "Vte6 te6 0 0.7" in text and "Vte5 te5 0 0\n" in text and "Vte0 te0 0 0\n" in text
+    assert "Vto6 to6 0 0\n" in text and "Vto5 to5 0 0.7" in text and "Vto0 to0 0 0.7" in text
+    assert "Vzero zero 0 0.7" in text and "Iinject" not in text
+    assert "let trim_cm_odd = (v(xodd.trim_p) + v(xodd.trim_n)) / 2" in text
+    assert "meas tran slicer_cm_v find slicer_cm at=0" in text
     times = offset.read_times()
     assert times["odd"][0] - times["even"][0] == pytest.approx(offset.UI)
     assert times["even"][1] - times["even"][0] == pytest.approx(offset.CLOCK_PERIOD)
@@ -543,3 +833,24 @@ def test_decision_deck_alters_every_device_and_ends_with_its_marker(tmp_path):
                                         {"sl_p": 0.47}, "op_cal")
     assert "Vsrc_ck_i_p src_ck_i_p 0 pulse(0 0.7 1.000000e-11 " in point and "Bsrc" not in point
     assert "meas tran q_odd" not in even and even.count("meas tran q_even") == 2
+
+
+def test_ramp_deck_drives_the_slicer_input(tmp_path):
+    print("a ramp deck runs every period of the ramp with a straight current across sl_p and sl_n")
+    corner = characterise.named_corner("tt")
+    setting = offset.Setting(True, False, (5, -7), 0.0, True)
+    ramp = offset.plan_ramp(-0.3e-3, 1.74e-3, True, 225.0)
+    text = offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp", setting, {},
+                                {"sl_p": 0.47}, "ramp_up", offset.SLICERS, ramp)
+    stop = offset.stop_time(offset.SLICERS, ramp.periods)
+    assert f"tran 1e-12 {stop:.6e} 0 2.5e-12" in text
+    assert text.count("meas tran q_even_") == ramp.periods and text.count("meas tran q_odd_") == ramp.periods
+    assert f"Iinject sl_n sl_p pwl(0.000000e+00 {ramp.current(0.0):.9e} {stop:.6e} {ramp.current(stop):.9e})" in text
+    assert ramp.current(0.0) < -0.3e-3 / 225.0 < ramp.current(stop)
+    assert "Vzero zero 0 0.7" in text and "Vmute mute 0 0.7" in text
+    assert "Vrange trim_range 0 0\n" in text
+
+    # an operating point with a fixed current, and the zero mode off
+    point = offset.operating_point_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp",
+                                        offset.Setting(False, False, (0, 0), 0.0), {"sl_p": 0.47}, "op", None, 1e-5)
+    assert "Iinject sl_n sl_p dc 1.000000000e-05" in point and "Vzero zero 0 0\n" in point
