@@ -78,11 +78,16 @@ MISMATCH_STEPS = 4
 
 # Ramps of the zero-mode input
 # A current across sl_p and sl_n moves the slicer input around the level that the zero input
-# holds. Each ramp takes a window around the flip that the SAR leaves, between 0 and one fine
-# LSB, in steps of at most RAMP_RESOLUTION at the seed's own transimpedance. A ramp whose
-# flip lies outside is run once more on the window's width beyond the side of the flip.
+# holds. Each ramp takes a window from RAMP_BELOW under zero to RAMP_ABOVE over one fine LSB,
+# in steps of at most RAMP_RESOLUTION at the seed's own transimpedance. The window reaches
+# further down because the flips after many decisions lay up to about 1.5 mV under those of
+# the SAR's two-decision runs. A ramp whose flip lies outside is run once more from its end
+# to RAMP_REACH on the side of the flip. A flip beyond that too is entered at RAMP_REACH,
+# which lies beyond the own-residual row, so that row fails rather than pass on a guess.
 RAMP_RESOLUTION = 0.2e-3
-RAMP_MARGIN = 0.3e-3
+RAMP_BELOW = 1.2e-3
+RAMP_ABOVE = 0.3e-3
+RAMP_REACH = 4.5e-3
 RAMP_SPARE = 0.98
 PROBE_CURRENT = 10e-6
 WIRE = "{0.15f*wire_scale}"
@@ -246,16 +251,17 @@ def bisect(decide, low, high, steps):
 
 # Ramps
 
-def ramp_flip(levels, highs, rising):
+def ramp_flip(levels, highs, rising, before):
     """Flip of one slicer on a ramp, and where it lies: 'inside', 'below' or 'above' the levels.
 
     levels are the slicer-input levels of the counted decisions in time
-    order, and highs the decisions. On a rising ramp the flip is the middle
-    of the last low and the first high, so it is the threshold after a low
-    decision. On a falling ramp it is the middle of the last high and the
-    first low, the threshold after a high one. Later decisions, which follow
-    the other way, do not move it. A flip beyond the first level is 'below'
-    or 'above' and has no value.
+    order, highs the decisions, and before the uncounted decision ahead of
+    them. On a rising ramp the flip is the middle of the last low and the
+    first high, so it is the threshold after a low decision. That low must
+    itself follow a low, because a low that follows a high only bounds the
+    threshold after a high. On a falling ramp the roles of high and low swap.
+    Later decisions, which follow the other way, do not move the flip. A
+    flip that no such pair brackets lies 'below' or 'above' and has no value.
     """
     levels = np.asarray(levels, dtype=float)
     highs = [bool(value) for value in highs]
@@ -265,13 +271,17 @@ def ramp_flip(levels, highs, rising):
     if not np.all(np.isfinite(levels)) or not (np.all(steps > 0) if rising else np.all(steps < 0)):
         raise OffsetError(f"the levels of a {'rising' if rising else 'falling'} ramp do not "
                           f"{'rise' if rising else 'fall'}")
-    start = highs[0]
-    if start == rising:
-        return None, "below" if rising else "above"
+    start = not rising
+    history = [bool(before), *highs]
     for index in range(1, len(highs)):
         if highs[index] != start:
-            return float(levels[index - 1] + levels[index]) / 2, "inside"
-    return None, "above" if rising else "below"
+            if history[index] == start and history[index - 1] == start:
+                return float(levels[index - 1] + levels[index]) / 2, "inside"
+            break
+    else:
+        if highs[0] == start:
+            return None, "above" if rising else "below"
+    return None, "below" if rising else "above"
 
 
 def transimpedance(low, high):
@@ -326,15 +336,14 @@ def plan_ramp(low, high, rising, ohms):
     return Ramp(low, high, counted, rising, ohms)
 
 
-def beyond(ramp, where):
-    """The window of the same width beyond the side of a ramp on which its flip lies, overlapping by two steps."""
-    width = ramp.high - ramp.low
-    overlap = 2 * width / (ramp.counted - 1)
-    if where == "below":
-        return ramp.low - width, ramp.low + overlap
-    if where == "above":
-        return ramp.high - overlap, ramp.high + width
-    raise OffsetError(f"a flip {where} a ramp has no window beyond it")
+def beyond(ramp, where, reach=RAMP_REACH):
+    """The window from a ramp's end to +-reach on the side of its flip, overlapping the ramp by two steps."""
+    overlap = 2 * (ramp.high - ramp.low) / (ramp.counted - 1)
+    if where == "below" and -reach < ramp.low:
+        return -reach, ramp.low + overlap
+    if where == "above" and reach > ramp.high:
+        return ramp.high - overlap, reach
+    raise OffsetError(f"a flip {where} a ramp from {ramp.low:g} to {ramp.high:g} V has no window up to {reach:g} V")
 
 
 # Mismatch
@@ -886,6 +895,7 @@ def summarise(rows, fine_ends):
         "trim_cm_gap_mv": float(np.max(np.abs(gaps))) * 1e3,
         "own_residual_mv": float(np.max(np.abs(flips[measured]))) * 1e3,
         "own_flips_measured": int(np.count_nonzero(measured)),
+        "own_flip_bounds": sum(bool(row.get("flip_bound", False)) for row in rows),
         "zero_leak_mv": float(np.max(np.abs(leak))) * 1e3,
         "memory_mv": float(np.max(np.abs(memory[measured]))) * 1e3,
         "residual_mv": float(np.max(np.abs(residual))) * 1e3,
@@ -1111,14 +1121,15 @@ class Bench:
             found = {}
             for slicer in SLICERS:
                 levels = [ohms * ramp.current(time) for time in edge_times(ramp.periods)[slicer][SKIPPED:]]
-                found[slicer] = ramp_flip(levels, decision.counted(slicer), rising)
+                found[slicer] = ramp_flip(levels, decision.counted(slicer), rising,
+                                          decision.highs[slicer][SKIPPED - 1])
             return ramp, decision, found
 
         result = {slicer: {"gaps": []} for slicer in SLICERS}
         steps = []
         for rising in (True, False):
             direction = "up" if rising else "down"
-            ramp, decision, found = run(-RAMP_MARGIN, self.fine_lsb + RAMP_MARGIN, rising, f"ramp_{direction}")
+            ramp, decision, found = run(-RAMP_BELOW, self.fine_lsb + RAMP_ABOVE, rising, f"ramp_{direction}")
             steps.append(ohms * abs(ramp.slope()) * CLOCK_PERIOD)
             for slicer in SLICERS:
                 result[slicer]["gaps"].append(decision.cm_gap(slicer))
@@ -1134,15 +1145,22 @@ class Bench:
                         result[slicer]["gaps"].append(decision.cm_gap(slicer))
             for slicer in SLICERS:
                 flip, where = found[slicer]
-                if where != "inside" and not step.fail(slicer):
-                    raise OffsetError(f"{place.name}: the {slicer} slicer's flip lies {where} the ramps "
-                                      f"around {self.fine_lsb / 2 * 1e3:.2f} mV")
-                result[slicer][direction] = math.nan if flip is None else flip
+                if where == "inside":
+                    result[slicer][direction] = flip
+                elif step.fail(slicer):
+                    result[slicer][direction] = math.nan
+                else:
+                    print(f"{place.name}: the {slicer} slicer's flip {direction} lies {where} "
+                          f"{RAMP_REACH * 1e3:.1f} mV and is entered there", flush=True)
+                    result[slicer][direction] = RAMP_REACH if where == "above" else -RAMP_REACH
+                    result[slicer]["bound"] = True
         if max(steps) > RAMP_RESOLUTION:
             raise OffsetError(f"{place.name}: a ramp moved {max(steps) * 1e3:.3f} mV a decision at {ohms:.1f} ohm")
         for slicer in SLICERS:
             up_flip, down_flip = result[slicer]["up"], result[slicer]["down"]
-            result[slicer].update(flip=(up_flip + down_flip) / 2, memory=(down_flip - up_flip) / 2,
+            bound = result[slicer].get("bound", False)
+            flip = worst([up_flip, down_flip]) if bound else (up_flip + down_flip) / 2
+            result[slicer].update(flip=flip, memory=(down_flip - up_flip) / 2, bound=bound,
                                   gap=worst(result[slicer]["gaps"]), step=max(steps), ohms=ohms,
                                   leak=slicer_volts(quiet))
         return result
@@ -1225,6 +1243,7 @@ class Bench:
                 "zero_level_v": leak,
                 "path_offset_v": path,
                 "own_flip_v": own[slicer]["flip"],
+                "flip_bound": own[slicer]["bound"],
                 "flip_up_v": own[slicer]["up"],
                 "flip_down_v": own[slicer]["down"],
                 "memory_v": own[slicer]["memory"],
@@ -1258,7 +1277,7 @@ class Bench:
 
 
 COLUMNS = ("seed", "slicer", "cal_code", "rail_fail", "check", "cal_fail", "own_offset_mv", "zero_level_mv",
-           "path_offset_mv", "own_flip_mv", "flip_up_mv", "flip_down_mv", "memory_mv", "ramp_step_mv", "ohms",
+           "path_offset_mv", "own_flip_mv", "flip_bound", "flip_up_mv", "flip_down_mv", "memory_mv", "ramp_step_mv", "ohms",
            "cm_gap_fine_mv", "cm_gap_coarse_mv", "cm_gap_mv", "centre", "lower", "upper", "lower_clipped",
            "upper_clipped", "apply_code", "eye_centre_mv", "guess_mv", "residual_mv", "zero_crossing_mv", "runs",
            "cpu_s")

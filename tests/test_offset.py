@@ -457,20 +457,22 @@ class Remembering:
         return self.last
 
 
-def ramp_decisions(slicer, levels):
-    return [slicer.decide(level) for level in levels]
+def ramp_run(slicer, levels, rising):
+    """Decisions of a ramp with one uncounted decision a step ahead of the levels, and the flip found."""
+    step = levels[1] - levels[0]
+    before = slicer.decide(levels[0] - step)
+    highs = [slicer.decide(level) for level in levels]
+    return offset.ramp_flip(levels, highs, rising, before)
 
 
 @pytest.mark.parametrize("threshold, memory", [(0.73e-3, 0.25e-3), (-0.41e-3, -0.3e-3), (1.9e-3, 0.0)])
 def test_ramps_give_a_known_flip_and_memory(threshold, memory):
     print(f"a threshold of {threshold * 1e3:+.2f} mV with a memory of {memory * 1e3:+.2f} mV: "
-          "up and down ramps in 0.2 mV steps find both within a step")
+          "up and down ramps in 0.2 mV steps find both within half a step")
     step = 0.2e-3
     rising = np.arange(-2.3e-3, 3.1e-3, step)
-    up, where_up = offset.ramp_flip(rising, ramp_decisions(Remembering(threshold, memory), rising), True)
-    falling = rising[::-1]
-    down, where_down = offset.ramp_flip(falling, ramp_decisions(Remembering(threshold, memory, True), falling),
-                                        False)
+    up, where_up = ramp_run(Remembering(threshold, memory), rising, True)
+    down, where_down = ramp_run(Remembering(threshold, memory, True), rising[::-1], False)
     assert where_up == where_down == "inside"
     assert abs(up - (threshold - memory)) <= step / 2 + 1e-12
     assert abs(down - (threshold + memory)) <= step / 2 + 1e-12
@@ -482,19 +484,34 @@ def test_a_ramp_past_the_flip_toggles_without_moving_it():
     print("after the first change, decisions that follow the other way do not move the flip")
     levels = np.arange(0.0, 2.0e-3, 0.2e-3)
     highs = [False, False, False, True, False, True, False, True, True, True]
-    flip, where = offset.ramp_flip(levels, highs, True)
+    flip, where = offset.ramp_flip(levels, highs, True, False)
     assert where == "inside" and flip == pytest.approx(0.5e-3)
-    flip, where = offset.ramp_flip(levels[::-1], [not value for value in highs], False)
+    flip, where = offset.ramp_flip(levels[::-1], [not value for value in highs], False, True)
     assert where == "inside" and flip == pytest.approx(1.3e-3)
+
+
+def test_a_change_after_the_other_decision_bounds_nothing():
+    print("a high start leaves a low that follows a high: the flip after a low lies below the ramp")
+    levels = np.arange(-0.3e-3, 1.7e-3, 0.2e-3)
+    highs = [False] + [True] * 9
+    assert offset.ramp_flip(levels, highs, True, True) == (None, "below")
+    assert offset.ramp_flip(levels, highs, True, False) == pytest.approx((-0.2e-3, "inside"))
+    assert offset.ramp_flip(levels[::-1], [not value for value in highs], False, False) == (None, "above")
+    assert offset.ramp_flip(levels[::-1], [not value for value in highs], False, True) == \
+        pytest.approx((1.4e-3, "inside"))
+
+    # two lows after the first counted high stand, whatever the first decision did
+    highs = [True, False, False, True, True, True, True, True, True, True]
+    assert offset.ramp_flip(levels, highs, True, True) == pytest.approx((0.2e-3, "inside"))
 
 
 def test_a_flip_beyond_the_ramp_has_no_value():
     print("a ramp that starts past the flip, or never reaches it, says on which side it lies")
     levels = np.arange(0.0, 2.0e-3, 0.2e-3)
-    assert offset.ramp_flip(levels, [True] * 10, True) == (None, "below")
-    assert offset.ramp_flip(levels, [False] * 10, True) == (None, "above")
-    assert offset.ramp_flip(levels[::-1], [False] * 10, False) == (None, "above")
-    assert offset.ramp_flip(levels[::-1], [True] * 10, False) == (None, "below")
+    assert offset.ramp_flip(levels, [True] * 10, True, False) == (None, "below")
+    assert offset.ramp_flip(levels, [False] * 10, True, False) == (None, "above")
+    assert offset.ramp_flip(levels[::-1], [False] * 10, False, True) == (None, "above")
+    assert offset.ramp_flip(levels[::-1], [True] * 10, False, True) == (None, "below")
 
 
 def test_a_swapped_or_garbled_ramp_fails():
@@ -502,15 +519,15 @@ def test_a_swapped_or_garbled_ramp_fails():
     levels = np.arange(0.0, 2.0e-3, 0.2e-3)
     highs = [False] * 5 + [True] * 5
     with pytest.raises(offset.OffsetError):
-        offset.ramp_flip(levels[::-1], highs, True)
+        offset.ramp_flip(levels[::-1], highs, True, False)
     with pytest.raises(offset.OffsetError):
-        offset.ramp_flip(levels, highs, False)
+        offset.ramp_flip(levels, highs, False, False)
     with pytest.raises(offset.OffsetError):
-        offset.ramp_flip(np.where(levels > 1e-3, math.nan, levels), highs, True)
+        offset.ramp_flip(np.where(levels > 1e-3, math.nan, levels), highs, True, False)
     with pytest.raises(offset.OffsetError):
-        offset.ramp_flip(levels[:-1], highs, True)
+        offset.ramp_flip(levels[:-1], highs, True, False)
     with pytest.raises(offset.OffsetError):
-        offset.ramp_flip(levels[:1], highs[:1], True)
+        offset.ramp_flip(levels[:1], highs[:1], True, False)
 
 
 def test_transimpedance_of_two_points():
@@ -557,41 +574,16 @@ def test_a_planned_ramp_spans_its_window_in_steps(rising):
 
 
 def test_the_window_beyond_a_ramp():
-    print("a flip below a ramp is sought one width lower, one above it one width higher, two steps overlapping")
-    ramp = offset.plan_ramp(0.0, 2.0e-3, True, 225.0)
-    step = 2.0e-3 / (ramp.counted - 1)
-    assert offset.beyond(ramp, "below") == pytest.approx((-2.0e-3, 2 * step))
-    assert offset.beyond(ramp, "above") == pytest.approx((2.0e-3 - 2 * step, 4.0e-3))
+    print("a flip below a ramp is sought down to -4.5 mV, one above it up to +4.5 mV, two steps overlapping")
+    ramp = offset.plan_ramp(-1.2e-3, 1.74e-3, True, 225.0)
+    step = 2.94e-3 / (ramp.counted - 1)
+    assert offset.beyond(ramp, "below") == pytest.approx((-4.5e-3, -1.2e-3 + 2 * step))
+    assert offset.beyond(ramp, "above") == pytest.approx((1.74e-3 - 2 * step, 4.5e-3))
+    assert offset.RAMP_REACH > 4e-3
     with pytest.raises(offset.OffsetError):
         offset.beyond(ramp, "inside")
-
-
-def test_eye_centre_of_two_levels():
-    print("the eye's centre is the middle of the two slicer-input levels")
-    top = {"sl_p": 0.60, "sl_n": 0.36}
-    bottom = {"sl_p": 0.37, "sl_n": 0.58}
-    assert offset.eye_centre(top, bottom) == pytest.approx(0.015)
-    assert offset.eye_centre(bottom, top) == pytest.approx(0.015)
     with pytest.raises(offset.OffsetError):
-        offset.eye_centre({"sl_p": 0.6}, bottom)
-
-
-def test_eye_residual_of_a_known_flip():
-    print("the slicer input at the flip, less the centre, on a compressed transfer")
-    gain = 1.6
-    samples = {level: 0.3 * math.tanh(gain * level / 0.3) for level in (-0.02, -0.01, 0.0, 0.005, 0.0075, 0.01)}
-    flip = 0.00625
-    expected = np.interp(flip, sorted(samples), [samples[level] for level in sorted(samples)]) - 0.004
-    assert offset.eye_residual(flip, samples, 0.004) == pytest.approx(expected)
-    assert offset.eye_residual(flip, samples, 0.004) == pytest.approx(gain * flip - 0.004, abs=2e-4)
-    assert offset.eye_residual(-flip, samples, -0.004) == pytest.approx(-gain * flip + 0.004, abs=2e-4)
-    assert offset.eye_residual(flip, samples, 0.004) != pytest.approx(2 * gain * flip - 0.004, abs=2e-3)
-    with pytest.raises(offset.OffsetError):
-        offset.eye_residual(0.05, samples, 0.0)
-    with pytest.raises(offset.OffsetError):
-        offset.eye_residual(0.0, {0.0: 0.0}, 0.0)
-    with pytest.raises(offset.OffsetError):
-        offset.eye_residual(0.0, {-0.01: 0.01, 0.01: -0.01}, 0.0)
+        offset.beyond(ramp, "above", 1.5e-3)
 
 
 # Reading runs
