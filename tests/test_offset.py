@@ -586,6 +586,34 @@ def test_the_window_beyond_a_ramp():
         offset.beyond(ramp, "above", 1.5e-3)
 
 
+def test_eye_centre_of_two_levels():
+    print("the eye's centre is the middle of the two slicer-input levels")
+    top = {"sl_p": 0.60, "sl_n": 0.36}
+    bottom = {"sl_p": 0.37, "sl_n": 0.58}
+    assert offset.eye_centre(top, bottom) == pytest.approx(0.015)
+    assert offset.eye_centre(bottom, top) == pytest.approx(0.015)
+    with pytest.raises(offset.OffsetError):
+        offset.eye_centre({"sl_p": 0.6}, bottom)
+
+
+def test_eye_residual_of_a_known_flip():
+    print("the slicer input at the flip, less the centre, on a compressed transfer")
+    gain = 1.6
+    samples = {level: 0.3 * math.tanh(gain * level / 0.3) for level in (-0.02, -0.01, 0.0, 0.005, 0.0075, 0.01)}
+    flip = 0.00625
+    expected = np.interp(flip, sorted(samples), [samples[level] for level in sorted(samples)]) - 0.004
+    assert offset.eye_residual(flip, samples, 0.004) == pytest.approx(expected)
+    assert offset.eye_residual(flip, samples, 0.004) == pytest.approx(gain * flip - 0.004, abs=2e-4)
+    assert offset.eye_residual(-flip, samples, -0.004) == pytest.approx(-gain * flip + 0.004, abs=2e-4)
+    assert offset.eye_residual(flip, samples, 0.004) != pytest.approx(2 * gain * flip - 0.004, abs=2e-3)
+    with pytest.raises(offset.OffsetError):
+        offset.eye_residual(0.05, samples, 0.0)
+    with pytest.raises(offset.OffsetError):
+        offset.eye_residual(0.0, {0.0: 0.0}, 0.0)
+    with pytest.raises(offset.OffsetError):
+        offset.eye_residual(0.0, {-0.01: 0.01, 0.01: -0.01}, 0.0)
+
+
 # Reading runs
 
 def decision_log(values, vdd=0.7, slicer_in=0.012, slicer_cm=0.4698, trim_cm=(0.4702, 0.4579)):
