@@ -65,13 +65,12 @@ PAD_OHMS = 100
 
 # DC transfer and bisections
 # Levels are differential volts at the pads, and the residual spans are at the slicer input.
-# The residual search starts on a bracket around the flip that the first step predicts,
-# and falls back to the whole window when the flip lies outside it.
+# The residual search halves a bracket around the flip that the first step predicts, and
+# moves the bracket by its width while the flip lies beyond it, up to RESIDUAL_SPAN.
 SWEEP_SPAN = 0.3
 SWEEP_STEP = 1e-3
 RANGE_STEPS = 10
 RESIDUAL_SPAN = 64e-3
-RESIDUAL_STEPS = 8
 GUESS_SPAN = 4e-3
 GUESS_STEPS = 4
 MISMATCH_STEPS = 4
@@ -89,7 +88,7 @@ RAMP_BELOW = 1.2e-3
 RAMP_ABOVE = 0.3e-3
 RAMP_REACH = 4.5e-3
 RAMP_SPARE = 0.98
-PROBE_CURRENT = 10e-6
+PROBE_CURRENT = 20e-6
 WIRE = "{0.15f*wire_scale}"
 NODE_VALUE = re.compile(r"^([A-Za-z_][\w.]*) = (\S+)$", re.MULTILINE)
 
@@ -247,6 +246,28 @@ def bisect(decide, low, high, steps):
         else:
             low, moved_low = level, True
     return (low + high) / 2, moved_low and moved_high
+
+
+def search_flip(decide, guess, span, steps, limit):
+    """Flip point by halvings of guess +- span, the bracket moved by its width while the flip lies beyond it.
+
+    Returns the flip and whether it was bracketed within +-limit. When the
+    flip lies between two brackets, the boundary that they share is returned,
+    because the halvings of both brackets have then closed in on it.
+    """
+    low, high = guess - span, guess + span
+    moves = []
+    while -limit <= low and high <= limit:
+        flip, inside = bisect(decide, low, high, steps)
+        if inside:
+            return flip, True
+        up = flip > (low + high) / 2
+        if moves and moves[-1] != up:
+            return high if up else low, True
+        moves.append(up)
+        width = high - low
+        low, high = (high, high + width) if up else (low - width, low)
+    return (high if moves and moves[-1] else low), False
 
 
 # Ramps
@@ -1223,11 +1244,7 @@ class Bench:
             known_flip = own[slicer]["flip"] if math.isfinite(own[slicer]["flip"]) else self.fine_lsb / 2
             target = leak + known_flip - (applied[slicer] - step.code[slicer]) * self.fine_lsb
             guess = float(np.interp(target - path + resting, self.slicer_in, self.levels))
-            span = GUESS_SPAN / self.gain
-            flip, inside = bisect(flips, guess - span, guess + span, GUESS_STEPS)
-            if not inside:
-                span = RESIDUAL_SPAN / self.gain
-                flip, inside = bisect(flips, -span, span, RESIDUAL_STEPS)
+            flip, inside = search_flip(flips, guess, GUESS_SPAN / self.gain, GUESS_STEPS, RESIDUAL_SPAN / self.gain)
             if not inside:
                 raise OffsetError(f"seed {seed}: the {slicer} slicer's flip lies beyond "
                                   f"{RESIDUAL_SPAN * 1e3:g} mV of small-signal input")
@@ -1337,6 +1354,7 @@ def main(argv=None):
     corner, folder, header, netlist = setting(options)
     print(f"offset bench: corner {corner.name}, {corner.vdd} V, {corner.temp:g} C, {options.seeds} seeds, "
           f"run folder {folder}", flush=True)
+    bench = None
     try:
         bench = Bench(corner, header, netlist, folder, options.jobs)
         print(f"{len(bench.devices)} transistors draw a threshold offset", flush=True)
@@ -1344,11 +1362,13 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
             rows = [row for rows in pool.map(bench.seed, range(1, options.seeds + 1)) for row in rows]
         write_table(folder / "offset_seeds.csv", rows)
-        write_runs(folder / "offset_runs.csv", bench.spent)
         figures = summarise(rows, ends)
     except (OffsetError, ngspice.NgspiceError) as error:
         print(f"offset bench failed: {error}", flush=True)
         return 1
+    finally:
+        if bench is not None:
+            write_runs(folder / "offset_runs.csv", bench.spent)
     print(f"per-seed table: {folder / 'offset_seeds.csv'}", flush=True)
     for name, value in figures.items():
         report(name, value, 3)

@@ -322,6 +322,35 @@ def test_bisection_reports_a_flip_beyond_the_bracket():
         offset.bisect(lambda value: True, 1.0, 1.0, 6)
 
 
+@pytest.mark.parametrize("flip", [1.3e-3, -2.9e-3, 9.7e-3, -14.2e-3])
+def test_search_moves_the_bracket_to_a_known_flip(flip):
+    print(f"a flip at {flip * 1e3:+.1f} mV from a guess at 0 with +-4 mV brackets: found within 0.25 mV, "
+          "in 4 halvings a bracket")
+    tried = []
+
+    def decide(level):
+        tried.append(level)
+        return level > flip
+
+    found, inside = offset.search_flip(decide, 0.0, 4e-3, 4, 64e-3)
+    assert inside
+    assert abs(found - flip) <= 0.25e-3 + 1e-12
+    brackets = 1 + math.ceil(max(0.0, abs(flip) - 4e-3) / 8e-3)
+    assert len(tried) == 4 * brackets
+
+
+def test_search_stops_at_the_limit_and_on_a_shared_boundary():
+    print("a flip beyond the limit is not bracketed; one on the boundary of two brackets is that boundary")
+    found, inside = offset.search_flip(lambda level: level > 80e-3, 0.0, 4e-3, 4, 64e-3)
+    assert not inside
+    found, inside = offset.search_flip(lambda level: level > -80e-3, 0.0, 4e-3, 4, 64e-3)
+    assert not inside
+    found, inside = offset.search_flip(lambda level: level > 4.0e-3, 0.0, 4e-3, 4, 64e-3)
+    assert inside and found == pytest.approx(4.0e-3, abs=0.25e-3)
+    found, inside = offset.search_flip(lambda level: level >= -4.0e-3, 0.0, 4e-3, 4, 64e-3)
+    assert inside and found == pytest.approx(-4.0e-3, abs=0.25e-3)
+
+
 # Figures
 
 def rows_of(residuals, own, fails=(), zero=None, flips=None, memory=None, leak=None, gaps=None, checks=None):
