@@ -1,12 +1,15 @@
 Slicer offset bench
 ===================
 
-The offset bench measures the offset that each slicer keeps after the logic
-has trimmed it. For each of 32 mismatch draws it runs the logic's calibration,
-eye-edge search and APPLY step against transistor decisions of the lane's
-slicer path, and then finds the input at which each slicer's decision flips.
-The specification holds that residual offset to 12 mV or less (row
-``offset_residual``, figure ``offset.residual_mv``).
+The offset bench measures how well the logic's calibration trims each slicer.
+For each of 32 mismatch draws it runs the first step of CAL against
+transistor decisions of the lane's slicer path: with the limiting amplifier's
+zero input asserted, a SAR sets both slicers' fine trims, and a check at
+±k codes confirms them. The bench then finds where each slicer flips at its
+calibrated trim against the level that the zero input holds, and how far that
+flip moves with the previous decision. The rest of the bench is the earlier
+one: the coarse edge search, APPLY and the residual against the eye's centre,
+which stay until the next round replaces them.
 
 Circuit
 -------
@@ -25,80 +28,174 @@ net of the bench carries the 0.15 fF wire load.
 
 A balanced DC current source across the pads sets the input. It carries no
 common-mode current, so the pads sit at the common mode that the termination
-sets, as they do in the lane behind the 100 nF DC blocks, and the termination
-is the source impedance that the CTLE sees at DC. A level is the differential
-voltage that the source sets at the pads.
+sets, as they do in the lane behind the 100 nF DC blocks. A level is the
+differential voltage that the source sets at the pads. The deck drives the
+``mute`` and ``zero`` pins from sources, and the CTLE code is 0 in every run,
+because the code switches only capacitors.
 
-The CTLE code is 0 in every run. The code switches only capacitors, so the DC
-offset of the path does not depend on it.
+In the zero mode a second balanced current source, which exists only in the
+bench, can push a current across ``sl_p`` and ``sl_n``. It moves the slicer
+input around the level that the zero input holds. The bench converts its
+current to volts with the transimpedance that two operating points give under
+the seed's own mismatch, one with no current and one with 20 µA, so no
+resistance is assumed.
 
 Mismatch
 --------
 
 Every transistor of the deck gets a ``delvtrand`` drawn from a Gaussian of
-30 mV / sqrt(nfin x nf), with nf = 1 for every device. Seed n draws with
-``numpy.random.default_rng(n)`` in the order of the sorted hierarchical device
-names (``n.xeven.xsample.nin_p`` and so on), and the deck sets each value with
-``alter`` before its operating point. In this build of the kit's BSIM-CMG a
-positive ``delvtrand`` raises an NMOS current, that is, it lowers the
-threshold. The draw has zero mean, so the sign does not change the spread.
-Resistors and capacitors are ideal and have no mismatch.
+30 mV / sqrt(nfin x nf). Seed n draws with ``numpy.random.default_rng(n)`` in
+the order of the sorted hierarchical device names (``n.xeven.xsample.nin_p``
+and so on), and the deck sets each value with ``alter`` before its operating
+point. In this build of the kit's BSIM-CMG a positive ``delvtrand`` raises an
+NMOS current, that is, it lowers the threshold. The draw has zero mean, so the
+sign does not change the spread. Resistors and capacitors are ideal and have no
+mismatch.
+
+Each seed solves its four operating points (zero mode, the two eye levels in
+the coarse range, stage 1 on in the fine range) with all of its mismatch from
+the mismatch-free ones. When such a point fails, it is solved again in steps of
+a quarter of the mismatch, because some draws drive a trim DAC's servo to its
+rail.
 
 Decisions
 ---------
 
 A decision run starts from an operating point at its setting and then clocks
 both slicers for two periods. The operating point stands for the logic's
-8-cycle wait, in which the trim DAC settles well. Each slicer's q is read 1.5
-UI after its clock edge, where the lane's first demux rank samples it. The
-transient uses trapezoidal integration with a step limit of 2.5 ps, which the
-design notes of the offset bench compare with shorter steps. A run that
-needs the even slicer alone ends four steps after that slicer's read, which
-leaves its decision the same as in a whole run.
+8-cycle wait. Each slicer's q is read 1.5 UI after its clock edge, where the
+lane's first demux rank samples it. The transient uses trapezoidal integration
+with a step limit of 2.5 ps, which the design notes of the offset bench compare
+with shorter steps. A run that needs the even slicer alone ends four steps
+after that slicer's read.
 
 The first decision after the start is not counted. At the operating point the
 StrongARM's inner nodes sit at the supply, while every later decision starts
 from the lower level that a 62.5 ps reset leaves, so only the second decision
-follows a decision of its own as in the lane. The counted decision stands for
-the logic's majority.
+follows a decision of its own as in the lane. The transient has no noise, so
+the counted decision stands for the logic's majority of 64 and for its 56 of
+64 in the check.
 
-Procedure
----------
+First step of CAL
+-----------------
 
-Each seed runs the logic's own steps, mirrored exactly:
+The bench runs the first step exactly as ``offset_cal`` does, with mute and
+zero asserted and the fine range:
 
-1. Calibration, with stage 1 muted, the fine range and no input. The 6-step
-   SAR runs on both slicers at once in offset binary, from the top bit, and
-   clears a bit that decides high. A result at code -32 is decided once more.
-   A slicer fails when its result is +31, or -32 and still high.
-2. Edge search, with stage 1 on and the coarse range. The input is held at
+1. The 7-step SAR runs on both slicers at once in offset binary (code + 64),
+   from the top bit, and clears a bit that decides high. A result at code -64
+   is decided once more, because the SAR never tried that code.
+2. A slicer fails at a rail when its result is +63, or -64 and still high.
+   The logic then stops, so the bench runs no check for that seed.
+3. Otherwise both slicers are set to their result + k and then to their
+   result - k, with k = 8 and each code saturated at the rails. A slicer
+   passes the check when it decides high at result + k and low at
+   result - k. Both check steps run whatever the first gives, as in the logic.
+
+A seed whose first step fails goes on with its codes through the rest of the
+bench, so that every figure is measured for it.
+
+Own flip and memory
+~~~~~~~~~~~~~~~~~~~
+
+With both slicers at their calibrated codes and the zero input held, two
+ramps of the injected current sweep the slicer input, one up and one down.
+Each ramp is one transient in which every clock period moves the level by at
+most 0.2 mV, so each decision samples a known level and follows the previous
+decision of its own slicer. The window runs from 1.2 mV below the zero-mode
+level to 0.3 mV above one fine LSB. The SAR leaves the flip between 0 and one
+LSB in its own two-decision runs, and the window reaches further down because
+the flips after many decisions lay up to about 1.5 mV lower (see the design
+notes of the offset bench).
+
+On the rising ramp the flip is the middle of the last low decision and the
+first high one, so it is the threshold after a low decision. That low must
+itself follow a low, because a low that follows a high bounds only the
+threshold after a high. The falling ramp gives the threshold after a high
+decision in the same way. The slicer's own flip is the mean of the two, and
+its memory is half their difference, positive when a high decision raises the
+threshold. Decisions after the first change toggle while the level lies
+between the two thresholds, and they do not move either flip.
+
+When a slicer's flip lies outside a ramp, one more ramp runs from that end of
+the window to ±4.5 mV on the side of the flip. A slicer that passed the first
+step and still has no flip there is entered at ±4.5 mV, which lies beyond the
+own-residual row, so the row fails rather than pass on a guess. A slicer whose
+first step failed is left out of the own flips and memories, and its failure
+is counted instead.
+
+Figures of the first step
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+==========================  ==========================================================================
+Figure                      Definition
+==========================  ==========================================================================
+``own_sigma_mv``            sigma over the 64 slicers of -(code + 0.5) x fine LSB at the SAR's result
+``fine_range_sigmas``       the fine range's nearer end over ``own_sigma_mv``
+``cal_failures``            seeds whose first step fails on either slicer, at a rail or in the check
+``check_failures``          seeds in which a slicer decides the wrong way in the check
+``trim_cm_gap_mv``          largest gap between a trim pair's common mode, (trim_p + trim_n) / 2, and
+                            the slicer input's, (sl_p + sl_n) / 2, at the start of every ramp (fine
+                            range, calibrated codes) and every edge-search probe (coarse range)
+``own_residual_mv``         largest magnitude of a slicer's own flip against the zero-mode level
+``zero_leak_mv``            largest magnitude of sl_p - sl_n in the zero mode with no current
+``memory_mv``               largest magnitude of a slicer's memory
+``own_flips_measured``      slicers with both flips, of 64
+``own_flip_bounds``         slicers entered at ±4.5 mV because a flip lay beyond every ramp
+``ramp_step_mv``            largest move of the slicer input between two decisions of one slicer
+==========================  ==========================================================================
+
+Each trim pair's common mode and the slicer input's are read at the operating
+point that starts the run, so they come from the same solution. The zero-mode
+leak is the same for both slicers of a seed, and the path offset DAC of the
+next round is meant to take it out, so no row holds it.
+
+Rows
+~~~~
+
+========================  ==========================  ========  ==============================
+Row                       Figure                      Limit     Holds
+========================  ==========================  ========  ==============================
+``offset_range_cover``    ``offset.fine_range_sigmas``  ≥ 3.5   fine range over own sigma
+``offset_cal_failures``   ``offset.cal_failures``       0       failed first steps
+``trim_cm_gap``           ``offset.trim_cm_gap_mv``     ≤ 3 mV  trim common-mode gap
+``own_residual``          ``offset.own_residual_mv``    ≤ 4 mV  own flip at the calibrated trim
+``offset_residual``       ``offset.residual_mv``        ≤ 12 mV residual against the eye's centre
+========================  ==========================  ========  ==============================
+
+The memory has no row in this round. The design target is 0.5 mV.
+
+Edge search, APPLY and residual
+-------------------------------
+
+This part is the earlier bench with 7-bit codes.
+
+1. Edge search, with stage 1 on and the coarse range. The input is held at
    two DC levels whose slicer-input differential on the mismatch-free path is
    +H/2 and -H/2, with H the lane's eye height below. Each slicer's bracket
    starts at its calibration code in coarse codes, rounded half up, and takes
-   six probes up and then six down, each at the middle of its bracket. A
+   seven probes up and then seven down, each at the middle of its bracket. A
    probe above the centre can only fail by deciding one on the bottom level,
    and a probe below it only by deciding zero on the top level, so each probe
    runs that level and is open when every counted decision is right.
-3. APPLY, which sets each fine code to 2 x (upper + lower), saturated at the
+2. APPLY, which sets each fine code to 2 x (upper + lower), saturated at the
    rails.
-4. Residual, with stage 1 on and the fine range at the applied codes. Eight
-   halvings of the level, between the levels that give -64 and +64 mV at the
-   slicer input through the mismatch-free path's small-signal gain, find each
-   slicer's flip. The residual is the slicer-input differential at the flip,
-   interpolated between the last two levels tried, less the centre of the eye
-   at the slicer input. That centre is the mean of the slicer-input
-   differentials at the two eye levels under the same mismatch, which is the
-   eye that APPLY centres the slicer on. A positive residual puts the
-   threshold above the eye's centre. A flip beyond 64 mV fails the bench.
+3. Residual, with stage 1 on and the fine range at the applied codes. The
+   search starts on a bracket of ±4 mV at the slicer input around the flip
+   that the seed's zero-mode level, the slicer's own flip and the fine LSB
+   predict, and halves it four times. While the flip lies beyond the bracket,
+   the bracket moves by its width, up to ±64 mV of small-signal input. The
+   residual is the slicer-input differential at the flip, interpolated
+   between the last two levels tried, less the centre of the eye at the
+   slicer input. That centre is the mean of the slicer-input differentials at
+   the two eye levels under the same mismatch. A positive residual puts the
+   threshold above the eye's centre.
 
-A seed whose calibration fails goes on with its code through the search and
-APPLY, as if the sequencer had not stopped, so that its residual is measured
-and counted. A setting that has already run in the seed is not run again.
-When a slicer's bracket has closed, the logic probes its good end, and
-neither answer moves that end, so the bench leaves the slicer out of the
-probe, and leaves out a probe in which neither bracket is open. The residual
-search runs the odd slicer first, so that the even slicer's search reuses
-those runs and ends its own runs early.
+A setting that has already run in the seed is not run again. When a slicer's
+bracket has closed, the logic probes its good end, and neither answer moves
+that end, so the bench leaves the slicer out of the probe, and leaves out a
+probe in which neither bracket is open. The residual search runs the odd
+slicer first, so that the even slicer's runs end early.
 
 The eye height H comes from the lane bench (schematic) in the CI run of commit
 7047f2c on 2026-12-19:
@@ -109,24 +206,21 @@ Corner     tt      ss_hot  ss_cold  ff_cold
 H, mV      458.9   327.7   448.9    491.8
 =========  ======  ======  =======  =======
 
+The bench also prints ``zero_crossing_mv``, the largest flip level of the
+residual search referred to the slicer input through the mismatch-free
+small-signal gain, with the sign of an offset added to the input.
+
+Reference
+---------
+
 Before the seeds, each corner runs the path without mismatch. A DC sweep of
 the level gives the small-signal gain and the two eye levels. Ten halvings
-find the flip at fine codes -32 and +31, which the DC sweep refers to the
+find the flip at fine codes -64 and +63, which the DC sweep refers to the
 slicer input at the flip level. These two ends are the fine range, and their
-difference over 63 codes is the fine LSB. The offset that calibration sees is
-taken as -(code + 0.5) x LSB, the middle of the step at which the SAR ended,
-so a failed calibration reads at the end of the range.
-
-The bench also prints ``zero_crossing_mv``, the largest flip level referred to
-the slicer input through the mismatch-free small-signal gain. It is the
-offset against a zero input rather than against the eye's centre, with the
-sign of an offset added to the input, so it also holds the offsets of the path
-ahead of the slicer, which move the eye's centre too.
-
-Each seed first solves its operating points with a quarter, a half, three
-quarters and all of its mismatch, because some draws drive a trim DAC's servo
-to its rail, and a decision started from the mismatch-free point then fell back
-to gmin stepping.
+difference over 127 codes is the fine LSB. Operating points at each trim bit
+give the nodesets of the decision runs, and one with 20 µA across the slicer
+input gives the mismatch-free transimpedance of the zero mode, which the log
+prints.
 
 Running the bench
 -----------------
@@ -142,98 +236,43 @@ environment, runs all 32 seeds one after another, and is started with::
    signoff sim signoff/angus.toml offset --corner tt --out DIR
 
 The bench prints each reference step and one line for each seed, then its
-figures. It exits with a non-zero code when a run fails. The run folder holds
-every deck and log, and the table ``offset_seeds.csv`` with one row for each
-seed and slicer:
+figures as ``name = value`` lines and the ngspice CPU seconds as ``cpu_s``.
+It exits with a non-zero code when a run fails. The run folder holds every
+deck and log, the table ``offset_runs.csv`` with each ngspice run and its CPU
+seconds, and the table ``offset_seeds.csv`` with one row for each seed and
+slicer:
 
-====================  ===============================================================
-Column                Content
-====================  ===============================================================
-``cal_code``          fine code that calibration left
-``cal_fail``          calibration failure of this slicer
-``cal_offset_mv``     offset that calibration sees, -(code + 0.5) x fine LSB
-``path_offset_mv``    slicer-input differential at the first calibration run
-``centre``            calibration code in coarse codes
-``lower, upper``      coarse edges of the search, and their clipped flags
-``apply_code``        fine code that APPLY set
-``eye_centre_mv``     centre of the eye at the slicer input under the seed's mismatch
-``residual_mv``       slicer-input differential at the flip, less the eye's centre
-``zero_crossing_mv``  flip level times the small-signal gain, with its sign reversed
-``runs, cpu_s``       decision runs and ngspice CPU seconds of the seed
-====================  ===============================================================
+======================  ================================================================
+Column                  Content
+======================  ================================================================
+``cal_code``            fine code that the SAR left
+``rail_fail``           the SAR ended at a rail
+``check``               ``pass``, ``fail`` or ``not run``
+``cal_fail``            the first step failed
+``own_offset_mv``       -(code + 0.5) x fine LSB
+``zero_level_mv``       sl_p - sl_n in the zero mode with no current
+``path_offset_mv``      sl_p - sl_n with stage 1 on and no input
+``own_flip_mv``         own flip against the zero-mode level
+``flip_bound``          the flip was entered at ±4.5 mV
+``flip_up_mv``          threshold after a low decision
+``flip_down_mv``        threshold after a high decision
+``memory_mv``           half the difference of the two
+``ramp_step_mv``        largest move of the input between two decisions of one slicer
+``ohms``                zero-mode transimpedance under the seed's mismatch
+``cm_gap_fine_mv``      worst trim common-mode gap of the ramps
+``cm_gap_coarse_mv``    worst trim common-mode gap of the edge-search probes
+``cm_gap_mv``           worse of the two
+``centre``              calibration code in coarse codes
+``lower, upper``        coarse edges of the search, and their clipped flags
+``apply_code``          fine code that APPLY set
+``eye_centre_mv``       centre of the eye at the slicer input under the seed's mismatch
+``guess_mv``            residual that the residual search started from
+``residual_mv``         slicer-input differential at the flip, less the eye's centre
+``zero_crossing_mv``    flip level times the small-signal gain, with its sign reversed
+``runs, cpu_s``         runs and ngspice CPU seconds of the seed
+======================  ================================================================
 
 Figures
 -------
 
-These figures come from the schematic netlists of the cells of commit
-d9bd289, run on 2026-12-20 with the present step setting, tt under signoff and
-ss_cold by hand::
-
-   signoff sim signoff/angus.toml offset --corner tt --out /work/runs/offset_fast/signoff_tt
-   python3 -m angus.offset --corner ss_cold --jobs 2 --folder /work/runs/offset_fast/full_ss_cold
-
-========================================  =======  =======
-Figure                                    tt       ss_cold
-========================================  =======  =======
-Worst residual, mV (``residual_mv``)      32.76    41.18
-Mean residual, mV                         2.31     2.37
-Residual sigma, mV                        11.80    14.01
-Residuals beyond 12 mV, of 64             21       25
-Worst zero crossing, mV                   38.75    42.75
-Calibration offset sigma, mV              43.64    42.46
-Fine range, low end, mV                   -92.06   -86.54
-Fine range, high end, mV                  89.41    83.93
-Fine range in calibration sigmas          2.05     1.98
-Fine LSB, mV                              2.880    2.706
-Gain from pads to slicer input            1.655    1.582
-Seeds whose calibration fails             1        3
-ngspice CPU, s                            920      1001
-========================================  =======  =======
-
-ss_hot and ff_cold have not been run with this setting. The next table comes
-from the earlier setting, Gear integration under a 2 ps limit with pulse
-clocks, on the cells at commit 7294bcc, run on 2026-12-20 with::
-
-   python3 -m angus.offset --corner CORNER --folder /work/runs/offset/final_CORNER
-
-========================================  =======  =======  =======  =======
-Figure                                    tt       ss_hot   ss_cold  ff_cold
-========================================  =======  =======  =======  =======
-Worst residual, mV (``residual_mv``)      34.97    22.74    48.42    45.15
-Mean residual, mV                         2.66     0.49     2.49     2.84
-Residual sigma, mV                        13.35    8.08     15.75    15.19
-Residuals beyond 12 mV, of 64             26       10       29       26
-Worst zero crossing, mV                   40.75    24.25    49.25    46.75
-Calibration offset sigma, mV              42.64    38.31    41.76    46.58
-Fine range, low end, mV                   -91.82   -87.09   -86.31   -96.89
-Fine range, high end, mV                  89.17    82.15    83.69    93.83
-Fine range in calibration sigmas          2.09     2.14     2.00     2.01
-Fine LSB, mV                              2.873    2.686    2.698    3.027
-Gain from pads to slicer input            1.655    1.245    1.582    1.877
-Seeds whose calibration fails             1        0        1        2
-ngspice CPU, s                            1199     1153     1176     1219
-========================================  =======  =======  =======  =======
-
-The tt column was made again under signoff on the cells of commit 2071792,
-whose trim DAC differs only in its nodesets, with::
-
-   signoff sim signoff/angus.toml offset --corner tt --out /work/runs/offset/signoff_tt
-
-and every figure but the CPU time came out the same.
-
-Between the two settings, 25 of the 64 calibration codes at tt and 23 at
-ss_cold moved by one code, and the residuals moved with them. The design
-notes of the offset bench show that either setting leaves about one code of
-numerical error in calibration, and that some residuals sit where the counted
-decision depends on the dropped one.
-
-The worst residual exceeds the 12 mV row at every corner, and the fine range
-covers about two sigma of the offsets that calibration sees. The design notes
-of the offset bench give the causes that the runs showed.
-
-The decision runs of the tt run under signoff took 120,426 time steps, against
-185,691 in the whole sign-off of d9bd289, whose offset bench reported 1300 CPU
-s at tt and 1340 at ss_cold. All CPU times were taken on a shared 8-core
-machine. The earlier ones ran under a load of about 9 with two corners side by
-side, and the tt run under signoff ran one seed at a time beside the two of
-the ss_cold run.
+FIGURES

@@ -219,3 +219,77 @@ bench's ±64 mV window, which stops the bench.
 
 The runs took 25 to 35 CPU s a seed on an idle machine, about 15 CPU minutes
 a corner, against 35 to 40 s on the shared machine of the CI run.
+
+The first step in the zero mode
+-------------------------------
+
+The next failures were met while the bench was rebuilt for the first step of
+CAL, on the cells of commit f220bd0, whose zero input has no function yet, so
+its zero mode is the muted path. Runs with ``python3 -m angus.offset --corner
+tt --seeds 4 --jobs 2`` (schematic, 2026-12-21), run folders
+``/work/runs/offset/devN_tt``.
+
+Two-decision runs see another threshold than many decisions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the SAR's two-decision runs leave each slicer's flip between 0 and
+one fine LSB (1.44 mV) above the zero-mode level, yet the ramps, whose flips
+come after many decisions, put the flip of seed 1 at -1.02 mV (even) and
+-1.50 mV (odd), and of seed 3's odd slicer at -1.70 mV (``dev4_tt``).
+
+Cause: the trim pair's kickback moves the trim DAC's output during the first
+nanosecond of clocking, and a two-decision run starts from an operating point
+with no such history. In seed 1's rising ramp (a copy of its deck with the
+trim nets averaged over one period, ``/work/runs/offset/exp/kick.sp``) the
+even trim pair's common mode rose from 463.1 mV over the first period to
+469.3 mV after 0.5 ns and 470.0 mV after 2 ns, and its differential by
+0.44 mV within the first 0.25 ns.
+
+Fix: none in the decision runs, which would need about eight more periods
+each to settle. The own residual therefore holds this difference too, and the
+ramp window reaches 1.2 mV below the zero-mode level.
+
+A ramp's first decisions follow the start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the rising ramp of seed 1 found the even slicer's flip at -0.21 mV,
+at its first two counted decisions (``dev2_tt``). The same slicer's threshold
+after a low decision lay at -1.11 mV in a ramp that began 1.5 mV lower
+(``dev1_tt``).
+
+Cause: the uncounted first decision came out high, so the first counted one
+was a low after a high. It only shows that the threshold after a high lies
+above that level, while the next high bounds the threshold after a low from
+one side only.
+
+Fix: a rising ramp's flip counts only when its last low follows another low,
+and a falling ramp's only when its last high follows another high. Otherwise
+the flip lies beyond the ramp's start.
+
+The committed StrongARM's threshold moves by over 1.6 mV with its last decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: seed 4's even slicer decided high and low in turn on every decision
+of a rising ramp from -4.3 to -1.0 mV (``dev3_tt/seed_04/ramp_up_below``), so
+its threshold after a low decision lay below -4.3 mV while the one after a
+high decision lay above -1.0 mV. Seeds 1 to 3 had memories of 0.09 to
+0.92 mV.
+
+Cause: the committed StrongARM only equalises its inner nodes (design review,
+M5).
+
+Fix: not in the bench. A slicer that passed the first step and whose flip
+lies beyond both ramps is entered at ±4.5 mV, beyond the own-residual row.
+
+A reference operating point met a singular matrix
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the 7-bit trim DAC, the reference operating point at coarse
+bit 4 printed ``Warning: singular matrix: check node xla.x_n`` before gmin
+stepping began, which the runner counts as a failure (``dev1_tt``).
+
+Cause: not isolated. The direct solution started from the coarse reference's
+nodesets, with the code's own nodes far from them.
+
+Fix: a point that fails from nodesets is solved once more by gmin stepping
+from the latches alone.
