@@ -153,15 +153,15 @@ next round is meant to take it out, so no row holds it.
 Rows
 ~~~~
 
-========================  ==========================  ========  ==============================
-Row                       Figure                      Limit     Holds
-========================  ==========================  ========  ==============================
-``offset_range_cover``    ``offset.fine_range_sigmas``  ≥ 3.5   fine range over own sigma
-``offset_cal_failures``   ``offset.cal_failures``       0       failed first steps
-``trim_cm_gap``           ``offset.trim_cm_gap_mv``     ≤ 3 mV  trim common-mode gap
-``own_residual``          ``offset.own_residual_mv``    ≤ 4 mV  own flip at the calibrated trim
-``offset_residual``       ``offset.residual_mv``        ≤ 12 mV residual against the eye's centre
-========================  ==========================  ========  ==============================
+=========================  ==============================  =========  ==================================
+Row                        Figure                          Limit      Holds
+=========================  ==============================  =========  ==================================
+``offset_range_cover``     ``offset.fine_range_sigmas``    ≥ 3.5      fine range over the own sigma
+``offset_cal_failures``    ``offset.cal_failures``         0          seeds whose first step fails
+``offset_trim_cm_gap``     ``offset.trim_cm_gap_mv``       ≤ 3 mV     trim common-mode gap
+``offset_own_residual``    ``offset.own_residual_mv``      ≤ 4 mV     own flip at the calibrated trim
+``offset_residual``        ``offset.residual_mv``          ≤ 12 mV    residual against the eye's centre
+=========================  ==============================  =========  ==================================
 
 The memory has no row in this round. The design target is 0.5 mV.
 
