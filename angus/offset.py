@@ -64,13 +64,12 @@ CTLE_CODE = 0
 PAD_OHMS = 100
 
 # DC transfer and bisections
-# Levels are differential volts at the pads, and the residual spans are at the slicer input.
+# Levels are differential volts at the pads, and the residual span is at the slicer input.
 # The residual search halves a bracket around the flip that the first step predicts, and
-# moves the bracket by its width while the flip lies beyond it, up to RESIDUAL_SPAN.
+# looks further out in doubling steps while the flip lies beyond it, up to the eye levels.
 SWEEP_SPAN = 0.3
 SWEEP_STEP = 1e-3
 RANGE_STEPS = 10
-RESIDUAL_SPAN = 64e-3
 GUESS_SPAN = 4e-3
 GUESS_STEPS = 4
 MISMATCH_STEPS = 4
@@ -248,26 +247,35 @@ def bisect(decide, low, high, steps):
     return (low + high) / 2, moved_low and moved_high
 
 
-def search_flip(decide, guess, span, steps, limit):
-    """Flip point by halvings of guess +- span, the bracket moved by its width while the flip lies beyond it.
+def search_flip(decide, guess, span, steps, low_limit, high_limit):
+    """Flip point of a decision that turns high as the level rises, and where it lies.
 
-    Returns the flip and whether it was bracketed within +-limit. When the
-    flip lies between two brackets, the boundary that they share is returned,
-    because the halvings of both brackets have then closed in on it.
+    The search halves guess +- span steps times. When the flip lies beyond
+    that bracket, levels at twice, four times and so on the bracket's width
+    beyond its end are decided, up to the limit, and the bracket between the
+    last two is halved until it is as narrow as the first bracket's last one.
+    Returns the flip and 'inside', or the limit and 'below' or 'above' when
+    the flip lies beyond it.
     """
-    low, high = guess - span, guess + span
-    moves = []
-    while -limit <= low and high <= limit:
-        flip, inside = bisect(decide, low, high, steps)
-        if inside:
-            return flip, True
-        up = flip > (low + high) / 2
-        if moves and moves[-1] != up:
-            return high if up else low, True
-        moves.append(up)
-        width = high - low
-        low, high = (high, high + width) if up else (low - width, low)
-    return (high if moves and moves[-1] else low), False
+    low, high = max(low_limit, guess - span), min(high_limit, guess + span)
+    flip, inside = bisect(decide, low, high, steps)
+    if inside:
+        return flip, "inside"
+    resolution = (high - low) / 2 ** steps
+    up = flip > (low + high) / 2
+    near, width = (high, high - low) if up else (low, high - low)
+    while True:
+        far = near + width if up else near - width
+        far = min(high_limit, far) if up else max(low_limit, far)
+        if decide(far) != up:
+            if far in (low_limit, high_limit):
+                return far, "above" if up else "below"
+            near, width = far, 2 * width
+            continue
+        bracket = (near, far) if up else (far, near)
+        halvings = max(1, math.ceil(math.log2((bracket[1] - bracket[0]) / resolution)))
+        flip, _ = bisect(decide, *bracket, halvings)
+        return flip, "inside"
 
 
 # Ramps
@@ -917,6 +925,7 @@ def summarise(rows, fine_ends):
         "own_residual_mv": float(np.max(np.abs(flips[measured]))) * 1e3,
         "own_flips_measured": int(np.count_nonzero(measured)),
         "own_flip_bounds": sum(bool(row.get("flip_bound", False)) for row in rows),
+        "residual_bounds": sum(bool(row.get("residual_bound", False)) for row in rows),
         "zero_leak_mv": float(np.max(np.abs(leak))) * 1e3,
         "memory_mv": float(np.max(np.abs(memory[measured]))) * 1e3,
         "residual_mv": float(np.max(np.abs(residual))) * 1e3,
@@ -963,6 +972,10 @@ class Bench:
         The DAC is a resistor ladder driven from the rails, so its nodes move
         nearly in proportion to the bits. The StrongARM's floating tail follows
         the higher of its gates and does not, so it keeps the reference's level.
+        The coarse range's code logic is not additive in the bits, and sums of
+        bit moves put its gates at twice the supply or below ground, from which
+        every coarse run fell back to gmin stepping, so each DAC node is held
+        within the rails.
         """
         bases = self.bases if bases is None else bases
         keys = [key for key in bases if key[:3] == (setting.mute, setting.coarse, setting.zero)]
@@ -977,6 +990,9 @@ class Bench:
                     for node, delta in self.deltas[(setting.coarse, bit)].items():
                         if dac.fullmatch(node):
                             volts[node] += delta
+            for node in volts:
+                if dac.fullmatch(node):
+                    volts[node] = min(self.corner.vdd, max(0.0, volts[node]))
         return volts
 
     def operating_point(self, setting, name, start=None, mismatch=None, place=None, tally=None, injection=None):
@@ -1018,10 +1034,24 @@ class Bench:
         return low and all(volts.get(net, -math.inf) > 0.9 * self.corner.vdd for net in ("db_even", "db_odd"))
 
     def decide(self, setting, mismatch, place, name, tally=None, bases=None, slicers=SLICERS, ramp=None):
+        """A decision run from the nodesets of the setting.
+
+        A start that meets a singular matrix before gmin stepping fails in the
+        runner, so the run is made once more from the operating point that the
+        operating-point decks solve at the setting.
+        """
         nodesets = self.nodesets(setting, bases)
-        text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, nodesets, name, slicers, ramp)
         periods = DECISIONS if ramp is None else ramp.periods
-        return read_decision(self.run(text, place, name, tally), slicers, periods)
+        text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, nodesets, name, slicers, ramp)
+        try:
+            return read_decision(self.run(text, place, name, tally), slicers, periods)
+        except ngspice.NgspiceError as error:
+            print(f"{name}: {error}; run again from its operating point", flush=True)
+        injection = None if ramp is None else ramp.current(0.0)
+        start = self.operating_point(setting, f"{name}_start", nodesets, mismatch, place, tally, injection)
+        text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, start, f"{name}_again",
+                             slicers, ramp)
+        return read_decision(self.run(text, place, f"{name}_again", tally), slicers, periods)
 
     def seed_bases(self, mismatch, place, tally):
         """The reference points of the decision settings under a seed's mismatch.
@@ -1244,10 +1274,10 @@ class Bench:
             known_flip = own[slicer]["flip"] if math.isfinite(own[slicer]["flip"]) else self.fine_lsb / 2
             target = leak + known_flip - (applied[slicer] - step.code[slicer]) * self.fine_lsb
             guess = float(np.interp(target - path + resting, self.slicer_in, self.levels))
-            flip, inside = search_flip(flips, guess, GUESS_SPAN / self.gain, GUESS_STEPS, RESIDUAL_SPAN / self.gain)
-            if not inside:
-                raise OffsetError(f"seed {seed}: the {slicer} slicer's flip lies beyond "
-                                  f"{RESIDUAL_SPAN * 1e3:g} mV of small-signal input")
+            flip, where = search_flip(flips, guess, GUESS_SPAN / self.gain, GUESS_STEPS, self.bottom, self.top)
+            if where != "inside":
+                print(f"seed {seed}: the {slicer} slicer's flip lies {where} the eye levels and is entered there",
+                      flush=True)
             residual = eye_residual(flip, samples, centre)
             rows.insert(0, {
                 "seed": seed,
@@ -1277,6 +1307,7 @@ class Bench:
                 "apply_code": applied[slicer],
                 "guess_v": target - centre,
                 "residual_v": residual,
+                "residual_bound": where != "inside",
                 "zero_crossing_v": -self.gain * flip,
                 "eye_centre_v": centre,
             })
@@ -1296,7 +1327,7 @@ class Bench:
 COLUMNS = ("seed", "slicer", "cal_code", "rail_fail", "check", "cal_fail", "own_offset_mv", "zero_level_mv",
            "path_offset_mv", "own_flip_mv", "flip_bound", "flip_up_mv", "flip_down_mv", "memory_mv", "ramp_step_mv", "ohms",
            "cm_gap_fine_mv", "cm_gap_coarse_mv", "cm_gap_mv", "centre", "lower", "upper", "lower_clipped",
-           "upper_clipped", "apply_code", "eye_centre_mv", "guess_mv", "residual_mv", "zero_crossing_mv", "runs",
+           "upper_clipped", "apply_code", "eye_centre_mv", "guess_mv", "residual_mv", "residual_bound", "zero_crossing_mv", "runs",
            "cpu_s")
 
 

@@ -322,33 +322,43 @@ def test_bisection_reports_a_flip_beyond_the_bracket():
         offset.bisect(lambda value: True, 1.0, 1.0, 6)
 
 
-@pytest.mark.parametrize("flip", [1.3e-3, -2.9e-3, 9.7e-3, -14.2e-3])
-def test_search_moves_the_bracket_to_a_known_flip(flip):
-    print(f"a flip at {flip * 1e3:+.1f} mV from a guess at 0 with +-4 mV brackets: found within 0.25 mV, "
-          "in 4 halvings a bracket")
+@pytest.mark.parametrize("flip", [1.3e-3, -2.9e-3, 9.7e-3, -14.2e-3, 61.0e-3, -130.0e-3])
+def test_search_reaches_a_known_flip(flip):
+    print(f"a flip at {flip * 1e3:+.1f} mV from a guess at 0 with a +-4 mV bracket: found within 0.25 mV")
     tried = []
 
     def decide(level):
         tried.append(level)
         return level > flip
 
-    found, inside = offset.search_flip(decide, 0.0, 4e-3, 4, 64e-3)
-    assert inside
+    found, where = offset.search_flip(decide, 0.0, 4e-3, 4, -0.2, 0.2)
+    assert where == "inside"
     assert abs(found - flip) <= 0.25e-3 + 1e-12
-    brackets = 1 + math.ceil(max(0.0, abs(flip) - 4e-3) / 8e-3)
-    assert len(tried) == 4 * brackets
+    if abs(flip) < 4e-3:
+        assert len(tried) == 4
+    else:
+        assert len(tried) <= 16
 
 
-def test_search_stops_at_the_limit_and_on_a_shared_boundary():
-    print("a flip beyond the limit is not bracketed; one on the boundary of two brackets is that boundary")
-    found, inside = offset.search_flip(lambda level: level > 80e-3, 0.0, 4e-3, 4, 64e-3)
-    assert not inside
-    found, inside = offset.search_flip(lambda level: level > -80e-3, 0.0, 4e-3, 4, 64e-3)
-    assert not inside
-    found, inside = offset.search_flip(lambda level: level > 4.0e-3, 0.0, 4e-3, 4, 64e-3)
-    assert inside and found == pytest.approx(4.0e-3, abs=0.25e-3)
-    found, inside = offset.search_flip(lambda level: level >= -4.0e-3, 0.0, 4e-3, 4, 64e-3)
-    assert inside and found == pytest.approx(-4.0e-3, abs=0.25e-3)
+def test_search_stops_at_its_limits():
+    print("a flip beyond a limit is entered at that limit, which was decided, with its side")
+    tried = []
+
+    def decide(level):
+        tried.append(level)
+        return level > 0.3
+
+    assert offset.search_flip(decide, 0.0, 4e-3, 4, -0.2, 0.2) == (0.2, "above")
+    assert tried[-1] == 0.2
+    assert offset.search_flip(lambda level: level > -0.3, 0.0, 4e-3, 4, -0.2, 0.2) == (-0.2, "below")
+
+
+def test_search_at_the_edge_of_the_first_bracket():
+    print("a flip just beyond the first bracket is found within its resolution")
+    found, where = offset.search_flip(lambda level: level > 4.05e-3, 0.0, 4e-3, 4, -0.2, 0.2)
+    assert where == "inside" and found == pytest.approx(4.05e-3, abs=0.25e-3)
+    found, where = offset.search_flip(lambda level: level >= -4.05e-3, 0.0, 4e-3, 4, -0.2, 0.2)
+    assert where == "inside" and found == pytest.approx(-4.05e-3, abs=0.25e-3)
 
 
 # Figures
