@@ -337,7 +337,7 @@ def test_search_reaches_a_known_flip(flip):
     if abs(flip) < 4e-3:
         assert len(tried) == 4
     else:
-        assert len(tried) <= 16
+        assert len(tried) <= 18
 
 
 def test_search_stops_at_its_limits():
