@@ -469,6 +469,7 @@ class Setting:
 
 
 ZERO_KEY = (True, False, True, 0.0)
+EVEN_DAC = re.compile(r"xeven\.(xtrim\..*|trim_[pn])")
 FINE_KEY = (False, False, False, 0.0)
 
 WIRED = ("pad_p", "pad_n", "eq_p", "eq_n", "sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_even", "ck_odd",
@@ -955,7 +956,8 @@ class Bench:
         self.spent = []
         self.lock = threading.Lock()
         self.bases = {}
-        self.deltas = {}
+        self.moves = {}
+        self.dac_lock = threading.Lock()
 
     def run(self, text, place, name, tally=None):
         result = ngspice.run_text(text, place, name)
@@ -967,15 +969,15 @@ class Bench:
         return result.log
 
     def nodesets(self, setting, bases=None):
-        """The nearest reference operating point, with each trim DAC moved by its code's bits.
+        """The nearest reference operating point, with each trim DAC moved to its code.
 
-        The DAC is a resistor ladder driven from the rails, so its nodes move
-        nearly in proportion to the bits. The StrongARM's floating tail follows
-        the higher of its gates and does not, so it keeps the reference's level.
-        The coarse range's code logic is not additive in the bits, and sums of
-        bit moves put its gates at twice the supply or below ground, from which
-        every coarse run fell back to gmin stepping, so each DAC node is held
-        within the rails.
+        Each DAC's nodes move by what they moved in the mismatch-free path
+        between code 0 and the run's code. The StrongARM's floating tail
+        follows the higher of its gates, so it keeps the reference's level.
+        Sums of single-bit moves put the coarse range's code logic at twice
+        the supply or below ground, from which every coarse run fell back to
+        gmin stepping, so the moves are taken at each code and each DAC node
+        is held within the rails.
         """
         bases = self.bases if bases is None else bases
         keys = [key for key in bases if key[:3] == (setting.mute, setting.coarse, setting.zero)]
@@ -984,16 +986,25 @@ class Bench:
                               f"zero {setting.zero}")
         volts = dict(bases[min(keys, key=lambda key: abs(key[3] - setting.level))])
         for slicer, trim in zip(SLICERS, setting.trims):
-            dac = re.compile(rf"x{slicer}\.(xtrim\..*|trim_[pn])")
-            for bit, value in enumerate(bits_of(trim, TRIM_WIDTH)):
-                if value:
-                    for node, delta in self.deltas[(setting.coarse, bit)].items():
-                        if dac.fullmatch(node):
-                            volts[node] += delta
-            for node in volts:
-                if dac.fullmatch(node):
-                    volts[node] = min(self.corner.vdd, max(0.0, volts[node]))
+            for node, delta in self.dac_moves(setting.coarse, trim).items():
+                target = f"x{slicer}." + node.split(".", 1)[1]
+                if target in volts:
+                    volts[target] = min(self.corner.vdd, max(0.0, volts[target] + delta))
         return volts
+
+    def dac_moves(self, coarse, code):
+        """Moves of the even DAC's nodes from code 0 to a code, on the mismatch-free path, solved once a code."""
+        if code == 0:
+            return {}
+        with self.dac_lock:
+            key = (coarse, code)
+            if key not in self.moves:
+                base = self.bases[(False, coarse, False, 0.0)]
+                name = f"op_{'coarse' if coarse else 'fine'}_code{code:+d}"
+                volts = self.operating_point(Setting(False, coarse, (code, code), 0.0), name, base)
+                self.moves[key] = {node: volts[node] - base[node] for node in volts
+                                   if node in base and EVEN_DAC.fullmatch(node)}
+            return self.moves[key]
 
     def operating_point(self, setting, name, start=None, mismatch=None, place=None, tally=None, injection=None):
         """An operating point with both SR latches low.
@@ -1100,20 +1111,12 @@ class Bench:
         print(f"reference: gain {self.gain:.3f} from pads to slicer, eye levels {self.bottom * 1e3:.2f} and "
               f"{self.top * 1e3:.2f} mV at the pads for +-{height / 2 * 1e3:.2f} mV", flush=True)
 
-        # operating points of the other settings, and each trim bit's move
+        # operating points of the other settings
         start = self.bases[FINE_KEY]
         for key, name in ((ZERO_KEY, "op_zero"), ((False, True, False, 0.0), "op_coarse"),
                           ((False, True, False, self.top), "op_top"), ((False, True, False, self.bottom), "op_bottom")):
             print(f"reference: operating point {name}", flush=True)
             self.bases[key] = self.operating_point(Setting(key[0], key[1], (0, 0), key[3], key[2]), name, start)
-        for coarse in (False, True):
-            base = self.bases[(False, coarse, False, 0.0)]
-            for bit in range(TRIM_WIDTH):
-                code = 1 << bit if bit < TRIM_WIDTH - 1 else -SIGN
-                name = f"op_{'coarse' if coarse else 'fine'}_bit{bit}"
-                volts = self.operating_point(Setting(False, coarse, (code, code), 0.0), name, base)
-                self.deltas[(coarse, bit)] = {node: volts[node] - base[node] for node in volts if node in base}
-        print("reference: trim bit operating points done", flush=True)
 
         # zero-mode transimpedance, which plans the ramps
         zero = self.bases[ZERO_KEY]
