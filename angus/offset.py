@@ -78,14 +78,16 @@ MISMATCH_STEPS = 4
 # A current across sl_p and sl_n moves the slicer input around the level that the zero input
 # holds. Each ramp takes a window from RAMP_BELOW under zero to RAMP_ABOVE over one fine LSB,
 # in steps of at most RAMP_RESOLUTION at the seed's own transimpedance. The window reaches
-# further down because the flips after many decisions lay up to about 1.5 mV under those of
-# the SAR's two-decision runs. A ramp whose flip lies outside is run once more from its end
-# to RAMP_REACH on the side of the flip. A flip beyond that too is entered at RAMP_REACH,
+# further down because a flip after many decisions can lie below those of the SAR's
+# two-decision runs. A ramp whose flip lies outside is run once more from RAMP_OVERLAP inside
+# its end to RAMP_REACH on the side of the flip, because the first decisions of a ramp lay
+# up to about 0.5 mV off those that follow many others. A flip beyond that too is entered at RAMP_REACH,
 # which lies beyond the own-residual row, so that row fails rather than pass on a guess.
 RAMP_RESOLUTION = 0.2e-3
-RAMP_BELOW = 1.2e-3
+RAMP_BELOW = 0.6e-3
 RAMP_ABOVE = 0.3e-3
 RAMP_REACH = 4.5e-3
+RAMP_OVERLAP = 1.0e-3
 RAMP_SPARE = 0.98
 PROBE_CURRENT = 20e-6
 WIRE = "{0.15f*wire_scale}"
@@ -366,8 +368,8 @@ def plan_ramp(low, high, rising, ohms):
 
 
 def beyond(ramp, where, reach=RAMP_REACH):
-    """The window from a ramp's end to +-reach on the side of its flip, overlapping the ramp by two steps."""
-    overlap = 2 * (ramp.high - ramp.low) / (ramp.counted - 1)
+    """The window to +-reach on the side of a ramp's flip, overlapping the ramp by RAMP_OVERLAP or two steps."""
+    overlap = max(RAMP_OVERLAP, 2 * (ramp.high - ramp.low) / (ramp.counted - 1))
     if where == "below" and -reach < ramp.low:
         return -reach, ramp.low + overlap
     if where == "above" and reach > ramp.high:
@@ -1189,12 +1191,13 @@ class Bench:
                 result[slicer]["gaps"].append(decision.cm_gap(slicer))
 
             # one more ramp beyond the side of a flip that lies outside, for the slicers that passed
-            outside = {found[slicer][1] for slicer in SLICERS if found[slicer][1] != "inside" and not step.fail(slicer)}
+            first = {slicer: found[slicer][1] for slicer in SLICERS}
+            outside = {first[slicer] for slicer in SLICERS if first[slicer] != "inside" and not step.fail(slicer)}
             for where in sorted(outside):
                 wide, decision, again = run(*beyond(ramp, where), rising, f"ramp_{direction}_{where}")
                 steps.append(ohms * abs(wide.slope()) * CLOCK_PERIOD)
                 for slicer in SLICERS:
-                    if found[slicer][1] == where:
+                    if first[slicer] == where:
                         found[slicer] = again[slicer]
                         result[slicer]["gaps"].append(decision.cm_gap(slicer))
             for slicer in SLICERS:
@@ -1204,9 +1207,10 @@ class Bench:
                 elif step.fail(slicer):
                     result[slicer][direction] = math.nan
                 else:
-                    print(f"{place.name}: the {slicer} slicer's flip {direction} lies {where} "
-                          f"{RAMP_REACH * 1e3:.1f} mV and is entered there", flush=True)
-                    result[slicer][direction] = RAMP_REACH if where == "above" else -RAMP_REACH
+                    side = first[slicer] if first[slicer] != "inside" else where
+                    print(f"{place.name}: the {slicer} slicer's flip {direction} lies {side} the ramps and is "
+                          f"entered at {RAMP_REACH * 1e3:.1f} mV on that side", flush=True)
+                    result[slicer][direction] = RAMP_REACH if side == "above" else -RAMP_REACH
                     result[slicer]["bound"] = True
         if max(steps) > RAMP_RESOLUTION:
             raise OffsetError(f"{place.name}: a ramp moved {max(steps) * 1e3:.3f} mV a decision at {ohms:.1f} ohm")

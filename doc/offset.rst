@@ -69,6 +69,13 @@ with a step limit of 2.5 ps, which the design notes of the offset bench compare
 with shorter steps. A run that needs the even slicer alone ends four steps
 after that slicer's read.
 
+Each run starts from nodesets: the operating point of its setting under the
+seed's mismatch at code 0, with each trim DAC's nodes moved by what they moved
+on the mismatch-free path between code 0 and the run's code. That move is
+solved once for each code and range, and every DAC node is held within the
+rails. A run whose start meets a singular matrix is made once more from the
+operating point that the operating-point decks solve at its setting.
+
 The first decision after the start is not counted. At the operating point the
 StrongARM's inner nodes sit at the supply, while every later decision starts
 from the lower level that a 62.5 ps reset leaves, so only the second decision
@@ -102,11 +109,11 @@ With both slicers at their calibrated codes and the zero input held, two
 ramps of the injected current sweep the slicer input, one up and one down.
 Each ramp is one transient in which every clock period moves the level by at
 most 0.2 mV, so each decision samples a known level and follows the previous
-decision of its own slicer. The window runs from 1.2 mV below the zero-mode
+decision of its own slicer. The window runs from 0.6 mV below the zero-mode
 level to 0.3 mV above one fine LSB. The SAR leaves the flip between 0 and one
 LSB in its own two-decision runs, and the window reaches further down because
-the flips after many decisions lay up to about 1.5 mV lower (see the design
-notes of the offset bench).
+a flip after many decisions can lie lower (see the design notes of the offset
+bench).
 
 On the rising ramp the flip is the middle of the last low decision and the
 first high one, so it is the threshold after a low decision. That low must
@@ -117,8 +124,10 @@ its memory is half their difference, positive when a high decision raises the
 threshold. Decisions after the first change toggle while the level lies
 between the two thresholds, and they do not move either flip.
 
-When a slicer's flip lies outside a ramp, one more ramp runs from that end of
-the window to ±4.5 mV on the side of the flip. A slicer that passed the first
+When a slicer's flip lies outside a ramp, one more ramp runs from 1 mV inside
+that end of the window to ±4.5 mV on the side of the flip. The overlap is
+there because a ramp's first decisions lay up to about 0.5 mV off those that
+follow many others. A slicer that passed the first
 step and still has no flip there is entered at ±4.5 mV, which lies beyond the
 own-residual row, so the row fails rather than pass on a guess. A slicer whose
 first step failed is left out of the own flips and memories, and its failure
@@ -183,13 +192,16 @@ This part is the earlier bench with 7-bit codes.
 3. Residual, with stage 1 on and the fine range at the applied codes. The
    search starts on a bracket of ±4 mV at the slicer input around the flip
    that the seed's zero-mode level, the slicer's own flip and the fine LSB
-   predict, and halves it four times. While the flip lies beyond the bracket,
-   the bracket moves by its width, up to ±64 mV of small-signal input. The
-   residual is the slicer-input differential at the flip, interpolated
-   between the last two levels tried, less the centre of the eye at the
-   slicer input. That centre is the mean of the slicer-input differentials at
-   the two eye levels under the same mismatch. A positive residual puts the
-   threshold above the eye's centre.
+   predict, and halves it four times. When the flip lies beyond that
+   bracket, levels at two, four, eight and more of its widths beyond its end
+   are decided up to the eye levels, and the last interval is halved down to
+   the same 0.5 mV. A flip beyond the eye levels is entered at the eye level
+   and counted in ``residual_bounds``. The residual is the slicer-input
+   differential at the flip, interpolated between the last two levels tried,
+   less the centre of the eye at the slicer input. That centre is the mean of
+   the slicer-input differentials at the two eye levels under the same
+   mismatch. A positive residual puts the threshold above the eye's
+   centre.
 
 A setting that has already run in the seed is not run again. When a slicer's
 bracket has closed, the logic probes its good end, and neither answer moves
@@ -217,10 +229,9 @@ Before the seeds, each corner runs the path without mismatch. A DC sweep of
 the level gives the small-signal gain and the two eye levels. Ten halvings
 find the flip at fine codes -64 and +63, which the DC sweep refers to the
 slicer input at the flip level. These two ends are the fine range, and their
-difference over 127 codes is the fine LSB. Operating points at each trim bit
-give the nodesets of the decision runs, and one with 20 µA across the slicer
-input gives the mismatch-free transimpedance of the zero mode, which the log
-prints.
+difference over 127 codes is the fine LSB. An operating point with 20 µA
+across the slicer input gives the mismatch-free transimpedance of the zero
+mode, which the log prints.
 
 Running the bench
 -----------------
@@ -268,6 +279,7 @@ Column                  Content
 ``eye_centre_mv``       centre of the eye at the slicer input under the seed's mismatch
 ``guess_mv``            residual that the residual search started from
 ``residual_mv``         slicer-input differential at the flip, less the eye's centre
+``residual_bound``      the flip lay beyond an eye level and was entered there
 ``zero_crossing_mv``    flip level times the small-signal gain, with its sign reversed
 ``runs, cpu_s``         runs and ngspice CPU seconds of the seed
 ======================  ================================================================
