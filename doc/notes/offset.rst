@@ -247,7 +247,9 @@ even trim pair's common mode rose from 463.1 mV over the first period to
 
 Fix: none in the decision runs, which would need about eight more periods
 each to settle. The own residual therefore holds this difference too, and the
-ramp window reaches 1.2 mV below the zero-mode level.
+ramp window reaches below the zero-mode level (1.2 mV on those cells, 0.6 mV
+on the cells of the first working slicer and zero input, whose flips lay
+higher).
 
 A ramp's first decisions follow the start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -293,3 +295,70 @@ nodesets, with the code's own nodes far from them.
 
 Fix: a point that fails from nodesets is solved once more by gmin stepping
 from the latches alone.
+
+On the first working cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The next failures came on the merge of the first working StrongARM, trim DAC
+and zero input (commits 9e2236e and 0a5f93f), ``python3 -m angus.offset
+--seeds 4`` at tt and ``--seeds 2`` at ss_cold, run folders
+``/work/runs/offset/newN_CORNER`` (schematic, 2026-12-21).
+
+Coarse decision runs fell back to gmin stepping
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Symptom: every edge probe and every residual run started with gmin stepping
+(``new1_tt``), and a probe took 5.2 CPU s against 1.9 s for the same deck
+from a direct solution. With the DAC's nodes held within the rails, 14 of
+seed 2's 31 runs, every down probe and every residual run, still stepped
+(``new2_tt``).
+
+Cause: the nodesets added each trim bit's move to the code-0 point, and the
+new DAC's coarse-range logic (the doubled code and its clip) is not additive.
+The sums put its gates at 1.4 V and -0.7 V (``/work/runs/offset/exp/opcheck``).
+
+Fix: each DAC's nodes move by what they moved on the mismatch-free path
+between code 0 and the run's own code, solved once a code and held within the
+rails. No run of ``new3_tt`` stepped.
+
+A decision run met a singular matrix
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Symptom: ``up_5`` of seed 1 at ss_cold printed ``Warning: singular matrix:
+check node n.xeven.xhold.nset_even#di`` before gmin stepping, which failed
+the bench (``new1_ss_cold``). Several reference points met the same at the
+new SR latch's inner nodes.
+
+Cause: not isolated. The warning comes from the direct solution before gmin
+stepping completes.
+
+Fix: such a run is made once more from the operating point that the
+operating-point decks solve at its setting.
+
+The residual lay beyond 64 mV
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Symptom: seed 3's odd slicer flipped beyond the residual search's ±64 mV,
+which stopped the bench (``new1_tt``).
+
+Cause: the coarse edges clipped at both rails for most slicers (edges -64 and
++63 at the eye levels of ±229 mV at tt), so APPLY set -2 or a rail.
+
+Fix: the search looks out in doubling steps to the eye levels and enters a
+flip beyond them there, so the bench keeps its other figures. The clipping
+itself is the coarse range's, and the bench does not change it.
+
+A further ramp started on the wrong side
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Symptom: seed 4's even slicer decided low on every decision of the rising
+ramp up to 1.87 mV, and high on every decision of the further ramp from
+1.5 mV, so no flip was found and the slicer was entered at -4.5 mV
+(``new3_tt``).
+
+Cause: the further ramp overlapped the first by two steps only, and its first
+decisions, which follow the start, lay on the other side of the threshold
+that follows many decisions.
+
+Fix: a further ramp overlaps the first by 1 mV, and a slicer that no ramp can
+place is entered on the side that the first ramp gave.
