@@ -632,7 +632,8 @@ def stop_time(slicers, periods=DECISIONS):
     return last + 4 * MAX_STEP
 
 
-def decision_deck(corner, header, netlist, setting, mismatch, nodesets, name, slicers=SLICERS, ramp=None):
+def decision_deck(corner, header, netlist, setting, mismatch, nodesets, name, slicers=SLICERS, ramp=None,
+                  method=METHOD):
     """An operating point at the setting, then clock periods of the slicers up to the last one read.
 
     A run takes DECISIONS periods, or those of a ramp across the slicer
@@ -653,7 +654,7 @@ def decision_deck(corner, header, netlist, setting, mismatch, nodesets, name, sl
         "* start from the reference operating point",
         *nodeset_lines(nodesets),
         ".option rshunt=1e12 noinit",
-        f".option method={METHOD}",
+        f".option method={method}",
         ".control",
         *alter_lines(mismatch),
         f"tran {PRINT_STEP:g} {stop:.6e} 0 {MAX_STEP:g}",
@@ -1051,7 +1052,10 @@ class Bench:
 
         A start that meets a singular matrix before gmin stepping fails in the
         runner, so the run is made once more from the operating point that the
-        operating-point decks solve at the setting.
+        operating-point decks solve at the setting. A transient from there that
+        still stops on a time step too small (the new DAC at code +63 did) is
+        run with Gear integration, which passed where the trapezoidal rule did
+        not.
         """
         nodesets = self.nodesets(setting, bases)
         periods = DECISIONS if ramp is None else ramp.periods
@@ -1064,7 +1068,13 @@ class Bench:
         start = self.operating_point(setting, f"{name}_start", nodesets, mismatch, place, tally, injection)
         text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, start, f"{name}_again",
                              slicers, ramp)
-        return read_decision(self.run(text, place, f"{name}_again", tally), slicers, periods)
+        try:
+            return read_decision(self.run(text, place, f"{name}_again", tally), slicers, periods)
+        except ngspice.NgspiceError as error:
+            print(f"{name}_again: {error}; run again with Gear integration", flush=True)
+        text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, start, f"{name}_gear",
+                             slicers, ramp, "gear")
+        return read_decision(self.run(text, place, f"{name}_gear", tally), slicers, periods)
 
     def seed_bases(self, mismatch, place, tally):
         """The reference points of the decision settings under a seed's mismatch.
@@ -1386,6 +1396,16 @@ def arguments(argv):
     return options
 
 
+def run_seeds(bench, seeds, jobs):
+    """Rows of seeds 1 to seeds in order, the seeds not yet begun cancelled when one fails."""
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    futures = [pool.submit(bench.seed, seed) for seed in range(1, seeds + 1)]
+    try:
+        return [row for future in futures for row in future.result()]
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
 def main(argv=None):
     options = arguments(argv)
     begun = clock.time()
@@ -1397,8 +1417,7 @@ def main(argv=None):
         bench = Bench(corner, header, netlist, folder, options.jobs)
         print(f"{len(bench.devices)} transistors draw a threshold offset", flush=True)
         ends = bench.reference()
-        with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            rows = [row for rows in pool.map(bench.seed, range(1, options.seeds + 1)) for row in rows]
+        rows = run_seeds(bench, options.seeds, options.jobs)
         write_table(folder / "offset_seeds.csv", rows)
         figures = summarise(rows, ends)
     except (OffsetError, ngspice.NgspiceError) as error:

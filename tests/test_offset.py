@@ -912,3 +912,14 @@ def test_ramp_deck_drives_the_slicer_input(tmp_path):
     point = offset.operating_point_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp",
                                         offset.Setting(False, False, (0, 0), 0.0), {"sl_p": 0.47}, "op", None, 1e-5)
     assert "Iinject sl_n sl_p dc 1.000000000e-05" in point and "Vzero zero 0 0\n" in point
+
+
+def test_a_decision_deck_can_take_gear_integration(tmp_path):
+    print("the fallback deck differs only in its integration method")
+    corner = characterise.named_corner("tt")
+    setting = offset.Setting(False, False, (-2, 63), 0.02)
+    trap = offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp", setting, {}, {}, "even_2")
+    gear = offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp", setting, {}, {}, "even_2",
+                                method="gear")
+    assert ".option method=trap" in trap and ".option method=gear" in gear
+    assert gear.replace("method=gear", "method=trap") == trap
