@@ -1342,10 +1342,10 @@ class Bench:
 
 
 COLUMNS = ("seed", "slicer", "cal_code", "rail_fail", "check", "cal_fail", "own_offset_mv", "zero_level_mv",
-           "path_offset_mv", "own_flip_mv", "flip_bound", "flip_up_mv", "flip_down_mv", "memory_mv", "ramp_step_mv", "ohms",
-           "cm_gap_fine_mv", "cm_gap_coarse_mv", "cm_gap_mv", "centre", "lower", "upper", "lower_clipped",
-           "upper_clipped", "apply_code", "eye_centre_mv", "guess_mv", "residual_mv", "residual_bound", "zero_crossing_mv", "runs",
-           "cpu_s")
+           "path_offset_mv", "own_flip_mv", "flip_bound", "flip_up_mv", "flip_down_mv", "memory_mv",
+           "ramp_step_mv", "ohms", "cm_gap_fine_mv", "cm_gap_coarse_mv", "cm_gap_mv", "centre", "lower", "upper",
+           "lower_clipped", "upper_clipped", "apply_code", "eye_centre_mv", "guess_mv", "residual_mv",
+           "residual_bound", "zero_crossing_mv", "runs", "cpu_s")
 
 
 def write_table(path, rows):
