@@ -152,6 +152,7 @@ Figure                      Definition
 ``own_flips_measured``      slicers with both flips, of 64
 ``own_flip_bounds``         slicers entered at ±4.5 mV because a flip lay beyond every ramp
 ``ramp_step_mv``            largest move of the slicer input between two decisions of one slicer
+``residual_bounds``         slicers whose residual flip lay beyond an eye level
 ==========================  ==========================================================================
 
 Each trim pair's common mode and the slicer input's are read at the operating
