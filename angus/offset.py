@@ -79,15 +79,15 @@ MISMATCH_STEPS = 4
 # holds. Each ramp takes a window from RAMP_BELOW under zero to RAMP_ABOVE over one fine LSB,
 # in steps of at most RAMP_RESOLUTION at the seed's own transimpedance. The window reaches
 # further down because a flip after many decisions can lie below those of the SAR's
-# two-decision runs. A ramp whose flip lies outside is run once more from RAMP_OVERLAP inside
-# its end to RAMP_REACH on the side of the flip, because the first decisions of a ramp lay
-# up to about 0.5 mV off those that follow many others. A flip beyond that too is entered at RAMP_REACH,
+# two-decision runs. A ramp whose flip lies outside is run once more from the window's other
+# end to RAMP_REACH on the side of the flip, because the first decisions of a ramp lay up to
+# about 1 mV off those that follow many others, and they must fall where the first ramp has
+# already decided. A flip beyond that too is entered at RAMP_REACH,
 # which lies beyond the own-residual row, so that row fails rather than pass on a guess.
 RAMP_RESOLUTION = 0.2e-3
 RAMP_BELOW = 0.6e-3
 RAMP_ABOVE = 0.3e-3
 RAMP_REACH = 4.5e-3
-RAMP_OVERLAP = 1.0e-3
 RAMP_SPARE = 0.98
 PROBE_CURRENT = 20e-6
 WIRE = "{0.15f*wire_scale}"
@@ -368,12 +368,11 @@ def plan_ramp(low, high, rising, ohms):
 
 
 def beyond(ramp, where, reach=RAMP_REACH):
-    """The window to +-reach on the side of a ramp's flip, overlapping the ramp by RAMP_OVERLAP or two steps."""
-    overlap = max(RAMP_OVERLAP, 2 * (ramp.high - ramp.low) / (ramp.counted - 1))
+    """The window from a ramp's far end to +-reach on the side of its flip."""
     if where == "below" and -reach < ramp.low:
-        return -reach, ramp.low + overlap
+        return -reach, ramp.high
     if where == "above" and reach > ramp.high:
-        return ramp.high - overlap, reach
+        return ramp.low, reach
     raise OffsetError(f"a flip {where} a ramp from {ramp.low:g} to {ramp.high:g} V has no window up to {reach:g} V")
 
 

@@ -124,10 +124,10 @@ its memory is half their difference, positive when a high decision raises the
 threshold. Decisions after the first change toggle while the level lies
 between the two thresholds, and they do not move either flip.
 
-When a slicer's flip lies outside a ramp, one more ramp runs from 1 mV inside
-that end of the window to ±4.5 mV on the side of the flip. The overlap is
-there because a ramp's first decisions lay up to about 0.5 mV off those that
-follow many others. A slicer that passed the first
+When a slicer's flip lies outside a ramp, one more ramp runs from the
+window's other end to ±4.5 mV on the side of the flip. It starts there
+because a ramp's first decisions lay up to about 1 mV off those that follow
+many others, and they must fall where the first ramp has already decided. A slicer that passed the first
 step and still has no flip there is entered at ±4.5 mV, which lies beyond the
 own-residual row, so the row fails rather than pass on a guess. A slicer whose
 first step failed is left out of the own flips and memories, and its failure

@@ -613,10 +613,10 @@ def test_a_planned_ramp_spans_its_window_in_steps(rising):
 
 
 def test_the_window_beyond_a_ramp():
-    print("a flip below a ramp is sought down to -4.5 mV, one above it up to +4.5 mV, 1 mV overlapping")
+    print("a flip below a ramp is sought from its top down to -4.5 mV, one above it from its bottom up to +4.5 mV")
     ramp = offset.plan_ramp(-1.2e-3, 1.74e-3, True, 225.0)
-    assert offset.beyond(ramp, "below") == pytest.approx((-4.5e-3, -0.2e-3))
-    assert offset.beyond(ramp, "above") == pytest.approx((0.74e-3, 4.5e-3))
+    assert offset.beyond(ramp, "below") == pytest.approx((-4.5e-3, 1.74e-3))
+    assert offset.beyond(ramp, "above") == pytest.approx((-1.2e-3, 4.5e-3))
     assert offset.RAMP_REACH > 4e-3
     with pytest.raises(offset.OffsetError):
         offset.beyond(ramp, "inside")

@@ -361,4 +361,8 @@ decisions, which follow the start, lay on the other side of the threshold
 that follows many decisions.
 
 Fix: a further ramp overlaps the first by 1 mV, and a slicer that no ramp can
-place is entered on the side that the first ramp gave.
+place is entered on the side that the first ramp gave. That overlap was still
+too short for seed 18 at tt in the run of 32 seeds (``run_tt``): both
+slicers decided low up to 1.87 mV on the rising ramp and high from 0.87 mV
+on the further one, so both were entered at 4.5 mV. A further ramp now starts
+at the first ramp's other end, which that run did not yet use.
