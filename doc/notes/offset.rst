@@ -219,3 +219,150 @@ bench's ±64 mV window, which stops the bench.
 
 The runs took 25 to 35 CPU s a seed on an idle machine, about 15 CPU minutes
 a corner, against 35 to 40 s on the shared machine of the CI run.
+
+The first step in the zero mode
+-------------------------------
+
+The next failures were met while the bench was rebuilt for the first step of
+CAL, on the cells of commit f220bd0, whose zero input has no function yet, so
+its zero mode is the muted path. Runs with ``python3 -m angus.offset --corner
+tt --seeds 4 --jobs 2`` (schematic, 2026-12-21), run folders
+``/work/runs/offset/devN_tt``.
+
+Two-decision runs see another threshold than many decisions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the SAR's two-decision runs leave each slicer's flip between 0 and
+one fine LSB (1.44 mV) above the zero-mode level, yet the ramps, whose flips
+come after many decisions, put the flip of seed 1 at -1.02 mV (even) and
+-1.50 mV (odd), and of seed 3's odd slicer at -1.70 mV (``dev4_tt``).
+
+Cause: the trim pair's kickback moves the trim DAC's output during the first
+nanosecond of clocking, and a two-decision run starts from an operating point
+with no such history. In seed 1's rising ramp (a copy of its deck with the
+trim nets averaged over one period, ``/work/runs/offset/exp/kick.sp``) the
+even trim pair's common mode rose from 463.1 mV over the first period to
+469.3 mV after 0.5 ns and 470.0 mV after 2 ns, and its differential by
+0.44 mV within the first 0.25 ns.
+
+Fix: none in the decision runs, which would need about eight more periods
+each to settle. The own residual therefore holds this difference too, and the
+ramp window reaches below the zero-mode level (1.2 mV on those cells, 0.6 mV
+on the cells of the first working slicer and zero input, whose flips lay
+higher).
+
+A ramp's first decisions follow the start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the rising ramp of seed 1 found the even slicer's flip at -0.21 mV,
+at its first two counted decisions (``dev2_tt``). The same slicer's threshold
+after a low decision lay at -1.11 mV in a ramp that began 1.5 mV lower
+(``dev1_tt``).
+
+Cause: the uncounted first decision came out high, so the first counted one
+was a low after a high. It only shows that the threshold after a high lies
+above that level, while the next high bounds the threshold after a low from
+one side only.
+
+Fix: a rising ramp's flip counts only when its last low follows another low,
+and a falling ramp's only when its last high follows another high. Otherwise
+the flip lies beyond the ramp's start.
+
+The committed StrongARM's threshold moves by over 1.6 mV with its last decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: seed 4's even slicer decided high and low in turn on every decision
+of a rising ramp from -4.3 to -1.0 mV (``dev3_tt/seed_04/ramp_up_below``), so
+its threshold after a low decision lay below -4.3 mV while the one after a
+high decision lay above -1.0 mV. Seeds 1 to 3 had memories of 0.09 to
+0.92 mV.
+
+Cause: the committed StrongARM only equalises its inner nodes (design review,
+M5).
+
+Fix: not in the bench. A slicer that passed the first step and whose flip
+lies beyond both ramps is entered at ±4.5 mV, beyond the own-residual row.
+
+A reference operating point met a singular matrix
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the 7-bit trim DAC, the reference operating point at coarse
+bit 4 printed ``Warning: singular matrix: check node xla.x_n`` before gmin
+stepping began, which the runner counts as a failure (``dev1_tt``).
+
+Cause: not isolated. The direct solution started from the coarse reference's
+nodesets, with the code's own nodes far from them.
+
+Fix: a point that fails from nodesets is solved once more by gmin stepping
+from the latches alone.
+
+On the first working cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The next failures came on the merge of the first working StrongARM, trim DAC
+and zero input (commits 9e2236e and 0a5f93f), ``python3 -m angus.offset
+--seeds 4`` at tt and ``--seeds 2`` at ss_cold, run folders
+``/work/runs/offset/newN_CORNER`` (schematic, 2026-12-21).
+
+Coarse decision runs fell back to gmin stepping
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Symptom: every edge probe and every residual run started with gmin stepping
+(``new1_tt``), and a probe took 5.2 CPU s against 1.9 s for the same deck
+from a direct solution. With the DAC's nodes held within the rails, 14 of
+seed 2's 31 runs, every down probe and every residual run, still stepped
+(``new2_tt``).
+
+Cause: the nodesets added each trim bit's move to the code-0 point, and the
+new DAC's coarse-range logic (the doubled code and its clip) is not additive.
+The sums put its gates at 1.4 V and -0.7 V (``/work/runs/offset/exp/opcheck``).
+
+Fix: each DAC's nodes move by what they moved on the mismatch-free path
+between code 0 and the run's own code, solved once a code and held within the
+rails. No run of ``new3_tt`` stepped.
+
+A decision run met a singular matrix
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Symptom: ``up_5`` of seed 1 at ss_cold printed ``Warning: singular matrix:
+check node n.xeven.xhold.nset_even#di`` before gmin stepping, which failed
+the bench (``new1_ss_cold``). Several reference points met the same at the
+new SR latch's inner nodes.
+
+Cause: not isolated. The warning comes from the direct solution before gmin
+stepping completes.
+
+Fix: such a run is made once more from the operating point that the
+operating-point decks solve at its setting.
+
+The residual lay beyond 64 mV
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Symptom: seed 3's odd slicer flipped beyond the residual search's ±64 mV,
+which stopped the bench (``new1_tt``).
+
+Cause: the coarse edges clipped at both rails for most slicers (edges -64 and
++63 at the eye levels of ±229 mV at tt), so APPLY set -2 or a rail.
+
+Fix: the search looks out in doubling steps to the eye levels and enters a
+flip beyond them there, so the bench keeps its other figures. The clipping
+itself is the coarse range's, and the bench does not change it.
+
+A further ramp started on the wrong side
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Symptom: seed 4's even slicer decided low on every decision of the rising
+ramp up to 1.87 mV, and high on every decision of the further ramp from
+1.5 mV, so no flip was found and the slicer was entered at -4.5 mV
+(``new3_tt``).
+
+Cause: the further ramp overlapped the first by two steps only, and its first
+decisions, which follow the start, lay on the other side of the threshold
+that follows many decisions.
+
+Fix: a further ramp overlaps the first by 1 mV, and a slicer that no ramp can
+place is entered on the side that the first ramp gave. That overlap was still
+too short for seed 18 at tt in the run of 32 seeds (``run_tt``): both
+slicers decided low up to 1.87 mV on the rising ramp and high from 0.87 mV
+on the further one, so both were entered at 4.5 mV. A further ramp now starts
+at the first ramp's other end, which that run did not yet use.
