@@ -16,7 +16,6 @@ import numpy as np
 
 from angus import characterise, ngspice
 from angus.lanesim import bits_of
-from angus.logic_model import Edges
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ("ctle", "slicer")
@@ -33,13 +32,10 @@ SIGN = 1 << (TRIM_WIDTH - 1)
 TOP = (1 << TRIM_WIDTH) - 1
 TRIM_MIN = -SIGN
 TRIM_MAX = SIGN - 1
-PROBES = 7
 CHECK_DISTANCE = 8
-ABOVE_RAIL = TRIM_MAX + 1
-BELOW_RAIL = TRIM_MIN - 1
 
 # Lane eye height at the slicer input, from the lane bench (schematic) in the CI run of
-# commit 7047f2c, 2026-12-19.
+# commit 7047f2c, 2026-12-19. Its levels bound the search for the fine range's ends.
 EYE_HEIGHT = {"tt": 458.9e-3, "ss_hot": 327.7e-3, "ss_cold": 448.9e-3, "ff_cold": 491.8e-3}
 
 # decision runs
@@ -64,14 +60,10 @@ CTLE_CODE = 0
 PAD_OHMS = 100
 
 # DC transfer and bisections
-# Levels are differential volts at the pads, and the residual span is at the slicer input.
-# The residual search halves a bracket around the flip that the first step predicts, and
-# looks further out in doubling steps while the flip lies beyond it, up to the eye levels.
+# Levels are differential volts at the pads.
 SWEEP_SPAN = 0.3
 SWEEP_STEP = 1e-3
 RANGE_STEPS = 10
-GUESS_SPAN = 4e-3
-GUESS_STEPS = 4
 MISMATCH_STEPS = 4
 
 # Ramps of the zero-mode input
@@ -84,7 +76,7 @@ MISMATCH_STEPS = 4
 # about 1 mV off those that follow many others, and they must fall where the first ramp has
 # already decided. A flip beyond that too is entered at RAMP_REACH,
 # which lies beyond the own-residual row, so that row fails rather than pass on a guess.
-RAMP_RESOLUTION = 0.2e-3
+RAMP_RESOLUTION = 0.3e-3
 RAMP_BELOW = 0.6e-3
 RAMP_ABOVE = 0.3e-3
 RAMP_REACH = 4.5e-3
@@ -182,55 +174,6 @@ def first_step(decide, distance=CHECK_DISTANCE):
     return FirstStep(calibration.code, dict(calibration.fail), check)
 
 
-def apply_code(edges):
-    """APPLY's fine code, 2 x (upper + lower) of the coarse edges, saturated at the rails."""
-    return int(min(TRIM_MAX, max(TRIM_MIN, 2 * (edges.upper + edges.lower))))
-
-
-def to_coarse(fine):
-    """A fine calibration code in coarse codes, rounding half up."""
-    return (fine + 2) >> 2
-
-
-def middle(good, bad):
-    """The middle of a bracket, or its good end once the bracket is closed."""
-    if abs(bad - good) <= 1:
-        return good
-    return (good + bad) >> 1
-
-
-def search_edges(centres, probe):
-    """ctle_search's bisection of each slicer's error-free coarse trims at one CTLE code.
-
-    Both brackets start with their good end at the centre, which is never
-    tested, and their failing end just beyond the rail. Seven probes move up,
-    then seven move down. probe(trims, going_down, needed) takes {slicer:
-    coarse code} and returns {slicer: open} for the slicers in needed.
-
-    The logic probes a closed bracket at its good end, and neither answer
-    moves that end, so only the slicers with an open bracket are needed and
-    a probe with none is not made.
-    """
-    good_up, good_down = dict(centres), dict(centres)
-    bad_up = {name: ABOVE_RAIL for name in SLICERS}
-    bad_down = {name: BELOW_RAIL for name in SLICERS}
-    for index in range(2 * PROBES):
-        going_down = index >= PROBES
-        good, bad = (good_down, bad_down) if going_down else (good_up, bad_up)
-        trims = {name: middle(good[name], bad[name]) for name in SLICERS}
-        needed = tuple(name for name in SLICERS if trims[name] != good[name])
-        if not needed:
-            continue
-        opened = probe(trims, going_down, needed)
-        for name in needed:
-            if opened[name]:
-                good[name] = trims[name]
-            else:
-                bad[name] = trims[name]
-    return {name: Edges(good_down[name], good_up[name], good_down[name] == TRIM_MIN, good_up[name] == TRIM_MAX)
-            for name in SLICERS}
-
-
 def bisect(decide, low, high, steps):
     """Flip point of a decision that turns high as the level rises, after a fixed count of halvings.
 
@@ -248,39 +191,6 @@ def bisect(decide, low, high, steps):
             low, moved_low = level, True
     return (low + high) / 2, moved_low and moved_high
 
-
-def search_flip(decide, guess, span, steps, low_limit, high_limit):
-    """Flip point of a decision that turns high as the level rises, and where it lies.
-
-    The search halves guess +- span steps times. When the flip lies beyond
-    that bracket, levels at twice, four times and so on the bracket's width
-    beyond its end are decided, up to the limit, and the bracket between the
-    last two is halved until it is as narrow as the first bracket's last one.
-    Returns the flip and 'inside', or the limit and 'below' or 'above' when
-    the flip lies beyond it.
-    """
-    low, high = max(low_limit, guess - span), min(high_limit, guess + span)
-    flip, inside = bisect(decide, low, high, steps)
-    if inside:
-        return flip, "inside"
-    resolution = (high - low) / 2 ** steps
-    up = flip > (low + high) / 2
-    near, width = (high, high - low) if up else (low, high - low)
-    while True:
-        far = near + width if up else near - width
-        far = min(high_limit, far) if up else max(low_limit, far)
-        if decide(far) != up:
-            if far in (low_limit, high_limit):
-                return far, "above" if up else "below"
-            near, width = far, 2 * width
-            continue
-        bracket = (near, far) if up else (far, near)
-        halvings = max(1, math.ceil(math.log2((bracket[1] - bracket[0]) / resolution)))
-        flip, _ = bisect(decide, *bracket, halvings)
-        return flip, "inside"
-
-
-# Ramps
 
 def ramp_flip(levels, highs, rising, before):
     """Flip of one slicer on a ramp, and where it lies: 'inside', 'below' or 'above' the levels.
@@ -845,32 +755,6 @@ def slicer_volts(volts):
         raise OffsetError(f"an operating point lacks {error}") from None
 
 
-def eye_centre(top, bottom):
-    """Middle of the slicer-input levels of the eye's top and bottom, from two operating points."""
-    try:
-        return ((top["sl_p"] - top["sl_n"]) + (bottom["sl_p"] - bottom["sl_n"])) / 2
-    except KeyError as error:
-        raise OffsetError(f"an eye level's operating point lacks {error}") from None
-
-
-def eye_residual(flip, samples, centre):
-    """Slicer-input level at the flip point, less the eye's centre.
-
-    samples maps each pad level that the bisection tried to the slicer input
-    it gave. The flip lies inside the last bracket, whose two ends are among
-    them, so the slicer input there is interpolated on the samples.
-    """
-    levels = np.array(sorted(samples), dtype=float)
-    if levels.size < 2:
-        raise OffsetError("a flip point with fewer than two samples")
-    values = np.array([samples[level] for level in levels], dtype=float)
-    if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
-        raise OffsetError("the slicer input does not rise with the pad level over the bisection")
-    if not levels[0] <= flip <= levels[-1]:
-        raise OffsetError(f"the flip point {flip:g} lies outside the levels tried")
-    return float(np.interp(flip, levels, values)) - centre
-
-
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = [value for value in values]
@@ -883,17 +767,16 @@ def summarise(rows, fine_ends):
     """The bench's figures from the per-slicer rows and the fine range ends, in volts.
 
     A slicer whose first step failed may have no own flip (NaN). The other
-    own flips, memories, leaks and gaps must all be finite.
+    own flips, memories, leaks, path offsets and gaps must all be finite.
     """
     if not rows:
         raise OffsetError("no seed was measured")
     try:
-        residual = np.array([row["residual_v"] for row in rows], dtype=float)
-        zero = np.array([row["zero_crossing_v"] for row in rows], dtype=float)
         own = np.array([row["own_offset_v"] for row in rows], dtype=float)
         flips = np.array([row["own_flip_v"] for row in rows], dtype=float)
         memory = np.array([row["memory_v"] for row in rows], dtype=float)
         leak = np.array([row["zero_level_v"] for row in rows], dtype=float)
+        path = np.array([row["path_offset_v"] for row in rows if row["slicer"] == SLICERS[0]], dtype=float)
         gaps = np.array([row["cm_gap_v"] for row in rows], dtype=float)
         failed = np.array([bool(row["cal_fail"]) for row in rows])
         failures = {row["seed"] for row in rows if row["cal_fail"]}
@@ -901,10 +784,10 @@ def summarise(rows, fine_ends):
         seeds = {row["seed"] for row in rows}
     except (KeyError, TypeError, ValueError) as error:
         raise OffsetError(f"a per-seed row is incomplete or garbled ({error!r})") from None
-    if residual.size < 2:
-        raise OffsetError("fewer than two slicers were measured")
-    for name, values in (("residuals", residual), ("zero crossings", zero), ("own offsets", own),
-                         ("zero-mode levels", leak), ("common-mode gaps", gaps)):
+    if own.size < 2 or path.size < 2:
+        raise OffsetError("fewer than two slicers or seeds were measured")
+    for name, values in (("own offsets", own), ("zero-mode levels", leak), ("path offsets", path),
+                         ("common-mode gaps", gaps)):
         if not np.all(np.isfinite(values)):
             raise OffsetError(f"the {name} are missing or not finite")
     for name, values in (("own flips", flips), ("memories", memory)):
@@ -928,13 +811,10 @@ def summarise(rows, fine_ends):
         "own_residual_mv": float(np.max(np.abs(flips[measured]))) * 1e3,
         "own_flips_measured": int(np.count_nonzero(measured)),
         "own_flip_bounds": sum(bool(row.get("flip_bound", False)) for row in rows),
-        "residual_bounds": sum(bool(row.get("residual_bound", False)) for row in rows),
         "zero_leak_mv": float(np.max(np.abs(leak))) * 1e3,
         "memory_mv": float(np.max(np.abs(memory[measured]))) * 1e3,
-        "residual_mv": float(np.max(np.abs(residual))) * 1e3,
-        "residual_mean_mv": float(np.mean(residual)) * 1e3,
-        "residual_sigma_mv": float(np.std(residual, ddof=1)) * 1e3,
-        "zero_crossing_mv": float(np.max(np.abs(zero))) * 1e3,
+        "path_sigma_mv": float(np.std(path, ddof=1)) * 1e3,
+        "path_offset_mv": float(np.max(np.abs(path))) * 1e3,
         "seeds": len(seeds),
     }
 
@@ -1100,8 +980,7 @@ class Bench:
         return bases
 
     def decision_keys(self):
-        return ((ZERO_KEY, "op_zero"), ((False, True, False, self.top), "op_top"),
-                ((False, True, False, self.bottom), "op_bottom"), (FINE_KEY, "op_fine"))
+        return ((ZERO_KEY, "op_zero"), (FINE_KEY, "op_fine"))
 
     def reference(self):
         """Mismatch-free transfer, eye levels, reference operating points and the fine range ends."""
@@ -1124,10 +1003,8 @@ class Bench:
 
         # operating points of the other settings
         start = self.bases[FINE_KEY]
-        for key, name in ((ZERO_KEY, "op_zero"), ((False, True, False, 0.0), "op_coarse"),
-                          ((False, True, False, self.top), "op_top"), ((False, True, False, self.bottom), "op_bottom")):
-            print(f"reference: operating point {name}", flush=True)
-            self.bases[key] = self.operating_point(Setting(key[0], key[1], (0, 0), key[3], key[2]), name, start)
+        print("reference: operating point op_zero", flush=True)
+        self.bases[ZERO_KEY] = self.operating_point(Setting(True, False, (0, 0), 0.0, True), "op_zero", start)
 
         # zero-mode transimpedance, which plans the ramps
         zero = self.bases[ZERO_KEY]
@@ -1233,7 +1110,7 @@ class Bench:
         return result
 
     def seed(self, seed):
-        """The first step, the edge search, APPLY and the residual of both slicers under one mismatch draw."""
+        """The first step, and each slicer's own flip, memory and common-mode gap, under one mismatch draw."""
         mismatch = draw(self.devices, seed)
         place = self.folder / f"seed_{seed:02d}"
         runs, tally, known = [], [], {}
@@ -1256,46 +1133,10 @@ class Bench:
         own = self.own_flips(step, mismatch, place, tally, bases, runs)
         leak = own["even"]["leak"]
 
-        # Edge search on the coarse range. A probe above the centre fails first on the bottom
-        # level, and one below on the top level, so each probe runs that level only.
-        probe_gaps = {slicer: [] for slicer in SLICERS}
-
-        def probe(trims, going_down, needed):
-            level = self.top if going_down else self.bottom
-            decision = decide(Setting(False, True, (trims["even"], trims["odd"]), level),
-                              "down" if going_down else "up", needed)
-            for slicer in SLICERS:
-                probe_gaps[slicer].append(decision.cm_gap(slicer))
-            return {slicer: decision.all_right(slicer, going_down) for slicer in needed}
-
-        edges = search_edges({slicer: to_coarse(step.code[slicer]) for slicer in SLICERS}, probe)
-        applied = {slicer: apply_code(edges[slicer]) for slicer in SLICERS}
-
-        # Residual at the applied fine code, against the centre of the eye that APPLY centred on.
-        # The search starts around the flip that the own flip and the fine LSB predict.
-        trims = (applied["even"], applied["odd"])
-        centre = eye_centre(bases[(False, True, False, self.top)], bases[(False, True, False, self.bottom)])
         path = slicer_volts(bases[FINE_KEY])
-        resting = float(np.interp(0.0, self.levels, self.slicer_in))
-        # The odd slicer goes first, so that the even one stops its own runs early.
         rows = []
-        for slicer in reversed(SLICERS):
-            samples = {}
-
-            def flips(level, slicer=slicer, samples=samples):
-                decision = decide(Setting(False, False, trims, level), slicer, (slicer,))
-                samples[level] = decision.slicer_in
-                return decision.high(slicer)
-
-            known_flip = own[slicer]["flip"] if math.isfinite(own[slicer]["flip"]) else self.fine_lsb / 2
-            target = leak + known_flip - (applied[slicer] - step.code[slicer]) * self.fine_lsb
-            guess = float(np.interp(target - path + resting, self.slicer_in, self.levels))
-            flip, where = search_flip(flips, guess, GUESS_SPAN / self.gain, GUESS_STEPS, self.bottom, self.top)
-            if where != "inside":
-                print(f"seed {seed}: the {slicer} slicer's flip lies {where} the eye levels and is entered there",
-                      flush=True)
-            residual = eye_residual(flip, samples, centre)
-            rows.insert(0, {
+        for slicer in SLICERS:
+            rows.append({
                 "seed": seed,
                 "slicer": slicer,
                 "cal_code": step.code[slicer],
@@ -1312,20 +1153,7 @@ class Bench:
                 "memory_v": own[slicer]["memory"],
                 "ramp_step_v": own[slicer]["step"],
                 "ohms": own[slicer]["ohms"],
-                "cm_gap_fine_v": own[slicer]["gap"],
-                "cm_gap_coarse_v": worst(probe_gaps[slicer]),
-                "cm_gap_v": worst([own[slicer]["gap"], *probe_gaps[slicer]]),
-                "centre": to_coarse(step.code[slicer]),
-                "lower": edges[slicer].lower,
-                "upper": edges[slicer].upper,
-                "lower_clipped": edges[slicer].lower_clipped,
-                "upper_clipped": edges[slicer].upper_clipped,
-                "apply_code": applied[slicer],
-                "guess_v": target - centre,
-                "residual_v": residual,
-                "residual_bound": where != "inside",
-                "zero_crossing_v": -self.gain * flip,
-                "eye_centre_v": centre,
+                "cm_gap_v": own[slicer]["gap"],
             })
         for row in rows:
             row["runs"] = len(runs)
@@ -1333,8 +1161,7 @@ class Bench:
         print(f"seed {seed:2d}: " + "; ".join(
             f"{row['slicer']} cal {row['cal_code']:+d}{' FAIL' if row['cal_fail'] else ''}, "
             f"own flip {row['own_flip_v'] * 1e3:+.2f} mV, memory {row['memory_v'] * 1e3:+.2f}, "
-            f"gap {row['cm_gap_v'] * 1e3:+.2f}, edges {row['lower']:+d}..{row['upper']:+d}, "
-            f"apply {row['apply_code']:+d}, residual {row['residual_v'] * 1e3:+.2f} mV"
+            f"gap {row['cm_gap_v'] * 1e3:+.2f} mV"
             for row in rows) + f"; zero level {leak * 1e3:+.2f} mV; {len(runs)} runs, {sum(tally):.1f} CPU s",
             flush=True)
         return rows
@@ -1342,9 +1169,7 @@ class Bench:
 
 COLUMNS = ("seed", "slicer", "cal_code", "rail_fail", "check", "cal_fail", "own_offset_mv", "zero_level_mv",
            "path_offset_mv", "own_flip_mv", "flip_bound", "flip_up_mv", "flip_down_mv", "memory_mv",
-           "ramp_step_mv", "ohms", "cm_gap_fine_mv", "cm_gap_coarse_mv", "cm_gap_mv", "centre", "lower", "upper",
-           "lower_clipped", "upper_clipped", "apply_code", "eye_centre_mv", "guess_mv", "residual_mv",
-           "residual_bound", "zero_crossing_mv", "runs", "cpu_s")
+           "ramp_step_mv", "ohms", "cm_gap_mv", "runs", "cpu_s")
 
 
 def write_table(path, rows):

@@ -6,7 +6,6 @@ import numpy as np
 import pytest
 
 from angus import characterise, offset
-from angus.logic_model import Edges
 
 FINE_LSB = 3e-3
 COARSE_LSB = 12e-3
@@ -176,134 +175,6 @@ def test_check_near_a_rail_uses_the_rail():
 
 # Edge search and APPLY
 
-def eye_probe(slicers, half_height, log=None):
-    """The logic's rule: open when the top level decides one and the bottom level zero."""
-    def probe(trims, going_down, needed):
-        if log is not None:
-            log.append((dict(trims), going_down, needed))
-        return {name: slicers.volts(name, trims[name], half_height) > 0
-                and slicers.volts(name, trims[name], -half_height) < 0 for name in needed}
-    return probe
-
-
-def every_probe(centres, probe):
-    """ctle_search as the logic runs it: all fourteen probes on both slicers, closed brackets too."""
-    good_up, good_down = dict(centres), dict(centres)
-    bad_up = {name: offset.ABOVE_RAIL for name in offset.SLICERS}
-    bad_down = {name: offset.BELOW_RAIL for name in offset.SLICERS}
-    for index in range(2 * offset.PROBES):
-        going_down = index >= offset.PROBES
-        good, bad = (good_down, bad_down) if going_down else (good_up, bad_up)
-        trims = {name: offset.middle(good[name], bad[name]) for name in offset.SLICERS}
-        opened = probe(trims, going_down, offset.SLICERS)
-        for name in offset.SLICERS:
-            if opened[name]:
-                good[name] = trims[name]
-            else:
-                bad[name] = trims[name]
-    return {name: (good_down[name], good_up[name]) for name in offset.SLICERS}
-
-
-def true_edges(slicers, name, half_height):
-    good = [int(code) for code in CODES if slicers.volts(name, int(code), half_height) > 0
-            and slicers.volts(name, int(code), -half_height) < 0]
-    return min(good), max(good)
-
-
-def test_coarse_rounding_and_bracket_middle():
-    print("fine to coarse rounds half up; the middle floors and holds a closed bracket's good end")
-    assert [offset.to_coarse(code) for code in (-64, -32, -3, -2, -1, 0, 1, 2, 5, 6, 31, 63)] == \
-        [-16, -8, -1, 0, 0, 0, 0, 1, 1, 2, 8, 16]
-    assert offset.middle(0, 64) == 32
-    assert offset.middle(0, -65) == -33
-    assert offset.middle(5, 6) == 5
-    assert offset.middle(5, 4) == 5
-    assert offset.middle(5, 5) == 5
-
-
-@pytest.mark.parametrize("offsets", [{"even": 17e-3, "odd": -30e-3}, {"even": -30e-3, "odd": 17e-3}])
-def test_edges_of_a_known_eye(offsets):
-    print(f"offsets {offsets}, eye +-150 mV: the bisection finds the true error-free edges")
-    slicers = FakeSlicers(offsets, dac_table(COARSE_LSB, bow=0.2))
-    log = []
-    centres = {name: offset.to_coarse(expected_code(FakeSlicers(offsets, dac_table(FINE_LSB)), name))
-               for name in offset.SLICERS}
-    edges = offset.search_edges(centres, eye_probe(slicers, 0.15, log))
-    for name in offset.SLICERS:
-        lower, upper = true_edges(slicers, name, 0.15)
-        assert (edges[name].lower, edges[name].upper) == (lower, upper)
-        assert not edges[name].lower_clipped and not edges[name].upper_clipped
-
-    # up to six probes up from the centre, then up to six down, each on the open brackets only
-    directions = [going_down for _, going_down, _ in log]
-    ups = directions.count(False)
-    assert directions == [False] * ups + [True] * (len(log) - ups)
-    assert 6 <= ups <= 7 and 6 <= len(log) - ups <= 7
-    assert log[0][0] == {name: offset.middle(centres[name], 64) for name in offset.SLICERS}
-    assert log[ups][0] == {name: offset.middle(centres[name], -65) for name in offset.SLICERS}
-    assert log[0][2] == offset.SLICERS
-
-
-@pytest.mark.parametrize("swap", [False, True])
-def test_skipped_probes_leave_the_edges_of_all_twelve(swap):
-    print("leaving out closed brackets gives the edges of all fourteen probes, over 200 random eyes")
-    rng = np.random.default_rng(11)
-    skipped = 0
-    for _ in range(200):
-        pair = rng.normal(0.0, 40e-3, 2)
-        offsets = dict(zip(offset.SLICERS, pair[::-1] if swap else pair))
-        slicers = FakeSlicers(offsets, dac_table(COARSE_LSB, bow=rng.uniform(-0.5, 0.5)))
-        half_height = rng.uniform(0.1, 0.3)
-        centres = {name: int(rng.integers(-16, 17)) for name in offset.SLICERS}
-        log = []
-        edges = offset.search_edges(centres, eye_probe(slicers, half_height, log))
-        assert {name: (edges[name].lower, edges[name].upper) for name in offset.SLICERS} == \
-            every_probe(centres, eye_probe(slicers, half_height))
-        for trims, going_down, needed in log:
-            assert needed and set(needed) <= set(offset.SLICERS)
-        skipped += 14 - len(log)
-    assert skipped > 0
-
-
-def test_edges_of_a_wide_eye_clip():
-    print("an eye wider than the coarse range clips both edges at the rails")
-    slicers = FakeSlicers({"even": 5e-3, "odd": -5e-3}, dac_table(COARSE_LSB))
-    edges = offset.search_edges({"even": 0, "odd": 0}, eye_probe(slicers, 0.9))
-    for name in offset.SLICERS:
-        assert edges[name] == Edges(-64, 63, True, True)
-
-
-def test_apply_centres_the_eye_and_saturates():
-    print("APPLY: 2 * (upper + lower) in fine codes, saturated at the rails")
-    assert offset.apply_code(Edges(-19, 20, False, False)) == 2
-    assert offset.apply_code(Edges(-15, 24, False, False)) == 18
-    assert offset.apply_code(Edges(-15, 40, False, False)) == 50
-    assert offset.apply_code(Edges(-3, 40, False, False)) == 63
-    assert offset.apply_code(Edges(-40, 3, False, False)) == -64
-
-
-def test_whole_procedure_leaves_a_known_residual():
-    print("calibration on the muted offset, edges on the whole one, APPLY, then the residual")
-    muted = {"even": 20e-3, "odd": -35e-3}
-    whole = {"even": 26e-3, "odd": -41e-3}
-    fine = dac_table(FINE_LSB)
-    coarse = dac_table(COARSE_LSB)
-    calibration = offset.calibrate(FakeSlicers(muted, fine).decide)
-    centres = {name: offset.to_coarse(calibration.code[name]) for name in offset.SLICERS}
-    edges = offset.search_edges(centres, eye_probe(FakeSlicers(whole, coarse), 0.2))
-    applied = {name: offset.apply_code(edges[name]) for name in offset.SLICERS}
-
-    # the residual is the whole offset plus the applied fine trim
-    for name in offset.SLICERS:
-        residual = whole[name] + fine[applied[name] + 64]
-        expected = (edges[name].lower + edges[name].upper) * 2
-        assert applied[name] == expected
-        assert abs(residual) < COARSE_LSB
-    assert applied == {"even": -8, "odd": 14}
-
-
-# Bisection of the flip point
-
 def test_bisection_finds_a_known_flip():
     print("a flip at +3.3 mV is found within a quarter of a millivolt, a flip at -7.1 mV too")
     for flip in (3.3e-3, -7.1e-3):
@@ -322,84 +193,30 @@ def test_bisection_reports_a_flip_beyond_the_bracket():
         offset.bisect(lambda value: True, 1.0, 1.0, 6)
 
 
-@pytest.mark.parametrize("flip", [1.3e-3, -2.9e-3, 9.7e-3, -14.2e-3, 61.0e-3, -130.0e-3])
-def test_search_reaches_a_known_flip(flip):
-    print(f"a flip at {flip * 1e3:+.1f} mV from a guess at 0 with a +-4 mV bracket: found within 0.25 mV")
-    tried = []
-
-    def decide(level):
-        tried.append(level)
-        return level > flip
-
-    found, where = offset.search_flip(decide, 0.0, 4e-3, 4, -0.2, 0.2)
-    assert where == "inside"
-    assert abs(found - flip) <= 0.25e-3 + 1e-12
-    if abs(flip) < 4e-3:
-        assert len(tried) == 4
-    else:
-        assert len(tried) <= 18
-
-
-def test_search_stops_at_its_limits():
-    print("a flip beyond a limit is entered at that limit, which was decided, with its side")
-    tried = []
-
-    def decide(level):
-        tried.append(level)
-        return level > 0.3
-
-    assert offset.search_flip(decide, 0.0, 4e-3, 4, -0.2, 0.2) == (0.2, "above")
-    assert tried[-1] == 0.2
-    assert offset.search_flip(lambda level: level > -0.3, 0.0, 4e-3, 4, -0.2, 0.2) == (-0.2, "below")
-
-
-def test_search_at_the_edge_of_the_first_bracket():
-    print("a flip just beyond the first bracket is found within its resolution")
-    found, where = offset.search_flip(lambda level: level > 4.05e-3, 0.0, 4e-3, 4, -0.2, 0.2)
-    assert where == "inside" and found == pytest.approx(4.05e-3, abs=0.25e-3)
-    found, where = offset.search_flip(lambda level: level >= -4.05e-3, 0.0, 4e-3, 4, -0.2, 0.2)
-    assert where == "inside" and found == pytest.approx(-4.05e-3, abs=0.25e-3)
-
-
-# Figures
-
-def rows_of(residuals, own, fails=(), zero=None, flips=None, memory=None, leak=None, gaps=None, checks=None):
+def rows_of(own, fails=(), flips=None, memory=None, leak=None, gaps=None, checks=None, path=None):
     rows = []
-    count = len(residuals)
-    zero = residuals if zero is None else zero
+    count = len(own)
     flips = [0.5e-3] * count if flips is None else flips
     memory = [0.1e-3] * count if memory is None else memory
     leak = [0.0] * count if leak is None else leak
     gaps = [0.0] * count if gaps is None else gaps
     checks = ["pass"] * count if checks is None else checks
+    path = [0.0] * count if path is None else path
     for index in range(count):
         seed = index // 2 + 1
-        rows.append({"seed": seed, "slicer": offset.SLICERS[index % 2], "residual_v": residuals[index],
-                     "zero_crossing_v": zero[index], "own_offset_v": own[index], "cal_fail": seed in fails,
-                     "check": checks[index], "own_flip_v": flips[index], "memory_v": memory[index],
-                     "zero_level_v": leak[index], "cm_gap_v": gaps[index]})
+        rows.append({"seed": seed, "slicer": offset.SLICERS[index % 2], "own_offset_v": own[index],
+                     "cal_fail": seed in fails, "check": checks[index], "own_flip_v": flips[index],
+                     "memory_v": memory[index], "zero_level_v": leak[index], "cm_gap_v": gaps[index],
+                     "path_offset_v": path[index]})
     return rows
 
 
 OWN = [0.01, -0.01, 0.02, -0.02]
 
 
-def test_worst_residual_in_both_orders():
-    print("the worst residual is the largest magnitude whichever its sign and place")
-    for residuals in ([0.005, -0.009, 0.001, 0.002], [-0.009, 0.005, 0.002, 0.001]):
-        figures = offset.summarise(rows_of(residuals, OWN), (-0.09, 0.088))
-        assert figures["residual_mv"] == pytest.approx(9.0)
-    figures = offset.summarise(rows_of([0.012, -0.004, 0.0, 0.0], OWN), (-0.09, 0.088))
-    assert figures["residual_mv"] == pytest.approx(12.0)
-    assert figures["residual_mean_mv"] == pytest.approx(2.0)
-
-
 def test_figures_of_known_rows():
     print("own sigma, the fine range from the nearer end, its ratio and the failed seeds")
-    residuals = [0.002, -0.002, 0.004, -0.004]
-    figures = offset.summarise(rows_of(residuals, OWN, fails={2}, checks=["pass", "pass", "fail", "pass"]),
-                               (-0.09, 0.080))
-    assert figures["residual_sigma_mv"] == pytest.approx(np.std(np.array(residuals) * 1e3, ddof=1))
+    figures = offset.summarise(rows_of(OWN, fails={2}, checks=["pass", "pass", "fail", "pass"]), (-0.09, 0.080))
     assert figures["own_sigma_mv"] == pytest.approx(np.std(np.array(OWN) * 1e3, ddof=1))
     assert figures["own_sigma_mv"] == pytest.approx(18.257, abs=1e-3)
     assert figures["fine_range_mv"] == pytest.approx(80.0)
@@ -407,7 +224,7 @@ def test_figures_of_known_rows():
     assert figures["cal_failures"] == 1
     assert figures["check_failures"] == 1
     assert figures["seeds"] == 2
-    figures = offset.summarise(rows_of(residuals, OWN), (-0.070, 0.080))
+    figures = offset.summarise(rows_of(OWN), (-0.070, 0.080))
     assert figures["fine_range_mv"] == pytest.approx(70.0)
     assert figures["cal_failures"] == 0
 
@@ -416,59 +233,55 @@ def test_figures_of_known_rows():
                                        ("zero_leak_mv", "leak"), ("trim_cm_gap_mv", "gaps")])
 def test_first_step_figures_take_the_worst_in_both_orders(name, key):
     print(f"{name}: the largest magnitude of the slicers' values, whichever its sign and place")
-    residuals = [0.001, 0.002, 0.003, 0.004]
     for values in ([0.4e-3, -2.5e-3, 1.0e-3, 0.2e-3], [0.2e-3, 1.0e-3, -2.5e-3, 0.4e-3],
                    [2.5e-3, 0.2e-3, -1.0e-3, 0.4e-3]):
-        figures = offset.summarise(rows_of(residuals, OWN, **{key: values}), (-0.09, 0.088))
+        figures = offset.summarise(rows_of(OWN, **{key: values}), (-0.09, 0.088))
         assert figures[name] == pytest.approx(2.5)
+
+
+def test_path_offset_is_taken_once_a_seed():
+    print("the path offset is one value a seed, so its sigma and worst count each seed once")
+    for path in ([0.030, 0.030, -0.010, -0.010], [-0.010, -0.010, 0.030, 0.030]):
+        figures = offset.summarise(rows_of(OWN, path=path), (-0.09, 0.088))
+        assert figures["path_offset_mv"] == pytest.approx(30.0)
+        assert figures["path_sigma_mv"] == pytest.approx(np.std([30.0, -10.0], ddof=1))
 
 
 def test_a_failed_slicer_without_a_flip_is_left_out():
     print("a slicer whose first step failed may have no own flip; one that passed may not")
-    residuals = [0.001, 0.002, 0.003, 0.004]
     flips = [0.4e-3, math.nan, 1.0e-3, 0.2e-3]
     memory = [0.1e-3, math.nan, 0.3e-3, -0.2e-3]
-    figures = offset.summarise(rows_of(residuals, OWN, fails={1}, flips=flips, memory=memory), (-0.09, 0.088))
+    figures = offset.summarise(rows_of(OWN, fails={1}, flips=flips, memory=memory), (-0.09, 0.088))
     assert figures["own_residual_mv"] == pytest.approx(1.0)
     assert figures["memory_mv"] == pytest.approx(0.3)
     assert figures["own_flips_measured"] == 3
     assert figures["cal_failures"] == 1
     with pytest.raises(offset.OffsetError):
-        offset.summarise(rows_of(residuals, OWN, flips=flips, memory=memory), (-0.09, 0.088))
+        offset.summarise(rows_of(OWN, flips=flips, memory=memory), (-0.09, 0.088))
     with pytest.raises(offset.OffsetError):
-        offset.summarise(rows_of(residuals[:2], OWN[:2], fails={1}, flips=[math.nan, math.nan],
-                                 memory=[math.nan, math.nan]), (-0.09, 0.088))
+        offset.summarise(rows_of(OWN, fails={1, 2}, flips=[math.nan] * 4, memory=[math.nan] * 4), (-0.09, 0.088))
 
 
 def test_garbled_or_missing_rows_fail():
     print("no rows, a NaN value or a range that does not straddle zero is an error")
-    own = [0.01, -0.01]
     with pytest.raises(offset.OffsetError):
         offset.summarise([], (-0.09, 0.09))
     with pytest.raises(offset.OffsetError):
-        offset.summarise(rows_of([0.001, math.nan], own), (-0.09, 0.09))
+        offset.summarise(rows_of([0.01, math.nan, 0.02, -0.02]), (-0.09, 0.09))
     with pytest.raises(offset.OffsetError):
-        offset.summarise(rows_of([0.001, 0.002], own), (0.01, 0.09))
+        offset.summarise(rows_of(OWN), (0.01, 0.09))
     with pytest.raises(offset.OffsetError):
         offset.summarise([{"seed": 1, "slicer": "even"}, {"seed": 1, "slicer": "odd"}], (-0.09, 0.09))
-    for key in ("zero", "leak", "gaps"):
+    for key in ("leak", "gaps", "path"):
         with pytest.raises(offset.OffsetError):
-            offset.summarise(rows_of([0.001, 0.002], own, **{key: [0.001, math.nan]}), (-0.09, 0.09))
+            offset.summarise(rows_of(OWN, **{key: [math.nan, 0.001, 0.001, 0.001]}), (-0.09, 0.09))
     with pytest.raises(offset.OffsetError):
-        offset.summarise(rows_of([0.001, 0.002], [0.01, math.inf]), (-0.09, 0.09))
-    rows = rows_of([0.001, 0.002], own)
+        offset.summarise(rows_of([0.01, -0.01]), (-0.09, 0.09))
+    rows = rows_of(OWN)
     rows[1]["check"] = None
     del rows[1]["memory_v"]
     with pytest.raises(offset.OffsetError):
         offset.summarise(rows, (-0.09, 0.09))
-
-
-def test_zero_crossing_is_its_own_figure():
-    print("the zero-crossing offset is reported apart from the residual in the eye")
-    figures = offset.summarise(rows_of([0.002, -0.003, 0.001, 0.0], OWN, zero=[0.004, -0.025, 0.001, 0.0]),
-                               (-0.09, 0.088))
-    assert figures["residual_mv"] == pytest.approx(3.0)
-    assert figures["zero_crossing_mv"] == pytest.approx(25.0)
 
 
 def test_worst_keeps_the_sign():
@@ -623,36 +436,6 @@ def test_the_window_beyond_a_ramp():
     with pytest.raises(offset.OffsetError):
         offset.beyond(ramp, "above", 1.5e-3)
 
-
-def test_eye_centre_of_two_levels():
-    print("the eye's centre is the middle of the two slicer-input levels")
-    top = {"sl_p": 0.60, "sl_n": 0.36}
-    bottom = {"sl_p": 0.37, "sl_n": 0.58}
-    assert offset.eye_centre(top, bottom) == pytest.approx(0.015)
-    assert offset.eye_centre(bottom, top) == pytest.approx(0.015)
-    with pytest.raises(offset.OffsetError):
-        offset.eye_centre({"sl_p": 0.6}, bottom)
-
-
-def test_eye_residual_of_a_known_flip():
-    print("the slicer input at the flip, less the centre, on a compressed transfer")
-    gain = 1.6
-    samples = {level: 0.3 * math.tanh(gain * level / 0.3) for level in (-0.02, -0.01, 0.0, 0.005, 0.0075, 0.01)}
-    flip = 0.00625
-    expected = np.interp(flip, sorted(samples), [samples[level] for level in sorted(samples)]) - 0.004
-    assert offset.eye_residual(flip, samples, 0.004) == pytest.approx(expected)
-    assert offset.eye_residual(flip, samples, 0.004) == pytest.approx(gain * flip - 0.004, abs=2e-4)
-    assert offset.eye_residual(-flip, samples, -0.004) == pytest.approx(-gain * flip + 0.004, abs=2e-4)
-    assert offset.eye_residual(flip, samples, 0.004) != pytest.approx(2 * gain * flip - 0.004, abs=2e-3)
-    with pytest.raises(offset.OffsetError):
-        offset.eye_residual(0.05, samples, 0.0)
-    with pytest.raises(offset.OffsetError):
-        offset.eye_residual(0.0, {0.0: 0.0}, 0.0)
-    with pytest.raises(offset.OffsetError):
-        offset.eye_residual(0.0, {-0.01: 0.01, 0.01: -0.01}, 0.0)
-
-
-# Reading runs
 
 def decision_log(values, vdd=0.7, slicer_in=0.012, slicer_cm=0.4698, trim_cm=(0.4702, 0.4579)):
     lines = [f"vdd = {vdd}", f"slicer_in = {slicer_in}", f"slicer_cm = {slicer_cm}",
