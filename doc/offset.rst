@@ -7,9 +7,17 @@ transistor decisions of the lane's slicer path: with the limiting amplifier's
 zero input asserted, a SAR sets both slicers' fine trims, and a check at
 ±k codes confirms them. The bench then finds where each slicer flips at its
 calibrated trim against the level that the zero input holds, and how far that
-flip moves with the previous decision. The rest of the bench is the earlier
-one: the coarse edge search, APPLY and the residual against the eye's centre,
-which stay until the next round replaces them.
+flip moves with the previous decision. It also reads the trim pairs' common
+mode against the amplifier's and the path's offset at a quiet input.
+
+The bench no longer runs the coarse edge search, APPLY and the residual
+against the eye's centre, so it prints no ``residual_mv`` and the row
+``offset_residual`` stays open (``signoff/pending``). With the new cells that
+part cost about 2,100 of 4,500 CPU s a corner, and the coarse range of the
+smaller trim pair clipped both edges of the eye on half the slicers, so
+APPLY's midpoint no longer measured the slicer (see the design notes of the
+offset bench). The residual returns when APPLY keeps the trims that
+calibration finds.
 
 Circuit
 -------
@@ -52,8 +60,8 @@ NMOS current, that is, it lowers the threshold. The draw has zero mean, so the
 sign does not change the spread. Resistors and capacitors are ideal and have no
 mismatch.
 
-Each seed solves its four operating points (zero mode, the two eye levels in
-the coarse range, stage 1 on in the fine range) with all of its mismatch from
+Each seed solves its two operating points (zero mode, and stage 1 on in the
+fine range with no input) with all of its mismatch from
 the mismatch-free ones. When such a point fails, it is solved again in steps of
 a quarter of the mismatch, because some draws drive a trim DAC's servo to its
 rail.
@@ -99,8 +107,8 @@ zero asserted and the fine range:
    passes the check when it decides high at result + k and low at
    result - k. Both check steps run whatever the first gives, as in the logic.
 
-A seed whose first step fails goes on with its codes through the rest of the
-bench, so that every figure is measured for it.
+A seed whose first step fails goes on with its codes to the ramps, so that
+every figure is measured for it.
 
 Own flip and memory
 ~~~~~~~~~~~~~~~~~~~
@@ -108,7 +116,7 @@ Own flip and memory
 With both slicers at their calibrated codes and the zero input held, two
 ramps of the injected current sweep the slicer input, one up and one down.
 Each ramp is one transient in which every clock period moves the level by at
-most 0.2 mV, so each decision samples a known level and follows the previous
+most 0.3 mV, so each decision samples a known level and follows the previous
 decision of its own slicer. The window runs from 0.6 mV below the zero-mode
 level to 0.3 mV above one fine LSB. The SAR leaves the flip between 0 and one
 LSB in its own two-decision runs, and the window reaches further down because
@@ -145,14 +153,16 @@ Figure                      Definition
 ``check_failures``          seeds in which a slicer decides the wrong way in the check
 ``trim_cm_gap_mv``          largest gap between a trim pair's common mode, (trim_p + trim_n) / 2, and
                             the slicer input's, (sl_p + sl_n) / 2, at the start of every ramp (fine
-                            range, calibrated codes) and every edge-search probe (coarse range)
+                            range, calibrated codes)
 ``own_residual_mv``         largest magnitude of a slicer's own flip against the zero-mode level
 ``zero_leak_mv``            largest magnitude of sl_p - sl_n in the zero mode with no current
 ``memory_mv``               largest magnitude of a slicer's memory
 ``own_flips_measured``      slicers with both flips, of 64
 ``own_flip_bounds``         slicers entered at ±4.5 mV because a flip lay beyond every ramp
 ``ramp_step_mv``            largest move of the slicer input between two decisions of one slicer
-``residual_bounds``         slicers whose residual flip lay beyond an eye level
+``path_sigma_mv``           sigma over the seeds of sl_p - sl_n with stage 1 on, the fine range at
+                            code 0 and no input, which the path offset DAC must cover
+``path_offset_mv``          largest magnitude of the same
 ==========================  ==========================================================================
 
 Each trim pair's common mode and the slicer input's are read at the operating
@@ -170,64 +180,19 @@ Row                        Figure                          Limit      Holds
 ``offset_cal_failures``    ``offset.cal_failures``         0          seeds whose first step fails
 ``offset_trim_cm_gap``     ``offset.trim_cm_gap_mv``       ≤ 3 mV     trim common-mode gap
 ``offset_own_residual``    ``offset.own_residual_mv``      ≤ 4 mV     own flip at the calibrated trim
-``offset_residual``        ``offset.residual_mv``          ≤ 12 mV    residual against the eye's centre
+``offset_residual``        ``offset.residual_mv``          ≤ 12 mV    not printed in this build
 =========================  ==============================  =========  ==================================
 
 The memory has no row in this round. The design target is 0.5 mV.
-
-Edge search, APPLY and residual
--------------------------------
-
-This part is the earlier bench with 7-bit codes.
-
-1. Edge search, with stage 1 on and the coarse range. The input is held at
-   two DC levels whose slicer-input differential on the mismatch-free path is
-   +H/2 and -H/2, with H the lane's eye height below. Each slicer's bracket
-   starts at its calibration code in coarse codes, rounded half up, and takes
-   seven probes up and then seven down, each at the middle of its bracket. A
-   probe above the centre can only fail by deciding one on the bottom level,
-   and a probe below it only by deciding zero on the top level, so each probe
-   runs that level and is open when every counted decision is right.
-2. APPLY, which sets each fine code to 2 x (upper + lower), saturated at the
-   rails.
-3. Residual, with stage 1 on and the fine range at the applied codes. The
-   search starts on a bracket of ±4 mV at the slicer input around the flip
-   that the seed's zero-mode level, the slicer's own flip and the fine LSB
-   predict, and halves it four times. When the flip lies beyond that
-   bracket, levels at two, four, eight and more of its widths beyond its end
-   are decided up to the eye levels, and the last interval is halved down to
-   the same 0.5 mV. A flip beyond the eye levels is entered at the eye level
-   and counted in ``residual_bounds``. The residual is the slicer-input
-   differential at the flip, interpolated between the last two levels tried,
-   less the centre of the eye at the slicer input. That centre is the mean of
-   the slicer-input differentials at the two eye levels under the same
-   mismatch. A positive residual puts the threshold above the eye's
-   centre.
-
-A setting that has already run in the seed is not run again. When a slicer's
-bracket has closed, the logic probes its good end, and neither answer moves
-that end, so the bench leaves the slicer out of the probe, and leaves out a
-probe in which neither bracket is open. The residual search runs the odd
-slicer first, so that the even slicer's runs end early.
-
-The eye height H comes from the lane bench (schematic) in the CI run of commit
-7047f2c on 2026-12-19:
-
-=========  ======  ======  =======  =======
-Corner     tt      ss_hot  ss_cold  ff_cold
-=========  ======  ======  =======  =======
-H, mV      458.9   327.7   448.9    491.8
-=========  ======  ======  =======  =======
-
-The bench also prints ``zero_crossing_mv``, the largest flip level of the
-residual search referred to the slicer input through the mismatch-free
-small-signal gain, with the sign of an offset added to the input.
 
 Reference
 ---------
 
 Before the seeds, each corner runs the path without mismatch. A DC sweep of
-the level gives the small-signal gain and the two eye levels. Ten halvings
+the level gives the small-signal gain, and the levels that give ±H/2 at the
+slicer input, with H the lane's eye height in the CI run of commit 7047f2c
+(458.9, 327.7, 448.9 and 491.8 mV at tt, ss_hot, ss_cold and ff_cold), bound
+the search for the fine range's ends. Ten halvings
 find the flip at fine codes -64 and +63, which the DC sweep refers to the
 slicer input at the flip level. These two ends are the fine range, and their
 difference over 127 codes is the fine LSB. An operating point with 20 µA
@@ -271,17 +236,7 @@ Column                  Content
 ``memory_mv``           half the difference of the two
 ``ramp_step_mv``        largest move of the input between two decisions of one slicer
 ``ohms``                zero-mode transimpedance under the seed's mismatch
-``cm_gap_fine_mv``      worst trim common-mode gap of the ramps
-``cm_gap_coarse_mv``    worst trim common-mode gap of the edge-search probes
-``cm_gap_mv``           worse of the two
-``centre``              calibration code in coarse codes
-``lower, upper``        coarse edges of the search, and their clipped flags
-``apply_code``          fine code that APPLY set
-``eye_centre_mv``       centre of the eye at the slicer input under the seed's mismatch
-``guess_mv``            residual that the residual search started from
-``residual_mv``         slicer-input differential at the flip, less the eye's centre
-``residual_bound``      the flip lay beyond an eye level and was entered there
-``zero_crossing_mv``    flip level times the small-signal gain, with its sign reversed
+``cm_gap_mv``           worst trim common-mode gap of the ramps
 ``runs, cpu_s``         runs and ngspice CPU seconds of the seed
 ======================  ================================================================
 

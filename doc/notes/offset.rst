@@ -366,3 +366,23 @@ too short for seed 18 at tt in the run of 32 seeds (``run_tt``): both
 slicers decided low up to 1.87 mV on the rising ramp and high from 0.87 mV
 on the further one, so both were entered at 4.5 mV. A further ramp now starts
 at the first ramp's other end, which that run did not yet use.
+
+The bench with its edge search ran 4.5 times over its CPU budget
+-----------------------------------------------------------------
+
+Symptom: at tt the bench took 4507 ngspice CPU s for 32 seeds against the
+1,000 s that the sign-off allows it (``/work/runs/offset/run_tt``, shared
+machine). The ramps took 1179 s, the edge search 883 s, the residual search
+1240 s, the SAR and check 684 s and the reference 436 s.
+
+Cause: each new trim DAC holds 114 transistors, so a two-period decision run
+takes about 2.3 CPU s against about 1.6 s before, and the ramps added about
+37 s a seed. The edge search, APPLY's midpoint and the residual search
+measured little on these cells, because the coarse range clipped both edges
+of the eye on half the slicers.
+
+Fix: the edge search, APPLY and the residual against the eye's centre leave
+the bench, with the reference points that served only them, and the ramps
+move 0.3 mV a decision in place of 0.2 mV. The row ``offset_residual`` is
+then not measured, and it stays in ``signoff/pending`` until APPLY keeps the
+trims that calibration finds and the bench measures the residual of those.
