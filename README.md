@@ -18,12 +18,13 @@ responses of the transistor blocks, trains the logic.
                                                                    pad_p/pad_n
  ┌──────────────────────────── analog lane (SPICE) ─────────────────┴──────────────┐
  │ termination ─ ctle_stage (mute) ─ ctle_stage ─ limiting_amp ─┬─ slicer even ─┐  │
- │  (100 Ω, vcm)   (Cs array + NC array, ctle_code)             └─ slicer odd ──┤  │
+ │  (100 Ω, vcm)   (Cs array + NC array, ctle_code)    (zero)   └─ slicer odd ──┤  │
  │ ck_i_p/n ─ clock_buffer ─ slicers      ck_q_p/n ─ clock_buffer ─ demux (1:4) ─┴──┼─ dout[7:0], clk_2g
  └──────────────────────────────────────────────────────────────────────────────────┘
  ┌──────────────────────────── logic (SystemVerilog, clk_1g) ──────────────────────┐
  │ deserialiser 1:2 (clk_2g) ─ PRBS7 checker ─ offset_cal ─ ctle_search ─ sequencer │
- │ register block; drives ctle_code[3:0], trim_even, trim_odd, trim_range, mute     │
+ │ register block; drives ctle_code, trim_even[6:0], trim_odd[6:0], trim_range,     │
+ │ mute, zero                                                                       │
  └──────────────────────────────────────────────────────────────────────────────────┘
 ```
 
@@ -166,8 +167,10 @@ A release allows nothing open, and the three slicer offset rows of
 
 ## Training
 
-After rst_n is released the sequencer waits SETTLE cycles, calibrates both
-slicers with CTLE stage 1 muted (CAL), scores every CTLE code by the
+After rst_n is released the sequencer waits SETTLE cycles, then trims each
+slicer's own offset with the limiting amplifier's outputs shorted by its zero
+input, by a 7-bit SAR on both slicers at once, and checks each result at ±k
+codes (CAL). It then scores every CTLE code by the
 error-free trim range of each slicer in the coarse range (SEARCH), and sets
 the best code with each trim at the middle of its slicer's eye (APPLY). It
 then stays in READY, or in FAIL with a cause. `doc/logic.rst` gives the
@@ -341,7 +344,7 @@ least and largest clk_2g-falling-to-dout delays over every corner.
 | `doc/lane_swaps.rst` | what moved as each behavioural block was swapped for transistors |
 | `doc/datasheet.rst` | the user guide: pins, bring-up, registers, every row at every corner, eyes, bathtub, energy by block, NC share and wire loads |
 | `doc/flow.rst` | the logic through the OpenROAD flow: settings, constraints and results |
-| `doc/offset.rst` | the offset bench: mismatch, calibration, edges, APPLY and the residual |
+| `doc/offset.rst` | the offset bench: mismatch, the first calibration step, own flips, memory and common-mode gaps |
 | `doc/wire_loads.rst` | every margin at every corner at 1x and 2x wire load (generated) |
 | `doc/long_runs.rst` | the long transistor lanes and the model's code scan (generated) |
 | `doc/crossed_corners.rst` | the block benches at crossed corners (generated) |
