@@ -542,7 +542,7 @@ def stop_time(slicers, periods=DECISIONS):
 
 
 def decision_deck(corner, header, netlist, setting, mismatch, nodesets, name, slicers=SLICERS, ramp=None,
-                  method=METHOD):
+                  method=METHOD, shunt=True):
     """An operating point at the setting, then clock periods of the slicers up to the last one read.
 
     A run takes DECISIONS periods, or those of a ramp across the slicer
@@ -562,7 +562,7 @@ def decision_deck(corner, header, netlist, setting, mismatch, nodesets, name, sl
         "",
         "* start from the reference operating point",
         *nodeset_lines(nodesets),
-        ".option rshunt=1e12 noinit",
+        ".option rshunt=1e12 noinit" if shunt else ".option noinit",
         f".option method={method}",
         ".control",
         *alter_lines(mismatch),
@@ -931,10 +931,11 @@ class Bench:
 
         A start that meets a singular matrix before gmin stepping fails in the
         runner, so the run is made once more from the operating point that the
-        operating-point decks solve at the setting. A transient from there that
-        still stops on a time step too small (the new DAC at code +63 did) is
-        run with Gear integration, which passed where the trapezoidal rule did
-        not.
+        operating-point decks solve at the setting. That start needs no shunt
+        resistors, and the runs from it have none, because with them some
+        transients of the 7-bit DAC stopped on a time step too small at a code
+        source at ff_cold under every integration method. A transient from
+        there that still stops is run with Gear integration.
         """
         nodesets = self.nodesets(setting, bases)
         periods = DECISIONS if ramp is None else ramp.periods
@@ -946,13 +947,13 @@ class Bench:
         injection = None if ramp is None else ramp.current(0.0)
         start = self.operating_point(setting, f"{name}_start", nodesets, mismatch, place, tally, injection)
         text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, start, f"{name}_again",
-                             slicers, ramp)
+                             slicers, ramp, shunt=False)
         try:
             return read_decision(self.run(text, place, f"{name}_again", tally), slicers, periods)
         except ngspice.NgspiceError as error:
             print(f"{name}_again: {error}; run again with Gear integration", flush=True)
         text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, start, f"{name}_gear",
-                             slicers, ramp, "gear")
+                             slicers, ramp, "gear", shunt=False)
         return read_decision(self.run(text, place, f"{name}_gear", tally), slicers, periods)
 
     def seed_bases(self, mismatch, place, tally):

@@ -706,3 +706,8 @@ def test_a_decision_deck_can_take_gear_integration(tmp_path):
                                 method="gear")
     assert ".option method=trap" in trap and ".option method=gear" in gear
     assert gear.replace("method=gear", "method=trap") == trap
+    bare = offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp", setting, {}, {}, "even_2",
+                                shunt=False)
+    assert ".option rshunt=1e12 noinit" in trap and "rshunt" not in bare
+    assert bare.replace(".option noinit", ".option rshunt=1e12 noinit") == trap
+    print("a run from a solved operating point drops the shunt resistors and nothing else")
