@@ -431,3 +431,129 @@ below (``make flow``, 2026-12-20, ``doc/notes/flow.rst``).
      - minor
      - The final timing runs one session for each corner.
      - The flow's setup and hold rows.
+
+The slicer's own offset at small signal
+---------------------------------------
+
+The review of the second landing (M1 to M5) and of the revised plan (P1 to P7)
+moved every threshold to a small-signal setting made where its offset arises.
+This build sets each slicer's own offset with the limiting amplifier's outputs
+shorted. The findings below that it repairs or leaves open, and those that its
+runs found (Z1, T1, C2, N1), come from the offset bench under ``signoff sim``
+on 32 seeds a corner (run folders ``/work/runs/lead/off_CORNER``, 2026-12-21),
+the slicer and limiting amplifier benches, and the logic bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - APPLY set each trim from the midpoint of coarse edges found at about
+       ±230 mV at the slicer input, where both StrongARM pairs are switched,
+       and StrongARM mismatch alone moved that midpoint by up to 22.7 mV.
+     - serious
+     - Partly repaired. CAL's first step now trims each slicer's own offset
+       by SAR with its inputs at zero, and each slicer then flips within
+       OWN_RESIDUAL of the zero input. APPLY still takes the midpoint in this
+       build, so the residual against the eye's centre stays open until APPLY
+       keeps the trims that calibration finds.
+     - The project row ``offset_own_residual`` at every corner. The row
+       ``offset_residual`` stays in ``signoff/pending``.
+   * - M3
+     - The trim DAC's lift PMOS had 73 mV across it against an 88 mV Vdsat
+       at ss_cold in the coarse range, and a +2 σ offset of the servo opened
+       a 17.8 mV gap between the trim pair's common mode and the
+       amplifier's.
+     - major
+     - The lift has 121 mV of headroom at ss_cold in the coarse range with
+       the sensed common mode moved by 27 mV, and at least 104 mV on every
+       seed of a mismatch run of the DAC, and the bias mirrors sit on source
+       resistors (``doc/notes/slicer.rst``). Under mismatch the servo's own
+       offset still leaves GAP_WORST between the common modes, against 3 mV.
+       A balance amplifier with 16384-fin stacks met the row (1.27 mV at
+       worst of 64 draws of the DAC alone) but added 68 transistors to every
+       DAC, and it was not taken because of the sign-off's CPU budget (C2).
+     - The project rows ``trim_cm_gap`` (slicer bench, met) and
+       ``offset_trim_cm_gap`` (offset bench, in ``signoff/pending``).
+   * - M5
+     - The StrongARM's trim pair was as large as its input pair, took half
+       the tail current and added about 12 mV σ, and the threshold moved by
+       2.8 mV with the previous decision.
+     - major
+     - The trim pair has 8 fins against the input pair's 12 and takes 40 % of
+       the tail current. Every inner node is pulled to vdd in reset, and a
+       1-fin capacitor on each SR latch input evens its load. The
+       StrongARM's own offset fell from 27.9 to 22.9 mV σ at tt (its own
+       Monte Carlo of 32 seeds). The slicer bench's memory is -0.27, 0.00,
+       0.00 and -0.53 mV, and the offset bench's worst memory over 64
+       slicers MEMORY_WORST.
+     - The slicer bench's ``memory_mv`` and the offset bench's
+       ``memory_mv``, printed with no row.
+   * - P1
+     - A quiet-input check at ±2 codes fails on a quiet input with the
+       model's noise.
+     - serious
+     - The check sits at ±k codes, k in the register CHECK_DISTANCE (8 by
+       default). At a fine LSB of 1.5 to 1.8 mV, 8 codes are 12 to 14 mV,
+       against three times the zero-mode noise plus one LSB, about 4.6 mV
+       with the model's assumed 1 mV rms of the slicer's own noise. A
+       ``.noise`` run of the amplifier with its outputs shorted gave 0.24 to
+       0.36 mV rms there (``doc/limiting_amp.rst``).
+     - Logic bench cases l (own noise far above the check distance) and m
+       (CHECK_DISTANCE written to 0), both FAIL with cause 8, and the offset
+       bench's ``check_failures``.
+   * - P6
+     - The offset bench's runs per seed were under-counted, and with the
+       7-bit cells its earlier procedure took 4,507 CPU s at tt against
+       1,000.
+     - major
+     - The large-signal edge search, APPLY and the residual leave the bench,
+       and the ramps step 0.3 mV. The bench took CPU_OFFSET.
+     - The offset bench's ``cpu_s`` and the CPU table of the README.
+   * - Z1
+     - A switched short across the amplifier's outputs leaves part of the
+       path's offset between them: a short alone left 12 % of an input
+       offset even at 256 fins, because it also cuts the feedback loop.
+     - minor
+     - Two PMOS shorts, 108 fins across the stage-1 outputs and 216 across
+       the outputs, leave 1.1 to 1.6 % of an input offset. The leak is the
+       same for both slicers of a lane, so the path offset step that comes
+       next takes it out. The outputs' 3-dB bandwidth falls from 24.1 to
+       18.6 GHz at ss_hot, above the 14 GHz budget.
+     - The limiting amplifier bench's zero-mode figures and the offset
+       bench's ``zero_leak_mv`` (LEAK_WORST).
+   * - T1
+     - With a trim pair smaller than the input pair the coarse range
+       saturates at ±200 to ±233 mV at the slicer input, so the edges of the
+       widest eyes clip. SEARCH then scores the open codes alike and takes the
+       middle of the run (codes 11, 9, 9 and 12 at tt, ss_hot, ss_cold and
+       ff_cold), and under mismatch APPLY's midpoint of clipped edges left up
+       to 130.7 mV at tt.
+     - serious
+     - Not repaired in this build. APPLY keeping the calibrated trims and
+       SEARCH on the amplifier's low-gain scan mode remove both effects
+       (plan, 'Logic' and 'Analog blocks').
+     - The row ``offset_residual`` in ``signoff/pending``, and the model
+       bench's ``eye_width_ui``.
+   * - C2
+     - The 7-bit trim DAC doubles the code in logic for its coarse range and
+       holds 114 transistors against 54, so every run with a slicer costs
+       more. One characterisation took about 240 CPU s against 75, and the
+       whole sign-off used CPU_TOTAL against the budget of 200.
+     - major
+     - Not repaired. A coarse range at twice the fine step, with APPLY's
+       conversion upper + lower, needs no doubling logic.
+     - The CPU table of the README.
+   * - N1
+     - At ff_cold a decision transient of the offset bench stopped on a time
+       step too small at a trim code's source under every integration method,
+       with the shunt resistors that its operating point uses.
+     - minor
+     - Runs from a solved operating point carry no shunt resistors
+       (``doc/notes/offset.rst``).
+     - The offset bench at ff_cold.

@@ -386,3 +386,21 @@ the bench, with the reference points that served only them, and the ramps
 move 0.3 mV a decision in place of 0.2 mV. The row ``offset_residual`` is
 then not measured, and it stays in ``signoff/pending`` until APPLY keeps the
 trims that calibration finds and the bench measures the residual of those.
+
+A transient at ff_cold stopped under every integration method
+-------------------------------------------------------------
+
+Symptom: at ff_cold, seed 18's rising ramp stopped on a time step too small at
+227 ps, with ngspice pointing at the source of the odd slicer's code bit 6,
+first with the trapezoidal rule, then from its own operating point, then with
+Gear integration, and the bench failed (``signoff sim signoff/angus.toml
+offset --corner ff_cold``, ``/work/runs/lead/off_ff_cold``, 2026-12-21).
+
+Cause: the 1e12 ohm shunt resistors that the decks add at every node. The same
+deck without them, and with its method, step and nodesets unchanged, ran to
+its end, and so did three of the seed's other runs that had needed a second
+try.
+
+Fix: the runs made from a solved operating point carry no shunt resistors.
+The first run of each setting keeps them, because its start comes from
+nodesets.
