@@ -268,7 +268,7 @@ def test_lane_is_split_into_its_supply_groups():
     header = next(line for line in lines if line.startswith(".subckt"))
     assert header.endswith("clk_2g vdd_termination vdd_ctle vdd_limiting_amp vdd_clock_buffers vdd_slicers "
                            "vdd_demux vss")
-    assert "Xeven sl_p sl_n ck_even te0 te1 te2 te3 te4 te5 trim_range d_even db_even vdd_slicers vss slicer" in lines
+    assert "Xeven sl_p sl_n ck_even te0 te1 te2 te3 te4 te5 te6 trim_range d_even db_even vdd_slicers vss slicer" in lines
     assert "Xbuf_q_n ck_q_n ckq_n vdd_clock_buffers vss clock_buffer" in lines
     assert text.rstrip().endswith(".ends lane_split") and " vdd " not in text
     print(f"lane split into {len(groups)} supplies")
