@@ -89,6 +89,7 @@ VALID_FROM = 40e-12
 LARGE_INPUT = 0.2
 HISTORY_STEPS = 10
 HISTORY_SPAN = (-1e-3, 2.6e-3)
+HISTORY_WIDER = 3
 
 
 class CharacterisationError(RuntimeError):
@@ -598,14 +599,14 @@ def step_input(offsets, delay, base, amplitude=STEP_AMPLITUDE):
     return time, volts
 
 
-def history_levels(centre):
+def history_levels(centre, scale=1):
     """Lead-in, then pairs of a large prior and a test level: (+L, after-high level, -L, after-low level).
 
     Returns every period's level and the two rising staircases: after a high
     decision the flip moves by the slicer's memory one way, after a low one
     the other way, so their spans are mirrored about the centre.
     """
-    low, high = HISTORY_SPAN
+    low, high = (scale * end for end in HISTORY_SPAN)
     after_high = centre + np.linspace(low, high, HISTORY_STEPS)
     after_low = centre + np.linspace(-high, -low, HISTORY_STEPS)
     levels = [-LARGE_INPUT + centre]
@@ -636,9 +637,9 @@ def timing_deck(name, header, netlist, common_mode, scans):
     return "\n".join(lines) + "\n"
 
 
-def history_deck(header, netlist, common_mode, centre):
+def history_deck(header, netlist, common_mode, centre, scale=1):
     """The history staircases on the odd clock (ck_i_n), with the demux latch on q as in the lane."""
-    levels, _, _ = history_levels(centre)
+    levels, _, _ = history_levels(centre, scale)
     lines = [
         "* Angus characterisation, slicer sensitivity",
         *includes(header, netlist),
@@ -730,9 +731,18 @@ def windowed(time, q, clk, vdd, delay, periods, first=LEAD_PERIODS, window=VALID
     return np.interp(reads, time, q) > vdd / 2
 
 
-def history_flips(highs, centre):
+def read_history(folder, vdd, centre, scale=1):
+    """The history run's table and its flip points after a high and after a low decision."""
+    history = read_table(Path(folder) / "sense.txt", ["time", "v(vdd)", "v(q_sense)", "v(clk_sense)"], min_rows=100)
+    levels, _, _ = history_levels(centre, scale)
+    highs = windowed(history["time"], history["v(q_sense)"], history["v(clk_sense)"], vdd, PHASE_DELAYS["odd"],
+                     len(levels) - LEAD_PERIODS)
+    return (history, *history_flips(highs, centre, scale))
+
+
+def history_flips(highs, centre, scale=1):
     """Flip points after a high and after a low decision, from the windowed decisions of every period."""
-    levels, after_high, after_low = history_levels(centre)
+    levels, after_high, after_low = history_levels(centre, scale)
     tests = np.asarray(highs, dtype=bool)
     if tests.size != len(levels) - LEAD_PERIODS:
         raise CharacterisationError("characterise: the history staircase has the wrong number of decisions")
@@ -971,12 +981,18 @@ def characterise(corner, header, netlist, folder):
     table, _ = timing_table(folder / "coarse", coarse)
     instants = scan_flips(table, vdd, coarse)
     even_pin = pin_delay(table["time"], table["v(clk_mid)"], vdd, PHASE_DELAYS["even"])
-    history = read_table(folder / "sense" / "sense.txt", ["time", "v(vdd)", "v(q_sense)", "v(clk_sense)"],
-                         min_rows=100)
-    levels, _, _ = history_levels(predicted)
-    highs = windowed(history["time"], history["v(q_sense)"], history["v(clk_sense)"], vdd, PHASE_DELAYS["odd"],
-                     len(levels) - LEAD_PERIODS)
-    flip_high, flip_low = history_flips(highs, predicted)
+    try:
+        history, flip_high, flip_low = read_history(folder / "sense", vdd, predicted)
+    except CharacterisationError as error:
+        # A slicer too slow to resolve the smallest levels by the window's opening holds
+        # its last decision over the whole staircase (ss_hot with doubled wire loads).
+        if "outside the staircase" not in str(error):
+            raise
+        print(f"{error}; history staircases again, {HISTORY_WIDER} times as wide", flush=True)
+        runs = run_decks(folder, [("sense_wide", history_deck(header, netlist, common_mode, predicted,
+                                                              HISTORY_WIDER))])
+        cpu["sense_wide"] = runs["sense_wide"].cpu_s
+        history, flip_high, flip_low = read_history(folder / "sense_wide", vdd, predicted, HISTORY_WIDER)
     sensitivity, offset = sensitivity_and_offset(flip_high, flip_low)
     odd_pin = pin_delay(history["time"], history["v(clk_sense)"], vdd, PHASE_DELAYS["odd"])
 

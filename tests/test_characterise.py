@@ -258,8 +258,8 @@ def test_windowed_decision_must_be_right_in_time():
         characterise.windowed(time, q, clk, 0.7, delay, 6, first=0)
 
 
-def history_decisions(centre, flip_high, flip_low):
-    levels, after_high, after_low = characterise.history_levels(centre)
+def history_decisions(centre, flip_high, flip_low, scale=1):
+    levels, after_high, after_low = characterise.history_levels(centre, scale)
     decisions = []
     for high_level, low_level in zip(after_high, after_low):
         decisions += [True, high_level > flip_high, False, low_level > flip_low]
@@ -287,6 +287,21 @@ def test_history_flips_and_sensitivity_in_both_orders():
         characterise.history_flips(history_decisions(centre, 9e-3, -0.4e-3), centre)
     with pytest.raises(characterise.CharacterisationError):
         characterise.history_flips(bad[:-4], centre)
+
+
+def test_wider_history_staircases_find_a_large_hysteresis():
+    print("a slicer that keeps its last decision over +-2.5 mV is placed by staircases three times as wide")
+    centre, wide = 0.1e-3, characterise.HISTORY_WIDER
+    levels, after_high, after_low = characterise.history_levels(centre, wide)
+    assert after_high[0] == pytest.approx(centre + wide * characterise.HISTORY_SPAN[0])
+    assert after_high[-1] == pytest.approx(centre + wide * characterise.HISTORY_SPAN[1])
+    assert after_low[0] == pytest.approx(centre - wide * characterise.HISTORY_SPAN[1])
+    with pytest.raises(characterise.CharacterisationError, match="outside the staircase"):
+        characterise.history_flips(history_decisions(centre, -2.5e-3, 2.5e-3), centre)
+    step = wide * (characterise.HISTORY_SPAN[1] - characterise.HISTORY_SPAN[0]) / (characterise.HISTORY_STEPS - 1)
+    found_high, found_low = characterise.history_flips(history_decisions(centre, -2.5e-3, 2.5e-3, wide), centre,
+                                                       wide)
+    assert abs(found_high + 2.5e-3) <= step / 2 and abs(found_low - 2.5e-3) <= step / 2
 
 
 def write_decisions(path, columns, delay, periods, vdd=0.7, pin_delay=10e-12):
