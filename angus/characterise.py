@@ -989,10 +989,10 @@ def characterise(corner, header, netlist, folder):
         if "outside the staircase" not in str(error):
             raise
         print(f"{error}; history staircases again, {HISTORY_WIDER} times as wide", flush=True)
-        runs = run_decks(folder, [("sense_wide", history_deck(header, netlist, common_mode, predicted,
-                                                              HISTORY_WIDER))])
-        cpu["sense_wide"] = runs["sense_wide"].cpu_s
-        history, flip_high, flip_low = read_history(folder / "sense_wide", vdd, predicted, HISTORY_WIDER)
+        wide = run_decks(folder / "wide", [("sense", history_deck(header, netlist, common_mode, predicted,
+                                                                  HISTORY_WIDER))])
+        cpu["sense_wide"] = wide["sense"].cpu_s
+        history, flip_high, flip_low = read_history(folder / "wide" / "sense", vdd, predicted, HISTORY_WIDER)
     sensitivity, offset = sensitivity_and_offset(flip_high, flip_low)
     odd_pin = pin_delay(history["time"], history["v(clk_sense)"], vdd, PHASE_DELAYS["odd"])
 
