@@ -51,10 +51,12 @@ SKIPPED = 1
 READ_AFTER = 1.5 * UI
 PRINT_STEP = 1e-12
 
-# Integrate with the trapezoidal rule and a 2.5 ps step limit, with clocks that set no
-# breakpoints. Against 0.5 ps runs this erred less than Gear at 2 ps with pulse clocks did,
-# in 28 % fewer iterations.
-METHOD = "trap"
+# Integrate with Gear's method and a 2.5 ps step limit, with clocks that set no breakpoints.
+# The trapezoidal rule erred as little against 0.5 ps runs, but on the 7-bit cells one ramp
+# at ss_cold ran for over 18 CPU minutes under it and finished in 74 s under Gear, which
+# costs about 7 % more on the other runs.
+METHOD = "gear"
+OTHER_METHOD = "trap"
 MAX_STEP = 2.5e-12
 CTLE_CODE = 0
 PAD_OHMS = 100
@@ -935,7 +937,7 @@ class Bench:
         resistors, and the runs from it have none, because with them some
         transients of the 7-bit DAC stopped on a time step too small at a code
         source at ff_cold under every integration method. A transient from
-        there that still stops is run with Gear integration.
+        there that still stops is run with the trapezoidal rule.
         """
         nodesets = self.nodesets(setting, bases)
         periods = DECISIONS if ramp is None else ramp.periods
@@ -951,10 +953,10 @@ class Bench:
         try:
             return read_decision(self.run(text, place, f"{name}_again", tally), slicers, periods)
         except ngspice.NgspiceError as error:
-            print(f"{name}_again: {error}; run again with Gear integration", flush=True)
-        text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, start, f"{name}_gear",
-                             slicers, ramp, "gear", shunt=False)
-        return read_decision(self.run(text, place, f"{name}_gear", tally), slicers, periods)
+            print(f"{name}_again: {error}; run again with the trapezoidal rule", flush=True)
+        text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, start, f"{name}_{OTHER_METHOD}",
+                             slicers, ramp, OTHER_METHOD, shunt=False)
+        return read_decision(self.run(text, place, f"{name}_{OTHER_METHOD}", tally), slicers, periods)
 
     def seed_bases(self, mismatch, place, tally):
         """The reference points of the decision settings under a seed's mismatch.

@@ -72,9 +72,9 @@ Decisions
 A decision run starts from an operating point at its setting and then clocks
 both slicers for two periods. The operating point stands for the logic's
 8-cycle wait. Each slicer's q is read 1.5 UI after its clock edge, where the
-lane's first demux rank samples it. The transient uses trapezoidal integration
-with a step limit of 2.5 ps, which the design notes of the offset bench compare
-with shorter steps. A run that needs the even slicer alone ends four steps
+lane's first demux rank samples it. The transient uses Gear's method with a
+step limit of 2.5 ps, which the design notes of the offset bench compare with
+shorter steps and with the trapezoidal rule. A run that needs the even slicer alone ends four steps
 after that slicer's read.
 
 Each run starts from nodesets: the operating point of its setting under the

@@ -660,7 +660,7 @@ def test_decision_deck_alters_every_device_and_ends_with_its_marker(tmp_path):
     assert "Bsrc_ck_i_p src_ck_i_p 0 v = pwl(time, 0.000000e+00, 0, 1.000000e-11, 0, 2.500000e-11, 0.7," in text
     assert "Bsrc_ck_i_n src_ck_i_n 0 v = pwl(time, 0.000000e+00, 0, 7.250000e-11, 0, 8.750000e-11, 0.7," in text
     assert "pulse(" not in text
-    assert ".option method=trap" in text
+    assert ".option method=gear" in text
     assert f"tran 1e-12 {times['odd'][-1] + 1e-12:.6e} 0 2.5e-12" in text
     assert text.count("meas tran q_") == 4
 
@@ -697,17 +697,17 @@ def test_ramp_deck_drives_the_slicer_input(tmp_path):
     assert "Iinject sl_n sl_p dc 1.000000000e-05" in point and "Vzero zero 0 0\n" in point
 
 
-def test_a_decision_deck_can_take_gear_integration(tmp_path):
+def test_a_decision_deck_can_take_the_other_integration_method(tmp_path):
     print("the fallback deck differs only in its integration method")
     corner = characterise.named_corner("tt")
     setting = offset.Setting(False, False, (-2, 63), 0.02)
-    trap = offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp", setting, {}, {}, "even_2")
-    gear = offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp", setting, {}, {}, "even_2",
-                                method="gear")
-    assert ".option method=trap" in trap and ".option method=gear" in gear
-    assert gear.replace("method=gear", "method=trap") == trap
+    gear = offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp", setting, {}, {}, "even_2")
+    trap = offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp", setting, {}, {}, "even_2",
+                                method=offset.OTHER_METHOD)
+    assert ".option method=gear" in gear and ".option method=trap" in trap
+    assert trap.replace("method=trap", "method=gear") == gear
     bare = offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp", setting, {}, {}, "even_2",
                                 shunt=False)
-    assert ".option rshunt=1e12 noinit" in trap and "rshunt" not in bare
-    assert bare.replace(".option noinit", ".option rshunt=1e12 noinit") == trap
+    assert ".option rshunt=1e12 noinit" in gear and "rshunt" not in bare
+    assert bare.replace(".option noinit", ".option rshunt=1e12 noinit") == gear
     print("a run from a solved operating point drops the shunt resistors and nothing else")

@@ -404,3 +404,20 @@ try.
 Fix: the runs made from a solved operating point carry no shunt resistors.
 The first run of each setting keeps them, because its start comes from
 nodesets.
+
+A ramp ran for 18 CPU minutes under the trapezoidal rule
+--------------------------------------------------------
+
+Symptom: at ss_cold, seed 29's rising ramp had run for 18 CPU minutes when it
+was stopped, and the same deck had stopped an earlier 32-seed run at its end
+(``signoff sim signoff/angus.toml offset --corner ss_cold``,
+``/work/runs/lead/off_ss_cold``, 2026-12-21). Without the shunt resistors it
+still ran past 5 minutes, and with a 1 ps step limit or a looser relative
+tolerance past 150 s.
+
+Cause: not isolated. The trapezoidal rule kept the step short on this deck,
+and Gear's method did not: it finished in 74 CPU s. On seed 28's rising ramp
+the two methods took 11.1 and 11.9 CPU s.
+
+Fix: the decision runs integrate with Gear's method. A run that stops from its
+own operating point is tried once more with the trapezoidal rule.
