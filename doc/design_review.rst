@@ -459,7 +459,7 @@ the slicer and limiting amplifier benches, and the logic bench.
      - serious
      - Partly repaired. CAL's first step now trims each slicer's own offset
        by SAR with its inputs at zero, and each slicer then flips within
-       OWN_RESIDUAL of the zero input. APPLY still takes the midpoint in this
+       1.77 mV of the zero input at tt and 1.88 mV at ss_hot at worst over 64 slicers. APPLY still takes the midpoint in this
        build, so the residual against the eye's centre stays open until APPLY
        keeps the trims that calibration finds.
      - The project row ``offset_own_residual`` at every corner. The row
@@ -474,7 +474,8 @@ the slicer and limiting amplifier benches, and the logic bench.
        the sensed common mode moved by 27 mV, and at least 104 mV on every
        seed of a mismatch run of the DAC, and the bias mirrors sit on source
        resistors (``doc/notes/slicer.rst``). Under mismatch the servo's own
-       offset still leaves GAP_WORST between the common modes, against 3 mV.
+       offset still leaves 15.0 mV at tt and 16.0 mV at ss_hot between the common
+       modes at worst over 64 slicers, against 3 mV.
        A balance amplifier with 16384-fin stacks met the row (1.27 mV at
        worst of 64 draws of the DAC alone) but added 68 transistors to every
        DAC, and it was not taken because of the sign-off's CPU budget (C2).
@@ -491,7 +492,7 @@ the slicer and limiting amplifier benches, and the logic bench.
        StrongARM's own offset fell from 27.9 to 22.9 mV σ at tt (its own
        Monte Carlo of 32 seeds). The slicer bench's memory is -0.27, 0.00,
        0.00 and -0.53 mV, and the offset bench's worst memory over 64
-       slicers MEMORY_WORST.
+       slicers 0.61 mV at tt and 0.49 mV at ss_hot.
      - The slicer bench's ``memory_mv`` and the offset bench's
        ``memory_mv``, printed with no row.
    * - P1
@@ -513,7 +514,9 @@ the slicer and limiting amplifier benches, and the logic bench.
        1,000.
      - major
      - The large-signal edge search, APPLY and the residual leave the bench,
-       and the ramps step 0.3 mV. The bench took CPU_OFFSET.
+       and the ramps step 0.3 mV. The bench then took 1,527 CPU s at tt and
+       1,439 s at ss_hot on a machine shared with other runs (load 5 to 11),
+       and its figure in the whole sign-off is in the README.
      - The offset bench's ``cpu_s`` and the CPU table of the README.
    * - Z1
      - A switched short across the amplifier's outputs leaves part of the
@@ -526,7 +529,7 @@ the slicer and limiting amplifier benches, and the logic bench.
        next takes it out. The outputs' 3-dB bandwidth falls from 24.1 to
        18.6 GHz at ss_hot, above the 14 GHz budget.
      - The limiting amplifier bench's zero-mode figures and the offset
-       bench's ``zero_leak_mv`` (LEAK_WORST).
+       bench's ``zero_leak_mv`` (2.20 mV at tt and 2.36 mV at ss_hot at worst).
    * - T1
      - With a trim pair smaller than the input pair the coarse range
        saturates at ±200 to ±233 mV at the slicer input, so the edges of the
@@ -544,7 +547,8 @@ the slicer and limiting amplifier benches, and the logic bench.
      - The 7-bit trim DAC doubles the code in logic for its coarse range and
        holds 114 transistors against 54, so every run with a slicer costs
        more. One characterisation took about 240 CPU s against 75, and the
-       whole sign-off used CPU_TOTAL against the budget of 200.
+       whole sign-off's CPU time against its budget of 200 minutes is in the
+       README.
      - major
      - Not repaired. A coarse range at twice the fine step, with APPLY's
        conversion upper + lower, needs no doubling logic.
