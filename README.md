@@ -30,69 +30,85 @@ responses of the transistor blocks, trains the logic.
 
 ## Results
 
-The figures below come from one whole sign-off, `bash .ci/run` on a fresh
-clone of commit 7d7fe0e with an empty HOME (`signoff run signoff/angus.toml`,
-2026-12-20, ended `SIGNOFF OPEN`). The source column says where each figure
+The figures below come from the whole sign-off of commit 594e628 (`bash
+.ci/run` on a fresh clone with an empty HOME, 2026-12-21), for the benches
+that it had finished when this page was written: the lane bench with the
+model's figures it prints, the CTLE and return-loss benches, and the logic
+bench. The slicer bench's figures come from its runs under `signoff sim` on the
+same cells (`doc/slicer.rst`), and the offset bench's from its runs under
+`signoff sim` at tt and ss_hot on the same cells with the bench of commit
+f096dfc, which integrated with the trapezoidal rule (`doc/offset.rst`). The
+other benches' cells did not change. The source column says where each figure
 comes from: the schematic (transistors with ideal resistors and capacitors,
 junction areas and estimated wire loads), the peak-distortion model on
-schematic block characterisation, Icarus, or the routed logic with the
-parasitics that the OpenROAD flow extracts. Nothing in the analog lane has
-been drawn, so no figure of the lane comes from an extracted layout. Limits marked "project"
-are this project's own rows, kept from the design reviews; the others are the
-specification's. Rows marked unmet stand in `signoff/pending` with their
-reasons.
+schematic block characterisation, or Icarus. Nothing in the analog lane has
+been drawn, so no figure of the lane comes from an extracted layout. Limits
+marked "project" are this project's own rows, kept from the design reviews;
+the others are the specification's. Rows marked unmet stand in
+`signoff/pending` with their reasons.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bit errors, on the codes the logic found on the model | 0 | 0 | 0 | 0 | 0 | schematic | lane |
 | Bits compared | ≥ 127 | 128 | 128 | 128 | 128 | schematic | lane |
-| Eye height at the slicer input (mVppd) | ≥ 60 | 458.6 | 326.7 | 447.0 | 491.5 | schematic | lane |
-| Eye width at the slicer input (UI) | ≥ 0.40 | 0.750 | 0.768 | 0.721 | 0.804 | schematic | lane |
-| Energy per bit, clock buffers included (pJ) | ≤ 1.0 at tt | 0.2399 | 0.1836 | 0.1759 | 0.3255 | schematic | lane |
-| Eye height, model against lane (%) | ≤ 20 | 4.52 | 2.25 | 4.63 | 5.24 | model and schematic | lane |
+| Eye height at the slicer input (mVppd) | ≥ 60 | 452.4 | 323.5 | 442.3 | 482.8 | schematic | lane |
+| Eye width at the slicer input (UI) | ≥ 0.40 | 0.785 | 0.806 | 0.762 | 0.836 | schematic | lane |
+| Energy per bit, clock buffers included (pJ) | ≤ 1.0 at tt | 0.2417 | 0.1843 | 0.1766 | 0.3252 | schematic | lane |
+| Eye height, model against lane (%) | ≤ 20 | 5.27 | 2.46 | 5.24 | 5.29 | model and schematic | lane |
 | Mean differential level at the pads (mV) | ±20, project | 1.48 | 1.59 | 1.59 | 1.36 | schematic | lane |
 | Operating-point stepping methods needed | 0, project | 0 | 0 | 0 | 0 | schematic | lane |
-| Eye height with wire loads doubled (mVppd) | ≥ 50, stretch | | 322.5 | 443.8 | | schematic | lane |
-| Model eye width at an estimated 1e-12 (UI) | ≥ 0.25 | 0.381 | 0.316 | 0.326 | 0.445 | model | model |
-| Model eye height at an estimated 1e-12, amplifier input (mVppd) | | 121.2 | 100.3 | 126.7 | 112.4 | model | model |
-| Same, from the AC pulse of the trained code: width (UI) / height (mVppd) | | 0.336 / 119.1 | 0.269 / 94.4 | 0.276 / 122.8 | 0.411 / 113.3 | model | model |
-| Transient full-swing pulse against the AC pulse (% of main cursor) | | 5.08 | 6.50 | 5.55 | 3.81 | schematic | model |
-| Twice the half-swing pulse against the full-swing pulse (%) | | 2.79 | 4.44 | 1.99 | 3.12 | schematic | model |
-| Training time from reset release (µs) | < 20, stretch | 4.935 | 4.935 | 4.935 | 4.935 | model and Icarus | model |
-| Logic bench failed checks / cases | 0 / ≥ 4 | 0 / 9 | | | | Icarus and model | logic |
+| Model eye width at an estimated 1e-12 (UI) | ≥ 0.25 | 0.429 | 0.413 | 0.405 | 0.470 | model | lane (model_) |
+| Model eye height at an estimated 1e-12, amplifier input (mVppd) | | 121.4 | 101.1 | 128.2 | 111.3 | model | lane (model_) |
+| Same, from the AC pulse of the trained code: width (UI) / height (mVppd) | | 0.389 / 121.1 | 0.372 / 96.5 | 0.360 / 124.5 | 0.441 / 113.1 | model | lane (model_) |
+| Transient full-swing pulse against the AC pulse (% of main cursor) | | 4.46 | 6.06 | 4.73 | 3.40 | schematic | lane |
+| Twice the half-swing pulse against the full-swing pulse (%) | | 3.26 | 4.80 | 2.65 | 3.41 | schematic | lane |
+| Training time from reset release (µs) | < 20, stretch | 5.591 | 5.591 | 5.591 | 5.599 | model and Icarus | lane (model_) |
+| Logic bench failed checks / cases | 0 / ≥ 4 | 0 / 13 | | | | Icarus and model | logic |
 | Output bits unknown after reset | 0 | 0 | | | | Icarus | reset |
 | CTLE peaking at 8 GHz over DC, best code (dB) | ≥ 12 | 14.47 | 13.11 | 15.02 | 14.52 | schematic | ctle |
-| Same with the NC array off (dB) | | 13.28 | 11.33 | 13.18 | 13.81 | schematic | ctle |
+| Same with the NC array off (dB) | | 13.29 | 11.33 | 13.18 | 13.81 | schematic | ctle |
 | CTLE codes whose step does not settle | 0 | 0 | 0 | 0 | 0 | schematic | ctle |
 | Least net CTLE output capacitance (fF) | > 0, project | 8.34 | 6.85 | 5.43 | 8.86 | schematic | ctle |
 | Worst Sdd11 to 8 GHz over every code (dB) | ≤ −10 | −14.42 | −13.41 | −13.40 | −14.30 | schematic | return_loss |
-| Slicer residual offset after trim, worst of 32 seeds × 2 slicers (mV) | ≤ 12, unmet | 32.76 | 21.64 | 41.18 | 33.55 | schematic | offset |
-| Fine trim range over the σ of the offsets that calibration sees | ≥ 3.5, project, unmet | 2.05 | 2.12 | 1.98 | 2.02 | schematic | offset |
-| Seeds whose calibration fails on either slicer, of 32 | 0, project, unmet | 1 | 0 | 3 | 2 | schematic | offset |
-| Fine trim range at the slicer, bench without mismatch (mV) | | −98.1 / +95.9 | −91.8 / +88.6 | −92.7 / +89.1 | −105.0 / +101.3 | schematic | slicer |
-| Trim common mode against the amplifier's (mV) | ≤ 3, project | 1.25 | 1.85 | 1.69 | 0.76 | schematic | slicer |
-| Pad common mode (V) | 0.45 to 0.50, project | 0.475 | 0.451 | 0.451 | 0.499 | schematic | termination_startup |
-| Pad common mode settled after power-up (µs) | ≤ 5000, project | 3517 | 3997 | 3994 | 3024 | schematic | termination_startup |
-| Least demux setup / hold margin (ps) | > 0, project | 47.9 / 8.0 | 45.2 / 10.9 | 46.2 / 10.4 | 49.3 / 6.2 | schematic | demux |
-| dout bits out of order | 0, project | 0 | 0 | 0 | 0 | schematic | demux |
-| clk_2g falling to dout, min / max (ps) | ≥ 0 / ≤ 200, project | 22.9 / 29.9 | 31.4 / 40.0 | 29.2 / 37.3 | 17.6 / 23.5 | schematic | demux |
+| Slicer's own flip at its calibrated trim against the zero input, worst of 64 (mV) | ≤ 4, project | 1.77 | 1.88 | | | schematic | offset |
+| Fine trim range over the σ of the slicers' own offsets | ≥ 3.5, project | 4.26 | 3.90 | | | schematic | offset |
+| Seeds whose first calibration step fails, of 32 | 0, project | 0 | 0 | | | schematic | offset |
+| Trim common mode against the amplifier's under mismatch, worst of 64 (mV) | ≤ 3, project, unmet | 15.0 | 16.0 | | | schematic | offset |
+| Zero-input leak, worst of 32 seeds (mV) | | 2.20 | 2.36 | | | schematic | offset |
+| Threshold's move with the previous decision, worst of 64 (mV) | | 0.61 | 0.49 | | | schematic | offset |
+| Path offset at a quiet input, σ of 32 seeds (mV) | | 37.6 | 25.3 | | | schematic | offset |
+| Slicer residual offset after trim against the eye's centre (mV) | ≤ 12, unmet | not measured | not measured | not measured | not measured | | offset |
+| Fine trim range at the slicer, bench without mismatch (mV) | | −107.0 / +105.0 | −99.4 / +98.7 | −99.7 / +98.4 | −112.6 / +111.4 | schematic | slicer |
+| Trim common mode against the amplifier's, no mismatch (mV) | ≤ 3, project | 0.37 | 0.27 | 0.71 | 0.35 | schematic | slicer |
+
+The pad common mode and its settling, the demux's margins and dout's delays
+are those of the previous landing (commit 7d7fe0e), because their benches'
+cells did not change: the pad common mode is 0.451 to 0.499 V and settles in
+3.0 to 4.0 ms, the least demux setup and hold margins are 45.2 and 6.2 ps,
+and dout changes 17.6 to 40.0 ps after clk_2g falls.
 
 The logic's OpenROAD flow times the routed block at the kit's slow and fast
 Liberty corners, not at the lane's corners, and runs once (`flow` bench,
-routed layout with the flow's extracted parasitics, whole sign-off of
-7d7fe0e):
+routed layout with the flow's extracted parasitics). The figures below are
+those of the flow bench under `signoff sim` on the logic with the 7-bit trims
+and the zero output (2026-12-21):
 
 | Figure | Limit | Slow corner | Fast corner |
 |---|---|---|---|
-| Worst setup slack with a 5 % derate (ps) | ≥ 0 | 16.3 | 174.3 |
-| Worst hold slack with a 5 % derate (ps) | ≥ 0 | 55.1 | 15.5 |
+| Worst setup slack with a 5 % derate (ps) | ≥ 0 | 21.8 | 175.0 |
+| Worst hold slack with a 5 % derate (ps) | ≥ 0 | 39.4 | 9.7 |
 | Detailed router violations | 0 | 0 | |
 | Derate, early and late (%) | ≥ 5 | 5 | 5 |
 
-The slicer residual offset misses the specification's 12 mV at every corner,
-and the offsets that calibration sees (39 to 47 mV σ) are too large for the
-fine trim range. `doc/offset.rst` describes the bench and
-`doc/design_review.rst` (findings O1 and O2) the causes that its runs showed.
+Each slicer's own offset is now trimmed at small signal with the limiting
+amplifier's outputs shorted, and flips within 1.9 mV of that zero input at
+worst. The residual against the eye's centre is not measured in this build:
+APPLY still takes the midpoint of the coarse edges, and the smaller trim
+pair's coarse range clips the widest eyes, so that figure waits for APPLY to
+keep the calibrated trims. The trim DAC's servo leaves 15 to 16 mV between
+the trim pair's common mode and the amplifier's under mismatch, against the
+project's 3 mV. `doc/offset.rst` describes the bench and
+`doc/design_review.rst` (the slicer's own offset at small signal) the cases.
 At a crossed corner outside the locked ones (slow transistors with passives
 at 0.85) the CTLE's peaking falls to 9.54 dB (`doc/crossed_corners.rst`);
 three attempts to mend it are recorded in `doc/notes/ctle.rst`, and the one
@@ -183,17 +199,18 @@ codes, with the sampling instant at the model's best phase at the corner.
 
 | Corner | CTLE code | Fine trims, even / odd | Sampling instant after the bit leaves the transmitter (ps) | Training (µs) |
 |---|---|---|---|---|
-| tt | 13 | 0 / 0 | 2060.5 | 4.935 |
-| ss_hot | 11 | 0 / 2 | 2074.0 | 4.935 |
-| ss_cold | 11 | 0 / 2 | 2065.25 | 4.935 |
-| ff_cold | 14 | 2 / 2 | 2052.0 | 4.935 |
+| tt | 11 | -2 / -2 | 2061.75 | 5.591 |
+| ss_hot | 9 | -2 / -2 | 2076.5 | 5.591 |
+| ss_cold | 9 | -2 / -2 | 2066.75 | 5.591 |
+| ff_cold | 12 | -2 / -2 | 2053.25 | 5.599 |
 
-Training takes the same 4,935 clk_1g cycles at every corner on the model.
-Code 0 does not lock the checker at any corner and costs 97 cycles of SEARCH
-instead of 291. The model has no mismatch, so the
-trims are the noise of the search's coarse edges. The offset bench runs the
-same calibration, search and APPLY on transistors with mismatch
-(`doc/offset.rst`).
+These come from the lane benches of the whole sign-off of 594e628. Training
+takes 5,591 to 5,599 clk_1g cycles on the model. The trained codes moved down
+from 13, 11, 11 and 14, because the coarse range of the smaller trim pair
+clips the edges of the widest eyes, so the open codes score alike and the
+middle of their run wins. The model has no mismatch, so the trims are the
+midpoint of clipped coarse edges. The offset bench runs the first CAL step on
+transistors with mismatch (`doc/offset.rst`).
 
 ## Bring-up rule
 
