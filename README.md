@@ -277,13 +277,19 @@ pulse at the trained code are printed beside it as `ac_eye_width_ui` and
 
 ## CPU time
 
-A lane run simulates 187.5 bits to count 128 and takes 114 to 156 CPU s on an
-idle machine (`doc/lane_profile.rst`). One characterisation takes 70 to 80
-CPU s, the three transient pulses about 60 s and one bring-up in Icarus about
-10 s. The offset bench makes about 30 decision runs for each of its 32 seeds,
-about 920 to 1,000 CPU s a corner on an idle machine (`doc/offset.rst`), and
-the logic's OpenROAD flow takes about 22 minutes of wall time with two
-threads, 14 of them in detailed routing (`doc/flow.rst`).
+The 7-bit trim DAC made every run with a slicer dearer (design review, C2).
+On the shared machine of the whole sign-off of 594e628 (load 8 to 10 on
+8 cores), the lane bench's runs used 819 to 1,022 CPU s against 300 to 450
+before, one characterisation 222 to 266 CPU s against 70 to 80, and the
+offset bench 1,439 to 1,527 CPU s a corner in runs under `signoff sim` with
+other runs beside it. The whole sign-off of 594e628 had not finished when
+this page was written, so its CPU total is not measured here. From these
+runs it is expected to pass the budget of 200 CPU minutes, and a 2-core
+machine to pass CI's 120 minutes. A coarse range at twice the fine step, with
+APPLY's conversion upper + lower, would drop the DAC's 60 transistors of code
+doubling.
+
+The figures below are those of the previous landing.
 
 The whole `bash .ci/run` on a fresh clone of commit 7d7fe0e took 3577 s on an
 8-core machine, and its processes used 186.5 CPU minutes (user) and 3.8
