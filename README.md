@@ -279,8 +279,8 @@ pulse at the trained code are printed beside it as `ac_eye_width_ui` and
 
 The 7-bit trim DAC made every run with a slicer dearer (design review, C2).
 On the shared machine of the whole sign-off of 594e628 (load 8 to 10 on
-8 cores), the lane bench's runs used 819 to 1,022 CPU s against 300 to 450
-before, one characterisation 222 to 266 CPU s against 70 to 80, and the
+8 cores), the lane bench's runs reported 819 to 1,022 CPU s, one
+characterisation 222 to 266 CPU s against 70 to 80 before, and the
 offset bench 1,439 to 1,527 CPU s a corner in runs under `signoff sim` with
 other runs beside it. The whole sign-off of 594e628 had not finished when
 this page was written, so its CPU total is not measured here. From these
