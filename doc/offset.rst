@@ -243,66 +243,47 @@ Column                  Content
 Figures
 -------
 
-These figures come from the schematic netlists of the first working
-StrongARM and trim DAC (commit 9e2236e) and zero input (commit 0a5f93f),
-merged at 50bdddf, with the bench of commit bcac9fc, run by hand on
-2026-12-21 with two seeds side by side for each corner::
+These figures come from the schematic netlists of the cells of commit
+f096dfc, with the bench of that commit, which integrated its decision runs
+with the trapezoidal rule, run on 2026-12-21 under signoff with the other
+corners beside them::
 
-   python3 -m angus.offset --corner tt --jobs 2 --folder /work/runs/offset/run_tt
-   python3 -m angus.offset --corner ss_cold --jobs 2 --folder /work/runs/offset/run_ss_cold
+   signoff sim signoff/angus.toml offset --corner tt --out /work/runs/lead/off_tt
+   signoff sim signoff/angus.toml offset --corner ss_hot --out /work/runs/lead/off_ss_hot
 
-==========================================  ========  ========
-Figure                                      tt        ss_cold
-==========================================  ========  ========
-Own offset sigma, mV (``own_sigma_mv``)     23.11     22.89
-Fine range, nearer end, mV                  98.76     93.87
-Fine LSB, mV                                1.567     1.489
-Fine range in own sigmas                    4.27      4.10
-Seeds whose first step fails                0         0
-Worst trim common-mode gap, mV              175.5     151.3
-Slicers with a gap beyond 3 mV, of 64       42        40 of 62
-Worst own flip, mV (``own_residual_mv``)    4.50      2.08
-Slicers entered at 4.5 mV                   3         0
-Worst zero-mode leak, mV                    2.20      2.24
-Worst memory, mV                            2.41      0.64
-Slicers with a memory beyond 0.5 mV         7         1 of 62
-Largest ramp step, mV                       0.196     --
-Worst residual, mV (``residual_mv``)        130.7     120.4
-Residuals beyond 12 mV, of 64               45        43 of 62
-ngspice CPU, s                              4507      4520
-==========================================  ========  ========
+============================================  ========  ========
+Figure                                        tt        ss_hot
+============================================  ========  ========
+Own offset sigma, mV (``own_sigma_mv``)       23.20     24.10
+Fine range, nearer end, mV                    98.76     94.10
+Fine LSB, mV                                  1.567     1.495
+Fine range in own sigmas                      4.26      3.90
+Seeds whose first step fails                  0         0
+Worst own flip, mV (``own_residual_mv``)      1.77      1.88
+Slicers entered at 4.5 mV                     0         0
+Worst trim common-mode gap, mV                15.0      16.0
+Worst zero-mode leak, mV                      2.20      2.36
+Worst memory, mV                              0.61      0.49
+Largest ramp step, mV                         0.289     0.286
+Path offset sigma at a quiet input, mV        37.6      25.3
+Largest path offset, mV                       92.9      64.1
+ngspice CPU, s                                1527      1439
+============================================  ========  ========
 
-The ss_cold column holds seeds 1 to 28 and 30 to 32, taken from the
-per-seed lines of the log, because seed 29 was still running when this page
-was written, and its CPU time is that of those 31 seeds without the
-reference. ss_hot and ff_cold were not run.
+The same runs at ss_cold and ff_cold did not finish. At ss_cold the rising
+ramp of seed 29 ran for 18 CPU minutes under the trapezoidal rule and was
+stopped, and 28 seeds had passed the first step with own flips within
+2.4 mV. At ff_cold a transient stopped on a time step too small with the
+shunt resistors, and a second run after that repair had passed 21 seeds
+(design notes of the offset bench). The bench now integrates with Gear's
+method, and its whole sign-off runs at every corner give the figures of the
+README.
 
-The first step passes at both corners: no seed fails, and the fine range
-covers more than 3.5 sigma of the own offsets. Three rows miss, and the
-runs point at the trim DAC for each:
+The first step passes: no seed fails, the fine range covers 3.9 to 4.3 sigma
+of the own offsets, and every own flip lies within 1.9 mV of the zero input.
+The row ``offset_trim_cm_gap`` misses, because the servo's own offset sets the
+gap under mismatch (``doc/notes/slicer.rst``). The path offset of 25 to 38 mV
+sigma is what the path offset DAC has to cover.
 
-- Trim common-mode gap. The mismatch-free gap is 0.15 mV at tt, but under
-  mismatch the servo leaves a median gap of 5.4 mV and a quarter of the
-  slicers beyond 10 mV at tt, and on five
-  slicers at tt (seeds 3, 7, 11, 16 and 25) it is at its rail, with 102 to
-  175 mV in the fine range and 31 to 98 mV in the coarse range. In seed 1
-  the DAC's common mode sat at 470.6 mV against the amplifier's 483.2 mV.
-- Own residual. 61 of the 64 own flips at tt lie within 3.07 mV, and the
-  worst measured one (seed 7, odd) is on a slicer whose servo is at its rail.
-  The three slicers entered at 4.5 mV (seeds 18 and 26) had thresholds after
-  a low decision above 1.87 mV and memories of 1.5 to 2.4 mV, which the
-  further ramp of this run could not place (see the design notes). Seed 18
-  run again alone with the bench's present further ramp
-  (``/work/runs/offset/seed18_tt``) gave own flips of +2.52 mV (memory
-  -1.32 mV) and +1.20 mV. At ss_cold every own flip lies within 2.08 mV.
-- Residual against the eye's centre. The coarse range does not reach the
-  eye's edges: 32 of the 64 slicers at tt clip at both rails, so APPLY sets
-  -2, and others set a rail. The row stays open in this round.
-
-The CPU time is about 4.5 times the 1,000 s budget. Of the 4507 s at tt the
-ramps took 1179 s (26 %), the edge search 883 s, the residual search 1240 s,
-the SAR and check 684 s and the reference 436 s. A decision run of two
-periods takes about 2.3 CPU s on these cells against about 1.6 s on the
-earlier ones, because each new trim DAC holds 114 transistors. On the same
-machine the earlier bench took about 47 CPU s a seed on the earlier cells
-(three seeds), where this one took 85 s with its longer windows.
+The CPU times were taken with up to eleven runs on the eight cores, so they
+are higher than on an idle machine.
