@@ -276,8 +276,8 @@ stopped, and 28 seeds had passed the first step with own flips within
 2.4 mV. At ff_cold a transient stopped on a time step too small with the
 shunt resistors, and a second run after that repair had passed 21 seeds
 (design notes of the offset bench). The bench now integrates with Gear's
-method, and its whole sign-off runs at every corner give the figures of the
-README.
+method. The README gives the figures of the whole sign-off's runs at the
+corners that had finished when it was written.
 
 The first step passes: no seed fails, the fine range covers 3.9 to 4.3 sigma
 of the own offsets, and every own flip lies within 1.9 mV of the zero input.

@@ -403,3 +403,39 @@ Cause: the flag's product named the memory slicer's edge before it was
 measured.
 
 Fix: the memory measures come before the flag.
+
+The servo's own offset sets the trim common-mode gap under mismatch
+-------------------------------------------------------------------
+
+Symptom: the offset bench under mismatch found gaps of up to 15.0 mV at tt
+and 16.0 mV at ss_hot between a trim pair's common mode and the limiting
+amplifier's, against the project's 3 mV, where the slicer bench without
+mismatch gives 0.3 to 0.7 mV (``signoff sim signoff/angus.toml offset``,
+``/work/runs/lead/off_tt`` and ``off_ss_hot``, 2026-12-21).
+
+Cause: the servo amplifier's own offset. A Monte Carlo of the DAC alone (32
+seeds, delvtrand of 30 mV/sqrt(nfin) on every device, tt, fine range, code 0,
+``/work/runs/lead/servo``) gave a gap of 6.4 mV sigma and 16 mV at worst: the
+64-fin input pair 5.9 mV sigma, the 8-fin loads 3.3 mV, and the bias, lift,
+sink and ladders under 0.2 mV.
+
+Three attempts are recorded. None is in the cell.
+
+===  =================================================  ===========  ===========  ==========================================
+#    Servo                                              Gap sigma    Worst gap    Cost
+===  =================================================  ===========  ===========  ==========================================
+1    committed cell: degenerated bias mirrors, lift     5.6 mV       14.8 mV      none
+     headroom (DAC and amplifier at rest, 32 seeds)
+2    input devices 4096 fins a level, loads 256 fins    1.0 mV       4.1 mV at    nominal gap -2.0 mV at tt and -13.5 mV
+     (DAC alone, 32 seeds)                                           tt           at ss_hot, 30 ns common-mode settling
+3    a slow balance amplifier of 16-high 1024-fin       0.39 to      1.27 mV      68 more transistors in each DAC, and one
+     sram stacks steering an auxiliary pair (DAC        0.48 mV                   characterisation took 366 CPU s against
+     alone, 64 seeds, every corner, both ranges)                                  234 s beside it at tt
+===  =================================================  ===========  ===========  ==========================================
+
+Fix: not made. The third attempt meets the row, but it raises the cost of
+every run with a slicer by about half on top of the 7-bit DAC's own rise, and
+the sign-off is already near its CPU budget. The gap only scales the trim
+step by a few per cent, because calibration trims at the gap that data later
+sees. The row stays in ``signoff/pending``. A coarse range without code
+doubling would make room for the third attempt.
