@@ -34,10 +34,8 @@ The figures below come from the whole sign-off of commit 594e628 (`bash
 .ci/run` on a fresh clone with an empty HOME, 2026-12-21), for the benches
 that it had finished when this page was written: the lane bench with the
 model's figures it prints, the CTLE and return-loss benches, and the logic
-bench. The slicer bench's figures come from its runs under `signoff sim` on the
-same cells (`doc/slicer.rst`), and the offset bench's from its runs under
-`signoff sim` at tt and ss_hot on the same cells with the bench of commit
-f096dfc, which integrated with the trapezoidal rule (`doc/offset.rst`). The
+bench, and the offset bench at tt and ss_hot. The slicer bench's figures come
+from its runs under `signoff sim` on the same cells (`doc/slicer.rst`). The
 other benches' cells did not change. The source column says where each figure
 comes from: the schematic (transistors with ideal resistors and capacitors,
 junction areas and estimated wire loads), the peak-distortion model on
@@ -70,12 +68,12 @@ the others are the specification's. Rows marked unmet stand in
 | CTLE codes whose step does not settle | 0 | 0 | 0 | 0 | 0 | schematic | ctle |
 | Least net CTLE output capacitance (fF) | > 0, project | 8.34 | 6.85 | 5.43 | 8.86 | schematic | ctle |
 | Worst Sdd11 to 8 GHz over every code (dB) | ≤ −10 | −14.42 | −13.41 | −13.40 | −14.30 | schematic | return_loss |
-| Slicer's own flip at its calibrated trim against the zero input, worst of 64 (mV) | ≤ 4, project | 1.77 | 1.88 | | | schematic | offset |
-| Fine trim range over the σ of the slicers' own offsets | ≥ 3.5, project | 4.26 | 3.90 | | | schematic | offset |
+| Slicer's own flip at its calibrated trim against the zero input, worst of 64 (mV) | ≤ 4, project | 2.23 | 1.53 | | | schematic | offset |
+| Fine trim range over the σ of the slicers' own offsets | ≥ 3.5, project | 4.29 | 3.94 | | | schematic | offset |
 | Seeds whose first calibration step fails, of 32 | 0, project | 0 | 0 | | | schematic | offset |
 | Trim common mode against the amplifier's under mismatch, worst of 64 (mV) | ≤ 3, project, unmet | 15.0 | 16.0 | | | schematic | offset |
 | Zero-input leak, worst of 32 seeds (mV) | | 2.20 | 2.36 | | | schematic | offset |
-| Threshold's move with the previous decision, worst of 64 (mV) | | 0.61 | 0.49 | | | schematic | offset |
+| Threshold's move with the previous decision, worst of 64 (mV) | | 0.46 | 0.40 | | | schematic | offset |
 | Path offset at a quiet input, σ of 32 seeds (mV) | | 37.6 | 25.3 | | | schematic | offset |
 | Slicer residual offset after trim against the eye's centre (mV) | ≤ 12, unmet | not measured | not measured | not measured | not measured | | offset |
 | Fine trim range at the slicer, bench without mismatch (mV) | | −107.0 / +105.0 | −99.4 / +98.7 | −99.7 / +98.4 | −112.6 / +111.4 | schematic | slicer |
@@ -101,8 +99,8 @@ and the zero output (2026-12-21):
 | Derate, early and late (%) | ≥ 5 | 5 | 5 |
 
 Each slicer's own offset is now trimmed at small signal with the limiting
-amplifier's outputs shorted, and flips within 1.9 mV of that zero input at
-worst. The residual against the eye's centre is not measured in this build:
+amplifier's outputs shorted, and flips within 2.3 mV of that zero input at
+worst at tt and ss_hot. The residual against the eye's centre is not measured in this build:
 APPLY still takes the midpoint of the coarse edges, and the smaller trim
 pair's coarse range clips the widest eyes, so that figure waits for APPLY to
 keep the calibrated trims. The trim DAC's servo leaves 15 to 16 mV between
