@@ -79,11 +79,11 @@ the others are the specification's. Rows marked unmet stand in
 | Fine trim range at the slicer, bench without mismatch (mV) | | −107.0 / +105.0 | −99.4 / +98.7 | −99.7 / +98.4 | −112.6 / +111.4 | schematic | slicer |
 | Trim common mode against the amplifier's, no mismatch (mV) | ≤ 3, project | 0.37 | 0.27 | 0.71 | 0.35 | schematic | slicer |
 
-The pad common mode and its settling, the demux's margins and dout's delays
-are those of the previous landing (commit 7d7fe0e), because their benches'
-cells did not change: the pad common mode is 0.451 to 0.499 V and settles in
-3.0 to 4.0 ms, the least demux setup and hold margins are 45.2 and 6.2 ps,
-and dout changes 17.6 to 40.0 ps after clk_2g falls.
+The termination start-up and demux benches of the same sign-off gave the
+figures of the previous landing to the printed digit: the pad common mode is
+0.451 to 0.499 V and settles in 3.0 to 4.0 ms, and the least demux setup and
+hold margins are 45.2 and 6.2 ps. dout changes 17.6 to 40.0 ps after clk_2g
+falls (previous landing, commit 7d7fe0e).
 
 The logic's OpenROAD flow times the routed block at the kit's slow and fast
 Liberty corners, not at the lane's corners, and runs once (`flow` bench,
