@@ -1,0 +1,131 @@
+* Path offset DAC
+.subckt path_dac p0 p1 p2 p3 p4 p5 p6 p7 out_p out_n vdd vss
+
+* complement the code bits
+Nbar0_n bar0 p0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ static, drives one switch gate
+Nbar0_p bar0 p0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar1_n bar1 p1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar1_p bar1 p1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar2_n bar2 p2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar2_p bar2 p2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar3_n bar3 p3 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar3_p bar3 p3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar4_n bar4 p4 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar4_p bar4 p4 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar5_n bar5 p5 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar5_p bar5 p5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar6_n bar6 p6 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar6_p bar6 p6 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar7_n bar7 p7 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar7_p bar7 p7 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+
+* reference, eight unit currents
+* Every sink carries the same 0.15 V on its source resistor as this diode, so
+* the bits copy the reference by resistor ratio and a threshold mismatch moves
+* a bit by about 5.7 % per 10 mV instead of 37 %.
+Rref vdd nbias {64k*res_scale} $ 6.5 uA at tt, nbias near 0.28 V
+Nref nbias nbias ref_source vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=3.482e-05 pdej=3.482e-05 $ eight units at the unit density, 12 nA per fin
+Rref_source ref_source vss {25k*res_scale} $ eight units of 200k
+
+* unit sinks, 64 fins and 200k per unit
+* 64 fins give 3.75 mV sigma of threshold, 2.1 % of a unit current, so the
+* major carry stays monotonic at 3 sigma.
+Nsink0 tail0 nbias source0 vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06 $ one unit, 0.8 uA
+Rsource0 source0 vss {200k*res_scale}
+Nsink1 tail1 nbias source1 vss nmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=8.704e-06 pdej=8.704e-06
+Rsource1 source1 vss {100k*res_scale}
+Nsink2 tail2 nbias source2 vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=1.741e-05 pdej=1.741e-05
+Rsource2 source2 vss {50k*res_scale}
+Nsink3 tail3 nbias source3 vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=3.482e-05 pdej=3.482e-05
+Rsource3 source3 vss {25k*res_scale}
+Nsink4 tail4 nbias source4 vss nmos_lvt l=20n nfin=1024 asej=9.4e-13 adej=9.4e-13 psej=6.963e-05 pdej=6.963e-05
+Rsource4 source4 vss {12.5k*res_scale}
+Nsink5 tail5 nbias source5 vss nmos_lvt l=20n nfin=2048 asej=1.88e-12 adej=1.88e-12 psej=0.0001393 pdej=0.0001393
+Rsource5 source5 vss {6.25k*res_scale}
+Nsink6 tail6 nbias source6 vss nmos_lvt l=20n nfin=4096 asej=3.76e-12 adej=3.76e-12 psej=0.0002785 pdej=0.0002785
+Rsource6 source6 vss {3.125k*res_scale}
+Nsink7 tail7 nbias source7 vss nmos_lvt l=20n nfin=8192 asej=7.52e-12 adej=7.52e-12 psej=0.0005571 pdej=0.0005571
+Rsource7 source7 vss {1.5625k*res_scale}
+
+* half-step sink, one unit held on out_p
+* It takes out the half step that offset binary leaves at code 0.
+Nsink_half tail_half nbias source_half vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06
+Rsource_half source_half vss {200k*res_scale}
+
+* steering pairs
+* A set bit sinks from out_n and raises out_p - out_n. The sign bit p7 steers
+* the other way, so code 0 splits the current evenly. The switches cascode
+* the sinks, so only their drains load the outputs.
+Nsteer0_n out_n p0 tail0 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ least drain on the outputs
+Nsteer0_p out_p bar0 tail0 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nsteer1_n out_n p1 tail1 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nsteer1_p out_p bar1 tail1 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nsteer2_n out_n p2 tail2 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nsteer2_p out_p bar2 tail2 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nsteer3_n out_n p3 tail3 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ 6 uA, 1 fin still leaves the tail 0.3 V above the sink source
+Nsteer3_p out_p bar3 tail3 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nsteer4_n out_n p4 tail4 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07 $ 6 uA per fin from here up
+Nsteer4_p out_p bar4 tail4 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
+Nsteer5_n out_n p5 tail5 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
+Nsteer5_p out_p bar5 tail5 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
+Nsteer6_n out_n p6 tail6 vss nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07
+Nsteer6_p out_p bar6 tail6 vss nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07
+Nsteer7_n out_n bar7 tail7 vss nmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06
+Nsteer7_p out_p p7 tail7 vss nmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06
+Nsteer_half_p out_p vdd tail_half vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nsteer_half_n out_n vss tail_half vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ never on, matches the drain load of out_p
+
+* common-mode return, half the sink current into each output
+* The PMOS sources give back the 128 units that each output loses on average,
+* so the amplifier's input common mode stays where the CTLE sets it.
+Nmirror pbias nbias mirror_source vss nmos_lvt l=20n nfin=2048 asej=1.88e-12 adej=1.88e-12 psej=0.0001393 pdej=0.0001393 $ 32 units, 26 uA
+Rmirror_source mirror_source vss {6.25k*res_scale}
+Rpref_source vdd pref_source {2.08k*res_scale} $ 50 mV at 24 uA, leaves the sources 0.15 V of drain headroom
+Npref pbias pbias pref_source vdd pmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06 $ 1.5 uA per fin, weak inversion for a small saturation voltage
+Rpsource_p vdd psource_p {520*res_scale}
+Rpsource_n vdd psource_n {520*res_scale}
+Npsource_p out_p pbias psource_p vdd pmos_slvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06 $ four times the reference, 104 uA
+Npsource_n out_n pbias psource_n vdd pmos_slvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06
+
+* wire loads
+Cw_bar0 bar0 vss {0.15f*wire_scale}
+Cw_bar1 bar1 vss {0.15f*wire_scale}
+Cw_bar2 bar2 vss {0.15f*wire_scale}
+Cw_bar3 bar3 vss {0.15f*wire_scale}
+Cw_bar4 bar4 vss {0.15f*wire_scale}
+Cw_bar5 bar5 vss {0.15f*wire_scale}
+Cw_bar6 bar6 vss {0.15f*wire_scale}
+Cw_bar7 bar7 vss {0.15f*wire_scale}
+Cw_nbias nbias vss {0.15f*wire_scale}
+Cw_ref_source ref_source vss {0.15f*wire_scale}
+Cw_tail0 tail0 vss {0.15f*wire_scale}
+Cw_tail1 tail1 vss {0.15f*wire_scale}
+Cw_tail2 tail2 vss {0.15f*wire_scale}
+Cw_tail3 tail3 vss {0.15f*wire_scale}
+Cw_tail4 tail4 vss {0.15f*wire_scale}
+Cw_tail5 tail5 vss {0.15f*wire_scale}
+Cw_tail6 tail6 vss {0.15f*wire_scale}
+Cw_tail7 tail7 vss {0.15f*wire_scale}
+Cw_tail_half tail_half vss {0.15f*wire_scale}
+Cw_source0 source0 vss {0.15f*wire_scale}
+Cw_source1 source1 vss {0.15f*wire_scale}
+Cw_source2 source2 vss {0.15f*wire_scale}
+Cw_source3 source3 vss {0.15f*wire_scale}
+Cw_source4 source4 vss {0.15f*wire_scale}
+Cw_source5 source5 vss {0.15f*wire_scale}
+Cw_source6 source6 vss {0.15f*wire_scale}
+Cw_source7 source7 vss {0.15f*wire_scale}
+Cw_source_half source_half vss {0.15f*wire_scale}
+Cw_pbias pbias vss {0.15f*wire_scale}
+Cw_mirror_source mirror_source vss {0.15f*wire_scale}
+Cw_pref_source pref_source vss {0.15f*wire_scale}
+Cw_psource_p psource_p vss {0.15f*wire_scale}
+Cw_psource_n psource_n vss {0.15f*wire_scale}
+
+* operating point guesses at code 0
+.nodeset v(bar0)={vdd} v(bar1)={vdd} v(bar2)={vdd} v(bar3)={vdd} v(bar4)={vdd} v(bar5)={vdd} v(bar6)={vdd} v(bar7)={vdd}
+.nodeset v(nbias)=0.28 v(ref_source)=0.15 v(mirror_source)=0.15 v(pbias)={vdd-0.3} v(pref_source)={vdd-0.05}
+.nodeset v(psource_p)={vdd-0.05} v(psource_n)={vdd-0.05}
+.nodeset v(tail0)=0.42 v(tail1)=0.42 v(tail2)=0.42 v(tail3)=0.4 v(tail4)=0.4 v(tail5)=0.4 v(tail6)=0.4 v(tail7)=0.4 v(tail_half)=0.42
+.nodeset v(source0)=0.15 v(source1)=0.15 v(source2)=0.15 v(source3)=0.15 v(source4)=0.15 v(source5)=0.15 v(source6)=0.15 v(source7)=0.15 v(source_half)=0.15
+.ends path_dac
