@@ -210,6 +210,27 @@ alter vbit4 dc = 0
 alter vbit5 dc = 0
 alter vbit6 dc = 0
 
+* set code -1, one step below the major carry
+alter vbit0 dc = $vdd_level
+alter vbit1 dc = $vdd_level
+alter vbit2 dc = $vdd_level
+alter vbit3 dc = $vdd_level
+alter vbit4 dc = $vdd_level
+alter vbit5 dc = $vdd_level
+alter vbit6 dc = $vdd_level
+alter vbit7 dc = $vdd_level
+op
+let value = v(sl_p) - v(sl_n)
+set out_carry = "$&value"
+alter vbit0 dc = 0
+alter vbit1 dc = 0
+alter vbit2 dc = 0
+alter vbit3 dc = 0
+alter vbit4 dc = 0
+alter vbit5 dc = 0
+alter vbit6 dc = 0
+alter vbit7 dc = 0
+
 * report the ends and the code-0 offset at the slicer input
 let range_neg_mv = ($out_low - $out_zero) * 1e3
 let range_pos_mv = ($out_high - $out_zero) * 1e3
@@ -302,5 +323,9 @@ echo "dnl_min_lsb = $&dnl_min_lsb"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "monotonic = $&monotonic"
 echo "compose_error_mv = $&compose_error_mv"
+
+* check the major carry from its own two operating points
+let dnl_carry_lsb = ($out_zero - $out_carry) / mean_step - 1
+echo "dnl_carry_lsb = $&dnl_carry_lsb"
 .endc
 .end

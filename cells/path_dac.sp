@@ -19,38 +19,58 @@ Nbar6_p bar6 p6 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6
 Nbar7_n bar7 p7 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nbar7_p bar7 p7 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 
-* reference, eight unit currents
+* PTAT reference, weak-inversion beta multiplier
+* The amplifier's gain falls with temperature about as 1/T, so a current that
+* rises as T keeps the range at the slicer input within 17 % over the corners.
+* A reference from vdd through a resistor left 34 %, because the amplifier's
+* gain does not follow the supply.
+Nptat_a ngate ngate vss vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=1.741e-05 pdej=1.741e-05 $ 25 nA per fin, 1.9 mV sigma
+Nptat_b pgate ngate ptat_source vss nmos_lvt l=20n nfin=2048 asej=1.88e-12 adej=1.88e-12 psej=0.0001393 pdej=0.0001393 $ eight times the density step, 56 mV across Rptat at 25 C
+Rptat ptat_source vss {10.2k*res_scale} $ 5.5 uA at tt
+Rmirror_a vdd mirror_a {23k*res_scale} $ 0.15 V, so a 10 mV threshold step moves a copy by 5.6 %
+Rmirror_b vdd mirror_b {23k*res_scale}
+Nmirror_a ngate pgate mirror_a vdd pmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=8.704e-06 pdej=8.704e-06 $ 50 nA per fin, weak inversion
+Nmirror_b pgate pgate mirror_b vdd pmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=8.704e-06 pdej=8.704e-06
+
+* start-up
+* Pulls pgate down while ngate sits at 0 V, and turns off once the loop runs.
+Rstart vdd start {2000k*res_scale} $ 0.35 uA, small against the pull-down
+Nstart_off start ngate vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06 $ holds start near 0 V at the running ngate
+Nstart pgate start ngate vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
+
+* sink bias, eight unit currents
 * Every sink carries the same 0.15 V on its source resistor as this diode, so
 * the bits copy the reference by resistor ratio and a threshold mismatch moves
 * a bit by about 5.7 % per 10 mV instead of 37 %.
-Rref vdd nbias {64k*res_scale} $ 6.5 uA at tt, nbias near 0.28 V
-Nref nbias nbias ref_source vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=3.482e-05 pdej=3.482e-05 $ eight units at the unit density, 12 nA per fin
-Rref_source ref_source vss {25k*res_scale} $ eight units of 200k
+Rmirror_ref vdd mirror_ref {23k*res_scale}
+Nmirror_ref nbias pgate mirror_ref vdd pmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=8.704e-06 pdej=8.704e-06 $ copies the reference 1:1
+Nref nbias nbias ref_source vss nmos_lvt l=20n nfin=768 asej=7.05e-13 adej=7.05e-13 psej=5.222e-05 pdej=5.222e-05 $ eight units at the unit density, 12 nA per fin
+Rref_source ref_source vss {20k*res_scale} $ eight units of 160k
 
 * unit sinks, 64 fins and 200k per unit
 * 64 fins give 3.75 mV sigma of threshold, 2.1 % of a unit current, so the
 * major carry stays monotonic at 3 sigma.
-Nsink0 tail0 nbias source0 vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06 $ one unit, 0.8 uA
-Rsource0 source0 vss {200k*res_scale}
-Nsink1 tail1 nbias source1 vss nmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=8.704e-06 pdej=8.704e-06
-Rsource1 source1 vss {100k*res_scale}
-Nsink2 tail2 nbias source2 vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=1.741e-05 pdej=1.741e-05
-Rsource2 source2 vss {50k*res_scale}
-Nsink3 tail3 nbias source3 vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=3.482e-05 pdej=3.482e-05
-Rsource3 source3 vss {25k*res_scale}
-Nsink4 tail4 nbias source4 vss nmos_lvt l=20n nfin=1024 asej=9.4e-13 adej=9.4e-13 psej=6.963e-05 pdej=6.963e-05
-Rsource4 source4 vss {12.5k*res_scale}
-Nsink5 tail5 nbias source5 vss nmos_lvt l=20n nfin=2048 asej=1.88e-12 adej=1.88e-12 psej=0.0001393 pdej=0.0001393
-Rsource5 source5 vss {6.25k*res_scale}
-Nsink6 tail6 nbias source6 vss nmos_lvt l=20n nfin=4096 asej=3.76e-12 adej=3.76e-12 psej=0.0002785 pdej=0.0002785
-Rsource6 source6 vss {3.125k*res_scale}
-Nsink7 tail7 nbias source7 vss nmos_lvt l=20n nfin=8192 asej=7.52e-12 adej=7.52e-12 psej=0.0005571 pdej=0.0005571
-Rsource7 source7 vss {1.5625k*res_scale}
+Nsink0 tail0 nbias source0 vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06 $ one unit, 0.8 uA
+Rsource0 source0 vss {160k*res_scale}
+Nsink1 tail1 nbias source1 vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.306e-05 pdej=1.306e-05
+Rsource1 source1 vss {80k*res_scale}
+Nsink2 tail2 nbias source2 vss nmos_lvt l=20n nfin=384 asej=3.525e-13 adej=3.525e-13 psej=2.611e-05 pdej=2.611e-05
+Rsource2 source2 vss {40k*res_scale}
+Nsink3 tail3 nbias source3 vss nmos_lvt l=20n nfin=768 asej=7.05e-13 adej=7.05e-13 psej=5.222e-05 pdej=5.222e-05
+Rsource3 source3 vss {20k*res_scale}
+Nsink4 tail4 nbias source4 vss nmos_lvt l=20n nfin=1536 asej=1.41e-12 adej=1.41e-12 psej=0.0001044 pdej=0.0001044
+Rsource4 source4 vss {10k*res_scale}
+Nsink5 tail5 nbias source5 vss nmos_lvt l=20n nfin=3072 asej=2.82e-12 adej=2.82e-12 psej=0.0002089 pdej=0.0002089
+Rsource5 source5 vss {5k*res_scale}
+Nsink6 tail6 nbias source6 vss nmos_lvt l=20n nfin=6144 asej=5.64e-12 adej=5.64e-12 psej=0.0004178 pdej=0.0004178
+Rsource6 source6 vss {2.5k*res_scale}
+Nsink7 tail7 nbias source7 vss nmos_lvt l=20n nfin=12288 asej=1.128e-11 adej=1.128e-11 psej=0.0008356 pdej=0.0008356
+Rsource7 source7 vss {1.25k*res_scale}
 
 * half-step sink, one unit held on out_p
 * It takes out the half step that offset binary leaves at code 0.
-Nsink_half tail_half nbias source_half vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06
-Rsource_half source_half vss {200k*res_scale}
+Nsink_half tail_half nbias source_half vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06
+Rsource_half source_half vss {160k*res_scale}
 
 * steering pairs
 * A set bit sinks from out_n and raises out_p - out_n. The sign bit p7 steers
@@ -78,12 +98,12 @@ Nsteer_half_n out_n vss tail_half vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=
 * common-mode return, half the sink current into each output
 * The PMOS sources give back the 128 units that each output loses on average,
 * so the amplifier's input common mode stays where the CTLE sets it.
-Nmirror pbias nbias mirror_source vss nmos_lvt l=20n nfin=2048 asej=1.88e-12 adej=1.88e-12 psej=0.0001393 pdej=0.0001393 $ 32 units, 26 uA
-Rmirror_source mirror_source vss {6.25k*res_scale}
-Rpref_source vdd pref_source {2.08k*res_scale} $ 50 mV at 24 uA, leaves the sources 0.15 V of drain headroom
+Nreturn pbias nbias return_source vss nmos_lvt l=20n nfin=3072 asej=2.82e-12 adej=2.82e-12 psej=0.0002089 pdej=0.0002089 $ 32 units, 26 uA
+Rreturn_source return_source vss {5k*res_scale}
+Rpref_source vdd pref_source {1.25k*res_scale} $ 30 mV at 23 uA, leaves the sources 0.1 V of drain headroom at ss 100 C
 Npref pbias pbias pref_source vdd pmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06 $ 1.5 uA per fin, weak inversion for a small saturation voltage
-Rpsource_p vdd psource_p {520*res_scale}
-Rpsource_n vdd psource_n {520*res_scale}
+Rpsource_p vdd psource_p {312*res_scale}
+Rpsource_n vdd psource_n {312*res_scale}
 Npsource_p out_p pbias psource_p vdd pmos_slvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06 $ four times the reference, 104 uA
 Npsource_n out_n pbias psource_n vdd pmos_slvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06
 
@@ -97,6 +117,13 @@ Cw_bar5 bar5 vss {0.15f*wire_scale}
 Cw_bar6 bar6 vss {0.15f*wire_scale}
 Cw_bar7 bar7 vss {0.15f*wire_scale}
 Cw_nbias nbias vss {0.15f*wire_scale}
+Cw_ngate ngate vss {0.15f*wire_scale}
+Cw_pgate pgate vss {0.15f*wire_scale}
+Cw_ptat_source ptat_source vss {0.15f*wire_scale}
+Cw_mirror_a mirror_a vss {0.15f*wire_scale}
+Cw_mirror_b mirror_b vss {0.15f*wire_scale}
+Cw_mirror_ref mirror_ref vss {0.15f*wire_scale}
+Cw_start start vss {0.15f*wire_scale}
 Cw_ref_source ref_source vss {0.15f*wire_scale}
 Cw_tail0 tail0 vss {0.15f*wire_scale}
 Cw_tail1 tail1 vss {0.15f*wire_scale}
@@ -117,15 +144,16 @@ Cw_source6 source6 vss {0.15f*wire_scale}
 Cw_source7 source7 vss {0.15f*wire_scale}
 Cw_source_half source_half vss {0.15f*wire_scale}
 Cw_pbias pbias vss {0.15f*wire_scale}
-Cw_mirror_source mirror_source vss {0.15f*wire_scale}
+Cw_return_source return_source vss {0.15f*wire_scale}
 Cw_pref_source pref_source vss {0.15f*wire_scale}
 Cw_psource_p psource_p vss {0.15f*wire_scale}
 Cw_psource_n psource_n vss {0.15f*wire_scale}
 
 * operating point guesses at code 0
 .nodeset v(bar0)={vdd} v(bar1)={vdd} v(bar2)={vdd} v(bar3)={vdd} v(bar4)={vdd} v(bar5)={vdd} v(bar6)={vdd} v(bar7)={vdd}
-.nodeset v(nbias)=0.28 v(ref_source)=0.15 v(mirror_source)=0.15 v(pbias)={vdd-0.3} v(pref_source)={vdd-0.05}
-.nodeset v(psource_p)={vdd-0.05} v(psource_n)={vdd-0.05}
+.nodeset v(ngate)=0.2 v(pgate)={vdd-0.37} v(ptat_source)=0.056 v(mirror_a)={vdd-0.15} v(mirror_b)={vdd-0.15} v(mirror_ref)={vdd-0.15} v(start)=0.02
+.nodeset v(nbias)=0.24 v(ref_source)=0.12 v(return_source)=0.12 v(pbias)={vdd-0.28} v(pref_source)={vdd-0.03}
+.nodeset v(psource_p)={vdd-0.03} v(psource_n)={vdd-0.03}
 .nodeset v(tail0)=0.42 v(tail1)=0.42 v(tail2)=0.42 v(tail3)=0.4 v(tail4)=0.4 v(tail5)=0.4 v(tail6)=0.4 v(tail7)=0.4 v(tail_half)=0.42
-.nodeset v(source0)=0.15 v(source1)=0.15 v(source2)=0.15 v(source3)=0.15 v(source4)=0.15 v(source5)=0.15 v(source6)=0.15 v(source7)=0.15 v(source_half)=0.15
+.nodeset v(source0)=0.12 v(source1)=0.12 v(source2)=0.12 v(source3)=0.12 v(source4)=0.12 v(source5)=0.12 v(source6)=0.12 v(source7)=0.12 v(source_half)=0.12
 .ends path_dac
