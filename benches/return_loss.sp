@@ -23,9 +23,10 @@ Cblock_n block_n pad_n 100n
 Cpad_p pad_p 0 150f
 Cpad_n pad_n 0 150f
 
-* termination, CTLE and its load
+* termination, CTLE, path DAC at code 0 and the load
 Xterm pad_p pad_n vdd 0 termination
 Xctle pad_p pad_n eq_p eq_n code0 code1 code2 code3 mute vdd 0 ctle
+Xpath 0 0 0 0 0 0 0 0 eq_p eq_n vdd 0 path_dac
 Xla eq_p eq_n 0 la_p la_n vdd 0 limiting_amp
 
 * wire loads

@@ -18,9 +18,10 @@ Cblock_n block_n pad_n 100n ic=0
 Cpad_p pad_p 0 150f
 Cpad_n pad_n 0 150f
 
-* termination and CTLE as the load
+* termination, then CTLE and path DAC at code 0 as the load
 Xterm pad_p pad_n vdd 0 termination
 Xctle pad_p pad_n eq_p eq_n code code code code mute vdd 0 ctle
+Xpath 0 0 0 0 0 0 0 0 eq_p eq_n vdd 0 path_dac
 
 * wire loads
 Cw_pad_p pad_p 0 {0.15f*wire_scale}

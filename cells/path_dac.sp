@@ -1,32 +1,51 @@
 * Path offset DAC
 .subckt path_dac p0 p1 p2 p3 p4 p5 p6 p7 out_p out_n vdd vss
 
-* complement the code bits
+* buffer the code bits at the cascode level
+* The switch gates swing to vcas, not vdd, so every on switch stays saturated and
+* keeps the large sink drains off the outputs. From vdd they sat in triode and
+* loaded each output with 1.1 kohm at 8 GHz.
 Nbar0_n bar0 p0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ static, drives one switch gate
-Nbar0_p bar0 p0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar0_p bar0 p0 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Non0_n on0 bar0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Non0_p on0 bar0 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nbar1_n bar1 p1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbar1_p bar1 p1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar1_p bar1 p1 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Non1_n on1 bar1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Non1_p on1 bar1 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nbar2_n bar2 p2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbar2_p bar2 p2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar2_p bar2 p2 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Non2_n on2 bar2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Non2_p on2 bar2 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nbar3_n bar3 p3 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbar3_p bar3 p3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar3_p bar3 p3 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Non3_n on3 bar3 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Non3_p on3 bar3 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nbar4_n bar4 p4 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbar4_p bar4 p4 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar4_p bar4 p4 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Non4_n on4 bar4 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Non4_p on4 bar4 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nbar5_n bar5 p5 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbar5_p bar5 p5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar5_p bar5 p5 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Non5_n on5 bar5 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Non5_p on5 bar5 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nbar6_n bar6 p6 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbar6_p bar6 p6 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar6_p bar6 p6 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Non6_n on6 bar6 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Non6_p on6 bar6 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nbar7_n bar7 p7 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbar7_p bar7 p7 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbar7_p bar7 p7 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Non7_n on7 bar7 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Non7_p on7 bar7 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 
 * PTAT reference, weak-inversion beta multiplier
 * The amplifier's gain falls with temperature about as 1/T, so a current that
-* rises as T keeps the range at the slicer input within 17 % over the corners.
+* rises as T keeps the range at the slicer input within 19 % over the corners.
 * A reference from vdd through a resistor left 34 %, because the amplifier's
 * gain does not follow the supply.
 Nptat_a ngate ngate vss vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=1.741e-05 pdej=1.741e-05 $ 25 nA per fin, 1.9 mV sigma
-Nptat_b pgate ngate ptat_source vss nmos_lvt l=20n nfin=2048 asej=1.88e-12 adej=1.88e-12 psej=0.0001393 pdej=0.0001393 $ eight times the density step, 56 mV across Rptat at 25 C
-Rptat ptat_source vss {10.2k*res_scale} $ 5.5 uA at tt
+Nptat_b pgate ngate ptat_source vss nmos_lvt l=20n nfin=2048 asej=1.88e-12 adej=1.88e-12 psej=0.0001393 pdej=0.0001393 $ eight times the fins, 60 mV across Rptat at 25 C
+Rptat ptat_source vss {10k*res_scale} $ 6 uA at tt
 Rmirror_a vdd mirror_a {23k*res_scale} $ 0.15 V, so a 10 mV threshold step moves a copy by 5.6 %
 Rmirror_b vdd mirror_b {23k*res_scale}
 Nmirror_a ngate pgate mirror_a vdd pmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=8.704e-06 pdej=8.704e-06 $ 50 nA per fin, weak inversion
@@ -39,18 +58,28 @@ Nstart_off start ngate vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e
 Nstart pgate start ngate vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
 
 * sink bias, eight unit currents
-* Every sink carries the same 0.15 V on its source resistor as this diode, so
+* Every sink carries the same 0.125 V on its source resistor as this diode, so
 * the bits copy the reference by resistor ratio and a threshold mismatch moves
-* a bit by about 5.7 % per 10 mV instead of 37 %.
+* a bit by about 6.6 % per 10 mV instead of 37 %.
 Rmirror_ref vdd mirror_ref {23k*res_scale}
 Nmirror_ref nbias pgate mirror_ref vdd pmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=8.704e-06 pdej=8.704e-06 $ copies the reference 1:1
-Nref nbias nbias ref_source vss nmos_lvt l=20n nfin=768 asej=7.05e-13 adej=7.05e-13 psej=5.222e-05 pdej=5.222e-05 $ eight units at the unit density, 12 nA per fin
+Nref nbias nbias ref_source vss nmos_lvt l=20n nfin=768 asej=7.05e-13 adej=7.05e-13 psej=5.222e-05 pdej=5.222e-05 $ eight units at the unit density, 8 nA per fin
 Rref_source ref_source vss {20k*res_scale} $ eight units of 160k
 
-* unit sinks, 64 fins and 200k per unit
-* 64 fins give 3.75 mV sigma of threshold, 2.1 % of a unit current, so the
+* cascode level for the switch gates
+* A replica sink under a diode gives nbias plus one lvt gate drop. The PMOS
+* mirror has no headroom to feed a node this high, so a resistor does, and
+* its supply dependence moves vcas by a few mV only.
+Rcas vdd vcas {30k*res_scale} $ 5 uA at tt, a little under the reference so the switches keep more drain headroom
+Ncas vcas vcas cas_replica vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ lvt over the slvt switches leaves the largest sink 0.13 V of drain at tt
+Ncas_replica cas_replica cas_replica cas_source vss nmos_lvt l=20n nfin=768 asej=7.05e-13 adej=7.05e-13 psej=5.222e-05 pdej=5.222e-05 $ copy of the reference diode
+Rcas_source cas_source vss {20k*res_scale}
+Ccas vcas vss {100f*cap_scale} $ holds the switch gates against the outputs' swing
+
+* unit sinks, 96 fins and 160k per unit
+* 96 fins give 3.1 mV sigma of threshold, 2.0 % of a unit current, so the
 * major carry stays monotonic at 3 sigma.
-Nsink0 tail0 nbias source0 vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06 $ one unit, 0.8 uA
+Nsink0 tail0 nbias source0 vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06 $ one unit, 0.78 uA
 Rsource0 source0 vss {160k*res_scale}
 Nsink1 tail1 nbias source1 vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.306e-05 pdej=1.306e-05
 Rsource1 source1 vss {80k*res_scale}
@@ -74,37 +103,37 @@ Rsource_half source_half vss {160k*res_scale}
 
 * steering pairs
 * A set bit sinks from out_n and raises out_p - out_n. The sign bit p7 steers
-* the other way, so code 0 splits the current evenly. The switches cascode
-* the sinks, so only their drains load the outputs.
-Nsteer0_n out_n p0 tail0 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ least drain on the outputs
+* the other way, so code 0 splits the current evenly. The saturated switches
+* cascode the sinks, so only their drains load the outputs.
+Nsteer0_n out_n on0 tail0 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ least drain on the outputs
 Nsteer0_p out_p bar0 tail0 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nsteer1_n out_n p1 tail1 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nsteer1_n out_n on1 tail1 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nsteer1_p out_p bar1 tail1 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nsteer2_n out_n p2 tail2 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nsteer2_n out_n on2 tail2 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nsteer2_p out_p bar2 tail2 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nsteer3_n out_n p3 tail3 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ 6 uA, 1 fin still leaves the tail 0.3 V above the sink source
+Nsteer3_n out_n on3 tail3 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ 6 uA on one fin
 Nsteer3_p out_p bar3 tail3 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nsteer4_n out_n p4 tail4 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07 $ 6 uA per fin from here up
+Nsteer4_n out_n on4 tail4 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07 $ 6 uA per fin from here up
 Nsteer4_p out_p bar4 tail4 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
-Nsteer5_n out_n p5 tail5 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
+Nsteer5_n out_n on5 tail5 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
 Nsteer5_p out_p bar5 tail5 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
-Nsteer6_n out_n p6 tail6 vss nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07
+Nsteer6_n out_n on6 tail6 vss nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07
 Nsteer6_p out_p bar6 tail6 vss nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07
 Nsteer7_n out_n bar7 tail7 vss nmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06
-Nsteer7_p out_p p7 tail7 vss nmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06
-Nsteer_half_p out_p vdd tail_half vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nsteer7_p out_p on7 tail7 vss nmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06
+Nsteer_half_p out_p vcas tail_half vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nsteer_half_n out_n vss tail_half vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ never on, matches the drain load of out_p
 
 * common-mode return, half the sink current into each output
 * The PMOS sources give back the 128 units that each output loses on average,
 * so the amplifier's input common mode stays where the CTLE sets it.
-Nreturn pbias nbias return_source vss nmos_lvt l=20n nfin=3072 asej=2.82e-12 adej=2.82e-12 psej=0.0002089 pdej=0.0002089 $ 32 units, 26 uA
+Nreturn pbias nbias return_source vss nmos_lvt l=20n nfin=3072 asej=2.82e-12 adej=2.82e-12 psej=0.0002089 pdej=0.0002089 $ 32 units, 25 uA
 Rreturn_source return_source vss {5k*res_scale}
-Rpref_source vdd pref_source {1.25k*res_scale} $ 30 mV at 23 uA, leaves the sources 0.1 V of drain headroom at ss 100 C
-Npref pbias pbias pref_source vdd pmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06 $ 1.5 uA per fin, weak inversion for a small saturation voltage
+Rpref_source vdd pref_source {1.25k*res_scale} $ 30 mV at 25 uA, leaves the sources 0.1 V of drain headroom at ss 100 C
+Npref pbias pbias pref_source vdd pmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06 $ 1.6 uA per fin, weak inversion for a small saturation voltage
 Rpsource_p vdd psource_p {312*res_scale}
 Rpsource_n vdd psource_n {312*res_scale}
-Npsource_p out_p pbias psource_p vdd pmos_slvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06 $ four times the reference, 104 uA
+Npsource_p out_p pbias psource_p vdd pmos_slvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06 $ four times the reference, 100 uA
 Npsource_n out_n pbias psource_n vdd pmos_slvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06
 
 * wire loads
@@ -116,6 +145,17 @@ Cw_bar4 bar4 vss {0.15f*wire_scale}
 Cw_bar5 bar5 vss {0.15f*wire_scale}
 Cw_bar6 bar6 vss {0.15f*wire_scale}
 Cw_bar7 bar7 vss {0.15f*wire_scale}
+Cw_on0 on0 vss {0.15f*wire_scale}
+Cw_on1 on1 vss {0.15f*wire_scale}
+Cw_on2 on2 vss {0.15f*wire_scale}
+Cw_on3 on3 vss {0.15f*wire_scale}
+Cw_on4 on4 vss {0.15f*wire_scale}
+Cw_on5 on5 vss {0.15f*wire_scale}
+Cw_on6 on6 vss {0.15f*wire_scale}
+Cw_on7 on7 vss {0.15f*wire_scale}
+Cw_vcas vcas vss {0.15f*wire_scale}
+Cw_cas_replica cas_replica vss {0.15f*wire_scale}
+Cw_cas_source cas_source vss {0.15f*wire_scale}
 Cw_nbias nbias vss {0.15f*wire_scale}
 Cw_ngate ngate vss {0.15f*wire_scale}
 Cw_pgate pgate vss {0.15f*wire_scale}
@@ -150,10 +190,11 @@ Cw_psource_p psource_p vss {0.15f*wire_scale}
 Cw_psource_n psource_n vss {0.15f*wire_scale}
 
 * operating point guesses at code 0
-.nodeset v(bar0)={vdd} v(bar1)={vdd} v(bar2)={vdd} v(bar3)={vdd} v(bar4)={vdd} v(bar5)={vdd} v(bar6)={vdd} v(bar7)={vdd}
+.nodeset v(vcas)=0.55 v(cas_replica)=0.24 v(cas_source)=0.11 v(bar0)=0.55 v(bar1)=0.55 v(bar2)=0.55 v(bar3)=0.55 v(bar4)=0.55 v(bar5)=0.55 v(bar6)=0.55 v(bar7)=0.55
+.nodeset v(on0)=0 v(on1)=0 v(on2)=0 v(on3)=0 v(on4)=0 v(on5)=0 v(on6)=0 v(on7)=0
 .nodeset v(ngate)=0.2 v(pgate)={vdd-0.37} v(ptat_source)=0.056 v(mirror_a)={vdd-0.15} v(mirror_b)={vdd-0.15} v(mirror_ref)={vdd-0.15} v(start)=0.02
 .nodeset v(nbias)=0.24 v(ref_source)=0.12 v(return_source)=0.12 v(pbias)={vdd-0.28} v(pref_source)={vdd-0.03}
 .nodeset v(psource_p)={vdd-0.03} v(psource_n)={vdd-0.03}
-.nodeset v(tail0)=0.42 v(tail1)=0.42 v(tail2)=0.42 v(tail3)=0.4 v(tail4)=0.4 v(tail5)=0.4 v(tail6)=0.4 v(tail7)=0.4 v(tail_half)=0.42
+.nodeset v(tail0)=0.3 v(tail1)=0.3 v(tail2)=0.3 v(tail3)=0.3 v(tail4)=0.3 v(tail5)=0.3 v(tail6)=0.3 v(tail7)=0.3 v(tail_half)=0.3
 .nodeset v(source0)=0.12 v(source1)=0.12 v(source2)=0.12 v(source3)=0.12 v(source4)=0.12 v(source5)=0.12 v(source6)=0.12 v(source7)=0.12 v(source_half)=0.12
 .ends path_dac
