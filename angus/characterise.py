@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from angus import ngspice, sampling, tx, waves
-from angus.lanesim import TRIM_WIDTH, bits_of
+from angus.lanesim import PATH_WIDTH, TRIM_WIDTH, bits_of
 
 ROOT = Path(__file__).resolve().parents[1]
 WORKERS = 2
@@ -51,6 +51,9 @@ PULSE_STOP = 5.0e-9
 # limiting amplifier sweep
 LA_SWEEP = 0.4
 LA_SWEEP_STEP = 5e-3
+
+# path DAC ends, read at the slicer input
+PATH_ENDS = {"zero": 0, "high": (1 << (PATH_WIDTH - 1)) - 1, "low": -(1 << (PATH_WIDTH - 1))}
 
 # bench clock, a CMOS square wave behind 50 ohm with 15 ps edges as in the lane
 CLOCK_EDGE = 15e-12
@@ -260,9 +263,10 @@ def front_end(code_lines):
         "Vsrc_ck_i_n src_ck_i_n 0 0",
         "Rsrc_ck_i_n src_ck_i_n ck_i_n 50",
         "",
-        "* front end of the lane, trims at fine code 0",
+        "* front end of the lane, path DAC and trims at code 0",
         "Xterm pad_p pad_n vdd 0 termination",
         "Xctle pad_p pad_n eq_p eq_n code0 code1 code2 code3 mute vdd 0 ctle",
+        "Xpath 0 0 0 0 0 0 0 0 eq_p eq_n vdd 0 path_dac",
         "Xla eq_p eq_n 0 sl_p sl_n vdd 0 limiting_amp",
         "Xbuf_i_p ck_i_p ck_even vdd 0 clock_buffer",
         "Xbuf_i_n ck_i_n ck_odd vdd 0 clock_buffer",
@@ -486,6 +490,54 @@ def dac_deck(header, netlist):
                   f'echo "dac_gap_{name} = $&dac_gap_{name}"']
     lines += ["echo dac_complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def path_deck(header, netlist):
+    """Slicer input of the idle front end at path codes 0, 127 and -128, one operating point each."""
+    lines = [
+        "* Angus characterisation, path DAC ends",
+        *includes(header, netlist),
+        "",
+        "Vdd vdd 0 {vdd}",
+        *[f"Vpath{bit} path{bit} 0 0" for bit in range(PATH_WIDTH)],
+        "",
+        "* idle front end at CTLE code 0, both slicers with clocks low",
+        "Xterm pad_p pad_n vdd 0 termination",
+        "Xctle pad_p pad_n eq_p eq_n 0 0 0 0 0 vdd 0 ctle",
+        f"Xpath {' '.join(f'path{bit}' for bit in range(PATH_WIDTH))} eq_p eq_n vdd 0 path_dac",
+        "Xla eq_p eq_n 0 sl_p sl_n vdd 0 limiting_amp",
+        "Rsrc_ck_i_p 0 ck_i_p 50",
+        "Rsrc_ck_i_n 0 ck_i_n 50",
+        "Xbuf_i_p ck_i_p ck_even vdd 0 clock_buffer",
+        "Xbuf_i_n ck_i_n ck_odd vdd 0 clock_buffer",
+        "Xeven sl_p sl_n ck_even 0 0 0 0 0 0 0 0 d_even db_even vdd 0 slicer",
+        "Xodd sl_p sl_n ck_odd 0 0 0 0 0 0 0 0 d_odd db_odd vdd 0 slicer",
+        *wire_loads(["pad_p", "pad_n", "eq_p", "eq_n", "sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_even",
+                     "ck_odd", "d_even", "db_even", "d_odd", "db_odd",
+                     *[f"path{bit}" for bit in range(PATH_WIDTH)]]),
+        *OPERATING_POINT,
+        ".control",
+        "op",
+        "let level = v(vdd)",
+        'set high = "$&level"',
+    ]
+    for name, code in PATH_ENDS.items():
+        bits = bits_of(code, PATH_WIDTH)
+        lines += [f"alter vpath{bit} dc = {'$high' if value else 0}" for bit, value in enumerate(bits)]
+        lines += ["op", f"let path_{name}_v = v(sl_p) - v(sl_n)", f'echo "path_{name}_v = $&path_{name}_v"']
+    lines += ["echo path_complete", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def path_figures(log):
+    """Mean step and nearer end of the path DAC at the slicer input, from the path deck's log."""
+    volts = {name: echoed(log, f"path_{name}_v") for name in PATH_ENDS}
+    high, low = volts["high"] - volts["zero"], volts["zero"] - volts["low"]
+    if not (high > 0 and low > 0):
+        raise CharacterisationError(f"characterise: the path DAC does not rise with its code "
+                                    f"({low * 1e3:.2f} mV below code 0, {high * 1e3:.2f} mV above)")
+    steps = PATH_ENDS["high"] - PATH_ENDS["low"]
+    return {"path_lsb_v": (volts["high"] - volts["low"]) / steps, "path_range_v": min(high, low)}
 
 
 def clock_crossing(delay, period_index):
@@ -955,10 +1007,10 @@ def characterise(corner, header, netlist, folder):
 
     # run the AC pulses, the amplifier's DC sweep and the trim DAC levels
     print(f"characterise: {corner.name} at {temp:g} C in {folder}", flush=True)
-    print("characterise: AC pulses of 16 codes, amplifier sweep and trim DAC levels", flush=True)
+    print("characterise: AC pulses of 16 codes, amplifier sweep, trim DAC levels and path DAC ends", flush=True)
     ac = ac_deck(header, netlist)
     runs = run_decks(folder, [("ac_op", operating_point_deck(ac, "ac_op")), ("la", la_deck(header, netlist)),
-                              ("dac", dac_deck(header, netlist))])
+                              ("dac", dac_deck(header, netlist)), ("path", path_deck(header, netlist))])
     runs.update(run_decks(folder, [("ac", seeded_deck(ac, runs["ac_op"].log))]))
     cpu.update({name: run.cpu_s for name, run in runs.items()})
     vdd = echoed(runs["ac"].log, "vdd_v")
@@ -969,6 +1021,7 @@ def characterise(corner, header, netlist, folder):
                                  sweep["la_out"])
     windows = trim_windows(runs["dac"].log)
     predicted = -TRIM_RATIO * echoed(runs["dac"].log, "dac_fine_p0")
+    path = path_figures(runs["path"].log)
 
     # run the trim staircases, the coarse step scan and the history staircases
     print(f"characterise: {sum(cpu.values()):.1f} CPU s so far; trim, coarse step scan and history", flush=True)
@@ -1023,6 +1076,7 @@ def characterise(corner, header, netlist, folder):
             "bandwidth_hz": bandwidth,
         },
         "trim": trim,
+        **path,
         "slicer": {
             "sensitivity_v": sensitivity,
             "aperture_s": aperture(flips["early"], flips["late"]),

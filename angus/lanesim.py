@@ -41,6 +41,14 @@ TRIM_WIDTH = 7
 TRIM_LOW = -(1 << (TRIM_WIDTH - 1))
 TRIM_HIGH = (1 << (TRIM_WIDTH - 1)) - 1
 
+# path DAC code, two's complement on path0..path7
+PATH_WIDTH = 8
+PATH_LOW = -(1 << (PATH_WIDTH - 1))
+PATH_HIGH = (1 << (PATH_WIDTH - 1)) - 1
+
+# level of the path DAC's switch gates when on, the cascode level near 0.55 V at every corner
+PATH_CAS = 0.55
+
 # integration
 # A 2 ps step limit moved the tt eye by 0.5 % in height against 1 ps; 4 ps moved it by 1.8 %.
 # The print step sets only the first step, because ngspice writes every accepted point.
@@ -49,6 +57,7 @@ PRINT_STEP = 2e-12
 
 LANE_PORTS = ("pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n rst_n code0 code1 code2 code3 mute zero "
               "te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 trim_range "
+              "path0 path1 path2 path3 path4 path5 path6 path7 "
               "dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 clk_2g vdd 0")
 SAVES = ["v(pad_p)", "v(pad_n)", "v(xlane.sl_p)", "v(xlane.sl_n)", "v(ck_i_p)", "v(xlane.ck_even)",
          "v(clk_2g)", *[f"v(dout{index})" for index in range(8)], "i(vdd)"]
@@ -172,8 +181,8 @@ def bits_of(code, width):
 
 
 def control_sources(vdd, codes):
-    """DC levels for the CTLE code, the trims, the trim range and mute."""
-    missing = {"ctle_code", "trim_even", "trim_odd", "trim_range"} - set(codes)
+    """DC levels for the CTLE code, the trims, the trim range, the path code and mute."""
+    missing = {"ctle_code", "trim_even", "trim_odd", "trim_range", "path_code"} - set(codes)
     if missing:
         raise LaneError(f"lanesim: codes lack {sorted(missing)}")
     if not 0 <= codes["ctle_code"] <= 15:
@@ -183,9 +192,12 @@ def control_sources(vdd, codes):
             raise LaneError(f"lanesim: {name} {codes[name]} is outside {TRIM_LOW}..{TRIM_HIGH}")
     if codes["trim_range"] not in (0, 1):
         raise LaneError(f"lanesim: trim_range must be 0 or 1, got {codes['trim_range']}")
+    if not PATH_LOW <= codes["path_code"] <= PATH_HIGH:
+        raise LaneError(f"lanesim: path_code {codes['path_code']} is outside {PATH_LOW}..{PATH_HIGH}")
     levels = {f"code{index}": bit for index, bit in enumerate(bits_of(codes["ctle_code"], 4))}
     levels.update({f"te{index}": bit for index, bit in enumerate(bits_of(codes["trim_even"], TRIM_WIDTH))})
     levels.update({f"to{index}": bit for index, bit in enumerate(bits_of(codes["trim_odd"], TRIM_WIDTH))})
+    levels.update({f"path{index}": bit for index, bit in enumerate(bits_of(codes["path_code"], PATH_WIDTH))})
     levels.update(trim_range=codes["trim_range"], mute=0, zero=0)
     return [f"V{net} {net} 0 {vdd if bit else 0}" for net, bit in levels.items()]
 
@@ -235,6 +247,11 @@ def start_nodesets(vdd, codes, clock_levels):
             volts[f"{prefix}.top_{side}"] = centre
         volts[f"{prefix}.end_p"] = 0.0
         volts[f"{prefix}.end_n"] = vdd
+
+    # path DAC buffers follow the path code bits, swinging between 0 V and the cascode level
+    for index, bit in enumerate(bits_of(codes["path_code"], PATH_WIDTH)):
+        volts[f"xlane.xpath.bar{index}"] = 0.0 if bit else PATH_CAS
+        volts[f"xlane.xpath.on{index}"] = PATH_CAS if bit else 0.0
     return [f".nodeset v({node})={value:.4g}" for node, value in volts.items()]
 
 
@@ -546,7 +563,7 @@ def figures(lane, result):
 def run_lane(corner, header, netlist, folder, codes, sample_time_s, clock_delay_s, **options):
     """Run the corner's whole transistor lane and measure it.
 
-    codes holds ctle_code, trim_even, trim_odd and trim_range. sample_time_s is
+    codes holds ctle_code, trim_even, trim_odd, trim_range and path_code. sample_time_s is
     the sampling instant at the slicer input after the start of bit 0 at the
     transmitter source, and clock_delay_s the delay from the clock source's
     upward vdd/2 crossing to that instant. The options are those of

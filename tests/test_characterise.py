@@ -417,6 +417,7 @@ class FakeBlocks:
                        for scan, instant in self.fine.items()}
         self.history = history
         self.pins = pins
+        self.path = {"zero": 2e-3, "high": 2e-3 + 0.170, "low": 2e-3 - 0.165}
         self.names = []
 
     def __call__(self, folder, decks):
@@ -452,6 +453,9 @@ class FakeBlocks:
 
     def write_dac(self, place, deck):
         return "".join(f"dac_{characterise.trim_name(*case)} = {value:.9e}\n" for case, value in self.dac.items())
+
+    def write_path(self, place, deck):
+        return "".join(f"path_{name}_v = {value:.9e}\n" for name, value in self.path.items())
 
     def write_trim(self, place, deck):
         columns = {}
@@ -502,7 +506,7 @@ def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, histo
     header.write_text("* tt at 25 C\n.temp 25\n")
     corner = ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
     result = characterise.characterise(corner, header, tmp_path / "cells.spice", tmp_path / "run")
-    assert blocks.names == ["ac_op", "la", "dac", "ac", "trim", "coarse", "sense", "fine"]
+    assert blocks.names == ["ac_op", "la", "dac", "path", "ac", "trim", "coarse", "sense", "fine"]
     assert (result["temp"], result["vdd"]) == (25.0, 0.7)
 
     # amplifier and trims
@@ -514,6 +518,10 @@ def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, histo
         assert trim[trim_range]["volts"] == pytest.approx([lsb * code for code in characterise.TRIM_CODES[trim_range]],
                                                           abs=1e-9)
         assert trim[f"{trim_range}_lsb_v"] == pytest.approx(lsb, rel=1e-6)
+
+    # path DAC, nearer end below code 0
+    assert result["path_lsb_v"] == pytest.approx(0.335 / 255, rel=1e-9)
+    assert result["path_range_v"] == pytest.approx(0.165, rel=1e-9)
 
     # slicer and clock, from flips that fall halfway between the steps
     slicer, clock = result["slicer"], result["clock"]
@@ -659,6 +667,43 @@ def test_deck_codes_and_pulse_source():
                               pulse_at + UI + ramp], [0, 0, -0.2, -0.2, 0.2, 0.2, -0.2])
     assert f"Vtx_p tx_p 0 {expected}" in text
     assert "Vcode1 code1 0 {vdd}" in text and "Vcode0 code0 0 0" in text
+
+
+# Path DAC ends
+
+@pytest.mark.parametrize("zero, above, below, nearer", [(2e-3, 0.170, 0.165, 0.165), (-1e-3, 0.158, 0.190, 0.158)],
+                         ids=["low end nearer", "high end nearer"])
+def test_path_figures_of_known_ends(zero, above, below, nearer):
+    print(f"path DAC {above * 1e3:.0f} mV above and {below * 1e3:.0f} mV below code 0: nearer end and mean step")
+    log = f"path_zero_v = {zero:.9e}\npath_high_v = {zero + above:.9e}\npath_low_v = {zero - below:.9e}\n"
+    figures = characterise.path_figures(log)
+    assert figures["path_range_v"] == pytest.approx(nearer, rel=1e-9)
+    assert figures["path_lsb_v"] == pytest.approx((above + below) / 255, rel=1e-9)
+
+
+@pytest.mark.parametrize("log", [
+    "path_zero_v = 0\npath_high_v = 0.17\n",
+    "path_zero_v = 0\npath_high_v = 0.17\npath_low_v = nan?\n",
+    "path_zero_v = 0\npath_high_v = -0.17\npath_low_v = 0.165\n",
+    "path_zero_v = 0\npath_high_v = 0.17\npath_low_v = 0.165\n",
+], ids=["missing end", "garbled end", "swapped sign", "low end above code 0"])
+def test_path_figures_refuse_a_missing_garbled_or_reversed_log(log):
+    print("a path log with an end missing, unreadable or on the wrong side of code 0 must fail")
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.path_figures(log)
+
+
+def test_path_deck_sets_the_end_codes_and_the_pulses_hold_the_dac():
+    print("the path deck steps codes 0, 127 and -128 in two's complement; the pulse decks load eq with the DAC")
+    text = characterise.path_deck("header.sp", "cells.sp")
+    alters = [line for line in text.splitlines() if line.startswith("alter")]
+    assert alters[:8] == [f"alter vpath{bit} dc = 0" for bit in range(8)]
+    assert alters[8:16] == [f"alter vpath{bit} dc = $high" for bit in range(7)] + ["alter vpath7 dc = 0"]
+    assert alters[16:] == [f"alter vpath{bit} dc = 0" for bit in range(7)] + ["alter vpath7 dc = $high"]
+    assert text.count("\nop\n") == 4 and "path_complete" in text
+    for deck in (characterise.ac_deck("header.sp", "cells.sp", codes=[0]),
+                 characterise.background_deck("header.sp", "cells.sp", 6, -0.4, 0.4)):
+        assert "Xpath 0 0 0 0 0 0 0 0 eq_p eq_n vdd 0 path_dac" in deck
 
 
 # One short real run

@@ -189,7 +189,7 @@ def test_opening_bit_outside_the_plan_fails(shift):
 def test_start_nodesets_follow_codes_and_clocks():
     print("trim DAC inverters follow the code bits, clock buffers follow the clock levels")
     levels = {"ck_i_p": False, "ck_i_n": False, "ck_q_p": False, "ck_q_n": True}
-    codes = {"ctle_code": 15, "trim_even": -1, "trim_odd": 5, "trim_range": 1}
+    codes = {"ctle_code": 15, "trim_even": -1, "trim_odd": 5, "trim_range": 1, "path_code": 0}
     lines = lanesim.start_nodesets(0.7, codes, levels)
     guesses = {re.search(r"v\((.+)\)", line)[1]: float(line.split("=")[1]) for line in lines}
     even, odd = "xlane.xeven.xtrim", "xlane.xodd.xtrim"
@@ -206,18 +206,62 @@ def test_start_nodesets_follow_codes_and_clocks():
 
 def test_control_sources_and_code_range():
     print("two's complement trims on DC sources, codes out of range refused")
-    lines = lanesim.control_sources(0.7, {"ctle_code": 6, "trim_even": -2, "trim_odd": 3, "trim_range": 0})
+    lines = lanesim.control_sources(0.7, {"ctle_code": 6, "trim_even": -2, "trim_odd": 3, "trim_range": 0,
+                                          "path_code": 0})
     levels = {line.split()[1]: float(line.split()[3]) for line in lines}
     assert [levels[f"code{index}"] for index in range(4)] == [0, 0.7, 0.7, 0]
     assert [levels[f"te{index}"] for index in range(7)] == [0] + [0.7] * 6
     assert [levels[f"to{index}"] for index in range(7)] == [0.7, 0.7, 0, 0, 0, 0, 0]
     assert levels["mute"] == 0 and levels["zero"] == 0
     for bad in ({"ctle_code": 16}, {"trim_even": 64}, {"trim_odd": -65}, {"trim_range": 2}):
-        codes = {"ctle_code": 15, "trim_even": 0, "trim_odd": 0, "trim_range": 0, **bad}
+        codes = {"ctle_code": 15, "trim_even": 0, "trim_odd": 0, "trim_range": 0, "path_code": 0, **bad}
         with pytest.raises(lanesim.LaneError):
             lanesim.control_sources(0.7, codes)
     with pytest.raises(lanesim.LaneError):
-        lanesim.control_sources(0.7, {"ctle_code": 15, "trim_even": 0, "trim_odd": 0})
+        lanesim.control_sources(0.7, {"ctle_code": 15, "trim_even": 0, "trim_odd": 0, "path_code": 0})
+
+
+@pytest.mark.parametrize("code, bits", [(0, [0] * 8), (1, [1] + [0] * 7), (-1, [1] * 8),
+                                        (127, [1] * 7 + [0]), (-128, [0] * 7 + [1]), (-91, [1, 0, 1, 0, 0, 1, 0, 1])])
+def test_path_code_on_its_pins(code, bits):
+    print(f"path code {code} drives path0..path7 as {bits}")
+    codes = {"ctle_code": 3, "trim_even": 0, "trim_odd": 0, "trim_range": 0, "path_code": code}
+    levels = {line.split()[1]: float(line.split()[3]) for line in lanesim.control_sources(0.7, codes)}
+    assert [levels[f"path{index}"] for index in range(8)] == [0.7 * bit for bit in bits]
+
+
+def test_path_code_missing_or_out_of_range_fails():
+    print("a missing path code is an error, never a default, and so are -129 and 128")
+    codes = {"ctle_code": 3, "trim_even": 0, "trim_odd": 0, "trim_range": 0}
+    with pytest.raises(lanesim.LaneError, match="path_code"):
+        lanesim.control_sources(0.7, codes)
+    with pytest.raises(KeyError):
+        lanesim.start_nodesets(0.7, codes, {"ck_i_p": False, "ck_i_n": False, "ck_q_p": False, "ck_q_n": True})
+    for bad in (-129, 128):
+        with pytest.raises(lanesim.LaneError):
+            lanesim.control_sources(0.7, {**codes, "path_code": bad})
+
+
+def test_path_dac_nodesets_follow_the_code():
+    print("path DAC buffers: bar low and on at the cascode level for each set bit")
+    levels = {"ck_i_p": False, "ck_i_n": False, "ck_q_p": False, "ck_q_n": True}
+    codes = {"ctle_code": 3, "trim_even": 0, "trim_odd": 0, "trim_range": 0, "path_code": -126}
+    lines = lanesim.start_nodesets(0.7, codes, levels)
+    guesses = {re.search(r"v\((.+)\)", line)[1]: float(line.split("=")[1]) for line in lines}
+    bits = [0, 1, 0, 0, 0, 0, 0, 1]
+    assert [guesses[f"xlane.xpath.bar{index}"] for index in range(8)] == [0.0 if bit else lanesim.PATH_CAS for bit in bits]
+    assert [guesses[f"xlane.xpath.on{index}"] for index in range(8)] == [lanesim.PATH_CAS if bit else 0.0 for bit in bits]
+
+
+def test_lane_ports_hold_the_path_code_after_trim_range():
+    print("the lane's port list matches blocks/lane.sp, path0..path7 after trim_range")
+    text = (lanesim.ROOT / "blocks" / "lane.sp").read_text()
+    header = re.search(r"^\.subckt lane (.*?)\n(?!\+)", text, re.MULTILINE | re.DOTALL)[1]
+    ports = header.replace("\n+", " ").split()
+    listed = lanesim.LANE_PORTS.split()
+    assert len(ports) == len(listed)
+    assert listed[listed.index("trim_range") + 1:listed.index("trim_range") + 9] == [f"path{index}" for index in range(8)]
+    assert ports[ports.index("trim_range") + 1:ports.index("trim_range") + 9] == [f"path{index}" for index in range(8)]
 
 
 def square(time, delay, vdd=0.7, period=2 * UI):
