@@ -41,7 +41,7 @@ Non7_p on7 bar7 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=
 * PTAT reference, weak-inversion beta multiplier
 * The amplifier's gain falls with temperature about as 1/T, so a current that
 * rises as T keeps the range at the slicer input within 19 % over the corners.
-* A reference from vdd through a resistor left 34 %, because the amplifier's
+* A reference from vdd through a resistor left 33 %, because the amplifier's
 * gain does not follow the supply.
 Nptat_a ngate ngate vss vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=1.741e-05 pdej=1.741e-05 $ 25 nA per fin, 1.9 mV sigma
 Nptat_b pgate ngate ptat_source vss nmos_lvt l=20n nfin=2048 asej=1.88e-12 adej=1.88e-12 psej=0.0001393 pdej=0.0001393 $ eight times the fins, 60 mV across Rptat at 25 C

@@ -76,6 +76,8 @@ Lane pin                   Direction  Function
 ``te0`` to ``te5``         input      Even slicer trim, two's complement, ``te5`` the sign.
 ``to0`` to ``to5``         input      Odd slicer trim, as the even one.
 ``trim_range``             input      High selects the coarse trim range.
+``path0`` to ``path7``     input      Path offset code, two's complement, ``path7`` the sign. A higher
+                                      code raises the slicer input.
 ``dout0`` to ``dout7``     output     dout[3:0] even bits, dout[7:4] odd bits, oldest first. They
                                       change after the falling edge of clk_2g.
 ``clk_2g``                 output     2 GHz word clock of the demux.
@@ -422,6 +424,27 @@ that the specification asks for. The array adds least at ff_cold, where the
 capacitors are 15 % smaller. Its size is capped by the rule that every code
 keeps a positive net capacitance at the CTLE outputs (``ctle_net_cap``), so it
 cannot cancel more of the load than that.
+
+Path offset DAC
+---------------
+
+The path offset DAC (``cells/path_dac.sp``, ``doc/path_dac.rst``) sinks a
+differential current from the CTLE outputs ahead of the limiting amplifier.
+Its code comes in on ``path0`` to ``path7``. The figures are at the slicer
+input, from ``signoff sim signoff/angus.toml path_dac --corner C`` on the tree
+of commit c784d90 (schematic, run folders ``/work/runs/path15/final_dac_C``,
+2026-12-21).
+
+==================================  =======  =======  =======  =======
+Figure                              tt       ss_hot   ss_cold  ff_cold
+==================================  =======  =======  =======  =======
+Range at code -128 (mV)             -187.1   -178.9   -162.9   -193.0
+Range at code 127 (mV)              186.0    178.4    161.8    191.7
+Mean step (mV)                      1.463    1.401    1.273    1.509
+Least DNL (LSB)                     -0.16    -0.52    -0.14    -0.13
+Monotonic                           yes      yes      yes      yes
+Common-mode shift at code 0 (mV)    0.49     1.49     -0.22    0.81
+==================================  =======  =======  =======  =======
 
 Wire loads
 ----------

@@ -1,0 +1,94 @@
+Path offset DAC
+===============
+
+Failures met while sizing ``cells/path_dac.sp`` and building its testbench.
+Every run was the ``path_dac`` testbench (or the ``ctle`` testbench, where
+named) under ``signoff sim`` at the corners given.
+
+The range did not hold over the corners
+---------------------------------------
+
+Symptom: with the reference current taken from vdd through a resistor into
+the sink diode, the nearer end of the range was 153.8, 160.0, 181.7 and
+203.6 mV at ss_hot, ss_cold, tt and ff_cold. Scaled so that ss_hot reached
+160 mV, the mean step at ff_cold was 1.67 mV and at tt 1.51 mV.
+
+Cause: the limiting amplifier's gain falls from 2.77 at tt to 2.32 at ss_hot
+and rises to 2.97 at ff_cold, mostly with temperature, while the resistor
+reference follows the supply instead.
+
+Fix: the reference is a weak-inversion beta multiplier, whose current rises
+with absolute temperature. The spread fell from 33 % to 19 % (161.8 to
+191.7 mV), and the largest mean step is 1.51 mV at ff_cold.
+
+A DC sweep over the code took 3 minutes a corner
+------------------------------------------------
+
+Symptom: a DC sweep of one source, decoded into the eight bits by B sources,
+needed dynamic gmin stepping at all 256 points and took 194 CPU s at tt. With
+the bits ramped over quarter-code steps the sweep stopped at code -101, where gmin and source stepping both failed.
+
+Cause: the kit's BSIM-CMG cards take unlimited Newton steps, so a bit that
+jumps by vdd sends Newton away from the previous point's solution.
+
+Fix: the testbench finds operating points at the ends, the major carry and
+each bit alone, builds every code's amplifier input from the single-bit
+points, and reads the amplifier's compression from one smooth sweep of a test
+current. A corner takes about 6 CPU s, and the composed DNL agrees with the
+full sweep's to 0.005 LSB at tt.
+
+The first composition counted the DAC's own load twice
+------------------------------------------------------
+
+Symptom: composed from the bit currents, the ends missed the simulated ones
+by 6.3 mV at tt.
+
+Cause: each bit's measured current already held the change in the PMOS
+sources' current with the output voltage, and the swept transfer, taken with
+the DAC in place, held that load again.
+
+Fix: the bits are composed as voltages at the amplifier's input, where the
+front end is linear. The ends now agree to 0.002 mV at tt.
+
+The switches loaded the CTLE outputs
+------------------------------------
+
+Symptom: with the switch gates at vdd, the ``ctle`` testbench at tt gave
+12.38 dB of peaking against 14.47 dB without the DAC, and 12 codes whose step
+did not settle.
+
+Cause: with vdd on its gate an on switch sat in triode, so each output saw the
+large sink drains through it. An AC run of the DAC alone showed 1.1 kohm to
+ground at 8 GHz and 310 fF at low frequency on each output, and the slow
+tail node added a long settling tail to every step.
+
+Fix: the switch gates swing to ``vcas``, about 0.55 V, from inverters supplied
+by that node, so every on switch is saturated and cascodes its sink. Each
+output now sees about 6.6 kohm and 5 fF at 8 GHz, and no code fails to
+settle.
+
+The cascode level starved the reference mirror
+----------------------------------------------
+
+Symptom: with ``vcas`` taken from a diode stacked on the reference diode, the
+nearer end fell to 124.7 mV at ss_cold and 142.1 mV at ss_hot.
+
+Cause: the PMOS copy of the reference then had to drive a node at 0.55 V and
+ran out of drain voltage.
+
+Fix: ``vcas`` has its own branch, a resistor from vdd into the lvt diode over
+a copy of the reference diode.
+
+The largest sinks ran out of drain at ss_hot
+--------------------------------------------
+
+Symptom: at ss_hot the composed DNL reached -0.68 LSB and the composition
+missed the simulated ends by 1.2 mV.
+
+Cause: the PTAT current is 25 % higher at 100 C, so each source resistor
+carried about 0.2 V and the largest sink kept only 0.1 V of drain at full code,
+where its current fell with the output voltage.
+
+Fix: the source resistors carry 0.125 V at tt. The units grew from 64 to 96
+fins, so that a unit keeps 2.0 % sigma of current and the major carry stays
+monotonic at 3 sigma. The DNL at ss_hot is now -0.52 LSB.
