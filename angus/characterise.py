@@ -59,19 +59,21 @@ PHASE_DELAYS = {"even": CLOCK_DELAY, "odd": CLOCK_DELAY + UI}
 LEAD_PERIODS = 1
 READ_AFTER = 2e-12
 
-# trim staircases
+# trim tables and staircases
 # The trim pair is smaller than the input pair, so a flip lies at the DAC's DC
-# output scaled by the pairs' strength ratio, TRIM_RATIO. Each staircase spans
-# TRIM_SPREAD of that prediction, widened by 2 mV, which covers the ratio's move
-# over the corners and the trim pair's compression at the ends of the coarse
-# range. Coarse codes beyond -32 and 31 hold the DAC at its ends, so the coarse
-# staircases stop there.
-TRIM_CODES = {"fine": (-64, -1, 0, 63), "coarse": (-32, -1, 0, 31)}
+# output scaled by the pairs' strength ratio. The tables are the DAC's DC levels
+# times that ratio, measured in each range on one staircase (RATIO_CASES) against
+# fine code 0. Each staircase spans TRIM_SPREAD of the flip that TRIM_RATIO
+# predicts, widened by TRIM_MARGIN. A flip outside it is sought again on
+# staircases TRIM_WIDER times as wide.
+TRIM_CODES = {"fine": (-64, -1, 0, 63), "coarse": (-64, -1, 0, 63)}
 TRIM_RANGES = ("fine", "coarse")
-TRIM_RATIO = 0.71
-TRIM_SPREAD = (0.8, 1.2)
-TRIM_MARGIN = 2e-3
-TRIM_STEPS = 10
+RATIO_CASES = (("fine", 0), ("fine", -64), ("coarse", 63))
+TRIM_RATIO = 0.675
+TRIM_SPREAD = (0.96, 1.04)
+TRIM_MARGIN = 1e-3
+TRIM_STEPS = 8
+TRIM_WIDER = 5
 LA_REST = 0.47
 
 # step scans for the sampling instant and aperture
@@ -80,15 +82,20 @@ APERTURE_SHARE = 0.8
 STEP_EDGE = 1e-12
 SCAN_SHARES = {"early": -APERTURE_SHARE, "mid": 0.0, "late": APERTURE_SHARE}
 COARSE_OFFSETS = np.arange(0.0, 32.6e-12, 2.5e-12)
-FINE_SCANS = {"early": (5e-12, 0.5e-12), "mid": (2.4e-12, 0.3e-12), "late": (5e-12, 0.5e-12)}
+FINE_SCANS = {"early": (3.5e-12, 0.5e-12), "mid": (1.8e-12, 0.3e-12), "late": (3.5e-12, 0.5e-12)}
+
+# Each instant, from the bench clock's crossing, lies near a fixed multiple of
+# the delay to the slicer's clock pin. The fine scans are centred there, and
+# the coarse scan runs only when an instant falls outside them.
+INSTANT_FACTORS = {"early": 1.13, "mid": 1.32, "late": 1.52}
 
 # history staircases for sensitivity and offset
 # A decision counts when q is right 40 ps after the slicer's clock edge, the
 # opening of the SR latch's valid window.
 VALID_FROM = 40e-12
 LARGE_INPUT = 0.2
-HISTORY_STEPS = 10
-HISTORY_SPAN = (-1e-3, 2.6e-3)
+HISTORY_STEPS = 7
+HISTORY_SPAN = (-1.4e-3, 1.0e-3)
 HISTORY_WIDER = 3
 
 
@@ -532,10 +539,10 @@ def staircase(levels, delay):
     return time, volts
 
 
-def trim_window(predicted):
-    """Staircase span about a flip point predicted from the DAC's DC output."""
-    ends = sorted(share * predicted for share in TRIM_SPREAD)
-    return ends[0] - TRIM_MARGIN, ends[1] + TRIM_MARGIN
+def trim_window(predicted, scale=1):
+    """Staircase span about a flip point predicted from the DAC's DC output, scale times the usual width."""
+    ends = sorted((1 + scale * (share - 1)) * predicted for share in TRIM_SPREAD)
+    return ends[0] - scale * TRIM_MARGIN, ends[1] + scale * TRIM_MARGIN
 
 
 def trim_levels(window):
@@ -563,7 +570,7 @@ def deck_end(name, saves, stop, max_step):
 
 
 def trim_deck(header, netlist, common_mode, windows):
-    """One slicer per trim case, each behind its own resting limiting amplifier, on a staircase input."""
+    """One slicer for each ratio case, each behind its own resting limiting amplifier, on a staircase input."""
     lines = [
         "* Angus characterisation, trim",
         *includes(header, netlist),
@@ -574,11 +581,12 @@ def trim_deck(header, netlist, common_mode, windows):
         "",
     ]
     saves = []
-    for case in trim_cases():
+    for case in RATIO_CASES:
         name = trim_name(*case)
         levels, _ = trim_levels(windows[case])
         lines += chain(name, "src_ck", case, *staircase(levels, CLOCK_DELAY))
         saves.append(f"v(q_{name})")
+    saves.append(f"v(clk_{trim_name(*RATIO_CASES[0])})")
     stop = clock_crossing(CLOCK_DELAY, LEAD_PERIODS + TRIM_STEPS) + READ_AFTER + 1e-12
     lines += deck_end("trim", saves, stop, 1e-12)
     return "\n".join(lines) + "\n"
@@ -860,32 +868,60 @@ def pulses(folder, codes=range(16)):
     return result, frequency, responses
 
 
-def trim_windows(log):
-    """Staircase span of every trim case from the DAC levels that the DAC deck echoed.
+def dac_levels(log):
+    """DC output of the DAC at every trim case, as the DAC deck echoed it."""
+    return {case: echoed(log, f"dac_{trim_name(*case)}") for case in trim_cases()}
+
+
+def trim_windows(levels, scale=1):
+    """Staircase span of every ratio case from the DAC's DC levels.
 
     The trim pair balances the input pair where the input is minus the DAC's
     differential output times the pairs' strength ratio.
     """
-    return {case: trim_window(-TRIM_RATIO * echoed(log, f"dac_{trim_name(*case)}")) for case in trim_cases()}
+    return {case: trim_window(-TRIM_RATIO * levels[case], scale) for case in RATIO_CASES}
 
 
-def trim_figures(folder, windows):
-    """Trim volts at each code of both ranges, the LSBs, and the flip point at fine code 0."""
-    names = ["time", "v(vdd)"] + [f"v(q_{trim_name(*case)})" for case in trim_cases()]
+def trim_flips(folder, windows):
+    """Flip point of every ratio case's staircase, and the clock column of the run."""
+    reference = trim_name(*RATIO_CASES[0])
+    names = ["time", "v(vdd)"] + [f"v(q_{trim_name(*case)})" for case in RATIO_CASES] + [f"v(clk_{reference})"]
     table = read_table(Path(folder) / "trim.txt", names, min_rows=100)
     vdd = float(np.median(table["v(vdd)"]))
     flips = {}
-    for case in trim_cases():
+    for case in RATIO_CASES:
         _, steps = trim_levels(windows[case])
         highs = decisions(table["time"], table[f"v(q_{trim_name(*case)})"], vdd, CLOCK_DELAY, TRIM_STEPS)
         flips[case] = flip_level(steps, highs)
+    return flips, table["time"], table[f"v(clk_{reference})"], vdd
+
+
+def trim_figures(flips, levels):
+    """Trim volts at each code of both ranges, the LSBs and each range's ratio.
+
+    A range's ratio is the flip's move from fine code 0 to the range's
+    measured end over the DAC's move between them. Each code's trim is its
+    DAC level less code 0's, times that ratio, so it is referred to code 0 of
+    the same range and rises with the code.
+    """
+    reference = RATIO_CASES[0]
     trim = {}
-    for trim_range in TRIM_RANGES:
+    for case in RATIO_CASES[1:]:
+        trim_range = case[0]
+        move = levels[case] - levels[reference]
+        if abs(move) < 1e-6:
+            raise CharacterisationError(f"characterise: the DAC does not move from {trim_name(*reference)} "
+                                        f"to {trim_name(*case)}")
+        ratio = (flips[reference] - flips[case]) / move
+        if not 0 < ratio < 1:
+            raise CharacterisationError(f"characterise: the {trim_range} trim ratio {ratio:.3f} is not between "
+                                        "0 and 1, so a flip or a level has the wrong sign")
         codes = TRIM_CODES[trim_range]
-        volts = [flips[(trim_range, 0)] - flips[(trim_range, code)] for code in codes]
+        volts = [ratio * (levels[(trim_range, code)] - levels[(trim_range, 0)]) for code in codes]
         trim[trim_range] = {"codes": list(codes), "volts": volts}
         trim[f"{trim_range}_lsb_v"] = (volts[-1] - volts[0]) / (codes[-1] - codes[0])
-    return trim, flips[("fine", 0)]
+        trim[f"{trim_range}_ratio"] = ratio
+    return trim
 
 
 def pin_delay(time, clk, vdd, delay):
@@ -918,6 +954,11 @@ def scan_flips(table, vdd, scans):
         highs = decisions(table["time"], table[f"v(q_{scan})"], vdd, PHASE_DELAYS["even"], len(offsets))
         flips[scan] = flip_offset(offsets, highs)
     return flips
+
+
+def expected_instants(pin):
+    """Sampling instants of the three scans, predicted from the delay to the slicer's clock pin."""
+    return {name: factor * pin for name, factor in INSTANT_FACTORS.items()}
 
 
 def coarse_scans(centre):
@@ -967,20 +1008,27 @@ def characterise(corner, header, netlist, folder):
     sweep = read_table(folder / "la" / "la_dc.txt", ["v-sweep", "la_in", "la_out"], min_rows=50)
     gain, bandwidth = la_figures(frequency, responses[0]["slicer"] / responses[0]["ctle"], sweep["la_in"],
                                  sweep["la_out"])
-    windows = trim_windows(runs["dac"].log)
-    predicted = -TRIM_RATIO * echoed(runs["dac"].log, "dac_fine_p0")
+    levels = dac_levels(runs["dac"].log)
+    windows = trim_windows(levels)
+    predicted = -TRIM_RATIO * levels[("fine", 0)]
 
-    # run the trim staircases, the coarse step scan and the history staircases
-    print(f"characterise: {sum(cpu.values()):.1f} CPU s so far; trim, coarse step scan and history", flush=True)
-    coarse = coarse_scans(predicted)
+    # run the trim ratio staircases and the history staircases
+    print(f"characterise: {sum(cpu.values()):.1f} CPU s so far; trim ratios and history", flush=True)
     runs = run_decks(folder, [("trim", trim_deck(header, netlist, common_mode, windows)),
-                              ("coarse", timing_deck("coarse", header, netlist, common_mode, coarse)),
                               ("sense", history_deck(header, netlist, common_mode, predicted))])
     cpu.update({name: run.cpu_s for name, run in runs.items()})
-    trim, _ = trim_figures(folder / "trim", windows)
-    table, _ = timing_table(folder / "coarse", coarse)
-    instants = scan_flips(table, vdd, coarse)
-    even_pin = pin_delay(table["time"], table["v(clk_mid)"], vdd, PHASE_DELAYS["even"])
+    try:
+        flips, time, clk, _ = trim_flips(folder / "trim", windows)
+    except CharacterisationError as error:
+        if "outside the staircase" not in str(error):
+            raise
+        print(f"{error}; trim staircases again, {TRIM_WIDER} times as wide", flush=True)
+        windows = trim_windows(levels, TRIM_WIDER)
+        wide = run_decks(folder / "wide", [("trim", trim_deck(header, netlist, common_mode, windows))])
+        cpu["trim_wide"] = wide["trim"].cpu_s
+        flips, time, clk, _ = trim_flips(folder / "wide" / "trim", windows)
+    trim = trim_figures(flips, levels)
+    instants = expected_instants(pin_delay(time, clk, vdd, CLOCK_DELAY))
     try:
         history, flip_high, flip_low = read_history(folder / "sense", vdd, predicted)
     except CharacterisationError as error:
@@ -996,13 +1044,31 @@ def characterise(corner, header, netlist, folder):
     sensitivity, offset = sensitivity_and_offset(flip_high, flip_low)
     odd_pin = pin_delay(history["time"], history["v(clk_sense)"], vdd, PHASE_DELAYS["odd"])
 
-    # run the fine step scans about the slicer's own flip point
+    # run the fine step scans about the predicted instants and the slicer's own flip point
     print(f"characterise: {sum(cpu.values()):.1f} CPU s so far; fine step scans", flush=True)
     fine = fine_scans(instants, -offset)
     runs = run_decks(folder, [("fine", timing_deck("fine", header, netlist, common_mode, fine))])
     cpu.update({name: run.cpu_s for name, run in runs.items()})
     table, _ = timing_table(folder / "fine", fine)
-    flips = scan_flips(table, vdd, fine)
+    try:
+        flips = scan_flips(table, vdd, fine)
+    except CharacterisationError as error:
+        if "outside the scan" not in str(error):
+            raise
+
+        # find the instants on the coarse scan, then scan finely about them
+        print(f"{error}; coarse step scan, then the fine scans again", flush=True)
+        coarse = coarse_scans(-offset)
+        runs = run_decks(folder / "wide", [("coarse", timing_deck("coarse", header, netlist, common_mode,
+                                                                  coarse))])
+        cpu["coarse"] = runs["coarse"].cpu_s
+        table, _ = timing_table(folder / "wide" / "coarse", coarse)
+        fine = fine_scans(scan_flips(table, vdd, coarse), -offset)
+        runs = run_decks(folder / "wide", [("fine", timing_deck("fine", header, netlist, common_mode, fine))])
+        cpu["fine_wide"] = runs["fine"].cpu_s
+        table, _ = timing_table(folder / "wide" / "fine", fine)
+        flips = scan_flips(table, vdd, fine)
+    even_pin = pin_delay(table["time"], table["v(clk_mid)"], vdd, PHASE_DELAYS["even"])
     print("characterise: CPU s " + ", ".join(f"{name} {value:.1f}" for name, value in cpu.items())
           + f"; {sum(cpu.values()):.1f} in all, {clock.time() - started:.0f} s wall", flush=True)
 

@@ -272,9 +272,7 @@ echo "trim_windows_ok = $&windows_ok"
 let trim_lsb_fine_mv = (flip_fine_m64 - flip_fine_p63) / 127 * 1e3
 let trim_min_fine_mv = (flip_fine_p0 - flip_fine_m64) * 1e3
 let trim_max_fine_mv = (flip_fine_p0 - flip_fine_p63) * 1e3
-* Coarse codes beyond -32 and 31 hold the doubled ladder code at its ends, so codes
-* -64 to 63 span 63.5 coarse steps.
-let trim_lsb_coarse_mv = (flip_coarse_m64 - flip_coarse_p63) / 63.5 * 1e3
+let trim_lsb_coarse_mv = (flip_coarse_m64 - flip_coarse_p63) / 127 * 1e3
 let trim_min_coarse_mv = (flip_coarse_p0 - flip_coarse_m64) * 1e3
 let trim_max_coarse_mv = (flip_coarse_p0 - flip_coarse_p63) * 1e3
 let offset_mv = flip_fine_p0 * 1e3

@@ -2,89 +2,21 @@
 
 .subckt trim_dac t0 t1 t2 t3 t4 t5 t6 range sense_p sense_n trim_p trim_n vdd vss
 
-* Complement the sign bits and the range
-Nbar5_n tb5 t5 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ static, drives gates only
-Nbar5_p tb5 t5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+* Complement the code
+Nbitb0_n bitb0 t0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ drives a 6-fin and a 9-fin gate, static
+Nbitb0_p bitb0 t0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb1_n bitb1 t1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb1_p bitb1 t1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb2_n bitb2 t2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb2_p bitb2 t2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb3_n bitb3 t3 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb3_p bitb3 t3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb4_n bitb4 t4 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb4_p bitb4 t4 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb5_n bitb5 t5 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Nbitb5_p bitb5 t5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nbar6_n tb6 t6 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nbar6_p tb6 t6 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nrange_bar_n fine range vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nrange_bar_p fine range vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-
-* Detect a coarse code beyond the doubled ladder's reach
-* clip is t6 xor t5, high for codes -64 to -33 and 32 to 63.
-Nclip_keep_n clip tb6 t5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ passes t5 while t6 is low
-Nclip_keep_p clip t6 t5 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nclip_flip_n clip t6 tb5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ passes not t5 while t6 is high
-Nclip_flip_p clip tb6 tb5 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nclip_bar_n clipb clip vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nclip_bar_p clipb clip vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-
-* Double the code in the coarse range
-* Bit i of the coarse ladder code takes t(i-1), or t5 on every leg when the code
-* clips, so codes beyond -32 and 31 hold the ladder at its end. Leg 0 takes
-* t5 and not t6, which is 1 only when the code clips high.
-Ntwice0_up_sign twice0_mid tb5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice0_up_top twice0 t6 twice0_mid vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice0_down_sign twice0 tb5 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice0_down_top twice0 t6 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice1_shift_n twice1 clipb t0 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ transmission gates, static
-Ntwice1_shift_p twice1 clip t0 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice1_clip_n twice1 clip t5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice1_clip_p twice1 clipb t5 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice2_shift_n twice2 clipb t1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice2_shift_p twice2 clip t1 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice2_clip_n twice2 clip t5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice2_clip_p twice2 clipb t5 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice3_shift_n twice3 clipb t2 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice3_shift_p twice3 clip t2 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice3_clip_n twice3 clip t5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice3_clip_p twice3 clipb t5 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice4_shift_n twice4 clipb t3 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice4_shift_p twice4 clip t3 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice4_clip_n twice4 clip t5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice4_clip_p twice4 clipb t5 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice5_shift_n twice5 clipb t4 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice5_shift_p twice5 clip t4 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice5_clip_n twice5 clip t5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Ntwice5_clip_p twice5 clipb t5 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-
-* Select each leg's bit by range, and its complement
-Nbit0_fine_n bit0 fine t0 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit0_fine_p bit0 range t0 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit0_coarse_n bit0 range twice0 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit0_coarse_p bit0 fine twice0 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbitb0_n bitb0 bit0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ drives a 6-fin and a 9-fin gate, static
-Nbitb0_p bitb0 bit0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit1_fine_n bit1 fine t1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit1_fine_p bit1 range t1 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit1_coarse_n bit1 range twice1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit1_coarse_p bit1 fine twice1 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbitb1_n bitb1 bit1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbitb1_p bitb1 bit1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit2_fine_n bit2 fine t2 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit2_fine_p bit2 range t2 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit2_coarse_n bit2 range twice2 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit2_coarse_p bit2 fine twice2 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbitb2_n bitb2 bit2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbitb2_p bitb2 bit2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit3_fine_n bit3 fine t3 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit3_fine_p bit3 range t3 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit3_coarse_n bit3 range twice3 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit3_coarse_p bit3 fine twice3 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbitb3_n bitb3 bit3 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbitb3_p bitb3 bit3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit4_fine_n bit4 fine t4 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit4_fine_p bit4 range t4 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit4_coarse_n bit4 range twice4 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit4_coarse_p bit4 fine twice4 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbitb4_n bitb4 bit4 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbitb4_p bitb4 bit4 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit5_fine_n bit5 fine t5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit5_fine_p bit5 range t5 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit5_coarse_n bit5 range twice5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbit5_coarse_p bit5 fine twice5 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbitb5_n bitb5 bit5 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nbitb5_p bitb5 bit5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 
 * P ladder, R-2R from the drivers
 * The p ladder carries the offset-binary code and ends in a 2R leg to vss. The n
@@ -121,18 +53,18 @@ Nend_p end_p vdd vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 pse
 Rend_p end_p ladder_p0 {39.1k*res_scale}
 
 * N ladder, R-2R from the drivers
-Nlegn0_n drive_n0 bit0 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07 $ 0.9 kohm on, taken out of the leg resistor, as on the p ladder
-Nlegn0_p drive_n0 bit0 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07 $ 0.8 kohm on, matches the NMOS
-Nlegn1_n drive_n1 bit1 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
-Nlegn1_p drive_n1 bit1 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
-Nlegn2_n drive_n2 bit2 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
-Nlegn2_p drive_n2 bit2 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
-Nlegn3_n drive_n3 bit3 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
-Nlegn3_p drive_n3 bit3 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
-Nlegn4_n drive_n4 bit4 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
-Nlegn4_p drive_n4 bit4 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
-Nlegn5_n drive_n5 bit5 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
-Nlegn5_p drive_n5 bit5 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegn0_n drive_n0 t0 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07 $ 0.9 kohm on, taken out of the leg resistor, as on the p ladder
+Nlegn0_p drive_n0 t0 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07 $ 0.8 kohm on, matches the NMOS
+Nlegn1_n drive_n1 t1 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegn1_p drive_n1 t1 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegn2_n drive_n2 t2 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegn2_p drive_n2 t2 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegn3_n drive_n3 t3 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegn3_p drive_n3 t3 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegn4_n drive_n4 t4 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegn4_p drive_n4 t4 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
+Nlegn5_n drive_n5 t5 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nlegn5_p drive_n5 t5 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
 Nlegn6_n drive_n6 tb6 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
 Nlegn6_p drive_n6 tb6 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=6.12e-07 pdej=6.12e-07
 Rleg_n0 drive_n0 ladder_n0 {39.1k*res_scale}
@@ -154,10 +86,10 @@ Rend_n end_n ladder_n0 {39.1k*res_scale}
 * Scale each ladder and follow the amplifier's common mode
 * The ladders' own common mode is vdd/2, so a servo moves the lift node until the
 * DAC's common mode equals the amplifier's. The resistors alone set the scale,
-* 0.433 of the ladder swing in the coarse range and 0.2165 in the fine range, and
-* the coarse range doubles the code, so a coarse step is four fine steps. Both
-* lift resistors meet at one node, so the lift device carries common-mode current
-* only and its output resistance stays out of the scale.
+* 0.433 of the ladder swing in the coarse range and 0.2165 in the fine range, so
+* a coarse step is two fine steps. Both lift resistors meet at one node, so the
+* lift device carries common-mode current only and its output resistance stays
+* out of the scale.
 Rscale_p ladder_p6 trim_p {30k*res_scale} $ 50k with the ladder's own 20k
 Rtop_p vdd trim_p {61.7k*res_scale} $ takes most of the lift, so the lift stays 0.12 V below vdd at ss_cold with 27 mV more common mode
 Rlift_p lift trim_p {125k*res_scale} $ 2.6 mV of lift for each mV of common mode in the coarse range
@@ -213,30 +145,13 @@ Rsink_source sink_source vss {12.5k*res_scale}
 Cmiller gate lift {50f*cap_scale}
 
 * Wire loads
-Cw_clip clip vss {0.15f*wire_scale}
-Cw_clipb clipb vss {0.15f*wire_scale}
-Cw_twice0_mid twice0_mid vss {0.15f*wire_scale}
-Cw_twice0 twice0 vss {0.15f*wire_scale}
-Cw_twice1 twice1 vss {0.15f*wire_scale}
-Cw_twice2 twice2 vss {0.15f*wire_scale}
-Cw_twice3 twice3 vss {0.15f*wire_scale}
-Cw_twice4 twice4 vss {0.15f*wire_scale}
-Cw_twice5 twice5 vss {0.15f*wire_scale}
-Cw_bit0 bit0 vss {0.15f*wire_scale}
-Cw_bit1 bit1 vss {0.15f*wire_scale}
-Cw_bit2 bit2 vss {0.15f*wire_scale}
-Cw_bit3 bit3 vss {0.15f*wire_scale}
-Cw_bit4 bit4 vss {0.15f*wire_scale}
-Cw_bit5 bit5 vss {0.15f*wire_scale}
 Cw_bitb0 bitb0 vss {0.15f*wire_scale}
 Cw_bitb1 bitb1 vss {0.15f*wire_scale}
 Cw_bitb2 bitb2 vss {0.15f*wire_scale}
 Cw_bitb3 bitb3 vss {0.15f*wire_scale}
 Cw_bitb4 bitb4 vss {0.15f*wire_scale}
 Cw_bitb5 bitb5 vss {0.15f*wire_scale}
-Cw_tb5 tb5 vss {0.15f*wire_scale}
 Cw_tb6 tb6 vss {0.15f*wire_scale}
-Cw_fine fine vss {0.15f*wire_scale}
 Cw_drive_p0 drive_p0 vss {0.15f*wire_scale}
 Cw_drive_p1 drive_p1 vss {0.15f*wire_scale}
 Cw_drive_p2 drive_p2 vss {0.15f*wire_scale}

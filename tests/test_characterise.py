@@ -272,8 +272,8 @@ def test_history_flips_and_sensitivity_in_both_orders():
     step = (characterise.HISTORY_SPAN[1] - characterise.HISTORY_SPAN[0]) / (characterise.HISTORY_STEPS - 1)
     for flip_high, flip_low in ((0.9e-3, -0.4e-3), (-0.5e-3, 0.6e-3)):
         found_high, found_low = characterise.history_flips(history_decisions(centre, flip_high, flip_low), centre)
-        assert abs(found_high - flip_high) <= step / 2
-        assert abs(found_low - flip_low) <= step / 2
+        assert abs(found_high - flip_high) <= step / 2 + 1e-12
+        assert abs(found_low - flip_low) <= step / 2 + 1e-12
     assert characterise.sensitivity_and_offset(0.9e-3, -0.4e-3) == pytest.approx((0.65e-3, -0.25e-3))
     assert characterise.sensitivity_and_offset(-0.4e-3, 0.9e-3) == pytest.approx((0.65e-3, -0.25e-3))
     assert characterise.sensitivity_and_offset(2e-3, 1e-3) == pytest.approx((0.5e-3, -1.5e-3))
@@ -328,40 +328,54 @@ def write_decisions(path, columns, delay, periods, vdd=0.7, pin_delay=10e-12):
 
 
 def test_trim_figures_of_known_flips(tmp_path):
-    print("trim volts are the code-0 flip less each code's flip, in both ranges, and the LSB their slope")
-    lsb = {"fine": 1.2e-3, "coarse": 4.8e-3}
-    centre = {"fine": 1.5e-3, "coarse": -2.0e-3}
+    print("the trim ratio of each range, from fine code 0 to the range's end, scales the DAC levels into trim volts")
     step = 0.5e-3
     half = characterise.TRIM_STEPS // 2
+    ratio = {"fine": 0.66, "coarse": 0.69}
+    levels = {case: 1.5e-3 * case[1] * (2 if case[0] == "coarse" else 1) + 0.2e-3 for case in characterise.trim_cases()}
     windows, columns = {}, {}
-    for case in characterise.trim_cases():
-        trim_range, code = case
-        flip = centre[trim_range] - lsb[trim_range] * code
+    for case in characterise.RATIO_CASES:
+        flip = 1.5e-3 - ratio[case[0]] * (levels[case] - levels[("fine", 0)])
 
         # the flip falls halfway between two steps, where the count of lows puts it exactly
         low = flip - (half - 0.5) * step
         windows[case] = (low, low + (characterise.TRIM_STEPS - 1) * step)
         _, steps = characterise.trim_levels(windows[case])
         columns[f"v(q_{characterise.trim_name(*case)})"] = steps > flip
+    columns["v(clk_fine_p0)"] = None
     write_decisions(tmp_path / "trim.txt", columns, characterise.CLOCK_DELAY, characterise.TRIM_STEPS)
 
-    trim, fine_zero = characterise.trim_figures(tmp_path, windows)
-    assert fine_zero == pytest.approx(1.5e-3, abs=1e-12)
+    flips, time, clk, vdd = characterise.trim_flips(tmp_path, windows)
+    assert flips[("fine", 0)] == pytest.approx(1.5e-3, abs=1e-12)
+    assert characterise.pin_delay(time, clk, vdd, characterise.CLOCK_DELAY) == pytest.approx(10e-12, abs=0.3e-12)
+    trim = characterise.trim_figures(flips, levels)
     for trim_range in characterise.TRIM_RANGES:
         codes = characterise.TRIM_CODES[trim_range]
+        lsb = ratio[trim_range] * 1.5e-3 * (2 if trim_range == "coarse" else 1)
         assert trim[trim_range]["codes"] == list(codes)
-        assert trim[trim_range]["volts"] == pytest.approx([lsb[trim_range] * code for code in codes], abs=1e-12)
-        assert trim[f"{trim_range}_lsb_v"] == pytest.approx(lsb[trim_range], rel=1e-9)
+        assert trim[trim_range]["volts"] == pytest.approx([lsb * code for code in codes], abs=1e-12)
+        assert trim[f"{trim_range}_lsb_v"] == pytest.approx(lsb, rel=1e-9)
+        assert trim[f"{trim_range}_ratio"] == pytest.approx(ratio[trim_range], rel=1e-9)
     print(f"fine LSB {trim['fine_lsb_v'] * 1e3:.3f} mV, coarse LSB {trim['coarse_lsb_v'] * 1e3:.3f} mV")
+
+    # a flip of the wrong sign, or a DAC that does not move, fails
+    swapped = dict(flips)
+    swapped[("coarse", 63)] = 2 * flips[("fine", 0)] - flips[("coarse", 63)]
+    with pytest.raises(characterise.CharacterisationError, match="wrong sign"):
+        characterise.trim_figures(swapped, levels)
+    stuck = dict(levels)
+    stuck[("fine", -64)] = levels[("fine", 0)]
+    with pytest.raises(characterise.CharacterisationError, match="does not move"):
+        characterise.trim_figures(flips, stuck)
 
     # a missing case or a missing file fails
     rows = (tmp_path / "trim.txt").read_text().splitlines()
-    (tmp_path / "trim.txt").write_text("\n".join(" ".join(row.split()[:-1]) for row in rows) + "\n")
+    (tmp_path / "trim.txt").write_text("\n".join(" ".join(row.split()[:-2] + row.split()[-1:]) for row in rows) + "\n")
     with pytest.raises(characterise.CharacterisationError):
-        characterise.trim_figures(tmp_path, windows)
+        characterise.trim_flips(tmp_path, windows)
     (tmp_path / "trim.txt").unlink()
     with pytest.raises(characterise.CharacterisationError):
-        characterise.trim_figures(tmp_path, windows)
+        characterise.trim_flips(tmp_path, windows)
 
 
 def test_flip_scans_give_sample_delay_and_aperture(tmp_path):
@@ -401,16 +415,16 @@ def test_flip_scans_give_sample_delay_and_aperture(tmp_path):
 class FakeBlocks:
     """Stands in for run_decks and writes, for each deck, the files and log of blocks with known figures.
 
-    The DAC's output is dac_v_per_code times the code, four times that in the coarse range, so every
-    flip is predicted at minus TRIM_RATIO times that. The slicer flips at the middle of each trim
-    staircase, the predicted point, where the count of lows finds it exactly. The amplifier has a gain of
-    2.8 and a pole at 30 GHz.
+    The DAC's output is dac_v_per_code times the code, twice that in the coarse range, and the trim pair
+    flips the slicer at minus ratio times that. The amplifier has a gain of 2.8 and a pole at 30 GHz.
     """
 
-    def __init__(self, dac_v_per_code=1.5e-3, instants=None, history=(0.8e-3, -0.4e-3), pins=(10e-12, 12.5e-12)):
-        self.dac = {case: dac_v_per_code * case[1] * (4 if case[0] == "coarse" else 1)
+    def __init__(self, dac_v_per_code=1.5e-3, ratio=0.69, instants=None, history=(0.8e-3, -0.4e-3),
+                 pins=(10e-12, 12.5e-12)):
+        self.dac = {case: dac_v_per_code * case[1] * (2 if case[0] == "coarse" else 1)
                     for case in characterise.trim_cases()}
-        self.fine = instants or {"early": 9.0e-12, "mid": 11.4e-12, "late": 16.0e-12}
+        self.ratio = ratio
+        self.fine = instants or {"early": 11.4e-12, "mid": 13.1e-12, "late": 15.4e-12}
 
         # the coarse scan finds each instant halfway between its 2.5 ps steps
         self.coarse = {scan: 1.25e-12 + 2.5e-12 * round((instant - 1.25e-12) / 2.5e-12)
@@ -454,12 +468,20 @@ class FakeBlocks:
         return "".join(f"dac_{characterise.trim_name(*case)} = {value:.9e}\n" for case, value in self.dac.items())
 
     def write_trim(self, place, deck):
+        wide = "wide" in place.parts
+        windows = characterise.trim_windows(self.dac, characterise.TRIM_WIDER if wide else 1)
         columns = {}
-        for case, value in self.dac.items():
-            flip = -characterise.TRIM_RATIO * value
-            _, steps = characterise.trim_levels(characterise.trim_window(flip))
+        for case in characterise.RATIO_CASES:
+            flip = -self.ratio * self.dac[case]
+            _, steps = characterise.trim_levels(windows[case])
             columns[f"v(q_{characterise.trim_name(*case)})"] = steps > flip
-        write_decisions(place / "trim.txt", columns, characterise.CLOCK_DELAY, characterise.TRIM_STEPS)
+        columns["v(clk_fine_p0)"] = None
+        write_decisions(place / "trim.txt", columns, characterise.CLOCK_DELAY, characterise.TRIM_STEPS,
+                        pin_delay=self.pins[0])
+
+        # keep the pin delay as the characterisation reads it from this file, on its sampled clock
+        table = characterise.read_table(place / "trim.txt", ["time", "v(vdd)", *columns])
+        self.trim_pin = characterise.pin_delay(table["time"], table["v(clk_fine_p0)"], 0.7, characterise.CLOCK_DELAY)
         return ""
 
     def write_scans(self, place, scans, instants):
@@ -477,11 +499,13 @@ class FakeBlocks:
                                 self.coarse)
 
     def write_fine(self, place, deck):
-        scans = {scan: offsets for scan, (offsets, _) in characterise.fine_scans(self.coarse, 0.0).items()}
+        wide = "wide" in place.parts
+        centres = self.coarse if wide else characterise.expected_instants(self.trim_pin)
+        scans = {scan: offsets for scan, (offsets, _) in characterise.fine_scans(centres, 0.0).items()}
         return self.write_scans(place, scans, self.fine)
 
     def write_sense(self, place, deck):
-        centre = -self.dac[("fine", 0)]
+        centre = characterise.TRIM_RATIO * -self.dac[("fine", 0)]
         flip_high, flip_low = (centre + value for value in self.history)
         columns = {"v(q_sense)": history_decisions(centre, flip_high, flip_low), "v(clk_sense)": None}
         periods = len(columns["v(q_sense)"])
@@ -490,37 +514,42 @@ class FakeBlocks:
         return ""
 
 
-@pytest.mark.parametrize("fine, history", [
-    ({"early": 9.0e-12, "mid": 11.4e-12, "late": 16.0e-12}, (0.8e-3, -0.4e-3)),
-    ({"early": 7.0e-12, "mid": 13.6e-12, "late": 15.5e-12}, (-0.4e-3, 0.8e-3)),
-], ids=["wide", "narrow"])
-def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, history):
+@pytest.mark.parametrize("fine, history, ratio, names", [
+    ({"early": 11.4e-12, "mid": 13.1e-12, "late": 15.4e-12}, (0.8e-3, -0.4e-3), 0.69,
+     ["trim", "sense", "fine"]),
+    ({"early": 7.0e-12, "mid": 13.6e-12, "late": 15.5e-12}, (-0.4e-3, 0.8e-3), 0.69,
+     ["trim", "sense", "fine", "coarse", "fine"]),
+    ({"early": 11.4e-12, "mid": 13.1e-12, "late": 15.4e-12}, (0.8e-3, -0.4e-3), 0.55,
+     ["trim", "sense", "trim", "fine"]),
+], ids=["predicted", "rescanned", "wide_trim"])
+def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, history, ratio, names):
     print("the whole characterisation on files of blocks with known figures")
-    blocks = FakeBlocks(instants=fine, history=history)
+    blocks = FakeBlocks(instants=fine, history=history, ratio=ratio)
     monkeypatch.setattr(characterise, "run_decks", blocks)
     header = tmp_path / "header.spice"
     header.write_text("* tt at 25 C\n.temp 25\n")
     corner = ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
     result = characterise.characterise(corner, header, tmp_path / "cells.spice", tmp_path / "run")
-    assert blocks.names == ["ac_op", "la", "dac", "ac", "trim", "coarse", "sense", "fine"]
+    assert blocks.names == ["ac_op", "la", "dac", "ac", *names]
     assert (result["temp"], result["vdd"]) == (25.0, 0.7)
 
-    # amplifier and trims
+    # amplifier and trims, known to half a staircase step
     assert result["la"]["gain"] == pytest.approx(2.8, rel=2e-3)
     assert result["la"]["bandwidth_hz"] == pytest.approx(30e9, rel=2e-3)
     trim = result["trim"]
-    for trim_range, scale in (("fine", 1), ("coarse", 4)):
-        lsb = characterise.TRIM_RATIO * 1.5e-3 * scale
+    for trim_range, scale in (("fine", 1), ("coarse", 2)):
+        lsb = ratio * 1.5e-3 * scale
         assert trim[trim_range]["volts"] == pytest.approx([lsb * code for code in characterise.TRIM_CODES[trim_range]],
-                                                          abs=1e-9)
-        assert trim[f"{trim_range}_lsb_v"] == pytest.approx(lsb, rel=1e-6)
+                                                          rel=0.04, abs=1e-9)
+        assert trim[f"{trim_range}_lsb_v"] == pytest.approx(lsb, rel=0.04)
+    assert trim["coarse_lsb_v"] / trim["fine_lsb_v"] == pytest.approx(2, rel=0.08)
 
     # slicer and clock, from flips that fall halfway between the steps
     slicer, clock = result["slicer"], result["clock"]
     assert slicer["sensitivity_v"] == pytest.approx(0.6e-3, abs=1e-9)
     assert slicer["offset_v"] == pytest.approx(-0.2e-3, abs=1e-9)
-    assert slicer["aperture_s"] == pytest.approx(fine["late"] - fine["early"], abs=1e-15)
-    assert clock["sample_delay_s"] == pytest.approx(fine["mid"], abs=1e-15)
+    assert slicer["aperture_s"] == pytest.approx(fine["late"] - fine["early"], abs=0.5e-12)
+    assert clock["sample_delay_s"] == pytest.approx(fine["mid"], abs=0.15e-12)
     assert clock["skew_s"] == pytest.approx(2.5e-12, abs=0.3e-12)
     print(f"fine LSB {trim['fine_lsb_v'] * 1e3:.4f} mV, sensitivity {slicer['sensitivity_v'] * 1e3:.2f} mV, "
           f"offset {slicer['offset_v'] * 1e3:.2f} mV, aperture {slicer['aperture_s'] * 1e12:.2f} ps, "
@@ -528,23 +557,34 @@ def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, histo
 
 
 def test_trim_window_covers_both_signs():
-    print("a trim staircase spans 0.8 to 1.2 of its predicted flip, widened by 2 mV, either sign")
-    assert characterise.trim_window(0.09) == pytest.approx((0.072 - 0.002, 0.108 + 0.002))
-    assert characterise.trim_window(-0.09) == pytest.approx((-0.108 - 0.002, -0.072 + 0.002))
-    assert characterise.trim_window(0.0) == pytest.approx((-0.002, 0.002))
+    print("a trim staircase spans 0.96 to 1.04 of its predicted flip, widened by 1 mV, either sign, or five times that")
+    assert characterise.trim_window(0.1) == pytest.approx((0.096 - 0.001, 0.104 + 0.001))
+    assert characterise.trim_window(-0.1) == pytest.approx((-0.104 - 0.001, -0.096 + 0.001))
+    assert characterise.trim_window(0.0) == pytest.approx((-0.001, 0.001))
+    assert characterise.trim_window(0.1, 5) == pytest.approx((0.08 - 0.005, 0.12 + 0.005))
 
 
 def test_trim_windows_scale_the_dac_output_by_the_pair_ratio():
     print("a flip is predicted at minus the DAC output times the trim pair's strength ratio")
     log = "".join(f"dac_{characterise.trim_name(*case)} = {-0.1 if case[1] < 0 else 0.05:.6e}\n"
                   for case in characterise.trim_cases())
-    windows = characterise.trim_windows(log)
+    levels = characterise.dac_levels(log)
+    windows = characterise.trim_windows(levels)
     ratio = characterise.TRIM_RATIO
+    assert set(windows) == set(characterise.RATIO_CASES)
     assert windows[("fine", -64)] == pytest.approx(characterise.trim_window(0.1 * ratio))
-    assert windows[("coarse", 31)] == pytest.approx(characterise.trim_window(-0.05 * ratio))
+    assert windows[("coarse", 63)] == pytest.approx(characterise.trim_window(-0.05 * ratio))
     assert 0.5 < ratio < 0.9
     with pytest.raises(characterise.CharacterisationError):
-        characterise.trim_windows(log.replace("dac_coarse_m1", "dac_coarse_x1"))
+        characterise.dac_levels(log.replace("dac_coarse_m1", "dac_coarse_x1"))
+
+
+def test_instants_follow_the_clock_pin():
+    print("the expected sampling instants scale with the clock pin's delay, in order")
+    instants = characterise.expected_instants(12e-12)
+    assert instants["early"] < instants["mid"] < instants["late"]
+    assert instants["mid"] == pytest.approx(characterise.INSTANT_FACTORS["mid"] * 12e-12)
+    assert characterise.expected_instants(24e-12)["late"] == pytest.approx(2 * instants["late"])
 
 
 def test_la_figures_on_a_known_amplifier():
@@ -664,7 +704,7 @@ def test_deck_codes_and_pulse_source():
 # One short real run
 
 def test_trim_dac_levels_from_ngspice(tmp_path):
-    print("running the trim DAC deck at tt: levels must fall as the code rises, a coarse step about 4 fine ones")
+    print("running the trim DAC deck at tt: levels must rise with the code, a coarse step about 2 fine ones")
     corner = characterise.named_corner("tt")
     header = ngspice.corner_header(corner, tmp_path)
     netlist = characterise.own_netlist(tmp_path)
@@ -675,12 +715,12 @@ def test_trim_dac_levels_from_ngspice(tmp_path):
         row = [levels[(trim_range, code)] for code in characterise.TRIM_CODES[trim_range]]
         assert row == sorted(row) and row[0] < -0.1 and abs(row[2]) < 1e-3
     fine = (levels[("fine", 63)] - levels[("fine", -64)]) / 127
-    coarse = (levels[("coarse", 31)] - levels[("coarse", -32)]) / 63
+    coarse = (levels[("coarse", 63)] - levels[("coarse", -64)]) / 127
     print(f"fine -64: {levels[('fine', -64)] * 1e3:.2f} mV, coarse/fine step {coarse / fine:.2f}, "
           f"{runs['dac'].cpu_s:.2f} CPU s")
-    assert 3.8 < coarse / fine < 4.2
-    windows = characterise.trim_windows(runs["dac"].log)
-    assert windows[("fine", -64)][0] > 0 > windows[("fine", 63)][1]
+    assert 1.9 < coarse / fine < 2.1
+    windows = characterise.trim_windows(characterise.dac_levels(runs["dac"].log))
+    assert windows[("fine", -64)][0] > 0 > windows[("coarse", 63)][1]
 
 
 def test_seeded_deck_sets_every_printed_node():
