@@ -62,13 +62,13 @@ READ_AFTER = 2e-12
 # trim tables and staircases
 # The trim pair is smaller than the input pair, so a flip lies at the DAC's DC
 # output scaled by the pairs' strength ratio. The tables are the DAC's DC levels
-# times that ratio, measured in each range on one staircase (RATIO_CASES) against
+# times that ratio, measured at both ends of each range (RATIO_CASES) against
 # fine code 0. Each staircase spans TRIM_SPREAD of the flip that TRIM_RATIO
 # predicts, widened by TRIM_MARGIN. A flip outside it is sought again on
 # staircases TRIM_WIDER times as wide.
 TRIM_CODES = {"fine": (-64, -1, 0, 63), "coarse": (-64, -1, 0, 63)}
 TRIM_RANGES = ("fine", "coarse")
-RATIO_CASES = (("fine", 0), ("fine", -64), ("coarse", 63))
+RATIO_CASES = (("fine", 0), ("fine", -64), ("fine", 63), ("coarse", -64), ("coarse", 63))
 TRIM_RATIO = 0.675
 TRIM_SPREAD = (0.96, 1.04)
 TRIM_MARGIN = 1e-3
@@ -897,30 +897,34 @@ def trim_flips(folder, windows):
 
 
 def trim_figures(flips, levels):
-    """Trim volts at each code of both ranges, the LSBs and each range's ratio.
+    """Trim volts at each code of both ranges, the LSBs and the ratios at each range's ends.
 
-    A range's ratio is the flip's move from fine code 0 to the range's
-    measured end over the DAC's move between them. Each code's trim is its
-    DAC level less code 0's, times that ratio, so it is referred to code 0 of
-    the same range and rises with the code.
+    A ratio is the flip's move from fine code 0 to a range's end over the
+    DAC's move between them. Each code's trim is its DAC level less code 0's,
+    times the ratio of its own end, so it is referred to code 0 of the same
+    range and rises with the code.
     """
     reference = RATIO_CASES[0]
-    trim = {}
+    ratios = {}
     for case in RATIO_CASES[1:]:
-        trim_range = case[0]
         move = levels[case] - levels[reference]
         if abs(move) < 1e-6:
             raise CharacterisationError(f"characterise: the DAC does not move from {trim_name(*reference)} "
                                         f"to {trim_name(*case)}")
-        ratio = (flips[reference] - flips[case]) / move
-        if not 0 < ratio < 1:
-            raise CharacterisationError(f"characterise: the {trim_range} trim ratio {ratio:.3f} is not between "
-                                        "0 and 1, so a flip or a level has the wrong sign")
+        ratios[case] = (flips[reference] - flips[case]) / move
+        if not 0 < ratios[case] < 1:
+            raise CharacterisationError(f"characterise: the trim ratio at {trim_name(*case)} is "
+                                        f"{ratios[case]:.3f}, not between 0 and 1, so a flip or a level has "
+                                        "the wrong sign")
+    trim = {}
+    for trim_range in TRIM_RANGES:
         codes = TRIM_CODES[trim_range]
-        volts = [ratio * (levels[(trim_range, code)] - levels[(trim_range, 0)]) for code in codes]
+        low, high = ratios[(trim_range, codes[0])], ratios[(trim_range, codes[-1])]
+        volts = [(low if code < 0 else high) * (levels[(trim_range, code)] - levels[(trim_range, 0)])
+                 for code in codes]
         trim[trim_range] = {"codes": list(codes), "volts": volts}
         trim[f"{trim_range}_lsb_v"] = (volts[-1] - volts[0]) / (codes[-1] - codes[0])
-        trim[f"{trim_range}_ratio"] = ratio
+        trim[f"{trim_range}_ratios"] = [low, high]
     return trim
 
 

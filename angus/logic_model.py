@@ -83,13 +83,13 @@ def validate_case(data):
         phases[index] = _number(entry["phase_s"], f"{where}.phase_s")
         levels[index] = _numbers(entry["levels_v"], PERIOD, f"{where}.levels_v")
 
-    # trim tables, rising with the code; the coarse range may hold flat where its DAC saturates
+    # trim tables, rising with the code in both ranges
     _keys(data["trim_v"], RANGES, "case.trim_v")
     trims = {}
     for name in RANGES:
         table = _numbers(data["trim_v"][name], TRIM_COUNT, f"case.trim_v.{name}")
         steps = np.diff(table)
-        if np.any(steps <= 0 if name == "fine" else steps < 0) or table[-1] <= table[0]:
+        if np.any(steps <= 0):
             code = int(np.argmin(steps)) + TRIM_MIN
             raise CaseError(f"case.trim_v.{name}: not monotonic between codes {code} and {code + 1}")
         trims[name] = table

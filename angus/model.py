@@ -393,27 +393,20 @@ def _trim_range(record, name):
         raise ModelError(f"model: trim.{name} codes must be integers from {TRIM_CODES[0]} to {TRIM_CODES[-1]}")
     if np.any(np.diff(codes) <= 0):
         raise ModelError(f"model: trim.{name} codes must rise")
-    return trim_table(codes.astype(int), volts, lsb, name, hold=name == "coarse")
+    return trim_table(codes.astype(int), volts, lsb, name)
 
 
-def trim_table(codes, volts, lsb, name="trim", hold=False):
+def trim_table(codes, volts, lsb, name="trim"):
     """Trim voltage of every code -64..63, referred to the slicer input.
 
-    Codes between measured ones are interpolated. Beyond them the fine range is
-    extended by the LSB. The coarse range is held: its DAC doubles the code and
-    keeps its ladder at the ends past -32 and 31, which leaves every higher code
-    half a step above the last measured one and every lower code at the first.
-    The table must rise with the code over the measured span.
+    Codes between measured ones are interpolated, and codes beyond them are
+    extended by the LSB. Both ranges drive the ladders with the code itself,
+    so the table must rise strictly with the code.
     """
     table = np.interp(TRIM_CODES, codes, volts)
-    if hold:
-        table = np.where(TRIM_CODES < codes[0], volts[0], table)
-        table = np.where(TRIM_CODES > codes[-1], volts[-1] + 0.5 * lsb, table)
-    else:
-        table = np.where(TRIM_CODES < codes[0], volts[0] + (TRIM_CODES - codes[0]) * lsb, table)
-        table = np.where(TRIM_CODES > codes[-1], volts[-1] + (TRIM_CODES - codes[-1]) * lsb, table)
-    span = (TRIM_CODES >= codes[0]) & (TRIM_CODES <= codes[-1])
-    if np.any(np.diff(table[span]) <= 0) or np.any(np.diff(table) < 0):
+    table = np.where(TRIM_CODES < codes[0], volts[0] + (TRIM_CODES - codes[0]) * lsb, table)
+    table = np.where(TRIM_CODES > codes[-1], volts[-1] + (TRIM_CODES - codes[-1]) * lsb, table)
+    if np.any(np.diff(table) <= 0):
         raise ModelError(f"model: the {name} trim table does not rise with the code")
     return table
 

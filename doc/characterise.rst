@@ -49,10 +49,10 @@ Bench        Circuit and analysis
 ``ac``       Transmitter to slicers, AC of every code, seeded with ``ac_op``'s nodes
 ``la``       Limiting amplifier with both slicers, DC sweep of its input
 ``dac``      Trim DAC at the eight trim cases, operating point
-``trim``     Eight slicer chains on rising staircases
-``coarse``   Three slicer chains on steps scanned in 2.5 ps steps
+``trim``     Five slicer chains on rising staircases, at fine code 0 and each range's ends
 ``sense``    One slicer chain on the history staircases, on the odd clock
-``fine``     Three slicer chains on steps scanned about the coarse results
+``fine``     Three slicer chains on steps scanned about the predicted sampling instants
+``coarse``   Only when ``fine`` misses an instant: three chains scanned in 2.5 ps steps
 ===========  ==========================================================================
 
 A slicer chain is a limiting amplifier at rest (both inputs at the CTLE's
@@ -179,31 +179,39 @@ Trim
 ----
 
 The ``dac`` bench finds the DAC's own differential output at codes -64, -1, 0
-and 63 of the fine range and -32, -1, 0 and 31 of the coarse range, whose DAC
-holds its ladder at the ends beyond those codes. The trim pair is smaller than
-the input pair, so it balances the input pair where the input is about 0.71
-(``TRIM_RATIO``) times minus that output. Each case's staircase spans 0.8 to
-1.2 times that predicted flip point, widened by 2 mV.
+and 63 of both ranges in one operating point. The trim pair is smaller than
+the input pair, so it balances the input pair where the input is about 0.675
+(``TRIM_RATIO``) times minus that output. The ``trim`` bench measures that
+ratio at both ends of each range. It gives fine code 0 and codes -64 and 63 of
+each range a chain of their own, on a staircase that spans 0.96 to 1.04 times
+the predicted flip point, widened by 1 mV. The staircase holds one level
+through each decision and moves halfway through each reset, one lead-in period
+below the span and then 8 equal steps up through it. The flip point is half a
+step below the first high decision, taken from the count of low decisions, as
+the ``slicer`` testbench takes it from its ramp. If a flip falls outside its
+staircase, the bench runs again on staircases five times as wide.
 
-The ``trim`` bench gives each case its own chain. The staircase holds one
-level through each decision and moves halfway through each reset, one lead-in
-period below the span and then 10 equal steps up through it. The flip point is
-half a step below the first high decision, taken from the count of low
-decisions, as the ``slicer`` testbench takes it from its ramp.
+The ratio at an end is the flip's move from fine code 0 to that end over the
+DAC's move between them. Every trim voltage is then the DAC's move from code 0
+of its range times the ratio at the end on the code's side, so the tables hold
+the DAC's own steps, its sign carry at -1 and 0 included, without a slicer
+chain for each code.
 
-================  ===================================================================
-Key               Definition
-================  ===================================================================
-``codes``         -64, -1, 0 and 63 (fine), -32, -1, 0 and 31 (coarse)
-``volts``         flip point at code 0 less the flip point at each code, in the same
-                  range, so a positive code raises the input that the slicer sees
-``fine_lsb_v``    (volts at 63 - volts at -64) / 127, fine range
-``coarse_lsb_v``  (volts at 31 - volts at -32) / 63, coarse range
-================  ===================================================================
+==================  ===================================================================
+Key                 Definition
+==================  ===================================================================
+``codes``           -64, -1, 0 and 63, in each range
+``volts``           trim at each code, referred to code 0 of the same range, so a
+                    positive code raises the input that the slicer sees
+``fine_lsb_v``      (volts at 63 - volts at -64) / 127, fine range
+``coarse_lsb_v``    (volts at 63 - volts at -64) / 127, coarse range
+``fine_ratios``     ratio at code -64 and at code 63, fine range
+``coarse_ratios``   ratio at code -64 and at code 63, coarse range
+==================  ===================================================================
 
-A step is a ninth of the staircase's span. At fine code -64 at tt the DAC
-gives -150.5 mV (a DC sweep of the trim DAC over every code), so the step is
-about 5 mV there and each LSB is known to about 3 %.
+A step is a seventh of the staircase's span, 1.5 mV at fine code -64 and
+2.6 mV at coarse code 63 at tt, so each ratio is known to about 0.5 %. A ratio
+outside 0 to 1, or a DAC that does not move between two cases, stops the run.
 
 Slicer sensitivity and offset
 -----------------------------
@@ -212,8 +220,10 @@ The slicer remembers its last decision. After a large high decision it needs
 0.4 to 0.6 mV more input to decide high again, and after a large low decision
 0.4 to 0.6 mV less. The ``sense`` bench measures both flip points. Every test
 level follows a large input (+-200 mV), alternately high and low, and the two
-resulting staircases rise through 10 steps each, mirrored about the flip point
-that the DAC predicts. A decision counts only when ``q`` is at the right level
+resulting staircases rise through 7 steps each, from 1.4 mV below to 1 mV above
+the flip point that the DAC predicts after a high decision and mirrored after a
+low one. If a flip falls outside, the bench runs again on staircases three
+times as wide. A decision counts only when ``q`` is at the right level
 40 ps after the slicer's clock pin crosses vdd/2, the opening of the SR
 latch's valid window, so a right decision that comes late counts as wrong.
 
@@ -240,10 +250,16 @@ falls back during the reset. A step that arrives early is seen whole and gives
 high, one that arrives late is missed and gives low. If the slicer weighs its
 input with a window w(t), the decision turns where the share W of w after the
 step equals (20 mV - b) / 40 mV. Three scans about the slicer's own flip point
-use b = -16 mV (W = 0.9), b = 0 (W = 0.5) and b = +16 mV (W = 0.1). The
-``coarse`` bench scans 0 to 32.5 ps in 2.5 ps steps, and the ``fine`` bench
-scans about each coarse result, 0.3 ps steps for W = 0.5 and 0.5 ps steps over
-a wider span for the other two.
+use b = -16 mV (W = 0.9), b = 0 (W = 0.5) and b = +16 mV (W = 0.1).
+
+Each instant lies near a fixed multiple of the delay from the clock source to
+the slicer's clock pin, which the ``trim`` bench gives: 1.13 times it for
+W = 0.9, 1.32 for W = 0.5 and 1.52 for W = 0.1, to within 0.6 ps at every
+corner of the earlier two-stage scans. The ``fine`` bench scans 1.8 ps either
+side of the predicted instant in 0.3 ps steps for W = 0.5, and 3.5 ps either
+side in 0.5 ps steps for the other two. If an instant falls outside its scan,
+the ``coarse`` bench scans 0 to 32.5 ps in 2.5 ps steps and the ``fine`` bench
+runs again about its results.
 
 Near the 90 % and 10 % points the decisions alternate over a few picoseconds
 at the slow corners, because of the slicer's memory. The flip offset is taken
@@ -258,7 +274,7 @@ Key                      Definition
 ``aperture_s``           step time at W = 0.1 less the step time at W = 0.9, the span over
                          which the decision's dependence on the step goes from 90 % to 10 %
 ``skew_s``               difference between the delays from ck_i_n's source (``sense``)
-                         and from ck_i_p's (``coarse``) to their slicer clock pins
+                         and from ck_i_p's (``fine``) to their slicer clock pins
 =======================  =================================================================
 
 The even and odd paths are the same cells with the same loads, so the skew is

@@ -86,34 +86,23 @@ Trim DAC
 
 The DAC is an R-2R ladder on each side, driven by inverters, and a resistive
 network that scales the ladder swing to 0.433 in the coarse range and 0.2165 in
-the fine range, which is 2.35 mV a code at the DAC at tt. The coarse range
-also doubles the code before the ladder, so a coarse step is four fine steps
-(9.47 mV at the DAC). The doubled code cannot go beyond the ladder's ends, so
-coarse codes from -64 to -33 hold the ladder at its lower end and codes from 32
-to 63 at its upper end. The coarse range therefore stops at about +-0.3 V at the
-DAC and +-200 to +-235 mV at the slicer input. The scale is set by resistor
-ratios alone, so the step follows vdd and nothing else.
+the fine range, which is 2.35 mV a code at the DAC at tt. The code bits drive
+the ladders directly in both ranges, and ``range`` only switches the network,
+so a coarse step is two fine steps (4.7 mV at the DAC) and every one of the 128
+codes moves the output in both ranges. The coarse range reaches about +-0.3 V
+at the DAC and +-200 to +-233 mV at the slicer input. The scale is set by
+resistor ratios alone, so the step follows vdd and nothing else.
 
-A passive network cannot give a coarse step of four fine steps with the smaller
-trim pair. The outputs must sit at the amplifier's common mode (0.45 to 0.49 V)
-while the ladders' own common mode is vdd/2, so the other resistors that lift
-them take at least half of the load, and the coarse scale cannot exceed about
-0.45. A fine LSB of 1.5 to 2 mV at the input then needs a fine scale of about
-0.22, half the coarse one, and the factor of two that remains comes from the
-doubled code.
+The coarse scale cannot exceed about 0.45. The outputs must sit at the
+amplifier's common mode (0.45 to 0.49 V) while the ladders' own common mode is
+vdd/2, so the other resistors that lift them take at least half of the load.
+A fine LSB of 1.5 to 2 mV at the input then needs a fine scale of about 0.22,
+half the coarse one.
 
-=========  ================  ==================================================
-Range      Code              Bit on ladder leg i (0 to 5)
-=========  ================  ==================================================
-fine       -64 to 63         ``t(i)``
-coarse     -32 to 31         ``t(i-1)``, 0 on leg 0
-coarse     -64 to -33        0 on every leg
-coarse     32 to 63          1 on every leg
-=========  ================  ==================================================
-
-Leg 6 carries the offset-binary sign (not ``t6``) in both ranges. Transmission gates select each leg's bit and
-an inverter gives its complement, so the p ladder carries the offset-binary code
-and the n ladder its complement.
+Each code bit drives the n ladder's leg and an inverter whose output drives the
+p ladder's leg, so the p ladder carries the offset-binary code and the n ladder
+its complement. Leg 6 takes the sign the other way round (``t6`` on the p
+ladder, its inverse on the n ladder). The DAC has 56 transistors.
 
 The ladders' own common mode is vdd/2, so a small servo holds the outputs at
 the amplifier's common mode. Two 500 kohm resistors sense the DAC's output common
@@ -152,11 +141,11 @@ Results
 The figures come from the schematic netlists (no extracted parasitics) with
 the testbench ``benches/slicer.sp``::
 
-    signoff sim signoff/angus.toml slicer --corner tt --out /work/runs/slicer/v4_slicer_tt
+    signoff sim signoff/angus.toml slicer --corner tt --out /work/runs/trim15/slicer_tt
 
 and the same command with ``--corner ss_hot``, ``--corner ss_cold`` and
-``--corner ff_cold`` (run folders ``/work/runs/slicer/v4_slicer_CORNER``,
-2026-12-21). The clock comes from a CMOS source behind 50 ohm through
+``--corner ff_cold`` (run folders ``/work/runs/trim15/slicer_CORNER``,
+2026-12-21, commit 6cfcf4e). The clock comes from a CMOS source behind 50 ohm through
 ``clock_buffer``, the input from ideal sources behind 340 ohm and 10 fF, and
 ``q`` drives the input of one demux ``latch`` and 1 fF. Delays are taken from
 ``clk`` at vdd/2 to ``q`` at vdd/2.
@@ -175,7 +164,7 @@ Supply current, uA                ``supply_ua``               95.5      86.2    
 Fine LSB, mV                      ``trim_lsb_fine_mv``        1.669     1.560     1.560     1.764
 Fine trim at code -64, mV         ``trim_min_fine_mv``        -107.0    -99.4     -99.7     -112.6
 Fine trim at code 63, mV          ``trim_max_fine_mv``        +105.0    +98.7     +98.4     +111.4
-Coarse LSB, mV                    ``trim_lsb_coarse_mv``      6.76      6.30      6.30      7.27
+Coarse LSB, mV                    ``trim_lsb_coarse_mv``      3.38      3.15      3.15      3.64
 Coarse trim at code -64, mV       ``trim_min_coarse_mv``      -215.3    -200.8    -200.8    -233.3
 Coarse trim at code 63, mV        ``trim_max_coarse_mv``      +213.9    +199.4    +199.4    +228.3
 Offset at code 0, mV              ``offset_mv``               +0.13     +0.13     -0.13     +0.13
@@ -196,9 +185,8 @@ The trim figures come from eight more slicers, each with a fixed code (-64,
 point, and the flip point is taken halfway between the last low and the first
 high decision. Each ramp runs over 18 clock periods. At codes -64 and 63 it steps by 1.9 mV
 (fine) and 3.6 mV (coarse), so the fine LSB is known to about 0.015 mV. Trim is referred to code 0
-of the same range. The fine LSB is the span from code -64 to code 63 over 127,
-and the coarse LSB the span over 63.5, because codes -64 and 63 give the same
-ladder code as -32 and 31.5. ``monotonic`` is 1 when the flip points fall in
+of the same range. Each LSB is the span from code -64 to code 63 over 127.
+``monotonic`` is 1 when the flip points fall in
 order as the code rises across both sign carries. ``trim_cm_gap_mv`` is the
 largest mean gap, over the ramps, between the common mode of a trim pair and
 that of its input pair.
@@ -218,28 +206,17 @@ load and the rest from the inner reset. The slowest corner, ss_hot, resolves
 
 The fine range reaches -99.4 to +98.7 mV at ss_hot and -99.7 to +98.4 mV at
 ss_cold, 4.3 times the StrongARM's own offset sigma (22.7 to 22.9 mV), with a
-fine LSB of 1.56 to 1.76 mV. The coarse LSB is 4.04 to 4.12 fine LSBs. The
-coarse range stops at +-200 mV (ss) to +-233 mV (ff_cold), where the doubled
-code meets the ladder's ends. The trim pair itself does not limit it: the
-coarse range at the input is 0.71 times the DAC's output at its ends, the same
-ratio as near code 0. Lane eyes at the slicer input of 459, 449 and 492 mV
-(tt, ss_cold and ff_cold, lane bench of commit 7047f2c) put their edges at
-about +-230, +-225 and +-246 mV, beyond the coarse range, so the code search
-finds those edges clipped. The ss_hot eye (328 mV) fits inside it.
+fine LSB of 1.56 to 1.76 mV. Both ends are known to about 1 mV, the ramp's
+half step. The coarse LSB is 2.02 to 2.06 fine LSBs, and the coarse range runs
+from +-200 mV (ss) to +-233 mV (ff_cold) over all 128 codes. The trim pair does
+not limit it: the coarse range at the input is 0.71 times the DAC's output at
+its ends, the same ratio as near code 0. The figures other than the coarse LSB
+are those of the DAC that doubled its code in the coarse range, to the
+testbench's resolution.
 
 The testbench took 190 to 330 s a corner while other runs shared the machine.
-The deck of commit f220bd0, run beside the new one at tt, took 155 s against
-250 s for the new deck with 24-period ramps. The DAC's doubling logic adds
-about 60 transistors to each of the nine DACs, and the ramps were cut from 24 to
-18 periods to recover part of that.
-
-The characterisation (``python3 -m angus.lane model --folder
-/work/runs/slicer/model_tt``, 2026-12-21, schematic) predicts each trim flip
-at 0.71 times the DAC's DC output and found every flip at tt. It measures the
-coarse range at codes -32, -1, 0 and 31, where the doubled code is linear. It
-gave a fine LSB of 1.589 mV (-101.7 mV at -64, +100.1 mV at 63) and a coarse
-LSB of 6.410 mV (-205.2 mV at -32, +198.6 mV at 31) at the slicer input, with
-the slicer behind a limiting amplifier at rest instead of 340 ohm.
+The DAC of 56 transistors is half the size of the one that doubled the code in
+the coarse range.
 
 Previous decision
 ~~~~~~~~~~~~~~~~~

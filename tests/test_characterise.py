@@ -328,14 +328,14 @@ def write_decisions(path, columns, delay, periods, vdd=0.7, pin_delay=10e-12):
 
 
 def test_trim_figures_of_known_flips(tmp_path):
-    print("the trim ratio of each range, from fine code 0 to the range's end, scales the DAC levels into trim volts")
+    print("the trim ratio at each end of each range, from fine code 0, scales the DAC levels into trim volts")
     step = 0.5e-3
     half = characterise.TRIM_STEPS // 2
-    ratio = {"fine": 0.66, "coarse": 0.69}
+    ratio = {("fine", -64): 0.66, ("fine", 63): 0.67, ("coarse", -64): 0.69, ("coarse", 63): 0.68}
     levels = {case: 1.5e-3 * case[1] * (2 if case[0] == "coarse" else 1) + 0.2e-3 for case in characterise.trim_cases()}
     windows, columns = {}, {}
     for case in characterise.RATIO_CASES:
-        flip = 1.5e-3 - ratio[case[0]] * (levels[case] - levels[("fine", 0)])
+        flip = 1.5e-3 - ratio.get(case, 0.6) * (levels[case] - levels[("fine", 0)])
 
         # the flip falls halfway between two steps, where the count of lows puts it exactly
         low = flip - (half - 0.5) * step
@@ -351,11 +351,13 @@ def test_trim_figures_of_known_flips(tmp_path):
     trim = characterise.trim_figures(flips, levels)
     for trim_range in characterise.TRIM_RANGES:
         codes = characterise.TRIM_CODES[trim_range]
-        lsb = ratio[trim_range] * 1.5e-3 * (2 if trim_range == "coarse" else 1)
+        step = 1.5e-3 * (2 if trim_range == "coarse" else 1)
+        low, high = ratio[(trim_range, -64)], ratio[(trim_range, 63)]
         assert trim[trim_range]["codes"] == list(codes)
-        assert trim[trim_range]["volts"] == pytest.approx([lsb * code for code in codes], abs=1e-12)
-        assert trim[f"{trim_range}_lsb_v"] == pytest.approx(lsb, rel=1e-9)
-        assert trim[f"{trim_range}_ratio"] == pytest.approx(ratio[trim_range], rel=1e-9)
+        assert trim[trim_range]["volts"] == pytest.approx([(low if code < 0 else high) * step * code for code in codes],
+                                                          abs=1e-12)
+        assert trim[f"{trim_range}_lsb_v"] == pytest.approx((63 * high + 64 * low) * step / 127, rel=1e-9)
+        assert trim[f"{trim_range}_ratios"] == pytest.approx([low, high], rel=1e-9)
     print(f"fine LSB {trim['fine_lsb_v'] * 1e3:.3f} mV, coarse LSB {trim['coarse_lsb_v'] * 1e3:.3f} mV")
 
     # a flip of the wrong sign, or a DAC that does not move, fails

@@ -55,7 +55,7 @@ def test_trim_sign_raises_the_input():
     print("a positive trim code raises the input that the slicer sees")
 
 
-def test_coarse_range_is_four_fine_steps():
+def test_trim_range_selects_the_coarse_table():
     model = model_of(plain_case())
     fine = model.volts(0, 1, 0, 5, 0, 0, 0)[0] - model.volts(0, 1, 0, 0, 0, 0, 0)[0]
     coarse = model.volts(0, 1, 0, 5, 0, 1, 0)[0] - model.volts(0, 1, 0, 0, 0, 1, 0)[0]
@@ -442,13 +442,13 @@ def test_zero_rule_on_known_traces():
     print("zero rule: a clean trace passes; a late fall, zero with mute low or a code, no zero and a stuck zero fail")
 
 
-def test_coarse_table_held_at_its_ends_is_read(tmp_path):
+def test_coarse_table_held_at_its_ends_is_refused(tmp_path):
     data = plain_case()
-    data["trim_v"]["coarse"] = [12e-3 * min(max(code, -32), 32) for code in range(-64, 64)]
     case = load_case(write(tmp_path, data))
-    print("a coarse table held flat past codes -32 and 32 is read")
     assert case is not None
-    data["trim_v"]["coarse"] = [0.0] * 128
-    with pytest.raises(CaseError):
-        load_case(write(tmp_path, data))
-    print("a coarse table that never rises is refused")
+    print("a coarse table that rises at every code is read")
+    for table in ([12e-3 * min(max(code, -32), 32) for code in range(-64, 64)], [0.0] * 128):
+        data["trim_v"]["coarse"] = table
+        with pytest.raises(CaseError, match="not monotonic"):
+            load_case(write(tmp_path, data))
+    print("a coarse table held flat past codes -32 and 32, or one that never rises, is refused")

@@ -364,16 +364,18 @@ def test_trim_tables():
           f"a falling table fails")
 
 
-def test_coarse_table_is_held_beyond_its_measured_codes():
-    codes, volts = np.array([-32, -1, 0, 31]), np.array([-0.303, -0.0096, 0.0, 0.2936])
-    table = model.trim_table(codes, volts, 9.4e-3, "coarse", hold=True)
-    assert table[64 - 64] == pytest.approx(-0.303) and table[64 - 33] == pytest.approx(-0.303)
-    assert table[64 - 32] == pytest.approx(-0.303) and table[64 + 31] == pytest.approx(0.2936)
-    assert table[64 + 32] == pytest.approx(0.2936 + 4.7e-3) and table[127] == pytest.approx(0.2936 + 4.7e-3)
-    assert table[64 - 31] - table[64 - 32] == pytest.approx((0.303 - 0.0096) / 31)
+def test_coarse_table_rises_over_every_code():
+    codes, volts = np.array([-64, -1, 0, 63]), np.array([-0.2057, -0.0032, 0.0, 0.2025])
+    table = model.trim_table(codes, volts, 3.2e-3, "coarse")
+    assert table[0] == pytest.approx(-0.2057) and table[127] == pytest.approx(0.2025)
+    assert table[64 - 32] == pytest.approx(-0.0032 - 31 * (0.2057 - 0.0032) / 63)
+    assert np.all(np.diff(table) > 0)
     with pytest.raises(ModelError, match="does not rise"):
-        model.trim_table(codes, np.array([-0.303, 0.0, -0.0096, 0.2936]), 9.4e-3, "coarse", hold=True)
-    print(f"coarse table held at {table[0] * 1e3:.1f} below code -32 and {table[127] * 1e3:.1f} mV above 31")
+        model.trim_table(codes, np.array([-0.2057, 0.0, 0.0, 0.2025]), 3.2e-3, "coarse")
+    with pytest.raises(ModelError, match="does not rise"):
+        model.trim_table(np.array([-32, 31]), np.array([-0.1, 0.1]), -3.2e-3, "coarse")
+    print(f"coarse table from {table[0] * 1e3:.1f} to {table[127] * 1e3:.1f} mV, rising at every code; "
+          "a flat step or a falling extension fails")
 
 
 def _garble(char, change):
