@@ -8,7 +8,7 @@ given. Every bench is written by the module, run through ``angus.ngspice`` and
 read back in Python, and the results come back as one dictionary: the pulse
 responses of every CTLE code, the limiting amplifier's transfer curve, the
 trim DAC's steps, the slicer's sensitivity, offset and aperture, and the clock
-delay to the slicer's sampling instant. A corner costs 70 to 85 CPU seconds.
+delay to the slicer's sampling instant.
 
 Running it
 ----------
@@ -34,7 +34,7 @@ from the corners of ``signoff/angus.limits.toml`` and concatenates
 It prints its progress, the CPU seconds of each bench and the main figures,
 and writes the dictionary as JSON when you give ``--json``. A bench that fails,
 an output file that is missing, garbled or short, or a flip point that falls
-outside its staircase or scan stops the run with an error. Nothing is
+outside its staircase or scan on the wider rerun stops the run with an error. Nothing is
 replaced by a default.
 
 Benches
@@ -285,54 +285,75 @@ at t - ``sample_delay_s``.
 Results
 -------
 
-The figures below come from ``characterise.characterise`` at each corner of the
-limits file, on the header that ``ngspice.corner_header`` writes and on
-``cells/*.sp``, which is what ``python3 -m angus.characterise --corner CORNER``
-runs. A second run at tt through the command line gave the same figures. The
-eye is the peak-distortion inner eye of the CTLE-output pulse at its best
-phase, with symbols of +-400 mV, 3 pre-cursors and 40 post-cursors.
+The figures below come from ``python3 -m angus.characterise --corner CORNER``,
+which builds its header with ``ngspice.corner_header`` and concatenates
+``cells/*.sp`` (schematic, 2026-12-21). The first column is commit c09d87c at
+tt, whose DAC doubled the code in the coarse range and whose characterisation
+ran a slicer chain for every trim case and two stages of step scans (run
+folder ``/work/runs/trim15/char_base_tt``). The others are commit 309ac85 (run
+folders ``/work/runs/trim15/char3_CORNER``). The eye is the peak-distortion
+inner eye of the CTLE-output pulse at its best phase, with symbols of
++-400 mV, 3 pre-cursors and 40 post-cursors.
 
-=============================================  ==============  ==============  ==============  ==============
-Figure                                         tt              ss_hot          ss_cold         ff_cold
-=============================================  ==============  ==============  ==============  ==============
-Temperature (C), vdd (V)                       25, 0.700       100, 0.665      0, 0.665        0, 0.735
-Best CTLE code                                 15              10              11              15
-Main cursor at the CTLE output (mV)            307.1           235.5           308.3           264.6
-Inner eye at the CTLE output (mVppd)           182.3           145.0           183.5           181.2
-Best phase after the bit's start (ps)          2056.25         2067.25         2059.25         2048.00
-Codes with an open inner eye                   2 to 15         1 to 15         1 to 15         2 to 15
-Limiting amplifier gain (V/V)                  2.767           2.329           2.710           2.970
-Limiting amplifier bandwidth (GHz)             46.5            35.1            41.1            58.3
-Fine LSB (mV)                                  2.894           2.702           2.412           3.198
-Fine trim at -32 and 31 (mV)                   -92.6, +89.8    -86.0, +84.2    -77.1, +74.9    -100.4, +101.0
-Coarse LSB (mV)                                12.05           10.97           10.54           13.15
-Coarse trim at -32 and 31 (mV)                 -385.3, +373.6  -349.1, +341.9  -336.8, +327.4  -421.3, +407.2
-Sensitivity (mV)                               0.4             0.6             0.4             0.4
-Offset at fine code 0 (mV)                     -0.04           -0.29           -0.14           +0.13
-Aperture (ps)                                  5.0             10.0            8.0             3.5
-Sample delay (ps)                              14.5            17.3            16.7            12.3
-Skew (ps)                                      0.000           0.000           0.000           0.000
-=============================================  ==============  ==============  ==============  ==============
+==================================  ==============  ==============  ==============  ==============  ==============
+Figure                              tt, c09d87c     tt              ss_hot          ss_cold         ff_cold
+==================================  ==============  ==============  ==============  ==============  ==============
+Temperature (C), vdd (V)            25, 0.700       25, 0.700       100, 0.665      0, 0.665        0, 0.735
+Best CTLE code                      15              15              10              11              15
+Main cursor at the CTLE output, mV  307.2           307.2           235.5           308.3           264.6
+Inner eye at the CTLE output, mVpp  182.3           182.3           145.0           183.5           181.2
+Limiting amplifier gain (V/V)       2.766           2.766           2.328           2.710           2.967
+Limiting amplifier bandwidth, GHz   34.0            34.0            25.0            29.5            43.4
+Fine LSB, mV                        1.589           1.599           1.513           1.509           1.677
+Fine trim at -64 and 63, mV         -101.7, +100.0  -102.8, +100.3  -96.7, +95.4    -96.6, +95.0    -107.9, +105.1
+Coarse LSB, mV                      6.410           3.134           2.988           2.938           3.292
+Coarse trim at its ends, mV         -205.2, +198.6  -199.1, +198.9  -191.0, +188.5  -186.8, +186.3  -209.3, +208.8
+Ratio at fine -64 and 63            --              0.683, 0.677    0.675, 0.675    0.675, 0.675    0.683, 0.677
+Ratio at coarse -64 and 63          --              0.657, 0.667    0.666, 0.666    0.649, 0.658    0.657, 0.667
+Sensitivity, mV                     0.4             0.4             0.6             0.2             0.4
+Offset at fine code 0, mV           +0.05           +0.05           +0.09           +0.21           +0.11
+Aperture, ps                        4.5             4.1             6.0             5.3             3.5
+Sample delay, ps                    15.50           15.35           19.05           18.10           12.99
+Skew, ps                            0.000           0.000           0.000           0.000           0.000
+==================================  ==============  ==============  ==============  ==============  ==============
 
-The main cursor is that of the 0.8 V pulse at the best phase of the best code.
-The aperture is known to about 0.4 ps and the sample delay to 0.15 ps. At
+The coarse ends of c09d87c are codes -32 and 31, where its doubled code met the
+ladder's ends. Its trim flips were found on staircases of 5 mV (fine) and
+10 mV (coarse) steps, so its trims are known to about 2.5 % and its LSBs to
+about 3 %. The ratios are known to about 0.5 %, so they show that the trim pair
+compresses by 1 to 4 % at the coarse range's ends, and the tables carry that. A
+ratio of exactly 0.675 is a flip within half a step of the prediction. At
 ss_hot and ss_cold the aperture is wider than the 5 ps that the timing budget
-of *Angus receive lane architecture* (Budgets) allows.
+of *Angus receive lane architecture* (Budgets) allows. The aperture is known to
+about 0.5 ps and the sample delay to 0.15 ps. No run needed a wider staircase,
+a wider history or the coarse scan.
 
 CPU time
 --------
 
-The CPU seconds are the sum over the benches that ngspice reports. They rise
-by up to 30 % when other simulations share the machine, and the second run at
-tt took 84.0.
+The CPU seconds are the sum over the benches that ngspice reports. Every run
+below shared the machine with other simulations (load average 6 to 11 on 8
+cores), which inflates the figures. The first two rows were run one after the
+other at tt, so they compare alike.
 
-========  ======  ====  ====  ====  =====  ======  =====  =====  =====
-Corner    ac_op   la    dac   ac    trim   coarse  sense  fine   Total
-========  ======  ====  ====  ====  =====  ======  =====  =====  =====
-tt        0.4     1.4   0.5   6.1   25.9   9.1     9.8    17.3   70.5
-ss_hot    0.2     0.8   0.2   7.2   26.5   13.3    13.9   12.5   74.5
-ss_cold   0.7     1.4   0.1   5.6   25.7   11.7    11.5   15.0   71.8
-ff_cold   2.8     1.0   0.4   5.4   27.6   10.9    12.4   17.3   77.8
-========  ======  ====  ====  ====  =====  ======  =====  =====  =====
+=============================  =====  ====  ====  ====  =====  ======  =====  =====  =====
+Run                            ac_op  la    dac   ac    trim   coarse  sense  fine   Total
+=============================  =====  ====  ====  ====  =====  ======  =====  =====  =====
+tt, c09d87c (char_base_tt)     1.7    4.4   7.6   16.7  102.8  38.9    26.6   65.4   264.1
+tt, 08fbdb0 (char2_tt)         0.6    2.0   1.3   12.0  27.9   --      12.1   22.5   78.5
+tt, 309ac85 (char3_tt)         1.1    2.0   2.0   10.7  33.2   --      16.5   32.8   98.4
+ss_hot, 309ac85                0.6    1.7   0.6   9.9   23.8   --      12.6   17.6   66.7
+ss_cold, 309ac85               1.0    2.1   2.6   10.3  25.8   --      13.8   32.0   87.5
+ff_cold, 309ac85               1.4    3.6   1.4   8.7   24.3   --      11.8   20.0   71.3
+=============================  =====  ====  ====  ====  =====  ======  =====  =====  =====
 
-A transient pulse costs 15 to 20 CPU seconds more.
+Commits 08fbdb0 and 309ac85 run the same decks, with the DAC's devices in
+another order. The slicer and trim DAC benches (``trim``, ``coarse``, ``sense``
+and ``fine``) fell from 233.7 to 62.5 CPU seconds at tt in the paired runs,
+and took 54.0 to 82.5 in the others. About half of the saving comes from fewer
+and shorter runs (5 trim chains of 9 periods against 8 of 11, history
+staircases of 29 periods against 41, one stage of step scans of 16 periods
+against two of 15 and 22), and the rest from the DAC, whose 56 transistors
+halve the cost of a slicer chain period (0.62 against 1.17 CPU seconds in
+``trim``). A run that misses a flip or an instant pays for its wider rerun or
+its coarse scan on top. A transient pulse costs 15 to 20 CPU seconds more.

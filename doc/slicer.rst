@@ -141,11 +141,11 @@ Results
 The figures come from the schematic netlists (no extracted parasitics) with
 the testbench ``benches/slicer.sp``::
 
-    signoff sim signoff/angus.toml slicer --corner tt --out /work/runs/trim15/slicer_tt
+    signoff sim signoff/angus.toml slicer --corner tt --out /work/runs/trim15/slicer2_tt
 
 and the same command with ``--corner ss_hot``, ``--corner ss_cold`` and
-``--corner ff_cold`` (run folders ``/work/runs/trim15/slicer_CORNER``,
-2026-12-21, commit 6cfcf4e). The clock comes from a CMOS source behind 50 ohm through
+``--corner ff_cold`` (run folders ``/work/runs/trim15/slicer2_CORNER``,
+2026-12-21, commit 309ac85). The clock comes from a CMOS source behind 50 ohm through
 ``clock_buffer``, the input from ideal sources behind 340 ohm and 10 fF, and
 ``q`` drives the input of one demux ``latch`` and 1 fF. Delays are taken from
 ``clk`` at vdd/2 to ``q`` at vdd/2.
@@ -214,9 +214,9 @@ its ends, the same ratio as near code 0. The figures other than the coarse LSB
 are those of the DAC that doubled its code in the coarse range, to the
 testbench's resolution.
 
-The testbench took 190 to 330 s a corner while other runs shared the machine.
-The DAC of 56 transistors is half the size of the one that doubled the code in
-the coarse range.
+The testbench took 119 to 138 s a corner in these runs, wall time with other
+runs sharing the machine, against 190 to 330 s with the DAC of 114 transistors
+that doubled the code in the coarse range. Each of its nine DACs now has 56.
 
 Previous decision
 ~~~~~~~~~~~~~~~~~
@@ -239,42 +239,31 @@ This design (SR latch with even load)                --       -0.25    -0.75
 Trim DAC alone
 ~~~~~~~~~~~~~~
 
-The DAC alone, sensing a limiting amplifier at rest, gave these DC outputs
-(``/work/runs/slicer/dac/dac_dc.py``, run folders
-``/work/runs/slicer/dac/final_CORNER``, schematic). Code -64 of the coarse range
-is the ladder's lower end, the same as code -32.
+The DAC alone, sensing a limiting amplifier at rest, was swept over all 128
+codes of both ranges at every corner, 32 codes a deck (scratch script
+``/work/runs/trim15/sweep/sweep.py``, run folders
+``/work/runs/trim15/sweep/CORNER_RANGE``, 2026-12-21, schematic of commit
+6cfcf4e, whose DAC lists the same devices in another order). The output rises at every code in both ranges at every corner:
 
-===================================  ========  ========  ========  ========
-DAC alone, DC                        tt        ss_hot    ss_cold   ff_cold
-===================================  ========  ========  ========  ========
-Fine output at code -64, mV          -150.5    -143.5    -143.1    -157.8
-Fine output at code 63, mV           +148.2    +141.2    +140.8    +155.4
-Fine output at code 0, mV            +0.07     -0.16     +0.02     +0.17
-Coarse output at code -64, mV        -303.0    -287.0    -287.8    -318.2
-Coarse output at code 63, mV         +298.3    +282.5    +283.3    +313.3
-Coarse output at code 0, mV          +0.15     -0.33     +0.04     +0.34
-Common-mode gap, fine, mV            0.20      0.58      0.02      0.24
-Common-mode gap, coarse, mV          0.25      0.76      0.03      0.30
-Lift, fine, V                        0.453     0.435     0.456     0.463
-Lift, coarse, V                      0.329     0.328     0.396     0.303
-===================================  ========  ========  ========  ========
+===================================  =========  =========  =========  =========
+DAC alone, DC                        tt         ss_hot     ss_cold    ff_cold
+===================================  =========  =========  =========  =========
+Fine output at code -64, mV          -150.5     -143.5     -143.1     -157.8
+Fine output at code 63, mV           +148.2     +141.2     +140.8     +155.4
+Fine step, least to largest, mV      2.34-2.49  1.93-2.26  2.23-2.27  2.45-2.79
+Coarse output at code -64, mV        -303.0     -287.0     -287.8     -318.2
+Coarse output at code 63, mV         +298.3     +282.5     +283.3     +313.3
+Coarse step, least to largest, mV    4.72-5.02  3.86-4.52  4.49-4.57  4.94-5.63
+Common-mode gap, fine, mV            0.20       0.58       0.02       0.24
+Common-mode gap, coarse, mV          0.25       0.76       0.03       0.30
+Lift, fine, V                        0.453      0.435      0.456      0.463
+Lift, coarse, V                      0.329      0.328      0.396      0.303
+===================================  =========  =========  =========  =========
 
-The gap is the same at codes -64, -1, 0 and 63 to 0.01 mV.
-
-The DAC alone was also swept over all 128 codes of both ranges at tt, ss_cold
-and ff_cold, 32 codes a deck with every logic node given its nodeset
-(``/work/runs/slicer/dac/sweep3.sh``, results in
-``/work/runs/slicer/dac/sweep_CORNER.txt``, schematic). The output never falls
-as the code rises in either range:
-
-============================================  ==============  ==============  ==============
-DAC alone, every code                         tt              ss_cold         ff_cold
-============================================  ==============  ==============  ==============
-Fine step, least to largest, mV               2.345-2.493     2.233-2.271     2.450-2.790
-Coarse step from -32 to 31, mV                9.44-9.74       8.99-9.06       9.90-10.57
-Coarse step from 31 to 32, mV                 4.72            4.49            4.94
-Coarse step below -32 and above 32, mV        0               0               0
-============================================  ==============  ==============  ==============
+The mean coarse step is 2.000 (ss_hot) to 2.017 (ff_cold) mean fine steps. The
+gap and the lift move by less than 0.01 mV and 2 mV over the codes. The ends,
+gaps and lifts are those of the DAC that doubled the code, whose ladder spanned
+the same codes at its coarse ends.
 
 Mismatch
 ~~~~~~~~
@@ -309,8 +298,28 @@ taken.
 The sensed common mode was also moved by +-27 mV in DC runs of the DAC alone,
 about 2 sigma of the servo's offset and of the amplifier's common mode together
 (``/work/runs/slicer/dac/final_CORNER_SHIFT``). The DAC followed within 0.5 mV,
-and within 2 mV at ss_hot with -27 mV. In the coarse range at ss_cold with
-+27 mV the lift sat at 0.544 V, 121 mV below vdd.
+and within 2 mV at ss_hot with -27 mV.
+
+The lift's headroom at ss_cold in the coarse range was measured again on the
+DAC of 56 transistors, over every code with the sensed common mode moved by
++-27 mV (``/work/runs/trim15/sweep/sweep.py``, run folders
+``/work/runs/trim15/sweep/ss_cold_coarse_SHIFT``) and on 32 seeds at codes
+-64, 0 and 63 (``/work/runs/trim15/lift/dac_mc.py``, run folders
+``/work/runs/trim15/lift/ss_cold_codeCODE``, 2026-12-21, schematic of commit
+6cfcf4e). The
+seeds draw their threshold shifts in the order of the DAC's device names, so
+they are not the seeds of the table above.
+
+=====================================================  ===========
+Coarse range, ss_cold                                  Across lift
+=====================================================  ===========
+Nominal, every code                                    269 mV
+Sensed common mode +27 mV, every code                  120 mV
+32 seeds, least at codes -64, 0 and 63                 118 mV
+=====================================================  ===========
+
+On those seeds the gap was 6.08 mV sigma and 13.1 mV at worst in the coarse
+range, and the lift moved by less than 1 mV between codes -64 and 63.
 
 Input and clock loading
 -----------------------

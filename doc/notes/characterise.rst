@@ -125,3 +125,22 @@ Fix: the runner blanks singular-matrix warnings that lie inside a gmin or
 source stepping that completes (``angus.ngspice.recovered``), and still fails
 one outside such a stepping, and every other failure line inside it
 (``tests/test_ngspice.py``).
+
+One trim ratio for a whole range
+--------------------------------
+
+Symptom: with the trim tables built from the DAC's DC levels and one ratio a
+range, measured at fine code -64 and coarse code 63, the fine ratio came out at
+0.683 and the coarse one at 0.667 at tt, 2.3 % apart against about 1 % of
+staircase resolution (``python3 -m angus.characterise --corner tt``, run folder
+``/work/runs/trim15/char_tt``, 2026-12-21).
+
+Cause: the trim pair compresses at the coarse range's ends, where the DAC
+drives it with about +-0.3 V. Measured at all four ends, the ratio is 0.683
+and 0.677 at fine codes -64 and 63, and 0.657 and 0.667 at coarse codes -64
+and 63 (run folder ``/work/runs/trim15/char2_tt``). One ratio a range would
+have carried the fine range's ratio into the coarse range's other end, or the
+reverse.
+
+Fix: the ``trim`` bench measures both ends of both ranges against fine code 0,
+five chains in all, and each code takes the ratio of the end on its side.

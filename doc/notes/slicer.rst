@@ -439,3 +439,25 @@ the sign-off is already near its CPU budget. The gap only scales the trim
 step by a few per cent, because calibration trims at the gap that data later
 sees. The row stays in ``signoff/pending``. A coarse range without code
 doubling would make room for the third attempt.
+
+Singular pivot in the amplifier sweep at ss_cold
+------------------------------------------------
+
+Symptom: with the DAC of 56 transistors, its code inverters placed ahead of the
+ladders, the characterisation at ss_cold stopped in the limiting amplifier's DC
+sweep with ``la.sp: ngspice reported: Warning: singular matrix: check nodes
+xeven.trim_p and xeven.xsample.tail`` (``python3 -m angus.characterise
+--corner ss_cold``, run folder ``/work/runs/trim15/char2_ss_cold``,
+2026-12-21). tt, ss_hot and ff_cold ran.
+
+Cause: the sweep's first point is tried by a direct Newton step from the
+guess, before gmin stepping, and the StrongARM's tail floats while its clock is
+low. The sparse solver met a zero pivot on that step with the DAC's nodes in
+that order. Gmin stepping then solved the point, but the warning lay outside
+the stepping, so the runner counted it. The same deck with the DAC of commit
+c09d87c, or with the new DAC's code inverters listed after the ladders, gave no
+warning.
+
+Fix: the code inverters are listed after the ladders. The slicer testbench gave
+the same figures with either order (``trim_cm_gap_mv`` moved by 0.01 uV), and
+the characterisation ran at every corner.
