@@ -254,8 +254,9 @@ use b = -16 mV (W = 0.9), b = 0 (W = 0.5) and b = +16 mV (W = 0.1).
 
 Each instant lies near a fixed multiple of the delay from the clock source to
 the slicer's clock pin, which the ``trim`` bench gives: 1.13 times it for
-W = 0.9, 1.32 for W = 0.5 and 1.52 for W = 0.1, to within 0.6 ps at every
-corner of the earlier two-stage scans. The ``fine`` bench scans 1.8 ps either
+W = 0.9, 1.32 for W = 0.5 and 1.52 for W = 0.1. The factors fit the earlier
+two-stage scans of every corner, and in the runs below the instants fell
+within 0.8 ps of them. The ``fine`` bench scans 1.8 ps either
 side of the predicted instant in 0.3 ps steps for W = 0.5, and 3.5 ps either
 side in 0.5 ps steps for the other two. If an instant falls outside its scan,
 the ``coarse`` bench scans 0 to 32.5 ps in 2.5 ps steps and the ``fine`` bench
