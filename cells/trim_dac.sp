@@ -68,6 +68,8 @@ Nend_n end_n vss vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 pse
 Rend_n end_n ladder_n0 {39.1k*res_scale}
 
 * Complement the code
+* These inverters stay after the ladders. Listed first, they left the first
+* direct Newton step of a DC sweep at ss_cold on a singular pivot.
 Nbitb0_n bitb0 t0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ drives a 6-fin and a 9-fin gate, static
 Nbitb0_p bitb0 t0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nbitb1_n bitb1 t1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
