@@ -86,34 +86,23 @@ Trim DAC
 
 The DAC is an R-2R ladder on each side, driven by inverters, and a resistive
 network that scales the ladder swing to 0.433 in the coarse range and 0.2165 in
-the fine range, which is 2.35 mV a code at the DAC at tt. The coarse range
-also doubles the code before the ladder, so a coarse step is four fine steps
-(9.47 mV at the DAC). The doubled code cannot go beyond the ladder's ends, so
-coarse codes from -64 to -33 hold the ladder at its lower end and codes from 32
-to 63 at its upper end. The coarse range therefore stops at about +-0.3 V at the
-DAC and +-200 to +-235 mV at the slicer input. The scale is set by resistor
-ratios alone, so the step follows vdd and nothing else.
+the fine range, which is 2.35 mV a code at the DAC at tt. The code bits drive
+the ladders directly in both ranges, and ``range`` only switches the network,
+so a coarse step is two fine steps (4.7 mV at the DAC) and every one of the 128
+codes moves the output in both ranges. The coarse range reaches about +-0.3 V
+at the DAC and +-200 to +-233 mV at the slicer input. The scale is set by
+resistor ratios alone, so the step follows vdd and nothing else.
 
-A passive network cannot give a coarse step of four fine steps with the smaller
-trim pair. The outputs must sit at the amplifier's common mode (0.45 to 0.49 V)
-while the ladders' own common mode is vdd/2, so the other resistors that lift
-them take at least half of the load, and the coarse scale cannot exceed about
-0.45. A fine LSB of 1.5 to 2 mV at the input then needs a fine scale of about
-0.22, half the coarse one, and the factor of two that remains comes from the
-doubled code.
+The coarse scale cannot exceed about 0.45. The outputs must sit at the
+amplifier's common mode (0.45 to 0.49 V) while the ladders' own common mode is
+vdd/2, so the other resistors that lift them take at least half of the load.
+A fine LSB of 1.5 to 2 mV at the input then needs a fine scale of about 0.22,
+half the coarse one.
 
-=========  ================  ==================================================
-Range      Code              Bit on ladder leg i (0 to 5)
-=========  ================  ==================================================
-fine       -64 to 63         ``t(i)``
-coarse     -32 to 31         ``t(i-1)``, 0 on leg 0
-coarse     -64 to -33        0 on every leg
-coarse     32 to 63          1 on every leg
-=========  ================  ==================================================
-
-Leg 6 carries the offset-binary sign (not ``t6``) in both ranges. Transmission gates select each leg's bit and
-an inverter gives its complement, so the p ladder carries the offset-binary code
-and the n ladder its complement.
+Each code bit drives the n ladder's leg and an inverter whose output drives the
+p ladder's leg, so the p ladder carries the offset-binary code and the n ladder
+its complement. Leg 6 takes the sign the other way round (``t6`` on the p
+ladder, its inverse on the n ladder). The DAC has 56 transistors.
 
 The ladders' own common mode is vdd/2, so a small servo holds the outputs at
 the amplifier's common mode. Two 500 kohm resistors sense the DAC's output common
@@ -152,11 +141,11 @@ Results
 The figures come from the schematic netlists (no extracted parasitics) with
 the testbench ``benches/slicer.sp``::
 
-    signoff sim signoff/angus.toml slicer --corner tt --out /work/runs/slicer/v4_slicer_tt
+    signoff sim signoff/angus.toml slicer --corner tt --out /work/runs/trim15/slicer2_tt
 
 and the same command with ``--corner ss_hot``, ``--corner ss_cold`` and
-``--corner ff_cold`` (run folders ``/work/runs/slicer/v4_slicer_CORNER``,
-2026-12-21). The clock comes from a CMOS source behind 50 ohm through
+``--corner ff_cold`` (run folders ``/work/runs/trim15/slicer2_CORNER``,
+2026-12-21, commit 309ac85). The clock comes from a CMOS source behind 50 ohm through
 ``clock_buffer``, the input from ideal sources behind 340 ohm and 10 fF, and
 ``q`` drives the input of one demux ``latch`` and 1 fF. Delays are taken from
 ``clk`` at vdd/2 to ``q`` at vdd/2.
@@ -175,7 +164,7 @@ Supply current, uA                ``supply_ua``               95.5      86.2    
 Fine LSB, mV                      ``trim_lsb_fine_mv``        1.669     1.560     1.560     1.764
 Fine trim at code -64, mV         ``trim_min_fine_mv``        -107.0    -99.4     -99.7     -112.6
 Fine trim at code 63, mV          ``trim_max_fine_mv``        +105.0    +98.7     +98.4     +111.4
-Coarse LSB, mV                    ``trim_lsb_coarse_mv``      6.76      6.30      6.30      7.27
+Coarse LSB, mV                    ``trim_lsb_coarse_mv``      3.38      3.15      3.15      3.64
 Coarse trim at code -64, mV       ``trim_min_coarse_mv``      -215.3    -200.8    -200.8    -233.3
 Coarse trim at code 63, mV        ``trim_max_coarse_mv``      +213.9    +199.4    +199.4    +228.3
 Offset at code 0, mV              ``offset_mv``               +0.13     +0.13     -0.13     +0.13
@@ -196,9 +185,8 @@ The trim figures come from eight more slicers, each with a fixed code (-64,
 point, and the flip point is taken halfway between the last low and the first
 high decision. Each ramp runs over 18 clock periods. At codes -64 and 63 it steps by 1.9 mV
 (fine) and 3.6 mV (coarse), so the fine LSB is known to about 0.015 mV. Trim is referred to code 0
-of the same range. The fine LSB is the span from code -64 to code 63 over 127,
-and the coarse LSB the span over 63.5, because codes -64 and 63 give the same
-ladder code as -32 and 31.5. ``monotonic`` is 1 when the flip points fall in
+of the same range. Each LSB is the span from code -64 to code 63 over 127.
+``monotonic`` is 1 when the flip points fall in
 order as the code rises across both sign carries. ``trim_cm_gap_mv`` is the
 largest mean gap, over the ramps, between the common mode of a trim pair and
 that of its input pair.
@@ -218,28 +206,17 @@ load and the rest from the inner reset. The slowest corner, ss_hot, resolves
 
 The fine range reaches -99.4 to +98.7 mV at ss_hot and -99.7 to +98.4 mV at
 ss_cold, 4.3 times the StrongARM's own offset sigma (22.7 to 22.9 mV), with a
-fine LSB of 1.56 to 1.76 mV. The coarse LSB is 4.04 to 4.12 fine LSBs. The
-coarse range stops at +-200 mV (ss) to +-233 mV (ff_cold), where the doubled
-code meets the ladder's ends. The trim pair itself does not limit it: the
-coarse range at the input is 0.71 times the DAC's output at its ends, the same
-ratio as near code 0. Lane eyes at the slicer input of 459, 449 and 492 mV
-(tt, ss_cold and ff_cold, lane bench of commit 7047f2c) put their edges at
-about +-230, +-225 and +-246 mV, beyond the coarse range, so the code search
-finds those edges clipped. The ss_hot eye (328 mV) fits inside it.
+fine LSB of 1.56 to 1.76 mV. Both ends are known to about 1 mV, the ramp's
+half step. The coarse LSB is 2.02 to 2.06 fine LSBs, and the coarse range runs
+from +-200 mV (ss) to +-233 mV (ff_cold) over all 128 codes. The trim pair does
+not limit it: the coarse range at the input is 0.71 times the DAC's output at
+its ends, the same ratio as near code 0. The figures other than the coarse LSB
+are those of the DAC that doubled its code in the coarse range, to the
+testbench's resolution.
 
-The testbench took 190 to 330 s a corner while other runs shared the machine.
-The deck of commit f220bd0, run beside the new one at tt, took 155 s against
-250 s for the new deck with 24-period ramps. The DAC's doubling logic adds
-about 60 transistors to each of the nine DACs, and the ramps were cut from 24 to
-18 periods to recover part of that.
-
-The characterisation (``python3 -m angus.lane model --folder
-/work/runs/slicer/model_tt``, 2026-12-21, schematic) predicts each trim flip
-at 0.71 times the DAC's DC output and found every flip at tt. It measures the
-coarse range at codes -32, -1, 0 and 31, where the doubled code is linear. It
-gave a fine LSB of 1.589 mV (-101.7 mV at -64, +100.1 mV at 63) and a coarse
-LSB of 6.410 mV (-205.2 mV at -32, +198.6 mV at 31) at the slicer input, with
-the slicer behind a limiting amplifier at rest instead of 340 ohm.
+The testbench took 119 to 138 s a corner in these runs, wall time with other
+runs sharing the machine, against 190 to 330 s with the DAC of 114 transistors
+that doubled the code in the coarse range. Each of its nine DACs now has 56.
 
 Previous decision
 ~~~~~~~~~~~~~~~~~
@@ -262,42 +239,31 @@ This design (SR latch with even load)                --       -0.25    -0.75
 Trim DAC alone
 ~~~~~~~~~~~~~~
 
-The DAC alone, sensing a limiting amplifier at rest, gave these DC outputs
-(``/work/runs/slicer/dac/dac_dc.py``, run folders
-``/work/runs/slicer/dac/final_CORNER``, schematic). Code -64 of the coarse range
-is the ladder's lower end, the same as code -32.
+The DAC alone, sensing a limiting amplifier at rest, was swept over all 128
+codes of both ranges at every corner, 32 codes a deck (scratch script
+``/work/runs/trim15/sweep/sweep.py``, run folders
+``/work/runs/trim15/sweep/CORNER_RANGE``, 2026-12-21, schematic of commit
+6cfcf4e, whose DAC lists the same devices in another order). The output rises at every code in both ranges at every corner:
 
-===================================  ========  ========  ========  ========
-DAC alone, DC                        tt        ss_hot    ss_cold   ff_cold
-===================================  ========  ========  ========  ========
-Fine output at code -64, mV          -150.5    -143.5    -143.1    -157.8
-Fine output at code 63, mV           +148.2    +141.2    +140.8    +155.4
-Fine output at code 0, mV            +0.07     -0.16     +0.02     +0.17
-Coarse output at code -64, mV        -303.0    -287.0    -287.8    -318.2
-Coarse output at code 63, mV         +298.3    +282.5    +283.3    +313.3
-Coarse output at code 0, mV          +0.15     -0.33     +0.04     +0.34
-Common-mode gap, fine, mV            0.20      0.58      0.02      0.24
-Common-mode gap, coarse, mV          0.25      0.76      0.03      0.30
-Lift, fine, V                        0.453     0.435     0.456     0.463
-Lift, coarse, V                      0.329     0.328     0.396     0.303
-===================================  ========  ========  ========  ========
+===================================  =========  =========  =========  =========
+DAC alone, DC                        tt         ss_hot     ss_cold    ff_cold
+===================================  =========  =========  =========  =========
+Fine output at code -64, mV          -150.5     -143.5     -143.1     -157.8
+Fine output at code 63, mV           +148.2     +141.2     +140.8     +155.4
+Fine step, least to largest, mV      2.34-2.49  1.93-2.26  2.23-2.27  2.45-2.79
+Coarse output at code -64, mV        -303.0     -287.0     -287.8     -318.2
+Coarse output at code 63, mV         +298.3     +282.5     +283.3     +313.3
+Coarse step, least to largest, mV    4.72-5.02  3.86-4.52  4.49-4.57  4.94-5.63
+Common-mode gap, fine, mV            0.20       0.58       0.02       0.24
+Common-mode gap, coarse, mV          0.25       0.76       0.03       0.30
+Lift, fine, V                        0.453      0.435      0.456      0.463
+Lift, coarse, V                      0.329      0.328      0.396      0.303
+===================================  =========  =========  =========  =========
 
-The gap is the same at codes -64, -1, 0 and 63 to 0.01 mV.
-
-The DAC alone was also swept over all 128 codes of both ranges at tt, ss_cold
-and ff_cold, 32 codes a deck with every logic node given its nodeset
-(``/work/runs/slicer/dac/sweep3.sh``, results in
-``/work/runs/slicer/dac/sweep_CORNER.txt``, schematic). The output never falls
-as the code rises in either range:
-
-============================================  ==============  ==============  ==============
-DAC alone, every code                         tt              ss_cold         ff_cold
-============================================  ==============  ==============  ==============
-Fine step, least to largest, mV               2.345-2.493     2.233-2.271     2.450-2.790
-Coarse step from -32 to 31, mV                9.44-9.74       8.99-9.06       9.90-10.57
-Coarse step from 31 to 32, mV                 4.72            4.49            4.94
-Coarse step below -32 and above 32, mV        0               0               0
-============================================  ==============  ==============  ==============
+The mean coarse step is 2.000 (ss_hot) to 2.017 (ff_cold) mean fine steps. The
+gap and the lift move by less than 0.01 mV and 2 mV over the codes. The ends,
+gaps and lifts are those of the DAC that doubled the code, whose ladder spanned
+the same codes at its coarse ends.
 
 Mismatch
 ~~~~~~~~
@@ -332,8 +298,28 @@ taken.
 The sensed common mode was also moved by +-27 mV in DC runs of the DAC alone,
 about 2 sigma of the servo's offset and of the amplifier's common mode together
 (``/work/runs/slicer/dac/final_CORNER_SHIFT``). The DAC followed within 0.5 mV,
-and within 2 mV at ss_hot with -27 mV. In the coarse range at ss_cold with
-+27 mV the lift sat at 0.544 V, 121 mV below vdd.
+and within 2 mV at ss_hot with -27 mV.
+
+The lift's headroom at ss_cold in the coarse range was measured again on the
+DAC of 56 transistors, over every code with the sensed common mode moved by
++-27 mV (``/work/runs/trim15/sweep/sweep.py``, run folders
+``/work/runs/trim15/sweep/ss_cold_coarse_SHIFT``) and on 32 seeds at codes
+-64, 0 and 63 (``/work/runs/trim15/lift/dac_mc.py``, run folders
+``/work/runs/trim15/lift/ss_cold_codeCODE``, 2026-12-21, schematic of commit
+6cfcf4e). The
+seeds draw their threshold shifts in the order of the DAC's device names, so
+they are not the seeds of the table above.
+
+=====================================================  ===========
+Coarse range, ss_cold                                  Across lift
+=====================================================  ===========
+Nominal, every code                                    269 mV
+Sensed common mode +27 mV, every code                  120 mV
+32 seeds, least at codes -64, 0 and 63                 118 mV
+=====================================================  ===========
+
+On those seeds the gap was 6.08 mV sigma and 13.1 mV at worst in the coarse
+range, and the lift moved by less than 1 mV between codes -64 and 63.
 
 Input and clock loading
 -----------------------
