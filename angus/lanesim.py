@@ -224,18 +224,8 @@ def start_nodesets(vdd, codes, clock_levels):
         prefix = f"xlane.{slicer}.xtrim"
         centre = TRIM_CENTRE * vdd
         bits = bits_of(trim, TRIM_WIDTH)
-        clip = bits[5] != bits[6]
-        twice = [bits[5] and not bits[6]] + [bits[5] if clip else bits[index - 1] for index in range(1, 6)]
-        legs = bits[:6] if fine else twice
-        volts[f"{prefix}.fine"] = vdd if fine else 0.0
-        volts[f"{prefix}.tb5"] = 0.0 if bits[5] else vdd
         volts[f"{prefix}.tb6"] = 0.0 if bits[6] else vdd
-        volts[f"{prefix}.clip"] = vdd if clip else 0.0
-        volts[f"{prefix}.clipb"] = 0.0 if clip else vdd
-        volts[f"{prefix}.twice0_mid"] = vdd if bits[5] or bits[6] else 0.0
-        for index, bit in enumerate(legs):
-            volts[f"{prefix}.twice{index}"] = vdd if twice[index] else 0.0
-            volts[f"{prefix}.bit{index}"] = vdd if bit else 0.0
+        for index, bit in enumerate(bits[:6]):
             volts[f"{prefix}.bitb{index}"] = 0.0 if bit else vdd
             volts[f"{prefix}.drive_p{index}"] = vdd if bit else 0.0
             volts[f"{prefix}.drive_n{index}"] = 0.0 if bit else vdd

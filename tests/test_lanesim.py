@@ -193,12 +193,12 @@ def test_start_nodesets_follow_codes_and_clocks():
     lines = lanesim.start_nodesets(0.7, codes, levels)
     guesses = {re.search(r"v\((.+)\)", line)[1]: float(line.split("=")[1]) for line in lines}
     even, odd = "xlane.xeven.xtrim", "xlane.xodd.xtrim"
-    assert [guesses[f"{even}.bit{index}"] for index in range(6)] == [0.0] + [0.7] * 5
-    assert [guesses[f"{even}.drive_p{index}"] for index in range(7)] == [0.0] + [0.7] * 5 + [0.0]
-    assert [guesses[f"{even}.drive_n{index}"] for index in range(7)] == [0.7] + [0.0] * 5 + [0.7]
-    assert [guesses[f"{odd}.bit{index}"] for index in range(6)] == [0.0, 0.7, 0.0, 0.7, 0.0, 0.0]
-    assert guesses[f"{odd}.clip"] == 0.0
-    assert guesses[f"{odd}.fine"] == 0.0
+    assert [guesses[f"{even}.bitb{index}"] for index in range(6)] == [0.0] * 6
+    assert [guesses[f"{even}.drive_p{index}"] for index in range(7)] == [0.7] * 6 + [0.0]
+    assert [guesses[f"{even}.drive_n{index}"] for index in range(7)] == [0.0] * 6 + [0.7]
+    assert [guesses[f"{odd}.bitb{index}"] for index in range(6)] == [0.0, 0.7, 0.0, 0.7, 0.7, 0.7]
+    assert guesses[f"{odd}.tb6"] == 0.7 and guesses[f"{even}.tb6"] == 0.0
+    assert f"{odd}.clip" not in guesses and f"{odd}.fine" not in guesses
     assert guesses[f"{odd}.top_p"] == pytest.approx(lanesim.TRIM_CENTRE * 0.7)
     assert guesses["xlane.ckq_n"] == 0.7 and guesses["xlane.xbuf_q_n.mid"] == 0.0
     assert guesses["xlane.ck_even"] == 0.0 and guesses["xlane.xbuf_i_p.mid"] == 0.7
