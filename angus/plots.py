@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from angus import channel, characterise, energy, eye, lanesim, model, ngspice, prbs, waves
+from angus import channel, characterise, energy, eye, lanesim, logic_model, model, ngspice, prbs, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 DOC = ROOT / "doc"
@@ -23,9 +23,10 @@ STATES = ("RESET", "SETTLE", "CAL", "SEARCH", "APPLY", "READY", "FAIL")
 TRACE_KEYS = ("time_s", "state", "ctle_code", "trim_even", "trim_odd", "trim_range", "mute")
 
 # supply groups of the lane parent, by the subcircuit of each instance
-GROUPS = {"termination": "termination", "ctle": "ctle", "limiting_amp": "limiting_amp",
+GROUPS = {"termination": "termination", "ctle": "ctle", "path_dac": "path_dac", "limiting_amp": "limiting_amp",
           "clock_buffer": "clock_buffers", "slicer": "slicers", "demux": "demux"}
-GROUP_LABELS = {"termination": "Termination", "ctle": "CTLE, two stages", "limiting_amp": "Limiting amplifier",
+GROUP_LABELS = {"termination": "Termination", "ctle": "CTLE, two stages", "path_dac": "Path offset DAC",
+                "limiting_amp": "Limiting amplifier",
                 "clock_buffers": "Clock buffers, four", "slicers": "Slicers with trim DACs",
                 "demux": "Demux and dividers"}
 
@@ -396,8 +397,8 @@ def read_scan(result_path, case_path, corner):
     if not isinstance(code, int) or not 0 <= code < model.CODES:
         raise PlotError(f"plots: {result_path} holds no chosen code")
     coarse = np.asarray(read_json(case_path, "case file").get("trim_v", {}).get("coarse", []), dtype=float)
-    if coarse.size != 64 or np.any(np.diff(coarse) <= 0):
-        raise PlotError(f"plots: {case_path} holds no rising coarse trim table of 64 codes")
+    if coarse.size != logic_model.TRIM_COUNT or np.any(np.diff(coarse) <= 0):
+        raise PlotError(f"plots: {case_path} holds no rising coarse trim table of {logic_model.TRIM_COUNT} codes")
     lsb_mv = float((coarse[-1] - coarse[0]) / (coarse.size - 1) * 1e3)
     return Scan(corner, openings, bands, code, lsb_mv)
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = ["termination", "ctle_stage", "limiting_amp", "trim_dac", "strongarm",
+LEAVES = ["termination", "ctle_stage", "limiting_amp", "path_dac", "trim_dac", "strongarm",
           "sr_latch", "latch", "divider", "clock_buffer"]
 PARENTS = ["ctle", "slicer", "demux", "lane"]
 MODELS = {f"{kind}mos_{flavour}" for kind in "np" for flavour in ("rvt", "lvt", "slvt")}
