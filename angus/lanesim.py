@@ -247,8 +247,16 @@ def start_nodesets(vdd, codes, clock_levels):
             volts[f"{prefix}.top_{side}"] = centre
         volts[f"{prefix}.end_p"] = 0.0
         volts[f"{prefix}.end_n"] = vdd
+    return [f".nodeset v({node})={value:.4g}" for node, value in volts.items()]
 
-    # path DAC buffers follow the path code bits, swinging between 0 V and the cascode level
+
+def path_nodesets(codes):
+    """Starting guesses for the path DAC's buffers, which follow the path code bits.
+
+    They swing between 0 V and the cascode level. The cell's own guesses hold
+    code 0, and these must follow the lane's instance line to take their place.
+    """
+    volts = {}
     for index, bit in enumerate(bits_of(codes["path_code"], PATH_WIDTH)):
         volts[f"xlane.xpath.bar{index}"] = 0.0 if bit else PATH_CAS
         volts[f"xlane.xpath.on{index}"] = PATH_CAS if bit else 0.0
@@ -295,6 +303,11 @@ def deck_text(corner, header, netlist, sources, codes, clocks, release, stop, ou
         *start_nodesets(corner.vdd, codes, clock_levels),
         "",
         f"Xlane {LANE_PORTS} lane",
+        "",
+        "* starting guesses of the path DAC at its code",
+        "* Placed before the lane's instance, they lost to the cell's own guesses for code 0,",
+        "* and the operating point needed gmin stepping.",
+        *path_nodesets(codes),
         "",
         "* Gear integration: with the trapezoidal rule an ss_hot run stalled at its first clock edges.",
         ".option method=gear",

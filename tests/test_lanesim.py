@@ -236,21 +236,27 @@ def test_path_code_missing_or_out_of_range_fails():
     with pytest.raises(lanesim.LaneError, match="path_code"):
         lanesim.control_sources(0.7, codes)
     with pytest.raises(KeyError):
-        lanesim.start_nodesets(0.7, codes, {"ck_i_p": False, "ck_i_n": False, "ck_q_p": False, "ck_q_n": True})
+        lanesim.path_nodesets(codes)
     for bad in (-129, 128):
         with pytest.raises(lanesim.LaneError):
             lanesim.control_sources(0.7, {**codes, "path_code": bad})
 
 
-def test_path_dac_nodesets_follow_the_code():
-    print("path DAC buffers: bar low and on at the cascode level for each set bit")
-    levels = {"ck_i_p": False, "ck_i_n": False, "ck_q_p": False, "ck_q_n": True}
+def test_path_dac_nodesets_follow_the_code_after_the_lane(tmp_path):
+    print("path DAC buffers: bar low and on at the cascode level for each set bit, after the lane's instance")
     codes = {"ctle_code": 3, "trim_even": 0, "trim_odd": 0, "trim_range": 0, "path_code": -126}
-    lines = lanesim.start_nodesets(0.7, codes, levels)
+    lines = lanesim.path_nodesets(codes)
     guesses = {re.search(r"v\((.+)\)", line)[1]: float(line.split("=")[1]) for line in lines}
     bits = [0, 1, 0, 0, 0, 0, 0, 1]
     assert [guesses[f"xlane.xpath.bar{index}"] for index in range(8)] == [0.0 if bit else lanesim.PATH_CAS for bit in bits]
     assert [guesses[f"xlane.xpath.on{index}"] for index in range(8)] == [lanesim.PATH_CAS if bit else 0.0 for bit in bits]
+    clocks = lanesim.clock_sources(0.7, 10e-12, 2e-9)
+    corner = lanesim.ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
+    deck = lanesim.deck_text(corner, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "sources.sp",
+                             codes, clocks, 3e-9, 12e-9, "lane.txt", lanesim.SAVES).splitlines()
+    instance = next(index for index, line in enumerate(deck) if line.startswith("Xlane "))
+    placed = [index for index, line in enumerate(deck) if line.startswith(".nodeset v(xlane.xpath.")]
+    assert len(placed) == 16 and min(placed) > instance
 
 
 def test_lane_ports_hold_the_path_code_after_trim_range():
