@@ -63,7 +63,7 @@ Nstart pgate start ngate vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15
 * a bit by about 6.6 % per 10 mV instead of 37 %.
 Rmirror_ref vdd mirror_ref {23k*res_scale}
 Nmirror_ref nbias pgate mirror_ref vdd pmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=8.704e-06 pdej=8.704e-06 $ copies the reference 1:1
-Nref nbias nbias ref_source vss nmos_lvt l=20n nfin=768 asej=7.05e-13 adej=7.05e-13 psej=5.222e-05 pdej=5.222e-05 $ eight units at the unit density, 8 nA per fin
+Nref nbias nbias ref_source vss nmos_lvt l=20n nfin=1024 asej=9.4e-13 adej=9.4e-13 psej=6.963e-05 pdej=6.963e-05 $ eight units at the unit density, 6 nA per fin
 Rref_source ref_source vss {20k*res_scale} $ eight units of 160k
 
 * cascode level for the switch gates
@@ -72,33 +72,34 @@ Rref_source ref_source vss {20k*res_scale} $ eight units of 160k
 * its supply dependence moves vcas by a few mV only.
 Rcas vdd vcas {30k*res_scale} $ 5 uA at tt, a little under the reference so the switches keep more drain headroom
 Ncas vcas vcas cas_replica vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ lvt over the slvt switches leaves the largest sink 0.13 V of drain at tt
-Ncas_replica cas_replica cas_replica cas_source vss nmos_lvt l=20n nfin=768 asej=7.05e-13 adej=7.05e-13 psej=5.222e-05 pdej=5.222e-05 $ copy of the reference diode
+Ncas_replica cas_replica cas_replica cas_source vss nmos_lvt l=20n nfin=1024 asej=9.4e-13 adej=9.4e-13 psej=6.963e-05 pdej=6.963e-05 $ copy of the reference diode
 Rcas_source cas_source vss {20k*res_scale}
 Ccas vcas vss {100f*cap_scale} $ holds the switch gates against the outputs' swing
 
-* unit sinks, 96 fins and 160k per unit
-* 96 fins give 3.1 mV sigma of threshold, 2.0 % of a unit current, so the
-* major carry stays monotonic at 3 sigma.
-Nsink0 tail0 nbias source0 vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06 $ one unit, 0.78 uA
+* unit sinks, 128 fins and 160k per unit
+* 128 fins give 2.7 mV sigma of threshold, 1.7 % of a unit current. The
+* switches' thresholds move each sink through its drain voltage and add a
+* third, so the major carry keeps 0.32 LSB sigma, monotonic at 3 sigma.
+Nsink0 tail0 nbias source0 vss nmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=8.704e-06 pdej=8.704e-06 $ one unit, 0.78 uA
 Rsource0 source0 vss {160k*res_scale}
-Nsink1 tail1 nbias source1 vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.306e-05 pdej=1.306e-05
+Nsink1 tail1 nbias source1 vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=1.741e-05 pdej=1.741e-05
 Rsource1 source1 vss {80k*res_scale}
-Nsink2 tail2 nbias source2 vss nmos_lvt l=20n nfin=384 asej=3.525e-13 adej=3.525e-13 psej=2.611e-05 pdej=2.611e-05
+Nsink2 tail2 nbias source2 vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=3.482e-05 pdej=3.482e-05
 Rsource2 source2 vss {40k*res_scale}
-Nsink3 tail3 nbias source3 vss nmos_lvt l=20n nfin=768 asej=7.05e-13 adej=7.05e-13 psej=5.222e-05 pdej=5.222e-05
+Nsink3 tail3 nbias source3 vss nmos_lvt l=20n nfin=1024 asej=9.4e-13 adej=9.4e-13 psej=6.963e-05 pdej=6.963e-05
 Rsource3 source3 vss {20k*res_scale}
-Nsink4 tail4 nbias source4 vss nmos_lvt l=20n nfin=1536 asej=1.41e-12 adej=1.41e-12 psej=0.0001044 pdej=0.0001044
+Nsink4 tail4 nbias source4 vss nmos_lvt l=20n nfin=2048 asej=1.88e-12 adej=1.88e-12 psej=0.0001393 pdej=0.0001393
 Rsource4 source4 vss {10k*res_scale}
-Nsink5 tail5 nbias source5 vss nmos_lvt l=20n nfin=3072 asej=2.82e-12 adej=2.82e-12 psej=0.0002089 pdej=0.0002089
+Nsink5 tail5 nbias source5 vss nmos_lvt l=20n nfin=4096 asej=3.76e-12 adej=3.76e-12 psej=0.0002785 pdej=0.0002785
 Rsource5 source5 vss {5k*res_scale}
-Nsink6 tail6 nbias source6 vss nmos_lvt l=20n nfin=6144 asej=5.64e-12 adej=5.64e-12 psej=0.0004178 pdej=0.0004178
+Nsink6 tail6 nbias source6 vss nmos_lvt l=20n nfin=8192 asej=7.52e-12 adej=7.52e-12 psej=0.0005571 pdej=0.0005571
 Rsource6 source6 vss {2.5k*res_scale}
-Nsink7 tail7 nbias source7 vss nmos_lvt l=20n nfin=12288 asej=1.128e-11 adej=1.128e-11 psej=0.0008356 pdej=0.0008356
+Nsink7 tail7 nbias source7 vss nmos_lvt l=20n nfin=16384 asej=1.504e-11 adej=1.504e-11 psej=0.001114 pdej=0.001114
 Rsource7 source7 vss {1.25k*res_scale}
 
 * half-step sink, one unit held on out_p
 * It takes out the half step that offset binary leaves at code 0.
-Nsink_half tail_half nbias source_half vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06
+Nsink_half tail_half nbias source_half vss nmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=8.704e-06 pdej=8.704e-06
 Rsource_half source_half vss {160k*res_scale}
 
 * steering pairs
@@ -113,7 +114,7 @@ Nsteer2_n out_n on2 tail2 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16
 Nsteer2_p out_p bar2 tail2 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
 Nsteer3_n out_n on3 tail3 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ 6 uA on one fin
 Nsteer3_p out_p bar3 tail3 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
-Nsteer4_n out_n on4 tail4 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07 $ 6 uA per fin from here up
+Nsteer4_n out_n on4 tail4 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07 $ 6 uA per fin from here up, the same density and tail voltage on every large bit
 Nsteer4_p out_p bar4 tail4 vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
 Nsteer5_n out_n on5 tail5 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
 Nsteer5_p out_p bar5 tail5 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
@@ -127,7 +128,7 @@ Nsteer_half_n out_n vss tail_half vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=
 * common-mode return, half the sink current into each output
 * The PMOS sources give back the 128 units that each output loses on average,
 * so the amplifier's input common mode stays where the CTLE sets it.
-Nreturn pbias nbias return_source vss nmos_lvt l=20n nfin=3072 asej=2.82e-12 adej=2.82e-12 psej=0.0002089 pdej=0.0002089 $ 32 units, 25 uA
+Nreturn pbias nbias return_source vss nmos_lvt l=20n nfin=4096 asej=3.76e-12 adej=3.76e-12 psej=0.0002785 pdej=0.0002785 $ 32 units, 25 uA
 Rreturn_source return_source vss {5k*res_scale}
 Rpref_source vdd pref_source {1.25k*res_scale} $ 30 mV at 25 uA, leaves the sources 0.1 V of drain headroom at ss 100 C
 Npref pbias pbias pref_source vdd pmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06 $ 1.6 uA per fin, weak inversion for a small saturation voltage
