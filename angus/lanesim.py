@@ -46,8 +46,8 @@ PATH_WIDTH = 8
 PATH_LOW = -(1 << (PATH_WIDTH - 1))
 PATH_HIGH = (1 << (PATH_WIDTH - 1)) - 1
 
-# level of the path DAC's switch gates when on, the cascode level near 0.55 V at every corner
-PATH_CAS = 0.55
+# level of the path DAC's switch gates when on, the cascode level near 0.6 V
+PATH_CAS = 0.6
 
 # integration
 # A 2 ps step limit moved the tt eye by 0.5 % in height against 1 ps; 4 ps moved it by 1.8 %.

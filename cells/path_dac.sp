@@ -45,7 +45,7 @@ Non7_p on7 bar7 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=
 * gain does not follow the supply.
 Nptat_a ngate ngate vss vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=1.741e-05 pdej=1.741e-05 $ 25 nA per fin, 1.9 mV sigma
 Nptat_b pgate ngate ptat_source vss nmos_lvt l=20n nfin=2048 asej=1.88e-12 adej=1.88e-12 psej=0.0001393 pdej=0.0001393 $ eight times the fins, 60 mV across Rptat at 25 C
-Rptat ptat_source vss {10k*res_scale} $ 6 uA at tt
+Rptat ptat_source vss {10.1k*res_scale} $ 6 uA at tt
 Rmirror_a vdd mirror_a {23k*res_scale} $ 0.15 V, so a 10 mV threshold step moves a copy by 5.6 %
 Rmirror_b vdd mirror_b {23k*res_scale}
 Nmirror_a ngate pgate mirror_a vdd pmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=8.704e-06 pdej=8.704e-06 $ 50 nA per fin, weak inversion
@@ -63,43 +63,45 @@ Nstart pgate start ngate vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15
 * a bit by about 6.6 % per 10 mV instead of 37 %.
 Rmirror_ref vdd mirror_ref {23k*res_scale}
 Nmirror_ref nbias pgate mirror_ref vdd pmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=8.704e-06 pdej=8.704e-06 $ copies the reference 1:1
-Nref nbias nbias ref_source vss nmos_lvt l=20n nfin=1024 asej=9.4e-13 adej=9.4e-13 psej=6.963e-05 pdej=6.963e-05 $ eight units at the unit density, 6 nA per fin
+Nref nbias nbias ref_source vss nmos_lvt l=20n nfin=1536 asej=1.41e-12 adej=1.41e-12 psej=0.0001044 pdej=0.0001044 $ eight units at the unit density, 4 nA per fin
 Rref_source ref_source vss {20k*res_scale} $ eight units of 160k
 
 * cascode level for the switch gates
-* A replica sink under a diode gives nbias plus one lvt gate drop. The PMOS
-* mirror has no headroom to feed a node this high, so a resistor does, and
-* its supply dependence moves vcas by a few mV only.
-Rcas vdd vcas {30k*res_scale} $ 5 uA at tt, a little under the reference so the switches keep more drain headroom
-Ncas vcas vcas cas_replica vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ lvt over the slvt switches leaves the largest sink 0.13 V of drain at tt
-Ncas_replica cas_replica cas_replica cas_source vss nmos_lvt l=20n nfin=1024 asej=9.4e-13 adej=9.4e-13 psej=6.963e-05 pdej=6.963e-05 $ copy of the reference diode
+* vcas is one rvt gate drop above a replica of the reference diode. The replica
+* takes a PTAT copy of the reference, so the tails follow nbias over the
+* corners, and the small current from Rcas only biases the gate drop.
+Rmirror_cas vdd mirror_cas {23k*res_scale}
+Nmirror_cas cas_replica pgate mirror_cas vdd pmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=8.704e-06 pdej=8.704e-06 $ copies the reference 1:1
+Ncas_replica cas_replica cas_replica cas_source vss nmos_lvt l=20n nfin=1536 asej=1.41e-12 adej=1.41e-12 psej=0.0001044 pdej=0.0001044 $ copy of the reference diode
 Rcas_source cas_source vss {20k*res_scale}
+Rcas vdd vcas {60k*res_scale} $ about 2 uA, which sets the tails 75 mV above nbias at tt and keeps the largest sink 0.09 V of drain at ss 100 C
+Ncas vcas vcas cas_replica vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08 $ rvt at 2 uA gives the drop of the slvt switches at 6 uA plus about 75 mV
 Ccas vcas vss {100f*cap_scale} $ holds the switch gates against the outputs' swing
 
-* unit sinks, 128 fins and 160k per unit
-* 128 fins give 2.7 mV sigma of threshold, 1.7 % of a unit current. The
-* switches' thresholds move each sink through its drain voltage and add a
-* third, so the major carry keeps 0.32 LSB sigma, monotonic at 3 sigma.
-Nsink0 tail0 nbias source0 vss nmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=8.704e-06 pdej=8.704e-06 $ one unit, 0.78 uA
+* unit sinks, 192 fins and 160k per unit
+* 192 fins give 2.2 mV sigma of threshold, 1.4 % of a unit current. The
+* switches' thresholds move each sink through its drain voltage and add about
+* as much again to the major carry, which keeps under 0.33 LSB sigma.
+Nsink0 tail0 nbias source0 vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.306e-05 pdej=1.306e-05 $ one unit, 0.78 uA
 Rsource0 source0 vss {160k*res_scale}
-Nsink1 tail1 nbias source1 vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=1.741e-05 pdej=1.741e-05
+Nsink1 tail1 nbias source1 vss nmos_lvt l=20n nfin=384 asej=3.525e-13 adej=3.525e-13 psej=2.611e-05 pdej=2.611e-05
 Rsource1 source1 vss {80k*res_scale}
-Nsink2 tail2 nbias source2 vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=3.482e-05 pdej=3.482e-05
+Nsink2 tail2 nbias source2 vss nmos_lvt l=20n nfin=768 asej=7.05e-13 adej=7.05e-13 psej=5.222e-05 pdej=5.222e-05
 Rsource2 source2 vss {40k*res_scale}
-Nsink3 tail3 nbias source3 vss nmos_lvt l=20n nfin=1024 asej=9.4e-13 adej=9.4e-13 psej=6.963e-05 pdej=6.963e-05
+Nsink3 tail3 nbias source3 vss nmos_lvt l=20n nfin=1536 asej=1.41e-12 adej=1.41e-12 psej=0.0001044 pdej=0.0001044
 Rsource3 source3 vss {20k*res_scale}
-Nsink4 tail4 nbias source4 vss nmos_lvt l=20n nfin=2048 asej=1.88e-12 adej=1.88e-12 psej=0.0001393 pdej=0.0001393
+Nsink4 tail4 nbias source4 vss nmos_lvt l=20n nfin=3072 asej=2.82e-12 adej=2.82e-12 psej=0.0002089 pdej=0.0002089
 Rsource4 source4 vss {10k*res_scale}
-Nsink5 tail5 nbias source5 vss nmos_lvt l=20n nfin=4096 asej=3.76e-12 adej=3.76e-12 psej=0.0002785 pdej=0.0002785
+Nsink5 tail5 nbias source5 vss nmos_lvt l=20n nfin=6144 asej=5.64e-12 adej=5.64e-12 psej=0.0004178 pdej=0.0004178
 Rsource5 source5 vss {5k*res_scale}
-Nsink6 tail6 nbias source6 vss nmos_lvt l=20n nfin=8192 asej=7.52e-12 adej=7.52e-12 psej=0.0005571 pdej=0.0005571
+Nsink6 tail6 nbias source6 vss nmos_lvt l=20n nfin=12288 asej=1.128e-11 adej=1.128e-11 psej=0.0008356 pdej=0.0008356
 Rsource6 source6 vss {2.5k*res_scale}
-Nsink7 tail7 nbias source7 vss nmos_lvt l=20n nfin=16384 asej=1.504e-11 adej=1.504e-11 psej=0.001114 pdej=0.001114
+Nsink7 tail7 nbias source7 vss nmos_lvt l=20n nfin=24576 asej=2.256e-11 adej=2.256e-11 psej=0.001671 pdej=0.001671
 Rsource7 source7 vss {1.25k*res_scale}
 
 * half-step sink, one unit held on out_p
 * It takes out the half step that offset binary leaves at code 0.
-Nsink_half tail_half nbias source_half vss nmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=8.704e-06 pdej=8.704e-06
+Nsink_half tail_half nbias source_half vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.306e-05 pdej=1.306e-05
 Rsource_half source_half vss {160k*res_scale}
 
 * steering pairs
@@ -128,7 +130,7 @@ Nsteer_half_n out_n vss tail_half vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=
 * common-mode return, half the sink current into each output
 * The PMOS sources give back the 128 units that each output loses on average,
 * so the amplifier's input common mode stays where the CTLE sets it.
-Nreturn pbias nbias return_source vss nmos_lvt l=20n nfin=4096 asej=3.76e-12 adej=3.76e-12 psej=0.0002785 pdej=0.0002785 $ 32 units, 25 uA
+Nreturn pbias nbias return_source vss nmos_lvt l=20n nfin=6144 asej=5.64e-12 adej=5.64e-12 psej=0.0004178 pdej=0.0004178 $ 32 units, 25 uA
 Rreturn_source return_source vss {5k*res_scale}
 Rpref_source vdd pref_source {1.25k*res_scale} $ 30 mV at 25 uA, leaves the sources 0.1 V of drain headroom at ss 100 C
 Npref pbias pbias pref_source vdd pmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06 $ 1.6 uA per fin, weak inversion for a small saturation voltage
@@ -157,6 +159,7 @@ Cw_on7 on7 vss {0.15f*wire_scale}
 Cw_vcas vcas vss {0.15f*wire_scale}
 Cw_cas_replica cas_replica vss {0.15f*wire_scale}
 Cw_cas_source cas_source vss {0.15f*wire_scale}
+Cw_mirror_cas mirror_cas vss {0.15f*wire_scale}
 Cw_nbias nbias vss {0.15f*wire_scale}
 Cw_ngate ngate vss {0.15f*wire_scale}
 Cw_pgate pgate vss {0.15f*wire_scale}
@@ -191,9 +194,9 @@ Cw_psource_p psource_p vss {0.15f*wire_scale}
 Cw_psource_n psource_n vss {0.15f*wire_scale}
 
 * operating point guesses at code 0
-.nodeset v(vcas)=0.55 v(cas_replica)=0.24 v(cas_source)=0.11 v(bar0)=0.55 v(bar1)=0.55 v(bar2)=0.55 v(bar3)=0.55 v(bar4)=0.55 v(bar5)=0.55 v(bar6)=0.55 v(bar7)=0.55
+.nodeset v(vcas)=0.6 v(cas_replica)=0.24 v(cas_source)=0.11 v(bar0)=0.6 v(bar1)=0.6 v(bar2)=0.6 v(bar3)=0.6 v(bar4)=0.6 v(bar5)=0.6 v(bar6)=0.6 v(bar7)=0.6
 .nodeset v(on0)=0 v(on1)=0 v(on2)=0 v(on3)=0 v(on4)=0 v(on5)=0 v(on6)=0 v(on7)=0
-.nodeset v(ngate)=0.2 v(pgate)={vdd-0.37} v(ptat_source)=0.056 v(mirror_a)={vdd-0.15} v(mirror_b)={vdd-0.15} v(mirror_ref)={vdd-0.15} v(start)=0.02
+.nodeset v(ngate)=0.2 v(pgate)={vdd-0.37} v(ptat_source)=0.056 v(mirror_a)={vdd-0.15} v(mirror_b)={vdd-0.15} v(mirror_ref)={vdd-0.15} v(mirror_cas)={vdd-0.15} v(start)=0.02
 .nodeset v(nbias)=0.24 v(ref_source)=0.12 v(return_source)=0.12 v(pbias)={vdd-0.28} v(pref_source)={vdd-0.03}
 .nodeset v(psource_p)={vdd-0.03} v(psource_n)={vdd-0.03}
 .nodeset v(tail0)=0.3 v(tail1)=0.3 v(tail2)=0.3 v(tail3)=0.3 v(tail4)=0.3 v(tail5)=0.3 v(tail6)=0.3 v(tail7)=0.3 v(tail_half)=0.3
