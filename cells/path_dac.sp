@@ -81,7 +81,8 @@ Ccas vcas vss {100f*cap_scale} $ holds the switch gates against the outputs' swi
 * unit sinks, 192 fins and 160k per unit
 * 192 fins give 2.2 mV sigma of threshold, 1.4 % of a unit current. The
 * switches' thresholds move each sink through its drain voltage and add about
-* as much again to the major carry, which keeps under 0.33 LSB sigma.
+* as much again, so the major carry keeps 0.27 LSB sigma at tt and 0.41 at
+* ss 100 C, where the largest sink has the least drain voltage.
 Nsink0 tail0 nbias source0 vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.306e-05 pdej=1.306e-05 $ one unit, 0.78 uA
 Rsource0 source0 vss {160k*res_scale}
 Nsink1 tail1 nbias source1 vss nmos_lvt l=20n nfin=384 asej=3.525e-13 adej=3.525e-13 psej=2.611e-05 pdej=2.611e-05

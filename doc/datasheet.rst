@@ -432,18 +432,18 @@ The path offset DAC (``cells/path_dac.sp``, ``doc/path_dac.rst``) sinks a
 differential current from the CTLE outputs ahead of the limiting amplifier.
 Its code comes in on ``path0`` to ``path7``. The figures are at the slicer
 input, from ``signoff sim signoff/angus.toml path_dac --corner C`` on the tree
-of commit c784d90 (schematic, run folders ``/work/runs/path15/final_dac_C``,
+of commit 91cd18a (schematic, run folders ``/work/runs/path15/fin_dac_C``,
 2026-12-21).
 
 ==================================  =======  =======  =======  =======
 Figure                              tt       ss_hot   ss_cold  ff_cold
 ==================================  =======  =======  =======  =======
-Range at code -128 (mV)             -187.1   -178.9   -162.9   -193.0
-Range at code 127 (mV)              186.0    178.4    161.8    191.7
-Mean step (mV)                      1.463    1.401    1.273    1.509
-Least DNL (LSB)                     -0.16    -0.52    -0.14    -0.13
+Range at code -128 (mV)             -188.5   -186.6   -163.8   -194.1
+Range at code 127 (mV)              187.3    185.6    162.7    192.8
+Mean step (mV)                      1.474    1.460    1.280    1.517
+Least DNL (LSB)                     -0.16    -0.31    -0.14    -0.13
 Monotonic                           yes      yes      yes      yes
-Common-mode shift at code 0 (mV)    0.49     1.49     -0.22    0.81
+Common-mode shift at code 0 (mV)    0.21     -0.12    -0.46    0.60
 ==================================  =======  =======  =======  =======
 
 Wire loads

@@ -92,3 +92,43 @@ where its current fell with the output voltage.
 Fix: the source resistors carry 0.125 V at tt. The units grew from 64 to 96
 fins, so that a unit keeps 2.0 % sigma of current and the major carry stays
 monotonic at 3 sigma. The DNL at ss_hot is now -0.52 LSB.
+
+The major carry left 3 sigma under mismatch
+-------------------------------------------
+
+Symptom: with 96-fin units, a check of the cell alone over 200 delvtrand
+seeds at tt (outputs held at 0.46 V) gave the step from code -1 to 0 a DNL
+sigma of 0.376 LSB, and one seed at -1.075 LSB, not monotonic. The estimate
+from the sinks' fin counts alone was 0.32 LSB.
+
+Cause: the same check with mismatch on the sinks alone gave 0.308 LSB, and on
+the switches alone 0.176 LSB. A switch's threshold sets its tail voltage, and
+so its sink's drain voltage, and the sinks at 20 nm keep a finite output
+resistance.
+
+Fix: the units grew to 192 fins (128 fins still left 0.347 LSB), which gave
+0.292 LSB at tt. Doubling the switches
+of bits 6 and 7 instead, to halve their share, lowered those two tails against
+the other bits' and moved the major carry by +0.52 LSB at tt and +2.78 LSB at
+ss_hot (nominal, no mismatch), so the switches keep one density on every large
+bit.
+
+The major carry failed under mismatch at ss_hot
+-----------------------------------------------
+
+Symptom: the same check at ss_hot, with 192-fin units, gave the major carry a
+DNL sigma of 1.07 LSB, and 68 of 200 seeds were not monotonic.
+
+Cause: ``vcas`` came from a resistor into the replica diode. At ss_hot that
+current is lower (supply 0.665 V, resistors 15 % higher) while the PTAT
+reference is 25 % higher, so the replica sat 46 mV below nbias and the
+largest sink kept only 0.05 V of drain. Its output resistance was then low,
+and each switch's threshold moved its sink's current.
+
+Fix: the replica takes its own PMOS copy of the PTAT reference, so it follows
+nbias, and ``vcas`` is one rvt gate drop at about 2 uA above it. The largest
+sink keeps 0.09 V at ss_hot and 0.18 V at tt. Over 200 seeds at ss_hot the
+sigma fell to 0.41 LSB, with 3 seeds not monotonic (worst -1.17 LSB), so the
+3-sigma aim is still missed there. At tt it is 0.27 LSB with none. A larger lift (Rcas 40k)
+raised the output conductance that each output sees at 8 GHz at tt from 167
+to 298 uS, so the lift stops at 60k, at 238 uS.
