@@ -46,8 +46,8 @@ PATH_WIDTH = 8
 PATH_LOW = -(1 << (PATH_WIDTH - 1))
 PATH_HIGH = (1 << (PATH_WIDTH - 1)) - 1
 
-# level of the path DAC's switch gates when on, the cascode level near 0.55 V at every corner
-PATH_CAS = 0.55
+# level of the path DAC's switch gates when on, the cascode level near 0.6 V
+PATH_CAS = 0.6
 
 # integration
 # A 2 ps step limit moved the tt eye by 0.5 % in height against 1 ps; 4 ps moved it by 1.8 %.
@@ -237,8 +237,16 @@ def start_nodesets(vdd, codes, clock_levels):
             volts[f"{prefix}.top_{side}"] = centre
         volts[f"{prefix}.end_p"] = 0.0
         volts[f"{prefix}.end_n"] = vdd
+    return [f".nodeset v({node})={value:.4g}" for node, value in volts.items()]
 
-    # path DAC buffers follow the path code bits, swinging between 0 V and the cascode level
+
+def path_nodesets(codes):
+    """Starting guesses for the path DAC's buffers, which follow the path code bits.
+
+    They swing between 0 V and the cascode level. The cell's own guesses hold
+    code 0, and these must follow the lane's instance line to take their place.
+    """
+    volts = {}
     for index, bit in enumerate(bits_of(codes["path_code"], PATH_WIDTH)):
         volts[f"xlane.xpath.bar{index}"] = 0.0 if bit else PATH_CAS
         volts[f"xlane.xpath.on{index}"] = PATH_CAS if bit else 0.0
@@ -285,6 +293,11 @@ def deck_text(corner, header, netlist, sources, codes, clocks, release, stop, ou
         *start_nodesets(corner.vdd, codes, clock_levels),
         "",
         f"Xlane {LANE_PORTS} lane",
+        "",
+        "* starting guesses of the path DAC at its code",
+        "* Placed before the lane's instance, they lost to the cell's own guesses for code 0,",
+        "* and the operating point needed gmin stepping.",
+        *path_nodesets(codes),
         "",
         "* Gear integration: with the trapezoidal rule an ss_hot run stalled at its first clock edges.",
         ".option method=gear",
