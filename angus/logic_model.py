@@ -15,10 +15,13 @@ CODES = 16
 TRIM_MIN = -64
 TRIM_MAX = 63
 TRIM_COUNT = TRIM_MAX - TRIM_MIN + 1
+PATH_MIN = -128
+PATH_MAX = 127
 SLICERS = ("even", "odd")
 RANGES = ("fine", "coarse")
 TOP_KEYS = ("generator", "source", "corner", "temp", "codes", "trim_v", "noise_v_rms",
-            "slicer_noise_v_rms", "offset_v", "slicer_offset_v", "stage1_offset_v", "mute_leak")
+            "slicer_noise_v_rms", "quiet_noise_v_rms", "offset_v", "slicer_offset_v", "stage1_offset_v",
+            "mute_leak", "path_lsb_v", "path_range_v")
 NOISE_BLOCK = 8192
 
 
@@ -96,7 +99,7 @@ def validate_case(data):
 
     # noise and offsets
     noise = {}
-    for key in ("noise_v_rms", "slicer_noise_v_rms"):
+    for key in ("noise_v_rms", "slicer_noise_v_rms", "quiet_noise_v_rms"):
         noise[key] = _number(data[key], f"case.{key}")
         if noise[key] < 0:
             raise CaseError(f"case.{key}: negative ({noise[key]})")
@@ -108,9 +111,17 @@ def validate_case(data):
     if not 0 <= leak <= 1:
         raise CaseError(f"case.mute_leak: outside 0..1 ({leak})")
 
+    # path DAC
+    path = {}
+    for key in ("path_lsb_v", "path_range_v"):
+        path[key] = _number(data[key], f"case.{key}")
+        if path[key] <= 0:
+            raise CaseError(f"case.{key}: not positive ({path[key]})")
+
     checked = dict(data)
     checked.update(levels=levels, phases=phases, trims=trims, noise=noise["noise_v_rms"],
-                   slicer_noise=noise["slicer_noise_v_rms"], offsets=offsets["offset_v"],
+                   slicer_noise=noise["slicer_noise_v_rms"], quiet_noise=noise["quiet_noise_v_rms"],
+                   path_lsb=path["path_lsb_v"], path_range=path["path_range_v"], offsets=offsets["offset_v"],
                    slicer_offsets=offsets["slicer_offset_v"],
                    stage1=_number(data["stage1_offset_v"], "case.stage1_offset_v"), leak=leak,
                    temp=_number(data["temp"], "case.temp"))
@@ -140,6 +151,9 @@ def to_json(case):
     data["trim_v"] = {name: [float(value) for value in case["trims"][name]] for name in RANGES}
     data["noise_v_rms"] = float(case["noise"])
     data["slicer_noise_v_rms"] = float(case["slicer_noise"])
+    data["quiet_noise_v_rms"] = float(case["quiet_noise"])
+    data["path_lsb_v"] = float(case["path_lsb"])
+    data["path_range_v"] = float(case["path_range"])
     data["offset_v"] = {name: float(case["offsets"][name]) for name in SLICERS}
     data["slicer_offset_v"] = {name: float(case["slicer_offsets"][name]) for name in SLICERS}
     data["stage1_offset_v"] = float(case["stage1"])
@@ -164,6 +178,10 @@ class LogicModel:
         self.leak = case["leak"]
         self.noise = case["noise"]
         self.slicer_noise = case["slicer_noise"]
+        self.quiet_noise = case["quiet_noise"]
+        self.path_lsb = case["path_lsb"]
+        self.path_range = case["path_range"]
+        self.path_table = path_table(self.path_lsb, self.path_range)
         self.rng = np.random.default_rng(seed)
         self._draws = np.zeros(0)
         self._used = 0
@@ -180,34 +198,44 @@ class LogicModel:
         self._used += count
         return draw
 
-    def volts(self, first, count, ctle_code, trim_even, trim_odd, trim_range, mute, zero=0):
+    def path_v(self, path_code):
+        """Path DAC's voltage at the slicer input for one code."""
+        if not PATH_MIN <= path_code <= PATH_MAX:
+            raise ValueError(f"path_code {path_code} outside {PATH_MIN}..{PATH_MAX}")
+        return float(self.path_table[path_code - PATH_MIN])
+
+    def volts(self, first, count, ctle_code, trim_even, trim_odd, trim_range, path_code, mute, zero, quiet):
         """Noiseless slicer-input voltage of bits first .. first + count - 1.
 
         With zero high the amplifier's outputs are shorted, so each slicer sees only its own
-        offset and its trim, whatever the code, mute or path offset.
+        offset and its trim, whatever the code, mute, path code or input. With quiet high the
+        partner sends no data, and the slicers see the offsets of the path and stage 1 (unless
+        muted) with the path DAC's correction.
         """
         if not 0 <= ctle_code < CODES:
             raise ValueError(f"ctle_code {ctle_code} outside 0..{CODES - 1}")
         for trim in (trim_even, trim_odd):
             if not TRIM_MIN <= trim <= TRIM_MAX:
                 raise ValueError(f"trim {trim} outside {TRIM_MIN}..{TRIM_MAX}")
+        path = self.path_v(path_code)
         index = np.arange(first, first + count)
         slicer = index % 2
         table = self.trims["coarse" if trim_range else "fine"]
         trim_v = np.where(slicer == 0, table[trim_even - TRIM_MIN], table[trim_odd - TRIM_MIN])
         if zero:
             return self.own_offsets[slicer] + trim_v
-        gain = self.leak if mute else 1.0
+        gain = 0.0 if quiet else self.leak if mute else 1.0
         stage1 = 0.0 if mute else self.stage1
-        return gain * self.levels[ctle_code][index % PERIOD] + self.offsets[slicer] + stage1 + trim_v
+        return gain * self.levels[ctle_code][index % PERIOD] + self.offsets[slicer] + stage1 + path + trim_v
 
-    def decide(self, first, count, ctle_code, trim_even, trim_odd, trim_range, mute, zero=0):
+    def decide(self, first, count, ctle_code, trim_even, trim_odd, trim_range, path_code, mute, zero, quiet):
         """Decisions (True for one) of bits first .. first + count - 1, with noise.
 
-        The noise is the slicer's own while zero is high, and the path's otherwise.
+        The noise is the slicer's own while zero is high, the quiet input's while the partner
+        is idle, and the path's with data.
         """
-        volts = self.volts(first, count, ctle_code, trim_even, trim_odd, trim_range, mute, zero)
-        sigma = self.slicer_noise if zero else self.noise
+        volts = self.volts(first, count, ctle_code, trim_even, trim_odd, trim_range, path_code, mute, zero, quiet)
+        sigma = self.slicer_noise if zero else self.quiet_noise if quiet else self.noise
         return volts + sigma * self._noise(count) > 0
 
     def sent(self, first, count):
@@ -216,18 +244,20 @@ class LogicModel:
 
     # ratings from the case data, without noise unless a margin stands for it
 
-    def _extremes(self, code, slicer):
-        offset = self.offsets[SLICERS.index(slicer)] + self.stage1
+    def _extremes(self, code, slicer, path_code=None):
+        path_code = self.calibration_path_code() if path_code is None else path_code
+        offset = self.offsets[SLICERS.index(slicer)] + self.stage1 + self.path_v(path_code)
         levels = self.levels[code] + offset
         return levels[self.bits].min(), levels[~self.bits].max()
 
-    def edges(self, code, slicer, margin_v=0.0, trim_range="coarse"):
+    def edges(self, code, slicer, margin_v=0.0, trim_range="coarse", path_code=None):
         """Error-free trims of one slicer at one code with mute low, or None.
 
         A trim counts as error-free when every one lands above margin_v and every zero below
         -margin_v. A negative margin gives the widest interval that noise could still let pass.
+        The path code is the one given, or else the one that CAL would find without noise.
         """
-        lowest_one, highest_zero = self._extremes(code, slicer)
+        lowest_one, highest_zero = self._extremes(code, slicer, path_code)
         table = self.trims[trim_range]
         good = (lowest_one + table > margin_v) & (highest_zero + table < -margin_v)
         if not good.any():
@@ -235,7 +265,7 @@ class LogicModel:
         codes = np.flatnonzero(good) + TRIM_MIN
         return Edges(int(codes[0]), int(codes[-1]), bool(codes[0] == TRIM_MIN), bool(codes[-1] == TRIM_MAX))
 
-    def opening(self, code, margin_v=0.0, start=None):
+    def opening(self, code, margin_v=0.0, start=None, path_code=None):
         """Opening of a code in coarse codes, the smaller of the two slicers'.
 
         start maps each slicer to the trims from which the checker may lock. With it, a code
@@ -243,7 +273,7 @@ class LogicModel:
         """
         widths = []
         for slicer in SLICERS:
-            found = self.edges(code, slicer, margin_v)
+            found = self.edges(code, slicer, margin_v, path_code=path_code)
             if found is None:
                 return 0
             if start is not None and not any(found.lower <= trim <= found.upper for trim in start[slicer]):
@@ -251,10 +281,25 @@ class LogicModel:
             widths.append(found.opening)
         return min(widths)
 
-    def eye_centre_trim_v(self, code, slicer):
+    def eye_centre_trim_v(self, code, slicer, path_code=None):
         """Trim voltage that centres the eye of one slicer at one code, mute low."""
-        lowest_one, highest_zero = self._extremes(code, slicer)
+        lowest_one, highest_zero = self._extremes(code, slicer, path_code)
         return -(lowest_one + highest_zero) / 2
+
+    def quiet_v(self, slicer, trim, path_code):
+        """Slicer input on the quiet input with stage 1 running, noiseless: the offset left."""
+        index = SLICERS.index(slicer)
+        return float(self.offsets[index] + self.stage1 + self.trims["fine"][trim - TRIM_MIN] + self.path_v(path_code))
+
+    def calibration_path_code(self):
+        """Path code that centres the mean of both slicers on the quiet input, after their own trims."""
+        left = np.mean([self.quiet_v(slicer, self.calibration_trim(slicer), 0) for slicer in SLICERS])
+        return int(np.argmin(np.abs(self.path_table + left))) + PATH_MIN
+
+    def within_path_range(self):
+        """Whether some path code flips the mean of both trimmed slicers on the quiet input."""
+        left = np.mean([self.quiet_v(slicer, self.calibration_trim(slicer), 0) for slicer in SLICERS])
+        return bool(left + self.path_table[0] < 0 < left + self.path_table[-1])
 
     def calibration_trim(self, slicer):
         """Fine trim code that cancels the slicer's own offset, seen with zero high."""
@@ -271,6 +316,12 @@ class LogicModel:
         table = self.trims["fine"]
         offset = self.own_offsets[SLICERS.index(slicer)]
         return bool(offset + table[0] < 0 < offset + table[-1])
+
+
+def path_table(lsb_v, range_v):
+    """Path DAC's voltage for every code -128..127: the mean step, held at the nearer end of the range."""
+    codes = np.arange(PATH_MIN, PATH_MAX + 1)
+    return np.clip(codes * lsb_v, -range_v, range_v)
 
 
 def apply_trim(edges):

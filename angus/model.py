@@ -36,6 +36,10 @@ RESIDUAL_OFFSET_V = 12e-3
 # are shorted. No bench measures it, because ngspice's transient devices are noiseless.
 SLICER_NOISE_V_RMS = 1e-3
 
+# path DAC figures of the characterisation, and the CTLE code at which CAL sets the path code
+PATH_KEYS = ("path_lsb_v", "path_range_v")
+CAL_CODE = 0
+
 # The DC curve's slope at zero must agree with the stated small-signal gain,
 # which catches a gain given in dB or a curve from another bench.
 GAIN_TOLERANCE = 0.25
@@ -361,6 +365,8 @@ class Characterisation:
     sensitivity_v: float
     aperture_s: float
     skew_s: float
+    path_lsb_v: float = None
+    path_range_v: float = None
 
 
 def _field(record, *keys):
@@ -461,7 +467,8 @@ def characterisation(char):
         la_gain=la_gain, trim={name: _trim_range(char, name) for name in ("fine", "coarse")},
         sensitivity_v=_positive(_field(char, "slicer", "sensitivity_v"), "slicer.sensitivity_v", True),
         aperture_s=_positive(_field(char, "slicer", "aperture_s"), "slicer.aperture_s", True),
-        skew_s=_positive(_field(char, "clock", "skew_s"), "clock.skew_s", True))
+        skew_s=_positive(_field(char, "clock", "skew_s"), "clock.skew_s", True),
+        **{key: _positive(char[key], key) for key in PATH_KEYS if key in char})
 
 
 def _code(code):
@@ -548,15 +555,21 @@ def case_file(char, path, generator, ratings=None):
     """Write the logic bench's case file and return its contents.
 
     Levels are taken at each code's slicer phase through the Wiener map. The
-    noise at the slicer input is the pad noise times the largest main-cursor
-    gain of the 16 codes times the amplifier's gain. The slicer's own noise, which alone
-    reaches it in the zero-input mode, is SLICER_NOISE_V_RMS, and the slicers' own offsets
-    and the path's offsets are zero.
+    noise at the slicer input with data is the pad noise times the largest main-cursor
+    gain of the 16 codes times the amplifier's gain. On the quiet input it is the pad noise
+    carried by the gain of code 0, at which CAL runs. The slicer's own noise, which alone
+    reaches it in the zero-input mode, is SLICER_NOISE_V_RMS. The path DAC's LSB and range
+    come from the characterisation, and every offset is zero.
     """
     model = characterisation(char)
+    missing = [key for key in PATH_KEYS if getattr(model, key) is None]
+    if missing:
+        raise ModelError(f"model: the characterisation has no {', '.join(missing)}, which the case file needs")
     ratings = rate_codes(model) if ratings is None else ratings
     if len(ratings) != CODES:
         raise ModelError(f"model: a case file needs {CODES} rated codes, got {len(ratings)}")
+    if ratings[CAL_CODE]["code"] != CAL_CODE:
+        raise ModelError(f"model: the ratings are not in code order, entry {CAL_CODE} is code {ratings[CAL_CODE]['code']}")
     pattern = prbs7(PERIOD)
     contents = {
         "generator": str(generator),
@@ -569,6 +582,9 @@ def case_file(char, path, generator, ratings=None):
         "trim_v": {name: table.tolist() for name, table in model.trim.items()},
         "noise_v_rms": NOISE_V_RMS * max(rating["main_cursor_gain"] for rating in ratings) * model.la_gain,
         "slicer_noise_v_rms": SLICER_NOISE_V_RMS,
+        "quiet_noise_v_rms": NOISE_V_RMS * ratings[CAL_CODE]["main_cursor_gain"] * model.la_gain,
+        "path_lsb_v": model.path_lsb_v,
+        "path_range_v": model.path_range_v,
         "offset_v": {"even": 0.0, "odd": 0.0},
         "slicer_offset_v": {"even": 0.0, "odd": 0.0},
         "stage1_offset_v": 0.0,

@@ -12,8 +12,10 @@ module lane_logic
   output logic [6:0]  trim_even,
   output logic [6:0]  trim_odd,
   output logic        trim_range,
+  output logic [7:0]  path_code,
   output logic        mute,
   output logic        zero,
+  output logic        idle_req,
   output logic        ready,
   output logic        fail,
   input  logic        psel,
@@ -33,11 +35,13 @@ module lane_logic
   logic [CODE_WIDTH-1:0]                          override_code;
   logic [2*TRIM_WIDTH-1:0]                        override_trims;
   logic [MODE_WIDTH-1:0]                          override_mode;
+  logic [PATH_WIDTH-1:0]                          override_path;
   logic [REG_WIDTH-1:0]                           settle;
   logic [REG_WIDTH-1:0]                           timeout_cal;
   logic [REG_WIDTH-1:0]                           timeout_search;
   logic [REG_WIDTH-1:0]                           timeout_apply;
   logic [REG_WIDTH-1:0]                           check_distance;
+  logic [REG_WIDTH-1:0]                           path_check_distance;
   logic                                           clear_errors;
 
   logic                                           checker_restart;
@@ -53,11 +57,16 @@ module lane_logic
   logic                                           cal_fail_even;
   logic                                           cal_fail_odd;
   logic                                           cal_fail_quiet;
+  logic                                           cal_fail_path;
+  logic                                           cal_fail_path_quiet;
   logic                                           cal_zero;
+  logic                                           cal_mute;
   logic [TRIM_WIDTH-1:0]                          cal_trim_even;
   logic [TRIM_WIDTH-1:0]                          cal_trim_odd;
+  logic [PATH_WIDTH-1:0]                          cal_path_code;
   logic [TRIM_WIDTH-1:0]                          cal_result_even;
   logic [TRIM_WIDTH-1:0]                          cal_result_odd;
+  logic [PATH_WIDTH-1:0]                          cal_result_path;
 
   logic                                           search_run;
   logic                                           search_done;
@@ -79,8 +88,12 @@ module lane_logic
   logic [TRIM_WIDTH-1:0]                          trained_trim_even;
   logic [TRIM_WIDTH-1:0]                          trained_trim_odd;
   logic                                           trained_range;
+  logic [PATH_WIDTH-1:0]                          trained_path;
   logic                                           trained_mute;
   logic                                           trained_zero;
+  logic                                           trained_idle_req;
+  logic [TRIM_WIDTH-1:0]                          midpoint_even;
+  logic [TRIM_WIDTH-1:0]                          midpoint_odd;
 
   rx_deser deser (
     .clk_2g     (clk_2g),
@@ -112,20 +125,26 @@ module lane_logic
   );
 
   offset_cal calibration (
-    .clk         (clk_1g),
-    .rst_n       (rst_sync_n),
-    .run            (cal_run),
-    .check_distance (check_distance),
-    .word           (word),
-    .trim_even      (cal_trim_even),
-    .trim_odd       (cal_trim_odd),
-    .zero           (cal_zero),
-    .done           (cal_done),
-    .fail_even      (cal_fail_even),
-    .fail_odd       (cal_fail_odd),
-    .fail_quiet     (cal_fail_quiet),
-    .result_even    (cal_result_even),
-    .result_odd     (cal_result_odd)
+    .clk                 (clk_1g),
+    .rst_n               (rst_sync_n),
+    .run                 (cal_run),
+    .check_distance      (check_distance),
+    .path_check_distance (path_check_distance),
+    .word                (word),
+    .trim_even           (cal_trim_even),
+    .trim_odd            (cal_trim_odd),
+    .path_code           (cal_path_code),
+    .zero                (cal_zero),
+    .mute                (cal_mute),
+    .done                (cal_done),
+    .fail_even           (cal_fail_even),
+    .fail_odd            (cal_fail_odd),
+    .fail_quiet          (cal_fail_quiet),
+    .fail_path           (cal_fail_path),
+    .fail_path_quiet     (cal_fail_path_quiet),
+    .result_even         (cal_result_even),
+    .result_odd          (cal_result_odd),
+    .result_path         (cal_result_path)
   );
 
   ctle_search search (
@@ -165,9 +184,16 @@ module lane_logic
     .cal_fail_even          (cal_fail_even),
     .cal_fail_odd           (cal_fail_odd),
     .cal_fail_quiet         (cal_fail_quiet),
+    .cal_fail_path          (cal_fail_path),
+    .cal_fail_path_quiet    (cal_fail_path_quiet),
     .cal_zero               (cal_zero),
+    .cal_mute               (cal_mute),
     .cal_trim_even          (cal_trim_even),
     .cal_trim_odd           (cal_trim_odd),
+    .cal_path_code          (cal_path_code),
+    .cal_result_even        (cal_result_even),
+    .cal_result_odd         (cal_result_odd),
+    .cal_result_path        (cal_result_path),
     .search_run             (search_run),
     .search_done            (search_done),
     .search_all_closed      (search_all_closed),
@@ -190,8 +216,12 @@ module lane_logic
     .trim_even              (trained_trim_even),
     .trim_odd               (trained_trim_odd),
     .trim_range             (trained_range),
+    .path_code              (trained_path),
     .mute                   (trained_mute),
-    .zero                   (trained_zero)
+    .zero                   (trained_zero),
+    .idle_req               (trained_idle_req),
+    .midpoint_even          (midpoint_even),
+    .midpoint_odd           (midpoint_odd)
   );
 
   regs registers (
@@ -210,11 +240,13 @@ module lane_logic
     .override_code  (override_code),
     .override_trims (override_trims),
     .override_mode  (override_mode),
+    .override_path  (override_path),
     .settle         (settle),
     .timeout_cal    (timeout_cal),
     .timeout_search (timeout_search),
     .timeout_apply  (timeout_apply),
     .check_distance (check_distance),
+    .path_check_distance (path_check_distance),
     .clear_errors   (clear_errors),
     .state          (state),
     .cause          (cause),
@@ -224,10 +256,15 @@ module lane_logic
     .trim_even      (trim_even),
     .trim_odd       (trim_odd),
     .trim_range     (trim_range),
+    .path_code      (path_code),
     .mute           (mute),
     .zero           (zero),
+    .idle_req       (idle_req),
     .cal_even       (cal_result_even),
     .cal_odd        (cal_result_odd),
+    .cal_path       (cal_result_path),
+    .midpoint_even  (midpoint_even),
+    .midpoint_odd   (midpoint_odd),
     .errors_even    (errors_even),
     .errors_odd     (errors_odd),
     .train_cycles   (train_cycles),
@@ -237,23 +274,27 @@ module lane_logic
   );
 
   // Register the analog controls, so that they reach the blocks as clean levels a cycle after
-  // the sequencer or the override sets them; reset leaves stage 1 muted and the slicer
-  // inputs live.
+  // the sequencer or the override sets them. Reset leaves stage 1 muted, the slicer inputs
+  // live and idle_req high. The override leaves idle_req to the sequencer.
   always_ff @(posedge clk_1g or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       ctle_code <= '0;
       trim_even <= '0;
       trim_odd <= '0;
       trim_range <= 1'b0;
+      path_code <= '0;
       mute <= 1'b1;
       zero <= 1'b0;
+      idle_req <= 1'b1;
     end else begin
       ctle_code <= override ? override_code : trained_code;
       trim_even <= override ? override_trims[TRIM_WIDTH-1:0] : trained_trim_even;
       trim_odd <= override ? override_trims[2*TRIM_WIDTH-1:TRIM_WIDTH] : trained_trim_odd;
       trim_range <= override ? override_mode[0] : trained_range;
+      path_code <= override ? override_path : trained_path;
       mute <= override ? override_mode[1] : trained_mute;
       zero <= override ? override_mode[2] : trained_zero;
+      idle_req <= trained_idle_req;
     end
   end
   assign ready = state == STATE_READY;

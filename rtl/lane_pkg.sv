@@ -7,6 +7,7 @@ package lane_pkg;
   localparam int CODE_WIDTH = 4;
   localparam int CODE_COUNT = 1 << CODE_WIDTH;
   localparam int TRIM_WIDTH = 7;
+  localparam int PATH_WIDTH = 8;
   localparam int OPENING_WIDTH = 7;
   localparam int EDGES_WIDTH = 2 * TRIM_WIDTH + 2;
   localparam int OPENING_ENTRY_WIDTH = OPENING_WIDTH + 2;
@@ -32,6 +33,8 @@ package lane_pkg;
   localparam logic [CAUSE_WIDTH-1:0] CAUSE_APPLY_TIMEOUT = 4'd6;
   localparam logic [CAUSE_WIDTH-1:0] CAUSE_ALL_CLOSED = 4'd7;
   localparam logic [CAUSE_WIDTH-1:0] CAUSE_NOT_QUIET = 4'd8;
+  localparam logic [CAUSE_WIDTH-1:0] CAUSE_PATH_RANGE = 4'd9;
+  localparam logic [CAUSE_WIDTH-1:0] CAUSE_PATH_NOT_QUIET = 4'd10;
 
   // register addresses
   localparam logic [7:0] ADDR_CONTROL = 8'h00;
@@ -53,6 +56,10 @@ package lane_pkg;
   localparam logic [7:0] ADDR_OPENING = 8'h10;
   localparam logic [7:0] ADDR_EDGES_EVEN = 8'h20;
   localparam logic [7:0] ADDR_EDGES_ODD = 8'h21;
+  localparam logic [7:0] ADDR_PATH = 8'h22;
+  localparam logic [7:0] ADDR_OVERRIDE_PATH = 8'h23;
+  localparam logic [7:0] ADDR_PATH_CHECK_DISTANCE = 8'h24;
+  localparam logic [7:0] ADDR_MIDPOINTS = 8'h25;
 
   // register reset values
   localparam logic [REG_WIDTH-1:0] SETTLE_DEFAULT = 16'd256;
@@ -60,12 +67,19 @@ package lane_pkg;
   localparam logic [REG_WIDTH-1:0] TIMEOUT_SEARCH_DEFAULT = 16'd16384;
   localparam logic [REG_WIDTH-1:0] TIMEOUT_APPLY_DEFAULT = 16'd1024;
   localparam logic [REG_WIDTH-1:0] CHECK_DISTANCE_DEFAULT = 16'd8;
+  localparam logic [REG_WIDTH-1:0] PATH_CHECK_DISTANCE_DEFAULT = 16'd10;
 
   // trim code rails
   localparam int TRIM_LOW = -(1 << (TRIM_WIDTH - 1));
   localparam int TRIM_HIGH = (1 << (TRIM_WIDTH - 1)) - 1;
   localparam logic [TRIM_WIDTH-1:0] TRIM_MIN = TRIM_WIDTH'(TRIM_LOW);
   localparam logic [TRIM_WIDTH-1:0] TRIM_MAX = TRIM_WIDTH'(TRIM_HIGH);
+
+  // path code rails
+  localparam int PATH_LOW = -(1 << (PATH_WIDTH - 1));
+  localparam int PATH_HIGH = (1 << (PATH_WIDTH - 1)) - 1;
+  localparam logic [PATH_WIDTH-1:0] PATH_MIN = PATH_WIDTH'(PATH_LOW);
+  localparam logic [PATH_WIDTH-1:0] PATH_MAX = PATH_WIDTH'(PATH_HIGH);
 
   // first word of prbs7 from the all-ones seed, bit 0 first
   localparam logic [WORD_WIDTH-1:0] PRBS7_FIRST_WORD = 16'h207F;

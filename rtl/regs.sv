@@ -18,11 +18,13 @@ module regs
   output logic [CODE_WIDTH-1:0]                          override_code,
   output logic [2*TRIM_WIDTH-1:0]                        override_trims,
   output logic [MODE_WIDTH-1:0]                          override_mode,
+  output logic [PATH_WIDTH-1:0]                          override_path,
   output logic [REG_WIDTH-1:0]                           settle,
   output logic [REG_WIDTH-1:0]                           timeout_cal,
   output logic [REG_WIDTH-1:0]                           timeout_search,
   output logic [REG_WIDTH-1:0]                           timeout_apply,
   output logic [REG_WIDTH-1:0]                           check_distance,
+  output logic [REG_WIDTH-1:0]                           path_check_distance,
   output logic                                           clear_errors,
 
   input  logic [2:0]                                     state,
@@ -33,10 +35,15 @@ module regs
   input  logic [TRIM_WIDTH-1:0]                          trim_even,
   input  logic [TRIM_WIDTH-1:0]                          trim_odd,
   input  logic                                           trim_range,
+  input  logic [PATH_WIDTH-1:0]                          path_code,
   input  logic                                           mute,
   input  logic                                           zero,
+  input  logic                                           idle_req,
   input  logic [TRIM_WIDTH-1:0]                          cal_even,
   input  logic [TRIM_WIDTH-1:0]                          cal_odd,
+  input  logic [PATH_WIDTH-1:0]                          cal_path,
+  input  logic [TRIM_WIDTH-1:0]                          midpoint_even,
+  input  logic [TRIM_WIDTH-1:0]                          midpoint_odd,
   input  logic [REG_WIDTH-1:0]                           errors_even,
   input  logic [REG_WIDTH-1:0]                           errors_odd,
   input  logic [REG_WIDTH-1:0]                           train_cycles,
@@ -64,11 +71,13 @@ module regs
       override_code <= '0;
       override_trims <= '0;
       override_mode <= '0;
+      override_path <= '0;
       settle <= SETTLE_DEFAULT;
       timeout_cal <= TIMEOUT_CAL_DEFAULT;
       timeout_search <= TIMEOUT_SEARCH_DEFAULT;
       timeout_apply <= TIMEOUT_APPLY_DEFAULT;
       check_distance <= CHECK_DISTANCE_DEFAULT;
+      path_check_distance <= PATH_CHECK_DISTANCE_DEFAULT;
     end else if (write) begin
       case (paddr)
         ADDR_CONTROL: begin
@@ -83,6 +92,8 @@ module regs
         ADDR_TIMEOUT_SEARCH: timeout_search <= pwdata;
         ADDR_TIMEOUT_APPLY: timeout_apply <= pwdata;
         ADDR_CHECK_DISTANCE: check_distance <= pwdata;
+        ADDR_OVERRIDE_PATH: override_path <= pwdata[PATH_WIDTH-1:0];
+        ADDR_PATH_CHECK_DISTANCE: path_check_distance <= pwdata;
         default: ;
       endcase
     end
@@ -97,7 +108,7 @@ module regs
     case (paddr)
       ADDR_CONTROL: read_data = {13'd0, override, hold, 1'b0};
       ADDR_STATUS: read_data = {6'd0, best_clipped, locked, cause, 1'b0, state};
-      ADDR_CODES: read_data = {9'd0, zero, mute, trim_range, ctle_code};
+      ADDR_CODES: read_data = {8'd0, idle_req, zero, mute, trim_range, ctle_code};
       ADDR_TRIMS: read_data = {2'd0, trim_odd, trim_even};
       ADDR_CAL_RESULT: read_data = {2'd0, cal_odd, cal_even};
       ADDR_OVERRIDE: read_data = {12'd0, override_code};
@@ -113,6 +124,10 @@ module regs
       ADDR_CHECK_DISTANCE: read_data = check_distance;
       ADDR_EDGES_EVEN: read_data = edges_even;
       ADDR_EDGES_ODD: read_data = edges_odd;
+      ADDR_PATH: read_data = {path_code, cal_path};
+      ADDR_OVERRIDE_PATH: read_data = {8'd0, override_path};
+      ADDR_PATH_CHECK_DISTANCE: read_data = path_check_distance;
+      ADDR_MIDPOINTS: read_data = {2'd0, midpoint_odd, midpoint_even};
       default: begin
         if (opening_page) read_data = {{(REG_WIDTH - OPENING_ENTRY_WIDTH){1'b0}}, opening_entry};
       end

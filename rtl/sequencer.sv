@@ -16,9 +16,16 @@ module sequencer
   input  logic                   cal_fail_even,
   input  logic                   cal_fail_odd,
   input  logic                   cal_fail_quiet,
+  input  logic                   cal_fail_path,
+  input  logic                   cal_fail_path_quiet,
   input  logic                   cal_zero,
+  input  logic                   cal_mute,
   input  logic [TRIM_WIDTH-1:0]  cal_trim_even,
   input  logic [TRIM_WIDTH-1:0]  cal_trim_odd,
+  input  logic [PATH_WIDTH-1:0]  cal_path_code,
+  input  logic [TRIM_WIDTH-1:0]  cal_result_even,
+  input  logic [TRIM_WIDTH-1:0]  cal_result_odd,
+  input  logic [PATH_WIDTH-1:0]  cal_result_path,
 
   output logic                   search_run,
   input  logic                   search_done,
@@ -44,8 +51,12 @@ module sequencer
   output logic [TRIM_WIDTH-1:0]  trim_even,
   output logic [TRIM_WIDTH-1:0]  trim_odd,
   output logic                   trim_range,
+  output logic [PATH_WIDTH-1:0]  path_code,
   output logic                   mute,
-  output logic                   zero
+  output logic                   zero,
+  output logic                   idle_req,
+  output logic [TRIM_WIDTH-1:0]  midpoint_even,
+  output logic [TRIM_WIDTH-1:0]  midpoint_odd
 );
 
   localparam int APPLY_WAIT = 32;
@@ -66,10 +77,8 @@ module sequencer
   logic [APPLY_WIDTH-1:0] apply_count;
   logic                   apply_clean;
   logic                   apply_passed;
-  logic [TRIM_WIDTH-1:0]  apply_trim_even;
-  logic [TRIM_WIDTH-1:0]  apply_trim_odd;
 
-  // Set a trim to the midpoint of its coarse edges in fine codes, 2 * (upper + lower), saturated.
+  // Give the midpoint of a slicer's coarse edges in fine codes, 2 * (upper + lower), saturated.
   function automatic logic [TRIM_WIDTH-1:0] midpoint(input logic [2*TRIM_WIDTH-1:0] edges);
     logic signed [TRIM_WIDTH+2:0] sum;
     sum = (TRIM_WIDTH + 3)'(signed'(edges[TRIM_WIDTH-1:0]))
@@ -80,8 +89,10 @@ module sequencer
     return sum[TRIM_WIDTH-1:0];
   endfunction
 
-  assign apply_trim_even = midpoint(best_edges_even);
-  assign apply_trim_odd = midpoint(best_edges_odd);
+  // Report the midpoints only. APPLY keeps CAL's trims, which were set at small signal where
+  // each offset arises, and the edges lie where both StrongARM pairs are switched.
+  assign midpoint_even = midpoint(best_edges_even);
+  assign midpoint_odd = midpoint(best_edges_odd);
   assign elapsed = {1'b0, state_cycles} + 1'b1;
   assign apply_clean = checked && word_errors_even == '0 && word_errors_odd == '0;
   assign apply_passed = apply_phase == APPLY_CHECK && apply_clean && apply_count == APPLY_WORDS_LAST;
@@ -106,6 +117,12 @@ module sequencer
           end else if (cal_fail_quiet) begin
             next_state = STATE_FAIL;
             next_cause = CAUSE_NOT_QUIET;
+          end else if (cal_fail_path) begin
+            next_state = STATE_FAIL;
+            next_cause = CAUSE_PATH_RANGE;
+          end else if (cal_fail_path_quiet) begin
+            next_state = STATE_FAIL;
+            next_cause = CAUSE_PATH_NOT_QUIET;
           end else begin
             next_state = STATE_SEARCH;
           end
@@ -192,6 +209,7 @@ module sequencer
 
   assign cal_run = state == STATE_CAL;
   assign search_run = state == STATE_SEARCH;
+  assign idle_req = state == STATE_RESET || state == STATE_SETTLE || state == STATE_CAL;
 
   // drive the checker and the analog controls for each state
   always_comb begin
@@ -200,13 +218,16 @@ module sequencer
     trim_even = '0;
     trim_odd = '0;
     trim_range = 1'b0;
+    path_code = '0;
     mute = 1'b1;
     zero = 1'b0;
     case (state)
       STATE_CAL: begin
         zero = cal_zero;
+        mute = cal_mute;
         trim_even = cal_trim_even;
         trim_odd = cal_trim_odd;
+        path_code = cal_path_code;
       end
       STATE_SEARCH: begin
         checker_restart = search_checker_restart;
@@ -214,13 +235,15 @@ module sequencer
         trim_even = search_trim_even;
         trim_odd = search_trim_odd;
         trim_range = 1'b1;
+        path_code = cal_result_path;
         mute = 1'b0;
       end
       STATE_APPLY, STATE_READY: begin
         checker_restart = state == STATE_APPLY && apply_phase == APPLY_SETTLE;
         ctle_code = best_code;
-        trim_even = apply_trim_even;
-        trim_odd = apply_trim_odd;
+        trim_even = cal_result_even;
+        trim_odd = cal_result_odd;
+        path_code = cal_result_path;
         mute = 1'b0;
       end
       default: ;

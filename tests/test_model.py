@@ -311,11 +311,15 @@ def test_swapped_sign_in_characterisation(char):
     print("inverted slicer pulse gives a negative eye, inverted CTLE pulse and amplifier curve fail")
 
 
-@pytest.mark.parametrize("loud_code", [2, 13])
+# stand-in figures of the path DAC, for the case file's tests only
+PATH_FIGURES = {"path_lsb_v": 1.25e-3, "path_range_v": 0.16}
+
+
+@pytest.mark.parametrize("loud_code", [0, 2, 13])
 def test_case_file_round_trip(tmp_path, loud_code):
     gains = [PAD_GAIN] * 16
     gains[loud_code] = 1.5
-    char = synthetic_char(pad_gains=gains)
+    char = {**synthetic_char(pad_gains=gains), **PATH_FIGURES}
     path = tmp_path / "case.json"
     written = model.case_file(char, path, "python3 -m angus.model tt.json --case-file case.json")
     read = json.loads(path.read_text())
@@ -325,6 +329,10 @@ def test_case_file_round_trip(tmp_path, loud_code):
     assert (read["corner"], read["temp"]) == ("tt", 25.0)
     assert [entry["code"] for entry in read["codes"]] == list(range(16))
     assert read["noise_v_rms"] == pytest.approx(2e-3 * 1.5 * LA_GAIN)
+    quiet_gain = 1.5 if loud_code == 0 else PAD_GAIN
+    assert read["quiet_noise_v_rms"] == pytest.approx(2e-3 * quiet_gain * LA_GAIN)
+    assert (read["path_lsb_v"], read["path_range_v"]) == (1.25e-3, 0.16)
+    print(f"loud code {loud_code}: noise {read['noise_v_rms'] * 1e3:.2f} mV, quiet {read['quiet_noise_v_rms'] * 1e3:.2f} mV")
     assert read["offset_v"] == {"even": 0.0, "odd": 0.0}
     assert read["slicer_offset_v"] == {"even": 0.0, "odd": 0.0}
     assert read["slicer_noise_v_rms"] == model.SLICER_NOISE_V_RMS == 1e-3
@@ -439,7 +447,7 @@ def test_bad_calls_fail(char):
 
 def test_plots_and_command(tmp_path, char, capsys):
     source = tmp_path / "tt.json"
-    source.write_text(json.dumps(char))
+    source.write_text(json.dumps({**char, **PATH_FIGURES}))
     model.main([str(source), "--case-file", str(tmp_path / "case.json"), "--plots", str(tmp_path)])
     output = capsys.readouterr().out
     assert "widest_code = 15" in output and "model_eye_width_ui = " in output
@@ -487,3 +495,16 @@ def test_transient_contour_needs_a_clean_pulse(char):
     full[10] = np.nan
     with pytest.raises(model.ModelError):
         model.transient_contour(char, 15, time, full, 0.8)
+
+
+@pytest.mark.parametrize("key", ["path_lsb_v", "path_range_v"])
+def test_case_file_needs_the_path_figures(tmp_path, key):
+    char = {**synthetic_char(), **PATH_FIGURES}
+    del char[key]
+    with pytest.raises(ModelError, match=key):
+        model.case_file(char, tmp_path / "case.json", "test")
+    assert not (tmp_path / "case.json").exists()
+    char[key] = -1e-3
+    with pytest.raises(ModelError, match=key):
+        model.case_file(char, tmp_path / "case.json", "test")
+    print(f"a characterisation without {key}, or with a negative one, writes no case file")
