@@ -324,8 +324,8 @@ def path_table(lsb_v, range_v):
     return np.clip(codes * lsb_v, -range_v, range_v)
 
 
-def apply_trim(edges):
-    """Fine trim that APPLY derives from coarse edges, saturated to the range."""
+def midpoint_trim(edges):
+    """Midpoint of coarse edges in fine codes, saturated to the range, as MIDPOINTS reports it."""
     return int(min(TRIM_MAX, max(TRIM_MIN, 2 * (edges.upper + edges.lower))))
 
 

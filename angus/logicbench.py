@@ -14,7 +14,8 @@ from xml.etree import ElementTree
 
 import numpy as np
 
-from angus.logic_model import (CODES, SLICERS, TRIM_MAX, TRIM_MIN, CaseError, LogicModel, load_case, to_json)
+from angus.logic_model import (CODES, PATH_MIN, SLICERS, TRIM_MAX, TRIM_MIN, CaseError, LogicModel, load_case,
+                               to_json)
 from angus.prbs import PERIOD, prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,6 +36,7 @@ LOUD_LEAST = 3.0
 TIE_RUN = list(range(6, 11))
 TIE_OTHERS_SCALE = 0.7
 CLIP_EXCESS = 1.15
+PATH_BEYOND = 1.3
 
 
 class LogicBenchError(RuntimeError):
@@ -124,7 +126,8 @@ def derive_clipped(case):
     coarse = case["trims"]["coarse"]
     scale = 1.0
     for slicer in SLICERS:
-        offset = case["offsets"][slicer] + case["slicer_offsets"][slicer] + case["stage1"]
+        offset = (case["offsets"][slicer] + case["slicer_offsets"][slicer] + case["stage1"]
+                  + model.path_v(model.calibration_path_code()))
         levels = case["levels"][code]
         lowest_one = levels[model.bits].min()
         highest_zero = levels[~model.bits].max()
@@ -162,6 +165,18 @@ def derive_stage1(case):
     return case
 
 
+def derive_path_beyond(case):
+    # The path SAR ends at the bottom rail and its verify step finds the majority still high.
+    for slicer in SLICERS:
+        case["offsets"][slicer] = PATH_BEYOND * case["path_range"]
+    return case
+
+
+def stage1_codes(case):
+    """Least move of the path code that the stage-1 offset asks for, two codes short of the ideal."""
+    return int(STAGE1_OFFSET_V / case["path_lsb"]) - 2
+
+
 @dataclass(frozen=True)
 class Case:
     letter: str
@@ -185,8 +200,8 @@ CASES = (
          {"scenario": "bring_up", "end": "READY", "code": 8, "equal": TIE_RUN}),
     Case("f", "all_closed", "every code closed", 6, derive_all_closed,
          {"scenario": "bring_up", "end": "FAIL", "cause": 7, "all_closed": True}),
-    Case("g", "stage1", "40 mV stage-1 offset", 7, derive_stage1,
-         {"scenario": "bring_up", "end": "READY", "centre": 2}),
+    Case("g", "stage1", "40 mV stage-1 offset that the path step takes", 7, derive_stage1,
+         {"scenario": "bring_up", "end": "READY", "stage1_codes": None}),
     Case("h", "reset_search", "reset during SEARCH", 8, derive_normal,
          {"scenario": "reset_search", "end": "READY", "reset_at_code": 6, "reset_periods": 8}),
     Case("i", "cal_timeout", "CAL time-out", 9, derive_normal,
@@ -199,7 +214,19 @@ CASES = (
          {"scenario": "bring_up", "end": "FAIL", "cause": 8, "quiet": LOUD_LEAST}),
     Case("m", "check_at_result", "CAL's check at 0 codes from each result", 13, derive_normal,
          {"scenario": "check_distance", "end": "FAIL", "cause": 8, "check_distance": 0}),
+    Case("n", "partner_data", "partner sends data through CAL", 14, derive_normal,
+         {"scenario": "bring_up", "end": "FAIL", "cause": 10, "partner": "data"}),
+    Case("o", "path_beyond", "path offset beyond the path DAC's range", 15, derive_path_beyond,
+         {"scenario": "bring_up", "end": "FAIL", "cause": 9, "path_rail": PATH_MIN}),
 )
+
+
+def expectation(case, derived):
+    """A case's expectations, with the figures that depend on the case file filled in."""
+    expect = dict(case.expect)
+    if "stage1_codes" in expect:
+        expect["stage1_codes"] = stage1_codes(derived)
+    return expect
 
 
 def write_case(base, case, path, source):
@@ -207,7 +234,7 @@ def write_case(base, case, path, source):
     data = to_json(derived)
     data["generator"] = f"python3 -m angus.logicbench (case {case.letter}, {case.title}) from {source}"
     path.write_text(json.dumps(data, indent=1) + "\n")
-    return path
+    return path, expectation(case, derived)
 
 
 # build and run
@@ -291,7 +318,7 @@ def read_result(folder, name):
             and isinstance(item.get("detail"), str) for item in checks):
         raise LogicBenchError(f"case {name}: {result_path} holds no list of checks with name, ok and detail")
     if result.get("state") == "READY":
-        lacking = [key for key in ("ctle_code", "trim_even", "trim_odd")
+        lacking = [key for key in ("ctle_code", "trim_even", "trim_odd", "path_code")
                    if not isinstance(result.get(key), int) or isinstance(result.get(key), bool)]
         if lacking:
             raise LogicBenchError(f"case {name}: {result_path} ends in READY without {', '.join(lacking)}")
@@ -327,7 +354,7 @@ def bring_up(case_path, folder, seed=1):
 def summary(result):
     if result.get("state") == "READY":
         return (f"READY on code {result['ctle_code']}, trims {result['trim_even']}/{result['trim_odd']}, "
-                f"{result.get('bench_train_cycles', '?')} cycles")
+                f"path {result['path_code']}, {result.get('bench_train_cycles', '?')} cycles")
     if result.get("state") == "FAIL":
         return f"FAIL cause {result['cause']}"
     return f"ended in {result.get('state')}"
@@ -368,8 +395,8 @@ def main(argv=None):
         print(f"case {case.letter} ({case.title}): running", flush=True)
         begun = time.time()
         try:
-            case_file = write_case(base, case, case_folder / "case.json", arguments.case)
-            result = run_case(runner, case_file, case_folder, case.name, case.seed, case.expect)
+            case_file, expect = write_case(base, case, case_folder / "case.json", arguments.case)
+            result = run_case(runner, case_file, case_folder, case.name, case.seed, expect)
         except (CaseError, LogicBenchError) as error:
             crashed = crashed or isinstance(error, LogicBenchError)
             failures += 1

@@ -10,7 +10,7 @@ import pytest
 
 from angus import logicbench
 from angus import logic_model
-from angus.logic_model import (CaseError, Edges, LogicModel, apply_trim, load_case, tie_choices, to_json,
+from angus.logic_model import (CaseError, Edges, LogicModel, midpoint_trim, load_case, tie_choices, to_json,
                                validate_case, widen)
 from angus.prbs import PERIOD, prbs7
 
@@ -201,12 +201,12 @@ def test_zero_mode_noise_is_the_slicers_own():
     print(f"own noise in zero mode ({ones:.3f} ones at one sigma), the path's noise with zero low")
 
 
-def test_apply_trim():
-    assert apply_trim(Edges(-9, 7, False, False)) == -4
-    assert apply_trim(Edges(-64, 63, True, True)) == -2
-    assert apply_trim(Edges(20, 31, False, True)) == 63
-    assert apply_trim(Edges(10, 5, False, False)) == 30
-    assert apply_trim(Edges(-31, -20, False, False)) == -64
+def test_midpoint_trim():
+    assert midpoint_trim(Edges(-9, 7, False, False)) == -4
+    assert midpoint_trim(Edges(-64, 63, True, True)) == -2
+    assert midpoint_trim(Edges(20, 31, False, True)) == 63
+    assert midpoint_trim(Edges(10, 5, False, False)) == 30
+    assert midpoint_trim(Edges(-31, -20, False, False)) == -64
     print("APPLY takes 2 * (upper + lower), saturated")
 
 

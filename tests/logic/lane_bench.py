@@ -11,7 +11,8 @@ STATES = ("RESET", "SETTLE", "CAL", "SEARCH", "APPLY", "READY", "FAIL")
 READY = 5
 FAIL = 6
 TRIM_WIDTH = 7
-CONTROLS = ("ctle_code", "trim_even", "trim_odd", "trim_range", "mute", "zero")
+PATH_WIDTH = 8
+CONTROLS = ("ctle_code", "trim_even", "trim_odd", "trim_range", "path_code", "mute", "zero", "idle_req")
 
 # register addresses
 CONTROL = 0x00
@@ -33,6 +34,10 @@ OVERRIDE_TRIMS = 0x0F
 OPENING = 0x10
 EDGES_EVEN = 0x20
 EDGES_ODD = 0x21
+PATH = 0x22
+OVERRIDE_PATH = 0x23
+PATH_CHECK_DISTANCE = 0x24
+MIDPOINTS = 0x25
 
 
 class BenchError(RuntimeError):
@@ -54,7 +59,13 @@ def decode_status(word):
 
 
 def decode_codes(word):
-    return {"ctle_code": word & 0xF, "trim_range": word >> 4 & 1, "mute": word >> 5 & 1, "zero": word >> 6 & 1}
+    return {"ctle_code": word & 0xF, "trim_range": word >> 4 & 1, "mute": word >> 5 & 1, "zero": word >> 6 & 1,
+            "idle_req": word >> 7 & 1}
+
+
+def decode_path(word):
+    """PATH: CAL's path code in [7:0] and the driven one in [15:8]."""
+    return {"found": signed(word, PATH_WIDTH), "driven": signed(word >> PATH_WIDTH, PATH_WIDTH)}
 
 
 def decode_trims(word):
@@ -74,9 +85,10 @@ def decode_edges(word):
 class LaneBench:
     """Drives clk_2g and dout from the model, and reaches the registers over APB."""
 
-    def __init__(self, dut, model):
+    def __init__(self, dut, model, partner_idles=True):
         self.dut = dut
         self.model = model
+        self.partner_idles = partner_idles
         self.bit = 0
         self.lock = Lock()
         self.trace = []
@@ -101,8 +113,9 @@ class LaneBench:
             if not value.is_resolvable:
                 return None
             values.append(int(value))
-        ctle_code, trim_even, trim_odd, trim_range, mute, zero = values
-        return ctle_code, signed(trim_even, TRIM_WIDTH), signed(trim_odd, TRIM_WIDTH), trim_range, mute, zero
+        ctle_code, trim_even, trim_odd, trim_range, path_code, mute, zero, idle_req = values
+        return (ctle_code, signed(trim_even, TRIM_WIDTH), signed(trim_odd, TRIM_WIDTH), trim_range,
+                signed(path_code, PATH_WIDTH), mute, zero, idle_req)
 
     def record(self):
         controls = self.controls or (None,) * len(CONTROLS)
@@ -132,7 +145,9 @@ class LaneBench:
                 if controls != self.controls:
                     self.controls = controls
                     self.record()
-                decisions = self.model.decide(self.bit, 8, *controls)
+                # a partner that honours idle_req sends nothing while it is high
+                quiet = bool(controls[-1]) and self.partner_idles
+                decisions = self.model.decide(self.bit, 8, *controls[:-1], quiet)
             self.bit += 8
             self.periods += 1
 

@@ -8,11 +8,11 @@ import traceback
 import cocotb
 from cocotb.triggers import Timer
 
-from angus.logic_model import SLICERS, TRIM_MAX, TRIM_MIN, LogicModel, apply_trim, tie_choices
+from angus.logic_model import PATH_MIN, SLICERS, TRIM_MAX, TRIM_MIN, LogicModel, midpoint_trim, tie_choices
 from lane_bench import (CAL_RESULT, CHECK_DISTANCE, CODES, CONTROL, EDGES_EVEN, EDGES_ODD, ERRORS_EVEN,
-                        ERRORS_ODD, FAIL, OPENING, READY, STATUS, TIMEOUT_CAL, TRAIN_CYCLES, TRIMS, BenchError,
-                        LaneBench, decode_codes, decode_edges, decode_opening, decode_status, decode_trims,
-                        state_name)
+                        ERRORS_ODD, FAIL, MIDPOINTS, OPENING, PATH, PATH_CHECK_DISTANCE, READY, STATUS, TIMEOUT_CAL,
+                        TRAIN_CYCLES, TRIMS, BenchError, LaneBench, decode_codes, decode_edges, decode_opening,
+                        decode_path, decode_status, decode_trims, state_name)
 
 # limits in clk_1g cycles
 END_LIMIT = 256 + 2048 + 16384 + 1024 + 2000
@@ -21,13 +21,16 @@ TRAIN_TOLERANCE = 4
 CLOSED_DWELL = 32 + 64 + 8
 RELEASE_CYCLES = 8
 CHECK_DISTANCE_DEFAULT = 8
+PATH_CHECK_DISTANCE_DEFAULT = 10
+IDLE_FALL_CYCLES = 2
 START_CYCLES = 16
 CYCLE_S = 1e-9
 
-# tolerances in trim codes, and the noise margin in sigma
+# tolerances in trim and path codes, and the noise margin in sigma
 CAL_TOLERANCE = 2
+PATH_TOLERANCE = 2
 NOISE_Q = 4.5
-CONTROL_KEYS = ("ctle_code", "trim_even", "trim_odd", "trim_range", "mute", "zero")
+CONTROL_KEYS = ("ctle_code", "trim_even", "trim_odd", "trim_range", "path_code", "mute", "zero", "idle_req")
 
 
 class Checks:
@@ -44,11 +47,11 @@ def start_candidates(cal_code):
     return sorted({math.floor(cal_code / 4), math.ceil(cal_code / 4)})
 
 
-def opening_band(model, code, starts, margin_v):
+def opening_band(model, code, starts, margin_v, path_code):
     """Least and greatest opening that noise lets the search measure at one code."""
-    low = min(model.opening(code, margin_v, {"even": [even], "odd": [odd]})
+    low = min(model.opening(code, margin_v, {"even": [even], "odd": [odd]}, path_code)
               for even in starts["even"] for odd in starts["odd"])
-    high = model.opening(code, -margin_v, starts)
+    high = model.opening(code, -margin_v, starts, path_code)
     return low, high
 
 
@@ -57,9 +60,13 @@ async def read_all(bench):
     values = {"status": decode_status(await bench.read(STATUS)),
               "codes": decode_codes(await bench.read(CODES))}
     trims = decode_trims(await bench.read(TRIMS))
-    values["codes"].update(trim_even=trims["even"], trim_odd=trims["odd"])
+    path = decode_path(await bench.read(PATH))
+    values["codes"].update(trim_even=trims["even"], trim_odd=trims["odd"], path_code=path["driven"])
     values["cal"] = decode_trims(await bench.read(CAL_RESULT))
+    values["cal"]["path"] = path["found"]
     values["check_distance"] = await bench.read(CHECK_DISTANCE)
+    values["path_check_distance"] = await bench.read(PATH_CHECK_DISTANCE)
+    values["midpoints"] = decode_trims(await bench.read(MIDPOINTS))
     values["openings"] = [decode_opening(await bench.read(OPENING + code)) for code in range(16)]
     values["edges"] = {"even": decode_edges(await bench.read(EDGES_EVEN)),
                        "odd": decode_edges(await bench.read(EDGES_ODD))}
@@ -78,6 +85,7 @@ async def train(bench, checks, result, release_s):
         bench.record()
     await poller
     result["bench_train_cycles"] = round((end_s - release_s) / CYCLE_S)
+    result["end_s"] = end_s
     checks.check("training ends in READY or FAIL", end is not None,
                  f"neither ready nor fail rose within {END_LIMIT} cycles" if end is None else end)
     return end
@@ -96,6 +104,22 @@ def check_calibration(model, checks, values, slicer):
     checks.check(f"calibration of {slicer} leaves at most one LSB of its own offset",
                  abs(residual) <= lsb * (1 + 1e-9),
                  f"CAL_RESULT {found} leaves {residual * 1e3:.2f} mV, LSB {lsb * 1e3:.2f} mV")
+
+
+def check_path(model, checks, values, result):
+    """PATH near the code that cancels the mean quiet-input offset, and the offset it leaves."""
+    found = values["cal"]["path"]
+    wanted = model.calibration_path_code()
+    checks.check(f"path calibration within {PATH_TOLERANCE} codes", abs(found - wanted) <= PATH_TOLERANCE,
+                 f"PATH found {found}, model {wanted}")
+    table = model.trims["fine"]
+    fine_lsb = (table[-1] - table[0]) / (len(table) - 1)
+    limit = fine_lsb + PATH_TOLERANCE * model.path_lsb
+    left = {slicer: model.quiet_v(slicer, values["cal"][slicer], found) for slicer in SLICERS}
+    result["quiet_residual_mv"] = {slicer: round(value * 1e3, 3) for slicer, value in left.items()}
+    checks.check(f"CAL leaves at most {limit * 1e3:.2f} mV on the quiet input at each slicer",
+                 all(abs(value) <= limit for value in left.values()),
+                 ", ".join(f"{slicer} {value * 1e3:.2f} mV" for slicer, value in left.items()))
 
 
 def zero_findings(trace):
@@ -125,6 +149,32 @@ def zero_findings(trace):
     return findings
 
 
+def idle_findings(trace, end_s):
+    """Breaches of the idle_req rule in a trace from a reset release.
+
+    idle_req must be high from the release, fall once when CAL ends and never rise again.
+    CAL ends where SEARCH first drives the coarse range, or, when CAL fails, at FAIL.
+    """
+    findings = []
+    lows = [index for index, entry in enumerate(trace) if entry["idle_req"] == 0]
+    if not lows:
+        return ["idle_req never fell"]
+    fall = lows[0]
+    if any(entry["idle_req"] != 1 for entry in trace[:fall]):
+        findings.append("idle_req not high from the release until it fell")
+    if any(entry["idle_req"] != 0 for entry in trace[fall:]):
+        findings.append("idle_req rose again after it fell")
+    searching = [entry["time_s"] for entry in trace if entry["trim_range"] == 1]
+    fall_s = trace[fall]["time_s"]
+    if searching:
+        if abs(fall_s - searching[0]) > 0.1 * CYCLE_S:
+            findings.append(f"idle_req fell at {fall_s * 1e9:.1f} ns, SEARCH began at {searching[0] * 1e9:.1f} ns")
+    elif end_s is None or abs(fall_s - end_s) > IDLE_FALL_CYCLES * CYCLE_S:
+        findings.append(f"idle_req fell at {fall_s * 1e9:.1f} ns, FAIL at "
+                        f"{end_s * 1e9 if end_s is not None else float('nan'):.1f} ns")
+    return findings
+
+
 def check_common(bench, checks, values, result):
     result["train_cycles"] = values["train_cycles"]
     codes = values["codes"]
@@ -135,6 +185,13 @@ def check_common(bench, checks, values, result):
     distance = result.get("check_distance_written", CHECK_DISTANCE_DEFAULT)
     checks.check(f"CHECK_DISTANCE reads {distance}", values["check_distance"] == distance,
                  f"read {values['check_distance']}")
+    checks.check(f"PATH_CHECK_DISTANCE reads {PATH_CHECK_DISTANCE_DEFAULT}",
+                 values["path_check_distance"] == PATH_CHECK_DISTANCE_DEFAULT,
+                 f"read {values['path_check_distance']}")
+    idle = idle_findings(bench.trace[bench.release_index:], result.get("end_s"))
+    checks.check("idle_req high from reset, falls when CAL ends and never rises again", not idle,
+                 "; ".join(idle[:3]))
+    result["idle_findings"] = idle
     findings = zero_findings(bench.trace[bench.release_index:])
     checks.check("zero high only in CAL's trim and check, and low before SEARCH", not findings,
                  "; ".join(findings[:3]))
@@ -170,8 +227,10 @@ async def check_ready(bench, model, checks, values, result, expect):
 
     # driven codes against the register
     controls = bench.read_controls()
-    checks.check("fine range, mute and zero low in READY", controls is not None and controls[3:] == (0, 0, 0),
-                 f"trim_range, mute, zero = {controls[3:] if controls else None}")
+    driven = dict(zip(CONTROL_KEYS, controls)) if controls else {}
+    lows = tuple(driven.get(key) for key in ("trim_range", "mute", "zero", "idle_req"))
+    checks.check("fine range, mute, zero and idle_req low in READY", lows == (0, 0, 0, 0),
+                 f"trim_range, mute, zero, idle_req = {lows}")
 
     # calibration against each slicer's own offset, seen with zero high, and a check distance
     # that quiet slicers pass
@@ -183,10 +242,18 @@ async def check_ready(bench, model, checks, values, result, expect):
                  values["check_distance"] * lsb >= 3 * model.slicer_noise + lsb,
                  f"{values['check_distance']} x {lsb * 1e3:.2f} mV against sigma {model.slicer_noise * 1e3:.2f} mV")
 
+    # the path code against the model, and the offset that CAL leaves on the quiet input
+    found_path = values["cal"]["path"]
+    check_path(model, checks, values, result)
+    checks.check("path check distance at least 3 sigma of the quiet input's noise plus one LSB",
+                 values["path_check_distance"] * model.path_lsb >= 3 * model.quiet_noise + model.path_lsb,
+                 f"{values['path_check_distance']} x {model.path_lsb * 1e3:.2f} mV against sigma "
+                 f"{model.quiet_noise * 1e3:.2f} mV")
+
     # openings of every code within the noise band of the model
     margin = NOISE_Q * model.noise
     starts = {slicer: start_candidates(values["cal"][slicer]) for slicer in SLICERS}
-    bands = [opening_band(model, code, starts, margin) for code in range(16)]
+    bands = [opening_band(model, code, starts, margin, found_path) for code in range(16)]
     measured = [entry["opening"] if entry["locked"] else 0 for entry in values["openings"]]
     outside = [f"code {code}: {measured[code]} not in {bands[code]}" for code in range(16)
                if not bands[code][0] <= measured[code] <= bands[code][1]]
@@ -212,8 +279,8 @@ async def check_ready(bench, model, checks, values, result, expect):
     widths = []
     for slicer in SLICERS:
         found = edges[slicer]
-        inner = model.edges(chosen, slicer, margin)
-        outer = model.edges(chosen, slicer, -margin)
+        inner = model.edges(chosen, slicer, margin, path_code=found_path)
+        outer = model.edges(chosen, slicer, -margin, path_code=found_path)
         ok = (inner is not None and outer is not None and outer.lower <= found["lower"] <= inner.lower
               and inner.upper <= found["upper"] <= outer.upper)
         checks.check(f"EDGES_{slicer.upper()} within the model's noise band", ok,
@@ -221,9 +288,12 @@ async def check_ready(bench, model, checks, values, result, expect):
         checks.check(f"EDGES_{slicer.upper()} clipped flags mark the rails",
                      found["lower_clipped"] == (found["lower"] == TRIM_MIN)
                      and found["upper_clipped"] == (found["upper"] == TRIM_MAX), f"{found}")
+        checks.check(f"trim_{slicer} is CAL's result", codes[f"trim_{slicer}"] == values["cal"][slicer],
+                     f"trim {codes[f'trim_{slicer}']}, CAL_RESULT {values['cal'][slicer]}")
         wanted = min(TRIM_MAX, max(TRIM_MIN, 2 * (found["upper"] + found["lower"])))
-        checks.check(f"trim_{slicer} is APPLY's midpoint of its edges", codes[f"trim_{slicer}"] == wanted,
-                     f"trim {codes[f'trim_{slicer}']}, midpoint {wanted}")
+        checks.check(f"MIDPOINTS reports the midpoint of EDGES_{slicer.upper()}",
+                     values["midpoints"][slicer] == wanted,
+                     f"MIDPOINTS {values['midpoints'][slicer]}, from the edges {wanted}")
         widths.append(found["upper"] - found["lower"])
     checks.check("OPENING of the chosen code matches its edges", measured[chosen] == min(widths),
                  f"OPENING {measured[chosen]}, edges give {min(widths)}")
@@ -239,9 +309,12 @@ async def check_ready(bench, model, checks, values, result, expect):
     errors = (await bench.read(ERRORS_EVEN), await bench.read(ERRORS_ODD))
     checks.check("no checker errors while READY holds", errors == (0, 0), f"even, odd = {errors}")
 
+    checks.check("path_code is CAL's result", codes["path_code"] == found_path,
+                 f"path_code {codes['path_code']}, PATH found {found_path}")
+
     result.update(state=state_name(status["state"]), cause=status["cause"], ctle_code=chosen,
-                  trim_even=codes["trim_even"], trim_odd=codes["trim_odd"],
-                  trim_range=controls[3] if controls else None, openings=measured)
+                  trim_even=codes["trim_even"], trim_odd=codes["trim_odd"], path_code=codes["path_code"],
+                  trim_range=driven.get("trim_range"), openings=measured)
 
 
 async def check_fail(bench, checks, values, result, cause):
@@ -255,7 +328,7 @@ async def check_fail(bench, checks, values, result, cause):
     checks.check("cause unchanged after the hold", after["cause"] == cause, f"cause {after['cause']}")
     controls = bench.controls or (None,) * len(CONTROL_KEYS)
     result.update(state=state_name(status["state"]), cause=status["cause"], ctle_code=controls[0],
-                  trim_even=controls[1], trim_odd=controls[2], trim_range=controls[3],
+                  trim_even=controls[1], trim_odd=controls[2], trim_range=controls[3], path_code=controls[4],
                   openings=[entry["opening"] if entry["locked"] else 0 for entry in values["openings"]])
 
 
@@ -360,16 +433,39 @@ async def finish(bench, model, checks, values, result, expect, end):
         checks.check("STATUS and OPENING mark the chosen code clipped",
                      status["clipped"] and openings[chosen]["clipped"],
                      f"STATUS {status['clipped']}, OPENING {openings[chosen]}")
-    if expect.get("centre"):
+    if "stage1_codes" in expect:
+        # the path code takes the stage-1 offset, which step 1 never sees
+        found = values["cal"]["path"]
+        least = expect["stage1_codes"]
+        checks.check(f"PATH moved at least {least} codes against the stage-1 offset",
+                     found <= -least if model.stage1 > 0 else found >= least,
+                     f"PATH found {found}, stage 1 {model.stage1 * 1e3:.1f} mV, LSB {model.path_lsb * 1e3:.2f} mV")
         chosen = values["codes"]["ctle_code"]
         for slicer in SLICERS:
-            found = model.edges(chosen, slicer)
-            wanted = apply_trim(found) if found else None
             trim = values["codes"][f"trim_{slicer}"]
-            residual = model.trims["fine"][trim - TRIM_MIN] - model.eye_centre_trim_v(chosen, slicer)
-            checks.check(f"trim_{slicer} within {expect['centre']} fine codes of the centring trim",
-                         wanted is not None and abs(trim - wanted) <= expect["centre"],
-                         f"trim {trim}, from the model's edges {wanted}, residual {residual * 1e3:.1f} mV")
+            centre = model.eye_centre_trim_v(chosen, slicer, values["codes"]["path_code"])
+            residual = model.trims["fine"][trim - TRIM_MIN] - centre
+            result.setdefault("centre_residual_mv", {})[slicer] = round(residual * 1e3, 3)
+            print(f"{slicer}: kept trim {trim} is {residual * 1e3:.2f} mV from the eye's centre at code {chosen}")
+    if "path_rail" in expect:
+        checks.check(f"path calibration ends at the rail {expect['path_rail']}",
+                     values["cal"]["path"] == expect["path_rail"], f"PATH found {values['cal']['path']}")
+        checks.check("the model finds the path offset beyond the path DAC's range, and the trims in range",
+                     not model.within_path_range() and all(model.within_fine_range(slicer) for slicer in SLICERS),
+                     f"offsets {model.offsets * 1e3} mV, range {model.path_range * 1e3:.1f} mV")
+        for slicer in SLICERS:
+            check_calibration(model, checks, values, slicer)
+    if expect.get("partner") == "data":
+        # step 1 passed and the path offset was within range, so the data alone failed the check
+        checks.check("the model finds every offset within range", model.within_path_range()
+                     and all(model.within_fine_range(slicer) for slicer in SLICERS),
+                     f"offsets {model.offsets * 1e3} mV")
+        for slicer in SLICERS:
+            check_calibration(model, checks, values, slicer)
+        sent = [entry for entry in bench.trace[bench.release_index:] if entry["idle_req"] == 1
+                and entry["mute"] == 0 and entry["zero"] == 0]
+        checks.check("the path step ran with stage 1 live and idle_req high", bool(sent),
+                     "no trace entry with idle_req high, mute and zero low")
     if "all_closed" in expect:
         shut = [code for code in range(16) if openings[code]["locked"] or openings[code]["opening"]]
         checks.check("every code unlocked with opening 0", not shut, f"open or locked: {shut}")
@@ -399,9 +495,11 @@ async def scenario_reset_search(bench, model, checks, result, expect):
     values = await read_all(bench)
     stale = [code for code in range(16) if values["openings"][code]["opening"] or values["openings"][code]["locked"]]
     clean = (values["status"]["state"] in (0, 1) and values["status"]["cause"] == 0 and not stale
-             and values["codes"] == {"ctle_code": 0, "trim_range": 0, "mute": 1, "zero": 0, "trim_even": 0,
-                                     "trim_odd": 0}
-             and values["cal"] == {"even": 0, "odd": 0} and values["check_distance"] == CHECK_DISTANCE_DEFAULT
+             and values["codes"] == {"ctle_code": 0, "trim_range": 0, "mute": 1, "zero": 0, "idle_req": 1,
+                                     "trim_even": 0, "trim_odd": 0, "path_code": 0}
+             and values["cal"] == {"even": 0, "odd": 0, "path": 0}
+             and values["check_distance"] == CHECK_DISTANCE_DEFAULT
+             and values["path_check_distance"] == PATH_CHECK_DISTANCE_DEFAULT
              and all(word == 0 for word in (await bench.read(EDGES_EVEN), await bench.read(EDGES_ODD))))
     checks.check("no stale state after the reset", clean,
                  f"STATUS {values['status']}, CODES {values['codes']}, CAL {values['cal']}, stale openings {stale}")
@@ -478,7 +576,7 @@ async def lane_case(dut):
     result_path = os.environ["LOGIC_RESULT"]
     expect = json.loads(os.environ["LOGIC_EXPECT"])
     model = LogicModel.from_file(os.environ["LOGIC_CASE_FILE"], int(os.environ["LOGIC_SEED"]))
-    bench = LaneBench(dut, model)
+    bench = LaneBench(dut, model, partner_idles=expect.get("partner", "idle") == "idle")
     checks = Checks()
     result = {"case": os.environ["LOGIC_CASE"], "state": None, "cause": None}
     bench.start()
