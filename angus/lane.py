@@ -148,7 +148,8 @@ def main(argv=None):
 
         # model figures
         (folder / "model.json").write_text(json.dumps({"figures": figures, "training": {
-            key: trained[key] for key in ("ctle_code", "trim_even", "trim_odd", "train_cycles")}}, indent=1))
+            key: trained[key] for key in ("ctle_code", "trim_even", "trim_odd", "path_code", "train_cycles")}},
+            indent=1))
         prefix = "" if options.bench == "model" else "model_"
         report(f"{prefix}ctle_code", code)
         report(f"{prefix}trim_even", int(trained["trim_even"]))
@@ -167,8 +168,9 @@ def main(argv=None):
         # run the corner's whole transistor lane on the trained codes
         if options.bench == "lane":
             codes = {"ctle_code": code, "trim_even": int(trained["trim_even"]),
-                     "trim_odd": int(trained["trim_odd"]), "trim_range": 0}
+                     "trim_odd": int(trained["trim_odd"]), "trim_range": 0, "path_code": int(trained["path_code"])}
             print(f"transistor lane on code {code}, trims {codes['trim_even']}/{codes['trim_odd']}, "
+                  f"path code {codes['path_code']}, "
                   f"sampling {figures['phase_s'] * 1e12:.2f} ps after the bit starts", flush=True)
             lane = lanesim.run_lane(corner, header, netlist, folder / "lane", codes, figures["phase_s"],
                                     char_corner["clock"]["sample_delay_s"], eye_plot=folder / "eye.png")

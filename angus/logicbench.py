@@ -37,6 +37,7 @@ TIE_RUN = list(range(6, 11))
 TIE_OTHERS_SCALE = 0.7
 CLIP_EXCESS = 1.15
 PATH_BEYOND = 1.3
+PATH_CASE_KEYS = ("quiet_noise_v_rms", "path_lsb_v", "path_range_v")
 
 
 class LogicBenchError(RuntimeError):
@@ -374,7 +375,10 @@ def main(argv=None):
     try:
         base = load_case(arguments.case)
     except CaseError as error:
-        print(f"logic bench: cannot read the case file: {error}", flush=True)
+        stale = any(key in str(error) for key in PATH_CASE_KEYS)
+        print(f"logic bench: cannot read the case file: {error}"
+              + (". A case file written before the path DAC lacks these, so write it again with make case"
+                 if stale else ""), flush=True)
         return 2
 
     print("building lane_logic for Icarus", flush=True)

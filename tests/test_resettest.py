@@ -25,8 +25,10 @@ module lane_logic (
   output logic [6:0]  trim_even,
   output logic [6:0]  trim_odd,
   output logic        trim_range,
+  output logic [7:0]  path_code,
   output logic        mute,
   output logic        zero,
+  output logic        idle_req,
   output logic        ready,
   output logic        fail,
   input  logic        psel,
@@ -56,8 +58,10 @@ module lane_logic (
   assign trim_even = 7'd0;
   assign trim_odd = TRIM_ODD;
   assign trim_range = 1'b0;
+  assign path_code = PATH_CODE;
   MUTE
   ZERO
+  IDLE_REQ
   assign ready = 1'b0;
   assign fail = 1'b0;
   assign prdata = PRDATA;
@@ -69,6 +73,8 @@ FAULTS = {
     "none": ({}, 0, []),
     "undriven mute": ({"MUTE": ""}, 1, ["mute"]),
     "undriven zero": ({"ZERO": ""}, 1, ["zero"]),
+    "undriven idle_req": ({"IDLE_REQ": ""}, 1, ["idle_req"]),
+    "path sign bit unknown": ({"PATH_CODE": "{1'bx, 7'd0}"}, 1, ["path_code[7]"]),
     "top trim bit unknown": ({"TRIM_ODD": "{1'bx, 6'd0}"}, 1, ["trim_odd[6]"]),
     "ctle_code from a register without reset": ({"CTLE_CODE": "held"}, 4,
                                                 [f"ctle_code[{bit}]" for bit in range(4)]),
@@ -79,8 +85,8 @@ FAULTS = {
 
 def stand_in(folder, replacements):
     text = STAND_IN
-    defaults = {"MUTE": "assign mute = 1'b1;", "ZERO": "assign zero = 1'b0;", "CTLE_CODE": "4'd0",
-                "TRIM_ODD": "7'd0", "PRDATA": "16'h0000"}
+    defaults = {"MUTE": "assign mute = 1'b1;", "ZERO": "assign zero = 1'b0;", "IDLE_REQ": "assign idle_req = 1'b1;",
+                "CTLE_CODE": "4'd0", "TRIM_ODD": "7'd0", "PATH_CODE": "8'd0", "PRDATA": "16'h0000"}
     for key, value in {**defaults, **replacements}.items():
         text = text.replace(key, value)
     path = Path(folder) / "stand_in.sv"
@@ -95,7 +101,7 @@ def test_counts_unknown_bits_of_a_stand_in(tmp_path, fault):
     print(f"{fault}: unknown_outputs = {result.unknown_outputs} ({', '.join(result.unknown_bits) or 'none'})")
     assert result.unknown_outputs == count
     assert result.unknown_bits == names
-    assert result.output_bits == 73
+    assert result.output_bits == 82
 
 
 def test_lane_logic_has_no_unknown_output(tmp_path):

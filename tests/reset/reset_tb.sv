@@ -4,7 +4,7 @@
 module reset_tb;
 
   localparam int HALF_PERIOD_PS = 250;
-  localparam int OUTPUT_BITS = 73;
+  localparam int OUTPUT_BITS = 82;
   localparam int ADDRESSES = 256;
 
   logic        clk_2g = 1'b0;
@@ -23,15 +23,17 @@ module reset_tb;
   wire  [6:0]  trim_even;
   wire  [6:0]  trim_odd;
   wire         trim_range;
+  wire  [7:0]  path_code;
   wire         mute;
   wire         zero;
+  wire         idle_req;
   wire         ready;
   wire         fail;
   wire  [15:0] prdata;
   wire         pready;
 
-  wire  [OUTPUT_BITS-1:0] outputs = {pready, prdata, fail, ready, zero, mute, trim_range, trim_odd,
-                                     trim_even, ctle_code, prbs_word, word, clk_1g};
+  wire  [OUTPUT_BITS-1:0] outputs = {pready, prdata, fail, ready, idle_req, zero, mute, path_code, trim_range,
+                                     trim_odd, trim_even, ctle_code, prbs_word, word, clk_1g};
   logic [OUTPUT_BITS-1:0] unknown_seen = '0;
   int                     checks = 0;
 
@@ -46,8 +48,10 @@ module reset_tb;
     .trim_even  (trim_even),
     .trim_odd   (trim_odd),
     .trim_range (trim_range),
+    .path_code  (path_code),
     .mute       (mute),
     .zero       (zero),
+    .idle_req   (idle_req),
     .ready      (ready),
     .fail       (fail),
     .psel       (psel),
@@ -74,11 +78,13 @@ module reset_tb;
     if (index < 44) return $sformatf("trim_even[%0d]", index - 37);
     if (index < 51) return $sformatf("trim_odd[%0d]", index - 44);
     if (index < 52) return "trim_range";
-    if (index < 53) return "mute";
-    if (index < 54) return "zero";
-    if (index < 55) return "ready";
-    if (index < 56) return "fail";
-    if (index < 72) return $sformatf("prdata[%0d]", index - 56);
+    if (index < 60) return $sformatf("path_code[%0d]", index - 52);
+    if (index < 61) return "mute";
+    if (index < 62) return "zero";
+    if (index < 63) return "idle_req";
+    if (index < 64) return "ready";
+    if (index < 65) return "fail";
+    if (index < 81) return $sformatf("prdata[%0d]", index - 65);
     return "pready";
   endfunction
 
