@@ -18,8 +18,8 @@ BITS = prbs7(PERIOD).astype(bool)
 
 
 def plain_case(even=0.010, odd=0.005, noise=0.0, leak=0.0, stage1=0.0, level=0.1, own_even=0.0, own_odd=0.0,
-               own_noise=0.0):
-    """Levels of exactly +-level, linear trim tables of 3 mV and 12 mV."""
+               own_noise=0.0, quiet_noise=0.0, path_lsb=1.25e-3, path_range=0.16):
+    """Levels of exactly +-level, linear trim tables of 3 mV and 12 mV, and a stand-in path DAC."""
     levels = [float(value) for value in np.where(BITS, level, -level)]
     return {
         "generator": "tests/test_logic_model.py", "source": "hand-made", "corner": "tt", "temp": 25.0,
@@ -28,6 +28,7 @@ def plain_case(even=0.010, odd=0.005, noise=0.0, leak=0.0, stage1=0.0, level=0.1
                    "coarse": [12e-3 * code for code in range(-64, 64)]},
         "noise_v_rms": noise, "slicer_noise_v_rms": own_noise, "offset_v": {"even": even, "odd": odd},
         "slicer_offset_v": {"even": own_even, "odd": own_odd}, "stage1_offset_v": stage1, "mute_leak": leak,
+        "quiet_noise_v_rms": quiet_noise, "path_lsb_v": path_lsb, "path_range_v": path_range,
     }
 
 
@@ -41,15 +42,15 @@ def test_known_voltage():
     model = model_of(plain_case())
     # bit 0 is a one and goes to the even slicer, bit 7 a zero to the odd slicer
     assert BITS[0] and not BITS[7]
-    assert model.volts(0, 1, 3, 5, 0, 0, 0)[0] == pytest.approx(0.1 + 0.010 + 0.015)
-    assert model.volts(7, 1, 3, 0, -4, 0, 0)[0] == pytest.approx(-0.1 + 0.005 - 0.012)
+    assert model.volts(0, 1, 3, 5, 0, 0, 0, 0, 0, 0)[0] == pytest.approx(0.1 + 0.010 + 0.015)
+    assert model.volts(7, 1, 3, 0, -4, 0, 0, 0, 0, 0)[0] == pytest.approx(-0.1 + 0.005 - 0.012)
     print("bit 0: 125 mV with fine trim +5, bit 7: -107 mV with fine trim -4")
 
 
 def test_trim_sign_raises_the_input():
     model = model_of(plain_case())
-    up = model.volts(0, 2, 0, 7, 7, 0, 0) - model.volts(0, 2, 0, 0, 0, 0, 0)
-    down = model.volts(0, 2, 0, -7, -7, 0, 0) - model.volts(0, 2, 0, 0, 0, 0, 0)
+    up = model.volts(0, 2, 0, 7, 7, 0, 0, 0, 0, 0) - model.volts(0, 2, 0, 0, 0, 0, 0, 0, 0, 0)
+    down = model.volts(0, 2, 0, -7, -7, 0, 0, 0, 0, 0) - model.volts(0, 2, 0, 0, 0, 0, 0, 0, 0, 0)
     assert up == pytest.approx([0.021, 0.021])
     assert down == pytest.approx([-0.021, -0.021])
     print("a positive trim code raises the input that the slicer sees")
@@ -57,17 +58,67 @@ def test_trim_sign_raises_the_input():
 
 def test_coarse_range_is_four_fine_steps():
     model = model_of(plain_case())
-    fine = model.volts(0, 1, 0, 5, 0, 0, 0)[0] - model.volts(0, 1, 0, 0, 0, 0, 0)[0]
-    coarse = model.volts(0, 1, 0, 5, 0, 1, 0)[0] - model.volts(0, 1, 0, 0, 0, 1, 0)[0]
+    fine = model.volts(0, 1, 0, 5, 0, 0, 0, 0, 0, 0)[0] - model.volts(0, 1, 0, 0, 0, 0, 0, 0, 0, 0)[0]
+    coarse = model.volts(0, 1, 0, 5, 0, 1, 0, 0, 0, 0)[0] - model.volts(0, 1, 0, 0, 0, 1, 0, 0, 0, 0)[0]
     assert fine == pytest.approx(0.015)
     assert coarse == pytest.approx(0.060)
     print("trim_range high selects the 12 mV table, not a doubled or halved step")
 
 
+def test_path_code_raises_the_input():
+    model = model_of(plain_case())
+    up = model.volts(0, 2, 0, 0, 0, 0, 8, 0, 0, 0) - model.volts(0, 2, 0, 0, 0, 0, 0, 0, 0, 0)
+    down = model.volts(0, 2, 0, 0, 0, 0, -8, 0, 0, 0) - model.volts(0, 2, 0, 0, 0, 0, 0, 0, 0, 0)
+    assert up == pytest.approx([0.010, 0.010])
+    assert down == pytest.approx([-0.010, -0.010])
+    assert model.path_v(127) == pytest.approx(0.15875) and model.path_v(-128) == pytest.approx(-0.16)
+    short = model_of(plain_case(path_range=0.1))
+    assert short.path_v(100) == pytest.approx(0.1) and short.path_v(-100) == pytest.approx(-0.1)
+    assert short.path_v(40) == pytest.approx(0.05)
+    with pytest.raises(ValueError):
+        model.volts(0, 1, 0, 0, 0, 0, 128, 0, 0, 0)
+    with pytest.raises(ValueError):
+        model.volts(0, 1, 0, 0, 0, 0, -129, 0, 0, 0)
+    print("a higher path code raises both slicers by 1.25 mV a code, held at the nearer end of the range")
+
+
+def test_quiet_input_keeps_offsets_and_drops_data():
+    model = model_of(plain_case(leak=0.1, stage1=0.04, own_even=0.007))
+    quiet = model.volts(0, 1, 0, 0, 0, 0, -4, 0, 0, 1)[0]
+    assert quiet == pytest.approx(0.010 + 0.007 + 0.04 - 0.005)
+    muted = model.volts(0, 1, 0, 0, 0, 0, -4, 1, 0, 1)[0]
+    assert muted == pytest.approx(0.010 + 0.007 - 0.005)
+    assert model.volts(0, 1, 0, 0, 0, 0, -4, 1, 1, 1)[0] == pytest.approx(0.007)
+    print("quiet input: path, own and stage-1 offsets with the path code, no data; zero still shorts the path")
+
+
+def test_quiet_noise_is_its_own():
+    # 5 mV from the trip point: a one 84 % of the time with 5 mV of quiet-input noise, 98 % with 2.5 mV
+    model = model_of(plain_case(noise=0.0005, quiet_noise=0.005, even=0.005, odd=0.005, level=0.0), seed=7)
+    ones = np.concatenate([model.decide(k * 8, 8, 0, 0, 0, 0, 0, 0, 0, 1) for k in range(2000)]).mean()
+    assert 0.82 < ones < 0.86
+    data = np.concatenate([model.decide(k * 8, 8, 0, 0, 0, 0, 0, 0, 0, 0) for k in range(2000)]).mean()
+    assert data == 1.0
+    print(f"quiet input: {ones:.3f} ones at one sigma of its own noise; with data the path's noise")
+
+
+def test_path_calibration_and_reach():
+    model = model_of(plain_case(even=0.010, odd=-0.004, stage1=0.040, own_even=0.030, own_odd=-0.006))
+    # trims -10 and 2 leave 0 mV each, so the mean left is (0.010 - 0.004) / 2 + 0.040 = 43 mV
+    assert model.calibration_path_code() == -34
+    assert model.quiet_v("even", -10, -34) == pytest.approx(0.050 - 0.0425)
+    assert model.within_path_range()
+    beyond = model_of(plain_case(even=0.170, odd=0.170))
+    assert not beyond.within_path_range() and beyond.calibration_path_code() == -128
+    below = model_of(plain_case(even=-0.170, odd=-0.170))
+    assert not below.within_path_range() and below.calibration_path_code() == 127
+    print("path code -34 for 43 mV left on the quiet input; 170 mV of either sign lies beyond the range")
+
+
 def test_even_bits_to_even_slicer():
     # offsets far beyond the data: the even slicer always says one, the odd one always zero
     model = model_of(plain_case(even=0.5, odd=-0.5))
-    decisions = model.decide(10, 8, 0, 0, 0, 0, 0)
+    decisions = model.decide(10, 8, 0, 0, 0, 0, 0, 0, 0, 0)
     assert decisions.tolist() == [True, False] * 4
     print("bits 0, 2, 4 ... go to the even slicer")
 
@@ -75,14 +126,14 @@ def test_even_bits_to_even_slicer():
 def test_noiseless_decisions_follow_the_pattern():
     model = model_of(plain_case())
     for first in (0, 120, 1000):
-        assert np.array_equal(model.decide(first, 64, 0, 0, 0, 0, 0), model.sent(first, 64))
+        assert np.array_equal(model.decide(first, 64, 0, 0, 0, 0, 0, 0, 0, 0), model.sent(first, 64))
     print("an open eye without noise returns the transmitted periodic PRBS7")
 
 
 def test_mute_removes_data_and_stage1():
     model = model_of(plain_case(leak=0.1, stage1=0.04))
-    live = model.volts(0, 1, 0, 0, 0, 0, 0)[0]
-    muted = model.volts(0, 1, 0, 0, 0, 0, 1)[0]
+    live = model.volts(0, 1, 0, 0, 0, 0, 0, 0, 0, 0)[0]
+    muted = model.volts(0, 1, 0, 0, 0, 0, 0, 1, 0, 0)[0]
     assert live == pytest.approx(0.1 + 0.010 + 0.04)
     assert muted == pytest.approx(0.1 * 0.1 + 0.010)
     print("mute scales the data by the leak and hides the stage-1 offset")
@@ -93,15 +144,15 @@ def test_noise_is_seeded_and_sized():
     first = model_of(data, seed=3)
     again = model_of(data, seed=3)
     other = model_of(data, seed=4)
-    a = np.concatenate([first.decide(k * 8, 8, 0, 0, 0, 0, 0) for k in range(2000)])
-    b = np.concatenate([again.decide(k * 8, 8, 0, 0, 0, 0, 0) for k in range(2000)])
-    c = np.concatenate([other.decide(k * 8, 8, 0, 0, 0, 0, 0) for k in range(2000)])
+    a = np.concatenate([first.decide(k * 8, 8, 0, 0, 0, 0, 0, 0, 0, 0) for k in range(2000)])
+    b = np.concatenate([again.decide(k * 8, 8, 0, 0, 0, 0, 0, 0, 0, 0) for k in range(2000)])
+    c = np.concatenate([other.decide(k * 8, 8, 0, 0, 0, 0, 0, 0, 0, 0) for k in range(2000)])
     assert np.array_equal(a, b) and not np.array_equal(a, c)
     assert 0.47 < a.mean() < 0.53
 
     # a 5 mV input against 5 mV rms noise is a one 84 % of the time, not 98 % (10 mV) or 69 % (2.5 mV)
     shifted = model_of(plain_case(noise=0.005, even=0.005, odd=0.005, level=0.0), seed=5)
-    ones = np.concatenate([shifted.decide(k * 8, 8, 0, 0, 0, 0, 0) for k in range(2000)]).mean()
+    ones = np.concatenate([shifted.decide(k * 8, 8, 0, 0, 0, 0, 0, 0, 0, 0) for k in range(2000)]).mean()
     assert 0.82 < ones < 0.86
     print(f"same seed repeats, noise rms checked: {ones:.3f} ones at one sigma")
 
@@ -109,12 +160,12 @@ def test_noise_is_seeded_and_sized():
 def test_control_range_checked():
     model = model_of(plain_case())
     with pytest.raises(ValueError):
-        model.volts(0, 1, 16, 0, 0, 0, 0)
+        model.volts(0, 1, 16, 0, 0, 0, 0, 0, 0, 0)
     with pytest.raises(ValueError):
-        model.volts(0, 1, 0, 64, 0, 0, 0)
+        model.volts(0, 1, 0, 64, 0, 0, 0, 0, 0, 0)
     with pytest.raises(ValueError):
-        model.volts(0, 1, 0, 0, -65, 0, 0)
-    assert model.volts(0, 1, 0, 63, -64, 0, 0)[0] == pytest.approx(0.1 + 0.010 + 0.189)
+        model.volts(0, 1, 0, 0, -65, 0, 0, 0, 0, 0)
+    assert model.volts(0, 1, 0, 63, -64, 0, 0, 0, 0, 0)[0] == pytest.approx(0.1 + 0.010 + 0.189)
     print("codes outside -64..63 are refused, the rails are taken")
 
 
@@ -123,37 +174,38 @@ def test_control_range_checked():
 def test_edges_and_opening_known():
     model = model_of(plain_case(even=0.010, odd=0.005))
     # even: 0.11 + 12m t > 0 and -0.09 + 12m t < 0, so t from -9 to 7
-    assert model.edges(0, "even") == Edges(-9, 7, False, False)
+    assert model.edges(0, "even", path_code=0) == Edges(-9, 7, False, False)
     # odd: 0.105 + 12m t > 0 and -0.095 + 12m t < 0, so t from -8 to 7
-    assert model.edges(0, "odd") == Edges(-8, 7, False, False)
-    assert model.opening(0) == 15
+    assert model.edges(0, "odd", path_code=0) == Edges(-8, 7, False, False)
+    assert model.opening(0, path_code=0) == 15
     swapped = model_of(plain_case(even=0.005, odd=0.010))
-    assert swapped.opening(0) == 15
+    assert swapped.opening(0, path_code=0) == 15
     print("edges -9..7 and -8..7, the opening is the smaller in both orders")
 
 
 def test_margin_narrows_and_start_gates():
     model = model_of(plain_case())
-    assert model.opening(0, margin_v=0.020) < model.opening(0) < model.opening(0, margin_v=-0.020)
-    assert model.opening(0, start={"even": [0], "odd": [0]}) == 15
-    assert model.opening(0, start={"even": [20], "odd": [0]}) == 0
+    narrow = model.opening(0, margin_v=0.020, path_code=0)
+    assert narrow < model.opening(0, path_code=0) < model.opening(0, margin_v=-0.020, path_code=0)
+    assert model.opening(0, start={"even": [0], "odd": [0]}, path_code=0) == 15
+    assert model.opening(0, start={"even": [20], "odd": [0]}, path_code=0) == 0
     print("a noise margin narrows the interval, and a start outside it scores zero")
 
 
 def test_clipped_and_closed():
     wide = model_of(plain_case(level=1.0))
-    assert wide.edges(0, "even") == Edges(-64, 63, True, True)
+    assert wide.edges(0, "even", path_code=0) == Edges(-64, 63, True, True)
     closed = validate_case(plain_case())
     closed["levels"][0] = logicbench.closed_levels(closed["levels"][0])
-    assert LogicModel(closed, 1).edges(0, "even") is None
-    assert LogicModel(closed, 1).opening(0) == 0
+    assert LogicModel(closed, 1).edges(0, "even", path_code=0) is None
+    assert LogicModel(closed, 1).opening(0, path_code=0) == 0
     print("an eye over both rails clips both edges, a closed code has no error-free trim")
 
 
 def test_centre_and_calibration():
     model = model_of(plain_case(even=0.010, odd=-0.020, stage1=0.004, own_even=0.030, own_odd=-0.006))
-    assert model.eye_centre_trim_v(0, "even") == pytest.approx(-0.044)
-    assert model.eye_centre_trim_v(0, "odd") == pytest.approx(0.022)
+    assert model.eye_centre_trim_v(0, "even", path_code=0) == pytest.approx(-0.044)
+    assert model.eye_centre_trim_v(0, "odd", path_code=0) == pytest.approx(0.022)
     assert model.calibration_trim("even") == -10
     assert model.calibration_trim("odd") == 2
     assert model.own_residual_v("even", -9) == pytest.approx(0.003)
@@ -174,15 +226,15 @@ def test_zero_mode_sees_only_the_own_offset():
     model = model_of(plain_case(even=0.010, odd=-0.020, stage1=0.04, leak=0.1, own_even=0.007, own_odd=-0.004))
     for mute in (0, 1):
         for code in (0, 9):
-            zeroed = model.volts(0, 4, code, 2, -3, 0, mute, zero=1)
+            zeroed = model.volts(0, 4, code, 2, -3, 0, 0, mute, 1, 0)
             assert zeroed == pytest.approx([0.007 + 0.006, -0.004 - 0.009] * 2)
-    coarse = model.volts(0, 2, 0, 2, -3, 1, 1, zero=1)
+    coarse = model.volts(0, 2, 0, 2, -3, 1, 0, 1, 1, 0)
     assert coarse == pytest.approx([0.007 + 0.024, -0.004 - 0.036])
 
     # zero low brings the data, the path offset and the stage-1 offset back
-    live = model.volts(0, 1, 0, 0, 0, 0, 0, zero=0)[0]
+    live = model.volts(0, 1, 0, 0, 0, 0, 0, 0, 0, 0)[0]
     assert live == pytest.approx(0.1 + 0.010 + 0.007 + 0.04)
-    assert model.volts(0, 1, 0, 0, 0, 0, 0)[0] == live
+    assert model.volts(0, 1, 0, 0, 0, 0, 0, 0, 0, 0)[0] == live
     print("zero high: own offset and trim only, whatever the code and mute; zero low: the path is back")
 
 
@@ -190,13 +242,13 @@ def test_zero_mode_noise_is_the_slicers_own():
     # 5 mV from the trip point: a one 84 % of the time with 5 mV of own noise, never with 0.5 mV
     loud = model_of(plain_case(noise=0.0005, own_noise=0.005, even=0.0, odd=0.0, own_even=0.005, own_odd=0.005,
                                level=0.0), seed=6)
-    ones = np.concatenate([loud.decide(k * 8, 8, 0, 0, 0, 0, 1, zero=1) for k in range(2000)]).mean()
+    ones = np.concatenate([loud.decide(k * 8, 8, 0, 0, 0, 0, 0, 1, 1, 0) for k in range(2000)]).mean()
     assert 0.82 < ones < 0.86
     quiet = model_of(plain_case(noise=0.005, own_noise=0.0005, even=0.0, odd=0.0, own_even=0.005, own_odd=0.005,
                                 level=0.0), seed=6)
-    ones_quiet = np.concatenate([quiet.decide(k * 8, 8, 0, 0, 0, 0, 1, zero=1) for k in range(2000)]).mean()
+    ones_quiet = np.concatenate([quiet.decide(k * 8, 8, 0, 0, 0, 0, 0, 1, 1, 0) for k in range(2000)]).mean()
     assert ones_quiet == 1.0
-    live = np.concatenate([quiet.decide(k * 8, 8, 0, 0, 0, 0, 1, zero=0) for k in range(2000)]).mean()
+    live = np.concatenate([quiet.decide(k * 8, 8, 0, 0, 0, 0, 0, 1, 0, 0) for k in range(2000)]).mean()
     assert 0.82 < live < 0.86
     print(f"own noise in zero mode ({ones:.3f} ones at one sigma), the path's noise with zero low")
 
@@ -239,6 +291,7 @@ def test_round_trip(tmp_path):
     assert again["noise"] == 0.002 and again["leak"] == 0.01 and again["stage1"] == 0.003
     assert again["slicer_noise"] == 0.001 and again["slicer_offsets"] == {"even": 0.02, "odd": -0.01}
     assert again["offsets"] == {"even": 0.010, "odd": 0.005}
+    assert (again["quiet_noise"], again["path_lsb"], again["path_range"]) == (0.0, 1.25e-3, 0.16)
     print("a checked case writes back unchanged")
 
 
@@ -246,7 +299,8 @@ def test_round_trip(tmp_path):
     "no_noise", "no_trim", "no_offset_odd", "no_levels", "short_levels", "fifteen_codes", "short_fine",
     "nan_level", "nan_noise", "falling_coarse", "flat_fine", "code_order", "negative_noise", "leak_over_one",
     "text_level", "bool_code", "no_own_offset", "no_own_noise", "negative_own_noise", "text_own_offset",
-    "six_bit_trims",
+    "six_bit_trims", "no_path_lsb", "no_path_range", "no_quiet_noise", "zero_path_lsb", "negative_path_range",
+    "negative_quiet_noise", "text_path_lsb",
 ])
 def test_damaged_case_refused(tmp_path, damage):
     data = plain_case()
@@ -293,6 +347,17 @@ def test_damaged_case_refused(tmp_path, damage):
         data["slicer_offset_v"]["odd"] = "5 mV"
     elif damage == "six_bit_trims":
         data["trim_v"] = {name: table[32:96] for name, table in data["trim_v"].items()}
+    elif damage.startswith("no_"):
+        del data[{"no_path_lsb": "path_lsb_v", "no_path_range": "path_range_v",
+                  "no_quiet_noise": "quiet_noise_v_rms"}[damage]]
+    elif damage == "zero_path_lsb":
+        data["path_lsb_v"] = 0.0
+    elif damage == "negative_path_range":
+        data["path_range_v"] = -0.16
+    elif damage == "negative_quiet_noise":
+        data["quiet_noise_v_rms"] = -1e-3
+    elif damage == "text_path_lsb":
+        data["path_lsb_v"] = "1.25 mV"
     with pytest.raises(CaseError):
         load_case(write(tmp_path, data))
     print(f"{damage}: refused")
@@ -355,6 +420,10 @@ def test_derived_cases_have_their_property():
     assert loud["slicer_noise"] == pytest.approx(5 * 8 * 3e-3) and loud["noise"] == base["noise"]
 
     assert logicbench.derive_stage1(copy.deepcopy(base))["stage1"] == pytest.approx(0.040)
+    assert logicbench.stage1_codes(base) == 30
+    beyond = LogicModel(logicbench.derive_path_beyond(copy.deepcopy(base)), 1)
+    assert beyond.path_offsets == pytest.approx([0.208, 0.208]) and not beyond.within_path_range()
+    assert beyond.within_fine_range("even") and beyond.within_fine_range("odd")
     shut = LogicModel(logicbench.derive_all_closed(copy.deepcopy(base)), 1)
     assert all(shut.opening(code) == 0 for code in range(16))
     print("closed, clipped, tied, failing, stage-1 and all-closed cases derived from one typical case")
@@ -362,11 +431,11 @@ def test_derived_cases_have_their_property():
 
 def test_case_list():
     letters = [case.letter for case in logicbench.CASES]
-    assert letters == list("abcdefghijklm")
+    assert letters == list("abcdefghijklmno")
     assert len({case.seed for case in logicbench.CASES}) == len(letters)
     causes = {case.letter: case.expect.get("cause") for case in logicbench.CASES}
-    assert (causes["b"], causes["j"], causes["l"], causes["m"]) == (2, 1, 8, 8)
-    print("thirteen cases, each with its own seed")
+    assert (causes["b"], causes["j"], causes["l"], causes["m"], causes["n"], causes["o"]) == (2, 1, 8, 8, 10, 9)
+    print("fifteen cases, each with its own seed")
 
 
 # widening a case file of 6-bit trims
@@ -408,7 +477,9 @@ def test_committed_case_file_has_seven_bit_trims():
     assert case["trims"]["fine"].size == 128 and case["trims"]["fine"][64] == pytest.approx(0.0, abs=1e-4)
     lsb = (case["trims"]["fine"][-1] - case["trims"]["fine"][0]) / 127
     assert 3 * case["slicer_noise"] + lsb <= 8 * lsb
-    print(f"committed case file: 128 codes, fine LSB {lsb * 1e3:.2f} mV, own noise {case['slicer_noise'] * 1e3} mV")
+    assert 3 * case["quiet_noise"] + case["path_lsb"] <= 10 * case["path_lsb"]
+    print(f"committed case file: 128 codes, fine LSB {lsb * 1e3:.2f} mV, own noise {case['slicer_noise'] * 1e3} mV, "
+          f"path LSB {case['path_lsb'] * 1e3:.2f} mV, quiet noise {case['quiet_noise'] * 1e3:.2f} mV")
 
 
 # the logic bench's zero-input rule

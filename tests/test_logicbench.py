@@ -10,12 +10,25 @@ from angus import lane, logicbench, model, ngspice
 from angus.logicbench import LogicBenchError
 
 READY = {"case": "bring_up", "state": "READY", "cause": 0, "ctle_code": 9, "trim_even": -3, "trim_odd": 2,
-         "completed": True, "sim_time_s": 4.2e-6, "bench_train_cycles": 3100,
+         "path_code": -21, "completed": True, "sim_time_s": 4.2e-6, "bench_train_cycles": 3100,
          "checks": [{"name": "state READY, cause 0", "ok": True, "detail": "state READY, cause 0"},
                     {"name": "checker locked in READY", "ok": True, "detail": ""}]}
 PASSED = ('<testsuites><testsuite name="lane_cases" tests="1" failures="0" errors="0">'
           '<testcase name="lane_case"/></testsuite></testsuites>\n')
 FAILED = PASSED.replace('failures="0"', 'failures="1"')
+
+# stand-in path DAC figures and quiet-input noise, for a case file of these tests only
+STAND_IN = {"path_lsb_v": 1.25e-3, "path_range_v": 0.16, "quiet_noise_v_rms": 3.4e-3}
+
+
+def stand_in_case(folder):
+    """The committed case file with the stand-in path figures, in folder."""
+    data = json.loads(logicbench.DEFAULT_CASE.read_text())
+    for key in STAND_IN:
+        data.pop(key, None)
+    path = Path(folder) / "stand_in_case.json"
+    path.write_text(json.dumps({**data, **STAND_IN}))
+    return path
 
 
 class FakeRunner:
@@ -34,15 +47,20 @@ class FakeRunner:
             Path(results_xml).write_text(self.xml)
 
 
+def tmp_folder(folder):
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    return folder
+
+
 def run(folder, result=READY, xml=PASSED):
-    return logicbench.run_case(FakeRunner(result, xml), logicbench.DEFAULT_CASE, folder, "bring_up", 1,
+    return logicbench.run_case(FakeRunner(result, xml), stand_in_case(tmp_folder(folder)), folder, "bring_up", 1,
                                logicbench.CASES[0].expect)
 
 
 def test_result_is_read_with_cocotb_verdict(tmp_path):
     print("a READY result with a passing cocotb test has no failure; a failed cocotb test adds one")
     result = run(tmp_path / "passed")
-    assert result["ctle_code"] == 9 and result["trim_even"] == -3
+    assert result["ctle_code"] == 9 and result["trim_even"] == -3 and result["path_code"] == -21
     assert result["failures"] == 0 and len(result["checks"]) == 2
     result = run(tmp_path / "failed", xml=FAILED)
     assert result["failures"] == 1
@@ -59,11 +77,12 @@ def test_result_is_read_with_cocotb_verdict(tmp_path):
     (dict(READY, checks=[{"name": "state READY"}]), PASSED, "no list of checks"),
     ({key: value for key, value in READY.items() if key != "checks"}, PASSED, "no list of checks"),
     ({key: value for key, value in READY.items() if key != "ctle_code"}, PASSED, "READY without ctle_code"),
+    ({key: value for key, value in READY.items() if key != "path_code"}, PASSED, "READY without path_code"),
     (READY, None, "results.xml cannot be read"),
     (READY, "<testsuites><testsuite tests=", "results.xml cannot be read"),
     (READY, PASSED.replace('tests="1"', 'tests="one"'), "results.xml cannot be read"),
 ], ids=["no result", "cut json", "empty json", "json list", "check without ok", "no checks", "ready without code",
-        "no xml", "garbled xml", "word in xml"])
+        "ready without path code", "no xml", "garbled xml", "word in xml"])
 def test_missing_or_garbled_result_fails(tmp_path, result, xml, words):
     print(f"a case whose output is garbled raises the bench's own error: {words}")
     with pytest.raises(LogicBenchError, match=words) as caught:
@@ -74,7 +93,8 @@ def test_missing_or_garbled_result_fails(tmp_path, result, xml, words):
 def test_garbled_result_fails_the_logic_bench(tmp_path, monkeypatch, capsys):
     print("python3 -m angus.logicbench reports a garbled result.json as a case that did not run, and exits 1")
     monkeypatch.setattr(logicbench, "build", lambda folder: FakeRunner('{"checks": ', PASSED))
-    assert logicbench.main(["--only", "a", "--folder", str(tmp_path)]) == 1
+    case = stand_in_case(tmp_path)
+    assert logicbench.main(["--case", str(case), "--only", "a", "--folder", str(tmp_path)]) == 1
     output = capsys.readouterr().out
     assert "case a (normal bring-up): MISS, did not run" in output
     assert "result.json cannot be read" in output
@@ -89,8 +109,8 @@ def test_garbled_result_fails_the_model_bench(tmp_path, monkeypatch, capsys, res
     char = {"corner": "tt", "temp": 25.0, "cpu_s": 1.0}
     monkeypatch.setattr(lane, "setting", lambda options: (corner, tmp_path, tmp_path / "h.sp", tmp_path / "c.sp"))
     monkeypatch.setattr(lane, "characterise_both", lambda *arguments: (char, char))
-    monkeypatch.setattr(model, "case_file", lambda char, path, generator: shutil.copyfile(logicbench.DEFAULT_CASE,
-                                                                                         path))
+    case = stand_in_case(tmp_path)
+    monkeypatch.setattr(model, "case_file", lambda char, path, generator: shutil.copyfile(case, path))
     monkeypatch.setattr(logicbench, "build", lambda folder: FakeRunner(result, xml))
     assert lane.main(["model"]) == 1
     output = capsys.readouterr().out
@@ -105,3 +125,14 @@ def test_garbled_case_file_fails_bring_up(tmp_path):
         logicbench.bring_up(case, tmp_path / "logic")
     with pytest.raises(LogicBenchError, match="cannot read"):
         logicbench.bring_up(tmp_path / "missing.json", tmp_path / "logic")
+
+
+def test_case_file_without_the_path_figures_fails(tmp_path, capsys):
+    print("a case file written before the path DAC stops the logic bench with exit 2 and names the missing keys")
+    data = json.loads(stand_in_case(tmp_path).read_text())
+    for key in STAND_IN:
+        old = tmp_path / f"without_{key}.json"
+        old.write_text(json.dumps({name: value for name, value in data.items() if name != key}))
+        assert logicbench.main(["--case", str(old), "--folder", str(tmp_path / key)]) == 2
+        output = capsys.readouterr().out
+        assert f"missing key(s) {key}" in output and "make case" in output
