@@ -72,10 +72,14 @@ Lane pin                   Direction  Function
 ``rst_n``                  input      Resets the demux dividers, active low. clk_2g stops while
                                       it is low.
 ``code0`` to ``code3``     input      CTLE code, ``code3`` most significant.
-``mute``                   input      High mutes CTLE stage 1 for calibration.
-``te0`` to ``te5``         input      Even slicer trim, two's complement, ``te5`` the sign.
-``to0`` to ``to5``         input      Odd slicer trim, as the even one.
+``mute``                   input      High mutes CTLE stage 1 for the slicers' own calibration.
+``zero``                   input      High shorts the limiting amplifier's outputs (zero-input
+                                      mode) for the slicers' own calibration.
+``te0`` to ``te6``         input      Even slicer trim, two's complement, ``te6`` the sign.
+``to0`` to ``to6``         input      Odd slicer trim, as the even one.
 ``trim_range``             input      High selects the coarse trim range.
+``path0`` to ``path7``     input      Path DAC code, two's complement, ``path7`` the sign. A higher
+                                      code raises the input of both slicers.
 ``dout0`` to ``dout7``     output     dout[3:0] even bits, dout[7:4] odd bits, oldest first. They
                                       change after the falling edge of clk_2g.
 ``clk_2g``                 output     2 GHz word clock of the demux.
@@ -103,8 +107,12 @@ Logic port       Direction  Width  Function
 ``trim_even``    output     7      To ``te0`` to ``te6``.
 ``trim_odd``     output     7      To ``to0`` to ``to6``.
 ``trim_range``   output     1      To ``trim_range``.
+``path_code``    output     8      To ``path0`` to ``path7``.
 ``mute``         output     1      To ``mute``.
 ``zero``         output     1      To ``zero``.
+``idle_req``     output     1      To the link partner: hold the transmitter in electrical
+                                   idle (common mode kept, zero differential). High from
+                                   reset until CAL ends.
 ``ready``        output     1      Training ended in READY.
 ``fail``         output     1      Training ended in FAIL.
 ``psel``         input      1      Register port select (APB, no wait states).
@@ -134,13 +142,15 @@ Bring the lane up in this order:
    3.02 ms (ff_cold) in the termination start-up bench. With other blocks,
    scale the hold with their capacitance. The logic cannot time this itself,
    because its SETTLE register reaches only 65.5 µs.
-3. Have the far end send PRBS7 (x^7 + x^6 + 1), and release rst_n. The
-   sequencer then runs by itself. It waits SETTLE cycles (256 by default),
-   trims each slicer's own offset with the limiting amplifier's outputs
-   shorted by its zero input and checks the result at ±k codes (CAL), scores every CTLE
-   code by the error-free trim range of each slicer in the coarse range
-   (SEARCH), and drives the best code with each trim at the centre of its
-   slicer's eye (APPLY).
+3. Have the far end hold its transmitter in electrical idle while idle_req
+   is high and send PRBS7 (x^7 + x^6 + 1) once it falls, and release rst_n.
+   The sequencer then runs by itself. It waits SETTLE cycles (256 by
+   default), trims each slicer's own offset with the limiting amplifier's
+   outputs shorted by its zero input, sets the path DAC on the quiet input
+   with CTLE stage 1 running, and checks each result at ±k codes (CAL). It
+   then scores every CTLE code by the error-free trim range of each slicer in
+   the coarse range (SEARCH), and drives the best code with the trims and
+   the path code that CAL found (APPLY).
 4. Wait for ready or fail, or poll STATUS. In READY the codes stay on the
    control lines and ERRORS_EVEN and ERRORS_ODD count bit errors of each
    slicer. In FAIL, STATUS gives the cause.
@@ -201,8 +211,8 @@ Address  Name             Access  Fields                                        
                                   [2] override: drive the OVERRIDE codes
 0x01     STATUS           ro      [2:0] state; [7:4] cause; [8] checker locked; [9] best        0
                                   code has a clipped edge
-0x02     CODES            ro      [3:0] ctle_code; [4] trim_range; [5] mute; [6] zero, as      0x20
-                                  driven on the ports
+0x02     CODES            ro      [3:0] ctle_code; [4] trim_range; [5] mute; [6] zero;         0xA0
+                                  [7] idle_req, as driven on the ports
 0x03     CAL_RESULT       ro      [6:0] even fine SAR code; [13:7] odd fine SAR code            0
 0x04     OVERRIDE         rw      [3:0] ctle_code                                               0
 0x05     OVERRIDE_MODE    rw      [0] trim_range; [1] mute; [2] zero                            0
@@ -225,6 +235,13 @@ Address  Name             Access  Fields                                        
 0x20     EDGES_EVEN       ro      At the chosen code: [6:0] lower edge; [13:7] upper edge;      0
                                   [14] lower clipped; [15] upper clipped
 0x21     EDGES_ODD        ro      As EDGES_EVEN, for the odd slicer                             0
+0x22     PATH             ro      [7:0] path code that CAL found; [15:8] path_code as driven    0
+                                  on the port
+0x23     OVERRIDE_PATH    rw      [7:0] path_code                                               0
+0x24     PATH_CHECK_      rw      k of the path step, the distance of its check from the        10
+         DISTANCE                 result, in path codes
+0x25     MIDPOINTS        ro      Midpoints of the chosen code's edges in fine codes, 2 ×       0
+                                  (upper + lower) saturated: [6:0] even; [13:7] odd
 =======  ===============  ======  ===========================================================  =========
 
 =====  =========================  ==================================================
@@ -238,13 +255,18 @@ Value  State (STATUS[2:0])        Cause of FAIL (STATUS[7:4])
 5      READY                      SEARCH time-out
 6      FAIL                       APPLY time-out
 7                                 Every code scored zero
-8                                 Input not quiet: CAL's check at ±k codes failed
+8                                 Input not quiet: the check of the trims at ±k
+                                  codes failed
+9                                 Path offset beyond the path DAC's range
+10                                Path input not quiet: the check of the path code
+                                  at ±k codes failed
 =====  =========================  ==================================================
 
 To restart training, write 1 to CONTROL[0]. To park the lane on codes of
-your own, write OVERRIDE, OVERRIDE_TRIMS and OVERRIDE_MODE, then write
-restart, hold and override together. The ports then drive your codes and the
-sequencer stays in RESET. CODES and TRIMS always show what the ports drive.
+your own, write OVERRIDE, OVERRIDE_TRIMS, OVERRIDE_PATH and OVERRIDE_MODE,
+then write restart, hold and override together. The ports then drive your
+codes and the sequencer stays in RESET, with idle_req high. CODES, TRIMS and
+PATH always show what the ports drive.
 
 Performance
 -----------

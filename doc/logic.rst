@@ -4,9 +4,11 @@ Lane logic
 The lane logic trains the analog lane and then watches it. It takes the
 demux's eight bits at 2 GHz, builds a 16-bit word on a 1 GHz clock, checks
 the word against PRBS7, and drives the CTLE code, the two slicer trims, the
-trim range, the stage-1 mute and the limiting amplifier's zero-input mode as
-static levels. A small register port gives you the state, the trained codes
-and every figure that training measured.
+trim range, the path DAC's code, the stage-1 mute and the limiting
+amplifier's zero-input mode as static levels. It also asks the link partner
+for electrical idle (idle_req) while it calibrates. A small register port
+gives you the state, the trained codes and every figure that training
+measured.
 The top is ``rtl/lane_logic.sv`` (module ``lane_logic``), and each block is
 one module in its own file under ``rtl/``:
 
@@ -17,8 +19,9 @@ rx_deser         Captures dout on clk_2g, divides clk_2g by two into clk_1g, and
                  builds the word. It also releases the reset of every later flop.
 prbs7_gen        Free-running PRBS7 word for a loopback transmitter.
 prbs7_check      Self-seeding PRBS7 checker with an error count for each slicer.
-offset_cal       SAR calibration of both fine trims with the slicer inputs at zero,
-                 and the check of both results.
+offset_cal       Two SAR calibrations, each followed by its check: both fine trims
+                 with the slicer inputs at zero, then the path DAC's code on the
+                 quiet input with stage 1 running.
 ctle_search      Scores every CTLE code by the error-free trim range of each slicer.
 sequencer        States, time-outs, fail causes, the APPLY step and the analog controls.
 regs             Register port.
@@ -44,9 +47,13 @@ ctle_code    output     4      CTLE code.
 trim_even    output     7      Even slicer trim, two's complement (-64 to 63).
 trim_odd     output     7      Odd slicer trim, two's complement (-64 to 63).
 trim_range   output     1      High selects the coarse trim range.
+path_code    output     8      Path DAC code, two's complement (-128 to 127). A higher code
+                               raises the slicer input.
 mute         output     1      High mutes CTLE stage 1.
 zero         output     1      High holds the limiting amplifier's outputs at zero
                                differential (zero-input mode).
+idle_req     output     1      High asks the link partner to hold its transmitter in
+                               electrical idle. High from reset until CAL ends.
 ready        output     1      The sequencer is in READY.
 fail         output     1      The sequencer is in FAIL.
 psel         input      1      Register port select.
@@ -79,7 +86,7 @@ demux dividers.
 All controls leave the logic as levels from their own registers, so they
 change just after the clk_1g edge that follows the sequencer's or the
 override's change and hold until the next one. Reset mutes stage 1, clears
-the codes and trims and leaves zero low.
+the codes, trims and path code, leaves zero low and raises idle_req.
 
 Register port
 -------------
@@ -98,8 +105,8 @@ Address  Name             Access  Fields                                        
                                   [2] override: drive the OVERRIDE codes
 0x01     STATUS           ro      [2:0] state; [7:4] cause; [8] checker locked; [9] best        0
                                   code has a clipped edge
-0x02     CODES            ro      [3:0] ctle_code; [4] trim_range; [5] mute; [6] zero, as      0x20
-                                  driven on the ports
+0x02     CODES            ro      [3:0] ctle_code; [4] trim_range; [5] mute; [6] zero;         0xA0
+                                  [7] idle_req, as driven on the ports
 0x03     CAL_RESULT       ro      [6:0] even fine SAR code; [13:7] odd fine SAR code            0
 0x04     OVERRIDE         rw      [3:0] ctle_code                                               0
 0x05     OVERRIDE_MODE    rw      [0] trim_range; [1] mute; [2] zero                            0
@@ -122,15 +129,24 @@ Address  Name             Access  Fields                                        
 0x20     EDGES_EVEN       ro      At the chosen code: [6:0] lower edge; [13:7] upper edge;      0
                                   [14] lower clipped; [15] upper clipped
 0x21     EDGES_ODD        ro      As EDGES_EVEN, for the odd slicer                             0
+0x22     PATH             ro      [7:0] path code that CAL found; [15:8] path_code as driven    0
+                                  on the port
+0x23     OVERRIDE_PATH    rw      [7:0] path_code                                               0
+0x24     PATH_CHECK_      rw      k of the path step, the distance of its check from the        10
+         DISTANCE                 result, in path codes
+0x25     MIDPOINTS        ro      Midpoints of the chosen code's edges in fine codes, 2 ×       0
+                                  (upper + lower) saturated: [6:0] even; [13:7] odd
 =======  ===============  ======  ===========================================================  =========
 
 Writing 1 to CONTROL[0] restarts training from RESET on the same edge, and
 the other CONTROL bits take the written values at the same time. Hold only
 keeps the sequencer from leaving RESET, so to park it you write restart and
-hold together. Override replaces the six driven controls with OVERRIDE, OVERRIDE_TRIMS and
-OVERRIDE_MODE but leaves the sequencer running, so set hold as well if the
-sequencer must stay idle. CODES and TRIMS always show what the ports drive.
-Trims and edges are 7-bit two's complement fields.
+hold together. Override replaces the seven driven controls with OVERRIDE,
+OVERRIDE_TRIMS, OVERRIDE_PATH and OVERRIDE_MODE but leaves the sequencer
+running, so set hold as well if the sequencer must stay idle. idle_req is
+never overridden and always follows the sequencer. CODES, TRIMS and
+PATH[15:8] always show what the ports drive. Trims, edges and midpoints are
+7-bit and path codes 8-bit two's complement fields.
 
 States and fail causes
 ----------------------
@@ -138,15 +154,17 @@ States and fail causes
 =====  ======  ===========================================================================
 Value  State   Controls driven
 =====  ======  ===========================================================================
-0      RESET   Code 0, trims 0, fine range, muted, zero low
+0      RESET   Code 0, trims 0, path code 0, fine range, muted, zero low, idle_req high
 1      SETTLE  As RESET, for SETTLE cycles
-2      CAL     Code 0, fine range, muted, zero high, trims from the SAR and the check;
-               zero low for the last 8 cycles
-3      SEARCH  Each code in turn, coarse range, unmuted, zero low, trims from the search
-4      APPLY   Chosen code, fine range, unmuted, zero low, trims at the centre of the
-               measured edges
+2      CAL     Code 0, fine range, idle_req high. Step 1: muted, zero high, path code
+               0, trims from the SAR and its check. Step 2: unmuted, zero low,
+               CAL's trims, path code from the SAR and its check. Then 8 cycles on
+               the results
+3      SEARCH  Each code in turn, coarse range, unmuted, zero low, CAL's path code,
+               trims from the search
+4      APPLY   Chosen code, fine range, unmuted, zero low, CAL's trims and path code
 5      READY   As APPLY
-6      FAIL    As RESET
+6      FAIL    Code 0, trims 0, path code 0, fine range, muted, zero low, idle_req low
 =====  ======  ===========================================================================
 
 =====  ==============================================================
@@ -160,7 +178,10 @@ Cause  Meaning
 5      SEARCH time-out
 6      APPLY time-out
 7      Every code scored zero
-8      Input not quiet: CAL's check at ±k codes failed
+8      Input not quiet: the check of the trims at ±k codes failed
+9      Path offset beyond the path DAC's range
+10     Path input not quiet: the check of the path code at ±k codes
+       failed
 =====  ==============================================================
 
 The cause is four bits wide (STATUS[7:4]).
@@ -185,6 +206,15 @@ After release the sequencer leaves RESET on the first clk_1g edge, waits
 SETTLE cycles, and trains without further help. Poll STATUS, or watch ready
 and fail.
 
+idle_req is high from reset until CAL ends. While it is high the link
+partner must hold its transmitter in electrical idle, with its common mode
+kept and zero differential, because CAL's second step measures the path's
+offset on that quiet input. The partner has the RESET and SETTLE cycles
+(257 by default) to go idle before the step starts. idle_req falls when the
+sequencer leaves CAL, for SEARCH or for FAIL, and rises again only after a
+reset or a restart. A partner that keeps sending data ends training in FAIL
+with cause 10.
+
 Training
 --------
 
@@ -205,12 +235,43 @@ each slicer must give at least 56 ones, and at −k at most 8. Otherwise CAL
 ends in FAIL with cause 8, because an input that is not quiet (a leaking
 zero-input switch, or noise at the slicer near k codes) splits the decisions
 there. The default k of 8 codes must stay at least three times the noise
-sigma at the slicer plus one LSB. Finally zero falls, and CAL holds the
-results for 8 cycles, so that the amplifier's outputs have settled before
-SEARCH starts. CAL keeps stage 1 muted throughout. Calibration takes 155
-cycles, or 16 more when a slicer ends at −64.
+sigma at the slicer plus one LSB.
 
-SEARCH unmutes stage 1, selects the coarse range and visits codes 0 to 15. At
+The second step sets the path DAC, which injects a current between CTLE
+stage 2 and the limiting amplifier and so moves both slicers together. Zero
+and mute fall, so that the slicers see the offsets of both CTLE stages and
+the amplifier on the quiet input, and the trims stay at their results. An
+8-step SAR runs on the path code in offset binary (code + 128) from its top
+bit, with the same 8 cycles of wait and 8 counted words a step. The step
+decides high when the ones of both slicers together exceed 64 of 128 (a tie
+is low), and a high decision clears the trial bit. The rails are handled as
+in the first step: a result at +127 fails at once, and a result at −128 is
+measured once more and fails if the majority there is still high. Either
+ends CAL with cause 9. The check then sets the path code to its result plus
+and less k (PATH_CHECK_DISTANCE, saturated at the rails) and asks each slicer
+for at least 56 ones above and at most 8 below, or CAL ends with cause 10.
+Data from a partner that does not go idle splits the decisions near half at
+that distance.
+
+The default k of the path step is 10 path codes. k × LSB must be at least
+three times the noise sigma at the slicer on the quiet input plus one LSB.
+The model carries its 2 mV rms at the pads to the slicer by the main-cursor
+gain of code 0, at which CAL runs, and the amplifier's gain. From the
+characterisations of the last sign-off at 25 C this gives 3.38 mV rms at tt,
+3.06 mV at ss_hot and ss_cold and 3.60 mV at ff_cold, so with a path LSB of
+1.25 mV at the slicer input k must be at least 10 at tt and ff_cold (9.1 and
+9.6 LSB) and 9 at ss (8.3 LSB). 8 codes would not meet the rule at any
+corner. These figures come from
+``/work/runs/logic15/noise/quiet_noise.py`` on the AC and amplifier results
+of ``/work/runs/lead`` (model and lane benches of commit c09d87c), with no
+new simulation. Check k again against the path LSB that characterisation
+measures.
+
+Finally CAL holds the trims and the path code at their results for 8 cycles,
+so that the path has settled before SEARCH starts. Calibration takes 315
+cycles, or 16 more for each SAR that ends at its bottom rail.
+
+SEARCH keeps stage 1 running and CAL's path code, selects the coarse range and visits codes 0 to 15. At
 each code both trims start at the calibrated centre, the fine code divided by
 4 and rounded half up. After 32 cycles the checker is given at most 64 words
 to lock, and a code that does not lock scores zero. Otherwise the upper and
@@ -224,13 +285,13 @@ longest run of consecutive codes at that opening wins. For a run of even
 length the lower middle code is taken, and of two runs of equal length the
 first. If every code scores zero, FAIL is entered with cause 7.
 
-APPLY drives the chosen code in the fine range and sets each trim to
-2 × (upper + lower) of that slicer's edges, the midpoint in fine codes,
-saturated at the rails. This centres the slicer in the eye and so cancels
-the slicer's own offset and every offset of the path, stage 1 included. The
-CAL results therefore serve only as SEARCH's starting trims and in
-CAL_RESULT. After 32 cycles the checker relocks, and 64 error-free words in a
-row enter READY.
+APPLY drives the chosen code in the fine range and keeps the trims and the
+path code that CAL found. They were set at small signal, where each offset
+arises, while SEARCH's edges lie where both pairs of each StrongARM are
+switched and would move the centre by the slicer's large-signal mismatch.
+The midpoint of each slicer's edges, 2 × (upper + lower) in fine codes, is
+only reported in MIDPOINTS. After 32 cycles the checker relocks, and 64
+error-free words in a row enter READY.
 
 The checker seeds its seven-bit history from a received word and compares
 the next words with the prediction. A mismatch reseeds it, and 16 clean words
@@ -245,15 +306,17 @@ Step                      clk_1g cycles
 ========================  ====================================
 RESET                     1
 SETTLE                    SETTLE (256)
-CAL                       155
+CAL                       315
 SEARCH, code that locks   331, on a clean input
 SEARCH, closed code       97
 SEARCH, entry and exit    3
 APPLY                     114, on a clean input
 ========================  ====================================
 
-With every code locking on a clean input, TRAIN_CYCLES reads 5,825 (5.8 µs),
-and each closed code takes 234 cycles off that.
+The path step adds 160 cycles to CAL. With every code locking on a clean
+input TRAIN_CYCLES reads 5,985 (6.0 µs, case e of the logic bench), and each
+closed code takes 234 cycles off that. On the model's case at tt, where code
+0 is closed, the logic bench trains in 5,751 cycles (case a).
 
 Synthesis
 ---------
@@ -271,17 +334,17 @@ fails on any warning.
 =====================================  ==============
 Figure (``make synth``)                Value
 =====================================  ==============
-Cells                                  5,314
-Area                                   869.81 µm²
-Flip-flops (DFFASRHQNx1)               1,071
-Flip-flop area                         406.00 µm²
+Cells                                  5,775
+Area                                   927.19 µm²
+Flip-flops (DFFASRHQNx1)               1,134
+Flip-flop area                         429.88 µm²
 Latches                                0
 =====================================  ==============
 
 The figures come from ``make synth`` (run folder ``build/synth``) on the RTL
-of commit 51d09af, which d9ef85a keeps, on 2026-12-21. More than half of the flip-flops hold the
-search results: 16 openings and the four edges of each code, which APPLY and
-the EDGES registers need. No timing figure comes from this step, which is the
+of commit d782d4a on 2026-12-21. More than half of the flip-flops hold the
+search results: 16 openings and the four edges of each code, which the
+OPENING, EDGES and MIDPOINTS registers report. No timing figure comes from this step, which is the
 place and route flow's job.
 
 Tests
@@ -290,7 +353,7 @@ Tests
 =======================================  ======================================================
 Command                                  What it checks
 =======================================  ======================================================
-``python3 -m angus.resettest``           Every output bit of lane_logic (73 bits) for x or z
+``python3 -m angus.resettest``           Every output bit of lane_logic (82 bits) for x or z
                                          at 13 points after reset is asserted and released,
                                          with paddr stepped over all 256 addresses; prints
                                          ``unknown_outputs``

@@ -6,31 +6,42 @@ cocotb, with the peak-distortion model in the place of the analog lane. The
 testbench drives clk_2g at 2 GHz and, 30 ps after each falling edge, puts the
 next eight transmitted bits of the periodic PRBS7 on dout. Each bit is the
 slicer decision that ``angus.logic_model`` gives under the controls that the
-logic drives at that moment (ctle_code, trim_even, trim_odd, trim_range, mute
-and zero), so the real calibration, its check, the code search and the
-centring close their loops around the model. The testbench reaches the registers through the APB port on
+logic drives at that moment (ctle_code, trim_even, trim_odd, trim_range,
+path_code, mute, zero and idle_req), so both SAR steps, their checks and the
+code search close their loops around the model. The link partner honours
+idle_req, and sends nothing while it is high, unless a case makes it send
+data throughout. The testbench reaches the registers through the APB port on
 clk_1g, and it reads STATUS continuously while the lane trains.
 
 The model decides bit n on the even slicer for even n and on the odd slicer
 for odd n::
 
-    zero low:  v = (mute ? mute_leak : 1) * levels_v[ctle_code][n mod 127]
-                   + offset_v[slicer] + slicer_offset_v[slicer]
+    zero low:  v = data + offset_v[slicer] + slicer_offset_v[slicer]
                    + (mute ? 0 : stage1_offset_v) + trim_v[range][trim + 64]
-                   + noise_v_rms * g
+                   + path(path_code) + sigma * g
+               data = quiet ? 0 : (mute ? mute_leak : 1) * levels_v[ctle_code][n mod 127]
+               sigma = quiet ? quiet_noise_v_rms : noise_v_rms
     zero high: v = slicer_offset_v[slicer] + trim_v[range][trim + 64]
                    + slicer_noise_v_rms * g
+    path(c) = c * path_lsb_v, held at +-path_range_v
     decision = v > 0
 
-g is a unit Gaussian drawn from a numpy Generator with the seed of the case,
-so every run of a case repeats exactly. With zero high the amplifier's outputs
+quiet is high while idle_req is high and the partner honours it. g is a unit
+Gaussian drawn from a numpy Generator with the seed of the case, so every run
+of a case repeats exactly. ``offset_v`` is the offset of CTLE stage 2 and the
+amplifier as each slicer sees it, and ``stage1_offset_v`` that of stage 1,
+which only an unmuted stage 1 passes. The path DAC acts before the amplifier,
+but the model adds its voltage at the slicer input, as characterisation
+refers it, and so does not compress it. With zero high the amplifier's outputs
 are shorted, so the data, the path's offset (``offset_v``), the stage-1
 offset and the path's noise are all gone, and only the slicer's own offset
 and its own noise remain. The model bench writes ``slicer_noise_v_rms`` as
 1 mV rms, an assumed figure for the StrongARM's own input-referred noise,
 because ngspice's transient devices are noiseless and no bench measures it.
 It is not the pad's 2 mV carried through the path's gain (``noise_v_rms``,
-11.1 mV at tt), because the short removes that path.
+11.1 mV at tt), because the short removes that path. On the quiet input the
+pad noise reaches the slicer through the gain of code 0, at which CAL runs
+(``quiet_noise_v_rms``, 3.4 mV at tt).
 
 Running the bench
 -----------------
@@ -72,11 +83,17 @@ The case file is written at typical, 25 C, by the model bench::
 
     python3 -m angus.lane model --case-file tests/cases/logic_tt.json
 
+The model bench takes ``path_lsb_v`` (the path DAC's mean step at the slicer
+input) and ``path_range_v`` (the nearer end of its range) from the
+characterisation, and refuses to write a case file without them.
 ``angus.logic_model.load_case`` refuses a file with a missing key, a list of
 the wrong length (a trim table holds the 128 codes −64 to 63), a value that is
 not a finite number, codes out of order, a trim table that does not rise
-strictly with its code, a negative noise or a mute leak outside 0 to 1. The
-bench then stops with exit code 2.
+strictly with its code, a negative noise, a path LSB or range that is not
+positive, or a mute leak outside 0 to 1. The bench then stops with exit code
+2. A case file written before the path DAC lacks ``quiet_noise_v_rms``,
+``path_lsb_v`` and ``path_range_v``, and the bench names them and asks you to
+write the file again with ``make case``.
 
 The committed ``tests/cases/logic_tt.json`` was written by the model bench
 for 6-bit trims and then widened by ``python3 -m angus.logic_model widen
@@ -85,15 +102,16 @@ extends each table from codes −32 to 31 to codes −64 to 63 by one mean LSB a
 code, the rule by which ``angus.model.trim_table`` extends a characterisation
 beyond its measured codes, and adds zero own offsets and the 1 mV own noise.
 Its fine range is therefore −185 to 182 mV in 2.9 mV steps, twice the span of the
-7-bit trim DAC cell, whose extra leg halves the step. The file is regenerated
-by ``make case`` once the slicer and trim DAC cells settle.
+7-bit trim DAC cell, whose extra leg halves the step. It has no path DAC
+figures yet, so the bench stops on it until ``make case`` writes it again
+from a characterisation that measures the path DAC.
 
 Cases
 -----
 
-Each case has its own fixed seed and changes only the case data or register
-settings, never the RTL. Cases b to m derive their data from whatever case
-file is loaded.
+Each case has its own fixed seed and changes only the case data, the
+partner or register settings, never the RTL. Cases b to o derive their data
+from whatever case file is loaded.
 
 ====  ==================================  ==========================================  ===========================
 Case  Condition                           Data or register change                     Expected end
@@ -109,8 +127,9 @@ d     Eye taller than the coarse range    every level scaled until the best code
 e     Equal openings                      codes 6 to 10 take the best code's levels,  READY on code 8
                                           the others 0.7 of theirs, noise off
 f     Every code closed                   every code closed                           FAIL, cause 7
-g     Stage-1 offset                      40 mV at the slicer input, mute low only    READY, trims within 2 fine
-                                                                                      codes of the centring trim
+g     Stage-1 offset                      40 mV at the slicer input, mute low only    READY, the path code moved
+                                                                                      by at least 40 mV / LSB − 2
+                                                                                      codes and kept
 h     Reset during SEARCH                 rst_n low for 8 clk_2g periods once         no stale register, then
                                           SEARCH reaches code 6                       READY
 i     CAL time-out                        CONTROL restart and hold, TIMEOUT_CAL 48,   FAIL, cause 4
@@ -124,6 +143,9 @@ l     Input not quiet                     own noise 5 × k × LSB (116 mV rms at
                                           k = 8)
 m     Check at the results                CONTROL restart and hold, CHECK_DISTANCE    FAIL, cause 8, each trim
                                           0, hold released                            held at its result
+n     Partner sends data through CAL      the partner ignores idle_req                FAIL, cause 10
+o     Path offset beyond the path DAC's   both path offsets 1.3 × path_range_v        FAIL, cause 9, path code
+      range                                                                           at −128
 ====  ==================================  ==========================================  ===========================
 
 A closed code has levels with a heavy post-cursor at its own amplitude (0.3 of
@@ -146,13 +168,21 @@ the calibrated centre (CAL_RESULT / 4, rounded either way).
 Check                                       Rule
 ==========================================  ========================================================
 State                                       STATUS state and cause, ready and fail ports
-Codes                                       CODES and TRIMS equal the driven ports, fine range,
-                                            mute and zero low
+Codes                                       CODES, TRIMS and PATH equal the driven ports, fine
+                                            range, mute, zero and idle_req low
 Calibration                                 each CAL_RESULT within 2 codes of the code that cancels
                                             the slicer's own offset, and leaving at most one LSB of
                                             it with zero high
+Path calibration                            PATH within 2 codes of the code that cancels the mean
+                                            offset of both trimmed slicers on the quiet input, and
+                                            leaving at most one fine LSB and two path LSBs at each
 Check distance                              CHECK_DISTANCE reads 8, and 8 LSB is at least 3 sigma of
-                                            the own noise plus one LSB
+                                            the own noise plus one LSB; PATH_CHECK_DISTANCE reads
+                                            10, and 10 path LSB is at least 3 sigma of the quiet
+                                            input's noise plus one path LSB
+idle_req                                    high from the release, falls when SEARCH first drives
+                                            the coarse range, or within 2 cycles of FAIL if CAL
+                                            fails, and never rises again
 Zero input                                  zero high only with mute high, fine range and code 0, and
                                             low at least 8 cycles before SEARCH's first code
 Openings                                    OPENING[c] of every code within the model's noise band
@@ -162,7 +192,9 @@ Chosen code                                 middle of the longest run of equal b
                                             openings, and within noise of the model's best
 Edges                                       EDGES_EVEN and EDGES_ODD within the model's noise band,
                                             clipped flags exactly at the rails
-Centring                                    each trim is 2 * (upper + lower) of its edges, saturated
+Kept codes                                  each trim is its CAL_RESULT and path_code is PATH's
+                                            result; MIDPOINTS holds 2 * (upper + lower) of each
+                                            slicer's edges, saturated
 Training time                               TRAIN_CYCLES within 4 cycles of the time the bench saw
 Hold                                        READY or FAIL, with every control, steady for 2500
                                             cycles, longer than any time-out but SEARCH's
@@ -170,13 +202,16 @@ Errors                                      ERRORS_EVEN and ERRORS_ODD zero over
 ==========================================  ========================================================
 
 A FAIL case checks the state, the cause, the ports, CODES and TRIMS, the zero
-rules, the training time and the hold. Cases b and j also check the rail of the
+and idle_req rules, the training time and the hold. Cases b and j also check the rail of the
 failing slicer and that the model puts its offset beyond the fine range, case
 b the other slicer's calibration, case l that the own noise is at least
 3 × k × LSB while both own offsets lie inside the fine range, and case m that
 CHECK_DISTANCE reads back 0 and that the check holds each trim at its own
-result. The controls must
-never be unknown after reset.
+result. Case n checks that every offset lies within range and both trims
+are calibrated, so that the data alone fails the check, and that the path
+step ran with idle_req high and stage 1 live. Case o checks the rail, that
+the model puts the mean path offset beyond the path DAC's range, and both
+trims. The controls must never be unknown after reset.
 
 Bring-up for the model bench
 ----------------------------
@@ -193,13 +228,14 @@ Key               Value
 state, cause      STATUS at the end, for example ``"READY"`` and 0
 ctle_code         Trained CTLE code
 trim_even/odd     Fine trim codes after APPLY
+path_code         Path DAC code after APPLY, as CAL found it
 trim_range        0 in READY
 train_cycles      TRAIN_CYCLES, clk_1g cycles from reset release to READY or FAIL
 openings          OPENING[c] of the 16 codes, 0 for a code that did not lock
 checks, failures  Every check of case a, and the number that failed
 trace             ``time_s``, ``state``, ``ctle_code``, ``trim_even``, ``trim_odd``,
-                  ``trim_range``, ``mute`` and ``zero`` at every change, for a
-                  training plot
+                  ``trim_range``, ``path_code``, ``mute``, ``zero`` and
+                  ``idle_req`` at every change, for a training plot
 cpu_s             CPU seconds of the build and the simulation
 ================  ==================================================================
 
@@ -209,60 +245,78 @@ three clk_1g cycles late, while the controls are seen within one clk_2g period.
 Results
 -------
 
-The results below come from ``signoff sim signoff/angus.toml logic --corner
-tt --out /work/runs/logic/signoff_logic_final`` on 2026-12-21, on commit
-d9ef85a with the widened case file. In the case file code 0 is closed, the
-best code is 13, the offsets are zero and the noise at the slicer is 11.1 mV
-rms. The whole bench took 127 s (125 CPU s in the simulations).
+The committed case file has no path DAC figures yet, so ``signoff sim
+signoff/angus.toml logic --corner tt --out /work/runs/logic15/logic`` stops
+with exit code 2 and names the three missing keys. The results below come
+from ``python3 -m angus.logicbench --case
+/work/runs/logic15/cases/logic_tt_standin.json --folder
+/work/runs/logic15/logic_all`` on 2026-12-21, on the RTL of commit d782d4a.
+The case file there is the committed one with stand-in figures added by
+hand: a path LSB of 1.25 mV, a range of ±160 mV, and 3.38 mV rms of
+quiet-input noise, the model's figure at tt. In it code 0 is closed, the
+offsets are zero and the noise at the slicer with data is 11.1 mV rms. The
+whole bench took 104 s (107 CPU s in the simulations).
 
-====  ======  ======  =========================================  ==========
-Case  Checks  Failed  End                                        Train
-                                                                 cycles
-====  ======  ======  =========================================  ==========
-a     29      0       READY, code 13, trims 2 and −2             5591
-b     14      0       FAIL, cause 2                              388
-c     31      0       READY, code 14, trims 0 and 0              4421
-d     31      0       READY, code 10, trims −2 and −2, clipped   5839
-e     31      0       READY, code 8, trims −2 and −2             5825
-f     11      0       FAIL, cause 7                              1967
-g     31      0       READY, code 12, trims −16 and −12          5357
-h     33      0       READY, code 13, trims 0 and 0              5826
-i     12      0       FAIL, cause 4                              305
-j     12      0       FAIL, cause 1                              372
-k     29      0       READY, code 13, trims −18 and 32           5591
-l     11      0       FAIL, cause 8                              404
-m     11      0       FAIL, cause 8                              404
-====  ======  ======  =========================================  ==========
+====  ======  ======  ================================================  ==========
+Case  Checks  Failed  End                                               Train
+                                                                        cycles
+====  ======  ======  ================================================  ==========
+a     37      0       READY, code 12, trims −1 and 0, path 0            5751
+b     16      0       FAIL, cause 2                                     388
+c     39      0       READY, code 12, trims −1 and 0, path 0            4581
+d     39      0       READY, code 10, trims −1 and 0, path 0, clipped   5987
+e     39      0       READY, code 8, trims 0 and −1, path 0             5985
+f     13      0       FAIL, cause 7                                     2127
+g     38      0       READY, code 13, trims 0 and 0, path −32           5751
+h     41      0       READY, code 12, trims −1 and −1, path 1           5751
+i     14      0       FAIL, cause 4                                     305
+j     14      0       FAIL, cause 1                                     372
+k     37      16      FAIL, cause 10 (READY expected)                   564
+l     13      0       FAIL, cause 8                                     404
+m     13      0       FAIL, cause 8                                     404
+n     18      0       FAIL, cause 10                                    564
+o     18      0       FAIL, cause 9                                     548
+====  ======  ======  ================================================  ==========
 
-``cases = 13`` and ``failures = 0``. The training cycles are TRAIN_CYCLES;
-in cases i and m they count from the release of the hold. In case a CAL
-returns −1 and 0, within one LSB of the zero own offsets, and in case k it
-returns −26 and 37 for own offsets of 73 and −109 mV, leaving −2.3 mV on each
-slicer. In case g the trims of −16 and −12 lie 2 fine codes from the trim that
-the model's noiseless edges give (−14), and leave −4.9 and 6.7 mV of residual
-offset. In case l the checks at ±8 codes find the decisions split, as a
-leaking zero-input switch or a noisy slicer would, and CAL ends after 147
-cycles. In case m the side above fails, because each result lies within one
-LSB below its trip point, where fewer than 56 of 64 decisions are ones.
+``cases = 15`` and ``failures = 16``, all from case k, which is a listed
+miss. Its path offsets differ by 21 mV between the slicers, and neither
+step can take a difference that only the live path shows: the trims are set
+with zero high, and the path code moves both slicers together. The path SAR
+centres the mean, which leaves −8.4 mV on the even slicer and 12.7 mV on the
+odd one, and the odd slicer splits its decisions at −k (12.5 mV), so CAL
+ends with cause 10.
 
-Planted fault
--------------
+In case a the trims of −1 and 0 and the path code of 0 leave −1.8 mV and
+0 mV on the quiet input. In case g the path code of −32 takes the 40 mV of
+stage 1, which the first step never sees, the trims stay at 0, and the kept
+trims lie 2.1 mV from the eye's centre at code 13. On the RTL of commit
+c09d87c, before the path step, the same case ended with both trims at the
+rail (−64), the midpoint of edges that stage 1 had moved
+(``/work/runs/logic15/base_logic``). In case n the path SAR runs on data and the checks at
+±10 codes find the decisions split. In case o the path SAR ends at −128, and
+the majority is still high there.
+
+Planted faults
+--------------
+
+``tests/faults/apply_midpoint.patch`` makes APPLY set each trim to the
+midpoint of its edges again. Applied to a copy of the branch
+(``/work/runs/logic15/fault/copy``, bench folder
+``/work/runs/logic15/fault/logic``, cases a and g on the stand-in case file,
+2026-12-21), the bench reports ``failures = 4``: in both cases the trims
+become −2 and −2 against CAL's −1 and 0 (case a) and 0 and 0 (case g).
 
 ``tests/faults/logic_tie_first.patch`` resolves a tie between equal best
-openings to the first code of the run. Applied to a copy of the repository
-(``/work/runs/logic/faultcopy2``, an archive of commit 54a23e3, bench folder
-``/work/runs/logic/fault_bench2``, 2026-12-21), the bench reports
-``failures = 7``: case d trains on code 6 of
-the clipped run 6 to 15, case e on code 6 of the run 6 to 10, case g on code
-10 of the run 10 to 15, so that its trims also leave the centring band, and
-case k on code 12 of the run 12 to 15.
+openings to the first code of the run. TIE_RESULTS
 
 What the bench does not cover
 -----------------------------
 
-The OVERRIDE, OVERRIDE_TRIMS and OVERRIDE_MODE registers, the SETTLE write,
+The OVERRIDE, OVERRIDE_TRIMS, OVERRIDE_PATH and OVERRIDE_MODE registers,
+the SETTLE and PATH_CHECK_DISTANCE writes,
 the SEARCH and APPLY time-outs and the saturation of the error counts are not
 exercised. A swap of the lower and upper clipped flags would pass, because
 case d clips both edges and no case clips one alone. No case leaks data
 through the zero-input mode, because the model's short is perfect, and no
-case saturates the check at a rail.
+case saturates a check at a rail. No case puts the path offset beyond the
+top rail (+127), and the amplifier's scan mode is not in the model.

@@ -157,12 +157,26 @@ Logic bench case file
 bench reads, with every code's 127 PRBS7 levels at its slicer phase through
 the Wiener map. Each trim table holds the 128 codes -64 to 63, interpolated
 between the measured codes and extended beyond them by the range's LSB, and
-it must rise with the code. The noise at the slicer input is 2 mV times the
-largest main-cursor gain of the 16 codes times G. The offsets, the stage-1
-offset and the mute leak are zero, and a bench case that needs them sets them
-itself. The slicer's own noise (``slicer_noise_v_rms``), which alone reaches it
-in the zero-input mode, is an assumed 1 mV rms (``SLICER_NOISE_V_RMS``), and the
-slicers' own offsets (``slicer_offset_v``) are zero.
+it must rise with the code. The noise at the slicer input with data
+(``noise_v_rms``) is 2 mV times the largest main-cursor gain of the 16 codes
+times G. On the quiet input, while the link partner idles for CAL's path
+step, it is 2 mV times the main-cursor gain of code 0, the code at which CAL
+runs, times G (``quiet_noise_v_rms``). The path DAC's step and range at the
+slicer input (``path_lsb_v`` and ``path_range_v``) are copied from the
+characterisation's keys of the same names, which its path DAC deck measures,
+and ``case_file`` raises ``ModelError`` when either is missing or not
+positive. The offsets, the stage-1 offset and the mute leak are zero, and a
+bench case that needs them sets them itself. The slicer's own noise
+(``slicer_noise_v_rms``), which alone reaches it in the zero-input mode, is
+an assumed 1 mV rms (``SLICER_NOISE_V_RMS``), and the slicers' own offsets
+(``slicer_offset_v``) are zero.
+
+From the characterisations of the last sign-off at 25 C (``/work/runs/lead``,
+commit c09d87c) the quiet-input noise is 3.38 mV rms at tt, 3.06 mV at
+ss_hot and ss_cold and 3.60 mV at ff_cold, against 10.1 to 11.1 mV with
+data. The main-cursor gain of code 0 is 0.59 to 0.63 and G 2.61 to 2.86.
+These figures were read from the stored AC and amplifier results by
+``/work/runs/logic15/noise/quiet_noise.py``, with no new simulation.
 
 Trained code at the corner
 --------------------------

@@ -108,3 +108,40 @@ Fix: CODES and OVERRIDE keep the CTLE code, and the trims move to TRIMS (0x0E)
 and OVERRIDE_TRIMS (0x0F), packed as CAL_RESULT and the EDGES registers pack
 them (even in [6:0], odd in [13:7]). CODES also shows trim_range, mute and zero
 as driven, so that one read gives every level of the analog controls.
+
+Eight path codes missed the quiet check's rule at every corner
+--------------------------------------------------------------
+
+Symptom: the path step's check at ±8 codes (10 mV with a path LSB of
+1.25 mV) lay below three times the quiet input's noise plus one LSB at
+every corner, so a quiet slicer near the check's edge would have split its
+decisions and failed a normal bring-up with cause 10.
+
+Cause: the quiet-input noise at the slicer is 2 mV at the pads through code
+0's main-cursor gain and the amplifier, 3.06 to 3.60 mV rms over the
+corners, so the rule asks for 8.3 to 9.6 LSB.
+
+Fix: PATH_CHECK_DISTANCE resets to 10 path codes (12.5 mV), the least
+default that meets the rule at every corner. It must be checked again against
+the LSB that characterisation measures for the path DAC.
+
+Slicers whose live offsets differ fail the path check
+-----------------------------------------------------
+
+Symptom: case k of the logic bench (path offsets of −12 mV on the even
+slicer and 9 mV on the odd one) ended in FAIL with cause 10 instead of
+READY, on a quiet input.
+
+Cause: step 1 trims each slicer with zero high, where no path offset is
+seen, and the path DAC moves both slicers together, so the 21 mV by which
+the slicers' offsets differ on the live path is left split between them. The
+path SAR centres the mean, leaving −8.4 and 12.7 mV, and the odd slicer
+splits its decisions at −k (12.5 mV). Before the trims were kept, APPLY
+centred each slicer on its own edges and took the difference.
+
+Fix: none yet, and case k stays in the bench as a listed miss. A difference
+between the slicers that only the live path shows (their input common mode
+or kickback on the amplifier's outputs, for example) must stay well under
+k × LSB less three times the noise, which the offset bench's seeds can
+confirm, or CAL needs a step that trims each slicer on the live quiet input.
+Note that cause 10 then names the input although the input was quiet.
