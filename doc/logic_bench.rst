@@ -307,7 +307,13 @@ midpoint of its edges again. Applied to a copy of the branch
 become −2 and −2 against CAL's −1 and 0 (case a) and 0 and 0 (case g).
 
 ``tests/faults/logic_tie_first.patch`` resolves a tie between equal best
-openings to the first code of the run. TIE_RESULTS
+openings to the first code of the run. Applied to an archive of commit
+ed5aa36 (``/work/runs/logic15/fault/tie_copy``, bench folder
+``/work/runs/logic15/fault/tie_bench``, stand-in case file, 2026-12-21), the
+bench reports ``failures = 23``, 16 of them from case k as without the
+fault. The tie rule fails in cases a, c, d, e, g and h, which train on the
+first code of a run of full openings (10 instead of 12 or 13 in case a, 6
+instead of 8 in case e).
 
 What the bench does not cover
 -----------------------------
