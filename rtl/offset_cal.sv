@@ -42,10 +42,13 @@ module offset_cal
   localparam logic [PATH_WIDTH-1:0] PATH_SIGN = PATH_WIDTH'(1 << (PATH_WIDTH - 1));
   localparam logic [PATH_WIDTH-1:0] PATH_TOP = '1;
 
-  localparam logic [1:0] PHASE_IDLE = 2'd0;
-  localparam logic [1:0] PHASE_WAIT = 2'd1;
-  localparam logic [1:0] PHASE_COUNT = 2'd2;
-  localparam logic [1:0] PHASE_DONE = 2'd3;
+  // The decisions are judged a cycle after the last counted word, from the registered counts,
+  // so that no path runs from the word through both counts into the SAR in one word period.
+  localparam logic [2:0] PHASE_IDLE = 3'd0;
+  localparam logic [2:0] PHASE_WAIT = 3'd1;
+  localparam logic [2:0] PHASE_COUNT = 3'd2;
+  localparam logic [2:0] PHASE_JUDGE = 3'd3;
+  localparam logic [2:0] PHASE_DONE = 3'd4;
 
   // The first four steps trim the slicers with zero high, the next four set the path code
   // with the input quiet.
@@ -59,7 +62,7 @@ module offset_cal
   localparam logic [3:0] STEP_PATH_BELOW = 4'd7;
   localparam logic [3:0] STEP_RELEASE = 4'd8;
 
-  logic [1:0]             phase;
+  logic [2:0]             phase;
   logic [3:0]             step;
   logic                   slicer_step;
   logic [CYCLE_WIDTH-1:0] cycle;
@@ -162,15 +165,15 @@ module offset_cal
 
   // Hold the slicer inputs at zero and stage 1 muted while the slicers are trimmed and
   // checked. The path step runs with both released, on the quiet input.
-  assign zero = (phase == PHASE_WAIT || phase == PHASE_COUNT) && slicer_step;
+  assign zero = (phase == PHASE_WAIT || phase == PHASE_COUNT || phase == PHASE_JUDGE) && slicer_step;
   assign mute = slicer_step;
 
-  // judge this step's decisions
+  // count this step's decisions, and judge them from the registered counts
   assign total_even = ones_even + ONES_WIDTH'(count_slicer(word, 1'b0));
   assign total_odd = ones_odd + ONES_WIDTH'(count_slicer(word, 1'b1));
-  assign total_both = {1'b0, total_even} + {1'b0, total_odd};
-  assign high_even = total_even > MAJORITY;
-  assign high_odd = total_odd > MAJORITY;
+  assign total_both = {1'b0, ones_even} + {1'b0, ones_odd};
+  assign high_even = ones_even > MAJORITY;
+  assign high_odd = ones_odd > MAJORITY;
   assign high_both = total_both > BOTH_MAJORITY;
   assign kept_even = high_even ? trial_even & ~probe_bit : trial_even;
   assign kept_odd = high_odd ? trial_odd & ~probe_bit : trial_odd;
@@ -179,8 +182,8 @@ module offset_cal
   assign path_next = path_probe >> 1;
   assign rail_even = trial_even == TOP || (trial_even == '0 && high_even);
   assign rail_odd = trial_odd == TOP || (trial_odd == '0 && high_odd);
-  assign quiet_above = total_even >= QUIET_HIGH && total_odd >= QUIET_HIGH;
-  assign quiet_below = total_even <= QUIET_LOW && total_odd <= QUIET_LOW;
+  assign quiet_above = ones_even >= QUIET_HIGH && ones_odd >= QUIET_HIGH;
+  assign quiet_below = ones_even <= QUIET_LOW && ones_odd <= QUIET_LOW;
 
   // Step both SARs, the checks at both sides of their results and the release. A result at
   // the bottom rail is measured once more, because the SAR never tried the bottom code itself.
@@ -243,77 +246,81 @@ module offset_cal
           ones_odd <= total_odd;
           if (cycle == COUNT_LAST) begin
             cycle <= '0;
-            phase <= PHASE_WAIT;
-            case (step)
-              STEP_SAR: begin
-                if (next_bit != '0) begin
-                  probe_bit <= next_bit;
-                  trial_even <= kept_even | next_bit;
-                  trial_odd <= kept_odd | next_bit;
-                end else begin
-                  trial_even <= kept_even;
-                  trial_odd <= kept_odd;
-                  result_even <= kept_even ^ SIGN;
-                  result_odd <= kept_odd ^ SIGN;
-                  if (kept_even == '0 || kept_odd == '0) begin
-                    step <= STEP_VERIFY;
-                  end else if (kept_even == TOP || kept_odd == TOP) begin
-                    phase <= PHASE_DONE;
-                    fail_even <= kept_even == TOP;
-                    fail_odd <= kept_odd == TOP;
-                  end else begin
-                    step <= STEP_ABOVE;
-                  end
-                end
-              end
-              STEP_VERIFY: begin
-                fail_even <= rail_even;
-                fail_odd <= rail_odd;
-                if (rail_even || rail_odd) phase <= PHASE_DONE;
-                else step <= STEP_ABOVE;
-              end
-              STEP_ABOVE: begin
-                fail_quiet <= !quiet_above;
-                step <= STEP_BELOW;
-              end
-              STEP_BELOW: begin
-                fail_quiet <= fail_quiet || !quiet_below;
-                if (fail_quiet || !quiet_below) phase <= PHASE_DONE;
-                else step <= STEP_PATH_SAR;
-              end
-              STEP_PATH_SAR: begin
-                if (path_next != '0) begin
-                  path_probe <= path_next;
-                  path_trial <= path_kept | path_next;
-                end else begin
-                  path_trial <= path_kept;
-                  result_path <= path_kept ^ PATH_SIGN;
-                  if (path_kept == '0) begin
-                    step <= STEP_PATH_VERIFY;
-                  end else if (path_kept == PATH_TOP) begin
-                    phase <= PHASE_DONE;
-                    fail_path <= 1'b1;
-                  end else begin
-                    step <= STEP_PATH_ABOVE;
-                  end
-                end
-              end
-              STEP_PATH_VERIFY: begin
-                fail_path <= high_both;
-                if (high_both) phase <= PHASE_DONE;
-                else step <= STEP_PATH_ABOVE;
-              end
-              STEP_PATH_ABOVE: begin
-                fail_path_quiet <= !quiet_above;
-                step <= STEP_PATH_BELOW;
-              end
-              default: begin
-                fail_path_quiet <= fail_path_quiet || !quiet_below;
-                if (fail_path_quiet || !quiet_below) phase <= PHASE_DONE;
-                else step <= STEP_RELEASE;
-              end
-            endcase
+            phase <= PHASE_JUDGE;
           end
+        end
+
+        PHASE_JUDGE: begin
+          phase <= PHASE_WAIT;
+          case (step)
+            STEP_SAR: begin
+              if (next_bit != '0) begin
+                probe_bit <= next_bit;
+                trial_even <= kept_even | next_bit;
+                trial_odd <= kept_odd | next_bit;
+              end else begin
+                trial_even <= kept_even;
+                trial_odd <= kept_odd;
+                result_even <= kept_even ^ SIGN;
+                result_odd <= kept_odd ^ SIGN;
+                if (kept_even == '0 || kept_odd == '0) begin
+                  step <= STEP_VERIFY;
+                end else if (kept_even == TOP || kept_odd == TOP) begin
+                  phase <= PHASE_DONE;
+                  fail_even <= kept_even == TOP;
+                  fail_odd <= kept_odd == TOP;
+                end else begin
+                  step <= STEP_ABOVE;
+                end
+              end
+            end
+            STEP_VERIFY: begin
+              fail_even <= rail_even;
+              fail_odd <= rail_odd;
+              if (rail_even || rail_odd) phase <= PHASE_DONE;
+              else step <= STEP_ABOVE;
+            end
+            STEP_ABOVE: begin
+              fail_quiet <= !quiet_above;
+              step <= STEP_BELOW;
+            end
+            STEP_BELOW: begin
+              fail_quiet <= fail_quiet || !quiet_below;
+              if (fail_quiet || !quiet_below) phase <= PHASE_DONE;
+              else step <= STEP_PATH_SAR;
+            end
+            STEP_PATH_SAR: begin
+              if (path_next != '0) begin
+                path_probe <= path_next;
+                path_trial <= path_kept | path_next;
+              end else begin
+                path_trial <= path_kept;
+                result_path <= path_kept ^ PATH_SIGN;
+                if (path_kept == '0) begin
+                  step <= STEP_PATH_VERIFY;
+                end else if (path_kept == PATH_TOP) begin
+                  phase <= PHASE_DONE;
+                  fail_path <= 1'b1;
+                end else begin
+                  step <= STEP_PATH_ABOVE;
+                end
+              end
+            end
+            STEP_PATH_VERIFY: begin
+              fail_path <= high_both;
+              if (high_both) phase <= PHASE_DONE;
+              else step <= STEP_PATH_ABOVE;
+            end
+            STEP_PATH_ABOVE: begin
+              fail_path_quiet <= !quiet_above;
+              step <= STEP_PATH_BELOW;
+            end
+            default: begin
+              fail_path_quiet <= fail_path_quiet || !quiet_below;
+              if (fail_path_quiet || !quiet_below) phase <= PHASE_DONE;
+              else step <= STEP_RELEASE;
+            end
+          endcase
         end
 
         default: done <= 1'b1;
