@@ -221,9 +221,9 @@ Training
 CAL mutes CTLE stage 1, selects the fine range and code 0, and raises zero,
 so that each slicer sees only its own offset and its trim. It then runs a
 7-step SAR on both fine trims in parallel. Each step sets its trial code,
-waits 8 cycles, and counts the ones among 64 decisions of each slicer (8 words
-of 8 bits). More than 32 ones means that the trim is too high, so the trial
-bit is cleared. A result at the top rail (+63) fails, because the majority
+waits 8 cycles, counts the ones among 64 decisions of each slicer (8 words
+of 8 bits), and judges the counts in one more cycle. More than 32 ones means
+that the trim is too high, so the trial bit is cleared. A result at the top rail (+63) fails, because the majority
 there is still zero. A result at the bottom rail (−64) is measured once more,
 and fails if the majority there is still one. Either failure ends CAL at once
 with cause 1, 2 or 3.
@@ -242,7 +242,8 @@ stage 2 and the limiting amplifier and so moves both slicers together. Zero
 and mute fall, so that the slicers see the offsets of both CTLE stages and
 the amplifier on the quiet input, and the trims stay at their results. An
 8-step SAR runs on the path code in offset binary (code + 128) from its top
-bit, with the same 8 cycles of wait and 8 counted words a step. The step
+bit, with the same 8 cycles of wait, 8 counted words and cycle of judgement
+a step. The step
 decides high when the ones of both slicers together exceed 64 of 128 (a tie
 is low), and a high decision clears the trial bit. The rails are handled as
 in the first step: a result at +127 fails at once, and a result at −128 is
@@ -268,8 +269,8 @@ new simulation. Check k again against the path LSB that characterisation
 measures.
 
 Finally CAL holds the trims and the path code at their results for 8 cycles,
-so that the path has settled before SEARCH starts. Calibration takes 315
-cycles, or 16 more for each SAR that ends at its bottom rail.
+so that the path has settled before SEARCH starts. Calibration takes 334
+cycles, or 17 more for each SAR that ends at its bottom rail.
 
 SEARCH keeps stage 1 running and CAL's path code, selects the coarse range and visits codes 0 to 15. At
 each code both trims start at the calibrated centre, the fine code divided by
@@ -306,17 +307,18 @@ Step                      clk_1g cycles
 ========================  ====================================
 RESET                     1
 SETTLE                    SETTLE (256)
-CAL                       315
+CAL                       334
 SEARCH, code that locks   331, on a clean input
 SEARCH, closed code       97
 SEARCH, entry and exit    3
 APPLY                     114, on a clean input
 ========================  ====================================
 
-The path step adds 160 cycles to CAL. With every code locking on a clean
-input TRAIN_CYCLES reads 5,985 (6.0 µs, case e of the logic bench), and each
-closed code takes 234 cycles off that. On the model's case at tt, where code
-0 is closed, the logic bench trains in 5,751 cycles (case a).
+The path step adds 170 cycles to CAL and the cycles of judgement 9 more.
+With every code locking on a clean input TRAIN_CYCLES reads 6,004 (6.0 µs,
+case e of the logic bench), and each closed code takes 234 cycles off that.
+On the model's case at tt, where code 0 is closed, the logic bench trains in
+5,770 cycles (case a).
 
 Synthesis
 ---------
@@ -334,15 +336,15 @@ fails on any warning.
 =====================================  ==============
 Figure (``make synth``)                Value
 =====================================  ==============
-Cells                                  5,775
-Area                                   927.19 µm²
-Flip-flops (DFFASRHQNx1)               1,134
-Flip-flop area                         429.88 µm²
+Cells                                  5,797
+Area                                   929.87 µm²
+Flip-flops (DFFASRHQNx1)               1,135
+Flip-flop area                         430.26 µm²
 Latches                                0
 =====================================  ==============
 
 The figures come from ``make synth`` (run folder ``build/synth``) on the RTL
-of commit d782d4a on 2026-12-21. More than half of the flip-flops hold the
+of commit 0620ea8 on 2026-12-21. More than half of the flip-flops hold the
 search results: 16 openings and the four edges of each code, which the
 OPENING, EDGES and MIDPOINTS registers report. No timing figure comes from this step, which is the
 place and route flow's job.

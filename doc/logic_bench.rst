@@ -250,70 +250,70 @@ signoff/angus.toml logic --corner tt --out /work/runs/logic15/logic`` stops
 with exit code 2 and names the three missing keys. The results below come
 from ``python3 -m angus.logicbench --case
 /work/runs/logic15/cases/logic_tt_standin.json --folder
-/work/runs/logic15/logic_all`` on 2026-12-21, on the RTL of commit d782d4a.
+/work/runs/logic15/logic_all2`` on 2026-12-21, on the RTL of commit 0620ea8.
 The case file there is the committed one with stand-in figures added by
 hand: a path LSB of 1.25 mV, a range of ±160 mV, and 3.38 mV rms of
 quiet-input noise, the model's figure at tt. In it code 0 is closed, the
 offsets are zero and the noise at the slicer with data is 11.1 mV rms. The
-whole bench took 104 s (107 CPU s in the simulations).
+whole bench took 101 s (102 CPU s in the simulations).
 
 ====  ======  ======  ================================================  ==========
 Case  Checks  Failed  End                                               Train
                                                                         cycles
 ====  ======  ======  ================================================  ==========
-a     37      0       READY, code 12, trims −1 and 0, path 0            5751
-b     16      0       FAIL, cause 2                                     388
-c     39      0       READY, code 12, trims −1 and 0, path 0            4581
-d     39      0       READY, code 10, trims −1 and 0, path 0, clipped   5987
-e     39      0       READY, code 8, trims 0 and −1, path 0             5985
-f     13      0       FAIL, cause 7                                     2127
-g     38      0       READY, code 13, trims 0 and 0, path −32           5751
-h     41      0       READY, code 12, trims −1 and −1, path 1           5751
+a     37      0       READY, code 14, trims −1 and 0, path 0            5770
+b     16      0       FAIL, cause 2                                     396
+c     39      0       READY, code 11, trims −1 and 0, path 1            4600
+d     39      0       READY, code 10, trims −1 and 0, path 1, clipped   5770
+e     39      0       READY, code 8, trims 0 and −1, path 0             6004
+f     13      0       FAIL, cause 7                                     2146
+g     38      0       READY, code 11, trims 0 and 0, path −33           5770
+h     41      0       READY, code 12, trims −1 and −1, path 1           6017
 i     14      0       FAIL, cause 4                                     305
-j     14      0       FAIL, cause 1                                     372
-k     37      16      FAIL, cause 10 (READY expected)                   564
-l     13      0       FAIL, cause 8                                     404
-m     13      0       FAIL, cause 8                                     404
-n     18      0       FAIL, cause 10                                    564
-o     18      0       FAIL, cause 9                                     548
+j     14      0       FAIL, cause 1                                     379
+k     37      16      FAIL, cause 10 (READY expected)                   583
+l     13      0       FAIL, cause 8                                     413
+m     13      0       FAIL, cause 8                                     413
+n     18      0       FAIL, cause 10                                    583
+o     18      0       FAIL, cause 9                                     566
 ====  ======  ======  ================================================  ==========
 
 ``cases = 15`` and ``failures = 16``, all from case k, which is a listed
 miss. Its path offsets differ by 21 mV between the slicers, and neither
 step can take a difference that only the live path shows: the trims are set
 with zero high, and the path code moves both slicers together. The path SAR
-centres the mean, which leaves −8.4 mV on the even slicer and 12.7 mV on the
+centres the mean, which leaves −6.8 mV on the even slicer and 14.3 mV on the
 odd one, and the odd slicer splits its decisions at −k (12.5 mV), so CAL
 ends with cause 10.
 
 In case a the trims of −1 and 0 and the path code of 0 leave −1.8 mV and
-0 mV on the quiet input. In case g the path code of −32 takes the 40 mV of
+0 mV on the quiet input. In case g the path code of −33 takes the 40 mV of
 stage 1, which the first step never sees, the trims stay at 0, and the kept
-trims lie 2.1 mV from the eye's centre at code 13. On the RTL of commit
+trims lie 0.9 mV from the eye's centre at code 11. On the RTL of commit
 c09d87c, before the path step, the same case ended with both trims at the
 rail (−64), the midpoint of edges that stage 1 had moved
-(``/work/runs/logic15/base_logic``). In case n the path SAR runs on data and the checks at
-±10 codes find the decisions split. In case o the path SAR ends at −128, and
-the majority is still high there.
+(``/work/runs/logic15/base_logic``). In case n the path SAR runs on data and
+the checks at ±10 codes find the decisions split. In case o the path SAR ends
+at −128, and the majority is still high there.
 
 Planted faults
 --------------
 
 ``tests/faults/apply_midpoint.patch`` makes APPLY set each trim to the
-midpoint of its edges again. Applied to a copy of the branch
-(``/work/runs/logic15/fault/copy``, bench folder
-``/work/runs/logic15/fault/logic``, cases a and g on the stand-in case file,
+midpoint of its edges again. Applied to an archive of commit 0620ea8
+(``/work/runs/logic15/fault/copy2``, bench folder
+``/work/runs/logic15/fault/logic2``, cases a and g on the stand-in case file,
 2026-12-21), the bench reports ``failures = 4``: in both cases the trims
 become −2 and −2 against CAL's −1 and 0 (case a) and 0 and 0 (case g).
 
 ``tests/faults/logic_tie_first.patch`` resolves a tie between equal best
 openings to the first code of the run. Applied to an archive of commit
-ed5aa36 (``/work/runs/logic15/fault/tie_copy``, bench folder
-``/work/runs/logic15/fault/tie_bench``, stand-in case file, 2026-12-21), the
+0620ea8 (``/work/runs/logic15/fault/tie_copy2``, bench folder
+``/work/runs/logic15/fault/tie_bench2``, stand-in case file, 2026-12-21), the
 bench reports ``failures = 23``, 16 of them from case k as without the
 fault. The tie rule fails in cases a, c, d, e, g and h, which train on the
-first code of a run of full openings (10 instead of 12 or 13 in case a, 6
-instead of 8 in case e).
+first code of a run of full openings (13 instead of 14 in case a, 6 instead
+of 8 in case e).
 
 What the bench does not cover
 -----------------------------

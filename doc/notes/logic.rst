@@ -135,7 +135,7 @@ READY, on a quiet input.
 Cause: step 1 trims each slicer with zero high, where no path offset is
 seen, and the path DAC moves both slicers together, so the 21 mV by which
 the slicers' offsets differ on the live path is left split between them. The
-path SAR centres the mean, leaving −8.4 and 12.7 mV, and the odd slicer
+path SAR centres the mean, leaving −6.8 and 14.3 mV, and the odd slicer
 splits its decisions at −k (12.5 mV). Before the trims were kept, APPLY
 centred each slicer on its own edges and took the difference.
 
@@ -145,3 +145,23 @@ or kickback on the amplifier's outputs, for example) must stay well under
 k × LSB less three times the noise, which the offset bench's seeds can
 confirm, or CAL needs a step that trims each slicer on the live quiet input.
 Note that cause 10 then names the input although the input was quiet.
+
+The path step's sum of both counts missed the word period
+---------------------------------------------------------
+
+Symptom: the first flow run with the path step (``signoff sim
+signoff/angus.toml flow --corner tt --out /work/runs/logic15/flow``) left
+a setup slack of −63.4 ps at the slow corner after clock tree synthesis, on
+the path from the word register to ``calibration.phase``, and repair after
+global routing stayed at −92.8 ps on ``calibration.path_trial[0]``. The run
+was stopped there.
+
+Cause: each SAR step was judged on the cycle of its last word, so the word
+passed through both slicers' bit counts, their accumulators, the sum of both
+and the majority compare into the trial code and the phase within one word
+period. The slicer step alone had left 16.3 ps.
+
+Fix: each step is judged a cycle after its last word, from the registered
+counts, so that the word only reaches the accumulators within a cycle. Every
+step takes 17 cycles instead of 16, with the same 8 cycles of wait and 8
+counted words after the trial code is set, and CAL takes 334 cycles.
