@@ -221,12 +221,12 @@ Training
 CAL mutes CTLE stage 1, selects the fine range and code 0, and raises zero,
 so that each slicer sees only its own offset and its trim. It then runs a
 7-step SAR on both fine trims in parallel. Each step sets its trial code,
-waits 8 cycles, counts the ones among 64 decisions of each slicer (8 words
-of 8 bits), and judges the counts in one more cycle. More than 32 ones means
-that the trim is too high, so the trial bit is cleared. A result at the top rail (+63) fails, because the majority
-there is still zero. A result at the bottom rail (−64) is measured once more,
-and fails if the majority there is still one. Either failure ends CAL at once
-with cause 1, 2 or 3.
+waits 8 cycles, counts the ones among 64 decisions of each slicer (8 words of
+8 bits), and judges the counts in one more cycle. More than 32 ones means
+that the trim is too high, so the trial bit is cleared. A result at the top
+rail (+63) fails, because the majority there is still zero. A result at the
+bottom rail (−64) is measured once more, and fails if the majority there is
+still one. Either failure ends CAL at once with cause 1, 2 or 3.
 
 The check follows with zero still high. Both trims are set to their result
 plus k (CHECK_DISTANCE, saturated at +63), and then to their result less k
@@ -237,22 +237,21 @@ zero-input switch, or noise at the slicer near k codes) splits the decisions
 there. The default k of 8 codes must stay at least three times the noise
 sigma at the slicer plus one LSB.
 
-The second step sets the path DAC, which injects a current between CTLE
-stage 2 and the limiting amplifier and so moves both slicers together. Zero
-and mute fall, so that the slicers see the offsets of both CTLE stages and
-the amplifier on the quiet input, and the trims stay at their results. An
-8-step SAR runs on the path code in offset binary (code + 128) from its top
-bit, with the same 8 cycles of wait, 8 counted words and cycle of judgement
-a step. The step
-decides high when the ones of both slicers together exceed 64 of 128 (a tie
-is low), and a high decision clears the trial bit. The rails are handled as
-in the first step: a result at +127 fails at once, and a result at −128 is
-measured once more and fails if the majority there is still high. Either
-ends CAL with cause 9. The check then sets the path code to its result plus
-and less k (PATH_CHECK_DISTANCE, saturated at the rails) and asks each slicer
-for at least 56 ones above and at most 8 below, or CAL ends with cause 10.
-Data from a partner that does not go idle splits the decisions near half at
-that distance.
+The second step sets the path DAC, which injects a current between CTLE stage
+2 and the limiting amplifier and so moves both slicers together. Zero and
+mute fall, so that the slicers see the offsets of both CTLE stages and the
+amplifier on the quiet input, and the trims stay at their results. An 8-step
+SAR runs on the path code in offset binary (code + 128) from its top bit,
+with the same 8 cycles of wait, 8 counted words and cycle of judgement a
+step. The step decides high when the ones of both slicers together exceed 64
+of 128 (a tie is low), and a high decision clears the trial bit. The rails
+are handled as in the first step: a result at +127 fails at once, and a
+result at −128 is measured once more and fails if the majority there is still
+high. Either ends CAL with cause 9. The check then sets the path code to its
+result plus and less k (PATH_CHECK_DISTANCE, saturated at the rails) and asks
+each slicer for at least 56 ones above and at most 8 below, or CAL ends with
+cause 10. Data from a partner that does not go idle splits the decisions near
+half at that distance.
 
 The default k of the path step is 10 path codes. k × LSB must be at least
 three times the noise sigma at the slicer on the quiet input plus one LSB.
@@ -262,19 +261,18 @@ characterisations of the last sign-off at 25 C this gives 3.38 mV rms at tt,
 3.06 mV at ss_hot and ss_cold and 3.60 mV at ff_cold, so with a path LSB of
 1.25 mV at the slicer input k must be at least 10 at tt and ff_cold (9.1 and
 9.6 LSB) and 9 at ss (8.3 LSB). 8 codes would not meet the rule at any
-corner. These figures come from
-``/work/runs/logic15/noise/quiet_noise.py`` on the AC and amplifier results
-of ``/work/runs/lead`` (model and lane benches of commit c09d87c), with no
-new simulation. Check k again against the path LSB that characterisation
-measures.
+corner. These figures come from ``/work/runs/logic15/noise/quiet_noise.py``
+on the AC and amplifier results of ``/work/runs/lead`` (model and lane
+benches of commit c09d87c), with no new simulation. Check k again against the
+path LSB that characterisation measures.
 
 Finally CAL holds the trims and the path code at their results for 8 cycles,
 so that the path has settled before SEARCH starts. Calibration takes 334
 cycles, or 17 more for each SAR that ends at its bottom rail.
 
-SEARCH keeps stage 1 running and CAL's path code, selects the coarse range and visits codes 0 to 15. At
-each code both trims start at the calibrated centre, the fine code divided by
-4 and rounded half up. After 32 cycles the checker is given at most 64 words
+SEARCH keeps stage 1 running and CAL's path code, selects the coarse range
+and visits codes 0 to 15. At each code both trims start at the calibrated
+centre, the fine code divided by 4 and rounded half up. After 32 cycles the checker is given at most 64 words
 to lock, and a code that does not lock scores zero. Otherwise the upper and
 the lower error-free trim of each slicer are bisected with 7 probes each,
 both slicers probing at once. A probe waits 4 cycles and counts 16 words,
