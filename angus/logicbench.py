@@ -375,7 +375,7 @@ def main(argv=None):
     try:
         base = load_case(arguments.case)
     except CaseError as error:
-        stale = any(key in str(error) for key in PATH_CASE_KEYS)
+        stale = "missing key" in str(error) and any(key in str(error) for key in PATH_CASE_KEYS)
         print(f"logic bench: cannot read the case file: {error}"
               + (". A case file written before the path DAC lacks these, so write it again with make case"
                  if stale else ""), flush=True)
