@@ -326,7 +326,7 @@ def path_table(lsb_v, range_v):
 
 def midpoint_trim(edges):
     """Midpoint of coarse edges in fine codes, saturated to the range, as MIDPOINTS reports it."""
-    return int(min(TRIM_MAX, max(TRIM_MIN, 2 * (edges.upper + edges.lower))))
+    return int(min(TRIM_MAX, max(TRIM_MIN, edges.upper + edges.lower)))
 
 
 def tie_choices(openings):

@@ -272,7 +272,7 @@ cycles, or 17 more for each SAR that ends at its bottom rail.
 
 SEARCH keeps stage 1 running and CAL's path code, selects the coarse range
 and visits codes 0 to 15. At each code both trims start at the calibrated
-centre, the fine code divided by 4 and rounded half up. After 32 cycles the checker is given at most 64 words
+centre, the fine code divided by 2 and rounded half up. After 32 cycles the checker is given at most 64 words
 to lock, and a code that does not lock scores zero. Otherwise the upper and
 the lower error-free trim of each slicer are bisected with 7 probes each,
 both slicers probing at once. A probe waits 4 cycles and counts 16 words,
@@ -288,7 +288,7 @@ APPLY drives the chosen code in the fine range and keeps the trims and the
 path code that CAL found. They were set at small signal, where each offset
 arises, while SEARCH's edges lie where both pairs of each StrongARM are
 switched and would move the centre by the slicer's large-signal mismatch.
-The midpoint of each slicer's edges, 2 × (upper + lower) in fine codes, is
+The midpoint of each slicer's edges, upper + lower in fine codes, is
 only reported in MIDPOINTS. After 32 cycles the checker relocks, and 64
 error-free words in a row enter READY.
 

@@ -162,7 +162,7 @@ case data. The search cannot measure an edge to better than the noise, so
 each code's opening must lie between the model's opening with every decision
 4.5 sigma clear of the threshold and its opening with every decision allowed
 4.5 sigma beyond it. A code counts as open only if the checker can lock from
-the calibrated centre (CAL_RESULT / 4, rounded either way).
+the calibrated centre (CAL_RESULT / 2, rounded either way).
 
 ==========================================  ========================================================
 Check                                       Rule
@@ -193,7 +193,7 @@ Chosen code                                 middle of the longest run of equal b
 Edges                                       EDGES_EVEN and EDGES_ODD within the model's noise band,
                                             clipped flags exactly at the rails
 Kept codes                                  each trim is its CAL_RESULT and path_code is PATH's
-                                            result; MIDPOINTS holds 2 * (upper + lower) of each
+                                            result; MIDPOINTS holds upper + lower of each
                                             slicer's edges, saturated
 Training time                               TRAIN_CYCLES within 4 cycles of the time the bench saw
 Hold                                        READY or FAIL, with every control, steady for 2500

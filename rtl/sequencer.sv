@@ -78,12 +78,11 @@ module sequencer
   logic                   apply_clean;
   logic                   apply_passed;
 
-  // Give the midpoint of a slicer's coarse edges in fine codes, 2 * (upper + lower), saturated.
+  // Give the midpoint of a slicer's coarse edges in fine codes, upper + lower, saturated.
   function automatic logic [TRIM_WIDTH-1:0] midpoint(input logic [2*TRIM_WIDTH-1:0] edges);
     logic signed [TRIM_WIDTH+2:0] sum;
     sum = (TRIM_WIDTH + 3)'(signed'(edges[TRIM_WIDTH-1:0]))
           + (TRIM_WIDTH + 3)'(signed'(edges[2*TRIM_WIDTH-1:TRIM_WIDTH]));
-    sum = sum <<< 1;
     if (sum > (TRIM_WIDTH + 3)'(TRIM_HIGH)) return TRIM_MAX;
     if (sum < (TRIM_WIDTH + 3)'(TRIM_LOW)) return TRIM_MIN;
     return sum[TRIM_WIDTH-1:0];

@@ -254,11 +254,13 @@ def test_zero_mode_noise_is_the_slicers_own():
 
 
 def test_midpoint_trim():
-    assert midpoint_trim(Edges(-9, 7, False, False)) == -4
-    assert midpoint_trim(Edges(-64, 63, True, True)) == -2
-    assert midpoint_trim(Edges(20, 31, False, True)) == 63
-    assert midpoint_trim(Edges(10, 5, False, False)) == 30
-    assert midpoint_trim(Edges(-31, -20, False, False)) == -64
+    assert midpoint_trim(Edges(-9, 7, False, False)) == -2
+    assert midpoint_trim(Edges(-64, 63, True, True)) == -1
+    assert midpoint_trim(Edges(20, 31, False, True)) == 51
+    assert midpoint_trim(Edges(10, 5, False, False)) == 15
+    assert midpoint_trim(Edges(-31, -20, False, False)) == -51
+    assert midpoint_trim(Edges(40, 50, False, False)) == 63
+    assert midpoint_trim(Edges(-40, -50, False, False)) == -64
     print("APPLY takes 2 * (upper + lower), saturated")
 
 

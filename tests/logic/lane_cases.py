@@ -43,8 +43,8 @@ class Checks:
 
 
 def start_candidates(cal_code):
-    # SEARCH starts each slicer at its fine code / 4, rounded
-    return sorted({math.floor(cal_code / 4), math.ceil(cal_code / 4)})
+    # SEARCH starts each slicer at its fine code / 2, rounded
+    return sorted({math.floor(cal_code / 2), math.ceil(cal_code / 2)})
 
 
 def opening_band(model, code, starts, margin_v, path_code):
