@@ -136,3 +136,34 @@ def test_case_file_without_the_path_figures_fails(tmp_path, capsys):
         assert logicbench.main(["--case", str(old), "--folder", str(tmp_path / key)]) == 2
         output = capsys.readouterr().out
         assert f"missing key(s) {key}" in output and "make case" in output
+
+
+def failing(result):
+    """A copy of result with one failed check."""
+    return {**result, "checks": result["checks"] + [{"name": "path residual", "ok": False, "detail": "14.3 mV"}]}
+
+
+@pytest.mark.parametrize("only, result, failures, listed", [
+    ("k", failing(READY), 0, 1),
+    ("k", READY, 1, 0),
+    ("a", failing(READY), 1, 0),
+], ids=["listed miss fails", "listed miss passes", "case fails"])
+def test_listed_miss_is_counted_apart(tmp_path, monkeypatch, capsys, only, result, failures, listed):
+    print("a listed miss that fails is counted apart; one that passes, or an unlisted case that fails, is a failure")
+    monkeypatch.setattr(logicbench, "build", lambda folder: FakeRunner(result, PASSED))
+    case = stand_in_case(tmp_path)
+    assert logicbench.main(["--case", str(case), "--only", only, "--folder", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert f"failures = {failures}\n" in output and f"listed_misses = {listed}\n" in output
+    summary = json.loads((tmp_path / "summary.json").read_text())
+    assert (summary["failures"], summary["listed_misses"]) == (failures, listed)
+
+
+def test_every_listed_miss_stands_in_pending():
+    print("each listed miss of the logic bench has its row in signoff/pending")
+    pending = (Path(__file__).resolve().parents[1] / "signoff" / "pending").read_text().split("\n")
+    keys = {line.split()[0] for line in pending if line.strip() and not line.startswith("#")}
+    listed = [case.letter for case in logicbench.CASES if case.miss]
+    assert listed, "no listed miss to check"
+    for letter in listed:
+        assert f"logic_case_{letter}" in keys
