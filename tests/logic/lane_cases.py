@@ -290,7 +290,7 @@ async def check_ready(bench, model, checks, values, result, expect):
                      and found["upper_clipped"] == (found["upper"] == TRIM_MAX), f"{found}")
         checks.check(f"trim_{slicer} is CAL's result", codes[f"trim_{slicer}"] == values["cal"][slicer],
                      f"trim {codes[f'trim_{slicer}']}, CAL_RESULT {values['cal'][slicer]}")
-        wanted = min(TRIM_MAX, max(TRIM_MIN, 2 * (found["upper"] + found["lower"])))
+        wanted = min(TRIM_MAX, max(TRIM_MIN, found["upper"] + found["lower"]))
         checks.check(f"MIDPOINTS reports the midpoint of EDGES_{slicer.upper()}",
                      values["midpoints"][slicer] == wanted,
                      f"MIDPOINTS {values['midpoints'][slicer]}, from the edges {wanted}")
