@@ -34,6 +34,18 @@ TRIM_MIN = -SIGN
 TRIM_MAX = SIGN - 1
 CHECK_DISTANCE = 8
 
+# logic constants of the path step: an 8-bit SAR on the shared path code from the ones of
+# both slicers, 8 cycles of wait and 8 words of 8 decisions a slicer at each trial
+PATH_WIDTH = 8
+PATH_SIGN = 1 << (PATH_WIDTH - 1)
+PATH_TOP = (1 << PATH_WIDTH) - 1
+PATH_MIN = -PATH_SIGN
+PATH_MAX = PATH_SIGN - 1
+PATH_CHECK_DISTANCE = 8
+WAIT_DECISIONS = 64
+COUNTED_DECISIONS = 64
+QUIET_ONES = 56
+
 # Lane eye height at the slicer input, from the lane bench (schematic) in the CI run of
 # commit 7047f2c, 2026-12-19. Its levels bound the search for the fine range's ends.
 EYE_HEIGHT = {"tt": 458.9e-3, "ss_hot": 327.7e-3, "ss_cold": 448.9e-3, "ff_cold": 491.8e-3}
@@ -176,6 +188,123 @@ def first_step(decide, distance=CHECK_DISTANCE):
     return FirstStep(calibration.code, dict(calibration.fail), check)
 
 
+class QuietSlicer:
+    """A noiseless slicer at a fixed input: each decision compares the input with the threshold
+    that follows its last decision.
+
+    after_low and after_high are the thresholds after a low and after a high
+    decision. An input exactly at a threshold decides low.
+    """
+
+    def __init__(self, after_low, after_high, last=False):
+        if not (math.isfinite(after_low) and math.isfinite(after_high)):
+            raise OffsetError(f"a slicer threshold is not finite ({after_low:g}, {after_high:g})")
+        self.after_low = after_low
+        self.after_high = after_high
+        self.last = bool(last)
+
+    def ones(self, level, count):
+        """Ones among count decisions at the level, carrying the last decision on."""
+        total = 0
+        for _ in range(count):
+            self.last = level > (self.after_high if self.last else self.after_low)
+            total += self.last
+        return total
+
+    def trial(self, level):
+        """Ones among the counted decisions of one trial, after the logic's wait."""
+        self.ones(level, WAIT_DECISIONS)
+        return self.ones(level, COUNTED_DECISIONS)
+
+
+def path_shifted(code, distance, up):
+    """A path code moved by the check distance, saturated at the rails."""
+    moved = code + distance if up else code - distance
+    return min(PATH_MAX, max(PATH_MIN, moved))
+
+
+@dataclass
+class PathStep:
+    code: int
+    rail: bool
+    check: dict
+    steps: list = field(default_factory=list)
+
+    def fail(self, slicer):
+        return self.rail or self.check[slicer] is False
+
+    def failed(self):
+        return any(self.fail(slicer) for slicer in SLICERS)
+
+
+def path_step(ones, distance=PATH_CHECK_DISTANCE):
+    """offset_cal's path step: the 8-bit SAR on the shared path code, then the check at +-distance.
+
+    ones(code) returns {slicer: ones among its counted decisions}. A trial is
+    high when the ones of both slicers together exceed COUNTED_DECISIONS (a
+    tie is low), and a high clears the trial bit. A result at offset-binary 0
+    is tried once more, because the SAR never tried that code, and fails if it
+    is still high. A result at the top code fails. The check needs at least
+    QUIET_ONES ones on each slicer above the result and at most
+    COUNTED_DECISIONS - QUIET_ONES below it. check holds True, False, or None
+    where the logic stopped at a rail.
+    """
+    def high_of(counts):
+        if set(counts) != set(SLICERS) or any(not 0 <= counts[name] <= COUNTED_DECISIONS for name in SLICERS):
+            raise OffsetError(f"ones {counts!r} are not counts of {COUNTED_DECISIONS} decisions of each slicer")
+        return sum(counts.values()) > COUNTED_DECISIONS
+
+    trial = probe = PATH_SIGN
+    steps = []
+    while True:
+        counts = ones(trial - PATH_SIGN)
+        high = high_of(counts)
+        steps.append((trial - PATH_SIGN, dict(counts), high))
+        kept = trial & ~probe if high else trial
+        probe >>= 1
+        if not probe:
+            break
+        trial = kept | probe
+
+    result = kept - PATH_SIGN
+    rail = kept == PATH_TOP
+    if kept == 0:
+        counts = ones(result)
+        rail = high_of(counts)
+        steps.append((result, dict(counts), rail))
+    if rail:
+        return PathStep(result, True, {name: None for name in SLICERS}, steps)
+    above = ones(path_shifted(result, distance, True))
+    below = ones(path_shifted(result, distance, False))
+    high_of(above), high_of(below)
+    check = {name: above[name] >= QUIET_ONES and below[name] <= COUNTED_DECISIONS - QUIET_ONES for name in SLICERS}
+    return PathStep(result, False, check, steps)
+
+
+def emulated_ones(levels, thresholds, last=None):
+    """ones(code) for path_step from the slicer input at each code and each slicer's two thresholds.
+
+    levels(code) gives the slicer input, thresholds holds {slicer: (after
+    low, after high)}. Each slicer carries its last decision from trial to
+    trial, starting low.
+    """
+    slicers = {name: QuietSlicer(*thresholds[name], (last or {}).get(name, False)) for name in SLICERS}
+
+    def ones(code):
+        level = levels(code)
+        return {name: slicers[name].trial(level) for name in SLICERS}
+
+    return ones
+
+
+def eye_centre(upper, lower):
+    """Centre of the eye at the slicer input, from the slicer input at the eye's upper and lower pad levels."""
+    if not upper > lower:
+        raise OffsetError(f"the slicer input at the eye's upper level ({upper * 1e3:.2f} mV) does not lie above "
+                          f"the one at its lower level ({lower * 1e3:.2f} mV)")
+    return (upper + lower) / 2
+
+
 def bisect(decide, low, high, steps):
     """Flip point of a decision that turns high as the level rises, after a fixed count of halvings.
 
@@ -279,13 +408,82 @@ def plan_ramp(low, high, rising, ohms):
     return Ramp(low, high, counted, rising, ohms)
 
 
-def beyond(ramp, where, reach=RAMP_REACH):
-    """The window from a ramp's far end to +-reach on the side of its flip."""
-    if where == "below" and -reach < ramp.low:
-        return -reach, ramp.high
-    if where == "above" and reach > ramp.high:
-        return ramp.low, reach
-    raise OffsetError(f"a flip {where} a ramp from {ramp.low:g} to {ramp.high:g} V has no window up to {reach:g} V")
+def beyond(ramp, where, reach=RAMP_REACH, centre=0.0):
+    """The window from a ramp's far end to centre +-reach on the side of its flip."""
+    if where == "below" and centre - reach < ramp.low:
+        return centre - reach, ramp.high
+    if where == "above" and centre + reach > ramp.high:
+        return ramp.low, centre + reach
+    raise OffsetError(f"a flip {where} a ramp from {ramp.low:g} to {ramp.high:g} V has no window up to {reach:g} V "
+                      f"from {centre:g} V")
+
+
+@dataclass(frozen=True)
+class Triangle:
+    """A current ramp across the slicer input that rises from low to high and falls back.
+
+    The even slicer's counted decisions lie at low, low + step and so on up
+    to high and back down to low, and the odd slicer's half a step later.
+    Decision 0 of each slicer lies one step before the window and is not
+    counted.
+    """
+
+    low: float
+    high: float
+    steps: int
+    ohms: float
+
+    @property
+    def periods(self):
+        return 2 * self.steps + 1 + SKIPPED
+
+    def step(self):
+        return (self.high - self.low) / self.steps
+
+    def level(self, time):
+        first = edge_times(self.periods)["even"][SKIPPED]
+        apex = first + self.steps * CLOCK_PERIOD
+        if time <= apex:
+            return self.low + self.step() * (time - first) / CLOCK_PERIOD
+        return self.high - self.step() * (time - apex) / CLOCK_PERIOD
+
+    def current(self, time):
+        return self.level(time) / self.ohms
+
+    def corners(self, stop):
+        apex = edge_times(self.periods)["even"][SKIPPED] + self.steps * CLOCK_PERIOD
+        if not 0 < apex < stop:
+            raise OffsetError(f"a triangle turns at {apex:g} s, outside its run of {stop:g} s")
+        return [(0.0, self.current(0.0)), (apex, self.current(apex)), (stop, self.current(stop))]
+
+    def levels(self, slicer):
+        """The level of each counted decision of a slicer."""
+        return [self.level(time) for time in edge_times(self.periods)[slicer][SKIPPED:]]
+
+
+def plan_triangle(low, high, ohms):
+    """A triangle from low to high volts and back, in steps of at most RAMP_SPARE x RAMP_RESOLUTION."""
+    if not high > low or not ohms > 0:
+        raise OffsetError(f"no triangle from {low:g} to {high:g} V at {ohms:g} ohm")
+    return Triangle(low, high, math.ceil((high - low) / (RAMP_RESOLUTION * RAMP_SPARE)), ohms)
+
+
+def triangle_flips(levels, highs, before):
+    """The rising and the falling flip of one slicer on a triangle, each as ramp_flip gives it.
+
+    The rising part runs up to the first decision at the highest level, and
+    the falling part takes the rest, after that decision.
+    """
+    levels = np.asarray(levels, dtype=float)
+    highs = [bool(value) for value in highs]
+    if levels.ndim != 1 or levels.size != len(highs):
+        raise OffsetError(f"a triangle of {levels.size} levels and {len(highs)} decisions")
+    apex = int(np.argmax(levels))
+    if apex < 1 or apex > levels.size - 3:
+        raise OffsetError("a triangle's highest level leaves too few decisions on a side")
+    rising = ramp_flip(levels[:apex + 1], highs[:apex + 1], True, before)
+    falling = ramp_flip(levels[apex + 1:], highs[apex + 1:], False, highs[apex])
+    return rising, falling
 
 
 # Mismatch
@@ -372,13 +570,14 @@ def draw(names_fins, seed):
 
 @dataclass(frozen=True)
 class Setting:
-    """Controls of one run: stage 1 muted, coarse range, each slicer's trim, the pad level and zero."""
+    """Controls of one run: stage 1 muted, coarse range, each slicer's trim, the pad level, zero and the path code."""
 
     mute: bool
     coarse: bool
     trims: tuple
     level: float
     zero: bool = False
+    path: int = 0
 
 
 ZERO_KEY = (True, False, True, 0.0)
@@ -399,6 +598,7 @@ def top_instances():
     return [
         "Xterm pad_p pad_n vdd 0 termination",
         "Xctle pad_p pad_n eq_p eq_n code0 code1 code2 code3 mute vdd 0 ctle",
+        "Xpath path0 path1 path2 path3 path4 path5 path6 path7 eq_p eq_n vdd 0 path_dac",
         "Xla eq_p eq_n zero sl_p sl_n vdd 0 limiting_amp",
         "Xbuf_i_p ck_i_p ck_even vdd 0 clock_buffer",
         "Xbuf_i_n ck_i_n ck_odd vdd 0 clock_buffer",
@@ -442,6 +642,8 @@ def circuit_lines(corner, setting, transient=False, injection=None, periods=DECI
     for prefix, trim in zip(("te", "to"), setting.trims):
         lines += [f"V{prefix}{bit} {prefix}{bit} 0 {vdd if value else 0}"
                   for bit, value in enumerate(bits_of(trim, TRIM_WIDTH))]
+    lines += [f"Vpath{bit} path{bit} 0 {vdd if value else 0}"
+              for bit, value in enumerate(bits_of(setting.path, PATH_WIDTH))]
 
     # in-phase clocks behind 50 ohm, low until the first edge
     # A transient draws them with a behavioural source, because a pulse source's corners are
@@ -495,7 +697,7 @@ def alter_lines(mismatch):
 # Nets that the bench's sources drive. A nodeset there fights the source, and from a
 # reference at other codes it stopped the direct Newton start (then gmin stepping met a
 # singular matrix at ss corners), so they get none.
-DRIVEN = re.compile(r"(t[eo]\d|code\d|mute|zero|trim_range|vdd|src_.*)")
+DRIVEN = re.compile(r"(t[eo]\d|code\d|path\d|mute|zero|trim_range|vdd|src_.*)")
 
 
 def nodeset_lines(volts):
@@ -765,24 +967,26 @@ def worst(values):
     return max(values, key=abs)
 
 
-def summarise(rows, fine_ends):
-    """The bench's figures from the per-slicer rows and the fine range ends, in volts.
+def summarise(rows, fine_ends, path_ends):
+    """The bench's figures from the per-slicer rows and the fine and path range ends, in volts.
 
-    A slicer whose first step failed may have no own flip (NaN). The other
-    own flips, memories, leaks, path offsets and gaps must all be finite.
+    A slicer whose first step failed may have no flip (NaN). The other flips,
+    residuals, memories, leaks, path offsets and gaps must all be finite.
     """
     if not rows:
         raise OffsetError("no seed was measured")
     try:
         own = np.array([row["own_offset_v"] for row in rows], dtype=float)
         flips = np.array([row["own_flip_v"] for row in rows], dtype=float)
+        residuals = np.array([row["residual_v"] for row in rows], dtype=float)
         memory = np.array([row["memory_v"] for row in rows], dtype=float)
         leak = np.array([row["zero_level_v"] for row in rows], dtype=float)
         path = np.array([row["path_offset_v"] for row in rows if row["slicer"] == SLICERS[0]], dtype=float)
         gaps = np.array([row["cm_gap_v"] for row in rows], dtype=float)
         failed = np.array([bool(row["cal_fail"]) for row in rows])
-        failures = {row["seed"] for row in rows if row["cal_fail"]}
+        failures = {row["seed"] for row in rows if row["cal_fail"] or row["path_fail"]}
         check_failures = {row["seed"] for row in rows if row["check"] == "fail"}
+        path_failures = {row["seed"] for row in rows if row["path_fail"]}
         seeds = {row["seed"] for row in rows}
     except (KeyError, TypeError, ValueError) as error:
         raise OffsetError(f"a per-seed row is incomplete or garbled ({error!r})") from None
@@ -792,31 +996,40 @@ def summarise(rows, fine_ends):
                          ("common-mode gaps", gaps)):
         if not np.all(np.isfinite(values)):
             raise OffsetError(f"the {name} are missing or not finite")
-    for name, values in (("own flips", flips), ("memories", memory)):
+    for name, values in (("flips", flips), ("residuals", residuals), ("memories", memory)):
         if not np.all(np.isfinite(values[~failed])):
             raise OffsetError(f"the {name} of slicers that passed the first step are missing or not finite")
-    measured = np.isfinite(flips) & np.isfinite(memory)
+    measured = np.isfinite(flips) & np.isfinite(memory) & np.isfinite(residuals)
     if not measured.any():
-        raise OffsetError("no slicer's own flip was measured")
+        raise OffsetError("no slicer's flip was measured")
     low, high = fine_ends
     if not low < 0 < high:
         raise OffsetError(f"the fine range does not straddle zero ({low * 1e3:.1f} to {high * 1e3:.1f} mV)")
+    path_low, path_high = path_ends
+    if not path_low < 0 < path_high:
+        raise OffsetError(f"the path range does not straddle zero ({path_low * 1e3:.1f} to {path_high * 1e3:.1f} mV)")
     own_sigma = float(np.std(own, ddof=1))
+    path_sigma = float(np.std(path, ddof=1))
     fine_range = min(-low, high)
+    path_range = min(-path_low, path_high)
     return {
+        "residual_mv": float(np.max(np.abs(residuals[measured]))) * 1e3,
+        "path_sigma_mv": path_sigma * 1e3,
+        "path_range_mv": path_range * 1e3,
+        "path_range_sigmas": path_range / path_sigma if path_sigma > 0 else math.inf,
+        "path_offset_mv": float(np.max(np.abs(path))) * 1e3,
+        "cal_failures": len(failures),
+        "check_failures": len(check_failures),
+        "path_failures": len(path_failures),
         "own_sigma_mv": own_sigma * 1e3,
         "fine_range_mv": fine_range * 1e3,
         "fine_range_sigmas": fine_range / own_sigma if own_sigma > 0 else math.inf,
-        "cal_failures": len(failures),
-        "check_failures": len(check_failures),
         "trim_cm_gap_mv": float(np.max(np.abs(gaps))) * 1e3,
         "own_residual_mv": float(np.max(np.abs(flips[measured]))) * 1e3,
         "own_flips_measured": int(np.count_nonzero(measured)),
         "own_flip_bounds": sum(bool(row.get("flip_bound", False)) for row in rows),
         "zero_leak_mv": float(np.max(np.abs(leak))) * 1e3,
         "memory_mv": float(np.max(np.abs(memory[measured]))) * 1e3,
-        "path_sigma_mv": float(np.std(path, ddof=1)) * 1e3,
-        "path_offset_mv": float(np.max(np.abs(path))) * 1e3,
         "seeds": len(seeds),
     }
 
@@ -835,12 +1048,16 @@ class Bench:
         self.folder = Path(folder)
         self.jobs = jobs
         texts = [self.netlist.read_text(), *[(ROOT / "blocks" / f"{name}.sp").read_text() for name in PARENTS]]
-        self.devices = devices(top_instances(), subcircuits(texts))
+        library = subcircuits(texts)
+        if "path_dac" not in library:
+            raise OffsetError(f"the netlist {self.netlist} defines no path_dac, which the bench places on eq_p and eq_n")
+        self.devices = devices(top_instances(), library)
         self.cpu = 0.0
         self.spent = []
         self.lock = threading.Lock()
         self.bases = {}
         self.moves = {}
+        self.code_volts = {}
         self.dac_lock = threading.Lock()
 
     def run(self, text, place, name, tally=None):
@@ -877,15 +1094,23 @@ class Bench:
         return volts
 
     def dac_moves(self, coarse, code):
-        """Moves of the even DAC's nodes from code 0 to a code, on the mismatch-free path, solved once a code."""
+        """Moves of the even DAC's nodes from code 0 to a code, on the mismatch-free path.
+
+        Each code is solved once, from the nearest code already solved, which
+        took about a tenth of the iterations of a start from code 0.
+        """
         if code == 0:
             return {}
         with self.dac_lock:
             key = (coarse, code)
             if key not in self.moves:
                 base = self.bases[(False, coarse, False, 0.0)]
+                solved = {0: base, **{known: volts for (other, known), volts in self.code_volts.items()
+                                      if other == coarse}}
+                nearest = min(solved, key=lambda known: (abs(known - code), known))
                 name = f"op_{'coarse' if coarse else 'fine'}_code{code:+d}"
-                volts = self.operating_point(Setting(False, coarse, (code, code), 0.0), name, base)
+                volts = self.operating_point(Setting(False, coarse, (code, code), 0.0), name, solved[nearest])
+                self.code_volts[key] = volts
                 self.moves[key] = {node: volts[node] - base[node] for node in volts
                                    if node in base and EVEN_DAC.fullmatch(node)}
             return self.moves[key]
@@ -928,20 +1153,22 @@ class Bench:
         low = all(volts.get(net, math.inf) < 0.1 * self.corner.vdd for net in ("d_even", "d_odd"))
         return low and all(volts.get(net, -math.inf) > 0.9 * self.corner.vdd for net in ("db_even", "db_odd"))
 
-    def decide(self, setting, mismatch, place, name, tally=None, bases=None, slicers=SLICERS, ramp=None):
-        """A decision run from the nodesets of the setting.
+    def decide(self, setting, mismatch, place, name, tally=None, bases=None, slicers=SLICERS, ramp=None,
+               start=None):
+        """A decision run from the nodesets of the setting, or from a solved start.
 
-        A start that meets a singular matrix before gmin stepping fails in the
-        runner, so the run is made once more from the operating point that the
-        operating-point decks solve at the setting. That start needs no shunt
-        resistors, and the runs from it have none, because with them some
-        transients of the 7-bit DAC stopped on a time step too small at a code
-        source at ff_cold under every integration method. A transient from
-        there that still stops is run with the trapezoidal rule.
+        No run carries shunt resistors, because with them transients of the
+        7-bit DAC stopped on a time step too small at a code source at ff_cold
+        under every integration method. A start that meets a singular matrix
+        before gmin stepping fails in the runner, so the run is made once more
+        from the operating point that the operating-point decks solve at the
+        setting. A transient from there that still stops is run with the
+        trapezoidal rule.
         """
-        nodesets = self.nodesets(setting, bases)
+        nodesets = self.nodesets(setting, bases) if start is None else start
         periods = DECISIONS if ramp is None else ramp.periods
-        text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, nodesets, name, slicers, ramp)
+        text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, nodesets, name, slicers, ramp,
+                             shunt=False)
         try:
             return read_decision(self.run(text, place, name, tally), slicers, periods)
         except ngspice.NgspiceError as error:
@@ -1043,77 +1270,88 @@ class Bench:
         self.fine_lsb = (ends[1] - ends[0]) / (TRIM_MAX - TRIM_MIN)
         print(f"reference: fine range {ends[0] * 1e3:.2f} to {ends[1] * 1e3:.2f} mV at the slicer input, "
               f"LSB {self.fine_lsb * 1e3:.3f} mV", flush=True)
+
+        # path DAC range
+        print("reference: path DAC at its rails, stage 1 on", flush=True)
+        start = self.bases[FINE_KEY]
+        rails = [self.operating_point(Setting(False, False, (0, 0), 0.0, path=code), f"op_path{code:+d}", start)
+                 for code in (PATH_MIN, PATH_MAX)]
+        self.path_ends = tuple(slicer_volts(volts) - slicer_volts(start) for volts in rails)
+        self.path_lsb = (self.path_ends[1] - self.path_ends[0]) / (PATH_MAX - PATH_MIN)
+        if not self.path_ends[0] < 0 < self.path_ends[1]:
+            raise OffsetError(f"the path DAC moves the slicer input by {self.path_ends[0] * 1e3:.2f} and "
+                              f"{self.path_ends[1] * 1e3:.2f} mV at its rails, which do not straddle code 0")
+        print(f"reference: path range {self.path_ends[0] * 1e3:.2f} to {self.path_ends[1] * 1e3:.2f} mV at the "
+              f"slicer input, LSB {self.path_lsb * 1e3:.3f} mV", flush=True)
         return ends
 
-    def own_flips(self, step, mismatch, place, tally, bases, runs):
-        """Each slicer's flip and memory at its calibrated code, from one ramp each way in the zero mode.
+    def live_flips(self, trims, code, quiet, zero_level, step, mismatch, place, tally, runs):
+        """Each slicer's thresholds after a low and after a high decision, with stage 1 on and the input quiet.
 
-        Two operating points, with no current and with PROBE_CURRENT across
-        the slicer input, give the transimpedance under the seed's mismatch,
-        which turns each decision's current into its level against the
-        zero-mode level.
+        One triangle of current across the slicer input rises through the
+        window that the first step leaves around the zero-mode level and falls
+        back, and both slicers decide on it. Two operating points, with no
+        current and with PROBE_CURRENT, give the transimpedance under the
+        seed's mismatch. The thresholds are slicer-input volts.
         """
-        setting = Setting(True, False, (step.code["even"], step.code["odd"]), 0.0, True)
-        quiet = bases[ZERO_KEY]
-        pushed = self.operating_point(Setting(True, False, (0, 0), 0.0, True), "op_zero_pushed", quiet, mismatch,
-                                      place, tally, PROBE_CURRENT)
-        ohms = transimpedance((0.0, slicer_volts(quiet)), (PROBE_CURRENT, slicer_volts(pushed)))
+        setting = Setting(False, False, trims, 0.0, path=code)
+        pushed = self.operating_point(setting, "op_quiet_pushed", quiet, mismatch, place, tally, PROBE_CURRENT)
+        start = slicer_volts(quiet)
+        ohms = transimpedance((0.0, start), (PROBE_CURRENT, slicer_volts(pushed)))
+        centre = zero_level - start
+        triangle = plan_triangle(centre - RAMP_BELOW, centre + self.fine_lsb + RAMP_ABOVE, ohms)
+        runs.append("triangle")
+        decision = self.decide(setting, mismatch, place, "triangle", tally, slicers=SLICERS, ramp=triangle,
+                               start=quiet)
+        steps = [triangle.step()]
+        result = {slicer: {"gaps": [decision.cm_gap(slicer)]} for slicer in SLICERS}
+        found = {slicer: dict(zip(("up", "down"), triangle_flips(triangle.levels(slicer), decision.counted(slicer),
+                                                                 decision.highs[slicer][SKIPPED - 1])))
+                 for slicer in SLICERS}
 
-        def run(low, high, rising, stem):
-            ramp = plan_ramp(low, high, rising, ohms)
-            runs.append(stem)
-            decision = self.decide(setting, mismatch, place, stem, tally, bases, SLICERS, ramp)
-            found = {}
-            for slicer in SLICERS:
-                levels = [ohms * ramp.current(time) for time in edge_times(ramp.periods)[slicer][SKIPPED:]]
-                found[slicer] = ramp_flip(levels, decision.counted(slicer), rising,
-                                          decision.highs[slicer][SKIPPED - 1])
-            return ramp, decision, found
-
-        result = {slicer: {"gaps": []} for slicer in SLICERS}
-        steps = []
-        for rising in (True, False):
-            direction = "up" if rising else "down"
-            ramp, decision, found = run(-RAMP_BELOW, self.fine_lsb + RAMP_ABOVE, rising, f"ramp_{direction}")
-            steps.append(ohms * abs(ramp.slope()) * CLOCK_PERIOD)
-            for slicer in SLICERS:
-                result[slicer]["gaps"].append(decision.cm_gap(slicer))
-
+        for direction, rising in (("up", True), ("down", False)):
             # one more ramp beyond the side of a flip that lies outside, for the slicers that passed
-            first = {slicer: found[slicer][1] for slicer in SLICERS}
+            first = {slicer: found[slicer][direction][1] for slicer in SLICERS}
             outside = {first[slicer] for slicer in SLICERS if first[slicer] != "inside" and not step.fail(slicer)}
             for where in sorted(outside):
-                wide, decision, again = run(*beyond(ramp, where), rising, f"ramp_{direction}_{where}")
-                steps.append(ohms * abs(wide.slope()) * CLOCK_PERIOD)
+                ramp = plan_ramp(*beyond(triangle, where, RAMP_REACH, centre), rising, ohms)
+                stem = f"ramp_{direction}_{where}"
+                runs.append(stem)
+                again = self.decide(setting, mismatch, place, stem, tally, slicers=SLICERS, ramp=ramp, start=quiet)
+                steps.append(ohms * abs(ramp.slope()) * CLOCK_PERIOD)
                 for slicer in SLICERS:
                     if first[slicer] == where:
-                        found[slicer] = again[slicer]
-                        result[slicer]["gaps"].append(decision.cm_gap(slicer))
+                        levels = [ohms * ramp.current(time) for time in edge_times(ramp.periods)[slicer][SKIPPED:]]
+                        found[slicer][direction] = ramp_flip(levels, again.counted(slicer), rising,
+                                                             again.highs[slicer][SKIPPED - 1])
+                        result[slicer]["gaps"].append(again.cm_gap(slicer))
             for slicer in SLICERS:
-                flip, where = found[slicer]
+                flip, where = found[slicer][direction]
                 if where == "inside":
-                    result[slicer][direction] = flip
+                    result[slicer][direction] = start + flip
                 elif step.fail(slicer):
                     result[slicer][direction] = math.nan
                 else:
                     side = first[slicer] if first[slicer] != "inside" else where
                     print(f"{place.name}: the {slicer} slicer's flip {direction} lies {side} the ramps and is "
                           f"entered at {RAMP_REACH * 1e3:.1f} mV on that side", flush=True)
-                    result[slicer][direction] = RAMP_REACH if side == "above" else -RAMP_REACH
+                    result[slicer][direction] = zero_level + (RAMP_REACH if side == "above" else -RAMP_REACH)
                     result[slicer]["bound"] = True
         if max(steps) > RAMP_RESOLUTION:
             raise OffsetError(f"{place.name}: a ramp moved {max(steps) * 1e3:.3f} mV a decision at {ohms:.1f} ohm")
         for slicer in SLICERS:
             up_flip, down_flip = result[slicer]["up"], result[slicer]["down"]
             bound = result[slicer].get("bound", False)
-            flip = worst([up_flip, down_flip]) if bound else (up_flip + down_flip) / 2
+            if bound:
+                flip = zero_level + worst([up_flip - zero_level, down_flip - zero_level])
+            else:
+                flip = (up_flip + down_flip) / 2
             result[slicer].update(flip=flip, memory=(down_flip - up_flip) / 2, bound=bound,
-                                  gap=worst(result[slicer]["gaps"]), step=max(steps), ohms=ohms,
-                                  leak=slicer_volts(quiet))
+                                  gap=worst(result[slicer]["gaps"]), step=max(steps), ohms=ohms)
         return result
 
     def seed(self, seed):
-        """The first step, and each slicer's own flip, memory and common-mode gap, under one mismatch draw."""
+        """Both calibration steps, then each slicer's flip against the eye's centre, under one mismatch draw."""
         mismatch = draw(self.devices, seed)
         place = self.folder / f"seed_{seed:02d}"
         runs, tally, known = [], [], {}
@@ -1127,18 +1365,51 @@ class Bench:
                 known[setting] = self.decide(setting, mismatch, place, name, tally, bases, needed)
             return known[setting]
 
-        # first step, zero input, stage 1 muted, fine range
+        # first step, zero input, stage 1 muted, fine range, path code 0
         def cal_decide(trims):
             decision = decide(Setting(True, False, (trims["even"], trims["odd"]), 0.0, True), "cal")
             return {slicer: decision.high(slicer) for slicer in SLICERS}
 
         step = first_step(cal_decide)
-        own = self.own_flips(step, mismatch, place, tally, bases, runs)
-        leak = own["even"]["leak"]
+        zero_level = slicer_volts(bases[ZERO_KEY])
+        trims = (step.code["even"], step.code["odd"])
 
-        path = slicer_volts(bases[FINE_KEY])
+        # quiet path at each path code that the path step tries, each solved from the nearest one solved
+        points = {}
+
+        def point(code):
+            if code not in points:
+                setting = Setting(False, False, trims, 0.0, path=code)
+                if points:
+                    start = points[min(points, key=lambda known_code: (abs(known_code - code), known_code))]
+                else:
+                    start = self.nodesets(setting, bases)
+                points[code] = self.operating_point(setting, f"op_path{code:+d}", start, mismatch, place, tally)
+            return points[code]
+
+        def level(code):
+            return slicer_volts(point(code))
+
+        # path step, first from thresholds in the middle of the first step's window, then from the measured ones
+        middle = zero_level + (self.fine_lsb + RAMP_ABOVE - RAMP_BELOW) / 2
+        guess = {slicer: (middle, middle) for slicer in SLICERS}
+        trial = path_step(emulated_ones(level, guess))
+        flips = self.live_flips(trims, trial.code, point(trial.code), zero_level, step, mismatch, place, tally, runs)
+        thresholds = {slicer: (flips[slicer]["up"], flips[slicer]["down"])
+                      if math.isfinite(flips[slicer]["flip"]) else guess[slicer] for slicer in SLICERS}
+        path = path_step(emulated_ones(level, thresholds))
+
+        # eye's centre at the kept codes
+        kept = point(path.code)
+        eye = [self.operating_point(Setting(False, False, trims, pads, path=path.code), f"op_eye_{name}", kept,
+                                    mismatch, place, tally) for name, pads in (("upper", self.top), ("lower", self.bottom))]
+        centre = eye_centre(*[slicer_volts(volts) for volts in eye])
+        measured = [flips[slicer]["flip"] for slicer in SLICERS if math.isfinite(flips[slicer]["flip"])]
+        aim = float(np.mean(measured)) if measured else middle
+
         rows = []
         for slicer in SLICERS:
+            flip = flips[slicer]["flip"]
             rows.append({
                 "seed": seed,
                 "slicer": slicer,
@@ -1146,33 +1417,44 @@ class Bench:
                 "rail_fail": bool(step.rail[slicer]),
                 "check": {None: "not run", True: "pass", False: "fail"}[step.check[slicer]],
                 "cal_fail": step.fail(slicer),
+                "path_trial_code": trial.code,
+                "path_code": path.code,
+                "path_rail": path.rail,
+                "path_check": {None: "not run", True: "pass", False: "fail"}[path.check[slicer]],
+                "path_fail": path.fail(slicer),
                 "own_offset_v": -(step.code[slicer] + 0.5) * self.fine_lsb,
-                "zero_level_v": leak,
-                "path_offset_v": path,
-                "own_flip_v": own[slicer]["flip"],
-                "flip_bound": own[slicer]["bound"],
-                "flip_up_v": own[slicer]["up"],
-                "flip_down_v": own[slicer]["down"],
-                "memory_v": own[slicer]["memory"],
-                "ramp_step_v": own[slicer]["step"],
-                "ohms": own[slicer]["ohms"],
-                "cm_gap_v": own[slicer]["gap"],
+                "zero_level_v": zero_level,
+                "path_offset_v": level(0) - aim,
+                "kept_level_v": level(path.code),
+                "centre_v": centre,
+                "flip_v": flip,
+                "residual_v": flip - centre,
+                "own_flip_v": flip - zero_level,
+                "flip_bound": flips[slicer]["bound"],
+                "flip_up_v": flips[slicer]["up"] - zero_level,
+                "flip_down_v": flips[slicer]["down"] - zero_level,
+                "memory_v": flips[slicer]["memory"],
+                "ramp_step_v": flips[slicer]["step"],
+                "ohms": flips[slicer]["ohms"],
+                "cm_gap_v": flips[slicer]["gap"],
             })
         for row in rows:
             row["runs"] = len(runs)
             row["cpu_s"] = sum(tally)
         print(f"seed {seed:2d}: " + "; ".join(
             f"{row['slicer']} cal {row['cal_code']:+d}{' FAIL' if row['cal_fail'] else ''}, "
-            f"own flip {row['own_flip_v'] * 1e3:+.2f} mV, memory {row['memory_v'] * 1e3:+.2f}, "
-            f"gap {row['cm_gap_v'] * 1e3:+.2f} mV"
-            for row in rows) + f"; zero level {leak * 1e3:+.2f} mV; {len(runs)} runs, {sum(tally):.1f} CPU s",
-            flush=True)
+            f"flip {row['own_flip_v'] * 1e3:+.2f} mV, residual {row['residual_v'] * 1e3:+.2f} mV, "
+            f"memory {row['memory_v'] * 1e3:+.2f}, gap {row['cm_gap_v'] * 1e3:+.2f} mV"
+            for row in rows) + f"; path code {trial.code:+d} then {path.code:+d}"
+            f"{' FAIL' if path.failed() else ''}, offset {rows[0]['path_offset_v'] * 1e3:+.2f} mV; "
+            f"zero level {zero_level * 1e3:+.2f} mV; {len(runs)} runs, {sum(tally):.1f} CPU s", flush=True)
         return rows
 
 
-COLUMNS = ("seed", "slicer", "cal_code", "rail_fail", "check", "cal_fail", "own_offset_mv", "zero_level_mv",
-           "path_offset_mv", "own_flip_mv", "flip_bound", "flip_up_mv", "flip_down_mv", "memory_mv",
-           "ramp_step_mv", "ohms", "cm_gap_mv", "runs", "cpu_s")
+COLUMNS = ("seed", "slicer", "cal_code", "rail_fail", "check", "cal_fail", "path_trial_code", "path_code",
+           "path_rail", "path_check", "path_fail", "own_offset_mv", "zero_level_mv", "path_offset_mv",
+           "kept_level_mv", "centre_mv", "flip_mv", "residual_mv", "own_flip_mv", "flip_bound", "flip_up_mv",
+           "flip_down_mv", "memory_mv", "ramp_step_mv", "ohms", "cm_gap_mv", "runs", "cpu_s")
 
 
 def write_table(path, rows):
@@ -1246,7 +1528,7 @@ def main(argv=None):
         ends = bench.reference()
         rows = run_seeds(bench, options.seeds, options.jobs)
         write_table(folder / "offset_seeds.csv", rows)
-        figures = summarise(rows, ends)
+        figures = summarise(rows, ends, bench.path_ends)
     except (OffsetError, ngspice.NgspiceError) as error:
         print(f"offset bench failed: {error}", flush=True)
         return 1
@@ -1257,6 +1539,7 @@ def main(argv=None):
     for name, value in figures.items():
         report(name, value, 3)
     report("fine_lsb_mv", bench.fine_lsb * 1e3, 3)
+    report("path_lsb_mv", bench.path_lsb * 1e3, 3)
     report("ramp_step_mv", max(row["ramp_step_v"] for row in rows) * 1e3, 3)
     report("cpu_s", bench.cpu, 1)
     print(f"offset bench: done in {clock.time() - begun:.0f} s", flush=True)

@@ -193,9 +193,11 @@ def test_bisection_reports_a_flip_beyond_the_bracket():
         offset.bisect(lambda value: True, 1.0, 1.0, 6)
 
 
-def rows_of(own, fails=(), flips=None, memory=None, leak=None, gaps=None, checks=None, path=None):
+def rows_of(own, fails=(), flips=None, memory=None, leak=None, gaps=None, checks=None, path=None,
+            residuals=None, path_fails=()):
     rows = []
     count = len(own)
+    residuals = [1.0e-3] * count if residuals is None else residuals
     flips = [0.5e-3] * count if flips is None else flips
     memory = [0.1e-3] * count if memory is None else memory
     leak = [0.0] * count if leak is None else leak
@@ -207,16 +209,18 @@ def rows_of(own, fails=(), flips=None, memory=None, leak=None, gaps=None, checks
         rows.append({"seed": seed, "slicer": offset.SLICERS[index % 2], "own_offset_v": own[index],
                      "cal_fail": seed in fails, "check": checks[index], "own_flip_v": flips[index],
                      "memory_v": memory[index], "zero_level_v": leak[index], "cm_gap_v": gaps[index],
-                     "path_offset_v": path[index]})
+                     "path_offset_v": path[index], "residual_v": residuals[index],
+                     "path_fail": seed in path_fails})
     return rows
 
 
 OWN = [0.01, -0.01, 0.02, -0.02]
+PATH_ENDS = (-0.160, 0.150)
 
 
 def test_figures_of_known_rows():
     print("own sigma, the fine range from the nearer end, its ratio and the failed seeds")
-    figures = offset.summarise(rows_of(OWN, fails={2}, checks=["pass", "pass", "fail", "pass"]), (-0.09, 0.080))
+    figures = offset.summarise(rows_of(OWN, fails={2}, checks=["pass", "pass", "fail", "pass"]), (-0.09, 0.080), PATH_ENDS)
     assert figures["own_sigma_mv"] == pytest.approx(np.std(np.array(OWN) * 1e3, ddof=1))
     assert figures["own_sigma_mv"] == pytest.approx(18.257, abs=1e-3)
     assert figures["fine_range_mv"] == pytest.approx(80.0)
@@ -224,7 +228,7 @@ def test_figures_of_known_rows():
     assert figures["cal_failures"] == 1
     assert figures["check_failures"] == 1
     assert figures["seeds"] == 2
-    figures = offset.summarise(rows_of(OWN), (-0.070, 0.080))
+    figures = offset.summarise(rows_of(OWN), (-0.070, 0.080), PATH_ENDS)
     assert figures["fine_range_mv"] == pytest.approx(70.0)
     assert figures["cal_failures"] == 0
 
@@ -235,14 +239,14 @@ def test_first_step_figures_take_the_worst_in_both_orders(name, key):
     print(f"{name}: the largest magnitude of the slicers' values, whichever its sign and place")
     for values in ([0.4e-3, -2.5e-3, 1.0e-3, 0.2e-3], [0.2e-3, 1.0e-3, -2.5e-3, 0.4e-3],
                    [2.5e-3, 0.2e-3, -1.0e-3, 0.4e-3]):
-        figures = offset.summarise(rows_of(OWN, **{key: values}), (-0.09, 0.088))
+        figures = offset.summarise(rows_of(OWN, **{key: values}), (-0.09, 0.088), PATH_ENDS)
         assert figures[name] == pytest.approx(2.5)
 
 
 def test_path_offset_is_taken_once_a_seed():
     print("the path offset is one value a seed, so its sigma and worst count each seed once")
     for path in ([0.030, 0.030, -0.010, -0.010], [-0.010, -0.010, 0.030, 0.030]):
-        figures = offset.summarise(rows_of(OWN, path=path), (-0.09, 0.088))
+        figures = offset.summarise(rows_of(OWN, path=path), (-0.09, 0.088), PATH_ENDS)
         assert figures["path_offset_mv"] == pytest.approx(30.0)
         assert figures["path_sigma_mv"] == pytest.approx(np.std([30.0, -10.0], ddof=1))
 
@@ -251,37 +255,37 @@ def test_a_failed_slicer_without_a_flip_is_left_out():
     print("a slicer whose first step failed may have no own flip; one that passed may not")
     flips = [0.4e-3, math.nan, 1.0e-3, 0.2e-3]
     memory = [0.1e-3, math.nan, 0.3e-3, -0.2e-3]
-    figures = offset.summarise(rows_of(OWN, fails={1}, flips=flips, memory=memory), (-0.09, 0.088))
+    figures = offset.summarise(rows_of(OWN, fails={1}, flips=flips, memory=memory), (-0.09, 0.088), PATH_ENDS)
     assert figures["own_residual_mv"] == pytest.approx(1.0)
     assert figures["memory_mv"] == pytest.approx(0.3)
     assert figures["own_flips_measured"] == 3
     assert figures["cal_failures"] == 1
     with pytest.raises(offset.OffsetError):
-        offset.summarise(rows_of(OWN, flips=flips, memory=memory), (-0.09, 0.088))
+        offset.summarise(rows_of(OWN, flips=flips, memory=memory), (-0.09, 0.088), PATH_ENDS)
     with pytest.raises(offset.OffsetError):
-        offset.summarise(rows_of(OWN, fails={1, 2}, flips=[math.nan] * 4, memory=[math.nan] * 4), (-0.09, 0.088))
+        offset.summarise(rows_of(OWN, fails={1, 2}, flips=[math.nan] * 4, memory=[math.nan] * 4), (-0.09, 0.088), PATH_ENDS)
 
 
 def test_garbled_or_missing_rows_fail():
     print("no rows, a NaN value or a range that does not straddle zero is an error")
     with pytest.raises(offset.OffsetError):
-        offset.summarise([], (-0.09, 0.09))
+        offset.summarise([], (-0.09, 0.09), PATH_ENDS)
     with pytest.raises(offset.OffsetError):
-        offset.summarise(rows_of([0.01, math.nan, 0.02, -0.02]), (-0.09, 0.09))
+        offset.summarise(rows_of([0.01, math.nan, 0.02, -0.02]), (-0.09, 0.09), PATH_ENDS)
     with pytest.raises(offset.OffsetError):
-        offset.summarise(rows_of(OWN), (0.01, 0.09))
+        offset.summarise(rows_of(OWN), (0.01, 0.09), PATH_ENDS)
     with pytest.raises(offset.OffsetError):
-        offset.summarise([{"seed": 1, "slicer": "even"}, {"seed": 1, "slicer": "odd"}], (-0.09, 0.09))
+        offset.summarise([{"seed": 1, "slicer": "even"}, {"seed": 1, "slicer": "odd"}], (-0.09, 0.09), PATH_ENDS)
     for key in ("leak", "gaps", "path"):
         with pytest.raises(offset.OffsetError):
-            offset.summarise(rows_of(OWN, **{key: [math.nan, 0.001, 0.001, 0.001]}), (-0.09, 0.09))
+            offset.summarise(rows_of(OWN, **{key: [math.nan, 0.001, 0.001, 0.001]}), (-0.09, 0.09), PATH_ENDS)
     with pytest.raises(offset.OffsetError):
-        offset.summarise(rows_of([0.01, -0.01]), (-0.09, 0.09))
+        offset.summarise(rows_of([0.01, -0.01]), (-0.09, 0.09), PATH_ENDS)
     rows = rows_of(OWN)
     rows[1]["check"] = None
     del rows[1]["memory_v"]
     with pytest.raises(offset.OffsetError):
-        offset.summarise(rows, (-0.09, 0.09))
+        offset.summarise(rows, (-0.09, 0.09), PATH_ENDS)
 
 
 def test_worst_keeps_the_sign():
@@ -711,3 +715,200 @@ def test_a_decision_deck_can_take_the_other_integration_method(tmp_path):
     assert ".option rshunt=1e12 noinit" in gear and "rshunt" not in bare
     assert bare.replace(".option noinit", ".option rshunt=1e12 noinit") == gear
     print("a run from a solved operating point drops the shunt resistors and nothing else")
+
+
+# Path step
+
+PATH_LSB = 1.25e-3
+
+
+def path_levels(offset_volts, lsb=PATH_LSB):
+    """Slicer input by path code: the path offset plus the code's step."""
+    return lambda code: offset_volts + code * lsb
+
+
+def test_quiet_slicer_counts_a_level_against_its_thresholds():
+    print("above both thresholds all ones, below none, between them a toggle, and a tie is low")
+    assert offset.QuietSlicer(1e-3, 1e-3).trial(1.1e-3) == 64
+    assert offset.QuietSlicer(1e-3, 1e-3).trial(0.9e-3) == 0
+    assert offset.QuietSlicer(1e-3, 1e-3).trial(1e-3) == 0
+    assert offset.QuietSlicer(0.8e-3, 1.2e-3).trial(1e-3) == 32
+    sticky = offset.QuietSlicer(1.2e-3, 0.8e-3, last=True)
+    assert sticky.trial(1e-3) == 64
+    assert offset.QuietSlicer(1.2e-3, 0.8e-3, last=False).trial(1e-3) == 0
+    with pytest.raises(offset.OffsetError):
+        offset.QuietSlicer(math.nan, 1e-3)
+
+
+@pytest.mark.parametrize("path_offset", [47e-3, -83e-3, 0.3e-3])
+def test_path_sar_lands_on_the_last_code_below_the_higher_threshold(path_offset):
+    print(f"path offset {path_offset * 1e3:+.1f} mV: both slicers must decide high for a high, so the SAR ends "
+          "on the highest code whose input lies at or below the higher threshold")
+    thresholds = {"even": (1.0e-3, 1.0e-3), "odd": (2.0e-3, 2.0e-3)}
+    levels = path_levels(path_offset)
+    step = offset.path_step(offset.emulated_ones(levels, thresholds))
+    codes = [code for code in range(-128, 128) if levels(code) <= 2.0e-3]
+    assert step.code == max(codes)
+    assert not step.rail and step.check == {"even": True, "odd": True}
+    assert [trial[0] for trial in step.steps[:2]] == [0, -64 if path_offset > 2e-3 else 64]
+
+
+def test_path_sar_against_a_swapped_or_doubled_step():
+    print("a DAC of the wrong sign runs to a rail and fails, one of twice the step lands on half the code")
+    thresholds = {"even": (0.0, 0.0), "odd": (0.0, 0.0)}
+    step = offset.path_step(offset.emulated_ones(path_levels(-50e-3, -PATH_LSB), thresholds))
+    assert step.rail and step.code == 127
+    single = offset.path_step(offset.emulated_ones(path_levels(-50e-3), thresholds)).code
+    double = offset.path_step(offset.emulated_ones(path_levels(-50e-3, 2 * PATH_LSB), thresholds)).code
+    assert single == 40 and double == 20
+
+
+def test_a_tie_of_both_slicers_reads_low():
+    print("one slicer all ones and the other none is 64 of 128, a tie, so the bit is kept")
+    calls = []
+
+    def ones(code):
+        calls.append(code)
+        return {"even": 64, "odd": 0} if code >= 0 else {"even": 64, "odd": 1}
+
+    step = offset.path_step(ones)
+    assert step.code == 127 and step.rail
+    assert calls == [0, 64, 96, 112, 120, 124, 126, 127]
+
+
+def test_path_rails_fail_and_the_bottom_is_tried_again():
+    print("all lows end at +127 and fail, all highs end at -128, tried once more, and fail if still high")
+    all_low = offset.path_step(lambda code: {"even": 0, "odd": 0})
+    assert all_low.code == 127 and all_low.rail and all_low.failed()
+    assert all_low.check == {"even": None, "odd": None}
+    all_high = offset.path_step(lambda code: {"even": 64, "odd": 64})
+    assert all_high.code == -128 and all_high.rail and all_high.steps[-1][0] == -128
+    edge = offset.path_step(lambda code: {"even": 64, "odd": 64} if code > -128 else {"even": 0, "odd": 0})
+    assert edge.code == -128 and not edge.rail
+
+
+def test_path_check_needs_56_above_and_at_most_8_below():
+    print("the check at +-k: 56 ones above and 8 below pass, 55 above or 9 below fail, on each slicer")
+    for above, below, result in ((56, 8, True), (55, 8, False), (56, 9, False), (64, 0, True)):
+        def ones(code, above=above, below=below):
+            if code == 5 + offset.PATH_CHECK_DISTANCE:
+                return {"even": above, "odd": 64}
+            if code == 5 - offset.PATH_CHECK_DISTANCE:
+                return {"even": below, "odd": 0}
+            return {"even": 64, "odd": 64} if code > 5 else {"even": 0, "odd": 0}
+
+        step = offset.path_step(ones)
+        assert step.code == 5
+        assert step.check == {"even": result, "odd": True}
+        assert step.fail("even") is not result and not step.fail("odd")
+
+
+def test_path_check_fails_when_the_slicers_lie_apart():
+    print("thresholds 12 mV apart: the lower slicer decides high at result - 8 codes, so the check fails")
+    thresholds = {"even": (-10e-3, -10e-3), "odd": (2e-3, 2e-3)}
+    step = offset.path_step(offset.emulated_ones(path_levels(0.0), thresholds))
+    assert step.code == 1
+    assert step.check == {"even": False, "odd": True}
+    assert step.failed()
+
+
+def test_garbled_counts_fail():
+    print("counts beyond 64 or for a missing slicer are errors")
+    with pytest.raises(offset.OffsetError):
+        offset.path_step(lambda code: {"even": 65, "odd": 0})
+    with pytest.raises(offset.OffsetError):
+        offset.path_step(lambda code: {"even": 10})
+
+
+# Residual
+
+def test_eye_centre_of_known_levels():
+    print("the centre is the mean of the slicer input at the eye's two levels; the order is checked")
+    assert offset.eye_centre(0.2345, -0.2205) == pytest.approx(0.007)
+    assert offset.eye_centre(0.2345, -0.2205) != pytest.approx(0.014)
+    with pytest.raises(offset.OffsetError):
+        offset.eye_centre(-0.2205, 0.2345)
+
+
+def test_residual_takes_the_worst_in_both_orders():
+    print("residual_mv: the largest magnitude of flip less centre over every slicer, either sign and place")
+    for residuals in ([0.4e-3, -9.5e-3, 1.0e-3, 0.2e-3], [0.2e-3, 1.0e-3, -9.5e-3, 0.4e-3],
+                      [9.5e-3, 0.2e-3, -1.0e-3, 0.4e-3]):
+        figures = offset.summarise(rows_of(OWN, residuals=residuals), (-0.09, 0.088), PATH_ENDS)
+        assert figures["residual_mv"] == pytest.approx(9.5)
+    with pytest.raises(offset.OffsetError):
+        offset.summarise(rows_of(OWN, residuals=[math.nan, 0.0, 0.0, 0.0]), (-0.09, 0.088), PATH_ENDS)
+
+
+def test_path_range_over_sigma_and_path_failures():
+    print("the path range's nearer end over the path sigma, and a failed path step counts as a calibration failure")
+    path = [0.030, 0.030, -0.010, -0.010]
+    figures = offset.summarise(rows_of(OWN, path=path, path_fails={2}), (-0.09, 0.088), (-0.120, 0.150))
+    sigma = np.std([30.0, -10.0], ddof=1)
+    assert figures["path_range_mv"] == pytest.approx(120.0)
+    assert figures["path_range_sigmas"] == pytest.approx(120.0 / sigma)
+    assert figures["path_failures"] == 1 and figures["cal_failures"] == 1
+    figures = offset.summarise(rows_of(OWN, path=path, fails={1}, path_fails={1}), (-0.09, 0.088), (-0.2, 0.1))
+    assert figures["path_range_mv"] == pytest.approx(100.0)
+    assert figures["cal_failures"] == 1
+    with pytest.raises(offset.OffsetError):
+        offset.summarise(rows_of(OWN), (-0.09, 0.088), (0.01, 0.1))
+
+
+def test_triangle_levels_rise_and_fall_for_both_slicers():
+    print("the even slicer's decisions lie at low .. high .. low, the odd slicer's half a step later")
+    triangle = offset.plan_triangle(-0.6e-3, 2.1e-3, 50.0)
+    assert triangle.steps == math.ceil(2.7e-3 / (offset.RAMP_RESOLUTION * offset.RAMP_SPARE))
+    assert triangle.periods == 2 * triangle.steps + 1 + offset.SKIPPED
+    even = triangle.levels("even")
+    odd = triangle.levels("odd")
+    assert even[0] == pytest.approx(-0.6e-3) and even[triangle.steps] == pytest.approx(2.1e-3)
+    assert even[-1] == pytest.approx(-0.6e-3)
+    assert odd[0] == pytest.approx(-0.6e-3 + triangle.step() / 2)
+    assert odd[triangle.steps] == pytest.approx(2.1e-3 - triangle.step() / 2)
+    stop = offset.stop_time(offset.SLICERS, triangle.periods)
+    corners = triangle.corners(stop)
+    assert corners[1][1] == pytest.approx(2.1e-3 / 50.0)
+
+
+@pytest.mark.parametrize("after_low, after_high", [(0.95e-3, 1.35e-3), (1.35e-3, 0.95e-3)])
+def test_triangle_finds_both_thresholds_of_a_known_slicer(after_low, after_high):
+    print(f"a slicer with thresholds {after_low * 1e3:.2f} after a low and {after_high * 1e3:.2f} after a high")
+    triangle = offset.plan_triangle(-0.6e-3, 2.1e-3, 50.0)
+    for slicer in offset.SLICERS:
+        levels = [triangle.level(time) for time in offset.edge_times(triangle.periods)[slicer]]
+        model = offset.QuietSlicer(after_low, after_high)
+        highs = [model.ones(level, 1) == 1 for level in levels]
+        (up, up_where), (down, down_where) = offset.triangle_flips(levels[offset.SKIPPED:],
+                                                                   highs[offset.SKIPPED:], highs[0])
+        assert up_where == "inside" and down_where == "inside"
+        assert abs(up - after_low) <= triangle.step() / 2 + 1e-12
+        assert abs(down - after_high) <= triangle.step() / 2 + 1e-12
+    with pytest.raises(offset.OffsetError):
+        offset.triangle_flips([0.0, 1.0, 2.0], [False, True, True], False)
+
+
+def test_a_netlist_without_the_path_dac_fails(tmp_path):
+    print("the bench stops with a clear error when the cells hold no path_dac")
+    cells = "\n".join(path.read_text() for path in sorted((offset.ROOT / "cells").glob("*.sp"))
+                      if path.stem != "path_dac")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells)
+    with pytest.raises(offset.OffsetError, match="path_dac"):
+        offset.Bench(characterise.named_corner("tt"), tmp_path / "header.spice", netlist, tmp_path)
+
+
+def test_a_triangle_log_with_a_missing_decision_fails():
+    print("a triangle's log must hold every period of both slicers")
+    triangle = offset.plan_triangle(0.0, 1.2e-3, 50.0)
+    lines = ["vdd = 0.7", "slicer_in = 0.001", "slicer_cm = 0.48", "trim_cm_even = 0.47", "trim_cm_odd = 0.47"]
+    for slicer in offset.SLICERS:
+        lines += [f"q_{slicer}_{period} = 0.7" for period in range(triangle.periods)]
+    log = "\n".join(lines) + "\n"
+    decision = offset.read_decision(log, offset.SLICERS, triangle.periods)
+    assert len(decision.counted("odd")) == triangle.periods - offset.SKIPPED
+    with pytest.raises(offset.OffsetError):
+        offset.read_decision(log.replace(f"q_odd_{triangle.periods - 1} = 0.7\n", ""), offset.SLICERS,
+                             triangle.periods)
+    with pytest.raises(offset.OffsetError):
+        offset.read_decision(log.replace("q_even_3 = 0.7", "q_even_3 = nan"), offset.SLICERS, triangle.periods)
