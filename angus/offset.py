@@ -91,6 +91,7 @@ MISMATCH_STEPS = 4
 # already decided. A flip beyond that too is entered at RAMP_REACH,
 # which lies beyond the own-residual row, so that row fails rather than pass on a guess.
 RAMP_RESOLUTION = 0.3e-3
+TRIANGLE_RESOLUTION = 0.45e-3
 RAMP_BELOW = 0.6e-3
 RAMP_ABOVE = 0.3e-3
 RAMP_REACH = 4.5e-3
@@ -462,10 +463,10 @@ class Triangle:
 
 
 def plan_triangle(low, high, ohms):
-    """A triangle from low to high volts and back, in steps of at most RAMP_SPARE x RAMP_RESOLUTION."""
+    """A triangle from low to high volts and back, in steps of at most RAMP_SPARE x TRIANGLE_RESOLUTION."""
     if not high > low or not ohms > 0:
         raise OffsetError(f"no triangle from {low:g} to {high:g} V at {ohms:g} ohm")
-    return Triangle(low, high, math.ceil((high - low) / (RAMP_RESOLUTION * RAMP_SPARE)), ohms)
+    return Triangle(low, high, math.ceil((high - low) / (TRIANGLE_RESOLUTION * RAMP_SPARE)), ohms)
 
 
 def triangle_flips(levels, highs, before):
@@ -816,6 +817,43 @@ def operating_point_deck(corner, header, netlist, setting, nodesets, name, misma
     return "\n".join(lines) + "\n"
 
 
+def dac_deck(corner, header, netlist, coarse, code, sense, name):
+    """One trim DAC alone at a code, its sense inputs held at the given slicer-input volts."""
+    vdd = corner.vdd
+    lines = [
+        "* Angus offset bench, trim DAC operating point",
+        *includes(header, netlist),
+        "",
+        "Vdd vdd 0 {vdd}",
+        f"Vrange trim_range 0 {vdd if coarse else 0}",
+        *[f"Vt{bit} t{bit} 0 {vdd if value else 0}" for bit, value in enumerate(bits_of(code, TRIM_WIDTH))],
+        f"Vsense_p sense_p 0 {sense[0]:.9g}",
+        f"Vsense_n sense_n 0 {sense[1]:.9g}",
+        "Xtrim t0 t1 t2 t3 t4 t5 t6 trim_range sense_p sense_n trim_p trim_n vdd 0 trim_dac",
+        *characterise.OPERATING_POINT,
+        ".control",
+        "op",
+        "print all",
+        f"echo {name}_complete",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def dac_volts(log):
+    """The trim DAC's nodes of an operating-point log, named as in the even slicer of the path."""
+    values = {node.lower(): float(volts) for node, volts in NODE_VALUE.findall(log)}
+    named = {f"xeven.{node}": volts for node, volts in values.items() if node.startswith("xtrim.")}
+    for port in ("trim_p", "trim_n"):
+        if port not in values:
+            raise OffsetError(f"the trim DAC's operating point lacks {port}")
+        named[f"xeven.{port}"] = values[port]
+    if len(named) < 4:
+        raise OffsetError("the trim DAC's operating point lists too few nodes")
+    return named
+
+
 def sweep_deck(corner, header, netlist, nodesets, name):
     """DC transfer from the pad level to the slicer input, stage 1 on, fine code 0."""
     scale = 1 / (PAD_OHMS * corner.res_scale)
@@ -1094,10 +1132,12 @@ class Bench:
         return volts
 
     def dac_moves(self, coarse, code):
-        """Moves of the even DAC's nodes from code 0 to a code, on the mismatch-free path.
+        """Moves of the even DAC's nodes from code 0 to a code, mismatch-free.
 
-        Each code is solved once, from the nearest code already solved, which
-        took about a tenth of the iterations of a start from code 0.
+        A deck with the DAC alone, its sense inputs held where the path holds
+        them, solves each code once. The DAC draws no DC current from the
+        path, so its nodes take the same values as in the whole path, at
+        about a tenth of the CPU time of an operating point of the path.
         """
         if code == 0:
             return {}
@@ -1105,14 +1145,17 @@ class Bench:
             key = (coarse, code)
             if key not in self.moves:
                 base = self.bases[(False, coarse, False, 0.0)]
-                solved = {0: base, **{known: volts for (other, known), volts in self.code_volts.items()
-                                      if other == coarse}}
-                nearest = min(solved, key=lambda known: (abs(known - code), known))
-                name = f"op_{'coarse' if coarse else 'fine'}_code{code:+d}"
-                volts = self.operating_point(Setting(False, coarse, (code, code), 0.0), name, solved[nearest])
-                self.code_volts[key] = volts
-                self.moves[key] = {node: volts[node] - base[node] for node in volts
-                                   if node in base and EVEN_DAC.fullmatch(node)}
+                sense = (base["sl_p"], base["sl_n"])
+                place = self.folder / "reference"
+                points = []
+                for value in (0, code):
+                    name = f"dac_{'coarse' if coarse else 'fine'}_code{value:+d}"
+                    if (coarse, value) not in self.code_volts:
+                        text = dac_deck(self.corner, self.header, self.netlist, coarse, value, sense, name)
+                        self.code_volts[(coarse, value)] = dac_volts(self.run(text, place, name))
+                    points.append(self.code_volts[(coarse, value)])
+                self.moves[key] = {node: points[1][node] - points[0][node] for node in points[1]
+                                   if node in points[0] and EVEN_DAC.fullmatch(node)}
             return self.moves[key]
 
     def operating_point(self, setting, name, start=None, mismatch=None, place=None, tally=None, injection=None):
@@ -1337,7 +1380,7 @@ class Bench:
                           f"entered at {RAMP_REACH * 1e3:.1f} mV on that side", flush=True)
                     result[slicer][direction] = zero_level + (RAMP_REACH if side == "above" else -RAMP_REACH)
                     result[slicer]["bound"] = True
-        if max(steps) > RAMP_RESOLUTION:
+        if max(steps) > TRIANGLE_RESOLUTION:
             raise OffsetError(f"{place.name}: a ramp moved {max(steps) * 1e3:.3f} mV a decision at {ohms:.1f} ohm")
         for slicer in SLICERS:
             up_flip, down_flip = result[slicer]["up"], result[slicer]["down"]

@@ -858,7 +858,8 @@ def test_path_range_over_sigma_and_path_failures():
 def test_triangle_levels_rise_and_fall_for_both_slicers():
     print("the even slicer's decisions lie at low .. high .. low, the odd slicer's half a step later")
     triangle = offset.plan_triangle(-0.6e-3, 2.1e-3, 50.0)
-    assert triangle.steps == math.ceil(2.7e-3 / (offset.RAMP_RESOLUTION * offset.RAMP_SPARE))
+    assert triangle.steps == math.ceil(2.7e-3 / (offset.TRIANGLE_RESOLUTION * offset.RAMP_SPARE))
+    assert triangle.step() <= offset.TRIANGLE_RESOLUTION
     assert triangle.periods == 2 * triangle.steps + 1 + offset.SKIPPED
     even = triangle.levels("even")
     odd = triangle.levels("odd")
@@ -912,3 +913,17 @@ def test_a_triangle_log_with_a_missing_decision_fails():
                              triangle.periods)
     with pytest.raises(offset.OffsetError):
         offset.read_decision(log.replace("q_even_3 = 0.7", "q_even_3 = nan"), offset.SLICERS, triangle.periods)
+
+
+def test_dac_deck_and_its_nodes_named_as_in_the_even_slicer():
+    print("the trim DAC alone at a code, its nodes renamed under xeven; a log without its outputs fails")
+    corner = characterise.named_corner("tt")
+    deck = offset.dac_deck(corner, "header.spice", "cells.spice", False, -5, (0.48, 0.47), "dac_fine_code-5")
+    assert "Xtrim t0 t1 t2 t3 t4 t5 t6 trim_range sense_p sense_n trim_p trim_n vdd 0 trim_dac" in deck
+    assert "Vt0 t0 0 0.7" in deck and "Vt1 t1 0 0" in deck and "Vt6 t6 0 0.7" in deck
+    assert "Vsense_p sense_p 0 0.48" in deck and deck.rstrip().endswith(".end")
+    log = "trim_p = 4.7e-01\ntrim_n = 4.6e-01\nxtrim.tap1 = 3.0e-01\nxtrim.tap2 = 2.0e-01\nvdd = 7.0e-01\n"
+    volts = offset.dac_volts(log)
+    assert volts == {"xeven.trim_p": 0.47, "xeven.trim_n": 0.46, "xeven.xtrim.tap1": 0.3, "xeven.xtrim.tap2": 0.2}
+    with pytest.raises(offset.OffsetError):
+        offset.dac_volts(log.replace("trim_n = 4.6e-01\n", ""))
