@@ -1279,13 +1279,8 @@ class Bench:
         print("reference: operating point op_zero", flush=True)
         self.bases[ZERO_KEY] = self.operating_point(Setting(True, False, (0, 0), 0.0, True), "op_zero", start)
 
-        # zero-mode transimpedance, which plans the ramps
-        zero = self.bases[ZERO_KEY]
-        pushed = self.operating_point(Setting(True, False, (0, 0), 0.0, True), "op_zero_pushed", zero,
-                                      injection=PROBE_CURRENT)
-        self.ohms = transimpedance((0.0, slicer_volts(zero)), (PROBE_CURRENT, slicer_volts(pushed)))
-        print(f"reference: zero mode holds {slicer_volts(zero) * 1e3:.3f} mV at the slicer input, "
-              f"{self.ohms:.1f} ohm across it", flush=True)
+        print(f"reference: zero mode holds {slicer_volts(self.bases[ZERO_KEY]) * 1e3:.3f} mV at the slicer input",
+              flush=True)
 
         # fine range ends
         print(f"reference: fine range ends, {RANGE_STEPS} halvings each", flush=True)

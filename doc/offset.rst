@@ -1,30 +1,25 @@
 Slicer offset bench
 ===================
 
-The offset bench measures how well the logic's calibration trims each slicer.
-For each of 32 mismatch draws it runs the first step of CAL against
-transistor decisions of the lane's slicer path: with the limiting amplifier's
-zero input asserted, a SAR sets both slicers' fine trims, and a check at
-±k codes confirms them. The bench then finds where each slicer flips at its
-calibrated trim against the level that the zero input holds, and how far that
-flip moves with the previous decision. It also reads the trim pairs' common
-mode against the amplifier's and the path's offset at a quiet input.
-
-The bench no longer runs the coarse edge search, APPLY and the residual
-against the eye's centre, so it prints no ``residual_mv`` and the row
-``offset_residual`` stays open (``signoff/pending``). With the new cells that
-part cost about 2,100 of 4,500 CPU s a corner, and the coarse range of the
-smaller trim pair clipped both edges of the eye on half the slicers, so
-APPLY's midpoint no longer measured the slicer (see the design notes of the
-offset bench). The residual returns when APPLY keeps the trims that
-calibration finds.
+The offset bench measures how well the logic's calibration sets the lane's
+slicer path. For each of 32 mismatch draws it runs both steps of CAL against
+transistor decisions and operating points of the whole path, with stage 1,
+the path offset DAC and both trim DACs in place. The first step trims each
+slicer's fine DAC with the limiting amplifier's zero input asserted. The
+second sets the shared path code with stage 1 running and a quiet input. The
+bench then finds where each slicer flips at the trims and the path code that
+APPLY keeps, and compares that flip with the eye's centre at the slicer input.
+The edge search and the midpoints that APPLY reports are not part of the
+bench.
 
 Circuit
 -------
 
 The deck holds the lane's slicer path as ``blocks/lane.sp`` connects it: the
-termination, both CTLE stages, the limiting amplifier, the two in-phase clock
-buffers and both slicers, each slicer's q loaded by one demux latch. The
+termination, both CTLE stages, the path offset DAC on ``eq_p`` and ``eq_n``,
+the limiting amplifier, the two in-phase clock buffers and both slicers, each
+slicer's q loaded by one demux latch. The bench stops with an error when the
+netlist defines no ``path_dac``. The
 latches' clocks are held, because a held latch loads q with the same two gates
 as a clocked one. The slicer clocks are CMOS squares behind 50 ohm with 15 ps
 edges, and the odd clock runs one UI after the even one, as in the lane. In
@@ -34,24 +29,25 @@ ngspice restarts the integration at each one at first order. The operating
 points and the DC sweep use the pulse source, whose DC value is the same. Every
 net of the bench carries the 0.15 fF wire load.
 
-A balanced DC current source across the pads sets the input. It carries no
+A balanced DC current source across the pads sets the input, and a quiet
+input is this source at zero. It carries no
 common-mode current, so the pads sit at the common mode that the termination
 sets, as they do in the lane behind the 100 nF DC blocks. A level is the
 differential voltage that the source sets at the pads. The deck drives the
-``mute`` and ``zero`` pins from sources, and the CTLE code is 0 in every run,
-because the code switches only capacitors.
+``mute`` and ``zero`` pins and the path code from sources, and the CTLE code
+is 0 in every run, because the code switches only capacitors.
 
-In the zero mode a second balanced current source, which exists only in the
-bench, can push a current across ``sl_p`` and ``sl_n``. It moves the slicer
-input around the level that the zero input holds. The bench converts its
-current to volts with the transimpedance that two operating points give under
-the seed's own mismatch, one with no current and one with 20 µA, so no
-resistance is assumed.
+A second balanced current source, which exists only in the bench, can push a
+current across ``sl_p`` and ``sl_n``. It moves the slicer input around the
+level that the quiet path holds. The bench converts its current to volts with
+the transimpedance that two operating points give under the seed's own
+mismatch, one with no current and one with 20 µA, so no resistance is
+assumed.
 
 Mismatch
 --------
 
-Every transistor of the deck gets a ``delvtrand`` drawn from a Gaussian of
+Every transistor of the deck, the path DAC's included, gets a ``delvtrand`` drawn from a Gaussian of
 30 mV / sqrt(nfin x nf). Seed n draws with ``numpy.random.default_rng(n)`` in
 the order of the sorted hierarchical device names (``n.xeven.xsample.nin_p``
 and so on), and the deck sets each value with ``alter`` before its operating
@@ -61,7 +57,7 @@ sign does not change the spread. Resistors and capacitors are ideal and have no
 mismatch.
 
 Each seed solves its two operating points (zero mode, and stage 1 on in the
-fine range with no input) with all of its mismatch from
+fine range with no input, both at path code 0) with all of its mismatch from
 the mismatch-free ones. When such a point fails, it is solved again in steps of
 a quarter of the mismatch, because some draws drive a trim DAC's servo to its
 rail.
@@ -80,8 +76,10 @@ after that slicer's read.
 Each run starts from nodesets: the operating point of its setting under the
 seed's mismatch at code 0, with each trim DAC's nodes moved by what they moved
 on the mismatch-free path between code 0 and the run's code. That move is
-solved once for each code and range, and every DAC node is held within the
-rails. A run whose start meets a singular matrix is made once more from the
+solved once for each code and range on a deck of the trim DAC alone, with its
+sense inputs held where the path holds them, and every DAC node is held within
+the rails. The DAC draws no DC current from the path, so its nodes take the
+same values there. A run whose start meets a singular matrix is made once more from the
 operating point that the operating-point decks solve at its setting.
 
 The first decision after the start is not counted. At the operating point the
@@ -89,13 +87,15 @@ StrongARM's inner nodes sit at the supply, while every later decision starts
 from the lower level that a 62.5 ps reset leaves, so only the second decision
 follows a decision of its own as in the lane. The transient has no noise, so
 the counted decision stands for the logic's majority of 64 and for its 56 of
-64 in the check.
+64 in the check. No decision run carries shunt resistors, because with them
+transients stopped on a time step too small and were run again (see the
+design notes of the offset bench).
 
 First step of CAL
 -----------------
 
 The bench runs the first step exactly as ``offset_cal`` does, with mute and
-zero asserted and the fine range:
+zero asserted, the fine range and path code 0:
 
 1. The 7-step SAR runs on both slicers at once in offset binary (code + 64),
    from the top bit, and clears a bit that decides high. A result at code -64
@@ -107,81 +107,145 @@ zero asserted and the fine range:
    passes the check when it decides high at result + k and low at
    result - k. Both check steps run whatever the first gives, as in the logic.
 
-A seed whose first step fails goes on with its codes to the ramps, so that
-every figure is measured for it.
+A seed whose first step fails goes on with its codes to the second step, so
+that every figure is measured for it.
 
-Own flip and memory
-~~~~~~~~~~~~~~~~~~~
+Second step of CAL
+------------------
 
-With both slicers at their calibrated codes and the zero input held, two
-ramps of the injected current sweep the slicer input, one up and one down.
-Each ramp is one transient in which every clock period moves the level by at
-most 0.3 mV, so each decision samples a known level and follows the previous
-decision of its own slicer. The window runs from 0.6 mV below the zero-mode
-level to 0.3 mV above one fine LSB. The SAR leaves the flip between 0 and one
-LSB in its own two-decision runs, and the window reaches further down because
-a flip after many decisions can lie lower (see the design notes of the offset
-bench).
+The second step runs with zero and mute low, both trims at the first step's
+results and the input quiet. ``offset_cal`` runs it as follows:
 
-On the rising ramp the flip is the middle of the last low decision and the
+1. The 8-bit SAR runs on the path code in offset binary (code + 128), from
+   the top bit. At each trial the logic waits 8 cycles, then counts 8 words,
+   that is, 64 decisions of each slicer. The trial is high when the ones of
+   both slicers together exceed 64 of 128, so a tie is low. A high clears the
+   trial bit.
+2. A result at -128 is decided once more. The step fails at a rail when its
+   result is +127, or -128 and still high.
+3. Otherwise the path code is set to its result + k and then to its
+   result - k, with k = 8 path codes (``PATH_CHECK_DISTANCE``) and each code
+   saturated at the rails. A slicer passes when at least 56 of its 64
+   decisions are ones above and at most 8 below.
+
+The bench does not simulate these decisions. It derives them from operating
+points, because without noise and with a fixed input each decision of a slicer
+only compares the slicer input with the threshold that follows its own last
+decision. For every path code that the SAR and the check try, one operating
+point gives the slicer input. Each slicer is then played as a comparator with
+two thresholds, one after a low decision and one after a high one, through
+the 64 decisions of the wait and the 64 counted ones, carrying its last
+decision from trial to trial. An input exactly at a threshold decides low.
+Between the two thresholds the decisions toggle, or hold the last one when
+the threshold after a high lies lower.
+
+The two thresholds come from a transient (see below), which itself needs the
+path code. The bench therefore runs the step twice. The first pass gives both
+slicers both thresholds at the middle of the window that the first step leaves
+(see below). At that code the transient measures the thresholds, and the
+second pass with them gives the path code that APPLY keeps. A threshold is a
+slicer-input voltage, and the path DAC acts ahead of the limiting amplifier,
+so the thresholds measured at the first pass's code hold at the second's.
+
+Flips at the kept codes
+-----------------------
+
+With both trims at their results, the path at the first pass's code and the
+input quiet, one transient drives a triangle of current across the slicer
+input. It rises from 0.6 mV below the zero-mode level to 0.3 mV above it
+plus one fine LSB, and falls back, in steps of at most 0.45 mV, and both
+slicers decide on every period. The first step's two-decision runs leave each
+flip between the zero-mode level and one fine LSB above it, and the window
+reaches further down because a flip after many decisions can lie lower (see
+the design notes of the offset bench).
+
+On the rising part the flip is the middle of the last low decision and the
 first high one, so it is the threshold after a low decision. That low must
 itself follow a low, because a low that follows a high bounds only the
-threshold after a high. The falling ramp gives the threshold after a high
-decision in the same way. The slicer's own flip is the mean of the two, and
-its memory is half their difference, positive when a high decision raises the
-threshold. Decisions after the first change toggle while the level lies
-between the two thresholds, and they do not move either flip.
+threshold after a high. The falling part gives the threshold after a high
+decision in the same way. A slicer's flip is the mean of the two, and its
+memory is half their difference, positive when a high decision raises the
+threshold.
 
-When a slicer's flip lies outside a ramp, one more ramp runs from the
-window's other end to ±4.5 mV on the side of the flip. It starts there
+When a slicer's flip lies outside the triangle, one more ramp in that
+direction runs, in steps of at most 0.3 mV, from the window's other end to
+4.5 mV from the zero-mode level on the side of the flip. It starts there
 because a ramp's first decisions lay up to about 1 mV off those that follow
-many others, and they must fall where the first ramp has already decided. A slicer that passed the first
-step and still has no flip there is entered at ±4.5 mV, which lies beyond the
-own-residual row, so the row fails rather than pass on a guess. A slicer whose
-first step failed is left out of the own flips and memories, and its failure
-is counted instead.
+many others. A slicer that passed the first step and still has no flip there
+is entered at 4.5 mV from the zero-mode level, which lies beyond the own-flip
+row. A slicer whose first step failed is left out of the flips and memories,
+and its failure is counted instead.
 
-Figures of the first step
-~~~~~~~~~~~~~~~~~~~~~~~~~
+Residual
+~~~~~~~~
+
+The eye's upper and lower levels at the pads are those at which the
+mismatch-free reference transfer reaches +H/2 and -H/2 at the slicer input.
+Two operating points at the kept trims and path code, with the pads at these
+levels, give the slicer input under the seed's mismatch, and the eye's centre
+is the mean of the two. A slicer's residual is its flip less that centre.
+
+What is simulated and what is derived
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+=============================================  =================================================
+Quantity                                       Source
+=============================================  =================================================
+first step's decisions and checks              transient, two periods, counted decision second
+slicer input at each path code                 operating point
+second step's decisions and checks             derived from those points and the two thresholds
+thresholds after a low and after a high        transient triangle at the first pass's path code
+slicer input at the eye's two levels           operating point at the kept codes
+trim DAC nodes at each code                    operating point of the DAC alone (nodesets only)
+=============================================  =================================================
+
+Figures
+-------
 
 ==========================  ==========================================================================
 Figure                      Definition
 ==========================  ==========================================================================
+``residual_mv``             largest magnitude of a slicer's flip less the eye's centre, at the kept
+                            codes
+``path_sigma_mv``           sigma over the seeds of the offset that the second step sees: the slicer
+                            input at path code 0 less the mean of both slicers' flips
+``path_range_mv``           nearer end of the path DAC's range at the slicer input, mismatch-free
+``path_range_sigmas``       ``path_range_mv`` over ``path_sigma_mv``
+``path_offset_mv``          largest magnitude of the offset that the second step sees
+``cal_failures``            seeds in which either step fails on either slicer, at a rail or in a check
+``check_failures``          seeds in which a slicer fails the first step's check
+``path_failures``           seeds whose second step fails, at a rail or in its check
 ``own_sigma_mv``            sigma over the 64 slicers of -(code + 0.5) x fine LSB at the SAR's result
 ``fine_range_sigmas``       the fine range's nearer end over ``own_sigma_mv``
-``cal_failures``            seeds whose first step fails on either slicer, at a rail or in the check
-``check_failures``          seeds in which a slicer decides the wrong way in the check
 ``trim_cm_gap_mv``          largest gap between a trim pair's common mode, (trim_p + trim_n) / 2, and
-                            the slicer input's, (sl_p + sl_n) / 2, at the start of every ramp (fine
-                            range, calibrated codes)
-``own_residual_mv``         largest magnitude of a slicer's own flip against the zero-mode level
+                            the slicer input's, (sl_p + sl_n) / 2, at the start of every ramp
+``own_residual_mv``         largest magnitude of a slicer's flip against the zero-mode level
 ``zero_leak_mv``            largest magnitude of sl_p - sl_n in the zero mode with no current
 ``memory_mv``               largest magnitude of a slicer's memory
 ``own_flips_measured``      slicers with both flips, of 64
-``own_flip_bounds``         slicers entered at ±4.5 mV because a flip lay beyond every ramp
+``own_flip_bounds``         slicers entered at 4.5 mV because a flip lay beyond every ramp
+``fine_lsb_mv``             fine LSB at the slicer input
+``path_lsb_mv``             path LSB at the slicer input, mismatch-free
 ``ramp_step_mv``            largest move of the slicer input between two decisions of one slicer
-``path_sigma_mv``           sigma over the seeds of sl_p - sl_n with stage 1 on, the fine range at
-                            code 0 and no input, which the path offset DAC must cover
-``path_offset_mv``          largest magnitude of the same
 ==========================  ==========================================================================
 
-Each trim pair's common mode and the slicer input's are read at the operating
-point that starts the run, so they come from the same solution. The zero-mode
-leak is the same for both slicers of a seed, and the path offset DAC of the
-next round is meant to take it out, so no row holds it.
+The own flip is measured on the live path, where the data is sliced, and not
+in the zero mode. Stage 1 and the path code do not change the slicer-input
+common mode, so the own flip holds the first step's own error.
 
 Rows
 ~~~~
 
-=========================  ==============================  =========  ==================================
-Row                        Figure                          Limit      Holds
-=========================  ==============================  =========  ==================================
-``offset_range_cover``     ``offset.fine_range_sigmas``    ≥ 3.5      fine range over the own sigma
-``offset_cal_failures``    ``offset.cal_failures``         0          seeds whose first step fails
-``offset_trim_cm_gap``     ``offset.trim_cm_gap_mv``       ≤ 3 mV     trim common-mode gap
-``offset_own_residual``    ``offset.own_residual_mv``      ≤ 4 mV     own flip at the calibrated trim
-``offset_residual``        ``offset.residual_mv``          ≤ 12 mV    not printed in this build
-=========================  ==============================  =========  ==================================
+===========================  ============================  =======  ===============================================
+Row                          Figure                        Limit    Holds
+===========================  ============================  =======  ===============================================
+``offset_residual``          ``offset.residual_mv``        ≤ 12 mV  flip at the kept codes against the eye's centre
+``offset_path_range_cover``  ``offset.path_range_sigmas``  ≥ 3.5    path range over the path sigma
+``offset_range_cover``       ``offset.fine_range_sigmas``  ≥ 3.5    fine range over the own sigma
+``offset_cal_failures``      ``offset.cal_failures``       0        seeds whose calibration fails
+``offset_trim_cm_gap``       ``offset.trim_cm_gap_mv``     ≤ 3 mV   trim common-mode gap
+``offset_own_residual``      ``offset.own_residual_mv``    ≤ 4 mV   own flip at the kept trim
+===========================  ============================  =======  ===============================================
 
 The memory has no row in this round. The design target is 0.5 mV.
 
@@ -191,13 +255,13 @@ Reference
 Before the seeds, each corner runs the path without mismatch. A DC sweep of
 the level gives the small-signal gain, and the levels that give ±H/2 at the
 slicer input, with H the lane's eye height in the CI run of commit 7047f2c
-(458.9, 327.7, 448.9 and 491.8 mV at tt, ss_hot, ss_cold and ff_cold), bound
-the search for the fine range's ends. Ten halvings
-find the flip at fine codes -64 and +63, which the DC sweep refers to the
-slicer input at the flip level. These two ends are the fine range, and their
-difference over 127 codes is the fine LSB. An operating point with 20 µA
-across the slicer input gives the mismatch-free transimpedance of the zero
-mode, which the log prints.
+(458.9, 327.7, 448.9 and 491.8 mV at tt, ss_hot, ss_cold and ff_cold), are the
+eye's levels at the pads. They also bound the search for the fine range's
+ends. Ten halvings find the flip at fine codes -64 and +63, which the DC sweep
+refers to the slicer input at the flip level. These two ends are the fine
+range, and their difference over 127 codes is the fine LSB. Operating points
+at path codes -128 and +127 give the path range against code 0, and their
+difference over 255 codes the path LSB.
 
 Running the bench
 -----------------
@@ -222,68 +286,34 @@ slicer:
 ======================  ================================================================
 Column                  Content
 ======================  ================================================================
-``cal_code``            fine code that the SAR left
-``rail_fail``           the SAR ended at a rail
+``cal_code``            fine code that the first step's SAR left
+``rail_fail``           that SAR ended at a rail
 ``check``               ``pass``, ``fail`` or ``not run``
 ``cal_fail``            the first step failed
+``path_trial_code``     path code of the first pass, at which the triangle ran
+``path_code``           path code that the second step kept
+``path_rail``           the second step ended at a rail
+``path_check``          ``pass``, ``fail`` or ``not run``
+``path_fail``           the second step failed
 ``own_offset_mv``       -(code + 0.5) x fine LSB
 ``zero_level_mv``       sl_p - sl_n in the zero mode with no current
-``path_offset_mv``      sl_p - sl_n with stage 1 on and no input
-``own_flip_mv``         own flip against the zero-mode level
-``flip_bound``          the flip was entered at ±4.5 mV
-``flip_up_mv``          threshold after a low decision
-``flip_down_mv``        threshold after a high decision
+``path_offset_mv``      slicer input at path code 0 less the mean of both flips
+``kept_level_mv``       slicer input at the kept path code, quiet input
+``centre_mv``           eye's centre at the slicer input
+``flip_mv``             flip, slicer-input volts
+``residual_mv``         flip less the eye's centre
+``own_flip_mv``         flip less the zero-mode level
+``flip_bound``          the flip was entered at 4.5 mV
+``flip_up_mv``          threshold after a low decision, against the zero-mode level
+``flip_down_mv``        threshold after a high decision, against the zero-mode level
 ``memory_mv``           half the difference of the two
 ``ramp_step_mv``        largest move of the input between two decisions of one slicer
-``ohms``                zero-mode transimpedance under the seed's mismatch
+``ohms``                transimpedance across the slicer input, live path
 ``cm_gap_mv``           worst trim common-mode gap of the ramps
 ``runs, cpu_s``         runs and ngspice CPU seconds of the seed
 ======================  ================================================================
 
-Figures
+Results
 -------
 
-These figures come from the schematic netlists of the cells of commit
-f096dfc, with the bench of that commit, which integrated its decision runs
-with the trapezoidal rule, run on 2026-12-21 under signoff with the other
-corners beside them::
-
-   signoff sim signoff/angus.toml offset --corner tt --out /work/runs/lead/off_tt
-   signoff sim signoff/angus.toml offset --corner ss_hot --out /work/runs/lead/off_ss_hot
-
-============================================  ========  ========
-Figure                                        tt        ss_hot
-============================================  ========  ========
-Own offset sigma, mV (``own_sigma_mv``)       23.20     24.10
-Fine range, nearer end, mV                    98.76     94.10
-Fine LSB, mV                                  1.567     1.495
-Fine range in own sigmas                      4.26      3.90
-Seeds whose first step fails                  0         0
-Worst own flip, mV (``own_residual_mv``)      1.77      1.88
-Slicers entered at 4.5 mV                     0         0
-Worst trim common-mode gap, mV                15.0      16.0
-Worst zero-mode leak, mV                      2.20      2.36
-Worst memory, mV                              0.61      0.49
-Largest ramp step, mV                         0.289     0.286
-Path offset sigma at a quiet input, mV        37.6      25.3
-Largest path offset, mV                       92.9      64.1
-ngspice CPU, s                                1527      1439
-============================================  ========  ========
-
-The same runs at ss_cold and ff_cold did not finish. At ss_cold the rising
-ramp of seed 29 ran for 18 CPU minutes under the trapezoidal rule and was
-stopped, and 28 seeds had passed the first step with own flips within
-2.4 mV. At ff_cold a transient stopped on a time step too small with the
-shunt resistors, and a second run after that repair had passed 21 seeds
-(design notes of the offset bench). The bench now integrates with Gear's
-method. The README gives the figures of the whole sign-off's runs at the
-corners that had finished when it was written.
-
-The first step passes: no seed fails, the fine range covers 3.9 to 4.3 sigma
-of the own offsets, and every own flip lies within 1.9 mV of the zero input.
-The row ``offset_trim_cm_gap`` misses, because the servo's own offset sets the
-gap under mismatch (``doc/notes/slicer.rst``). The path offset of 25 to 38 mV
-sigma is what the path offset DAC has to cover.
-
-The CPU times were taken with up to eleven runs on the eight cores, so they
-are higher than on an idle machine.
+RESULTS_PLACEHOLDER
