@@ -230,8 +230,9 @@ Figure                      Definition
 ==========================  ==========================================================================
 
 The own flip is measured on the live path, where the data is sliced, and not
-in the zero mode. Stage 1 and the path code do not change the slicer-input
-common mode, so the own flip holds the first step's own error.
+in the zero mode, which saves a second transient a seed. It therefore also
+holds any move of a threshold between the two modes (see the design notes of
+the offset bench).
 
 Rows
 ~~~~

@@ -421,3 +421,54 @@ the two methods took 11.1 and 11.9 CPU s.
 
 Fix: the decision runs integrate with Gear's method. A run that stops from its
 own operating point is tried once more with the trapezoidal rule.
+
+Both calibration steps on the live path
+---------------------------------------
+
+The next failures were met while the bench was rebuilt for both steps of CAL
+and the residual at the kept codes, on the cells of commit c09d87c with a
+behavioural stand-in for the path DAC that was never committed (runs with
+``python3 -m angus.offset --corner tt --seeds 2 --jobs 2``, schematic,
+2026-12-21, run folders ``/work/runs/offset15/devN_tt``).
+
+The first step alone ran 1.5 to 1.9 times over its CPU budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: at tt the first step's bench took 1527 ngspice CPU s for 32 seeds
+against the 1,000 s that the plan gives the whole bench
+(``/work/runs/lead/off_tt``). Its 287 two-period decision runs took 617 s,
+its 64 zero-mode ramps 666 s, and the trim DAC's operating points at each code,
+which serve only as nodesets, 115 s.
+
+Cause: a decision run costs about 0.8 CPU s a clock period, almost all of it
+in evaluating the transistors (2.0 of 2.3 s in a two-period run at tt). The
+two trim DACs hold 228 of the path's 400 transistors. A ramp of 10 counted
+periods cost about 10.5 s, and each DAC point, solved from the code-0 point of
+the whole path, 1.5 to 1.8 s.
+
+Fix: the own flips are measured on the live path, in the same transient that
+gives the thresholds for the second step and the residual. That transient is
+one triangle, up and down, in steps of at most 0.45 mV against 0.3 mV, so it
+takes 14 counted periods at tt where the two ramps took 20. The DAC's nodes
+at each code come from a deck of the DAC alone, at 0.23 s a code on seeds 1
+and 2 (``dev2_tt``). The second step's decisions come from operating points
+of about 0.15 s each.
+
+The even slicer's thresholds moved between the zero mode and the live path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: on seed 1 at tt, at the same trims and mismatch, the even slicer's
+threshold after a low decision lay 0.907 mV above the zero-mode level in the
+zero mode (``/work/runs/lead/off_tt``) and 0.634 mV on the live path
+(``dev2_tt``). Its threshold after a high decision moved from 0.633 to
+1.183 mV, so its memory changed sign. The odd slicer's thresholds agreed
+within 2 µV in both modes, and so did those of seed 2's odd slicer, while
+seed 2's even slicer moved by 0.5 and 0.8 mV.
+
+Cause: not isolated. The slicer-input common mode is the same within 0.02 mV
+in both modes on seeds 1 to 3 (``prov_tt``). Across the slicer input the live
+path has about 220 ohm against 40 ohm in the zero mode, so the odd slicer's
+kickback, which comes half a period before each even decision, is shunted less.
+
+Fix: none. The own flip and the memory are taken on the live path, where the
+data is sliced, and the own flip therefore holds such a move.
