@@ -80,20 +80,19 @@ SWEEP_STEP = 1e-3
 RANGE_STEPS = 10
 MISMATCH_STEPS = 4
 
-# Ramps of the zero-mode input
-# A current across sl_p and sl_n moves the slicer input around the level that the zero input
-# holds. Each ramp takes a window from RAMP_BELOW under zero to RAMP_ABOVE over one fine LSB,
-# in steps of at most RAMP_RESOLUTION at the seed's own transimpedance. The window reaches
-# further down because a flip after many decisions can lie below those of the SAR's
-# two-decision runs. A ramp whose flip lies outside is run once more from the window's other
-# end to RAMP_REACH on the side of the flip, because the first decisions of a ramp lay up to
-# about 1 mV off those that follow many others, and they must fall where the first ramp has
-# already decided. A flip beyond that too is entered at RAMP_REACH,
-# which lies beyond the own-residual row, so that row fails rather than pass on a guess.
-RAMP_RESOLUTION = 0.3e-3
-TRIANGLE_RESOLUTION = 0.45e-3
-RAMP_BELOW = 0.6e-3
-RAMP_ABOVE = 0.3e-3
+# Ramps of the live path's input
+# A current across sl_p and sl_n moves the slicer input around the level that the quiet path
+# holds. A triangle takes a window from RAMP_BELOW under the zero-mode level to RAMP_ABOVE over
+# it plus one fine LSB, in steps of at most RAMP_RESOLUTION at the seed's own transimpedance.
+# The first step's two-decision runs leave each flip between the zero-mode level and one LSB
+# over it, and on the live path a flip after many decisions lay up to 0.6 mV under and 1.0 mV
+# over that band at tt. A flip outside is ramped once more from the window's other end to
+# RAMP_REACH on its side, because the first decisions of a ramp lay up to about 1 mV off those
+# that follow many others. A flip beyond that too is entered at RAMP_REACH, which lies beyond
+# the own-residual row, so that row fails rather than pass on a guess.
+RAMP_RESOLUTION = 0.45e-3
+RAMP_BELOW = 0.8e-3
+RAMP_ABOVE = 1.0e-3
 RAMP_REACH = 4.5e-3
 RAMP_SPARE = 0.98
 PROBE_CURRENT = 20e-6
@@ -463,10 +462,10 @@ class Triangle:
 
 
 def plan_triangle(low, high, ohms):
-    """A triangle from low to high volts and back, in steps of at most RAMP_SPARE x TRIANGLE_RESOLUTION."""
+    """A triangle from low to high volts and back, in steps of at most RAMP_SPARE x RAMP_RESOLUTION."""
     if not high > low or not ohms > 0:
         raise OffsetError(f"no triangle from {low:g} to {high:g} V at {ohms:g} ohm")
-    return Triangle(low, high, math.ceil((high - low) / (TRIANGLE_RESOLUTION * RAMP_SPARE)), ohms)
+    return Triangle(low, high, math.ceil((high - low) / (RAMP_RESOLUTION * RAMP_SPARE)), ohms)
 
 
 def triangle_flips(levels, highs, before):
@@ -1375,7 +1374,7 @@ class Bench:
                           f"entered at {RAMP_REACH * 1e3:.1f} mV on that side", flush=True)
                     result[slicer][direction] = zero_level + (RAMP_REACH if side == "above" else -RAMP_REACH)
                     result[slicer]["bound"] = True
-        if max(steps) > TRIANGLE_RESOLUTION:
+        if max(steps) > RAMP_RESOLUTION:
             raise OffsetError(f"{place.name}: a ramp moved {max(steps) * 1e3:.3f} mV a decision at {ohms:.1f} ohm")
         for slicer in SLICERS:
             up_flip, down_flip = result[slicer]["up"], result[slicer]["down"]

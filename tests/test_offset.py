@@ -858,8 +858,8 @@ def test_path_range_over_sigma_and_path_failures():
 def test_triangle_levels_rise_and_fall_for_both_slicers():
     print("the even slicer's decisions lie at low .. high .. low, the odd slicer's half a step later")
     triangle = offset.plan_triangle(-0.6e-3, 2.1e-3, 50.0)
-    assert triangle.steps == math.ceil(2.7e-3 / (offset.TRIANGLE_RESOLUTION * offset.RAMP_SPARE))
-    assert triangle.step() <= offset.TRIANGLE_RESOLUTION
+    assert triangle.steps == math.ceil(2.7e-3 / (offset.RAMP_RESOLUTION * offset.RAMP_SPARE))
+    assert triangle.step() <= offset.RAMP_RESOLUTION
     assert triangle.periods == 2 * triangle.steps + 1 + offset.SKIPPED
     even = triangle.levels("even")
     odd = triangle.levels("odd")
