@@ -448,11 +448,17 @@ the whole path, 1.5 to 1.8 s.
 
 Fix: the own flips are measured on the live path, in the same transient that
 gives the thresholds for the second step and the residual. That transient is
-one triangle, up and down, in steps of at most 0.45 mV against 0.3 mV, so it
-takes 14 counted periods at tt where the two ramps took 20. The DAC's nodes
-at each code come from a deck of the DAC alone, at 0.23 s a code on seeds 1
-and 2 (``dev2_tt``). The second step's decisions come from operating points
-of about 0.15 s each.
+one triangle, up and down, in steps of at most 0.45 mV against 0.3 mV. The
+DAC's nodes at each code come from a deck of the DAC alone, at 0.23 s a code
+on seeds 1 and 2 (``dev2_tt``). The second step's decisions come from
+operating points of about 0.15 s each.
+
+The triangle first spanned the zero-mode ramps' window, 0.6 mV below the
+zero-mode level to 0.3 mV above it plus one LSB. On the live path at tt,
+flips lay beyond it in 17 further ramps, 15 above and 2 below, which took 284
+of 1506 CPU s (``python3 -m angus.offset --corner tt --folder
+/work/runs/offset15/prov_tt``, path DAC stand-in, 2026-12-21). The window now
+runs from 0.8 mV below to 1.0 mV above that band.
 
 The even slicer's thresholds moved between the zero mode and the live path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
