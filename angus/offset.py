@@ -746,7 +746,7 @@ def stop_time(slicers, periods=DECISIONS):
 
 
 def decision_deck(corner, header, netlist, setting, mismatch, nodesets, name, slicers=SLICERS, ramp=None,
-                  method=METHOD, shunt=True):
+                  method=METHOD):
     """An operating point at the setting, then clock periods of the slicers up to the last one read.
 
     A run takes DECISIONS periods, or those of a ramp across the slicer
@@ -766,7 +766,7 @@ def decision_deck(corner, header, netlist, setting, mismatch, nodesets, name, sl
         "",
         "* start from the reference operating point",
         *nodeset_lines(nodesets),
-        ".option rshunt=1e12 noinit" if shunt else ".option noinit",
+        ".option noinit",
         f".option method={method}",
         ".control",
         *alter_lines(mismatch),
@@ -1209,8 +1209,7 @@ class Bench:
         """
         nodesets = self.nodesets(setting, bases) if start is None else start
         periods = DECISIONS if ramp is None else ramp.periods
-        text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, nodesets, name, slicers, ramp,
-                             shunt=False)
+        text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, nodesets, name, slicers, ramp)
         try:
             return read_decision(self.run(text, place, name, tally), slicers, periods)
         except ngspice.NgspiceError as error:
@@ -1218,13 +1217,13 @@ class Bench:
         injection = None if ramp is None else ramp.current(0.0)
         start = self.operating_point(setting, f"{name}_start", nodesets, mismatch, place, tally, injection)
         text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, start, f"{name}_again",
-                             slicers, ramp, shunt=False)
+                             slicers, ramp)
         try:
             return read_decision(self.run(text, place, f"{name}_again", tally), slicers, periods)
         except ngspice.NgspiceError as error:
             print(f"{name}_again: {error}; run again with the trapezoidal rule", flush=True)
         text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, start, f"{name}_{OTHER_METHOD}",
-                             slicers, ramp, OTHER_METHOD, shunt=False)
+                             slicers, ramp, OTHER_METHOD)
         return read_decision(self.run(text, place, f"{name}_{OTHER_METHOD}", tally), slicers, periods)
 
     def seed_bases(self, mismatch, place, tally):

@@ -710,11 +710,7 @@ def test_a_decision_deck_can_take_the_other_integration_method(tmp_path):
                                 method=offset.OTHER_METHOD)
     assert ".option method=gear" in gear and ".option method=trap" in trap
     assert trap.replace("method=trap", "method=gear") == gear
-    bare = offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp", setting, {}, {}, "even_2",
-                                shunt=False)
-    assert ".option rshunt=1e12 noinit" in gear and "rshunt" not in bare
-    assert bare.replace(".option noinit", ".option rshunt=1e12 noinit") == gear
-    print("a run from a solved operating point drops the shunt resistors and nothing else")
+    assert "rshunt" not in gear and ".option noinit" in gear
 
 
 # Path step
@@ -927,3 +923,31 @@ def test_dac_deck_and_its_nodes_named_as_in_the_even_slicer():
     assert volts == {"xeven.trim_p": 0.47, "xeven.trim_n": 0.46, "xeven.xtrim.tap1": 0.3, "xeven.xtrim.tap2": 0.2}
     with pytest.raises(offset.OffsetError):
         offset.dac_volts(log.replace("trim_n = 4.6e-01\n", ""))
+
+
+def test_further_window_is_taken_around_the_zero_mode_level():
+    print("a further ramp reaches 4.5 mV from the zero-mode level, which lies off the live path's start")
+    triangle = offset.plan_triangle(-2.0e-3, 1.5e-3, 220.0)
+    assert offset.beyond(triangle, "above", 4.5e-3, -1.0e-3) == pytest.approx((-2.0e-3, 3.5e-3))
+    assert offset.beyond(triangle, "below", 4.5e-3, -1.0e-3) == pytest.approx((-5.5e-3, 1.5e-3))
+    with pytest.raises(offset.OffsetError):
+        offset.beyond(triangle, "above", 4.5e-3, -3.5e-3)
+
+
+def test_the_path_code_drives_the_path_dac(tmp_path):
+    print("the deck drives path0..path7 in two's complement and places the path DAC on eq_p and eq_n")
+    corner = characterise.named_corner("tt")
+    setting = offset.Setting(False, False, (0, 0), 0.0, False, path=-3)
+    triangle = offset.plan_triangle(-0.8e-3, 2.5e-3, 220.0)
+    text = offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp", setting, {},
+                                {"sl_p": 0.47, "path0": 0.0}, "triangle", offset.SLICERS, triangle)
+    bits = [1, 0, 1, 1, 1, 1, 1, 1]
+    for bit, value in enumerate(bits):
+        assert f"Vpath{bit} path{bit} 0 {0.7 if value else 0}\n" in text
+    assert "Xpath path0 path1 path2 path3 path4 path5 path6 path7 eq_p eq_n vdd 0 path_dac" in text
+    assert ".nodeset v(path0)" not in text and ".nodeset v(sl_p)=0.47" in text
+    assert "rshunt" not in text
+    assert text.count("meas tran q_odd_") == triangle.periods
+    with pytest.raises(Exception):
+        offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp",
+                             offset.Setting(False, False, (0, 0), 0.0, False, path=200), {}, {}, "bad")
