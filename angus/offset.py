@@ -642,6 +642,8 @@ def circuit_lines(corner, setting, transient=False, injection=None, periods=DECI
     for prefix, trim in zip(("te", "to"), setting.trims):
         lines += [f"V{prefix}{bit} {prefix}{bit} 0 {vdd if value else 0}"
                   for bit, value in enumerate(bits_of(trim, TRIM_WIDTH))]
+    if not PATH_MIN <= setting.path <= PATH_MAX:
+        raise OffsetError(f"path code {setting.path} lies outside {PATH_MIN} to {PATH_MAX}")
     lines += [f"Vpath{bit} path{bit} 0 {vdd if value else 0}"
               for bit, value in enumerate(bits_of(setting.path, PATH_WIDTH))]
 

@@ -948,6 +948,6 @@ def test_the_path_code_drives_the_path_dac(tmp_path):
     assert ".nodeset v(path0)" not in text and ".nodeset v(sl_p)=0.47" in text
     assert "rshunt" not in text
     assert text.count("meas tran q_odd_") == triangle.periods
-    with pytest.raises(Exception):
+    with pytest.raises(offset.OffsetError):
         offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp",
-                             offset.Setting(False, False, (0, 0), 0.0, False, path=200), {}, {}, "bad")
+                             offset.Setting(False, False, (0, 0), 0.0, False, path=128), {}, {}, "bad")
