@@ -19,23 +19,22 @@ The deck holds the lane's slicer path as ``blocks/lane.sp`` connects it: the
 termination, both CTLE stages, the path offset DAC on ``eq_p`` and ``eq_n``,
 the limiting amplifier, the two in-phase clock buffers and both slicers, each
 slicer's q loaded by one demux latch. The bench stops with an error when the
-netlist defines no ``path_dac``. The
-latches' clocks are held, because a held latch loads q with the same two gates
-as a clocked one. The slicer clocks are CMOS squares behind 50 ohm with 15 ps
-edges, and the odd clock runs one UI after the even one, as in the lane. In
-the decision runs a behavioural source draws them as a piecewise-linear
-function of time, because a pulse source's corners are breakpoints, and
-ngspice restarts the integration at each one at first order. The operating
-points and the DC sweep use the pulse source, whose DC value is the same. Every
-net of the bench carries the 0.15 fF wire load.
+netlist defines no ``path_dac``. The latches' clocks are held, because a held
+latch loads q with the same two gates as a clocked one. The slicer clocks are
+CMOS squares behind 50 ohm with 15 ps edges, and the odd clock runs one UI
+after the even one, as in the lane. In the decision runs a behavioural source
+draws them as a piecewise-linear function of time, because a pulse source's
+corners are breakpoints, and ngspice restarts the integration at each one at
+first order. The operating points and the DC sweep use the pulse source, whose
+DC value is the same. Every net of the bench carries the 0.15 fF wire load.
 
-A balanced DC current source across the pads sets the input, and a quiet
-input is this source at zero. It carries no
-common-mode current, so the pads sit at the common mode that the termination
-sets, as they do in the lane behind the 100 nF DC blocks. A level is the
-differential voltage that the source sets at the pads. The deck drives the
-``mute`` and ``zero`` pins and the path code from sources, and the CTLE code
-is 0 in every run, because the code switches only capacitors.
+A balanced DC current source across the pads sets the input, and a quiet input
+is this source at zero. It carries no common-mode current, so the pads sit at
+the common mode that the termination sets, as they do in the lane behind the
+100 nF DC blocks. A level is the differential voltage that the source sets at
+the pads. The deck drives the ``mute`` and ``zero`` pins and the path code
+from sources, and the CTLE code is 0 in every run, because the code switches
+only capacitors.
 
 A second balanced current source, which exists only in the bench, can push a
 current across ``sl_p`` and ``sl_n``. It moves the slicer input around the
@@ -47,14 +46,14 @@ assumed.
 Mismatch
 --------
 
-Every transistor of the deck, the path DAC's included, gets a ``delvtrand`` drawn from a Gaussian of
-30 mV / sqrt(nfin x nf). Seed n draws with ``numpy.random.default_rng(n)`` in
-the order of the sorted hierarchical device names (``n.xeven.xsample.nin_p``
-and so on), and the deck sets each value with ``alter`` before its operating
-point. In this build of the kit's BSIM-CMG a positive ``delvtrand`` raises an
-NMOS current, that is, it lowers the threshold. The draw has zero mean, so the
-sign does not change the spread. Resistors and capacitors are ideal and have no
-mismatch.
+Every transistor of the deck, the path DAC's included, gets a ``delvtrand``
+drawn from a Gaussian of 30 mV / sqrt(nfin x nf). Seed n draws with
+``numpy.random.default_rng(n)`` in the order of the sorted hierarchical device
+names (``n.xeven.xsample.nin_p`` and so on), and the deck sets each value with
+``alter`` before its operating point. In this build of the kit's BSIM-CMG a
+positive ``delvtrand`` raises an NMOS current, that is, it lowers the
+threshold. The draw has zero mean, so the sign does not change the spread.
+Resistors and capacitors are ideal and have no mismatch.
 
 Each seed solves its two operating points (zero mode, and stage 1 on in the
 fine range with no input, both at path code 0) with all of its mismatch from
@@ -70,8 +69,8 @@ both slicers for two periods. The operating point stands for the logic's
 8-cycle wait. Each slicer's q is read 1.5 UI after its clock edge, where the
 lane's first demux rank samples it. The transient uses Gear's method with a
 step limit of 2.5 ps, which the design notes of the offset bench compare with
-shorter steps and with the trapezoidal rule. A run that needs the even slicer alone ends four steps
-after that slicer's read.
+shorter steps and with the trapezoidal rule. A run that needs the even slicer
+alone ends four steps after that slicer's read.
 
 Each run starts from nodesets: the operating point of its setting under the
 seed's mismatch at code 0, with each trim DAC's nodes moved by what they moved
@@ -79,8 +78,8 @@ on the mismatch-free path between code 0 and the run's code. That move is
 solved once for each code and range on a deck of the trim DAC alone, with its
 sense inputs held where the path holds them, and every DAC node is held within
 the rails. The DAC draws no DC current from the path, so its nodes take the
-same values there. A run whose start meets a singular matrix is made once more from the
-operating point that the operating-point decks solve at its setting.
+same values there. A run whose start meets a singular matrix is made once more
+from the operating point that the operating-point decks solve at its setting.
 
 The first decision after the start is not counted. At the operating point the
 StrongARM's inner nodes sit at the supply, while every later decision starts
@@ -88,8 +87,8 @@ from the lower level that a 62.5 ps reset leaves, so only the second decision
 follows a decision of its own as in the lane. The transient has no noise, so
 the counted decision stands for the logic's majority of 64 and for its 56 of
 64 in the check. No decision run carries shunt resistors, because with them
-transients stopped on a time step too small and were run again (see the
-design notes of the offset bench).
+transients stopped on a time step too small and were run again (see the design
+notes of the offset bench).
 
 First step of CAL
 -----------------
@@ -159,6 +158,9 @@ flip between the zero-mode level and one fine LSB above it. On the live path a
 flip after many decisions lay up to 0.6 mV below and 1.0 mV above that band at
 tt, so the window reaches further on both sides (see the design notes of the
 offset bench).
+
+The triangle starts from the solved operating point of the quiet path at that
+code, so its start needs no nodesets.
 
 On the rising part the flip is the middle of the last low decision and the
 first high one, so it is the threshold after a low decision. That low must
