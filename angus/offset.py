@@ -90,7 +90,7 @@ MISMATCH_STEPS = 4
 # RAMP_REACH on its side, because the first decisions of a ramp lay up to about 1 mV off those
 # that follow many others. A flip beyond that too is entered at RAMP_REACH, which lies beyond
 # the own-residual row, so that row fails rather than pass on a guess.
-RAMP_RESOLUTION = 0.45e-3
+RAMP_RESOLUTION = 0.6e-3
 RAMP_BELOW = 0.8e-3
 RAMP_ABOVE = 1.0e-3
 RAMP_REACH = 4.5e-3
@@ -842,6 +842,38 @@ def dac_deck(corner, header, netlist, coarse, code, sense, name):
     return "\n".join(lines) + "\n"
 
 
+def path_dac_deck(corner, header, netlist, code, outputs, name):
+    """The path DAC alone at a code, its outputs held at the given volts."""
+    vdd = corner.vdd
+    lines = [
+        "* Angus offset bench, path DAC operating point",
+        *includes(header, netlist),
+        "",
+        "Vdd vdd 0 {vdd}",
+        *[f"Vpath{bit} path{bit} 0 {vdd if value else 0}" for bit, value in enumerate(bits_of(code, PATH_WIDTH))],
+        f"Vout_p eq_p 0 {outputs[0]:.9g}",
+        f"Vout_n eq_n 0 {outputs[1]:.9g}",
+        next(line for line in top_instances() if line.startswith("Xpath ")),
+        *characterise.OPERATING_POINT,
+        ".control",
+        "op",
+        "print all",
+        f"echo {name}_complete",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def path_dac_volts(log):
+    """The path DAC's inner nodes of an operating-point log, named as in the path."""
+    values = {node.lower(): float(volts) for node, volts in NODE_VALUE.findall(log)}
+    inner = {node: volts for node, volts in values.items() if node.startswith("xpath.")}
+    if len(inner) < 4:
+        raise OffsetError("the path DAC's operating point lists too few nodes")
+    return inner
+
+
 def dac_volts(log):
     """The trim DAC's nodes of an operating-point log, named as in the even slicer of the path."""
     values = {node.lower(): float(volts) for node, volts in NODE_VALUE.findall(log)}
@@ -1097,6 +1129,7 @@ class Bench:
         self.bases = {}
         self.moves = {}
         self.code_volts = {}
+        self.path_volts = {}
         self.dac_lock = threading.Lock()
 
     def run(self, text, place, name, tally=None):
@@ -1158,6 +1191,30 @@ class Bench:
                 self.moves[key] = {node: points[1][node] - points[0][node] for node in points[1]
                                    if node in points[0] and EVEN_DAC.fullmatch(node)}
             return self.moves[key]
+
+    def path_moved(self, volts, code_from, code_to):
+        """An operating point's volts with the path DAC's inner nodes moved from one code to another.
+
+        Each code is solved once, mismatch-free, on a deck of the DAC alone with
+        its outputs held where the reference path holds them. From the nodes of
+        another code, the DAC's start-up and bias nodes stopped the direct
+        solution of the path, which then fell back to gmin stepping.
+        """
+        points = []
+        with self.dac_lock:
+            base = self.bases[FINE_KEY]
+            for code in (code_from, code_to):
+                if code not in self.path_volts:
+                    name = f"path_dac_code{code:+d}"
+                    text = path_dac_deck(self.corner, self.header, self.netlist, code, (base["eq_p"], base["eq_n"]),
+                                         name)
+                    self.path_volts[code] = path_dac_volts(self.run(text, self.folder / "reference", name))
+                points.append(self.path_volts[code])
+        moved = dict(volts)
+        for node, value in points[1].items():
+            if node in moved and node in points[0]:
+                moved[node] = min(self.corner.vdd, max(0.0, moved[node] + value - points[0][node]))
+        return moved
 
     def operating_point(self, setting, name, start=None, mismatch=None, place=None, tally=None, injection=None):
         """An operating point with both SR latches low.
@@ -1312,8 +1369,8 @@ class Bench:
         # path DAC range
         print("reference: path DAC at its rails, stage 1 on", flush=True)
         start = self.bases[FINE_KEY]
-        rails = [self.operating_point(Setting(False, False, (0, 0), 0.0, path=code), f"op_path{code:+d}", start)
-                 for code in (PATH_MIN, PATH_MAX)]
+        rails = [self.operating_point(Setting(False, False, (0, 0), 0.0, path=code), f"op_path{code:+d}",
+                                      self.path_moved(start, 0, code)) for code in (PATH_MIN, PATH_MAX)]
         self.path_ends = tuple(slicer_volts(volts) - slicer_volts(start) for volts in rails)
         self.path_lsb = (self.path_ends[1] - self.path_ends[0]) / (PATH_MAX - PATH_MIN)
         if not self.path_ends[0] < 0 < self.path_ends[1]:
@@ -1419,9 +1476,10 @@ class Bench:
             if code not in points:
                 setting = Setting(False, False, trims, 0.0, path=code)
                 if points:
-                    start = points[min(points, key=lambda known_code: (abs(known_code - code), known_code))]
+                    nearest = min(points, key=lambda known_code: (abs(known_code - code), known_code))
+                    start = self.path_moved(points[nearest], nearest, code)
                 else:
-                    start = self.nodesets(setting, bases)
+                    start = self.path_moved(self.nodesets(setting, bases), 0, code)
                 points[code] = self.operating_point(setting, f"op_path{code:+d}", start, mismatch, place, tally)
             return points[code]
 

@@ -152,7 +152,7 @@ Flips at the kept codes
 With both trims at their results, the path at the first pass's code and the
 input quiet, one transient drives a triangle of current across the slicer
 input. It rises from 0.8 mV below the zero-mode level to 1.0 mV above it
-plus one fine LSB, and falls back, in steps of at most 0.45 mV, and both
+plus one fine LSB, and falls back, in steps of at most 0.6 mV, and both
 slicers decide on every period. The first step's two-decision runs leave each
 flip between the zero-mode level and one fine LSB above it. On the live path a
 flip after many decisions lay up to 0.6 mV below and 1.0 mV above that band at
@@ -171,7 +171,7 @@ memory is half their difference, positive when a high decision raises the
 threshold.
 
 When a slicer's flip lies outside the triangle, one more ramp in that
-direction runs, in steps of at most 0.45 mV, from the window's other end to
+direction runs, in steps of at most 0.6 mV, from the window's other end to
 4.5 mV from the zero-mode level on the side of the flip. It starts there
 because a ramp's first decisions lay up to about 1 mV off those that follow
 many others. A slicer that passed the first step and still has no flip there

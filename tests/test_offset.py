@@ -408,7 +408,7 @@ def test_a_planned_ramp_spans_its_window_in_steps(rising):
     ramp = offset.plan_ramp(-0.3e-3, 1.74e-3, rising, ohms)
     step = (1.74e-3 + 0.3e-3) / (ramp.counted - 1)
     assert step <= offset.RAMP_RESOLUTION
-    assert step > offset.RAMP_RESOLUTION * offset.RAMP_SPARE * 0.9
+    assert (1.74e-3 + 0.3e-3) / (ramp.counted - 2) > offset.RAMP_RESOLUTION * offset.RAMP_SPARE
     assert ramp.periods == ramp.counted + offset.SKIPPED
     times = offset.edge_times(ramp.periods)
     even = [ohms * ramp.current(time) for time in times["even"][offset.SKIPPED:]]

@@ -448,7 +448,7 @@ the whole path, 1.5 to 1.8 s.
 
 Fix: the own flips are measured on the live path, in the same transient that
 gives the thresholds for the second step and the residual. That transient is
-one triangle, up and down, in steps of at most 0.45 mV against 0.3 mV. The
+one triangle, up and down, in steps of at most 0.6 mV against 0.3 mV. The
 DAC's nodes at each code come from a deck of the DAC alone, at 0.23 s a code
 on seeds 1 and 2 (``dev2_tt``). The second step's decisions come from
 operating points of about 0.15 s each.
