@@ -168,7 +168,7 @@ itself follow a low, because a low that follows a high bounds only the
 threshold after a high. The falling part gives the threshold after a high
 decision in the same way. A slicer's flip is the mean of the two, and its
 memory is half their difference, positive when a high decision raises the
-threshold.
+threshold. Each threshold is known to half a step, 0.3 mV at most.
 
 When a slicer's flip lies outside the triangle, one more ramp in that
 direction runs, in steps of at most 0.6 mV, from the window's other end to
@@ -320,4 +320,47 @@ Column                  Content
 Results
 -------
 
-RESULTS_PLACEHOLDER
+These figures come from the schematic netlists of the cells of main at commit
+49c510d (the path DAC and the 2:1 coarse trim range), with the bench of commit
+520d50e, run on 2026-12-21 under signoff beside other simulations (load average 7 to
+10 on eight cores)::
+
+   signoff sim signoff/angus.toml offset --corner tt --out /work/runs/offset15/tt
+   signoff sim signoff/angus.toml offset --corner ss_cold --out /work/runs/offset15/ss_cold
+
+============================================  ========  ========
+Figure                                        tt        ss_cold
+============================================  ========  ========
+Worst residual, mV (``residual_mv``)          4.15      4.86
+Path offset sigma, mV (``path_sigma_mv``)     40.77     38.14
+Largest path offset, mV                       79.66     74.22
+Path range, nearer end, mV                    185.87    161.74
+Path LSB, mV                                  1.462     1.273
+Path range in path sigmas                     4.56      4.24
+Seeds whose calibration fails                 0         0
+Own offset sigma, mV (``own_sigma_mv``)       21.39     20.99
+Fine range, nearer end, mV                    98.71     93.85
+Fine LSB, mV                                  1.567     1.489
+Fine range in own sigmas                      4.62      4.47
+Worst own flip, mV (``own_residual_mv``)      1.73      1.67
+Slicers entered at 4.5 mV                     0         0
+Worst trim common-mode gap, mV                20.27     20.70
+Worst zero-mode leak, mV                      1.87      1.90
+Worst memory, mV                              1.12      0.55
+Largest ramp step, mV                         0.561     0.582
+ngspice CPU, s                                1132      1136
+============================================  ========  ========
+
+Every row but ``offset_trim_cm_gap`` is met at both corners. The residual
+leaves more than half of the 12 mV row, and the path range covers 4.2 to 4.6
+sigma of the path offset that the second step sees. The trim common-mode gap
+is the servo's own offset under mismatch (``doc/notes/slicer.rst``).
+
+The bench takes 1132 and 1136 CPU s against the 1,000 s of the plan. At tt the
+first step's 288 decision runs take 613 s, the 32 triangles 377 s, the 512
+operating points of the seeds 74 s and the reference 68 s. These runs shared
+the machine with other simulations, and the kit notes record the same
+sign-off taking 1.9 times the CPU time beside other heavy runs, so the figure
+on an idle machine is expected to be lower but has not been measured. Each
+corner took 20 to 21 minutes, and the bench's time-out under signoff is 45
+minutes.
