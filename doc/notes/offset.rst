@@ -458,7 +458,22 @@ zero-mode level to 0.3 mV above it plus one LSB. On the live path at tt,
 flips lay beyond it in 17 further ramps, 15 above and 2 below, which took 284
 of 1506 CPU s (``python3 -m angus.offset --corner tt --folder
 /work/runs/offset15/prov_tt``, path DAC stand-in, 2026-12-21). The window now
-runs from 0.8 mV below to 1.0 mV above that band.
+runs from 0.8 mV below to 1.0 mV above that band, and with the step at 0.6 mV
+the triangle takes 14 counted periods.
+
+With the path DAC's 73 transistors and the trim DAC of the 2:1 coarse range in
+the path, the bench took 1132 CPU s at tt and 1136 s at ss_cold, with no
+further ramp and no decision run made twice (``signoff sim signoff/angus.toml
+offset --corner tt --out /work/runs/offset15/tt``, and ``ss_cold``,
+2026-12-21, load average 7 to 10 on eight cores). That is still 13 % over the
+plan's 1,000 s. The first step's decision runs alone take 613 s at tt, and
+cutting them needs shorter runs, which the step comparisons above do not
+support, or a quieter machine than these runs had.
+
+No decision run carries shunt resistors any more. The first run of a setting
+kept them until now, and with them transients at ff_cold stopped on a time
+step too small (see above). No run of ``tt`` or ``ss_cold`` stopped without
+them.
 
 The even slicer's thresholds moved between the zero mode and the live path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -473,8 +488,8 @@ seed 2's even slicer moved by 0.5 and 0.8 mV.
 
 Cause: not isolated. The slicer-input common mode is the same within 0.02 mV
 in both modes on seeds 1 to 3 (``prov_tt``). Across the slicer input the live
-path has about 220 ohm against 40 ohm in the zero mode, so the odd slicer's
-kickback, which comes half a period before each even decision, is shunted less.
+path has about 220 ohm against 40 ohm in the zero mode, so kickback from
+either slicer is shunted less on the live path.
 
 Fix: none. The own flip and the memory are taken on the live path, where the
 data is sliced, and the own flip therefore holds such a move.
