@@ -462,8 +462,8 @@ runs from 0.8 mV below to 1.0 mV above that band, and with the step at 0.6 mV
 the triangle takes 14 counted periods.
 
 With the path DAC's 73 transistors and the trim DAC of the 2:1 coarse range in
-the path, the bench took 1132 CPU s at tt and 1136 s at ss_cold, with no
-further ramp and no decision run made twice (``signoff sim signoff/angus.toml
+the path, the bench took 1132 CPU s at tt and 1136 s at ss_cold, with one
+further ramp (seed 13 at ss_cold) and no decision run made twice (``signoff sim signoff/angus.toml
 offset --corner tt --out /work/runs/offset15/tt``, and ``ss_cold``,
 2026-12-21, load average 7 to 10 on eight cores). That is still 13 % over the
 plan's 1,000 s. The first step's decision runs alone take 613 s at tt, and
