@@ -1366,7 +1366,7 @@ class Bench:
         print(f"reference: fine range {ends[0] * 1e3:.2f} to {ends[1] * 1e3:.2f} mV at the slicer input, "
               f"LSB {self.fine_lsb * 1e3:.3f} mV", flush=True)
 
-        # path DAC range
+        # measure the path DAC's range
         print("reference: path DAC at its rails, stage 1 on", flush=True)
         start = self.bases[FINE_KEY]
         rails = [self.operating_point(Setting(False, False, (0, 0), 0.0, path=code), f"op_path{code:+d}",
@@ -1469,7 +1469,7 @@ class Bench:
         zero_level = slicer_volts(bases[ZERO_KEY])
         trims = (step.code["even"], step.code["odd"])
 
-        # quiet path at each path code that the path step tries, each solved from the nearest one solved
+        # solve the quiet path at each code that the path step tries, from the nearest code solved
         points = {}
 
         def point(code):
@@ -1486,7 +1486,7 @@ class Bench:
         def level(code):
             return slicer_volts(point(code))
 
-        # path step, first from thresholds in the middle of the first step's window, then from the measured ones
+        # run the path step from thresholds in the middle of the first step's window, then from measured ones
         middle = zero_level + (self.fine_lsb + RAMP_ABOVE - RAMP_BELOW) / 2
         guess = {slicer: (middle, middle) for slicer in SLICERS}
         trial = path_step(emulated_ones(level, guess))
@@ -1495,7 +1495,7 @@ class Bench:
                       if math.isfinite(flips[slicer]["flip"]) else guess[slicer] for slicer in SLICERS}
         path = path_step(emulated_ones(level, thresholds))
 
-        # eye's centre at the kept codes
+        # find the eye's centre at the kept codes
         kept = point(path.code)
         eye = [self.operating_point(Setting(False, False, trims, pads, path=path.code), f"op_eye_{name}", kept,
                                     mismatch, place, tally) for name, pads in (("upper", self.top), ("lower", self.bottom))]
