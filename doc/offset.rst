@@ -202,6 +202,16 @@ slicer input at the eye's two levels           operating point at the kept codes
 trim DAC nodes at each code                    operating point of the DAC alone (nodesets only)
 =============================================  =================================================
 
+The derivation was compared with two-period decision runs at the kept path
+code and one code above it, on every seed at tt (scratch script
+``/work/runs/offset15/scripts/verify.py``, log ``/work/runs/offset15/verify_tt.log``,
+2026-12-21). Of the 128 decisions, 112 agreed. In the 16 that differ, the
+slicer input lay within 0.45 mV of a threshold, that is, within the
+triangle's half step plus the gap between two-decision and many-decision
+thresholds that the design notes record. On the 13 seeds concerned, the kept
+code can lie one code away from the one that transient decisions would give,
+and the eye's centre, and with it the residual, moves by up to one path LSB.
+
 Figures
 -------
 

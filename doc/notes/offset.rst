@@ -493,3 +493,24 @@ either slicer is shunted less on the live path.
 
 Fix: none. The own flip and the memory are taken on the live path, where the
 data is sliced, and the own flip therefore holds such a move.
+
+Derived path decisions differ from two-period runs near a threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: at the kept path code and one code above it, 16 of the 128 decisions
+that the bench derives from the triangle's thresholds differed from the
+counted decision of a two-period run at the same codes, on 13 of the 32 seeds
+at tt (``/work/runs/offset15/verify_tt.log``, 2026-12-21). Seed 2's slicers,
+for example, were derived high and decided low at path code +1, where the
+slicer input lay 0.37 and 0.09 mV above their thresholds after a low decision.
+
+Cause: every such input lay within 0.45 mV of a threshold. The triangle knows
+each threshold to 0.3 mV at most, and a two-period run sees the threshold that
+follows one decision from the operating point, which can lie up to about 1 mV
+from the one after many decisions (see above).
+
+Fix: none. The derived decisions follow the thresholds after many decisions,
+which the logic's 8-cycle wait and 64 counted decisions see. The kept code can
+lie one code off, which moves the residual by up to one path LSB (1.3 to
+1.5 mV at the slicer input), against 7 mV of margin to the row at the worst
+corner measured.
