@@ -495,7 +495,7 @@ Fix: none. The own flip and the memory are taken on the live path, where the
 data is sliced, and the own flip therefore holds such a move.
 
 Derived path decisions differ from two-period runs near a threshold
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: at the kept path code and one code above it, 16 of the 128 decisions
 that the bench derives from the triangle's thresholds differed from the
