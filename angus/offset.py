@@ -32,7 +32,6 @@ SIGN = 1 << (TRIM_WIDTH - 1)
 TOP = (1 << TRIM_WIDTH) - 1
 TRIM_MIN = -SIGN
 TRIM_MAX = SIGN - 1
-CHECK_DISTANCE = 8
 
 # logic constants of the path step: an 8-bit SAR on the shared path code from the ones of
 # both slicers, 8 cycles of wait and 8 words of 8 decisions a slicer at each trial
@@ -41,7 +40,6 @@ PATH_SIGN = 1 << (PATH_WIDTH - 1)
 PATH_TOP = (1 << PATH_WIDTH) - 1
 PATH_MIN = -PATH_SIGN
 PATH_MAX = PATH_SIGN - 1
-PATH_CHECK_DISTANCE = 8
 WAIT_DECISIONS = 64
 COUNTED_DECISIONS = 64
 QUIET_ONES = 56
@@ -102,6 +100,23 @@ NODE_VALUE = re.compile(r"^([A-Za-z_][\w.]*) = (\S+)$", re.MULTILINE)
 
 class OffsetError(RuntimeError):
     """A run of the offset bench that failed or gave no usable figure."""
+
+
+def package_default(name, path=ROOT / "rtl" / "lane_pkg.sv"):
+    """A register default that the logic's package gives as a sized decimal literal."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise OffsetError(f"{path}: {error}") from None
+    match = re.search(rf"localparam\s+logic\s*\[[^\]]*\]\s*{name}\s*=\s*\d+'d(\d+)\s*;", text)
+    if not match:
+        raise OffsetError(f"{path} gives no decimal default for {name}")
+    return int(match.group(1))
+
+
+# check distances of both calibration steps, the registers' reset values
+CHECK_DISTANCE = package_default("CHECK_DISTANCE_DEFAULT")
+PATH_CHECK_DISTANCE = package_default("PATH_CHECK_DISTANCE_DEFAULT")
 
 
 # Logic procedures, mirrored from offset_cal, ctle_search and sequencer

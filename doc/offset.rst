@@ -102,7 +102,9 @@ zero asserted, the fine range and path code 0:
 2. A slicer fails at a rail when its result is +63, or -64 and still high.
    The logic then stops, so the bench runs no check for that seed.
 3. Otherwise both slicers are set to their result + k and then to their
-   result - k, with k = 8 and each code saturated at the rails. A slicer
+   result - k, with k the reset value of the check distance register
+   (``CHECK_DISTANCE_DEFAULT`` in ``rtl/lane_pkg.sv``, 8) and each code
+   saturated at the rails. A slicer
    passes the check when it decides high at result + k and low at
    result - k. Both check steps run whatever the first gives, as in the logic.
 
@@ -123,9 +125,10 @@ results and the input quiet. ``offset_cal`` runs it as follows:
 2. A result at -128 is decided once more. The step fails at a rail when its
    result is +127, or -128 and still high.
 3. Otherwise the path code is set to its result + k and then to its
-   result - k, with k = 8 path codes (``PATH_CHECK_DISTANCE``) and each code
-   saturated at the rails. A slicer passes when at least 56 of its 64
-   decisions are ones above and at most 8 below.
+   result - k, with k the reset value of the path check distance register
+   (``PATH_CHECK_DISTANCE_DEFAULT``, 10 path codes) and each code saturated at
+   the rails. A slicer passes when at least 56 of its 64 decisions are ones
+   above and at most 8 below.
 
 The bench does not simulate these decisions. It derives them from operating
 points, because without noise and with a fixed input each decision of a slicer

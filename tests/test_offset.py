@@ -800,8 +800,9 @@ def test_path_check_needs_56_above_and_at_most_8_below():
 
 
 def test_path_check_fails_when_the_slicers_lie_apart():
-    print("thresholds 12 mV apart: the lower slicer decides high at result - 8 codes, so the check fails")
-    thresholds = {"even": (-10e-3, -10e-3), "odd": (2e-3, 2e-3)}
+    print("thresholds k + 2 codes apart: the lower slicer decides high at result - k codes, so the check fails")
+    lower = 2e-3 - (offset.PATH_CHECK_DISTANCE + 2) * PATH_LSB
+    thresholds = {"even": (lower, lower), "odd": (2e-3, 2e-3)}
     step = offset.path_step(offset.emulated_ones(path_levels(0.0), thresholds))
     assert step.code == 1
     assert step.check == {"even": False, "odd": True}
@@ -951,3 +952,19 @@ def test_the_path_code_drives_the_path_dac(tmp_path):
     with pytest.raises(offset.OffsetError):
         offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp",
                              offset.Setting(False, False, (0, 0), 0.0, False, path=128), {}, {}, "bad")
+
+
+def test_check_distances_come_from_the_logic_package(tmp_path):
+    print("both check distances are the reset values of lane_pkg; a package without one fails")
+    package = tmp_path / "lane_pkg.sv"
+    package.write_text("  localparam logic [REG_WIDTH-1:0] PATH_CHECK_DISTANCE_DEFAULT = 16'd12;\n")
+    assert offset.package_default("PATH_CHECK_DISTANCE_DEFAULT", package) == 12
+    with pytest.raises(offset.OffsetError):
+        offset.package_default("CHECK_DISTANCE_DEFAULT", package)
+    package.write_text("  localparam logic [REG_WIDTH-1:0] PATH_CHECK_DISTANCE_DEFAULT = 16'hc;\n")
+    with pytest.raises(offset.OffsetError):
+        offset.package_default("PATH_CHECK_DISTANCE_DEFAULT", package)
+    with pytest.raises(offset.OffsetError):
+        offset.package_default("PATH_CHECK_DISTANCE_DEFAULT", tmp_path / "missing.sv")
+    assert offset.CHECK_DISTANCE == offset.package_default("CHECK_DISTANCE_DEFAULT") > 0
+    assert offset.PATH_CHECK_DISTANCE == offset.package_default("PATH_CHECK_DISTANCE_DEFAULT") > 0
