@@ -333,47 +333,54 @@ Column                  Content
 Results
 -------
 
-These figures come from the schematic netlists of the cells of main at commit
-49c510d (the path DAC and the 2:1 coarse trim range), with the bench of commit
-520d50e, run on 2026-12-21 under signoff beside other simulations (load average 7 to
-10 on eight cores)::
+These figures come from the schematic netlists, run on 2026-12-21 under
+signoff beside other simulations (load average 7 to 10 on eight cores)::
 
-   signoff sim signoff/angus.toml offset --corner tt --out /work/runs/offset15/tt
-   signoff sim signoff/angus.toml offset --corner ss_cold --out /work/runs/offset15/ss_cold
+   signoff sim signoff/angus.toml offset --corner tt --out /work/runs/offset15/tt_final
+   signoff sim signoff/angus.toml offset --corner CORNER --out /work/runs/offset15/CORNER
 
-============================================  ========  ========
-Figure                                        tt        ss_cold
-============================================  ========  ========
-Worst residual, mV (``residual_mv``)          4.15      4.86
-Path offset sigma, mV (``path_sigma_mv``)     40.77     38.14
-Largest path offset, mV                       79.66     74.22
-Path range, nearer end, mV                    185.87    161.74
-Path LSB, mV                                  1.462     1.273
-Path range in path sigmas                     4.56      4.24
-Seeds whose calibration fails                 0         0
-Own offset sigma, mV (``own_sigma_mv``)       21.39     20.99
-Fine range, nearer end, mV                    98.71     93.85
-Fine LSB, mV                                  1.567     1.489
-Fine range in own sigmas                      4.62      4.47
-Worst own flip, mV (``own_residual_mv``)      1.73      1.67
-Slicers entered at 4.5 mV                     0         0
-Worst trim common-mode gap, mV                20.27     20.70
-Worst zero-mode leak, mV                      1.87      1.90
-Worst memory, mV                              1.12      0.55
-Largest ramp step, mV                         0.561     0.582
-ngspice CPU, s                                1132      1136
-============================================  ========  ========
+The tt run used the bench of commit f55a2f5 on the cells of main at commit
+1e37862. The ss_hot, ss_cold and ff_cold runs used the bench of commit 520d50e
+on the cells of main at commit 49c510d, whose path DAC came before the last
+revision of that cell, with a path check distance of 8 codes.
 
-Every row but ``offset_trim_cm_gap`` is met at both corners. The residual
-leaves more than half of the 12 mV row, and the path range covers 4.2 to 4.6
-sigma of the path offset that the second step sees. The trim common-mode gap
-is the servo's own offset under mismatch (``doc/notes/slicer.rst``).
+============================================  ========  ========  ========  ========
+Figure                                        tt        ss_hot    ss_cold   ff_cold
+============================================  ========  ========  ========  ========
+Worst residual, mV (``residual_mv``)          4.66      3.51      4.86      6.53
+Path offset sigma, mV (``path_sigma_mv``)     39.65     27.22     38.14     50.46
+Largest path offset, mV                       82.52     55.33     74.22     96.60
+Path range, nearer end, mV                    187.20    178.25    161.74    191.65
+Path LSB, mV                                  1.473     1.400     1.273     1.508
+Path range in path sigmas                     4.72      6.55      4.24      3.80
+Seeds whose calibration fails                 0         0         0         0
+Own offset sigma, mV (``own_sigma_mv``)       21.44     22.52     20.99     20.83
+Fine range, nearer end, mV                    98.72     94.21     93.85     102.10
+Fine LSB, mV                                  1.567     1.495     1.489     1.621
+Fine range in own sigmas                      4.60      4.18      4.47      4.90
+Worst own flip, mV (``own_residual_mv``)      2.01      1.67      1.67      2.12
+Slicers entered at 4.5 mV                     0         0         0         0
+Worst trim common-mode gap, mV                20.27     19.38     20.70     19.97
+Worst zero-mode leak, mV                      1.80      1.96      1.90      1.84
+Worst memory, mV                              1.12      0.28      0.55      1.14
+Largest ramp step, mV                         0.561     0.549     0.582     0.570
+ngspice CPU, s                                1233      1075      1136      1375
+============================================  ========  ========  ========  ========
 
-The bench takes 1132 and 1136 CPU s against the 1,000 s of the plan. At tt the
-first step's 288 decision runs take 613 s, the 32 triangles 377 s, the 512
-operating points of the seeds 74 s and the reference 68 s. These runs shared
-the machine with other simulations, and the kit notes record the same
-sign-off taking 1.9 times the CPU time beside other heavy runs, so the figure
-on an idle machine is expected to be lower but has not been measured. Each
-corner took 20 to 21 minutes, and the bench's time-out under signoff is 45
-minutes.
+Every row but ``offset_trim_cm_gap`` is met at every corner. The worst
+residual leaves more than 5 mV of the 12 mV row, and the path range covers 3.8
+to 6.5 sigma of the path offset that the second step sees, the least at
+ff_cold. No seed fails either step. The trim common-mode gap is the servo's
+own offset under mismatch (``doc/notes/slicer.rst``). The memory reaches
+1.1 mV at tt and ff_cold against the design target of 0.5 mV.
+
+The bench takes 1075 to 1375 CPU s a corner against the 1,000 s of the plan.
+In the first tt run (``/work/runs/offset15/tt``, 1132 s, bench of commit
+520d50e) the first step's 288 decision runs took 613 s, the 32 triangles
+377 s, the 512 operating points of the seeds 74 s and the reference 68 s. At
+ff_cold 14 further ramps took about 165 s, because its flips lie further from
+the window. These runs shared the machine with other simulations, and the kit
+notes record the same sign-off taking 1.9 times the CPU time beside other
+heavy runs, so the figures on an idle machine are expected to be lower but
+have not been measured. Each corner took 19 to 25 minutes, and the bench's
+time-out under signoff is 50 minutes.

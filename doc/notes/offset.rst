@@ -468,7 +468,10 @@ offset --corner tt --out /work/runs/offset15/tt``, and ``ss_cold``,
 2026-12-21, load average 7 to 10 on eight cores). That is still 13 % over the
 plan's 1,000 s. The first step's decision runs alone take 613 s at tt, and
 cutting them needs shorter runs, which the step comparisons above do not
-support, or a quieter machine than these runs had.
+support, or a quieter machine than these runs had. At ff_cold the bench took
+1375 CPU s, of which 14 further ramps took about 165 s, because more flips
+lay beyond the window there (``/work/runs/offset15/ff_cold``). The window was
+not widened for it, because a wider triangle costs every seed at every corner.
 
 No decision run carries shunt resistors any more. The first run of a setting
 kept them until now, and with them transients at ff_cold stopped on a time
