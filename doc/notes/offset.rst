@@ -421,3 +421,99 @@ the two methods took 11.1 and 11.9 CPU s.
 
 Fix: the decision runs integrate with Gear's method. A run that stops from its
 own operating point is tried once more with the trapezoidal rule.
+
+Both calibration steps on the live path
+---------------------------------------
+
+The next failures were met while the bench was rebuilt for both steps of CAL
+and the residual at the kept codes, on the cells of commit c09d87c with a
+behavioural stand-in for the path DAC that was never committed (runs with
+``python3 -m angus.offset --corner tt --seeds 2 --jobs 2``, schematic,
+2026-12-21, run folders ``/work/runs/offset15/devN_tt``).
+
+The first step alone ran 1.5 to 1.9 times over its CPU budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: at tt the first step's bench took 1527 ngspice CPU s for 32 seeds
+against the 1,000 s that the plan gives the whole bench
+(``/work/runs/lead/off_tt``). Its 287 two-period decision runs took 617 s,
+its 64 zero-mode ramps 666 s, and the trim DAC's operating points at each code,
+which serve only as nodesets, 115 s.
+
+Cause: a decision run costs about 0.8 CPU s a clock period, almost all of it
+in evaluating the transistors (2.0 of 2.3 s in a two-period run at tt). The
+two trim DACs hold 228 of the path's 400 transistors. A ramp of 10 counted
+periods cost about 10.5 s, and each DAC point, solved from the code-0 point of
+the whole path, 1.5 to 1.8 s.
+
+Fix: the own flips are measured on the live path, in the same transient that
+gives the thresholds for the second step and the residual. That transient is
+one triangle, up and down, in steps of at most 0.6 mV against 0.3 mV. The
+DAC's nodes at each code come from a deck of the DAC alone, at 0.23 s a code
+on seeds 1 and 2 (``dev2_tt``). The second step's decisions come from
+operating points of about 0.15 s each.
+
+The triangle first spanned the zero-mode ramps' window, 0.6 mV below the
+zero-mode level to 0.3 mV above it plus one LSB. On the live path at tt,
+flips lay beyond it in 17 further ramps, 15 above and 2 below, which took 284
+of 1506 CPU s (``python3 -m angus.offset --corner tt --folder
+/work/runs/offset15/prov_tt``, path DAC stand-in, 2026-12-21). The window now
+runs from 0.8 mV below to 1.0 mV above that band, and with the step at 0.6 mV
+the triangle takes 14 counted periods.
+
+With the path DAC's 73 transistors and the trim DAC of the 2:1 coarse range in
+the path, the bench took 1132 CPU s at tt and 1136 s at ss_cold, with one
+further ramp (seed 13 at ss_cold) and no decision run made twice (``signoff sim signoff/angus.toml
+offset --corner tt --out /work/runs/offset15/tt``, and ``ss_cold``,
+2026-12-21, load average 7 to 10 on eight cores). That is still 13 % over the
+plan's 1,000 s. The first step's decision runs alone take 613 s at tt, and
+cutting them needs shorter runs, which the step comparisons above do not
+support, or a quieter machine than these runs had. At ff_cold the bench took
+1375 CPU s, of which 14 further ramps took about 165 s, because more flips
+lay beyond the window there (``/work/runs/offset15/ff_cold``). The window was
+not widened for it, because a wider triangle costs every seed at every corner.
+
+No decision run carries shunt resistors any more. The first run of a setting
+kept them until now, and with them transients at ff_cold stopped on a time
+step too small (see above). No run of ``tt`` or ``ss_cold`` stopped without
+them.
+
+The even slicer's thresholds moved between the zero mode and the live path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: on seed 1 at tt, at the same trims and mismatch, the even slicer's
+threshold after a low decision lay 0.907 mV above the zero-mode level in the
+zero mode (``/work/runs/lead/off_tt``) and 0.634 mV on the live path
+(``dev2_tt``). Its threshold after a high decision moved from 0.633 to
+1.183 mV, so its memory changed sign. The odd slicer's thresholds agreed
+within 2 µV in both modes, and so did those of seed 2's odd slicer, while
+seed 2's even slicer moved by 0.5 and 0.8 mV.
+
+Cause: not isolated. The slicer-input common mode is the same within 0.02 mV
+in both modes on seeds 1 to 3 (``prov_tt``). Across the slicer input the live
+path has about 220 ohm against 40 ohm in the zero mode, so kickback from
+either slicer is shunted less on the live path.
+
+Fix: none. The own flip and the memory are taken on the live path, where the
+data is sliced, and the own flip therefore holds such a move.
+
+Derived path decisions differ from two-period runs near a threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: at the kept path code and one code above it, 16 of the 128 decisions
+that the bench derives from the triangle's thresholds differed from the
+counted decision of a two-period run at the same codes, on 13 of the 32 seeds
+at tt (``/work/runs/offset15/verify_tt.log``, 2026-12-21). Seed 2's slicers,
+for example, were derived high and decided low at path code +1, where the
+slicer input lay 0.37 and 0.09 mV above their thresholds after a low decision.
+
+Cause: every such input lay within 0.45 mV of a threshold. The triangle knows
+each threshold to 0.3 mV at most, and a two-period run sees the threshold that
+follows one decision from the operating point, which can lie up to about 1 mV
+from the one after many decisions (see above).
+
+Fix: none. The derived decisions follow the thresholds after many decisions,
+which the logic's 8-cycle wait and 64 counted decisions see. The kept code can
+lie one code off, which moves the residual by up to one path LSB (1.3 to
+1.5 mV at the slicer input), against 7 mV of margin to the row at the worst
+corner measured.
