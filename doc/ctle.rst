@@ -9,8 +9,18 @@ sources are joined by a switched capacitor array C_NC (negative capacitance).
 This is the filter of *High-Speed Power-Efficient 850-nm Si Optoelectronic
 Integrated Receivers*, section 3-2-2 (eqs. 3.7 to 3.10) and section 5-3-2,
 with both arrays driven by one 4-bit code. The input of stage 1 sits on the
-pad nets with ``cells/termination.sp``. Stage 1 can be muted for offset
-calibration. Stage 2 is never muted.
+pad nets with ``cells/termination.sp``. Stage 1 can be muted, and stage 2
+is never muted.
+
+Calibration no longer trims the path with stage 1 muted. Its second step
+runs with stage 1 live on a quiet input and sets the path offset DAC, so
+stage 1's own offset is taken out there. The mute is kept for the first
+step, in which each slicer is trimmed with the limiting amplifier's outputs
+shorted: it keeps stage 1's offset and any data from the far end out of the
+1.1 to 1.6 % that the short lets through. The dummy pair and the 64-fin
+output short also belong to the stage-1 output load on which the NC array's
+net capacitance and stability were sized, so removing them is left to a
+rework of the stage.
 
 ::
 

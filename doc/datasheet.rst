@@ -412,8 +412,10 @@ NC array and capacitive degeneration
 The CTLE code switches the degeneration capacitors and the NC array together.
 The ctle bench also runs every code with the NC array switched off, so you can
 see what the array adds to the capacitive degeneration alone. The figures are
-the best peaking at 8 GHz over DC across the 16 codes, from
-``signoff sim signoff/angus.toml ctle --corner C`` (schematic, 2026-12-20).
+the best peaking at 8 GHz over DC across the 16 codes, with the path offset
+DAC at code 0 on the stage-2 outputs, from ``signoff sim
+signoff/angus.toml ctle --corner C`` (schematic, run folders
+``/work/runs/path15/fin_ctle_C``, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -423,23 +425,23 @@ the best peaking at 8 GHz over DC across the 16 codes, from
      - Best peaking, array off (dB)
      - Added by the array (dB)
    * - tt
-     - 14.47
-     - 13.28
+     - 13.84
+     - 12.66
      - 1.18
    * - ss_hot
-     - 13.11
-     - 11.33
-     - 1.78
+     - 12.41
+     - 10.67
+     - 1.74
    * - ss_cold
-     - 15.02
-     - 13.18
-     - 1.84
+     - 14.44
+     - 12.59
+     - 1.85
    * - ff_cold
-     - 14.52
-     - 13.81
-     - 0.71
+     - 13.90
+     - 13.18
+     - 0.72
 
-Without the array the best peaking at ss_hot is 11.33 dB, under the 12 dB
+Without the array the best peaking at ss_hot is 10.67 dB, under the 12 dB
 that the specification asks for. The array adds least at ff_cold, where the
 capacitors are 15 % smaller. Its size is capped by the rule that every code
 keeps a positive net capacitance at the CTLE outputs (``ctle_net_cap``), so it

@@ -561,3 +561,145 @@ the slicer and limiting amplifier benches, and the logic bench.
      - Runs from a solved operating point carry no shunt resistors
        (``doc/notes/offset.rst``).
      - The offset bench at ff_cold.
+
+The path's offset and the kept trims
+------------------------------------
+
+This build corrects the path's offset before the limiting amplifier, with
+stage 1 running on a quiet input, and APPLY keeps every code that CAL finds.
+The cases below come from the offset bench under ``signoff sim`` on 32 seeds
+a corner (run folders ``/work/runs/offset15/tt_final``, ``ss_hot``,
+``ss_cold`` and ``ff_cold``, 2026-12-21, schematic), the path DAC and CTLE
+benches (``/work/runs/path15/fin_dac_CORNER`` and ``fin_ctle_CORNER``), the
+logic bench on the case file written at tt (``/work/runs/lead/logic_tt2``)
+and the flow (``/work/runs/logic15/flow2``). The offset bench's ss_hot,
+ss_cold and ff_cold runs used the path DAC cell before its last sizing and a
+path check of 8 codes; the whole sign-off of this build repeats them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - APPLY set each trim from the midpoint of coarse edges where both
+       StrongARM pairs are switched.
+     - serious
+     - Repaired. APPLY keeps CAL's trims and path code, and MIDPOINTS only
+       reports upper + lower of each slicer's edges. The worst residual
+       against the eye's centre over 64 slicers is 4.66 mV at tt, 3.51 mV at
+       ss_hot, 4.86 mV at ss_cold and 6.53 mV at ff_cold, against 12 mV.
+     - The row ``offset_residual`` at every corner, the logic bench's check
+       that READY holds CAL's codes, and the planted fault
+       ``apply_midpoint``.
+   * - M2
+     - The stage-1 mute kept stage 1's own offset out of calibration.
+     - serious
+     - Repaired. CAL's second step runs with stage 1 live and the far end
+       idle (``idle_req`` high from reset until CAL ends), and sets the path
+       DAC by SAR from the majority of both trimmed slicers. The path offset
+       that this step sees is 27.2 to 50.5 mV σ at the slicer input. The
+       mute stays for the first step (``doc/ctle.rst``).
+     - Logic bench case g (40 mV of stage-1 offset, READY with path code
+       −27) and the offset bench's ``path_sigma_mv``.
+   * - P1
+     - A check at 8 path codes misses the rule k × LSB ≥ 3 σ + 1 LSB at
+       every corner: the quiet input's noise at the slicer is 3.06 to
+       3.60 mV rms, which needs 8.3 to 9.6 codes of 1.25 mV.
+     - serious
+     - PATH_CHECK_DISTANCE defaults to 10 path codes.
+     - Logic bench cases n (the far end keeps sending data, FAIL cause 10)
+       and a, and the offset bench's ``check_failures``.
+   * - P3
+     - The path DAC must cover 3.5 σ of the path's offset as the bench
+       measures it.
+     - major
+     - An 8-bit current-steering DAC on the CTLE stage-2 outputs, ±161.7 to
+       ±191.7 mV at the slicer input, 3.8 to 6.5 σ of the measured path
+       offset.
+     - The project rows ``offset_path_range_cover`` (offset bench) and
+       ``path_range`` and ``path_monotonic`` (path DAC bench).
+   * - P6
+     - The offset bench took 1,600 to 1,850 CPU s a corner against 1,000.
+     - major
+     - Partly repaired. Step 2 and the eye's centre are taken from
+       operating points, one transient triangle a seed measures both
+       slicers' thresholds, and the DAC node moves come from decks of each
+       DAC alone. The bench took 1,075 to 1,375 CPU s a corner on a loaded
+       machine, still above 1,000. Step 1's decision runs take about 600 s.
+     - The offset bench's ``cpu_s`` and the CPU table of the README.
+   * - P7
+     - The model took neither the path DAC's LSB nor the quiet input's
+       noise.
+     - minor
+     - The case file holds ``path_lsb_v``, ``path_range_v`` and
+       ``quiet_noise_v_rms``, and both SAR steps and both checks run against
+       the model in the logic bench.
+     - Logic bench cases a, g, n and o.
+   * - C2
+     - The 7-bit trim DAC doubled the code in logic for its coarse range.
+     - major
+     - Repaired. The code drives both ladders directly, the coarse range is
+       the resistor scale alone (two fine steps a code, ±200 to ±233 mV),
+       and the DAC holds 56 transistors against 114. The slicer part of one
+       characterisation fell from 234 to 56 to 83 CPU s.
+     - The slicer bench's range figures and the CPU table of the README.
+   * - D1
+     - A path DAC referenced from vdd through a resistor spread its range by
+       33 % over the corners, which cannot hold both 160 mV and a 1.5 mV
+       step, because the amplifier's gain falls with temperature.
+     - major
+     - A weak-inversion reference whose current rises with absolute
+       temperature keeps the range within 19 % (``doc/notes/path_dac.rst``).
+     - The path DAC bench at every corner.
+   * - D2
+     - With vdd on their gates the DAC's steering switches sat in triode on
+       the CTLE outputs: peaking fell to 12.38 dB and 12 codes did not
+       settle.
+     - serious
+     - The switch gates swing to a cascode level of about 0.6 V, so the on
+       switch cascodes its sink. The DAC still costs 0.58 to 0.70 dB of
+       peaking, which leaves 12.41 dB at ss_hot.
+     - The rows ``ctle_peaking`` and ``ctle_stable``.
+   * - D3
+     - Under mismatch the DAC's major carry is not monotonic on 3 of 200
+       draws at ss_hot (worst DNL −1.17 LSB), from the steering switches.
+     - minor
+     - Not repaired. A SAR across such a step leaves at most one more path
+       LSB (1.4 mV), inside the residual's margin.
+     - A mismatch script of the DAC alone (``/work/runs/path15/mc``), not a
+       project bench.
+   * - L1
+     - The path step judged each SAR bit on the cycle of its last word, so
+       the sum of both slicers' counts missed the word period by 63.4 ps at
+       the kit's slow corner.
+     - major
+     - Each step is judged one cycle later from the registered counts. The
+       flow's setup slack at the slow corner is 36.7 ps.
+     - The flow rows.
+   * - K1
+     - Neither step can take a difference between the slicers that only the
+       live path shows: step 1 trims each slicer with the amplifier's
+       outputs shorted, and the path DAC moves both slicers together.
+       Logic bench case k (path offsets 21 mV apart) ends in FAIL, cause
+       10.
+     - minor
+     - Not repaired. The offset bench bounds the live difference on its
+       seeds by the residuals above. Case k stays in the logic bench as a
+       listed miss, counted apart from its failures, with its row in
+       ``signoff/pending``.
+     - Logic bench case k and the offset bench's ``residual_mv``.
+   * - O3
+     - Step 2's decisions in the offset bench are derived from operating
+       points and the measured thresholds. On all 32 seeds at tt, 16 of 128
+       derived decisions disagreed with two-period transients, each with
+       the slicer input within 0.45 mV of a threshold.
+     - minor
+     - Stated in ``doc/offset.rst``. The kept path code can then be one code
+       off, which moves a residual by at most one path LSB.
+     - A check script (``/work/runs/offset15/scripts/verify.py``), not a
+       project bench.
