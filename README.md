@@ -19,12 +19,13 @@ responses of the transistor blocks, trains the logic.
  ┌──────────────────────────── analog lane (SPICE) ─────────────────┴──────────────┐
  │ termination ─ ctle_stage (mute) ─ ctle_stage ─ limiting_amp ─┬─ slicer even ─┐  │
  │  (100 Ω, vcm)   (Cs array + NC array, ctle_code)    (zero)   └─ slicer odd ──┤  │
+ │                        path_dac ┘ (path_code, on the stage-2 outputs)         │  │
  │ ck_i_p/n ─ clock_buffer ─ slicers      ck_q_p/n ─ clock_buffer ─ demux (1:4) ─┴──┼─ dout[7:0], clk_2g
  └──────────────────────────────────────────────────────────────────────────────────┘
  ┌──────────────────────────── logic (SystemVerilog, clk_1g) ──────────────────────┐
  │ deserialiser 1:2 (clk_2g) ─ PRBS7 checker ─ offset_cal ─ ctle_search ─ sequencer │
  │ register block; drives ctle_code, trim_even[6:0], trim_odd[6:0], trim_range,     │
- │ mute, zero                                                                       │
+ │ mute, zero, path_code[7:0], idle_req                                             │
  └──────────────────────────────────────────────────────────────────────────────────┘
 ```
 
@@ -158,10 +159,11 @@ The sign-off plants these faults, each a patch applied to a copy:
 |---|---|---|
 | `tests/faults/termination_leg.patch` | each termination leg 100 Ω, the differential value | `return_loss` |
 | `tests/faults/logic_tie_first.patch` | a tie between equal openings goes to the first code of the run | `logic_failures` |
+| `tests/faults/apply_midpoint.patch` | APPLY sets each trim to the midpoint of its coarse edges again | `logic_failures` |
 | `tests/faults/ctle_degeneration.patch` | the CTLE's degeneration resistor 1.4 kΩ, twice its value | `model_eye_width` |
 | `tests/faults/flow_hold_margin.patch` | the flow's hold margin set to −100 ps to shorten timing repair | `flow_hold_slow` |
 
-The last fault runs only under `signoff run signoff/angus.toml --release`,
+The flow's hold-margin fault runs only under `signoff run signoff/angus.toml --release`,
 because it repeats the whole OpenROAD flow, and a second flow in every CI run
 would take the sign-off past its budget of 200 CPU minutes.
 
@@ -181,12 +183,15 @@ A release allows nothing open, and the three slicer offset rows of
 
 ## Training
 
-After rst_n is released the sequencer waits SETTLE cycles, then trims each
-slicer's own offset with the limiting amplifier's outputs shorted by its zero
-input, by a 7-bit SAR on both slicers at once, and checks each result at ±k
-codes (CAL). It then scores every CTLE code by the
-error-free trim range of each slicer in the coarse range (SEARCH), and sets
-the best code with each trim at the middle of its slicer's eye (APPLY). It
+After rst_n is released the sequencer waits SETTLE cycles and then
+calibrates in two steps (CAL). First it trims each slicer's own offset by a
+7-bit SAR with the limiting amplifier's outputs shorted by its zero input,
+and checks each result at ±k codes. Then, with CTLE stage 1 running and the
+far end idle, it sets the path offset DAC ahead of the amplifier by an 8-bit
+SAR from the majority of both slicers, and checks that result at ±k path
+codes. It scores every CTLE code by the error-free trim range of each slicer
+in the coarse range (SEARCH), and loads the best code with the trims and path
+code that CAL found (APPLY). The midpoints of the edges are only reported. It
 then stays in READY, or in FAIL with a cause. `doc/logic.rst` gives the
 ports, registers, states and fail causes.
 
@@ -194,21 +199,11 @@ The model bench trains the logic in Icarus on the model characterised at
 25 C at the corner's process and supply, and holds those codes at the
 corner's temperature. The lane bench runs the transistor lane on the same
 codes, with the sampling instant at the model's best phase at the corner.
+The model has no mismatch, so its trims and path code stay near zero. The
+offset bench runs both CAL steps on transistors with mismatch
+(`doc/offset.rst`).
 
-| Corner | CTLE code | Fine trims, even / odd | Sampling instant after the bit leaves the transmitter (ps) | Training (µs) |
-|---|---|---|---|---|
-| tt | 11 | -2 / -2 | 2061.75 | 5.591 |
-| ss_hot | 9 | -2 / -2 | 2076.5 | 5.591 |
-| ss_cold | 9 | -2 / -2 | 2066.75 | 5.591 |
-| ff_cold | 12 | -2 / -2 | 2053.25 | 5.599 |
-
-These come from the lane benches of the whole sign-off of 594e628. Training
-takes 5,591 to 5,599 clk_1g cycles on the model. The trained codes moved down
-from 13, 11, 11 and 14, because the coarse range of the smaller trim pair
-clips the edges of the widest eyes, so the open codes score alike and the
-middle of their run wins. The model has no mismatch, so the trims are the
-midpoint of clipped coarse edges. The offset bench runs the first CAL step on
-transistors with mismatch (`doc/offset.rst`).
+TRAINING_TABLE
 
 ## Bring-up rule
 
@@ -220,6 +215,12 @@ bench measures 3.5 ms at tt and 4.0 ms at the slow corners from discharged
 blocks. A lab with other blocks scales the time with their capacitance. The
 logic relies on this hold rather than on a counter of its own, because its
 SETTLE register reaches only 65.5 µs.
+
+The logic raises `idle_req` from reset until CAL ends. While it is high the
+far end must hold its transmitter in electrical idle, with its common mode
+kept and zero differential, because CAL's second step sets the path offset
+on that quiet input. A far end that keeps sending data makes the check at
+±k path codes fail, and the lane ends in FAIL with cause 10.
 
 ## Model and lane benches
 
