@@ -167,10 +167,10 @@ def calibrate(decide):
     return Calibration(result, fail, steps)
 
 
-def shifted(code, distance, up):
+def shifted(code, distance, up, low=TRIM_MIN, high=TRIM_MAX):
     """A code moved by the check distance, saturated at the rails."""
     moved = code + distance if up else code - distance
-    return min(TRIM_MAX, max(TRIM_MIN, moved))
+    return min(high, max(low, moved))
 
 
 @dataclass
@@ -232,12 +232,6 @@ class QuietSlicer:
         return self.ones(level, COUNTED_DECISIONS)
 
 
-def path_shifted(code, distance, up):
-    """A path code moved by the check distance, saturated at the rails."""
-    moved = code + distance if up else code - distance
-    return min(PATH_MAX, max(PATH_MIN, moved))
-
-
 @dataclass
 class PathStep:
     code: int
@@ -289,8 +283,8 @@ def path_step(ones, distance=PATH_CHECK_DISTANCE):
         steps.append((result, dict(counts), rail))
     if rail:
         return PathStep(result, True, {name: None for name in SLICERS}, steps)
-    above = ones(path_shifted(result, distance, True))
-    below = ones(path_shifted(result, distance, False))
+    above = ones(shifted(result, distance, True, PATH_MIN, PATH_MAX))
+    below = ones(shifted(result, distance, False, PATH_MIN, PATH_MAX))
     high_of(above), high_of(below)
     check = {name: above[name] >= QUIET_ONES and below[name] <= COUNTED_DECISIONS - QUIET_ONES for name in SLICERS}
     return PathStep(result, False, check, steps)

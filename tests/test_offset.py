@@ -105,6 +105,8 @@ def test_check_distance_saturates_at_the_rails():
     assert offset.shifted(10, 8, True) == 18 and offset.shifted(10, 8, False) == 2
     assert offset.shifted(60, 8, True) == 63 and offset.shifted(-60, 8, False) == -64
     assert offset.shifted(-3, 8, True) == 5 and offset.shifted(3, 8, False) == -5
+    assert offset.shifted(120, 10, True, offset.PATH_MIN, offset.PATH_MAX) == 127
+    assert offset.shifted(-125, 10, False, offset.PATH_MIN, offset.PATH_MAX) == -128
     assert offset.CHECK_DISTANCE == 8
 
 
