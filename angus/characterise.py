@@ -102,6 +102,17 @@ HISTORY_SPAN = (-1.4e-3, 1.0e-3)
 HISTORY_WIDER = 3
 
 
+# both slicers at trim 0 behind their clock buffers, with the clock pins held low
+IDLE_SLICERS = (
+    "Rsrc_ck_i_p 0 ck_i_p 50",
+    "Rsrc_ck_i_n 0 ck_i_n 50",
+    "Xbuf_i_p ck_i_p ck_even vdd 0 clock_buffer",
+    "Xbuf_i_n ck_i_n ck_odd vdd 0 clock_buffer",
+    "Xeven sl_p sl_n ck_even 0 0 0 0 0 0 0 0 d_even db_even vdd 0 slicer",
+    "Xodd sl_p sl_n ck_odd 0 0 0 0 0 0 0 0 d_odd db_odd vdd 0 slicer",
+)
+
+
 class CharacterisationError(RuntimeError):
     """A characterisation run that failed or whose output cannot be used."""
 
@@ -445,12 +456,7 @@ def la_deck(header, netlist):
         "",
         "* amplifier and both slicers, clocks low",
         "Xla in_p in_n 0 sl_p sl_n vdd 0 limiting_amp",
-        "Rsrc_ck_i_p 0 ck_i_p 50",
-        "Rsrc_ck_i_n 0 ck_i_n 50",
-        "Xbuf_i_p ck_i_p ck_even vdd 0 clock_buffer",
-        "Xbuf_i_n ck_i_n ck_odd vdd 0 clock_buffer",
-        "Xeven sl_p sl_n ck_even 0 0 0 0 0 0 0 0 d_even db_even vdd 0 slicer",
-        "Xodd sl_p sl_n ck_odd 0 0 0 0 0 0 0 0 d_odd db_odd vdd 0 slicer",
+        *IDLE_SLICERS,
         *wire_loads(["sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_even", "ck_odd", "d_even", "db_even",
                      "d_odd", "db_odd"]),
         *OPERATING_POINT,
@@ -513,12 +519,7 @@ def path_deck(header, netlist):
         "Xctle pad_p pad_n eq_p eq_n 0 0 0 0 0 vdd 0 ctle",
         f"Xpath {' '.join(f'path{bit}' for bit in range(PATH_WIDTH))} eq_p eq_n vdd 0 path_dac",
         "Xla eq_p eq_n 0 sl_p sl_n vdd 0 limiting_amp",
-        "Rsrc_ck_i_p 0 ck_i_p 50",
-        "Rsrc_ck_i_n 0 ck_i_n 50",
-        "Xbuf_i_p ck_i_p ck_even vdd 0 clock_buffer",
-        "Xbuf_i_n ck_i_n ck_odd vdd 0 clock_buffer",
-        "Xeven sl_p sl_n ck_even 0 0 0 0 0 0 0 0 d_even db_even vdd 0 slicer",
-        "Xodd sl_p sl_n ck_odd 0 0 0 0 0 0 0 0 d_odd db_odd vdd 0 slicer",
+        *IDLE_SLICERS,
         *wire_loads(["pad_p", "pad_n", "eq_p", "eq_n", "sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_even",
                      "ck_odd", "d_even", "db_even", "d_odd", "db_odd",
                      *[f"path{bit}" for bit in range(PATH_WIDTH)]]),
