@@ -21,10 +21,10 @@ from Icarus, as each table and caption says. Nothing in the analog lane has
 been drawn, so no figure of the lane comes from an extracted layout. The
 logic's figures under Routed logic come from its routed layout with the
 parasitics that the OpenROAD flow extracts. Unless a caption says otherwise,
-a figure comes from the whole sign-off of commit 7d7fe0e on 2026-12-20
+a figure comes from the whole sign-off of commit d42f518 on 2026-12-21
 (``bash .ci/run`` on a fresh clone, ``signoff run signoff/angus.toml``).
-Every analog cell is the same as at commit d9bd289, whose tree the bathtub
-and energy reruns below used.
+The bathtub and energy reruns, the routed logic and the wire-load table
+below come from earlier builds, as their captions say.
 
 Operating conditions
 --------------------
@@ -155,25 +155,24 @@ Bring the lane up in this order:
    control lines and ERRORS_EVEN and ERRORS_ODD count bit errors of each
    slicer. In FAIL, STATUS gives the cause.
 
-On the model, training took 4,935 clk_1g cycles (4.935 µs) at every corner,
-against the specification's stretch row of 20 µs. Code 0 does not lock the
-checker at any corner and costs 97 cycles instead of 291. The trained codes
-were:
+On the model, training took 5,770 clk_1g cycles (5.770 µs) at every corner,
+against the specification's stretch row of 20 µs. The trained codes were
+(path code 0 at every corner):
 
 =========  =========  ===================  ====================================
 Corner     CTLE code  Trims, even / odd    Sampling instant after the bit
                                            leaves the transmitter (ps)
 =========  =========  ===================  ====================================
-tt         13         0 / 0                2060.5
-ss_hot     11         0 / 2                2074.0
-ss_cold    11         0 / 2                2065.25
-ff_cold    14         2 / 2                2052.0
+tt         10         −1 / 0               2064.0
+ss_hot     13         −1 / 0               2079.0
+ss_cold    13         −1 / 0               2071.25
+ff_cold    13         −1 / 0               2055.25
 =========  =========  ===================  ====================================
 
 The codes come from the logic in Icarus on the model characterised at 25 C
 at the corner's process and supply, and the lane runs on them at the
-corner's temperature. The model has no mismatch, so the trims here are the
-noise of the search. The sampling instant is where the bench places the
+corner's temperature. The model has no mismatch, so the trims and the path
+code here come from the model's own small offsets and its noise. The sampling instant is where the bench places the
 slicers' decisions, at the model's best phase. It includes the channel's
 delay of about 1.9 ns.
 
@@ -190,9 +189,11 @@ delay of about 1.9 ns.
    The vertical eye scan of SEARCH: the opening that each OPENING register
    holds after training, in coarse trim codes, against the CTLE code, with
    the chosen code boxed. The shaded band is the range that the model's
-   noise allows for each opening. A coarse code is 12.05 mV at tt, 11.44 mV
-   at ss and 13.15 mV at ff, all at 25 C. The data are the bring-ups of the lane
-   bench at each corner (``spec/lane/CORNER/logic/bring_up``, model and
+   noise allows for each opening. A coarse code is two fine codes, 3.13 mV at
+   tt, 2.98 mV at ss and 3.31 mV at ff, all at 25 C. The openings reach the
+   top of the range (127 codes) from code 7 or 8 up, so the tie rule takes
+   the middle of that run (codes 10 and 13). The data are the bring-ups of
+   the lane bench of the whole sign-off of commit d42f518 at each corner (``spec/lane/CORNER/logic/bring_up``, model and
    Icarus). ss_hot and ss_cold train on the same 25 C characterisation and
    give the same scan. Drawn by ``python3 -m angus.plots scan``.
 
@@ -360,13 +361,14 @@ pulse at that code, as the model bench takes its eye width.
 Energy per bit
 --------------
 
-The lane draws 0.2399 pJ/bit at tt, clock buffers included, against the
-specification's 1.0 pJ/bit. The other corners give 0.1836 (ss_hot), 0.1759
-(ss_cold) and 0.3255 pJ/bit (ff_cold). The supply energy is integrated over
-the 128 counted bits of the sign-off's lane runs (schematic).
+The lane draws 0.2516 pJ/bit at tt, clock buffers included, against the
+specification's 1.0 pJ/bit. The other corners give 0.1949 (ss_hot), 0.1839
+(ss_cold) and 0.3369 pJ/bit (ff_cold). The supply energy is integrated over
+the 128 counted bits of the sign-off's lane runs (schematic). The path
+offset DAC added to this build draws about 0.255 mA at tt, about 11 fJ/bit.
 
-The lane's supply is split by block in a rerun of the sign-off's own lane
-deck at tt, in which each block group draws from vdd through its own 0 V
+The lane's supply is split by block in a rerun of the lane deck of an
+earlier build at tt, before the path offset DAC, in which each block group draws from vdd through its own 0 V
 source. The rerun gives the same 0 errors, 458.64 mV of eye height and
 0.2399 pJ/bit as the sign-off's lane run, and its groups add up to the whole
 supply current.
@@ -476,7 +478,10 @@ estimated wire load of every local net, from 0.15 fF to 0.3 fF, and rerunning
 every bench that carries a row at every corner (``make wire-loads``). The
 whole table, with every margin at every corner at both loads and the run that
 made each figure, is in ``doc/wire_loads.rst``. The figures below are taken
-from it.
+from it. That run was made on an earlier build, before the path offset DAC
+and the 2:1 coarse trim range, so its offset row is the residual of that
+build's calibration. In the whole sign-off of commit d42f518 the stretch row
+at doubled wire loads gave 284.9 mVppd at ss_hot and 414.7 mVppd at ss_cold.
 
 The margins that move most are the timing margins at the slow corners. At
 ss_hot and ss_cold the logic's code search moves from code 11 to code 13 when

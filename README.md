@@ -31,99 +31,89 @@ responses of the transistor blocks, trains the logic.
 
 ## Results
 
-The figures below come from the whole sign-off of commit 594e628 (`bash
-.ci/run` on a fresh clone with an empty HOME, 2026-12-21), for the benches
-that it had finished when this page was written: the lane bench with the
-model's figures it prints, the CTLE and return-loss benches, and the logic
-bench, and the offset bench at tt and ss_hot. The slicer bench's figures come
-from its runs under `signoff sim` on the same cells (`doc/slicer.rst`). The
-other benches' cells did not change. The source column says where each figure
-comes from: the schematic (transistors with ideal resistors and capacitors,
-junction areas and estimated wire loads), the peak-distortion model on
-schematic block characterisation, or Icarus. Nothing in the analog lane has
-been drawn, so no figure of the lane comes from an extracted layout. Limits
-marked "project" are this project's own rows, kept from the design reviews;
-the others are the specification's. Rows marked unmet stand in
-`signoff/pending` with their reasons.
+The figures below come from the whole sign-off of commit d42f518 (`bash
+.ci/run` on a fresh clone with an empty HOME, 2026-12-21), whose last line
+was `SIGNOFF OPEN`: every row is met at every corner except the trim
+common-mode gap under mismatch, which stands in `signoff/pending`. The source
+column says where each figure comes from: the schematic (transistors with
+ideal resistors and capacitors, junction areas and estimated wire loads),
+the peak-distortion model on schematic block characterisation, or Icarus.
+Nothing in the analog lane has been drawn, so no figure of the lane comes
+from an extracted layout. Limits marked "project" are this project's own
+rows, kept from the design reviews; the others are the specification's.
+`doc/datasheet_figures.rst` holds every row at every corner from the same
+run.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bit errors, on the codes the logic found on the model | 0 | 0 | 0 | 0 | 0 | schematic | lane |
 | Bits compared | ≥ 127 | 128 | 128 | 128 | 128 | schematic | lane |
-| Eye height at the slicer input (mVppd) | ≥ 60 | 452.4 | 323.5 | 442.3 | 482.8 | schematic | lane |
-| Eye width at the slicer input (UI) | ≥ 0.40 | 0.785 | 0.806 | 0.762 | 0.836 | schematic | lane |
-| Energy per bit, clock buffers included (pJ) | ≤ 1.0 at tt | 0.2417 | 0.1843 | 0.1766 | 0.3252 | schematic | lane |
-| Eye height, model against lane (%) | ≤ 20 | 5.27 | 2.46 | 5.24 | 5.29 | model and schematic | lane |
+| Eye height at the slicer input (mVppd) | ≥ 60 | 423.6 | 283.8 | 414.1 | 458.3 | schematic | lane |
+| Eye width at the slicer input (UI) | ≥ 0.40 | 0.806 | 0.724 | 0.673 | 0.816 | schematic | lane |
+| Energy per bit, clock buffers included (pJ) | ≤ 1.0 at tt | 0.2516 | 0.1949 | 0.1839 | 0.3369 | schematic | lane |
+| Eye height, model against lane (%) | ≤ 20 | 4.29 | 4.10 | 5.13 | 4.91 | model and schematic | lane |
 | Mean differential level at the pads (mV) | ±20, project | 1.48 | 1.59 | 1.59 | 1.36 | schematic | lane |
 | Operating-point stepping methods needed | 0, project | 0 | 0 | 0 | 0 | schematic | lane |
-| Model eye width at an estimated 1e-12 (UI) | ≥ 0.25 | 0.429 | 0.413 | 0.405 | 0.470 | model | lane (model_) |
-| Model eye height at an estimated 1e-12, amplifier input (mVppd) | | 121.4 | 101.1 | 128.2 | 111.3 | model | lane (model_) |
-| Same, from the AC pulse of the trained code: width (UI) / height (mVppd) | | 0.389 / 121.1 | 0.372 / 96.5 | 0.360 / 124.5 | 0.441 / 113.1 | model | lane (model_) |
-| Transient full-swing pulse against the AC pulse (% of main cursor) | | 4.46 | 6.06 | 4.73 | 3.40 | schematic | lane |
-| Twice the half-swing pulse against the full-swing pulse (%) | | 3.26 | 4.80 | 2.65 | 3.41 | schematic | lane |
-| Training time from reset release (µs) | < 20, stretch | 5.591 | 5.591 | 5.591 | 5.599 | model and Icarus | lane (model_) |
-| Logic bench failed checks / cases | 0 / ≥ 4 | 0 / 13 | | | | Icarus and model | logic |
+| Model eye width at an estimated 1e-12 (UI) | ≥ 0.25 | 0.438 | 0.335 | 0.330 | 0.448 | model | model |
+| Model eye height at an estimated 1e-12, amplifier input (mVppd) | | 108.0 | 81.1 | 112.6 | 101.0 | model | model |
+| Same, from the AC pulse of the trained code: width (UI) / height (mVppd) | | 0.391 / 105.2 | 0.269 / 71.5 | 0.262 / 105.0 | 0.405 / 99.9 | model | model |
+| Training time from reset release (µs) | < 20, stretch | 5.770 | 5.770 | 5.770 | 5.770 | model and Icarus | model |
+| Logic bench failed checks / cases (listed misses) | 0 / ≥ 4 | 0 / 15 (16 checks of case k) | | | | Icarus and model | logic |
 | Output bits unknown after reset | 0 | 0 | | | | Icarus | reset |
-| CTLE peaking at 8 GHz over DC, best code (dB) | ≥ 12 | 14.47 | 13.11 | 15.02 | 14.52 | schematic | ctle |
-| Same with the NC array off (dB) | | 13.29 | 11.33 | 13.18 | 13.81 | schematic | ctle |
+| CTLE peaking at 8 GHz over DC, best code (dB) | ≥ 12 | 13.84 | 12.41 | 14.44 | 13.90 | schematic | ctle |
 | CTLE codes whose step does not settle | 0 | 0 | 0 | 0 | 0 | schematic | ctle |
-| Least net CTLE output capacitance (fF) | > 0, project | 8.34 | 6.85 | 5.43 | 8.86 | schematic | ctle |
+| Least net CTLE output capacitance (fF) | > 0, project | 8.30 | 6.80 | 5.39 | 8.81 | schematic | ctle |
 | Worst Sdd11 to 8 GHz over every code (dB) | ≤ −10 | −14.42 | −13.41 | −13.40 | −14.30 | schematic | return_loss |
-| Slicer's own flip at its calibrated trim against the zero input, worst of 64 (mV) | ≤ 4, project | 2.23 | 1.53 | | | schematic | offset |
-| Fine trim range over the σ of the slicers' own offsets | ≥ 3.5, project | 4.29 | 3.94 | | | schematic | offset |
-| Seeds whose first calibration step fails, of 32 | 0, project | 0 | 0 | | | schematic | offset |
-| Trim common mode against the amplifier's under mismatch, worst of 64 (mV) | ≤ 3, project, unmet | 15.0 | 16.0 | | | schematic | offset |
-| Zero-input leak, worst of 32 seeds (mV) | | 2.20 | 2.36 | | | schematic | offset |
-| Threshold's move with the previous decision, worst of 64 (mV) | | 0.46 | 0.40 | | | schematic | offset |
-| Path offset at a quiet input, σ of 32 seeds (mV) | | 37.6 | 25.3 | | | schematic | offset |
-| Slicer residual offset after trim against the eye's centre (mV) | ≤ 12, unmet | not measured | not measured | not measured | not measured | | offset |
-| Fine trim range at the slicer, bench without mismatch (mV) | | −107.0 / +105.0 | −99.4 / +98.7 | −99.7 / +98.4 | −112.6 / +111.4 | schematic | slicer |
+| Slicer residual offset against the eye's centre, worst of 64 (mV) | ≤ 12 | 4.66 | 2.79 | 4.70 | 7.33 | schematic | offset |
+| Slicer's own flip at its calibrated trim, worst of 64 (mV) | ≤ 4, project | 2.01 | 1.67 | 1.67 | 2.38 | schematic | offset |
+| Fine trim range over the σ of the slicers' own offsets | ≥ 3.5, project | 4.60 | 4.18 | 4.46 | 4.89 | schematic | offset |
+| Path DAC range over the σ of the path offset at a quiet input | ≥ 3.5, project | 4.72 | 7.06 | 4.40 | 3.92 | schematic | offset |
+| Path offset at a quiet input, σ of 32 seeds (mV) | | 39.7 | 26.3 | 37.0 | 49.2 | schematic | offset |
+| Seeds whose calibration fails, of 32 | 0, project | 0 | 0 | 0 | 0 | schematic | offset |
+| Trim common mode against the amplifier's under mismatch, worst of 64 (mV) | ≤ 3, project, unmet | 20.3 | 19.4 | 20.7 | 20.0 | schematic | offset |
+| Path DAC range, nearer end at the slicer input (mV) | ≥ 160, project | 187.3 | 185.6 | 162.7 | 192.8 | schematic | path_dac |
+| Path DAC step at the slicer input (mV) | | 1.474 | 1.460 | 1.280 | 1.517 | schematic | path_dac |
 | Trim common mode against the amplifier's, no mismatch (mV) | ≤ 3, project | 0.37 | 0.27 | 0.71 | 0.35 | schematic | slicer |
 
-The termination start-up and demux benches of the same sign-off gave the
-figures of the previous landing to the printed digit: the pad common mode is
-0.451 to 0.499 V and settles in 3.0 to 4.0 ms, and the least demux setup and
-hold margins are 45.2 and 6.2 ps. dout changes 17.6 to 40.0 ps after clk_2g
-falls (previous landing, commit 7d7fe0e).
+The demux keeps at least 45.2 ps of setup and 6.2 ps of hold margin, dout
+changes 17.6 to 40.0 ps after clk_2g falls, and the pad common mode is 0.451
+to 0.499 V and settles in 3.0 to 4.0 ms. The stretch row at doubled wire
+loads gave 284.9 mVppd at ss_hot and 414.7 mVppd at ss_cold.
 
 The logic's OpenROAD flow times the routed block at the kit's slow and fast
 Liberty corners, not at the lane's corners, and runs once (`flow` bench,
-routed layout with the flow's extracted parasitics). The figures below are
-those of the flow bench under `signoff sim` on the logic with the 7-bit trims
-and the zero output (2026-12-21):
+routed layout with the flow's extracted parasitics, same sign-off):
 
 | Figure | Limit | Slow corner | Fast corner |
 |---|---|---|---|
-| Worst setup slack with a 5 % derate (ps) | ≥ 0 | 21.8 | 175.0 |
-| Worst hold slack with a 5 % derate (ps) | ≥ 0 | 39.4 | 9.7 |
+| Worst setup slack with a 5 % derate (ps) | ≥ 0 | 22.3 | 175.0 |
+| Worst hold slack with a 5 % derate (ps) | ≥ 0 | 46.4 | 12.6 |
 | Detailed router violations | 0 | 0 | |
 | Derate, early and late (%) | ≥ 5 | 5 | 5 |
 
-Each slicer's own offset is now trimmed at small signal with the limiting
-amplifier's outputs shorted, and flips within 2.3 mV of that zero input at
-worst at tt and ss_hot. The residual against the eye's centre is not measured in this build:
-APPLY still takes the midpoint of the coarse edges, and the smaller trim
-pair's coarse range clips the widest eyes, so that figure waits for APPLY to
-keep the calibrated trims. The trim DAC's servo leaves 15 to 16 mV between
-the trim pair's common mode and the amplifier's under mismatch, against the
-project's 3 mV. `doc/offset.rst` describes the bench and
-`doc/design_review.rst` (the slicer's own offset at small signal) the cases.
-At a crossed corner outside the locked ones (slow transistors with passives
-at 0.85) the CTLE's peaking falls to 9.54 dB (`doc/crossed_corners.rst`);
-three attempts to mend it are recorded in `doc/notes/ctle.rst`, and the one
-that met it there cost the model's eye width at tt. The
-transistor lane ran 1016 bits without error at tt and ss_hot in the long runs
-(`doc/long_runs.rst`), and `doc/datasheet.rst` shows how every margin moves
-with doubled wire loads.
+Calibration now sets every threshold at small signal where its offset
+arises: each slicer's own offset at its trim DAC with the amplifier's
+outputs shorted, then the path's offset at the path offset DAC ahead of the
+amplifier on a quiet input, and APPLY keeps both. The residual against the
+eye's centre is at most 7.33 mV over 64 slicers at every corner
+(`doc/offset.rst`). The trim DAC's servo leaves 19 to 21 mV between the trim
+pair's common mode and the amplifier's under mismatch, against the project's
+3 mV; calibration sets the trims at the gap that data sees, so the residual
+is met. The code search still takes the middle of the run of full openings,
+so the logic trains code 13 at three corners and the model's eye width at
+1e-12 falls to 0.33 UI at the slow corners; the search on a linear eye is
+the next part of the plan. At a crossed corner outside the locked ones (slow
+transistors with passives at 0.85) the CTLE's peaking falls below 12 dB
+(`doc/crossed_corners.rst`); three attempts to mend it are recorded in
+`doc/notes/ctle.rst`.
 
 The datasheet shows the slicer-input eye at every corner, the model's
-bathtubs, the code search's vertical eye scan and a training trace. The stretch row at doubled wire
-loads runs at the two slow corners only. The model figures are estimates: the
-model assumes 0.5 ps rms random jitter and 2 mV rms noise referred to the
-pads, and a transient run of 128 bits proves no low error rate, because
-ngspice's devices are silent in transient. The lane figure is a count of bits
-compared. The limiting amplifier bench carries no row; its figures are in
-`doc/limiting_amp.rst`.
+bathtubs, the code search's vertical eye scan and a training trace. The
+model figures are estimates: the model assumes 0.5 ps rms random jitter and
+2 mV rms noise referred to the pads, and a transient run of 128 bits proves
+no low error rate, because ngspice's devices are silent in transient. The
+lane figure is a count of bits compared. The limiting amplifier bench
+carries no row; its figures are in `doc/limiting_amp.rst`.
 
 ## Quick start
 
@@ -169,17 +159,18 @@ would take the sign-off past its budget of 200 CPU minutes.
 
 ### Release
 
-`signoff run signoff/angus.toml --release` on a fresh clone of commit 7d7fe0e
-(2026-12-20, the same commit as the results above) caught all four faults,
-the flow's hold-margin slip by `flow_hold_slow` at −82.2 ps, and its last
-line was:
+`signoff run signoff/angus.toml --release` was last run on a fresh clone of
+commit 7d7fe0e (2026-12-20, an earlier build than the results above). It
+caught all four faults of that build, the flow's hold-margin slip by
+`flow_hold_slow` at −82.2 ps, and its last line was:
 
 ```
 SIGNOFF FAIL angus (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-A release allows nothing open, and the three slicer offset rows of
-`signoff/pending` are unmet, so the lane is not signed off.
+A release allows nothing open, and `signoff/pending` still holds the trim
+common-mode gap under mismatch, so the lane is not signed off. The release
+run was not repeated on this build, because it repeats the whole flow.
 
 ## Training
 
@@ -203,7 +194,15 @@ The model has no mismatch, so its trims and path code stay near zero. The
 offset bench runs both CAL steps on transistors with mismatch
 (`doc/offset.rst`).
 
-TRAINING_TABLE
+| Corner | CTLE code | Fine trims, even / odd | Path code | Sampling instant after the bit leaves the transmitter (ps) | Training (µs) |
+|---|---|---|---|---|---|
+| tt | 10 | -1 / 0 | 0 | 2064.0 | 5.770 |
+| ss_hot | 13 | -1 / 0 | 0 | 2079.0 | 5.770 |
+| ss_cold | 13 | -1 / 0 | 0 | 2071.25 | 5.770 |
+| ff_cold | 13 | -1 / 0 | 0 | 2055.25 | 5.770 |
+
+These come from the lane benches of the whole sign-off of d42f518. Training
+takes 5,770 clk_1g cycles on the model, of which CAL's two steps take 334.
 
 ## Bring-up rule
 
@@ -276,51 +275,38 @@ pulse at the trained code are printed beside it as `ac_eye_width_ui` and
 
 ## CPU time
 
-The 7-bit trim DAC made every run with a slicer dearer (design review, C2).
-On the shared machine of the whole sign-off of 594e628 (load 8 to 10 on
-8 cores), the lane bench's runs reported 819 to 1,022 CPU s, one
-characterisation 222 to 266 CPU s against 70 to 80 before, and the
-offset bench 1,439 to 1,527 CPU s a corner in runs under `signoff sim` with
-other runs beside it. The whole sign-off of 594e628 had not finished when
-this page was written, so its CPU total is not measured here. From these
-runs it is expected to pass the budget of 200 CPU minutes, and a 2-core
-machine to pass CI's 120 minutes. A coarse range at twice the fine step, with
-APPLY's conversion upper + lower, would drop the DAC's 60 transistors of code
-doubling.
-
-The figures below are those of the previous landing.
-
-The whole `bash .ci/run` on a fresh clone of commit 7d7fe0e took 3577 s on an
-8-core machine, and its processes used 186.5 CPU minutes (user) and 3.8
-(system), within the budget of 200. The machine was not idle: a release run
-of the same commit (`signoff run signoff/angus.toml --release`) and a run of
-the flow by hand shared it for the whole time, so the wall times below are
-longer than on an idle machine, by about two for the offset and lane runs.
-The CPU minutes are this run's own. A 2-core machine should finish CI in
-about 100 to 110 minutes, an estimate from these figures, not a measured
-run. Every run of the sign-off is one single-threaded process except the
-flow, which runs two threads. The wall time of each run folder, from
+The whole `bash .ci/run` on a fresh clone of commit d42f518 took 5,222 s on
+an 8-core machine with nothing else running, and its processes used 316.5
+CPU minutes (user) and 5.6 (system). That is over the budget of 200 CPU
+minutes, and a 2-core machine would need about 160 minutes, over CI's 120,
+an estimate from these figures, not a measured run. The budget stands in
+`signoff/pending` as unmet. The flow's detailed routing alone used 62 CPU
+minutes on two threads, the whole flow 84. The lane benches' runs reported
+569 to 787 CPU s each (819 to 1,733 before the 2:1 coarse range), the model
+bench 309 to 445 CPU s a corner, and the offset bench 1,030 to 1,187 CPU s a
+corner against the plan's 1,000. The wall time of each run folder, from
 `python3 -m angus.runtimes`, was:
 
 | Runs | Seconds at each place | Sum (s) |
 |---|---|---|
-| offset | tt 1981, ss_hot 1826, ss_cold 1968, ff_cold 2018 | 7793 |
-| lane | tt 435, ss_hot 583, ss_cold 554, ff_cold 614, ss_hot wire ×2 992, ss_cold wire ×2 964 | 4142 |
-| flow | 2205 | 2205 |
-| model | tt 366, ss_hot 547, ss_cold 534, ff_cold 544 | 1990 |
-| demux | tt 221, ss_hot 172, ss_cold 176, ff_cold 171 | 739 |
-| slicer | tt 234, ss_hot 299, ss_cold 283, ff_cold 234 | 1050 |
-| ctle | tt 83, ss_hot 81, ss_cold 92, ff_cold 85 | 341 |
-| logic | 123 | 123 |
-| reset, return_loss, termination_startup | 0 to 3 in all | 15 |
-| fault `ctle_degeneration` (model at four corners) | tt 157, ss_hot 222, ss_cold 174, ff_cold 188 | 741 |
-| fault `logic_tie_first` (logic) | 47 | 47 |
-| fault `termination_leg` (return_loss at four corners) | under 1 | 2 |
-| all 46 runs | | 19188 (319.8 minutes) |
+| offset | tt 1178, ss_hot 1173, ss_cold 1197, ff_cold 1348 | 4896 |
+| lane | tt 538, ss_hot 582, ss_cold 605, ff_cold 623, ss_hot wire ×2 707, ss_cold wire ×2 710 | 3766 |
+| flow | 2909 | 2909 |
+| model | tt 244, ss_hot 363, ss_cold 382, ff_cold 383 | 1373 |
+| demux | tt 177, ss_hot 176, ss_cold 177, ff_cold 189 | 718 |
+| ctle | tt 180, ss_hot 173, ss_cold 175, ff_cold 186 | 714 |
+| slicer | tt 148, ss_hot 140, ss_cold 149, ff_cold 147 | 584 |
+| logic | 155 | 155 |
+| path_dac, reset, return_loss, termination_startup | 1 to 9 each | 64 |
+| fault `ctle_degeneration` (model at four corners) | tt 191, ss_hot 528, ss_cold 726, ff_cold 771 | 2216 |
+| faults `apply_midpoint` and `logic_tie_first` (logic) | 95 and 93 | 188 |
+| fault `termination_leg` (return_loss at four corners) | 1 to 3 each | 8 |
+| all 51 runs | | 17589 (293.1 minutes) |
 
-The sum of wall times is larger than the CPU minutes because the runs shared
-the cores with the release run. CI prints this table and the shell's CPU
-times after every run.
+Every run of the sign-off is one process except the flow, which runs two
+threads, and the characterisation inside the model and lane benches, which
+runs up to four single-threaded ngspice decks side by side. CI prints this
+table and the shell's CPU times after every run.
 
 ## Long runs and studies
 
