@@ -23,7 +23,7 @@ logic's figures under Routed logic come from its routed layout with the
 parasitics that the OpenROAD flow extracts. Unless a caption says otherwise,
 a figure comes from the whole sign-off of commit d42f518 on 2026-12-21
 (``bash .ci/run`` on a fresh clone, ``signoff run signoff/angus.toml``).
-The bathtub and energy reruns, the routed logic and the wire-load table
+The routed logic and the wire-load table
 below come from earlier builds, as their captions say.
 
 Operating conditions
@@ -353,10 +353,11 @@ pulse at that code, as the model bench takes its eye width.
    curves are exact at 1e-12 and approximate elsewhere. Made by
    ``python3 -m angus.plots bathtub-run SIGNOFF --corner C --folder F`` at
    each corner, which characterises the blocks and runs the transient pulses
-   again on the tree of commit d9bd289 (model on schematic block
-   characterisation, run folder ``/work/runs/datasheet/bathtub``,
-   2026-12-20). Each rerun gave the eye width that the sign-off's model
-   bench printed (0.3814, 0.3159, 0.3264 and 0.4446 UI).
+   again on the codes of the whole sign-off of commit d42f518 (model on
+   schematic block characterisation, run folder
+   ``/work/runs/lead/datasheet/bathtub``, 2026-12-21). Each rerun gave the
+   eye width that the sign-off's model bench printed (0.4379, 0.3345, 0.3298
+   and 0.4484 UI).
 
 Energy per bit
 --------------
@@ -364,28 +365,28 @@ Energy per bit
 The lane draws 0.2516 pJ/bit at tt, clock buffers included, against the
 specification's 1.0 pJ/bit. The other corners give 0.1949 (ss_hot), 0.1839
 (ss_cold) and 0.3369 pJ/bit (ff_cold). The supply energy is integrated over
-the 128 counted bits of the sign-off's lane runs (schematic). The path
-offset DAC added to this build draws about 0.255 mA at tt, about 11 fJ/bit.
+the 128 counted bits of the sign-off's lane runs (schematic).
 
-The lane's supply is split by block in a rerun of the lane deck of an
-earlier build at tt, before the path offset DAC, in which each block group draws from vdd through its own 0 V
-source. The rerun gives the same 0 errors, 458.64 mV of eye height and
-0.2399 pJ/bit as the sign-off's lane run, and its groups add up to the whole
+The lane's supply is split by block in a rerun of the sign-off's own lane
+deck at tt, in which each block group draws from vdd through its own 0 V
+source. The rerun gives the same 0 errors, 423.64 mV of eye height and
+0.2516 pJ/bit as the sign-off's lane run, and its groups add up to the whole
 supply current.
 
 ==================================  ===================  =======  ============
 Block                               Energy per bit (fJ)  Share    Current (mA)
 ==================================  ===================  =======  ============
-CTLE, two stages                    119.1                49.6 %   2.72
-Limiting amplifier                  95.9                 40.0 %   2.19
-Clock buffers, four                 9.8                  4.1 %    0.23
-Slicers with trim DACs, two         7.8                  3.3 %    0.18
-Demux and dividers                  5.5                  2.3 %    0.13
-Termination                         1.8                  0.7 %    0.04
-Whole lane                          239.9                         5.48
+CTLE, two stages                    119.1                47.3 %   2.72
+Limiting amplifier                  95.8                 38.1 %   2.19
+Path offset DAC                     11.0                  4.4 %   0.25
+Clock buffers, four                 9.9                   3.9 %   0.23
+Slicers with trim DACs, two         8.4                   3.4 %   0.19
+Demux and dividers                  5.5                   2.2 %   0.13
+Termination                         1.8                   0.7 %   0.04
+Whole lane                          251.6                         5.75
 ==================================  ===================  =======  ============
 
-The two analog amplifiers draw nine tenths of the energy, because their
+The two analog amplifiers draw 85 % of the energy, because their
 tails run whether data toggle or not. The CMOS parts (clock buffers,
 slicers and demux) draw under a tenth at 16 Gb/s.
 
@@ -393,8 +394,9 @@ slicers and demux) draw under a tenth at 16 Gb/s.
 
    Energy per bit by block at tt over the 128 counted bits. Made by
    ``python3 -m angus.plots energy-run SIGNOFF --corner tt --folder F``
-   (schematic, run folder ``/work/runs/datasheet/energy/tt``, 2026-12-20,
-   139 CPU s) and drawn by ``python3 -m angus.plots energy``.
+   on the whole sign-off of commit d42f518 (schematic, run folder
+   ``/work/runs/lead/datasheet/energy/tt``, 2026-12-21, 300 CPU s) and drawn
+   by ``python3 -m angus.plots energy``.
 
 Channel
 -------
