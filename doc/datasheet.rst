@@ -23,8 +23,8 @@ logic's figures under Routed logic come from its routed layout with the
 parasitics that the OpenROAD flow extracts. Unless a caption says otherwise,
 a figure comes from the whole sign-off of commit d42f518 on 2026-12-21
 (``bash .ci/run`` on a fresh clone, ``signoff run signoff/angus.toml``).
-The routed logic and the wire-load table
-below come from earlier builds, as their captions say.
+The wire-load table below comes from an earlier build, as its caption
+says.
 
 Operating conditions
 --------------------
@@ -598,22 +598,22 @@ Routed logic
 The logic is placed and routed by the kit's stock OpenROAD flow and timed at
 the kit's slow and fast corners with a 5 % derate. The figures below are of
 the routed layout with its extracted parasitics, from the flow bench in the
-whole sign-off of commit 7d7fe0e (2026-12-20). ``doc/flow.rst`` gives the
+whole sign-off of commit d42f518 (2026-12-21). ``doc/flow.rst`` gives the
 settings and constraints.
 
 =====================================  ======  =====
 Figure                                 Value   Unit
 =====================================  ======  =====
-Worst setup slack, slow corner         16.3    ps
-Worst hold slack, slow corner          55.1    ps
-Worst setup slack, fast corner         174.3   ps
-Worst hold slack, fast corner          15.5    ps
+Worst setup slack, slow corner         22.3    ps
+Worst hold slack, slow corner          46.4    ps
+Worst setup slack, fast corner         175.0   ps
+Worst hold slack, fast corner          12.6    ps
 Detailed router violations             0
-Cell area                              980     µm²
+Design area at 50 % utilisation        1175    µm²
 =====================================  ======  =====
 
 .. figure:: routed_logic.png
    :width: 60%
 
    The routed lane logic, metal 2 to metal 7, drawn by ``make flow-image``
-   from the GDS of the flow bench in the whole sign-off of commit 7d7fe0e.
+   from the GDS of the flow bench in the whole sign-off of commit d42f518.
