@@ -13,7 +13,7 @@ committed. ``make flow-image`` draws ``doc/routed_logic.png`` from its GDS.
    :width: 60%
 
    The routed lane logic, drawn by ``make flow-image`` from the GDS of
-   the flow bench's run in the whole sign-off of commit 7d7fe0e (2026-12-20).
+   the flow bench's run in the whole sign-off of commit d42f518 (2026-12-21).
 
 Settings
 --------
@@ -97,26 +97,25 @@ trims and cycle counts; ``python3 -m angus.resettest``, no unknown output).
 Results
 -------
 
-The figures come from the flow bench in the whole sign-off of commit 7d7fe0e
-(``bash .ci/run`` on a fresh clone, 2026-12-20). They are figures of the
-routed layout with its parasitics extracted by the flow's own OpenRCX, each
-read from the flow's reports. A run by hand of the same configuration
-(``make -C $FLOW_HOME`` earlier the same day) gave the same figures.
+The figures come from the flow bench in the whole sign-off of commit d42f518
+(``bash .ci/run`` on a fresh clone, 2026-12-21), on the logic with CAL's path
+step. They are figures of the routed layout with its parasitics extracted by
+the flow's own OpenRCX, each read from the flow's reports.
 
 ===================================  ========  ======  =====
 Row                                  Limit     Figure  Unit
 ===================================  ========  ======  =====
-Worst setup slack, slow corner       ≥ 0       16.3    ps
-Worst hold slack, slow corner        ≥ 0       55.1    ps
-Worst setup slack, fast corner       ≥ 0       174.3   ps
-Worst hold slack, fast corner        ≥ 0       15.5    ps
+Worst setup slack, slow corner       ≥ 0       22.3    ps
+Worst hold slack, slow corner        ≥ 0       46.4    ps
+Worst setup slack, fast corner       ≥ 0       175.0   ps
+Worst hold slack, fast corner        ≥ 0       12.6    ps
 Detailed router violations           0         0
 Derate, early and late               ≥ 5       5       %
 ===================================  ========  ======  =====
 
-The worst setup path at the slow corner runs from the word register through
-the calibration's decision into its fail flag, within one word period. The
-cells cover 980 µm², 51 % of the core, at the end of the flow. The slow
+The flow reports a design area of 1175 µm² at 50 % utilisation at the end
+of the flow. Detailed routing took 32.7 minutes and 62 CPU minutes on two
+threads, most of the flow's 84 CPU minutes. The slow
 corner is the kit's SS Liberty at 0.63 V and 100 C, below the lane's ss
 supply of 0.665 V.
 
