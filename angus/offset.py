@@ -809,12 +809,17 @@ def operating_point_deck(corner, header, netlist, setting, nodesets, name, misma
         start = [*nodeset_lines(nodesets), ".option rshunt=1e12"]
     else:
         start = [*nodeset_lines(latched_low(corner.vdd)), *characterise.OPERATING_POINT]
+    return point_deck("reference operating point", header, netlist,
+                      [*circuit_lines(corner, setting, injection=injection), ""], start, name, mismatch)
+
+
+def point_deck(title, header, netlist, circuit, start, name, mismatch=None):
+    """An operating point of the circuit lines from the start lines, every node printed."""
     lines = [
-        "* Angus offset bench, reference operating point",
+        f"* Angus offset bench, {title}",
         *includes(header, netlist),
         "",
-        *circuit_lines(corner, setting, injection=injection),
-        "",
+        *circuit,
         *start,
         ".control",
         *alter_lines(mismatch or {}),
@@ -830,48 +835,28 @@ def operating_point_deck(corner, header, netlist, setting, nodesets, name, misma
 def dac_deck(corner, header, netlist, coarse, code, sense, name):
     """One trim DAC alone at a code, its sense inputs held at the given slicer-input volts."""
     vdd = corner.vdd
-    lines = [
-        "* Angus offset bench, trim DAC operating point",
-        *includes(header, netlist),
-        "",
+    circuit = [
         "Vdd vdd 0 {vdd}",
         f"Vrange trim_range 0 {vdd if coarse else 0}",
         *[f"Vt{bit} t{bit} 0 {vdd if value else 0}" for bit, value in enumerate(bits_of(code, TRIM_WIDTH))],
         f"Vsense_p sense_p 0 {sense[0]:.9g}",
         f"Vsense_n sense_n 0 {sense[1]:.9g}",
         "Xtrim t0 t1 t2 t3 t4 t5 t6 trim_range sense_p sense_n trim_p trim_n vdd 0 trim_dac",
-        *characterise.OPERATING_POINT,
-        ".control",
-        "op",
-        "print all",
-        f"echo {name}_complete",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return point_deck("trim DAC operating point", header, netlist, circuit, characterise.OPERATING_POINT, name)
 
 
 def path_dac_deck(corner, header, netlist, code, outputs, name):
     """The path DAC alone at a code, its outputs held at the given volts."""
     vdd = corner.vdd
-    lines = [
-        "* Angus offset bench, path DAC operating point",
-        *includes(header, netlist),
-        "",
+    circuit = [
         "Vdd vdd 0 {vdd}",
         *[f"Vpath{bit} path{bit} 0 {vdd if value else 0}" for bit, value in enumerate(bits_of(code, PATH_WIDTH))],
         f"Vout_p eq_p 0 {outputs[0]:.9g}",
         f"Vout_n eq_n 0 {outputs[1]:.9g}",
         next(line for line in top_instances() if line.startswith("Xpath ")),
-        *characterise.OPERATING_POINT,
-        ".control",
-        "op",
-        "print all",
-        f"echo {name}_complete",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return point_deck("path DAC operating point", header, netlist, circuit, characterise.OPERATING_POINT, name)
 
 
 def path_dac_volts(log):
