@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from angus import ngspice, sampling, tx, waves
-from angus.lanesim import PATH_WIDTH, TRIM_WIDTH, bits_of
+from angus.lanesim import PATH_HIGH, PATH_LOW, PATH_WIDTH, TRIM_WIDTH, bits_of
 
 ROOT = Path(__file__).resolve().parents[1]
 WORKERS = 2
@@ -53,7 +53,7 @@ LA_SWEEP = 0.4
 LA_SWEEP_STEP = 5e-3
 
 # path DAC ends, read at the slicer input
-PATH_ENDS = {"zero": 0, "high": (1 << (PATH_WIDTH - 1)) - 1, "low": -(1 << (PATH_WIDTH - 1))}
+PATH_ENDS = {"zero": 0, "high": PATH_HIGH, "low": PATH_LOW}
 
 # bench clock, a CMOS square wave behind 50 ohm with 15 ps edges as in the lane
 CLOCK_EDGE = 15e-12
