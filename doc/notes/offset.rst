@@ -517,3 +517,23 @@ which the logic's 8-cycle wait and 64 counted decisions see. The kept code can
 lie one code off, which moves the residual by up to one path LSB (1.3 to
 1.5 mV at the slicer input), against 7 mV of margin to the row at the worst
 corner measured.
+
+The whole sign-off voided the bench at ss_cold and ff_cold
+----------------------------------------------------------
+
+Symptom: in the whole sign-off of commit c09d87c the spec check failed,
+because every offset row at ss_cold and ff_cold was not measured, although the
+bench had printed all its figures there. The sign-off named a line that the
+bench had printed, ``cal_2: ... ngspice reported: doAnalyses: TRAN: Timestep
+too small ... run again from its operating point`` (also seen in
+``signoff sim signoff/angus.toml offset --corner ss_cold`` and ``ff_cold``,
+run folders ``/work/wt/chk_sc`` and ``/work/wt/chk_fc``, 2026-12-21).
+
+Cause: the sign-off voids a run whose output carries an ngspice error, and
+the bench reported each decision run that had stopped on a time step too
+small before it ran it again from its operating point. Those runs stopped
+because of the shunt resistors that their decks carried (see above).
+
+Fix: no decision run carries shunt resistors, so none stops and the bench
+prints no ngspice error. The whole sign-off of commit d42f518 measured every
+offset row at all four corners.
