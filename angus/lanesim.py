@@ -55,7 +55,7 @@ PATH_CAS = 0.6
 MAX_STEP = 2e-12
 PRINT_STEP = 2e-12
 
-LANE_PORTS = ("pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n rst_n code0 code1 code2 code3 mute zero "
+LANE_PORTS = ("pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n rst_n code0 code1 code2 code3 mute zero scan "
               "te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 trim_range "
               "path0 path1 path2 path3 path4 path5 path6 path7 "
               "dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 clk_2g vdd 0")
@@ -198,7 +198,7 @@ def control_sources(vdd, codes):
     levels.update({f"te{index}": bit for index, bit in enumerate(bits_of(codes["trim_even"], TRIM_WIDTH))})
     levels.update({f"to{index}": bit for index, bit in enumerate(bits_of(codes["trim_odd"], TRIM_WIDTH))})
     levels.update({f"path{index}": bit for index, bit in enumerate(bits_of(codes["path_code"], PATH_WIDTH))})
-    levels.update(trim_range=codes["trim_range"], mute=0, zero=0)
+    levels.update(trim_range=codes["trim_range"], mute=0, zero=0, scan=0)
     return [f"V{net} {net} 0 {vdd if bit else 0}" for net, bit in levels.items()]
 
 

@@ -608,7 +608,7 @@ def top_instances():
         "Xterm pad_p pad_n vdd 0 termination",
         "Xctle pad_p pad_n eq_p eq_n code0 code1 code2 code3 mute vdd 0 ctle",
         "Xpath path0 path1 path2 path3 path4 path5 path6 path7 eq_p eq_n vdd 0 path_dac",
-        "Xla eq_p eq_n zero sl_p sl_n vdd 0 limiting_amp",
+        "Xla eq_p eq_n zero 0 sl_p sl_n vdd 0 limiting_amp",
         "Xbuf_i_p ck_i_p ck_even vdd 0 clock_buffer",
         "Xbuf_i_n ck_i_n ck_odd vdd 0 clock_buffer",
         "Xeven sl_p sl_n ck_even te0 te1 te2 te3 te4 te5 te6 trim_range d_even db_even vdd 0 slicer",

@@ -1,6 +1,6 @@
 * limiting amplifier, behavioural twin
 
-.subckt limiting_amp in_p in_n zero out_p out_n vdd vss
+.subckt limiting_amp in_p in_n zero scan out_p out_n vdd vss
 
 * input pair gate load
 Cin_p in_p vss 3.2f

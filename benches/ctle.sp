@@ -29,7 +29,7 @@ Cpad_n pad_n 0 150f
 Xterm pad_p pad_n vdd 0 termination
 Xctle pad_p pad_n eq_p eq_n code0 code1 code2 code3 mute vdd_ctle 0 ctle
 Xpath 0 0 0 0 0 0 0 0 eq_p eq_n vdd 0 path_dac
-Xla eq_p eq_n 0 la_p la_n vdd 0 limiting_amp
+Xla eq_p eq_n 0 0 la_p la_n vdd 0 limiting_amp
 
 * current probes for the net output capacitance of each stage
 Iprobe_mid xctle.mid_n xctle.mid_p dc 0 ac {probe_mid}

@@ -18,7 +18,7 @@ Vsense_p sense_p in_p 0
 Vsense_n sense_n in_n 0
 
 * place the amplifier
-Xamp in_p in_n zero out_p out_n vdd vss limiting_amp
+Xamp in_p in_n zero 0 out_p out_n vdd vss limiting_amp
 
 * load each output with two slicers
 * A slicer input pair of 12 fins has under 1 fF of gate. The 10 fF per slicer also

@@ -23,12 +23,12 @@ Vmeter_n eq_n dac_n 0
 
 * differential test current for the front end's transfer, off in the operating points
 Itest eq_n eq_p dc 0
-Xla eq_p eq_n 0 sl_p sl_n vdd 0 limiting_amp
+Xla eq_p eq_n 0 0 sl_p sl_n vdd 0 limiting_amp
 
 * the same front end without the DAC, for the common-mode shift
 Xterm_bare bare_pad_p bare_pad_n vdd 0 termination
 Xctle_bare bare_pad_p bare_pad_n bare_eq_p bare_eq_n 0 0 0 0 0 vdd 0 ctle
-Xla_bare bare_eq_p bare_eq_n 0 bare_sl_p bare_sl_n vdd 0 limiting_amp
+Xla_bare bare_eq_p bare_eq_n 0 0 bare_sl_p bare_sl_n vdd 0 limiting_amp
 
 * two slicers on each amplifier output
 Cslicer_p sl_p 0 20f

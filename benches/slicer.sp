@@ -9,7 +9,7 @@ Vss vss 0 0
 
 * input common mode from a limiting amplifier at rest
 Vla_in la_in 0 0.47
-Xla la_in la_in vss la_p la_n vdd vss limiting_amp
+Xla la_in la_in vss vss la_p la_n vdd vss limiting_amp
 Bcm cm 0 V = 0.5 * (v(la_p) + v(la_n))
 
 * clock, CMOS levels behind 50 ohm, 15 ps edges, first rising edge at 207.5 ps

@@ -1,6 +1,6 @@
 * Angus receive lane
 .subckt lane pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n rst_n
-+ code0 code1 code2 code3 mute zero
++ code0 code1 code2 code3 mute zero scan
 + te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 trim_range
 + path0 path1 path2 path3 path4 path5 path6 path7
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 clk_2g vdd vss
@@ -9,7 +9,7 @@
 Xterm pad_p pad_n vdd vss termination
 Xctle pad_p pad_n eq_p eq_n code0 code1 code2 code3 mute vdd vss ctle
 Xpath path0 path1 path2 path3 path4 path5 path6 path7 eq_p eq_n vdd vss path_dac
-Xla eq_p eq_n zero sl_p sl_n vdd vss limiting_amp
+Xla eq_p eq_n zero scan sl_p sl_n vdd vss limiting_amp
 
 * clock buffers
 Xbuf_i_p ck_i_p ck_even vdd vss clock_buffer

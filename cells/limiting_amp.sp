@@ -1,6 +1,6 @@
 * limiting amplifier
 
-.subckt limiting_amp in_p in_n zero out_p out_n vdd vss
+.subckt limiting_amp in_p in_n zero scan out_p out_n vdd vss
 
 * bias reference
 * A resistor reference keeps I x R, and so every common mode, steady over the

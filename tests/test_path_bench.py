@@ -29,7 +29,7 @@ Rp cm out_p {load}
 Rn cm out_n {load}
 .ends ctle
 
-.subckt limiting_amp in_p in_n zero out_p out_n vdd vss
+.subckt limiting_amp in_p in_n zero scan out_p out_n vdd vss
 Bp out_p vss V = 0.47 + 0.5 * {gain} * {knee} * tanh((v(in_p) - v(in_n)) / {knee})
 Bn out_n vss V = 0.47 - 0.5 * {gain} * {knee} * tanh((v(in_p) - v(in_n)) / {knee})
 .ends limiting_amp
