@@ -191,6 +191,118 @@ figures of the AC pulse at the same code are printed beside them as
 the CTLE's compression of its largest excursions, which the AC pulse cannot
 show.
 
+Receiver noise
+--------------
+
+The 2 mV rms at the pads is assumed. ``angus/noise.py`` measures the
+receiver's own noise with an ngspice noise analysis of the characterisation's
+front end at one CTLE code, at the corner and temperature of the header, and
+refers it to the pads as the contour does. The deck holds the termination,
+both CTLE stages of the ``ctle`` block, the path DAC at code 0, the limiting
+amplifier at full gain (``scan`` and ``zero`` low) and both slicers with
+their clocks low as its load, with the lane's wire loads. The tests are
+``tests/test_noise.py``.
+
+The pads are driven as in the AC pulses, from a noiseless differential source
+of 1 V behind the transmitter's 2 x 50 ohm, the DC blocks, the 150 fF pads
+and the channel, so the pads look back into about 100 ohm differential. The
+transmitter's resistors and the channel's are noisy in the run. Their share
+is split out device by device and reported as the source's, and it is left
+out of every receiver figure. The noise is integrated from 1.6 MHz to 16 GHz
+at 20 points per decade, as a power law between points. The deck leaves the
+matrix solver at ngspice's default (Sparse 1.3), because KLU breaks the noise
+analysis.
+
+The pad-referred figure is the receiver's output noise divided by G times the
+main-cursor gain of the code, which is how the contour carries pad noise to
+the amplifier's input. The density figure refers the output density to the
+pads at each frequency instead, through the AC transfer from the pads to the
+amplifier's output, and then integrates it.
+
+=========================  ====  ==================================================================
+Key                        Unit  Meaning
+=========================  ====  ==================================================================
+``output_v_rms``           V     receiver's noise at the amplifier output (``sl_p`` - ``sl_n``)
+``pad_v_rms``              V     ``output_v_rms`` / (G x main-cursor gain), to set against 2 mV
+``pad_density_v_rms``      V     receiver's output density referred to the pads, integrated
+``source_output_v_rms``    V     the source's resistors at the amplifier output
+``source_pad_v_rms``       V     the same / (G x main-cursor gain)
+``total_output_v_rms``     V     receiver and source together, ngspice's ``onoise_total``
+``total_pad_v_rms``        V     the same / (G x main-cursor gain)
+``blocks_output_v_rms``    V     each block's share at the output, by top-level instance
+``largest_block``                receiver block of the largest share
+``la_gain``                      G used for the referral
+``measured_la_gain``             G in the same run, at 1.6 MHz
+``main_cursor_gain``             as given
+``band_hz``                Hz    lowest and highest frequency of the band
+``cpu_s``                  s     CPU time of the ngspice run
+=========================  ====  ==================================================================
+
+From Python, ``pad_noise(corner, header, netlist, folder, code,
+main_cursor_gain, la_gain=None)`` runs one ngspice process of 2 to 5 CPU s
+and returns these figures. Pass ``evaluate(char, code)["main_cursor_gain"]``
+and ``char["la"]["gain"]`` to refer the noise exactly as the contour does.
+Without ``la_gain`` the run's own G is used, which agreed with the
+characterisation's to 0.05 % at tt (``/work/runs/lead/char_tt.json``). By
+hand::
+
+   python3 -m angus.noise --corner tt --code 13 --folder build/noise/tt
+
+This takes the main-cursor gain from the code's AC pulses through the
+characterisation's AC deck first (about 3 CPU s more), unless you give it
+with ``--gain``, and prints the figures as ``name = number`` lines in mV.
+At tt and code 13 that gain, 1.7043, is the one ``evaluate`` gives on the
+same characterisation.
+Under ``signoff`` without ``--corner`` it runs on signoff's header and cells.
+
+A run fails rather than report a figure when ngspice fails or its log names
+KLU or no solver, when the raw file of spectra is missing, short, in ASCII or
+disagrees with its own counts, when the noise plot does not span 1.6 MHz to
+16 GHz, when the devices' spectra do not add up to the total within 0.1 %,
+when the integral differs from ngspice's ``onoise_total`` by more than 1 %,
+when the AC transfer is missing, garbled or off the noise plot's
+frequencies, when a device belongs to no known block, and when a gain or the
+code is out of range.
+
+Noise against the assumption
+----------------------------
+
+The table comes from the schematic, one run for each row of
+``python3 -m angus.noise --corner CORNER --code CODE --folder
+/work/runs/noise/table/CORNER_CODE`` on commit df5f63b, 2026-12-21, at each
+corner's own temperature. Codes 13, 11, 11 and 14 are the codes trained at
+the four corners, and code 6 is a low code for comparison. Gain is the
+main-cursor gain and G the amplifier's gain. Noise is in mV rms over 1.6 MHz
+to 16 GHz.
+
+========  ====  =====  =====  ======  =======  ===========  ==========  ===========
+Corner    Code  Gain   G      Output  At pads  Density at   Source at   Pads with
+                                                 pads         pads        source
+========  ====  =====  =====  ======  =======  ===========  ==========  ===========
+tt        13    1.704  2.764  4.38    0.930    0.836        0.113       0.937
+ss_hot    11    1.256  2.326  3.76    1.287    1.166        0.124       1.293
+ss_cold   11    1.682  2.709  4.29    0.941    0.838        0.113       0.948
+ff_cold   14    1.825  2.967  4.41    0.815    0.756        0.103       0.822
+tt        6     1.140  2.764  3.87    1.228    1.060        0.118       1.234
+ss_hot    6     0.974  2.326  3.49    1.541    1.385        0.125       1.546
+ss_cold   6     1.258  2.709  3.87    1.135    1.003        0.115       1.141
+ff_cold   6     1.100  2.967  3.83    1.174    0.994        0.110       1.179
+========  ====  =====  =====  ======  =======  ===========  ==========  ===========
+
+At the trained codes the receiver's own noise is 0.82 to 1.29 mV rms at the
+pads, and at code 6 it is 1.13 to 1.54 mV, so the assumed 2 mV covers it at
+every corner with at least 1.3 times to spare. The source's resistors add
+0.10 to 0.13 mV, which moves the sum by under 1 %. The figure rises as the
+code falls, because the main-cursor gain falls faster than the output noise
+does, and ss_hot is highest because both of its gains are the lowest.
+
+The CTLE gives the largest share at the output (2.7 to 3.9 mV), the path DAC
+at code 0 the next (1.7 to 1.8 mV), then the amplifier (1.1 to 1.4 mV) and the
+termination (0.3 to 0.6 mV). The idle slicers give under 0.01 mV. At tt and
+code 13, 100 points per decade moved the pad figures by under 0.1 % and no
+block's share by more than 0.2 %, and starting the band at 16 kHz instead of
+1.6 MHz moved every figure by under 0.1 % (``/work/runs/noise/checks``).
+
 Functions
 ---------
 
@@ -215,6 +327,7 @@ Function                                                    Returns
 ``case_file(char, path, generator)``                        the case file's contents, also written to path
 ``plot_bathtub(char, code, path)``                          PNG of one code's bathtub
 ``plot_openings(char, path)``                               PNG of the openings against code
+``noise.pad_noise(corner, header, netlist, folder, ...)``   receiver noise at one code, output and at the pads
 ==========================================================  ===================================================
 
 Running the model
