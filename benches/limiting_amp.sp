@@ -10,6 +10,7 @@ Vss vss 0 0
 Vicm icm 0 0.47
 Vdiff diff 0 dc 0 ac 1 pulse(0 20m 100p 2p 2p 60.5p 2n)
 Vzero zero 0 dc 0 pwl(0 0 700p 0 710p {vdd} 1.7n {vdd} 1.71n 0)
+Vscan scan 0 dc 0 pwl(0 0 1 0)
 Bsource_p drive_p 0 V = V(icm) + 0.5 * V(diff)
 Bsource_n drive_n 0 V = V(icm) - 0.5 * V(diff)
 Rsource_p drive_p sense_p {330*res_scale}
@@ -18,7 +19,7 @@ Vsense_p sense_p in_p 0
 Vsense_n sense_n in_n 0
 
 * place the amplifier
-Xamp in_p in_n zero 0 out_p out_n vdd vss limiting_amp
+Xamp in_p in_n zero scan out_p out_n vdd vss limiting_amp
 
 * load each output with two slicers
 * A slicer input pair of 12 fins has under 1 fF of gate. The 10 fF per slicer also
@@ -34,6 +35,7 @@ Cw_in_n in_n 0 {0.15f*wire_scale}
 Cw_out_p out_p 0 {0.15f*wire_scale}
 Cw_out_n out_n 0 {0.15f*wire_scale}
 Cw_zero zero 0 {0.15f*wire_scale}
+Cw_scan scan 0 {0.15f*wire_scale}
 
 .option klu
 .control
@@ -47,6 +49,7 @@ let out_cm = (v(out_p) + v(out_n)) / 2
 let idd_ma = -i(Vdd) * 1e3
 echo "in_cm = $&in_cm"
 echo "out_cm = $&out_cm"
+set full_cm = "$&out_cm"
 echo "idd_ma = $&idd_ma"
 
 * measure gain, bandwidth and input capacitance
@@ -233,5 +236,83 @@ let zero_diff = v(out_p) - v(out_n)
 let zero_out_p = v(out_p)
 let zero_out_n = v(out_n)
 wrdata limiting_amp_zero.txt zero zero_diff zero_out_p zero_out_n
+
+* switch to scan mode
+* The linearity is the largest |f(x) - G x| / (G |x|) over the inputs whose
+* output lies within +-200 mV, the coarse trim range at the slow corners, and
+* within +-233 mV, the range at ff_cold.
+alter vscan dc = $vdd_level
+op
+let level = (v(out_p) + v(out_n)) / 2
+let scan_cm_shift_mv = (level - $full_cm) * 1e3
+echo "scan_cm_shift_mv = $&scan_cm_shift_mv"
+let level = -i(Vdd) * 1e3
+echo "scan_idd_ma = $&level"
+
+* measure the scan gain and bandwidth
+ac dec 50 100meg 100g
+let scan_in = db((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))
+meas ac scan_ac_db find scan_in at=100meg
+meas ac scan_peak_db max scan_in
+let scan_3db = scan_ac_db - 3
+meas ac scan_bw_hz when scan_in = scan_3db fall=1
+let scan_bw_ghz = scan_bw_hz / 1e9
+let scan_peaking_db = scan_peak_db - scan_ac_db
+echo "scan_bw_ghz = $&scan_bw_ghz"
+echo "scan_peaking_db = $&scan_peaking_db"
+wrdata limiting_amp_scan_ac.txt scan_in
+
+* sweep the scan transfer curve
+dc Vdiff -400m 400m 2.5m
+let vout = v(out_p) - v(out_n)
+let vin = v(in_p) - v(in_n)
+let slope = deriv(vout) / deriv(vin)
+meas dc scan_gain find slope at=0
+let scan_gain_db = db(scan_gain)
+echo "scan_gain_db = $&scan_gain_db"
+let error = abs(vout - scan_gain * vin) / (scan_gain * abs(vin) + 1e-9)
+let window = (abs(vout) le 0.2) and (abs(vin) gt 1m)
+let scan_linearity_pct = vecmax(error * window) * 100
+let scan_window_mv = vecmax(abs(vin) * window) * 1e3
+let window = (abs(vout) le 0.233) and (abs(vin) gt 1m)
+let scan_linearity_233_pct = vecmax(error * window) * 100
+let scan_window_233_mv = vecmax(abs(vin) * window) * 1e3
+echo "scan_linearity_pct = $&scan_linearity_pct"
+echo "scan_window_mv = $&scan_window_mv"
+echo "scan_linearity_233_pct = $&scan_linearity_233_pct"
+echo "scan_window_233_mv = $&scan_window_233_mv"
+wrdata limiting_amp_scan_dc.txt vin vout
+
+* raise scan at 2 ns and drop it at 4 ns, +50 mV in, after zero has fallen
+* Each figure runs from the middle of an edge to the last time the output is
+* more than 0.5 mV from its operating point in the new mode.
+alter vdiff dc = 0.05
+op
+let level = v(out_p) - v(out_n)
+set scan_p_diff = "$&level"
+let level = (v(out_p) + v(out_n)) / 2
+set scan_p_cm = "$&level"
+alter vscan dc = 0
+op
+let level = v(out_p) - v(out_n)
+set full_p_diff = "$&level"
+let level = (v(out_p) + v(out_n)) / 2
+set full_p_cm = "$&level"
+alter @vscan[pwl] = [ 0 0 2n 0 2.01n $vdd_level 4n $vdd_level 4.01n 0 ]
+tran 0.5p 6n
+let on_window = (time ge 2.005n) and (time lt 4n)
+let off_window = time ge 4.005n
+let on_diff = abs(v(out_p) - v(out_n) - $scan_p_diff) gt 0.5m
+let off_diff = abs(v(out_p) - v(out_n) - $full_p_diff) gt 0.5m
+let on_cm = abs((v(out_p) + v(out_n)) / 2 - $scan_p_cm) gt 0.5m
+let off_cm = abs((v(out_p) + v(out_n)) / 2 - $full_p_cm) gt 0.5m
+let scan_on_settle_ps = (vecmax(time * on_window * on_diff) - 2.005n) * 1e12
+let scan_off_settle_ps = (vecmax(time * off_window * off_diff) - 4.005n) * 1e12
+let scan_on_settle_cm_ps = (vecmax(time * on_window * on_cm) - 2.005n) * 1e12
+let scan_off_settle_cm_ps = (vecmax(time * off_window * off_cm) - 4.005n) * 1e12
+echo "scan_on_settle_ps = $&scan_on_settle_ps"
+echo "scan_off_settle_ps = $&scan_off_settle_ps"
+echo "scan_on_settle_cm_ps = $&scan_on_settle_cm_ps"
+echo "scan_off_settle_cm_ps = $&scan_off_settle_cm_ps"
 .endc
 .end
