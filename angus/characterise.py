@@ -253,7 +253,7 @@ def wire_loads(nets):
     return [f"Cw_{net} {net} 0 {WIRE}" for net in nets]
 
 
-def front_end(code_lines):
+def front_end(code_lines, scan="0"):
     """Transmitter behind 2 x 50 ohm, DC blocks, pads, channel and the lane's front end with quiet clocks.
 
     The demux is left out, because it loads only the SR latch outputs. Both
@@ -285,7 +285,7 @@ def front_end(code_lines):
         "Xterm pad_p pad_n vdd 0 termination",
         "Xctle pad_p pad_n eq_p eq_n code0 code1 code2 code3 mute vdd 0 ctle",
         "Xpath 0 0 0 0 0 0 0 0 eq_p eq_n vdd 0 path_dac",
-        "Xla eq_p eq_n 0 0 sl_p sl_n vdd 0 limiting_amp",
+        f"Xla eq_p eq_n 0 {scan} sl_p sl_n vdd 0 limiting_amp",
         "Xbuf_i_p ck_i_p ck_even vdd 0 clock_buffer",
         "Xbuf_i_n ck_i_n ck_odd vdd 0 clock_buffer",
         "Xeven sl_p sl_n ck_even 0 0 0 0 0 0 0 0 d_even db_even vdd 0 slicer",
@@ -300,8 +300,10 @@ def front_end(code_lines):
 def ac_deck(header, netlist, codes=range(16)):
     """One deck that steps the CTLE code and writes the pad, CTLE and slicer-input responses.
 
-    Each code's AC analysis needs its own operating point, so the deck is
-    meant to be seeded with seeded_deck before it runs.
+    Each code runs twice, with the amplifier at full gain and in scan mode;
+    the scan pass writes the slicer input alone. Each code's AC analysis needs
+    its own operating point, so the deck is meant to be seeded with
+    seeded_deck before it runs.
     """
     points = int(round(AC_TOP / AC_STEP))
     lines = [
@@ -311,7 +313,8 @@ def ac_deck(header, netlist, codes=range(16)):
         "* differential 1 V source, open circuit",
         "Vtx_p tx_p 0 dc 0 ac 0.5",
         "Vtx_n tx_n 0 dc 0 ac -0.5",
-        *front_end([f"Vcode{bit} code{bit} 0 0" for bit in range(4)]),
+        "Vscan scan 0 0",
+        *front_end([f"Vcode{bit} code{bit} 0 0" for bit in range(4)], scan="scan"),
         *OPERATING_POINT,
         ".control",
         "set wr_singlescale",
@@ -342,6 +345,14 @@ def ac_deck(header, netlist, codes=range(16)):
                 "let slicer = v(sl_p) - v(sl_n)",
                 f"wrdata {name}_{code:02d}.txt {names}",
             ]
+        lines.append("alter vscan dc = $high")
+        for analysis, name in analyses:
+            lines += [
+                analysis,
+                "let slicer = v(sl_p) - v(sl_n)",
+                f"wrdata scan{name}_{code:02d}.txt real(slicer) imag(slicer)",
+            ]
+        lines.append("alter vscan dc = 0")
     lines += ["echo ac_complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -432,7 +443,7 @@ def trim_pins(trim_range, code):
 
 
 def la_deck(header, netlist):
-    """DC transfer of the limiting amplifier loaded by both slicers.
+    """DC transfer of the limiting amplifier loaded by both slicers, at full gain and in scan mode.
 
     The drive sits at the output common mode of an idle termination and CTLE,
     as the amplifier's input does in the lane.
@@ -455,7 +466,9 @@ def la_deck(header, netlist):
         "Bin_n in_n 0 V = v(cm) - 0.5 * v(diff)",
         "",
         "* amplifier and both slicers, clocks low",
-        "Xla in_p in_n 0 0 sl_p sl_n vdd 0 limiting_amp",
+        "Vmode mode 0 0",
+        "Bscan scan 0 V = v(vdd) * v(mode)",
+        "Xla in_p in_n 0 scan sl_p sl_n vdd 0 limiting_amp",
         *IDLE_SLICERS,
         *wire_loads(["sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_even", "ck_odd", "d_even", "db_even",
                      "d_odd", "db_odd"]),
@@ -467,6 +480,11 @@ def la_deck(header, netlist):
         "let la_in = v(in_p) - v(in_n)",
         "let la_out = v(sl_p) - v(sl_n)",
         "wrdata la_dc.txt la_in la_out",
+        "alter vmode dc = 1",
+        f"dc Vdiff {-LA_SWEEP:g} {LA_SWEEP:g} {LA_SWEEP_STEP:g}",
+        "let la_in = v(in_p) - v(in_n)",
+        "let la_out = v(sl_p) - v(sl_n)",
+        "wrdata la_scan_dc.txt la_in la_out",
         "echo la_complete",
         ".endc",
         ".end",
@@ -824,14 +842,21 @@ def sensitivity_and_offset(flip_after_high, flip_after_low):
     return abs(flip_after_high - flip_after_low) / 2, -centre
 
 
-def la_figures(frequency, ratio, dc_in, dc_out):
-    """Small-signal gain from the DC slope at zero, 3-dB bandwidth of the in-circuit output over input."""
+def dc_gain(dc_in, dc_out):
+    """Slope at zero of a DC transfer curve that straddles zero."""
     dc_in = np.asarray(dc_in, dtype=float)
     dc_out = np.asarray(dc_out, dtype=float)
-    if dc_in.size < 5 or dc_in.min() >= 0 or dc_in.max() <= 0:
+    if dc_in.size < 5 or dc_in.shape != dc_out.shape or dc_in.min() >= 0 or dc_in.max() <= 0:
         raise CharacterisationError("characterise: the amplifier sweep must straddle zero")
     centre = int(np.argmin(np.abs(dc_in)))
-    gain = float((dc_out[centre + 1] - dc_out[centre - 1]) / (dc_in[centre + 1] - dc_in[centre - 1]))
+    if centre == 0 or centre == dc_in.size - 1:
+        raise CharacterisationError("characterise: the amplifier sweep must straddle zero")
+    return float((dc_out[centre + 1] - dc_out[centre - 1]) / (dc_in[centre + 1] - dc_in[centre - 1]))
+
+
+def la_figures(frequency, ratio, dc_in, dc_out):
+    """Small-signal gain from the DC slope at zero, 3-dB bandwidth of the in-circuit output over input."""
+    gain = dc_gain(dc_in, dc_out)
     magnitude = np.abs(np.asarray(ratio))
     level = magnitude[0] / math.sqrt(2)
     below = np.nonzero(magnitude < level)[0]
@@ -842,6 +867,18 @@ def la_figures(frequency, ratio, dc_in, dc_out):
     m0, m1 = 20 * np.log10(magnitude[index - 1]), 20 * np.log10(magnitude[index])
     target = 20 * np.log10(level)
     return gain, float(f0 + (target - m0) / (m1 - m0) * (f1 - f0))
+
+
+def scan_figures(dc_in, dc_out):
+    """Small-signal gain of the scan mode's DC curve, which must rise over the whole sweep through zero."""
+    dc_in = np.asarray(dc_in, dtype=float)
+    dc_out = np.asarray(dc_out, dtype=float)
+    gain = dc_gain(dc_in, dc_out)
+    if not np.all(np.diff(dc_out) > 0):
+        raise CharacterisationError("characterise: the scan-mode curve does not rise over the whole sweep")
+    if not dc_out[0] < 0 < dc_out[-1] or gain <= 0:
+        raise CharacterisationError("characterise: the scan-mode curve does not rise through zero")
+    return gain
 
 
 # Runs
@@ -874,6 +911,7 @@ def run_decks(folder, decks):
 
 
 AC_NAMES = ["frequency", "real(pad)", "imag(pad)", "real(ctle)", "imag(ctle)", "real(slicer)", "imag(slicer)"]
+SCAN_NAMES = ["frequency", "real(slicer)", "imag(slicer)"]
 SIGNALS = ("pad", "ctle", "slicer")
 
 
@@ -892,24 +930,55 @@ def dc_values(folder, codes=DC_CODES):
     return {signal: float(np.mean(found)) for signal, found in values.items()}
 
 
+def scan_dc_value(folder, codes=DC_CODES):
+    """DC limit of the slicer input in scan mode, from the 1 MHz point of the lowest and highest code."""
+    found = []
+    for code in codes:
+        low = read_table(Path(folder) / f"scanlow_{code:02d}.txt", SCAN_NAMES, min_rows=1)
+        if abs(low["frequency"][0] - DC_POINT) > 1e-6 * DC_POINT:
+            raise CharacterisationError(f"characterise: scanlow_{code:02d}.txt is not at {DC_POINT:g} Hz")
+        found.append(dc_limit(low["real(slicer)"][0] + 1j * low["imag(slicer)"][0]))
+    if max(found) - min(found) > DC_AGREEMENT * max(abs(value) for value in found):
+        raise CharacterisationError(f"characterise: the scan-mode DC limit moves with the code ({found})")
+    return float(np.mean(found))
+
+
+def grid_table(path, names, expected):
+    table = read_table(path, names)
+    frequency = table["frequency"]
+    if frequency.size != expected.size or np.max(np.abs(frequency - expected)) > 1e-6 * AC_STEP:
+        raise CharacterisationError(f"characterise: {Path(path).name} is not on the {AC_STEP:g} Hz grid "
+                                    f"to {AC_TOP:g} Hz")
+    return table
+
+
 def pulses(folder, codes=range(16)):
-    """Pad, CTLE and slicer pulses of every code from the AC deck's files, on the common window."""
+    """Pad, CTLE, slicer and scan-mode slicer pulses of every code from the AC deck's files, on one window.
+
+    The window is set by the full-gain pulses, and the scan-mode pulses are cut
+    to it, so both slicer pulses share one time axis.
+    """
     expected = np.arange(1, int(round(AC_TOP / AC_STEP)) + 1) * AC_STEP
     dc = dc_values(folder)
+    scan_dc = scan_dc_value(folder)
     full = {signal: [] for signal in SIGNALS}
+    scan = []
     responses = {}
     for code in codes:
-        table = read_table(Path(folder) / f"ac_{code:02d}.txt", AC_NAMES)
+        table = grid_table(Path(folder) / f"ac_{code:02d}.txt", AC_NAMES, expected)
         frequency = table["frequency"]
-        if frequency.size != expected.size or np.max(np.abs(frequency - expected)) > 1e-6 * AC_STEP:
-            raise CharacterisationError(f"characterise: ac_{code:02d}.txt is not on the {AC_STEP:g} Hz grid "
-                                        f"to {AC_TOP:g} Hz")
         responses[code] = {}
         for signal in SIGNALS:
             response = table[f"real({signal})"] + 1j * table[f"imag({signal})"]
             time, volts = pulse_from_response(frequency, response, dc[signal])
             full[signal].append(volts)
             responses[code][signal] = response
+
+        # add the slicer input in scan mode
+        table = grid_table(Path(folder) / f"scanac_{code:02d}.txt", SCAN_NAMES, expected)
+        response = table["real(slicer)"] + 1j * table["imag(slicer)"]
+        scan.append(pulse_from_response(frequency, response, scan_dc)[1])
+        responses[code]["slicer_scan"] = response
 
     # cut every pulse to one window around the main cursors
     peaks = [time[np.argmax(volts)] for signal in full.values() for volts in signal]
@@ -918,6 +987,7 @@ def pulses(folder, codes=range(16)):
     result = {"time": time[window]}
     for signal, volts in full.items():
         result[signal] = [pulse[window] for pulse in volts]
+    result["slicer_scan"] = [pulse[window] for pulse in scan]
     return result, frequency, responses
 
 
@@ -1065,6 +1135,8 @@ def characterise(corner, header, netlist, folder):
     sweep = read_table(folder / "la" / "la_dc.txt", ["v-sweep", "la_in", "la_out"], min_rows=50)
     gain, bandwidth = la_figures(frequency, responses[0]["slicer"] / responses[0]["ctle"], sweep["la_in"],
                                  sweep["la_out"])
+    scan_sweep = read_table(folder / "la" / "la_scan_dc.txt", ["v-sweep", "la_in", "la_out"], min_rows=50)
+    scan_gain = scan_figures(scan_sweep["la_in"], scan_sweep["la_out"])
     levels = dac_levels(runs["dac"].log)
     windows = trim_windows(levels)
     predicted = -TRIM_RATIO * levels[("fine", 0)]
@@ -1138,13 +1210,17 @@ def characterise(corner, header, netlist, folder):
         "pulse": {
             "time": np.round(pulse["time"], 16).tolist(),
             "amplitude_v": PULSE_AMPLITUDE,
-            **{signal: [np.round(volts, 9).tolist() for volts in pulse[signal]] for signal in SIGNALS},
+            **{signal: [np.round(volts, 9).tolist() for volts in pulse[signal]]
+               for signal in (*SIGNALS, "slicer_scan")},
         },
         "la": {
             "dc_in_v": sweep["la_in"].tolist(),
             "dc_out_v": sweep["la_out"].tolist(),
             "gain": gain,
             "bandwidth_hz": bandwidth,
+            "scan_dc_in_v": scan_sweep["la_in"].tolist(),
+            "scan_dc_out_v": scan_sweep["la_out"].tolist(),
+            "scan_gain": scan_gain,
         },
         "trim": trim,
         **path,
@@ -1224,7 +1300,7 @@ def summary(result):
                      f"inner eye {eye['inner_eye_v'] * 1e3:.1f} mVppd at {eye['phase_s'] * 1e12:.2f} ps")
     la, trim, slicer, timing = result["la"], result["trim"], result["slicer"], result["clock"]
     lines += [
-        f"la gain {la['gain']:.3f}, bandwidth {la['bandwidth_hz'] / 1e9:.2f} GHz",
+        f"la gain {la['gain']:.3f}, bandwidth {la['bandwidth_hz'] / 1e9:.2f} GHz, scan gain {la['scan_gain']:.3f}",
         f"trim fine LSB {trim['fine_lsb_v'] * 1e3:.3f} mV, coarse LSB {trim['coarse_lsb_v'] * 1e3:.3f} mV",
         f"slicer sensitivity {slicer['sensitivity_v'] * 1e3:.4f} mV, aperture {slicer['aperture_s'] * 1e12:.2f} ps, "
         f"offset {slicer['offset_v'] * 1e3:.2f} mV",

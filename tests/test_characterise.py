@@ -99,10 +99,13 @@ def test_dc_value_sets_the_area():
         assert volts.sum() * STEP == pytest.approx(dc * 0.8 * UI, rel=1e-9)
 
 
-def write_low(folder, code, pad, ctle=0.3, slicer=0.8, frequency=characterise.DC_POINT):
+def write_low(folder, code, pad, ctle=0.3, slicer=0.8, frequency=characterise.DC_POINT, scan=None):
     (folder / f"low_{code:02d}.txt").write_text(
         " ".join(f"{name:>14}" for name in characterise.AC_NAMES) + "\n"
         + f" {frequency:.8e} {pad:.8e} 0 {ctle:.8e} 0 {slicer:.8e} 0\n")
+    if scan is not None:
+        (folder / f"scanlow_{code:02d}.txt").write_text(
+            " ".join(f"{name:>14}" for name in characterise.SCAN_NAMES) + "\n" + f" {frequency:.8e} {scan:.8e} 0\n")
 
 
 def test_dc_values_must_agree_over_the_codes(tmp_path):
@@ -418,7 +421,8 @@ class FakeBlocks:
     """Stands in for run_decks and writes, for each deck, the files and log of blocks with known figures.
 
     The DAC's output is dac_v_per_code times the code, twice that in the coarse range, and the trim pair
-    flips the slicer at minus ratio times that. The amplifier has a gain of 2.8 and a pole at 30 GHz.
+    flips the slicer at minus ratio times that. The amplifier has a gain of 2.8 and a pole at 30 GHz, and
+    in scan mode a gain of 1.45 and a pole at 40 GHz.
     """
 
     def __init__(self, dac_v_per_code=1.5e-3, ratio=0.69, instants=None, history=(0.8e-3, -0.4e-3),
@@ -452,19 +456,25 @@ class FakeBlocks:
         delay = np.exp(-2j * math.pi * GRID * 2e-9)
         ctle = 0.3 * delay
         slicer = ctle * 2.8 / (1 + 1j * GRID / 30e9)
+        scan = ctle * 1.45 / (1 + 1j * GRID / 40e9)
         for code in characterise.DC_CODES:
-            write_low(place, code, 0.48, 0.3, 0.84)
+            write_low(place, code, 0.48, 0.3, 0.84, scan=0.435)
         for code in range(16):
             rows = [" ".join(characterise.AC_NAMES)]
             rows += [f"{f:.8e} {0.48 * d.real:.9e} {0.48 * d.imag:.9e} {c.real:.9e} {c.imag:.9e} "
                      f"{s.real:.9e} {s.imag:.9e}" for f, d, c, s in zip(GRID, delay, ctle, slicer)]
             (place / f"ac_{code:02d}.txt").write_text("\n".join(rows) + "\n")
+            rows = [" ".join(characterise.SCAN_NAMES)]
+            rows += [f"{f:.8e} {s.real:.9e} {s.imag:.9e}" for f, s in zip(GRID, scan)]
+            (place / f"scanac_{code:02d}.txt").write_text("\n".join(rows) + "\n")
         return "vdd_v = 7.000000e-01\nctle_cm_v = 4.600000e-01\nslicer_cm_v = 4.700000e-01\n"
 
     def write_la(self, place, deck):
         sweep = np.arange(-characterise.LA_SWEEP, characterise.LA_SWEEP + 1e-9, characterise.LA_SWEEP_STEP)
         rows = np.column_stack([sweep, sweep, 0.35 * np.tanh(2.8 * sweep / 0.35)])
         np.savetxt(place / "la_dc.txt", rows, fmt="%.9e", header="v-sweep la_in la_out", comments="")
+        rows = np.column_stack([sweep, sweep, 0.5 * np.tanh(1.45 * sweep / 0.5)])
+        np.savetxt(place / "la_scan_dc.txt", rows, fmt="%.9e", header="v-sweep la_in la_out", comments="")
         return ""
 
     def write_dac(self, place, deck):
@@ -542,6 +552,15 @@ def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, histo
     # amplifier and trims, known to half a staircase step
     assert result["la"]["gain"] == pytest.approx(2.8, rel=2e-3)
     assert result["la"]["bandwidth_hz"] == pytest.approx(30e9, rel=2e-3)
+    assert result["la"]["scan_gain"] == pytest.approx(1.45, rel=2e-3)
+    assert len(result["la"]["scan_dc_in_v"]) == len(result["la"]["scan_dc_out_v"]) == len(result["la"]["dc_in_v"])
+
+    # scan-mode pulses on the slicer pulses' time axis, at 1.45 / 2.8 of their main cursor
+    pulse = result["pulse"]
+    assert len(pulse["slicer_scan"]) == 16
+    assert all(len(volts) == len(pulse["time"]) for volts in pulse["slicer_scan"])
+    main = int(np.argmax(pulse["slicer"][5]))
+    assert pulse["slicer_scan"][5][main] / pulse["slicer"][5][main] == pytest.approx(1.45 / 2.8, rel=0.03)
     trim = result["trim"]
     for trim_range, scale in (("fine", 1), ("coarse", 2)):
         lsb = ratio * 1.5e-3 * scale
@@ -613,6 +632,67 @@ def test_la_figures_on_a_known_amplifier():
         characterise.la_figures(frequency, 2.8 / (1 + 1j * frequency / 30e9), sweep[sweep > 0], out[sweep > 0])
 
 
+def test_scan_figures_on_known_curves():
+    print("the scan gain is the DC slope at zero, and the curve must rise over the sweep through zero")
+    sweep = np.arange(-0.4, 0.4001, 0.005)
+    for gain in (1.45, 2.9):
+        assert characterise.scan_figures(sweep, 0.5 * np.tanh(gain * sweep / 0.5)) == pytest.approx(gain, rel=2e-3)
+    good = 0.5 * np.tanh(1.45 * sweep / 0.5)
+    cases = {
+        "inverted": -good,
+        "flat end": np.minimum(good, 0.3),
+        "above zero": good + 0.6,
+        "below zero": good - 0.6,
+        "one side": None,
+    }
+    for label, out in cases.items():
+        with pytest.raises(characterise.CharacterisationError):
+            if out is None:
+                characterise.scan_figures(sweep[sweep > 0], good[sweep > 0])
+            else:
+                characterise.scan_figures(sweep, out)
+        print(f"refused: {label}")
+
+
+def test_la_deck_sweeps_both_modes():
+    print("the amplifier deck sweeps at full gain, then with scan at vdd, into two tables")
+    text = characterise.la_deck("header.sp", "cells.sp")
+    control = text.split(".control\n")[1]
+    first, second = control.split("alter vmode dc = 1")
+    assert "wrdata la_dc.txt la_in la_out" in first and "la_scan_dc" not in first
+    assert "wrdata la_scan_dc.txt la_in la_out" in second
+    assert "Bscan scan 0 V = v(vdd) * v(mode)" in text and "Xla in_p in_n 0 scan sl_p sl_n vdd 0 limiting_amp" in text
+
+
+def test_characterise_fails_on_a_missing_or_garbled_scan_curve(tmp_path, monkeypatch):
+    print("the characterisation must stop when the scan-mode DC table is missing or garbled")
+
+    class NoScanCurve(FakeBlocks):
+        def __init__(self, text):
+            super().__init__()
+            self.text = text
+
+        def write_la(self, place, deck):
+            super().write_la(place, deck)
+            scan = place / "la_scan_dc.txt"
+            if self.text is None:
+                scan.unlink()
+            else:
+                scan.write_text(self.text(scan.read_text()))
+            return ""
+
+    header = tmp_path / "header.spice"
+    header.write_text("* tt at 25 C\n.temp 25\n")
+    corner = ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
+    for label, text in (("missing", None), ("garbled", lambda good: good.replace("e-01", "e-0x", 3)),
+                        ("mislabelled", lambda good: good.replace("la_out", "la_gain")),
+                        ("short", lambda good: "\n".join(good.splitlines()[:20]) + "\n")):
+        monkeypatch.setattr(characterise, "run_decks", NoScanCurve(text))
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.characterise(corner, header, tmp_path / "cells.spice", tmp_path / label)
+        print(f"refused: {label}")
+
+
 def test_pin_delay_from_the_source_crossing():
     print("clock pin delay is measured from the source's own vdd/2 crossing")
     time = np.arange(0, 1.5e-9, 0.25e-12)
@@ -631,6 +711,10 @@ def write_ac(folder, code, response):
         lines.append(f"{frequency:.8e} {value.real:.9e} {value.imag:.9e} {value.real / 2:.9e} "
                      f"{value.imag / 2:.9e} {value.real * 2:.9e} {value.imag * 2:.9e}")
     (folder / f"ac_{code:02d}.txt").write_text("\n".join(lines) + "\n")
+    lines = [" ".join(characterise.SCAN_NAMES)]
+    for frequency, value in zip(GRID, response):
+        lines.append(f"{frequency:.8e} {value.real * 1.5:.9e} {value.imag * 1.5:.9e}")
+    (folder / f"scanac_{code:02d}.txt").write_text("\n".join(lines) + "\n")
 
 
 def test_pulses_from_files_keep_time_zero(tmp_path):
@@ -639,14 +723,14 @@ def test_pulses_from_files_keep_time_zero(tmp_path):
     response = np.exp(-2j * math.pi * GRID * delay)
     for code in range(3):
         write_ac(tmp_path, code, response * (1 + code / 10))
-    write_low(tmp_path, 0, 1.0, 0.5, 2.0)
-    write_low(tmp_path, 15, 1.0, 0.5, 2.0)
+    write_low(tmp_path, 0, 1.0, 0.5, 2.0, scan=1.5)
+    write_low(tmp_path, 15, 1.0, 0.5, 2.0, scan=1.5)
     pulse, _, _ = characterise.pulses(tmp_path, codes=range(3))
     time = pulse["time"]
     assert np.allclose(np.diff(time), STEP)
     middle = delay + (UI + characterise.RAMP) / 2
     assert time[0] <= middle - 7 * UI and time[-1] >= middle + 63 * UI
-    for signal, scale in (("pad", 1.0), ("ctle", 0.5), ("slicer", 2.0)):
+    for signal, scale in (("pad", 1.0), ("ctle", 0.5), ("slicer", 2.0), ("slicer_scan", 1.5)):
         volts = pulse[signal][0]
         assert np.interp(middle, time, volts) == pytest.approx(0.8 * scale, rel=0.01)
         assert np.interp(delay + characterise.RAMP / 2, time, volts) == pytest.approx(0.4 * scale, rel=0.02)
@@ -659,6 +743,36 @@ def test_pulses_from_files_keep_time_zero(tmp_path):
     (tmp_path / "ac_01.txt").unlink()
     with pytest.raises(characterise.CharacterisationError):
         characterise.pulses(tmp_path, codes=range(3))
+
+
+def test_scan_pulses_need_their_own_files(tmp_path):
+    print("a missing or garbled scan-mode table, or a scan DC limit that moves with the code, must fail")
+    response = np.exp(-2j * math.pi * GRID * 2e-9)
+    for code in range(2):
+        write_ac(tmp_path, code, response)
+    write_low(tmp_path, 0, 1.0, 0.5, 2.0, scan=1.5)
+    write_low(tmp_path, 15, 1.0, 0.5, 2.0, scan=1.5)
+    characterise.pulses(tmp_path, codes=range(2))
+
+    scan = tmp_path / "scanac_01.txt"
+    good = scan.read_text()
+    scan.write_text(good.replace("real(slicer)", "real(ctle)"))
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.pulses(tmp_path, codes=range(2))
+    scan.write_text(good.split("\n", 300)[0])
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.pulses(tmp_path, codes=range(2))
+    scan.unlink()
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.pulses(tmp_path, codes=range(2))
+
+    write_ac(tmp_path, 1, response)
+    write_low(tmp_path, 15, 1.0, 0.5, 2.0, scan=1.4)
+    with pytest.raises(characterise.CharacterisationError, match="moves with the code"):
+        characterise.pulses(tmp_path, codes=range(2))
+    (tmp_path / "scanlow_15.txt").unlink()
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.pulses(tmp_path, codes=range(2))
 
 
 def test_zero_level_pulses_time_zero_and_background(tmp_path, monkeypatch):
@@ -698,8 +812,12 @@ def test_deck_codes_and_pulse_source():
     text = characterise.ac_deck("header.sp", "cells.sp")
     block = text.split("* code 5\n")[1].split("* code 6\n")[0]
     assert [line for line in block.splitlines() if line.startswith("alter")] == [
-        "alter vcode0 dc = $high", "alter vcode1 dc = 0", "alter vcode2 dc = $high", "alter vcode3 dc = 0"]
-    assert text.count("ac lin 1 1e+06 1e+06") == len(characterise.DC_CODES)
+        "alter vcode0 dc = $high", "alter vcode1 dc = 0", "alter vcode2 dc = $high", "alter vcode3 dc = 0",
+        "alter vscan dc = $high", "alter vscan dc = 0"]
+    scan_pass = block.split("alter vscan dc = $high")[1]
+    assert "wrdata scanac_05.txt real(slicer) imag(slicer)" in scan_pass and "wrdata ac_05" not in scan_pass
+    assert text.count("ac lin 1 1e+06 1e+06") == 2 * len(characterise.DC_CODES)
+    assert "Xla eq_p eq_n 0 scan sl_p sl_n vdd 0 limiting_amp" in text and "Vscan scan 0 0" in text
     assert "Vtx_p tx_p 0 dc 0 ac 0.5" in text and "Vtx_n tx_n 0 dc 0 ac -0.5" in text
 
     text = characterise.background_deck("header.sp", "cells.sp", 6, -0.4, 0.4)
