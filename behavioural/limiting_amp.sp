@@ -14,7 +14,13 @@ Cpole1 pole1 vss 4.0f
 * limit to 356 mV with a small-signal gain of 2.77 (8.8 dB)
 * This knee fits the transistor DC curve at tt within 4 mV from 0 to 400 mV
 * in. A tanh of the same gain and limit misses it by 18 mV.
-Blimit vss limit I = 1m * 2.767 * V(pole1, vss) / pow(1 + pow(abs(2.767 * V(pole1, vss) / 0.356), 3.49), 1 / 3.49)
+* In scan mode the gain is 1.46 with a sharper knee at 420 mV, which follows
+* the tt scan curve within 10 mV from 0 to 400 mV in.
+Bscan scan_on vss V = V(scan, vss) > 0.5 * V(vdd, vss) ? 1 : 0
+Rscan scan_on vss 1k
+Blimit vss limit I = 1m * (V(scan_on, vss) > 0.5
++ ? 1.459 * V(pole1, vss) / pow(1 + pow(abs(1.459 * V(pole1, vss) / 0.42), 6), 1 / 6)
++ : 2.767 * V(pole1, vss) / pow(1 + pow(abs(2.767 * V(pole1, vss) / 0.356), 3.49), 1 / 3.49))
 Rlimit limit vss 1k
 Climit limit vss 4.0f
 
