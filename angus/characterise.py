@@ -41,6 +41,15 @@ DC_PHASE_LIMIT = 0.05
 DC_CODES = (0, 15)
 DC_AGREEMENT = 1e-3
 BEFORE_MAIN = 8 * UI
+
+# scan-mode pulses
+# The scan deck runs one code only, to keep the CPU. Every code's scan pulse is
+# its own full-gain CTLE response times the ratio of the scan-mode slicer input
+# to the full-gain CTLE output at that code. This leaves out how the
+# amplifier's input load changes between the modes, which moved no sample of
+# any code's pulse by more than 0.03 % of its main cursor against a scan pass
+# at every code at tt. The ratio's lowest point sets the DC level.
+SCAN_CODE = 8
 AFTER_MAIN = 64 * UI
 
 # transient pulse
@@ -300,10 +309,8 @@ def front_end(code_lines, scan="0"):
 def ac_deck(header, netlist, codes=range(16)):
     """One deck that steps the CTLE code and writes the pad, CTLE and slicer-input responses.
 
-    Each code runs twice, with the amplifier at full gain and in scan mode;
-    the scan pass writes the slicer input alone. Each code's AC analysis needs
-    its own operating point, so the deck is meant to be seeded with
-    seeded_deck before it runs.
+    Each code's AC analysis needs its own operating point, so the deck is
+    meant to be seeded with seeded_deck before it runs.
     """
     points = int(round(AC_TOP / AC_STEP))
     lines = [
@@ -313,8 +320,7 @@ def ac_deck(header, netlist, codes=range(16)):
         "* differential 1 V source, open circuit",
         "Vtx_p tx_p 0 dc 0 ac 0.5",
         "Vtx_n tx_n 0 dc 0 ac -0.5",
-        "Vscan scan 0 0",
-        *front_end([f"Vcode{bit} code{bit} 0 0" for bit in range(4)], scan="scan"),
+        *front_end([f"Vcode{bit} code{bit} 0 0" for bit in range(4)]),
         *OPERATING_POINT,
         ".control",
         "set wr_singlescale",
@@ -345,16 +351,57 @@ def ac_deck(header, netlist, codes=range(16)):
                 "let slicer = v(sl_p) - v(sl_n)",
                 f"wrdata {name}_{code:02d}.txt {names}",
             ]
-        lines.append("alter vscan dc = $high")
-        for analysis, name in analyses:
-            lines += [
-                analysis,
-                "let slicer = v(sl_p) - v(sl_n)",
-                f"wrdata scan{name}_{code:02d}.txt real(slicer) imag(slicer)",
-            ]
-        lines.append("alter vscan dc = 0")
     lines += ["echo ac_complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def scan_deck(header, netlist, code=SCAN_CODE):
+    """The AC deck's circuit at one code with the amplifier in scan mode, writing the slicer input.
+
+    It is meant to be seeded with seeded_deck from the AC deck's operating
+    point, with the scan nodes moved by scan_seed.
+    """
+    points = int(round(AC_TOP / AC_STEP))
+    lines = [
+        "* Angus characterisation, AC pulse in scan mode",
+        *includes(header, netlist, channel=True),
+        "",
+        "* differential 1 V source, open circuit",
+        "Vtx_p tx_p 0 dc 0 ac 0.5",
+        "Vtx_n tx_n 0 dc 0 ac -0.5",
+        "Vscan scan 0 {vdd}",
+        *front_end([f"Vcode{bit} code{bit} 0 {'{vdd}' if value else 0}"
+                    for bit, value in enumerate(bits_of(code, 4))], scan="scan"),
+        *OPERATING_POINT,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(sl_p) v(sl_n)",
+        f"ac lin {points} {AC_STEP:g} {points * AC_STEP:g}",
+        "let slicer = v(sl_p) - v(sl_n)",
+        f"wrdata scanac_{code:02d}.txt real(slicer) imag(slicer)",
+        "echo scan_complete",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def scan_seed(log):
+    """An operating-point log at full gain with the amplifier's scan-select nodes at their scan-mode levels.
+
+    Seeded at the full-gain levels of these three nodes, the direct Newton
+    start fails and gmin stepping takes 3.6 CPU s at tt.
+    """
+    bias = re.search(r"^xla\.bias = (\S+)$", log, re.MULTILINE)
+    if not bias:
+        raise CharacterisationError("characterise: the operating-point log holds no amplifier bias")
+    moved = {"xla.scan_b": "0", "xla.g_full": "0", "xla.g_scan": bias.group(1)}
+    for node, level in moved.items():
+        log, count = re.subn(rf"^{re.escape(node)} = \S+$", f"{node} = {level}", log, flags=re.MULTILINE)
+        if count != 1:
+            raise CharacterisationError(f"characterise: the operating-point log holds no {node}")
+    return log
 
 
 def operating_point_deck(text, name):
@@ -930,19 +977,6 @@ def dc_values(folder, codes=DC_CODES):
     return {signal: float(np.mean(found)) for signal, found in values.items()}
 
 
-def scan_dc_value(folder, codes=DC_CODES):
-    """DC limit of the slicer input in scan mode, from the 1 MHz point of the lowest and highest code."""
-    found = []
-    for code in codes:
-        low = read_table(Path(folder) / f"scanlow_{code:02d}.txt", SCAN_NAMES, min_rows=1)
-        if abs(low["frequency"][0] - DC_POINT) > 1e-6 * DC_POINT:
-            raise CharacterisationError(f"characterise: scanlow_{code:02d}.txt is not at {DC_POINT:g} Hz")
-        found.append(dc_limit(low["real(slicer)"][0] + 1j * low["imag(slicer)"][0]))
-    if max(found) - min(found) > DC_AGREEMENT * max(abs(value) for value in found):
-        raise CharacterisationError(f"characterise: the scan-mode DC limit moves with the code ({found})")
-    return float(np.mean(found))
-
-
 def grid_table(path, names, expected):
     table = read_table(path, names)
     frequency = table["frequency"]
@@ -952,17 +986,23 @@ def grid_table(path, names, expected):
     return table
 
 
-def pulses(folder, codes=range(16)):
-    """Pad, CTLE, slicer and scan-mode slicer pulses of every code from the AC deck's files, on one window.
+def pulses(folder, codes=range(16), scan_folder=None):
+    """Pad, CTLE, slicer and scan-mode slicer pulses of every code from the AC and scan decks' files.
 
     The window is set by the full-gain pulses, and the scan-mode pulses are cut
     to it, so both slicer pulses share one time axis.
     """
     expected = np.arange(1, int(round(AC_TOP / AC_STEP)) + 1) * AC_STEP
     dc = dc_values(folder)
-    scan_dc = scan_dc_value(folder)
+
+    # scan-mode slicer input over full-gain CTLE output at SCAN_CODE
+    reference = grid_table(Path(folder) / f"ac_{SCAN_CODE:02d}.txt", AC_NAMES, expected)
+    scan = grid_table(Path(scan_folder or folder) / f"scanac_{SCAN_CODE:02d}.txt", SCAN_NAMES, expected)
+    scan_ratio = ((scan["real(slicer)"] + 1j * scan["imag(slicer)"])
+                  / (reference["real(ctle)"] + 1j * reference["imag(ctle)"]))
+    scan_dc = dc_limit(scan_ratio[0], expected[0]) * dc["ctle"]
     full = {signal: [] for signal in SIGNALS}
-    scan = []
+    scans = []
     responses = {}
     for code in codes:
         table = grid_table(Path(folder) / f"ac_{code:02d}.txt", AC_NAMES, expected)
@@ -975,9 +1015,8 @@ def pulses(folder, codes=range(16)):
             responses[code][signal] = response
 
         # add the slicer input in scan mode
-        table = grid_table(Path(folder) / f"scanac_{code:02d}.txt", SCAN_NAMES, expected)
-        response = table["real(slicer)"] + 1j * table["imag(slicer)"]
-        scan.append(pulse_from_response(frequency, response, scan_dc)[1])
+        response = responses[code]["ctle"] * scan_ratio
+        scans.append(pulse_from_response(frequency, response, scan_dc)[1])
         responses[code]["slicer_scan"] = response
 
     # cut every pulse to one window around the main cursors
@@ -987,7 +1026,7 @@ def pulses(folder, codes=range(16)):
     result = {"time": time[window]}
     for signal, volts in full.items():
         result[signal] = [pulse[window] for pulse in volts]
-    result["slicer_scan"] = [pulse[window] for pulse in scan]
+    result["slicer_scan"] = [pulse[window] for pulse in scans]
     return result, frequency, responses
 
 
@@ -1123,15 +1162,17 @@ def characterise(corner, header, netlist, folder):
 
     # run the AC pulses, the amplifier's DC sweep and the trim DAC levels
     print(f"characterise: {corner.name} at {temp:g} C in {folder}", flush=True)
-    print("characterise: AC pulses of 16 codes, amplifier sweep, trim DAC levels and path DAC ends", flush=True)
+    print("characterise: AC pulses of 16 codes and one in scan mode, amplifier sweeps, trim DAC levels and "
+          "path DAC ends", flush=True)
     ac = ac_deck(header, netlist)
     runs = run_decks(folder, [("ac_op", operating_point_deck(ac, "ac_op")), ("la", la_deck(header, netlist)),
                               ("dac", dac_deck(header, netlist)), ("path", path_deck(header, netlist))])
-    runs.update(run_decks(folder, [("ac", seeded_deck(ac, runs["ac_op"].log))]))
+    runs.update(run_decks(folder, [("ac", seeded_deck(ac, runs["ac_op"].log)),
+                                   ("scan", seeded_deck(scan_deck(header, netlist), scan_seed(runs["ac_op"].log)))]))
     cpu.update({name: run.cpu_s for name, run in runs.items()})
     vdd = echoed(runs["ac"].log, "vdd_v")
     common_mode = echoed(runs["ac"].log, "ctle_cm_v")
-    pulse, frequency, responses = pulses(folder / "ac")
+    pulse, frequency, responses = pulses(folder / "ac", scan_folder=folder / "scan")
     sweep = read_table(folder / "la" / "la_dc.txt", ["v-sweep", "la_in", "la_out"], min_rows=50)
     gain, bandwidth = la_figures(frequency, responses[0]["slicer"] / responses[0]["ctle"], sweep["la_in"],
                                  sweep["la_out"])

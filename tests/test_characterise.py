@@ -99,13 +99,10 @@ def test_dc_value_sets_the_area():
         assert volts.sum() * STEP == pytest.approx(dc * 0.8 * UI, rel=1e-9)
 
 
-def write_low(folder, code, pad, ctle=0.3, slicer=0.8, frequency=characterise.DC_POINT, scan=None):
+def write_low(folder, code, pad, ctle=0.3, slicer=0.8, frequency=characterise.DC_POINT):
     (folder / f"low_{code:02d}.txt").write_text(
         " ".join(f"{name:>14}" for name in characterise.AC_NAMES) + "\n"
         + f" {frequency:.8e} {pad:.8e} 0 {ctle:.8e} 0 {slicer:.8e} 0\n")
-    if scan is not None:
-        (folder / f"scanlow_{code:02d}.txt").write_text(
-            " ".join(f"{name:>14}" for name in characterise.SCAN_NAMES) + "\n" + f" {frequency:.8e} {scan:.8e} 0\n")
 
 
 def test_dc_values_must_agree_over_the_codes(tmp_path):
@@ -450,24 +447,29 @@ class FakeBlocks:
         return results
 
     def write_ac_op(self, place, deck):
-        return "".join(f"node{index} = {0.3 + index / 1000:.6e}\n" for index in range(60))
+        amplifier = "xla.bias = 3.1e-01\nxla.g_scan = 0\nxla.g_full = 3.1e-01\nxla.scan_b = 7.0e-01\n"
+        return "".join(f"node{index} = {0.3 + index / 1000:.6e}\n" for index in range(60)) + amplifier
 
     def write_ac(self, place, deck):
         delay = np.exp(-2j * math.pi * GRID * 2e-9)
         ctle = 0.3 * delay
         slicer = ctle * 2.8 / (1 + 1j * GRID / 30e9)
-        scan = ctle * 1.45 / (1 + 1j * GRID / 40e9)
         for code in characterise.DC_CODES:
-            write_low(place, code, 0.48, 0.3, 0.84, scan=0.435)
+            write_low(place, code, 0.48, 0.3, 0.84)
         for code in range(16):
             rows = [" ".join(characterise.AC_NAMES)]
             rows += [f"{f:.8e} {0.48 * d.real:.9e} {0.48 * d.imag:.9e} {c.real:.9e} {c.imag:.9e} "
                      f"{s.real:.9e} {s.imag:.9e}" for f, d, c, s in zip(GRID, delay, ctle, slicer)]
             (place / f"ac_{code:02d}.txt").write_text("\n".join(rows) + "\n")
-            rows = [" ".join(characterise.SCAN_NAMES)]
-            rows += [f"{f:.8e} {s.real:.9e} {s.imag:.9e}" for f, s in zip(GRID, scan)]
-            (place / f"scanac_{code:02d}.txt").write_text("\n".join(rows) + "\n")
         return "vdd_v = 7.000000e-01\nctle_cm_v = 4.600000e-01\nslicer_cm_v = 4.700000e-01\n"
+
+    def write_scan(self, place, deck):
+        assert "Vscan scan 0 {vdd}" in deck and ".nodeset v(xla.g_scan)=0.31" in deck
+        scan = 0.3 * np.exp(-2j * math.pi * GRID * 2e-9) * 1.45 / (1 + 1j * GRID / 40e9)
+        rows = [" ".join(characterise.SCAN_NAMES)]
+        rows += [f"{f:.8e} {s.real:.9e} {s.imag:.9e}" for f, s in zip(GRID, scan)]
+        (place / f"scanac_{characterise.SCAN_CODE:02d}.txt").write_text("\n".join(rows) + "\n")
+        return ""
 
     def write_la(self, place, deck):
         sweep = np.arange(-characterise.LA_SWEEP, characterise.LA_SWEEP + 1e-9, characterise.LA_SWEEP_STEP)
@@ -546,7 +548,7 @@ def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, histo
     header.write_text("* tt at 25 C\n.temp 25\n")
     corner = ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
     result = characterise.characterise(corner, header, tmp_path / "cells.spice", tmp_path / "run")
-    assert blocks.names == ["ac_op", "la", "dac", "path", "ac", *names]
+    assert blocks.names == ["ac_op", "la", "dac", "path", "ac", "scan", *names]
     assert (result["temp"], result["vdd"]) == (25.0, 0.7)
 
     # amplifier and trims, known to half a staircase step
@@ -705,16 +707,17 @@ def test_pin_delay_from_the_source_crossing():
 
 # Reading paths with their time zero
 
-def write_ac(folder, code, response):
+def write_ac(folder, code, response, scan=None):
     lines = [" ".join(characterise.AC_NAMES)]
     for frequency, value in zip(GRID, response):
         lines.append(f"{frequency:.8e} {value.real:.9e} {value.imag:.9e} {value.real / 2:.9e} "
                      f"{value.imag / 2:.9e} {value.real * 2:.9e} {value.imag * 2:.9e}")
     (folder / f"ac_{code:02d}.txt").write_text("\n".join(lines) + "\n")
-    lines = [" ".join(characterise.SCAN_NAMES)]
-    for frequency, value in zip(GRID, response):
-        lines.append(f"{frequency:.8e} {value.real * 1.5:.9e} {value.imag * 1.5:.9e}")
-    (folder / f"scanac_{code:02d}.txt").write_text("\n".join(lines) + "\n")
+    if scan is not None:
+        lines = [" ".join(characterise.SCAN_NAMES)]
+        for frequency, value in zip(GRID, response * scan):
+            lines.append(f"{frequency:.8e} {value.real:.9e} {value.imag:.9e}")
+        (folder / f"scanac_{code:02d}.txt").write_text("\n".join(lines) + "\n")
 
 
 def test_pulses_from_files_keep_time_zero(tmp_path):
@@ -723,8 +726,9 @@ def test_pulses_from_files_keep_time_zero(tmp_path):
     response = np.exp(-2j * math.pi * GRID * delay)
     for code in range(3):
         write_ac(tmp_path, code, response * (1 + code / 10))
-    write_low(tmp_path, 0, 1.0, 0.5, 2.0, scan=1.5)
-    write_low(tmp_path, 15, 1.0, 0.5, 2.0, scan=1.5)
+    write_ac(tmp_path, characterise.SCAN_CODE, response, scan=1.5)
+    write_low(tmp_path, 0, 1.0, 0.5, 2.0)
+    write_low(tmp_path, 15, 1.0, 0.5, 2.0)
     pulse, _, _ = characterise.pulses(tmp_path, codes=range(3))
     time = pulse["time"]
     assert np.allclose(np.diff(time), STEP)
@@ -735,6 +739,7 @@ def test_pulses_from_files_keep_time_zero(tmp_path):
         assert np.interp(middle, time, volts) == pytest.approx(0.8 * scale, rel=0.01)
         assert np.interp(delay + characterise.RAMP / 2, time, volts) == pytest.approx(0.4 * scale, rel=0.02)
     assert np.interp(middle, time, pulse["pad"][2]) == pytest.approx(0.96, rel=0.01)
+    assert np.interp(middle, time, pulse["slicer_scan"][2]) == pytest.approx(0.8 * 1.5 * 1.2, rel=0.01)
 
     # a missing or short file fails
     (tmp_path / "ac_01.txt").write_text((tmp_path / "ac_01.txt").read_text().split("\n", 400)[0])
@@ -746,33 +751,56 @@ def test_pulses_from_files_keep_time_zero(tmp_path):
 
 
 def test_scan_pulses_need_their_own_files(tmp_path):
-    print("a missing or garbled scan-mode table, or a scan DC limit that moves with the code, must fail")
+    print("each code's scan pulse is its CTLE response times the scan ratio at SCAN_CODE, "
+          "and a missing or garbled scan table must fail")
     response = np.exp(-2j * math.pi * GRID * 2e-9)
-    for code in range(2):
-        write_ac(tmp_path, code, response)
-    write_low(tmp_path, 0, 1.0, 0.5, 2.0, scan=1.5)
-    write_low(tmp_path, 15, 1.0, 0.5, 2.0, scan=1.5)
-    characterise.pulses(tmp_path, codes=range(2))
+    write_ac(tmp_path, 0, response * 2 / (1 + 1j * GRID / 10e9))
+    write_ac(tmp_path, characterise.SCAN_CODE, response, scan=1.5 / (1 + 1j * GRID / 40e9))
+    write_low(tmp_path, 0, 1.0, 0.5, 2.0)
+    write_low(tmp_path, 15, 1.0, 0.5, 2.0)
+    pulse, frequency, responses = characterise.pulses(tmp_path, codes=[0, characterise.SCAN_CODE])
+    assert np.allclose(responses[0]["slicer_scan"], responses[0]["ctle"] * 3 / (1 + 1j * frequency / 40e9))
+    assert np.max(pulse["slicer_scan"][1]) == pytest.approx(3 * np.max(pulse["ctle"][1]), rel=0.02)
 
-    scan = tmp_path / "scanac_01.txt"
+    # the scan table may sit in its own folder
+    place = tmp_path / "scan"
+    place.mkdir()
+    scan = tmp_path / f"scanac_{characterise.SCAN_CODE:02d}.txt"
     good = scan.read_text()
-    scan.write_text(good.replace("real(slicer)", "real(ctle)"))
+    single, _, _ = characterise.pulses(tmp_path, codes=[0])
+    scan.rename(place / scan.name)
     with pytest.raises(characterise.CharacterisationError):
-        characterise.pulses(tmp_path, codes=range(2))
-    scan.write_text(good.split("\n", 300)[0])
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.pulses(tmp_path, codes=range(2))
-    scan.unlink()
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.pulses(tmp_path, codes=range(2))
+        characterise.pulses(tmp_path, codes=[0])
+    moved, _, _ = characterise.pulses(tmp_path, codes=[0], scan_folder=place)
+    assert np.allclose(moved["slicer_scan"][0], single["slicer_scan"][0])
 
-    write_ac(tmp_path, 1, response)
-    write_low(tmp_path, 15, 1.0, 0.5, 2.0, scan=1.4)
-    with pytest.raises(characterise.CharacterisationError, match="moves with the code"):
-        characterise.pulses(tmp_path, codes=range(2))
-    (tmp_path / "scanlow_15.txt").unlink()
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.pulses(tmp_path, codes=range(2))
+    for label, text in (("mislabelled", good.replace("real(slicer)", "real(ctle)")),
+                        ("short", good.split("\n", 300)[0]), ("garbled", good.replace("e-0", "e-x", 5)),
+                        ("far from DC", good.replace(good.splitlines()[1], good.splitlines()[1].split()[0]
+                                                     + " 0 1.5"))):
+        scan.write_text(text)
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.pulses(tmp_path, codes=[0])
+        print(f"refused: {label}")
+
+
+def test_scan_deck_and_its_seed():
+    print("the scan deck runs SCAN_CODE with scan at vdd, seeded with the scan-select nodes moved")
+    text = characterise.scan_deck("header.sp", "cells.sp")
+    assert "Vscan scan 0 {vdd}" in text and "Xla eq_p eq_n 0 scan sl_p sl_n vdd 0 limiting_amp" in text
+    assert "Vcode3 code3 0 {vdd}" in text and "Vcode0 code0 0 0" in text
+    assert f"wrdata scanac_{characterise.SCAN_CODE:02d}.txt real(slicer) imag(slicer)" in text
+    assert text.count("ac lin") == 1 and "echo scan_complete" in text
+    assert "Xla eq_p eq_n 0 0 sl_p sl_n vdd 0 limiting_amp" in characterise.ac_deck("header.sp", "cells.sp")
+
+    log = "xla.bias = 2.58e-01\nxla.g_full = 2.58e-01\nxla.g_scan = 4.7e-06\nxla.scan_b = 6.99e-01\nxla.t3 = 0.1\n"
+    seeded = characterise.scan_seed(log)
+    assert "xla.g_scan = 2.58e-01" in seeded and "xla.g_full = 0" in seeded and "xla.scan_b = 0" in seeded
+    assert "xla.t3 = 0.1" in seeded
+    for missing in ("xla.bias", "xla.g_full"):
+        broken = "".join(line + "\n" for line in log.splitlines() if not line.startswith(missing))
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.scan_seed(broken)
 
 
 def test_zero_level_pulses_time_zero_and_background(tmp_path, monkeypatch):
@@ -812,12 +840,8 @@ def test_deck_codes_and_pulse_source():
     text = characterise.ac_deck("header.sp", "cells.sp")
     block = text.split("* code 5\n")[1].split("* code 6\n")[0]
     assert [line for line in block.splitlines() if line.startswith("alter")] == [
-        "alter vcode0 dc = $high", "alter vcode1 dc = 0", "alter vcode2 dc = $high", "alter vcode3 dc = 0",
-        "alter vscan dc = $high", "alter vscan dc = 0"]
-    scan_pass = block.split("alter vscan dc = $high")[1]
-    assert "wrdata scanac_05.txt real(slicer) imag(slicer)" in scan_pass and "wrdata ac_05" not in scan_pass
-    assert text.count("ac lin 1 1e+06 1e+06") == 2 * len(characterise.DC_CODES)
-    assert "Xla eq_p eq_n 0 scan sl_p sl_n vdd 0 limiting_amp" in text and "Vscan scan 0 0" in text
+        "alter vcode0 dc = $high", "alter vcode1 dc = 0", "alter vcode2 dc = $high", "alter vcode3 dc = 0"]
+    assert text.count("ac lin 1 1e+06 1e+06") == len(characterise.DC_CODES)
     assert "Vtx_p tx_p 0 dc 0 ac 0.5" in text and "Vtx_n tx_n 0 dc 0 ac -0.5" in text
 
     text = characterise.background_deck("header.sp", "cells.sp", 6, -0.4, 0.4)
