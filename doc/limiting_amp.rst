@@ -6,20 +6,24 @@ slicers. It adds about 8 dB of gain to the equalised signal, stays nearly
 linear over the inner eye, and clips only the long runs. It is a two-stage
 differential amplifier with resistive loads and an active-feedback pair, the
 gain cell of *High-Speed Power-Efficient 850-nm Si Optoelectronic Integrated
-Receivers*, section 3-2-3 (eq. 3.13) and section 5-3-2. The cell is
-``cells/limiting_amp.sp``.
+Receivers*, section 3-2-3 (eq. 3.13) and section 5-3-2. A low-gain scan
+mode, selected by the ``scan`` input, makes it nearly linear for the CTLE
+code search. The cell is ``cells/limiting_amp.sp``.
 
 ::
 
-   in_p/in_n --> N1p/N1n (64 fins) --> x_p/x_n --> N2p/N2n (200 fins) --> out_p/out_n
-                 tail Nt1 0.48 mA      600 ohm      tail Nt2 1.33 mA       340 ohm
-                                          ^                                   |
-                                          +------- Nfp/Nfn (9 fins) <---------+
-                                                   tail Nt3 0.25 mA
+   in_p/in_n --> N1p/N1n (70 fins) --> x_p/x_n --> N2p/N2n (200 fins) --> out_p/out_n
+                 tails Nt1p/Nt1n       600 ohm      tail Nt2 1.33 mA       340 ohm
+                 0.24 mA each             ^                                   |
+                 Rdeg 600 ohm and         +------- Nfp/Nfn (9 fins) <---------+
+                 Nshort_s (256 fins)               tails Nt3 (54 fins) and Nt3s (26 fins)
+                 across the sources
 
-   bias: Rref (3.6 kohm) into the diode Nref (32 fins), mirrored into Nt1, Nt2, Nt3
+   bias: Rref (3.6 kohm) into the diode Nref (32 fins), mirrored into every tail
    zero: Nshort_x (108 fins) across x_p/x_n and Nshort_out (216 fins) across out_p/out_n,
          PMOS, gates on zero_b from the inverter Nzero_inv_p/Nzero_inv_n (4 fins each)
+   scan: Nshort_s off, Nt3s off, Nt1sp/Nt1sn (13 fins each) on, gates switched from
+         bias by 4-fin NMOS switches, scan_b from the inverter Nscan_inv_p/Nscan_inv_n
 
 The feedback pair takes the output and pulls current from the stage 1
 output of the same sign, so the transfer function is
@@ -40,6 +44,15 @@ stage 1 and the output common mode stay within 40 mV over the four corners.
 The price is the gain at ss_hot, which falls 1.5 dB below tt as gm/ID drops
 at 100 C.
 
+The feedback tail (Nt3 and Nt3s, 80 fins) sits at the edge of triode at full
+gain. Its drain, t3, is at 97, 84 and 88 mV against saturation voltages of
+103, 118 and 99 mV at tt, ss_hot and ss_cold, so it carries 0.255, 0.190 and
+0.195 mA where a saturated mirror of 2.5 times Nref would carry about
+0.31 mA at tt. The headroom is set by the output common mode less the
+feedback pair's gate voltage at gm/ID 7, and the pair's size is what keeps
+the gain from expanding, so it is left as it is. Every figure below is
+measured with that current.
+
 Ports
 -----
 
@@ -49,6 +62,7 @@ Port       Direction  Description
 in_p       input      Positive input, from the CTLE stage 2 output (0.47 V common mode)
 in_n       input      Negative input
 zero       input      High (vdd) shorts the outputs for the slicers' offset trim
+scan       input      High (vdd) selects the low-gain scan mode for the code search
 out_p      output     Positive output to both slicers, high when in_p is above in_n
 out_n      output     Negative output
 vdd        supply     0.70 V at tt
@@ -66,26 +80,26 @@ wire load. Run it with::
    signoff sim signoff/angus.toml limiting_amp --corner tt
 
 and with ``--corner ss_hot``, ``ss_cold`` and ``ff_cold``. Every figure below is
-from the schematic, with zero low, in the runs of commit 7dd5b87 on
-2026-12-21 (run folders ``/work/runs/zero/final_CORNER``, made with
+from the schematic, with zero and scan low, in the runs of commit 9375d8c on
+2026-12-21 (run folders ``/work/runs/scan/final_CORNER``, made with
 ``--out``).
 
 ========================================  =======  =======  =======  =======
 Figure                                    tt       ss_hot   ss_cold  ff_cold
 ========================================  =======  =======  =======  =======
-Gain at 100 MHz (dB)                      8.84     7.32     8.67     9.45
-3-dB bandwidth (GHz)                      25.7     18.6     22.0     33.1
+Gain at 100 MHz (dB)                      8.82     7.28     8.64     9.44
+3-dB bandwidth (GHz)                      25.5     18.5     21.9     33.0
 Peaking (dB)                              0        0        0        0.01
-Output at +50 mV in (mV)                  135      113      132      146
+Output at +50 mV in (mV)                  135      113      132      145
 Output at +100 mV in (mV)                 248      206      240      269
-Output at +200 mV in (mV)                 338      294      318      366
-Output at +400 mV in (mV)                 354      316      330      383
-Output at 60 mV over linear gain          0.965    0.961    0.961    0.971
-Pulse main cursor, 20 mV in (mV)          55.8     47.0     55.1     59.2
-Pulse delay (ps)                          9.6      12.3     11.1     7.8
-First post-cursor over main cursor        -0.012   -0.015   -0.020   0.000
+Output at +200 mV in (mV)                 339      295      318      367
+Output at +400 mV in (mV)                 355      316      330      384
+Output at 60 mV over linear gain          0.966    0.961    0.962    0.971
+Pulse main cursor, 20 mV in (mV)          55.7     46.8     55.1     59.2
+Pulse delay (ps)                          9.7      12.5     11.2     7.9
+First post-cursor over main cursor        -0.012   -0.016   -0.021   0.000
 Output common mode (V)                    0.474    0.453    0.466    0.490
-Input capacitance per side at 1 GHz (fF)  3.2      2.9      2.9      3.6
+Input capacitance per side at 1 GHz (fF)  3.4      3.1      3.1      3.7
 Supply current (mA)                       2.18     1.77     1.68     2.79
 ========================================  =======  =======  =======  =======
 
@@ -105,6 +119,8 @@ capacitance and the current are the same with and without them.
 
 The figure was made with ``python3 doc/limiting_amp_figures.py``, which runs
 the testbench at each corner and plots its AC, DC, pulse and zero-mode data.
+It was made on the cell of commit 7dd5b87, before the scan mode, whose
+full-gain figures are within 0.05 dB, 0.2 GHz and 1 mV of those above.
 
 Zero input
 ----------
@@ -151,8 +167,9 @@ alone with the same load (216 / 108 fins), was chosen. It holds the leak
 under 1 mV σ and keeps the bandwidth at least 4.5 GHz above the 14 GHz
 budget at every corner.
 
-Every run below used the netlist of the cell at commit 5d0cb9a,
-which later commits change only in comments, and was made on 2026-12-21.
+Every run below used the netlist of the cell at commit 5d0cb9a and was made
+on 2026-12-21. The runs of commit 9375d8c above give every figure of the
+next table within 0.5 mV, 0.001 of leak and 2 ps.
 
 The testbench holds the input at +50 and -50 mV and reads the output with
 zero low and high. It also sets a delvtrand of 10 mV on one stage 2 device
@@ -265,6 +282,106 @@ take 0.008 UI off the model's eye width there. The sampling phase moves 1.5
 to 3 ps later. The model and lane testbenches themselves were not run,
 because the model does not yet take the 7-bit trim code.
 
+Scan mode
+---------
+
+The code search scores each CTLE code on a linear eye, so with scan high the
+amplifier runs at a gain of about 1.46 and stays within 5 % of linear over
+every output that the coarse trim range can reach. Three things change.
+
+* ``Nshort_s`` (256 fins) opens, so the 600 ohm ``Rdeg`` degenerates stage 1
+  between its split tails.
+* ``Nt3s`` (26 of the feedback tail's 80 fins) turns off and ``Nt1sp`` and
+  ``Nt1sn`` (13 fins each) take its current into stage 1. The stage 1 loads
+  carry the same current in both modes, so neither the stage 1 nor the output
+  common mode moves.
+* The feedback pair keeps the other 54 fins. Its expansion with signal, which
+  the full-gain design avoids, here cancels the compression of both stages.
+
+The scan-select switches are 4-fin NMOS devices that connect each mirror gate
+to bias or to ground, driven from scan and from scan_b. The source short is
+sized between two costs. Its resistance degenerates stage 1 at full gain (a
+256-fin short alone took 0.38 dB), which the 70-fin input pair makes up, and
+its junction area loads the sources in scan mode, where it acts as capacitive
+degeneration. A 1024-fin short lost only 0.1 dB at full gain but lifted the
+scan response by 1.4 dB at 9 GHz.
+
+The testbench switches scan to vdd after the full-gain figures and prints
+the scan mode's figures. Each is from the schematic, in the same runs of
+commit 9375d8c as the table above.
+
+==============================================  =======  =======  =======  =======
+Figure                                          tt       ss_hot   ss_cold  ff_cold
+==============================================  =======  =======  =======  =======
+Scan gain, DC slope at zero (V/V)               1.459    1.349    1.459    1.482
+Scan gain (dB)                                  3.28     2.60     3.28     3.42
+Input window for +-200 mV out (mV)              135      153      133      130
+Linearity over +-200 mV out (%)                 1.16     4.10     1.71     2.97
+Input window for +-233 mV out (mV)              155      185      155      150
+Linearity over +-233 mV out (%)                 1.57     6.81     2.60     4.45
+Output common mode, scan less full gain (mV)    0.97     1.44     0.86     0.80
+Scan 3-dB bandwidth (GHz)                       28.7     20.2     24.5     37.4
+Scan peaking (dB)                               0.05     0        0.03     0.23
+Supply current in scan mode (mA)                2.20     1.80     1.70     2.81
+Differential settling, scan rising (ps)         94       125      111      74
+Same, scan falling (ps)                         167      193      178      152
+Common-mode settling, scan rising (ps)          185      204      201      167
+Same, scan falling (ps)                         161      175      179      144
+==============================================  =======  =======  =======  =======
+
+The bench prints these as ``scan_gain``, ``scan_gain_db``,
+``scan_window_mv``, ``scan_linearity_pct``, ``scan_window_233_mv``,
+``scan_linearity_233_pct``, ``scan_cm_shift_mv``, ``scan_bw_ghz``,
+``scan_peaking_db``, ``scan_idd_ma``, ``scan_on_settle_ps``,
+``scan_off_settle_ps``, ``scan_on_settle_cm_ps`` and
+``scan_off_settle_cm_ps``. The linearity is the largest
+|f(x) - G x| / (G |x|) on a 2.5 mV grid over the inputs whose output lies
+within the stated range, with G the DC slope at zero. The project rows
+``la_scan_linearity`` (at most 5 % over +-200 mV of output) and
+``la_scan_gain`` (1.3 to 1.6) hold them at every corner.
+
+The window of +-200 mV is the coarse trim range at the slow corners, and it
+is the row's window at every corner. At ff_cold the coarse range reaches
++-233 mV, and there the mode stays within 4.45 %. At ss_hot it stays within
+5 % only to about +-210 mV, which is past that corner's range. The error is
+compression at ss_hot and expansion at the other corners, because stage 2
+compresses more at 100 C, so a different share of the feedback tail only
+moves the error from one end to the other. With 52 fins kept (and a 68-fin
+input pair) the figures at +-200 mV were -3.8 % at ss_hot and +3.4 % at ff_cold (+5.2 % at +-233 mV).
+
+Each settling figure runs from the middle of a scan edge, with +50 mV in, to
+the last time the output is more than 0.5 mV from its operating point in the
+new mode. All are under 0.21 ns against the 32 ns that SEARCH waits after
+each code change, and the mode changes only at the start and end of SEARCH.
+
+The scan gain trades resolution against the codes that fit. A code's outer
+edges lie at its peak level times the scan gain, and every edge must stay
+inside the coarse trim range for the code to rank unclipped. The codes near
+the widest eye peak at about 98 to 135 mV at the amplifier input at tt (codes
+5 to 9), which is 144 to 197 mV at a gain of 1.46, so they fit the +-200 mV
+range at the slow corners. A gain of 1.6 would clip code 9 there, and a gain
+of 1.3 would leave one coarse LSB (about 3.3 mV at the slicer) at 1.2 % of
+code 6's span rather than 1.1 %.
+
+The characterisation (``python3 -m angus.characterise --corner tt --folder
+/work/runs/scan/char3_tt --json /work/runs/scan/char3_tt.json``) gives a scan
+gain of 1.461 from its own sweep. Over the 127 levels of PRBS7 at each code's
+sampling phase, referred to the amplifier input, the scan curve departs from
+its gain by at most the figures below for the levels whose output lies within
++-200 mV (``python3 /work/runs/scan/levels/scan_levels.py``). Codes 10 to 15
+have levels beyond that range, past the coarse trim range of the slow corners.
+
+====================================  ====  ====  ====  ====  ====  ====  ====  ====
+Code                                  0     4     6     8     9     11    13    15
+====================================  ====  ====  ====  ====  ====  ====  ====  ====
+Peak level at the input (mV)          96.1  97.6  108   125   135   156   177   196
+Levels within +-200 mV out, of 127    127   127   127   127   127   82    63    62
+Worst departure from linear (%)       0.53  0.55  0.70  0.99  1.19  1.18  1.00  1.18
+====================================  ====  ====  ====  ====  ====  ====  ====  ====
+
+The other codes fall in between. The worst of all 16 is 1.19 % (codes 9 and
+12).
+
 Operating range
 ---------------
 
@@ -303,4 +420,8 @@ and an output common mode 0.226 V below vdd. With zero above vdd/2 it keeps
 1.26 % of the differential, the tt input leak, at the same common mode. It
 follows the tt DC curve within 4 mV and the tt bandwidth within 0.2 GHz
 (25.6 GHz, checked with a short AC deck in ``/work/runs/zero/twin``), and it
-does not change over corners.
+does not change over corners. With scan above vdd/2 the gain is 1.46 with a
+sharper knee at 420 mV, which follows the tt scan curve within 10 mV from 0
+to 400 mV in (``/work/runs/scan/explore/twin.sp``). The twin keeps the same
+poles and common mode in scan mode, so it misses the transistor scan
+bandwidth (28.7 GHz at tt) and its 1 mV common-mode shift.

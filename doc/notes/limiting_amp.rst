@@ -143,3 +143,95 @@ for zero high ran 5 ps into the falling edge.
 Fix: levels pass between analyses as ``set`` strings, the pulse levels are
 altered to 50 mV for the transient, and the zero-high window ends where the
 falling edge starts.
+
+Scan mode with the feedback pair off compressed
+-----------------------------------------------
+
+Symptom: the first scan mode turned the feedback tail off and degenerated
+stage 1 to a gain of 1.3 to 1.9. Over +-200 mV of output it departed from
+linear by 22 % at tt and 16 % at ss_cold, and the output common mode moved by
+10 to 14 mV.
+
+Cause: without the loop, stage 2 is a bare pair that swings 44 % of its tail
+current for 200 mV out. Alone, at 0.48 V in, it compresses by 6.6 % at tt and
+12.5 % at ss_hot at that level. The stage 1 loads also lost the feedback
+tail's 0.25 mA, so x_p and x_n rose.
+
+Fix: the feedback pair stays on in scan mode.
+
+Stage 1 degeneration alone compressed at ss_hot
+-----------------------------------------------
+
+Symptom: with the feedback at full strength and a 400 ohm source resistor,
+the scan mode was within 3.5 % at tt but 8.4 % off at ss_hot over +-200 mV of
+output.
+
+Cause: for a given output the loop fixes the stage 1 current swing, which was
+60 % of the stage 1 tail at ss_hot. Stage 1 compressed by 6.1 %, and a larger
+source resistor did not help, because the swing does not depend on it.
+
+Fix: in scan mode 26 of the 80 feedback tail fins move into stage 1. That
+lowers the swing in two ways (more tail current, and a weaker loop that
+raises the transimpedance), and the feedback pair's expansion now cancels
+the rest. The error is -4.1 to +3.0 % at 200 mV over the four corners.
+
+Resistive feedback in scan mode made it worse
+---------------------------------------------
+
+Symptom: cross-coupled resistors of 1.5 or 3 kohm from the outputs to the
+stage 1 outputs, switched in with scan, gave 9 to 32 % of compression at
+ss_hot.
+
+Cause: shunt feedback through a resistor loads the stage 1 outputs, so its
+loop gain stays below stage 2's gain of about 2.8, while the lower
+transimpedance raises the stage 1 current swing.
+
+Fix: no resistive feedback. The loop stays with the feedback pair alone.
+
+Large source short peaked the scan response
+-------------------------------------------
+
+Symptom: with a 1024-fin source short, which cost 0.1 dB of full gain, the
+scan response rose by 1.4 dB from 1 to 9 GHz, and by 2.2 dB at its peak.
+
+Cause: the short's junction area loads the stage 1 sources when it is off,
+and with the 600 ohm source resistor that is capacitive degeneration. A code
+search on such a response would favour less CTLE peaking than the full-gain
+path needs.
+
+Fix: a 256-fin short, which leaves the scan response within 0.05 dB of flat
+to 9 GHz at tt, and a 70-fin input pair in place of 64 fins, which makes up
+the 0.38 dB that the smaller short takes at full gain. The input capacitance
+rises by about 0.15 fF per side.
+
+Scan settling read across the zero pulse
+----------------------------------------
+
+Symptom: the first scan settling figure read 1579 ps at tt.
+
+Cause: the scan transient ran from 0 to 4.2 ns, while the bench's zero source
+is high from 0.7 to 1.7 ns, so the zero short was measured as part of the
+scan mode.
+
+Fix: scan rises at 2 ns and falls at 4 ns, after zero has fallen, and the
+transient runs to 6 ns. The figures are now 74 to 193 ps.
+
+Scan pass over every code doubled the AC deck
+---------------------------------------------
+
+Symptom: a second AC pass with scan high at each of the 16 codes raised the
+AC deck from 10.8 to 18.1 CPU s at tt, and a pass at one code still cost
+7 CPU s.
+
+Cause: each scan-mode analysis needed gmin stepping (3.6 CPU s at tt),
+because the deck is seeded with the full-gain levels of scan_b and of the two
+switched mirror gates. The scan pass itself costs about 0.4 s a code.
+
+Fix: one scan-mode AC run at code 8 in its own deck, seeded with those three
+nodes at their scan-mode levels, which converges directly in 0.7 CPU s. Each
+code's scan pulse is its full-gain CTLE response times the ratio of the
+scan-mode slicer input to the full-gain CTLE output at code 8. Against the
+pass at every code, no sample of any code's pulse moved by more than 0.14 mV,
+0.03 % of its main cursor. The amplifier's own ratio of output to input,
+without that cross term, missed by up to 1 %, because the amplifier loads the
+CTLE differently in the two modes.
