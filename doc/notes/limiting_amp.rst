@@ -220,12 +220,13 @@ Scan pass over every code doubled the AC deck
 ---------------------------------------------
 
 Symptom: a second AC pass with scan high at each of the 16 codes raised the
-AC deck from 10.8 to 18.1 CPU s at tt, and a pass at one code still cost
+AC deck from 10.8 to 58.5 CPU s at tt, and a pass at one code still added
 7 CPU s.
 
 Cause: each scan-mode analysis needed gmin stepping (3.6 CPU s at tt),
 because the deck is seeded with the full-gain levels of scan_b and of the two
-switched mirror gates. The scan pass itself costs about 0.4 s a code.
+switched mirror gates. A scan-mode AC run that converges directly costs
+about 0.5 CPU s.
 
 Fix: one scan-mode AC run at code 8 in its own deck, seeded with those three
 nodes at their scan-mode levels, which converges directly in 0.7 CPU s. Each
