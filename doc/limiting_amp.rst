@@ -363,9 +363,18 @@ range at the slow corners. A gain of 1.6 would clip code 9 there, and a gain
 of 1.3 would leave one coarse LSB (about 3.3 mV at the slicer) at 1.2 % of
 code 6's span rather than 1.1 %.
 
-The characterisation (``python3 -m angus.characterise --corner tt --folder
-/work/runs/scan/char3_tt --json /work/runs/scan/char3_tt.json``) gives a scan
-gain of 1.461 from its own sweep. Over the 127 levels of PRBS7 at each code's
+The characterisation sweeps the scan mode's DC curve after the full-gain one
+in its amplifier deck, and stores it as ``la.scan_dc_in_v``,
+``la.scan_dc_out_v`` and ``la.scan_gain``. It runs one AC deck in scan mode at
+code 8, and ``pulse.slicer_scan`` holds each code's full-gain CTLE pulse
+carried through the ratio of that run's slicer input to the full-gain CTLE
+output at code 8, on the time axis and scaling of ``pulse.slicer``. At tt the
+two additions cost 1.5 and 0.7 CPU s against about 80 in all
+(``/work/runs/scan/char3_tt``, beside ``/work/runs/scan/charbase_tt`` for
+commit e194627, on a loaded machine). The characterisation (``python3 -m
+angus.characterise --corner tt --folder /work/runs/scan/char3_tt --json
+/work/runs/scan/char3_tt.json``) gives a scan gain of 1.461 from its own
+sweep. Over the 127 levels of PRBS7 at each code's
 sampling phase, referred to the amplifier input, the scan curve departs from
 its gain by at most the figures below for the levels whose output lies within
 +-200 mV (``python3 /work/runs/scan/levels/scan_levels.py``). Codes 10 to 15
