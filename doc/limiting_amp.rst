@@ -304,7 +304,11 @@ sized between two costs. Its resistance degenerates stage 1 at full gain (a
 256-fin short alone took 0.38 dB), which the 70-fin input pair makes up, and
 its junction area loads the sources in scan mode, where it acts as capacitive
 degeneration. A 1024-fin short lost only 0.1 dB at full gain but lifted the
-scan response by 1.4 dB at 9 GHz.
+scan response by 1.4 dB at 9 GHz. The wider input pair adds about 0.15 fF per
+side to the CTLE's load. The CTLE testbench at tt still gives a best peaking
+of 13.84 dB and a least net capacitance of 8.30 fF, with every code settling
+(``signoff sim signoff/angus.toml ctle --corner tt --out
+/work/runs/scan/ctle_tt``). It was not run at the other corners.
 
 The testbench switches scan to vdd after the full-gain figures and prints
 the scan mode's figures. Each is from the schematic, in the same runs of
