@@ -41,6 +41,15 @@ DC_PHASE_LIMIT = 0.05
 DC_CODES = (0, 15)
 DC_AGREEMENT = 1e-3
 BEFORE_MAIN = 8 * UI
+
+# scan-mode pulses
+# The scan deck runs one code only, to keep the CPU. Every code's scan pulse is
+# its own full-gain CTLE response times the ratio of the scan-mode slicer input
+# to the full-gain CTLE output at that code. This leaves out how the
+# amplifier's input load changes between the modes, which moved no sample of
+# any code's pulse by more than 0.03 % of its main cursor against a scan pass
+# at every code at tt. The ratio's lowest point sets the DC level.
+SCAN_CODE = 8
 AFTER_MAIN = 64 * UI
 
 # transient pulse
@@ -253,7 +262,7 @@ def wire_loads(nets):
     return [f"Cw_{net} {net} 0 {WIRE}" for net in nets]
 
 
-def front_end(code_lines):
+def front_end(code_lines, scan="0"):
     """Transmitter behind 2 x 50 ohm, DC blocks, pads, channel and the lane's front end with quiet clocks.
 
     The demux is left out, because it loads only the SR latch outputs. Both
@@ -285,7 +294,7 @@ def front_end(code_lines):
         "Xterm pad_p pad_n vdd 0 termination",
         "Xctle pad_p pad_n eq_p eq_n code0 code1 code2 code3 mute vdd 0 ctle",
         "Xpath 0 0 0 0 0 0 0 0 eq_p eq_n vdd 0 path_dac",
-        "Xla eq_p eq_n 0 0 sl_p sl_n vdd 0 limiting_amp",
+        f"Xla eq_p eq_n 0 {scan} sl_p sl_n vdd 0 limiting_amp",
         "Xbuf_i_p ck_i_p ck_even vdd 0 clock_buffer",
         "Xbuf_i_n ck_i_n ck_odd vdd 0 clock_buffer",
         "Xeven sl_p sl_n ck_even 0 0 0 0 0 0 0 0 d_even db_even vdd 0 slicer",
@@ -344,6 +353,55 @@ def ac_deck(header, netlist, codes=range(16)):
             ]
     lines += ["echo ac_complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def scan_deck(header, netlist, code=SCAN_CODE):
+    """The AC deck's circuit at one code with the amplifier in scan mode, writing the slicer input.
+
+    It is meant to be seeded with seeded_deck from the AC deck's operating
+    point, with the scan nodes moved by scan_seed.
+    """
+    points = int(round(AC_TOP / AC_STEP))
+    lines = [
+        "* Angus characterisation, AC pulse in scan mode",
+        *includes(header, netlist, channel=True),
+        "",
+        "* differential 1 V source, open circuit",
+        "Vtx_p tx_p 0 dc 0 ac 0.5",
+        "Vtx_n tx_n 0 dc 0 ac -0.5",
+        "Vscan scan 0 {vdd}",
+        *front_end([f"Vcode{bit} code{bit} 0 {'{vdd}' if value else 0}"
+                    for bit, value in enumerate(bits_of(code, 4))], scan="scan"),
+        *OPERATING_POINT,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(sl_p) v(sl_n)",
+        f"ac lin {points} {AC_STEP:g} {points * AC_STEP:g}",
+        "let slicer = v(sl_p) - v(sl_n)",
+        f"wrdata scanac_{code:02d}.txt real(slicer) imag(slicer)",
+        "echo scan_complete",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def scan_seed(log):
+    """An operating-point log at full gain with the amplifier's scan-select nodes at their scan-mode levels.
+
+    Seeded at the full-gain levels of these three nodes, the direct Newton
+    start fails and gmin stepping takes 3.6 CPU s at tt.
+    """
+    bias = re.search(r"^xla\.bias = (\S+)$", log, re.MULTILINE)
+    if not bias:
+        raise CharacterisationError("characterise: the operating-point log holds no amplifier bias")
+    moved = {"xla.scan_b": "0", "xla.g_full": "0", "xla.g_scan": bias.group(1)}
+    for node, level in moved.items():
+        log, count = re.subn(rf"^{re.escape(node)} = \S+$", f"{node} = {level}", log, flags=re.MULTILINE)
+        if count != 1:
+            raise CharacterisationError(f"characterise: the operating-point log holds no {node}")
+    return log
 
 
 def operating_point_deck(text, name):
@@ -432,7 +490,7 @@ def trim_pins(trim_range, code):
 
 
 def la_deck(header, netlist):
-    """DC transfer of the limiting amplifier loaded by both slicers.
+    """DC transfer of the limiting amplifier loaded by both slicers, at full gain and in scan mode.
 
     The drive sits at the output common mode of an idle termination and CTLE,
     as the amplifier's input does in the lane.
@@ -455,7 +513,9 @@ def la_deck(header, netlist):
         "Bin_n in_n 0 V = v(cm) - 0.5 * v(diff)",
         "",
         "* amplifier and both slicers, clocks low",
-        "Xla in_p in_n 0 0 sl_p sl_n vdd 0 limiting_amp",
+        "Vmode mode 0 0",
+        "Bscan scan 0 V = v(vdd) * v(mode)",
+        "Xla in_p in_n 0 scan sl_p sl_n vdd 0 limiting_amp",
         *IDLE_SLICERS,
         *wire_loads(["sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_even", "ck_odd", "d_even", "db_even",
                      "d_odd", "db_odd"]),
@@ -467,6 +527,11 @@ def la_deck(header, netlist):
         "let la_in = v(in_p) - v(in_n)",
         "let la_out = v(sl_p) - v(sl_n)",
         "wrdata la_dc.txt la_in la_out",
+        "alter vmode dc = 1",
+        f"dc Vdiff {-LA_SWEEP:g} {LA_SWEEP:g} {LA_SWEEP_STEP:g}",
+        "let la_in = v(in_p) - v(in_n)",
+        "let la_out = v(sl_p) - v(sl_n)",
+        "wrdata la_scan_dc.txt la_in la_out",
         "echo la_complete",
         ".endc",
         ".end",
@@ -824,14 +889,21 @@ def sensitivity_and_offset(flip_after_high, flip_after_low):
     return abs(flip_after_high - flip_after_low) / 2, -centre
 
 
-def la_figures(frequency, ratio, dc_in, dc_out):
-    """Small-signal gain from the DC slope at zero, 3-dB bandwidth of the in-circuit output over input."""
+def dc_gain(dc_in, dc_out):
+    """Slope at zero of a DC transfer curve that straddles zero."""
     dc_in = np.asarray(dc_in, dtype=float)
     dc_out = np.asarray(dc_out, dtype=float)
-    if dc_in.size < 5 or dc_in.min() >= 0 or dc_in.max() <= 0:
+    if dc_in.size < 5 or dc_in.shape != dc_out.shape or dc_in.min() >= 0 or dc_in.max() <= 0:
         raise CharacterisationError("characterise: the amplifier sweep must straddle zero")
     centre = int(np.argmin(np.abs(dc_in)))
-    gain = float((dc_out[centre + 1] - dc_out[centre - 1]) / (dc_in[centre + 1] - dc_in[centre - 1]))
+    if centre == 0 or centre == dc_in.size - 1:
+        raise CharacterisationError("characterise: the amplifier sweep must straddle zero")
+    return float((dc_out[centre + 1] - dc_out[centre - 1]) / (dc_in[centre + 1] - dc_in[centre - 1]))
+
+
+def la_figures(frequency, ratio, dc_in, dc_out):
+    """Small-signal gain from the DC slope at zero, 3-dB bandwidth of the in-circuit output over input."""
+    gain = dc_gain(dc_in, dc_out)
     magnitude = np.abs(np.asarray(ratio))
     level = magnitude[0] / math.sqrt(2)
     below = np.nonzero(magnitude < level)[0]
@@ -842,6 +914,18 @@ def la_figures(frequency, ratio, dc_in, dc_out):
     m0, m1 = 20 * np.log10(magnitude[index - 1]), 20 * np.log10(magnitude[index])
     target = 20 * np.log10(level)
     return gain, float(f0 + (target - m0) / (m1 - m0) * (f1 - f0))
+
+
+def scan_figures(dc_in, dc_out):
+    """Small-signal gain of the scan mode's DC curve, which must rise over the whole sweep through zero."""
+    dc_in = np.asarray(dc_in, dtype=float)
+    dc_out = np.asarray(dc_out, dtype=float)
+    gain = dc_gain(dc_in, dc_out)
+    if not np.all(np.diff(dc_out) > 0):
+        raise CharacterisationError("characterise: the scan-mode curve does not rise over the whole sweep")
+    if not dc_out[0] < 0 < dc_out[-1] or gain <= 0:
+        raise CharacterisationError("characterise: the scan-mode curve does not rise through zero")
+    return gain
 
 
 # Runs
@@ -874,6 +958,7 @@ def run_decks(folder, decks):
 
 
 AC_NAMES = ["frequency", "real(pad)", "imag(pad)", "real(ctle)", "imag(ctle)", "real(slicer)", "imag(slicer)"]
+SCAN_NAMES = ["frequency", "real(slicer)", "imag(slicer)"]
 SIGNALS = ("pad", "ctle", "slicer")
 
 
@@ -892,24 +977,47 @@ def dc_values(folder, codes=DC_CODES):
     return {signal: float(np.mean(found)) for signal, found in values.items()}
 
 
-def pulses(folder, codes=range(16)):
-    """Pad, CTLE and slicer pulses of every code from the AC deck's files, on the common window."""
+def grid_table(path, names, expected):
+    table = read_table(path, names)
+    frequency = table["frequency"]
+    if frequency.size != expected.size or np.max(np.abs(frequency - expected)) > 1e-6 * AC_STEP:
+        raise CharacterisationError(f"characterise: {Path(path).name} is not on the {AC_STEP:g} Hz grid "
+                                    f"to {AC_TOP:g} Hz")
+    return table
+
+
+def pulses(folder, codes=range(16), scan_folder=None):
+    """Pad, CTLE, slicer and scan-mode slicer pulses of every code from the AC and scan decks' files.
+
+    The window is set by the full-gain pulses, and the scan-mode pulses are cut
+    to it, so both slicer pulses share one time axis.
+    """
     expected = np.arange(1, int(round(AC_TOP / AC_STEP)) + 1) * AC_STEP
     dc = dc_values(folder)
+
+    # scan-mode slicer input over full-gain CTLE output at SCAN_CODE
+    reference = grid_table(Path(folder) / f"ac_{SCAN_CODE:02d}.txt", AC_NAMES, expected)
+    scan = grid_table(Path(scan_folder or folder) / f"scanac_{SCAN_CODE:02d}.txt", SCAN_NAMES, expected)
+    scan_ratio = ((scan["real(slicer)"] + 1j * scan["imag(slicer)"])
+                  / (reference["real(ctle)"] + 1j * reference["imag(ctle)"]))
+    scan_dc = dc_limit(scan_ratio[0], expected[0]) * dc["ctle"]
     full = {signal: [] for signal in SIGNALS}
+    scans = []
     responses = {}
     for code in codes:
-        table = read_table(Path(folder) / f"ac_{code:02d}.txt", AC_NAMES)
+        table = grid_table(Path(folder) / f"ac_{code:02d}.txt", AC_NAMES, expected)
         frequency = table["frequency"]
-        if frequency.size != expected.size or np.max(np.abs(frequency - expected)) > 1e-6 * AC_STEP:
-            raise CharacterisationError(f"characterise: ac_{code:02d}.txt is not on the {AC_STEP:g} Hz grid "
-                                        f"to {AC_TOP:g} Hz")
         responses[code] = {}
         for signal in SIGNALS:
             response = table[f"real({signal})"] + 1j * table[f"imag({signal})"]
             time, volts = pulse_from_response(frequency, response, dc[signal])
             full[signal].append(volts)
             responses[code][signal] = response
+
+        # add the slicer input in scan mode
+        response = responses[code]["ctle"] * scan_ratio
+        scans.append(pulse_from_response(frequency, response, scan_dc)[1])
+        responses[code]["slicer_scan"] = response
 
     # cut every pulse to one window around the main cursors
     peaks = [time[np.argmax(volts)] for signal in full.values() for volts in signal]
@@ -918,6 +1026,7 @@ def pulses(folder, codes=range(16)):
     result = {"time": time[window]}
     for signal, volts in full.items():
         result[signal] = [pulse[window] for pulse in volts]
+    result["slicer_scan"] = [pulse[window] for pulse in scans]
     return result, frequency, responses
 
 
@@ -1053,18 +1162,22 @@ def characterise(corner, header, netlist, folder):
 
     # run the AC pulses, the amplifier's DC sweep and the trim DAC levels
     print(f"characterise: {corner.name} at {temp:g} C in {folder}", flush=True)
-    print("characterise: AC pulses of 16 codes, amplifier sweep, trim DAC levels and path DAC ends", flush=True)
+    print("characterise: AC pulses of 16 codes and one in scan mode, amplifier sweeps, trim DAC levels and "
+          "path DAC ends", flush=True)
     ac = ac_deck(header, netlist)
     runs = run_decks(folder, [("ac_op", operating_point_deck(ac, "ac_op")), ("la", la_deck(header, netlist)),
                               ("dac", dac_deck(header, netlist)), ("path", path_deck(header, netlist))])
-    runs.update(run_decks(folder, [("ac", seeded_deck(ac, runs["ac_op"].log))]))
+    runs.update(run_decks(folder, [("ac", seeded_deck(ac, runs["ac_op"].log)),
+                                   ("scan", seeded_deck(scan_deck(header, netlist), scan_seed(runs["ac_op"].log)))]))
     cpu.update({name: run.cpu_s for name, run in runs.items()})
     vdd = echoed(runs["ac"].log, "vdd_v")
     common_mode = echoed(runs["ac"].log, "ctle_cm_v")
-    pulse, frequency, responses = pulses(folder / "ac")
+    pulse, frequency, responses = pulses(folder / "ac", scan_folder=folder / "scan")
     sweep = read_table(folder / "la" / "la_dc.txt", ["v-sweep", "la_in", "la_out"], min_rows=50)
     gain, bandwidth = la_figures(frequency, responses[0]["slicer"] / responses[0]["ctle"], sweep["la_in"],
                                  sweep["la_out"])
+    scan_sweep = read_table(folder / "la" / "la_scan_dc.txt", ["v-sweep", "la_in", "la_out"], min_rows=50)
+    scan_gain = scan_figures(scan_sweep["la_in"], scan_sweep["la_out"])
     levels = dac_levels(runs["dac"].log)
     windows = trim_windows(levels)
     predicted = -TRIM_RATIO * levels[("fine", 0)]
@@ -1138,13 +1251,17 @@ def characterise(corner, header, netlist, folder):
         "pulse": {
             "time": np.round(pulse["time"], 16).tolist(),
             "amplitude_v": PULSE_AMPLITUDE,
-            **{signal: [np.round(volts, 9).tolist() for volts in pulse[signal]] for signal in SIGNALS},
+            **{signal: [np.round(volts, 9).tolist() for volts in pulse[signal]]
+               for signal in (*SIGNALS, "slicer_scan")},
         },
         "la": {
             "dc_in_v": sweep["la_in"].tolist(),
             "dc_out_v": sweep["la_out"].tolist(),
             "gain": gain,
             "bandwidth_hz": bandwidth,
+            "scan_dc_in_v": scan_sweep["la_in"].tolist(),
+            "scan_dc_out_v": scan_sweep["la_out"].tolist(),
+            "scan_gain": scan_gain,
         },
         "trim": trim,
         **path,
@@ -1224,7 +1341,7 @@ def summary(result):
                      f"inner eye {eye['inner_eye_v'] * 1e3:.1f} mVppd at {eye['phase_s'] * 1e12:.2f} ps")
     la, trim, slicer, timing = result["la"], result["trim"], result["slicer"], result["clock"]
     lines += [
-        f"la gain {la['gain']:.3f}, bandwidth {la['bandwidth_hz'] / 1e9:.2f} GHz",
+        f"la gain {la['gain']:.3f}, bandwidth {la['bandwidth_hz'] / 1e9:.2f} GHz, scan gain {la['scan_gain']:.3f}",
         f"trim fine LSB {trim['fine_lsb_v'] * 1e3:.3f} mV, coarse LSB {trim['coarse_lsb_v'] * 1e3:.3f} mV",
         f"slicer sensitivity {slicer['sensitivity_v'] * 1e3:.4f} mV, aperture {slicer['aperture_s'] * 1e12:.2f} ps, "
         f"offset {slicer['offset_v'] * 1e3:.2f} mV",

@@ -418,7 +418,8 @@ class FakeBlocks:
     """Stands in for run_decks and writes, for each deck, the files and log of blocks with known figures.
 
     The DAC's output is dac_v_per_code times the code, twice that in the coarse range, and the trim pair
-    flips the slicer at minus ratio times that. The amplifier has a gain of 2.8 and a pole at 30 GHz.
+    flips the slicer at minus ratio times that. The amplifier has a gain of 2.8 and a pole at 30 GHz, and
+    in scan mode a gain of 1.45 and a pole at 40 GHz.
     """
 
     def __init__(self, dac_v_per_code=1.5e-3, ratio=0.69, instants=None, history=(0.8e-3, -0.4e-3),
@@ -446,7 +447,8 @@ class FakeBlocks:
         return results
 
     def write_ac_op(self, place, deck):
-        return "".join(f"node{index} = {0.3 + index / 1000:.6e}\n" for index in range(60))
+        amplifier = "xla.bias = 3.1e-01\nxla.g_scan = 0\nxla.g_full = 3.1e-01\nxla.scan_b = 7.0e-01\n"
+        return "".join(f"node{index} = {0.3 + index / 1000:.6e}\n" for index in range(60)) + amplifier
 
     def write_ac(self, place, deck):
         delay = np.exp(-2j * math.pi * GRID * 2e-9)
@@ -461,10 +463,20 @@ class FakeBlocks:
             (place / f"ac_{code:02d}.txt").write_text("\n".join(rows) + "\n")
         return "vdd_v = 7.000000e-01\nctle_cm_v = 4.600000e-01\nslicer_cm_v = 4.700000e-01\n"
 
+    def write_scan(self, place, deck):
+        assert "Vscan scan 0 {vdd}" in deck and ".nodeset v(xla.g_scan)=0.31" in deck
+        scan = 0.3 * np.exp(-2j * math.pi * GRID * 2e-9) * 1.45 / (1 + 1j * GRID / 40e9)
+        rows = [" ".join(characterise.SCAN_NAMES)]
+        rows += [f"{f:.8e} {s.real:.9e} {s.imag:.9e}" for f, s in zip(GRID, scan)]
+        (place / f"scanac_{characterise.SCAN_CODE:02d}.txt").write_text("\n".join(rows) + "\n")
+        return ""
+
     def write_la(self, place, deck):
         sweep = np.arange(-characterise.LA_SWEEP, characterise.LA_SWEEP + 1e-9, characterise.LA_SWEEP_STEP)
         rows = np.column_stack([sweep, sweep, 0.35 * np.tanh(2.8 * sweep / 0.35)])
         np.savetxt(place / "la_dc.txt", rows, fmt="%.9e", header="v-sweep la_in la_out", comments="")
+        rows = np.column_stack([sweep, sweep, 0.5 * np.tanh(1.45 * sweep / 0.5)])
+        np.savetxt(place / "la_scan_dc.txt", rows, fmt="%.9e", header="v-sweep la_in la_out", comments="")
         return ""
 
     def write_dac(self, place, deck):
@@ -536,12 +548,21 @@ def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, histo
     header.write_text("* tt at 25 C\n.temp 25\n")
     corner = ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
     result = characterise.characterise(corner, header, tmp_path / "cells.spice", tmp_path / "run")
-    assert blocks.names == ["ac_op", "la", "dac", "path", "ac", *names]
+    assert blocks.names == ["ac_op", "la", "dac", "path", "ac", "scan", *names]
     assert (result["temp"], result["vdd"]) == (25.0, 0.7)
 
     # amplifier and trims, known to half a staircase step
     assert result["la"]["gain"] == pytest.approx(2.8, rel=2e-3)
     assert result["la"]["bandwidth_hz"] == pytest.approx(30e9, rel=2e-3)
+    assert result["la"]["scan_gain"] == pytest.approx(1.45, rel=2e-3)
+    assert len(result["la"]["scan_dc_in_v"]) == len(result["la"]["scan_dc_out_v"]) == len(result["la"]["dc_in_v"])
+
+    # scan-mode pulses on the slicer pulses' time axis, at 1.45 / 2.8 of their main cursor
+    pulse = result["pulse"]
+    assert len(pulse["slicer_scan"]) == 16
+    assert all(len(volts) == len(pulse["time"]) for volts in pulse["slicer_scan"])
+    main = int(np.argmax(pulse["slicer"][5]))
+    assert pulse["slicer_scan"][5][main] / pulse["slicer"][5][main] == pytest.approx(1.45 / 2.8, rel=0.03)
     trim = result["trim"]
     for trim_range, scale in (("fine", 1), ("coarse", 2)):
         lsb = ratio * 1.5e-3 * scale
@@ -613,6 +634,67 @@ def test_la_figures_on_a_known_amplifier():
         characterise.la_figures(frequency, 2.8 / (1 + 1j * frequency / 30e9), sweep[sweep > 0], out[sweep > 0])
 
 
+def test_scan_figures_on_known_curves():
+    print("the scan gain is the DC slope at zero, and the curve must rise over the sweep through zero")
+    sweep = np.arange(-0.4, 0.4001, 0.005)
+    for gain in (1.45, 2.9):
+        assert characterise.scan_figures(sweep, 0.5 * np.tanh(gain * sweep / 0.5)) == pytest.approx(gain, rel=2e-3)
+    good = 0.5 * np.tanh(1.45 * sweep / 0.5)
+    cases = {
+        "inverted": -good,
+        "flat end": np.minimum(good, 0.3),
+        "above zero": good + 0.6,
+        "below zero": good - 0.6,
+        "one side": None,
+    }
+    for label, out in cases.items():
+        with pytest.raises(characterise.CharacterisationError):
+            if out is None:
+                characterise.scan_figures(sweep[sweep > 0], good[sweep > 0])
+            else:
+                characterise.scan_figures(sweep, out)
+        print(f"refused: {label}")
+
+
+def test_la_deck_sweeps_both_modes():
+    print("the amplifier deck sweeps at full gain, then with scan at vdd, into two tables")
+    text = characterise.la_deck("header.sp", "cells.sp")
+    control = text.split(".control\n")[1]
+    first, second = control.split("alter vmode dc = 1")
+    assert "wrdata la_dc.txt la_in la_out" in first and "la_scan_dc" not in first
+    assert "wrdata la_scan_dc.txt la_in la_out" in second
+    assert "Bscan scan 0 V = v(vdd) * v(mode)" in text and "Xla in_p in_n 0 scan sl_p sl_n vdd 0 limiting_amp" in text
+
+
+def test_characterise_fails_on_a_missing_or_garbled_scan_curve(tmp_path, monkeypatch):
+    print("the characterisation must stop when the scan-mode DC table is missing or garbled")
+
+    class NoScanCurve(FakeBlocks):
+        def __init__(self, text):
+            super().__init__()
+            self.text = text
+
+        def write_la(self, place, deck):
+            super().write_la(place, deck)
+            scan = place / "la_scan_dc.txt"
+            if self.text is None:
+                scan.unlink()
+            else:
+                scan.write_text(self.text(scan.read_text()))
+            return ""
+
+    header = tmp_path / "header.spice"
+    header.write_text("* tt at 25 C\n.temp 25\n")
+    corner = ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
+    for label, text in (("missing", None), ("garbled", lambda good: good.replace("e-01", "e-0x", 3)),
+                        ("mislabelled", lambda good: good.replace("la_out", "la_gain")),
+                        ("short", lambda good: "\n".join(good.splitlines()[:20]) + "\n")):
+        monkeypatch.setattr(characterise, "run_decks", NoScanCurve(text))
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.characterise(corner, header, tmp_path / "cells.spice", tmp_path / label)
+        print(f"refused: {label}")
+
+
 def test_pin_delay_from_the_source_crossing():
     print("clock pin delay is measured from the source's own vdd/2 crossing")
     time = np.arange(0, 1.5e-9, 0.25e-12)
@@ -625,12 +707,17 @@ def test_pin_delay_from_the_source_crossing():
 
 # Reading paths with their time zero
 
-def write_ac(folder, code, response):
+def write_ac(folder, code, response, scan=None):
     lines = [" ".join(characterise.AC_NAMES)]
     for frequency, value in zip(GRID, response):
         lines.append(f"{frequency:.8e} {value.real:.9e} {value.imag:.9e} {value.real / 2:.9e} "
                      f"{value.imag / 2:.9e} {value.real * 2:.9e} {value.imag * 2:.9e}")
     (folder / f"ac_{code:02d}.txt").write_text("\n".join(lines) + "\n")
+    if scan is not None:
+        lines = [" ".join(characterise.SCAN_NAMES)]
+        for frequency, value in zip(GRID, response * scan):
+            lines.append(f"{frequency:.8e} {value.real:.9e} {value.imag:.9e}")
+        (folder / f"scanac_{code:02d}.txt").write_text("\n".join(lines) + "\n")
 
 
 def test_pulses_from_files_keep_time_zero(tmp_path):
@@ -639,6 +726,7 @@ def test_pulses_from_files_keep_time_zero(tmp_path):
     response = np.exp(-2j * math.pi * GRID * delay)
     for code in range(3):
         write_ac(tmp_path, code, response * (1 + code / 10))
+    write_ac(tmp_path, characterise.SCAN_CODE, response, scan=1.5)
     write_low(tmp_path, 0, 1.0, 0.5, 2.0)
     write_low(tmp_path, 15, 1.0, 0.5, 2.0)
     pulse, _, _ = characterise.pulses(tmp_path, codes=range(3))
@@ -646,11 +734,12 @@ def test_pulses_from_files_keep_time_zero(tmp_path):
     assert np.allclose(np.diff(time), STEP)
     middle = delay + (UI + characterise.RAMP) / 2
     assert time[0] <= middle - 7 * UI and time[-1] >= middle + 63 * UI
-    for signal, scale in (("pad", 1.0), ("ctle", 0.5), ("slicer", 2.0)):
+    for signal, scale in (("pad", 1.0), ("ctle", 0.5), ("slicer", 2.0), ("slicer_scan", 1.5)):
         volts = pulse[signal][0]
         assert np.interp(middle, time, volts) == pytest.approx(0.8 * scale, rel=0.01)
         assert np.interp(delay + characterise.RAMP / 2, time, volts) == pytest.approx(0.4 * scale, rel=0.02)
     assert np.interp(middle, time, pulse["pad"][2]) == pytest.approx(0.96, rel=0.01)
+    assert np.interp(middle, time, pulse["slicer_scan"][2]) == pytest.approx(0.8 * 1.5 * 1.2, rel=0.01)
 
     # a missing or short file fails
     (tmp_path / "ac_01.txt").write_text((tmp_path / "ac_01.txt").read_text().split("\n", 400)[0])
@@ -659,6 +748,59 @@ def test_pulses_from_files_keep_time_zero(tmp_path):
     (tmp_path / "ac_01.txt").unlink()
     with pytest.raises(characterise.CharacterisationError):
         characterise.pulses(tmp_path, codes=range(3))
+
+
+def test_scan_pulses_need_their_own_files(tmp_path):
+    print("each code's scan pulse is its CTLE response times the scan ratio at SCAN_CODE, "
+          "and a missing or garbled scan table must fail")
+    response = np.exp(-2j * math.pi * GRID * 2e-9)
+    write_ac(tmp_path, 0, response * 2 / (1 + 1j * GRID / 10e9))
+    write_ac(tmp_path, characterise.SCAN_CODE, response, scan=1.5 / (1 + 1j * GRID / 40e9))
+    write_low(tmp_path, 0, 1.0, 0.5, 2.0)
+    write_low(tmp_path, 15, 1.0, 0.5, 2.0)
+    pulse, frequency, responses = characterise.pulses(tmp_path, codes=[0, characterise.SCAN_CODE])
+    assert np.allclose(responses[0]["slicer_scan"], responses[0]["ctle"] * 3 / (1 + 1j * frequency / 40e9))
+    assert np.max(pulse["slicer_scan"][1]) == pytest.approx(3 * np.max(pulse["ctle"][1]), rel=0.02)
+
+    # the scan table may sit in its own folder
+    place = tmp_path / "scan"
+    place.mkdir()
+    scan = tmp_path / f"scanac_{characterise.SCAN_CODE:02d}.txt"
+    good = scan.read_text()
+    single, _, _ = characterise.pulses(tmp_path, codes=[0])
+    scan.rename(place / scan.name)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.pulses(tmp_path, codes=[0])
+    moved, _, _ = characterise.pulses(tmp_path, codes=[0], scan_folder=place)
+    assert np.allclose(moved["slicer_scan"][0], single["slicer_scan"][0])
+
+    for label, text in (("mislabelled", good.replace("real(slicer)", "real(ctle)")),
+                        ("short", good.split("\n", 300)[0]), ("garbled", good.replace("e-0", "e-x", 5)),
+                        ("far from DC", good.replace(good.splitlines()[1], good.splitlines()[1].split()[0]
+                                                     + " 0 1.5"))):
+        scan.write_text(text)
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.pulses(tmp_path, codes=[0])
+        print(f"refused: {label}")
+
+
+def test_scan_deck_and_its_seed():
+    print("the scan deck runs SCAN_CODE with scan at vdd, seeded with the scan-select nodes moved")
+    text = characterise.scan_deck("header.sp", "cells.sp")
+    assert "Vscan scan 0 {vdd}" in text and "Xla eq_p eq_n 0 scan sl_p sl_n vdd 0 limiting_amp" in text
+    assert "Vcode3 code3 0 {vdd}" in text and "Vcode0 code0 0 0" in text
+    assert f"wrdata scanac_{characterise.SCAN_CODE:02d}.txt real(slicer) imag(slicer)" in text
+    assert text.count("ac lin") == 1 and "echo scan_complete" in text
+    assert "Xla eq_p eq_n 0 0 sl_p sl_n vdd 0 limiting_amp" in characterise.ac_deck("header.sp", "cells.sp")
+
+    log = "xla.bias = 2.58e-01\nxla.g_full = 2.58e-01\nxla.g_scan = 4.7e-06\nxla.scan_b = 6.99e-01\nxla.t3 = 0.1\n"
+    seeded = characterise.scan_seed(log)
+    assert "xla.g_scan = 2.58e-01" in seeded and "xla.g_full = 0" in seeded and "xla.scan_b = 0" in seeded
+    assert "xla.t3 = 0.1" in seeded
+    for missing in ("xla.bias", "xla.g_full"):
+        broken = "".join(line + "\n" for line in log.splitlines() if not line.startswith(missing))
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.scan_seed(broken)
 
 
 def test_zero_level_pulses_time_zero_and_background(tmp_path, monkeypatch):
