@@ -189,11 +189,11 @@ def equation_s21(frequency, mode="odd", trace=TRACE, connector=CONNECTOR):
     return result
 
 
-def fit_length(trace=TRACE, connector=CONNECTOR):
-    """Trace length that makes Sdd21 exactly TARGET_LOSS_DB down at TARGET_FREQUENCY."""
+def fit_length(trace=TRACE, connector=CONNECTOR, loss_db=TARGET_LOSS_DB):
+    """Trace length that makes Sdd21 exactly loss_db down at TARGET_FREQUENCY."""
     def excess(length):
         loss = -db(equation_s21([TARGET_FREQUENCY], "odd", replace(trace, length=length), connector))[0]
-        return loss - TARGET_LOSS_DB
+        return loss - loss_db
     return brentq(excess, 0.02, 1.0, xtol=1e-7)
 
 
@@ -411,9 +411,17 @@ def _drift(line):
     return math.sqrt(ratio)
 
 
-def fitted_channel():
-    """Return the trace with its fitted length, and the fitted ladder."""
-    trace = replace(TRACE, length=round(fit_length(), 5))
+def fitted_channel(loss_db=TARGET_LOSS_DB):
+    """Return the trace with its fitted length, and the fitted ladder.
+
+    A trace of another loss keeps the sections of the 14 dB trace per unit
+    length, because its loss networks grow with the length.
+    """
+    length = round(fit_length(loss_db=loss_db), 5)
+    trace = replace(TRACE, length=length)
+    if loss_db != TARGET_LOSS_DB:
+        sections = round(TRACE.sections * length / round(fit_length(), 5))
+        trace = replace(trace, sections=max(sections, TRACE.sections))
     return trace, fit_ladder(trace)
 
 
