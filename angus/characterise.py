@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from angus import ngspice, sampling, tx, waves
+from angus import lanesim, ngspice, sampling, tx, waves
 from angus.lanesim import PATH_HIGH, PATH_LOW, PATH_WIDTH, TRIM_WIDTH, bits_of
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,7 +30,7 @@ DC_BLOCK = 100e-9
 WIRE = "{0.15f*wire_scale}"
 
 # AC grid and pulse window
-# A 16 ns period holds the channel's 1.9 ns and the tails, and above 50 GHz the
+# A 16 ns period holds the channel's delay and the tails, and above 50 GHz the
 # response times the transmitter spectrum is under 4e-6 of its DC value. The DC
 # limit comes from the lowest and highest code, which must agree because the
 # codes switch only capacitors.
@@ -43,10 +43,17 @@ DC_AGREEMENT = 1e-3
 BEFORE_MAIN = 8 * UI
 AFTER_MAIN = 64 * UI
 
+# Every pulse window runs past the channel's echo, which reaches the pads twice the bulk delay
+# after the main cursor. On the 14 dB channel the echo holds 1.3 % of the main cursor at tt.
+ECHO_MARGIN = 16 * UI
+
 # transient pulse
+# The record runs PULSE_REACH past the channel's bulk delay, about 44 UI past the
+# CTLE output's peak, and never stops before PULSE_STOP.
 PULSE_START = 0.2e-9
 PULSE_SETTLE = 3.0e-9
 PULSE_STOP = 5.0e-9
+PULSE_REACH = 3.0e-9
 
 # limiting amplifier sweep
 LA_SWEEP = 0.4
@@ -178,12 +185,28 @@ def pulse_from_response(frequency, response, dc, amplitude=PULSE_AMPLITUDE, step
     return np.arange(count) * step, volts
 
 
-def output_window(peaks, step=STEP, before=BEFORE_MAIN, after=AFTER_MAIN):
-    """First and last sample indices that hold every code's main cursor with its margins."""
+def tail_after(delay):
+    """Record needed after a main cursor on a channel of this bulk delay: past its echo, and never under AFTER_MAIN."""
+    if not 0 < delay < 1e-6:
+        raise CharacterisationError(f"characterise: a channel delay of {delay:g} s is not plausible")
+    return max(AFTER_MAIN, 2 * delay + ECHO_MARGIN)
+
+
+def output_window(peaks, step=STEP, before=BEFORE_MAIN, after=None, period=1 / AC_STEP):
+    """First and last sample indices that hold every code's main cursor with its margins.
+
+    Without after, the window runs tail_after(delay) past the latest main
+    cursor, for the bulk delay of the channel that the decks include. It must
+    end within one period of the AC grid.
+    """
+    after = tail_after(lanesim.bulk_delay(lanesim.channel_path())) if after is None else after
     first = int(math.floor((min(peaks) - before) / step))
     last = int(math.ceil((max(peaks) + after) / step))
     if first < 0:
         raise CharacterisationError("characterise: a main cursor comes too early for the pre-cursor window")
+    if last >= round(period / step):
+        raise CharacterisationError(f"characterise: the pulse window ends {last * step * 1e9:.2f} ns into a record "
+                                    f"of {period * 1e9:.2f} ns")
     return first, last
 
 
@@ -245,7 +268,7 @@ def includes(header, netlist, channel=False):
     lines = [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
              f".include {ROOT / 'blocks' / 'ctle.sp'}", f".include {ROOT / 'blocks' / 'slicer.sp'}"]
     if channel:
-        lines.append(f".include {ROOT / 'bench' / 'channel.sp'}")
+        lines.append(f".include {lanesim.channel_path()}")
     return lines
 
 
@@ -1161,7 +1184,14 @@ def characterise(corner, header, netlist, folder):
     }
 
 
-def zero_level_pulses(corner, header, netlist, folder, code, amplitude_v, stop=PULSE_STOP):
+def pulse_stop(delay):
+    """End of the transient pulse's record, from the start of its bit, on a channel of this bulk delay."""
+    if not 0 < delay < 1e-6:
+        raise CharacterisationError(f"characterise: a channel delay of {delay:g} s is not plausible")
+    return max(PULSE_STOP, delay + PULSE_REACH)
+
+
+def zero_level_pulses(corner, header, netlist, folder, code, amplitude_v, stop=None):
     """Full- and half-swing one-UI pulses from the zero level, at one code, in transients.
 
     Three runs share one time base: the zero level alone (-amplitude_v / 2),
@@ -1170,8 +1200,10 @@ def zero_level_pulses(corner, header, netlist, folder, code, amplitude_v, stop=P
     slow tail of the step to the zero level cancels. Returns time from the
     start of the pulse's bit at the source, on a 0.25 ps grid, the full- and
     half-swing CTLE-output pulses, and the CPU seconds of the three runs.
+    Without stop, the record ends at pulse_stop of the channel's bulk delay.
     """
     folder = Path(folder).resolve()
+    stop = pulse_stop(lanesim.bulk_delay(lanesim.channel_path())) if stop is None else stop
     zero = -amplitude_v / 2
     decks = [("zero", background_deck(header, netlist, code, zero, stop=stop, name="zero")),
              ("full", background_deck(header, netlist, code, zero, amplitude_v / 2, stop=stop, name="full")),

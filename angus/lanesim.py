@@ -11,6 +11,9 @@ from angus import compare, energy, eye, ngspice, prbs, sampling, tx, waves
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ["ctle", "slicer", "demux", "lane"]
 
+# the channel that every deck includes, bench/channel.sp unless use_channel names another
+CHANNEL = ROOT / "bench" / "channel.sp"
+
 UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
 WORD_BITS = 8
@@ -261,7 +264,7 @@ def deck_text(corner, header, netlist, sources, codes, clocks, release, stop, ou
     clock_sources returns.
     """
     clock_lines, clock_levels = clocks
-    channel = channel or ROOT / "bench" / "channel.sp"
+    channel = channel or channel_path()
     lines = [
         "* Angus transistor lane",
         f".include {header}",
@@ -316,6 +319,20 @@ def deck_text(corner, header, netlist, sources, codes, clocks, release, stop, ou
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def channel_path():
+    """The channel netlist that the decks include."""
+    return Path(CHANNEL)
+
+
+def use_channel(path):
+    """Make every deck of this process include another channel netlist, which must hold a delay line."""
+    global CHANNEL
+    path = Path(path).resolve()
+    delay = bulk_delay(path)
+    CHANNEL = path
+    return delay
 
 
 def bulk_delay(channel):
@@ -472,7 +489,7 @@ def start_lane(corner, header, netlist, folder, codes, sample_time_s, clock_dela
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.spiceinit(folder)
-    channel = Path(channel) if channel else ROOT / "bench" / "channel.sp"
+    channel = Path(channel) if channel else channel_path()
     plan = plan_run(sample_time_s, clock_delay_s, bulk_delay(channel), lead_in_bits, counted_words,
                     clock_lead=clock_lead_s)
 

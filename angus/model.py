@@ -13,7 +13,7 @@ from angus.prbs import PERIOD, prbs7
 
 UI = 62.5e-12
 CODES = 16
-NODES = ("pad", "ctle", "slicer")
+NODES = ("pad", "ctle", "slicer", "slicer_scan")
 TRIM_CODES = np.arange(-64, 64)
 
 # Every transmitted symbol is half the source swing, +0.4 V open circuit for a
@@ -22,10 +22,18 @@ SOURCE_SWING_V = 0.8
 
 PHASE_STEP = 0.25e-12
 PRE = 3
-POST = 40
 SEARCH_UI = 0.5
 SWEEP_UI = 1.5
 TIE_V = 1e-9
+
+# The post-cursors run until the sum of every |cursor| after them is below TAIL_SHARE of the main
+# cursor. At tt the first 40 left out 2.3 % of it, 5 mV of the worst-case eye, mostly the channel's
+# echo some 61 UI after the main cursor. The record must hold TAIL_GUARD cursors past the last.
+TAIL_SHARE = 0.005
+TAIL_GUARD = 4
+
+# A transient pulse must hold this many UI after its peak, and the AC pulse's tail carries on after it.
+TRANSIENT_REACH = 40
 
 Q_1E12 = 7.03
 NOISE_V_RMS = 2e-3
@@ -107,26 +115,59 @@ class Window:
     post: int
 
 
+def tail_left(tails):
+    """Sum of every |cursor| after the first n, for n = 0 .. the cursors given, worst over the phases.
+
+    tails holds |cursor| 1, 2, ... after the main one along its last axis, for
+    one phase or many (leading axes).
+    """
+    tails = np.abs(np.asarray(tails, dtype=float))
+    left = np.flip(np.cumsum(np.flip(tails, axis=-1), axis=-1), axis=-1)
+    left = np.concatenate([left, np.zeros(tails.shape[:-1] + (1,))], axis=-1)
+    return left.reshape(-1, left.shape[-1]).max(axis=0)
+
+
+def tail_span(tails, main, guard=TAIL_GUARD, share=TAIL_SHARE):
+    """Post-cursors needed so that every |cursor| left after them sums to less than share of main.
+
+    The span must leave guard cursors of the record after it. Returns None
+    when no span does.
+    """
+    left = tail_left(tails)
+    spans = np.nonzero(left[:max(left.size - guard, 0)] < share * abs(main))[0]
+    return int(spans[0]) if spans.size else None
+
+
 def window(time, pulse, ui=UI):
     """Phase grid within SWEEP_UI of the pulse's largest magnitude, with its cursor counts.
 
-    The record must reach PRE UI before the peak and POST UI after it. Every
-    phase of the grid uses the same cursors, up to PRE before the main one and
-    POST after it, as many as the record holds at the first and the last phase.
+    Every phase of the grid uses the same cursors: up to PRE before the main
+    one, as many as the record holds at the first phase, and after it as many
+    as tail_span finds over the whole grid.
     """
     time, pulse = _waveform(time, pulse)
     ui = _positive(ui, "ui")
-    peak = float(time[np.argmax(np.abs(pulse))])
-    before, after = (peak - time[0]) / ui, (time[-1] - peak) / ui
-    if before < PRE or after < POST:
-        raise ModelError(f"model: the record must reach {PRE} UI before the pulse's peak and {POST} UI "
-                         f"after it, but reaches {before:.2f} and {after:.2f}")
+    peak_index = int(np.argmax(np.abs(pulse)))
+    peak = float(time[peak_index])
+    before = (peak - time[0]) / ui
+    if before < PRE:
+        raise ModelError(f"model: the record must reach {PRE} UI before the pulse's peak, but reaches {before:.2f}")
 
     # lay the grid and count the cursors that fit at both ends
     reach = round(SWEEP_UI * ui / PHASE_STEP)
     phases = peak + PHASE_STEP * np.arange(-reach, reach + 1)
     pre = min(PRE, int(np.floor((phases[0] - time[0]) / ui + 1e-6)))
-    post = min(POST, int(np.floor((time[-1] - phases[-1]) / ui + 1e-6)))
+    room = max(int(np.floor((time[-1] - phases[-1]) / ui + 1e-6)), 0)
+
+    # follow the tail until what is left of it is small
+    tails = np.interp(phases[:, None] + ui * np.arange(1, room + 1), time, pulse)
+    post = tail_span(tails, pulse[peak_index])
+    if post is None:
+        last = max(room - TAIL_GUARD, 0)
+        left = tail_left(tails)[last] / abs(pulse[peak_index])
+        raise ModelError(f"model: the record ends {(time[-1] - peak) / ui:.2f} UI after the pulse's peak, and "
+                         f"{100 * left:.2f} % of the main cursor is left after cursor {last}; the record must run "
+                         f"{TAIL_GUARD} UI past the cursor after which less than {100 * TAIL_SHARE:g} % is left")
     return Window(peak=peak, phases=phases, pre=pre, post=post)
 
 
@@ -361,6 +402,9 @@ class Characterisation:
     la_in: np.ndarray
     la_out: np.ndarray
     la_gain: float
+    scan_in: np.ndarray
+    scan_out: np.ndarray
+    scan_gain: float
     trim: dict
     sensitivity_v: float
     aperture_s: float
@@ -380,8 +424,9 @@ def _field(record, *keys):
 
 def _array(record, *keys):
     name = ".".join(keys)
+    values = _field(record, *keys)
     try:
-        values = np.asarray(_field(record, *keys), dtype=float)
+        values = np.asarray(values, dtype=float)
     except (TypeError, ValueError):
         raise ModelError(f"model: {name} is not a numeric array") from None
     if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
@@ -417,6 +462,23 @@ def trim_table(codes, volts, lsb, name="trim"):
     return table
 
 
+def _dc_curve(record, input_key, output_key, gain_key):
+    """One DC transfer of the limiting amplifier, checked against its small-signal gain."""
+    dc_in = _array(record, "la", input_key)
+    dc_out = _array(record, "la", output_key)
+    gain = _positive(_field(record, "la", gain_key), f"la.{gain_key}")
+    if dc_in.shape != dc_out.shape:
+        raise ModelError(f"model: la.{input_key} has {dc_in.size} points and la.{output_key} {dc_out.size}")
+    if np.any(np.diff(dc_in) <= 0) or not dc_in[0] < 0 < dc_in[-1]:
+        raise ModelError(f"model: la.{input_key} must rise through zero")
+    if dc_out[-1] <= dc_out[0]:
+        raise ModelError(f"model: the limiting amplifier's DC curve la.{output_key} falls, so its sign is swapped")
+    slope = np.gradient(dc_out, dc_in)[np.argmin(np.abs(dc_in))]
+    if abs(slope - gain) > GAIN_TOLERANCE * abs(slope):
+        raise ModelError(f"model: la.{gain_key} {gain:.3f} disagrees with the DC curve's slope {slope:.3f} at zero")
+    return dc_in, dc_out, gain
+
+
 def characterisation(char):
     """Check a characterisation dictionary and return it as a Characterisation.
 
@@ -440,24 +502,17 @@ def characterisation(char):
         pulses[node] = np.array([_waveform(time, pulse, f"pulse.{node}[{code}]")[1]
                                  for code, pulse in enumerate(table)]) * SOURCE_SWING_V / (2 * amplitude)
 
-    # limiting amplifier's DC curve against its gain
-    la_in = _array(char, "la", "dc_in_v")
-    la_out = _array(char, "la", "dc_out_v")
-    la_gain = _positive(_field(char, "la", "gain"), "la.gain")
-    if la_in.shape != la_out.shape:
-        raise ModelError(f"model: la.dc_in_v has {la_in.size} points and la.dc_out_v {la_out.size}")
-    if np.any(np.diff(la_in) <= 0) or not la_in[0] < 0 < la_in[-1]:
-        raise ModelError("model: la.dc_in_v must rise through zero")
-    if la_out[-1] <= la_out[0]:
-        raise ModelError("model: the limiting amplifier's DC curve falls, so its sign is swapped")
-    slope = np.gradient(la_out, la_in)[np.argmin(np.abs(la_in))]
-    if abs(slope - la_gain) > GAIN_TOLERANCE * abs(slope):
-        raise ModelError(f"model: la.gain {la_gain:.3f} disagrees with the DC curve's slope {slope:.3f} at zero")
+    # limiting amplifier's DC curves against their gains, full gain and scan mode
+    la_in, la_out, la_gain = _dc_curve(char, "dc_in_v", "dc_out_v", "gain")
+    scan_in, scan_out, scan_gain = _dc_curve(char, "scan_dc_in_v", "scan_dc_out_v", "scan_gain")
+    if scan_gain >= la_gain:
+        raise ModelError(f"model: la.scan_gain {scan_gain:.3f} is not below la.gain {la_gain:.3f}, so the modes "
+                         "are swapped")
 
     return Characterisation(
         corner=str(_field(char, "corner")), temp=_number(_field(char, "temp"), "temp"), ui=ui, time=time,
-        pulses=pulses, la_in=la_in, la_out=la_out,
-        la_gain=la_gain, trim={name: _trim_range(char, name) for name in ("fine", "coarse")},
+        pulses=pulses, la_in=la_in, la_out=la_out, la_gain=la_gain, scan_in=scan_in, scan_out=scan_out,
+        scan_gain=scan_gain, trim={name: _trim_range(char, name) for name in ("fine", "coarse")},
         sensitivity_v=_positive(_field(char, "slicer", "sensitivity_v"), "slicer.sensitivity_v", True),
         aperture_s=_positive(_field(char, "slicer", "aperture_s"), "slicer.aperture_s", True),
         skew_s=_positive(_field(char, "clock", "skew_s"), "clock.skew_s", True),
@@ -475,6 +530,45 @@ def slicer_levels(char, code, bits, phase):
     model = characterisation(char)
     small_signal = levels(model.time, model.pulses["slicer"][_code(code)], bits, phase, model.ui)
     return wiener(small_signal, model.la_in, model.la_out, model.la_gain)
+
+
+def scan_levels(char, code, bits, phase):
+    """Noiseless slicer-input level of every bit with the amplifier in scan mode, through its own DC curve."""
+    model = characterisation(char)
+    small_signal = levels(model.time, model.pulses["slicer_scan"][_code(code)], bits, phase, model.ui)
+    return wiener(small_signal, model.scan_in, model.scan_out, model.scan_gain)
+
+
+def scan_linearity_pct(char, phases, bits=None):
+    """Largest |f(x) - G x| / (G |x|) of the scan curve over the levels of the codes that the scan can reach.
+
+    phases holds each code's sampling phase. x is a level referred to the
+    amplifier's input, f the scan-mode DC curve and G its small-signal gain.
+    A code counts when its scan levels lie within the coarse trim table's
+    ends, so that the search can find its outer edges. Returns the figure in
+    percent and the codes that count.
+    """
+    model = characterisation(char)
+    if len(phases) != CODES:
+        raise ModelError(f"model: scan linearity needs the phases of all {CODES} codes, got {len(phases)}")
+    bits = prbs7(PERIOD) if bits is None else bits
+    coarse = model.trim["coarse"]
+    worst, counted = 0.0, []
+    for code, phase in enumerate(phases):
+        small_signal = levels(model.time, model.pulses["slicer_scan"][code], bits, phase, model.ui)
+        inputs = small_signal / model.scan_gain
+        outputs = wiener(small_signal, model.scan_in, model.scan_out, model.scan_gain)
+        if -outputs.max() < coarse[0] or -outputs.min() > coarse[-1]:
+            continue
+        counted.append(code)
+        inputs, outputs = inputs[inputs != 0], outputs[inputs != 0]
+        if inputs.size:
+            error = np.abs(outputs - model.scan_gain * inputs) / (model.scan_gain * np.abs(inputs))
+            worst = max(worst, float(error.max()))
+    if not counted:
+        raise ModelError(f"model: no code's scan levels lie within the coarse trim range, "
+                         f"{coarse[0] * 1e3:.1f} to {coarse[-1] * 1e3:.1f} mV")
+    return 100 * worst, counted
 
 
 def noiseless_eye_at_slicer(char, code, bits, phase):
@@ -495,7 +589,9 @@ def transient_contour(char, code, time, ctle, amplitude_v):
 
     The pulse is scaled to a symbol response as the AC pulses are. The pad
     pulse that sets the noise gain is the AC one, taken on the transient's
-    time axis, because the pads and termination are linear.
+    time axis, because the pads and termination are linear. The transient
+    must reach TRANSIENT_REACH UI past its peak. Past its end the AC pulse's
+    tail takes over, because the tail is small and linear.
     """
     model = characterisation(char)
     code = _code(code)
@@ -504,10 +600,20 @@ def transient_contour(char, code, time, ctle, amplitude_v):
     inside = (time >= model.time[0]) & (time <= model.time[-1])
     if np.count_nonzero(inside) < 2:
         raise ModelError("model: the transient pulse and the AC pulses share no time")
-    pad = np.interp(time[inside], model.time, model.pulses["pad"][code])
-    symbol = ctle[inside] * SOURCE_SWING_V / (2 * amplitude_v)
-    return contour(time[inside], symbol, pad, model.la_gain, model.sensitivity_v, model.skew_s,
-                   model.aperture_s, model.ui)
+    time, symbol = time[inside], ctle[inside] * SOURCE_SWING_V / (2 * amplitude_v)
+    reach = (time[-1] - time[np.argmax(np.abs(symbol))]) / model.ui
+    if reach < TRANSIENT_REACH:
+        raise ModelError(f"model: the transient pulse ends {reach:.2f} UI after its peak, short of "
+                         f"{TRANSIENT_REACH} UI")
+
+    # carry the AC pulse's tail on past the transient's end
+    step = time[1] - time[0]
+    later = time[-1] + step * np.arange(1, int(np.floor((model.time[-1] - time[-1]) / step + 1e-6)) + 1)
+    time = np.concatenate([time, later])
+    symbol = np.concatenate([symbol, np.interp(later, model.time, model.pulses["ctle"][code])])
+    pad = np.interp(time, model.time, model.pulses["pad"][code])
+    return contour(time, symbol, pad, model.la_gain, model.sensitivity_v, model.skew_s, model.aperture_s,
+                   model.ui)
 
 
 def evaluate(char, code):
@@ -542,12 +648,33 @@ def rate_codes(char):
     return [evaluate(model, code) for code in range(CODES)]
 
 
+def widest_code(widths, heights):
+    """The code of the widest eye, the taller of equal widths, the lower code of a full tie."""
+    if len(widths) != CODES or len(heights) != CODES:
+        raise ModelError(f"model: the widest code needs {CODES} widths and heights")
+    values = np.column_stack([widths, heights]).astype(float)
+    if not np.all(np.isfinite(values)):
+        raise ModelError("model: a width or height is not a finite number")
+    return int(max(range(CODES), key=lambda code: (values[code, 0], values[code, 1], -code)))
+
+
+def width_lost(widths, chosen):
+    """Width that a chosen code gives up against the widest code."""
+    if not isinstance(chosen, (int, np.integer)) or not 0 <= chosen < len(widths):
+        raise ModelError(f"model: the chosen code {chosen!r} is not one of the {len(widths)} rated")
+    widths = np.asarray(widths, dtype=float)
+    if not np.all(np.isfinite(widths)):
+        raise ModelError("model: a width is not a finite number")
+    return float(widths.max() - widths[chosen])
+
+
 # Logic bench case file
 
 def case_file(char, path, generator, ratings=None):
     """Write the logic bench's case file and return its contents.
 
-    Levels are taken at each code's slicer phase through the Wiener map. The
+    Levels are taken at each code's slicer phase through the Wiener map, at
+    full gain and in scan mode, each through its own DC curve. The
     noise at the slicer input with data is the pad noise times the largest main-cursor
     gain of the 16 codes times the amplifier's gain. On the quiet input it is the pad noise
     carried by the gain of code 0, at which CAL runs. The slicer's own noise, which alone
@@ -570,8 +697,10 @@ def case_file(char, path, generator, ratings=None):
         "corner": model.corner,
         "temp": model.temp,
         "codes": [{"code": rating["code"], "phase_s": rating["phase_s"],
-                   "levels_v": slicer_levels(model, rating["code"], pattern, rating["phase_s"]).tolist()}
+                   "levels_v": slicer_levels(model, rating["code"], pattern, rating["phase_s"]).tolist(),
+                   "scan_levels_v": scan_levels(model, rating["code"], pattern, rating["phase_s"]).tolist()}
                   for rating in ratings],
+        "scan_gain_ratio": model.scan_gain / model.la_gain,
         "trim_v": {name: table.tolist() for name, table in model.trim.items()},
         "noise_v_rms": NOISE_V_RMS * max(rating["main_cursor_gain"] for rating in ratings) * model.la_gain,
         "slicer_noise_v_rms": SLICER_NOISE_V_RMS,

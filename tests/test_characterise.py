@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from angus import characterise, ngspice, tx
+from angus import characterise, lanesim, ngspice, tx
 
 UI = characterise.UI
 STEP = characterise.STEP
@@ -659,6 +659,38 @@ def test_pulses_from_files_keep_time_zero(tmp_path):
     (tmp_path / "ac_01.txt").unlink()
     with pytest.raises(characterise.CharacterisationError):
         characterise.pulses(tmp_path, codes=range(3))
+
+
+def test_windows_follow_the_channel_delay(tmp_path, monkeypatch):
+    print("the AC window runs past the echo at twice the bulk delay, the transient 3 ns past the delay")
+    assert characterise.tail_after(1.9e-9) == pytest.approx(3.8e-9 + 16 * UI, abs=1e-18)
+    assert characterise.tail_after(2.7e-9) == pytest.approx(5.4e-9 + 16 * UI, abs=1e-18)
+    assert characterise.tail_after(0.5e-9) == characterise.AFTER_MAIN
+    assert characterise.pulse_stop(1.9e-9) == characterise.PULSE_STOP == 5e-9
+    assert characterise.pulse_stop(2.7e-9) == pytest.approx(5.7e-9, abs=1e-18)
+    for delay in (0.0, -1e-9, 1.0):
+        with pytest.raises(characterise.CharacterisationError, match="not plausible"):
+            characterise.tail_after(delay)
+        with pytest.raises(characterise.CharacterisationError, match="not plausible"):
+            characterise.pulse_stop(delay)
+
+    # the window of the channel that the decks include, 2.7 ns here
+    channel = tmp_path / "channel.sp"
+    channel.write_text(".subckt channel a b c d\nT1 a 0 c 0 z0=50 td=2.7e-9\n.ends channel\n")
+    monkeypatch.setattr(lanesim, "CHANNEL", lanesim.CHANNEL)
+    first, last = characterise.output_window([3.0e-9, 3.1e-9])
+    assert first == pytest.approx(2.5e-9 / STEP, abs=1)
+    assert last == pytest.approx((3.1e-9 + 2 * 1.90439e-9 + 1e-9) / STEP, abs=1)
+    lanesim.use_channel(channel)
+    first, last = characterise.output_window([3.0e-9, 3.1e-9])
+    assert first == pytest.approx(2.5e-9 / STEP, abs=1)
+    assert last == pytest.approx((3.1e-9 + 5.4e-9 + 1e-9) / STEP, abs=1)
+    assert characterise.includes("h.sp", "c.sp", channel=True)[-1] == f".include {channel.resolve()}"
+
+    # a window past the AC record's period fails
+    with pytest.raises(characterise.CharacterisationError, match="into a record of 16.00 ns"):
+        characterise.output_window([10.0e-9])
+    print(f"2.7 ns channel: AC window {first * STEP * 1e9:.2f} to {last * STEP * 1e9:.2f} ns")
 
 
 def test_zero_level_pulses_time_zero_and_background(tmp_path, monkeypatch):

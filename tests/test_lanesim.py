@@ -461,3 +461,23 @@ def test_bulk_delay_of_a_channel(tmp_path):
         assert str(path) in str(caught.value)
     with pytest.raises(lanesim.LaneError, match="cannot be read"):
         lanesim.bulk_delay(tmp_path / "missing.sp")
+
+
+def test_decks_include_the_channel_in_use(tmp_path, monkeypatch):
+    print("use_channel names the channel of every deck and gives its delay; one without a delay line is refused")
+    monkeypatch.setattr(lanesim, "CHANNEL", lanesim.CHANNEL)
+    assert lanesim.channel_path() == lanesim.ROOT / "bench" / "channel.sp"
+    longer = tmp_path / "long.sp"
+    longer.write_text(".subckt channel a b c d\nT1 a 0 c 0 z0=50 td=2.7e-9\n.ends channel\n")
+    assert lanesim.use_channel(longer) == pytest.approx(2.7e-9)
+    assert lanesim.channel_path() == longer.resolve()
+    codes = {"ctle_code": 3, "trim_even": 0, "trim_odd": 0, "trim_range": 0, "path_code": 0}
+    corner = lanesim.ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
+    clocks = lanesim.clock_sources(0.7, 10e-12, 2e-9)
+    text = lanesim.deck_text(corner, "h.sp", "c.sp", "s.sp", codes, clocks, 3e-9, 12e-9, "out.txt", lanesim.SAVES)
+    assert f".include {longer.resolve()}" in text and "bench/channel.sp" not in text
+    broken = tmp_path / "broken.sp"
+    broken.write_text("R1 a b 50\n")
+    with pytest.raises(lanesim.LaneError, match="no delay line"):
+        lanesim.use_channel(broken)
+    assert lanesim.channel_path() == longer.resolve()

@@ -18,6 +18,8 @@ MAIN = 20 * UI + 10e-12
 LA_DELAY = 8e-12
 LA_GAIN = 2.5
 LA_LIMIT = 0.35
+SCAN_GAIN = 1.0
+SCAN_LIMIT = 0.3
 PAD_GAIN = 1.25
 OFFSET_TERM = (12e-3 + 2e-3) / LA_GAIN
 TIMING = 2 * 7.03 * 0.5e-12 + 0.5e-12 + 4e-12
@@ -39,9 +41,9 @@ def code_cursors(code):
     return {-1: 0.01, 0: 0.1, 1: 0.12 - 0.008 * code, 2: 0.02 - 0.001 * code}
 
 
-def tanh_curve():
+def tanh_curve(gain=LA_GAIN, limit=LA_LIMIT):
     dc_in = np.linspace(-0.4, 0.4, 1601)
-    return dc_in, LA_LIMIT * np.tanh(LA_GAIN * dc_in / LA_LIMIT)
+    return dc_in, limit * np.tanh(gain * dc_in / limit)
 
 
 def synthetic_char(amplitude=0.8, pad_gains=None):
@@ -50,6 +52,7 @@ def synthetic_char(amplitude=0.8, pad_gains=None):
     scale = 2 * amplitude / model.SOURCE_SWING_V
     ctle = [through(code_cursors(code)) * scale for code in range(model.CODES)]
     dc_in, dc_out = tanh_curve()
+    _, scan_out = tanh_curve(SCAN_GAIN, SCAN_LIMIT)
     return {
         "corner": "tt", "temp": 25.0, "vdd": 0.7, "ui": UI,
         "pulse": {
@@ -59,8 +62,11 @@ def synthetic_char(amplitude=0.8, pad_gains=None):
             "ctle": [pulse.tolist() for pulse in ctle],
             "slicer": [(LA_GAIN * scale * through(code_cursors(code), MAIN + LA_DELAY)).tolist()
                        for code in range(model.CODES)],
+            "slicer_scan": [(SCAN_GAIN * scale * through(code_cursors(code), MAIN + LA_DELAY)).tolist()
+                            for code in range(model.CODES)],
         },
-        "la": {"dc_in_v": dc_in.tolist(), "dc_out_v": dc_out.tolist(), "gain": LA_GAIN, "bandwidth_hz": 3e10},
+        "la": {"dc_in_v": dc_in.tolist(), "dc_out_v": dc_out.tolist(), "gain": LA_GAIN, "bandwidth_hz": 3e10,
+               "scan_dc_in_v": dc_in.tolist(), "scan_dc_out_v": scan_out.tolist(), "scan_gain": SCAN_GAIN},
         "trim": {
             "fine": {"codes": [-64, -1, 0, 63], "volts": [-0.192, -0.003, 0.0, 0.189]}, "fine_lsb_v": 3e-3,
             "coarse": {"codes": [-64, -1, 0, 63], "volts": [-0.768, -0.012, 0.0, 0.756]}, "coarse_lsb_v": 12e-3,
@@ -87,7 +93,9 @@ def test_known_cursors_and_eye():
     phase = model.best_phase(TIME, pulse)
     values = model.cursors(TIME, pulse, phase)
     assert phase == pytest.approx(MAIN, abs=1e-16)
-    assert values.pre == 3 and values.values.size == 3 + 1 + 40
+
+    # the tail ends 3 UI after the main cursor, so the grid's earliest phase, 1.5 UI early, needs 4
+    assert values.pre == 3 and values.values.size == 3 + 1 + 4
     assert values.values[:7] == pytest.approx([0.0, 0.0, 0.01, 0.1, 0.03, -0.02, 0.0], abs=1e-12)
     assert model.inner_eye(values) == pytest.approx(0.08, abs=1e-12)
 
@@ -105,6 +113,44 @@ def test_known_cursors_and_eye():
     print(f"cursors {values.values[:7].round(4).tolist()}, inner eye {model.inner_eye(values) * 1e3:.2f} mV "
           f"(expect 80), PRBS7 eye 80 mV, best phase {(phase - MAIN) * 1e12:+.2f} ps from the designed "
           f"instant, open span centred {(middle - MAIN) * 1e12:+.2f} ps")
+
+
+def test_tail_span_of_a_halving_tail():
+    # the tail left after n cursors of main / 2^k is main (2^-n - 2^-20), first under 0.5 % at n = 8
+    tails = 0.1 * 0.5 ** np.arange(1, 21)
+    assert model.tail_span(tails, 0.1) == 8
+    assert model.tail_left(tails)[7] == pytest.approx(0.1 * (0.5 ** 7 - 0.5 ** 20), rel=1e-12)
+
+    # the worse of two phases counts, in either order
+    later = 0.1 * 0.5 ** np.arange(0, 20)
+    assert model.tail_span(np.stack([tails, later]), 0.1) == 9
+    assert model.tail_span(np.stack([later, tails]), 0.1) == 9
+
+    # the span must leave the guard's cursors in the record
+    assert model.tail_span(tails[:12], 0.1) == 8
+    assert model.tail_span(tails[:11], 0.1) is None
+    print("halving tail: 8 cursors, 9 when a phase one UI earlier is visited, none when the record "
+          "holds fewer than 4 past the span")
+
+
+def test_window_follows_a_flat_tail():
+    # 1 % of the main cursor on every cursor 1 to 20, falling to zero at 21, leaves 0.5 % at
+    # 20.5 UI, which the earliest phase reaches with its cursor 22
+    tail = {k: 0.001 for k in range(1, 21)}
+    pulse = through({0: 0.1, **tail})
+    span = model.window(TIME, pulse)
+    assert (span.pre, span.post) == (3, 22)
+    assert span.peak == pytest.approx(MAIN, abs=1e-16)
+    print(f"flat tail to cursor 20: {span.post} post-cursors")
+
+
+def test_record_ending_in_the_tail_fails():
+    # the same tail in a record that ends 22 UI after the main cursor
+    pulse = through({0: 0.1, **{k: 0.001 for k in range(1, 21)}})
+    inside = TIME <= MAIN + 22 * UI
+    with pytest.raises(ModelError, match="is left after cursor 16") as error:
+        model.window(TIME[inside], pulse[inside])
+    print(error.value)
 
 
 def test_negative_main_cursor_gives_no_eye():
@@ -361,6 +407,91 @@ def test_case_file_round_trip(tmp_path, loud_code):
           f"code 15 error-free, code 0 in error")
 
 
+def test_scan_levels_through_their_own_curve(tmp_path):
+    char = {**synthetic_char(), **PATH_FIGURES}
+    bits = prbs7(127)
+    phase = MAIN + LA_DELAY
+    levels = model.scan_levels(char, 15, bits, phase)
+    small = SCAN_GAIN * model.levels(TIME, through(code_cursors(15)), bits, MAIN)
+    assert np.allclose(levels, SCAN_LIMIT * np.tanh(small / SCAN_LIMIT), atol=1e-6, rtol=0)
+    worst = 0.1 - 0.01 - 0.005
+    assert levels[bits == 1].min() == pytest.approx(SCAN_LIMIT * math.tanh(SCAN_GAIN * worst / SCAN_LIMIT), abs=2e-6)
+
+    # the case file carries them at each code's own phase, and the ratio of the two gains
+    read = json.loads(json.dumps(model.case_file(char, tmp_path / "case.json", "test")))
+    assert read["scan_gain_ratio"] == pytest.approx(SCAN_GAIN / LA_GAIN) == 0.4
+    for code in (0, 15):
+        entry = read["codes"][code]
+        assert len(entry["scan_levels_v"]) == 127
+        assert np.allclose(entry["scan_levels_v"], model.scan_levels(char, code, bits, entry["phase_s"]), atol=0)
+    assert np.allclose(read["codes"][15]["scan_levels_v"], levels, atol=0)
+    full = np.array(read["codes"][15]["levels_v"])
+    print(f"code 15: lowest one {levels[bits == 1].min() * 1e3:.2f} mV in scan mode, "
+          f"{full[bits == 1].min() * 1e3:.2f} mV at full gain; gain ratio 0.4")
+
+
+def linearity_pct(x):
+    return 100 * (1 - SCAN_LIMIT * math.tanh(SCAN_GAIN * x / SCAN_LIMIT) / (SCAN_GAIN * x))
+
+
+def test_scan_linearity_over_the_codes_in_reach():
+    phases = [MAIN + LA_DELAY] * model.CODES
+
+    # every code lies inside a coarse range of 0.75 V, and code 0 reaches 250 mV at the input
+    figure, codes = model.scan_linearity_pct(synthetic_char(), phases)
+    assert codes == list(range(16))
+    assert figure == pytest.approx(linearity_pct(0.25), abs=1e-3)
+
+    # a coarse range of 150 mV holds codes 10 to 15, whose largest level is code 10's 160 mV
+    narrow = synthetic_char()
+    narrow["trim"]["coarse"].update(volts=[-0.15, -0.0024, 0.0, 0.15])
+    figure, codes = model.scan_linearity_pct(narrow, phases)
+    assert codes == list(range(10, 16))
+    assert figure == pytest.approx(linearity_pct(0.16), abs=1e-3)
+
+    # the worst is the same whichever code holds the largest level
+    swapped = copy.deepcopy(narrow)
+    scan = swapped["pulse"]["slicer_scan"]
+    scan[10], scan[15] = scan[15], scan[10]
+    figure, codes = model.scan_linearity_pct(swapped, phases)
+    assert codes == list(range(10, 16)) and figure == pytest.approx(linearity_pct(0.16), abs=1e-3)
+    print(f"tanh scan curve: {linearity_pct(0.25):.2f} % over all codes, {linearity_pct(0.16):.2f} % "
+          "over codes 10 to 15 in a 150 mV range")
+
+
+def test_scan_linearity_needs_a_code_in_reach():
+    narrow = synthetic_char()
+    narrow["trim"]["coarse"].update(volts=[-0.05, -0.0008, 0.0, 0.05])
+    with pytest.raises(ModelError, match="no code's scan levels"):
+        model.scan_linearity_pct(narrow, [MAIN + LA_DELAY] * model.CODES)
+    with pytest.raises(ModelError, match="16 codes"):
+        model.scan_linearity_pct(synthetic_char(), [MAIN + LA_DELAY] * 15)
+    print("a coarse range of 50 mV reaches no code, and fifteen phases are refused")
+
+
+def test_widest_code_and_the_width_lost():
+    widths = [0.1] * 16
+    widths[3], widths[11] = 0.6, 0.45
+    assert model.widest_code(widths, [0.2] * 16) == 3
+    assert model.widest_code(widths[::-1], [0.2] * 16) == 12
+    assert model.width_lost(widths, 11) == pytest.approx(0.15, abs=1e-12)
+    assert model.width_lost(widths[::-1], 4) == pytest.approx(0.15, abs=1e-12)
+    assert model.width_lost(widths, 3) == 0.0
+
+    # equal widths go to the taller eye, a full tie to the lower code
+    heights = [0.2] * 16
+    heights[12] = 0.3
+    assert model.widest_code([0.4] * 16, heights) == 12
+    assert model.widest_code([0.4] * 16, [0.2] * 16) == 0
+    for bad in ([0.3] * 15, [0.3] * 15 + [float("nan")]):
+        with pytest.raises(ModelError):
+            model.widest_code(bad, [0.2] * len(bad))
+    for chosen in (-1, 16, 3.0, None):
+        with pytest.raises(ModelError):
+            model.width_lost(widths, chosen)
+    print("widest code 3 of 0.6 UI, code 11 loses 0.15 UI; ties and bad inputs as expected")
+
+
 def test_trim_tables():
     table = model.trim_table(np.array([-1, 0]), np.array([-0.0031, 0.0]), 3e-3)
     assert table.size == 128
@@ -401,8 +532,8 @@ def _nan(char):
 
 
 def _short_record(char):
-    # end the record 16 UI after the main cursor, short of the 40 UI needed
-    length = round((MAIN + 16 * UI) / STEP)
+    # end the record 6 UI after the main cursor, inside the early phases' reach of the tail
+    length = round((MAIN + 6 * UI) / STEP)
     char["pulse"]["time"] = char["pulse"]["time"][:length]
     for node in model.NODES:
         char["pulse"][node] = [pulse[:length] for pulse in char["pulse"][node]]
@@ -424,6 +555,18 @@ GARBLED = {
     "trim code off range": lambda char: char["trim"]["coarse"].update(codes=[-65, -1, 0, 63]),
     "trim code over the top": lambda char: char["trim"]["fine"].update(codes=[-64, -1, 0, 64]),
     "record too short": _short_record,
+    "missing scan gain": lambda char: char["la"].pop("scan_gain"),
+    "missing scan pulses": lambda char: char["pulse"].pop("slicer_scan"),
+    "missing scan curve": lambda char: char["la"].pop("scan_dc_out_v"),
+    "ragged scan curve": lambda char: char["la"]["scan_dc_in_v"].pop(),
+    "falling scan curve": lambda char: char["la"].update(scan_dc_out_v=[-v for v in char["la"]["scan_dc_out_v"]]),
+    "scan gain in dB": lambda char: char["la"].update(scan_gain=20 * math.log10(SCAN_GAIN * 3)),
+    "scan gain text": lambda char: char["la"].update(scan_gain="1 V/V"),
+    "fifteen scan pulses": lambda char: char["pulse"]["slicer_scan"].pop(),
+    "NaN in a scan pulse": lambda char: char["pulse"]["slicer_scan"][4].__setitem__(5000, float("nan")),
+    "modes swapped": lambda char: char["la"].update(
+        scan_dc_out_v=char["la"]["dc_out_v"], dc_out_v=char["la"]["scan_dc_out_v"],
+        scan_gain=char["la"]["gain"], gain=char["la"]["scan_gain"]),
 }
 
 
@@ -484,6 +627,43 @@ def test_compressed_transient_pulse_shrinks_the_eye(char):
     assert halved.inner_eye_v == pytest.approx(rating["inner_eye_v"] / 2, abs=1e-12)
     assert halved.gain == pytest.approx(PAD_GAIN / 2)
     assert halved.width_ui < rating["contour_width_ui"]
+
+
+def long_tail_char():
+    """The synthetic characterisation on a 96 UI record, code 15 with 0.5 mV on cursors 3 to 60."""
+    char = synthetic_char()
+    longer = np.arange(round(96 * UI / STEP) + 1) * STEP
+    for node in model.NODES:
+        char["pulse"][node] = [np.interp(longer, TIME, pulse, right=0.0).tolist() for pulse in char["pulse"][node]]
+    char["pulse"]["time"] = longer.tolist()
+    ks = np.arange(2, 62)
+    tail = np.interp(longer, MAIN + ks * UI, np.where((ks >= 3) & (ks <= 60), 1e-3, 0.0), left=0.0, right=0.0)
+    char["pulse"]["ctle"][15] = (np.asarray(char["pulse"]["ctle"][15]) + tail).tolist()
+    return char, longer
+
+
+def test_transient_pulse_takes_the_ac_tail_past_its_end():
+    char, time = long_tail_char()
+    ac = model.code_contour(char, 15)
+    assert model.window(time, model.characterisation(char).pulses["ctle"][15]).post > 55
+
+    # a transient equal to the AC pulse up to 45 UI after the peak gives the AC contour
+    full = np.asarray(char["pulse"]["ctle"][15])
+    kept = time <= MAIN + 45 * UI
+    spliced = model.transient_contour(char, 15, time[kept], full[kept], 0.8)
+    assert spliced.inner_eye_v == pytest.approx(ac.inner_eye_v, abs=1e-12)
+    assert spliced.width_ui == pytest.approx(ac.width_ui, abs=1e-9)
+    assert ac.inner_eye_v == pytest.approx(2 * (0.1 - 0.01 - 0.005 - 58 * 0.5e-3), abs=1e-9)
+
+    # without the AC tail the record ends inside the tail
+    with pytest.raises(ModelError, match="left after cursor"):
+        model.window(time[kept], full[kept] / 2)
+
+    # a transient that ends 30 UI after its peak is refused
+    with pytest.raises(ModelError, match="short of 40 UI"):
+        model.transient_contour(char, 15, time[time <= MAIN + 30 * UI], full[time <= MAIN + 30 * UI], 0.8)
+    print(f"tail of 58 cursors: AC inner eye {ac.inner_eye_v * 1e3:.2f} mV (expect 112.00), the transient cut "
+          "at 45 UI gives the same, one cut at 30 UI fails")
 
 
 def test_transient_contour_needs_a_clean_pulse(char):
