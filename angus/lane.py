@@ -104,6 +104,19 @@ def pulse_errors(ac_time, ac_pulse, full_time, full_pulse, half_time, half_pulse
     }
 
 
+def code_widths(char):
+    """Eye width and height on the 1e-12 contour of every code, from the AC pulses."""
+    contours = [model.code_contour(char, code) for code in range(model.CODES)]
+    return [contour.width_ui for contour in contours], [contour.height_v for contour in contours]
+
+
+def scan_linearity(char):
+    """Scan-mode linearity over the levels of every code at its own sampling phase, in percent."""
+    parsed = model.characterisation(char)
+    phases = [model.best_phase(parsed.time, pulse, parsed.ui) for pulse in parsed.pulses["slicer"]]
+    return model.scan_linearity_pct(parsed, phases)
+
+
 def height_error_pct(lane_height, model_height):
     """Eye height of the transistor lane against the model's, in percent of the model's."""
     if not (np.isfinite(lane_height) and np.isfinite(model_height)) or model_height <= 0:
@@ -111,8 +124,92 @@ def height_error_pct(lane_height, model_height):
     return float(100 * abs(lane_height - model_height) / model_height)
 
 
-def report(name, value, digits=3):
+def report(figures, name, value, digits=3):
+    """Print a figure as signoff reads it, and keep it."""
+    figures[name] = value
     print(f"{name} = {value:.{digits}f}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+FAILURES = (BenchError, characterise.CharacterisationError, model.ModelError, ngspice.NgspiceError,
+            lanesim.LaneError, logicbench.LogicBenchError)
+
+
+def run(bench, corner, header, netlist, folder, case_copy=None):
+    """The model bench, or the model bench and then the transistor lane; returns the figures printed.
+
+    A step that cannot give its figure raises one of FAILURES.
+    """
+    figures = {}
+    cpu = 0.0
+
+    # characterise, train at 25 C, evaluate at the corner
+    char_training, char_corner = characterise_both(corner, header, netlist, folder)
+    cpu += char_corner["cpu_s"] + (char_training["cpu_s"] if char_training is not char_corner else 0.0)
+    trained = train(char_training, folder, case_copy)
+    cpu += trained["cpu_s"]
+    code = int(trained["ctle_code"])
+    rating = model.evaluate(char_corner, code)
+
+    # rate every code at the corner for the width that the trained code gives up
+    widths, heights = code_widths(char_corner)
+    widest = model.widest_code(widths, heights)
+    lost = model.width_lost(widths, code)
+    linearity, reached = scan_linearity(char_corner)
+    print(f"AC widths at the corner (UI): {' '.join(f'{width:.3f}' for width in widths)}", flush=True)
+    print(f"scan linearity over the levels of codes {', '.join(map(str, reached))}", flush=True)
+
+    # Take the contour of the trained code from its transient full-swing pulse, which
+    # carries the CTLE's compression; the AC pulses, which train the logic, cannot.
+    print(f"transient pulses at code {code}, full and half swing", flush=True)
+    check, transient, pulse_cpu = pulse_check(corner, header, netlist, folder, char_corner, code)
+    cpu += pulse_cpu
+
+    # model figures
+    (folder / "model.json").write_text(json.dumps({"figures": rating, "training": {
+        key: trained[key] for key in ("ctle_code", "trim_even", "trim_odd", "path_code", "train_cycles")},
+        "widths_ui": widths, "heights_v": heights, "scan_codes": reached}, indent=1))
+    prefix = "" if bench == "model" else "model_"
+    report(figures, f"{prefix}ctle_code", code)
+    report(figures, f"{prefix}trim_even", int(trained["trim_even"]))
+    report(figures, f"{prefix}trim_odd", int(trained["trim_odd"]))
+    report(figures, f"{prefix}phase_ps", rating["phase_s"] * 1e12, 2)
+    report(figures, f"{prefix}eye_width_ui", transient.width_ui, 4)
+    report(figures, f"{prefix}eye_height_mv", transient.height_v * 1e3, 2)
+    report(figures, f"{prefix}inner_eye_mv", transient.inner_eye_v * 1e3, 2)
+    report(figures, f"{prefix}ac_eye_width_ui", rating["contour_width_ui"], 4)
+    report(figures, f"{prefix}ac_eye_height_mv", rating["contour_height_v"] * 1e3, 2)
+    report(figures, f"{prefix}slicer_eye_mv", rating["slicer_eye_v"] * 1e3, 2)
+    report(figures, f"{prefix}widest_code", widest)
+    report(figures, f"{prefix}widest_width_ui", widths[widest], 4)
+    report(figures, f"{prefix}width_lost_ui", lost, 4)
+    report(figures, f"{prefix}scan_linearity_pct", linearity, 2)
+    report(figures, f"{prefix}training_us", trained["train_cycles"] / WORD_CLOCK_HZ * 1e6, 3)
+    report(figures, "pulse_error_pct", check["error_pct"], 2)
+    report(figures, "linearity_pct", check["linearity_pct"], 2)
+
+    # run the corner's whole transistor lane on the trained codes
+    if bench == "lane":
+        codes = {"ctle_code": code, "trim_even": int(trained["trim_even"]),
+                 "trim_odd": int(trained["trim_odd"]), "trim_range": 0, "path_code": int(trained["path_code"])}
+        print(f"transistor lane on code {code}, trims {codes['trim_even']}/{codes['trim_odd']}, "
+              f"path code {codes['path_code']}, "
+              f"sampling {rating['phase_s'] * 1e12:.2f} ps after the bit starts", flush=True)
+        lane = lanesim.run_lane(corner, header, netlist, folder / "lane", codes, rating["phase_s"],
+                                char_corner["clock"]["sample_delay_s"], eye_plot=folder / "eye.png")
+        cpu += lane["cpu_s"]
+        report(figures, "errors", int(lane["errors"]))
+        report(figures, "bits", int(lane["bits"]))
+        report(figures, "eye_height_mv", lane["eye_height_v"] * 1e3, 2)
+        report(figures, "eye_width_ui", lane["eye_width_ui"], 4)
+        if lane.get("energy_pj") is not None:
+            report(figures, "energy_pj", lane["energy_pj"], 4)
+        report(figures, "pad_mean_mv", lane["pad_mean_v"] * 1e3, 2)
+        report(figures, "height_error_pct", height_error_pct(lane["eye_height_v"], rating["slicer_eye_v"]), 2)
+        print(f"operating point found by {lane['op_method']}", flush=True)
+        report(figures, "op_steps", OP_STEPS[lane["op_method"]])
+        report(figures, "simulated_bits", float(lane["simulated_bits"]), 1)
+    report(figures, "cpu_s", cpu, 1)
+    return figures
 
 
 def arguments(argv):
@@ -121,76 +218,24 @@ def arguments(argv):
     parser.add_argument("--corner", help="corner of the limits file, for a run by hand")
     parser.add_argument("--folder", help="run folder for a run by hand")
     parser.add_argument("--case-file", help="model: also copy the training case file here")
+    parser.add_argument("--channel", help="channel netlist in place of bench/channel.sp, for a run by hand")
     return parser.parse_args(argv)
 
 
 def main(argv=None):
     options = arguments(argv)
     begun = time.time()
-    cpu = 0.0
     corner, folder, header, netlist = setting(options)
     print(f"{options.bench} bench: corner {corner.name}, {corner.vdd} V, {corner.temp:g} C, "
           f"wire scale {corner.wire_scale:g}, run folder {folder}", flush=True)
     try:
-        # characterise, train at 25 C, evaluate at the corner
-        char_training, char_corner = characterise_both(corner, header, netlist, folder)
-        cpu += char_corner["cpu_s"] + (char_training["cpu_s"] if char_training is not char_corner else 0.0)
-        trained = train(char_training, folder, options.case_file)
-        cpu += trained["cpu_s"]
-        code = int(trained["ctle_code"])
-        figures = model.evaluate(char_corner, code)
-
-        # Take the contour of the trained code from its transient full-swing pulse, which
-        # carries the CTLE's compression; the AC pulses, which train the logic, cannot.
-        print(f"transient pulses at code {code}, full and half swing", flush=True)
-        check, transient, pulse_cpu = pulse_check(corner, header, netlist, folder, char_corner, code)
-        cpu += pulse_cpu
-
-        # model figures
-        (folder / "model.json").write_text(json.dumps({"figures": figures, "training": {
-            key: trained[key] for key in ("ctle_code", "trim_even", "trim_odd", "path_code", "train_cycles")}},
-            indent=1))
-        prefix = "" if options.bench == "model" else "model_"
-        report(f"{prefix}ctle_code", code)
-        report(f"{prefix}trim_even", int(trained["trim_even"]))
-        report(f"{prefix}trim_odd", int(trained["trim_odd"]))
-        report(f"{prefix}phase_ps", figures["phase_s"] * 1e12, 2)
-        report(f"{prefix}eye_width_ui", transient.width_ui, 4)
-        report(f"{prefix}eye_height_mv", transient.height_v * 1e3, 2)
-        report(f"{prefix}inner_eye_mv", transient.inner_eye_v * 1e3, 2)
-        report(f"{prefix}ac_eye_width_ui", figures["contour_width_ui"], 4)
-        report(f"{prefix}ac_eye_height_mv", figures["contour_height_v"] * 1e3, 2)
-        report(f"{prefix}slicer_eye_mv", figures["slicer_eye_v"] * 1e3, 2)
-        report(f"{prefix}training_us", trained["train_cycles"] / WORD_CLOCK_HZ * 1e6, 3)
-        report("pulse_error_pct", check["error_pct"], 2)
-        report("linearity_pct", check["linearity_pct"], 2)
-
-        # run the corner's whole transistor lane on the trained codes
-        if options.bench == "lane":
-            codes = {"ctle_code": code, "trim_even": int(trained["trim_even"]),
-                     "trim_odd": int(trained["trim_odd"]), "trim_range": 0, "path_code": int(trained["path_code"])}
-            print(f"transistor lane on code {code}, trims {codes['trim_even']}/{codes['trim_odd']}, "
-                  f"path code {codes['path_code']}, "
-                  f"sampling {figures['phase_s'] * 1e12:.2f} ps after the bit starts", flush=True)
-            lane = lanesim.run_lane(corner, header, netlist, folder / "lane", codes, figures["phase_s"],
-                                    char_corner["clock"]["sample_delay_s"], eye_plot=folder / "eye.png")
-            cpu += lane["cpu_s"]
-            report("errors", int(lane["errors"]))
-            report("bits", int(lane["bits"]))
-            report("eye_height_mv", lane["eye_height_v"] * 1e3, 2)
-            report("eye_width_ui", lane["eye_width_ui"], 4)
-            if lane.get("energy_pj") is not None:
-                report("energy_pj", lane["energy_pj"], 4)
-            report("pad_mean_mv", lane["pad_mean_v"] * 1e3, 2)
-            report("height_error_pct", height_error_pct(lane["eye_height_v"], figures["slicer_eye_v"]), 2)
-            print(f"operating point found by {lane['op_method']}", flush=True)
-            report("op_steps", OP_STEPS[lane["op_method"]])
-            report("simulated_bits", float(lane["simulated_bits"]), 1)
-    except (BenchError, characterise.CharacterisationError, model.ModelError, ngspice.NgspiceError,
-            lanesim.LaneError, logicbench.LogicBenchError) as error:
+        if options.channel:
+            delay = lanesim.use_channel(options.channel)
+            print(f"channel {lanesim.channel_path()}, bulk delay {delay * 1e12:.1f} ps", flush=True)
+        run(options.bench, corner, header, netlist, folder, options.case_file)
+    except FAILURES as error:
         print(f"{options.bench} bench failed: {error}", flush=True)
         return 1
-    report("cpu_s", cpu, 1)
     print(f"{options.bench} bench: done in {time.time() - begun:.0f} s", flush=True)
     return 0
 
