@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/angus.toml
 export TMPDIR ?= /tmp
 
-.PHONY: setup test pytest signoff lane model case tables channel bench synth lint logic reset clean wire-loads long-lane code-scan long-runs-doc crossed datasheet flow flow-image
+.PHONY: setup test pytest signoff lane model case tables channel bench synth lint logic reset clean wire-loads long-lane code-scan long-channel long-runs-doc crossed datasheet flow flow-image
 
 # install the pinned Python packages
 setup: build/.setup
@@ -107,6 +107,10 @@ long-lane: setup
 
 code-scan: setup
 	$(PYTHON) -m angus.longruns scan
+
+# the lane bench at tt on the generator's 20 dB channel, then the page, which records a failure too
+long-channel: setup
+	$(PYTHON) -m angus.longruns channel; status=$$?; $(PYTHON) -m angus.longruns doc && exit $$status
 
 long-runs-doc: setup
 	$(PYTHON) -m angus.longruns doc

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from angus import characterise, lane, lanesim, logicbench, model, ngspice, prbs
+from angus import channel, characterise, lane, lanesim, logicbench, model, ngspice, prbs
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "long_runs"
@@ -22,11 +22,12 @@ PLOT = ROOT / "doc" / "code_scan.png"
 
 LANE_CORNERS = ("tt", "ss_hot")
 SCAN_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CHANNEL_CORNERS = ("tt",)
 LANE_PERIODS = 8
+CHANNEL_LOSS_DB = 20.0
 DESIGN_PATHS = ("cells", "blocks", "bench", "rtl", "angus")
 
-FAILURES = (lane.BenchError, characterise.CharacterisationError, model.ModelError, ngspice.NgspiceError,
-            lanesim.LaneError, logicbench.LogicBenchError)
+FAILURES = (*lane.FAILURES, channel.ChannelError)
 
 
 class LongRunError(ValueError):
@@ -96,15 +97,20 @@ def trained_codes(corner, header, netlist, folder):
     return char_training, char_corner, codes, cpu
 
 
-def run_recorded(kind, corner_name, command, path, work):
-    """Run work(), then write its figures, or its error, with the run's record."""
+def run_recorded(kind, corner_name, command, path, work, partial=None):
+    """Run work(), then write its figures, or its error, with the run's record.
+
+    On a failure the record also keeps whatever work() had put in partial.
+    """
     started_cpu, started = cpu_seconds(), time.time()
     record = {"kind": kind, "run": provenance(command, corner_name)}
     try:
         record.update(status="done", **work())
     except FAILURES as error:
+        record.update(partial or {})
         record.update(status="failed", error=str(error))
     except (Exception, SystemExit) as error:
+        record.update(partial or {})
         record.update(status="failed", error=f"crash: {type(error).__name__}: {error}")
     record["cpu_s"] = round(cpu_seconds() - started_cpu, 1)
     record["wall_s"] = round(time.time() - started, 1)
@@ -153,26 +159,58 @@ def long_lane(corner_name, periods, folder):
     }
 
 
+# Long channel
+
+def long_channel(loss_db, folder, figures):
+    """The lane bench at tt on a channel that angus.channel makes with loss_db at 8 GHz.
+
+    figures fills as the bench prints them, so a failure keeps those reached.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # generate the channel and check its loss in ngspice
+    print(f"longruns: fitting a channel of {loss_db:g} dB at 8 GHz", flush=True)
+    trace, ladder = channel.fitted_channel(loss_db)
+    path = folder / "channel.sp"
+    path.write_text(channel.netlist(ladder, trace))
+    frequency, simulated, _ = channel.simulate_ac(path, folder / "channel_ac")
+    at = int(np.argmin(np.abs(frequency - channel.TARGET_FREQUENCY)))
+    delay = lanesim.use_channel(path)
+    figures["channel"] = {
+        "loss_db": loss_db,
+        "equations_db": float(channel.db(channel.equation_s21([channel.TARGET_FREQUENCY], "odd", trace))[0]),
+        "ngspice_db": float(channel.db(simulated[at])),
+        "trace_cm": trace.length * 100,
+        "bulk_delay_ps": delay * 1e12,
+        "netlist": str(path),
+    }
+    print(f"longruns: {path}, Sdd21 at 8 GHz {figures['channel']['ngspice_db']:.2f} dB in ngspice, bulk delay "
+          f"{delay * 1e12:.1f} ps", flush=True)
+
+    # run the lane bench on it
+    corner, bench_folder, header, netlist = characterise.bench_setting("long_runs", "tt", folder / "lane")
+    figures["figures"] = {}
+    lane.run("lane", corner, header, netlist, bench_folder, figures=figures["figures"])
+    return {"source": "model and schematic", **figures, "eye_plot": str(bench_folder / "eye.png")}
+
+
 # Code scan
 
 def widest_code(widths, heights):
     """The code of the widest eye, the taller of equal widths, the lower code of a full tie."""
-    if len(widths) != model.CODES or len(heights) != model.CODES:
-        raise LongRunError(f"longruns: a scan needs {model.CODES} widths and heights")
-    values = np.column_stack([widths, heights]).astype(float)
-    if not np.all(np.isfinite(values)):
-        raise LongRunError("longruns: a scan width or height is not a finite number")
-    return int(max(range(model.CODES), key=lambda code: (values[code, 0], values[code, 1], -code)))
+    try:
+        return model.widest_code(widths, heights)
+    except model.ModelError as error:
+        raise LongRunError(f"longruns: a scan's {error}") from None
 
 
 def choice_loss_ui(widths, chosen):
     """Width given up by the logic's code against the widest code at the same corner."""
-    if not isinstance(chosen, (int, np.integer)) or not 0 <= chosen < len(widths):
-        raise LongRunError(f"longruns: the logic's code {chosen!r} is not one of the {len(widths)} scanned")
-    widths = np.asarray(widths, dtype=float)
-    if not np.all(np.isfinite(widths)):
-        raise LongRunError("longruns: a scan width is not a finite number")
-    return float(widths.max() - widths[chosen])
+    try:
+        return model.width_lost(widths, chosen)
+    except model.ModelError as error:
+        raise LongRunError(f"longruns: a scan's {error}") from None
 
 
 def code_scan(corner_name, folder):
@@ -209,6 +247,7 @@ def code_scan(corner_name, folder):
 REQUIRED = {
     "lane": ("periods", "bits", "simulated_bits", "errors", "eye_height_mv", "eye_width_ui", "codes"),
     "scan": ("codes", "scan", "widest_code", "choice_loss_ui", "transient"),
+    "channel": ("channel", "figures"),
 }
 RUN_FIELDS = ("command", "corner", "date", "commit")
 
@@ -260,6 +299,8 @@ def read_results(folder):
                  for corner in LANE_CORNERS},
         "scan": {corner: read_result(folder / result_name("scan", corner), "scan", corner)
                  for corner in SCAN_CORNERS},
+        "channel": {corner: read_result(folder / result_name("channel", corner), "channel", corner)
+                    for corner in CHANNEL_CORNERS},
     }
 
 
@@ -349,10 +390,11 @@ def render(results, results_folder, command):
         "Long runs",
         "=========",
         "",
-        "Two runs are too long for CI and are kept as make targets. The long lane runs the whole",
+        "Three runs are too long for CI and are kept as make targets. The long lane runs the whole",
         f"transistor lane (schematic) over at least {LANE_PERIODS} PRBS7 periods at tt and ss_hot. The",
-        "code scan rates every CTLE code with the peak-distortion model at every corner. Both train the",
-        "logic exactly as the lane bench does, so their codes are those found on the model at 25 C.",
+        "code scan rates every CTLE code with the peak-distortion model at every corner. The long",
+        f"channel runs the lane bench at tt on a {CHANNEL_LOSS_DB:g} dB channel. All three train the logic exactly",
+        "as the lane bench does, so their codes are those found on the model at 25 C.",
         "",
         "Running them",
         "------------",
@@ -366,6 +408,8 @@ def render(results, results_folder, command):
             ["``make long-lane``", "``python3 -m angus.longruns lane --corner tt`` (then ss_hot)",
              "``lane_tt.json``, ``lane_ss_hot.json``"],
             ["``make code-scan``", "``python3 -m angus.longruns scan``", "``scan_CORNER.json`` per corner"],
+            ["``make long-channel``", "``python3 -m angus.longruns channel``, then ``doc``",
+             "``channel_tt.json`` and this page"],
             ["``make long-runs-doc``", "``python3 -m angus.longruns doc``",
              "this page and ``doc/code_scan.png``"]]),
         "",
@@ -420,10 +464,74 @@ def render(results, results_folder, command):
         lines += [*table(header, summary), "",
                   "The figures come from the model on the schematic block characterisation. They were made by:",
                   "", *provenance_lines(scans), ""]
-    missing = status_lines("long lane", lanes) + status_lines("code scan", scans)
+    lines += channel_lines(results["channel"])
+    missing = (status_lines("long lane", lanes) + status_lines("code scan", scans)
+               + status_lines("long channel", results["channel"]))
     lines += ["Runs not made or failed", "-----------------------", ""]
     lines += missing if missing else ["Every run above was made and finished."]
     return "\n".join(lines) + "\n"
+
+
+CHANNEL_ROWS = (
+    ("model_ctle_code", "Trained CTLE code", "{}", "model on the 25 C characterisation"),
+    ("model_trim_even", "Trims, even / odd", "{}", "model on the 25 C characterisation"),
+    ("model_eye_width_ui", "Model eye width at 1e-12, transient pulse (UI)", "{:.3f}", "model"),
+    ("model_eye_height_mv", "Model eye height at 1e-12, transient pulse (mV)", "{:.1f}", "model"),
+    ("model_ac_eye_width_ui", "Model eye width at 1e-12, AC pulse (UI)", "{:.3f}", "model"),
+    ("model_widest_code", "Widest code, AC pulses", "{}", "model"),
+    ("model_width_lost_ui", "Width lost against the widest code (UI)", "{:.3f}", "model"),
+    ("errors", "PRBS7 bit errors", "{}", "schematic"),
+    ("bits", "Bits compared", "{}", "schematic"),
+    ("eye_height_mv", "Eye height at the slicer input (mV)", "{:.1f}", "schematic"),
+    ("eye_width_ui", "Eye width at the slicer input (UI)", "{:.3f}", "schematic"),
+    ("height_error_pct", "Eye height, model against lane (%)", "{:.2f}", "model and schematic"),
+)
+
+
+def channel_rows(record):
+    """Figure, value and source of a long channel run, as far as it went."""
+    found = record.get("figures") or {}
+    rows = []
+    for key, label, form, source in CHANNEL_ROWS:
+        if key not in found:
+            continue
+        value = found[key]
+        if key == "model_trim_even":
+            value = f"{value} / {found.get('model_trim_odd', '-')}"
+        rows.append([label, form.format(value), source])
+    return rows
+
+
+def channel_lines(records):
+    """The long channel section of the page."""
+    lines = [
+        "Long channel",
+        "------------",
+        "",
+        f"The lane bench runs at tt on a channel that ``angus.channel`` fits to {CHANNEL_LOSS_DB:g} dB of Sdd21",
+        "loss at 8 GHz, the same trace made longer, in place of the 14 dB channel of ``bench/channel.sp``.",
+        "The pulse windows of the characterisation and of the transient pulse follow the channel's bulk",
+        "delay, and the logic is trained on it at 25 C as in the lane bench.",
+        "",
+    ]
+    for corner, record in records.items():
+        if record is None:
+            continue
+        line = record.get("channel")
+        if line:
+            lines += [f"The channel's trace is {line['trace_cm']:.2f} cm long. Its Sdd21 at 8 GHz is "
+                      f"{line['equations_db']:.2f} dB from the equations and {line['ngspice_db']:.2f} dB from the "
+                      f"ladder in ngspice, and its bulk delay is {line['bulk_delay_ps']:.1f} ps.", ""]
+        rows = channel_rows(record)
+        if rows:
+            lines += [*table(["Figure", corner, "Source"], rows), ""]
+        if record["status"] == "done":
+            lines += [f"The run took {record['cpu_s']:.0f} CPU s. It was made by {run_text(record)}.", ""]
+        else:
+            lines += [f"The run failed after {record['cpu_s']:.0f} CPU s: {record['error'].rstrip('.')}. "
+                      + ("The table holds the figures reached before the failure. " if rows else "")
+                      + f"It was made by {run_text(record)}.", ""]
+    return lines
 
 
 def plot_scan(scans, path):
@@ -461,8 +569,9 @@ def plot_scan(scans, path):
 
 def arguments(argv):
     parser = argparse.ArgumentParser(description="Angus long runs: the long transistor lane and the code scan")
-    parser.add_argument("run", choices=("lane", "scan", "doc"))
+    parser.add_argument("run", choices=("lane", "scan", "channel", "doc"))
     parser.add_argument("--corner", help="lane: tt or ss_hot; scan: one corner instead of all four")
+    parser.add_argument("--loss-db", type=float, default=CHANNEL_LOSS_DB, help="channel: Sdd21 loss at 8 GHz")
     parser.add_argument("--periods", type=int, default=LANE_PERIODS, help="lane: PRBS7 periods counted")
     parser.add_argument("--out", default=str(OUT), help="folder of the results and runs")
     parser.add_argument("--doc", default=str(DOC), help="doc: the page to write")
@@ -501,6 +610,16 @@ def main(argv=None):
         print(f"longruns: long lane at {corner}, {options.periods} PRBS7 periods counted", flush=True)
         return run_recorded("lane", corner, command, out / result_name("lane", corner),
                             lambda: long_lane(corner, options.periods, out / f"lane_{corner}"))
+
+    # run the lane bench at tt on a longer channel
+    if options.run == "channel":
+        if not 0 < options.loss_db <= CHANNEL_LOSS_DB:
+            print(f"longruns: the channel's loss must lie above 0 and up to {CHANNEL_LOSS_DB:g} dB", flush=True)
+            return 2
+        print(f"longruns: lane bench at tt on a {options.loss_db:g} dB channel", flush=True)
+        partial = {}
+        return run_recorded("channel", "tt", command, out / result_name("channel", "tt"),
+                            lambda: long_channel(options.loss_db, out / "channel_tt", partial), partial)
 
     # scan the codes at one corner or all four
     corners = [options.corner] if options.corner else list(SCAN_CORNERS)

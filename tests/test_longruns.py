@@ -33,6 +33,22 @@ def failed_record(kind="lane", corner="tt", error="lanesim: the waveforms end at
     return {"kind": kind, "run": {**RUN, "corner": corner}, "status": "failed", "error": error, "cpu_s": 95.0}
 
 
+CHANNEL = {"loss_db": 20.0, "equations_db": -20.0, "ngspice_db": -19.98, "trace_cm": 41.01, "bulk_delay_ps": 2703.5,
+           "netlist": "build/long_runs/channel_tt/channel.sp"}
+MODEL_FIGURES = {"model_ctle_code": 11, "model_trim_even": -2, "model_trim_odd": 1, "model_eye_width_ui": 0.1234,
+                 "model_eye_height_mv": 12.5, "model_ac_eye_width_ui": 0.110, "model_widest_code": 10,
+                 "model_width_lost_ui": 0.0123}
+
+
+def channel_record(**changes):
+    record = {"kind": "channel", "run": {**RUN, "command": "python3 -m angus.longruns channel"}, "status": "done",
+              "cpu_s": 1480.0, "source": "model and schematic", "channel": CHANNEL,
+              "figures": {**MODEL_FIGURES, "errors": 3, "bits": 128, "eye_height_mv": 41.2, "eye_width_ui": 0.21,
+                          "height_error_pct": 18.5}}
+    record.update(changes)
+    return record
+
+
 def write(folder, name, record):
     path = folder / name
     path.write_text(record if isinstance(record, str) else json.dumps(record))
@@ -207,8 +223,60 @@ def test_page_shows_done_failed_and_missing_runs(tmp_path):
 def test_page_says_when_every_run_is_missing(tmp_path):
     print("with no results at all, every run is listed as not run")
     text = longruns.render(longruns.read_results(tmp_path), tmp_path, "python3 -m angus.longruns doc")
-    assert text.count("has not been run") == len(longruns.LANE_CORNERS) + len(longruns.SCAN_CORNERS)
+    assert text.count("has not been run") == (len(longruns.LANE_CORNERS) + len(longruns.SCAN_CORNERS)
+                                              + len(longruns.CHANNEL_CORNERS))
+    assert "The long channel at tt has not been run." in text
     assert "Every run above was made" not in text
+
+
+def test_long_channel_figures_on_the_page(tmp_path):
+    print("the long channel's figures and its channel appear, with the errors counted as they came")
+    write(tmp_path, "channel_tt.json", channel_record())
+    text = longruns.render(longruns.read_results(tmp_path), tmp_path, "python3 -m angus.longruns doc")
+    lines = text.splitlines()
+    assert "41.01 cm long" in text and "-19.98 dB from the" in text and "2703.5 ps" in text
+    assert any(line.startswith("PRBS7 bit errors") and " 3 " in line for line in lines)
+    assert any(line.startswith("Trims, even / odd") and "-2 / 1" in line for line in lines)
+    assert any(line.startswith("Width lost against the widest code (UI)") and "0.012" in line for line in lines)
+    assert "The run took 1480 CPU s" in text and "long channel at tt" not in text
+
+
+def test_failed_long_channel_keeps_its_figures(tmp_path):
+    print("a long channel that failed in training shows the channel and the failure, and no lane rows")
+    record = channel_record(status="failed", error="training ended in FAIL (cause SEARCH), so the lane has no codes",
+                            figures={})
+    write(tmp_path, "channel_tt.json", record)
+    text = longruns.render(longruns.read_results(tmp_path), tmp_path, "python3 -m angus.longruns doc")
+    assert "41.01 cm long" in text and "PRBS7 bit errors" not in text
+    assert "The run failed after 1480 CPU s: training ended in FAIL (cause SEARCH)" in text
+    assert "The long channel at tt failed after 1480 CPU s" in text
+
+    # the model's figures reached before a lane failure stay
+    record = channel_record(status="failed", error="lanesim: only 3 words were read, 16 needed",
+                            figures=dict(MODEL_FIGURES))
+    write(tmp_path, "channel_tt.json", record)
+    text = longruns.render(longruns.read_results(tmp_path), tmp_path, "python3 -m angus.longruns doc")
+    assert "figures reached before the failure" in text and "0.123" in text and "PRBS7 bit errors" not in text
+
+
+def test_long_channel_records_partial_figures(tmp_path, monkeypatch):
+    print("a lane failure on the long channel is recorded with the channel and the figures printed before it")
+    def fake_channel(loss_db, folder, figures):
+        figures["channel"] = CHANNEL
+        figures["figures"] = dict(MODEL_FIGURES)
+        raise lanesim.LaneError("lanesim: only 3 words were read, 16 needed")
+    monkeypatch.setattr(longruns, "long_channel", fake_channel)
+    assert longruns.main(["channel", "--out", str(tmp_path)]) == 1
+    record = longruns.read_result(tmp_path / "channel_tt.json", "channel", "tt")
+    assert record["status"] == "failed" and "only 3 words" in record["error"]
+    assert record["channel"]["trace_cm"] == 41.01 and record["figures"]["model_ctle_code"] == 11
+
+
+def test_long_channel_refuses_a_loss_out_of_range(tmp_path):
+    print("a channel of 0 or 26 dB is refused before any simulation")
+    for loss in ("0", "26"):
+        assert longruns.main(["channel", "--loss-db", loss, "--out", str(tmp_path)]) == 2
+    assert not list(tmp_path.iterdir())
 
 
 def test_short_lane_is_called_a_trial(tmp_path):
