@@ -15,8 +15,10 @@ Pulses and symbols
 
 The characterisation holds, for each of the 16 codes, the response to a
 one-UI pulse of height ``amplitude_v`` at the pads, at the CTLE output and
-(small-signal) at the slicer input, all on one uniform time axis that starts
-at the beginning of the bit at the transmitter source. A transmitted symbol
+(small-signal) at the slicer input, with the limiting amplifier at full gain
+(``slicer``) and in its low-gain scan mode (``slicer_scan``). All of them lie
+on one uniform time axis that starts at the beginning of the bit at the
+transmitter source. A transmitted symbol
 is half the source swing of 800 mVppd, +400 mV for a one and -400 mV for a
 zero, so the model scales every pulse by 0.8 V / (2 ``amplitude_v``) and
 works on these symbol responses. A full-swing pulse of 0.8 V is therefore
@@ -37,12 +39,23 @@ k = 0 the main cursor. The worst-case (peak-distortion) inner eye is
 
    E(t) = 2 \left( h_0(t) - \sum_{k \ne 0} |h_k(t)| \right)
 
-A negative main cursor gives a negative eye, which means no eye. Every phase
-of one pulse uses the same cursors, up to 3 before the main one and 40 after
-it. The phases swept lie within 1.5 UI of the pulse's peak, and where the
-record does not reach that far at one end, every phase uses one or two
-cursors fewer at that end. The record must reach at least 3 UI before the
-peak and 40 UI after it.
+A negative main cursor gives a negative eye, which means no eye. The phases
+swept lie within 1.5 UI of the pulse's peak, and every phase of one pulse uses
+the same cursors. Before the main cursor there are 3, or one or two fewer
+where the record does not reach that far at the earliest phase. After it the
+span follows the pulse's tail: it ends at the first cursor n for which the
+sum of every |h_k| with k > n, up to the record's end, is below 0.5 % of the
+main cursor at every phase swept. The record must reach at least 3 UI before
+the peak and 4 UI past the span's last cursor at the latest phase, so that
+its end is seen to be quiet.
+
+A fixed span of 40 post-cursors left out 2.3 % of the main cursor at tt,
+mostly the channel's echo, which reaches the pads twice the channel's bulk
+delay after the main cursor (about 61 UI on the 14 dB channel). The rule
+takes 63 or 64 post-cursors there, and the inner eye then lies within 0.8 mV
+of the one from every cursor of the record. These figures come from the model
+on the AC results of ``/work/runs/lead/char_tt`` taken on the longer window
+below (``/work/runs/model/char_tt_long.json``).
 
 The best phase is the phase of the largest E(t) on a 0.25 ps grid within half
 a UI of the pulse's largest magnitude. When several grid points share the
@@ -129,6 +142,16 @@ s / G lies beyond the measured DC curve raises an error, because f is not
 known there. ``noiseless_eye_at_slicer`` is the lowest one less the highest
 zero, the same measure as the transistor lane's eye at one phase.
 
+``scan_levels`` gives the same levels with the amplifier in scan mode, from
+the ``slicer_scan`` pulse through the scan-mode DC curve (``la.scan_dc_in_v``,
+``la.scan_dc_out_v``) and its small-signal gain ``la.scan_gain``, at the
+phase of the full-gain slicer pulse. ``scan_linearity_pct`` gives the largest
+``|f(x) - G x| / (G |x|)`` of the scan curve over the levels of every code
+that the search can scan, where x is a level referred to the amplifier's
+input. A code counts when its scan levels lie within the ends of the coarse
+trim table, so that the search finds both its outer edges. It raises
+``ModelError`` when no code does.
+
 Figures of a code
 -----------------
 
@@ -155,7 +178,10 @@ Logic bench case file
 
 ``case_file(char, path, generator)`` writes the case file that the logic
 bench reads, with every code's 127 PRBS7 levels at its slicer phase through
-the Wiener map. Each trim table holds the 128 codes -64 to 63, interpolated
+the Wiener map (``levels_v``) and the same levels in scan mode
+(``scan_levels_v``). ``scan_gain_ratio`` is ``la.scan_gain`` over
+``la.gain``, the factor by which an offset ahead of the amplifier, the path
+DAC's step and the path noise at the slicer shrink in scan mode. Each trim table holds the 128 codes -64 to 63, interpolated
 between the measured codes and extended beyond them by the range's LSB, and
 it must rise with the code. The noise at the slicer input with data
 (``noise_v_rms``) is 2 mV times the largest main-cursor gain of the 16 codes
@@ -191,6 +217,27 @@ figures of the AC pulse at the same code are printed beside them as
 the CTLE's compression of its largest excursions, which the AC pulse cannot
 show.
 
+The transient record ends 3 ns after the channel's bulk delay, and never
+before 5 ns, which leaves about 44 UI after the CTLE output's peak. It must
+reach at least 40 UI past its peak. Past its end the contour takes the AC
+pulse's tail of the same code, because the far tail, with the channel's echo,
+is small and linear, and running the three transients on past the echo would
+cost far more than the bench's budget allows. The AC pulses run 16 UI past the echo, twice the
+bulk delay after the latest main cursor, and at least 64 UI. Both windows
+take the delay from the channel netlist that the decks include.
+
+Width lost and scan linearity
+-----------------------------
+
+The model bench rates every code on the 1e-12 contour from the AC pulses at
+the corner and prints the widest code (``widest_code``, the taller eye of
+equal widths, the lower code of a full tie), its width
+(``widest_width_ui``) and ``width_lost_ui``, the widest width less the AC
+width of the code that the logic trained at 25 C. The project row limits the
+width lost to 0.03 UI. The bench also prints ``scan_linearity_pct`` at the
+corner over the codes that the scan reaches. The binding row on the model's
+eye is still the transient pulse's ``eye_width_ui``.
+
 Functions
 ---------
 
@@ -208,8 +255,14 @@ Function                                                    Returns
 ``levels(time, pulse, bits, phase, ui)``                    level of each bit of a periodic sequence
 ``wiener(small_signal, dc_in, dc_out, gain)``               f(s / G)
 ``slicer_levels(char, code, bits, phase)``                  slicer-input levels through the Wiener map
+``scan_levels(char, code, bits, phase)``                    the same in scan mode, through the scan curve
+``scan_linearity_pct(char, phases)``                        scan curve's worst error over the scanned levels, %
 ``noiseless_eye_at_slicer(char, code, bits, phase)``        lowest one less highest zero, V
 ``evaluate(char, code)``, ``rate_codes(char)``              figures of one code, of all 16
+``window(time, pulse, ui)``                                 phases swept and the cursor span
+``tail_span(tails, main)``                                  post-cursors by the 0.5 % rule, or None
+``widest_code(widths, heights)``                            the widest code
+``width_lost(widths, chosen)``                              widest width less the chosen code's, UI
 ``transient_contour(char, code, time, ctle, amplitude_v)``  ``Contour`` of a transient CTLE pulse of that swing
 ``trim_table(codes, volts, lsb)``                           128 trim volts for codes -64 to 63
 ``case_file(char, path, generator)``                        the case file's contents, also written to path
@@ -237,8 +290,10 @@ Inputs that fail
 Every function raises ``ModelError`` instead of returning a figure from an
 input it cannot use: a missing key, a NaN or a non-numeric value, a pulse
 whose length differs from the time axis, a non-uniform or falling time axis,
-a count of pulses other than 16, a record too short around the peak, a zero
-amplitude, a DC curve that falls or whose slope at zero differs from
-``la.gain`` by more than 25 %, a trim table that does not rise, a CTLE or pad
+a count of pulses other than 16, a record that ends before 3 UI ahead of the
+peak or inside the pulse's tail, a transient pulse shorter than 40 UI after
+its peak, a zero amplitude, a DC curve (full gain or scan mode) that falls or
+whose slope at zero differs from its gain by more than 25 %, a scan gain that
+is not below the full gain, a trim table that does not rise, a CTLE or pad
 main cursor that is not positive at the best phase, and a sequence that is not
 binary or holds only one value.
