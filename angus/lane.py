@@ -134,12 +134,13 @@ FAILURES = (BenchError, characterise.CharacterisationError, model.ModelError, ng
             lanesim.LaneError, logicbench.LogicBenchError)
 
 
-def run(bench, corner, header, netlist, folder, case_copy=None):
+def run(bench, corner, header, netlist, folder, case_copy=None, figures=None):
     """The model bench, or the model bench and then the transistor lane; returns the figures printed.
 
-    A step that cannot give its figure raises one of FAILURES.
+    A step that cannot give its figure raises one of FAILURES. The figures go
+    into the dictionary given, if any, as they are printed.
     """
-    figures = {}
+    figures = {} if figures is None else figures
     cpu = 0.0
 
     # characterise, train at 25 C, evaluate at the corner

@@ -1,10 +1,12 @@
 """Long run results and their page"""
 
 import json
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
-from angus import characterise, lanesim, longruns
+from angus import channel, characterise, lane, lanesim, longruns
 
 RUN = {"command": "python3 -m angus.longruns lane --corner tt", "corner": "tt", "date": "2026-12-20 14:00 UTC",
        "commit": "abc1234", "local_changes": []}
@@ -270,6 +272,31 @@ def test_long_channel_records_partial_figures(tmp_path, monkeypatch):
     record = longruns.read_result(tmp_path / "channel_tt.json", "channel", "tt")
     assert record["status"] == "failed" and "only 3 words" in record["error"]
     assert record["channel"]["trace_cm"] == 41.01 and record["figures"]["model_ctle_code"] == 11
+
+
+def test_long_channel_runs_the_lane_bench_on_its_channel(tmp_path, monkeypatch):
+    print("the long channel writes its netlist, makes the decks include it, and keeps a bench failure")
+    frequency = np.arange(1, 321) * 25e6
+    monkeypatch.setattr(channel, "fitted_channel", lambda loss_db: (SimpleNamespace(length=0.4101), None))
+    monkeypatch.setattr(channel, "netlist", lambda ladder, trace: ".subckt channel a b c d\nT1 a 0 c 0 z0=50 "
+                                                                   "td=2.7e-9\n.ends channel\n")
+    monkeypatch.setattr(channel, "simulate_ac", lambda path, folder: (frequency, np.full(320, 0.1), None))
+    monkeypatch.setattr(channel, "equation_s21", lambda frequency, mode, trace: np.array([0.1]))
+    monkeypatch.setattr(lanesim, "CHANNEL", lanesim.CHANNEL)
+    seen = {}
+
+    def characterise_both(corner, header, netlist, folder):
+        seen["channel"] = lanesim.channel_path()
+        raise characterise.CharacterisationError("characterise: stand-in failure")
+
+    monkeypatch.setattr(lane, "characterise_both", characterise_both)
+    assert longruns.main(["channel", "--out", str(tmp_path)]) == 1
+    record = longruns.read_result(tmp_path / "channel_tt.json", "channel", "tt")
+    assert record["status"] == "failed" and "stand-in failure" in record["error"]
+    assert record["channel"]["ngspice_db"] == pytest.approx(-20.0)
+    assert record["channel"]["bulk_delay_ps"] == pytest.approx(2700.0)
+    assert record["figures"] == {}
+    assert seen["channel"] == (tmp_path / "channel_tt" / "channel.sp").resolve()
 
 
 def test_long_channel_refuses_a_loss_out_of_range(tmp_path):
