@@ -112,7 +112,9 @@ switch only capacitors. The magnitude at the lowest grid point would not do,
 because the channel's skin effect already lowers it by 1.4 % at 62.5 MHz.
 
 The dictionary keeps a window from 8 UI before the earliest main cursor to
-64 UI after the latest, on one time axis for every code and signal:
+16 UI past the channel's echo after the latest, that is twice the channel's
+bulk delay plus 16 UI (77 UI on the 14 dB channel) and never less than 64 UI,
+on one time axis for every code and signal:
 
 ==============  ====================================================================
 Key             Contents
@@ -142,8 +144,9 @@ settling either stays there, sends a one-UI pulse to ``+amplitude_v / 2``
 Each pulse is its run less the zero-level run, so the step's slow tail
 cancels. The DC blocks charge to the quiet level at the operating point, so
 the line sits at the zero level when the pulse comes, as it does in a
-balanced pattern. The runs use Gear's method and a 1 ps maximum step and cost
-about 60 CPU seconds together. The function returns the time from the start of
+balanced pattern. The record ends 3 ns after the channel's bulk delay, and
+never before 5 ns after the pulse's bit starts. The runs use Gear's method and
+a 1 ps maximum step and cost about 60 CPU seconds together. The function returns the time from the start of
 the pulse's bit at the source on a 0.25 ps grid, the full- and half-swing
 CTLE-output pulses, and the CPU seconds.
 

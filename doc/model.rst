@@ -221,8 +221,8 @@ The transient record ends 3 ns after the channel's bulk delay, and never
 before 5 ns, which leaves about 44 UI after the CTLE output's peak. It must
 reach at least 40 UI past its peak. Past its end the contour takes the AC
 pulse's tail of the same code, because the far tail, with the channel's echo,
-is small and linear, and running the three transients on past the echo would
-cost far more than the bench's budget allows. The AC pulses run 16 UI past the echo, twice the
+is small and linear. Running the three transients on past the echo would
+add 1.4 ns to runs of 8.2 ns that cost about 60 CPU s together. The AC pulses run 16 UI past the echo, twice the
 bulk delay after the latest main cursor, and at least 64 UI. Both windows
 take the delay from the channel netlist that the decks include.
 
