@@ -44,11 +44,11 @@ BEFORE_MAIN = 8 * UI
 AFTER_MAIN = 64 * UI
 
 # Every pulse window runs past the channel's echo, which reaches the pads twice the bulk delay
-# after the main cursor. On the 14 dB channel the echo holds 1.3 % of the main cursor at tt.
+# after the main cursor. On the 14 dB channel the echo holds 1.6 % of the main cursor at tt.
 ECHO_MARGIN = 16 * UI
 
 # transient pulse
-# The record runs PULSE_REACH past the channel's bulk delay, about 44 UI past the
+# The record runs PULSE_REACH past the channel's bulk delay, 44 to 47 UI past the
 # CTLE output's peak, and never stops before PULSE_STOP.
 PULSE_START = 0.2e-9
 PULSE_SETTLE = 3.0e-9

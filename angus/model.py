@@ -27,8 +27,8 @@ SWEEP_UI = 1.5
 TIE_V = 1e-9
 
 # The post-cursors run until the sum of every |cursor| after them is below TAIL_SHARE of the main
-# cursor. At tt the first 40 left out 2.3 % of it, 5 mV of the worst-case eye, mostly the channel's
-# echo some 61 UI after the main cursor. The record must hold TAIL_GUARD cursors past the last.
+# cursor. At tt the first 40 left out 2.2 to 2.8 % of it, about 5 mV of the worst-case eye, mostly
+# the channel's echo some 61 UI after the main cursor. The record must hold TAIL_GUARD cursors past the last.
 TAIL_SHARE = 0.005
 TAIL_GUARD = 4
 

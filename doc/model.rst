@@ -49,8 +49,8 @@ main cursor at every phase swept. The record must reach at least 3 UI before
 the peak and 4 UI past the span's last cursor at the latest phase, so that
 its end is seen to be quiet.
 
-A fixed span of 40 post-cursors left out 2.3 % of the main cursor at tt,
-mostly the channel's echo, which reaches the pads twice the channel's bulk
+A fixed span of 40 post-cursors left out 2.2 to 2.8 % of the main cursor at
+tt, two thirds of it the channel's echo, which reaches the pads twice the channel's bulk
 delay after the main cursor (about 61 UI on the 14 dB channel). The rule
 takes 63 or 64 post-cursors there, and the inner eye then lies within 0.8 mV
 of the one from every cursor of the record. These figures come from the model
@@ -218,7 +218,7 @@ the CTLE's compression of its largest excursions, which the AC pulse cannot
 show.
 
 The transient record ends 3 ns after the channel's bulk delay, and never
-before 5 ns, which leaves about 44 UI after the CTLE output's peak. It must
+before 5 ns, which leaves 44 to 47 UI after the CTLE output's peak. It must
 reach at least 40 UI past its peak. Past its end the contour takes the AC
 pulse's tail of the same code, because the far tail, with the channel's echo,
 is small and linear. Running the three transients on past the echo would

@@ -36,7 +36,7 @@ Forty post-cursors left out the channel's echo
 
 Symptom: at tt the worst-case eye at the CTLE output from 3 + 40 cursors was
 about 5 mV larger than the one from every cursor of the pulse, and the cursors
-after the 40th still held 2.3 % of the main cursor.
+after the 40th still held 2.2 to 2.8 % of the main cursor.
 
 Cause: the tail falls slowly, and the channel's echo reaches the pads twice
 its bulk delay after the main cursor, about 61 UI on the 14 dB channel. The
