@@ -50,10 +50,10 @@ the peak and 4 UI past the span's last cursor at the latest phase, so that
 its end is seen to be quiet.
 
 A fixed span of 40 post-cursors left out 2.2 to 2.8 % of the main cursor at
-tt, two thirds of it the channel's echo, which reaches the pads twice the channel's bulk
-delay after the main cursor (about 61 UI on the 14 dB channel). The rule
-takes 63 or 64 post-cursors there, and the inner eye then lies within 0.8 mV
-of the one from every cursor of the record. These figures come from the model
+tt, two thirds of it the channel's echo, which reaches the pads twice the
+channel's bulk delay after the main cursor (about 61 UI on the 14 dB
+channel). The rule takes 63 or 64 post-cursors there, and the inner eye then
+lies within 0.8 mV of the one from every cursor of the record. These figures come from the model
 on the AC results of ``/work/runs/lead/char_tt`` taken on the longer window
 below (``/work/runs/model/char_tt_long.json``).
 
