@@ -238,6 +238,16 @@ width lost to 0.03 UI. The bench also prints ``scan_linearity_pct`` at the
 corner over the codes that the scan reaches. The binding row on the model's
 eye is still the transient pulse's ``eye_width_ui``.
 
+At tt the logic, still searching on the vertical opening, trains code 10,
+whose AC width is 0.375 UI, while code 6 is widest at 0.429 UI, so 0.054 UI
+is lost against the 0.03 UI row. The transient width of code 10 is 0.423 UI,
+against 0.438 UI with 40 post-cursors. These figures come from the model on
+schematic block characterisation, ``signoff sim signoff/angus.toml model
+--corner tt`` in ``/work/runs/model/new_tt``, run on a copy of the tree whose
+characterisation added stand-in scan keys (scan pulses at half the slicer
+pulses, the scan curve half the full-gain line), which change no figure but
+``scan_linearity_pct``.
+
 Functions
 ---------
 
