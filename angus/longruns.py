@@ -473,8 +473,8 @@ def render(results, results_folder, command):
 
 
 CHANNEL_ROWS = (
-    ("model_ctle_code", "Trained CTLE code", "{}", "model on the 25 C characterisation"),
-    ("model_trim_even", "Trims, even / odd", "{}", "model on the 25 C characterisation"),
+    ("model_ctle_code", "Trained CTLE code", "{}", "Icarus on the model at 25 C"),
+    ("model_trim_even", "Trims, even / odd", "{}", "Icarus on the model at 25 C"),
     ("model_eye_width_ui", "Model eye width at 1e-12, transient pulse (UI)", "{:.3f}", "model"),
     ("model_eye_height_mv", "Model eye height at 1e-12, transient pulse (mV)", "{:.1f}", "model"),
     ("model_ac_eye_width_ui", "Model eye width at 1e-12, AC pulse (UI)", "{:.3f}", "model"),
@@ -511,7 +511,8 @@ def channel_lines(records):
         f"The lane bench runs at tt on a channel that ``angus.channel`` fits to {CHANNEL_LOSS_DB:g} dB of Sdd21",
         "loss at 8 GHz, the same trace made longer, in place of the 14 dB channel of ``bench/channel.sp``.",
         "The pulse windows of the characterisation and of the transient pulse follow the channel's bulk",
-        "delay, and the logic is trained on it at 25 C as in the lane bench.",
+        "delay, and the logic is trained on it at 25 C as in the lane bench. The specification's rows",
+        "apply to the 14 dB channel, so this run shows the margin that a longer one leaves.",
         "",
     ]
     for corner, record in records.items():
