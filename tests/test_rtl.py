@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PRBS_TB = ROOT / "tests" / "rtl" / "prbs7_tb.sv"
 PRBS_SOURCES = [ROOT / "rtl" / name for name in ("lane_pkg.sv", "prbs7_gen.sv", "prbs7_check.sv")]
 WORD_LINE = re.compile(r"word (\d+) ([0-9a-f]{4}) source (\d) locked (\d) checked (\d) "
-                       r"word_errors (\d+) (\d+) errors (\d+) (\d+)")
+                       r"word_errors (\d+) (\d+) errors (\d+) (\d+) seen (\d) (\d) (\d) (\d)")
 FLIPS = {30: 0x0010, 40: 0x0080, 50: 0x0003, 60: 0x8000}
 LIMIT_S = 120
 
@@ -39,7 +39,8 @@ def run_prbs_bench(folder):
             values = [int(value, 16) if position == 1 else int(value)
                       for position, value in enumerate(match.groups())]
             rows.append(dict(zip(("index", "word", "source", "locked", "checked", "even", "odd",
-                                  "errors_even", "errors_odd"), values)))
+                                  "errors_even", "errors_odd", "zero_even", "zero_odd", "one_even", "one_odd"),
+                                 values)))
     assert [row["index"] for row in rows] == list(range(len(rows)))
     return rows
 
@@ -88,6 +89,36 @@ def test_clear_empties_both_counts(prbs_rows):
     print("a clear empties both counts and keeps the lock")
 
 
+def seen(word, received, parity):
+    """Whether some sent zero and some sent one of one slicer were received right."""
+    bits = range(parity, 16, 2)
+    zero = any(not word >> bit & 1 and not received >> bit & 1 for bit in bits)
+    one = any(word >> bit & 1 and received >> bit & 1 for bit in bits)
+    return int(zero), int(one)
+
+
+def test_checker_reports_right_zeros_and_ones(prbs_rows):
+    # each word's flags show in the next row, against the word the generator sent
+    forced = {3: lambda word: word | 0x5555, 4: lambda word: word & 0x5555}
+    rows = [row for row in prbs_rows[1:] if prbs_rows[row["index"] - 1]["source"] in (0, 3, 4)
+            and prbs_rows[row["index"] - 1]["locked"] and row["checked"]]
+    kinds = set()
+    for row in rows:
+        sent = prbs_rows[row["index"] - 1]
+        received = forced.get(sent["source"], lambda word: word)(sent["word"])
+        flips = {30: 0x0010, 40: 0x0080, 50: 0x0003, 60: 0x8000}.get(sent["index"], 0)
+        if sent["source"] == 0:
+            received ^= flips
+        even = seen(sent["word"], received, 0)
+        odd = seen(sent["word"], received, 1)
+        assert (row["zero_even"], row["one_even"], row["zero_odd"], row["one_odd"]) == (*even, *odd), row
+        kinds.add((sent["source"], even, odd))
+    assert {kind[0] for kind in kinds} == {0, 3, 4}
+    assert all(even == (0, 1) for source, even, _ in kinds if source == 3)
+    assert all(odd[1] == 0 for source, _, odd in kinds if source == 4)
+    print(f"{len(rows)} locked words: a zero and a one right on each slicer, none of the forced ones")
+
+
 @pytest.mark.parametrize("source, name", [(1, "all zeros"), (2, "all ones")])
 def test_checker_never_locks_on_a_constant_stream(prbs_rows, source, name):
     rows = [row for row in prbs_rows if row["source"] == source]
@@ -106,7 +137,7 @@ def test_make_synth_passes_and_reports(tmp_path):
     done = make("synth", f"SYNTH_DIR={tmp_path}")
     assert done.returncode == 0, done.stdout + done.stderr
     stat = (tmp_path / "stat.txt").read_text()
-    cells = re.search(r"^\s+(\d+)\s+([\d.]+)\s+cells$", stat, re.M)
+    cells = re.search(r"^\s+(\d+)\s+([\d.E+]+)\s+cells$", stat, re.M)
     area = re.search(r"Chip area for module '\\lane_logic': ([\d.]+)", stat)
     assert cells and area, "stat report lacks the cell count or the area"
     assert not re.search(r"DHLx|DLLx|DLATCH|dlatch", stat)
