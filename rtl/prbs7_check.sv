@@ -11,6 +11,10 @@ module prbs7_check
   output logic                  checked,
   output logic [3:0]            word_errors_even,
   output logic [3:0]            word_errors_odd,
+  output logic                  zero_seen_even,
+  output logic                  zero_seen_odd,
+  output logic                  one_seen_even,
+  output logic                  one_seen_odd,
   output logic [REG_WIDTH-1:0]  errors_even,
   output logic [REG_WIDTH-1:0]  errors_odd
 );
@@ -26,6 +30,8 @@ module prbs7_check
   logic [WORD_WIDTH-1:0]           mismatch;
   logic [3:0]                      mismatch_even;
   logic [3:0]                      mismatch_odd;
+  logic [WORD_WIDTH-1:0]           zero_right;
+  logic [WORD_WIDTH-1:0]           one_right;
   logic                            clean;
   logic                            lock_now;
 
@@ -34,6 +40,8 @@ module prbs7_check
   assign mismatch = word ^ expected;
   assign mismatch_even = count_slicer(mismatch, 1'b0);
   assign mismatch_odd = count_slicer(mismatch, 1'b1);
+  assign zero_right = ~expected & ~word;
+  assign one_right = expected & word;
 
   // An all-zero stream obeys the recurrence too, so a zero history never counts as clean.
   assign clean = mismatch == '0 && history != '0;
@@ -66,16 +74,25 @@ module prbs7_check
     end
   end
 
-  // report each checked word
+  // Report each checked word: the wrong bits of each slicer, and whether it decided some sent
+  // zero as zero and some sent one as one.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       checked <= 1'b0;
       word_errors_even <= '0;
       word_errors_odd <= '0;
+      zero_seen_even <= 1'b0;
+      zero_seen_odd <= 1'b0;
+      one_seen_even <= 1'b0;
+      one_seen_odd <= 1'b0;
     end else begin
       checked <= locked && !restart;
       word_errors_even <= (locked && !restart) ? mismatch_even : '0;
       word_errors_odd <= (locked && !restart) ? mismatch_odd : '0;
+      zero_seen_even <= locked && !restart && |(zero_right & EVEN_BITS);
+      zero_seen_odd <= locked && !restart && |(zero_right & ODD_BITS);
+      one_seen_even <= locked && !restart && |(one_right & EVEN_BITS);
+      one_seen_odd <= locked && !restart && |(one_right & ODD_BITS);
     end
   end
 
