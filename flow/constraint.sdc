@@ -57,7 +57,7 @@ set word_port [get_ports clk_1g]
 set bus_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set_input_delay -clock clk_1g -reference_pin $word_port -min 0 $bus_inputs
 set_input_delay -clock clk_1g -reference_pin $word_port -max 200 $bus_inputs
-set word_outputs [get_ports {word[*] prbs_word[*] ctle_code[*] trim_even[*] trim_odd[*] trim_range path_code[*] mute zero idle_req ready fail prdata[*] pready}]
+set word_outputs [get_ports {word[*] prbs_word[*] ctle_code[*] trim_even[*] trim_odd[*] trim_range path_code[*] mute zero idle_req scan ready fail prdata[*] pready}]
 set_output_delay -clock clk_1g -reference_pin $word_port -min 0 $word_outputs
 set_output_delay -clock clk_1g -reference_pin $word_port -max 200 $word_outputs
 

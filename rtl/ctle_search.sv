@@ -11,6 +11,10 @@ module ctle_search
   input  logic                                        checked,
   input  logic [3:0]                                  word_errors_even,
   input  logic [3:0]                                  word_errors_odd,
+  input  logic                                        zero_seen_even,
+  input  logic                                        zero_seen_odd,
+  input  logic                                        one_seen_even,
+  input  logic                                        one_seen_odd,
   output logic [CODE_WIDTH-1:0]                       ctle_code,
   output logic [TRIM_WIDTH-1:0]                       trim_even,
   output logic [TRIM_WIDTH-1:0]                       trim_odd,
@@ -21,7 +25,9 @@ module ctle_search
   output logic                                        best_clipped,
   output logic [EDGES_WIDTH-1:0]                      best_edges_even,
   output logic [EDGES_WIDTH-1:0]                      best_edges_odd,
-  output logic [CODE_COUNT-1:0][OPENING_ENTRY_WIDTH-1:0] openings
+  input  logic [CODE_WIDTH-1:0]                       table_code,
+  output logic [OPENING_ENTRY_WIDTH-1:0]              table_opening,
+  output logic [SPAN_ENTRY_WIDTH-1:0]                 table_span
 );
 
   localparam int CODE_WAIT = 32;
@@ -30,15 +36,16 @@ module ctle_search
   localparam int PROBE_WAIT = 4;
   localparam int PROBE_WORDS = 16;
   localparam int CYCLE_WIDTH = $clog2(LOCK_WORDS);
-  localparam int PROBE_WIDTH = $clog2(2 * PROBES);
+  localparam int STEP_WIDTH = $clog2(PROBES);
   localparam int EDGE_WIDTH = TRIM_WIDTH + 1;
+  localparam int SUM_WIDTH = OPENING_WIDTH + 1;
+  localparam int CROSS_WIDTH = 2 * SUM_WIDTH;
 
   localparam logic [CYCLE_WIDTH-1:0] CODE_WAIT_LAST = CYCLE_WIDTH'(CODE_WAIT - 1);
   localparam logic [CYCLE_WIDTH-1:0] LOCK_LAST = CYCLE_WIDTH'(LOCK_WORDS - 1);
   localparam logic [CYCLE_WIDTH-1:0] PROBE_WAIT_LAST = CYCLE_WIDTH'(PROBE_WAIT - 1);
   localparam logic [CYCLE_WIDTH-1:0] PROBE_WORDS_LAST = CYCLE_WIDTH'(PROBE_WORDS - 1);
-  localparam logic [PROBE_WIDTH-1:0] PROBE_LAST = PROBE_WIDTH'(2 * PROBES - 1);
-  localparam logic [PROBE_WIDTH-1:0] FIRST_DOWN = PROBE_WIDTH'(PROBES);
+  localparam logic [STEP_WIDTH-1:0] STEP_LAST = STEP_WIDTH'(PROBES - 1);
   localparam logic [CODE_WIDTH-1:0] CODE_LAST = '1;
 
   // Start each bracket's failing end just beyond its rail, so that an edge found at a rail is
@@ -48,40 +55,70 @@ module ctle_search
   localparam logic signed [EDGE_WIDTH-1:0] ABOVE_RAIL = EDGE_WIDTH'(TRIM_HIGH + 1);
   localparam logic signed [EDGE_WIDTH-1:0] BELOW_RAIL = EDGE_WIDTH'(TRIM_LOW - 1);
 
-  localparam logic [2:0] PHASE_IDLE = 3'd0;
-  localparam logic [2:0] PHASE_WAIT = 3'd1;
-  localparam logic [2:0] PHASE_LOCK = 3'd2;
-  localparam logic [2:0] PHASE_SETTLE = 3'd3;
-  localparam logic [2:0] PHASE_COUNT = 3'd4;
-  localparam logic [2:0] PHASE_STORE = 3'd5;
-  localparam logic [2:0] PHASE_DONE = 3'd6;
+  // Brackets in the order they are bisected. The outer ones start from the inner edges.
+  localparam logic [1:0] INNER_UP = 2'd0;
+  localparam logic [1:0] INNER_DOWN = 2'd1;
+  localparam logic [1:0] OUTER_UP = 2'd2;
+  localparam logic [1:0] OUTER_DOWN = 2'd3;
 
-  logic [2:0]                    phase;
+  localparam logic [3:0] PHASE_IDLE = 4'd0;
+  localparam logic [3:0] PHASE_WAIT = 4'd1;
+  localparam logic [3:0] PHASE_LOCK = 4'd2;
+  localparam logic [3:0] PHASE_SETTLE = 4'd3;
+  localparam logic [3:0] PHASE_COUNT = 4'd4;
+  localparam logic [3:0] PHASE_SUM = 4'd5;
+  localparam logic [3:0] PHASE_CROSS = 4'd6;
+  localparam logic [3:0] PHASE_STORE = 4'd7;
+  localparam logic [3:0] PHASE_DONE = 4'd8;
+
+  logic [3:0]                    phase;
   logic [CYCLE_WIDTH-1:0]        cycle;
-  logic [PROBE_WIDTH-1:0]        probe;
+  logic [1:0]                    bracket;
+  logic [STEP_WIDTH-1:0]         step;
   logic                          code_locked;
-  logic                          failed_even;
-  logic                          failed_odd;
+  logic                          inner;
+  logic                          going_up;
 
   logic signed [EDGE_WIDTH-1:0]  centre_even;
   logic signed [EDGE_WIDTH-1:0]  centre_odd;
-  logic signed [EDGE_WIDTH-1:0]  good_up_even, bad_up_even, good_down_even, bad_down_even;
-  logic signed [EDGE_WIDTH-1:0]  good_up_odd, bad_up_odd, good_down_odd, bad_down_odd;
+  logic signed [EDGE_WIDTH-1:0]  good_even [4];
+  logic signed [EDGE_WIDTH-1:0]  bad_even [4];
+  logic signed [EDGE_WIDTH-1:0]  good_odd [4];
+  logic signed [EDGE_WIDTH-1:0]  bad_odd [4];
   logic signed [EDGE_WIDTH-1:0]  probe_even;
   logic signed [EDGE_WIDTH-1:0]  probe_odd;
-  logic                          open_even;
-  logic                          open_odd;
-  logic                          going_down;
+  logic                          passing_even;
+  logic                          passing_odd;
+  logic                          pass_even;
+  logic                          pass_odd;
+  logic                          word_even;
+  logic                          word_odd;
 
   logic [CODE_COUNT-1:0][2*TRIM_WIDTH-1:0] edges_even;
   logic [CODE_COUNT-1:0][2*TRIM_WIDTH-1:0] edges_odd;
+  logic [CODE_COUNT-1:0][SPAN_ENTRY_WIDTH-1:0] spans;
+  logic [CODE_COUNT-1:0]         code_locked_flags;
+  logic [CODE_COUNT-1:0]         code_clipped_flags;
   logic [OPENING_WIDTH-1:0]      opening_even;
   logic [OPENING_WIDTH-1:0]      opening_odd;
-  logic [OPENING_WIDTH-1:0]      opening;
+  logic [OPENING_WIDTH-1:0]      span_even;
+  logic [OPENING_WIDTH-1:0]      span_odd;
   logic                          clipped;
 
-  logic [OPENING_WIDTH-1:0]      best_opening;
-  logic [OPENING_ENTRY_WIDTH-1:0] best_entry;
+  logic [SUM_WIDTH-1:0]          opening_sum;
+  logic [SUM_WIDTH-1:0]          span_sum;
+  logic                          sum_clipped;
+  logic [CROSS_WIDTH-1:0]        cross_code;
+  logic [CROSS_WIDTH-1:0]        cross_best;
+  logic                          scored;
+  logic                          better;
+  logic                          equal;
+
+  logic [SUM_WIDTH-1:0]          best_opening_sum;
+  logic [SUM_WIDTH-1:0]          best_span_sum;
+  logic                          best_sum_clipped;
+  logic [2*TRIM_WIDTH-1:0]       table_even;
+  logic [2*TRIM_WIDTH-1:0]       table_odd;
   logic [CODE_WIDTH-1:0]         best_extra;
   logic [CODE_WIDTH-1:0]         run_start;
   logic [CODE_WIDTH-1:0]         run_extra;
@@ -107,6 +144,17 @@ module ctle_search
     return EDGE_WIDTH'(sum >>> 1);
   endfunction
 
+  // Give the width between two edges in trim codes.
+  function automatic logic [OPENING_WIDTH-1:0] width(input logic signed [EDGE_WIDTH-1:0] upper,
+                                                    input logic signed [EDGE_WIDTH-1:0] lower);
+    return OPENING_WIDTH'(upper - lower);
+  endfunction
+
+  // Give a slicer's opening from its stored edges.
+  function automatic logic [OPENING_WIDTH-1:0] stored_width(input logic [2*TRIM_WIDTH-1:0] stored);
+    return OPENING_WIDTH'(stored[2*TRIM_WIDTH-1:TRIM_WIDTH] - stored[TRIM_WIDTH-1:0]);
+  endfunction
+
   // Format one slicer's edges as the EDGES register: lower, upper, lower and upper clipped.
   function automatic logic [EDGES_WIDTH-1:0] edge_fields(input logic [2*TRIM_WIDTH-1:0] stored);
     logic [TRIM_WIDTH-1:0] lower;
@@ -118,13 +166,14 @@ module ctle_search
 
   assign centre_even = to_coarse(cal_even);
   assign centre_odd = to_coarse(cal_odd);
-  assign going_down = probe >= FIRST_DOWN;
+  assign inner = bracket == INNER_UP || bracket == INNER_DOWN;
+  assign going_up = bracket == INNER_UP || bracket == OUTER_UP;
 
   // choose the probe of the current bracket
   always_comb begin
     if (phase == PHASE_SETTLE || phase == PHASE_COUNT) begin
-      probe_even = going_down ? middle(good_down_even, bad_down_even) : middle(good_up_even, bad_up_even);
-      probe_odd = going_down ? middle(good_down_odd, bad_down_odd) : middle(good_up_odd, bad_up_odd);
+      probe_even = middle(good_even[bracket], bad_even[bracket]);
+      probe_odd = middle(good_odd[bracket], bad_odd[bracket]);
     end else begin
       probe_even = centre_even;
       probe_odd = centre_odd;
@@ -134,18 +183,40 @@ module ctle_search
   assign trim_even = probe_even[TRIM_WIDTH-1:0];
   assign trim_odd = probe_odd[TRIM_WIDTH-1:0];
   assign checker_restart = phase != PHASE_LOCK && phase != PHASE_SETTLE && phase != PHASE_COUNT;
-  assign open_even = !failed_even && checked && word_errors_even == '0;
-  assign open_odd = !failed_odd && checked && word_errors_odd == '0;
 
-  // score the code
-  assign opening_even = OPENING_WIDTH'(good_up_even - good_down_even);
-  assign opening_odd = OPENING_WIDTH'(good_up_odd - good_down_odd);
-  assign opening = !code_locked ? '0 : opening_even < opening_odd ? opening_even : opening_odd;
-  assign clipped = code_locked && (good_up_even == TOP_RAIL || good_up_odd == TOP_RAIL
-                   || good_down_even == BOTTOM_RAIL || good_down_odd == BOTTOM_RAIL);
+  // An inner probe passes when every counted word of its slicer is error-free. An outer probe
+  // passes when some word has a sent zero decided zero (upper) or a sent one decided one (lower).
+  always_comb begin
+    if (inner) begin
+      word_even = checked && word_errors_even == '0;
+      word_odd = checked && word_errors_odd == '0;
+      pass_even = passing_even && word_even;
+      pass_odd = passing_odd && word_odd;
+    end else begin
+      word_even = checked && (going_up ? zero_seen_even : one_seen_even);
+      word_odd = checked && (going_up ? zero_seen_odd : one_seen_odd);
+      pass_even = passing_even || word_even;
+      pass_odd = passing_odd || word_odd;
+    end
+  end
 
-  // Track the longest run of codes at the best opening so far, as its start and its length
-  // less one. A wider opening starts a new run.
+  // measure the code
+  assign opening_even = width(good_even[INNER_UP], good_even[INNER_DOWN]);
+  assign opening_odd = width(good_odd[INNER_UP], good_odd[INNER_DOWN]);
+  assign span_even = width(good_even[OUTER_UP], good_even[OUTER_DOWN]);
+  assign span_odd = width(good_odd[OUTER_UP], good_odd[OUTER_DOWN]);
+  assign clipped = code_locked && (good_even[OUTER_UP] == TOP_RAIL || good_odd[OUTER_UP] == TOP_RAIL
+                   || good_even[OUTER_DOWN] == BOTTOM_RAIL || good_odd[OUTER_DOWN] == BOTTOM_RAIL);
+
+  // Rank the code against the best so far: any opening beats none, an unclipped code beats a
+  // clipped one, and otherwise the ratio of opening to span, compared by cross-multiplication.
+  assign scored = opening_sum != '0;
+  assign better = scored && (best_opening_sum == '0 || (best_sum_clipped && !sum_clipped)
+                  || (best_sum_clipped == sum_clipped && cross_code > cross_best));
+  assign equal = scored && best_opening_sum != '0 && best_sum_clipped == sum_clipped && cross_code == cross_best;
+
+  // Track the longest run of codes at the best score so far, as its start and its length
+  // less one. A better score starts a new run.
   assign next_run_start = run_open ? run_start : ctle_code;
   assign next_run_extra = run_open ? run_extra + 1'b1 : '0;
 
@@ -154,23 +225,31 @@ module ctle_search
     if (!rst_n) begin
       phase <= PHASE_IDLE;
       cycle <= '0;
-      probe <= '0;
+      bracket <= INNER_UP;
+      step <= '0;
       ctle_code <= '0;
       code_locked <= 1'b0;
-      failed_even <= 1'b0;
-      failed_odd <= 1'b0;
-      good_up_even <= '0;
-      bad_up_even <= '0;
-      good_down_even <= '0;
-      bad_down_even <= '0;
-      good_up_odd <= '0;
-      bad_up_odd <= '0;
-      good_down_odd <= '0;
-      bad_down_odd <= '0;
+      passing_even <= 1'b0;
+      passing_odd <= 1'b0;
+      for (int index = 0; index < 4; index++) begin
+        good_even[index] <= '0;
+        bad_even[index] <= '0;
+        good_odd[index] <= '0;
+        bad_odd[index] <= '0;
+      end
+      opening_sum <= '0;
+      span_sum <= '0;
+      sum_clipped <= 1'b0;
+      cross_code <= '0;
+      cross_best <= '0;
       edges_even <= '0;
       edges_odd <= '0;
-      openings <= '0;
-      best_opening <= '0;
+      code_locked_flags <= '0;
+      code_clipped_flags <= '0;
+      spans <= '0;
+      best_opening_sum <= '0;
+      best_span_sum <= '0;
+      best_sum_clipped <= 1'b0;
       best_extra <= '0;
       best_code <= '0;
       run_start <= '0;
@@ -188,8 +267,12 @@ module ctle_search
           ctle_code <= '0;
           edges_even <= '0;
           edges_odd <= '0;
-          openings <= '0;
-          best_opening <= '0;
+          code_locked_flags <= '0;
+          code_clipped_flags <= '0;
+          spans <= '0;
+          best_opening_sum <= '0;
+          best_span_sum <= '0;
+          best_sum_clipped <= 1'b0;
           best_extra <= '0;
           best_code <= '0;
           run_start <= '0;
@@ -207,29 +290,28 @@ module ctle_search
 
         PHASE_LOCK: begin
           cycle <= cycle + 1'b1;
-          good_up_even <= centre_even;
-          good_down_even <= centre_even;
-          good_up_odd <= centre_odd;
-          good_down_odd <= centre_odd;
-          bad_up_even <= ABOVE_RAIL;
-          bad_up_odd <= ABOVE_RAIL;
-          bad_down_even <= BELOW_RAIL;
-          bad_down_odd <= BELOW_RAIL;
-          probe <= '0;
+          for (int index = 0; index < 4; index++) begin
+            good_even[index] <= centre_even;
+            good_odd[index] <= centre_odd;
+            bad_even[index] <= index[0] ? BELOW_RAIL : ABOVE_RAIL;
+            bad_odd[index] <= index[0] ? BELOW_RAIL : ABOVE_RAIL;
+          end
+          bracket <= INNER_UP;
+          step <= '0;
           if (locked) begin
             phase <= PHASE_SETTLE;
             cycle <= '0;
             code_locked <= 1'b1;
           end else if (cycle == LOCK_LAST) begin
-            phase <= PHASE_STORE;
+            phase <= PHASE_SUM;
             code_locked <= 1'b0;
           end
         end
 
         PHASE_SETTLE: begin
           cycle <= cycle + 1'b1;
-          failed_even <= 1'b0;
-          failed_odd <= 1'b0;
+          passing_even <= inner;
+          passing_odd <= inner;
           if (cycle == PROBE_WAIT_LAST) begin
             phase <= PHASE_COUNT;
             cycle <= '0;
@@ -238,42 +320,68 @@ module ctle_search
 
         PHASE_COUNT: begin
           cycle <= cycle + 1'b1;
-          failed_even <= !open_even;
-          failed_odd <= !open_odd;
+          passing_even <= pass_even;
+          passing_odd <= pass_odd;
           if (cycle == PROBE_WORDS_LAST) begin
-            // move the bracket to the probe's result
+            // Move the bracket to the probe's result. An error-free trim also has a zero and a
+            // one decided right, so an inner pass moves the outer bracket's good end with it.
             cycle <= '0;
-            if (going_down) begin
-              if (open_even) good_down_even <= probe_even;
-              else bad_down_even <= probe_even;
-              if (open_odd) good_down_odd <= probe_odd;
-              else bad_down_odd <= probe_odd;
+            if (pass_even) begin
+              good_even[bracket] <= probe_even;
+              if (inner) good_even[{1'b1, bracket[0]}] <= probe_even;
             end else begin
-              if (open_even) good_up_even <= probe_even;
-              else bad_up_even <= probe_even;
-              if (open_odd) good_up_odd <= probe_odd;
-              else bad_up_odd <= probe_odd;
+              bad_even[bracket] <= probe_even;
             end
-            if (probe == PROBE_LAST) phase <= PHASE_STORE;
-            else begin
-              phase <= PHASE_SETTLE;
-              probe <= probe + 1'b1;
+            if (pass_odd) begin
+              good_odd[bracket] <= probe_odd;
+              if (inner) good_odd[{1'b1, bracket[0]}] <= probe_odd;
+            end else begin
+              bad_odd[bracket] <= probe_odd;
+            end
+            phase <= PHASE_SETTLE;
+            if (step == STEP_LAST) begin
+              step <= '0;
+              bracket <= bracket + 1'b1;
+              if (bracket == OUTER_DOWN) phase <= PHASE_SUM;
+            end else begin
+              step <= step + 1'b1;
             end
           end
         end
 
+        // The score takes two cycles of its own, the sums and then the products, to keep the
+        // multipliers out of the paths through the bracket registers.
+        PHASE_SUM: begin
+          opening_sum <= code_locked ? SUM_WIDTH'(opening_even) + SUM_WIDTH'(opening_odd) : '0;
+          span_sum <= code_locked ? SUM_WIDTH'(span_even) + SUM_WIDTH'(span_odd) : '0;
+          sum_clipped <= clipped;
+          phase <= PHASE_CROSS;
+        end
+
+        PHASE_CROSS: begin
+          cross_code <= CROSS_WIDTH'(opening_sum) * CROSS_WIDTH'(best_span_sum);
+          cross_best <= CROSS_WIDTH'(best_opening_sum) * CROSS_WIDTH'(span_sum);
+          phase <= PHASE_STORE;
+        end
+
         PHASE_STORE: begin
-          openings[ctle_code] <= {code_locked, clipped, opening};
-          edges_even[ctle_code] <= code_locked ? {good_up_even[TRIM_WIDTH-1:0], good_down_even[TRIM_WIDTH-1:0]} : '0;
-          edges_odd[ctle_code] <= code_locked ? {good_up_odd[TRIM_WIDTH-1:0], good_down_odd[TRIM_WIDTH-1:0]} : '0;
-          if (opening > best_opening) begin
-            best_opening <= opening;
+          code_locked_flags[ctle_code] <= code_locked;
+          code_clipped_flags[ctle_code] <= clipped;
+          spans[ctle_code] <= code_locked ? {span_odd, span_even} : '0;
+          edges_even[ctle_code] <= code_locked ? {good_even[INNER_UP][TRIM_WIDTH-1:0],
+                                                  good_even[INNER_DOWN][TRIM_WIDTH-1:0]} : '0;
+          edges_odd[ctle_code] <= code_locked ? {good_odd[INNER_UP][TRIM_WIDTH-1:0],
+                                                 good_odd[INNER_DOWN][TRIM_WIDTH-1:0]} : '0;
+          if (better) begin
+            best_opening_sum <= opening_sum;
+            best_span_sum <= span_sum;
+            best_sum_clipped <= sum_clipped;
             best_extra <= '0;
             best_code <= ctle_code;
             run_start <= ctle_code;
             run_extra <= '0;
             run_open <= 1'b1;
-          end else if (opening == best_opening && opening != '0) begin
+          end else if (equal) begin
             run_start <= next_run_start;
             run_extra <= next_run_extra;
             run_open <= 1'b1;
@@ -298,10 +406,17 @@ module ctle_search
     end
   end
 
-  assign all_closed = best_opening == '0;
+  assign all_closed = best_opening_sum == '0;
   assign best_edges_even = edge_fields(edges_even[best_code]);
   assign best_edges_odd = edge_fields(edges_odd[best_code]);
-  assign best_entry = openings[best_code];
-  assign best_clipped = best_entry[OPENING_WIDTH];
+  assign best_clipped = code_clipped_flags[best_code];
+
+  // Read one code of the tables. The openings come from the stored inner edges, which are
+  // zero for a code that did not lock.
+  assign table_even = edges_even[table_code];
+  assign table_odd = edges_odd[table_code];
+  assign table_opening = {code_locked_flags[table_code], code_clipped_flags[table_code],
+                          stored_width(table_odd), stored_width(table_even)};
+  assign table_span = spans[table_code];
 
 endmodule

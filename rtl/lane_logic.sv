@@ -16,6 +16,7 @@ module lane_logic
   output logic        mute,
   output logic        zero,
   output logic        idle_req,
+  output logic        scan,
   output logic        ready,
   output logic        fail,
   input  logic        psel,
@@ -49,6 +50,10 @@ module lane_logic
   logic                                           checked;
   logic [3:0]                                     word_errors_even;
   logic [3:0]                                     word_errors_odd;
+  logic                                           zero_seen_even;
+  logic                                           zero_seen_odd;
+  logic                                           one_seen_even;
+  logic                                           one_seen_odd;
   logic [REG_WIDTH-1:0]                           errors_even;
   logic [REG_WIDTH-1:0]                           errors_odd;
 
@@ -79,7 +84,8 @@ module lane_logic
   logic                                           best_clipped;
   logic [EDGES_WIDTH-1:0]                         best_edges_even;
   logic [EDGES_WIDTH-1:0]                         best_edges_odd;
-  logic [CODE_COUNT-1:0][OPENING_ENTRY_WIDTH-1:0] openings;
+  logic [OPENING_ENTRY_WIDTH-1:0]                 table_opening;
+  logic [SPAN_ENTRY_WIDTH-1:0]                    table_span;
 
   logic [2:0]                                     state;
   logic [CAUSE_WIDTH-1:0]                         cause;
@@ -120,6 +126,10 @@ module lane_logic
     .checked          (checked),
     .word_errors_even (word_errors_even),
     .word_errors_odd  (word_errors_odd),
+    .zero_seen_even   (zero_seen_even),
+    .zero_seen_odd    (zero_seen_odd),
+    .one_seen_even    (one_seen_even),
+    .one_seen_odd     (one_seen_odd),
     .errors_even      (errors_even),
     .errors_odd       (errors_odd)
   );
@@ -157,6 +167,10 @@ module lane_logic
     .checked          (checked),
     .word_errors_even (word_errors_even),
     .word_errors_odd  (word_errors_odd),
+    .zero_seen_even   (zero_seen_even),
+    .zero_seen_odd    (zero_seen_odd),
+    .one_seen_even    (one_seen_even),
+    .one_seen_odd     (one_seen_odd),
     .ctle_code        (search_code),
     .trim_even        (search_trim_even),
     .trim_odd         (search_trim_odd),
@@ -167,7 +181,9 @@ module lane_logic
     .best_clipped     (best_clipped),
     .best_edges_even  (best_edges_even),
     .best_edges_odd   (best_edges_odd),
-    .openings         (openings)
+    .table_code       (paddr[CODE_WIDTH-1:0]),
+    .table_opening    (table_opening),
+    .table_span       (table_span)
   );
 
   sequencer control (
@@ -260,6 +276,7 @@ module lane_logic
     .mute           (mute),
     .zero           (zero),
     .idle_req       (idle_req),
+    .scan           (scan),
     .cal_even       (cal_result_even),
     .cal_odd        (cal_result_odd),
     .cal_path       (cal_result_path),
@@ -268,14 +285,16 @@ module lane_logic
     .errors_even    (errors_even),
     .errors_odd     (errors_odd),
     .train_cycles   (train_cycles),
-    .openings       (openings),
+    .table_opening  (table_opening),
+    .table_span     (table_span),
     .edges_even     (best_edges_even),
     .edges_odd      (best_edges_odd)
   );
 
   // Register the analog controls, so that they reach the blocks as clean levels a cycle after
   // the sequencer or the override sets them. Reset leaves stage 1 muted, the slicer inputs
-  // live and idle_req high. The override leaves idle_req to the sequencer.
+  // live, the amplifier at full gain and idle_req high. The override leaves idle_req and scan
+  // to the sequencer, so that scan is high exactly while SEARCH runs.
   always_ff @(posedge clk_1g or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       ctle_code <= '0;
@@ -286,6 +305,7 @@ module lane_logic
       mute <= 1'b1;
       zero <= 1'b0;
       idle_req <= 1'b1;
+      scan <= 1'b0;
     end else begin
       ctle_code <= override ? override_code : trained_code;
       trim_even <= override ? override_trims[TRIM_WIDTH-1:0] : trained_trim_even;
@@ -295,6 +315,7 @@ module lane_logic
       mute <= override ? override_mode[1] : trained_mute;
       zero <= override ? override_mode[2] : trained_zero;
       idle_req <= trained_idle_req;
+      scan <= search_run;
     end
   end
   assign ready = state == STATE_READY;

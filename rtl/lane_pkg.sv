@@ -10,7 +10,8 @@ package lane_pkg;
   localparam int PATH_WIDTH = 8;
   localparam int OPENING_WIDTH = 7;
   localparam int EDGES_WIDTH = 2 * TRIM_WIDTH + 2;
-  localparam int OPENING_ENTRY_WIDTH = OPENING_WIDTH + 2;
+  localparam int OPENING_ENTRY_WIDTH = 2 * OPENING_WIDTH + 2;
+  localparam int SPAN_ENTRY_WIDTH = 2 * OPENING_WIDTH;
   localparam int CAUSE_WIDTH = 4;
   localparam int MODE_WIDTH = 3;
 
@@ -60,6 +61,7 @@ package lane_pkg;
   localparam logic [7:0] ADDR_OVERRIDE_PATH = 8'h23;
   localparam logic [7:0] ADDR_PATH_CHECK_DISTANCE = 8'h24;
   localparam logic [7:0] ADDR_MIDPOINTS = 8'h25;
+  localparam logic [7:0] ADDR_SPAN = 8'h30;
 
   // register reset values
   localparam logic [REG_WIDTH-1:0] SETTLE_DEFAULT = 16'd256;
@@ -80,6 +82,10 @@ package lane_pkg;
   localparam int PATH_HIGH = (1 << (PATH_WIDTH - 1)) - 1;
   localparam logic [PATH_WIDTH-1:0] PATH_MIN = PATH_WIDTH'(PATH_LOW);
   localparam logic [PATH_WIDTH-1:0] PATH_MAX = PATH_WIDTH'(PATH_HIGH);
+
+  // bits of each slicer in a word
+  localparam logic [WORD_WIDTH-1:0] EVEN_BITS = 16'h5555;
+  localparam logic [WORD_WIDTH-1:0] ODD_BITS = 16'hAAAA;
 
   // first word of prbs7 from the all-ones seed, bit 0 first
   localparam logic [WORD_WIDTH-1:0] PRBS7_FIRST_WORD = 16'h207F;

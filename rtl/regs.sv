@@ -39,6 +39,7 @@ module regs
   input  logic                                           mute,
   input  logic                                           zero,
   input  logic                                           idle_req,
+  input  logic                                           scan,
   input  logic [TRIM_WIDTH-1:0]                          cal_even,
   input  logic [TRIM_WIDTH-1:0]                          cal_odd,
   input  logic [PATH_WIDTH-1:0]                          cal_path,
@@ -47,14 +48,15 @@ module regs
   input  logic [REG_WIDTH-1:0]                           errors_even,
   input  logic [REG_WIDTH-1:0]                           errors_odd,
   input  logic [REG_WIDTH-1:0]                           train_cycles,
-  input  logic [CODE_COUNT-1:0][OPENING_ENTRY_WIDTH-1:0] openings,
+  input  logic [OPENING_ENTRY_WIDTH-1:0]                 table_opening,
+  input  logic [SPAN_ENTRY_WIDTH-1:0]                    table_span,
   input  logic [EDGES_WIDTH-1:0]                         edges_even,
   input  logic [EDGES_WIDTH-1:0]                         edges_odd
 );
 
   logic                           write;
   logic                           opening_page;
-  logic [OPENING_ENTRY_WIDTH-1:0] opening_entry;
+  logic                           span_page;
   logic [REG_WIDTH-1:0]           read_data;
 
   // Write in the access phase. The port never waits.
@@ -99,16 +101,16 @@ module regs
     end
   end
 
-  // select the read data
+  // Select the read data. The search's tables are read at the code in paddr[3:0].
   assign opening_page = paddr[7:CODE_WIDTH] == ADDR_OPENING[7:CODE_WIDTH];
-  assign opening_entry = openings[paddr[CODE_WIDTH-1:0]];
+  assign span_page = paddr[7:CODE_WIDTH] == ADDR_SPAN[7:CODE_WIDTH];
 
   always_comb begin
     read_data = '0;
     case (paddr)
       ADDR_CONTROL: read_data = {13'd0, override, hold, 1'b0};
       ADDR_STATUS: read_data = {6'd0, best_clipped, locked, cause, 1'b0, state};
-      ADDR_CODES: read_data = {8'd0, idle_req, zero, mute, trim_range, ctle_code};
+      ADDR_CODES: read_data = {7'd0, scan, idle_req, zero, mute, trim_range, ctle_code};
       ADDR_TRIMS: read_data = {2'd0, trim_odd, trim_even};
       ADDR_CAL_RESULT: read_data = {2'd0, cal_odd, cal_even};
       ADDR_OVERRIDE: read_data = {12'd0, override_code};
@@ -129,7 +131,8 @@ module regs
       ADDR_PATH_CHECK_DISTANCE: read_data = path_check_distance;
       ADDR_MIDPOINTS: read_data = {2'd0, midpoint_odd, midpoint_even};
       default: begin
-        if (opening_page) read_data = {{(REG_WIDTH - OPENING_ENTRY_WIDTH){1'b0}}, opening_entry};
+        if (opening_page) read_data = REG_WIDTH'(table_opening);
+        else if (span_page) read_data = REG_WIDTH'(table_span);
       end
     endcase
   end

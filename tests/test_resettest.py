@@ -29,6 +29,7 @@ module lane_logic (
   output logic        mute,
   output logic        zero,
   output logic        idle_req,
+  output logic        scan,
   output logic        ready,
   output logic        fail,
   input  logic        psel,
@@ -62,6 +63,7 @@ module lane_logic (
   MUTE
   ZERO
   IDLE_REQ
+  SCAN
   assign ready = 1'b0;
   assign fail = 1'b0;
   assign prdata = PRDATA;
@@ -74,6 +76,7 @@ FAULTS = {
     "undriven mute": ({"MUTE": ""}, 1, ["mute"]),
     "undriven zero": ({"ZERO": ""}, 1, ["zero"]),
     "undriven idle_req": ({"IDLE_REQ": ""}, 1, ["idle_req"]),
+    "undriven scan": ({"SCAN": ""}, 1, ["scan"]),
     "path sign bit unknown": ({"PATH_CODE": "{1'bx, 7'd0}"}, 1, ["path_code[7]"]),
     "top trim bit unknown": ({"TRIM_ODD": "{1'bx, 6'd0}"}, 1, ["trim_odd[6]"]),
     "ctle_code from a register without reset": ({"CTLE_CODE": "held"}, 4,
@@ -86,6 +89,7 @@ FAULTS = {
 def stand_in(folder, replacements):
     text = STAND_IN
     defaults = {"MUTE": "assign mute = 1'b1;", "ZERO": "assign zero = 1'b0;", "IDLE_REQ": "assign idle_req = 1'b1;",
+                "SCAN": "assign scan = 1'b0;",
                 "CTLE_CODE": "4'd0", "TRIM_ODD": "7'd0", "PATH_CODE": "8'd0", "PRDATA": "16'h0000"}
     for key, value in {**defaults, **replacements}.items():
         text = text.replace(key, value)
@@ -101,7 +105,7 @@ def test_counts_unknown_bits_of_a_stand_in(tmp_path, fault):
     print(f"{fault}: unknown_outputs = {result.unknown_outputs} ({', '.join(result.unknown_bits) or 'none'})")
     assert result.unknown_outputs == count
     assert result.unknown_bits == names
-    assert result.output_bits == 82
+    assert result.output_bits == 83
 
 
 def test_lane_logic_has_no_unknown_output(tmp_path):

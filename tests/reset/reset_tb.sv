@@ -4,7 +4,7 @@
 module reset_tb;
 
   localparam int HALF_PERIOD_PS = 250;
-  localparam int OUTPUT_BITS = 82;
+  localparam int OUTPUT_BITS = 83;
   localparam int ADDRESSES = 256;
 
   logic        clk_2g = 1'b0;
@@ -27,13 +27,14 @@ module reset_tb;
   wire         mute;
   wire         zero;
   wire         idle_req;
+  wire         scan;
   wire         ready;
   wire         fail;
   wire  [15:0] prdata;
   wire         pready;
 
-  wire  [OUTPUT_BITS-1:0] outputs = {pready, prdata, fail, ready, idle_req, zero, mute, path_code, trim_range,
-                                     trim_odd, trim_even, ctle_code, prbs_word, word, clk_1g};
+  wire  [OUTPUT_BITS-1:0] outputs = {pready, prdata, fail, ready, scan, idle_req, zero, mute, path_code,
+                                     trim_range, trim_odd, trim_even, ctle_code, prbs_word, word, clk_1g};
   logic [OUTPUT_BITS-1:0] unknown_seen = '0;
   int                     checks = 0;
 
@@ -52,6 +53,7 @@ module reset_tb;
     .mute       (mute),
     .zero       (zero),
     .idle_req   (idle_req),
+    .scan       (scan),
     .ready      (ready),
     .fail       (fail),
     .psel       (psel),
@@ -82,9 +84,10 @@ module reset_tb;
     if (index < 61) return "mute";
     if (index < 62) return "zero";
     if (index < 63) return "idle_req";
-    if (index < 64) return "ready";
-    if (index < 65) return "fail";
-    if (index < 81) return $sformatf("prdata[%0d]", index - 65);
+    if (index < 64) return "scan";
+    if (index < 65) return "ready";
+    if (index < 66) return "fail";
+    if (index < 82) return $sformatf("prdata[%0d]", index - 66);
     return "pready";
   endfunction
 
