@@ -5,6 +5,7 @@ import json
 import math
 import sys
 from dataclasses import dataclass
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +22,8 @@ SLICERS = ("even", "odd")
 RANGES = ("fine", "coarse")
 TOP_KEYS = ("generator", "source", "corner", "temp", "codes", "trim_v", "noise_v_rms",
             "slicer_noise_v_rms", "quiet_noise_v_rms", "offset_v", "slicer_offset_v", "stage1_offset_v",
-            "mute_leak", "path_lsb_v", "path_range_v")
+            "mute_leak", "path_lsb_v", "path_range_v", "scan_gain_ratio")
+CODE_KEYS = ("code", "phase_s", "levels_v", "scan_levels_v")
 NOISE_BLOCK = 8192
 
 
@@ -41,6 +43,36 @@ class Edges:
     @property
     def opening(self):
         return self.upper - self.lower
+
+
+@dataclass(frozen=True)
+class Score:
+    """What the search measures at one code: both slicers' inner openings and outer spans in coarse codes.
+
+    A code that does not lock has every figure zero. Codes rank by key: any opening above none,
+    an unclipped code above a clipped one, then the ratio of the opening to the span.
+    """
+
+    openings: tuple
+    spans: tuple
+    clipped: bool
+
+    @property
+    def opening(self):
+        return sum(self.openings)
+
+    @property
+    def span(self):
+        return sum(self.spans)
+
+    @property
+    def key(self):
+        if self.opening <= 0:
+            return (0, Fraction(0))
+        return (1 if self.clipped else 2, Fraction(self.opening, max(self.span, self.opening)))
+
+
+CLOSED = Score((0, 0), (0, 0), False)
 
 
 def _number(value, where):
@@ -77,14 +109,16 @@ def validate_case(data):
         count = len(codes) if isinstance(codes, list) else type(codes).__name__
         raise CaseError(f"case.codes: expected {CODES} entries, got {count}")
     levels = np.zeros((CODES, PERIOD))
+    scan_levels = np.zeros((CODES, PERIOD))
     phases = np.zeros(CODES)
     for index, entry in enumerate(codes):
         where = f"case.codes[{index}]"
-        _keys(entry, ("code", "phase_s", "levels_v"), where)
+        _keys(entry, CODE_KEYS, where)
         if isinstance(entry["code"], bool) or entry["code"] != index:
             raise CaseError(f"{where}: code {entry['code']!r} out of order, expected {index}")
         phases[index] = _number(entry["phase_s"], f"{where}.phase_s")
         levels[index] = _numbers(entry["levels_v"], PERIOD, f"{where}.levels_v")
+        scan_levels[index] = _numbers(entry["scan_levels_v"], PERIOD, f"{where}.scan_levels_v")
 
     # trim tables, rising with the code in both ranges
     _keys(data["trim_v"], RANGES, "case.trim_v")
@@ -118,8 +152,14 @@ def validate_case(data):
         if path[key] <= 0:
             raise CaseError(f"case.{key}: not positive ({path[key]})")
 
+    # scan mode, whose gain is below the amplifier's full gain
+    ratio = _number(data["scan_gain_ratio"], "case.scan_gain_ratio")
+    if not 0 < ratio <= 1:
+        raise CaseError(f"case.scan_gain_ratio: outside 0 (excluded) to 1 ({ratio})")
+
     checked = dict(data)
-    checked.update(levels=levels, phases=phases, trims=trims, noise=noise["noise_v_rms"],
+    checked.update(levels=levels, scan_levels=scan_levels, scan_ratio=ratio, phases=phases, trims=trims,
+                   noise=noise["noise_v_rms"],
                    slicer_noise=noise["slicer_noise_v_rms"], quiet_noise=noise["quiet_noise_v_rms"],
                    path_lsb=path["path_lsb_v"], path_range=path["path_range_v"], offsets=offsets["offset_v"],
                    slicer_offsets=offsets["slicer_offset_v"],
@@ -146,7 +186,8 @@ def to_json(case):
     """Return a checked case as plain JSON data, for a derived case file."""
     data = {key: case[key] for key in ("generator", "source", "corner", "temp")}
     data["codes"] = [{"code": code, "phase_s": float(case["phases"][code]),
-                      "levels_v": [float(value) for value in case["levels"][code]]}
+                      "levels_v": [float(value) for value in case["levels"][code]],
+                      "scan_levels_v": [float(value) for value in case["scan_levels"][code]]}
                      for code in range(CODES)]
     data["trim_v"] = {name: [float(value) for value in case["trims"][name]] for name in RANGES}
     data["noise_v_rms"] = float(case["noise"])
@@ -158,6 +199,7 @@ def to_json(case):
     data["slicer_offset_v"] = {name: float(case["slicer_offsets"][name]) for name in SLICERS}
     data["stage1_offset_v"] = float(case["stage1"])
     data["mute_leak"] = float(case["leak"])
+    data["scan_gain_ratio"] = float(case["scan_ratio"])
     return data
 
 
@@ -170,6 +212,8 @@ class LogicModel:
         self.case = case
         self.bits = prbs7(PERIOD).astype(bool)
         self.levels = case["levels"]
+        self.scan_levels = case["scan_levels"]
+        self.scan_ratio = case["scan_ratio"]
         self.trims = case["trims"]
         self.path_offsets = np.array([case["offsets"][name] for name in SLICERS])
         self.own_offsets = np.array([case["slicer_offsets"][name] for name in SLICERS])
@@ -204,13 +248,22 @@ class LogicModel:
             raise ValueError(f"path_code {path_code} outside {PATH_MIN}..{PATH_MAX}")
         return float(self.path_table[path_code - PATH_MIN])
 
-    def volts(self, first, count, ctle_code, trim_even, trim_odd, trim_range, path_code, mute, zero, quiet):
+    @property
+    def search_noise(self):
+        """Path noise at the slicer in the scan mode, in which SEARCH runs."""
+        return self.noise * self.scan_ratio
+
+    def volts(self, first, count, ctle_code, trim_even, trim_odd, trim_range, path_code, mute, zero, quiet,
+              scan=False):
         """Noiseless slicer-input voltage of bits first .. first + count - 1.
 
         With zero high the amplifier's outputs are shorted, so each slicer sees only its own
         offset and its trim, whatever the code, mute, path code or input. With quiet high the
         partner sends no data, and the slicers see the offsets of the path and stage 1 (unless
-        muted) with the path DAC's correction.
+        muted) with the path DAC's correction. With scan high the amplifier runs at its low gain:
+        the levels are the scan levels, and the offsets of the path and stage 1 and the path
+        DAC's voltage shrink by the scan gain ratio, while the trims and each slicer's own offset,
+        which act after the amplifier, do not.
         """
         if not 0 <= ctle_code < CODES:
             raise ValueError(f"ctle_code {ctle_code} outside 0..{CODES - 1}")
@@ -226,16 +279,24 @@ class LogicModel:
             return self.own_offsets[slicer] + trim_v
         gain = 0.0 if quiet else self.leak if mute else 1.0
         stage1 = 0.0 if mute else self.stage1
-        return gain * self.levels[ctle_code][index % PERIOD] + self.offsets[slicer] + stage1 + path + trim_v
+        levels = self.scan_levels if scan else self.levels
+        ahead = self.scan_ratio if scan else 1.0
+        return (gain * levels[ctle_code][index % PERIOD] + ahead * (self.path_offsets[slicer] + stage1 + path)
+                + self.own_offsets[slicer] + trim_v)
 
-    def decide(self, first, count, ctle_code, trim_even, trim_odd, trim_range, path_code, mute, zero, quiet):
+    def decide(self, first, count, ctle_code, trim_even, trim_odd, trim_range, path_code, mute, zero, quiet,
+               scan=False):
         """Decisions (True for one) of bits first .. first + count - 1, with noise.
 
         The noise is the slicer's own while zero is high, the quiet input's while the partner
-        is idle, and the path's with data.
+        is idle, and the path's with data. The scan mode shrinks the last two by the scan gain
+        ratio.
         """
-        volts = self.volts(first, count, ctle_code, trim_even, trim_odd, trim_range, path_code, mute, zero, quiet)
+        volts = self.volts(first, count, ctle_code, trim_even, trim_odd, trim_range, path_code, mute, zero, quiet,
+                           scan)
         sigma = self.slicer_noise if zero else self.quiet_noise if quiet else self.noise
+        if scan and not zero:
+            sigma *= self.scan_ratio
         return volts + sigma * self._noise(count) > 0
 
     def sent(self, first, count):
@@ -244,46 +305,74 @@ class LogicModel:
 
     # ratings from the case data, without noise unless a margin stands for it
 
-    def _extremes(self, code, slicer, path_code=None):
+    def _extremes(self, code, slicer, path_code=None, scan=True):
+        """Lowest one, highest zero, highest one and lowest zero at one slicer, noiseless, mute low."""
         path_code = self.calibration_path_code() if path_code is None else path_code
-        offset = self.offsets[SLICERS.index(slicer)] + self.stage1 + self.path_v(path_code)
-        levels = self.levels[code] + offset
-        return levels[self.bits].min(), levels[~self.bits].max()
+        index = SLICERS.index(slicer)
+        ahead = self.scan_ratio if scan else 1.0
+        offset = ahead * (self.path_offsets[index] + self.stage1 + self.path_v(path_code)) + self.own_offsets[index]
+        levels = (self.scan_levels if scan else self.levels)[code] + offset
+        ones = levels[self.bits]
+        zeros = levels[~self.bits]
+        return ones.min(), zeros.max(), ones.max(), zeros.min()
 
-    def edges(self, code, slicer, margin_v=0.0, trim_range="coarse", path_code=None):
-        """Error-free trims of one slicer at one code with mute low, or None.
-
-        A trim counts as error-free when every one lands above margin_v and every zero below
-        -margin_v. A negative margin gives the widest interval that noise could still let pass.
-        The path code is the one given, or else the one that CAL would find without noise.
-        """
-        lowest_one, highest_zero = self._extremes(code, slicer, path_code)
+    def _interval(self, low_one, high_zero, margin_v, trim_range):
         table = self.trims[trim_range]
-        good = (lowest_one + table > margin_v) & (highest_zero + table < -margin_v)
+        good = (low_one + table > margin_v) & (high_zero + table < -margin_v)
         if not good.any():
             return None
         codes = np.flatnonzero(good) + TRIM_MIN
         return Edges(int(codes[0]), int(codes[-1]), bool(codes[0] == TRIM_MIN), bool(codes[-1] == TRIM_MAX))
 
-    def opening(self, code, margin_v=0.0, start=None, path_code=None):
-        """Opening of a code in coarse codes, the smaller of the two slicers'.
+    def edges(self, code, slicer, margin_v=0.0, trim_range="coarse", path_code=None, scan=True):
+        """Error-free trims of one slicer at one code with mute low, or None.
 
-        start maps each slicer to the trims from which the checker may lock. With it, a code
-        whose interval holds none of them scores zero, as a code that never locks.
+        A trim counts as error-free when every one lands above margin_v and every zero below
+        -margin_v. A negative margin gives the widest interval that noise could still let pass.
+        The path code is the one given, or else the one that CAL would find without noise. The
+        amplifier is in its scan mode unless scan is false.
         """
-        widths = []
+        lowest_one, highest_zero, _, _ = self._extremes(code, slicer, path_code, scan)
+        return self._interval(lowest_one, highest_zero, margin_v, trim_range)
+
+    def outer_edges(self, code, slicer, margin_v=0.0, trim_range="coarse", path_code=None, scan=True):
+        """Trims of one slicer at one code at which some one is decided one and some zero zero, or None.
+
+        The upper edge is the highest trim at which the lowest zero lands below -margin_v, the
+        lower edge the lowest at which the highest one lands above margin_v. A negative margin
+        gives the widest span that noise could let pass.
+        """
+        _, _, highest_one, lowest_zero = self._extremes(code, slicer, path_code, scan)
+        return self._interval(highest_one, lowest_zero, margin_v, trim_range)
+
+    def score(self, code, margin_v=0.0, start=None, path_code=None):
+        """What the search would measure at one code in the scan mode, as a Score.
+
+        A positive margin gives the worst score that noise allows: inner edges narrowed and
+        outer edges widened by margin_v, clipped if a widened outer edge reaches a rail. A
+        negative margin gives the best. start maps each slicer to the trims from which the
+        checker may lock. With it, a code whose inner interval holds none of them scores as a
+        code that never locks. At a negative margin the narrowed outer edges can fall inside the
+        widened inner ones, which only raises the ratio, so the best score stays a bound.
+        """
+        openings = []
+        spans = []
+        clipped = False
         for slicer in SLICERS:
-            found = self.edges(code, slicer, margin_v, path_code=path_code)
-            if found is None:
-                return 0
-            if start is not None and not any(found.lower <= trim <= found.upper for trim in start[slicer]):
-                return 0
-            widths.append(found.opening)
-        return min(widths)
+            inner = self.edges(code, slicer, margin_v, path_code=path_code)
+            if inner is None:
+                return CLOSED
+            if start is not None and not any(inner.lower <= trim <= inner.upper for trim in start[slicer]):
+                return CLOSED
+            outer = self.outer_edges(code, slicer, -margin_v, path_code=path_code) or inner
+            openings.append(inner.opening)
+            spans.append(outer.opening)
+            clipped = clipped or outer.lower_clipped or outer.upper_clipped
+        return Score(tuple(openings), tuple(spans), clipped)
 
     def eye_centre_trim_v(self, code, slicer, path_code=None):
-        """Trim voltage that centres the eye of one slicer at one code, mute low."""
-        lowest_one, highest_zero = self._extremes(code, slicer, path_code)
+        """Trim voltage that centres the eye of one slicer at one code at full gain, mute low."""
+        lowest_one, highest_zero, _, _ = self._extremes(code, slicer, path_code, scan=False)
         return -(lowest_one + highest_zero) / 2
 
     def quiet_v(self, slicer, trim, path_code):
@@ -329,17 +418,18 @@ def midpoint_trim(edges):
     return int(min(TRIM_MAX, max(TRIM_MIN, edges.upper + edges.lower)))
 
 
-def tie_choices(openings):
+def tie_choices(keys):
     """Codes that the tie rule may choose: the middle of each longest run of equal best codes.
 
-    A run of even length has two middle codes, and either is accepted.
+    keys are Score keys, or plain numbers with zero for a closed code. A run of even length
+    has two middle codes, and either is accepted.
     """
-    best = max(openings)
-    if best <= 0:
+    best = max(keys)
+    if (best[0] if isinstance(best, tuple) else best) <= 0:
         return set()
     runs = []
     start = None
-    for code, value in enumerate(list(openings) + [None]):
+    for code, value in enumerate(list(keys) + [None]):
         if value == best and start is None:
             start = code
         elif value != best and start is not None:

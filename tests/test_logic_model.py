@@ -1,8 +1,10 @@
 """Slicer model and case derivation tests"""
 
 import copy
+import importlib.util
 import json
 import sys
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -10,25 +12,41 @@ import pytest
 
 from angus import logicbench
 from angus import logic_model
-from angus.logic_model import (CaseError, Edges, LogicModel, midpoint_trim, load_case, tie_choices, to_json,
-                               validate_case, widen)
+from angus.logic_model import (CLOSED, CaseError, Edges, LogicModel, Score, midpoint_trim, load_case, tie_choices,
+                               to_json, validate_case, widen)
 from angus.prbs import PERIOD, prbs7
 
 BITS = prbs7(PERIOD).astype(bool)
+SYMBOLS = np.where(BITS, 1.0, -1.0)
+
+
+def stand_in_module():
+    """tests/cases/scan_stand_in.py, which gives a case file written before the scan mode its figures."""
+    path = Path(__file__).resolve().parent / "cases" / "scan_stand_in.py"
+    spec = importlib.util.spec_from_file_location("scan_stand_in", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def plain_case(even=0.010, odd=0.005, noise=0.0, leak=0.0, stage1=0.0, level=0.1, own_even=0.0, own_odd=0.0,
-               own_noise=0.0, quiet_noise=0.0, path_lsb=1.25e-3, path_range=0.16):
-    """Levels of exactly +-level, linear trim tables of 3 mV and 12 mV, and a stand-in path DAC."""
+               own_noise=0.0, quiet_noise=0.0, path_lsb=1.25e-3, path_range=0.16, scan_level=0.045, scan_ratio=0.5):
+    """Levels of exactly +-level, linear trim tables of 3 mV and 12 mV, and a stand-in path DAC.
+
+    The scan levels are +-scan_level, on purpose not level times scan_ratio.
+    """
     levels = [float(value) for value in np.where(BITS, level, -level)]
+    scan_levels = [float(value) for value in np.where(BITS, scan_level, -scan_level)]
     return {
         "generator": "tests/test_logic_model.py", "source": "hand-made", "corner": "tt", "temp": 25.0,
-        "codes": [{"code": code, "phase_s": 1e-9, "levels_v": list(levels)} for code in range(16)],
+        "codes": [{"code": code, "phase_s": 1e-9, "levels_v": list(levels), "scan_levels_v": list(scan_levels)}
+                  for code in range(16)],
         "trim_v": {"fine": [3e-3 * code for code in range(-64, 64)],
                    "coarse": [12e-3 * code for code in range(-64, 64)]},
         "noise_v_rms": noise, "slicer_noise_v_rms": own_noise, "offset_v": {"even": even, "odd": odd},
         "slicer_offset_v": {"even": own_even, "odd": own_odd}, "stage1_offset_v": stage1, "mute_leak": leak,
         "quiet_noise_v_rms": quiet_noise, "path_lsb_v": path_lsb, "path_range_v": path_range,
+        "scan_gain_ratio": scan_ratio,
     }
 
 
@@ -169,37 +187,119 @@ def test_control_range_checked():
     print("codes outside -64..63 are refused, the rails are taken")
 
 
+# scan mode
+
+def test_scan_mode_levels_and_what_scales():
+    model = model_of(plain_case(even=0.010, odd=-0.020, stage1=0.040, own_even=0.007, own_odd=-0.004))
+    # bit 0, a one, to the even slicer: scan level, half the path and stage-1 offsets and path DAC,
+    # the whole own offset and trim
+    scan = model.volts(0, 1, 3, 5, 0, 0, 8, 0, 0, 0, scan=True)[0]
+    assert scan == pytest.approx(0.045 + 0.5 * (0.010 + 0.040 + 0.010) + 0.007 + 0.015)
+    full = model.volts(0, 1, 3, 5, 0, 0, 8, 0, 0, 0)[0]
+    assert full == pytest.approx(0.1 + 0.010 + 0.040 + 0.010 + 0.007 + 0.015)
+    # bit 7, a zero, to the odd slicer, in the coarse range
+    assert model.volts(7, 1, 3, 0, -4, 1, 0, 0, 0, 0, scan=True)[0] == pytest.approx(
+        -0.045 + 0.5 * (-0.020 + 0.040) - 0.004 - 0.048)
+    # quiet, muted and zero inputs in scan mode
+    assert model.volts(0, 1, 0, 0, 0, 0, 0, 0, 0, 1, scan=True)[0] == pytest.approx(0.5 * 0.050 + 0.007)
+    assert model.volts(0, 1, 0, 0, 0, 0, 0, 1, 0, 1, scan=True)[0] == pytest.approx(0.5 * 0.010 + 0.007)
+    assert model.volts(0, 1, 0, 2, 0, 0, 8, 0, 1, 0, scan=True)[0] == pytest.approx(0.007 + 0.006)
+    print(f"scan mode: {scan * 1e3:.1f} mV against {full * 1e3:.1f} mV at full gain; trims and own offset unscaled")
+
+
+def test_scan_mode_scales_the_path_noise_only():
+    # 2.5 mV from the trip point: a one 84 % of the time with 5 mV of path noise halved, 69 % if it were not
+    data = plain_case(noise=0.005, quiet_noise=0.005, own_noise=0.005, even=0.0, odd=0.0, own_even=0.0025,
+                      own_odd=0.0025, level=0.0, scan_level=0.0)
+    model = model_of(data, seed=8)
+    scanned = np.concatenate([model.decide(k * 8, 8, 0, 0, 0, 0, 0, 0, 0, 0, scan=True) for k in range(2000)])
+    assert 0.82 < scanned.mean() < 0.86
+    quiet = np.concatenate([model.decide(k * 8, 8, 0, 0, 0, 0, 0, 0, 0, 1, scan=True) for k in range(2000)])
+    assert 0.82 < quiet.mean() < 0.86
+    zeroed = np.concatenate([model.decide(k * 8, 8, 0, 0, 0, 0, 0, 0, 1, 0, scan=True) for k in range(2000)])
+    assert 0.66 < zeroed.mean() < 0.72
+    full = np.concatenate([model.decide(k * 8, 8, 0, 0, 0, 0, 0, 0, 0, 0) for k in range(2000)])
+    assert 0.66 < full.mean() < 0.72
+    print(f"ones at 2.5 mV: {scanned.mean():.3f} with data and {quiet.mean():.3f} quiet in scan mode, "
+          f"{zeroed.mean():.3f} with zero high, {full.mean():.3f} at full gain")
+
+
 # ratings
 
-def test_edges_and_opening_known():
+def isi_case(even=0.010, odd=0.005):
+    """Scan levels of 60 mV with a 20 mV post-cursor: ones at 40 and 80 mV, zeros at -40 and -80 mV."""
+    data = plain_case(even=even, odd=odd)
+    for entry in data["codes"]:
+        entry["scan_levels_v"] = list(0.06 * SYMBOLS + 0.02 * np.roll(SYMBOLS, 1))
+    return data
+
+
+def test_edges_and_score_known():
     model = model_of(plain_case(even=0.010, odd=0.005))
-    # even: 0.11 + 12m t > 0 and -0.09 + 12m t < 0, so t from -9 to 7
-    assert model.edges(0, "even", path_code=0) == Edges(-9, 7, False, False)
+    # full gain, even: 0.11 + 12m t > 0 and -0.09 + 12m t < 0, so t from -9 to 7
+    assert model.edges(0, "even", path_code=0, scan=False) == Edges(-9, 7, False, False)
     # odd: 0.105 + 12m t > 0 and -0.095 + 12m t < 0, so t from -8 to 7
-    assert model.edges(0, "odd", path_code=0) == Edges(-8, 7, False, False)
-    assert model.opening(0, path_code=0) == 15
-    swapped = model_of(plain_case(even=0.005, odd=0.010))
-    assert swapped.opening(0, path_code=0) == 15
-    print("edges -9..7 and -8..7, the opening is the smaller in both orders")
+    assert model.edges(0, "odd", path_code=0, scan=False) == Edges(-8, 7, False, False)
+
+    # scan mode with ISI. Even sees ones at 45 and 85 mV and zeros at -35 and -75 mV: inner
+    # -3..2, outer -7..6. Odd, 2.5 mV up: inner -3..3, outer -6..6.
+    model = model_of(isi_case())
+    assert model.edges(0, "even", path_code=0) == Edges(-3, 2, False, False)
+    assert model.outer_edges(0, "even", path_code=0) == Edges(-7, 6, False, False)
+    assert model.edges(0, "odd", path_code=0) == Edges(-3, 3, False, False)
+    assert model.outer_edges(0, "odd", path_code=0) == Edges(-6, 6, False, False)
+    score = model.score(0, path_code=0)
+    assert score == Score((5, 6), (13, 12), False) and score.key == (2, Fraction(11, 25))
+    swapped = model_of(isi_case(even=0.005, odd=0.010)).score(0, path_code=0)
+    assert swapped == Score((6, 5), (12, 13), False) and swapped.key == score.key
+    print("inner -3..2 and -3..3, outer -7..6 and -6..6: a score of 11/25 in both orders")
 
 
-def test_margin_narrows_and_start_gates():
-    model = model_of(plain_case())
-    narrow = model.opening(0, margin_v=0.020, path_code=0)
-    assert narrow < model.opening(0, path_code=0) < model.opening(0, margin_v=-0.020, path_code=0)
-    assert model.opening(0, start={"even": [0], "odd": [0]}, path_code=0) == 15
-    assert model.opening(0, start={"even": [20], "odd": [0]}, path_code=0) == 0
-    print("a noise margin narrows the interval, and a start outside it scores zero")
+def test_margin_moves_the_score_and_start_gates():
+    model = model_of(isi_case())
+    exact = model.score(0, path_code=0)
+    worst = model.score(0, margin_v=0.010, path_code=0)
+    best = model.score(0, margin_v=-0.010, path_code=0)
+    assert all(low < middle < high for low, middle, high in zip(worst.openings, exact.openings, best.openings))
+    assert all(low < middle < high for low, middle, high in zip(best.spans, exact.spans, worst.spans))
+    assert worst.key < exact.key < best.key
+    assert model.score(0, start={"even": [0], "odd": [0]}, path_code=0) == exact
+    assert model.score(0, start={"even": [4], "odd": [0]}, path_code=0) is CLOSED
+    print("a noise margin narrows the openings and widens the spans, and a start outside the eye scores as closed")
+
+
+def test_score_keys_rank_and_tie():
+    open_low = Score((10, 10), (40, 40), False)
+    open_high = Score((12, 12), (40, 40), False)
+    clipped_high = Score((30, 30), (40, 40), True)
+    same_ratio = Score((5, 5), (20, 20), False)
+    assert CLOSED.key < clipped_high.key < open_low.key < open_high.key
+    assert same_ratio.key == open_low.key and Score((0, 0), (3, 3), False).key == CLOSED.key
+    keys = [CLOSED.key, open_low.key, same_ratio.key, open_low.key, clipped_high.key]
+    assert tie_choices(keys) == {2}
+    assert tie_choices([clipped_high.key, open_low.key]) == {1}
+    assert tie_choices([open_low.key, clipped_high.key]) == {0}
+    assert tie_choices([CLOSED.key] * 3) == set()
+    print("closed < clipped < unclipped, then by ratio; equal ratios tie whatever their sums")
 
 
 def test_clipped_and_closed():
-    wide = model_of(plain_case(level=1.0))
+    wide = model_of(plain_case(scan_level=1.0))
     assert wide.edges(0, "even", path_code=0) == Edges(-64, 63, True, True)
+    assert wide.score(0, path_code=0).clipped
+    # only the outer edges reach the rails: the score is clipped though the inner eye is not
+    tall = plain_case()
+    for entry in tall["codes"]:
+        entry["scan_levels_v"] = list(0.45 * SYMBOLS + 0.35 * np.roll(SYMBOLS, 1))
+    model = model_of(tall)
+    assert model.edges(0, "even", path_code=0) == Edges(-8, 7, False, False)
+    assert model.outer_edges(0, "even", path_code=0) == Edges(-64, 63, True, True)
+    assert model.score(0, path_code=0).clipped
     closed = validate_case(plain_case())
-    closed["levels"][0] = logicbench.closed_levels(closed["levels"][0])
+    closed["scan_levels"][0] = logicbench.closed_levels(closed["scan_levels"][0])
     assert LogicModel(closed, 1).edges(0, "even", path_code=0) is None
-    assert LogicModel(closed, 1).opening(0, path_code=0) == 0
-    print("an eye over both rails clips both edges, a closed code has no error-free trim")
+    assert LogicModel(closed, 1).score(0, path_code=0) is CLOSED
+    print("an eye over both rails clips both edges, outer edges alone clip a code, a closed code has no score")
 
 
 def test_centre_and_calibration():
@@ -264,7 +364,7 @@ def test_midpoint_trim():
     print("APPLY takes 2 * (upper + lower), saturated")
 
 
-@pytest.mark.parametrize("openings, expected", [
+@pytest.mark.parametrize("keys, expected", [
     ([0, 5, 5, 5, 3], {2}),
     ([3, 5, 5, 5, 3, 5], {2}),
     ([5, 3, 5, 5, 5], {3}),
@@ -272,9 +372,9 @@ def test_midpoint_trim():
     ([4, 0, 4], {0, 2}),
     ([0, 0, 0], set()),
 ])
-def test_tie_choices(openings, expected):
-    assert tie_choices(openings) == expected
-    print(f"{openings} -> {sorted(expected)}")
+def test_tie_choices(keys, expected):
+    assert tie_choices(keys) == expected
+    print(f"{keys} -> {sorted(expected)}")
 
 
 # case files
@@ -294,6 +394,8 @@ def test_round_trip(tmp_path):
     assert again["slicer_noise"] == 0.001 and again["slicer_offsets"] == {"even": 0.02, "odd": -0.01}
     assert again["offsets"] == {"even": 0.010, "odd": 0.005}
     assert (again["quiet_noise"], again["path_lsb"], again["path_range"]) == (0.0, 1.25e-3, 0.16)
+    assert np.array_equal(case["scan_levels"], again["scan_levels"]) and again["scan_ratio"] == 0.5
+    assert again["scan_levels"][3][0] == pytest.approx(0.045)
     print("a checked case writes back unchanged")
 
 
@@ -302,7 +404,8 @@ def test_round_trip(tmp_path):
     "nan_level", "nan_noise", "falling_coarse", "flat_fine", "code_order", "negative_noise", "leak_over_one",
     "text_level", "bool_code", "no_own_offset", "no_own_noise", "negative_own_noise", "text_own_offset",
     "six_bit_trims", "no_path_lsb", "no_path_range", "no_quiet_noise", "zero_path_lsb", "negative_path_range",
-    "negative_quiet_noise", "text_path_lsb",
+    "negative_quiet_noise", "text_path_lsb", "no_scan_levels", "short_scan_levels", "nan_scan_level",
+    "no_scan_ratio", "zero_scan_ratio", "scan_ratio_over_one", "text_scan_ratio",
 ])
 def test_damaged_case_refused(tmp_path, damage):
     data = plain_case()
@@ -349,9 +452,21 @@ def test_damaged_case_refused(tmp_path, damage):
         data["slicer_offset_v"]["odd"] = "5 mV"
     elif damage == "six_bit_trims":
         data["trim_v"] = {name: table[32:96] for name, table in data["trim_v"].items()}
+    elif damage == "no_scan_levels":
+        del data["codes"][11]["scan_levels_v"]
+    elif damage == "short_scan_levels":
+        data["codes"][0]["scan_levels_v"] = data["codes"][0]["scan_levels_v"][1:]
+    elif damage == "nan_scan_level":
+        data["codes"][15]["scan_levels_v"][126] = float("nan")
+    elif damage == "zero_scan_ratio":
+        data["scan_gain_ratio"] = 0.0
+    elif damage == "scan_ratio_over_one":
+        data["scan_gain_ratio"] = 1.2
+    elif damage == "text_scan_ratio":
+        data["scan_gain_ratio"] = "0.5"
     elif damage.startswith("no_"):
         del data[{"no_path_lsb": "path_lsb_v", "no_path_range": "path_range_v",
-                  "no_quiet_noise": "quiet_noise_v_rms"}[damage]]
+                  "no_quiet_noise": "quiet_noise_v_rms", "no_scan_ratio": "scan_gain_ratio"}[damage]]
     elif damage == "zero_path_lsb":
         data["path_lsb_v"] = 0.0
     elif damage == "negative_path_range":
@@ -378,32 +493,47 @@ def test_garbled_and_missing_file(tmp_path):
 # cases that the bench derives
 
 def typical():
-    """An open, unequal case: levels with one cursor of ISI, so that codes differ."""
+    """An open, unequal case: levels with one cursor of ISI, so that codes differ, and half as much in scan mode."""
     data = plain_case(even=0.011, odd=-0.017, noise=0.005)
-    symbols = np.where(BITS, 1.0, -1.0)
     for code in range(16):
         isi = min(0.9, 0.08 * abs(code - 11))
-        data["codes"][code]["levels_v"] = list(0.2 * symbols - 0.2 * isi * np.roll(symbols, 1))
+        levels = 0.2 * SYMBOLS - 0.2 * isi * np.roll(SYMBOLS, 1)
+        data["codes"][code]["levels_v"] = list(levels)
+        data["codes"][code]["scan_levels_v"] = list(0.5 * levels)
     return validate_case(data)
 
 
 def test_derived_cases_have_their_property():
     base = typical()
-    best, openings = logicbench.best_code(base)
-    assert best == 11 and openings[11] > openings[10]
+    best, found = logicbench.best_code(base)
+    assert best == 11 and found[11].key > found[10].key and found[11].key > found[12].key
 
     closed = logicbench.derive_closed_low(copy.deepcopy(base))
     model = LogicModel(closed, 1)
-    assert all(model.opening(code, -0.04) == 0 for code in range(6)) and model.opening(11) == openings[11]
+    assert all(model.score(code, -0.04) is CLOSED for code in range(6))
+    assert all(model.edges(code, slicer, -0.04, scan=False) is None for code in range(6) for slicer in ("even", "odd"))
+    assert model.score(11) == found[11]
 
-    clipped = LogicModel(logicbench.derive_clipped(copy.deepcopy(base)), 1)
-    assert all(clipped.edges(best, slicer, 0.0225).lower_clipped for slicer in ("even", "odd"))
-    assert all(clipped.edges(best, slicer, 0.0225).upper_clipped for slicer in ("even", "odd"))
+    clipped = logicbench.derive_clipped(copy.deepcopy(base))
+    assert clipped["clipped_codes"] == list(range(11, 16))
+    worst = logicbench.scores(clipped, 0.0225 * 0.5)
+    bests = logicbench.scores(clipped, -0.0225 * 0.5)
+    assert all(worst[code].clipped and bests[code].clipped for code in range(11, 16))
+    assert not any(worst[code].clipped for code in range(11))
+    assert np.array_equal(clipped["levels"], base["levels"])
 
     ties = logicbench.derive_ties(copy.deepcopy(base))
-    model = LogicModel(ties, 1)
-    tied = [model.opening(code) for code in range(16)]
-    assert ties["noise"] == 0 and tie_choices(tied) == {8}
+    keys = [score.key for score in logicbench.scores(ties)]
+    assert ties["noise"] == 0 and tie_choices(keys) == {8}
+    assert len({keys[code] for code in range(6, 11)}) == 1
+
+    peak = logicbench.derive_ratio_peak(copy.deepcopy(base))
+    found = logicbench.scores(peak)
+    openings = [score.opening for score in found]
+    assert all(later > earlier for earlier, later in zip(openings, openings[1:]))
+    assert tie_choices([score.key for score in found]) == {7}
+    assert peak["noise"] == pytest.approx(2e-3)
+    assert np.allclose(peak["levels"], peak["scan_levels"] / 0.5)
 
     failing = logicbench.derive_odd_beyond(copy.deepcopy(base))
     assert failing["slicer_offsets"]["odd"] >= 0.150 and failing["slicer_offsets"]["even"] == 0.0
@@ -427,17 +557,26 @@ def test_derived_cases_have_their_property():
     assert beyond.path_offsets == pytest.approx([0.208, 0.208]) and not beyond.within_path_range()
     assert beyond.within_fine_range("even") and beyond.within_fine_range("odd")
     shut = LogicModel(logicbench.derive_all_closed(copy.deepcopy(base)), 1)
-    assert all(shut.opening(code) == 0 for code in range(16))
-    print("closed, clipped, tied, failing, stage-1 and all-closed cases derived from one typical case")
+    assert all(shut.score(code) is CLOSED for code in range(16))
+    print("closed, clipped, tied, ratio-peak, failing, stage-1 and all-closed cases derived from one typical case")
+
+
+def test_clipped_case_needs_an_unclipped_code():
+    base = typical()
+    for entry in range(16):
+        base["scan_levels"][entry] = base["scan_levels"][11]
+    with pytest.raises(CaseError, match="no code below 0"):
+        logicbench.derive_clipped(base)
+    print("a case whose best code is code 0 cannot leave a code below it unclipped, and is refused")
 
 
 def test_case_list():
     letters = [case.letter for case in logicbench.CASES]
-    assert letters == list("abcdefghijklmno")
+    assert letters == list("abcdefghijklmnop")
     assert len({case.seed for case in logicbench.CASES}) == len(letters)
     causes = {case.letter: case.expect.get("cause") for case in logicbench.CASES}
     assert (causes["b"], causes["j"], causes["l"], causes["m"], causes["n"], causes["o"]) == (2, 1, 8, 8, 10, 9)
-    print("fifteen cases, each with its own seed")
+    print("sixteen cases, each with its own seed")
 
 
 # widening a case file of 6-bit trims
@@ -475,7 +614,9 @@ def test_widen_refuses_a_wrong_file(tmp_path):
 
 
 def test_committed_case_file_has_seven_bit_trims():
-    case = load_case(logicbench.DEFAULT_CASE)
+    # the committed file with stand-in scan figures, until the model writes them
+    data = stand_in_module().scan_stand_in(json.loads(logicbench.DEFAULT_CASE.read_text()))
+    case = validate_case(data)
     assert case["trims"]["fine"].size == 128 and case["trims"]["fine"][64] == pytest.approx(0.0, abs=1e-4)
     lsb = (case["trims"]["fine"][-1] - case["trims"]["fine"][0]) / 127
     assert 3 * case["slicer_noise"] + lsb <= 8 * lsb
