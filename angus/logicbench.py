@@ -34,10 +34,15 @@ CHECK_DISTANCE = 8
 LOUD_SCALE = 5.0
 LOUD_LEAST = 3.0
 TIE_RUN = list(range(6, 11))
-TIE_OTHERS_SCALE = 0.7
+TIE_ISI = 0.1
 CLIP_EXCESS = 1.15
 PATH_BEYOND = 1.3
-PATH_CASE_KEYS = ("quiet_noise_v_rms", "path_lsb_v", "path_range_v")
+PEAK_CODE = 7
+PEAK_RATIO = 0.8
+PEAK_FALL = 0.04375
+PEAK_INNER_SHARES = (0.1, 0.38)
+PEAK_NOISE_V_RMS = 1e-3
+NEW_CASE_KEYS = ("quiet_noise_v_rms", "path_lsb_v", "path_range_v", "scan_levels_v", "scan_gain_ratio")
 
 
 class LogicBenchError(RuntimeError):
@@ -53,25 +58,38 @@ def closed_levels(levels):
     return amplitude * (0.3 * symbols + 0.5 * np.roll(symbols, 1) + 0.2 * np.roll(symbols, 2))
 
 
+def _open_somewhere(model, code, margin):
+    """Whether noise of margin could let some trim pass without error, at full gain or in scan mode."""
+    return any(model.edges(code, slicer, -margin, scan=False) is not None
+               or model.edges(code, slicer, -margin * model.scan_ratio) is not None for slicer in SLICERS)
+
+
 def _close(case, codes):
     model = LogicModel(case, 0)
     margin = CLOSING_Q * case["noise"]
     for code in codes:
-        if any(model.edges(code, slicer, -margin) is not None for slicer in SLICERS):
+        if _open_somewhere(model, code, margin):
             case["levels"][code] = closed_levels(case["levels"][code])
+            case["scan_levels"][code] = closed_levels(case["scan_levels"][code])
     model = LogicModel(case, 0)
-    still = [code for code in codes if any(model.edges(code, slicer, -margin) for slicer in SLICERS)]
+    still = [code for code in codes if _open_somewhere(model, code, margin)]
     if still:
         raise CaseError(f"codes {still} could not be closed")
     return case
 
 
-def best_code(case):
+def scores(case, margin_v=0.0):
     model = LogicModel(case, 0)
-    openings = [model.opening(code) for code in range(CODES)]
-    if max(openings) <= 0:
+    return [model.score(code, margin_v) for code in range(CODES)]
+
+
+def best_code(case):
+    """The first code of the best noiseless score, and every code's score."""
+    found = scores(case)
+    keys = [score.key for score in found]
+    if max(keys)[0] == 0:
         raise CaseError("the loaded case has no open code")
-    return int(np.argmax(openings)), openings
+    return keys.index(max(keys)), found
 
 
 def derive_normal(case):
@@ -119,41 +137,92 @@ def derive_closed_low(case):
     return _close(case, range(0, 6))
 
 
+def _scan_offset(model, slicer):
+    """Offset at one slicer in scan mode on CAL's noiseless path code."""
+    index = SLICERS.index(slicer)
+    return (model.scan_ratio * (model.path_offsets[index] + model.stage1 + model.path_v(model.calibration_path_code()))
+            + model.own_offsets[index])
+
+
 def derive_clipped(case):
-    # scale every code so that the best code's eye overreaches both coarse rails
-    code, _ = best_code(case)
+    # Scale the scan levels of the best code and every code above it until their outer edges
+    # overreach both coarse rails, so that only the codes below stay unclipped.
+    first, _ = best_code(case)
     model = LogicModel(case, 0)
-    margin = NOISE_Q * case["noise"]
+    margin = NOISE_Q * model.search_noise
     coarse = case["trims"]["coarse"]
     scale = 1.0
-    for slicer in SLICERS:
-        offset = (case["offsets"][slicer] + case["slicer_offsets"][slicer] + case["stage1"]
-                  + model.path_v(model.calibration_path_code()))
-        levels = case["levels"][code]
-        lowest_one = levels[model.bits].min()
-        highest_zero = levels[~model.bits].max()
-        scale = max(scale, (margin - offset - coarse[0]) / lowest_one, (-margin - offset - coarse[-1]) / highest_zero)
-    case["levels"] = case["levels"] * scale * CLIP_EXCESS
-    model = LogicModel(case, 0)
-    for slicer in SLICERS:
-        edges = model.edges(code, slicer, margin)
-        if edges is None or not (edges.lower_clipped and edges.upper_clipped):
-            raise CaseError(f"scaling by {scale:.2f} did not clip both edges of {slicer}")
+    for code in range(first, CODES):
+        levels = case["scan_levels"][code]
+        for slicer in SLICERS:
+            offset = _scan_offset(model, slicer)
+            scale = max(scale, (margin - offset - coarse[0]) / levels[model.bits].max(),
+                        (-margin - offset - coarse[-1]) / levels[~model.bits].min())
+    case["scan_levels"][first:] = case["scan_levels"][first:] * scale * CLIP_EXCESS
+
+    # the scaled codes clip whatever the noise, and some code below them is open and unclipped
+    found = scores(case, margin)
+    unclipped = [code for code in range(first) if found[code].key[0] == 2]
+    if not all(found[code].clipped and scores(case, -margin)[code].clipped for code in range(first, CODES)):
+        raise CaseError(f"scaling by {scale:.2f} did not clip codes {first} to {CODES - 1}")
+    if not unclipped:
+        raise CaseError(f"no code below {first} is open and unclipped")
+    case["clipped_codes"] = list(range(first, CODES))
     return case
 
 
 def derive_ties(case):
-    # five equal best codes, every other code narrower, and no noise so that they measure alike
+    # Five codes take the best code's levels and every other code one more post-cursor of ISI,
+    # with no noise, so that the five measure alike and the others worse.
     code, _ = best_code(case)
-    best = case["levels"][code].copy()
-    case["levels"] = case["levels"] * TIE_OTHERS_SCALE
-    for tied in TIE_RUN:
-        case["levels"][tied] = best
+    symbols = np.where(prbs7(PERIOD).astype(bool), 1.0, -1.0)
+    for name in ("levels", "scan_levels"):
+        best = case[name][code].copy()
+        cursor = TIE_ISI * float(np.max(np.abs(best)))
+        case[name] = np.array([best + cursor * np.roll(symbols, 1) for _ in range(CODES)])
+        for tied in TIE_RUN:
+            case[name][tied] = best
     case["noise"] = 0.0
-    _, openings = best_code(case)
-    others = [openings[other] for other in range(CODES) if other not in TIE_RUN]
-    if max(others) >= openings[TIE_RUN[0]]:
-        raise CaseError(f"codes outside {TIE_RUN} reach the tied opening: {openings}")
+    keys = [score.key for score in scores(case)]
+    tied = {keys[code] for code in TIE_RUN}
+    others = [keys[other] for other in range(CODES) if other not in TIE_RUN]
+    if len(tied) != 1 or max(others) >= keys[TIE_RUN[0]] or keys[TIE_RUN[0]][0] != 2:
+        raise CaseError(f"codes {TIE_RUN} do not hold the only best unclipped score: {keys}")
+    return case
+
+
+def peak_levels(inner_v, ratio):
+    """Levels of one main cursor and one post-cursor with the given half inner eye and inner / span."""
+    symbols = np.where(prbs7(PERIOD).astype(bool), 1.0, -1.0)
+    outer = inner_v / ratio
+    return (outer + inner_v) / 2 * symbols + (outer - inner_v) / 2 * np.roll(symbols, 1)
+
+
+def derive_ratio_peak(case):
+    # The inner eye widens with every code while the ratio of the opening to the span peaks at
+    # PEAK_CODE, in scan mode and at full gain alike, with little noise. The eyes are sized to the
+    # coarse range, so that the widest span stays unclipped.
+    ratio = case["scan_ratio"]
+    coarse = case["trims"]["coarse"]
+    reach = float(min(-coarse[0], coarse[-1]))
+    inner = reach * np.linspace(*PEAK_INNER_SHARES, CODES)
+    for code in range(CODES):
+        levels = peak_levels(inner[code], PEAK_RATIO - PEAK_FALL * abs(code - PEAK_CODE))
+        case["scan_levels"][code] = levels
+        case["levels"][code] = levels / ratio
+    case["noise"] = PEAK_NOISE_V_RMS / ratio
+
+    # the widest inner opening lies outside the noise of the best ratio
+    margin = NOISE_Q * PEAK_NOISE_V_RMS
+    worst = scores(case, margin)
+    best = scores(case, -margin)
+    openings = [score.opening for score in scores(case)]
+    widest = int(np.argmax(openings))
+    peak, _ = best_code(case)
+    if peak != PEAK_CODE or any(later <= earlier for earlier, later in zip(openings, openings[1:])):
+        raise CaseError(f"the ratio does not peak at {PEAK_CODE} with openings rising: {openings}")
+    if best[widest].key >= max(score.key for score in worst):
+        raise CaseError(f"code {widest}, the widest inner opening, is within noise of the best ratio")
     return case
 
 
@@ -196,9 +265,9 @@ CASES = (
          {"scenario": "bring_up", "end": "FAIL", "cause": 2, "rail": ["odd", TRIM_MIN]}),
     Case("c", "closed_low", "closed codes 0 to 5", 3, derive_closed_low,
          {"scenario": "bring_up", "end": "READY", "closed": list(range(0, 6))}),
-    Case("d", "clipped", "eye taller than the coarse range", 4, derive_clipped,
-         {"scenario": "bring_up", "end": "READY", "clipped": True}),
-    Case("e", "ties", "equal openings on codes 6 to 10", 5, derive_ties,
+    Case("d", "clipped", "best code and those above it taller than the coarse range", 4, derive_clipped,
+         {"scenario": "bring_up", "end": "READY", "clipped_codes": None}),
+    Case("e", "ties", "equal scores on codes 6 to 10", 5, derive_ties,
          {"scenario": "bring_up", "end": "READY", "code": 8, "equal": TIE_RUN}),
     Case("f", "all_closed", "every code closed", 6, derive_all_closed,
          {"scenario": "bring_up", "end": "FAIL", "cause": 7, "all_closed": True}),
@@ -221,6 +290,8 @@ CASES = (
          {"scenario": "bring_up", "end": "FAIL", "cause": 10, "partner": "data"}),
     Case("o", "path_beyond", "path offset beyond the path DAC's range", 15, derive_path_beyond,
          {"scenario": "bring_up", "end": "FAIL", "cause": 9, "path_rail": PATH_MIN}),
+    Case("p", "ratio_peak", f"inner opening rising with the code, ratio peaking at code {PEAK_CODE}", 16,
+         derive_ratio_peak, {"scenario": "bring_up", "end": "READY", "ratio_peak": PEAK_CODE}),
 )
 
 
@@ -229,6 +300,8 @@ def expectation(case, derived):
     expect = dict(case.expect)
     if "stage1_codes" in expect:
         expect["stage1_codes"] = stage1_codes(derived)
+    if "clipped_codes" in expect:
+        expect["clipped_codes"] = derived["clipped_codes"]
     return expect
 
 
@@ -377,10 +450,10 @@ def main(argv=None):
     try:
         base = load_case(arguments.case)
     except CaseError as error:
-        stale = "missing key" in str(error) and any(key in str(error) for key in PATH_CASE_KEYS)
+        stale = "missing key" in str(error) and any(key in str(error) for key in NEW_CASE_KEYS)
         print(f"logic bench: cannot read the case file: {error}"
-              + (". A case file written before the path DAC lacks these, so write it again with make case"
-                 if stale else ""), flush=True)
+              + (". A case file written before the path DAC or the scan mode lacks these, so write it again "
+                 "with make case" if stale else ""), flush=True)
         return 2
 
     print("building lane_logic for Icarus", flush=True)

@@ -1,5 +1,6 @@
 """Logic bench: reading a case's result"""
 
+import importlib.util
 import json
 import shutil
 from pathlib import Path
@@ -21,9 +22,18 @@ FAILED = PASSED.replace('failures="0"', 'failures="1"')
 STAND_IN = {"path_lsb_v": 1.25e-3, "path_range_v": 0.16, "quiet_noise_v_rms": 3.4e-3}
 
 
+def scan_stand_in(data):
+    """The data of a case file with the stand-in scan figures of tests/cases/scan_stand_in.py."""
+    path = Path(__file__).resolve().parent / "cases" / "scan_stand_in.py"
+    spec = importlib.util.spec_from_file_location("scan_stand_in", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.scan_stand_in(data)
+
+
 def stand_in_case(folder):
-    """The committed case file with the stand-in path figures, in folder."""
-    data = json.loads(logicbench.DEFAULT_CASE.read_text())
+    """The committed case file with the stand-in path and scan figures, in folder."""
+    data = scan_stand_in(json.loads(logicbench.DEFAULT_CASE.read_text()))
     for key in STAND_IN:
         data.pop(key, None)
     path = Path(folder) / "stand_in_case.json"
@@ -133,6 +143,20 @@ def test_case_file_without_the_path_figures_fails(tmp_path, capsys):
     for key in STAND_IN:
         old = tmp_path / f"without_{key}.json"
         old.write_text(json.dumps({name: value for name, value in data.items() if name != key}))
+        assert logicbench.main(["--case", str(old), "--folder", str(tmp_path / key)]) == 2
+        output = capsys.readouterr().out
+        assert f"missing key(s) {key}" in output and "make case" in output
+
+
+def test_case_file_without_the_scan_figures_fails(tmp_path, capsys):
+    print("a case file written before the scan mode stops the logic bench with exit 2 and names the missing key")
+    data = json.loads(stand_in_case(tmp_path).read_text())
+    without_ratio = {name: value for name, value in data.items() if name != "scan_gain_ratio"}
+    without_levels = json.loads(json.dumps(data))
+    del without_levels["codes"][0]["scan_levels_v"]
+    for key, changed in (("scan_gain_ratio", without_ratio), ("scan_levels_v", without_levels)):
+        old = tmp_path / f"without_{key}.json"
+        old.write_text(json.dumps(changed))
         assert logicbench.main(["--case", str(old), "--folder", str(tmp_path / key)]) == 2
         output = capsys.readouterr().out
         assert f"missing key(s) {key}" in output and "make case" in output

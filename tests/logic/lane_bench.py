@@ -12,7 +12,7 @@ READY = 5
 FAIL = 6
 TRIM_WIDTH = 7
 PATH_WIDTH = 8
-CONTROLS = ("ctle_code", "trim_even", "trim_odd", "trim_range", "path_code", "mute", "zero", "idle_req")
+CONTROLS = ("ctle_code", "trim_even", "trim_odd", "trim_range", "path_code", "mute", "zero", "idle_req", "scan")
 
 # register addresses
 CONTROL = 0x00
@@ -38,6 +38,7 @@ PATH = 0x22
 OVERRIDE_PATH = 0x23
 PATH_CHECK_DISTANCE = 0x24
 MIDPOINTS = 0x25
+SPAN = 0x30
 
 
 class BenchError(RuntimeError):
@@ -60,7 +61,7 @@ def decode_status(word):
 
 def decode_codes(word):
     return {"ctle_code": word & 0xF, "trim_range": word >> 4 & 1, "mute": word >> 5 & 1, "zero": word >> 6 & 1,
-            "idle_req": word >> 7 & 1}
+            "idle_req": word >> 7 & 1, "scan": word >> 8 & 1}
 
 
 def decode_path(word):
@@ -74,7 +75,14 @@ def decode_trims(word):
 
 
 def decode_opening(word):
-    return {"opening": word & 0x7F, "clipped": bool(word >> 7 & 1), "locked": bool(word >> 8 & 1)}
+    """OPENING[c]: the even and odd inner openings, a clipped edge and the lock."""
+    return {"even": word & 0x7F, "odd": word >> 7 & 0x7F, "clipped": bool(word >> 14 & 1),
+            "locked": bool(word >> 15 & 1)}
+
+
+def decode_span(word):
+    """SPAN[c]: the even and odd spans between the outer edges."""
+    return {"even": word & 0x7F, "odd": word >> 7 & 0x7F, "spare": word >> 14}
 
 
 def decode_edges(word):
@@ -113,9 +121,9 @@ class LaneBench:
             if not value.is_resolvable:
                 return None
             values.append(int(value))
-        ctle_code, trim_even, trim_odd, trim_range, path_code, mute, zero, idle_req = values
+        ctle_code, trim_even, trim_odd, trim_range, path_code, mute, zero, idle_req, scan = values
         return (ctle_code, signed(trim_even, TRIM_WIDTH), signed(trim_odd, TRIM_WIDTH), trim_range,
-                signed(path_code, PATH_WIDTH), mute, zero, idle_req)
+                signed(path_code, PATH_WIDTH), mute, zero, idle_req, scan)
 
     def record(self):
         controls = self.controls or (None,) * len(CONTROLS)
@@ -146,8 +154,8 @@ class LaneBench:
                     self.controls = controls
                     self.record()
                 # a partner that honours idle_req sends nothing while it is high
-                quiet = bool(controls[-1]) and self.partner_idles
-                decisions = self.model.decide(self.bit, 8, *controls[:-1], quiet)
+                quiet = bool(controls[7]) and self.partner_idles
+                decisions = self.model.decide(self.bit, 8, *controls[:7], quiet, scan=bool(controls[8]))
             self.bit += 8
             self.periods += 1
 

@@ -8,11 +8,11 @@ import traceback
 import cocotb
 from cocotb.triggers import Timer
 
-from angus.logic_model import PATH_MIN, SLICERS, TRIM_MAX, TRIM_MIN, LogicModel, midpoint_trim, tie_choices
+from angus.logic_model import CLOSED, SLICERS, TRIM_MAX, TRIM_MIN, LogicModel, Score, tie_choices
 from lane_bench import (CAL_RESULT, CHECK_DISTANCE, CODES, CONTROL, EDGES_EVEN, EDGES_ODD, ERRORS_EVEN,
-                        ERRORS_ODD, FAIL, MIDPOINTS, OPENING, PATH, PATH_CHECK_DISTANCE, READY, STATUS, TIMEOUT_CAL,
-                        TRAIN_CYCLES, TRIMS, BenchError, LaneBench, decode_codes, decode_edges, decode_opening,
-                        decode_path, decode_status, decode_trims, state_name)
+                        ERRORS_ODD, FAIL, MIDPOINTS, OPENING, PATH, PATH_CHECK_DISTANCE, READY, SPAN, STATUS,
+                        TIMEOUT_CAL, TRAIN_CYCLES, TRIMS, BenchError, LaneBench, decode_codes, decode_edges,
+                        decode_opening, decode_path, decode_span, decode_status, decode_trims, state_name)
 
 # limits in clk_1g cycles
 END_LIMIT = 256 + 2048 + 16384 + 1024 + 2000
@@ -30,7 +30,7 @@ CYCLE_S = 1e-9
 CAL_TOLERANCE = 2
 PATH_TOLERANCE = 2
 NOISE_Q = 4.5
-CONTROL_KEYS = ("ctle_code", "trim_even", "trim_odd", "trim_range", "path_code", "mute", "zero", "idle_req")
+CONTROL_KEYS = ("ctle_code", "trim_even", "trim_odd", "trim_range", "path_code", "mute", "zero", "idle_req", "scan")
 
 
 class Checks:
@@ -47,12 +47,74 @@ def start_candidates(cal_code):
     return sorted({math.floor(cal_code / 2), math.ceil(cal_code / 2)})
 
 
-def opening_band(model, code, starts, margin_v, path_code):
-    """Least and greatest opening that noise lets the search measure at one code."""
-    low = min(model.opening(code, margin_v, {"even": [even], "odd": [odd]}, path_code)
-              for even in starts["even"] for odd in starts["odd"])
-    high = model.opening(code, -margin_v, starts, path_code)
-    return low, high
+def code_band(model, code, starts, margin_v, path_code):
+    """What noise lets the search measure at one code, from the model.
+
+    The key runs from the worst score to the best. The openings, the spans and the clipped
+    flag run from their least to their greatest, each 0 when the checker may fail to lock.
+    """
+    worst = min((model.score(code, margin_v, {"even": [even], "odd": [odd]}, path_code)
+                 for even in starts["even"] for odd in starts["odd"]), key=lambda score: score.key)
+    best = model.score(code, -margin_v, starts, path_code)
+    wide = [model.outer_edges(code, slicer, -margin_v, path_code=path_code) for slicer in SLICERS]
+    possible = best is not CLOSED
+    sure = worst is not CLOSED
+    return {
+        "key": (worst.key, best.key),
+        "openings": [(worst.openings[index], best.openings[index]) for index in range(2)],
+        "spans": [(best.spans[index] if sure else 0, wide[index].opening if possible and wide[index] else 0)
+                  for index in range(2)],
+        "clipped": (sure and best.clipped,
+                    possible and any(edges.lower_clipped or edges.upper_clipped for edges in wide if edges)),
+    }
+
+
+def measured_score(opening, span):
+    """Score of one code from its OPENING and SPAN registers."""
+    if not opening["locked"]:
+        return CLOSED
+    return Score((opening["even"], opening["odd"]), (span["even"], span["odd"]), opening["clipped"])
+
+
+def describe(key):
+    """A score key as words, for a check's detail."""
+    rank, ratio = key
+    return "closed" if rank == 0 else f"{'clipped' if rank == 1 else 'unclipped'} {ratio.numerator}/{ratio.denominator}"
+
+
+def search_table(values):
+    """The OPENING and SPAN registers of every code, for the result file."""
+    return [{"opening_even": opening["even"], "opening_odd": opening["odd"], "span_even": span["even"],
+             "span_odd": span["odd"], "clipped": opening["clipped"], "locked": opening["locked"]}
+            for opening, span in zip(values["openings"], values["spans"])]
+
+
+def scan_findings(trace):
+    """Trace entries where scan differs from SEARCH's coarse range.
+
+    Only SEARCH drives the coarse range, and the controls leave the logic from registers on the
+    same edge, so scan must equal trim_range at every change.
+    """
+    return [f"scan {entry['scan']} with trim_range {entry['trim_range']} at {entry['time_s'] * 1e9:.1f} ns"
+            for entry in trace if entry["scan"] != entry["trim_range"]]
+
+
+def band_misses(bands, openings, spans):
+    """Codes whose OPENING, SPAN or clipped flag lies outside the model's noise band."""
+    misses = {"openings": [], "spans": [], "clipped": []}
+    for code, band in enumerate(bands):
+        for index, slicer in enumerate(SLICERS):
+            low, high = band["openings"][index]
+            if not low <= openings[code][slicer] <= high:
+                misses["openings"].append(f"code {code} {slicer}: {openings[code][slicer]} not in {low}..{high}")
+            low, high = band["spans"][index]
+            if not low <= spans[code][slicer] <= high:
+                misses["spans"].append(f"code {code} {slicer}: {spans[code][slicer]} not in {low}..{high}")
+        sure, possible = band["clipped"]
+        if openings[code]["clipped"] != sure and openings[code]["clipped"] != possible:
+            misses["clipped"].append(f"code {code}: flag {int(openings[code]['clipped'])}, model "
+                                     f"{'always' if sure else 'never'}")
+    return misses
 
 
 async def read_all(bench):
@@ -68,6 +130,7 @@ async def read_all(bench):
     values["path_check_distance"] = await bench.read(PATH_CHECK_DISTANCE)
     values["midpoints"] = decode_trims(await bench.read(MIDPOINTS))
     values["openings"] = [decode_opening(await bench.read(OPENING + code)) for code in range(16)]
+    values["spans"] = [decode_span(await bench.read(SPAN + code)) for code in range(16)]
     values["edges"] = {"even": decode_edges(await bench.read(EDGES_EVEN)),
                        "odd": decode_edges(await bench.read(EDGES_ODD))}
     values["train_cycles"] = await bench.read(TRAIN_CYCLES)
@@ -196,6 +259,8 @@ def check_common(bench, checks, values, result):
     checks.check("zero high only in CAL's trim and check, and low before SEARCH", not findings,
                  "; ".join(findings[:3]))
     result["zero_findings"] = findings
+    scan = scan_findings(bench.trace[bench.release_index:])
+    checks.check("scan high exactly while SEARCH drives the coarse range", not scan, "; ".join(scan[:3]))
     checks.check("controls never unknown after reset", bench.unknown_controls == 0,
                  f"{bench.unknown_controls} clk_2g periods, first {bench.unknown_note}")
     if "bench_train_cycles" in result:
@@ -228,9 +293,9 @@ async def check_ready(bench, model, checks, values, result, expect):
     # driven codes against the register
     controls = bench.read_controls()
     driven = dict(zip(CONTROL_KEYS, controls)) if controls else {}
-    lows = tuple(driven.get(key) for key in ("trim_range", "mute", "zero", "idle_req"))
-    checks.check("fine range, mute, zero and idle_req low in READY", lows == (0, 0, 0, 0),
-                 f"trim_range, mute, zero, idle_req = {lows}")
+    lows = tuple(driven.get(key) for key in ("trim_range", "mute", "zero", "idle_req", "scan"))
+    checks.check("fine range, mute, zero, idle_req and scan low in READY", lows == (0, 0, 0, 0, 0),
+                 f"trim_range, mute, zero, idle_req, scan = {lows}")
 
     # calibration against each slicer's own offset, seen with zero high, and a check distance
     # that quiet slicers pass
@@ -250,15 +315,22 @@ async def check_ready(bench, model, checks, values, result, expect):
                  f"{values['path_check_distance']} x {model.path_lsb * 1e3:.2f} mV against sigma "
                  f"{model.quiet_noise * 1e3:.2f} mV")
 
-    # openings of every code within the noise band of the model
-    margin = NOISE_Q * model.noise
+    # openings, spans and clipped flags of every code within the noise band of the scan mode
+    margin = NOISE_Q * model.search_noise
     starts = {slicer: start_candidates(values["cal"][slicer]) for slicer in SLICERS}
-    bands = [opening_band(model, code, starts, margin, found_path) for code in range(16)]
-    measured = [entry["opening"] if entry["locked"] else 0 for entry in values["openings"]]
-    outside = [f"code {code}: {measured[code]} not in {bands[code]}" for code in range(16)
-               if not bands[code][0] <= measured[code] <= bands[code][1]]
-    checks.check("OPENING of every code within the model's noise band", not outside, "; ".join(outside[:4]))
-    result["model_bands"] = bands
+    bands = [code_band(model, code, starts, margin, found_path) for code in range(16)]
+    misses = band_misses(bands, values["openings"], values["spans"])
+    checks.check("OPENING of every code within the model's noise band", not misses["openings"],
+                 "; ".join(misses["openings"][:4]))
+    checks.check("SPAN of every code within the model's noise band", not misses["spans"],
+                 "; ".join(misses["spans"][:4]))
+    checks.check("clipped flag of every code within the model's noise band", not misses["clipped"],
+                 "; ".join(misses["clipped"][:4]))
+    spare = [code for code in range(16) if values["spans"][code]["spare"]]
+    checks.check("SPAN[15:14] read zero", not spare, f"codes {spare}")
+    measured = [measured_score(values["openings"][code], values["spans"][code]) for code in range(16)]
+    result["model_bands"] = [[min(band["openings"][0][0], band["openings"][1][0]),
+                              min(band["openings"][0][1], band["openings"][1][1])] for band in bands]
 
     # each code of the search starts from the calibrated centre
     late = search_starts(bench.trace[bench.release_index:], starts)
@@ -267,16 +339,17 @@ async def check_ready(bench, model, checks, values, result, expect):
 
     # the chosen code
     chosen = codes["ctle_code"]
-    choices = tie_choices(measured)
-    checks.check("chosen code follows the tie rule on the measured openings", chosen in choices,
-                 f"chose {chosen}, rule gives {sorted(choices)} from {measured}")
-    best_low = max(low for low, _ in bands)
-    checks.check("model rates the chosen code best within noise", bands[chosen][1] >= best_low,
-                 f"code {chosen} band {bands[chosen]}, best least {best_low}")
+    keys = [score.key for score in measured]
+    choices = tie_choices(keys)
+    checks.check("chosen code follows the tie rule on the measured scores", chosen in choices,
+                 f"chose {chosen}, rule gives {sorted(choices)} from {[describe(key) for key in keys]}")
+    best_low = max(band["key"][0] for band in bands)
+    checks.check("model rates the chosen code best within noise", bands[chosen]["key"][1] >= best_low,
+                 f"code {chosen} at best {describe(bands[chosen]['key'][1])}, another code at worst "
+                 f"{describe(best_low)}")
 
     # edges at the chosen code, and APPLY's trims from them
     edges = values["edges"]
-    widths = []
     for slicer in SLICERS:
         found = edges[slicer]
         inner = model.edges(chosen, slicer, margin, path_code=found_path)
@@ -294,13 +367,16 @@ async def check_ready(bench, model, checks, values, result, expect):
         checks.check(f"MIDPOINTS reports the midpoint of EDGES_{slicer.upper()}",
                      values["midpoints"][slicer] == wanted,
                      f"MIDPOINTS {values['midpoints'][slicer]}, from the edges {wanted}")
-        widths.append(found["upper"] - found["lower"])
-    checks.check("OPENING of the chosen code matches its edges", measured[chosen] == min(widths),
-                 f"OPENING {measured[chosen]}, edges give {min(widths)}")
-    clipped = any(edges[slicer][flag] for slicer in SLICERS for flag in ("lower_clipped", "upper_clipped"))
-    checks.check("STATUS and OPENING clipped flags agree with EDGES",
-                 status["clipped"] == clipped and values["openings"][chosen]["clipped"] == clipped,
-                 f"STATUS {status['clipped']}, OPENING {values['openings'][chosen]['clipped']}, EDGES {clipped}")
+        checks.check(f"OPENING of the chosen code matches EDGES_{slicer.upper()}",
+                     values["openings"][chosen][slicer] == found["upper"] - found["lower"],
+                     f"OPENING {values['openings'][chosen][slicer]}, edges {found['lower']}..{found['upper']}")
+
+    # an inner edge at a rail leaves its outer edge there too
+    railed = any(edges[slicer][flag] for slicer in SLICERS for flag in ("lower_clipped", "upper_clipped"))
+    flag = values["openings"][chosen]["clipped"]
+    checks.check("STATUS clipped flag is the chosen code's, and set where EDGES reach a rail",
+                 status["clipped"] == flag and (flag or not railed),
+                 f"STATUS {status['clipped']}, OPENING {flag}, EDGES at a rail {railed}")
 
     check_common(bench, checks, values, result)
 
@@ -314,7 +390,8 @@ async def check_ready(bench, model, checks, values, result, expect):
 
     result.update(state=state_name(status["state"]), cause=status["cause"], ctle_code=chosen,
                   trim_even=codes["trim_even"], trim_odd=codes["trim_odd"], path_code=codes["path_code"],
-                  trim_range=driven.get("trim_range"), openings=measured)
+                  trim_range=driven.get("trim_range"), openings=[min(score.openings) for score in measured],
+                  search=search_table(values))
 
 
 async def check_fail(bench, checks, values, result, cause):
@@ -327,9 +404,10 @@ async def check_fail(bench, checks, values, result, cause):
     after = await check_hold(bench, checks, FAIL)
     checks.check("cause unchanged after the hold", after["cause"] == cause, f"cause {after['cause']}")
     controls = bench.controls or (None,) * len(CONTROL_KEYS)
+    measured = [measured_score(values["openings"][code], values["spans"][code]) for code in range(16)]
     result.update(state=state_name(status["state"]), cause=status["cause"], ctle_code=controls[0],
                   trim_even=controls[1], trim_odd=controls[2], trim_range=controls[3], path_code=controls[4],
-                  openings=[entry["opening"] if entry["locked"] else 0 for entry in values["openings"]])
+                  openings=[min(score.openings) for score in measured], search=search_table(values))
 
 
 def steady_entries(trace):
@@ -388,7 +466,12 @@ async def finish(bench, model, checks, values, result, expect, end):
     else:
         await check_fail(bench, checks, values, result, expect["cause"])
     openings = values["openings"]
+    spans = values["spans"]
     status = values["status"]
+
+    def shut(code):
+        return not (openings[code]["locked"] or openings[code]["even"] or openings[code]["odd"]
+                    or spans[code]["even"] or spans[code]["odd"])
 
     if "rail" in expect:
         railed, rail = expect["rail"]
@@ -409,9 +492,9 @@ async def finish(bench, model, checks, values, result, expect, end):
                      reach and model.slicer_noise >= expect["quiet"] * distance,
                      f"noise {model.slicer_noise * 1e3:.1f} mV, distance {distance * 1e3:.1f} mV")
     if "closed" in expect:
-        shut = [code for code in expect["closed"] if openings[code]["locked"] or openings[code]["opening"]]
-        checks.check(f"codes {expect['closed'][0]} to {expect['closed'][-1]} unlocked with opening 0",
-                     not shut, f"open or locked: {shut}")
+        left = [code for code in expect["closed"] if not shut(code)]
+        checks.check(f"codes {expect['closed'][0]} to {expect['closed'][-1]} unlocked with openings and spans 0",
+                     not left, f"open or locked: {left}")
         dwell = closed_dwells(bench.trace[bench.release_index:], expect["closed"])
         slow = {code: round(spent) for code, spent in dwell.items() if spent > CLOSED_DWELL}
         checks.check(f"each closed code left within {CLOSED_DWELL} cycles",
@@ -421,18 +504,28 @@ async def finish(bench, model, checks, values, result, expect, end):
         checks.check(f"ends on code {expect['code']}", values["codes"]["ctle_code"] == expect["code"],
                      f"code {values['codes']['ctle_code']}")
         run = expect["equal"]
-        values_run = [openings[code]["opening"] for code in run]
-        checks.check(f"OPENING equal over codes {run[0]} to {run[-1]}", len(set(values_run)) == 1,
+        values_run = [(openings[code]["even"], openings[code]["odd"], spans[code]["even"], spans[code]["odd"])
+                      for code in run]
+        checks.check(f"OPENING and SPAN equal over codes {run[0]} to {run[-1]}", len(set(values_run)) == 1,
                      f"{values_run}")
-    if expect.get("clipped"):
-        edges = values["edges"]
-        railed = all(edges[slicer]["lower"] == TRIM_MIN and edges[slicer]["upper"] == TRIM_MAX
-                     and edges[slicer]["lower_clipped"] and edges[slicer]["upper_clipped"] for slicer in SLICERS)
-        checks.check("both edges of both slicers clipped at the rails", railed, f"{edges}")
+    if "clipped_codes" in expect:
+        # the clipped codes measure a ratio at least as high as their own, yet rank below
+        clipped = expect["clipped_codes"]
         chosen = values["codes"]["ctle_code"]
-        checks.check("STATUS and OPENING mark the chosen code clipped",
-                     status["clipped"] and openings[chosen]["clipped"],
-                     f"STATUS {status['clipped']}, OPENING {openings[chosen]}")
+        unflagged = [code for code in clipped if not openings[code]["clipped"]]
+        checks.check(f"OPENING marks codes {clipped[0]} to {clipped[-1]} clipped", not unflagged,
+                     f"unflagged: {unflagged}")
+        checks.check(f"chosen code below {clipped[0]} and unclipped in OPENING and STATUS",
+                     chosen < clipped[0] and not openings[chosen]["clipped"] and not status["clipped"],
+                     f"code {chosen}, OPENING {openings[chosen]}, STATUS clipped {status['clipped']}")
+    if "ratio_peak" in expect:
+        # scoring the inner opening alone would take the widest, far above the ratio's peak
+        chosen = values["codes"]["ctle_code"]
+        inner = [openings[code]["even"] + openings[code]["odd"] for code in range(16)]
+        widest = max(range(16), key=lambda code: inner[code])
+        checks.check(f"chosen code's inner opening below the widest, whose ratio is far from the peak at "
+                     f"{expect['ratio_peak']}", inner[chosen] < inner[widest],
+                     f"code {chosen} of inner opening {inner[chosen]}, widest {widest} of {inner[widest]}")
     if "stage1_codes" in expect:
         # the path code takes the stage-1 offset, which step 1 never sees
         found = values["cal"]["path"]
@@ -467,8 +560,8 @@ async def finish(bench, model, checks, values, result, expect, end):
         checks.check("the path step ran with stage 1 live and idle_req high", bool(sent),
                      "no trace entry with idle_req high, mute and zero low")
     if "all_closed" in expect:
-        shut = [code for code in range(16) if openings[code]["locked"] or openings[code]["opening"]]
-        checks.check("every code unlocked with opening 0", not shut, f"open or locked: {shut}")
+        left = [code for code in range(16) if not shut(code)]
+        checks.check("every code unlocked with openings and spans 0", not left, f"open or locked: {left}")
 
 
 async def scenario_reset_search(bench, model, checks, result, expect):
@@ -493,9 +586,10 @@ async def scenario_reset_search(bench, model, checks, result, expect):
     train_cycles = await bench.read(TRAIN_CYCLES)
     elapsed = round((bench.now_s() - release_s) / CYCLE_S)
     values = await read_all(bench)
-    stale = [code for code in range(16) if values["openings"][code]["opening"] or values["openings"][code]["locked"]]
+    stale = [code for code in range(16)
+             if any(values["openings"][code].values()) or any(values["spans"][code].values())]
     clean = (values["status"]["state"] in (0, 1) and values["status"]["cause"] == 0 and not stale
-             and values["codes"] == {"ctle_code": 0, "trim_range": 0, "mute": 1, "zero": 0, "idle_req": 1,
+             and values["codes"] == {"ctle_code": 0, "trim_range": 0, "mute": 1, "zero": 0, "idle_req": 1, "scan": 0,
                                      "trim_even": 0, "trim_odd": 0, "path_code": 0}
              and values["cal"] == {"even": 0, "odd": 0, "path": 0}
              and values["check_distance"] == CHECK_DISTANCE_DEFAULT
