@@ -79,7 +79,14 @@ def measured_score(opening, span):
 def describe(key):
     """A score key as words, for a check's detail."""
     rank, ratio = key
-    return "closed" if rank == 0 else f"{'clipped' if rank == 1 else 'unclipped'} {ratio.numerator}/{ratio.denominator}"
+    return "closed" if rank == 0 else f"{'clipped' if rank == 1 else 'unclipped'} {float(ratio):.3f}"
+
+
+def opening_over_span(score):
+    """A measured score as opening / span, for a check's detail."""
+    if score is CLOSED:
+        return "closed"
+    return f"{score.opening}/{score.span}{' clipped' if score.clipped else ''}"
 
 
 def search_table(values):
@@ -342,7 +349,8 @@ async def check_ready(bench, model, checks, values, result, expect):
     keys = [score.key for score in measured]
     choices = tie_choices(keys)
     checks.check("chosen code follows the tie rule on the measured scores", chosen in choices,
-                 f"chose {chosen}, rule gives {sorted(choices)} from {[describe(key) for key in keys]}")
+                 f"chose {chosen}, rule gives {sorted(choices)} from "
+                 f"{[opening_over_span(score) for score in measured]}")
     best_low = max(band["key"][0] for band in bands)
     checks.check("model rates the chosen code best within noise", bands[chosen]["key"][1] >= best_low,
                  f"code {chosen} at best {describe(bands[chosen]['key'][1])}, another code at worst "
