@@ -5,7 +5,7 @@ The lane logic trains the analog lane and then watches it. It takes the
 demux's eight bits at 2 GHz, builds a 16-bit word on a 1 GHz clock, checks
 the word against PRBS7, and drives the CTLE code, the two slicer trims, the
 trim range, the path DAC's code, the stage-1 mute and the limiting
-amplifier's zero-input mode as static levels. It also asks the link partner
+amplifier's zero-input and low-gain (scan) modes as static levels. It also asks the link partner
 for electrical idle (idle_req) while it calibrates. A small register port
 gives you the state, the trained codes and every figure that training
 measured.
@@ -22,7 +22,8 @@ prbs7_check      Self-seeding PRBS7 checker with an error count for each slicer.
 offset_cal       Two SAR calibrations, each followed by its check: both fine trims
                  with the slicer inputs at zero, then the path DAC's code on the
                  quiet input with stage 1 running.
-ctle_search      Scores every CTLE code by the error-free trim range of each slicer.
+ctle_search      Scores every CTLE code by the ratio of each slicer's error-free trim
+                 range to the range over which it still decides some bits right.
 sequencer        States, time-outs, fail causes, the APPLY step and the analog controls.
 regs             Register port.
 ===============  ===================================================================
@@ -54,6 +55,8 @@ zero         output     1      High holds the limiting amplifier's outputs at ze
                                differential (zero-input mode).
 idle_req     output     1      High asks the link partner to hold its transmitter in
                                electrical idle. High from reset until CAL ends.
+scan         output     1      High puts the limiting amplifier in its low-gain scan
+                               mode. High exactly while SEARCH runs.
 ready        output     1      The sequencer is in READY.
 fail         output     1      The sequencer is in FAIL.
 psel         input      1      Register port select.
@@ -86,7 +89,7 @@ demux dividers.
 All controls leave the logic as levels from their own registers, so they
 change just after the clk_1g edge that follows the sequencer's or the
 override's change and hold until the next one. Reset mutes stage 1, clears
-the codes, trims and path code, leaves zero low and raises idle_req.
+the codes, trims and path code, leaves zero and scan low and raises idle_req.
 
 Register port
 -------------
@@ -103,10 +106,10 @@ Address  Name             Access  Fields                                        
 =======  ===============  ======  ===========================================================  =========
 0x00     CONTROL          rw      [0] restart, reads 0; [1] hold: stay in RESET while set;      0
                                   [2] override: drive the OVERRIDE codes
-0x01     STATUS           ro      [2:0] state; [7:4] cause; [8] checker locked; [9] best        0
-                                  code has a clipped edge
+0x01     STATUS           ro      [2:0] state; [7:4] cause; [8] checker locked; [9] chosen      0
+                                  code clipped
 0x02     CODES            ro      [3:0] ctle_code; [4] trim_range; [5] mute; [6] zero;         0xA0
-                                  [7] idle_req, as driven on the ports
+                                  [7] idle_req; [8] scan, as driven on the ports
 0x03     CAL_RESULT       ro      [6:0] even fine SAR code; [13:7] odd fine SAR code            0
 0x04     OVERRIDE         rw      [3:0] ctle_code                                               0
 0x05     OVERRIDE_MODE    rw      [0] trim_range; [1] mute; [2] zero                            0
@@ -123,9 +126,9 @@ Address  Name             Access  Fields                                        
                                   codes
 0x0E     TRIMS            ro      [6:0] trim_even; [13:7] trim_odd, as driven on the ports      0
 0x0F     OVERRIDE_TRIMS   rw      [6:0] trim_even; [13:7] trim_odd                              0
-0x10+c   OPENING[c]       ro      Code c = 0 to 15: [6:0] opening in coarse codes, the          0
-                                  smaller of the two slicers and 0 if the code did not lock;
-                                  [7] an edge clipped; [8] locked
+0x10+c   OPENING[c]       ro      Code c = 0 to 15, in coarse codes: [6:0] even slicer's        0
+                                  inner opening; [13:7] odd slicer's; [14] clipped; [15]
+                                  locked. All 0 if the code did not lock
 0x20     EDGES_EVEN       ro      At the chosen code: [6:0] lower edge; [13:7] upper edge;      0
                                   [14] lower clipped; [15] upper clipped
 0x21     EDGES_ODD        ro      As EDGES_EVEN, for the odd slicer                             0
@@ -136,6 +139,9 @@ Address  Name             Access  Fields                                        
          DISTANCE                 result, in path codes
 0x25     MIDPOINTS        ro      Midpoints of the chosen code's edges in fine codes, 2 ×       0
                                   (upper + lower) saturated: [6:0] even; [13:7] odd
+0x30+c   SPAN[c]          ro      Code c = 0 to 15, in coarse codes: [6:0] even slicer's span   0
+                                  between its outer edges; [13:7] odd slicer's. 0 if the code
+                                  did not lock
 =======  ===============  ======  ===========================================================  =========
 
 Writing 1 to CONTROL[0] restarts training from RESET on the same edge, and
@@ -146,7 +152,8 @@ OVERRIDE_TRIMS, OVERRIDE_PATH and OVERRIDE_MODE but leaves the sequencer
 running, so set hold as well if the sequencer must stay idle. idle_req is
 never overridden and always follows the sequencer. CODES, TRIMS and
 PATH[15:8] always show what the ports drive. Trims, edges and midpoints are
-7-bit and path codes 8-bit two's complement fields.
+7-bit and path codes 8-bit two's complement fields. scan, like idle_req, is
+never overridden.
 
 States and fail causes
 ----------------------
@@ -160,9 +167,10 @@ Value  State   Controls driven
                0, trims from the SAR and its check. Step 2: unmuted, zero low,
                CAL's trims, path code from the SAR and its check. Then 8 cycles on
                the results
-3      SEARCH  Each code in turn, coarse range, unmuted, zero low, CAL's path code,
-               trims from the search
-4      APPLY   Chosen code, fine range, unmuted, zero low, CAL's trims and path code
+3      SEARCH  Each code in turn, coarse range, unmuted, zero low, scan high, CAL's
+               path code, trims from the search
+4      APPLY   Chosen code, fine range, unmuted, zero and scan low, CAL's trims and
+               path code
 5      READY   As APPLY
 6      FAIL    Code 0, trims 0, path code 0, fine range, muted, zero low, idle_req low
 =====  ======  ===========================================================================
@@ -177,7 +185,7 @@ Cause  Meaning
 4      CAL time-out
 5      SEARCH time-out
 6      APPLY time-out
-7      Every code scored zero
+7      Every code scored zero (none locked with an opening)
 8      Input not quiet: the check of the trims at ±k codes failed
 9      Path offset beyond the path DAC's range
 10     Path input not quiet: the check of the path code at ±k codes
@@ -270,19 +278,52 @@ Finally CAL holds the trims and the path code at their results for 8 cycles,
 so that the path has settled before SEARCH starts. Calibration takes 334
 cycles, or 17 more for each SAR that ends at its bottom rail.
 
-SEARCH keeps stage 1 running and CAL's path code, selects the coarse range
-and visits codes 0 to 15. At each code both trims start at the calibrated
-centre, the fine code divided by 2 and rounded half up. After 32 cycles the checker is given at most 64 words
-to lock, and a code that does not lock scores zero. Otherwise the upper and
-the lower error-free trim of each slicer are bisected with 7 probes each,
-both slicers probing at once. A probe waits 4 cycles and counts 16 words,
-and it is error-free only if no bit of its own slicer is wrong. An edge found
-at a rail (+63 or −64) is marked clipped. The opening of a slicer is its
-upper edge less its lower edge in coarse codes, and the opening of a code is
-the smaller of the two. Of equal best openings, the middle code of the
-longest run of consecutive codes at that opening wins. For a run of even
-length the lower middle code is taken, and of two runs of equal length the
-first. If every code scores zero, FAIL is entered with cause 7.
+SEARCH keeps stage 1 running and CAL's path code, raises scan, selects the
+coarse range and visits codes 0 to 15. In the scan mode the amplifier stays
+linear over the whole eye of every code, so the slicers see the residual ISI
+that the full gain would compress. At each code both trims start at the
+calibrated centre, the fine code divided by 2 and rounded half up. After 32
+cycles the checker is given at most 64 words to lock, and a code that does
+not lock scores zero. Otherwise four edges of each slicer's trim are
+bisected in turn with 7 probes each, both slicers probing at once. A probe
+waits 4 cycles and counts 16 words.
+
+==============  ============================================  ================================
+Edge            A probe passes when                           Bisected
+==============  ============================================  ================================
+Inner upper     no bit of its slicer is wrong                 from the centre up past +63
+Inner lower     no bit of its slicer is wrong                 from the centre down past −64
+Outer upper     some sent zero of its slicer is decided zero  from the inner upper edge up
+Outer lower     some sent one of its slicer is decided one    from the inner lower edge down
+==============  ============================================  ================================
+
+Above the outer upper edge every zero reads one, and below the outer lower
+edge every one reads zero, so the outer edges bound the peak-to-peak span of
+the slicer's input. The checker stays locked through the probes and runs on
+its own prediction, so it knows the sent bit of every decision. An
+error-free probe also passes for the outer edge on its side, so each outer
+bracket starts at its inner edge. The opening of a slicer is its inner upper
+edge less its inner lower edge, and its span the same of its outer edges,
+both in coarse codes. A code is clipped when any of its edges lies at a rail
+(+63 or −64), which an outer edge always reaches first.
+
+The score of a code is the ratio of the two slicers' openings to their spans,
+(opening_even + opening_odd) / (span_even + span_odd). It falls as the
+residual ISI S grows against the main cursor h0, as (h0 − S) / (h0 + S),
+whereas the inner opening alone goes on growing past the best code. Codes
+rank as follows:
+
+1. A code that scores zero (no lock, or both openings zero) is never chosen.
+2. An unclipped code ranks above every clipped one, because a span cut at a
+   rail inflates the ratio.
+3. Otherwise the higher ratio wins. The logic compares two ratios by
+   cross-multiplying the sums, so it needs no divider.
+
+Of equal best scores, the middle code of the longest run of consecutive codes
+at that score wins. For a run of even length the lower middle code is taken,
+and of two runs of equal length the first. Equal ratios with different sums
+(10/40 and 12/48, for example) count as equal. If every code scores zero,
+FAIL is entered with cause 7.
 
 APPLY drives the chosen code in the fine range and keeps the trims and the
 path code that CAL found. They were set at small signal, where each offset
@@ -306,17 +347,18 @@ Step                      clk_1g cycles
 RESET                     1
 SETTLE                    SETTLE (256)
 CAL                       334
-SEARCH, code that locks   331, on a clean input
-SEARCH, closed code       97
+SEARCH, code that locks   613, on a clean input
+SEARCH, closed code       99
 SEARCH, entry and exit    3
 APPLY                     114, on a clean input
 ========================  ====================================
 
-The path step adds 170 cycles to CAL and the cycles of judgement 9 more.
-With every code locking on a clean input TRAIN_CYCLES reads 6,004 (6.0 µs,
-case e of the logic bench), and each closed code takes 234 cycles off that.
-On the model's case at tt, where code 0 is closed, the logic bench trains in
-5,770 cycles (case a).
+A code that locks spends 32 cycles of wait, about 18 to lock, 28 probes of
+20 cycles and 3 cycles to score and store it. With every code locking on a
+clean input TRAIN_CYCLES reads 10,516 (10.5 µs, case e of the logic bench),
+and each closed code takes 514 cycles off that. On the stand-in case at tt,
+where code 0 is closed, the logic bench trains in 10,002 cycles (case a), of
+which SEARCH takes 9,297, well inside its time-out of 16,384.
 
 Synthesis
 ---------
@@ -334,18 +376,23 @@ fails on any warning.
 =====================================  ==============
 Figure (``make synth``)                Value
 =====================================  ==============
-Cells                                  5,797
-Area                                   929.87 µm²
-Flip-flops (DFFASRHQNx1)               1,135
-Flip-flop area                         430.26 µm²
+Cells                                  7,672
+Area                                   1,210.56 µm²
+Flip-flops (DFFASRHQNx1)               1,378
+Flip-flop area                         522.37 µm²
 Latches                                0
 =====================================  ==============
 
-The figures come from ``make synth`` (run folder ``build/synth``) on the RTL
-of commit 0620ea8 on 2026-12-21. More than half of the flip-flops hold the
-search results: 16 openings and the four edges of each code, which the
-OPENING, EDGES and MIDPOINTS registers report. No timing figure comes from this step, which is the
-place and route flow's job.
+The figures come from ``make synth SYNTH_DIR=/work/runs/logic/synth`` on the
+RTL of commit ad7e036 on 2026-12-21. About half of the flip-flops hold the
+search results: the inner edges, the two spans and the locked and clipped
+flags of each code, which the OPENING, SPAN, EDGES and MIDPOINTS registers
+report. The openings are not stored, because OPENING reads them from the
+stored edges. Against the search on the inner opening alone (commit e194627,
+5,831 cells, 933.40 µm² and 1,135 flip-flops in ``make synth`` of that commit in
+``/work/runs/logic/base/synth``), the outer edges, the spans and the ratio
+comparison add 243 flip-flops and 277 µm². No timing
+figure comes from this step, which is the place and route flow's job.
 
 Tests
 -----
@@ -353,7 +400,7 @@ Tests
 =======================================  ======================================================
 Command                                  What it checks
 =======================================  ======================================================
-``python3 -m angus.resettest``           Every output bit of lane_logic (82 bits) for x or z
+``python3 -m angus.resettest``           Every output bit of lane_logic (83 bits) for x or z
                                          at 13 points after reset is asserted and released,
                                          with paddr stepped over all 256 addresses; prints
                                          ``unknown_outputs``
@@ -362,8 +409,10 @@ Command                                  What it checks
                                          a failed compile or simulation, or a garbled report
 ``pytest tests/test_rtl.py``             prbs7_gen against ``angus.prbs.prbs7``, lock after
                                          16 clean words, one count per flipped bit on its own
-                                         slicer, no lock on constant streams, and
-                                         ``make synth`` and ``make lint`` with their failures
+                                         slicer, each slicer's flags of a zero and a one
+                                         decided right with its bits forced high or low, no
+                                         lock on constant streams, and ``make synth`` and
+                                         ``make lint`` with their failures
 =======================================  ======================================================
 
 The reset test works in ``$SIGNOFF_DIR`` when it is set, and in

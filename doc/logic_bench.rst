@@ -7,8 +7,8 @@ testbench drives clk_2g at 2 GHz and, 30 ps after each falling edge, puts the
 next eight transmitted bits of the periodic PRBS7 on dout. Each bit is the
 slicer decision that ``angus.logic_model`` gives under the controls that the
 logic drives at that moment (ctle_code, trim_even, trim_odd, trim_range,
-path_code, mute, zero and idle_req), so both SAR steps, their checks and the
-code search close their loops around the model. The link partner honours
+path_code, mute, zero, idle_req and scan), so both SAR steps, their checks
+and the code search close their loops around the model. The link partner honours
 idle_req, and sends nothing while it is high, unless a case makes it send
 data throughout. The testbench reaches the registers through the APB port on
 clk_1g, and it reads STATUS continuously while the lane trains.
@@ -16,19 +16,26 @@ clk_1g, and it reads STATUS continuously while the lane trains.
 The model decides bit n on the even slicer for even n and on the odd slicer
 for odd n::
 
-    zero low:  v = data + offset_v[slicer] + slicer_offset_v[slicer]
-                   + (mute ? 0 : stage1_offset_v) + trim_v[range][trim + 64]
-                   + path(path_code) + sigma * g
-               data = quiet ? 0 : (mute ? mute_leak : 1) * levels_v[ctle_code][n mod 127]
+    zero low:  v = data + a * (offset_v[slicer] + (mute ? 0 : stage1_offset_v) + path(path_code))
+                   + slicer_offset_v[slicer] + trim_v[range][trim + 64] + a * sigma * g
+               data = quiet ? 0 : (mute ? mute_leak : 1) * levels[ctle_code][n mod 127]
+               levels = scan ? scan_levels_v : levels_v
+               a = scan ? scan_gain_ratio : 1
                sigma = quiet ? quiet_noise_v_rms : noise_v_rms
     zero high: v = slicer_offset_v[slicer] + trim_v[range][trim + 64]
                    + slicer_noise_v_rms * g
     path(c) = c * path_lsb_v, held at +-path_range_v
     decision = v > 0
 
-quiet is high while idle_req is high and the partner honours it. g is a unit
+quiet is high while idle_req is high and the partner honours it, and scan
+follows the logic's scan port. g is a unit
 Gaussian drawn from a numpy Generator with the seed of the case, so every run
-of a case repeats exactly. ``offset_v`` is the offset of CTLE stage 2 and the
+of a case repeats exactly. In the scan mode the amplifier's gain falls by
+``scan_gain_ratio``, and everything that passes through it falls with it: the
+offsets ahead of it, the path DAC's voltage and the path's noise. The trims and
+each slicer's own offset act after the amplifier and do not scale. The levels
+of the scan mode are the characterisation's own (``scan_levels_v``, through the
+scan mode's DC curve), not the full-gain levels scaled. ``offset_v`` is the offset of CTLE stage 2 and the
 amplifier as each slicer sees it, and ``stage1_offset_v`` that of stage 1,
 which only an unmuted stage 1 passes. The path DAC acts before the amplifier,
 but the model adds its voltage at the slicer input, as characterisation
@@ -85,32 +92,40 @@ The case file is written at typical, 25 C, by the model bench::
 
 The model bench takes ``path_lsb_v`` (the path DAC's mean step at the slicer
 input) and ``path_range_v`` (the nearer end of its range) from the
-characterisation, and refuses to write a case file without them.
+characterisation, and refuses to write a case file without them. It also
+writes the scan mode's figures: ``scan_levels_v`` for each code (the
+slicer-input level of each bit with the amplifier in scan mode, at the same
+phase as ``levels_v``) and ``scan_gain_ratio`` (the scan mode's small-signal
+gain over the full gain).
 ``angus.logic_model.load_case`` refuses a file with a missing key, a list of
 the wrong length (a trim table holds the 128 codes −64 to 63), a value that is
 not a finite number, codes out of order, a trim table that does not rise
 strictly with its code, a negative noise, a path LSB or range that is not
-positive, or a mute leak outside 0 to 1. The bench then stops with exit code
-2. A case file written before the path DAC lacks ``quiet_noise_v_rms``,
-``path_lsb_v`` and ``path_range_v``, and the bench names them and asks you to
-write the file again with ``make case``.
+positive, a mute leak outside 0 to 1 or a scan gain ratio outside 0 (not
+included) to 1. The bench then stops with exit code 2. A case file written
+before the path DAC or the scan mode lacks some of ``quiet_noise_v_rms``,
+``path_lsb_v``, ``path_range_v``, ``scan_levels_v`` and ``scan_gain_ratio``,
+and the bench names them and asks you to write the file again with ``make
+case``.
 
-The committed ``tests/cases/logic_tt.json`` was written by the model bench
-for 6-bit trims and then widened by ``python3 -m angus.logic_model widen
-tests/cases/logic_tt.json``, as its ``generator`` field says. The widening
-extends each table from codes −32 to 31 to codes −64 to 63 by one mean LSB a
-code, the rule by which ``angus.model.trim_table`` extends a characterisation
-beyond its measured codes, and adds zero own offsets and the 1 mV own noise.
-Its fine range is therefore −185 to 182 mV in 2.9 mV steps, twice the span of the
-7-bit trim DAC cell, whose extra leg halves the step. It has no path DAC
-figures yet, so the bench stops on it until ``make case`` writes it again
-from a characterisation that measures the path DAC.
+The committed ``tests/cases/logic_tt.json`` was written by the model bench at
+tt with the path DAC's figures but before the scan mode, so the bench stops
+on it until ``make case`` writes it again. Until then you can give the bench
+a stand-in whose scan mode is the full-gain path at half the gain::
+
+    python3 tests/cases/scan_stand_in.py tests/cases/logic_tt.json /tmp/logic_tt_scan.json
+    python3 -m angus.logicbench --case /tmp/logic_tt_scan.json
+
+The stand-in sets every code's ``scan_levels_v`` to its ``levels_v`` times 0.5
+and ``scan_gain_ratio`` to 0.5, and says so in its ``generator`` field. Its
+scan levels are the full gain's, compressed by the amplifier, so they show
+less residual ISI than the scan mode's own levels will.
 
 Cases
 -----
 
 Each case has its own fixed seed and changes only the case data, the
-partner or register settings, never the RTL. Cases b to o derive their data
+partner or register settings, never the RTL. Cases b to p derive their data
 from whatever case file is loaded.
 
 ====  ==================================  ==========================================  ===========================
@@ -119,13 +134,16 @@ Case  Condition                           Data or register change               
 a     Normal bring-up                     none                                        READY on a best code
 b     Odd own offset beyond the fine      odd slicer's own offset 150 mV, or 1.5      FAIL, cause 2, odd
       range                               times the fine range if that is more        calibration at −64
-c     Closed low codes                    codes 0 to 5 closed, unless already closed  READY, codes 0 to 5 left
-                                          by 8 sigma                                  within 104 cycles each
-d     Eye taller than the coarse range    every level scaled until the best code      READY, both edges of both
-                                          clears both coarse rails by 4.5 sigma,      slicers clipped
-                                          then by 15 % more
-e     Equal openings                      codes 6 to 10 take the best code's levels,  READY on code 8
-                                          the others 0.7 of theirs, noise off
+c     Closed low codes                    codes 0 to 5 closed at full gain and in     READY, codes 0 to 5 left
+                                          scan mode, unless already closed by 8       within 104 cycles each
+                                          sigma
+d     Best code and those above it        scan levels of the best code and every      READY on an unclipped code
+      taller than the coarse range        code above it scaled until their outer      below them, which OPENING
+                                          edges clear both coarse rails by 4.5        marks clipped
+                                          sigma, then by 15 % more
+e     Equal scores                        codes 6 to 10 take the best code's levels,  READY on code 8
+                                          the others the same with a post-cursor
+                                          of 0.1 of their peak, noise off
 f     Every code closed                   every code closed                           FAIL, cause 7
 g     Stage-1 offset                      40 mV at the slicer input, mute low only    READY, the path code moved
                                                                                       by at least 40 mV / LSB − 2
@@ -146,30 +164,58 @@ m     Check at the results                CONTROL restart and hold, CHECK_DISTAN
 n     Partner sends data through CAL      the partner ignores idle_req                FAIL, cause 10
 o     Path offset beyond the path DAC's   both path offsets 1.3 × path_range_v        FAIL, cause 9, path code
       range                                                                           at −128
+p     Inner opening rising past the       a main cursor and one post-cursor at each   READY near code 7, below
+      ratio's peak                        code, the inner eye rising from 0.1 to      the widest inner opening
+                                          0.38 of the coarse range, the ratio 0.8
+                                          at code 7 and 0.044 less a code away,
+                                          1 mV rms of noise in scan mode
 ====  ==================================  ==========================================  ===========================
+
+Cases d and e were rebuilt for the ratio. Scaling every level, as case d
+once did until the best code clipped, leaves every ratio as it was and clips
+every code alike, so it no longer shows that a clipped code ranks last. Now
+only the best code and the codes above it are scaled, in the scan mode, so
+that their outer edges reach both rails, while the codes below keep their
+levels. A clipped span is cut short at the rails and inflates the measured
+ratio, so a logic that ranked the clipped codes by ratio alone would choose
+one of them. Case e once scaled the other codes' levels by 0.7, which also
+leaves their ratios as they were. They now take the best code's levels with
+one extra post-cursor of 0.1 of the peak level, which narrows their inner eye
+and widens their span.
+
+Case p has levels of its own in both modes (the full-gain levels are the scan
+levels over the gain ratio). Its inner opening grows by about two coarse
+codes a code, while its ratio peaks at code 7. Its noise is small enough that
+the widest inner opening (code 15, ratio 0.45) lies outside the noise of the
+best ratio, so a search on the inner opening alone fails the case.
 
 A closed code has levels with a heavy post-cursor at its own amplitude (0.3 of
 main cursor against 0.5 and 0.2 of the two bits before), so that no trim is
 error-free even with 8 sigma of noise in its favour. Case e runs without noise
-because five identical codes must measure exactly equal openings for the tie
+because five identical codes must measure exactly equal scores for the tie
 rule to be seen.
 
 Checks
 ------
 
 Every case ending in READY is checked against the model's own rating of the
-case data. The search cannot measure an edge to better than the noise, so
-each code's opening must lie between the model's opening with every decision
-4.5 sigma clear of the threshold and its opening with every decision allowed
-4.5 sigma beyond it. A code counts as open only if the checker can lock from
-the calibrated centre (CAL_RESULT / 2, rounded either way).
+case data in the scan mode. The search cannot measure an edge to better than
+the noise, so each slicer's opening at each code must lie between the model's
+inner interval with every decision 4.5 sigma clear of the threshold and the
+one with every decision allowed 4.5 sigma beyond it. The spans are bounded
+the same way, the other way round: the narrowest has the outer edges 4.5
+sigma inside, the widest 4.5 sigma outside. The sigma is the path noise in
+the scan mode. A code counts as open only if the checker can lock from the
+calibrated centre (CAL_RESULT / 2, rounded either way). The model's worst
+score of a code takes the narrowest openings and the widest spans, and its
+best score the other two.
 
 ==========================================  ========================================================
 Check                                       Rule
 ==========================================  ========================================================
 State                                       STATUS state and cause, ready and fail ports
 Codes                                       CODES, TRIMS and PATH equal the driven ports, fine
-                                            range, mute, zero and idle_req low
+                                            range, mute, zero, idle_req and scan low
 Calibration                                 each CAL_RESULT within 2 codes of the code that cancels
                                             the slicer's own offset, and leaving at most one LSB of
                                             it with zero high
@@ -185,13 +231,25 @@ idle_req                                    high from the release, falls when SE
                                             fails, and never rises again
 Zero input                                  zero high only with mute high, fine range and code 0, and
                                             low at least 8 cycles before SEARCH's first code
-Openings                                    OPENING[c] of every code within the model's noise band
+Scan mode                                   scan equal to trim_range at every change of the
+                                            controls, so high exactly while SEARCH drives the
+                                            coarse range
+Openings and spans                          both openings of OPENING[c] and both spans of SPAN[c]
+                                            of every code within the model's noise band, and
+                                            SPAN[15:14] zero
+Clipped flags                               OPENING[c][14] set wherever the narrowest outer edges
+                                            reach a rail and clear wherever the widest do not
 Search start                                each code is first held at the calibrated centre for at
                                             least 16 cycles
-Chosen code                                 middle of the longest run of equal best measured
-                                            openings, and within noise of the model's best
+Chosen code                                 middle of the longest run of equal best scores
+                                            measured in OPENING and SPAN, by the ranking of the
+                                            search, and its best score in the model at least
+                                            the worst score of every other code
 Edges                                       EDGES_EVEN and EDGES_ODD within the model's noise band,
-                                            clipped flags exactly at the rails
+                                            clipped flags exactly at the rails, each slicer's
+                                            opening in OPENING equal to its edges' difference,
+                                            and STATUS[9] equal to the chosen code's clipped flag
+                                            and set if an edge lies at a rail
 Kept codes                                  each trim is its CAL_RESULT and path_code is PATH's
                                             result; MIDPOINTS holds upper + lower of each
                                             slicer's edges, saturated
@@ -211,7 +269,11 @@ result. Case n checks that every offset lies within range and both trims
 are calibrated, so that the data alone fails the check, and that the path
 step ran with idle_req high and stage 1 live. Case o checks the rail, that
 the model puts the mean path offset beyond the path DAC's range, and both
-trims. The controls must never be unknown after reset.
+trims. The controls must never be unknown after reset. Cases c and f check
+that every closed code reads zero in OPENING and SPAN, case d that OPENING
+marks the scaled codes clipped and that the chosen code lies below them,
+unclipped, and case e that the five tied codes read alike. Case p checks that
+the chosen code's inner opening is below the widest one.
 
 Bring-up for the model bench
 ----------------------------
@@ -231,11 +293,15 @@ trim_even/odd     Fine trim codes after APPLY
 path_code         Path DAC code after APPLY, as CAL found it
 trim_range        0 in READY
 train_cycles      TRAIN_CYCLES, clk_1g cycles from reset release to READY or FAIL
-openings          OPENING[c] of the 16 codes, 0 for a code that did not lock
+openings          The smaller of the two openings in OPENING[c] of the 16 codes, 0 for
+                  a code that did not lock
+search            OPENING[c] and SPAN[c] of the 16 codes, as ``opening_even``,
+                  ``opening_odd``, ``span_even``, ``span_odd``, ``clipped`` and
+                  ``locked``
 checks, failures  Every check of case a, and the number that failed
 trace             ``time_s``, ``state``, ``ctle_code``, ``trim_even``, ``trim_odd``,
-                  ``trim_range``, ``path_code``, ``mute``, ``zero`` and
-                  ``idle_req`` at every change, for a training plot
+                  ``trim_range``, ``path_code``, ``mute``, ``zero``, ``idle_req``
+                  and ``scan`` at every change, for a training plot
 cpu_s             CPU seconds of the build and the simulation
 ================  ==================================================================
 
@@ -245,75 +311,85 @@ three clk_1g cycles late, while the controls are seen within one clk_2g period.
 Results
 -------
 
-The committed case file has no path DAC figures yet, so ``signoff sim
-signoff/angus.toml logic --corner tt --out /work/runs/logic15/logic`` stops
-with exit code 2 and names the three missing keys. The results below come
-from ``python3 -m angus.logicbench --case
-/work/runs/logic15/cases/logic_tt_standin.json --folder
-/work/runs/logic15/logic_all2`` on 2026-12-21, on the RTL of commit 0620ea8.
-The case file there is the committed one with stand-in figures added by
-hand: a path LSB of 1.25 mV, a range of ±160 mV, and 3.38 mV rms of
-quiet-input noise, the model's figure at tt. In it code 0 is closed, the
-offsets are zero and the noise at the slicer with data is 11.1 mV rms. The
-whole bench took 101 s (102 CPU s in the simulations).
+The committed case file has no scan figures yet, so ``signoff sim
+signoff/angus.toml logic --out /work/runs/logic/signoff_logic`` stops with
+exit code 2 and names ``scan_gain_ratio``. The results below come from
+``python3 -m angus.logicbench --case /work/runs/logic/logic_tt_scan.json
+--folder /work/runs/logic/bench_final`` on 2026-12-21, on commit 840c76a.
+The case file there is the committed one with the stand-in scan figures of
+``tests/cases/scan_stand_in.py`` (the full-gain levels halved, a gain ratio
+of 0.5). In it code 0 is closed, the offsets are zero, the noise at the
+slicer with data is 10.0 mV rms at full gain and 5.0 mV in the scan mode,
+and the coarse range reaches ±199 mV in 3.1 mV steps. The whole bench took
+147 s (118 CPU s in the simulations).
 
 ====  ======  ======  ================================================  ==========
 Case  Checks  Failed  End                                               Train
                                                                         cycles
 ====  ======  ======  ================================================  ==========
-a     37      0       READY, code 14, trims −1 and 0, path 0            5770
-b     16      0       FAIL, cause 2                                     396
-c     39      0       READY, code 11, trims −1 and 0, path 1            4600
-d     39      0       READY, code 10, trims −1 and 0, path 1, clipped   5770
-e     39      0       READY, code 8, trims 0 and −1, path 0             6004
-f     13      0       FAIL, cause 7                                     2146
-g     38      0       READY, code 11, trims 0 and 0, path −33           5770
-h     41      0       READY, code 12, trims −1 and −1, path 1           6017
-i     14      0       FAIL, cause 4                                     305
-j     14      0       FAIL, cause 1                                     379
-k     37      16      FAIL, cause 10 (READY expected)                   583
-l     13      0       FAIL, cause 8                                     413
-m     13      0       FAIL, cause 8                                     413
-n     18      0       FAIL, cause 10                                    583
-o     18      0       FAIL, cause 9                                     566
+a     42      0       READY, code 7, trims −1 and 0, path 0             10002
+b     17      0       FAIL, cause 2                                     396
+c     44      0       READY, code 7, trims −1 and 0, path 1             7432
+d     44      0       READY, code 6, trims −1 and 0, path 0             10002
+e     44      0       READY, code 8, trims 0 and −1, path 0             10516
+f     14      0       FAIL, cause 7                                     2178
+g     43      0       READY, code 7, trims 0 and 0, path −27            10002
+h     46      0       READY, code 7, trims 0 and 0, path 0              10002
+i     15      0       FAIL, cause 4                                     305
+j     15      0       FAIL, cause 1                                     379
+k     42      17      FAIL, cause 10 (READY expected)                   583
+l     14      0       FAIL, cause 8                                     413
+m     14      0       FAIL, cause 8                                     413
+n     19      0       FAIL, cause 10                                    583
+o     19      0       FAIL, cause 9                                     566
+p     43      0       READY, code 7, trims 0 and 0, path 0              10516
 ====  ======  ======  ================================================  ==========
 
-``cases = 15`` and ``failures = 16``, all from case k, which is a listed
-miss. Its path offsets differ by 21 mV between the slicers, and neither
-step can take a difference that only the live path shows: the trims are set
-with zero high, and the path code moves both slicers together. The path SAR
-centres the mean, which leaves −6.8 mV on the even slicer and 14.3 mV on the
-odd one, and the odd slicer splits its decisions at −k (12.5 mV), so CAL
-ends with cause 10.
+``cases = 16`` and ``failures = 0``, with ``listed_misses = 17``, all from
+case k. Its path offsets differ by 21 mV between the slicers, and neither
+calibration step can take a difference that only the live path shows. On
+this case file the path SAR leaves −6.2 mV on the even slicer and 15.2 mV on
+the odd one, and the odd slicer splits its decisions at −k, so CAL ends with
+cause 10.
 
-In case a the trims of −1 and 0 and the path code of 0 leave −1.8 mV and
-0 mV on the quiet input. In case g the path code of −33 takes the 40 mV of
-stage 1, which the first step never sees, the trims stay at 0, and the kept
-trims lie 0.9 mV from the eye's centre at code 11. On the RTL of commit
-c09d87c, before the path step, the same case ended with both trims at the
-rail (−64), the midpoint of edges that stage 1 had moved
-(``/work/runs/logic15/base_logic``). In case n the path SAR runs on data and
-the checks at ±10 codes find the decisions split. In case o the path SAR ends
-at −128, and the majority is still high there.
+In case a the measured scores peak at code 7 (126 of 176 coarse codes, where
+code 6 gives 117 of 171 and code 8 129 of 187), while the inner openings go
+on growing to code 11 (136). In case d the scan levels of codes 7 to 15 are scaled by
+the derivation, OPENING marks them clipped, and the search trains on code 6.
+In case g the path code of −27 takes the 40 mV of stage 1 and the kept trims
+lie 1.8 mV from the eye's centre at code 7. In case p the search trains on
+code 7 while the inner opening is widest at code 15.
 
 Planted faults
 --------------
 
-``tests/faults/apply_midpoint.patch`` makes APPLY set each trim to the
-midpoint of its edges again. Applied to an archive of commit 0620ea8
-(``/work/runs/logic15/fault/copy2``, bench folder
-``/work/runs/logic15/fault/logic2``, cases a and g on the stand-in case file,
-2026-12-21), the bench reports ``failures = 4``: in both cases the trims
-become −2 and −2 against CAL's −1 and 0 (case a) and 0 and 0 (case g).
+Each logic fault below was applied with ``git apply`` to an archive of commit
+c90837f in ``/work/runs/logic/fault/NAME/copy``, and the bench was run there
+on the stand-in case file, with its folder in
+``/work/runs/logic/fault/NAME/bench``, on 2026-12-21.
 
-``tests/faults/logic_tie_first.patch`` resolves a tie between equal best
-openings to the first code of the run. Applied to an archive of commit
-0620ea8 (``/work/runs/logic15/fault/tie_copy2``, bench folder
-``/work/runs/logic15/fault/tie_bench2``, stand-in case file, 2026-12-21), the
-bench reports ``failures = 23``, 16 of them from case k as without the
-fault. The tie rule fails in cases a, c, d, e, g and h, which train on the
-first code of a run of full openings (13 instead of 14 in case a, 6 instead
-of 8 in case e).
+==========================  ==============  ================================================
+Patch                       failures        Where the bench catches it
+==========================  ==============  ================================================
+``search_inner_only``       10              the tie rule on the measured scores in cases a,
+                                            c, d, g, h and p; in cases d and p the model's
+                                            best within noise as well; in case d the choice
+                                            of a clipped code (13), and in case p of the
+                                            widest inner opening (code 15)
+``logic_tie_first``         2               case e trains on code 6, the first of the tied
+                                            run, against the tie rule and the expected 8
+``apply_midpoint``          10              APPLY's trims differ from CAL_RESULT in cases
+                                            a, c, d, e, g and p
+==========================  ==============  ================================================
+
+``tests/faults/search_inner_only.patch`` makes the search rank codes by their
+inner openings alone, as the search did before the ratio, and ignore the
+spans and the clipped flags. ``tests/faults/logic_tie_first.patch`` resolves
+a tie between equal best scores to the first code of the run. Now that the
+scores are ratios, only case e holds a tie, where the vertical opening tied
+over the plateau in most cases. ``tests/faults/apply_midpoint.patch`` makes
+APPLY set each trim to the midpoint of its edges again. Every bench run also
+reported ``listed_misses = 17`` from case k.
 
 What the bench does not cover
 -----------------------------
@@ -321,8 +397,12 @@ What the bench does not cover
 The OVERRIDE, OVERRIDE_TRIMS, OVERRIDE_PATH and OVERRIDE_MODE registers,
 the SETTLE and PATH_CHECK_DISTANCE writes,
 the SEARCH and APPLY time-outs and the saturation of the error counts are not
-exercised. A swap of the lower and upper clipped flags would pass, because
-case d clips both edges and no case clips one alone. No case leaks data
-through the zero-input mode, because the model's short is perfect, and no
-case saturates a check at a rail. No case puts the path offset beyond the
-top rail (+127), and the amplifier's scan mode is not in the model.
+exercised. No case puts an inner edge at a rail, because case d clips only
+the outer edges of the codes that it scales, so the EDGES clipped flags are
+only seen clear, and no case clips one side alone. No case has every open
+code clipped, so the ranking of clipped codes among themselves is not seen.
+No case leaks data through the zero-input mode, because the model's short is
+perfect, and no case saturates a check at a rail. No case puts the path
+offset beyond the top rail (+127). Until ``make case`` writes the scan
+mode's own levels, every case but p runs on the stand-in's scan levels,
+which are the full-gain levels halved.

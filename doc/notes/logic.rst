@@ -170,3 +170,40 @@ tt --out /work/runs/logic15/flow2`` on commit 0620ea8, 2026-12-21): setup
 slack 36.7 ps and hold slack 44.7 ps at the slow corner, 176.5 ps and
 14.2 ps at the fast corner, no route violations, with the worst setup path
 now in the sequencer's state cycle counter.
+
+A search on the inner opening over-equalised
+--------------------------------------------
+
+Symptom: the search scored each code by the smaller of the two slicers'
+error-free trim ranges. At full gain the limiting amplifier flattens that
+opening from about code 7, the tie rule took the middle of the plateau
+(codes 11 to 14), and the model's eye width on the 1e-12 contour lost 0.08
+to 0.15 UI against the widest code (design review, M4). The model shows that
+scoring on a linear eye (the amplifier's scan mode) does not mend it alone:
+there the inner opening at the best phase goes on growing until about code
+13, while the eye width peaks at a middle code.
+
+Cause: the inner opening is the main cursor less the residual ISI, h0 − S,
+and the CTLE's peaking raises h0 faster than it adds ISI well past the code
+of least ISI. The eye width follows the ISI against the main cursor.
+
+Fix: the search also finds each slicer's outer edges, where the last sent
+zero is still decided zero and the last sent one still one, and scores a
+code by its openings over its spans, which follows (h0 − S) / (h0 + S) and
+peaks next to the widest code. The ratio is compared by cross-multiplication,
+and a code with an edge at a rail ranks below every unclipped code, because
+its span is cut short and its ratio inflated. A code that locks takes 613
+cycles of the search instead of 331.
+
+make synth stopped once the area passed 1000 µm²
+------------------------------------------------
+
+Symptom: with the outer edges in the search, ``make synth`` wrote its
+netlist and statistics and then failed without a message.
+
+Cause: Yosys prints the cell area in the statistics' cell count line in
+exponent form once it reaches 1000 µm² (``7672 1.21E+03 cells``), and the
+Makefile's pattern for that line took only digits and a point. The unit test
+read the line with the same pattern.
+
+Fix: both patterns take the exponent form. The figures are unchanged.

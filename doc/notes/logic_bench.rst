@@ -69,3 +69,35 @@ measured codes), adds zero own offsets and the model's 1 mV own noise, and
 says so in the file's ``generator`` field. ``make case`` replaces the file
 once the cells settle. The widened fine range (−185 to 182 mV in 2.9 mV
 steps) is twice the span of the present 7-bit cell.
+
+The clipped and ties cases stopped testing anything under the ratio
+--------------------------------------------------------------------
+
+Symptom: with the search scoring opening over span, case d (every level
+scaled until the best code clipped) and case e (five codes at the best
+code's levels, the others at 0.7 of theirs) no longer separated a correct
+search from a wrong one.
+
+Cause: a ratio does not change when the levels are scaled, so case e's other
+codes kept their ratios, and case d clipped every code alike, where the rule
+to be tested is that a clipped code ranks below an unclipped one.
+
+Fix: case d scales only the scan levels of the best code and the codes above
+it, so that the codes below stay unclipped, and case e gives the other codes
+one extra post-cursor of 0.1 of their peak level, which lowers their ratios.
+Both derivations check their property on the model and refuse a case file
+that does not have it.
+
+Case p's eyes were first sized in volts
+---------------------------------------
+
+Symptom: the unit test of the derived cases refused case p on its typical
+case, whose inner openings came out as 6, 6, 6, 9, 10, ... coarse codes
+instead of rising at every code.
+
+Cause: the inner eyes were set from 20 to 76 mV, which the case file's
+3.1 mV coarse step resolves but the test's 12 mV step does not.
+
+Fix: the eyes are set as shares of the coarse range (0.1 to 0.38 of it), so
+that the inner opening rises by about two coarse codes a code and the widest
+span stays inside the rails on any case file.
