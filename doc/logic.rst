@@ -280,8 +280,8 @@ cycles, or 17 more for each SAR that ends at its bottom rail.
 
 SEARCH keeps stage 1 running and CAL's path code, raises scan, selects the
 coarse range and visits codes 0 to 15. In the scan mode the amplifier stays
-linear over the whole eye of every code, so the slicers see the residual ISI
-that the full gain would compress. At each code both trims start at the
+close to linear over the eye of every code, so the slicers see the residual
+ISI that the full gain compresses. At each code both trims start at the
 calibrated centre, the fine code divided by 2 and rounded half up. After 32
 cycles the checker is given at most 64 words to lock, and a code that does
 not lock scores zero. Otherwise four edges of each slicer's trim are
