@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from angus import characterise, lanesim, logicbench, model, ngspice
+from angus import characterise, lanesim, logicbench, model, ngspice, noise
 
 ROOT = Path(__file__).resolve().parents[1]
 TRAINING_TEMP = 25.0
@@ -130,7 +130,7 @@ def report(figures, name, value, digits=3):
     print(f"{name} = {value:.{digits}f}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
-FAILURES = (BenchError, characterise.CharacterisationError, model.ModelError, ngspice.NgspiceError,
+FAILURES = (BenchError, characterise.CharacterisationError, model.ModelError, ngspice.NgspiceError, noise.NoiseError,
             lanesim.LaneError, logicbench.LogicBenchError)
 
 
@@ -187,6 +187,15 @@ def run(bench, corner, header, netlist, folder, case_copy=None, figures=None):
     report(figures, f"{prefix}training_us", trained["train_cycles"] / WORD_CLOCK_HZ * 1e6, 3)
     report(figures, "pulse_error_pct", check["error_pct"], 2)
     report(figures, "linearity_pct", check["linearity_pct"], 2)
+
+    # Refer the receiver's own noise at the trained code to the pads, against the model's
+    # assumed 2 mV. The lane bench leaves it to the model bench.
+    if bench == "model":
+        found = noise.pad_noise(corner, header, netlist, folder / "noise", code, rating["main_cursor_gain"],
+                                la_gain=char_corner["la"]["gain"])
+        cpu += found["cpu_s"]
+        for line in noise.report_lines(found):
+            print(line, flush=True)
 
     # run the corner's whole transistor lane on the trained codes
     if bench == "lane":

@@ -356,7 +356,7 @@ APPLY                     114, on a clean input
 A code that locks spends 32 cycles of wait, about 18 to lock, 28 probes of
 20 cycles and 3 cycles to score and store it. With every code locking on a
 clean input TRAIN_CYCLES reads 10,516 (10.5 µs, case e of the logic bench),
-and each closed code takes 514 cycles off that. On the stand-in case at tt,
+and each closed code takes 514 cycles off that. On the committed case at tt,
 where code 0 is closed, the logic bench trains in 10,002 cycles (case a), of
 which SEARCH takes 9,297, well inside its time-out of 16,384.
 

@@ -108,18 +108,8 @@ before the path DAC or the scan mode lacks some of ``quiet_noise_v_rms``,
 and the bench names them and asks you to write the file again with ``make
 case``.
 
-The committed ``tests/cases/logic_tt.json`` was written by the model bench at
-tt with the path DAC's figures but before the scan mode, so the bench stops
-on it until ``make case`` writes it again. Until then you can give the bench
-a stand-in whose scan mode is the full-gain path at half the gain::
-
-    python3 tests/cases/scan_stand_in.py tests/cases/logic_tt.json /tmp/logic_tt_scan.json
-    python3 -m angus.logicbench --case /tmp/logic_tt_scan.json
-
-The stand-in sets every code's ``scan_levels_v`` to its ``levels_v`` times 0.5
-and ``scan_gain_ratio`` to 0.5, and says so in its ``generator`` field. Its
-scan levels are the full gain's, compressed by the amplifier, so they show
-less residual ISI than the scan mode's own levels will.
+The committed ``tests/cases/logic_tt.json`` is written by ``make case``, the
+model bench at tt with the scan mode's figures.
 
 Cases
 -----
@@ -311,26 +301,21 @@ three clk_1g cycles late, while the controls are seen within one clk_2g period.
 Results
 -------
 
-The committed case file has no scan figures yet, so ``signoff sim
-signoff/angus.toml logic --out /work/runs/logic/signoff_logic`` stops with
-exit code 2 and names ``scan_gain_ratio``. The results below come from
-``python3 -m angus.logicbench --case /work/runs/logic/logic_tt_scan.json
---folder /work/runs/logic/bench_final`` on 2026-12-21, on commit 840c76a.
-The case file there is the committed one with the stand-in scan figures of
-``tests/cases/scan_stand_in.py`` (the full-gain levels halved, a gain ratio
-of 0.5). In it code 0 is closed, the offsets are zero, the noise at the
-slicer with data is 10.0 mV rms at full gain and 5.0 mV in the scan mode,
-and the coarse range reaches ±199 mV in 3.1 mV steps. The whole bench took
-147 s (118 CPU s in the simulations).
+The results below come from ``signoff sim signoff/angus.toml logic --out
+/work/runs/lead/logic_case`` on 2026-12-21, on the case file that ``make
+case`` wrote at tt with the scan mode's own levels (scan gain 1.46 against
+2.77 at full gain). In it code 0 is closed, the offsets are zero, and the
+coarse range reaches about ±200 mV in 3.1 mV steps. The bench took 114 CPU s
+in the simulations.
 
 ====  ======  ======  ================================================  ==========
 Case  Checks  Failed  End                                               Train
                                                                         cycles
 ====  ======  ======  ================================================  ==========
-a     42      0       READY, code 7, trims −1 and 0, path 0             10002
+a     42      0       READY, code 5, trims −1 and 0, path 0             10002
 b     17      0       FAIL, cause 2                                     396
 c     44      0       READY, code 7, trims −1 and 0, path 1             7432
-d     44      0       READY, code 6, trims −1 and 0, path 0             10002
+d     44      0       READY, code 4, trims −1 and 0, path 0             10002
 e     44      0       READY, code 8, trims 0 and −1, path 0             10516
 f     14      0       FAIL, cause 7                                     2178
 g     43      0       READY, code 7, trims 0 and 0, path −27            10002
@@ -347,26 +332,28 @@ p     43      0       READY, code 7, trims 0 and 0, path 0              10516
 
 ``cases = 16`` and ``failures = 0``, with ``listed_misses = 17``, all from
 case k. Its path offsets differ by 21 mV between the slicers, and neither
-calibration step can take a difference that only the live path shows. On
-this case file the path SAR leaves −6.2 mV on the even slicer and 15.2 mV on
-the odd one, and the odd slicer splits its decisions at −k, so CAL ends with
-cause 10.
+calibration step can take a difference that only the live path shows, so CAL
+ends with cause 10.
 
-In case a the measured scores peak at code 7 (126 of 176 coarse codes, where
-code 6 gives 117 of 171 and code 8 129 of 187), while the inner openings go
-on growing to code 11 (136). In case d the scan levels of codes 7 to 15 are scaled by
-the derivation, OPENING marks them clipped, and the search trains on code 6.
-In case g the path code of −27 takes the 40 mV of stage 1 and the kept trims
-lie 1.8 mV from the eye's centre at code 7. In case p the search trains on
-code 7 while the inner opening is widest at code 15.
+In case a the measured scores peak at code 5 (openings 61 and 62 over spans
+of 95 and 94 coarse codes, 0.651), ahead of code 7 (0.641) and code 6
+(0.622), while the inner openings go on growing to code 12. Codes 8 and up
+reach the top rail with their outer edges, so they are clipped and rank
+last. In case d the scan levels of the best code and those above it are
+scaled past the coarse range by the derivation, OPENING marks them clipped,
+and the search trains on code 4. In case g the path code of −27 takes the
+40 mV of stage 1. In case p the search trains on code 7 while the inner
+opening is widest at code 15.
 
 Planted faults
 --------------
 
 Each logic fault below was applied with ``git apply`` to an archive of commit
 c90837f in ``/work/runs/logic/fault/NAME/copy``, and the bench was run there
-on the stand-in case file, with its folder in
-``/work/runs/logic/fault/NAME/bench``, on 2026-12-21.
+on a case file whose scan levels were the full-gain levels halved (written
+before ``make case`` had the scan mode), with its folder in
+``/work/runs/logic/fault/NAME/bench``, on 2026-12-21. The whole sign-off runs
+each of them again on the committed case file.
 
 ==========================  ==============  ================================================
 Patch                       failures        Where the bench catches it
@@ -403,6 +390,4 @@ only seen clear, and no case clips one side alone. No case has every open
 code clipped, so the ranking of clipped codes among themselves is not seen.
 No case leaks data through the zero-input mode, because the model's short is
 perfect, and no case saturates a check at a rail. No case puts the path
-offset beyond the top rail (+127). Until ``make case`` writes the scan
-mode's own levels, every case but p runs on the stand-in's scan levels,
-which are the full-gain levels halved.
+offset beyond the top rail (+127).

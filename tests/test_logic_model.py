@@ -1,7 +1,6 @@
 """Slicer model and case derivation tests"""
 
 import copy
-import importlib.util
 import json
 import sys
 from fractions import Fraction
@@ -18,15 +17,6 @@ from angus.prbs import PERIOD, prbs7
 
 BITS = prbs7(PERIOD).astype(bool)
 SYMBOLS = np.where(BITS, 1.0, -1.0)
-
-
-def stand_in_module():
-    """tests/cases/scan_stand_in.py, which gives a case file written before the scan mode its figures."""
-    path = Path(__file__).resolve().parent / "cases" / "scan_stand_in.py"
-    spec = importlib.util.spec_from_file_location("scan_stand_in", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def plain_case(even=0.010, odd=0.005, noise=0.0, leak=0.0, stage1=0.0, level=0.1, own_even=0.0, own_odd=0.0,
@@ -614,9 +604,8 @@ def test_widen_refuses_a_wrong_file(tmp_path):
 
 
 def test_committed_case_file_has_seven_bit_trims():
-    # the committed file with stand-in scan figures, until the model writes them
-    data = stand_in_module().scan_stand_in(json.loads(logicbench.DEFAULT_CASE.read_text()))
-    case = validate_case(data)
+    case = validate_case(json.loads(logicbench.DEFAULT_CASE.read_text()))
+    assert 0 < case["scan_ratio"] < 1
     assert case["trims"]["fine"].size == 128 and case["trims"]["fine"][64] == pytest.approx(0.0, abs=1e-4)
     lsb = (case["trims"]["fine"][-1] - case["trims"]["fine"][0]) / 127
     assert 3 * case["slicer_noise"] + lsb <= 8 * lsb

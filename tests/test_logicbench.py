@@ -1,6 +1,5 @@
 """Logic bench: reading a case's result"""
 
-import importlib.util
 import json
 import shutil
 from pathlib import Path
@@ -22,18 +21,9 @@ FAILED = PASSED.replace('failures="0"', 'failures="1"')
 STAND_IN = {"path_lsb_v": 1.25e-3, "path_range_v": 0.16, "quiet_noise_v_rms": 3.4e-3}
 
 
-def scan_stand_in(data):
-    """The data of a case file with the stand-in scan figures of tests/cases/scan_stand_in.py."""
-    path = Path(__file__).resolve().parent / "cases" / "scan_stand_in.py"
-    spec = importlib.util.spec_from_file_location("scan_stand_in", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.scan_stand_in(data)
-
-
 def stand_in_case(folder):
-    """The committed case file with the stand-in path and scan figures, in folder."""
-    data = scan_stand_in(json.loads(logicbench.DEFAULT_CASE.read_text()))
+    """The committed case file with the stand-in path figures, in folder."""
+    data = json.loads(logicbench.DEFAULT_CASE.read_text())
     for key in STAND_IN:
         data.pop(key, None)
     path = Path(folder) / "stand_in_case.json"
