@@ -35,6 +35,10 @@ Xla eq_p eq_n 0 0 la_p la_n vdd 0 limiting_amp
 Iprobe_mid xctle.mid_n xctle.mid_p dc 0 ac {probe_mid}
 Iprobe_out eq_n eq_p dc 0 ac {probe_out}
 
+* passive scales as voltages, read back after a change
+Vscale_res scale_res 0 {res_scale}
+Vscale_cap scale_cap 0 {cap_scale}
+
 * stage 1 alone into stage 2, for the DC transfer
 Vlin_cm lin_cm 0 {0.6786*vdd}
 Vlin_diff lin_diff 0 0
@@ -72,6 +76,8 @@ echo "supply_ma = $&supply_ma"
 echo "in_cm_v = $&in_cm_v"
 echo "mid_cm_v = $&mid_cm_v"
 echo "out_cm_v = $&out_cm_v"
+let own_res = v(scale_res)
+set own_passives = "$&own_res"
 
 * stage 1 transfer against its small-signal line
 dc vlin_diff -0.25 0.25 0.005
@@ -224,5 +230,95 @@ reset
 ac dec 20 1e6 8e9
 let mute_gain_db = vecmax(db(v(eq_p, eq_n)/v(pad_p, pad_n)))
 echo "mute_gain_db = $&mute_gain_db"
+
+* The passives spread 15 % either way, independently of the transistors. The
+* corner's passives move to the other end of that spread, or to both ends at a
+* corner that sits in the middle, and the lower of the ends' peaking is kept.
+* Codes run from the top so that the step only runs for a code that would
+* raise the figure.
+if $own_passives gt 1.0001
+  set ends = ( 0.85 )
+else
+  if $own_passives lt 0.9999
+    set ends = ( 1.15 )
+  else
+    set ends = ( 0.85 1.15 )
+  end
+end
+alterparam mute_level = 0
+set crossed_peaking = 1000
+set passives_moved = 1
+foreach end $ends
+  alterparam res_scale = $end
+  alterparam cap_scale = $end
+  set best_end = -1000
+  foreach code 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
+    let bit0 = $code % 2
+    let bit1 = floor($code/2) % 2
+    let bit2 = floor($code/4) % 2
+    let bit3 = floor($code/8) % 2
+    alterparam code_bit0 = $&bit0
+    alterparam code_bit1 = $&bit1
+    alterparam code_bit2 = $&bit2
+    alterparam code_bit3 = $&bit3
+    reset
+
+    * check that the passives moved
+    op
+    let res_error = abs(v(scale_res) - $end)
+    let cap_error = abs(v(scale_cap) - $end)
+    if res_error gt 1e-6 or cap_error gt 1e-6
+      set passives_moved = 0
+    end
+
+    * gain from the pads, 1 MHz and 8 GHz
+    ac lin 3 1e6 8e9
+    let gain = v(eq_p, eq_n)/v(pad_p, pad_n)
+    let dc_db = db(gain[0])
+    let peak_db = db(gain[2]) - dc_db
+    set dc_gain = "$&dc_db"
+    set peak = "$&peak_db"
+
+    * step response of a code that would raise the figure
+    * A vector made with let stays with the AC plot, so the result goes to a variable.
+    let best = $best_end
+    if peak_db gt best
+      tran 1p 1.5n
+      let vout = v(eq_p, eq_n)
+      let vpad = v(pad_p, pad_n)
+      let before = time le 45e-12
+      let tail = time ge 1.4e-9
+      let out_start = mean(vout*before)/mean(before)
+      let out_end = mean(vout*tail)/mean(tail)
+      let pad_start = mean(vpad*before)/mean(before)
+      let pad_end = mean(vpad*tail)/mean(tail)
+      let swing = abs(out_end - out_start)
+      let outside = abs(vout - out_end) gt 0.02*swing
+      let settle_ps = (vecmax(time*outside) - 50e-12)*1e12
+      let step_gain_db = db((out_end - out_start)/(pad_end - pad_start))
+      let gain_error_db = abs(step_gain_db - $dc_gain)
+      if settle_ps le 750 and gain_error_db le 1
+        set best_end = "$peak"
+      end
+    end
+  end
+  if $end lt 1
+    echo "peaking_low_passives_db = $best_end"
+  else
+    echo "peaking_high_passives_db = $best_end"
+  end
+  let lowest = $crossed_peaking
+  if $best_end lt lowest
+    let lowest = $best_end
+  end
+  set crossed_peaking = "$&lowest"
+end
+
+* A run whose passives did not move prints no figure, so the row fails.
+if $passives_moved eq 1
+  echo "peaking_crossed_db = $crossed_peaking"
+else
+  echo "passives did not move to the other end of their spread"
+end
 .endc
 .end
