@@ -1,44 +1,46 @@
 * CTLE stage
 .subckt ctle_stage in_p in_n out_p out_n code0 code1 code2 code3 mute vdd vss
 
-* loads, 0.66 mA per side for an output common mode near 0.46 V
-Rload_p vdd out_p {360*res_scale}
-Rload_n vdd out_n {360*res_scale}
+* loads, 0.57 mA per side for an output common mode near 0.47 V
+Rload_p vdd out_p {400*res_scale}
+Rload_n vdd out_n {400*res_scale}
 
-* input pair, gm/ID 10 at 8.3 uA per fin (tables/tt), source near 0.16 V
-Nin_p out_n in_p source_p vss nmos_slvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06
-Nin_n out_p in_n source_n vss nmos_slvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06
+* input pair, gm/ID 14 at 4.8 uA per fin, source near 0.18 V
+* The wide pair lifts the sources so that the tails stay out of triode with the
+* resistors 15 % low, where a 64-fin pair left them at 0.66 kohm.
+Nin_p out_n in_p source_p vss nmos_slvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06
+Nin_n out_p in_n source_n vss nmos_slvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06
 
-* degeneration, gm*Rs/2 = 1.9 sets the DC gain and the ceiling of the boost
-Rdegen source_p source_n {700*res_scale}
+* degeneration, gm*Rs/2 = 2.6 at tt, 2.3 with the tails' 3 kohm across it
+Rdegen source_p source_n {800*res_scale}
 
-* Cs array, 16 fF differential per LSB, switch on-resistance times C near 6 ps
-Cdegen0_p source_p degen0_p {32f*cap_scale}
-Cdegen0_n source_n degen0_n {32f*cap_scale}
+* Cs array, 10.4 fF differential per LSB, switch on-resistance times C near 4 ps
+Cdegen0_p source_p degen0_p {20.8f*cap_scale}
+Cdegen0_n source_n degen0_n {20.8f*cap_scale}
 Ndegen0_p degen0_p code0 vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.632e-06 pdej=1.632e-06
 Ndegen0_n degen0_n code0 vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.632e-06 pdej=1.632e-06
-Cdegen1_p source_p degen1_p {64f*cap_scale}
-Cdegen1_n source_n degen1_n {64f*cap_scale}
+Cdegen1_p source_p degen1_p {41.6f*cap_scale}
+Cdegen1_n source_n degen1_n {41.6f*cap_scale}
 Ndegen1_p degen1_p code1 vss vss nmos_lvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=3.264e-06 pdej=3.264e-06
 Ndegen1_n degen1_n code1 vss vss nmos_lvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=3.264e-06 pdej=3.264e-06
-Cdegen2_p source_p degen2_p {128f*cap_scale}
-Cdegen2_n source_n degen2_n {128f*cap_scale}
+Cdegen2_p source_p degen2_p {83.2f*cap_scale}
+Cdegen2_n source_n degen2_n {83.2f*cap_scale}
 Ndegen2_p degen2_p code2 vss vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06
 Ndegen2_n degen2_n code2 vss vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06
-Cdegen3_p source_p degen3_p {256f*cap_scale}
-Cdegen3_n source_n degen3_n {256f*cap_scale}
+Cdegen3_p source_p degen3_p {166.4f*cap_scale}
+Cdegen3_n source_n degen3_n {166.4f*cap_scale}
 Ndegen3_p degen3_p code3 vss vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.306e-05 pdej=1.306e-05
 Ndegen3_n degen3_n code3 vss vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.306e-05 pdej=1.306e-05
 
-* split tails, 12 times the reference, 0.53 mA each at 0.16 V drain
+* split tails, 12 times the reference, 0.46 mA each at 0.18 V drain
 Ntail_p source_p bias_main vss vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06
 Ntail_n source_n bias_main vss vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06
 
-* negative capacitance pair, gm*RL = 0.63 < 2 keeps the NC pole in the left half plane for any C_NC
+* negative capacitance pair, gm*RL = 0.66 < 1 keeps the NC pole in the left half plane for any C_NC
 Nneg_p out_p out_n neg_p vss nmos_slvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.632e-06 pdej=1.632e-06
 Nneg_n out_n out_p neg_n vss nmos_slvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.632e-06 pdej=1.632e-06
 
-* negative capacitance tails, 3 times the reference, 0.135 mA each
+* negative capacitance tails, 3 times the reference, 0.11 mA each
 Nnegtail_p neg_p bias vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.632e-06 pdej=1.632e-06
 Nnegtail_n neg_n bias vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.632e-06 pdej=1.632e-06
 
@@ -61,9 +63,9 @@ Cneg3_n neg_n neg3_n {4.8f*cap_scale}
 Nneg3_p neg3_p code3 vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06
 Nneg3_n neg3_n code3 vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06
 
-* bias reference, 50 uA into an 8-fin diode at 0.35 V
+* bias reference, 41 uA into an 8-fin diode at 0.34 V
 * The load drop is then a resistor ratio, so the output common mode holds over corners.
-Rbias vdd bias {7k*res_scale}
+Rbias vdd bias {8.8k*res_scale}
 Nbias bias bias vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07
 
 * mirror gate hold, 50 fF against kickback from the tail drains
