@@ -1,17 +1,17 @@
 * CTLE stage
 .subckt ctle_stage in_p in_n out_p out_n code0 code1 code2 code3 mute vdd vss
 
-* loads, 0.57 mA per side for an output common mode near 0.47 V
-Rload_p vdd out_p {400*res_scale}
-Rload_n vdd out_n {400*res_scale}
+* loads, 0.62 mA per side for an output common mode near 0.47 V
+Rload_p vdd out_p {370*res_scale}
+Rload_n vdd out_n {370*res_scale}
 
-* input pair, gm/ID 14 at 4.8 uA per fin, source near 0.18 V
+* input pair, gm/ID 14 at 5.2 uA per fin, source near 0.20 V
 * The wide pair lifts the sources so that the tails stay out of triode with the
 * resistors 15 % low, where a 64-fin pair left them at 0.66 kohm.
 Nin_p out_n in_p source_p vss nmos_slvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06
 Nin_n out_p in_n source_n vss nmos_slvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06
 
-* degeneration, gm*Rs/2 = 2.6 at tt, 2.3 with the tails' 3 kohm across it
+* degeneration, gm*Rs/2 = 2.7 at tt, 2.4 with the tails' 2.6 kohm across it
 Rdegen source_p source_n {800*res_scale}
 
 * Cs array, 10.4 fF differential per LSB, switch on-resistance times C near 4 ps
@@ -32,15 +32,15 @@ Cdegen3_n source_n degen3_n {166.4f*cap_scale}
 Ndegen3_p degen3_p code3 vss vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.306e-05 pdej=1.306e-05
 Ndegen3_n degen3_n code3 vss vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.306e-05 pdej=1.306e-05
 
-* split tails, 12 times the reference, 0.46 mA each at 0.18 V drain
+* split tails, 12 times the reference, 0.50 mA each at 0.20 V drain
 Ntail_p source_p bias_main vss vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06
 Ntail_n source_n bias_main vss vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06
 
-* negative capacitance pair, gm*RL = 0.66 < 1 keeps the NC pole in the left half plane for any C_NC
+* negative capacitance pair, gm*RL = 0.63 < 1 keeps the NC pole in the left half plane for any C_NC
 Nneg_p out_p out_n neg_p vss nmos_slvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.632e-06 pdej=1.632e-06
 Nneg_n out_n out_p neg_n vss nmos_slvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.632e-06 pdej=1.632e-06
 
-* negative capacitance tails, 3 times the reference, 0.11 mA each
+* negative capacitance tails, 3 times the reference, 0.12 mA each
 Nnegtail_p neg_p bias vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.632e-06 pdej=1.632e-06
 Nnegtail_n neg_n bias vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.632e-06 pdej=1.632e-06
 
@@ -63,9 +63,9 @@ Cneg3_n neg_n neg3_n {4.8f*cap_scale}
 Nneg3_p neg3_p code3 vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06
 Nneg3_n neg3_n code3 vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06
 
-* bias reference, 41 uA into an 8-fin diode at 0.34 V
+* bias reference, 44 uA into an 8-fin diode at 0.35 V
 * The load drop is then a resistor ratio, so the output common mode holds over corners.
-Rbias vdd bias {8.8k*res_scale}
+Rbias vdd bias {8k*res_scale}
 Nbias bias bias vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07
 
 * mirror gate hold, 50 fF against kickback from the tail drains
@@ -122,7 +122,7 @@ Cw_neg3_n neg3_n vss {0.15f*wire_scale}
 * operating point guesses at the bias with mute low
 * The kit's BSIM-CMG model takes unlimited Newton steps, so the operating point converges
 * without gmin stepping only from a guess near the answer at every transistor node.
-.nodeset v(out_p)=0.46 v(out_n)=0.46 v(source_p)=0.15 v(source_n)=0.15 v(neg_p)=0.18 v(neg_n)=0.18
+.nodeset v(out_p)=0.47 v(out_n)=0.47 v(source_p)=0.20 v(source_n)=0.20 v(neg_p)=0.18 v(neg_n)=0.18
 .nodeset v(bias)=0.35 v(bias_main)=0.35 v(mute_b)={vdd} v(dummy)=0
 .nodeset v(degen0_p)=0 v(degen0_n)=0 v(degen1_p)=0 v(degen1_n)=0 v(degen2_p)=0 v(degen2_n)=0 v(degen3_p)=0 v(degen3_n)=0
 .nodeset v(neg0_p)=0 v(neg0_n)=0 v(neg1_p)=0 v(neg1_n)=0 v(neg2_p)=0 v(neg2_n)=0 v(neg3_p)=0 v(neg3_n)=0
