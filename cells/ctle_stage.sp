@@ -122,7 +122,7 @@ Cw_neg3_n neg3_n vss {0.15f*wire_scale}
 * operating point guesses at the bias with mute low
 * The kit's BSIM-CMG model takes unlimited Newton steps, so the operating point converges
 * without gmin stepping only from a guess near the answer at every transistor node.
-.nodeset v(out_p)=0.47 v(out_n)=0.47 v(source_p)=0.20 v(source_n)=0.20 v(neg_p)=0.18 v(neg_n)=0.18
+.nodeset v(out_p)=0.46 v(out_n)=0.46 v(source_p)=0.15 v(source_n)=0.15 v(neg_p)=0.18 v(neg_n)=0.18
 .nodeset v(bias)=0.35 v(bias_main)=0.35 v(mute_b)={vdd} v(dummy)=0
 .nodeset v(degen0_p)=0 v(degen0_n)=0 v(degen1_p)=0 v(degen1_n)=0 v(degen2_p)=0 v(degen2_n)=0 v(degen3_p)=0 v(degen3_n)=0
 .nodeset v(neg0_p)=0 v(neg0_n)=0 v(neg1_p)=0 v(neg1_n)=0 v(neg2_p)=0 v(neg2_n)=0 v(neg3_p)=0 v(neg3_n)=0
