@@ -178,8 +178,78 @@ Attempt 2, 128 fins     19.09  17.68   19.69    18.85    14.11            15.75
 Attempt 3, 96 fins      19.05  17.57   19.58    18.98    13.80            15.49
 ======================  =====  ======  =======  =======  ===============  =============
 
-Outcome: not repaired. The committed stage is the one before the attempts.
-A higher ceiling alone moves the trained code and costs the eye width at the
-locked corners, so a repair must hold gm Rs across the resistor spread
-without raising it at the locked corners. The case stays listed as an open
-crossed corner.
+Attempts 4 to 8 were run on a development copy of the ``ctle`` testbench's
+AC analysis, with the path DAC on the stage-2 outputs, which took the
+committed stage to 12.41 dB at ss_hot and 9.06 dB at the hot crossing. The
+figures are for code 15, the largest peaking at every corner.
+
+4. Wider tails, 192 and 288 fins with the reference diode at 16 and 24 fins.
+   The extra current pulled the sources lower (0.108 and 0.099 V at the hot
+   crossing), the tails' output resistance fell to 524 and 467 ohm, and
+   peaking fell to 8.88 and 8.68 dB.
+5. Rbias at 7.7 and 10 kohm with the 64-fin pair. Less current lifted the
+   sources, but the hot crossing still peaked only 9.59 and 10.50 dB.
+6. The input pair at 96 fins with Rs at 700 ohm and Rbias at 7 kohm. The
+   sources rose to 0.159 V and the tails' resistance to 1.08 kohm, but the
+   hot crossing peaked 11.64 dB.
+7. Attempt 3's stage with the Cs array cut to 0.6 and 0.5 of its size, to
+   hold the low codes where the eye is widest. The top code's zero moved up
+   with it, and the hot crossing peaked 12.1 and 11.5 dB, which left 0.1 dB
+   of margin at 0.6 and none at 0.5.
+8. The stage of the fix below with 400 ohm loads and Rbias at 8.8 kohm
+   (0.46 mA a tail at tt). Every ctle, return loss and start-up row held at
+   the locked corners, with 12.40 dB at ss_hot's crossed passives, and the
+   widest-code eye widths matched the fix. The lower current left stage 1
+   5.2 % off linear at tt and 6.7 % at ff_cold, against 3.5 and 4.4 % before.
+
+Fix: the input pair at 96 fins, Rs at 800 ohm, Rbias at 8 kohm, the loads at
+370 ohm and the Cs array at 10.4 fF differential per LSB. The wide pair lifts
+the sources to about 0.20 V at tt, so the tails' output resistance at the
+hot crossing is 1.40 kohm at stage 1 and 1.85 kohm at stage 2, where it was
+0.66 and 0.89 kohm. The smaller Cs array holds codes 1 to 6, among which the eye is widest,
+within 1.6 dB of their old peaking at tt, while the higher ceiling carries
+the top code past 12 dB with the passives 15 % low. The ``ctle`` testbench now
+also prints ``peaking_crossed_db`` with the passives at the other end of
+their spread, so the locked corners guard the crossings.
+
+The stage's comments now give the figures of the new operating point at tt
+(development deck, 2026-12-21): gm Rs / 2 = 2.7, or 2.4 with the tails'
+2.6 kohm across Rs / 2, where the old comment gave 1.9 for a stage whose
+tails (about 1.4 kohm at ss_cold) made it about 1.40. The NC pair's gm RL is
+0.63 at tt and 0.71 at ff_cold, and its comment now states the rule as < 1.
+
+The model's eye width at the widest code was compared on characterisations
+of the old and new stages at each locked corner (``python3 -m
+angus.characterise --corner C --json F`` on copies of the tree, then
+``model.evaluate`` at every code of the AC pulses):
+
+=============================  =============  =============  =============  =============
+Widest code, width (UI)        tt             ss_hot         ss_cold        ff_cold
+=============================  =============  =============  =============  =============
+Old stage                      6, 0.445       5, 0.395       4, 0.431       8, 0.454
+New stage                      7, 0.448       5, 0.405       5, 0.438       9, 0.456
+=============================  =============  =============  =============  =============
+
+The DC gain of the two stages at tt fell from -4.64 to -5.44 dB, but the
+inner eye at the widest code is unchanged at tt (129.3 mVppd against
+128.8). The muted gain at ss_hot rose from -46.4 to -41.5 dB with the wider
+pair, and stage 1 is 4.7 % off linear there (5.1 % before) and 5.3 % at
+ff_cold. The two stages draw 2.56 mA at tt, 6.5 % less than before.
+
+Steps stopped at the crossed passives with new guesses
+-------------------------------------------------------
+
+Symptom: with the stage's operating-point guesses moved to the wide pair's
+bias (outputs at 0.47 V, sources at 0.20 V), the ``ctle`` testbench at tt
+stopped every step transient at passives of 0.85 with 'timestep too small'
+at 30 fs, on the branches of the transmitter and linearity sub-bench
+sources, so ``peaking_crossed_db`` was -1000. The steps at the corner's own
+passives and at 1.15 ran.
+
+Cause: the transient's operating point at those passives depends on the
+guesses, because the kit's models take unlimited Newton steps. The explicit
+operating point ahead of the AC analysis made no difference, and a copy of
+the deck with the old guesses ran every step.
+
+Fix: the guesses stay at 0.46 and 0.15 V, from which every step at both ends
+of the spread runs at the four corners.
