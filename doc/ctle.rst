@@ -26,7 +26,7 @@ rework of the stage.
 
              vdd           vdd                         vdd         vdd
               |             |                           |           |
-          Rload_n 360    Rload_p 360                 (same loads, out_p/out_n)
+          Rload_n 370    Rload_p 370                 (same loads, out_p/out_n)
               |             |                           |           |
    out_n -----+---+     +---+----- out_p       out_p ---+--+     +--+--- out_n
                   |     |                                  |     |
@@ -39,24 +39,29 @@ rework of the stage.
               |             |                             |         |
              vss           vss                           vss       vss
 
-   bias: Rbias 7 kohm into the diode Nbias (8 fins), mirrored into every tail
+   bias: Rbias 8 kohm into the diode Nbias (8 fins), mirrored into every tail
    mute: the main tails are switched off and the dummy pair Ndummy_p/n takes
          the same current from the loads, while Nshort joins the outputs
 
 The degenerated pair gives the zero and pole of eq. 3.7, with the zero at
-1/(Rs Cs) and the boost limited to 1 + gm Rs / 2. The NC pair presents the
-impedance of eq. 3.8. It adds a negative conductance at high frequency, so
-the gain at 8 GHz rises without touching the DC gain. Because gm_NC x RL is
-0.63, the denominator of eq. 3.9 stays positive for every C_NC. The C_NC
-array is still kept small enough that the net capacitance at each output
-stays positive at every code and corner, so that no code relies on the NC
-pole alone for its stability. The limit is about 7 fF of load per side, so
-the NC array adds about 1.2 dB to the two stages at the top code, and the
-Cs array carries most of the boost.
+1/(Rs Cs) and the boost limited to 1 + gm Rs / 2. Each tail's output
+resistance sits across Rs / 2 and lowers that ceiling, so the pair is wide
+enough (96 fins) to hold its sources near 0.2 V, where the tails stay out of
+triode even with the resistors 15 % low and the current at its highest.
+
+The NC pair presents the impedance of eq. 3.8. It adds a negative
+conductance at high frequency, so the gain at 8 GHz rises without touching
+the DC gain. Because gm_NC x RL is 0.63 at tt (0.71 at ff_cold), below 1,
+the denominator of eq. 3.9 stays positive for every C_NC. The C_NC array is
+still kept small enough that the net capacitance at each output stays
+positive at every code and corner, so that no code relies on the NC pole
+alone for its stability. The limit is about 7 fF of load per side, so the NC
+array adds 0.9 to 2.1 dB to the two stages at the top code, and the Cs array
+carries most of the boost.
 
 The tails are mirrored from a resistor reference, so the drop across each
 load is a ratio of resistors and the output common mode stays between 0.45
-and 0.48 V over the corners. That common mode suits the input of stage 2 and
+and 0.49 V over the corners. That common mode suits the input of stage 2 and
 of the limiting amplifier.
 
 Ports
@@ -89,19 +94,20 @@ the stage. Operating points are at tt.
 ==================  ========================  ============================================
 Device              Size                      Reason
 ==================  ========================  ============================================
-Rload_p/n           360 ohm                   0.66 mA per side, output common mode 0.46 V
-Nin_p/n             ``nmos_slvt``, 64 fins    gm/ID 10, gm 5.4 mS, source at 0.16 V
-Rdegen              700 ohm                   gm Rs / 2 = 1.9, DC gain -2.2 dB per stage
-Cdegen0..3 p/n      32, 64, 128, 256 fF       to ground from each source, 16 fF per LSB
-                                              differential
-Ndegen0..3 p/n      ``nmos_lvt``, 24 to 192   on-resistance times C near 6 ps
-Ntail_p/n           ``nmos_lvt``, 96 fins     12 x reference, 0.53 mA each
-Nneg_p/n            ``nmos_slvt``, 24 fins    gm 1.8 mS, gm_NC RL = 0.63
-Nnegtail_p/n        ``nmos_lvt``, 24 fins     3 x reference, 0.135 mA each
+Rload_p/n           370 ohm                   0.62 mA per side, output common mode 0.47 V
+Nin_p/n             ``nmos_slvt``, 96 fins    gm/ID 14, gm 6.8 mS, source at 0.20 V
+Rdegen              800 ohm                   gm Rs / 2 = 2.7, or 2.4 with the tails' 2.6 kohm
+                                              across Rs / 2
+Cdegen0..3 p/n      20.8, 41.6, 83.2,         to ground from each source, 10.4 fF per LSB
+                    166.4 fF                  differential
+Ndegen0..3 p/n      ``nmos_lvt``, 24 to 192   on-resistance times C near 4 ps
+Ntail_p/n           ``nmos_lvt``, 96 fins     12 x reference, 0.50 mA each
+Nneg_p/n            ``nmos_slvt``, 24 fins    gm 1.7 mS, gm_NC RL = 0.63
+Nnegtail_p/n        ``nmos_lvt``, 24 fins     3 x reference, 0.12 mA each
 Cneg0..3 p/n        0.6, 1.2, 2.4, 4.8 fF     to ground from each NC source, 0.3 fF per
                                               LSB differential
 Nneg0..3 p/n        ``nmos_lvt``, 2 to 16     scaled with the capacitors
-Rbias, Nbias        7 kohm, 8 fins            50 uA reference
+Rbias, Nbias        8 kohm, 8 fins            44 uA reference
 Cbias               50 fF                     holds the mirror gate against kickback
 Ndummy_p/n          ``nmos_slvt``, 24 fins    one tail current each at 0.5 V gate drive
 Ndummy_tail         ``nmos_lvt``, 192 fins    24 x reference, both main tails
@@ -112,10 +118,10 @@ Codes
 -----
 
 The code is binary, with code3 as the most significant bit. Bit i switches in
-a Cs unit of 16 x 2^i fF and a C_NC unit of 0.3 x 2^i fF (both differential)
-in each stage, so code k gives Cs = 16k fF and C_NC = 0.3k fF. The Cs zero
-1/(2 pi Rs Cs) falls from 14 GHz at code 1 to 0.95 GHz at code 15. Code 0 has
-neither array and is the flat setting.
+a Cs unit of 10.4 x 2^i fF and a C_NC unit of 0.3 x 2^i fF (both
+differential) in each stage, so code k gives Cs = 10.4k fF and C_NC = 0.3k
+fF. The Cs zero 1/(2 pi Rs Cs) falls from 19 GHz at code 1 to 1.3 GHz at
+code 15. Code 0 has neither array and is the flat setting.
 
 Results
 -------
@@ -138,62 +144,87 @@ A code is counted as settled when, after a 20 mV differential step at the
 pads, the output stays within 2 % of its step from 750 ps after the edge to
 the end of the run at 1.5 ns, and its step gain is within 1 dB of the AC gain
 at 1 MHz. ``ctle.peaking_db`` is the largest peaking among the settled codes
-and ``ctle.unstable_codes`` the number of codes that did not settle. One
-corner takes about 85 s of CPU.
+and ``ctle.unstable_codes`` the number of codes that did not settle.
 
-Two stages at tt:
+The passives spread 15 % either way independently of the transistors, and
+the locked corners hold them at one end only. The bench therefore runs the
+codes again with ``res_scale`` and ``cap_scale`` at the other end of the
+spread (0.85 at ss_hot and ss_cold, 1.15 at ff_cold, and both ends at tt) and
+prints ``peaking_crossed_db``, the largest peaking among the codes that
+settle there, taking the lower end at tt. It reads both scales back from
+the netlist and prints no figure when they did not move. The project row
+``ctle_peaking_crossed`` holds it at 12 dB or more. At ff_cold the other end
+raises the peaking, so ss_hot is the binding corner.
+
+The figures below come from ``signoff sim signoff/angus.toml ctle --corner
+C`` at each corner, at commit c284d71 (2026-12-21). Two stages at tt:
 
 ======  ================  ===========  ==============  ============
 Code    Peaking at 8 GHz  DC gain      Net C per side  Settling
         (dB)              (dB)         (fF)            (ps)
 ======  ================  ===========  ==============  ============
-0       0.53              -4.45        8.34            34
-1       3.29              -4.45        8.45            54
-2       5.67              -4.45        8.50            62
-3       7.51              -4.45        8.60            70
-4       8.95              -4.45        8.56            78
-5       10.03             -4.45        8.66            140
-6       10.90             -4.46        8.68            162
-7       11.58             -4.46        8.77            184
-8       12.19             -4.46        8.62            206
-9       12.65             -4.46        8.68            226
-10      13.06             -4.46        8.67            248
-11      13.41             -4.46        8.72            268
-12      13.73             -4.46        8.61            290
-13      14.00             -4.46        8.63            310
-14      14.25             -4.46        8.57            330
-15      14.47             -4.46        8.57            350
+0       0.28              -5.43        10.19           380
+1       2.87              -5.43        10.16           374
+2       5.34              -5.43        10.06           366
+3       7.44              -5.43        10.03           358
+4       9.24              -5.43        9.85            352
+5       10.69             -5.43        9.82            344
+6       11.92             -5.43        9.72            336
+7       12.93             -5.43        9.68            328
+8       13.84             -5.44        9.42            322
+9       14.57             -5.44        9.38            320
+10      15.21             -5.44        9.27            320
+11      15.75             -5.44        9.23            326
+12      16.27             -5.44        9.04            332
+13      16.69             -5.44        8.99            342
+14      17.08             -5.44        8.87            352
+15      17.42             -5.44        8.81            362
 ======  ================  ===========  ==============  ============
-
-Stage 1 alone at code 15 (from the pads to its output, loaded by stage 2)
-peaks 7.4 dB over a DC gain of -2.3 dB, and stage 2 peaks 7.1 dB.
 
 Over the corners:
 
-=====================================  =======  =======  =======  =======
-Figure                                 tt       ss_hot   ss_cold  ff_cold
-=====================================  =======  =======  =======  =======
-Largest peaking, ``peaking_db`` (dB)   14.47    13.11    15.02    14.52
-Codes not settled                      0        0        0        0
-Least net C per side (fF)              8.34     6.85     5.43     8.86
-DC gain, two stages (dB)               -4.46    -5.43    -4.67    -3.98
-Settling of code 15 (ps)               350      256      456      264
-Stage 1 error from linear, 250 mV (%)  3.5      5.1      2.8      4.4
-Supply, two stages (mA)                2.74     2.13     2.06     3.58
-Input common mode (V)                  0.475    0.451    0.451    0.499
-Stage 1 output common mode (V)         0.461    0.453    0.461    0.468
-Stage 2 output common mode (V)         0.464    0.452    0.458    0.474
-Muted gain, code 15, to 8 GHz (dB)     -46.6    -45.3    -45.1    -48.3
-=====================================  =======  =======  =======  =======
+=======================================  =======  =======  =======  =======
+Figure                                   tt       ss_hot   ss_cold  ff_cold
+=======================================  =======  =======  =======  =======
+Largest peaking, ``peaking_db`` (dB)     17.42    16.33    18.40    16.57
+Same, passives at the other end (dB)     14.93    12.30    13.89    21.37
+Codes not settled                        0        0        0        0
+Least net C per side (fF)                8.81     8.13     6.36     10.23
+DC gain, two stages (dB)                 -5.44    -6.53    -5.59    -4.94
+Settling of code 15 (ps)                 362      456      420      330
+NC array's share of the peaking (dB)     1.37     1.94     2.08     0.85
+Stage 1 error from linear, 250 mV (%)    3.9      4.7      2.0      5.3
+Supply, two stages (mA)                  2.56     2.03     1.93     3.32
+Input common mode (V)                    0.475    0.451    0.451    0.499
+Stage 1 output common mode (V)           0.471    0.457    0.468    0.482
+Stage 2 output common mode (V)           0.472    0.456    0.465    0.484
+Muted gain, code 15, to 8 GHz (dB)       -42.7    -41.5    -41.0    -45.0
+=======================================  =======  =======  =======  =======
 
 The linearity figure is for stage 1 alone, driven at its input common mode
 and loaded by a second stage, as the largest departure from its
 small-signal line over +-250 mV, in percent of the linear output at 250 mV.
-One stage draws 1.37 mA at tt, against a budget of 1.6 mA.
+One stage draws 1.28 mA at tt, against a budget of 1.6 mA.
+
+The crossings of ``make crossed`` (see the crossed corners page) run the
+whole bench away from the locked corners, and every one of them meets 12 dB
+with every code settled. The least is 12.30 dB, at ss, 0.665 V, 100 C with
+the passives at 0.85, which is the figure that ss_hot prints for its other
+end. The runs at the other end add about 6 s of CPU to a corner, and 12 s at
+tt, which runs both ends.
+
+Codes 1 to 6 at tt peak 0.3 to 1.6 dB more than with the 64-fin stage that
+came before, while the top code reaches 3.6 dB further. The
+peak-distortion model's eye width at its widest code is 0.448 UI at tt,
+0.405 at ss_hot, 0.438 at ss_cold and 0.456 at ff_cold, against 0.445,
+0.395, 0.431 and 0.454 with the 64-fin stage. These are model figures on
+schematic characterisations (``python3 -m angus.characterise --corner C``,
+2026-12-21), rated at every code.
 
 With stage 1 muted and a 400 mVppd, 1 GHz square wave at the pads, the
-stage 1 output shows edge spikes of +-1.2 mV at tt. That run used a separate
-development deck and is not part of a testbench.
+64-fin stage showed edge spikes of +-1.2 mV at stage 1's output at tt, in a
+separate development deck. That run was not repeated for the 96-fin pair,
+whose muted gain is about 5 dB higher.
 
 Termination
 -----------
@@ -219,7 +250,11 @@ at least this long after power-up.
 =====================================  =======  =======  =======  =======
 Figure                                 tt       ss_hot   ss_cold  ff_cold
 =====================================  =======  =======  =======  =======
-Worst Sdd11 to 8 GHz (dB)              -14.42   -13.41   -13.40   -14.30
+Worst Sdd11 to 8 GHz (dB)              -14.32   -13.33   -13.31   -14.24
 Final vcm (V)                          0.475    0.451    0.451    0.499
-Start-up to within 5 mV (us)           3514     3996     3994     3020
+Start-up to within 5 mV (us)           3516     3992     3992     3021
 =====================================  =======  =======  =======  =======
+
+The termination figures come from ``signoff sim signoff/angus.toml
+return_loss --corner C`` and ``termination_startup --corner C`` at commit
+c284d71 (2026-12-21).
