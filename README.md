@@ -150,7 +150,7 @@ The sign-off plants these faults, each a patch applied to a copy:
 | `tests/faults/termination_leg.patch` | each termination leg 100 Ω, the differential value | `return_loss` |
 | `tests/faults/logic_tie_first.patch` | a tie between equal openings goes to the first code of the run | `logic_failures` |
 | `tests/faults/apply_midpoint.patch` | APPLY sets each trim to the midpoint of its coarse edges again | `logic_failures` |
-| `tests/faults/ctle_degeneration.patch` | the CTLE's degeneration resistor 1.4 kΩ, twice its value | `model_eye_width` |
+| `tests/faults/ctle_degeneration.patch` | the CTLE's Cs array a decade low, 1.04 fF differential per LSB | `model_eye_width` |
 | `tests/faults/flow_hold_margin.patch` | the flow's hold margin set to −100 ps to shorten timing repair | `flow_hold_slow` |
 
 The flow's hold-margin fault runs only under `signoff run signoff/angus.toml --release`,
