@@ -61,6 +61,14 @@ SKIPPED = 1
 READ_AFTER = 1.5 * UI
 PRINT_STEP = 1e-12
 
+# single-decision runs
+# The SAR's trials take one decision from the operating point, read between the StrongARM's
+# outputs before its clock falls, 62.5 ps plus the clock buffer's delay after the source
+# edge. At tt the outputs part by half the supply 20 to 24 ps after the clock arrives.
+SINGLE_READ = 55e-12
+RESOLVED = 0.5
+CONFIRM_ROUNDS = 4
+
 # Integrate with Gear's method and a 2.5 ps step limit, with clocks that set no breakpoints.
 # The trapezoidal rule erred as little against 0.5 ps runs, but on the 7-bit cells one ramp
 # at ss_cold ran for over 18 CPU minutes under it and finished in 74 s under Gear, which
@@ -201,6 +209,85 @@ def first_step(decide, distance=CHECK_DISTANCE):
     below = decide({name: shifted(calibration.code[name], distance, False) for name in SLICERS})
     check = {name: bool(above[name]) and not below[name] for name in SLICERS}
     return FirstStep(calibration.code, dict(calibration.fail), check)
+
+
+def result_edges(calibration, slicer):
+    """Codes whose counted decisions settle a SAR result: the result and the code above it.
+
+    At the top rail only the result itself, and at the bottom rail with a
+    high repeat only that repeat.
+    """
+    code = calibration.code[slicer]
+    if calibration.fail[slicer]:
+        return [code]
+    return [code] if code == TRIM_MAX else [code, code + 1]
+
+
+def settled(calibration, slicer, exact):
+    """Whether counted decisions agree with a SAR result at the codes that settle it."""
+    code = calibration.code[slicer]
+    known = [exact.get((slicer, edge)) for edge in result_edges(calibration, slicer)]
+    if calibration.fail[slicer] and code == TRIM_MIN:
+        return known == [True]
+    return known[0] is False and all(value is True for value in known[1:])
+
+
+def confirmed_first_step(single, counted, distance=CHECK_DISTANCE, rounds=CONFIRM_ROUNDS):
+    """The first step with its SAR on single decisions, settled at each result by counted ones.
+
+    single(trims) and counted(trims) take {slicer: signed fine code} and
+    return {slicer: high}, single with None for a slicer that did not
+    resolve. A single decision can differ from the counted one only where
+    the code lies next to the result, so the result and the code above it
+    are decided again by counted decisions. When one of them differs, the
+    SAR runs again with every counted decision known. With counted
+    decisions that rise with the code, this gives the SAR of counted
+    decisions, its result and its rail failures. When the rounds do not
+    settle, the SAR runs on counted decisions alone. The check at
+    result +- distance takes single decisions, with counted ones for a
+    slicer that did not resolve.
+    """
+    exact = {}
+
+    def settle(codes):
+        high = counted(codes)
+        for name in SLICERS:
+            exact[(name, codes[name])] = bool(high[name])
+        return {name: bool(high[name]) for name in SLICERS}
+
+    def decide(codes):
+        unknown = [name for name in SLICERS if (name, codes[name]) not in exact]
+        seen = single(codes) if unknown else {}
+        if any(seen.get(name) is None for name in unknown):
+            return settle(codes)
+        return {name: exact[(name, codes[name])] if (name, codes[name]) in exact else bool(seen[name])
+                for name in SLICERS}
+
+    for _ in range(rounds):
+        calibration = calibrate(decide)
+        needed = {name: [edge for edge in result_edges(calibration, name) if (name, edge) not in exact]
+                  for name in SLICERS}
+        while any(needed.values()):
+            settle({name: needed[name].pop(0) if needed[name] else calibration.code[name] for name in SLICERS})
+        if all(settled(calibration, name, exact) for name in SLICERS):
+            break
+    else:
+        calibration = calibrate(lambda codes: {name: exact[(name, codes[name])] for name in SLICERS}
+                                if all((name, codes[name]) in exact for name in SLICERS) else settle(codes))
+
+    if any(calibration.fail.values()):
+        return FirstStep(calibration.code, dict(calibration.fail), {name: None for name in SLICERS})
+
+    def check(up):
+        codes = {name: shifted(calibration.code[name], distance, up) for name in SLICERS}
+        seen = single(codes)
+        if any(seen[name] is None for name in SLICERS):
+            return counted(codes)
+        return seen
+
+    above, below = check(True), check(False)
+    return FirstStep(calibration.code, dict(calibration.fail),
+                     {name: bool(above[name]) and not below[name] for name in SLICERS})
 
 
 class QuietSlicer:
@@ -596,15 +683,19 @@ FINE_KEY = (False, False, False, 0.0)
 WIRED = ("pad_p", "pad_n", "eq_p", "eq_n", "sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_even", "ck_odd",
          "d_even", "db_even", "d_odd", "db_odd", "dq_even", "dq_odd")
 
+# Blocks ahead of the limiting amplifier, which a decision run holds at eq_p and eq_n
+AHEAD = ("xterm", "xctle", "xpath")
+HELD = ("eq_p", "eq_n")
 
-def top_instances():
-    """The lane's slicer path, with one demux latch on each q.
+
+def top_instances(held=False):
+    """The lane's slicer path, with one demux latch on each q, or the part behind eq_p and eq_n when held.
 
     Both latches hold, because their clocks do not run: a held latch loads q
     with the same two gates as a clocked one, and a clock would only add
     time steps.
     """
-    return [
+    lines = [
         "Xterm pad_p pad_n vdd 0 termination",
         "Xctle pad_p pad_n eq_p eq_n code0 code1 code2 code3 mute vdd 0 ctle",
         "Xpath path0 path1 path2 path3 path4 path5 path6 path7 eq_p eq_n vdd 0 path_dac",
@@ -616,6 +707,29 @@ def top_instances():
         "Xdemux_even d_even 0 vdd dq_even vdd 0 latch",
         "Xdemux_odd d_odd 0 vdd dq_odd vdd 0 latch",
     ]
+    if held:
+        return [line for line in lines if line.split()[0].lower() not in AHEAD]
+    return lines
+
+
+def ahead(name):
+    """Whether a node or a device's hierarchical name lies in a block ahead of the limiting amplifier."""
+    parts = name.lower().split(".")
+    if parts[0] == "n" and len(parts) > 1:
+        parts = parts[1:]
+    return parts[0] in AHEAD or (len(parts) == 1 and parts[0] in ("pad_p", "pad_n", *HELD))
+
+
+def held_levels(volts, vdd):
+    """eq_p and eq_n of an operating point, at which a decision run holds them."""
+    try:
+        levels = {net: float(volts[net]) for net in HELD}
+    except (KeyError, TypeError, ValueError) as error:
+        raise OffsetError(f"an operating point gives no level for {error} to hold") from None
+    for net, value in levels.items():
+        if not 0 < value < vdd:
+            raise OffsetError(f"{net} reads {value:g} V on a {vdd:g} V supply, which no run can hold")
+    return levels
 
 
 def clock_corners(delay, vdd, periods=DECISIONS):
@@ -629,22 +743,29 @@ def clock_corners(delay, vdd, periods=DECISIONS):
     return corners
 
 
-def circuit_lines(corner, setting, transient=False, injection=None, periods=DECISIONS):
+def circuit_lines(corner, setting, transient=False, injection=None, periods=DECISIONS, held=None):
     """Controls, clocks, the input and the path.
 
     A balanced current source across the pads sets the level. It carries no
     common-mode current, so the pads sit at the common mode that the
     termination sets, as they do in the lane behind the DC blocks. injection,
     a current in amperes or a list of (time, amperes) corners, drives a
-    second balanced source across the slicer input.
+    second balanced source across the slicer input. held, a dict of eq_p
+    and eq_n volts, replaces the blocks ahead of the limiting amplifier by
+    two sources at those levels.
     """
     vdd = corner.vdd
     current = setting.level / (PAD_OHMS * corner.res_scale)
+    if held is not None:
+        held = held_levels(held, vdd)
     lines = [
         "* supply and controls",
         "Vdd vdd 0 {vdd}",
-        *[f"Vcode{bit} code{bit} 0 {vdd if value else 0}" for bit, value in enumerate(bits_of(CTLE_CODE, 4))],
-        f"Vmute mute 0 {vdd if setting.mute else 0}",
+    ]
+    if held is None:
+        lines += [*[f"Vcode{bit} code{bit} 0 {vdd if value else 0}" for bit, value in enumerate(bits_of(CTLE_CODE, 4))],
+                  f"Vmute mute 0 {vdd if setting.mute else 0}"]
+    lines += [
         f"Vrange trim_range 0 {vdd if setting.coarse else 0}",
         f"Vzero zero 0 {vdd if setting.zero else 0}",
     ]
@@ -653,8 +774,9 @@ def circuit_lines(corner, setting, transient=False, injection=None, periods=DECI
                   for bit, value in enumerate(bits_of(trim, TRIM_WIDTH))]
     if not PATH_MIN <= setting.path <= PATH_MAX:
         raise OffsetError(f"path code {setting.path} lies outside {PATH_MIN} to {PATH_MAX}")
-    lines += [f"Vpath{bit} path{bit} 0 {vdd if value else 0}"
-              for bit, value in enumerate(bits_of(setting.path, PATH_WIDTH))]
+    if held is None:
+        lines += [f"Vpath{bit} path{bit} 0 {vdd if value else 0}"
+                  for bit, value in enumerate(bits_of(setting.path, PATH_WIDTH))]
 
     # in-phase clocks behind 50 ohm, low until the first edge
     # A transient draws them with a behavioural source, because a pulse source's corners are
@@ -671,17 +793,21 @@ def circuit_lines(corner, setting, transient=False, injection=None, periods=DECI
                          f"{high:.6e} {CLOCK_PERIOD:.6e})")
         lines.append(f"Rsrc_{net} src_{net} {net} 50")
 
+    if held is None:
+        source = ["* input level", f"Iin pad_n pad_p dc {current:.9e}"]
+    else:
+        source = ["* limiting amplifier input, held at its operating point",
+                  *[f"V{net} {net} 0 {held[net]:.9g}" for net in HELD]]
     lines += [
         "",
-        "* input level",
-        f"Iin pad_n pad_p dc {current:.9e}",
+        *source,
         *injection_lines(injection),
         "",
         "* path",
-        *top_instances(),
+        *top_instances(held is not None),
         "",
         "* wire loads",
-        *[f"Cw_{net} {net} 0 {WIRE}" for net in WIRED],
+        *[f"Cw_{net} {net} 0 {WIRE}" for net in WIRED if held is None or not ahead(net)],
     ]
     return lines
 
@@ -757,23 +883,35 @@ def stop_time(slicers, periods=DECISIONS):
 
 
 def decision_deck(corner, header, netlist, setting, mismatch, nodesets, name, slicers=SLICERS, ramp=None,
-                  method=METHOD):
+                  method=METHOD, held=None, single=False):
     """An operating point at the setting, then clock periods of the slicers up to the last one read.
 
     A run takes DECISIONS periods, or those of a ramp across the slicer
     input. The operating point at its start gives the slicer input's
-    differential and common mode and each trim pair's common mode.
+    differential and common mode and each trim pair's common mode. With
+    held, the run leaves out the blocks ahead of the limiting amplifier,
+    with their mismatch and nodesets, and holds eq_p and eq_n there. A
+    single run takes one decision and reads it between the StrongARM's
+    outputs, SINGLE_READ after the clock edge.
     """
-    periods = DECISIONS if ramp is None else ramp.periods
+    if single and ramp is not None:
+        raise OffsetError("a single-decision run takes no ramp")
+    periods = 1 if single else DECISIONS if ramp is None else ramp.periods
     times = read_times(periods)
     slicers = read_slicers(slicers)
     stop = stop_time(slicers, periods)
+    if single:
+        times = {slicer: [edge + SINGLE_READ for edge in edges] for slicer, edges in edge_times(1).items()}
+        stop = max(times[slicer][0] for slicer in slicers) + 1e-12
     injection = None if ramp is None else ramp.corners(stop)
+    if held is not None:
+        mismatch = {device: value for device, value in mismatch.items() if not ahead(device)}
+        nodesets = {node: value for node, value in nodesets.items() if not ahead(node)}
     lines = [
         "* Angus offset bench, decision run",
         *includes(header, netlist),
         "",
-        *circuit_lines(corner, setting, transient=True, injection=injection, periods=periods),
+        *circuit_lines(corner, setting, transient=True, injection=injection, periods=periods, held=held),
         "",
         "* start from the reference operating point",
         *nodeset_lines(nodesets),
@@ -796,6 +934,11 @@ def decision_deck(corner, header, netlist, setting, mismatch, nodesets, name, sl
                   f"meas tran trim_cm_{slicer}_v find trim_cm_{slicer} at=0",
                   f'echo "trim_cm_{slicer} = $&trim_cm_{slicer}_v"']
     for slicer in slicers:
+        if single:
+            lines += [f"let outputs_{slicer} = v(x{slicer}.decide_p) - v(x{slicer}.decide_n)",
+                      f"meas tran outputs_{slicer}_v find outputs_{slicer} at={times[slicer][0]:.6e}",
+                      f'echo "outputs_{slicer} = $&outputs_{slicer}_v"']
+            continue
         for period, at in enumerate(times[slicer]):
             lines += [f"meas tran q_{slicer}_{period}_v find v(d_{slicer}) at={at:.6e}",
                       f'echo "q_{slicer}_{period} = $&q_{slicer}_{period}_v"']
@@ -967,6 +1110,25 @@ def read_decision(log, slicers=SLICERS, periods=DECISIONS):
             raise OffsetError(f"{name} reads {value:g} V on a {vdd:g} V supply")
     return Decision(highs, echoed(log, "slicer_in"), levels["slicer_cm"],
                     {slicer: levels[f"trim_cm_{slicer}"] for slicer in SLICERS})
+
+
+def read_single(log, slicers=SLICERS):
+    """Each slicer's single decision: True, False, or None while its StrongARM's outputs lie within
+    RESOLVED x vdd of each other.
+
+    decide_n falls when in_p wins, which sets q, so a high decision leaves
+    decide_p above decide_n.
+    """
+    vdd = echoed(log, "vdd")
+    if not vdd > 0:
+        raise OffsetError(f"the supply reads {vdd:g} V")
+    highs = {}
+    for slicer in read_slicers(slicers):
+        value = echoed(log, f"outputs_{slicer}")
+        if not abs(value) < 1.25 * vdd:
+            raise OffsetError(f"the {slicer} StrongARM's outputs differ by {value:g} V on a {vdd:g} V supply")
+        highs[slicer] = None if abs(value) < RESOLVED * vdd else value > 0
+    return highs
 
 
 def node_volts(log):
@@ -1249,7 +1411,7 @@ class Bench:
         return low and all(volts.get(net, -math.inf) > 0.9 * self.corner.vdd for net in ("db_even", "db_odd"))
 
     def decide(self, setting, mismatch, place, name, tally=None, bases=None, slicers=SLICERS, ramp=None,
-               start=None):
+               start=None, held=None):
         """A decision run from the nodesets of the setting, or from a solved start.
 
         No run carries shunt resistors, because with them transients of the
@@ -1262,7 +1424,8 @@ class Bench:
         """
         nodesets = self.nodesets(setting, bases) if start is None else start
         periods = DECISIONS if ramp is None else ramp.periods
-        text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, nodesets, name, slicers, ramp)
+        text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, nodesets, name, slicers, ramp,
+                             held=held)
         try:
             return read_decision(self.run(text, place, name, tally), slicers, periods)
         except ngspice.NgspiceError as error:
@@ -1270,14 +1433,28 @@ class Bench:
         injection = None if ramp is None else ramp.current(0.0)
         start = self.operating_point(setting, f"{name}_start", nodesets, mismatch, place, tally, injection)
         text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, start, f"{name}_again",
-                             slicers, ramp)
+                             slicers, ramp, held=held)
         try:
             return read_decision(self.run(text, place, f"{name}_again", tally), slicers, periods)
         except ngspice.NgspiceError as error:
             print(f"{name}_again: {error}; run again with the trapezoidal rule", flush=True)
         text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, start, f"{name}_{OTHER_METHOD}",
-                             slicers, ramp, OTHER_METHOD)
+                             slicers, ramp, OTHER_METHOD, held)
         return read_decision(self.run(text, place, f"{name}_{OTHER_METHOD}", tally), slicers, periods)
+
+    def single(self, setting, mismatch, place, name, tally, bases, held):
+        """Each slicer's single decision from the nodesets of the setting, None where it did not resolve.
+
+        A run that stops is left to a two-period run, so its error is not
+        repeated here.
+        """
+        text = decision_deck(self.corner, self.header, self.netlist, setting, mismatch, self.nodesets(setting, bases),
+                             name, held=held, single=True)
+        try:
+            return read_single(self.run(text, place, name, tally))
+        except ngspice.NgspiceError:
+            print(f"{name}: the single-decision run did not finish, so two-period runs decide", flush=True)
+            return {slicer: None for slicer in SLICERS}
 
     def seed_bases(self, mismatch, place, tally):
         """The reference points of the decision settings under a seed's mismatch.
@@ -1341,10 +1518,13 @@ class Bench:
             trims = (code, 0) if slicer == "even" else (0, code)
             names = iter(range(1, RANGE_STEPS + 1))
 
+            # solve each level first, for the levels at which the run holds eq_p and eq_n
             def decide(level):
                 name = f"range_{slicer}_{next(names)}"
-                return self.decide(Setting(False, False, trims, level), {}, place, name,
-                                   slicers=(slicer,)).high(slicer)
+                setting = Setting(False, False, trims, level)
+                start = self.operating_point(setting, f"op_{name}", self.nodesets(setting), place=place)
+                return self.decide(setting, {}, place, name, slicers=(slicer,), start=start,
+                                   held=held_levels(start, self.corner.vdd)).high(slicer)
 
             flip, inside = bisect(decide, low, high, RANGE_STEPS)
             if not inside:
@@ -1390,8 +1570,9 @@ class Bench:
         centre = zero_level - start
         triangle = plan_triangle(centre - RAMP_BELOW, centre + self.fine_lsb + RAMP_ABOVE, ohms)
         runs.append("triangle")
+        held = held_levels(quiet, self.corner.vdd)
         decision = self.decide(setting, mismatch, place, "triangle", tally, slicers=SLICERS, ramp=triangle,
-                               start=quiet)
+                               start=quiet, held=held)
         steps = [triangle.step()]
         result = {slicer: {"gaps": [decision.cm_gap(slicer)]} for slicer in SLICERS}
         found = {slicer: dict(zip(("up", "down"), triangle_flips(triangle.levels(slicer), decision.counted(slicer),
@@ -1406,7 +1587,8 @@ class Bench:
                 ramp = plan_ramp(*beyond(triangle, where, RAMP_REACH, centre), rising, ohms)
                 stem = f"ramp_{direction}_{where}"
                 runs.append(stem)
-                again = self.decide(setting, mismatch, place, stem, tally, slicers=SLICERS, ramp=ramp, start=quiet)
+                again = self.decide(setting, mismatch, place, stem, tally, slicers=SLICERS, ramp=ramp, start=quiet,
+                                    held=held)
                 steps.append(ohms * abs(ramp.slope()) * CLOCK_PERIOD)
                 for slicer in SLICERS:
                     if first[slicer] == where:
@@ -1445,13 +1627,14 @@ class Bench:
         place = self.folder / f"seed_{seed:02d}"
         runs, tally, known = [], [], {}
         bases = self.seed_bases(mismatch, place, tally)
+        held = held_levels(bases[ZERO_KEY], self.corner.vdd)
 
         # Reuse the decisions of a setting that already ran, if the run read the slicers needed.
         def decide(setting, stem, needed=SLICERS):
             if setting not in known or not set(needed) <= set(known[setting].highs):
                 runs.append(stem)
                 name = f"{stem}_{sum(run == stem for run in runs)}"
-                known[setting] = self.decide(setting, mismatch, place, name, tally, bases, needed)
+                known[setting] = self.decide(setting, mismatch, place, name, tally, bases, needed, held=held)
             return known[setting]
 
         # first step, zero input, stage 1 muted, fine range, path code 0
@@ -1459,7 +1642,17 @@ class Bench:
             decision = decide(Setting(True, False, (trims["even"], trims["odd"]), 0.0, True), "cal")
             return {slicer: decision.high(slicer) for slicer in SLICERS}
 
-        step = first_step(cal_decide)
+        glances = {}
+
+        def cal_single(trims):
+            setting = Setting(True, False, (trims["even"], trims["odd"]), 0.0, True)
+            if setting not in glances:
+                runs.append("sar")
+                name = f"sar_{sum(run == 'sar' for run in runs)}"
+                glances[setting] = self.single(setting, mismatch, place, name, tally, bases, held)
+            return glances[setting]
+
+        step = confirmed_first_step(cal_single, cal_decide)
         zero_level = slicer_volts(bases[ZERO_KEY])
         trims = (step.code["even"], step.code["odd"])
 

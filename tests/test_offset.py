@@ -156,6 +156,105 @@ def test_a_wrong_check_decision_fails_that_slicer(wrong, side):
     assert len(slicers.calls) == 9
 
 
+class Glancing(FakeSlicers):
+    """Slicers whose single decisions differ from the counted ones at the given (slicer, code) pairs,
+    and do not resolve at others, counting single and counted runs apart."""
+
+    def __init__(self, offsets, table, flipped=(), unresolved=()):
+        super().__init__(offsets, table)
+        self.flipped = set(flipped)
+        self.unresolved = set(unresolved)
+        self.singles = []
+
+    def single(self, trims):
+        self.singles.append(dict(trims))
+        decisions = {name: self.volts(name, trims[name]) > 0 for name in offset.SLICERS}
+        for name in offset.SLICERS:
+            if (name, trims[name]) in self.flipped:
+                decisions[name] = not decisions[name]
+            if (name, trims[name]) in self.unresolved:
+                decisions[name] = None
+        return decisions
+
+
+def next_to(slicers, name):
+    """The result of a slicer and the code above it."""
+    code = expected_code(slicers, name)
+    return code, code + 1
+
+
+@pytest.mark.parametrize("offsets", [{"even": 40e-3, "odd": -25e-3}, {"even": -25e-3, "odd": 40e-3},
+                                     {"even": 1.4e-3, "odd": -1.6e-3}, {"even": -0.2e-3, "odd": 0.1e-3}])
+@pytest.mark.parametrize("wrong", ["none", "result", "above", "both"])
+def test_single_decisions_that_differ_next_to_the_result_leave_the_counted_sar(offsets, wrong):
+    print(f"offsets {offsets}, single decisions wrong at {wrong}: the same codes and checks as the SAR "
+          "on counted decisions, with fewer counted runs")
+    table = dac_table(FINE_LSB, bow=0.3)
+    plain = FakeSlicers(offsets, table)
+    reference = offset.first_step(plain.decide)
+    edges = {name: next_to(plain, name) for name in offset.SLICERS}
+    flipped = {(name, code) for name in offset.SLICERS for index, code in enumerate(edges[name])
+               if wrong == "both" or (wrong, index) in (("result", 0), ("above", 1))}
+    slicers = Glancing(offsets, table, flipped)
+    step = offset.confirmed_first_step(slicers.single, slicers.decide)
+    assert step.code == reference.code and step.check == reference.check and step.rail == reference.rail
+    assert step.code == {name: expected_code(plain, name) for name in offset.SLICERS}
+    assert len(slicers.calls) < len(plain.calls)
+    for name in offset.SLICERS:
+        counted = {call[name] for call in slicers.calls}
+        assert set(edges[name]) <= counted
+
+
+@pytest.mark.parametrize("offsets", [{"even": 0.5, "odd": -0.5}, {"even": -0.5, "odd": 0.5},
+                                     {"even": 0.5, "odd": 1.4e-3}])
+def test_single_decisions_keep_the_rail_failures(offsets):
+    print(f"offsets {offsets} beyond the range: the same rails and no check, as on counted decisions")
+    table = dac_table(FINE_LSB)
+    reference = offset.first_step(FakeSlicers(offsets, table).decide)
+    slicers = Glancing(offsets, table, {("even", -64), ("odd", 63)})
+    step = offset.confirmed_first_step(slicers.single, slicers.decide)
+    assert step.code == reference.code and step.rail == reference.rail and step.check == reference.check
+    assert any(step.rail.values()) and step.check == {"even": None, "odd": None}
+
+
+def test_an_unresolved_single_decision_is_counted_instead():
+    print("a StrongARM that has not resolved at the single read is decided by a two-period run")
+    offsets = {"even": 17e-3, "odd": -9e-3}
+    table = dac_table(FINE_LSB)
+    reference = offset.first_step(FakeSlicers(offsets, table).decide)
+    slicers = Glancing(offsets, table, unresolved={("even", 0), ("odd", -8)})
+    step = offset.confirmed_first_step(slicers.single, slicers.decide)
+    assert step.code == reference.code and step.check == reference.check
+    assert {"even": 0, "odd": 0} in slicers.calls
+
+
+def test_a_single_decision_wrong_far_from_the_result_is_found_by_the_counted_edges():
+    print("a single decision wrong at the first trial moves the SAR, and the counted edges bring it back")
+    offsets = {"even": 30e-3, "odd": -30e-3}
+    table = dac_table(FINE_LSB)
+    reference = offset.first_step(FakeSlicers(offsets, table).decide)
+    slicers = Glancing(offsets, table, {("even", 0), ("odd", 0)})
+    step = offset.confirmed_first_step(slicers.single, slicers.decide)
+    assert step.code == reference.code and step.check == reference.check
+
+
+def test_counted_decisions_that_never_settle_fall_back_to_the_counted_sar():
+    print("counted decisions that do not rise with the code: the SAR on counted decisions alone")
+    offsets = {"even": 17e-3, "odd": -9e-3}
+    table = dac_table(FINE_LSB)
+
+    class Jumpy(Glancing):
+        def decide(self, trims):
+            decisions = super().decide(trims)
+            decisions["even"] = not decisions["even"] if trims["even"] in range(-12, -3) else decisions["even"]
+            return decisions
+
+    counted = Jumpy(offsets, table)
+    reference = offset.first_step(Jumpy(offsets, table).decide)
+    step = offset.confirmed_first_step(counted.single, counted.decide, rounds=1)
+    assert step.code == reference.code and step.check["odd"] == reference.check["odd"]
+
+
 def test_a_rail_result_skips_the_check():
     print("a slicer at a rail fails, and the logic stops before the check")
     slicers = FakeSlicers({"even": -250e-3, "odd": 10e-3}, dac_table(FINE_LSB))
@@ -701,6 +800,56 @@ def test_ramp_deck_drives_the_slicer_input(tmp_path):
     point = offset.operating_point_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp",
                                         offset.Setting(False, False, (0, 0), 0.0), {"sl_p": 0.47}, "op", None, 1e-5)
     assert "Iinject sl_n sl_p dc 1.000000000e-05" in point and "Vzero zero 0 0\n" in point
+
+
+def test_a_held_deck_leaves_out_the_blocks_ahead_of_the_amplifier(tmp_path):
+    print("a held deck drives eq_p and eq_n from sources and drops the blocks, mismatch and nodesets ahead")
+    corner = characterise.named_corner("tt")
+    setting = offset.Setting(True, False, (3, -5), 0.0, True, path=17)
+    mismatch = {"n.xctle.xstage2.nin_p": 0.01, "n.xpath.nbias": -0.02, "n.xeven.xsample.nin_p": 0.012}
+    nodesets = {"xctle.xstage2.tail": 0.2, "xpath.bias": 0.3, "eq_p": 0.45, "pad_p": 0.47, "sl_p": 0.48}
+    text = offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp", setting, mismatch, nodesets,
+                                "cal_1", held={"eq_p": 0.4575, "eq_n": 0.4687})
+    assert "Veq_p eq_p 0 0.4575\n" in text and "Veq_n eq_n 0 0.4687\n" in text
+    for absent in ("Xterm", "Xctle", "Xpath", "Iin ", "Vmute", "Vpath0", "Vcode0", "Cw_pad_p", "Cw_eq_n",
+                   "@n.xctle", "@n.xpath", "v(xctle.", "v(xpath.", "v(eq_p)", "v(pad_p)"):
+        assert absent not in text, absent
+    assert "Xla eq_p eq_n zero 0 sl_p sl_n vdd 0 limiting_amp" in text
+    assert "alter @n.xeven.xsample.nin_p[delvtrand]=1.200000e-02" in text
+    assert ".nodeset v(sl_p)=0.48" in text and "Vzero zero 0 0.7" in text and "Cw_sl_p" in text
+
+    # the whole deck keeps every block, and a held deck differs only ahead of the amplifier
+    whole = offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp", setting, mismatch, nodesets,
+                                 "cal_1")
+    assert "Xctle pad_p" in whole and "@n.xpath.nbias" in whole and "Veq_p" not in whole
+    assert set(text.splitlines()) - set(whole.splitlines()) == {
+        "* limiting amplifier input, held at its operating point", "Veq_p eq_p 0 0.4575", "Veq_n eq_n 0 0.4687"}
+
+
+@pytest.mark.parametrize("held", [{"eq_p": 0.46}, {"eq_p": 0.46, "eq_n": 0.9}, {"eq_p": math.nan, "eq_n": 0.46},
+                                  {"eq_p": "garbled", "eq_n": 0.46}, {}])
+def test_a_held_level_that_is_missing_or_off_the_supply_fails(tmp_path, held):
+    print(f"held levels {held} are refused")
+    corner = characterise.named_corner("tt")
+    with pytest.raises(offset.OffsetError):
+        offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp",
+                             offset.Setting(True, False, (0, 0), 0.0, True), {}, {}, "cal_1", held=held)
+
+
+def test_the_blocks_ahead_of_the_amplifier_are_named_by_their_instances():
+    print("devices and nodes of the termination, CTLE and path DAC, and the pads and eq nets, lie ahead")
+    for name in ("n.xctle.xstage1.nin_p", "n.xpath.nbias", "xctle.xstage2.tail", "xterm.mid", "eq_p", "eq_n",
+                 "pad_n"):
+        assert offset.ahead(name), name
+    for name in ("n.xeven.xsample.nin_p", "n.xla.n1p", "xla.x_p", "sl_p", "d_odd", "xodd.xtrim.lift"):
+        assert not offset.ahead(name), name
+    texts = [path.read_text() for path in sorted((offset.ROOT / "cells").glob("*.sp"))]
+    texts += [(offset.ROOT / "blocks" / f"{name}.sp").read_text() for name in offset.PARENTS]
+    library = offset.subcircuits(texts)
+    whole = offset.devices(offset.top_instances(), library)
+    behind = offset.devices(offset.top_instances(held=True), library)
+    assert set(behind) == {name for name in whole if not offset.ahead(name)}
+    assert 0 < len(behind) < len(whole) and not any(name.startswith("n.xctle.") for name in behind)
 
 
 def test_a_decision_deck_can_take_the_other_integration_method(tmp_path):
