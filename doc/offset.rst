@@ -36,6 +36,19 @@ the pads. The deck drives the ``mute`` and ``zero`` pins and the path code
 from sources, and the CTLE code is 0 in every run, because the code switches
 only capacitors.
 
+Nothing ahead of the limiting amplifier moves in a decision run, because the
+input is a DC level. The kickback that travels back through the amplifier
+moved ``eq_p`` and ``eq_n`` by 7 µV over the whole triangle of seed 1 at tt.
+Without those blocks every decision of that triangle came out the same, and
+the slicer input's extremes moved by 3 µV at most. A decision run therefore
+leaves out the termination, the CTLE and the path DAC, with their mismatch and
+nodesets, and holds ``eq_p`` and ``eq_n`` with two sources at their levels in
+an operating point of the same setting under the seed's mismatch. That cuts
+the transistors of a run from 358 to 216. The first step's runs take the
+levels of the seed's zero-mode point, because the trims draw no current from
+``eq_p`` and ``eq_n``. The operating points, the DC sweep and the reference's
+own points keep the whole path.
+
 A second balanced current source, which exists only in the bench, can push a
 current across ``sl_p`` and ``sl_n``. It moves the slicer input around the
 level that the quiet path holds. The bench converts its current to volts with
@@ -90,11 +103,19 @@ the counted decision stands for the logic's majority of 64 and for its 56 of
 transients stopped on a time step too small and were run again (see the design
 notes of the offset bench).
 
+A single-decision run takes only that first decision. It reads the difference
+of the StrongARM's outputs (``decide_p`` less ``decide_n``) 55 ps after the
+middle of each slicer's clock edge at the source, before the clock falls at the
+slicer, and ends 1 ps after the odd slicer's read. A difference above half the
+supply is a high decision, one below minus half the supply a low one, and
+anything between counts as unresolved. Such a run takes about 46 % of the
+Newton iterations of a two-period run.
+
 First step of CAL
 -----------------
 
-The bench runs the first step exactly as ``offset_cal`` does, with mute and
-zero asserted, the fine range and path code 0:
+The bench runs the first step as ``offset_cal`` does, with mute and zero
+asserted, the fine range and path code 0:
 
 1. The 7-step SAR runs on both slicers at once in offset binary (code + 64),
    from the top bit, and clears a bit that decides high. A result at code -64
@@ -107,6 +128,34 @@ zero asserted, the fine range and path code 0:
    saturated at the rails. A slicer
    passes the check when it decides high at result + k and low at
    result - k. Both check steps run whatever the first gives, as in the logic.
+
+The SAR's trials and the check take single decisions, and the result is
+settled by counted ones. In the run of 32 seeds at tt before this method
+(``/work/runs/offcpu/base_tt``), 14 of 576 first decisions differed from the
+counted decision of the same run, and every one of them lay at the slicer's
+result or at the code above it. A single decision that differs can therefore
+only move a trial next to the result, which moves the result by one code at
+most. The bench proceeds as follows:
+
+1. The SAR runs on single decisions, and a trial on which a slicer did not
+   resolve is decided by a two-period run.
+2. Two-period runs then decide each slicer's result and the code above it,
+   both slicers in the same runs. At the top rail only the result is needed,
+   and at the bottom rail with a high repeat only that repeat.
+3. When a counted decision differs from the one that the SAR used, the SAR
+   runs again with every counted decision known, and steps 2 and 3 repeat, at
+   most four times. The SAR then runs on counted decisions alone.
+4. The check takes single decisions at result + k and result - k, which lie
+   8 codes, about 12 mV, from the result, far beyond the codes at which a
+   single decision differed.
+
+When the counted decisions rise with the code, a result whose own code
+decides low and whose code above decides high is the result of the SAR on
+counted decisions, because every high trial of a SAR lies above its result
+and every low one at or below it. The first step then keeps the codes and
+rail failures that the SAR on two-period runs gives. At ss_hot the first
+step of the 32 seeds took 296 single and 77 two-period runs, where the SAR on
+two-period runs took 286 two-period runs.
 
 A seed whose first step fails goes on with its codes to the second step, so
 that every figure is measured for it.
@@ -197,7 +246,8 @@ What is simulated and what is derived
 =============================================  =================================================
 Quantity                                       Source
 =============================================  =================================================
-first step's decisions and checks              transient, two periods, counted decision second
+first step's SAR trials and checks             transient, one decision, read at the StrongARM
+first step's result and the code above it      transient, two periods, counted decision second
 slicer input at each path code                 operating point
 second step's decisions and checks             derived from those points and the two thresholds
 thresholds after a low and after a high        transient triangle at the first pass's path code
@@ -275,7 +325,9 @@ slicer input, with H the lane's eye height in the CI run of commit 7047f2c
 (458.9, 327.7, 448.9 and 491.8 mV at tt, ss_hot, ss_cold and ff_cold), are the
 eye's levels at the pads. They also bound the search for the fine range's
 ends. Ten halvings find the flip at fine codes -64 and +63, which the DC sweep
-refers to the slicer input at the flip level. These two ends are the fine
+refers to the slicer input at the flip level. Each halving first solves the
+operating point at its level, and its decision run holds ``eq_p`` and ``eq_n``
+there. These two ends are the fine
 range, and their difference over 127 codes is the fine LSB. Operating points
 at path codes -128 and +127 give the path range against code 0, and their
 difference over 255 codes the path LSB.

@@ -238,21 +238,57 @@ def test_a_single_decision_wrong_far_from_the_result_is_found_by_the_counted_edg
     assert step.code == reference.code and step.check == reference.check
 
 
+@pytest.mark.parametrize("rounds", [1, offset.CONFIRM_ROUNDS])
+def test_decisions_that_fall_with_the_code_keep_the_counted_sar_and_its_check(rounds):
+    print(f"a trim that falls over nine codes, {rounds} rounds: the codes and the failed check of the counted SAR")
+    offsets = {"even": 17e-3, "odd": -9e-3}
+    table = dac_table(FINE_LSB)
+
+    class Falling(Glancing):
+        def single(self, trims):
+            decisions = super().single(trims)
+            if trims["even"] in range(-12, -3):
+                decisions["even"] = not decisions["even"]
+            return decisions
+
+        def decide(self, trims):
+            decisions = super().decide(trims)
+            if trims["even"] in range(-12, -3):
+                decisions["even"] = not decisions["even"]
+            return decisions
+
+    reference = offset.first_step(Falling(offsets, table).decide)
+    slicers = Falling(offsets, table)
+    step = offset.confirmed_first_step(slicers.single, slicers.decide, rounds=rounds)
+    assert step.code == reference.code and step.check == reference.check
+    assert step.check == {"even": False, "odd": True}
+
+
 def test_counted_decisions_that_never_settle_fall_back_to_the_counted_sar():
-    print("counted decisions that do not rise with the code: the SAR on counted decisions alone")
+    print("counted decisions that disagree with every single one near the result: one round, then the SAR "
+          "on counted decisions alone")
     offsets = {"even": 17e-3, "odd": -9e-3}
     table = dac_table(FINE_LSB)
 
     class Jumpy(Glancing):
         def decide(self, trims):
             decisions = super().decide(trims)
-            decisions["even"] = not decisions["even"] if trims["even"] in range(-12, -3) else decisions["even"]
+            if trims["even"] in range(-12, -3):
+                decisions["even"] = not decisions["even"]
             return decisions
 
-    counted = Jumpy(offsets, table)
     reference = offset.first_step(Jumpy(offsets, table).decide)
-    step = offset.confirmed_first_step(counted.single, counted.decide, rounds=1)
-    assert step.code == reference.code and step.check["odd"] == reference.check["odd"]
+    slicers = Jumpy(offsets, table)
+    step = offset.confirmed_first_step(slicers.single, slicers.decide, rounds=1)
+    assert step.code == reference.code == {"even": -13, "odd": expected_code(FakeSlicers(offsets, table), "odd")}
+    assert len(slicers.calls) == 2 + 7
+    assert slicers.calls[2:] == reference_calls(Jumpy(offsets, table))
+
+
+def reference_calls(slicers):
+    """The trims of the SAR's seven trials on counted decisions."""
+    offset.calibrate(slicers.decide)
+    return slicers.calls
 
 
 def test_a_rail_result_skips_the_check():

@@ -537,3 +537,73 @@ because of the shunt resistors that their decks carried (see above).
 Fix: no decision run carries shunt resistors, so none stops and the bench
 prints no ngspice error. The whole sign-off of commit d42f518 measured every
 offset row at all four corners.
+
+The bench took over 1,000 CPU s a corner
+----------------------------------------
+
+Symptom: in the whole sign-off the bench took 1,030 to 1,187 CPU s a corner,
+and the sign-off as a whole ran over its CPU budget. At tt, 860 s of the
+bench's own total went as follows: 463 s in the first step's 288 two-period
+runs, 288 s in the 32 triangles, 57 s in the operating points of the seeds and
+53 s in the reference (``signoff sim signoff/angus.toml offset --corner tt``,
+run folder ``/work/runs/offcpu/base_tt``, schematic, 2026-12-21).
+
+Cause: every decision run evaluated all 358 transistors at each of its Newton
+iterations (about 450 for two periods), and the termination, the CTLE and the
+path DAC, 142 of them, hold still in every run. The first step's SAR also
+spent two periods on every trial, although its counted decision differed from
+the first one only at the result or the code above it (14 of 576 decisions).
+
+Fix: the decision runs hold ``eq_p`` and ``eq_n`` at their operating point and
+leave out the blocks ahead of the limiting amplifier, and the SAR and the
+check take single decisions, with two-period runs at each result and the code
+above it. Seeds 1 to 4 at tt kept every code, flip, memory and residual
+(``python3 -m angus.offset --corner tt --seeds 4 --folder
+/work/runs/offcpu/m8_tt``).
+
+Looser tolerances did not cut the Newton iterations
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: a two-period run of seed 1 at tt took 454 Newton iterations over 129
+time points. With ``vntol=1e-5``, ``abstol=1e-10`` or ``reltol=2e-3`` it took
+453, 442 and 451, and with ``chgtol=1e-15`` 463, with the q levels moved
+(scratch decks in ``/work/runs/offcpu/exp``).
+
+Cause: most time points sit at the 2.5 ps step limit and converge in three or
+four iterations whatever the tolerance.
+
+Fix: none. The tolerances stay at the defaults.
+
+Leaving out the demux latches left q without a DC path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: a triangle deck without the two held demux latches met a singular
+matrix at ``dq_even`` and ``dq_odd`` and ran no time point.
+
+Cause: the latches' outputs keep their wire loads but lose every device that
+drives them.
+
+Fix: the latches stay in every run.
+
+Trim DAC decks from code 0's nodes took longer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the trim DAC alone at fine code +8 took 275 iterations by gmin
+stepping and 375 from the nodesets of code 0, to the same node voltages
+within 20 nV.
+
+Cause: not isolated.
+
+Fix: none. The DAC decks keep gmin stepping.
+
+CPU seconds of one deck doubled with the machine's load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: one two-period deck, run five times with the same 454 iterations,
+took 0.9 to 2.1 CPU s while the load average lay between 6 and 11 on eight
+cores.
+
+Cause: other simulations shared the cores and their caches.
+
+Fix: each corner's new run went beside a run of the previous bench, so that
+both saw the same load, and the comparisons use the bench's own ``cpu_s``.
