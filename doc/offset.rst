@@ -386,53 +386,51 @@ Results
 -------
 
 These figures come from the schematic netlists, run on 2026-12-21 under
-signoff beside other simulations (load average 7 to 10 on eight cores)::
+signoff with the bench of commit 02e6fb8 on the cells of main at commit
+e194627::
 
-   signoff sim signoff/angus.toml offset --corner tt --out /work/runs/offset15/tt_final
-   signoff sim signoff/angus.toml offset --corner CORNER --out /work/runs/offset15/CORNER
-
-The tt run used the bench of commit f55a2f5 on the cells of main at commit
-1e37862. The ss_hot, ss_cold and ff_cold runs used the bench of commit 520d50e
-on the cells of main at commit 49c510d, whose path DAC came before the last
-revision of that cell, with a path check distance of 8 codes.
+   signoff sim signoff/angus.toml offset --corner CORNER --out /work/runs/offcpu/new_CORNER
 
 ============================================  ========  ========  ========  ========
 Figure                                        tt        ss_hot    ss_cold   ff_cold
 ============================================  ========  ========  ========  ========
-Worst residual, mV (``residual_mv``)          4.66      3.51      4.86      6.53
-Path offset sigma, mV (``path_sigma_mv``)     39.65     27.22     38.14     50.46
-Largest path offset, mV                       82.52     55.33     74.22     96.60
-Path range, nearer end, mV                    187.20    178.25    161.74    191.65
-Path LSB, mV                                  1.473     1.400     1.273     1.508
-Path range in path sigmas                     4.72      6.55      4.24      3.80
+Worst residual, mV (``residual_mv``)          4.66      2.79      4.70      7.33
+Path offset sigma, mV (``path_sigma_mv``)     39.65     26.27     36.98     49.20
+Largest path offset, mV                       82.52     55.91     76.94     99.85
+Path range, nearer end, mV                    187.20    185.51    162.62    192.70
+Path LSB, mV                                  1.473     1.459     1.280     1.516
+Path range in path sigmas                     4.72      7.06      4.40      3.92
 Seeds whose calibration fails                 0         0         0         0
-Own offset sigma, mV (``own_sigma_mv``)       21.44     22.52     20.99     20.83
-Fine range, nearer end, mV                    98.72     94.21     93.85     102.10
-Fine LSB, mV                                  1.567     1.495     1.489     1.621
-Fine range in own sigmas                      4.60      4.18      4.47      4.90
-Worst own flip, mV (``own_residual_mv``)      2.01      1.67      1.67      2.12
+Own offset sigma, mV (``own_sigma_mv``)       21.44     22.52     21.02     20.88
+Fine range, nearer end, mV                    98.72     94.15     93.85     102.11
+Fine LSB, mV                                  1.567     1.495     1.489     1.619
+Fine range in own sigmas                      4.60      4.18      4.46      4.89
+Worst own flip, mV (``own_residual_mv``)      2.01      1.67      1.67      2.38
 Slicers entered at 4.5 mV                     0         0         0         0
-Worst trim common-mode gap, mV                20.27     19.38     20.70     19.97
-Worst zero-mode leak, mV                      1.80      1.96      1.90      1.84
-Worst memory, mV                              1.12      0.28      0.55      1.14
-Largest ramp step, mV                         0.561     0.549     0.582     0.570
-ngspice CPU, s                                1233      1075      1136      1375
+Worst trim common-mode gap, mV                20.27     19.37     20.70     19.97
+Worst zero-mode leak, mV                      1.80      1.88      1.83      1.81
+Worst memory, mV                              1.12      0.55      0.55      1.31
+Largest ramp step, mV                         0.561     0.549     0.548     0.570
+ngspice CPU, s                                457       472       507       539
 ============================================  ========  ========  ========  ========
 
 Every row but ``offset_trim_cm_gap`` is met at every corner. The worst
-residual leaves more than 5 mV of the 12 mV row, and the path range covers 3.8
-to 6.5 sigma of the path offset that the second step sees, the least at
-ff_cold. No seed fails either step. The trim common-mode gap is the servo's
-own offset under mismatch (``doc/notes/slicer.rst``). The memory reaches
-1.1 mV at tt and ff_cold against the design target of 0.5 mV.
+residual leaves 4.6 mV of the 12 mV row at ff_cold and more elsewhere, and the
+path range covers 3.9 to 7.1 sigma of the path offset that the second step
+sees, the least at ff_cold. No seed fails either step. The trim common-mode
+gap is the servo's own offset under mismatch (``doc/notes/slicer.rst``). The
+memory reaches 1.1 mV at tt and 1.3 mV at ff_cold against the design target of
+0.5 mV.
 
-The bench takes 1075 to 1375 CPU s a corner against the 1,000 s of the plan.
-In the first tt run (``/work/runs/offset15/tt``, 1132 s, bench of commit
-520d50e) the first step's 288 decision runs took 613 s, the 32 triangles
-377 s, the 512 operating points of the seeds 74 s and the reference 68 s. At
-ff_cold 14 further ramps took about 165 s, because its flips lie further from
-the window. These runs shared the machine with other simulations, and the kit
-notes record the same sign-off taking 1.9 times the CPU time beside other
-heavy runs, so the figures on an idle machine are expected to be lower but
-have not been measured. Each corner took 19 to 25 minutes, and the bench's
-time-out under signoff is 50 minutes.
+The bench that ran every trial of the first step for two periods on the whole
+path (commit e194627) took 860, 916, 883 and 931 CPU s on the same cells
+(``/work/runs/offcpu/base_CORNER``), so the cut is 47, 48, 43 and 42 %. Each
+of the ss_hot, ss_cold and ff_cold runs shared the machine with the older
+bench's run at the same corner, at a load average of 6 to 11 on eight cores.
+Every first-step code, path code and row figure is the same under both
+benches, except two thresholds after a high decision that moved by one
+triangle step (0.55 mV at ss_hot on seed 32's even slicer and 0.53 mV at
+ff_cold on seed 13's odd slicer), which moved the path offset sigma by
+0.003 mV at most. Of the 539 s at ff_cold, the triangles and 11 further ramps
+took 217 s, the single runs 142 s, the two-period runs of the first step 71 s,
+the seeds' operating points 61 s and the reference 48 s.

@@ -559,7 +559,9 @@ leave out the blocks ahead of the limiting amplifier, and the SAR and the
 check take single decisions, with two-period runs at each result and the code
 above it. Seeds 1 to 4 at tt kept every code, flip, memory and residual
 (``python3 -m angus.offset --corner tt --seeds 4 --folder
-/work/runs/offcpu/m8_tt``).
+/work/runs/offcpu/m8_tt``). Under signoff the bench then took 457 to 539 CPU s
+a corner against 860 to 931 s before, with every code the same and two
+thresholds moved by one triangle step (Slicer offset bench, Results).
 
 Looser tolerances did not cut the Newton iterations
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -605,5 +607,6 @@ cores.
 
 Cause: other simulations shared the cores and their caches.
 
-Fix: each corner's new run went beside a run of the previous bench, so that
-both saw the same load, and the comparisons use the bench's own ``cpu_s``.
+Fix: the ss_hot, ss_cold and ff_cold runs of the new bench each went beside the
+older bench's run at the same corner, so that both saw about the same load,
+and the comparisons use the bench's own ``cpu_s``.
