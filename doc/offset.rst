@@ -3,8 +3,8 @@ Slicer offset bench
 
 The offset bench measures how well the logic's calibration sets the lane's
 slicer path. For each of 32 mismatch draws it runs both steps of CAL against
-transistor decisions and operating points of the whole path, with stage 1,
-the path offset DAC and both trim DACs in place. The first step trims each
+transistor decisions and operating points of the path, with stage 1, the path
+offset DAC and both trim DACs in place. The first step trims each
 slicer's fine DAC with the limiting amplifier's zero input asserted. The
 second sets the shared path code with stage 1 running and a quiet input. The
 bench then finds where each slicer flips at the trims and the path code that
@@ -205,8 +205,9 @@ With both trims at their results, the path at the first pass's code and the
 input quiet, one transient drives a triangle of current across the slicer
 input. It rises from 0.8 mV below the zero-mode level to 1.0 mV above it
 plus one fine LSB, and falls back, in steps of at most 0.6 mV, and both
-slicers decide on every period. The first step's two-decision runs leave each
-flip between the zero-mode level and one fine LSB above it. On the live path a
+slicers decide on every period. The first step's counted decisions at the
+result and at the code above it leave each flip between the zero-mode level
+and one fine LSB above it. On the live path a
 flip after many decisions lay up to 0.6 mV below and 1.0 mV above that band at
 tt, so the window reaches further on both sides (see the design notes of the
 offset bench).
