@@ -392,6 +392,10 @@ e194627::
 
    signoff sim signoff/angus.toml offset --corner CORNER --out /work/runs/offcpu/new_CORNER
 
+The tt column comes from a second tt run, ``/work/runs/offcpu/new2_tt``, which
+gave the same figures as ``new_tt`` and shared the machine with the older
+bench's tt run.
+
 ============================================  ========  ========  ========  ========
 Figure                                        tt        ss_hot    ss_cold   ff_cold
 ============================================  ========  ========  ========  ========
@@ -412,7 +416,7 @@ Worst trim common-mode gap, mV                20.27     19.37     20.70     19.9
 Worst zero-mode leak, mV                      1.80      1.88      1.83      1.81
 Worst memory, mV                              1.12      0.55      0.55      1.31
 Largest ramp step, mV                         0.561     0.549     0.548     0.570
-ngspice CPU, s                                457       472       507       539
+ngspice CPU, s                                475       472       507       539
 ============================================  ========  ========  ========  ========
 
 Every row but ``offset_trim_cm_gap`` is met at every corner. The worst
@@ -424,10 +428,10 @@ memory reaches 1.1 mV at tt and 1.3 mV at ff_cold against the design target of
 0.5 mV.
 
 The bench that ran every trial of the first step for two periods on the whole
-path (commit e194627) took 860, 916, 883 and 931 CPU s on the same cells
-(``/work/runs/offcpu/base_CORNER``), so the cut is 47, 48, 43 and 42 %. Each
-of the ss_hot, ss_cold and ff_cold runs shared the machine with the older
-bench's run at the same corner, at a load average of 6 to 11 on eight cores.
+path (commit e194627) took 852, 916, 883 and 931 CPU s on the same cells
+(``/work/runs/offcpu/base2_tt`` and ``base_CORNER``), so the cut is 44, 48, 43
+and 42 %. Each run of the new bench shared the machine with the older bench's
+run at the same corner, at a load average of 5 to 11 on eight cores.
 Every first-step code, path code and row figure is the same under both
 benches, except two thresholds after a high decision that moved by one
 triangle step (0.55 mV at ss_hot on seed 32's even slicer and 0.53 mV at

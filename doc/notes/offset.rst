@@ -559,8 +559,8 @@ leave out the blocks ahead of the limiting amplifier, and the SAR and the
 check take single decisions, with two-period runs at each result and the code
 above it. Seeds 1 to 4 at tt kept every code, flip, memory and residual
 (``python3 -m angus.offset --corner tt --seeds 4 --folder
-/work/runs/offcpu/m8_tt``). Under signoff the bench then took 457 to 539 CPU s
-a corner against 860 to 931 s before, with every code the same and two
+/work/runs/offcpu/m8_tt``). Under signoff the bench then took 472 to 539 CPU s
+a corner against 852 to 931 s before, with every code the same and two
 thresholds moved by one triangle step (Slicer offset bench, Results).
 
 Looser tolerances did not cut the Newton iterations
@@ -607,6 +607,7 @@ cores.
 
 Cause: other simulations shared the cores and their caches.
 
-Fix: the ss_hot, ss_cold and ff_cold runs of the new bench each went beside the
-older bench's run at the same corner, so that both saw about the same load,
-and the comparisons use the bench's own ``cpu_s``.
+Fix: each run of the new bench went beside the older bench's run at the same
+corner, so that both saw about the same load, and the comparisons use the
+bench's own ``cpu_s``. Two tt runs of the new bench at different times took
+457 and 475 CPU s.
