@@ -3,8 +3,8 @@ Slicer offset bench
 
 The offset bench measures how well the logic's calibration sets the lane's
 slicer path. For each of 32 mismatch draws it runs both steps of CAL against
-transistor decisions and operating points of the whole path, with stage 1,
-the path offset DAC and both trim DACs in place. The first step trims each
+transistor decisions and operating points of the path, with stage 1, the path
+offset DAC and both trim DACs in place. The first step trims each
 slicer's fine DAC with the limiting amplifier's zero input asserted. The
 second sets the shared path code with stage 1 running and a quiet input. The
 bench then finds where each slicer flips at the trims and the path code that
@@ -35,6 +35,19 @@ the common mode that the termination sets, as they do in the lane behind the
 the pads. The deck drives the ``mute`` and ``zero`` pins and the path code
 from sources, and the CTLE code is 0 in every run, because the code switches
 only capacitors.
+
+Nothing ahead of the limiting amplifier moves in a decision run, because the
+input is a DC level. The kickback that travels back through the amplifier
+moved ``eq_p`` and ``eq_n`` by 7 µV over the whole triangle of seed 1 at tt.
+Without those blocks every decision of that triangle came out the same, and
+the slicer input's extremes moved by 3 µV at most. A decision run therefore
+leaves out the termination, the CTLE and the path DAC, with their mismatch and
+nodesets, and holds ``eq_p`` and ``eq_n`` with two sources at their levels in
+an operating point of the same setting under the seed's mismatch. That cuts
+the transistors of a run from 358 to 216. The first step's runs take the
+levels of the seed's zero-mode point, because the trims draw no current from
+``eq_p`` and ``eq_n``. The operating points, the DC sweep and the reference's
+own points keep the whole path.
 
 A second balanced current source, which exists only in the bench, can push a
 current across ``sl_p`` and ``sl_n``. It moves the slicer input around the
@@ -90,11 +103,19 @@ the counted decision stands for the logic's majority of 64 and for its 56 of
 transients stopped on a time step too small and were run again (see the design
 notes of the offset bench).
 
+A single-decision run takes only that first decision. It reads the difference
+of the StrongARM's outputs (``decide_p`` less ``decide_n``) 55 ps after the
+middle of each slicer's clock edge at the source, before the clock falls at the
+slicer, and ends 1 ps after the odd slicer's read. A difference above half the
+supply is a high decision, one below minus half the supply a low one, and
+anything between counts as unresolved. Such a run takes about 46 % of the
+Newton iterations of a two-period run.
+
 First step of CAL
 -----------------
 
-The bench runs the first step exactly as ``offset_cal`` does, with mute and
-zero asserted, the fine range and path code 0:
+The bench runs the first step as ``offset_cal`` does, with mute and zero
+asserted, the fine range and path code 0:
 
 1. The 7-step SAR runs on both slicers at once in offset binary (code + 64),
    from the top bit, and clears a bit that decides high. A result at code -64
@@ -107,6 +128,34 @@ zero asserted, the fine range and path code 0:
    saturated at the rails. A slicer
    passes the check when it decides high at result + k and low at
    result - k. Both check steps run whatever the first gives, as in the logic.
+
+The SAR's trials and the check take single decisions, and the result is
+settled by counted ones. In the run of 32 seeds at tt before this method
+(``/work/runs/offcpu/base_tt``), 14 of 576 first decisions differed from the
+counted decision of the same run, and every one of them lay at the slicer's
+result or at the code above it. A single decision that differs can therefore
+only move a trial next to the result, which moves the result by one code at
+most. The bench proceeds as follows:
+
+1. The SAR runs on single decisions, and a trial on which a slicer did not
+   resolve is decided by a two-period run.
+2. Two-period runs then decide each slicer's result and the code above it,
+   both slicers in the same runs. At the top rail only the result is needed,
+   and at the bottom rail with a high repeat only that repeat.
+3. When a counted decision differs from the one that the SAR used, the SAR
+   runs again with every counted decision known, and steps 2 and 3 repeat, at
+   most four times. The SAR then runs on counted decisions alone.
+4. The check takes single decisions at result + k and result - k, which lie
+   8 codes, about 12 mV, from the result, far beyond the codes at which a
+   single decision differed.
+
+When the counted decisions rise with the code, a result whose own code
+decides low and whose code above decides high is the result of the SAR on
+counted decisions, because every high trial of a SAR lies above its result
+and every low one at or below it. The first step then keeps the codes and
+rail failures that the SAR on two-period runs gives. At ss_hot the first
+step of the 32 seeds took 296 single and 77 two-period runs, where the SAR on
+two-period runs took 286 two-period runs.
 
 A seed whose first step fails goes on with its codes to the second step, so
 that every figure is measured for it.
@@ -156,8 +205,9 @@ With both trims at their results, the path at the first pass's code and the
 input quiet, one transient drives a triangle of current across the slicer
 input. It rises from 0.8 mV below the zero-mode level to 1.0 mV above it
 plus one fine LSB, and falls back, in steps of at most 0.6 mV, and both
-slicers decide on every period. The first step's two-decision runs leave each
-flip between the zero-mode level and one fine LSB above it. On the live path a
+slicers decide on every period. The first step's counted decisions at the
+result and at the code above it leave each flip between the zero-mode level
+and one fine LSB above it. On the live path a
 flip after many decisions lay up to 0.6 mV below and 1.0 mV above that band at
 tt, so the window reaches further on both sides (see the design notes of the
 offset bench).
@@ -197,7 +247,8 @@ What is simulated and what is derived
 =============================================  =================================================
 Quantity                                       Source
 =============================================  =================================================
-first step's decisions and checks              transient, two periods, counted decision second
+first step's SAR trials and checks             transient, one decision, read at the StrongARM
+first step's result and the code above it      transient, two periods, counted decision second
 slicer input at each path code                 operating point
 second step's decisions and checks             derived from those points and the two thresholds
 thresholds after a low and after a high        transient triangle at the first pass's path code
@@ -275,7 +326,9 @@ slicer input, with H the lane's eye height in the CI run of commit 7047f2c
 (458.9, 327.7, 448.9 and 491.8 mV at tt, ss_hot, ss_cold and ff_cold), are the
 eye's levels at the pads. They also bound the search for the fine range's
 ends. Ten halvings find the flip at fine codes -64 and +63, which the DC sweep
-refers to the slicer input at the flip level. These two ends are the fine
+refers to the slicer input at the flip level. Each halving first solves the
+operating point at its level, and its decision run holds ``eq_p`` and ``eq_n``
+there. These two ends are the fine
 range, and their difference over 127 codes is the fine LSB. Operating points
 at path codes -128 and +127 give the path range against code 0, and their
 difference over 255 codes the path LSB.
@@ -334,53 +387,55 @@ Results
 -------
 
 These figures come from the schematic netlists, run on 2026-12-21 under
-signoff beside other simulations (load average 7 to 10 on eight cores)::
+signoff with the bench of commit 02e6fb8 on the cells of main at commit
+e194627::
 
-   signoff sim signoff/angus.toml offset --corner tt --out /work/runs/offset15/tt_final
-   signoff sim signoff/angus.toml offset --corner CORNER --out /work/runs/offset15/CORNER
+   signoff sim signoff/angus.toml offset --corner CORNER --out /work/runs/offcpu/new_CORNER
 
-The tt run used the bench of commit f55a2f5 on the cells of main at commit
-1e37862. The ss_hot, ss_cold and ff_cold runs used the bench of commit 520d50e
-on the cells of main at commit 49c510d, whose path DAC came before the last
-revision of that cell, with a path check distance of 8 codes.
+The tt column comes from a second tt run, ``/work/runs/offcpu/new2_tt``, which
+gave the same figures as ``new_tt`` and shared the machine with the older
+bench's tt run.
 
 ============================================  ========  ========  ========  ========
 Figure                                        tt        ss_hot    ss_cold   ff_cold
 ============================================  ========  ========  ========  ========
-Worst residual, mV (``residual_mv``)          4.66      3.51      4.86      6.53
-Path offset sigma, mV (``path_sigma_mv``)     39.65     27.22     38.14     50.46
-Largest path offset, mV                       82.52     55.33     74.22     96.60
-Path range, nearer end, mV                    187.20    178.25    161.74    191.65
-Path LSB, mV                                  1.473     1.400     1.273     1.508
-Path range in path sigmas                     4.72      6.55      4.24      3.80
+Worst residual, mV (``residual_mv``)          4.66      2.79      4.70      7.33
+Path offset sigma, mV (``path_sigma_mv``)     39.65     26.27     36.98     49.20
+Largest path offset, mV                       82.52     55.91     76.94     99.85
+Path range, nearer end, mV                    187.20    185.51    162.62    192.70
+Path LSB, mV                                  1.473     1.459     1.280     1.516
+Path range in path sigmas                     4.72      7.06      4.40      3.92
 Seeds whose calibration fails                 0         0         0         0
-Own offset sigma, mV (``own_sigma_mv``)       21.44     22.52     20.99     20.83
-Fine range, nearer end, mV                    98.72     94.21     93.85     102.10
-Fine LSB, mV                                  1.567     1.495     1.489     1.621
-Fine range in own sigmas                      4.60      4.18      4.47      4.90
-Worst own flip, mV (``own_residual_mv``)      2.01      1.67      1.67      2.12
+Own offset sigma, mV (``own_sigma_mv``)       21.44     22.52     21.02     20.88
+Fine range, nearer end, mV                    98.72     94.15     93.85     102.11
+Fine LSB, mV                                  1.567     1.495     1.489     1.619
+Fine range in own sigmas                      4.60      4.18      4.46      4.89
+Worst own flip, mV (``own_residual_mv``)      2.01      1.67      1.67      2.38
 Slicers entered at 4.5 mV                     0         0         0         0
-Worst trim common-mode gap, mV                20.27     19.38     20.70     19.97
-Worst zero-mode leak, mV                      1.80      1.96      1.90      1.84
-Worst memory, mV                              1.12      0.28      0.55      1.14
-Largest ramp step, mV                         0.561     0.549     0.582     0.570
-ngspice CPU, s                                1233      1075      1136      1375
+Worst trim common-mode gap, mV                20.27     19.37     20.70     19.97
+Worst zero-mode leak, mV                      1.80      1.88      1.83      1.81
+Worst memory, mV                              1.12      0.55      0.55      1.31
+Largest ramp step, mV                         0.561     0.549     0.548     0.570
+ngspice CPU, s                                475       472       507       539
 ============================================  ========  ========  ========  ========
 
 Every row but ``offset_trim_cm_gap`` is met at every corner. The worst
-residual leaves more than 5 mV of the 12 mV row, and the path range covers 3.8
-to 6.5 sigma of the path offset that the second step sees, the least at
-ff_cold. No seed fails either step. The trim common-mode gap is the servo's
-own offset under mismatch (``doc/notes/slicer.rst``). The memory reaches
-1.1 mV at tt and ff_cold against the design target of 0.5 mV.
+residual leaves 4.6 mV of the 12 mV row at ff_cold and more elsewhere, and the
+path range covers 3.9 to 7.1 sigma of the path offset that the second step
+sees, the least at ff_cold. No seed fails either step. The trim common-mode
+gap is the servo's own offset under mismatch (``doc/notes/slicer.rst``). The
+memory reaches 1.1 mV at tt and 1.3 mV at ff_cold against the design target of
+0.5 mV.
 
-The bench takes 1075 to 1375 CPU s a corner against the 1,000 s of the plan.
-In the first tt run (``/work/runs/offset15/tt``, 1132 s, bench of commit
-520d50e) the first step's 288 decision runs took 613 s, the 32 triangles
-377 s, the 512 operating points of the seeds 74 s and the reference 68 s. At
-ff_cold 14 further ramps took about 165 s, because its flips lie further from
-the window. These runs shared the machine with other simulations, and the kit
-notes record the same sign-off taking 1.9 times the CPU time beside other
-heavy runs, so the figures on an idle machine are expected to be lower but
-have not been measured. Each corner took 19 to 25 minutes, and the bench's
-time-out under signoff is 50 minutes.
+The bench that ran every trial of the first step for two periods on the whole
+path (commit e194627) took 852, 916, 883 and 931 CPU s on the same cells
+(``/work/runs/offcpu/base2_tt`` and ``base_CORNER``), so the cut is 44, 48, 43
+and 42 %. Each run of the new bench shared the machine with the older bench's
+run at the same corner, at a load average of 5 to 11 on eight cores.
+Every first-step code, path code and row figure is the same under both
+benches, except two thresholds after a high decision that moved by one
+triangle step (0.55 mV at ss_hot on seed 32's even slicer and 0.53 mV at
+ff_cold on seed 13's odd slicer), which moved the path offset sigma by
+0.003 mV at most. Of the 539 s at ff_cold, the triangles and 11 further ramps
+took 217 s, the single runs 142 s, the two-period runs of the first step 71 s,
+the seeds' operating points 61 s and the reference 48 s.
