@@ -134,13 +134,15 @@ FAILURES = (BenchError, characterise.CharacterisationError, model.ModelError, ng
             lanesim.LaneError, logicbench.LogicBenchError)
 
 
-def run(bench, corner, header, netlist, folder, case_copy=None, figures=None):
+def run(bench, corner, header, netlist, folder, case_copy=None, figures=None, pulses=None):
     """The model bench, or the model bench and then the transistor lane; returns the figures printed.
 
     A step that cannot give its figure raises one of FAILURES. The figures go
-    into the dictionary given, if any, as they are printed.
+    into the dictionary given, if any, as they are printed. The transient pulses
+    run in the model bench, and in the lane bench only when pulses is true.
     """
     figures = {} if figures is None else figures
+    pulses = bench == "model" if pulses is None else pulses
     cpu = 0.0
 
     # characterise, train at 25 C, evaluate at the corner
@@ -161,9 +163,11 @@ def run(bench, corner, header, netlist, folder, case_copy=None, figures=None):
 
     # Take the contour of the trained code from its transient full-swing pulse, which
     # carries the CTLE's compression; the AC pulses, which train the logic, cannot.
-    print(f"transient pulses at code {code}, full and half swing", flush=True)
-    check, transient, pulse_cpu = pulse_check(corner, header, netlist, folder, char_corner, code)
-    cpu += pulse_cpu
+    # The lane bench leaves them to the model bench, which holds their rows.
+    if pulses:
+        print(f"transient pulses at code {code}, full and half swing", flush=True)
+        check, transient, pulse_cpu = pulse_check(corner, header, netlist, folder, char_corner, code)
+        cpu += pulse_cpu
 
     # model figures
     (folder / "model.json").write_text(json.dumps({"figures": rating, "training": {
@@ -174,9 +178,10 @@ def run(bench, corner, header, netlist, folder, case_copy=None, figures=None):
     report(figures, f"{prefix}trim_even", int(trained["trim_even"]))
     report(figures, f"{prefix}trim_odd", int(trained["trim_odd"]))
     report(figures, f"{prefix}phase_ps", rating["phase_s"] * 1e12, 2)
-    report(figures, f"{prefix}eye_width_ui", transient.width_ui, 4)
-    report(figures, f"{prefix}eye_height_mv", transient.height_v * 1e3, 2)
-    report(figures, f"{prefix}inner_eye_mv", transient.inner_eye_v * 1e3, 2)
+    if pulses:
+        report(figures, f"{prefix}eye_width_ui", transient.width_ui, 4)
+        report(figures, f"{prefix}eye_height_mv", transient.height_v * 1e3, 2)
+        report(figures, f"{prefix}inner_eye_mv", transient.inner_eye_v * 1e3, 2)
     report(figures, f"{prefix}ac_eye_width_ui", rating["contour_width_ui"], 4)
     report(figures, f"{prefix}ac_eye_height_mv", rating["contour_height_v"] * 1e3, 2)
     report(figures, f"{prefix}slicer_eye_mv", rating["slicer_eye_v"] * 1e3, 2)
@@ -185,8 +190,9 @@ def run(bench, corner, header, netlist, folder, case_copy=None, figures=None):
     report(figures, f"{prefix}width_lost_ui", lost, 4)
     report(figures, f"{prefix}scan_linearity_pct", linearity, 2)
     report(figures, f"{prefix}training_us", trained["train_cycles"] / WORD_CLOCK_HZ * 1e6, 3)
-    report(figures, "pulse_error_pct", check["error_pct"], 2)
-    report(figures, "linearity_pct", check["linearity_pct"], 2)
+    if pulses:
+        report(figures, "pulse_error_pct", check["error_pct"], 2)
+        report(figures, "linearity_pct", check["linearity_pct"], 2)
 
     # Refer the receiver's own noise at the trained code to the pads, against the model's
     # assumed 2 mV. The lane bench leaves it to the model bench.

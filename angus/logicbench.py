@@ -51,9 +51,13 @@ class LogicBenchError(RuntimeError):
 
 # derived case data
 
-def closed_levels(levels):
-    """Levels with a heavily closed eye at the code's own amplitude."""
-    amplitude = float(np.max(np.abs(levels))) or 0.2
+def closed_levels(levels, least_v=0.0):
+    """Levels with a heavily closed eye at the code's own amplitude, or at least_v where that is larger.
+
+    The eye closes by 0.8 of the amplitude, so an amplitude of least_v = 3 margins closes it by
+    2.4 margins, past what noise of one margin on either side could open.
+    """
+    amplitude = max(float(np.max(np.abs(levels))), least_v) or 0.2
     symbols = np.where(prbs7(PERIOD).astype(bool), 1.0, -1.0)
     return amplitude * (0.3 * symbols + 0.5 * np.roll(symbols, 1) + 0.2 * np.roll(symbols, 2))
 
@@ -69,8 +73,8 @@ def _close(case, codes):
     margin = CLOSING_Q * case["noise"]
     for code in codes:
         if _open_somewhere(model, code, margin):
-            case["levels"][code] = closed_levels(case["levels"][code])
-            case["scan_levels"][code] = closed_levels(case["scan_levels"][code])
+            case["levels"][code] = closed_levels(case["levels"][code], 3 * margin)
+            case["scan_levels"][code] = closed_levels(case["scan_levels"][code], 3 * margin * model.scan_ratio)
     model = LogicModel(case, 0)
     still = [code for code in codes if _open_somewhere(model, code, margin)]
     if still:

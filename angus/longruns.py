@@ -191,7 +191,7 @@ def long_channel(loss_db, folder, figures):
     # run the lane bench on it
     corner, bench_folder, header, netlist = characterise.bench_setting("long_runs", "tt", folder / "lane")
     figures["figures"] = {}
-    lane.run("lane", corner, header, netlist, bench_folder, figures=figures["figures"])
+    lane.run("lane", corner, header, netlist, bench_folder, figures=figures["figures"], pulses=True)
     return {"source": "model and schematic", **figures, "eye_plot": str(bench_folder / "eye.png")}
 
 

@@ -4,10 +4,12 @@ import json
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from angus import lane, logicbench, model, ngspice
 from angus.logicbench import LogicBenchError
+from angus.prbs import PERIOD, prbs7
 
 READY = {"case": "bring_up", "state": "READY", "cause": 0, "ctle_code": 9, "trim_even": -3, "trim_odd": 2,
          "path_code": -21, "completed": True, "sim_time_s": 4.2e-6, "bench_train_cycles": 3100,
@@ -181,3 +183,15 @@ def test_every_listed_miss_stands_in_pending():
     assert listed, "no listed miss to check"
     for letter in listed:
         assert f"logic_case_{letter}" in keys
+
+
+def test_closed_levels_close_past_the_noise_margin():
+    print("a code of small amplitude is closed at three margins, a large one at its own amplitude")
+    bits = prbs7(PERIOD).astype(bool)
+    small = np.where(bits, 0.05, -0.05)
+    closed = logicbench.closed_levels(small, 0.3)
+    assert closed[bits].min() - closed[~bits].max() == pytest.approx(-0.8 * 0.3)
+    large = np.where(bits, 0.5, -0.5)
+    closed = logicbench.closed_levels(large, 0.3)
+    assert closed[bits].min() - closed[~bits].max() == pytest.approx(-0.8 * 0.5)
+    assert np.max(np.abs(logicbench.closed_levels(small))) == pytest.approx(0.05)

@@ -149,6 +149,7 @@ The sign-off plants these faults, each a patch applied to a copy:
 |---|---|---|
 | `tests/faults/termination_leg.patch` | each termination leg 100 Ω, the differential value | `return_loss` |
 | `tests/faults/logic_tie_first.patch` | a tie between equal openings goes to the first code of the run | `logic_failures` |
+| `tests/faults/search_inner_only.patch` | the code search ranks codes by their inner opening alone, without the spans | `logic_failures` |
 | `tests/faults/apply_midpoint.patch` | APPLY sets each trim to the midpoint of its coarse edges again | `logic_failures` |
 | `tests/faults/ctle_degeneration.patch` | the CTLE's Cs array a decade low, 1.04 fF differential per LSB | `model_eye_width` |
 | `tests/faults/flow_hold_margin.patch` | the flow's hold margin set to −100 ps to shorten timing repair | `flow_hold_slow` |
@@ -249,7 +250,9 @@ The model and lane benches are one script, `python3 -m angus.lane model` and
    rebuilt from dout is compared with the PRBS7 sent over every cyclic shift.
 
 The two benches share no results and write no cache. The lane bench prints the
-model's figures with a `model_` prefix beside its own.
+model's figures from the AC pulses with a `model_` prefix beside its own. It
+leaves the transient pulses and the noise run to the model bench, which holds
+their rows.
 
 | Figure | Bench | Meaning |
 |---|---|---|
@@ -257,8 +260,12 @@ model's figures with a `model_` prefix beside its own.
 | `eye_height_mv` | model | eye height on the 1e-12 contour at the best phase, amplifier input, from the transient pulse |
 | `slicer_eye_mv` | model | noiseless PRBS7 eye at the slicer input at the sampling phase |
 | `training_us` | model | TRAIN_CYCLES at 1 GHz, reset release to READY |
-| `pulse_error_pct` | both | largest cursor difference of the transient full-swing pulse from the zero level against the AC pulse, in % of the main cursor |
-| `linearity_pct` | both | largest cursor difference of twice the half-swing pulse against the full-swing pulse, in % of the main cursor |
+| `widest_code`, `widest_width_ui` | model | the code of the widest AC eye on the 1e-12 contour at the corner, and its width |
+| `width_lost_ui` | model | the widest width less the AC width of the code that the logic trained at 25 C |
+| `scan_linearity_pct` | model | largest departure of the scan mode's DC curve from its gain line over the levels of the codes within the scan range |
+| `noise_pad_mv` | model | the receiver's own noise at the trained code, referred to the pads by the main-cursor gain (`angus/noise.py`) |
+| `pulse_error_pct` | model | largest cursor difference of the transient full-swing pulse from the zero level against the AC pulse, in % of the main cursor |
+| `linearity_pct` | model | largest cursor difference of twice the half-swing pulse against the full-swing pulse, in % of the main cursor |
 | `errors`, `bits` | lane | bit errors and bits compared (128, after a 16-bit lead-in) |
 | `eye_height_mv`, `eye_width_ui` | lane | inner eye at the slicer input at the sampling phase |
 | `height_error_pct` | lane | lane eye height against the model's noiseless slicer-input eye for the same sequence and phase |
