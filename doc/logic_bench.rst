@@ -302,24 +302,24 @@ Results
 -------
 
 The results below come from ``signoff sim signoff/angus.toml logic --out
-/work/runs/lead/logic_case`` on 2026-12-21, on the case file that ``make
+/work/runs/lead/logic_case3`` on 2026-12-21, on the case file that ``make
 case`` wrote at tt with the scan mode's own levels (scan gain 1.46 against
 2.77 at full gain). In it code 0 is closed, the offsets are zero, and the
-coarse range reaches about ±200 mV in 3.1 mV steps. The bench took 114 CPU s
+coarse range reaches about ±200 mV in 3.1 mV steps. The bench took 86 CPU s
 in the simulations.
 
 ====  ======  ======  ================================================  ==========
 Case  Checks  Failed  End                                               Train
                                                                         cycles
 ====  ======  ======  ================================================  ==========
-a     42      0       READY, code 5, trims −1 and 0, path 0             10002
+a     42      0       READY, code 6, trims −1 and 0, path 0             10002
 b     17      0       FAIL, cause 2                                     396
-c     44      0       READY, code 7, trims −1 and 0, path 1             7432
-d     44      0       READY, code 4, trims −1 and 0, path 0             10002
+c     44      0       READY, code 6, trims −1 and 0, path 1             7432
+d     44      0       READY, code 5, trims −1 and 0, path 0             10002
 e     44      0       READY, code 8, trims 0 and −1, path 0             10516
 f     14      0       FAIL, cause 7                                     2178
-g     43      0       READY, code 7, trims 0 and 0, path −27            10002
-h     46      0       READY, code 7, trims 0 and 0, path 0              10002
+g     43      0       READY, code 6, trims 0 and 0, path −27            10002
+h     46      0       READY, code 6, trims 0 and 0, path 0              10002
 i     15      0       FAIL, cause 4                                     305
 j     15      0       FAIL, cause 1                                     379
 k     42      17      FAIL, cause 10 (READY expected)                   583
@@ -335,13 +335,13 @@ case k. Its path offsets differ by 21 mV between the slicers, and neither
 calibration step can take a difference that only the live path shows, so CAL
 ends with cause 10.
 
-In case a the measured scores peak at code 5 (openings 61 and 62 over spans
-of 95 and 94 coarse codes, 0.651), ahead of code 7 (0.641) and code 6
-(0.622), while the inner openings go on growing to code 12. Codes 8 and up
-reach the top rail with their outer edges, so they are clipped and rank
-last. In case d the scan levels of the best code and those above it are
+In case a the measured scores peak at code 6 (openings of 62 on both slicers
+over spans of 94 and 93 coarse codes, 0.663), ahead of code 7 (0.627) and
+code 5 (0.626), while the inner openings go on growing to code 13. Codes 10
+and up reach the top rail with their outer edges, so they are clipped and
+rank last. In case d the scan levels of the best code and those above it are
 scaled past the coarse range by the derivation, OPENING marks them clipped,
-and the search trains on code 4. In case g the path code of −27 takes the
+and the search trains on code 5. In case g the path code of −27 takes the
 40 mV of stage 1. In case p the search trains on code 7 while the inner
 opening is widest at code 15.
 
