@@ -18,14 +18,14 @@ responses of the transistor blocks, trains the logic.
                                                                    pad_p/pad_n
  ┌──────────────────────────── analog lane (SPICE) ─────────────────┴──────────────┐
  │ termination ─ ctle_stage (mute) ─ ctle_stage ─ limiting_amp ─┬─ slicer even ─┐  │
- │  (100 Ω, vcm)   (Cs array + NC array, ctle_code)    (zero)   └─ slicer odd ──┤  │
+ │  (100 Ω, vcm)   (Cs array + NC array, ctle_code) (zero, scan) └─ slicer odd ─┤  │
  │                        path_dac ┘ (path_code, on the stage-2 outputs)         │  │
  │ ck_i_p/n ─ clock_buffer ─ slicers      ck_q_p/n ─ clock_buffer ─ demux (1:4) ─┴──┼─ dout[7:0], clk_2g
  └──────────────────────────────────────────────────────────────────────────────────┘
  ┌──────────────────────────── logic (SystemVerilog, clk_1g) ──────────────────────┐
  │ deserialiser 1:2 (clk_2g) ─ PRBS7 checker ─ offset_cal ─ ctle_search ─ sequencer │
  │ register block; drives ctle_code, trim_even[6:0], trim_odd[6:0], trim_range,     │
- │ mute, zero, path_code[7:0], idle_req                                             │
+ │ mute, zero, scan, path_code[7:0], idle_req                                       │
  └──────────────────────────────────────────────────────────────────────────────────┘
 ```
 
@@ -181,9 +181,16 @@ calibrates in two steps (CAL). First it trims each slicer's own offset by a
 and checks each result at ±k codes. Then, with CTLE stage 1 running and the
 far end idle, it sets the path offset DAC ahead of the amplifier by an 8-bit
 SAR from the majority of both slicers, and checks that result at ±k path
-codes. It scores every CTLE code by the error-free trim range of each slicer
-in the coarse range (SEARCH), and loads the best code with the trims and path
-code that CAL found (APPLY). The midpoints of the edges are only reported. It
+codes. Then it scores every CTLE code with the limiting amplifier in its
+low-gain scan mode, where the eye stays linear (SEARCH). Each slicer's inner
+edges (the error-free trims) and outer edges (the last trims at which a sent
+zero or one is still decided correctly) are bisected in the coarse range, and
+a code scores the sum of both slicers' inner openings over the sum of their
+spans, the eye opening ratio, which falls as residual ISI grows against the
+main cursor. A code with an edge at a rail ranks last. The inner opening
+alone keeps growing with the code after the widest eye, so it would
+over-equalise (`doc/design_review.rst`, E1). The logic then loads the best
+code with the trims and path code that CAL found, at full gain (APPLY). The midpoints of the edges are only reported. It
 then stays in READY, or in FAIL with a cause. `doc/logic.rst` gives the
 ports, registers, states and fail causes.
 
