@@ -371,61 +371,128 @@ def plot_bathtubs(records, path, description):
 
 # Vertical eye scan of the code search
 
+SEARCH_KEYS = ("opening_even", "opening_odd", "span_even", "span_odd", "clipped", "locked")
+SCAN_MARKERS = {"chosen": "s", "widest": "D"}
+
+
 @dataclass
 class Scan:
     corner: str
-    openings: list
-    bands: list
+    search: list
+    scores: list
     code: int
-    coarse_lsb_mv: float
+    widths_ui: list
+    widest: int
+    model_code: int
 
 
-def read_scan(result_path, case_path, corner):
-    """Openings, the model's bands and the chosen code of one bring-up, with the coarse LSB of its case."""
+def search_score(entry):
+    """The search's ratio of one code: both inner openings over both outer spans, zero if it did not lock."""
+    opening = entry["opening_even"] + entry["opening_odd"]
+    span = entry["span_even"] + entry["span_odd"]
+    if not entry["locked"] or opening == 0:
+        return 0.0
+    return opening / span
+
+
+def check_search(search, where):
+    """The 16 codes of SEARCH as the OPENING and SPAN registers give them, or PlotError."""
+    if not isinstance(search, list) or len(search) != model.CODES:
+        raise PlotError(f"plots: {where} holds no search of {model.CODES} codes")
+    for code, entry in enumerate(search):
+        if not isinstance(entry, dict) or any(key not in entry for key in SEARCH_KEYS):
+            raise PlotError(f"plots: {where}: search code {code} lacks one of {', '.join(SEARCH_KEYS)}")
+        counts = [entry[key] for key in SEARCH_KEYS[:4]]
+        if not all(isinstance(value, int) and not isinstance(value, bool) and 0 <= value < logic_model.TRIM_COUNT
+                   for value in counts):
+            raise PlotError(f"plots: {where}: search code {code} holds {counts}, not 0 to "
+                            f"{logic_model.TRIM_COUNT - 1} coarse codes")
+        if not isinstance(entry["clipped"], bool) or not isinstance(entry["locked"], bool):
+            raise PlotError(f"plots: {where}: search code {code} has a clipped or locked flag that is not true or false")
+
+        # check the order of the edges and the zeros of an unlocked code
+        if entry["span_even"] < entry["opening_even"] or entry["span_odd"] < entry["opening_odd"]:
+            raise PlotError(f"plots: {where}: search code {code} spans less than it opens")
+        if not entry["locked"] and (any(counts) or entry["clipped"]):
+            raise PlotError(f"plots: {where}: search code {code} did not lock, yet reads {counts}")
+    return [dict(entry) for entry in search]
+
+
+def check_code(value, where, what):
+    if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value < model.CODES:
+        raise PlotError(f"plots: {where} holds no {what}")
+    return value
+
+
+def read_scan(result_path, model_path, corner):
+    """Search table and chosen code of one bring-up, with the model's widths and its widest code."""
     result = read_json(result_path, "bring-up result")
-    openings = result.get("openings")
-    bands = result.get("model_bands")
     if result.get("state") != "READY":
         raise PlotError(f"plots: {result_path} ended in {result.get('state')}, not READY")
-    if not isinstance(openings, list) or len(openings) != model.CODES \
-            or not all(isinstance(value, int) and 0 <= value < 128 for value in openings):
-        raise PlotError(f"plots: {result_path} holds no {model.CODES} openings of 0 to 127 coarse codes")
-    if not isinstance(bands, list) or len(bands) != model.CODES \
-            or not all(isinstance(band, list) and len(band) == 2 and band[0] <= band[1] for band in bands):
-        raise PlotError(f"plots: {result_path} holds no {model.CODES} model bands")
-    code = result.get("ctle_code")
-    if not isinstance(code, int) or not 0 <= code < model.CODES:
-        raise PlotError(f"plots: {result_path} holds no chosen code")
-    coarse = np.asarray(read_json(case_path, "case file").get("trim_v", {}).get("coarse", []), dtype=float)
-    if coarse.size != logic_model.TRIM_COUNT or np.any(np.diff(coarse) <= 0):
-        raise PlotError(f"plots: {case_path} holds no rising coarse trim table of {logic_model.TRIM_COUNT} codes")
-    lsb_mv = float((coarse[-1] - coarse[0]) / (coarse.size - 1) * 1e3)
-    return Scan(corner, openings, bands, code, lsb_mv)
+    search = check_search(result.get("search"), result_path)
+    code = check_code(result.get("ctle_code"), result_path, "chosen code")
+    if not search[code]["locked"]:
+        raise PlotError(f"plots: {result_path} chose code {code}, which did not lock")
+
+    # read the model's widths at the corner
+    figures = read_json(model_path, "model figures")
+    widths = figures.get("widths_ui")
+    if not isinstance(widths, list) or len(widths) != model.CODES or not all(
+            isinstance(value, (int, float)) and not isinstance(value, bool) and 0 <= value <= 1 for value in widths):
+        raise PlotError(f"plots: {model_path} holds no {model.CODES} eye widths of 0 to 1 UI")
+    training = figures.get("training")
+    model_code = check_code(training.get("ctle_code") if isinstance(training, dict) else None, model_path,
+                            "trained code")
+    widest = int(np.argmax(widths))
+    if widths[widest] <= 0:
+        raise PlotError(f"plots: {model_path} gives no code an open eye")
+    return Scan(corner, search, [search_score(entry) for entry in search], code, [float(value) for value in widths],
+                widest, model_code)
 
 
-def plot_scan(scans, path, description):
+def plot_scan(scans, path, description, run=""):
     plt = pyplot()
-    figure_object, axes = plt.subplots(figsize=(4.6, 3.0), dpi=100)
+    figure_object, (score_axes, width_axes) = plt.subplots(2, 1, sharex=True, figsize=(4.6, 3.6), dpi=100,
+                                                           gridspec_kw={"height_ratios": (3, 2)})
     codes = np.arange(model.CODES)
-    shown = []
-    for scan in scans:
-        twins = [other.corner for other in scans if other.openings == scan.openings and other.code == scan.code]
-        if twins[0] != scan.corner:
-            continue
-        label = " and ".join(twins)
-        line, = axes.plot(codes, scan.openings, marker="o", markersize=3, linewidth=1.0, label=label)
-        low, high = np.array(scan.bands).T
-        axes.fill_between(codes, low, high, color=line.get_color(), alpha=0.12, linewidth=0)
-        axes.plot([scan.code], [scan.openings[scan.code]], marker="s", markersize=8, fillstyle="none",
-                  color=line.get_color())
-        shown.append(label)
-    axes.set_xlabel("CTLE code")
-    axes.set_ylabel("opening (coarse trim codes)")
-    axes.set_xticks(range(0, model.CODES, 3))
-    axes.set_title("OPENING registers after SEARCH; square: chosen code", fontsize=8)
-    axes.legend(fontsize=7, loc="lower right")
-    axes.grid(alpha=0.3)
-    figure_object.tight_layout()
+    for index, scan in enumerate(scans):
+        colour = f"C{index}"
+        scores = np.array(scan.scores)
+        clipped = np.array([entry["clipped"] for entry in scan.search])
+        locked = np.array([entry["locked"] for entry in scan.search])
+
+        # draw a corner whose scan repeats an earlier one's as a dashed line only
+        earlier = [other.corner for other in scans[:index] if other.search == scan.search and other.code == scan.code]
+        if earlier:
+            score_axes.plot(codes, scores, color=colour, linewidth=1.0, linestyle="--",
+                            label=f"{scan.corner}, scan as {earlier[0]}")
+        else:
+            score_axes.plot(codes, scores, color=colour, linewidth=1.0, label=scan.corner)
+            for shown, fill in ((locked & ~clipped, colour), (clipped, "white")):
+                score_axes.plot(codes[shown], scores[shown], linestyle="none", marker="o", markersize=3.5,
+                                markerfacecolor=fill, markeredgecolor=colour, markeredgewidth=0.8)
+            score_axes.plot(codes[~locked], scores[~locked], linestyle="none", marker="x", markersize=3.5, color=colour)
+
+        # mark the chosen and the widest code in both panels
+        width_axes.plot(codes, scan.widths_ui, color=colour, linewidth=1.0, marker="o", markersize=2)
+        for axes, values in ((score_axes, scores), (width_axes, scan.widths_ui)):
+            for mark, code in (("chosen", scan.code), ("widest", scan.widest)):
+                axes.plot([code], [values[code]], linestyle="none", marker=SCAN_MARKERS[mark], markersize=8,
+                          fillstyle="none", color=colour, markeredgewidth=0.9)
+
+    source = f"model and Icarus, {run}" if run else "model and Icarus"
+    score_axes.set_title(f"Score after SEARCH; square: chosen, diamond: widest in the model\n{source}", fontsize=7)
+    score_axes.set_ylabel("openings / spans", fontsize=8)
+    score_axes.set_ylim(0, 1)
+    score_axes.legend(fontsize=6, loc="lower right", title="hollow: clipped, x: no lock", title_fontsize=6)
+    width_axes.set_ylabel("model width (UI)", fontsize=8)
+    width_axes.set_xlabel("CTLE code", fontsize=8)
+    width_axes.set_xticks(range(0, model.CODES, 3))
+    width_axes.set_ylim(bottom=0)
+    for axes in (score_axes, width_axes):
+        axes.tick_params(labelsize=7)
+        axes.grid(alpha=0.3)
+    figure_object.tight_layout(pad=0.4)
     return save(figure_object, path, description)
 
 
@@ -693,7 +760,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Plots of the Angus datasheet")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, text in (("eyes", "slicer-input eyes of the sign-off's lane runs"),
-                       ("scan", "OPENING registers against CTLE code from the lane runs' bring-ups"),
+                       ("scan", "search score and model width against CTLE code from the lane runs"),
                        ("trace", "training trace of the logic bench's normal bring-up"),
                        ("bathtub-run", "simulate the bathtub of the trained code at one corner"),
                        ("energy-run", "rerun the sign-off's lane deck with one supply meter a block group")):
@@ -729,11 +796,12 @@ def main(argv=None):
             scans = []
             for corner in CORNERS:
                 folder = run_folder(options.signoff, "lane", corner)
-                scans.append(read_scan(folder / "logic" / "bring_up" / "result.json", folder / "case_25C.json",
-                                       corner))
-                print(f"scan: {corner} code {scans[-1].code}, coarse LSB {scans[-1].coarse_lsb_mv:.2f} mV, "
-                      f"openings {scans[-1].openings}", flush=True)
-            plot_scan(scans, DOC / "eye_scan.png", description)
+                scan = read_scan(folder / "logic" / "bring_up" / "result.json", folder / "model.json", corner)
+                scans.append(scan)
+                print(f"scan: {corner} chose code {scan.code} at {scan.scores[scan.code]:.3f}, widest in the model "
+                      f"code {scan.widest} at {scan.widths_ui[scan.widest]:.3f} UI, model trained code "
+                      f"{scan.model_code}", flush=True)
+            plot_scan(scans, DOC / "eye_scan.png", description, options.run)
         elif options.command == "trace":
             path = run_folder(options.signoff, "logic", "tt") / "a_normal" / "result.json"
             result, trace = read_trace(path)
