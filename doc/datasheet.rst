@@ -186,16 +186,19 @@ delay of about 1.9 ns.
 
 .. figure:: eye_scan.png
 
-   The vertical eye scan of SEARCH: the opening that each OPENING register
-   holds after training, in coarse trim codes, against the CTLE code, with
-   the chosen code boxed. The shaded band is the range that the model's
-   noise allows for each opening. A coarse code is two fine codes, 3.13 mV at
-   tt, 2.98 mV at ss and 3.31 mV at ff, all at 25 C. The openings reach the
-   top of the range (127 codes) from code 7 or 8 up, so the tie rule takes
-   the middle of that run (codes 10 and 13). The data are the bring-ups of
-   the lane bench of the whole sign-off of commit d42f518 at each corner (``spec/lane/CORNER/logic/bring_up``, model and
-   Icarus). ss_hot and ss_cold train on the same 25 C characterisation and
-   give the same scan. Drawn by ``python3 -m angus.plots scan``.
+   The score of every CTLE code in SEARCH, taken with the limiting amplifier
+   in its low-gain scan mode. A code scores the sum of both slicers' inner
+   openings over the sum of their outer spans, as the OPENING and SPAN
+   registers hold them after training. A hollow marker is a clipped code,
+   which ranks below every unclipped code, and a cross is a code that did not
+   lock and scores zero. The square marks the chosen code. The lower panel
+   gives the model's eye width on the 1e-12 contour at the corner for each
+   code, and the diamond marks the widest code in both panels. The data are
+   the bring-ups (``spec/lane/CORNER/logic/bring_up``, model and Icarus) and
+   the model figures (``spec/lane/CORNER/model.json``) of the lane bench in
+   the sign-off that the plot's title names. ss_hot and ss_cold train on the
+   same 25 C characterisation and can give the same scan, in which case
+   ss_cold is drawn as a dashed line. Drawn by ``python3 -m angus.plots scan``.
 
 Registers
 ---------
