@@ -736,8 +736,10 @@ planted CTLE fault applied (``/work/runs/lead/fault/model_tt``).
      - serious
      - Repaired. SEARCH runs with the amplifier in its scan mode (gain 1.35
        to 1.48, within 4.1 % of linear over ±200 mV of output) and scores
-       each code by its eye opening ratio (E1). The width lost is
-       WIDTH_LOST.
+       each code by its eye opening ratio (E1). The width lost is 0.0025 UI
+       at tt (code 6 against code 7) and 0 at ss_hot, ss_cold and ff_cold
+       (codes 5, 5 and 9), and the model's eye widths from the transient
+       pulses are 0.459, 0.422, 0.450 and 0.473 UI.
      - The row ``model_width_lost`` at every corner.
    * - E1
      - The plan's fix, the vertical opening on a linear eye, would still
