@@ -75,6 +75,9 @@ Lane pin                   Direction  Function
 ``mute``                   input      High mutes CTLE stage 1 for the slicers' own calibration.
 ``zero``                   input      High shorts the limiting amplifier's outputs (zero-input
                                       mode) for the slicers' own calibration.
+``scan``                   input      High puts the limiting amplifier in its low-gain scan mode
+                                      (gain about 1.46, linear within 5 % over ±200 mV out) for
+                                      the code search.
 ``te0`` to ``te6``         input      Even slicer trim, two's complement, ``te6`` the sign.
 ``to0`` to ``to6``         input      Odd slicer trim, as the even one.
 ``trim_range``             input      High selects the coarse trim range.
@@ -148,9 +151,10 @@ Bring the lane up in this order:
    default), trims each slicer's own offset with the limiting amplifier's
    outputs shorted by its zero input, sets the path DAC on the quiet input
    with CTLE stage 1 running, and checks each result at ±k codes (CAL). It
-   then scores every CTLE code by the error-free trim range of each slicer in
-   the coarse range (SEARCH), and drives the best code with the trims and
-   the path code that CAL found (APPLY).
+   then scores every CTLE code with the limiting amplifier in its scan mode
+   by the sum of both slicers' inner openings over the sum of their outer
+   spans in the coarse range (SEARCH), and drives the best code with the
+   trims and the path code that CAL found, at full gain (APPLY).
 4. Wait for ready or fail, or poll STATUS. In READY the codes stay on the
    control lines and ERRORS_EVEN and ERRORS_ODD count bit errors of each
    slicer. In FAIL, STATUS gives the cause.
@@ -233,9 +237,9 @@ Address  Name             Access  Fields                                        
                                   codes
 0x0E     TRIMS            ro      [6:0] trim_even; [13:7] trim_odd, as driven on the ports      0
 0x0F     OVERRIDE_TRIMS   rw      [6:0] trim_even; [13:7] trim_odd                              0
-0x10+c   OPENING[c]       ro      Code c = 0 to 15: [6:0] opening in coarse codes, the          0
-                                  smaller of the two slicers and 0 if the code did not lock;
-                                  [7] an edge clipped; [8] locked
+0x10+c   OPENING[c]       ro      Code c = 0 to 15, in coarse codes: [6:0] even slicer's        0
+                                  inner opening; [13:7] odd slicer's; [14] clipped; [15]
+                                  locked. All 0 if the code did not lock
 0x20     EDGES_EVEN       ro      At the chosen code: [6:0] lower edge; [13:7] upper edge;      0
                                   [14] lower clipped; [15] upper clipped
 0x21     EDGES_ODD        ro      As EDGES_EVEN, for the odd slicer                             0
@@ -246,6 +250,9 @@ Address  Name             Access  Fields                                        
          DISTANCE                 result, in path codes
 0x25     MIDPOINTS        ro      Midpoints of the chosen code's edges in fine codes, 2 ×       0
                                   (upper + lower) saturated: [6:0] even; [13:7] odd
+0x30+c   SPAN[c]          ro      Code c = 0 to 15, in coarse codes: [6:0] even slicer's span   0
+                                  between its outer edges; [13:7] odd slicer's. 0 if the code
+                                  did not lock
 =======  ===============  ======  ===========================================================  =========
 
 =====  =========================  ==================================================
@@ -285,27 +292,20 @@ includes that file.
 Unmet rows and open items
 -------------------------
 
-The slicer offset rows are unmet. After calibration, the code search and
-APPLY, the worst residual offset over 32 mismatch seeds and both slicers is
-32.76 mV at tt, 21.64 mV at ss_hot, 41.18 mV at ss_cold and 33.55 mV at
-ff_cold, against the specification's 12 mV. These are the best figures of
-three recorded attempts, and they come from the committed design. The
-offsets that calibration sees have a sigma of 43.6, 38.8, 42.5 and 46.8 mV,
-so the fine trim range covers only 2.05, 2.12, 1.98 and 2.02 sigma against
-the project's 3.5, and 1, 0, 3 and 2 of the 32 seeds have a slicer whose
-calibration fails at tt, ss_hot, ss_cold and ff_cold. A 1.2 times larger
-fine step reached 2.49 sigma at tt and no calibration failure there, but a
-larger residual. ``doc/offset.rst`` and ``doc/design_review.rst`` (findings
-O1 and O2) give the causes. Note that the lane itself runs error-free at
-every corner, because the model and the transistor lane carry no mismatch.
+One row of the sign-off is unmet. Under mismatch the trim DAC's servo leaves
+its own offset between the trim pair's common mode and the limiting
+amplifier's, 19.4 to 20.7 mV over 32 seeds at the four corners against the
+project's 3 mV (offset bench, ``offset_trim_cm_gap``). Without mismatch the
+gap is under 1 mV. The gap only scales the trim step by a few per cent,
+because calibration sets each trim at the gap that data later sees, and the
+residual offset against the eye's centre is met at every corner. This row
+has had three recorded attempts (``doc/notes/slicer.rst``).
 
-Outside the locked corners, slow transistors with passives at 0.85 bring the
-CTLE's best peaking to 9.54 dB at 0.665 V and 100 C and 10.99 dB at 0 C,
-against 12 dB (``make crossed``, ``doc/crossed_corners.rst``). Three
-attempts to mend it are recorded in ``doc/notes/ctle.rst``. The one that met
-12 dB there raised every code's peaking by about 4.5 dB, and the search then
-trained an over-equalised code that cost the model's eye width at tt. Each
-of these items stands in ``signoff/pending``.
+The logic bench's case k gives the two slicers path offsets 21 mV apart that
+only the live path shows. Neither calibration step can take such a
+difference, so the case ends in FAIL and is kept as a listed miss. The
+whole sign-off's CPU time is recorded against its budget of 200 CPU minutes
+in the README. Each of these items stands in ``signoff/pending``.
 
 Eye at the slicer input
 -----------------------
