@@ -1,11 +1,10 @@
 """CTLE testbench at the other end of the passive spread, on stand-in blocks"""
 
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from standin import run_on_stand_ins
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ctle.sp"
@@ -82,18 +81,7 @@ def peaking(scale, follow="res_scale"):
 def run_bench(tmp_path, res, follow="res_scale", slow="1e-18", patch=None):
     """The testbench's own analyses, on the stand-in blocks at one res_scale."""
     blocks = STAND_INS.format(res=res, series=SERIES, shunt=SHUNT, cap=CAP, follow=follow, slow=slow)
-    title, body = BENCH.read_text().split("\n", 1)
-    body = body.replace(".include blocks/ctle.sp\n", blocks)
-    if patch:
-        assert patch[0] in body, f"the bench no longer holds {patch[0]!r}"
-        body = body.replace(*patch)
-    deck = tmp_path / "ctle.sp"
-    deck.write_text(f"{title}\n{body}")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    figures = {name: float(value) for name, value in
-               re.findall(r"^([a-z_0-9]+) = ([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", run.stdout, re.MULTILINE | re.IGNORECASE)}
-    return run, figures
+    return run_on_stand_ins(BENCH, blocks, tmp_path, patch)
 
 
 @pytest.mark.parametrize("res, ends", [

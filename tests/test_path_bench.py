@@ -1,11 +1,10 @@
 """Path DAC testbench on stand-in blocks with known answers"""
 
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+from standin import run_on_stand_ins
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "path_dac.sp"
@@ -79,15 +78,7 @@ def run_bench(tmp_path, weights):
     """The testbench's own analyses and measures, on the stand-in blocks."""
     sink_n, sink_p = sinks(weights)
     blocks = STAND_INS.format(cm=CM, load=LOAD, gain=GAIN, knee=KNEE, unit=UNIT, sink_n=sink_n, sink_p=sink_p)
-    title, body = BENCH.read_text().split("\n", 1)
-    body = body.replace(".include blocks/ctle.sp\n", blocks)
-    deck = tmp_path / "path_dac.sp"
-    deck.write_text(f"{title}\n{body}")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    figures = {name: float(value) for name, value in
-               re.findall(r"^([a-z_0-9]+) = ([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", run.stdout, re.MULTILINE | re.IGNORECASE)}
-    return run, figures
+    return run_on_stand_ins(BENCH, blocks, tmp_path)
 
 
 @pytest.mark.parametrize("weights, near", [
