@@ -52,6 +52,9 @@ PATH_HIGH = (1 << (PATH_WIDTH - 1)) - 1
 # level of the path DAC's switch gates when on, the cascode level near 0.6 V
 PATH_CAS = 0.6
 
+# the limiting amplifier's bias, its own starting guess
+LA_BIAS = 0.26
+
 # integration
 # A 2 ps step limit moved the tt eye by 0.5 % in height against 1 ps; 4 ps moved it by 1.8 %.
 # The print step sets only the first step, because ngspice writes every accepted point.
@@ -256,6 +259,17 @@ def path_nodesets(codes):
     return [f".nodeset v({node})={value:.4g}" for node, value in volts.items()]
 
 
+def amplifier_nodesets(vdd, scan=False):
+    """Starting guesses for the limiting amplifier's scan select, which follows the scan input.
+
+    The select passes the bias to one group of tails and grounds the other. Without these
+    guesses the lane's operating point at ff_cold needed gmin stepping.
+    """
+    volts = {"xlane.xla.scan_b": 0.0 if scan else vdd, "xlane.xla.g_full": 0.0 if scan else LA_BIAS,
+             "xlane.xla.g_scan": LA_BIAS if scan else 0.0}
+    return [f".nodeset v({node})={value:.4g}" for node, value in volts.items()]
+
+
 def deck_text(corner, header, netlist, sources, codes, clocks, release, stop, outputs, saves,
               max_step=MAX_STEP, print_step=PRINT_STEP, options=(), marker="lane_complete", channel=None):
     """The whole lane with bench transmitter, DC blocks, channel and pads.
@@ -297,10 +311,11 @@ def deck_text(corner, header, netlist, sources, codes, clocks, release, stop, ou
         "",
         f"Xlane {LANE_PORTS} lane",
         "",
-        "* starting guesses of the path DAC at its code",
+        "* starting guesses of the path DAC at its code and of the amplifier's scan select",
         "* Placed before the lane's instance, they lost to the cell's own guesses for code 0,",
         "* and the operating point needed gmin stepping.",
         *path_nodesets(codes),
+        *amplifier_nodesets(corner.vdd),
         "",
         "* Gear integration: with the trapezoidal rule an ss_hot run stalled at its first clock edges.",
         ".option method=gear",

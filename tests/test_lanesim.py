@@ -481,3 +481,12 @@ def test_decks_include_the_channel_in_use(tmp_path, monkeypatch):
     with pytest.raises(lanesim.LaneError, match="no delay line"):
         lanesim.use_channel(broken)
     assert lanesim.channel_path() == longer.resolve()
+
+
+def test_amplifier_nodesets_follow_the_scan_input():
+    print("scan low: scan_b at vdd, the full-gain tails at the bias, the scan tails grounded; scan high the reverse")
+    low = {re.search(r"v\((.+)\)", line)[1]: float(line.split("=")[1]) for line in lanesim.amplifier_nodesets(0.7)}
+    high = {re.search(r"v\((.+)\)", line)[1]: float(line.split("=")[1])
+            for line in lanesim.amplifier_nodesets(0.7, scan=True)}
+    assert low == {"xlane.xla.scan_b": 0.7, "xlane.xla.g_full": lanesim.LA_BIAS, "xlane.xla.g_scan": 0.0}
+    assert high == {"xlane.xla.scan_b": 0.0, "xlane.xla.g_full": 0.0, "xlane.xla.g_scan": lanesim.LA_BIAS}
