@@ -24,7 +24,21 @@ export HOLD_SLACK_MARGIN = 10
 export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.60
+
+# Keep one free site on each side of every cell. Abutted cells give the pin access
+# search large clusters of neighbours, which cost more CPU time than the rest of
+# placement and global routing together.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export PLACE_DENSITY = 0.70
+
+# global routing
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/route_layers.tcl
+
+# The sign-off reads none of the per-stage metrics or the IR drop report.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
 
 # flow hooks
 export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_word_root.tcl
