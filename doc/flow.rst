@@ -28,8 +28,19 @@ Synthesis                 read_slang, at the slow corner (``CORNER = WC``).
 Corners                   ``CORNERS = slow fast``, the WC and BC NLDM Liberty
                           of the RVT cells; repair runs at both.
 Hold margin               10 ps (``HOLD_SLACK_MARGIN``).
-Floorplan                 45 % core utilisation, aspect ratio 1, 2 µm margin,
-                          placement density 0.60.
+Floorplan                 45 % core utilisation, aspect ratio 1, 2 µm margin.
+Placement                 One site of padding on each side of every cell in
+                          global and detailed placement, and placement density
+                          0.70 of the padded area. Abutted cells made pin
+                          access the slowest step ahead of detailed routing.
+Global routing            ``flow/route_layers.tcl`` reserves 90 % of M2 and
+                          60 % of M3 (the platform reserves 25 % of every
+                          layer), which leaves M2 to pin access and lifts the
+                          longer wires to M4 and M5.
+Skipped reports           The per-stage metrics (``SKIP_REPORT_METRICS``) and
+                          the IR drop analysis (``PWR_NETS_VOLTAGES`` and
+                          ``GND_NETS_VOLTAGES`` empty). The sign-off reads
+                          neither.
 Word clock root           ``flow/keep_word_root.tcl`` keeps the gate at the
                           root of clk_1g, so that the flow's inverter repair
                           does not clone it away.
@@ -97,27 +108,53 @@ trims and cycle counts; ``python3 -m angus.resettest``, no unknown output).
 Results
 -------
 
-The figures come from the flow bench in the whole sign-off of commit d42f518
-(``bash .ci/run`` on a fresh clone, 2026-12-21), on the logic with CAL's path
-step. They are figures of the routed layout with its parasitics extracted by
-the flow's own OpenRCX, each read from the flow's reports.
+The figures come from a run by hand of ``python3 -m angus.flow`` on commit
+11a84e6 (2026-12-21), on the logic with CAL's path step. They are figures of
+the routed layout with its parasitics extracted by the flow's own OpenRCX,
+each read from the flow's reports.
 
 ===================================  ========  ======  =====
 Row                                  Limit     Figure  Unit
 ===================================  ========  ======  =====
-Worst setup slack, slow corner       ≥ 0       22.3    ps
-Worst hold slack, slow corner        ≥ 0       46.4    ps
-Worst setup slack, fast corner       ≥ 0       175.0   ps
-Worst hold slack, fast corner        ≥ 0       12.6    ps
+Worst setup slack, slow corner       ≥ 0       28.0    ps
+Worst hold slack, slow corner        ≥ 0       41.9    ps
+Worst setup slack, fast corner       ≥ 0       175.8   ps
+Worst hold slack, fast corner        ≥ 0       11.8    ps
 Detailed router violations           0         0
 Derate, early and late               ≥ 5       5       %
 ===================================  ========  ======  =====
 
-The flow reports a design area of 1175 µm² at 50 % utilisation at the end
-of the flow. Detailed routing took 32.7 minutes and 62 CPU minutes on two
-threads, most of the flow's 84 CPU minutes. The slow
-corner is the kit's SS Liberty at 0.63 V and 100 C, below the lane's ss
-supply of 0.665 V.
+The flow reports a design area of 1177 µm² at 50 % utilisation after
+detailed routing. The slow corner is the kit's SS Liberty at 0.63 V and
+100 C, below the lane's ss supply of 0.665 V.
+
+Run time
+--------
+
+Detailed routing takes most of the flow's time. Its first pass routes
+every tile, and the next two reroute every net of each tile that still holds
+a violation, so their cost follows the number of violations that the first
+pass leaves. The table gives the flow before and after the padding, the
+reserved M2 and M3 capacity and the skipped reports. Both columns are runs by
+hand of ``python3 -m angus.flow`` under ``/usr/bin/time -v`` with two
+threads, on commit e194627 (before) and 11a84e6 (after), 2026-12-21, on a
+machine shared with other simulations.
+
+=====================================  ======  =====  ====
+Figure                                 Before  After  Unit
+=====================================  ======  =====  ====
+Wall time of the whole bench           33.4    19.0   min
+CPU time of the whole bench            57.3    33.6   min
+CPU time of detailed routing           43.5    25.7   min
+CPU time of its pin access             3.5     0.5    min
+CPU time of global routing             6.0     2.3    min
+Violations after the first pass        2335    1687
+Violations after the second pass       262     112
+=====================================  ======  =====  ====
+
+CPU time depends on the load of the machine. In the whole sign-off of commit
+d42f518 the flow used 84 CPU minutes with the settings of the before column,
+62 of them in detailed routing.
 
 The planted slip ``tests/faults/flow_hold_margin.patch`` sets the hold
 margin to -100 ps, and repair then leaves a hold slack of -82.2 ps at the
@@ -125,7 +162,3 @@ slow corner and -49.9 ps at the fast corner (``python3 -m angus.flow`` on a
 patched copy, 2026-12-20), so the row ``flow_hold_slow`` fails. It runs only
 under ``signoff run --release``, and the release run of commit 7d7fe0e
 (2026-12-20) caught it by ``flow_hold_slow`` at -82.2 ps.
-
-The flow takes about 22 minutes of wall time with two threads on an idle
-machine (a run by hand, 2026-12-20): 14 of them in detailed routing, whose
-first pass leaves about 1,700 violations that later passes clear.

@@ -94,3 +94,46 @@ Cause: in a session with both corners, the generated clock's latency at the
 
 Fix: ``flow/corner_timing.tcl`` times the final database in one session for
 each corner, and the flow bench reads those reports.
+
+Detailed routing took most of the flow's CPU time
+-------------------------------------------------
+
+Symptom: in the whole sign-off of commit d42f518 the flow used 84 CPU
+minutes, 62 of them in detailed routing, whose first pass left 2,335
+violations on a block of about 8,000 cells. Global routing reported no
+overflow, and M5 to M7 carried less than 3 % of its demand.
+
+Cause: the platform reserves 25 % of every layer, so global routing put 41 %
+of its demand on M2. The detailed router also needs M2 for the access to
+every M1 pin, which global routing does not count, and 1,543 of the
+violations were on M2, end-of-line keep-out above all. They were
+spread evenly over the block, so the second and third passes, which reroute
+every net of a tile that holds a violation, went over most of the block
+again. Abutted cells also made pin access slow, 3.5 CPU minutes in detailed
+routing and about as much again in global routing.
+
+Fix: ``flow/route_layers.tcl`` reserves 90 % of M2 and 60 % of M3 ahead of
+global routing, and every cell has a site of padding on each side.
+``doc/flow.rst`` gives the run time before and after.
+
+The settings below were tried by runs by hand on 2026-12-21. The first row
+is the whole flow of commit e194627. The second is the same flow with padding
+from placement on, stopped after the first pass. The others are global and
+detailed routing alone on that padded placement and clock tree, with the first
+pass only (``DETAILED_ROUTE_END_ITERATION = 0``).
+
+==================================  ==========  ==============
+Reserved capacity                   Violations  CPU time (min)
+==================================  ==========  ==============
+25 % of every layer, no padding     2335        13.7
+25 % of every layer                 2258        13.3
+M2 50 %, M3 40 %                    2043        10.7
+M2 70 %, M3 50 %                    1795        10.0
+M2 90 %, M3 60 %                    1544        9.2
+M2 70 %, M3 50 %, clock on M2-M7    1862        8.9
+==================================  ==========  ==============
+
+Padding alone left the violations where they were and only sped up pin
+access. Clock routing from M2 instead of M4 was not kept, because it left
+more violations than the same capacities with the clock on M4, and its gain
+in CPU time was within the spread that the machine's load gives.
