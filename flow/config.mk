@@ -20,6 +20,10 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 10
 
+# Repair to 60 ps of setup slack before routing. Repaired to zero, the checker's deepest path
+# missed setup by 23 ps at the slow corner once routed.
+export SETUP_SLACK_MARGIN = 60
+
 # floorplan
 export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1

@@ -34,6 +34,7 @@ module prbs7_check
   logic [WORD_WIDTH-1:0]           one_right;
   logic                            clean;
   logic                            lock_now;
+  logic                            cleared;
 
   // compare with the prediction from the last seven bits
   assign expected = prbs7_next(history);
@@ -96,17 +97,23 @@ module prbs7_check
     end
   end
 
-  // count errors since lock, saturating
+  // Count errors since lock, saturating, from the registered word counts. The adder behind
+  // the prediction and the bit count missed setup at the slow corner, so the counts follow the
+  // words by one cycle, and the word of the clearing cycle is dropped one cycle later.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       errors_even <= '0;
       errors_odd <= '0;
-    end else if (clear_counts || lock_now) begin
-      errors_even <= '0;
-      errors_odd <= '0;
-    end else if (locked && !restart) begin
-      errors_even <= add_saturating(errors_even, mismatch_even);
-      errors_odd <= add_saturating(errors_odd, mismatch_odd);
+      cleared <= 1'b0;
+    end else begin
+      cleared <= clear_counts || lock_now;
+      if (clear_counts || lock_now) begin
+        errors_even <= '0;
+        errors_odd <= '0;
+      end else if (!cleared) begin
+        errors_even <= add_saturating(errors_even, word_errors_even);
+        errors_odd <= add_saturating(errors_odd, word_errors_odd);
+      end
     end
   end
 
