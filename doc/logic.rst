@@ -339,7 +339,8 @@ in a row after the seed lock it. A zero history never counts as clean, because
 an all-zero stream also obeys the recurrence. Once locked it runs on its own
 prediction, so each wrong bit is counted once, against the slicer that
 decided it. ERRORS_EVEN and ERRORS_ODD restart from zero at each lock and go
-on counting in READY.
+on counting in READY. They add each word's count one cycle after the word,
+from the registered per-word counts that SEARCH also reads.
 
 ========================  ====================================
 Step                      clk_1g cycles

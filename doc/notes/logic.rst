@@ -207,3 +207,23 @@ Makefile's pattern for that line took only digits and a point. The unit test
 read the line with the same pattern.
 
 Fix: both patterns take the exponent form. The figures are unchanged.
+
+The error counts missed setup at the slow corner
+------------------------------------------------
+
+Symptom: with the ratio search, the flow with its reduced run time
+(``signoff sim signoff/angus.toml flow``, ``/work/runs/lead/flowmerge``)
+routed with no violation but left −23.1 ps of setup slack at the slow corner,
+on the path from the checker's history to ERRORS_ODD. Other paths of the
+search's brackets and the trim outputs sat between 1 and 25 ps.
+
+Cause: the error counts added each word's mismatch count in the cycle of the
+word, behind the prediction's XNOR tree, the bit count and a 16-bit
+saturating adder. The larger block moved the checker's cells apart, and the
+flow repaired timing to zero slack before routing, so the routed parasitics
+took the path past setup.
+
+Fix: the counts add the registered per-word counts one cycle later, and a
+clear drops the word of its cycle one cycle later too, so every count is the
+same. The flow repairs to 60 ps of setup slack before routing
+(``SETUP_SLACK_MARGIN``).
