@@ -807,6 +807,16 @@ planted CTLE fault applied (``/work/runs/lead/fault/model_tt``).
        channel the generator makes up to 20 dB at 8 GHz.
      - ``tests/test_model.py`` and ``make long-channel``
        (``doc/long_runs.rst``).
+   * - L2
+     - With the ratio search the logic grew from 5,831 to 7,723 cells, and
+       the routed block missed setup by 23.1 ps at the slow corner on the
+       path from the checker's history to the error counts, with the
+       search's brackets and the trim outputs within 1 to 25 ps.
+     - major
+     - The error counts add the registered per-word counts one cycle later,
+       and the flow repairs to 60 ps of setup slack before routing
+       (``doc/notes/logic.rst``).
+     - The flow rows.
    * - R1
      - Comments disagreed with the circuit: the NC pair's loop gain was
        said to be under 2 where the rule is under 1, and the CTLE's gm·Rs/2
