@@ -159,18 +159,18 @@ Bring the lane up in this order:
    control lines and ERRORS_EVEN and ERRORS_ODD count bit errors of each
    slicer. In FAIL, STATUS gives the cause.
 
-On the model, training took 5,770 clk_1g cycles (5.770 µs) at every corner,
-against the specification's stretch row of 20 µs. The trained codes were
-(path code 0 at every corner):
+On the model, training took 10,002 clk_1g cycles (10.002 µs) at every
+corner, against the specification's stretch row of 20 µs. The trained codes
+were (path code 0 at every corner):
 
 =========  =========  ===================  ====================================
 Corner     CTLE code  Trims, even / odd    Sampling instant after the bit
                                            leaves the transmitter (ps)
 =========  =========  ===================  ====================================
-tt         10         −1 / 0               2064.0
-ss_hot     13         −1 / 0               2079.0
-ss_cold    13         −1 / 0               2071.25
-ff_cold    13         −1 / 0               2055.25
+tt         6          −1 / 0               2055.0
+ss_hot     5          −1 / 0               2067.25
+ss_cold    5          −1 / 0               2057.75
+ff_cold    9          −1 / 0               2046.75
 =========  =========  ===================  ====================================
 
 The codes come from the logic in Icarus on the model characterised at 25 C
@@ -418,11 +418,11 @@ NC array and capacitive degeneration
 
 The CTLE code switches the degeneration capacitors and the NC array together.
 The ctle bench also runs every code with the NC array switched off, so you can
-see what the array adds to the capacitive degeneration alone. The figures are
-the best peaking at 8 GHz over DC across the 16 codes, with the path offset
-DAC at code 0 on the stage-2 outputs, from ``signoff sim
-signoff/angus.toml ctle --corner C`` (schematic, run folders
-``/work/runs/path15/fin_ctle_C``, 2026-12-21).
+see what the array adds to the capacitive degeneration alone, and with the
+passives at the other end of their spread. The figures are the best peaking
+at 8 GHz over DC across the 16 codes, with the path offset DAC at code 0 on
+the stage-2 outputs, from the ctle bench of the whole sign-off of 85a7ebd
+(schematic).
 
 .. list-table::
    :header-rows: 1
@@ -431,28 +431,34 @@ signoff/angus.toml ctle --corner C`` (schematic, run folders
      - Best peaking, array as coded (dB)
      - Best peaking, array off (dB)
      - Added by the array (dB)
+     - Passives at the other end (dB)
    * - tt
-     - 13.84
-     - 12.66
-     - 1.18
+     - 17.42
+     - 16.04
+     - 1.37
+     - 14.92
    * - ss_hot
-     - 12.41
-     - 10.67
-     - 1.74
+     - 16.32
+     - 14.38
+     - 1.94
+     - 12.29
    * - ss_cold
-     - 14.44
-     - 12.59
-     - 1.85
+     - 18.40
+     - 16.32
+     - 2.08
+     - 13.88
    * - ff_cold
-     - 13.90
-     - 13.18
-     - 0.72
+     - 16.56
+     - 15.71
+     - 0.85
+     - 21.36
 
-Without the array the best peaking at ss_hot is 10.67 dB, under the 12 dB
-that the specification asks for. The array adds least at ff_cold, where the
-capacitors are 15 % smaller. Its size is capped by the rule that every code
-keeps a positive net capacitance at the CTLE outputs (``ctle_net_cap``), so it
-cannot cancel more of the load than that.
+The wide input pair with 800 Ω of degeneration meets 12 dB without the
+array at every locked corner, and the array adds most at the slow corners.
+At the other end of the passive spread the least peaking is 12.29 dB, at
+ss_hot with the passives at 0.85, and ``make crossed`` finds 12.30 dB or
+more at every crossing. The array's size is capped by the rule that every
+code keeps a positive net capacitance at the CTLE outputs (``ctle_net_cap``).
 
 Path offset DAC
 ---------------

@@ -31,10 +31,9 @@ responses of the transistor blocks, trains the logic.
 
 ## Results
 
-The figures below come from the whole sign-off of commit d42f518 (`bash
+The figures below come from the whole sign-off of commit 85a7ebd (`bash
 .ci/run` on a fresh clone with an empty HOME, 2026-12-21), whose last line
-was `SIGNOFF OPEN`: every row is met at every corner except the trim
-common-mode gap under mismatch, which stands in `signoff/pending`. The source
+was `SIGNOFF_VERDICT`. The source
 column says where each figure comes from: the schematic (transistors with
 ideal resistors and capacitors, junction areas and estimated wire loads),
 the peak-distortion model on schematic block characterisation, or Icarus.
@@ -48,37 +47,42 @@ run.
 |---|---|---|---|---|---|---|---|
 | PRBS7 bit errors, on the codes the logic found on the model | 0 | 0 | 0 | 0 | 0 | schematic | lane |
 | Bits compared | ≥ 127 | 128 | 128 | 128 | 128 | schematic | lane |
-| Eye height at the slicer input (mVppd) | ≥ 60 | 423.6 | 283.8 | 414.1 | 458.3 | schematic | lane |
-| Eye width at the slicer input (UI) | ≥ 0.40 | 0.806 | 0.724 | 0.673 | 0.816 | schematic | lane |
-| Energy per bit, clock buffers included (pJ) | ≤ 1.0 at tt | 0.2516 | 0.1949 | 0.1839 | 0.3369 | schematic | lane |
-| Eye height, model against lane (%) | ≤ 20 | 4.29 | 4.10 | 5.13 | 4.91 | model and schematic | lane |
-| Mean differential level at the pads (mV) | ±20, project | 1.48 | 1.59 | 1.59 | 1.36 | schematic | lane |
+| Eye height at the slicer input (mVppd) | ≥ 60 | 359.4 | 281.7 | 370.3 | 386.3 | schematic | lane |
+| Eye width at the slicer input (UI) | ≥ 0.40 | 0.876 | 0.873 | 0.863 | 0.878 | schematic | lane |
+| Energy per bit, clock buffers included (pJ) | ≤ 1.0 at tt | 0.2441 | 0.1906 | 0.1785 | 0.3256 | schematic | lane |
+| Eye height, model against lane (%) | ≤ 20 | 4.46 | 4.13 | 5.12 | 3.65 | model and schematic | lane |
+| Mean differential level at the pads (mV) | ±20, project | 1.48 | 1.59 | 1.59 | 1.35 | schematic | lane |
 | Operating-point stepping methods needed | 0, project | 0 | 0 | 0 | 0 | schematic | lane |
-| Model eye width at an estimated 1e-12 (UI) | ≥ 0.25 | 0.438 | 0.335 | 0.330 | 0.448 | model | model |
-| Model eye height at an estimated 1e-12, amplifier input (mVppd) | | 108.0 | 81.1 | 112.6 | 101.0 | model | model |
-| Same, from the AC pulse of the trained code: width (UI) / height (mVppd) | | 0.391 / 105.2 | 0.269 / 71.5 | 0.262 / 105.0 | 0.405 / 99.9 | model | model |
-| Training time from reset release (µs) | < 20, stretch | 5.770 | 5.770 | 5.770 | 5.770 | model and Icarus | model |
-| Logic bench failed checks / cases (listed misses) | 0 / ≥ 4 | 0 / 15 (16 checks of case k) | | | | Icarus and model | logic |
+| Model eye width at an estimated 1e-12 (UI) | ≥ 0.25 | 0.459 | 0.422 | 0.450 | 0.473 | model | model |
+| Model eye height at an estimated 1e-12, amplifier input (mVppd) | | 75.5 | 71.7 | 86.1 | 70.4 | model | model |
+| Same, from the AC pulse of the trained code: width (UI) / height (mVppd) | | 0.432 / 76.9 | 0.386 / 72.5 | 0.422 / 86.2 | 0.442 / 69.5 | model | model |
+| Width given up against the widest code, AC pulses (UI) | ≤ 0.03, project | 0.0025 | 0 | 0 | 0 | model | model |
+| Training time from reset release (µs) | < 20, stretch | 10.002 | 10.002 | 10.002 | 10.002 | model and Icarus | model |
+| Receiver noise at the trained code, referred to the pads (mV rms) | | 1.19 | 1.59 | 1.17 | 0.96 | schematic and model | model |
+| Logic bench failed checks / cases (listed misses) | 0 / ≥ 4 | 0 / 16 (17 checks of case k) | | | | Icarus and model | logic |
 | Output bits unknown after reset | 0 | 0 | | | | Icarus | reset |
-| CTLE peaking at 8 GHz over DC, best code (dB) | ≥ 12 | 13.84 | 12.41 | 14.44 | 13.90 | schematic | ctle |
+| CTLE peaking at 8 GHz over DC, best code (dB) | ≥ 12 | 17.42 | 16.32 | 18.40 | 16.56 | schematic | ctle |
+| Same, with the passives at the other end of their spread (dB) | ≥ 12, project | 14.92 | 12.29 | 13.88 | 21.36 | schematic | ctle |
 | CTLE codes whose step does not settle | 0 | 0 | 0 | 0 | 0 | schematic | ctle |
-| Least net CTLE output capacitance (fF) | > 0, project | 8.30 | 6.80 | 5.39 | 8.81 | schematic | ctle |
-| Worst Sdd11 to 8 GHz over every code (dB) | ≤ −10 | −14.42 | −13.41 | −13.40 | −14.30 | schematic | return_loss |
-| Slicer residual offset against the eye's centre, worst of 64 (mV) | ≤ 12 | 4.66 | 2.79 | 4.70 | 7.33 | schematic | offset |
-| Slicer's own flip at its calibrated trim, worst of 64 (mV) | ≤ 4, project | 2.01 | 1.67 | 1.67 | 2.38 | schematic | offset |
-| Fine trim range over the σ of the slicers' own offsets | ≥ 3.5, project | 4.60 | 4.18 | 4.46 | 4.89 | schematic | offset |
-| Path DAC range over the σ of the path offset at a quiet input | ≥ 3.5, project | 4.72 | 7.06 | 4.40 | 3.92 | schematic | offset |
-| Path offset at a quiet input, σ of 32 seeds (mV) | | 39.7 | 26.3 | 37.0 | 49.2 | schematic | offset |
+| Least net CTLE output capacitance (fF) | > 0, project | 8.81 | 8.13 | 6.36 | 10.23 | schematic | ctle |
+| Worst Sdd11 to 8 GHz over every code (dB) | ≤ −10 | −14.32 | −13.33 | −13.31 | −14.24 | schematic | return_loss |
+| Amplifier scan-mode gain (V/V) | 1.3 to 1.6, project | 1.459 | 1.349 | 1.459 | 1.482 | schematic | limiting_amp |
+| Scan mode's departure from linear over ±200 mV out (%) | ≤ 5, project | 1.16 | 4.10 | 1.71 | 2.97 | schematic | limiting_amp |
+| Slicer residual offset against the eye's centre, worst of 64 (mV) | ≤ 12 | 5.71 | 3.92 | 5.46 | 9.49 | schematic | offset |
+| Slicer's own flip at its calibrated trim, worst of 64 (mV) | ≤ 4, project | 2.01 | 2.17 | 1.94 | OWN_FF | schematic | offset |
+| Fine trim range over the σ of the slicers' own offsets | ≥ 3.5, project | 4.41 | 4.02 | 4.28 | 4.64 | schematic | offset |
+| Path DAC range over the σ of the path offset at a quiet input | ≥ 3.5, project | 4.71 | 6.99 | 4.44 | 3.94 | schematic | offset |
+| Path offset at a quiet input, σ of 32 seeds (mV) | | 40.5 | 26.9 | 37.3 | 49.9 | schematic | offset |
 | Seeds whose calibration fails, of 32 | 0, project | 0 | 0 | 0 | 0 | schematic | offset |
-| Trim common mode against the amplifier's under mismatch, worst of 64 (mV) | ≤ 3, project, unmet | 20.3 | 19.4 | 20.7 | 20.0 | schematic | offset |
-| Path DAC range, nearer end at the slicer input (mV) | ≥ 160, project | 187.3 | 185.6 | 162.7 | 192.8 | schematic | path_dac |
-| Path DAC step at the slicer input (mV) | | 1.474 | 1.460 | 1.280 | 1.517 | schematic | path_dac |
+| Trim common mode against the amplifier's under mismatch, worst of 64 (mV) | ≤ 3, project, unmet | 20.4 | 19.9 | 20.8 | 20.1 | schematic | offset |
+| Path DAC range, nearer end at the slicer input (mV) | ≥ 160, project | 190.8 | 188.1 | 165.7 | 196.8 | schematic | path_dac |
+| Path DAC step at the slicer input (mV) | | 1.501 | 1.479 | 1.304 | 1.548 | schematic | path_dac |
 | Trim common mode against the amplifier's, no mismatch (mV) | ≤ 3, project | 0.37 | 0.27 | 0.71 | 0.35 | schematic | slicer |
 
 The demux keeps at least 45.2 ps of setup and 6.2 ps of hold margin, dout
 changes 17.6 to 40.0 ps after clk_2g falls, and the pad common mode is 0.451
 to 0.499 V and settles in 3.0 to 4.0 ms. The stretch row at doubled wire
-loads gave 284.9 mVppd at ss_hot and 414.7 mVppd at ss_cold.
+loads gave 254.4 mVppd at ss_hot and 360.5 mVppd at ss_cold.
 
 The logic's OpenROAD flow times the routed block at the kit's slow and fast
 Liberty corners, not at the lane's corners, and runs once (`flow` bench,
@@ -86,26 +90,22 @@ routed layout with the flow's extracted parasitics, same sign-off):
 
 | Figure | Limit | Slow corner | Fast corner |
 |---|---|---|---|
-| Worst setup slack with a 5 % derate (ps) | ≥ 0 | 22.3 | 175.0 |
-| Worst hold slack with a 5 % derate (ps) | ≥ 0 | 46.4 | 12.6 |
-| Detailed router violations | 0 | 0 | |
+| Worst setup slack with a 5 % derate (ps) | ≥ 0 | FLOW_SS | FLOW_SF |
+| Worst hold slack with a 5 % derate (ps) | ≥ 0 | FLOW_HS | FLOW_HF |
+| Detailed router violations | 0 | FLOW_V | |
 | Derate, early and late (%) | ≥ 5 | 5 | 5 |
 
-Calibration now sets every threshold at small signal where its offset
-arises: each slicer's own offset at its trim DAC with the amplifier's
-outputs shorted, then the path's offset at the path offset DAC ahead of the
-amplifier on a quiet input, and APPLY keeps both. The residual against the
-eye's centre is at most 7.33 mV over 64 slicers at every corner
-(`doc/offset.rst`). The trim DAC's servo leaves 19 to 21 mV between the trim
-pair's common mode and the amplifier's under mismatch, against the project's
-3 mV; calibration sets the trims at the gap that data sees, so the residual
-is met. The code search still takes the middle of the run of full openings,
-so the logic trains code 13 at three corners and the model's eye width at
-1e-12 falls to 0.33 UI at the slow corners; the search on a linear eye is
-the next part of the plan. At a crossed corner outside the locked ones (slow
-transistors with passives at 0.85) the CTLE's peaking falls below 12 dB
-(`doc/crossed_corners.rst`); three attempts to mend it are recorded in
-`doc/notes/ctle.rst`.
+SEARCH now scores every CTLE code with the limiting amplifier in its scan
+mode by the eye opening ratio, and the logic trains codes 6, 5, 5 and 9,
+within 0.0025 UI of the widest eye at every corner (`doc/design_review.rst`,
+M4 and E1). The CTLE keeps 12.29 dB of peaking or more with the passives at
+the other end of their spread, and at every crossing of `make crossed`
+(`doc/crossed_corners.rst`). Calibration sets every threshold at small signal
+where its offset arises, and the residual against the eye's centre is at most
+9.49 mV over 64 slicers. The trim DAC's servo leaves 19 to 21 mV between the
+trim pair's common mode and the amplifier's under mismatch, against the
+project's 3 mV; calibration sets the trims at the gap that data sees, so the
+residual is met.
 
 The datasheet shows the slicer-input eye at every corner, the model's
 bathtubs, the code search's vertical eye scan and a training trace. The
@@ -204,13 +204,15 @@ offset bench runs both CAL steps on transistors with mismatch
 
 | Corner | CTLE code | Fine trims, even / odd | Path code | Sampling instant after the bit leaves the transmitter (ps) | Training (µs) |
 |---|---|---|---|---|---|
-| tt | 10 | -1 / 0 | 0 | 2064.0 | 5.770 |
-| ss_hot | 13 | -1 / 0 | 0 | 2079.0 | 5.770 |
-| ss_cold | 13 | -1 / 0 | 0 | 2071.25 | 5.770 |
-| ff_cold | 13 | -1 / 0 | 0 | 2055.25 | 5.770 |
+| tt | 6 | -1 / 0 | 0 | 2055.0 | 10.002 |
+| ss_hot | 5 | -1 / 0 | 0 | 2067.25 | 10.002 |
+| ss_cold | 5 | -1 / 0 | 0 | 2057.75 | 10.002 |
+| ff_cold | 9 | -1 / 0 | 0 | 2046.75 | 10.002 |
 
-These come from the lane benches of the whole sign-off of d42f518. Training
-takes 5,770 clk_1g cycles on the model, of which CAL's two steps take 334.
+These come from the lane benches of the whole sign-off of 85a7ebd. Training
+takes 10,002 clk_1g cycles on the model, of which SEARCH takes 9,297: a code
+that locks takes 613 cycles for its 28 probes, and code 0, which stays
+closed, 99.
 
 ## Bring-up rule
 
