@@ -807,6 +807,18 @@ planted CTLE fault applied (``/work/runs/lead/fault/model_tt``).
        channel the generator makes up to 20 dB at 8 GHz.
      - ``tests/test_model.py`` and ``make long-channel``
        (``doc/long_runs.rst``).
+   * - E4
+     - Since the scan mode, the even slicer of seed 9 at ff_cold keeps its
+       downward flip beyond the offset bench's ramp window after the first
+       calibration step, entered as the window's bound of 4.50 mV against
+       the 4 mV row, with 1.94 mV between its upward and downward flips.
+       The bench as it was before its CPU cut gives the same bound on the
+       same cells, and the sign-off before the scan mode gave 2.38 mV there.
+     - major
+     - Not repaired. The residual against the eye's centre is still met
+       (9.49 mV at ff_cold against 12 mV). The row stands in
+       ``signoff/pending``.
+     - The row ``offset_own_residual``.
    * - L2
      - With the ratio search the logic grew from 5,831 to 7,723 cells, and
        the routed block missed setup by 23.1 ps at the slow corner on the

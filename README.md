@@ -69,7 +69,7 @@ run.
 | Amplifier scan-mode gain (V/V) | 1.3 to 1.6, project | 1.459 | 1.349 | 1.459 | 1.482 | schematic | limiting_amp |
 | Scan mode's departure from linear over ±200 mV out (%) | ≤ 5, project | 1.16 | 4.10 | 1.71 | 2.97 | schematic | limiting_amp |
 | Slicer residual offset against the eye's centre, worst of 64 (mV) | ≤ 12 | 5.71 | 3.92 | 5.46 | 9.49 | schematic | offset |
-| Slicer's own flip at its calibrated trim, worst of 64 (mV) | ≤ 4, project | 2.01 | 2.17 | 1.94 | OWN_FF | schematic | offset |
+| Slicer's own flip at its calibrated trim, worst of 64 (mV) | ≤ 4, project, unmet at ff_cold | 2.01 | 2.17 | 1.94 | 4.50, a bound | schematic | offset |
 | Fine trim range over the σ of the slicers' own offsets | ≥ 3.5, project | 4.41 | 4.02 | 4.28 | 4.64 | schematic | offset |
 | Path DAC range over the σ of the path offset at a quiet input | ≥ 3.5, project | 4.71 | 6.99 | 4.44 | 3.94 | schematic | offset |
 | Path offset at a quiet input, σ of 32 seeds (mV) | | 40.5 | 26.9 | 37.3 | 49.9 | schematic | offset |
