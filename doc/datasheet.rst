@@ -292,14 +292,18 @@ includes that file.
 Unmet rows and open items
 -------------------------
 
-One row of the sign-off is unmet. Under mismatch the trim DAC's servo leaves
+Two rows of the sign-off are unmet. Under mismatch the trim DAC's servo leaves
 its own offset between the trim pair's common mode and the limiting
 amplifier's, 19.4 to 20.7 mV over 32 seeds at the four corners against the
 project's 3 mV (offset bench, ``offset_trim_cm_gap``). Without mismatch the
 gap is under 1 mV. The gap only scales the trim step by a few per cent,
 because calibration sets each trim at the gap that data later sees, and the
 residual offset against the eye's centre is met at every corner. This row
-has had three recorded attempts (``doc/notes/slicer.rst``).
+has had three recorded attempts (``doc/notes/slicer.rst``). At ff_cold one
+slicer of the 64 keeps its own flip beyond the offset bench's window after
+the first calibration step, at a bound of 4.50 mV against the project's
+4 mV, since the limiting amplifier gained its scan mode. Its residual
+against the eye's centre is still met.
 
 The logic bench's case k gives the two slicers path offsets 21 mV apart that
 only the live path shows. Neither calibration step can take such a
