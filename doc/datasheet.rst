@@ -21,7 +21,7 @@ from Icarus, as each table and caption says. Nothing in the analog lane has
 been drawn, so no figure of the lane comes from an extracted layout. The
 logic's figures under Routed logic come from its routed layout with the
 parasitics that the OpenROAD flow extracts. Unless a caption says otherwise,
-a figure comes from the whole sign-off of commit d42f518 on 2026-12-21
+a figure comes from the whole sign-off of commit 85a7ebd on 2026-12-21
 (``bash .ci/run`` on a fresh clone, ``signoff run signoff/angus.toml``).
 The wire-load table below comes from an earlier build, as its caption
 says.
@@ -360,37 +360,36 @@ pulse at that code, as the model bench takes its eye width.
    curves are exact at 1e-12 and approximate elsewhere. Made by
    ``python3 -m angus.plots bathtub-run SIGNOFF --corner C --folder F`` at
    each corner, which characterises the blocks and runs the transient pulses
-   again on the codes of the whole sign-off of commit d42f518 (model on
-   schematic block characterisation, run folder
-   ``/work/runs/lead/datasheet/bathtub``, 2026-12-21). Each rerun gave the
-   eye width that the sign-off's model bench printed (0.4379, 0.3345, 0.3298
-   and 0.4484 UI).
+   again on the codes of the whole sign-off of commit 85a7ebd (model on
+   schematic block characterisation, run folder ``build/datasheet/bathtub``
+   of the working copy, 2026-12-21). Each rerun gave the eye width that the
+   sign-off's model bench printed (0.4585, 0.4218, 0.4495 and 0.4734 UI).
 
 Energy per bit
 --------------
 
-The lane draws 0.2516 pJ/bit at tt, clock buffers included, against the
-specification's 1.0 pJ/bit. The other corners give 0.1949 (ss_hot), 0.1839
-(ss_cold) and 0.3369 pJ/bit (ff_cold). The supply energy is integrated over
+The lane draws 0.2441 pJ/bit at tt, clock buffers included, against the
+specification's 1.0 pJ/bit. The other corners give 0.1906 (ss_hot), 0.1785
+(ss_cold) and 0.3256 pJ/bit (ff_cold). The supply energy is integrated over
 the 128 counted bits of the sign-off's lane runs (schematic).
 
 The lane's supply is split by block in a rerun of the sign-off's own lane
 deck at tt, in which each block group draws from vdd through its own 0 V
-source. The rerun gives the same 0 errors, 423.64 mV of eye height and
-0.2516 pJ/bit as the sign-off's lane run, and its groups add up to the whole
+source. The rerun gives the same 0 errors, 359.36 mV of eye height and
+0.2441 pJ/bit as the sign-off's lane run, and its groups add up to the whole
 supply current.
 
 ==================================  ===================  =======  ============
 Block                               Energy per bit (fJ)  Share    Current (mA)
 ==================================  ===================  =======  ============
-CTLE, two stages                    119.1                47.3 %   2.72
-Limiting amplifier                  95.8                 38.1 %   2.19
-Path offset DAC                     11.0                  4.4 %   0.25
-Clock buffers, four                 9.9                   3.9 %   0.23
+CTLE, two stages                    111.7                45.7 %   2.55
+Limiting amplifier                  95.8                 39.2 %   2.19
+Path offset DAC                     11.1                  4.5 %   0.25
+Clock buffers, four                 9.9                   4.1 %   0.23
 Slicers with trim DACs, two         8.4                   3.4 %   0.19
-Demux and dividers                  5.5                   2.2 %   0.13
+Demux and dividers                  5.5                   2.3 %   0.13
 Termination                         1.8                   0.7 %   0.04
-Whole lane                          251.6                         5.75
+Whole lane                          244.1                         5.58
 ==================================  ===================  =======  ============
 
 The two analog amplifiers draw 85 % of the energy, because their
@@ -401,8 +400,8 @@ slicers and demux) draw under a tenth at 16 Gb/s.
 
    Energy per bit by block at tt over the 128 counted bits. Made by
    ``python3 -m angus.plots energy-run SIGNOFF --corner tt --folder F``
-   on the whole sign-off of commit d42f518 (schematic, run folder
-   ``/work/runs/lead/datasheet/energy/tt``, 2026-12-21, 300 CPU s) and drawn
+   on the whole sign-off of commit 85a7ebd (schematic, run folder
+   ``build/datasheet/energy/tt`` of the working copy, 2026-12-21, 237 CPU s) and drawn
    by ``python3 -m angus.plots energy``.
 
 Channel
@@ -495,8 +494,9 @@ whole table, with every margin at every corner at both loads and the run that
 made each figure, is in ``doc/wire_loads.rst``. The figures below are taken
 from it. That run was made on an earlier build, before the path offset DAC
 and the 2:1 coarse trim range, so its offset row is the residual of that
-build's calibration. In the whole sign-off of commit d42f518 the stretch row
-at doubled wire loads gave 284.9 mVppd at ss_hot and 414.7 mVppd at ss_cold.
+build's calibration, and before the scan mode and the wide-pair CTLE. In the
+whole sign-off of commit 85a7ebd the stretch row at doubled wire loads gave
+254.4 mVppd at ss_hot and 360.5 mVppd at ss_cold.
 
 The margins that move most are the timing margins at the slow corners. At
 ss_hot and ss_cold the logic's code search moves from code 11 to code 13 when
