@@ -611,22 +611,22 @@ Routed logic
 The logic is placed and routed by the kit's stock OpenROAD flow and timed at
 the kit's slow and fast corners with a 5 % derate. The figures below are of
 the routed layout with its extracted parasitics, from the flow bench in the
-whole sign-off of commit d42f518 (2026-12-21). ``doc/flow.rst`` gives the
+whole sign-off of commit 85a7ebd (2026-12-21). ``doc/flow.rst`` gives the
 settings and constraints.
 
 =====================================  ======  =====
 Figure                                 Value   Unit
 =====================================  ======  =====
-Worst setup slack, slow corner         22.3    ps
-Worst hold slack, slow corner          46.4    ps
-Worst setup slack, fast corner         175.0   ps
-Worst hold slack, fast corner          12.6    ps
+Worst setup slack, slow corner         6.0     ps
+Worst hold slack, slow corner          46.0    ps
+Worst setup slack, fast corner         175.7   ps
+Worst hold slack, fast corner          9.0     ps
 Detailed router violations             0
-Design area at 50 % utilisation        1175    µm²
+Design area at 51 % utilisation        1549    µm²
 =====================================  ======  =====
 
 .. figure:: routed_logic.png
    :width: 60%
 
    The routed lane logic, metal 2 to metal 7, drawn by ``make flow-image``
-   from the GDS of the flow bench in the whole sign-off of commit d42f518.
+   from the GDS of the flow bench in the whole sign-off of commit 85a7ebd.

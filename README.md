@@ -90,9 +90,9 @@ routed layout with the flow's extracted parasitics, same sign-off):
 
 | Figure | Limit | Slow corner | Fast corner |
 |---|---|---|---|
-| Worst setup slack with a 5 % derate (ps) | ≥ 0 | FLOW_SS | FLOW_SF |
-| Worst hold slack with a 5 % derate (ps) | ≥ 0 | FLOW_HS | FLOW_HF |
-| Detailed router violations | 0 | FLOW_V | |
+| Worst setup slack with a 5 % derate (ps) | ≥ 0 | 6.0 | 175.7 |
+| Worst hold slack with a 5 % derate (ps) | ≥ 0 | 46.0 | 9.0 |
+| Detailed router violations | 0 | 0 | |
 | Derate, early and late (%) | ≥ 5 | 5 | 5 |
 
 SEARCH now scores every CTLE code with the limiting amplifier in its scan
