@@ -28,6 +28,11 @@ Synthesis                 read_slang, at the slow corner (``CORNER = WC``).
 Corners                   ``CORNERS = slow fast``, the WC and BC NLDM Liberty
                           of the RVT cells; repair runs at both.
 Hold margin               10 ps (``HOLD_SLACK_MARGIN``).
+Setup margin              60 ps (``SETUP_SLACK_MARGIN``) in the repairs after
+                          clock tree synthesis and global routing, because
+                          the routed parasitics took the ratio search's
+                          logic 23 ps past setup at the slow corner when the
+                          repairs aimed at zero.
 Floorplan                 45 % core utilisation, aspect ratio 1, 2 µm margin.
 Placement                 One site of padding on each side of every cell in
                           global and detailed placement, and placement density
@@ -108,25 +113,31 @@ trims and cycle counts; ``python3 -m angus.resettest``, no unknown output).
 Results
 -------
 
-The figures come from a run by hand of ``python3 -m angus.flow`` on commit
-11a84e6 (2026-12-21), on the logic with CAL's path step. They are figures of
-the routed layout with its parasitics extracted by the flow's own OpenRCX,
-each read from the flow's reports.
+The figures come from the flow bench of the whole sign-off of commit 85a7ebd
+(``bash .ci/run`` on a fresh clone, 2026-12-21), on the logic with the ratio
+search (7,723 cells after synthesis against 5,831 before). They are figures
+of the routed layout with its parasitics extracted by the flow's own
+OpenRCX, each read from the flow's reports.
 
 ===================================  ========  ======  =====
 Row                                  Limit     Figure  Unit
 ===================================  ========  ======  =====
-Worst setup slack, slow corner       ≥ 0       28.0    ps
-Worst hold slack, slow corner        ≥ 0       41.9    ps
-Worst setup slack, fast corner       ≥ 0       175.8   ps
-Worst hold slack, fast corner        ≥ 0       11.8    ps
+Worst setup slack, slow corner       ≥ 0       6.0     ps
+Worst hold slack, slow corner        ≥ 0       46.0    ps
+Worst setup slack, fast corner       ≥ 0       175.7   ps
+Worst hold slack, fast corner        ≥ 0       9.0     ps
 Detailed router violations           0         0
 Derate, early and late               ≥ 5       5       %
 ===================================  ========  ======  =====
 
-The flow reports a design area of 1177 µm² at 50 % utilisation after
+The flow reports a design area of 1549 µm² at 51 % utilisation after
 detailed routing. The slow corner is the kit's SS Liberty at 0.63 V and
-100 C, below the lane's ss supply of 0.665 V.
+100 C, below the lane's ss supply of 0.665 V. The repairs to 60 ps of setup
+slack do not converge on the search's brackets and trim outputs: each ran
+about 27 minutes of wall time with two threads in a run by hand
+(``/work/runs/lead/flowB_run``, the same logic without the cell padding,
+which gave 16.2 ps of setup slack at the slow corner). A shorter logic depth
+in the search would give back that time.
 
 Run time
 --------
