@@ -33,7 +33,7 @@ responses of the transistor blocks, trains the logic.
 
 The figures below come from the whole sign-off of commit 85a7ebd (`bash
 .ci/run` on a fresh clone with an empty HOME, 2026-12-21), whose last line
-was `SIGNOFF_VERDICT`. The source
+was `SIGNOFF FAIL`: every failing row but one stood in `signoff/pending`, and that one, the slicer's own flip at ff_cold, is listed there by the next commit, so the sign-off of the final tree is expected to end `SIGNOFF OPEN`. The source
 column says where each figure comes from: the schematic (transistors with
 ideal resistors and capacitors, junction areas and estimated wire loads),
 the peak-distortion model on schematic block characterisation, or Icarus.
@@ -291,33 +291,35 @@ pulse at the trained code are printed beside it as `ac_eye_width_ui` and
 
 ## CPU time
 
-The whole `bash .ci/run` on a fresh clone of commit d42f518 took 5,222 s on
-an 8-core machine with nothing else running, and its processes used 316.5
-CPU minutes (user) and 5.6 (system). That is over the budget of 200 CPU
-minutes, and a 2-core machine would need about 160 minutes, over CI's 120,
-an estimate from these figures, not a measured run. The budget stands in
-`signoff/pending` as unmet. The flow's detailed routing alone used 62 CPU
-minutes on two threads, the whole flow 84. The lane benches' runs reported
-569 to 787 CPU s each (819 to 1,733 before the 2:1 coarse range), the model
-bench 309 to 445 CPU s a corner, and the offset bench 1,030 to 1,187 CPU s a
-corner against the plan's 1,000. The wall time of each run folder, from
+The whole `bash .ci/run` on a fresh clone of commit 85a7ebd took about 101
+minutes on an 8-core machine that was also running other jobs (long runs and
+flow studies). Its sign-off ended `SIGNOFF FAIL` on the slicer's own flip at
+ff_cold, which the next commit lists in `signoff/pending`, so `make test`
+stopped before CI printed the shell's CPU times, and the CPU total of that
+run was not measured. The budget of 200 CPU minutes stands in
+`signoff/pending` as unmet. The sum of the run folders' wall times was
+269.3 minutes against 293.1 for d42f518. The offset bench fell from 1,030 to
+1,187 CPU s a corner to 498 to 570, and the lane bench no longer runs the
+transient pulses. The flow rose from 48 to 69 minutes of wall time on two
+threads, because its timing repairs now aim at 60 ps of setup slack on the
+larger logic (`doc/flow.rst`). The wall time of each run folder, from
 `python3 -m angus.runtimes`, was:
 
 | Runs | Seconds at each place | Sum (s) |
 |---|---|---|
-| offset | tt 1178, ss_hot 1173, ss_cold 1197, ff_cold 1348 | 4896 |
-| lane | tt 538, ss_hot 582, ss_cold 605, ff_cold 623, ss_hot wire ×2 707, ss_cold wire ×2 710 | 3766 |
-| flow | 2909 | 2909 |
-| model | tt 244, ss_hot 363, ss_cold 382, ff_cold 383 | 1373 |
-| demux | tt 177, ss_hot 176, ss_cold 177, ff_cold 189 | 718 |
-| ctle | tt 180, ss_hot 173, ss_cold 175, ff_cold 186 | 714 |
-| slicer | tt 148, ss_hot 140, ss_cold 149, ff_cold 147 | 584 |
-| logic | 155 | 155 |
-| path_dac, reset, return_loss, termination_startup | 1 to 9 each | 64 |
-| fault `ctle_degeneration` (model at four corners) | tt 191, ss_hot 528, ss_cold 726, ff_cold 771 | 2216 |
-| faults `apply_midpoint` and `logic_tie_first` (logic) | 95 and 93 | 188 |
-| fault `termination_leg` (return_loss at four corners) | 1 to 3 each | 8 |
-| all 51 runs | | 17589 (293.1 minutes) |
+| flow | 4164 | 4164 |
+| lane | tt 486, ss_hot 579, ss_cold 587, ff_cold 598, ss_hot wire ×2 502, ss_cold wire ×2 493 | 3244 |
+| offset | tt 740, ss_hot 733, ss_cold 773, ff_cold 836 | 3082 |
+| model | tt 302, ss_hot 448, ss_cold 438, ff_cold 460 | 1649 |
+| ctle | tt 251, ss_hot 226, ss_cold 218, ff_cold 286 | 982 |
+| slicer | tt 146, ss_hot 138, ss_cold 149, ff_cold 147 | 581 |
+| demux | tt 136, ss_hot 137, ss_cold 145, ff_cold 150 | 569 |
+| logic | 137 | 137 |
+| limiting_amp, path_dac, reset, return_loss, termination_startup | 1 to 19 each | 146 |
+| fault `ctle_degeneration` (model at four corners) | tt 166, ss_hot 382, ss_cold 394, ff_cold 375 | 1317 |
+| faults `apply_midpoint`, `logic_tie_first` and `search_inner_only` (logic) | 93, 88 and 93 | 274 |
+| fault `termination_leg` (return_loss at four corners) | 1 to 6 each | 12 |
+| all 56 runs | | 16157 (269.3 minutes) |
 
 Every run of the sign-off is one process except the flow, which runs two
 threads, and the characterisation inside the model and lane benches, which
