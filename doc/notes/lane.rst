@@ -101,3 +101,20 @@ Symptom: a second ``signoff sim`` of the lane bench at another corner stopped
 at once because another run was using its folder.
 
 Fix: each concurrent ``signoff sim`` gets its own ``--out`` folder.
+
+The lane's operating point needed gmin stepping at ff_cold
+---------------------------------------------------------
+
+Symptom: after the limiting amplifier gained its scan mode, the lane bench
+at ff_cold reported ``op_steps = 1`` (gmin stepping), which fails the
+project's row on a direct operating point. The other corners converged
+directly.
+
+Cause: the amplifier's scan select (``scan_b``, ``g_full`` and ``g_scan``)
+had no starting guess, so Newton began those nodes at 0 V, where the
+inverter and the tail selects are far from their answer.
+
+Fix: the lane deck sets them from the scan level after the lane's instance
+(``lanesim.amplifier_nodesets``). An operating-point copy of the ff_cold deck
+then converged directly, and the lane bench at ff_cold under ``signoff sim``
+(``/work/runs/lead/lane_ff_cold``) gave ``op_steps = 0``.
