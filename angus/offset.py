@@ -76,6 +76,11 @@ CONFIRM_ROUNDS = 4
 METHOD = "gear"
 OTHER_METHOD = "trap"
 MAX_STEP = 2.5e-12
+
+# Ramps and triangles take a 1 ps step limit. Under 2.5 ps, seed 9's even slicer at ff_cold
+# flipped up to 2.6 mV away from where 0.25, 0.5 and 1 ps runs put it, and those three
+# agreed within 0.15 mV. A ramp costs about twice as much CPU time under 1 ps.
+RAMP_MAX_STEP = 1e-12
 CTLE_CODE = 0
 PAD_OHMS = 100
 
@@ -887,7 +892,7 @@ def decision_deck(corner, header, netlist, setting, mismatch, nodesets, name, sl
     """An operating point at the setting, then clock periods of the slicers up to the last one read.
 
     A run takes DECISIONS periods, or those of a ramp across the slicer
-    input. The operating point at its start gives the slicer input's
+    input under the ramps' finer step limit. The operating point at its start gives the slicer input's
     differential and common mode and each trim pair's common mode. With
     held, the run leaves out the blocks ahead of the limiting amplifier,
     with their mismatch and nodesets, and holds eq_p and eq_n there. A
@@ -919,7 +924,7 @@ def decision_deck(corner, header, netlist, setting, mismatch, nodesets, name, sl
         f".option method={method}",
         ".control",
         *alter_lines(mismatch),
-        f"tran {PRINT_STEP:g} {stop:.6e} 0 {MAX_STEP:g}",
+        f"tran {PRINT_STEP:g} {stop:.6e} 0 {MAX_STEP if ramp is None else RAMP_MAX_STEP:g}",
         "let slicer_in = v(sl_p) - v(sl_n)",
         "meas tran slicer_in_v find slicer_in at=0",
         'echo "slicer_in = $&slicer_in_v"',

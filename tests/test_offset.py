@@ -825,7 +825,7 @@ def test_ramp_deck_drives_the_slicer_input(tmp_path):
     text = offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp", setting, {},
                                 {"sl_p": 0.47}, "ramp_up", offset.SLICERS, ramp)
     stop = offset.stop_time(offset.SLICERS, ramp.periods)
-    assert f"tran 1e-12 {stop:.6e} 0 2.5e-12" in text
+    assert f"tran 1e-12 {stop:.6e} 0 1e-12\n" in text
     assert text.count("meas tran q_even_") == ramp.periods and text.count("meas tran q_odd_") == ramp.periods
     assert f"Iinject sl_n sl_p pwl(0.000000e+00 {ramp.current(0.0):.9e} {stop:.6e} {ramp.current(stop):.9e})" in text
     assert ramp.current(0.0) < -0.3e-3 / 225.0 < ramp.current(stop)
@@ -1136,6 +1136,7 @@ def test_the_path_code_drives_the_path_dac(tmp_path):
     assert ".nodeset v(path0)" not in text and ".nodeset v(sl_p)=0.47" in text
     assert "rshunt" not in text
     assert text.count("meas tran q_odd_") == triangle.periods
+    assert f"0 {offset.RAMP_MAX_STEP:g}\n" in text and offset.RAMP_MAX_STEP == 1e-12
     with pytest.raises(offset.OffsetError):
         offset.decision_deck(corner, tmp_path / "header.sp", tmp_path / "cells.sp",
                              offset.Setting(False, False, (0, 0), 0.0, False, path=128), {}, {}, "bad")
