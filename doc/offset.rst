@@ -82,7 +82,9 @@ both slicers for two periods. The operating point stands for the logic's
 8-cycle wait. Each slicer's q is read 1.5 UI after its clock edge, where the
 lane's first demux rank samples it. The transient uses Gear's method with a
 step limit of 2.5 ps, which the design notes of the offset bench compare with
-shorter steps and with the trapezoidal rule. A run that needs the even slicer
+shorter steps and with the trapezoidal rule. The triangles and ramps that
+measure the flips take a 1 ps limit, because under 2.5 ps a flip at ff_cold
+lay 2.6 mV from where shorter steps put it. A run that needs the even slicer
 alone ends four steps after that slicer's read.
 
 Each run starts from nodesets: the operating point of its setting under the
@@ -387,45 +389,49 @@ Results
 -------
 
 These figures come from the schematic netlists, run on 2026-12-21 under
-signoff with the bench of commit 02e6fb8 on the cells of main at commit
-e194627::
+signoff with the ramps' 1 ps step limit on the cells of main at commit
+9f5985b, which carry the limiting amplifier's scan mode::
 
-   signoff sim signoff/angus.toml offset --corner CORNER --out /work/runs/offcpu/new_CORNER
-
-The tt column comes from a second tt run, ``/work/runs/offcpu/new2_tt``, which
-gave the same figures as ``new_tt`` and shared the machine with the older
-bench's tt run.
+   signoff sim signoff/angus.toml offset --corner CORNER --out /work/runs/ownflip/off_CORNER
 
 ============================================  ========  ========  ========  ========
 Figure                                        tt        ss_hot    ss_cold   ff_cold
 ============================================  ========  ========  ========  ========
-Worst residual, mV (``residual_mv``)          4.66      2.79      4.70      7.33
-Path offset sigma, mV (``path_sigma_mv``)     39.65     26.27     36.98     49.20
-Largest path offset, mV                       82.52     55.91     76.94     99.85
-Path range, nearer end, mV                    187.20    185.51    162.62    192.70
-Path LSB, mV                                  1.473     1.459     1.280     1.516
-Path range in path sigmas                     4.72      7.06      4.40      3.92
+Worst residual, mV (``residual_mv``)          5.71      3.18      5.18      10.12
+Path offset sigma, mV (``path_sigma_mv``)     40.58     26.91     37.40     49.98
+Largest path offset, mV                       77.91     51.92     72.08     94.35
+Path range, nearer end, mV                    190.69    187.95    165.63    196.68
+Path LSB, mV                                  1.500     1.478     1.303     1.548
+Path range in path sigmas                     4.70      6.98      4.43      3.94
 Seeds whose calibration fails                 0         0         0         0
-Own offset sigma, mV (``own_sigma_mv``)       21.44     22.52     21.02     20.88
-Fine range, nearer end, mV                    98.72     94.15     93.85     102.11
-Fine LSB, mV                                  1.567     1.495     1.489     1.619
-Fine range in own sigmas                      4.60      4.18      4.46      4.89
-Worst own flip, mV (``own_residual_mv``)      2.01      1.67      1.67      2.38
+Own offset sigma, mV (``own_sigma_mv``)       22.39     23.40     21.88     22.02
+Fine range, nearer end, mV                    98.66     94.17     93.74     102.20
+Fine LSB, mV                                  1.566     1.495     1.489     1.621
+Fine range in own sigmas                      4.41      4.02      4.28      4.64
+Worst own flip, mV (``own_residual_mv``)      2.01      1.67      2.16      2.65
 Slicers entered at 4.5 mV                     0         0         0         0
-Worst trim common-mode gap, mV                20.27     19.37     20.70     19.97
-Worst zero-mode leak, mV                      1.80      1.88      1.83      1.81
-Worst memory, mV                              1.12      0.55      0.55      1.31
+Worst trim common-mode gap, mV                20.37     19.93     20.76     20.05
+Worst zero-mode leak, mV                      2.00      2.09      2.03      1.96
+Worst memory, mV                              0.56      0.55      0.27      1.03
 Largest ramp step, mV                         0.561     0.549     0.548     0.570
-ngspice CPU, s                                475       472       507       539
+ngspice CPU, s                                638       643       683       806
 ============================================  ========  ========  ========  ========
 
 Every row but ``offset_trim_cm_gap`` is met at every corner. The worst
-residual leaves 4.6 mV of the 12 mV row at ff_cold and more elsewhere, and the
-path range covers 3.9 to 7.1 sigma of the path offset that the second step
+residual leaves 1.9 mV of the 12 mV row at ff_cold and more elsewhere, and the
+path range covers 3.9 to 7.0 sigma of the path offset that the second step
 sees, the least at ff_cold. No seed fails either step. The trim common-mode
 gap is the servo's own offset under mismatch (``doc/notes/slicer.rst``). The
-memory reaches 1.1 mV at tt and 1.3 mV at ff_cold against the design target of
-0.5 mV.
+memory reaches 1.0 mV at ff_cold against the design target of 0.5 mV.
+
+Against the whole sign-off of 85a7ebd, whose ramps took a 2.5 ps limit, no
+first-step code moved. The path code moved by one on 2 seeds at tt and at
+ss_hot, 6 at ss_cold and 13 at ff_cold, which moved the worst residual at
+ff_cold from 9.49 to 10.12 mV (seed 32). The worst own flip moved from 2.01,
+2.17, 1.94 and 4.50 mV (a bound) to the figures above, and the ramps cost 137
+to 237 CPU s more a corner. A threshold can still lie one triangle step
+(0.57 mV) from where a 0.25 ps limit puts it (design notes of the offset
+bench).
 
 The bench that ran every trial of the first step for two periods on the whole
 path (commit e194627) took 852, 916, 883 and 931 CPU s on the same cells

@@ -611,3 +611,75 @@ Fix: each run of the new bench went beside the older bench's run at the same
 corner, so that both saw about the same load, and the comparisons use the
 bench's own ``cpu_s``. Two tt runs of the new bench at different times took
 457 and 475 CPU s.
+
+Seed 9's even slicer flipped beyond the ramps at ff_cold
+--------------------------------------------------------
+
+Symptom: since the limiting amplifier's scan mode, the even slicer of seed 9
+at ff_cold had its flip after a high decision above the ramps, so it was
+entered at the 4.5 mV bound against the 4 mV own-flip row, with 1.94 mV of
+memory (whole sign-off of 85a7ebd). The bench's earlier form, which ran every
+trial for two periods, gave the same bound. The same seed, alone, gave the
+same figures again (``/work/runs/ownflip/base_ff``, 2026-12-21). On its
+triangle the slicer decided high at the last four levels up to the apex and
+low one step (0.57 mV) below the apex. On the falling ramp from 4.5 mV it
+decided high all the way down to 0.8 mV below the zero-mode level.
+
+Cause: time-step error of the 2.5 ps step limit, not the cells. The triangle
+was run again with dumps of the nodes around each decision under step limits
+of 2.5, 1, 0.5 and 0.25 ps, and the falling ramp under 2.5 and 0.25 ps
+(``/work/runs/ownflip/probe``). Under 1, 0.5 and 0.25 ps the triangle put the
+threshold after a low decision between 1.3 and 2.0 mV at the slicer input and
+the one after a high decision between 0.1 and -0.5 mV. That is an own flip of
+about +0.9 mV against the zero-mode level (-0.21 mV) and a memory of about
+-0.9 mV. Under 0.25 ps the falling ramp put the threshold after a high
+decision between 0.53 and -0.02 mV. Under
+2.5 ps the triangle's decisions changed at its apex, which is a corner of the
+injected current and so a breakpoint. After it the time points sat at another
+phase to the clock edges, and the StrongARM's inner nodes read 1 mV apart at
+the same point of the clock. The two scripts that made and read these decks
+are ``probe.py`` and ``look.py`` in that folder.
+
+The cells were measured as well. The amplifier's differential output
+impedance and its settling are the same with the stage 1 of the scan mode as
+with the stage 1 before it (commit e194627), each amplifier loaded by both
+slicers in reset and its inputs held at 0.484 V
+(``/work/runs/ownflip/zout``, ``zdeck.py``).
+
+============================  =========  =========  =========  =========
+Figure                        tt, old    tt, new    ff_cold,   ff_cold,
+                                                    old        new
+============================  =========  =========  =========  =========
+Full gain, DC, ohm            225.8      225.7      165.8      165.6
+Full gain, 8 GHz, ohm         242.7      243.1      176.9      177.1
+Zero mode, DC, ohm            39.78      39.78      29.54      29.54
+1 fC kick left after 62.5 ps  < 0.01 %   < 0.01 %   < 0.01 %   < 0.01 %
+============================  =========  =========  =========  =========
+
+Under 0.25 ps the amplifier's output common mode held within 0.1 mV around
+the decisions. The only node that followed the decisions was the trim DAC's output, whose
+differential fell by 0.17 mV after a run of high decisions, about 0.12 mV at
+the slicer input. Before the scan mode the same seed gave 1.19 mV, because
+the draw follows the sorted device names. The amplifier's new devices moved
+every draw from the amplifier on, which moved seed 9's path code from -25 to
+-14 and with it the level at which the triangle runs. The even slicer's own
+draw and its code (+9) did not move.
+
+Fix: the triangles and ramps integrate under a 1 ps step limit, which costs
+about twice the CPU time of a ramp. The first step's runs keep 2.5 ps. Seed 9
+alone then gave a flip of +0.91 mV and a memory of -0.86 mV
+(``/work/runs/ownflip/step1_ff``), and under signoff the worst own flip at
+ff_cold fell to 2.65 mV with no bound (``/work/runs/ownflip/off_ff_cold``).
+The cells were not changed.
+
+The 1 ps limit still leaves a threshold about one triangle step (0.57 mV)
+from where 0.25 ps puts it on some slicers. The triangles of seeds 1 to 6 at
+tt and 1 to 8, 21 and 31 at ff_cold, and both ramps of seed 31 there, were
+run again under 0.25 ps (``/work/runs/ownflip/recheck``, ``recheck.py``). On
+5 of the 32 slicers of those triangles and on seed 31's falling ramp, one
+counted decision next to a threshold came out the other way (two on seed 4's
+even slicer at ff_cold), and every other counted decision agreed. Under
+0.5 ps those six decided as under 0.25 ps, while seed 2's odd slicer at tt,
+which agreed at 1 ps, moved one decision. A level that lies within a small
+part of a step of a threshold is decided by the time points at any of these
+limits.
