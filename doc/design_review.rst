@@ -808,17 +808,21 @@ planted CTLE fault applied (``/work/runs/lead/fault/model_tt``).
      - ``tests/test_model.py`` and ``make long-channel``
        (``doc/long_runs.rst``).
    * - E4
-     - Since the scan mode, the even slicer of seed 9 at ff_cold keeps its
+     - Since the scan mode, the even slicer of seed 9 at ff_cold kept its
        downward flip beyond the offset bench's ramp window after the first
        calibration step, entered as the window's bound of 4.50 mV against
        the 4 mV row, with 1.94 mV between its upward and downward flips.
-       The bench as it was before its CPU cut gives the same bound on the
-       same cells, and the sign-off before the scan mode gave 2.38 mV there.
      - major
-     - Not repaired. The residual against the eye's centre is still met
-       (9.49 mV at ff_cold against 12 mV). The row stands in
-       ``signoff/pending``.
-     - The row ``offset_own_residual``.
+     - The cells were not the cause. The bench's triangles and ramps ran
+       under a 2.5 ps step limit, and the restart of the time steps at a
+       triangle's apex moved the decisions next to the threshold. Under
+       1 ps the flip is about 0.9 mV with 0.9 mV of memory, and the
+       amplifier's output impedance in zero mode is unchanged by the scan
+       mode (29.5 ohm at ff_cold). The triangles and ramps now run under a
+       1 ps step limit (``doc/notes/offset.rst``).
+     - The row ``offset_own_residual``, met at every corner: 2.01, 1.67,
+       2.16 and 2.65 mV (offset bench under ``signoff sim`` at each corner,
+       schematic).
    * - L2
      - With the ratio search the logic grew from 5,831 to 7,723 cells, and
        the routed block missed setup by 23.1 ps at the slow corner on the
