@@ -58,8 +58,9 @@ ECHO_MARGIN = 16 * UI
 
 # transient pulse
 # The record runs PULSE_REACH past the channel's bulk delay, 44 to 47 UI past the
-# CTLE output's peak, and never stops before PULSE_STOP.
-PULSE_START = 0.2e-9
+# CTLE output's peak, and never stops before PULSE_STOP. The step to the zero level
+# starts at once, because it needs the bulk delay to reach the receiver.
+PULSE_START = 10e-12
 PULSE_SETTLE = 3.0e-9
 PULSE_STOP = 5.0e-9
 PULSE_REACH = 3.0e-9
@@ -72,8 +73,12 @@ LA_SWEEP_STEP = 5e-3
 PATH_ENDS = {"zero": 0, "high": PATH_HIGH, "low": PATH_LOW}
 
 # bench clock, a CMOS square wave behind 50 ohm with 15 ps edges as in the lane
+# Every SR latch starts at the lead-in decision's level (chain), so the circuit
+# settles to 10 uV within 10 ps of the start and the first edge can come at 30 ps.
+# Left to the operating point, a latch at fine code 0 sits at its balance point and
+# takes 120 ps to fall at tt.
 CLOCK_EDGE = 15e-12
-CLOCK_DELAY = 200e-12
+CLOCK_DELAY = 30e-12
 PHASE_DELAYS = {"even": CLOCK_DELAY, "odd": CLOCK_DELAY + UI}
 LEAD_PERIODS = 1
 READ_AFTER = 2e-12
@@ -594,7 +599,10 @@ def dac_deck(header, netlist):
 
 
 def path_deck(header, netlist):
-    """Slicer input of the idle front end at path codes 0, 127 and -128, one operating point each."""
+    """Slicer input of the idle front end at path codes 0, 127 and -128, one operating point each.
+
+    The code sources start at 0, so the first operating point serves code 0.
+    """
     lines = [
         "* Angus characterisation, path DAC ends",
         *includes(header, netlist),
@@ -617,10 +625,14 @@ def path_deck(header, netlist):
         "let level = v(vdd)",
         'set high = "$&level"',
     ]
+    present = 0
     for name, code in PATH_ENDS.items():
-        bits = bits_of(code, PATH_WIDTH)
-        lines += [f"alter vpath{bit} dc = {'$high' if value else 0}" for bit, value in enumerate(bits)]
-        lines += ["op", f"let path_{name}_v = v(sl_p) - v(sl_n)", f'echo "path_{name}_v = $&path_{name}_v"']
+        if code != present:
+            bits = bits_of(code, PATH_WIDTH)
+            lines += [f"alter vpath{bit} dc = {'$high' if value else 0}" for bit, value in enumerate(bits)]
+            lines.append("op")
+            present = code
+        lines += [f"let path_{name}_v = v(sl_p) - v(sl_n)", f'echo "path_{name}_v = $&path_{name}_v"']
     lines += ["echo path_complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -652,7 +664,8 @@ def chain(name, source, case, time, volts, demux=False):
     The ideal sources in series add volts to the amplifier's own output, so the
     slicer sees the amplifier's output impedance and common mode, and its
     kickback lands on them as it does in the lane. The demux latch on q is
-    placed only where q's timing is read.
+    placed only where q's timing is read. The SR latch starts low, as the
+    lead-in period leaves it in every deck.
     """
     half = np.asarray(volts) / 2
     lines = [
@@ -664,6 +677,7 @@ def chain(name, source, case, time, volts, demux=False):
         f"Xbuf_{name} ck_{name} clk_{name} vdd 0 clock_buffer",
         f"Xsl_{name} sl_p_{name} sl_n_{name} clk_{name} {trim_pins(*case)} q_{name} qb_{name} vdd 0 slicer",
         *wire_loads([f"sl_p_{name}", f"sl_n_{name}", f"ck_{name}", f"clk_{name}", f"q_{name}", f"qb_{name}"]),
+        f".ic v(q_{name})=0 v(qb_{name})={{vdd}}",
     ]
     if demux:
         lines.append(f"Xdemux_{name} q_{name} 0 vdd dq_{name} vdd 0 latch")

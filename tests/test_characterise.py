@@ -913,10 +913,12 @@ def test_path_deck_sets_the_end_codes_and_the_pulses_hold_the_dac():
     print("the path deck steps codes 0, 127 and -128 in two's complement; the pulse decks load eq with the DAC")
     text = characterise.path_deck("header.sp", "cells.sp")
     alters = [line for line in text.splitlines() if line.startswith("alter")]
-    assert alters[:8] == [f"alter vpath{bit} dc = 0" for bit in range(8)]
-    assert alters[8:16] == [f"alter vpath{bit} dc = $high" for bit in range(7)] + ["alter vpath7 dc = 0"]
-    assert alters[16:] == [f"alter vpath{bit} dc = 0" for bit in range(7)] + ["alter vpath7 dc = $high"]
-    assert text.count("\nop\n") == 4 and "path_complete" in text
+    assert [f"Vpath{bit} path{bit} 0 0" in text for bit in range(8)] == [True] * 8
+    assert alters[:8] == [f"alter vpath{bit} dc = $high" for bit in range(7)] + ["alter vpath7 dc = 0"]
+    assert alters[8:] == [f"alter vpath{bit} dc = 0" for bit in range(7)] + ["alter vpath7 dc = $high"]
+    control = text.split(".control\n")[1]
+    assert control.count("op\n") == 3 and "path_complete" in text
+    assert control.index("path_zero_v") < control.index("alter") < control.index("path_high_v")
     for deck in (characterise.ac_deck("header.sp", "cells.sp", codes=[0]),
                  characterise.background_deck("header.sp", "cells.sp", 6, -0.4, 0.4)):
         assert "Xpath 0 0 0 0 0 0 0 0 eq_p eq_n vdd 0 path_dac" in deck
