@@ -885,6 +885,36 @@ def test_deck_codes_and_pulse_source():
     assert "Vcode1 code1 0 {vdd}" in text and "Vcode0 code0 0 0" in text
 
 
+
+def lead_levels(text, name):
+    """Differential input that a chain's series sources add at time zero and at the first clock edge."""
+    line = next(line for line in text.replace("\n+", " ").splitlines() if line.startswith(f"Vin_p_{name} "))
+    values = [float(value) for value in line.split("PWL(")[1].rstrip(")").split()]
+    time, volts = np.array(values[0::2]), np.array(values[1::2])
+    edge = characterise.clock_crossing(characterise.CLOCK_DELAY, 0)
+    return 2 * volts[0], 2 * np.interp(edge, time, volts)
+
+
+def test_every_chain_starts_its_latch_where_its_lead_in_decides():
+    print("each slicer chain's SR latch starts low, and each lead-in input is below the chain's flip point")
+    windows = {case: (0.0398 + index * 1e-3, 0.0452 + index * 1e-3)
+               for index, case in enumerate(characterise.RATIO_CASES)}
+    scans = characterise.fine_scans(characterise.expected_instants(12e-12), 2e-4)
+    decks = {"trim": (characterise.trim_deck("h.sp", "c.sp", 0.47, windows),
+                      {characterise.trim_name(*case): window[0] for case, window in windows.items()}),
+             "sense": (characterise.history_deck("h.sp", "c.sp", 0.47, 1e-3), {"sense": 1e-3}),
+             "fine": (characterise.timing_deck("fine", "h.sp", "c.sp", 0.47, scans),
+                      {name: 2e-4 for name in scans})}
+    for deck, (text, flips) in decks.items():
+        for name, flip in flips.items():
+            assert f".ic v(q_{name})=0 v(qb_{name})={{vdd}}" in text, f"{deck}: {name} has no latch start"
+            start, first_edge = lead_levels(text, name)
+            print(f"{deck} {name}: lead-in {start * 1e3:.2f} mV against a flip near {flip * 1e3:.2f} mV")
+            assert start == first_edge and start < flip - 1e-3
+        assert text.count(".ic ") == len(flips)
+    assert characterise.CLOCK_DELAY >= 20e-12
+
+
 # Path DAC ends
 
 @pytest.mark.parametrize("zero, above, below, nearer", [(2e-3, 0.170, 0.165, 0.165), (-1e-3, 0.158, 0.190, 0.158)],
