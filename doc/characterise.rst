@@ -72,6 +72,15 @@ up to 2 CPU seconds at each of its 18 operating points. Transients use Gear's
 method with a 1 ps maximum step. A 0.5 ps step gave the same trim decisions at
 tt, and a 2 ps step moved one of them.
 
+Every slicer chain starts its SR latch low (an ``.ic`` on ``q`` and ``qb``),
+which is the level that the chain's lead-in period decides. Left to the
+operating point, the latch of a chain at fine code 0 sits at its balance
+point, with ``q`` and ``qb`` both at 0.37 V at tt, and falls only 50 to 120 ps
+into the run. With the latch started low, no node of the ``trim``, ``sense``
+and ``fine`` decks moves by more than 9 uV between 30 and 200 ps at any
+corner (the most at ss_hot, 100 C, on a latch output), so the bench clock's
+first edge starts at 30 ps.
+
 Pulses
 ------
 
@@ -138,7 +147,7 @@ Transient pulses
 ``zero_level_pulses(corner, header, netlist, folder, code, amplitude_v)``
 runs the same circuit in three transients that share one time base. The
 source holds zero differential through the operating point, steps to the zero
-level (``-amplitude_v / 2``, open circuit) at 0.2 ns, and after 3 ns of
+level (``-amplitude_v / 2``, open circuit) at 10 ps, and after 3 ns of
 settling either stays there, sends a one-UI pulse to ``+amplitude_v / 2``
 (full swing), or sends one to 0 (half swing), with the transmitter's edges.
 Each pulse is its run less the zero-level run, so the step's slow tail

@@ -360,6 +360,78 @@ code 13, 100 points per decade moved the pad figures by under 0.1 % and no
 block's share by more than 0.2 %, and starting the band at 16 kHz instead of
 1.6 MHz moved every figure by under 0.1 % (``/work/runs/noise/checks``).
 
+CPU time
+--------
+
+At each corner the model bench characterises the blocks at the corner and,
+away from 25 C, again at 25 C for training (*Block characterisation*). Then
+it runs the three transient pulses of the trained code, the logic and the
+noise run. The lane bench makes the same characterisations before its lane.
+A characterisation cost 60 to 110 CPU s in the bench runs below, which shared
+the machine with other simulations.
+
+The ``trim``, ``sense`` and ``fine`` decks take about 70 % of a
+characterisation. Together they simulate 122 periods of a slicer chain (five
+chains for 9 periods, one for 29 and three for 16). The 1 ps step limit sets
+the step all through, so each period costs 143 to 164 timepoints at about
+three Newton iterations, and device evaluation takes 90 % of the time. Every
+period carries a decision that a figure reads, and a 2 ps limit moved a trim
+flip, so neither the periods nor the step limit were cut. Three things held
+nothing, and commit b157de8 removed them:
+
+- The ``trim``, ``sense`` and ``fine`` decks waited 200 ps (263 ps in
+  ``sense``) for the first clock edge while an SR latch, which the operating
+  point leaves at its balance point, fell. Every latch now starts low, as its
+  lead-in period leaves it, and the first edge starts at 30 ps. This saves 170
+  timepoints in each deck.
+- The ``path`` deck found the operating point at code 0 twice, each time with
+  about 500 iterations of gmin stepping. It now reads code 0 from its first
+  operating point.
+- The transient pulses held the line quiet for 0.2 ns before the step to the
+  zero level, which still needs the channel's 1.9 ns bulk delay to reach the
+  receiver. The step now starts at 10 ps, which saves 190 timepoints in each
+  of the three runs.
+
+The table below compares each changed deck of the characterisation at the
+corner's own temperature, from the model bench runs before and after,
+rerun side by side on the same machine with ngspice's ``rusage``
+(``/work/runs/charcpu/paired``). Iterations are exact. The CPU seconds vary by
+up to 20 % between runs of the same deck, so the ``la`` deck, which did not
+change, is rerun beside them as a check.
+
+========  ==============  ==============  ==============  ============  ============  ==========
+Corner    ``trim``        ``sense``       ``fine``        ``path``      CPU s of      ``la`` CPU
+          iterations      iterations      iterations      iterations    the four      s, as check
+========  ==============  ==============  ==============  ============  ============  ==========
+tt        4940 to 4501    13516 to 13157  8684 to 8307    2032 to 1523  36.4 to 33.1  2.2, 2.3
+ss_hot    4598 to 4112    13111 to 12719  8303 to 7869    1535 to 1151  41.7 to 36.6  2.2, 2.0
+ss_cold   4895 to 4411    13316 to 12974  8666 to 8197    1720 to 1290  41.1 to 40.6  1.9, 2.0
+ff_cold   4933 to 4505    13176 to 13036  8872 to 8502    2068 to 1612  39.1 to 35.2  2.1, 2.2
+========  ==============  ==============  ==============  ============  ============  ==========
+
+The four decks need 4.8 to 6.2 % fewer iterations. Weighted by each deck's
+CPU, that is about 5 % of a characterisation. The three transient pulses at tt need 2.2 % fewer
+(52033 to 50890 iterations, 87 CPU s before and after).
+
+No figure moved. The model bench at every corner gave the same trained code,
+trims, path code, phase, ``eye_width_ui``, ``eye_height_mv``,
+``ac_eye_width_ui``, ``width_lost_ui``, ``training_us``, ``pulse_error_pct``
+and ``linearity_pct`` to the last printed digit, and the characterisations
+at both temperatures the same trim ratios and LSBs, path DAC figures,
+sensitivity, offset, aperture and sample delay (to 1 fs). The lane bench at
+tt and ss_hot, wire loads as estimated and doubled, gave the same errors,
+eye height and width, energy, pad mean and ``op_steps``, on an unchanged
+lane deck. The runs were ``signoff sim signoff/angus.toml BENCH --corner
+CORNER`` on the schematic, on commit 9f5985b (``/work/runs/charcpu/before``)
+and on commits b157de8 and ed73ea3, which differ only in a test
+(``/work/runs/charcpu/a1`` for the model at tt, ``/work/runs/charcpu/a2`` for
+the rest).
+
+The characterisations at 25 C for ss_hot and ss_cold are one circuit, the
+same process, supply and passives at the same temperature, and they gave the
+same figures in every run. A bench that reuses one of them for the other
+saves a whole characterisation.
+
 Functions
 ---------
 

@@ -144,3 +144,21 @@ reverse.
 
 Fix: the ``trim`` bench measures both ends of both ranges against fine code 0,
 five chains in all, and each code takes the ratio of the end on its side.
+
+Idle time before the first clock edge
+-------------------------------------
+
+Symptom: the ``trim``, ``sense`` and ``fine`` decks spent 200 ps (263 ps in
+``sense``) before their first clock edge, 14, 6 and 7 % of their timepoints
+at tt, and a shorter wait would have clocked an SR latch that had not settled.
+
+Cause: the operating point leaves the SR latch of a chain at fine code 0 at
+its balance point, ``q`` and ``qb`` both at 0.37 V at tt. It falls only when
+numerical noise tips it, 50 to 120 ps into the run (every node saved over the
+first 200 ps of the tt decks, ``/work/runs/charcpu/probe/idle``).
+
+Fix: every chain starts its latch low with an ``.ic`` on ``q`` and ``qb``, the
+level that its lead-in period decides, and the first edge starts at 30 ps.
+From 30 to 200 ps no node then moves by more than 9 uV at any corner and
+temperature (``/work/runs/charcpu/probe/settle_*``), and every figure of the
+model and lane benches came out the same (*Peak-distortion model*, CPU time).
