@@ -73,10 +73,9 @@ LA_SWEEP_STEP = 5e-3
 PATH_ENDS = {"zero": 0, "high": PATH_HIGH, "low": PATH_LOW}
 
 # bench clock, a CMOS square wave behind 50 ohm with 15 ps edges as in the lane
-# Every SR latch starts at the lead-in decision's level (chain), so the circuit
-# settles to 10 uV within 10 ps of the start and the first edge can come at 30 ps.
-# Left to the operating point, a latch at fine code 0 sits at its balance point and
-# takes 120 ps to fall at tt.
+# The first edge starts at 30 ps, because every SR latch starts at its lead-in level
+# (chain) and no node moves by more than 9 uV after that at any corner. From the bare
+# operating point, a latch at fine code 0 sits at its balance point for up to 120 ps.
 CLOCK_EDGE = 15e-12
 CLOCK_DELAY = 30e-12
 PHASE_DELAYS = {"even": CLOCK_DELAY, "odd": CLOCK_DELAY + UI}
