@@ -1006,3 +1006,77 @@ def test_eye_at_best_phase_of_known_cursors():
         assert eye["inner_eye_v"] == pytest.approx(0.3 - 0.07, abs=1e-6)
         assert eye["main_v"] == pytest.approx(0.3, abs=1e-6)
         assert eye["phase_s"] == pytest.approx(2e-9, abs=STEP / 2)
+
+
+# Characterisations shared within one sign-off
+
+def shared_setting(tmp_path, name="ss_hot", temp=100.0, wire=1.0):
+    corner = ngspice.Corner(name, "ss", 0.63, temp, 1.0, 1.0, wire)
+    header = tmp_path / f"header_{name}_{temp:g}_{wire:g}.spice"
+    header.write_text(f"* {name} at {temp:g} C\n.include models\n.temp {temp}\n.param wire_scale={wire}\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cell a b\nR1 a b 1k\n.ends\n")
+    return corner, header, netlist
+
+
+def test_circuit_key_ignores_the_corner_name_only(tmp_path):
+    hot = characterise.circuit_key(*shared_setting(tmp_path, "ss_hot", 25.0))
+    cold = characterise.circuit_key(*shared_setting(tmp_path, "ss_cold", 25.0))
+    warm = characterise.circuit_key(*shared_setting(tmp_path, "ss_hot", 100.0))
+    wired = characterise.circuit_key(*shared_setting(tmp_path, "ss_hot", 25.0, wire=2.0))
+    assert hot == cold
+    assert len({hot, warm, wired}) == 3
+
+    corner, header, netlist = shared_setting(tmp_path, "ss_hot", 25.0)
+    netlist.write_text("* The cells of another bench\n.subckt cell a b\nR1 a b 1k\n.ends\n")
+    assert characterise.circuit_key(corner, header, netlist) == hot
+    netlist.write_text(".subckt cell a b\nR1 a b 2k\n.ends\n")
+    assert characterise.circuit_key(corner, header, netlist) != hot
+
+
+def test_shared_characterise_runs_each_circuit_once(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(corner, header, netlist, folder):
+        calls.append(corner.name)
+        return {"corner": corner.name, "temp": 25.0, "gain": 2.5, "cpu_s": 90.0}
+
+    monkeypatch.setattr(characterise, "characterise", fake)
+    store = tmp_path / "store"
+    first = characterise.shared_characterise(*shared_setting(tmp_path, "ss_hot", 25.0), tmp_path / "a", store)
+    second = characterise.shared_characterise(*shared_setting(tmp_path, "ss_cold", 25.0), tmp_path / "b", store)
+    other = characterise.shared_characterise(*shared_setting(tmp_path, "ss_hot", 100.0), tmp_path / "c", store)
+    assert calls == ["ss_hot", "ss_hot"]
+    assert first == {"corner": "ss_hot", "temp": 25.0, "gain": 2.5, "cpu_s": 90.0}
+    assert second == {"corner": "ss_cold", "temp": 25.0, "gain": 2.5, "cpu_s": 0.0}
+    assert other["cpu_s"] == 90.0
+    assert str(tmp_path / "a") in (tmp_path / "b" / "shared.txt").read_text()
+
+
+def test_shared_characterise_without_a_store_always_runs(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(characterise, "characterise",
+                        lambda corner, header, netlist, folder: calls.append(1) or {"temp": 25.0, "cpu_s": 1.0})
+    for _ in range(2):
+        characterise.shared_characterise(*shared_setting(tmp_path, "tt", 25.0), tmp_path / "a")
+    assert calls == [1, 1]
+
+
+def test_shared_characterise_fails_on_a_garbled_store(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "characterise",
+                        lambda corner, header, netlist, folder: {"temp": 25.0, "cpu_s": 1.0})
+    setting = shared_setting(tmp_path, "tt", 25.0)
+    store = tmp_path / "store"
+    store.mkdir()
+    (store / f"{characterise.circuit_key(*setting)}.json").write_text("{not json")
+    with pytest.raises(characterise.CharacterisationError, match="cannot be read"):
+        characterise.shared_characterise(*setting, tmp_path / "a", store)
+
+
+def test_signoff_store_only_under_signoff(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert characterise.signoff_store() is None
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "angus" / "spec" / "lane" / "tt"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert characterise.signoff_store() == (tmp_path / "angus" / "characterisations").resolve()
