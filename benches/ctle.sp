@@ -25,9 +25,16 @@ Cblock_n block_n pad_n 100n
 Cpad_p pad_p 0 150f
 Cpad_n pad_n 0 150f
 
+* DC drive in series with the stage 1 inputs, zero in every other analysis
+* The termination holds the pads at its tap with no DC current, so the sweep
+* drives stage 1 about its own input common mode.
+Vdrive_diff drive_diff 0 0
+Edrive_p in_p pad_p drive_diff 0 0.5
+Edrive_n in_n pad_n drive_diff 0 -0.5
+
 * input, equaliser, path DAC at code 0 and the load
 Xterm pad_p pad_n vdd 0 termination
-Xctle pad_p pad_n eq_p eq_n code0 code1 code2 code3 mute vdd_ctle 0 ctle
+Xctle in_p in_n eq_p eq_n code0 code1 code2 code3 mute vdd_ctle 0 ctle
 Xpath 0 0 0 0 0 0 0 0 eq_p eq_n vdd 0 path_dac
 Xla eq_p eq_n 0 0 la_p la_n vdd 0 limiting_amp
 
@@ -39,14 +46,6 @@ Iprobe_out eq_n eq_p dc 0 ac {probe_out}
 Vscale_res scale_res 0 {res_scale}
 Vscale_cap scale_cap 0 {cap_scale}
 
-* stage 1 alone into stage 2, for the DC transfer
-Vlin_cm lin_cm 0 {0.6786*vdd}
-Vlin_diff lin_diff 0 0
-Elin_p lin_p lin_cm lin_diff 0 0.5
-Elin_n lin_n lin_cm lin_diff 0 -0.5
-Xlin1 lin_p lin_n lin_mid_p lin_mid_n 0 0 0 0 0 vdd 0 ctle_stage
-Xlin2 lin_mid_p lin_mid_n lin_out_p lin_out_n 0 0 0 0 0 vdd 0 ctle_stage
-
 * wire loads
 Cw_pad_p pad_p 0 {0.15f*wire_scale}
 Cw_pad_n pad_n 0 {0.15f*wire_scale}
@@ -54,14 +53,14 @@ Cw_eq_p eq_p 0 {0.15f*wire_scale}
 Cw_eq_n eq_n 0 {0.15f*wire_scale}
 Cw_la_p la_p 0 {0.15f*wire_scale}
 Cw_la_n la_n 0 {0.15f*wire_scale}
-Cw_lin_mid_p lin_mid_p 0 {0.15f*wire_scale}
-Cw_lin_mid_n lin_mid_n 0 {0.15f*wire_scale}
-Cw_lin_out_p lin_out_p 0 {0.15f*wire_scale}
-Cw_lin_out_n lin_out_n 0 {0.15f*wire_scale}
 
 * Gear integration: with the trapezoidal rule the step of code 4 stopped on 'timestep too
 * small' at the mute source with doubled wire loads.
 .option method=gear
+
+* Allow 300 Newton iterations for a direct operating point. At ff_cold it needs about 140,
+* and gmin stepping after the default 100 takes twice as long.
+.option itl1=300
 
 .control
 set noaskquit
@@ -79,11 +78,11 @@ echo "out_cm_v = $&out_cm_v"
 let own_res = v(scale_res)
 set own_passives = "$&own_res"
 
-* stage 1 transfer against its small-signal line
-dc vlin_diff -0.25 0.25 0.005
-let vout = v(lin_mid_p, lin_mid_n)
+* stage 1 transfer against its small-signal line, stage 2 as its load
+dc vdrive_diff -0.25 0.25 0.005
+let vout = v(xctle.mid_p, xctle.mid_n)
 let slope = (vout[51] - vout[49])/0.01
-let linearity_error_pct = 100*vecmax(abs(vout - slope*v(lin_diff)))/abs(slope*0.25)
+let linearity_error_pct = 100*vecmax(abs(vout - slope*v(drive_diff)))/abs(slope*0.25)
 echo "linearity_error_pct = $&linearity_error_pct"
 
 * A code counts as settled when, after a 20 mV step at the pads, the output
@@ -185,7 +184,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set least_net_cap = "$&least"
 
   * step response
-  tran 1p 1.5n
+  * Hold the step to 3 ps and interpolate the exit from the band between time
+  * points. Settling times then lie within 0.3 ps of 1 ps steps interpolated alike.
+  tran 1p 1.5n 0 3p
   let vout = v(eq_p, eq_n)
   let vpad = v(pad_p, pad_n)
   let before = time le 45e-12
@@ -195,8 +196,17 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let pad_start = mean(vpad*before)/mean(before)
   let pad_end = mean(vpad*tail)/mean(tail)
   let swing = abs(out_end - out_start)
-  let outside = abs(vout - out_end) gt 0.02*swing
-  let settle_ps = (vecmax(time*outside) - 50e-12)*1e12
+
+  * last exit from the 2 % band, between the time points
+  let excess = abs(vout - out_end) - 0.02*swing
+  let last = length(time) - 1
+  let outside = vecmax(vector(length(time))*(excess gt 0))
+  let settle_at = time[last]
+  if outside lt last
+    let inside = outside + 1
+    let settle_at = time[outside] + (time[inside] - time[outside])*excess[outside]/(excess[outside] - excess[inside])
+  end
+  let settle_ps = (settle_at - 50e-12)*1e12
   let step_gain_db = db((out_end - out_start)/(pad_end - pad_start))
   let gain_error_db = abs(step_gain_db - $dc_gain)
   echo "settle_ps_code$code = $&settle_ps"
@@ -252,6 +262,16 @@ foreach end $ends
   alterparam res_scale = $end
   alterparam cap_scale = $end
   set best_end = -1000
+  reset
+
+  * check that the passives moved
+  op
+  let res_error = abs(v(scale_res) - $end)
+  let cap_error = abs(v(scale_cap) - $end)
+  if res_error gt 1e-6 or cap_error gt 1e-6
+    set passives_moved = 0
+  end
+
   foreach code 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
     let bit0 = $code % 2
     let bit1 = floor($code/2) % 2
@@ -262,14 +282,6 @@ foreach end $ends
     alterparam code_bit2 = $&bit2
     alterparam code_bit3 = $&bit3
     reset
-
-    * check that the passives moved
-    op
-    let res_error = abs(v(scale_res) - $end)
-    let cap_error = abs(v(scale_cap) - $end)
-    if res_error gt 1e-6 or cap_error gt 1e-6
-      set passives_moved = 0
-    end
 
     * gain from the pads, 1 MHz and 8 GHz
     ac lin 3 1e6 8e9
@@ -283,7 +295,7 @@ foreach end $ends
     * A vector made with let stays with the AC plot, so the result goes to a variable.
     let best = $best_end
     if peak_db gt best
-      tran 1p 1.5n
+      tran 1p 1.5n 0 3p
       let vout = v(eq_p, eq_n)
       let vpad = v(pad_p, pad_n)
       let before = time le 45e-12
@@ -293,8 +305,15 @@ foreach end $ends
       let pad_start = mean(vpad*before)/mean(before)
       let pad_end = mean(vpad*tail)/mean(tail)
       let swing = abs(out_end - out_start)
-      let outside = abs(vout - out_end) gt 0.02*swing
-      let settle_ps = (vecmax(time*outside) - 50e-12)*1e12
+      let excess = abs(vout - out_end) - 0.02*swing
+      let last = length(time) - 1
+      let outside = vecmax(vector(length(time))*(excess gt 0))
+      let settle_at = time[last]
+      if outside lt last
+        let inside = outside + 1
+        let settle_at = time[outside] + (time[inside] - time[outside])*excess[outside]/(excess[outside] - excess[inside])
+      end
+      let settle_ps = (settle_at - 50e-12)*1e12
       let step_gain_db = db((out_end - out_start)/(pad_end - pad_start))
       let gain_error_db = abs(step_gain_db - $dc_gain)
       if settle_ps le 750 and gain_error_db le 1
