@@ -1,9 +1,11 @@
-"""CTLE testbench at the other end of the passive spread, on stand-in blocks"""
+"""CTLE testbench on stand-in blocks"""
 
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
+from scipy import signal
 from standin import run_on_stand_ins
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -132,3 +134,65 @@ def test_no_figure_when_the_passives_stay(tmp_path):
     assert "peaking_db" in figures, run.stdout[-2000:] + run.stderr[-2000:]
     assert "peaking_crossed_db" not in figures
     assert "passives did not move" in run.stdout
+
+
+def shelf_free_bench(tmp_path, stage_input="Ein x vss in_p in_n 1", slow="40f"):
+    """The testbench on stand-in stages without a shelf, each a gain into one slow pole."""
+    blocks = STAND_INS.format(res=1.0, series=SERIES, shunt=SHUNT, cap=1e-18, follow="res_scale", slow=slow)
+    blocks = blocks.replace("Ein x vss in_p in_n 1", stage_input)
+    return run_on_stand_ins(BENCH, blocks, tmp_path)
+
+
+def settling_ps(slow_farads):
+    """2 % settling after the edge starts: the 15 ps ramp through the DC block and pads, then two stage poles."""
+    block, pad, leg = 100e-9, 150.15e-15, 50.0
+    stage_tau = (SERIES * SHUNT / (SERIES + SHUNT) + 1000.0) * slow_farads
+
+    # states: block voltage, pad voltage, first and second stage pole
+    a = np.array([
+        [-1 / (leg * block), -1 / (leg * block), 0, 0],
+        [-1 / (leg * pad), -2 / (leg * pad), 0, 0],
+        [0, 1 / stage_tau, -1 / stage_tau, 0],
+        [0, 0, 1 / stage_tau, -1 / stage_tau],
+    ])
+    b = np.array([[1 / (leg * block)], [1 / (leg * pad)], [0], [0]])
+    system = signal.StateSpace(a, b, np.array([[0, 0, 0, 1]]), np.array([[0]]))
+    time = np.arange(0.0, 1.5e-9, 1e-14)
+    ramp = np.clip((time - 50e-12) / 15e-12, 0.0, 1.0)
+    _, output, _ = signal.lsim(system, ramp, time)
+
+    # band about the mean of the last 100 ps, as the bench takes it
+    final = output[time >= 1.4e-9].mean()
+    excess = np.abs(output - final) - 0.02 * final
+    last = np.flatnonzero(excess > 0)[-1]
+    exit_time = time[last] + (time[last + 1] - time[last]) * excess[last] / (excess[last] - excess[last + 1])
+    return (exit_time - 50e-12) * 1e12
+
+
+def test_settling_time_of_known_poles(tmp_path):
+    print("stand-in stages with one 51 ps pole each behind the pads' 3.8 ps pole")
+    run, figures = shelf_free_bench(tmp_path)
+    expected = settling_ps(40e-15)
+    print(f"settle_ps_code0: bench {figures.get('settle_ps_code0')}, expected {expected:.2f}")
+    assert 200 < expected < 500
+    assert figures["settle_ps_code0"] == pytest.approx(expected, abs=0.5), run.stdout[-2000:]
+    assert figures["settle_ps_code15"] == pytest.approx(expected, abs=0.5)
+    assert figures["unstable_codes"] == 0
+
+
+def test_slow_poles_do_not_settle(tmp_path):
+    print("stand-in stages with 2.6 ns poles, still moving at the end of the step")
+    run, figures = shelf_free_bench(tmp_path, slow="2p")
+    assert figures["settle_ps_code0"] > 1000, run.stdout[-2000:]
+    assert figures["unstable_codes"] == 16
+
+
+def test_stage_one_linearity_of_a_known_curve(tmp_path):
+    print("stand-in stage inputs bend as 0.5 V tanh(v / 0.5 V)")
+    run, figures = shelf_free_bench(tmp_path, stage_input="Bin x vss V = 0.5*tanh(v(in_p, in_n)/0.5)")
+    drive = np.arange(-0.25, 0.25 + 1e-9, 0.005)
+    output = 0.5 * np.tanh(drive / 0.5)
+    slope = (output[51] - output[49]) / 0.01
+    expected = 100 * np.max(np.abs(output - slope * drive)) / abs(slope * 0.25)
+    print(f"linearity_error_pct: bench {figures.get('linearity_error_pct')}, expected {expected:.4f}")
+    assert figures["linearity_error_pct"] == pytest.approx(expected, abs=0.05), run.stdout[-2000:]
