@@ -34,24 +34,21 @@ Cslicers_i_n ck_i_n 0 15f
 * 40 ps (late) after its slicer edge, which is the valid window of 40 ps to 140 ps of an SR
 * output. The patterns are PRBS7 split into even and odd bits.
 Vdata_even source_even 0 pwl(
-+ 0.00p 0 507.50p 0 522.50p {vdd} 607.50p {vdd} 622.50p 0 882.50p 0 897.50p {vdd} 982.50p
-+ {vdd} 997.50p 0 1257.50p 0 1272.50p {vdd} 1507.50p {vdd} 1522.50p 0 1632.50p 0 1647.50p
-+ {vdd} 1882.50p {vdd} 1897.50p 0 2007.50p 0 2022.50p {vdd} 2107.50p {vdd} 2122.50p 0
-+ 2257.50p 0 2272.50p {vdd} 2482.50p {vdd} 2497.50p 0 2632.50p 0 2647.50p {vdd} 3132.50p
-+ {vdd} 3147.50p 0 3232.50p 0 3247.50p {vdd} 3507.50p {vdd} 3522.50p 0 3882.50p 0 3897.50p
-+ {vdd} 4132.50p {vdd} 4147.50p 0 4257.50p 0 4272.50p {vdd} 4357.50p {vdd} 4372.50p 0
-+ 4632.50p 0 4647.50p {vdd} 4732.50p {vdd} 4747.50p 0 4882.50p 0 4897.50p {vdd} 5257.50p
-+ {vdd} 5272.50p 0 5382.50p 0 5397.50p {vdd} 5757.50p {vdd} 5772.50p 0 6007.50p 0 6022.50p
-+ {vdd} 6232.50p {vdd} 6247.50p 0 6507.50p 0 6522.50p {vdd}
++ 0.00p {vdd} 7.50p {vdd} 22.50p 0 132.50p 0 147.50p {vdd} 382.50p {vdd} 397.50p 0 507.50p 0
++ 522.50p {vdd} 607.50p {vdd} 622.50p 0 757.50p 0 772.50p {vdd} 982.50p {vdd} 997.50p 0
++ 1132.50p 0 1147.50p {vdd} 1632.50p {vdd} 1647.50p 0 1732.50p 0 1747.50p {vdd} 2007.50p {vdd}
++ 2022.50p 0 2382.50p 0 2397.50p {vdd} 2632.50p {vdd} 2647.50p 0 2757.50p 0 2772.50p {vdd}
++ 2857.50p {vdd} 2872.50p 0 3132.50p 0 3147.50p {vdd} 3232.50p {vdd} 3247.50p 0 3382.50p 0
++ 3397.50p {vdd} 3757.50p {vdd} 3772.50p 0 3882.50p 0 3897.50p {vdd} 4257.50p {vdd} 4272.50p 0
++ 4507.50p 0 4522.50p {vdd} 4732.50p {vdd} 4747.50p 0 5007.50p 0 5022.50p {vdd}
 + )
 Vdata_odd source_odd 0 pwl(
-+ 0.00p 0 945.00p 0 960.00p {vdd} 1045.00p {vdd} 1060.00p 0 1695.00p 0 1710.00p {vdd}
-+ 1945.00p {vdd} 1960.00p 0 2445.00p 0 2460.00p {vdd} 2545.00p {vdd} 2560.00p 0 2695.00p 0
-+ 2710.00p {vdd} 2820.00p {vdd} 2835.00p 0 3195.00p 0 3210.00p {vdd} 3670.00p {vdd} 3685.00p
-+ 0 3945.00p 0 3960.00p {vdd} 4045.00p {vdd} 4060.00p 0 4420.00p 0 4435.00p {vdd} 4570.00p
-+ {vdd} 4585.00p 0 4695.00p 0 4710.00p {vdd} 4945.00p {vdd} 4960.00p 0 5170.00p 0 5185.00p
-+ {vdd} 5545.00p {vdd} 5560.00p 0 5695.00p 0 5710.00p {vdd} 5820.00p {vdd} 5835.00p 0
-+ 5920.00p 0 5935.00p {vdd} 6070.00p {vdd} 6085.00p 0 6295.00p 0 6310.00p {vdd}
++ 0.00p 0 195.00p 0 210.00p {vdd} 445.00p {vdd} 460.00p 0 945.00p 0 960.00p {vdd} 1045.00p {vdd}
++ 1060.00p 0 1195.00p 0 1210.00p {vdd} 1320.00p {vdd} 1335.00p 0 1695.00p 0 1710.00p {vdd}
++ 2170.00p {vdd} 2185.00p 0 2445.00p 0 2460.00p {vdd} 2545.00p {vdd} 2560.00p 0 2920.00p 0
++ 2935.00p {vdd} 3070.00p {vdd} 3085.00p 0 3195.00p 0 3210.00p {vdd} 3445.00p {vdd} 3460.00p 0
++ 3670.00p 0 3685.00p {vdd} 4045.00p {vdd} 4060.00p 0 4195.00p 0 4210.00p {vdd} 4320.00p {vdd}
++ 4335.00p 0 4420.00p 0 4435.00p {vdd} 4570.00p {vdd} 4585.00p 0 4795.00p 0 4810.00p {vdd}
 + )
 Rdata_even source_even pin_even 50
 Rdata_odd source_odd pin_odd 50
@@ -60,8 +57,8 @@ Xslicer_odd pin_odd d_odd vdd_stimulus 0 clock_buffer
 Cslicer_even d_even 0 15f
 Cslicer_odd d_odd 0 15f
 
-* reset, released mid-cycle after 2 ns
-Vrst rst_n 0 pwl(0 0 2.03n 0 2.045n {vdd})
+* reset, released mid-cycle after 0.5 ns
+Vrst rst_n 0 pwl(0 0 0.53n 0 0.545n {vdd})
 
 * demux
 Xdemux d_even d_odd ck_q_p ck_q_n rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 clk_2g vdd_demux 0 demux
@@ -101,15 +98,15 @@ Cw_dout6 dout6 0 {0.15f*wire_scale}
 Cw_dout7 dout7 0 {0.15f*wire_scale}
 Cw_clk_2g clk_2g 0 {0.15f*wire_scale}
 
-.tran 1p 6.5n
+.tran 1p 5n
 
 .control
 run
 
 * mid-rail threshold and window
 let half = mean(v(vdd_demux))/2
-let start = 3n
-let stop = 6.5n
+let start = 1.5n
+let stop = 5n
 let period = 125p
 
 * pick the data nodes, sampling clocks and edges of every rank
@@ -258,12 +255,16 @@ echo "dout_delay_min_ps = $&dout_delay_min_ps"
 echo "dout_delay_max_ps = $&dout_delay_max_ps"
 
 * read the sent bits at the middle of each source window
+* The patterns start 1.5 ns into their streams, at bit 11, so the bits before it
+* are never read and the latency search starts there.
 let sent_count = 50
 let sent_even = vector(sent_count)
 let sent_odd = vector(sent_count)
-let k = 0
+let skipped = 1.5n
+let first_bit = 11
+let k = first_bit
 while k lt sent_count
-  let when_even = 100p + k*period + 90p
+  let when_even = 100p + k*period + 90p - skipped
   let when_odd = when_even + 62.5p
   meas tran found find v(source_even) at=$&when_even > /dev/null
   let sent_even[k] = found gt half
@@ -294,7 +295,7 @@ end
 * find the latency that fits best and count the bits that still differ
 let order_errors = 8*word_count
 let best_offset = -1
-let offset = 0
+let offset = first_bit
 while offset + 4*word_count le sent_count
   let errors = 0
   let word = 0
@@ -332,10 +333,10 @@ meas tran found avg i(vdd_clock_i) from=$&start to=$&stop > /dev/null
 let clock_buffer_i_current_ua = -0.5e6*found
 echo "clock_buffer_i_current_ua = $&clock_buffer_i_current_ua"
 foreach name q_n i_p
-  meas tran found trig v(pin_{$name}) val=$&half rise=20 targ v(ck_{$name}) val=$&half rise=20 > /dev/null
+  meas tran found trig v(pin_{$name}) val=$&half rise=8 targ v(ck_{$name}) val=$&half rise=8 > /dev/null
   let delay_ps = found*1e12
   echo "clock_buffer_{$name}_rise_ps = $&delay_ps"
-  meas tran found trig v(pin_{$name}) val=$&half fall=20 targ v(ck_{$name}) val=$&half fall=20 > /dev/null
+  meas tran found trig v(pin_{$name}) val=$&half fall=8 targ v(ck_{$name}) val=$&half fall=8 > /dev/null
   let delay_ps = found*1e12
   echo "clock_buffer_{$name}_fall_ps = $&delay_ps"
 end
