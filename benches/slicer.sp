@@ -128,8 +128,8 @@ Cload_coarse_p63 q_coarse_p63 vss 0.5f
 .nodeset v(q_coarse_p0)=0 v(qb_coarse_p0)={vdd}
 .nodeset v(q_coarse_p63)=0 v(qb_coarse_p63)={vdd}
 
-* Start the operating point at gmin stepping. Direct Newton iteration on the trim DACs
-* fails at every corner and costs twice the stepping's time before it gives up.
+* Start every operating point with gmin stepping. Direct Newton iteration fails on the
+* trim DACs at every corner, and the failed attempt takes as long as the stepping.
 .option noopiter
 
 .control

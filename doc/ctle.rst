@@ -143,8 +143,10 @@ outputs, per side, from a current probe at 1 GHz) and ``settle_ps_codeK``.
 A code is counted as settled when, after a 20 mV differential step at the
 pads, the output stays within 2 % of its step from 750 ps after the edge to
 the end of the run at 1.5 ns, and its step gain is within 1 dB of the AC gain
-at 1 MHz. ``ctle.peaking_db`` is the largest peaking among the settled codes
-and ``ctle.unstable_codes`` the number of codes that did not settle.
+at 1 MHz. The settling time is the last exit from that band, interpolated
+between the time points of a run whose step is held to 3 ps.
+``ctle.peaking_db`` is the largest peaking among the settled codes and
+``ctle.unstable_codes`` the number of codes that did not settle.
 
 The passives spread 15 % either way independently of the transistors, and
 the locked corners hold them at one end only. The bench therefore runs the
@@ -157,28 +159,29 @@ the netlist and prints no figure when they did not move. The project row
 raises the peaking, so ss_hot is the binding corner.
 
 The figures below come from ``signoff sim signoff/angus.toml ctle --corner
-C`` at each corner, at commit c284d71 (2026-12-21). Two stages at tt:
+C`` at each corner, on the bench of 2026-12-21 with 3 ps steps (run folders
+``/work/runs/benchcpu/final_after/ctle/C``). Two stages at tt:
 
 ======  ================  ===========  ==============  ============
 Code    Peaking at 8 GHz  DC gain      Net C per side  Settling
         (dB)              (dB)         (fF)            (ps)
 ======  ================  ===========  ==============  ============
-0       0.28              -5.43        10.19           380
-1       2.87              -5.43        10.16           374
-2       5.34              -5.43        10.06           366
-3       7.44              -5.43        10.03           358
-4       9.24              -5.43        9.85            352
-5       10.69             -5.43        9.82            344
-6       11.92             -5.43        9.72            336
-7       12.93             -5.43        9.68            328
-8       13.84             -5.44        9.42            322
-9       14.57             -5.44        9.38            320
-10      15.21             -5.44        9.27            320
-11      15.75             -5.44        9.23            326
-12      16.27             -5.44        9.04            332
-13      16.69             -5.44        8.99            342
-14      17.08             -5.44        8.87            352
-15      17.42             -5.44        8.81            362
+0       0.27              -5.43        10.19           380.9
+1       2.86              -5.43        10.16           373.9
+2       5.33              -5.43        10.06           366.7
+3       7.43              -5.43        10.03           359.4
+4       9.23              -5.43        9.85            351.9
+5       10.69             -5.43        9.82            344.4
+6       11.91             -5.43        9.72            336.8
+7       12.92             -5.43        9.68            329.5
+8       13.84             -5.44        9.42            323.1
+9       14.56             -5.44        9.38            320.0
+10      15.20             -5.44        9.27            320.9
+11      15.75             -5.44        9.23            325.6
+12      16.26             -5.44        9.04            332.8
+13      16.68             -5.44        8.99            341.9
+14      17.08             -5.44        8.87            352.1
+15      17.42             -5.44        8.81            363.1
 ======  ================  ===========  ==============  ============
 
 Over the corners:
@@ -186,32 +189,33 @@ Over the corners:
 =======================================  =======  =======  =======  =======
 Figure                                   tt       ss_hot   ss_cold  ff_cold
 =======================================  =======  =======  =======  =======
-Largest peaking, ``peaking_db`` (dB)     17.42    16.33    18.40    16.57
-Same, passives at the other end (dB)     14.93    12.30    13.89    21.37
+Largest peaking, ``peaking_db`` (dB)     17.42    16.32    18.40    16.56
+Same, passives at the other end (dB)     14.92    12.29    13.88    21.36
 Codes not settled                        0        0        0        0
 Least net C per side (fF)                8.81     8.13     6.36     10.23
 DC gain, two stages (dB)                 -5.44    -6.53    -5.59    -4.94
-Settling of code 15 (ps)                 362      456      420      330
+Settling of code 15 (ps)                 363.1    457.2    419.5    329.5
 NC array's share of the peaking (dB)     1.37     1.94     2.08     0.85
 Stage 1 error from linear, 250 mV (%)    3.9      4.7      2.0      5.3
 Supply, two stages (mA)                  2.56     2.03     1.93     3.32
 Input common mode (V)                    0.475    0.451    0.451    0.499
 Stage 1 output common mode (V)           0.471    0.457    0.468    0.482
 Stage 2 output common mode (V)           0.472    0.456    0.465    0.484
-Muted gain, code 15, to 8 GHz (dB)       -42.7    -41.5    -41.0    -45.0
+Muted gain, code 15, to 8 GHz (dB)       -42.8    -41.5    -41.0    -45.0
 =======================================  =======  =======  =======  =======
 
-The linearity figure is for stage 1 alone, driven at its input common mode
-and loaded by a second stage, as the largest departure from its
-small-signal line over +-250 mV, in percent of the linear output at 250 mV.
+The linearity figure is for stage 1, loaded by stage 2, as the largest
+departure from its small-signal line over +-250 mV, in percent of the linear
+output at 250 mV. A DC source in series with the stage 1 inputs sweeps it,
+and the termination holds the pads at its own common mode because no DC
+current flows. That source is zero in every other analysis.
 One stage draws 1.28 mA at tt, against a budget of 1.6 mA.
 
 The crossings of ``make crossed`` (see the crossed corners page) run the
 whole bench away from the locked corners, and every one of them meets 12 dB
 with every code settled. The least is 12.30 dB, at ss, 0.665 V, 100 C with
 the passives at 0.85, which is the figure that ss_hot prints for its other
-end. The runs at the other end add about 6 s of CPU to a corner, and 12 s at
-tt, which runs both ends.
+end.
 
 Codes 1 to 6 at tt peak 0.3 to 1.6 dB more than with the 64-fin stage that
 came before, while the top code reaches 3.6 dB further. The

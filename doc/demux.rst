@@ -119,8 +119,8 @@ from 50 ohm sources with 15 ps edges. Each data input is a PRBS7 pattern
 through its own clock buffer with the slicer clock load, with every
 transition 15 ps (early) or 40 ps (late) after its slicer edge, so the inputs
 are valid from 40 to 140 ps after the buffered ck_i edges (the bench prints
-the window it made). rst_n is released at 2 ns and every figure is taken
-from 3 ns to 6.5 ns. Setup is the time from the last data transition to the
+the window it made). The patterns start at bit 11 of each stream, rst_n is
+released at 0.5 ns and every figure is taken from 1.5 ns to 5 ns. Setup is the time from the last data transition to the
 sampling edge, and hold from the sampling edge to the next transition, both at
 mid-rail on the simulated waveforms. Each entry is the worst over both streams
 and, in the split ranks, over the older and newer bit. All figures are from

@@ -141,11 +141,11 @@ Results
 The figures come from the schematic netlists (no extracted parasitics) with
 the testbench ``benches/slicer.sp``::
 
-    signoff sim signoff/angus.toml slicer --corner tt --out /work/runs/trim15/slicer2_tt
+    signoff sim signoff/angus.toml slicer --corner tt
 
 and the same command with ``--corner ss_hot``, ``--corner ss_cold`` and
-``--corner ff_cold`` (run folders ``/work/runs/trim15/slicer2_CORNER``,
-2026-12-21, commit 309ac85). The clock comes from a CMOS source behind 50 ohm through
+``--corner ff_cold`` (run folders ``/work/runs/benchcpu/final_after/slicer/CORNER``,
+2026-12-21, with the step held to 1.5 ps). The clock comes from a CMOS source behind 50 ohm through
 ``clock_buffer``, the input from ideal sources behind 340 ohm and 10 fF, and
 ``q`` drives the input of one demux ``latch`` and 1 fF. Delays are taken from
 ``clk`` at vdd/2 to ``q`` at vdd/2.
@@ -153,14 +153,14 @@ and the same command with ``--corner ss_hot``, ``--corner ss_cold`` and
 ================================  ==========================  ========  ========  ========  ========
 Figure                            Testbench name              tt        ss_hot    ss_cold   ff_cold
 ================================  ==========================  ========  ========  ========  ========
-2 mV resolve time, ps             ``resolve_2mv_ps``          27.4      36.4      32.5      22.4
-Fastest 2 mV decision, ps         ``small_min_ps``            25.8      34.7      30.7      20.9
-Fastest 200 mV decision, ps       ``large_min_ps``            16.6      21.9      20.0      13.4
-Slowest 200 mV decision, ps       ``large_max_ps``            17.8      23.5      21.5      14.4
-q valid from, ps                  ``window_start_ps``         27.4      36.4      32.5      22.4
-q valid until, ps                 ``window_end_ps``           141.6     146.9     145.0     138.4
+2 mV resolve time, ps             ``resolve_2mv_ps``          27.4      36.4      32.4      22.4
+Fastest 2 mV decision, ps         ``small_min_ps``            25.7      34.7      30.6      20.8
+Fastest 200 mV decision, ps       ``large_min_ps``            16.6      21.9      20.0      13.5
+Slowest 200 mV decision, ps       ``large_max_ps``            17.9      23.5      21.6      14.4
+q valid from, ps                  ``window_start_ps``         27.4      36.4      32.4      22.4
+q valid until, ps                 ``window_end_ps``           141.6     146.9     145.0     138.5
 Wrong decisions of 19             ``decision_errors``         0         0         0         0
-Supply current, uA                ``supply_ua``               95.5      86.2      80.3      112.1
+Supply current, uA                ``supply_ua``               95.4      86.2      80.2      112.1
 Fine LSB, mV                      ``trim_lsb_fine_mv``        1.669     1.560     1.560     1.764
 Fine trim at code -64, mV         ``trim_min_fine_mv``        -107.0    -99.4     -99.7     -112.6
 Fine trim at code 63, mV          ``trim_max_fine_mv``        +105.0    +98.7     +98.4     +111.4
@@ -214,9 +214,19 @@ its ends, the same ratio as near code 0. The figures other than the coarse LSB
 are those of the DAC that doubled its code in the coarse range, to the
 testbench's resolution.
 
-The testbench took 119 to 138 s a corner in these runs, wall time with other
-runs sharing the machine, against 190 to 330 s with the DAC of 114 transistors
-that doubled the code in the coarse range. Each of its nine DACs now has 56.
+The testbench holds its transient step to 1.5 ps and starts its operating
+points with gmin stepping. Against the same bench with 1 ps steps at commit
+9f5985b no flip point, trim, offset or memory figure moved at any corner,
+every delay moved by less than 0.1 ps (at most 0.097 ps, ``small_min_ps`` at
+tt), the supply current by at most 0.06 uA, the clock pin charge by at most
+0.003 fF and the trim common-mode gap by at most 0.003 mV. A 2 ps step moved the coarse flip at code 63 by a whole ramp
+step (3.6 mV) at tt, so 1.5 ps is kept. The run times are given in the notes
+on the slicer.
+
+At commit 309ac85 the testbench took 119 to 138 s a corner, wall time with
+other runs sharing the machine, against 190 to 330 s with the DAC of 114
+transistors that doubled the code in the coarse range. Each of its nine DACs
+now has 56.
 
 Previous decision
 ~~~~~~~~~~~~~~~~~

@@ -253,3 +253,54 @@ the deck with the old guesses ran every step.
 
 Fix: the guesses stay at 0.46 and 0.15 V, from which every step at both ends
 of the spread runs at the four corners.
+
+The bench took 100 to 190 CPU seconds a corner
+----------------------------------------------
+
+Symptom: ``signoff sim signoff/angus.toml ctle`` took 132, 102, 117 and 189
+CPU seconds at tt, ss_hot, ss_cold and ff_cold (2026-12-21, run folders
+``/work/runs/benchcpu/before/ctle/C``), the largest share of the block benches
+in the sign-off's CPU budget.
+
+Cause: three parts, found with ngspice's ``rusage`` after each analysis. The
+step of every code ran 1,514 time points, because the 1 ps output step also
+capped the internal step, and it took about 7 s of a code's 8.6 s at tt. The
+linearity sub-bench added two more ``ctle_stage`` instances to every analysis,
+although only its DC sweep read them. At ff_cold each operating point took
+about 0.4 s, because direct Newton iteration needs about 140 iterations there
+and gives up at the default 100, after which gmin stepping finds the same
+point. Without the sub-bench the direct iteration failed there on all 132
+operating points of the run.
+
+Fix: the step is held to 3 ps and the exit from the 2 % band is interpolated
+between time points. Stage 1's DC transfer is swept on the bench's own stage 1
+by a DC source in series with its inputs, which is zero in the AC and
+transient runs. The operating point may take 300 iterations. The passives are
+read back once for each end of the spread instead of at every code. A run at 1
+ps with the same interpolation gave settling times within 0.3 ps of the 3 ps
+run for codes 3, 5, 7 and 11 at tt, against up to 0.7 ps at a 5 ps step and
+3.7 ps at 10 ps (codes 0, 4 and 15). Against the old bench the 64 settling
+times moved by -0.3 to +1.1 ps, upwards at 54 of them, because the old figure
+was the last 1 ps time point outside the band, and the 3 ps step moves none by
+more than 0.3 ps otherwise. The linearity figure moved by at most 0.003 % (the
+sub-bench held its inputs at 0.6786 vdd, the termination's tap is at 0.67857
+vdd), the step gains by at most 0.00005 dB, the peaking figures by at most
+0.0001 dB, and the gains, bandwidths, capacitances, common modes and currents
+not at all. The six crossings of ``python3 -m angus.crossed run --benches
+ctle`` met every row (run folder ``/work/runs/benchcpu/crossed``).
+
+User CPU seconds of ``signoff sim signoff/angus.toml ctle --corner C``, with
+the bench of commit 9f5985b and the new bench run side by side at each corner
+on the shared machine (run folders
+``/work/runs/benchcpu/paired_before/ctle/C`` and ``paired_after``,
+2026-12-21):
+
+=======  =======  =======  =======  =======  =======
+CPU (s)  tt       ss_hot   ss_cold  ff_cold  Sum
+=======  =======  =======  =======  =======  =======
+Before   68.7     58.1     65.8     89.7     282.3
+After    26.4     17.0     19.1     47.4     109.9
+=======  =======  =======  =======  =======  =======
+
+Earlier runs of the same decks under a heavier load took up to twice as long,
+so only runs made side by side are compared.

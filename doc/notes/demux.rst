@@ -98,3 +98,44 @@ Fix: the divider builds its two latches itself, each with a NAND on rst_n as
 its output stage, so reset holds both high without a clock. The behavioural
 divider holds both of its latches the same way. Both now give 16 bits of
 latency.
+
+The bench spent 1.5 ns in reset for nothing
+-------------------------------------------
+
+Symptom: the bench took 100 to 123 CPU seconds a corner (``signoff sim``,
+2026-12-21, run folders ``/work/runs/benchcpu/before/demux/C``), and 2 ns of
+its 6.5 ns passed with rst_n low.
+
+Cause: the clock buffers and the latches reach their periodic state within
+two clock periods of the start, and the dividers are held by rst_n, so the
+first 1.5 ns only moved data through the first ranks, where nothing is
+measured until 3 ns.
+
+Fix: every source starts 1.5 ns later in its waveform, which is 12 periods of
+ck_i and ck_q and three of clk_2g, so the clocks, the reset release and the
+patterns keep their phases against each other. rst_n is released at 0.5 ns,
+the figures are taken from 1.5 ns to 5 ns and the run ends at 5 ns. The
+patterns start at bit 11 of each stream, so the latency search starts there
+and still finds 16 bits. The clock buffer delays are read at the 8th edge,
+the same edge in the pattern as the 20th before. Every one of the 52 printed
+figures is the same to its last printed digit at the four corners. Holding
+the step to 2 ps instead cut about a third of the run, but moved the supply
+currents by up to 0.75 uA (1.2 %) and some margins by up to 0.17 ps at
+ff_cold, where 1 ps is within 0.22 uA and 0.03 ps of a 0.5 ps run, so the
+step stays at 1 ps.
+
+User CPU seconds of ``signoff sim signoff/angus.toml demux --corner C``, with
+the bench of commit 9f5985b and the new bench run side by side at each corner
+on the shared machine (run folders
+``/work/runs/benchcpu/paired_before/demux/C`` and ``paired_after``,
+2026-12-21):
+
+=======  =======  =======  =======  =======  =======
+CPU (s)  tt       ss_hot   ss_cold  ff_cold  Sum
+=======  =======  =======  =======  =======  =======
+Before   54.7     52.4     62.5     62.9     232.5
+After    43.0     41.2     46.3     48.8     179.3
+=======  =======  =======  =======  =======  =======
+
+Earlier runs of the same decks under a heavier load took up to twice as long,
+so only runs made side by side are compared.

@@ -461,3 +461,42 @@ warning.
 Fix: the code inverters are listed after the ladders. The slicer testbench gave
 the same figures with either order (``trim_cm_gap_mv`` moved by 0.01 uV), and
 the characterisation ran at every corner.
+
+The bench spent a fifth of its time on operating points and fine steps
+----------------------------------------------------------------------
+
+Symptom: the slicer testbench took 94 to 114 CPU seconds a corner
+(``signoff sim``, 2026-12-21, run folders
+``/work/runs/benchcpu/before/slicer/C``).
+
+Cause: two parts, found with ngspice's ``rusage``. Both operating points, for
+the AC run and for the transient, first tried direct Newton iteration, which
+fails on the trim DACs at every corner and is followed by gmin stepping. An
+operating point alone took 9.9 s at tt that way, and 4.7 s when gmin stepping
+starts at once, for the same solution. The transient also ran 3,288 time
+points at tt, because the 1 ps output step capped the internal step between
+the clock edges.
+
+Fix: the bench sets ``noopiter`` and holds the step to 1.5 ps, which gives
+2,425 time points and 7,743 Newton iterations at tt against 10,054. No flip
+point, trim, offset or memory figure moved at any corner, every delay moved
+by less than 0.1 ps, the supply current by at most 0.06 uA, the clock pin
+charge by at most 0.003 fF and the trim common-mode gap by at most
+0.003 mV. At a 2 ps step the coarse flip at code 63 moved by one ramp step
+(3.6 mV) at tt and a delay by 0.23 ps.
+
+User CPU seconds of ``signoff sim signoff/angus.toml slicer --corner C``, with
+the bench of commit 9f5985b and the new bench run side by side at each corner
+on the shared machine (run folders
+``/work/runs/benchcpu/paired_before/slicer/C`` and ``paired_after``,
+2026-12-21):
+
+=======  =======  =======  =======  =======  =======
+CPU (s)  tt       ss_hot   ss_cold  ff_cold  Sum
+=======  =======  =======  =======  =======  =======
+Before   56.3     58.3     57.4     54.2     226.2
+After    37.7     39.0     42.0     41.1     159.8
+=======  =======  =======  =======  =======  =======
+
+Earlier runs of the same decks under a heavier load took up to twice as long,
+so only runs made side by side are compared.
