@@ -369,6 +369,8 @@ from the wire-load runs (``doc/wire_loads.rst``).
        at ss, 0 C with passives at 0.85.
      - minor
      - Those nets carry the bench's wire load (``doc/notes/ctle.rst``).
+       The sub-bench has since gone: the linearity sweep runs on the
+       bench's own stage 1 through a source in series with its inputs.
      - ``make crossed``.
    * - W1
      - At tt with wire loads doubled, the step of CTLE code 4 stopped on
