@@ -39,6 +39,8 @@ module ctle_search
   localparam int STEP_WIDTH = $clog2(PROBES);
   localparam int EDGE_WIDTH = TRIM_WIDTH + 1;
   localparam int SUM_WIDTH = OPENING_WIDTH + 1;
+  localparam int HALF_WIDTH = SUM_WIDTH / 2;
+  localparam int PART_WIDTH = SUM_WIDTH + HALF_WIDTH;
   localparam int CROSS_WIDTH = 2 * SUM_WIDTH;
 
   localparam logic [CYCLE_WIDTH-1:0] CODE_WAIT_LAST = CYCLE_WIDTH'(CODE_WAIT - 1);
@@ -87,6 +89,14 @@ module ctle_search
   logic signed [EDGE_WIDTH-1:0]  bad_odd [4];
   logic signed [EDGE_WIDTH-1:0]  probe_even;
   logic signed [EDGE_WIDTH-1:0]  probe_odd;
+  logic signed [EDGE_WIDTH-1:0]  after_pass_even;
+  logic signed [EDGE_WIDTH-1:0]  after_pass_odd;
+  logic signed [EDGE_WIDTH-1:0]  after_fail_even;
+  logic signed [EDGE_WIDTH-1:0]  after_fail_odd;
+  logic signed [EDGE_WIDTH-1:0]  following_even;
+  logic signed [EDGE_WIDTH-1:0]  following_odd;
+  logic [1:0]                    next_bracket;
+  logic                          step_last;
   logic                          passing_even;
   logic                          passing_odd;
   logic                          pass_even;
@@ -94,8 +104,10 @@ module ctle_search
   logic                          word_even;
   logic                          word_odd;
 
-  logic [CODE_COUNT-1:0][2*TRIM_WIDTH-1:0] edges_even;
-  logic [CODE_COUNT-1:0][2*TRIM_WIDTH-1:0] edges_odd;
+  logic [CODE_COUNT-1:0][TRIM_WIDTH-1:0] lowers_even;
+  logic [CODE_COUNT-1:0][TRIM_WIDTH-1:0] lowers_odd;
+  logic [CODE_COUNT-1:0][OPENING_WIDTH-1:0] openings_even;
+  logic [CODE_COUNT-1:0][OPENING_WIDTH-1:0] openings_odd;
   logic [CODE_COUNT-1:0][SPAN_ENTRY_WIDTH-1:0] spans;
   logic [CODE_COUNT-1:0]         code_locked_flags;
   logic [CODE_COUNT-1:0]         code_clipped_flags;
@@ -110,6 +122,10 @@ module ctle_search
   logic                          sum_clipped;
   logic [CROSS_WIDTH-1:0]        cross_code;
   logic [CROSS_WIDTH-1:0]        cross_best;
+  logic [PART_WIDTH-1:0]         cross_code_high;
+  logic [PART_WIDTH-1:0]         cross_best_high;
+  logic                          ranking;
+  logic [CODE_WIDTH-1:0]         scored_code;
   logic                          scored;
   logic                          better;
   logic                          equal;
@@ -117,8 +133,7 @@ module ctle_search
   logic [SUM_WIDTH-1:0]          best_opening_sum;
   logic [SUM_WIDTH-1:0]          best_span_sum;
   logic                          best_sum_clipped;
-  logic [2*TRIM_WIDTH-1:0]       table_even;
-  logic [2*TRIM_WIDTH-1:0]       table_odd;
+  logic                          probing;
   logic [CODE_WIDTH-1:0]         best_extra;
   logic [CODE_WIDTH-1:0]         run_start;
   logic [CODE_WIDTH-1:0]         run_extra;
@@ -150,17 +165,12 @@ module ctle_search
     return OPENING_WIDTH'(upper - lower);
   endfunction
 
-  // Give a slicer's opening from its stored edges.
-  function automatic logic [OPENING_WIDTH-1:0] stored_width(input logic [2*TRIM_WIDTH-1:0] stored);
-    return OPENING_WIDTH'(stored[2*TRIM_WIDTH-1:TRIM_WIDTH] - stored[TRIM_WIDTH-1:0]);
-  endfunction
-
-  // Format one slicer's edges as the EDGES register: lower, upper, lower and upper clipped.
-  function automatic logic [EDGES_WIDTH-1:0] edge_fields(input logic [2*TRIM_WIDTH-1:0] stored);
-    logic [TRIM_WIDTH-1:0] lower;
+  // Format one slicer's lower edge and opening as the EDGES register: lower, upper, lower and
+  // upper clipped.
+  function automatic logic [EDGES_WIDTH-1:0] edge_fields(input logic [TRIM_WIDTH-1:0] lower,
+                                                         input logic [OPENING_WIDTH-1:0] opening);
     logic [TRIM_WIDTH-1:0] upper;
-    lower = stored[TRIM_WIDTH-1:0];
-    upper = stored[2*TRIM_WIDTH-1:TRIM_WIDTH];
+    upper = lower + TRIM_WIDTH'(opening);
     return {upper == TRIM_MAX, lower == TRIM_MIN, upper, lower};
   endfunction
 
@@ -169,20 +179,33 @@ module ctle_search
   assign inner = bracket == INNER_UP || bracket == INNER_DOWN;
   assign going_up = bracket == INNER_UP || bracket == OUTER_UP;
 
-  // choose the probe of the current bracket
-  always_comb begin
-    if (phase == PHASE_SETTLE || phase == PHASE_COUNT) begin
-      probe_even = middle(good_even[bracket], bad_even[bracket]);
-      probe_odd = middle(good_odd[bracket], bad_odd[bracket]);
+  // Prepare the next probe while the current one is counted. After a bracket's last probe
+  // the next bracket starts, whose ends the last result does not move.
+  assign next_bracket = bracket + 1'b1;
+  assign step_last = step == STEP_LAST;
+  assign following_even = middle(good_even[next_bracket], bad_even[next_bracket]);
+  assign following_odd = middle(good_odd[next_bracket], bad_odd[next_bracket]);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      after_pass_even <= '0;
+      after_pass_odd <= '0;
+      after_fail_even <= '0;
+      after_fail_odd <= '0;
     end else begin
-      probe_even = centre_even;
-      probe_odd = centre_odd;
+      after_pass_even <= step_last ? following_even : middle(probe_even, bad_even[bracket]);
+      after_pass_odd <= step_last ? following_odd : middle(probe_odd, bad_odd[bracket]);
+      after_fail_even <= step_last ? following_even : middle(good_even[bracket], probe_even);
+      after_fail_odd <= step_last ? following_odd : middle(good_odd[bracket], probe_odd);
     end
   end
 
-  assign trim_even = probe_even[TRIM_WIDTH-1:0];
-  assign trim_odd = probe_odd[TRIM_WIDTH-1:0];
-  assign checker_restart = phase != PHASE_LOCK && phase != PHASE_SETTLE && phase != PHASE_COUNT;
+  // drive the probe while it settles and counts
+  assign probing = phase == PHASE_SETTLE || phase == PHASE_COUNT;
+  assign trim_even = probing ? probe_even[TRIM_WIDTH-1:0] : centre_even[TRIM_WIDTH-1:0];
+  assign trim_odd = probing ? probe_odd[TRIM_WIDTH-1:0] : centre_odd[TRIM_WIDTH-1:0];
+
+  assign checker_restart = phase != PHASE_LOCK && !probing;
 
   // An inner probe passes when every counted word of its slicer is error-free. An outer probe
   // passes when some word has a sent zero decided zero (upper) or a sent one decided one (lower).
@@ -217,7 +240,7 @@ module ctle_search
 
   // Track the longest run of codes at the best score so far, as its start and its length
   // less one. A better score starts a new run.
-  assign next_run_start = run_open ? run_start : ctle_code;
+  assign next_run_start = run_open ? run_start : scored_code;
   assign next_run_extra = run_open ? run_extra + 1'b1 : '0;
 
   // sequence the codes, the lock attempt and the probes
@@ -231,6 +254,8 @@ module ctle_search
       code_locked <= 1'b0;
       passing_even <= 1'b0;
       passing_odd <= 1'b0;
+      probe_even <= '0;
+      probe_odd <= '0;
       for (int index = 0; index < 4; index++) begin
         good_even[index] <= '0;
         bad_even[index] <= '0;
@@ -242,8 +267,12 @@ module ctle_search
       sum_clipped <= 1'b0;
       cross_code <= '0;
       cross_best <= '0;
-      edges_even <= '0;
-      edges_odd <= '0;
+      cross_code_high <= '0;
+      cross_best_high <= '0;
+      lowers_even <= '0;
+      lowers_odd <= '0;
+      openings_even <= '0;
+      openings_odd <= '0;
       code_locked_flags <= '0;
       code_clipped_flags <= '0;
       spans <= '0;
@@ -255,18 +284,50 @@ module ctle_search
       run_start <= '0;
       run_extra <= '0;
       run_open <= 1'b0;
+      ranking <= 1'b0;
+      scored_code <= '0;
       done <= 1'b0;
     end else if (!run) begin
       phase <= PHASE_IDLE;
+      ranking <= 1'b0;
       done <= 1'b0;
     end else begin
+      // Rank each code in the cycle after its store, the first of the next code's wait or of
+      // DONE, so that the products are added in a cycle of their own.
+      ranking <= 1'b0;
+      if (ranking) begin
+        if (better) begin
+          best_opening_sum <= opening_sum;
+          best_span_sum <= span_sum;
+          best_sum_clipped <= sum_clipped;
+          best_extra <= '0;
+          best_code <= scored_code;
+          run_start <= scored_code;
+          run_extra <= '0;
+          run_open <= 1'b1;
+        end else if (equal) begin
+          run_start <= next_run_start;
+          run_extra <= next_run_extra;
+          run_open <= 1'b1;
+          if (next_run_extra > best_extra) begin
+            best_extra <= next_run_extra;
+            // middle of the longest run, the lower middle for an even length
+            best_code <= next_run_start + (next_run_extra >> 1);
+          end
+        end else begin
+          run_open <= 1'b0;
+        end
+      end
+
       case (phase)
         PHASE_IDLE: begin
           phase <= PHASE_WAIT;
           cycle <= '0;
           ctle_code <= '0;
-          edges_even <= '0;
-          edges_odd <= '0;
+          lowers_even <= '0;
+          lowers_odd <= '0;
+          openings_even <= '0;
+          openings_odd <= '0;
           code_locked_flags <= '0;
           code_clipped_flags <= '0;
           spans <= '0;
@@ -298,6 +359,8 @@ module ctle_search
           end
           bracket <= INNER_UP;
           step <= '0;
+          probe_even <= middle(centre_even, ABOVE_RAIL);
+          probe_odd <= middle(centre_odd, ABOVE_RAIL);
           if (locked) begin
             phase <= PHASE_SETTLE;
             cycle <= '0;
@@ -329,17 +392,21 @@ module ctle_search
             if (pass_even) begin
               good_even[bracket] <= probe_even;
               if (inner) good_even[{1'b1, bracket[0]}] <= probe_even;
+              probe_even <= after_pass_even;
             end else begin
               bad_even[bracket] <= probe_even;
+              probe_even <= after_fail_even;
             end
             if (pass_odd) begin
               good_odd[bracket] <= probe_odd;
               if (inner) good_odd[{1'b1, bracket[0]}] <= probe_odd;
+              probe_odd <= after_pass_odd;
             end else begin
               bad_odd[bracket] <= probe_odd;
+              probe_odd <= after_fail_odd;
             end
             phase <= PHASE_SETTLE;
-            if (step == STEP_LAST) begin
+            if (step_last) begin
               step <= '0;
               bracket <= bracket + 1'b1;
               if (bracket == OUTER_DOWN) phase <= PHASE_SUM;
@@ -349,8 +416,9 @@ module ctle_search
           end
         end
 
-        // The score takes two cycles of its own, the sums and then the products, to keep the
-        // multipliers out of the paths through the bracket registers.
+        // The score takes the sums, then each product as two partial products, which the store
+        // adds. No path runs from the bracket registers or through a whole multiplier in one
+        // cycle.
         PHASE_SUM: begin
           opening_sum <= code_locked ? SUM_WIDTH'(opening_even) + SUM_WIDTH'(opening_odd) : '0;
           span_sum <= code_locked ? SUM_WIDTH'(span_even) + SUM_WIDTH'(span_odd) : '0;
@@ -359,8 +427,10 @@ module ctle_search
         end
 
         PHASE_CROSS: begin
-          cross_code <= CROSS_WIDTH'(opening_sum) * CROSS_WIDTH'(best_span_sum);
-          cross_best <= CROSS_WIDTH'(best_opening_sum) * CROSS_WIDTH'(span_sum);
+          cross_code <= CROSS_WIDTH'(PART_WIDTH'(opening_sum) * PART_WIDTH'(best_span_sum[HALF_WIDTH-1:0]));
+          cross_best <= CROSS_WIDTH'(PART_WIDTH'(best_opening_sum) * PART_WIDTH'(span_sum[HALF_WIDTH-1:0]));
+          cross_code_high <= PART_WIDTH'(opening_sum) * PART_WIDTH'(best_span_sum[SUM_WIDTH-1:HALF_WIDTH]);
+          cross_best_high <= PART_WIDTH'(best_opening_sum) * PART_WIDTH'(span_sum[SUM_WIDTH-1:HALF_WIDTH]);
           phase <= PHASE_STORE;
         end
 
@@ -368,31 +438,14 @@ module ctle_search
           code_locked_flags[ctle_code] <= code_locked;
           code_clipped_flags[ctle_code] <= clipped;
           spans[ctle_code] <= code_locked ? {span_odd, span_even} : '0;
-          edges_even[ctle_code] <= code_locked ? {good_even[INNER_UP][TRIM_WIDTH-1:0],
-                                                  good_even[INNER_DOWN][TRIM_WIDTH-1:0]} : '0;
-          edges_odd[ctle_code] <= code_locked ? {good_odd[INNER_UP][TRIM_WIDTH-1:0],
-                                                 good_odd[INNER_DOWN][TRIM_WIDTH-1:0]} : '0;
-          if (better) begin
-            best_opening_sum <= opening_sum;
-            best_span_sum <= span_sum;
-            best_sum_clipped <= sum_clipped;
-            best_extra <= '0;
-            best_code <= ctle_code;
-            run_start <= ctle_code;
-            run_extra <= '0;
-            run_open <= 1'b1;
-          end else if (equal) begin
-            run_start <= next_run_start;
-            run_extra <= next_run_extra;
-            run_open <= 1'b1;
-            if (next_run_extra > best_extra) begin
-              best_extra <= next_run_extra;
-              // middle of the longest run, the lower middle for an even length
-              best_code <= next_run_start + (next_run_extra >> 1);
-            end
-          end else begin
-            run_open <= 1'b0;
-          end
+          lowers_even[ctle_code] <= code_locked ? good_even[INNER_DOWN][TRIM_WIDTH-1:0] : '0;
+          lowers_odd[ctle_code] <= code_locked ? good_odd[INNER_DOWN][TRIM_WIDTH-1:0] : '0;
+          openings_even[ctle_code] <= code_locked ? opening_even : '0;
+          openings_odd[ctle_code] <= code_locked ? opening_odd : '0;
+          cross_code <= cross_code + (CROSS_WIDTH'(cross_code_high) << HALF_WIDTH);
+          cross_best <= cross_best + (CROSS_WIDTH'(cross_best_high) << HALF_WIDTH);
+          ranking <= 1'b1;
+          scored_code <= ctle_code;
           cycle <= '0;
           if (ctle_code == CODE_LAST) phase <= PHASE_DONE;
           else begin
@@ -407,16 +460,15 @@ module ctle_search
   end
 
   assign all_closed = best_opening_sum == '0;
-  assign best_edges_even = edge_fields(edges_even[best_code]);
-  assign best_edges_odd = edge_fields(edges_odd[best_code]);
+  assign best_edges_even = edge_fields(lowers_even[best_code], openings_even[best_code]);
+  assign best_edges_odd = edge_fields(lowers_odd[best_code], openings_odd[best_code]);
   assign best_clipped = code_clipped_flags[best_code];
 
-  // Read one code of the tables. The openings come from the stored inner edges, which are
-  // zero for a code that did not lock.
-  assign table_even = edges_even[table_code];
-  assign table_odd = edges_odd[table_code];
+  // Read one code of the tables. Each code keeps its openings rather than its upper edges,
+  // so that the read port, timed from paddr, takes no subtraction. A code that did not
+  // lock keeps zeros.
   assign table_opening = {code_locked_flags[table_code], code_clipped_flags[table_code],
-                          stored_width(table_odd), stored_width(table_even)};
+                          openings_odd[table_code], openings_even[table_code]};
   assign table_span = spans[table_code];
 
 endmodule

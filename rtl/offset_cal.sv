@@ -30,7 +30,6 @@ module offset_cal
   localparam int QUIET_DECISIONS = 56;
   localparam int CYCLE_WIDTH = $clog2(WAIT_CYCLES > COUNT_WORDS ? WAIT_CYCLES : COUNT_WORDS);
   localparam int ONES_WIDTH = $clog2(DECISIONS + 1);
-  localparam int SUM_WIDTH = REG_WIDTH + 2;
   localparam logic [ONES_WIDTH-1:0] MAJORITY = ONES_WIDTH'(DECISIONS / 2);
   localparam logic [ONES_WIDTH:0] BOTH_MAJORITY = (ONES_WIDTH + 1)'(DECISIONS);
   localparam logic [ONES_WIDTH-1:0] QUIET_HIGH = ONES_WIDTH'(QUIET_DECISIONS);
@@ -95,31 +94,35 @@ module offset_cal
   logic [PATH_WIDTH-1:0]  path_above;
   logic [PATH_WIDTH-1:0]  path_below;
 
-  // Move a trim by the check distance, saturated at the rails.
+  // Move a trim by the check distance, saturated at the rails. A distance of the full trim
+  // range or more saturates any code, so the adder is cut to the trim's width.
   function automatic logic [TRIM_WIDTH-1:0] shifted(input logic [TRIM_WIDTH-1:0] code,
                                                     input logic [REG_WIDTH-1:0] distance,
                                                     input logic up);
-    logic signed [SUM_WIDTH-1:0] sum;
-    logic signed [SUM_WIDTH-1:0] step_size;
-    step_size = signed'({2'b00, distance});
-    sum = SUM_WIDTH'(signed'(code));
+    logic signed [TRIM_WIDTH+1:0] sum;
+    logic signed [TRIM_WIDTH+1:0] step_size;
+    if (distance[REG_WIDTH-1:TRIM_WIDTH] != '0) step_size = (TRIM_WIDTH + 2)'(1 << TRIM_WIDTH);
+    else step_size = signed'({2'b00, distance[TRIM_WIDTH-1:0]});
+    sum = (TRIM_WIDTH + 2)'(signed'(code));
     sum = up ? sum + step_size : sum - step_size;
-    if (sum > SUM_WIDTH'(TRIM_HIGH)) return TRIM_MAX;
-    if (sum < SUM_WIDTH'(TRIM_LOW)) return TRIM_MIN;
+    if (sum > (TRIM_WIDTH + 2)'(TRIM_HIGH)) return TRIM_MAX;
+    if (sum < (TRIM_WIDTH + 2)'(TRIM_LOW)) return TRIM_MIN;
     return sum[TRIM_WIDTH-1:0];
   endfunction
 
-  // Move a path code by the path check distance, saturated at the rails.
+  // Move a path code by the path check distance, saturated at the rails and cut to the path
+  // code's width in the same way.
   function automatic logic [PATH_WIDTH-1:0] path_shifted(input logic [PATH_WIDTH-1:0] code,
                                                          input logic [REG_WIDTH-1:0] distance,
                                                          input logic up);
-    logic signed [SUM_WIDTH-1:0] sum;
-    logic signed [SUM_WIDTH-1:0] step_size;
-    step_size = signed'({2'b00, distance});
-    sum = SUM_WIDTH'(signed'(code));
+    logic signed [PATH_WIDTH+1:0] sum;
+    logic signed [PATH_WIDTH+1:0] step_size;
+    if (distance[REG_WIDTH-1:PATH_WIDTH] != '0) step_size = (PATH_WIDTH + 2)'(1 << PATH_WIDTH);
+    else step_size = signed'({2'b00, distance[PATH_WIDTH-1:0]});
+    sum = (PATH_WIDTH + 2)'(signed'(code));
     sum = up ? sum + step_size : sum - step_size;
-    if (sum > SUM_WIDTH'(PATH_HIGH)) return PATH_MAX;
-    if (sum < SUM_WIDTH'(PATH_LOW)) return PATH_MIN;
+    if (sum > (PATH_WIDTH + 2)'(PATH_HIGH)) return PATH_MAX;
+    if (sum < (PATH_WIDTH + 2)'(PATH_LOW)) return PATH_MIN;
     return sum[PATH_WIDTH-1:0];
   endfunction
 

@@ -34,6 +34,7 @@ module prbs7_check
   logic [WORD_WIDTH-1:0]           one_right;
   logic                            clean;
   logic                            lock_now;
+  logic                            active;
   logic                            cleared;
 
   // compare with the prediction from the last seven bits
@@ -47,6 +48,7 @@ module prbs7_check
   // An all-zero stream obeys the recurrence too, so a zero history never counts as clean.
   assign clean = mismatch == '0 && history != '0;
   assign lock_now = !restart && seeded && !locked && clean && clean_words == CLEAN_LAST;
+  assign active = locked && !restart;
 
   // Seed from a received word and reseed on any mismatch until 16 words in a row agree. Once
   // locked, run on the prediction alone, so that a wrong bit is counted once and never
@@ -87,13 +89,13 @@ module prbs7_check
       one_seen_even <= 1'b0;
       one_seen_odd <= 1'b0;
     end else begin
-      checked <= locked && !restart;
-      word_errors_even <= (locked && !restart) ? mismatch_even : '0;
-      word_errors_odd <= (locked && !restart) ? mismatch_odd : '0;
-      zero_seen_even <= locked && !restart && |(zero_right & EVEN_BITS);
-      zero_seen_odd <= locked && !restart && |(zero_right & ODD_BITS);
-      one_seen_even <= locked && !restart && |(one_right & EVEN_BITS);
-      one_seen_odd <= locked && !restart && |(one_right & ODD_BITS);
+      checked <= active;
+      word_errors_even <= active ? mismatch_even : '0;
+      word_errors_odd <= active ? mismatch_odd : '0;
+      zero_seen_even <= active && |(zero_right & EVEN_BITS);
+      zero_seen_odd <= active && |(zero_right & ODD_BITS);
+      one_seen_even <= active && |(one_right & EVEN_BITS);
+      one_seen_odd <= active && |(one_right & ODD_BITS);
     end
   end
 

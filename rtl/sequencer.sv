@@ -71,7 +71,6 @@ module sequencer
 
   logic [2:0]             next_state;
   logic [CAUSE_WIDTH-1:0] next_cause;
-  logic [REG_WIDTH-1:0]   state_cycles;
   logic [REG_WIDTH:0]     elapsed;
   logic [1:0]             apply_phase;
   logic [APPLY_WIDTH-1:0] apply_count;
@@ -92,7 +91,6 @@ module sequencer
   // each offset arises, and the edges lie where both StrongARM pairs are switched.
   assign midpoint_even = midpoint(best_edges_even);
   assign midpoint_odd = midpoint(best_edges_odd);
-  assign elapsed = {1'b0, state_cycles} + 1'b1;
   assign apply_clean = checked && word_errors_even == '0 && word_errors_odd == '0;
   assign apply_passed = apply_phase == APPLY_CHECK && apply_clean && apply_count == APPLY_WORDS_LAST;
 
@@ -155,23 +153,24 @@ module sequencer
     endcase
   end
 
-  // step the state, its cycle count and the training time
+  // Step the state, the cycles in it and the training time. The cycles in a state are counted
+  // from one and saturate at 65,536, so that the limits compare with a register and no adder.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= STATE_RESET;
       cause <= CAUSE_NONE;
-      state_cycles <= '0;
+      elapsed <= (REG_WIDTH + 1)'(1);
       train_cycles <= '0;
     end else if (restart) begin
       state <= STATE_RESET;
       cause <= CAUSE_NONE;
-      state_cycles <= '0;
+      elapsed <= (REG_WIDTH + 1)'(1);
       train_cycles <= '0;
     end else begin
       state <= next_state;
       cause <= next_cause;
-      if (next_state != state) state_cycles <= '0;
-      else if (state_cycles != '1) state_cycles <= state_cycles + 1'b1;
+      if (next_state != state) elapsed <= (REG_WIDTH + 1)'(1);
+      else if (!elapsed[REG_WIDTH]) elapsed <= elapsed + 1'b1;
       if (state == STATE_RESET) train_cycles <= hold ? '0 : REG_WIDTH'(1);
       else if (state != STATE_READY && state != STATE_FAIL && train_cycles != '1)
         train_cycles <= train_cycles + 1'b1;
