@@ -95,8 +95,16 @@ module ctle_search
   logic signed [EDGE_WIDTH-1:0]  after_fail_odd;
   logic signed [EDGE_WIDTH-1:0]  following_even;
   logic signed [EDGE_WIDTH-1:0]  following_odd;
-  logic [1:0]                    next_bracket;
+  logic signed [EDGE_WIDTH-1:0]  good_here_even;
+  logic signed [EDGE_WIDTH-1:0]  good_here_odd;
+  logic signed [EDGE_WIDTH-1:0]  bad_here_even;
+  logic signed [EDGE_WIDTH-1:0]  bad_here_odd;
+  logic signed [EDGE_WIDTH-1:0]  good_next_even;
+  logic signed [EDGE_WIDTH-1:0]  good_next_odd;
+  logic signed [EDGE_WIDTH-1:0]  bad_next_even;
+  logic signed [EDGE_WIDTH-1:0]  bad_next_odd;
   logic                          step_last;
+  logic                          step_last_held;
   logic                          passing_even;
   logic                          passing_odd;
   logic                          pass_even;
@@ -179,24 +187,43 @@ module ctle_search
   assign inner = bracket == INNER_UP || bracket == INNER_DOWN;
   assign going_up = bracket == INNER_UP || bracket == OUTER_UP;
 
-  // Prepare the next probe while the current one is counted. After a bracket's last probe
-  // the next bracket starts, whose ends the last result does not move.
-  assign next_bracket = bracket + 1'b1;
+  // Prepare the next probe while the current one is counted, from the ends of this bracket
+  // and the next, held a cycle before. After a bracket's last probe the next bracket starts,
+  // whose ends the last result does not move. The probe counts for 20 cycles, so the two
+  // cycles of preparation are never seen.
   assign step_last = step == STEP_LAST;
-  assign following_even = middle(good_even[next_bracket], bad_even[next_bracket]);
-  assign following_odd = middle(good_odd[next_bracket], bad_odd[next_bracket]);
+  assign following_even = middle(good_next_even, bad_next_even);
+  assign following_odd = middle(good_next_odd, bad_next_odd);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      good_here_even <= '0;
+      good_here_odd <= '0;
+      bad_here_even <= '0;
+      bad_here_odd <= '0;
+      good_next_even <= '0;
+      good_next_odd <= '0;
+      bad_next_even <= '0;
+      bad_next_odd <= '0;
+      step_last_held <= 1'b0;
       after_pass_even <= '0;
       after_pass_odd <= '0;
       after_fail_even <= '0;
       after_fail_odd <= '0;
     end else begin
-      after_pass_even <= step_last ? following_even : middle(probe_even, bad_even[bracket]);
-      after_pass_odd <= step_last ? following_odd : middle(probe_odd, bad_odd[bracket]);
-      after_fail_even <= step_last ? following_even : middle(good_even[bracket], probe_even);
-      after_fail_odd <= step_last ? following_odd : middle(good_odd[bracket], probe_odd);
+      good_here_even <= good_even[bracket];
+      good_here_odd <= good_odd[bracket];
+      bad_here_even <= bad_even[bracket];
+      bad_here_odd <= bad_odd[bracket];
+      good_next_even <= good_even[bracket + 1'b1];
+      good_next_odd <= good_odd[bracket + 1'b1];
+      bad_next_even <= bad_even[bracket + 1'b1];
+      bad_next_odd <= bad_odd[bracket + 1'b1];
+      step_last_held <= step_last;
+      after_pass_even <= step_last_held ? following_even : middle(probe_even, bad_here_even);
+      after_pass_odd <= step_last_held ? following_odd : middle(probe_odd, bad_here_odd);
+      after_fail_even <= step_last_held ? following_even : middle(good_here_even, probe_even);
+      after_fail_odd <= step_last_held ? following_odd : middle(good_here_odd, probe_odd);
     end
   end
 
@@ -460,8 +487,16 @@ module ctle_search
   end
 
   assign all_closed = best_opening_sum == '0;
-  assign best_edges_even = edge_fields(lowers_even[best_code], openings_even[best_code]);
-  assign best_edges_odd = edge_fields(lowers_odd[best_code], openings_odd[best_code]);
+  // Register the best code's edges, whose read and midpoints follow from them a cycle later.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      best_edges_even <= '0;
+      best_edges_odd <= '0;
+    end else begin
+      best_edges_even <= edge_fields(lowers_even[best_code], openings_even[best_code]);
+      best_edges_odd <= edge_fields(lowers_odd[best_code], openings_odd[best_code]);
+    end
+  end
   assign best_clipped = code_clipped_flags[best_code];
 
   // Read one code of the tables. Each code keeps its openings rather than its upper edges,
