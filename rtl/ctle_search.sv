@@ -142,6 +142,10 @@ module ctle_search
   logic [SUM_WIDTH-1:0]          best_span_sum;
   logic                          best_sum_clipped;
   logic                          probing;
+  logic [TRIM_WIDTH-1:0]         best_lower_even;
+  logic [TRIM_WIDTH-1:0]         best_lower_odd;
+  logic [OPENING_WIDTH-1:0]      best_opening_even;
+  logic [OPENING_WIDTH-1:0]      best_opening_odd;
   logic [CODE_WIDTH-1:0]         best_extra;
   logic [CODE_WIDTH-1:0]         run_start;
   logic [CODE_WIDTH-1:0]         run_extra;
@@ -487,16 +491,24 @@ module ctle_search
   end
 
   assign all_closed = best_opening_sum == '0;
-  // Register the best code's edges, whose read and midpoints follow from them a cycle later.
+  // Register the best code's lower edges and openings, so that the best code's wide fan-out
+  // and the upper edge's adder fall in separate cycles.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      best_edges_even <= '0;
-      best_edges_odd <= '0;
+      best_lower_even <= '0;
+      best_lower_odd <= '0;
+      best_opening_even <= '0;
+      best_opening_odd <= '0;
     end else begin
-      best_edges_even <= edge_fields(lowers_even[best_code], openings_even[best_code]);
-      best_edges_odd <= edge_fields(lowers_odd[best_code], openings_odd[best_code]);
+      best_lower_even <= lowers_even[best_code];
+      best_lower_odd <= lowers_odd[best_code];
+      best_opening_even <= openings_even[best_code];
+      best_opening_odd <= openings_odd[best_code];
     end
   end
+
+  assign best_edges_even = edge_fields(best_lower_even, best_opening_even);
+  assign best_edges_odd = edge_fields(best_lower_odd, best_opening_odd);
   assign best_clipped = code_clipped_flags[best_code];
 
   // Read one code of the tables. Each code keeps its openings rather than its upper edges,
