@@ -359,7 +359,9 @@ A code that locks spends 32 cycles of wait, about 18 to lock, 28 probes of
 clean input TRAIN_CYCLES reads 10,516 (10.5 µs, case e of the logic bench),
 and each closed code takes 514 cycles off that. On the committed case at tt,
 where code 0 is closed, the logic bench trains in 10,002 cycles (case a), of
-which SEARCH takes 9,297, well inside its time-out of 16,384.
+which SEARCH takes 9,297, well inside its time-out of 16,384. The code is
+ranked against the best so far in the cycle after its store, which is the
+first cycle of the next code's wait, or the cycle in which SEARCH ends.
 
 Synthesis
 ---------
@@ -377,22 +379,27 @@ fails on any warning.
 =====================================  ==============
 Figure (``make synth``)                Value
 =====================================  ==============
-Cells                                  7,672
-Area                                   1,210.56 µm²
-Flip-flops (DFFASRHQNx1)               1,378
-Flip-flop area                         522.37 µm²
+Cells                                  7,914
+Area                                   1,285.82 µm²
+Flip-flops (DFFASRHQNx1)               1,550
+Flip-flop area                         587.57 µm²
 Latches                                0
 =====================================  ==============
 
-The figures come from ``make synth SYNTH_DIR=/work/runs/logic/synth`` on the
-RTL of commit ad7e036 on 2026-12-21. About half of the flip-flops hold the
-search results: the inner edges, the two spans and the locked and clipped
-flags of each code, which the OPENING, SPAN, EDGES and MIDPOINTS registers
-report. The openings are not stored, because OPENING reads them from the
-stored edges. Against the search on the inner opening alone (commit e194627,
-5,831 cells, 933.40 µm² and 1,135 flip-flops in ``make synth`` of that commit in
-``/work/runs/logic/base/synth``), the outer edges, the spans and the ratio
-comparison add 243 flip-flops and 277 µm². No timing
+The figures come from ``make synth SYNTH_DIR=/work/runs/timing/synth`` on the
+RTL of commit 7ad7368 on 2026-12-21. About half of the flip-flops hold the
+search results: the lower inner edges, the openings, the two spans and the
+locked and clipped flags of each code, which the OPENING, SPAN, EDGES and
+MIDPOINTS registers report. The openings are stored in place of the upper
+edges, so that an OPENING read takes no subtraction behind paddr, and EDGES
+adds them back to the lower edges. The registers that keep every path well
+inside the word period at the slow corner (the next probe, the partial
+products and the best code's edges among them) add 171 flip-flops and 73 µm²
+against commit 9f5985b (7,723 cells, 1,213.01 µm², 1,379 flip-flops in
+``/work/runs/timing/synth_base``). Against the search on the inner opening
+alone (commit e194627, 5,831 cells, 933.40 µm² and 1,135 flip-flops in ``make
+synth`` of that commit in ``/work/runs/logic/base/synth``), the outer edges,
+the spans and the ratio comparison add 243 flip-flops and 277 µm². No timing
 figure comes from this step, which is the place and route flow's job.
 
 Tests
