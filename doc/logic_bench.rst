@@ -349,24 +349,25 @@ Planted faults
 --------------
 
 Each logic fault below was applied with ``git apply`` to an archive of commit
-c90837f in ``/work/runs/logic/fault/NAME/copy``, and the bench was run there
-on a case file whose scan levels were the full-gain levels halved (written
-before ``make case`` had the scan mode), with its folder in
-``/work/runs/logic/fault/NAME/bench``, on 2026-12-21. The whole sign-off runs
-each of them again on the committed case file.
+f433fa6 in ``/work/runs/timing/fault_NAME``, and the bench was run there on
+the committed case file, on 2026-12-21. The same patches on an archive of
+commit 9f5985b, before the logic was restructured for timing, gave the same
+counts for ``search_inner_only`` and ``apply_midpoint``
+(``/work/runs/timing/orig_NAME``). The whole sign-off runs each of them
+again.
 
 ==========================  ==============  ================================================
 Patch                       failures        Where the bench catches it
 ==========================  ==============  ================================================
-``search_inner_only``       10              the tie rule on the measured scores in cases a,
+``search_inner_only``       14              the tie rule on the measured scores in cases a,
                                             c, d, g, h and p; in cases d and p the model's
                                             best within noise as well; in case d the choice
-                                            of a clipped code (13), and in case p of the
+                                            of a clipped code (12), and in case p of the
                                             widest inner opening (code 15)
 ``logic_tie_first``         2               case e trains on code 6, the first of the tied
                                             run, against the tie rule and the expected 8
-``apply_midpoint``          10              APPLY's trims differ from CAL_RESULT in cases
-                                            a, c, d, e, g and p
+``apply_midpoint``          12              APPLY's trims differ from CAL_RESULT in cases
+                                            a, c, d, e, g, h and p
 ==========================  ==============  ================================================
 
 ``tests/faults/search_inner_only.patch`` makes the search rank codes by their
