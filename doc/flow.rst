@@ -28,11 +28,11 @@ Synthesis                 read_slang, at the slow corner (``CORNER = WC``).
 Corners                   ``CORNERS = slow fast``, the WC and BC NLDM Liberty
                           of the RVT cells; repair runs at both.
 Hold margin               10 ps (``HOLD_SLACK_MARGIN``).
-Setup margin              60 ps (``SETUP_SLACK_MARGIN``) in the repairs after
-                          clock tree synthesis and global routing, because
-                          the routed parasitics took the ratio search's
-                          logic 23 ps past setup at the slow corner when the
-                          repairs aimed at zero.
+Setup margin              0 ps (``SETUP_SLACK_MARGIN``) in the repairs after
+                          clock tree synthesis and global routing. The logic
+                          leaves more than 90 ps of setup slack at the slow
+                          corner after placement, so the repairs have little
+                          or no setup work.
 Floorplan                 45 % core utilisation, aspect ratio 1, 2 µm margin.
 Placement                 One site of padding on each side of every cell in
                           global and detailed placement, and placement density

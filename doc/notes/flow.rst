@@ -137,3 +137,65 @@ Padding alone left the violations where they were and only sped up pin
 access. Clock routing from M2 instead of M4 was not kept, because it left
 more violations than the same capacities with the clock on M4, and its gain
 in CPU time was within the spread that the machine's load gives.
+
+The timing repair never converged
+---------------------------------
+
+Symptom: in the whole sign-off of commit 85a7ebd the flow used 151 CPU
+minutes, 43 of them in the repair after clock tree synthesis and 70 in the
+repair after global routing. The first repair found 174 endpoints within its
+60 ps margin at the slow corner (worst ``search.bad_odd[29]`` at 14.6 ps of
+real slack, then ``trim_even[4]``) and stopped after about 1,400 moves at
+−2.5 ps of its margin. The second stopped after about 1,700 moves with 160
+endpoints still inside the margin.
+
+Cause: a dozen groups of paths took most of the word period at the slow
+corner, and the repair can only size, buffer and clone along them, so each
+move on one path took slack from its neighbours. Static timing of the placed
+design of commit 9f5985b (slow corner, ideal clocks, placement parasitics,
+``/work/runs/timing/base``) found 215 clk_1g endpoints with less than 100 ps
+of setup slack:
+
+============================  ==========  =========  =============================================
+Endpoints                     Count       Worst      Path
+============================  ==========  =========  =============================================
+prdata                        16          −35.0 ps   paddr (200 ps into the cycle), the table
+                                                     multiplexer and the opening's subtraction
+Bracket registers             121         −22.0 ps   bracket select, middle of the bracket, pass
+                                                     or fail, write-back
+Trim outputs                  14          −19.1 ps   the same middle, then the sequencer's and the
+                                                     override's multiplexers
+Cross products                8           −5.9 ps    8 × 8 multiplier
+State cycle counter, cause    20          20.0 ps    increment, limit compares, next state
+Error counters                28          37.6 ps    paddr, the clear's decode
+path_code                     7           45.0 ps    an 18-bit adder in CAL's check codes
+APPLY's word count            1           97.2 ps    paddr, the restart's decode
+============================  ==========  =========  =============================================
+
+Fix: the logic was restructured so that no path needs the repair, with the
+same behaviour cycle for cycle. The logic bench gives byte-identical results
+in every case, with the same 10,002 cycles of case a.
+
+- The search prepares the next probe while the current one is counted. The
+  ends of the current and the next bracket are registered, the probe after a
+  pass and after a fail are registered from them, and the last word of the
+  probe only selects one of them. The probe itself is a register.
+- Each cross product is taken as two partial products of 8 × 4 bits, which
+  the store adds. The code is ranked in the cycle after its store, the first
+  cycle of the next code's wait, so the search takes no extra cycle.
+- The tables keep each code's openings in place of its upper edges, so that
+  an OPENING read takes no subtraction behind paddr. The best code's lower
+  edges and openings are registered, and EDGES and the midpoints add them
+  from there.
+- The sequencer counts the cycles in a state from one, which takes the
+  increment out of the limit compares.
+- CAL's check codes saturate the distance at the code's range first, so
+  their adders are 9 and 10 bits wide rather than 18.
+
+The same static timing on the restructured logic left 3 endpoints under
+100 ps, the least at 91.5 ps (``/work/runs/timing/r3``). After clock tree
+synthesis the best code's clipped flag fell to 16.6 ps, because the best code
+drives 28 table multiplexers through three buffers. The registers of the
+best code's lower edges and openings took it out. The repairs now run to
+zero setup margin (``SETUP_SLACK_MARGIN = 0``), find no or almost no setup
+work and take seconds.
