@@ -30,9 +30,9 @@ Corners                   ``CORNERS = slow fast``, the WC and BC NLDM Liberty
 Hold margin               10 ps (``HOLD_SLACK_MARGIN``).
 Setup margin              0 ps (``SETUP_SLACK_MARGIN``) in the repairs after
                           clock tree synthesis and global routing. The logic
-                          leaves more than 90 ps of setup slack at the slow
-                          corner after placement, so the repairs have little
-                          or no setup work.
+                          leaves at least 70 ps of setup slack at the slow
+                          corner after placement and after the clock tree,
+                          so the repairs find no setup work.
 Floorplan                 45 % core utilisation, aspect ratio 1, 2 µm margin.
 Placement                 One site of padding on each side of every cell in
                           global and detailed placement, and placement density
@@ -109,6 +109,15 @@ in ``rtl/``:
 The logic bench and the reset test gave the same results before and after
 these changes (``python3 -m angus.logicbench``, nine cases, the same codes,
 trims and cycle counts; ``python3 -m angus.resettest``, no unknown output).
+
+Later, with the ratio search, the timing repairs ran for most of the flow's
+time without converging. The search's next probe, the cross products, the
+table read behind paddr, the sequencer's state counter and CAL's check codes
+were then restructured so that every path leaves a wide margin, with the
+same behaviour cycle for cycle (Flow notes, "The timing repair never
+converged"). The logic bench gave byte-identical results in all 16 cases
+(``/work/runs/timing/logic_r4`` against ``/work/runs/timing/logic_ref``),
+and the reset test reported no unknown output.
 
 Results
 -------

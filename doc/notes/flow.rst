@@ -193,9 +193,13 @@ in every case, with the same 10,002 cycles of case a.
   their adders are 9 and 10 bits wide rather than 18.
 
 The same static timing on the restructured logic left 3 endpoints under
-100 ps, the least at 91.5 ps (``/work/runs/timing/r3``). After clock tree
-synthesis the best code's clipped flag fell to 16.6 ps, because the best code
-drives 28 table multiplexers through three buffers. The registers of the
-best code's lower edges and openings took it out. The repairs now run to
-zero setup margin (``SETUP_SLACK_MARGIN = 0``), find no or almost no setup
-work and take seconds.
+100 ps, the least at 91.5 ps (``/work/runs/timing/r3``, commit 8fcf4d9).
+After clock tree synthesis the best code's clipped flag fell to 16.6 ps
+(flow bench of commit 849fe40 in ``/work/runs/timing/full1``), because the
+best code drives 28 table multiplexers through three buffers, and the repair
+after global routing had to mend it. The registers of the best code's lower
+edges and openings took it out. On commit e4f4658 the least setup slack at
+the slow corner is 84.8 ps after placement and 76.1 ps after the clock tree
+in clk_1g, and 70.6 ps on the dout inputs in clk_2g
+(``/work/runs/timing/full2_sta``). The repairs now aim at zero setup margin
+(``SETUP_SLACK_MARGIN = 0``), find no setup work and take seconds.
