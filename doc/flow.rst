@@ -122,43 +122,67 @@ and the reset test reported no unknown output.
 Results
 -------
 
-The figures come from the flow bench of the whole sign-off of commit 85a7ebd
-(``bash .ci/run`` on a fresh clone, 2026-12-21), on the logic with the ratio
-search (7,723 cells after synthesis against 5,831 before). They are figures
-of the routed layout with its parasitics extracted by the flow's own
+The figures come from the flow bench of commit e4f4658, run alone with
+``signoff sim signoff/angus.toml flow --corner tt --out
+/work/runs/timing/full2`` on 2026-12-21 (not a whole sign-off). They are
+figures of the routed layout with its parasitics extracted by the flow's own
 OpenRCX, each read from the flow's reports.
 
 ===================================  ========  ======  =====
 Row                                  Limit     Figure  Unit
 ===================================  ========  ======  =====
-Worst setup slack, slow corner       ≥ 0       6.0     ps
-Worst hold slack, slow corner        ≥ 0       46.0    ps
-Worst setup slack, fast corner       ≥ 0       175.7   ps
-Worst hold slack, fast corner        ≥ 0       9.0     ps
+Worst setup slack, slow corner       ≥ 0       73.7    ps
+Worst hold slack, slow corner        ≥ 0       33.9    ps
+Worst setup slack, fast corner       ≥ 0       175.0   ps
+Worst hold slack, fast corner        ≥ 0       10.3    ps
 Detailed router violations           0         0
 Derate, early and late               ≥ 5       5       %
 ===================================  ========  ======  =====
 
-The flow reports a design area of 1549 µm² at 51 % utilisation after
+The flow reports a design area of 1631 µm² at 49 % utilisation after
 detailed routing. The slow corner is the kit's SS Liberty at 0.63 V and
-100 C, below the lane's ss supply of 0.665 V. The repairs to 60 ps of setup
-slack do not converge on the search's brackets and trim outputs: each ran
-about 27 minutes of wall time with two threads in a run by hand
-(``/work/runs/lead/flowB_run``, the same logic without the cell padding,
-which gave 16.2 ps of setup slack at the slow corner). A shorter logic depth
-in the search would give back that time.
+100 C, below the lane's ss supply of 0.665 V. The worst setup path at the
+slow corner runs from the search's probe to the probe that follows a failed
+count (``search.after_fail_odd[3]``), and the repairs found no setup
+violation after the clock tree or after global routing. They only inserted
+hold buffers (220 and 15), on the register bus's inputs above all, where the
+hold slack started at −164.9 ps after the clock tree.
 
 Run time
 --------
 
-Detailed routing takes most of the flow's time. Its first pass routes
-every tile, and the next two reroute every net of each tile that still holds
-a violation, so their cost follows the number of violations that the first
-pass leaves. The table gives the flow before and after the padding, the
-reserved M2 and M3 capacity and the skipped reports. Both columns are runs by
-hand of ``python3 -m angus.flow`` under ``/usr/bin/time -v`` with two
-threads, on commit e194627 (before) and 11a84e6 (after), 2026-12-21, on a
-machine shared with other simulations.
+The table gives the CPU time (user and system) of the flow's stages, read
+from the "CPU time" line of each stage log, for the whole sign-off of commit
+85a7ebd (repairs to 60 ps of setup margin), the flow bench of commit e4f4658
+(``/work/runs/timing/full2``) and the same bench of commit 849fe40 at 40 %
+utilisation and placement density 0.60 (``/work/runs/timing/full1``). Every
+run used two threads on a machine shared with other simulations.
+
+======================================  ========  =======  =======  ====
+Figure                                  85a7ebd   e4f4658  849fe40  Unit
+======================================  ========  =======  =======  ====
+Synthesis, floorplan and placement      3.4       3.2      3.5      min
+Clock tree and its repairs              42.9      1.1      1.2      min
+Global routing and its repairs          69.6      1.5      1.8      min
+Detailed routing                        33.8      30.7     36.7     min
+Fill and final report                   0.8       0.5      0.8      min
+Whole flow                              150.6     36.9     44.1     min
+Wall time of the flow bench             69.4      20.9     28.0     min
+Violations after the first pass         1778      2050     1968
+======================================  ========  =======  =======  ====
+
+With no setup work the repairs take seconds, and detailed routing is now
+more than four fifths of the flow. Its first pass routes every tile, and
+the next two reroute every net of each tile that still holds a violation,
+so their cost follows the number of violations that the first pass leaves. The lower utilisation and density did
+not cut the first pass's violations, which are still spread over the block
+(M2 end-of-line keep-out and M1 spacing above all), and they made its
+wires longer, so the flow keeps 45 % and 0.70.
+
+The earlier changes for the router's run time (the padding, the reserved M2
+and M3 capacity and the skipped reports) were measured by runs by hand of ``python3 -m
+angus.flow`` under ``/usr/bin/time -v`` with two threads, on commit e194627
+(before) and 11a84e6 (after), 2026-12-21.
 
 =====================================  ======  =====  ====
 Figure                                 Before  After  Unit
