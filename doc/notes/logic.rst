@@ -226,4 +226,6 @@ took the path past setup.
 Fix: the counts add the registered per-word counts one cycle later, and a
 clear drops the word of its cycle one cycle later too, so every count is the
 same. The flow repairs to 60 ps of setup slack before routing
-(``SETUP_SLACK_MARGIN``).
+(``SETUP_SLACK_MARGIN``). That margin was later dropped, when the logic was
+restructured so that the repairs have no setup work (Flow notes, "The timing
+repair never converged").
