@@ -177,6 +177,12 @@ module ctle_search
     return OPENING_WIDTH'(upper - lower);
   endfunction
 
+  // Multiply a sum by one half of another.
+  function automatic logic [PART_WIDTH-1:0] part_product(input logic [SUM_WIDTH-1:0] sum,
+                                                          input logic [HALF_WIDTH-1:0] half);
+    return PART_WIDTH'(sum) * PART_WIDTH'(half);
+  endfunction
+
   // Format one slicer's lower edge and opening as the EDGES register: lower, upper, lower and
   // upper clipped.
   function automatic logic [EDGES_WIDTH-1:0] edge_fields(input logic [TRIM_WIDTH-1:0] lower,
@@ -193,8 +199,8 @@ module ctle_search
 
   // Prepare the next probe while the current one is counted, from the ends of this bracket
   // and the next, held a cycle before. After a bracket's last probe the next bracket starts,
-  // whose ends the last result does not move. The probe counts for 20 cycles, so the two
-  // cycles of preparation are never seen.
+  // whose ends the last result does not move. A probe lasts 20 cycles, so the two cycles of
+  // preparation are never seen.
   assign step_last = step == STEP_LAST;
   assign following_even = middle(good_next_even, bad_next_even);
   assign following_odd = middle(good_next_odd, bad_next_odd);
@@ -458,10 +464,10 @@ module ctle_search
         end
 
         PHASE_CROSS: begin
-          cross_code <= CROSS_WIDTH'(PART_WIDTH'(opening_sum) * PART_WIDTH'(best_span_sum[HALF_WIDTH-1:0]));
-          cross_best <= CROSS_WIDTH'(PART_WIDTH'(best_opening_sum) * PART_WIDTH'(span_sum[HALF_WIDTH-1:0]));
-          cross_code_high <= PART_WIDTH'(opening_sum) * PART_WIDTH'(best_span_sum[SUM_WIDTH-1:HALF_WIDTH]);
-          cross_best_high <= PART_WIDTH'(best_opening_sum) * PART_WIDTH'(span_sum[SUM_WIDTH-1:HALF_WIDTH]);
+          cross_code <= CROSS_WIDTH'(part_product(opening_sum, best_span_sum[HALF_WIDTH-1:0]));
+          cross_best <= CROSS_WIDTH'(part_product(best_opening_sum, span_sum[HALF_WIDTH-1:0]));
+          cross_code_high <= part_product(opening_sum, best_span_sum[SUM_WIDTH-1:HALF_WIDTH]);
+          cross_best_high <= part_product(best_opening_sum, span_sum[SUM_WIDTH-1:HALF_WIDTH]);
           phase <= PHASE_STORE;
         end
 
@@ -491,6 +497,7 @@ module ctle_search
   end
 
   assign all_closed = best_opening_sum == '0;
+
   // Register the best code's lower edges and openings, so that the best code's wide fan-out
   // and the upper edge's adder fall in separate cycles.
   always_ff @(posedge clk or negedge rst_n) begin
