@@ -350,7 +350,9 @@ Planted faults
 
 Each logic fault below was applied with ``git apply`` to an archive of commit
 f433fa6 in ``/work/runs/timing/fault_NAME``, and the bench was run there on
-the committed case file, on 2026-12-21. The same patches on an archive of
+the committed case file, on 2026-12-21. ``search_inner_only`` and
+``logic_tie_first`` gave the same counts again on commit cf47849
+(``/work/runs/timing/fault2_NAME``). The same patches on an archive of
 commit 9f5985b, before the logic was restructured for timing, gave the same
 counts for ``search_inner_only`` and ``apply_midpoint``
 (``/work/runs/timing/orig_NAME``). The whole sign-off runs each of them
