@@ -149,7 +149,7 @@ real slack, then ``trim_even[4]``) and stopped after about 1,400 moves at
 −2.5 ps of its margin. The second stopped after about 1,700 moves with 160
 endpoints still inside the margin.
 
-Cause: a dozen groups of paths took most of the word period at the slow
+Cause: eight groups of paths took most of the word period at the slow
 corner, and the repair can only size, buffer and clone along them, so each
 move on one path took slack from its neighbours. Static timing of the placed
 design of commit 9f5985b (slow corner, ideal clocks, placement parasitics,
