@@ -201,8 +201,10 @@ d42f518 the flow used 84 CPU minutes with the settings of the before column,
 62 of them in detailed routing.
 
 The planted slip ``tests/faults/flow_hold_margin.patch`` sets the hold
-margin to -100 ps, and repair then leaves a hold slack of -82.2 ps at the
-slow corner and -49.9 ps at the fast corner (``python3 -m angus.flow`` on a
-patched copy, 2026-12-20), so the row ``flow_hold_slow`` fails. It runs only
+margin to -100 ps, and repair then leaves a hold slack of −82.1 ps at the
+slow corner and −54.3 ps at the fast corner (``python3 -m angus.flow`` on a
+patched archive of commit 864783d in ``/work/runs/timing/fault_flow_hold``,
+2026-12-21), so the row ``flow_hold_slow`` fails. The patch was remade on the
+current configuration, where the earlier one no longer applied. It runs only
 under ``signoff run --release``, and the release run of commit 7d7fe0e
-(2026-12-20) caught it by ``flow_hold_slow`` at -82.2 ps.
+(2026-12-20) caught the earlier patch by ``flow_hold_slow`` at −82.2 ps.
