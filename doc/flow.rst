@@ -28,11 +28,11 @@ Synthesis                 read_slang, at the slow corner (``CORNER = WC``).
 Corners                   ``CORNERS = slow fast``, the WC and BC NLDM Liberty
                           of the RVT cells; repair runs at both.
 Hold margin               10 ps (``HOLD_SLACK_MARGIN``).
-Setup margin              60 ps (``SETUP_SLACK_MARGIN``) in the repairs after
-                          clock tree synthesis and global routing, because
-                          the routed parasitics took the ratio search's
-                          logic 23 ps past setup at the slow corner when the
-                          repairs aimed at zero.
+Setup margin              0 ps (``SETUP_SLACK_MARGIN``) in the repairs after
+                          clock tree synthesis and global routing. The logic
+                          leaves at least 70 ps of setup slack at the slow
+                          corner after placement and after the clock tree,
+                          so the repairs find no setup work.
 Floorplan                 45 % core utilisation, aspect ratio 1, 2 µm margin.
 Placement                 One site of padding on each side of every cell in
                           global and detailed placement, and placement density
@@ -110,46 +110,89 @@ The logic bench and the reset test gave the same results before and after
 these changes (``python3 -m angus.logicbench``, nine cases, the same codes,
 trims and cycle counts; ``python3 -m angus.resettest``, no unknown output).
 
+Later, with the ratio search, the timing repairs ran for most of the flow's
+time without converging. The search's next probe, the cross products, the
+table read behind paddr, the sequencer's state counter and CAL's check codes
+were then restructured so that every path leaves a wide margin, with the
+same behaviour cycle for cycle (Flow notes, "The timing repair never
+converged"). The logic bench gave byte-identical results in all 16 cases
+(``/work/runs/timing/logic_r4`` against ``/work/runs/timing/logic_ref``),
+and the reset test reported no unknown output.
+
 Results
 -------
 
-The figures come from the flow bench of the whole sign-off of commit 85a7ebd
-(``bash .ci/run`` on a fresh clone, 2026-12-21), on the logic with the ratio
-search (7,723 cells after synthesis against 5,831 before). They are figures
-of the routed layout with its parasitics extracted by the flow's own
+The figures come from the flow bench of commit a2f0e0b, run alone with
+``signoff sim signoff/angus.toml flow --corner tt --out
+/work/runs/timing/full3`` on 2026-12-21 (not a whole sign-off). They are
+figures of the routed layout with its parasitics extracted by the flow's own
 OpenRCX, each read from the flow's reports.
 
 ===================================  ========  ======  =====
 Row                                  Limit     Figure  Unit
 ===================================  ========  ======  =====
-Worst setup slack, slow corner       ≥ 0       6.0     ps
-Worst hold slack, slow corner        ≥ 0       46.0    ps
-Worst setup slack, fast corner       ≥ 0       175.7   ps
-Worst hold slack, fast corner        ≥ 0       9.0     ps
+Worst setup slack, slow corner       ≥ 0       111.5   ps
+Worst hold slack, slow corner        ≥ 0       35.7    ps
+Worst setup slack, fast corner       ≥ 0       179.1   ps
+Worst hold slack, fast corner        ≥ 0       9.5     ps
 Detailed router violations           0         0
 Derate, early and late               ≥ 5       5       %
 ===================================  ========  ======  =====
 
-The flow reports a design area of 1549 µm² at 51 % utilisation after
+The flow reports a design area of 1631 µm² at 49 % utilisation after
 detailed routing. The slow corner is the kit's SS Liberty at 0.63 V and
-100 C, below the lane's ss supply of 0.665 V. The repairs to 60 ps of setup
-slack do not converge on the search's brackets and trim outputs: each ran
-about 27 minutes of wall time with two threads in a run by hand
-(``/work/runs/lead/flowB_run``, the same logic without the cell padding,
-which gave 16.2 ps of setup slack at the slow corner). A shorter logic depth
-in the search would give back that time.
+100 C, below the lane's ss supply of 0.665 V. Its worst setup path is the
+reset release into the deserialiser (``deser.reset_sync[1]`` to
+``deser.pair[6]``), and in clk_1g it is CAL's count of ones at 127.8 ps. The
+repairs found no setup violation after the clock tree or after global
+routing. They only inserted hold buffers (221 and 22), on the register bus's
+inputs above all, where the hold slack started at −157.6 ps after the clock
+tree. The flow bench of commit e4f4658, with the same logic before the
+partial products were written as a function (``/work/runs/timing/full2``),
+gave 73.7 ps of setup slack at the slow corner on the search's next probe
+(``search.after_fail_odd[3]``), and 33.9 ps, 175.0 ps and 10.3 ps for the
+other slacks.
 
 Run time
 --------
 
-Detailed routing takes most of the flow's time. Its first pass routes
-every tile, and the next two reroute every net of each tile that still holds
-a violation, so their cost follows the number of violations that the first
-pass leaves. The table gives the flow before and after the padding, the
-reserved M2 and M3 capacity and the skipped reports. Both columns are runs by
-hand of ``python3 -m angus.flow`` under ``/usr/bin/time -v`` with two
-threads, on commit e194627 (before) and 11a84e6 (after), 2026-12-21, on a
-machine shared with other simulations.
+The table gives the CPU time (user and system) of the flow's stages, read
+from the "CPU time" line of each stage log. The columns are the whole
+sign-off of commit 85a7ebd (repairs to 60 ps of setup margin), the flow
+bench of commit e4f4658 (``/work/runs/timing/full2``) while other
+simulations shared the machine, the bench of commit a2f0e0b with the same
+logic and settings on a machine without other jobs
+(``/work/runs/timing/full3``), and the bench of commit 849fe40 at 40 %
+utilisation and placement density 0.60 (``/work/runs/timing/full1``). Every
+run used two threads.
+
+======================================  ========  =======  =======  =======  ====
+Figure                                  85a7ebd   e4f4658  a2f0e0b  849fe40  Unit
+======================================  ========  =======  =======  =======  ====
+Synthesis, floorplan and placement      3.4       3.2      2.3      3.5      min
+Clock tree and its repairs              42.9      1.1      0.7      1.2      min
+Global routing and its repairs          69.6      1.5      1.0      1.8      min
+Detailed routing                        33.8      30.7     24.1     36.7     min
+Fill and final report                   0.8       0.5      0.5      0.8      min
+Whole flow                              150.6     36.9     28.5     44.1     min
+Wall time of the flow bench             69.4      20.9     16.1     28.0     min
+Violations after the first pass         1778      2050     2025     1968
+======================================  ========  =======  =======  =======  ====
+
+With no setup work the repairs take seconds, and detailed routing is now
+more than four fifths of the flow. Its first pass routes every tile, and
+the next two reroute every net of each tile that still holds a violation,
+so their cost follows the number of violations that the first pass leaves.
+The lower utilisation and density did not cut the first pass's violations,
+which are still spread over the block (M2 end-of-line keep-out and M1
+spacing above all), and they made its wires longer, so the flow keeps 45 %
+and 0.70. The CPU time of the router also follows the load of the machine,
+by about a quarter between the runs of the same logic.
+
+The earlier changes for the router's run time (the padding, the reserved M2
+and M3 capacity and the skipped reports) were measured by runs by hand of ``python3 -m
+angus.flow`` under ``/usr/bin/time -v`` with two threads, on commit e194627
+(before) and 11a84e6 (after), 2026-12-21.
 
 =====================================  ======  =====  ====
 Figure                                 Before  After  Unit
@@ -168,8 +211,10 @@ d42f518 the flow used 84 CPU minutes with the settings of the before column,
 62 of them in detailed routing.
 
 The planted slip ``tests/faults/flow_hold_margin.patch`` sets the hold
-margin to -100 ps, and repair then leaves a hold slack of -82.2 ps at the
-slow corner and -49.9 ps at the fast corner (``python3 -m angus.flow`` on a
-patched copy, 2026-12-20), so the row ``flow_hold_slow`` fails. It runs only
+margin to -100 ps, and repair then leaves a hold slack of −82.1 ps at the
+slow corner and −54.3 ps at the fast corner (``python3 -m angus.flow`` on a
+patched archive of commit 864783d in ``/work/runs/timing/fault_flow_hold``,
+2026-12-21), so the row ``flow_hold_slow`` fails. The patch was remade on the
+current configuration, where the earlier one no longer applied. It runs only
 under ``signoff run --release``, and the release run of commit 7d7fe0e
-(2026-12-20) caught it by ``flow_hold_slow`` at -82.2 ps.
+(2026-12-20) caught the earlier patch by ``flow_hold_slow`` at −82.2 ps.
