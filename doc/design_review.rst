@@ -831,10 +831,16 @@ planted CTLE fault applied (``/work/runs/lead/fault/model_tt``).
        path from the checker's history to the error counts, with the
        search's brackets and the trim outputs within 1 to 25 ps.
      - major
-     - The error counts add the registered per-word counts one cycle later,
-       and the flow repairs to 60 ps of setup slack before routing
-       (``doc/notes/logic.rst``).
-     - The flow rows.
+     - The error counts add the registered per-word counts one cycle later.
+       A repair to 60 ps of setup slack then closed timing but never
+       converged, and cost the flow about 110 CPU minutes. The search now
+       prepares its next probe a cycle ahead, splits its cross products into
+       partial products and registers the best code's edges, so the logic
+       holds 76 ps of slow-corner setup slack after the clock tree with no
+       repair, and the flow repairs to zero margin (``doc/notes/logic.rst``,
+       ``doc/notes/flow.rst``).
+     - The flow rows, and the logic bench's 16 cases with results identical
+       to the logic before the change.
    * - R1
      - Comments disagreed with the circuit: the NC pair's loop gain was
        said to be under 2 where the rule is under 1, and the CTLE's gm·Rs/2
