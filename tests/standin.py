@@ -6,10 +6,11 @@ import subprocess
 FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", re.MULTILINE | re.IGNORECASE)
 
 
-def run_on_stand_ins(bench, blocks, folder, patch=None):
+def run_on_stand_ins(bench, blocks, folder, patch=None, include=".include blocks/ctle.sp\n"):
     """A bench deck with its blocks include replaced by stand-ins, run in folder; the run and its figures."""
     title, body = bench.read_text().split("\n", 1)
-    body = body.replace(".include blocks/ctle.sp\n", blocks)
+    assert include in body, f"the bench no longer holds {include!r}"
+    body = body.replace(include, blocks)
     if patch:
         assert patch[0] in body, f"the bench no longer holds {patch[0]!r}"
         body = body.replace(*patch)

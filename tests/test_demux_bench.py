@@ -1,32 +1,20 @@
 """Demux testbench on the behavioural cells"""
 
-import re
-import subprocess
 from pathlib import Path
 
-import pytest
+from standin import run_on_stand_ins
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "demux.sp"
-FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", re.MULTILINE | re.IGNORECASE)
 HEADER = ".param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1\n"
 DEMUX_PINS = "dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 clk_2g vdd_demux 0 demux"
 
 
 def run_bench(folder, patch=None):
     """The testbench with behavioural latches, dividers and clock buffers; its run and figures."""
-    title, body = BENCH.read_text().split("\n", 1)
     cells = "".join((ROOT / "behavioural" / f"{cell}.sp").read_text() for cell in ("latch", "divider", "clock_buffer"))
     block = (ROOT / "blocks" / "demux.sp").read_text()
-    body = body.replace(".include blocks/demux.sp\n", HEADER + cells + block)
-    if patch:
-        assert patch[0] in body, f"the bench no longer holds {patch[0]!r}"
-        body = body.replace(*patch)
-    deck = folder / BENCH.name
-    deck.write_text(f"{title}\n{body}")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    return run, {name: float(value) for name, value in FIGURE.findall(run.stdout)}
+    return run_on_stand_ins(BENCH, HEADER + cells + block, folder, patch, include=".include blocks/demux.sp\n")
 
 
 def test_words_in_order(tmp_path):
