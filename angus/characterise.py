@@ -1,8 +1,6 @@
 """Block characterisation"""
 
 import argparse
-import fcntl
-import hashlib
 import json
 import math
 import os
@@ -1314,70 +1312,6 @@ def characterise(corner, header, netlist, folder):
         },
         "cpu_s": sum(cpu.values()),
     }
-
-
-def circuit_key(corner, header, netlist):
-    """Digest of what a characterisation depends on, apart from the corner's name.
-
-    Comment lines carry the corner's and the bench's names, so they are left
-    out of the header and the netlist, and two corners with the same process,
-    supply, passives and temperature get one key.
-    """
-    digest = hashlib.sha256()
-    settings = {field: value for field, value in corner.__dict__.items() if field != "name"}
-    settings["temp"] = header_temperature(header)
-    digest.update(json.dumps(settings, sort_keys=True).encode())
-    for path in (header, netlist):
-        lines = [line.strip() for line in Path(path).read_text().splitlines()
-                 if line.strip() and not line.strip().startswith("*")]
-        digest.update("\n".join(lines).encode() + b"\0")
-    digest.update(lanesim.channel_path().read_bytes())
-    return digest.hexdigest()
-
-
-def shared_characterise(corner, header, netlist, folder, store=None):
-    """characterise, run once for each circuit and corner among the benches of one sign-off.
-
-    The first bench to reach a key characterises in its own folder and leaves
-    the result in the store; a bench that finds the result takes it, with a
-    CPU time of zero, because the first bench's cpu_s counts it. A lock for
-    each key makes a second bench wait rather than repeat the runs. Without a
-    store (a run by hand) every call characterises.
-    """
-    if store is None:
-        return characterise(corner, header, netlist, folder)
-    store = Path(store)
-    store.mkdir(parents=True, exist_ok=True)
-    key = circuit_key(corner, header, netlist)
-    entry = store / f"{key}.json"
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if entry.is_file():
-            try:
-                saved = json.loads(entry.read_text())
-                result, origin = saved["result"], saved["folder"]
-            except (OSError, ValueError, KeyError, TypeError) as error:
-                raise CharacterisationError(f"characterise: the stored result {entry} cannot be read: "
-                                            f"{error}") from None
-            Path(folder).mkdir(parents=True, exist_ok=True)
-            (Path(folder) / "shared.txt").write_text(
-                f"characterisation {key} taken from {origin}, which ran the same circuit, header and channel\n")
-            print(f"characterise: {corner.name} at {result['temp']:g} C taken from {origin}, "
-                  "which ran the same circuit, header and channel in this sign-off", flush=True)
-            return {**result, "corner": corner.name, "cpu_s": 0.0}
-        result = json.loads(json.dumps(characterise(corner, header, netlist, folder)))
-        partial = entry.with_suffix(".partial")
-        partial.write_text(json.dumps({"folder": str(Path(folder).resolve()), "result": result}))
-        partial.replace(entry)
-        return result
-
-
-def signoff_store():
-    """The store of characterisations shared by the benches of the running sign-off, or None by hand."""
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or "SIGNOFF_NETLIST" not in os.environ:
-        return None
-    return Path(folder).resolve().parents[2] / "characterisations"
 
 
 def pulse_stop(delay):

@@ -31,15 +31,14 @@ def setting(options):
 def characterise_both(corner, header, netlist, folder):
     """Block figures at the training temperature and at the corner's own."""
     print(f"characterising the blocks at {corner.name}, {corner.temp:g} C", flush=True)
-    store = characterise.signoff_store()
-    at_corner = characterise.shared_characterise(corner, header, netlist, folder / "char_corner", store)
+    at_corner = characterise.characterise(corner, header, netlist, folder / "char_corner")
     if corner.temp == TRAINING_TEMP:
         print(f"the corner is at {TRAINING_TEMP:g} C, so one characterisation serves training too", flush=True)
         return at_corner, at_corner
     print(f"characterising the blocks at {corner.name}, {TRAINING_TEMP:g} C for training", flush=True)
     moved = ngspice.retemper(header, folder, TRAINING_TEMP)
     trained_corner = ngspice.Corner(**{**corner.__dict__, "temp": TRAINING_TEMP})
-    at_training = characterise.shared_characterise(trained_corner, moved, netlist, folder / "char_25C", store)
+    at_training = characterise.characterise(trained_corner, moved, netlist, folder / "char_25C")
     return at_training, at_corner
 
 

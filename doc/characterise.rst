@@ -37,21 +37,6 @@ an output file that is missing, garbled or short, or a flip point that falls
 outside its staircase or scan on the wider rerun stops the run with an error. Nothing is
 replaced by a default.
 
-Sharing within a sign-off
--------------------------
-
-The model and lane benches call ``characterise.shared_characterise``. Under
-``signoff`` it keeps each result in ``characterisations/`` beside the
-sign-off's ``spec`` folder, under a digest of the corner's process, supply,
-passives and temperature, the header and netlist without their comment lines,
-and the channel netlist. A bench that finds its digest there takes the result
-and prints the run folder that made it, so the model and lane benches at one
-corner, and the 25 C characterisations of ss_hot and ss_cold, run once. A lock
-on each digest makes a second bench wait for the first rather than repeat the
-runs. A taken result reports zero CPU seconds, because the bench that made it
-counts them. A stored result that cannot be read stops the bench. By hand
-there is no store, and every call characterises.
-
 Benches
 -------
 
