@@ -110,9 +110,12 @@ def read_statuses(path, rows):
 
 
 def shown(value, unit):
-    """A value as signoff wrote it, with a count shown as a whole number."""
+    """A value to six significant digits, with a count shown as a whole number.
+
+    signoff writes a float's full repr, which can carry rounding noise (0.035722000000000004).
+    """
     number = float(value)
-    return str(int(number)) if not unit and number == int(number) else value
+    return str(int(number)) if not unit and number == int(number) else f"{number:.6g}"
 
 
 def split_about(about):

@@ -21,7 +21,7 @@ from Icarus, as each table and caption says. Nothing in the analog lane has
 been drawn, so no figure of the lane comes from an extracted layout. The
 logic's figures under Routed logic come from its routed layout with the
 parasitics that the OpenROAD flow extracts. Unless a caption says otherwise,
-a figure comes from the whole sign-off of commit 85a7ebd on 2026-12-21
+a figure comes from the whole sign-off of commit ab89692 on 2026-12-21
 (``bash .ci/run`` on a fresh clone, ``signoff run signoff/angus.toml``).
 The wire-load table below comes from an earlier build, as its caption
 says.
@@ -292,24 +292,19 @@ includes that file.
 Unmet rows and open items
 -------------------------
 
-Two rows of the sign-off are unmet. Under mismatch the trim DAC's servo leaves
+One row of the sign-off is unmet. Under mismatch the trim DAC's servo leaves
 its own offset between the trim pair's common mode and the limiting
 amplifier's, 19.4 to 20.7 mV over 32 seeds at the four corners against the
 project's 3 mV (offset bench, ``offset_trim_cm_gap``). Without mismatch the
 gap is under 1 mV. The gap only scales the trim step by a few per cent,
 because calibration sets each trim at the gap that data later sees, and the
 residual offset against the eye's centre is met at every corner. This row
-has had three recorded attempts (``doc/notes/slicer.rst``). At ff_cold one
-slicer of the 64 keeps its own flip beyond the offset bench's window after
-the first calibration step, at a bound of 4.50 mV against the project's
-4 mV, since the limiting amplifier gained its scan mode. Its residual
-against the eye's centre is still met.
+has had three recorded attempts (``doc/notes/slicer.rst``).
 
 The logic bench's case k gives the two slicers path offsets 21 mV apart that
 only the live path shows. Neither calibration step can take such a
-difference, so the case ends in FAIL and is kept as a listed miss. The
-whole sign-off's CPU time is recorded against its budget of 200 CPU minutes
-in the README. Each of these items stands in ``signoff/pending``.
+difference, so the case ends in FAIL and is kept as a listed miss. Both
+items stand in ``signoff/pending``.
 
 Eye at the slicer input
 -----------------------
@@ -324,19 +319,19 @@ figures that the bench printed.
 
 .. figure:: eye_tt.png
 
-   tt, CTLE code 13.
+   tt, CTLE code 6.
 
 .. figure:: eye_ss_hot.png
 
-   ss_hot, CTLE code 11.
+   ss_hot, CTLE code 5.
 
 .. figure:: eye_ss_cold.png
 
-   ss_cold, CTLE code 11.
+   ss_cold, CTLE code 5.
 
 .. figure:: eye_ff_cold.png
 
-   ff_cold, CTLE code 14.
+   ff_cold, CTLE code 9.
 
 A run of 128 bits proves no low error rate, because ngspice's devices are
 silent in transient. The long runs counted 1016 bits without error at tt and
@@ -360,9 +355,9 @@ pulse at that code, as the model bench takes its eye width.
    curves are exact at 1e-12 and approximate elsewhere. Made by
    ``python3 -m angus.plots bathtub-run SIGNOFF --corner C --folder F`` at
    each corner, which characterises the blocks and runs the transient pulses
-   again on the codes of the whole sign-off of commit 85a7ebd (model on
-   schematic block characterisation, run folder ``build/datasheet/bathtub``
-   of the working copy, 2026-12-21). Each rerun gave the eye width that the
+   again on the codes of the whole sign-off of commit ab89692 (model on
+   schematic block characterisation, run folder ``/work/runs/lead/datasheet/bathtub``,
+   2026-12-21). Each rerun gave the eye width that the
    sign-off's model bench printed (0.4585, 0.4218, 0.4495 and 0.4734 UI).
 
 Energy per bit
@@ -400,8 +395,8 @@ slicers and demux) draw under a tenth at 16 Gb/s.
 
    Energy per bit by block at tt over the 128 counted bits. Made by
    ``python3 -m angus.plots energy-run SIGNOFF --corner tt --folder F``
-   on the whole sign-off of commit 85a7ebd (schematic, run folder
-   ``build/datasheet/energy/tt`` of the working copy, 2026-12-21, 237 CPU s) and drawn
+   on the whole sign-off of commit ab89692 (schematic, run folder
+   ``/work/runs/lead/datasheet/energy/tt``, 2026-12-21) and drawn
    by ``python3 -m angus.plots energy``.
 
 Channel
@@ -414,7 +409,7 @@ Channel
    channel``, which checks that ``bench/channel.sp`` is the ladder that
    ``python3 -m angus.channel`` fits and runs its AC analysis again
    (schematic of the channel model, run folder
-   ``/work/runs/datasheet/channel``, 2026-12-20).
+   ``/work/runs/lead/datasheet/channel``, 2026-12-21).
 
 NC array and capacitive degeneration
 ------------------------------------
@@ -424,7 +419,7 @@ The ctle bench also runs every code with the NC array switched off, so you can
 see what the array adds to the capacitive degeneration alone, and with the
 passives at the other end of their spread. The figures are the best peaking
 at 8 GHz over DC across the 16 codes, with the path offset DAC at code 0 on
-the stage-2 outputs, from the ctle bench of the whole sign-off of 85a7ebd
+the stage-2 outputs, from the ctle bench of the whole sign-off of ab89692
 (schematic).
 
 .. list-table::
@@ -495,7 +490,7 @@ made each figure, is in ``doc/wire_loads.rst``. The figures below are taken
 from it. That run was made on an earlier build, before the path offset DAC
 and the 2:1 coarse trim range, so its offset row is the residual of that
 build's calibration, and before the scan mode and the wide-pair CTLE. In the
-whole sign-off of commit 85a7ebd the stretch row at doubled wire loads gave
+whole sign-off of commit ab89692 the stretch row at doubled wire loads gave
 254.4 mVppd at ss_hot and 360.5 mVppd at ss_cold.
 
 The margins that move most are the timing margins at the slow corners. At
@@ -611,22 +606,22 @@ Routed logic
 The logic is placed and routed by the kit's stock OpenROAD flow and timed at
 the kit's slow and fast corners with a 5 % derate. The figures below are of
 the routed layout with its extracted parasitics, from the flow bench in the
-whole sign-off of commit 85a7ebd (2026-12-21). ``doc/flow.rst`` gives the
+whole sign-off of commit ab89692 (2026-12-21). ``doc/flow.rst`` gives the
 settings and constraints.
 
 =====================================  ======  =====
 Figure                                 Value   Unit
 =====================================  ======  =====
-Worst setup slack, slow corner         6.0     ps
-Worst hold slack, slow corner          46.0    ps
-Worst setup slack, fast corner         175.7   ps
-Worst hold slack, fast corner          9.0     ps
+Worst setup slack, slow corner         111.5   ps
+Worst hold slack, slow corner          35.7    ps
+Worst setup slack, fast corner         179.1   ps
+Worst hold slack, fast corner          9.5     ps
 Detailed router violations             0
-Design area at 51 % utilisation        1549    µm²
+Design area at 49 % utilisation        1627    µm²
 =====================================  ======  =====
 
 .. figure:: routed_logic.png
    :width: 60%
 
    The routed lane logic, metal 2 to metal 7, drawn by ``make flow-image``
-   from the GDS of the flow bench in the whole sign-off of commit 85a7ebd.
+   from the GDS of the flow bench in the whole sign-off of commit ab89692.

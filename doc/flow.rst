@@ -13,7 +13,7 @@ committed. ``make flow-image`` draws ``doc/routed_logic.png`` from its GDS.
    :width: 60%
 
    The routed lane logic, drawn by ``make flow-image`` from the GDS of
-   the flow bench's run in the whole sign-off of commit d42f518 (2026-12-21).
+   the flow bench's run in the whole sign-off of commit ab89692 (2026-12-21).
 
 Settings
 --------

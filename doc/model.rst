@@ -429,8 +429,9 @@ the rest).
 
 The characterisations at 25 C for ss_hot and ss_cold are one circuit, the
 same process, supply and passives at the same temperature, and they gave the
-same figures in every run. A bench that reuses one of them for the other
-saves a whole characterisation.
+same figures in every run. They are still run once in each bench, because
+benches share no results and each computes what it prints from its own
+simulations.
 
 Functions
 ---------

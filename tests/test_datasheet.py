@@ -189,3 +189,11 @@ def test_command_writes_the_page_and_fails_without_a_run(project, capsys):
     assert datasheet.main([str(project / "nothing"), *arguments[1:]]) == 1
     assert "does not exist" in capsys.readouterr().out
     print("the command writes the page, and exits 1 without a sign-off folder")
+
+
+def test_values_lose_rounding_noise_and_counts_stay_whole():
+    print("datasheet: a float's rounding noise is dropped and a count stays whole")
+    assert datasheet.shown("0.035722000000000004", "ns") == "0.035722"
+    assert datasheet.shown("-14.3193", "dB") == "-14.3193"
+    assert datasheet.shown("16.0", "") == "16"
+    assert datasheet.shown("2.5", "") == "2.5"

@@ -31,9 +31,10 @@ responses of the transistor blocks, trains the logic.
 
 ## Results
 
-The figures below come from the whole sign-off of commit 85a7ebd (`bash
+The figures below come from the whole sign-off of commit ab89692 (`bash
 .ci/run` on a fresh clone with an empty HOME, 2026-12-21), whose last line
-was `SIGNOFF FAIL`: every failing row but one stood in `signoff/pending`, and that one, the slicer's own flip at ff_cold, is listed there by the next commit, so the sign-off of the final tree is expected to end `SIGNOFF OPEN`. The source
+was `SIGNOFF OPEN`: the one failing row, the trim common-mode gap under
+mismatch, stands in `signoff/pending` after three recorded attempts. The source
 column says where each figure comes from: the schematic (transistors with
 ideal resistors and capacitors, junction areas and estimated wire loads),
 the peak-distortion model on schematic block characterisation, or Icarus.
@@ -68,11 +69,11 @@ run.
 | Worst Sdd11 to 8 GHz over every code (dB) | ≤ −10 | −14.32 | −13.33 | −13.31 | −14.24 | schematic | return_loss |
 | Amplifier scan-mode gain (V/V) | 1.3 to 1.6, project | 1.459 | 1.349 | 1.459 | 1.482 | schematic | limiting_amp |
 | Scan mode's departure from linear over ±200 mV out (%) | ≤ 5, project | 1.16 | 4.10 | 1.71 | 2.97 | schematic | limiting_amp |
-| Slicer residual offset against the eye's centre, worst of 64 (mV) | ≤ 12 | 5.71 | 3.92 | 5.46 | 9.49 | schematic | offset |
-| Slicer's own flip at its calibrated trim, worst of 64 (mV) | ≤ 4, project, unmet at ff_cold | 2.01 | 2.17 | 1.94 | 4.50, a bound | schematic | offset |
+| Slicer residual offset against the eye's centre, worst of 64 (mV) | ≤ 12 | 5.71 | 3.18 | 5.18 | 10.12 | schematic | offset |
+| Slicer's own flip at its calibrated trim, worst of 64 (mV) | ≤ 4, project | 2.01 | 1.67 | 2.16 | 2.65 | schematic | offset |
 | Fine trim range over the σ of the slicers' own offsets | ≥ 3.5, project | 4.41 | 4.02 | 4.28 | 4.64 | schematic | offset |
-| Path DAC range over the σ of the path offset at a quiet input | ≥ 3.5, project | 4.71 | 6.99 | 4.44 | 3.94 | schematic | offset |
-| Path offset at a quiet input, σ of 32 seeds (mV) | | 40.5 | 26.9 | 37.3 | 49.9 | schematic | offset |
+| Path DAC range over the σ of the path offset at a quiet input | ≥ 3.5, project | 4.70 | 6.98 | 4.43 | 3.94 | schematic | offset |
+| Path offset at a quiet input, σ of 32 seeds (mV) | | 40.6 | 26.9 | 37.4 | 50.0 | schematic | offset |
 | Seeds whose calibration fails, of 32 | 0, project | 0 | 0 | 0 | 0 | schematic | offset |
 | Trim common mode against the amplifier's under mismatch, worst of 64 (mV) | ≤ 3, project, unmet | 20.4 | 19.9 | 20.8 | 20.1 | schematic | offset |
 | Path DAC range, nearer end at the slicer input (mV) | ≥ 160, project | 190.8 | 188.1 | 165.7 | 196.8 | schematic | path_dac |
@@ -90,8 +91,8 @@ routed layout with the flow's extracted parasitics, same sign-off):
 
 | Figure | Limit | Slow corner | Fast corner |
 |---|---|---|---|
-| Worst setup slack with a 5 % derate (ps) | ≥ 0 | 6.0 | 175.7 |
-| Worst hold slack with a 5 % derate (ps) | ≥ 0 | 46.0 | 9.0 |
+| Worst setup slack with a 5 % derate (ps) | ≥ 0 | 111.5 | 179.1 |
+| Worst hold slack with a 5 % derate (ps) | ≥ 0 | 35.7 | 9.5 |
 | Detailed router violations | 0 | 0 | |
 | Derate, early and late (%) | ≥ 5 | 5 | 5 |
 
@@ -102,7 +103,7 @@ M4 and E1). The CTLE keeps 12.29 dB of peaking or more with the passives at
 the other end of their spread, and at every crossing of `make crossed`
 (`doc/crossed_corners.rst`). Calibration sets every threshold at small signal
 where its offset arises, and the residual against the eye's centre is at most
-9.49 mV over 64 slicers. The trim DAC's servo leaves 19 to 21 mV between the
+10.12 mV over 64 slicers. The trim DAC's servo leaves 19 to 21 mV between the
 trim pair's common mode and the amplifier's under mismatch, against the
 project's 3 mV; calibration sets the trims at the gap that data sees, so the
 residual is met.
@@ -155,8 +156,9 @@ The sign-off plants these faults, each a patch applied to a copy:
 | `tests/faults/flow_hold_margin.patch` | the flow's hold margin set to −100 ps to shorten timing repair | `flow_hold_slow` |
 
 The flow's hold-margin fault runs only under `signoff run signoff/angus.toml --release`,
-because it repeats the whole OpenROAD flow, and a second flow in every CI run
-would take the sign-off past its budget of 200 CPU minutes.
+because it repeats the whole OpenROAD flow, about 16 minutes of wall time on
+two threads and 28 CPU minutes, which would add half again to the 30 minutes
+that CI aims at.
 
 ### Release
 
@@ -209,7 +211,7 @@ offset bench runs both CAL steps on transistors with mismatch
 | ss_cold | 5 | -1 / 0 | 0 | 2057.75 | 10.002 |
 | ff_cold | 9 | -1 / 0 | 0 | 2046.75 | 10.002 |
 
-These come from the lane benches of the whole sign-off of 85a7ebd. Training
+These come from the lane benches of the whole sign-off of ab89692. Training
 takes 10,002 clk_1g cycles on the model, of which SEARCH takes 9,297: a code
 that locks takes 613 cycles for its 28 probes, and code 0, which stays
 closed, 99.
@@ -291,40 +293,35 @@ pulse at the trained code are printed beside it as `ac_eye_width_ui` and
 
 ## CPU time
 
-The whole `bash .ci/run` on a fresh clone of commit 85a7ebd took about 101
-minutes on an 8-core machine that was also running other jobs (long runs and
-flow studies). Its sign-off ended `SIGNOFF FAIL` on the slicer's own flip at
-ff_cold, which the next commit lists in `signoff/pending`, so `make test`
-stopped before CI printed the shell's CPU times, and the CPU total of that
-run was not measured. The budget of 200 CPU minutes stands in
-`signoff/pending` as unmet. The sum of the run folders' wall times was
-269.3 minutes against 293.1 for d42f518. The offset bench fell from 1,030 to
-1,187 CPU s a corner to 498 to 570, and the lane bench no longer runs the
-transient pulses. The flow rose from 48 to 69 minutes of wall time on two
-threads, because its timing repairs now aim at 60 ps of setup slack on the
-larger logic (`doc/flow.rst`). The wall time of each run folder, from
-`python3 -m angus.runtimes`, was:
+The whole `bash .ci/run` on a fresh clone of commit ab89692 took 1794 s
+(30 minutes) on an 8-core machine with nothing else running, and used 100.2
+CPU minutes of user time and 3.7 of system time against the budget of 200.
+In that commit the lane bench took the model bench's characterisation at
+each corner. The next commit removes that sharing, because each bench must
+compute what it prints from its own simulations, and so adds one
+characterisation of about 43 CPU s at each temperature of every lane run.
+The wall time of each run folder, from `python3 -m angus.runtimes`, was:
 
 | Runs | Seconds at each place | Sum (s) |
 |---|---|---|
-| flow | 4164 | 4164 |
-| lane | tt 486, ss_hot 579, ss_cold 587, ff_cold 598, ss_hot wire ×2 502, ss_cold wire ×2 493 | 3244 |
-| offset | tt 740, ss_hot 733, ss_cold 773, ff_cold 836 | 3082 |
-| model | tt 302, ss_hot 448, ss_cold 438, ff_cold 460 | 1649 |
-| ctle | tt 251, ss_hot 226, ss_cold 218, ff_cold 286 | 982 |
-| slicer | tt 146, ss_hot 138, ss_cold 149, ff_cold 147 | 581 |
-| demux | tt 136, ss_hot 137, ss_cold 145, ff_cold 150 | 569 |
-| logic | 137 | 137 |
-| limiting_amp, path_dac, reset, return_loss, termination_startup | 1 to 19 each | 146 |
-| fault `ctle_degeneration` (model at four corners) | tt 166, ss_hot 382, ss_cold 394, ff_cold 375 | 1317 |
-| faults `apply_midpoint`, `logic_tie_first` and `search_inner_only` (logic) | 93, 88 and 93 | 274 |
-| fault `termination_leg` (return_loss at four corners) | 1 to 6 each | 12 |
-| all 56 runs | | 16157 (269.3 minutes) |
+| flow | 974 | 974 |
+| lane | tt 158, ss_hot 185, ss_cold 192, ff_cold 197, ss_hot wire ×2 197, ss_cold wire ×2 193 | 1122 |
+| offset | tt 381, ss_hot 371, ss_cold 402, ff_cold 482 | 1636 |
+| model | tt 80, ss_hot 76, ss_cold 75, ff_cold 77 | 308 |
+| ctle | tt 29, ss_hot 25, ss_cold 26, ff_cold 51 | 130 |
+| slicer | tt 35, ss_hot 39, ss_cold 42, ff_cold 41 | 157 |
+| demux | tt 48, ss_hot 46, ss_cold 50, ff_cold 51 | 194 |
+| logic | 64 | 64 |
+| limiting_amp, path_dac, reset, return_loss, termination_startup | 1 to 6 each | 47 |
+| fault `ctle_degeneration` (model at four corners) | tt 242, ss_hot 141, ss_cold 207, ff_cold 253 | 842 |
+| faults `apply_midpoint`, `logic_tie_first` and `search_inner_only` (logic) | 64, 66 and 67 | 197 |
+| fault `termination_leg` (return_loss at four corners) | 1 to 5 each | 11 |
+| all 56 runs | | 5683 (94.7 minutes) |
 
 Every run of the sign-off is one process except the flow, which runs two
 threads, and the characterisation inside the model and lane benches, which
 runs up to four single-threaded ngspice decks side by side. CI prints this
-table and the shell's CPU times after every run.
+table and the shell's CPU times after every run, failing or not.
 
 ## Long runs and studies
 
