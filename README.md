@@ -128,7 +128,7 @@ make test    # runs the tests, then signoff run signoff/angus.toml, then prints 
 
 Both install the pinned Python packages of `requirements.txt` first. `make
 lane` runs the lane bench by hand at typical, with a corner header like the
-one that `signoff` writes, in about six minutes (339 s on a fresh clone of 4cea89e, 2026-12-20). `make bench
+one that `signoff` writes, in about three minutes (165 s on a fresh clone of 5ffe23c with an empty HOME, 2026-12-21). `make bench
 BENCH=ctle CORNER=ss_hot` runs one bench at one corner through `signoff sim`,
 `make model` runs the model bench alone, and `make logic`, `make reset`,
 `make synth` and `make lint` run the logic's bench, reset test, synthesis and
