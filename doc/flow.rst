@@ -69,9 +69,11 @@ clk_1g                      clk_2g divided by two, at the first inverter after
                             clk_1g port
 Uncertainty                 10 ps setup, 5 ps hold
 Derate                      0.95 early and 1.05 late, on cells and nets
-dout input delay            17.64 ps (least) to 39.97 ps (largest) after the
-                            falling edge of clk_2g
-Bus inputs, word outputs    0 to 200 ps outside, counted from the clk_1g port
+dout and dout_edge input    17.64 ps (least) to 39.97 ps (largest) after the
+delay                       falling edge of clk_2g
+Bus inputs, word outputs    0 to 200 ps outside, counted from the clk_1g port.
+                            The word outputs include edge_word, the edge trims
+                            and both interpolator codes
 Drive and load              BUFx2 on every input, 2 fF on every output
 rst_n                       false path
 ==========================  ===================================================
@@ -80,7 +82,9 @@ The dout delays are the demux bench's ``dout_delay_min_ps`` and
 ``dout_delay_max_ps`` over the four corners, from the schematic (the whole
 sign-off of commit 2071792, 2026-12-20): the least is at ff_cold and the
 largest at ss_hot. The lane drives dout and clk_2g from the same demux, so the
-delays count from the clk_2g port.
+delays count from the clk_2g port. dout_edge leaves the edge demux with the
+timing of dout and takes the same delays. The edge demux has no bench yet, so
+its own figures must replace these once it has one.
 
 Two exceptions carry their reasons in the constraints. Every signal that the
 clk_1g registers take from clk_2g registers changes half a word away from a

@@ -611,7 +611,8 @@ def test_round_trip_with_the_edge_slicers(tmp_path):
     case = load_case(write(tmp_path, data))
     again = load_case(write(tmp_path, to_json(case)))
     assert again["edge_offsets"] == {"even": 0.012, "odd": -0.008}
-    assert np.array_equal(again["edge_levels"], case["edge_levels"]) and again["edge_scan_levels"][5][0] == 0.07 * pattern[0]
+    assert np.array_equal(again["edge_levels"], case["edge_levels"])
+    assert again["edge_scan_levels"][5][0] == 0.07 * pattern[0]
     plain = load_case(write(tmp_path, plain_case()))
     assert plain["edge_levels"] is None and "edge_levels_v" not in to_json(plain)["codes"][0]
     print("edge offsets and crossing levels write back unchanged, and a case without crossings stays without")

@@ -334,7 +334,8 @@ async def check_ready(bench, model, checks, values, result, expect):
     # that quiet slicers pass
     for slicer in ALL_SLICERS:
         check_calibration(model, checks, values, slicer)
-    checks.check("STATUS names no slicer that failed CAL", status["cal_fails"] == 0, f"mask {status['cal_fails']:04b}")
+    checks.check("STATUS names no slicer that failed CAL", status["cal_fails"] == 0,
+                 f"mask {status['cal_fails']:04b}")
     table = model.trims["fine"]
     lsb = (table[-1] - table[0]) / (len(table) - 1)
     checks.check("check distance at least 3 sigma of the zero-mode noise plus one LSB",
