@@ -440,15 +440,21 @@ fails on any warning.
 =====================================  ==============
 Figure (``make synth``)                Value
 =====================================  ==============
-Cells                                  7,914
-Area                                   1,285.82 µm²
-Flip-flops (DFFASRHQNx1)               1,550
-Flip-flop area                         587.57 µm²
+Cells                                  8,849
+Area                                   1,415.86 µm²
+Flip-flops (DFFASRHQNx1)               1,691
+Flip-flop area                         641.02 µm²
 Latches                                0
 =====================================  ==============
 
-The figures come from ``make synth SYNTH_DIR=/work/runs/timing/synth`` on the
-RTL of commit 7ad7368 on 2026-12-21. About half of the flip-flops hold the
+The figures come from ``make synth SYNTH_DIR=/work/runs/edgelogic/synth`` on
+the RTL of commit de7dc7e on 2026-12-21. The edge slicers and the
+interpolator codes add 141 flip-flops, 935 cells and 130 µm² against commit
+ab89692 (7,914 cells, 1,285.82 µm² and 1,550 flip-flops in
+``/work/runs/edgelogic/synth_base``): 40 capture the edge bytes and the edge
+word, 45 hold the edge slicers' SAR trials, results, counts and fail flags,
+28 the edge trim override, the phase and the offset registers, and 28 drive
+the four new code outputs. About half of the flip-flops hold the
 search results: the lower inner edges, the openings, the two spans and the
 locked and clipped flags of each code, which the OPENING, SPAN, EDGES and
 MIDPOINTS registers report. The openings are stored in place of the upper

@@ -361,39 +361,48 @@ three clk_1g cycles late, while the controls are seen within one clk_2g period.
 Results
 -------
 
-The results below come from ``signoff sim signoff/angus.toml logic --out
-/work/runs/lead/logic_case3`` on 2026-12-21, on the case file that ``make
-case`` wrote at tt with the scan mode's own levels (scan gain 1.46 against
-2.77 at full gain). In it code 0 is closed, the offsets are zero, and the
-coarse range reaches about ±200 mV in 3.1 mV steps. The bench took 86 CPU s
-in the simulations.
+The results below come from ``signoff sim signoff/angus.toml logic --corner
+tt --out /work/runs/edgelogic/logic1`` on 2026-12-21, on the tree of commit
+879425f, whose case file the model bench wrote at tt with the edge slicers'
+crossing levels (``python3 -m angus.lane model --case-file
+tests/cases/logic_tt.json``, run folder ``/work/runs/edgelogic/case``). Its
+bit levels are those of the case file before it, value for value. In it code
+0 is closed, the offsets are zero, and the coarse range reaches about
+±200 mV in 3.1 mV steps. The bench took 84 s, 83 CPU s of it in the
+simulations, against 64 s for the 16 cases before the edge slicers in the
+whole sign-off of commit ab89692 (``/work/ci/ci.log``).
 
 ====  ======  ======  ================================================  ==========
 Case  Checks  Failed  End                                               Train
                                                                         cycles
 ====  ======  ======  ================================================  ==========
-a     42      0       READY, code 6, trims −1 and 0, path 0             10002
-b     17      0       FAIL, cause 2                                     396
-c     44      0       READY, code 6, trims −1 and 0, path 1             7432
-d     44      0       READY, code 5, trims −1 and 0, path 0             10002
-e     44      0       READY, code 8, trims 0 and −1, path 0             10516
-f     14      0       FAIL, cause 7                                     2178
-g     43      0       READY, code 6, trims 0 and 0, path −27            10002
-h     46      0       READY, code 6, trims 0 and 0, path 0              10002
-i     15      0       FAIL, cause 4                                     305
-j     15      0       FAIL, cause 1                                     379
-k     42      17      FAIL, cause 10 (READY expected)                   583
-l     14      0       FAIL, cause 8                                     413
-m     14      0       FAIL, cause 8                                     413
-n     19      0       FAIL, cause 10                                    583
-o     19      0       FAIL, cause 9                                     566
-p     43      0       READY, code 7, trims 0 and 0, path 0              10516
+a     51      0       READY, code 6, trims −1 and 0, path 0             10002
+b     23      0       FAIL, cause 2                                     396
+c     53      0       READY, code 6, trims −1 and 0, path 1             7432
+d     53      0       READY, code 5, trims −1 and 0, path 0             10002
+e     53      0       READY, code 8, trims 0 and −1, path 0             10516
+f     15      0       FAIL, cause 7                                     2178
+g     52      0       READY, code 6, trims 0 and 0, path −27            10002
+h     55      0       READY, code 6, trims 0 and 0, path 0              10002
+i     16      0       FAIL, cause 4                                     305
+j     17      0       FAIL, cause 1                                     379
+k     51      17      FAIL, cause 10 (READY expected)                   583
+l     15      0       FAIL, cause 8                                     413
+m     15      0       FAIL, cause 8                                     413
+n     20      0       FAIL, cause 10                                    583
+o     20      0       FAIL, cause 9                                     566
+p     52      0       READY, code 7, trims 0 and 0, path 0              10516
+q     23      0       FAIL, cause 11                                    396
+r     55      0       READY, code 5, trims 0 and −1, path 0, edge       10002
+                      trims −19 and 31
 ====  ======  ======  ================================================  ==========
 
-``cases = 16`` and ``failures = 0``, with ``listed_misses = 17``, all from
+``cases = 18`` and ``failures = 0``, with ``listed_misses = 17``, all from
 case k. Its path offsets differ by 21 mV between the slicers, and neither
 calibration step can take a difference that only the live path shows, so CAL
-ends with cause 10.
+ends with cause 10. Cases a to p end as they did before the edge slicers,
+with the same codes, trims and cycle counts, and only their counts of checks
+have grown.
 
 In case a the measured scores peak at code 6 (openings of 62 on both slicers
 over spans of 94 and 93 coarse codes, 0.663), ahead of code 7 (0.627) and
@@ -403,33 +412,43 @@ rank last. In case d the scan levels of the best code and those above it are
 scaled past the coarse range by the derivation, OPENING marks them clipped,
 and the search trains on code 5. In case g the path code of −27 takes the
 40 mV of stage 1. In case p the search trains on code 7 while the inner
-opening is widest at code 15.
+opening is widest at code 15. In case q the even edge slicer's SAR ends at
+−64 with its own offset at 154 mV, STATUS[13:10] reads 0100, and the odd edge
+slicer calibrates to 31 against 50 mV. In case r the edge slicers hold −9
+and 16 through SEARCH and −19 and 31 in READY, and the 64 words read in READY
+hold the pattern's edge bits exactly. Case r trains on code 5, where case a
+trains on code 6, because its own seed draws other noise in the probes.
+
+Two mutations of the RTL, run by hand on archives of commit 879425f and not
+kept, show that the new cases see what they are for. With the older and the
+newer edge byte swapped in rx_deser, case r fails its edge_word check on
+every word (``/work/runs/edgelogic/mutant_byteswap``). With causes 11 and 12
+swapped in the sequencer, case q ends with cause 12 and fails two checks
+(``/work/runs/edgelogic/mutant_causeswap``).
 
 Planted faults
 --------------
 
 Each logic fault below was applied with ``git apply`` to an archive of commit
-f433fa6 in ``/work/runs/timing/fault_NAME``, and the bench was run there on
-the committed case file, on 2026-12-21. ``search_inner_only`` and
-``logic_tie_first`` gave the same counts again on commit cf47849
-(``/work/runs/timing/fault2_NAME``). The same patches on an archive of
-commit 9f5985b, before the logic was restructured for timing, gave the same
-counts for ``search_inner_only`` and ``apply_midpoint``
-(``/work/runs/timing/orig_NAME``). The whole sign-off runs each of them
-again.
+879425f in ``/work/runs/edgelogic/fault_NAME``, and ``python3 -m
+angus.logicbench`` was run there on the committed case file, on 2026-12-21.
+The patches of ``apply_midpoint``, ``logic_tie_first`` and
+``search_inner_only`` were made again on this commit, with the same slips,
+because the edge trims' lines broke the context of the first and moved the
+lines of the other two. The whole sign-off runs each of them again.
 
 ==========================  ==============  ================================================
 Patch                       failures        Where the bench catches it
 ==========================  ==============  ================================================
-``search_inner_only``       14              the tie rule on the measured scores in cases a,
-                                            c, d, g, h and p; in cases d and p the model's
-                                            best within noise as well; in case d the choice
-                                            of a clipped code (12), and in case p of the
-                                            widest inner opening (code 15)
+``search_inner_only``       16              the tie rule on the measured scores and the
+                                            model's best within noise in cases a, c, d, g,
+                                            h, p and r; in case d the choice of a clipped
+                                            code (12), and in case p of the widest inner
+                                            opening (code 15)
 ``logic_tie_first``         2               case e trains on code 6, the first of the tied
                                             run, against the tie rule and the expected 8
-``apply_midpoint``          12              APPLY's trims differ from CAL_RESULT in cases
-                                            a, c, d, e, g, h and p
+``apply_midpoint``          13              APPLY's trims differ from CAL_RESULT in cases
+                                            a, c, d, e, g, h, p and r
 ==========================  ==============  ================================================
 
 ``tests/faults/search_inner_only.patch`` makes the search rank codes by their
