@@ -489,7 +489,7 @@ def crossing_levels(case):
 
     The case file's crossing samples at the edge phase are taken when it has them. Otherwise
     the level of crossing n is the mean of the levels of bits n and n + 1, as if the input ran
-    straight between the two sampling instants: between equal bits it is their level, and at a
+    straight between the two sampling instants. Between equal bits it is their level, and at a
     transition it is the residual ISI, near zero, so that noise decides.
     """
     if case.get("edge_levels") is not None:

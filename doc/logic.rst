@@ -241,8 +241,9 @@ Cause  Meaning
 =====  ==============================================================
 
 The cause is four bits wide (STATUS[7:4]). When a data slicer and an edge
-slicer fail in the same step, the data slicer's cause is given (1 to 3, or 8
-before 14), and STATUS[13:10] shows every slicer whose trim reached a rail.
+slicer fail in the same step, the data slicer's cause is given, so 1 to 3
+take precedence over 11 to 13 and 8 over 14. STATUS[13:10] then shows every
+slicer whose trim SAR failed at a rail.
 
 READY and FAIL have no time-out, and only a restart or a reset leaves them.
 The cause is cleared in RESET.

@@ -62,7 +62,7 @@ level of a code comes from the case file when its codes carry
 ``edge_levels_v`` and ``edge_scan_levels_v``, the level of each crossing at
 the code's phase plus half a UI from the same pulses as the bit levels.
 Otherwise it is the mean of the levels of bits n and n + 1, as if the input
-ran straight between the two sampling instants: inside a run it is the run's
+ran straight between the two sampling instants. Inside a run it is the run's
 level, and at a transition it is the residual ISI, close to zero, where noise
 decides. A case that rewrites the bit levels of some code (c, d, e, f and p)
 drops the file's crossing levels and takes the mean. The interpolator codes
@@ -215,18 +215,17 @@ best ratio, so a search on the inner opening alone fails the case.
 Case q puts the even edge slicer's own offset beyond the fine range on the
 positive side, so that its SAR ends at −64 and the measurement there finds
 the majority still high, while the other three slicers calibrate, the odd
-edge slicer on an offset of its own. A logic
-that lumped the edge slicers with the data slicers, or swapped the edge
-slicers, would give another cause. Case r gives every crossing a known sign,
-PRBS7 run 40 bits ahead of the data, at each code's peak level, so that each
-edge bit is known despite the noise. A word that lands one place, one byte
-or one word away from its edge bits, or with the even and odd edge slicers
-swapped, reads another window of PRBS7 and fails. Its edge slicers carry own
-offsets of both signs, so that their trims move well away from zero in CAL,
-in SEARCH and in READY. The case also writes PHASE
-and EDGE_OFFSET twice in READY (100 and −5, then 120 and +10) and reads the
-interpolator codes on the ports and in PHASE, the second pair wrapping past
-127.
+edge slicer on an offset of its own. A logic that lumped the edge slicers
+with the data slicers, or swapped the edge slicers, would give another cause.
+Case r gives every crossing a known sign, PRBS7 run 40 bits ahead of the
+data, at each code's peak level, so that each edge bit is known despite the
+noise. A word that lands one place, one byte or one word away from its edge
+bits, or with the even and odd edge slicers swapped, reads another window of
+PRBS7 and fails. Its edge slicers carry own offsets of both signs, so that
+their trims move well away from zero in CAL, in SEARCH and in READY. The case
+also writes PHASE and EDGE_OFFSET twice in READY (100 and −5, then 120 and
++10) and reads the interpolator codes on the ports and in PHASE, the second
+pair wrapping past 127.
 
 A closed code has levels with a heavy post-cursor at its own amplitude (0.3 of
 main cursor against 0.5 and 0.2 of the two bits before), so that no trim is
