@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/angus.toml
 export TMPDIR ?= /tmp
 
-.PHONY: setup test pytest signoff lane model case tables channel bench synth lint logic reset clean wire-loads long-lane code-scan long-channel long-runs-doc crossed datasheet flow flow-image
+.PHONY: setup test pytest signoff lane model case tables channel bench synth lint logic reset clean wire-loads long-lane code-scan long-channel long-runs-doc crossed datasheet flow flow-image interp-runs interp-plots
 
 # install the pinned Python packages
 setup: build/.setup
@@ -153,3 +153,15 @@ datasheet: setup
 	$(PYTHON) -m angus.plots energy-run $(DATASHEET_FROM) --corner tt --folder $(DATASHEET_DIR)/energy/tt
 	$(PYTHON) -m angus.plots energy $(DATASHEET_DIR)/energy/tt/energy.json \
 		--run "the rerun in $(DATASHEET_DIR)/energy/tt of the lane deck of $(DATASHEET_RUN)"
+
+# the phase interpolator bench at every corner, one after another, and its plot
+# INTERP_FROM holds one signoff sim --out folder for each corner.
+INTERP_FROM ?= build/interp
+INTERP_RUN ?= the phase_interp runs in $(INTERP_FROM)
+interp-runs: setup
+	for corner in tt ss_hot ss_cold ff_cold; do \
+		$(SIGNOFF) sim $(CONFIG) phase_interp --corner $$corner -j 1 --out $(INTERP_FROM)/$$corner || exit 1; \
+	done
+
+interp-plots: setup
+	$(PYTHON) -m angus.interp plot $(INTERP_FROM) --run "$(INTERP_RUN)"

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = ["termination", "ctle_stage", "limiting_amp", "path_dac", "trim_dac", "strongarm",
-          "sr_latch", "latch", "divider", "clock_buffer"]
+          "sr_latch", "latch", "divider", "clock_buffer", "phase_interp"]
 PARENTS = ["ctle", "slicer", "demux", "lane"]
 MODELS = {f"{kind}mos_{flavour}" for kind in "np" for flavour in ("rvt", "lvt", "slvt")}
 AREA_PER_FIN = 9.18e-16
