@@ -40,14 +40,15 @@ CLOCK_INVERTED = {"ck_0": False, "ck_90": False, "ck_180": True, "ck_270": True}
 CODE_OHMS = 1000
 CODE_EDGE = 20e-12
 
-# Schedule: code 0 from the start, then one code every two periods.
-# Each code settles for one period and is measured over the next. A step of one code leaves
-# 0.03 ps or less of the previous phase at that edge at tt, and up to 0.06 ps where many code
-# bits change at once, against a hold of eight periods. The residue then relaxes within five
-# periods, through the input stage's self-bias. The data code runs 0 to 127 and then 0 once
-# more, and the repeat checks the lead-in and the settling.
+# Schedule: code 0 from the start, then one code every two and a half periods.
+# Each code is measured over the period that ends when the next code arrives, so every
+# crossing used lies 1.5 to 2.5 periods after its own code step. After a step of one code the
+# output phase at ss_hot kept 0.065 ps or less of the step at the first edge (185 ps after the
+# step), 0.047 ps at the second and 0.006 ps at the third, and the next code changed no edge
+# sooner than 59 ps after its own step. The data code runs 0 to 127 and then 0 once more, and
+# the repeat checks the lead-in and the settling.
 LEAD = 1e-9
-SETTLE_PERIODS = 1
+SETTLE_PERIODS = 1.5
 SLOT = (SETTLE_PERIODS + 1) * PERIOD
 SLOTS = CODES + 1
 STOP = LEAD + SLOTS * SLOT
@@ -223,20 +224,60 @@ def stack_guesses(levels, devices, ports):
     return {net: {frozenset("n"): 0.0, frozenset("p"): 1.0}.get(frozenset(kinds[net]), 0.5) for net in floating}
 
 
-def decoder_nodesets(instance, code, vdd, devices=None):
-    """Nodeset lines that start an instance's decoder at the levels of its code.
+# levels of the mixing path at the operating point, as shares of vdd
+# One unit drops about 9 mV in a load, and a switched amplifier stage leaves 0.31 V on its
+# low side. A stage whose input differs by less than 20 mV is guessed balanced.
+UNIT_DROP = 0.3 / 32
+AMPLIFIER_LOW = 0.31
+AMPLIFIER_MIDDLE = 0.2
+SWITCHED = 0.02
+CLOCKS_AT_START = {"ck_0": False, "ck_90": False, "ck_180": True, "ck_270": True}
+
+
+def front_guesses(code, vdd, clocks=CLOCKS_AT_START):
+    """Volts for the mixing nodes, filters and amplifier of an instance at a code and static clocks."""
+    quadrant, weight = divmod(code, 32)
+    odd = weight if quadrant in (0, 2) else 32 - weight
+    even_clock = "ck_180" if quadrant in (1, 2) else "ck_0"
+    odd_clock = "ck_270" if quadrant in (2, 3) else "ck_90"
+
+    # units whose current the gate on the mix_n side takes
+    into_n = (32 - odd) * clocks[even_clock] + odd * clocks[odd_clock]
+    volts = {"mix_n": vdd - into_n * UNIT_DROP, "mix_p": vdd - (32 - into_n) * UNIT_DROP}
+    volts["filter_p"], volts["filter_n"] = volts["mix_p"], volts["mix_n"]
+
+    # each amplifier stage follows the sign of its input
+    difference = volts["filter_p"] - volts["filter_n"]
+    for stage in ("first", "second", "third"):
+        if abs(difference) < SWITCHED:
+            high = low = vdd - AMPLIFIER_MIDDLE
+        else:
+            high, low = vdd, AMPLIFIER_LOW
+        volts[f"{stage}_amp_p"], volts[f"{stage}_amp_n"] = (high, low) if difference > 0 else (low, high)
+        difference = volts[f"{stage}_amp_p"] - volts[f"{stage}_amp_n"]
+    return volts
+
+
+def decoder_nodesets(instance, code, vdd, devices=None, clocks=CLOCKS_AT_START):
+    """Nodeset lines that start an instance at its code with the bench clocks static.
 
     Every net that the static logic drives starts at its rail, and every node
     inside a stack that no channel drives starts at the rail of its stack.
     Without the stack guesses the operating point met a singular matrix at such
-    a node, and with guesses between the rails it needed gmin stepping.
+    a node, and with guesses between the rails it needed gmin stepping. The
+    mixing nodes, filters and amplifier start where the code and the clock
+    levels put them, because the cell's own guesses hold them balanced, and
+    from those the operating point needed gmin stepping at tt and ff_cold.
+    clocks gives the level (True for high) of each clock pin at the start.
     """
     devices = devices or cell_devices()
     levels = logic_levels(code, devices)
     ports = {"ck_0", "ck_90", "ck_180", "ck_270", "out_p", "out_n", *(f"c{index}" for index in range(CODE_BITS))}
-    volts = {net: value for net, value in levels.items() if net not in ports}
-    volts.update(stack_guesses(levels | {"vdd": 1, "vss": 0}, devices, ports))
-    return [f".nodeset v({instance}.{net})={vdd * value:.4g}" for net, value in sorted(volts.items())]
+    shares = {net: value for net, value in levels.items() if net not in ports}
+    shares.update(stack_guesses(levels | {"vdd": 1, "vss": 0}, devices, ports))
+    lines = [f".nodeset v({instance}.{net})={vdd * value:.4g}" for net, value in sorted(shares.items())]
+    lines += [f".nodeset v({instance}.{net})={value:.4g}" for net, value in front_guesses(code, vdd, clocks).items()]
+    return lines
 
 
 # Deck
@@ -369,12 +410,23 @@ class Edges:
         return ((self.fall_p - self.rise_p) % PERIOD / PERIOD, (self.fall_n - self.rise_n) % PERIOD / PERIOD)
 
 
-def one_crossing(times, start, stop, what):
-    inside = times[(times >= start) & (times < stop)]
-    if inside.size != 1:
-        raise InterpError(f"interp: {what} crosses mid-rail {inside.size} times between "
-                          f"{start * 1e9:.4f} and {stop * 1e9:.4f} ns, not once")
-    return float(inside[0])
+def nearest_crossing(times, middle, what):
+    """The crossing nearest the middle of a window, with its neighbours at least 3/4 period away.
+
+    A phase that moves by a step during the window can put one crossing just
+    outside either end, so the nearest one is taken rather than those inside.
+    """
+    if times.size == 0:
+        raise InterpError(f"interp: {what} never crosses mid-rail")
+    index = int(np.argmin(np.abs(times - middle)))
+    chosen = float(times[index])
+    where = f"near {middle * 1e9:.4f} ns"
+    if abs(chosen - middle) > 5 * PERIOD / 8:
+        raise InterpError(f"interp: {what} does not cross mid-rail within a period {where}")
+    for other in times[max(index - 1, 0):index + 2]:
+        if other != chosen and abs(other - chosen) < 3 * PERIOD / 4:
+            raise InterpError(f"interp: {what} crosses mid-rail twice within 3/4 of a period {where}")
+    return chosen
 
 
 def slot_edges(time, clock_wave, high, low, vdd, slots=SLOTS, name="out"):
@@ -394,12 +446,12 @@ def slot_edges(time, clock_wave, high, low, vdd, slots=SLOTS, name="out"):
         raise InterpError(f"interp: {error}") from None
     if time[-1] < window(slots - 1)[1] - 1e-15:
         raise InterpError(f"interp: the waveforms end at {time[-1] * 1e9:.3f} ns, before the last window")
+    label = {"clock": "ck_0", "rise_p": f"{name}_p", "fall_p": f"{name}_p", "rise_n": f"{name}_n",
+             "fall_n": f"{name}_n"}
     edges = []
     for slot in range(slots):
-        start, stop = window(slot)
-        label = {"clock": "ck_0", "rise_p": f"{name}_p", "fall_p": f"{name}_p", "rise_n": f"{name}_n",
-                 "fall_n": f"{name}_n"}
-        edges.append(Edges(**{key: one_crossing(values, start, stop, label[key]) for key, values in found.items()}))
+        middle = sum(window(slot)) / 2
+        edges.append(Edges(**{key: nearest_crossing(values, middle, label[key]) for key, values in found.items()}))
     return edges
 
 

@@ -169,9 +169,9 @@ def test_spacing_follows_the_offset():
 
 def test_a_stopped_output_fails():
     data = columns(known_curve(), known_curve())
-    stopped = data["time"] > interp.window(60)[0]
-    data["v(edge_n)"][stopped] = VDD
-    with pytest.raises(interp.InterpError, match="edge_n crosses mid-rail 0 times"):
+    high = np.nonzero((data["time"] > interp.window(60)[0]) & (data["v(edge_n)"] >= VDD))[0][0]
+    data["v(edge_n)"][high:] = VDD
+    with pytest.raises(interp.InterpError, match="edge_n does not cross mid-rail within a period"):
         interp.measure(data)
     print("an output that stops switching raises")
 
@@ -258,3 +258,12 @@ def test_deck_holds_each_code_through_its_window(tmp_path):
     assert deck.count(" phase_interp\n") == 2
     assert deck.count(" strongarm\n") == 4 and deck.count(" divider\n") == 1
     print("both codes hold through every window, and both instances carry their loads")
+
+
+def test_a_doubled_edge_fails():
+    data = columns(known_curve(), known_curve())
+    start = np.nonzero(data["time"] > interp.window(30)[0] + 20e-12)[0][0]
+    data["v(data_p)"][start:start + 40] = VDD - data["v(data_p)"][start:start + 40]
+    with pytest.raises(interp.InterpError, match="data_p crosses mid-rail twice"):
+        interp.measure(data)
+    print("an output with a glitch inside a window raises")
