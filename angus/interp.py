@@ -40,15 +40,16 @@ CLOCK_INVERTED = {"ck_0": False, "ck_90": False, "ck_180": True, "ck_270": True}
 CODE_OHMS = 1000
 CODE_EDGE = 20e-12
 
-# Schedule: code 0 from the start, then one code every two and a half periods.
+# Schedule: code 0 from the start, then one code every three periods.
 # Each code is measured over the period that ends when the next code arrives, so every
-# crossing used lies 1.5 to 2.5 periods after its own code step. After a step of one code the
-# output phase at ss_hot kept 0.065 ps or less of the step at the first edge (185 ps after the
-# step), 0.047 ps at the second and 0.006 ps at the third, and the next code changed no edge
-# sooner than 59 ps after its own step. The data code runs 0 to 127 and then 0 once more, and
-# the repeat checks the lead-in and the settling.
+# crossing used lies two to three periods after its own code step, and always as many periods
+# after it. After a step of one code the output phase at ss_hot kept 0.065 ps or less of the
+# step at the first edge (185 ps after the step), 0.047 ps at the second and 0.006 ps at the
+# third. With a slot of two and a half periods, alternate codes were measured at the first and
+# the second edge, which put 0.1 step of alternation into the DNL at ss_hot. The data code runs
+# 0 to 127 and then 0 once more, and the repeat checks the lead-in and the settling.
 LEAD = 1e-9
-SETTLE_PERIODS = 1.5
+SETTLE_PERIODS = 2
 SLOT = (SETTLE_PERIODS + 1) * PERIOD
 SLOTS = CODES + 1
 STOP = LEAD + SLOTS * SLOT
