@@ -55,9 +55,9 @@ SLOTS = CODES + 1
 STOP = LEAD + SLOTS * SLOT
 
 # Trapezoidal integration with a 2 ps step limit. Crossings are interpolated between the
-# accepted points. Against Gear's method with a 0.5 ps limit, phase steps at tt moved by
-# 0.02 ps at most, as little as under Gear with 1 ps, for two thirds of its CPU time. A 3 ps
-# limit moved them by up to 0.07 ps.
+# accepted points. Against Gear's method with a 0.5 ps limit, the phase steps of the first
+# sizing at tt moved by 0.02 ps at most, as little as under Gear with 1 ps, for two thirds of
+# its CPU time. A 3 ps limit moved them by up to 0.07 ps.
 METHOD = "trap"
 MAX_STEP = 2e-12
 PRINT_STEP = 0.25e-12
@@ -295,9 +295,11 @@ def clock_lines():
 
 
 def load_lines(name, dividers):
-    """What an instance's outputs drive in the lane: a StrongARM clock on each output, the
-    first-rank flip-flops and retiming latches of a demux, and for the edge instance the
-    dividers' first stage."""
+    """What an instance's outputs drive in the lane, with the nets made here.
+
+    Each output clocks a StrongARM and the first-rank flip-flops and retiming
+    latches of a demux, and the edge instance also clocks the first divider.
+    """
     high, low = OUTPUTS[name]
     lines = [
         f"Xslicer_{name}_even slicer_in slicer_in slicer_in slicer_in {high} {name}_even_decide_p "
@@ -357,7 +359,7 @@ def deck_text(corner, header, netlist, offset=EDGE_OFFSET, stop=STOP, max_step=M
         *[f"X{name} {pins} {' '.join(f'{name}_c{index}' for index in range(CODE_BITS))} "
           f"{' '.join(OUTPUTS[name])} vdd_{name} 0 phase_interp" for name in INSTANCES],
         "",
-        "* decoders start at their first codes",
+        "* start guesses for the decoders and mixing paths at their first codes",
         *[line for name in INSTANCES for line in decoder_nodesets(f"x{name}", codes[name][0], corner.vdd, devices)],
         "",
         "* slicer inputs and the dividers' reset",

@@ -267,3 +267,16 @@ def test_a_doubled_edge_fails():
     with pytest.raises(interp.InterpError, match="data_p crosses mid-rail twice"):
         interp.measure(data)
     print("an output with a glitch inside a window raises")
+
+
+def test_plot_reads_four_corners_and_fails_on_a_missing_one(known_run, tmp_path):
+    for corner in interp.CORNERS:
+        folder = tmp_path / corner / "spec" / "phase_interp" / corner
+        folder.mkdir(parents=True)
+        interp.write_table(folder / interp.TABLE, known_run)
+    path = interp.plot(interp.corner_folders(tmp_path), tmp_path / "plot.png", "test run")
+    assert path.stat().st_size > 1000
+    (tmp_path / "ff_cold" / "spec" / "phase_interp" / "ff_cold" / interp.TABLE).unlink()
+    with pytest.raises(interp.InterpError, match="ff_cold"):
+        interp.corner_folders(tmp_path)
+    print("the plot is drawn from four corners, and a missing corner raises")

@@ -82,10 +82,74 @@ Attempts, each with the same eight-period holds at ss_hot:
   constant, changed nothing.
 - A 2 fF coupling capacitor left 0.03 ps or less at the first edge after each
   step, 0.2 ps at the second and 0.01 ps at the third, and the lead-in settled
-  within one period. This is the cell as built.
+  within one period. The cell kept it.
 
-The bench measures the first edge after one period of settling, where the
-residue is smallest. It relaxes within three periods.
+The phase curve sagged at the end of every quadrant
+----------------------------------------------------
+
+Symptom: with codes held for six periods, the steps at ss_hot fell from about
+1.2 ps in the middle of each quadrant to 0.3 ps at its end, and the step
+across the boundary was 1.4 ps, a DNL near 0.65. At tt the end steps were
+0.58 ps.
+
+Cause: the crossings were measured stage by stage on codes 0, 4, 8 and so on
+to 32 at ss_hot. The differential crossing of the filter moved by 3.47 to
+4.15 ps for every four codes (3.91 ps ideal), but after the AC coupling and
+the single-ended inverters the same steps ran from 2.53 to 4.95 ps. The 2 fF
+coupling put a high-pass near 5 GHz into the signal, and each inverter's delay
+followed the slope of a signal of only about 30 mV.
+
+Attempts, on the same codes at ss_hot unless stated:
+
+- One pair for each unit cell, so that every tail carries one unit at every
+  code, left the end steps at 0.31 to 0.79 ps. The tail voltages were not the
+  cause.
+- A third more swing in the loads left the four-code steps between 2.38 and
+  4.98 ps, and inverters of twice the size in the first two stages on top of
+  it between 2.52 and 4.94 ps.
+- Capacitors of 0.5 fF from each pair gate to the opposite mixing node, to
+  cancel the gate-drain coupling, cut the boundary step from 1.44 to 0.46 ps
+  but left the sag.
+- A 5 fF coupling with a replica bias, whose high-pass lies near 0.6 GHz, sagged
+  more (0.59 ps a step at the end).
+- Two resistor-loaded pairs between the filter and the coupling capacitor
+  brought the four-code steps to 3.05 to 4.62 ps, and three of them, with 4 kohm
+  loads and 100 uA each, to 3.45 to 4.50 ps at ss_hot and 3.41 to 4.24 ps at tt.
+  The cell keeps the three, and with the signal limited before the coupling the
+  self-bias could drop from 100 to 25 kohm. After a step of one code that left
+  0.065 ps at the first edge, 0.047 ps at the second and 0.006 ps at the third.
+
+The operating point needed gmin stepping again with the amplifier
+-----------------------------------------------------------------
+
+Symptom: with the amplifier in the cell, the bench's operating point needed
+gmin stepping at tt and ff_cold.
+
+Cause: the cell guesses its mixing nodes and amplifier balanced, but with
+static clocks the amplifier switches fully to one side, and which side depends
+on the code and the clock levels.
+
+Fix: ``angus.interp.decoder_nodesets`` also guesses the mixing nodes, filters
+and amplifier stages from the code and the clock levels. The operating point
+then converged directly in 14 to 18 iterations at every corner, and at tt and
+ff_cold also from codes 16, 48, 80 and 112, where the two pairs nearly cancel.
+
+The measurement caught edges too soon after a code step
+--------------------------------------------------------
+
+Symptom: with one code every two periods, the DNL at tt was 1.5 steps with
+four monotonic errors, all at codes 82 to 127.
+
+Cause: the window opened one period after the code step, and for those codes
+the measured rising edge of out_p came 125 to 150 ps after the step, where the
+phase had not yet settled.
+
+Fix: one code every two and a half periods, with the window in the last period
+before the next step, cut the DNL at tt to 0.26 step. At ss_hot it left an
+alternation of about 0.1 step between even and odd codes, because a slot of
+two and a half periods measures alternate codes at the first and the second
+edge after their step. The bench now holds each code for three periods and
+measures the last, so every crossing lies two to three periods after its step.
 
 A 3 ps step limit moved the phase steps
 ---------------------------------------

@@ -361,6 +361,7 @@ least and largest clk_2g-falling-to-dout delays over every corner.
 | `doc/limiting_amp.rst` | limiting amplifier |
 | `doc/slicer.rst` | StrongARM, SR latch and trim DAC |
 | `doc/demux.rst` | latches, dividers, clock buffers and demux |
+| `doc/phase_interp.rst` | the phase interpolator for clock recovery: design, ports, bench and results |
 | `doc/characterise.rst` | block characterisation for the model |
 | `doc/model.rst` | the peak-distortion model |
 | `doc/logic.rst` | the lane logic: ports, registers, training, synthesis |
