@@ -77,15 +77,16 @@ The input stages sit at their own threshold at any DC input, so the
 cross-coupled pairs decide the outputs at the operating point. The cell
 guesses out_p low and out_n high, which puts the slicer on out_p in reset and
 the one on out_n in evaluation. The decoder and the mixing path depend on the
-code and on the clock levels, so a deck that includes the cell adds guesses
-for them from ``angus.interp.decoder_nodesets(instance, code, vdd)``, and
-guesses the StrongARM on out_n at its balanced evaluation (both outputs at
-0.473 vdd, the inner nodes at 0.05 vdd, the tail at 0.03 vdd). The bench's
-operating point then converges directly at every corner.
+code and on the clock levels, so when you include the cell in a deck, add
+guesses for them from ``angus.interp.decoder_nodesets(instance, code, vdd,
+clocks=...)``, and guess the StrongARM on out_n at its balanced evaluation
+(both outputs at 0.473 vdd, the inner nodes at 0.05 vdd, the tail at 0.03
+vdd). With these the bench's operating point converges directly at every
+corner, from any of the codes tried.
 
-The input stages restore their bias within a period. The lead-in of the
-bench is 1 ns, and code 0 measured again at the end of the run lies within
-the repeat error given below.
+The input stages restore their bias within a period. Allow 1 ns after the
+clocks start before you rely on the phase, as the bench does. After a code
+step the phase settles within three periods.
 
 Bench
 -----
@@ -95,13 +96,15 @@ from the four bench clocks behind 50 ohm with 15 ps edges and loads each
 output as in the lane: a StrongARM clock, the first rank and retiming latches
 of a demux, and on the edge instance a divider. The code pins are driven
 through 1 kohm with 20 ps edges. The data code steps from 0 to 127 and back
-to 0, one code every 312.5 ps, in one transient, and the edge code is the
+to 0, one code every 375 ps, in one transient, and the edge code is the
 data code plus 32 plus the offset register's reset value (0), modulo 128.
 Each code is measured in the period that ends when the next code arrives, so
-every crossing used lies 1.5 to 2.5 periods after its own code step. The
+every crossing used lies two to three periods after its own code step. The
 integration uses the trapezoidal rule with a 2 ps step limit, and crossings
-are interpolated at mid-rail. ``angus.interp.phase_curves`` runs the same
-deck for the lane's characterisation and returns both curves in seconds.
+are interpolated at mid-rail. For the lane's characterisation, call
+``angus.interp.phase_curves(corner, header, netlist, folder, offset=0)``,
+which runs the same deck and returns both curves in seconds, each indexed by
+its instance's own code.
 
 The figures are defined as follows. The delay of a code is the time from the
 ck_0 pin's rising crossing to out_p's rising crossing, within one period.
@@ -134,10 +137,57 @@ within 2 ps, at every corner.
 Results
 -------
 
-RESULTS
+Every figure below comes from the schematic (transistors with ideal resistors
+and capacitors, junction areas and estimated wire loads), from one run of
+``signoff sim signoff/angus.toml phase_interp --corner CORNER -j 1 --out
+/work/runs/interp/CORNER`` at each corner on 2026-12-22, at commit e08afe0
+for ss_hot and ff_cold and 3acf7ee for tt and ss_cold, whose cell and bench
+are the same. Where two values are given they are the data and edge
+instances.
+
+=====================================  ============  =============  =============  =============  =============
+Figure                                 Limit         tt             ss_hot         ss_cold        ff_cold
+=====================================  ============  =============  =============  =============  =============
+Monotonic errors                       0, project    0              0              0              0
+DNL (step)                             0.5, project  0.255 / 0.273  0.348 / 0.366  0.235 / 0.255  0.337 / 0.358
+INL (ps)                               3, project    0.784 / 0.795  0.815 / 0.824  0.827 / 0.836  1.241 / 1.249
+Duty-cycle error (%)                   1.5, project  0.081 / 0.105  0.503 / 0.534  0.109 / 0.139  0.310 / 0.350
+Spacing error (ps)                     2, project    0.172          0.354          0.264          0.151
+Mean spacing error (ps)                              0.131          0.170          0.148          0.111
+Mean step (ps)                                       0.977          0.977          0.977          0.977
+Delay at code 0 (ps)                                 62.2 / 62.3    79.6 / 79.8    76.2 / 76.4    49.7 / 49.8
+Supply current (uA)                                  889 / 891      727 / 729      679 / 681      1150 / 1153
+Repeat error of code 0 (ps)                          0.020          0.007          0.006          0.020
+Operating-point stepping methods       0             0              0              0              0
+CPU time of the run (s)                              814            817            798            856
+=====================================  ============  =============  =============  =============  =============
+
+The edge instance's delay at its own code 0 is measured at data code 96. Its
+current is a little above the data instance's because it also clocks the
+divider.
+
+The spacing error is the edge interpolator's INL at code c + 32 less the data
+interpolator's at code c, and both curves repeat from quadrant to quadrant, so
+it stays near its mean. The mean, 0.11 to 0.17 ps with the edge instance late,
+matches the edge instance's extra delay at its own code 0 (0.10 to 0.17 ps),
+which comes from the divider that it also clocks. An offset register value of
+1 or -1 would move the spacing by a whole step of 0.977 ps and make it worse,
+so its reset value stays 0.
+
+Each run holds 34,205 time points and about 120,000 iterations over 49.4 ns
+of transient. The CPU times were taken with two such runs side by side on a
+shared 8-core machine that also ran other designers' simulations, so they
+overstate a quiet machine. The two instances carry 478 transistors each, and
+the loads another 242. The decoder, whose nodes stand still between code
+steps, is evaluated at every time point, and it dominates the cost.
+
+Not run: the lane with both interpolators in it, mismatch, doubled wire loads,
+and the code updates of a running CDR, whose glitches are seen here only in
+the settling after each step of the bench.
 
 .. image:: phase_interp.png
 
-The plot is drawn by ``make interp-plots`` (``python3 -m angus.interp plot``)
-from the four run folders named above. It shows the data instance's delay
+The plot is drawn by ``make interp-plots INTERP_FROM=/work/runs/interp``
+(``python3 -m angus.interp plot``) from the four run folders named above, and
+``make interp-runs`` repeats the runs one after another. It shows the data instance's delay
 against its code at every corner, and the DNL and INL of both instances.

@@ -280,3 +280,18 @@ def test_plot_reads_four_corners_and_fails_on_a_missing_one(known_run, tmp_path)
     with pytest.raises(interp.InterpError, match="ff_cold"):
         interp.corner_folders(tmp_path)
     print("the plot is drawn from four corners, and a missing corner raises")
+
+
+def test_front_guesses_follow_code_and_clocks():
+    start = interp.front_guesses(0, VDD)
+    assert start["mix_p"] == pytest.approx(VDD - 0.3) and start["mix_n"] == pytest.approx(VDD)
+    assert start["third_amp_p"] == pytest.approx(interp.AMPLIFIER_LOW) and start["third_amp_n"] == VDD
+    flipped = interp.front_guesses(0, VDD, {"ck_0": True, "ck_90": True, "ck_180": False, "ck_270": False})
+    assert flipped["mix_n"] == pytest.approx(VDD - 0.3) and flipped["third_amp_p"] == VDD
+    balanced = interp.front_guesses(48, VDD)
+    assert balanced["mix_p"] == pytest.approx(balanced["mix_n"])
+    assert balanced["first_amp_p"] == balanced["first_amp_n"] == pytest.approx(VDD - interp.AMPLIFIER_MIDDLE)
+    lines = interp.decoder_nodesets("xdata", 48, VDD)
+    assert any(line.startswith(".nodeset v(xdata.steer0)=") for line in lines)
+    assert any(line.startswith(".nodeset v(xdata.first_amp_p)=") for line in lines)
+    print("the mixing path starts on the side that the code and the clocks pull down, or balanced at code 48")
