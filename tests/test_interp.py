@@ -169,9 +169,9 @@ def test_spacing_follows_the_offset():
 
 def test_a_stopped_output_fails():
     data = columns(known_curve(), known_curve())
-    stopped = data["time"] > interp.window(60)[0]
-    data["v(edge_n)"][stopped] = VDD
-    with pytest.raises(interp.InterpError, match="edge_n crosses mid-rail 0 times"):
+    high = np.nonzero((data["time"] > interp.window(60)[0]) & (data["v(edge_n)"] >= VDD))[0][0]
+    data["v(edge_n)"][high:] = VDD
+    with pytest.raises(interp.InterpError, match="edge_n does not cross mid-rail within a period"):
         interp.measure(data)
     print("an output that stops switching raises")
 
@@ -258,3 +258,40 @@ def test_deck_holds_each_code_through_its_window(tmp_path):
     assert deck.count(" phase_interp\n") == 2
     assert deck.count(" strongarm\n") == 4 and deck.count(" divider\n") == 1
     print("both codes hold through every window, and both instances carry their loads")
+
+
+def test_a_doubled_edge_fails():
+    data = columns(known_curve(), known_curve())
+    start = np.nonzero(data["time"] > interp.window(30)[0] + 20e-12)[0][0]
+    data["v(data_p)"][start:start + 40] = VDD - data["v(data_p)"][start:start + 40]
+    with pytest.raises(interp.InterpError, match="data_p crosses mid-rail twice"):
+        interp.measure(data)
+    print("an output with a glitch inside a window raises")
+
+
+def test_plot_reads_four_corners_and_fails_on_a_missing_one(known_run, tmp_path):
+    for corner in interp.CORNERS:
+        folder = tmp_path / corner / "spec" / "phase_interp" / corner
+        folder.mkdir(parents=True)
+        interp.write_table(folder / interp.TABLE, known_run)
+    path = interp.plot(interp.corner_folders(tmp_path), tmp_path / "plot.png", "test run")
+    assert path.stat().st_size > 1000
+    (tmp_path / "ff_cold" / "spec" / "phase_interp" / "ff_cold" / interp.TABLE).unlink()
+    with pytest.raises(interp.InterpError, match="ff_cold"):
+        interp.corner_folders(tmp_path)
+    print("the plot is drawn from four corners, and a missing corner raises")
+
+
+def test_front_guesses_follow_code_and_clocks():
+    start = interp.front_guesses(0, VDD)
+    assert start["mix_p"] == pytest.approx(VDD - 0.3) and start["mix_n"] == pytest.approx(VDD)
+    assert start["third_amp_p"] == pytest.approx(interp.AMPLIFIER_LOW) and start["third_amp_n"] == VDD
+    flipped = interp.front_guesses(0, VDD, {"ck_0": True, "ck_90": True, "ck_180": False, "ck_270": False})
+    assert flipped["mix_n"] == pytest.approx(VDD - 0.3) and flipped["third_amp_p"] == VDD
+    balanced = interp.front_guesses(48, VDD)
+    assert balanced["mix_p"] == pytest.approx(balanced["mix_n"])
+    assert balanced["first_amp_p"] == balanced["first_amp_n"] == pytest.approx(VDD - interp.AMPLIFIER_MIDDLE)
+    lines = interp.decoder_nodesets("xdata", 48, VDD)
+    assert any(line.startswith(".nodeset v(xdata.steer0)=") for line in lines)
+    assert any(line.startswith(".nodeset v(xdata.first_amp_p)=") for line in lines)
+    print("the mixing path starts on the side that the code and the clocks pull down, or balanced at code 48")
