@@ -19,15 +19,12 @@ TRIM_COUNT = TRIM_MAX - TRIM_MIN + 1
 PATH_MIN = -128
 PATH_MAX = 127
 SLICERS = ("even", "odd")
-EDGE_SLICERS = ("edge_even", "edge_odd")
 RANGES = ("fine", "coarse")
 TOP_KEYS = ("generator", "source", "corner", "temp", "codes", "trim_v", "noise_v_rms",
-            "slicer_noise_v_rms", "quiet_noise_v_rms", "offset_v", "slicer_offset_v", "edge_slicer_offset_v",
-            "stage1_offset_v", "mute_leak", "path_lsb_v", "path_range_v", "scan_gain_ratio")
+            "slicer_noise_v_rms", "quiet_noise_v_rms", "offset_v", "slicer_offset_v", "stage1_offset_v",
+            "mute_leak", "path_lsb_v", "path_range_v", "scan_gain_ratio")
 CODE_KEYS = ("code", "phase_s", "levels_v", "scan_levels_v")
-EDGE_KEYS = ("edge_levels_v", "edge_scan_levels_v")
 NOISE_BLOCK = 8192
-EDGE_STREAM = 1
 
 
 class CaseError(ValueError):
@@ -123,18 +120,6 @@ def validate_case(data):
         levels[index] = _numbers(entry["levels_v"], PERIOD, f"{where}.levels_v")
         scan_levels[index] = _numbers(entry["scan_levels_v"], PERIOD, f"{where}.scan_levels_v")
 
-    # crossing levels, in every code or in none
-    given = [[key in entry for key in EDGE_KEYS] for entry in codes]
-    if any(given[0]) and not all(all(flags) for flags in given) or not any(given[0]) and any(map(any, given)):
-        raise CaseError(f"case.codes: {' and '.join(EDGE_KEYS)} must be in every code or in none")
-    edge_levels = edge_scan_levels = None
-    if all(given[0]):
-        edge_levels = np.array([_numbers(entry["edge_levels_v"], PERIOD, f"case.codes[{index}].edge_levels_v")
-                                for index, entry in enumerate(codes)])
-        edge_scan_levels = np.array([_numbers(entry["edge_scan_levels_v"], PERIOD,
-                                              f"case.codes[{index}].edge_scan_levels_v")
-                                     for index, entry in enumerate(codes)])
-
     # trim tables, rising with the code in both ranges
     _keys(data["trim_v"], RANGES, "case.trim_v")
     trims = {}
@@ -156,9 +141,6 @@ def validate_case(data):
     for key in ("offset_v", "slicer_offset_v"):
         _keys(data[key], SLICERS, f"case.{key}")
         offsets[key] = {name: _number(data[key][name], f"case.{key}.{name}") for name in SLICERS}
-    _keys(data["edge_slicer_offset_v"], SLICERS, "case.edge_slicer_offset_v")
-    edge_offsets = {name: _number(data["edge_slicer_offset_v"][name], f"case.edge_slicer_offset_v.{name}")
-                    for name in SLICERS}
     leak = _number(data["mute_leak"], "case.mute_leak")
     if not 0 <= leak <= 1:
         raise CaseError(f"case.mute_leak: outside 0..1 ({leak})")
@@ -176,9 +158,7 @@ def validate_case(data):
         raise CaseError(f"case.scan_gain_ratio: outside 0 (excluded) to 1 ({ratio})")
 
     checked = dict(data)
-    checked.update(levels=levels, scan_levels=scan_levels, edge_levels=edge_levels,
-                   edge_scan_levels=edge_scan_levels, edge_offsets=edge_offsets, scan_ratio=ratio, phases=phases,
-                   trims=trims,
+    checked.update(levels=levels, scan_levels=scan_levels, scan_ratio=ratio, phases=phases, trims=trims,
                    noise=noise["noise_v_rms"],
                    slicer_noise=noise["slicer_noise_v_rms"], quiet_noise=noise["quiet_noise_v_rms"],
                    path_lsb=path["path_lsb_v"], path_range=path["path_range_v"], offsets=offsets["offset_v"],
@@ -209,10 +189,6 @@ def to_json(case):
                       "levels_v": [float(value) for value in case["levels"][code]],
                       "scan_levels_v": [float(value) for value in case["scan_levels"][code]]}
                      for code in range(CODES)]
-    if case.get("edge_levels") is not None:
-        for code, entry in enumerate(data["codes"]):
-            entry["edge_levels_v"] = [float(value) for value in case["edge_levels"][code]]
-            entry["edge_scan_levels_v"] = [float(value) for value in case["edge_scan_levels"][code]]
     data["trim_v"] = {name: [float(value) for value in case["trims"][name]] for name in RANGES}
     data["noise_v_rms"] = float(case["noise"])
     data["slicer_noise_v_rms"] = float(case["slicer_noise"])
@@ -221,7 +197,6 @@ def to_json(case):
     data["path_range_v"] = float(case["path_range"])
     data["offset_v"] = {name: float(case["offsets"][name]) for name in SLICERS}
     data["slicer_offset_v"] = {name: float(case["slicer_offsets"][name]) for name in SLICERS}
-    data["edge_slicer_offset_v"] = {name: float(case["edge_offsets"][name]) for name in SLICERS}
     data["stage1_offset_v"] = float(case["stage1"])
     data["mute_leak"] = float(case["leak"])
     data["scan_gain_ratio"] = float(case["scan_ratio"])
@@ -243,9 +218,6 @@ class LogicModel:
         self.path_offsets = np.array([case["offsets"][name] for name in SLICERS])
         self.own_offsets = np.array([case["slicer_offsets"][name] for name in SLICERS])
         self.offsets = self.path_offsets + self.own_offsets
-        self.edge_own_offsets = np.array([case["edge_offsets"][name] for name in SLICERS])
-        self.edge_path_offset = float(np.mean(self.path_offsets))
-        self.edge_levels, self.edge_scan_levels = crossing_levels(case)
         self.stage1 = case["stage1"]
         self.leak = case["leak"]
         self.noise = case["noise"]
@@ -258,12 +230,6 @@ class LogicModel:
         self._draws = np.zeros(0)
         self._used = 0
 
-        # The edge slicers draw from a stream of their own, so that they leave the data
-        # slicers' noise as it was.
-        self.edge_rng = np.random.default_rng([seed, EDGE_STREAM])
-        self._edge_draws = np.zeros(0)
-        self._edge_used = 0
-
     @classmethod
     def from_file(cls, path, seed):
         return cls(load_case(path), seed)
@@ -274,14 +240,6 @@ class LogicModel:
             self._used = 0
         draw = self._draws[self._used:self._used + count]
         self._used += count
-        return draw
-
-    def _edge_noise(self, count):
-        if self._edge_used + count > len(self._edge_draws):
-            self._edge_draws = self.edge_rng.normal(0.0, 1.0, max(NOISE_BLOCK, count))
-            self._edge_used = 0
-        draw = self._edge_draws[self._edge_used:self._edge_used + count]
-        self._edge_used += count
         return draw
 
     def path_v(self, path_code):
@@ -307,23 +265,6 @@ class LogicModel:
         DAC's voltage shrink by the scan gain ratio, while the trims and each slicer's own offset,
         which act after the amplifier, do not.
         """
-        return self._volts(first, count, ctle_code, trim_even, trim_odd, trim_range, path_code, mute, zero, quiet,
-                           scan, edge=False)
-
-    def edge_volts(self, first, count, ctle_code, trim_edge_even, trim_edge_odd, trim_range, path_code, mute, zero,
-                   quiet, scan=False):
-        """Noiseless input of the edge slicers at crossings first .. first + count - 1.
-
-        Crossing n lies between bits n and n + 1, so the even edge slicer takes even n and the
-        odd edge slicer odd n. The controls act as they do in volts. The data level is the
-        crossing level of the code (see crossing_levels), the offset ahead of the amplifier is
-        the mean of the data slicers' path offsets, and the own offset is the edge slicer's.
-        """
-        return self._volts(first, count, ctle_code, trim_edge_even, trim_edge_odd, trim_range, path_code, mute,
-                           zero, quiet, scan, edge=True)
-
-    def _volts(self, first, count, ctle_code, trim_even, trim_odd, trim_range, path_code, mute, zero, quiet, scan,
-               edge):
         if not 0 <= ctle_code < CODES:
             raise ValueError(f"ctle_code {ctle_code} outside 0..{CODES - 1}")
         for trim in (trim_even, trim_odd):
@@ -334,20 +275,14 @@ class LogicModel:
         slicer = index % 2
         table = self.trims["coarse" if trim_range else "fine"]
         trim_v = np.where(slicer == 0, table[trim_even - TRIM_MIN], table[trim_odd - TRIM_MIN])
-        own = self.edge_own_offsets if edge else self.own_offsets
         if zero:
-            return own[slicer] + trim_v
+            return self.own_offsets[slicer] + trim_v
         gain = 0.0 if quiet else self.leak if mute else 1.0
         stage1 = 0.0 if mute else self.stage1
-        if edge:
-            levels = self.edge_scan_levels if scan else self.edge_levels
-            ahead_offset = self.edge_path_offset
-        else:
-            levels = self.scan_levels if scan else self.levels
-            ahead_offset = self.path_offsets[slicer]
+        levels = self.scan_levels if scan else self.levels
         ahead = self.scan_ratio if scan else 1.0
-        return (gain * levels[ctle_code][index % PERIOD] + ahead * (ahead_offset + stage1 + path)
-                + own[slicer] + trim_v)
+        return (gain * levels[ctle_code][index % PERIOD] + ahead * (self.path_offsets[slicer] + stage1 + path)
+                + self.own_offsets[slicer] + trim_v)
 
     def decide(self, first, count, ctle_code, trim_even, trim_odd, trim_range, path_code, mute, zero, quiet,
                scan=False):
@@ -359,18 +294,10 @@ class LogicModel:
         """
         volts = self.volts(first, count, ctle_code, trim_even, trim_odd, trim_range, path_code, mute, zero, quiet,
                            scan)
-        return volts + self._sigma(zero, quiet, scan) * self._noise(count) > 0
-
-    def decide_edges(self, first, count, ctle_code, trim_edge_even, trim_edge_odd, trim_range, path_code, mute, zero,
-                     quiet, scan=False):
-        """Edge slicer decisions (True for one) at crossings first .. first + count - 1, with noise as in decide."""
-        volts = self.edge_volts(first, count, ctle_code, trim_edge_even, trim_edge_odd, trim_range, path_code, mute,
-                                zero, quiet, scan)
-        return volts + self._sigma(zero, quiet, scan) * self._edge_noise(count) > 0
-
-    def _sigma(self, zero, quiet, scan):
         sigma = self.slicer_noise if zero else self.quiet_noise if quiet else self.noise
-        return sigma * self.scan_ratio if scan and not zero else sigma
+        if scan and not zero:
+            sigma *= self.scan_ratio
+        return volts + sigma * self._noise(count) > 0
 
     def sent(self, first, count):
         """Transmitted bits first .. first + count - 1."""
@@ -463,40 +390,21 @@ class LogicModel:
         left = np.mean([self.quiet_v(slicer, self.calibration_trim(slicer), 0) for slicer in SLICERS])
         return bool(left + self.path_table[0] < 0 < left + self.path_table[-1])
 
-    def own_offset(self, slicer):
-        """Own offset of a data slicer (even, odd) or an edge slicer (edge_even, edge_odd)."""
-        if slicer in SLICERS:
-            return float(self.own_offsets[SLICERS.index(slicer)])
-        return float(self.edge_own_offsets[EDGE_SLICERS.index(slicer)])
-
     def calibration_trim(self, slicer):
         """Fine trim code that cancels the slicer's own offset, seen with zero high."""
-        return int(np.argmin(np.abs(self.trims["fine"] + self.own_offset(slicer)))) + TRIM_MIN
+        table = self.trims["fine"]
+        offset = self.own_offsets[SLICERS.index(slicer)]
+        return int(np.argmin(np.abs(table + offset))) + TRIM_MIN
 
     def own_residual_v(self, slicer, trim):
         """Slicer input with zero high and a fine trim, noiseless: the offset left by that trim."""
-        return float(self.own_offset(slicer) + self.trims["fine"][trim - TRIM_MIN])
+        return float(self.own_offsets[SLICERS.index(slicer)] + self.trims["fine"][trim - TRIM_MIN])
 
     def within_fine_range(self, slicer):
         """Whether some fine trim flips the slicer with zero high, so that CAL can pass."""
         table = self.trims["fine"]
-        offset = self.own_offset(slicer)
+        offset = self.own_offsets[SLICERS.index(slicer)]
         return bool(offset + table[0] < 0 < offset + table[-1])
-
-
-def crossing_levels(case):
-    """Levels at the crossings of every code, at full gain and in scan mode.
-
-    The case file's crossing samples at the edge phase are taken when it has them. Otherwise
-    the level of crossing n is the mean of the levels of bits n and n + 1, as if the input ran
-    straight between the two sampling instants. Between equal bits it is their level, and at a
-    transition it is the residual ISI, near zero, so that noise decides.
-    """
-    if case.get("edge_levels") is not None:
-        return np.asarray(case["edge_levels"]), np.asarray(case["edge_scan_levels"])
-    levels = np.asarray(case["levels"])
-    scan_levels = np.asarray(case["scan_levels"])
-    return ((levels + np.roll(levels, -1, axis=-1)) / 2, (scan_levels + np.roll(scan_levels, -1, axis=-1)) / 2)
 
 
 def path_table(lsb_v, range_v):
@@ -564,7 +472,6 @@ def widen(data):
             raise CaseError(f"widen: {error}") from error
         widened["trim_v"][name] = [float(value) for value in wide]
     widened.setdefault("slicer_offset_v", {name: 0.0 for name in SLICERS})
-    widened.setdefault("edge_slicer_offset_v", {name: 0.0 for name in SLICERS})
     widened.setdefault("slicer_noise_v_rms", model.SLICER_NOISE_V_RMS)
     widened["generator"] = str(data.get("generator", "")) + WIDEN_NOTE
     validate_case(widened)

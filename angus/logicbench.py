@@ -30,7 +30,6 @@ STAGE1_OFFSET_V = 0.040
 OWN_OFFSET_V = 0.150
 OWN_SHARES = {"even": 0.4, "odd": -0.6}
 PATH_OFFSETS_V = {"even": -0.012, "odd": 0.009}
-EDGE_SHARES = {"even": 0.3, "odd": -0.5}
 CHECK_DISTANCE = 8
 LOUD_SCALE = 5.0
 LOUD_LEAST = 3.0
@@ -43,9 +42,7 @@ PEAK_RATIO = 0.8
 PEAK_FALL = 0.04375
 PEAK_INNER_SHARES = (0.1, 0.38)
 PEAK_NOISE_V_RMS = 1e-3
-EDGE_SHIFT = 40
-NEW_CASE_KEYS = ("quiet_noise_v_rms", "path_lsb_v", "path_range_v", "scan_levels_v", "scan_gain_ratio",
-                 "edge_slicer_offset_v")
+NEW_CASE_KEYS = ("quiet_noise_v_rms", "path_lsb_v", "path_range_v", "scan_levels_v", "scan_gain_ratio")
 
 
 class LogicBenchError(RuntimeError):
@@ -53,17 +50,6 @@ class LogicBenchError(RuntimeError):
 
 
 # derived case data
-
-def drop_crossings(case):
-    """Serve the edge slicers by the rule of the data levels, once a case has changed those levels.
-
-    The crossing levels of a case file belong to its own data levels, so a case that rewrites
-    the levels of some code drops them all.
-    """
-    case["edge_levels"] = None
-    case["edge_scan_levels"] = None
-    return case
-
 
 def closed_levels(levels, least_v=0.0):
     """Levels with a heavily closed eye at the code's own amplitude, or at least_v where that is larger.
@@ -93,7 +79,7 @@ def _close(case, codes):
     still = [code for code in codes if _open_somewhere(model, code, margin)]
     if still:
         raise CaseError(f"codes {still} could not be closed")
-    return drop_crossings(case)
+    return case
 
 
 def scores(case, margin_v=0.0):
@@ -186,7 +172,7 @@ def derive_clipped(case):
     if not unclipped:
         raise CaseError(f"no code below {first} is open and unclipped")
     case["clipped_codes"] = list(range(first, CODES))
-    return drop_crossings(case)
+    return case
 
 
 def derive_ties(case):
@@ -206,7 +192,7 @@ def derive_ties(case):
     others = [keys[other] for other in range(CODES) if other not in TIE_RUN]
     if len(tied) != 1 or max(others) >= keys[TIE_RUN[0]] or keys[TIE_RUN[0]][0] != 2:
         raise CaseError(f"codes {TIE_RUN} do not hold the only best unclipped score: {keys}")
-    return drop_crossings(case)
+    return case
 
 
 def peak_levels(inner_v, ratio):
@@ -241,7 +227,7 @@ def derive_ratio_peak(case):
         raise CaseError(f"the ratio does not peak at {PEAK_CODE} with openings rising: {openings}")
     if best[widest].key >= max(score.key for score in worst):
         raise CaseError(f"code {widest}, the widest inner opening, is within noise of the best ratio")
-    return drop_crossings(case)
+    return case
 
 
 def derive_all_closed(case):
@@ -257,33 +243,6 @@ def derive_path_beyond(case):
     # The path SAR ends at the bottom rail and its verify step finds the majority still high.
     for slicer in SLICERS:
         case["offsets"][slicer] = PATH_BEYOND * case["path_range"]
-    return case
-
-
-def derive_edge_beyond(case):
-    # The even edge slicer's SAR ends at the bottom rail and its verify step finds the majority
-    # still high, while the other three slicers calibrate, the odd edge slicer well away from 0.
-    case["edge_offsets"]["even"] = max(OWN_OFFSET_V, 1.5 * float(np.max(np.abs(case["trims"]["fine"]))))
-    case["edge_offsets"]["odd"] = EDGE_SHARES["odd"] * fine_reach(case)
-    return case
-
-
-def edge_pattern(shift=EDGE_SHIFT):
-    """Known sign at each crossing of the period: PRBS7 run shift bits ahead, +1 for a one."""
-    return np.where(np.roll(prbs7(PERIOD).astype(bool), -shift), 1.0, -1.0)
-
-
-def derive_edge_order(case):
-    # Every crossing of every code carries the known pattern at the code's own peak level, in
-    # both modes, so that each edge bit is known whatever the noise and a slip of any number
-    # of places shows.
-    pattern = edge_pattern()
-    case["edge_levels"] = np.array([float(np.max(np.abs(levels))) * pattern for levels in case["levels"]])
-    case["edge_scan_levels"] = np.array([float(np.max(np.abs(levels))) * pattern for levels in case["scan_levels"]])
-
-    # own offsets of both signs inside the fine range, so that the edge trims move away from 0
-    for slicer in SLICERS:
-        case["edge_offsets"][slicer] = EDGE_SHARES[slicer] * fine_reach(case)
     return case
 
 
@@ -337,10 +296,6 @@ CASES = (
          {"scenario": "bring_up", "end": "FAIL", "cause": 9, "path_rail": PATH_MIN}),
     Case("p", "ratio_peak", f"inner opening rising with the code, ratio peaking at code {PEAK_CODE}", 16,
          derive_ratio_peak, {"scenario": "bring_up", "end": "READY", "ratio_peak": PEAK_CODE}),
-    Case("q", "edge_beyond", "even edge slicer's own offset beyond the fine range", 17, derive_edge_beyond,
-         {"scenario": "bring_up", "end": "FAIL", "cause": 11, "rail": ["edge_even", TRIM_MIN]}),
-    Case("r", "edge_order", f"known crossing pattern, PRBS7 {EDGE_SHIFT} bits ahead, in edge_word", 18,
-         derive_edge_order, {"scenario": "bring_up", "end": "READY", "edge_shift": EDGE_SHIFT}),
 )
 
 
@@ -501,8 +456,8 @@ def main(argv=None):
     except CaseError as error:
         stale = "missing key" in str(error) and any(key in str(error) for key in NEW_CASE_KEYS)
         print(f"logic bench: cannot read the case file: {error}"
-              + (". A case file written before the path DAC, the scan mode or the edge slicers lacks these, so "
-                 "write it again with make case" if stale else ""), flush=True)
+              + (". A case file written before the path DAC or the scan mode lacks these, so write it again "
+                 "with make case" if stale else ""), flush=True)
         return 2
 
     print("building lane_logic for Icarus", flush=True)

@@ -674,8 +674,7 @@ def case_file(char, path, generator, ratings=None):
     """Write the logic bench's case file and return its contents.
 
     Levels are taken at each code's slicer phase through the Wiener map, at
-    full gain and in scan mode, each through its own DC curve, and the edge
-    slicers' crossing levels the same way half a UI later. The
+    full gain and in scan mode, each through its own DC curve. The
     noise at the slicer input with data is the pad noise times the largest main-cursor
     gain of the 16 codes times the amplifier's gain. On the quiet input it is the pad noise
     carried by the gain of code 0, at which CAL runs. The slicer's own noise, which alone
@@ -699,11 +698,7 @@ def case_file(char, path, generator, ratings=None):
         "temp": model.temp,
         "codes": [{"code": rating["code"], "phase_s": rating["phase_s"],
                    "levels_v": slicer_levels(model, rating["code"], pattern, rating["phase_s"]).tolist(),
-                   "scan_levels_v": scan_levels(model, rating["code"], pattern, rating["phase_s"]).tolist(),
-                   "edge_levels_v": slicer_levels(model, rating["code"], pattern,
-                                                  rating["phase_s"] + model.ui / 2).tolist(),
-                   "edge_scan_levels_v": scan_levels(model, rating["code"], pattern,
-                                                     rating["phase_s"] + model.ui / 2).tolist()}
+                   "scan_levels_v": scan_levels(model, rating["code"], pattern, rating["phase_s"]).tolist()}
                   for rating in ratings],
         "scan_gain_ratio": model.scan_gain / model.la_gain,
         "trim_v": {name: table.tolist() for name, table in model.trim.items()},
@@ -714,7 +709,6 @@ def case_file(char, path, generator, ratings=None):
         "path_range_v": model.path_range_v,
         "offset_v": {"even": 0.0, "odd": 0.0},
         "slicer_offset_v": {"even": 0.0, "odd": 0.0},
-        "edge_slicer_offset_v": {"even": 0.0, "odd": 0.0},
         "stage1_offset_v": 0.0,
         "mute_leak": 0.0,
     }

@@ -69,11 +69,9 @@ clk_1g                      clk_2g divided by two, at the first inverter after
                             clk_1g port
 Uncertainty                 10 ps setup, 5 ps hold
 Derate                      0.95 early and 1.05 late, on cells and nets
-dout and dout_edge input    17.64 ps (least) to 39.97 ps (largest) after the
-delay                       falling edge of clk_2g
-Bus inputs, word outputs    0 to 200 ps outside, counted from the clk_1g port.
-                            The word outputs include edge_word, the edge trims
-                            and both interpolator codes
+dout input delay            17.64 ps (least) to 39.97 ps (largest) after the
+                            falling edge of clk_2g
+Bus inputs, word outputs    0 to 200 ps outside, counted from the clk_1g port
 Drive and load              BUFx2 on every input, 2 fF on every output
 rst_n                       false path
 ==========================  ===================================================
@@ -82,9 +80,7 @@ The dout delays are the demux bench's ``dout_delay_min_ps`` and
 ``dout_delay_max_ps`` over the four corners, from the schematic (the whole
 sign-off of commit 2071792, 2026-12-20): the least is at ff_cold and the
 largest at ss_hot. The lane drives dout and clk_2g from the same demux, so the
-delays count from the clk_2g port. dout_edge leaves the edge demux with the
-timing of dout and takes the same delays. The edge demux has no bench yet, so
-its own figures must replace these once it has one.
+delays count from the clk_2g port.
 
 Two exceptions carry their reasons in the constraints. Every signal that the
 clk_1g registers take from clk_2g registers changes half a word away from a
@@ -126,43 +122,36 @@ and the reset test reported no unknown output.
 Results
 -------
 
-The figures come from the flow bench of commit 879425f, with the edge
-slicers' capture, their calibration and the interpolator codes, run alone
-with ``signoff sim signoff/angus.toml flow --corner tt --out
-/work/runs/edgelogic/flow1`` on 2026-12-21 (not a whole sign-off). They are
+The figures come from the flow bench of commit a2f0e0b, run alone with
+``signoff sim signoff/angus.toml flow --corner tt --out
+/work/runs/timing/full3`` on 2026-12-21 (not a whole sign-off). They are
 figures of the routed layout with its parasitics extracted by the flow's own
-OpenRCX, each read from the flow's reports. The last column is the flow bench
-of commit ab89692, before the edge slicers, in the whole sign-off that CI ran
-on 2026-12-21 (``/work/ci/ci.log``).
+OpenRCX, each read from the flow's reports.
 
-===================================  ========  =======  =======  =====
-Row                                  Limit     879425f  ab89692  Unit
-===================================  ========  =======  =======  =====
-Worst setup slack, slow corner       ≥ 0       77.6     111.5    ps
-Worst hold slack, slow corner        ≥ 0       34.5     35.7     ps
-Worst setup slack, fast corner       ≥ 0       181.1    179.1    ps
-Worst hold slack, fast corner        ≥ 0       7.5      9.5      ps
-Detailed router violations           0         0        0
-Derate, early and late               ≥ 5       5        5        %
-===================================  ========  =======  =======  =====
+===================================  ========  ======  =====
+Row                                  Limit     Figure  Unit
+===================================  ========  ======  =====
+Worst setup slack, slow corner       ≥ 0       111.5   ps
+Worst hold slack, slow corner        ≥ 0       35.7    ps
+Worst setup slack, fast corner       ≥ 0       179.1   ps
+Worst hold slack, fast corner        ≥ 0       9.5     ps
+Detailed router violations           0         0
+Derate, early and late               ≥ 5       5       %
+===================================  ========  ======  =====
 
-The flow reports a design area of 1771 µm² at 50 % utilisation after
-detailed routing, against 1627 µm² at 49 % before the edge slicers. The slow
-corner is the kit's SS Liberty at 0.63 V and 100 C, below the lane's ss
-supply of 0.665 V. Its worst setup path now lies in clk_1g, from the search's
-sum of openings to its cross product (``search.opening_sum[2]`` to
-``search.cross_code[9]``), logic that the edge slicers left as it was. In
-this placement the path's launching clock arrives 77.8 ps after its capturing
-clock, of which the reconvergence credit returns 63.5 ps. Before the edge
-slicers the worst clk_1g path was CAL's count of ones at 127.8 ps. The reset
-release into the
-deserialiser, the worst path before, keeps 121.4 ps (``deser.reset_sync[1]``
-to ``deser.pair_edge[11]``), and the edge bytes' clk_2g paths 143.9 ps. The
+The flow reports a design area of 1631 µm² at 49 % utilisation after
+detailed routing. The slow corner is the kit's SS Liberty at 0.63 V and
+100 C, below the lane's ss supply of 0.665 V. Its worst setup path is the
+reset release into the deserialiser (``deser.reset_sync[1]`` to
+``deser.pair[6]``), and in clk_1g it is CAL's count of ones at 127.8 ps. The
 repairs found no setup violation after the clock tree or after global
-routing. They only inserted hold buffers (234 and 61), on the register bus's
-inputs above all, where the hold slack started at −171.7 ps after the clock
-tree. The worst hold slack at the fast corner, 7.5 ps, is the register bus
-into CONTROL's hold bit.
+routing. They only inserted hold buffers (221 and 22), on the register bus's
+inputs above all, where the hold slack started at −157.6 ps after the clock
+tree. The flow bench of commit e4f4658, with the same logic before the
+partial products were written as a function (``/work/runs/timing/full2``),
+gave 73.7 ps of setup slack at the slow corner on the search's next probe
+(``search.after_fail_odd[3]``), and 33.9 ps, 175.0 ps and 10.3 ps for the
+other slacks.
 
 Run time
 --------
@@ -173,23 +162,22 @@ sign-off of commit 85a7ebd (repairs to 60 ps of setup margin), the flow
 bench of commit e4f4658 (``/work/runs/timing/full2``) while other
 simulations shared the machine, the bench of commit a2f0e0b with the same
 logic and settings on a machine without other jobs
-(``/work/runs/timing/full3``), the bench of commit 849fe40 at 40 %
-utilisation and placement density 0.60 (``/work/runs/timing/full1``), and
-the bench of commit 879425f with the edge slicers, run alone after CI had
-finished (``/work/runs/edgelogic/flow1``). Every run used two threads.
+(``/work/runs/timing/full3``), and the bench of commit 849fe40 at 40 %
+utilisation and placement density 0.60 (``/work/runs/timing/full1``). Every
+run used two threads.
 
-======================================  ========  =======  =======  =======  =======  ====
-Figure                                  85a7ebd   e4f4658  a2f0e0b  849fe40  879425f  Unit
-======================================  ========  =======  =======  =======  =======  ====
-Synthesis, floorplan and placement      3.4       3.2      2.3      3.5      2.5      min
-Clock tree and its repairs              42.9      1.1      0.7      1.2      0.8      min
-Global routing and its repairs          69.6      1.5      1.0      1.8      1.1      min
-Detailed routing                        33.8      30.7     24.1     36.7     23.9     min
-Fill and final report                   0.8       0.5      0.5      0.8      0.5      min
-Whole flow                              150.6     36.9     28.5     44.1     28.9     min
-Wall time of the flow bench             69.4      20.9     16.1     28.0     16.6     min
-Violations after the first pass         1778      2050     2025     1968     1984
-======================================  ========  =======  =======  =======  =======  ====
+======================================  ========  =======  =======  =======  ====
+Figure                                  85a7ebd   e4f4658  a2f0e0b  849fe40  Unit
+======================================  ========  =======  =======  =======  ====
+Synthesis, floorplan and placement      3.4       3.2      2.3      3.5      min
+Clock tree and its repairs              42.9      1.1      0.7      1.2      min
+Global routing and its repairs          69.6      1.5      1.0      1.8      min
+Detailed routing                        33.8      30.7     24.1     36.7     min
+Fill and final report                   0.8       0.5      0.5      0.8      min
+Whole flow                              150.6     36.9     28.5     44.1     min
+Wall time of the flow bench             69.4      20.9     16.1     28.0     min
+Violations after the first pass         1778      2050     2025     1968
+======================================  ========  =======  =======  =======  ====
 
 With no setup work the repairs take seconds, and detailed routing is now
 more than four fifths of the flow. Its first pass routes every tile, and
@@ -199,10 +187,7 @@ The lower utilisation and density did not cut the first pass's violations,
 which are still spread over the block (M2 end-of-line keep-out and M1
 spacing above all), and they made its wires longer, so the flow keeps 45 %
 and 0.70. The CPU time of the router also follows the load of the machine,
-by about a quarter between the runs of the same logic. The edge slicers
-added 9 % to the routed area and left the flow's CPU time where it was. The
-whole ``signoff sim`` process of the run of 879425f used 29.6 CPU minutes
-(27.5 user and 2.1 system, from ``time``).
+by about a quarter between the runs of the same logic.
 
 The earlier changes for the router's run time (the padding, the reserved M2
 and M3 capacity and the skipped reports) were measured by runs by hand of ``python3 -m

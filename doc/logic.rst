@@ -2,29 +2,26 @@ Lane logic
 ==========
 
 The lane logic trains the analog lane and then watches it. It takes the
-data demux's eight bits at 2 GHz, builds a 16-bit word on a 1 GHz clock,
-checks the word against PRBS7, and drives the CTLE code, the trims of the two
-data slicers and the two edge slicers, the trim range, the path DAC's code,
-the stage-1 mute and the limiting amplifier's zero-input and low-gain (scan)
-modes as static levels. It captures the edge demux's eight bits beside the
-data and gives each word's 16 edge bits, and it drives the codes of the data
-and edge phase interpolators. It also asks the link partner for electrical
-idle (idle_req) while it calibrates. A small register port gives you the
-state, the trained codes and every figure that training measured.
+demux's eight bits at 2 GHz, builds a 16-bit word on a 1 GHz clock, checks
+the word against PRBS7, and drives the CTLE code, the two slicer trims, the
+trim range, the path DAC's code, the stage-1 mute and the limiting
+amplifier's zero-input and low-gain (scan) modes as static levels. It also asks the link partner
+for electrical idle (idle_req) while it calibrates. A small register port
+gives you the state, the trained codes and every figure that training
+measured.
 The top is ``rtl/lane_logic.sv`` (module ``lane_logic``), and each block is
 one module in its own file under ``rtl/``:
 
 ===============  ===================================================================
 Module           Function
 ===============  ===================================================================
-rx_deser         Captures dout and dout_edge on clk_2g, divides clk_2g by two into
-                 clk_1g, and builds the word and the edge word. It also releases
-                 the reset of every later flop.
+rx_deser         Captures dout on clk_2g, divides clk_2g by two into clk_1g, and
+                 builds the word. It also releases the reset of every later flop.
 prbs7_gen        Free-running PRBS7 word for a loopback transmitter.
 prbs7_check      Self-seeding PRBS7 checker with an error count for each slicer.
-offset_cal       Two SAR calibrations, each followed by its check: the fine trims of
-                 all four slicers with the slicer inputs at zero, then the path
-                 DAC's code on the quiet input with stage 1 running.
+offset_cal       Two SAR calibrations, each followed by its check: both fine trims
+                 with the slicer inputs at zero, then the path DAC's code on the
+                 quiet input with stage 1 running.
 ctle_search      Scores every CTLE code by the ratio of each slicer's error-free trim
                  range to the range over which it still decides some bits right.
 sequencer        States, time-outs, fail causes, the APPLY step and the analog controls.
@@ -38,52 +35,38 @@ register sets is as wide as the register (16 bits).
 Ports
 -----
 
-==============  =========  =====  =============================================================
-Port            Direction  Width  Description
-==============  =========  =====  =============================================================
-clk_2g          input      1      2 GHz clock from the demux. dout changes on its falling edge.
-rst_n           input      1      Asynchronous reset, active low.
-dout            input      8      dout[3:0] even bits, dout[7:4] odd bits, oldest first.
-dout_edge       input      8      Edge bits with the timing of dout. dout_edge[k] is the even
-                                  edge slicer's sample of the crossing between e_k and o_k,
-                                  and dout_edge[4+k] the odd edge slicer's, between o_k and
-                                  e_k+1 (e_0 of the next byte for k = 3).
-clk_1g          output     1      Word clock, clk_2g divided by two.
-word            output     16     Received word, bit 0 oldest. Even bits are 0, 2, ... 14.
-edge_word       output     16     Edge bits of word, aligned with it. Bit k is the crossing
-                                  after word bit k, so bit 15 lies between word bit 15 and
-                                  bit 0 of the next word. Even bits come from the even edge
-                                  slicer.
-prbs_word       output     16     PRBS7 for a loopback transmitter, bit 0 first.
-ctle_code       output     4      CTLE code.
-trim_even       output     7      Even slicer trim, two's complement (-64 to 63).
-trim_odd        output     7      Odd slicer trim, two's complement (-64 to 63).
-trim_edge_even  output     7      Even edge slicer trim, two's complement, in the range that
-                                  trim_range selects for the data trims.
-trim_edge_odd   output     7      Odd edge slicer trim, as trim_edge_even.
-trim_range      output     1      High selects the coarse trim range.
-path_code       output     8      Path DAC code, two's complement (-128 to 127). A higher code
-                                  raises the slicer input.
-mute            output     1      High mutes CTLE stage 1.
-zero            output     1      High holds the limiting amplifier's outputs at zero
-                                  differential (zero-input mode).
-idle_req        output     1      High asks the link partner to hold its transmitter in
-                                  electrical idle. High from reset until CAL ends.
-scan            output     1      High puts the limiting amplifier in its low-gain scan
-                                  mode. High exactly while SEARCH runs.
-phase_data      output     7      Data interpolator code, 128 steps of one 8 GHz period.
-phase_edge      output     7      Edge interpolator code, phase_data + 32 + EDGE_OFFSET,
-                                  modulo 128.
-ready           output     1      The sequencer is in READY.
-fail            output     1      The sequencer is in FAIL.
-psel            input      1      Register port select.
-penable         input      1      Register port access phase.
-pwrite          input      1      High for a write.
-paddr           input      8      Register address.
-pwdata          input      16     Write data.
-prdata          output     16     Read data.
-pready          output     1      Always high.
-==============  =========  =====  =============================================================
+===========  =========  =====  =============================================================
+Port         Direction  Width  Description
+===========  =========  =====  =============================================================
+clk_2g       input      1      2 GHz clock from the demux. dout changes on its falling edge.
+rst_n        input      1      Asynchronous reset, active low.
+dout         input      8      dout[3:0] even bits, dout[7:4] odd bits, oldest first.
+clk_1g       output     1      Word clock, clk_2g divided by two.
+word         output     16     Received word, bit 0 oldest. Even bits are 0, 2, ... 14.
+prbs_word    output     16     PRBS7 for a loopback transmitter, bit 0 first.
+ctle_code    output     4      CTLE code.
+trim_even    output     7      Even slicer trim, two's complement (-64 to 63).
+trim_odd     output     7      Odd slicer trim, two's complement (-64 to 63).
+trim_range   output     1      High selects the coarse trim range.
+path_code    output     8      Path DAC code, two's complement (-128 to 127). A higher code
+                               raises the slicer input.
+mute         output     1      High mutes CTLE stage 1.
+zero         output     1      High holds the limiting amplifier's outputs at zero
+                               differential (zero-input mode).
+idle_req     output     1      High asks the link partner to hold its transmitter in
+                               electrical idle. High from reset until CAL ends.
+scan         output     1      High puts the limiting amplifier in its low-gain scan
+                               mode. High exactly while SEARCH runs.
+ready        output     1      The sequencer is in READY.
+fail         output     1      The sequencer is in FAIL.
+psel         input      1      Register port select.
+penable      input      1      Register port access phase.
+pwrite       input      1      High for a write.
+paddr        input      8      Register address.
+pwdata       input      16     Write data.
+prdata       output     16     Read data.
+pready       output     1      Always high.
+===========  =========  =====  =============================================================
 
 Clocks and reset
 ----------------
@@ -93,10 +76,8 @@ demux changes it. The serial order of one byte is e0 o0 e1 o1 e2 o2 e3 o3,
 and two bytes make a word, the older in word[7:0] and the newer in
 word[15:8]. The byte pair closes as clk_1g falls and is retimed into the
 clk_1g domain as it rises, so the pair is steady for half a word before it is
-sampled. dout_edge is captured beside dout on the same edges and in the same
-order, so edge_word changes with word and each of its bits is the crossing
-after the word bit of the same place. Everything apart from the capture and
-the divider runs on the rising edge of clk_1g.
+sampled. Everything apart from the capture and the divider runs on the rising
+edge of clk_1g.
 
 Every flip-flop resets asynchronously. rst_n clears a two-stage synchroniser
 on clk_2g at once, and its output clears all the other flip-flops at once as
@@ -108,9 +89,7 @@ demux dividers.
 All controls leave the logic as levels from their own registers, so they
 change just after the clk_1g edge that follows the sequencer's or the
 override's change and hold until the next one. Reset mutes stage 1, clears
-the codes, the four trims and the path code, leaves zero and scan low, raises
-idle_req, and sets phase_data to 0 and phase_edge to 32 plus the reset value
-of EDGE_OFFSET.
+the codes, trims and path code, leaves zero and scan low and raises idle_req.
 
 Register port
 -------------
@@ -128,9 +107,7 @@ Address  Name             Access  Fields                                        
 0x00     CONTROL          rw      [0] restart, reads 0; [1] hold: stay in RESET while set;      0
                                   [2] override: drive the OVERRIDE codes
 0x01     STATUS           ro      [2:0] state; [7:4] cause; [8] checker locked; [9] chosen      0
-                                  code clipped; [13:10] slicers whose trim SAR failed at a
-                                  rail: [10] even, [11] odd, [12] even edge, [13] odd edge,
-                                  held until the next CAL starts
+                                  code clipped
 0x02     CODES            ro      [3:0] ctle_code; [4] trim_range; [5] mute; [6] zero;         0xA0
                                   [7] idle_req; [8] scan, as driven on the ports
 0x03     CAL_RESULT       ro      [6:0] even fine SAR code; [13:7] odd fine SAR code            0
@@ -158,20 +135,10 @@ Address  Name             Access  Fields                                        
 0x22     PATH             ro      [7:0] path code that CAL found; [15:8] path_code as driven    0
                                   on the port
 0x23     OVERRIDE_PATH    rw      [7:0] path_code                                               0
-0x24     PATH_CHECK\_     rw      k of the path step, the distance of its check from the        10
+0x24     PATH_CHECK_      rw      k of the path step, the distance of its check from the        10
          DISTANCE                 result, in path codes
 0x25     MIDPOINTS        ro      Midpoints of the chosen code's edges in fine codes, 2 ×       0
                                   (upper + lower) saturated: [6:0] even; [13:7] odd
-0x26     EDGE_CAL_RESULT  ro      [6:0] even edge slicer's fine SAR code; [13:7] odd edge       0
-                                  slicer's
-0x27     EDGE_TRIMS       ro      [6:0] trim_edge_even; [13:7] trim_edge_odd, as driven on      0
-                                  the ports
-0x28     OVERRIDE_EDGE\_  rw      [6:0] trim_edge_even; [13:7] trim_edge_odd                    0
-         TRIMS
-0x29     PHASE            rw      [6:0] phase_data; reads [13:7] phase_edge as driven on the    0x1000
-                                  port as well
-0x2A     EDGE_OFFSET      rw      [6:0] signed offset of the edge phase from phase_data + 32,   0
-                                  in interpolator steps
 0x30+c   SPAN[c]          ro      Code c = 0 to 15, in coarse codes: [6:0] even slicer's span   0
                                   between its outer edges; [13:7] odd slicer's. 0 if the code
                                   did not lock
@@ -180,22 +147,13 @@ Address  Name             Access  Fields                                        
 Writing 1 to CONTROL[0] restarts training from RESET on the same edge, and
 the other CONTROL bits take the written values at the same time. Hold only
 keeps the sequencer from leaving RESET, so to park it you write restart and
-hold together. Override replaces the nine driven controls with OVERRIDE,
-OVERRIDE_TRIMS, OVERRIDE_EDGE_TRIMS, OVERRIDE_PATH and OVERRIDE_MODE but
-leaves the sequencer running, so set hold as well if the sequencer must stay
-idle. idle_req is never overridden and always follows the sequencer. CODES,
-TRIMS, EDGE_TRIMS, PATH[15:8] and PHASE[13:7] always show what the ports
-drive. Trims, edges, midpoints and EDGE_OFFSET are 7-bit and path codes 8-bit
-two's complement fields. scan, like idle_req, is never overridden.
-
-phase_data follows PHASE, and phase_edge follows PHASE + 32 + EDGE_OFFSET,
-modulo 128, each a clk_1g cycle after the write. 32 steps are a quarter of
-the 8 GHz period, half a UI, so the edge clock samples the crossings. Only a
-write changes either code, because the loop that will move them is not
-built. The reset value of EDGE_OFFSET is ``EDGE_OFFSET_DEFAULT`` in
-``rtl/lane_pkg.sv``, 0 until the interpolator bench measures the spacing
-error, and nothing else in the logic or its bench needs a change when it
-moves.
+hold together. Override replaces the seven driven controls with OVERRIDE,
+OVERRIDE_TRIMS, OVERRIDE_PATH and OVERRIDE_MODE but leaves the sequencer
+running, so set hold as well if the sequencer must stay idle. idle_req is
+never overridden and always follows the sequencer. CODES, TRIMS and
+PATH[15:8] always show what the ports drive. Trims, edges and midpoints are
+7-bit and path codes 8-bit two's complement fields. scan, like idle_req, is
+never overridden.
 
 States and fail causes
 ----------------------
@@ -210,10 +168,9 @@ Value  State   Controls driven
                CAL's trims, path code from the SAR and its check. Then 8 cycles on
                the results
 3      SEARCH  Each code in turn, coarse range, unmuted, zero low, scan high, CAL's
-               path code, data trims from the search, edge trims at CAL's results
-               in the coarse range
-4      APPLY   Chosen code, fine range, unmuted, zero and scan low, CAL's four trims
-               and path code
+               path code, trims from the search
+4      APPLY   Chosen code, fine range, unmuted, zero and scan low, CAL's trims and
+               path code
 5      READY   As APPLY
 6      FAIL    Code 0, trims 0, path code 0, fine range, muted, zero low, idle_req low
 =====  ======  ===========================================================================
@@ -222,28 +179,20 @@ Value  State   Controls driven
 Cause  Meaning
 =====  ==============================================================
 0      None
-1      Calibration of the even data slicer failed
-2      Calibration of the odd data slicer failed
-3      Calibration of both data slicers failed
+1      Calibration of the even slicer failed
+2      Calibration of the odd slicer failed
+3      Calibration of both slicers failed
 4      CAL time-out
 5      SEARCH time-out
 6      APPLY time-out
 7      Every code scored zero (none locked with an opening)
-8      Input not quiet: the check of the data trims at ±k codes failed
+8      Input not quiet: the check of the trims at ±k codes failed
 9      Path offset beyond the path DAC's range
 10     Path input not quiet: the check of the path code at ±k codes
        failed
-11     Calibration of the even edge slicer failed
-12     Calibration of the odd edge slicer failed
-13     Calibration of both edge slicers failed
-14     Edge slicers not quiet: the check of the edge trims at ±k codes
-       failed
 =====  ==============================================================
 
-The cause is four bits wide (STATUS[7:4]). When a data slicer and an edge
-slicer fail in the same step, the data slicer's cause is given, so 1 to 3
-take precedence over 11 to 13 and 8 over 14. STATUS[13:10] then shows every
-slicer whose trim SAR failed at a rail.
+The cause is four bits wide (STATUS[7:4]).
 
 READY and FAIL have no time-out, and only a restart or a reset leaves them.
 The cause is cleared in RESET.
@@ -279,25 +228,22 @@ Training
 
 CAL mutes CTLE stage 1, selects the fine range and code 0, and raises zero,
 so that each slicer sees only its own offset and its trim. It then runs a
-7-step SAR on the fine trims of all four slicers in parallel. Each step sets
-its trial code, waits 8 cycles, counts the ones among 64 decisions of each
-slicer (8 words of 8 bits, the data slicers' from word and the edge slicers'
-from edge_word), and judges the counts in one more cycle. More than 32 ones
-means that the trim is too high, so the trial bit is cleared. A result at the
-top rail (+63) fails, because the majority there is still zero. A result at
-the bottom rail (−64) is measured once more, and fails if the majority there
-is still one. Either failure ends CAL at once, with cause 1, 2 or 3 for the
-data slicers and 11, 12 or 13 for the edge slicers.
+7-step SAR on both fine trims in parallel. Each step sets its trial code,
+waits 8 cycles, counts the ones among 64 decisions of each slicer (8 words of
+8 bits), and judges the counts in one more cycle. More than 32 ones means
+that the trim is too high, so the trial bit is cleared. A result at the top
+rail (+63) fails, because the majority there is still zero. A result at the
+bottom rail (−64) is measured once more, and fails if the majority there is
+still one. Either failure ends CAL at once with cause 1, 2 or 3.
 
-The check follows with zero still high. All four trims are set to their
-result plus k (CHECK_DISTANCE, saturated at +63), and then to their result
-less k (saturated at −64), each for 8 cycles of wait and 64 counted
-decisions. At +k each slicer must give at least 56 ones, and at −k at most 8.
-Otherwise CAL ends in FAIL with cause 8 (a data slicer) or 14 (an edge
-slicer), because an input that is not quiet (a leaking zero-input switch, or
-noise at the slicer near k codes) splits the decisions there. The default k
-of 8 codes must stay at least three times the noise sigma at the slicer plus
-one LSB.
+The check follows with zero still high. Both trims are set to their result
+plus k (CHECK_DISTANCE, saturated at +63), and then to their result less k
+(saturated at −64), each for 8 cycles of wait and 64 counted decisions. At +k
+each slicer must give at least 56 ones, and at −k at most 8. Otherwise CAL
+ends in FAIL with cause 8, because an input that is not quiet (a leaking
+zero-input switch, or noise at the slicer near k codes) splits the decisions
+there. The default k of 8 codes must stay at least three times the noise
+sigma at the slicer plus one LSB.
 
 The second step sets the path DAC, which injects a current between CTLE stage
 2 and the limiting amplifier and so moves both slicers together. Zero and
@@ -305,12 +251,8 @@ mute fall, so that the slicers see the offsets of both CTLE stages and the
 amplifier on the quiet input, and the trims stay at their results. An 8-step
 SAR runs on the path code in offset binary (code + 128) from its top bit,
 with the same 8 cycles of wait, 8 counted words and cycle of judgement a
-step. The step decides high when the ones of both data slicers together
-exceed 64 of 128 (a tie is low), and a high decision clears the trial bit.
-The edge slicers take no part in this step or its check, because the path
-code is set for the decisions that data runs on. Each edge slicer is left
-with its own residual from step 1 plus the difference between its path offset
-and the mean that the data slicers cancel. The rails
+step. The step decides high when the ones of both slicers together exceed 64
+of 128 (a tie is low), and a high decision clears the trial bit. The rails
 are handled as in the first step: a result at +127 fails at once, and a
 result at −128 is measured once more and fails if the majority there is still
 high. Either ends CAL with cause 9. The check then sets the path code to its
@@ -334,8 +276,7 @@ path LSB that characterisation measures.
 
 Finally CAL holds the trims and the path code at their results for 8 cycles,
 so that the path has settled before SEARCH starts. Calibration takes 334
-cycles, or 17 more when a SAR ends at its bottom rail. The four trim SARs
-run together, so the edge slicers add no time.
+cycles, or 17 more for each SAR that ends at its bottom rail.
 
 SEARCH keeps stage 1 running and CAL's path code, raises scan, selects the
 coarse range and visits codes 0 to 15. In the scan mode the amplifier stays
@@ -345,10 +286,7 @@ calibrated centre, the fine code divided by 2 and rounded half up. After 32
 cycles the checker is given at most 64 words to lock, and a code that does
 not lock scores zero. Otherwise four edges of each slicer's trim are
 bisected in turn with 7 probes each, both slicers probing at once. A probe
-waits 4 cycles and counts 16 words. SEARCH scans the data slicers only. The
-range is shared, so it holds each edge slicer at its CAL result in the coarse
-range, rounded as the data slicers' centre, where the edge slicers keep
-sampling the crossings for the clock recovery to come.
+waits 4 cycles and counts 16 words.
 
 ==============  ============================================  ================================
 Edge            A probe passes when                           Bisected
@@ -387,8 +325,8 @@ and of two runs of equal length the first. Equal ratios with different sums
 (10/40 and 12/48, for example) count as equal. If every code scores zero,
 FAIL is entered with cause 7.
 
-APPLY drives the chosen code in the fine range and keeps the four trims and
-the path code that CAL found. They were set at small signal, where each offset
+APPLY drives the chosen code in the fine range and keeps the trims and the
+path code that CAL found. They were set at small signal, where each offset
 arises, while SEARCH's edges lie where both pairs of each StrongARM are
 switched and would move the centre by the slicer's large-signal mismatch.
 The midpoint of each slicer's edges, upper + lower in fine codes, is
@@ -441,21 +379,15 @@ fails on any warning.
 =====================================  ==============
 Figure (``make synth``)                Value
 =====================================  ==============
-Cells                                  8,849
-Area                                   1,415.86 µm²
-Flip-flops (DFFASRHQNx1)               1,691
-Flip-flop area                         641.02 µm²
+Cells                                  7,914
+Area                                   1,285.82 µm²
+Flip-flops (DFFASRHQNx1)               1,550
+Flip-flop area                         587.57 µm²
 Latches                                0
 =====================================  ==============
 
-The figures come from ``make synth SYNTH_DIR=/work/runs/edgelogic/synth`` on
-the RTL of commit de7dc7e on 2026-12-21. The edge slicers and the
-interpolator codes add 141 flip-flops, 935 cells and 130 µm² against commit
-ab89692 (7,914 cells, 1,285.82 µm² and 1,550 flip-flops in
-``/work/runs/edgelogic/synth_base``): 40 capture the edge bytes and the edge
-word, 45 hold the edge slicers' SAR trials, results, counts and fail flags,
-28 the edge trim override, the phase and the offset registers, and 28 drive
-the four new code outputs. About half of the flip-flops hold the
+The figures come from ``make synth SYNTH_DIR=/work/runs/timing/synth`` on the
+RTL of commit 7ad7368 on 2026-12-21. About half of the flip-flops hold the
 search results: the lower inner edges, the openings, the two spans and the
 locked and clipped flags of each code, which the OPENING, SPAN, EDGES and
 MIDPOINTS registers report. The openings are stored in place of the upper
@@ -476,7 +408,7 @@ Tests
 =======================================  ======================================================
 Command                                  What it checks
 =======================================  ======================================================
-``python3 -m angus.resettest``           Every output bit of lane_logic (127 bits) for x or z
+``python3 -m angus.resettest``           Every output bit of lane_logic (83 bits) for x or z
                                          at 13 points after reset is asserted and released,
                                          with paddr stepped over all 256 addresses; prints
                                          ``unknown_outputs``
@@ -487,11 +419,8 @@ Command                                  What it checks
                                          16 clean words, one count per flipped bit on its own
                                          slicer, each slicer's flags of a zero and a one
                                          decided right with its bits forced high or low, no
-                                         lock on constant streams, edge_word aligned with
-                                         word in rx_deser on two unrelated streams (and the
-                                         check's own failure on an edge stream with its
-                                         nibbles swapped, one byte late or reversed), and
-                                         ``make synth`` and ``make lint`` with their failures
+                                         lock on constant streams, and ``make synth`` and
+                                         ``make lint`` with their failures
 =======================================  ======================================================
 
 The reset test works in ``$SIGNOFF_DIR`` when it is set, and in

@@ -4,12 +4,11 @@ Logic bench
 The logic bench runs the lane logic (``rtl/lane_logic.sv``) in Icarus under
 cocotb, with the peak-distortion model in the place of the analog lane. The
 testbench drives clk_2g at 2 GHz and, 30 ps after each falling edge, puts the
-next eight transmitted bits of the periodic PRBS7 on dout and the eight
-crossings after them on dout_edge. Each bit is the slicer decision that
-``angus.logic_model`` gives under the controls that the logic drives at that
-moment (ctle_code, the four trims, trim_range, path_code, mute, zero,
-idle_req and scan), so both SAR steps, their checks and the code search close
-their loops around the model. The link partner honours
+next eight transmitted bits of the periodic PRBS7 on dout. Each bit is the
+slicer decision that ``angus.logic_model`` gives under the controls that the
+logic drives at that moment (ctle_code, trim_even, trim_odd, trim_range,
+path_code, mute, zero, idle_req and scan), so both SAR steps, their checks
+and the code search close their loops around the model. The link partner honours
 idle_req, and sends nothing while it is high, unless a case makes it send
 data throughout. The testbench reaches the registers through the APB port on
 clk_1g, and it reads STATUS continuously while the lane trains.
@@ -50,24 +49,6 @@ It is not the pad's 2 mV carried through the path's gain (``noise_v_rms``,
 11.1 mV at tt), because the short removes that path. On the quiet input the
 pad noise reaches the slicer through the gain of code 0, at which CAL runs
 (``quiet_noise_v_rms``, 3.4 mV at tt).
-
-The edge slicers follow the same rule with their own offsets
-(``edge_slicer_offset_v``), their own trims and the crossing levels in place
-of the bit levels. Crossing n lies between bits n and n + 1, so the even edge
-slicer decides even n and the odd edge slicer odd n. The offset ahead of the
-amplifier that an edge slicer sees is the mean of the two ``offset_v``
-figures, and its noise is drawn from a stream of its own, so that the data
-slicers' decisions are those of a model without edge slicers. The crossing
-level of a code comes from the case file when its codes carry
-``edge_levels_v`` and ``edge_scan_levels_v``, the level of each crossing at
-the code's phase plus half a UI from the same pulses as the bit levels.
-Otherwise it is the mean of the levels of bits n and n + 1, as if the input
-ran straight between the two sampling instants. Inside a run it is the run's
-level, and at a transition it is the residual ISI, close to zero, where noise
-decides. A case that rewrites the bit levels of some code (c, d, e, f and p)
-drops the file's crossing levels and takes the mean. The interpolator codes
-do not enter the model, which samples at the case's phase whatever phase_data
-and phase_edge say.
 
 Running the bench
 -----------------
@@ -115,24 +96,17 @@ characterisation, and refuses to write a case file without them. It also
 writes the scan mode's figures: ``scan_levels_v`` for each code (the
 slicer-input level of each bit with the amplifier in scan mode, at the same
 phase as ``levels_v``) and ``scan_gain_ratio`` (the scan mode's small-signal
-gain over the full gain). For the edge slicers it writes ``edge_levels_v``
-and ``edge_scan_levels_v`` for each code (the level of each crossing half a UI
-after the bit's phase, at full gain and in scan mode) and
-``edge_slicer_offset_v``, zero for both edge slicers like every other
-offset.
+gain over the full gain).
 ``angus.logic_model.load_case`` refuses a file with a missing key, a list of
 the wrong length (a trim table holds the 128 codes −64 to 63), a value that is
 not a finite number, codes out of order, a trim table that does not rise
 strictly with its code, a negative noise, a path LSB or range that is not
-positive, a mute leak outside 0 to 1, a scan gain ratio outside 0 (not
-included) to 1, or crossing levels in some codes but not in all, or one of
-the two without the other. The bench then stops with exit code 2. A case
-file written before the path DAC, the scan mode or the edge slicers lacks
-some of ``quiet_noise_v_rms``, ``path_lsb_v``, ``path_range_v``,
-``scan_levels_v``, ``scan_gain_ratio`` and ``edge_slicer_offset_v``, and the
-bench names them and asks you to write the file again with ``make case``.
-The crossing levels are optional, and a file without them is served by the
-mean rule above.
+positive, a mute leak outside 0 to 1 or a scan gain ratio outside 0 (not
+included) to 1. The bench then stops with exit code 2. A case file written
+before the path DAC or the scan mode lacks some of ``quiet_noise_v_rms``,
+``path_lsb_v``, ``path_range_v``, ``scan_levels_v`` and ``scan_gain_ratio``,
+and the bench names them and asks you to write the file again with ``make
+case``.
 
 The committed ``tests/cases/logic_tt.json`` is written by ``make case``, the
 model bench at tt with the scan mode's figures.
@@ -141,7 +115,7 @@ Cases
 -----
 
 Each case has its own fixed seed and changes only the case data, the
-partner or register settings, never the RTL. Cases b to r derive their data
+partner or register settings, never the RTL. Cases b to p derive their data
 from whatever case file is loaded.
 
 ====  ==================================  ==========================================  ===========================
@@ -185,13 +159,6 @@ p     Inner opening rising past the       a main cursor and one post-cursor at e
                                           0.38 of the coarse range, the ratio 0.8
                                           at code 7 and 0.044 less a code away,
                                           1 mV rms of noise in scan mode
-q     Even edge slicer's own offset       even edge slicer's own offset as case b's,  FAIL, cause 11, even edge
-      beyond the fine range               odd edge slicer's −0.5 of the fine range    calibration at −64
-r     Known crossing pattern              every crossing of every code at the         READY, edge_word equal to
-                                          code's peak level with the sign of PRBS7    the pattern at the places
-                                          40 bits ahead, in both modes; edge          of each word's bits
-                                          slicers' own offsets 0.3 (even) and −0.5
-                                          (odd) of the fine range
 ====  ==================================  ==========================================  ===========================
 
 Cases d and e were rebuilt for the ratio. Scaling every level, as case d
@@ -211,21 +178,6 @@ levels over the gain ratio). Its inner opening grows by about two coarse
 codes a code, while its ratio peaks at code 7. Its noise is small enough that
 the widest inner opening (code 15, ratio 0.45) lies outside the noise of the
 best ratio, so a search on the inner opening alone fails the case.
-
-Case q puts the even edge slicer's own offset beyond the fine range on the
-positive side, so that its SAR ends at −64 and the measurement there finds
-the majority still high, while the other three slicers calibrate, the odd
-edge slicer on an offset of its own. A logic that lumped the edge slicers
-with the data slicers, or swapped the edge slicers, would give another cause.
-Case r gives every crossing a known sign, PRBS7 run 40 bits ahead of the
-data, at each code's peak level, so that each edge bit is known despite the
-noise. A word that lands one place, one byte or one word away from its edge
-bits, or with the even and odd edge slicers swapped, reads another window of
-PRBS7 and fails. Its edge slicers carry own offsets of both signs, so that
-their trims move well away from zero in CAL, in SEARCH and in READY. The case
-also writes PHASE and EDGE_OFFSET twice in READY (100 and −5, then 120 and
-+10) and reads the interpolator codes on the ports and in PHASE, the second
-pair wrapping past 127.
 
 A closed code has levels with a heavy post-cursor at its own amplitude (0.3 of
 main cursor against 0.5 and 0.2 of the two bits before), so that no trim is
@@ -252,13 +204,11 @@ best score the other two.
 Check                                       Rule
 ==========================================  ========================================================
 State                                       STATUS state and cause, ready and fail ports
-Codes                                       CODES, TRIMS, EDGE_TRIMS, PATH and PHASE equal the
-                                            driven ports, fine range, mute, zero, idle_req and scan
-                                            low
-Calibration                                 each CAL_RESULT and EDGE_CAL_RESULT within 2 codes of
-                                            the code that cancels the slicer's own offset, and
-                                            leaving at most one LSB of it with zero high; STATUS
-                                            [13:10] zero
+Codes                                       CODES, TRIMS and PATH equal the driven ports, fine
+                                            range, mute, zero, idle_req and scan low
+Calibration                                 each CAL_RESULT within 2 codes of the code that cancels
+                                            the slicer's own offset, and leaving at most one LSB of
+                                            it with zero high
 Path calibration                            PATH within 2 codes of the code that cancels the mean
                                             offset of both trimmed slicers on the quiet input, and
                                             leaving at most one fine LSB and two path LSBs at each
@@ -280,9 +230,7 @@ Openings and spans                          both openings of OPENING[c] and both
 Clipped flags                               OPENING[c][14] set wherever the narrowest outer edges
                                             reach a rail and clear wherever the widest do not
 Search start                                each code is first held at the calibrated centre for at
-                                            least 16 cycles, and both edge trims stay at their CAL
-                                            results in the coarse range, rounded half up, wherever
-                                            SEARCH drives the coarse range
+                                            least 16 cycles
 Chosen code                                 middle of the longest run of equal best scores
                                             measured in OPENING and SPAN, by the ranking of the
                                             search, and its best score in the model at least
@@ -292,23 +240,19 @@ Edges                                       EDGES_EVEN and EDGES_ODD within the 
                                             opening in OPENING equal to its edges' difference,
                                             and STATUS[9] equal to the chosen code's clipped flag
                                             and set if an edge lies at a rail
-Kept codes                                  each of the four trims is its CAL result and path_code
-                                            is PATH's result; MIDPOINTS holds upper + lower of each
+Kept codes                                  each trim is its CAL_RESULT and path_code is PATH's
+                                            result; MIDPOINTS holds upper + lower of each
                                             slicer's edges, saturated
-Interpolator codes                          phase_data 0 and phase_edge equal to phase_data + 32 +
-                                            EDGE_OFFSET modulo 128, in READY and FAIL alike
 Training time                               TRAIN_CYCLES within 4 cycles of the time the bench saw
 Hold                                        READY or FAIL, with every control, steady for 2500
                                             cycles, longer than any time-out but SEARCH's
 Errors                                      ERRORS_EVEN and ERRORS_ODD zero over that hold in READY
 ==========================================  ========================================================
 
-A FAIL case checks the state, the cause, the ports and the registers that
-show them, the interpolator codes, the zero and idle_req rules, the training
-time and the hold. Cases b, j and q also check the rail of the failing
-slicer, that STATUS[13:10] names that slicer alone, and that the model puts
-its offset beyond the fine range and the other three inside it, cases b and
-q the other three slicers' calibration, case l that the own noise is at least
+A FAIL case checks the state, the cause, the ports, CODES and TRIMS, the zero
+and idle_req rules, the training time and the hold. Cases b and j also check the rail of the
+failing slicer and that the model puts its offset beyond the fine range, case
+b the other slicer's calibration, case l that the own noise is at least
 3 × k × LSB while both own offsets lie inside the fine range, and case m that
 CHECK_DISTANCE reads back 0 and that the check holds each trim at its own
 result. Case n checks that every offset lies within range and both trims
@@ -319,10 +263,7 @@ trims. The controls must never be unknown after reset. Cases c and f check
 that every closed code reads zero in OPENING and SPAN, case d that OPENING
 marks the scaled codes clipped and that the chosen code lies below them,
 unclipped, and case e that the five tied codes read alike. Case p checks that
-the chosen code's inner opening is below the widest one. Case r checks that
-the pattern clears 4.5 sigma of the path noise at every crossing in READY,
-that each of 64 words in READY holds exactly the pattern's edge bits at the
-places of its data bits, and the two writes of the interpolator codes.
+the chosen code's inner opening is below the widest one.
 
 Bring-up for the model bench
 ----------------------------
@@ -360,48 +301,39 @@ three clk_1g cycles late, while the controls are seen within one clk_2g period.
 Results
 -------
 
-The results below come from ``signoff sim signoff/angus.toml logic --corner
-tt --out /work/runs/edgelogic/logic1`` on 2026-12-21, on the tree of commit
-879425f, whose case file the model bench wrote at tt with the edge slicers'
-crossing levels (``python3 -m angus.lane model --case-file
-tests/cases/logic_tt.json``, run folder ``/work/runs/edgelogic/case``). Its
-bit levels are those of the case file before it, value for value. In it code
-0 is closed, the offsets are zero, and the coarse range reaches about
-±200 mV in 3.1 mV steps. The bench took 84 s, 83 CPU s of it in the
-simulations, against 64 s for the 16 cases before the edge slicers in the
-whole sign-off of commit ab89692 (``/work/ci/ci.log``).
+The results below come from ``signoff sim signoff/angus.toml logic --out
+/work/runs/lead/logic_case3`` on 2026-12-21, on the case file that ``make
+case`` wrote at tt with the scan mode's own levels (scan gain 1.46 against
+2.77 at full gain). In it code 0 is closed, the offsets are zero, and the
+coarse range reaches about ±200 mV in 3.1 mV steps. The bench took 86 CPU s
+in the simulations.
 
 ====  ======  ======  ================================================  ==========
 Case  Checks  Failed  End                                               Train
                                                                         cycles
 ====  ======  ======  ================================================  ==========
-a     51      0       READY, code 6, trims −1 and 0, path 0             10002
-b     23      0       FAIL, cause 2                                     396
-c     53      0       READY, code 6, trims −1 and 0, path 1             7432
-d     53      0       READY, code 5, trims −1 and 0, path 0             10002
-e     53      0       READY, code 8, trims 0 and −1, path 0             10516
-f     15      0       FAIL, cause 7                                     2178
-g     52      0       READY, code 6, trims 0 and 0, path −27            10002
-h     55      0       READY, code 6, trims 0 and 0, path 0              10002
-i     16      0       FAIL, cause 4                                     305
-j     17      0       FAIL, cause 1                                     379
-k     51      17      FAIL, cause 10 (READY expected)                   583
-l     15      0       FAIL, cause 8                                     413
-m     15      0       FAIL, cause 8                                     413
-n     20      0       FAIL, cause 10                                    583
-o     20      0       FAIL, cause 9                                     566
-p     52      0       READY, code 7, trims 0 and 0, path 0              10516
-q     23      0       FAIL, cause 11                                    396
-r     55      0       READY, code 5, trims 0 and −1, path 0, edge       10002
-                      trims −19 and 31
+a     42      0       READY, code 6, trims −1 and 0, path 0             10002
+b     17      0       FAIL, cause 2                                     396
+c     44      0       READY, code 6, trims −1 and 0, path 1             7432
+d     44      0       READY, code 5, trims −1 and 0, path 0             10002
+e     44      0       READY, code 8, trims 0 and −1, path 0             10516
+f     14      0       FAIL, cause 7                                     2178
+g     43      0       READY, code 6, trims 0 and 0, path −27            10002
+h     46      0       READY, code 6, trims 0 and 0, path 0              10002
+i     15      0       FAIL, cause 4                                     305
+j     15      0       FAIL, cause 1                                     379
+k     42      17      FAIL, cause 10 (READY expected)                   583
+l     14      0       FAIL, cause 8                                     413
+m     14      0       FAIL, cause 8                                     413
+n     19      0       FAIL, cause 10                                    583
+o     19      0       FAIL, cause 9                                     566
+p     43      0       READY, code 7, trims 0 and 0, path 0              10516
 ====  ======  ======  ================================================  ==========
 
-``cases = 18`` and ``failures = 0``, with ``listed_misses = 17``, all from
+``cases = 16`` and ``failures = 0``, with ``listed_misses = 17``, all from
 case k. Its path offsets differ by 21 mV between the slicers, and neither
 calibration step can take a difference that only the live path shows, so CAL
-ends with cause 10. Cases a to p end as they did before the edge slicers,
-with the same codes, trims and cycle counts, and only their counts of checks
-have grown.
+ends with cause 10.
 
 In case a the measured scores peak at code 6 (openings of 62 on both slicers
 over spans of 94 and 93 coarse codes, 0.663), ahead of code 7 (0.627) and
@@ -411,43 +343,33 @@ rank last. In case d the scan levels of the best code and those above it are
 scaled past the coarse range by the derivation, OPENING marks them clipped,
 and the search trains on code 5. In case g the path code of −27 takes the
 40 mV of stage 1. In case p the search trains on code 7 while the inner
-opening is widest at code 15. In case q the even edge slicer's SAR ends at
-−64 with its own offset at 154 mV, STATUS[13:10] reads 0100, and the odd edge
-slicer calibrates to 31 against 50 mV. In case r the edge slicers hold −9
-and 16 through SEARCH and −19 and 31 in READY, and the 64 words read in READY
-hold the pattern's edge bits exactly. Case r trains on code 5, where case a
-trains on code 6, because its own seed draws other noise in the probes.
-
-Two mutations of the RTL, run by hand on archives of commit 879425f and not
-kept, show that the new cases see what they are for. With the older and the
-newer edge byte swapped in rx_deser, case r fails its edge_word check on
-every word (``/work/runs/edgelogic/mutant_byteswap``). With causes 11 and 12
-swapped in the sequencer, case q ends with cause 12 and fails two checks
-(``/work/runs/edgelogic/mutant_causeswap``).
+opening is widest at code 15.
 
 Planted faults
 --------------
 
 Each logic fault below was applied with ``git apply`` to an archive of commit
-879425f in ``/work/runs/edgelogic/fault_NAME``, and ``python3 -m
-angus.logicbench`` was run there on the committed case file, on 2026-12-21.
-The patches of ``apply_midpoint``, ``logic_tie_first`` and
-``search_inner_only`` were made again on this commit, with the same slips,
-because the edge trims' lines broke the context of the first and moved the
-lines of the other two. The whole sign-off runs each of them again.
+f433fa6 in ``/work/runs/timing/fault_NAME``, and the bench was run there on
+the committed case file, on 2026-12-21. ``search_inner_only`` and
+``logic_tie_first`` gave the same counts again on commit cf47849
+(``/work/runs/timing/fault2_NAME``). The same patches on an archive of
+commit 9f5985b, before the logic was restructured for timing, gave the same
+counts for ``search_inner_only`` and ``apply_midpoint``
+(``/work/runs/timing/orig_NAME``). The whole sign-off runs each of them
+again.
 
 ==========================  ==============  ================================================
 Patch                       failures        Where the bench catches it
 ==========================  ==============  ================================================
-``search_inner_only``       16              the tie rule on the measured scores and the
-                                            model's best within noise in cases a, c, d, g,
-                                            h, p and r; in case d the choice of a clipped
-                                            code (12), and in case p of the widest inner
-                                            opening (code 15)
+``search_inner_only``       14              the tie rule on the measured scores in cases a,
+                                            c, d, g, h and p; in cases d and p the model's
+                                            best within noise as well; in case d the choice
+                                            of a clipped code (12), and in case p of the
+                                            widest inner opening (code 15)
 ``logic_tie_first``         2               case e trains on code 6, the first of the tied
                                             run, against the tie rule and the expected 8
-``apply_midpoint``          13              APPLY's trims differ from CAL_RESULT in cases
-                                            a, c, d, e, g, h, p and r
+``apply_midpoint``          12              APPLY's trims differ from CAL_RESULT in cases
+                                            a, c, d, e, g, h and p
 ==========================  ==============  ================================================
 
 ``tests/faults/search_inner_only.patch`` makes the search rank codes by their
@@ -462,8 +384,8 @@ reported ``listed_misses = 17`` from case k.
 What the bench does not cover
 -----------------------------
 
-The OVERRIDE, OVERRIDE_TRIMS, OVERRIDE_EDGE_TRIMS, OVERRIDE_PATH and
-OVERRIDE_MODE registers, the SETTLE and PATH_CHECK_DISTANCE writes,
+The OVERRIDE, OVERRIDE_TRIMS, OVERRIDE_PATH and OVERRIDE_MODE registers,
+the SETTLE and PATH_CHECK_DISTANCE writes,
 the SEARCH and APPLY time-outs and the saturation of the error counts are not
 exercised. No case puts an inner edge at a rail, because case d clips only
 the outer edges of the codes that it scales, so the EDGES clipped flags are
@@ -471,8 +393,4 @@ only seen clear, and no case clips one side alone. No case has every open
 code clipped, so the ranking of clipped codes among themselves is not seen.
 No case leaks data through the zero-input mode, because the model's short is
 perfect, and no case saturates a check at a rail. No case puts the path
-offset beyond the top rail (+127). Of the edge slicers' causes only 11 is
-run: no case fails the odd edge slicer or both (12 and 13), none fails a data
-slicer and an edge slicer together, and none fails the check of the edge
-trims (14). No case gives an edge slicer an own offset inside the range other
-than zero, and apart from case r the edge bits are served but not checked.
+offset beyond the top rail (+127).

@@ -46,9 +46,8 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R [all_inputs]
 set_load 2 [all_outputs]
 
 # dout changes after the falling edge of clk_2g, by the demux bench's least
-# and largest delay over every corner (17.64 ps at ff_cold, 39.97 ps at ss_hot).
-# dout_edge leaves the edge demux with the timing of dout, so it takes the same delays.
-set dout_ports [get_ports {dout[*] dout_edge[*]}]
+# and largest delay over every corner (17.64 ps at ff_cold, 39.97 ps at ss_hot)
+set dout_ports [get_ports {dout[*]}]
 set_input_delay -clock clk_2g -clock_fall -min 17.64 $dout_ports
 set_input_delay -clock clk_2g -clock_fall -max 39.97 $dout_ports
 
@@ -58,7 +57,7 @@ set word_port [get_ports clk_1g]
 set bus_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set_input_delay -clock clk_1g -reference_pin $word_port -min 0 $bus_inputs
 set_input_delay -clock clk_1g -reference_pin $word_port -max 200 $bus_inputs
-set word_outputs [get_ports {word[*] edge_word[*] prbs_word[*] ctle_code[*] trim_even[*] trim_odd[*] trim_edge_even[*] trim_edge_odd[*] trim_range path_code[*] phase_data[*] phase_edge[*] mute zero idle_req scan ready fail prdata[*] pready}]
+set word_outputs [get_ports {word[*] prbs_word[*] ctle_code[*] trim_even[*] trim_odd[*] trim_range path_code[*] mute zero idle_req scan ready fail prdata[*] pready}]
 set_output_delay -clock clk_1g -reference_pin $word_port -min 0 $word_outputs
 set_output_delay -clock clk_1g -reference_pin $word_port -max 200 $word_outputs
 

@@ -153,6 +153,13 @@ module ctle_search
   logic [CODE_WIDTH-1:0]         next_run_start;
   logic [CODE_WIDTH-1:0]         next_run_extra;
 
+  // Convert a fine calibration code to the coarse range, rounding half up.
+  function automatic logic signed [EDGE_WIDTH-1:0] to_coarse(input logic [TRIM_WIDTH-1:0] fine);
+    logic signed [EDGE_WIDTH:0] sum;
+    sum = (EDGE_WIDTH + 1)'(signed'(fine)) + 1;
+    return EDGE_WIDTH'(sum >>> 1);
+  endfunction
+
   // Take the middle of a bracket, or its good end once the bracket is closed.
   function automatic logic signed [EDGE_WIDTH-1:0] middle(input logic signed [EDGE_WIDTH-1:0] good,
                                                          input logic signed [EDGE_WIDTH-1:0] bad);

@@ -5,24 +5,18 @@ module lane_logic
   input  logic        clk_2g,
   input  logic        rst_n,
   input  logic [7:0]  dout,
-  input  logic [7:0]  dout_edge,
   output logic        clk_1g,
   output logic [15:0] word,
-  output logic [15:0] edge_word,
   output logic [15:0] prbs_word,
   output logic [3:0]  ctle_code,
   output logic [6:0]  trim_even,
   output logic [6:0]  trim_odd,
-  output logic [6:0]  trim_edge_even,
-  output logic [6:0]  trim_edge_odd,
   output logic        trim_range,
   output logic [7:0]  path_code,
   output logic        mute,
   output logic        zero,
   output logic        idle_req,
   output logic        scan,
-  output logic [6:0]  phase_data,
-  output logic [6:0]  phase_edge,
   output logic        ready,
   output logic        fail,
   input  logic        psel,
@@ -41,7 +35,6 @@ module lane_logic
   logic                                           override;
   logic [CODE_WIDTH-1:0]                          override_code;
   logic [2*TRIM_WIDTH-1:0]                        override_trims;
-  logic [2*TRIM_WIDTH-1:0]                        override_edge_trims;
   logic [MODE_WIDTH-1:0]                          override_mode;
   logic [PATH_WIDTH-1:0]                          override_path;
   logic [REG_WIDTH-1:0]                           settle;
@@ -51,8 +44,6 @@ module lane_logic
   logic [REG_WIDTH-1:0]                           check_distance;
   logic [REG_WIDTH-1:0]                           path_check_distance;
   logic                                           clear_errors;
-  logic [PHASE_WIDTH-1:0]                         phase_setting;
-  logic [PHASE_WIDTH-1:0]                         edge_offset;
 
   logic                                           checker_restart;
   logic                                           locked;
@@ -70,23 +61,16 @@ module lane_logic
   logic                                           cal_done;
   logic                                           cal_fail_even;
   logic                                           cal_fail_odd;
-  logic                                           cal_fail_edge_even;
-  logic                                           cal_fail_edge_odd;
   logic                                           cal_fail_quiet;
-  logic                                           cal_fail_edge_quiet;
   logic                                           cal_fail_path;
   logic                                           cal_fail_path_quiet;
   logic                                           cal_zero;
   logic                                           cal_mute;
   logic [TRIM_WIDTH-1:0]                          cal_trim_even;
   logic [TRIM_WIDTH-1:0]                          cal_trim_odd;
-  logic [TRIM_WIDTH-1:0]                          cal_trim_edge_even;
-  logic [TRIM_WIDTH-1:0]                          cal_trim_edge_odd;
   logic [PATH_WIDTH-1:0]                          cal_path_code;
   logic [TRIM_WIDTH-1:0]                          cal_result_even;
   logic [TRIM_WIDTH-1:0]                          cal_result_odd;
-  logic [TRIM_WIDTH-1:0]                          cal_result_edge_even;
-  logic [TRIM_WIDTH-1:0]                          cal_result_edge_odd;
   logic [PATH_WIDTH-1:0]                          cal_result_path;
 
   logic                                           search_run;
@@ -109,8 +93,6 @@ module lane_logic
   logic [CODE_WIDTH-1:0]                          trained_code;
   logic [TRIM_WIDTH-1:0]                          trained_trim_even;
   logic [TRIM_WIDTH-1:0]                          trained_trim_odd;
-  logic [TRIM_WIDTH-1:0]                          trained_trim_edge_even;
-  logic [TRIM_WIDTH-1:0]                          trained_trim_edge_odd;
   logic                                           trained_range;
   logic [PATH_WIDTH-1:0]                          trained_path;
   logic                                           trained_mute;
@@ -123,11 +105,9 @@ module lane_logic
     .clk_2g     (clk_2g),
     .rst_n      (rst_n),
     .dout       (dout),
-    .dout_edge  (dout_edge),
     .clk_1g     (clk_1g),
     .rst_sync_n (rst_sync_n),
-    .word       (word),
-    .edge_word  (edge_word)
+    .word       (word)
   );
 
   prbs7_gen generator (
@@ -161,27 +141,19 @@ module lane_logic
     .check_distance      (check_distance),
     .path_check_distance (path_check_distance),
     .word                (word),
-    .edge_word           (edge_word),
     .trim_even           (cal_trim_even),
     .trim_odd            (cal_trim_odd),
-    .trim_edge_even      (cal_trim_edge_even),
-    .trim_edge_odd       (cal_trim_edge_odd),
     .path_code           (cal_path_code),
     .zero                (cal_zero),
     .mute                (cal_mute),
     .done                (cal_done),
     .fail_even           (cal_fail_even),
     .fail_odd            (cal_fail_odd),
-    .fail_edge_even      (cal_fail_edge_even),
-    .fail_edge_odd       (cal_fail_edge_odd),
     .fail_quiet          (cal_fail_quiet),
-    .fail_edge_quiet     (cal_fail_edge_quiet),
     .fail_path           (cal_fail_path),
     .fail_path_quiet     (cal_fail_path_quiet),
     .result_even         (cal_result_even),
     .result_odd          (cal_result_odd),
-    .result_edge_even    (cal_result_edge_even),
-    .result_edge_odd     (cal_result_edge_odd),
     .result_path         (cal_result_path)
   );
 
@@ -227,23 +199,16 @@ module lane_logic
     .cal_done               (cal_done),
     .cal_fail_even          (cal_fail_even),
     .cal_fail_odd           (cal_fail_odd),
-    .cal_fail_edge_even     (cal_fail_edge_even),
-    .cal_fail_edge_odd      (cal_fail_edge_odd),
     .cal_fail_quiet         (cal_fail_quiet),
-    .cal_fail_edge_quiet    (cal_fail_edge_quiet),
     .cal_fail_path          (cal_fail_path),
     .cal_fail_path_quiet    (cal_fail_path_quiet),
     .cal_zero               (cal_zero),
     .cal_mute               (cal_mute),
     .cal_trim_even          (cal_trim_even),
     .cal_trim_odd           (cal_trim_odd),
-    .cal_trim_edge_even     (cal_trim_edge_even),
-    .cal_trim_edge_odd      (cal_trim_edge_odd),
     .cal_path_code          (cal_path_code),
     .cal_result_even        (cal_result_even),
     .cal_result_odd         (cal_result_odd),
-    .cal_result_edge_even   (cal_result_edge_even),
-    .cal_result_edge_odd    (cal_result_edge_odd),
     .cal_result_path        (cal_result_path),
     .search_run             (search_run),
     .search_done            (search_done),
@@ -266,8 +231,6 @@ module lane_logic
     .ctle_code              (trained_code),
     .trim_even              (trained_trim_even),
     .trim_odd               (trained_trim_odd),
-    .trim_edge_even         (trained_trim_edge_even),
-    .trim_edge_odd          (trained_trim_edge_odd),
     .trim_range             (trained_range),
     .path_code              (trained_path),
     .mute                   (trained_mute),
@@ -292,7 +255,6 @@ module lane_logic
     .override       (override),
     .override_code  (override_code),
     .override_trims (override_trims),
-    .override_edge_trims (override_edge_trims),
     .override_mode  (override_mode),
     .override_path  (override_path),
     .settle         (settle),
@@ -302,29 +264,21 @@ module lane_logic
     .check_distance (check_distance),
     .path_check_distance (path_check_distance),
     .clear_errors   (clear_errors),
-    .phase_setting  (phase_setting),
-    .edge_offset    (edge_offset),
     .state          (state),
     .cause          (cause),
-    .cal_fails      ({cal_fail_edge_odd, cal_fail_edge_even, cal_fail_odd, cal_fail_even}),
     .locked         (locked),
     .best_clipped   (best_clipped),
     .ctle_code      (ctle_code),
     .trim_even      (trim_even),
     .trim_odd       (trim_odd),
-    .trim_edge_even (trim_edge_even),
-    .trim_edge_odd  (trim_edge_odd),
     .trim_range     (trim_range),
     .path_code      (path_code),
     .mute           (mute),
     .zero           (zero),
     .idle_req       (idle_req),
     .scan           (scan),
-    .phase_edge     (phase_edge),
     .cal_even       (cal_result_even),
     .cal_odd        (cal_result_odd),
-    .cal_edge_even  (cal_result_edge_even),
-    .cal_edge_odd   (cal_result_edge_odd),
     .cal_path       (cal_result_path),
     .midpoint_even  (midpoint_even),
     .midpoint_odd   (midpoint_odd),
@@ -338,39 +292,30 @@ module lane_logic
   );
 
   // Register the analog controls, so that they reach the blocks as clean levels a cycle after
-  // the sequencer, the override or the phase register sets them. Reset leaves stage 1 muted,
-  // the slicer inputs live, the amplifier at full gain and idle_req high. The override leaves
-  // idle_req and scan to the sequencer, so that scan is high exactly while SEARCH runs. The
-  // edge phase wraps modulo 128, a whole clock period.
+  // the sequencer or the override sets them. Reset leaves stage 1 muted, the slicer inputs
+  // live, the amplifier at full gain and idle_req high. The override leaves idle_req and scan
+  // to the sequencer, so that scan is high exactly while SEARCH runs.
   always_ff @(posedge clk_1g or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       ctle_code <= '0;
       trim_even <= '0;
       trim_odd <= '0;
-      trim_edge_even <= '0;
-      trim_edge_odd <= '0;
       trim_range <= 1'b0;
       path_code <= '0;
       mute <= 1'b1;
       zero <= 1'b0;
       idle_req <= 1'b1;
       scan <= 1'b0;
-      phase_data <= '0;
-      phase_edge <= EDGE_QUARTER + EDGE_OFFSET_DEFAULT;
     end else begin
       ctle_code <= override ? override_code : trained_code;
       trim_even <= override ? override_trims[TRIM_WIDTH-1:0] : trained_trim_even;
       trim_odd <= override ? override_trims[2*TRIM_WIDTH-1:TRIM_WIDTH] : trained_trim_odd;
-      trim_edge_even <= override ? override_edge_trims[TRIM_WIDTH-1:0] : trained_trim_edge_even;
-      trim_edge_odd <= override ? override_edge_trims[2*TRIM_WIDTH-1:TRIM_WIDTH] : trained_trim_edge_odd;
       trim_range <= override ? override_mode[0] : trained_range;
       path_code <= override ? override_path : trained_path;
       mute <= override ? override_mode[1] : trained_mute;
       zero <= override ? override_mode[2] : trained_zero;
       idle_req <= trained_idle_req;
       scan <= search_run;
-      phase_data <= phase_setting;
-      phase_edge <= phase_setting + EDGE_QUARTER + edge_offset;
     end
   end
   assign ready = state == STATE_READY;

@@ -14,7 +14,6 @@ package lane_pkg;
   localparam int SPAN_ENTRY_WIDTH = 2 * OPENING_WIDTH;
   localparam int CAUSE_WIDTH = 4;
   localparam int MODE_WIDTH = 3;
-  localparam int PHASE_WIDTH = 7;
 
   // sequencer states
   localparam logic [2:0] STATE_RESET = 3'd0;
@@ -37,10 +36,6 @@ package lane_pkg;
   localparam logic [CAUSE_WIDTH-1:0] CAUSE_NOT_QUIET = 4'd8;
   localparam logic [CAUSE_WIDTH-1:0] CAUSE_PATH_RANGE = 4'd9;
   localparam logic [CAUSE_WIDTH-1:0] CAUSE_PATH_NOT_QUIET = 4'd10;
-  localparam logic [CAUSE_WIDTH-1:0] CAUSE_CAL_EDGE_EVEN = 4'd11;
-  localparam logic [CAUSE_WIDTH-1:0] CAUSE_CAL_EDGE_ODD = 4'd12;
-  localparam logic [CAUSE_WIDTH-1:0] CAUSE_CAL_EDGE_BOTH = 4'd13;
-  localparam logic [CAUSE_WIDTH-1:0] CAUSE_EDGE_NOT_QUIET = 4'd14;
 
   // register addresses
   localparam logic [7:0] ADDR_CONTROL = 8'h00;
@@ -66,11 +61,6 @@ package lane_pkg;
   localparam logic [7:0] ADDR_OVERRIDE_PATH = 8'h23;
   localparam logic [7:0] ADDR_PATH_CHECK_DISTANCE = 8'h24;
   localparam logic [7:0] ADDR_MIDPOINTS = 8'h25;
-  localparam logic [7:0] ADDR_EDGE_CAL_RESULT = 8'h26;
-  localparam logic [7:0] ADDR_EDGE_TRIMS = 8'h27;
-  localparam logic [7:0] ADDR_OVERRIDE_EDGE_TRIMS = 8'h28;
-  localparam logic [7:0] ADDR_PHASE = 8'h29;
-  localparam logic [7:0] ADDR_EDGE_OFFSET = 8'h2A;
   localparam logic [7:0] ADDR_SPAN = 8'h30;
 
   // register reset values
@@ -80,11 +70,6 @@ package lane_pkg;
   localparam logic [REG_WIDTH-1:0] TIMEOUT_APPLY_DEFAULT = 16'd1024;
   localparam logic [REG_WIDTH-1:0] CHECK_DISTANCE_DEFAULT = 16'd8;
   localparam logic [REG_WIDTH-1:0] PATH_CHECK_DISTANCE_DEFAULT = 16'd10;
-
-  // The edge clock sits a quarter period (half a UI) after the data clock, plus the signed
-  // offset register. Change the offset's reset value here only.
-  localparam logic [PHASE_WIDTH-1:0] EDGE_QUARTER = 7'd32;
-  localparam logic [PHASE_WIDTH-1:0] EDGE_OFFSET_DEFAULT = 7'd0;
 
   // trim code rails
   localparam int TRIM_LOW = -(1 << (TRIM_WIDTH - 1));
@@ -124,13 +109,6 @@ package lane_pkg;
       total = total + {3'b000, bits[2 * k + (parity ? 1 : 0)]};
     end
     return total;
-  endfunction
-
-  // Convert a fine calibration code to the coarse range, rounding half up.
-  function automatic logic signed [TRIM_WIDTH:0] to_coarse(input logic [TRIM_WIDTH-1:0] fine);
-    logic signed [TRIM_WIDTH+1:0] sum;
-    sum = (TRIM_WIDTH + 2)'(signed'(fine)) + 1;
-    return (TRIM_WIDTH + 1)'(sum >>> 1);
   endfunction
 
   // Add with saturation at the register's full scale.

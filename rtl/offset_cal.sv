@@ -8,27 +8,19 @@ module offset_cal
   input  logic [REG_WIDTH-1:0]  check_distance,
   input  logic [REG_WIDTH-1:0]  path_check_distance,
   input  logic [WORD_WIDTH-1:0] word,
-  input  logic [WORD_WIDTH-1:0] edge_word,
   output logic [TRIM_WIDTH-1:0] trim_even,
   output logic [TRIM_WIDTH-1:0] trim_odd,
-  output logic [TRIM_WIDTH-1:0] trim_edge_even,
-  output logic [TRIM_WIDTH-1:0] trim_edge_odd,
   output logic [PATH_WIDTH-1:0] path_code,
   output logic                  zero,
   output logic                  mute,
   output logic                  done,
   output logic                  fail_even,
   output logic                  fail_odd,
-  output logic                  fail_edge_even,
-  output logic                  fail_edge_odd,
   output logic                  fail_quiet,
-  output logic                  fail_edge_quiet,
   output logic                  fail_path,
   output logic                  fail_path_quiet,
   output logic [TRIM_WIDTH-1:0] result_even,
   output logic [TRIM_WIDTH-1:0] result_odd,
-  output logic [TRIM_WIDTH-1:0] result_edge_even,
-  output logic [TRIM_WIDTH-1:0] result_edge_odd,
   output logic [PATH_WIDTH-1:0] result_path
 );
 
@@ -48,14 +40,6 @@ module offset_cal
   localparam logic [TRIM_WIDTH-1:0] TOP = '1;
   localparam logic [PATH_WIDTH-1:0] PATH_SIGN = PATH_WIDTH'(1 << (PATH_WIDTH - 1));
   localparam logic [PATH_WIDTH-1:0] PATH_TOP = '1;
-
-  // Slicers in the order of the arrays below: the two data slicers, then the two edge slicers.
-  // The data slicers count from the word and the edge slicers from the edge word.
-  localparam int SLICERS = 4;
-  localparam int EVEN = 0;
-  localparam int ODD = 1;
-  localparam int EDGE_EVEN = 2;
-  localparam int EDGE_ODD = 3;
 
   // The decisions are judged a cycle after the last counted word, from the registered counts,
   // so that no path runs from the word through both counts into the SAR in one word period.
@@ -77,36 +61,38 @@ module offset_cal
   localparam logic [3:0] STEP_PATH_BELOW = 4'd7;
   localparam logic [3:0] STEP_RELEASE = 4'd8;
 
-  logic [2:0]                              phase;
-  logic [3:0]                              step;
-  logic                                    slicer_step;
-  logic [CYCLE_WIDTH-1:0]                  cycle;
-  logic [TRIM_WIDTH-1:0]                   probe_bit;
-  logic [TRIM_WIDTH-1:0]                   next_bit;
-  logic [PATH_WIDTH-1:0]                   path_probe;
-  logic [PATH_WIDTH-1:0]                   path_trial;
-  logic [PATH_WIDTH-1:0]                   path_kept;
-  logic [PATH_WIDTH-1:0]                   path_next;
-  logic [ONES_WIDTH:0]                     total_both;
-  logic                                    high_both;
-  logic [PATH_WIDTH-1:0]                   path_above;
-  logic [PATH_WIDTH-1:0]                   path_below;
-
-  logic [SLICERS-1:0][TRIM_WIDTH-1:0]      trial;
-  logic [SLICERS-1:0][TRIM_WIDTH-1:0]      kept;
-  logic [SLICERS-1:0][TRIM_WIDTH-1:0]      result;
-  logic [SLICERS-1:0][TRIM_WIDTH-1:0]      above;
-  logic [SLICERS-1:0][TRIM_WIDTH-1:0]      below;
-  logic [SLICERS-1:0][TRIM_WIDTH-1:0]      driven;
-  logic [SLICERS-1:0][ONES_WIDTH-1:0]      ones;
-  logic [SLICERS-1:0][ONES_WIDTH-1:0]      total;
-  logic [SLICERS-1:0]                      high;
-  logic [SLICERS-1:0]                      rail;
-  logic [SLICERS-1:0]                      at_bottom;
-  logic [SLICERS-1:0]                      at_top;
-  logic [SLICERS-1:0]                      quiet_above;
-  logic [SLICERS-1:0]                      quiet_below;
-  logic [SLICERS-1:0]                      fail;
+  logic [2:0]             phase;
+  logic [3:0]             step;
+  logic                   slicer_step;
+  logic [CYCLE_WIDTH-1:0] cycle;
+  logic [TRIM_WIDTH-1:0]  probe_bit;
+  logic [TRIM_WIDTH-1:0]  trial_even;
+  logic [TRIM_WIDTH-1:0]  trial_odd;
+  logic [PATH_WIDTH-1:0]  path_probe;
+  logic [PATH_WIDTH-1:0]  path_trial;
+  logic [ONES_WIDTH-1:0]  ones_even;
+  logic [ONES_WIDTH-1:0]  ones_odd;
+  logic [ONES_WIDTH-1:0]  total_even;
+  logic [ONES_WIDTH-1:0]  total_odd;
+  logic [ONES_WIDTH:0]    total_both;
+  logic                   high_even;
+  logic                   high_odd;
+  logic                   high_both;
+  logic [TRIM_WIDTH-1:0]  kept_even;
+  logic [TRIM_WIDTH-1:0]  kept_odd;
+  logic [TRIM_WIDTH-1:0]  next_bit;
+  logic [PATH_WIDTH-1:0]  path_kept;
+  logic [PATH_WIDTH-1:0]  path_next;
+  logic                   rail_even;
+  logic                   rail_odd;
+  logic                   quiet_above;
+  logic                   quiet_below;
+  logic [TRIM_WIDTH-1:0]  above_even;
+  logic [TRIM_WIDTH-1:0]  above_odd;
+  logic [TRIM_WIDTH-1:0]  below_even;
+  logic [TRIM_WIDTH-1:0]  below_odd;
+  logic [PATH_WIDTH-1:0]  path_above;
+  logic [PATH_WIDTH-1:0]  path_below;
 
   // Move a trim by the check distance, saturated at the rails. A distance of the full trim
   // range or more saturates any code, so the adder is cut to the trim's width.
@@ -141,20 +127,11 @@ module offset_cal
   endfunction
 
   // Icarus takes a function's part select inside always_comb only partly, so the check's
-  // codes and the counts are continuous assignments.
-  for (genvar index = 0; index < SLICERS; index++) begin : per_slicer
-    assign above[index] = shifted(result[index], check_distance, 1'b1);
-    assign below[index] = shifted(result[index], check_distance, 1'b0);
-    assign total[index] = ones[index]
-                          + ONES_WIDTH'(count_slicer(index < EDGE_EVEN ? word : edge_word, 1'(index % 2)));
-    assign high[index] = ones[index] > MAJORITY;
-    assign kept[index] = high[index] ? trial[index] & ~probe_bit : trial[index];
-    assign at_bottom[index] = kept[index] == '0;
-    assign at_top[index] = kept[index] == TOP;
-    assign rail[index] = trial[index] == TOP || (trial[index] == '0 && high[index]);
-    assign quiet_above[index] = ones[index] >= QUIET_HIGH;
-    assign quiet_below[index] = ones[index] <= QUIET_LOW;
-  end
+  // codes are continuous assignments.
+  assign above_even = shifted(result_even, check_distance, 1'b1);
+  assign above_odd = shifted(result_odd, check_distance, 1'b1);
+  assign below_even = shifted(result_even, check_distance, 1'b0);
+  assign below_odd = shifted(result_odd, check_distance, 1'b0);
   assign path_above = path_shifted(result_path, path_check_distance, 1'b1);
   assign path_below = path_shifted(result_path, path_check_distance, 1'b0);
 
@@ -163,19 +140,23 @@ module offset_cal
   // Drive each SAR's trial in offset binary (code + 64 or code + 128), so that it runs on an
   // unsigned value, and the results themselves during the checks and the release.
   always_comb begin
-    driven = result;
+    trim_even = result_even;
+    trim_odd = result_odd;
     path_code = result_path;
     case (step)
       STEP_SAR, STEP_VERIFY: begin
-        for (int index = 0; index < SLICERS; index++) driven[index] = trial[index] ^ SIGN;
+        trim_even = trial_even ^ SIGN;
+        trim_odd = trial_odd ^ SIGN;
         path_code = '0;
       end
       STEP_ABOVE: begin
-        driven = above;
+        trim_even = above_even;
+        trim_odd = above_odd;
         path_code = '0;
       end
       STEP_BELOW: begin
-        driven = below;
+        trim_even = below_even;
+        trim_odd = below_odd;
         path_code = '0;
       end
       STEP_PATH_SAR, STEP_PATH_VERIFY: path_code = path_trial ^ PATH_SIGN;
@@ -185,32 +166,29 @@ module offset_cal
     endcase
   end
 
-  assign trim_even = driven[EVEN];
-  assign trim_odd = driven[ODD];
-  assign trim_edge_even = driven[EDGE_EVEN];
-  assign trim_edge_odd = driven[EDGE_ODD];
-  assign result_even = result[EVEN];
-  assign result_odd = result[ODD];
-  assign result_edge_even = result[EDGE_EVEN];
-  assign result_edge_odd = result[EDGE_ODD];
-  assign fail_even = fail[EVEN];
-  assign fail_odd = fail[ODD];
-  assign fail_edge_even = fail[EDGE_EVEN];
-  assign fail_edge_odd = fail[EDGE_ODD];
-
   // Hold the slicer inputs at zero and stage 1 muted while the slicers are trimmed and
   // checked. The path step runs with both released, on the quiet input.
   assign zero = (phase == PHASE_WAIT || phase == PHASE_COUNT || phase == PHASE_JUDGE) && slicer_step;
   assign mute = slicer_step;
 
-  // The path step decides on the data slicers alone, because data is decided there.
-  assign total_both = {1'b0, ones[EVEN]} + {1'b0, ones[ODD]};
+  // count this step's decisions, and judge them from the registered counts
+  assign total_even = ones_even + ONES_WIDTH'(count_slicer(word, 1'b0));
+  assign total_odd = ones_odd + ONES_WIDTH'(count_slicer(word, 1'b1));
+  assign total_both = {1'b0, ones_even} + {1'b0, ones_odd};
+  assign high_even = ones_even > MAJORITY;
+  assign high_odd = ones_odd > MAJORITY;
   assign high_both = total_both > BOTH_MAJORITY;
+  assign kept_even = high_even ? trial_even & ~probe_bit : trial_even;
+  assign kept_odd = high_odd ? trial_odd & ~probe_bit : trial_odd;
   assign next_bit = probe_bit >> 1;
   assign path_kept = high_both ? path_trial & ~path_probe : path_trial;
   assign path_next = path_probe >> 1;
+  assign rail_even = trial_even == TOP || (trial_even == '0 && high_even);
+  assign rail_odd = trial_odd == TOP || (trial_odd == '0 && high_odd);
+  assign quiet_above = ones_even >= QUIET_HIGH && ones_odd >= QUIET_HIGH;
+  assign quiet_below = ones_even <= QUIET_LOW && ones_odd <= QUIET_LOW;
 
-  // Step the SARs, the checks at both sides of their results and the release. A result at
+  // Step both SARs, the checks at both sides of their results and the release. A result at
   // the bottom rail is measured once more, because the SAR never tried the bottom code itself.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -218,17 +196,20 @@ module offset_cal
       step <= STEP_SAR;
       cycle <= '0;
       probe_bit <= '0;
-      trial <= {SLICERS{SIGN}};
+      trial_even <= SIGN;
+      trial_odd <= SIGN;
       path_probe <= '0;
       path_trial <= PATH_SIGN;
-      ones <= '0;
+      ones_even <= '0;
+      ones_odd <= '0;
       done <= 1'b0;
-      fail <= '0;
+      fail_even <= 1'b0;
+      fail_odd <= 1'b0;
       fail_quiet <= 1'b0;
-      fail_edge_quiet <= 1'b0;
       fail_path <= 1'b0;
       fail_path_quiet <= 1'b0;
-      result <= '0;
+      result_even <= '0;
+      result_odd <= '0;
       result_path <= '0;
     end else if (!run) begin
       phase <= PHASE_IDLE;
@@ -240,12 +221,13 @@ module offset_cal
           step <= STEP_SAR;
           cycle <= '0;
           probe_bit <= SIGN;
-          trial <= {SLICERS{SIGN}};
+          trial_even <= SIGN;
+          trial_odd <= SIGN;
           path_probe <= PATH_SIGN;
           path_trial <= PATH_SIGN;
-          fail <= '0;
+          fail_even <= 1'b0;
+          fail_odd <= 1'b0;
           fail_quiet <= 1'b0;
-          fail_edge_quiet <= 1'b0;
           fail_path <= 1'b0;
           fail_path_quiet <= 1'b0;
           result_path <= '0;
@@ -256,13 +238,15 @@ module offset_cal
           if (cycle == WAIT_LAST) begin
             phase <= step == STEP_RELEASE ? PHASE_DONE : PHASE_COUNT;
             cycle <= '0;
-            ones <= '0;
+            ones_even <= '0;
+            ones_odd <= '0;
           end
         end
 
         PHASE_COUNT: begin
           cycle <= cycle + 1'b1;
-          ones <= total;
+          ones_even <= total_even;
+          ones_odd <= total_odd;
           if (cycle == COUNT_LAST) begin
             cycle <= '0;
             phase <= PHASE_JUDGE;
@@ -275,34 +259,37 @@ module offset_cal
             STEP_SAR: begin
               if (next_bit != '0) begin
                 probe_bit <= next_bit;
-                for (int index = 0; index < SLICERS; index++) trial[index] <= kept[index] | next_bit;
+                trial_even <= kept_even | next_bit;
+                trial_odd <= kept_odd | next_bit;
               end else begin
-                trial <= kept;
-                for (int index = 0; index < SLICERS; index++) result[index] <= kept[index] ^ SIGN;
-                if (at_bottom != '0) begin
+                trial_even <= kept_even;
+                trial_odd <= kept_odd;
+                result_even <= kept_even ^ SIGN;
+                result_odd <= kept_odd ^ SIGN;
+                if (kept_even == '0 || kept_odd == '0) begin
                   step <= STEP_VERIFY;
-                end else if (at_top != '0) begin
+                end else if (kept_even == TOP || kept_odd == TOP) begin
                   phase <= PHASE_DONE;
-                  fail <= at_top;
+                  fail_even <= kept_even == TOP;
+                  fail_odd <= kept_odd == TOP;
                 end else begin
                   step <= STEP_ABOVE;
                 end
               end
             end
             STEP_VERIFY: begin
-              fail <= rail;
-              if (rail != '0) phase <= PHASE_DONE;
+              fail_even <= rail_even;
+              fail_odd <= rail_odd;
+              if (rail_even || rail_odd) phase <= PHASE_DONE;
               else step <= STEP_ABOVE;
             end
             STEP_ABOVE: begin
-              fail_quiet <= !(quiet_above[EVEN] && quiet_above[ODD]);
-              fail_edge_quiet <= !(quiet_above[EDGE_EVEN] && quiet_above[EDGE_ODD]);
+              fail_quiet <= !quiet_above;
               step <= STEP_BELOW;
             end
             STEP_BELOW: begin
-              fail_quiet <= fail_quiet || !(quiet_below[EVEN] && quiet_below[ODD]);
-              fail_edge_quiet <= fail_edge_quiet || !(quiet_below[EDGE_EVEN] && quiet_below[EDGE_ODD]);
-              if (fail_quiet || fail_edge_quiet || quiet_below != '1) phase <= PHASE_DONE;
+              fail_quiet <= fail_quiet || !quiet_below;
+              if (fail_quiet || !quiet_below) phase <= PHASE_DONE;
               else step <= STEP_PATH_SAR;
             end
             STEP_PATH_SAR: begin
@@ -328,12 +315,12 @@ module offset_cal
               else step <= STEP_PATH_ABOVE;
             end
             STEP_PATH_ABOVE: begin
-              fail_path_quiet <= !(quiet_above[EVEN] && quiet_above[ODD]);
+              fail_path_quiet <= !quiet_above;
               step <= STEP_PATH_BELOW;
             end
             default: begin
-              fail_path_quiet <= fail_path_quiet || !(quiet_below[EVEN] && quiet_below[ODD]);
-              if (fail_path_quiet || !(quiet_below[EVEN] && quiet_below[ODD])) phase <= PHASE_DONE;
+              fail_path_quiet <= fail_path_quiet || !quiet_below;
+              if (fail_path_quiet || !quiet_below) phase <= PHASE_DONE;
               else step <= STEP_RELEASE;
             end
           endcase

@@ -17,7 +17,6 @@ module regs
   output logic                                           override,
   output logic [CODE_WIDTH-1:0]                          override_code,
   output logic [2*TRIM_WIDTH-1:0]                        override_trims,
-  output logic [2*TRIM_WIDTH-1:0]                        override_edge_trims,
   output logic [MODE_WIDTH-1:0]                          override_mode,
   output logic [PATH_WIDTH-1:0]                          override_path,
   output logic [REG_WIDTH-1:0]                           settle,
@@ -27,30 +26,22 @@ module regs
   output logic [REG_WIDTH-1:0]                           check_distance,
   output logic [REG_WIDTH-1:0]                           path_check_distance,
   output logic                                           clear_errors,
-  output logic [PHASE_WIDTH-1:0]                         phase_setting,
-  output logic [PHASE_WIDTH-1:0]                         edge_offset,
 
   input  logic [2:0]                                     state,
   input  logic [CAUSE_WIDTH-1:0]                         cause,
-  input  logic [3:0]                                     cal_fails,
   input  logic                                           locked,
   input  logic                                           best_clipped,
   input  logic [CODE_WIDTH-1:0]                          ctle_code,
   input  logic [TRIM_WIDTH-1:0]                          trim_even,
   input  logic [TRIM_WIDTH-1:0]                          trim_odd,
-  input  logic [TRIM_WIDTH-1:0]                          trim_edge_even,
-  input  logic [TRIM_WIDTH-1:0]                          trim_edge_odd,
   input  logic                                           trim_range,
   input  logic [PATH_WIDTH-1:0]                          path_code,
   input  logic                                           mute,
   input  logic                                           zero,
   input  logic                                           idle_req,
   input  logic                                           scan,
-  input  logic [PHASE_WIDTH-1:0]                         phase_edge,
   input  logic [TRIM_WIDTH-1:0]                          cal_even,
   input  logic [TRIM_WIDTH-1:0]                          cal_odd,
-  input  logic [TRIM_WIDTH-1:0]                          cal_edge_even,
-  input  logic [TRIM_WIDTH-1:0]                          cal_edge_odd,
   input  logic [PATH_WIDTH-1:0]                          cal_path,
   input  logic [TRIM_WIDTH-1:0]                          midpoint_even,
   input  logic [TRIM_WIDTH-1:0]                          midpoint_odd,
@@ -81,7 +72,6 @@ module regs
       override <= 1'b0;
       override_code <= '0;
       override_trims <= '0;
-      override_edge_trims <= '0;
       override_mode <= '0;
       override_path <= '0;
       settle <= SETTLE_DEFAULT;
@@ -90,8 +80,6 @@ module regs
       timeout_apply <= TIMEOUT_APPLY_DEFAULT;
       check_distance <= CHECK_DISTANCE_DEFAULT;
       path_check_distance <= PATH_CHECK_DISTANCE_DEFAULT;
-      phase_setting <= '0;
-      edge_offset <= EDGE_OFFSET_DEFAULT;
     end else if (write) begin
       case (paddr)
         ADDR_CONTROL: begin
@@ -108,9 +96,6 @@ module regs
         ADDR_CHECK_DISTANCE: check_distance <= pwdata;
         ADDR_OVERRIDE_PATH: override_path <= pwdata[PATH_WIDTH-1:0];
         ADDR_PATH_CHECK_DISTANCE: path_check_distance <= pwdata;
-        ADDR_OVERRIDE_EDGE_TRIMS: override_edge_trims <= pwdata[2*TRIM_WIDTH-1:0];
-        ADDR_PHASE: phase_setting <= pwdata[PHASE_WIDTH-1:0];
-        ADDR_EDGE_OFFSET: edge_offset <= pwdata[PHASE_WIDTH-1:0];
         default: ;
       endcase
     end
@@ -124,7 +109,7 @@ module regs
     read_data = '0;
     case (paddr)
       ADDR_CONTROL: read_data = {13'd0, override, hold, 1'b0};
-      ADDR_STATUS: read_data = {2'd0, cal_fails, best_clipped, locked, cause, 1'b0, state};
+      ADDR_STATUS: read_data = {6'd0, best_clipped, locked, cause, 1'b0, state};
       ADDR_CODES: read_data = {7'd0, scan, idle_req, zero, mute, trim_range, ctle_code};
       ADDR_TRIMS: read_data = {2'd0, trim_odd, trim_even};
       ADDR_CAL_RESULT: read_data = {2'd0, cal_odd, cal_even};
@@ -145,11 +130,6 @@ module regs
       ADDR_OVERRIDE_PATH: read_data = {8'd0, override_path};
       ADDR_PATH_CHECK_DISTANCE: read_data = path_check_distance;
       ADDR_MIDPOINTS: read_data = {2'd0, midpoint_odd, midpoint_even};
-      ADDR_EDGE_CAL_RESULT: read_data = {2'd0, cal_edge_odd, cal_edge_even};
-      ADDR_EDGE_TRIMS: read_data = {2'd0, trim_edge_odd, trim_edge_even};
-      ADDR_OVERRIDE_EDGE_TRIMS: read_data = {2'd0, override_edge_trims};
-      ADDR_PHASE: read_data = {2'd0, phase_edge, phase_setting};
-      ADDR_EDGE_OFFSET: read_data = {9'd0, edge_offset};
       default: begin
         if (opening_page) read_data = REG_WIDTH'(table_opening);
         else if (span_page) read_data = REG_WIDTH'(table_span);

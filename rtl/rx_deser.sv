@@ -3,11 +3,9 @@ module rx_deser (
   input  logic        clk_2g,
   input  logic        rst_n,
   input  logic [7:0]  dout,
-  input  logic [7:0]  dout_edge,
   output logic        clk_1g,
   output logic        rst_sync_n,
-  output logic [15:0] word,
-  output logic [15:0] edge_word
+  output logic [15:0] word
 );
 
   logic [1:0]  reset_sync;
@@ -15,11 +13,8 @@ module rx_deser (
   logic        phase_low;
   logic [7:0]  older;
   logic [15:0] pair;
-  logic [7:0]  older_edge;
-  logic [15:0] pair_edge;
 
-  // Put one byte in serial order: e0 o0 e1 o1 e2 o2 e3 o3. The edge byte takes the same order,
-  // so that each edge bit lands on the crossing after the data bit of the same place.
+  // Put one byte in serial order: e0 o0 e1 o1 e2 o2 e3 o3.
   function automatic logic [7:0] serial_order(input logic [7:0] slicers);
     logic [7:0] bits;
     for (int k = 0; k < 4; k++) begin
@@ -52,32 +47,22 @@ module rx_deser (
   end
 
   // Take the older byte as clk_1g rises and close the pair as it falls, so that the pair is
-  // steady for half a word before the clk_1g domain samples it. The edge bytes are captured
-  // beside the data bytes on the same edges.
+  // steady for half a word before the clk_1g domain samples it.
   always_ff @(posedge clk_2g or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       older <= '0;
       pair <= '0;
-      older_edge <= '0;
-      pair_edge <= '0;
     end else if (phase_low) begin
       older <= dout;
-      older_edge <= dout_edge;
     end else begin
       pair <= {serial_order(dout), serial_order(older)};
-      pair_edge <= {serial_order(dout_edge), serial_order(older_edge)};
     end
   end
 
   // retime into the word clock
   always_ff @(posedge clk_1g or negedge rst_sync_n) begin
-    if (!rst_sync_n) begin
-      word <= '0;
-      edge_word <= '0;
-    end else begin
-      word <= pair;
-      edge_word <= pair_edge;
-    end
+    if (!rst_sync_n) word <= '0;
+    else word <= pair;
   end
 
 endmodule

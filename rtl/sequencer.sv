@@ -15,23 +15,16 @@ module sequencer
   input  logic                   cal_done,
   input  logic                   cal_fail_even,
   input  logic                   cal_fail_odd,
-  input  logic                   cal_fail_edge_even,
-  input  logic                   cal_fail_edge_odd,
   input  logic                   cal_fail_quiet,
-  input  logic                   cal_fail_edge_quiet,
   input  logic                   cal_fail_path,
   input  logic                   cal_fail_path_quiet,
   input  logic                   cal_zero,
   input  logic                   cal_mute,
   input  logic [TRIM_WIDTH-1:0]  cal_trim_even,
   input  logic [TRIM_WIDTH-1:0]  cal_trim_odd,
-  input  logic [TRIM_WIDTH-1:0]  cal_trim_edge_even,
-  input  logic [TRIM_WIDTH-1:0]  cal_trim_edge_odd,
   input  logic [PATH_WIDTH-1:0]  cal_path_code,
   input  logic [TRIM_WIDTH-1:0]  cal_result_even,
   input  logic [TRIM_WIDTH-1:0]  cal_result_odd,
-  input  logic [TRIM_WIDTH-1:0]  cal_result_edge_even,
-  input  logic [TRIM_WIDTH-1:0]  cal_result_edge_odd,
   input  logic [PATH_WIDTH-1:0]  cal_result_path,
 
   output logic                   search_run,
@@ -57,8 +50,6 @@ module sequencer
   output logic [CODE_WIDTH-1:0]  ctle_code,
   output logic [TRIM_WIDTH-1:0]  trim_even,
   output logic [TRIM_WIDTH-1:0]  trim_odd,
-  output logic [TRIM_WIDTH-1:0]  trim_edge_even,
-  output logic [TRIM_WIDTH-1:0]  trim_edge_odd,
   output logic                   trim_range,
   output logic [PATH_WIDTH-1:0]  path_code,
   output logic                   mute,
@@ -85,8 +76,6 @@ module sequencer
   logic [APPLY_WIDTH-1:0] apply_count;
   logic                   apply_clean;
   logic                   apply_passed;
-  logic [TRIM_WIDTH-1:0]  centre_edge_even;
-  logic [TRIM_WIDTH-1:0]  centre_edge_odd;
 
   // Give the midpoint of a slicer's coarse edges in fine codes, upper + lower, saturated.
   function automatic logic [TRIM_WIDTH-1:0] midpoint(input logic [2*TRIM_WIDTH-1:0] edges);
@@ -122,16 +111,9 @@ module sequencer
           if (cal_fail_even || cal_fail_odd) begin
             next_state = STATE_FAIL;
             next_cause = !cal_fail_odd ? CAUSE_CAL_EVEN : !cal_fail_even ? CAUSE_CAL_ODD : CAUSE_CAL_BOTH;
-          end else if (cal_fail_edge_even || cal_fail_edge_odd) begin
-            next_state = STATE_FAIL;
-            next_cause = !cal_fail_edge_odd ? CAUSE_CAL_EDGE_EVEN
-                         : !cal_fail_edge_even ? CAUSE_CAL_EDGE_ODD : CAUSE_CAL_EDGE_BOTH;
           end else if (cal_fail_quiet) begin
             next_state = STATE_FAIL;
             next_cause = CAUSE_NOT_QUIET;
-          end else if (cal_fail_edge_quiet) begin
-            next_state = STATE_FAIL;
-            next_cause = CAUSE_EDGE_NOT_QUIET;
           end else if (cal_fail_path) begin
             next_state = STATE_FAIL;
             next_cause = CAUSE_PATH_RANGE;
@@ -223,11 +205,6 @@ module sequencer
     end
   end
 
-  // SEARCH holds the edge slicers at their calibrated centre in the coarse range, as it starts
-  // the data slicers, because the range is shared.
-  assign centre_edge_even = TRIM_WIDTH'(to_coarse(cal_result_edge_even));
-  assign centre_edge_odd = TRIM_WIDTH'(to_coarse(cal_result_edge_odd));
-
   assign cal_run = state == STATE_CAL;
   assign search_run = state == STATE_SEARCH;
   assign idle_req = state == STATE_RESET || state == STATE_SETTLE || state == STATE_CAL;
@@ -238,8 +215,6 @@ module sequencer
     ctle_code = '0;
     trim_even = '0;
     trim_odd = '0;
-    trim_edge_even = '0;
-    trim_edge_odd = '0;
     trim_range = 1'b0;
     path_code = '0;
     mute = 1'b1;
@@ -250,8 +225,6 @@ module sequencer
         mute = cal_mute;
         trim_even = cal_trim_even;
         trim_odd = cal_trim_odd;
-        trim_edge_even = cal_trim_edge_even;
-        trim_edge_odd = cal_trim_edge_odd;
         path_code = cal_path_code;
       end
       STATE_SEARCH: begin
@@ -259,8 +232,6 @@ module sequencer
         ctle_code = search_code;
         trim_even = search_trim_even;
         trim_odd = search_trim_odd;
-        trim_edge_even = centre_edge_even;
-        trim_edge_odd = centre_edge_odd;
         trim_range = 1'b1;
         path_code = cal_result_path;
         mute = 1'b0;
@@ -270,8 +241,6 @@ module sequencer
         ctle_code = best_code;
         trim_even = cal_result_even;
         trim_odd = cal_result_odd;
-        trim_edge_even = cal_result_edge_even;
-        trim_edge_odd = cal_result_edge_odd;
         path_code = cal_result_path;
         mute = 1'b0;
       end

@@ -20,8 +20,7 @@ SYMBOLS = np.where(BITS, 1.0, -1.0)
 
 
 def plain_case(even=0.010, odd=0.005, noise=0.0, leak=0.0, stage1=0.0, level=0.1, own_even=0.0, own_odd=0.0,
-               own_noise=0.0, quiet_noise=0.0, path_lsb=1.25e-3, path_range=0.16, scan_level=0.045, scan_ratio=0.5,
-               edge_even=0.0, edge_odd=0.0):
+               own_noise=0.0, quiet_noise=0.0, path_lsb=1.25e-3, path_range=0.16, scan_level=0.045, scan_ratio=0.5):
     """Levels of exactly +-level, linear trim tables of 3 mV and 12 mV, and a stand-in path DAC.
 
     The scan levels are +-scan_level, on purpose not level times scan_ratio.
@@ -35,9 +34,7 @@ def plain_case(even=0.010, odd=0.005, noise=0.0, leak=0.0, stage1=0.0, level=0.1
         "trim_v": {"fine": [3e-3 * code for code in range(-64, 64)],
                    "coarse": [12e-3 * code for code in range(-64, 64)]},
         "noise_v_rms": noise, "slicer_noise_v_rms": own_noise, "offset_v": {"even": even, "odd": odd},
-        "slicer_offset_v": {"even": own_even, "odd": own_odd},
-        "edge_slicer_offset_v": {"even": edge_even, "odd": edge_odd},
-        "stage1_offset_v": stage1, "mute_leak": leak,
+        "slicer_offset_v": {"even": own_even, "odd": own_odd}, "stage1_offset_v": stage1, "mute_leak": leak,
         "quiet_noise_v_rms": quiet_noise, "path_lsb_v": path_lsb, "path_range_v": path_range,
         "scan_gain_ratio": scan_ratio,
     }
@@ -313,114 +310,6 @@ def test_fine_range_reach():
     print("own offsets of +-150 mV lie inside +-189 mV of fine range, 190 and 195 mV outside")
 
 
-# edge slicers
-
-def test_edge_slicers_take_crossings_by_the_rule():
-    # crossing n lies between bits n and n + 1 and goes to the even edge slicer for even n
-    model = model_of(plain_case(even=0.010, odd=0.004, edge_even=0.002, edge_odd=-0.003))
-    ahead = (0.010 + 0.004) / 2
-    runs = [n for n in range(PERIOD - 1) if BITS[n] == BITS[n + 1]]
-    turns = [n for n in range(PERIOD - 1) if BITS[n] != BITS[n + 1]]
-    for n in (runs[0], runs[1], turns[0], turns[1]):
-        level = (0.1 if BITS[n] else -0.1) if n in runs else 0.0
-        own, trim = (0.002, 5 * 3e-3) if n % 2 == 0 else (-0.003, -4 * 3e-3)
-        assert model.edge_volts(n, 1, 3, 5, -4, 0, 0, 0, 0, 0)[0] == pytest.approx(level + ahead + own + trim)
-    # crossing 126, the last of the period, lies between bit 126 and bit 0 of the next period
-    assert model.edge_volts(PERIOD - 1, 1, 0, 0, 0, 0, 0, 0, 0, 0)[0] == pytest.approx(
-        (0.1 if BITS[-1] else -0.1) * (BITS[-1] == BITS[0]) + ahead + 0.002)
-    print(f"{len(runs)} crossings inside runs read the run's level, {len(turns)} transitions zero, "
-          f"each edge slicer with its own offset and trim")
-
-
-def test_edge_slicers_take_the_cases_crossings():
-    data = plain_case(even=0.0, odd=0.0)
-    pattern = logicbench.edge_pattern()
-    for entry in data["codes"]:
-        entry["edge_levels_v"] = list(0.2 * pattern)
-        entry["edge_scan_levels_v"] = list(0.07 * pattern)
-    model = model_of(data)
-    assert model.edge_volts(0, PERIOD, 9, 0, 0, 0, 0, 0, 0, 0) == pytest.approx(0.2 * pattern)
-    scan = model.edge_volts(0, PERIOD, 9, 0, 0, 1, 8, 0, 0, 0, scan=True)
-    assert scan == pytest.approx(0.07 * pattern + 0.5 * 0.010)
-    assert model.edge_volts(0, 4, 9, 0, 0, 0, 0, 0, 0, 1) == pytest.approx([0.0] * 4)
-    assert np.array_equal(model.decide_edges(0, PERIOD, 9, 0, 0, 0, 0, 0, 0, 0), pattern > 0)
-    print("crossing levels of the case in both modes, none on the quiet input, decisions on the pattern")
-
-
-def test_edge_pattern_is_prbs7_ahead():
-    pattern = logicbench.edge_pattern(40)
-    assert np.array_equal(pattern > 0, np.roll(BITS, -40)) and pattern[0] == (1.0 if BITS[40] else -1.0)
-    assert not np.array_equal(pattern, logicbench.edge_pattern(41))
-    print("crossing m carries bit m + 40 of PRBS7")
-
-
-def test_edge_zero_mode_and_calibration():
-    model = model_of(plain_case(even=0.010, odd=-0.020, stage1=0.04, edge_even=0.030, edge_odd=-0.006))
-    assert model.edge_volts(0, 2, 9, 2, -3, 0, 5, 0, 1, 0) == pytest.approx([0.030 + 0.006, -0.006 - 0.009])
-    assert (model.calibration_trim("edge_even"), model.calibration_trim("edge_odd")) == (-10, 2)
-    assert model.own_residual_v("edge_even", -9) == pytest.approx(0.003)
-    assert model.calibration_trim("even") == 0
-    beyond = model_of(plain_case(edge_even=0.195))
-    assert not beyond.within_fine_range("edge_even") and beyond.within_fine_range("edge_odd")
-    assert beyond.within_fine_range("even") and beyond.within_fine_range("odd")
-    with pytest.raises(ValueError):
-        beyond.own_offset("edge")
-    print("zero high: each edge slicer's own offset and trim; calibration from its own offset alone")
-
-
-def test_edge_noise_leaves_the_data_decisions_alone():
-    first = model_of(plain_case(noise=0.08), seed=3)
-    second = model_of(plain_case(noise=0.08), seed=3)
-    alone = [first.decide(8 * k, 8, 0, 0, 0, 0, 0, 0, 0, 0) for k in range(200)]
-    beside = []
-    for k in range(200):
-        beside.append(second.decide(8 * k, 8, 0, 0, 0, 0, 0, 0, 0, 0))
-        second.decide_edges(8 * k, 8, 0, 0, 0, 0, 0, 0, 0, 0)
-    assert all(np.array_equal(one, two) for one, two in zip(alone, beside))
-    edges = np.concatenate([second.decide_edges(8 * k, 8, 0, 0, 0, 0, 0, 0, 0, 0) for k in range(200)])
-    assert 0.3 < edges.mean() < 0.7
-    print("data decisions repeat exactly with the edge slicers deciding beside them")
-
-
-def test_derived_edge_cases():
-    base = typical()
-    beyond = LogicModel(logicbench.derive_edge_beyond(copy.deepcopy(base)), 1)
-    assert beyond.edge_own_offsets[0] >= 0.150 and not beyond.within_fine_range("edge_even")
-    assert beyond.edge_own_offsets[1] == pytest.approx(-0.5 * 0.189)
-    assert all(beyond.within_fine_range(name) for name in ("even", "odd", "edge_odd"))
-    assert beyond.calibration_trim("edge_odd") == 31
-    order = logicbench.derive_edge_order(copy.deepcopy(base))
-    model = LogicModel(order, 1)
-    assert model.edge_own_offsets == pytest.approx([0.3 * 0.189, -0.5 * 0.189])
-    assert (model.calibration_trim("edge_even"), model.calibration_trim("edge_odd")) == (-19, 31)
-    for code in (0, 11):
-        volts = model.edge_volts(0, PERIOD, code, -19, 31, 0, 0, 0, 0, 0)
-        assert np.array_equal(volts > 0, logicbench.edge_pattern() > 0)
-        assert np.min(np.abs(volts)) > 0.9 * np.max(np.abs(base["levels"][code]))
-    closed = logicbench.derive_closed_low(copy.deepcopy(order))
-    assert closed["edge_levels"] is None and closed["edge_scan_levels"] is None
-    print("edge case q puts the even edge slicer beyond the fine range; case r puts the pattern on every code, "
-          "and a case that rewrites levels falls back to the rule")
-
-
-def test_edge_order_rule_on_known_words():
-    findings = lane_cases().edge_order_findings
-    data = prbs7(PERIOD + 64)
-    edge_bits = logicbench.edge_pattern() > 0
-
-    def window(bits, start):
-        return sum(int(bits[(start + k) % PERIOD]) << k for k in range(16))
-
-    words = [(window(data, start), window(edge_bits, start)) for start in (0, 16, 32, 120)]
-    assert findings(words, edge_bits) == []
-    late = [(word, window(edge_bits, start + 1)) for (word, _), start in zip(words, (0, 16, 32, 120))]
-    assert len(findings(late, edge_bits)) == 4
-    swapped = [(word, ((edge & 0x5555) << 1) | ((edge >> 1) & 0x5555)) for word, edge in words]
-    assert len(findings(swapped, edge_bits)) >= 3
-    assert findings([(0x0000, 0)], edge_bits) == ["word 0 (0000) is not a PRBS7 window"]
-    print("edge words at their data's places pass; one place late, even and odd swapped, or no PRBS7 word fail")
-
-
 # zero-input mode
 
 def test_zero_mode_sees_only_the_own_offset():
@@ -506,9 +395,7 @@ def test_round_trip(tmp_path):
     "text_level", "bool_code", "no_own_offset", "no_own_noise", "negative_own_noise", "text_own_offset",
     "six_bit_trims", "no_path_lsb", "no_path_range", "no_quiet_noise", "zero_path_lsb", "negative_path_range",
     "negative_quiet_noise", "text_path_lsb", "no_scan_levels", "short_scan_levels", "nan_scan_level",
-    "no_scan_ratio", "zero_scan_ratio", "scan_ratio_over_one", "text_scan_ratio", "no_edge_offsets",
-    "no_edge_offset_odd", "text_edge_offset", "edge_levels_in_one_code", "edge_levels_without_scan",
-    "short_edge_levels", "nan_edge_scan_level",
+    "no_scan_ratio", "zero_scan_ratio", "scan_ratio_over_one", "text_scan_ratio",
 ])
 def test_damaged_case_refused(tmp_path, damage):
     data = plain_case()
@@ -567,25 +454,6 @@ def test_damaged_case_refused(tmp_path, damage):
         data["scan_gain_ratio"] = 1.2
     elif damage == "text_scan_ratio":
         data["scan_gain_ratio"] = "0.5"
-    elif damage == "no_edge_offsets":
-        del data["edge_slicer_offset_v"]
-    elif damage == "no_edge_offset_odd":
-        del data["edge_slicer_offset_v"]["odd"]
-    elif damage == "text_edge_offset":
-        data["edge_slicer_offset_v"]["even"] = "3 mV"
-    elif damage.startswith("edge_levels") or damage in ("short_edge_levels", "nan_edge_scan_level"):
-        for entry in data["codes"]:
-            entry["edge_levels_v"] = list(entry["levels_v"])
-            entry["edge_scan_levels_v"] = list(entry["scan_levels_v"])
-        if damage == "edge_levels_in_one_code":
-            for entry in data["codes"][1:]:
-                del entry["edge_levels_v"], entry["edge_scan_levels_v"]
-        elif damage == "edge_levels_without_scan":
-            del data["codes"][6]["edge_scan_levels_v"]
-        elif damage == "short_edge_levels":
-            data["codes"][3]["edge_levels_v"] = data["codes"][3]["edge_levels_v"][:-1]
-        else:
-            data["codes"][12]["edge_scan_levels_v"][40] = float("nan")
     elif damage.startswith("no_"):
         del data[{"no_path_lsb": "path_lsb_v", "no_path_range": "path_range_v",
                   "no_quiet_noise": "quiet_noise_v_rms", "no_scan_ratio": "scan_gain_ratio"}[damage]]
@@ -600,22 +468,6 @@ def test_damaged_case_refused(tmp_path, damage):
     with pytest.raises(CaseError):
         load_case(write(tmp_path, data))
     print(f"{damage}: refused")
-
-
-def test_round_trip_with_the_edge_slicers(tmp_path):
-    data = plain_case(edge_even=0.012, edge_odd=-0.008)
-    pattern = logicbench.edge_pattern()
-    for entry in data["codes"]:
-        entry["edge_levels_v"] = list(0.2 * pattern)
-        entry["edge_scan_levels_v"] = list(0.07 * pattern)
-    case = load_case(write(tmp_path, data))
-    again = load_case(write(tmp_path, to_json(case)))
-    assert again["edge_offsets"] == {"even": 0.012, "odd": -0.008}
-    assert np.array_equal(again["edge_levels"], case["edge_levels"])
-    assert again["edge_scan_levels"][5][0] == 0.07 * pattern[0]
-    plain = load_case(write(tmp_path, plain_case()))
-    assert plain["edge_levels"] is None and "edge_levels_v" not in to_json(plain)["codes"][0]
-    print("edge offsets and crossing levels write back unchanged, and a case without crossings stays without")
 
 
 def test_garbled_and_missing_file(tmp_path):
@@ -710,12 +562,11 @@ def test_clipped_case_needs_an_unclipped_code():
 
 def test_case_list():
     letters = [case.letter for case in logicbench.CASES]
-    assert letters == list("abcdefghijklmnopqr")
+    assert letters == list("abcdefghijklmnop")
     assert len({case.seed for case in logicbench.CASES}) == len(letters)
     causes = {case.letter: case.expect.get("cause") for case in logicbench.CASES}
     assert (causes["b"], causes["j"], causes["l"], causes["m"], causes["n"], causes["o"]) == (2, 1, 8, 8, 10, 9)
-    assert causes["q"] == 11 and logicbench.CASES[-1].expect["edge_shift"] == logicbench.EDGE_SHIFT
-    print("eighteen cases, each with its own seed")
+    print("sixteen cases, each with its own seed")
 
 
 # widening a case file of 6-bit trims

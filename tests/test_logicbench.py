@@ -154,17 +154,6 @@ def test_case_file_without_the_scan_figures_fails(tmp_path, capsys):
         assert f"missing key(s) {key}" in output and "make case" in output
 
 
-def test_case_file_without_the_edge_offsets_fails(tmp_path, capsys):
-    print("a case file written before the edge slicers stops the logic bench with exit 2 and names the missing key")
-    data = json.loads(stand_in_case(tmp_path).read_text())
-    del data["edge_slicer_offset_v"]
-    old = tmp_path / "without_edge_offsets.json"
-    old.write_text(json.dumps(data))
-    assert logicbench.main(["--case", str(old), "--folder", str(tmp_path / "edge")]) == 2
-    output = capsys.readouterr().out
-    assert "missing key(s) edge_slicer_offset_v" in output and "make case" in output
-
-
 def failing(result):
     """A copy of result with one failed check."""
     return {**result, "checks": result["checks"] + [{"name": "path residual", "ok": False, "detail": "14.3 mV"}]}

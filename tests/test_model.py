@@ -392,21 +392,6 @@ def test_case_file_round_trip(tmp_path, loud_code):
     assert len(entry["levels_v"]) == 127
     assert np.allclose(entry["levels_v"], model.slicer_levels(char, 15, bits, entry["phase_s"]), atol=0)
 
-    # The pulse runs straight between its cursors, so the small-signal level half a UI after bit n is
-    # the mean of bits n and n + 1, and the amplifier's curve maps it as it maps a bit.
-    small = LA_GAIN * model.levels(TIME, through(code_cursors(15)), bits, MAIN)
-    crossing = (small + np.roll(small, -1)) / 2
-    assert np.allclose(entry["edge_levels_v"], LA_LIMIT * np.tanh(crossing / LA_LIMIT), atol=2e-6, rtol=0)
-    small_scan = small * SCAN_GAIN / LA_GAIN
-    crossing_scan = (small_scan + np.roll(small_scan, -1)) / 2
-    assert np.allclose(entry["edge_scan_levels_v"], SCAN_LIMIT * np.tanh(crossing_scan / SCAN_LIMIT), atol=2e-6,
-                       rtol=0)
-    assert read["edge_slicer_offset_v"] == {"even": 0.0, "odd": 0.0}
-    runs = [n for n in range(127) if bits[n] == bits[(n + 1) % 127] != bits[n - 1]]
-    print(f"crossing levels at the edge phase: after {len(runs)} bits that start a run, "
-          f"{min(abs(entry['edge_levels_v'][n]) for n in runs) * 1e3:.1f} mV or more, with the run's sign")
-    assert all(np.sign(entry["edge_levels_v"][n]) == (1 if bits[n] else -1) for n in runs)
-
     # trims reach every code and rise
     for name, lsb in (("fine", 3e-3), ("coarse", 12e-3)):
         table = np.array(read["trim_v"][name])

@@ -18,24 +18,18 @@ module lane_logic (
   input  logic        clk_2g,
   input  logic        rst_n,
   input  logic [7:0]  dout,
-  input  logic [7:0]  dout_edge,
   output logic        clk_1g,
   output logic [15:0] word,
-  output logic [15:0] edge_word,
   output logic [15:0] prbs_word,
   output logic [3:0]  ctle_code,
   output logic [6:0]  trim_even,
   output logic [6:0]  trim_odd,
-  output logic [6:0]  trim_edge_even,
-  output logic [6:0]  trim_edge_odd,
   output logic        trim_range,
   output logic [7:0]  path_code,
   output logic        mute,
   output logic        zero,
   output logic        idle_req,
   output logic        scan,
-  output logic [6:0]  phase_data,
-  output logic [6:0]  phase_edge,
   output logic        ready,
   output logic        fail,
   input  logic        psel,
@@ -47,7 +41,6 @@ module lane_logic (
   output logic        pready
 );
   logic [3:0] held;
-  logic [15:0] edge_held;
 
   always_ff @(posedge clk_2g or negedge rst_n) begin
     if (!rst_n) clk_1g <= 1'b0;
@@ -60,17 +53,11 @@ module lane_logic (
   end
 
   always_ff @(posedge clk_2g) held <= held;
-  always_ff @(posedge clk_2g) edge_held <= edge_held;
 
   assign prbs_word = 16'h207F;
   assign ctle_code = CTLE_CODE;
   assign trim_even = 7'd0;
   assign trim_odd = TRIM_ODD;
-  assign trim_edge_even = 7'd0;
-  assign trim_edge_odd = TRIM_EDGE_ODD;
-  assign edge_word = EDGE_WORD;
-  assign phase_data = 7'd0;
-  assign phase_edge = PHASE_EDGE;
   assign trim_range = 1'b0;
   assign path_code = PATH_CODE;
   MUTE
@@ -92,10 +79,6 @@ FAULTS = {
     "undriven scan": ({"SCAN": ""}, 1, ["scan"]),
     "path sign bit unknown": ({"PATH_CODE": "{1'bx, 7'd0}"}, 1, ["path_code[7]"]),
     "top trim bit unknown": ({"TRIM_ODD": "{1'bx, 6'd0}"}, 1, ["trim_odd[6]"]),
-    "edge trim bit unknown": ({"TRIM_EDGE_ODD": "{6'd0, 1'bx}"}, 1, ["trim_edge_odd[0]"]),
-    "edge phase unknown": ({"PHASE_EDGE": "7'bx"}, 7, [f"phase_edge[{bit}]" for bit in range(7)]),
-    "edge_word from a register without reset": ({"EDGE_WORD": "edge_held"}, 16,
-                                                [f"edge_word[{bit}]" for bit in range(16)]),
     "ctle_code from a register without reset": ({"CTLE_CODE": "held"}, 4,
                                                 [f"ctle_code[{bit}]" for bit in range(4)]),
     "prdata[3] unknown at one address": ({"PRDATA": "paddr == 8'h42 ? 16'h0008 & 16'hxxxx : 16'h0000"},
@@ -107,8 +90,7 @@ def stand_in(folder, replacements):
     text = STAND_IN
     defaults = {"MUTE": "assign mute = 1'b1;", "ZERO": "assign zero = 1'b0;", "IDLE_REQ": "assign idle_req = 1'b1;",
                 "SCAN": "assign scan = 1'b0;",
-                "CTLE_CODE": "4'd0", "TRIM_ODD": "7'd0", "PATH_CODE": "8'd0", "PRDATA": "16'h0000",
-                "TRIM_EDGE_ODD": "7'd0", "PHASE_EDGE": "7'd32", "EDGE_WORD": "16'h0000"}
+                "CTLE_CODE": "4'd0", "TRIM_ODD": "7'd0", "PATH_CODE": "8'd0", "PRDATA": "16'h0000"}
     for key, value in {**defaults, **replacements}.items():
         text = text.replace(key, value)
     path = Path(folder) / "stand_in.sv"
@@ -123,7 +105,7 @@ def test_counts_unknown_bits_of_a_stand_in(tmp_path, fault):
     print(f"{fault}: unknown_outputs = {result.unknown_outputs} ({', '.join(result.unknown_bits) or 'none'})")
     assert result.unknown_outputs == count
     assert result.unknown_bits == names
-    assert result.output_bits == 127
+    assert result.output_bits == 83
 
 
 def test_lane_logic_has_no_unknown_output(tmp_path):

@@ -1,4 +1,4 @@
-"""Lane logic unit tests: PRBS7 words and the deserialiser's order in Icarus, synthesis and lint"""
+"""Lane logic unit tests: PRBS7 words in Icarus, synthesis and lint"""
 
 import re
 import shlex
@@ -15,9 +15,6 @@ from angus.prbs import prbs7
 ROOT = Path(__file__).resolve().parents[1]
 PRBS_TB = ROOT / "tests" / "rtl" / "prbs7_tb.sv"
 PRBS_SOURCES = [ROOT / "rtl" / name for name in ("lane_pkg.sv", "prbs7_gen.sv", "prbs7_check.sv")]
-DESER_TB = ROOT / "tests" / "rtl" / "deser_tb.sv"
-BYTE_LINE = re.compile(r"byte (\d+) ([0-9a-f]{2}) ([0-9a-f]{2})")
-DESER_WORD_LINE = re.compile(r"word (\d+) ([0-9a-f]{4}) ([0-9a-f]{4})")
 WORD_LINE = re.compile(r"word (\d+) ([0-9a-f]{4}) source (\d) locked (\d) checked (\d) "
                        r"word_errors (\d+) (\d+) errors (\d+) (\d+) seen (\d) (\d) (\d) (\d)")
 FLIPS = {30: 0x0010, 40: 0x0080, 50: 0x0003, 60: 0x8000}
@@ -128,86 +125,6 @@ def test_checker_never_locks_on_a_constant_stream(prbs_rows, source, name):
     assert len(rows) > 40
     assert not any(row["locked"] for row in rows[1:])
     print(f"no lock in {len(rows)} words of {name}")
-
-
-# the deserialiser's word and edge word
-
-def run_deser_bench(folder):
-    """Compile and run the deserialiser testbench; return its bytes and words."""
-    image = folder / "deser_tb.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "deser_tb", "-o", str(image),
-                               str(ROOT / "rtl" / "rx_deser.sv"), str(DESER_TB)],
-                              capture_output=True, text=True, timeout=LIMIT_S)
-    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-    simulated = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=LIMIT_S)
-    assert simulated.returncode == 0, simulated.stdout + simulated.stderr
-    assert "deser_tb_complete" in simulated.stdout.splitlines()
-    bytes_sent, words = [], []
-    for line in simulated.stdout.splitlines():
-        if match := BYTE_LINE.fullmatch(line):
-            bytes_sent.append((int(match.group(2), 16), int(match.group(3), 16)))
-        elif match := DESER_WORD_LINE.fullmatch(line):
-            words.append((int(match.group(2), 16), int(match.group(3), 16)))
-    assert len(bytes_sent) > 100 and len(words) > 50
-    return bytes_sent, words
-
-
-def serial(bytes_sent, column):
-    """Serial stream of one port: bit 2k of each byte from port bit k, bit 2k + 1 from port bit 4 + k."""
-    bits = []
-    for values in bytes_sent:
-        value = values[column]
-        for k in range(4):
-            bits += [value >> k & 1, value >> (4 + k) & 1]
-    return np.array(bits)
-
-
-def word_bits(value):
-    return np.array([value >> bit & 1 for bit in range(16)])
-
-
-def alignment(bytes_sent, words):
-    """The one serial offset at which every word after the first two holds 16 data bits in order,
-    and whether each edge word holds the edge bits of the same places there."""
-    data, edges = serial(bytes_sent, 0), serial(bytes_sent, 1)
-    found = [offset for offset in range(-64, 64)
-             if all(16 * index + offset >= 0 and np.array_equal(
-                 word_bits(word), data[16 * index + offset:16 * index + offset + 16])
-                 for index, (word, _) in enumerate(words[2:-2], start=2))]
-    if len(found) != 1:
-        return None, False
-    offset = found[0]
-    aligned = all(np.array_equal(word_bits(edge), edges[16 * index + offset:16 * index + offset + 16])
-                  for index, (_, edge) in enumerate(words[2:-2], start=2))
-    return offset, aligned
-
-
-@pytest.fixture(scope="module")
-def deser_rows(tmp_path_factory):
-    print("running the deserialiser with two unrelated streams on dout and dout_edge in Icarus")
-    return run_deser_bench(tmp_path_factory.mktemp("deser"))
-
-
-def test_edge_word_is_aligned_with_word(deser_rows):
-    bytes_sent, words = deser_rows
-    offset, aligned = alignment(bytes_sent, words)
-    assert offset is not None, "no single serial offset holds every word"
-    assert aligned
-    print(f"{len(words) - 4} words in serial order at offset {offset}, each edge word at the same places")
-
-
-@pytest.mark.parametrize("slip", ["edge nibbles swapped", "edge one byte late", "edge bits reversed"])
-def test_alignment_catches_a_slipped_edge_stream(deser_rows, slip):
-    bytes_sent, words = deser_rows
-    if slip == "edge nibbles swapped":
-        moved = [(data, (edge >> 4) | (edge & 0xF) << 4) for data, edge in bytes_sent]
-    elif slip == "edge one byte late":
-        moved = [(data, bytes_sent[index - 1][1] if index else 0) for index, (data, _) in enumerate(bytes_sent)]
-    else:
-        moved = [(data, int(f"{edge:08b}"[::-1], 2)) for data, edge in bytes_sent]
-    offset, aligned = alignment(moved, words)
-    assert offset is not None and not aligned
-    print(f"{slip}: the words still align at offset {offset}, the edge words do not")
 
 
 def make(*arguments):

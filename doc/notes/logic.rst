@@ -27,18 +27,6 @@ Cause: ``checker`` is a SystemVerilog keyword.
 
 Fix: the instance is named ``check``.
 
-The edge slicers' input could not be named edge
-------------------------------------------------
-
-Symptom: a module with an input named ``edge`` stopped Icarus, Verilator and
-read_slang alike with a syntax error at the port.
-
-Cause: ``edge`` is a keyword of Verilog and SystemVerilog (an edge control
-specifier, and an event in ``@(edge clk)``).
-
-Fix: the port is ``dout_edge``, beside ``dout``. The lane deck must connect
-the edge demux's outputs to that name.
-
 Icarus refused a bit of a variably indexed packed array
 -------------------------------------------------------
 

@@ -12,12 +12,7 @@ READY = 5
 FAIL = 6
 TRIM_WIDTH = 7
 PATH_WIDTH = 8
-PHASE_WIDTH = 7
-PHASE_STEPS = 1 << PHASE_WIDTH
-EDGE_QUARTER = 32
-CONTROLS = ("ctle_code", "trim_even", "trim_odd", "trim_range", "path_code", "mute", "zero", "idle_req", "scan",
-            "trim_edge_even", "trim_edge_odd")
-SIGNED_CONTROLS = ("trim_even", "trim_odd", "trim_edge_even", "trim_edge_odd", "path_code")
+CONTROLS = ("ctle_code", "trim_even", "trim_odd", "trim_range", "path_code", "mute", "zero", "idle_req", "scan")
 
 # register addresses
 CONTROL = 0x00
@@ -43,11 +38,6 @@ PATH = 0x22
 OVERRIDE_PATH = 0x23
 PATH_CHECK_DISTANCE = 0x24
 MIDPOINTS = 0x25
-EDGE_CAL_RESULT = 0x26
-EDGE_TRIMS = 0x27
-OVERRIDE_EDGE_TRIMS = 0x28
-PHASE = 0x29
-EDGE_OFFSET = 0x2A
 SPAN = 0x30
 
 
@@ -65,9 +55,8 @@ def state_name(state):
 
 
 def decode_status(word):
-    """STATUS, with the slicers that failed CAL's first step as a 4-bit mask (even, odd, edge even, edge odd)."""
     return {"state": word & 7, "cause": (word >> 4) & 0xF, "locked": bool(word >> 8 & 1),
-            "clipped": bool(word >> 9 & 1), "cal_fails": word >> 10 & 0xF}
+            "clipped": bool(word >> 9 & 1)}
 
 
 def decode_codes(word):
@@ -85,11 +74,6 @@ def decode_trims(word):
     return {"even": signed(word, TRIM_WIDTH), "odd": signed(word >> TRIM_WIDTH, TRIM_WIDTH)}
 
 
-def decode_phase(word):
-    """PHASE: the phase_data register in [6:0] and phase_edge as driven in [13:7]."""
-    return {"data": word & 0x7F, "edge": word >> PHASE_WIDTH & 0x7F}
-
-
 def decode_opening(word):
     """OPENING[c]: the even and odd inner openings, a clipped edge and the lock."""
     return {"even": word & 0x7F, "odd": word >> 7 & 0x7F, "clipped": bool(word >> 14 & 1),
@@ -104,15 +88,6 @@ def decode_span(word):
 def decode_edges(word):
     return {"lower": signed(word, TRIM_WIDTH), "upper": signed(word >> TRIM_WIDTH, TRIM_WIDTH),
             "lower_clipped": bool(word >> 14 & 1), "upper_clipped": bool(word >> 15 & 1)}
-
-
-def to_byte(decisions):
-    """Eight decisions in serial order as a demux byte: even bits to [3:0], odd bits to [7:4], oldest first."""
-    byte = 0
-    for index in range(4):
-        byte |= int(decisions[2 * index]) << index
-        byte |= int(decisions[2 * index + 1]) << (index + 4)
-    return byte
 
 
 class LaneBench:
@@ -145,9 +120,10 @@ class LaneBench:
             value = getattr(self.dut, name).value
             if not value.is_resolvable:
                 return None
-            width = PATH_WIDTH if name == "path_code" else TRIM_WIDTH
-            values.append(signed(int(value), width) if name in SIGNED_CONTROLS else int(value))
-        return tuple(values)
+            values.append(int(value))
+        ctle_code, trim_even, trim_odd, trim_range, path_code, mute, zero, idle_req, scan = values
+        return (ctle_code, signed(trim_even, TRIM_WIDTH), signed(trim_odd, TRIM_WIDTH), trim_range,
+                signed(path_code, PATH_WIDTH), mute, zero, idle_req, scan)
 
     def record(self):
         controls = self.controls or (None,) * len(CONTROLS)
@@ -158,11 +134,7 @@ class LaneBench:
         self.trace.append(entry)
 
     async def drive(self):
-        """Clock clk_2g, and after each falling edge put the next eight decisions on dout and dout_edge.
-
-        Edge bit n is the decision at the crossing after data bit n, so each edge byte takes
-        dout's order.
-        """
+        """Clock clk_2g, and after each falling edge put the next eight decisions on dout."""
         dut = self.dut
         while True:
             dut.clk_2g.value = 1
@@ -177,30 +149,28 @@ class LaneBench:
                 if not self.unknown_note:
                     self.unknown_note = f"at {self.now_s() * 1e9:.3f} ns"
                 decisions = self.model.rng.random(8) < 0.5
-                edges = self.model.edge_rng.random(8) < 0.5
             else:
                 if controls != self.controls:
                     self.controls = controls
                     self.record()
                 # a partner that honours idle_req sends nothing while it is high
-                (ctle_code, trim_even, trim_odd, trim_range, path_code, mute, zero, idle_req, scan,
-                 trim_edge_even, trim_edge_odd) = controls
-                quiet = bool(idle_req) and self.partner_idles
-                decisions = self.model.decide(self.bit, 8, ctle_code, trim_even, trim_odd, trim_range, path_code,
-                                              mute, zero, quiet, scan=bool(scan))
-                edges = self.model.decide_edges(self.bit, 8, ctle_code, trim_edge_even, trim_edge_odd, trim_range,
-                                                path_code, mute, zero, quiet, scan=bool(scan))
+                quiet = bool(controls[7]) and self.partner_idles
+                decisions = self.model.decide(self.bit, 8, *controls[:7], quiet, scan=bool(controls[8]))
             self.bit += 8
             self.periods += 1
-            dut.dout.value = to_byte(decisions)
-            dut.dout_edge.value = to_byte(edges)
+
+            # even bits to dout[3:0], odd bits to dout[7:4], oldest first
+            word = 0
+            for index in range(4):
+                word |= int(decisions[2 * index]) << index
+                word |= int(decisions[2 * index + 1]) << (index + 4)
+            dut.dout.value = word
             await Timer(HALF_PS - DOUT_DELAY_PS, unit="ps")
 
     def start(self):
         dut = self.dut
         dut.rst_n.value = 0
         dut.dout.value = 0
-        dut.dout_edge.value = 0
         dut.psel.value = 0
         dut.penable.value = 0
         dut.pwrite.value = 0

@@ -6,16 +6,13 @@ import os
 import traceback
 
 import cocotb
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import Timer
 
-from angus.logic_model import CLOSED, EDGE_SLICERS, SLICERS, TRIM_MAX, TRIM_MIN, LogicModel, Score, tie_choices
-from angus.prbs import PERIOD, prbs7
-from lane_bench import (CAL_RESULT, CHECK_DISTANCE, CODES, CONTROL, CONTROLS, EDGE_CAL_RESULT, EDGE_OFFSET,
-                        EDGE_QUARTER, EDGE_TRIMS, EDGES_EVEN, EDGES_ODD, ERRORS_EVEN, ERRORS_ODD, FAIL, MIDPOINTS,
-                        OPENING, PATH, PATH_CHECK_DISTANCE, PHASE, PHASE_STEPS, PHASE_WIDTH, READY, SPAN, STATUS,
+from angus.logic_model import CLOSED, SLICERS, TRIM_MAX, TRIM_MIN, LogicModel, Score, tie_choices
+from lane_bench import (CAL_RESULT, CHECK_DISTANCE, CODES, CONTROL, EDGES_EVEN, EDGES_ODD, ERRORS_EVEN,
+                        ERRORS_ODD, FAIL, MIDPOINTS, OPENING, PATH, PATH_CHECK_DISTANCE, READY, SPAN, STATUS,
                         TIMEOUT_CAL, TRAIN_CYCLES, TRIMS, BenchError, LaneBench, decode_codes, decode_edges,
-                        decode_opening, decode_path, decode_phase, decode_span, decode_status, decode_trims,
-                        signed, state_name)
+                        decode_opening, decode_path, decode_span, decode_status, decode_trims, state_name)
 
 # limits in clk_1g cycles
 END_LIMIT = 256 + 2048 + 16384 + 1024 + 2000
@@ -33,11 +30,7 @@ CYCLE_S = 1e-9
 CAL_TOLERANCE = 2
 PATH_TOLERANCE = 2
 NOISE_Q = 4.5
-CONTROL_KEYS = CONTROLS
-ALL_SLICERS = SLICERS + EDGE_SLICERS
-FAIL_BITS = {name: 1 << index for index, name in enumerate(ALL_SLICERS)}
-EDGE_ORDER_WORDS = 64
-PHASE_WRITES = ((100, -5), (120, 10))
+CONTROL_KEYS = ("ctle_code", "trim_even", "trim_odd", "trim_range", "path_code", "mute", "zero", "idle_req", "scan")
 
 
 class Checks:
@@ -52,11 +45,6 @@ class Checks:
 def start_candidates(cal_code):
     # SEARCH starts each slicer at its fine code / 2, rounded
     return sorted({math.floor(cal_code / 2), math.ceil(cal_code / 2)})
-
-
-def coarse_centre(cal_code):
-    """A fine code in the coarse range, rounded half up, as the logic holds the edge slicers in SEARCH."""
-    return (cal_code + 1) >> 1
 
 
 def code_band(model, code, starts, margin_v, path_code):
@@ -141,17 +129,10 @@ async def read_all(bench):
     values = {"status": decode_status(await bench.read(STATUS)),
               "codes": decode_codes(await bench.read(CODES))}
     trims = decode_trims(await bench.read(TRIMS))
-    edge_trims = decode_trims(await bench.read(EDGE_TRIMS))
     path = decode_path(await bench.read(PATH))
-    phase = decode_phase(await bench.read(PHASE))
-    values["codes"].update(trim_even=trims["even"], trim_odd=trims["odd"], path_code=path["driven"],
-                           trim_edge_even=edge_trims["even"], trim_edge_odd=edge_trims["odd"],
-                           phase_data=phase["data"], phase_edge=phase["edge"])
+    values["codes"].update(trim_even=trims["even"], trim_odd=trims["odd"], path_code=path["driven"])
     values["cal"] = decode_trims(await bench.read(CAL_RESULT))
-    edge_cal = decode_trims(await bench.read(EDGE_CAL_RESULT))
-    values["cal"].update(edge_even=edge_cal["even"], edge_odd=edge_cal["odd"])
     values["cal"]["path"] = path["found"]
-    values["edge_offset"] = signed(await bench.read(EDGE_OFFSET), PHASE_WIDTH)
     values["check_distance"] = await bench.read(CHECK_DISTANCE)
     values["path_check_distance"] = await bench.read(PATH_CHECK_DISTANCE)
     values["midpoints"] = decode_trims(await bench.read(MIDPOINTS))
@@ -268,16 +249,9 @@ def check_common(bench, checks, values, result):
     result["train_cycles"] = values["train_cycles"]
     codes = values["codes"]
     controls = bench.read_controls()
-    phases = (bench.port("phase_data"), bench.port("phase_edge"))
-    checks.check("CODES, TRIMS, EDGE_TRIMS, PATH and PHASE match the driven ports",
-                 controls is not None and controls == tuple(codes[key] for key in CONTROL_KEYS)
-                 and phases == (codes["phase_data"], codes["phase_edge"]),
-                 f"registers {codes}, ports {controls} and phases {phases}")
-    wanted = (codes["phase_data"] + EDGE_QUARTER + values["edge_offset"]) % PHASE_STEPS
-    checks.check("phase_data 0, and phase_edge a quarter period and EDGE_OFFSET later",
-                 codes["phase_data"] == 0 and codes["phase_edge"] == wanted,
-                 f"phase_data {codes['phase_data']}, phase_edge {codes['phase_edge']}, "
-                 f"EDGE_OFFSET {values['edge_offset']}")
+    checks.check("CODES and TRIMS match the driven ports",
+                 controls is not None and controls == tuple(codes[key] for key in CONTROL_KEYS),
+                 f"CODES and TRIMS {codes}, ports {controls}")
     distance = result.get("check_distance_written", CHECK_DISTANCE_DEFAULT)
     checks.check(f"CHECK_DISTANCE reads {distance}", values["check_distance"] == distance,
                  f"read {values['check_distance']}")
@@ -332,10 +306,8 @@ async def check_ready(bench, model, checks, values, result, expect):
 
     # calibration against each slicer's own offset, seen with zero high, and a check distance
     # that quiet slicers pass
-    for slicer in ALL_SLICERS:
+    for slicer in SLICERS:
         check_calibration(model, checks, values, slicer)
-    checks.check("STATUS names no slicer that failed CAL", status["cal_fails"] == 0,
-                 f"mask {status['cal_fails']:04b}")
     table = model.trims["fine"]
     lsb = (table[-1] - table[0]) / (len(table) - 1)
     checks.check("check distance at least 3 sigma of the zero-mode noise plus one LSB",
@@ -367,14 +339,10 @@ async def check_ready(bench, model, checks, values, result, expect):
     result["model_bands"] = [[min(band["openings"][0][0], band["openings"][1][0]),
                               min(band["openings"][0][1], band["openings"][1][1])] for band in bands]
 
-    # each code of the search starts from the calibrated centre, and the edge slicers stay there
+    # each code of the search starts from the calibrated centre
     late = search_starts(bench.trace[bench.release_index:], starts)
     checks.check("SEARCH holds each code at the calibrated centre before probing", not late,
                  f"codes and trims {late[:4]}, centre candidates {starts}")
-    centres = {slicer: coarse_centre(values["cal"][slicer]) for slicer in EDGE_SLICERS}
-    moved = edge_search_findings(bench.trace[bench.release_index:], centres)
-    checks.check("SEARCH holds both edge slicers at their calibrated centre in the coarse range", not moved,
-                 f"{'; '.join(moved[:3])}, centres {centres}")
 
     # the chosen code
     chosen = codes["ctle_code"]
@@ -403,9 +371,6 @@ async def check_ready(bench, model, checks, values, result, expect):
                      and found["upper_clipped"] == (found["upper"] == TRIM_MAX), f"{found}")
         checks.check(f"trim_{slicer} is CAL's result", codes[f"trim_{slicer}"] == values["cal"][slicer],
                      f"trim {codes[f'trim_{slicer}']}, CAL_RESULT {values['cal'][slicer]}")
-        checks.check(f"trim_edge_{slicer} is CAL's result",
-                     codes[f"trim_edge_{slicer}"] == values["cal"][f"edge_{slicer}"],
-                     f"trim {codes[f'trim_edge_{slicer}']}, EDGE_CAL_RESULT {values['cal'][f'edge_{slicer}']}")
         wanted = min(TRIM_MAX, max(TRIM_MIN, found["upper"] + found["lower"]))
         checks.check(f"MIDPOINTS reports the midpoint of EDGES_{slicer.upper()}",
                      values["midpoints"][slicer] == wanted,
@@ -518,17 +483,14 @@ async def finish(bench, model, checks, values, result, expect, end):
 
     if "rail" in expect:
         railed, rail = expect["rail"]
-        others = [name for name in ALL_SLICERS if name != railed]
+        other = "even" if railed == "odd" else "odd"
         checks.check(f"{railed} calibration ends at the rail {rail}",
                      values["cal"][railed] == rail, f"CAL_RESULT {railed} {values['cal'][railed]}")
         checks.check(f"the model finds the {railed} offset beyond the fine range",
-                     not model.within_fine_range(railed) and all(model.within_fine_range(name) for name in others),
-                     f"own offsets {model.own_offsets * 1e3} mV, edge {model.edge_own_offsets * 1e3} mV")
-        checks.check(f"STATUS names the {railed} slicer alone as failed", status["cal_fails"] == FAIL_BITS[railed],
-                     f"mask {status['cal_fails']:04b}")
+                     not model.within_fine_range(railed) and model.within_fine_range(other),
+                     f"own offsets {model.own_offsets * 1e3} mV")
         if rail == TRIM_MIN:
-            for name in others:
-                check_calibration(model, checks, values, name)
+            check_calibration(model, checks, values, other)
     if "quiet" in expect:
         # the check fails on the model's noise, not on an offset that CAL could not reach
         reach = all(model.within_fine_range(slicer) for slicer in SLICERS)
@@ -608,79 +570,6 @@ async def finish(bench, model, checks, values, result, expect, end):
     if "all_closed" in expect:
         left = [code for code in range(16) if not shut(code)]
         checks.check("every code unlocked with openings and spans 0", not left, f"open or locked: {left}")
-    if "edge_shift" in expect and bench.port("ready") == 1:
-        await check_edge_order(bench, model, checks, result, values)
-        await check_phase_writes(bench, checks)
-
-
-def edge_order_findings(words, edge_bits):
-    """Words whose edge word is not the expected edge bits at the places of its data bits.
-
-    words holds (word, edge_word) pairs, and edge_bits the decision expected at the crossing
-    after each bit of the PRBS7 period. A word must be a 16-bit window of PRBS7, which finds
-    its place in the period.
-    """
-    data = prbs7(PERIOD)
-    findings = []
-    for index, (word, edge_word) in enumerate(words):
-        bits = [word >> k & 1 for k in range(16)]
-        places = [start for start in range(PERIOD) if all(data[(start + k) % PERIOD] == bits[k] for k in range(16))]
-        if len(places) != 1:
-            findings.append(f"word {index} ({word:04X}) is not a PRBS7 window")
-            continue
-        wanted = sum(int(edge_bits[(places[0] + k) % PERIOD]) << k for k in range(16))
-        if edge_word != wanted:
-            findings.append(f"word {index} at bit {places[0]}: edge_word {edge_word:04X}, expected {wanted:04X}")
-    return findings
-
-
-async def capture_words(bench, count):
-    """word and edge_word for count clk_1g cycles, sampled between rising edges."""
-    words = []
-    for _ in range(count):
-        await FallingEdge(bench.dut.clk_1g)
-        word, edge_word = bench.dut.word.value, bench.dut.edge_word.value
-        if not (word.is_resolvable and edge_word.is_resolvable):
-            raise BenchError(f"word or edge_word unknown at {bench.now_s() * 1e9:.1f} ns")
-        words.append((int(word), int(edge_word)))
-    return words
-
-
-async def check_edge_order(bench, model, checks, result, values):
-    """edge_word against the case's known crossing pattern, word by word, in READY."""
-    codes = values["codes"]
-    volts = model.edge_volts(0, PERIOD, codes["ctle_code"], codes["trim_edge_even"], codes["trim_edge_odd"], 0,
-                             codes["path_code"], 0, 0, False)
-    clearance = float(min(abs(volts)))
-    checks.check(f"the known crossing pattern clears {NOISE_Q} sigma of noise at every crossing",
-                 clearance >= NOISE_Q * model.noise,
-                 f"least {clearance * 1e3:.1f} mV against sigma {model.noise * 1e3:.2f} mV")
-    words = await capture_words(bench, EDGE_ORDER_WORDS)
-    findings = edge_order_findings(words, volts > 0)
-    result["edge_order_findings"] = findings
-    checks.check(f"edge_word holds the crossing after each bit of word, in {EDGE_ORDER_WORDS} words", not findings,
-                 "; ".join(findings[:3]))
-
-
-async def check_phase_writes(bench, checks):
-    """PHASE and EDGE_OFFSET writes reach both ports, the edge phase modulo 128."""
-    for phase, offset in PHASE_WRITES:
-        await bench.write(PHASE, phase)
-        await bench.write(EDGE_OFFSET, offset & (PHASE_STEPS - 1))
-        await bench.cycles(2)
-        wanted = (phase, (phase + EDGE_QUARTER + offset) % PHASE_STEPS)
-        ports = (bench.port("phase_data"), bench.port("phase_edge"))
-        read = decode_phase(await bench.read(PHASE))
-        checks.check(f"PHASE {phase} and EDGE_OFFSET {offset} drive phase_data {wanted[0]} and phase_edge "
-                     f"{wanted[1]}", ports == wanted and (read["data"], read["edge"]) == wanted,
-                     f"ports {ports}, PHASE reads {read}")
-
-
-def edge_search_findings(trace, centres):
-    """Trace entries in SEARCH's coarse range whose edge trims are not the calibrated centres."""
-    return [f"edge trims {entry['trim_edge_even']}/{entry['trim_edge_odd']} at {entry['time_s'] * 1e9:.1f} ns"
-            for entry in trace if entry["trim_range"] == 1
-            and (entry["trim_edge_even"], entry["trim_edge_odd"]) != (centres["edge_even"], centres["edge_odd"])]
 
 
 async def scenario_reset_search(bench, model, checks, result, expect):
@@ -709,11 +598,8 @@ async def scenario_reset_search(bench, model, checks, result, expect):
              if any(values["openings"][code].values()) or any(values["spans"][code].values())]
     clean = (values["status"]["state"] in (0, 1) and values["status"]["cause"] == 0 and not stale
              and values["codes"] == {"ctle_code": 0, "trim_range": 0, "mute": 1, "zero": 0, "idle_req": 1, "scan": 0,
-                                     "trim_even": 0, "trim_odd": 0, "path_code": 0, "trim_edge_even": 0,
-                                     "trim_edge_odd": 0, "phase_data": 0,
-                                     "phase_edge": (EDGE_QUARTER + values["edge_offset"]) % PHASE_STEPS}
-             and values["cal"] == {"even": 0, "odd": 0, "edge_even": 0, "edge_odd": 0, "path": 0}
-             and values["status"]["cal_fails"] == 0
+                                     "trim_even": 0, "trim_odd": 0, "path_code": 0}
+             and values["cal"] == {"even": 0, "odd": 0, "path": 0}
              and values["check_distance"] == CHECK_DISTANCE_DEFAULT
              and values["path_check_distance"] == PATH_CHECK_DISTANCE_DEFAULT
              and all(word == 0 for word in (await bench.read(EDGES_EVEN), await bench.read(EDGES_ODD))))

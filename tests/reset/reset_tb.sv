@@ -4,13 +4,12 @@
 module reset_tb;
 
   localparam int HALF_PERIOD_PS = 250;
-  localparam int OUTPUT_BITS = 127;
+  localparam int OUTPUT_BITS = 83;
   localparam int ADDRESSES = 256;
 
   logic        clk_2g = 1'b0;
   logic        rst_n = 1'b1;
   logic [7:0]  dout = 8'hA5;
-  logic [7:0]  dout_edge = 8'h3C;
   logic        psel = 1'b0;
   logic        penable = 1'b0;
   logic        pwrite = 1'b0;
@@ -19,28 +18,22 @@ module reset_tb;
 
   wire         clk_1g;
   wire  [15:0] word;
-  wire  [15:0] edge_word;
   wire  [15:0] prbs_word;
   wire  [3:0]  ctle_code;
   wire  [6:0]  trim_even;
   wire  [6:0]  trim_odd;
-  wire  [6:0]  trim_edge_even;
-  wire  [6:0]  trim_edge_odd;
   wire         trim_range;
   wire  [7:0]  path_code;
   wire         mute;
   wire         zero;
   wire         idle_req;
   wire         scan;
-  wire  [6:0]  phase_data;
-  wire  [6:0]  phase_edge;
   wire         ready;
   wire         fail;
   wire  [15:0] prdata;
   wire         pready;
 
-  wire  [OUTPUT_BITS-1:0] outputs = {phase_edge, phase_data, trim_edge_odd, trim_edge_even, edge_word,
-                                     pready, prdata, fail, ready, scan, idle_req, zero, mute, path_code,
+  wire  [OUTPUT_BITS-1:0] outputs = {pready, prdata, fail, ready, scan, idle_req, zero, mute, path_code,
                                      trim_range, trim_odd, trim_even, ctle_code, prbs_word, word, clk_1g};
   logic [OUTPUT_BITS-1:0] unknown_seen = '0;
   int                     checks = 0;
@@ -49,24 +42,18 @@ module reset_tb;
     .clk_2g     (clk_2g),
     .rst_n      (rst_n),
     .dout       (dout),
-    .dout_edge  (dout_edge),
     .clk_1g     (clk_1g),
     .word       (word),
-    .edge_word  (edge_word),
     .prbs_word  (prbs_word),
     .ctle_code  (ctle_code),
     .trim_even  (trim_even),
     .trim_odd   (trim_odd),
-    .trim_edge_even (trim_edge_even),
-    .trim_edge_odd  (trim_edge_odd),
     .trim_range (trim_range),
     .path_code  (path_code),
     .mute       (mute),
     .zero       (zero),
     .idle_req   (idle_req),
     .scan       (scan),
-    .phase_data (phase_data),
-    .phase_edge (phase_edge),
     .ready      (ready),
     .fail       (fail),
     .psel       (psel),
@@ -81,11 +68,8 @@ module reset_tb;
   // run the 2 GHz clock
   always #HALF_PERIOD_PS clk_2g = ~clk_2g;
 
-  // change dout and dout_edge on the falling edge, each from an 8-bit LFSR
-  always @(negedge clk_2g) begin
-    dout <= {dout[6:0], dout[7] ^ dout[5] ^ dout[4] ^ dout[3]};
-    dout_edge <= {dout_edge[6:0], dout_edge[7] ^ dout_edge[5] ^ dout_edge[4] ^ dout_edge[3]};
-  end
+  // change dout on the falling edge, from an 8-bit LFSR
+  always @(negedge clk_2g) dout <= {dout[6:0], dout[7] ^ dout[5] ^ dout[4] ^ dout[3]};
 
   // Name an output bit in port order.
   function automatic string bit_name(input int index);
@@ -104,12 +88,7 @@ module reset_tb;
     if (index < 65) return "ready";
     if (index < 66) return "fail";
     if (index < 82) return $sformatf("prdata[%0d]", index - 66);
-    if (index < 83) return "pready";
-    if (index < 99) return $sformatf("edge_word[%0d]", index - 83);
-    if (index < 106) return $sformatf("trim_edge_even[%0d]", index - 99);
-    if (index < 113) return $sformatf("trim_edge_odd[%0d]", index - 106);
-    if (index < 120) return $sformatf("phase_data[%0d]", index - 113);
-    return $sformatf("phase_edge[%0d]", index - 120);
+    return "pready";
   endfunction
 
   // Check every output bit at every address. prdata is a register that psel, held low here,
