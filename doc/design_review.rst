@@ -855,3 +855,55 @@ planted CTLE fault applied (``/work/runs/lead/fault/model_tt``).
        is, because the full gain's linearity rests on that pair, and its
        current is stated in the cell and in ``doc/limiting_amp.rst``.
      - The limiting amplifier and CTLE benches at every corner.
+
+Clock recovery: the phase interpolator
+--------------------------------------
+
+This build adds the phase interpolator (``doc/phase_interp.rst``) with its
+bench. The edge slicers, their demux, the lane through both interpolators and
+the logic's edge capture are not yet part of the sign-off. The cases below
+come from the interpolator bench under ``signoff sim`` at the four corners
+(``/work/runs/interp/CORNER``, 2026-12-22, schematic) and from a lane through
+both interpolators on a design branch (``/work/runs/edge/lane_pi2_tt`` and
+``lane_pi2_ss_hot``, 2026-12-22, schematic, on a machine shared with other
+runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P4
+     - The recovered phase had no timing budget. 3 ps of INL in each
+       interpolator can misplace the edge clock by 6 ps, and a ±3 % duty
+       cycle costs 3.75 ps.
+     - major
+     - Project rows on each interpolator at every corner: monotonic, DNL
+       at most 0.5 step, INL at most 3 ps, duty cycle 50 ± 1.5 %, and the
+       spacing of the edge clock from the data clock within 2 ps at the
+       offset register's reset value. The worst figures are 0.37 step,
+       1.25 ps, 0.53 % and 0.35 ps. The spacing error follows the edge
+       instance's larger load (0.11 to 0.17 ps on average), so the offset
+       register resets to 0, because one step would move it by 0.98 ps.
+     - The rows ``interp_monotonic``, ``interp_dnl``, ``interp_inl``,
+       ``interp_duty`` and ``interp_spacing`` at every corner.
+   * - C1
+     - The interpolator's static CMOS thermometer decoder holds about 85 %
+       of its 478 transistors, and ngspice evaluates every one at every
+       time step, though the code is static. The bench costs about 14 CPU
+       minutes a corner. In the lane the characterisation measured both
+       128-code curves (683 CPU s at ss_hot) and the lane with both
+       interpolators and the edge path took 998 CPU s at tt and 1537 at
+       ss_hot against 174 without them, which would take the whole
+       sign-off past its budget of 200 CPU minutes.
+     - serious
+     - Not yet repaired. The lane through the interpolators is held back
+       from the sign-off. The repair under way moves the thermometer
+       decoding into the logic, which drives the unit cells directly, and
+       has the lane's characterisation measure the curve only near the
+       wanted phase.
+     - The whole sign-off's CPU time, recorded in the README.
