@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import textwrap
 import tomllib
@@ -87,17 +88,22 @@ def read_values(path):
     return values
 
 
+def table_cells(line):
+    """Cells of a Markdown table line, where a pipe inside a cell is written as \\|."""
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
+
+
 def read_statuses(path, rows):
     """Limit and status of every row from signoff's table.md, whose rows follow the configuration's order."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"datasheet: {path} does not exist")
     lines = [line.strip() for line in path.read_text().splitlines() if line.strip().startswith("|")]
-    if len(lines) < 2 or tuple(cell.strip() for cell in lines[0].strip("|").split("|")) != TABLE_COLUMNS:
+    if len(lines) < 2 or tuple(table_cells(lines[0])) != TABLE_COLUMNS:
         raise DatasheetError(f"datasheet: {path} does not begin with the columns {' | '.join(TABLE_COLUMNS)}")
     records = []
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = table_cells(line)
         if len(cells) != len(TABLE_COLUMNS):
             raise DatasheetError(f"datasheet: {path} has a row of {len(cells)} cells: {line[:60]}")
         records.append(dict(zip(TABLE_COLUMNS, cells)))
@@ -167,6 +173,8 @@ def render(rows, values, statuses, run):
                 cells.append(NOT_RUN)
             else:
                 cells.append("")
+        # A bare pipe would open an RST substitution reference.
+        text = text.replace("|", "\\|")
         lines += [f"   * - ``{row.name}``: {text}", f"     - {limit}", f"     - {row.unit}",
                   *[f"     - {cell}" for cell in cells], f"     - {source}", f"     - {status}"]
     return "\n".join(line.rstrip() for line in lines) + "\n"

@@ -23,6 +23,9 @@ logic's figures under Routed logic come from its routed layout with the
 parasitics that the OpenROAD flow extracts. Unless a caption says otherwise,
 a figure comes from the whole sign-off of commit ab89692 on 2026-12-21
 (``bash .ci/run`` on a fresh clone, ``signoff run signoff/angus.toml``).
+The table of every row comes from the whole sign-off of commit 7424328
+(2026-12-22), which gave the same figures for every row of ab89692 and adds
+the phase interpolator's rows.
 The wire-load table below comes from an earlier build, as its caption
 says.
 

@@ -197,3 +197,17 @@ def test_values_lose_rounding_noise_and_counts_stay_whole():
     assert datasheet.shown("-14.3193", "dB") == "-14.3193"
     assert datasheet.shown("16.0", "") == "16"
     assert datasheet.shown("2.5", "") == "2.5"
+
+
+def test_escaped_pipes_stay_inside_their_cell():
+    print("datasheet: a pipe written as \\| inside a cell does not split it")
+    assert datasheet.table_cells(r"| a \|x\| b | 3 | met |") == ["a |x| b", "3", "met"]
+    assert datasheet.table_cells("| one | two |") == ["one", "two"]
+
+
+
+def test_pipes_in_a_row_text_are_escaped_for_rst():
+    print("datasheet: a pipe in a row's text is escaped in the page")
+    row = datasheet.Row(name="dnl", about="schematic: largest |x - 1| of it", unit="step", corners=("tt",))
+    text = datasheet.render([row], {"dnl": {"tt": ("0.3", "schematic")}}, {"dnl": ("at most 0.5", "met")}, "a run")
+    assert r"largest \|x - 1\| of it" in text

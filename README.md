@@ -31,8 +31,8 @@ responses of the transistor blocks, trains the logic.
 
 ## Results
 
-The figures below come from the whole sign-off of commit ab89692 (`bash
-.ci/run` on a fresh clone with an empty HOME, 2026-12-21), whose last line
+The figures below come from the whole sign-off of commit 7424328 (`bash
+.ci/run` on a fresh clone with an empty HOME, 2026-12-22), whose last line
 was `SIGNOFF OPEN`: the one failing row, the trim common-mode gap under
 mismatch, stands in `signoff/pending` after three recorded attempts. The source
 column says where each figure comes from: the schematic (transistors with
@@ -79,6 +79,12 @@ run.
 | Path DAC range, nearer end at the slicer input (mV) | ≥ 160, project | 190.8 | 188.1 | 165.7 | 196.8 | schematic | path_dac |
 | Path DAC step at the slicer input (mV) | | 1.501 | 1.479 | 1.304 | 1.548 | schematic | path_dac |
 | Trim common mode against the amplifier's, no mismatch (mV) | ≤ 3, project | 0.37 | 0.27 | 0.71 | 0.35 | schematic | slicer |
+| Phase interpolator steps that do not move later, both instances | 0, project | 0 | 0 | 0 | 0 | schematic | phase_interp |
+| Phase interpolator DNL, worse instance (step) | ≤ 0.5, project | 0.273 | 0.366 | 0.255 | 0.358 | schematic | phase_interp |
+| Phase interpolator INL, worse instance (ps) | ≤ 3, project | 0.79 | 0.82 | 0.84 | 1.25 | schematic | phase_interp |
+| Phase interpolator duty-cycle error, worse output (%) | ≤ 1.5, project | 0.10 | 0.53 | 0.14 | 0.35 | schematic | phase_interp |
+| Edge clock against data clock plus 31.25 ps, worst code (ps) | ≤ 2, project | 0.17 | 0.35 | 0.26 | 0.15 | schematic | phase_interp |
+| Phase interpolator current, one instance (mA) | | 0.89 | 0.73 | 0.68 | 1.15 | schematic | phase_interp |
 
 The demux keeps at least 45.2 ps of setup and 6.2 ps of hold margin, dout
 changes 17.6 to 40.0 ps after clk_2g falls, and the pad common mode is 0.451
@@ -107,6 +113,13 @@ where its offset arises, and the residual against the eye's centre is at most
 trim pair's common mode and the amplifier's under mismatch, against the
 project's 3 mV; calibration sets the trims at the gap that data sees, so the
 residual is met.
+
+The phase interpolator of clock recovery's first part is built and meets its
+rows at every corner (`doc/phase_interp.rst`), but the lane does not use it
+yet: the bench still places the sampling clock. A lane through both
+interpolators with the edge slicers ran without error at tt and ss_hot on a
+design branch, at five to nine times the lane's CPU time, so it waits for the
+interpolator's decoder to move into the logic (`doc/design_review.rst`, C1).
 
 The datasheet shows the slicer-input eye at every corner, the model's
 bathtubs, the code search's vertical eye scan and a training trace. The
@@ -211,7 +224,7 @@ offset bench runs both CAL steps on transistors with mismatch
 | ss_cold | 5 | -1 / 0 | 0 | 2057.75 | 10.002 |
 | ff_cold | 9 | -1 / 0 | 0 | 2046.75 | 10.002 |
 
-These come from the lane benches of the whole sign-off of ab89692. Training
+These come from the lane benches of the whole sign-off of 7424328. Training
 takes 10,002 clk_1g cycles on the model, of which SEARCH takes 9,297: a code
 that locks takes 613 cycles for its 28 probes, and code 0, which stays
 closed, 99.
@@ -293,30 +306,34 @@ pulse at the trained code are printed beside it as `ac_eye_width_ui` and
 
 ## CPU time
 
-The whole `bash .ci/run` on a fresh clone of commit ab89692 took 1794 s
-(30 minutes) on an 8-core machine with nothing else running, and used 100.2
-CPU minutes of user time and 3.7 of system time against the budget of 200.
-In that commit the lane bench took the model bench's characterisation at
-each corner. The next commit removes that sharing, because each bench must
-compute what it prints from its own simulations, and so adds one
-characterisation of about 43 CPU s at each temperature of every lane run.
-The wall time of each run folder, from `python3 -m angus.runtimes`, was:
+The whole `bash .ci/run` on a fresh clone of commit 7424328 took 2274 s
+(38 minutes) on an 8-core machine and used 178.7 CPU minutes of user time and
+3.8 of system time against the budget of 200. One to three single-threaded
+simulations of a design branch shared the machine during that run, so the
+figure is a little high. The phase interpolator's bench is the largest new
+cost, about 14 CPU minutes a corner, because ngspice evaluates every device
+of the interpolator's static decoder at every time step. The run before it,
+of commit ab89692 (2026-12-21, the same benches less the interpolator, with
+the lane taking the model bench's characterisation), used 103.9 CPU minutes
+on a quiet machine. The wall time of each run folder of 7424328, from
+`python3 -m angus.runtimes`, was:
 
 | Runs | Seconds at each place | Sum (s) |
 |---|---|---|
-| flow | 974 | 974 |
-| lane | tt 158, ss_hot 185, ss_cold 192, ff_cold 197, ss_hot wire ×2 197, ss_cold wire ×2 193 | 1122 |
-| offset | tt 381, ss_hot 371, ss_cold 402, ff_cold 482 | 1636 |
-| model | tt 80, ss_hot 76, ss_cold 75, ff_cold 77 | 308 |
-| ctle | tt 29, ss_hot 25, ss_cold 26, ff_cold 51 | 130 |
-| slicer | tt 35, ss_hot 39, ss_cold 42, ff_cold 41 | 157 |
-| demux | tt 48, ss_hot 46, ss_cold 50, ff_cold 51 | 194 |
-| logic | 64 | 64 |
-| limiting_amp, path_dac, reset, return_loss, termination_startup | 1 to 6 each | 47 |
-| fault `ctle_degeneration` (model at four corners) | tt 242, ss_hot 141, ss_cold 207, ff_cold 253 | 842 |
-| faults `apply_midpoint`, `logic_tie_first` and `search_inner_only` (logic) | 64, 66 and 67 | 197 |
-| fault `termination_leg` (return_loss at four corners) | 1 to 5 each | 11 |
-| all 56 runs | | 5683 (94.7 minutes) |
+| phase_interp | tt 887, ss_hot 861, ss_cold 861, ff_cold 910 | 3518 |
+| offset | tt 515, ss_hot 493, ss_cold 527, ff_cold 618 | 2153 |
+| lane | tt 211, ss_hot 250, ss_cold 257, ff_cold 259, ss_hot wire ×2 245, ss_cold wire ×2 244 | 1466 |
+| flow | 1113 | 1113 |
+| model | tt 154, ss_hot 199, ss_cold 214, ff_cold 212 | 779 |
+| demux | tt 58, ss_hot 53, ss_cold 59, ff_cold 58 | 228 |
+| slicer | tt 49, ss_hot 45, ss_cold 50, ff_cold 51 | 196 |
+| ctle | tt 33, ss_hot 30, ss_cold 32, ff_cold 59 | 155 |
+| logic | 85 | 85 |
+| limiting_amp, path_dac, reset, return_loss, termination_startup | 1 to 7 each | 63 |
+| fault `ctle_degeneration` (model at four corners) | tt 117, ss_hot 290, ss_cold 338, ff_cold 328 | 1074 |
+| faults `apply_midpoint`, `logic_tie_first` and `search_inner_only` (logic) | 70, 70 and 67 | 207 |
+| fault `termination_leg` (return_loss at four corners) | 1 to 4 each | 10 |
+| all 60 runs | | 11047 (184.1 minutes) |
 
 Every run of the sign-off is one process except the flow, which runs two
 threads, and the characterisation inside the model and lane benches, which
