@@ -61,6 +61,15 @@ def train(char, folder, case_copy=None):
     return result
 
 
+def lane_codes(trained):
+    """The codes that the transistor lane runs on, from the logic's training result."""
+    return {"ctle_code": int(trained["ctle_code"]), "trim_even": int(trained["trim_even"]),
+            "trim_odd": int(trained["trim_odd"]),
+            "trim_edge_even": int(trained.get("trim_edge_even", trained["trim_even"])),
+            "trim_edge_odd": int(trained.get("trim_edge_odd", trained["trim_odd"])),
+            "trim_range": 0, "path_code": int(trained["path_code"])}
+
+
 def pulse_check(corner, header, netlist, folder, char, code):
     """Transient full- and half-swing pulses at the trained code, against the AC pulse.
 
@@ -206,16 +215,18 @@ def run(bench, corner, header, netlist, folder, case_copy=None, figures=None, pu
 
     # run the corner's whole transistor lane on the trained codes
     if bench == "lane":
-        codes = {"ctle_code": code, "trim_even": int(trained["trim_even"]),
-                 "trim_odd": int(trained["trim_odd"]), "trim_range": 0, "path_code": int(trained["path_code"])}
+        codes = lane_codes(trained)
         print(f"transistor lane on code {code}, trims {codes['trim_even']}/{codes['trim_odd']}, "
-              f"path code {codes['path_code']}, "
+              f"edge trims {codes['trim_edge_even']}/{codes['trim_edge_odd']}, path code {codes['path_code']}, "
               f"sampling {rating['phase_s'] * 1e12:.2f} ps after the bit starts", flush=True)
         lane = lanesim.run_lane(corner, header, netlist, folder / "lane", codes, rating["phase_s"],
                                 char_corner["clock"]["sample_delay_s"], eye_plot=folder / "eye.png")
         cpu += lane["cpu_s"]
         report(figures, "errors", int(lane["errors"]))
         report(figures, "bits", int(lane["bits"]))
+        report(figures, "early_votes", int(lane["early_votes"]))
+        report(figures, "late_votes", int(lane["late_votes"]))
+        report(figures, "vote_difference", int(lane["early_votes"]) - int(lane["late_votes"]))
         report(figures, "eye_height_mv", lane["eye_height_v"] * 1e3, 2)
         report(figures, "eye_width_ui", lane["eye_width_ui"], 4)
         if lane.get("energy_pj") is not None:

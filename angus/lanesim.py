@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from angus import compare, energy, eye, ngspice, prbs, sampling, tx, waves
+from angus import compare, energy, eye, ngspice, prbs, sampling, tx, votes, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ["ctle", "slicer", "demux", "lane"]
@@ -62,11 +62,18 @@ MAX_STEP = 2e-12
 PRINT_STEP = 2e-12
 
 LANE_PORTS = ("pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n rst_n code0 code1 code2 code3 mute zero scan "
-              "te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 trim_range "
+              "te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 "
+              "tee0 tee1 tee2 tee3 tee4 tee5 tee6 teo0 teo1 teo2 teo3 teo4 teo5 teo6 trim_range "
               "path0 path1 path2 path3 path4 path5 path6 path7 "
-              "dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 clk_2g vdd 0")
+              "dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 "
+              "edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 clk_2g vdd 0")
 SAVES = ["v(pad_p)", "v(pad_n)", "v(xlane.sl_p)", "v(xlane.sl_n)", "v(ck_i_p)", "v(xlane.ck_even)",
-         "v(clk_2g)", *[f"v(dout{index})" for index in range(8)], "i(vdd)"]
+         "v(clk_2g)", *[f"v(dout{index})" for index in range(8)], *[f"v(edge{index})" for index in range(8)],
+         "i(vdd)"]
+
+# slicer instances of the lane, their trim pins and the bench clock of each
+SLICERS = {"xeven": ("trim_even", "te", "ck_i_p"), "xodd": ("trim_odd", "to", "ck_i_n"),
+           "xedge_even": ("trim_edge_even", "tee", "ck_q_p"), "xedge_odd": ("trim_edge_odd", "teo", "ck_q_n")}
 
 OP_NOTES = {
     "source stepping": re.compile(r"^\s*Note: Source stepping completed", re.MULTILINE),
@@ -188,12 +195,13 @@ def bits_of(code, width):
 
 def control_sources(vdd, codes):
     """DC levels for the CTLE code, the trims, the trim range, the path code and mute."""
-    missing = {"ctle_code", "trim_even", "trim_odd", "trim_range", "path_code"} - set(codes)
+    trims = [trim for trim, _, _ in SLICERS.values()]
+    missing = {"ctle_code", *trims, "trim_range", "path_code"} - set(codes)
     if missing:
         raise LaneError(f"lanesim: codes lack {sorted(missing)}")
     if not 0 <= codes["ctle_code"] <= 15:
         raise LaneError(f"lanesim: CTLE code {codes['ctle_code']} is outside 0..15")
-    for name in ("trim_even", "trim_odd"):
+    for name in trims:
         if not TRIM_LOW <= codes[name] <= TRIM_HIGH:
             raise LaneError(f"lanesim: {name} {codes[name]} is outside {TRIM_LOW}..{TRIM_HIGH}")
     if codes["trim_range"] not in (0, 1):
@@ -201,8 +209,8 @@ def control_sources(vdd, codes):
     if not PATH_LOW <= codes["path_code"] <= PATH_HIGH:
         raise LaneError(f"lanesim: path_code {codes['path_code']} is outside {PATH_LOW}..{PATH_HIGH}")
     levels = {f"code{index}": bit for index, bit in enumerate(bits_of(codes["ctle_code"], 4))}
-    levels.update({f"te{index}": bit for index, bit in enumerate(bits_of(codes["trim_even"], TRIM_WIDTH))})
-    levels.update({f"to{index}": bit for index, bit in enumerate(bits_of(codes["trim_odd"], TRIM_WIDTH))})
+    for trim, pins, _ in SLICERS.values():
+        levels.update({f"{pins}{index}": bit for index, bit in enumerate(bits_of(codes[trim], TRIM_WIDTH))})
     levels.update({f"path{index}": bit for index, bit in enumerate(bits_of(codes["path_code"], PATH_WIDTH))})
     levels.update(trim_range=codes["trim_range"], mute=0, zero=0, scan=0)
     return [f"V{net} {net} 0 {vdd if bit else 0}" for net, bit in levels.items()]
@@ -226,10 +234,10 @@ def start_nodesets(vdd, codes, clock_levels):
 
     # trim DAC logic follows the code bits, and its output sits near the slicer input common mode
     fine = not codes["trim_range"]
-    for slicer, trim in (("xeven", codes["trim_even"]), ("xodd", codes["trim_odd"])):
+    for slicer, (trim, _, _) in SLICERS.items():
         prefix = f"xlane.{slicer}.xtrim"
         centre = TRIM_CENTRE * vdd
-        bits = bits_of(trim, TRIM_WIDTH)
+        bits = bits_of(codes[trim], TRIM_WIDTH)
         volts[f"{prefix}.tb6"] = 0.0 if bits[6] else vdd
         for index, bit in enumerate(bits[:6]):
             volts[f"{prefix}.bitb{index}"] = 0.0 if bit else vdd
@@ -243,6 +251,26 @@ def start_nodesets(vdd, codes, clock_levels):
             volts[f"{prefix}.top_{side}"] = centre
         volts[f"{prefix}.end_p"] = 0.0
         volts[f"{prefix}.end_n"] = vdd
+    return [f".nodeset v({node})={value:.4g}" for node, value in volts.items()]
+
+
+def slicer_nodesets(vdd, clock_levels):
+    """Starting guesses for each slicer whose clock is high at the operating point.
+
+    A StrongARM that evaluates at the operating point holds a decision, and
+    its cell's guesses, which are those of its reset, lie on the wrong side
+    of its latch. The guesses here hold the decision that keeps the SR latch
+    in its own starting state (q low), so decide_p is low. They must follow
+    the lane's instance to take the place of the cells' guesses.
+    """
+    volts = {}
+    for slicer, (_, _, clock) in SLICERS.items():
+        if not clock_levels[clock]:
+            continue
+        prefix = f"xlane.{slicer}"
+        volts.update({f"{prefix}.decide_p": 0.0, f"{prefix}.decide_n": vdd, f"{prefix}.xsample.x_p": 0.0,
+                      f"{prefix}.xsample.x_n": 0.0, f"{prefix}.xsample.tail": 0.0,
+                      f"{prefix}.xhold.reset_b": vdd})
     return [f".nodeset v({node})={value:.4g}" for node, value in volts.items()]
 
 
@@ -311,11 +339,13 @@ def deck_text(corner, header, netlist, sources, codes, clocks, release, stop, ou
         "",
         f"Xlane {LANE_PORTS} lane",
         "",
-        "* starting guesses of the path DAC at its code and of the amplifier's scan select",
+        "* starting guesses of the path DAC at its code, the amplifier's scan select and the",
+        "* slicers that evaluate at the operating point",
         "* Placed before the lane's instance, they lost to the cell's own guesses for code 0,",
         "* and the operating point needed gmin stepping.",
         *path_nodesets(codes),
         *amplifier_nodesets(corner.vdd),
+        *slicer_nodesets(corner.vdd, clock_levels),
         "",
         "* Gear integration: with the trapezoidal rule an ss_hot run stalled at its first clock edges.",
         ".option method=gear",
@@ -534,7 +564,7 @@ def measure(lane, result):
     try:
         return figures(lane, result)
     except (waves.WaveformError, sampling.SamplingError, compare.AlignmentError, eye.EyeError,
-            energy.EnergyError) as error:
+            energy.EnergyError, votes.VoteError) as error:
         raise LaneError(f"lanesim: {lane.name}: {error}") from None
 
 
@@ -551,15 +581,20 @@ def figures(lane, result):
         raise LaneError(f"lanesim: the waveforms end at {time[-1]:.4e} s, before {plan.stop:.4e} s")
 
     # read the counted words and compare them with the pattern
-    outputs = {index: data[f"v(dout{index})"] for index in range(8)}
+    pins = [f"{name}{index}" for name in ("dout", "edge") for index in range(8)]
+    outputs = {pin: data[f"v({pin})"] for pin in pins}
     read = sampling.sample_bits(time, data["v(clk_2g)"], outputs, vdd, 0.0, edge="rising", after=plan.words_from)
-    words = np.column_stack([read[index] for index in range(8)])[:plan.counted_words]
+    words, edge_words = (np.column_stack([read[f"{name}{index}"] for index in range(8)])[:plan.counted_words]
+                         for name in ("dout", "edge"))
     if len(words) < plan.counted_words:
         raise LaneError(f"lanesim: only {len(words)} words were read, {plan.counted_words} needed")
     received = sampling.serial_from_words(words)
     match = compare.compare(received, prbs.prbs7(prbs.PERIOD), min_bits=prbs.PERIOD)
 
     first_bit = opening_bit(match.shift, plan.lead_in_bits, plan.bits_sent)
+
+    # vote on the crossings of the counted bits
+    early, late = votes.votes(received, sampling.serial_from_words(edge_words))
 
     # eye at the slicer input from the first counted bit on
     slicer = differential(data, "v(xlane.sl_p)", "v(xlane.sl_n)")
@@ -578,6 +613,8 @@ def figures(lane, result):
         "corner": lane.corner.name,
         "errors": match.errors,
         "bits": match.bits,
+        "early_votes": early,
+        "late_votes": late,
         "eye_height_v": opening.height_mv * 1e-3,
         "eye_width_ui": opening.width_ui,
         "energy_pj": energy_pj,
@@ -598,12 +635,14 @@ def figures(lane, result):
 def run_lane(corner, header, netlist, folder, codes, sample_time_s, clock_delay_s, **options):
     """Run the corner's whole transistor lane and measure it.
 
-    codes holds ctle_code, trim_even, trim_odd, trim_range and path_code. sample_time_s is
+    codes holds ctle_code, the four trims (trim_even, trim_odd, trim_edge_even and
+    trim_edge_odd), trim_range and path_code. sample_time_s is
     the sampling instant at the slicer input after the start of bit 0 at the
     transmitter source, and clock_delay_s the delay from the clock source's
     upward vdd/2 crossing to that instant. The options are those of
-    start_lane. The result holds errors, bits, eye_height_v, eye_width_ui,
-    energy_pj, pad_mean_v, op_method, simulated_bits and cpu_s, with time_s and
+    start_lane. The result holds errors, bits, early_votes, late_votes,
+    eye_height_v, eye_width_ui, energy_pj, pad_mean_v, op_method,
+    simulated_bits and cpu_s, with time_s and
     slicer_v (the differential slicer input) for the eye, lead_in_bits (the
     history of the first counted bit) and ngspice's rusage figures.
     """

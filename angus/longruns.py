@@ -93,7 +93,7 @@ def trained_codes(corner, header, netlist, folder):
            + (char_training["cpu_s"] if char_training is not char_corner else 0.0)}
     trained = lane.train(char_training, folder)
     cpu["training_s"] = trained["cpu_s"]
-    codes = {key: int(trained[key]) for key in ("ctle_code", "trim_even", "trim_odd", "path_code")}
+    codes = lane.lane_codes(trained)
     return char_training, char_corner, codes, cpu
 
 

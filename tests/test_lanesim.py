@@ -10,6 +10,8 @@ from angus import lanesim, prbs
 UI = lanesim.UI
 PERIOD = lanesim.CLOCK_PERIOD
 STEP = 0.25e-12
+CODES = {"ctle_code": 3, "trim_even": 0, "trim_odd": 0, "trim_edge_even": 0, "trim_edge_odd": 0, "trim_range": 0,
+         "path_code": 0}
 
 # log excerpts, verbatim from lane runs at tt
 HEAD = """
@@ -189,7 +191,8 @@ def test_opening_bit_outside_the_plan_fails(shift):
 def test_start_nodesets_follow_codes_and_clocks():
     print("trim DAC inverters follow the code bits, clock buffers follow the clock levels")
     levels = {"ck_i_p": False, "ck_i_n": False, "ck_q_p": False, "ck_q_n": True}
-    codes = {"ctle_code": 15, "trim_even": -1, "trim_odd": 5, "trim_range": 1, "path_code": 0}
+    codes = {"ctle_code": 15, "trim_even": -1, "trim_odd": 5, "trim_edge_even": 0, "trim_edge_odd": -64,
+             "trim_range": 1, "path_code": 0}
     lines = lanesim.start_nodesets(0.7, codes, levels)
     guesses = {re.search(r"v\((.+)\)", line)[1]: float(line.split("=")[1]) for line in lines}
     even, odd = "xlane.xeven.xtrim", "xlane.xodd.xtrim"
@@ -202,37 +205,57 @@ def test_start_nodesets_follow_codes_and_clocks():
     assert guesses[f"{odd}.top_p"] == pytest.approx(lanesim.TRIM_CENTRE * 0.7)
     assert guesses["xlane.ckq_n"] == 0.7 and guesses["xlane.xbuf_q_n.mid"] == 0.0
     assert guesses["xlane.ck_even"] == 0.0 and guesses["xlane.xbuf_i_p.mid"] == 0.7
+    assert [guesses[f"xlane.xedge_even.xtrim.bitb{index}"] for index in range(6)] == [0.7] * 6
+    assert [guesses[f"xlane.xedge_odd.xtrim.drive_p{index}"] for index in range(7)] == [0.0] * 6 + [0.0]
+    assert guesses["xlane.xedge_odd.xtrim.tb6"] == 0.0 and guesses["xlane.xedge_even.xtrim.tb6"] == 0.7
+
+
+def test_slicer_nodesets_hold_a_decision_where_the_clock_is_high():
+    print("only the slicers whose bench clock is high at the operating point get a decided state, q low")
+    levels = {"ck_i_p": False, "ck_i_n": False, "ck_q_p": False, "ck_q_n": True}
+    guesses = {re.search(r"v\((.+)\)", line)[1]: float(line.split("=")[1])
+               for line in lanesim.slicer_nodesets(0.7, levels)}
+    assert {name.split(".")[1] for name in guesses} == {"xedge_odd"}
+    assert guesses["xlane.xedge_odd.decide_p"] == 0.0 and guesses["xlane.xedge_odd.decide_n"] == 0.7
+    assert guesses["xlane.xedge_odd.xhold.reset_b"] == 0.7
+    levels = {**levels, "ck_i_p": True, "ck_q_n": False}
+    assert {line.split(".")[2] for line in lanesim.slicer_nodesets(0.7, levels)} == {"xeven"}
+    assert lanesim.slicer_nodesets(0.7, {net: False for net in levels}) == []
 
 
 def test_control_sources_and_code_range():
     print("two's complement trims on DC sources, codes out of range refused")
-    lines = lanesim.control_sources(0.7, {"ctle_code": 6, "trim_even": -2, "trim_odd": 3, "trim_range": 0,
-                                          "path_code": 0})
+    lines = lanesim.control_sources(0.7, {"ctle_code": 6, "trim_even": -2, "trim_odd": 3, "trim_edge_even": 1,
+                                          "trim_edge_odd": -64, "trim_range": 0, "path_code": 0})
     levels = {line.split()[1]: float(line.split()[3]) for line in lines}
     assert [levels[f"code{index}"] for index in range(4)] == [0, 0.7, 0.7, 0]
     assert [levels[f"te{index}"] for index in range(7)] == [0] + [0.7] * 6
     assert [levels[f"to{index}"] for index in range(7)] == [0.7, 0.7, 0, 0, 0, 0, 0]
+    assert [levels[f"tee{index}"] for index in range(7)] == [0.7, 0, 0, 0, 0, 0, 0]
+    assert [levels[f"teo{index}"] for index in range(7)] == [0, 0, 0, 0, 0, 0, 0.7]
     assert levels["mute"] == 0 and levels["zero"] == 0
-    for bad in ({"ctle_code": 16}, {"trim_even": 64}, {"trim_odd": -65}, {"trim_range": 2}):
-        codes = {"ctle_code": 15, "trim_even": 0, "trim_odd": 0, "trim_range": 0, "path_code": 0, **bad}
+    for bad in ({"ctle_code": 16}, {"trim_even": 64}, {"trim_odd": -65}, {"trim_edge_even": 64},
+                {"trim_edge_odd": -65}, {"trim_range": 2}):
+        codes = {**CODES, **bad}
         with pytest.raises(lanesim.LaneError):
             lanesim.control_sources(0.7, codes)
-    with pytest.raises(lanesim.LaneError):
-        lanesim.control_sources(0.7, {"ctle_code": 15, "trim_even": 0, "trim_odd": 0, "path_code": 0})
+    for missing in ("trim_range", "trim_edge_even", "trim_edge_odd"):
+        with pytest.raises(lanesim.LaneError, match=missing):
+            lanesim.control_sources(0.7, {key: value for key, value in CODES.items() if key != missing})
 
 
 @pytest.mark.parametrize("code, bits", [(0, [0] * 8), (1, [1] + [0] * 7), (-1, [1] * 8),
                                         (127, [1] * 7 + [0]), (-128, [0] * 7 + [1]), (-91, [1, 0, 1, 0, 0, 1, 0, 1])])
 def test_path_code_on_its_pins(code, bits):
     print(f"path code {code} drives path0..path7 as {bits}")
-    codes = {"ctle_code": 3, "trim_even": 0, "trim_odd": 0, "trim_range": 0, "path_code": code}
+    codes = {**CODES, "path_code": code}
     levels = {line.split()[1]: float(line.split()[3]) for line in lanesim.control_sources(0.7, codes)}
     assert [levels[f"path{index}"] for index in range(8)] == [0.7 * bit for bit in bits]
 
 
 def test_path_code_missing_or_out_of_range_fails():
     print("a missing path code is an error, never a default, and so are -129 and 128")
-    codes = {"ctle_code": 3, "trim_even": 0, "trim_odd": 0, "trim_range": 0}
+    codes = {key: value for key, value in CODES.items() if key != "path_code"}
     with pytest.raises(lanesim.LaneError, match="path_code"):
         lanesim.control_sources(0.7, codes)
     with pytest.raises(KeyError):
@@ -244,7 +267,7 @@ def test_path_code_missing_or_out_of_range_fails():
 
 def test_path_dac_nodesets_follow_the_code_after_the_lane(tmp_path):
     print("path DAC buffers: bar low and on at the cascode level for each set bit, after the lane's instance")
-    codes = {"ctle_code": 3, "trim_even": 0, "trim_odd": 0, "trim_range": 0, "path_code": -126}
+    codes = {**CODES, "path_code": -126}
     lines = lanesim.path_nodesets(codes)
     guesses = {re.search(r"v\((.+)\)", line)[1]: float(line.split("=")[1]) for line in lines}
     bits = [0, 1, 0, 0, 0, 0, 0, 1]
@@ -335,7 +358,7 @@ def test_measure_fails_on_a_short_or_garbled_run(tmp_path):
 # A synthetic lane run with known figures
 
 KNOWN = {"amplitude": 0.1, "post_cursor": 0.25, "edge_ui": 1.0, "pad_offset": 3e-3, "pad_drift": 10e-3,
-         "pad_swing": 0.2, "load": 2e-3, "load_rise": 1e-3, "errors": (5, 40, 77)}
+         "pad_swing": 0.2, "load": 2e-3, "load_rise": 1e-3, "errors": (5, 40, 77), "early_pairs": 50}
 
 
 def ramp_steps(times, levels, edge):
@@ -382,6 +405,15 @@ def write_known_run(folder, plan, vdd=0.7, name="lane"):
     order = [0, 2, 4, 6, 1, 3, 5, 7]
     changes = reads - lanesim.WORD_PERIOD / 2
 
+    # edge bits early up to a known pair of the counted bits and late after it
+    counted_from = 4 * 8
+    crossings = np.append(received, 0)
+    pairs = np.arange(received.size) - counted_from
+    edges = np.where(pairs < KNOWN["early_pairs"], crossings[:-1], crossings[1:])
+    edge_words = edges.reshape(-1, 8)
+    counted = received[counted_from:]
+    moved = counted[:-1] != counted[1:]
+
     # one time base that holds every corner
     grid = np.arange(0.0, end, 5e-12)
     time = np.unique(np.round(np.concatenate([grid, [end], slicer_time, pad_time, clock_time,
@@ -397,9 +429,10 @@ def write_known_run(folder, plan, vdd=0.7, name="lane"):
     columns["v(pad_n)"] = 0.475 - pad / 2
     columns["v(clk_2g)"] = np.interp(time, clock_time, clock_volts)
     for pin in range(8):
-        levels = vdd * words[:, order[pin]]
-        corners, values = ramp_steps(changes[1:len(levels)], levels, 10e-12)
-        columns[f"v(dout{pin})"] = np.interp(time, corners, values)
+        for output, bits_out in (("dout", words), ("edge", edge_words)):
+            levels = vdd * bits_out[:, order[pin]]
+            corners, values = ramp_steps(changes[1:len(levels)], levels, 10e-12)
+            columns[f"v({output}{pin})"] = np.interp(time, corners, values)
     window = plan.counted_words * lanesim.WORD_BITS * UI
     columns["i(vdd)"] = -(KNOWN["load"] + KNOWN["load_rise"] * (time - start) / window)
     table = np.column_stack([time] + [columns.get(save, np.zeros_like(time)) for save in lanesim.SAVES])
@@ -416,6 +449,8 @@ def write_known_run(folder, plan, vdd=0.7, name="lane"):
         "energy_pj": vdd * (KNOWN["load"] + KNOWN["load_rise"] / 2) * UI * 1e12,
         "pad_mean_v": KNOWN["pad_offset"] + KNOWN["pad_drift"] / 2 + KNOWN["pad_swing"] / prbs.PERIOD,
         "lead_in_bits": plan.lead_in_bits,
+        "early_votes": int(np.count_nonzero(moved[:KNOWN["early_pairs"]])),
+        "late_votes": int(np.count_nonzero(moved[KNOWN["early_pairs"]:])),
     }
 
 
@@ -427,7 +462,8 @@ def known_lane(folder):
 
 
 def test_measure_a_run_with_known_figures(tmp_path):
-    print("a synthetic run: 3 planted errors, a 150 mV by 0.875 UI eye, a rising supply current, a drifting pad")
+    print("a synthetic run: 3 planted errors, a 150 mV by 0.875 UI eye, a rising supply current, a drifting pad, "
+          "edge bits early over the first 50 pairs and late after")
     lane = known_lane(tmp_path)
     expected = write_known_run(tmp_path, lane.plan)
     log = lanesim.ngspice.Result(HEAD + OP_TABLE + RUSAGE, 190.8)
@@ -435,6 +471,8 @@ def test_measure_a_run_with_known_figures(tmp_path):
     print("   ".join(f"{key} {found[key]:.6g} (expect {value:.6g})" for key, value in expected.items()))
     assert found["errors"] == expected["errors"]
     assert found["bits"] == expected["bits"]
+    assert (found["early_votes"], found["late_votes"]) == (expected["early_votes"], expected["late_votes"])
+    assert expected["early_votes"] != expected["late_votes"]
     assert found["lead_in_bits"] == expected["lead_in_bits"]
     assert found["eye_height_v"] == pytest.approx(expected["eye_height_v"], abs=0.5e-3)
     assert found["eye_width_ui"] == pytest.approx(expected["eye_width_ui"], abs=0.005)
@@ -471,7 +509,7 @@ def test_decks_include_the_channel_in_use(tmp_path, monkeypatch):
     longer.write_text(".subckt channel a b c d\nT1 a 0 c 0 z0=50 td=2.7e-9\n.ends channel\n")
     assert lanesim.use_channel(longer) == pytest.approx(2.7e-9)
     assert lanesim.channel_path() == longer.resolve()
-    codes = {"ctle_code": 3, "trim_even": 0, "trim_odd": 0, "trim_range": 0, "path_code": 0}
+    codes = CODES
     corner = lanesim.ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
     clocks = lanesim.clock_sources(0.7, 10e-12, 2e-9)
     text = lanesim.deck_text(corner, "h.sp", "c.sp", "s.sp", codes, clocks, 3e-9, 12e-9, "out.txt", lanesim.SAVES)

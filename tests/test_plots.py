@@ -343,7 +343,8 @@ def test_lane_that_cannot_be_split_fails(change, message):
 
 
 def lane_deck(tmp_path):
-    codes = {"ctle_code": 13, "trim_even": 0, "trim_odd": 2, "trim_range": 0, "path_code": 0}
+    codes = {"ctle_code": 13, "trim_even": 0, "trim_odd": 2, "trim_edge_even": 0, "trim_edge_odd": 2, "trim_range": 0,
+             "path_code": 0}
     clocks = lanesim.clock_sources(0.7, 10e-12, 2e-9)
     corner = plots.characterise.named_corner("tt")
     return lanesim.deck_text(corner, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "sources.sp",
@@ -354,7 +355,7 @@ def test_deck_feeds_each_group_through_its_meter(tmp_path):
     groups = ["termination", "ctle"]
     deck = plots.split_deck(lane_deck(tmp_path), tmp_path / "lane_split.sp", groups)
     assert f".include {tmp_path / 'lane_split.sp'}" in deck and "/blocks/lane.sp" not in deck
-    assert "dout7 clk_2g vdd_termination vdd_ctle 0 lane_split\nVmeter_termination vdd vdd_termination 0\n" \
+    assert "edge7 clk_2g vdd_termination vdd_ctle 0 lane_split\nVmeter_termination vdd vdd_termination 0\n" \
            "Vmeter_ctle vdd vdd_ctle 0\n" in deck
     for line in deck.splitlines():
         if line.startswith(("save ", "wrdata ")):
