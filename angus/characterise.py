@@ -124,15 +124,23 @@ HISTORY_SPAN = (-1.4e-3, 1.0e-3)
 HISTORY_WIDER = 3
 
 
-# both slicers at trim 0 behind their clock buffers, with the clock pins held low
+# the data and edge slicers at trim 0 behind their clock buffers, with the clock pins held low
 IDLE_SLICERS = (
     "Rsrc_ck_i_p 0 ck_i_p 50",
     "Rsrc_ck_i_n 0 ck_i_n 50",
+    "Rsrc_ck_q_p 0 ck_q_p 50",
+    "Rsrc_ck_q_n 0 ck_q_n 50",
     "Xbuf_i_p ck_i_p ck_even vdd 0 clock_buffer",
     "Xbuf_i_n ck_i_n ck_odd vdd 0 clock_buffer",
+    "Xbuf_q_p ck_q_p ckq_p vdd 0 clock_buffer",
+    "Xbuf_q_n ck_q_n ckq_n vdd 0 clock_buffer",
     "Xeven sl_p sl_n ck_even 0 0 0 0 0 0 0 0 d_even db_even vdd 0 slicer",
     "Xodd sl_p sl_n ck_odd 0 0 0 0 0 0 0 0 d_odd db_odd vdd 0 slicer",
+    "Xedge_even sl_p sl_n ckq_p 0 0 0 0 0 0 0 0 edge_even edgeb_even vdd 0 slicer",
+    "Xedge_odd sl_p sl_n ckq_n 0 0 0 0 0 0 0 0 edge_odd edgeb_odd vdd 0 slicer",
 )
+IDLE_NETS = ["sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_q_p", "ck_q_n", "ck_even", "ck_odd", "ckq_p", "ckq_n",
+             "d_even", "db_even", "d_odd", "db_odd", "edge_even", "edgeb_even", "edge_odd", "edgeb_odd"]
 
 
 class CharacterisationError(RuntimeError):
@@ -294,9 +302,9 @@ def wire_loads(nets):
 def front_end(code_lines, scan="0"):
     """Transmitter behind 2 x 50 ohm, DC blocks, pads, channel and the lane's front end with quiet clocks.
 
-    The demux is left out, because it loads only the SR latch outputs. Both
-    slicer clocks stay low (reset), so the slicers load the limiting amplifier
-    as they do between decisions.
+    The demux is left out, because it loads only the SR latch outputs. Every
+    slicer clock stays low (reset), so the data and edge slicers load the
+    limiting amplifier as they do between decisions.
     """
     return [
         "* transmitter, DC blocks, pads and channel",
@@ -310,28 +318,20 @@ def front_end(code_lines, scan="0"):
         f"Cpad_rx_p pad_p 0 {PAD_CAP:g}",
         f"Cpad_rx_n pad_n 0 {PAD_CAP:g}",
         "",
-        "* supply, codes and quiet clocks behind 50 ohm",
+        "* supply and codes",
         "Vdd vdd 0 {vdd}",
         *code_lines,
         "Vmute mute 0 0",
-        "Vsrc_ck_i_p src_ck_i_p 0 0",
-        "Rsrc_ck_i_p src_ck_i_p ck_i_p 50",
-        "Vsrc_ck_i_n src_ck_i_n 0 0",
-        "Rsrc_ck_i_n src_ck_i_n ck_i_n 50",
         "",
-        "* front end of the lane, path DAC and trims at code 0",
+        "* front end of the lane, path DAC and trims at code 0, slicers with quiet clocks",
         "Xterm pad_p pad_n vdd 0 termination",
         "Xctle pad_p pad_n eq_p eq_n code0 code1 code2 code3 mute vdd 0 ctle",
         "Xpath 0 0 0 0 0 0 0 0 eq_p eq_n vdd 0 path_dac",
         f"Xla eq_p eq_n 0 {scan} sl_p sl_n vdd 0 limiting_amp",
-        "Xbuf_i_p ck_i_p ck_even vdd 0 clock_buffer",
-        "Xbuf_i_n ck_i_n ck_odd vdd 0 clock_buffer",
-        "Xeven sl_p sl_n ck_even 0 0 0 0 0 0 0 0 d_even db_even vdd 0 slicer",
-        "Xodd sl_p sl_n ck_odd 0 0 0 0 0 0 0 0 d_odd db_odd vdd 0 slicer",
+        *IDLE_SLICERS,
         "",
         "* wire loads of the lane's own nets",
-        *wire_loads(["pad_p", "pad_n", "eq_p", "eq_n", "sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_even",
-                     "ck_odd", "d_even", "db_even", "d_odd", "db_odd"]),
+        *wire_loads(["pad_p", "pad_n", "eq_p", "eq_n", *IDLE_NETS]),
     ]
 
 
@@ -519,7 +519,7 @@ def trim_pins(trim_range, code):
 
 
 def la_deck(header, netlist):
-    """DC transfer of the limiting amplifier loaded by both slicers, at full gain and in scan mode.
+    """DC transfer of the limiting amplifier loaded by every slicer, at full gain and in scan mode.
 
     The drive sits at the output common mode of an idle termination and CTLE,
     as the amplifier's input does in the lane.
@@ -541,13 +541,12 @@ def la_deck(header, netlist):
         "Bin_p in_p 0 V = v(cm) + 0.5 * v(diff)",
         "Bin_n in_n 0 V = v(cm) - 0.5 * v(diff)",
         "",
-        "* amplifier and both slicers, clocks low",
+        "* amplifier and every slicer, clocks low",
         "Vmode mode 0 0",
         "Bscan scan 0 V = v(vdd) * v(mode)",
         "Xla in_p in_n 0 scan sl_p sl_n vdd 0 limiting_amp",
         *IDLE_SLICERS,
-        *wire_loads(["sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_even", "ck_odd", "d_even", "db_even",
-                     "d_odd", "db_odd"]),
+        *wire_loads(IDLE_NETS),
         *OPERATING_POINT,
         ".control",
         "set wr_singlescale",
@@ -611,15 +610,13 @@ def path_deck(header, netlist):
         "Vdd vdd 0 {vdd}",
         *[f"Vpath{bit} path{bit} 0 0" for bit in range(PATH_WIDTH)],
         "",
-        "* idle front end at CTLE code 0, both slicers with clocks low",
+        "* idle front end at CTLE code 0, every slicer with its clock low",
         "Xterm pad_p pad_n vdd 0 termination",
         "Xctle pad_p pad_n eq_p eq_n 0 0 0 0 0 vdd 0 ctle",
         f"Xpath {' '.join(f'path{bit}' for bit in range(PATH_WIDTH))} eq_p eq_n vdd 0 path_dac",
         "Xla eq_p eq_n 0 0 sl_p sl_n vdd 0 limiting_amp",
         *IDLE_SLICERS,
-        *wire_loads(["pad_p", "pad_n", "eq_p", "eq_n", "sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_even",
-                     "ck_odd", "d_even", "db_even", "d_odd", "db_odd",
-                     *[f"path{bit}" for bit in range(PATH_WIDTH)]]),
+        *wire_loads(["pad_p", "pad_n", "eq_p", "eq_n", *IDLE_NETS, *[f"path{bit}" for bit in range(PATH_WIDTH)]]),
         *OPERATING_POINT,
         ".control",
         "op",
