@@ -31,6 +31,12 @@ LEAD_IN_BITS = 16
 COUNTED_WORDS = 16
 CLOCK_LEAD = 3 * CLOCK_PERIOD
 
+# bench clocks against the transmitter
+# The ck_i_p source crosses mid-rail rising CLOCK_PHASE after the start of every second bit,
+# at every corner. The data interpolator's code places the sampling instant.
+CLOCK_PHASE = 0.0
+PHASE_CODES = 128
+
 # demux timing at tt: from the sampling instant of a word's oldest bit to the
 # clk_2g rising edge that reads the word
 READ_LATENCY = 1095.9e-12
@@ -156,6 +162,44 @@ def clock_source_delay(sample_time, clock_delay, edge=CLOCK_EDGE, period=CLOCK_P
     if clock_delay < 0 or clock_delay > 10 * period:
         raise LaneError(f"lanesim: a clock delay of {clock_delay * 1e12:.2f} ps is not plausible")
     return (sample_time - clock_delay - edge / 2) % period
+
+
+def wrapped(delay, period=CLOCK_PERIOD):
+    """A time difference reduced to within half a clock period, from -period/2 up to period/2."""
+    return (delay + period / 2) % period - period / 2
+
+
+def data_phase_code(phase_s, sample_delay_s, reference_code, curve_s, clock_phase=CLOCK_PHASE,
+                    period=CLOCK_PERIOD):
+    """The data interpolator code whose sampling instant lies nearest phase_s, and that instant's error.
+
+    curve_s holds the data interpolator's delay at each of its codes, from
+    the ck_0 pin's rising crossing to out_p's, as the characterisation
+    measured it. sample_delay_s is the delay from the ck_i_p source's upward
+    crossing to the even slicer's sampling instant with the interpolator at
+    reference_code. At code c the instant then lies sample_delay_s +
+    curve_s[c] - curve_s[reference_code] after each source crossing, and the
+    source crosses clock_phase after the start of bit 0, modulo the clock
+    period. The error is the instant less phase_s, within half a period, so
+    it is positive when the slicer samples late. Of two codes equally near to
+    an attosecond, the lower is taken.
+    """
+    curve = np.asarray(curve_s, dtype=float)
+    if curve.shape != (PHASE_CODES,):
+        raise LaneError(f"lanesim: the interpolator curve holds {curve.size} delays, not {PHASE_CODES}")
+    if not np.all(np.isfinite(curve)) or np.any(np.abs(curve) > 10 * period):
+        raise LaneError("lanesim: the interpolator curve holds a delay that is not a plausible finite time")
+    if not isinstance(reference_code, (int, np.integer)) or not 0 <= reference_code < PHASE_CODES:
+        raise LaneError(f"lanesim: reference code {reference_code!r} is not a code of the interpolator")
+    for name, value in (("sampling phase", phase_s), ("sample delay", sample_delay_s)):
+        if not np.isfinite(value) or not 0 <= value < 100 * period:
+            raise LaneError(f"lanesim: a {name} of {value} s is not plausible")
+
+    # error of every code, and the nearest
+    instants = clock_phase + sample_delay_s + curve - curve[reference_code]
+    errors = wrapped(instants - phase_s, period)
+    code = int(np.argmin(np.round(np.abs(errors) * 1e18)))
+    return code, float(errors[code])
 
 
 def clock_sources(vdd, even_delay, start):

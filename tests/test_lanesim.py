@@ -528,3 +528,77 @@ def test_amplifier_nodesets_follow_the_scan_input():
             for line in lanesim.amplifier_nodesets(0.7, scan=True)}
     assert low == {"xlane.xla.scan_b": 0.7, "xlane.xla.g_full": lanesim.LA_BIAS, "xlane.xla.g_scan": 0.0}
     assert high == {"xlane.xla.scan_b": 0.0, "xlane.xla.g_full": 0.0, "xlane.xla.g_scan": lanesim.LA_BIAS}
+
+
+def linear_curve(offset=40e-12):
+    """An ideal interpolator: one step of a 128th of the period a code, wrapped to the period."""
+    return (offset + np.arange(lanesim.PHASE_CODES) * PERIOD / lanesim.PHASE_CODES) % PERIOD
+
+
+def test_data_phase_code_of_a_known_curve():
+    print("ideal curve: the instant at code c is 70 + c * 0.977 ps after the source crossing")
+    curve = linear_curve()
+    step = PERIOD / lanesim.PHASE_CODES
+    sample_delay = 30e-12 + curve[0]
+    for code in (0, 5, 64, 127):
+        phase = 3 * PERIOD + sample_delay + code * step + 0.2 * step
+        found, error = lanesim.data_phase_code(phase, sample_delay, 0, curve)
+        assert (found, error) == (code, pytest.approx(-0.2 * step, abs=1e-16))
+        late = lanesim.data_phase_code(phase - 0.5 * step, sample_delay, 0, curve)
+        assert late == (code, pytest.approx(0.3 * step, abs=1e-16))
+
+
+def test_data_phase_code_moves_with_its_reference():
+    print("the same slicer measured at reference code 40: the chosen code and error stay")
+    curve = linear_curve()
+    step = PERIOD / lanesim.PHASE_CODES
+    phase = 2100e-12
+    at_zero = lanesim.data_phase_code(phase, 30e-12 + curve[0], 0, curve)
+    at_forty = lanesim.data_phase_code(phase, 30e-12 + curve[40], 40, curve)
+    assert at_zero[0] == at_forty[0]
+    assert at_zero[1] == pytest.approx(at_forty[1], abs=1e-16)
+
+    # a curve read with its sign reversed picks another code
+    reversed_code = lanesim.data_phase_code(phase, 30e-12 + curve[0], 0, -curve)[0]
+    assert reversed_code != at_zero[0]
+    assert abs(at_zero[1]) <= step / 2
+
+
+def test_data_phase_code_wraps_at_the_period():
+    print("an instant just short of a whole period from the source picks code 127, and just past it code 0")
+    curve = linear_curve(0.0)
+    step = PERIOD / lanesim.PHASE_CODES
+    assert lanesim.data_phase_code(PERIOD - 0.9 * step, 0.0, 0, curve)[0] == 127
+    assert lanesim.data_phase_code(PERIOD + 0.1 * step, 0.0, 0, curve) == (0, pytest.approx(-0.1 * step, abs=1e-16))
+    assert lanesim.data_phase_code(PERIOD - 0.5 * step, 0.0, 0, curve)[0] == 0
+
+
+def test_data_phase_code_unequal_codes_in_both_orders():
+    print("two codes equally near: the lower; one nearer on either side: that one")
+    curve = np.full(lanesim.PHASE_CODES, 60e-12)
+    curve[10], curve[90] = 20e-12, 22e-12
+    assert lanesim.data_phase_code(21e-12, 60e-12, 0, curve)[0] == 10
+    curve[10], curve[90] = 22e-12, 20e-12
+    assert lanesim.data_phase_code(21e-12, 60e-12, 0, curve)[0] == 10
+    curve[10] = 23e-12
+    assert lanesim.data_phase_code(21e-12, 60e-12, 0, curve) == (90, pytest.approx(-1e-12, abs=1e-18))
+    curve[10], curve[90] = 20e-12, 23e-12
+    assert lanesim.data_phase_code(21e-12, 60e-12, 0, curve) == (10, pytest.approx(-1e-12, abs=1e-18))
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "huge", "reference", "phase"])
+def test_data_phase_code_garbled_input_fails(change):
+    print(f"a garbled input ({change}) must raise")
+    curve, reference, phase = linear_curve(), 0, 2e-9
+    if change == "short":
+        curve = curve[:-1]
+    elif change == "nan":
+        curve[7] = np.nan
+    elif change == "huge":
+        curve[7] = 1.0
+    elif change == "reference":
+        reference = 128
+    else:
+        phase = float("nan")
+    with pytest.raises(lanesim.LaneError):
+        lanesim.data_phase_code(phase, 30e-12, reference, curve)
