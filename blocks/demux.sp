@@ -101,10 +101,19 @@ Xedge_odd_retime_slave edge_odd_first ck_q_n ck_q_p edge_odd_retimed vdd vss lat
 
 * divide ck_q_n by two and four
 * The 4 GHz divider toggles on ck_q_p rising and the 2 GHz one on clk_4g falling, which puts
-* each edge in the middle of the window that it samples. clk_2g is the qb output, so dout
-* and edge change just after its falling edge.
-Xdivide_4g ck_q_p ck_q_n rst_n clk_4g clk_4g_b vdd vss divider
-Xdivide_2g clk_4g_b clk_4g rst_n clk_2g_b clk_2g vdd vss divider
+* each edge in the middle of the window that it samples. clk_2g comes from the qb output, so
+* dout and edge change just after its falling edge.
+Xdivide_4g ck_q_p ck_q_n rst_n divided_4g divided_4g_b vdd vss divider
+Xdivide_2g divided_4g_b divided_4g rst_n divided_2g_b divided_2g vdd vss divider
+
+* buffer the divided clocks to both split trees
+* Each split clock reaches the 20 or 40 latches of both trees through a clock buffer. Driven
+* from the divider's own 6-fin outputs, the 2 GHz edges slowed so far that the align ranks
+* kept 3.2 ps of hold at tt.
+Xbuffer_4g divided_4g clk_4g vdd vss clock_buffer
+Xbuffer_4g_b divided_4g_b clk_4g_b vdd vss clock_buffer
+Xbuffer_2g divided_2g clk_2g vdd vss clock_buffer
+Xbuffer_2g_b divided_2g_b clk_2g_b vdd vss clock_buffer
 
 * split both pairs on the shared clocks
 Xdata_split even_retimed odd_retimed clk_4g clk_4g_b clk_2g clk_2g_b
@@ -127,6 +136,10 @@ Cw_edge_odd_first edge_odd_first vss {0.15f*wire_scale}
 Cw_edge_even_retime_master edge_even_retime_master vss {0.15f*wire_scale}
 Cw_edge_even_retimed edge_even_retimed vss {0.15f*wire_scale}
 Cw_edge_odd_retimed edge_odd_retimed vss {0.15f*wire_scale}
+Cw_divided_4g divided_4g vss {0.15f*wire_scale}
+Cw_divided_4g_b divided_4g_b vss {0.15f*wire_scale}
+Cw_divided_2g divided_2g vss {0.15f*wire_scale}
+Cw_divided_2g_b divided_2g_b vss {0.15f*wire_scale}
 Cw_clk_4g clk_4g vss {0.15f*wire_scale}
 Cw_clk_4g_b clk_4g_b vss {0.15f*wire_scale}
 Cw_clk_2g_b clk_2g_b vss {0.15f*wire_scale}
