@@ -194,7 +194,7 @@ repeat 37
   let level = v($data) gt half
   let last = length(level) - 1
   let step = level[1,last] - level[0,last-1]
-  let count = mean(abs(step))*length(step)
+  let count = floor(mean(abs(step))*length(step) + 0.5)
   let crossings = vector(count + 1)
   let k = 1
   while k le count
@@ -204,14 +204,16 @@ repeat 37
   end
 
   * count the sampling edges
+  * Every count is rounded, because a mean times a length can fall a hair short of the
+  * whole number, and a loop to it then left out the last edge.
   let level = v($clock) gt half
   let step = level[1,last] - level[0,last-1]
-  let edge_count = mean(abs(step) + step)*length(step)/2
+  let edge_count = floor(mean(abs(step) + step)*length(step)/2 + 0.5)
   if mode eq 2
-    let edge_count = mean(abs(step) - step)*length(step)/2
+    let edge_count = floor(mean(abs(step) - step)*length(step)/2 + 0.5)
   end
   if mode eq 3
-    let edge_count = mean(abs(step))*length(step)
+    let edge_count = floor(mean(abs(step))*length(step) + 0.5)
   end
 
   * walk both lists for the closest crossing on each side of every edge
@@ -272,8 +274,8 @@ echo "hold_margin_min_ps = $&hold_margin_min_ps"
 let level = v(clk_2g) gt half
 let last = length(level) - 1
 let step = level[1,last] - level[0,last-1]
-let fall_count = mean(abs(step) - step)*length(step)/2
-let rise_count = mean(abs(step) + step)*length(step)/2
+let fall_count = floor(mean(abs(step) - step)*length(step)/2 + 0.5)
+let rise_count = floor(mean(abs(step) + step)*length(step)/2 + 0.5)
 let falls = vector(fall_count + 1)
 let k = 1
 while k le fall_count
@@ -289,7 +291,7 @@ foreach pins dout edge
   foreach bit 0 1 2 3 4 5 6 7
     let level = v({$pins}{$bit}) gt half
     let step = level[1,last] - level[0,last-1]
-    let count = mean(abs(step))*length(step)
+    let count = floor(mean(abs(step))*length(step) + 0.5)
     let pointer = 0
     let k = 1
     while k le count
