@@ -143,4 +143,8 @@ Cw_divided_2g_b divided_2g_b vss {0.15f*wire_scale}
 Cw_clk_4g clk_4g vss {0.15f*wire_scale}
 Cw_clk_4g_b clk_4g_b vss {0.15f*wire_scale}
 Cw_clk_2g_b clk_2g_b vss {0.15f*wire_scale}
+
+* starting state of the buffered clocks, as rst_n low holds the dividers
+* Without these guesses the lane's operating point needed source stepping.
+.nodeset v(clk_4g)={vdd} v(clk_4g_b)=0 v(clk_2g_b)={vdd} v(clk_2g)=0
 .ends demux
