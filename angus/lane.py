@@ -60,13 +60,15 @@ def train(char, folder, case_copy=None):
     return result
 
 
+TRAINED_CODES = ("ctle_code", "trim_even", "trim_odd", "trim_edge_even", "trim_edge_odd", "path_code")
+
+
 def lane_codes(trained):
     """The codes that the transistor lane runs on, from the logic's training result."""
-    return {"ctle_code": int(trained["ctle_code"]), "trim_even": int(trained["trim_even"]),
-            "trim_odd": int(trained["trim_odd"]),
-            "trim_edge_even": int(trained.get("trim_edge_even", trained["trim_even"])),
-            "trim_edge_odd": int(trained.get("trim_edge_odd", trained["trim_odd"])),
-            "trim_range": 0, "path_code": int(trained["path_code"])}
+    lacking = [key for key in TRAINED_CODES if not isinstance(trained.get(key), int) or isinstance(trained[key], bool)]
+    if lacking:
+        raise BenchError(f"the logic's result gives no {', '.join(lacking)}")
+    return {**{key: int(trained[key]) for key in TRAINED_CODES}, "trim_range": 0}
 
 
 def pulse_check(corner, header, netlist, folder, char, code):
@@ -159,7 +161,8 @@ def run(bench, corner, header, netlist, folder, case_copy=None, figures=None, pu
     cpu += char_corner["cpu_s"] + (char_training["cpu_s"] if char_training is not char_corner else 0.0)
     trained = train(char_training, folder, case_copy)
     cpu += trained["cpu_s"]
-    code = int(trained["ctle_code"])
+    codes = lane_codes(trained)
+    code = codes["ctle_code"]
     rating = model.evaluate(char_corner, code)
 
     # rate every code at the corner for the width that the trained code gives up
@@ -180,12 +183,14 @@ def run(bench, corner, header, netlist, folder, case_copy=None, figures=None, pu
 
     # model figures
     (folder / "model.json").write_text(json.dumps({"figures": rating, "training": {
-        key: trained[key] for key in ("ctle_code", "trim_even", "trim_odd", "path_code", "train_cycles")},
+        **{key: codes[key] for key in TRAINED_CODES}, "train_cycles": trained["train_cycles"]},
         "widths_ui": widths, "heights_v": heights, "scan_codes": reached}, indent=1))
     prefix = "" if bench == "model" else "model_"
     report(figures, f"{prefix}ctle_code", code)
-    report(figures, f"{prefix}trim_even", int(trained["trim_even"]))
-    report(figures, f"{prefix}trim_odd", int(trained["trim_odd"]))
+    report(figures, f"{prefix}trim_even", codes["trim_even"])
+    report(figures, f"{prefix}trim_odd", codes["trim_odd"])
+    report(figures, f"{prefix}trim_edge_even", codes["trim_edge_even"])
+    report(figures, f"{prefix}trim_edge_odd", codes["trim_edge_odd"])
     report(figures, f"{prefix}phase_ps", rating["phase_s"] * 1e12, 2)
     if pulses:
         report(figures, f"{prefix}eye_width_ui", transient.width_ui, 4)
@@ -214,7 +219,6 @@ def run(bench, corner, header, netlist, folder, case_copy=None, figures=None, pu
 
     # run the corner's whole transistor lane on the trained codes
     if bench == "lane":
-        codes = lane_codes(trained)
         print(f"transistor lane on code {code}, trims {codes['trim_even']}/{codes['trim_odd']}, "
               f"edge trims {codes['trim_edge_even']}/{codes['trim_edge_odd']}, path code {codes['path_code']}, "
               f"sampling {rating['phase_s'] * 1e12:.2f} ps after the bit starts", flush=True)
