@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from angus import lanesim, ngspice, sampling, tx, waves
+from angus import interp, lanesim, ngspice, sampling, tx, waves
 from angus.lanesim import PATH_HIGH, PATH_LOW, PATH_WIDTH, TRIM_WIDTH, bits_of
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -98,6 +98,16 @@ TRIM_MARGIN = 1e-3
 TRIM_STEPS = 8
 TRIM_WIDER = 5
 LA_REST = 0.47
+
+# interpolator ahead of the sampling instant's scan
+# The mid scan's slicer is clocked by a phase interpolator at a fixed code, loaded as in the
+# lane. At tt its out_p rises about 12 ps after the ck_0 pin, as a clock buffer's output does,
+# so the instant falls where the scans look for it. The trim deck carries a second one at the
+# same code, whose delay places the mid scan. The early and late scans, which give the
+# aperture, keep their buffers.
+INTERP_CODE = 71
+INTERP_SCAN = "mid"
+INTERP_REFERENCE = "ref"
 
 # step scans for the sampling instant and aperture
 STEP_AMPLITUDE = 20e-3
@@ -654,14 +664,64 @@ def clock_source(name, delay):
     return f"V{name} {name} 0 pulse(0 {{vdd}} {delay:.6e} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6e} {CLOCK_PERIOD:.6e})"
 
 
-def chain(name, source, case, time, volts, demux=False):
+def buffered_clock(name, source):
+    """A bench clock behind 50 ohm and a clock buffer, onto clk_NAME."""
+    return [f"Rck_{name} {source} ck_{name} 50", f"Xbuf_{name} ck_{name} clk_{name} vdd 0 clock_buffer",
+            *wire_loads([f"ck_{name}"])]
+
+
+def quadrature_sources(delay):
+    """The four bench phases as the lane's interpolators take them, ck_0 crossing as clock_source's does."""
+    high = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    lines = []
+    for name, offset, inverted in (("0", 0.0, False), ("90", UI / 2, False), ("180", 0.0, True), ("270", UI / 2, True)):
+        low, top = ("{vdd}", "0") if inverted else ("0", "{vdd}")
+        lines.append(f"Vsrc_ck_{name} src_ck_{name} 0 pulse({low} {top} {delay + offset:.6e} {CLOCK_EDGE:g} "
+                     f"{CLOCK_EDGE:g} {high:.6e} {CLOCK_PERIOD:.6e})")
+    return lines
+
+
+def interpolated_clock(name, code, vdd):
+    """The four bench phases behind 50 ohm through a phase interpolator at code, onto clk_NAME.
+
+    The interpolator carries the lane's other loads: a StrongARM clock on
+    out_n, and two latches of the edge demux's first rank on each output's
+    clock pair. The code pins sit at the rails.
+    """
+    phases = [f"ck_{phase}_{name}" for phase in ("0", "90", "180", "270")]
+    pins = " ".join("vdd" if bit else "0" for bit in bits_of(code, interp.CODE_BITS))
+    return [
+        *[f"Rck_{phase} src_ck_{phase.split('_')[1]} {phase} 50" for phase in phases],
+        f"Xinterp_{name} {' '.join(phases)} {pins} clk_{name} clkb_{name} vdd 0 phase_interp",
+        f"Xodd_{name} cm cm cm cm clkb_{name} odd_p_{name} odd_n_{name} vdd 0 strongarm",
+        *[f"Xfirst_{name}_{index} 0 {clocks} first_{name}_{index} vdd 0 latch"
+          for index, clocks in enumerate((f"clk_{name} clkb_{name}", f"clkb_{name} clk_{name}") * 2)],
+        *interp.decoder_nodesets(f"xinterp_{name}", code, vdd),
+        *wire_loads([*phases, f"clkb_{name}", f"odd_p_{name}", f"odd_n_{name}",
+                     *[f"first_{name}_{index}" for index in range(4)]]),
+    ]
+
+
+def reference_interpolator(vdd):
+    """An interpolator at INTERP_CODE with the lane's loads, a StrongARM clock on out_p among them."""
+    name = INTERP_REFERENCE
+    return [
+        f"* {name}: interpolator at code {INTERP_CODE}",
+        *interpolated_clock(name, INTERP_CODE, vdd),
+        f"Xeven_{name} cm cm cm cm clk_{name} even_p_{name} even_n_{name} vdd 0 strongarm",
+        *wire_loads([f"clk_{name}", f"even_p_{name}", f"even_n_{name}"]),
+    ]
+
+
+def chain(name, source, case, time, volts, demux=False, clock=None):
     """Limiting amplifier at rest, a series differential source, then one slicer clocked as in the lane.
 
     The ideal sources in series add volts to the amplifier's own output, so the
     slicer sees the amplifier's output impedance and common mode, and its
     kickback lands on them as it does in the lane. The demux latch on q is
     placed only where q's timing is read. The SR latch starts low, as the
-    lead-in period leaves it in every deck.
+    lead-in period leaves it in every deck. The slicer's clock comes from the
+    lines given, or from source through a clock buffer.
     """
     half = np.asarray(volts) / 2
     lines = [
@@ -669,10 +729,9 @@ def chain(name, source, case, time, volts, demux=False):
         f"Xla_{name} cm cm 0 0 la_p_{name} la_n_{name} vdd 0 limiting_amp",
         f"Vin_p_{name} sl_p_{name} la_p_{name} {tx.pwl_inline(time, half)}",
         f"Vin_n_{name} la_n_{name} sl_n_{name} {tx.pwl_inline(time, half)}",
-        f"Rck_{name} {source} ck_{name} 50",
-        f"Xbuf_{name} ck_{name} clk_{name} vdd 0 clock_buffer",
+        *(clock if clock is not None else buffered_clock(name, source)),
         f"Xsl_{name} sl_p_{name} sl_n_{name} clk_{name} {trim_pins(*case)} q_{name} qb_{name} vdd 0 slicer",
-        *wire_loads([f"sl_p_{name}", f"sl_n_{name}", f"ck_{name}", f"clk_{name}", f"q_{name}", f"qb_{name}"]),
+        *wire_loads([f"sl_p_{name}", f"sl_n_{name}", f"clk_{name}", f"q_{name}", f"qb_{name}"]),
         f".ic v(q_{name})=0 v(qb_{name})={{vdd}}",
     ]
     if demux:
@@ -720,24 +779,29 @@ def deck_end(name, saves, stop, max_step):
     ]
 
 
-def trim_deck(header, netlist, common_mode, windows):
-    """One slicer for each ratio case, each behind its own resting limiting amplifier, on a staircase input."""
+def trim_deck(header, netlist, common_mode, windows, vdd):
+    """One slicer for each ratio case, each behind its own resting limiting amplifier, on a staircase input.
+
+    The reference interpolator runs beside them on the same bench clock.
+    """
     lines = [
         "* Angus characterisation, trim",
         *includes(header, netlist),
         "",
         "Vdd vdd 0 {vdd}",
         f"Vcm cm 0 {common_mode:.6f}",
-        clock_source("src_ck", CLOCK_DELAY),
+        *quadrature_sources(CLOCK_DELAY),
+        "",
+        *reference_interpolator(vdd),
         "",
     ]
     saves = []
     for case in RATIO_CASES:
         name = trim_name(*case)
         levels, _ = trim_levels(windows[case])
-        lines += chain(name, "src_ck", case, *staircase(levels, CLOCK_DELAY))
+        lines += chain(name, "src_ck_0", case, *staircase(levels, CLOCK_DELAY))
         saves.append(f"v(q_{name})")
-    saves.append(f"v(clk_{trim_name(*RATIO_CASES[0])})")
+    saves += [f"v(clk_{trim_name(*RATIO_CASES[0])})", f"v(clk_{INTERP_REFERENCE})"]
     stop = clock_crossing(CLOCK_DELAY, LEAD_PERIODS + TRIM_STEPS) + READ_AFTER + 1e-12
     lines += deck_end("trim", saves, stop, 1e-12)
     return "\n".join(lines) + "\n"
@@ -774,23 +838,29 @@ def history_levels(centre, scale=1):
     return np.array(levels), after_high, after_low
 
 
-def timing_deck(name, header, netlist, common_mode, scans):
-    """Step scans on the even clock, each named with (offsets, base), its step times and input."""
+def timing_deck(name, header, netlist, common_mode, scans, code, vdd):
+    """Step scans on the even clock, each named with (offsets, base), its step times and input.
+
+    The INTERP_SCAN scan's slicer is clocked through an interpolator at code,
+    whose ck_0 source is the even clock, and the others through buffers.
+    """
     lines = [
         "* Angus characterisation, slicer sampling instant",
         *includes(header, netlist),
         "",
         "Vdd vdd 0 {vdd}",
         f"Vcm cm 0 {common_mode:.6f}",
-        clock_source("src_even", PHASE_DELAYS["even"]),
+        *quadrature_sources(PHASE_DELAYS["even"]),
         "",
     ]
     periods = 0
     saves = []
     for scan, (offsets, base) in scans.items():
-        lines += chain(scan, "src_even", ("fine", 0), *step_input(offsets, PHASE_DELAYS["even"], base))
+        clock = interpolated_clock(scan, code, vdd) if scan == INTERP_SCAN else None
+        lines += chain(scan, "src_ck_0", ("fine", 0), *step_input(offsets, PHASE_DELAYS["even"], base), clock=clock)
         periods = max(periods, LEAD_PERIODS + len(offsets))
         saves += [f"v(q_{scan})", f"v(clk_{scan})"]
+    saves.append(f"v(clkb_{INTERP_SCAN})")
     stop = clock_crossing(PHASE_DELAYS["even"], periods) + READ_AFTER + 1e-12
     lines += deck_end(name, saves, stop, 1e-12)
     return "\n".join(lines) + "\n"
@@ -1078,9 +1148,14 @@ def trim_windows(levels, scale=1):
 
 
 def trim_flips(folder, windows):
-    """Flip point of every ratio case's staircase, and the clock column of the run."""
-    reference = trim_name(*RATIO_CASES[0])
-    names = ["time", "v(vdd)"] + [f"v(q_{trim_name(*case)})" for case in RATIO_CASES] + [f"v(clk_{reference})"]
+    """Flip point of every ratio case's staircase, and the run's table and vdd.
+
+    The table holds time and the clock pins of the first chain and of the
+    reference interpolator.
+    """
+    first = trim_name(*RATIO_CASES[0])
+    names = ["time", "v(vdd)"] + [f"v(q_{trim_name(*case)})" for case in RATIO_CASES]
+    names += [f"v(clk_{first})", f"v(clk_{INTERP_REFERENCE})"]
     table = read_table(Path(folder) / "trim.txt", names, min_rows=100)
     vdd = float(np.median(table["v(vdd)"]))
     flips = {}
@@ -1088,7 +1163,7 @@ def trim_flips(folder, windows):
         _, steps = trim_levels(windows[case])
         highs = decisions(table["time"], table[f"v(q_{trim_name(*case)})"], vdd, CLOCK_DELAY, TRIM_STEPS)
         flips[case] = flip_level(steps, highs)
-    return flips, table["time"], table[f"v(clk_{reference})"], vdd
+    return flips, table, vdd
 
 
 def trim_figures(flips, levels):
@@ -1138,10 +1213,11 @@ def pin_delay(time, clk, vdd, delay):
 
 
 def timing_table(folder, scans):
-    """The q and clock-pin columns of a timing run."""
+    """The q and clock-pin columns of a timing run, with the interpolator's other output."""
     names = ["time", "v(vdd)"]
     for scan in scans:
         names += [f"v(q_{scan})", f"v(clk_{scan})"]
+    names.append(f"v(clkb_{INTERP_SCAN})")
     table = read_table(Path(folder) / f"{Path(folder).name}.txt", names, min_rows=100)
     return table, float(np.median(table["v(vdd)"]))
 
@@ -1153,6 +1229,20 @@ def scan_flips(table, vdd, scans):
         highs = decisions(table["time"], table[f"v(q_{scan})"], vdd, PHASE_DELAYS["even"], len(offsets))
         flips[scan] = flip_offset(offsets, highs)
     return flips
+
+
+def complement_skew(time, clock, complement, vdd):
+    """Median departure of the complement's rising edge from half a period after the clock's, in seconds."""
+    rising = sampling.crossings(time, clock, vdd / 2, edge="rising")
+    others = sampling.crossings(time, complement, vdd / 2, edge="rising")
+    skews = []
+    for edge in rising[1:]:
+        later = others[others > edge]
+        if later.size:
+            skews.append(abs(later[0] - edge - UI))
+    if len(skews) < 3:
+        raise CharacterisationError("characterise: too few edges of the interpolator's outputs")
+    return float(np.median(skews))
 
 
 def expected_instants(pin):
@@ -1181,11 +1271,13 @@ def fine_scans(instants, centre):
     return scans
 
 
-def characterise(corner, header, netlist, folder):
+def characterise(corner, header, netlist, folder, curves=False):
     """Characterise the lane's blocks at the corner and temperature that the header sets.
 
     Time zero of every pulse is the start of the bit at the transmitter source,
     the start of its rising ramp, as angus.tx and the lane bench define it.
+    With curves, the data and edge interpolators' phase curves are measured
+    too, beside the other runs, through angus.interp.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -1193,8 +1285,33 @@ def characterise(corner, header, netlist, folder):
     started = clock.time()
     cpu = {}
 
-    # run the AC pulses, the amplifier's DC sweep and the trim DAC levels
+    # measure both interpolators' phase curves beside the other runs
     print(f"characterise: {corner.name} at {temp:g} C in {folder}", flush=True)
+    if not curves:
+        figures = block_figures(corner, header, netlist, folder, cpu)
+    else:
+        print("characterise: phase curves of the data and edge interpolators", flush=True)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            curves_job = pool.submit(interp.run, corner, header, netlist, folder / "interp")
+            figures = block_figures(corner, header, netlist, folder, cpu)
+            try:
+                measured, curves_run = curves_job.result()
+                found = {name: interp.curve(measured.delays(name)).delay for name in interp.INSTANCES}
+            except interp.InterpError as error:
+                raise CharacterisationError(f"characterise: {error}") from None
+        cpu["interp"] = curves_run.cpu_s
+        figures["interp"] = {"data_s": found["data"].tolist(), "edge_s": found["edge"].tolist(),
+                             "edge_offset": interp.EDGE_OFFSET}
+    print("characterise: CPU s " + ", ".join(f"{name} {value:.1f}" for name, value in cpu.items())
+          + f"; {sum(cpu.values()):.1f} in all, {clock.time() - started:.0f} s wall", flush=True)
+    return {"corner": corner.name, "temp": temp, "ui": UI, **figures, "cpu_s": sum(cpu.values())}
+
+
+def block_figures(corner, header, netlist, folder, cpu):
+    """Every run of characterise but the interpolators' curves, and its figures.
+
+    The CPU seconds of each run go into cpu.
+    """
     print("characterise: AC pulses of 16 codes and one in scan mode, amplifier sweeps, trim DAC levels and "
           "path DAC ends", flush=True)
     ac = ac_deck(header, netlist)
@@ -1218,21 +1335,24 @@ def characterise(corner, header, netlist, folder):
 
     # run the trim ratio staircases and the history staircases
     print(f"characterise: {sum(cpu.values()):.1f} CPU s so far; trim ratios and history", flush=True)
-    runs = run_decks(folder, [("trim", trim_deck(header, netlist, common_mode, windows)),
+    runs = run_decks(folder, [("trim", trim_deck(header, netlist, common_mode, windows, corner.vdd)),
                               ("sense", history_deck(header, netlist, common_mode, predicted))])
     cpu.update({name: run.cpu_s for name, run in runs.items()})
     try:
-        flips, time, clk, _ = trim_flips(folder / "trim", windows)
+        flips, trim_table, _ = trim_flips(folder / "trim", windows)
     except CharacterisationError as error:
         if "outside the staircase" not in str(error):
             raise
         print(f"{error}; trim staircases again, {TRIM_WIDER} times as wide", flush=True)
         windows = trim_windows(levels, TRIM_WIDER)
-        wide = run_decks(folder / "wide", [("trim", trim_deck(header, netlist, common_mode, windows))])
+        wide = run_decks(folder / "wide", [("trim", trim_deck(header, netlist, common_mode, windows, corner.vdd))])
         cpu["trim_wide"] = wide["trim"].cpu_s
-        flips, time, clk, _ = trim_flips(folder / "wide" / "trim", windows)
+        flips, trim_table, _ = trim_flips(folder / "wide" / "trim", windows)
     trim = trim_figures(flips, levels)
-    instants = expected_instants(pin_delay(time, clk, vdd, CLOCK_DELAY))
+    buffer_pin = pin_delay(trim_table["time"], trim_table[f"v(clk_{trim_name(*RATIO_CASES[0])})"], vdd, CLOCK_DELAY)
+    reference_pin = pin_delay(trim_table["time"], trim_table[f"v(clk_{INTERP_REFERENCE})"], vdd, CLOCK_DELAY)
+    instants = expected_instants(buffer_pin)
+    instants[INTERP_SCAN] += reference_pin - buffer_pin
     try:
         history, flip_high, flip_low = read_history(folder / "sense", vdd, predicted)
     except CharacterisationError as error:
@@ -1246,12 +1366,14 @@ def characterise(corner, header, netlist, folder):
         cpu["sense_wide"] = wide["sense"].cpu_s
         history, flip_high, flip_low = read_history(folder / "wide" / "sense", vdd, predicted, HISTORY_WIDER)
     sensitivity, offset = sensitivity_and_offset(flip_high, flip_low)
-    odd_pin = pin_delay(history["time"], history["v(clk_sense)"], vdd, PHASE_DELAYS["odd"])
 
     # run the fine step scans about the predicted instants and the slicer's own flip point
-    print(f"characterise: {sum(cpu.values()):.1f} CPU s so far; fine step scans", flush=True)
+    code = INTERP_CODE
+    print(f"characterise: {sum(cpu.values()):.1f} CPU s so far; fine step scans, the {INTERP_SCAN} scan "
+          f"behind the interpolator at code {code}", flush=True)
     fine = fine_scans(instants, -offset)
-    runs = run_decks(folder, [("fine", timing_deck("fine", header, netlist, common_mode, fine))])
+    runs = run_decks(folder, [("fine", timing_deck("fine", header, netlist, common_mode, fine, code,
+                                                   corner.vdd))])
     cpu.update({name: run.cpu_s for name, run in runs.items()})
     table, _ = timing_table(folder / "fine", fine)
     try:
@@ -1264,23 +1386,23 @@ def characterise(corner, header, netlist, folder):
         print(f"{error}; coarse step scan, then the fine scans again", flush=True)
         coarse = coarse_scans(-offset)
         runs = run_decks(folder / "wide", [("coarse", timing_deck("coarse", header, netlist, common_mode,
-                                                                  coarse))])
+                                                                  coarse, code, corner.vdd))])
         cpu["coarse"] = runs["coarse"].cpu_s
         table, _ = timing_table(folder / "wide" / "coarse", coarse)
         fine = fine_scans(scan_flips(table, vdd, coarse), -offset)
-        runs = run_decks(folder / "wide", [("fine", timing_deck("fine", header, netlist, common_mode, fine))])
+        runs = run_decks(folder / "wide", [("fine", timing_deck("fine", header, netlist, common_mode, fine,
+                                                                code, corner.vdd))])
         cpu["fine_wide"] = runs["fine"].cpu_s
         table, _ = timing_table(folder / "wide" / "fine", fine)
         flips = scan_flips(table, vdd, fine)
-    even_pin = pin_delay(table["time"], table["v(clk_mid)"], vdd, PHASE_DELAYS["even"])
-    print("characterise: CPU s " + ", ".join(f"{name} {value:.1f}" for name, value in cpu.items())
-          + f"; {sum(cpu.values()):.1f} in all, {clock.time() - started:.0f} s wall", flush=True)
+    interp_pin = pin_delay(table["time"], table[f"v(clk_{INTERP_SCAN})"], vdd, PHASE_DELAYS["even"])
+    skew = complement_skew(table["time"], table[f"v(clk_{INTERP_SCAN})"], table[f"v(clkb_{INTERP_SCAN})"], vdd)
+    print(f"characterise: behind the interpolator at code {code} the slicer samples "
+          f"{flips[INTERP_SCAN] * 1e12:.2f} ps after the ck_0 source crosses, {(flips[INTERP_SCAN] - interp_pin) * 1e12:.2f} "
+          f"ps after its clock pin, skew {skew * 1e12:.2f} ps", flush=True)
 
     return {
-        "corner": corner.name,
-        "temp": temp,
         "vdd": vdd,
-        "ui": UI,
         "pulse": {
             "time": np.round(pulse["time"], 16).tolist(),
             "amplitude_v": PULSE_AMPLITUDE,
@@ -1304,10 +1426,11 @@ def characterise(corner, header, netlist, folder):
             "offset_v": offset,
         },
         "clock": {
-            "sample_delay_s": flips["mid"],
-            "skew_s": abs(odd_pin - even_pin),
+            "sample_delay_s": flips[INTERP_SCAN],
+            "reference_code": code,
+            "slicer_delay_s": flips[INTERP_SCAN] - interp_pin,
+            "skew_s": skew,
         },
-        "cpu_s": sum(cpu.values()),
     }
 
 

@@ -37,6 +37,9 @@ CLOCK_LEAD = 3 * CLOCK_PERIOD
 CLOCK_PHASE = 0.0
 PHASE_CODES = 128
 
+# reset ramp of rst_n
+RESET_RAMP = 20e-12
+
 # demux timing at tt: from the sampling instant of a word's oldest bit to the
 # clk_2g rising edge that reads the word
 READ_LATENCY = 1095.9e-12
@@ -71,15 +74,27 @@ LANE_PORTS = ("pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n rst_n code0 code1 code2 c
               "te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 "
               "tee0 tee1 tee2 tee3 tee4 tee5 tee6 teo0 teo1 teo2 teo3 teo4 teo5 teo6 trim_range "
               "path0 path1 path2 path3 path4 path5 path6 path7 "
+              "data_phase0 data_phase1 data_phase2 data_phase3 data_phase4 data_phase5 data_phase6 "
+              "edge_phase0 edge_phase1 edge_phase2 edge_phase3 edge_phase4 edge_phase5 edge_phase6 "
               "dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 "
               "edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 clk_2g vdd 0")
-SAVES = ["v(pad_p)", "v(pad_n)", "v(xlane.sl_p)", "v(xlane.sl_n)", "v(ck_i_p)", "v(xlane.ck_even)",
+SAVES = ["v(pad_p)", "v(pad_n)", "v(xlane.sl_p)", "v(xlane.sl_n)", "v(ck_i_p)", "v(xlane.ck_data_p)",
+         "v(xlane.ck_edge_p)",
          "v(clk_2g)", *[f"v(dout{index})" for index in range(8)], *[f"v(edge{index})" for index in range(8)],
          "i(vdd)"]
 
-# slicer instances of the lane, their trim pins and the bench clock of each
-SLICERS = {"xeven": ("trim_even", "te", "ck_i_p"), "xodd": ("trim_odd", "to", "ck_i_n"),
-           "xedge_even": ("trim_edge_even", "tee", "ck_q_p"), "xedge_odd": ("trim_edge_odd", "teo", "ck_q_n")}
+# slicer instances of the lane, their trim pins and the interpolator output that clocks each
+SLICERS = {"xeven": ("trim_even", "te", "ck_data_p"), "xodd": ("trim_odd", "to", "ck_data_n"),
+           "xedge_even": ("trim_edge_even", "tee", "ck_edge_p"), "xedge_odd": ("trim_edge_odd", "teo", "ck_edge_n")}
+
+# interpolator outputs at the operating point
+# The interpolator's input stages sit at their own threshold at any DC level, and its cell
+# guesses out_p low and out_n high, so the slicers on out_n evaluate at the operating point.
+INTERP_START = {"ck_data_p": False, "ck_data_n": True, "ck_edge_p": False, "ck_edge_n": True}
+
+# phase codes, binary on data_phase0..6 and edge_phase0..6
+PHASE_WIDTH = 7
+INTERPOLATORS = {"data_phase": "xdata_interp", "edge_phase": "xedge_interp"}
 
 OP_NOTES = {
     "source stepping": re.compile(r"^\s*Note: Source stepping completed", re.MULTILINE),
@@ -123,6 +138,7 @@ class Plan:
     lead_in_bits: int
     counted_words: int
     words_from: float
+    slicer_delay: float
 
 
 def op_method(log):
@@ -151,17 +167,6 @@ def read_rusage(log):
         raise LaneError("lanesim: the log holds no rusage figures")
     figures["op_s"] = figures["analysis_s"] - figures["transient_s"]
     return figures
-
-
-def clock_source_delay(sample_time, clock_delay, edge=CLOCK_EDGE, period=CLOCK_PERIOD):
-    """Delay of a clock pulse source whose upward vdd/2 crossing comes clock_delay before sample_time.
-
-    The result is reduced to one clock period. The source's ramp starts half an
-    edge before its crossing.
-    """
-    if clock_delay < 0 or clock_delay > 10 * period:
-        raise LaneError(f"lanesim: a clock delay of {clock_delay * 1e12:.2f} ps is not plausible")
-    return (sample_time - clock_delay - edge / 2) % period
 
 
 def wrapped(delay, period=CLOCK_PERIOD):
@@ -202,31 +207,33 @@ def data_phase_code(phase_s, sample_delay_s, reference_code, curve_s, clock_phas
     return code, float(errors[code])
 
 
-def clock_sources(vdd, even_delay, start):
-    """Four 8 GHz phases behind 50 ohm, held in their reset phase until start.
+def even_source_delay(edge=CLOCK_EDGE, period=CLOCK_PERIOD):
+    """Delay of the ck_i_p pulse source, whose upward vdd/2 crossing comes CLOCK_PHASE after a bit starts.
 
-    Until its first edge after start, each in-phase clock sits low, so both
-    StrongARMs are in reset at the operating point. The quadrature pair sits
-    complementary (ck_q_p low, ck_q_n high), so no demux latch or divider has
-    both its clock inputs low.
+    The result is reduced to one clock period. The source's ramp starts half an
+    edge before its crossing.
+    """
+    return (PATTERN_START + CLOCK_PHASE - edge / 2) % period
+
+
+def clock_sources(vdd, even_delay, start):
+    """Four 8 GHz phases behind 50 ohm, held until start as they stand just before ck_i_p rises.
+
+    Each pair is complementary throughout: ck_i_p and ck_q_p sit low, ck_i_n
+    and ck_q_n high, and each complement moves on its partner's edge.
     """
     # Write every edge to 13 digits. Edges of two phases that met within a few femtoseconds,
     # as rounding to 5 digits left them, forced femtosecond steps at each.
-    offsets = {"ck_i_p": 0.0, "ck_q_p": UI / 2, "ck_i_n": UI, "ck_q_n": 3 * UI / 2}
+    offsets = {"i": 0.0, "q": UI / 2}
     high = CLOCK_PERIOD / 2 - CLOCK_EDGE
-    rising = {net: even_delay + offset + CLOCK_PERIOD * np.ceil((start - even_delay - offset) / CLOCK_PERIOD)
-              for net, offset in offsets.items()}
     lines = []
-    levels = {"ck_i_p": False, "ck_i_n": False, "ck_q_p": False, "ck_q_n": True}
-    for net in offsets:
-        if net == "ck_q_n":
-            # falls when ck_q_p rises, then runs as its complement
-            delay, first, second = rising["ck_q_p"], vdd, 0
-        else:
-            delay, first, second = rising[net], 0, vdd
-        lines.append(f"Vsrc_{net} src_{net} 0 pulse({first} {second} {delay:.12e} {CLOCK_EDGE:.12e} "
-                     f"{CLOCK_EDGE:.12e} {high:.12e} {CLOCK_PERIOD:.12e})")
-        lines.append(f"Rsrc_{net} src_{net} {net} 50")
+    levels = {"ck_i_p": False, "ck_i_n": True, "ck_q_p": False, "ck_q_n": True}
+    for pair, offset in offsets.items():
+        rising = even_delay + offset + CLOCK_PERIOD * np.ceil((start - even_delay - offset) / CLOCK_PERIOD)
+        for net, first, second in ((f"ck_{pair}_p", 0, vdd), (f"ck_{pair}_n", vdd, 0)):
+            lines.append(f"Vsrc_{net} src_{net} 0 pulse({first} {second} {rising:.12e} {CLOCK_EDGE:.12e} "
+                         f"{CLOCK_EDGE:.12e} {high:.12e} {CLOCK_PERIOD:.12e})")
+            lines.append(f"Rsrc_{net} src_{net} {net} 50")
     return lines, levels
 
 
@@ -238,9 +245,9 @@ def bits_of(code, width):
 
 
 def control_sources(vdd, codes):
-    """DC levels for the CTLE code, the trims, the trim range, the path code and mute."""
+    """DC levels for the CTLE code, the trims, the trim range, the path code, the phase codes and mute."""
     trims = [trim for trim, _, _ in SLICERS.values()]
-    missing = {"ctle_code", *trims, "trim_range", "path_code"} - set(codes)
+    missing = {"ctle_code", *trims, "trim_range", "path_code", *INTERPOLATORS} - set(codes)
     if missing:
         raise LaneError(f"lanesim: codes lack {sorted(missing)}")
     if not 0 <= codes["ctle_code"] <= 15:
@@ -252,16 +259,21 @@ def control_sources(vdd, codes):
         raise LaneError(f"lanesim: trim_range must be 0 or 1, got {codes['trim_range']}")
     if not PATH_LOW <= codes["path_code"] <= PATH_HIGH:
         raise LaneError(f"lanesim: path_code {codes['path_code']} is outside {PATH_LOW}..{PATH_HIGH}")
+    for name in INTERPOLATORS:
+        if not 0 <= codes[name] < PHASE_CODES:
+            raise LaneError(f"lanesim: {name} {codes[name]} is outside 0..{PHASE_CODES - 1}")
     levels = {f"code{index}": bit for index, bit in enumerate(bits_of(codes["ctle_code"], 4))}
     for trim, pins, _ in SLICERS.values():
         levels.update({f"{pins}{index}": bit for index, bit in enumerate(bits_of(codes[trim], TRIM_WIDTH))})
     levels.update({f"path{index}": bit for index, bit in enumerate(bits_of(codes["path_code"], PATH_WIDTH))})
+    for name in INTERPOLATORS:
+        levels.update({f"{name}{index}": bit for index, bit in enumerate(bits_of(codes[name], PHASE_WIDTH))})
     levels.update(trim_range=codes["trim_range"], mute=0, zero=0, scan=0)
     return [f"V{net} {net} 0 {vdd if bit else 0}" for net, bit in levels.items()]
 
 
 def start_nodesets(vdd, codes, clock_levels):
-    """Starting guesses for the lane's nodes that depend on the bench: clock buffers and trim DAC logic.
+    """Starting guesses for the lane's nodes that depend on the bench: clock pins and trim DAC logic.
 
     The kit's BSIM-CMG model has no limiting of its Newton steps, so the
     operating point converges directly only from a guess near the answer at
@@ -269,12 +281,8 @@ def start_nodesets(vdd, codes, clock_levels):
     depend on the clock levels and codes that the bench applies.
     """
     volts = {}
-    buffers = {"ck_i_p": ("xbuf_i_p", "ck_even"), "ck_i_n": ("xbuf_i_n", "ck_odd"),
-               "ck_q_p": ("xbuf_q_p", "ckq_p"), "ck_q_n": ("xbuf_q_n", "ckq_n")}
-    for net, (instance, output) in buffers.items():
-        high = clock_levels[net]
-        volts[net] = volts[f"src_{net}"] = volts[f"xlane.{output}"] = vdd if high else 0.0
-        volts[f"xlane.{instance}.mid"] = 0.0 if high else vdd
+    for net, high in clock_levels.items():
+        volts[net] = volts[f"src_{net}"] = vdd if high else 0.0
 
     # trim DAC logic follows the code bits, and its output sits near the slicer input common mode
     fine = not codes["trim_range"]
@@ -298,7 +306,7 @@ def start_nodesets(vdd, codes, clock_levels):
     return [f".nodeset v({node})={value:.4g}" for node, value in volts.items()]
 
 
-def slicer_nodesets(vdd, clock_levels):
+def slicer_nodesets(vdd, clock_levels=INTERP_START):
     """Starting guesses for each slicer whose clock is high at the operating point.
 
     A StrongARM that evaluates at the operating point holds a decision, and
@@ -316,6 +324,15 @@ def slicer_nodesets(vdd, clock_levels):
                       f"{prefix}.xsample.x_n": 0.0, f"{prefix}.xsample.tail": 0.0,
                       f"{prefix}.xhold.reset_b": vdd})
     return [f".nodeset v({node})={value:.4g}" for node, value in volts.items()]
+
+
+def interpolator_nodesets(vdd, codes):
+    """Starting guesses for each interpolator's decoder at its code, after the lane's instance."""
+    # Import here, because angus.interp imports this module through angus.characterise.
+    from angus import interp
+
+    return [line for name, instance in INTERPOLATORS.items()
+            for line in interp.decoder_nodesets(f"xlane.{instance}", codes[name], vdd)]
 
 
 def path_nodesets(codes):
@@ -372,7 +389,7 @@ def deck_text(corner, header, netlist, sources, codes, clocks, release, stop, ou
         "",
         "* supply, reset and controls",
         f"Vdd vdd 0 {corner.vdd}",
-        f"Vrst rst_n 0 pwl(0 0 {release:.12e} 0 {release + 20e-12:.12e} {corner.vdd})",
+        f"Vrst rst_n 0 pwl(0 0 {release:.12e} 0 {release + RESET_RAMP:.12e} {corner.vdd})",
         *control_sources(corner.vdd, codes),
         "",
         "* clocks",
@@ -383,13 +400,14 @@ def deck_text(corner, header, netlist, sources, codes, clocks, release, stop, ou
         "",
         f"Xlane {LANE_PORTS} lane",
         "",
-        "* starting guesses of the path DAC at its code, the amplifier's scan select and the",
-        "* slicers that evaluate at the operating point",
+        "* starting guesses of the path DAC and the interpolators' decoders at their codes, the",
+        "* amplifier's scan select and the slicers that evaluate at the operating point",
         "* Placed before the lane's instance, they lost to the cell's own guesses for code 0,",
         "* and the operating point needed gmin stepping.",
         *path_nodesets(codes),
+        *interpolator_nodesets(corner.vdd, codes),
         *amplifier_nodesets(corner.vdd),
-        *slicer_nodesets(corner.vdd, clock_levels),
+        *slicer_nodesets(corner.vdd),
         "",
         "* Gear integration: with the trapezoidal rule an ss_hot run stalled at its first clock edges.",
         ".option method=gear",
@@ -457,20 +475,28 @@ def main_cursor_delay(sample_time, bulk):
     return sample_time + CLOCK_PERIOD * np.ceil((bulk + UI - sample_time) / CLOCK_PERIOD)
 
 
-def plan_run(sample_time, clock_delay, bulk, lead_in_bits=LEAD_IN_BITS, counted_words=COUNTED_WORDS,
+def plan_run(sample_time, slicer_delay, bulk, lead_in_bits=LEAD_IN_BITS, counted_words=COUNTED_WORDS,
              read_latency=None, clock_lead=CLOCK_LEAD):
-    """Place the clocks, the reset release, the counted words and the stop time."""
+    """Place the clocks, the reset release, the counted words and the stop time.
+
+    sample_time is the even slicer's sampling instant after the start of bit
+    0, and slicer_delay the delay from that slicer's clock pin to its
+    instant. The bench clocks keep their fixed phase to the transmitter, so
+    the caller must give an instant that the interpolator code places there.
+    """
     read_latency = READ_LATENCY if read_latency is None else read_latency
     if lead_in_bits < 0 or counted_words < 16:
         raise LaneError("lanesim: the lead-in must be positive and at least 16 words are counted")
+    if not 0 < slicer_delay < CLOCK_PERIOD:
+        raise LaneError(f"lanesim: a slicer delay of {slicer_delay * 1e12:.2f} ps is not plausible")
     first_bit = main_cursor_delay(sample_time, bulk)
     lead_in = lead_in_bits + lead_in_bits % 2
     first_counted = PATTERN_START + first_bit + lead_in * UI
-    even_delay = clock_source_delay(first_counted, clock_delay)
 
-    # Release reset as ck_q_p starts to fall, half a UI before the clock edge of the first counted
-    # bit. The demux then opens its first word with that bit.
-    release = first_counted - clock_delay - CLOCK_EDGE / 2 - UI / 2
+    # Release reset so that rst_n crosses mid-rail 10 ps before ck_edge_p falls, half a UI
+    # before the slicer clock edge of the first counted bit. The demux then opens its first
+    # word with that bit.
+    release = first_counted - slicer_delay - UI / 2 - RESET_RAMP
     clocks_from = max(0.0, first_counted - clock_lead)
     if release < clocks_from + CLOCK_PERIOD:
         raise LaneError("lanesim: the clocks must run a period before the reset release")
@@ -480,8 +506,8 @@ def plan_run(sample_time, clock_delay, bulk, lead_in_bits=LEAD_IN_BITS, counted_
     stop = first_counted + (counted_words - 1) * WORD_PERIOD + read_latency + READ_MARGIN
     bits_sent = int(np.ceil((stop - PATTERN_START) / UI)) + 1
     return Plan(sample_time=first_bit, first_counted=first_counted, clocks_from=clocks_from, release=release,
-                even_source_delay=even_delay, stop=stop, bits_sent=bits_sent, lead_in_bits=lead_in,
-                counted_words=counted_words, words_from=words_from)
+                even_source_delay=even_source_delay(), stop=stop, bits_sent=bits_sent, lead_in_bits=lead_in,
+                counted_words=counted_words, words_from=words_from, slicer_delay=slicer_delay)
 
 
 def differential(data, positive, negative):
@@ -570,7 +596,7 @@ class LaneJob:
     title: str = ""
 
 
-def start_lane(corner, header, netlist, folder, codes, sample_time_s, clock_delay_s, name="lane",
+def start_lane(corner, header, netlist, folder, codes, sample_time_s, slicer_delay_s, name="lane",
                lead_in_bits=LEAD_IN_BITS, counted_words=COUNTED_WORDS, max_step_s=MAX_STEP,
                print_step_s=PRINT_STEP, clock_lead_s=CLOCK_LEAD, options=(), channel=None, eye_plot=None,
                title=None):
@@ -579,7 +605,7 @@ def start_lane(corner, header, netlist, folder, codes, sample_time_s, clock_dela
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.spiceinit(folder)
     channel = Path(channel) if channel else channel_path()
-    plan = plan_run(sample_time_s, clock_delay_s, bulk_delay(channel), lead_in_bits, counted_words,
+    plan = plan_run(sample_time_s, slicer_delay_s, bulk_delay(channel), lead_in_bits, counted_words,
                     clock_lead=clock_lead_s)
 
     # write the pattern, the clocks and the deck
@@ -640,6 +666,13 @@ def figures(lane, result):
     # vote on the crossings of the counted bits
     early, late = votes.votes(received, sampling.serial_from_words(edge_words))
 
+    # place the even slicer's instant from its own clock pin, against the plan
+    pins = sampling.crossings(time, data["v(xlane.ck_data_p)"], vdd / 2, edge="rising")
+    pins = pins[(pins > plan.first_counted - plan.slicer_delay - UI) & (pins < plan.stop)]
+    if pins.size < plan.counted_words:
+        raise LaneError(f"lanesim: the even slicer's clock rose {pins.size} times over the counted words")
+    clock_error = float(np.median(wrapped(pins + plan.slicer_delay - plan.first_counted)))
+
     # eye at the slicer input from the first counted bit on
     slicer = differential(data, "v(xlane.sl_p)", "v(xlane.sl_n)")
     settle = plan.first_counted - UI
@@ -659,6 +692,7 @@ def figures(lane, result):
         "bits": match.bits,
         "early_votes": early,
         "late_votes": late,
+        "clock_error_s": clock_error,
         "eye_height_v": opening.height_mv * 1e-3,
         "eye_width_ui": opening.width_ui,
         "energy_pj": energy_pj,
@@ -676,19 +710,21 @@ def figures(lane, result):
     }
 
 
-def run_lane(corner, header, netlist, folder, codes, sample_time_s, clock_delay_s, **options):
+def run_lane(corner, header, netlist, folder, codes, sample_time_s, slicer_delay_s, **options):
     """Run the corner's whole transistor lane and measure it.
 
-    codes holds ctle_code, the four trims (trim_even, trim_odd, trim_edge_even and
-    trim_edge_odd), trim_range and path_code. sample_time_s is
-    the sampling instant at the slicer input after the start of bit 0 at the
-    transmitter source, and clock_delay_s the delay from the clock source's
-    upward vdd/2 crossing to that instant. The options are those of
+    codes holds ctle_code, the four trims (trim_even, trim_odd, trim_edge_even
+    and trim_edge_odd), trim_range, path_code and the interpolator codes
+    data_phase and edge_phase. sample_time_s is the sampling instant at the
+    slicer input after the start of bit 0 at the transmitter source, where
+    the data code places it, and slicer_delay_s the delay from the even
+    slicer's clock pin to that instant. The options are those of
     start_lane. The result holds errors, bits, early_votes, late_votes,
-    eye_height_v, eye_width_ui, energy_pj, pad_mean_v, op_method,
-    simulated_bits and cpu_s, with time_s and
+    clock_error_s (the instant that the even slicer's clock pin gives, less
+    the planned one), eye_height_v, eye_width_ui, energy_pj, pad_mean_v,
+    op_method, simulated_bits and cpu_s, with time_s and
     slicer_v (the differential slicer input) for the eye, lead_in_bits (the
     history of the first counted bit) and ngspice's rusage figures.
     """
-    return finish_lane(start_lane(corner, header, netlist, folder, codes, sample_time_s, clock_delay_s,
+    return finish_lane(start_lane(corner, header, netlist, folder, codes, sample_time_s, slicer_delay_s,
                                   **options))

@@ -308,15 +308,16 @@ def write_decisions(path, columns, delay, periods, vdd=0.7, pin_delay=10e-12):
     """A wrdata file of q columns, each set 40 ps after its period's clock crossing to the decision given.
 
     columns maps a q column to its decisions from the first period after the lead-in, or a clock
-    column to None. A clock column rises pin_delay after every source crossing.
+    column to None or to its own pin delay. A clock column rises pin_delay after every source
+    crossing.
     """
     stop = characterise.clock_crossing(delay, characterise.LEAD_PERIODS + periods) + 20e-12
     time = np.arange(0, stop, 0.5e-12)
     table = {"time": time, "v(vdd)": np.full_like(time, vdd)}
     for name, highs in columns.items():
-        if highs is None:
-            since = (time - delay - characterise.CLOCK_EDGE / 2 - pin_delay) % characterise.CLOCK_PERIOD
-            table[name] = np.where((time > delay) & (since < UI), vdd, 0.0)
+        if highs is None or isinstance(highs, float):
+            since = (time - delay - characterise.CLOCK_EDGE / 2 - (pin_delay if highs is None else highs))
+            table[name] = np.where((time > delay) & (since % characterise.CLOCK_PERIOD < UI), vdd, 0.0)
             continue
         q = np.zeros_like(time)
         for index, high in enumerate(highs):
@@ -343,11 +344,14 @@ def test_trim_figures_of_known_flips(tmp_path):
         _, steps = characterise.trim_levels(windows[case])
         columns[f"v(q_{characterise.trim_name(*case)})"] = steps > flip
     columns["v(clk_fine_p0)"] = None
+    columns["v(clk_ref)"] = 12.5e-12
     write_decisions(tmp_path / "trim.txt", columns, characterise.CLOCK_DELAY, characterise.TRIM_STEPS)
 
-    flips, time, clk, vdd = characterise.trim_flips(tmp_path, windows)
+    flips, table, vdd = characterise.trim_flips(tmp_path, windows)
     assert flips[("fine", 0)] == pytest.approx(1.5e-3, abs=1e-12)
-    assert characterise.pin_delay(time, clk, vdd, characterise.CLOCK_DELAY) == pytest.approx(10e-12, abs=0.3e-12)
+    for column, pin in (("v(clk_fine_p0)", 10e-12), ("v(clk_ref)", 12.5e-12)):
+        assert characterise.pin_delay(table["time"], table[column], vdd, characterise.CLOCK_DELAY) == pytest.approx(
+            pin, abs=0.3e-12)
     trim = characterise.trim_figures(flips, levels)
     for trim_range in characterise.TRIM_RANGES:
         codes = characterise.TRIM_CODES[trim_range]
@@ -395,6 +399,7 @@ def test_flip_scans_give_sample_delay_and_aperture(tmp_path):
         for scan, (offsets, _) in scans.items():
             columns[f"v(q_{scan})"] = offsets < instants[scan]
             columns[f"v(clk_{scan})"] = None
+        columns["v(clkb_mid)"] = 10e-12 + UI
         periods = max(len(offsets) for offsets, _ in scans.values())
         write_decisions(folder / f"{name}.txt", columns, delay, periods)
         table, vdd = characterise.timing_table(folder, scans)
@@ -414,6 +419,16 @@ def test_flip_scans_give_sample_delay_and_aperture(tmp_path):
         characterise.timing_table(tmp_path / "fine", scans)
 
 
+class FakeMeasured:
+    """Stands in for an interpolator run's measurement, with known delays at every code."""
+
+    def __init__(self, delays):
+        self.raw = delays
+
+    def delays(self, name):
+        return self.raw[name]
+
+
 class FakeBlocks:
     """Stands in for run_decks and writes, for each deck, the files and log of blocks with known figures.
 
@@ -423,7 +438,7 @@ class FakeBlocks:
     """
 
     def __init__(self, dac_v_per_code=1.5e-3, ratio=0.69, instants=None, history=(0.8e-3, -0.4e-3),
-                 pins=(10e-12, 12.5e-12)):
+                 pins=(10e-12, 12.5e-12), curve_start=(12e-12 - 71 * 125e-12 / 128) % 125e-12, skew=1.5e-12):
         self.dac = {case: dac_v_per_code * case[1] * (2 if case[0] == "coarse" else 1)
                     for case in characterise.trim_cases()}
         self.ratio = ratio
@@ -436,6 +451,14 @@ class FakeBlocks:
         self.pins = pins
         self.path = {"zero": 2e-3, "high": 2e-3 + 0.170, "low": 2e-3 - 0.165}
         self.names = []
+
+        # An ideal interpolator from curve_start at code 0, one step a code, wrapped to the period.
+        # Its out_p reaches the slicer of the mid scan at its delay at the fixed code, and out_n
+        # rises skew later than half a period after it.
+        step = characterise.CLOCK_PERIOD / lanesim.PHASE_CODES
+        self.curve = curve_start + step * np.arange(lanesim.PHASE_CODES)
+        self.interp_pin = float(self.curve[characterise.INTERP_CODE] % characterise.CLOCK_PERIOD)
+        self.skew = skew
 
     def __call__(self, folder, decks):
         results = {}
@@ -494,19 +517,27 @@ class FakeBlocks:
             _, steps = characterise.trim_levels(windows[case])
             columns[f"v(q_{characterise.trim_name(*case)})"] = steps > flip
         columns["v(clk_fine_p0)"] = None
+        columns["v(clk_ref)"] = self.interp_pin
         write_decisions(place / "trim.txt", columns, characterise.CLOCK_DELAY, characterise.TRIM_STEPS,
                         pin_delay=self.pins[0])
 
         # keep the pin delay as the characterisation reads it from this file, on its sampled clock
         table = characterise.read_table(place / "trim.txt", ["time", "v(vdd)", *columns])
         self.trim_pin = characterise.pin_delay(table["time"], table["v(clk_fine_p0)"], 0.7, characterise.CLOCK_DELAY)
+        self.reference_pin = characterise.pin_delay(table["time"], table["v(clk_ref)"], 0.7, characterise.CLOCK_DELAY)
         return ""
+
+    def run_interp(self, corner, header, netlist, folder):
+        delays = {"data": self.curve % characterise.CLOCK_PERIOD,
+                  "edge": np.roll(self.curve, -32) % characterise.CLOCK_PERIOD}
+        return FakeMeasured(delays), ngspice.Result("", 3.0)
 
     def write_scans(self, place, scans, instants):
         columns = {}
         for scan, offsets in scans.items():
             columns[f"v(q_{scan})"] = offsets < instants[scan]
-            columns[f"v(clk_{scan})"] = None
+            columns[f"v(clk_{scan})"] = self.interp_pin if scan == characterise.INTERP_SCAN else None
+        columns[f"v(clkb_{characterise.INTERP_SCAN})"] = self.interp_pin + UI + self.skew
         periods = max(len(offsets) for offsets in scans.values())
         write_decisions(place / f"{place.name}.txt", columns, characterise.PHASE_DELAYS["even"], periods,
                         pin_delay=self.pins[0])
@@ -519,6 +550,8 @@ class FakeBlocks:
     def write_fine(self, place, deck):
         wide = "wide" in place.parts
         centres = self.coarse if wide else characterise.expected_instants(self.trim_pin)
+        if not wide:
+            centres[characterise.INTERP_SCAN] += self.reference_pin - self.trim_pin
         scans = {scan: offsets for scan, (offsets, _) in characterise.fine_scans(centres, 0.0).items()}
         return self.write_scans(place, scans, self.fine)
 
@@ -532,22 +565,25 @@ class FakeBlocks:
         return ""
 
 
-@pytest.mark.parametrize("fine, history, ratio, names", [
-    ({"early": 11.4e-12, "mid": 13.1e-12, "late": 15.4e-12}, (0.8e-3, -0.4e-3), 0.69,
-     ["trim", "sense", "fine"]),
-    ({"early": 7.0e-12, "mid": 13.6e-12, "late": 15.5e-12}, (-0.4e-3, 0.8e-3), 0.69,
-     ["trim", "sense", "fine", "coarse", "fine"]),
-    ({"early": 11.4e-12, "mid": 13.1e-12, "late": 15.4e-12}, (0.8e-3, -0.4e-3), 0.55,
-     ["trim", "sense", "trim", "fine"]),
+# The mid instants lie about 2 ps later than the others, because the interpolator's out_p reaches
+# the mid scan's slicer at 12 ps against the buffers' 10 ps.
+@pytest.mark.parametrize("fine, history, ratio, names, curves", [
+    ({"early": 11.4e-12, "mid": 15.1e-12, "late": 15.4e-12}, (0.8e-3, -0.4e-3), 0.69,
+     ["trim", "sense", "fine"], True),
+    ({"early": 7.0e-12, "mid": 15.6e-12, "late": 15.5e-12}, (-0.4e-3, 0.8e-3), 0.69,
+     ["trim", "sense", "fine", "coarse", "fine"], False),
+    ({"early": 11.4e-12, "mid": 15.1e-12, "late": 15.4e-12}, (0.8e-3, -0.4e-3), 0.55,
+     ["trim", "sense", "trim", "fine"], False),
 ], ids=["predicted", "rescanned", "wide_trim"])
-def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, history, ratio, names):
+def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, history, ratio, names, curves):
     print("the whole characterisation on files of blocks with known figures")
     blocks = FakeBlocks(instants=fine, history=history, ratio=ratio)
     monkeypatch.setattr(characterise, "run_decks", blocks)
+    monkeypatch.setattr(characterise.interp, "run", blocks.run_interp)
     header = tmp_path / "header.spice"
     header.write_text("* tt at 25 C\n.temp 25\n")
     corner = ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
-    result = characterise.characterise(corner, header, tmp_path / "cells.spice", tmp_path / "run")
+    result = characterise.characterise(corner, header, tmp_path / "cells.spice", tmp_path / "run", curves)
     assert blocks.names == ["ac_op", "la", "dac", "path", "ac", "scan", *names]
     assert (result["temp"], result["vdd"]) == (25.0, 0.7)
 
@@ -581,7 +617,18 @@ def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, histo
     assert slicer["offset_v"] == pytest.approx(-0.2e-3, abs=1e-9)
     assert slicer["aperture_s"] == pytest.approx(fine["late"] - fine["early"], abs=0.5e-12)
     assert clock["sample_delay_s"] == pytest.approx(fine["mid"], abs=0.15e-12)
-    assert clock["skew_s"] == pytest.approx(2.5e-12, abs=0.3e-12)
+    assert clock["reference_code"] == characterise.INTERP_CODE
+    assert clock["slicer_delay_s"] == pytest.approx(fine["mid"] - blocks.interp_pin, abs=0.4e-12)
+    assert clock["skew_s"] == pytest.approx(blocks.skew, abs=0.3e-12)
+
+    # both curves, unwrapped, and the offset register's default, where asked for
+    assert ("interp" in result) == curves
+    if curves:
+        found = result["interp"]
+        assert found["data_s"] == pytest.approx(blocks.curve.tolist(), abs=1e-18)
+        assert found["edge_s"][0] == pytest.approx(blocks.curve[32], abs=1e-18)
+        assert np.diff(found["edge_s"]) == pytest.approx(characterise.CLOCK_PERIOD / 128, abs=1e-18)
+        assert found["edge_offset"] == characterise.interp.EDGE_OFFSET
     print(f"fine LSB {trim['fine_lsb_v'] * 1e3:.4f} mV, sensitivity {slicer['sensitivity_v'] * 1e3:.2f} mV, "
           f"offset {slicer['offset_v'] * 1e3:.2f} mV, aperture {slicer['aperture_s'] * 1e12:.2f} ps, "
           f"sample delay {clock['sample_delay_s'] * 1e12:.2f} ps, skew {clock['skew_s'] * 1e12:.2f} ps")
@@ -895,15 +942,47 @@ def lead_levels(text, name):
     return 2 * volts[0], 2 * np.interp(edge, time, volts)
 
 
+def test_mid_scan_runs_behind_an_interpolator_at_its_code():
+    print("the mid scan's slicer takes out_p of an interpolator at code 71 with the lane's loads; "
+          "early and late keep their buffers")
+    scans = characterise.fine_scans(characterise.expected_instants(12e-12), 2e-4)
+    text = characterise.timing_deck("fine", "h.sp", "c.sp", 0.47, scans, 71, 0.7)
+    lines = text.splitlines()
+    interpolator = next(line for line in lines if line.startswith("Xinterp_mid "))
+    words = interpolator.split()
+    assert words[1:5] == ["ck_0_mid", "ck_90_mid", "ck_180_mid", "ck_270_mid"]
+    assert words[5:12] == ["vdd", "vdd", "vdd", "0", "0", "0", "vdd"]
+    assert words[12:14] == ["clk_mid", "clkb_mid"] and words[-1] == "phase_interp"
+    assert "Xodd_mid cm cm cm cm clkb_mid odd_p_mid odd_n_mid vdd 0 strongarm" in lines
+    assert sum(line.startswith("Xfirst_mid_") and " clk_mid clkb_mid " in line for line in lines) == 2
+    assert sum(line.startswith("Xfirst_mid_") and " clkb_mid clk_mid " in line for line in lines) == 2
+    assert any(line.startswith(".nodeset v(xinterp_mid.") for line in lines)
+    assert "Xbuf_early ck_early clk_early vdd 0 clock_buffer" in lines and "Xbuf_mid" not in text
+    assert "Vsrc_ck_180 src_ck_180 0 pulse({vdd} 0 " in text and "Vsrc_ck_0 src_ck_0 0 pulse(0 {vdd} " in text
+    saves = next(line for line in lines if line.startswith("wrdata "))
+    assert saves.endswith("v(clkb_mid)")
+
+
+def test_complement_skew_of_known_outputs():
+    print("out_n rising 1.5 ps late against half a period after out_p, either sign, and no edges fails")
+    time = np.arange(0, 2e-9, 0.25e-12)
+    clock = np.where(((time - 10e-12) % (2 * UI)) < UI, 0.7, 0.0)
+    for skew in (1.5e-12, -1.5e-12):
+        complement = np.where(((time - 10e-12 - UI - skew) % (2 * UI)) < UI, 0.7, 0.0)
+        assert characterise.complement_skew(time, clock, complement, 0.7) == pytest.approx(1.5e-12, abs=0.3e-12)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.complement_skew(time, clock, np.zeros_like(time), 0.7)
+
+
 def test_every_chain_starts_its_latch_where_its_lead_in_decides():
     print("each slicer chain's SR latch starts low, and each lead-in input is below the chain's flip point")
     windows = {case: (0.0398 + index * 1e-3, 0.0452 + index * 1e-3)
                for index, case in enumerate(characterise.RATIO_CASES)}
     scans = characterise.fine_scans(characterise.expected_instants(12e-12), 2e-4)
-    decks = {"trim": (characterise.trim_deck("h.sp", "c.sp", 0.47, windows),
+    decks = {"trim": (characterise.trim_deck("h.sp", "c.sp", 0.47, windows, 0.7),
                       {characterise.trim_name(*case): window[0] for case, window in windows.items()}),
              "sense": (characterise.history_deck("h.sp", "c.sp", 0.47, 1e-3), {"sense": 1e-3}),
-             "fine": (characterise.timing_deck("fine", "h.sp", "c.sp", 0.47, scans),
+             "fine": (characterise.timing_deck("fine", "h.sp", "c.sp", 0.47, scans, 71, 0.7),
                       {name: 2e-4 for name in scans})}
     for deck, (text, flips) in decks.items():
         for name, flip in flips.items():

@@ -11,7 +11,7 @@ UI = lanesim.UI
 PERIOD = lanesim.CLOCK_PERIOD
 STEP = 0.25e-12
 CODES = {"ctle_code": 3, "trim_even": 0, "trim_odd": 0, "trim_edge_even": 0, "trim_edge_odd": 0, "trim_range": 0,
-         "path_code": 0}
+         "path_code": 0, "data_phase": 0, "edge_phase": 32}
 
 # log excerpts, verbatim from lane runs at tt
 HEAD = """
@@ -106,44 +106,34 @@ def source_crossings(line, vdd, stop=3e-9):
     return delay + rise / 2 + period * np.arange(0, int(stop / period))
 
 
-@pytest.mark.parametrize("sample, clock_delay", [(2362.75e-12, 11.62e-12), (2300.0e-12, 30.0e-12),
-                                                 (2255.5e-12, 4.0e-12)])
-def test_clock_source_crosses_clock_delay_before_each_sample(sample, clock_delay):
-    print(f"sample {sample * 1e12:.2f} ps, clock delay {clock_delay * 1e12:.2f} ps")
-    delay = lanesim.clock_source_delay(sample, clock_delay)
-    assert 0 <= delay < PERIOD
-    lines, levels = lanesim.clock_sources(0.7, delay, 0.0)
+def test_even_source_crosses_at_the_clock_phase():
+    print("the ck_i_p source crosses mid-rail rising CLOCK_PHASE after the start of every second bit")
+    delay = lanesim.even_source_delay()
+    lines, _ = lanesim.clock_sources(0.7, delay, 0.0)
     crossings = source_crossings(lines[0], 0.7)
-    offset = (sample - crossings) / PERIOD
-    assert np.allclose(offset - np.round(offset), clock_delay / PERIOD, atol=1e-9)
-
-
-def test_clock_source_delay_known_value_and_sign():
-    print("the first lane bench's tt placement: 93.63 ps, and a swapped sign misses it")
-    delay = lanesim.clock_source_delay(2362.75e-12, 11.62e-12)
-    assert delay == pytest.approx(93.63e-12, abs=1e-15)
-    swapped = (2362.75e-12 + 11.62e-12 - lanesim.CLOCK_EDGE / 2) % PERIOD
-    assert abs(swapped - delay) > 20e-12
-    with pytest.raises(lanesim.LaneError):
-        lanesim.clock_source_delay(2362.75e-12, -11.62e-12)
+    offset = (crossings - lanesim.PATTERN_START - lanesim.CLOCK_PHASE) / PERIOD
+    assert np.allclose(offset, np.round(offset), atol=1e-9)
+    assert 0 <= delay < PERIOD
+    assert lanesim.even_source_delay() == delay
 
 
 def test_clock_phases_and_reset_levels():
-    print("quadrature phases in order, in-phase clocks low and ck_q_n high until the start")
+    print("quadrature phases in order, each pair complementary, held as just before ck_i_p rises")
     start = 1.0e-9
     lines, levels = lanesim.clock_sources(0.7, 93.63e-12, start)
     cards = {line.split()[0][5:]: line for line in lines if line.startswith("Vsrc_")}
-    assert levels == {"ck_i_p": False, "ck_i_n": False, "ck_q_p": False, "ck_q_n": True}
-    first = {net: source_crossings(cards[net], 0.7)[0] for net in ("ck_i_p", "ck_q_p", "ck_i_n")}
+    assert levels == {"ck_i_p": False, "ck_i_n": True, "ck_q_p": False, "ck_q_n": True}
+    first = {net: source_crossings(cards[net], 0.7)[0] for net in ("ck_i_p", "ck_q_p")}
     assert all(value >= start for value in first.values())
     assert all(value < start + PERIOD + lanesim.CLOCK_EDGE / 2 for value in first.values())
     assert (first["ck_q_p"] - first["ck_i_p"]) % PERIOD == pytest.approx(UI / 2, abs=1e-15)
-    assert (first["ck_i_n"] - first["ck_i_p"]) % PERIOD == pytest.approx(UI, abs=1e-15)
 
-    # ck_q_n falls as ck_q_p rises, then runs as its complement
-    words = re.search(r"pulse\(([^)]*)\)", cards["ck_q_n"])[1].split()
-    assert float(words[0]) == 0.7 and float(words[1]) == 0
-    assert float(words[2]) == pytest.approx(first["ck_q_p"] - lanesim.CLOCK_EDGE / 2, abs=1e-15)
+    # each complement falls as its partner rises, then runs as its complement
+    for pair in ("i", "q"):
+        words = re.search(r"pulse\(([^)]*)\)", cards[f"ck_{pair}_n"])[1].split()
+        partner = re.search(r"pulse\(([^)]*)\)", cards[f"ck_{pair}_p"])[1].split()
+        assert float(words[0]) == 0.7 and float(words[1]) == 0
+        assert words[2:] == partner[2:]
 
 
 def test_main_cursor_delay():
@@ -157,22 +147,24 @@ def test_main_cursor_delay():
 
 
 def test_plan_places_lead_in_release_and_stop():
-    print("first counted bit after the lead-in, reset release just before it, stop after the last word")
-    plan = lanesim.plan_run(2062.75e-12, 11.62e-12, 1.90439e-9, lead_in_bits=16, counted_words=16)
+    print("first counted bit after the lead-in, reset release half a UI and a ramp before its clock pin, "
+          "stop after the last word")
+    plan = lanesim.plan_run(2062.75e-12, 4.5e-12, 1.90439e-9, lead_in_bits=16, counted_words=16)
     assert plan.first_counted == pytest.approx(lanesim.PATTERN_START + 2062.75e-12 + 16 * UI)
-    assert 0 < plan.first_counted - plan.release <= PERIOD
-    release_phase = (plan.release - plan.even_source_delay) % PERIOD
-    assert release_phase == pytest.approx(1.5 * UI, abs=1e-15)
+    assert plan.first_counted - 4.5e-12 - plan.release == pytest.approx(UI / 2 + lanesim.RESET_RAMP, abs=1e-18)
+    assert plan.even_source_delay == lanesim.even_source_delay()
     last_read = plan.first_counted + 15 * lanesim.WORD_PERIOD + lanesim.READ_LATENCY
     assert last_read < plan.stop < last_read + 2 * UI
     assert plan.bits_sent * UI + lanesim.PATTERN_START > plan.stop
-    late = lanesim.plan_run(2062.75e-12, 100e-12, 1.90439e-9)
-    assert late.first_counted - 100e-12 - late.release == pytest.approx(UI / 2 + lanesim.CLOCK_EDGE / 2)
-    assert (late.release - late.even_source_delay) % PERIOD == pytest.approx(1.5 * UI, abs=1e-15)
-    odd = lanesim.plan_run(2062.75e-12, 11.62e-12, 1.90439e-9, lead_in_bits=15)
+    late = lanesim.plan_run(2062.75e-12, 40e-12, 1.90439e-9)
+    assert plan.release - late.release == pytest.approx(35.5e-12, abs=1e-18)
+    odd = lanesim.plan_run(2062.75e-12, 4.5e-12, 1.90439e-9, lead_in_bits=15)
     assert odd.lead_in_bits == 16
     with pytest.raises(lanesim.LaneError):
-        lanesim.plan_run(2062.75e-12, 11.62e-12, 1.90439e-9, counted_words=15)
+        lanesim.plan_run(2062.75e-12, 4.5e-12, 1.90439e-9, counted_words=15)
+    for wrong in (0.0, -3e-12, PERIOD):
+        with pytest.raises(lanesim.LaneError, match="slicer delay"):
+            lanesim.plan_run(2062.75e-12, wrong, 1.90439e-9)
 
 
 @pytest.mark.parametrize("shift, expected", [(16, 16), (20, 20), (16 + 127, 16)])
@@ -189,8 +181,8 @@ def test_opening_bit_outside_the_plan_fails(shift):
 
 
 def test_start_nodesets_follow_codes_and_clocks():
-    print("trim DAC inverters follow the code bits, clock buffers follow the clock levels")
-    levels = {"ck_i_p": False, "ck_i_n": False, "ck_q_p": False, "ck_q_n": True}
+    print("trim DAC inverters follow the code bits, the clock pins follow the clock levels")
+    levels = {"ck_i_p": False, "ck_i_n": True, "ck_q_p": False, "ck_q_n": True}
     codes = {"ctle_code": 15, "trim_even": -1, "trim_odd": 5, "trim_edge_even": 0, "trim_edge_odd": -64,
              "trim_range": 1, "path_code": 0}
     lines = lanesim.start_nodesets(0.7, codes, levels)
@@ -203,22 +195,20 @@ def test_start_nodesets_follow_codes_and_clocks():
     assert guesses[f"{odd}.tb6"] == 0.7 and guesses[f"{even}.tb6"] == 0.0
     assert f"{odd}.clip" not in guesses and f"{odd}.fine" not in guesses
     assert guesses[f"{odd}.top_p"] == pytest.approx(lanesim.TRIM_CENTRE * 0.7)
-    assert guesses["xlane.ckq_n"] == 0.7 and guesses["xlane.xbuf_q_n.mid"] == 0.0
-    assert guesses["xlane.ck_even"] == 0.0 and guesses["xlane.xbuf_i_p.mid"] == 0.7
+    assert (guesses["ck_i_n"], guesses["src_ck_i_n"], guesses["ck_q_p"], guesses["src_ck_q_p"]) == (0.7, 0.7, 0.0, 0.0)
+    assert not any(".xbuf" in name for name in guesses)
     assert [guesses[f"xlane.xedge_even.xtrim.bitb{index}"] for index in range(6)] == [0.7] * 6
     assert [guesses[f"xlane.xedge_odd.xtrim.drive_p{index}"] for index in range(7)] == [0.0] * 6 + [0.0]
     assert guesses["xlane.xedge_odd.xtrim.tb6"] == 0.0 and guesses["xlane.xedge_even.xtrim.tb6"] == 0.7
 
 
 def test_slicer_nodesets_hold_a_decision_where_the_clock_is_high():
-    print("only the slicers whose bench clock is high at the operating point get a decided state, q low")
-    levels = {"ck_i_p": False, "ck_i_n": False, "ck_q_p": False, "ck_q_n": True}
-    guesses = {re.search(r"v\((.+)\)", line)[1]: float(line.split("=")[1])
-               for line in lanesim.slicer_nodesets(0.7, levels)}
-    assert {name.split(".")[1] for name in guesses} == {"xedge_odd"}
+    print("only the slicers on out_n, high at the operating point, get a decided state with q low")
+    guesses = {re.search(r"v\((.+)\)", line)[1]: float(line.split("=")[1]) for line in lanesim.slicer_nodesets(0.7)}
+    assert {name.split(".")[1] for name in guesses} == {"xodd", "xedge_odd"}
     assert guesses["xlane.xedge_odd.decide_p"] == 0.0 and guesses["xlane.xedge_odd.decide_n"] == 0.7
-    assert guesses["xlane.xedge_odd.xhold.reset_b"] == 0.7
-    levels = {**levels, "ck_i_p": True, "ck_q_n": False}
+    assert guesses["xlane.xodd.xhold.reset_b"] == 0.7
+    levels = {"ck_data_p": True, "ck_data_n": False, "ck_edge_p": False, "ck_edge_n": False}
     assert {line.split(".")[2] for line in lanesim.slicer_nodesets(0.7, levels)} == {"xeven"}
     assert lanesim.slicer_nodesets(0.7, {net: False for net in levels}) == []
 
@@ -226,20 +216,23 @@ def test_slicer_nodesets_hold_a_decision_where_the_clock_is_high():
 def test_control_sources_and_code_range():
     print("two's complement trims on DC sources, codes out of range refused")
     lines = lanesim.control_sources(0.7, {"ctle_code": 6, "trim_even": -2, "trim_odd": 3, "trim_edge_even": 1,
-                                          "trim_edge_odd": -64, "trim_range": 0, "path_code": 0})
+                                          "trim_edge_odd": -64, "trim_range": 0, "path_code": 0, "data_phase": 100,
+                                          "edge_phase": 4})
     levels = {line.split()[1]: float(line.split()[3]) for line in lines}
     assert [levels[f"code{index}"] for index in range(4)] == [0, 0.7, 0.7, 0]
     assert [levels[f"te{index}"] for index in range(7)] == [0] + [0.7] * 6
     assert [levels[f"to{index}"] for index in range(7)] == [0.7, 0.7, 0, 0, 0, 0, 0]
     assert [levels[f"tee{index}"] for index in range(7)] == [0.7, 0, 0, 0, 0, 0, 0]
     assert [levels[f"teo{index}"] for index in range(7)] == [0, 0, 0, 0, 0, 0, 0.7]
+    assert [levels[f"data_phase{index}"] for index in range(7)] == [0, 0, 0.7, 0, 0, 0.7, 0.7]
+    assert [levels[f"edge_phase{index}"] for index in range(7)] == [0, 0, 0.7, 0, 0, 0, 0]
     assert levels["mute"] == 0 and levels["zero"] == 0
     for bad in ({"ctle_code": 16}, {"trim_even": 64}, {"trim_odd": -65}, {"trim_edge_even": 64},
-                {"trim_edge_odd": -65}, {"trim_range": 2}):
+                {"trim_edge_odd": -65}, {"trim_range": 2}, {"data_phase": 128}, {"edge_phase": -1}):
         codes = {**CODES, **bad}
         with pytest.raises(lanesim.LaneError):
             lanesim.control_sources(0.7, codes)
-    for missing in ("trim_range", "trim_edge_even", "trim_edge_odd"):
+    for missing in ("trim_range", "trim_edge_even", "trim_edge_odd", "data_phase", "edge_phase"):
         with pytest.raises(lanesim.LaneError, match=missing):
             lanesim.control_sources(0.7, {key: value for key, value in CODES.items() if key != missing})
 
@@ -280,6 +273,8 @@ def test_path_dac_nodesets_follow_the_code_after_the_lane(tmp_path):
     instance = next(index for index, line in enumerate(deck) if line.startswith("Xlane "))
     placed = [index for index, line in enumerate(deck) if line.startswith(".nodeset v(xlane.xpath.")]
     assert len(placed) == 16 and min(placed) > instance
+    decoders = [index for index, line in enumerate(deck) if line.startswith(".nodeset v(xlane.xdata_interp.")]
+    assert decoders and min(decoders) > instance
 
 
 def test_lane_ports_hold_the_path_code_after_trim_range():
@@ -358,7 +353,8 @@ def test_measure_fails_on_a_short_or_garbled_run(tmp_path):
 # A synthetic lane run with known figures
 
 KNOWN = {"amplitude": 0.1, "post_cursor": 0.25, "edge_ui": 1.0, "pad_offset": 3e-3, "pad_drift": 10e-3,
-         "pad_swing": 0.2, "load": 2e-3, "load_rise": 1e-3, "errors": (5, 40, 77), "early_pairs": 50}
+         "pad_swing": 0.2, "load": 2e-3, "load_rise": 1e-3, "errors": (5, 40, 77), "early_pairs": 50,
+         "clock_error": 0.8e-12}
 
 
 def ramp_steps(times, levels, edge):
@@ -414,9 +410,15 @@ def write_known_run(folder, plan, vdd=0.7, name="lane"):
     counted = received[counted_from:]
     moved = counted[:-1] != counted[1:]
 
+    # the even slicer's clock pin, a known time after its planned place
+    pin = KNOWN["clock_error"] + np.arange(-4, plan.counted_words * 4 + 4) * lanesim.CLOCK_PERIOD
+    pin += plan.first_counted - plan.slicer_delay
+    pin_time, pin_volts = ramp_steps(np.sort(np.concatenate([pin, pin + UI])),
+                                     np.tile([0.0, vdd], pin.size + 1)[:2 * pin.size + 1], 10e-12)
+
     # one time base that holds every corner
     grid = np.arange(0.0, end, 5e-12)
-    time = np.unique(np.round(np.concatenate([grid, [end], slicer_time, pad_time, clock_time,
+    time = np.unique(np.round(np.concatenate([grid, [end], slicer_time, pad_time, clock_time, pin_time,
                                               changes - 5e-12, changes + 5e-12]), 18))
     time = time[(time >= 0) & (time <= end)]
     columns = {}
@@ -428,6 +430,7 @@ def write_known_run(folder, plan, vdd=0.7, name="lane"):
     columns["v(pad_p)"] = 0.475 + pad / 2
     columns["v(pad_n)"] = 0.475 - pad / 2
     columns["v(clk_2g)"] = np.interp(time, clock_time, clock_volts)
+    columns["v(xlane.ck_data_p)"] = np.interp(time, pin_time, pin_volts)
     for pin in range(8):
         for output, bits_out in (("dout", words), ("edge", edge_words)):
             levels = vdd * bits_out[:, order[pin]]
@@ -473,6 +476,7 @@ def test_measure_a_run_with_known_figures(tmp_path):
     assert found["bits"] == expected["bits"]
     assert (found["early_votes"], found["late_votes"]) == (expected["early_votes"], expected["late_votes"])
     assert expected["early_votes"] != expected["late_votes"]
+    assert found["clock_error_s"] == pytest.approx(KNOWN["clock_error"], abs=0.05e-12)
     assert found["lead_in_bits"] == expected["lead_in_bits"]
     assert found["eye_height_v"] == pytest.approx(expected["eye_height_v"], abs=0.5e-3)
     assert found["eye_width_ui"] == pytest.approx(expected["eye_width_ui"], abs=0.005)
