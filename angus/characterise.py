@@ -100,14 +100,22 @@ TRIM_WIDER = 5
 LA_REST = 0.47
 
 # interpolator ahead of the sampling instant's scan
-# The mid scan's slicer is clocked by a phase interpolator at a fixed code, loaded as in the
-# lane. At tt its out_p rises about 12 ps after the ck_0 pin, as a clock buffer's output does,
-# so the instant falls where the scans look for it. The trim deck carries a second one at the
-# same code, whose delay places the mid scan. The early and late scans, which give the
-# aperture, keep their buffers.
-INTERP_CODE = 71
+# The mid scan's slicer is clocked by a phase interpolator loaded as in the lane, at the code
+# whose out_p rises about 12 ps after the ck_0 pin, as a clock buffer's output does, so the
+# instant falls where the scans look for it. The trim deck carries an interpolator at
+# INTERP_PROBE_CODE, and its delay gives that code by the nominal step. Its delay moves by
+# 25 ps between ff_cold and ss_hot. The early and late scans, which give only the aperture,
+# keep their buffers.
+INTERP_PROBE_CODE = 76
+INTERP_PIN_TARGET = 12e-12
+INTERP_STEP = CLOCK_PERIOD / 128
 INTERP_SCAN = "mid"
 INTERP_REFERENCE = "ref"
+
+# The interpolator's input stages settle over about five periods after the bench clock
+# starts (31.5 ps of delay at ss_hot came from 65.7, 39.8, 34.5 and 32.5 ps), so the timing
+# decks lead in over TIMING_LEAD periods and the probe's delay is read from then on.
+TIMING_LEAD = 6
 
 # step scans for the sampling instant and aperture
 STEP_AMPLITUDE = 20e-3
@@ -703,11 +711,11 @@ def interpolated_clock(name, code, vdd):
 
 
 def reference_interpolator(vdd):
-    """An interpolator at INTERP_CODE with the lane's loads, a StrongARM clock on out_p among them."""
+    """An interpolator at INTERP_PROBE_CODE with the lane's loads, a StrongARM clock on out_p among them."""
     name = INTERP_REFERENCE
     return [
-        f"* {name}: interpolator at code {INTERP_CODE}",
-        *interpolated_clock(name, INTERP_CODE, vdd),
+        f"* {name}: interpolator at code {INTERP_PROBE_CODE}",
+        *interpolated_clock(name, INTERP_PROBE_CODE, vdd),
         f"Xeven_{name} cm cm cm cm clk_{name} even_p_{name} even_n_{name} vdd 0 strongarm",
         *wire_loads([f"clk_{name}", f"even_p_{name}", f"even_n_{name}"]),
     ]
@@ -807,15 +815,15 @@ def trim_deck(header, netlist, common_mode, windows, vdd):
     return "\n".join(lines) + "\n"
 
 
-def step_input(offsets, delay, base, amplitude=STEP_AMPLITUDE):
+def step_input(offsets, delay, base, amplitude=STEP_AMPLITUDE, lead=LEAD_PERIODS):
     """A step from base - amplitude to base + amplitude at each period's clock crossing plus its offset.
 
     The input falls back 100 ps after each crossing, while the slicer is in
-    reset, ready for the next period. The lead-in periods hold the low level.
+    reset, ready for the next period. The lead periods hold the low level.
     """
     time, volts = [0.0], [base - amplitude]
     for index, offset in enumerate(offsets):
-        crossing = clock_crossing(delay, LEAD_PERIODS + index)
+        crossing = clock_crossing(delay, lead + index)
         time += [crossing + offset - STEP_EDGE / 2, crossing + offset + STEP_EDGE / 2,
                  crossing + 90e-12, crossing + 110e-12]
         volts += [base - amplitude, base + amplitude, base + amplitude, base - amplitude]
@@ -857,8 +865,9 @@ def timing_deck(name, header, netlist, common_mode, scans, code, vdd):
     saves = []
     for scan, (offsets, base) in scans.items():
         clock = interpolated_clock(scan, code, vdd) if scan == INTERP_SCAN else None
-        lines += chain(scan, "src_ck_0", ("fine", 0), *step_input(offsets, PHASE_DELAYS["even"], base), clock=clock)
-        periods = max(periods, LEAD_PERIODS + len(offsets))
+        lines += chain(scan, "src_ck_0", ("fine", 0),
+                       *step_input(offsets, PHASE_DELAYS["even"], base, lead=TIMING_LEAD), clock=clock)
+        periods = max(periods, TIMING_LEAD + len(offsets))
         saves += [f"v(q_{scan})", f"v(clk_{scan})"]
     saves.append(f"v(clkb_{INTERP_SCAN})")
     stop = clock_crossing(PHASE_DELAYS["even"], periods) + READ_AFTER + 1e-12
@@ -1198,11 +1207,14 @@ def trim_figures(flips, levels):
     return trim
 
 
-def pin_delay(time, clk, vdd, delay):
-    """Median delay from the bench clock source's upward vdd/2 crossing to the slicer clock pin's."""
+def pin_delay(time, clk, vdd, delay, first=0):
+    """Median delay from the bench clock source's upward vdd/2 crossing to the slicer clock pin's.
+
+    Only the periods from first on count.
+    """
     pins = sampling.crossings(time, clk, vdd / 2, edge="rising")
     delays = []
-    for index in range(int((time[-1] - delay) / CLOCK_PERIOD)):
+    for index in range(first, int((time[-1] - delay) / CLOCK_PERIOD)):
         source = clock_crossing(delay, index)
         found = pins[(pins > source) & (pins < source + UI)]
         if found.size:
@@ -1226,9 +1238,19 @@ def scan_flips(table, vdd, scans):
     """Flip offset of every step scan in a timing run."""
     flips = {}
     for scan, (offsets, _) in scans.items():
-        highs = decisions(table["time"], table[f"v(q_{scan})"], vdd, PHASE_DELAYS["even"], len(offsets))
+        highs = decisions(table["time"], table[f"v(q_{scan})"], vdd, PHASE_DELAYS["even"], len(offsets),
+                          first=TIMING_LEAD)
         flips[scan] = flip_offset(offsets, highs)
     return flips
+
+
+def interpolator_code(probe_pin, probe=INTERP_PROBE_CODE, target=INTERP_PIN_TARGET, step=INTERP_STEP):
+    """The code whose delay lies nearest target, from the probe code's, by the nominal step; and its delay."""
+    if not np.isfinite(probe_pin) or not 0 <= probe_pin < UI:
+        raise CharacterisationError(f"characterise: the probe interpolator's delay of {probe_pin * 1e12:.2f} ps "
+                                    "is not plausible")
+    moved = int(round((probe_pin - target) / step))
+    return (probe - moved) % 128, probe_pin - moved * step
 
 
 def complement_skew(time, clock, complement, vdd):
@@ -1350,7 +1372,9 @@ def block_figures(corner, header, netlist, folder, cpu):
         flips, trim_table, _ = trim_flips(folder / "wide" / "trim", windows)
     trim = trim_figures(flips, levels)
     buffer_pin = pin_delay(trim_table["time"], trim_table[f"v(clk_{trim_name(*RATIO_CASES[0])})"], vdd, CLOCK_DELAY)
-    reference_pin = pin_delay(trim_table["time"], trim_table[f"v(clk_{INTERP_REFERENCE})"], vdd, CLOCK_DELAY)
+    probe_pin = pin_delay(trim_table["time"], trim_table[f"v(clk_{INTERP_REFERENCE})"], vdd, CLOCK_DELAY,
+                          first=TIMING_LEAD)
+    code, reference_pin = interpolator_code(probe_pin)
     instants = expected_instants(buffer_pin)
     instants[INTERP_SCAN] += reference_pin - buffer_pin
     try:
@@ -1368,7 +1392,6 @@ def block_figures(corner, header, netlist, folder, cpu):
     sensitivity, offset = sensitivity_and_offset(flip_high, flip_low)
 
     # run the fine step scans about the predicted instants and the slicer's own flip point
-    code = INTERP_CODE
     print(f"characterise: {sum(cpu.values()):.1f} CPU s so far; fine step scans, the {INTERP_SCAN} scan "
           f"behind the interpolator at code {code}", flush=True)
     fine = fine_scans(instants, -offset)

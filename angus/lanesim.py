@@ -24,12 +24,14 @@ DC_BLOCK = 100e-9
 
 # bit plan
 # The slicer-input pulse at tt holds its main memory within 5 UI, and its post-cursors past
-# 16 UI sum to 9 mV. The clocks are held in reset until 3 periods before the first counted
-# bit, so the step limit sets the step while the data crosses the channel.
+# 16 UI sum to 9 mV. The clocks are held until 8 periods before the first counted bit, so the
+# step limit sets the step while the data crosses the channel. The interpolators' input stages
+# settle over about five periods after the clocks start (ss_hot), and three more were the lead
+# before them.
 PATTERN_START = 0.1e-9
 LEAD_IN_BITS = 16
 COUNTED_WORDS = 16
-CLOCK_LEAD = 3 * CLOCK_PERIOD
+CLOCK_LEAD = 8 * CLOCK_PERIOD
 
 # bench clocks against the transmitter
 # The ck_i_p source crosses mid-rail rising CLOCK_PHASE after the start of every second bit,

@@ -57,10 +57,10 @@ Bench        Circuit and analysis
 ``la``       Limiting amplifier with every slicer, DC sweep of its input
 ``dac``      Trim DAC at the eight trim cases, operating point
 ``trim``     Five slicer chains on rising staircases, at fine code 0 and each range's ends,
-             and the reference interpolator at code 71 with the lane's loads
+             and a probe interpolator at code 76 with the lane's loads
 ``sense``    One slicer chain on the history staircases, on the odd clock
 ``fine``     Three slicer chains on steps scanned about the predicted sampling instants,
-             the mid one behind an interpolator at code 71
+             the mid one behind an interpolator
 ``coarse``   Only when ``fine`` misses an instant: three chains scanned in 2.5 ps steps
 ``interp``   With ``curves``: both interpolators over their 128 codes (``angus.interp``)
 ===========  ==========================================================================
@@ -276,20 +276,26 @@ step equals (20 mV - b) / 40 mV. Three scans about the slicer's own flip point
 use b = -16 mV (W = 0.9), b = 0 (W = 0.5) and b = +16 mV (W = 0.1).
 
 The mid scan (W = 0.5) runs behind a phase interpolator, as the lane's
-slicers do. Its slicer takes out_p of an interpolator at code 71, whose four
-clock pins sit behind 50 ohm on the bench clock and its three quadrature
-phases. The interpolator carries the lane's other loads on its outputs: a
-StrongARM clock input on out_n and two latches of the edge demux's first rank
-on each output's clock pair. At tt out_p then rises about 12 ps after the ck_0
-pin, near where a clock buffer's output rises, so the instant falls inside the
-scans. The early and late scans, which give only the aperture, keep their
-clock buffers.
+slicers do. Its slicer takes out_p of an interpolator whose four clock pins
+sit behind 50 ohm on the bench clock and its three quadrature phases. The
+interpolator carries the lane's other loads on its outputs: a StrongARM clock
+input on out_n and two latches of the edge demux's first rank on each
+output's clock pair. Its delay moves by about 25 ps between ff_cold and
+ss_hot, so its code is chosen at each run. The ``trim`` bench carries a probe
+interpolator at code 76 with the same loads, and the code is the one whose
+delay from the ck_0 pin, by the nominal step of 125/128 ps from the probe's,
+lies nearest 12 ps, where a clock buffer's output rises. The early and late
+scans, which give only the aperture, keep their clock buffers.
+
+The interpolator's input stages settle over about five periods after the
+bench clock starts (at ss_hot its delay came in at 65.7, 39.8, 34.5 and
+32.5 ps before 31.5 ps), so the step scans lead in over six periods, and the
+probe's delay is read from the seventh period on.
 
 Each instant lies near a fixed multiple of the delay from the clock source to
 the slicer's clock pin, which the ``trim`` bench gives: 1.13 times it for
 W = 0.9, 1.32 for W = 0.5 and 1.52 for W = 0.1. The mid scan is moved by the
-difference between the reference interpolator's delay in the ``trim`` bench
-and the clock buffer's. The factors fit the earlier
+difference between the chosen code's delay and the clock buffer's. The factors fit the earlier
 two-stage scans of every corner, and in the runs below the instants fell
 within 0.8 ps of them. The ``fine`` bench scans 1.8 ps either
 side of the predicted instant in 0.3 ps steps for W = 0.5, and 3.5 ps either
@@ -307,7 +313,7 @@ Key                      Definition
 ``sample_delay_s``       from the bench clock source (ck_0) crossing vdd/2 upward to the
                          step time at which the decision turns for W = 0.5, the effective
                          sampling instant, with the interpolator at ``reference_code``
-``reference_code``       71, the interpolator's code in the ``fine`` bench
+``reference_code``       the interpolator's code in the ``fine`` bench
 ``slicer_delay_s``       from the slicer's clock pin (out_p) crossing vdd/2 upward to the
                          same sampling instant
 ``aperture_s``           step time at W = 0.1 less the step time at W = 0.9, the span over
@@ -317,7 +323,7 @@ Key                      Definition
 =======================  =================================================================
 
 With the interpolator at code c, the instant lies ``sample_delay_s`` +
-curve[c] - curve[71] after the ck_0 source's upward crossing, where the curve
+curve[c] - curve[``reference_code``] after the ck_0 source's upward crossing, where the curve
 is the data interpolator's. The lane bench picks its data code by this rule
 (``doc/measurement.rst``, Phase codes).
 

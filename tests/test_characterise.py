@@ -304,14 +304,14 @@ def test_wider_history_staircases_find_a_large_hysteresis():
     assert abs(found_high + 2.5e-3) <= step / 2 and abs(found_low - 2.5e-3) <= step / 2
 
 
-def write_decisions(path, columns, delay, periods, vdd=0.7, pin_delay=10e-12):
+def write_decisions(path, columns, delay, periods, vdd=0.7, pin_delay=10e-12, lead=characterise.LEAD_PERIODS):
     """A wrdata file of q columns, each set 40 ps after its period's clock crossing to the decision given.
 
-    columns maps a q column to its decisions from the first period after the lead-in, or a clock
-    column to None or to its own pin delay. A clock column rises pin_delay after every source
-    crossing.
+    columns maps a q column to its decisions from the first period after the lead periods, or a
+    clock column to None or to its own pin delay. A clock column rises pin_delay after every
+    source crossing.
     """
-    stop = characterise.clock_crossing(delay, characterise.LEAD_PERIODS + periods) + 20e-12
+    stop = characterise.clock_crossing(delay, lead + periods) + 20e-12
     time = np.arange(0, stop, 0.5e-12)
     table = {"time": time, "v(vdd)": np.full_like(time, vdd)}
     for name, highs in columns.items():
@@ -321,7 +321,7 @@ def write_decisions(path, columns, delay, periods, vdd=0.7, pin_delay=10e-12):
             continue
         q = np.zeros_like(time)
         for index, high in enumerate(highs):
-            begin = characterise.clock_crossing(delay, characterise.LEAD_PERIODS + index) + 40e-12
+            begin = characterise.clock_crossing(delay, lead + index) + 40e-12
             q = np.where(time >= begin, vdd * high, q)
         table[name] = q
     rows = np.column_stack(list(table.values()))
@@ -401,7 +401,7 @@ def test_flip_scans_give_sample_delay_and_aperture(tmp_path):
             columns[f"v(clk_{scan})"] = None
         columns["v(clkb_mid)"] = 10e-12 + UI
         periods = max(len(offsets) for offsets, _ in scans.values())
-        write_decisions(folder / f"{name}.txt", columns, delay, periods)
+        write_decisions(folder / f"{name}.txt", columns, delay, periods, lead=characterise.TIMING_LEAD)
         table, vdd = characterise.timing_table(folder, scans)
         assert vdd == pytest.approx(0.7)
         flips = characterise.scan_flips(table, vdd, scans)
@@ -457,7 +457,7 @@ class FakeBlocks:
         # rises skew later than half a period after it.
         step = characterise.CLOCK_PERIOD / lanesim.PHASE_CODES
         self.curve = curve_start + step * np.arange(lanesim.PHASE_CODES)
-        self.interp_pin = float(self.curve[characterise.INTERP_CODE] % characterise.CLOCK_PERIOD)
+        self.probe_pin = float(self.curve[characterise.INTERP_PROBE_CODE] % characterise.CLOCK_PERIOD)
         self.skew = skew
 
     def __call__(self, folder, decks):
@@ -517,14 +517,17 @@ class FakeBlocks:
             _, steps = characterise.trim_levels(windows[case])
             columns[f"v(q_{characterise.trim_name(*case)})"] = steps > flip
         columns["v(clk_fine_p0)"] = None
-        columns["v(clk_ref)"] = self.interp_pin
+        columns["v(clk_ref)"] = self.probe_pin
         write_decisions(place / "trim.txt", columns, characterise.CLOCK_DELAY, characterise.TRIM_STEPS,
                         pin_delay=self.pins[0])
 
         # keep the pin delay as the characterisation reads it from this file, on its sampled clock
         table = characterise.read_table(place / "trim.txt", ["time", "v(vdd)", *columns])
         self.trim_pin = characterise.pin_delay(table["time"], table["v(clk_fine_p0)"], 0.7, characterise.CLOCK_DELAY)
-        self.reference_pin = characterise.pin_delay(table["time"], table["v(clk_ref)"], 0.7, characterise.CLOCK_DELAY)
+        probe = characterise.pin_delay(table["time"], table["v(clk_ref)"], 0.7, characterise.CLOCK_DELAY,
+                                       first=characterise.TIMING_LEAD)
+        self.code, self.reference_pin = characterise.interpolator_code(probe)
+        self.interp_pin = float(self.curve[self.code] % characterise.CLOCK_PERIOD)
         return ""
 
     def run_interp(self, corner, header, netlist, folder):
@@ -540,7 +543,7 @@ class FakeBlocks:
         columns[f"v(clkb_{characterise.INTERP_SCAN})"] = self.interp_pin + UI + self.skew
         periods = max(len(offsets) for offsets in scans.values())
         write_decisions(place / f"{place.name}.txt", columns, characterise.PHASE_DELAYS["even"], periods,
-                        pin_delay=self.pins[0])
+                        pin_delay=self.pins[0], lead=characterise.TIMING_LEAD)
         return ""
 
     def write_coarse(self, place, deck):
@@ -617,7 +620,7 @@ def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, histo
     assert slicer["offset_v"] == pytest.approx(-0.2e-3, abs=1e-9)
     assert slicer["aperture_s"] == pytest.approx(fine["late"] - fine["early"], abs=0.5e-12)
     assert clock["sample_delay_s"] == pytest.approx(fine["mid"], abs=0.15e-12)
-    assert clock["reference_code"] == characterise.INTERP_CODE
+    assert clock["reference_code"] == blocks.code == 71
     assert clock["slicer_delay_s"] == pytest.approx(fine["mid"] - blocks.interp_pin, abs=0.4e-12)
     assert clock["skew_s"] == pytest.approx(blocks.skew, abs=0.3e-12)
 
@@ -947,6 +950,7 @@ def test_mid_scan_runs_behind_an_interpolator_at_its_code():
           "early and late keep their buffers")
     scans = characterise.fine_scans(characterise.expected_instants(12e-12), 2e-4)
     text = characterise.timing_deck("fine", "h.sp", "c.sp", 0.47, scans, 71, 0.7)
+    assert characterise.TIMING_LEAD >= 5
     lines = text.splitlines()
     interpolator = next(line for line in lines if line.startswith("Xinterp_mid "))
     words = interpolator.split()
@@ -961,6 +965,22 @@ def test_mid_scan_runs_behind_an_interpolator_at_its_code():
     assert "Vsrc_ck_180 src_ck_180 0 pulse({vdd} 0 " in text and "Vsrc_ck_0 src_ck_0 0 pulse(0 {vdd} " in text
     saves = next(line for line in lines if line.startswith("wrdata "))
     assert saves.endswith("v(clkb_mid)")
+
+
+@pytest.mark.parametrize("probe_pin, code, pin", [(11.8e-12, 76, 11.8e-12), (36.4e-12, 51, 36.4e-12 - 25 * 125e-12 / 128),
+                                                  (1.0e-12, 87, 1.0e-12 + 11 * 125e-12 / 128)],
+                         ids=["tt", "ss_hot", "wrap"])
+def test_interpolator_code_from_the_probe(probe_pin, code, pin):
+    print(f"a probe at code 76 {probe_pin * 1e12:.1f} ps after ck_0 gives code {code} near 12 ps")
+    assert characterise.interpolator_code(probe_pin) == (code, pytest.approx(pin, abs=1e-18))
+    assert abs(pin - characterise.INTERP_PIN_TARGET) <= characterise.INTERP_STEP / 2
+
+
+def test_interpolator_code_needs_a_plausible_probe():
+    print("a probe delay that is negative, a NaN or past a UI fails")
+    for bad in (-1e-12, float("nan"), 70e-12):
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.interpolator_code(bad)
 
 
 def test_complement_skew_of_known_outputs():
