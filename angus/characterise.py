@@ -787,10 +787,10 @@ def deck_end(name, saves, stop, max_step):
     ]
 
 
-def trim_deck(header, netlist, common_mode, windows, vdd):
+def trim_deck(header, netlist, common_mode, windows, vdd=None):
     """One slicer for each ratio case, each behind its own resting limiting amplifier, on a staircase input.
 
-    The reference interpolator runs beside them on the same bench clock.
+    With vdd given, the probe interpolator runs beside them on the same bench clock.
     """
     lines = [
         "* Angus characterisation, trim",
@@ -800,7 +800,7 @@ def trim_deck(header, netlist, common_mode, windows, vdd):
         f"Vcm cm 0 {common_mode:.6f}",
         *quadrature_sources(CLOCK_DELAY),
         "",
-        *reference_interpolator(vdd),
+        *(reference_interpolator(vdd) if vdd is not None else []),
         "",
     ]
     saves = []
@@ -809,7 +809,9 @@ def trim_deck(header, netlist, common_mode, windows, vdd):
         levels, _ = trim_levels(windows[case])
         lines += chain(name, "src_ck_0", case, *staircase(levels, CLOCK_DELAY))
         saves.append(f"v(q_{name})")
-    saves += [f"v(clk_{trim_name(*RATIO_CASES[0])})", f"v(clk_{INTERP_REFERENCE})"]
+    saves.append(f"v(clk_{trim_name(*RATIO_CASES[0])})")
+    if vdd is not None:
+        saves.append(f"v(clk_{INTERP_REFERENCE})")
     stop = clock_crossing(CLOCK_DELAY, LEAD_PERIODS + TRIM_STEPS) + READ_AFTER + 1e-12
     lines += deck_end("trim", saves, stop, 1e-12)
     return "\n".join(lines) + "\n"
@@ -846,11 +848,12 @@ def history_levels(centre, scale=1):
     return np.array(levels), after_high, after_low
 
 
-def timing_deck(name, header, netlist, common_mode, scans, code, vdd):
+def timing_deck(name, header, netlist, common_mode, scans, code=None, vdd=None):
     """Step scans on the even clock, each named with (offsets, base), its step times and input.
 
-    The INTERP_SCAN scan's slicer is clocked through an interpolator at code,
-    whose ck_0 source is the even clock, and the others through buffers.
+    With a code, the INTERP_SCAN scan's slicer is clocked through an
+    interpolator at that code, whose ck_0 source is the even clock. The other
+    slicers are clocked through buffers.
     """
     lines = [
         "* Angus characterisation, slicer sampling instant",
@@ -864,12 +867,13 @@ def timing_deck(name, header, netlist, common_mode, scans, code, vdd):
     periods = 0
     saves = []
     for scan, (offsets, base) in scans.items():
-        clock = interpolated_clock(scan, code, vdd) if scan == INTERP_SCAN else None
+        clock = interpolated_clock(scan, code, vdd) if scan == INTERP_SCAN and code is not None else None
         lines += chain(scan, "src_ck_0", ("fine", 0),
                        *step_input(offsets, PHASE_DELAYS["even"], base, lead=TIMING_LEAD), clock=clock)
         periods = max(periods, TIMING_LEAD + len(offsets))
         saves += [f"v(q_{scan})", f"v(clk_{scan})"]
-    saves.append(f"v(clkb_{INTERP_SCAN})")
+    if code is not None:
+        saves.append(f"v(clkb_{INTERP_SCAN})")
     stop = clock_crossing(PHASE_DELAYS["even"], periods) + READ_AFTER + 1e-12
     lines += deck_end(name, saves, stop, 1e-12)
     return "\n".join(lines) + "\n"
@@ -1156,15 +1160,16 @@ def trim_windows(levels, scale=1):
     return {case: trim_window(-TRIM_RATIO * levels[case], scale) for case in RATIO_CASES}
 
 
-def trim_flips(folder, windows):
+def trim_flips(folder, windows, probe=False):
     """Flip point of every ratio case's staircase, and the run's table and vdd.
 
-    The table holds time and the clock pins of the first chain and of the
-    reference interpolator.
+    The table holds time and the clock pins of the first chain and, with
+    probe, of the probe interpolator.
     """
     first = trim_name(*RATIO_CASES[0])
-    names = ["time", "v(vdd)"] + [f"v(q_{trim_name(*case)})" for case in RATIO_CASES]
-    names += [f"v(clk_{first})", f"v(clk_{INTERP_REFERENCE})"]
+    names = ["time", "v(vdd)"] + [f"v(q_{trim_name(*case)})" for case in RATIO_CASES] + [f"v(clk_{first})"]
+    if probe:
+        names.append(f"v(clk_{INTERP_REFERENCE})")
     table = read_table(Path(folder) / "trim.txt", names, min_rows=100)
     vdd = float(np.median(table["v(vdd)"]))
     flips = {}
@@ -1224,12 +1229,13 @@ def pin_delay(time, clk, vdd, delay, first=0):
     return float(np.median(delays))
 
 
-def timing_table(folder, scans):
-    """The q and clock-pin columns of a timing run, with the interpolator's other output."""
+def timing_table(folder, scans, interpolated=False):
+    """The q and clock-pin columns of a timing run, and when interpolated the interpolator's other output."""
     names = ["time", "v(vdd)"]
     for scan in scans:
         names += [f"v(q_{scan})", f"v(clk_{scan})"]
-    names.append(f"v(clkb_{INTERP_SCAN})")
+    if interpolated:
+        names.append(f"v(clkb_{INTERP_SCAN})")
     table = read_table(Path(folder) / f"{Path(folder).name}.txt", names, min_rows=100)
     return table, float(np.median(table["v(vdd)"]))
 
@@ -1310,12 +1316,12 @@ def characterise(corner, header, netlist, folder, curves=False):
     # measure both interpolators' phase curves beside the other runs
     print(f"characterise: {corner.name} at {temp:g} C in {folder}", flush=True)
     if not curves:
-        figures = block_figures(corner, header, netlist, folder, cpu)
+        figures = block_figures(corner, header, netlist, folder, cpu, interpolated=False)
     else:
         print("characterise: phase curves of the data and edge interpolators", flush=True)
         with ThreadPoolExecutor(max_workers=1) as pool:
             curves_job = pool.submit(interp.run, corner, header, netlist, folder / "interp")
-            figures = block_figures(corner, header, netlist, folder, cpu)
+            figures = block_figures(corner, header, netlist, folder, cpu, interpolated=True)
             try:
                 measured, curves_run = curves_job.result()
                 found = {name: interp.curve(measured.delays(name)).delay for name in interp.INSTANCES}
@@ -1329,11 +1335,16 @@ def characterise(corner, header, netlist, folder, curves=False):
     return {"corner": corner.name, "temp": temp, "ui": UI, **figures, "cpu_s": sum(cpu.values())}
 
 
-def block_figures(corner, header, netlist, folder, cpu):
+def block_figures(corner, header, netlist, folder, cpu, interpolated):
     """Every run of characterise but the interpolators' curves, and its figures.
 
-    The CPU seconds of each run go into cpu.
+    When interpolated, the mid scan runs behind an interpolator, and the
+    clock figures give its code, the delay from its output to the sampling
+    instant and the skew of its outputs. Otherwise every scan runs behind a
+    clock buffer and the skew is that of the buffers. The CPU seconds of each
+    run go into cpu.
     """
+    vdd_probe = corner.vdd if interpolated else None
     print("characterise: AC pulses of 16 codes and one in scan mode, amplifier sweeps, trim DAC levels and "
           "path DAC ends", flush=True)
     ac = ac_deck(header, netlist)
@@ -1357,26 +1368,28 @@ def block_figures(corner, header, netlist, folder, cpu):
 
     # run the trim ratio staircases and the history staircases
     print(f"characterise: {sum(cpu.values()):.1f} CPU s so far; trim ratios and history", flush=True)
-    runs = run_decks(folder, [("trim", trim_deck(header, netlist, common_mode, windows, corner.vdd)),
+    runs = run_decks(folder, [("trim", trim_deck(header, netlist, common_mode, windows, vdd_probe)),
                               ("sense", history_deck(header, netlist, common_mode, predicted))])
     cpu.update({name: run.cpu_s for name, run in runs.items()})
     try:
-        flips, trim_table, _ = trim_flips(folder / "trim", windows)
+        flips, trim_table, _ = trim_flips(folder / "trim", windows, interpolated)
     except CharacterisationError as error:
         if "outside the staircase" not in str(error):
             raise
         print(f"{error}; trim staircases again, {TRIM_WIDER} times as wide", flush=True)
         windows = trim_windows(levels, TRIM_WIDER)
-        wide = run_decks(folder / "wide", [("trim", trim_deck(header, netlist, common_mode, windows, corner.vdd))])
+        wide = run_decks(folder / "wide", [("trim", trim_deck(header, netlist, common_mode, windows, vdd_probe))])
         cpu["trim_wide"] = wide["trim"].cpu_s
-        flips, trim_table, _ = trim_flips(folder / "wide" / "trim", windows)
+        flips, trim_table, _ = trim_flips(folder / "wide" / "trim", windows, interpolated)
     trim = trim_figures(flips, levels)
     buffer_pin = pin_delay(trim_table["time"], trim_table[f"v(clk_{trim_name(*RATIO_CASES[0])})"], vdd, CLOCK_DELAY)
-    probe_pin = pin_delay(trim_table["time"], trim_table[f"v(clk_{INTERP_REFERENCE})"], vdd, CLOCK_DELAY,
-                          first=TIMING_LEAD)
-    code, reference_pin = interpolator_code(probe_pin)
     instants = expected_instants(buffer_pin)
-    instants[INTERP_SCAN] += reference_pin - buffer_pin
+    code = None
+    if interpolated:
+        probe_pin = pin_delay(trim_table["time"], trim_table[f"v(clk_{INTERP_REFERENCE})"], vdd, CLOCK_DELAY,
+                              first=TIMING_LEAD)
+        code, reference_pin = interpolator_code(probe_pin)
+        instants[INTERP_SCAN] += reference_pin - buffer_pin
     try:
         history, flip_high, flip_low = read_history(folder / "sense", vdd, predicted)
     except CharacterisationError as error:
@@ -1392,13 +1405,12 @@ def block_figures(corner, header, netlist, folder, cpu):
     sensitivity, offset = sensitivity_and_offset(flip_high, flip_low)
 
     # run the fine step scans about the predicted instants and the slicer's own flip point
-    print(f"characterise: {sum(cpu.values()):.1f} CPU s so far; fine step scans, the {INTERP_SCAN} scan "
-          f"behind the interpolator at code {code}", flush=True)
+    behind = f", the {INTERP_SCAN} scan behind the interpolator at code {code}" if interpolated else ""
+    print(f"characterise: {sum(cpu.values()):.1f} CPU s so far; fine step scans{behind}", flush=True)
     fine = fine_scans(instants, -offset)
-    runs = run_decks(folder, [("fine", timing_deck("fine", header, netlist, common_mode, fine, code,
-                                                   corner.vdd))])
+    runs = run_decks(folder, [("fine", timing_deck("fine", header, netlist, common_mode, fine, code, vdd_probe))])
     cpu.update({name: run.cpu_s for name, run in runs.items()})
-    table, _ = timing_table(folder / "fine", fine)
+    table, _ = timing_table(folder / "fine", fine, interpolated)
     try:
         flips = scan_flips(table, vdd, fine)
     except CharacterisationError as error:
@@ -1409,20 +1421,28 @@ def block_figures(corner, header, netlist, folder, cpu):
         print(f"{error}; coarse step scan, then the fine scans again", flush=True)
         coarse = coarse_scans(-offset)
         runs = run_decks(folder / "wide", [("coarse", timing_deck("coarse", header, netlist, common_mode,
-                                                                  coarse, code, corner.vdd))])
+                                                                  coarse, code, vdd_probe))])
         cpu["coarse"] = runs["coarse"].cpu_s
-        table, _ = timing_table(folder / "wide" / "coarse", coarse)
+        table, _ = timing_table(folder / "wide" / "coarse", coarse, interpolated)
         fine = fine_scans(scan_flips(table, vdd, coarse), -offset)
         runs = run_decks(folder / "wide", [("fine", timing_deck("fine", header, netlist, common_mode, fine,
-                                                                code, corner.vdd))])
+                                                                code, vdd_probe))])
         cpu["fine_wide"] = runs["fine"].cpu_s
-        table, _ = timing_table(folder / "wide" / "fine", fine)
+        table, _ = timing_table(folder / "wide" / "fine", fine, interpolated)
         flips = scan_flips(table, vdd, fine)
-    interp_pin = pin_delay(table["time"], table[f"v(clk_{INTERP_SCAN})"], vdd, PHASE_DELAYS["even"])
-    skew = complement_skew(table["time"], table[f"v(clk_{INTERP_SCAN})"], table[f"v(clkb_{INTERP_SCAN})"], vdd)
-    print(f"characterise: behind the interpolator at code {code} the slicer samples "
-          f"{flips[INTERP_SCAN] * 1e12:.2f} ps after the ck_0 source crosses, {(flips[INTERP_SCAN] - interp_pin) * 1e12:.2f} "
-          f"ps after its clock pin, skew {skew * 1e12:.2f} ps", flush=True)
+
+    # the clock figures, behind the interpolator or the buffers
+    pin = pin_delay(table["time"], table[f"v(clk_{INTERP_SCAN})"], vdd, PHASE_DELAYS["even"], first=TIMING_LEAD)
+    clock_figures = {"sample_delay_s": flips[INTERP_SCAN]}
+    if interpolated:
+        skew = complement_skew(table["time"], table[f"v(clk_{INTERP_SCAN})"], table[f"v(clkb_{INTERP_SCAN})"], vdd)
+        clock_figures.update(reference_code=code, slicer_delay_s=flips[INTERP_SCAN] - pin, skew_s=skew)
+        print(f"characterise: behind the interpolator at code {code} the slicer samples "
+              f"{flips[INTERP_SCAN] * 1e12:.2f} ps after the ck_0 source crosses, "
+              f"{(flips[INTERP_SCAN] - pin) * 1e12:.2f} ps after its clock pin, skew {skew * 1e12:.2f} ps", flush=True)
+    else:
+        odd_pin = pin_delay(history["time"], history["v(clk_sense)"], vdd, PHASE_DELAYS["odd"])
+        clock_figures["skew_s"] = abs(odd_pin - pin)
 
     return {
         "vdd": vdd,
@@ -1448,12 +1468,7 @@ def block_figures(corner, header, netlist, folder, cpu):
             "aperture_s": aperture(flips["early"], flips["late"]),
             "offset_v": offset,
         },
-        "clock": {
-            "sample_delay_s": flips[INTERP_SCAN],
-            "reference_code": code,
-            "slicer_delay_s": flips[INTERP_SCAN] - interp_pin,
-            "skew_s": skew,
-        },
+        "clock": clock_figures,
     }
 
 

@@ -25,9 +25,11 @@ Under ``signoff`` the header and netlist are ``$SIGNOFF_HEADER`` and
 ``blocks/slicer.sp`` and ``bench/channel.sp`` themselves. With ``curves``
 true, the data and edge interpolators' phase curves are measured beside the
 other benches by ``angus.interp`` (``run`` and ``curve``, the steps of its
-``phase_curves``). The lane bench asks for them at the corner alone, because
-only the transistor lane uses them, and the model bench and the 25 C
-characterisation leave them out. Every figure is taken
+``phase_curves``), and the sampling instant is measured behind an
+interpolator. The lane bench asks for both at the corner alone, because only
+the transistor lane uses them. The model bench and the 25 C characterisation
+leave them out and measure the instant behind a clock buffer, which the model
+does not use. Every figure is taken
 at the temperature that the header sets, so to characterise a corner's process
 and supply at 25 C you pass a header moved there with ``ngspice.retemper``.
 
@@ -57,10 +59,10 @@ Bench        Circuit and analysis
 ``la``       Limiting amplifier with every slicer, DC sweep of its input
 ``dac``      Trim DAC at the eight trim cases, operating point
 ``trim``     Five slicer chains on rising staircases, at fine code 0 and each range's ends,
-             and a probe interpolator at code 76 with the lane's loads
+             and with ``curves`` a probe interpolator at code 76 with the lane's loads
 ``sense``    One slicer chain on the history staircases, on the odd clock
 ``fine``     Three slicer chains on steps scanned about the predicted sampling instants,
-             the mid one behind an interpolator
+             with ``curves`` the mid one behind an interpolator
 ``coarse``   Only when ``fine`` misses an instant: three chains scanned in 2.5 ps steps
 ``interp``   With ``curves``: both interpolators over their 128 codes (``angus.interp``)
 ===========  ==========================================================================
@@ -275,8 +277,8 @@ input with a window w(t), the decision turns where the share W of w after the
 step equals (20 mV - b) / 40 mV. Three scans about the slicer's own flip point
 use b = -16 mV (W = 0.9), b = 0 (W = 0.5) and b = +16 mV (W = 0.1).
 
-The mid scan (W = 0.5) runs behind a phase interpolator, as the lane's
-slicers do. Its slicer takes out_p of an interpolator whose four clock pins
+With ``curves`` the mid scan (W = 0.5) runs behind a phase interpolator, as
+the lane's slicers do. Its slicer takes out_p of an interpolator whose four clock pins
 sit behind 50 ohm on the bench clock and its three quadrature phases. The
 interpolator carries the lane's other loads on its outputs: a StrongARM clock
 input on out_n and two latches of the edge demux's first rank on each
@@ -313,13 +315,15 @@ Key                      Definition
 ``sample_delay_s``       from the bench clock source (ck_0) crossing vdd/2 upward to the
                          step time at which the decision turns for W = 0.5, the effective
                          sampling instant, with the interpolator at ``reference_code``
-``reference_code``       the interpolator's code in the ``fine`` bench
-``slicer_delay_s``       from the slicer's clock pin (out_p) crossing vdd/2 upward to the
-                         same sampling instant
+``reference_code``       with ``curves``, the interpolator's code in the ``fine`` bench
+``slicer_delay_s``       with ``curves``, from the slicer's clock pin (out_p) crossing vdd/2
+                         upward to the same sampling instant
 ``aperture_s``           step time at W = 0.1 less the step time at W = 0.9, the span over
                          which the decision's dependence on the step goes from 90 % to 10 %
-``skew_s``               median departure of out_n's rising crossing from half a period
-                         after out_p's, in the ``fine`` bench
+``skew_s``               with ``curves``, the median departure of out_n's rising crossing
+                         from half a period after out_p's in the ``fine`` bench; without,
+                         the difference between the delays from ck_i_n's source
+                         (``sense``) and from ck_i_p's (``fine``) to their clock pins
 =======================  =================================================================
 
 With the interpolator at code c, the instant lies ``sample_delay_s`` +

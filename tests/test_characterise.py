@@ -347,7 +347,7 @@ def test_trim_figures_of_known_flips(tmp_path):
     columns["v(clk_ref)"] = 12.5e-12
     write_decisions(tmp_path / "trim.txt", columns, characterise.CLOCK_DELAY, characterise.TRIM_STEPS)
 
-    flips, table, vdd = characterise.trim_flips(tmp_path, windows)
+    flips, table, vdd = characterise.trim_flips(tmp_path, windows, probe=True)
     assert flips[("fine", 0)] == pytest.approx(1.5e-3, abs=1e-12)
     for column, pin in (("v(clk_fine_p0)", 10e-12), ("v(clk_ref)", 12.5e-12)):
         assert characterise.pin_delay(table["time"], table[column], vdd, characterise.CLOCK_DELAY) == pytest.approx(
@@ -402,7 +402,7 @@ def test_flip_scans_give_sample_delay_and_aperture(tmp_path):
         columns["v(clkb_mid)"] = 10e-12 + UI
         periods = max(len(offsets) for offsets, _ in scans.values())
         write_decisions(folder / f"{name}.txt", columns, delay, periods, lead=characterise.TIMING_LEAD)
-        table, vdd = characterise.timing_table(folder, scans)
+        table, vdd = characterise.timing_table(folder, scans, interpolated=True)
         assert vdd == pytest.approx(0.7)
         flips = characterise.scan_flips(table, vdd, scans)
         assert flips == pytest.approx(instants, abs=1e-15)
@@ -517,17 +517,21 @@ class FakeBlocks:
             _, steps = characterise.trim_levels(windows[case])
             columns[f"v(q_{characterise.trim_name(*case)})"] = steps > flip
         columns["v(clk_fine_p0)"] = None
-        columns["v(clk_ref)"] = self.probe_pin
+        self.interpolated = "Xinterp_ref " in deck
+        if self.interpolated:
+            columns["v(clk_ref)"] = self.probe_pin
         write_decisions(place / "trim.txt", columns, characterise.CLOCK_DELAY, characterise.TRIM_STEPS,
                         pin_delay=self.pins[0])
 
-        # keep the pin delay as the characterisation reads it from this file, on its sampled clock
+        # keep the pin delays as the characterisation reads them from this file, on its sampled clock
         table = characterise.read_table(place / "trim.txt", ["time", "v(vdd)", *columns])
         self.trim_pin = characterise.pin_delay(table["time"], table["v(clk_fine_p0)"], 0.7, characterise.CLOCK_DELAY)
-        probe = characterise.pin_delay(table["time"], table["v(clk_ref)"], 0.7, characterise.CLOCK_DELAY,
-                                       first=characterise.TIMING_LEAD)
-        self.code, self.reference_pin = characterise.interpolator_code(probe)
-        self.interp_pin = float(self.curve[self.code] % characterise.CLOCK_PERIOD)
+        self.code, self.reference_pin, self.interp_pin = None, self.trim_pin, self.pins[0]
+        if self.interpolated:
+            probe = characterise.pin_delay(table["time"], table["v(clk_ref)"], 0.7, characterise.CLOCK_DELAY,
+                                           first=characterise.TIMING_LEAD)
+            self.code, self.reference_pin = characterise.interpolator_code(probe)
+            self.interp_pin = float(self.curve[self.code] % characterise.CLOCK_PERIOD)
         return ""
 
     def run_interp(self, corner, header, netlist, folder):
@@ -535,12 +539,14 @@ class FakeBlocks:
                   "edge": np.roll(self.curve, -32) % characterise.CLOCK_PERIOD}
         return FakeMeasured(delays), ngspice.Result("", 3.0)
 
-    def write_scans(self, place, scans, instants):
+    def write_scans(self, place, scans, instants, deck):
+        assert ("Xinterp_mid " in deck) == self.interpolated
         columns = {}
         for scan, offsets in scans.items():
             columns[f"v(q_{scan})"] = offsets < instants[scan]
             columns[f"v(clk_{scan})"] = self.interp_pin if scan == characterise.INTERP_SCAN else None
-        columns[f"v(clkb_{characterise.INTERP_SCAN})"] = self.interp_pin + UI + self.skew
+        if self.interpolated:
+            columns[f"v(clkb_{characterise.INTERP_SCAN})"] = self.interp_pin + UI + self.skew
         periods = max(len(offsets) for offsets in scans.values())
         write_decisions(place / f"{place.name}.txt", columns, characterise.PHASE_DELAYS["even"], periods,
                         pin_delay=self.pins[0], lead=characterise.TIMING_LEAD)
@@ -548,7 +554,7 @@ class FakeBlocks:
 
     def write_coarse(self, place, deck):
         return self.write_scans(place, {scan: characterise.COARSE_OFFSETS for scan in characterise.SCAN_SHARES},
-                                self.coarse)
+                                self.coarse, deck)
 
     def write_fine(self, place, deck):
         wide = "wide" in place.parts
@@ -556,7 +562,7 @@ class FakeBlocks:
         if not wide:
             centres[characterise.INTERP_SCAN] += self.reference_pin - self.trim_pin
         scans = {scan: offsets for scan, (offsets, _) in characterise.fine_scans(centres, 0.0).items()}
-        return self.write_scans(place, scans, self.fine)
+        return self.write_scans(place, scans, self.fine, deck)
 
     def write_sense(self, place, deck):
         centre = characterise.TRIM_RATIO * -self.dac[("fine", 0)]
@@ -568,16 +574,18 @@ class FakeBlocks:
         return ""
 
 
-# The mid instants lie about 2 ps later than the others, because the interpolator's out_p reaches
-# the mid scan's slicer at 12 ps against the buffers' 10 ps.
+# Behind the interpolator the mid instant lies about 2 ps later, because its out_p reaches the
+# mid scan's slicer at 12 ps against the buffers' 10 ps.
 @pytest.mark.parametrize("fine, history, ratio, names, curves", [
     ({"early": 11.4e-12, "mid": 15.1e-12, "late": 15.4e-12}, (0.8e-3, -0.4e-3), 0.69,
      ["trim", "sense", "fine"], True),
+    ({"early": 11.4e-12, "mid": 13.1e-12, "late": 15.4e-12}, (0.8e-3, -0.4e-3), 0.69,
+     ["trim", "sense", "fine"], False),
     ({"early": 7.0e-12, "mid": 15.6e-12, "late": 15.5e-12}, (-0.4e-3, 0.8e-3), 0.69,
-     ["trim", "sense", "fine", "coarse", "fine"], False),
-    ({"early": 11.4e-12, "mid": 15.1e-12, "late": 15.4e-12}, (0.8e-3, -0.4e-3), 0.55,
+     ["trim", "sense", "fine", "coarse", "fine"], True),
+    ({"early": 11.4e-12, "mid": 13.1e-12, "late": 15.4e-12}, (0.8e-3, -0.4e-3), 0.55,
      ["trim", "sense", "trim", "fine"], False),
-], ids=["predicted", "rescanned", "wide_trim"])
+], ids=["interpolated", "buffered", "rescanned", "wide_trim"])
 def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, history, ratio, names, curves):
     print("the whole characterisation on files of blocks with known figures")
     blocks = FakeBlocks(instants=fine, history=history, ratio=ratio)
@@ -620,9 +628,13 @@ def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, histo
     assert slicer["offset_v"] == pytest.approx(-0.2e-3, abs=1e-9)
     assert slicer["aperture_s"] == pytest.approx(fine["late"] - fine["early"], abs=0.5e-12)
     assert clock["sample_delay_s"] == pytest.approx(fine["mid"], abs=0.15e-12)
-    assert clock["reference_code"] == blocks.code == 71
-    assert clock["slicer_delay_s"] == pytest.approx(fine["mid"] - blocks.interp_pin, abs=0.4e-12)
-    assert clock["skew_s"] == pytest.approx(blocks.skew, abs=0.3e-12)
+    if curves:
+        assert clock["reference_code"] == blocks.code == 71
+        assert clock["slicer_delay_s"] == pytest.approx(fine["mid"] - blocks.interp_pin, abs=0.4e-12)
+        assert clock["skew_s"] == pytest.approx(blocks.skew, abs=0.3e-12)
+    else:
+        assert set(clock) == {"sample_delay_s", "skew_s"}
+        assert clock["skew_s"] == pytest.approx(2.5e-12, abs=0.3e-12)
 
     # both curves, unwrapped, and the offset register's default, where asked for
     assert ("interp" in result) == curves
@@ -965,6 +977,15 @@ def test_mid_scan_runs_behind_an_interpolator_at_its_code():
     assert "Vsrc_ck_180 src_ck_180 0 pulse({vdd} 0 " in text and "Vsrc_ck_0 src_ck_0 0 pulse(0 {vdd} " in text
     saves = next(line for line in lines if line.startswith("wrdata "))
     assert saves.endswith("v(clkb_mid)")
+
+    # without a code every scan keeps its buffer, and the trim deck carries no probe
+    buffered = characterise.timing_deck("fine", "h.sp", "c.sp", 0.47, scans)
+    assert "Xinterp_" not in buffered and "Xbuf_mid ck_mid clk_mid vdd 0 clock_buffer" in buffered
+    assert "clkb_mid" not in buffered
+    windows = {case: (0.04, 0.045) for case in characterise.RATIO_CASES}
+    assert "Xinterp_ref " not in characterise.trim_deck("h.sp", "c.sp", 0.47, windows)
+    probed = characterise.trim_deck("h.sp", "c.sp", 0.47, windows, 0.7)
+    assert "Xinterp_ref ck_0_ref ck_90_ref ck_180_ref ck_270_ref 0 0 vdd vdd 0 0 vdd clk_ref clkb_ref " in probed
 
 
 @pytest.mark.parametrize("probe_pin, code, pin", [(11.8e-12, 76, 11.8e-12), (36.4e-12, 51, 36.4e-12 - 25 * 125e-12 / 128),
