@@ -62,6 +62,9 @@ def train(char, folder, case_copy=None):
 
 TRAINED_CODES = ("ctle_code", "trim_even", "trim_odd", "trim_edge_even", "trim_edge_odd", "path_code")
 
+# The edge slicers take the data slicer's trim of the same parity where the logic gives none.
+EDGE_TRIM_STAND_INS = {"trim_edge_even": "trim_even", "trim_edge_odd": "trim_odd"}
+
 
 def phase_codes(phase_s, char):
     """Data and edge interpolator codes for a sampling phase, and the data code's error, in seconds.
@@ -78,6 +81,8 @@ def phase_codes(phase_s, char):
 
 def lane_codes(trained):
     """The codes that the transistor lane runs on, from the logic's training result."""
+    trained = {**{edge: trained.get(data) for edge, data in EDGE_TRIM_STAND_INS.items() if edge not in trained},
+               **trained}
     lacking = [key for key in TRAINED_CODES if not isinstance(trained.get(key), int) or isinstance(trained[key], bool)]
     if lacking:
         raise BenchError(f"the logic's result gives no {', '.join(lacking)}")

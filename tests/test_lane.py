@@ -96,14 +96,18 @@ def test_height_error_needs_an_open_model_eye():
 
 
 def test_lane_codes_from_a_training_result():
-    print("every trim and code of a READY result, the fine range, and an error for each one missing")
+    print("every trim and code of a READY result, the fine range, the data trims for edge trims the logic "
+          "does not give, and an error for each one missing")
     trained = {"state": "READY", "ctle_code": 6, "trim_even": -1, "trim_odd": 0, "trim_edge_even": 3,
                "trim_edge_odd": -4, "path_code": 2, "train_cycles": 10002}
     assert lane.lane_codes(trained) == {"ctle_code": 6, "trim_even": -1, "trim_odd": 0, "trim_edge_even": 3,
                                         "trim_edge_odd": -4, "path_code": 2, "trim_range": 0}
-    for key in ("trim_edge_even", "trim_edge_odd", "path_code"):
+    without = {name: value for name, value in trained.items() if not name.startswith("trim_edge")}
+    assert lane.lane_codes(without) == {"ctle_code": 6, "trim_even": -1, "trim_odd": 0, "trim_edge_even": -1,
+                                        "trim_edge_odd": 0, "path_code": 2, "trim_range": 0}
+    for key in ("trim_even", "trim_odd", "path_code"):
         with pytest.raises(lane.BenchError, match=key):
-            lane.lane_codes({name: value for name, value in trained.items() if name != key})
+            lane.lane_codes({name: value for name, value in without.items() if name != key})
     with pytest.raises(lane.BenchError, match="trim_edge_odd"):
         lane.lane_codes({**trained, "trim_edge_odd": True})
     with pytest.raises(lane.BenchError, match="trim_edge_even"):

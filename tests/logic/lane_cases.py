@@ -397,8 +397,7 @@ async def check_ready(bench, model, checks, values, result, expect):
                  f"path_code {codes['path_code']}, PATH found {found_path}")
 
     result.update(state=state_name(status["state"]), cause=status["cause"], ctle_code=chosen,
-                  trim_even=codes["trim_even"], trim_odd=codes["trim_odd"], trim_edge_even=codes["trim_edge_even"],
-                  trim_edge_odd=codes["trim_edge_odd"], path_code=codes["path_code"],
+                  trim_even=codes["trim_even"], trim_odd=codes["trim_odd"], path_code=codes["path_code"],
                   trim_range=driven.get("trim_range"), openings=[min(score.openings) for score in measured],
                   search=search_table(values))
 
