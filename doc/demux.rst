@@ -10,7 +10,10 @@ needs no local inverter on any clock.
 
 Two clock pairs reach the demux. The in-phase pair (ck_i_p, ck_i_n) clocks
 the data slicers, and the quadrature pair (ck_q_p, ck_q_n), a quarter period
-later, clocks the edge slicers. Each data stream is captured by a flip-flop
+later, clocks the edge slicers. In the lane the in-phase pair is the data
+interpolator's out_p and out_n and the quadrature pair the edge
+interpolator's, so every rank keeps its place in the bit as the phase code
+moves. Each data stream is captured by a flip-flop
 in the middle of its slicer's valid window, on the quadrature clock, and
 retimed once more on ck_q_n so that even bit k and odd bit k change together.
 The edge streams are captured a quarter period later on the in-phase clock
