@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from angus import interp, lanesim, ngspice, sampling, tx, waves
+from angus import lanesim, ngspice, sampling, tx, waves
 from angus.lanesim import PATH_HIGH, PATH_LOW, PATH_WIDTH, TRIM_WIDTH, bits_of
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -99,24 +99,6 @@ TRIM_STEPS = 8
 TRIM_WIDER = 5
 LA_REST = 0.47
 
-# interpolator ahead of the sampling instant's scan
-# The mid scan's slicer is clocked by a phase interpolator loaded as in the lane, at the code
-# whose out_p rises about 12 ps after the ck_0 pin, as a clock buffer's output does, so the
-# instant falls where the scans look for it. The trim deck carries an interpolator at
-# INTERP_PROBE_CODE, and its delay gives that code by the nominal step. Its delay moves by
-# 25 ps between ff_cold and ss_hot. The early and late scans, which give only the aperture,
-# keep their buffers.
-INTERP_PROBE_CODE = 76
-INTERP_PIN_TARGET = 12e-12
-INTERP_STEP = CLOCK_PERIOD / 128
-INTERP_SCAN = "mid"
-INTERP_REFERENCE = "ref"
-
-# The interpolator's input stages settle over about five periods after the bench clock
-# starts (31.5 ps of delay at ss_hot came from 65.7, 39.8, 34.5 and 32.5 ps), so the timing
-# decks lead in over TIMING_LEAD periods and the probe's delay is read from then on.
-TIMING_LEAD = 6
-
 # step scans for the sampling instant and aperture
 STEP_AMPLITUDE = 20e-3
 APERTURE_SHARE = 0.8
@@ -140,23 +122,15 @@ HISTORY_SPAN = (-1.4e-3, 1.0e-3)
 HISTORY_WIDER = 3
 
 
-# the data and edge slicers at trim 0 behind their clock buffers, with the clock pins held low
+# both slicers at trim 0 behind their clock buffers, with the clock pins held low
 IDLE_SLICERS = (
     "Rsrc_ck_i_p 0 ck_i_p 50",
     "Rsrc_ck_i_n 0 ck_i_n 50",
-    "Rsrc_ck_q_p 0 ck_q_p 50",
-    "Rsrc_ck_q_n 0 ck_q_n 50",
     "Xbuf_i_p ck_i_p ck_even vdd 0 clock_buffer",
     "Xbuf_i_n ck_i_n ck_odd vdd 0 clock_buffer",
-    "Xbuf_q_p ck_q_p ckq_p vdd 0 clock_buffer",
-    "Xbuf_q_n ck_q_n ckq_n vdd 0 clock_buffer",
     "Xeven sl_p sl_n ck_even 0 0 0 0 0 0 0 0 d_even db_even vdd 0 slicer",
     "Xodd sl_p sl_n ck_odd 0 0 0 0 0 0 0 0 d_odd db_odd vdd 0 slicer",
-    "Xedge_even sl_p sl_n ckq_p 0 0 0 0 0 0 0 0 edge_even edgeb_even vdd 0 slicer",
-    "Xedge_odd sl_p sl_n ckq_n 0 0 0 0 0 0 0 0 edge_odd edgeb_odd vdd 0 slicer",
 )
-IDLE_NETS = ["sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_q_p", "ck_q_n", "ck_even", "ck_odd", "ckq_p", "ckq_n",
-             "d_even", "db_even", "d_odd", "db_odd", "edge_even", "edgeb_even", "edge_odd", "edgeb_odd"]
 
 
 class CharacterisationError(RuntimeError):
@@ -318,9 +292,9 @@ def wire_loads(nets):
 def front_end(code_lines, scan="0"):
     """Transmitter behind 2 x 50 ohm, DC blocks, pads, channel and the lane's front end with quiet clocks.
 
-    The demux is left out, because it loads only the SR latch outputs. Every
-    slicer clock stays low (reset), so the data and edge slicers load the
-    limiting amplifier as they do between decisions.
+    The demux is left out, because it loads only the SR latch outputs. Both
+    slicer clocks stay low (reset), so the slicers load the limiting amplifier
+    as they do between decisions.
     """
     return [
         "* transmitter, DC blocks, pads and channel",
@@ -334,20 +308,28 @@ def front_end(code_lines, scan="0"):
         f"Cpad_rx_p pad_p 0 {PAD_CAP:g}",
         f"Cpad_rx_n pad_n 0 {PAD_CAP:g}",
         "",
-        "* supply and codes",
+        "* supply, codes and quiet clocks behind 50 ohm",
         "Vdd vdd 0 {vdd}",
         *code_lines,
         "Vmute mute 0 0",
+        "Vsrc_ck_i_p src_ck_i_p 0 0",
+        "Rsrc_ck_i_p src_ck_i_p ck_i_p 50",
+        "Vsrc_ck_i_n src_ck_i_n 0 0",
+        "Rsrc_ck_i_n src_ck_i_n ck_i_n 50",
         "",
-        "* front end of the lane, path DAC and trims at code 0, slicers with quiet clocks",
+        "* front end of the lane, path DAC and trims at code 0",
         "Xterm pad_p pad_n vdd 0 termination",
         "Xctle pad_p pad_n eq_p eq_n code0 code1 code2 code3 mute vdd 0 ctle",
         "Xpath 0 0 0 0 0 0 0 0 eq_p eq_n vdd 0 path_dac",
         f"Xla eq_p eq_n 0 {scan} sl_p sl_n vdd 0 limiting_amp",
-        *IDLE_SLICERS,
+        "Xbuf_i_p ck_i_p ck_even vdd 0 clock_buffer",
+        "Xbuf_i_n ck_i_n ck_odd vdd 0 clock_buffer",
+        "Xeven sl_p sl_n ck_even 0 0 0 0 0 0 0 0 d_even db_even vdd 0 slicer",
+        "Xodd sl_p sl_n ck_odd 0 0 0 0 0 0 0 0 d_odd db_odd vdd 0 slicer",
         "",
         "* wire loads of the lane's own nets",
-        *wire_loads(["pad_p", "pad_n", "eq_p", "eq_n", *IDLE_NETS]),
+        *wire_loads(["pad_p", "pad_n", "eq_p", "eq_n", "sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_even",
+                     "ck_odd", "d_even", "db_even", "d_odd", "db_odd"]),
     ]
 
 
@@ -535,7 +517,7 @@ def trim_pins(trim_range, code):
 
 
 def la_deck(header, netlist):
-    """DC transfer of the limiting amplifier loaded by every slicer, at full gain and in scan mode.
+    """DC transfer of the limiting amplifier loaded by both slicers, at full gain and in scan mode.
 
     The drive sits at the output common mode of an idle termination and CTLE,
     as the amplifier's input does in the lane.
@@ -557,12 +539,13 @@ def la_deck(header, netlist):
         "Bin_p in_p 0 V = v(cm) + 0.5 * v(diff)",
         "Bin_n in_n 0 V = v(cm) - 0.5 * v(diff)",
         "",
-        "* amplifier and every slicer, clocks low",
+        "* amplifier and both slicers, clocks low",
         "Vmode mode 0 0",
         "Bscan scan 0 V = v(vdd) * v(mode)",
         "Xla in_p in_n 0 scan sl_p sl_n vdd 0 limiting_amp",
         *IDLE_SLICERS,
-        *wire_loads(IDLE_NETS),
+        *wire_loads(["sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_even", "ck_odd", "d_even", "db_even",
+                     "d_odd", "db_odd"]),
         *OPERATING_POINT,
         ".control",
         "set wr_singlescale",
@@ -626,13 +609,15 @@ def path_deck(header, netlist):
         "Vdd vdd 0 {vdd}",
         *[f"Vpath{bit} path{bit} 0 0" for bit in range(PATH_WIDTH)],
         "",
-        "* idle front end at CTLE code 0, every slicer with its clock low",
+        "* idle front end at CTLE code 0, both slicers with clocks low",
         "Xterm pad_p pad_n vdd 0 termination",
         "Xctle pad_p pad_n eq_p eq_n 0 0 0 0 0 vdd 0 ctle",
         f"Xpath {' '.join(f'path{bit}' for bit in range(PATH_WIDTH))} eq_p eq_n vdd 0 path_dac",
         "Xla eq_p eq_n 0 0 sl_p sl_n vdd 0 limiting_amp",
         *IDLE_SLICERS,
-        *wire_loads(["pad_p", "pad_n", "eq_p", "eq_n", *IDLE_NETS, *[f"path{bit}" for bit in range(PATH_WIDTH)]]),
+        *wire_loads(["pad_p", "pad_n", "eq_p", "eq_n", "sl_p", "sl_n", "ck_i_p", "ck_i_n", "ck_even",
+                     "ck_odd", "d_even", "db_even", "d_odd", "db_odd",
+                     *[f"path{bit}" for bit in range(PATH_WIDTH)]]),
         *OPERATING_POINT,
         ".control",
         "op",
@@ -672,64 +657,14 @@ def clock_source(name, delay):
     return f"V{name} {name} 0 pulse(0 {{vdd}} {delay:.6e} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6e} {CLOCK_PERIOD:.6e})"
 
 
-def buffered_clock(name, source):
-    """A bench clock behind 50 ohm and a clock buffer, onto clk_NAME."""
-    return [f"Rck_{name} {source} ck_{name} 50", f"Xbuf_{name} ck_{name} clk_{name} vdd 0 clock_buffer",
-            *wire_loads([f"ck_{name}"])]
-
-
-def quadrature_sources(delay):
-    """The four bench phases as the lane's interpolators take them, ck_0 crossing as clock_source's does."""
-    high = CLOCK_PERIOD / 2 - CLOCK_EDGE
-    lines = []
-    for name, offset, inverted in (("0", 0.0, False), ("90", UI / 2, False), ("180", 0.0, True), ("270", UI / 2, True)):
-        low, top = ("{vdd}", "0") if inverted else ("0", "{vdd}")
-        lines.append(f"Vsrc_ck_{name} src_ck_{name} 0 pulse({low} {top} {delay + offset:.6e} {CLOCK_EDGE:g} "
-                     f"{CLOCK_EDGE:g} {high:.6e} {CLOCK_PERIOD:.6e})")
-    return lines
-
-
-def interpolated_clock(name, code, vdd):
-    """The four bench phases behind 50 ohm through a phase interpolator at code, onto clk_NAME.
-
-    The interpolator carries the lane's other loads: a StrongARM clock on
-    out_n, and two latches of the edge demux's first rank on each output's
-    clock pair. The code pins sit at the rails.
-    """
-    phases = [f"ck_{phase}_{name}" for phase in ("0", "90", "180", "270")]
-    pins = " ".join("vdd" if bit else "0" for bit in bits_of(code, interp.CODE_BITS))
-    return [
-        *[f"Rck_{phase} src_ck_{phase.split('_')[1]} {phase} 50" for phase in phases],
-        f"Xinterp_{name} {' '.join(phases)} {pins} clk_{name} clkb_{name} vdd 0 phase_interp",
-        f"Xodd_{name} cm cm cm cm clkb_{name} odd_p_{name} odd_n_{name} vdd 0 strongarm",
-        *[f"Xfirst_{name}_{index} 0 {clocks} first_{name}_{index} vdd 0 latch"
-          for index, clocks in enumerate((f"clk_{name} clkb_{name}", f"clkb_{name} clk_{name}") * 2)],
-        *interp.decoder_nodesets(f"xinterp_{name}", code, vdd),
-        *wire_loads([*phases, f"clkb_{name}", f"odd_p_{name}", f"odd_n_{name}",
-                     *[f"first_{name}_{index}" for index in range(4)]]),
-    ]
-
-
-def reference_interpolator(vdd):
-    """An interpolator at INTERP_PROBE_CODE with the lane's loads, a StrongARM clock on out_p among them."""
-    name = INTERP_REFERENCE
-    return [
-        f"* {name}: interpolator at code {INTERP_PROBE_CODE}",
-        *interpolated_clock(name, INTERP_PROBE_CODE, vdd),
-        f"Xeven_{name} cm cm cm cm clk_{name} even_p_{name} even_n_{name} vdd 0 strongarm",
-        *wire_loads([f"clk_{name}", f"even_p_{name}", f"even_n_{name}"]),
-    ]
-
-
-def chain(name, source, case, time, volts, demux=False, clock=None):
+def chain(name, source, case, time, volts, demux=False):
     """Limiting amplifier at rest, a series differential source, then one slicer clocked as in the lane.
 
     The ideal sources in series add volts to the amplifier's own output, so the
     slicer sees the amplifier's output impedance and common mode, and its
     kickback lands on them as it does in the lane. The demux latch on q is
     placed only where q's timing is read. The SR latch starts low, as the
-    lead-in period leaves it in every deck. The slicer's clock comes from the
-    lines given, or from source through a clock buffer.
+    lead-in period leaves it in every deck.
     """
     half = np.asarray(volts) / 2
     lines = [
@@ -737,9 +672,10 @@ def chain(name, source, case, time, volts, demux=False, clock=None):
         f"Xla_{name} cm cm 0 0 la_p_{name} la_n_{name} vdd 0 limiting_amp",
         f"Vin_p_{name} sl_p_{name} la_p_{name} {tx.pwl_inline(time, half)}",
         f"Vin_n_{name} la_n_{name} sl_n_{name} {tx.pwl_inline(time, half)}",
-        *(clock if clock is not None else buffered_clock(name, source)),
+        f"Rck_{name} {source} ck_{name} 50",
+        f"Xbuf_{name} ck_{name} clk_{name} vdd 0 clock_buffer",
         f"Xsl_{name} sl_p_{name} sl_n_{name} clk_{name} {trim_pins(*case)} q_{name} qb_{name} vdd 0 slicer",
-        *wire_loads([f"sl_p_{name}", f"sl_n_{name}", f"clk_{name}", f"q_{name}", f"qb_{name}"]),
+        *wire_loads([f"sl_p_{name}", f"sl_n_{name}", f"ck_{name}", f"clk_{name}", f"q_{name}", f"qb_{name}"]),
         f".ic v(q_{name})=0 v(qb_{name})={{vdd}}",
     ]
     if demux:
@@ -787,45 +723,38 @@ def deck_end(name, saves, stop, max_step):
     ]
 
 
-def trim_deck(header, netlist, common_mode, windows, vdd=None):
-    """One slicer for each ratio case, each behind its own resting limiting amplifier, on a staircase input.
-
-    With vdd given, the probe interpolator runs beside them on the same bench clock.
-    """
+def trim_deck(header, netlist, common_mode, windows):
+    """One slicer for each ratio case, each behind its own resting limiting amplifier, on a staircase input."""
     lines = [
         "* Angus characterisation, trim",
         *includes(header, netlist),
         "",
         "Vdd vdd 0 {vdd}",
         f"Vcm cm 0 {common_mode:.6f}",
-        *quadrature_sources(CLOCK_DELAY),
-        "",
-        *(reference_interpolator(vdd) if vdd is not None else []),
+        clock_source("src_ck", CLOCK_DELAY),
         "",
     ]
     saves = []
     for case in RATIO_CASES:
         name = trim_name(*case)
         levels, _ = trim_levels(windows[case])
-        lines += chain(name, "src_ck_0", case, *staircase(levels, CLOCK_DELAY))
+        lines += chain(name, "src_ck", case, *staircase(levels, CLOCK_DELAY))
         saves.append(f"v(q_{name})")
     saves.append(f"v(clk_{trim_name(*RATIO_CASES[0])})")
-    if vdd is not None:
-        saves.append(f"v(clk_{INTERP_REFERENCE})")
     stop = clock_crossing(CLOCK_DELAY, LEAD_PERIODS + TRIM_STEPS) + READ_AFTER + 1e-12
     lines += deck_end("trim", saves, stop, 1e-12)
     return "\n".join(lines) + "\n"
 
 
-def step_input(offsets, delay, base, amplitude=STEP_AMPLITUDE, lead=LEAD_PERIODS):
+def step_input(offsets, delay, base, amplitude=STEP_AMPLITUDE):
     """A step from base - amplitude to base + amplitude at each period's clock crossing plus its offset.
 
     The input falls back 100 ps after each crossing, while the slicer is in
-    reset, ready for the next period. The lead periods hold the low level.
+    reset, ready for the next period. The lead-in periods hold the low level.
     """
     time, volts = [0.0], [base - amplitude]
     for index, offset in enumerate(offsets):
-        crossing = clock_crossing(delay, lead + index)
+        crossing = clock_crossing(delay, LEAD_PERIODS + index)
         time += [crossing + offset - STEP_EDGE / 2, crossing + offset + STEP_EDGE / 2,
                  crossing + 90e-12, crossing + 110e-12]
         volts += [base - amplitude, base + amplitude, base + amplitude, base - amplitude]
@@ -848,32 +777,23 @@ def history_levels(centre, scale=1):
     return np.array(levels), after_high, after_low
 
 
-def timing_deck(name, header, netlist, common_mode, scans, code=None, vdd=None):
-    """Step scans on the even clock, each named with (offsets, base), its step times and input.
-
-    With a code, the INTERP_SCAN scan's slicer is clocked through an
-    interpolator at that code, whose ck_0 source is the even clock. The other
-    slicers are clocked through buffers.
-    """
+def timing_deck(name, header, netlist, common_mode, scans):
+    """Step scans on the even clock, each named with (offsets, base), its step times and input."""
     lines = [
         "* Angus characterisation, slicer sampling instant",
         *includes(header, netlist),
         "",
         "Vdd vdd 0 {vdd}",
         f"Vcm cm 0 {common_mode:.6f}",
-        *quadrature_sources(PHASE_DELAYS["even"]),
+        clock_source("src_even", PHASE_DELAYS["even"]),
         "",
     ]
     periods = 0
     saves = []
     for scan, (offsets, base) in scans.items():
-        clock = interpolated_clock(scan, code, vdd) if scan == INTERP_SCAN and code is not None else None
-        lines += chain(scan, "src_ck_0", ("fine", 0),
-                       *step_input(offsets, PHASE_DELAYS["even"], base, lead=TIMING_LEAD), clock=clock)
-        periods = max(periods, TIMING_LEAD + len(offsets))
+        lines += chain(scan, "src_even", ("fine", 0), *step_input(offsets, PHASE_DELAYS["even"], base))
+        periods = max(periods, LEAD_PERIODS + len(offsets))
         saves += [f"v(q_{scan})", f"v(clk_{scan})"]
-    if code is not None:
-        saves.append(f"v(clkb_{INTERP_SCAN})")
     stop = clock_crossing(PHASE_DELAYS["even"], periods) + READ_AFTER + 1e-12
     lines += deck_end(name, saves, stop, 1e-12)
     return "\n".join(lines) + "\n"
@@ -1160,16 +1080,10 @@ def trim_windows(levels, scale=1):
     return {case: trim_window(-TRIM_RATIO * levels[case], scale) for case in RATIO_CASES}
 
 
-def trim_flips(folder, windows, probe=False):
-    """Flip point of every ratio case's staircase, and the run's table and vdd.
-
-    The table holds time and the clock pins of the first chain and, with
-    probe, of the probe interpolator.
-    """
-    first = trim_name(*RATIO_CASES[0])
-    names = ["time", "v(vdd)"] + [f"v(q_{trim_name(*case)})" for case in RATIO_CASES] + [f"v(clk_{first})"]
-    if probe:
-        names.append(f"v(clk_{INTERP_REFERENCE})")
+def trim_flips(folder, windows):
+    """Flip point of every ratio case's staircase, and the clock column of the run."""
+    reference = trim_name(*RATIO_CASES[0])
+    names = ["time", "v(vdd)"] + [f"v(q_{trim_name(*case)})" for case in RATIO_CASES] + [f"v(clk_{reference})"]
     table = read_table(Path(folder) / "trim.txt", names, min_rows=100)
     vdd = float(np.median(table["v(vdd)"]))
     flips = {}
@@ -1177,7 +1091,7 @@ def trim_flips(folder, windows, probe=False):
         _, steps = trim_levels(windows[case])
         highs = decisions(table["time"], table[f"v(q_{trim_name(*case)})"], vdd, CLOCK_DELAY, TRIM_STEPS)
         flips[case] = flip_level(steps, highs)
-    return flips, table, vdd
+    return flips, table["time"], table[f"v(clk_{reference})"], vdd
 
 
 def trim_figures(flips, levels):
@@ -1212,14 +1126,11 @@ def trim_figures(flips, levels):
     return trim
 
 
-def pin_delay(time, clk, vdd, delay, first=0):
-    """Median delay from the bench clock source's upward vdd/2 crossing to the slicer clock pin's.
-
-    Only the periods from first on count.
-    """
+def pin_delay(time, clk, vdd, delay):
+    """Median delay from the bench clock source's upward vdd/2 crossing to the slicer clock pin's."""
     pins = sampling.crossings(time, clk, vdd / 2, edge="rising")
     delays = []
-    for index in range(first, int((time[-1] - delay) / CLOCK_PERIOD)):
+    for index in range(int((time[-1] - delay) / CLOCK_PERIOD)):
         source = clock_crossing(delay, index)
         found = pins[(pins > source) & (pins < source + UI)]
         if found.size:
@@ -1229,13 +1140,11 @@ def pin_delay(time, clk, vdd, delay, first=0):
     return float(np.median(delays))
 
 
-def timing_table(folder, scans, interpolated=False):
-    """The q and clock-pin columns of a timing run, and when interpolated the interpolator's other output."""
+def timing_table(folder, scans):
+    """The q and clock-pin columns of a timing run."""
     names = ["time", "v(vdd)"]
     for scan in scans:
         names += [f"v(q_{scan})", f"v(clk_{scan})"]
-    if interpolated:
-        names.append(f"v(clkb_{INTERP_SCAN})")
     table = read_table(Path(folder) / f"{Path(folder).name}.txt", names, min_rows=100)
     return table, float(np.median(table["v(vdd)"]))
 
@@ -1244,33 +1153,9 @@ def scan_flips(table, vdd, scans):
     """Flip offset of every step scan in a timing run."""
     flips = {}
     for scan, (offsets, _) in scans.items():
-        highs = decisions(table["time"], table[f"v(q_{scan})"], vdd, PHASE_DELAYS["even"], len(offsets),
-                          first=TIMING_LEAD)
+        highs = decisions(table["time"], table[f"v(q_{scan})"], vdd, PHASE_DELAYS["even"], len(offsets))
         flips[scan] = flip_offset(offsets, highs)
     return flips
-
-
-def interpolator_code(probe_pin, probe=INTERP_PROBE_CODE, target=INTERP_PIN_TARGET, step=INTERP_STEP):
-    """The code whose delay lies nearest target, from the probe code's, by the nominal step; and its delay."""
-    if not np.isfinite(probe_pin) or not 0 <= probe_pin < UI:
-        raise CharacterisationError(f"characterise: the probe interpolator's delay of {probe_pin * 1e12:.2f} ps "
-                                    "is not plausible")
-    moved = int(round((probe_pin - target) / step))
-    return (probe - moved) % 128, probe_pin - moved * step
-
-
-def complement_skew(time, clock, complement, vdd):
-    """Median departure of the complement's rising edge from half a period after the clock's, in seconds."""
-    rising = sampling.crossings(time, clock, vdd / 2, edge="rising")
-    others = sampling.crossings(time, complement, vdd / 2, edge="rising")
-    skews = []
-    for edge in rising[1:]:
-        later = others[others > edge]
-        if later.size:
-            skews.append(abs(later[0] - edge - UI))
-    if len(skews) < 3:
-        raise CharacterisationError("characterise: too few edges of the interpolator's outputs")
-    return float(np.median(skews))
 
 
 def expected_instants(pin):
@@ -1299,13 +1184,11 @@ def fine_scans(instants, centre):
     return scans
 
 
-def characterise(corner, header, netlist, folder, curves=False):
+def characterise(corner, header, netlist, folder):
     """Characterise the lane's blocks at the corner and temperature that the header sets.
 
     Time zero of every pulse is the start of the bit at the transmitter source,
     the start of its rising ramp, as angus.tx and the lane bench define it.
-    With curves, the data and edge interpolators' phase curves are measured
-    too, beside the other runs, through angus.interp.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -1313,38 +1196,8 @@ def characterise(corner, header, netlist, folder, curves=False):
     started = clock.time()
     cpu = {}
 
-    # measure both interpolators' phase curves beside the other runs
+    # run the AC pulses, the amplifier's DC sweep and the trim DAC levels
     print(f"characterise: {corner.name} at {temp:g} C in {folder}", flush=True)
-    if not curves:
-        figures = block_figures(corner, header, netlist, folder, cpu, interpolated=False)
-    else:
-        print("characterise: phase curves of the data and edge interpolators", flush=True)
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            curves_job = pool.submit(interp.run, corner, header, netlist, folder / "interp")
-            figures = block_figures(corner, header, netlist, folder, cpu, interpolated=True)
-            try:
-                measured, curves_run = curves_job.result()
-                found = {name: interp.curve(measured.delays(name)).delay for name in interp.INSTANCES}
-            except interp.InterpError as error:
-                raise CharacterisationError(f"characterise: {error}") from None
-        cpu["interp"] = curves_run.cpu_s
-        figures["interp"] = {"data_s": found["data"].tolist(), "edge_s": found["edge"].tolist(),
-                             "edge_offset": interp.EDGE_OFFSET}
-    print("characterise: CPU s " + ", ".join(f"{name} {value:.1f}" for name, value in cpu.items())
-          + f"; {sum(cpu.values()):.1f} in all, {clock.time() - started:.0f} s wall", flush=True)
-    return {"corner": corner.name, "temp": temp, "ui": UI, **figures, "cpu_s": sum(cpu.values())}
-
-
-def block_figures(corner, header, netlist, folder, cpu, interpolated):
-    """Every run of characterise but the interpolators' curves, and its figures.
-
-    When interpolated, the mid scan runs behind an interpolator, and the
-    clock figures give its code, the delay from its output to the sampling
-    instant and the skew of its outputs. Otherwise every scan runs behind a
-    clock buffer and the skew is that of the buffers. The CPU seconds of each
-    run go into cpu.
-    """
-    vdd_probe = corner.vdd if interpolated else None
     print("characterise: AC pulses of 16 codes and one in scan mode, amplifier sweeps, trim DAC levels and "
           "path DAC ends", flush=True)
     ac = ac_deck(header, netlist)
@@ -1368,28 +1221,21 @@ def block_figures(corner, header, netlist, folder, cpu, interpolated):
 
     # run the trim ratio staircases and the history staircases
     print(f"characterise: {sum(cpu.values()):.1f} CPU s so far; trim ratios and history", flush=True)
-    runs = run_decks(folder, [("trim", trim_deck(header, netlist, common_mode, windows, vdd_probe)),
+    runs = run_decks(folder, [("trim", trim_deck(header, netlist, common_mode, windows)),
                               ("sense", history_deck(header, netlist, common_mode, predicted))])
     cpu.update({name: run.cpu_s for name, run in runs.items()})
     try:
-        flips, trim_table, _ = trim_flips(folder / "trim", windows, interpolated)
+        flips, time, clk, _ = trim_flips(folder / "trim", windows)
     except CharacterisationError as error:
         if "outside the staircase" not in str(error):
             raise
         print(f"{error}; trim staircases again, {TRIM_WIDER} times as wide", flush=True)
         windows = trim_windows(levels, TRIM_WIDER)
-        wide = run_decks(folder / "wide", [("trim", trim_deck(header, netlist, common_mode, windows, vdd_probe))])
+        wide = run_decks(folder / "wide", [("trim", trim_deck(header, netlist, common_mode, windows))])
         cpu["trim_wide"] = wide["trim"].cpu_s
-        flips, trim_table, _ = trim_flips(folder / "wide" / "trim", windows, interpolated)
+        flips, time, clk, _ = trim_flips(folder / "wide" / "trim", windows)
     trim = trim_figures(flips, levels)
-    buffer_pin = pin_delay(trim_table["time"], trim_table[f"v(clk_{trim_name(*RATIO_CASES[0])})"], vdd, CLOCK_DELAY)
-    instants = expected_instants(buffer_pin)
-    code = None
-    if interpolated:
-        probe_pin = pin_delay(trim_table["time"], trim_table[f"v(clk_{INTERP_REFERENCE})"], vdd, CLOCK_DELAY,
-                              first=TIMING_LEAD)
-        code, reference_pin = interpolator_code(probe_pin)
-        instants[INTERP_SCAN] += reference_pin - buffer_pin
+    instants = expected_instants(pin_delay(time, clk, vdd, CLOCK_DELAY))
     try:
         history, flip_high, flip_low = read_history(folder / "sense", vdd, predicted)
     except CharacterisationError as error:
@@ -1403,14 +1249,14 @@ def block_figures(corner, header, netlist, folder, cpu, interpolated):
         cpu["sense_wide"] = wide["sense"].cpu_s
         history, flip_high, flip_low = read_history(folder / "wide" / "sense", vdd, predicted, HISTORY_WIDER)
     sensitivity, offset = sensitivity_and_offset(flip_high, flip_low)
+    odd_pin = pin_delay(history["time"], history["v(clk_sense)"], vdd, PHASE_DELAYS["odd"])
 
     # run the fine step scans about the predicted instants and the slicer's own flip point
-    behind = f", the {INTERP_SCAN} scan behind the interpolator at code {code}" if interpolated else ""
-    print(f"characterise: {sum(cpu.values()):.1f} CPU s so far; fine step scans{behind}", flush=True)
+    print(f"characterise: {sum(cpu.values()):.1f} CPU s so far; fine step scans", flush=True)
     fine = fine_scans(instants, -offset)
-    runs = run_decks(folder, [("fine", timing_deck("fine", header, netlist, common_mode, fine, code, vdd_probe))])
+    runs = run_decks(folder, [("fine", timing_deck("fine", header, netlist, common_mode, fine))])
     cpu.update({name: run.cpu_s for name, run in runs.items()})
-    table, _ = timing_table(folder / "fine", fine, interpolated)
+    table, _ = timing_table(folder / "fine", fine)
     try:
         flips = scan_flips(table, vdd, fine)
     except CharacterisationError as error:
@@ -1421,31 +1267,23 @@ def block_figures(corner, header, netlist, folder, cpu, interpolated):
         print(f"{error}; coarse step scan, then the fine scans again", flush=True)
         coarse = coarse_scans(-offset)
         runs = run_decks(folder / "wide", [("coarse", timing_deck("coarse", header, netlist, common_mode,
-                                                                  coarse, code, vdd_probe))])
+                                                                  coarse))])
         cpu["coarse"] = runs["coarse"].cpu_s
-        table, _ = timing_table(folder / "wide" / "coarse", coarse, interpolated)
+        table, _ = timing_table(folder / "wide" / "coarse", coarse)
         fine = fine_scans(scan_flips(table, vdd, coarse), -offset)
-        runs = run_decks(folder / "wide", [("fine", timing_deck("fine", header, netlist, common_mode, fine,
-                                                                code, vdd_probe))])
+        runs = run_decks(folder / "wide", [("fine", timing_deck("fine", header, netlist, common_mode, fine))])
         cpu["fine_wide"] = runs["fine"].cpu_s
-        table, _ = timing_table(folder / "wide" / "fine", fine, interpolated)
+        table, _ = timing_table(folder / "wide" / "fine", fine)
         flips = scan_flips(table, vdd, fine)
-
-    # the clock figures, behind the interpolator or the buffers
-    pin = pin_delay(table["time"], table[f"v(clk_{INTERP_SCAN})"], vdd, PHASE_DELAYS["even"], first=TIMING_LEAD)
-    clock_figures = {"sample_delay_s": flips[INTERP_SCAN]}
-    if interpolated:
-        skew = complement_skew(table["time"], table[f"v(clk_{INTERP_SCAN})"], table[f"v(clkb_{INTERP_SCAN})"], vdd)
-        clock_figures.update(reference_code=code, slicer_delay_s=flips[INTERP_SCAN] - pin, skew_s=skew)
-        print(f"characterise: behind the interpolator at code {code} the slicer samples "
-              f"{flips[INTERP_SCAN] * 1e12:.2f} ps after the ck_0 source crosses, "
-              f"{(flips[INTERP_SCAN] - pin) * 1e12:.2f} ps after its clock pin, skew {skew * 1e12:.2f} ps", flush=True)
-    else:
-        odd_pin = pin_delay(history["time"], history["v(clk_sense)"], vdd, PHASE_DELAYS["odd"])
-        clock_figures["skew_s"] = abs(odd_pin - pin)
+    even_pin = pin_delay(table["time"], table["v(clk_mid)"], vdd, PHASE_DELAYS["even"])
+    print("characterise: CPU s " + ", ".join(f"{name} {value:.1f}" for name, value in cpu.items())
+          + f"; {sum(cpu.values()):.1f} in all, {clock.time() - started:.0f} s wall", flush=True)
 
     return {
+        "corner": corner.name,
+        "temp": temp,
         "vdd": vdd,
+        "ui": UI,
         "pulse": {
             "time": np.round(pulse["time"], 16).tolist(),
             "amplitude_v": PULSE_AMPLITUDE,
@@ -1468,7 +1306,11 @@ def block_figures(corner, header, netlist, folder, cpu, interpolated):
             "aperture_s": aperture(flips["early"], flips["late"]),
             "offset_v": offset,
         },
-        "clock": clock_figures,
+        "clock": {
+            "sample_delay_s": flips["mid"],
+            "skew_s": abs(odd_pin - even_pin),
+        },
+        "cpu_s": sum(cpu.values()),
     }
 
 

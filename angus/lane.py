@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from angus import characterise, interp, lanesim, logicbench, model, ngspice, noise, prbs
+from angus import characterise, lanesim, logicbench, model, ngspice, noise
 
 ROOT = Path(__file__).resolve().parents[1]
 TRAINING_TEMP = 25.0
@@ -28,10 +28,10 @@ def setting(options):
     return characterise.bench_setting(options.bench, options.corner, options.folder)
 
 
-def characterise_both(corner, header, netlist, folder, curves=False):
-    """Block figures at the training temperature and at the corner's own, with curves the interpolators' there."""
+def characterise_both(corner, header, netlist, folder):
+    """Block figures at the training temperature and at the corner's own."""
     print(f"characterising the blocks at {corner.name}, {corner.temp:g} C", flush=True)
-    at_corner = characterise.characterise(corner, header, netlist, folder / "char_corner", curves)
+    at_corner = characterise.characterise(corner, header, netlist, folder / "char_corner")
     if corner.temp == TRAINING_TEMP:
         print(f"the corner is at {TRAINING_TEMP:g} C, so one characterisation serves training too", flush=True)
         return at_corner, at_corner
@@ -58,35 +58,6 @@ def train(char, folder, case_copy=None):
         raise BenchError(f"training ended in {result.get('state')} (cause {result.get('cause')}), "
                          "so the lane has no codes")
     return result
-
-
-TRAINED_CODES = ("ctle_code", "trim_even", "trim_odd", "trim_edge_even", "trim_edge_odd", "path_code")
-
-# The edge slicers take the data slicer's trim of the same parity where the logic gives none.
-EDGE_TRIM_STAND_INS = {"trim_edge_even": "trim_even", "trim_edge_odd": "trim_odd"}
-
-
-def phase_codes(phase_s, char):
-    """Data and edge interpolator codes for a sampling phase, and the data code's error, in seconds.
-
-    The data code puts the even slicer's instant nearest phase_s on the data
-    interpolator's measured curve, and the edge code lies 32 codes and the
-    offset register's default further on, modulo 128.
-    """
-    clock = char["clock"]
-    data, error = lanesim.data_phase_code(phase_s, clock["sample_delay_s"], clock["reference_code"],
-                                          char["interp"]["data_s"])
-    return data, interp.edge_code(data, char["interp"]["edge_offset"]), error
-
-
-def lane_codes(trained):
-    """The codes that the transistor lane runs on, from the logic's training result."""
-    trained = {**{edge: trained.get(data) for edge, data in EDGE_TRIM_STAND_INS.items() if edge not in trained},
-               **trained}
-    lacking = [key for key in TRAINED_CODES if not isinstance(trained.get(key), int) or isinstance(trained[key], bool)]
-    if lacking:
-        raise BenchError(f"the logic's result gives no {', '.join(lacking)}")
-    return {**{key: int(trained[key]) for key in TRAINED_CODES}, "trim_range": 0}
 
 
 def pulse_check(corner, header, netlist, folder, char, code):
@@ -160,7 +131,7 @@ def report(figures, name, value, digits=3):
 
 
 FAILURES = (BenchError, characterise.CharacterisationError, model.ModelError, ngspice.NgspiceError, noise.NoiseError,
-            lanesim.LaneError, logicbench.LogicBenchError, interp.InterpError)
+            lanesim.LaneError, logicbench.LogicBenchError)
 
 
 def run(bench, corner, header, netlist, folder, case_copy=None, figures=None, pulses=None):
@@ -175,13 +146,11 @@ def run(bench, corner, header, netlist, folder, case_copy=None, figures=None, pu
     cpu = 0.0
 
     # characterise, train at 25 C, evaluate at the corner
-    # The interpolators' curves serve the transistor lane alone, at the corner.
-    char_training, char_corner = characterise_both(corner, header, netlist, folder, curves=bench == "lane")
+    char_training, char_corner = characterise_both(corner, header, netlist, folder)
     cpu += char_corner["cpu_s"] + (char_training["cpu_s"] if char_training is not char_corner else 0.0)
     trained = train(char_training, folder, case_copy)
     cpu += trained["cpu_s"]
-    codes = lane_codes(trained)
-    code = codes["ctle_code"]
+    code = int(trained["ctle_code"])
     rating = model.evaluate(char_corner, code)
 
     # rate every code at the corner for the width that the trained code gives up
@@ -202,14 +171,12 @@ def run(bench, corner, header, netlist, folder, case_copy=None, figures=None, pu
 
     # model figures
     (folder / "model.json").write_text(json.dumps({"figures": rating, "training": {
-        **{key: codes[key] for key in TRAINED_CODES}, "train_cycles": trained["train_cycles"]},
+        key: trained[key] for key in ("ctle_code", "trim_even", "trim_odd", "path_code", "train_cycles")},
         "widths_ui": widths, "heights_v": heights, "scan_codes": reached}, indent=1))
     prefix = "" if bench == "model" else "model_"
     report(figures, f"{prefix}ctle_code", code)
-    report(figures, f"{prefix}trim_even", codes["trim_even"])
-    report(figures, f"{prefix}trim_odd", codes["trim_odd"])
-    report(figures, f"{prefix}trim_edge_even", codes["trim_edge_even"])
-    report(figures, f"{prefix}trim_edge_odd", codes["trim_edge_odd"])
+    report(figures, f"{prefix}trim_even", int(trained["trim_even"]))
+    report(figures, f"{prefix}trim_odd", int(trained["trim_odd"]))
     report(figures, f"{prefix}phase_ps", rating["phase_s"] * 1e12, 2)
     if pulses:
         report(figures, f"{prefix}eye_width_ui", transient.width_ui, 4)
@@ -236,38 +203,24 @@ def run(bench, corner, header, netlist, folder, case_copy=None, figures=None, pu
         for line in noise.report_lines(found):
             print(line, flush=True)
 
-    # run the corner's whole transistor lane on the trained codes and the nearest phase codes
+    # run the corner's whole transistor lane on the trained codes
     if bench == "lane":
-        data_code, edge_code, error = phase_codes(rating["phase_s"], char_corner)
-        sample_time = rating["phase_s"] + error
-        codes.update(data_phase=data_code, edge_phase=edge_code)
-        (folder / "lane.json").write_text(json.dumps({"data_phase": data_code, "edge_phase": edge_code,
-                                                      "sample_time_s": sample_time, "phase_s": rating["phase_s"]},
-                                                     indent=1))
+        codes = {"ctle_code": code, "trim_even": int(trained["trim_even"]),
+                 "trim_odd": int(trained["trim_odd"]), "trim_range": 0, "path_code": int(trained["path_code"])}
         print(f"transistor lane on code {code}, trims {codes['trim_even']}/{codes['trim_odd']}, "
-              f"edge trims {codes['trim_edge_even']}/{codes['trim_edge_odd']}, path code {codes['path_code']}, "
-              f"phase codes {data_code}/{edge_code}, sampling {sample_time * 1e12:.2f} ps after the bit starts",
-              flush=True)
-        report(figures, "data_phase_code", data_code)
-        report(figures, "edge_phase_code", edge_code)
-        report(figures, "phase_error_ps", error * 1e12, 3)
-        lane = lanesim.run_lane(corner, header, netlist, folder / "lane", codes, sample_time,
-                                char_corner["clock"]["slicer_delay_s"], eye_plot=folder / "eye.png")
+              f"path code {codes['path_code']}, "
+              f"sampling {rating['phase_s'] * 1e12:.2f} ps after the bit starts", flush=True)
+        lane = lanesim.run_lane(corner, header, netlist, folder / "lane", codes, rating["phase_s"],
+                                char_corner["clock"]["sample_delay_s"], eye_plot=folder / "eye.png")
         cpu += lane["cpu_s"]
         report(figures, "errors", int(lane["errors"]))
         report(figures, "bits", int(lane["bits"]))
-        report(figures, "clock_error_ps", lane["clock_error_s"] * 1e12, 3)
-        report(figures, "early_votes", int(lane["early_votes"]))
-        report(figures, "late_votes", int(lane["late_votes"]))
-        report(figures, "vote_difference", int(lane["early_votes"]) - int(lane["late_votes"]))
         report(figures, "eye_height_mv", lane["eye_height_v"] * 1e3, 2)
         report(figures, "eye_width_ui", lane["eye_width_ui"], 4)
         if lane.get("energy_pj") is not None:
             report(figures, "energy_pj", lane["energy_pj"], 4)
         report(figures, "pad_mean_mv", lane["pad_mean_v"] * 1e3, 2)
-        model_eye = model.noiseless_eye_at_slicer(char_corner, code, prbs.prbs7(prbs.PERIOD), sample_time)
-        report(figures, "model_lane_phase_eye_mv", model_eye * 1e3, 2)
-        report(figures, "height_error_pct", height_error_pct(lane["eye_height_v"], model_eye), 2)
+        report(figures, "height_error_pct", height_error_pct(lane["eye_height_v"], rating["slicer_eye_v"]), 2)
         print(f"operating point found by {lane['op_method']}", flush=True)
         report(figures, "op_steps", OP_STEPS[lane["op_method"]])
         report(figures, "simulated_bits", float(lane["simulated_bits"]), 1)

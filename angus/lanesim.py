@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from angus import compare, energy, eye, ngspice, prbs, sampling, tx, votes, waves
+from angus import compare, energy, eye, ngspice, prbs, sampling, tx, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ["ctle", "slicer", "demux", "lane"]
@@ -24,23 +24,12 @@ DC_BLOCK = 100e-9
 
 # bit plan
 # The slicer-input pulse at tt holds its main memory within 5 UI, and its post-cursors past
-# 16 UI sum to 9 mV. The clocks are held until 8 periods before the first counted bit, so the
-# step limit sets the step while the data crosses the channel. The interpolators' input stages
-# settle over about five periods after the clocks start (ss_hot), and three more were the lead
-# before them.
+# 16 UI sum to 9 mV. The clocks are held in reset until 3 periods before the first counted
+# bit, so the step limit sets the step while the data crosses the channel.
 PATTERN_START = 0.1e-9
 LEAD_IN_BITS = 16
 COUNTED_WORDS = 16
-CLOCK_LEAD = 8 * CLOCK_PERIOD
-
-# bench clocks against the transmitter
-# The ck_i_p source crosses mid-rail rising CLOCK_PHASE after the start of every second bit,
-# at every corner. The data interpolator's code places the sampling instant.
-CLOCK_PHASE = 0.0
-PHASE_CODES = 128
-
-# reset ramp of rst_n
-RESET_RAMP = 20e-12
+CLOCK_LEAD = 3 * CLOCK_PERIOD
 
 # demux timing at tt: from the sampling instant of a word's oldest bit to the
 # clk_2g rising edge that reads the word
@@ -73,30 +62,11 @@ MAX_STEP = 2e-12
 PRINT_STEP = 2e-12
 
 LANE_PORTS = ("pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n rst_n code0 code1 code2 code3 mute zero scan "
-              "te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 "
-              "tee0 tee1 tee2 tee3 tee4 tee5 tee6 teo0 teo1 teo2 teo3 teo4 teo5 teo6 trim_range "
+              "te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 trim_range "
               "path0 path1 path2 path3 path4 path5 path6 path7 "
-              "data_phase0 data_phase1 data_phase2 data_phase3 data_phase4 data_phase5 data_phase6 "
-              "edge_phase0 edge_phase1 edge_phase2 edge_phase3 edge_phase4 edge_phase5 edge_phase6 "
-              "dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 "
-              "edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 clk_2g vdd 0")
-SAVES = ["v(pad_p)", "v(pad_n)", "v(xlane.sl_p)", "v(xlane.sl_n)", "v(ck_i_p)", "v(xlane.ck_data_p)",
-         "v(xlane.ck_edge_p)",
-         "v(clk_2g)", *[f"v(dout{index})" for index in range(8)], *[f"v(edge{index})" for index in range(8)],
-         "i(vdd)"]
-
-# slicer instances of the lane, their trim pins and the interpolator output that clocks each
-SLICERS = {"xeven": ("trim_even", "te", "ck_data_p"), "xodd": ("trim_odd", "to", "ck_data_n"),
-           "xedge_even": ("trim_edge_even", "tee", "ck_edge_p"), "xedge_odd": ("trim_edge_odd", "teo", "ck_edge_n")}
-
-# interpolator outputs at the operating point
-# The interpolator's input stages sit at their own threshold at any DC level, and its cell
-# guesses out_p low and out_n high, so the slicers on out_n evaluate at the operating point.
-INTERP_START = {"ck_data_p": False, "ck_data_n": True, "ck_edge_p": False, "ck_edge_n": True}
-
-# phase codes, binary on data_phase0..6 and edge_phase0..6
-PHASE_WIDTH = 7
-INTERPOLATORS = {"data_phase": "xdata_interp", "edge_phase": "xedge_interp"}
+              "dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 clk_2g vdd 0")
+SAVES = ["v(pad_p)", "v(pad_n)", "v(xlane.sl_p)", "v(xlane.sl_n)", "v(ck_i_p)", "v(xlane.ck_even)",
+         "v(clk_2g)", *[f"v(dout{index})" for index in range(8)], "i(vdd)"]
 
 OP_NOTES = {
     "source stepping": re.compile(r"^\s*Note: Source stepping completed", re.MULTILINE),
@@ -140,7 +110,6 @@ class Plan:
     lead_in_bits: int
     counted_words: int
     words_from: float
-    slicer_delay: float
 
 
 def op_method(log):
@@ -171,71 +140,42 @@ def read_rusage(log):
     return figures
 
 
-def wrapped(delay, period=CLOCK_PERIOD):
-    """A time difference reduced to within half a clock period, from -period/2 up to period/2."""
-    return (delay + period / 2) % period - period / 2
-
-
-def data_phase_code(phase_s, sample_delay_s, reference_code, curve_s, clock_phase=CLOCK_PHASE,
-                    period=CLOCK_PERIOD):
-    """The data interpolator code whose sampling instant lies nearest phase_s, and that instant's error.
-
-    curve_s holds the data interpolator's delay at each of its codes, from
-    the ck_0 pin's rising crossing to out_p's, as the characterisation
-    measured it. sample_delay_s is the delay from the ck_i_p source's upward
-    crossing to the even slicer's sampling instant with the interpolator at
-    reference_code. At code c the instant then lies sample_delay_s +
-    curve_s[c] - curve_s[reference_code] after each source crossing, and the
-    source crosses clock_phase after the start of bit 0, modulo the clock
-    period. The error is the instant less phase_s, within half a period, so
-    it is positive when the slicer samples late. Of two codes equally near to
-    an attosecond, the lower is taken.
-    """
-    curve = np.asarray(curve_s, dtype=float)
-    if curve.shape != (PHASE_CODES,):
-        raise LaneError(f"lanesim: the interpolator curve holds {curve.size} delays, not {PHASE_CODES}")
-    if not np.all(np.isfinite(curve)) or np.any(np.abs(curve) > 10 * period):
-        raise LaneError("lanesim: the interpolator curve holds a delay that is not a plausible finite time")
-    if not isinstance(reference_code, (int, np.integer)) or not 0 <= reference_code < PHASE_CODES:
-        raise LaneError(f"lanesim: reference code {reference_code!r} is not a code of the interpolator")
-    for name, value in (("sampling phase", phase_s), ("sample delay", sample_delay_s)):
-        if not np.isfinite(value) or not 0 <= value < 100 * period:
-            raise LaneError(f"lanesim: a {name} of {value} s is not plausible")
-
-    # error of every code, and the nearest
-    instants = clock_phase + sample_delay_s + curve - curve[reference_code]
-    errors = wrapped(instants - phase_s, period)
-    code = int(np.argmin(np.round(np.abs(errors) * 1e18)))
-    return code, float(errors[code])
-
-
-def even_source_delay(edge=CLOCK_EDGE, period=CLOCK_PERIOD):
-    """Delay of the ck_i_p pulse source, whose upward vdd/2 crossing comes CLOCK_PHASE after a bit starts.
+def clock_source_delay(sample_time, clock_delay, edge=CLOCK_EDGE, period=CLOCK_PERIOD):
+    """Delay of a clock pulse source whose upward vdd/2 crossing comes clock_delay before sample_time.
 
     The result is reduced to one clock period. The source's ramp starts half an
     edge before its crossing.
     """
-    return (PATTERN_START + CLOCK_PHASE - edge / 2) % period
+    if clock_delay < 0 or clock_delay > 10 * period:
+        raise LaneError(f"lanesim: a clock delay of {clock_delay * 1e12:.2f} ps is not plausible")
+    return (sample_time - clock_delay - edge / 2) % period
 
 
 def clock_sources(vdd, even_delay, start):
-    """Four 8 GHz phases behind 50 ohm, held until start as they stand just before ck_i_p rises.
+    """Four 8 GHz phases behind 50 ohm, held in their reset phase until start.
 
-    Each pair is complementary throughout: ck_i_p and ck_q_p sit low, ck_i_n
-    and ck_q_n high, and each complement moves on its partner's edge.
+    Until its first edge after start, each in-phase clock sits low, so both
+    StrongARMs are in reset at the operating point. The quadrature pair sits
+    complementary (ck_q_p low, ck_q_n high), so no demux latch or divider has
+    both its clock inputs low.
     """
     # Write every edge to 13 digits. Edges of two phases that met within a few femtoseconds,
     # as rounding to 5 digits left them, forced femtosecond steps at each.
-    offsets = {"i": 0.0, "q": UI / 2}
+    offsets = {"ck_i_p": 0.0, "ck_q_p": UI / 2, "ck_i_n": UI, "ck_q_n": 3 * UI / 2}
     high = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    rising = {net: even_delay + offset + CLOCK_PERIOD * np.ceil((start - even_delay - offset) / CLOCK_PERIOD)
+              for net, offset in offsets.items()}
     lines = []
-    levels = {"ck_i_p": False, "ck_i_n": True, "ck_q_p": False, "ck_q_n": True}
-    for pair, offset in offsets.items():
-        rising = even_delay + offset + CLOCK_PERIOD * np.ceil((start - even_delay - offset) / CLOCK_PERIOD)
-        for net, first, second in ((f"ck_{pair}_p", 0, vdd), (f"ck_{pair}_n", vdd, 0)):
-            lines.append(f"Vsrc_{net} src_{net} 0 pulse({first} {second} {rising:.12e} {CLOCK_EDGE:.12e} "
-                         f"{CLOCK_EDGE:.12e} {high:.12e} {CLOCK_PERIOD:.12e})")
-            lines.append(f"Rsrc_{net} src_{net} {net} 50")
+    levels = {"ck_i_p": False, "ck_i_n": False, "ck_q_p": False, "ck_q_n": True}
+    for net in offsets:
+        if net == "ck_q_n":
+            # falls when ck_q_p rises, then runs as its complement
+            delay, first, second = rising["ck_q_p"], vdd, 0
+        else:
+            delay, first, second = rising[net], 0, vdd
+        lines.append(f"Vsrc_{net} src_{net} 0 pulse({first} {second} {delay:.12e} {CLOCK_EDGE:.12e} "
+                     f"{CLOCK_EDGE:.12e} {high:.12e} {CLOCK_PERIOD:.12e})")
+        lines.append(f"Rsrc_{net} src_{net} {net} 50")
     return lines, levels
 
 
@@ -247,35 +187,29 @@ def bits_of(code, width):
 
 
 def control_sources(vdd, codes):
-    """DC levels for the CTLE code, the trims, the trim range, the path code, the phase codes and mute."""
-    trims = [trim for trim, _, _ in SLICERS.values()]
-    missing = {"ctle_code", *trims, "trim_range", "path_code", *INTERPOLATORS} - set(codes)
+    """DC levels for the CTLE code, the trims, the trim range, the path code and mute."""
+    missing = {"ctle_code", "trim_even", "trim_odd", "trim_range", "path_code"} - set(codes)
     if missing:
         raise LaneError(f"lanesim: codes lack {sorted(missing)}")
     if not 0 <= codes["ctle_code"] <= 15:
         raise LaneError(f"lanesim: CTLE code {codes['ctle_code']} is outside 0..15")
-    for name in trims:
+    for name in ("trim_even", "trim_odd"):
         if not TRIM_LOW <= codes[name] <= TRIM_HIGH:
             raise LaneError(f"lanesim: {name} {codes[name]} is outside {TRIM_LOW}..{TRIM_HIGH}")
     if codes["trim_range"] not in (0, 1):
         raise LaneError(f"lanesim: trim_range must be 0 or 1, got {codes['trim_range']}")
     if not PATH_LOW <= codes["path_code"] <= PATH_HIGH:
         raise LaneError(f"lanesim: path_code {codes['path_code']} is outside {PATH_LOW}..{PATH_HIGH}")
-    for name in INTERPOLATORS:
-        if not 0 <= codes[name] < PHASE_CODES:
-            raise LaneError(f"lanesim: {name} {codes[name]} is outside 0..{PHASE_CODES - 1}")
     levels = {f"code{index}": bit for index, bit in enumerate(bits_of(codes["ctle_code"], 4))}
-    for trim, pins, _ in SLICERS.values():
-        levels.update({f"{pins}{index}": bit for index, bit in enumerate(bits_of(codes[trim], TRIM_WIDTH))})
+    levels.update({f"te{index}": bit for index, bit in enumerate(bits_of(codes["trim_even"], TRIM_WIDTH))})
+    levels.update({f"to{index}": bit for index, bit in enumerate(bits_of(codes["trim_odd"], TRIM_WIDTH))})
     levels.update({f"path{index}": bit for index, bit in enumerate(bits_of(codes["path_code"], PATH_WIDTH))})
-    for name in INTERPOLATORS:
-        levels.update({f"{name}{index}": bit for index, bit in enumerate(bits_of(codes[name], PHASE_WIDTH))})
     levels.update(trim_range=codes["trim_range"], mute=0, zero=0, scan=0)
     return [f"V{net} {net} 0 {vdd if bit else 0}" for net, bit in levels.items()]
 
 
 def start_nodesets(vdd, codes, clock_levels):
-    """Starting guesses for the lane's nodes that depend on the bench: clock pins and trim DAC logic.
+    """Starting guesses for the lane's nodes that depend on the bench: clock buffers and trim DAC logic.
 
     The kit's BSIM-CMG model has no limiting of its Newton steps, so the
     operating point converges directly only from a guess near the answer at
@@ -283,15 +217,19 @@ def start_nodesets(vdd, codes, clock_levels):
     depend on the clock levels and codes that the bench applies.
     """
     volts = {}
-    for net, high in clock_levels.items():
-        volts[net] = volts[f"src_{net}"] = vdd if high else 0.0
+    buffers = {"ck_i_p": ("xbuf_i_p", "ck_even"), "ck_i_n": ("xbuf_i_n", "ck_odd"),
+               "ck_q_p": ("xbuf_q_p", "ckq_p"), "ck_q_n": ("xbuf_q_n", "ckq_n")}
+    for net, (instance, output) in buffers.items():
+        high = clock_levels[net]
+        volts[net] = volts[f"src_{net}"] = volts[f"xlane.{output}"] = vdd if high else 0.0
+        volts[f"xlane.{instance}.mid"] = 0.0 if high else vdd
 
     # trim DAC logic follows the code bits, and its output sits near the slicer input common mode
     fine = not codes["trim_range"]
-    for slicer, (trim, _, _) in SLICERS.items():
+    for slicer, trim in (("xeven", codes["trim_even"]), ("xodd", codes["trim_odd"])):
         prefix = f"xlane.{slicer}.xtrim"
         centre = TRIM_CENTRE * vdd
-        bits = bits_of(codes[trim], TRIM_WIDTH)
+        bits = bits_of(trim, TRIM_WIDTH)
         volts[f"{prefix}.tb6"] = 0.0 if bits[6] else vdd
         for index, bit in enumerate(bits[:6]):
             volts[f"{prefix}.bitb{index}"] = 0.0 if bit else vdd
@@ -306,35 +244,6 @@ def start_nodesets(vdd, codes, clock_levels):
         volts[f"{prefix}.end_p"] = 0.0
         volts[f"{prefix}.end_n"] = vdd
     return [f".nodeset v({node})={value:.4g}" for node, value in volts.items()]
-
-
-def slicer_nodesets(vdd, clock_levels=INTERP_START):
-    """Starting guesses for each slicer whose clock is high at the operating point.
-
-    A StrongARM that evaluates at the operating point holds a decision, and
-    its cell's guesses, which are those of its reset, lie on the wrong side
-    of its latch. The guesses here hold the decision that keeps the SR latch
-    in its own starting state (q low), so decide_p is low. They must follow
-    the lane's instance to take the place of the cells' guesses.
-    """
-    volts = {}
-    for slicer, (_, _, clock) in SLICERS.items():
-        if not clock_levels[clock]:
-            continue
-        prefix = f"xlane.{slicer}"
-        volts.update({f"{prefix}.decide_p": 0.0, f"{prefix}.decide_n": vdd, f"{prefix}.xsample.x_p": 0.0,
-                      f"{prefix}.xsample.x_n": 0.0, f"{prefix}.xsample.tail": 0.0,
-                      f"{prefix}.xhold.reset_b": vdd})
-    return [f".nodeset v({node})={value:.4g}" for node, value in volts.items()]
-
-
-def interpolator_nodesets(vdd, codes):
-    """Starting guesses for each interpolator's decoder at its code, after the lane's instance."""
-    # Import here, because angus.interp imports this module through angus.characterise.
-    from angus import interp
-
-    return [line for name, instance in INTERPOLATORS.items()
-            for line in interp.decoder_nodesets(f"xlane.{instance}", codes[name], vdd)]
 
 
 def path_nodesets(codes):
@@ -391,7 +300,7 @@ def deck_text(corner, header, netlist, sources, codes, clocks, release, stop, ou
         "",
         "* supply, reset and controls",
         f"Vdd vdd 0 {corner.vdd}",
-        f"Vrst rst_n 0 pwl(0 0 {release:.12e} 0 {release + RESET_RAMP:.12e} {corner.vdd})",
+        f"Vrst rst_n 0 pwl(0 0 {release:.12e} 0 {release + 20e-12:.12e} {corner.vdd})",
         *control_sources(corner.vdd, codes),
         "",
         "* clocks",
@@ -402,14 +311,11 @@ def deck_text(corner, header, netlist, sources, codes, clocks, release, stop, ou
         "",
         f"Xlane {LANE_PORTS} lane",
         "",
-        "* starting guesses of the path DAC and the interpolators' decoders at their codes, the",
-        "* amplifier's scan select and the slicers that evaluate at the operating point",
+        "* starting guesses of the path DAC at its code and of the amplifier's scan select",
         "* Placed before the lane's instance, they lost to the cell's own guesses for code 0,",
         "* and the operating point needed gmin stepping.",
         *path_nodesets(codes),
-        *interpolator_nodesets(corner.vdd, codes),
         *amplifier_nodesets(corner.vdd),
-        *slicer_nodesets(corner.vdd),
         "",
         "* Gear integration: with the trapezoidal rule an ss_hot run stalled at its first clock edges.",
         ".option method=gear",
@@ -477,28 +383,20 @@ def main_cursor_delay(sample_time, bulk):
     return sample_time + CLOCK_PERIOD * np.ceil((bulk + UI - sample_time) / CLOCK_PERIOD)
 
 
-def plan_run(sample_time, slicer_delay, bulk, lead_in_bits=LEAD_IN_BITS, counted_words=COUNTED_WORDS,
+def plan_run(sample_time, clock_delay, bulk, lead_in_bits=LEAD_IN_BITS, counted_words=COUNTED_WORDS,
              read_latency=None, clock_lead=CLOCK_LEAD):
-    """Place the clocks, the reset release, the counted words and the stop time.
-
-    sample_time is the even slicer's sampling instant after the start of bit
-    0, and slicer_delay the delay from that slicer's clock pin to its
-    instant. The bench clocks keep their fixed phase to the transmitter, so
-    the caller must give an instant that the interpolator code places there.
-    """
+    """Place the clocks, the reset release, the counted words and the stop time."""
     read_latency = READ_LATENCY if read_latency is None else read_latency
     if lead_in_bits < 0 or counted_words < 16:
         raise LaneError("lanesim: the lead-in must be positive and at least 16 words are counted")
-    if not 0 < slicer_delay < CLOCK_PERIOD:
-        raise LaneError(f"lanesim: a slicer delay of {slicer_delay * 1e12:.2f} ps is not plausible")
     first_bit = main_cursor_delay(sample_time, bulk)
     lead_in = lead_in_bits + lead_in_bits % 2
     first_counted = PATTERN_START + first_bit + lead_in * UI
+    even_delay = clock_source_delay(first_counted, clock_delay)
 
-    # Release reset so that rst_n crosses mid-rail 10 ps before ck_edge_p falls, half a UI
-    # before the slicer clock edge of the first counted bit. The demux then opens its first
-    # word with that bit.
-    release = first_counted - slicer_delay - UI / 2 - RESET_RAMP
+    # Release reset as ck_q_p starts to fall, half a UI before the clock edge of the first counted
+    # bit. The demux then opens its first word with that bit.
+    release = first_counted - clock_delay - CLOCK_EDGE / 2 - UI / 2
     clocks_from = max(0.0, first_counted - clock_lead)
     if release < clocks_from + CLOCK_PERIOD:
         raise LaneError("lanesim: the clocks must run a period before the reset release")
@@ -508,8 +406,8 @@ def plan_run(sample_time, slicer_delay, bulk, lead_in_bits=LEAD_IN_BITS, counted
     stop = first_counted + (counted_words - 1) * WORD_PERIOD + read_latency + READ_MARGIN
     bits_sent = int(np.ceil((stop - PATTERN_START) / UI)) + 1
     return Plan(sample_time=first_bit, first_counted=first_counted, clocks_from=clocks_from, release=release,
-                even_source_delay=even_source_delay(), stop=stop, bits_sent=bits_sent, lead_in_bits=lead_in,
-                counted_words=counted_words, words_from=words_from, slicer_delay=slicer_delay)
+                even_source_delay=even_delay, stop=stop, bits_sent=bits_sent, lead_in_bits=lead_in,
+                counted_words=counted_words, words_from=words_from)
 
 
 def differential(data, positive, negative):
@@ -598,7 +496,7 @@ class LaneJob:
     title: str = ""
 
 
-def start_lane(corner, header, netlist, folder, codes, sample_time_s, slicer_delay_s, name="lane",
+def start_lane(corner, header, netlist, folder, codes, sample_time_s, clock_delay_s, name="lane",
                lead_in_bits=LEAD_IN_BITS, counted_words=COUNTED_WORDS, max_step_s=MAX_STEP,
                print_step_s=PRINT_STEP, clock_lead_s=CLOCK_LEAD, options=(), channel=None, eye_plot=None,
                title=None):
@@ -607,7 +505,7 @@ def start_lane(corner, header, netlist, folder, codes, sample_time_s, slicer_del
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.spiceinit(folder)
     channel = Path(channel) if channel else channel_path()
-    plan = plan_run(sample_time_s, slicer_delay_s, bulk_delay(channel), lead_in_bits, counted_words,
+    plan = plan_run(sample_time_s, clock_delay_s, bulk_delay(channel), lead_in_bits, counted_words,
                     clock_lead=clock_lead_s)
 
     # write the pattern, the clocks and the deck
@@ -636,7 +534,7 @@ def measure(lane, result):
     try:
         return figures(lane, result)
     except (waves.WaveformError, sampling.SamplingError, compare.AlignmentError, eye.EyeError,
-            energy.EnergyError, votes.VoteError) as error:
+            energy.EnergyError) as error:
         raise LaneError(f"lanesim: {lane.name}: {error}") from None
 
 
@@ -653,27 +551,15 @@ def figures(lane, result):
         raise LaneError(f"lanesim: the waveforms end at {time[-1]:.4e} s, before {plan.stop:.4e} s")
 
     # read the counted words and compare them with the pattern
-    pins = [f"{name}{index}" for name in ("dout", "edge") for index in range(8)]
-    outputs = {pin: data[f"v({pin})"] for pin in pins}
+    outputs = {index: data[f"v(dout{index})"] for index in range(8)}
     read = sampling.sample_bits(time, data["v(clk_2g)"], outputs, vdd, 0.0, edge="rising", after=plan.words_from)
-    words, edge_words = (np.column_stack([read[f"{name}{index}"] for index in range(8)])[:plan.counted_words]
-                         for name in ("dout", "edge"))
+    words = np.column_stack([read[index] for index in range(8)])[:plan.counted_words]
     if len(words) < plan.counted_words:
         raise LaneError(f"lanesim: only {len(words)} words were read, {plan.counted_words} needed")
     received = sampling.serial_from_words(words)
     match = compare.compare(received, prbs.prbs7(prbs.PERIOD), min_bits=prbs.PERIOD)
 
     first_bit = opening_bit(match.shift, plan.lead_in_bits, plan.bits_sent)
-
-    # vote on the crossings of the counted bits
-    early, late = votes.votes(received, sampling.serial_from_words(edge_words))
-
-    # place the even slicer's instant from its own clock pin, against the plan
-    pins = sampling.crossings(time, data["v(xlane.ck_data_p)"], vdd / 2, edge="rising")
-    pins = pins[(pins > plan.first_counted - plan.slicer_delay - UI) & (pins < plan.stop)]
-    if pins.size < plan.counted_words:
-        raise LaneError(f"lanesim: the even slicer's clock rose {pins.size} times over the counted words")
-    clock_error = float(np.median(wrapped(pins + plan.slicer_delay - plan.first_counted)))
 
     # eye at the slicer input from the first counted bit on
     slicer = differential(data, "v(xlane.sl_p)", "v(xlane.sl_n)")
@@ -692,9 +578,6 @@ def figures(lane, result):
         "corner": lane.corner.name,
         "errors": match.errors,
         "bits": match.bits,
-        "early_votes": early,
-        "late_votes": late,
-        "clock_error_s": clock_error,
         "eye_height_v": opening.height_mv * 1e-3,
         "eye_width_ui": opening.width_ui,
         "energy_pj": energy_pj,
@@ -712,21 +595,17 @@ def figures(lane, result):
     }
 
 
-def run_lane(corner, header, netlist, folder, codes, sample_time_s, slicer_delay_s, **options):
+def run_lane(corner, header, netlist, folder, codes, sample_time_s, clock_delay_s, **options):
     """Run the corner's whole transistor lane and measure it.
 
-    codes holds ctle_code, the four trims (trim_even, trim_odd, trim_edge_even
-    and trim_edge_odd), trim_range, path_code and the interpolator codes
-    data_phase and edge_phase. sample_time_s is the sampling instant at the
-    slicer input after the start of bit 0 at the transmitter source, where
-    the data code places it, and slicer_delay_s the delay from the even
-    slicer's clock pin to that instant. The options are those of
-    start_lane. The result holds errors, bits, early_votes, late_votes,
-    clock_error_s (the instant that the even slicer's clock pin gives, less
-    the planned one), eye_height_v, eye_width_ui, energy_pj, pad_mean_v,
-    op_method, simulated_bits and cpu_s, with time_s and
+    codes holds ctle_code, trim_even, trim_odd, trim_range and path_code. sample_time_s is
+    the sampling instant at the slicer input after the start of bit 0 at the
+    transmitter source, and clock_delay_s the delay from the clock source's
+    upward vdd/2 crossing to that instant. The options are those of
+    start_lane. The result holds errors, bits, eye_height_v, eye_width_ui,
+    energy_pj, pad_mean_v, op_method, simulated_bits and cpu_s, with time_s and
     slicer_v (the differential slicer input) for the eye, lead_in_bits (the
     history of the first counted bit) and ngspice's rusage figures.
     """
-    return finish_lane(start_lane(corner, header, netlist, folder, codes, sample_time_s, slicer_delay_s,
+    return finish_lane(start_lane(corner, header, netlist, folder, codes, sample_time_s, clock_delay_s,
                                   **options))

@@ -86,14 +86,14 @@ def write_result(path, record):
     print(f"longruns: wrote {path}", flush=True)
 
 
-def trained_codes(corner, header, netlist, folder, curves=False):
+def trained_codes(corner, header, netlist, folder):
     """Characterise at the corner and at 25 C, and train the logic at 25 C as the lane bench does."""
-    char_training, char_corner = lane.characterise_both(corner, header, netlist, folder, curves)
+    char_training, char_corner = lane.characterise_both(corner, header, netlist, folder)
     cpu = {"characterisation_s": char_corner["cpu_s"]
            + (char_training["cpu_s"] if char_training is not char_corner else 0.0)}
     trained = lane.train(char_training, folder)
     cpu["training_s"] = trained["cpu_s"]
-    codes = lane.lane_codes(trained)
+    codes = {key: int(trained[key]) for key in ("ctle_code", "trim_even", "trim_odd", "path_code")}
     return char_training, char_corner, codes, cpu
 
 
@@ -128,17 +128,14 @@ def long_lane(corner_name, periods, folder):
     """The transistor lane on the codes trained at 25 C, counting a number of PRBS7 periods."""
     words = counted_words(periods)
     corner, folder, header, netlist = characterise.bench_setting("long_runs", corner_name, folder)
-    _, char_corner, codes, cpu = trained_codes(corner, header, netlist, folder, curves=True)
+    _, char_corner, codes, cpu = trained_codes(corner, header, netlist, folder)
     figures = model.evaluate(char_corner, codes["ctle_code"])
 
-    # run the lane at the phase codes nearest the model's best phase
-    data_code, edge_code, error = lane.phase_codes(figures["phase_s"], char_corner)
-    codes.update(data_phase=data_code, edge_phase=edge_code)
+    # run the lane at the model's best phase
     print(f"longruns: transistor lane at {corner.name} on code {codes['ctle_code']}, trims "
-          f"{codes['trim_even']}/{codes['trim_odd']}, phase codes {data_code}/{edge_code}, {words} words counted",
-          flush=True)
-    result = lanesim.run_lane(corner, header, netlist, folder / "lane", codes, figures["phase_s"] + error,
-                              char_corner["clock"]["slicer_delay_s"], counted_words=words,
+          f"{codes['trim_even']}/{codes['trim_odd']}, {words} words counted", flush=True)
+    result = lanesim.run_lane(corner, header, netlist, folder / "lane", {**codes, "trim_range": 0},
+                              figures["phase_s"], char_corner["clock"]["sample_delay_s"], counted_words=words,
                               eye_plot=folder / "eye.png",
                               title=f"Slicer-input eye, schematic, {corner.name}")
     cpu["lane_s"] = result["cpu_s"]

@@ -38,16 +38,10 @@ BLOCKS = {
     "xla": "limiting_amp",
     "xeven": "slicers",
     "xodd": "slicers",
-    "xedge_even": "slicers",
-    "xedge_odd": "slicers",
     "xbuf_i_p": "slicers",
     "xbuf_i_n": "slicers",
-    "xbuf_q_p": "slicers",
-    "xbuf_q_n": "slicers",
     "rsrc_ck_i_p": "slicers",
     "rsrc_ck_i_n": "slicers",
-    "rsrc_ck_q_p": "slicers",
-    "rsrc_ck_q_n": "slicers",
 }
 
 SPECTRA = "noise.raw"

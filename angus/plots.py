@@ -24,11 +24,11 @@ TRACE_KEYS = ("time_s", "state", "ctle_code", "trim_even", "trim_odd", "trim_ran
 
 # supply groups of the lane parent, by the subcircuit of each instance
 GROUPS = {"termination": "termination", "ctle": "ctle", "path_dac": "path_dac", "limiting_amp": "limiting_amp",
-          "clock_buffer": "clock_buffers", "phase_interp": "interpolators", "slicer": "slicers", "demux": "demux"}
+          "clock_buffer": "clock_buffers", "slicer": "slicers", "demux": "demux"}
 GROUP_LABELS = {"termination": "Termination", "ctle": "CTLE, two stages", "path_dac": "Path offset DAC",
                 "limiting_amp": "Limiting amplifier",
-                "clock_buffers": "Clock buffers, four", "interpolators": "Phase interpolators, two",
-                "slicers": "Slicers with trim DACs", "demux": "Demux and dividers"}
+                "clock_buffers": "Clock buffers, four", "slicers": "Slicers with trim DACs",
+                "demux": "Demux and dividers"}
 
 # bench log lines, and how far a figure measured again may stray from the one printed
 PRINTED = re.compile(r"^([a-z_0-9]+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
@@ -99,15 +99,15 @@ def deck_times(deck):
 def rebuild_plan(phase, bulk, release, stop):
     """The lane bench's plan from its sampling phase and the times in its deck.
 
-    The slicer's delay from its clock pin is not kept in the run folder, so it
-    is taken back from the reset release. The stop time, which depends on the
-    first counted bit, checks the result.
+    The clock delay is not kept in the run folder, so it is taken back from the
+    reset release. The stop time, which depends on the first counted bit,
+    checks the result.
     """
     lead_in = lanesim.LEAD_IN_BITS + lanesim.LEAD_IN_BITS % 2
     first_counted = lanesim.PATTERN_START + lanesim.main_cursor_delay(phase, bulk) + lead_in * UI
-    slicer_delay = first_counted - release - UI / 2 - lanesim.RESET_RAMP
+    clock_delay = first_counted - release - lanesim.CLOCK_EDGE / 2 - UI / 2
     try:
-        plan = lanesim.plan_run(phase, slicer_delay, bulk)
+        plan = lanesim.plan_run(phase, clock_delay, bulk)
     except lanesim.LaneError as error:
         raise PlotError(f"plots: no lane plan fits the deck ({error})") from None
     if abs(plan.release - release) > 1e-15 or abs(plan.stop - stop) > 1e-15:
@@ -123,9 +123,9 @@ def lane_run(folder):
     if not deck_path.is_file():
         raise PlotError(f"plots: {deck_path} does not exist")
     deck = deck_path.read_text()
-    phase = read_json(folder / "lane.json", "lane codes").get("sample_time_s")
+    phase = read_json(folder / "model.json", "model figures").get("figures", {}).get("phase_s")
     if not isinstance(phase, (int, float)):
-        raise PlotError(f"plots: {folder / 'lane.json'} holds no sampling instant")
+        raise PlotError(f"plots: {folder / 'model.json'} holds no sampling phase")
     channel_include = re.search(r"^\.include (\S*channel\.sp)\s*$", deck, re.MULTILINE)
     if not channel_include:
         raise PlotError(f"plots: {deck_path} includes no channel")

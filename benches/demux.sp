@@ -24,19 +24,15 @@ Xbuffer_i_n pin_i_n ck_i_n vdd_clock_i 0 clock_buffer
 Xbuffer_q_p pin_q_p ck_q_p vdd_clock_q 0 clock_buffer
 Xbuffer_q_n pin_q_n ck_q_n vdd_clock_q 0 clock_buffer
 
-* slicer clock load on every phase
-* Each phase now clocks a slicer, data on ck_i and edge on ck_q, so every one carries the
-* 15 fF that ck_i carried alone before.
-Cslicer_i_p ck_i_p 0 15f
-Cslicer_i_n ck_i_n 0 15f
-Cslicer_q_p ck_q_p 0 15f
-Cslicer_q_n ck_q_n 0 15f
+* two StrongARM clock inputs on each slicer phase
+Cslicers_i_p ck_i_p 0 15f
+Cslicers_i_n ck_i_n 0 15f
 
-* data slicer outputs
+* slicer outputs
 * Each pattern passes through its own clock_buffer with the slicer clock load, so it moves
-* with the buffered clock edges over corners. A transition sits 15 ps (early) or 40 ps (late)
-* after its slicer edge, which is the valid window of 40 ps to 140 ps of an SR output. The
-* patterns are PRBS7 split into even and odd bits.
+* with the buffered ck_i_p and ck_i_n edges over corners. A transition sits 15 ps (early) or
+* 40 ps (late) after its slicer edge, which is the valid window of 40 ps to 140 ps of an SR
+* output. The patterns are PRBS7 split into even and odd bits.
 Vdata_even source_even 0 pwl(
 + 0.00p {vdd} 7.50p {vdd} 22.50p 0 132.50p 0 147.50p {vdd} 382.50p {vdd} 397.50p 0 507.50p 0
 + 522.50p {vdd} 607.50p {vdd} 622.50p 0 757.50p 0 772.50p {vdd} 982.50p {vdd} 997.50p 0
@@ -54,52 +50,20 @@ Vdata_odd source_odd 0 pwl(
 + 3670.00p 0 3685.00p {vdd} 4045.00p {vdd} 4060.00p 0 4195.00p 0 4210.00p {vdd} 4320.00p {vdd}
 + 4335.00p 0 4420.00p 0 4435.00p {vdd} 4570.00p {vdd} 4585.00p 0 4795.00p 0 4810.00p {vdd}
 + )
-
-* edge slicer outputs
-* The edge patterns are the data patterns inverted and 31.25 ps later, on the ck_q_p and ck_q_n
-* edges, so a dout bit that leaves on an edge pin, or the reverse, is counted.
-Vedge_even source_edge_even 0 pwl(
-+ 0.00p 0 38.75p 0 53.75p {vdd} 163.75p {vdd} 178.75p 0 413.75p 0
-+ 428.75p {vdd} 538.75p {vdd} 553.75p 0 638.75p 0 653.75p {vdd} 788.75p {vdd}
-+ 803.75p 0 1013.75p 0 1028.75p {vdd} 1163.75p {vdd} 1178.75p 0 1663.75p 0
-+ 1678.75p {vdd} 1763.75p {vdd} 1778.75p 0 2038.75p 0 2053.75p {vdd} 2413.75p {vdd}
-+ 2428.75p 0 2663.75p 0 2678.75p {vdd} 2788.75p {vdd} 2803.75p 0 2888.75p 0
-+ 2903.75p {vdd} 3163.75p {vdd} 3178.75p 0 3263.75p 0 3278.75p {vdd} 3413.75p {vdd}
-+ 3428.75p 0 3788.75p 0 3803.75p {vdd} 3913.75p {vdd} 3928.75p 0 4288.75p 0
-+ 4303.75p {vdd} 4538.75p {vdd} 4553.75p 0 4763.75p 0 4778.75p {vdd}
-+ )
-Vedge_odd source_edge_odd 0 pwl(
-+ 0.00p {vdd} 226.25p {vdd} 241.25p 0 476.25p 0 491.25p {vdd} 976.25p {vdd}
-+ 991.25p 0 1076.25p 0 1091.25p {vdd} 1226.25p {vdd} 1241.25p 0 1351.25p 0
-+ 1366.25p {vdd} 1726.25p {vdd} 1741.25p 0 2201.25p 0 2216.25p {vdd} 2476.25p {vdd}
-+ 2491.25p 0 2576.25p 0 2591.25p {vdd} 2951.25p {vdd} 2966.25p 0 3101.25p 0
-+ 3116.25p {vdd} 3226.25p {vdd} 3241.25p 0 3476.25p 0 3491.25p {vdd} 3701.25p {vdd}
-+ 3716.25p 0 4076.25p 0 4091.25p {vdd} 4226.25p {vdd} 4241.25p 0 4351.25p 0
-+ 4366.25p {vdd} 4451.25p {vdd} 4466.25p 0 4601.25p 0 4616.25p {vdd} 4826.25p {vdd}
-+ 4841.25p 0
-+ )
 Rdata_even source_even pin_even 50
 Rdata_odd source_odd pin_odd 50
-Redge_even source_edge_even pin_edge_even 50
-Redge_odd source_edge_odd pin_edge_odd 50
 Xslicer_even pin_even d_even vdd_stimulus 0 clock_buffer
 Xslicer_odd pin_odd d_odd vdd_stimulus 0 clock_buffer
-Xslicer_edge_even pin_edge_even edge_even vdd_stimulus 0 clock_buffer
-Xslicer_edge_odd pin_edge_odd edge_odd vdd_stimulus 0 clock_buffer
 Cslicer_even d_even 0 15f
 Cslicer_odd d_odd 0 15f
-Cslicer_edge_even edge_even 0 15f
-Cslicer_edge_odd edge_odd 0 15f
 
 * reset, released mid-cycle after 0.5 ns
 Vrst rst_n 0 pwl(0 0 0.53n 0 0.545n {vdd})
 
 * demux
-Xdemux d_even d_odd edge_even edge_odd ck_i_p ck_i_n ck_q_p ck_q_n rst_n
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
-+ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 clk_2g vdd_demux 0 demux
+Xdemux d_even d_odd ck_q_p ck_q_n rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 clk_2g vdd_demux 0 demux
 
-* logic inputs on dout, edge and clk_2g
+* logic inputs on dout and clk_2g
 Cdout0 dout0 0 1f
 Cdout1 dout1 0 1f
 Cdout2 dout2 0 1f
@@ -108,14 +72,6 @@ Cdout4 dout4 0 1f
 Cdout5 dout5 0 1f
 Cdout6 dout6 0 1f
 Cdout7 dout7 0 1f
-Cedge0 edge0 0 1f
-Cedge1 edge1 0 1f
-Cedge2 edge2 0 1f
-Cedge3 edge3 0 1f
-Cedge4 edge4 0 1f
-Cedge5 edge5 0 1f
-Cedge6 edge6 0 1f
-Cedge7 edge7 0 1f
 Cclk_2g clk_2g 0 2f
 
 * wire loads of the nets joined here
@@ -129,12 +85,8 @@ Cw_ck_q_p ck_q_p 0 {0.15f*wire_scale}
 Cw_ck_q_n ck_q_n 0 {0.15f*wire_scale}
 Cw_pin_even pin_even 0 {0.15f*wire_scale}
 Cw_pin_odd pin_odd 0 {0.15f*wire_scale}
-Cw_pin_edge_even pin_edge_even 0 {0.15f*wire_scale}
-Cw_pin_edge_odd pin_edge_odd 0 {0.15f*wire_scale}
 Cw_d_even d_even 0 {0.15f*wire_scale}
 Cw_d_odd d_odd 0 {0.15f*wire_scale}
-Cw_edge_even edge_even 0 {0.15f*wire_scale}
-Cw_edge_odd edge_odd 0 {0.15f*wire_scale}
 Cw_rst_n rst_n 0 {0.15f*wire_scale}
 Cw_dout0 dout0 0 {0.15f*wire_scale}
 Cw_dout1 dout1 0 {0.15f*wire_scale}
@@ -144,22 +96,9 @@ Cw_dout4 dout4 0 {0.15f*wire_scale}
 Cw_dout5 dout5 0 {0.15f*wire_scale}
 Cw_dout6 dout6 0 {0.15f*wire_scale}
 Cw_dout7 dout7 0 {0.15f*wire_scale}
-Cw_edge0 edge0 0 {0.15f*wire_scale}
-Cw_edge1 edge1 0 {0.15f*wire_scale}
-Cw_edge2 edge2 0 {0.15f*wire_scale}
-Cw_edge3 edge3 0 {0.15f*wire_scale}
-Cw_edge4 edge4 0 {0.15f*wire_scale}
-Cw_edge5 edge5 0 {0.15f*wire_scale}
-Cw_edge6 edge6 0 {0.15f*wire_scale}
-Cw_edge7 edge7 0 {0.15f*wire_scale}
 Cw_clk_2g clk_2g 0 {0.15f*wire_scale}
 
-* Start the operating point with gmin stepping. The direct Newton start failed after 3.5
-* CPU s of iterations at tt, and gmin stepping then took 2.2 s.
-.option noopiter
-
-* A 2 ps step limit moved no margin by more than 0.2 ps against 1 ps at tt and ff_cold.
-.tran 2p 4n
+.tran 1p 5n
 
 .control
 run
@@ -167,23 +106,21 @@ run
 * mid-rail threshold and window
 let half = mean(v(vdd_demux))/2
 let start = 1.5n
-let stop = 4n
+let stop = 5n
 let period = 125p
 
 * pick the data nodes, sampling clocks and edges of every rank
-* The first 33 checks are demux ranks, data path then edge path. The last four read the
-* valid window of each stimulus against its slicer edge.
-set labels = ( first_even first_odd retime_even retime_odd align_retime_odd first_edge_even first_edge_odd retime_edge_even retime_edge_odd split_4g_even split_4g_odd align_4g_even align_4g_odd split_2g_even_older split_2g_even_newer split_2g_odd_older split_2g_odd_newer align_2g_even_older align_2g_even_newer align_2g_odd_older align_2g_odd_newer split_4g_edge_even split_4g_edge_odd align_4g_edge_even align_4g_edge_odd split_2g_edge_even_older split_2g_edge_even_newer split_2g_edge_odd_older split_2g_edge_odd_newer align_2g_edge_even_older align_2g_edge_even_newer align_2g_edge_odd_older align_2g_edge_odd_newer stimulus_even stimulus_odd stimulus_edge_even stimulus_edge_odd )
-set datas = ( d_even d_odd xdemux.even_first xdemux.odd_first_master xdemux.odd_first edge_even edge_odd xdemux.edge_even_first xdemux.edge_odd_first xdemux.even_retimed xdemux.odd_retimed xdemux.xdata_split.even_4g_older_hold xdemux.xdata_split.odd_4g_older_hold xdemux.xdata_split.even_4g_older xdemux.xdata_split.even_4g_newer xdemux.xdata_split.odd_4g_older xdemux.xdata_split.odd_4g_newer xdemux.xdata_split.even_2g_a_older_hold xdemux.xdata_split.even_2g_b_older_hold xdemux.xdata_split.odd_2g_a_older_hold xdemux.xdata_split.odd_2g_b_older_hold xdemux.edge_even_retimed xdemux.edge_odd_retimed xdemux.xedge_split.even_4g_older_hold xdemux.xedge_split.odd_4g_older_hold xdemux.xedge_split.even_4g_older xdemux.xedge_split.even_4g_newer xdemux.xedge_split.odd_4g_older xdemux.xedge_split.odd_4g_newer xdemux.xedge_split.even_2g_a_older_hold xdemux.xedge_split.even_2g_b_older_hold xdemux.xedge_split.odd_2g_a_older_hold xdemux.xedge_split.odd_2g_b_older_hold d_even d_odd edge_even edge_odd )
-set clocks = ( ck_q_n ck_q_p ck_q_n ck_q_n ck_q_p ck_i_p ck_i_n ck_q_n ck_q_p xdemux.clk_4g xdemux.clk_4g xdemux.clk_4g xdemux.clk_4g xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_4g xdemux.clk_4g xdemux.clk_4g xdemux.clk_4g xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_2g_b ck_i_p ck_i_n ck_q_p ck_q_n )
-set edges = ( rise rise rise rise rise rise rise rise rise cross cross fall fall cross cross cross cross fall fall fall fall cross cross fall fall cross cross cross cross fall fall fall fall rise rise rise rise )
+set labels = ( first_even first_odd retime_even retime_odd align_retime_odd split_4g_even split_4g_odd align_4g_even align_4g_odd split_2g_even_older split_2g_even_newer split_2g_odd_older split_2g_odd_newer align_2g_even_older align_2g_even_newer align_2g_odd_older align_2g_odd_newer stimulus_even stimulus_odd )
+set datas = ( d_even d_odd xdemux.even_first xdemux.odd_first_master xdemux.odd_first xdemux.even_retimed xdemux.odd_retimed xdemux.even_4g_older_hold xdemux.odd_4g_older_hold xdemux.even_4g_older xdemux.even_4g_newer xdemux.odd_4g_older xdemux.odd_4g_newer xdemux.even_2g_a_older_hold xdemux.even_2g_b_older_hold xdemux.odd_2g_a_older_hold xdemux.odd_2g_b_older_hold d_even d_odd )
+set clocks = ( ck_q_n ck_q_p ck_q_n ck_q_n ck_q_p xdemux.clk_4g xdemux.clk_4g xdemux.clk_4g xdemux.clk_4g xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_2g_b xdemux.clk_2g_b ck_i_p ck_i_n )
+set edges = ( rise rise rise rise rise cross cross fall fall cross cross cross cross fall fall fall fall rise rise )
 * count rising (1), falling (2) or both (3) edges
-set modes = ( 1 1 1 1 1 1 1 1 1 3 3 2 2 3 3 3 3 2 2 2 2 3 3 2 2 3 3 3 3 2 2 2 2 1 1 1 1 )
+set modes = ( 1 1 1 1 1 3 3 2 2 3 3 3 3 2 2 2 2 1 1 )
 
 let setup_margin_min_ps = 1e6
 let hold_margin_min_ps = 1e6
 let check = 1
-repeat 37
+repeat 19
   set label = $labels[$&check]
   set data = $datas[$&check]
   set clock = $clocks[$&check]
@@ -194,7 +131,7 @@ repeat 37
   let level = v($data) gt half
   let last = length(level) - 1
   let step = level[1,last] - level[0,last-1]
-  let count = floor(mean(abs(step))*length(step) + 0.5)
+  let count = mean(abs(step))*length(step)
   let crossings = vector(count + 1)
   let k = 1
   while k le count
@@ -204,16 +141,14 @@ repeat 37
   end
 
   * count the sampling edges
-  * Every count is rounded, because a mean times a length can fall a hair short of the
-  * whole number, and a loop to it then left out the last edge.
   let level = v($clock) gt half
   let step = level[1,last] - level[0,last-1]
-  let edge_count = floor(mean(abs(step) + step)*length(step)/2 + 0.5)
+  let edge_count = mean(abs(step) + step)*length(step)/2
   if mode eq 2
-    let edge_count = floor(mean(abs(step) - step)*length(step)/2 + 0.5)
+    let edge_count = mean(abs(step) - step)*length(step)/2
   end
   if mode eq 3
-    let edge_count = floor(mean(abs(step))*length(step) + 0.5)
+    let edge_count = mean(abs(step))*length(step)
   end
 
   * walk both lists for the closest crossing on each side of every edge
@@ -252,7 +187,7 @@ repeat 37
   end
   let setup_ps = setup*1e12
   let hold_ps = hold*1e12
-  if check le 33
+  if check le 17
     echo "setup_{$label}_ps = $&setup_ps"
     echo "hold_{$label}_ps = $&hold_ps"
     let setup_margin_min_ps = min(setup_margin_min_ps, setup_ps)
@@ -266,16 +201,16 @@ repeat 37
   let check = check + 1
 end
 
-* report the worst margins over every rank of both paths
+* report the worst margins over every rank
 echo "setup_margin_min_ps = $&setup_margin_min_ps"
 echo "hold_margin_min_ps = $&hold_margin_min_ps"
 
-* list the falling edges of clk_2g
+* dout against the falling edge of clk_2g
 let level = v(clk_2g) gt half
 let last = length(level) - 1
 let step = level[1,last] - level[0,last-1]
-let fall_count = floor(mean(abs(step) - step)*length(step)/2 + 0.5)
-let rise_count = floor(mean(abs(step) + step)*length(step)/2 + 0.5)
+let fall_count = mean(abs(step) - step)*length(step)/2
+let rise_count = mean(abs(step) + step)*length(step)/2
 let falls = vector(fall_count + 1)
 let k = 1
 while k le fall_count
@@ -283,55 +218,48 @@ while k le fall_count
   let falls[k-1] = found
   let k = k + 1
 end
-
-* time dout and edge against the falling edge of clk_2g
-foreach pins dout edge
-  let delay_min = 1
-  let delay_max = -1
-  foreach bit 0 1 2 3 4 5 6 7
-    let level = v({$pins}{$bit}) gt half
-    let step = level[1,last] - level[0,last-1]
-    let count = floor(mean(abs(step))*length(step) + 0.5)
-    let pointer = 0
-    let k = 1
-    while k le count
-      meas tran found when v({$pins}{$bit})=$&half cross=$&k > /dev/null
-      if found ge start
-        while pointer lt fall_count
-          let next = falls[pointer]
-          if next gt found
-            break
-          end
-          let pointer = pointer + 1
+let delay_min = 1
+let delay_max = -1
+foreach bit 0 1 2 3 4 5 6 7
+  let level = v(dout{$bit}) gt half
+  let step = level[1,last] - level[0,last-1]
+  let count = mean(abs(step))*length(step)
+  let pointer = 0
+  let k = 1
+  while k le count
+    meas tran found when v(dout{$bit})=$&half cross=$&k > /dev/null
+    if found ge start
+      while pointer lt fall_count
+        let next = falls[pointer]
+        if next gt found
+          break
         end
-        if pointer gt 0
-          let before = falls[pointer - 1]
-          let delay_min = min(delay_min, found - before)
-          let delay_max = max(delay_max, found - before)
-        end
+        let pointer = pointer + 1
       end
-      let k = k + 1
+      if pointer gt 0
+        let before = falls[pointer - 1]
+        let delay_min = min(delay_min, found - before)
+        let delay_max = max(delay_max, found - before)
+      end
     end
+    let k = k + 1
   end
-  if delay_max lt 0
-    let delay_min = -1
-    let delay_max = -1
-  end
-  let delay_min_ps = delay_min*1e12
-  let delay_max_ps = delay_max*1e12
-  echo "{$pins}_delay_min_ps = $&delay_min_ps"
-  echo "{$pins}_delay_max_ps = $&delay_max_ps"
 end
+if delay_max lt 0
+  let delay_min = -1
+  let delay_max = -1
+end
+let dout_delay_min_ps = delay_min*1e12
+let dout_delay_max_ps = delay_max*1e12
+echo "dout_delay_min_ps = $&dout_delay_min_ps"
+echo "dout_delay_max_ps = $&dout_delay_max_ps"
 
 * read the sent bits at the middle of each source window
 * The patterns start 1.5 ns into their streams, at bit 11, so the bits before it
-* are never read and the latency search starts there. Each edge bit is read a
-* quarter period after the data bit of the same index.
-let sent_count = 41
+* are never read and the latency search starts there.
+let sent_count = 50
 let sent_even = vector(sent_count)
 let sent_odd = vector(sent_count)
-let sent_edge_even = vector(sent_count)
-let sent_edge_odd = vector(sent_count)
 let skipped = 1.5n
 let first_bit = 11
 let k = first_bit
@@ -342,19 +270,13 @@ while k lt sent_count
   let sent_even[k] = found gt half
   meas tran found find v(source_odd) at=$&when_odd > /dev/null
   let sent_odd[k] = found gt half
-  let when_even = when_even + 31.25p
-  let when_odd = when_odd + 31.25p
-  meas tran found find v(source_edge_even) at=$&when_even > /dev/null
-  let sent_edge_even[k] = found gt half
-  meas tran found find v(source_edge_odd) at=$&when_odd > /dev/null
-  let sent_edge_odd[k] = found gt half
   let k = k + 1
 end
 
 * read the words on clk_2g rising, as the logic does
+let words = vector(rise_count + 1)
 let word_count = 0
 let received = vector(8*(rise_count + 1))
-let received_edge = vector(8*(rise_count + 1))
 let k = 1
 while k le rise_count
   meas tran sample when v(clk_2g)=$&half rise=$&k > /dev/null
@@ -363,8 +285,6 @@ while k le rise_count
     foreach pin 0 1 2 3 4 5 6 7
       meas tran found find v(dout{$pin}) at=$&sample > /dev/null
       let received[8*word_count + bit] = found gt half
-      meas tran found find v(edge{$pin}) at=$&sample > /dev/null
-      let received_edge[8*word_count + bit] = found gt half
       let bit = bit + 1
     end
     let word_count = word_count + 1
@@ -372,16 +292,12 @@ while k le rise_count
   let k = k + 1
 end
 
-* find the latency that fits dout best and count the bits that still differ
-* The edge bits are counted at the latency of dout, so an edge word that leaves a
-* word early or late against dout is counted too.
+* find the latency that fits best and count the bits that still differ
 let order_errors = 8*word_count
-let edge_order_errors = 8*word_count
 let best_offset = -1
 let offset = first_bit
 while offset + 4*word_count le sent_count
   let errors = 0
-  let edge_errors = 0
   let word = 0
   while word lt word_count
     let bit = 0
@@ -389,25 +305,20 @@ while offset + 4*word_count le sent_count
       let index = offset + 4*word + bit
       let errors = errors + abs(received[8*word + bit] - sent_even[index])
       let errors = errors + abs(received[8*word + 4 + bit] - sent_odd[index])
-      let edge_errors = edge_errors + abs(received_edge[8*word + bit] - sent_edge_even[index])
-      let edge_errors = edge_errors + abs(received_edge[8*word + 4 + bit] - sent_edge_odd[index])
       let bit = bit + 1
     end
     let word = word + 1
   end
   if errors lt order_errors
     let order_errors = errors
-    let edge_order_errors = edge_errors
     let best_offset = offset
   end
   let offset = offset + 1
 end
 if word_count lt 4
   let order_errors = 999
-  let edge_order_errors = 999
 end
 echo "order_errors = $&order_errors"
-echo "edge_order_errors = $&edge_order_errors"
 echo "words_checked = $&word_count"
 echo "latency_bits = $&best_offset"
 

@@ -7,9 +7,8 @@ blocks, on transistors, at the corner and temperature of the header it is
 given. Every bench is written by the module, run through ``angus.ngspice`` and
 read back in Python, and the results come back as one dictionary: the pulse
 responses of every CTLE code, the limiting amplifier's transfer curve, the
-trim DAC's steps, the slicer's sensitivity, offset and aperture, the clock
-delay to the slicer's sampling instant behind a phase interpolator, and, for
-the transistor lane, both interpolators' phase curves.
+trim DAC's steps, the slicer's sensitivity, offset and aperture, and the clock
+delay to the slicer's sampling instant.
 
 Running it
 ----------
@@ -18,18 +17,11 @@ From Python, pass a corner, a corner header, the leaf-cell netlist and a run
 folder::
 
     from angus import characterise, ngspice
-    result = characterise.characterise(corner, header, netlist, folder, curves=False)
+    result = characterise.characterise(corner, header, netlist, folder)
 
 Under ``signoff`` the header and netlist are ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``. The benches include ``blocks/ctle.sp``,
-``blocks/slicer.sp`` and ``bench/channel.sp`` themselves. With ``curves``
-true, the data and edge interpolators' phase curves are measured beside the
-other benches by ``angus.interp`` (``run`` and ``curve``, the steps of its
-``phase_curves``), and the sampling instant is measured behind an
-interpolator. The lane bench asks for both at the corner alone, because only
-the transistor lane uses them. The model bench and the 25 C characterisation
-leave them out and measure the instant behind a clock buffer, which the model
-does not use. Every figure is taken
+``blocks/slicer.sp`` and ``bench/channel.sp`` themselves. Every figure is taken
 at the temperature that the header sets, so to characterise a corner's process
 and supply at 25 C you pass a header moved there with ``ngspice.retemper``.
 
@@ -48,23 +40,19 @@ replaced by a default.
 Benches
 -------
 
-Each bench runs in its own subfolder of the run folder, two at a time, and the
-interpolators' curves, when asked for, run as a third beside them.
+Each bench runs in its own subfolder of the run folder, two at a time.
 
 ===========  ==========================================================================
 Bench        Circuit and analysis
 ===========  ==========================================================================
 ``ac_op``    The ``ac`` circuit's operating point, printed node by node
 ``ac``       Transmitter to slicers, AC of every code, seeded with ``ac_op``'s nodes
-``la``       Limiting amplifier with every slicer, DC sweep of its input
+``la``       Limiting amplifier with both slicers, DC sweep of its input
 ``dac``      Trim DAC at the eight trim cases, operating point
-``trim``     Five slicer chains on rising staircases, at fine code 0 and each range's ends,
-             and with ``curves`` a probe interpolator at code 76 with the lane's loads
+``trim``     Five slicer chains on rising staircases, at fine code 0 and each range's ends
 ``sense``    One slicer chain on the history staircases, on the odd clock
-``fine``     Three slicer chains on steps scanned about the predicted sampling instants,
-             with ``curves`` the mid one behind an interpolator
+``fine``     Three slicer chains on steps scanned about the predicted sampling instants
 ``coarse``   Only when ``fine`` misses an instant: three chains scanned in 2.5 ps steps
-``interp``   With ``curves``: both interpolators over their 128 codes (``angus.interp``)
 ===========  ==========================================================================
 
 A slicer chain is a limiting amplifier at rest (both inputs at the CTLE's
@@ -99,8 +87,7 @@ Pulses
 The ``ac`` bench holds the lane's whole front end: an AC source of 1 V
 differential (open circuit) behind 2 x 50 ohm, the 100 nF DC blocks, 150 fF on
 each pad at both ends, the channel, the termination, the two CTLE stages, the
-limiting amplifier and the four slicers, data and edge, with their clocks
-held low, with every
+limiting amplifier and both slicers with their clocks held low, with every
 wire load of ``blocks/lane.sp``. The demux is left out, because it loads only
 the SR latch outputs. One ``.control`` loop alters the four code sources and
 runs an AC analysis from 62.5 MHz to 64 GHz in 62.5 MHz steps for each code,
@@ -183,8 +170,8 @@ Limiting amplifier
 ------------------
 
 The ``la`` bench drives the amplifier from ideal sources about the output
-common mode of an idle termination and CTLE (code 0), and loads it with the
-four slicers of ``blocks/slicer.sp``, clocks low, and the lane's wire loads. It
+common mode of an idle termination and CTLE (code 0), and loads it with both
+slicers of ``blocks/slicer.sp``, clocks low, and the lane's wire loads. It
 sweeps the differential input from -0.4 to 0.4 V in 5 mV steps.
 
 ===================  =======================================================================
@@ -277,27 +264,9 @@ input with a window w(t), the decision turns where the share W of w after the
 step equals (20 mV - b) / 40 mV. Three scans about the slicer's own flip point
 use b = -16 mV (W = 0.9), b = 0 (W = 0.5) and b = +16 mV (W = 0.1).
 
-With ``curves`` the mid scan (W = 0.5) runs behind a phase interpolator, as
-the lane's slicers do. Its slicer takes out_p of an interpolator whose four clock pins
-sit behind 50 ohm on the bench clock and its three quadrature phases. The
-interpolator carries the lane's other loads on its outputs: a StrongARM clock
-input on out_n and two latches of the edge demux's first rank on each
-output's clock pair. Its delay moves by about 25 ps between ff_cold and
-ss_hot, so its code is chosen at each run. The ``trim`` bench carries a probe
-interpolator at code 76 with the same loads, and the code is the one whose
-delay from the ck_0 pin, by the nominal step of 125/128 ps from the probe's,
-lies nearest 12 ps, where a clock buffer's output rises. The early and late
-scans, which give only the aperture, keep their clock buffers.
-
-The interpolator's input stages settle over about five periods after the
-bench clock starts (at ss_hot its delay came in at 65.7, 39.8, 34.5 and
-32.5 ps before 31.5 ps), so the step scans lead in over six periods, and the
-probe's delay is read from the seventh period on.
-
 Each instant lies near a fixed multiple of the delay from the clock source to
 the slicer's clock pin, which the ``trim`` bench gives: 1.13 times it for
-W = 0.9, 1.32 for W = 0.5 and 1.52 for W = 0.1. The mid scan is moved by the
-difference between the chosen code's delay and the clock buffer's. The factors fit the earlier
+W = 0.9, 1.32 for W = 0.5 and 1.52 for W = 0.1. The factors fit the earlier
 two-stage scans of every corner, and in the runs below the instants fell
 within 0.8 ps of them. The ``fine`` bench scans 1.8 ps either
 side of the predicted instant in 0.3 ps steps for W = 0.5, and 3.5 ps either
@@ -312,40 +281,19 @@ from the count of high decisions, which finds the middle of that band.
 =======================  =================================================================
 Key                      Definition
 =======================  =================================================================
-``sample_delay_s``       from the bench clock source (ck_0) crossing vdd/2 upward to the
+``sample_delay_s``       from the bench clock source (ck_i_p) crossing vdd/2 upward to the
                          step time at which the decision turns for W = 0.5, the effective
-                         sampling instant, with the interpolator at ``reference_code``
-``reference_code``       with ``curves``, the interpolator's code in the ``fine`` bench
-``slicer_delay_s``       with ``curves``, from the slicer's clock pin (out_p) crossing vdd/2
-                         upward to the same sampling instant
+                         sampling instant
 ``aperture_s``           step time at W = 0.1 less the step time at W = 0.9, the span over
                          which the decision's dependence on the step goes from 90 % to 10 %
-``skew_s``               with ``curves``, the median departure of out_n's rising crossing
-                         from half a period after out_p's in the ``fine`` bench; without,
-                         the difference between the delays from ck_i_n's source
-                         (``sense``) and from ck_i_p's (``fine``) to their clock pins
+``skew_s``               difference between the delays from ck_i_n's source (``sense``)
+                         and from ck_i_p's (``fine``) to their slicer clock pins
 =======================  =================================================================
 
-With the interpolator at code c, the instant lies ``sample_delay_s`` +
-curve[c] - curve[``reference_code``] after the ck_0 source's upward crossing, where the curve
-is the data interpolator's. The lane bench picks its data code by this rule
-(``doc/measurement.rst``, Phase codes).
-
-Interpolator curves
--------------------
-
-=================  ====================================================================
-Key (``interp``)   Contents
-=================  ====================================================================
-``data_s``         128 delays of the data interpolator, from the ck_0 pin's rising
-                   crossing to out_p's, indexed by its code and unwrapped from code 0
-``edge_s``         the same for the edge interpolator, indexed by its own code
-``edge_offset``    the offset register's default that the run used
-=================  ====================================================================
-
-Both curves come from one run of ``angus.interp``'s deck, which steps the data
-code through its 128 codes with the edge code 32 steps on, both instances
-loaded as in the lane.
+The even and odd paths are the same cells with the same loads, so the skew is
+zero to the solver's resolution. To sample the lane at an instant t after the
+start of a bit at the transmitter, place the clock source's upward crossing
+at t - ``sample_delay_s``.
 
 Results
 -------

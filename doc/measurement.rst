@@ -19,8 +19,6 @@ Module                 Main functions
 ``angus.compare``      ``compare(received, reference=None, min_bits=127, expected_shift=None)``
 ``angus.eye``          ``eye(time, volts, ui, phases, settle, reference=None, interval=None)``
 ``angus.energy``       ``energy_per_bit_pj(time, current, vdd, start, bits, convention="source")``
-``angus.votes``        ``votes(data, edges)``
-``angus.lanesim``      ``data_phase_code(phase_s, sample_delay_s, reference_code, curve_s)``
 =====================  ===========================================================
 
 Pattern
@@ -148,66 +146,6 @@ the sampling phase is not positive. With several phases, ``eye`` returns the
 smallest height and the smallest width over them, which can come from
 different phases, together with the result at each phase.
 
-Phase votes
------------
-
-``votes(data, edges)`` counts the early and late votes of the Alexander rule
-over a serial stream. ``data`` holds the data bits in the order they were
-sent, and ``edges[k]`` is the edge slicer's decision at the crossing between
-``data[k]`` and ``data[k + 1]``. The lane rebuilds both streams from its
-counted words, dout through ``serial_from_words`` and edge[7:0] the same way,
-because edge[3:0] carry the crossings after e0 to e3 and edge[7:4] those after
-o0 to o3, oldest first.
-
-Only a pair of unequal data bits votes:
-
-==================================  ======  ========================================
-Edge bit at the crossing            Vote    Meaning
-==================================  ======  ========================================
-equal to the bit before, data[k]    early   the edge clock came before the crossing
-equal to the bit after, data[k+1]   late    the edge clock came after the crossing
-==================================  ======  ========================================
-
-The lane prints ``early_votes``, ``late_votes`` and ``vote_difference``, the
-early votes less the late ones. A positive difference means that the
-recovered clock samples early and its phase code should rise. Every
-transition votes exactly once, so the two counts add up to the transitions of
-the counted bits (64 in each PRBS7 period). ``edges`` may hold one bit more
-than there are pairs, the crossing after the last data bit, which is left
-out. Bits other than 0 and 1, a stream of fewer than two bits, an edge stream
-of another length and a stream without a transition raise ``VoteError``.
-
-Phase codes
------------
-
-The bench clocks keep one phase to the transmitter at every corner: the
-ck_i_p source crosses mid-rail rising at the start of every second bit
-(``CLOCK_PHASE`` = 0). The data interpolator's code then places the sampling
-instant. ``data_phase_code(phase_s, sample_delay_s, reference_code, curve_s)``
-returns the code whose instant lies nearest ``phase_s`` and that instant's
-error. At code c the instant lies
-
-.. math::
-
-   t_c = \mathrm{CLOCK\_PHASE} + d_s + \mathrm{curve}[c] - \mathrm{curve}[c_r]
-
-after the start of each second bit, where d_s is the delay from the ck_i_p
-source crossing to the even slicer's instant with the interpolator at the
-reference code c_r, and the curve is the data interpolator's delay at each
-code from the ck_0 pin, all from the characterisation. The error is t_c less
-``phase_s``, reduced to within half a period, so it is positive when the
-slicer samples late. Of two codes equally near to an attosecond, the lower is
-taken. A curve of other than 128 finite delays, a reference code outside 0 to
-127 and a phase or delay that is not a plausible time raise ``LaneError``.
-
-The edge code is the data code plus 32 plus the offset register's default,
-modulo 128. The lane prints both codes (``data_phase_code``,
-``edge_phase_code``) and the data code's error (``phase_error_ps``). It also
-reads where the even slicer's clock pin put the instant in the run, the
-median over the counted words of each rising crossing of ``ck_data_p`` plus
-the characterised delay from that pin to the instant, less the planned
-instant, and prints it as ``clock_error_ps``.
-
 Energy per bit
 --------------
 
@@ -235,10 +173,9 @@ Run the tests from the project root::
 
     python3 -m pytest -v tests/test_prbs.py tests/test_tx.py tests/test_waves.py \
         tests/test_sampling.py tests/test_compare.py tests/test_eye.py tests/test_energy.py \
-        tests/test_votes.py tests/test_lanesim.py
+        tests/test_lanesim.py
 
 They use signals with known answers (a hand-worked PRBS7 start, NRZ eyes with a
-known post-cursor, constant, pulsed and rising supply currents, eight bits with
-two early and three late crossings, ideal interpolator curves, and a synthetic
-lane run with known errors, votes, clock error, eye, energy and pad mean) and small waveform files in
-``tests/cases/waves/``, and they run in a few seconds.
+known post-cursor, constant, pulsed and rising supply currents, and a synthetic
+lane run with known errors, eye, energy and pad mean) and small waveform files
+in ``tests/cases/waves/``, and they run in a few seconds.

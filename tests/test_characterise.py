@@ -304,24 +304,23 @@ def test_wider_history_staircases_find_a_large_hysteresis():
     assert abs(found_high + 2.5e-3) <= step / 2 and abs(found_low - 2.5e-3) <= step / 2
 
 
-def write_decisions(path, columns, delay, periods, vdd=0.7, pin_delay=10e-12, lead=characterise.LEAD_PERIODS):
+def write_decisions(path, columns, delay, periods, vdd=0.7, pin_delay=10e-12):
     """A wrdata file of q columns, each set 40 ps after its period's clock crossing to the decision given.
 
-    columns maps a q column to its decisions from the first period after the lead periods, or a
-    clock column to None or to its own pin delay. A clock column rises pin_delay after every
-    source crossing.
+    columns maps a q column to its decisions from the first period after the lead-in, or a clock
+    column to None. A clock column rises pin_delay after every source crossing.
     """
-    stop = characterise.clock_crossing(delay, lead + periods) + 20e-12
+    stop = characterise.clock_crossing(delay, characterise.LEAD_PERIODS + periods) + 20e-12
     time = np.arange(0, stop, 0.5e-12)
     table = {"time": time, "v(vdd)": np.full_like(time, vdd)}
     for name, highs in columns.items():
-        if highs is None or isinstance(highs, float):
-            since = (time - delay - characterise.CLOCK_EDGE / 2 - (pin_delay if highs is None else highs))
-            table[name] = np.where((time > delay) & (since % characterise.CLOCK_PERIOD < UI), vdd, 0.0)
+        if highs is None:
+            since = (time - delay - characterise.CLOCK_EDGE / 2 - pin_delay) % characterise.CLOCK_PERIOD
+            table[name] = np.where((time > delay) & (since < UI), vdd, 0.0)
             continue
         q = np.zeros_like(time)
         for index, high in enumerate(highs):
-            begin = characterise.clock_crossing(delay, lead + index) + 40e-12
+            begin = characterise.clock_crossing(delay, characterise.LEAD_PERIODS + index) + 40e-12
             q = np.where(time >= begin, vdd * high, q)
         table[name] = q
     rows = np.column_stack(list(table.values()))
@@ -344,14 +343,11 @@ def test_trim_figures_of_known_flips(tmp_path):
         _, steps = characterise.trim_levels(windows[case])
         columns[f"v(q_{characterise.trim_name(*case)})"] = steps > flip
     columns["v(clk_fine_p0)"] = None
-    columns["v(clk_ref)"] = 12.5e-12
     write_decisions(tmp_path / "trim.txt", columns, characterise.CLOCK_DELAY, characterise.TRIM_STEPS)
 
-    flips, table, vdd = characterise.trim_flips(tmp_path, windows, probe=True)
+    flips, time, clk, vdd = characterise.trim_flips(tmp_path, windows)
     assert flips[("fine", 0)] == pytest.approx(1.5e-3, abs=1e-12)
-    for column, pin in (("v(clk_fine_p0)", 10e-12), ("v(clk_ref)", 12.5e-12)):
-        assert characterise.pin_delay(table["time"], table[column], vdd, characterise.CLOCK_DELAY) == pytest.approx(
-            pin, abs=0.3e-12)
+    assert characterise.pin_delay(time, clk, vdd, characterise.CLOCK_DELAY) == pytest.approx(10e-12, abs=0.3e-12)
     trim = characterise.trim_figures(flips, levels)
     for trim_range in characterise.TRIM_RANGES:
         codes = characterise.TRIM_CODES[trim_range]
@@ -399,10 +395,9 @@ def test_flip_scans_give_sample_delay_and_aperture(tmp_path):
         for scan, (offsets, _) in scans.items():
             columns[f"v(q_{scan})"] = offsets < instants[scan]
             columns[f"v(clk_{scan})"] = None
-        columns["v(clkb_mid)"] = 10e-12 + UI
         periods = max(len(offsets) for offsets, _ in scans.values())
-        write_decisions(folder / f"{name}.txt", columns, delay, periods, lead=characterise.TIMING_LEAD)
-        table, vdd = characterise.timing_table(folder, scans, interpolated=True)
+        write_decisions(folder / f"{name}.txt", columns, delay, periods)
+        table, vdd = characterise.timing_table(folder, scans)
         assert vdd == pytest.approx(0.7)
         flips = characterise.scan_flips(table, vdd, scans)
         assert flips == pytest.approx(instants, abs=1e-15)
@@ -419,16 +414,6 @@ def test_flip_scans_give_sample_delay_and_aperture(tmp_path):
         characterise.timing_table(tmp_path / "fine", scans)
 
 
-class FakeMeasured:
-    """Stands in for an interpolator run's measurement, with known delays at every code."""
-
-    def __init__(self, delays):
-        self.raw = delays
-
-    def delays(self, name):
-        return self.raw[name]
-
-
 class FakeBlocks:
     """Stands in for run_decks and writes, for each deck, the files and log of blocks with known figures.
 
@@ -438,7 +423,7 @@ class FakeBlocks:
     """
 
     def __init__(self, dac_v_per_code=1.5e-3, ratio=0.69, instants=None, history=(0.8e-3, -0.4e-3),
-                 pins=(10e-12, 12.5e-12), curve_start=(12e-12 - 71 * 125e-12 / 128) % 125e-12, skew=1.5e-12):
+                 pins=(10e-12, 12.5e-12)):
         self.dac = {case: dac_v_per_code * case[1] * (2 if case[0] == "coarse" else 1)
                     for case in characterise.trim_cases()}
         self.ratio = ratio
@@ -451,14 +436,6 @@ class FakeBlocks:
         self.pins = pins
         self.path = {"zero": 2e-3, "high": 2e-3 + 0.170, "low": 2e-3 - 0.165}
         self.names = []
-
-        # An ideal interpolator from curve_start at code 0, one step a code, wrapped to the period.
-        # Its out_p reaches the slicer of the mid scan at its delay at the fixed code, and out_n
-        # rises skew later than half a period after it.
-        step = characterise.CLOCK_PERIOD / lanesim.PHASE_CODES
-        self.curve = curve_start + step * np.arange(lanesim.PHASE_CODES)
-        self.probe_pin = float(self.curve[characterise.INTERP_PROBE_CODE] % characterise.CLOCK_PERIOD)
-        self.skew = skew
 
     def __call__(self, folder, decks):
         results = {}
@@ -517,52 +494,33 @@ class FakeBlocks:
             _, steps = characterise.trim_levels(windows[case])
             columns[f"v(q_{characterise.trim_name(*case)})"] = steps > flip
         columns["v(clk_fine_p0)"] = None
-        self.interpolated = "Xinterp_ref " in deck
-        if self.interpolated:
-            columns["v(clk_ref)"] = self.probe_pin
         write_decisions(place / "trim.txt", columns, characterise.CLOCK_DELAY, characterise.TRIM_STEPS,
                         pin_delay=self.pins[0])
 
-        # keep the pin delays as the characterisation reads them from this file, on its sampled clock
+        # keep the pin delay as the characterisation reads it from this file, on its sampled clock
         table = characterise.read_table(place / "trim.txt", ["time", "v(vdd)", *columns])
         self.trim_pin = characterise.pin_delay(table["time"], table["v(clk_fine_p0)"], 0.7, characterise.CLOCK_DELAY)
-        self.code, self.reference_pin, self.interp_pin = None, self.trim_pin, self.pins[0]
-        if self.interpolated:
-            probe = characterise.pin_delay(table["time"], table["v(clk_ref)"], 0.7, characterise.CLOCK_DELAY,
-                                           first=characterise.TIMING_LEAD)
-            self.code, self.reference_pin = characterise.interpolator_code(probe)
-            self.interp_pin = float(self.curve[self.code] % characterise.CLOCK_PERIOD)
         return ""
 
-    def run_interp(self, corner, header, netlist, folder):
-        delays = {"data": self.curve % characterise.CLOCK_PERIOD,
-                  "edge": np.roll(self.curve, -32) % characterise.CLOCK_PERIOD}
-        return FakeMeasured(delays), ngspice.Result("", 3.0)
-
-    def write_scans(self, place, scans, instants, deck):
-        assert ("Xinterp_mid " in deck) == self.interpolated
+    def write_scans(self, place, scans, instants):
         columns = {}
         for scan, offsets in scans.items():
             columns[f"v(q_{scan})"] = offsets < instants[scan]
-            columns[f"v(clk_{scan})"] = self.interp_pin if scan == characterise.INTERP_SCAN else None
-        if self.interpolated:
-            columns[f"v(clkb_{characterise.INTERP_SCAN})"] = self.interp_pin + UI + self.skew
+            columns[f"v(clk_{scan})"] = None
         periods = max(len(offsets) for offsets in scans.values())
         write_decisions(place / f"{place.name}.txt", columns, characterise.PHASE_DELAYS["even"], periods,
-                        pin_delay=self.pins[0], lead=characterise.TIMING_LEAD)
+                        pin_delay=self.pins[0])
         return ""
 
     def write_coarse(self, place, deck):
         return self.write_scans(place, {scan: characterise.COARSE_OFFSETS for scan in characterise.SCAN_SHARES},
-                                self.coarse, deck)
+                                self.coarse)
 
     def write_fine(self, place, deck):
         wide = "wide" in place.parts
         centres = self.coarse if wide else characterise.expected_instants(self.trim_pin)
-        if not wide:
-            centres[characterise.INTERP_SCAN] += self.reference_pin - self.trim_pin
         scans = {scan: offsets for scan, (offsets, _) in characterise.fine_scans(centres, 0.0).items()}
-        return self.write_scans(place, scans, self.fine, deck)
+        return self.write_scans(place, scans, self.fine)
 
     def write_sense(self, place, deck):
         centre = characterise.TRIM_RATIO * -self.dac[("fine", 0)]
@@ -574,27 +532,22 @@ class FakeBlocks:
         return ""
 
 
-# Behind the interpolator the mid instant lies about 2 ps later, because its out_p reaches the
-# mid scan's slicer at 12 ps against the buffers' 10 ps.
-@pytest.mark.parametrize("fine, history, ratio, names, curves", [
-    ({"early": 11.4e-12, "mid": 15.1e-12, "late": 15.4e-12}, (0.8e-3, -0.4e-3), 0.69,
-     ["trim", "sense", "fine"], True),
+@pytest.mark.parametrize("fine, history, ratio, names", [
     ({"early": 11.4e-12, "mid": 13.1e-12, "late": 15.4e-12}, (0.8e-3, -0.4e-3), 0.69,
-     ["trim", "sense", "fine"], False),
-    ({"early": 7.0e-12, "mid": 15.6e-12, "late": 15.5e-12}, (-0.4e-3, 0.8e-3), 0.69,
-     ["trim", "sense", "fine", "coarse", "fine"], True),
+     ["trim", "sense", "fine"]),
+    ({"early": 7.0e-12, "mid": 13.6e-12, "late": 15.5e-12}, (-0.4e-3, 0.8e-3), 0.69,
+     ["trim", "sense", "fine", "coarse", "fine"]),
     ({"early": 11.4e-12, "mid": 13.1e-12, "late": 15.4e-12}, (0.8e-3, -0.4e-3), 0.55,
-     ["trim", "sense", "trim", "fine"], False),
-], ids=["interpolated", "buffered", "rescanned", "wide_trim"])
-def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, history, ratio, names, curves):
+     ["trim", "sense", "trim", "fine"]),
+], ids=["predicted", "rescanned", "wide_trim"])
+def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, history, ratio, names):
     print("the whole characterisation on files of blocks with known figures")
     blocks = FakeBlocks(instants=fine, history=history, ratio=ratio)
     monkeypatch.setattr(characterise, "run_decks", blocks)
-    monkeypatch.setattr(characterise.interp, "run", blocks.run_interp)
     header = tmp_path / "header.spice"
     header.write_text("* tt at 25 C\n.temp 25\n")
     corner = ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
-    result = characterise.characterise(corner, header, tmp_path / "cells.spice", tmp_path / "run", curves)
+    result = characterise.characterise(corner, header, tmp_path / "cells.spice", tmp_path / "run")
     assert blocks.names == ["ac_op", "la", "dac", "path", "ac", "scan", *names]
     assert (result["temp"], result["vdd"]) == (25.0, 0.7)
 
@@ -628,22 +581,7 @@ def test_characterise_figures_of_known_blocks(tmp_path, monkeypatch, fine, histo
     assert slicer["offset_v"] == pytest.approx(-0.2e-3, abs=1e-9)
     assert slicer["aperture_s"] == pytest.approx(fine["late"] - fine["early"], abs=0.5e-12)
     assert clock["sample_delay_s"] == pytest.approx(fine["mid"], abs=0.15e-12)
-    if curves:
-        assert clock["reference_code"] == blocks.code == 71
-        assert clock["slicer_delay_s"] == pytest.approx(fine["mid"] - blocks.interp_pin, abs=0.4e-12)
-        assert clock["skew_s"] == pytest.approx(blocks.skew, abs=0.3e-12)
-    else:
-        assert set(clock) == {"sample_delay_s", "skew_s"}
-        assert clock["skew_s"] == pytest.approx(2.5e-12, abs=0.3e-12)
-
-    # both curves, unwrapped, and the offset register's default, where asked for
-    assert ("interp" in result) == curves
-    if curves:
-        found = result["interp"]
-        assert found["data_s"] == pytest.approx(blocks.curve.tolist(), abs=1e-18)
-        assert found["edge_s"][0] == pytest.approx(blocks.curve[32], abs=1e-18)
-        assert np.diff(found["edge_s"]) == pytest.approx(characterise.CLOCK_PERIOD / 128, abs=1e-18)
-        assert found["edge_offset"] == characterise.interp.EDGE_OFFSET
+    assert clock["skew_s"] == pytest.approx(2.5e-12, abs=0.3e-12)
     print(f"fine LSB {trim['fine_lsb_v'] * 1e3:.4f} mV, sensitivity {slicer['sensitivity_v'] * 1e3:.2f} mV, "
           f"offset {slicer['offset_v'] * 1e3:.2f} mV, aperture {slicer['aperture_s'] * 1e12:.2f} ps, "
           f"sample delay {clock['sample_delay_s'] * 1e12:.2f} ps, skew {clock['skew_s'] * 1e12:.2f} ps")
@@ -957,73 +895,15 @@ def lead_levels(text, name):
     return 2 * volts[0], 2 * np.interp(edge, time, volts)
 
 
-def test_mid_scan_runs_behind_an_interpolator_at_its_code():
-    print("the mid scan's slicer takes out_p of an interpolator at code 71 with the lane's loads; "
-          "early and late keep their buffers")
-    scans = characterise.fine_scans(characterise.expected_instants(12e-12), 2e-4)
-    text = characterise.timing_deck("fine", "h.sp", "c.sp", 0.47, scans, 71, 0.7)
-    assert characterise.TIMING_LEAD >= 5
-    lines = text.splitlines()
-    interpolator = next(line for line in lines if line.startswith("Xinterp_mid "))
-    words = interpolator.split()
-    assert words[1:5] == ["ck_0_mid", "ck_90_mid", "ck_180_mid", "ck_270_mid"]
-    assert words[5:12] == ["vdd", "vdd", "vdd", "0", "0", "0", "vdd"]
-    assert words[12:14] == ["clk_mid", "clkb_mid"] and words[-1] == "phase_interp"
-    assert "Xodd_mid cm cm cm cm clkb_mid odd_p_mid odd_n_mid vdd 0 strongarm" in lines
-    assert sum(line.startswith("Xfirst_mid_") and " clk_mid clkb_mid " in line for line in lines) == 2
-    assert sum(line.startswith("Xfirst_mid_") and " clkb_mid clk_mid " in line for line in lines) == 2
-    assert any(line.startswith(".nodeset v(xinterp_mid.") for line in lines)
-    assert "Xbuf_early ck_early clk_early vdd 0 clock_buffer" in lines and "Xbuf_mid" not in text
-    assert "Vsrc_ck_180 src_ck_180 0 pulse({vdd} 0 " in text and "Vsrc_ck_0 src_ck_0 0 pulse(0 {vdd} " in text
-    saves = next(line for line in lines if line.startswith("wrdata "))
-    assert saves.endswith("v(clkb_mid)")
-
-    # without a code every scan keeps its buffer, and the trim deck carries no probe
-    buffered = characterise.timing_deck("fine", "h.sp", "c.sp", 0.47, scans)
-    assert "Xinterp_" not in buffered and "Xbuf_mid ck_mid clk_mid vdd 0 clock_buffer" in buffered
-    assert "clkb_mid" not in buffered
-    windows = {case: (0.04, 0.045) for case in characterise.RATIO_CASES}
-    assert "Xinterp_ref " not in characterise.trim_deck("h.sp", "c.sp", 0.47, windows)
-    probed = characterise.trim_deck("h.sp", "c.sp", 0.47, windows, 0.7)
-    assert "Xinterp_ref ck_0_ref ck_90_ref ck_180_ref ck_270_ref 0 0 vdd vdd 0 0 vdd clk_ref clkb_ref " in probed
-
-
-@pytest.mark.parametrize("probe_pin, code, pin", [(11.8e-12, 76, 11.8e-12), (36.4e-12, 51, 36.4e-12 - 25 * 125e-12 / 128),
-                                                  (1.0e-12, 87, 1.0e-12 + 11 * 125e-12 / 128)],
-                         ids=["tt", "ss_hot", "wrap"])
-def test_interpolator_code_from_the_probe(probe_pin, code, pin):
-    print(f"a probe at code 76 {probe_pin * 1e12:.1f} ps after ck_0 gives code {code} near 12 ps")
-    assert characterise.interpolator_code(probe_pin) == (code, pytest.approx(pin, abs=1e-18))
-    assert abs(pin - characterise.INTERP_PIN_TARGET) <= characterise.INTERP_STEP / 2
-
-
-def test_interpolator_code_needs_a_plausible_probe():
-    print("a probe delay that is negative, a NaN or past a UI fails")
-    for bad in (-1e-12, float("nan"), 70e-12):
-        with pytest.raises(characterise.CharacterisationError):
-            characterise.interpolator_code(bad)
-
-
-def test_complement_skew_of_known_outputs():
-    print("out_n rising 1.5 ps late against half a period after out_p, either sign, and no edges fails")
-    time = np.arange(0, 2e-9, 0.25e-12)
-    clock = np.where(((time - 10e-12) % (2 * UI)) < UI, 0.7, 0.0)
-    for skew in (1.5e-12, -1.5e-12):
-        complement = np.where(((time - 10e-12 - UI - skew) % (2 * UI)) < UI, 0.7, 0.0)
-        assert characterise.complement_skew(time, clock, complement, 0.7) == pytest.approx(1.5e-12, abs=0.3e-12)
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.complement_skew(time, clock, np.zeros_like(time), 0.7)
-
-
 def test_every_chain_starts_its_latch_where_its_lead_in_decides():
     print("each slicer chain's SR latch starts low, and each lead-in input is below the chain's flip point")
     windows = {case: (0.0398 + index * 1e-3, 0.0452 + index * 1e-3)
                for index, case in enumerate(characterise.RATIO_CASES)}
     scans = characterise.fine_scans(characterise.expected_instants(12e-12), 2e-4)
-    decks = {"trim": (characterise.trim_deck("h.sp", "c.sp", 0.47, windows, 0.7),
+    decks = {"trim": (characterise.trim_deck("h.sp", "c.sp", 0.47, windows),
                       {characterise.trim_name(*case): window[0] for case, window in windows.items()}),
              "sense": (characterise.history_deck("h.sp", "c.sp", 0.47, 1e-3), {"sense": 1e-3}),
-             "fine": (characterise.timing_deck("fine", "h.sp", "c.sp", 0.47, scans, 71, 0.7),
+             "fine": (characterise.timing_deck("fine", "h.sp", "c.sp", 0.47, scans),
                       {name: 2e-4 for name in scans})}
     for deck, (text, flips) in decks.items():
         for name, flip in flips.items():

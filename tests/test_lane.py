@@ -93,22 +93,3 @@ def test_height_error_needs_an_open_model_eye():
             lane.height_error_pct(0.3, model_height)
     with pytest.raises(lane.BenchError):
         lane.height_error_pct(float("nan"), 0.3)
-
-
-def test_lane_codes_from_a_training_result():
-    print("every trim and code of a READY result, the fine range, the data trims for edge trims the logic "
-          "does not give, and an error for each one missing")
-    trained = {"state": "READY", "ctle_code": 6, "trim_even": -1, "trim_odd": 0, "trim_edge_even": 3,
-               "trim_edge_odd": -4, "path_code": 2, "train_cycles": 10002}
-    assert lane.lane_codes(trained) == {"ctle_code": 6, "trim_even": -1, "trim_odd": 0, "trim_edge_even": 3,
-                                        "trim_edge_odd": -4, "path_code": 2, "trim_range": 0}
-    without = {name: value for name, value in trained.items() if not name.startswith("trim_edge")}
-    assert lane.lane_codes(without) == {"ctle_code": 6, "trim_even": -1, "trim_odd": 0, "trim_edge_even": -1,
-                                        "trim_edge_odd": 0, "path_code": 2, "trim_range": 0}
-    for key in ("trim_even", "trim_odd", "path_code"):
-        with pytest.raises(lane.BenchError, match=key):
-            lane.lane_codes({name: value for name, value in without.items() if name != key})
-    with pytest.raises(lane.BenchError, match="trim_edge_odd"):
-        lane.lane_codes({**trained, "trim_edge_odd": True})
-    with pytest.raises(lane.BenchError, match="trim_edge_even"):
-        lane.lane_codes({**trained, "trim_edge_even": "3"})

@@ -10,8 +10,6 @@ from angus import lanesim, prbs
 UI = lanesim.UI
 PERIOD = lanesim.CLOCK_PERIOD
 STEP = 0.25e-12
-CODES = {"ctle_code": 3, "trim_even": 0, "trim_odd": 0, "trim_edge_even": 0, "trim_edge_odd": 0, "trim_range": 0,
-         "path_code": 0, "data_phase": 0, "edge_phase": 32}
 
 # log excerpts, verbatim from lane runs at tt
 HEAD = """
@@ -106,34 +104,44 @@ def source_crossings(line, vdd, stop=3e-9):
     return delay + rise / 2 + period * np.arange(0, int(stop / period))
 
 
-def test_even_source_crosses_at_the_clock_phase():
-    print("the ck_i_p source crosses mid-rail rising CLOCK_PHASE after the start of every second bit")
-    delay = lanesim.even_source_delay()
-    lines, _ = lanesim.clock_sources(0.7, delay, 0.0)
-    crossings = source_crossings(lines[0], 0.7)
-    offset = (crossings - lanesim.PATTERN_START - lanesim.CLOCK_PHASE) / PERIOD
-    assert np.allclose(offset, np.round(offset), atol=1e-9)
+@pytest.mark.parametrize("sample, clock_delay", [(2362.75e-12, 11.62e-12), (2300.0e-12, 30.0e-12),
+                                                 (2255.5e-12, 4.0e-12)])
+def test_clock_source_crosses_clock_delay_before_each_sample(sample, clock_delay):
+    print(f"sample {sample * 1e12:.2f} ps, clock delay {clock_delay * 1e12:.2f} ps")
+    delay = lanesim.clock_source_delay(sample, clock_delay)
     assert 0 <= delay < PERIOD
-    assert lanesim.even_source_delay() == delay
+    lines, levels = lanesim.clock_sources(0.7, delay, 0.0)
+    crossings = source_crossings(lines[0], 0.7)
+    offset = (sample - crossings) / PERIOD
+    assert np.allclose(offset - np.round(offset), clock_delay / PERIOD, atol=1e-9)
+
+
+def test_clock_source_delay_known_value_and_sign():
+    print("the first lane bench's tt placement: 93.63 ps, and a swapped sign misses it")
+    delay = lanesim.clock_source_delay(2362.75e-12, 11.62e-12)
+    assert delay == pytest.approx(93.63e-12, abs=1e-15)
+    swapped = (2362.75e-12 + 11.62e-12 - lanesim.CLOCK_EDGE / 2) % PERIOD
+    assert abs(swapped - delay) > 20e-12
+    with pytest.raises(lanesim.LaneError):
+        lanesim.clock_source_delay(2362.75e-12, -11.62e-12)
 
 
 def test_clock_phases_and_reset_levels():
-    print("quadrature phases in order, each pair complementary, held as just before ck_i_p rises")
+    print("quadrature phases in order, in-phase clocks low and ck_q_n high until the start")
     start = 1.0e-9
     lines, levels = lanesim.clock_sources(0.7, 93.63e-12, start)
     cards = {line.split()[0][5:]: line for line in lines if line.startswith("Vsrc_")}
-    assert levels == {"ck_i_p": False, "ck_i_n": True, "ck_q_p": False, "ck_q_n": True}
-    first = {net: source_crossings(cards[net], 0.7)[0] for net in ("ck_i_p", "ck_q_p")}
+    assert levels == {"ck_i_p": False, "ck_i_n": False, "ck_q_p": False, "ck_q_n": True}
+    first = {net: source_crossings(cards[net], 0.7)[0] for net in ("ck_i_p", "ck_q_p", "ck_i_n")}
     assert all(value >= start for value in first.values())
     assert all(value < start + PERIOD + lanesim.CLOCK_EDGE / 2 for value in first.values())
     assert (first["ck_q_p"] - first["ck_i_p"]) % PERIOD == pytest.approx(UI / 2, abs=1e-15)
+    assert (first["ck_i_n"] - first["ck_i_p"]) % PERIOD == pytest.approx(UI, abs=1e-15)
 
-    # each complement falls as its partner rises, then runs as its complement
-    for pair in ("i", "q"):
-        words = re.search(r"pulse\(([^)]*)\)", cards[f"ck_{pair}_n"])[1].split()
-        partner = re.search(r"pulse\(([^)]*)\)", cards[f"ck_{pair}_p"])[1].split()
-        assert float(words[0]) == 0.7 and float(words[1]) == 0
-        assert words[2:] == partner[2:]
+    # ck_q_n falls as ck_q_p rises, then runs as its complement
+    words = re.search(r"pulse\(([^)]*)\)", cards["ck_q_n"])[1].split()
+    assert float(words[0]) == 0.7 and float(words[1]) == 0
+    assert float(words[2]) == pytest.approx(first["ck_q_p"] - lanesim.CLOCK_EDGE / 2, abs=1e-15)
 
 
 def test_main_cursor_delay():
@@ -147,24 +155,22 @@ def test_main_cursor_delay():
 
 
 def test_plan_places_lead_in_release_and_stop():
-    print("first counted bit after the lead-in, reset release half a UI and a ramp before its clock pin, "
-          "stop after the last word")
-    plan = lanesim.plan_run(2062.75e-12, 4.5e-12, 1.90439e-9, lead_in_bits=16, counted_words=16)
+    print("first counted bit after the lead-in, reset release just before it, stop after the last word")
+    plan = lanesim.plan_run(2062.75e-12, 11.62e-12, 1.90439e-9, lead_in_bits=16, counted_words=16)
     assert plan.first_counted == pytest.approx(lanesim.PATTERN_START + 2062.75e-12 + 16 * UI)
-    assert plan.first_counted - 4.5e-12 - plan.release == pytest.approx(UI / 2 + lanesim.RESET_RAMP, abs=1e-18)
-    assert plan.even_source_delay == lanesim.even_source_delay()
+    assert 0 < plan.first_counted - plan.release <= PERIOD
+    release_phase = (plan.release - plan.even_source_delay) % PERIOD
+    assert release_phase == pytest.approx(1.5 * UI, abs=1e-15)
     last_read = plan.first_counted + 15 * lanesim.WORD_PERIOD + lanesim.READ_LATENCY
     assert last_read < plan.stop < last_read + 2 * UI
     assert plan.bits_sent * UI + lanesim.PATTERN_START > plan.stop
-    late = lanesim.plan_run(2062.75e-12, 40e-12, 1.90439e-9)
-    assert plan.release - late.release == pytest.approx(35.5e-12, abs=1e-18)
-    odd = lanesim.plan_run(2062.75e-12, 4.5e-12, 1.90439e-9, lead_in_bits=15)
+    late = lanesim.plan_run(2062.75e-12, 100e-12, 1.90439e-9)
+    assert late.first_counted - 100e-12 - late.release == pytest.approx(UI / 2 + lanesim.CLOCK_EDGE / 2)
+    assert (late.release - late.even_source_delay) % PERIOD == pytest.approx(1.5 * UI, abs=1e-15)
+    odd = lanesim.plan_run(2062.75e-12, 11.62e-12, 1.90439e-9, lead_in_bits=15)
     assert odd.lead_in_bits == 16
     with pytest.raises(lanesim.LaneError):
-        lanesim.plan_run(2062.75e-12, 4.5e-12, 1.90439e-9, counted_words=15)
-    for wrong in (0.0, -3e-12, PERIOD):
-        with pytest.raises(lanesim.LaneError, match="slicer delay"):
-            lanesim.plan_run(2062.75e-12, wrong, 1.90439e-9)
+        lanesim.plan_run(2062.75e-12, 11.62e-12, 1.90439e-9, counted_words=15)
 
 
 @pytest.mark.parametrize("shift, expected", [(16, 16), (20, 20), (16 + 127, 16)])
@@ -181,10 +187,9 @@ def test_opening_bit_outside_the_plan_fails(shift):
 
 
 def test_start_nodesets_follow_codes_and_clocks():
-    print("trim DAC inverters follow the code bits, the clock pins follow the clock levels")
-    levels = {"ck_i_p": False, "ck_i_n": True, "ck_q_p": False, "ck_q_n": True}
-    codes = {"ctle_code": 15, "trim_even": -1, "trim_odd": 5, "trim_edge_even": 0, "trim_edge_odd": -64,
-             "trim_range": 1, "path_code": 0}
+    print("trim DAC inverters follow the code bits, clock buffers follow the clock levels")
+    levels = {"ck_i_p": False, "ck_i_n": False, "ck_q_p": False, "ck_q_n": True}
+    codes = {"ctle_code": 15, "trim_even": -1, "trim_odd": 5, "trim_range": 1, "path_code": 0}
     lines = lanesim.start_nodesets(0.7, codes, levels)
     guesses = {re.search(r"v\((.+)\)", line)[1]: float(line.split("=")[1]) for line in lines}
     even, odd = "xlane.xeven.xtrim", "xlane.xodd.xtrim"
@@ -195,60 +200,39 @@ def test_start_nodesets_follow_codes_and_clocks():
     assert guesses[f"{odd}.tb6"] == 0.7 and guesses[f"{even}.tb6"] == 0.0
     assert f"{odd}.clip" not in guesses and f"{odd}.fine" not in guesses
     assert guesses[f"{odd}.top_p"] == pytest.approx(lanesim.TRIM_CENTRE * 0.7)
-    assert (guesses["ck_i_n"], guesses["src_ck_i_n"], guesses["ck_q_p"], guesses["src_ck_q_p"]) == (0.7, 0.7, 0.0, 0.0)
-    assert not any(".xbuf" in name for name in guesses)
-    assert [guesses[f"xlane.xedge_even.xtrim.bitb{index}"] for index in range(6)] == [0.7] * 6
-    assert [guesses[f"xlane.xedge_odd.xtrim.drive_p{index}"] for index in range(7)] == [0.0] * 6 + [0.0]
-    assert guesses["xlane.xedge_odd.xtrim.tb6"] == 0.0 and guesses["xlane.xedge_even.xtrim.tb6"] == 0.7
-
-
-def test_slicer_nodesets_hold_a_decision_where_the_clock_is_high():
-    print("only the slicers on out_n, high at the operating point, get a decided state with q low")
-    guesses = {re.search(r"v\((.+)\)", line)[1]: float(line.split("=")[1]) for line in lanesim.slicer_nodesets(0.7)}
-    assert {name.split(".")[1] for name in guesses} == {"xodd", "xedge_odd"}
-    assert guesses["xlane.xedge_odd.decide_p"] == 0.0 and guesses["xlane.xedge_odd.decide_n"] == 0.7
-    assert guesses["xlane.xodd.xhold.reset_b"] == 0.7
-    levels = {"ck_data_p": True, "ck_data_n": False, "ck_edge_p": False, "ck_edge_n": False}
-    assert {line.split(".")[2] for line in lanesim.slicer_nodesets(0.7, levels)} == {"xeven"}
-    assert lanesim.slicer_nodesets(0.7, {net: False for net in levels}) == []
+    assert guesses["xlane.ckq_n"] == 0.7 and guesses["xlane.xbuf_q_n.mid"] == 0.0
+    assert guesses["xlane.ck_even"] == 0.0 and guesses["xlane.xbuf_i_p.mid"] == 0.7
 
 
 def test_control_sources_and_code_range():
     print("two's complement trims on DC sources, codes out of range refused")
-    lines = lanesim.control_sources(0.7, {"ctle_code": 6, "trim_even": -2, "trim_odd": 3, "trim_edge_even": 1,
-                                          "trim_edge_odd": -64, "trim_range": 0, "path_code": 0, "data_phase": 100,
-                                          "edge_phase": 4})
+    lines = lanesim.control_sources(0.7, {"ctle_code": 6, "trim_even": -2, "trim_odd": 3, "trim_range": 0,
+                                          "path_code": 0})
     levels = {line.split()[1]: float(line.split()[3]) for line in lines}
     assert [levels[f"code{index}"] for index in range(4)] == [0, 0.7, 0.7, 0]
     assert [levels[f"te{index}"] for index in range(7)] == [0] + [0.7] * 6
     assert [levels[f"to{index}"] for index in range(7)] == [0.7, 0.7, 0, 0, 0, 0, 0]
-    assert [levels[f"tee{index}"] for index in range(7)] == [0.7, 0, 0, 0, 0, 0, 0]
-    assert [levels[f"teo{index}"] for index in range(7)] == [0, 0, 0, 0, 0, 0, 0.7]
-    assert [levels[f"data_phase{index}"] for index in range(7)] == [0, 0, 0.7, 0, 0, 0.7, 0.7]
-    assert [levels[f"edge_phase{index}"] for index in range(7)] == [0, 0, 0.7, 0, 0, 0, 0]
     assert levels["mute"] == 0 and levels["zero"] == 0
-    for bad in ({"ctle_code": 16}, {"trim_even": 64}, {"trim_odd": -65}, {"trim_edge_even": 64},
-                {"trim_edge_odd": -65}, {"trim_range": 2}, {"data_phase": 128}, {"edge_phase": -1}):
-        codes = {**CODES, **bad}
+    for bad in ({"ctle_code": 16}, {"trim_even": 64}, {"trim_odd": -65}, {"trim_range": 2}):
+        codes = {"ctle_code": 15, "trim_even": 0, "trim_odd": 0, "trim_range": 0, "path_code": 0, **bad}
         with pytest.raises(lanesim.LaneError):
             lanesim.control_sources(0.7, codes)
-    for missing in ("trim_range", "trim_edge_even", "trim_edge_odd", "data_phase", "edge_phase"):
-        with pytest.raises(lanesim.LaneError, match=missing):
-            lanesim.control_sources(0.7, {key: value for key, value in CODES.items() if key != missing})
+    with pytest.raises(lanesim.LaneError):
+        lanesim.control_sources(0.7, {"ctle_code": 15, "trim_even": 0, "trim_odd": 0, "path_code": 0})
 
 
 @pytest.mark.parametrize("code, bits", [(0, [0] * 8), (1, [1] + [0] * 7), (-1, [1] * 8),
                                         (127, [1] * 7 + [0]), (-128, [0] * 7 + [1]), (-91, [1, 0, 1, 0, 0, 1, 0, 1])])
 def test_path_code_on_its_pins(code, bits):
     print(f"path code {code} drives path0..path7 as {bits}")
-    codes = {**CODES, "path_code": code}
+    codes = {"ctle_code": 3, "trim_even": 0, "trim_odd": 0, "trim_range": 0, "path_code": code}
     levels = {line.split()[1]: float(line.split()[3]) for line in lanesim.control_sources(0.7, codes)}
     assert [levels[f"path{index}"] for index in range(8)] == [0.7 * bit for bit in bits]
 
 
 def test_path_code_missing_or_out_of_range_fails():
     print("a missing path code is an error, never a default, and so are -129 and 128")
-    codes = {key: value for key, value in CODES.items() if key != "path_code"}
+    codes = {"ctle_code": 3, "trim_even": 0, "trim_odd": 0, "trim_range": 0}
     with pytest.raises(lanesim.LaneError, match="path_code"):
         lanesim.control_sources(0.7, codes)
     with pytest.raises(KeyError):
@@ -260,7 +244,7 @@ def test_path_code_missing_or_out_of_range_fails():
 
 def test_path_dac_nodesets_follow_the_code_after_the_lane(tmp_path):
     print("path DAC buffers: bar low and on at the cascode level for each set bit, after the lane's instance")
-    codes = {**CODES, "path_code": -126}
+    codes = {"ctle_code": 3, "trim_even": 0, "trim_odd": 0, "trim_range": 0, "path_code": -126}
     lines = lanesim.path_nodesets(codes)
     guesses = {re.search(r"v\((.+)\)", line)[1]: float(line.split("=")[1]) for line in lines}
     bits = [0, 1, 0, 0, 0, 0, 0, 1]
@@ -273,8 +257,6 @@ def test_path_dac_nodesets_follow_the_code_after_the_lane(tmp_path):
     instance = next(index for index, line in enumerate(deck) if line.startswith("Xlane "))
     placed = [index for index, line in enumerate(deck) if line.startswith(".nodeset v(xlane.xpath.")]
     assert len(placed) == 16 and min(placed) > instance
-    decoders = [index for index, line in enumerate(deck) if line.startswith(".nodeset v(xlane.xdata_interp.")]
-    assert decoders and min(decoders) > instance
 
 
 def test_lane_ports_hold_the_path_code_after_trim_range():
@@ -353,8 +335,7 @@ def test_measure_fails_on_a_short_or_garbled_run(tmp_path):
 # A synthetic lane run with known figures
 
 KNOWN = {"amplitude": 0.1, "post_cursor": 0.25, "edge_ui": 1.0, "pad_offset": 3e-3, "pad_drift": 10e-3,
-         "pad_swing": 0.2, "load": 2e-3, "load_rise": 1e-3, "errors": (5, 40, 77), "early_pairs": 50,
-         "clock_error": 0.8e-12}
+         "pad_swing": 0.2, "load": 2e-3, "load_rise": 1e-3, "errors": (5, 40, 77)}
 
 
 def ramp_steps(times, levels, edge):
@@ -401,24 +382,9 @@ def write_known_run(folder, plan, vdd=0.7, name="lane"):
     order = [0, 2, 4, 6, 1, 3, 5, 7]
     changes = reads - lanesim.WORD_PERIOD / 2
 
-    # edge bits early up to a known pair of the counted bits and late after it
-    counted_from = 4 * 8
-    crossings = np.append(received, 0)
-    pairs = np.arange(received.size) - counted_from
-    edges = np.where(pairs < KNOWN["early_pairs"], crossings[:-1], crossings[1:])
-    edge_words = edges.reshape(-1, 8)
-    counted = received[counted_from:]
-    moved = counted[:-1] != counted[1:]
-
-    # the even slicer's clock pin, a known time after its planned place
-    pin = KNOWN["clock_error"] + np.arange(-4, plan.counted_words * 4 + 4) * lanesim.CLOCK_PERIOD
-    pin += plan.first_counted - plan.slicer_delay
-    pin_time, pin_volts = ramp_steps(np.sort(np.concatenate([pin, pin + UI])),
-                                     np.tile([0.0, vdd], pin.size + 1)[:2 * pin.size + 1], 10e-12)
-
     # one time base that holds every corner
     grid = np.arange(0.0, end, 5e-12)
-    time = np.unique(np.round(np.concatenate([grid, [end], slicer_time, pad_time, clock_time, pin_time,
+    time = np.unique(np.round(np.concatenate([grid, [end], slicer_time, pad_time, clock_time,
                                               changes - 5e-12, changes + 5e-12]), 18))
     time = time[(time >= 0) & (time <= end)]
     columns = {}
@@ -430,12 +396,10 @@ def write_known_run(folder, plan, vdd=0.7, name="lane"):
     columns["v(pad_p)"] = 0.475 + pad / 2
     columns["v(pad_n)"] = 0.475 - pad / 2
     columns["v(clk_2g)"] = np.interp(time, clock_time, clock_volts)
-    columns["v(xlane.ck_data_p)"] = np.interp(time, pin_time, pin_volts)
     for pin in range(8):
-        for output, bits_out in (("dout", words), ("edge", edge_words)):
-            levels = vdd * bits_out[:, order[pin]]
-            corners, values = ramp_steps(changes[1:len(levels)], levels, 10e-12)
-            columns[f"v({output}{pin})"] = np.interp(time, corners, values)
+        levels = vdd * words[:, order[pin]]
+        corners, values = ramp_steps(changes[1:len(levels)], levels, 10e-12)
+        columns[f"v(dout{pin})"] = np.interp(time, corners, values)
     window = plan.counted_words * lanesim.WORD_BITS * UI
     columns["i(vdd)"] = -(KNOWN["load"] + KNOWN["load_rise"] * (time - start) / window)
     table = np.column_stack([time] + [columns.get(save, np.zeros_like(time)) for save in lanesim.SAVES])
@@ -452,8 +416,6 @@ def write_known_run(folder, plan, vdd=0.7, name="lane"):
         "energy_pj": vdd * (KNOWN["load"] + KNOWN["load_rise"] / 2) * UI * 1e12,
         "pad_mean_v": KNOWN["pad_offset"] + KNOWN["pad_drift"] / 2 + KNOWN["pad_swing"] / prbs.PERIOD,
         "lead_in_bits": plan.lead_in_bits,
-        "early_votes": int(np.count_nonzero(moved[:KNOWN["early_pairs"]])),
-        "late_votes": int(np.count_nonzero(moved[KNOWN["early_pairs"]:])),
     }
 
 
@@ -465,8 +427,7 @@ def known_lane(folder):
 
 
 def test_measure_a_run_with_known_figures(tmp_path):
-    print("a synthetic run: 3 planted errors, a 150 mV by 0.875 UI eye, a rising supply current, a drifting pad, "
-          "edge bits early over the first 50 pairs and late after")
+    print("a synthetic run: 3 planted errors, a 150 mV by 0.875 UI eye, a rising supply current, a drifting pad")
     lane = known_lane(tmp_path)
     expected = write_known_run(tmp_path, lane.plan)
     log = lanesim.ngspice.Result(HEAD + OP_TABLE + RUSAGE, 190.8)
@@ -474,9 +435,6 @@ def test_measure_a_run_with_known_figures(tmp_path):
     print("   ".join(f"{key} {found[key]:.6g} (expect {value:.6g})" for key, value in expected.items()))
     assert found["errors"] == expected["errors"]
     assert found["bits"] == expected["bits"]
-    assert (found["early_votes"], found["late_votes"]) == (expected["early_votes"], expected["late_votes"])
-    assert expected["early_votes"] != expected["late_votes"]
-    assert found["clock_error_s"] == pytest.approx(KNOWN["clock_error"], abs=0.05e-12)
     assert found["lead_in_bits"] == expected["lead_in_bits"]
     assert found["eye_height_v"] == pytest.approx(expected["eye_height_v"], abs=0.5e-3)
     assert found["eye_width_ui"] == pytest.approx(expected["eye_width_ui"], abs=0.005)
@@ -513,7 +471,7 @@ def test_decks_include_the_channel_in_use(tmp_path, monkeypatch):
     longer.write_text(".subckt channel a b c d\nT1 a 0 c 0 z0=50 td=2.7e-9\n.ends channel\n")
     assert lanesim.use_channel(longer) == pytest.approx(2.7e-9)
     assert lanesim.channel_path() == longer.resolve()
-    codes = CODES
+    codes = {"ctle_code": 3, "trim_even": 0, "trim_odd": 0, "trim_range": 0, "path_code": 0}
     corner = lanesim.ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
     clocks = lanesim.clock_sources(0.7, 10e-12, 2e-9)
     text = lanesim.deck_text(corner, "h.sp", "c.sp", "s.sp", codes, clocks, 3e-9, 12e-9, "out.txt", lanesim.SAVES)
@@ -532,77 +490,3 @@ def test_amplifier_nodesets_follow_the_scan_input():
             for line in lanesim.amplifier_nodesets(0.7, scan=True)}
     assert low == {"xlane.xla.scan_b": 0.7, "xlane.xla.g_full": lanesim.LA_BIAS, "xlane.xla.g_scan": 0.0}
     assert high == {"xlane.xla.scan_b": 0.0, "xlane.xla.g_full": 0.0, "xlane.xla.g_scan": lanesim.LA_BIAS}
-
-
-def linear_curve(offset=40e-12):
-    """An ideal interpolator: one step of a 128th of the period a code, wrapped to the period."""
-    return (offset + np.arange(lanesim.PHASE_CODES) * PERIOD / lanesim.PHASE_CODES) % PERIOD
-
-
-def test_data_phase_code_of_a_known_curve():
-    print("ideal curve: the instant at code c is 70 + c * 0.977 ps after the source crossing")
-    curve = linear_curve()
-    step = PERIOD / lanesim.PHASE_CODES
-    sample_delay = 30e-12 + curve[0]
-    for code in (0, 5, 64, 127):
-        phase = 3 * PERIOD + sample_delay + code * step + 0.2 * step
-        found, error = lanesim.data_phase_code(phase, sample_delay, 0, curve)
-        assert (found, error) == (code, pytest.approx(-0.2 * step, abs=1e-16))
-        late = lanesim.data_phase_code(phase - 0.5 * step, sample_delay, 0, curve)
-        assert late == (code, pytest.approx(0.3 * step, abs=1e-16))
-
-
-def test_data_phase_code_moves_with_its_reference():
-    print("the same slicer measured at reference code 40: the chosen code and error stay")
-    curve = linear_curve()
-    step = PERIOD / lanesim.PHASE_CODES
-    phase = 2100e-12
-    at_zero = lanesim.data_phase_code(phase, 30e-12 + curve[0], 0, curve)
-    at_forty = lanesim.data_phase_code(phase, 30e-12 + curve[40], 40, curve)
-    assert at_zero[0] == at_forty[0]
-    assert at_zero[1] == pytest.approx(at_forty[1], abs=1e-16)
-
-    # a curve read with its sign reversed picks another code
-    reversed_code = lanesim.data_phase_code(phase, 30e-12 + curve[0], 0, -curve)[0]
-    assert reversed_code != at_zero[0]
-    assert abs(at_zero[1]) <= step / 2
-
-
-def test_data_phase_code_wraps_at_the_period():
-    print("an instant just short of a whole period from the source picks code 127, and just past it code 0")
-    curve = linear_curve(0.0)
-    step = PERIOD / lanesim.PHASE_CODES
-    assert lanesim.data_phase_code(PERIOD - 0.9 * step, 0.0, 0, curve)[0] == 127
-    assert lanesim.data_phase_code(PERIOD + 0.1 * step, 0.0, 0, curve) == (0, pytest.approx(-0.1 * step, abs=1e-16))
-    assert lanesim.data_phase_code(PERIOD - 0.5 * step, 0.0, 0, curve)[0] == 0
-
-
-def test_data_phase_code_unequal_codes_in_both_orders():
-    print("two codes equally near: the lower; one nearer on either side: that one")
-    curve = np.full(lanesim.PHASE_CODES, 60e-12)
-    curve[10], curve[90] = 20e-12, 22e-12
-    assert lanesim.data_phase_code(21e-12, 60e-12, 0, curve)[0] == 10
-    curve[10], curve[90] = 22e-12, 20e-12
-    assert lanesim.data_phase_code(21e-12, 60e-12, 0, curve)[0] == 10
-    curve[10] = 23e-12
-    assert lanesim.data_phase_code(21e-12, 60e-12, 0, curve) == (90, pytest.approx(-1e-12, abs=1e-18))
-    curve[10], curve[90] = 20e-12, 23e-12
-    assert lanesim.data_phase_code(21e-12, 60e-12, 0, curve) == (10, pytest.approx(-1e-12, abs=1e-18))
-
-
-@pytest.mark.parametrize("change", ["short", "nan", "huge", "reference", "phase"])
-def test_data_phase_code_garbled_input_fails(change):
-    print(f"a garbled input ({change}) must raise")
-    curve, reference, phase = linear_curve(), 0, 2e-9
-    if change == "short":
-        curve = curve[:-1]
-    elif change == "nan":
-        curve[7] = np.nan
-    elif change == "huge":
-        curve[7] = 1.0
-    elif change == "reference":
-        reference = 128
-    else:
-        phase = float("nan")
-    with pytest.raises(lanesim.LaneError):
-        lanesim.data_phase_code(phase, 30e-12, reference, curve)

@@ -110,7 +110,7 @@ def test_garbled_result_fails_the_model_bench(tmp_path, monkeypatch, capsys, res
     corner = ngspice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0)
     char = {"corner": "tt", "temp": 25.0, "cpu_s": 1.0}
     monkeypatch.setattr(lane, "setting", lambda options: (corner, tmp_path, tmp_path / "h.sp", tmp_path / "c.sp"))
-    monkeypatch.setattr(lane, "characterise_both", lambda *arguments, **options: (char, char))
+    monkeypatch.setattr(lane, "characterise_both", lambda *arguments: (char, char))
     case = stand_in_case(tmp_path)
     monkeypatch.setattr(model, "case_file", lambda char, path, generator: shutil.copyfile(case, path))
     monkeypatch.setattr(logicbench, "build", lambda folder: FakeRunner(result, xml))

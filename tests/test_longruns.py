@@ -285,7 +285,7 @@ def test_long_channel_runs_the_lane_bench_on_its_channel(tmp_path, monkeypatch):
     monkeypatch.setattr(lanesim, "CHANNEL", lanesim.CHANNEL)
     seen = {}
 
-    def characterise_both(corner, header, netlist, folder, curves=False):
+    def characterise_both(corner, header, netlist, folder):
         seen["channel"] = lanesim.channel_path()
         raise characterise.CharacterisationError("characterise: stand-in failure")
 

@@ -10,7 +10,7 @@ from PIL import Image
 from angus import energy, lanesim, plots, prbs
 
 PHASE = 2060.5e-12
-SLICER_DELAY = 4.5e-12
+CLOCK_DELAY = 14.5e-12
 BULK = 1904.4e-12
 SWING = 0.2
 EDGE = 10e-12
@@ -33,7 +33,7 @@ def square_wave(plan, stop, step=1e-12):
 
 def write_lane_run(folder, height_mv=400.0, width_ui=1.0, phase=PHASE):
     """A lane run folder as the sign-off leaves it, around a known square wave at the slicer input."""
-    plan = lanesim.plan_run(phase, SLICER_DELAY, BULK)
+    plan = lanesim.plan_run(phase, CLOCK_DELAY, BULK)
     (folder / "lane").mkdir(parents=True)
     channel = folder / "channel.sp"
     channel.write_text(f"Tdelay a 0 b 0 z0=50 td={BULK}\n")
@@ -42,7 +42,7 @@ def write_lane_run(folder, height_mv=400.0, width_ui=1.0, phase=PHASE):
         f".include {channel}\n"
         f"Vrst rst_n 0 pwl(0 0 {plan.release:.12e} 0 {plan.release + 20e-12:.12e} 0.7)\n"
         f"tran 2.0000e-12 {plan.stop:.12e} 0 2.0000e-12\n")
-    (folder / "lane.json").write_text(json.dumps({"sample_time_s": phase, "data_phase": 40, "edge_phase": 72}))
+    (folder / "model.json").write_text(json.dumps({"figures": {"phase_s": phase}}))
     (folder / "command.log").write_text(f"lane bench: corner tt\nerrors = 0\nbits = 128\n"
                                         f"eye_height_mv = {height_mv:.2f}\neye_width_ui = {width_ui:.4f}\n"
                                         "energy_pj = 0.2399\n")
@@ -75,7 +75,7 @@ def test_printed_figures_are_read(tmp_path):
 
 
 def test_plan_is_rebuilt_from_the_deck():
-    plan = lanesim.plan_run(PHASE, SLICER_DELAY, BULK)
+    plan = lanesim.plan_run(PHASE, CLOCK_DELAY, BULK)
     rebuilt = plots.rebuild_plan(PHASE, BULK, plan.release, plan.stop)
     assert vars(rebuilt) == pytest.approx(vars(plan), abs=1e-18)
     with pytest.raises(plots.PlotError, match="did not come from this lane bench"):
@@ -105,19 +105,16 @@ def test_eye_that_disagrees_with_the_bench_fails(tmp_path):
 
     # a phase half a UI late samples every edge, so the eye cannot match the printed one
     write_lane_run(tmp_path / "late")
-    codes = tmp_path / "late" / "lane.json"
+    model = tmp_path / "late" / "model.json"
     deck = (tmp_path / "late" / "lane" / "lane.sp").read_text()
-    codes.write_text(json.dumps({"sample_time_s": PHASE + plots.UI / 2}))
+    model.write_text(json.dumps({"figures": {"phase_s": PHASE + plots.UI / 2}}))
     with pytest.raises(plots.PlotError):
         plots.slicer_eye(tmp_path / "late", "tt")
-    codes.write_text(json.dumps({"data_phase": 40}))
-    with pytest.raises(plots.PlotError, match="no sampling instant"):
-        plots.slicer_eye(tmp_path / "late", "tt")
     (tmp_path / "late" / "lane" / "lane.sp").write_text(deck.replace(".include", "* no include"))
-    codes.write_text(json.dumps({"sample_time_s": PHASE}))
+    model.write_text(json.dumps({"figures": {"phase_s": PHASE}}))
     with pytest.raises(plots.PlotError, match="includes no channel"):
         plots.slicer_eye(tmp_path / "late", "tt")
-    print("an eye unlike the printed one, a shifted phase, no instant and a deck without a channel fail")
+    print("an eye unlike the printed one, a shifted phase and a deck without a channel fail")
 
 
 def test_fold_keeps_two_uis_around_the_instant():
@@ -323,13 +320,13 @@ def test_garbled_trace_fails(tmp_path, change, message):
 
 def test_lane_is_split_into_its_supply_groups():
     text, groups = plots.split_lane((plots.ROOT / "blocks" / "lane.sp").read_text())
-    assert groups == ["termination", "ctle", "path_dac", "limiting_amp", "interpolators", "slicers", "demux"]
+    assert groups == ["termination", "ctle", "path_dac", "limiting_amp", "clock_buffers", "slicers", "demux"]
     lines = text.splitlines()
     header = next(line for line in lines if line.startswith(".subckt"))
-    assert header.endswith("clk_2g vdd_termination vdd_ctle vdd_path_dac vdd_limiting_amp vdd_interpolators "
-                           "vdd_slicers vdd_demux vss")
-    assert "Xeven sl_p sl_n ck_data_p te0 te1 te2 te3 te4 te5 te6 trim_range d_even db_even vdd_slicers vss slicer" in lines
-    assert any(line.startswith("Xedge_interp ") and line.endswith(" vdd_interpolators vss phase_interp") for line in lines)
+    assert header.endswith("clk_2g vdd_termination vdd_ctle vdd_path_dac vdd_limiting_amp vdd_clock_buffers vdd_slicers "
+                           "vdd_demux vss")
+    assert "Xeven sl_p sl_n ck_even te0 te1 te2 te3 te4 te5 te6 trim_range d_even db_even vdd_slicers vss slicer" in lines
+    assert "Xbuf_q_n ck_q_n ckq_n vdd_clock_buffers vss clock_buffer" in lines
     assert text.rstrip().endswith(".ends lane_split") and " vdd " not in text
     print(f"lane split into {len(groups)} supplies")
 
@@ -346,8 +343,7 @@ def test_lane_that_cannot_be_split_fails(change, message):
 
 
 def lane_deck(tmp_path):
-    codes = {"ctle_code": 13, "trim_even": 0, "trim_odd": 2, "trim_edge_even": 0, "trim_edge_odd": 2, "trim_range": 0,
-             "path_code": 0, "data_phase": 40, "edge_phase": 72}
+    codes = {"ctle_code": 13, "trim_even": 0, "trim_odd": 2, "trim_range": 0, "path_code": 0}
     clocks = lanesim.clock_sources(0.7, 10e-12, 2e-9)
     corner = plots.characterise.named_corner("tt")
     return lanesim.deck_text(corner, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "sources.sp",
@@ -358,7 +354,7 @@ def test_deck_feeds_each_group_through_its_meter(tmp_path):
     groups = ["termination", "ctle"]
     deck = plots.split_deck(lane_deck(tmp_path), tmp_path / "lane_split.sp", groups)
     assert f".include {tmp_path / 'lane_split.sp'}" in deck and "/blocks/lane.sp" not in deck
-    assert "edge7 clk_2g vdd_termination vdd_ctle 0 lane_split\nVmeter_termination vdd vdd_termination 0\n" \
+    assert "dout7 clk_2g vdd_termination vdd_ctle 0 lane_split\nVmeter_termination vdd vdd_termination 0\n" \
            "Vmeter_ctle vdd vdd_ctle 0\n" in deck
     for line in deck.splitlines():
         if line.startswith(("save ", "wrdata ")):

@@ -139,54 +139,3 @@ After    43.0     41.2     46.3     48.8     179.3
 
 Earlier runs of the same decks under a heavier load took up to twice as long,
 so only runs made side by side are compared.
-
-The align ranks lost their hold with both split trees on the dividers
-----------------------------------------------------------------------
-
-Symptom: with the edge split tree added beside the data tree, the align
-ranks kept 3.2 ps of hold at tt against 8.0 ps before, and dout changed up to
-36.8 ps after clk_2g fell instead of 29.9 ps (``signoff sim`` at tt,
-``/work/runs/edge/demux_tt``, 2026-12-21).
-
-Cause: the divider's 6-fin output inverters then drove the 120 clock fins of
-40 latches on each 2 GHz net, twice the load they were sized for, and the
-slower edges kept the align latch and the latch before it open together for
-longer on the edge that closes one and opens the other.
-
-Fix: each of the four divided clocks reaches both trees through a clock
-buffer (8 and 32 fins), and the port clk_2g is the buffered qb. The align
-ranks now keep 9.7 ps of hold at tt and 7.8 ps at ff_cold, and dout changes
-within 1.5 ps of the same delay after clk_2g at every corner.
-
-The last clk_2g edge was left out of the delay count
-----------------------------------------------------
-
-Symptom: with wire loads doubled at ss_hot and ss_cold, dout changed
-534.5 ps after clk_2g fell, one word more than at the other corners.
-
-Cause: the bench counted the falling edges as the mean of the level steps
-times their number. The product came out a hair below 6, the loop over the
-edges stopped at 5, and the sixth entry kept the value that the vector was
-made with. A dout change after the sixth fall was then timed from the fifth.
-The setup and hold loops counted their edges the same way.
-
-Fix: every count is rounded to the nearest whole number. The delay then read
-34.6 ps, and no other figure of the four corners moved.
-
-The bench took twice as long with both paths
---------------------------------------------
-
-Symptom: with the edge path, the bench took 100 CPU seconds at tt, of which
-the operating point took 5.7 (run folder ``/work/runs/edge/demux_prof``).
-
-Cause: the demux holds twice the latches and the transient's cost follows
-them, and the direct Newton start of the operating point failed after 3.5 CPU
-seconds before gmin stepping found it.
-
-Fix: the operating point starts with gmin stepping (``.option noopiter``),
-the step limit is 2 ps and the figures are taken over five words, from 1.5 ns
-to 4 ns. Against 1 ps steps over the same run, no margin moved by more than
-0.2 ps at tt or ff_cold and the supply currents by at most 0.3 %
-(``/work/runs/edge/demux_step`` and ``demux_ff_ref``). Run side by side on
-the shared machine at tt, the bench of commit ab89692 took 44.9 user CPU
-seconds and this one 59.4 (``/work/runs/edge/paired``).

@@ -118,42 +118,3 @@ Fix: the lane deck sets them from the scan level after the lane's instance
 (``lanesim.amplifier_nodesets``). An operating-point copy of the ff_cold deck
 then converged directly, and the lane bench at ff_cold under ``signoff sim``
 (``/work/runs/lead/lane_ff_cold``) gave ``op_steps = 0``.
-
-The operating point took source stepping with the edge path
------------------------------------------------------------
-
-Symptom: with the edge slicers and the edge demux in the lane, the lane
-bench at tt found its operating point only by source stepping, which took 79
-of its 317 CPU seconds and failed the project's row on a direct operating
-point (``signoff sim`` at tt, ``/work/runs/edge/lane_interim_tt``).
-
-Cause: two groups of nodes started far from their answer. The demux's new
-clock buffers on the divided clocks had no starting guess, and the odd edge
-slicer, whose clock sat high while the bench clocks were held, evaluated at
-the operating point from the guesses of its reset.
-
-Fix: the demux guesses its buffered clocks as reset holds the dividers, and
-the lane deck guesses a decision (decide_p low, q low) for every slicer whose
-clock is high at the operating point (``lanesim.slicer_nodesets``). An
-operating-point copy of the deck then converged directly in 1 CPU second,
-and without either group it still took source stepping
-(``/work/runs/edge/opdebug``).
-
-The sampling instant fell outside the scans behind the interpolator
--------------------------------------------------------------------
-
-Symptom: the lane bench's characterisation at ss_hot stopped with the
-sampling instant outside the scan, after the coarse scan and the second fine
-scan (``/work/runs/edge/lane_pi_ss_hot``).
-
-Cause: the mid scan's slicer ran behind an interpolator at a fixed code,
-whose delay from the ck_0 pin was 6.9 ps at tt and 31.5 ps at ss_hot, so the
-instant lay past the coarse scan's 32.5 ps. The interpolator's output also
-took about five periods to settle after the bench clock started (65.7, 39.8,
-34.5 and 32.5 ps before 31.5 ps at ss_hot), and the scans began after one.
-
-Fix: a probe interpolator in the ``trim`` deck gives the code whose delay lies
-nearest 12 ps, the step scans lead in over six periods, and the lane's clocks
-start eight periods before the first counted bit instead of three. At ss_hot
-the code was 59 and the slicer sampled 17.68 ps after the ck_0 source
-(``/work/runs/edge/lane_pi2_ss_hot``).
