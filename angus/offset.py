@@ -9,6 +9,7 @@ import sys
 import threading
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
+import dataclasses
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -47,6 +48,11 @@ QUIET_ONES = 56
 # Lane eye height at the slicer input, from the lane bench (schematic) in the CI run of
 # commit 7047f2c, 2026-12-19. Its levels bound the search for the fine range's ends.
 EYE_HEIGHT = {"tt": 458.9e-3, "ss_hot": 327.7e-3, "ss_cold": 448.9e-3, "ff_cold": 491.8e-3}
+
+# Calibration temperature whose trims and path code each slow corner also holds: the other end
+# of 0 to 100 C at the corner's process, supply and passives. The lane calibrates once after
+# reset and keeps its codes while the die warms or cools.
+HELD_CAL_TEMP = {"ss_hot": 0.0, "ss_cold": 100.0}
 
 # decision runs
 # Each slicer decides twice and the first decision is dropped, so the counted one follows
@@ -455,6 +461,20 @@ def ramp_flip(levels, highs, rising, before):
         if highs[0] == start:
             return None, "above" if rising else "below"
     return None, "below" if rising else "above"
+
+
+def expected_band(flip, zero_level, trim, held_trim, lsb):
+    """Lower end of the band, one fine LSB wide, in which a slicer's flip at another trim is expected.
+
+    A trim one code higher makes the slicer decide high one LSB lower, so the
+    flip measured at trim moves down by an LSB for each code that held_trim
+    lies above it. A slicer without a measured flip is expected where the
+    first step leaves it, between the zero-mode level and one LSB above.
+    """
+    if not lsb > 0:
+        raise OffsetError(f"a fine LSB of {lsb:g} V places no band")
+    base = flip - lsb / 2 if math.isfinite(flip) else zero_level
+    return base - (held_trim - trim) * lsb
 
 
 def transimpedance(low, high):
@@ -1240,6 +1260,24 @@ def summarise(rows, fine_ends, path_ends):
     path_low, path_high = path_ends
     if not path_low < 0 < path_high:
         raise OffsetError(f"the path range does not straddle zero ({path_low * 1e3:.1f} to {path_high * 1e3:.1f} mV)")
+    figures = {}
+    held = [row for row in rows if "residual_held_v" in row]
+    if held:
+        if len(held) != len(rows):
+            raise OffsetError(f"{len(held)} of {len(rows)} per-seed rows carry a residual with held codes")
+        try:
+            residual_held = np.array([row["residual_held_v"] for row in rows], dtype=float)
+            held_failed = np.array([bool(row["held_cal_fail"]) for row in rows])
+            held_failures = {row["seed"] for row in rows if row["held_cal_fail"]}
+        except (KeyError, TypeError, ValueError) as error:
+            raise OffsetError(f"a per-seed row's held codes are incomplete or garbled ({error!r})") from None
+        if not np.all(np.isfinite(residual_held[~held_failed])):
+            raise OffsetError("the residuals with held codes of slicers whose calibration passed are missing or "
+                              "not finite")
+        if not np.isfinite(residual_held).any():
+            raise OffsetError("no residual with held codes was measured")
+        figures = {"residual_held_mv": float(np.max(np.abs(residual_held[np.isfinite(residual_held)]))) * 1e3,
+                   "held_cal_failures": len(held_failures)}
     own_sigma = float(np.std(own, ddof=1))
     path_sigma = float(np.std(path, ddof=1))
     fine_range = min(-low, high)
@@ -1263,10 +1301,27 @@ def summarise(rows, fine_ends, path_ends):
         "zero_leak_mv": float(np.max(np.abs(leak))) * 1e3,
         "memory_mv": float(np.max(np.abs(memory[measured]))) * 1e3,
         "seeds": len(seeds),
+        **figures,
     }
 
 
 # Bench
+
+@dataclass
+class Calibrated:
+    """What CAL leaves under one mismatch draw, with the quiet path's operating points that it solved."""
+
+    step: FirstStep
+    trims: tuple
+    zero_level: float
+    trial: PathStep
+    path: PathStep
+    flips: dict
+    guess: dict
+    points: dict
+    bases: dict
+    level: object
+
 
 class Bench:
     """Decision runs of one corner, with their reference operating points and CPU count."""
@@ -1292,12 +1347,14 @@ class Bench:
         self.code_volts = {}
         self.path_volts = {}
         self.dac_lock = threading.Lock()
+        self.other = None
+        self.root = self.folder
 
     def run(self, text, place, name, tally=None):
         result = ngspice.run_text(text, place, name)
         with self.lock:
             self.cpu += result.cpu_s
-            self.spent.append((Path(place).name, name, result.cpu_s))
+            self.spent.append((relative(place, self.root), name, result.cpu_s))
         if tally is not None:
             tally.append(result.cpu_s)
         return result.log
@@ -1559,21 +1616,25 @@ class Bench:
               f"slicer input, LSB {self.path_lsb * 1e3:.3f} mV", flush=True)
         return ends
 
-    def live_flips(self, trims, code, quiet, zero_level, step, mismatch, place, tally, runs):
+    def live_flips(self, trims, code, quiet, expected, step, mismatch, place, tally, runs, entered=True):
         """Each slicer's thresholds after a low and after a high decision, with stage 1 on and the input quiet.
 
         One triangle of current across the slicer input rises through the
-        window that the first step leaves around the zero-mode level and falls
-        back, and both slicers decide on it. Two operating points, with no
-        current and with PROBE_CURRENT, give the transimpedance under the
-        seed's mismatch. The thresholds are slicer-input volts.
+        window in which each slicer's flip is expected and falls back, and
+        both slicers decide on it. expected holds, for each slicer, the lower
+        end of a band one fine LSB wide: the zero-mode level after the first
+        step. Two operating points, with no current and with PROBE_CURRENT,
+        give the transimpedance under the seed's mismatch. The thresholds are
+        slicer-input volts. A flip beyond every ramp is entered at
+        RAMP_REACH from its band, or fails the run when entered is False.
         """
         setting = Setting(False, False, trims, 0.0, path=code)
         pushed = self.operating_point(setting, "op_quiet_pushed", quiet, mismatch, place, tally, PROBE_CURRENT)
         start = slicer_volts(quiet)
         ohms = transimpedance((0.0, start), (PROBE_CURRENT, slicer_volts(pushed)))
-        centre = zero_level - start
-        triangle = plan_triangle(centre - RAMP_BELOW, centre + self.fine_lsb + RAMP_ABOVE, ohms)
+        lowest = min(expected.values()) - start
+        highest = max(expected.values()) - start
+        triangle = plan_triangle(lowest - RAMP_BELOW, highest + self.fine_lsb + RAMP_ABOVE, ohms)
         runs.append("triangle")
         held = held_levels(quiet, self.corner.vdd)
         decision = self.decide(setting, mismatch, place, "triangle", tally, slicers=SLICERS, ramp=triangle,
@@ -1589,6 +1650,7 @@ class Bench:
             first = {slicer: found[slicer][direction][1] for slicer in SLICERS}
             outside = {first[slicer] for slicer in SLICERS if first[slicer] != "inside" and not step.fail(slicer)}
             for where in sorted(outside):
+                centre = lowest if where == "below" else highest
                 ramp = plan_ramp(*beyond(triangle, where, RAMP_REACH, centre), rising, ohms)
                 stem = f"ramp_{direction}_{where}"
                 runs.append(stem)
@@ -1609,9 +1671,12 @@ class Bench:
                     result[slicer][direction] = math.nan
                 else:
                     side = first[slicer] if first[slicer] != "inside" else where
+                    if not entered:
+                        raise OffsetError(f"{place.name}: the {slicer} slicer's flip {direction} lies {side} "
+                                          f"every ramp, beyond {RAMP_REACH * 1e3:.1f} mV from where it was expected")
                     print(f"{place.name}: the {slicer} slicer's flip {direction} lies {side} the ramps and is "
                           f"entered at {RAMP_REACH * 1e3:.1f} mV on that side", flush=True)
-                    result[slicer][direction] = zero_level + (RAMP_REACH if side == "above" else -RAMP_REACH)
+                    result[slicer][direction] = expected[slicer] + (RAMP_REACH if side == "above" else -RAMP_REACH)
                     result[slicer]["bound"] = True
         if max(steps) > RAMP_RESOLUTION:
             raise OffsetError(f"{place.name}: a ramp moved {max(steps) * 1e3:.3f} mV a decision at {ohms:.1f} ohm")
@@ -1619,20 +1684,32 @@ class Bench:
             up_flip, down_flip = result[slicer]["up"], result[slicer]["down"]
             bound = result[slicer].get("bound", False)
             if bound:
-                flip = zero_level + worst([up_flip - zero_level, down_flip - zero_level])
+                flip = expected[slicer] + worst([up_flip - expected[slicer], down_flip - expected[slicer]])
             else:
                 flip = (up_flip + down_flip) / 2
             result[slicer].update(flip=flip, memory=(down_flip - up_flip) / 2, bound=bound,
                                   gap=worst(result[slicer]["gaps"]), step=max(steps), ohms=ohms)
         return result
 
-    def seed(self, seed):
-        """Both calibration steps, then each slicer's flip against the eye's centre, under one mismatch draw."""
-        mismatch = draw(self.devices, seed)
-        place = self.folder / f"seed_{seed:02d}"
-        runs, tally, known = [], [], {}
+    def quiet_point(self, points, trims, code, bases, mismatch, place, tally):
+        """The quiet path at the trims and path code, from the nearest code solved at the same trims."""
+        key = (tuple(trims), code)
+        if key not in points:
+            setting = Setting(False, False, tuple(trims), 0.0, path=code)
+            solved = [known for known in points if known[0] == key[0]]
+            if solved:
+                nearest = min(solved, key=lambda known: (abs(known[1] - code), known[1]))
+                start = self.path_moved(points[nearest], nearest[1], code)
+            else:
+                start = self.path_moved(self.nodesets(setting, bases), 0, code)
+            points[key] = self.operating_point(setting, f"op_path{code:+d}", start, mismatch, place, tally)
+        return points[key]
+
+    def calibrate(self, mismatch, place, tally, runs):
+        """Both steps of CAL under one mismatch draw, as the logic runs them at this bench's temperature."""
         bases = self.seed_bases(mismatch, place, tally)
         held = held_levels(bases[ZERO_KEY], self.corner.vdd)
+        known = {}
 
         # Reuse the decisions of a setting that already ran, if the run read the slicers needed.
         def decide(setting, stem, needed=SLICERS):
@@ -1660,40 +1737,71 @@ class Bench:
         step = confirmed_first_step(cal_single, cal_decide)
         zero_level = slicer_volts(bases[ZERO_KEY])
         trims = (step.code["even"], step.code["odd"])
-
-        # solve the quiet path at each code that the path step tries, from the nearest code solved
         points = {}
 
-        def point(code):
-            if code not in points:
-                setting = Setting(False, False, trims, 0.0, path=code)
-                if points:
-                    nearest = min(points, key=lambda known_code: (abs(known_code - code), known_code))
-                    start = self.path_moved(points[nearest], nearest, code)
-                else:
-                    start = self.path_moved(self.nodesets(setting, bases), 0, code)
-                points[code] = self.operating_point(setting, f"op_path{code:+d}", start, mismatch, place, tally)
-            return points[code]
-
         def level(code):
-            return slicer_volts(point(code))
+            return slicer_volts(self.quiet_point(points, trims, code, bases, mismatch, place, tally))
 
         # run the path step from thresholds in the middle of the first step's window, then from measured ones
         middle = zero_level + (self.fine_lsb + RAMP_ABOVE - RAMP_BELOW) / 2
         guess = {slicer: (middle, middle) for slicer in SLICERS}
         trial = path_step(emulated_ones(level, guess))
-        flips = self.live_flips(trims, trial.code, point(trial.code), zero_level, step, mismatch, place, tally, runs)
+        quiet = self.quiet_point(points, trims, trial.code, bases, mismatch, place, tally)
+        flips = self.live_flips(trims, trial.code, quiet, {slicer: zero_level for slicer in SLICERS}, step, mismatch,
+                                place, tally, runs)
         thresholds = {slicer: (flips[slicer]["up"], flips[slicer]["down"])
                       if math.isfinite(flips[slicer]["flip"]) else guess[slicer] for slicer in SLICERS}
         path = path_step(emulated_ones(level, thresholds))
+        return Calibrated(step, trims, zero_level, trial, path, flips, guess, points, bases, level)
+
+    def centre(self, trims, code, start, mismatch, place, tally):
+        """The eye's centre at the slicer input at the trims and path code, under the seed's mismatch."""
+        eye = [self.operating_point(Setting(False, False, trims, pads, path=code), f"op_eye_{name}", start,
+                                    mismatch, place, tally) for name, pads in (("upper", self.top), ("lower", self.bottom))]
+        return eye_centre(*[slicer_volts(volts) for volts in eye])
+
+    def holding(self, temp):
+        """A bench at another temperature of the same corner, for the calibration whose codes this one holds."""
+        folder = self.folder / f"cal_{temp:g}C"
+        folder.mkdir(parents=True, exist_ok=True)
+        header = ngspice.retemper(self.header, folder, temp)
+        other = Bench(dataclasses.replace(self.corner, temp=temp), header, self.netlist, folder, self.jobs)
+        other.root, other.lock, other.spent = self.root, self.lock, self.spent
+        other.cal_reference(self.fine_lsb)
+        self.other = other
+        return other
+
+    def cal_reference(self, fine_lsb):
+        """The mismatch-free operating points that calibration starts from.
+
+        The fine LSB is taken from the corner's own reference. It only places
+        the triangle's window and the path step's first thresholds, and the
+        flips themselves are measured.
+        """
+        print(f"reference at {self.corner.temp:g} C: operating points op_fine and op_zero", flush=True)
+        self.fine_lsb = fine_lsb
+        self.bases[FINE_KEY] = self.operating_point(Setting(False, False, (0, 0), 0.0), "op_fine")
+        self.bases[ZERO_KEY] = self.operating_point(Setting(True, False, (0, 0), 0.0, True), "op_zero",
+                                                    self.bases[FINE_KEY])
+
+    def seed(self, seed):
+        """Both calibration steps, then each slicer's flip against the eye's centre, under one mismatch draw.
+
+        With a bench at another temperature (holding), CAL also runs there, and
+        each slicer's flip at the codes it found is measured at this bench's
+        temperature against the eye's centre at those codes.
+        """
+        mismatch = draw(self.devices, seed)
+        place = self.folder / f"seed_{seed:02d}"
+        runs, tally = [], []
+        own = self.calibrate(mismatch, place, tally, runs)
+        step, path, flips, zero_level = own.step, own.path, own.flips, own.zero_level
 
         # find the eye's centre at the kept codes
-        kept = point(path.code)
-        eye = [self.operating_point(Setting(False, False, trims, pads, path=path.code), f"op_eye_{name}", kept,
-                                    mismatch, place, tally) for name, pads in (("upper", self.top), ("lower", self.bottom))]
-        centre = eye_centre(*[slicer_volts(volts) for volts in eye])
+        kept = self.quiet_point(own.points, own.trims, path.code, own.bases, mismatch, place, tally)
+        centre = self.centre(own.trims, path.code, kept, mismatch, place, tally)
         measured = [flips[slicer]["flip"] for slicer in SLICERS if math.isfinite(flips[slicer]["flip"])]
-        aim = float(np.mean(measured)) if measured else middle
+        aim = float(np.mean(measured)) if measured else own.guess[SLICERS[0]][0]
 
         rows = []
         for slicer in SLICERS:
@@ -1705,15 +1813,15 @@ class Bench:
                 "rail_fail": bool(step.rail[slicer]),
                 "check": {None: "not run", True: "pass", False: "fail"}[step.check[slicer]],
                 "cal_fail": step.fail(slicer),
-                "path_trial_code": trial.code,
+                "path_trial_code": own.trial.code,
                 "path_code": path.code,
                 "path_rail": path.rail,
                 "path_check": {None: "not run", True: "pass", False: "fail"}[path.check[slicer]],
                 "path_fail": path.fail(slicer),
                 "own_offset_v": -(step.code[slicer] + 0.5) * self.fine_lsb,
                 "zero_level_v": zero_level,
-                "path_offset_v": level(0) - aim,
-                "kept_level_v": level(path.code),
+                "path_offset_v": own.level(0) - aim,
+                "kept_level_v": own.level(path.code),
                 "centre_v": centre,
                 "flip_v": flip,
                 "residual_v": flip - centre,
@@ -1726,17 +1834,51 @@ class Bench:
                 "ohms": flips[slicer]["ohms"],
                 "cm_gap_v": flips[slicer]["gap"],
             })
+        if self.other is not None:
+            self.held_rows(rows, own, mismatch, place, tally, runs)
         for row in rows:
             row["runs"] = len(runs)
             row["cpu_s"] = sum(tally)
+        held = "" if self.other is None else (
+            f"; CAL at {self.other.corner.temp:g} C: path code {rows[0]['held_path_code']:+d}, residual " +
+            ", ".join(f"{row['slicer']} {row['residual_held_v'] * 1e3:+.2f} mV" for row in rows))
         print(f"seed {seed:2d}: " + "; ".join(
             f"{row['slicer']} cal {row['cal_code']:+d}{' FAIL' if row['cal_fail'] else ''}, "
             f"flip {row['own_flip_v'] * 1e3:+.2f} mV, residual {row['residual_v'] * 1e3:+.2f} mV, "
             f"memory {row['memory_v'] * 1e3:+.2f}, gap {row['cm_gap_v'] * 1e3:+.2f} mV"
-            for row in rows) + f"; path code {trial.code:+d} then {path.code:+d}"
+            for row in rows) + f"; path code {own.trial.code:+d} then {path.code:+d}"
             f"{' FAIL' if path.failed() else ''}, offset {rows[0]['path_offset_v'] * 1e3:+.2f} mV; "
-            f"zero level {zero_level * 1e3:+.2f} mV; {len(runs)} runs, {sum(tally):.1f} CPU s", flush=True)
+            f"zero level {zero_level * 1e3:+.2f} mV{held}; {len(runs)} runs, {sum(tally):.1f} CPU s", flush=True)
         return rows
+
+    def held_rows(self, rows, own, mismatch, place, tally, runs):
+        """CAL at the other bench's temperature, then each slicer's flip here at the codes that it found.
+
+        Each flip is expected where this temperature's own flip lies, moved
+        by one fine LSB for each code that the held trim lies away from this
+        temperature's own trim. The held flips are not entered at a bound: a
+        flip beyond every ramp fails the run.
+        """
+        other = self.other
+        calibrated = other.calibrate(mismatch, place / f"cal_{other.corner.temp:g}C", tally, runs)
+        trims, code = calibrated.trims, calibrated.path.code
+        expected = {slicer: expected_band(own.flips[slicer]["flip"], own.zero_level, own.trims[index], trims[index],
+                                          self.fine_lsb)
+                    for index, slicer in enumerate(SLICERS)}
+        here = place / "held"
+        quiet = self.quiet_point(own.points, trims, code, own.bases, mismatch, here, tally)
+        flips = self.live_flips(trims, code, quiet, expected, calibrated.step, mismatch, here, tally, runs,
+                                entered=False)
+        centre = self.centre(trims, code, quiet, mismatch, here, tally)
+        for row, slicer in zip(rows, SLICERS):
+            row.update({
+                "held_cal_code": calibrated.step.code[slicer],
+                "held_path_code": code,
+                "held_cal_fail": calibrated.step.fail(slicer) or calibrated.path.fail(slicer),
+                "held_centre_v": centre,
+                "held_flip_v": flips[slicer]["flip"],
+                "residual_held_v": flips[slicer]["flip"] - centre,
+            })
 
 
 COLUMNS = ("seed", "slicer", "cal_code", "rail_fail", "check", "cal_fail", "path_trial_code", "path_code",
@@ -1745,18 +1887,31 @@ COLUMNS = ("seed", "slicer", "cal_code", "rail_fail", "check", "cal_fail", "path
            "flip_down_mv", "memory_mv", "ramp_step_mv", "ohms", "cm_gap_mv", "runs", "cpu_s")
 
 
+HELD_COLUMNS = ("held_cal_code", "held_path_code", "held_cal_fail", "held_centre_mv", "held_flip_mv",
+                "residual_held_mv")
+
+
 def write_table(path, rows):
+    columns = COLUMNS + (HELD_COLUMNS if rows and "residual_held_v" in rows[0] else ())
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
+        writer.writerow(columns)
         for row in rows:
             values = dict(row)
-            for column in COLUMNS:
+            for column in columns:
                 if column.endswith("_mv"):
                     values[column] = f"{row[column[:-3] + '_v'] * 1e3:.3f}"
             values["ohms"] = f"{row['ohms']:.2f}"
             values["cpu_s"] = f"{row['cpu_s']:.2f}"
-            writer.writerow([values[column] for column in COLUMNS])
+            writer.writerow([values[column] for column in columns])
+
+
+def relative(place, root):
+    """A run folder named from the bench's own folder, or by its last part when it lies elsewhere."""
+    try:
+        return Path(place).resolve().relative_to(Path(root).resolve()).as_posix()
+    except ValueError:
+        return Path(place).name
 
 
 def write_runs(path, spent):
@@ -1772,8 +1927,10 @@ def write_runs(path, spent):
 
 def setting(options):
     """Corner, run folder, header and cells, from signoff or by hand."""
-    if "SIGNOFF_NETLIST" in os.environ and options.corner is None and (options.seeds != SEEDS or options.jobs != 1):
-        raise SystemExit("offset: under signoff the bench runs all 32 seeds one after another")
+    if "SIGNOFF_NETLIST" in os.environ and options.corner is None and (options.seeds != SEEDS or options.jobs != 1
+                                                                       or options.cal_temp is not None):
+        raise SystemExit("offset: under signoff the bench runs all 32 seeds one after another, holding the codes "
+                         "of CAL at the other end of 0 to 100 C at the slow corners")
     return characterise.bench_setting("offset", options.corner, options.folder)
 
 
@@ -1787,6 +1944,7 @@ def arguments(argv):
     parser.add_argument("--folder", help="run folder for a run by hand")
     parser.add_argument("--seeds", type=int, default=SEEDS, help="seeds 1 to N, for a run by hand (32)")
     parser.add_argument("--jobs", type=int, default=1, choices=(1, 2), help="seeds run side by side, by hand")
+    parser.add_argument("--cal-temp", type=float, help="also run CAL at this temperature and hold its codes, by hand")
     options = parser.parse_args(argv)
     if not 2 <= options.seeds <= SEEDS:
         parser.error(f"--seeds must lie between 2 and {SEEDS}")
@@ -1814,6 +1972,10 @@ def main(argv=None):
         bench = Bench(corner, header, netlist, folder, options.jobs)
         print(f"{len(bench.devices)} transistors draw a threshold offset", flush=True)
         ends = bench.reference()
+        cal_temp = HELD_CAL_TEMP.get(corner.name) if options.cal_temp is None else options.cal_temp
+        if cal_temp is not None:
+            print(f"CAL also runs at {cal_temp:g} C, and its codes are held at {corner.temp:g} C", flush=True)
+            bench.holding(cal_temp)
         rows = run_seeds(bench, options.seeds, options.jobs)
         write_table(folder / "offset_seeds.csv", rows)
         figures = summarise(rows, ends, bench.path_ends)
@@ -1829,7 +1991,7 @@ def main(argv=None):
     report("fine_lsb_mv", bench.fine_lsb * 1e3, 3)
     report("path_lsb_mv", bench.path_lsb * 1e3, 3)
     report("ramp_step_mv", max(row["ramp_step_v"] for row in rows) * 1e3, 3)
-    report("cpu_s", bench.cpu, 1)
+    report("cpu_s", bench.cpu + (bench.other.cpu if bench.other is not None else 0.0), 1)
     print(f"offset bench: done in {clock.time() - begun:.0f} s", flush=True)
     return 0
 

@@ -1156,3 +1156,87 @@ def test_check_distances_come_from_the_logic_package(tmp_path):
         offset.package_default("PATH_CHECK_DISTANCE_DEFAULT", tmp_path / "missing.sv")
     assert offset.CHECK_DISTANCE == offset.package_default("CHECK_DISTANCE_DEFAULT") > 0
     assert offset.PATH_CHECK_DISTANCE == offset.package_default("PATH_CHECK_DISTANCE_DEFAULT") > 0
+
+
+def held_rows_of(residuals, fails=()):
+    rows = rows_of(OWN)
+    for row, residual in zip(rows, residuals):
+        row.update(residual_held_v=residual, held_cal_fail=row["seed"] in fails)
+    return rows
+
+
+def test_held_residual_takes_the_worst_in_both_orders():
+    print("residual_held_mv: the largest magnitude over every slicer with held codes, either sign and place")
+    for residuals in ([0.4e-3, -13.5e-3, 1.0e-3, 0.2e-3], [0.2e-3, 1.0e-3, -13.5e-3, 0.4e-3],
+                      [13.5e-3, 0.2e-3, -6.0e-3, 0.4e-3]):
+        figures = offset.summarise(held_rows_of(residuals), (-0.09, 0.088), PATH_ENDS)
+        assert figures["residual_held_mv"] == pytest.approx(13.5)
+        assert figures["held_cal_failures"] == 0
+    print("a corner whose codes are not held prints no held figure")
+    assert "residual_held_mv" not in offset.summarise(rows_of(OWN), (-0.09, 0.088), PATH_ENDS)
+
+
+def test_held_residual_missing_or_garbled_fails():
+    print("rows without held codes among rows with them, or a NaN where the held calibration passed, fail")
+    rows = held_rows_of([1e-3, 2e-3, 3e-3, 4e-3])
+    del rows[2]["residual_held_v"]
+    with pytest.raises(offset.OffsetError):
+        offset.summarise(rows, (-0.09, 0.088), PATH_ENDS)
+    with pytest.raises(offset.OffsetError):
+        offset.summarise(held_rows_of([1e-3, math.nan, 3e-3, 4e-3]), (-0.09, 0.088), PATH_ENDS)
+    rows = held_rows_of([1e-3, 2e-3, 3e-3, 4e-3])
+    del rows[0]["held_cal_fail"]
+    with pytest.raises(offset.OffsetError):
+        offset.summarise(rows, (-0.09, 0.088), PATH_ENDS)
+    print("a slicer whose held calibration failed may lack a flip, and is counted")
+    figures = offset.summarise(held_rows_of([1e-3, math.nan, 3e-3, -4e-3], fails={1}), (-0.09, 0.088), PATH_ENDS)
+    assert figures["residual_held_mv"] == pytest.approx(4.0)
+    assert figures["held_cal_failures"] == 1
+    with pytest.raises(offset.OffsetError):
+        offset.summarise(held_rows_of([math.nan] * 4, fails={1, 2}), (-0.09, 0.088), PATH_ENDS)
+
+
+def test_expected_band_moves_down_with_a_higher_trim():
+    print("a flip of 1.0 mV at trim 25, LSB 1.5 mV: at trim 28 the band starts 4.5 mV lower")
+    assert offset.expected_band(1.0e-3, 0.2e-3, 25, 28, 1.5e-3) == pytest.approx(1.0e-3 - 0.75e-3 - 4.5e-3)
+    assert offset.expected_band(1.0e-3, 0.2e-3, 28, 25, 1.5e-3) == pytest.approx(1.0e-3 - 0.75e-3 + 4.5e-3)
+    print("without a measured flip the band starts at the zero-mode level")
+    assert offset.expected_band(math.nan, 0.2e-3, 3, 3, 1.5e-3) == pytest.approx(0.2e-3)
+    with pytest.raises(offset.OffsetError):
+        offset.expected_band(1.0e-3, 0.0, 0, 1, 0.0)
+
+
+def test_table_carries_the_held_columns(tmp_path):
+    print("the per-seed table adds the held columns only where the codes were held")
+    rows = []
+    for row in held_rows_of([1e-3, -2e-3, 3e-3, 4e-3]):
+        row.update({column: 0 for column in offset.COLUMNS if column not in row and not column.endswith("_mv")})
+        row.update({column[:-3] + "_v": 0.0 for column in offset.COLUMNS if column.endswith("_mv")})
+        row.update(held_cal_code=3, held_path_code=-7, held_centre_v=0.5e-3, held_flip_v=1.5e-3, ohms=50.0,
+                   cpu_s=1.0)
+        rows.append(row)
+    path = tmp_path / "seeds.csv"
+    offset.write_table(path, rows)
+    header, first = path.read_text().splitlines()[:2]
+    assert header.endswith("held_cal_code,held_path_code,held_cal_fail,held_centre_mv,held_flip_mv,residual_held_mv")
+    assert first.endswith("3,-7,False,0.500,1.500,1.000")
+    offset.write_table(path, rows_of_full())
+    assert "held" not in path.read_text().splitlines()[0]
+
+
+def rows_of_full():
+    rows = []
+    for row in rows_of(OWN):
+        row.update({column: 0 for column in offset.COLUMNS if column not in row and not column.endswith("_mv")})
+        row.update({column[:-3] + "_v": 0.0 for column in offset.COLUMNS
+                    if column.endswith("_mv") and column[:-3] + "_v" not in row})
+        row.update(ohms=50.0, cpu_s=1.0)
+        rows.append(row)
+    return rows
+
+
+def test_runs_are_named_from_the_bench_folder(tmp_path):
+    print("a run folder is named relative to the bench's folder, so seeds' calibration folders stay apart")
+    assert offset.relative(tmp_path / "seed_03" / "cal_0C", tmp_path) == "seed_03/cal_0C"
+    assert offset.relative(tmp_path / "seed_03", tmp_path) == "seed_03"
+    assert offset.relative("/elsewhere/seed_04", tmp_path) == "seed_04"
