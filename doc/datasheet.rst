@@ -306,7 +306,8 @@ has had three recorded attempts (``doc/notes/slicer.rst``).
 
 The logic bench's case k gives the two slicers path offsets 21 mV apart that
 only the live path shows. Neither calibration step can take such a
-difference, so the case ends in FAIL and is kept as a listed miss. Both
+difference, so the case reaches READY with 14.8 mV left on one slicer at the
+quiet input and is kept as a listed miss. Both
 items stand in ``signoff/pending``.
 
 Eye at the slicer input

@@ -687,8 +687,8 @@ path check of 8 codes; the whole sign-off of this build repeats them.
      - Neither step can take a difference between the slicers that only the
        live path shows: step 1 trims each slicer with the amplifier's
        outputs shorted, and the path DAC moves both slicers together.
-       Logic bench case k (path offsets 21 mV apart) ends in FAIL, cause
-       10.
+       Logic bench case k (path offsets 21 mV apart) leaves 14.8 mV on one
+       slicer at the quiet input.
      - minor
      - Not repaired. The offset bench bounds the live difference on its
        seeds by the residuals above. Case k stays in the logic bench as a
@@ -705,6 +705,13 @@ path check of 8 codes; the whole sign-off of this build repeats them.
        off, which moves a residual by at most one path LSB.
      - A check script (``/work/runs/offset15/scripts/verify.py``), not a
        project bench.
+   * - O4
+     - Codes from CAL at 0 C left 28.4 mV at 100 C, because the PTAT path
+       step rose 18 % while the CTLE tails' offset fell a third.
+     - serious
+     - Threshold-over-resistor reference, step falls 23 %. Held residual
+       9.59 mV.
+     - ``offset_residual_held``.
 
 The code search on a linear eye
 -------------------------------

@@ -301,12 +301,12 @@ three clk_1g cycles late, while the controls are seen within one clk_2g period.
 Results
 -------
 
-The results below come from ``signoff sim signoff/angus.toml logic --out
-/work/runs/lead/logic_case3`` on 2026-12-21, on the case file that ``make
-case`` wrote at tt with the scan mode's own levels (scan gain 1.46 against
-2.77 at full gain). In it code 0 is closed, the offsets are zero, and the
-coarse range reaches about ±200 mV in 3.1 mV steps. The bench took 86 CPU s
-in the simulations.
+The results below come from ``make logic`` on 2026-12-22 (log
+``/work/runs/held/logic.log``), on the case file that ``make case`` wrote at
+tt with the scan mode's own levels (scan gain 1.46 against 2.77 at full
+gain) and a path LSB of 1.82 mV. In it code 0 is closed, the offsets are
+zero, and the coarse range reaches about ±200 mV in 3.1 mV steps. The bench
+took 84 CPU s in the simulations.
 
 ====  ======  ======  ================================================  ==========
 Case  Checks  Failed  End                                               Train
@@ -314,15 +314,15 @@ Case  Checks  Failed  End                                               Train
 ====  ======  ======  ================================================  ==========
 a     42      0       READY, code 6, trims −1 and 0, path 0             10002
 b     17      0       FAIL, cause 2                                     396
-c     44      0       READY, code 6, trims −1 and 0, path 1             7432
+c     44      0       READY, code 7, trims −1 and 0, path 0             7432
 d     44      0       READY, code 5, trims −1 and 0, path 0             10002
 e     44      0       READY, code 8, trims 0 and −1, path 0             10516
 f     14      0       FAIL, cause 7                                     2178
-g     43      0       READY, code 6, trims 0 and 0, path −27            10002
+g     43      0       READY, code 6, trims 0 and 0, path −22            10002
 h     46      0       READY, code 6, trims 0 and 0, path 0              10002
 i     15      0       FAIL, cause 4                                     305
 j     15      0       FAIL, cause 1                                     379
-k     42      17      FAIL, cause 10 (READY expected)                   583
+k     42      1       READY, code 5, trims −25 and 38, path 3           10016
 l     14      0       FAIL, cause 8                                     413
 m     14      0       FAIL, cause 8                                     413
 n     19      0       FAIL, cause 10                                    583
@@ -330,10 +330,12 @@ o     19      0       FAIL, cause 9                                     566
 p     43      0       READY, code 7, trims 0 and 0, path 0              10516
 ====  ======  ======  ================================================  ==========
 
-``cases = 16`` and ``failures = 0``, with ``listed_misses = 17``, all from
-case k. Its path offsets differ by 21 mV between the slicers, and neither
-calibration step can take a difference that only the live path shows, so CAL
-ends with cause 10.
+``cases = 16`` and ``failures = 0``, with ``listed_misses = 1``, from case
+k. Its path offsets differ by 21 mV between the slicers, and neither
+calibration step can take a difference that only the live path shows. The
+path step centres the mean, and the check at ±10 path codes lies 18 mV out,
+so CAL passes and the lane reaches READY with −6.7 mV on the even slicer and
+14.8 mV on the odd one at the quiet input, where the case allows 5.2 mV.
 
 In case a the measured scores peak at code 6 (openings of 62 on both slicers
 over spans of 94 and 93 coarse codes, 0.663), ahead of code 7 (0.627) and
@@ -341,22 +343,17 @@ code 5 (0.626), while the inner openings go on growing to code 13. Codes 10
 and up reach the top rail with their outer edges, so they are clipped and
 rank last. In case d the scan levels of the best code and those above it are
 scaled past the coarse range by the derivation, OPENING marks them clipped,
-and the search trains on code 5. In case g the path code of −27 takes the
+and the search trains on code 5. In case g the path code of −22 takes the
 40 mV of stage 1. In case p the search trains on code 7 while the inner
 opening is widest at code 15.
 
 Planted faults
 --------------
 
-Each logic fault below was applied with ``git apply`` to an archive of commit
-f433fa6 in ``/work/runs/timing/fault_NAME``, and the bench was run there on
-the committed case file, on 2026-12-21. ``search_inner_only`` and
-``logic_tie_first`` gave the same counts again on commit cf47849
-(``/work/runs/timing/fault2_NAME``). The same patches on an archive of
-commit 9f5985b, before the logic was restructured for timing, gave the same
-counts for ``search_inner_only`` and ``apply_midpoint``
-(``/work/runs/timing/orig_NAME``). The whole sign-off runs each of them
-again.
+Each logic fault below was applied with ``git apply`` to a copy of the tree
+of this build in ``/work/runs/held/fault_NAME``, and the bench was run there
+on the committed case file, on 2026-12-22. The whole sign-off runs each of
+them again.
 
 ==========================  ==============  ================================================
 Patch                       failures        Where the bench catches it
@@ -368,8 +365,8 @@ Patch                       failures        Where the bench catches it
                                             widest inner opening (code 15)
 ``logic_tie_first``         2               case e trains on code 6, the first of the tied
                                             run, against the tie rule and the expected 8
-``apply_midpoint``          12              APPLY's trims differ from CAL_RESULT in cases
-                                            a, c, d, e, g, h and p
+``apply_midpoint``          9               APPLY's trims differ from CAL_RESULT in cases
+                                            a, d, e, g, h and p
 ==========================  ==============  ================================================
 
 ``tests/faults/search_inner_only.patch`` makes the search rank codes by their
@@ -378,8 +375,8 @@ spans and the clipped flags. ``tests/faults/logic_tie_first.patch`` resolves
 a tie between equal best scores to the first code of the run. Now that the
 scores are ratios, only case e holds a tie, where the vertical opening tied
 over the plateau in most cases. ``tests/faults/apply_midpoint.patch`` makes
-APPLY set each trim to the midpoint of its edges again. Every bench run also
-reported ``listed_misses = 17`` from case k.
+APPLY set each trim to the midpoint of its edges again. The runs also
+reported case k as a listed miss, with 2, 1 and 3 failed checks.
 
 What the bench does not cover
 -----------------------------

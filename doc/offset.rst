@@ -243,6 +243,30 @@ Two operating points at the kept trims and path code, with the pads at these
 levels, give the slicer input under the seed's mismatch, and the eye's centre
 is the mean of the two. A slicer's residual is its flip less that centre.
 
+Codes held across temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic calibrates once, after reset or a restart, and keeps its trims and
+path code while the lane runs, so the die can warm or cool after CAL. At the
+two slow corners the bench therefore also runs both steps of CAL at the other
+end of 0 to 100 C, at 0 C for ss_hot and at 100 C for ss_cold, with the
+corner's process, supply and passives and the same seeds, exactly as it runs
+them at the corner. Only the fine LSB is taken from the corner's own reference,
+because it merely places the triangle's window. It then holds the trims and
+the path code that this CAL found and measures each slicer's flip at the
+corner, against the eye's centre at those codes there.
+
+Each held flip is expected where the slicer's own flip at the corner lies,
+moved down by one fine LSB for each code that the held trim lies above the
+corner's own trim. A triangle covers both slicers' bands of one LSB around
+those levels, with the same margins as the own flips, and a ramp extends it
+on a side where a flip lies outside. A held flip that no ramp reaches fails
+the run rather than being entered at a bound. The residual with held codes is
+the held flip less the eye's centre at the held codes. A seed whose CAL at the
+other temperature fails is counted in ``held_cal_failures``.
+
+By hand, ``--cal-temp T`` runs CAL at T and holds its codes at any corner.
+
 What is simulated and what is derived
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -284,6 +308,9 @@ Figure                      Definition
 ``cal_failures``            seeds in which either step fails on either slicer, at a rail or in a check
 ``check_failures``          seeds in which a slicer fails the first step's check
 ``path_failures``           seeds whose second step fails, at a rail or in its check
+``residual_held_mv``        at ss_hot and ss_cold, largest magnitude of a slicer's flip less the eye's
+                            centre with the codes of CAL at the other end of 0 to 100 C held
+``held_cal_failures``       seeds in which that CAL fails on either slicer
 ``own_sigma_mv``            sigma over the 64 slicers of -(code + 0.5) x fine LSB at the SAR's result
 ``fine_range_sigmas``       the fine range's nearer end over ``own_sigma_mv``
 ``trim_cm_gap_mv``          largest gap between a trim pair's common mode, (trim_p + trim_n) / 2, and
@@ -310,6 +337,8 @@ Rows
 Row                          Figure                        Limit    Holds
 ===========================  ============================  =======  ===============================================
 ``offset_residual``          ``offset.residual_mv``        ≤ 12 mV  flip at the kept codes against the eye's centre
+``offset_residual_held``     ``offset.residual_held_mv``   ≤ 12 mV  the same with CAL's codes from the other end
+                                                                    of 0 to 100 C, at ss_hot and ss_cold
 ``offset_path_range_cover``  ``offset.path_range_sigmas``  ≥ 3.5    path range over the path sigma
 ``offset_range_cover``       ``offset.fine_range_sigmas``  ≥ 3.5    fine range over the own sigma
 ``offset_cal_failures``      ``offset.cal_failures``       0        seeds whose calibration fails
@@ -383,65 +412,63 @@ Column                  Content
 ``ohms``                transimpedance across the slicer input, live path
 ``cm_gap_mv``           worst trim common-mode gap of the ramps
 ``runs, cpu_s``         runs and ngspice CPU seconds of the seed
+``held_cal_code``       fine code of CAL at the other temperature (slow corners only, as the
+                        columns below)
+``held_path_code``      path code of CAL at the other temperature
+``held_cal_fail``       either step of that CAL failed
+``held_centre_mv``      eye's centre at the held codes
+``held_flip_mv``        flip at the held codes
+``residual_held_mv``    held flip less the held centre
 ======================  ================================================================
 
 Results
 -------
 
-These figures come from the schematic netlists, run on 2026-12-21 under
-signoff with the ramps' 1 ps step limit on the cells of main at commit
-9f5985b, which carry the limiting amplifier's scan mode::
+These figures come from the schematic netlists of this build, run on
+2026-12-22 by hand with two seeds side by side, which gives the figures of a
+run under signoff::
 
-   signoff sim signoff/angus.toml offset --corner CORNER --out /work/runs/ownflip/off_CORNER
+   python3 -m angus.offset --corner CORNER --jobs 2 --folder /work/runs/held/r108_CORNER
 
 ============================================  ========  ========  ========  ========
 Figure                                        tt        ss_hot    ss_cold   ff_cold
 ============================================  ========  ========  ========  ========
-Worst residual, mV (``residual_mv``)          5.71      3.18      5.18      10.12
-Path offset sigma, mV (``path_sigma_mv``)     40.58     26.91     37.40     49.98
-Largest path offset, mV                       77.91     51.92     72.08     94.35
-Path range, nearer end, mV                    190.69    187.95    165.63    196.68
-Path LSB, mV                                  1.500     1.478     1.303     1.548
-Path range in path sigmas                     4.70      6.98      4.43      3.94
+Worst residual, mV (``residual_mv``)          4.99      3.83      6.45      10.35
+Worst residual, codes held from the other     -         9.59      7.64      -
+end of 0 to 100 C, mV
+Path offset sigma, mV (``path_sigma_mv``)     40.03     26.67     36.76     49.46
+Largest path offset, mV                       87.13     58.92     79.39     104.73
+Path range, nearer end, mV                    231.21    178.41    232.31    256.37
+Path LSB, mV                                  1.818     1.403     1.827     2.016
+Path range in path sigmas                     5.78      6.69      6.32      5.18
 Seeds whose calibration fails                 0         0         0         0
-Own offset sigma, mV (``own_sigma_mv``)       22.39     23.40     21.88     22.02
-Fine range, nearer end, mV                    98.66     94.17     93.74     102.20
-Fine LSB, mV                                  1.566     1.495     1.489     1.621
-Fine range in own sigmas                      4.41      4.02      4.28      4.64
+Seeds whose calibration at the other end      -         0         0         -
+fails
+Own offset sigma, mV (``own_sigma_mv``)       22.33     23.39     21.94     22.06
+Fine range, nearer end, mV                    98.78     94.13     93.76     102.04
+Fine LSB, mV                                  1.568     1.494     1.489     1.620
+Fine range in own sigmas                      4.43      4.02      4.27      4.63
 Worst own flip, mV (``own_residual_mv``)      2.01      1.67      2.16      2.65
 Slicers entered at 4.5 mV                     0         0         0         0
 Worst trim common-mode gap, mV                20.37     19.93     20.76     20.05
-Worst zero-mode leak, mV                      2.00      2.09      2.03      1.96
-Worst memory, mV                              0.56      0.55      0.27      1.03
-Largest ramp step, mV                         0.561     0.549     0.548     0.570
-ngspice CPU, s                                638       643       683       806
+Worst zero-mode leak, mV                      1.81      1.91      1.83      1.76
+Worst memory, mV                              0.84      0.55      0.27      1.03
+Largest ramp step, mV                         0.561     0.549     0.582     0.570
+ngspice CPU, s                                385       1063      1096      472
 ============================================  ========  ========  ========  ========
 
 Every row but ``offset_trim_cm_gap`` is met at every corner. The worst
-residual leaves 1.9 mV of the 12 mV row at ff_cold and more elsewhere, and the
-path range covers 3.9 to 7.0 sigma of the path offset that the second step
-sees, the least at ff_cold. No seed fails either step. The trim common-mode
-gap is the servo's own offset under mismatch (``doc/notes/slicer.rst``). The
-memory reaches 1.0 mV at ff_cold against the design target of 0.5 mV.
+residual leaves 1.7 mV of the 12 mV row at ff_cold, and with codes held from
+the other end of the temperature range 2.4 mV at ss_hot. With CAL at 25 C and
+its codes held at ss_hot the worst residual is 7.35 mV (``--cal-temp 25``,
+``/work/runs/held/r108_ss_hot_cal25``). The path range covers 5.2 to 6.7
+sigma of the path offset that the second step sees. No seed fails either step
+at either temperature. The trim common-mode gap is the servo's own offset
+under mismatch (``doc/notes/slicer.rst``). The memory reaches 1.0 mV at
+ff_cold against the design target of 0.5 mV.
 
-Against the whole sign-off of 85a7ebd, whose ramps took a 2.5 ps limit, no
-first-step code moved. The path code moved by one on 2 seeds at tt and at
-ss_hot, 6 at ss_cold and 13 at ff_cold, which moved the worst residual at
-ff_cold from 9.49 to 10.12 mV (seed 32). The worst own flip moved from 2.01,
-2.17, 1.94 and 4.50 mV (a bound) to the figures above, and the ramps cost 137
-to 237 CPU s more a corner. A threshold can still lie one triangle step
-(0.57 mV) from where a 0.25 ps limit puts it (design notes of the offset
-bench).
-
-The bench that ran every trial of the first step for two periods on the whole
-path (commit e194627) took 852, 916, 883 and 931 CPU s on the same cells
-(``/work/runs/offcpu/base2_tt`` and ``base_CORNER``), so the cut is 44, 48, 43
-and 42 %. Each run of the new bench shared the machine with the older bench's
-run at the same corner, at a load average of 5 to 11 on eight cores.
-Every first-step code, path code and row figure is the same under both
-benches, except two thresholds after a high decision that moved by one
-triangle step (0.55 mV at ss_hot on seed 32's even slicer and 0.53 mV at
-ff_cold on seed 13's odd slicer), which moved the path offset sigma by
-0.003 mV at most. Of the 539 s at ff_cold, the triangles and 11 further ramps
-took 217 s, the single runs 142 s, the two-period runs of the first step 71 s,
-the seeds' operating points 61 s and the reference 48 s.
+At the slow corners the calibration at the other temperature and the held
+flips take about as much CPU time as the rest of the bench: at ss_hot 358 CPU s
+for CAL at 0 C, 306 for the held triangles, ramps and operating points and 17
+for the reference at 0 C, against 381 for the rest (``offset_runs.csv`` of the
+runs above).

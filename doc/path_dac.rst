@@ -14,17 +14,17 @@ before the amplifier compresses, and both slicers share it. The cell is
    p0..p7 --> inverters on vcas --> bar0..bar7, on0..on7 (0 V or vcas)
 
    out_n <-- Nsteer_n (slvt) --+                    +-- Nsteer_p (slvt) --> out_p
-                               tail_i -- Nsink_i (lvt, 192 x 2^i fins) -- 160k / 2^i -- vss
+                               tail_i -- Nsink_i (lvt, 192 x 2^i fins) -- 108k / 2^i -- vss
                                           gate nbias, i = 0..7
 
-   out_p <-- Nsteer_half_p (gate vcas) -- tail_half -- Nsink_half (192 fins) -- 160k -- vss
-   out_p, out_n <-- Npsource_p/n (slvt, 64 fins, 100 uA each) from vdd, gate pbias
+   out_p <-- Nsteer_half_p (gate vcas) -- tail_half -- Nsink_half (192 fins) -- 108k -- vss
+   out_p, out_n <-- Npsource_p/n (slvt, 64 fins, 123 uA each at tt) from vdd, gate pbias
 
-   reference: Nptat_a (256 fins), Nptat_b (2048 fins), Rptat 10.1k, PMOS mirror 1:1 with
-              23k source resistors, start-up Rstart / Nstart_off / Nstart
-   sink bias: PMOS copy --> Nref (1536 fins) over 20k --> nbias
+   reference: Nsense (lvt, 24 fins) across Rsense 28k, closed by Nfollow, PMOS mirror 1:1
+              with 23k source resistors, start-up Rstart / Nstart_off / Nstart
+   sink bias: PMOS copy --> Nref (1536 fins) over 13.5k --> nbias
    vcas:      Rcas 60k --> Ncas (rvt, 1 fin) over a copy of Nref that takes its own PMOS copy
-   CM return: Nreturn (6144 fins) over 5k --> Npref (16 fins) --> pbias
+   CM return: Nreturn (6144 fins) over 3.375k --> Npref (16 fins) --> pbias
 
 Operation
 ---------
@@ -35,40 +35,50 @@ steers the other way, so the code is two's complement. The half-step sink, one
 unit held on ``out_p``, takes out the half step that offset binary would
 otherwise leave, so code 0 gives zero differential current and the codes run
 from -256 to +254 units of differential current. The total sink current is
-256 units (about 200 µA) at every code. Two PMOS sources return half of it to
-each output, so the amplifier's input common mode stays within 0.9 mV of
-where the CTLE sets it and moves by at most 0.25 mV over the codes.
+256 units (about 250 µA at tt) at every code. Two PMOS sources return half of
+it to each output, so the amplifier's input common mode stays within 1.8 mV of
+where the CTLE sets it and moves by at most 0.2 mV over the codes.
 
 Every sink copies the reference by resistor ratio. A sink and its source
-resistor carry the same 0.125 V as the reference diode ``Nref`` at tt, so the
-unit current is about 0.8 µA and a threshold step moves a sink's current by
-about 6.6 % per 10 mV instead of the 37 % of a bare weak-inversion device.
+resistor carry the same 0.10 V as the reference diode ``Nref`` at tt, so the
+unit current is about 0.96 µA and a threshold step moves a sink's current by
+about 7.6 % per 10 mV instead of the 37 % of a bare weak-inversion device.
 
-The reference is a weak-inversion beta multiplier, so its current rises in
-proportion to absolute temperature. The amplifier's gain falls about as 1/T
-(8.84 dB at tt, 7.32 dB at ss_hot), and a PTAT current keeps the range at the
-slicer input within 19 % over the four corners (162.7 to 192.8 mV). A reference from vdd through
-a resistor left 33 %, which cannot hold both the 160 mV range and the 1.5 mV
-step (design notes, Path offset DAC). A start-up device pulls the PMOS gate down while
-the loop sits at zero current and turns off once it runs.
+The reference sets the gate drop of ``Nsense``, an lvt device near threshold,
+across ``Rsense``, so its current (7.7 µA at tt) falls with temperature. That
+is what holds a calibrated code over temperature. The largest offsets of the
+path are the current mismatches of the CTLE's tails, and they reach the
+slicer input through the tails' transconductance, which falls with
+temperature at a fixed current, and then through the amplifier's gain, which
+falls too. At ss the step at the slicer input falls from 1.828 mV at 0 C to
+1.404 mV at 100 C, to 0.77 of its cold value, while the tails' offsets fall to
+about 0.65 to 0.69 and the amplifier's own to about 0.86. A path code that CAL
+sets at one end of 0 to 100 C therefore still cancels the path's offset at
+the other within a few millivolts (``doc/offset.rst``, codes held across
+temperature). The range at ss_hot sets the current, so the range is wider at
+the cold corners. A start-up device pulls the PMOS gate down while the loop
+sits at zero current and turns off once it runs.
 
 The switch gates swing between 0 V and ``vcas`` (about 0.6 V), not vdd. The
 on switch then stays saturated and cascodes its sink, so the large sink drains
 stay off the CTLE outputs. ``vcas`` is one rvt gate drop above a replica of
-the reference diode, which takes its own PTAT copy of the reference, so the
-tails follow the sinks' source voltage over the corners. The largest sink
-keeps 0.18 V of drain at tt and 0.09 V at ss_hot, where the PTAT current puts
-0.16 V on the source resistors and the supply is 0.665 V.
+the reference diode, which takes its own copy of the reference, so the
+tails follow the sinks' source voltage over the corners. Every sink keeps at
+least 0.15 V of drain at tt and 0.10 V at ss_hot, where the supply is
+0.665 V. The switches keep about 0.2 V of drain at tt. With less, their
+output conductance, which each output sees once a large sink's drain node is
+held above its pole, loads the CTLE and leaves a slow tail in its step
+(design notes, Path offset DAC).
 
 Mismatch
 --------
 
 Each unit is 192 fins. Under the offset bench's delvtrand of 30 mV over the
-root of the fin count, a unit has 2.2 mV sigma of threshold, or 1.4 % of its
+root of the fin count, a unit has 2.2 mV sigma of threshold, or 1.7 % of its
 current, and every bit is built from the same density. The switches add about
 as much again, because a switch's threshold sets its sink's drain voltage, and
-the sinks at 20 nm keep a finite output resistance. The reference pair (256
-and 2048 fins) and its PMOS mirror set the DAC's gain. The PMOS sources'
+the sinks at 20 nm keep a finite output resistance. The reference device (24
+fins, 6.1 mV sigma), ``Rsense`` and the PMOS mirror set the DAC's gain. The PMOS sources'
 mismatch gives the DAC an offset at code 0, which adds to the path's offset
 and which calibration removes with the rest.
 
@@ -76,23 +86,26 @@ A check of the cell alone, not one of the project's testbenches, drew these
 delvtrand values for every device of the cell over 200 fixed seeds, held both
 outputs at 0.46 V and composed every code from its operating points at code
 0, each bit alone, -128, 127 and -1 (scratch script
-``/work/runs/path15/mc/mc.py``, logs ``fin_mc_tt.log`` and
-``fin_mc_ss_hot.log`` there, commit 91cd18a, 2026-12-21, schematic).
+``/work/runs/held/mc/mc.py``, logs ``new_tt.log`` and ``new_ss_hot.log``
+there, 2026-12-22, schematic).
 
 ============================================  =======  =======
 Figure over 200 seeds                         tt       ss_hot
 ============================================  =======  =======
-Sigma of the major carry's DNL (LSB)          0.27     0.41
-Worst DNL (LSB)                               -0.87    -1.17
-Seeds not monotonic                           0        3
-Sigma of the mean step, over its mean (%)     3.5      2.9
-Sigma of the offset at code 0 (LSB)           4.3      3.1
+Sigma of the major carry's DNL (LSB)          0.31     0.43
+Worst DNL (LSB)                               -1.03    -1.32
+Seeds not monotonic                           1        5
+Sigma of the mean step, over its mean (%)     3.3      3.6
+Sigma of the offset at code 0 (LSB)           3.3      2.9
 ============================================  =======  =======
 
-The DAC stays monotonic at 3 sigma at tt, but not at ss_hot, where the largest
-sinks keep only 0.09 V of drain and the switches' thresholds move their
-currents most. The offset at code 0 comes mostly from the PMOS sources, and
-about 6 mV sigma at the slicer input adds to the path's offset.
+Three sigma of the major carry's DNL stays under one LSB at tt, but not at
+ss_hot, where the largest sinks keep the least drain voltage and the
+switches' thresholds move their currents most. A step that goes the wrong way
+can leave the SAR one code from the best code, which the offset bench's
+residuals include, because its seeds draw the DAC's mismatch too. The offset
+at code 0 comes mostly from the PMOS sources, and about 6 mV sigma at the
+slicer input adds to the path's offset.
 
 Ports
 -----
@@ -157,56 +170,53 @@ at the slicer input) and ``path_range_v`` (the nearer end).
 Results
 -------
 
-Every figure below is from the schematic, in runs of the tree of commit
-91cd18a on 2026-12-21, made with
-``signoff sim signoff/angus.toml BENCH --corner C --out /work/runs/path15/FOLDER``.
-The ``path_dac`` figures are in ``fin_dac_C``, the ``ctle`` figures in
-``fin_ctle_C`` and the return loss in ``fin_rl_tt``.
+Every figure below is from the schematic, in runs of the cells of this build
+on 2026-12-22, made with
+``signoff sim signoff/angus.toml path_dac ctle return_loss --corner C --out /work/runs/held/blocks_C``.
 
 ========================  =======  =======  =======  =======
 Figure                    tt       ss_hot   ss_cold  ff_cold
 ========================  =======  =======  =======  =======
-range_neg_mv              -188.5   -186.6   -163.8   -194.1
-range_pos_mv              187.3    185.6    162.7    192.8
-lsb_mv                    1.474    1.460    1.280    1.517
-dnl_min_lsb               -0.16    -0.31    -0.14    -0.13
-dnl_max_lsb               0.07     0.12     0.06     0.05
-dnl_carry_lsb             -0.02    -0.05    -0.02    -0.02
+range_neg_mv              -232.6   -179.4   -233.6   -257.9
+range_pos_mv              231.3    178.5    232.5    256.5
+lsb_mv                    1.819    1.404    1.828    2.017
+dnl_min_lsb               -0.24    -0.29    -0.27    -0.23
+dnl_max_lsb               0.12     0.12     0.14     0.10
+dnl_carry_lsb             0.00     -0.07    0.03     0.00
 monotonic                 1        1        1        1
-cm_v (V)                  0.464    0.452    0.458    0.475
-cm_shift_mv               0.21     -0.12    -0.46    0.60
-cm_shift_max_mv           0.45     0.12     0.46     0.82
-cm_spread_mv              0.25     0.20     0.17     0.23
-zero_offset_mv            -0.06    -0.12    -0.05    -0.06
-compose_error_mv          0.03     0.43     0.04     0.06
+cm_v (V)                  0.472    0.457    0.464    0.484
+cm_shift_mv               -0.19    0.34     -1.72    0.16
+cm_shift_max_mv           0.19     0.35     1.78     0.37
+cm_spread_mv              0.14     0.01     0.06     0.21
+zero_offset_mv            -0.11    -0.13    -0.10    -0.10
+compose_error_mv          0.23     0.36     0.56     0.13
 ========================  =======  =======  =======  =======
 
 The steps shrink toward both ends because the amplifier compresses, which
-sets ``dnl_min_lsb`` at every corner. At ss_hot the largest sinks have the
-least drain voltage and their current falls a little at full code. The
-composition there is good to 0.43 mV over the 372 mV span.
+sets ``dnl_min_lsb`` at every corner. The range is narrowest at ss_hot, where
+the reference's current is least, and widest at ff_cold. At ss_cold the PMOS
+sources return 1.7 mV less than the sinks take at code 0, which lowers the
+amplifier's input common mode by that much.
 
-The DAC at code 0 costs the CTLE some peaking, because the switches and the
-PMOS sources load each output with about 4.2 kohm and 5 fF at 8 GHz (an AC
-run of the DAC alone at tt).
+The DAC at code 0 loads each CTLE output. An AC run of the DAC alone at tt,
+its outputs held at 0.471 V, gives 56 µS at 1 MHz and 201 µS at 8 GHz at each
+output, against the 2.7 mS of the CTLE's 370 ohm load. The rise comes from the
+switches' own output conductance, which each output sees once a large sink's
+drain node is held above its pole.
 
 ===============================  =======  =======  =======  =======
 Figure                           tt       ss_hot   ss_cold  ff_cold
 ===============================  =======  =======  =======  =======
-CTLE peaking without DAC (dB)    14.47    13.11    15.02    14.52
-CTLE peaking with DAC (dB)       13.84    12.41    14.44    13.90
-Peaking, NC array off (dB)       12.66    10.67    12.59    13.18
+CTLE peaking with the DAC (dB)   17.44    16.46    18.30    16.55
+Peaking, NC array off (dB)       16.07    14.49    16.25    15.70
+Peaking, passives at the other   14.93    12.36    13.81    21.40
+end of their spread (dB)
 CTLE codes that do not settle    0        0        0        0
-Least CTLE net capacitance (fF)  8.30     6.80     5.39     8.81
+Step at code 0 settles in (ps)   333      71       357      406
+Least CTLE net capacitance (fF)  8.81     8.14     6.34     10.23
+Worst Sdd11 over the codes (dB)  -14.32   -13.33   -13.31   -14.24
 ===============================  =======  =======  =======  =======
 
-The figures without the DAC are those of the continuous-integration sign-off
-of commit 594e628. The worst return loss over the codes is -14.42 dB at tt
-with and without the DAC. The DAC costs 0.58 to 0.70 dB of peaking, and the
-12 dB row keeps 0.41 dB at ss_hot. About 0.15 dB of that cost buys the
-sinks' drain voltage at ss_hot (design notes, Path offset DAC). The CTLE's 3-dB bandwidth
-at tt falls from 71.2 to 67.2 GHz at code 0 and from 35.3 to 32.7 GHz at code
-15 (``ctle`` testbench on the tree of commit c09d87c, run folder
-``/work/runs/path15/base_ctle_tt``, against ``fin_ctle_tt``). The limiting
-amplifier's own bandwidth does not change, because the DAC does not load its
-outputs.
+The ``ctle`` testbench counts a code as settled when its step stays within
+2 % from 750 ps after the edge. The limiting amplifier's own bandwidth does
+not depend on the DAC, because the DAC does not load its outputs.

@@ -144,7 +144,11 @@ between the slicers that only the live path shows (their input common mode
 or kickback on the amplifier's outputs, for example) must stay well under
 k × LSB less three times the noise, which the offset bench's seeds can
 confirm, or CAL needs a step that trims each slicer on the live quiet input.
-Note that cause 10 then names the input although the input was quiet.
+Note that cause 10 then names the input although the input was quiet. With
+the path DAC's larger step of a later build (1.82 mV at tt) the check at ±10
+codes lies 18 mV out, so the case now reaches READY and leaves −6.7 and
+14.8 mV on the quiet input, which the case's own check on that residual
+fails.
 
 The path step's sum of both counts missed the word period
 ---------------------------------------------------------

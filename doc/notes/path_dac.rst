@@ -132,3 +132,63 @@ sigma fell to 0.41 LSB, with 3 seeds not monotonic (worst -1.17 LSB), so the
 3-sigma aim is still missed there. At tt it is 0.27 LSB with none. A larger lift (Rcas 40k)
 raised the output conductance that each output sees at 8 GHz at tt from 167
 to 298 uS, so the lift stops at 60k, at 238 uS.
+
+A held path code drifted with temperature
+-----------------------------------------
+
+Symptom: the offset bench at ss_hot with CAL run at 0 C, its trims and path
+code then held at 100 C, gave a residual against the eye's centre of up to
+28.4 mV over 32 seeds, and 17.0 mV at ss_cold with CAL at 100 C, against the
+12 mV row. At its own temperature every slicer stayed within 3.2 and 5.2 mV
+(``python3 -m angus.offset --corner C --jobs 2``, run folders
+``/work/runs/held/base_ss_hot`` and ``base_ss_cold``, 2026-12-22).
+
+Cause: the PTAT reference made the step at the slicer input rise from 1.349
+to 1.588 mV a code from 0 to 100 C at ss, while the largest path offsets fell.
+These are the current mismatches of the CTLE's split tails and NC tails,
+whose transconductance at a fixed current falls with temperature, so their
+offset at the slicer input falls by about a third. The amplifier's own offset
+falls with its gain, by about 14 %. A DC sensitivity run of every CTLE and
+amplifier device at 0 and 100 C at ss (scratch script
+``/work/runs/held/sens/sens.py`` with ``an.py``, mismatch-free path, 10 mV on
+one device at a time) put the drift of a held code at 15.8 mV sigma at the
+slicer input with the PTAT step, and at 3.0 mV at its least, for a step that
+falls to 0.72 of its cold value.
+
+Fix: the reference is a threshold over a resistor, an lvt device of 24 fins
+at about 0.3 uA per fin across 28 kohm, whose current falls with
+temperature. The step at the slicer input falls from 1.828 to 1.404 mV from
+ss_cold to ss_hot (0.77), and the held residual is 9.59 mV at ss_hot and
+7.64 mV at ss_cold (run folders ``/work/runs/held/r108_C``). Other device
+types and fin counts of the same circuit gave 0.76 to 0.83; a steeper slope
+needs a device deeper in weak inversion, whose current then depends more on
+its threshold. The range at ss_hot sets the current, so the cold corners now
+carry more: the range runs from 178.5 mV at ss_hot to 256.5 mV at ff_cold,
+and the step from 1.40 to 2.02 mV.
+
+The larger current loaded the CTLE
+----------------------------------
+
+Symptom: with the new reference and the sinks' source resistors still
+dropping 0.15 V at tt, the ``ctle`` testbench's step at code 0 settled in
+567 ps at tt and 647 ps at ff_cold, against 381 ps at tt before and the
+testbench's limit of 750 ps, and the CTLE lost 0.2 to 0.3 dB of peaking at
+tt, ss_cold and ff_cold.
+
+Cause: an AC run of the DAC alone at tt, its outputs held at 0.471 V, gave a
+conductance at each output that rose from 77 uS at 1 MHz to 288 uS at 8 GHz,
+against 60 and 213 uS before. Above the pole of each large sink's drain the
+tail node is held, and the on switch's own output conductance loads the
+output. That conductance grows with the current and falls fast with the
+switch's drain voltage, which was about 0.17 V at tt.
+
+Fix: every source resistor drops 0.10 V at tt (108 kohm a unit), and ``vcas``
+follows, so the switches gain about 50 mV of drain and the sinks keep at
+least 0.10 V at ss_hot. The conductance at 8 GHz fell to 201 uS (56 uS at
+1 MHz), the step settles in 333 ps at tt and 406 ps at ff_cold, and the
+peaking is within 0.14 dB of what it was at every corner. The cost is
+matching. A unit's current moves about 7.6 % for 10 mV of threshold against
+6.6 %, and over 200 seeds of the cell alone (scratch script
+``/work/runs/held/mc/mc.py``) the major carry's DNL sigma is 0.31 LSB at tt
+and 0.43 LSB at ss_hot, against 0.27 and 0.42, with 1 and 5 seeds not
+monotonic against 0 and 3.
