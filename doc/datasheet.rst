@@ -301,7 +301,9 @@ amplifier's, 19.4 to 20.7 mV over 32 seeds at the four corners against the
 project's 3 mV (offset bench, ``offset_trim_cm_gap``). Without mismatch the
 gap is under 1 mV. The gap only scales the trim step by a few per cent,
 because calibration sets each trim at the gap that data later sees, and the
-residual offset against the eye's centre is met at every corner. This row
+residual offset against the eye's centre is met at every corner, also with
+the codes of a calibration at the other end of 0 to 100 C held at ss_hot and
+ss_cold. This row
 has had three recorded attempts (``doc/notes/slicer.rst``).
 
 The logic bench's case k gives the two slicers path offsets 21 mV apart that
@@ -467,20 +469,23 @@ Path offset DAC
 
 The path offset DAC (``cells/path_dac.sp``, ``doc/path_dac.rst``) sinks a
 differential current from the CTLE outputs ahead of the limiting amplifier.
-Its code comes in on ``path0`` to ``path7``. The figures are at the slicer
-input, from ``signoff sim signoff/angus.toml path_dac --corner C`` on the tree
-of commit 91cd18a (schematic, run folders ``/work/runs/path15/fin_dac_C``,
-2026-12-21).
+Its code comes in on ``path0`` to ``path7``. Its reference current falls
+with temperature, as the CTLE tails' offsets at the slicer input do, so a path
+code that CAL set at one end of 0 to 100 C still cancels the path's offset at
+the other. The figures are at the slicer input, from ``signoff sim
+signoff/angus.toml path_dac ctle return_loss --corner C --out
+/work/runs/held/blocks_C`` on the cells of this build (schematic,
+2026-12-22).
 
 ==================================  =======  =======  =======  =======
 Figure                              tt       ss_hot   ss_cold  ff_cold
 ==================================  =======  =======  =======  =======
-Range at code -128 (mV)             -188.5   -186.6   -163.8   -194.1
-Range at code 127 (mV)              187.3    185.6    162.7    192.8
-Mean step (mV)                      1.474    1.460    1.280    1.517
-Least DNL (LSB)                     -0.16    -0.31    -0.14    -0.13
+Range at code -128 (mV)             -232.6   -179.4   -233.6   -257.9
+Range at code 127 (mV)              231.3    178.5    232.5    256.5
+Mean step (mV)                      1.819    1.404    1.828    2.017
+Least DNL (LSB)                     -0.24    -0.29    -0.27    -0.23
 Monotonic                           yes      yes      yes      yes
-Common-mode shift at code 0 (mV)    0.21     -0.12    -0.46    0.60
+Common-mode shift at code 0 (mV)    -0.19    0.34     -1.72    0.16
 ==================================  =======  =======  =======  =======
 
 Wire loads
