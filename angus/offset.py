@@ -463,18 +463,18 @@ def ramp_flip(levels, highs, rising, before):
     return None, "below" if rising else "above"
 
 
-def expected_band(flip, zero_level, trim, held_trim, lsb):
-    """Lower end of the band, one fine LSB wide, in which a slicer's flip at another trim is expected.
+def held_flip(flip, bound, trim, held_trim, lsb):
+    """A slicer's flip at a held trim, from its flip measured at its own trim at the same temperature.
 
-    A trim one code higher makes the slicer decide high one LSB lower, so the
-    flip measured at trim moves down by an LSB for each code that held_trim
-    lies above it. A slicer without a measured flip is expected where the
-    first step leaves it, between the zero-mode level and one LSB above.
+    A trim one code higher makes the slicer decide high one fine LSB lower,
+    so the flip moves down by an LSB for each code that held_trim lies above
+    trim. A flip that was not measured, or was entered at a bound, gives none.
     """
     if not lsb > 0:
-        raise OffsetError(f"a fine LSB of {lsb:g} V places no band")
-    base = flip - lsb / 2 if math.isfinite(flip) else zero_level
-    return base - (held_trim - trim) * lsb
+        raise OffsetError(f"a fine LSB of {lsb:g} V moves no flip")
+    if bound:
+        raise OffsetError("a flip entered at a bound cannot be moved to another trim")
+    return flip - (held_trim - trim) * lsb
 
 
 def transimpedance(low, high):
@@ -1616,25 +1616,21 @@ class Bench:
               f"slicer input, LSB {self.path_lsb * 1e3:.3f} mV", flush=True)
         return ends
 
-    def live_flips(self, trims, code, quiet, expected, step, mismatch, place, tally, runs, entered=True):
+    def live_flips(self, trims, code, quiet, zero_level, step, mismatch, place, tally, runs):
         """Each slicer's thresholds after a low and after a high decision, with stage 1 on and the input quiet.
 
         One triangle of current across the slicer input rises through the
-        window in which each slicer's flip is expected and falls back, and
-        both slicers decide on it. expected holds, for each slicer, the lower
-        end of a band one fine LSB wide: the zero-mode level after the first
-        step. Two operating points, with no current and with PROBE_CURRENT,
-        give the transimpedance under the seed's mismatch. The thresholds are
-        slicer-input volts. A flip beyond every ramp is entered at
-        RAMP_REACH from its band, or fails the run when entered is False.
+        window that the first step leaves around the zero-mode level and falls
+        back, and both slicers decide on it. Two operating points, with no
+        current and with PROBE_CURRENT, give the transimpedance under the
+        seed's mismatch. The thresholds are slicer-input volts.
         """
         setting = Setting(False, False, trims, 0.0, path=code)
         pushed = self.operating_point(setting, "op_quiet_pushed", quiet, mismatch, place, tally, PROBE_CURRENT)
         start = slicer_volts(quiet)
         ohms = transimpedance((0.0, start), (PROBE_CURRENT, slicer_volts(pushed)))
-        lowest = min(expected.values()) - start
-        highest = max(expected.values()) - start
-        triangle = plan_triangle(lowest - RAMP_BELOW, highest + self.fine_lsb + RAMP_ABOVE, ohms)
+        centre = zero_level - start
+        triangle = plan_triangle(centre - RAMP_BELOW, centre + self.fine_lsb + RAMP_ABOVE, ohms)
         runs.append("triangle")
         held = held_levels(quiet, self.corner.vdd)
         decision = self.decide(setting, mismatch, place, "triangle", tally, slicers=SLICERS, ramp=triangle,
@@ -1650,7 +1646,6 @@ class Bench:
             first = {slicer: found[slicer][direction][1] for slicer in SLICERS}
             outside = {first[slicer] for slicer in SLICERS if first[slicer] != "inside" and not step.fail(slicer)}
             for where in sorted(outside):
-                centre = lowest if where == "below" else highest
                 ramp = plan_ramp(*beyond(triangle, where, RAMP_REACH, centre), rising, ohms)
                 stem = f"ramp_{direction}_{where}"
                 runs.append(stem)
@@ -1671,12 +1666,9 @@ class Bench:
                     result[slicer][direction] = math.nan
                 else:
                     side = first[slicer] if first[slicer] != "inside" else where
-                    if not entered:
-                        raise OffsetError(f"{place.name}: the {slicer} slicer's flip {direction} lies {side} "
-                                          f"every ramp, beyond {RAMP_REACH * 1e3:.1f} mV from where it was expected")
                     print(f"{place.name}: the {slicer} slicer's flip {direction} lies {side} the ramps and is "
                           f"entered at {RAMP_REACH * 1e3:.1f} mV on that side", flush=True)
-                    result[slicer][direction] = expected[slicer] + (RAMP_REACH if side == "above" else -RAMP_REACH)
+                    result[slicer][direction] = zero_level + (RAMP_REACH if side == "above" else -RAMP_REACH)
                     result[slicer]["bound"] = True
         if max(steps) > RAMP_RESOLUTION:
             raise OffsetError(f"{place.name}: a ramp moved {max(steps) * 1e3:.3f} mV a decision at {ohms:.1f} ohm")
@@ -1684,7 +1676,7 @@ class Bench:
             up_flip, down_flip = result[slicer]["up"], result[slicer]["down"]
             bound = result[slicer].get("bound", False)
             if bound:
-                flip = expected[slicer] + worst([up_flip - expected[slicer], down_flip - expected[slicer]])
+                flip = zero_level + worst([up_flip - zero_level, down_flip - zero_level])
             else:
                 flip = (up_flip + down_flip) / 2
             result[slicer].update(flip=flip, memory=(down_flip - up_flip) / 2, bound=bound,
@@ -1747,8 +1739,7 @@ class Bench:
         guess = {slicer: (middle, middle) for slicer in SLICERS}
         trial = path_step(emulated_ones(level, guess))
         quiet = self.quiet_point(points, trims, trial.code, bases, mismatch, place, tally)
-        flips = self.live_flips(trims, trial.code, quiet, {slicer: zero_level for slicer in SLICERS}, step, mismatch,
-                                place, tally, runs)
+        flips = self.live_flips(trims, trial.code, quiet, zero_level, step, mismatch, place, tally, runs)
         thresholds = {slicer: (flips[slicer]["up"], flips[slicer]["down"])
                       if math.isfinite(flips[slicer]["flip"]) else guess[slicer] for slicer in SLICERS}
         path = path_step(emulated_ones(level, thresholds))
@@ -1852,32 +1843,30 @@ class Bench:
         return rows
 
     def held_rows(self, rows, own, mismatch, place, tally, runs):
-        """CAL at the other bench's temperature, then each slicer's flip here at the codes that it found.
+        """CAL at the other bench's temperature, then each slicer's residual here at the codes that it found.
 
-        Each flip is expected where this temperature's own flip lies, moved
-        by one fine LSB for each code that the held trim lies away from this
-        temperature's own trim. The held flips are not entered at a bound: a
-        flip beyond every ramp fails the run.
+        Each held flip is the slicer's own flip at this temperature, moved by
+        one fine LSB for each code that the held trim lies away from its own
+        trim. The eye's centre is solved at the held trims and path code.
         """
         other = self.other
         calibrated = other.calibrate(mismatch, place / f"cal_{other.corner.temp:g}C", tally, runs)
         trims, code = calibrated.trims, calibrated.path.code
-        expected = {slicer: expected_band(own.flips[slicer]["flip"], own.zero_level, own.trims[index], trims[index],
-                                          self.fine_lsb)
-                    for index, slicer in enumerate(SLICERS)}
         here = place / "held"
         quiet = self.quiet_point(own.points, trims, code, own.bases, mismatch, here, tally)
-        flips = self.live_flips(trims, code, quiet, expected, calibrated.step, mismatch, here, tally, runs,
-                                entered=False)
         centre = self.centre(trims, code, quiet, mismatch, here, tally)
-        for row, slicer in zip(rows, SLICERS):
+        for index, (row, slicer) in enumerate(zip(rows, SLICERS)):
+            flips = own.flips[slicer]
+            flip = (held_flip(flips["flip"], flips["bound"], own.trims[index], trims[index], self.fine_lsb)
+                    if math.isfinite(flips["flip"]) else math.nan)
             row.update({
                 "held_cal_code": calibrated.step.code[slicer],
                 "held_path_code": code,
-                "held_cal_fail": calibrated.step.fail(slicer) or calibrated.path.fail(slicer),
+                "held_cal_fail": (calibrated.step.fail(slicer) or calibrated.path.fail(slicer)
+                                  or own.step.fail(slicer)),
                 "held_centre_v": centre,
-                "held_flip_v": flips[slicer]["flip"],
-                "residual_held_v": flips[slicer]["flip"] - centre,
+                "held_flip_v": flip,
+                "residual_held_v": flip - centre,
             })
 
 
@@ -1885,7 +1874,6 @@ COLUMNS = ("seed", "slicer", "cal_code", "rail_fail", "check", "cal_fail", "path
            "path_rail", "path_check", "path_fail", "own_offset_mv", "zero_level_mv", "path_offset_mv",
            "kept_level_mv", "centre_mv", "flip_mv", "residual_mv", "own_flip_mv", "flip_bound", "flip_up_mv",
            "flip_down_mv", "memory_mv", "ramp_step_mv", "ohms", "cm_gap_mv", "runs", "cpu_s")
-
 
 HELD_COLUMNS = ("held_cal_code", "held_path_code", "held_cal_fail", "held_centre_mv", "held_flip_mv",
                 "residual_held_mv")

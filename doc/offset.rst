@@ -253,17 +253,22 @@ end of 0 to 100 C, at 0 C for ss_hot and at 100 C for ss_cold, with the
 corner's process, supply and passives and the same seeds, exactly as it runs
 them at the corner. Only the fine LSB is taken from the corner's own reference,
 because it merely places the triangle's window. It then holds the trims and
-the path code that this CAL found and measures each slicer's flip at the
-corner, against the eye's centre at those codes there.
+the path code that this CAL found and finds each slicer's flip at the corner,
+against the eye's centre at those codes there.
 
-Each held flip is expected where the slicer's own flip at the corner lies,
-moved down by one fine LSB for each code that the held trim lies above the
-corner's own trim. A triangle covers both slicers' bands of one LSB around
-those levels, with the same margins as the own flips, and a ramp extends it
-on a side where a flip lies outside. A held flip that no ramp reaches fails
-the run rather than being entered at a bound. The residual with held codes is
-the held flip less the eye's centre at the held codes. A seed whose CAL at the
-other temperature fails is counted in ``held_cal_failures``.
+A held flip is not simulated again. It is the slicer's own flip at the
+corner, moved down by one fine LSB for each code that the held trim lies
+above the corner's own trim, because the thresholds are slicer-input volts
+and the path code does not move them. A bench of this build that measured
+each held flip with a triangle of its own at the held trims agreed with this
+within 0.99 mV at ss_hot and 0.51 mV at ss_cold over the 64 slicers, with a
+sigma of 0.31 and 0.23 mV, which is the triangles' own step of about 0.6 mV
+(whole sign-off of commit c8a90a8, scratch script
+``/work/runs/held/compare_held.py``). The triangles took about 340 CPU s a
+corner. The residual with held codes is the held flip less the eye's centre,
+which two operating points at the held trims and path code give. A seed whose
+CAL at the other temperature fails, or whose own first step fails, is counted
+in ``held_cal_failures``.
 
 By hand, ``--cal-temp T`` runs CAL at T and holds its codes at any corner.
 
@@ -417,7 +422,7 @@ Column                  Content
 ``held_path_code``      path code of CAL at the other temperature
 ``held_cal_fail``       either step of that CAL failed
 ``held_centre_mv``      eye's centre at the held codes
-``held_flip_mv``        flip at the held codes
+``held_flip_mv``        flip at the held trim, the own flip moved by the trim difference
 ``residual_held_mv``    held flip less the held centre
 ======================  ================================================================
 

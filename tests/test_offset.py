@@ -1196,14 +1196,16 @@ def test_held_residual_missing_or_garbled_fails():
         offset.summarise(held_rows_of([math.nan] * 4, fails={1, 2}), (-0.09, 0.088), PATH_ENDS)
 
 
-def test_expected_band_moves_down_with_a_higher_trim():
-    print("a flip of 1.0 mV at trim 25, LSB 1.5 mV: at trim 28 the band starts 4.5 mV lower")
-    assert offset.expected_band(1.0e-3, 0.2e-3, 25, 28, 1.5e-3) == pytest.approx(1.0e-3 - 0.75e-3 - 4.5e-3)
-    assert offset.expected_band(1.0e-3, 0.2e-3, 28, 25, 1.5e-3) == pytest.approx(1.0e-3 - 0.75e-3 + 4.5e-3)
-    print("without a measured flip the band starts at the zero-mode level")
-    assert offset.expected_band(math.nan, 0.2e-3, 3, 3, 1.5e-3) == pytest.approx(0.2e-3)
+def test_held_flip_moves_down_with_a_higher_trim():
+    print("a flip of 1.0 mV at trim 25, LSB 1.5 mV: at trim 28 it lies 4.5 mV lower, at trim 22 4.5 mV higher")
+    assert offset.held_flip(1.0e-3, False, 25, 28, 1.5e-3) == pytest.approx(-3.5e-3)
+    assert offset.held_flip(1.0e-3, False, 25, 22, 1.5e-3) == pytest.approx(5.5e-3)
+    assert offset.held_flip(1.0e-3, False, 25, 25, 1.5e-3) == pytest.approx(1.0e-3)
+    print("a flip entered at a bound or a missing LSB gives no held flip")
     with pytest.raises(offset.OffsetError):
-        offset.expected_band(1.0e-3, 0.0, 0, 1, 0.0)
+        offset.held_flip(4.5e-3, True, 25, 28, 1.5e-3)
+    with pytest.raises(offset.OffsetError):
+        offset.held_flip(1.0e-3, False, 0, 1, 0.0)
 
 
 def test_table_carries_the_held_columns(tmp_path):
