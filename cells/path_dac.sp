@@ -45,6 +45,7 @@ Non7_p on7 bar7 vcas vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=
 Nsense sense_drain vref vss vss nmos_lvt l=20n nfin=24 asej=2.2032e-14 adej=2.2032e-14 psej=1.632e-06 pdej=1.632e-06 $ 0.32 uA per fin at tt, where its gate drop falls fast enough to take the step at the slicer down 24 % from 0 to 100 C at ss
 Nfollow pgate sense_drain vref vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06 $ closes the loop through Rsense
 Rsense vref vss {28k*res_scale} $ 7.7 uA at tt
+Cref pgate vdd {100f*cap_scale} $ slows the loop, so it starts without a step while the supply ramps at power-up
 Rmirror_a vdd mirror_a {23k*res_scale} $ 0.18 V at tt, so a 10 mV threshold step moves a copy by about 5 %
 Rmirror_b vdd mirror_b {23k*res_scale}
 Nmirror_a sense_drain pgate mirror_a vdd pmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=8.704e-06 pdej=8.704e-06 $ 60 nA per fin, weak inversion

@@ -21,7 +21,8 @@ before the amplifier compresses, and both slicers share it. The cell is
    out_p, out_n <-- Npsource_p/n (slvt, 64 fins, 123 uA each at tt) from vdd, gate pbias
 
    reference: Nsense (lvt, 24 fins) across Rsense 28k, closed by Nfollow, PMOS mirror 1:1
-              with 23k source resistors, start-up Rstart / Nstart_off / Nstart
+              with 23k source resistors, Cref 100 fF on its gate, start-up Rstart /
+              Nstart_off / Nstart
    sink bias: PMOS copy --> Nref (1536 fins) over 13.5k --> nbias
    vcas:      Rcas 60k --> Ncas (rvt, 1 fin) over a copy of Nref that takes its own PMOS copy
    CM return: Nreturn (6144 fins) over 3.375k --> Npref (16 fins) --> pbias
@@ -57,7 +58,8 @@ sets at one end of 0 to 100 C therefore still cancels the path's offset at
 the other within a few millivolts (``doc/offset.rst``, codes held across
 temperature). The range at ss_hot sets the current, so the range is wider at
 the cold corners. A start-up device pulls the PMOS gate down while the loop
-sits at zero current and turns off once it runs.
+sits at zero current and turns off once it runs, and 100 fF on that gate
+slows the loop, so that it starts smoothly while the supply ramps.
 
 The switch gates swing between 0 V and ``vcas`` (about 0.6 V), not vdd. The
 on switch then stays saturated and cascodes its sink, so the large sink drains

@@ -192,3 +192,22 @@ matching. A unit's current moves about 7.6 % for 10 mV of threshold against
 ``/work/runs/held/mc/mc.py``) the major carry's DNL sigma is 0.31 LSB at tt
 and 0.43 LSB at ss_hot, against 0.27 and 0.42, with 1 and 5 seeds not
 monotonic against 0 and 3.
+
+The new reference stopped the start-up bench at two crossings
+-------------------------------------------------------------
+
+Symptom: with the threshold-over-resistor reference, ``make crossed`` could
+not run the ``termination_startup`` testbench at ss_cold with the passives at
+0.85 and at ff_cold at 100 C with the passives at 1.15. The power-up
+transient stopped with a time step too small at 0.17 us, while the supply
+was still ramping, where the cells before it ran. Every locked corner ran.
+
+Cause: the reference's loop runs through the PMOS mirror with positive
+feedback until ``Nsense`` takes over, so while the supply ramps it starts in
+a step that the integration could not follow.
+
+Fix: 100 fF from ``pgate`` to vdd slows the loop, and both crossings run
+(``signoff sim build/crossed/crossed.toml termination_startup``). A
+capacitor from ``sense_drain`` to vss alone fixed one crossing of the two.
+At the locked corners the DC and AC figures stay the same, and the pad
+common mode settles within 5 us of where it did.
