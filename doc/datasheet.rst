@@ -21,11 +21,9 @@ from Icarus, as each table and caption says. Nothing in the analog lane has
 been drawn, so no figure of the lane comes from an extracted layout. The
 logic's figures under Routed logic come from its routed layout with the
 parasitics that the OpenROAD flow extracts. Unless a caption says otherwise,
-a figure comes from the whole sign-off of commit ab89692 on 2026-12-21
-(``bash .ci/run`` on a fresh clone, ``signoff run signoff/angus.toml``).
-The table of every row comes from the whole sign-off of commit 7424328
-(2026-12-22), which gave the same figures for every row of ab89692 and adds
-the phase interpolator's rows.
+a figure comes from the whole sign-off of commit afe4458 on 2026-12-22
+(``bash .ci/run`` on a fresh clone, ``signoff run signoff/angus.toml``),
+and so does the table of every row.
 The wire-load table below comes from an earlier build, as its caption
 says.
 
@@ -329,11 +327,11 @@ figures that the bench printed.
 
 .. figure:: eye_ss_hot.png
 
-   ss_hot, CTLE code 5.
+   ss_hot, CTLE code 4.
 
 .. figure:: eye_ss_cold.png
 
-   ss_cold, CTLE code 5.
+   ss_cold, CTLE code 4.
 
 .. figure:: eye_ff_cold.png
 
@@ -361,39 +359,39 @@ pulse at that code, as the model bench takes its eye width.
    curves are exact at 1e-12 and approximate elsewhere. Made by
    ``python3 -m angus.plots bathtub-run SIGNOFF --corner C --folder F`` at
    each corner, which characterises the blocks and runs the transient pulses
-   again on the codes of the whole sign-off of commit ab89692 (model on
-   schematic block characterisation, run folder ``/work/runs/lead/datasheet/bathtub``,
-   2026-12-21). Each rerun gave the eye width that the
-   sign-off's model bench printed (0.4585, 0.4218, 0.4495 and 0.4734 UI).
+   again on the codes of the whole sign-off of commit afe4458 (model on
+   schematic block characterisation, run folder ``/work/runs/held/datasheet/bathtub``,
+   2026-12-22). Each rerun gave the eye width that the
+   sign-off's model bench printed (0.4620, 0.4207, 0.4333 and 0.4741 UI).
 
 Energy per bit
 --------------
 
-The lane draws 0.2441 pJ/bit at tt, clock buffers included, against the
-specification's 1.0 pJ/bit. The other corners give 0.1906 (ss_hot), 0.1785
-(ss_cold) and 0.3256 pJ/bit (ff_cold). The supply energy is integrated over
+The lane draws 0.2470 pJ/bit at tt, clock buffers included, against the
+specification's 1.0 pJ/bit. The other corners give 0.1899 (ss_hot), 0.1825
+(ss_cold) and 0.3304 pJ/bit (ff_cold). The supply energy is integrated over
 the 128 counted bits of the sign-off's lane runs (schematic).
 
 The lane's supply is split by block in a rerun of the sign-off's own lane
 deck at tt, in which each block group draws from vdd through its own 0 V
-source. The rerun gives the same 0 errors, 359.36 mV of eye height and
-0.2441 pJ/bit as the sign-off's lane run, and its groups add up to the whole
+source. The rerun gives the same 0 errors, 358.76 mV of eye height and
+0.2470 pJ/bit as the sign-off's lane run, and its groups add up to the whole
 supply current.
 
 ==================================  ===================  =======  ============
 Block                               Energy per bit (fJ)  Share    Current (mA)
 ==================================  ===================  =======  ============
-CTLE, two stages                    111.7                45.7 %   2.55
-Limiting amplifier                  95.8                 39.2 %   2.19
-Path offset DAC                     11.1                  4.5 %   0.25
-Clock buffers, four                 9.9                   4.1 %   0.23
+CTLE, two stages                    111.7                45.2 %   2.55
+Limiting amplifier                  95.8                 38.8 %   2.19
+Path offset DAC                     13.9                  5.6 %   0.32
+Clock buffers, four                 9.9                   4.0 %   0.23
 Slicers with trim DACs, two         8.4                   3.4 %   0.19
-Demux and dividers                  5.5                   2.3 %   0.13
+Demux and dividers                  5.5                   2.2 %   0.13
 Termination                         1.8                   0.7 %   0.04
-Whole lane                          244.1                         5.58
+Whole lane                          247.0                         5.65
 ==================================  ===================  =======  ============
 
-The two analog amplifiers draw 85 % of the energy, because their
+The two analog amplifiers draw 84 % of the energy, because their
 tails run whether data toggle or not. The CMOS parts (clock buffers,
 slicers and demux) draw under a tenth at 16 Gb/s.
 
@@ -401,8 +399,8 @@ slicers and demux) draw under a tenth at 16 Gb/s.
 
    Energy per bit by block at tt over the 128 counted bits. Made by
    ``python3 -m angus.plots energy-run SIGNOFF --corner tt --folder F``
-   on the whole sign-off of commit ab89692 (schematic, run folder
-   ``/work/runs/lead/datasheet/energy/tt``, 2026-12-21) and drawn
+   on the whole sign-off of commit afe4458 (schematic, run folder
+   ``/work/runs/held/datasheet/energy/tt``, 2026-12-22) and drawn
    by ``python3 -m angus.plots energy``.
 
 Channel
@@ -425,7 +423,7 @@ The ctle bench also runs every code with the NC array switched off, so you can
 see what the array adds to the capacitive degeneration alone, and with the
 passives at the other end of their spread. The figures are the best peaking
 at 8 GHz over DC across the 16 codes, with the path offset DAC at code 0 on
-the stage-2 outputs, from the ctle bench of the whole sign-off of ab89692
+the stage-2 outputs, from the ctle bench of the whole sign-off of afe4458
 (schematic).
 
 .. list-table::
@@ -437,30 +435,30 @@ the stage-2 outputs, from the ctle bench of the whole sign-off of ab89692
      - Added by the array (dB)
      - Passives at the other end (dB)
    * - tt
-     - 17.42
-     - 16.04
+     - 17.44
+     - 16.07
      - 1.37
-     - 14.92
+     - 14.93
    * - ss_hot
-     - 16.32
-     - 14.38
-     - 1.94
-     - 12.29
+     - 16.46
+     - 14.49
+     - 1.97
+     - 12.36
    * - ss_cold
-     - 18.40
-     - 16.32
-     - 2.08
-     - 13.88
+     - 18.30
+     - 16.25
+     - 2.05
+     - 13.81
    * - ff_cold
-     - 16.56
-     - 15.71
+     - 16.55
+     - 15.70
      - 0.85
-     - 21.36
+     - 21.40
 
 The wide input pair with 800 Ω of degeneration meets 12 dB without the
 array at every locked corner, and the array adds most at the slow corners.
-At the other end of the passive spread the least peaking is 12.29 dB, at
-ss_hot with the passives at 0.85, and ``make crossed`` finds 12.30 dB or
+At the other end of the passive spread the least peaking is 12.36 dB, at
+ss_hot with the passives at 0.85, and ``make crossed`` finds 12.36 dB or
 more at every crossing. The array's size is capped by the rule that every
 code keeps a positive net capacitance at the CTLE outputs (``ctle_net_cap``).
 
@@ -499,8 +497,8 @@ made each figure, is in ``doc/wire_loads.rst``. The figures below are taken
 from it. That run was made on an earlier build, before the path offset DAC
 and the 2:1 coarse trim range, so its offset row is the residual of that
 build's calibration, and before the scan mode and the wide-pair CTLE. In the
-whole sign-off of commit ab89692 the stretch row at doubled wire loads gave
-254.4 mVppd at ss_hot and 360.5 mVppd at ss_cold.
+whole sign-off of commit afe4458 the stretch row at doubled wire loads gave
+260.0 mVppd at ss_hot and 351.9 mVppd at ss_cold.
 
 The margins that move most are the timing margins at the slow corners. At
 ss_hot and ss_cold the logic's code search moves from code 11 to code 13 when

@@ -710,7 +710,7 @@ path check of 8 codes; the whole sign-off of this build repeats them.
        step rose 18 % while the CTLE tails' offset fell a third.
      - serious
      - Threshold-over-resistor reference, step falls 23 %. Held residual
-       9.59 mV.
+       9.75 mV.
      - ``offset_residual_held``.
 
 The code search on a linear eye

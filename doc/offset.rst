@@ -429,19 +429,17 @@ Column                  Content
 Results
 -------
 
-These figures come from the schematic netlists of this build, run on
-2026-12-22 by hand with two seeds side by side, which gives the figures of a
-run under signoff::
-
-   python3 -m angus.offset --corner CORNER --jobs 2 --folder /work/runs/held/r108_CORNER
+These figures come from the schematic netlists, in the offset bench of the
+whole sign-off of commit afe4458 (``bash .ci/run`` on a fresh clone,
+2026-12-22, folder ``build/signoff/angus/spec/offset/CORNER``).
 
 ============================================  ========  ========  ========  ========
 Figure                                        tt        ss_hot    ss_cold   ff_cold
 ============================================  ========  ========  ========  ========
 Worst residual, mV (``residual_mv``)          4.99      3.83      6.45      10.35
-Worst residual, codes held from the other     -         9.59      7.64      -
+Worst residual, codes held from the other     -         9.75      7.59      -
 end of 0 to 100 C, mV
-Path offset sigma, mV (``path_sigma_mv``)     40.03     26.67     36.76     49.46
+Path offset sigma, mV (``path_sigma_mv``)     40.03     26.67     36.75     49.46
 Largest path offset, mV                       87.13     58.92     79.39     104.73
 Path range, nearer end, mV                    231.21    178.41    232.31    256.37
 Path LSB, mV                                  1.818     1.403     1.827     2.016
@@ -453,27 +451,28 @@ Own offset sigma, mV (``own_sigma_mv``)       22.33     23.39     21.94     22.0
 Fine range, nearer end, mV                    98.78     94.13     93.76     102.04
 Fine LSB, mV                                  1.568     1.494     1.489     1.620
 Fine range in own sigmas                      4.43      4.02      4.27      4.63
-Worst own flip, mV (``own_residual_mv``)      2.01      1.67      2.16      2.65
+Worst own flip, mV (``own_residual_mv``)      2.01      1.67      1.94      2.65
 Slicers entered at 4.5 mV                     0         0         0         0
 Worst trim common-mode gap, mV                20.37     19.93     20.76     20.05
 Worst zero-mode leak, mV                      1.81      1.91      1.83      1.76
 Worst memory, mV                              0.84      0.55      0.27      1.03
 Largest ramp step, mV                         0.561     0.549     0.582     0.570
-ngspice CPU, s                                385       1063      1096      472
+ngspice CPU, s                                459       922       912       577
 ============================================  ========  ========  ========  ========
 
 Every row but ``offset_trim_cm_gap`` is met at every corner. The worst
 residual leaves 1.7 mV of the 12 mV row at ff_cold, and with codes held from
-the other end of the temperature range 2.4 mV at ss_hot. With CAL at 25 C and
-its codes held at ss_hot the worst residual is 7.35 mV (``--cal-temp 25``,
-``/work/runs/held/r108_ss_hot_cal25``). The path range covers 5.2 to 6.7
+the other end of the temperature range 2.3 mV at ss_hot. With CAL at 25 C and
+its codes held at ss_hot the worst residual is 7.35 mV, in a run that still
+measured the held flips with triangles of their own (``--cal-temp 25 --jobs
+2``, ``/work/runs/held/r108_ss_hot_cal25``). The path range covers 5.2 to 6.7
 sigma of the path offset that the second step sees. No seed fails either step
 at either temperature. The trim common-mode gap is the servo's own offset
 under mismatch (``doc/notes/slicer.rst``). The memory reaches 1.0 mV at
 ff_cold against the design target of 0.5 mV.
 
-At the slow corners the calibration at the other temperature and the held
-flips take about as much CPU time as the rest of the bench: at ss_hot 358 CPU s
-for CAL at 0 C, 306 for the held triangles, ramps and operating points and 17
-for the reference at 0 C, against 381 for the rest (``offset_runs.csv`` of the
-runs above).
+At the slow corners the calibration at the other temperature takes about as
+much CPU time as the rest of the bench: at ss_hot 446 CPU s for CAL at 0 C,
+21 for the reference at 0 C and 9 for the operating points at the held codes,
+against 447 for the rest (``offset_runs.csv`` of that run). The CPU times of
+the whole sign-off ran with eight benches side by side.

@@ -31,7 +31,7 @@ responses of the transistor blocks, trains the logic.
 
 ## Results
 
-The figures below come from the whole sign-off of commit 7424328 (`bash
+The figures below come from the whole sign-off of commit afe4458 (`bash
 .ci/run` on a fresh clone with an empty HOME, 2026-12-22), whose last line
 was `SIGNOFF OPEN`: the one failing row, the trim common-mode gap under
 mismatch, stands in `signoff/pending` after three recorded attempts. The source
@@ -48,36 +48,37 @@ run.
 |---|---|---|---|---|---|---|---|
 | PRBS7 bit errors, on the codes the logic found on the model | 0 | 0 | 0 | 0 | 0 | schematic | lane |
 | Bits compared | ≥ 127 | 128 | 128 | 128 | 128 | schematic | lane |
-| Eye height at the slicer input (mVppd) | ≥ 60 | 359.4 | 281.7 | 370.3 | 386.3 | schematic | lane |
-| Eye width at the slicer input (UI) | ≥ 0.40 | 0.876 | 0.873 | 0.863 | 0.878 | schematic | lane |
-| Energy per bit, clock buffers included (pJ) | ≤ 1.0 at tt | 0.2441 | 0.1906 | 0.1785 | 0.3256 | schematic | lane |
-| Eye height, model against lane (%) | ≤ 20 | 4.46 | 4.13 | 5.12 | 3.65 | model and schematic | lane |
+| Eye height at the slicer input (mVppd) | ≥ 60 | 358.8 | 257.4 | 351.0 | 384.4 | schematic | lane |
+| Eye width at the slicer input (UI) | ≥ 0.40 | 0.876 | 0.883 | 0.877 | 0.877 | schematic | lane |
+| Energy per bit, clock buffers included (pJ) | ≤ 1.0 at tt | 0.2470 | 0.1899 | 0.1825 | 0.3304 | schematic | lane |
+| Eye height, model against lane (%) | ≤ 20 | 4.37 | 3.79 | 4.22 | 3.67 | model and schematic | lane |
 | Mean differential level at the pads (mV) | ±20, project | 1.48 | 1.59 | 1.59 | 1.35 | schematic | lane |
 | Operating-point stepping methods needed | 0, project | 0 | 0 | 0 | 0 | schematic | lane |
-| Model eye width at an estimated 1e-12 (UI) | ≥ 0.25 | 0.459 | 0.422 | 0.450 | 0.473 | model | model |
-| Model eye height at an estimated 1e-12, amplifier input (mVppd) | | 75.5 | 71.7 | 86.1 | 70.4 | model | model |
-| Same, from the AC pulse of the trained code: width (UI) / height (mVppd) | | 0.432 / 76.9 | 0.386 / 72.5 | 0.422 / 86.2 | 0.442 / 69.5 | model | model |
-| Width given up against the widest code, AC pulses (UI) | ≤ 0.03, project | 0.0025 | 0 | 0 | 0 | model | model |
+| Model eye width at an estimated 1e-12 (UI) | ≥ 0.25 | 0.462 | 0.421 | 0.433 | 0.474 | model | model |
+| Model eye height at an estimated 1e-12, amplifier input (mVppd) | | 76.2 | 65.3 | 79.0 | 70.5 | model | model |
+| Same, from the AC pulse of the trained code: width (UI) / height (mVppd) | | 0.435 / 77.4 | 0.386 / 62.6 | 0.408 / 79.7 | 0.442 / 69.4 | model | model |
+| Width given up against the widest code, AC pulses (UI) | ≤ 0.03, project | 0.0024 | 0.0138 | 0.0081 | 0 | model | model |
 | Training time from reset release (µs) | < 20, stretch | 10.002 | 10.002 | 10.002 | 10.002 | model and Icarus | model |
-| Receiver noise at the trained code, referred to the pads (mV rms) | | 1.19 | 1.59 | 1.17 | 0.96 | schematic and model | model |
-| Logic bench failed checks / cases (listed misses) | 0 / ≥ 4 | 0 / 16 (17 checks of case k) | | | | Icarus and model | logic |
+| Receiver noise at the trained code, referred to the pads (mV rms) | | 1.22 | 1.78 | 1.36 | 0.98 | schematic and model | model |
+| Logic bench failed checks / cases (listed misses) | 0 / ≥ 4 | 0 / 16 (1 check of case k) | | | | Icarus and model | logic |
 | Output bits unknown after reset | 0 | 0 | | | | Icarus | reset |
-| CTLE peaking at 8 GHz over DC, best code (dB) | ≥ 12 | 17.42 | 16.32 | 18.40 | 16.56 | schematic | ctle |
-| Same, with the passives at the other end of their spread (dB) | ≥ 12, project | 14.92 | 12.29 | 13.88 | 21.36 | schematic | ctle |
+| CTLE peaking at 8 GHz over DC, best code (dB) | ≥ 12 | 17.44 | 16.46 | 18.30 | 16.55 | schematic | ctle |
+| Same, with the passives at the other end of their spread (dB) | ≥ 12, project | 14.93 | 12.36 | 13.81 | 21.40 | schematic | ctle |
 | CTLE codes whose step does not settle | 0 | 0 | 0 | 0 | 0 | schematic | ctle |
-| Least net CTLE output capacitance (fF) | > 0, project | 8.81 | 8.13 | 6.36 | 10.23 | schematic | ctle |
+| Least net CTLE output capacitance (fF) | > 0, project | 8.81 | 8.14 | 6.34 | 10.23 | schematic | ctle |
 | Worst Sdd11 to 8 GHz over every code (dB) | ≤ −10 | −14.32 | −13.33 | −13.31 | −14.24 | schematic | return_loss |
 | Amplifier scan-mode gain (V/V) | 1.3 to 1.6, project | 1.459 | 1.349 | 1.459 | 1.482 | schematic | limiting_amp |
 | Scan mode's departure from linear over ±200 mV out (%) | ≤ 5, project | 1.16 | 4.10 | 1.71 | 2.97 | schematic | limiting_amp |
-| Slicer residual offset against the eye's centre, worst of 64 (mV) | ≤ 12 | 5.71 | 3.18 | 5.18 | 10.12 | schematic | offset |
-| Slicer's own flip at its calibrated trim, worst of 64 (mV) | ≤ 4, project | 2.01 | 1.67 | 2.16 | 2.65 | schematic | offset |
-| Fine trim range over the σ of the slicers' own offsets | ≥ 3.5, project | 4.41 | 4.02 | 4.28 | 4.64 | schematic | offset |
-| Path DAC range over the σ of the path offset at a quiet input | ≥ 3.5, project | 4.70 | 6.98 | 4.43 | 3.94 | schematic | offset |
-| Path offset at a quiet input, σ of 32 seeds (mV) | | 40.6 | 26.9 | 37.4 | 50.0 | schematic | offset |
+| Slicer residual offset against the eye's centre, worst of 64 (mV) | ≤ 12 | 4.99 | 3.83 | 6.45 | 10.35 | schematic | offset |
+| Same, with the codes of CAL at the other end of 0 to 100 C held (mV) | ≤ 12 | | 9.75 | 7.59 | | schematic | offset |
+| Slicer's own flip at its calibrated trim, worst of 64 (mV) | ≤ 4, project | 2.01 | 1.67 | 1.94 | 2.65 | schematic | offset |
+| Fine trim range over the σ of the slicers' own offsets | ≥ 3.5, project | 4.43 | 4.02 | 4.27 | 4.63 | schematic | offset |
+| Path DAC range over the σ of the path offset at a quiet input | ≥ 3.5, project | 5.78 | 6.69 | 6.32 | 5.18 | schematic | offset |
+| Path offset at a quiet input, σ of 32 seeds (mV) | | 40.0 | 26.7 | 36.8 | 49.5 | schematic | offset |
 | Seeds whose calibration fails, of 32 | 0, project | 0 | 0 | 0 | 0 | schematic | offset |
 | Trim common mode against the amplifier's under mismatch, worst of 64 (mV) | ≤ 3, project, unmet | 20.4 | 19.9 | 20.8 | 20.1 | schematic | offset |
-| Path DAC range, nearer end at the slicer input (mV) | ≥ 160, project | 190.8 | 188.1 | 165.7 | 196.8 | schematic | path_dac |
-| Path DAC step at the slicer input (mV) | | 1.501 | 1.479 | 1.304 | 1.548 | schematic | path_dac |
+| Path DAC range, nearer end at the slicer input (mV) | ≥ 160, project | 231.3 | 178.5 | 232.5 | 256.5 | schematic | path_dac |
+| Path DAC step at the slicer input (mV) | | 1.819 | 1.404 | 1.828 | 2.017 | schematic | path_dac |
 | Trim common mode against the amplifier's, no mismatch (mV) | ≤ 3, project | 0.37 | 0.27 | 0.71 | 0.35 | schematic | slicer |
 | Phase interpolator steps that do not move later, both instances | 0, project | 0 | 0 | 0 | 0 | schematic | phase_interp |
 | Phase interpolator DNL, worse instance (step) | ≤ 0.5, project | 0.273 | 0.366 | 0.255 | 0.358 | schematic | phase_interp |
@@ -89,7 +90,7 @@ run.
 The demux keeps at least 45.2 ps of setup and 6.2 ps of hold margin, dout
 changes 17.6 to 40.0 ps after clk_2g falls, and the pad common mode is 0.451
 to 0.499 V and settles in 3.0 to 4.0 ms. The stretch row at doubled wire
-loads gave 254.4 mVppd at ss_hot and 360.5 mVppd at ss_cold.
+loads gave 260.0 mVppd at ss_hot and 351.9 mVppd at ss_cold.
 
 The logic's OpenROAD flow times the routed block at the kit's slow and fast
 Liberty corners, not at the lane's corners, and runs once (`flow` bench,
@@ -103,13 +104,16 @@ routed layout with the flow's extracted parasitics, same sign-off):
 | Derate, early and late (%) | ≥ 5 | 5 | 5 |
 
 SEARCH now scores every CTLE code with the limiting amplifier in its scan
-mode by the eye opening ratio, and the logic trains codes 6, 5, 5 and 9,
-within 0.0025 UI of the widest eye at every corner (`doc/design_review.rst`,
-M4 and E1). The CTLE keeps 12.29 dB of peaking or more with the passives at
+mode by the eye opening ratio, and the logic trains codes 6, 4, 4 and 9,
+within 0.014 UI of the widest eye at every corner (`doc/design_review.rst`,
+M4 and E1). The CTLE keeps 12.36 dB of peaking or more with the passives at
 the other end of their spread, and at every crossing of `make crossed`
 (`doc/crossed_corners.rst`). Calibration sets every threshold at small signal
 where its offset arises, and the residual against the eye's centre is at most
-10.12 mV over 64 slicers. The trim DAC's servo leaves 19 to 21 mV between the
+10.35 mV over 64 slicers. The lane calibrates once, so the path offset DAC's
+reference falls with temperature as the path's largest offsets do, and codes
+that CAL found at one end of 0 to 100 C leave at most 9.75 mV at the other
+(`doc/path_dac.rst`). The trim DAC's servo leaves 19 to 21 mV between the
 trim pair's common mode and the amplifier's under mismatch, against the
 project's 3 mV; calibration sets the trims at the gap that data sees, so the
 residual is met.
@@ -220,11 +224,11 @@ offset bench runs both CAL steps on transistors with mismatch
 | Corner | CTLE code | Fine trims, even / odd | Path code | Sampling instant after the bit leaves the transmitter (ps) | Training (µs) |
 |---|---|---|---|---|---|
 | tt | 6 | -1 / 0 | 0 | 2055.0 | 10.002 |
-| ss_hot | 5 | -1 / 0 | 0 | 2067.25 | 10.002 |
-| ss_cold | 5 | -1 / 0 | 0 | 2057.75 | 10.002 |
+| ss_hot | 4 | -1 / 0 | 0 | 2071.25 | 10.002 |
+| ss_cold | 4 | -1 / 0 | 0 | 2062.5 | 10.002 |
 | ff_cold | 9 | -1 / 0 | 0 | 2046.75 | 10.002 |
 
-These come from the lane benches of the whole sign-off of 7424328. Training
+These come from the lane benches of the whole sign-off of afe4458. Training
 takes 10,002 clk_1g cycles on the model, of which SEARCH takes 9,297: a code
 that locks takes 613 cycles for its 28 probes, and code 0, which stays
 closed, 99.
@@ -306,34 +310,36 @@ pulse at the trained code are printed beside it as `ac_eye_width_ui` and
 
 ## CPU time
 
-The whole `bash .ci/run` on a fresh clone of commit 7424328 took 2274 s
-(38 minutes) on an 8-core machine and used 178.7 CPU minutes of user time and
-3.8 of system time against the budget of 200. One to three single-threaded
-simulations of a design branch shared the machine during that run, so the
-figure is a little high. The phase interpolator's bench is the largest new
-cost, about 14 CPU minutes a corner, because ngspice evaluates every device
-of the interpolator's static decoder at every time step. The run before it,
-of commit ab89692 (2026-12-21, the same benches less the interpolator, with
-the lane taking the model bench's characterisation), used 103.9 CPU minutes
-on a quiet machine. The wall time of each run folder of 7424328, from
-`python3 -m angus.runtimes`, was:
+The whole `bash .ci/run` on a fresh clone of commit afe4458 took 2284 s
+(38 minutes) on an 8-core machine with nothing else running and used 207.1
+CPU minutes of user time and 4.6 of system time, against the budget of 200,
+so the budget stands unmet in `signoff/pending`. The phase interpolator's
+bench is the largest cost, about 15 CPU minutes a corner, because ngspice
+evaluates every device of the interpolator's static decoder at every time
+step. The offset bench calibrates a second time at ss_hot and ss_cold, at the
+other end of 0 to 100 C, which costs about 450 CPU s at each of those corners.
+Eight single-threaded benches side by side on this machine each took up to
+22 % more CPU time than one alone (the `ctle` bench at tt, 23.2 s alone and
+23.2 to 28.2 s with eight), so the same sign-off on two cores is expected to
+use less. The wall time of each run folder of afe4458, from `python3 -m
+angus.runtimes`, was:
 
 | Runs | Seconds at each place | Sum (s) |
 |---|---|---|
-| phase_interp | tt 887, ss_hot 861, ss_cold 861, ff_cold 910 | 3518 |
-| offset | tt 515, ss_hot 493, ss_cold 527, ff_cold 618 | 2153 |
-| lane | tt 211, ss_hot 250, ss_cold 257, ff_cold 259, ss_hot wire ×2 245, ss_cold wire ×2 244 | 1466 |
-| flow | 1113 | 1113 |
-| model | tt 154, ss_hot 199, ss_cold 214, ff_cold 212 | 779 |
-| demux | tt 58, ss_hot 53, ss_cold 59, ff_cold 58 | 228 |
-| slicer | tt 49, ss_hot 45, ss_cold 50, ff_cold 51 | 196 |
-| ctle | tt 33, ss_hot 30, ss_cold 32, ff_cold 59 | 155 |
-| logic | 85 | 85 |
-| limiting_amp, path_dac, reset, return_loss, termination_startup | 1 to 7 each | 63 |
-| fault `ctle_degeneration` (model at four corners) | tt 117, ss_hot 290, ss_cold 338, ff_cold 328 | 1074 |
-| faults `apply_midpoint`, `logic_tie_first` and `search_inner_only` (logic) | 70, 70 and 67 | 207 |
-| fault `termination_leg` (return_loss at four corners) | 1 to 4 each | 10 |
-| all 60 runs | | 11047 (184.1 minutes) |
+| phase_interp | tt 916, ss_hot 888, ss_cold 888, ff_cold 905 | 3596 |
+| offset | tt 508, ss_hot 1004, ss_cold 990, ff_cold 632 | 3133 |
+| lane | tt 222, ss_hot 262, ss_cold 260, ff_cold 283, ss_hot wire ×2 258, ss_cold wire ×2 254 | 1540 |
+| flow | 1114 | 1114 |
+| model | tt 149, ss_hot 200, ss_cold 207, ff_cold 205 | 762 |
+| demux | tt 64, ss_hot 54, ss_cold 62, ff_cold 67 | 248 |
+| slicer | tt 51, ss_hot 43, ss_cold 60, ff_cold 59 | 213 |
+| ctle | tt 33, ss_hot 29, ss_cold 32, ff_cold 61 | 156 |
+| logic | 99 | 99 |
+| limiting_amp, path_dac, reset, return_loss, termination_startup | 1 to 11 each | 66 |
+| fault `ctle_degeneration` (model at four corners) | tt 270, ss_hot 140, ss_cold 265, ff_cold 275 | 950 |
+| faults `apply_midpoint`, `logic_tie_first` and `search_inner_only` (logic) | 72, 74 and 73 | 219 |
+| fault `termination_leg` (return_loss at four corners) | 1 to 7 each | 12 |
+| all 60 runs | | 12108 (201.8 minutes) |
 
 Every run of the sign-off is one process except the flow, which runs two
 threads, and the characterisation inside the model and lane benches, which
