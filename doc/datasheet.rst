@@ -22,8 +22,10 @@ been drawn, so no figure of the lane comes from an extracted layout. The
 logic's figures under Routed logic come from its routed layout with the
 parasitics that the OpenROAD flow extracts. Unless a caption says otherwise,
 a figure comes from the whole sign-off of commit afe4458 on 2026-12-22
-(``bash .ci/run`` on a fresh clone, ``signoff run signoff/angus.toml``),
-and so does the table of every row.
+(``bash .ci/run`` on a fresh clone, ``signoff run signoff/angus.toml``).
+The table of every row comes from the whole sign-off of commit 3aec6c5 on
+the same day, which gave the same figures but for the start-up settling,
+which the path DAC reference's gate capacitor moved by up to 4 µs.
 The wire-load table below comes from an earlier build, as its caption
 says.
 

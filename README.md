@@ -31,7 +31,7 @@ responses of the transistor blocks, trains the logic.
 
 ## Results
 
-The figures below come from the whole sign-off of commit afe4458 (`bash
+The figures below come from the whole sign-off of commit 3aec6c5 (`bash
 .ci/run` on a fresh clone with an empty HOME, 2026-12-22), whose last line
 was `SIGNOFF OPEN`: the one failing row, the trim common-mode gap under
 mismatch, stands in `signoff/pending` after three recorded attempts. The source
@@ -228,7 +228,7 @@ offset bench runs both CAL steps on transistors with mismatch
 | ss_cold | 4 | -1 / 0 | 0 | 2062.5 | 10.002 |
 | ff_cold | 9 | -1 / 0 | 0 | 2046.75 | 10.002 |
 
-These come from the lane benches of the whole sign-off of afe4458. Training
+These come from the lane benches of the whole sign-off of 3aec6c5. Training
 takes 10,002 clk_1g cycles on the model, of which SEARCH takes 9,297: a code
 that locks takes 613 cycles for its 28 probes, and code 0, which stays
 closed, 99.
@@ -310,36 +310,37 @@ pulse at the trained code are printed beside it as `ac_eye_width_ui` and
 
 ## CPU time
 
-The whole `bash .ci/run` on a fresh clone of commit afe4458 took 2284 s
-(38 minutes) on an 8-core machine with nothing else running and used 207.1
-CPU minutes of user time and 4.6 of system time, against the budget of 200,
-so the budget stands unmet in `signoff/pending`. The phase interpolator's
-bench is the largest cost, about 15 CPU minutes a corner, because ngspice
-evaluates every device of the interpolator's static decoder at every time
-step. The offset bench calibrates a second time at ss_hot and ss_cold, at the
-other end of 0 to 100 C, which costs about 450 CPU s at each of those corners.
-Eight single-threaded benches side by side on this machine each took up to
-22 % more CPU time than one alone (the `ctle` bench at tt, 23.2 s alone and
-23.2 to 28.2 s with eight), so the same sign-off on two cores is expected to
-use less. The wall time of each run folder of afe4458, from `python3 -m
-angus.runtimes`, was:
+The whole `bash .ci/run` on a fresh clone of commit 3aec6c5 took 2181 s
+(36 minutes) on an 8-core machine with nothing else running and used 189.0
+CPU minutes of user time and 4.2 of system time against the budget of 200.
+The same run of commit afe4458, an hour earlier on the same machine with the
+same benches, used 207.1 and 4.6, so the figure moves by about a tenth from
+run to run, and the budget has little margin left. Eight single-threaded
+benches side by side on this machine each took up to 22 % more CPU time than
+one alone (the `ctle` bench at tt, 23.2 s alone and 23.2 to 28.2 s with
+eight). The phase interpolator's bench is the largest cost, about 14 CPU
+minutes a corner, because ngspice evaluates every device of the
+interpolator's static decoder at every time step. The offset bench
+calibrates a second time at ss_hot and ss_cold, at the other end of 0 to
+100 C, which costs about 450 CPU s at each of those corners. The wall time
+of each run folder of 3aec6c5, from `python3 -m angus.runtimes`, was:
 
 | Runs | Seconds at each place | Sum (s) |
 |---|---|---|
-| phase_interp | tt 916, ss_hot 888, ss_cold 888, ff_cold 905 | 3596 |
-| offset | tt 508, ss_hot 1004, ss_cold 990, ff_cold 632 | 3133 |
-| lane | tt 222, ss_hot 262, ss_cold 260, ff_cold 283, ss_hot wire ×2 258, ss_cold wire ×2 254 | 1540 |
-| flow | 1114 | 1114 |
-| model | tt 149, ss_hot 200, ss_cold 207, ff_cold 205 | 762 |
-| demux | tt 64, ss_hot 54, ss_cold 62, ff_cold 67 | 248 |
-| slicer | tt 51, ss_hot 43, ss_cold 60, ff_cold 59 | 213 |
-| ctle | tt 33, ss_hot 29, ss_cold 32, ff_cold 61 | 156 |
-| logic | 99 | 99 |
-| limiting_amp, path_dac, reset, return_loss, termination_startup | 1 to 11 each | 66 |
-| fault `ctle_degeneration` (model at four corners) | tt 270, ss_hot 140, ss_cold 265, ff_cold 275 | 950 |
-| faults `apply_midpoint`, `logic_tie_first` and `search_inner_only` (logic) | 72, 74 and 73 | 219 |
-| fault `termination_leg` (return_loss at four corners) | 1 to 7 each | 12 |
-| all 60 runs | | 12108 (201.8 minutes) |
+| phase_interp | tt 872, ss_hot 851, ss_cold 866, ff_cold 886 | 3475 |
+| offset | tt 448, ss_hot 855, ss_cold 863, ff_cold 557 | 2723 |
+| lane | tt 169, ss_hot 196, ss_cold 199, ff_cold 205, ss_hot wire ×2 225, ss_cold wire ×2 222 | 1217 |
+| flow | 1066 | 1066 |
+| model | tt 123, ss_hot 165, ss_cold 175, ff_cold 182 | 645 |
+| demux | tt 59, ss_hot 49, ss_cold 62, ff_cold 69 | 239 |
+| slicer | tt 42, ss_hot 33, ss_cold 39, ff_cold 49 | 163 |
+| ctle | tt 28, ss_hot 25, ss_cold 29, ff_cold 53 | 135 |
+| logic | 94 | 94 |
+| limiting_amp, path_dac, reset, return_loss, termination_startup | 1 to 13 each | 68 |
+| fault `ctle_degeneration` (model at four corners) | tt 263, ss_hot 143, ss_cold 288, ff_cold 311 | 1005 |
+| faults `apply_midpoint`, `logic_tie_first` and `search_inner_only` (logic) | 75, 77 and 76 | 228 |
+| fault `termination_leg` (return_loss at four corners) | 1 to 4 each | 8 |
+| all 60 runs | | 11067 (184.4 minutes) |
 
 Every run of the sign-off is one process except the flow, which runs two
 threads, and the characterisation inside the model and lane benches, which
