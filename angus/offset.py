@@ -1875,6 +1875,7 @@ COLUMNS = ("seed", "slicer", "cal_code", "rail_fail", "check", "cal_fail", "path
            "kept_level_mv", "centre_mv", "flip_mv", "residual_mv", "own_flip_mv", "flip_bound", "flip_up_mv",
            "flip_down_mv", "memory_mv", "ramp_step_mv", "ohms", "cm_gap_mv", "runs", "cpu_s")
 
+
 HELD_COLUMNS = ("held_cal_code", "held_path_code", "held_cal_fail", "held_centre_mv", "held_flip_mv",
                 "residual_held_mv")
 

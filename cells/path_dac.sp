@@ -81,9 +81,9 @@ Ncas vcas vcas cas_replica vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16
 Ccas vcas vss {100f*cap_scale} $ holds the switch gates against the outputs' swing
 
 * unit sinks, 192 fins and 108k per unit
-* 192 fins give 2.2 mV sigma of threshold, 1.4 % of a unit current. The
+* 192 fins give 2.2 mV sigma of threshold, 1.7 % of a unit current. The
 * switches' thresholds move each sink through its drain voltage and add about
-* as much again, so the major carry keeps 0.27 LSB sigma at tt and 0.41 at
+* as much again, so the major carry keeps 0.31 LSB sigma at tt and 0.43 at
 * ss 100 C, where the largest sink has the least drain voltage.
 Nsink0 tail0 nbias source0 vss nmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.306e-05 pdej=1.306e-05 $ one unit, 0.96 uA at tt
 Rsource0 source0 vss {108k*res_scale}
@@ -133,13 +133,13 @@ Nsteer_half_n out_n vss tail_half vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=
 * common-mode return, half the sink current into each output
 * The PMOS sources give back the 128 units that each output loses on average,
 * so the amplifier's input common mode stays where the CTLE sets it.
-Nreturn pbias nbias return_source vss nmos_lvt l=20n nfin=6144 asej=5.64e-12 adej=5.64e-12 psej=0.0004178 pdej=0.0004178 $ 32 units, 32 uA at tt
+Nreturn pbias nbias return_source vss nmos_lvt l=20n nfin=6144 asej=5.64e-12 adej=5.64e-12 psej=0.0004178 pdej=0.0004178 $ 32 units, 31 uA at tt
 Rreturn_source return_source vss {3.375k*res_scale}
-Rpref_source vdd pref_source {1.25k*res_scale} $ 40 mV at 32 uA, leaves the sources 0.17 V across them at ss 100 C
+Rpref_source vdd pref_source {1.25k*res_scale} $ 39 mV at 31 uA, leaves the sources 0.17 V across them at ss 100 C
 Npref pbias pbias pref_source vdd pmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06 $ 1.9 uA per fin, weak inversion for a small saturation voltage
 Rpsource_p vdd psource_p {312*res_scale}
 Rpsource_n vdd psource_n {312*res_scale}
-Npsource_p out_p pbias psource_p vdd pmos_slvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06 $ four times the reference, 123 uA
+Npsource_p out_p pbias psource_p vdd pmos_slvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06 $ four times the reference, 123 uA at tt
 Npsource_n out_n pbias psource_n vdd pmos_slvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=4.352e-06 pdej=4.352e-06
 
 * wire loads
